@@ -1,0 +1,1 @@
+"""beryl-lock: benches, measurements, channel and (later) the link model of the receiver slice."""

@@ -1,0 +1,186 @@
+"""The kit and ngspice, for the project's own benches.
+
+Under `signoff run` or `signoff sim` a command bench gets its corner's model header and the
+cells' netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and ngspice finds its start-up file
+through $SPICE_USERINIT_DIR. Run by hand (`make bench B=ctle CORNER=tt`), the same three are
+made here: the header lists the same kit sections for the corner that signoff/lane.limits.toml
+defines, and the netlist is every leaf block of circuits/.
+
+ngspice always runs single-threaded (num_threads=1), one process per call.
+"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+
+# Blocks that instantiate other blocks. signoff lists only leaf blocks as cells, so that a
+# block once drawn is replaced by its extraction; decks include these files themselves.
+PARENTS = ("term_cal", "hogge_pd", "div2", "div40", "demux14", "lane")
+
+# Model files the kit keeps outside its corner libraries, which the lane needs (ESD diodes).
+EXTRA_MODELS = ("sg13g2_esd.lib",)
+
+
+class BenchError(RuntimeError):
+    """A bench that can't give a figure: bad input, a failed simulation, a missing file."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise BenchError("PDK_ROOT must point at the folder that holds ihp-sg13g2")
+    return Path(root)
+
+
+def models_dir():
+    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def corners():
+    """{name: corner table} from the locked limits file."""
+    if not LIMITS.is_file():
+        raise BenchError(f"{LIMITS} is missing: copy the locked limits first")
+    data = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: c for c in data["corner"]}
+
+
+def corner(name):
+    found = corners()
+    if name not in found:
+        raise BenchError(f"unknown corner {name!r}; the corners are {', '.join(found)}")
+    return found[name]
+
+
+def header_text(name, seed=None):
+    """The model header for one corner, in the form signoff writes it."""
+    c = corner(name)
+    folder, end = models_dir(), "_mismatch" if seed else ""
+    proc = c["process"]
+    sections = {"MOSlv": f"mos_{proc}{end}", "MOShv": f"mos_{proc}{end}", "RES": f"res_{c['res']}{end}",
+                "CAP": f"cap_{c['cap']}{end}", "HBT": f"hbt_{c['hbt']}{end}",
+                "DIO": f"dio_{proc if proc in ('ss', 'ff') else 'tt'}"}
+    lines = [f"* {name}" + (f" sample {seed}" if seed else "")]
+    lines += [f".lib {folder}/corner{f}.lib {s}" for f, s in sections.items()]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", f".option seed={seed or 1}", f".temp {c['temp']}",
+              f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c.get("params", {}).items()]
+    lines += [f'.include "{folder / m}"' for m in EXTRA_MODELS]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_files():
+    files = sorted(p for p in CIRCUITS.glob("*.spice") if p.stem not in PARENTS)
+    if not files:
+        raise BenchError(f"no circuits in {CIRCUITS}")
+    return files
+
+
+def parent_includes(names=PARENTS):
+    """.include lines for the hierarchical blocks that exist, children first."""
+    order = [n for n in PARENTS if n in names]
+    return "".join(f'.include "{CIRCUITS / (n + ".spice")}"\n' for n in order if (CIRCUITS / (n + ".spice")).is_file())
+
+
+def spiceinit_text():
+    osdi = sorted((pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {p}" for p in osdi]
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    return "\n".join(lines) + "\n"
+
+
+class Context:
+    """Where a bench runs, and the corner header and cells netlist it includes."""
+
+    def __init__(self, bench, corner_name=None, seed=None):
+        env = os.environ
+        if env.get("SIGNOFF_HEADER"):
+            self.signoff = True
+            self.corner = env["SIGNOFF_CORNER"]
+            self.seed = int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else None
+            self.dir = Path(env["SIGNOFF_DIR"])
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.env = dict(env)
+        else:
+            self.signoff = False
+            self.corner = corner_name or "tt"
+            self.seed = seed
+            tag = self.corner + (f"_sample_{seed}" if seed else "")
+            self.dir = ROOT / "build" / "bench" / bench / tag
+            self.dir.mkdir(parents=True, exist_ok=True)
+            self.header = self.dir / "header.spice"
+            self.header.write_text(header_text(self.corner, seed))
+            self.netlist = self.dir / "cells.spice"
+            self.netlist.write_text("* the leaf blocks of circuits/\n" + "".join(f.read_text() + "\n" for f in leaf_files()))
+            (self.dir / ".spiceinit").write_text(spiceinit_text())
+            self.env = dict(env, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+        self.values = corner(self.corner)
+
+    @property
+    def vdd(self):
+        return float(self.values["vdd"])
+
+    @property
+    def vcc(self):
+        return float(self.values["params"]["vcc"])
+
+    @property
+    def temp(self):
+        return float(self.values["temp"])
+
+    def includes(self, parents=PARENTS):
+        """The lines a deck starts with: models, the leaf cells, then the parents it needs."""
+        return f'.include "{self.header}"\n.include "{self.netlist}"\n' + parent_includes(parents)
+
+    def run(self, name, deck, minutes=30):
+        """Write deck to NAME.sp in the run folder, run ngspice in batch mode, return its log text.
+        Any ngspice error, a time-out or a non-zero exit raises BenchError."""
+        path = self.dir / f"{name}.sp"
+        path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+        log = self.dir / f"{name}.log"
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir, env=self.env, capture_output=True,
+                                  text=True, timeout=minutes * 60)
+        except FileNotFoundError:
+            raise BenchError("ngspice is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice {name} timed out after {minutes} minutes") from None
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        bad = spice_errors(text)
+        if done.returncode != 0 or bad:
+            raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {bad[:2]}; see {log}")
+        return text
+
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname",
+                    re.M)
+
+
+def spice_errors(text):
+    return [line.strip() for line in text.splitlines() if _ERROR.search(line)]
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
+
+
+def measured(text, names):
+    """{name: float} for 'name = number' lines of an ngspice log; a missing or failed name raises."""
+    found = {}
+    for line in text.splitlines():
+        m = _VALUE.match(line)
+        if m and m[1].lower() in names:
+            found[m[1].lower()] = float(m[2])
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no value for {', '.join(missing)}")
+    return found

@@ -1,0 +1,181 @@
+# beryl-lock: for the developers
+
+## Rules of the field
+
+This project designs SerDes, memory and die-to-die PHYs at transistor level on open PDKs; judge it as a SerDes or
+memory-interface designer would at a design review. Its worth is a lane that carries data over corners, trains
+itself and meets its margins and energy per bit, so the compass counts blocks built, rows met and margins.
+Performance and ecosystem count as the field counts them: more margin, modes, drawn blocks and views, and no
+framework, speed kernel, server or browser report. Write as the field does: one block a file, as a hand-written
+SPICE subcircuit or xschem schematic whose comments give its topology and the reasons for its sizes; plain ngspice
+decks as benches; synthesisable SystemVerilog; a Makefile; a model that reads like its equations. It is product IP,
+with no labs or exercises. Developers design their own circuits, on a kit under PDK_ROOT. Commit sources, a
+datasheet and a few small PNG plots (channel loss, eyes, bathtub or margin scan, training trace, layout), never
+GDS, waveforms or extraction output. Keep each design failure in a short note, with its cause and fix
+(docs/failures/).
+
+## The sign-off command
+
+The machine has a tested sign-off command, `signoff`. Read `signoff help` before you plan. It is the project's
+sign-off: neither you nor the developers write, wrap, copy, audit or test checks that it makes, so the work goes
+into circuits, benches, logic, the model and layout. The README names it as a tool that the project needs, and says
+what its last line says: only SIGNOFF PASS is signed off. Where the command itself is wrong or can't serve the
+design, the item stays open in a pending row whose reason starts with 'tool:', the smallest own check stands in,
+and work goes on; the command is never edited or worked round by weakening the design. At a review, read what
+changed in signoff/, .ci/run and the pending list, see that each listed exception and 'tool:' row is true, and
+spend the rest on the design and its results.
+
+## Rules of the work
+
+Everything in the project is in English (code, comments, names, docs and commit messages), whatever the language
+of the reference documents; cite a foreign title in translation. Ask a registry only for packages that the project
+imports, never for another project's source or test data. What was refused is not asked for again by another name,
+route or site. These two rules go into every helper's brief.
+
+- Don't compile with -march=native. read_slang is built into yosys (no -m slang); $PYTHON_EXE has the klayout
+  module; the flow's `make lvs` fails as installed.
+- A figure not yet met stays in one list that CI prints, signoff/pending; nothing else may be skipped. The list
+  also holds every row, cell, mode and fault of the specification that isn't built yet (cells, modes and faults
+  under keys with no colon). A row under which nothing fails leaves the list.
+- Name no process or kit that isn't on this machine, in tests either: a test of a wrong kit name passes the
+  made-up name nokit.
+- .ci/run installs all that it uses, apt packages too, and passes with an empty HOME.
+- No limit is eased or revised, no gate is eased, and a design is never made weaker so that a fault gets caught.
+  A new gate or planted case comes with the part it guards, not before.
+- A row that analysis and three recorded attempts show out of reach stays printed as unmet, with the best figure,
+  and only such a row may stand at a release.
+- A planted bug is a patch in tests/faults/ that a test applies to a copy, never a switch in the product. Its
+  first lines say it is a deliberate test bug; its comments claim nothing false.
+- No ideal source, switch, delay or amplifier stands in or between the IP's analog blocks. Resistors and
+  capacitors are the kit's (rppd, rsil, rhigh, cap_cmim; cparasitic for estimated wire loads). Schematics are
+  simulated with junction areas (the kit's MOS subcircuits compute them from w and ng when as/ad are not given)
+  and estimated wire loads.
+- Every figure says whether it comes from the model, the schematic or an extracted layout, and a figure in the
+  docs names the run that made it. A short transistor run proves no low error rate: state the bits simulated; a
+  rate from the model is an estimate, with the noise and jitter it assumes.
+- Measurement code is product code with short tests: a signal with a known answer, tight enough to catch a
+  factor of 2 or a swapped edge or sign; unequal values in both orders wherever it picks a worst; a missing or
+  garbled input, which must fail. A check that can't run fails: a missing tool, file or report section, an
+  unparsed line, a crash, a time-out is never a pass, a zero or a silent skip.
+- A self-made test case that fails stays in as a listed miss that doesn't fail CI, never swapped for one that
+  passes.
+- Project files speak in the project's own terms: a limit is the specification's. Cite documents by title and
+  section, never by file name or number. Nothing that gates CI is chosen by a commit's hash or count.
+- Files never say that a person did what was done here. Say what was run or read and what wasn't; 'verified',
+  'reviewed' or 'covered by another test' stand only where it was done in full. Generated files are committed
+  with their generator and say so.
+- Test inputs the project writes itself live in tests/cases/; files taken from elsewhere in tests/fixtures/.
+- While working, run one bench at one corner; run the whole of CI once, at the end. ngspice runs with
+  num_threads=1, one run folder a worker, fixed seeds, limits by count, not by seconds.
+
+## Where things are
+
+| path | what |
+|---|---|
+| circuits/NAME.spice | one block a file, hand-written SPICE; subcircuit names and port order as in the blocks-and-ports table |
+| benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
+| benches/NAME.py | a command bench that `signoff run` runs at every corner (lane, term, pad, vco) |
+| channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
+| beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel, later the link model |
+| tests/ | pytest tests of the measurement code and the channel; tests/cases/ inputs written here |
+| signoff/ | lane.toml (the configuration), lane.limits.toml (locked copy), pending (open items) |
+| docs/ | datasheet, plots, docs/failures/ (one note per design failure) |
+
+## Running a block bench
+
+A block deck is a plain ngspice deck that starts
+
+    * title
+    .include header.spice
+    .include cells.spice
+    .include circuits/hogge_pd.spice      (only for a parent block: term_cal, hogge_pd, div2, div40, demux14, lane)
+
+and prints its figures as `name = number` (`.meas`, or `print`/`echo` in `.control`). `make bench B=NAME
+CORNER=tt` (or `python3 -m beryl.bench benches/NAME.sp --corner tt`) writes the corner's model header (the same
+kit sections that signoff uses, plus the kit's ESD diode library), the leaf cells and a .spiceinit into
+build/bench/NAME/CORNER/ and runs ngspice there. The supplies in a deck come from the parameters `vdd` and `vcc`
+that the header defines; the temperature comes from the header too.
+
+Command benches (benches/*.py) use `beryl.kit.Context`: under signoff it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; by hand (`python3 benches/vco.py --corner tt`) it makes the same files itself. They print only
+their figures on stdout, and exit non-zero on any failure.
+
+## Design conventions (every block keeps to these)
+
+**Supplies.** `vcc` = 2.5 V (HBT data path), `vdd` = 1.2 V (CMOS), `vss` = 0; each within 5% (2.375 to 2.625 V,
+1.14 to 1.26 V), 0 to 100 C. The corners are those of signoff/lane.limits.toml: tt (27 C), slow (ss, res/cap/hbt
+wcs, 100 C, low supplies), fast (ff, bcs, 0 C, high supplies).
+
+**Device limits, in steady state at every corner.** npn13G2: Vce at most 1.6 V (the model's vce_max; the device's
+BVceo is near 1.7 V), Vbc at most +0.4 V (no saturation). Low-voltage MOS (sg13_lv_nmos/pmos): no more than 1.32 V
+between any two terminals. A MOS that must sit in the vcc domain is an sg13_hv_nmos/pmos, or the circuit uses
+HBTs and resistors there.
+
+**Signal levels.**
+
+| level | where | values at tt |
+|---|---|---|
+| D, data CML | outputs of CML stages with rppd loads to vcc | high = vcc, single-ended swing 0.3 V (0.25 to 0.4 V over corners), so 0.6 Vppd differential; common mode vcc - 0.15 V |
+| C, clock CML | D shifted down by one emitter follower | common mode about vcc - 0.15 - Vbe, near 1.45 V; swing as D |
+| L, low CML | hogge_pd's up/dn outputs into the charge pump | common mode 0.6 to 0.8 V, single-ended swing at least 0.2 V |
+| CMOS | logic, CMOS demux, PFD, codes | 0 / vdd |
+
+| block | inputs | outputs |
+|---|---|---|
+| pad_esd, term | pad nodes at the common mode vcm | |
+| ctle | pad common mode vcm (1.05 to 1.25 V) | D |
+| cml_latch | d: D; ck: C | D |
+| cml_xor | a, b: D (it shifts b itself) | D |
+| hogge_pd | d: D; cki, ckq: C | up/dn: L; ev/od: D, both changing on the same clock edge |
+| cp | up/dn: L; icp, en: CMOS | current into vctl (vctl 0.3 to 0.9 V) |
+| lpf, tune | vctl, vref near 0.6 V | tune: currents sourced into the VCO's current inputs |
+| centre_dac | code: CMOS | current sourced into the VCO |
+| vco | ifine, icoarse, icentre: currents into pins that the VCO holds at 0.3 to 0.8 V | ip/in/qp/qn: D |
+| clkbuf | D (from the VCO) | C |
+| div2 | ck: C; half: CMOS (1 = dividing) | C |
+| div40 | ck: C | fdiv: CMOS |
+| demux14 | d: D; ck: C at 2.5 GHz | D |
+| cml2cmos | D or C | CMOS |
+| demux15, pfd | CMOS | CMOS |
+| sa_comp, term_cal | analog inputs in the vdd domain; clk: CMOS | CMOS |
+| bias | | vcm = 0.46 vcc (1.15 V at tt); vref = vdd/2 (0.6 V) |
+
+**Bias.** No ideal source inside the IP. Each CML block biases its own tails from a kit resistor (a reference
+branch of rppd from a supply into a diode-connected device, mirrored to the tails), since the cell ports carry no
+bias. The references' currents count in the energy. Tail currents are the designer's, kept as low as the block's
+speed allows: the lane's energy limit is 20 pJ/bit at 10 Gb/s, about 200 mW, so the data path aims at 120 mW.
+
+**Loop.** Half-rate linear (Hogge) detector; charge pump into a resistive node: vctl - vref = Icp R (lpf: R about
+3.3 kohm rppd, ripple cmim about 0.3 to 0.5 pF); tune: fine V-to-I from vctl - vref, coarse V-to-I of gain M (about
+4 to 5) behind an rppd-cmim low-pass whose corner is near 100 to 200 kHz. Open loop Gb(s)(M+1+sRC)/(1+sRC) with
+Gb = Icp R Kpd Kvco / s; the jitter-transfer bandwidth is meant to be near 8 MHz (limits 4 to 12 MHz), so with
+Kvco_fine about 300 MHz/V and a transition density of 0.5, Icp R is near 0.17 V at full rate (Icp near 50 uA).
+
+**Wire loads.** Estimated as the kit's `cparasitic` (c = length x 0.1 fF/um on the lower metals, to vss) on every
+net that leaves a device cluster inside a block; the lane adds them on the nets between blocks. Say the length
+assumed.
+
+**Comments.** Each circuit file opens with the block's name, its topology, its ports, the levels it expects and
+gives, and the reason for each size (current, width, resistor, capacitor). Name no net `eq`.
+
+**Failures.** Each design failure met (a topology that did not work, a corner that broke, a simulator trap) gets
+a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
+
+## The lane's clock plan (first cut)
+
+- The VCO runs at 5 GHz and gives I and Q; clkbuf turns them into `cki` and `ckq` at level C.
+- hogge_pd (half-rate linear detector, after Savoj and Razavi's half-rate Hogge): L1 is transparent while cki_p
+  is high, L3 while it is low; L2 follows L1 and L4 follows L3 on the opposite phase. Error = Y1 xor Y2 (`up`),
+  Reference = X1 xor X2 (`dn`). X1 (L2) holds the even bits and changes after cki_p falls. X2 (L4) holds the odd
+  bits and changes after cki_p rises; one more latch (transparent while cki_p is low) moves it to change after
+  cki_p falls too, so `ev` and `od` change on the same edge and one divided clock serves both demultiplexers.
+  ckq drives a load matched to cki's, so the ring's two stages are loaded alike.
+- A div2 on cki gives 2.5 GHz whose edges follow cki_p's rising edges, the middle of the ev and od bits; it
+  clocks both demux14. Each demux14 splits its 5 Gb/s stream on both edges of the 2.5 GHz clock, divides it by 2
+  inside, and splits again: q0..q3 at 1.25 Gb/s, q0 the earliest bit of a group of four.
+- A second div2 on the 2.5 GHz clock gives 1.25 GHz, which a cml2cmos turns into ck1g25 for demux15.
+- Eight cml2cmos turn the demux outputs into d_0..d_7, d_k the k-th bit of each group of eight
+  (d_2j = even q_j, d_2j+1 = odd q_j). demux15 gathers five groups into q_0..q_39 at 250 MHz, q_0 the earliest.
+- div40 on ckq gives 125 MHz for the PFD against the bench reference.
+- The dividers have no reset in this first cut: the lane deck sets their starting state by initial conditions,
+  so each divider names the internal nodes that hold its state.
