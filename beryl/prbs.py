@@ -1,0 +1,95 @@
+"""PRBS7 for the bench transmitter, and the comparison of recovered bits with those sent.
+
+PRBS7 here is x^7 + x^6 + 1 (period 127), from the all-ones state: the bit sent is the register's
+output, as in the ITU-T O.150 generator's form. The comparison takes the recovered stream as it
+came out of the lane, finds the one position in the sent stream where it lines up (the lane's
+latency is not known in advance), and counts every bit that differs there. Nothing is dropped:
+every recovered bit in the window is compared.
+"""
+
+import numpy as np
+
+PERIOD = 127
+
+
+class PrbsError(ValueError):
+    pass
+
+
+def prbs7(n, state=0x7F):
+    """n bits of x^7 + x^6 + 1 from a non-zero 7-bit state."""
+    if not 0 < state < 128:
+        raise PrbsError("a PRBS7 state is 7 bits and not zero")
+    if n < 0:
+        raise PrbsError("a negative bit count")
+    bits = np.empty(n, dtype=np.uint8)
+    s = state
+    for i in range(n):
+        new = ((s >> 6) ^ (s >> 5)) & 1
+        bits[i] = (s >> 6) & 1
+        s = ((s << 1) | new) & 0x7F
+    return bits
+
+
+def pwl(bits, ui=100e-12, edge=25e-12, high=0.2, low=-0.2, t0=0.0, idle=None):
+    """PWL text 'time value' pairs for an NRZ waveform: each bit a UI long, 0-100% edges of `edge`
+    centred on the bit boundary. `idle` (default: low) is held before t0."""
+    bits = np.asarray(bits)
+    if bits.size == 0:
+        raise PrbsError("no bits to send")
+    if not set(np.unique(bits)) <= {0, 1}:
+        raise PrbsError("bits must be 0 or 1")
+    if not 0 < edge < ui:
+        raise PrbsError("the edge must be shorter than a UI")
+    level = lambda b: high if b else low
+    start = low if idle is None else idle
+    points = [(0.0, start)]
+    prev = start
+    for i, b in enumerate(bits):
+        t = t0 + i * ui
+        v = level(b)
+        if v != prev:
+            points.append((max(t - edge / 2, points[-1][0] + 1e-15), prev))
+            points.append((t + edge / 2, v))
+        prev = v
+    points.append((t0 + len(bits) * ui, prev))
+    return "\n".join(f"+ {t:.6e} {v:.6g}" for t, v in points)
+
+
+def align(received, sent):
+    """The offset k where received[i] best matches sent[k + i], and the bit errors there.
+    The whole received window must fall inside sent. Raises on too short or empty inputs."""
+    rx = np.asarray(received, dtype=np.int8)
+    tx = np.asarray(sent, dtype=np.int8)
+    if rx.size < 2 * 7 + 1:
+        raise PrbsError(f"only {rx.size} bits received; at least 15 are needed to align")
+    if tx.size < rx.size:
+        raise PrbsError("fewer bits sent than received")
+    if not (set(np.unique(rx)) <= {0, 1} and set(np.unique(tx)) <= {0, 1}):
+        raise PrbsError("bits must be 0 or 1")
+    n = rx.size
+    best = None
+    for k in range(tx.size - n + 1):
+        errors = int(np.count_nonzero(tx[k:k + n] != rx))
+        if best is None or errors < best[1]:
+            best = (k, errors)
+    return best
+
+
+def compare(received, sent):
+    """{'offset', 'errors', 'bits'} for a recovered stream against the stream sent.
+
+    A PRBS7 repeats every 127 bits, so offsets 127 apart fit equally well; the first is taken,
+    which changes neither the error count nor the bits compared. An alignment whose errors
+    exceed a quarter of the bits is no alignment at all: the stream is not this PRBS (reversed,
+    inverted, garbled), and that is reported as errors, not hidden."""
+    offset, errors = align(received, sent)
+    return {"offset": offset, "errors": errors, "bits": int(np.asarray(received).size)}
+
+
+def words_to_bits(words, width=40):
+    """Serial bits from parallel words, bit 0 of each word first (q_0 is the earliest bit)."""
+    w = np.asarray(words)
+    if w.ndim != 2 or w.shape[1] != width:
+        raise PrbsError(f"words must be rows of {width} bits")
+    return w.reshape(-1)
