@@ -7,7 +7,8 @@
 *   mode 0.7 V with the minimum swing (0.2 V single-ended: high 0.8 V, low 0.6 V). UP on
 *   means upp high and upn low with DN off; DN on the reverse.
 *   icp_up_ua_cK = current with UP on, icp_dn_ua_cK = minus the current with DN on, at
-*   vctl = 0.6 V, code K; cp_mismatch_pct = the worst |UP - DN| / ((UP + DN)/2) over the
+*   vctl = 0.6 V, code K; cp_mismatch_pct = the worst |k UP - DN| / ((k UP + DN)/2), k = 0.625
+*   the pump's designed DN:UP weighting (circuits/cp.spice), over the
 *   four codes and vctl = 0.3, 0.6, 0.9 V; cp_idle_ua = the worst |current| with both off,
 *   same sweep; cp_mismatch_cm_pct: the same mismatch at input common modes 0.6 and 0.8 V
 *   (code 1, vctl 0.6 V). cp_leak_na: the worst |current| with en = 0, code 3, UP or DN
@@ -127,7 +128,7 @@ let icp_dn_ua_c0 = idn[1]*1e6
 let icp_dn_ua_c1 = idn[4]*1e6
 let icp_dn_ua_c2 = idn[7]*1e6
 let icp_dn_ua_c3 = idn[10]*1e6
-let mm = 200*abs(iup - idn)/(iup + idn)
+let mm = 200*abs(0.625*iup - idn)/(0.625*iup + idn)
 let cp_mismatch_pct = vecmax(mm)
 let cp_idle_ua = vecmax(abs(iid))*1e6
 * incremental steps at 0.6 V, code 1, for the charge ratio
@@ -172,7 +173,7 @@ foreach cm 0.6 0.8
   setplot const
   let d = {$pl}.tmp
   destroy $pl
-  let m = 200*abs(u - d)/(u + d)
+  let m = 200*abs(0.625*u - d)/(0.625*u + d)
   let ua = u*1e6
   let da = d*1e6
   echo "#  input common mode $cm: up $&ua uA, dn $&da uA"

@@ -7,7 +7,8 @@
 *   dnp/dnn  level L (hogge_pd Reference pulses); dnp > dnn means pump DN (sink from vctl).
 *   vctl     output current into the resistive loop node (lpf), 0.3 to 0.9 V.
 *   icp_1,icp_0  CMOS code: Icp = 25, 50, 75, 100 uA nominal for codes 0..3 (code 1 is
-*            the full-rate nominal); UP and DN currents are equal.
+*            the full-rate nominal). UP pumps Icp; DN pumps k Icp with k = 0.625, the
+*            weighting that puts the half-rate detector's lock point at its eye centre.
 *   en       CMOS: 0 = output off (high impedance, frequency acquisition), 1 = pumping.
 *            The bias and both error amplifiers keep running while en = 0.
 *
@@ -18,8 +19,9 @@
 *   - Pair B (DN): its dummy-side switch (gate dnn) carries Icp into dum while DN is idle; a
 *     DN pulse steers Icp onto the vctl-side switch (gate dnp), sinking it from vctl.
 *   - A PMOS source MP0 gives a constant Icp into vctl. The net vctl current is +Icp during
-*     UP, -Icp during DN, 0 idle or with both: the UP and DN steps are the tails of two
-*     identical NMOS pairs, so they match by construction.
+*     UP, -k Icp during DN, 0 idle, (1 - k) Icp with both: the UP and DN steps are the tails
+*     of two NMOS pairs whose tail units are ratioed k : 1 (w 2.65u : 4u, same l and
+*     degeneration), so the weighting is a matched device ratio.
 *   - MP0's gate pg comes from a replica: pairs RU (gates upp/upn) and RD (gates dnp/dnn),
 *     both drains on node r, fed by MPR (two MP0 units). One switch of each replica pair is
 *     always on at the L high level, so the replica tails sit where the real tails sit
@@ -103,15 +105,20 @@ XTA2 ta rb2 sa2 vss sg13_lv_nmos w=4u l=1u m=2
 XKA0 sa0 en vss vss sg13_lv_nmos w=4u l=0.13u
 XKA1 sa1 en vss vss sg13_lv_nmos w=4u l=0.13u
 XKA2 sa2 en vss vss sg13_lv_nmos w=4u l=0.13u m=2
-* --- pair B (DN): idle dumps Icp, DN pulse sinks it from vctl
+* --- pair B (DN): idle dumps k Icp, DN pulse sinks it from vctl. k = 0.625: each tail unit
+*     and its series switch are narrower than pair A's (w=2.65u against 4u, same l; the narrow-
+*     width effect makes that 0.625 in current, from the bench), because the
+*     detector's Reference pulses carry 1/k times the Error pulses' width at the eye centre
+*     (hogge_pd's bench: k = 0.61 tt, 0.68 slow, 0.60 fast); with equal currents the loop
+*     would have no lock point inside the eye (docs/failures/hogge_pd-equal-pump-currents.md).
 XSB1 vctl dnp tb vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSB2 dum dnn tb vss sg13_lv_nmos w=6u l=0.13u ng=2
-XTB0 tb nref sb0 vss sg13_lv_nmos w=4u l=1u
-XTB1 tb rb1 sb1 vss sg13_lv_nmos w=4u l=1u
-XTB2 tb rb2 sb2 vss sg13_lv_nmos w=4u l=1u m=2
-XKB0 sb0 en vss vss sg13_lv_nmos w=4u l=0.13u
-XKB1 sb1 en vss vss sg13_lv_nmos w=4u l=0.13u
-XKB2 sb2 en vss vss sg13_lv_nmos w=4u l=0.13u m=2
+XTB0 tb nref sb0 vss sg13_lv_nmos w=2.65u l=1u
+XTB1 tb rb1 sb1 vss sg13_lv_nmos w=2.65u l=1u
+XTB2 tb rb2 sb2 vss sg13_lv_nmos w=2.65u l=1u m=2
+XKB0 sb0 en vss vss sg13_lv_nmos w=2.65u l=0.13u
+XKB1 sb1 en vss vss sg13_lv_nmos w=2.65u l=0.13u
+XKB2 sb2 en vss vss sg13_lv_nmos w=2.65u l=0.13u m=2
 * --- replica pairs (gates on the live inputs) into node r, fed by MPR (two units)
 XSRU1 r upp tru vss sg13_lv_nmos w=6u l=0.13u ng=2
 XSRU2 r upn tru vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -150,9 +157,9 @@ XKP0 sp0 enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 XMPDR dum gd vdd vdd sg13_lv_pmos w=48u l=1u ng=8
 XCDUM vss dum vss vss sg13_lv_nmos w=10u l=4u
 XSBL dum enb tbl vss sg13_lv_nmos w=6u l=0.13u ng=2
-XTBL0 tbl nref vss vss sg13_lv_nmos w=4u l=1u
-XTBL1 tbl rb1 vss vss sg13_lv_nmos w=4u l=1u
-XTBL2 tbl rb2 vss vss sg13_lv_nmos w=4u l=1u m=2
+XTBL0 tbl nref vss vss sg13_lv_nmos w=2.65u l=1u
+XTBL1 tbl rb1 vss vss sg13_lv_nmos w=2.65u l=1u
+XTBL2 tbl rb2 vss vss sg13_lv_nmos w=2.65u l=1u m=2
 * --- estimated wire loads
 XWV vctl vss cparasitic c=4f
 XWD dum vss cparasitic c=3f

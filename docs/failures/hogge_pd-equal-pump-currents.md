@@ -16,3 +16,7 @@ nominal phase (clock edges on the bit centres), so the weighting measured at the
 Fix: the charge pump weights DN by k (the bench's pd_k) against UP, or UP by 1/k against DN;
 with that weighting the characteristic's zero sits at the eye centre. The detector itself is
 unchanged; the lane's charge pump has to carry the weighting.
+
+Applied: circuits/cp.spice now pumps DN at k times UP, k = 0.62 (pair B's tail units w=2.65u
+against pair A's 4u, same length; benches/cp.sp at tt: UP 52.4 uA, DN 32.6 uA at code 1, within
+2% of k = 0.625 over the codes, vctl 0.3 to 0.9 V and input common modes 0.6 and 0.8 V).
