@@ -44,6 +44,8 @@ def _header(lines, path):
             count = int(info.get("no. variables", -1))
             if count <= 0:
                 raise RawError(f"{path}: 'No. Variables' missing before 'Variables:'")
+            if i + count >= len(lines):
+                raise RawError(f"{path}: {count} variables declared, fewer listed")
             for j in range(count):
                 parts = lines[i + 1 + j].split()
                 if len(parts) < 3 or int(parts[0]) != j:
