@@ -47,6 +47,6 @@ xrr1 vdd vref vss rppd w=1e-6 l=23.08e-6 b=0
 xrr2 vref vss vss rppd w=1e-6 l=23.08e-6 b=0
 xcr vref vss cap_cmim w=58e-6 l=58e-6 m=4
 * wire
-xwc vcm vss cparasitic c=5e-15
-xwr vref vss cparasitic c=5e-15
+Cwc vcm vss {5e-15*cap_cpara}
+Cwr vref vss {5e-15*cap_cpara}
 .ends bias

@@ -51,7 +51,7 @@
 xrref vcc nb vss rppd w=0.5e-6 l=12.8e-6 b=0
 xqref nb nb er vss npn13G2 Nx=1
 xrer er vss vss rppd w=0.5e-6 l=3.1e-6 b=0
-xcwb nb vss cparasitic c=10e-15
+Ccwb nb vss {10e-15*cap_cpara}
 * ---- I channel ----
 xrli1 vcc ci_n vss rppd w=2e-6 l=2.7e-6 b=0
 xrli2 vcc ci_p vss rppd w=2e-6 l=2.7e-6 b=0
@@ -66,8 +66,8 @@ xqsi1 cki_p nb esi1 vss npn13G2 Nx=1
 xqsi2 cki_n nb esi2 vss npn13G2 Nx=1
 xresi1 esi1 vss vss rppd w=1e-6 l=1.6e-6 b=0
 xresi2 esi2 vss vss rppd w=1e-6 l=1.6e-6 b=0
-xcwi1 ci_p vss cparasitic c=1e-15
-xcwi2 ci_n vss cparasitic c=1e-15
+Ccwi1 ci_p vss {1e-15*cap_cpara}
+Ccwi2 ci_n vss {1e-15*cap_cpara}
 * ---- Q channel ----
 xrlq1 vcc cq_n vss rppd w=2e-6 l=2.7e-6 b=0
 xrlq2 vcc cq_p vss rppd w=2e-6 l=2.7e-6 b=0
@@ -81,6 +81,6 @@ xqsq1 ckq_p nb esq1 vss npn13G2 Nx=1
 xqsq2 ckq_n nb esq2 vss npn13G2 Nx=1
 xresq1 esq1 vss vss rppd w=1e-6 l=1.6e-6 b=0
 xresq2 esq2 vss vss rppd w=1e-6 l=1.6e-6 b=0
-xcwq1 cq_p vss cparasitic c=1e-15
-xcwq2 cq_n vss cparasitic c=1e-15
+Ccwq1 cq_p vss {1e-15*cap_cpara}
+Ccwq2 cq_n vss {1e-15*cap_cpara}
 .ends clkbuf

@@ -57,6 +57,6 @@ xqtail tail nbias vss vss npn13G2 Nx=8
 xqref nbias nbias vss vss npn13G2 Nx=1
 xrref vcc nbias vss rppd w=0.5e-6 l=62e-6 b=0
 * wire on the cross-coupling
-xcw1 qp vss cparasitic c=2e-15
-xcw2 qn vss cparasitic c=2e-15
+Ccw1 qp vss {2e-15*cap_cpara}
+Ccw2 qn vss {2e-15*cap_cpara}
 .ends cml_latch

@@ -63,10 +63,10 @@ xqtail tail nbias vss vss npn13G2 Nx=8
 xqref nbias nbias vss vss npn13G2 Nx=1
 xrref vcc nbias vss rppd w=0.5e-6 l=62e-6 b=0
 * wire
-xcw1 yp vss cparasitic c=2e-15
-xcw2 yn vss cparasitic c=2e-15
-xcw3 bsp vss cparasitic c=2e-15
-xcw4 bsn vss cparasitic c=2e-15
-xcw5 m1 vss cparasitic c=3e-15
-xcw6 m2 vss cparasitic c=3e-15
+Ccw1 yp vss {2e-15*cap_cpara}
+Ccw2 yn vss {2e-15*cap_cpara}
+Ccw3 bsp vss {2e-15*cap_cpara}
+Ccw4 bsn vss {2e-15*cap_cpara}
+Ccw5 m1 vss {3e-15*cap_cpara}
+Ccw6 m2 vss {3e-15*cap_cpara}
 .ends cml_xor

@@ -161,12 +161,12 @@ XTBL0 tbl nref vss vss sg13_lv_nmos w=2.65u l=1u
 XTBL1 tbl rb1 vss vss sg13_lv_nmos w=2.65u l=1u
 XTBL2 tbl rb2 vss vss sg13_lv_nmos w=2.65u l=1u m=2
 * --- estimated wire loads
-XWV vctl vss cparasitic c=4f
-XWD dum vss cparasitic c=3f
-XWR r vss cparasitic c=3f
-XWA ta vss cparasitic c=1f
-XWB tb vss cparasitic c=1f
-XWG pg vss cparasitic c=3f
+CWV vctl vss {4f*cap_cpara}
+CWD dum vss {3f*cap_cpara}
+CWR r vss {3f*cap_cpara}
+CWA ta vss {1f*cap_cpara}
+CWB tb vss {1f*cap_cpara}
+CWG pg vss {3f*cap_cpara}
 .ends cp
 
 * cp_ea: error amplifier private to cp. Two symmetrical (three-mirror) OTAs in

@@ -87,12 +87,12 @@ xrb1 vcc vcb vss rppd w=0.5e-6 l=7.5e-6 b=0
 xrb2 vcb vss vss rppd w=0.5e-6 l=30e-6 b=0
 xcb vcb vss cap_cmim w=20e-6 l=20e-6
 * wire
-xwe1 e1 vss cparasitic c=2e-15
-xwe2 e2 vss cparasitic c=2e-15
-xwc1 c1 vss cparasitic c=1e-15
-xwc2 c2 vss cparasitic c=1e-15
-xwo1 outp vss cparasitic c=2e-15
-xwo2 outn vss cparasitic c=2e-15
-xwb vcb vss cparasitic c=5e-15
-xwg ng vss cparasitic c=5e-15
+Cwe1 e1 vss {2e-15*cap_cpara}
+Cwe2 e2 vss {2e-15*cap_cpara}
+Cwc1 c1 vss {1e-15*cap_cpara}
+Cwc2 c2 vss {1e-15*cap_cpara}
+Cwo1 outp vss {2e-15*cap_cpara}
+Cwo2 outn vss {2e-15*cap_cpara}
+Cwb vcb vss {5e-15*cap_cpara}
+Cwg ng vss {5e-15*cap_cpara}
 .ends ctle

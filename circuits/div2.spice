@@ -70,10 +70,10 @@ xcdec vcl vss cap_cmim w=25e-6 l=25e-6
 * the ring: xl1 transparent while ckp is low, takes xl2 inverted; xl2 transparent while ckp high
 xl1 l2n l2p ckn ckp l1p l1n vcl vss cml_latch
 xl2 l1p l1n ckp ckn l2p l2n vcl vss cml_latch
-xcw1 l1p vss cparasitic c=3e-15
-xcw2 l1n vss cparasitic c=3e-15
-xcw3 l2p vss cparasitic c=3e-15
-xcw4 l2n vss cparasitic c=3e-15
+Ccw1 l1p vss {3e-15*cap_cpara}
+Ccw2 l1n vss {3e-15*cap_cpara}
+Ccw3 l2p vss {3e-15*cap_cpara}
+Ccw4 l2n vss {3e-15*cap_cpara}
 * output followers, level D -> C
 xqf1 vcl l2p op vss npn13G2 Nx=1
 xqf2 vcl l2n on vss npn13G2 Nx=1
@@ -81,11 +81,11 @@ xqs1 op nb es1 vss npn13G2 Nx=1
 xqs2 on nb es2 vss npn13G2 Nx=1
 xres1 es1 vss vss rppd w=1e-6 l=3.1e-6 b=0
 xres2 es2 vss vss rppd w=1e-6 l=3.1e-6 b=0
-xcwf1 l2p vss cparasitic c=2e-15
-xcwf2 l2n vss cparasitic c=2e-15
+Ccwf1 l2p vss {2e-15*cap_cpara}
+Ccwf2 l2n vss {2e-15*cap_cpara}
 * follower reference
 xrref vcl nb vss rppd w=0.5e-6 l=23e-6 b=0
 xqref nb nb er vss npn13G2 Nx=1
 xrer er vss vss rppd w=0.5e-6 l=9.5e-6 b=0
-xcwb nb vss cparasitic c=10e-15
+Ccwb nb vss {10e-15*cap_cpara}
 .ends div2

@@ -50,18 +50,18 @@
 * ---- CML divide by 4 ----
 xd1 ckp ckn vdd a1p a1n vcc vss div2
 xd2 a1p a1n vdd a2p a2n vcc vss div2
-xcw1 a1p vss cparasitic c=5e-15
-xcw2 a1n vss cparasitic c=5e-15
-xcw3 a2p vss cparasitic c=5e-15
-xcw4 a2n vss cparasitic c=5e-15
+Ccw1 a1p vss {5e-15*cap_cpara}
+Ccw2 a1n vss {5e-15*cap_cpara}
+Ccw3 a2p vss {5e-15*cap_cpara}
+Ccw4 a2n vss {5e-15*cap_cpara}
 * ---- CML to CMOS, 1.25 GHz ----
 xc2c a2p a2n ck1 vdd vss div40_c2c
-xcw5 ck1 vss cparasitic c=3e-15
+Ccw5 ck1 vss {3e-15*cap_cpara}
 * ---- toggle flop, 1.25 GHz -> 625 MHz ----
 xft tqb tq tqb ck1 vdd vss div40_dff
 xib1 tq ck2b vdd vss div40_inv wn=1e-6 wp=2.5e-6
 xib2 ck2b ck2 vdd vss div40_inv wn=1e-6 wp=2.5e-6
-xcw6 ck2 vss cparasitic c=3e-15
+Ccw6 ck2 vss {3e-15*cap_cpara}
 * ---- divide by 5, 625 MHz -> 125 MHz: a <- NOR(b, c), b <- a, c <- b ----
 xnor qb qc da vdd vss div40_nor2
 xfa da qa qab ck2 vdd vss div40_dff
@@ -123,6 +123,6 @@ xi4a yo out vdd vss div40_inv wn=1e-6 wp=2.5e-6
 xccb inn gb cap_cmim w=10e-6 l=10e-6
 xrfb yb gb vss rhigh w=0.5e-6 l=50e-6 b=0
 xi1b gb yb vdd vss div40_inv wn=1e-6 wp=2.5e-6
-xcwa ga vss cparasitic c=2e-15
-xcwb gb vss cparasitic c=2e-15
+Ccwa ga vss {2e-15*cap_cpara}
+Ccwb gb vss {2e-15*cap_cpara}
 .ends div40_c2c

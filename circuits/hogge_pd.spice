@@ -66,24 +66,24 @@ xxr evp evn x2p x2n rp rn vcc vss cml_xor
 xls vcc ep en rp rn upp upn dnp dnn vss hogge_pd_ls
 xckd ckq_p ckq_n vss hogge_pd_ckdummy
 * wire
-xwc1 cki_p vss cparasitic c=15e-15
-xwc2 cki_n vss cparasitic c=15e-15
-xwc3 ckq_p vss cparasitic c=15e-15
-xwc4 ckq_n vss cparasitic c=15e-15
-xwd1 dp vss cparasitic c=4e-15
-xwd2 dn vss cparasitic c=4e-15
-xwy1 y1p vss cparasitic c=6e-15
-xwy2 y1n vss cparasitic c=6e-15
-xwy3 y2p vss cparasitic c=6e-15
-xwy4 y2n vss cparasitic c=6e-15
-xwx1 evp vss cparasitic c=6e-15
-xwx2 evn vss cparasitic c=6e-15
-xwx3 x2p vss cparasitic c=6e-15
-xwx4 x2n vss cparasitic c=6e-15
-xwe1 ep vss cparasitic c=2e-15
-xwe2 en vss cparasitic c=2e-15
-xwr1 rp vss cparasitic c=2e-15
-xwr2 rn vss cparasitic c=2e-15
+Cwc1 cki_p vss {15e-15*cap_cpara}
+Cwc2 cki_n vss {15e-15*cap_cpara}
+Cwc3 ckq_p vss {15e-15*cap_cpara}
+Cwc4 ckq_n vss {15e-15*cap_cpara}
+Cwd1 dp vss {4e-15*cap_cpara}
+Cwd2 dn vss {4e-15*cap_cpara}
+Cwy1 y1p vss {6e-15*cap_cpara}
+Cwy2 y1n vss {6e-15*cap_cpara}
+Cwy3 y2p vss {6e-15*cap_cpara}
+Cwy4 y2n vss {6e-15*cap_cpara}
+Cwx1 evp vss {6e-15*cap_cpara}
+Cwx2 evn vss {6e-15*cap_cpara}
+Cwx3 x2p vss {6e-15*cap_cpara}
+Cwx4 x2n vss {6e-15*cap_cpara}
+Cwe1 ep vss {2e-15*cap_cpara}
+Cwe2 en vss {2e-15*cap_cpara}
+Cwr1 rp vss {2e-15*cap_cpara}
+Cwr2 rn vss {2e-15*cap_cpara}
 .ends hogge_pd
 
 * hogge_pd_ls: four level shifters, level D to level L: follower, diode-connected npn, rppd
@@ -104,8 +104,8 @@ xqf vcc in e1 vss npn13G2 Nx=1
 xqd e1 e1 e2 vss npn13G2 Nx=1
 xrls e2 out vss rppd w=1e-6 l=0.8e-6 b=0
 xqs out nbl vss vss npn13G2 Nx=4
-xw1 e1 vss cparasitic c=1e-15
-xw2 out vss cparasitic c=2e-15
+Cw1 e1 vss {1e-15*cap_cpara}
+Cw2 out vss {2e-15*cap_cpara}
 .ends hogge_pd_leg
 
 * hogge_pd_ckdummy: the load ckq_p/ckq_n carry in place of cki's five clock pairs. A clock
@@ -136,6 +136,6 @@ xqc2 ex ckn tail vss npn13G2 Nx=1
 xqtail tail nbias vss vss npn13G2 Nx=16
 xqref nbias nbias vss vss npn13G2 Nx=1
 xrref vcc nbias vss rppd w=0.5e-6 l=62e-6 b=0
-xcw1 qp vss cparasitic c=2e-15
-xcw2 qn vss cparasitic c=2e-15
+Ccw1 qp vss {2e-15*cap_cpara}
+Ccw2 qn vss {2e-15*cap_cpara}
 .ends hogge_pd_latch

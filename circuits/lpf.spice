@@ -28,5 +28,5 @@
 .subckt lpf vctl vref vss
 XR vctl vref vss rppd w=1u l=12.6u b=0
 XC vctl vss cap_cmim w=16u l=16u
-XW vctl vss cparasitic c=2f
+CW vctl vss {2f*cap_cpara}
 .ends lpf

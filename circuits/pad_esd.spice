@@ -2,8 +2,9 @@
 *
 * Topology: the pad's capacitance to substrate (a cap_cmim from pad to vss, sized as the pad
 * would be); the kit's primary ESD diodes at the pad: diodevdd_2kv (pad to the upper rail) and
-* diodevss_2kv (vss to pad); the wire from the pad to the termination and CTLE inputs as a kit
-* Rparasitic with its cparasitic at the core end. No secondary resistor: the termination sits at
+* diodevss_2kv (vss to pad); the wire from the pad to the termination and CTLE inputs as the
+* kit's parasitic wire resistance and capacitance (the Rparasitic and cparasitic models, written
+* out as R and C elements scaled by the kit's corner factors res_rpara and cap_cpara). No secondary resistor: the termination sits at
 * the core, and any series resistance would add to the 50 ohm that the pad sees.
 *
 * Ports: pad core vdd vss
@@ -24,8 +25,8 @@
 *   diodevdd_2kv and diodevss_2kv, m = 1: reverse biased by about 1.35 V and 1.15 V they add
 *     about 21 fF and 24 fF (cj0 x area 30 fF and 33 fF at 0 V). The diodevdd's substrate
 *     diode sits between the rails, not on the pad.
-*   wire: 20 um of TopMetal from the pad to the diodes and the cell's edge, Rparasitic 0.1 ohm,
-*     and cparasitic 2 fF (20 um x 0.1 fF/um) at the core end; the lane adds the 40 um from
+*   wire: 20 um of TopMetal from the pad to the diodes and the cell's edge, 0.1 ohm x res_rpara,
+*     and 2 fF x cap_cpara (20 um x 0.1 fF/um) at the core end; the lane adds the 40 um from
 *     there to term and ctle.
 *   In all about 175 fF a side at tt (190 fF slow, 160 fF fast, the cmim and diodes following
 *   their corners), near the 200 fF of pad and ESD that the specification gives the channel's
@@ -34,6 +35,6 @@
 xcpad pad vss cap_cmim w=9.15e-6 l=9.15e-6
 xdup vdd pad vss diodevdd_2kv m=1
 xddn vdd pad vss diodevss_2kv m=1
-xrw pad core Rparasitic R=0.1
-xcw core vss cparasitic c=2e-15
+Rw pad core {0.1*res_rpara}
+Ccw core vss {2e-15*cap_cpara}
 .ends pad_esd

@@ -51,13 +51,13 @@ XBD1N db dni vss vss sg13_lv_nmos w=0.5u l=0.13u
 XBD2P dn db vdd vdd sg13_lv_pmos w=2u l=0.13u
 XBD2N dn db vss vss sg13_lv_nmos w=1u l=0.13u
 * estimated wire loads
-XWR ref vss cparasitic c=2f
-XWF fdiv vss cparasitic c=2f
-XWS rst vss cparasitic c=2f
-XWSB rstb vss cparasitic c=2f
-XWU upi vss cparasitic c=1f
-XWD dni vss cparasitic c=1f
-XW0 n0 vss cparasitic c=1f
+CWR ref vss {2f*cap_cpara}
+CWF fdiv vss {2f*cap_cpara}
+CWS rst vss {2f*cap_cpara}
+CWSB rstb vss {2f*cap_cpara}
+CWU upi vss {1f*cap_cpara}
+CWD dni vss {1f*cap_cpara}
+CW0 n0 vss {1f*cap_cpara}
 .ends pfd
 
 * pfd_dff: resettable positive-edge flop with D = vdd (see the pfd header)

@@ -65,8 +65,8 @@ xsb2 outp outn sb1 vdd sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1
 xsb3 outp rst vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1
 xsb4 outp outn vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1
 * wire loads
-xcw1 ln vss cparasitic c=2e-15
-xcw2 lp vss cparasitic c=2e-15
-xcw3 outp vss cparasitic c=5e-15
-xcw4 outn vss cparasitic c=5e-15
+Ccw1 ln vss {2e-15*cap_cpara}
+Ccw2 lp vss {2e-15*cap_cpara}
+Ccw3 outp vss {5e-15*cap_cpara}
+Ccw4 outn vss {5e-15*cap_cpara}
 .ends sa_comp

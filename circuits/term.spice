@@ -96,10 +96,10 @@ xip3 g3 trim_3 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1
 xin4 g4 trim_4 vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1
 xip4 g4 trim_4 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1
 * wire loads
-xcg0 g0 vss cparasitic c=10e-15
-xcg1 g1 vss cparasitic c=10e-15
-xcg2 g2 vss cparasitic c=10e-15
-xcg3 g3 vss cparasitic c=10e-15
-xcg4 g4 vss cparasitic c=10e-15
-xcvcm vcm vss cparasitic c=5e-15
+Ccg0 g0 vss {10e-15*cap_cpara}
+Ccg1 g1 vss {10e-15*cap_cpara}
+Ccg2 g2 vss {10e-15*cap_cpara}
+Ccg3 g3 vss {10e-15*cap_cpara}
+Ccg4 g4 vss {10e-15*cap_cpara}
+Ccvcm vcm vss {5e-15*cap_cpara}
 .ends term

@@ -97,13 +97,13 @@ xbo4 cmp cb vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1
 xbo5 cbn cn vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1
 xbo6 cbn cn vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1
 * wire loads
-xcw1 rep vss cparasitic c=10e-15
-xcw2 rext vss cparasitic c=10e-15
-xcw3 clk vss cparasitic c=10e-15
-xcw4 cmp vss cparasitic c=10e-15
-xcg0 g0 vss cparasitic c=2e-15
-xcg1 g1 vss cparasitic c=2e-15
-xcg2 g2 vss cparasitic c=2e-15
-xcg3 g3 vss cparasitic c=2e-15
-xcg4 g4 vss cparasitic c=2e-15
+Ccw1 rep vss {10e-15*cap_cpara}
+Ccw2 rext vss {10e-15*cap_cpara}
+Ccw3 clk vss {10e-15*cap_cpara}
+Ccw4 cmp vss {10e-15*cap_cpara}
+Ccg0 g0 vss {2e-15*cap_cpara}
+Ccg1 g1 vss {2e-15*cap_cpara}
+Ccg2 g2 vss {2e-15*cap_cpara}
+Ccg3 g3 vss {2e-15*cap_cpara}
+Ccg4 g4 vss {2e-15*cap_cpara}
 .ends term_cal

@@ -47,7 +47,7 @@ route or site. These two rules go into every helper's brief.
 - A planted bug is a patch in tests/faults/ that a test applies to a copy, never a switch in the product. Its
   first lines say it is a deliberate test bug; its comments claim nothing false.
 - No ideal source, switch, delay or amplifier stands in or between the IP's analog blocks. Resistors and
-  capacitors are the kit's (rppd, rsil, rhigh, cap_cmim; cparasitic for estimated wire loads). Schematics are
+  capacitors are the kit's (rppd, rsil, rhigh, cap_cmim; estimated wire loads as the kit's parasitic model, below). Schematics are
   simulated with junction areas (the kit's MOS subcircuits compute them from w and ng when as/ad are not given)
   and estimated wire loads.
 - Every figure says whether it comes from the model, the schematic or an extracted layout, and a figure in the
@@ -151,9 +151,11 @@ speed allows: the lane's energy limit is 20 pJ/bit at 10 Gb/s, about 200 mW, so 
 Gb = Icp R Kpd Kvco / s; the jitter-transfer bandwidth is meant to be near 8 MHz (limits 4 to 12 MHz), so with
 Kvco_fine about 300 MHz/V and a transition density of 0.5, Icp R is near 0.17 V at full rate (Icp near 50 uA).
 
-**Wire loads.** Estimated as the kit's `cparasitic` (c = length x 0.1 fF/um on the lower metals, to vss) on every
-net that leaves a device cluster inside a block; the lane adds them on the nets between blocks. Say the length
-assumed.
+**Wire loads.** Estimated at 0.1 fF/um on the lower metals, to vss, on every net that leaves a device cluster
+inside a block; the lane adds them on the nets between blocks. Say the length assumed. They are written as the
+kit's `cparasitic` model written out, `Cname a vss {4e-15*cap_cpara}` (cap_cpara is the kit's corner factor for
+parasitic capacitance, 0.9 to 1.1), and a wire resistance as `Rname a b {0.1*res_rpara}`, because signoff's netlist
+reader takes the kit's designed devices but not the cparasitic and Rparasitic subcircuits.
 
 **Comments.** Each circuit file opens with the block's name, its topology, its ports, the levels it expects and
 gives, and the reason for each size (current, width, resistor, capacitor). Name no net `eq`.
@@ -175,7 +177,7 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
   inside, and splits again: q0..q3 at 1.25 Gb/s, q0 the earliest bit of a group of four.
 - A second div2 on the 2.5 GHz clock gives 1.25 GHz, which a cml2cmos turns into ck1g25 for demux15.
 - Eight cml2cmos turn the demux outputs into d_0..d_7, d_k the k-th bit of each group of eight
-  (d_2j = even q_j, d_2j+1 = odd q_j). demux15 gathers five groups into q_0..q_39 at 250 MHz, q_0 the earliest.
+  (d_2j = odd q_j, d_2j+1 = even q_j: od holds the earlier bit of each pair). demux15 gathers five groups into q_0..q_39 at 250 MHz, q_0 the earliest.
 - div40 on ckq gives 125 MHz for the PFD against the bench reference.
 - The dividers have no reset in this first cut: the lane deck sets their starting state by initial conditions,
   so each divider names the internal nodes that hold its state.
