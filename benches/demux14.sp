@@ -1,0 +1,285 @@
+* demux14 bench: one 5 Gb/s PRBS7 stream at level D, a bench 2.5 GHz clock at level C with its edges
+* in the middle of the bits; checks the order q0..q3 and prints the figures below.
+* Written by benches/stimulus/cml.py from benches/stimulus/demux14.template.sp; edit those.
+*
+* Stimulus: data = the first 64 bits of beryl.prbs.prbs7(127), made by
+*   pwl(bits, ui=200e-12, edge=30e-12, high=0.15, low=-0.15, t0=200e-12, idle=-0.15)
+* (and its complement for dn) around a common mode of vcc - 0.15 V (level D): bit n spans
+* 200 ps from 200 ps + n x 200 ps. Clock: PULSE with 40 ps edges (0-100%), 0.3 V a side around
+* vcc - 1.05 V (level C), ckp - ckn crossing upwards at 300 ps + k x 400 ps (the middle of the even
+* bits) and downwards at 500 ps + k x 400 ps (the middle of the odd bits).
+* Divider start state (.ic): ck starts low, div_ap = div_bp = vcc, div_an = div_bn = vcc - 0.3 V
+* (the first valid state that demux14's header gives). Then k2 rises at the falling edges of ck
+* k = 1, 3, 5, ..., and after the one at k = 2m + 3 the outputs hold word m:
+*   q0, q1, q2, q3 = bit 4m+3, 4m+4, 4m+5, 4m+6,
+* which the bench samples at 2.2 ns + m x 800 ps (500 ps after that k2 edge), m = 0 .. 14.
+* Loads: each output pair carries 20 fF of wire a side (cparasitic) and one cml2cmos (the lane's
+* load), on their own vcc source (vccl), so dmx14_vcc_ma is the block's alone.
+*
+* Figures:
+*   dmx14_errors     output bits that differ from the expected word, of dmx14_bits (60)
+*   dmx14_bits       bits compared (15 words of 4)
+*   dmx14_eye_v      smallest |qp - qn| at the sampling instants, over q0..q3
+*   dmx14_swing_v    single-ended swing of q0p (max - min, 2 ns to 13.4 ns)
+*   dmx14_tq_ps      mean delay from ck's falling crossing (the one that raises k2) to the
+*                    crossings of the outputs that change there
+*   dmx14_tq_max_ps  the largest such delay
+*   dmx14_skew_ps    largest spread of output crossing times at one edge (q0..q3 together)
+*   dmx14_vcc_ma     mean current from vcc (the block alone; the loads have their own supply)
+*   dmx14_power_mw   dmx14_vcc_ma x vcc
+.include header.spice
+.include cells.spice
+.include circuits/demux14.spice
+
+vsup vcc 0 {vcc}
+vsupl vccl 0 {vcc}
+vsupd vdd 0 {vdd}
+
+* clock, level C
+vckcm ckcm 0 {vcc-1.05}
+vckp ckp ckcm PULSE(-0.15 0.15 280p 40p 40p 160p 400p)
+vckn ckn ckcm PULSE(0.15 -0.15 280p 40p 40p 160p 400p)
+
+* data, level D
+vdcm dcm 0 {vcc-0.15}
+vdp dp dcm PWL(
++ 0.000000e+00 -0.15
++ 1.850000e-10 -0.15
++ 2.150000e-10 0.15
++ 1.585000e-09 0.15
++ 1.615000e-09 -0.15
++ 2.785000e-09 -0.15
++ 2.815000e-09 0.15
++ 2.985000e-09 0.15
++ 3.015000e-09 -0.15
++ 3.985000e-09 -0.15
++ 4.015000e-09 0.15
++ 4.385000e-09 0.15
++ 4.415000e-09 -0.15
++ 5.185000e-09 -0.15
++ 5.215000e-09 0.15
++ 5.385000e-09 0.15
++ 5.415000e-09 -0.15
++ 5.585000e-09 -0.15
++ 5.615000e-09 0.15
++ 5.785000e-09 0.15
++ 5.815000e-09 -0.15
++ 6.385000e-09 -0.15
++ 6.415000e-09 0.15
++ 7.185000e-09 0.15
++ 7.215000e-09 -0.15
++ 7.585000e-09 -0.15
++ 7.615000e-09 0.15
++ 7.785000e-09 0.15
++ 7.815000e-09 -0.15
++ 8.385000e-09 -0.15
++ 8.415000e-09 0.15
++ 8.585000e-09 0.15
++ 8.615000e-09 -0.15
++ 8.785000e-09 -0.15
++ 8.815000e-09 0.15
++ 9.185000e-09 0.15
++ 9.215000e-09 -0.15
++ 9.585000e-09 -0.15
++ 9.615000e-09 0.15
++ 1.018500e-08 0.15
++ 1.021500e-08 -0.15
++ 1.038500e-08 -0.15
++ 1.041500e-08 0.15
++ 1.058500e-08 0.15
++ 1.061500e-08 -0.15
++ 1.078500e-08 -0.15
++ 1.081500e-08 0.15
++ 1.098500e-08 0.15
++ 1.101500e-08 -0.15
++ 1.138500e-08 -0.15
++ 1.141500e-08 0.15
++ 1.238500e-08 0.15
++ 1.241500e-08 -0.15
++ 1.258500e-08 -0.15
++ 1.261500e-08 0.15
++ 1.278500e-08 0.15
++ 1.281500e-08 -0.15
++ 1.300000e-08 -0.15
++ )
+vdn dn dcm PWL(
++ 0.000000e+00 0.15
++ 1.850000e-10 0.15
++ 2.150000e-10 -0.15
++ 1.585000e-09 -0.15
++ 1.615000e-09 0.15
++ 2.785000e-09 0.15
++ 2.815000e-09 -0.15
++ 2.985000e-09 -0.15
++ 3.015000e-09 0.15
++ 3.985000e-09 0.15
++ 4.015000e-09 -0.15
++ 4.385000e-09 -0.15
++ 4.415000e-09 0.15
++ 5.185000e-09 0.15
++ 5.215000e-09 -0.15
++ 5.385000e-09 -0.15
++ 5.415000e-09 0.15
++ 5.585000e-09 0.15
++ 5.615000e-09 -0.15
++ 5.785000e-09 -0.15
++ 5.815000e-09 0.15
++ 6.385000e-09 0.15
++ 6.415000e-09 -0.15
++ 7.185000e-09 -0.15
++ 7.215000e-09 0.15
++ 7.585000e-09 0.15
++ 7.615000e-09 -0.15
++ 7.785000e-09 -0.15
++ 7.815000e-09 0.15
++ 8.385000e-09 0.15
++ 8.415000e-09 -0.15
++ 8.585000e-09 -0.15
++ 8.615000e-09 0.15
++ 8.785000e-09 0.15
++ 8.815000e-09 -0.15
++ 9.185000e-09 -0.15
++ 9.215000e-09 0.15
++ 9.585000e-09 0.15
++ 9.615000e-09 -0.15
++ 1.018500e-08 -0.15
++ 1.021500e-08 0.15
++ 1.038500e-08 0.15
++ 1.041500e-08 -0.15
++ 1.058500e-08 -0.15
++ 1.061500e-08 0.15
++ 1.078500e-08 0.15
++ 1.081500e-08 -0.15
++ 1.098500e-08 -0.15
++ 1.101500e-08 0.15
++ 1.138500e-08 0.15
++ 1.141500e-08 -0.15
++ 1.238500e-08 -0.15
++ 1.241500e-08 0.15
++ 1.258500e-08 0.15
++ 1.261500e-08 -0.15
++ 1.278500e-08 -0.15
++ 1.281500e-08 0.15
++ 1.300000e-08 0.15
++ )
+
+xdut dp dn ckp ckn q0p q0n q1p q1n q2p q2n q3p q3n vcc 0 demux14
+.ic v(xdut.div_ap)=2.5 v(xdut.div_bp)=2.5 v(xdut.div_an)=2.2 v(xdut.div_bn)=2.2
+
+* loads: 20 fF of wire a side and one cml2cmos on each output
+xw0p q0p 0 cparasitic c=20f
+xw0n q0n 0 cparasitic c=20f
+xw1p q1p 0 cparasitic c=20f
+xw1n q1n 0 cparasitic c=20f
+xw2p q2p 0 cparasitic c=20f
+xw2n q2n 0 cparasitic c=20f
+xw3p q3p 0 cparasitic c=20f
+xw3n q3n 0 cparasitic c=20f
+xc0 q0p q0n o0 vccl vdd 0 cml2cmos
+xc1 q1p q1n o1 vccl vdd 0 cml2cmos
+xc2 q2p q2n o2 vccl vdd 0 cml2cmos
+xc3 q3p q3n o3 vccl vdd 0 cml2cmos
+
+.save v(vcc) v(ckp) v(ckn) v(q0p) v(q0n) v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) i(vsup) v(xdut.k2p) v(xdut.k2n) v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn)
+.options reltol=1e-3
+.control
+tran 1p 13.5n 0 2p
+let dq0 = v(q0p) - v(q0n)
+let dq1 = v(q1p) - v(q1n)
+let dq2 = v(q2p) - v(q2n)
+let dq3 = v(q3p) - v(q3n)
+let dck = v(ckp) - v(ckn)
+compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
+let errs = 0
+let nbits = 0
+let eye = 1
+let ntr = 0
+let sumtq = 0
+let maxtq = 0
+let skew = 0
+let m = 0
+while m < 15
+  let ts = 2.2e-9 + 800e-12*m
+  let tf = 500e-12 + 400e-12*(2*m + 3)
+  let tlo = 1
+  let thi = 0
+  let i = 0
+  while i < 4
+    let b = bits[4*m + 3 + i]
+    let bprev = bits[4*m - 1 + i]
+    let s = 0
+    if i = 0
+      meas tran s find dq0 at=$&ts
+    end
+    if i = 1
+      meas tran s find dq1 at=$&ts
+    end
+    if i = 2
+      meas tran s find dq2 at=$&ts
+    end
+    if i = 3
+      meas tran s find dq3 at=$&ts
+    end
+    if (b > 0.5) & (s < 0)
+      let errs = errs + 1
+    end
+    if (b < 0.5) & (s > 0)
+      let errs = errs + 1
+    end
+    if abs(s) < eye
+      let eye = abs(s)
+    end
+    let nbits = nbits + 1
+    if (m > 0) & (b <> bprev)
+      let tx = -1
+      if i = 0
+        meas tran tx when dq0=0 cross=1 td=$&tf
+      end
+      if i = 1
+        meas tran tx when dq1=0 cross=1 td=$&tf
+      end
+      if i = 2
+        meas tran tx when dq2=0 cross=1 td=$&tf
+      end
+      if i = 3
+        meas tran tx when dq3=0 cross=1 td=$&tf
+      end
+      let tq = tx - tf
+      if (tx < 0) | (tq > 400e-12)
+        let errs = errs + 1
+      end
+      let sumtq = sumtq + tq
+      let ntr = ntr + 1
+      if tq > maxtq
+        let maxtq = tq
+      end
+      if tq < tlo
+        let tlo = tq
+      end
+      if tq > thi
+        let thi = tq
+      end
+    end
+    let i = i + 1
+  end
+  if (thi > tlo) & (thi - tlo > skew)
+    let skew = thi - tlo
+  end
+  let m = m + 1
+end
+meas tran qmax max v(q0p) from=2n to=13.4n
+meas tran qmin min v(q0p) from=2n to=13.4n
+meas tran ivcc avg i(vsup) from=2n to=13.4n
+meas tran vvcc avg v(vcc) from=2n to=13.4n
+let dmx14_errors = errs
+let dmx14_bits = nbits
+let dmx14_eye_v = eye
+let dmx14_swing_v = qmax - qmin
+let dmx14_tq_ps = sumtq / ntr * 1e12
+let dmx14_tq_max_ps = maxtq * 1e12
+let dmx14_skew_ps = skew * 1e12
+let dmx14_vcc_ma = -ivcc * 1e3
+let dmx14_power_mw = -ivcc * vvcc * 1e3
+print dmx14_errors dmx14_bits dmx14_eye_v dmx14_swing_v dmx14_tq_ps dmx14_tq_max_ps dmx14_skew_ps dmx14_vcc_ma dmx14_power_mw
+.endc
+.end
