@@ -1,0 +1,71 @@
+* tune: the loop's dual-path V-to-I, fine from vctl - vref directly, coarse of gain M near 5 behind an
+* RC low-pass, both as currents sourced from vdd by PMOS into the VCO's pins.
+*
+* Topology: two identical NMOS two-tail degenerated pairs (fine core on vctl, coarse core on vlp).
+* In each, the input device's drain goes to vdd and the vref-side device's drain to a PMOS diode,
+* mirrored out to the VCO pin (fine 1:1, coarse 1:5). The rppd between the two sources carries
+* (vin - vref) / (n R + 2/gm), so the vref-side current, and the output, fall as vin rises; the VCO
+* takes ifine and icoarse into its latch tails, where less current means a higher frequency.
+* The output is taken on the vref side because its gate, source (0.3 to 0.45 V) and drain (0.65 V)
+* stay put over the input range, while the input device's drain at vdd keeps it saturated up to
+* vctl = 0.9 V at vdd = 1.14 V; no PMOS pair fits that range at 1.14 V (see the failure note).
+* Low-pass: vctl -> rppd -> vlp, cap_cmim from vlp to vss; the coarse core compares vlp with vrf,
+* a copy of vref through the same rppd and cap_cmim, so that a fast move of vref (its source is the
+* bias block's divider) reaches both coarse inputs alike. Open loop Gb(s)(M+1+sRC)/(1+sRC).
+* One reference: rppd from vdd into an NMOS diode, mirrored 1:1 to the four tail sinks.
+*
+* Ports: vctl vref ifine icoarse vdd vss
+*   vctl, vref  gates only (vctl: about 70 fF at 8 MHz, the fine input gate and the low-pass
+*               resistor's end, tune bench); vref 0.57 to 0.63 V (vdd/2), vctl = vref +- 0.3 V.
+*   ifine       40 uA at vctl = vref (tt), falling as vctl rises (tune bench: -41 uA/V at tt,
+*               -35 slow, -47 fast), into the VCO's pin (NMOS diode near 0.45 V).
+*   icoarse     the coarse path: 204 uA, -214 uA/V at tt after the low-pass, M = 5.18 (tune bench;
+*               the output mirror's 1:5 plus the wider coarse pair's higher gm; 5.09 in the vco bench).
+*   vdd 1.2 V, vss: 0.45 mA at tt (outputs included; 0.37 slow, 0.56 fast).
+* Internal nodes: vlp (the low-pass capacitor, the coarse path's input; a lane deck starts it with
+*   .ic v(x<tune>.vlp) = the bench's vlp_lock_v), vrf (vref's filtered copy, which settles to vref
+*   from the operating point by itself).
+*
+* Sizes and reasons:
+*   reference: rppd w=0.5 u l=41 u (about 21.5 kohm) from vdd into an NMOS diode m=16 (w=2 u, l=2 u),
+*     about 40 uA; the same unit (m=16) for the four sinks, so each tail is 40 uA. 40 uA keeps the
+*     sinks in weak inversion (saturated from about 0.1 V) and lets each side swing by 40 uA: the
+*     0.3 V input range needs 12 uA in the fine core.
+*   input devices: fine w=5 u l=0.5 u m=8 (40 u), about 1 uA/um, weak inversion for the largest gm
+*     at this current; l=0.5 u keeps vctl's gate load near 60 fF. Coarse m=32 (160 u): 4 x wider,
+*     which raises its sources by about 50 mV at the bottom of the range (gate cap behind the RC).
+*   degeneration: rppd w=0.5 u l=36.5 u (about 19.1 kohm) in each core; with the body effect and
+*     1/gm the core gives about 41 uA/V at tt. Fine Kvco = that x the VCO's current-to-frequency gain
+*     (about 7.5 MHz/uA at the fine pin, tt) = near 300 MHz/V.
+*   PMOS mirrors: unit w=4 u l=1 u; diodes m=8, fine output m=8 (1:1), coarse output m=40 (1:5).
+*     Their drains sit near 0.65 V (diode) and at the pin (about 0.45 V); Vsd stays above 0.5 V.
+*   low-pass: rppd w=0.5 u l=300 u b=0 (about 157 kohm, one straight strip for LVS) and cap_cmim
+*     w=l=67 u (about 6.8 pF): corner 150 kHz at tt (123 slow, 185 fast; tune bench), so the zero
+*     (M+1)/RC sits at 0.76 to 1.15 MHz, under a seventh of the 8 MHz loop bandwidth. The same pair of devices filters vref.
+*   wire: none added; the cores sit beside the VCO's pins, and the lane adds vctl's wire.
+.subckt tune vctl vref ifine icoarse vdd vss
+* reference: rppd from vdd into an NMOS diode; its unit (w=2u l=2u) is every tail sink's
+xrr vdd nb vss rppd w=0.5u l=41u b=0
+xmnb nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16
+* fine core on vctl: f1 (vctl, drain to vdd), f2 (vref, drain to the PMOS diode fd2), sinks fs1/fs2
+xfs1 fs1 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16
+xfs2 fs2 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16
+xf1 vdd vctl fs1 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=8
+xf2 fd2 vref fs2 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=8
+xfr fs1 fs2 vss rppd w=0.5u l=36.5u b=0
+xfp fd2 fd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+xfo ifine fd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+* low-pass: vctl to vlp, and vref to its filtered copy vrf, the same rppd and cap_cmim each
+xrlp vctl vlp vss rppd w=0.5u l=300u b=0
+xclp vlp vss cap_cmim w=67u l=67u
+xrlr vref vrf vss rppd w=0.5u l=300u b=0
+xclr vrf vss cap_cmim w=67u l=67u
+* coarse core on vlp against vrf, output mirrored 1:5
+xcs1 cs1 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16
+xcs2 cs2 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16
+xc1 vdd vlp cs1 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=32
+xc2 cd2 vrf cs2 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=32
+xcr cs1 cs2 vss rppd w=0.5u l=36.5u b=0
+xcp cd2 cd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+xco icoarse cd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=40
+.ends tune
