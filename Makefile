@@ -1,11 +1,58 @@
 # beryl-lock: the receiver slice. `make help` lists the targets.
-PY ?= python3
-CORNER ?= tt
+# The Python environment is build/venv, made from requirements.txt; every target below uses it.
 
-.PHONY: help bench
+BASE_PY ?= $(shell test -x /usr/bin/python3 && echo /usr/bin/python3 || command -v python3)
+VENV    := build/venv
+PY      := $(abspath $(VENV))/bin/python3
+CORNER  ?= tt
+JOBS    ?= $(shell nproc)
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export MPLCONFIGDIR := $(abspath build/mpl)
+export PIP_NO_CACHE_DIR := 1
+export PYTHONDONTWRITEBYTECODE := 1
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: help venv test pytest signoff lane bench channel lock
+
 help:
-	@echo "make bench B=NAME [CORNER=tt]   run benches/NAME.sp, a block's own deck, at one corner"
+	@echo "make lane                      the typical-corner lane: PRBS7 through pads and channel, transistors"
+	@echo "make test                      the tests: pytest, then signoff run on each configuration in signoff/"
+	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
+	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
+	@echo "make lock                      compare the project's locked copies with ../shared/lock"
 
-bench:
+$(VENV)/done: requirements.txt
+	$(BASE_PY) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build/mpl
+	touch $@
+
+venv: $(VENV)/done
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+# Every configuration, whole; the open items are printed first. A FAIL stops CI; OPEN and PASS do not.
+signoff: venv
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run -j $(JOBS) $$c || status=1; done; exit $$status
+
+test: pytest signoff
+
+lane: venv
+	$(PY) benches/lane.py --corner $(CORNER)
+
+bench: venv
 	@test -n "$(B)" || { echo "give B=NAME"; exit 2; }
 	$(PY) -m beryl.bench benches/$(B).sp --corner $(CORNER)
+
+channel: venv
+	$(PY) -m beryl.channel
+
+lock:
+	signoff lock

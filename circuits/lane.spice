@@ -1,0 +1,111 @@
+* lane: the beryl-lock receiver slice, 10 Gb/s NRZ with its own clock recovery (first cut, full rate).
+*
+* Data path: rxp/rxn pads (pad_esd, ESD rail on vcc) -> 100 ohm termination with trim (term) -> CTLE ->
+* half-rate linear (Hogge) detector on CML latches (hogge_pd), which also retimes the even and odd bits ->
+* two CML 1:4 demultiplexers (demux14) clocked at 2.5 GHz -> eight CML-to-CMOS converters -> CMOS 1:5
+* (demux15) -> q_0..q_39 at 250 MHz (q_0 the earliest bit), with clk250. The last 1:2 to 80 bits is RTL.
+* Clock recovery: hogge_pd up/dn -> charge pump (cp, current set by icp_1..0, enabled by en) into the
+* resistive loop-filter node vctl (lpf: rppd to vref, small cmim) -> tune: fine V-to-I from vctl and a
+* coarse V-to-I of gain M behind an RC low-pass -> two-stage CML ring VCO at 5 GHz with quadrature, centred
+* by centre_dac (code_5..0) -> clkbuf -> cki (I) and ckq (Q).
+* Clock division: div2 on cki gives 2.5 GHz for both demux14; a second div2 gives 1.25 GHz, which a
+* cml2cmos turns into ck1g25 for demux15. Frequency acquisition: div40 on ckq gives 125 MHz, which the PFD
+* compares with refclk; up/dn go to the logic, which sets code and then hands over with en.
+* Termination calibration: term_cal holds a replica leg at the same trim against the bench precision
+* resistor on rext; its StrongARM result is cmp, sampled on calclk.
+*
+* Ports: rxp rxn        pads, from the channel (AC-coupled on the bench)
+*        refclk         125 MHz CMOS reference (bench)
+*        rext           bench precision resistor to vss
+*        calclk         CMOS clock of the calibration comparator (logic)
+*        trim_0..4      termination trim code (logic); code_0..5 VCO centring code (logic)
+*        icp_0, icp_1   charge-pump current code (logic); en: 1 = the phase detector drives the loop
+*        q_0..q_39      recovered word, CMOS, q_0 earliest; clk250 its clock
+*        cmp            calibration comparator output; up, dn: PFD outputs (to the logic)
+*        vcc 2.5 V (HBT), vdd 1.2 V (CMOS), vss
+*
+* Wire loads between blocks: cparasitic at 0.1 fF/um on the lower metals, lengths estimated from a
+* floorplan with the pads on the west edge, the data path in a row eastwards and the VCO in the middle:
+* pad to termination and CTLE 40 um (4 fF), CTLE to detector 100 um (10 fF), clock buffers to detector and
+* dividers 150 um (15 fF on each of cki/ckq), VCO to clock buffers 200 um (20 fF, as benches/vco.py assumes), detector to demultiplexers 150 um (15 fF), demux14 to
+* cml2cmos 50 um (5 fF), cml2cmos to demux15 100 um (10 fF), charge pump to vctl and tune 60 um (6 fF).
+.subckt lane rxp rxn refclk rext calclk trim_0 trim_1 trim_2 trim_3 trim_4
++ code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en
++ q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
++ q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 q_32 q_33 q_34 q_35 q_36 q_37 q_38 q_39
++ clk250 cmp up dn vcc vdd vss
+
+* ---- pads, termination, calibration, bias
+xpadp rxp rxp_c vcc vss pad_esd
+xpadn rxn rxn_c vcc vss pad_esd
+xbias vcm vref vcc vdd vss bias
+xterm rxp_c rxn_c vcm trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss term
+xcal rext trim_0 trim_1 trim_2 trim_3 trim_4 calclk cmp vdd vss term_cal
+Cw_rxp rxp_c vss {4e-15*cap_cpara}
+Cw_rxn rxn_c vss {4e-15*cap_cpara}
+* ---- equaliser and phase detector
+xctle rxp_c rxn_c ctp ctn vcc vss ctle
+Cw_ctp ctp vss {10e-15*cap_cpara}
+Cw_ctn ctn vss {10e-15*cap_cpara}
+xpd ctp ctn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc vss hogge_pd
+
+* ---- loop: charge pump, resistive node, dual-path tuning, centring, VCO, clock buffers
+xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd vss cp
+xlpf vctl vref vss lpf
+Cw_vctl vctl vss {6e-15*cap_cpara}
+xtune vctl vref ifine icoarse vdd vss tune
+xdac code_0 code_1 code_2 code_3 code_4 code_5 icentre vdd vss centre_dac
+xvco ifine icoarse icentre vip vin vqp vqn vcc vdd vss vco
+xckb vip vin vqp vqn cki_p cki_n ckq_p ckq_n vcc vss clkbuf
+Cw_vip vip vss {20e-15*cap_cpara}
+Cw_vin vin vss {20e-15*cap_cpara}
+Cw_vqp vqp vss {20e-15*cap_cpara}
+Cw_vqn vqn vss {20e-15*cap_cpara}
+Cw_cip cki_p vss {15e-15*cap_cpara}
+Cw_cin cki_n vss {15e-15*cap_cpara}
+Cw_cqp ckq_p vss {15e-15*cap_cpara}
+Cw_cqn ckq_n vss {15e-15*cap_cpara}
+* ---- dividers: 2.5 GHz for the demultiplexers, 1.25 GHz for the CMOS 1:5
+xd25 cki_p cki_n vdd ck25p ck25n vcc vss div2
+xd125 ck25p ck25n vdd ck125p ck125n vcc vss div2
+Cw_c25p ck25p vss {10e-15*cap_cpara}
+Cw_c25n ck25n vss {10e-15*cap_cpara}
+* ---- CML 1:4, even and odd
+Cw_evp evp vss {15e-15*cap_cpara}
+Cw_evn evn vss {15e-15*cap_cpara}
+Cw_odp odp vss {15e-15*cap_cpara}
+Cw_odn odn vss {15e-15*cap_cpara}
+xdme evp evn ck25p ck25n qe0p qe0n qe1p qe1n qe2p qe2n qe3p qe3n vcc vss demux14
+xdmo odp odn ck25p ck25n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vcc vss demux14
+
+* ---- to CMOS: d_2j = odd q_j, d_2j+1 = even q_j. hogge_pd's od holds the bit sent one UI
+*      before ev's (od is sampled on cki's rising edge, half a clock period before ev's falling
+*      edge), and both demux14 split at the same clock edges, so of each pair od is the earlier.
+xc0 qo0p qo0n d_0 vcc vdd vss cml2cmos
+xc1 qe0p qe0n d_1 vcc vdd vss cml2cmos
+xc2 qo1p qo1n d_2 vcc vdd vss cml2cmos
+xc3 qe1p qe1n d_3 vcc vdd vss cml2cmos
+xc4 qo2p qo2n d_4 vcc vdd vss cml2cmos
+xc5 qe2p qe2n d_5 vcc vdd vss cml2cmos
+xc6 qo3p qo3n d_6 vcc vdd vss cml2cmos
+xc7 qe3p qe3n d_7 vcc vdd vss cml2cmos
+xcck ck125p ck125n ck1g25 vcc vdd vss cml2cmos
+Cw_d0 d_0 vss {10e-15*cap_cpara}
+Cw_d1 d_1 vss {10e-15*cap_cpara}
+Cw_d2 d_2 vss {10e-15*cap_cpara}
+Cw_d3 d_3 vss {10e-15*cap_cpara}
+Cw_d4 d_4 vss {10e-15*cap_cpara}
+Cw_d5 d_5 vss {10e-15*cap_cpara}
+Cw_d6 d_6 vss {10e-15*cap_cpara}
+Cw_d7 d_7 vss {10e-15*cap_cpara}
+Cw_ck ck1g25 vss {10e-15*cap_cpara}
+* ---- CMOS 1:5
+xdm15 d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 ck1g25
++ q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
++ q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 q_32 q_33 q_34 q_35 q_36 q_37 q_38 q_39
++ clk250 vdd vss demux15
+
+* ---- frequency acquisition
+xd40 ckq_p ckq_n fdiv vdd vcc vss div40
+xpfd refclk fdiv up dn vdd vss pfd
+.ends lane

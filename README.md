@@ -1,0 +1,103 @@
+# beryl-lock
+
+beryl-lock is a 10 Gb/s NRZ receiver slice with its own clock recovery, in IHP SG13G2 (the open kit
+`ihp-sg13g2` under PDK_ROOT), for accelerator-to-accelerator links over a board trace or a short twinax
+cable. A differential pad pair goes through a trimmed 100 ohm termination and one HBT CTLE stage to a
+half-rate linear (Hogge) phase detector on CML latches; a charge pump into a resistive loop-filter node
+drives single-input dual-path tuning of a two-stage CML ring VCO at 5 GHz with quadrature; two CML 1:4
+demultiplexers and a CMOS 1:5 deliver 40-bit words at 250 MHz (the last 1:2 to 80 bits at 125 MHz is RTL,
+not built yet). The HBT data path runs at 2.5 V (vcc), the CMOS at 1.2 V (vdd).
+
+This first cut has every block of the data path and the clock recovery as transistors (schematic level,
+with junction areas and estimated wire loads) and closes the lane at the typical corner. The logic, the
+link model, the slow and fast lanes, the drawn VCO, the half-speed and idle modes are not built yet:
+signoff/pending lists each.
+
+## Block diagram
+
+```
+ rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz (not built)
+                  |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
+ rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 - cml2cmos)
+                          up/dn |  ^ cki/ckq (5 GHz)
+                                v  |
+             cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
+                                                                   +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf
+                                     centre_dac (code) ------------------------------------------------+
+             vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn (to the logic)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above is from the transistor schematic in ngspice (no layout is drawn yet; nothing is
+extracted); none is from the model, which is not built yet. "Run" names the command and corner that made
+the figure. The PRBS figure is a short transistor run: it shows that the bits simulated came through
+without error, and proves no low error rate.
+
+## Sign-off
+
+The project needs the machine's sign-off command `signoff` (`signoff help`). It judges what the project
+builds: the configuration is signoff/lane.toml, which includes the specification's locked limits
+(signoff/lane.limits.toml, an unchanged copy of ../shared/lock). Its last line is the verdict, and only
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
+signoff/pending, which CI prints.
+
+## Two commands, on a fresh machine
+
+    make lane     # the typical-corner lane: PRBS7 through transmitter, channel, pads and the whole
+                  # transistor lane at tt; prints prbs_errors, bits_compared, energy_pj_bit
+    make test     # the tests: short pytest tests, then `signoff run` whole on each configuration in signoff/
+
+Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, the
+`signoff` command, the kit under PDK_ROOT (default /opt/pdk) and the locked limits, which are committed;
+`.ci/run` copies ../shared/lock again and runs `make test`. The Python packages the specification names
+(numpy, scipy, control, scikit-rf, matplotlib) are all served by the registry and pinned in
+requirements.txt.
+
+## How the lane is started
+
+The lane bench (benches/lane.py) runs at each corner:
+
+1. the termination calibration with term_cal's transistors (the replica leg and StrongARM against the
+   bench precision resistor), by successive approximation as benches/term.py runs it: the trim code;
+2. the VCO centring search of benches/vco.py (tune, centre_dac, vco and clkbuf as transistors): the
+   centring code by successive approximation, then the coarse low-pass voltage that puts the VCO at
+   5 GHz with vctl at vref;
+3. the lane: the bench transmitter (PRBS7, 800 mVppd into a matched load, 50 ohm a side, 25 ps edges,
+   AC-coupled), channel/channel.spice, and circuits/lane.spice with every block as transistors. The
+   loop runs closed (en = 1) from t = 0, from the coarse low-pass voltage of step 2; the VCO and the
+   dividers (which have no reset yet) are started by short current kicks from the bench, since
+   ngspice's transient has no noise to start a ring (docs/failures/lane-ic-operating-point.md).
+   Every 40-bit word after the lock time is compared with the bits sent; energy per bit comes from the
+   vcc and vdd currents over the same window.
+
+Frequency acquisition by div40 and the PFD against the 125 MHz reference is in the lane as transistors;
+the logic that turns its output into the centring code comes with the logic, so the centring search
+stands in for it here.
+
+## Where things are
+
+| path | what |
+|---|---|
+| circuits/ | one block a file, hand-written SPICE with topology and sizing notes; lane.spice is the top |
+| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches lane, term, pad, vco |
+| channel/ | the bench channel, generated by `python3 -m beryl.channel` (beryl/channel.py) |
+| beryl/ | kit header and ngspice runner, raw reader, PRBS, energy, eye, return loss, frequency, calibration search, channel generator |
+| tests/ | pytest tests of the measurement code and the channel |
+| signoff/ | lane.toml, the locked lane.limits.toml, pending |
+| docs/ | plots, and docs/failures/: one note per design failure met, with its cause and fix |
+
+DEVELOPERS.md holds the rules of the work, the design conventions (levels, supplies, device limits) and the
+lane's clock plan.
+
+## Reference documents
+
+- W. Rhee et al., "A Continuously Tunable LC-VCO PLL with Bandwidth Linearization Techniques for PCI
+  Express Gen2 Applications": single-input dual-path control (Section III.2), the open-loop gain with the
+  coarse path (Section III.3, eq. 1 and 2).
+- H.-C. Lee, "An Estimation Approach to Clock and Data Recovery" (Stanford University, 2006): the linear
+  (Hogge) detector and the CDR loop (Chapter 2), frequency offset and timing margin (Chapter 4).
+
+No compliance with any standard is claimed; the channel is the project's own model.
