@@ -26,7 +26,8 @@ points, where vctl differs from vlp, does not move it through the bias block's o
 Frequencies come from beryl.freq: rising crossings of ip - in (and of qp - qn, which must agree)
 after 1 ns (0.8 ns in the search), the mean period over whole cycles.
 
-Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, vlp_lock_v, vco_ivcc_ma, vco_ivdd_ma;
+Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, vlp_lock_v, kvco_coarse_mhz_v, vco_ivcc_ma,
+vco_ivdd_ma;
 writes vco_summary.txt beside the decks' logs. Exits non-zero on any failure.
 """
 
@@ -276,6 +277,7 @@ def main(argv=None):
     print(f"kvco_fine_mhz_v = {kvco_fine:.1f}")
     print(f"centre_code = {code}")
     print(f"vlp_lock_v = {vlp_lock:.4f}")
+    print(f"kvco_coarse_mhz_v = {kvco_coarse:.1f}")
     print(f"vco_ivcc_ma = {ivcc:.3f}")
     print(f"vco_ivdd_ma = {ivdd:.3f}")
     return 0

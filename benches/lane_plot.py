@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Plot a lane run: the loop's control voltage (vctl - vref, what the tuning sees) over the run, and the
+eye at the CTLE output over the compared window, folded at the bit period.
+
+    python3 benches/lane_plot.py [RAW] [--corner tt] [--out docs/lane-tt.png]
+
+RAW defaults to build/bench/lane/CORNER/lane.raw, which `make lane` (benches/lane.py) leaves. The
+figure's title names the run. Fails with a clear message on a missing or garbled raw file.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from beryl import raw  # noqa: E402
+
+UI = 100e-12
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("raw", nargs="?")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--out")
+    ap.add_argument("--from-ns", type=float, default=24.0, help="start of the eye window (the lane's LOCK_NS)")
+    args = ap.parse_args(argv)
+    path = Path(args.raw) if args.raw else ROOT / "build" / "bench" / "lane" / args.corner / "lane.raw"
+    out = Path(args.out) if args.out else ROOT / "docs" / f"lane-{args.corner}.png"
+    try:
+        p = raw.last_plot(path, "transient")
+        t = p["time"]
+        vctl = p["v(xlane.vctl)"] - p["v(xlane.vref)"]
+        ctle = p["v(xlane.ctp)"] - p["v(xlane.ctn)"]
+    except (raw.RawError, KeyError) as error:
+        print(f"lane_plot: {error}", file=sys.stderr)
+        return 1
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (a, b) = plt.subplots(1, 2, figsize=(8.0, 3.0), dpi=100)
+    # vctl averaged over one PRBS7 period (12.7 ns) shows the loop's slow motion under its ripple
+    grid = np.arange(t[0], t[-1], 1e-12)
+    v = np.interp(grid, t, vctl)
+    n = int(round(127 * UI / 1e-12))
+    smooth = np.convolve(v, np.ones(n) / n, mode="valid")
+    a.plot(grid * 1e9, v * 1e3, lw=0.3, color="0.7", label="vctl - vref")
+    a.plot(grid[n // 2: n // 2 + smooth.size] * 1e9, smooth * 1e3, lw=1.2, color="C0", label="mean over 127 bits")
+    a.set_xlabel("time (ns)")
+    a.set_ylabel("vctl - vref (mV)")
+    a.set_title("loop control voltage", fontsize=8)
+    a.legend(fontsize=6)
+    # eye: fold the CTLE output at one UI from the window start
+    w = t >= args.from_ns * 1e-9
+    phase = ((t[w] - t[w][0]) % (2 * UI)) / UI
+    b.plot(phase, ctle[w] * 1e3, ",", color="C0", alpha=0.5)
+    b.set_xlabel("time mod 2 UI (UI)")
+    b.set_ylabel("CTLE output, differential (mV)")
+    b.set_title(f"CTLE output from {args.from_ns:g} ns", fontsize=8)
+    fig.suptitle(f"lane at {args.corner}, transistor schematic, benches/lane.py ({path.name})", fontsize=8)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+"""Reading the recovered words from a run: known words, bit order, a clock that does not run, bad files."""
+
+import numpy as np
+import pytest
+
+from beryl.raw import RawError
+from beryl.words import WordError, sample_words, words_from_raw
+
+VDD = 1.2
+
+
+class Plot(dict):
+    def __getitem__(self, key):
+        return dict.__getitem__(self, key.lower())
+
+
+def synthetic(words, period=4e-9, step=20e-12, change=1.8e-9):
+    """q_* change `change` after each rising edge of the word clock; word k is stable across edge k+1."""
+    n = len(words)
+    t = np.arange(0, (n + 1) * period + step, step)
+    plot = Plot(time=t)
+    clk = np.where((t % period) < period / 2, VDD, 0.0)
+    plot["v(clk250)"] = np.convolve(clk, np.ones(5) / 5, mode="same")  # finite edges
+    for i in range(40):
+        level = np.zeros_like(t)
+        for k, w in enumerate(words):
+            level[t >= k * period + change] = VDD * w[i]
+        plot[f"v(q_{i})"] = np.convolve(level, np.ones(5) / 5, mode="same")  # 100 ps edges
+    return plot
+
+
+def test_known_words_in_order():
+    rng = np.random.default_rng(7)
+    words = rng.integers(0, 2, size=(5, 40))
+    got, times = sample_words(synthetic(words), VDD, t_from=3e-9)
+    # the edge at 4 ns reads word 0 (changed at 1.8 ns); the edges at 8, 12, 16, 20 ns read words 1..4
+    assert np.array_equal(got, words[: len(got)])
+    assert np.allclose(times[:3], [4e-9, 8e-9, 12e-9], atol=30e-12)
+
+
+def test_bit_order_is_q0_first():
+    words = np.zeros((3, 40), dtype=int)
+    words[:, 0] = 1
+    got, _ = sample_words(synthetic(words), VDD, t_from=3e-9)
+    assert got[0, 0] == 1 and got[0, 39] == 0 and got[0].sum() == 1
+
+
+def test_a_bit_changing_at_the_edge_raises():
+    with pytest.raises(WordError):
+        sample_words(synthetic(np.array([np.ones(40), np.zeros(40), np.ones(40)]), change=0.0), VDD,
+                     t_from=3e-9)
+
+
+def test_a_clock_that_does_not_run_raises():
+    plot = synthetic(np.zeros((2, 40), dtype=int))
+    plot["v(clk250)"] = np.zeros_like(plot["time"])
+    with pytest.raises(WordError):
+        sample_words(plot, VDD)
+
+
+def test_missing_vector_and_bad_files(tmp_path):
+    plot = synthetic(np.zeros((2, 40), dtype=int))
+    del plot["v(q_17)"]
+    with pytest.raises(KeyError):
+        sample_words(plot, VDD, t_from=3e-9)
+    with pytest.raises(RawError):
+        words_from_raw(tmp_path / "missing.raw", VDD)
+    (tmp_path / "garbled.raw").write_text("Title: x\nDate: y\nthis is not a raw file\n")
+    with pytest.raises(RawError):
+        words_from_raw(tmp_path / "garbled.raw", VDD)

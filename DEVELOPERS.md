@@ -179,5 +179,7 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
 - Eight cml2cmos turn the demux outputs into d_0..d_7, d_k the k-th bit of each group of eight
   (d_2j = odd q_j, d_2j+1 = even q_j: od holds the earlier bit of each pair). demux15 gathers five groups into q_0..q_39 at 250 MHz, q_0 the earliest.
 - div40 on ckq gives 125 MHz for the PFD against the bench reference.
-- The dividers have no reset in this first cut: the lane deck sets their starting state by initial conditions,
-  so each divider names the internal nodes that hold its state.
+- The dividers have no reset in this first cut: the lane bench starts each ring from its balanced operating
+  point with a short current kick in a chosen direction (an .ic on a ring node leaves the lane with no operating
+  point: docs/failures/lane-ic-operating-point.md), so each divider names the internal nodes that hold its
+  state.

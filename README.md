@@ -62,16 +62,21 @@ The lane bench (benches/lane.py) runs at each corner:
 
 1. the termination calibration with term_cal's transistors (the replica leg and StrongARM against the
    bench precision resistor), by successive approximation as benches/term.py runs it: the trim code;
-2. the VCO centring search of benches/vco.py (tune, centre_dac, vco and clkbuf as transistors): the
-   centring code by successive approximation, then the coarse low-pass voltage that puts the VCO at
-   5 GHz with vctl at vref;
-3. the lane: the bench transmitter (PRBS7, 800 mVppd into a matched load, 50 ohm a side, 25 ps edges,
-   AC-coupled), channel/channel.spice, and circuits/lane.spice with every block as transistors. The
-   loop runs closed (en = 1) from t = 0, from the coarse low-pass voltage of step 2; the VCO and the
-   dividers (which have no reset yet) are started by short current kicks from the bench, since
-   ngspice's transient has no noise to start a ring (docs/failures/lane-ic-operating-point.md).
-   Every 40-bit word after the lock time is compared with the bits sent; energy per bit comes from the
-   vcc and vdd currents over the same window.
+2. the VCO centring search of benches/vco.py (tune, centre_dac, vco and clkbuf as transistors, 1 to 2 ps
+   steps): the centring code by successive approximation, then the coarse low-pass voltage that puts the
+   VCO at 5 GHz with vctl at vref;
+3. a 3 ns open-loop run of the whole lane (pump off): the simulated ring's frequency moves by about 0.5%
+   with the time step (the lane runs with steps up to 5 ps), which is more than the fine path holds, so
+   the coarse low-pass voltage is moved by (5 GHz - f) / Kvco_coarse to where the lane's own simulation
+   runs at 5 GHz (docs/failures/lane-operating-point-pump.md tells how a 30 MHz start was found);
+4. the closed-loop run: the bench transmitter (PRBS7, 800 mVppd into a matched load, 50 ohm a side,
+   25 ps edges, AC-coupled), channel/channel.spice, and circuits/lane.spice with every block as
+   transistors. The pump is off for the operating point and on from 0.1 ns (the handover that the
+   logic will make); the coarse low-pass node starts at the voltage of step 3; the VCO and the dividers
+   (which have no reset yet) are started by short current kicks from the bench, since ngspice's
+   transient has no noise to start a ring (docs/failures/lane-ic-operating-point.md). Every 40-bit word
+   read at clk250's rising edges from 24 ns on (the first carries the bits sent from about 5 ns) is
+   compared with the bits sent; energy per bit comes from the vcc and vdd currents over the same window.
 
 Frequency acquisition by div40 and the PFD against the 125 MHz reference is in the lane as transistors;
 the logic that turns its output into the centring code comes with the logic, so the centring search
