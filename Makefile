@@ -16,12 +16,13 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane bench channel lock
+.PHONY: help venv test pytest signoff lane bench benches channel lock
 
 help:
 	@echo "make lane                      the typical-corner lane: PRBS7 through pads and channel, transistors"
 	@echo "make test                      the tests: pytest, then signoff run on each configuration in signoff/"
 	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
+	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
 
@@ -50,6 +51,9 @@ lane: venv
 bench: venv
 	@test -n "$(B)" || { echo "give B=NAME"; exit 2; }
 	$(PY) -m beryl.bench benches/$(B).sp --corner $(CORNER)
+
+benches: venv
+	$(PY) benches/run_all.py -j $(JOBS)
 
 channel: venv
 	$(PY) -m beryl.channel
