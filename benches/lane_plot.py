@@ -55,7 +55,7 @@ def main(argv=None):
     a.set_ylabel("vctl - vref (mV)")
     a.set_title("loop control voltage", fontsize=8)
     a.legend(fontsize=6)
-    # eye: fold the CTLE output at one UI from the window start
+    # eye: fold the CTLE output at two UI (the half-rate clock period) from the window start
     w = t >= args.from_ns * 1e-9
     phase = ((t[w] - t[w][0]) % (2 * UI)) / UI
     b.plot(phase, ctle[w] * 1e3, ",", color="C0", alpha=0.5)
