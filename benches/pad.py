@@ -7,7 +7,7 @@ The load is the lane's input as lane.spice draws it: pad_esd on both pads (ESD r
 the lane's 40 um (4 fF) of wire from each pad to term and ctle, term with its common mode from
 bias, ctle (its outputs with the lane's 10 fF of wire), and term_cal with the bench precision
 resistor (397 ohm, rext to vdd) on the same trim bus. One deck serves every run, as in
-benches/term.py: first the calibration search of beryl.termcal, driven code by code on term_cal's
+benches/term.py: first the calibration search of beryl.termsearch, driven code by code on term_cal's
 transistors (benches share no results, so it runs again here), then an AC analysis at the code
 found with a floating 100 ohm differential port (1 V between two 50 ohm resistors to the pads).
 beryl.rl turns v(rxp), v(rxn) and the port current into S11dd and picks the worst return loss
@@ -20,7 +20,6 @@ its rail at vcc). Exits non-zero with a message on any failure.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -30,19 +29,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import rl, termcal  # noqa: E402
-from beryl.kit import BenchError, Context, measured  # noqa: E402
+from beryl.kit import BenchError, Context  # noqa: E402
 from beryl.raw import RawError, last_plot  # noqa: E402
+from beryl.termsearch import R_EXT, TermBench, need_cells  # noqa: E402
 
-R_EXT = 397.0       # bench precision resistor, rext to vdd (as in benches/term.py)
 FMIN, FMAX = 10e6, 5e9
 Z0 = 100.0
-
-
-def need_cells(ctx, names):
-    text = ctx.netlist.read_text() if ctx.netlist.is_file() else ""
-    missing = [n for n in names if not re.search(rf"^\s*\.subckt\s+{n}\s", text, re.M | re.I)]
-    if missing:
-        raise BenchError(f"the cells netlist {ctx.netlist} has no subcircuit {', '.join(missing)}")
 
 
 def deck(ctx, codes, control):
@@ -74,37 +66,11 @@ rportn sn rxn {Z0 / 2}
 """
 
 
-class Bench:
+class Bench(TermBench):
+    """The calibration search of beryl.termsearch on this bench's deck, then the return loss."""
+
     def __init__(self, ctx):
-        self.ctx = ctx
-        self.runs = 0
-        self.nref = []
-        self.log = []
-
-    def trial(self, codes):
-        self.runs += 1
-        name = f"cal_{self.runs:02d}"
-        stop = termcal.run_length(codes)
-        control = (f"tran 10p {stop:.4e} 0 50p\n"
-                   f"write {name}.raw v(cmp) v(clk)\n"
-                   "let nref0 = v(xcal.nref)[0]\n"
-                   "echo \"cal_nref = $&nref0\"")
-        text = self.ctx.run(name, deck(self.ctx, codes, control))
-        self.nref.append(measured(text, ["cal_nref"])["cal_nref"])
-        bits = termcal.decisions(self.ctx.dir / f"{name}.raw", "v(cmp)", len(codes) * termcal.HOLD, self.ctx.vdd)
-        found = termcal.per_code(codes, bits)
-        self.log.append(f"{name}: codes {codes} cmp {bits}")
-        return found
-
-    def calibrate(self):
-        code, trace = termcal.sar(lambda c: self.trial([c])[c])
-        self.log.append("search: " + ", ".join(f"{c}->{int(d)}" for c, d in trace) + f"; code {code}")
-        top = (1 << termcal.BITS) - 1
-        found = self.trial([code, code + 1] if code < top else [code])
-        termcal.check_bracket(code, found)
-        if max(self.nref) - min(self.nref) > 1e-6:
-            raise BenchError("term_cal's reference node differs between runs: the runs are not one mismatch sample")
-        return code
+        super().__init__(ctx, deck=deck)
 
     def return_loss(self, code):
         control = (f"ac lin 500 {FMIN:.4e} {FMAX:.4e}\n"

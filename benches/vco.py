@@ -1,178 +1,20 @@
-"""vco bench: the VCO with both V-to-I paths (tune) and the centring DAC, loaded by clkbuf.
+"""vco bench: the VCO with both V-to-I paths (tune) and the centring DAC, loaded by clkbuf
+(beryl.vcosearch holds the decks and the searches; its header tells what each run does).
 
     python3 benches/vco.py [--corner tt]          (signoff runs it with $SIGNOFF_* set)
 
-Deck (transistors, schematic): bias gives vref; a bench source holds vctl at vref + dv; tune,
-centre_dac and vco as in the lane, the VCO's four outputs each loaded by clkbuf's input and
-20 fF of wire (cparasitic, 200 um between the VCO and the clock buffers, which the lane does not
-add). Bench supplies: vcc and vdd of the VCO, tune and DAC on their own sources (their currents
-are the figures), clkbuf and bias on others. The code bits are bench sources at 0 or vdd.
-
-Three or four ngspice runs, each one process looping over short transients (.ic on the ring to
-start it; .ic on x<tune>.vlp to hold the coarse node, which moves by well under 1 % of a step in a
-3 ns run because its RC is near 1 us; vrf, tune's filtered copy of vref, is held by .ic at the
-vref of the first operating point, so that the low-pass resistor's current in the later operating
-points, where vctl differs from vlp, does not move it through the bias block's output resistance):
-  1. the centring code by successive approximation at vctl = vlp = vref, most significant bit
-     first, a bit kept while the trial is at most 5 GHz (ngspice's own measure steers; beryl.freq
-     re-reads every trial and the bench fails if they disagree), then (a second run) the
-     neighbour not yet tried; the code is the nearer of the two to 5 GHz. 2 ps steps, 2.8 ns.
-  2. at that code, vctl = vref and vlp = vref - 40, 0, +40 mV (1 ps steps, 3 ns): vlp at 5 GHz
-     from a quadratic through the three; and the DC tuning curve, vctl = vlp = vref + dv for dv
-     = -0.3, -0.15, 0, 0.15, 0.3 V (2 ps steps): fmin and fmax are its extremes.
-  3. at the lock point (vctl = vref, vlp at its lock value), 1 ps steps, 3 ns: f (must be within
-     10 MHz of 5 GHz), vctl = vref -+ 50 mV with vlp held (fine Kvco), vlp -+ 40 mV with vctl =
-     vref (coarse Kvco, logged), and the supply currents averaged over the window.
-Frequencies come from beryl.freq: rising crossings of ip - in (and of qp - qn, which must agree)
-after 1 ns (0.8 ns in the search), the mean period over whole cycles.
-
 Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, vlp_lock_v, kvco_coarse_mhz_v, vco_ivcc_ma,
-vco_ivdd_ma;
-writes vco_summary.txt beside the decks' logs. Exits non-zero on any failure.
+vco_ivdd_ma; writes vco_summary.txt beside the decks' logs. Exits non-zero on any failure.
 """
 
 import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from beryl.freq import FreqError, frequency, periods, slope, span  # noqa: E402
 from beryl.kit import BenchError, Context  # noqa: E402
-from beryl.raw import RawError, read  # noqa: E402
-
-TARGET = 5.0e9
-BITS = 6
-RANGE_DV = (-0.30, -0.15, 0.0, 0.15, 0.30)
-KVCO_DV = 0.05
-VLP_DV = 0.04
-WIRE_F = 20e-15
-SEARCH_STOP, SEARCH_STEP, SEARCH_SETTLE = 2.8e-9, 2e-12, 0.8e-9
-FINE_STOP, FINE_STEP, FINE_SETTLE = 3.0e-9, 1e-12, 1.0e-9
-CURVE_STOP, CURVE_STEP = 2.8e-9, 2e-12
-
-CIRCUIT = """
-.param dv=0 vlp0=0.6 vrf0=0.6 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
-* supplies: VCO, tune and DAC on vccv/vddv; clkbuf and bias on vccl/vddl
-vccv vccv 0 {{vcc}}
-vddv vddv 0 {{vdd}}
-vccl vccl 0 {{vcc}}
-vddl vddl 0 {{vdd}}
-xbias vcm vref vccl vddl 0 bias
-vctl vctl vref dc {{dv}}
-vc0 code_0 0 dc {{vdd*b0}}
-vc1 code_1 0 dc {{vdd*b1}}
-vc2 code_2 0 dc {{vdd*b2}}
-vc3 code_3 0 dc {{vdd*b3}}
-vc4 code_4 0 dc {{vdd*b4}}
-vc5 code_5 0 dc {{vdd*b5}}
-xt vctl vref ifine icoarse vddv 0 tune
-xd code_0 code_1 code_2 code_3 code_4 code_5 icentre vddv 0 centre_dac
-xv ifine icoarse icentre ip in qp qn vccv vddv 0 vco
-xb ip in qp qn cki_p cki_n ckq_p ckq_n vccl 0 clkbuf
-xwip ip 0 cparasitic c={wire}
-xwin in 0 cparasitic c={wire}
-xwqp qp 0 cparasitic c={wire}
-xwqn qn 0 cparasitic c={wire}
-.ic v(ip)={{vcc}} v(in)={{vcc-0.3}}
-{vlp_ic}
-.save v(ip) v(in) v(qp) v(qn) v(vctl) v(vref) v(xt.vlp) v(xt.vrf) i(vccv) i(vddv)
-"""
-
-
-def deck(ctx, title, body, hold_vlp):
-    """A deck whose .control section runs `body` (lines) after an operating point that prints vref."""
-    lines = [f"* vco bench: {title}", ctx.includes(parents=()),
-             CIRCUIT.format(wire=WIRE_F, vlp_ic=".ic v(xt.vlp)={vlp0} v(xt.vrf)={vrf0}" if hold_vlp else ""),
-             ".options method=gear", ".control", "set filetype=binary", "set appendwrite",
-             f"shell rm -f {title}.raw", "op", "let vref_now = v(vref)", 'echo "vref_v = $&vref_now"']
-    return "\n".join(lines + body + [".endc", ".end"]) + "\n"
-
-
-def transient(title, run, t_stop, t_max):
-    """Control lines for one short transient with the parameters of `run`, written to TITLE.raw."""
-    lines = [f"alterparam {k}={v:.6g}" for k, v in run.items()]
-    return lines + ["reset", f"tran 1p {t_stop:.4g} 0 {t_max:.3g}",
-                    f"write {title}.raw v(ip) v(in) v(qp) v(qn) v(vctl) v(vref) v(xt.vlp) v(xt.vrf) i(vccv) i(vddv)"]
-
-
-def search_body(title):
-    """Successive approximation of the code, most significant bit first: a bit stays set while the
-    trial frequency (ngspice's own measure, used only to steer) is at most 5 GHz. Every trial is
-    written to the raw file, and the bench re-reads each one with beryl.freq."""
-    lines = []
-    for k in reversed(range(BITS)):
-        lines += transient(title, {f"b{k}": 1}, SEARCH_STOP, SEARCH_STEP)
-        lines += [f"meas tran ta when v(ip)=v(in) rise=1 td={SEARCH_SETTLE:.3g}",
-                  f"meas tran tb when v(ip)=v(in) rise=6 td={SEARCH_SETTLE:.3g}",
-                  "let ftrial = 5 / (tb - ta)", 'echo "trial_hz = $&ftrial"',
-                  f"if ftrial > {TARGET:.6g}", f"alterparam b{k}=0", "end"]
-    return lines
-
-
-def code_bits(code):
-    return {f"b{k}": (code >> k) & 1 for k in range(BITS)}
-
-
-def simulate(ctx, title, body, count, hold_vlp):
-    text = ctx.run(title, deck(ctx, title, body, hold_vlp))
-    vref = None
-    for line in text.splitlines():
-        if line.startswith("vref_v ="):
-            vref = float(line.split("=")[1])
-    if vref is None:
-        raise BenchError(f"{title}: ngspice printed no vref")
-    try:
-        plots = read(ctx.dir / f"{title}.raw")
-    except RawError as error:
-        raise BenchError(str(error)) from None
-    plots = [p for p in plots if "tran" in p.name.lower()]
-    if len(plots) != count:
-        raise BenchError(f"{title}: {len(plots)} transient plots for {count} runs")
-    return vref, plots, text
-
-
-def runs_body(title, runs, t_stop, t_max):
-    return [line for run in runs for line in transient(title, run, t_stop, t_max)]
-
-
-def measure(plot, settle, min_cycles=8):
-    t = plot["time"]
-    try:
-        f, _ = frequency(t, plot["v(ip)"], plot["v(in)"], settle=settle, min_cycles=min_cycles)
-        fq, _ = frequency(t, plot["v(qp)"], plot["v(qn)"], settle=settle, min_cycles=min_cycles)
-    except FreqError:
-        return None
-    if abs(fq - f) > 1e-3 * f:
-        raise BenchError(f"I and Q disagree: {f:.6g} and {fq:.6g} Hz")
-    return f
-
-
-def window_mean(plot, name, settle):
-    t, y = plot["time"], plot[name]
-    keep = t >= settle
-    return float(np.trapezoid(y[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
-
-
-def swing(plot, settle):
-    keep = plot["time"] >= settle
-    v = plot["v(ip)"][keep]
-    return float(v.max() - v.min()), float(v.max())
-
-
-def quadrature_deg(plot, settle):
-    """Phase of Q behind I, degrees, from the first rising crossings after settle."""
-    from beryl.freq import rising_crossings
-    t = plot["time"]
-    ti = rising_crossings(t, plot["v(ip)"], plot["v(in)"], settle)
-    tq = rising_crossings(t, plot["v(qp)"], plot["v(qn)"], settle)
-    if len(ti) < 3 or len(tq) < 3:
-        return float("nan")
-    period = (ti[-1] - ti[0]) / (len(ti) - 1)
-    lag = (tq[tq > ti[0]][0] - ti[0]) % period
-    return 360.0 * lag / period
+from beryl.vcosearch import characterise  # noqa: E402
 
 
 def main(argv=None):
@@ -181,105 +23,19 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         ctx = Context("vco", args.corner)
-        log = []
-
-        # 1. the centring code: successive approximation, then the neighbour it did not try
-        vref, plots, text = simulate(ctx, "vco_search", search_body("vco_search"), BITS, hold_vlp=False)
-        log.append(f"corner {ctx.corner}: vref = {vref:.4f} V")
-        tried, code = {}, 0
-        for k, plot in zip(reversed(range(BITS)), plots):
-            trial = code | (1 << k)
-            f = measure(plot, SEARCH_SETTLE, min_cycles=5)
-            if f is None:
-                raise BenchError(f"the VCO does not oscillate at code {trial}")
-            tried[trial] = f
-            if f <= TARGET:
-                code = trial
-        steered = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("trial_hz =")]
-        if len(steered) != BITS or any((a > TARGET) != (b > TARGET) for a, b in zip(steered, tried.values())):
-            raise BenchError(f"ngspice's search measures {steered} disagree with beryl.freq's {list(tried.values())}")
-        need = [c for c in (code, code + 1) if c not in tried and c < 2 ** BITS]
-        if need:
-            _, plots, _ = simulate(ctx, "vco_search2", runs_body("vco_search2", [dict(dv=0.0, **code_bits(c))
-                                   for c in need], SEARCH_STOP, SEARCH_STEP), len(need), hold_vlp=False)
-            for c, plot in zip(need, plots):
-                tried[c] = measure(plot, SEARCH_SETTLE, min_cycles=5)
-        log.append("code  f_GHz (vctl = vlp = vref)")
-        log += [f"{c:4d}  {'stopped' if f is None else f'{f / 1e9:.4f}'}" for c, f in sorted(tried.items())]
-        if code not in tried or tried[code] is None or tried[code] > TARGET:
-            raise BenchError(f"the DAC does not reach down to 5 GHz: code 0 gives {tried.get(0)}")
-        if code + 1 >= 2 ** BITS or tried.get(code + 1) is None:
-            raise BenchError("the DAC does not reach up to 5 GHz: code 63 is below it")
-        if tried[code + 1] <= tried[code]:
-            raise BenchError(f"the DAC is not monotonic at code {code}")
-        lsb = tried[code + 1] - tried[code]
-        if tried[code + 1] - TARGET < TARGET - tried[code]:
-            code += 1
-        log.append(f"centre code {code}: {tried[code] / 1e9:.4f} GHz; LSB there {lsb / 1e6:.1f} MHz")
-
-        # 2. vlp at lock, and the DC tuning curve
-        bits = code_bits(code)
-        body = runs_body("vco_curve", [dict(dv=0.0, vlp0=vref + d, vrf0=vref, **bits) for d in (-VLP_DV, 0.0, VLP_DV)],
-                         FINE_STOP, FINE_STEP)
-        body += runs_body("vco_curve", [dict(dv=d, vlp0=vref + d, vrf0=vref, **bits) for d in RANGE_DV], CURVE_STOP, CURVE_STEP)
-        _, plots, _ = simulate(ctx, "vco_curve", body, 3 + len(RANGE_DV), hold_vlp=True)
-        f_lp = [measure(p, FINE_SETTLE) for p in plots[:3]]
-        curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in plots[3:]]
-        if any(f is None for f in f_lp + curve):
-            raise BenchError(f"the VCO stopped in the tuning curve: {f_lp} {curve}")
-        dvs = np.array([-VLP_DV, 0.0, VLP_DV])
-        fit = np.polyfit(dvs, np.array(f_lp), 2)
-        roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-12]
-        roots = [r for r in roots if abs(r) < 0.3]
-        if not roots:
-            raise BenchError(f"no vlp within 0.3 V of vref gives 5 GHz: {f_lp}")
-        vlp_lock = vref + min(roots, key=abs)
-        fmin, fmax = span(curve)
-        log.append("dv_V  f_GHz (DC tuning curve, vlp = vctl = vref + dv)")
-        log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
-        if np.any(np.diff(curve) <= 0):
-            log.append("note: the tuning curve is not monotonic")
-
-        # 3. the lock point: fine and coarse Kvco, supply currents
-        runs = [dict(dv=0.0, vlp0=vlp_lock, vrf0=vref, **bits),
-                dict(dv=-KVCO_DV, vlp0=vlp_lock, vrf0=vref, **bits), dict(dv=KVCO_DV, vlp0=vlp_lock, vrf0=vref, **bits),
-                dict(dv=0.0, vlp0=vlp_lock - VLP_DV, vrf0=vref, **bits), dict(dv=0.0, vlp0=vlp_lock + VLP_DV, vrf0=vref, **bits)]
-        _, plots, _ = simulate(ctx, "vco_lock", runs_body("vco_lock", runs, FINE_STOP, FINE_STEP), len(runs),
-                               hold_vlp=True)
-        f_lock, f_lo, f_hi, c_lo, c_hi = (measure(p, FINE_SETTLE) for p in plots)
-        if None in (f_lock, f_lo, f_hi, c_lo, c_hi):
-            raise BenchError("the VCO stopped at the lock point")
-        if abs(f_lock - TARGET) > 10e6:
-            raise BenchError(f"the lock point gives {f_lock / 1e9:.4f} GHz, not 5 GHz")
-        kvco_fine = slope(vref - KVCO_DV, f_lo, vref + KVCO_DV, f_hi) / 1e6
-        kvco_coarse = slope(vlp_lock - VLP_DV, c_lo, vlp_lock + VLP_DV, c_hi) / 1e6
-        lock = plots[0]
-        ivcc = -window_mean(lock, "i(vccv)", FINE_SETTLE) * 1e3
-        ivdd = -window_mean(lock, "i(vddv)", FINE_SETTLE) * 1e3
-        sw, high = swing(lock, FINE_SETTLE)
-        per = periods(lock["time"], lock["v(ip)"], lock["v(in)"], settle=FINE_SETTLE)
-        vlp_drift = float(np.ptp(lock["v(xt.vlp)"] - lock["v(xt.vrf)"]))
-        log += [f"lock: {f_lock / 1e9:.5f} GHz at vctl = vref = {vref:.4f} V, vlp = {vlp_lock:.4f} V "
-                f"(vlp - vrf moved {vlp_drift * 1e3:.3f} mV in the run)",
-                f"fine: {f_lo / 1e9:.5f} / {f_hi / 1e9:.5f} GHz at vctl = vref -+ {KVCO_DV} V: {kvco_fine:.1f} MHz/V",
-                f"coarse: {c_lo / 1e9:.5f} / {c_hi / 1e9:.5f} GHz at vlp -+ {VLP_DV} V: {kvco_coarse:.1f} MHz/V "
-                f"(M = {kvco_coarse / kvco_fine:.2f})",
-                f"ip single-ended swing {sw:.3f} V, high level {high:.3f} V (vcc - {ctx.vcc - high:.3f} V); "
-                f"Q behind I by {quadrature_deg(lock, FINE_SETTLE):.1f} deg; period spread (numerical, no noise) "
-                f"{np.std(per) * 1e15:.1f} fs rms over {len(per)} periods",
-                f"supplies at lock: vcc {ivcc:.3f} mA, vdd {ivdd:.3f} mA (VCO, tune and DAC)"]
-        (ctx.dir / "vco_summary.txt").write_text("\n".join(log) + "\n")
+        got = characterise(ctx)
+        (ctx.dir / "vco_summary.txt").write_text("\n".join(got["log"]) + "\n")
     except BenchError as error:
         print(f"bench vco: {error}", file=sys.stderr)
         return 1
-    print(f"fmin_ghz = {fmin / 1e9:.4f}")
-    print(f"fmax_ghz = {fmax / 1e9:.4f}")
-    print(f"kvco_fine_mhz_v = {kvco_fine:.1f}")
-    print(f"centre_code = {code}")
-    print(f"vlp_lock_v = {vlp_lock:.4f}")
-    print(f"kvco_coarse_mhz_v = {kvco_coarse:.1f}")
-    print(f"vco_ivcc_ma = {ivcc:.3f}")
-    print(f"vco_ivdd_ma = {ivdd:.3f}")
+    print(f"fmin_ghz = {got['fmin'] / 1e9:.4f}")
+    print(f"fmax_ghz = {got['fmax'] / 1e9:.4f}")
+    print(f"kvco_fine_mhz_v = {got['kvco_fine'] / 1e6:.1f}")
+    print(f"centre_code = {got['centre_code']}")
+    print(f"vlp_lock_v = {got['vlp_lock']:.4f}")
+    print(f"kvco_coarse_mhz_v = {got['kvco_coarse'] / 1e6:.1f}")
+    print(f"vco_ivcc_ma = {got['ivcc'] * 1e3:.3f}")
+    print(f"vco_ivdd_ma = {got['ivdd'] * 1e3:.3f}")
     return 0
 
 

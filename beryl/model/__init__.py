@@ -1,0 +1,1 @@
+"""The link model: peak-distortion eye, linear loop, timing budget, wake time (beryl.model.*)."""
