@@ -1,4 +1,5 @@
-"""The charge-pump code per mode, as the logic chooses it (rtl/: the same table, held to this one by a test).
+"""The charge-pump code per mode from the centring code, as the logic chooses it (rtl/: the same table, held to
+this one by a test).
 
 The loop gain Icp R Kpd Kvco_fine spreads by about 1.9 from the slow to the fast corner at one pump code,
 mostly through the ring VCO's Kvco (it falls where the devices are slow). The corner also shows in the
@@ -9,8 +10,19 @@ detector), so it takes about twice the current of full rate for the same bandwid
 
     icp_code(centre_code, half) -> 0..3
 
-The thresholds are the design's, chosen from the model's jitter-transfer bandwidth at each corner and code
-(benches/model.py prints it); they are not a measurement.
+The table is the design's, chosen from the model's jitter-transfer bandwidth at each corner and pump code
+(beryl.model on the parameters benches/model.py measured from transistor block simulations; model
+figures, -3 dB bandwidth / peaking):
+
+    corner (centring code)   full rate, codes 0 1 2 3                 half speed, codes 0 1 2 3
+    fast (17)                10.5 / 0.61  21.1  32.2  43.2 MHz        4.6 / 1.17  8.2 / 0.74  11.8  15.3 MHz
+    tt   (30)                 7.8 / 0.65  15.4  23.3  31.3 MHz        3.4 / 1.24  6.1  8.7 / 0.60  11.2 MHz
+    slow (51)                 5.4  10.4 / 0.45  15.5  20.6 MHz        2.6  4.5  6.3  8.1 / 0.54 MHz
+
+Full rate can only take code 0 at fast and tt (code 1 is above 12 MHz there) and takes code 1 at slow
+(code 0 would be 5.4 MHz, twice away from the others); half speed then takes the code nearest the same
+8 to 10.5 MHz. The band edges sit half way between the corners' centring codes. The spread over the
+three corners and both modes is 10.5 / 7.8 = 1.36: the pump's 25 uA steps are too coarse for 1.3.
 """
 
 CENTRE_CODES = 64
@@ -18,7 +30,8 @@ CENTRE_CODES = 64
 # (lowest centring code of a band, pump code at full rate, pump code at half speed), bands rising
 BANDS = (
     (0, 0, 1),
-    (40, 1, 3),
+    (24, 0, 2),
+    (41, 1, 3),
 )
 
 

@@ -24,17 +24,38 @@ VcoParams
   kvco_fine    Hz/V at the lock point, fine path (vctl - vref)
   kvco_coarse  Hz/V at the lock point, coarse path (vlp - vrf)
   v_range      the largest |vctl - vref| and |vlp - vrf| the V-to-I paths take, V
+  centre_code  the code the centring search found (nearest 5 GHz at vctl = vlp = vref), or None
+  vlp_lock     vlp - vrf that puts the VCO at 5 GHz at that code with vctl = vref, V (or None)
+  fmin, fmax   the DC tuning curve's extremes at that code (vctl = vlp = vref -+ 0.3 V), Hz (or None)
 LoopParams
   icp_up, icp_dn  the pump's UP and DN currents at codes 0..3, A
   r, c_ripple  the loop node's resistor and ripple capacitance (with the pump's own), ohm and F
   tau          the coarse low-pass RC, s
   m            the coarse path's gain over the fine path's, kvco_coarse / kvco_fine
   full, half   DetectorParams of the two modes
+  i_idle       the pump's current with UP and DN both off at codes 0..3, A (sourced positive), or None
 DetectorParams
   kpd          mean pump current per UI of phase error, in units of the code's UP current, at the lock
                point (the DN weighting of the pump included)
   lock_ui      the lock point (mean pump current zero) from the eye centre, UI, positive = clock late
   eye_ui       (first, last) phases of the detector's open eye about its centre, UI
+  icp_code     the pump code the bench ran at (kpd is per unit of that code's UP current), or None
+  phase_ui, i_icp  the bench's characteristic: mean pump current / icp_up[icp_code] at each phase from
+               the eye centre (UI, rising), or empty
+  eye_centre_ui  the eye centre on the bench's phase axis (clock delay from edges on the bit centres), UI
+PulseParams (optional: beryl.charac's pulse part)
+  ui_s         the unit interval the pulse lasted, s
+  dt_s, t_first_s  sample spacing, and the first sample's time from the start of the sent pulse, s
+  v            the differential pulse response at the sampler's input (CTLE output), V, against the
+               steady low level
+  v_low        the steady low level there, V
+  trim_code    the termination code of the run
+NoiseParams (optional: beryl.charac's noise part)
+  f_hz, s_f_pins  the one-sided PSD of the VCO's frequency deviation from the currents into its pins,
+               Hz^2/Hz, at frequencies f_hz (rising)
+  sigma_t_ring_s  the ring's rms period jitter from its own white noise, s (white FM)
+  f_ring_hz, ring_periods  the frequency of that run and the periods it counted
+  k_fine_hz_a, k_coarse_hz_a, k_centre_hz_a  the pins' frequency gains the spectrum used, Hz/A
 """
 
 import json
@@ -87,6 +108,10 @@ class TermParams:
         return self.r_rep[code] / ref - 1.0 > self.cmp_offset
 
 
+def _optional(name, value, positive=False):
+    return None if value is None else _number(name, value, positive)
+
+
 @dataclass
 class VcoParams:
     codes: list
@@ -94,6 +119,10 @@ class VcoParams:
     kvco_fine: float
     kvco_coarse: float
     v_range: float = 0.3
+    centre_code: int = None
+    vlp_lock: float = None
+    fmin: float = None
+    fmax: float = None
 
     def __post_init__(self):
         if not isinstance(self.codes, (list, tuple)) or len(self.codes) < 2:
@@ -107,6 +136,12 @@ class VcoParams:
         self.kvco_fine = _number("vco.kvco_fine", self.kvco_fine, positive=True)
         self.kvco_coarse = _number("vco.kvco_coarse", self.kvco_coarse, positive=True)
         self.v_range = _number("vco.v_range", self.v_range, positive=True)
+        if self.centre_code is not None and (isinstance(self.centre_code, bool) or not isinstance(self.centre_code, int)
+                                             or not 0 <= self.centre_code < 64):
+            raise ParamsError(f"vco.centre_code must be a code 0..63 or null, not {self.centre_code!r}")
+        self.vlp_lock = _optional("vco.vlp_lock", self.vlp_lock)
+        self.fmin = _optional("vco.fmin", self.fmin, positive=True)
+        self.fmax = _optional("vco.fmax", self.fmax, positive=True)
 
     def f_code(self, code):
         """Free-running frequency at a centring code, vctl = vlp = vref (linear between measured codes)."""
@@ -130,6 +165,10 @@ class DetectorParams:
     kpd: float
     lock_ui: float
     eye_ui: list = field(default_factory=lambda: [-0.5, 0.5])
+    icp_code: int = None
+    phase_ui: list = field(default_factory=list)
+    i_icp: list = field(default_factory=list)
+    eye_centre_ui: float = None
 
     def __post_init__(self):
         self.kpd = _number("detector.kpd", self.kpd, positive=True)
@@ -137,6 +176,14 @@ class DetectorParams:
         self.eye_ui = _numbers("detector.eye_ui", self.eye_ui, 2)
         if not self.eye_ui[0] < self.eye_ui[1]:
             raise ParamsError(f"detector.eye_ui must be (first, last): {self.eye_ui}")
+        if self.icp_code is not None and (isinstance(self.icp_code, bool) or not isinstance(self.icp_code, int)
+                                          or not 0 <= self.icp_code < ICP_CODES):
+            raise ParamsError(f"detector.icp_code must be a pump code or null, not {self.icp_code!r}")
+        self.phase_ui = _numbers("detector.phase_ui", self.phase_ui)
+        self.i_icp = _numbers("detector.i_icp", self.i_icp, len(self.phase_ui))
+        if any(b <= a for a, b in zip(self.phase_ui, self.phase_ui[1:])):
+            raise ParamsError("detector.phase_ui must rise")
+        self.eye_centre_ui = _optional("detector.eye_centre_ui", self.eye_centre_ui)
 
 
 @dataclass
@@ -149,6 +196,7 @@ class LoopParams:
     m: float
     full: DetectorParams
     half: DetectorParams
+    i_idle: list = None
 
     def __post_init__(self):
         self.icp_up = _numbers("loop.icp_up", self.icp_up, ICP_CODES, positive=True)
@@ -157,12 +205,66 @@ class LoopParams:
         self.c_ripple = _number("loop.c_ripple", self.c_ripple, positive=True)
         self.tau = _number("loop.tau", self.tau, positive=True)
         self.m = _number("loop.m", self.m, positive=True)
+        if self.i_idle is not None:
+            self.i_idle = _numbers("loop.i_idle", self.i_idle, ICP_CODES)
         for mode in ("full", "half"):
             value = getattr(self, mode)
             if isinstance(value, dict):
                 setattr(self, mode, _build(DetectorParams, value, f"loop.{mode}"))
             elif not isinstance(value, DetectorParams):
                 raise ParamsError(f"loop.{mode} must be a detector's parameters, not {value!r}")
+
+
+@dataclass
+class PulseParams:
+    ui_s: float
+    dt_s: float
+    t_first_s: float
+    v: list
+    v_low: float
+    trim_code: int = None
+
+    def __post_init__(self):
+        self.ui_s = _number("pulse.ui_s", self.ui_s, positive=True)
+        self.dt_s = _number("pulse.dt_s", self.dt_s, positive=True)
+        self.t_first_s = _number("pulse.t_first_s", self.t_first_s)
+        self.v = _numbers("pulse.v", self.v)
+        self.v_low = _number("pulse.v_low", self.v_low)
+        if self.ui_s / self.dt_s < 8 or abs(self.ui_s / self.dt_s - round(self.ui_s / self.dt_s)) > 1e-6:
+            raise ParamsError(f"pulse.dt_s must divide the UI into at least 8 whole steps: {self.dt_s} in {self.ui_s}")
+        if len(self.v) * self.dt_s < 4 * self.ui_s:
+            raise ParamsError("pulse.v spans less than 4 UI")
+        if self.trim_code is not None and (isinstance(self.trim_code, bool) or not isinstance(self.trim_code, int)
+                                           or not 0 <= self.trim_code < TRIM_CODES):
+            raise ParamsError(f"pulse.trim_code must be a trim code or null, not {self.trim_code!r}")
+
+
+@dataclass
+class NoiseParams:
+    f_hz: list
+    s_f_pins: list
+    sigma_t_ring_s: float
+    f_ring_hz: float
+    ring_periods: int = 0
+    k_fine_hz_a: float = None
+    k_coarse_hz_a: float = None
+    k_centre_hz_a: float = None
+
+    def __post_init__(self):
+        self.f_hz = _numbers("noise.f_hz", self.f_hz, positive=True)
+        if len(self.f_hz) < 2 or any(b <= a for a, b in zip(self.f_hz, self.f_hz[1:])):
+            raise ParamsError("noise.f_hz must hold at least two rising frequencies")
+        self.s_f_pins = _numbers("noise.s_f_pins", self.s_f_pins, len(self.f_hz))
+        if any(v < 0 for v in self.s_f_pins):
+            raise ParamsError("noise.s_f_pins must not be negative")
+        self.sigma_t_ring_s = _number("noise.sigma_t_ring_s", self.sigma_t_ring_s)
+        if self.sigma_t_ring_s < 0:
+            raise ParamsError("noise.sigma_t_ring_s must not be negative")
+        self.f_ring_hz = _number("noise.f_ring_hz", self.f_ring_hz, positive=True)
+        if isinstance(self.ring_periods, bool) or not isinstance(self.ring_periods, int) or self.ring_periods < 0:
+            raise ParamsError(f"noise.ring_periods must be a count, not {self.ring_periods!r}")
+        for name in ("k_fine_hz_a", "k_coarse_hz_a", "k_centre_hz_a"):
+            setattr(self, name, _optional(f"noise.{name}", getattr(self, name)))
 
 
 @dataclass
@@ -175,6 +277,8 @@ class CornerParams:
     vco: VcoParams
     loop: LoopParams
     extra: dict = field(default_factory=dict)
+    pulse: PulseParams = None
+    noise: NoiseParams = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -188,6 +292,12 @@ class CornerParams:
                 setattr(self, name, _build(kind, value, name))
             elif not isinstance(value, kind):
                 raise ParamsError(f"{name} must be {kind.__name__}, not {value!r}")
+        for name, kind in (("pulse", PulseParams), ("noise", NoiseParams)):
+            value = getattr(self, name)
+            if isinstance(value, dict):
+                setattr(self, name, _build(kind, value, name))
+            elif value is not None and not isinstance(value, kind):
+                raise ParamsError(f"{name} must be {kind.__name__} or null, not {value!r}")
         if not isinstance(self.extra, dict):
             raise ParamsError("extra must be a table")
 

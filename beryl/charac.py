@@ -1,0 +1,921 @@
+"""The link model's parameters at one corner, from block simulations at that corner (transistors, schematic).
+
+    params = measure(ctx, jobs=2)                      # CornerParams with pulse and noise (beryl.model.params)
+    params = measure(ctx, parts=("term", "vco", "loop"))   # what the logic bench needs
+
+Every figure here comes from ngspice runs of the IP's own blocks at ctx's corner (ctx.includes(): the
+corner's model header and the cells netlist; under signoff $SIGNOFF_HEADER and $SIGNOFF_NETLIST). Bench
+parts are bench sources: supplies, clocks, data, the transmitter, holding sources. Benches share no
+results and write no cache: each call runs its decks again. With jobs > 1, independent decks run as
+concurrent ngspice processes, each single-threaded (the .spiceinit sets num_threads=1).
+
+Parts and their decks:
+
+term   one deck, operating points at the 32 trim codes: term_cal's replica and term (inputs held by
+       a +-0.1 mA differential test current, as beryl.termsearch does).
+         r_rep[c] = R_EXT (vdd - v(rep)) / (vdd - v(rext)): the replica as term_cal's comparator sees
+                    it through the matched sinks, so r_rep[c] > R_EXT exactly when v(rep) < v(rext),
+                    i.e. when the StrongARM decides cmp = 1 at zero offset
+         rdiff[c] = (vd(+0.1 mA) - vd(-0.1 mA)) / 0.2 mA
+         cmp_offset = 0: the StrongARM's offset at nominal (no mismatch) is 2 to 4 uV in its bench
+                    (benches/sa_comp.sp, docs/block-benches.md), under 1e-5 of the 0.24 to 0.39 V that
+                    the replica drops, against a code step near 0.9 %; its hysteresis (about +-0.3 mV,
+                    0.1 %) is left out too. Mismatch draws are the term bench's business.
+vco    beryl.vcosearch.characterise (the centring search, the tuning curve, fine and coarse Kvco at
+       the 5 GHz lock point), plus one deck at codes 0, 8, 48, 63 (vctl = vlp = vref): f0 at every
+       code tried, so that f_code interpolates over the whole DAC.
+loop   cp       operating points, vctl held at vdd/2: UP on, DN on and idle at codes 0..3 (inputs at
+                level L, common mode 0.7 V, 0.2 V single-ended swing, as benches/cp.sp):
+                icp_up = I(UP on) - I(idle), icp_dn = I(idle) - I(DN on), i_idle
+       lpf      AC impedance of the loop node as the lane draws it: lpf, cp (code 1, en = 1, inputs
+                idle), tune's input and 6 fF of wire (lane.spice): r = |Z(1 kHz)|, c_ripple =
+                1 / (2 pi r f_-3dB)
+       tune     AC from vctl to the coarse node vlp: tau = 1 / (2 pi f_-3dB); tune's own current
+                ratio M is logged, while m = kvco_coarse / kvco_fine is the VCO's as measured
+       detector hogge_pd and cp together: hogge_pd (transistors) driven by PRBS7 data at level D and
+                bench clocks at level C (40 ps edges, ckq a quarter period after cki), its up/dn into
+                the real cp, whose output is held at vdd/2 (vref) by a bench source: that source's
+                current is the pump current. Per mode (full: 5 GHz clocks, 10 Gb/s; half: 2.5 GHz
+                clocks, 5 Gb/s, as the divide-by-2 gives the detector in the half-speed mode) at
+                the pump code of that mode (PD_CODE), at the phases PD_PHASES (clock delay in UI of
+                that mode from edges on the bit centres): the mean pump current over one PRBS7
+                period (127 UI) and the ev/od bits against those sent. The operating point starts
+                from each block's own as .nodeset (docs/failures/charac-detector-operating-point.md).
+                The model applies kpd, in units of the bench code's UP current, at the pump code
+                the rule picks, as if the characteristic scaled with Icp.
+                eye      the widest run of phases with no bit wrong; eye_ui its ends from its centre
+                lock_ui  where the mean current rises through zero inside the eye, from the eye centre
+                kpd      the least-squares slope of mean current / icp_up[code] against phase there
+                         (per UI), over the grid points within 0.2 UI of the lock point
+pulse  transmitter (800 mVppd: +-0.4 V behind 50 ohm a side, 25 ps edges, DC-coupled at the
+       receiver's common mode 0.46 vcc), channel/channel.spice, pad_esd, 4 fF, term at the code the
+       calibration keeps (the highest code whose r_rep is above R_EXT), ctle, 10 fF, and hogge_pd's
+       data input (the block itself, clocked by bench clocks, its outputs loaded as in the detector
+       deck): the lane's chain and wire loads. Two copies in one transient, one sent a one-UI pulse
+       from the steady low level, the other held low; the pulse response is the difference of their
+       differential CTLE outputs (the sampler's input), so the clocks' feed-through, the same in
+       both, drops out. Sampled every PULSE_DT from PULSE_LEAD before the pulse is sent.
+noise  (1) .noise, under the Sparse solver (`.options sparse`: KLU breaks .noise), of the VCO's control
+       side as the lane draws it: bias, cp (idle, en = 1, at PD_CODE['full']), lpf, tune, centre_dac at
+       the centring code, the VCO at its DC operating point; a 0 V bench source in series with each pin
+       (ifine, icoarse, icentre) and a bench behavioural source v(nf) = sum_k K_k i(pin_k), with K_k the
+       pin's frequency gain in Hz/A, so that the one output is the VCO's frequency deviation and the
+       pins' correlated parts (vref, vctl) add with their signs. K_fine = kvco_fine / g_fine, K_coarse =
+       kvco_coarse / g_coarse (g = d i(pin) / d(vctl - vref) from operating points at vctl = vref -+
+       50 mV held by a floating bench source, the VCO bench's own arrangement), K_centre =
+       (f_code(c + 1) - f_code(c)) / (i_centre(c + 1) - i_centre(c)). This holds the white and flicker
+       noise of tune, centre_dac, bias, the idle pump and the lpf's resistor, up to the pins.
+       (2) the ring's own white noise: a transient of the VCO at the lock point (beryl.vcosearch's
+       deck) with seeded trrandom gaussian current sources (bench) at the ring's nodes: at each of the
+       four outputs 4kT/R_load + 2q I_stage/2 (the load's thermal noise and the collector shot noise of
+       the two transistors on that node), into each of the four tails 2q I_tail (the tail's white
+       noise, as a shot-noise estimate of its mirror and cascode). They are sized from the lock
+       point's operating point (stage currents from the load drops, the load resistor from an
+       operating point of the kit's rppd), not from .noise, and raised by RING_NOISE_GAIN in amplitude
+       so that the jitter stands far above the simulator's own (about 6 fs); sigma_T = the rms period
+       jitter / RING_NOISE_GAIN over the periods after 1 ns (at tt, x3 and x10 gave 0.89 and 0.99 ps,
+       within their statistics over 109 periods). Left out: the ring's own bias mirrors' flicker noise
+       (its references x and y and the tail mirrors), the base resistance and base shot noise of the
+       ring's HBTs, clkbuf, supply and substrate noise.
+"""
+
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import vcosearch
+from .freq import FreqError, periods
+from .kit import BenchError, measured
+from .model.params import (ICP_CODES, TRIM_CODES, CornerParams, DetectorParams, LoopParams, NoiseParams,
+                           PulseParams, TermParams, VcoParams)
+from .prbs import prbs7, pwl
+from .raw import RawError, read
+from .termsearch import R_EXT
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "channel" / "channel.spice"
+
+PARTS = ("term", "vco", "loop", "pulse", "noise")
+BASE = ("term", "vco", "loop")
+
+K_BOLTZMANN = 1.380649e-23
+Q_ELECTRON = 1.602176634e-19
+
+# ---- term
+I_TEST = 1e-4                 # small-signal differential test current (beryl.termsearch.I_SMALL)
+
+# ---- vco: codes measured besides the search's, vctl = vlp = vref
+EXTRA_CODES = (0, 8, 48, 63)
+
+# ---- cp: input levels as benches/cp.sp (level L, minimum swing)
+L_CM, L_SW = 0.7, 0.1
+
+# ---- detector
+MODES = {"full": {"ui": 100e-12, "clock": 5e9}, "half": {"ui": 200e-12, "clock": 2.5e9}}
+PD_CODE = {"full": 1, "half": 3}      # pump code of each mode's bench (Kpd is per unit of that code's Icp)
+PD_PHASES = tuple(-0.5 + 0.125 * k for k in range(10))   # -0.5 .. +0.625 UI: the eye and one whole period
+# fewer runs for a caller that needs kpd and lock_ui only (the eye then spans -0.125 .. +0.25 at most)
+PD_PHASES_LIGHT = (-0.5, -0.125, 0.0, 0.125, 0.25, 0.625)
+PD_SETTLE_BITS = 8
+PD_WINDOW_BITS = 127          # one PRBS7 period
+PD_BITS = PD_SETTLE_BITS + PD_WINDOW_BITS + 3
+PD_T0_UI = 2.0                # bit k is sent over [T0 + k UI, T0 + (k + 1) UI)
+CK_EDGE = 40e-12              # bench clocks, 0 to 100 %
+D_EDGE = 25e-12               # bench data and transmitter edges, 0 to 100 %
+PD_SLOPE_SPAN = 0.2           # UI either side of the lock point used for the slope
+PD_CHUNKS = 3                 # decks per mode (run concurrently when jobs > 1)
+
+# ---- pulse
+PULSE_UI = 100e-12
+PULSE_AT = 1.0e-9             # the pulse is sent over [PULSE_AT, PULSE_AT + UI)
+PULSE_LEAD = 0.2e-9           # samples start this long before the pulse is sent
+PULSE_STOP = 6.0e-9           # transient length
+PULSE_DT = 1e-12
+TX_SWING = 0.4                # EMF a side, behind 50 ohm
+
+# ---- noise
+NOISE_F = (1e3, 1e9)          # .noise span
+NOISE_POINTS = 10             # per decade
+NOISE_OPTIONS = ".options sparse"
+G_DV = 0.05                   # vctl - vref steps for the pins' gains (as beryl.vcosearch's fine Kvco)
+RING_NOISE_GAIN = 5.0         # amplitude scale of the ring's injected noise (x3 and x10 agree within their statistics at tt)
+RING_NOISE_TS = 2e-12         # trrandom hold time: white to far above 5 GHz
+RING_STOP, RING_SETTLE, RING_STEP = 23e-9, 1e-9, 1e-12
+
+
+# ---------------------------------------------------------------------------------------------------------
+# running decks, concurrently when asked
+
+
+def _pool(jobs):
+    if not (isinstance(jobs, int) and jobs >= 1):
+        raise BenchError(f"jobs must be a whole number of at least 1, not {jobs!r}")
+    return ThreadPoolExecutor(max_workers=jobs)
+
+
+def _timed(log, name, fn, *args):
+    start = time.monotonic()
+    out = fn(*args)
+    log.append(f"# time {name}: {time.monotonic() - start:.1f} s")
+    return out
+
+
+def _bits(code, count):
+    return [(code >> k) & 1 for k in range(count)]
+
+
+def _plots(path, count, kind="tran"):
+    """The plots of one raw file whose name holds kind; exactly count of them, or BenchError."""
+    try:
+        plots = [p for p in read(path) if kind in p.name.lower()]
+    except RawError as error:
+        raise BenchError(str(error)) from None
+    if len(plots) != count:
+        raise BenchError(f"{path}: {len(plots)} {kind} plots where {count} were run")
+    return plots
+
+
+def _vector(plot, name):
+    try:
+        return plot[name]
+    except KeyError as error:
+        raise BenchError(str(error)) from None
+
+
+# ---------------------------------------------------------------------------------------------------------
+# term
+
+
+def term_deck(ctx):
+    lines = ["* charac term: term_cal's replica and term at every trim code (operating points)",
+             ctx.includes(("term_cal",)),
+             "vsup vdd 0 {vdd}", "vsupc vcc 0 {vcc}", f"rext vdd rext {R_EXT}", "vclk clk 0 0"]
+    lines += [f"vt{k} t{k} 0 0" for k in range(5)]
+    lines += ["xcal rext t0 t1 t2 t3 t4 clk cmp vdd 0 term_cal", "xbias vcm vref vcc vdd 0 bias",
+              "xterm inp inn vcm t0 t1 t2 t3 t4 vdd 0 term", "itest inn inp dc 0", ".control"]
+    for code in range(TRIM_CODES):
+        lines += [f"alter vt{k} dc = {bit}*{ctx.vdd}" for k, bit in enumerate(_bits(code, 5))]
+        for sign, tag in ((1, "p"), (-1, "m")):
+            lines += [f"alter itest dc = {sign * I_TEST:.4e}", "op", "let vd = v(inp) - v(inn)",
+                      f'echo "term_vd{tag}_{code} = $&vd"']
+        lines += ["let drep = v(vdd) - v(xcal.rep)", "let dext = v(vdd) - v(rext)",
+                  f'echo "term_drep_{code} = $&drep"', f'echo "term_dext_{code} = $&dext"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def term_from_log(text):
+    """TermParams from the term deck's log."""
+    names = [f"term_{n}_{c}" for c in range(TRIM_CODES) for n in ("vdp", "vdm", "drep", "dext")]
+    got = measured(text, names)
+    r_rep, rdiff = [], []
+    for c in range(TRIM_CODES):
+        dext, drep = got[f"term_dext_{c}"], got[f"term_drep_{c}"]
+        if not (dext > 0.05 and drep > 0.05):
+            raise BenchError(f"term_cal's sinks carry no current at code {c}: drops {drep:.3g} V, {dext:.3g} V")
+        r_rep.append(R_EXT * drep / dext)
+        rdiff.append((got[f"term_vdp_{c}"] - got[f"term_vdm_{c}"]) / (2 * I_TEST))
+    if not all(20 < r < 500 for r in rdiff):
+        raise BenchError(f"term's rdiff is not a termination: {[round(r, 1) for r in rdiff]}")
+    return TermParams(r_ext=R_EXT, r_rep=r_rep, rdiff=rdiff, cmp_offset=0.0)
+
+
+def calibrated_code(term):
+    """The code term_cal's search keeps: the highest whose replica is still above R_ext (cmp = 1)."""
+    above = [c for c in range(TRIM_CODES) if term.decide(c)]
+    if not above:
+        raise BenchError("no trim code puts the replica above R_ext: calibration can't succeed")
+    return max(above)
+
+
+def measure_term(ctx):
+    return term_from_log(ctx.run("charac_term", term_deck(ctx), minutes=10))
+
+
+# ---------------------------------------------------------------------------------------------------------
+# vco
+
+
+def measure_vco(ctx, log):
+    got = vcosearch.characterise(ctx)
+    log += got["log"]
+    tried = {c: f for c, f in got["tried"].items() if f is not None}
+    need = [c for c in EXTRA_CODES if c not in tried]
+    if need:
+        body = vcosearch.runs_body("charac_vco_codes", [dict(dv=0.0, **vcosearch.code_bits(c)) for c in need],
+                                   vcosearch.SEARCH_STOP, vcosearch.SEARCH_STEP)
+        _, plots, _ = vcosearch.simulate(ctx, "charac_vco_codes", body, len(need), hold_vlp=False)
+        for c, plot in zip(need, plots):
+            f = vcosearch.measure(plot, vcosearch.SEARCH_SETTLE, min_cycles=5)
+            if f is None:
+                raise BenchError(f"the VCO does not oscillate at code {c}")
+            tried[c] = f
+    codes = sorted(tried)
+    f0 = [tried[c] for c in codes]
+    if any(b <= a for a, b in zip(f0, f0[1:])):
+        raise BenchError(f"f0 does not rise with the centring code: {dict(zip(codes, f0))}")
+    log.append("f0 at codes: " + ", ".join(f"{c}: {f / 1e9:.4f} GHz" for c, f in zip(codes, f0)))
+    return VcoParams(codes=codes, f0=f0, kvco_fine=got["kvco_fine"], kvco_coarse=got["kvco_coarse"],
+                     centre_code=int(got["centre_code"]), vlp_lock=got["vlp_lock"] - got["vref"],
+                     fmin=got["fmin"], fmax=got["fmax"])
+
+
+# ---------------------------------------------------------------------------------------------------------
+# loop: cp, lpf, tune
+
+
+def _l_levels(up, dn):
+    hi, lo = L_CM + L_SW, L_CM - L_SW
+    return {"upp": hi if up else lo, "upn": lo if up else hi, "dnp": hi if dn else lo, "dnn": lo if dn else hi}
+
+
+def cp_deck(ctx):
+    lines = ["* charac cp: the pump's currents at every code, vctl held at vdd/2", ctx.includes(()),
+             "vsup vdd 0 {vdd}", "ven en 0 {vdd}", "vi0 icp_0 0 0", "vi1 icp_1 0 0",
+             "vupp upp 0 0", "vupn upn 0 0", "vdnp dnp 0 0", "vdnn dnn 0 0",
+             "xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd 0 cp", "vhold vctl 0 {vdd/2}", ".control"]
+    for code in range(ICP_CODES):
+        b0, b1 = _bits(code, 2)
+        lines += [f"alter vi0 dc = {b0 * ctx.vdd}", f"alter vi1 dc = {b1 * ctx.vdd}"]
+        for tag, up, dn in (("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            lines += [f"alter v{n} dc = {v}" for n, v in _l_levels(up, dn).items()]
+            lines += ["op", "let ip = i(vhold)", f'echo "cp_{tag}_{code} = $&ip"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cp_from_log(text):
+    got = measured(text, [f"cp_{t}_{c}" for c in range(ICP_CODES) for t in ("idle", "up", "dn")])
+    up = [got[f"cp_up_{c}"] - got[f"cp_idle_{c}"] for c in range(ICP_CODES)]
+    dn = [got[f"cp_idle_{c}"] - got[f"cp_dn_{c}"] for c in range(ICP_CODES)]
+    idle = [got[f"cp_idle_{c}"] for c in range(ICP_CODES)]
+    if not all(u > 0 for u in up) or not all(d > 0 for d in dn):
+        raise BenchError(f"the pump does not pump: UP {up}, DN {dn}")
+    if any(b <= a for a, b in zip(up, up[1:])):
+        raise BenchError(f"the pump's UP current does not rise with the code: {up}")
+    return up, dn, idle
+
+
+def lpf_deck(ctx):
+    up = _l_levels(0, 0)
+    return f"""* charac lpf: the loop node's impedance as the lane draws it (lpf, cp, tune's input, wire)
+{ctx.includes(())}
+vsup vdd 0 {{vdd}}
+vref vref 0 {{vdd/2}}
+iac 0 vctl dc 0 ac 1
+xlpf vctl vref 0 lpf
+cw vctl 0 {{6e-15*cap_cpara}}
+vupp upp 0 {up['upp']}
+vupn upn 0 {up['upn']}
+vdnp dnp 0 {up['dnp']}
+vdnn dnn 0 {up['dnn']}
+ven en 0 {{vdd}}
+vi0 icp_0 0 {{vdd}}
+vi1 icp_1 0 0
+xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd 0 cp
+vf ifine 0 0.45
+vc icoarse 0 0.45
+xt vctl vref ifine icoarse vdd 0 tune
+.control
+ac dec 100 1e3 1e10
+let z = abs(v(vctl))
+meas ac lpf_r find z at=1e3
+let lim = lpf_r / sqrt(2)
+meas ac lpf_f3 when z=lim fall=1
+.endc
+.end
+"""
+
+
+def tune_deck(ctx):
+    return f"""* charac tune: the coarse low-pass from vctl to vlp, and tune's own current ratio
+{ctx.includes(())}
+vsup vdd 0 {{vdd}}
+vref vref 0 {{vdd/2}}
+vd vctl vref dc 0 ac 1
+vf ifine 0 0.45
+vc icoarse 0 0.45
+xt vctl vref ifine icoarse vdd 0 tune
+.control
+dc vd -0.05 0.05 0.05
+let gf = (i(vf)[2] - i(vf)[0]) / 0.1
+let gc = (i(vc)[2] - i(vc)[0]) / 0.1
+let mt = gc / gf
+echo "tune_m = $&mt"
+ac dec 100 1e3 1e8
+let h = abs(v(xt.vlp))
+meas ac tune_f3 when h=0.70710678 fall=1
+.endc
+.end
+"""
+
+
+def lpf_from_log(text):
+    got = measured(text, ["lpf_r", "lpf_f3"])
+    r, f3 = got["lpf_r"], got["lpf_f3"]
+    if not (500 < r < 50e3 and 1e6 < f3 < 1e10):
+        raise BenchError(f"the loop node is not an RC: R {r:.4g} ohm, pole {f3:.4g} Hz")
+    return r, 1.0 / (2 * math.pi * r * f3)
+
+
+def tune_from_log(text):
+    got = measured(text, ["tune_f3", "tune_m"])
+    if not 1e3 < got["tune_f3"] < 1e7:
+        raise BenchError(f"tune's low-pass corner {got['tune_f3']:.4g} Hz is not a low-pass")
+    return 1.0 / (2 * math.pi * got["tune_f3"]), got["tune_m"]
+
+
+# ---------------------------------------------------------------------------------------------------------
+# loop: the detector and the pump together
+
+
+def _clock_sources(ui, per, ph_expr):
+    """cki/ckq PULSE sources at level C: cki_p's rising edge (its middle) on bit 1's centre at phase 0,
+    ckq a quarter period later; ph_expr delays both by ph UI."""
+    hi = per / 2 - CK_EDGE
+    rise = PD_T0_UI * ui + 1.5 * ui - CK_EDGE / 2
+    lines = ["vckcm ckcm 0 {vcc-1.05}"]
+    for name, delay in (("i", 0.0), ("q", per / 4)):
+        td = f"{{{rise + delay:.6e}+{ph_expr}*{ui:.6e}}}"
+        lines.append(f"vck{name}p ck{name}_p ckcm PULSE(-0.15 0.15 {td} {CK_EDGE:.3e} {CK_EDGE:.3e} {hi:.6e} {per:.6e})")
+        lines.append(f"vck{name}n ck{name}_n ckcm PULSE(0.15 -0.15 {td} {CK_EDGE:.3e} {CK_EDGE:.3e} {hi:.6e} {per:.6e})")
+    return lines
+
+
+def _data_sources(bits, ui):
+    t0 = PD_T0_UI * ui
+    return ["vdcm dcm 0 {vcc-0.15}",
+            "vdp dp dcm PWL(", pwl(bits, ui=ui, edge=D_EDGE, high=0.15, low=-0.15, t0=t0), "+ )",
+            "vdn dn dcm PWL(", pwl(bits, ui=ui, edge=D_EDGE, high=-0.15, low=0.15, t0=t0), "+ )"]
+
+
+def detector_stop(ui):
+    return (PD_T0_UI + PD_BITS + max(PD_PHASES)) * ui
+
+
+def _detector_lines(ctx, mode):
+    """The detector deck's circuit without the pump: bench clocks and data, hogge_pd, its ev/od loads."""
+    ui = MODES[mode]["ui"]
+    per = 1.0 / MODES[mode]["clock"]
+    lines = [ctx.includes(("hogge_pd",)), ".param ph=0", "vsup vcc 0 {vcc}", "vsupd vdd 0 {vdd}"]
+    lines += _clock_sources(ui, per, "ph") + _data_sources(prbs7(PD_BITS), ui)
+    lines += ["x1 dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc 0 hogge_pd",
+              "* ev and od: one demux14 input and its wire each (as benches/hogge_pd.sp)",
+              "xce1 evp 0 cparasitic c=30f", "xce2 evn 0 cparasitic c=30f",
+              "xco1 odp 0 cparasitic c=30f", "xco2 odn 0 cparasitic c=30f"]
+    return lines
+
+
+def _pump_lines(ctx, code, inputs=None):
+    """The pump with its output held at vref = vdd/2 by a bench source (i(vhold) > 0: sourced current);
+    inputs: {node: volts} to drive its inputs from bench sources instead of the detector."""
+    b0, b1 = _bits(code, 2)
+    lines = ["* the pump, its output held at vref = vdd/2 by a bench source: i(vhold) > 0 is sourced current",
+             "xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd 0 cp", "vhold vctl 0 {vdd/2}", "ven en 0 {vdd}",
+             f"vi0 icp_0 0 {b0 * ctx.vdd}", f"vi1 icp_1 0 {b1 * ctx.vdd}"]
+    if inputs:
+        lines += [f"vin_{n} {n} 0 {v:.9g}" for n, v in inputs.items()]
+    return lines
+
+
+_NODE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)$")
+
+
+def op_nodes(ctx, name, lines):
+    """{node: V} of an operating point of the circuit `lines` (its own deck, every vector printed)."""
+    text = ctx.run(name, "\n".join([f"* {name}: operating point"] + lines + [".control", "op", "print all", ".endc",
+                                                                           ".end"]) + "\n", minutes=5)
+    nodes = {}
+    for line in text.splitlines():
+        m = _NODE.match(line.strip())
+        if m and "#" not in m[1] and not m[1].startswith(("q.", "n.")):
+            nodes[m[1]] = float(m[2])
+    if not nodes:
+        raise BenchError(f"{name}: the operating point printed no node voltage")
+    return nodes
+
+
+def detector_nodesets(ctx, mode, code):
+    """.nodeset lines for the detector deck. hogge_pd and cp each find their operating point alone, but
+    together neither gmin nor source stepping converges (docs/failures/charac-detector-operating-point.md):
+    the detector's operating point (no pump) and then the pump's with its inputs at the detector's output
+    levels are the start for the whole."""
+    pd = op_nodes(ctx, f"charac_pd_{mode}_op1", _detector_lines(ctx, mode))
+    try:
+        levels = {n: pd[n] for n in ("upp", "upn", "dnp", "dnn")}
+    except KeyError as error:
+        raise BenchError(f"the detector's operating point has no {error}") from None
+    cp = op_nodes(ctx, f"charac_pd_{mode}_op2", [ctx.includes(()), "vsupd vdd 0 {vdd}"] + _pump_lines(ctx, code, levels))
+    keep = {k: v for k, v in pd.items() if k.startswith("x1.") or k in levels or k.startswith(("ev", "od"))}
+    keep.update({k: v for k, v in cp.items() if k.startswith("xcp.")})
+    return [f".nodeset v({k})={v:.9g}" for k, v in sorted(keep.items())]
+
+
+def detector_deck(ctx, mode, code, phases, name, nodesets=()):
+    ui = MODES[mode]["ui"]
+    save = "v(evp) v(evn) v(odp) v(odn) v(upp) v(upn) v(dnp) v(dnn) i(vhold)"
+    lines = [f"* charac detector, {mode}: hogge_pd and cp together, pump code {code}"]
+    lines += _detector_lines(ctx, mode) + _pump_lines(ctx, code) + list(nodesets)
+    lines += [f".save {save}", ".options reltol=4e-3", ".control", "set filetype=binary", "set appendwrite",
+              f"shell rm -f {name}.raw"]
+    for p in phases:
+        lines += [f"alterparam ph = {p:.6g}", "reset", f"tran 1p {detector_stop(ui):.4e} 0 5p", f"write {name}.raw {save}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _window_mean(t, y, a, b):
+    """Mean of y over [a, b] by the trapezoid rule, the ends interpolated."""
+    if not (t[0] <= a < b <= t[-1]):
+        raise BenchError(f"the averaging window [{a:.4g}, {b:.4g}] s is not inside the run [{t[0]:.4g}, {t[-1]:.4g}]")
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[inside], [np.interp(b, t, y)]))
+    return float(np.trapezoid(yy, tt) / (b - a))
+
+
+def detector_point(plot, mode, phase):
+    """(mean pump current A, bits wrong, bits checked, up duty, dn duty) of one phase's run."""
+    ui = MODES[mode]["ui"]
+    t0 = PD_T0_UI * ui
+    t = _vector(plot, "time")
+    shift = phase * ui
+    a = t0 + PD_SETTLE_BITS * ui + shift
+    mean_i = _window_mean(t, _vector(plot, "i(vhold)"), a, a + PD_WINDOW_BITS * ui)
+    bits = prbs7(PD_BITS)
+    ev = _vector(plot, "v(evp)") - _vector(plot, "v(evn)")
+    od = _vector(plot, "v(odp)") - _vector(plot, "v(odn)")
+    # after cki_p's falling edge f_j = t0 + (2j + 2.5) UI + phase, ev holds bit 2j + 2 and od bit 2j + 1;
+    # both are read 1.5 UI after it
+    wrong = checked = 0
+    j = PD_SETTLE_BITS // 2
+    while 2 * j + 2 < PD_BITS - 2:
+        ts = t0 + (2 * j + 2.5) * ui + shift + 1.5 * ui
+        for vec, bit in ((ev, bits[2 * j + 2]), (od, bits[2 * j + 1])):
+            wrong += int((np.interp(ts, t, vec) > 0) != bool(bit))
+            checked += 1
+        j += 1
+    up = _vector(plot, "v(upp)") - _vector(plot, "v(upn)")
+    dn = _vector(plot, "v(dnp)") - _vector(plot, "v(dnn)")
+    keep = (t >= a) & (t <= a + PD_WINDOW_BITS * ui)
+    return mean_i, wrong, checked, float(np.mean(up[keep] > 0)), float(np.mean(dn[keep] > 0))
+
+
+def detector_params(phases, current, errors, icp):
+    """DetectorParams from the mean pump current (A) and the bits wrong at each phase (UI, rising).
+
+    eye      the widest run of phases with no bit wrong (at least three); centre its middle
+    lock     the phase inside the eye where current / icp rises through zero (linear between the
+             grid points), nearest the centre if there are several
+    kpd      least-squares slope of current / icp against phase over the grid points within
+             PD_SLOPE_SPAN of the lock point (at least the two that bracket it), per UI
+    Raises BenchError when there is no eye, no rising zero inside it, or a slope that is not positive."""
+    ph = np.asarray(phases, dtype=float)
+    y = np.asarray(current, dtype=float) / icp
+    err = np.asarray(errors)
+    if ph.size < 4 or y.shape != ph.shape or err.shape != ph.shape or np.any(np.diff(ph) <= 0):
+        raise BenchError("the detector's sweep needs at least four rising phases, each with a current and an error count")
+    best, start = 0, None
+    i = 0
+    while i < ph.size:
+        if err[i] == 0:
+            j = i
+            while j + 1 < ph.size and err[j + 1] == 0:
+                j += 1
+            if j - i + 1 > best:
+                best, start = j - i + 1, i
+            i = j + 1
+        else:
+            i += 1
+    if best < 3:
+        raise BenchError(f"the detector's samplers have no eye (bits wrong at each phase: {err.tolist()})")
+    first, last = ph[start], ph[start + best - 1]
+    centre = 0.5 * (first + last)
+    zeros = []
+    for k in range(start, start + best - 1):
+        if y[k] < 0 <= y[k + 1]:
+            zeros.append(ph[k] + (ph[k + 1] - ph[k]) * (-y[k]) / (y[k + 1] - y[k]))
+    if not zeros:
+        raise BenchError("the mean pump current does not rise through zero inside the samplers' eye: no lock "
+                         f"point (current / Icp at {ph.tolist()}: {np.round(y, 4).tolist()})")
+    lock = min(zeros, key=lambda z: abs(z - centre))
+    near = np.abs(ph - lock) <= PD_SLOPE_SPAN + 1e-9
+    k = int(np.searchsorted(ph, lock))
+    near[max(k - 1, 0)] = near[min(k, ph.size - 1)] = True
+    slope = float(np.polyfit(ph[near], y[near], 1)[0])
+    if not slope > 0:
+        raise BenchError(f"the detector's slope at the lock point is {slope:.4g} Icp per UI: no stable lock")
+    return DetectorParams(kpd=slope, lock_ui=float(lock - centre), eye_ui=[float(first - centre), float(last - centre)],
+                          icp_code=None, phase_ui=[float(p - centre) for p in ph], i_icp=[float(v) for v in y],
+                          eye_centre_ui=float(centre))
+
+
+def _chunks(seq, n):
+    n = max(1, min(n, len(seq)))
+    return [list(seq[i::n]) for i in range(n)]
+
+
+def run_detector_chunk(ctx, mode, code, phases, tag, nodesets):
+    name = f"charac_pd_{mode}_{tag}"
+    ctx.run(name, detector_deck(ctx, mode, code, phases, name, nodesets), minutes=20)
+    plots = _plots(ctx.dir / f"{name}.raw", len(phases))
+    return {p: detector_point(plot, mode, p) for p, plot in zip(phases, plots)}
+
+
+# ---------------------------------------------------------------------------------------------------------
+# pulse response
+
+
+def pulse_deck(ctx, trim):
+    ui = PULSE_UI
+    per = 2 * ui
+    n = int(round((PULSE_STOP - 0.0) / ui)) + 2
+    k = int(round(PULSE_AT / ui))
+    pulse = np.zeros(n, dtype=np.uint8)
+    pulse[k] = 1
+    low = np.zeros(n, dtype=np.uint8)
+    trim_nodes = " ".join("vdd" if b else "0" for b in _bits(trim, 5))
+    lines = [f"* charac pulse: transmitter, channel, pads, term (code {trim}), ctle, hogge_pd's input; two copies",
+             ctx.includes(("hogge_pd",)), f'.include "{CHANNEL}"', "vcc vcc 0 {vcc}", "vdd vdd 0 {vdd}",
+             "vtcm tcm 0 {0.46*vcc}", "xbias vcm vref vcc vdd 0 bias"]
+    # one set of bench clocks for both copies' detectors (5 GHz, level C), edges on the bit centres at the pad
+    lines += _clock_sources(ui, per, "0")
+    for tag, bits in (("a", pulse), ("b", low)):
+        lines += [f"* copy {tag}: " + ("a one-UI pulse from the steady low level" if tag == "a" else "held low"),
+                  f"vt{tag}p te{tag}p tcm PWL(", pwl(bits, ui=ui, edge=D_EDGE, high=TX_SWING, low=-TX_SWING, t0=0.0), "+ )",
+                  f"vt{tag}n te{tag}n tcm PWL(", pwl(bits, ui=ui, edge=D_EDGE, high=-TX_SWING, low=TX_SWING, t0=0.0), "+ )",
+                  f"rt{tag}p te{tag}p tx{tag}p 50", f"rt{tag}n te{tag}n tx{tag}n 50",
+                  f"xch{tag} tx{tag}p tx{tag}n rx{tag}p rx{tag}n channel",
+                  f"xpad{tag}p rx{tag}p c{tag}p vcc 0 pad_esd", f"xpad{tag}n rx{tag}n c{tag}n vcc 0 pad_esd",
+                  f"cw{tag}1 c{tag}p 0 {{4e-15*cap_cpara}}", f"cw{tag}2 c{tag}n 0 {{4e-15*cap_cpara}}",
+                  f"xterm{tag} c{tag}p c{tag}n vcm {trim_nodes} vdd 0 term",
+                  f"xctle{tag} c{tag}p c{tag}n ct{tag}p ct{tag}n vcc 0 ctle",
+                  f"cw{tag}3 ct{tag}p 0 {{10e-15*cap_cpara}}", f"cw{tag}4 ct{tag}n 0 {{10e-15*cap_cpara}}",
+                  f"xpd{tag} ct{tag}p ct{tag}n cki_p cki_n ckq_p ckq_n up{tag}p up{tag}n dn{tag}p dn{tag}n "
+                  f"ev{tag}p ev{tag}n od{tag}p od{tag}n vcc 0 hogge_pd"]
+        lines += [f"xl{tag}{i} {node} 0 cparasitic c={c}" for i, (node, c) in enumerate(
+            [(f"up{tag}p", "20f"), (f"up{tag}n", "20f"), (f"dn{tag}p", "20f"), (f"dn{tag}n", "20f"),
+             (f"ev{tag}p", "30f"), (f"ev{tag}n", "30f"), (f"od{tag}p", "30f"), (f"od{tag}n", "30f")])]
+    save = "v(ctap) v(ctan) v(ctbp) v(ctbn)"
+    lines += [f".save {save}", ".options reltol=1e-3", ".control", "set filetype=binary",
+              f"tran 1p {PULSE_STOP:.4e} 0 2p", f"write charac_pulse.raw {save}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_from_raw(path, trim):
+    """PulseParams from the pulse deck's raw file: the difference of the two copies' CTLE outputs."""
+    plot = _plots(path, 1)[0]
+    t = _vector(plot, "time")
+    va = _vector(plot, "v(ctap)") - _vector(plot, "v(ctan)")
+    vb = _vector(plot, "v(ctbp)") - _vector(plot, "v(ctbn)")
+    if t[-1] < PULSE_STOP * 0.999:
+        raise BenchError(f"{path}: the run stops at {t[-1]:.4g} s, before {PULSE_STOP:.4g} s")
+    grid = np.arange(PULSE_AT - PULSE_LEAD, t[-1] - PULSE_DT / 2, PULSE_DT)
+    p = np.interp(grid, t, va - vb)
+    low = float(np.mean(np.interp(grid, t, vb)))
+    return PulseParams(ui_s=PULSE_UI, dt_s=PULSE_DT, t_first_s=-PULSE_LEAD, v=[float(x) for x in p], v_low=low,
+                       trim_code=trim)
+
+
+def measure_pulse(ctx, trim):
+    if not CHANNEL.is_file():
+        raise BenchError(f"no channel netlist {CHANNEL}: run python3 -m beryl.channel")
+    ctx.run("charac_pulse", pulse_deck(ctx, trim), minutes=20)
+    return pulse_from_raw(ctx.dir / "charac_pulse.raw", trim)
+
+
+# ---------------------------------------------------------------------------------------------------------
+# VCO noise
+
+
+def _noise_circuit(ctx, centre, pump_code):
+    up = _l_levels(0, 0)
+    c = _bits(centre, 6)
+    b0, b1 = _bits(pump_code, 2)
+    return [ctx.includes(()), "vccv vcc 0 {vcc}", "vddv vdd 0 {vdd}", "xbias vcm vref vcc vdd 0 bias",
+            "* the loop node as in the lane: pump idle (en = 1), lpf, wire",
+            f"vupp upp 0 {up['upp']}", f"vupn upn 0 {up['upn']}", f"vdnp dnp 0 {up['dnp']}", f"vdnn dnn 0 {up['dnn']}",
+            "ven en 0 {vdd}", f"vi0 icp_0 0 {b0 * ctx.vdd}", f"vi1 icp_1 0 {b1 * ctx.vdd}",
+            "xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd 0 cp", "xlpf vctl vref 0 lpf", "cw vctl 0 {6e-15*cap_cpara}",
+            "xt vctl vref tf tc vdd 0 tune"] + \
+           [f"vcd{k} code_{k} 0 {bit * ctx.vdd}" for k, bit in enumerate(c)] + \
+           ["xd code_0 code_1 code_2 code_3 code_4 code_5 te vdd 0 centre_dac",
+            "* 0 V bench sources in series with the VCO's pins: their currents are the pins' currents",
+            "vsf tf ifine 0", "vsc tc icoarse 0", "vse te icentre 0",
+            "xv ifine icoarse icentre ip in qp qn vcc vdd 0 vco"]
+
+
+def gains_deck(ctx, centre):
+    """The pins' gains in the VCO bench's own arrangement (beryl.vcosearch: vctl = vref + dv from a floating
+    bench source, so that vref carries no current), in which kvco_fine and kvco_coarse were measured."""
+    c = _bits(centre, 6)
+    lines = ["* charac noise gains: the pins' currents against vctl - vref and the centring code", ctx.includes(()),
+             "vccv vcc 0 {vcc}", "vddv vdd 0 {vdd}", "xbias vcm vref vcc vdd 0 bias", "vdv vctl vref dc 0",
+             "xt vctl vref tf tc vdd 0 tune"]
+    lines += [f"vcd{k} code_{k} 0 {bit * ctx.vdd}" for k, bit in enumerate(c)]
+    lines += ["xd code_0 code_1 code_2 code_3 code_4 code_5 te vdd 0 centre_dac",
+              "vsf tf ifine 0", "vsc tc icoarse 0", "vse te icentre 0",
+              "xv ifine icoarse icentre ip in qp qn vcc vdd 0 vco", ".control"]
+    for tag, dv in (("m", -G_DV), ("p", G_DV)):
+        lines += [f"alter vdv dc = {dv}", "op", "let a = i(vsf)", "let b = i(vsc)",
+                  f'echo "g_if_{tag} = $&a"', f'echo "g_ic_{tag} = $&b"']
+    lines += ["alter vdv dc = 0", "op", "let a = i(vse)", 'echo "g_ie_0 = $&a"']
+    nxt = _bits(min(centre + 1, 63), 6)
+    lines += [f"alter vcd{k} dc = {bit * ctx.vdd}" for k, bit in enumerate(nxt)]
+    lines += ["op", "let a = i(vse)", 'echo "g_ie_1 = $&a"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(ctx, centre, pump_code, k_fine, k_coarse, k_centre):
+    f_lo, f_hi = NOISE_F
+    lines = ["* charac noise: the VCO's frequency noise from the current into its pins (.noise, Sparse)"]
+    lines += _noise_circuit(ctx, centre, pump_code)
+    lines += ["* bench behavioural source: the VCO's frequency deviation in Hz, one volt a hertz",
+              f"bnf nf 0 v = {k_fine:.6e}*i(vsf) + {k_coarse:.6e}*i(vsc) + {k_centre:.6e}*i(vse)",
+              "* the analysis's nominal input: a bench source on a node of its own", "vnin nin 0 dc 0 ac 1",
+              "rnin nin 0 1k", NOISE_OPTIONS, ".control", "set filetype=binary",
+              f"noise v(nf) vnin dec {NOISE_POINTS} {f_lo:.3e} {f_hi:.3e}",
+              "setplot noise1", "write charac_noise.raw onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_from_raw(path):
+    """(f, S_f) from the noise deck's raw file: frequency and the one-sided PSD of the VCO's frequency
+    deviation, Hz^2/Hz (onoise_spectrum is V/sqrt(Hz) of the 1 V/Hz output)."""
+    try:
+        plots = [p for p in read(path) if "noise spectral" in p.name.lower() or p.name.lower().startswith("noise")]
+    except RawError as error:
+        raise BenchError(str(error)) from None
+    plots = [p for p in plots if "onoise_spectrum" in p]
+    if len(plots) != 1:
+        raise BenchError(f"{path}: {len(plots)} noise spectra where one was run")
+    p = plots[0]
+    f = np.real(_vector(p, "frequency"))
+    s = np.abs(_vector(p, "onoise_spectrum")) ** 2
+    if f.size < 10 or np.any(np.diff(f) <= 0) or np.any(s <= 0):
+        raise BenchError(f"{path}: the noise spectrum is garbled")
+    return f, s
+
+
+def ring_deck(ctx, centre, vlp, vref, sources):
+    """beryl.vcosearch's lock deck with the noise sources (lines) added and one long transient."""
+    title = "charac_ring"
+    run = dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, **vcosearch.code_bits(centre))
+    body = vcosearch.transient(title, run, RING_STOP, RING_STEP)
+    text = vcosearch.deck(ctx, title, body, hold_vlp=True)
+    return text.replace(".options method=gear", "\n".join(sources) + "\n.options method=gear"), title
+
+
+def ring_sources(i_tail, r_load, temp_c):
+    """Noise current sources (bench, trrandom gaussian, seeded by the header's .option seed) for the ring:
+    (name, node a, node b, one-sided PSD A^2/Hz). i_tail: {tail node: current, A}; r_load: ohm."""
+    kt4 = 4 * K_BOLTZMANN * (temp_c + 273.15)
+    stage = {"a": i_tail["tia"] + i_tail["tla"], "b": i_tail["tib"] + i_tail["tlb"]}
+    out = []
+    for node, st in (("ip", "a"), ("in", "a"), ("qp", "b"), ("qn", "b")):
+        out.append((f"inr_{node}", "vccv", node, kt4 / r_load + 2 * Q_ELECTRON * stage[st] / 2))
+    for node, amps in i_tail.items():
+        out.append((f"int_{node}", f"xv.{node}", "0", 2 * Q_ELECTRON * amps))
+    return out
+
+
+def trrandom_line(name, a, b, psd):
+    sigma = RING_NOISE_GAIN * math.sqrt(psd / (2 * RING_NOISE_TS))
+    return f"{name} {a} {b} dc 0 trrandom(2 {RING_NOISE_TS:.3e} 0 {sigma:.6e} 0)"
+
+
+def measure_noise(ctx, vco, pump_code, log):
+    centre = vco.centre_code
+    if centre is None:
+        raise BenchError("the VCO's parameters name no centring code")
+    text = ctx.run("charac_noise_gains", gains_deck(ctx, centre), minutes=10)
+    g = measured(text, ["g_if_m", "g_if_p", "g_ic_m", "g_ic_p", "g_ie_0", "g_ie_1"])
+    dv = 2 * G_DV
+    g_fine = (g["g_if_p"] - g["g_if_m"]) / dv
+    g_coarse = (g["g_ic_p"] - g["g_ic_m"]) / dv
+    lsb = g["g_ie_1"] - g["g_ie_0"]
+    if centre >= 63:
+        raise BenchError("the centring code is the DAC's last: no step above it to measure")
+    df_code = vco.f_code(centre + 1) - vco.f_code(centre)
+    if not (g_fine < 0 and g_coarse < 0 and lsb > 0 and df_code > 0):
+        raise BenchError(f"pin gains with unexpected signs: g_fine {g_fine:.4g}, g_coarse {g_coarse:.4g} A/V, "
+                         f"DAC step {lsb:.4g} A, {df_code:.4g} Hz")
+    k_fine, k_coarse, k_centre = vco.kvco_fine / g_fine, vco.kvco_coarse / g_coarse, df_code / lsb
+    log.append(f"noise: pins' gains fine {k_fine / 1e12:.4g} MHz/uA, coarse {k_coarse / 1e12:.4g} MHz/uA, "
+               f"centre {k_centre / 1e12:.4g} MHz/uA; g_fine {g_fine * 1e6:.3f} uA/V, g_coarse {g_coarse * 1e6:.3f} uA/V, "
+               f"DAC step {lsb * 1e6:.3f} uA")
+    ctx.run("charac_noise", noise_deck(ctx, centre, pump_code, k_fine, k_coarse, k_centre), minutes=10)
+    f, s_f = noise_from_raw(ctx.dir / "charac_noise.raw")
+
+    # the ring's own white noise: operating point at the lock point, then the seeded transient
+    vref = 0.5 * ctx.vdd
+    i_tail, r_load = ring_bias(ctx, centre, vco.vlp_lock, vref)
+    sources = ring_sources(i_tail, r_load, ctx.temp)
+    lines = [f"* ring noise (bench): trrandom gaussian currents, amplitude x{RING_NOISE_GAIN:g} of the estimate"]
+    lines += [trrandom_line(*s) for s in sources]
+    deck, title = ring_deck(ctx, centre, vco.vlp_lock, vref, lines)
+    ctx.run(title, deck, minutes=20)
+    plot = _plots(ctx.dir / f"{title}.raw", 1)[0]
+    try:
+        per = periods(_vector(plot, "time"), _vector(plot, "v(ip)"), _vector(plot, "v(in)"), settle=RING_SETTLE)
+    except FreqError as error:
+        raise BenchError(f"the noisy ring: {error}") from None
+    if per.size < 40:
+        raise BenchError(f"the noisy ring gave {per.size} periods, fewer than 40")
+    sigma_t = float(np.std(per, ddof=1)) / RING_NOISE_GAIN
+    f_ring = 1.0 / float(np.mean(per))
+    log.append(f"noise: ring sources " + ", ".join(f"{n} {math.sqrt(p) * 1e12:.2f} pA/rtHz" for n, _, _, p in sources)
+               + f"; load {r_load:.1f} ohm; tails " + ", ".join(f"{k} {v * 1e3:.3f} mA" for k, v in i_tail.items()))
+    log.append(f"noise: ring period jitter {sigma_t * 1e15:.2f} fs rms (from {np.std(per, ddof=1) * 1e15:.1f} fs at "
+               f"x{RING_NOISE_GAIN:g} amplitude) over {per.size} periods at {f_ring / 1e9:.4f} GHz")
+    return NoiseParams(f_hz=[float(x) for x in f], s_f_pins=[float(x) for x in s_f], sigma_t_ring_s=sigma_t,
+                       f_ring_hz=f_ring, ring_periods=int(per.size), k_fine_hz_a=k_fine, k_coarse_hz_a=k_coarse,
+                       k_centre_hz_a=k_centre)
+
+
+def ring_bias(ctx, centre, vlp, vref):
+    """The ring's tail currents and load resistance at the lock point (operating point)."""
+    title = "charac_ring_op"
+    run = dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, **vcosearch.code_bits(centre))
+    body = [f"alterparam {k}={v:.6g}" for k, v in run.items()] + ["reset", "op"]
+    # each stage's total current from its load drops at the operating point, (2 vcc - v(outp) - v(outn)) / R;
+    # the op printout's device currents are not used (the kit's npn small-signal values are wrong there)
+    body += [f"let dr_a = {2 * ctx.vcc:.6g} - v(ip) - v(in)", f"let dr_b = {2 * ctx.vcc:.6g} - v(qp) - v(qn)",
+             'echo "ring_drop_a = $&dr_a"', 'echo "ring_drop_b = $&dr_b"']
+    text = ctx.run(title, vcosearch.deck(ctx, title, body, hold_vlp=True), minutes=5)
+    got = measured(text, ["ring_drop_a", "ring_drop_b"])
+    r_load = load_resistance(ctx)
+    i_a, i_b = got["ring_drop_a"] / r_load, got["ring_drop_b"] / r_load
+    # the split between input and latch tails at lock: latch about 0.46, input 0.44 of the stage
+    # (circuits/vco.spice); white shot noise 2qI of a tail does not depend much on the split
+    return {"tia": 0.5 * i_a, "tla": 0.5 * i_a, "tib": 0.5 * i_b, "tlb": 0.5 * i_b}, r_load
+
+
+def load_resistance(ctx):
+    """The ring's load resistor (rppd w=2u l=3.68u, circuits/vco.spice) at the corner: one operating
+    point of the kit's device with 1 mA through it."""
+    text = ctx.run("charac_ring_rload", f"""* charac ring load: the VCO's rppd load alone
+{ctx.includes(())}
+vcc vcc 0 {{vcc}}
+iload a 0 1m
+xr vcc a 0 rppd w=2u l=3.68u b=0
+.control
+op
+let r = (v(vcc) - v(a)) / 1e-3
+echo "ring_rload = $&r"
+.endc
+.end
+""", minutes=5)
+    r = measured(text, ["ring_rload"])["ring_rload"]
+    if not 100 < r < 5000:
+        raise BenchError(f"the ring's load resistor reads {r:.4g} ohm")
+    return r
+
+
+# ---------------------------------------------------------------------------------------------------------
+# all parts
+
+
+def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
+    """{part: result} for the parts asked, from block simulations at ctx's corner. log: a list that gets
+    the runs' notes and each piece's wall time. pd_phases: the detector's phase grid (UI, rising); a
+    sparser grid than PD_PHASES (PD_PHASES_LIGHT) costs less but bounds the eye only to its own points."""
+    parts = tuple(parts)
+    unknown = [p for p in parts if p not in PARTS]
+    if unknown or not parts:
+        raise BenchError(f"unknown parts {unknown}; the parts are {', '.join(PARTS)}")
+    pd_phases = tuple(float(p) for p in pd_phases)
+    if len(pd_phases) < 4 or any(b <= a for a, b in zip(pd_phases, pd_phases[1:])):
+        raise BenchError(f"the detector's phases must be at least four, rising: {pd_phases}")
+    log = [] if log is None else log
+    out = {}
+    with _pool(jobs) as pool:
+        futures = {}
+
+        def chain_term():
+            term = _timed(log, "term", measure_term, ctx)
+            pulse = _timed(log, "pulse", measure_pulse, ctx, calibrated_code(term)) if "pulse" in parts else None
+            return term, pulse
+
+        def chain_vco():
+            vlog = []
+            vco = _timed(vlog, "vco", measure_vco, ctx, vlog)
+            noise = _timed(vlog, "noise", measure_noise, ctx, vco, PD_CODE["full"], vlog) if "noise" in parts else None
+            log.extend(vlog)
+            return vco, noise
+
+        if "vco" in parts or "noise" in parts or "loop" in parts:
+            futures["vco"] = pool.submit(chain_vco)
+        if "term" in parts or "pulse" in parts:
+            futures["term"] = pool.submit(chain_term)
+        if "loop" in parts:
+            futures["cp"] = pool.submit(lambda: cp_from_log(_timed(log, "cp", ctx.run, "charac_cp", cp_deck(ctx), 10)))
+            futures["lpf"] = pool.submit(lambda: lpf_from_log(_timed(log, "lpf", ctx.run, "charac_lpf", lpf_deck(ctx), 10)))
+            futures["tune"] = pool.submit(lambda: tune_from_log(_timed(log, "tune", ctx.run, "charac_tune", tune_deck(ctx), 10)))
+            starts = {mode: pool.submit(_timed, log, f"detector {mode} operating points", detector_nodesets, ctx, mode,
+                                        PD_CODE[mode]) for mode in MODES}
+            for mode in MODES:
+                for i, chunk in enumerate(_chunks(pd_phases, PD_CHUNKS)):
+                    # FIFO: the operating-point task of this mode was taken before this chunk, so waiting
+                    # on it here can't hold up the pool for good
+                    futures[("pd", mode, i)] = pool.submit(
+                        lambda mode=mode, i=i, chunk=chunk: _timed(log, f"detector {mode} chunk {i}", run_detector_chunk,
+                                                                   ctx, mode, PD_CODE[mode], chunk, str(i),
+                                                                   starts[mode].result()))
+        results = {key: fut.result() for key, fut in futures.items()}
+
+    if "vco" in results:
+        vco, noise = results["vco"]
+        out["vco"] = vco
+        if noise is not None:
+            out["noise"] = noise
+    if "term" in results:
+        term, pulse = results["term"]
+        out["term"] = term
+        if pulse is not None:
+            out["pulse"] = pulse
+    if "loop" in parts:
+        up, dn, idle = results["cp"]
+        r, c = results["lpf"]
+        tau, m_tune = results["tune"]
+        dets = {}
+        for mode in MODES:
+            points = {}
+            for key, value in results.items():
+                if isinstance(key, tuple) and key[1] == mode:
+                    points.update(value)
+            ph = sorted(points)
+            det = detector_params(ph, [points[p][0] for p in ph], [points[p][1] for p in ph], up[PD_CODE[mode]])
+            det.icp_code = PD_CODE[mode]
+            dets[mode] = det
+            log.append(f"detector {mode} (pump code {PD_CODE[mode]}, Icp {up[PD_CODE[mode]] * 1e6:.2f} uA): "
+                       "phase_UI mean_uA bits_wrong/checked up_duty dn_duty")
+            log += [f"  {p:+.3f} {points[p][0] * 1e6:+8.3f} {points[p][1]:3d}/{points[p][2]} {points[p][3]:.3f} "
+                    f"{points[p][4]:.3f}" for p in ph]
+            log.append(f"  eye {det.eye_ui[0]:+.3f} .. {det.eye_ui[1]:+.3f} UI about {det.eye_centre_ui:+.4f}; "
+                       f"lock {det.lock_ui:+.4f} UI from the centre; Kpd {det.kpd:.4f} Icp/UI")
+        vco = out["vco"]
+        m = vco.kvco_coarse / vco.kvco_fine
+        log.append(f"loop: R {r:.1f} ohm, C_ripple {c * 1e12:.4f} pF (pole {1 / (2 * math.pi * r * c) / 1e6:.2f} MHz), "
+                   f"tau {tau * 1e6:.4f} us ({1 / (2 * math.pi * tau) / 1e3:.2f} kHz), M {m:.3f} (VCO), "
+                   f"{m_tune:.3f} (tune's currents); pump UP {[round(u * 1e6, 2) for u in up]} uA, "
+                   f"DN {[round(d * 1e6, 2) for d in dn]} uA, idle {[round(i * 1e6, 3) for i in idle]} uA")
+        out["loop"] = LoopParams(icp_up=up, icp_dn=dn, r=r, c_ripple=c, tau=tau, m=m, full=dets["full"],
+                                 half=dets["half"], i_idle=idle)
+    return out
+
+
+def measure(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
+    """CornerParams at ctx's corner from the parts asked (term, vco and loop always; pulse and noise when
+    asked). Raises BenchError on any failure."""
+    parts = tuple(parts)
+    missing = [p for p in BASE if p not in parts]
+    if missing:
+        raise BenchError(f"a parameter set needs the parts {', '.join(BASE)}; {', '.join(missing)} not asked")
+    got = measure_parts(ctx, parts, jobs, log, pd_phases)
+    return CornerParams(corner=ctx.corner, vdd=ctx.vdd, vcc=ctx.vcc, temp=ctx.temp, term=got["term"], vco=got["vco"],
+                        loop=got["loop"], pulse=got.get("pulse"), noise=got.get("noise"))

@@ -1,0 +1,229 @@
+"""The logic bench's glue: the RTL in Icarus Verilog under cocotb, closed around beryl.analog.
+
+    from beryl import logicsim
+    cases = logicsim.bench_cases({"tt": tt, "slow": slow, "fast": fast})   # parameter files
+    results = logicsim.run(cases, folder)        # one Icarus run for all the cases
+    logicsim.summary(results)                    # (failures, cases)
+    codes = logicsim.train(params_file, folder)  # the codes the logic settles on at one corner
+
+The RTL (rtl/*.sv, top beryl_logic) is compiled with a small wrapper (beryl_logic_tb, written into
+the build folder) that holds the `timescale (1 ps): Icarus takes its time precision from the
+source, and the cocotb runner's timescale argument alone left it at 1 s. The cases are cocotb tests
+in beryl.logiccases; each writes a line of results, and a case without one (a crash, cocotb's
+time-out, a simulator that stopped) counts as failed here. Every case is bounded by a count of
+clock cycles (its max_cycles, cocotb's time-out in simulated time), so the whole run is too.
+cocotb runs with COCOTB_TRUST_INERTIAL_WRITES=1: writes go to Icarus at once and the clock runs in
+the simulator (the same results, about twice as fast).
+
+A missing iverilog or vvp, a failed build or an unreadable results file raises LogicSimError.
+"""
+
+import json
+import os
+import shutil
+from pathlib import Path
+
+from . import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+# leaves first, the top last
+RTL_FILES = ("beryl_sync2.sv", "beryl_rstsync.sv", "beryl_pulsesync.sv", "beryl_snapshot.sv", "beryl_pfdmon.sv",
+             "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv", "beryl_demux12.sv",
+             "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_logic.sv")
+TOP = "beryl_logic"
+WRAPPER = "beryl_logic_tb"
+CASES = ROOT / "tests" / "cases"
+
+# cycle budgets of each kind of case (clk cycles of 8 ns): cocotb's time-out
+MAX_CYCLES = {"cold_start": 90000, "cal_fail": 12000, "acq_fail": 70000, "lock_loss": 220000,
+              "idle_wake": 120000, "prbs_inject": 40000, "registers": 20000}
+
+
+class LogicSimError(RuntimeError):
+    """The logic bench can't run: a missing tool, a failed build, unreadable results."""
+
+
+def rtl_files():
+    files = [RTL / f for f in RTL_FILES]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise LogicSimError(f"RTL files missing: {', '.join(missing)}")
+    return files
+
+
+def wrapper_text():
+    """The bench's top: beryl_logic with its default parameters, in a 1 ps time scale."""
+    return f"""// Written by beryl/logicsim.py: the logic bench's top, beryl_logic in a 1 ps time scale.
+`timescale 1ps/1ps
+module {WRAPPER} (
+    input  logic        clk, rst_n,
+    input  logic [4:0]  reg_addr, input logic [15:0] reg_wdata, input logic reg_we, reg_re,
+    output logic [15:0] reg_rdata,
+    input  logic        cmp, output logic calclk, output logic [4:0] trim,
+    input  logic        up, dn, output logic [5:0] code, output logic [1:0] icp,
+    output logic        en, rstdiv, half, idle, locked,
+    input  logic        clk250, input logic [39:0] q, output logic [79:0] q80, output logic q80_valid
+);
+  {TOP} u_logic (.*);
+endmodule
+"""
+
+
+class CornerContext(kit.Context):
+    """A kit.Context for a named corner in a folder of this bench's own. Under signoff the logic bench
+    has no corner of its own (no_corners), so it makes the three: the corner's model header
+    (kit.header_text), the cells (signoff's $SIGNOFF_NETLIST when it gives one, else the leaf blocks
+    of circuits/), a .spiceinit (num_threads=1), as kit.Context does by hand."""
+
+    def __init__(self, corner_name, folder):
+        self.signoff = False
+        self.corner = corner_name
+        self.seed = None
+        self.dir = Path(folder) / corner_name
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.header = self.dir / "header.spice"
+        self.header.write_text(kit.header_text(corner_name))
+        self.netlist = self.dir / "cells.spice"
+        given = os.environ.get("SIGNOFF_NETLIST")
+        if given and Path(given).is_file() and Path(given).stat().st_size:
+            self.netlist.write_text(Path(given).read_text())
+        else:
+            self.netlist.write_text("* the leaf blocks of circuits/\n" + "".join(f.read_text() + "\n" for f in kit.leaf_files()))
+        (self.dir / ".spiceinit").write_text(kit.spiceinit_text())
+        self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+            self.env.pop(name, None)
+        self.values = kit.corner(corner_name)
+
+
+def need_tools():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicSimError(f"{tool} is not installed (Icarus Verilog): the logic bench can't run")
+    try:
+        import cocotb  # noqa: F401
+        from cocotb_tools.runner import get_runner  # noqa: F401
+    except ImportError:
+        raise LogicSimError("cocotb is not installed (pip install -r requirements.txt)") from None
+
+
+def case(name, kind, params, **options):
+    """One case: kind of beryl.logiccases.KINDS, params a parameter file (JSON)."""
+    if kind not in MAX_CYCLES:
+        raise LogicSimError(f"unknown kind of case {kind!r}")
+    if not Path(params).is_file():
+        raise LogicSimError(f"case {name}: no parameter file {params}")
+    return {"name": name, "kind": kind, "params": str(Path(params).resolve()), "max_cycles": MAX_CYCLES[kind], **options}
+
+
+def bench_cases(nominal, trace=None):
+    """The logic bench's cases. nominal: {"tt", "slow", "fast": parameter file}, the block
+    simulations' sets (or stated ones); the off-nominal cases use the stated sets of tests/cases/.
+    The data are 300 ppm fast at tt and fast, 300 ppm slow at slow and in the 5 Gb/s case."""
+    missing = [c for c in ("tt", "slow", "fast") if c not in nominal]
+    if missing:
+        raise LogicSimError(f"no parameter set for {', '.join(missing)}")
+    cold_tt = {"trace": str(trace)} if trace else {}
+    return [
+        case("cold_start_tt", "cold_start", nominal["tt"], ppm=300.0, seed=11, **cold_tt),
+        case("cold_start_slow", "cold_start", nominal["slow"], ppm=-300.0, seed=12),
+        case("cold_start_fast", "cold_start", nominal["fast"], ppm=300.0, seed=13),
+        case("cold_start_tt_half", "cold_start", nominal["tt"], ppm=-300.0, seed=21, half=True),
+        case("cal_fail_above", "cal_fail", CASES / "logic_cal_above.json", seed=14),
+        case("cal_fail_below", "cal_fail", CASES / "logic_cal_below.json", seed=15),
+        case("acq_fail", "acq_fail", CASES / "logic_vco_low.json", seed=16),
+        case("lock_loss", "lock_loss", nominal["tt"], ppm=300.0, seed=17),
+        case("idle_wake", "idle_wake", nominal["tt"], ppm=-300.0, seed=18),
+        case("prbs_inject", "prbs_inject", nominal["tt"], ppm=0.0, seed=19),
+        case("registers", "registers", nominal["tt"], seed=20, dead_vco=True),
+    ]
+
+
+def build(folder):
+    need_tools()
+    from cocotb_tools.runner import get_runner
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / f"{WRAPPER}.sv"
+    wrapper.write_text(wrapper_text())
+    runner = get_runner("icarus")
+    log = folder / "build.log"
+    try:
+        runner.build(sources=[wrapper, *rtl_files()], hdl_toplevel=WRAPPER, build_dir=folder / "sim",
+                     timescale=("1ps", "1ps"), always=True, log_file=log)
+    except (SystemExit, Exception) as error:  # the runner raises SystemExit or CalledProcessError
+        raise LogicSimError(f"the RTL did not build under Icarus: {error}; see {log}") from None
+    return runner
+
+
+def run(cases, folder):
+    """Build, run every case in one simulation, and return the results in the order of cases:
+    [{"name", "passed", "message", "figures", ...}]."""
+    folder = Path(folder)
+    runner = build(folder)
+    results_path = folder / "results.jsonl"
+    if results_path.exists():
+        results_path.unlink()
+    job = folder / "job.json"
+    job.write_text(json.dumps({"results": str(results_path), "cases": cases}, indent=1))
+    log = folder / "sim.log"
+    env = {"BERYL_LOGIC_JOB": str(job), "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
+           "COCOTB_RANDOM_SEED": "1", "PYTHONDONTWRITEBYTECODE": "1",
+           # writes go to Icarus at once (no extra read-write phase per write), and the clock runs in
+           # the simulator, not as a Python task: about twice as fast; the cases' results are the same
+           "COCOTB_TRUST_INERTIAL_WRITES": "1"}
+    env.update({k: v for k, v in os.environ.items() if k == "COCOTB_ENABLE_PROFILING"})
+    # the runner checks the results itself (and exits) only under pytest: hide that, so that it runs
+    # alike everywhere and the results are read here
+    pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
+    stopped = None
+    try:
+        runner.test(test_module="beryl.logiccases", hdl_toplevel=WRAPPER, build_dir=folder / "sim",
+                    test_dir=folder / "sim", extra_env=env, results_xml=str(folder / "results.xml"),
+                    log_file=log)
+    except SystemExit as error:       # the simulator's exit code was not 0
+        stopped = f"the simulator exited with {error.code}"
+    except Exception as error:  # noqa: BLE001 - whatever the runner raises, the bench can't run
+        raise LogicSimError(f"the simulation did not run: {error}; see {log}") from None
+    finally:
+        if pytest_test is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_test
+    found = {}
+    if results_path.is_file():
+        for n, line in enumerate(results_path.read_text().splitlines()):
+            try:
+                item = json.loads(line)
+                found[item["name"]] = item
+            except (json.JSONDecodeError, KeyError, TypeError):
+                raise LogicSimError(f"{results_path}: line {n + 1} is not a case's result") from None
+    elif stopped:
+        raise LogicSimError(f"the simulation did not run: {stopped}, no case reported; see {log}")
+    out = []
+    for c in cases:
+        if c["name"] in found:
+            out.append(found[c["name"]])
+        else:
+            out.append({"name": c["name"], "kind": c["kind"], "params": c["params"], "passed": False,
+                        "message": f"no result: the case crashed or ran past {c['max_cycles']} cycles"
+                                   f"{' (' + stopped + ')' if stopped else ''}; see {log}",
+                        "figures": {}})
+    return out
+
+
+def train(params, folder, half=False, ppm=0.0, seed=1):
+    """The codes the logic settles on for one parameter set (a cold start on the model, checked as the
+    bench's cold-start cases are): {"trim", "code", "icp", ...}. For the lane bench, which runs the
+    transistor lane with the codes the real logic found on the model at its corner. A failed bring-up
+    raises LogicSimError."""
+    (result,) = run([case("train", "cold_start", params, ppm=ppm, seed=seed, half=half)], folder)
+    if not result["passed"]:
+        raise LogicSimError(f"the logic did not train on {params}: {result['message']}")
+    return result["figures"]
+
+
+def summary(results):
+    """(failures, cases) of a list of results; an empty list is an error, not a pass."""
+    if not results:
+        raise LogicSimError("no case ran")
+    return sum(1 for r in results if not r.get("passed")), len(results)

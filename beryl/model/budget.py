@@ -1,0 +1,130 @@
+"""Random jitter at the sampler and the timing margin at a bit-error ratio of 1e-12 (an estimate).
+
+VCO noise. The VCO's frequency deviation has the one-sided PSD (Hz^2/Hz)
+
+    S_f(f) = S_f,pins(f) + 2 f0^3 sigma_T^2
+
+S_f,pins from the .noise bench of the currents into the VCO's pins (tune, centre_dac, bias, the idle pump
+and the lpf's resistor on vctl), 2 f0^3 sigma_T^2 the ring's own white noise as white FM (a period jitter
+sigma_T accumulates as a random walk of variance sigma_T^2 f0 t, whose phase PSD is
+S_phi = 2 f0^3 sigma_T^2 / f^2, i.e. L(f) = f0^3 sigma_T^2 / f^2). Its phase, VCO rad: S_phi = S_f / f^2.
+
+A noise entering at the VCO reaches the sampling phase error through 1 / (1 + G) = 1 - H (Lee, Chapter 2,
+Section 2.1.4, eq. 2.12: a band-pass from the VCO's input, a high-pass from its phase), so
+
+    sigma_vco^2 = int S_phi(f) |1 - H(j 2 pi f)|^2 df          (VCO rad^2; in UI: x (n / 2 pi)^2)
+
+over the bench's span (1 kHz to 1 GHz), plus the tail above it (S_f(f_max) / f_max, |1 - H| = 1 there).
+
+Transmitter jitter: white, TX_RJ_S rms (a stated value, not a measurement: 1 ps, a typical 10 Gb/s
+transmitter's random jitter), spread evenly up to half the baud rate, reaching the sampler through
+1 - H as well (the sampling phase error is the data's phase less the recovered clock's).
+
+    rj = sqrt(sigma_vco^2 + sigma_tx^2)                        (UI rms)
+
+Left out: vertical noise (the CTLE's and the samplers' input noise), the pump's ripple on vctl, the
+detector's pattern-dependent jitter (beyond what its bench's PRBS7 mean holds), supply noise.
+
+Timing margin (Lee, Chapter 4, Section 4.3 uses jitter tolerance as the timing-margin metric; here the
+dual-Dirac form): the eye's edges E_L, E_R (UI) from the peak-distortion eye at the sampler's input, on
+the axis of the recovered sampling phase; the sampling phase phi = lock_ui + e_static (the detector
+bench's lock point from its eye centre, plus the static phase error of the frequency offset, for each
+sign of the offset). With Q(1e-12) = 7.03,
+
+    margin = min(phi - (E_L + Q rj), (E_R - Q rj) - phi)     (UI), the worse sign of the offset
+    BER(phi) = Qf((phi - E_L) / rj) + Qf((E_R - phi) / rj),  Qf(x) = erfc(x / sqrt 2) / 2     (bathtub)
+
+The axis: the detector locks against the data's transitions, so its lock point is taken from the mean
+threshold crossing of the data plus half a UI (with the bench's clean data that is the bit centre); the
+samplers' own set-up and hold are in the bench's eye centre, from which lock_ui is measured. So on the
+peak-distortion eye the recovered phase 0 is the mean crossing of the PRBS7 waveform plus half a UI.
+"""
+
+import math
+
+import numpy as np
+from scipy.special import erfc
+
+from . import loop, pda
+
+Q_1E12 = 7.03
+TX_RJ_S = 1e-12
+H_MIN_V = 0.02          # differential the sampler is given at the threshold: a stated allowance, not measured
+BAUD = {"full": 10e9, "half": 5e9}
+
+
+class BudgetError(ValueError):
+    pass
+
+
+def qf(x):
+    return 0.5 * erfc(np.asarray(x, dtype=float) / math.sqrt(2))
+
+
+def s_f(noise, f):
+    """S_f(f), Hz^2/Hz: the pins' spectrum interpolated log-log, plus the ring's white FM."""
+    if noise is None:
+        raise BudgetError("the parameter set has no VCO noise")
+    fb = np.asarray(noise.f_hz)
+    sb = np.maximum(np.asarray(noise.s_f_pins), 1e-300)
+    f = np.asarray(f, dtype=float)
+    pins = np.exp(np.interp(np.log(f), np.log(fb), np.log(sb)))
+    return pins + 2 * noise.f_ring_hz ** 3 * noise.sigma_t_ring_s ** 2
+
+
+def vco_jitter_ui(noise, h, mode, points=2000):
+    """sigma_vco in UI of the mode (module docstring): {'total', 'pins', 'ring'}."""
+    f_lo, f_hi = noise.f_hz[0], noise.f_hz[-1]
+    f = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
+    w = np.abs(1 - np.asarray(h(2j * np.pi * f), dtype=complex)) ** 2
+    ring = 2 * noise.f_ring_hz ** 3 * noise.sigma_t_ring_s ** 2
+    total_f = s_f(noise, f)
+    scale = (loop.UI_PER_VCO_PERIOD[mode] / (2 * math.pi)) ** 2
+    out = {}
+    for name, sf in (("total", total_f), ("pins", total_f - ring), ("ring", np.full_like(f, ring))):
+        var = np.trapezoid(sf / f ** 2 * w, f) + sf[-1] / f_hi
+        out[name] = math.sqrt(var * scale)
+    return out
+
+
+def tx_jitter_ui(h, mode, sigma_s=TX_RJ_S, points=2000):
+    """The transmitter's white jitter through 1 - H, in UI of the mode."""
+    f_n = BAUD[mode] / 2
+    f = np.linspace(0, f_n, points)
+    w = np.abs(1 - np.asarray(h(2j * np.pi * f), dtype=complex)) ** 2
+    var = sigma_s ** 2 * np.trapezoid(w, f) / f_n
+    return math.sqrt(var) * BAUD[mode]
+
+
+def phase_noise_dbc(noise, f):
+    """L(f) = S_phi / 2 in dBc/Hz (free-running VCO)."""
+    return 10 * np.log10(s_f(noise, f) / np.asarray(f, dtype=float) ** 2 / 2)
+
+
+def eye_edges(pr, bits, h_min=H_MIN_V):
+    """(E_L, E_R, info) of the peak-distortion eye, UI, on the recovered-phase axis (module docstring)."""
+    e = pda.worst_eye(pr, h_min=h_min)
+    if e["left"] is None or e["right"] is None:
+        raise BudgetError("the peak-distortion eye does not close within the phases scanned: its edges are unknown")
+    if not e["open"]:
+        raise BudgetError(f"the peak-distortion eye is shut (inner height {e['height'] * 1e3:.1f} mV at its best phase)")
+    t_cross, n_cross = pda.mean_crossing(pr, bits)
+    t_peak = pr.t_first + pr.peak * pr.dt
+    centre = t_cross + pr.ui / 2 - t_peak
+    centre = (centre + pr.ui / 2) % pr.ui - pr.ui / 2
+    info = {"height_v": e["height"], "best_ui": (e["tau"] - centre) / pr.ui, "centre_s": centre,
+            "crossings": n_cross, "left_s": e["left"], "right_s": e["right"]}
+    return (e["left"] - centre) / pr.ui, (e["right"] - centre) / pr.ui, info
+
+
+def margin_ui(phi, e_left, e_right, rj, q=Q_1E12):
+    """min(phi - (E_L + Q rj), (E_R - Q rj) - phi)."""
+    return min(phi - (e_left + q * rj), (e_right - q * rj) - phi)
+
+
+def bathtub(phi, e_left, e_right, rj):
+    """BER against the sampling phase (UI), dual-Dirac with Gaussian rj."""
+    if not rj > 0:
+        raise BudgetError("a bathtub needs a positive rms jitter")
+    phi = np.asarray(phi, dtype=float)
+    return qf((phi - e_left) / rj) + qf((e_right - phi) / rj)

@@ -1,0 +1,154 @@
+"""The link model on one corner's parameter set: the figures the model bench prints, and its notes.
+
+    result = evaluate(params)
+    result.figures      {name: number}: jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db,
+                        margin_ui, rj_rms_ui, wake_us
+    result.notes        information lines (parameters used, pump codes, static errors, jitter terms)
+    result.detail       the pieces, for plots
+
+Pump codes: beryl.model.icp's rule at the corner's centring code, for each mode. Timing margin, random
+jitter and wake are at full rate (10 Gb/s), the rate the specification's margin row binds; the half-speed
+mode's margin is a note. Every figure is the model's, from parameters measured on transistor block
+benches at the corner (beryl.charac); the margin is an estimate with the jitter and eye it states.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+
+from ..prbs import prbs7
+from . import budget, loop, pda, wake
+from .icp import icp_code
+
+FIGURES = ("jtf_bw_full_mhz", "jtf_peak_full_db", "jtf_bw_half_mhz", "jtf_peak_half_db", "margin_ui", "rj_rms_ui",
+           "wake_us")
+PPM = 300.0
+WAKE_HORIZON_US = 20.0
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class Result:
+    figures: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    detail: dict = field(default_factory=dict)
+
+
+def jtf(params, mode, code):
+    g = loop.open_loop(params, mode, code)
+    h = loop.jitter_transfer(g)
+    bw, peak = loop.bandwidth_peaking(h)
+    return h, bw, peak
+
+
+def evaluate(params, wake_phases=wake.START_PHASES):
+    """Result for one CornerParams (module docstring). Raises ModelError (or the pieces' errors) on a set
+    that can't give a figure: no pulse response, no noise, no centring code."""
+    if params.pulse is None or params.noise is None:
+        raise ModelError("the parameter set lacks the pulse response or the VCO noise (beryl.charac's pulse and "
+                         "noise parts)")
+    if params.vco.centre_code is None:
+        raise ModelError("the parameter set names no centring code")
+    r = Result()
+    n = r.notes
+    centre = params.vco.centre_code
+    lp, vco = params.loop, params.vco
+    n.append(f"corner {params.corner}: vdd {params.vdd:g} V, vcc {params.vcc:g} V, {params.temp:g} C")
+    n.append(f"vco: centring code {centre}, f_code {vco.f_code(centre) / 1e9:.5f} GHz, Kvco fine "
+             f"{vco.kvco_fine / 1e6:.1f} MHz/V, coarse {vco.kvco_coarse / 1e6:.1f} MHz/V, M {lp.m:.3f}")
+    n.append(f"loop node: R {lp.r:.1f} ohm, C_ripple {lp.c_ripple * 1e12:.4f} pF (pole "
+             f"{1 / (2 * math.pi * lp.r * lp.c_ripple) / 1e6:.1f} MHz); coarse tau {lp.tau * 1e6:.4f} us "
+             f"(zero (M+1)/tau at {(lp.m + 1) / (2 * math.pi * lp.tau) / 1e3:.0f} kHz)")
+    n.append("pump UP per code " + ", ".join(f"{u * 1e6:.2f}" for u in lp.icp_up) + " uA; DN "
+             + ", ".join(f"{d * 1e6:.2f}" for d in lp.icp_dn) + " uA")
+
+    offs = loop.offsets(params, PPM)
+    for mode in ("full", "half"):
+        code = icp_code(centre, mode == "half")
+        det = getattr(lp, mode)
+        h, bw, peak = jtf(params, mode, code)
+        r.figures[f"jtf_bw_{mode}_mhz"] = bw / 1e6
+        r.figures[f"jtf_peak_{mode}_db"] = peak
+        k = loop.loop_gain(params, mode, code)
+        errs = {s: loop.static_error_ui(params, mode, code, d) for s, d in offs.items()}
+        r.detail[mode] = {"code": code, "h": h, "bw": bw, "peak": peak, "static": errs}
+        n.append(f"{mode}: pump code {code} (Icp {lp.icp_up[code] * 1e6:.2f} uA), Kpd {det.kpd:.4f} Icp/UI "
+                 f"(bench at code {det.icp_code}), lock {det.lock_ui:+.4f} UI from the detector's eye centre, "
+                 f"eye {det.eye_ui[0]:+.3f}..{det.eye_ui[1]:+.3f} UI; K = {k:.4g} 1/s "
+                 f"({k / (2 * math.pi) / 1e6:.2f} MHz), bandwidth {bw / 1e6:.3f} MHz, peaking {peak:.3f} dB")
+        for s, d in offs.items():
+            n.append(f"{mode}: data at {s * PPM:+.0f} ppm: VCO offset {d / 1e6:+.3f} MHz from f_code, vctl - vref "
+                     f"{loop.vctl_at(params, d) * 1e3:+.2f} mV at DC, static phase error {errs[s]:+.4f} UI")
+
+    # eye and jitter at full rate
+    pr = pda.PulseResponse.from_params(params.pulse)
+    bits = prbs7(127)
+    det = lp.full
+    h = r.detail["full"]["h"]
+    e_l, e_r, info = budget.eye_edges(pr, bits)
+    vj = budget.vco_jitter_ui(params.noise, h, "full")
+    tx = budget.tx_jitter_ui(h, "full")
+    rj = math.hypot(vj["total"], tx)
+    r.figures["rj_rms_ui"] = rj
+    phis = {s: det.lock_ui + e for s, e in r.detail["full"]["static"].items()}
+    margins = {s: budget.margin_ui(phi, e_l, e_r, rj) for s, phi in phis.items()}
+    worst = min(margins, key=margins.get)
+    r.figures["margin_ui"] = margins[worst]
+    r.detail["eye"] = {"left": e_l, "right": e_r, "rj": rj, "phi": phis[worst], "info": info, "pr": pr}
+    l1m = float(budget.phase_noise_dbc(params.noise, [1e6])[0])
+    n.append(f"pulse response: peak {pr.v.max() * 1e3:.1f} mV, low level {pr.v_low * 1e3:.1f} mV, trim code "
+             f"{params.pulse.trim_code}; peak-distortion eye {info['height_v'] * 1e3:.1f} mV inner height, edges "
+             f"{e_l:+.4f} .. {e_r:+.4f} UI at {budget.H_MIN_V * 1e3:.0f} mV about 0 V, from the PRBS7 mean crossing "
+             f"+ 0.5 UI ({info['crossings']} crossings); best phase there {info['best_ui']:+.4f} UI")
+    n.append(f"VCO noise: L(1 MHz) {l1m:.1f} dBc/Hz free-running; ring period jitter "
+             f"{params.noise.sigma_t_ring_s * 1e15:.2f} fs rms ({params.noise.ring_periods} periods)")
+    n.append(f"jitter at full rate through 1 - H: VCO {vj['total']:.5f} UI rms (pins {vj['pins']:.5f}, ring "
+             f"{vj['ring']:.5f}), transmitter {tx:.5f} UI ({budget.TX_RJ_S * 1e12:.1f} ps rms, stated); total "
+             f"{rj:.5f} UI; Q(1e-12) = {budget.Q_1E12}")
+    for s in (+1, -1):
+        n.append(f"margin at {s * PPM:+.0f} ppm: sampling phase {phis[s]:+.4f} UI, margin {margins[s]:+.4f} UI"
+                 + (" (the worse)" if s == worst else ""))
+
+    # the half-speed mode's margin (a note): the same lane, a two-UI pulse of the 10 Gb/s response
+    pr2 = pr.widened(2)
+    h2 = r.detail["half"]["h"]
+    try:
+        e_l2, e_r2, _ = budget.eye_edges(pr2, bits)
+        rj2 = math.hypot(budget.vco_jitter_ui(params.noise, h2, "half")["total"], budget.tx_jitter_ui(h2, "half"))
+        m2 = min(budget.margin_ui(lp.half.lock_ui + e, e_l2, e_r2, rj2) for e in r.detail["half"]["static"].values())
+        n.append(f"half speed (5 Gb/s): eye {e_l2:+.4f} .. {e_r2:+.4f} UI, rj {rj2:.5f} UI, margin {m2:+.4f} UI "
+                 "(a note; the row binds at 10 Gb/s)")
+    except budget.BudgetError as error:
+        n.append(f"half speed: no eye edges ({error})")
+
+    # wake at full rate
+    window = (e_l + budget.Q_1E12 * rj + wake.MARGIN_ROW_UI, e_r - budget.Q_1E12 * rj - wake.MARGIN_ROW_UI)
+    code = r.detail["full"]["code"]
+    w_long = wake.wake(params, "full", code, window, PPM, math.inf, phases=wake_phases, horizon=WAKE_HORIZON_US * 1e-6)
+    w_short = wake.wake(params, "full", code, window, PPM, 0.0, phases=wake_phases, horizon=WAKE_HORIZON_US * 1e-6)
+    r.figures["wake_us"] = w_long["wake_s"] * 1e6 if math.isfinite(w_long["wake_s"]) else WAKE_HORIZON_US
+    r.detail["wake"] = {"long": w_long, "short": w_short, "window": window}
+    n.append(f"wake window (margin at least {wake.MARGIN_ROW_UI} UI): {window[0]:+.4f} .. {window[1]:+.4f} UI")
+    for tag, w in (("after a long idle (vlp at vref)", w_long), ("after a short idle (vlp held)", w_short)):
+        txt = f"{w['wake_s'] * 1e6:.3f} us" if math.isfinite(w["wake_s"]) else f"not inside within {WAKE_HORIZON_US:g} us"
+        rl = f"{w['relock_s'] * 1e6:.3f} us" if math.isfinite(w["relock_s"]) else "not settled"
+        n.append(f"wake {tag}: {txt} over {w['runs']} runs (start phases x both offsets); worst from "
+                 f"{w['worst']['e0']:+.3f} UI at {w['worst']['df'] / 1e6:+.3f} MHz; the loop within "
+                 f"{wake.RELOCK_UI} UI of its settled phase after {rl}")
+    if not math.isfinite(w_long["wake_s"]):
+        n.append(f"wake_us is printed as the horizon, {WAKE_HORIZON_US:g} us: some run never entered the window")
+    for name in FIGURES:
+        if not math.isfinite(r.figures[name]):
+            raise ModelError(f"{name} is not a number: {r.figures[name]!r}")
+    return r
+
+
+def spread(bandwidths):
+    """max / min of the bandwidths given (the issue's spread over corners and modes)."""
+    b = [float(x) for x in bandwidths]
+    if not b or min(b) <= 0:
+        raise ModelError("a spread needs positive bandwidths")
+    return max(b) / min(b)

@@ -1,0 +1,114 @@
+"""The model's plots for docs/: jitter transfer at the three corners in both modes, and the bathtub at tt.
+
+    python3 -m beryl.model.plots [--params DIR] [--out docs]
+
+reads DIR/{tt,slow,fast}/params.json (default build/bench/model: the model bench's run folders, each
+written by benches/model.py from transistor block simulations at its corner) and writes
+docs/model-jtf.png and docs/model-bathtub-tt.png. Each figure's title names its source and run. A missing
+or garbled parameter file fails with its reason; no plot is written from part of the corners.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import budget, loop
+from .evaluate import ModelError, evaluate, spread
+from .params import ParamsError, load
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ("tt", "slow", "fast")
+
+
+def _plt():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def _runs(results):
+    """'benches/model.py runs of DATE' from the sets' sources (or 'stated sets')."""
+    dates = sorted({p.extra.get("source", "").rsplit(", ", 1)[-1] for p, _ in results.values() if p.extra.get("source")})
+    return f"benches/model.py, {', '.join(dates)}" if dates else "stated sets"
+
+
+def plot_jtf(results, out):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6.2, 3.8), dpi=110)
+    f = np.logspace(5, 9, 600)
+    colours = {"tt": "C0", "slow": "C3", "fast": "C2"}
+    bws = []
+    for corner, (p, r) in results.items():
+        for mode, style in (("full", "-"), ("half", "--")):
+            d = r.detail[mode]
+            mag = 20 * np.log10(loop.magnitude(d["h"], f))
+            bws.append(d["bw"])
+            ax.semilogx(f, mag, style, color=colours.get(corner, "k"), lw=1.1,
+                        label=f"{corner} {mode}: {d['bw'] / 1e6:.2f} MHz, {d['peak']:.2f} dB, code {d['code']}")
+    ax.axhline(-3, color="0.5", lw=0.6, ls=":")
+    ax.axvspan(4e6, 12e6, color="0.92", zorder=0)
+    ax.set_ylim(-20, 3)
+    ax.set_xlabel("jitter frequency (Hz)")
+    ax.set_ylabel("|H| (dB)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, loc="lower left")
+    ax.set_title("Jitter transfer, model: parameters from transistor block simulations (schematic) at each\n"
+                 f"corner, {_runs(results)}; bandwidth spread max/min {spread(bws):.2f}; shaded: 4 to 12 MHz",
+                 fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def plot_bathtub(p, r, out):
+    plt = _plt()
+    e = r.detail["eye"]
+    phi = np.linspace(e["left"] - 0.05, e["right"] + 0.05, 800)
+    ber = np.maximum(budget.bathtub(phi, e["left"], e["right"], e["rj"]), 1e-30)
+    fig, ax = plt.subplots(figsize=(6.2, 3.6), dpi=110)
+    ax.semilogy(phi, ber, lw=1.2)
+    ax.axhline(1e-12, color="0.4", lw=0.6, ls=":")
+    ax.axvline(e["phi"], color="C3", lw=0.9, label=f"recovered phase {e['phi']:+.3f} UI (lock + static, worse offset)")
+    lo, hi = e["left"] + budget.Q_1E12 * e["rj"], e["right"] - budget.Q_1E12 * e["rj"]
+    if lo < hi:
+        ax.axvspan(lo, hi, color="0.9", zorder=0, label=f"open at 1e-12: {lo:+.3f} .. {hi:+.3f} UI")
+    else:
+        ax.plot([], [], " ", label=f"closed at 1e-12 (edges {e['left']:+.3f}, {e['right']:+.3f} UI less 7.03 rj)")
+    ax.set_ylim(1e-18, 1)
+    ax.set_xlabel("sampling phase from the PRBS7 mean crossing + 0.5 UI (UI, 10 Gb/s)", fontsize=8)
+    ax.set_ylabel("bit-error ratio")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, loc="lower center")
+    ax.set_title(f"Bathtub at {p.corner}, model estimate: peak-distortion eye, rj {e['rj']:.4f} UI rms, margin "
+                 f"{r.figures['margin_ui']:+.3f} UI\nparameters from transistor block simulations (schematic), "
+                 f"{_runs({p.corner: (p, r)})}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the model's plots")
+    ap.add_argument("--params", type=Path, default=ROOT / "build" / "bench" / "model")
+    ap.add_argument("--out", type=Path, default=ROOT / "docs")
+    args = ap.parse_args(argv)
+    try:
+        results = {}
+        for c in CORNERS:
+            p = load(args.params / c / "params.json")
+            results[c] = (p, evaluate(p))
+        args.out.mkdir(parents=True, exist_ok=True)
+        plot_jtf(results, args.out / "model-jtf.png")
+        plot_bathtub(*results["tt"], args.out / "model-bathtub-tt.png")
+    except (ParamsError, ModelError, ValueError) as error:
+        print(f"beryl.model.plots: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out / 'model-jtf.png'} and {args.out / 'model-bathtub-tt.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

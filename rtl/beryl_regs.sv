@@ -1,0 +1,171 @@
+// beryl_regs: the register interface, in the 125 MHz domain. A plain bus: addr, wdata, we and re
+// are sampled on clk's rising edge; a write takes effect at that edge; rdata is registered and
+// valid from the edge after re, until the next read. 16-bit registers:
+//
+//   0x00 ID          RO  0xBE71
+//   0x01 CTRL        RW  [0] start (write 1: a pulse; reads 0) [1] half (5 Gb/s mode) [2] idle
+//                        [3] trim override [4] centring-code override [5] pump-code override
+//                        [6] PRBS counters clear (write 1: a pulse; reads 0)
+//   0x02 STATUS      RO  [3:0] sequencer state [4] locked [5] calibration done [6] acquisition done
+//                        [7] en [8] PRBS in sync [9] rstdiv [10] idle output [11] half output
+//   0x03 FLAGS       W1C sticky, write 1 to clear: [0] power-up time-out (no PFD edges)
+//                        [1] calibration time-out [2] acquisition time-out [3] lock time-out
+//                        [4] wake time-out [5] lock lost [6] calibration found no crossing
+//                        [7] acquisition found no crossing [8] PRBS errors counted [9] PRBS sync lost
+//   0x04 TRIM        RO  [4:0] trim code in use          0x05 TRIM_OVR  RW [4:0] its override
+//   0x06 CODE        RO  [5:0] centring code in use      0x07 CODE_OVR  RW [5:0] its override
+//   0x08 ICP         RO  [1:0] pump code in use          0x09 ICP_OVR   RW [1:0] its override
+//   0x0A LOSTCOUNT   RO  [7:0] times lock was lost since the last start (saturating)
+//   0x0B SLIPS       RO  [7:0] slow and [15:8] fast PFD slips in lock detect's last window
+//   0x0C ACQDEFICIT  RO  [7:0] the last deficit frequency acquisition measured
+//   0x0D WAKECYCLES  RO  cycles from the end of idle to lock at the last wake (saturating)
+//   0x0E PRBSERR_LO  RO  PRBS errors, low half; reading it latches the high half for 0x0F
+//   0x0F PRBSERR_HI  RO
+//   0x10 PRBSWORD_LO RO  80-bit words checked in sync, low half; latches the high half for 0x11
+//   0x11 PRBSWORD_HI RO
+//   0x12 PRBSRESYNC  RO  [7:0] times the checker lost sync since the last clear
+//   0x13 SCRATCH     RW  [15:0] no function: a full-width register for bus checks
+// Other addresses read 0 and ignore writes.
+module beryl_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [4:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    input  logic        re,
+    output logic [15:0] rdata,
+    // control
+    output logic        start,
+    output logic        half,
+    output logic        idle_req,
+    output logic        ovr_trim,
+    output logic        ovr_code,
+    output logic        ovr_icp,
+    output logic        prbs_clear,
+    output logic [4:0]  trim_ovr,
+    output logic [5:0]  code_ovr,
+    output logic [1:0]  icp_ovr,
+    // status
+    input  logic [3:0]  state,
+    input  logic        locked,
+    input  logic        cal_done,
+    input  logic        acq_done,
+    input  logic        en,
+    input  logic        prbs_sync,
+    input  logic        rstdiv,
+    input  logic        idle,
+    input  logic [4:0]  trim,
+    input  logic [5:0]  code,
+    input  logic [1:0]  icp,
+    input  logic [7:0]  slow_slips,
+    input  logic [7:0]  fast_slips,
+    input  logic [7:0]  acq_deficit,
+    input  logic [15:0] wake_cycles,
+    input  logic [31:0] prbs_errors,
+    input  logic [31:0] prbs_words,
+    input  logic [7:0]  prbs_resyncs,
+    // flag events (pulses)
+    input  logic        ev_pwr_timeout,
+    input  logic        ev_cal_timeout,
+    input  logic        ev_acq_timeout,
+    input  logic        ev_lock_timeout,
+    input  logic        ev_wake_timeout,
+    input  logic        ev_lock_lost,
+    input  logic        ev_cal_nobracket,
+    input  logic        ev_acq_nobracket
+);
+  localparam logic [15:0] ID = 16'hBE71;
+
+  logic [9:0]  flags;
+  logic [9:0]  flag_set;
+  logic [7:0]  lost_count;
+  logic [15:0] err_hi_shadow;
+  logic [15:0] word_hi_shadow;
+  logic [7:0]  resyncs_seen;
+  logic [15:0] scratch;
+  logic        wr_ctrl, wr_flags;
+
+  assign wr_ctrl  = we && addr == 5'h01;
+  assign wr_flags = we && addr == 5'h03;
+
+  always_comb begin
+    flag_set = {prbs_resyncs != resyncs_seen && prbs_resyncs != 8'd0, prbs_errors != 32'd0,
+                ev_acq_nobracket, ev_cal_nobracket, ev_lock_lost, ev_wake_timeout,
+                ev_lock_timeout, ev_acq_timeout, ev_cal_timeout, ev_pwr_timeout};
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start          <= 1'b0;
+      half           <= 1'b0;
+      idle_req       <= 1'b0;
+      ovr_trim       <= 1'b0;
+      ovr_code       <= 1'b0;
+      ovr_icp        <= 1'b0;
+      prbs_clear     <= 1'b0;
+      trim_ovr       <= 5'd0;
+      code_ovr       <= 6'd0;
+      icp_ovr        <= 2'd0;
+      flags          <= 10'd0;
+      lost_count     <= 8'd0;
+      err_hi_shadow  <= 16'd0;
+      word_hi_shadow <= 16'd0;
+      resyncs_seen   <= 8'd0;
+      scratch        <= 16'd0;
+      rdata          <= 16'd0;
+    end else begin
+      start      <= wr_ctrl && wdata[0];
+      prbs_clear <= wr_ctrl && wdata[6];
+      if (wr_ctrl) begin
+        half     <= wdata[1];
+        idle_req <= wdata[2];
+        ovr_trim <= wdata[3];
+        ovr_code <= wdata[4];
+        ovr_icp  <= wdata[5];
+      end
+      if (we && addr == 5'h05) trim_ovr <= wdata[4:0];
+      if (we && addr == 5'h07) code_ovr <= wdata[5:0];
+      if (we && addr == 5'h09) icp_ovr  <= wdata[1:0];
+      if (we && addr == 5'h13) scratch  <= wdata;
+
+      // sticky flags: an event sets, a written 1 clears (an event in the same cycle wins)
+      flags <= (flags & ~(wr_flags ? wdata[9:0] : 10'd0)) | flag_set;
+      resyncs_seen <= prbs_resyncs;
+
+      if (start) lost_count <= 8'd0;
+      else if (ev_lock_lost && lost_count != 8'hFF) lost_count <= lost_count + 1'b1;
+
+      if (re) begin
+        case (addr)
+          5'h00: rdata <= ID;
+          5'h01: rdata <= {10'd0, ovr_icp, ovr_code, ovr_trim, idle_req, half, 1'b0};
+          5'h02: rdata <= {4'd0, half, idle, rstdiv, prbs_sync, en, acq_done, cal_done, locked, state};
+          5'h03: rdata <= {6'd0, flags};
+          5'h04: rdata <= {11'd0, trim};
+          5'h05: rdata <= {11'd0, trim_ovr};
+          5'h06: rdata <= {10'd0, code};
+          5'h07: rdata <= {10'd0, code_ovr};
+          5'h08: rdata <= {14'd0, icp};
+          5'h09: rdata <= {14'd0, icp_ovr};
+          5'h0A: rdata <= {8'd0, lost_count};
+          5'h0B: rdata <= {fast_slips, slow_slips};
+          5'h0C: rdata <= {8'd0, acq_deficit};
+          5'h0D: rdata <= wake_cycles;
+          5'h0E: begin
+            rdata         <= prbs_errors[15:0];
+            err_hi_shadow <= prbs_errors[31:16];
+          end
+          5'h0F: rdata <= err_hi_shadow;
+          5'h10: begin
+            rdata          <= prbs_words[15:0];
+            word_hi_shadow <= prbs_words[31:16];
+          end
+          5'h11: rdata <= word_hi_shadow;
+          5'h12: rdata <= {8'd0, prbs_resyncs};
+          5'h13: rdata <= scratch;
+          default: rdata <= 16'd0;
+        endcase
+      end
+    end
+  end
+endmodule

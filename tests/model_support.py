@@ -1,0 +1,57 @@
+"""Helpers for the model tests: an ngspice ascii raw file writer and a stated parameter set."""
+
+import numpy as np
+
+from beryl.model.params import (CornerParams, DetectorParams, LoopParams, NoiseParams, PulseParams, TermParams,
+                                VcoParams)
+
+
+def write_raw(path, plotname, vectors, title="test"):
+    """An ngspice ascii raw file with one real plot; vectors: {name: 1-D array}, the first the scale."""
+    names = list(vectors)
+    data = np.column_stack([np.asarray(vectors[n], dtype=float) for n in names])
+    kind = {"time": "time", "frequency": "frequency"}
+    lines = [f"Title: {title}", "Date: today", f"Plotname: {plotname}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {data.shape[0]}", "Variables:"]
+    lines += [f"\t{i}\t{n}\t{kind.get(n, 'voltage')}" for i, n in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(data):
+        lines.append(f" {k}\t{row[0]:.12e}")
+        lines += [f"\t{x:.12e}" for x in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def detector(kpd=0.7, lock=0.01, centre=0.0625):
+    ph = [-0.5 + 0.125 * k - centre for k in range(11)]
+    y = [(kpd * (p - lock)) for p in ph]
+    return DetectorParams(kpd=kpd, lock_ui=lock, eye_ui=[-0.4375, 0.4375], icp_code=1, phase_ui=ph, i_icp=y,
+                          eye_centre_ui=centre)
+
+
+def pulse(h0=0.3, post=0.06, pre=-0.03, v_low=-0.165, ui=100e-12, dt=1e-12):
+    """A smooth pulse with cursors h0 at its peak, post one UI later and pre one UI earlier."""
+    t = np.arange(-200, 2800) * dt
+    peak = 700e-12
+    width = 0.42 * ui
+    g = lambda c: np.exp(-0.5 * ((t - c) / width) ** 2)
+    # solve the three amplitudes so that the samples at peak - ui, peak, peak + ui are pre, h0, post
+    cs = [peak - ui, peak, peak + ui]
+    m = np.array([[np.exp(-0.5 * ((a - c) / width) ** 2) for c in cs] for a in cs])
+    amp = np.linalg.solve(m, [pre, h0, post])
+    v = sum(a * g(c) for a, c in zip(amp, cs))
+    return PulseParams(ui_s=ui, dt_s=dt, t_first_s=-200e-12, v=v.tolist(), v_low=v_low, trim_code=15)
+
+
+def corner(pulse_params=None, noise=True):
+    f = np.logspace(3, 9, 61)
+    return CornerParams(
+        corner="tt", vdd=1.2, vcc=2.5, temp=27.0,
+        term=TermParams(r_ext=397.0, r_rep=[460.0 - 3.7 * c for c in range(32)], rdiff=[116.0 - 0.97 * c for c in range(32)]),
+        vco=VcoParams(codes=[0, 30, 31, 63], f0=[3.6e9, 4.99e9, 5.036e9, 6.5e9], kvco_fine=310e6, kvco_coarse=1580e6,
+                      centre_code=30, vlp_lock=0.011, fmin=4.45e9, fmax=5.57e9),
+        loop=LoopParams(icp_up=[26e-6, 52e-6, 75e-6, 97e-6], icp_dn=[17e-6, 33e-6, 49e-6, 64e-6], r=3307.0,
+                        c_ripple=0.56e-12, tau=1.06e-6, m=5.09, full=detector(), half=detector(0.58, 0.05),
+                        i_idle=[0.15e-6, 0.53e-6, 1.2e-6, 2.2e-6]),
+        pulse=pulse_params or pulse(),
+        noise=NoiseParams(f_hz=f.tolist(), s_f_pins=(1e4 * (1 + 1e5 / f)).tolist(), sigma_t_ring_s=50e-15,
+                          f_ring_hz=5e9, ring_periods=100) if noise else None)

@@ -1,0 +1,251 @@
+"""The logic bench's analog side (beryl.analog): known answers for the comparator, the PFD, the loop's
+static phase and the recovered words, and bad inputs that must fail."""
+
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from beryl import prbs
+from beryl.analog import T_REF, AnalogError, AnalogLane, wrap_ui
+from beryl.model.params import ParamsError, from_dict, load, to_dict
+from beryl.logicsim import CASES
+
+TT = CASES / "logic_tt.json"
+
+
+def params(**changes):
+    data = to_dict(load(TT))
+    for path, value in changes.items():
+        node = data
+        keys = path.split("__")
+        for k in keys[:-1]:
+            node = node[k]
+        node[keys[-1]] = value
+    return from_dict(data)
+
+
+def run(lane, until, on_change=None):
+    while lane.t < until:
+        t = lane.next_event()
+        for name, value in lane.advance_to(t):
+            if on_change:
+                on_change(lane.t, name, value)
+
+
+def flat_vco(f):
+    """A VCO at f at every code (vctl = vlp = vref)."""
+    return params(vco__codes=[0, 63], vco__f0=[f, f])
+
+
+# ---- comparator
+def test_comparator_crossing_at_the_stated_codes():
+    for corner, code in (("tt", 15), ("slow", 27), ("fast", 4)):
+        lane = AnalogLane(load(CASES / f"logic_{corner}.json"))
+        assert lane.best_trim() == code
+        assert lane.decide(code) == 1 and lane.decide(code + 1) == 0
+
+
+def test_comparator_without_a_crossing_both_ways():
+    assert AnalogLane(params(term__r_ext=300.0)).best_trim() is None       # above target everywhere
+    lane = AnalogLane(params(term__r_ext=600.0))
+    assert lane.best_trim() is None and lane.decide(0) == 0
+
+
+# ---- PFD
+def edges(lane, until):
+    got = {"up": [], "dn": [], "up_fall": [], "dn_fall": []}
+
+    def note(t, name, value):
+        if name in ("up", "dn"):
+            got[name if value else name + "_fall"].append(t)
+    run(lane, until, note)
+    return got
+
+
+@pytest.mark.parametrize("offset", [-0.01, 0.01])
+def test_pfd_counts_the_slower_side_and_pulses_with_the_phase(offset):
+    """fdiv 1% off the 125 MHz reference over 20 us (2500 reference cycles): up and dn rise once per
+    PFD cycle, min(2500, fdiv's cycles) times; up leads when the VCO is slow."""
+    f = 5e9 * (1 + offset)
+    lane = AnalogLane(flat_vco(f), theta0=0.0)
+    lane.set_inputs(rstdiv=0)
+    got = edges(lane, 20e-6)
+    n_fdiv = 20e-6 * f / 40
+    expect = min(2500, n_fdiv)
+    assert abs(len(got["dn"]) - expect) <= 1
+    assert abs(len(got["up"]) - len(got["dn"])) <= 1
+    ups, dns = np.array(got["up"][400:1200]), np.array(got["dn"][400:1200])   # after the start's phase has run off
+    lead = np.mean(dns - ups > 0)                      # up rose first in the PFD cycle
+    assert lead > 0.95 if offset < 0 else lead < 0.05
+
+
+def test_pfd_pulse_width_is_the_phase_difference_plus_the_reset():
+    """An fdiv 2 ns behind the reference (VCO on frequency): up is high 2 ns plus the reset pulse,
+    dn only for the reset pulse."""
+    lane = AnalogLane(flat_vco(5e9), theta0=0.0)
+    lane.timing.ref_offset = 4e-9
+    lane.set_inputs(rstdiv=0)                           # fdiv every 8 ns from t = 8 ns
+    run(lane, 2e-9)
+    lane.n_vco = lane.n_release - 10                    # fdiv now rises at 10 ns: 6 ns after the reference... 
+    lane.n_release -= 30                                # ... moved to 2 ns after it (fdiv at 6, 14, 22, ... ns)
+    got = edges(lane, 200e-9)
+    up, up_fall = np.array(got["up"][5:15]), np.array(got["up_fall"][5:15])
+    dn, dn_fall = np.array(got["dn"][5:15]), np.array(got["dn_fall"][5:15])
+    reset = lane.timing.pfd_reset
+    assert np.allclose(up_fall - up, 2e-9 + reset, atol=2e-12)
+    assert np.allclose(dn_fall - dn, reset, atol=2e-12)
+    assert np.allclose(up % T_REF, 4e-9, atol=1e-12)
+
+
+def test_fast_slips_show_as_two_dn_edges_in_one_clock_period():
+    """VCO 1% fast: 25 slips in 20 us; with the reference half a period from the clock's edges, each
+    slip puts two dn edges into one 8 ns clock period (what beryl_pfdmon counts)."""
+    lane = AnalogLane(flat_vco(5.05e9), theta0=0.0)
+    lane.set_inputs(rstdiv=0)
+    got = edges(lane, 20e-6)
+    per = np.bincount((np.array(got["dn"]) // T_REF).astype(int))
+    slips = round(20e-6 * (5.05e9 - 5e9) / 40)
+    assert abs(np.count_nonzero(per == 2) - slips) <= 1
+    assert abs(np.count_nonzero(per[1:-1] == 0) - slips) <= 1
+
+
+def test_dividers_held_and_idle_stop_fdiv_and_the_word_clock():
+    lane = AnalogLane(flat_vco(5e9))
+    got = []
+    run(lane, 1e-6, lambda t, n, v: got.append(n))
+    assert "dn" not in got and "clk250" not in got and got.count("up") == 1     # up stays high
+    lane.set_inputs(rstdiv=0, idle=1)
+    assert lane.frequency() == 0.0
+    got.clear()
+    run(lane, 2e-6, lambda t, n, v: got.append(n))
+    assert "dn" not in got and "clk250" not in got
+
+
+# ---- loop
+@pytest.mark.parametrize("ppm, df", [(300.0, 0.0), (-300.0, 0.0), (0.0, 20e6), (0.0, -20e6)])
+def test_loop_settles_at_the_static_phase_of_a_type_one_loop(ppm, df):
+    """theta_w = lock_ui + v / (R Icp Kpd), v = (f_bit / 2 - f0 - df) / (Kvco_fine + Kvco_coarse)."""
+    p = load(TT)
+    lane = AnalogLane(p, ppm=ppm, theta0=0.0)
+    lane.df = df
+    lane.set_inputs(code=30, icp=1, rstdiv=0, en=1)
+    run(lane, 30e-6)
+    det, loop = p.loop.full, p.loop
+    v = (5e9 * (1 + ppm * 1e-6) - p.vco.f_code(30) - df) / (p.vco.kvco_fine + p.vco.kvco_coarse)
+    want = det.lock_ui + v / (loop.r * loop.icp_up[1] * det.kpd)
+    assert lane.phase_ui() == pytest.approx(want, abs=2e-3)
+    assert lane.f == pytest.approx(5e9 * (1 + ppm * 1e-6), rel=1e-7)
+    assert lane.v == pytest.approx(v, rel=1e-3) and lane.vlp == pytest.approx(v, rel=1e-3)
+
+
+def test_pump_off_leaves_the_vco_free_running():
+    p = load(TT)
+    lane = AnalogLane(p, ppm=300)
+    lane.set_inputs(code=30, rstdiv=0, en=0)
+    run(lane, 5e-6)
+    assert lane.f == pytest.approx(p.vco.f_code(30), rel=1e-12)
+
+
+def test_a_step_beyond_the_hold_range_is_not_held():
+    p = load(TT)
+    lane = AnalogLane(p, theta0=0.0)
+    low, high = lane.hold_range()
+    assert low < 0 < high
+    lane.df = -3 * high                                     # the loop must push up by 3x what it can
+    lane.set_inputs(code=30, icp=0, rstdiv=0, en=1)
+    run(lane, 30e-6)
+    assert abs(lane.f - 5e9) > high
+
+
+# ---- words
+def collect_words(lane, until):
+    words = []
+    run(lane, until, lambda t, n, v: words.append(v) if n == "q" else None)
+    return words
+
+
+def bits_of(words):
+    return np.array([(w >> i) & 1 for w in words for i in range(40)], dtype=np.uint8)
+
+
+def test_locked_words_are_the_prbs7_in_order():
+    lane = AnalogLane(load(TT), ppm=300, theta0=0.0, seed=4)
+    lane.set_inputs(code=30, icp=1, rstdiv=0, en=1)
+    run(lane, 8e-6)
+    words = collect_words(lane, 12e-6)
+    assert len(words) == pytest.approx(4e-6 * 250e6, abs=2)
+    got = prbs.compare(bits_of(words), np.tile(prbs.prbs7(127), len(words) // 3 + 3))
+    assert got["errors"] == 0 and lane.wrong_bits == 0
+    assert prbs.compare(bits_of(words)[::-1], np.tile(prbs.prbs7(127), len(words) // 3 + 3))["errors"] > 0
+
+
+def test_outside_the_eye_half_the_bits_are_wrong():
+    lane = AnalogLane(params(loop__full__eye_ui=[-0.05, 0.05]), theta0=0.3, seed=5)
+    lane.set_inputs(code=30, rstdiv=0, en=0)
+    lane.df = 5e9 - lane.frequency()                        # on frequency, the phase stays at 0.3 UI
+    words = collect_words(lane, 4e-6)
+    assert abs(lane.phase_ui() - 0.3) < 0.01
+    assert lane.wrong_bits == pytest.approx(0.5 * 40 * len(words), rel=0.1)
+
+
+def test_injected_flips_are_exactly_those_bits():
+    lane = AnalogLane(load(TT), ppm=0, theta0=0.0)
+    lane.set_inputs(code=30, icp=1, rstdiv=0, en=1)
+    run(lane, 8e-6)
+    clean_lane = copy.deepcopy(lane)
+    lane.inject({3: [0, 39], 4: [0], 7: [11, 12, 13]})
+    flipped, clean = collect_words(lane, 9e-6), collect_words(clean_lane, 9e-6)
+    diff = [a ^ b for a, b in zip(flipped, clean)]
+    assert diff[2] == 1 | 1 << 39 and diff[3] == 1 and diff[6] == 0b111 << 11
+    assert sum(bin(d).count("1") for d in diff) == 6 == lane.injected_bits
+
+
+# ---- the stated sets
+def test_stated_sets_are_what_their_generator_writes():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("logic_sets", CASES / "logic_sets.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, text in module.texts().items():
+        assert (CASES / name).read_text() == text, f"{name} differs from tests/cases/logic_sets.py: run it again"
+        load(CASES / name)
+
+
+# ---- helpers and bad inputs
+def test_wrap_ui():
+    assert [wrap_ui(x) for x in (0.0, 0.49, 0.5, -0.5, 1.2, -1.7)] == pytest.approx([0, 0.49, -0.5, -0.5, 0.2, 0.3])
+
+
+def test_best_code_is_nearest_5ghz_either_side():
+    assert AnalogLane(params(vco__codes=[0, 63], vco__f0=[4.0e9, 4.0e9 + 63 * 50e6])).best_code() == 20
+    assert AnalogLane(params(vco__codes=[0, 63], vco__f0=[4.0e9 - 20e6, 4.0e9 - 20e6 + 63 * 50e6])).best_code() == 20
+    assert AnalogLane(params(vco__codes=[0, 63], vco__f0=[4.0e9 - 30e6, 4.0e9 - 30e6 + 63 * 50e6])).best_code() == 21
+
+
+def test_bad_inputs_fail(tmp_path):
+    with pytest.raises(AnalogError):
+        AnalogLane({"corner": "tt"})
+    lane = AnalogLane(load(TT))
+    with pytest.raises(AnalogError):
+        lane.set_inputs(code=64)
+    with pytest.raises(AnalogError):
+        lane.set_inputs(speed=1)
+    with pytest.raises(AnalogError):
+        lane.inject({0: [1]})
+    with pytest.raises(AnalogError):
+        lane.decide(32)
+    with pytest.raises(AnalogError):
+        AnalogLane(load(TT), ppm=math.nan)
+    data = json.loads(TT.read_text())
+    data["extra"]["sa_tcq_s"] = -1
+    (tmp_path / "bad.json").write_text(json.dumps(data))
+    with pytest.raises(AnalogError):
+        AnalogLane(load(tmp_path / "bad.json"))
+    (tmp_path / "garbled.json").write_text("{not json")
+    with pytest.raises(ParamsError):
+        load(tmp_path / "garbled.json")
+    with pytest.raises(ParamsError):
+        load(tmp_path / "missing.json")

@@ -1,0 +1,89 @@
+"""The linear loop (beryl.model.loop): gain, jitter transfer, bandwidth, peaking, static phase error."""
+
+import math
+
+import numpy as np
+import pytest
+
+from beryl.model import loop
+from model_support import corner
+
+
+def test_first_order_loop_bandwidth_is_k_over_2pi():
+    p = corner()
+    for mode, n in (("full", 2), ("half", 1)):
+        k = loop.loop_gain(p, mode, 1)
+        det = getattr(p.loop, mode)
+        assert k == pytest.approx(n * p.loop.icp_up[1] * p.loop.r * det.kpd * p.vco.kvco_fine, rel=1e-12)
+        h = loop.jitter_transfer(loop.open_loop(p, mode, 1, ripple=False, coarse=False))
+        bw, peak = loop.bandwidth_peaking(h)
+        assert bw == pytest.approx(k / (2 * math.pi), rel=1e-4)      # H = K / (s + K)
+        assert peak == pytest.approx(0.0, abs=1e-9)
+
+
+def test_full_rate_has_twice_the_gain_of_half_speed_at_one_kpd():
+    p = corner()
+    p.loop.half.kpd = p.loop.full.kpd
+    assert loop.loop_gain(p, "full", 2) == pytest.approx(2 * loop.loop_gain(p, "half", 2))
+
+
+def test_doublet_matches_the_closed_form():
+    p = corner()
+    lp = p.loop
+    k = loop.loop_gain(p, "full", 1)
+    h = loop.jitter_transfer(loop.open_loop(p, "full", 1, ripple=False))
+    f = np.array([1e4, 1e5, 3e5, 1e6, 5e6, 2e7])
+    s = 2j * np.pi * f
+    g = k / s * (lp.m + 1 + s * lp.tau) / (1 + s * lp.tau)
+    assert np.allclose(loop.magnitude(h, f), np.abs(g / (1 + g)), rtol=1e-9)
+    # the doublet peaks a little, and its few degrees of lag at the crossover move the -3 dB point a few
+    # per cent above K / 2 pi (the plain integrator's)
+    bw, peak = loop.bandwidth_peaking(h)
+    assert 0 < peak < 0.5
+    assert 1.0 < bw / (k / (2 * math.pi)) < 1.1
+
+
+def test_ripple_pole_adds_peaking():
+    p = corner()
+    p.loop.c_ripple = 20e-12
+    _, flat = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, coarse=False, ripple=False)))
+    _, peaked = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, coarse=False)))
+    assert peaked > flat + 1.0
+
+
+def test_a_factor_of_two_in_the_gain_moves_the_bandwidth_by_two():
+    p = corner()
+    bw1, _ = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, ripple=False, coarse=False)))
+    p.loop.r *= 2
+    bw2, _ = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, ripple=False, coarse=False)))
+    assert bw2 / bw1 == pytest.approx(2.0, rel=1e-3)
+
+
+def test_static_error_known_answer_and_sign():
+    p = corner()
+    lp = p.loop
+    df = 10e6
+    want = df / (p.vco.kvco_fine * (lp.m + 1) * lp.r * lp.icp_up[1] * lp.full.kpd)
+    assert loop.static_error_ui(p, "full", 1, df) == pytest.approx(want, rel=1e-12)
+    assert loop.static_error_ui(p, "full", 1, -df) == pytest.approx(-want, rel=1e-12)
+    # the VCO free-running slow (data above f_code): the clock lags, the error is positive
+    offs = loop.offsets(p, 300.0)
+    free = p.vco.f_code(30)
+    assert offs[+1] == pytest.approx(5e9 * 1.0003 - free) and offs[-1] == pytest.approx(5e9 * 0.9997 - free)
+    assert offs[+1] > offs[-1]
+    assert loop.vctl_at(p, df) == pytest.approx(df / (p.vco.kvco_fine * (lp.m + 1)))
+
+
+def test_bad_inputs_fail():
+    p = corner()
+    with pytest.raises(loop.LoopError):
+        loop.loop_gain(p, "quarter", 1)
+    with pytest.raises(loop.LoopError):
+        loop.loop_gain(p, "full", 4)
+    p.vco.centre_code = None
+    with pytest.raises(loop.LoopError):
+        loop.offsets(p)
+    import control
+    s = control.tf("s")
+    with pytest.raises(loop.LoopError):
+        loop.bandwidth_peaking(s / (s + 1))                          # a high-pass: no tracking

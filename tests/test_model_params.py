@@ -1,0 +1,61 @@
+"""The parameter set's JSON (beryl.model.params): round trip, and missing, empty or garbled files."""
+
+import json
+
+import pytest
+
+from beryl.model import params as P
+from model_support import corner
+
+
+def test_round_trip(tmp_path):
+    p = corner()
+    P.save(p, tmp_path / "p.json")
+    q = P.load(tmp_path / "p.json")
+    assert q == p
+    assert q.vco.f_code(30) == pytest.approx(4.99e9)
+    assert q.vco.f_code(30.5) == pytest.approx(0.5 * (4.99e9 + 5.036e9))
+    assert q.term.decide(15) and not q.term.decide(31)
+    assert q.loop.full.phase_ui == p.loop.full.phase_ui
+
+
+def test_without_the_optional_parts(tmp_path):
+    p = corner(noise=False)
+    p.pulse = None
+    P.save(p, tmp_path / "p.json")
+    q = P.load(tmp_path / "p.json")
+    assert q.pulse is None and q.noise is None
+
+
+def test_missing_empty_garbled(tmp_path):
+    with pytest.raises(P.ParamsError, match="no parameter file"):
+        P.load(tmp_path / "none.json")
+    (tmp_path / "empty.json").write_text("  \n")
+    with pytest.raises(P.ParamsError, match="empty"):
+        P.load(tmp_path / "empty.json")
+    (tmp_path / "cut.json").write_text('{"corner": "tt", "vdd": 1.2')
+    with pytest.raises(P.ParamsError, match="not JSON"):
+        P.load(tmp_path / "cut.json")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda d: d.pop("loop"),
+    lambda d: d["vco"].update(kvco_fine="fast"),
+    lambda d: d["vco"].update(kvco_fine=float("nan")),
+    lambda d: d["term"].update(r_rep=[400.0] * 31),
+    lambda d: d["loop"]["full"].update(kpd=-0.7),
+    lambda d: d["loop"]["full"].update(i_icp=[0.0] * 3),
+    lambda d: d["loop"]["full"].update(icp_code=7),
+    lambda d: d["pulse"].update(dt_s=3e-12),
+    lambda d: d["pulse"].update(v=[0.1] * 10),
+    lambda d: d["noise"].update(f_hz=[1e6, 1e3] + d["noise"]["f_hz"][2:]),
+    lambda d: d["noise"].update(s_f_pins=[-1.0] * len(d["noise"]["f_hz"])),
+    lambda d: d["vco"].update(centre_code=64),
+    lambda d: d.update(spare=1),
+])
+def test_garbled_fields_fail(tmp_path, edit):
+    d = P.to_dict(corner())
+    edit(d)
+    (tmp_path / "p.json").write_text(json.dumps(d))
+    with pytest.raises(P.ParamsError):
+        P.load(tmp_path / "p.json")

@@ -1,0 +1,64 @@
+"""The pump code per mode in RTL (rtl/beryl_icp.sv) is the rule's table (beryl.model.icp.icp_code),
+at every centring code and in both modes, run in Icarus Verilog. A missing iverilog fails."""
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from beryl.logicsim import RTL
+from beryl.model.icp import CENTRE_CODES, icp_code
+
+TB = """`timescale 1ns/1ns
+module tb;
+  logic [5:0] c; logic h; logic [1:0] icp;
+  beryl_icp u (.centre(c), .half(h), .icp(icp));
+  initial begin
+    for (int hh = 0; hh < 2; hh++)
+      for (int cc = 0; cc < 64; cc++) begin
+        c = cc; h = hh; #1 $display("ICP %0d %0d %0d", cc, hh, icp);
+      end
+    $finish;
+  end
+endmodule
+"""
+
+
+def table(text):
+    """{(code, half): icp} from the bench's lines; every code and mode must be there once."""
+    got = {}
+    for code, half, icp in re.findall(r"^ICP (\d+) (\d+) (\d+)$", text, re.M):
+        key = (int(code), bool(int(half)))
+        if key in got:
+            raise ValueError(f"code {key} printed twice")
+        got[key] = int(icp)
+    want = {(c, h) for c in range(CENTRE_CODES) for h in (False, True)}
+    if set(got) != want:
+        raise ValueError(f"{len(want - set(got))} codes missing from the bench's output")
+    return got
+
+
+def test_rtl_pump_code_is_the_rule_at_every_code_and_mode(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed: the test can't run")
+    (tmp_path / "tb.sv").write_text(TB)
+    build = subprocess.run(["iverilog", "-g2012", "-o", "sim", "tb.sv", str(RTL / "beryl_icp.sv")], cwd=tmp_path,
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", "sim"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    got = table(run.stdout)
+    wrong = [(c, h, v, icp_code(c, h)) for (c, h), v in got.items() if v != icp_code(c, h)]
+    assert not wrong, f"(code, half, RTL, rule): {wrong[:8]}"
+
+
+def test_table_reader_rejects_missing_and_repeated_lines():
+    full = "".join(f"ICP {c} {h} 0\n" for h in (0, 1) for c in range(64))
+    assert len(table(full)) == 128
+    with pytest.raises(ValueError):
+        table(full.replace("ICP 63 1 0\n", ""))
+    with pytest.raises(ValueError):
+        table(full + "ICP 5 0 0\n")
+    with pytest.raises(ValueError):
+        table("garbled\n")
