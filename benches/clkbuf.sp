@@ -50,8 +50,8 @@ xc ip in qp qn cki_p cki_n ckq_p ckq_n vccb 0 clkbuf
 vdp dp 0 {vcc}
 vdn dn 0 {vcc-0.3}
 xpd dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc 0 hogge_pd
-xdi cki_p cki_n hon hip hin vcc 0 div2
-xdq ckq_p ckq_n hon hqp hqn vcc 0 div2
+xdi cki_p cki_n hon 0 hip hin vcc 0 div2
+xdq ckq_p ckq_n hon 0 hqp hqn vcc 0 div2
 xcwi1 cki_p 0 cparasitic c=30f
 xcwi2 cki_n 0 cparasitic c=30f
 xcwq1 ckq_p 0 cparasitic c=30f

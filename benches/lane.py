@@ -13,7 +13,8 @@
    by bench capacitors), channel/channel.spice, the lane subcircuit with every block as transistors,
    bench supplies, the 125 MHz reference, the precision resistor, and the codes as CMOS levels. The loop
    starts from the coarse low-pass voltage of step 2; the pump is off for the operating point and on from
-   0.1 ns; the VCO and the dividers (no reset yet) are started by current kicks at t = 0.
+   0.1 ns; the clock dividers are held in reset (rstdiv) through the operating point and released at
+   2.5 ns; the VCO's ring is started by a current kick at t = 0, standing in for device noise.
 4. Every 40-bit word read at clk250's rising edges from LOCK_NS on is compared with the bits sent: the
    stream q_0..q_39 of successive words, aligned once against the PRBS7 sent.
 5. Energy per bit from the vcc and vdd currents over the compared window.

@@ -54,17 +54,28 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               "Vcal calclk 0 0",
               "* en: 0 for the operating point (the pump off, as during frequency acquisition), then 1 from",
               "* 0.1 ns: the handover to the phase detector (docs/failures/lane-operating-point-pump.md)",
-              f"Ven en 0 PWL(0 0 100p 0 150p {vdd})" if closed else "Ven en 0 0"]
+              f"Ven en 0 PWL(0 0 100p 0 150p {vdd})" if closed else "Ven en 0 0",
+              "* rstdiv: the logic's release of the clock dividers' reset. High through the operating point: the",
+              "* dividers then sit in their reset state, not at a balanced point of their rings",
+              "* (docs/failures/lane-divider-reset-operating-point.md). It falls once the VCO's kick has brought",
+              "* the ring to full swing (within its first 0.2 ns period), so the dividers start on a running",
+              "* clock about 0.9 ns later: at 0.3 ns in the open-loop run, so that its 1 to 3 ns window sees the",
+              "* dividers running as the closed loop does; at 2.5 ns in the closed-loop run, because the word",
+              "* clock's phase follows the dividers' start: falling at 0.3 ns it put the words at 3.0 ns + 4k ns,",
+              "* so only six (240 bits) fell between LOCK_NS and STOP_NS; 2.2 ns later puts seven there (280",
+              "* bits), about 1 ns from either end at tt",
+              f"Vrstdiv rstdiv 0 PWL(0 {vdd} {2500 if closed else 300}p {vdd} {2550 if closed else 350}p 0)"]
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
     lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(6)]
     lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
     q = " ".join(f"q_{i}" for i in range(40))
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
-              + " ".join(f"code_{k}" for k in range(6)) + f" icp_0 icp_1 en {q} clk250 cmp up dn vcc vdd 0 lane"]
+              + " ".join(f"code_{k}" for k in range(6)) + f" icp_0 icp_1 en rstdiv {q} clk250 cmp up dn vcc vdd 0 lane"]
     lines += codes["ic"]
     save = " ".join([f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",
                      "v(xlane.vref)", "v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)", "v(xlane.vip)",
-                     "v(xlane.vin)"])
+                     "v(xlane.vin)", "v(xlane.ck25p)", "v(xlane.ck25n)", "v(xlane.k2p)", "v(xlane.k2n)",
+                     "v(xlane.ck1g25)"])
     lines += [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p", "rusage totiter traniter tranpoints time",
               f"write {name}.raw {save}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits
@@ -75,37 +86,23 @@ def initial_conditions(ctx, vlp):
 
     - tune's coarse low-pass node starts (.ic) at the voltage the centring search found for 5 GHz. Its
       RC is near 1 us, so the loop moves it little within the run: the run starts from it.
-    - The VCO's ring and the dividers' latch rings have their DC operating point at the balanced,
-      metastable state, and ngspice's transient has no device noise to move them off it. (An .ic on
-      any node of these rings made every operating-point method fail for the whole lane:
-      docs/failures/lane-ic-operating-point.md.) So the bench gives each a start-up kick: a 30 ps
-      current pulse at t = 0 between the two sides of a ring node, standing in for the noise that
-      starts a real circuit, and zero from 40 ps on. The kicks' directions fix one consistent state of
-      the dividers, which have no reset in this first cut:
-        VCO stage A: ip up, so cki_p starts high;
-        xd25 (div2 on cki): both latches up, so ck25 starts high;
-        each demux14's divide-by-2: div_b up and div_a down, so its 1.25 GHz clock k2 falls at ck25's
-          first falling edge and rises at the second; even and odd alike;
-        xd125 (div2 on ck25): both latches up, so ck125 falls at ck25's first rising edge and rises
-          at the second, about 200 ps after k2 rises, which gives demux15's inputs their set-up and
-          hold (benches/demux_chain.sp);
-        div40's two divide-by-2 stages: both latches up (any state serves the frequency detector; a
-          kick keeps them from resolving slowly out of the balanced state).
-      demux15's divide-by-5 corrects itself from any state and only sets the word boundary, which the
-      comparison finds.
+    - The clock dividers (xd25, xd125 and div40's two div2) start from their reset: the deck holds
+      rstdiv high through the operating point and drops it at 2.5 ns (0.3 ns in the open-loop run;
+      deck()), so they need nothing here. xd125 makes the one 1.25 GHz clock k2 that both demux14 and demux15 take, so no relative
+      phase of the dividers can go wrong; demux15's divide-by-5 corrects itself from any state and only
+      sets the word boundary, which the comparison finds.
+    - The VCO's ring has its DC operating point at the balanced, metastable state. In silicon the
+      devices' noise moves a ring off that point at once; ngspice's transient has no device noise,
+      so the ring would stay there. (An .ic on a node of the ring made every operating-point method
+      fail for the whole lane: docs/failures/lane-ic-operating-point.md.) So the bench gives the ring
+      a start-up kick, standing in for that noise: a 30 ps current pulse at t = 0 between the two
+      sides of stage A (ip up, so cki_p starts high), zero from 40 ps on.
     """
     pulse = "PULSE(0 {amp} 0 5p 5p 30p 1)"
-    lines = [f".ic v(xlane.xtune.vlp)={vlp:.5f}",
-             "* start-up kicks (bench): a current pulse from the first node to the second raises the second",
-             f"Ikvco xlane.vin xlane.vip {pulse.format(amp='300u')}"]
-    for div in ("xd25", "xd125", "xd40.xd1", "xd40.xd2"):
-        for latch in ("l1", "l2"):
-            tag = div.replace(".", "_")
-            lines.append(f"Ik_{tag}_{latch} xlane.{div}.{latch}n xlane.{div}.{latch}p {pulse.format(amp='200u')}")
-    for dmx in ("xdme", "xdmo"):
-        lines.append(f"Ik_{dmx}_b xlane.{dmx}.div_bn xlane.{dmx}.div_bp {pulse.format(amp='200u')}")
-        lines.append(f"Ik_{dmx}_a xlane.{dmx}.div_ap xlane.{dmx}.div_an {pulse.format(amp='200u')}")
-    return lines
+    return [f".ic v(xlane.xtune.vlp)={vlp:.5f}",
+            "* start-up kick (bench), standing in for the device noise that starts a real ring: a current",
+            "* pulse from the first node to the second raises the second",
+            f"Ikvco xlane.vin xlane.vip {pulse.format(amp='300u')}"]
 
 
 def trim_vlp(ctx, codes, vlp, kc):

@@ -1,6 +1,7 @@
 * demux14: CML 1:4 demultiplexer, one 5 Gb/s stream into four 1.25 Gb/s streams (parent block).
 *
-* Topology: seventeen cml_latch instances and two emitter followers, in three parts.
+* Topology: fifteen cml_latch instances in two parts; the 1.25 GHz clock k2 comes in at a port
+* (in the lane one div2, xd125, makes it for both demux14 and for demux15's clock).
 *  1. First 1:2 on both edges of the 2.5 GHz clock ck (ckp - ckn). Path A is a master-slave
 *     pair that samples on ck's rising edge (xa1 transparent while ck is low, xa2 while ck is
 *     high); path B is master-slave-slave and samples on ck's falling edge (xb1 high, xb2 low),
@@ -8,62 +9,49 @@
 *     each rising edge of ck, sb (path B) holds the bit sampled at the falling edge before it and
 *     sa (path A) the bit sampled at that rising edge: two 2.5 Gb/s streams, sb the earlier bit,
 *     both changing just after ck rises.
-*  2. Divide-by-2 of ck: xdiva (transparent while ck is high) takes xdivb's output inverted,
-*     xdivb (transparent while ck is low) takes xdiva's. xdivb's output div_bp/div_bn toggles just
-*     after each FALLING edge of ck, i.e. in the middle of the sa/sb bits. Two emitter followers
-*     (xqf1, xqf2, rppd pull-downs) shift it from level D to level C: k2p/k2n, 1.25 GHz.
-*  3. Second 1:2 of each stream on both edges of k2, the same master-slave / master-slave-slave
+*  2. Second 1:2 of each stream on both edges of k2, the same master-slave / master-slave-slave
 *     pair as in part 1: sb -> xe1,xe2 (MS, q2) and xf1,xf2,xf3 (MSS, q0); sa -> xg1,xg2 (MS, q3)
 *     and xh1,xh2,xh3 (MSS, q1). Every output latch is transparent while k2 is high, so q0..q3
-*     all change just after k2 rises. After a rising edge of k2 the MS latches hold the pair
-*     (sb, sa) sampled at that edge and the MSS latches the pair sampled at the falling edge
-*     400 ps before, so in time order the four bits are q0, q1, q2, q3 (q0 the earliest).
+*     all change just after k2 rises. k2 toggles just after ck's falling edges, in the middle of
+*     the sa/sb bits, so both its edges sample settled bits. After a rising edge of k2 the MS
+*     latches hold the pair (sb, sa) sampled at that edge and the MSS latches the pair sampled
+*     at the falling edge 400 ps before, so in time order the four bits are q0, q1, q2, q3 (q0
+*     the earliest).
+*  (Until this revision each demux14 had its own divide-by-2 of ck for k2, with no reset: two
+*  demux14 could start in opposite phases and interleave the even and odd bits wrongly. With k2
+*  shared, one divider serves both streams and demux15, and no relative phase can go wrong.)
 *
-* Ports: dp dn ckp ckn q0p q0n q1p q1n q2p q2n q3p q3n vcc vss
+* Ports: dp dn ckp ckn k2p k2n q0p q0n q1p q1n q2p q2n q3p q3n vcc vss
 *   dp/dn    5 Gb/s data, level D (high = vcc, 0.3 V single-ended swing), changing once per
 *            200 ps bit (in the lane: just after cki_p falls, hogge_pd's ev or od).
 *   ckp/ckn  2.5 GHz clock, level C (common mode near 1.45 V, 0.3 V swing a side), with its
-*            edges in the middle of the data bits (in the lane: div2 on cki, edges after cki_p
-*            rises). Its load is the clock pairs of 7 cml_latch (xa*, xb*, xdiv*) and 12 fF of
+*            edges in the middle of the data bits (in the lane: div2 xd25 on cki, edges after
+*            cki_p rises). Its load is the clock pairs of 5 cml_latch (xa*, xb*) and 12 fF of
 *            wire a side.
+*   k2p/k2n  1.25 GHz clock, level C, toggling just after each FALLING edge of ck (in the lane:
+*            div2 xd125 clocked on ck's falling edges, about 50 ps after them at tt). Its load
+*            is the clock pairs of the 10 second-stage latches and 15 fF of wire a side.
 *   q0p..q3n 1.25 Gb/s data, level D, straight from the output latches' collectors (cml_latch
 *            rppd loads): each output carries one cml2cmos input and the lane's wire (the bench:
-*            20 fF a side); they change about 60 ps after the falling edge of ck that raises k2
-*            (80 ps at the slow corner), all four within 1 ps of each other. The 1:4
-*            takes bits b(n) of the input in groups q0..q3 = b(4m+s) .. b(4m+s+3); the group
-*            phase s is set by the divider's state (see below).
+*            20 fF a side); they change about 75 ps (tt; 81 ps slow, 70 ps fast) after the
+*            falling edge of ck that raises k2, with k2 crossing 50 ps after that edge (demux14
+*            bench), all four within 0.2 ps of each other.
+*            The 1:4 takes bits b(n) of the input in groups q0..q3 = b(4m+s) .. b(4m+s+3); the
+*            group phase s is set by k2's phase against the data.
 *
-* Divider state (no reset; the lane deck sets it with .ic): the ring's state sits in
-*   div_ap/div_an (xdiva's output) and div_bp/div_bn (xdivb's output, k2 = div_b shifted down).
-*   Valid start states at vcc = 2.5 V (levels of cml_latch: high = vcc, low = vcc - 0.3 V):
-*     ck low at t = 0 (xdivb transparent, copies xdiva):  div_ap = div_bp = vcc,
-*         div_an = div_bn = vcc - 0.3 (or all four the other way round);
-*     ck high at t = 0 (xdiva transparent, inverts xdivb): div_ap = vcc - 0.3, div_an = vcc,
-*         div_bp = vcc, div_bn = vcc - 0.3 (or the other way round).
-*   k2p is high while div_bp is high. The first falling edge of ck after t = 0 sets div_b to
-*   the value div_a holds then; with the first state above and ck starting low, k2 falls at the
-*   first falling edge of ck and rises at the second.
-*
-* Levels at tt (vcc 2.5 V): latch levels as in cml_latch. Follower bases at level D (2.2 to
-*   2.5 V), collectors at vcc: Vbc at most 0, Vce about 1.0 V; outputs k2p/k2n at about
-*   2.35 - 0.87 = 1.48 V common mode, level C, what cml_latch's clock pair expects.
+* Levels at tt (vcc 2.5 V): latch levels as in cml_latch. The clock inputs take level C, what
+*   cml_latch's clock pair expects.
 *
 * Sizes:
 *   cml_latch: the lane's one latch cell (its own header gives its sizes: at this writing a
-*     0.43 mA tail and a 0.054 mA reference); 17 of them are about 8.3 mA of the block's 8.9 mA
-*     at tt (demux14 bench). The cell is sized for 5 GHz; the ten latches on k2 (1.25 GHz) could
-*     run on a smaller tail, which would take a second, slower latch cell (not built).
-*   followers xqf1/xqf2 npn13G2 Nx=1, pull-downs xrf1/xrf2 rppd w=0.5 u l=10 u (about 5.3 kohm):
-*     (1.48 V) / 5.3 kohm = 0.28 mA each. k2 carries the clock pairs of the ten second-stage
-*     latches and 15 fF of wire, about 110 fF a side; at 0.28 mA the follower's falling edge
-*     slews at about 2.5 V/ns, 0.3 V in about 120 ps, under a third of the 400 ps half period of
-*     1.25 GHz. A pull-down resistor needs no reference branch, which saves its current; its
-*     current changes with the output by only 0.3 V / 1.48 V.
-*   wire: 12 fF (120 um) a side on ck, which runs to seven latches; 2 fF (20 um) on dp/dn;
+*     0.43 mA tail and a 0.054 mA reference); 15 of them, 7.3 mA at tt (6.2 mA slow, 8.7 mA
+*     fast; demux14 bench), 1.6 mA less than with the block's own divider.
+*     The cell is sized for 5 GHz; the ten latches on k2 (1.25 GHz) could run on a smaller tail,
+*     which would take a second, slower latch cell (not built).
+*   wire: 12 fF (120 um) a side on ck, which runs to five latches; 2 fF (20 um) on dp/dn;
 *     4 fF (40 um) a side on sa and sb, which run to the four second-stage latches of their
-*     stream; 15 fF (150 um) a side on k2, to ten latches; 2 fF on each latch-to-latch net and on
-*     the divider's nets.
-.subckt demux14 dp dn ckp ckn q0p q0n q1p q1n q2p q2n q3p q3n vcc vss
+*     stream; 15 fF (150 um) a side on k2, to ten latches; 2 fF on each latch-to-latch net.
+.subckt demux14 dp dn ckp ckn k2p k2n q0p q0n q1p q1n q2p q2n q3p q3n vcc vss
 * ---- first 1:2 on both edges of ck
 * path A: samples at ck rising
 xa1 dp dn ckn ckp a1p a1n vcc vss cml_latch
@@ -72,14 +60,6 @@ xa2 a1p a1n ckp ckn sap san vcc vss cml_latch
 xb1 dp dn ckp ckn b1p b1n vcc vss cml_latch
 xb2 b1p b1n ckn ckp b2p b2n vcc vss cml_latch
 xb3 b2p b2n ckp ckn sbp sbn vcc vss cml_latch
-* ---- divide-by-2: xdivb's output toggles after each falling edge of ck
-xdiva div_bn div_bp ckp ckn div_ap div_an vcc vss cml_latch
-xdivb div_ap div_an ckn ckp div_bp div_bn vcc vss cml_latch
-* followers to level C
-xqf1 vcc div_bp k2p vss npn13G2 Nx=1
-xqf2 vcc div_bn k2n vss npn13G2 Nx=1
-xrf1 k2p vss vss rppd w=0.5e-6 l=10e-6 b=0
-xrf2 k2n vss vss rppd w=0.5e-6 l=10e-6 b=0
 * ---- second 1:2 of sb (earlier bit of each pair): q2 (MS) and q0 (MSS)
 xe1 sbp sbn k2n k2p e1p e1n vcc vss cml_latch
 xe2 e1p e1n k2p k2n q2p q2n vcc vss cml_latch
@@ -103,10 +83,6 @@ Cwsbp sbp vss {4e-15*cap_cpara}
 Cwsbn sbn vss {4e-15*cap_cpara}
 Cwk2p k2p vss {15e-15*cap_cpara}
 Cwk2n k2n vss {15e-15*cap_cpara}
-Cwdap div_ap vss {2e-15*cap_cpara}
-Cwdan div_an vss {2e-15*cap_cpara}
-Cwdbp div_bp vss {2e-15*cap_cpara}
-Cwdbn div_bn vss {2e-15*cap_cpara}
 Cwa1p a1p vss {2e-15*cap_cpara}
 Cwa1n a1n vss {2e-15*cap_cpara}
 Cwb1p b1p vss {2e-15*cap_cpara}

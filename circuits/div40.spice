@@ -1,25 +1,37 @@
 * div40: divide-by-40 from the 5 GHz Q clock to the PFD's 125 MHz, CML by 4 then CMOS by 10.
 *
 * Topology: two div2 instances in cascade (xd1 5 -> 2.5 GHz, xd2 2.5 -> 1.25 GHz, both with
-* half tied to vdd, i.e. always dividing), a CML-to-CMOS converter (div40_c2c: each side a cmim
-* coupling capacitor into an lv inverter self-biased at its trip point by an rhigh feedback
-* resistor, then three inverters on the a side; the b side is the same first stage, a matched load
-* for xd2's other output), then CMOS in the vdd domain: a toggle flop (div40_dff with its
-* inverted output fed back, 1.25 GHz -> 625 MHz) and a divide-by-5 shift register of three
+* half tied to vdd, i.e. always dividing, and both reset by rst), a CML-to-CMOS converter
+* (div40_c2c: each side a cmim coupling capacitor into an lv inverter self-biased at its trip
+* point by an rhigh feedback resistor, then three inverters on the a side; the b side is the
+* same first stage, a matched load for xd2's other output), then CMOS in the vdd domain: a toggle
+* flop (div40_dff with its inverted output fed back, 1.25 GHz -> 625 MHz) and a divide-by-5 shift register of three
 * div40_dff (a <- NOR(b, c), b <- a, c <- b), whose a output, buffered, is fdiv. All flops are
 * static transmission-gate master-slave flops on the rising clock edge. No ideal source.
 *
-* Ports: ckp ckn fdiv vdd vcc vss
+* Ports: ckp ckn rst fdiv vdd vcc vss
 *   ckp/ckn  level C, 5 GHz (clkbuf's ckq). Loads them like one div2 (two latch clock pairs).
+*   rst      CMOS (0 / vdd): 1 = reset, to the rst of both div2 (two gates of 8 um x 0.45 um).
+*            While rst = 1 both hold op high (div2's reset state) and fdiv stops; when rst falls
+*            xd1 starts dividing about 0.9 ns later (its first edge is a1p falling) and xd2 at
+*            xd1's next edges. fdiv's first rising edge comes 9.7 ns after the release at tt
+*            (11.6 ns slow, 5.5 ns fast), and every period from it holds 40 input cycles (div40
+*            bench): the converter's self-bias has to recover from the step in xd2's mean output
+*            when it starts toggling (its coupling capacitor carries it onto the inverter gate;
+*            docs/failures/div2-reset-start-transients.md), and its tail still moves fdiv's
+*            edges enough that fdiv_mhz reads 125.07 MHz over 17 to 47 ns after the release.
+*            Only the PFD uses fdiv, during a frequency acquisition of microseconds.
 *   fdiv     CMOS (0 / vdd), 125 MHz = f(ckp) / 40; high for 2 of every 5 periods of the
 *            625 MHz clock (duty 40 %). The PFD uses its rising edges.
 *   vdd      1.2 V, the CMOS part; vcc 2.5 V, the two div2 stages.
 *
-* State (no reset): xd1 and xd2 start from any state (each divides from the first clock); the
-* toggle flop has no invalid state; the divide-by-5 shift register reaches its single 5-state
-* cycle (a b c = 100, 110, 011, 001, 000) from any of its 8 states within 2 of its clocks.
-* So the lane needs no initial condition here; the CML dividers' state, if one is wanted, is on
-* the nets xd1.l1p/l1n/l2p/l2n and xd2.l1p/l1n/l2p/l2n (see div2).
+* State: the two div2 start from their reset state (rst). The CMOS part needs no reset: the
+* toggle flop has no invalid state, and the divide-by-5 shift register reaches its single
+* 5-state cycle (a b c = 100, 110, 011, 001, 000) from any of its 8 states within 2 of its
+* clocks; and fdiv's phase against refclk is free anyway (it follows the VCO's), so no start
+* state of the CMOS part matters to the PFD. The CML dividers' reset keeps them out of their
+* balanced (metastable) operating point at the start, where a latch resolving slowly once
+* stopped the lane's transient (docs/failures/lane-time-step.md).
 *
 * Levels: the converter's inverters sit at vdd; the coupling capacitors take the level-C common
 * mode (about 1.5 V) off the inverter gates, whose bias is the inverter's own trip point, about
@@ -46,10 +58,10 @@
 *     wire.
 *   wire: 5 fF (50 um) on each CML net between xd1, xd2 and the converter; 3 fF (30 um) on
 *     each CMOS clock net; 2 fF on each converter gate.
-.subckt div40 ckp ckn fdiv vdd vcc vss
+.subckt div40 ckp ckn rst fdiv vdd vcc vss
 * ---- CML divide by 4 ----
-xd1 ckp ckn vdd a1p a1n vcc vss div2
-xd2 a1p a1n vdd a2p a2n vcc vss div2
+xd1 ckp ckn vdd rst a1p a1n vcc vss div2
+xd2 a1p a1n vdd rst a2p a2n vcc vss div2
 Ccw1 a1p vss {5e-15*cap_cpara}
 Ccw2 a1n vss {5e-15*cap_cpara}
 Ccw3 a2p vss {5e-15*cap_cpara}

@@ -2,15 +2,18 @@
 *
 * Data path: rxp/rxn pads (pad_esd, ESD rail on vcc) -> 100 ohm termination with trim (term) -> CTLE ->
 * half-rate linear (Hogge) detector on CML latches (hogge_pd), which also retimes the even and odd bits ->
-* two CML 1:4 demultiplexers (demux14) clocked at 2.5 GHz -> eight CML-to-CMOS converters -> CMOS 1:5
-* (demux15) -> q_0..q_39 at 250 MHz (q_0 the earliest bit), with clk250. The last 1:2 to 80 bits is RTL.
+* two CML 1:4 demultiplexers (demux14) clocked at 2.5 GHz and 1.25 GHz -> eight CML-to-CMOS converters ->
+* CMOS 1:5 (demux15) -> q_0..q_39 at 250 MHz (q_0 the earliest bit), with clk250. The last 1:2 to 80 bits is RTL.
 * Clock recovery: hogge_pd up/dn -> charge pump (cp, current set by icp_1..0, enabled by en) into the
 * resistive loop-filter node vctl (lpf: rppd to vref, small cmim) -> tune: fine V-to-I from vctl and a
 * coarse V-to-I of gain M behind an RC low-pass -> two-stage CML ring VCO at 5 GHz with quadrature, centred
 * by centre_dac (code_5..0) -> clkbuf -> cki (I) and ckq (Q).
-* Clock division: div2 on cki gives 2.5 GHz for both demux14; a second div2 gives 1.25 GHz, which a
-* cml2cmos turns into ck1g25 for demux15. Frequency acquisition: div40 on ckq gives 125 MHz, which the PFD
-* compares with refclk; up/dn go to the logic, which sets code and then hands over with en.
+* Clock division: div2 xd25 on cki gives 2.5 GHz (ck25) for both demux14; a second div2, xd125, clocked on
+* ck25's falling edges, gives the one 1.25 GHz clock k2 that both demux14 split on and that a cml2cmos turns
+* (inverted) into ck1g25 for demux15, so the even and odd streams and demux15 share one divider. rstdiv
+* resets xd25, xd125 and div40's two div2; they start dividing from their reset state when it falls.
+* Frequency acquisition: div40 on ckq gives 125 MHz, which the PFD compares with refclk; up/dn go to the
+* logic, which sets code and then hands over with en.
 * Termination calibration: term_cal holds a replica leg at the same trim against the bench precision
 * resistor on rext; its StrongARM result is cmp, sampled on calclk.
 *
@@ -20,6 +23,9 @@
 *        calclk         CMOS clock of the calibration comparator (logic)
 *        trim_0..4      termination trim code (logic); code_0..5 VCO centring code (logic)
 *        icp_0, icp_1   charge-pump current code (logic); en: 1 = the phase detector drives the loop
+*        rstdiv         CMOS (logic): 1 = the clock dividers (xd25, xd125, div40) held in reset; they
+*                       start dividing about 0.9 ns after it falls. The logic holds it high through
+*                       power-up until the VCO runs and drops it once; only gates load it.
 *        q_0..q_39      recovered word, CMOS, q_0 earliest; clk250 its clock
 *        cmp            calibration comparator output; up, dn: PFD outputs (to the logic)
 *        vcc 2.5 V (HBT), vdd 1.2 V (CMOS), vss
@@ -27,10 +33,13 @@
 * Wire loads between blocks: cparasitic at 0.1 fF/um on the lower metals, lengths estimated from a
 * floorplan with the pads on the west edge, the data path in a row eastwards and the VCO in the middle:
 * pad to termination and CTLE 40 um (4 fF), CTLE to detector 100 um (10 fF), clock buffers to detector and
-* dividers 150 um (15 fF on each of cki/ckq), VCO to clock buffers 200 um (20 fF, as benches/vco.py assumes), detector to demultiplexers 150 um (15 fF), demux14 to
-* cml2cmos 50 um (5 fF), cml2cmos to demux15 100 um (10 fF), charge pump to vctl and tune 60 um (6 fF).
+* dividers 150 um (15 fF on each of cki/ckq), VCO to clock buffers 200 um (20 fF, as benches/vco.py assumes),
+* detector to demultiplexers 150 um (15 fF), xd25 to both demux14 and xd125 100 um (10 fF a side on ck25),
+* xd125 (between the two demux14) to both demux14 and to the cml2cmos of ck1g25 150 um (15 fF a side on k2),
+* demux14 to cml2cmos 50 um (5 fF), cml2cmos to demux15 100 um (10 fF), charge pump to vctl and tune 60 um
+* (6 fF); rstdiv, a static CMOS line, carries no wire load.
 .subckt lane rxp rxn refclk rext calclk trim_0 trim_1 trim_2 trim_3 trim_4
-+ code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en
++ code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en rstdiv
 + q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
 + q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 q_32 q_33 q_34 q_35 q_36 q_37 q_38 q_39
 + clk250 cmp up dn vcc vdd vss
@@ -65,22 +74,28 @@ Cw_cip cki_p vss {15e-15*cap_cpara}
 Cw_cin cki_n vss {15e-15*cap_cpara}
 Cw_cqp ckq_p vss {15e-15*cap_cpara}
 Cw_cqn ckq_n vss {15e-15*cap_cpara}
-* ---- dividers: 2.5 GHz for the demultiplexers, 1.25 GHz for the CMOS 1:5
-xd25 cki_p cki_n vdd ck25p ck25n vcc vss div2
-xd125 ck25p ck25n vdd ck125p ck125n vcc vss div2
+* ---- dividers: ck25 (2.5 GHz, edges after cki_p's rising edges) for the demultiplexers' first stages;
+*      k2 (1.25 GHz, edges after ck25's falling edges) for their second stages and for demux15
+xd25 cki_p cki_n vdd rstdiv ck25p ck25n vcc vss div2
+xd125 ck25n ck25p vdd rstdiv k2p k2n vcc vss div2
 Cw_c25p ck25p vss {10e-15*cap_cpara}
 Cw_c25n ck25n vss {10e-15*cap_cpara}
+Cw_k2p k2p vss {15e-15*cap_cpara}
+Cw_k2n k2n vss {15e-15*cap_cpara}
 * ---- CML 1:4, even and odd
 Cw_evp evp vss {15e-15*cap_cpara}
 Cw_evn evn vss {15e-15*cap_cpara}
 Cw_odp odp vss {15e-15*cap_cpara}
 Cw_odn odn vss {15e-15*cap_cpara}
-xdme evp evn ck25p ck25n qe0p qe0n qe1p qe1n qe2p qe2n qe3p qe3n vcc vss demux14
-xdmo odp odn ck25p ck25n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vcc vss demux14
+xdme evp evn ck25p ck25n k2p k2n qe0p qe0n qe1p qe1n qe2p qe2n qe3p qe3n vcc vss demux14
+xdmo odp odn ck25p ck25n k2p k2n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vcc vss demux14
 
 * ---- to CMOS: d_2j = odd q_j, d_2j+1 = even q_j. hogge_pd's od holds the bit sent one UI
 *      before ev's (od is sampled on cki's rising edge, half a clock period before ev's falling
-*      edge), and both demux14 split at the same clock edges, so of each pair od is the earlier.
+*      edge), and both demux14 split at the same clock edges (ck25 and the one k2), so of each pair
+*      od is the earlier. ck1g25 is k2 inverted (xcck takes k2n on its + input): demux14's outputs
+*      change just after k2 rises, and ck1g25 rises at k2's falling edges, half a 1.25 GHz period
+*      later, which centres demux15's sampling in the data (benches/demux_chain.sp).
 xc0 qo0p qo0n d_0 vcc vdd vss cml2cmos
 xc1 qe0p qe0n d_1 vcc vdd vss cml2cmos
 xc2 qo1p qo1n d_2 vcc vdd vss cml2cmos
@@ -89,7 +104,7 @@ xc4 qo2p qo2n d_4 vcc vdd vss cml2cmos
 xc5 qe2p qe2n d_5 vcc vdd vss cml2cmos
 xc6 qo3p qo3n d_6 vcc vdd vss cml2cmos
 xc7 qe3p qe3n d_7 vcc vdd vss cml2cmos
-xcck ck125p ck125n ck1g25 vcc vdd vss cml2cmos
+xcck k2n k2p ck1g25 vcc vdd vss cml2cmos
 Cw_d0 d_0 vss {10e-15*cap_cpara}
 Cw_d1 d_1 vss {10e-15*cap_cpara}
 Cw_d2 d_2 vss {10e-15*cap_cpara}
@@ -106,6 +121,6 @@ xdm15 d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 ck1g25
 + clk250 vdd vss demux15
 
 * ---- frequency acquisition
-xd40 ckq_p ckq_n fdiv vdd vcc vss div40
+xd40 ckq_p ckq_n rstdiv fdiv vdd vcc vss div40
 xpfd refclk fdiv up dn vdd vss pfd
 .ends lane

@@ -31,7 +31,23 @@ def write(name, bits, ui, edge, t0):
     (ROOT / "benches" / f"{name}.sp").write_text(text)
 
 
+def write_split(name, bits, ui, edge, t0):
+    """A 10 Gb/s stream split as hogge_pd splits it: od = bits 0, 2, 4, ... and ev = bits 1, 3, 5, ...,
+    each a CML pair at ui (twice the stream's unit interval); @BITS@ is the whole stream."""
+    if len(bits) % 2:
+        raise ValueError("a split stream needs an even number of bits")
+    op, on = cml_pair(bits[0::2], ui, edge, t0)
+    ep, en = cml_pair(bits[1::2], ui, edge, t0)
+    text = (ROOT / "benches" / "stimulus" / f"{name}.template.sp").read_text()
+    for key, value in (("@PWLOP@", op), ("@PWLON@", on), ("@PWLEP@", ep), ("@PWLEN@", en),
+                       ("@BITS@", " ".join(map(str, bits)))):
+        if key not in text:
+            raise ValueError(f"{name}.template.sp has no {key}")
+        text = text.replace(key, value)
+    (ROOT / "benches" / f"{name}.sp").write_text(text)
+
+
 if __name__ == "__main__":
     write("demux14", B[:64], 200e-12, 30e-12, 200e-12)
     write("cml2cmos", B[40:64], 800e-12, 50e-12, 1.2e-9)
-    write("demux_chain", B[:80], 200e-12, 30e-12, 200e-12)
+    write_split("demux_chain", prbs7(180), 200e-12, 30e-12, 200e-12)

@@ -1,5 +1,6 @@
 * demux14 bench: one 5 Gb/s PRBS7 stream at level D, a bench 2.5 GHz clock at level C with its edges
-* in the middle of the bits; checks the order q0..q3 and prints the figures below.
+* in the middle of the bits and a bench 1.25 GHz clock k2 at level C just after the 2.5 GHz clock's
+* falling edges; checks the order q0..q3 and prints the figures below.
 * Written by benches/stimulus/cml.py from benches/stimulus/demux14.template.sp; edit those.
 *
 * Stimulus: data = the first 64 bits of beryl.prbs.prbs7(127), made by
@@ -8,21 +9,26 @@
 * 200 ps from 200 ps + n x 200 ps. Clock: PULSE with 40 ps edges (0-100%), 0.3 V a side around
 * vcc - 1.05 V (level C), ckp - ckn crossing upwards at 300 ps + k x 400 ps (the middle of the even
 * bits) and downwards at 500 ps + k x 400 ps (the middle of the odd bits).
-* Divider start state (.ic): ck starts low, div_ap = div_bp = vcc, div_an = div_bn = vcc - 0.3 V
-* (the first valid state that demux14's header gives). Then k2 rises at the falling edges of ck
-* k = 1, 3, 5, ..., and after the one at k = 2m + 3 the outputs hold word m:
+* k2: PULSE with 60 ps edges (0-100%), 0.3 V a side around vcc - 1.05 V (level C), k2p - k2n
+* crossing 50 ps after ck's falling crossings (about where the lane's shared divider xd125 puts
+* it at tt: the div2 bench's k2_edge_ps), upwards after the falling edges k = 1, 3, 5, ... of ck
+* (at 950 ps + m x 800 ps) and downwards after k = 2, 4, ...; low before 950 ps. After the rising
+* edge of k2 at k = 2m + 3 the outputs hold word m:
 *   q0, q1, q2, q3 = bit 4m+3, 4m+4, 4m+5, 4m+6,
 * which the bench samples at 2.2 ns + m x 800 ps (500 ps after that k2 edge), m = 0 .. 14.
 * Loads: each output pair carries 20 fF of wire a side (cparasitic) and one cml2cmos (the lane's
 * load), on their own vcc source (vccl), so dmx14_vcc_ma is the block's alone.
+*
+* (demux14 had its own divider until this revision; a bench source stands in for the lane's shared
+* divider here, and benches/demux_chain.sp runs the real one.)
 *
 * Figures:
 *   dmx14_errors     output bits that differ from the expected word, of dmx14_bits (60)
 *   dmx14_bits       bits compared (15 words of 4)
 *   dmx14_eye_v      smallest |qp - qn| at the sampling instants, over q0..q3
 *   dmx14_swing_v    single-ended swing of q0p (max - min, 2 ns to 13.4 ns)
-*   dmx14_tq_ps      mean delay from ck's falling crossing (the one that raises k2) to the
-*                    crossings of the outputs that change there
+*   dmx14_tq_ps      mean delay from ck's falling crossing (the one before k2's rise) to the
+*                    crossings of the outputs that change there (k2 crosses 50 ps after it)
 *   dmx14_tq_max_ps  the largest such delay
 *   dmx14_skew_ps    largest spread of output crossing times at one edge (q0..q3 together)
 *   dmx14_vcc_ma     mean current from vcc (the block alone; the loads have their own supply)
@@ -39,6 +45,9 @@ vsupd vdd 0 {vdd}
 vckcm ckcm 0 {vcc-1.05}
 vckp ckp ckcm PULSE(-0.15 0.15 280p 40p 40p 160p 400p)
 vckn ckn ckcm PULSE(0.15 -0.15 280p 40p 40p 160p 400p)
+* 1.25 GHz clock k2, level C
+vk2p k2p ckcm PULSE(-0.15 0.15 920p 60p 60p 340p 800p)
+vk2n k2n ckcm PULSE(0.15 -0.15 920p 60p 60p 340p 800p)
 
 * data, level D
 vdcm dcm 0 {vcc-0.15}
@@ -49,8 +58,7 @@ vdn dn dcm PWL(
 @PWLN@
 + )
 
-xdut dp dn ckp ckn q0p q0n q1p q1n q2p q2n q3p q3n vcc 0 demux14
-.ic v(xdut.div_ap)=2.5 v(xdut.div_bp)=2.5 v(xdut.div_an)=2.2 v(xdut.div_bn)=2.2
+xdut dp dn ckp ckn k2p k2n q0p q0n q1p q1n q2p q2n q3p q3n vcc 0 demux14
 
 * loads: 20 fF of wire a side and one cml2cmos on each output
 xw0p q0p 0 cparasitic c=20f
@@ -66,7 +74,7 @@ xc1 q1p q1n o1 vccl vdd 0 cml2cmos
 xc2 q2p q2n o2 vccl vdd 0 cml2cmos
 xc3 q3p q3n o3 vccl vdd 0 cml2cmos
 
-.save v(vcc) v(ckp) v(ckn) v(q0p) v(q0n) v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) i(vsup) v(xdut.k2p) v(xdut.k2n) v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn)
+.save v(vcc) v(ckp) v(ckn) v(q0p) v(q0n) v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) i(vsup) v(k2p) v(k2n) v(xdut.sap) v(xdut.san) v(xdut.sbp) v(xdut.sbn)
 .options reltol=1e-3
 .control
 tran 1p 13.5n 0 2p
@@ -95,16 +103,16 @@ while m < 15
     let bprev = bits[4*m - 1 + i]
     let s = 0
     if i = 0
-      meas tran s find dq0 at=$&ts
+      meas tran s find dq0 at=$&ts > /dev/null
     end
     if i = 1
-      meas tran s find dq1 at=$&ts
+      meas tran s find dq1 at=$&ts > /dev/null
     end
     if i = 2
-      meas tran s find dq2 at=$&ts
+      meas tran s find dq2 at=$&ts > /dev/null
     end
     if i = 3
-      meas tran s find dq3 at=$&ts
+      meas tran s find dq3 at=$&ts > /dev/null
     end
     if (b > 0.5) & (s < 0)
       let errs = errs + 1
@@ -119,16 +127,16 @@ while m < 15
     if (m > 0) & (b <> bprev)
       let tx = -1
       if i = 0
-        meas tran tx when dq0=0 cross=1 td=$&tf
+        meas tran tx when dq0=0 cross=1 td=$&tf > /dev/null
       end
       if i = 1
-        meas tran tx when dq1=0 cross=1 td=$&tf
+        meas tran tx when dq1=0 cross=1 td=$&tf > /dev/null
       end
       if i = 2
-        meas tran tx when dq2=0 cross=1 td=$&tf
+        meas tran tx when dq2=0 cross=1 td=$&tf > /dev/null
       end
       if i = 3
-        meas tran tx when dq3=0 cross=1 td=$&tf
+        meas tran tx when dq3=0 cross=1 td=$&tf > /dev/null
       end
       let tq = tx - tf
       if (tx < 0) | (tq > 400e-12)
@@ -153,10 +161,10 @@ while m < 15
   end
   let m = m + 1
 end
-meas tran qmax max v(q0p) from=2n to=13.4n
-meas tran qmin min v(q0p) from=2n to=13.4n
-meas tran ivcc avg i(vsup) from=2n to=13.4n
-meas tran vvcc avg v(vcc) from=2n to=13.4n
+meas tran qmax max v(q0p) from=2n to=13.4n > /dev/null
+meas tran qmin min v(q0p) from=2n to=13.4n > /dev/null
+meas tran ivcc avg i(vsup) from=2n to=13.4n > /dev/null
+meas tran vvcc avg v(vcc) from=2n to=13.4n > /dev/null
 let dmx14_errors = errs
 let dmx14_bits = nbits
 let dmx14_eye_v = eye

@@ -132,9 +132,9 @@ HBTs and resistors there.
 | centre_dac | code: CMOS | current sourced into the VCO |
 | vco | ifine, icoarse, icentre: currents into pins that the VCO holds at 0.3 to 0.8 V | ip/in/qp/qn: D |
 | clkbuf | D (from the VCO) | C |
-| div2 | ck: C; half: CMOS (1 = dividing) | C |
-| div40 | ck: C | fdiv: CMOS |
-| demux14 | d: D; ck: C at 2.5 GHz | D |
+| div2 | ck: C; half: CMOS (1 = dividing); rst: CMOS (1 = reset) | C |
+| div40 | ck: C; rst: CMOS (1 = reset) | fdiv: CMOS |
+| demux14 | d: D; ck: C at 2.5 GHz; k2: C at 1.25 GHz | D |
 | cml2cmos | D or C | CMOS |
 | demux15, pfd | CMOS | CMOS |
 | sa_comp, term_cal | analog inputs in the vdd domain; clk: CMOS | CMOS |
@@ -172,14 +172,27 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
   bits and changes after cki_p rises; one more latch (transparent while cki_p is low) moves it to change after
   cki_p falls too, so `ev` and `od` change on the same edge and one divided clock serves both demultiplexers.
   ckq drives a load matched to cki's, so the ring's two stages are loaded alike.
-- A div2 on cki gives 2.5 GHz whose edges follow cki_p's rising edges, the middle of the ev and od bits; it
-  clocks both demux14. Each demux14 splits its 5 Gb/s stream on both edges of the 2.5 GHz clock, divides it by 2
-  inside, and splits again: q0..q3 at 1.25 Gb/s, q0 the earliest bit of a group of four.
-- A second div2 on the 2.5 GHz clock gives 1.25 GHz, which a cml2cmos turns into ck1g25 for demux15.
+- A div2 (xd25) on cki gives 2.5 GHz (ck25) whose edges follow cki_p's rising edges, the middle of the ev and
+  od bits; it clocks both demux14's first stages. Each demux14 splits its 5 Gb/s stream on both edges of ck25,
+  then splits again on both edges of the 1.25 GHz clock k2: q0..q3 at 1.25 Gb/s, q0 the earliest bit of a
+  group of four.
+- One second div2 (xd125), clocked on ck25's falling edges (its ckp on ck25n), gives k2, whose edges follow
+  ck25's falling edges, the middle of the demux14 first stages' 2.5 Gb/s bits. k2 drives the second stages
+  of both demux14 and, inverted (k2n to the converter's + input), the cml2cmos that makes ck1g25 for
+  demux15: the demux14 outputs change just after k2 rises, and ck1g25 rises half a 1.25 GHz period later,
+  in the middle of the d bits (benches/demux_chain.sp: about 355 ps of set-up and 410 to 430 ps of hold
+  at demux15's pins at the three corners). The even and odd streams and demux15 share one divider, so no
+  relative phase of dividers can interleave the bits wrongly.
 - Eight cml2cmos turn the demux outputs into d_0..d_7, d_k the k-th bit of each group of eight
   (d_2j = odd q_j, d_2j+1 = even q_j: od holds the earlier bit of each pair). demux15 gathers five groups into q_0..q_39 at 250 MHz, q_0 the earliest.
 - div40 on ckq gives 125 MHz for the PFD against the bench reference.
-- The dividers have no reset in this first cut: the lane bench starts each ring from its balanced operating
-  point with a short current kick in a chosen direction (an .ic on a ring node leaves the lane with no operating
-  point: docs/failures/lane-ic-operating-point.md), so each divider names the internal nodes that hold its
-  state.
+- The dividers (xd25, xd125 and div40's two div2) have a reset, the lane's `rstdiv` (CMOS, from the logic):
+  while it is 1 each div2 holds op high (hv PMOS pins hold one output of each latch at the rail), and
+  about 0.9 ns after it falls they divide from that state. The logic holds rstdiv high until the VCO runs and
+  drops it once; the lane bench holds it high through the DC operating point, which then converges with
+  the dividers held (docs/failures/lane-divider-reset-operating-point.md), and drops it at 2.5 ns. Their
+  phases need no start state beyond it: xd25's and xd125's only set which bits form a group, which the word
+  alignment finds; div40's only sets fdiv's phase.
+  The VCO's ring has no reset: the lane bench starts it with a short current kick, standing in for the
+  device noise that starts a real ring (an .ic on a ring node leaves the lane with no operating point:
+  docs/failures/lane-ic-operating-point.md).

@@ -18,7 +18,7 @@ signoff/pending lists each.
 ```
  rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz (not built)
                   |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
- rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 - cml2cmos)
+ rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 = k2, also to both demux14 - cml2cmos)
                           up/dn |  ^ cki/ckq (5 GHz)
                                 v  |
              cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
@@ -99,9 +99,10 @@ The lane bench (benches/lane.py) runs at each corner:
 4. the closed-loop run: the bench transmitter (PRBS7, 800 mVppd into a matched load, 50 ohm a side,
    25 ps edges, AC-coupled), channel/channel.spice, and circuits/lane.spice with every block as
    transistors. The pump is off for the operating point and on from 0.1 ns (the handover that the
-   logic will make); the coarse low-pass node starts at the voltage of step 3; the VCO and the dividers
-   (which have no reset yet) are started by short current kicks from the bench, since ngspice's
-   transient has no noise to start a ring (docs/failures/lane-ic-operating-point.md). Every 40-bit word
+   logic will make); the coarse low-pass node starts at the voltage of step 3; the clock dividers are held
+   in their reset (rstdiv, the logic's) through the operating point and released at 2.5 ns; the VCO's
+   ring is started by a short current kick from the bench, standing in for the device noise that ngspice's
+   transient lacks (docs/failures/lane-ic-operating-point.md). Every 40-bit word
    read at clk250's rising edges from 24 ns on (the first carries the bits sent from about 5 ns) is
    compared with the bits sent; energy per bit comes from the vcc and vdd currents over the same window.
 

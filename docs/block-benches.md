@@ -37,22 +37,9 @@ Each figure is the first value a deck printed under that name; the decks' header
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| cin_ff | 14.0108 | 13.4769 | 14.2744 |
-| cki_swing_v | 0.316113 | 0.269736 | 0.359929 |
-| ckq_swing_v | 0.315786 | 0.271304 | 0.358272 |
-| cki_vppd | 0.631132 | 0.539156 | 0.716642 |
-| ckq_vppd | 0.63056 | 0.542601 | 0.713321 |
-| cki_cm_v | 1.5039 | 1.45794 | 1.5889 |
-| ckq_cm_v | 1.50428 | 1.45819 | 1.58945 |
-| delay_i_ps | 11.7274 | 16.3135 | 8.65355 |
-| delay_q_ps | 11.9316 | 16.3249 | 8.89725 |
-| iq_skew_ps | 0.20425 | 0.01145 | 0.2437 |
-| iq_phase_deg | 90.5039 | 90.1081 | 90.619 |
-| rise_i_ps | 23.6141 | 29.7346 | 19.5113 |
-| vce_max_v | 1.35496 | 1.31762 | 1.43047 |
-| vbc_max_v | 0.324951 | 0.287701 | 0.354544 |
-| i_ma | 4.32774 | 3.51626 | 5.26743 |
-| p_mw | 10.8193 | 8.35112 | 13.827 |
+| run failed at tt | bench clkbuf: ngspice clkbuf failed (exit 1): ['Too few parameters for subcircuit type "div2" (instance: xxdi)', 'Too few parameters for subcircuit type "div2" (instance: xxdq)']; see /work/main/build/bench/clkbuf/tt/clkbuf.log | | |
+| run failed at slow | bench clkbuf: ngspice clkbuf failed (exit 1): ['Too few parameters for subcircuit type "div2" (instance: xxdi)', 'Too few parameters for subcircuit type "div2" (instance: xxdq)']; see /work/main/build/bench/clkbuf/slow/clkbuf.log | | |
+| run failed at fast | bench clkbuf: ngspice clkbuf failed (exit 1): ['Too few parameters for subcircuit type "div2" (instance: xxdi)', 'Too few parameters for subcircuit type "div2" (instance: xxdq)']; see /work/main/build/bench/clkbuf/fast/clkbuf.log | | |
 
 ## cml2cmos
 
@@ -168,21 +155,15 @@ Each figure is the first value a deck printed under that name; the decks' header
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| s | 3.242845e-01 | 2.746331e-01 | 3.482185e-01 |
-| tx | 2.562282e-09 | 2.579512e-09 | 2.549298e-09 |
-| qmax | 2.519860e+00 | 2.391454e+00 | 2.648503e+00 |
-| qmin | 2.148232e+00 | 2.052785e+00 | 2.235272e+00 |
-| ivcc | -8.897378e-03 | -7.609678e-03 | -1.058184e-02 |
-| vvcc | 2.500000e+00 | 2.375000e+00 | 2.625000e+00 |
 | dmx14_errors | 0.0000000000e+00 | 0.0000000000e+00 | 0.0000000000e+00 |
 | dmx14_bits | 6.0000000000e+01 | 6.0000000000e+01 | 6.0000000000e+01 |
-| dmx14_eye_v | 3.2378780000e-01 | 2.7176240000e-01 | 3.4821100000e-01 |
-| dmx14_swing_v | 3.7162800000e-01 | 3.3866900000e-01 | 4.1323100000e-01 |
-| dmx14_tq_ps | 6.2473103448e+01 | 7.9683275862e+01 | 4.9497482759e+01 |
-| dmx14_tq_max_ps | 6.2640000000e+01 | 7.9890000000e+01 | 4.9670000000e+01 |
-| dmx14_skew_ps | 7.5000000000e-02 | 1.0800000000e-01 | 5.9999999999e-02 |
-| dmx14_vcc_ma | 8.8973780000e+00 | 7.6096780000e+00 | 1.0581840000e+01 |
-| dmx14_power_mw | 2.2243445000e+01 | 1.8072985250e+01 | 2.7777330000e+01 |
+| dmx14_eye_v | 3.3559230000e-01 | 2.8413940000e-01 | 3.9173840000e-01 |
+| dmx14_swing_v | 3.9125500000e-01 | 3.4718000000e-01 | 4.4227200000e-01 |
+| dmx14_tq_ps | 7.4676275862e+01 | 8.0920241379e+01 | 6.9959172414e+01 |
+| dmx14_tq_max_ps | 7.4858000000e+01 | 8.1139000000e+01 | 7.0122000000e+01 |
+| dmx14_skew_ps | 1.1800000000e-01 | 1.8300000000e-01 | 7.6000000000e-02 |
+| dmx14_vcc_ma | 7.3123900000e+00 | 6.2362910000e+00 | 8.7135630000e+00 |
+| dmx14_power_mw | 1.8280975000e+01 | 1.4811191125e+01 | 2.2873102875e+01 |
 
 ## demux15
 
@@ -212,55 +193,66 @@ Each figure is the first value a deck printed under that name; the decks' header
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| vddv | 1.200000e+00 | 1.140000e+00 | 1.260000e+00 |
-| tc | 1.064997e-08 | 1.093058e-08 | 1.045320e-08 |
-| s | -2.160624e-02 | -2.099901e-02 | -2.567568e-02 |
-| tk | 4.645923e-09 | 4.753854e-09 | 4.567060e-09 |
-| mx | 1.884656e-03 | 1.621381e-03 | 2.303962e-03 |
-| mn | -9.823314e-04 | -8.208759e-04 | -1.166604e-03 |
-| x | 5.311619e-09 | 5.430596e-09 | 5.218584e-09 |
 | chain_errors | 0.0000000000e+00 | 0.0000000000e+00 | 0.0000000000e+00 |
 | chain_bits | 8.0000000000e+01 | 8.0000000000e+01 | 8.0000000000e+01 |
-| chain_base | 1.5000000000e+01 | 1.5000000000e+01 | 1.5000000000e+01 |
-| chain_setup_ps | 1.3389000000e+02 | 1.2253000000e+02 | 1.4824000000e+02 |
-| chain_hold_ps | 6.4628200000e+02 | 6.4244700000e+02 | 6.4309000000e+02 |
+| chain_base | 4.2000000000e+01 | 4.6000000000e+01 | 3.8000000000e+01 |
+| chain_setup_ps | 3.5489700000e+02 | 3.5484000000e+02 | 3.6359400000e+02 |
+| chain_hold_ps | 4.2533700000e+02 | 4.1026000000e+02 | 4.2761900000e+02 |
+| chain_ck_after_k2_ps | 3.2896950000e+02 | 4.3593500000e+02 | 2.5297908333e+02 |
 
 ## div2
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| f_out_5g_ghz | 2.49999 | 2.49999 | 2.5 |
+| rst_hold_min_v | 0.149479 | 0.138324 | 0.154839 |
+| rst_hold_max_v | 0.367052 | 0.31838 | 0.415987 |
+| rst_hold_b_v | 0.283787 | 0.257995 | 0.3085 |
+| rst_xings | 0 | 0 | 0 |
+| rst_release_ps | 925.045 | 932.55 | 909.14 |
+| rst_first_falls | 1 | 1 | 1 |
+| rst_release_b_ps | 1167.82 | 1009.55 | 1345.67 |
+| rst_first_falls_b | 1 | 1 | 1 |
+| i_rst_ma | 2.26365 | 1.91924 | 2.72727 |
+| f_out_5g_ghz | 2.50002 | 2.5 | 2.49993 |
 | ratio_5g | 2 | 2 | 2 |
-| f_out_2g5_ghz | 1.25001 | 1.25001 | 1.25001 |
+| f_out_2g5_ghz | 1.25009 | 1.25005 | 1.25004 |
 | ratio_2g5 | 2 | 2 | 2 |
-| edge_after_rise_ps | 38.3629 | 48.7137 | 29.8363 |
-| edge_spread_ps | 0.014 | 0.021 | 0.007 |
-| swing_out_v | 0.393433 | 0.335147 | 0.443336 |
-| cm_out_v | 1.51301 | 1.44727 | 1.61038 |
-| i_on_ma | 2.10621 | 1.77882 | 2.52072 |
-| p_on_mw | 5.26551 | 4.22471 | 6.61689 |
-| fmax_ghz | 30 | 20 | 40 |
-| fail_ghz | 35 | 25 | 0 |
-| amin_mv | 18 | 25 | 18 |
-| i_off_ua | 0.000834005 | 0.000869858 | 0.00156803 |
-| swing_off_mv | 1.42833 | 0.00650447 | 5.07319 |
+| edge_after_rise_ps | 36.5197 | 46.8257 | 28.6444 |
+| edge_spread_ps | 0.256 | 0.242 | 0.296 |
+| swing_out_v | 0.388611 | 0.332108 | 0.440696 |
+| cm_out_v | 1.50034 | 1.43725 | 1.59569 |
+| i_on_ma | 2.10699 | 1.77952 | 2.52139 |
+| p_on_mw | 5.26748 | 4.22635 | 6.61866 |
+| k2_edge_ps | 49.2769 | 61.6154 | 40.6325 |
+| k2_swing_v | 0.356955 | 0.310355 | 0.406678 |
+| k2_vbe_min_v | 0.641597 | 0.617694 | 0.634872 |
+| k2_vbe_mean_v | 0.830685 | 0.774103 | 0.848084 |
+| fmax_ghz | 25 | 20 | 30 |
+| fail_ghz | 30 | 25 | 35 |
+| amin_mv | 18 | 18 | 12 |
+| i_off_ua | -0.000251563 | 0.000513677 | -0.000886815 |
+| swing_off_mv | 0.661388 | 7.23E-05 | 6.03504 |
 
 ## div40
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| fdiv_mhz | 124.99 | 124.991 | 124.986 |
+| fdiv_mhz | 125.069 | 125.063 | 125.02 |
 | cycles_min | 40 | 40 | 40 |
 | cycles_max | 40 | 40 | 40 |
 | periods | 3 | 3 | 3 |
-| duty_pct | 39.8111 | 39.7139 | 39.8565 |
-| fdiv_high_v | 1.2395 | 1.17867 | 1.29548 |
-| fdiv_low_v | -0.0259224 | -0.0261059 | -0.0244644 |
+| duty_pct | 39.8019 | 39.7023 | 39.8527 |
+| fdiv_high_v | 1.23952 | 1.17864 | 1.29548 |
+| fdiv_low_v | -0.0259721 | -0.0260897 | -0.0245037 |
 | ck1_ok | 1 | 1 | 1 |
-| i_vcc_ma | 4.21185 | 3.55226 | 5.0435 |
-| p_vcc_mw | 10.5296 | 8.43662 | 13.2392 |
-| i_vdd_ma | 0.23445 | 0.210632 | 0.27407 |
-| p_vdd_mw | 0.28134 | 0.240121 | 0.345329 |
+| i_vcc_ma | 4.21176 | 3.55225 | 5.04351 |
+| p_vcc_mw | 10.5294 | 8.43659 | 13.2392 |
+| i_vdd_ma | 0.233732 | 0.209475 | 0.27241 |
+| p_vdd_mw | 0.280479 | 0.238801 | 0.343237 |
+| rst_hold_min_v | 0.132627 | 0.116871 | 0.144653 |
+| rst_release_ns | 9.67503 | 11.6481 | 5.45147 |
+| rst_settle_ns | 9.67503 | 11.6481 | 5.45147 |
+| rst_bad_periods | 0 | 0 | 0 |
 
 ## hogge_pd
 
