@@ -2,28 +2,62 @@
 """The logic bench: the SystemVerilog logic (rtl/) in Icarus Verilog under cocotb, closed around the
 link model's analog side (beryl.analog) at parameters from block simulations.
 
-    python3 benches/logic.py [--jobs 2] [--stated] [--only NAME,NAME]     (signoff runs it with no arguments)
+    python3 benches/logic.py [--jobs 4] [--ngspice 3] [--stated] [--only NAME,NAME]
+    (signoff runs it with no arguments)
 
 1. For tt, slow and fast: beryl.charac.measure(parts term, vco, loop): transistor block simulations of
    the schematic at that corner (under signoff too: the bench has no corner of its own and makes the
-   three). With --stated, the stated sets tests/cases/logic_{tt,slow,fast}.json instead (no ngspice;
-   the figures then say so).
-2. beryl.logicsim: every case (beryl.logicsim.bench_cases) in one Icarus run, each self-checking and
-   bounded by a count of clock cycles: cold start to locked data at tt, slow and fast; calibration that
-   can't succeed (both ways); acquisition that can't succeed; loss of lock and re-acquisition; idle and
-   wake; the PRBS checker against injected errors; the registers.
+   three), the three corners at once. With --stated, the stated sets tests/cases/logic_{tt,slow,fast}.json
+   instead (no ngspice; the figures then say so).
+2. beryl.logicsim: every case (beryl.logicsim.bench_cases), each self-checking and bounded by a count of
+   clock cycles: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt;
+   calibration that can't succeed (both ways); acquisition that can't succeed; loss of lock and
+   re-acquisition; idle and wake at tt, slow and fast (held to the specification's 2 us); a wake that
+   can't lock (fallback to acquisition); the PRBS checker against injected errors; the registers. They
+   run in Icarus runs of at most GROUP_CASES cases, the stated sets' cases at once and each corner's as
+   soon as its set is there.
+All of it shares one pool of --jobs processes (4), of which at most --ngspice (3) are ngspice, handed
+out by PRIORITY: the block simulations before the cases, tt's first, so that tt's set (whose cases
+are the most) is there early and its cases run beside slow's and fast's block simulations, and the
+last corner's cases, each in a run of its own, end the bench.
+
+What each corner's detector measurement holds (beryl.charac's detector deck, hogge_pd with cp), and why
+it is enough for the cases. The model (beryl.analog) takes from a detector only kpd, lock_ui and eye_ui:
+the pump current is Icp kpd (phase - lock_ui), linear, and bits are wrong outside eye_ui. charac finds
+kpd from the grid points within 0.2 UI of the lock point, the lock point where the current rises through
+zero, and the eye as the widest run of error-free points (an inner bound, capped by the grid's ends).
+benches/model.py's runs on charac.PD_PHASES (-0.5 .. +0.625 UI in steps of 0.125, 10 runs a mode) put
+the lock point at +0.06 to +0.11 UI on the bench's axis and the eye from -0.375 (slow: -0.25) to +0.5,
+in both modes at every corner.
+  full rate, every corner: FULL_RATE_PHASES, -0.25 .. +0.25 in steps of 0.125 and +0.5 (6 runs). kpd
+     and the lock point are those of PD_PHASES (the same grid points lie within 0.2 UI of a lock point
+     between -0.05 and +0.3); the eye is -0.25 .. +0.5, +-0.375 UI about +0.125: PD_PHASES' at slow,
+     and 0.125 UI short of it on the early side at tt and fast. The cases' data sit within 0.15 UI of
+     that centre (the centring residual that the loop holds moves them from the lock point), 0.25 UI
+     or more inside the eye's ends; PD_PHASES_LIGHT, as many runs, would end the eye at -0.125 and
+     +0.25 and leave them 0.09 UI at tt (0.12 slow, 0.16 fast).
+  5 Gb/s mode, at tt only (its one case, cold_start_tt_half, runs there): HALF_SPEED_PHASES, the four
+     inner points of charac.PD_PHASES_LIGHT (its outer two, -0.5 and +0.625, fall on the bit edges and
+     only end the eye, which the four end at the same place). kpd and the lock point are those of
+     PD_PHASES; the eye is -0.125 .. +0.25 (+-0.19 UI about +0.0625), an inner bound of PD_PHASES'
+     +-0.44: the half-speed case's data sit within 0.05 UI of the lock point, about 0.1 UI from that
+     centre, so the narrower eye only makes its check stricter.
+  slow and fast: no half-speed detector (no half-speed case runs there); the set's loop.half is none,
+     and beryl.analog refuses the 5 Gb/s mode on such a set.
 
 Prints `failures = N` and `cases = N`, and '#' lines: the parameter sets, each case's result and
-figures (from the model: bits are the model's, counted by the RTL's checker). Exits 1 with a message
-and no figure when the bench can't run (a tool missing, a block simulation failing, the RTL not
-building).
+figures (from the model: bits are the model's, counted by the RTL's checker), and the times. Exits 1
+with a message and no figure when the bench can't run (a tool missing, a block simulation failing,
+the RTL not building).
 """
 
 import argparse
 import json
 import os
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,6 +68,12 @@ from beryl.kit import ROOT as KROOT, BenchError  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
+FULL_RATE_PHASES = (-0.25, -0.125, 0.0, 0.125, 0.25, 0.5)
+HALF_SPEED_PHASES = (-0.125, 0.0, 0.125, 0.25)        # charac.PD_PHASES_LIGHT's four inner points
+# who takes a free process first: tt's block simulations (its cases are the most and the longest),
+# then its cases, then slow's and fast's, then the stated sets' cases
+GROUP_CASES = 1          # cases per Icarus run
+PRIORITY = {"tt": 0, "slow": 1, "fast": 1, "stated": 2, "tt_cases": 2, "slow_cases": 2, "fast_cases": 2}
 
 
 def folder():
@@ -43,32 +83,109 @@ def folder():
     return path
 
 
-def nominal_sets(out, stated, jobs, notes):
-    sets = {}
-    for corner in CORNERS:
-        if stated:
-            path = logicsim.CASES / f"logic_{corner}.json"
-            P.load(path)
-            notes.append(f"{corner}: stated set {path.relative_to(ROOT)}")
-        else:
-            from beryl.charac import measure
-            ctx = logicsim.CornerContext(corner, out / "charac")
+def measurement(corner):
+    """(modes, pd_phases) of beryl.charac.measure at a corner (see the header)."""
+    if corner == "tt":
+        return ("full", "half"), {"full": FULL_RATE_PHASES, "half": HALF_SPEED_PHASES}
+    return ("full",), {"full": FULL_RATE_PHASES}
+
+
+def measure_corner(corner, out, slots, jobs):
+    """Block simulations at one corner; the set's file and a note. Its ngspice runs take the shared
+    slots at the corner's priority (tt first: its cases are the most)."""
+    from beryl.charac import measure
+    ctx = logicsim.CornerContext(corner, out / "charac", slots=slots, priority=PRIORITY[corner])
+    start = time.monotonic()
+    log = []
+    modes, phases = measurement(corner)
+    try:
+        params = measure(ctx, parts=("term", "vco", "loop"), jobs=jobs, log=log, pd_phases=phases, modes=modes)
+    finally:
+        (ctx.dir / "charac_log.txt").write_text("\n".join(log) + "\n")
+    params.extra = dict(params.extra, source=f"transistor block simulations (schematic) at {corner}, beryl.charac "
+                                            f"via benches/logic.py, {time.strftime('%Y-%m-%d')}")
+    path = out / f"params_{corner}.json"
+    P.save(params, path)
+    return path, (f"{corner}: block simulations {time.monotonic() - start:.0f} s of wall time, ngspice running "
+                  f"{ctx.busy:.0f} s in {ctx.runs} runs (detector modes {', '.join(modes)}), set {path}")
+
+
+def plan(only=None):
+    """The cases (beryl.logicsim.bench_cases, with the stated sets standing in for the nominal ones) and
+    which corner's nominal set each needs: {case name: corner or None}."""
+    stand_in = {c: logicsim.CASES / f"logic_{c}.json" for c in CORNERS}
+    cases = logicsim.bench_cases(stand_in)
+    if only:
+        names = only.split(",")
+        unknown = set(names) - {c["name"] for c in cases}
+        if unknown:
+            raise logicsim.LogicSimError(f"no such case: {', '.join(sorted(unknown))}")
+        cases = [c for c in cases if c["name"] in names]
+    by_path = {str(path.resolve()): c for c, path in stand_in.items()}
+    return cases, {case["name"]: by_path.get(case["params"]) for case in cases}
+
+
+def run_group(name, cases, out, slots):
+    """A corner's cases (name a corner, or 'stated') in Icarus runs of at most GROUP_CASES cases each,
+    concurrently (each holding a slot), so that tt's many cases don't run one after another at the
+    end; the results in the cases' order, and a note of each run's wall time (a list)."""
+    priority = PRIORITY[f"{name}_cases" if name in CORNERS else "stated"]
+    n = -(-len(cases) // GROUP_CASES)
+    parts = [cases[i::n] for i in range(n)]
+
+    def one(i, part):
+        with slots.take(priority, "icarus"):
             start = time.monotonic()
-            log = []
-            params = measure(ctx, parts=("term", "vco", "loop"), jobs=jobs, log=log)
-            params.extra = {"source": f"transistor block simulations (schematic) at {corner}, beryl.charac "
-                                      f"via benches/logic.py, {time.strftime('%Y-%m-%d')}"}
-            path = out / f"params_{corner}.json"
-            P.save(params, path)
-            (ctx.dir / "charac_log.txt").write_text("\n".join(log) + "\n")
-            notes.append(f"{corner}: block simulations {time.monotonic() - start:.0f} s, set {path}")
-        sets[corner] = path
-    return sets
+            results = logicsim.run(part, out / f"sim_{name}_{i}")
+            return results, (f"logic simulation, {name} cases ({', '.join(c['name'] for c in part)}): "
+                             f"{time.monotonic() - start:.0f} s of wall time")
+
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        done = [f.result() for f in [pool.submit(one, i, part) for i, part in enumerate(parts)]]
+    found = {r["name"]: r for results, _ in done for r in results}
+    return [found[c["name"]] for c in cases], [note for _, note in done]
+
+
+def run_all(out, stated, jobs, ngspice, only, notes):
+    """Block simulations and cases, at most `jobs` processes at a time (ngspice and Icarus), of which at
+    most `ngspice` ngspice; the results in the cases' order."""
+    cases, corner_of = plan(only)
+    slots = logicsim.Slots(jobs, {"ngspice": ngspice})
+    group = {name: [c for c in cases if corner_of[c["name"]] == name] for name in (None, *CORNERS)}
+    if stated:
+        for c in CORNERS:
+            notes.append(f"{c}: stated set {(logicsim.CASES / f'logic_{c}.json').relative_to(ROOT)}")
+
+    def corner_job(corner):
+        path, note = measure_corner(corner, out, slots, ngspice)
+        for case in group[corner]:
+            case["params"] = str(path.resolve())
+        results, sim_notes = run_group(corner, group[corner], out, slots)
+        return results, [note, *sim_notes]
+
+    def group_job(name):
+        return run_group(name or "stated", group[name], out, slots)
+
+    futures = []
+    with ThreadPoolExecutor(max_workers=1 + len(CORNERS)) as pool:
+        for name in (None, *CORNERS):
+            if group[name]:
+                futures.append(pool.submit(corner_job if name and not stated else group_job, name))
+        found = {}
+        for fut in futures:
+            results, lines = fut.result()
+            notes.extend(lines)
+            found.update({r["name"]: r for r in results})
+    missing = [c["name"] for c in cases if c["name"] not in found]
+    if missing:
+        raise logicsim.LogicSimError(f"no result for {', '.join(missing)}")
+    return [found[c["name"]] for c in cases]
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the logic bench")
-    ap.add_argument("--jobs", type=int, default=2, help="concurrent ngspice processes of the block simulations")
+    ap.add_argument("--jobs", type=int, default=4, help="concurrent processes, ngspice and Icarus together")
+    ap.add_argument("--ngspice", type=int, default=3, help="of which ngspice at most")
     ap.add_argument("--stated", action="store_true", help="the stated sets of tests/cases/, not block simulations")
     ap.add_argument("--only", help="comma-separated case names (while working)")
     args = ap.parse_args(argv)
@@ -76,17 +193,10 @@ def main(argv=None):
     notes = []
     out = folder()
     try:
+        if args.jobs < 1 or not 1 <= args.ngspice <= args.jobs:
+            raise logicsim.LogicSimError(f"--jobs {args.jobs} --ngspice {args.ngspice}: need 1 <= ngspice <= jobs")
         logicsim.need_tools()
-        sets = nominal_sets(out, args.stated, args.jobs, notes)
-        cases = logicsim.bench_cases(sets)
-        if args.only:
-            names = args.only.split(",")
-            unknown = set(names) - {c["name"] for c in cases}
-            if unknown:
-                raise logicsim.LogicSimError(f"no such case: {', '.join(sorted(unknown))}")
-            cases = [c for c in cases if c["name"] in names]
-        sim_start = time.monotonic()
-        results = logicsim.run(cases, out / "sim")
+        results = run_all(out, args.stated, args.jobs, args.ngspice, args.only, notes)
         failures, count = logicsim.summary(results)
     except (BenchError, ValueError, logicsim.LogicSimError) as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -99,8 +209,11 @@ def main(argv=None):
         print(f"# {r['name']}: {status}")
         if r.get("figures"):
             print(f"#   {json.dumps(r['figures'])}")
-    print(f"# logic simulation {time.monotonic() - sim_start:.0f} s, whole bench {time.monotonic() - start:.0f} s; "
-          f"source: the RTL in Icarus Verilog against the model{' (stated sets)' if args.stated else ''}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# whole bench {time.monotonic() - start:.0f} s of wall time, {used.ru_utime + used.ru_stime:.0f} s of CPU in "
+          f"its child processes (ngspice, Icarus), at most {args.jobs} at a time ({args.ngspice} ngspice); source: "
+          f"the RTL in Icarus Verilog "
+          f"against the model{' (stated sets)' if args.stated else ''}")
     print(f"failures = {failures}")
     print(f"cases = {count}")
     return 0

@@ -161,6 +161,9 @@ class AnalogLane:
             setattr(self, name, bool(value) if name in ("en", "rstdiv", "idle", "half") else value)
         if not 0 <= self.code < 64 or not 0 <= self.trim < 32 or not 0 <= self.icp < 4:
             raise AnalogError(f"codes out of range: trim {self.trim}, code {self.code}, icp {self.icp}")
+        if self.half and not self.has_mode(True):
+            raise AnalogError("the 5 Gb/s mode on a parameter set whose half-speed detector was not measured "
+                              "(loop.half is none)")
         self.f = self.frequency()
 
     def decide(self, trim):
@@ -178,6 +181,11 @@ class AnalogLane:
             self.flips.setdefault(self.words + ahead, []).extend(bits)
 
     # ---- the model's figures
+    def has_mode(self, half):
+        """Whether the set holds a measured detector of that mode (beryl.charac.measure leaves the
+        half-speed one out, None, where no case needs it)."""
+        return (self.p.loop.half if half else self.p.loop.full) is not None
+
     @property
     def detector(self):
         return self.p.loop.half if self.half else self.p.loop.full

@@ -2,6 +2,7 @@
 
     params = measure(ctx, jobs=2)                      # CornerParams with pulse and noise (beryl.model.params)
     params = measure(ctx, parts=("term", "vco", "loop"))   # what the logic bench needs
+    params = measure(ctx, parts=BASE, modes=("full",), pd_phases=PD_PHASES_LIGHT)   # fewer detector runs
 
 Every figure here comes from ngspice runs of the IP's own blocks at ctx's corner (ctx.includes(): the
 corner's model header and the cells netlist; under signoff $SIGNOFF_HEADER and $SIGNOFF_NETLIST). Bench
@@ -820,17 +821,41 @@ echo "ring_rload = $&r"
 # all parts
 
 
-def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
+def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES)):
     """{part: result} for the parts asked, from block simulations at ctx's corner. log: a list that gets
-    the runs' notes and each piece's wall time. pd_phases: the detector's phase grid (UI, rising); a
-    sparser grid than PD_PHASES (PD_PHASES_LIGHT) costs less but bounds the eye only to its own points."""
+    the runs' notes and each piece's wall time. pd_phases: the detector's phase grid (UI, rising), or a
+    table {mode: grid} with a grid for each mode simulated; a sparser grid than PD_PHASES
+    (PD_PHASES_LIGHT) costs less but bounds the eye only to its own points.
+    modes: the detector modes simulated (both by default; the full-rate one always when the loop is
+    asked). A half-speed detector left out is None in the set's LoopParams, and whatever needs it
+    (the model's half-speed rows, a half-speed case on the model) refuses the set."""
     parts = tuple(parts)
     unknown = [p for p in parts if p not in PARTS]
     if unknown or not parts:
         raise BenchError(f"unknown parts {unknown}; the parts are {', '.join(PARTS)}")
-    pd_phases = tuple(float(p) for p in pd_phases)
-    if len(pd_phases) < 4 or any(b <= a for a, b in zip(pd_phases, pd_phases[1:])):
-        raise BenchError(f"the detector's phases must be at least four, rising: {pd_phases}")
+    if isinstance(modes, str):
+        modes = (modes,)
+    modes = tuple(modes)
+    if not modes or len(set(modes)) != len(modes) or any(m not in MODES for m in modes):
+        raise BenchError(f"the detector modes must be some of {', '.join(MODES)}, each once: {modes!r}")
+    if "loop" in parts and "full" not in modes:
+        raise BenchError(f"the loop needs the full-rate detector; the modes asked are {modes!r}")
+    if isinstance(pd_phases, dict):
+        lacking = [m for m in modes if m not in pd_phases]
+        if lacking or any(m not in MODES for m in pd_phases):
+            raise BenchError(f"the detector's phase table {sorted(pd_phases)} must hold a grid for each mode simulated "
+                             f"({', '.join(modes)}) and no other key")
+        grids = dict(pd_phases)
+    else:
+        grids = {m: pd_phases for m in modes}
+    for mode in modes:
+        try:
+            grid = tuple(float(p) for p in grids[mode])
+        except (TypeError, ValueError):
+            raise BenchError(f"the detector's phases for {mode} are not numbers: {grids[mode]!r}") from None
+        if len(grid) < 4 or any(b <= a for a, b in zip(grid, grid[1:])) or max(grid) > max(PD_PHASES):
+            raise BenchError(f"the detector's phases must be at least four, rising, up to {max(PD_PHASES)} UI: {grid}")
+        grids[mode] = grid
     log = [] if log is None else log
     out = {}
     with _pool(jobs) as pool:
@@ -857,9 +882,9 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
             futures["lpf"] = pool.submit(lambda: lpf_from_log(_timed(log, "lpf", ctx.run, "charac_lpf", lpf_deck(ctx), 10)))
             futures["tune"] = pool.submit(lambda: tune_from_log(_timed(log, "tune", ctx.run, "charac_tune", tune_deck(ctx), 10)))
             starts = {mode: pool.submit(_timed, log, f"detector {mode} operating points", detector_nodesets, ctx, mode,
-                                        PD_CODE[mode]) for mode in MODES}
-            for mode in MODES:
-                for i, chunk in enumerate(_chunks(pd_phases, PD_CHUNKS)):
+                                        PD_CODE[mode]) for mode in modes}
+            for mode in modes:
+                for i, chunk in enumerate(_chunks(grids[mode], PD_CHUNKS)):
                     # FIFO: the operating-point task of this mode was taken before this chunk, so waiting
                     # on it here can't hold up the pool for good
                     futures[("pd", mode, i)] = pool.submit(
@@ -883,10 +908,10 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
         r, c = results["lpf"]
         tau, m_tune = results["tune"]
         dets = {}
-        for mode in MODES:
+        for mode in modes:
             points = {}
             for key, value in results.items():
-                if isinstance(key, tuple) and key[1] == mode:
+                if isinstance(key, tuple) and key[0] == "pd" and key[1] == mode:
                     points.update(value)
             ph = sorted(points)
             det = detector_params(ph, [points[p][0] for p in ph], [points[p][1] for p in ph], up[PD_CODE[mode]])
@@ -898,6 +923,10 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
                     f"{points[p][4]:.3f}" for p in ph]
             log.append(f"  eye {det.eye_ui[0]:+.3f} .. {det.eye_ui[1]:+.3f} UI about {det.eye_centre_ui:+.4f}; "
                        f"lock {det.lock_ui:+.4f} UI from the centre; Kpd {det.kpd:.4f} Icp/UI")
+        for mode in MODES:
+            if mode not in dets:
+                dets[mode] = None
+                log.append(f"detector {mode}: not simulated; the set holds none")
         vco = out["vco"]
         m = vco.kvco_coarse / vco.kvco_fine
         log.append(f"loop: R {r:.1f} ohm, C_ripple {c * 1e12:.4f} pF (pole {1 / (2 * math.pi * r * c) / 1e6:.2f} MHz), "
@@ -909,13 +938,15 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
     return out
 
 
-def measure(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES):
+def measure(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES)):
     """CornerParams at ctx's corner from the parts asked (term, vco and loop always; pulse and noise when
-    asked). Raises BenchError on any failure."""
+    asked). pd_phases: the detector's phase grid; modes: the detector modes simulated (see measure_parts:
+    a half-speed detector left out is None). Raises BenchError on any failure."""
     parts = tuple(parts)
     missing = [p for p in BASE if p not in parts]
     if missing:
         raise BenchError(f"a parameter set needs the parts {', '.join(BASE)}; {', '.join(missing)} not asked")
-    got = measure_parts(ctx, parts, jobs, log, pd_phases)
+    got = measure_parts(ctx, parts, jobs, log, pd_phases, modes)
+    extra = {}
     return CornerParams(corner=ctx.corner, vdd=ctx.vdd, vcc=ctx.vcc, temp=ctx.temp, term=got["term"], vco=got["vco"],
-                        loop=got["loop"], pulse=got.get("pulse"), noise=got.get("noise"))
+                        loop=got["loop"], pulse=got.get("pulse"), noise=got.get("noise"), extra=extra)

@@ -8,7 +8,8 @@ a case that raises, times out or never ends writes no line and beryl.logicsim co
 The job comes from the file named by $BERYL_LOGIC_JOB: {"results": path, "cases": [{"name", "kind",
 "params": path, "seed", "ppm", "max_cycles", and options: "trace" (a file for the model's state
 every 20 ns), "half", "dead_vco", "words", "steps", ...}]}. kind is one of
-cold_start, cal_fail, acq_fail, lock_loss, idle_wake, prbs_inject, registers (KINDS below). Every
+cold_start, cal_fail, acq_fail, lock_loss, idle_wake, wake_fallback, prbs_inject, registers (KINDS
+below). Every
 wait is bounded by a count of clock cycles, and each case by max_cycles (cocotb's time-out, in
 simulated time).
 """
@@ -30,12 +31,18 @@ from beryl.model.params import load
 PERIOD_PS = 8000
 LOCK_WIN = 2048          # beryl_logic's lock detect window (the top's parameter), cycles
 ACQ_WIN = 2048           # frequency acquisition's window, cycles
+WAKE_SETTLE = 64         # beryl_logic's wake settling and the wake path's fallback time-out, cycles
+WAKE_TIMEOUT = 1024
+# the specification's stretch row: wake from idle to clean data within 2 us (the model's figure), in
+# cycles of the 125 MHz clock; the idle and wake cases hold WAKECYCLES to it
+WAKE_BOUND_CYCLES = 250
 
 # register addresses (rtl/beryl_regs.sv)
 ID, CTRL, STATUS, FLAGS = 0x00, 0x01, 0x02, 0x03
 TRIM, TRIM_OVR, CODE, CODE_OVR, ICP, ICP_OVR = 0x04, 0x05, 0x06, 0x07, 0x08, 0x09
 LOSTCOUNT, SLIPS, ACQDEFICIT, WAKECYCLES = 0x0A, 0x0B, 0x0C, 0x0D
 PRBSERR_LO, PRBSERR_HI, PRBSWORD_LO, PRBSWORD_HI, PRBSRESYNC, SCRATCH = 0x0E, 0x0F, 0x10, 0x11, 0x12, 0x13
+WAKESLIPS = 0x14
 # CTRL bits
 START, HALF, IDLE, OVR_TRIM, OVR_CODE, OVR_ICP, PRBS_CLEAR = (1 << b for b in range(7))
 # FLAGS bits
@@ -267,6 +274,7 @@ async def cold_start(rig, figures):
     """Reset to locked data: the codes against the model's best, then a window of clean words.
     With half, in the 5 Gb/s mode (the pump code by the rule's half-speed column)."""
     half = bool(rig.case.get("half"))
+    check(rig.lane.has_mode(half), "the parameter set's detector of this mode was not measured (none in the set)")
     await rig.bring_up(figures, rig.case.get("bring_up_cycles", 60000), ctrl=HALF if half else 0)
     check(int(rig.dut.half.value) == half and rig.lane.half == half, "the half pin does not follow the mode")
     trim, code, icp = await rig.codes()
@@ -341,13 +349,14 @@ async def lock_loss(rig, figures):
     figures["step_mhz"] = [round(s / 1e6, 1) for s in rig.case.get("steps", [3 * high, 3 * low])]
 
 
-async def idle_wake(rig, figures):
-    """Idle keeps every code; wake returns to locked data without a new calibration or acquisition."""
+async def go_idle(rig, figures):
+    """Bring-up to data, a window of clean words, then idle: checks the pins and the codes in idle.
+    Returns the codes and the counters that a wake must leave alone."""
     lane = rig.lane
     await rig.bring_up(figures, rig.case.get("bring_up_cycles", 60000))
     await rig.data_check(figures, 500, "_before")
     before = await rig.codes()
-    edges, code_changes, trim_changes = rig.calclk_edges, rig.code_changes, rig.trim_changes
+    kept = (before, rig.calclk_edges, rig.code_changes, rig.trim_changes)
     await rig.write(CTRL, IDLE)
     await ClockCycles(rig.dut.clk, rig.case.get("idle_cycles", 2000))
     s = await rig.state()
@@ -357,24 +366,147 @@ async def idle_wake(rig, figures):
     check(lane.f == 0.0, "the model's VCO runs in idle")
     idle_codes = await rig.codes()
     check(idle_codes == before, f"codes {idle_codes} in idle, {before} before")
+    return kept
+
+
+def check_kept(rig, kept, codes, when):
+    before, edges, code_changes, trim_changes = kept
+    check(codes == before, f"codes {codes} {when}, {before} before idle")
+    check(rig.calclk_edges == edges, f"{rig.calclk_edges - edges} comparator decisions {when}: a new calibration")
+    check(rig.code_changes == code_changes and rig.trim_changes == trim_changes,
+          f"the trim or centring code moved {when}: a new calibration or acquisition")
+
+
+async def wake(rig, figures, tag=""):
+    """Release idle and wait (polling every 8 cycles) for data through the wake path; check the flags,
+    the wake time against WAKE_BOUND_CYCLES, and the model's bits from the moment data are seen.
+    Returns the model's wrong-bit count at that moment."""
+    lane = rig.lane
     await rig.write(CTRL, 0)
-    s, waited = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("wake_cycles", 20000), step=64)
+    s, waited = await rig.wait_state((S_DATA, S_FAIL, S_ACQ), rig.case.get("wake_cycles", 4 * WAKE_BOUND_CYCLES), step=8)
+    wrong_at_data = lane.wrong_bits
     flags = await rig.read(FLAGS)
     check(s == S_DATA, f"after wake: state {s}, flags {flag_text(flags)}")
+    figures[f"phase_at_data_ui{tag}"] = round(lane.phase_ui(), 4)
     # the PRBS checker, in sync before idle, sees the words of the loop relocking after wake (as
     # at bring-up): its flags are cleared here, the others must be clear
     check(flags & ~(F_PRBSERR | F_RESYNC) == 0, f"after wake: flags {flag_text(flags)}")
     await rig.write(FLAGS, F_PRBSERR | F_RESYNC)
-    after = await rig.codes()
-    check(after == before, f"codes {after} after wake, {before} before idle")
-    check(rig.calclk_edges == edges, f"{rig.calclk_edges - edges} comparator decisions during wake: a new calibration")
-    check(rig.code_changes == code_changes and rig.trim_changes == trim_changes,
-          "the trim or centring code moved during idle or wake: a new calibration or acquisition")
     cycles = await rig.read(WAKECYCLES)
-    figures["wake_cycles"] = cycles
-    figures["wake_us"] = round(cycles * PERIOD_PS / 1e6, 2)
+    figures[f"wake_cycles{tag}"] = cycles
+    figures[f"wake_us{tag}"] = round(cycles * PERIOD_PS / 1e6, 3)
+    check(0 < cycles <= WAKE_BOUND_CYCLES,
+          f"wake took {cycles} cycles ({cycles * PERIOD_PS / 1e6:.2f} us): the bound is {WAKE_BOUND_CYCLES}")
+    status = await rig.read(STATUS)
+    check(status >> 4 & 1 and status >> 7 & 1, f"in data after wake without lock detect or en: status {status:#x}")
+    return wrong_at_data
+
+
+async def clean_after_wake(rig, figures, wrong_at_data, tag=""):
+    """A window of words longer than two of lock detect's windows (its normal windows keep the lock
+    that the wake path handed it), and no bit made wrong by the model since data were declared."""
+    await rig.data_check(figures, rig.case.get("words", 2 * LOCK_WIN + 500), tag)
+    flags = await rig.read(FLAGS)
+    status = await rig.read(STATUS)
+    check(flags & ~(F_PRBSERR | F_RESYNC) == 0, f"in data after wake: flags {flag_text(flags)}")
+    check(status & 0xF == S_DATA and status >> 4 & 1, f"lock detect did not keep the lock after wake: status {status:#x}")
+    wrong = rig.lane.wrong_bits - wrong_at_data
+    figures[f"model_wrong_bits_since_data{tag}"] = wrong
+    check(wrong == 0, f"the model made {wrong} bits wrong after the wake path declared data")
+
+
+async def idle_wake(rig, figures):
+    """Idle keeps every code; wake returns to clean data through the wake path's short confirmation
+    (no calibration, no acquisition, no lock detect windows) within WAKE_BOUND_CYCLES, and lock
+    detect keeps the lock in data."""
+    kept = await go_idle(rig, figures)
+    wrong_at_data = await wake(rig, figures)
+    after = await rig.codes()
+    check_kept(rig, kept, after, "after wake")
     figures["codes"] = list(after)
-    await rig.data_check(figures, rig.case.get("words", 1000))
+    await clean_after_wake(rig, figures, wrong_at_data)
+
+
+async def wake_fallback(rig, figures):
+    """(1) A wake into a model that can't lock (a step of the VCO's frequency beyond the loop's hold
+    range, set during idle): the short windows see slips, the sequencer times out after
+    WAKE_TIMEOUT, flags wake_timeout and falls back to acquisition (en low); the step is removed
+    then, and it reaches clean data again with the trim code kept and no calibration.
+    (2) Idle and a good wake, then a step the other way in data: lock detect, handed the lock by the
+    wake path, drops it (lock_lost) and the sequencer goes back to acquisition (what follows is the
+    lock_loss case's re-acquisition)."""
+    lane = rig.lane
+    kept = await go_idle(rig, figures)
+    low, high = lane.hold_range()
+    step_up, step_down = rig.case.get("steps", [3 * high, 3 * low])
+    figures["step_mhz"] = [round(step_up / 1e6, 1), round(step_down / 1e6, 1)]
+    lane.df = step_up
+    await rig.write(CTRL, 0)
+    waited = 0
+    while not int(rig.dut.en.value):
+        check(waited < WAKE_SETTLE + 64, f"en did not rise {waited} cycles after wake")
+        await ClockCycles(rig.dut.clk, 4)
+        waited += 4
+    while int(rig.dut.en.value):
+        s = await rig.state()
+        check(s in (S_WAKELOCK, S_ACQ), f"a wake into a step of {step_up / 1e6:+.0f} MHz reached state {s}")
+        check(waited < WAKE_SETTLE + WAKE_TIMEOUT + 256, f"the logic kept en {waited} cycles after a wake it can't lock")
+        await ClockCycles(rig.dut.clk, 14)
+        waited += 16
+    lane.df = 0.0
+    figures["fallback_cycles"] = waited
+    slips = await rig.read(WAKESLIPS)
+    figures["wake_window_slips"] = [slips & 0xFF, slips >> 8]
+    check(max(slips & 0xFF, slips >> 8) >= 2, f"the wake window's slips {slips & 0xFF} slow, {slips >> 8} fast: "
+                                             "the fallback was not for slips")
+    s = await rig.state()
+    check(s == S_ACQ, f"after the wake time-out: state {s}, not acquisition")
+    s, _ = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("reacquire_cycles", 40000))
+    flags = await rig.read(FLAGS)
+    figures["flags_after_fallback"] = flag_text(flags)
+    check(s == S_DATA, f"after the fallback: state {s}, flags {flag_text(flags)}")
+    check(flags & F_WAKE, f"after the fallback: no wake time-out flag ({flag_text(flags)})")
+    check(not flags & (F_ACQ | F_LOCK | F_CAL | F_PWR | F_LOST), f"after the fallback: flags {flag_text(flags)}")
+    check(rig.calclk_edges == kept[1], "the fallback ran a new calibration")
+    await rig.write(FLAGS, 0x3FF)
+    trim, code, icp = await rig.codes()
+    check(trim == kept[0][0], f"trim code {trim} after the fallback, {kept[0][0]} before")
+    figures.update({f"{k}_fallback": v for k, v in rig.check_codes(trim, code, icp).items()})
+    await rig.data_check(figures, 1000, "_fallback")
+    # (2)
+    kept = await go_idle_again(rig)
+    wrong_at_data = await wake(rig, figures, "_second")
+    check_kept(rig, kept, await rig.codes(), "after the second wake")
+    await rig.data_check(figures, 500, "_second")
+    wrong = lane.wrong_bits - wrong_at_data
+    check(wrong == 0, f"the model made {wrong} bits wrong after the second wake declared data")
+    lane.df = step_down
+    waited = 0
+    while int(rig.dut.en.value) == 1:
+        check(waited < 4 * LOCK_WIN + 2048, f"a {step_down / 1e6:+.0f} MHz step after wake: the logic kept en "
+                                            f"for {waited} cycles")
+        await ClockCycles(rig.dut.clk, 16)
+        waited += 16
+    figures["loss_detect_cycles_after_wake"] = waited
+    s = await rig.state()
+    flags = await rig.read(FLAGS)
+    lane.df = 0.0
+    # the re-acquisition that follows is the lock_loss case's
+    check(s == S_ACQ, f"after the step in data: state {s}, not acquisition")
+    check(flags & F_LOST and not flags & (F_WAKE | F_ACQ | F_LOCK | F_CAL | F_PWR),
+          f"after the step in data: flags {flag_text(flags)} (lock_lost alone expected)")
+    check(await rig.read(LOSTCOUNT) == 1, "lost count after one loss")
+
+
+async def go_idle_again(rig):
+    """Idle from data (a window already checked), as go_idle without the bring-up."""
+    before = await rig.codes()
+    kept = (before, rig.calclk_edges, rig.code_changes, rig.trim_changes)
+    await rig.write(CTRL, IDLE)
+    await ClockCycles(rig.dut.clk, rig.case.get("idle_cycles", 2000))
+    s = await rig.state()
+    check(s == S_IDLE, f"state {s} after the second idle request, not IDLE")
+    return kept
 
 
 async def prbs_inject(rig, figures):
@@ -420,6 +552,7 @@ async def registers(rig, figures):
     d = rig.dut
     check(await rig.read(ID) == 0xBE71, "ID register")
     check(await rig.read(0x1F) == 0, "an unused address reads non-zero")
+    check(await rig.read(WAKESLIPS) == 0, "WAKESLIPS is not 0 before any wake")
     for value in (0xFFFF, 0x0000, 0x5555, 0xAAAA, 0x0001, 0x8000):
         await rig.write(SCRATCH, value)
         check(await rig.read(SCRATCH) == value, f"SCRATCH wrote {value:#06x}, read another value")
@@ -468,7 +601,7 @@ async def registers(rig, figures):
 
 
 KINDS = {"cold_start": cold_start, "cal_fail": cal_fail, "acq_fail": acq_fail, "lock_loss": lock_loss,
-         "idle_wake": idle_wake, "prbs_inject": prbs_inject, "registers": registers}
+         "idle_wake": idle_wake, "wake_fallback": wake_fallback, "prbs_inject": prbs_inject, "registers": registers}
 
 
 def _job():

@@ -18,9 +18,12 @@ the simulator (the same results, about twice as fast).
 A missing iverilog or vvp, a failed build or an unreadable results file raises LogicSimError.
 """
 
+import contextlib
 import json
 import os
 import shutil
+import threading
+import time
 from pathlib import Path
 
 from . import kit
@@ -37,7 +40,7 @@ CASES = ROOT / "tests" / "cases"
 
 # cycle budgets of each kind of case (clk cycles of 8 ns): cocotb's time-out
 MAX_CYCLES = {"cold_start": 90000, "cal_fail": 12000, "acq_fail": 70000, "lock_loss": 220000,
-              "idle_wake": 120000, "prbs_inject": 40000, "registers": 20000}
+              "idle_wake": 120000, "wake_fallback": 200000, "prbs_inject": 40000, "registers": 20000}
 
 
 class LogicSimError(RuntimeError):
@@ -70,13 +73,62 @@ endmodule
 """
 
 
+class Slots:
+    """At most n processes at a time, and at most caps[kind] of one kind, handed out by priority
+    (lower first, then in order of asking) among those whose kind has room:
+    `with slots.take(priority, kind): ...`. The logic bench shares one between its three corners'
+    ngspice runs and its Icarus runs."""
+
+    def __init__(self, n, caps=None):
+        caps = dict(caps or {})
+        for value in [n, *caps.values()]:
+            if isinstance(value, bool) or not (isinstance(value, int) and value >= 1):
+                raise LogicSimError(f"a number of processes must be a whole number of at least 1, not {value!r}")
+        self.free = n
+        self.caps = caps
+        self.busy = {}                   # kind: processes running
+        self.waiting = []                # (priority, ticket, kind)
+        self.ticket = 0
+        self.cond = threading.Condition()
+
+    def _room(self, kind):
+        cap = self.caps.get(kind)
+        return self.free > 0 and (cap is None or self.busy.get(kind, 0) < cap)
+
+    @contextlib.contextmanager
+    def take(self, priority=0, kind="any"):
+        with self.cond:
+            self.ticket += 1
+            me = (priority, self.ticket, kind)
+            self.waiting.append(me)
+            while not (self._room(kind) and min(w for w in self.waiting if self._room(w[2])) == me):
+                self.cond.wait()
+            self.waiting.remove(me)
+            self.free -= 1
+            self.busy[kind] = self.busy.get(kind, 0) + 1
+            self.cond.notify_all()
+        try:
+            yield
+        finally:
+            with self.cond:
+                self.free += 1
+                self.busy[kind] -= 1
+                self.cond.notify_all()
+
+
 class CornerContext(kit.Context):
     """A kit.Context for a named corner in a folder of this bench's own. Under signoff the logic bench
     has no corner of its own (no_corners), so it makes the three: the corner's model header
     (kit.header_text), the cells (signoff's $SIGNOFF_NETLIST when it gives one, else the leaf blocks
-    of circuits/), a .spiceinit (num_threads=1), as kit.Context does by hand."""
+    of circuits/), a .spiceinit (num_threads=1), as kit.Context does by hand. slots: a Slots that
+    each ngspice run holds while it runs, taken at `priority` as kind 'ngspice' (None: no limit)."""
 
-    def __init__(self, corner_name, folder):
+    def __init__(self, corner_name, folder, slots=None, priority=0):
+        self.slots = slots
+        self.priority = priority
+        self.busy = 0.0                  # s that its ngspice runs took, and their count
+        self.runs = 0
+        self._count = threading.Lock()
         self.signoff = False
         self.corner = corner_name
         self.seed = None
@@ -95,6 +147,18 @@ class CornerContext(kit.Context):
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
             self.env.pop(name, None)
         self.values = kit.corner(corner_name)
+
+    def run(self, name, deck, minutes=30):
+        """kit.Context.run, holding one of `slots` (shared with the other corners and the Icarus runs,
+        so that the bench keeps to its number of processes) while ngspice runs."""
+        with self.slots.take(self.priority, "ngspice") if self.slots is not None else contextlib.nullcontext():
+            start = time.monotonic()
+            try:
+                return super().run(name, deck, minutes)
+            finally:
+                with self._count:
+                    self.busy += time.monotonic() - start
+                    self.runs += 1
 
 
 def need_tools():
@@ -120,7 +184,8 @@ def case(name, kind, params, **options):
 def bench_cases(nominal, trace=None):
     """The logic bench's cases. nominal: {"tt", "slow", "fast": parameter file}, the block
     simulations' sets (or stated ones); the off-nominal cases use the stated sets of tests/cases/.
-    The data are 300 ppm fast at tt and fast, 300 ppm slow at slow and in the 5 Gb/s case."""
+    The cold starts' data are 300 ppm fast at tt and fast, 300 ppm slow at slow and in the 5 Gb/s
+    case; each idle and wake case takes the other sign from its corner's cold start."""
     missing = [c for c in ("tt", "slow", "fast") if c not in nominal]
     if missing:
         raise LogicSimError(f"no parameter set for {', '.join(missing)}")
@@ -135,6 +200,9 @@ def bench_cases(nominal, trace=None):
         case("acq_fail", "acq_fail", CASES / "logic_vco_low.json", seed=16),
         case("lock_loss", "lock_loss", nominal["tt"], ppm=300.0, seed=17),
         case("idle_wake", "idle_wake", nominal["tt"], ppm=-300.0, seed=18),
+        case("idle_wake_slow", "idle_wake", nominal["slow"], ppm=300.0, seed=22),
+        case("idle_wake_fast", "idle_wake", nominal["fast"], ppm=-300.0, seed=23),
+        case("wake_fallback", "wake_fallback", nominal["tt"], ppm=300.0, seed=24),
         case("prbs_inject", "prbs_inject", nominal["tt"], ppm=0.0, seed=19),
         case("registers", "registers", nominal["tt"], seed=20, dead_vco=True),
     ]

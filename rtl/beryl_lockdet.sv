@@ -11,8 +11,18 @@
 // reference's; that the data are sampled inside the eye is the PRBS checker's to show.
 //
 // locked rises after GOOD good windows in a row and falls after BAD bad windows in a row (lost
-// pulses then). enable low clears everything (no lost pulse). slow_slips and fast_slips hold the
-// last window's counts (saturated) for the registers.
+// pulses then). enable low clears everything (no lost pulse). preset (a pulse, with enable high)
+// sets locked and starts a fresh window: the sequencer's wake path, whose own short confirmation
+// has passed, hands the loop to this detector as locked, so that BAD bad windows then drop it as
+// in any other lock. slow_slips and fast_slips hold the last window's counts (saturated) for the
+// registers.
+//
+// The same module, with other parameters, is the wake path's short confirmation in beryl_logic
+// (WIN = 128, TOL = 1, GOOD = 1, preset tied low): 300 ppm gives 0.04 slips in 128 cycles (0 or 1,
+// up to 7800 ppm), so a loop that holds the data passes its first window; a VCO more than
+// 2 / 128 (1.6 %, 78 MHz, beyond the loop's hold range, 57 to 74 MHz at the three corners) from
+// 5 GHz gives at least 2 slips and fails every window. Between 0.1 % and 1.6 % the short window
+// can pass, and this detector's normal windows (2048 cycles, at most 1 slip) then drop the lock.
 module beryl_lockdet #(
     parameter int WIN  = 2048,
     parameter int TOL  = 1,
@@ -22,6 +32,7 @@ module beryl_lockdet #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       preset,
     input  logic [1:0] dn_step,
     output logic       locked,
     output logic       lost,
@@ -66,6 +77,13 @@ module beryl_lockdet #(
         good_run <= 8'd0;
         bad_run  <= 8'd0;
         locked   <= 1'b0;
+      end else if (preset) begin
+        timer    <= 16'(WIN - 1);
+        count    <= 16'd0;
+        doubles  <= 16'd0;
+        good_run <= 8'd0;
+        bad_run  <= 8'd0;
+        locked   <= 1'b1;
       end else if (timer != 16'd0) begin
         timer   <= timer - 1'b1;
         count   <= count_next;

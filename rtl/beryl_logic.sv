@@ -26,9 +26,11 @@ module beryl_logic #(
     parameter int ACQ_TIMEOUT  = 40000,
     parameter int LOCK_TIMEOUT = 16384,
     parameter int WAKE_SETTLE  = 64,
-    parameter int WAKE_TIMEOUT = 16384,
+    parameter int WAKE_PULL    = 32,
+    parameter int WAKE_TIMEOUT = 1024,
     parameter int ACQ_WIN      = 2048,
-    parameter int LOCK_WIN     = 2048
+    parameter int LOCK_WIN     = 2048,
+    parameter int WAKE_WIN     = 128
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -70,8 +72,10 @@ module beryl_logic #(
   logic [5:0]  acq_code;
   logic        acq_run, acq_done, acq_nobracket;
   logic [7:0]  acq_deficit;
-  logic        lock_run, lock_lost_pulse;
+  logic        lock_run, lock_preset, lock_lost_pulse;
   logic [7:0]  slow_slips, fast_slips;
+  logic        wake_run, wake_ok, wake_lost_unused;
+  logic [7:0]  wake_slow_slips, wake_fast_slips;
   logic [3:0]  state;
   logic        ev_pwr, ev_cal, ev_acq, ev_lock, ev_wake, ev_lost;
   logic [15:0] wake_cycles;
@@ -96,7 +100,8 @@ module beryl_logic #(
       .icp_ovr(icp_ovr),
       .state(state), .locked(locked), .cal_done(cal_done), .acq_done(acq_done), .en(en),
       .prbs_sync(prbs_sync), .rstdiv(rstdiv), .idle(idle), .trim(trim), .code(code), .icp(icp),
-      .slow_slips(slow_slips), .fast_slips(fast_slips), .acq_deficit(acq_deficit),
+      .slow_slips(slow_slips), .fast_slips(fast_slips), .wake_slow_slips(wake_slow_slips),
+      .wake_fast_slips(wake_fast_slips), .acq_deficit(acq_deficit),
       .wake_cycles(wake_cycles), .prbs_errors(snap[31:0]), .prbs_words(snap[63:32]),
       .prbs_resyncs(snap[71:64]),
       .ev_pwr_timeout(ev_pwr), .ev_cal_timeout(ev_cal), .ev_acq_timeout(ev_acq),
@@ -115,18 +120,26 @@ module beryl_logic #(
       .done(acq_done), .nobracket(acq_nobracket), .deficit(acq_deficit));
 
   beryl_lockdet #(.WIN(LOCK_WIN)) u_lockdet (
-      .clk(clk), .rst_n(rstc_n), .enable(lock_run), .dn_step(dn_step), .locked(locked),
-      .lost(lock_lost_pulse), .slow_slips(slow_slips), .fast_slips(fast_slips));
+      .clk(clk), .rst_n(rstc_n), .enable(lock_run), .preset(lock_preset), .dn_step(dn_step),
+      .locked(locked), .lost(lock_lost_pulse), .slow_slips(slow_slips), .fast_slips(fast_slips));
+
+  // the wake path's short confirmation: one good window of WAKE_WIN cycles, at most 1 slip (the
+  // limits are in beryl_lockdet's header)
+  beryl_lockdet #(.WIN(WAKE_WIN), .TOL(1), .GOOD(1), .BAD(1)) u_wakedet (
+      .clk(clk), .rst_n(rstc_n), .enable(wake_run), .preset(1'b0), .dn_step(dn_step),
+      .locked(wake_ok), .lost(wake_lost_unused), .slow_slips(wake_slow_slips),
+      .fast_slips(wake_fast_slips));
 
   beryl_seq #(
       .PWRUP_CYCLES(PWRUP_CYCLES), .PWR_TIMEOUT(PWR_TIMEOUT), .CAL_TIMEOUT(CAL_TIMEOUT),
       .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT), .WAKE_SETTLE(WAKE_SETTLE),
-      .WAKE_TIMEOUT(WAKE_TIMEOUT)
+      .WAKE_PULL(WAKE_PULL), .WAKE_TIMEOUT(WAKE_TIMEOUT)
   ) u_seq (
       .clk(clk), .rst_n(rstc_n), .start(start), .idle_req(idle_req), .skip_cal(ovr_trim),
       .skip_acq(ovr_code), .up_step(up_step), .dn_step(dn_step), .cal_done(cal_done),
-      .acq_done(acq_done), .locked(locked), .lost(lock_lost_pulse), .state(state),
-      .cal_run(cal_run), .acq_run(acq_run), .lock_run(lock_run), .en(en), .rstdiv(rstdiv),
+      .acq_done(acq_done), .locked(locked), .lost(lock_lost_pulse), .wake_ok(wake_ok), .state(state),
+      .cal_run(cal_run), .acq_run(acq_run), .lock_run(lock_run), .lock_preset(lock_preset),
+      .wake_run(wake_run), .en(en), .rstdiv(rstdiv),
       .idle(idle), .pwr_timeout(ev_pwr), .cal_timeout(ev_cal), .acq_timeout(ev_acq),
       .lock_timeout(ev_lock), .wake_timeout(ev_wake), .lock_lost(ev_lost),
       .wake_cycles(wake_cycles));

@@ -10,7 +10,8 @@
 //                        [7] en [8] PRBS in sync [9] rstdiv [10] idle output [11] half output
 //   0x03 FLAGS       W1C sticky, write 1 to clear: [0] power-up time-out (no PFD edges)
 //                        [1] calibration time-out [2] acquisition time-out [3] lock time-out
-//                        [4] wake time-out [5] lock lost [6] calibration found no crossing
+//                        [4] wake time-out (no good wake window: back to acquisition)
+//                        [5] lock lost [6] calibration found no crossing
 //                        [7] acquisition found no crossing [8] PRBS errors counted [9] PRBS sync lost
 //   0x04 TRIM        RO  [4:0] trim code in use          0x05 TRIM_OVR  RW [4:0] its override
 //   0x06 CODE        RO  [5:0] centring code in use      0x07 CODE_OVR  RW [5:0] its override
@@ -18,13 +19,14 @@
 //   0x0A LOSTCOUNT   RO  [7:0] times lock was lost since the last start (saturating)
 //   0x0B SLIPS       RO  [7:0] slow and [15:8] fast PFD slips in lock detect's last window
 //   0x0C ACQDEFICIT  RO  [7:0] the last deficit frequency acquisition measured
-//   0x0D WAKECYCLES  RO  cycles from the end of idle to lock at the last wake (saturating)
+//   0x0D WAKECYCLES  RO  cycles from the end of idle to data at the last wake (saturating)
 //   0x0E PRBSERR_LO  RO  PRBS errors, low half; reading it latches the high half for 0x0F
 //   0x0F PRBSERR_HI  RO
 //   0x10 PRBSWORD_LO RO  80-bit words checked in sync, low half; latches the high half for 0x11
 //   0x11 PRBSWORD_HI RO
 //   0x12 PRBSRESYNC  RO  [7:0] times the checker lost sync since the last clear
 //   0x13 SCRATCH     RW  [15:0] no function: a full-width register for bus checks
+//   0x14 WAKESLIPS   RO  [7:0] slow and [15:8] fast PFD slips in the wake detector's last window
 // Other addresses read 0 and ignore writes.
 module beryl_regs (
     input  logic        clk,
@@ -59,6 +61,8 @@ module beryl_regs (
     input  logic [1:0]  icp,
     input  logic [7:0]  slow_slips,
     input  logic [7:0]  fast_slips,
+    input  logic [7:0]  wake_slow_slips,
+    input  logic [7:0]  wake_fast_slips,
     input  logic [7:0]  acq_deficit,
     input  logic [15:0] wake_cycles,
     input  logic [31:0] prbs_errors,
@@ -163,6 +167,7 @@ module beryl_regs (
           5'h11: rdata <= word_hi_shadow;
           5'h12: rdata <= {8'd0, prbs_resyncs};
           5'h13: rdata <= scratch;
+          5'h14: rdata <= {wake_fast_slips, wake_slow_slips};
           default: rdata <= 16'd0;
         endcase
       end

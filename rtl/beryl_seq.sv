@@ -14,11 +14,21 @@
 //            idle requested: IDLE
 //   IDLE     pump off, the lane's idle control high, dividers held; every code is kept
 //   WAKE     idle released with the dividers still held, WAKE_SETTLE cycles for the VCO to start
-//   WAKELOCK dividers released, en high, waits for lock detect only (no calibration or
-//            acquisition); time-out WAKE_TIMEOUT: flag wake_timeout, FAIL. Counts the cycles from
-//            the end of idle to lock (wake_cycles)
+//   WAKELOCK dividers released, en high: no calibration or acquisition (idle kept every code), and
+//            not the lock detector's two 2048-cycle windows: WAKE_PULL cycles for the loop to pull
+//            the phase in, then the wake detector's short windows (wake_run; beryl_logic's second
+//            beryl_lockdet, 128 cycles, at most 1 slip). The first good window: DATA, with lock
+//            detect preset to locked (lock_preset), so that its normal windows take over there.
+//            No good window in WAKE_TIMEOUT cycles: flag wake_timeout, and fall back to ACQ (as
+//            after a lost lock: the trim code is kept). Counts the cycles from the end of idle
+//            to DATA (wake_cycles)
 //   FAIL     pump off; codes kept; waits for start
 // start (a pulse) begins again from PWRUP in any state. Each wait's timer is a count of clk cycles.
+//
+// Wake time: WAKE_SETTLE + WAKE_PULL + one wake window of 128 = 224 cycles from the end of idle to
+// DATA (1.79 us at 125 MHz) when the first window is good, as the logic bench reads WAKECYCLES at
+// every corner. The loop has WAKE_PULL + 128 cycles (1.28 us) to settle before data are declared,
+// against the link model's re-settling to within 0.05 UI in 0.1 to 1.2 us (beryl/model/wake.py).
 module beryl_seq #(
     parameter int PWRUP_CYCLES = 512,
     parameter int ALIVE_EDGES  = 16,
@@ -27,7 +37,8 @@ module beryl_seq #(
     parameter int ACQ_TIMEOUT  = 40000,
     parameter int LOCK_TIMEOUT = 16384,
     parameter int WAKE_SETTLE  = 64,
-    parameter int WAKE_TIMEOUT = 16384
+    parameter int WAKE_PULL    = 32,
+    parameter int WAKE_TIMEOUT = 1024
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -41,10 +52,13 @@ module beryl_seq #(
     input  logic        acq_done,
     input  logic        locked,
     input  logic        lost,
+    input  logic        wake_ok,       // the wake detector's good window
     output logic [3:0]  state,
     output logic        cal_run,
     output logic        acq_run,
     output logic        lock_run,
+    output logic        lock_preset,   // pulse: lock detect starts as locked (wake path)
+    output logic        wake_run,      // the wake detector's enable
     output logic        en,
     output logic        rstdiv,
     output logic        idle,
@@ -92,8 +106,8 @@ module beryl_seq #(
                   else if (idle_req) next = S_IDLE;
       S_IDLE:     if (!idle_req) next = S_WAKE;
       S_WAKE:     if (timer == 16'(WAKE_SETTLE - 1)) next = S_WAKELOCK;
-      S_WAKELOCK: if (locked) next = S_DATA;
-                  else if (timer == 16'(WAKE_TIMEOUT - 1)) next = S_FAIL;
+      S_WAKELOCK: if (wake_ok) next = S_DATA;
+                  else if (timer == 16'(WAKE_TIMEOUT - 1)) next = S_ACQ;
       default:    next = S_FAIL;
     endcase
     if (start) next = S_PWRUP;
@@ -108,6 +122,8 @@ module beryl_seq #(
       cal_run      <= 1'b0;
       acq_run      <= 1'b0;
       lock_run     <= 1'b0;
+      lock_preset  <= 1'b0;
+      wake_run     <= 1'b0;
       en           <= 1'b0;
       rstdiv       <= 1'b1;
       idle         <= 1'b0;
@@ -128,7 +144,7 @@ module beryl_seq #(
       cal_timeout  <= !start && state == S_CAL      && next == S_FAIL;
       acq_timeout  <= !start && state == S_ACQ      && next == S_FAIL;
       lock_timeout <= !start && state == S_LOCK     && next == S_FAIL;
-      wake_timeout <= !start && state == S_WAKELOCK && next == S_FAIL;
+      wake_timeout <= !start && state == S_WAKELOCK && next == S_ACQ;
       lock_lost    <= !start && state == S_DATA     && lost;
 
       // PFD edges while the dividers are released, before calibration
@@ -140,7 +156,7 @@ module beryl_seq #(
         dn_edges <= 8'd0;
       end
 
-      // wake time: from the end of idle to lock
+      // wake time: from the end of idle to data
       if (next == S_WAKE && state == S_IDLE) wake_count <= 16'd0;
       else if (wake_count != 16'hFFFF) wake_count <= wake_count + 1'b1;
       if (state == S_WAKELOCK && next == S_DATA) wake_cycles <= wake_count;
@@ -148,7 +164,9 @@ module beryl_seq #(
       // outputs, registered from the next state
       cal_run  <= next == S_CAL && !skip_cal;
       acq_run  <= next == S_ACQ && !skip_acq;
-      lock_run <= next == S_LOCK || next == S_DATA || next == S_WAKELOCK;
+      lock_run <= next == S_LOCK || next == S_DATA;
+      lock_preset <= !start && state == S_WAKELOCK && next == S_DATA;
+      wake_run <= state == S_WAKELOCK && next == S_WAKELOCK && timer >= 16'(WAKE_PULL - 1);
       en       <= next == S_LOCK || next == S_DATA || next == S_WAKELOCK;
       rstdiv   <= next == S_OFF || next == S_PWRUP || next == S_IDLE || next == S_WAKE;
       idle     <= next == S_IDLE;

@@ -249,3 +249,16 @@ def test_bad_inputs_fail(tmp_path):
         load(tmp_path / "garbled.json")
     with pytest.raises(ParamsError):
         load(tmp_path / "missing.json")
+
+
+def test_half_speed_refused_on_a_set_without_its_detector():
+    """A set from beryl.charac.measure(modes=("full",)) holds no half-speed detector (loop.half is None):
+    the model runs it at full rate and refuses the 5 Gb/s mode."""
+    p = params()
+    p.loop.half = None
+    lane = AnalogLane(p)
+    assert lane.has_mode(False) and not lane.has_mode(True)
+    lane.set_inputs(half=0, en=1)
+    with pytest.raises(AnalogError, match="half-speed detector was not measured"):
+        lane.set_inputs(half=1)
+    assert AnalogLane(load(TT)).has_mode(True)

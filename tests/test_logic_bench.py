@@ -61,3 +61,187 @@ def test_bench_fails_without_its_inputs(tmp_path):
     assert done.returncode == 1
     assert "no such case" in done.stderr
     assert "failures =" not in done.stdout
+
+
+# ---- the bench's plan, its process slots, and beryl.charac.measure's keywords (no ngspice)
+import importlib.util  # noqa: E402
+import threading  # noqa: E402
+import time  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from beryl import charac as C  # noqa: E402
+from beryl.kit import BenchError  # noqa: E402
+from beryl.model.params import load  # noqa: E402
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_plan_puts_each_case_with_the_corner_set_it_needs():
+    bench = bench_module()
+    cases, corner_of = bench.plan()
+    assert {c["name"] for c in cases} >= {"idle_wake", "idle_wake_slow", "idle_wake_fast", "wake_fallback"}
+    assert corner_of["cold_start_slow"] == "slow" and corner_of["idle_wake_fast"] == "fast"
+    assert corner_of["cal_fail_above"] is None and corner_of["acq_fail"] is None
+    for case in cases:
+        # a half-speed case only where the corner's measurement holds the half-speed detector
+        if case.get("half"):
+            modes, phases = bench.measurement(corner_of[case["name"]])
+            assert "half" in modes and set(phases) == set(modes)
+    for corner in ("slow", "fast"):
+        assert bench.measurement(corner)[0] == ("full",)
+    with pytest.raises(LogicSimError, match="no such case"):
+        bench.plan("idle_wake,no_such_case")
+
+
+def test_slots_keep_to_their_count_and_hand_out_by_priority():
+    slots = logicsim.Slots(1)
+    order, running, peak = [], [0], [0]
+    lock = threading.Lock()
+
+    def job(priority, tag, pool=slots):
+        with pool.take(priority):
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+                order.append(tag)
+            time.sleep(0.02)
+            with lock:
+                running[0] -= 1
+
+    with slots.take(0):                      # hold the one slot while three ask, lowest priority first
+        threads = [threading.Thread(target=job, args=(p, t)) for p, t in ((2, "c"), (0, "a"), (1, "b"))]
+        for t in threads:
+            t.start()
+            time.sleep(0.02)
+    for t in threads:
+        t.join()
+    assert order == ["a", "b", "c"] and peak[0] == 1
+    two = logicsim.Slots(2)
+    peak[0] = 0
+    threads = [threading.Thread(target=job, args=(0, str(k), two)) for k in range(5)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert peak[0] == 2
+    for bad in (0, -1, 1.5, True):
+        with pytest.raises(LogicSimError):
+            logicsim.Slots(bad)
+    with pytest.raises(LogicSimError):
+        logicsim.Slots(4, {"ngspice": 0})
+
+
+def test_slots_cap_one_kind_without_holding_up_another():
+    """Three processes, at most two ngspice: with two ngspice running and a third waiting first in
+    priority, an Icarus run behind it still starts."""
+    slots = logicsim.Slots(3, {"ngspice": 2})
+    started, release = [], threading.Event()
+
+    def job(priority, kind, tag):
+        with slots.take(priority, kind):
+            started.append(tag)
+            release.wait(5)
+
+    threads = []
+    for priority, kind, tag in ((0, "ngspice", "n1"), (0, "ngspice", "n2"), (0, "ngspice", "n3"), (5, "icarus", "i1")):
+        threads.append(threading.Thread(target=job, args=(priority, kind, tag)))
+        threads[-1].start()
+        time.sleep(0.05)
+    assert started == ["n1", "n2", "i1"]          # n3 waits for an ngspice slot, i1 took the third
+    release.set()
+    for t in threads:
+        t.join()
+    assert sorted(started) == ["i1", "n1", "n2", "n3"]
+
+
+class FakeCtx:
+    corner, vdd, vcc, temp = "tt", 1.2, 2.5, 27.0
+    dir = ROOT / "build"
+
+    def run(self, name, deck, minutes=30):
+        return ""
+
+
+def fake_blocks(monkeypatch, calls):
+    """beryl.charac's decks replaced by known answers: a detector whose mean current is
+    0.7 Icp (phase - 0.0875 UI) at full rate and 0.5 Icp (phase - 0.1) at half speed, no bit wrong."""
+    tt = load(CASES / "logic_tt.json")
+    up = [2.5e-5, 5e-5, 7.5e-5, 1e-4]
+    monkeypatch.setattr(C, "measure_term", lambda ctx: tt.term)
+    monkeypatch.setattr(C, "measure_vco", lambda ctx, log: tt.vco)
+    for name in ("cp_deck", "lpf_deck", "tune_deck"):
+        monkeypatch.setattr(C, name, lambda ctx: "")
+    monkeypatch.setattr(C, "cp_from_log", lambda text: (up, [0.62 * u for u in up], [0.0] * 4))
+    monkeypatch.setattr(C, "lpf_from_log", lambda text: (3300.0, 0.5e-12))
+    monkeypatch.setattr(C, "tune_from_log", lambda text: (1e-6, 5.0))
+    monkeypatch.setattr(C, "detector_nodesets", lambda ctx, mode, code: [])
+    slope = {"full": (0.7, 0.0875), "half": (0.5, 0.1)}
+
+    def chunk(ctx, mode, code, phases, tag, nodesets):
+        calls.append((mode, tuple(phases)))
+        k, zero = slope[mode]
+        return {p: (k * (p - zero) * up[code], 0, 126, 0.5, 0.5) for p in phases}
+    monkeypatch.setattr(C, "run_detector_chunk", chunk)
+
+
+def test_measure_simulates_only_the_modes_and_phases_asked(monkeypatch):
+    calls = []
+    fake_blocks(monkeypatch, calls)
+    grid = (-0.375, -0.25, -0.125, 0.0, 0.125, 0.25, 0.5)
+    p = C.measure(FakeCtx(), parts=C.BASE, modes=("full",), pd_phases={"full": grid})
+    assert {m for m, _ in calls} == {"full"}
+    assert sorted(x for _, ph in calls for x in ph) == sorted(grid)
+    assert p.loop.half is None
+    assert p.loop.full.kpd == pytest.approx(0.7)
+    # the eye is the grid's error-free run, -0.375 .. +0.5 about +0.0625; the lock point 0.0875 on the axis
+    assert p.loop.full.eye_ui == pytest.approx([-0.4375, 0.4375])
+    assert p.loop.full.lock_ui == pytest.approx(0.025)
+    calls.clear()
+    both = C.measure(FakeCtx(), parts=C.BASE, pd_phases=C.PD_PHASES_LIGHT)        # the default modes
+    assert {m for m, _ in calls} == {"full", "half"} and both.extra == {}
+    assert both.loop.half.kpd == pytest.approx(0.5) and both.loop.full.kpd == pytest.approx(0.7)
+    assert both.loop.half.eye_ui == pytest.approx([-0.5625, 0.5625])              # -0.5 .. +0.625 all clean here
+    calls.clear()
+    mixed = C.measure(FakeCtx(), parts=C.BASE, modes=("half", "full"),
+                      pd_phases={"full": grid, "half": C.PD_PHASES_LIGHT})
+    assert sorted(x for m, ph in calls if m == "half" for x in ph) == sorted(C.PD_PHASES_LIGHT)
+    assert mixed.loop.half.kpd == pytest.approx(0.5) and mixed.extra == {}
+
+
+def test_measure_rejects_bad_modes_and_phase_tables(monkeypatch):
+    fake_blocks(monkeypatch, [])
+    ctx = FakeCtx()
+    for modes in ((), ("full", "full"), ("quarter",), ("full", "nokit")):
+        with pytest.raises(BenchError, match="modes"):
+            C.measure(ctx, parts=C.BASE, modes=modes)
+    with pytest.raises(BenchError, match="phase table"):
+        C.measure(ctx, parts=C.BASE, modes=("full", "half"), pd_phases={"full": C.PD_PHASES})
+    with pytest.raises(BenchError, match="phase table"):
+        C.measure(ctx, parts=C.BASE, modes=("full",), pd_phases={"full": C.PD_PHASES, "third": C.PD_PHASES})
+    for grid in ((0.0, 0.1, 0.2), (0.0, 0.2, 0.1, 0.3), (0.0, 0.1, 0.2, 0.9), ("a", 0.1, 0.2, 0.3)):
+        with pytest.raises(BenchError, match="phases"):
+            C.measure(ctx, parts=C.BASE, modes=("full",), pd_phases=grid)
+
+
+def test_a_wake_path_slower_than_the_bound_fails_its_case(tmp_path, monkeypatch):
+    """The idle and wake case holds WAKECYCLES to the specification's 2 us: on a copy of the RTL whose
+    wake window is 256 cycles (wake near 2.8 us) the case must fail on that bound."""
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for f in logicsim.rtl_files():
+        (rtl / f.name).write_text(f.read_text())
+    top = rtl / "beryl_logic.sv"
+    text = top.read_text()
+    assert "parameter int WAKE_WIN     = 128" in text
+    top.write_text(text.replace("parameter int WAKE_WIN     = 128", "parameter int WAKE_WIN     = 256"))
+    monkeypatch.setattr(logicsim, "RTL", rtl)
+    cases = [logicsim.case("idle_wake_slow_rtl", "idle_wake", CASES / "logic_tt.json", ppm=-300.0, seed=18)]
+    results = logicsim.run(cases, tmp_path / "run")
+    assert logicsim.summary(results) == (1, 1)
+    assert "wake took 352 cycles" in results[0]["message"], results[0]["message"]

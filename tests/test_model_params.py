@@ -59,3 +59,20 @@ def test_garbled_fields_fail(tmp_path, edit):
     (tmp_path / "p.json").write_text(json.dumps(d))
     with pytest.raises(P.ParamsError):
         P.load(tmp_path / "p.json")
+
+
+
+def test_half_speed_detector_may_be_absent_but_the_model_refuses_it():
+    """A full-rate-only set (beryl.charac.measure with modes=("full",)) loads with loop.half None; the
+    model's evaluation, whose half-speed rows need it, refuses that set and accepts the same set whole."""
+    from beryl.model import params as P
+    from beryl.model.evaluate import ModelError, evaluate
+    from model_support import corner
+    whole = corner()
+    evaluate(whole)
+    data = P.to_dict(whole)
+    data["loop"]["half"] = None
+    part = P.from_dict(data)
+    assert part.loop.half is None
+    with pytest.raises(ModelError, match="half-speed"):
+        evaluate(part)

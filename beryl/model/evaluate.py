@@ -46,12 +46,15 @@ def jtf(params, mode, code):
 
 def evaluate(params, wake_phases=wake.START_PHASES):
     """Result for one CornerParams (module docstring). Raises ModelError (or the pieces' errors) on a set
-    that can't give a figure: no pulse response, no noise, no centring code."""
+    that can't give a figure: no pulse response, no noise, no centring code, no half-speed detector."""
     if params.pulse is None or params.noise is None:
         raise ModelError("the parameter set lacks the pulse response or the VCO noise (beryl.charac's pulse and "
                          "noise parts)")
     if params.vco.centre_code is None:
         raise ModelError("the parameter set names no centring code")
+    if params.loop.half is None:
+        raise ModelError("the parameter set holds no half-speed detector (beryl.charac measured the full-rate one "
+                         "alone): the half-speed rows can't be given")
     r = Result()
     n = r.notes
     centre = params.vco.centre_code

@@ -195,7 +195,7 @@ class LoopParams:
     tau: float
     m: float
     full: DetectorParams
-    half: DetectorParams
+    half: DetectorParams = None
     i_idle: list = None
 
     def __post_init__(self):
@@ -209,6 +209,8 @@ class LoopParams:
             self.i_idle = _numbers("loop.i_idle", self.i_idle, ICP_CODES)
         for mode in ("full", "half"):
             value = getattr(self, mode)
+            if mode == "half" and value is None:
+                continue          # the half-speed detector was not measured (a full-rate-only set)
             if isinstance(value, dict):
                 setattr(self, mode, _build(DetectorParams, value, f"loop.{mode}"))
             elif not isinstance(value, DetectorParams):
