@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import raw  # noqa: E402
+from beryl.lanedeck import LOCK_NS  # noqa: E402
 
 UI = 100e-12
 
@@ -27,7 +28,7 @@ def main(argv=None):
     ap.add_argument("raw", nargs="?")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out")
-    ap.add_argument("--from-ns", type=float, default=24.0, help="start of the eye window (the lane's LOCK_NS)")
+    ap.add_argument("--from-ns", type=float, default=LOCK_NS, help="start of the eye window (the lane's LOCK_NS)")
     args = ap.parse_args(argv)
     path = Path(args.raw) if args.raw else ROOT / "build" / "bench" / "lane" / args.corner / "lane.raw"
     out = Path(args.out) if args.out else ROOT / "docs" / f"lane-{args.corner}.png"

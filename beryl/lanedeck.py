@@ -1,12 +1,48 @@
 """The lane's transistor deck at one corner: bench transmitter, channel, the lane subcircuit with every
 block as transistors, bench supplies, the 125 MHz reference, the precision resistor, and the codes as
-CMOS levels; its starting state; and the open-loop run that trims the coarse low-pass voltage.
+CMOS levels; its start procedure; and the open-loop runs that put the start at the lock point.
 
-    text, bits = deck(ctx, codes, n_bits, stop_ns)          # codes: trim, code, icp, rext, ic (lines)
+    text, bits = deck(ctx, codes, n_bits, stop_ns, tx_delay=d)   # codes: trim, code, icp, rext, ic (lines)
     codes["ic"] = initial_conditions(ctx, vlp)
-    vlp, f = trim_vlp(ctx, codes, vlp, kc)                   # runs the open-loop deck in ctx.dir
+    start = open_loop(ctx, codes, vlp, kc)     # runs the open-loop deck in ctx.dir: a dict (below)
 
 Used by the lane bench (benches/lane.py), which compares the words and measures the energy.
+
+The start procedure, the same at every corner (docs/failures/lane-corner-operating-point.md records
+every attempt behind it):
+
+1. The operating point is taken with the VCO ring and the data path held off balance by two bench
+   currents (HOLD_VCO between the VCO's stage-A outputs, HOLD_DATA between the CTLE's outputs),
+   which fall to zero over 10 to 20 ps. Without them every clock in the lane sits at its balanced
+   point at DC (the ring has no DC swing), and so does the data (the bench AC-couples the pads): every
+   latch is half transparent, every divider is a ring with no stable DC state, every CMOS stage of
+   the demultiplexers sits at its threshold, and at the slow corner no method of ngspice's finds that
+   operating point. Held off balance, each clock is static and each latch either transparent or
+   holding, and the operating point converges at slow, typical and fast. The hold on the ring is the
+   start-up kick that stands in for the noise that starts a real ring; the one on the data path does
+   the same for the detector's and demultiplexers' latches, which a real receiver's noise and first
+   bits resolve.
+2. KLU solves the matrix (`.options klu`): with the default Sparse solver the fast corner's operating
+   point fails. KLU and Sparse gave the same typical-corner operating point to 1e-9 V on every node
+   of the analog blocks (the multistable logic aside).
+3. Gear integration (`method=gear`): with the trapezoidal rule the fast lane stopped at 0.40 ns
+   ("timestep too small") under either solver, with nothing out of the ordinary in the circuit.
+4. Largest time step MAX_STEP_PS = 3 ps: with 5 ps or 4 ps the fast lane from this operating point
+   stopped within its first 0.5 ns ("timestep too small", at the same instant under Sparse and
+   KLU); 3 ps and 2 ps ran. The relaxed tolerances of the kit's issue threads made it stop sooner
+   (reltol 2e-3 and 4e-3 at 72 ps), so none is used: the tolerances are ngspice's defaults.
+5. The coarse low-pass node starts (.ic) where the lane's own open-loop simulation runs the VCO at
+   5 GHz (open_loop), so the loop needs no frequency correction.
+6. The transmitter starts after a delay that puts its data crossings half a UI from the clock's
+   crossings at the detector (the eye centre, LOCK_PHASE) from the first bit, measured in the
+   open-loop run, so the loop needs little phase pull-in either (the lock phase itself sits a little
+   off the eye centre at some corners; the lane bench prints the data's phase over the run).
+7. The charge pump is enabled (en = 1) from the operating point on. Held off balance, the detector's
+   latches hold one static level each, so both XORs are at rest and the pump is idle at DC (vctl =
+   vref at t = 0 at tt and slow, to 0.1 mV). With the balanced operating point of old the XORs sat
+   half on, the pump put a net 10 uA into vctl and en had to wait for the transient
+   (docs/failures/lane-operating-point-pump.md); raising en at 0.1 ns then moved vctl by 20 mV for
+   about 10 ns (the pump's enable transient), which the run no longer has.
 """
 
 from pathlib import Path
@@ -14,6 +50,7 @@ from pathlib import Path
 from . import raw
 from .freq import frequency
 from .kit import BenchError
+from .phase import data_phase, tx_delay
 from .prbs import prbs7, pwl
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,19 +58,30 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 100e-12          # 10 Gb/s
 EDGE = 25e-12         # transmitter edges, 0 to 100%
 TX_SWING = 0.4        # open-circuit amplitude per side: +-0.4 V behind 50 ohm gives 800 mVppd into 100 ohm
-LOCK_NS = 24.0        # words read from here on: the first carries the bits sent from about 5 ns on
-STOP_NS = 50.5        # run length: seven words (280 bits) read after LOCK_NS
+LOCK_NS = 10.0        # words read from here on
+STOP_NS = 39.5        # run length: seven words (280 bits) read after LOCK_NS
 WORD_NS = 4.0         # 40 bits at 10 Gb/s
 ICP_CODE = 1          # charge-pump code at full rate (50 uA)
-PRE_NS = 3.0          # the open-loop run that trims the coarse low-pass voltage
+PRE_NS = 3.0          # each open-loop run
 TARGET_HZ = 5.0e9
-MAX_STEP_PS = 5       # largest time step (ps); 10 ps stopped with "timestep too small" in div40 at tt
+MAX_STEP_PS = 3       # largest time step (ps): item 4 of the start procedure
+OPTIONS = ".options klu method=gear"
+HOLD_VCO = "300u"     # stage A's loads are about 490 ohm: 0.3 mA moves each output by about a swing
+HOLD_DATA = "150u"    # the CTLE's loads are about 250 ohm: about 40 mV a side at the detector's input
+HOLD_PWL = "PWL(0 {amp} 10p {amp} 20p 0)"
+F_TOL = 10e6          # an open-loop run within this of 5 GHz needs no second run
+MAX_OPEN_RUNS = 2
+MAX_TRIM_V = 0.06     # a larger coarse move means the centring search does not describe this lane
+LOCK_PHASE = 0.5      # data crossings half a UI after the clock's: the detector's lock point
+PHASE_FROM_NS = 1.5   # the open-loop run's phase window: the PRBS7's first seven bits are ones, and
+                      # its first transitions reach the detector near 1.2 ns
 
 
-def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name="lane"):
+def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name="lane", tx_delay=0.0,
+         save=()):
     bits = prbs7(n_bits)
-    txp = pwl(bits, ui=UI, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=0.0, idle=0.0)
-    txn = pwl(1 - bits, ui=UI, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=0.0, idle=0.0)
+    txp = pwl(bits, ui=UI, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
+    txn = pwl(1 - bits, ui=UI, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
     vdd = ctx.vdd
 
     def level(bit):
@@ -43,7 +91,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     code = codes["code"]
     lines = [f"* lane at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"']
     lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}"]
-    lines += ["* bench transmitter, Thevenin: +-0.4 V behind 50 ohm a side",
+    lines += [f"* bench transmitter, Thevenin: +-0.4 V behind 50 ohm a side, its first bit at {tx_delay * 1e12:.2f} ps",
               "Vtxp txp_s 0 PWL(", txp, "+ )", "Vtxn txn_s 0 PWL(", txn, "+ )",
               "Rtxp txp_s txp 50", "Rtxn txn_s txn 50",
               "xch txp txn chp chn channel",
@@ -52,9 +100,9 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               f"* the bench precision resistor, Kelvin-tied to the vdd that term_cal uses",
               f"Rext rext vdd {codes['rext']}",
               "Vcal calclk 0 0",
-              "* en: 0 for the operating point (the pump off, as during frequency acquisition), then 1 from",
-              "* 0.1 ns: the handover to the phase detector (docs/failures/lane-operating-point-pump.md)",
-              f"Ven en 0 PWL(0 0 100p 0 150p {vdd})" if closed else "Ven en 0 0"]
+              "* en: 1 from the operating point on in the closed loop (the start procedure's item 7), 0 (the",
+              "* pump off, as during frequency acquisition) in the open loop",
+              f"Ven en 0 {vdd}" if closed else "Ven en 0 0"]
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
     lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(6)]
     lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
@@ -62,42 +110,45 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
               + " ".join(f"code_{k}" for k in range(6)) + f" icp_0 icp_1 en {q} clk250 cmp up dn vcc vdd 0 lane"]
     lines += codes["ic"]
-    save = " ".join([f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",
-                     "v(xlane.vref)", "v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)", "v(xlane.vip)",
-                     "v(xlane.vin)"])
-    lines += [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p", "rusage totiter traniter tranpoints time",
-              f"write {name}.raw {save}", ".endc", ".end"]
+    lines += ["* solver and integration: the start procedure's items 2 to 4 (beryl/lanedeck.py)", OPTIONS]
+    vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",
+               "v(xlane.vref)", "v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)", "v(xlane.vip)",
+               "v(xlane.vin)", "v(xlane.cki_p)", "v(xlane.cki_n)", "v(xlane.xtune.vlp)"] + list(save)
+    lines += [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p",
+              "rusage totiter traniter tranpoints time", f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits
 
 
 def initial_conditions(ctx, vlp):
-    """The lane's starting state.
+    """The lane's starting state (the start procedure's items 1 and 5, in the module's docstring).
 
-    - tune's coarse low-pass node starts (.ic) at the voltage the centring search found for 5 GHz. Its
-      RC is near 1 us, so the loop moves it little within the run: the run starts from it.
-    - The VCO's ring and the dividers' latch rings have their DC operating point at the balanced,
-      metastable state, and ngspice's transient has no device noise to move them off it. (An .ic on
-      any node of these rings made every operating-point method fail for the whole lane:
-      docs/failures/lane-ic-operating-point.md.) So the bench gives each a start-up kick: a 30 ps
-      current pulse at t = 0 between the two sides of a ring node, standing in for the noise that
-      starts a real circuit, and zero from 40 ps on. The kicks' directions fix one consistent state of
-      the dividers, which have no reset in this first cut:
-        VCO stage A: ip up, so cki_p starts high;
+    - tune's coarse low-pass node starts (.ic) at vlp, where the open-loop runs put the VCO at 5 GHz.
+      Its RC is near 1 us, so the loop moves it little within the run.
+    - Two bench currents hold the VCO ring and the data path off balance for the operating point and
+      fall to zero between 10 and 20 ps: from vin to vip (vip high, so cki_p starts high) and from
+      ctn to ctp. (An .ic on a ring node instead made every operating-point method fail for the
+      whole lane: docs/failures/lane-ic-operating-point.md; a .ic clamps the node, these currents
+      only push it.)
+    - The dividers have no reset in this first cut: a 30 ps current pulse at t = 0 between the two
+      sides of each divider's ring sets one consistent state of the dividers:
         xd25 (div2 on cki): both latches up, so ck25 starts high;
         each demux14's divide-by-2: div_b up and div_a down, so its 1.25 GHz clock k2 falls at ck25's
           first falling edge and rises at the second; even and odd alike;
         xd125 (div2 on ck25): both latches up, so ck125 falls at ck25's first rising edge and rises
           at the second, about 200 ps after k2 rises, which gives demux15's inputs their set-up and
           hold (benches/demux_chain.sp);
-        div40's two divide-by-2 stages: both latches up (any state serves the frequency detector; a
-          kick keeps them from resolving slowly out of the balanced state).
+        div40's two divide-by-2 stages: both latches up (any state serves the frequency detector).
       demux15's divide-by-5 corrects itself from any state and only sets the word boundary, which the
-      comparison finds.
+      comparison finds. Nothing in the start procedure rests on these pulses: the operating point
+      is taken with the dividers' clocks static, so each divider has a definite DC state of its own.
     """
     pulse = "PULSE(0 {amp} 0 5p 5p 30p 1)"
     lines = [f".ic v(xlane.xtune.vlp)={vlp:.5f}",
-             "* start-up kicks (bench): a current pulse from the first node to the second raises the second",
-             f"Ikvco xlane.vin xlane.vip {pulse.format(amp='300u')}"]
+             "* start-up holds (bench): a current from the first node to the second raises the second;",
+             "* on for the operating point, zero from 20 ps",
+             f"Ihold_vco xlane.vin xlane.vip {HOLD_PWL.format(amp=HOLD_VCO)}",
+             f"Ihold_data xlane.ctn xlane.ctp {HOLD_PWL.format(amp=HOLD_DATA)}",
+             "* start-up kicks of the dividers (bench): a current pulse from the first node to the second"]
     for div in ("xd25", "xd125", "xd40.xd1", "xd40.xd2"):
         for latch in ("l1", "l2"):
             tag = div.replace(".", "_")
@@ -108,20 +159,43 @@ def initial_conditions(ctx, vlp):
     return lines
 
 
-def trim_vlp(ctx, codes, vlp, kc):
-    """The open-loop run: the whole lane with the pump off (en = 0), so vctl sits at vref, for PRE_NS;
-    the VCO's frequency read from ip - in after 1 ns, and the coarse low-pass voltage moved by
-    (5 GHz - f) / Kc. The centring search ran the VCO alone with 1 to 2 ps steps; the lane runs with up
-    to 5 ps, and the simulated ring's frequency moves by about 0.5% with the step (a simulator effect,
-    benches/vco.py at tt: code 30 gave 4.991 GHz with 2 ps steps and 5.027 GHz with 5 ps), which is more
-    than the fine path holds. This puts the start where the lane's own simulation runs at 5 GHz."""
-    pre = dict(codes, ic=initial_conditions(ctx, vlp))
-    text, _ = deck(ctx, pre, int(round(PRE_NS * 1e-9 / UI)) + 2, PRE_NS, closed=False, name="lane_open")
-    ctx.run("lane_open", text, minutes=20)
-    p = raw.last_plot(ctx.dir / "lane_open.raw", "transient")
-    f, _ = frequency(p["time"], p["v(xlane.vip)"], p["v(xlane.vin)"], settle=1e-9)
-    new = vlp + (TARGET_HZ - f) / kc
-    if abs(new - vlp) > 0.05:
-        raise BenchError(f"the open-loop lane runs at {f / 1e9:.4f} GHz, {abs(new - vlp) * 1e3:.0f} mV of coarse "
-                         "voltage from 5 GHz: the centring search does not describe this lane")
-    return new, f
+def open_loop(ctx, codes, vlp, kc):
+    """The open-loop runs: the whole lane with the pump off (en = 0), so vctl sits at vref, for PRE_NS
+    each, from the same start as the closed-loop run. From each: the VCO's frequency f (ip - in after
+    1 ns) and the coarse low-pass voltage moved by (5 GHz - f) / kc. The centring search ran the VCO
+    alone with 1 to 2 ps steps; the lane runs with up to 3 ps, and the simulated ring's frequency
+    moves with the step and the load (a simulator effect, benches/vco.py at tt: code 30 gave 4.991 GHz
+    with 2 ps steps and 5.027 GHz with 5 ps), which can be more than the fine path holds. A run more
+    than F_TOL from 5 GHz is followed by a second at the moved voltage (MAX_OPEN_RUNS in all).
+
+    The last run also gives the data's phase at the detector (the CTLE's output against cki, from
+    PHASE_FROM_NS to the end, with the transmitter starting at 0), taken back to what it would be
+    against a clock at exactly 5 GHz that started with this one (that run's clock is off by its
+    f - 5 GHz, which the last move of vlp takes out), and the transmitter delay that puts it at
+    LOCK_PHASE.
+
+    Returns dict(vlp, f (the last run's), runs [(vlp, f)], phase, coherence, tx_delay)."""
+    runs = []
+    for k in range(MAX_OPEN_RUNS):
+        pre = dict(codes, ic=initial_conditions(ctx, vlp))
+        name = f"lane_open{k + 1}"
+        text, _ = deck(ctx, pre, int(round(PRE_NS * 1e-9 / UI)) + 2, PRE_NS, closed=False, name=name)
+        ctx.run(name, text, minutes=20)
+        p = raw.last_plot(ctx.dir / f"{name}.raw", "transient")
+        f, _ = frequency(p["time"], p["v(xlane.vip)"], p["v(xlane.vin)"], settle=1e-9)
+        runs.append((vlp, f))
+        new = vlp + (TARGET_HZ - f) / kc
+        if abs(new - runs[0][0]) > MAX_TRIM_V:
+            raise BenchError(f"the open-loop lane runs at {f / 1e9:.4f} GHz at {vlp:.4f} V, "
+                             f"{abs(new - runs[0][0]) * 1e3:.0f} mV of coarse voltage from the centring search's: "
+                             "the search does not describe this lane")
+        if abs(f - TARGET_HZ) <= F_TOL:
+            break
+        if k + 1 == MAX_OPEN_RUNS:
+            raise BenchError(f"after {MAX_OPEN_RUNS} open-loop runs the lane is still at {f / 1e9:.4f} GHz "
+                             f"({vlp:.4f} V): the coarse Kvco given ({kc / 1e6:.0f} MHz/V) does not describe it")
+        vlp = new
+    phase, r = data_phase(p["time"], p["v(xlane.ctp)"], p["v(xlane.ctn)"], p["v(xlane.cki_p)"],
+                          p["v(xlane.cki_n)"], UI, PHASE_FROM_NS * 1e-9, PRE_NS * 1e-9,
+                          drift=2 * (f - TARGET_HZ))
+    return dict(vlp=new, f=f, runs=runs, phase=phase, coherence=r, tx_delay=tx_delay(phase, 0.0, UI, LOCK_PHASE))

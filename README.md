@@ -92,18 +92,28 @@ The lane bench (benches/lane.py) runs at each corner:
 2. the VCO centring search of benches/vco.py (tune, centre_dac, vco and clkbuf as transistors, 1 to 2 ps
    steps): the centring code by successive approximation, then the coarse low-pass voltage that puts the
    VCO at 5 GHz with vctl at vref;
-3. a 3 ns open-loop run of the whole lane (pump off): the simulated ring's frequency moves by about 0.5%
-   with the time step (the lane runs with steps up to 5 ps), which is more than the fine path holds, so
-   the coarse low-pass voltage is moved by (5 GHz - f) / Kvco_coarse to where the lane's own simulation
-   runs at 5 GHz (docs/failures/lane-operating-point-pump.md tells how a 30 MHz start was found);
+3. one or two 3 ns open-loop runs of the whole lane (pump off, the closed loop's start): the simulated
+   ring's frequency moves with the time step and the load, by more than the fine path holds, so the
+   coarse low-pass voltage is moved by (5 GHz - f) / Kvco_coarse to where the lane's own simulation runs
+   at 5 GHz (a second run follows a first more than 10 MHz off); the last run also gives the data's phase
+   at the detector, and so the transmitter delay that puts the data half a UI from the clock's crossings
+   (the lock point) from the first bit (docs/failures/lane-operating-point-pump.md tells how a 30 MHz
+   start was found);
 4. the closed-loop run: the bench transmitter (PRBS7, 800 mVppd into a matched load, 50 ohm a side,
-   25 ps edges, AC-coupled), channel/channel.spice, and circuits/lane.spice with every block as
-   transistors. The pump is off for the operating point and on from 0.1 ns (the handover that the
-   logic will make); the coarse low-pass node starts at the voltage of step 3; the VCO and the dividers
-   (which have no reset yet) are started by short current kicks from the bench, since ngspice's
-   transient has no noise to start a ring (docs/failures/lane-ic-operating-point.md). Every 40-bit word
-   read at clk250's rising edges from 24 ns on (the first carries the bits sent from about 5 ns) is
-   compared with the bits sent; energy per bit comes from the vcc and vdd currents over the same window.
+   25 ps edges, AC-coupled, starting after the delay of step 3), channel/channel.spice, and
+   circuits/lane.spice with every block as transistors. Its start is beryl/lanedeck.py's (the same at
+   every corner; docs/failures/lane-corner-operating-point.md has every attempt behind it): the
+   operating point is taken with the VCO ring and the data path held off balance by two bench currents
+   that fall to zero by 20 ps (balanced, as the lane is at DC, the slow corner's dividers and
+   demultiplexers have no operating point that ngspice reaches), with the KLU solver, then the transient
+   with gear integration and steps of at most 3 ps (the trapezoidal rule, and steps of 4 ps and more,
+   stopped the fast lane). The pump is on from the operating point on: held off balance, the detector's
+   XORs are at rest at DC and the pump idle, so the run starts at the lock state (the logic's handover,
+   en rising, is not in this run); the coarse low-pass node starts at the voltage of step 3; the dividers (which
+   have no reset yet) get short current kicks from the bench at t = 0. Every 40-bit word read at
+   clk250's rising edges from 10 ns on is compared with the bits sent; energy per bit comes from the vcc
+   and vdd currents over the same window; vctl - vref and the data's phase at the detector over each
+   5 ns are printed as information lines.
 
 Frequency acquisition by div40 and the PFD against the 125 MHz reference is in the lane as transistors;
 the logic that turns its output into the centring code comes with the logic, so the centring search

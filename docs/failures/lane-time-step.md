@@ -13,3 +13,8 @@ Fix: the largest step stays 5 ps, and div40's two divide-by-2 stages get start-u
 dividers, so no ring starts from its balanced state. Where the run's time goes, from 0.6 ns trials at
 tt: demux15's 797 MOS transistors about 40%, the rest (about 495 npn13G2, 450 other MOS, 277 rppd)
 60%; the channel's 4,500 linear nodes cost nothing measurable.
+
+Later: with the start procedure that holds the VCO ring and the data path off balance for the
+operating point (beryl/lanedeck.py), the fast lane stopped within its first 0.5 ns with 5 ps and
+4 ps steps (gear, KLU or Sparse alike) and ran with 3 ps and 2 ps; the lane now runs with steps of at
+most 3 ps (docs/failures/lane-corner-operating-point.md).
