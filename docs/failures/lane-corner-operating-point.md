@@ -84,7 +84,7 @@ transparent or holding, so the operating point is a definite state of each block
 |---|---|
 | VCO 0.6 mA alone, slow | operating point fails |
 | VCO 0.6 mA and data 0.3 mA, slow | operating point converges (33 s), but the first time step fails, also with the holds kept on and with gear or trap: vip sat 0.12 V above vcc, a state the transient does not leave |
-| VCO 0.3 mA and data 0.15 mA (kept) | converges at slow (Sparse and KLU), tt and fast (KLU; Sparse still fails at fast); the transients run |
+| VCO 0.3 mA and data 0.15 mA (kept) | converges at slow (Sparse and KLU), tt (Sparse and KLU) and fast (KLU; under Sparse gmin and source stepping still fail at fast); the transients run |
 
 With these holds the fast lane still stopped early at the largest step of 5 ps:
 
@@ -112,3 +112,30 @@ balance (the holds fall to zero over 10 to 20 ps), `.options klu method=gear`, s
 ps; the dividers' start-up kicks are kept but nothing rests on them (their clocks are static at DC,
 so each has its own DC state). The results at each corner are in the lane bench's summary
 (build/bench/lane/CORNER/lane_summary.txt) and in the README.
+
+## Results with the fix
+
+`python3 benches/lane.py --corner CORNER` by hand (schematic, ngspice-45, one thread; not yet a
+`signoff run`), 39.5 ns closed loop, words read from 10 ns: 7 words, 280 bits each, a short run that
+proves no low error rate. tt ran its own term and VCO searches; slow and fast were given the landed
+codes (`--trim 27 --code 51 --vlp 0.5597 --kc 1274` and `--trim 4 --code 17 --vlp 0.6365 --kc 1967`,
+the coarse Kvco being M x the fine Kvco of the tune and vco benches).
+
+| | slow | tt | fast |
+|---|---|---|---|
+| open-loop runs (f at the coarse voltage) | 5.0080 GHz at 0.5597 V | 5.0262 GHz at 0.6112 V, 4.9999 GHz at 0.5946 V | 5.0571 GHz at 0.6365 V, 5.0056 GHz at 0.6075 V |
+| closed loop's coarse voltage, transmitter delay | 0.5535 V, 53.8 ps | 0.5947 V, 51.2 ps | 0.6046 V, 41.1 ps |
+| prbs_errors, bits_compared | 0, 280 | 0, 280 | 0, 280 |
+| energy_pj_bit | 8.850 | 11.020 | 13.885 |
+| vctl - vref over each 5 ns from 0 (mV) | -0.5, -13.0, -13.5, -6.5, -8.1, -6.7, -6.4 | -0.9, -11.5, -10.6, -6.4, -9.3, -8.8, -10.1 | -0.3, -2.9, +1.8, +1.9, +2.7, +2.0, +3.1 |
+| data phase at the detector over each 5 ns from 2.5 ns (UI) | 0.510, 0.508, 0.485, 0.475, 0.465, 0.448, 0.440 | 0.502, 0.489, 0.481, 0.483, 0.485, 0.484, 0.484 | 0.456, 0.399, 0.392, 0.390, 0.395, 0.393, 0.396 |
+| wall time, whole bench | 21 min | 26 min (searches 2.5 min) | 28 min |
+
+The landed tt run (50.5 ns, old start) had vctl - vref at -43, -28, -9 and -4 mV over 10 to 20, 20
+to 30, 30 to 40 and 40 to 50 ns. Now vctl - vref sits within pattern-dependent swings of about 3 mV
+of its settled value (about -9 mV at tt, -7 mV at slow, +2.5 mV at fast) from 5 to 10 ns on, and
+the data's phase at tt and fast holds within 0.01 UI from 7.5 ns. The lock phase is not the eye
+centre at every corner: about 0.48 UI at tt and 0.39 UI at fast (the pump's fixed k = 0.625 against
+the detector's 0.60 to 0.68 over the corners); at slow the phase still slides, by about 0.01 UI each
+5 ns at the end of the run, towards about 0.42 UI (the slow corner's loop is the slowest, Icp R Kvco
+being the lowest there), with the bits clean throughout.
