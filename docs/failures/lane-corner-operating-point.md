@@ -135,7 +135,7 @@ The landed tt run (50.5 ns, old start) had vctl - vref at -43, -28, -9 and -4 mV
 to 30, 30 to 40 and 40 to 50 ns. Now vctl - vref sits within pattern-dependent swings of about 3 mV
 of its settled value (about -9 mV at tt, -7 mV at slow, +2.5 mV at fast) from 5 to 10 ns on, and
 the data's phase at tt and fast holds within 0.01 UI from 7.5 ns. The lock phase is not the eye
-centre at every corner: about 0.48 UI at tt and 0.39 UI at fast (the pump's fixed k = 0.625 against
-the detector's 0.60 to 0.68 over the corners); at slow the phase still slides, by about 0.01 UI each
+centre at every corner: about 0.48 UI at tt and 0.39 UI at fast (a static phase offset of the
+detector and pump whose cause these runs do not show; open, a report item); at slow the phase still slides, by about 0.01 UI each
 5 ns at the end of the run, towards about 0.42 UI (the slow corner's loop is the slowest, Icp R Kvco
 being the lowest there), with the bits clean throughout.
