@@ -16,10 +16,13 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane bench benches channel lock
+.PHONY: help venv test pytest signoff lane model logic bench benches channel lock
 
 help:
-	@echo "make lane                      the typical-corner lane: PRBS7 through pads and channel, transistors"
+	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
+	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
+	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
+	@echo "make logic                     the logic bench: the RTL under cocotb around the model, tt, slow, fast"
 	@echo "make test                      the tests: pytest, then signoff run on each configuration in signoff/"
 	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
@@ -46,7 +49,13 @@ signoff: venv
 test: pytest signoff
 
 lane: venv
-	$(PY) benches/lane.py --corner $(CORNER)
+	$(PY) benches/model.py --lane --corner $(CORNER)
+
+model: venv
+	$(PY) benches/model.py --corner $(CORNER)
+
+logic: venv
+	$(PY) benches/logic.py
 
 bench: venv
 	@test -n "$(B)" || { echo "give B=NAME"; exit 2; }

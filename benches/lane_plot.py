@@ -4,7 +4,7 @@ eye at the CTLE output over the compared window, folded at the bit period.
 
     python3 benches/lane_plot.py [RAW] [--corner tt] [--out docs/lane-tt.png]
 
-RAW defaults to build/bench/lane/CORNER/lane.raw, which `make lane` (benches/lane.py) leaves. The
+RAW defaults to build/bench/lane/CORNER/lane.raw, which `make lane` (benches/model.py --lane) leaves. The
 figure's title names the run. Fails with a clear message on a missing or garbled raw file.
 """
 
@@ -63,7 +63,7 @@ def main(argv=None):
     b.set_xlabel("time mod 2 UI (UI)")
     b.set_ylabel("CTLE output, differential (mV)")
     b.set_title(f"CTLE output from {args.from_ns:g} ns", fontsize=8)
-    fig.suptitle(f"lane at {args.corner}, transistor schematic, benches/lane.py ({path.name})", fontsize=8)
+    fig.suptitle(f"lane at {args.corner}, transistor schematic, benches/model.py --lane ({path.name})", fontsize=8)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

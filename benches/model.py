@@ -1,18 +1,39 @@
 #!/usr/bin/env python3
-"""The model bench: the link model on parameters measured at this corner from transistor block benches.
+"""The model bench and the lane bench: one script, two benches of signoff/lane.toml.
 
-    python3 benches/model.py [--corner tt] [--jobs 2]          (signoff runs it with $SIGNOFF_* set)
+    python3 benches/model.py [--corner tt] [--jobs 2]           the model bench
+    python3 benches/model.py --lane [--corner tt] [--jobs 2]    the lane bench
 
+(signoff runs both at every corner with $SIGNOFF_* set.)
+
+The model bench:
 1. beryl.charac.measure: term, vco, loop (cp, lpf, tune, and hogge_pd with cp in both modes), the pulse
    response of transmitter, channel, pads, term, ctle and the detector's input, and the VCO's noise, all
    as ngspice runs of the schematic at this corner (jobs concurrent single-threaded ngspice processes).
 2. beryl.model.evaluate: jitter transfer in both modes, static phase error, peak-distortion eye, random
    jitter, timing margin at 1e-12 with 300 ppm, wake time.
-
 Prints exactly jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db, margin_ui, rj_rms_ui
 and wake_us as 'name = number', and information lines starting with '#'. Writes params.json (the
 parameter set, for `python3 -m beryl.model`) and model_summary.txt (the notes and the charac log) into
-the run folder. Any failure prints its reason on stderr, no figure, and exits 1.
+the run folder.
+
+The lane bench goes on from the same block simulations to the transistor lane:
+1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector
+   (the lane runs at 10 Gb/s), and the pulse response (the model's eye); the same decks as the model
+   bench's.
+2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
+   parameter set just measured, a cold start with the data 300 ppm fast): the trim, centring and pump
+   codes it settles on.
+3. The loop-filter voltages for those codes from the model's lock point: at DC the coarse node follows
+   vctl, so vctl - vref = vlp - vrf = (5 GHz - f_code(code)) / (Kvco_fine + Kvco_coarse).
+4. beryl.lanebench.run: the whole lane as transistors at this corner with those codes and that start
+   (open-loop runs, then the closed loop through pads and channel), the words compared with the bits
+   sent, the energy, the eye at the CTLE's output; and the model's eye for the same bits
+   (beryl.lanebench.eye_agreement).
+Prints prbs_errors, bits_compared, eye_error_pct, energy_pj_bit, and '#' information lines; writes
+params.json and lane_summary.txt into the run folder.
+
+Any failure prints its reason on stderr, no figure, and exits 1.
 """
 
 import argparse
@@ -23,42 +44,87 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl.charac import measure  # noqa: E402
+from beryl import lanebench, logicsim, termcal  # noqa: E402
+from beryl.charac import BASE, measure  # noqa: E402
 from beryl.kit import BenchError, Context  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 from beryl.model.evaluate import FIGURES, evaluate  # noqa: E402
+from beryl.termsearch import R_EXT  # noqa: E402
+
+LANE_PARTS = BASE + ("pulse",)
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description="the model bench")
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--jobs", type=int, default=2, help="concurrent ngspice processes (each one thread)")
-    args = ap.parse_args(argv)
-    start = time.monotonic()
+def model_bench(ctx, jobs, start):
     log = []
     try:
-        ctx = Context("model", args.corner)
-        params = measure(ctx, jobs=args.jobs, log=log)
-        params.extra = {"source": f"transistor block benches (schematic) at {ctx.corner}, beryl.charac via "
-                                  f"benches/model.py, {time.strftime('%Y-%m-%d')}",
-                        "charac_s": round(time.monotonic() - start, 1)}
-        P.save(params, ctx.dir / "params.json")
-        result = evaluate(params)
-    except (BenchError, ValueError) as error:
-        if log:
-            try:
-                (ctx.dir / "model_summary.txt").write_text("\n".join(log) + f"\nFAILED: {error}\n")
-            except (NameError, OSError):
-                pass
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+        params = measure(ctx, jobs=jobs, log=log)
+    finally:
+        (ctx.dir / "model_summary.txt").write_text("\n".join(log) + "\n")
+    params.extra = {"source": f"transistor block benches (schematic) at {ctx.corner}, beryl.charac via "
+                              f"benches/model.py, {time.strftime('%Y-%m-%d')}",
+                    "charac_s": round(time.monotonic() - start, 1)}
+    P.save(params, ctx.dir / "params.json")
+    result = evaluate(params)
     wall = time.monotonic() - start
     notes = result.notes + [f"wall time {wall:.0f} s (block simulations {params.extra['charac_s']:.0f} s), "
-                            f"{args.jobs} ngspice at a time; run folder {ctx.dir}"]
+                            f"{jobs} ngspice at a time; run folder {ctx.dir}"]
     (ctx.dir / "model_summary.txt").write_text("\n".join(notes + ["", "block simulations:"] + log) + "\n")
     lines = [f"{name} = {result.figures[name]:.6g}" for name in FIGURES]
     lines += [f"# {line}" for line in notes]
     lines += [f"# {line.lstrip('# ')}" for line in log if line.startswith("# time")]
+    return lines
+
+
+def lane_bench(ctx, jobs, start):
+    log = []
+    try:
+        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full",))
+    finally:
+        (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
+    params.extra = {"source": f"transistor block benches (schematic) at {ctx.corner}, beryl.charac via "
+                              f"benches/model.py --lane, {time.strftime('%Y-%m-%d')}"}
+    P.save(params, ctx.dir / "params.json")
+    t_charac = time.monotonic() - start
+    got = logicsim.train(params, ctx.dir / "logic", half=False, ppm=300.0)
+    codes = dict(trim=int(got["trim"]), code=int(got["code"]), icp=int(got["icp"]), rext=R_EXT)
+    vref = ctx.vdd / 2
+    vlp, dv = lanebench.lock_start(params, codes["code"], vref)
+    t_logic = time.monotonic() - start
+    info = [f"codes the logic found on the model at {ctx.corner} (beryl.logicsim.train, RTL under cocotb, data "
+            f"+300 ppm): trim {codes['trim']}, centre {codes['code']}, pump {codes['icp']}; the model's best "
+            f"trim {got.get('best_trim')}, centre {got.get('best_code')}; f_code {got.get('f_code_mhz')} MHz",
+            f"loop-filter start from the model's lock point: vctl - vref = vlp - vrf = {dv * 1e3:+.2f} mV, "
+            f"coarse node {vlp:.4f} V (vref = vdd/2 = {vref:.4f} V)"]
+    out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse)
+    pct, model_h = lanebench.eye_agreement(params, out)
+    info += out["info"]
+    info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
+                f"(the same {out['eye']['bits']} bits sent): {pct:.2f} % apart")
+    wall = time.monotonic() - start
+    info.append(f"wall time {wall:.0f} s: block simulations {t_charac:.0f} s, logic {t_logic - t_charac:.0f} s, "
+                f"transistor lane {wall - t_logic:.0f} s; run folder {ctx.dir}")
+    (ctx.dir / "lane_summary.txt").write_text("\n".join(info) + "\n")
+    lines = [f"# {line}" for line in info]
+    lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}", f"eye_error_pct = {pct:.3f}",
+              f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
+    return lines
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the model bench, or with --lane the lane bench")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--jobs", type=int, default=2, help="concurrent ngspice processes (each one thread)")
+    ap.add_argument("--lane", action="store_true", help="go on to the logic on the model and the transistor lane")
+    args = ap.parse_args(argv)
+    start = time.monotonic()
+    name = "lane" if args.lane else "model"
+    try:
+        ctx = Context(name, args.corner)
+        lines = (lane_bench if args.lane else model_bench)(ctx, args.jobs, start)
+    except (BenchError, ValueError, logicsim.LogicSimError, termcal.CalError, KeyError) as error:
+        # every reader's error (raw, eye, words, phase, freq, pda, params, model) is a ValueError
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
     print("\n".join(lines))
     return 0
 

@@ -6,7 +6,8 @@ CMOS levels; its start procedure; and the open-loop runs that put the start at t
     codes["ic"] = initial_conditions(ctx, vlp)
     start = open_loop(ctx, codes, vlp, kc)     # runs the open-loop deck in ctx.dir: a dict (below)
 
-Used by the lane bench (benches/lane.py), which compares the words and measures the energy.
+Used by the lane bench (benches/model.py --lane, through beryl.lanebench), which compares the words, measures
+the energy and the CTLE output's eye.
 
 The start procedure, the same at every corner (docs/failures/lane-corner-operating-point.md records
 every attempt behind it):

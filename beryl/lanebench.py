@@ -1,0 +1,127 @@
+"""The lane bench's transistor part: the whole lane at one corner with the codes the logic found on the
+model, the words compared with the bits sent, the energy, and the eye at the CTLE's output against the
+model's (benches/model.py --lane runs it after the block simulations and the logic).
+
+    vlp, dv = lock_start(params, code, vref)   # the coarse node's start: the model's lock point
+    out = run(ctx, codes, vlp, kc)        # codes: trim, code, icp, rext; vlp (V) the coarse node's start
+    out["errors"], out["bits"], out["energy"], out["eye"], out["info"]
+    pct, model_h = eye_agreement(params, out)   # the model's eye on the same bits, and the agreement
+
+1. One or two open-loop runs of the whole lane (pump off, 3 ns each) from the coarse node's start
+   (beryl.lanedeck.open_loop): the coarse low-pass voltage moved to where the lane's own simulation runs
+   the VCO at 5 GHz, and the data's phase at the detector, from which the transmitter's start delay that
+   puts the data at the lock phase follows.
+2. The closed-loop run (beryl.lanedeck's start procedure) for STOP_NS; every 40-bit word read at clk250's
+   rising edges from LOCK_NS on is compared with the bits sent (the stream q_0..q_39 of successive words,
+   aligned once against the PRBS7 sent).
+3. Energy per bit from the vcc and vdd currents over the compared window (the bench's channel,
+   transmitter and sources draw nothing from them).
+4. The eye at the CTLE's output (v(ctp) - v(ctn), the detector's input), from LOCK_NS to the end, with
+   the bits sent (beryl.eye: the inner height at the best phase), and the model's eye for the same bits
+   through the pulse response of the corner (beryl.model.pda.sequence_eye).
+5. How settled the loop is: vctl - vref averaged over each 5 ns, and the data's phase at the detector
+   over each 5 ns, as information lines.
+"""
+
+import math
+
+from . import raw
+from .energy import energy_per_bit
+from .eye import eye
+from .kit import BenchError
+from .lanedeck import LOCK_NS, MAX_STEP_PS, STOP_NS, UI, WORD_NS, deck, initial_conditions, open_loop
+from .model import pda
+from .phase import PhaseError, data_phase, window_means
+from .prbs import compare
+from .words import words_from_raw
+
+
+TARGET_HZ = 5.0e9
+
+
+def lock_start(params, code, vref, target=TARGET_HZ):
+    """The loop-filter voltages of the model's lock point at a centring code: at DC the coarse node follows
+    vctl, so vctl - vref = vlp - vrf = dv = (target - f_code(code)) / (Kvco_fine + Kvco_coarse). Returns
+    (vref + dv, dv). A dv beyond the tuning paths' range (the model's v_range) raises BenchError."""
+    vco = params.vco
+    dv = (target - vco.f_code(code)) / (vco.kvco_fine + vco.kvco_coarse)
+    if abs(dv) > vco.v_range:
+        raise BenchError(f"the model's lock point at centring code {code} needs {dv * 1e3:.0f} mV on the tuning "
+                         f"paths, beyond their {vco.v_range * 1e3:.0f} mV")
+    return vref + dv, dv
+
+
+def settling(plot, window=5e-9):
+    """Information lines: vctl - vref (mV) averaged over each window from 0, and the data's phase at the
+    detector (UI after cki's crossing) over each window from 2.5 ns, where the data has arrived."""
+    t = plot["time"]
+    dv = window_means(t, plot["v(xlane.vctl)"] - plot["v(xlane.vref)"], window)
+    lines = ["vctl - vref (mV, time-averaged): " + "; ".join(f"{a * 1e9:.0f}-{b * 1e9:.0f} ns {m * 1e3:+.1f}"
+                                                           for a, b, m in dv)]
+    ph, a = [], 2.5e-9
+    while a + window <= t[-1] + 1e-15:
+        try:
+            p, _ = data_phase(t, plot["v(xlane.ctp)"], plot["v(xlane.ctn)"], plot["v(xlane.cki_p)"],
+                              plot["v(xlane.cki_n)"], UI, a, a + window)
+            ph.append(f"{a * 1e9:.1f}-{(a + window) * 1e9:.1f} ns {p:.3f}")
+        except PhaseError as error:
+            ph.append(f"{a * 1e9:.1f}-{(a + window) * 1e9:.1f} ns none ({error})")
+        a += window
+    lines.append("data phase at the detector (UI after cki's crossing): " + "; ".join(ph))
+    return lines
+
+
+def ctle_eye(plot, bits, tx_delay, start, ui=UI):
+    """The transistor eye at the CTLE's output: beryl.eye on v(ctp) - v(ctn) from `start` to the end with
+    the bits sent (bit k leaves the transmitter at tx_delay + k ui). Returns the eye's dict and the
+    indices (first, last) of the bits it measured at its best phase, for the model's eye on the same
+    bits."""
+    t = plot["time"]
+    v = plot["v(xlane.ctp)"] - plot["v(xlane.ctn)"]
+    got = eye(t, v, ui, bits=bits, t_bits=tx_delay, start=start, stop=t[-1])
+    d = got["delay"]
+    first = max(0, math.ceil((start - tx_delay - d) / ui - 1e-9))
+    last = min(len(bits), math.floor((t[-1] - tx_delay - d) / ui + 1e-9) + 1)
+    if last - first != got["bits"]:
+        raise BenchError(f"the CTLE eye measured {got['bits']} bits, but bits {first}..{last - 1} lie in its window")
+    return got, first, last
+
+
+def run(ctx, codes, vlp, kc, stop_ns=STOP_NS, max_step_ps=MAX_STEP_PS):
+    """The transistor lane at ctx's corner from codes (trim, code, icp, rext) and the coarse node's start
+    vlp (V), with the coarse Kvco kc (Hz/V) for the open-loop trim. Returns dict(errors, bits, offset,
+    energy (J/bit), words, eye (the CTLE eye's dict), eye_bits (first, last), bits_sent, info, start).
+    Raises BenchError (or the readers' errors) when a run fails or a figure can't be read."""
+    info = []
+    start = open_loop(ctx, codes, vlp, kc)
+    runs = ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in start["runs"])
+    info.append(f"open-loop lane runs: {runs}; the closed loop starts at {start['vlp']:.4f} V")
+    info.append(f"data phase at the detector in the last open-loop run {start['phase']:.3f} UI (coherence "
+                f"{start['coherence']:.2f}, taken to a 5 GHz clock); transmitter delay {start['tx_delay'] * 1e12:.1f} ps")
+    closed = dict(codes, ic=initial_conditions(ctx, start["vlp"]))
+    n_bits = int(round(stop_ns * 1e-9 / UI)) + 2
+    text, bits = deck(ctx, closed, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"])
+    ctx.run("lane", text, minutes=55)
+    plot = raw.last_plot(ctx.dir / "lane.raw", "transient")
+    words, times = words_from_raw(ctx.dir / "lane.raw", ctx.vdd, LOCK_NS * 1e-9)
+    result = compare(words.reshape(-1), bits)
+    t0, t1 = times[0] - WORD_NS * 1e-9, times[-1]
+    energy = energy_per_bit(plot["time"], [(ctx.vcc, -plot["i(vcc)"]), (ctx.vdd, -plot["i(vdd)"])], t0, t1, 1 / UI)
+    info.append(f"{len(words)} words from {times[0] * 1e9:.2f} ns to {times[-1] * 1e9:.2f} ns, aligned at bit "
+                f"{result['offset']} of the stream sent")
+    got, first, last = ctle_eye(plot, bits, start["tx_delay"], LOCK_NS * 1e-9)
+    info.append(f"CTLE output eye (transistors): {got['height'] * 1e3:.1f} mV inner height, {got['width_ui']:.3f} UI "
+                f"wide, over bits {first}..{last - 1} sent ({got['bits']} bits) from {LOCK_NS:g} ns")
+    info += settling(plot)
+    return dict(errors=result["errors"], bits=result["bits"], offset=result["offset"], energy=energy,
+                words=len(words), eye=got, eye_bits=(first, last), bits_sent=bits, info=info, start=start)
+
+
+def eye_agreement(params, out):
+    """(eye_error_pct, the model's eye height in V): the model's eye at the CTLE's output for the bits
+    that the transistor eye measured (the same bits sent before them make the ISI), against the
+    transistor eye's height."""
+    pr = pda.PulseResponse.from_params(params.pulse)
+    first, last = out["eye_bits"]
+    model = pda.sequence_eye(pr, out["bits_sent"], first=first, last=last)["height"]
+    return pda.eye_error_pct(model, out["eye"]["height"]), model

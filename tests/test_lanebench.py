@@ -1,0 +1,82 @@
+"""The lane bench's own measurement pieces (beryl.lanebench): the model's lock-point start, and the CTLE
+eye of a transistor waveform against the model's eye on the same bits."""
+
+import numpy as np
+import pytest
+
+from beryl import lanebench
+from beryl.kit import BenchError
+from beryl.model import pda
+from beryl.prbs import prbs7
+from model_support import corner
+
+UI = 100e-12
+
+
+def test_lock_start_is_the_dc_lock_point_with_its_sign():
+    p = corner()                       # code 30: 4.99 GHz, code 31: 5.036 GHz; Kf 310, Kc 1580 MHz/V
+    v, dv = lanebench.lock_start(p, 30, 0.6)
+    assert dv == pytest.approx(10e6 / 1.89e9, rel=1e-9)          # 5.29 mV up: the VCO is slow there
+    assert v == pytest.approx(0.6 + dv, rel=1e-12)
+    v, dv = lanebench.lock_start(p, 31, 0.57)
+    assert dv == pytest.approx(-36e6 / 1.89e9, rel=1e-9)         # fast there: down
+    with pytest.raises(BenchError, match="beyond"):
+        lanebench.lock_start(p, 0, 0.6)                          # 1.4 GHz off: 0.74 V, beyond 0.3 V
+
+
+def waveform(pr, bits, tx_delay, t, scale=1.0):
+    """v_low + sum_j b_j p(t - tx_delay - j UI): the differential CTLE output the pulse response gives."""
+    tau = np.arange(pr.v.size) * pr.dt + pr.t_first
+    v = np.full(t.size, pr.v_low)
+    for j in np.nonzero(bits)[0]:
+        v += np.interp(t - tx_delay - j * UI, tau, pr.v, left=0.0, right=0.0)
+    return scale * v
+
+
+def plot_of(v, t):
+    return {"time": t, "v(xlane.ctp)": v / 2, "v(xlane.ctn)": -v / 2}
+
+
+@pytest.fixture(scope="module")
+def lane_like():
+    p = corner()
+    pr = pda.PulseResponse.from_params(p.pulse)
+    bits = prbs7(260)
+    t = np.arange(0, 25e-9, 1e-12)
+    return p, pr, bits, t
+
+
+def test_ctle_eye_measures_the_bits_in_its_window_and_agrees_with_the_model(lane_like):
+    p, pr, bits, t = lane_like
+    tx = 37e-12
+    got, first, last = lanebench.ctle_eye(plot_of(waveform(pr, bits, tx, t), t), bits, tx, 8e-9)
+    assert last - first == got["bits"] and first > 70 and last <= len(bits)
+    pct, model = lanebench.eye_agreement(p, {"eye": got, "eye_bits": (first, last), "bits_sent": bits})
+    assert model == pytest.approx(got["height"], rel=0.02)
+    assert pct < 2.0
+
+
+@pytest.mark.parametrize("scale, want", [(0.5, 100.0), (2.0, 50.0)])
+def test_eye_agreement_sees_a_factor_of_two_either_way(lane_like, scale, want):
+    p, pr, bits, t = lane_like
+    got, first, last = lanebench.ctle_eye(plot_of(waveform(pr, bits, 0.0, t, scale), t), bits, 0.0, 8e-9)
+    pct, _ = lanebench.eye_agreement(p, {"eye": got, "eye_bits": (first, last), "bits_sent": bits})
+    assert pct == pytest.approx(want, rel=0.03)
+
+
+def test_a_closed_transistor_eye_has_nothing_to_agree_with(lane_like):
+    p, pr, bits, t = lane_like
+    rng = np.random.default_rng(7)
+    v = waveform(pr, bits, 0.0, t) * 0.02 + rng.normal(0.0, 0.05, t.size)
+    got, first, last = lanebench.ctle_eye(plot_of(v, t), bits, 0.0, 8e-9)
+    assert got["height"] < 0
+    with pytest.raises(pda.PdaError, match="closed"):
+        lanebench.eye_agreement(p, {"eye": got, "eye_bits": (first, last), "bits_sent": bits})
+
+
+def test_a_waveform_too_short_for_an_eye_fails(lane_like):
+    from beryl.eye import EyeError
+    p, pr, bits, t = lane_like
+    short = t[t < 1e-9]
+    with pytest.raises(EyeError):
+        lanebench.ctle_eye(plot_of(waveform(pr, bits, 0.0, short), short), bits, 0.0, 0.5e-9)
