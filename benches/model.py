@@ -85,7 +85,7 @@ def lane_bench(ctx, jobs, start):
                               f"benches/model.py --lane, {time.strftime('%Y-%m-%d')}"}
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start
-    got = logicsim.train(params, ctx.dir / "logic", half=False, ppm=300.0)
+    got = logicsim.train(ctx.dir / "params.json", ctx.dir / "logic", half=False, ppm=300.0)
     codes = dict(trim=int(got["trim"]), code=int(got["code"]), icp=int(got["icp"]), rext=R_EXT)
     vref = ctx.vdd / 2
     vlp, dv = lanebench.lock_start(params, codes["code"], vref)

@@ -74,9 +74,10 @@ route or site. These two rules go into every helper's brief.
 |---|---|
 | circuits/NAME.spice | one block a file, hand-written SPICE; subcircuit names and port order as in the blocks-and-ports table |
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
-| benches/NAME.py | a command bench that `signoff run` runs at every corner (lane, term, pad, vco) |
+| benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic |
+| rtl/ | the SystemVerilog logic (one module a concern, top beryl_logic; the register map is in beryl_regs.sv) |
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
-| beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel, later the link model |
+| beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code and the channel; tests/cases/ inputs written here |
 | signoff/ | lane.toml (the configuration), lane.limits.toml (locked copy), pending (open items) |
 | docs/ | datasheet, plots, docs/failures/ (one note per design failure) |
@@ -190,9 +191,15 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
   while it is 1 each div2 holds op high (hv PMOS pins hold one output of each latch at the rail), and
   about 0.9 ns after it falls they divide from that state. The logic holds rstdiv high until the VCO runs and
   drops it once; the lane bench holds it high through the DC operating point, which then converges with
-  the dividers held (docs/failures/lane-divider-reset-operating-point.md), and drops it at 2.5 ns. Their
+  the dividers held (docs/failures/lane-divider-reset-operating-point.md), and drops it at 0.3 ns. Their
   phases need no start state beyond it: xd25's and xd125's only set which bits form a group, which the word
   alignment finds; div40's only sets fdiv's phase.
-  The VCO's ring has no reset: the lane bench starts it with a short current kick, standing in for the
-  device noise that starts a real ring (an .ic on a ring node leaves the lane with no operating point:
-  docs/failures/lane-ic-operating-point.md).
+  The VCO's ring has no reset: for the operating point the lane bench holds it off balance with a bench
+  current that falls to zero by 20 ps, standing in for the device noise that starts a real ring (an .ic on
+  a ring node leaves the lane with no operating point: docs/failures/lane-ic-operating-point.md); a second
+  such current between the CTLE's outputs does the same for the data latches (beryl/lanedeck.py, the
+  start procedure).
+- The logic's clock: the logic (rtl/) runs on the 125 MHz reference, with its clock edge away from the
+  PFD's reset pulse after each reference edge (rtl/beryl_logic.sv: the fast-slip count of the PFD monitor
+  needs it; the logic bench puts the logic's clock half a reference period from the reference's rising
+  edge, i.e. the logic clocks on the inverted reference).

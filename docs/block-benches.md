@@ -37,9 +37,22 @@ Each figure is the first value a deck printed under that name; the decks' header
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| run failed at tt | bench clkbuf: ngspice clkbuf failed (exit 1): ['Too few parameters for subcircuit type "div2" (instance: xxdi)', 'Too few parameters for subcircuit type "div2" (instance: xxdq)']; see /work/main/build/bench/clkbuf/tt/clkbuf.log | | |
-| run failed at slow | bench clkbuf: ngspice clkbuf failed (exit 1): ['Too few parameters for subcircuit type "div2" (instance: xxdi)', 'Too few parameters for subcircuit type "div2" (instance: xxdq)']; see /work/main/build/bench/clkbuf/slow/clkbuf.log | | |
-| run failed at fast | bench clkbuf: ngspice clkbuf failed (exit 1): ['Too few parameters for subcircuit type "div2" (instance: xxdi)', 'Too few parameters for subcircuit type "div2" (instance: xxdq)']; see /work/main/build/bench/clkbuf/fast/clkbuf.log | | |
+| cin_ff | 14.0108 | 13.4767 | 14.2744 |
+| cki_swing_v | 0.31631 | 0.269944 | 0.360252 |
+| ckq_swing_v | 0.316265 | 0.271562 | 0.358498 |
+| cki_vppd | 0.631625 | 0.539644 | 0.717021 |
+| ckq_vppd | 0.631138 | 0.543082 | 0.713933 |
+| cki_cm_v | 1.50389 | 1.4579 | 1.58891 |
+| ckq_cm_v | 1.50428 | 1.45814 | 1.58946 |
+| delay_i_ps | 11.7135 | 16.2832 | 8.6416 |
+| delay_q_ps | 11.9187 | 16.2982 | 8.8877 |
+| iq_skew_ps | 0.2051 | 0.01495 | 0.2461 |
+| iq_phase_deg | 90.5056 | 90.1148 | 90.6226 |
+| rise_i_ps | 23.5731 | 29.692 | 19.4758 |
+| vce_max_v | 1.35459 | 1.31743 | 1.42995 |
+| vbc_max_v | 0.325001 | 0.287693 | 0.354699 |
+| i_ma | 4.32774 | 3.51626 | 5.26743 |
+| p_mw | 10.8193 | 8.35112 | 13.827 |
 
 ## cml2cmos
 
