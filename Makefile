@@ -16,7 +16,8 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane model logic bench benches channel lock
+.PHONY: help venv test pytest signoff lane model logic bench benches channel lock layout drc lvs
+.DELETE_ON_ERROR:
 
 help:
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
@@ -27,6 +28,8 @@ help:
 	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
+	@echo "make layout                    the drawn blocks' GDS (build/layout/vco.gds, tune.gds) and docs/layout-*.png"
+	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml --only drc (lvs)"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
 
 $(VENV)/done: requirements.txt
@@ -46,7 +49,7 @@ signoff: venv
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run -j $(JOBS) $$c || status=1; done; exit $$status
 
-test: pytest signoff
+test: pytest layout signoff
 
 lane: venv
 	$(PY) benches/model.py --lane --corner $(CORNER)
@@ -69,3 +72,27 @@ channel: venv
 
 lock:
 	signoff lock
+
+# The drawn blocks: one Magic script each (layout/CELL.tcl), then the EXTBlock layer that Magic leaves
+# out of its rppd (layout/extblock.py), then a PNG of the layout (layout/png.py, KLayout's Python module).
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KPY      ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+DRAWN    := vco tune
+
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=docs/layout-%.png)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/$*.tcl) < /dev/null
+	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
+	$(KPY) layout/extblock.py $@
+
+docs/layout-%.png: build/layout/%.gds layout/png.py
+	$(KPY) layout/png.py $< $@
+
+drc: layout
+	signoff run signoff/vco.toml --only drc
+
+lvs: layout
+	signoff run signoff/vco.toml --only lvs
