@@ -1,9 +1,9 @@
-* tune: the loop's dual-path V-to-I, fine from vctl - vref directly, coarse of gain M near 5 behind an
+* tune: the loop's dual-path V-to-I, fine from vctl - vref directly, coarse of gain M near 6 behind an
 * RC low-pass, both as currents sourced from vdd by PMOS into the VCO's pins.
 *
 * Topology: two identical NMOS two-tail degenerated pairs (fine core on vctl, coarse core on vlp).
 * In each, the input device's drain goes to vdd and the vref-side device's drain to a PMOS diode,
-* mirrored out to the VCO pin (fine 1:1, coarse 1:5). The rppd between the two sources carries
+* mirrored out to the VCO pin (fine 1:1, coarse 1:6). The rppd between the two sources carries
 * (vin - vref) / (n R + 2/gm), so the vref-side current, and the output, fall as vin rises; the VCO
 * takes ifine and icoarse into its latch tails, where less current means a higher frequency.
 * The output is taken on the vref side because its gate, source (0.3 to 0.45 V) and drain (0.65 V)
@@ -16,12 +16,15 @@
 *
 * Ports: vctl vref ifine icoarse vdd vss
 *   vctl, vref  gates only (vctl: about 70 fF at 8 MHz, the fine input gate and the low-pass
-*               resistor's end, tune bench); vref 0.57 to 0.63 V (vdd/2), vctl = vref +- 0.3 V.
+*               resistor's end; 67 fF in the tune bench at tt); vref 0.57 to 0.63 V (vdd/2),
+*               vctl = vref +- 0.3 V.
 *   ifine       40 uA at vctl = vref (tt), falling as vctl rises (tune bench: -41 uA/V at tt,
 *               -35 slow, -47 fast), into the VCO's pin (NMOS diode near 0.45 V).
-*   icoarse     the coarse path: 204 uA, -214 uA/V at tt after the low-pass, M = 5.18 (tune bench;
-*               the output mirror's 1:5 plus the wider coarse pair's higher gm; 5.09 in the vco bench).
-*   vdd 1.2 V, vss: 0.45 mA at tt (outputs included; 0.37 slow, 0.56 fast).
+*   icoarse     the coarse path: 244 uA, -256 uA/V at tt after the low-pass, M = 6.22 (tune bench
+*               at tt with the 1:6 mirror; the output mirror's 1:6 plus the wider coarse pair's
+*               higher gm); slow and fast, and M in the vco bench: to be re-measured.
+*   vdd 1.2 V, vss: 0.49 mA at tt (outputs included; tune bench with the 1:6 mirror); slow and
+*               fast: to be re-measured.
 * Internal nodes: vlp (the low-pass capacitor, the coarse path's input; a lane deck starts it with
 *   .ic v(x<tune>.vlp) = the bench's vlp_lock_v), vrf (vref's filtered copy, which settles to vref
 *   from the operating point by itself).
@@ -37,11 +40,19 @@
 *   degeneration: rppd w=0.5 u l=36.5 u (about 19.1 kohm) in each core; with the body effect and
 *     1/gm the core gives about 41 uA/V at tt. Fine Kvco = that x the VCO's current-to-frequency gain
 *     (about 7.5 MHz/uA at the fine pin, tt) = near 300 MHz/V.
-*   PMOS mirrors: unit w=4 u l=1 u; diodes m=8, fine output m=8 (1:1), coarse output m=40 (1:5).
+*   PMOS mirrors: unit w=4 u l=1 u; diodes m=8, fine output m=8 (1:1), coarse output m=48 (1:6).
+*     The coarse output was m=40 (1:5, M = 5.18); 1:6 puts M near 6.2, which widens the VCO's
+*     analog range by about 16 % so that the slow corner keeps margin on both range limits after
+*     extraction (from the vco bench at slow with m=48; its figures: to be re-measured).
 *     Their drains sit near 0.65 V (diode) and at the pin (about 0.45 V); Vsd stays above 0.5 V.
 *   low-pass: rppd w=0.5 u l=300 u b=0 (about 157 kohm, one straight strip for LVS) and cap_cmim
-*     w=l=67 u (about 6.8 pF): corner 150 kHz at tt (123 slow, 185 fast; tune bench), so the zero
-*     (M+1)/RC sits at 0.76 to 1.15 MHz, under a seventh of the 8 MHz loop bandwidth. The same pair of devices filters vref.
+*     m=9 units of w=l=22.3 u (a 3 x 3 array, about 6.8 pF): 4476 um^2 against the single
+*     67 x 67 u (4489 um^2) device it replaces, which the kit's Magic generator cannot draw (it
+*     clamps w and l at 30 u); with more perimeter the total is within about 1.5 % of the old
+*     capacitance. Corner 150 kHz at tt (tune bench, 150.1 kHz with the 3 x 3 array; slow and fast:
+*     to be re-measured; they were 123 and 185 with the one 67 u device), so the zero (M+1)/RC sits
+*     near 1.08 MHz at tt (tune bench), under a seventh of the 8 MHz loop bandwidth. The same pair of
+*     devices filters vref.
 *   wire: none added; the cores sit beside the VCO's pins, and the lane adds vctl's wire.
 .subckt tune vctl vref ifine icoarse vdd vss
 * reference: rppd from vdd into an NMOS diode; its unit (w=2u l=2u) is every tail sink's
@@ -57,15 +68,15 @@ xfp fd2 fd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 xfo ifine fd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 * low-pass: vctl to vlp, and vref to its filtered copy vrf, the same rppd and cap_cmim each
 xrlp vctl vlp vss rppd w=0.5u l=300u b=0
-xclp vlp vss cap_cmim w=67u l=67u
+xclp vlp vss cap_cmim w=22.3u l=22.3u m=9
 xrlr vref vrf vss rppd w=0.5u l=300u b=0
-xclr vrf vss cap_cmim w=67u l=67u
-* coarse core on vlp against vrf, output mirrored 1:5
+xclr vrf vss cap_cmim w=22.3u l=22.3u m=9
+* coarse core on vlp against vrf, output mirrored 1:6
 xcs1 cs1 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16
 xcs2 cs2 nb vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16
 xc1 vdd vlp cs1 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=32
 xc2 cd2 vrf cs2 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=32
 xcr cs1 cs2 vss rppd w=0.5u l=36.5u b=0
 xcp cd2 cd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xco icoarse cd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=40
+xco icoarse cd2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=48
 .ends tune
