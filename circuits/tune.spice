@@ -54,6 +54,10 @@
 *     near 1.08 MHz at tt (tune bench), under a seventh of the 8 MHz loop bandwidth. The same pair of
 *     devices filters vref.
 *   wire: none added; the cores sit beside the VCO's pins, and the lane adds vctl's wire.
+* Layout: layout/tune.tcl (floorplan in its header; docs/layout-tune.png), 303 x 79.5 um. Extracted
+*   (signoff extract, C only): 935 fF of wiring; vctl 24.6 fF (14.1 of it to vref), vlp 98.7 fF,
+*   ifine 20.1 fF, icoarse 91.6 fF. The tune bench at tt with the extracted subcircuit in place of
+*   this one: M 6.22, low-pass corner 148.6 kHz, vctl's input 84.3 fF at 8 MHz (67.3 here).
 .subckt tune vctl vref ifine icoarse vdd vss
 * reference: rppd from vdd into an NMOS diode; its unit (w=2u l=2u) is every tail sink's
 xrr vdd nb vss rppd w=0.5u l=41u b=0

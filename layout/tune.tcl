@@ -3,17 +3,18 @@
 #   cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #       ../../layout/tune.tcl           (make build/layout/tune.gds; then layout/extblock.py)
 #
-# Floorplan (x east, y north, um; the VCO sits north of this block):
+# Floorplan (x east, y north, um; the VCO sits north of this block; 303 x 79.5 um):
 #
-#   y 70 +--------------------------------+---- vdd strap (Metal3, 3 um) ------ icoarse ifine (Metal4, north edge)
-#        | vlp array      | vrf array     | PMOS band: coarse mirror 2 x 28   | fine mirror 2 x 8   |
-#        | cap_cmim 3 x 3 | cap_cmim 3x3  | pair band: coarse pair 2 x 32     | fine pair 2 x 8     |
-#        | 22.3 um units  | 22.3 um units | resistors: rppd cs1-cs2 | rppd vdd-nb (ref) | rppd fs1-fs2 |
-#        |                |               | sink band: coarse sinks | ref diode | fine sinks (2 x 40) |
-#   y 9  +----------------+---------------+---- vss strap (Metal3, 2.5 um) ----------------------------+
-#   y 5  vlp and vrf buses (Metal3) from the low-pass strips' west ends to the coarse pair's gates
-#   y 3  rppd w=0.5 l=300 (vref -> vrf), one straight strip      vref port (Metal4, east edge) --+
-#   y 1  rppd w=0.5 l=300 (vctl -> vlp), one straight strip      vctl port (Metal4, east edge) --+
+#  y 81 +-------------------------------+        icoarse (x 200)          ifine (x 271), Metal4 to the edge
+#       |  vlp array    |  vrf array    |  y 63-66  vdd strap (Metal3, 3 um)
+#       |  cap_cmim     |  cap_cmim     |  y 47-62  PMOS band: coarse mirror 2 x 28 | fine mirror 2 x 8
+#       |  3 x 3 of     |  3 x 3 of     |  y 27-46  pair band: coarse pair 2 x 32   | fine pair 2 x 8  vctl vref
+#       |  22.3 um      |  22.3 um      |  y 25     rppd cs1-cs2 | rppd vdd-nb (ref) | rppd fs1-fs2   (east edge)
+#       |  x 3-75       |  x 80-152     |  y 12-24  sinks 2 x 40: coarse sinks | ref diode | fine sinks
+#  y 9  +-------------------------------+  y 9-11.5 vss strap (Metal3, 2.5 um), x 150-300
+#  y 5-6   vrf and vlp buses (Metal3), from the strips' west ends and the arrays to the coarse pair's gates
+#  y 3     rppd w=0.5 l=300 vref -> vrf, one straight strip, x 5-306 ----------------------- vref (east end)
+#  y 1.5   rppd w=0.5 l=300 vctl -> vlp, one straight strip, x 3-304 ----------------------- vctl (east end)
 #
 # Why: the two 300 um low-pass strips are the longest devices, so they set the block's width; they
 # lie straight and side by side along the south edge, their two 3 x 3 cmim arrays side by side in
@@ -32,7 +33,10 @@
 # Every m unit of the schematic is one device from the kit's generator (sg13g2:: gencells); the
 # units of a row sit on one pitch, their source and drain strips (Metal2) drop to the row's
 # Metal3 tracks, their gates take the tracks above; Metal4 verticals join a net's tracks across
-# rows; pSD substrate ties run under every NMOS row (LU.b) and nSD well ties under every PMOS row.
+# rows; pSD substrate ties run under every NMOS row (LU.b) and nSD well ties under every PMOS row;
+# a dummy gate (poly alone) one pitch beyond each end of every row gives the end units the poly
+# neighbours of the inner ones. The cmim arrays are 3 x 3 units because the kit's generator draws
+# no cmim side over 30 um (the schematic's m=9 units of 22.3 um).
 
 # ---- the kit: stop before anything is drawn if it is not there ----------------------------------
 set kitdir ""
@@ -40,8 +44,8 @@ if {[info exists ::env(PDK_ROOT)]} { set kitdir [file join $::env(PDK_ROOT) ihp-
 if {$kitdir eq "" || ![file isfile [file join $kitdir ihp-sg13g2.tech]] || [tech name] ne "ihp-sg13g2" \
         || [info commands sg13g2::mos_draw] eq ""} {
     set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]
-    puts stderr "tune.tcl: the ihp-sg13g2 kit is not loaded (PDK_ROOT=$root, Magic tech '[tech name]');\
-        set PDK_ROOT to the folder that holds ihp-sg13g2 and start Magic with its magicrc"
+    puts stderr "tune.tcl: no ihp-sg13g2 kit for Magic at PDK_ROOT=$root, or Magic not started with its\
+        magicrc (tech '[tech name]'): set PDK_ROOT to the folder that holds ihp-sg13g2; no GDS written"
     exit 1
 }
 
@@ -80,10 +84,12 @@ proc vertical {net x y1 y2 {w 0.3}} {
 
 # The unit devices (one m unit each): generator parameters, the lower-left corner of the cell from
 # its centre, the drain and source strips' x from the centre, the strips' bottom, the gate pad's y.
+# Last: a dummy gate's poly (half length, bottom and top from the centre), drawn one pitch beyond
+# each end of a row so that the end units see the same poly neighbours as the inner ones.
 array set unit {
-    A {sg13_lv_nmos {w 2 l 2 nf 1 m 1 topc 1 botc 0} -1.34 -1.275 1.19 -1.065 1.125}
-    B {sg13_lv_nmos {w 5 l 0.5 nf 1 m 1 topc 1 botc 0} -0.59 -2.775 0.44 -2.565 2.625}
-    C {sg13_lv_pmos {w 4 l 1 nf 1 m 1 topc 1 botc 0} -1.15 -2.405 0.69 -2.065 2.125}
+    A {sg13_lv_nmos {w 2 l 2 nf 1 m 1 topc 1 botc 0} -1.34 -1.275 1.19 -1.065 1.125 {1.0 -1.275 1.085}}
+    B {sg13_lv_nmos {w 5 l 0.5 nf 1 m 1 topc 1 botc 0} -0.59 -2.775 0.44 -2.565 2.625 {0.25 -2.775 2.585}}
+    C {sg13_lv_pmos {w 4 l 1 nf 1 m 1 topc 1 botc 0} -1.15 -2.405 0.69 -2.065 2.125 {0.5 -2.275 2.085}}
 }
 set ::unitdef {}
 proc unitcell {kind x y} {
@@ -103,7 +109,11 @@ proc unitcell {kind x y} {
 # tie: the y of the row's substrate or well tie strip, and the net whose strips take a Via1 there.
 # ext: net -> {x1 x2} that its track must also reach (a Metal4 vertical's x beyond the row).
 proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
-    lassign $::unit($kind) dev params llx lly dx sb gy
+    lassign $::unit($kind) dev params llx lly dx sb gy dummy
+    lassign $dummy dh dy1 dy2
+    foreach xd [list [expr {$x0 - $pitch}] [expr {$x0 + [llength $devs] * $pitch}]] {
+        rect poly [expr {$xd - $dh}] [expr {$yc + $dy1}] [expr {$xd + $dh}] [expr {$yc + $dy2}]
+    }
     set span [dict create]
     set i 0
     foreach d $devs {
@@ -354,14 +364,15 @@ foreach fpat {01100110 10011001} {
     set y [expr {$yc + 2.125 + 0.15 + 0.9}]
 }
 set ynw1 [expr {$y - 0.5}]
-rect nwell 165.5 $ynw0 [expr {$qx0 + 27 * $qp + 2.5}] $ynw1
-rect nwell [expr {$qf0 - 3.0}] $ynw0 [expr {$qf0 + 7 * $qp + 3.0}] $ynw1
+rect nwell [expr {$qx0 - $qp - 1.5}] $ynw0 [expr {$qx0 + 28 * $qp + 1.5}] $ynw1
+rect nwell [expr {$qf0 - $qp - 1.5}] $ynw0 [expr {$qf0 + 8 * $qp + 1.5}] $ynw1
 
 # -- vdd strap, then the block's north edge
 set yvdd0 [expr {$y + 0.3}]
 set yvdd1 [expr {$yvdd0 + 3.0}]
 track vdd 160.0 300.0 [expr {($yvdd0 + $yvdd1) / 2}] 3.0
-set ytop [expr {$yvdd1 + 1.0}]
+# the north edge: the cap arrays' top (higher than the core's), where ifine and icoarse end
+set ytop [expr {max($yvdd1 + 1.0, $cy0 + 2 * $cp + 23.5)}]
 
 # ---- Metal4 verticals: each joins its net's tracks where it crosses them ---------------------------
 set ysb [expr {$yss1 + 1.0}]
@@ -386,8 +397,9 @@ vertical ifine 271.0 $ypairtop $ytop
 # vctl and vref: from the strips' east pads (Metal2 -> Metal3 -> Metal4) up the east edge
 rpad vctl $lpE $lpY
 rpad vref $lrE $lrY
-vertical vctl $lpE [expr {$lpY - 0.3}] $ytop
-vertical vref $lrE [expr {$lrY - 0.3}] $ytop
+set yport [expr {$ypairtop + 0.5}]
+vertical vctl $lpE [expr {$lpY - 0.3}] $yport
+vertical vref $lrE [expr {$lrY - 0.3}] $yport
 
 # ---- ports: labels on metal in this cell -----------------------------------------------------------
 proc port {name layer x1 y1 x2 y2} {
@@ -396,12 +408,14 @@ proc port {name layer x1 y1 x2 y2} {
 }
 port icoarse metal4 199.85 [expr {$ytop - 0.6}] 200.15 $ytop
 port ifine metal4 270.85 [expr {$ytop - 0.6}] 271.15 $ytop
-port vctl metal4 [expr {$lpE - 0.15}] [expr {$ytop - 0.6}] [expr {$lpE + 0.15}] $ytop
-port vref metal4 [expr {$lrE - 0.15}] [expr {$ytop - 0.6}] [expr {$lrE + 0.15}] $ytop
+port vctl metal4 [expr {$lpE - 0.15}] [expr {$yport - 0.6}] [expr {$lpE + 0.15}] $yport
+port vref metal4 [expr {$lrE - 0.15}] [expr {$yport - 0.6}] [expr {$lrE + 0.15}] $yport
 port vdd metal3 160.0 $yvdd0 162.0 $yvdd1
 port vss metal3 150.0 $yss0 152.0 $yss1
 
 select top cell
+lassign [box values] bx1 by1 bx2 by2
 gds write tune.gds
-puts "tune.tcl: wrote tune.gds, [g [expr {$lrE + 0.5}]] x [g $ytop] um"
+puts "tune.tcl: wrote tune.gds, [g [expr {$bx2 - $bx1}]] x [g [expr {$by2 - $by1}]] um from ($bx1, $by1)"
+
 quit -noprompt
