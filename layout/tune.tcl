@@ -56,7 +56,7 @@ select top cell
 # ---- small local helpers -----------------------------------------------------------------------
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
 # a square cut of side a (the cut and its layers' overlap), centred on x y
@@ -94,7 +94,7 @@ array set unit {
 set ::unitdef {}
 proc unitcell {kind x y} {
     lassign $::unit($kind) dev params llx lly
-    box [g [expr {$x + $llx}]]um [g [expr {$y + $lly}]]um [g [expr {$x + $llx}]]um [g [expr {$y + $lly}]]um
+    box values [g [expr {$x + $llx}]]um [g [expr {$y + $lly}]]um [g [expr {$x + $llx}]]um [g [expr {$y + $lly}]]um
     if {![dict exists $::unitdef $kind]} {
         set name "u$kind"
         magic::gencell sg13g2::$dev $name {*}$params
@@ -170,7 +170,7 @@ proc stack13 {net x y} {
 # rppd from the kit's generator, turned to run east-west: poly from x to x + l + 0.86 at y..y+0.5,
 # its terminals' Metal2 pads centred 0.19 um in from each end (R1 east, R2 west).
 proc rppd {name x y l} {
-    box [g $x]um [g $y]um [g $x]um [g $y]um
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
     magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
     select cell $name
     rotate 90
@@ -213,7 +213,7 @@ foreach {arr ax net ybus} [list V 3.0 vlp $yvlp R 80.0 vrf $yvrf] {
         for {set i 0} {$i < 3} {incr i} {
             set x [expr {$ax + $i * $cp}]
             set y [expr {$cy0 + $j * $cp}]
-            box [g $x]um [g $y]um [g $x]um [g $y]um
+            box values [g $x]um [g $y]um [g $x]um [g $y]um
             if {$capdef eq ""} {
                 magic::gencell sg13g2::cap_cmim c$arr$i$j w 22.3 l 22.3
                 set capdef [instance list celldef c$arr$i$j]
@@ -387,8 +387,7 @@ vertical vdd $vddrx [expr {$ry - 0.5}] $yvdd1 0.4
 vertical vdd 185.0 $ypair0 $yvdd1 1.0
 vertical vdd 266.0 $ypair0 $yvdd1 1.0
 vertical vdd 230.0 $ypairtop $yvdd1 1.0
-vertical cd2 214.0 $ypair0 $ypairtop
-vertical cd2 214.0 $ypairtop $yvdd0
+vertical cd2 214.0 $ypair0 $yvdd0
 vertical fd2 276.0 $ypair0 $yvdd0
 vertical vlp $xvlp [expr {$yvlp - 0.3}] $ypairtop
 vertical vrf $xvrf [expr {$yvrf - 0.3}] $ypairtop
@@ -403,7 +402,7 @@ vertical vref $lrE [expr {$lrY - 0.3}] $yport
 
 # ---- ports: labels on metal in this cell -----------------------------------------------------------
 proc port {name layer x1 y1 x2 y2} {
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     label $name c $layer
 }
 port icoarse metal4 199.85 [expr {$ytop - 0.6}] 200.15 $ytop
