@@ -35,7 +35,7 @@
 *   pairs: npn13G2 Nx=1, about 0.44 mA (input) and 0.46 mA (latch) per stage at lock: the smallest device,
 *     whose junctions add least to the stage's own load; its fT is far above what a 5 GHz ring needs.
 *   loads: rppd w=2 u l=3.68 u (about 490 ohm with the heads), with about 0.9 mA a stage: 0.32 V
-*     single-ended swing at tt (0.25 V slow, 0.40 V fast: the window's two ends). The stage's RC with clkbuf's bases and 25 fF of wire puts 5 GHz at a
+*     single-ended swing at tt (0.25 V slow, 0.40 V fast: the window's two ends). The stage's RC with clkbuf's bases and 25 fF of wire (5 fF of it inside the cell, see wire:) puts 5 GHz at a
 *     steering ratio near 0.5, where the latch still regenerates the swing to within 10 % of I x R.
 *     Wider swing would pass Vbc = +0.4 V at the fast corner (the latch pair's Vbc is the swing).
 *   cascodes: npn13G2 Nx=1, bases at vdd; Vce 1.0 to 1.2 V, under the kit's 1.6 V.
@@ -53,8 +53,11 @@
 *     (about 10 uA/V in each tail) gives 311 MHz/V at tt (245 slow, 380 fast: ratio 1.55).
 *   Supplies at lock (vco bench, VCO alone on vcc; VCO, tune and DAC on vdd): vcc 1.97 mA (4.9 mW)
 *     at tt, 1.64 slow, 2.40 fast; vdd 0.62 mA (0.74 mW) at tt.
-*   wire: 5 fF (50 um) on each output inside the cell (the cross-coupling and the next stage's
-*     bases); the tails' nodes sit within the cluster of their devices.
+*   wire: none in this schematic. The drawn cell (layout/vco.tcl, cell vco) gives its own wire
+*     capacitance through its extraction (signoff extract signoff/vco.toml vco): about 9 fF on each
+*     of ip, in, qp, qn inside the cell (the bus, the cross-coupling and the next stage's bases),
+*     where the sizing above assumed 5 fF (50 um) before the cell was drawn; the tails' nodes sit
+*     within the cluster of their devices.
 .subckt vco ifine icoarse icentre ip in qp qn vcc vdd vss
 * ring: stage A gives ip/in from qn/qp (the ring's inversion), stage B gives qp/qn from ip/in
 * tails: ti* input pair, tl* latch pair; s** their mirror drains under the cascodes
@@ -92,7 +95,7 @@ xmcy y icoarse vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2
 xmex x icentre vss vss sg13_lv_nmos w=1u l=2u ng=1 m=2
 .ends vco
 
-* One ring stage: input pair q1/q2, cross-coupled pair q3/q4, rppd loads, 5 fF of wire a side.
+* One ring stage: input pair q1/q2, cross-coupled pair q3/q4, rppd loads (wire from the extraction).
 .subckt vco_stage inp inn outp outn ti tl vcc vss
 xq1 outn inp ti vss npn13G2 Nx=1
 xq2 outp inn ti vss npn13G2 Nx=1
@@ -100,6 +103,4 @@ xq3 outn outp tl vss npn13G2 Nx=1
 xq4 outp outn tl vss npn13G2 Nx=1
 xr1 vcc outp vss rppd w=2u l=3.68u b=0
 xr2 vcc outn vss rppd w=2u l=3.68u b=0
-Cc1 outp vss {5f*cap_cpara}
-Cc2 outn vss {5f*cap_cpara}
 .ends vco_stage
