@@ -1,10 +1,10 @@
 """The drawn blocks' helper scripts (layout/extblock.py, layout/png.py) and the layout scripts' refusal
 of a wrong kit: a known answer for EXTBlock, and a missing, empty or garbled input failing."""
 
+import functools
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -14,7 +14,15 @@ KPY = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGIC_RC = PDK_ROOT / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
-needs_klayout = pytest.mark.skipif(not Path(KPY).exists(), reason="no Python with klayout")
+
+
+def needs_klayout(test):
+    """A missing Python with KLayout's module fails the test (never a skip)."""
+    @functools.wraps(test)
+    def run(*args, **kw):
+        assert Path(KPY).exists(), f"no Python with klayout at {KPY}"
+        return test(*args, **kw)
+    return run
 
 
 def kpy(*args, cwd=None):
@@ -95,12 +103,13 @@ def test_png_renders_and_refuses_missing(tmp_path):
     assert kpy(ROOT / "layout/png.py", tmp_path / "missing.gds", tmp_path / "e.png").returncode == 1
 
 
-@pytest.mark.skipif(shutil.which("magic") is None or not MAGIC_RC.exists(), reason="no Magic or kit rc")
 @pytest.mark.parametrize("cell", ["vco", "tune"])
 @pytest.mark.parametrize("kit", ["wrong-root", "no-cells"])
 def test_layout_script_refuses_a_wrong_kit(tmp_path, cell, kit):
     """With PDK_ROOT at a folder that is not the kit (or a kit tree without its cell library), the
     script stops with an error, a non-zero exit and no GDS."""
+    assert shutil.which("magic"), "magic is not installed"
+    assert MAGIC_RC.is_file(), f"no kit: {MAGIC_RC} is missing"
     if kit == "wrong-root":
         root = tmp_path / "nokit"
         root.mkdir()
@@ -111,5 +120,5 @@ def test_layout_script_refuses_a_wrong_kit(tmp_path, cell, kit):
     got = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), str(ROOT / f"layout/{cell}.tcl")],
                          capture_output=True, text=True, cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, timeout=300)
     assert got.returncode != 0
-    assert "layout" in (got.stdout + got.stderr).lower()
+    assert f"{cell}.tcl:" in got.stderr
     assert not list(tmp_path.glob("*.gds"))
