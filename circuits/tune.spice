@@ -22,9 +22,10 @@
 *               -35 slow, -47 fast), into the VCO's pin (NMOS diode near 0.45 V).
 *   icoarse     the coarse path: 244 uA, -256 uA/V at tt after the low-pass, M = 6.22 (tune bench
 *               at tt with the 1:6 mirror; the output mirror's 1:6 plus the wider coarse pair's
-*               higher gm); slow and fast, and M in the vco bench: to be re-measured.
-*   vdd 1.2 V, vss: 0.49 mA at tt (outputs included; tune bench with the 1:6 mirror); slow and
-*               fast: to be re-measured.
+*               higher gm); slow 201 uA, -221 uA/V, M 6.24; fast 308 uA, -293 uA/V, M 6.21 (tune
+*               bench on this schematic).
+*   vdd 1.2 V, vss: 0.49 mA at tt (outputs included; tune bench with the 1:6 mirror), 0.40 slow,
+*               0.61 fast.
 * Internal nodes: vlp (the low-pass capacitor, the coarse path's input; a lane deck starts it with
 *   .ic v(x<tune>.vlp) = the bench's vlp_lock_v), vrf (vref's filtered copy, which settles to vref
 *   from the operating point by itself).
@@ -43,15 +44,16 @@
 *   PMOS mirrors: unit w=4 u l=1 u; diodes m=8, fine output m=8 (1:1), coarse output m=48 (1:6).
 *     The coarse output was m=40 (1:5, M = 5.18); 1:6 puts M near 6.2, which widens the VCO's
 *     analog range by about 16 % so that the slow corner keeps margin on both range limits after
-*     extraction (from the vco bench at slow with m=48; its figures: to be re-measured).
+*     extraction: the vco bench at slow on the schematics went from fmin/fmax 4.597/5.475 GHz
+*     (1:5) to 4.537/5.552 (1:6), and on the extracted vco and tune it gives 4.536/5.516.
 *     Their drains sit near 0.65 V (diode) and at the pin (about 0.45 V); Vsd stays above 0.5 V.
 *   low-pass: rppd w=0.5 u l=300 u b=0 (about 157 kohm, one straight strip for LVS) and cap_cmim
 *     m=9 units of w=l=22.3 u (a 3 x 3 array, about 6.8 pF): 4476 um^2 against the single
 *     67 x 67 u (4489 um^2) device it replaces, which the kit's Magic generator cannot draw (it
 *     clamps w and l at 30 u); with more perimeter the total is within about 1.5 % of the old
-*     capacitance. Corner 150 kHz at tt (tune bench, 150.1 kHz with the 3 x 3 array; slow and fast:
-*     to be re-measured; they were 123 and 185 with the one 67 u device), so the zero (M+1)/RC sits
-*     near 1.08 MHz at tt (tune bench), under a seventh of the 8 MHz loop bandwidth. The same pair of
+*     capacitance. Corner 150 kHz at tt (tune bench, 150.1 kHz with the 3 x 3 array; 122.6 slow,
+*     185.3 fast, against 123 and 185 with the one 67 u device), so the zero (M+1)/RC sits at 0.89
+*     to 1.34 MHz (tune bench), under a sixth of the 8 MHz loop bandwidth. The same pair of
 *     devices filters vref.
 *   wire: none added; the cores sit beside the VCO's pins, and the lane adds vctl's wire.
 * Layout: layout/tune.tcl (floorplan in its header; docs/layout-tune.png), 303 x 79.5 um. Extracted
