@@ -5,18 +5,22 @@ beryl-lock is a 10 Gb/s NRZ receiver slice with its own clock recovery, in IHP S
 cable. A differential pad pair goes through a trimmed 100 ohm termination and one HBT CTLE stage to a
 half-rate linear (Hogge) phase detector on CML latches; a charge pump into a resistive loop-filter node
 drives single-input dual-path tuning of a two-stage CML ring VCO at 5 GHz with quadrature; two CML 1:4
-demultiplexers and a CMOS 1:5 deliver 40-bit words at 250 MHz (the last 1:2 to 80 bits at 125 MHz is RTL,
-not built yet). The HBT data path runs at 2.5 V (vcc), the CMOS at 1.2 V (vdd).
+demultiplexers and a CMOS 1:5 deliver 40-bit words at 250 MHz, and the logic's last 1:2 makes 80-bit words
+at 125 MHz. The HBT data path runs at 2.5 V (vcc), the CMOS at 1.2 V (vdd). The SystemVerilog logic
+(rtl/) calibrates the termination, centres the VCO from its frequency detector, hands the loop over to
+the phase detector, sets the pump current per mode, checks PRBS7 and holds idle and wake.
 
-This first cut has every block of the data path and the clock recovery as transistors (schematic level,
-with junction areas and estimated wire loads) and closes the lane at the typical corner. The logic, the
-link model, the slow and fast lanes, the drawn VCO, the half-speed and idle modes are not built yet:
-signoff/pending lists each.
+Every block of the data path and the clock recovery is transistors (schematic level, with junction areas
+and estimated wire loads); no block is drawn yet. The lane trains itself: the logic runs on the link model
+at each corner, and the transistor lane then carries PRBS7 through pads and channel at tt, slow and fast
+with the codes the logic found. What is not met or not built yet is in signoff/pending: the timing
+margin, the OpenROAD flow, the half-speed and idle modes' transistor parts, the drawn VCO, the datasheet
+and the xschem views.
 
 ## Block diagram
 
 ```
- rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz (not built)
+ rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz, PRBS7 checker
                   |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
  rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 = k2, also to both demux14 - cml2cmos)
                           up/dn |  ^ cki/ckq (5 GHz)
@@ -24,122 +28,197 @@ signoff/pending lists each.
              cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
                                                                    +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf
                                      centre_dac (code) ------------------------------------------------+
-             vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn (to the logic)
+             vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn
+ logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle; q, clk250 -> 80 b, PRBS7 count; registers
 ```
 
 ## Results
 
-Figures of the last whole `signoff run signoff/lane.toml` (SIGNOFF OPEN; 2026-12-19), by corner.
-Source: T = transistor schematic in ngspice, with junction areas and estimated wire loads.
+Figures of the last whole `signoff run signoff/lane.toml` (CI on a clean clone of main at commit 28b3dc4, 2026-12-19, `.ci/run` on 8 cores), by corner.
+Source: T = transistor schematic in ngspice, with junction areas and estimated wire loads; M = the link
+model, on parameters from transistor block simulations at that corner, run inside the same bench;
+L = the RTL in Icarus Verilog under cocotb against the model.
 
-| row | figure | limit | tt | slow | fast | source | bench |
-|---|---|---|---|---|---|---|---|
-| prbs_errors_typical | lane.prbs_errors | 0 bits | **0** | | | T | lane (benches/lane.py) |
-| prbs_bits_typical | lane.bits_compared | at least 254 | **280** | | | T | lane |
-| prbs_errors_corners, prbs_bits_corners | lane.prbs_errors, bits_compared | 0 bits, at least 254 | 0, 280 | no value: the lane's DC operating point does not converge | no value: the same | T | lane; **pending** |
-| energy | lane.energy_pj_bit | at most 20 pJ/bit | **11.03** | | | T | lane |
-| termination | term.rdiff_ohm after trim | 90 to 110 ohm | **99.46** (code 15) | **99.57** (code 27) | **99.66** (code 4) | T | term (benches/term.py) |
-| termination_mismatch | term.rdiff_ohm, 5 mismatch seeds | 90 to 110 ohm | **99.56 to 100.64** | | | T | term |
-| return_loss | pad.rl_min_db, 10 MHz to 5 GHz | at least 10 dB | **14.40** | **13.96** | **14.38** | T | pad (benches/pad.py) |
-| vco_fmin | vco.fmin_ghz | at most 4.6 GHz | **4.452** | **4.597** | **4.321** | T | vco (benches/vco.py) |
-| vco_fmax | vco.fmax_ghz | at least 5.4 GHz | **5.570** | **5.475** | **5.707** | T | vco |
-| kvco_fine_* (stretch) | vco.kvco_fine_mhz_v | (no limit) | 310.8 | 245.1 | 380.4 | T | vco |
-| goal kvco_fine_spread | max / min of the three | at most 1.6 | **1.552** | | | T | vco |
-| jtf_bw_full, jtf_peak_full, jtf_bw_half, jtf_peak_half, timing_margin, timing_jitter, wake_time | model.* | | no value | | | model | **pending**: the link model is not built |
-| model_eye_agreement | lane.eye_error_pct | at most 20 % | no value | | | | **pending**: needs the model's eye |
-| logic_failures, logic_cases | logic.* | | no value | | | | **pending**: the logic is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | flow.* | | no value | | | | **pending**: the flow is not built |
-| idle_power (stretch) | idle.power_ratio | at most 0.3 | no value | | | | **pending**: the idle mode is not built |
+| Row | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| prbs_errors_typical, prbs_errors_corners | at most 0 bits | **0** | **0** | **0** | T | lane |
+| prbs_bits_typical, prbs_bits_corners | at least 254 | **320** | **280** | **320** | T | lane |
+| termination (ohm) | 90 to 110 | **99.46** | **99.57** | **99.66** | T | term |
+| termination_mismatch, 5 seeds at tt (ohm) | 90 to 110 | **99.56 to 100.64** | | | T | term |
+| return_loss (dB) | at least 10 | **14.40** | **13.96** | **14.38** | T | pad |
+| vco_fmin (GHz) | at most 4.6 | **4.452** | **4.597** | **4.321** | T | vco |
+| vco_fmax (GHz) | at least 5.4 | **5.570** | **5.475** | **5.707** | T | vco |
+| kvco_fine_* (MHz/V, stretch) | goal: max/min at most 1.6 | 310.8 | 245.1 | 380.4 | T | vco |
+| kvco_fine_spread (goal) | at most 1.6 | **1.55** | | | T | vco |
+| jtf_bw_full (MHz) | 4 to 12 | **7.77** | **10.38** | **10.53** | M | model |
+| jtf_peak_full (dB) | at most 1 | **0.65** | **0.45** | **0.61** | M | model |
+| jtf_bw_half (MHz) | 4 to 12 | **8.68** | **8.08** | **8.18** | M | model |
+| jtf_peak_half (dB) | at most 1 | **0.60** | **0.54** | **0.74** | M | model |
+| timing_margin (UI) | at least 0.2 | -0.242 | -0.171 | -0.200 | M | model |
+| timing_jitter, rms (UI, stretch) | none | 0.082 | 0.066 | 0.082 | M | model |
+| model_eye_agreement (%) | at most 20 | **0.17** | **2.84** | **0.61** | M and T | lane |
+| energy (pJ/bit) | at most 20 (tt) | **10.23** | 8.21 | 12.89 | T | lane |
+| logic_failures / logic_cases | 0 / at least 2 | **0 / 14** | | | L | logic |
+| wake_time (us, stretch) | at most 2 | 20 (horizon) | 20 | 20 | M | model |
+| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | | flow |
+| idle_power (stretch) | at most 0.3 | not built | | | | idle |
+| prbs_errors_half, prbs_bits_half (stretch) | 0, at least 254 | not built | | | | lane_half |
 
-Bold is met. The lane run at tt: trim code 15 and centring code 30 from the searches, coarse low-pass
-0.6112 V from the centring search and 0.5947 V after the open-loop lane run; 7 words (280 bits) read from
-25.6 ns to 49.6 ns of a 50.5 ns closed-loop transient. The VCO centring codes found are 30 / 51 / 17 and
-the coarse low-pass voltages 0.6112 / 0.5597 / 0.6365 V (tt / slow / fast). Every block deck's own
-figures at the three corners are in docs/block-benches.md (`make benches`, transistor schematic).
-
-Every figure above is from the transistor schematic in ngspice (no layout is drawn yet; nothing is
-extracted); none is from the model, which is not built yet. "Bench" names the signoff bench of
-signoff/lane.toml that printed the figure in that run. The slow corner's fmin, 4.597 GHz against at most
-4.6, has 3 MHz of margin on the schematic. The PRBS figure is a short transistor run: it shows that the bits simulated came through
-without error, and proves no low error rate.
+Bold is met. "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
+(benches/model.py is the model bench and, with --lane, the lane bench). No layout is drawn, so nothing is
+extracted. The PRBS figures are short transistor runs: they show that the bits simulated came through
+without error, and prove no low error rate. The model's margin and jitter are estimates at a bit-error
+ratio of 1e-12 with the noise and jitter named under "The link model".
 
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). It judges what the project
 builds: the configuration is signoff/lane.toml, which includes the specification's locked limits
-(signoff/lane.limits.toml, an unchanged copy of ../shared/lock). Its last line is the verdict, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
+(signoff/lane.limits.toml, an unchanged copy of ../shared/lock; signoff/vco.limits.toml, the drawn VCO's,
+is copied too and gets its configuration with the layout). Its last line is the verdict, and only SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints.
 
 ## Two commands, on a fresh machine
 
-    make lane     # the typical-corner lane: PRBS7 through transmitter, channel, pads and the whole
-                  # transistor lane at tt; prints prbs_errors, bits_compared, energy_pj_bit
+    make lane     # the lane at tt: block simulations, the logic on the model for the codes, PRBS7 through
+                  # transmitter, channel, pads and the whole transistor lane; prints prbs_errors,
+                  # bits_compared, eye_error_pct, energy_pj_bit (CORNER=slow or fast for the others)
     make test     # the tests: short pytest tests, then `signoff run` whole on each configuration in signoff/
 
-Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, the
-`signoff` command, the kit under PDK_ROOT (default /opt/pdk) and the locked limits, which are committed;
-`.ci/run` copies ../shared/lock again and runs `make test`. The Python packages the specification names
-(numpy, scipy, control, scikit-rf, matplotlib) are all served by the registry and pinned in
-requirements.txt.
+Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
+Verilog (iverilog, vvp), Yosys with read_slang, the `signoff` command, the kit under PDK_ROOT (default
+/opt/pdk) and the locked limits, which are committed; `.ci/run` checks for those tools, copies
+../shared/lock again and runs `make test`. The Python packages the specification names (numpy, scipy,
+control, scikit-rf, matplotlib) and cocotb are all served by the registry and pinned in requirements.txt.
 
-## How the lane is started
+CI's wall time: `.ci/run` on a clean clone of main (commit 28b3dc4), on this machine's 8 cores,
+took 3013 s (50 min): set-up and pytest (238 tests) about 1.5 min, `signoff run signoff/lane.toml`'s
+spec check 1987 s (the three corner lanes, the model at three corners, the logic, term, pad and vco
+benches, in parallel) and its faults check 934 s (three planted faults, each rerunning its row at every
+corner). Other work shared the machine during that run. Verdict: SIGNOFF OPEN, every failure on
+signoff/pending.
 
-The lane bench (benches/lane.py) runs at each corner:
+## How the lane trains
 
-1. the termination calibration with term_cal's transistors (the replica leg and StrongARM against the
-   bench precision resistor), by successive approximation as benches/term.py runs it: the trim code;
-2. the VCO centring search of benches/vco.py (tune, centre_dac, vco and clkbuf as transistors, 1 to 2 ps
-   steps): the centring code by successive approximation, then the coarse low-pass voltage that puts the
-   VCO at 5 GHz with vctl at vref;
-3. one or two 3 ns open-loop runs of the whole lane (pump off, the closed loop's start): the simulated
-   ring's frequency moves with the time step and the load, by more than the fine path holds, so the
-   coarse low-pass voltage is moved by (5 GHz - f) / Kvco_coarse to where the lane's own simulation runs
-   at 5 GHz (a second run follows a first more than 10 MHz off); the last run also gives the data's phase
-   at the detector, and so the transmitter delay that puts the data half a UI from the clock's crossings
-   (the lock point) from the first bit (docs/failures/lane-operating-point-pump.md tells how a 30 MHz
-   start was found);
-4. the closed-loop run: the bench transmitter (PRBS7, 800 mVppd into a matched load, 50 ohm a side,
-   25 ps edges, AC-coupled, starting after the delay of step 3), channel/channel.spice, and
-   circuits/lane.spice with every block as transistors. Its start is beryl/lanedeck.py's (the same at
-   every corner; docs/failures/lane-corner-operating-point.md has every attempt behind it): the
-   operating point is taken with the VCO ring and the data path held off balance by two bench currents
-   that fall to zero by 20 ps (balanced, as the lane is at DC, the slow corner's dividers and
-   demultiplexers have no operating point that ngspice reaches), with the KLU solver, then the transient
-   with gear integration and steps of at most 3 ps (the trapezoidal rule, and steps of 4 ps and more,
-   stopped the fast lane). The pump is on from the operating point on: held off balance, the detector's
-   XORs are at rest at DC and the pump idle, so the run starts at the lock state (the logic's handover,
-   en rising, is not in this run); the coarse low-pass node starts at the voltage of step 3; the clock dividers
-   are held in their reset (rstdiv, the logic's) through the operating point and released at 0.3 ns. Every 40-bit word read at
-   clk250's rising edges from 10 ns on is compared with the bits sent; energy per bit comes from the vcc
-   and vdd currents over the same window; vctl - vref and the data's phase at the detector over each
-   5 ns are printed as information lines.
+The lane bench (`benches/model.py --lane`) at each corner:
 
-Frequency acquisition by div40 and the PFD against the 125 MHz reference is in the lane as transistors;
-the logic that turns its output into the centring code comes with the logic, so the centring search
-stands in for it here.
+1. **Block simulations** (beryl/charac.py, transistors at the corner, under signoff through
+   $SIGNOFF_HEADER and $SIGNOFF_NETLIST): term's and term_cal's replica resistance at every trim code,
+   the VCO's frequency at a handful of centring codes and its fine and coarse Kvco at lock (tune,
+   centre_dac, vco, clkbuf), the pump's UP and DN currents per code, the loop node's R and ripple C, the
+   coarse low-pass's RC and M, hogge_pd and cp together against the clock's phase with PRBS7 data (the
+   detector's gain Kpd and lock point, its eye), and the one-UI pulse response of transmitter, channel,
+   pads, term and CTLE. These make the corner's parameter set (beryl/model/params.py).
+2. **The logic on the model** (beryl/logicsim.py, beryl/analog.py): the real RTL in Icarus under cocotb,
+   its analog side that parameter set: term_cal's comparator from the replica model, the VCO, div40 and a
+   tri-state PFD against the 125 MHz reference, and the loop with the detector's gain and lock point. A
+   cold start with the data 300 ppm fast: the sequencer's power-up, the termination's successive
+   approximation on cmp, frequency acquisition (a successive approximation of the centring code on the
+   PFD's slips, then the nearer of the last two codes), the pump code from the centring code and the
+   mode (beryl/model/icp.py, rtl/beryl_icp.sv), the handover (en) and lock detect, PRBS7 checked. The
+   codes it settles on are checked against the model's own best ones.
+3. **The loop-filter voltages** for those codes: the model's DC lock point, vctl - vref = vlp - vrf =
+   (5 GHz - f_code) / (Kvco_fine + Kvco_coarse).
+4. **The transistor lane** (beryl/lanebench.py, beryl/lanedeck.py) with those codes: one or two 3 ns
+   open-loop runs (pump off) move the coarse node to where the lane's own simulation runs at 5 GHz (the
+   simulated ring's frequency moves with the time step and the load) and give the data's phase, from
+   which the transmitter's delay puts the data at the lock phase; then the closed loop for 39.5 ns, the
+   words read at clk250's rising edges from 10 ns on and compared with the bits sent; the energy from
+   the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
+   the same bits through the pulse response (eye_error_pct).
+
+The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
+attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
+by two bench currents that fall to zero by 20 ps (standing in for the device noise that starts a real
+ring and resolves its latches; balanced, the slow lane has no operating point that ngspice reaches), the
+clock dividers held in their reset (rstdiv, which the logic drives; the bench drops it at 0.3 ns), the
+KLU solver for the operating point, gear integration with steps of at most 3 ps, and the pump on from
+the start.
+
+## The link model
+
+beryl/model/ (numpy, scipy, control), on one corner's parameter set, every equation in its module's
+docstring. Phase of the VCO in rad; at full rate one VCO period is 2 UI, at half speed 1 UI (a divide-by-2
+feeds the detector); n = 2 or 1 UI per VCO period.
+
+- Loop (Rhee et al., Section III.3, eq. 1 and 2): Gb(s) = n Icp R Kpd Kvco_fine / (s (1 + s R C)),
+  G(s) = Gb(s) (M + 1 + s tau) / (1 + s tau), jitter transfer H = G / (1 + G); its -3 dB bandwidth and
+  peaking in both modes at the pump code the logic's rule gives for the corner's centring code.
+- Static phase error (Lee, Chapter 4, Section 4.2: a first-order loop holds a frequency offset with a
+  constant phase error): e = df / (Kvco_fine (M + 1) R Icp Kpd) UI, df = 5 GHz (1 +- 300 ppm) - f_code
+  at the code found, the worse sign taken.
+- Peak-distortion eye (beryl/model/pda.py) from the pulse response at the CTLE's output: the cursors on
+  the UI grid, the worst-case inner eye against the sampling phase.
+- Random jitter (beryl/model/budget.py): the VCO's frequency noise, S_f = S_f,pins + 2 f0^3 sigma_T^2
+  (the pins' noise from a .noise run of tune, centre_dac, bias, the idle pump and the loop resistor into
+  the VCO's pins; the ring's own white noise as a period jitter sigma_T from a seeded transient with
+  white current sources at its outputs and tails, sized from the operating point's shot and thermal
+  noise), high-passed by 1 - H; a stated 1 ps rms transmitter jitter (not a measurement), also through
+  1 - H. Left out: vertical noise, flicker noise of the ring's mirrors, supply noise.
+- Timing margin at 1e-12 (Q = 7.03, dual-Dirac): the distance from the recovered sampling phase (the
+  detector's lock point plus the static error) to the nearer eye edge less Q rj.
+- Wake (beryl/model/wake.py): from idle (every code kept, the pump off, the coarse node relaxing towards
+  vref) to a sampling phase inside the margin window; wake_us is printed as its 20 us horizon when some
+  start never enters the window, as it never does while the margin is negative.
+
+## The logic
+
+rtl/, synthesisable SystemVerilog at 125 MHz on the reference (its clock edge away from the PFD's reset
+pulse: the logic bench clocks it half a reference period from the reference's rising edge), one module a
+concern: the sequencer (beryl_seq: power-up, calibration, acquisition, lock, data, idle and wake, each
+wait with a time-out by count and a flag), termination calibration (beryl_termcal), frequency acquisition
+and the PFD monitor (beryl_acq, beryl_pfdmon: up and dn each clock a Gray counter, synchronised into the
+logic's clock), lock detect (beryl_lockdet: PFD slips over 2048-cycle windows), the pump code per mode
+(beryl_icp), the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's
+domain), the PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a
+request and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. Wake goes back
+to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
+corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
+sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4440 cells at the typical
+Liberty before layout).
+
+The logic bench (benches/logic.py) runs the RTL against the model on parameter sets it measures itself at
+tt, slow and fast (transistor block simulations) and on stated sets (tests/cases/) for the off-nominal
+cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt, the codes checked
+against the model's best; calibration that can't succeed (the precision resistor above and below the trim
+range: time-out, flags, no handover); acquisition that can't succeed; loss of lock and re-acquisition;
+idle and wake at every corner with every code kept; a wake that can't lock; the PRBS checker counting
+injected errors exactly; the registers. docs/training-tt.png is a cold start at tt.
+
+## Plots
+
+docs/channel-loss.png (the bench channel), docs/ctle-eye.png, docs/lane-tt.png (`python3
+benches/lane_plot.py` on the lane's raw file), docs/model-jtf.png (jitter transfer, three corners, two
+modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/training-tt.png
+(`python3 benches/logic_plot.py`).
 
 ## Where things are
 
 | path | what |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE with topology and sizing notes; lane.spice is the top |
-| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches lane, term, pad, vco |
+| rtl/ | the SystemVerilog logic, top beryl_logic |
+| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model and lane), term, pad, vco, logic |
 | channel/ | the bench channel, generated by `python3 -m beryl.channel` (beryl/channel.py) |
-| beryl/ | kit header and ngspice runner, raw reader, PRBS, energy, eye, return loss, frequency, calibration search, channel generator |
-| tests/ | pytest tests of the measurement code and the channel |
-| signoff/ | lane.toml, the locked lane.limits.toml, pending |
+| beryl/ | kit header and ngspice runner, raw reader, measurements (PRBS, energy, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the block characterisation (charac), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
+| tests/ | pytest tests of the measurement code, the model, the logic and its synthesis; tests/cases/ stated parameter sets; tests/faults/ the planted faults |
+| signoff/ | lane.toml, the locked lane.limits.toml and vco.limits.toml, pending |
 | docs/ | plots; block-benches.md, every block deck's figures at tt, slow and fast (generated by `make benches`); docs/failures/: one note per design failure met, with its cause and fix |
 
 DEVELOPERS.md holds the rules of the work, the design conventions (levels, supplies, device limits) and the
-lane's clock plan.
+lane's clock plan. The blocks' ports follow the shared blocks-and-ports table but for three, changed with
+the dividers' reset: div2 has `rst` (ckp ckn half rst op on vcc vss), div40 has `rst` (ckp ckn rst fdiv vdd
+vcc vss), demux14 takes the shared 1.25 GHz clock (dp dn ckp ckn k2p k2n q0p .. q3n vcc vss), and the lane
+has `rstdiv` after `en`.
 
 ## Reference documents
 
 - W. Rhee et al., "A Continuously Tunable LC-VCO PLL with Bandwidth Linearization Techniques for PCI
-  Express Gen2 Applications": single-input dual-path control (Section III.2), the open-loop gain with the
-  coarse path (Section III.3, eq. 1 and 2).
+  Express Gen2 Applications": single-input dual-path control (Section III.2), uniform bandwidth control
+  (Section III.1), the open-loop gain with the coarse path (Section III.3, eq. 1 and 2).
 - H.-C. Lee, "An Estimation Approach to Clock and Data Recovery" (Stanford University, 2006): the linear
-  (Hogge) detector and the CDR loop (Chapter 2), frequency offset and timing margin (Chapter 4).
+  (Hogge) detector and the CDR loop and its noise transfer (Chapter 2), frequency offset and timing margin
+  (Chapter 4).
 
 No compliance with any standard is claimed; the channel is the project's own model.
