@@ -1,7 +1,12 @@
 """vco bench: the VCO with both V-to-I paths (tune) and the centring DAC, loaded by clkbuf
 (beryl.vcosearch holds the decks and the searches; its header tells what each run does).
 
-    python3 benches/vco.py [--corner tt]          (signoff runs it with $SIGNOFF_* set)
+    python3 benches/vco.py [--corner tt] [--surroundings centre_dac,clkbuf,bias]
+                                                  (signoff runs it with $SIGNOFF_* set)
+
+--surroundings names leaf blocks that the bench takes as schematics from circuits/ rather than from
+signoff's netlist: signoff/vco.toml's bench holds only the drawn vco and tune (extracted), with the
+centring DAC, the clock buffers and bias as their stimulus, load and reference.
 
 Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, vlp_lock_v, kvco_coarse_mhz_v, vco_ivcc_ma,
 vco_ivdd_ma; writes vco_summary.txt beside the decks' logs. Exits non-zero on any failure.
@@ -20,9 +25,12 @@ from beryl.vcosearch import characterise  # noqa: E402
 def main(argv=None):
     ap = argparse.ArgumentParser(description="VCO, tune and centre_dac: range and fine Kvco at lock")
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--surroundings", default="",
+                    help="leaf blocks taken from circuits/ around the blocks under test (signoff/vco.toml: the "
+                         "DAC, clock buffers and bias around the drawn vco and tune)")
     args = ap.parse_args(argv)
     try:
-        ctx = Context("vco", args.corner)
+        ctx = Context("vco", args.corner, surroundings=[n for n in args.surroundings.split(",") if n])
         got = characterise(ctx)
         (ctx.dir / "vco_summary.txt").write_text("\n".join(got["log"]) + "\n")
     except BenchError as error:

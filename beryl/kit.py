@@ -98,8 +98,9 @@ def spiceinit_text():
 class Context:
     """Where a bench runs, and the corner header and cells netlist it includes."""
 
-    def __init__(self, bench, corner_name=None, seed=None):
+    def __init__(self, bench, corner_name=None, seed=None, surroundings=()):
         env = os.environ
+        self.surroundings = tuple(surroundings)
         if env.get("SIGNOFF_HEADER"):
             self.signoff = True
             self.corner = env["SIGNOFF_CORNER"]
@@ -136,8 +137,28 @@ class Context:
         return float(self.values["temp"])
 
     def includes(self, parents=PARENTS):
-        """The lines a deck starts with: models, the leaf cells, then the parents it needs."""
-        return f'.include "{self.header}"\n.include "{self.netlist}"\n' + parent_includes(parents)
+        """The lines a deck starts with: models, the leaf cells, the bench's surroundings, then the parents
+        it needs."""
+        return (f'.include "{self.header}"\n.include "{self.netlist}"\n' + self.surrounding_includes()
+                + parent_includes(parents))
+
+    def surrounding_includes(self):
+        """.include lines for the leaf blocks that a drawn block's own bench takes as its surroundings
+        from circuits/ (the schematics of a stimulus or a load, such as the centring DAC that feeds the
+        VCO), under signoff only: a block already in $SIGNOFF_NETLIST, or no leaf block of that name, is
+        an error, so the blocks under test always come from signoff's netlist."""
+        if not self.surroundings or not self.signoff:
+            return ""
+        leaves = {p.stem: p for p in leaf_files()}
+        text = self.netlist.read_text().lower() if self.netlist.is_file() else ""
+        lines = []
+        for name in self.surroundings:
+            if name not in leaves:
+                raise BenchError(f"surroundings: no leaf block {name} in {CIRCUITS}")
+            if re.search(rf"^\s*\.subckt\s+{re.escape(name.lower())}\s", text, re.M):
+                raise BenchError(f"surroundings: {name} is in the signoff netlist already; list it in the bench's cell")
+            lines.append(f'.include "{leaves[name]}"\n')
+        return "".join(lines)
 
     def run(self, name, deck, minutes=30):
         """Write deck to NAME.sp in the run folder, run ngspice in batch mode, return its log text.

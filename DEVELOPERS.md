@@ -79,7 +79,8 @@ route or site. These two rules go into every helper's brief.
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
 | beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code and the channel; tests/cases/ inputs written here |
-| signoff/ | lane.toml (the configuration), lane.limits.toml (locked copy), pending (open items) |
+| layout/ | the drawn blocks: one Magic script a block (vco.tcl, tune.tcl; `make layout`), extblock.py (the EXTBlock layer Magic leaves out of its rppd), png.py (the docs' layout PNGs) |
+| signoff/ | lane.toml (the lane's configuration), vco.toml (the drawn blocks' DRC, LVS, extraction and own row), the locked lane.limits.toml and vco.limits.toml, pending (open items) |
 | docs/ | datasheet, plots, docs/failures/ (one note per design failure) |
 
 ## Running a block bench
@@ -153,10 +154,19 @@ Gb = Icp R Kpd Kvco / s; the jitter-transfer bandwidth is meant to be near 8 MHz
 Kvco_fine about 300 MHz/V and a transition density of 0.5, Icp R is near 0.17 V at full rate (Icp near 50 uA).
 
 **Wire loads.** Estimated at 0.1 fF/um on the lower metals, to vss, on every net that leaves a device cluster
-inside a block; the lane adds them on the nets between blocks. Say the length assumed. They are written as the
+inside a block; the lane adds them on the nets between blocks. Say the length assumed. A drawn block (vco,
+tune) loses its estimated loads: its extraction carries its wiring, and its schematic holds no ideal element
+(LVS refuses them). They are written as the
 kit's `cparasitic` model written out, `Cname a vss {4e-15*cap_cpara}` (cap_cpara is the kit's corner factor for
 parasitic capacitance, 0.9 to 1.1), and a wire resistance as `Rname a b {0.1*res_rpara}`, because signoff's netlist
 reader takes the kit's designed devices but not the cparasitic and Rparasitic subcircuits.
+
+**Layout.** One short Magic script a block (layout/BLOCK.tcl), run in build/layout by `make layout`, its
+floorplan and reasons in its header; the kit's devices only (npn13G2 from sg13g2_pr.gds read with `gds
+readonly true`, the sg13g2:: generators for MOS, rppd with `bar 0`, cap_cmim of at most 30 um a side);
+the script checks the kit first and exits 1 before writing any GDS. Every port labelled on metal in the
+top cell; vss is the only substrate net. A GDS written by Magic outside make lacks the rppd's EXTBlock:
+build through make. `signoff run signoff/vco.toml --only drawn` takes about 10 s.
 
 **Comments.** Each circuit file opens with the block's name, its topology, its ports, the levels it expects and
 gives, and the reason for each size (current, width, resistor, capacitor). Name no net `eq`.

@@ -10,12 +10,14 @@ at 125 MHz. The HBT data path runs at 2.5 V (vcc), the CMOS at 1.2 V (vdd). The 
 (rtl/) calibrates the termination, centres the VCO from its frequency detector, hands the loop over to
 the phase detector, sets the pump current per mode, checks PRBS7 and holds idle and wake.
 
-Every block of the data path and the clock recovery is transistors (schematic level, with junction areas
-and estimated wire loads); no block is drawn yet. The lane trains itself: the logic runs on the link model
-at each corner, and the transistor lane then carries PRBS7 through pads and channel at tt, slow and fast
-with the codes the logic found. What is not met or not built yet is in signoff/pending: the timing
-margin, the OpenROAD flow, the half-speed and idle modes' transistor parts, the drawn VCO, the datasheet
-and the xschem views.
+Every block of the data path and the clock recovery is transistors. The VCO ring (vco) and its tuning
+block with both V-to-I converters (tune) are drawn in Magic (layout/), DRC-clean in the kit's deck and
+LVS-matched, and every bench that holds them simulates their capacitance extraction; the other blocks
+are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
+the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
+tt, slow and fast with the codes the logic found. What is not met or not built yet is in
+signoff/pending: the timing margin, the fine Kvco's spread over the corners on the extracted VCO, the
+OpenROAD flow, the half-speed and idle modes' transistor parts, the datasheet and the xschem views.
 
 ## Block diagram
 
@@ -65,8 +67,7 @@ L = the RTL in Icarus Verilog under cocotb against the model.
 | prbs_errors_half, prbs_bits_half (stretch) | 0, at least 254 | not built | | | | lane_half |
 
 Bold is met. "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
-(benches/model.py is the model bench and, with --lane, the lane bench). No layout is drawn, so nothing is
-extracted. The PRBS figures are short transistor runs: they show that the bits simulated came through
+(benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
 without error, and prove no low error rate. The model's margin and jitter are estimates at a bit-error
 ratio of 1e-12 with the noise and jitter named under "The link model".
 
@@ -84,10 +85,11 @@ signoff/pending, which CI prints.
     make lane     # the lane at tt: block simulations, the logic on the model for the codes, PRBS7 through
                   # transmitter, channel, pads and the whole transistor lane; prints prbs_errors,
                   # bits_compared, eye_error_pct, energy_pj_bit (CORNER=slow or fast for the others)
-    make test     # the tests: short pytest tests, then `signoff run` whole on each configuration in signoff/
+    make test     # the tests: short pytest tests, the drawn blocks' GDS (make layout), then `signoff run`
+                  # whole on each configuration in signoff/ (lane.toml, vco.toml)
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
-Verilog (iverilog, vvp), Yosys with read_slang, the `signoff` command, the kit under PDK_ROOT (default
+Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff` command, the kit under PDK_ROOT (default
 /opt/pdk) and the locked limits, which are committed; `.ci/run` checks for those tools, copies
 ../shared/lock again and runs `make test`. The Python packages the specification names (numpy, scipy,
 control, scikit-rf, matplotlib) and cocotb are all served by the registry and pinned in requirements.txt.
@@ -135,6 +137,51 @@ ring and resolves its latches; balanced, the slow lane has no operating point th
 clock dividers held in their reset (rstdiv, which the logic drives; the bench drops it at 0.3 ns), the
 KLU solver for the operating point, gear integration with steps of at most 3 ps, and the pump on from
 the start.
+
+## The drawn VCO
+
+    make layout   # build/layout/vco.gds and tune.gds (Magic, then layout/extblock.py), docs/layout-*.png
+    make drc      # signoff run signoff/vco.toml --only drc: the kit's KLayout deck, main and extra rules
+    make lvs      # signoff run signoff/vco.toml --only lvs: Magic's extraction against the schematic, netgen
+
+One short Magic script a block, layout/vco.tcl and layout/tune.tcl, with its floorplan and the reasons
+in its header; devices from the kit (npn13G2 from the kit's cells in sg13g2_pr.gds, read with
+`gds readonly true`; MOS, rppd with `bar 0` and cap_cmim from the kit's Magic generators), and the
+EXTBlock layer (111/0) that Magic leaves out of its rppd added to the GDS by layout/extblock.py. Each
+script stops with an error and writes no GDS when PDK_ROOT holds no kit or the kit's cell is missing
+(tests/test_layout.py). signoff/vco.toml (kind analog) includes the locked signoff/vco.limits.toml and
+holds both cells' DRC, LVS and extraction (capacitance only) and the row vco_fmax_extracted at every
+corner; signoff/lane.toml gives both cells their layout keys, so the lane and every bench that holds
+them simulate the extraction.
+
+- vco (docs/layout-vco.png), 80 x 69 um, 5521 um^2: the two stages side by side, stage B mirrored from
+  stage A about the cell's axis; the four loads over their collectors; the ring outputs on four
+  Metal3 tracks with Metal2 stubs (one metal pair), equal in length (67.3 um each), stacked so that no
+  output runs beside its complement; every npn13G2's substrate ring contacted to vss; the tail mirror
+  rows with stage A's and stage B's units interleaved A B B A about the axis; the cascodes' vdd strap
+  apart from vcc; the two long reference rppd at the bottom edge. Extracted wire: 448 fF in all,
+  8.9 to 9.3 fF on each ring output (the schematic had estimated 5 fF).
+- tune (docs/layout-tune.png), 303 x 79.5 um, 24136 um^2: the two 300 um low-pass rppd straight along
+  the south edge with their twin 3 x 3 cap_cmim arrays in the west, away from the cores; the sinks,
+  degeneration rppd, pairs and PMOS mirrors in rows from vss to vdd with each pair's units interleaved
+  1221 / 2112; ifine and icoarse leave on the edge that faces the VCO. Extracted wire: 935 fF; vctl
+  24.6 fF, vlp 98.7 fF.
+
+Sized for margin before drawing: tune's coarse output mirror went from 1:5 to 1:6 (M from 5.2 to 6.2),
+which widened the range by about 16 %. The vco bench's range (GHz), fmin / fmax:
+
+| | tt | slow | fast |
+|---|---|---|---|
+| schematic, 1:5 mirror (the last CI run) | 4.452 / 5.570 | 4.597 / 5.475 | 4.321 / 5.707 |
+| schematic, 1:6 mirror | 4.390 / 5.689 | 4.537 / 5.552 | 4.184 / 5.793 |
+| extracted vco and tune, 1:6 mirror | 4.379 / 5.707 | 4.536 / 5.516 | 4.150 / 5.839 |
+
+From the schematic to the extraction (1:6 mirror), fmin moved -11, -1 and -34 MHz and fmax +18, -36 and
++46 MHz (tt, slow, fast); the slow corner keeps 64 MHz on fmin and 116 MHz on fmax. The extracted ring
+is faster at a given centring code (codes 34 / 56 / 21 against 37 / 58 / 23), and the fine Kvco at lock
+moved to 316.7 / 236.7 / 398.0 MHz/V, a spread of 1.68 against the goal's 1.6
+(docs/failures/vco-kvco-spread-extracted.md). These range figures are from `signoff sim` runs of the vco
+bench; the table above under Results holds the whole run's.
 
 ## The link model
 
@@ -203,7 +250,8 @@ modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/trai
 | channel/ | the bench channel, generated by `python3 -m beryl.channel` (beryl/channel.py) |
 | beryl/ | kit header and ngspice runner, raw reader, measurements (PRBS, energy, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the block characterisation (charac), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code, the model, the logic and its synthesis; tests/cases/ stated parameter sets; tests/faults/ the planted faults |
-| signoff/ | lane.toml, the locked lane.limits.toml and vco.limits.toml, pending |
+| layout/ | the drawn blocks' Magic scripts (vco.tcl, tune.tcl), extblock.py (EXTBlock on Magic's rppd), png.py (a GDS to a PNG) |
+| signoff/ | lane.toml and vco.toml, the locked lane.limits.toml and vco.limits.toml, pending |
 | docs/ | plots; block-benches.md, every block deck's figures at tt, slow and fast (generated by `make benches`); docs/failures/: one note per design failure met, with its cause and fix |
 
 DEVELOPERS.md holds the rules of the work, the design conventions (levels, supplies, device limits) and the
