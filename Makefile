@@ -16,13 +16,15 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane model logic bench benches channel lock
+.PHONY: help venv test pytest signoff lane model logic flow bench benches channel lock
 
 help:
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
 	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
 	@echo "make logic                     the logic bench: the RTL under cocotb around the model, tt, slow, fast"
+	@echo "make flow                      the logic through Yosys and the stock OpenROAD flow, routed, timed at"
+	@echo "                               slow and fast (build/flow); draws docs/layout-logic.png"
 	@echo "make test                      the tests: pytest, then signoff run on each configuration in signoff/"
 	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
@@ -56,6 +58,9 @@ model: venv
 
 logic: venv
 	$(PY) benches/logic.py
+
+flow: venv
+	$(PY) benches/flow.py --png docs/layout-logic.png
 
 bench: venv
 	@test -n "$(B)" || { echo "give B=NAME"; exit 2; }

@@ -74,7 +74,8 @@ route or site. These two rules go into every helper's brief.
 |---|---|
 | circuits/NAME.spice | one block a file, hand-written SPICE; subcircuit names and port order as in the blocks-and-ports table |
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
-| benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic |
+| benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic, flow |
+| flow/ | the logic's stock OpenROAD flow: config.mk, the SDC (beryl_logic.sdc), tracks, global routing, the post-CTS repair, and the bench's extraction and timing scripts (extract.tcl, sta.tcl); beryl/flow.py runs them |
 | rtl/ | the SystemVerilog logic (one module a concern, top beryl_logic; the register map is in beryl_regs.sv) |
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
 | beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
