@@ -16,7 +16,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane model logic bench benches channel lock layout drc lvs
+.PHONY: help venv test pytest signoff lane model logic bench benches channel lock layout drc lvs tables
 .DELETE_ON_ERROR:
 
 help:
@@ -30,6 +30,7 @@ help:
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
 	@echo "make layout                    the drawn blocks' GDS (build/layout/vco.gds, tune.gds) and docs/layout-*.png"
 	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml --only drc (lvs)"
+	@echo "make tables RUN='...'          the spec table of the last signoff runs into README.md and docs/datasheet.md"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
 
 $(VENV)/done: requirements.txt
@@ -84,8 +85,9 @@ layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=docs/layout-%.png)
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/$*.tcl) < /dev/null
-	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/$*.tcl) < /dev/null \
+	    > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.magic.log; echo "layout: $* wrote no GDS (build/layout/$*.magic.log)"; exit 1; }
 	$(KPY) layout/extblock.py $@
 
 docs/layout-%.png: build/layout/%.gds layout/png.py
@@ -96,3 +98,9 @@ drc: layout
 
 lvs: layout
 	signoff run signoff/vco.toml --only lvs
+
+# The specification's table in the README and the datasheet, from the last whole signoff runs' records.
+tables: venv
+	@test -n "$(RUN)" || { echo "give RUN='the run that made the figures'"; exit 2; }
+	$(PY) -m beryl.tables --run "$(RUN)" --lane build/signoff/lane/spec/values.csv \
+	    --vco build/signoff/vco/spec/values.csv --write README.md docs/datasheet.md

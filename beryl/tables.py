@@ -1,0 +1,178 @@
+"""The specification's table by corner, from signoff's own record of a run (spec/values.csv), for the
+README and the datasheet, so that both say what the run said.
+
+    python3 -m beryl.tables --run "TEXT" --lane build/signoff/lane/spec/values.csv \\
+        --vco build/signoff/vco/spec/values.csv [--write README.md docs/datasheet.md]
+
+Each [[spec]] row and [[goal]] of the locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml)
+gets a line: its limit, its figure at tt, slow and fast (or each sample), whether it is met (bold),
+where the figure comes from, and the bench that printed it. A goal's value is computed from the rows'
+figures as the limits' formula says (max / min of the named rows). With --write, the table replaces
+what stands between the lines '<!-- spec table: begin -->' and '<!-- spec table: end -->' in each file
+(an error if a file lacks them); without, it is printed. A missing or garbled values file, a row whose
+value does not parse, or a corner that the limits do not name is an error (exit 1).
+"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- spec table: begin -->", "<!-- spec table: end -->"
+CORNERS = ("tt", "slow", "fast")
+
+# Where each bench's figures come from: T transistors (schematic, with junction areas and estimated wire
+# loads), X the drawn vco and tune as their extraction within it, M the link model on parameters from
+# transistor block simulations at that corner, L the RTL under cocotb against the model.
+SOURCE = {"lane": "T, X", "vco": "T, X", "model": "M (on T, X)", "term": "T", "pad": "T", "logic": "L",
+          "flow": "flow", "idle": "T", "lane_half": "T, X"}
+SOURCE_ROW = {"model_eye_agreement": "M against T, X"}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(path):
+    """{row: [(where, value), ...]} from a spec/values.csv."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise TableError(f"{path}: no values file")
+    out = {}
+    with path.open(newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a spec values file (header {reader.fieldnames})")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: row {line.get('row')!r} at {line.get('where')!r}: value "
+                                 f"{line.get('value')!r} does not parse") from None
+            where = line["where"] or ""
+            if where.split(" ")[0] not in CORNERS:
+                raise TableError(f"{path}: row {line['row']!r}: corner {where!r} is not one of {CORNERS}")
+            out.setdefault(line["row"], []).append((where, value))
+    return out
+
+
+def read_limits(path):
+    with Path(path).open("rb") as f:
+        return tomllib.load(f)
+
+
+def met(value, spec):
+    if "min" in spec and value < spec["min"]:
+        return False
+    if "max" in spec and value > spec["max"]:
+        return False
+    return True
+
+
+def limit_text(spec):
+    lo, hi = spec.get("min"), spec.get("max")
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g}"
+    if lo is not None:
+        return f"at least {lo:g}"
+    if hi is not None:
+        return f"at most {hi:g}"
+    return "none"
+
+
+def fmt(value):
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def goal_value(goal, values):
+    """A goal 'max(rows) / min(rows)' over the named spec rows' figures."""
+    m = re.fullmatch(r"\s*max\(([^)]*)\)\s*/\s*min\(([^)]*)\)\s*", goal.get("value", ""))
+    if not m:
+        raise TableError(f"goal {goal.get('figure')}: formula {goal.get('value')!r} is not max(..)/min(..)")
+    names = [n.strip().strip("'\"").removeprefix("spec.") for n in m.group(1).split(",")]
+    got = []
+    for name in names:
+        if name not in values:
+            return None
+        got += [v for _, v in values[name]]
+    return max(got) / min(got)
+
+
+def table(limits_and_values):
+    """Markdown lines for [(limits dict, values dict, configuration name)]."""
+    lines = ["| Row | Limit | Unit | tt | slow | fast | Source | Bench |", "|---|---|---|---|---|---|---|---|"]
+    for limits, values, _name in limits_and_values:
+        for spec in limits.get("spec", []):
+            bench = spec["figure"].split(".")[0]
+            got = values.get(spec["name"], [])
+            cells = {c: [] for c in CORNERS}
+            for where, value in got:
+                cells[where.split(" ")[0]].append(value)
+            row = []
+            for c in CORNERS:
+                vals = cells[c]
+                if not vals:
+                    row.append("")
+                    continue
+                text = fmt(vals[0]) if len(vals) == 1 else f"{fmt(min(vals))} to {fmt(max(vals))} ({len(vals)} samples)"
+                ok = all(met(v, spec) for v in vals) and ("min" in spec or "max" in spec)
+                row.append(f"**{text}**" if ok else text)
+            if not got:
+                row = ["not measured", "", ""]
+            name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+            lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(row)
+                         + f" | {SOURCE_ROW.get(spec['name'], SOURCE.get(bench, bench))} | {bench} |")
+        for goal in limits.get("goal", []):
+            value = goal_value(goal, values)
+            text = "not measured" if value is None else fmt(value)
+            if value is not None and met(value, goal):
+                text = f"**{text}**"
+            lines.append(f"| {goal['figure']} (goal) | {limit_text(goal)} | | {text} | | | from the rows above | |")
+    return lines
+
+
+def write_between(path, block):
+    path = Path(path)
+    text = path.read_text()
+    if BEGIN not in text or END not in text or text.index(BEGIN) > text.index(END):
+        raise TableError(f"{path}: no '{BEGIN}' ... '{END}' lines")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    path.write_text(head + BEGIN + "\n" + block + "\n" + END + tail)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--run", required=True, help="the run that made the figures, as the table names it")
+    ap.add_argument("--lane", required=True, help="spec/values.csv of signoff run signoff/lane.toml")
+    ap.add_argument("--vco", help="spec/values.csv of signoff run signoff/vco.toml")
+    ap.add_argument("--write", nargs="*", default=[])
+    args = ap.parse_args(argv)
+    try:
+        parts = [(read_limits(ROOT / "signoff/lane.limits.toml"), read_values(args.lane), "lane")]
+        if args.vco:
+            parts.append((read_limits(ROOT / "signoff/vco.limits.toml"), read_values(args.vco), "vco"))
+        block = "\n".join([f"Figures of {args.run}. Bold: met at every corner or sample shown. Source: T transistors "
+                           "(schematic level, junction areas and estimated wire loads), X the drawn vco and tune "
+                           "as their capacitance extraction, M the link model on parameters from transistor block "
+                           "simulations at that corner, L the RTL under cocotb against the model.", ""]
+                          + table(parts))
+        for path in args.write:
+            write_between(path, block)
+    except (OSError, TableError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    if not args.write:
+        print(block)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

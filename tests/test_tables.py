@@ -1,0 +1,75 @@
+"""beryl.tables: the specification's table from signoff's values.csv."""
+
+import pytest
+
+from beryl import tables
+
+LIMITS = {"spec": [{"name": "gain", "figure": "ac.gain_db", "min": 50, "unit": "dB"},
+                   {"name": "noise", "figure": "ac.noise_uv", "max": 10, "unit": "uV"},
+                   {"name": "band", "figure": "model.bw_mhz", "min": 4, "max": 12, "unit": "MHz"},
+                   {"name": "k_tt", "figure": "vco.k", "stretch": True, "corners": ["tt"]},
+                   {"name": "k_fast", "figure": "vco.k", "stretch": True, "corners": ["fast"]},
+                   {"name": "absent", "figure": "flow.slack_ns", "min": 0}],
+          "goal": [{"figure": "k_spread", "value": "max('spec.k_tt', 'spec.k_fast') / min('spec.k_tt', 'spec.k_fast')",
+                    "max": 1.6}]}
+
+
+def write(tmp_path, text, name="values.csv"):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+def rows(lines):
+    return {line.split(" | ")[0].lstrip("| ").split(" ")[0]: line for line in lines[2:]}
+
+
+def test_known_values_limits_and_met(tmp_path):
+    csv = write(tmp_path, "row,where,value,unit,netlist\n"
+                "gain,tt,55.5,dB,schematic\ngain,slow,49.0,dB,schematic\ngain,fast,60,dB,schematic\n"
+                "noise,tt,9.5,uV,schematic\nnoise,slow,10.0,uV,schematic\nnoise,fast,3,uV,schematic\n"
+                "band,tt,8.1,MHz,schematic\nband,slow,12.5,MHz,schematic\nband,fast,3.9,MHz,schematic\n"
+                "k_tt,tt,300,MHz/V,layout\nk_fast,fast,400,MHz/V,layout\n")
+    got = rows(tables.table([(LIMITS, tables.read_values(csv), "x")]))
+    assert got["gain"].startswith("| gain | at least 50 | dB | **55.50** | 49 | **60** |")
+    # a max limit met exactly is met; the other sign of each limit fails
+    assert "| **9.500** | **10** | **3** |" in got["noise"]
+    assert "| band | 4 to 12 | MHz | **8.100** | 12.50 | 3.900 |" in got["band"]
+    assert "| 300 |" in got["k_tt"] and "**" not in got["k_tt"]
+    assert "not measured" in got["absent"]
+    # the goal: 400 / 300 = 1.333, met (at most 1.6)
+    assert "| **1.333** |" in got["k_spread"]
+
+
+def test_goal_picks_max_over_min_in_either_order(tmp_path):
+    for a, b in ((300, 500), (500, 300)):
+        csv = write(tmp_path, f"row,where,value,unit,netlist\nk_tt,tt,{a},,s\nk_fast,fast,{b},,s\n")
+        got = rows(tables.table([(LIMITS, tables.read_values(csv), "x")]))
+        assert "| 1.667 |" in got["k_spread"]   # 500 / 300, above 1.6: not bold
+
+
+def test_samples_are_a_range(tmp_path):
+    csv = write(tmp_path, "row,where,value,unit,netlist\ngain,tt sample 1,51,,s\ngain,tt sample 2,58,,s\n")
+    got = rows(tables.table([(LIMITS, tables.read_values(csv), "x")]))
+    assert "**51 to 58 (2 samples)**" in got["gain"]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "no values file"),
+    ("row,value\ngain,3\n", "not a spec values file"),
+    ("row,where,value,unit,netlist\ngain,tt,abc,dB,s\n", "does not parse"),
+    ("row,where,value,unit,netlist\ngain,nokit,3,dB,s\n", "is not one of"),
+])
+def test_garbled_values_fail(tmp_path, text, says):
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_values(write(tmp_path, text))
+
+
+def test_missing_values_file_and_markers(tmp_path, capsys):
+    assert tables.main(["--run", "r", "--lane", str(tmp_path / "missing.csv")]) == 1
+    doc = write(tmp_path, "no markers here\n", "doc.md")
+    with pytest.raises(tables.TableError, match="no '<!-- spec table"):
+        tables.write_between(doc, "x")
+    doc.write_text(f"a\n{tables.BEGIN}\nold\n{tables.END}\nb\n")
+    tables.write_between(doc, "new")
+    assert doc.read_text() == f"a\n{tables.BEGIN}\nnew\n{tables.END}\nb\n"

@@ -36,37 +36,13 @@ OpenROAD flow, the half-speed and idle modes' transistor parts, the datasheet an
 
 ## Results
 
-Figures of the last whole `signoff run signoff/lane.toml` (CI on a clean clone of main at commit 28b3dc4, 2026-12-19, `.ci/run` on 8 cores), by corner.
-Source: T = transistor schematic in ngspice, with junction areas and estimated wire loads; M = the link
-model, on parameters from transistor block simulations at that corner, run inside the same bench;
-L = the RTL in Icarus Verilog under cocotb against the model.
+The specification's table of the last whole `signoff run` of signoff/lane.toml and signoff/vco.toml,
+written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
-| Row | Limit | tt | slow | fast | Source | Bench |
-|---|---|---|---|---|---|---|
-| prbs_errors_typical, prbs_errors_corners | at most 0 bits | **0** | **0** | **0** | T | lane |
-| prbs_bits_typical, prbs_bits_corners | at least 254 | **320** | **280** | **320** | T | lane |
-| termination (ohm) | 90 to 110 | **99.46** | **99.57** | **99.66** | T | term |
-| termination_mismatch, 5 seeds at tt (ohm) | 90 to 110 | **99.56 to 100.64** | | | T | term |
-| return_loss (dB) | at least 10 | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin (GHz) | at most 4.6 | **4.452** | **4.597** | **4.321** | T | vco |
-| vco_fmax (GHz) | at least 5.4 | **5.570** | **5.475** | **5.707** | T | vco |
-| kvco_fine_* (MHz/V, stretch) | goal: max/min at most 1.6 | 310.8 | 245.1 | 380.4 | T | vco |
-| kvco_fine_spread (goal) | at most 1.6 | **1.55** | | | T | vco |
-| jtf_bw_full (MHz) | 4 to 12 | **7.77** | **10.38** | **10.53** | M | model |
-| jtf_peak_full (dB) | at most 1 | **0.65** | **0.45** | **0.61** | M | model |
-| jtf_bw_half (MHz) | 4 to 12 | **8.68** | **8.08** | **8.18** | M | model |
-| jtf_peak_half (dB) | at most 1 | **0.60** | **0.54** | **0.74** | M | model |
-| timing_margin (UI) | at least 0.2 | -0.242 | -0.171 | -0.200 | M | model |
-| timing_jitter, rms (UI, stretch) | none | 0.082 | 0.066 | 0.082 | M | model |
-| model_eye_agreement (%) | at most 20 | **0.17** | **2.84** | **0.61** | M and T | lane |
-| energy (pJ/bit) | at most 20 (tt) | **10.23** | 8.21 | 12.89 | T | lane |
-| logic_failures / logic_cases | 0 / at least 2 | **0 / 14** | | | L | logic |
-| wake_time (us, stretch) | at most 2 | 20 (horizon) | 20 | 20 | M | model |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | | | flow |
-| idle_power (stretch) | at most 0.3 | not built | | | | idle |
-| prbs_errors_half, prbs_bits_half (stretch) | 0, at least 254 | not built | | | | lane_half |
+<!-- spec table: begin -->
+<!-- spec table: end -->
 
-Bold is met. "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
+"Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
 (benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
 without error, and prove no low error rate. The model's margin and jitter are estimates at a bit-error
 ratio of 1e-12 with the noise and jitter named under "The link model".
@@ -74,9 +50,10 @@ ratio of 1e-12 with the noise and jitter named under "The link model".
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). It judges what the project
-builds: the configuration is signoff/lane.toml, which includes the specification's locked limits
-(signoff/lane.limits.toml, an unchanged copy of ../shared/lock; signoff/vco.limits.toml, the drawn VCO's,
-is copied too and gets its configuration with the layout). Its last line is the verdict, and only SIGNOFF
+builds: signoff/lane.toml (kind models: the lane's rows) and signoff/vco.toml (kind analog: the drawn
+VCO's DRC, LVS, extraction and its own row), which include the specification's locked limits
+(signoff/lane.limits.toml and signoff/vco.limits.toml, unchanged copies of ../shared/lock). Its last
+line is the verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints.
 

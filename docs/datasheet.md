@@ -1,0 +1,157 @@
+# beryl-lock receiver slice: datasheet
+
+beryl-lock is a 10 Gb/s NRZ receiver slice with its own clock and data recovery, in IHP SG13G2 (the open
+kit ihp-sg13g2), for short links between accelerators over a board trace or a short twinax cable. It is a
+design on transistors at schematic level, with two blocks drawn (the VCO ring and its tuning block); it
+is not fabricated, and every figure below is from simulation: transistors in ngspice, the link model in
+Python, or the logic in Icarus Verilog. No compliance with any standard is claimed; the channel is the
+project's own model (docs/channel-loss.png).
+
+## What it is
+
+Differential input pads with ESD, a 100 ohm termination trimmed against an external precision resistor,
+one HBT CTLE stage, a half-rate linear (Hogge) phase detector on CML latches that also retimes the even
+and odd bits, a charge pump into a resistive loop node, single-input dual-path tuning (a fine V-to-I from
+the loop node and a coarse one of gain M behind an RC low-pass) of a two-stage CML ring VCO at 5 GHz with
+quadrature outputs, centred by a 6-bit current DAC; two CML 1:4 demultiplexers, CML-to-CMOS converters
+and a CMOS 1:5 deliver 40-bit words at 250 MHz. The SystemVerilog logic (125 MHz) makes 80-bit words at
+125 MHz, calibrates the termination, acquires the frequency from a PFD against the 125 MHz reference,
+hands the loop over to the phase detector, sets the pump current per mode, checks PRBS7 and holds idle
+and wake. The block diagram and the design's equations are in the README.
+
+## Pins and levels
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rxp, rxn | in | AC-coupled differential, on vcc's ESD rail | data from the channel |
+| refclk | in | CMOS 0 / vdd, 125 MHz | reference for frequency acquisition |
+| rext | analog | precision resistor to vss | the termination's calibration reference |
+| vcc | supply | 2.5 V +- 5 % | HBT circuits (data path, VCO ring, dividers) |
+| vdd | supply | 1.2 V +- 5 % | CMOS (tuning, DAC, pump, demux15, PFD, logic) |
+| vss | ground | 0 V | the one substrate net |
+| q_0 .. q_39, clk250 | out | CMOS | the recovered 40-bit word at 250 MHz (q_0 earliest) and its clock, to the logic |
+| cmp, up, dn | out | CMOS | the calibration comparator's result and the PFD's outputs, to the logic |
+| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset |
+| logic: clk, rst_n, reg_addr[4:0], reg_wdata[15:0], reg_we, reg_re, reg_rdata[15:0] | in / out | CMOS | the logic's 125 MHz clock and its plain register interface (map in rtl/beryl_regs.sv) |
+| logic: q80[79:0], q80_valid, locked | out | CMOS | 80-bit words at 125 MHz, and lock |
+
+## Modes
+
+- **Full rate, 10 Gb/s.** The detector runs on the VCO's 5 GHz I and Q; the pump code comes from the
+  centring code found (rtl/beryl_icp.sv), to hold the jitter-transfer bandwidth over the corners. Built
+  and simulated on transistors at tt, slow and fast.
+- **Half speed, 5 Gb/s.** The logic's half mode, its pump code and the model's half-speed jitter transfer
+  are built (rows jtf_bw_half, jtf_peak_half); the transistor clock path for it (a divide-by-2 into the
+  detector's clock path) and its lane run are not built yet (signoff/pending: half-speed-mode).
+- **Idle.** The logic's idle keeps every trained code (trim, centring code, pump code) and wake returns to
+  data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). The
+  lane's power-down controls and the idle power bench are not built yet (signoff/pending: idle-mode), and
+  the model's wake time is printed at its 20 us horizon while the timing margin is negative.
+
+## Bring-up sequence (rtl/beryl_seq.sv)
+
+Each wait has a time-out counted in 125 MHz cycles, and a flag in the status register.
+
+1. OFF: dividers held in reset (rstdiv), pump off (en low), until start.
+2. PWRUP, 512 cycles: bias and VCO start with the dividers held.
+3. PFDWAIT: dividers released; both PFD outputs must show 16 edges (time-out 2048: pwr_timeout).
+4. CAL: termination calibration, successive approximation of trim on cmp, clocked by calclk (time-out
+   2048: cal_timeout; a precision resistor outside the trim range ends here, and the loop is never
+   handed over).
+5. ACQ: frequency acquisition, pump off: successive approximation of the centring code on the PFD's
+   slips, then the nearer of the last two codes (time-out 40000: acq_timeout).
+6. LOCK: en high, the phase detector drives the loop; lock detect over 2048-cycle windows (time-out
+   16384: lock_timeout).
+7. DATA: locked; PRBS7 checked, errors counted. Loss of lock goes back to ACQ with the trim kept.
+
+Idle and wake: IDLE (pump off, codes kept, dividers held), WAKE (64 cycles), WAKELOCK (32 cycles of pull-in,
+then a 128-cycle window with at most one slip), DATA.
+
+## Specification, every row at every corner
+
+Corners: tt (27 C, vdd 1.2 V, vcc 2.5 V, typical models), slow (ss, 100 C, 1.14 V, 2.375 V, resistors,
+capacitors and HBTs at their worst case for speed) and fast (ff, 0 C, 1.26 V, 2.625 V, best case). The
+PRBS figures are short transistor runs: they show that the bits simulated came through without error and
+prove no low error rate. The timing margin and jitter are model estimates at 1e-12 with the noise and
+jitter the model names (the README's "The link model").
+
+<!-- spec table: begin -->
+Figures of test. Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+
+| Row | Limit | Unit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| prbs_errors_typical | at most 0 | bits | **0** |  |  | T, X | lane |
+| prbs_bits_typical | at least 254 | bits | **320** |  |  | T, X | lane |
+| prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T, X | lane |
+| prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T, X | lane |
+| termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
+| termination_mismatch | 90 to 110 | ohm | **99.56 to 100.6 (5 samples)** |  |  | T | term |
+| return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
+| vco_fmin | at most 4.6 | GHz | **4.452** | **4.597** | **4.321** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **5.570** | **5.475** | **5.707** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 310.8 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 245.1 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 380.4 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **7.767** | **10.38** | **10.53** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.6533** | **0.4505** | **0.6098** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **8.676** | **8.083** | **8.184** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.6003** | **0.5433** | **0.7398** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | -0.2425 | -0.1706 | -0.2001 | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0818 | 0.0665 | 0.0819 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **0.1700** | **2.837** | **0.6140** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **10.23** |  |  | T, X | lane |
+| logic_failures | at most 0 |  | **0** |  |  | L | logic |
+| logic_cases | at least 2 |  | **14** |  |  | L | logic |
+| flow_setup_slack | at least 0 | ns | not measured |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | not measured |  |  | flow | flow |
+| flow_violations | at most 0 |  | not measured |  |  | flow | flow |
+| wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | not measured |  |  | T | idle |
+| prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
+| prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.552** | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
+<!-- spec table: end -->
+
+## Power by block
+
+At 10 Gb/s, from each block's own bench at that corner (schematic, signoff-free decks of docs/block-
+benches.md; the vco bench on the extracted vco and tune), times the number in the lane. The lane's own
+energy (the lane bench, vcc and vdd currents over the compared window, clock buffers included) is
+10.23 / 8.21 / 12.90 pJ/bit (tt / slow / fast), against the sum's 10.08 / 8.10 / 12.70.
+
+| Block | In the lane | tt mW | slow mW | fast mW | From |
+|---|---|---|---|---|---|
+| bias (vcc, vdd) | 1 | 0.75 | 0.61 | 0.92 | bias deck |
+| sa_comp (vdd) | 1 | 0.09 | 0.08 | 0.10 | sa_comp deck |
+| ctle (vcc) | 1 | 5.46 | 4.32 | 7.06 | ctle deck |
+| hogge_pd (vcc) | 1 | 14.03 | 11.27 | 17.60 | hogge_pd deck |
+| cp (vdd) | 1 | 0.27 | 0.21 | 0.36 | cp deck |
+| vco (vcc) | 1 | 4.93 | 3.90 | 6.30 | vco bench, extracted |
+| tune and centre_dac (vdd) | 1 | 0.81 | 0.69 | 0.99 | vco bench, extracted |
+| clkbuf (vcc) | 1 | 10.82 | 8.35 | 13.83 | clkbuf deck |
+| div2 (vcc): xd25, xd125 | 2 | 10.53 | 8.45 | 13.24 | div2 deck |
+| demux14 (vcc) | 2 | 36.56 | 29.62 | 45.74 | demux14 deck |
+| cml2cmos (vcc, vdd) | 9 | 4.69 | 3.86 | 6.04 | cml2cmos deck |
+| demux15 (vdd) | 1 | 1.01 | 0.90 | 1.14 | demux15 deck |
+| div40 (vcc, vdd) | 1 | 10.81 | 8.68 | 13.58 | div40 deck |
+| pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
+| sum | | 100.8 | 81.0 | 127.0 | |
+
+The logic's power is not estimated (it is not placed and routed yet).
+
+## Plots
+
+- docs/channel-loss.png: the bench channel's loss.
+- docs/ctle-eye.png: the eye at the CTLE's output (transistors).
+- docs/lane-tt.png: the transistor lane at tt: vctl - vref over the run, and the eye at the CTLE output over the compared window.
+- docs/model-bathtub-tt.png: the model's margin scan (bathtub) at tt.
+- docs/model-jtf.png: jitter transfer at three corners, both modes (model).
+- docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
+- docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
+
+## Open items
+
+signoff/pending holds every row not met and every part not built, with figures and reasons; among them
+the timing margin (the ring VCO's noise), the fine Kvco's spread over the corners on the extracted VCO,
+the logic's OpenROAD flow, the half-speed and idle modes on transistors and the xschem views.
