@@ -18,7 +18,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: help venv test pytest signoff lane model logic flow bench benches channel lock layout drc lvs tables
 .DELETE_ON_ERROR:
-.DELETE_ON_ERROR:
 
 help:
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
