@@ -16,7 +16,14 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane model logic bench benches channel lock
+.PHONY: help venv test pytest signoff lane model logic bench benches channel lock netlist xschem-check
+
+# The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
+# checks that this list is that one).
+LEAF_CELLS := pad_esd term sa_comp bias ctle cml_latch cml_xor cp lpf tune vco centre_dac clkbuf cml2cmos \
+              demux15 pfd
+XSCHEM_OUT := $(abspath build/xschem)
+XSCHEM_REF ?= circuits
 
 help:
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
@@ -28,6 +35,9 @@ help:
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
+	@echo "make netlist                   xschem in batch on xschem/CELL.sch for each leaf cell: build/xschem/CELL.spice"
+	@echo "make xschem-check              make netlist, then each netlist against circuits/CELL.spice (netgen);"
+	@echo "                               XSCHEM_REF=DIR compares with DIR/CELL.spice instead"
 
 $(VENV)/done: requirements.txt
 	$(BASE_PY) -m venv $(VENV)
@@ -69,3 +79,20 @@ channel: venv
 
 lock:
 	signoff lock
+
+# xschem in batch (no X display): SPICE netlist of each leaf cell, the top as a .subckt in its symbol's
+# port order, through the project's xschemrc (which sources the kit's).
+netlist:
+	@mkdir -p $(XSCHEM_OUT)
+	@for c in $(LEAF_CELLS); do \
+	  rm -f $(XSCHEM_OUT)/$$c.spice; \
+	  xschem -n -s -q -x -r --rcfile xschem/xschemrc -o $(XSCHEM_OUT) -N $$c.spice xschem/$$c.sch \
+	    </dev/null >$(XSCHEM_OUT)/$$c.log 2>&1; \
+	  test -s $(XSCHEM_OUT)/$$c.spice || { echo "xschem wrote no netlist for $$c: build/xschem/$$c.log"; exit 1; }; \
+	  if grep -qiE 'not found|is missing|error' $(XSCHEM_OUT)/$$c.log $(XSCHEM_OUT)/$$c.spice; then \
+	    echo "xschem on $$c: a missing symbol or an error, see build/xschem/$$c.log"; exit 1; fi; \
+	  echo "build/xschem/$$c.spice"; \
+	done
+
+xschem-check: netlist venv
+	$(PY) -m beryl.xschemcheck --ref $(XSCHEM_REF) $(LEAF_CELLS)

@@ -14,9 +14,11 @@
     pins by name) and the same parameters;
   - the xschem netlist holds no .include, .lib, .model or .param line (signoff supplies models).
 
-The kit's symbols write every MOS with ng=@ng, where a hand-written line may leave ng out (the
-kit's MOS subcircuits default to ng=1); netgen has no defaults, so the copies in the temporary
-folder get ng=1 on a MOS line that has no ng. Nothing else in either file is changed.
+Defaults: xschem writes every parameter that a symbol's format names, where a hand-written line
+may leave one to its default: ng of a MOS (the kit's MOS subcircuits default to ng=1) and the
+parameters of a subcircuit that its .subckt line gives defaults for (demux15_dff's wp and wn).
+netgen has no defaults, so in the copies in the temporary folder each such instance line gets the
+missing ones written out with their default values (with_defaults). Nothing else is changed.
 
 A missing tool, file or report line is a failure, never a pass.
 """
@@ -86,6 +88,8 @@ def netlist(cell, outdir=BUILD, schematic_dir=XSCHEM_DIR):
     for line in (run.stdout + run.stderr).splitlines():
         if re.search(r"(?i)\b(error|not found|can not|cannot|unable)\b", line):
             raise CheckError(f"xschem on {sch}: {line.strip()}")
+    if "IS MISSING" in text:
+        raise CheckError(f"{out}: a symbol is missing")
     if not re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b", text):
         raise CheckError(f"{out} has no .subckt {cell}")
     return out
@@ -136,15 +140,26 @@ class Result:
         self.problems.append(msg)
 
 
-def with_default_ng(text):
-    """The netlist with ng=1 added to each MOS instance line that gives no ng (the kit's default)."""
+def with_defaults(text):
+    """The netlist with the defaults written out: ng=1 on a MOS instance line that gives no ng, and
+    a subcircuit's default parameters (from its .subckt line in the same text) on an instance line
+    of it that leaves them out."""
+    defaults = {name: params for name, (_, params) in subckt_headers(text).items() if params}
     out = []
     for raw in text.splitlines():
         words = raw.split()
-        if (words and words[0][:1] in "xX" and not raw.lstrip().startswith("*")
-                and any(w in MOS_MODELS for w in words)
-                and not any(w.lower().startswith("ng=") for w in words)):
-            raw = raw.rstrip() + " ng=1"
+        if words and words[0][:1] in "xX":
+            given = {w.split("=", 1)[0].lower() for w in words if "=" in w}
+            plain = [w for w in words if "=" not in w]
+            model = plain[-1] if len(plain) > 1 else ""
+            extra = []
+            if model in MOS_MODELS and "ng" not in given:
+                extra.append("ng=1")
+            for key, value in defaults.get(model, {}).items():
+                if key.lower() not in given:
+                    extra.append(f"{key}={value}")
+            if extra:
+                raw = raw.rstrip() + " " + " ".join(extra)
         out.append(raw)
     return "\n".join(out) + "\n"
 
@@ -172,6 +187,9 @@ def compare(cell, xs_netlist, reference, workdir=None):
 
     for line in lint(xs_text):
         res.fail(f"xschem netlist line not allowed: {line}")
+    for line in xs_text.splitlines():
+        if "IS MISSING" in line:
+            res.fail(f"xschem netlist: {line.strip()}")
 
     xs_heads, ref_heads = subckt_headers(xs_text), subckt_headers(ref_text)
     if cell not in ref_heads:
@@ -197,8 +215,8 @@ def compare(cell, xs_netlist, reference, workdir=None):
     workdir.mkdir(parents=True, exist_ok=True)
     try:
         a, b = workdir / "xschem.spice", workdir / "reference.spice"
-        a.write_text(PARAM_LINE + with_default_ng(xs_text))
-        b.write_text(PARAM_LINE + with_default_ng(ref_text))
+        a.write_text(PARAM_LINE + with_defaults(xs_text))
+        b.write_text(PARAM_LINE + with_defaults(ref_text))
         report, log = _netgen(cell, a, b, workdir)
     finally:
         if own is not None:

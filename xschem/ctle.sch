@@ -1,0 +1,158 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ctle: one-stage continuous-time linear equaliser, npn13G2 differential pair with split tails and
+source (emitter) degeneration, cascoded, rppd loads to vcc.
+
+Topology: pair q1 (base inp) and q2 (base inn), each emitter on its own tail (mt1, mt2); between the
+emitters the degeneration, rppd Rs (rs) in parallel with cap_cmim Cs (cs): Rs sets the DC gain, Cs
+shorts it above the zero 1/(2 pi Rs Cs) and gives the peaking. Common-base cascodes (qc1, qc2) on the
+collectors, their bases on a divider of vcc (rb1, rb2, bypassed by cb); rppd loads (rl1, rl2) to vcc.
+The tails are lv NMOS mirrored (10:1) from a reference branch inside the block: rppd rr from vcc into
+the diode-connected mr. outp is on q2's side, so outp - outn follows inp - inn. No bias port, no ideal
+source.
+
+Ports: inp inn outp outn vcc vss
+  inp/inn   the pad nodes, common mode vcm (1.09 V slow, 1.15 V tt, 1.21 V fast), up to +-0.2 V a side
+  outp/outn level D: high = vcc, common mode vcc - 0.25 V at tt, swing up to +-0.25 V a side
+  vcc 2.5 V, vss ground
+
+Headroom (tt): emitters at vcm - Vbe = 0.33 V (the tails' Vds); cascode bases at 0.79 vcc = 1.98 V, so
+the pair's collectors sit at 1.16 V (pair Vbc at most +0.19 V); cascode Vce at most 1.38 V (fast).
+
+Sizes and reasons (tt):
+  tails 0.97 mA each: reference (vcc - Vgs)/Rref = 0.10 mA, tail devices ten of the reference device
+    (mt w = 50 um, ng = 10 against mr w = 5 um; l = 0.3 um).
+  rr rppd w = 0.5 um, l = 36.5 um, about 19 kohm. cng cap_cmim 10 x 10 um (150 fF): 55 MHz low-pass.
+  loads RL rppd w = 5 um, l = 4.67 um, about 250 ohm: output at vcc - 0.25 V, pole near 15 GHz.
+  pair and cascodes npn13G2 Nx = 4: re = 7 ohm; at 0.97 mA fT is near 200 GHz.
+  Rs rppd w = 3 um, l = 4.87 um, about 433 ohm: DC gain near 1, ideal boost 7.4 (17 dB).
+  Cs cap_cmim 16 x 16 um, 386 fF: zero at 0.95 GHz; boost 10.8 to 11.3 dB at 5 GHz over the corners.
+  cascode bias: rb1 rppd 0.5 x 7.5 um (4.0 kohm), rb2 0.5 x 30 um (15.6 kohm): 0.13 mA; cb cap_cmim
+    20 x 20 um (600 fF).
+  wire (cparasitic, 0.1 fF/um): emitters 2 fF each, pair to cascode 1 fF, outputs 2 fF, vcb and the
+    mirror gate 5 fF.
+At tt the block draws about 2.2 mA from vcc (5.5 mW).} 1600 -1200 0 0 0.25 0.25 {}
+T {loads} 520 -1000 0 0 0.3 0.3 {}
+T {cascodes} 520 -820 0 0 0.3 0.3 {}
+T {pair, degeneration Rs // Cs} 440 -640 0 0 0.3 0.3 {}
+T {tails} 520 -380 0 0 0.3 0.3 {}
+T {mirror reference} 1050 -580 0 0 0.3 0.3 {}
+T {cascode bias} 1050 -980 0 0 0.3 0.3 {}
+T {wire} 300 -220 0 0 0.3 0.3 {}
+C {ipin.sym} -100 -900 0 0 {name=p1 lab=inp}
+C {ipin.sym} -100 -870 0 0 {name=p2 lab=inn}
+C {opin.sym} -100 -820 0 0 {name=p3 lab=outp}
+C {opin.sym} -100 -790 0 0 {name=p4 lab=outn}
+C {iopin.sym} -100 -740 0 0 {name=p5 lab=vcc}
+C {iopin.sym} -100 -710 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=rl1 w=5e-6 l=4.67e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 400 -930 0 0 {name=rl1_p lab=vcc}
+C {lab_pin.sym} 400 -870 0 0 {name=rl1_m lab=outn}
+C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=rl2 w=5e-6 l=4.67e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 800 -930 0 0 {name=rl2_p lab=vcc}
+C {lab_pin.sym} 800 -870 0 0 {name=rl2_m lab=outp}
+C {sg13g2_pr/npn13G2.sym} 380 -740 0 0 {name=qc1 model=npn13G2 spiceprefix=x Nx=4}
+N 400 -770 400 -790 {}
+C {lab_pin.sym} 400 -790 0 1 {name=qc1_c lab=outn}
+C {lab_pin.sym} 360 -740 0 0 {name=qc1_b lab=vcb}
+N 400 -710 400 -690 {}
+C {lab_pin.sym} 400 -690 0 1 {name=qc1_e lab=c1}
+N 400 -740 460 -740 {}
+C {lab_pin.sym} 460 -740 0 1 {name=qc1_s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 780 -740 0 0 {name=qc2 model=npn13G2 spiceprefix=x Nx=4}
+N 800 -770 800 -790 {}
+C {lab_pin.sym} 800 -790 0 1 {name=qc2_c lab=outp}
+C {lab_pin.sym} 760 -740 0 0 {name=qc2_b lab=vcb}
+N 800 -710 800 -690 {}
+C {lab_pin.sym} 800 -690 0 1 {name=qc2_e lab=c2}
+N 800 -740 860 -740 {}
+C {lab_pin.sym} 860 -740 0 1 {name=qc2_s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 380 -560 0 0 {name=q1 model=npn13G2 spiceprefix=x Nx=4}
+N 400 -590 400 -610 {}
+C {lab_pin.sym} 400 -610 0 1 {name=q1_c lab=c1}
+C {lab_pin.sym} 360 -560 0 0 {name=q1_b lab=inp}
+N 400 -530 400 -510 {}
+C {lab_pin.sym} 400 -510 0 1 {name=q1_e lab=e1}
+N 400 -560 460 -560 {}
+C {lab_pin.sym} 460 -560 0 1 {name=q1_s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 780 -560 0 0 {name=q2 model=npn13G2 spiceprefix=x Nx=4}
+N 800 -590 800 -610 {}
+C {lab_pin.sym} 800 -610 0 1 {name=q2_c lab=c2}
+C {lab_pin.sym} 760 -560 0 0 {name=q2_b lab=inn}
+N 800 -530 800 -510 {}
+C {lab_pin.sym} 800 -510 0 1 {name=q2_e lab=e2}
+N 800 -560 860 -560 {}
+C {lab_pin.sym} 860 -560 0 1 {name=q2_s lab=vss}
+C {sg13g2_pr/rppd.sym} 560 -460 0 0 {name=rs w=3e-6 l=4.87e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 560 -490 0 0 {name=rs_p lab=e1}
+C {lab_pin.sym} 560 -430 0 0 {name=rs_m lab=e2}
+C {sg13g2_pr/cap_cmim.sym} 680 -460 0 0 {name=cs model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=x}
+C {lab_pin.sym} 680 -490 0 0 {name=cs_p lab=e1}
+C {lab_pin.sym} 680 -430 0 0 {name=cs_m lab=e2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -300 0 0 {name=mt1 w=50e-6 l=0.3e-6 ng=10 m=1 model=sg13_lv_nmos spiceprefix=x}
+N 400 -330 400 -350 {}
+C {lab_pin.sym} 400 -350 0 1 {name=mt1_d lab=e1}
+C {lab_pin.sym} 360 -300 0 0 {name=mt1_g lab=ng}
+N 400 -270 400 -250 {}
+C {lab_pin.sym} 400 -250 0 1 {name=mt1_s lab=vss}
+N 400 -300 470 -300 {}
+C {lab_pin.sym} 470 -300 0 1 {name=mt1_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -300 0 0 {name=mt2 w=50e-6 l=0.3e-6 ng=10 m=1 model=sg13_lv_nmos spiceprefix=x}
+N 800 -330 800 -350 {}
+C {lab_pin.sym} 800 -350 0 1 {name=mt2_d lab=e2}
+C {lab_pin.sym} 760 -300 0 0 {name=mt2_g lab=ng}
+N 800 -270 800 -250 {}
+C {lab_pin.sym} 800 -250 0 1 {name=mt2_s lab=vss}
+N 800 -300 870 -300 {}
+C {lab_pin.sym} 870 -300 0 1 {name=mt2_b lab=vss}
+C {sg13g2_pr/rppd.sym} 1120 -480 0 0 {name=rr w=0.5e-6 l=36.5e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 1120 -510 0 0 {name=rr_p lab=vcc}
+C {lab_pin.sym} 1120 -450 0 0 {name=rr_m lab=ng}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=mr w=5e-6 l=0.3e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
+N 1120 -330 1120 -350 {}
+C {lab_pin.sym} 1120 -350 0 1 {name=mr_d lab=ng}
+C {lab_pin.sym} 1080 -300 0 0 {name=mr_g lab=ng}
+N 1120 -270 1120 -250 {}
+C {lab_pin.sym} 1120 -250 0 1 {name=mr_s lab=vss}
+N 1120 -300 1190 -300 {}
+C {lab_pin.sym} 1190 -300 0 1 {name=mr_b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=cng model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=x}
+C {lab_pin.sym} 1300 -330 0 0 {name=cng_p lab=ng}
+C {lab_pin.sym} 1300 -270 0 0 {name=cng_m lab=vss}
+C {sg13g2_pr/rppd.sym} 1100 -880 0 0 {name=rb1 w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 1100 -910 0 0 {name=rb1_p lab=vcc}
+C {lab_pin.sym} 1100 -850 0 0 {name=rb1_m lab=vcb}
+C {sg13g2_pr/rppd.sym} 1100 -730 0 0 {name=rb2 w=0.5e-6 l=30e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 1100 -760 0 0 {name=rb2_p lab=vcb}
+C {lab_pin.sym} 1100 -700 0 0 {name=rb2_m lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 -730 0 0 {name=cb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=x}
+C {lab_pin.sym} 1300 -760 0 0 {name=cb_p lab=vcb}
+C {lab_pin.sym} 1300 -700 0 0 {name=cb_m lab=vss}
+C {capa.sym} 300 -120 0 0 {name=Cwe1 m=1 value=\{2e-15*cap_cpara\}}
+C {lab_pin.sym} 300 -150 0 0 {name=Cwe1_p lab=e1}
+C {lab_pin.sym} 300 -90 0 0 {name=Cwe1_m lab=vss}
+C {capa.sym} 450 -120 0 0 {name=Cwe2 m=1 value=\{2e-15*cap_cpara\}}
+C {lab_pin.sym} 450 -150 0 0 {name=Cwe2_p lab=e2}
+C {lab_pin.sym} 450 -90 0 0 {name=Cwe2_m lab=vss}
+C {capa.sym} 600 -120 0 0 {name=Cwc1 m=1 value=\{1e-15*cap_cpara\}}
+C {lab_pin.sym} 600 -150 0 0 {name=Cwc1_p lab=c1}
+C {lab_pin.sym} 600 -90 0 0 {name=Cwc1_m lab=vss}
+C {capa.sym} 750 -120 0 0 {name=Cwc2 m=1 value=\{1e-15*cap_cpara\}}
+C {lab_pin.sym} 750 -150 0 0 {name=Cwc2_p lab=c2}
+C {lab_pin.sym} 750 -90 0 0 {name=Cwc2_m lab=vss}
+C {capa.sym} 900 -120 0 0 {name=Cwo1 m=1 value=\{2e-15*cap_cpara\}}
+C {lab_pin.sym} 900 -150 0 0 {name=Cwo1_p lab=outp}
+C {lab_pin.sym} 900 -90 0 0 {name=Cwo1_m lab=vss}
+C {capa.sym} 1050 -120 0 0 {name=Cwo2 m=1 value=\{2e-15*cap_cpara\}}
+C {lab_pin.sym} 1050 -150 0 0 {name=Cwo2_p lab=outn}
+C {lab_pin.sym} 1050 -90 0 0 {name=Cwo2_m lab=vss}
+C {capa.sym} 1200 -120 0 0 {name=Cwb m=1 value=\{5e-15*cap_cpara\}}
+C {lab_pin.sym} 1200 -150 0 0 {name=Cwb_p lab=vcb}
+C {lab_pin.sym} 1200 -90 0 0 {name=Cwb_m lab=vss}
+C {capa.sym} 1350 -120 0 0 {name=Cwg m=1 value=\{5e-15*cap_cpara\}}
+C {lab_pin.sym} 1350 -150 0 0 {name=Cwg_p lab=ng}
+C {lab_pin.sym} 1350 -90 0 0 {name=Cwg_m lab=vss}

@@ -1,0 +1,251 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vco: two-stage HBT CML ring oscillator at 5 GHz with quadrature outputs, its delay steered by the
+tuning and centring currents.
+
+Topology: two identical stages in a ring (vco_stage); stage A drives ip/in from qn/qp (the ring's
+inversion), stage B drives qp/qn from ip/in, so Q lags I by a quarter period (88.7 to 89.2 deg over the
+corners). Each stage is an npn13G2 input pair and a cross-coupled npn13G2 pair sharing rppd loads to vcc;
+each pair has its own tail. The tails are LV NMOS mirrors under npn13G2 cascodes whose bases sit at vdd,
+so no LV MOS sees more than about 0.5 V. Tuning is current steering between the two tails of each stage:
+the more current in the cross-coupled pair, the lower the frequency; the total per stage stays put.
+  latch tail  = 4 x I(x) + (ifine + icoarse) / 4
+  input tail  = 4 x I(y) + icentre / 2
+  and the sinks at x and y take icentre / 8 and (ifine + icoarse) / 16 back.
+The fixed part of the bias is two kit-resistor references from vcc into NMOS diodes (x, y).
+
+Ports: ifine icoarse icentre ip in qp qn vcc vdd vss
+  ifine, icoarse, icentre  currents sourced into the VCO; each pin is an NMOS diode to vss (0.3 to 0.55 V).
+  ip/in, qp/qn   level D, single-ended swing 0.25 to 0.40 V over the corners at 5 GHz; I from A, Q from B.
+  vcc 2.5 V (ring, references), vdd 1.2 V (cascode bases only), vss.
+
+Sizes and reasons (currents at tt, lock):
+  pairs: npn13G2 Nx=1; loads rppd w=2u l=3.68u (about 490 ohm): 0.32 V swing at tt (vco_stage).
+  cascodes: npn13G2 Nx=1, bases at vdd; Vce 1.0 to 1.2 V, under the kit's 1.6 V.
+  references: rx rppd w=1u l=67u and ry l=72u from vcc, about 117 and 108 uA, into diodes of m=6 and
+    m=5 units (w=2u, l=1u); tails m=24 and m=20 (ratio 4).
+  pin families (each a count of one unit device):
+    ifine: unit w=0.5u l=2u; diode m=16, one m=4 output into each latch tail, sink m=1 at y.
+    icoarse: unit w=1u l=2u; diode m=32, outputs m=8, sink m=2 at y.
+    icentre: unit w=1u l=2u; diode m=16, outputs m=8 into each input tail, sink m=2 at x.
+  wire: none in this schematic; the drawn cell gives its own wire capacitance through its extraction.} 2100 -1200 0 0 0.25 0.25 {}
+T {ring: stage A (I) and stage B (Q)} 200 -850 0 0 0.3 0.3 {}
+T {cascodes, bases at vdd} 200 -560 0 0 0.3 0.3 {}
+T {references} 1250 -880 0 0 0.3 0.3 {}
+T {pin diodes} 1750 -720 0 0 0.3 0.3 {}
+T {latch tails (sla, slb): x mirror, ifine and icoarse shares} 150 -360 0 0 0.3 0.3 {}
+T {input tails (sia, sib): y mirror and icentre share; sinks at y and x} 150 -180 0 0 0.3 0.3 {}
+C {ipin.sym} -100 -800 0 0 {name=pin1 lab=ifine}
+C {ipin.sym} -100 -770 0 0 {name=pin2 lab=icoarse}
+C {ipin.sym} -100 -740 0 0 {name=pin3 lab=icentre}
+C {opin.sym} -100 -690 0 0 {name=pin4 lab=ip}
+C {opin.sym} -100 -660 0 0 {name=pin5 lab=in}
+C {opin.sym} -100 -630 0 0 {name=pin6 lab=qp}
+C {opin.sym} -100 -600 0 0 {name=pin7 lab=qn}
+C {iopin.sym} -100 -550 0 0 {name=pin8 lab=vcc}
+C {iopin.sym} -100 -520 0 0 {name=pin9 lab=vdd}
+C {iopin.sym} -100 -490 0 0 {name=pin10 lab=vss}
+C {vco_stage.sym} 350 -720 0 0 {name=xsa}
+C {lab_pin.sym} 250 -740 0 0 {name=xsa_inp lab=qn}
+C {lab_pin.sym} 250 -700 0 0 {name=xsa_inn lab=qp}
+C {lab_pin.sym} 450 -740 0 1 {name=xsa_outp lab=ip}
+C {lab_pin.sym} 450 -700 0 1 {name=xsa_outn lab=in}
+C {lab_pin.sym} 310 -640 0 1 {name=xsa_ti lab=tia}
+C {lab_pin.sym} 390 -640 0 1 {name=xsa_tl lab=tla}
+C {lab_pin.sym} 350 -800 0 1 {name=xsa_vcc lab=vcc}
+C {lab_pin.sym} 350 -640 0 1 {name=xsa_vss lab=vss}
+C {vco_stage.sym} 800 -720 0 0 {name=xsb}
+C {lab_pin.sym} 700 -740 0 0 {name=xsb_inp lab=ip}
+C {lab_pin.sym} 700 -700 0 0 {name=xsb_inn lab=in}
+C {lab_pin.sym} 900 -740 0 1 {name=xsb_outp lab=qp}
+C {lab_pin.sym} 900 -700 0 1 {name=xsb_outn lab=qn}
+C {lab_pin.sym} 760 -640 0 1 {name=xsb_ti lab=tib}
+C {lab_pin.sym} 840 -640 0 1 {name=xsb_tl lab=tlb}
+C {lab_pin.sym} 800 -800 0 1 {name=xsb_vcc lab=vcc}
+C {lab_pin.sym} 800 -640 0 1 {name=xsb_vss lab=vss}
+C {sg13g2_pr/npn13G2.sym} 250 -450 0 0 {name=qcia model=npn13G2 spiceprefix=x Nx=1}
+N 270 -480 270 -500 {}
+C {lab_pin.sym} 270 -500 0 1 {name=qcia_c lab=tia}
+C {lab_pin.sym} 230 -450 0 0 {name=qcia_b lab=vdd}
+N 270 -420 270 -400 {}
+C {lab_pin.sym} 270 -400 0 1 {name=qcia_e lab=sia}
+N 270 -450 330 -450 {}
+C {lab_pin.sym} 330 -450 0 1 {name=qcia_s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 -450 0 0 {name=qcla model=npn13G2 spiceprefix=x Nx=1}
+N 520 -480 520 -500 {}
+C {lab_pin.sym} 520 -500 0 1 {name=qcla_c lab=tla}
+C {lab_pin.sym} 480 -450 0 0 {name=qcla_b lab=vdd}
+N 520 -420 520 -400 {}
+C {lab_pin.sym} 520 -400 0 1 {name=qcla_e lab=sla}
+N 520 -450 580 -450 {}
+C {lab_pin.sym} 580 -450 0 1 {name=qcla_s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 750 -450 0 0 {name=qcib model=npn13G2 spiceprefix=x Nx=1}
+N 770 -480 770 -500 {}
+C {lab_pin.sym} 770 -500 0 1 {name=qcib_c lab=tib}
+C {lab_pin.sym} 730 -450 0 0 {name=qcib_b lab=vdd}
+N 770 -420 770 -400 {}
+C {lab_pin.sym} 770 -400 0 1 {name=qcib_e lab=sib}
+N 770 -450 830 -450 {}
+C {lab_pin.sym} 830 -450 0 1 {name=qcib_s lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1000 -450 0 0 {name=qclb model=npn13G2 spiceprefix=x Nx=1}
+N 1020 -480 1020 -500 {}
+C {lab_pin.sym} 1020 -500 0 1 {name=qclb_c lab=tlb}
+C {lab_pin.sym} 980 -450 0 0 {name=qclb_b lab=vdd}
+N 1020 -420 1020 -400 {}
+C {lab_pin.sym} 1020 -400 0 1 {name=qclb_e lab=slb}
+N 1020 -450 1080 -450 {}
+C {lab_pin.sym} 1080 -450 0 1 {name=qclb_s lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 -770 0 0 {name=rx w=1u l=67u model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 1300 -800 0 0 {name=rx_p lab=vcc}
+C {lab_pin.sym} 1300 -740 0 0 {name=rx_m lab=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -600 0 0 {name=mdx w=2u l=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=x}
+N 1300 -630 1300 -650 {}
+C {lab_pin.sym} 1300 -650 0 1 {name=mdx_d lab=x}
+C {lab_pin.sym} 1260 -600 0 0 {name=mdx_g lab=x}
+N 1300 -570 1300 -550 {}
+C {lab_pin.sym} 1300 -550 0 1 {name=mdx_s lab=vss}
+N 1300 -600 1370 -600 {}
+C {lab_pin.sym} 1370 -600 0 1 {name=mdx_b lab=vss}
+C {sg13g2_pr/rppd.sym} 1550 -770 0 0 {name=ry w=1u l=72u model=rppd body=vss spiceprefix=x b=0 m=1}
+C {lab_pin.sym} 1550 -800 0 0 {name=ry_p lab=vcc}
+C {lab_pin.sym} 1550 -740 0 0 {name=ry_m lab=y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1530 -600 0 0 {name=mdy w=2u l=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=x}
+N 1550 -630 1550 -650 {}
+C {lab_pin.sym} 1550 -650 0 1 {name=mdy_d lab=y}
+C {lab_pin.sym} 1510 -600 0 0 {name=mdy_g lab=y}
+N 1550 -570 1550 -550 {}
+C {lab_pin.sym} 1550 -550 0 1 {name=mdy_s lab=vss}
+N 1550 -600 1620 -600 {}
+C {lab_pin.sym} 1620 -600 0 1 {name=mdy_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=mdf w=0.5u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=x}
+N 1820 -630 1820 -650 {}
+C {lab_pin.sym} 1820 -650 0 1 {name=mdf_d lab=ifine}
+C {lab_pin.sym} 1780 -600 0 0 {name=mdf_g lab=ifine}
+N 1820 -570 1820 -550 {}
+C {lab_pin.sym} 1820 -550 0 1 {name=mdf_s lab=vss}
+N 1820 -600 1890 -600 {}
+C {lab_pin.sym} 1890 -600 0 1 {name=mdf_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 -600 0 0 {name=mdc w=1u l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=x}
+N 2070 -630 2070 -650 {}
+C {lab_pin.sym} 2070 -650 0 1 {name=mdc_d lab=icoarse}
+C {lab_pin.sym} 2030 -600 0 0 {name=mdc_g lab=icoarse}
+N 2070 -570 2070 -550 {}
+C {lab_pin.sym} 2070 -550 0 1 {name=mdc_s lab=vss}
+N 2070 -600 2140 -600 {}
+C {lab_pin.sym} 2140 -600 0 1 {name=mdc_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -600 0 0 {name=mde w=1u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=x}
+N 2320 -630 2320 -650 {}
+C {lab_pin.sym} 2320 -650 0 1 {name=mde_d lab=icentre}
+C {lab_pin.sym} 2280 -600 0 0 {name=mde_g lab=icentre}
+N 2320 -570 2320 -550 {}
+C {lab_pin.sym} 2320 -550 0 1 {name=mde_s lab=vss}
+N 2320 -600 2390 -600 {}
+C {lab_pin.sym} 2390 -600 0 1 {name=mde_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=mla w=2u l=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=x}
+N 220 -290 220 -310 {}
+C {lab_pin.sym} 220 -310 0 1 {name=mla_d lab=sla}
+C {lab_pin.sym} 180 -260 0 0 {name=mla_g lab=x}
+N 220 -230 220 -210 {}
+C {lab_pin.sym} 220 -210 0 1 {name=mla_s lab=vss}
+N 220 -260 290 -260 {}
+C {lab_pin.sym} 290 -260 0 1 {name=mla_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -260 0 0 {name=mfa w=0.5u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=x}
+N 470 -290 470 -310 {}
+C {lab_pin.sym} 470 -310 0 1 {name=mfa_d lab=sla}
+C {lab_pin.sym} 430 -260 0 0 {name=mfa_g lab=ifine}
+N 470 -230 470 -210 {}
+C {lab_pin.sym} 470 -210 0 1 {name=mfa_s lab=vss}
+N 470 -260 540 -260 {}
+C {lab_pin.sym} 540 -260 0 1 {name=mfa_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -260 0 0 {name=mca w=1u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=x}
+N 720 -290 720 -310 {}
+C {lab_pin.sym} 720 -310 0 1 {name=mca_d lab=sla}
+C {lab_pin.sym} 680 -260 0 0 {name=mca_g lab=icoarse}
+N 720 -230 720 -210 {}
+C {lab_pin.sym} 720 -210 0 1 {name=mca_s lab=vss}
+N 720 -260 790 -260 {}
+C {lab_pin.sym} 790 -260 0 1 {name=mca_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -260 0 0 {name=mlb w=2u l=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=x}
+N 970 -290 970 -310 {}
+C {lab_pin.sym} 970 -310 0 1 {name=mlb_d lab=slb}
+C {lab_pin.sym} 930 -260 0 0 {name=mlb_g lab=x}
+N 970 -230 970 -210 {}
+C {lab_pin.sym} 970 -210 0 1 {name=mlb_s lab=vss}
+N 970 -260 1040 -260 {}
+C {lab_pin.sym} 1040 -260 0 1 {name=mlb_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=mfb w=0.5u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=x}
+N 1220 -290 1220 -310 {}
+C {lab_pin.sym} 1220 -310 0 1 {name=mfb_d lab=slb}
+C {lab_pin.sym} 1180 -260 0 0 {name=mfb_g lab=ifine}
+N 1220 -230 1220 -210 {}
+C {lab_pin.sym} 1220 -210 0 1 {name=mfb_s lab=vss}
+N 1220 -260 1290 -260 {}
+C {lab_pin.sym} 1290 -260 0 1 {name=mfb_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -260 0 0 {name=mcb w=1u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=x}
+N 1470 -290 1470 -310 {}
+C {lab_pin.sym} 1470 -310 0 1 {name=mcb_d lab=slb}
+C {lab_pin.sym} 1430 -260 0 0 {name=mcb_g lab=icoarse}
+N 1470 -230 1470 -210 {}
+C {lab_pin.sym} 1470 -210 0 1 {name=mcb_s lab=vss}
+N 1470 -260 1540 -260 {}
+C {lab_pin.sym} 1540 -260 0 1 {name=mcb_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=mya w=2u l=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=x}
+N 220 -110 220 -130 {}
+C {lab_pin.sym} 220 -130 0 1 {name=mya_d lab=sia}
+C {lab_pin.sym} 180 -80 0 0 {name=mya_g lab=y}
+N 220 -50 220 -30 {}
+C {lab_pin.sym} 220 -30 0 1 {name=mya_s lab=vss}
+N 220 -80 290 -80 {}
+C {lab_pin.sym} 290 -80 0 1 {name=mya_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -80 0 0 {name=mea w=1u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=x}
+N 470 -110 470 -130 {}
+C {lab_pin.sym} 470 -130 0 1 {name=mea_d lab=sia}
+C {lab_pin.sym} 430 -80 0 0 {name=mea_g lab=icentre}
+N 470 -50 470 -30 {}
+C {lab_pin.sym} 470 -30 0 1 {name=mea_s lab=vss}
+N 470 -80 540 -80 {}
+C {lab_pin.sym} 540 -80 0 1 {name=mea_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -80 0 0 {name=myb w=2u l=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=x}
+N 720 -110 720 -130 {}
+C {lab_pin.sym} 720 -130 0 1 {name=myb_d lab=sib}
+C {lab_pin.sym} 680 -80 0 0 {name=myb_g lab=y}
+N 720 -50 720 -30 {}
+C {lab_pin.sym} 720 -30 0 1 {name=myb_s lab=vss}
+N 720 -80 790 -80 {}
+C {lab_pin.sym} 790 -80 0 1 {name=myb_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -80 0 0 {name=meb w=1u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=x}
+N 970 -110 970 -130 {}
+C {lab_pin.sym} 970 -130 0 1 {name=meb_d lab=sib}
+C {lab_pin.sym} 930 -80 0 0 {name=meb_g lab=icentre}
+N 970 -50 970 -30 {}
+C {lab_pin.sym} 970 -30 0 1 {name=meb_s lab=vss}
+N 970 -80 1040 -80 {}
+C {lab_pin.sym} 1040 -80 0 1 {name=meb_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=mfy w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
+N 1220 -110 1220 -130 {}
+C {lab_pin.sym} 1220 -130 0 1 {name=mfy_d lab=y}
+C {lab_pin.sym} 1180 -80 0 0 {name=mfy_g lab=ifine}
+N 1220 -50 1220 -30 {}
+C {lab_pin.sym} 1220 -30 0 1 {name=mfy_s lab=vss}
+N 1220 -80 1290 -80 {}
+C {lab_pin.sym} 1290 -80 0 1 {name=mfy_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -80 0 0 {name=mcy w=1u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=x}
+N 1470 -110 1470 -130 {}
+C {lab_pin.sym} 1470 -130 0 1 {name=mcy_d lab=y}
+C {lab_pin.sym} 1430 -80 0 0 {name=mcy_g lab=icoarse}
+N 1470 -50 1470 -30 {}
+C {lab_pin.sym} 1470 -30 0 1 {name=mcy_s lab=vss}
+N 1470 -80 1540 -80 {}
+C {lab_pin.sym} 1540 -80 0 1 {name=mcy_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -80 0 0 {name=mex w=1u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=x}
+N 1720 -110 1720 -130 {}
+C {lab_pin.sym} 1720 -130 0 1 {name=mex_d lab=x}
+C {lab_pin.sym} 1680 -80 0 0 {name=mex_g lab=icentre}
+N 1720 -50 1720 -30 {}
+C {lab_pin.sym} 1720 -30 0 1 {name=mex_s lab=vss}
+N 1720 -80 1790 -80 {}
+C {lab_pin.sym} 1790 -80 0 1 {name=mex_b lab=vss}

@@ -73,6 +73,7 @@ route or site. These two rules go into every helper's brief.
 | path | what |
 |---|---|
 | circuits/NAME.spice | one block a file, hand-written SPICE; subcircuit names and port order as in the blocks-and-ports table |
+| xschem/CELL.sch, CELL.sym | each leaf block as an xschem schematic and symbol on the kit's symbols (nested cells such as vco_stage as their own); `make netlist` writes build/xschem/CELL.spice with xschem in batch, `make xschem-check` compares each with circuits/CELL.spice through netgen (beryl/xschemcheck.py, xschem/compare_setup.tcl) |
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
 | benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic |
 | rtl/ | the SystemVerilog logic (one module a concern, top beryl_logic; the register map is in beryl_regs.sv) |
