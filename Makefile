@@ -16,7 +16,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane model logic bench benches channel lock layout drc lvs netlist xschem-check
+.PHONY: help venv test pytest signoff lane model logic bench benches channel lock layout drc lvs netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -38,8 +38,10 @@ help:
 	@echo "make layout                    the drawn blocks' GDS (build/layout/vco.gds, tune.gds) and docs/layout-*.png"
 	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml --only drc (lvs)"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
-	@echo "make netlist                   xschem in batch on xschem/CELL.sch for each leaf cell: build/xschem/CELL.spice"
-	@echo "make xschem-check              make netlist, then each netlist against circuits/CELL.spice (netgen);"
+	@echo "make netlist                   xschem in batch on xschem/CELL.sch for each leaf cell: writes the generated"
+	@echo "                               circuits/CELL.spice (committed) and build/xschem/CELL.spice"
+	@echo "make xschem-build              the same netlists into build/xschem/ only (signoff's rebuilt compares them)"
+	@echo "make xschem-check              make xschem-build, then each netlist against circuits/CELL.spice (netgen);"
 	@echo "                               XSCHEM_REF=DIR compares with DIR/CELL.spice instead"
 
 $(VENV)/done: requirements.txt
@@ -54,7 +56,7 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # Every configuration, whole; the open items are printed first. A FAIL stops CI; OPEN and PASS do not.
-signoff: venv
+signoff: venv xschem-build
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run -j $(JOBS) $$c || status=1; done; exit $$status
@@ -106,19 +108,20 @@ drc: layout
 
 lvs: layout
 	signoff run signoff/vco.toml --only lvs
-# xschem in batch (no X display): SPICE netlist of each leaf cell, the top as a .subckt in its symbol's
-# port order, through the project's xschemrc (which sources the kit's).
-netlist:
-	@mkdir -p $(XSCHEM_OUT)
-	@for c in $(LEAF_CELLS); do \
-	  rm -f $(XSCHEM_OUT)/$$c.spice; \
-	  xschem -n -s -q -x -r --rcfile xschem/xschemrc -o $(XSCHEM_OUT) -N $$c.spice xschem/$$c.sch \
-	    </dev/null >$(XSCHEM_OUT)/$$c.log 2>&1; \
-	  test -s $(XSCHEM_OUT)/$$c.spice || { echo "xschem wrote no netlist for $$c: build/xschem/$$c.log"; exit 1; }; \
-	  if grep -qiE 'not found|is missing|error' $(XSCHEM_OUT)/$$c.log $(XSCHEM_OUT)/$$c.spice; then \
-	    echo "xschem on $$c: a missing symbol or an error, see build/xschem/$$c.log"; exit 1; fi; \
-	  echo "build/xschem/$$c.spice"; \
-	done
 
-xschem-check: netlist venv
+# The leaf cells' netlists are generated: xschem in batch (no X display) on xschem/CELL.sch, the top as a
+# .subckt in its symbol's port order with its nested sub-schematics in the same file, through the
+# project's xschemrc (which sources the kit's), behind a header that says so (beryl/xschemcheck.py).
+# `make netlist` writes build/xschem/CELL.spice and the committed circuits/CELL.spice; `make xschem-build`
+# writes build/xschem/ only, for signoff's [[rebuilt]] (signoff/lane.toml): the committed files must equal
+# a fresh netlist. xschem's own output and logs are in build/xschem/raw/.
+netlist:
+	$(BASE_PY) -m beryl.xschemcheck --write $(LEAF_CELLS)
+
+xschem-build:
+	@rm -f $(XSCHEM_OUT)/*.spice
+	$(BASE_PY) -m beryl.xschemcheck --write --no-copy $(LEAF_CELLS)
+
+# Compares build/xschem/ (written here, circuits/ untouched) with XSCHEM_REF (circuits/ unless given).
+xschem-check: xschem-build venv
 	$(PY) -m beryl.xschemcheck --ref $(XSCHEM_REF) $(LEAF_CELLS)

@@ -5,26 +5,37 @@ V {}
 S {}
 E {}
 T {centre_dac: six-bit binary-weighted PMOS current DAC that centres the VCO, from a kit-resistor
+
+Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/centre_dac.spice)
+puts the prefix x in front of each kit device and subcircuit (b0 here is xb0 there).
 reference, sourcing its current into the VCO's icentre pin.
 
-Topology: one reference branch, a PMOS diode (m=10 units) from vdd over an rppd to vss; an always-on
-source of 14 units; for bit k, 2^k unit PMOS sources, each in series with a PMOS switch whose gate is the
-bit inverted by a CMOS inverter in the cell (bit = 1: current on; centre_dac_bit, n = 2^k). The unit
-sources are the diode's unit (w=4u, l=2u), so every weight is a count of identical devices.
+Topology: one reference branch, a PMOS diode (m=10 units) from vdd over an rppd to vss; an
+always-on source of 14 units; for bit k, 2^k unit PMOS sources, each in series with a PMOS switch
+whose gate is the bit inverted by a CMOS inverter in the cell (bit = 1: current on). The unit
+sources are the diode's unit (w=4 u, l=2 u), so every weight is a count of identical devices.
   icentre = 14 x Iu + code x Iu, Iu = I(reference) / 10 = (vdd - Vsg) / (10 R)
+The reference is of the same kind as the VCO's and tune's ((supply - Vgs) / rppd), so the DAC's
+current follows the ones it adds to.
 
 Ports: code_0..code_5 icentre vdd vss
-  code_k  CMOS (0 / vdd), code_0 the LSB; static during operation.
-  icentre 44 uA at code 0, 3.14 uA a step, 242 uA at code 63 (tt, into 0.42 V; centre_dac bench;
-          2.55 uA a step slow, 3.95 fast); within 0.4 % from 0.3 to 0.6 V on the pin.
+  code_k  CMOS (0 / vdd), code_0 the LSB; static during operation (set by the logic's frequency
+          acquisition, or by a deck's sources).
+  icentre 44 uA at code 0, 3.14 uA a step, 242 uA at code 63 (tt, into 0.42 V; centre_dac
+          bench; 2.55 uA a step slow, 3.95 fast); within 0.4 % from 0.3 to 0.6 V on the pin.
   vdd 1.2 V, vss.
 
 Sizes and reasons:
-  unit source w=4u l=2u: about 3.1 uA at Vsg near 0.55 V; l=2u for matching and output resistance.
-  reference: rppd w=1u l=83u (about 21.6 kohm) from the diode's gate/drain to vss, 31 uA.
-  always-on part (14 units): keeps the VCO's pin diode above 0.3 V at code 0 and places code 0 below
-    the slowest lock point (codes at lock in the vco bench: 51 slow, 30 tt, 17 fast).
-  switches: PMOS w=2u l=0.13u a unit, about 50 mV at the full 200 uA. Inverters: minimum size, static.
+  unit source w=4 u l=2 u: about 3.1 uA at Vsg near 0.55 V; l=2 u for matching (the DAC's steps
+    are 33 to 63 MHz of VCO frequency over the corners, about a twelfth of the analog range of
+    +-0.5 GHz, so that adjacent codes overlap widely) and output resistance.
+  reference: rppd w=1 u l=83 u (about 21.6 kohm) from the diode's gate/drain to vss, 31 uA;
+    vdd current 0.27 mA at code 63 (tt), output included.
+  always-on part (14 units): keeps the VCO's pin diode above 0.3 V at code 0 and places code 0
+    below the slowest lock point, so that the code range covers the corners (codes at lock in the
+    vco bench: 51 slow, 30 tt, 17 fast).
+  switches: PMOS w=2 u l=0.13 u a unit, about 50 mV at the full 200 uA, small against the source's
+    0.6 V of headroom. Inverters: minimum-size CMOS, static.
   wire: none added (a compact array beside the VCO's pin).} 1100 -900 0 0 0.25 0.25 {}
 T {reference, diode and always-on source} 150 -700 0 0 0.3 0.3 {}
 T {bits: 2^k units each} 150 -380 0 0 0.3 0.3 {}

@@ -6,31 +6,54 @@ S {}
 E {}
 T {clkbuf: the VCO's I and Q clocks buffered to the detector, the dividers and the demultiplexers.
 
-Topology: two identical channels, I (ip/in -> cki_p/cki_n) and Q (qp/qn -> ckq_p/ckq_n). Each is one npn
-differential pair with rppd loads to vcc (its collectors are at level D), followed by two emitter
-followers that shift it down one Vbe to level C. The pair's tail and the four follower currents are npn
-mirrors with rppd emitter degeneration, all from one reference branch in the cell: rppd from vcc into a
-diode-connected npn with the same degeneration. No bias port, no ideal source.
+Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/clkbuf.spice)
+puts the prefix x in front of each kit device and subcircuit (qti here is xqti there).
+
+Topology: two identical channels, I (ip/in -> cki_p/cki_n) and Q (qp/qn -> ckq_p/ckq_n). Each
+is one npn differential pair with rppd loads to vcc (its collectors are at level D), followed
+by two emitter followers that shift it down one Vbe to level C. The pair's tail and the four
+follower currents are npn mirrors with rppd emitter degeneration, all from one reference
+branch in the cell: rppd from vcc into a diode-connected npn with the same degeneration. No
+bias port, no ideal source.
 
 Ports: ip in qp qn cki_p cki_n ckq_p ckq_n vcc vss
-  ip/in, qp/qn   from the VCO, level D (high = vcc, 0.3 V single-ended swing, common mode vcc - 0.15 V).
+  ip/in, qp/qn   from the VCO, level D (high = vcc, 0.3 V single-ended swing, common mode
+                 vcc - 0.15 V). The pair's bases are the VCO's only load from this cell.
   cki_p/cki_n    level C, I clock: cki_p - cki_n has the sign of ip - in (non-inverting).
   ckq_p/ckq_n    level C, Q clock, the same from qp/qn.
 
-Levels at tt (vcc 2.5 V): pair collectors at vcc / vcc - 0.33 V; pair emitters about 1.66 V; bases of
-the mirrors (nb) at 1.15 V; followers' outputs about 1.50 V (level C). The degeneration drop (0.28 to
-0.34 V) keeps every sink's Vce at most 1.43 V at the fast corner, under the kit's 1.6 V; the pair's Vbc
-at most the output swing, under +0.4 V.
-
-Sizes (tt operating point; total 4.3 mA from vcc, 10.8 mW):
-  reference 0.20 mA: rref rppd w=0.5u l=12.8u (about 6.7 kohm) into qref (Nx=1) over rer rppd w=0.5u
-    l=3.1u (about 1.7 kohm, 0.34 V); loads, reference and degeneration are all rppd.
-  tail 0.82 mA (qt*, Nx=1, degeneration rppd w=2u l=2.4u, about 345 ohm), loads rppd w=2u l=2.7u
-    (about 385 ohm): 0.32 V single-ended at tt; 385 ohm x 25 fF = 10 ps at the collectors.
-  followers 0.62 mA each (qf*, sinks qs* Nx=1 over rppd w=1u l=1.6u, about 480 ohm): near 80 fF
-    a side of load; 0.62 mA keeps each follower conducting through the falling edge.
-  all devices npn13G2 Nx=1: fT near 380 GHz at 1 mA, the smallest base and substrate capacitance.
-  wire: 1 fF (10 um) on each collector-to-follower net, 10 fF (100 um) on the bias net nb.} 3100 -1100 0 0 0.25 0.25 {}
+Levels at tt (vcc 2.5 V): pair collectors at vcc / vcc - 0.33 V; pair emitters at about
+vcc - Vbe = 1.66 V with one input high (1.51 V at the balanced point); the tails' collectors
+there, their bases (nb) at 1.15 V. Followers' outputs at about 1.50 V common mode (level C),
+the follower sinks' collectors there. The degeneration drop (0.28 to 0.34 V) keeps every sink's
+Vce at most 1.36 V at tt and 1.43 V at the fast corner (vcc 2.625 V, where the pair emitters sit
+near 1.75 V), under the kit's 1.6 V. The pair's Vbc is at most the input's high level minus the
+collector's low one, i.e. the output swing (0.32 V at tt, 0.35 V at the fast corner), under
+the kit's +0.4 V.} 3100 -1100 0 0 0.25 0.25 {}
+T {Sizes (currents from the tt operating point; total 4.3 mA from vcc, 10.8 mW):
+  reference 0.20 mA: rref rppd w=0.5 u l=12.8 u (about 6.7 kohm) from vcc into qref (Nx=1)
+    over rer rppd w=0.5 u l=3.1 u (about 1.7 kohm, 0.34 V). Loads, reference and
+    degeneration are all rppd, so the currents follow (vcc - Vbe - 0.34 V) / R and the swing
+    follows (vcc - Vbe - 0.34 V) x rload / rref, free of most of the sheet resistance's spread.
+  tail 0.82 mA (qt*, Nx=1, degeneration rppd w=2 u l=2.4 u, about 345 ohm, 0.28 V), loads
+    rppd w=2 u l=2.7 u (about 385 ohm): 0.32 V single-ended at tt, set a little above the
+    level's nominal 0.30 V so that the slow corner (vcc 5 % low, 100 C, worst-case sheet)
+    keeps 0.27 V and the fast corner stays at 0.36 V, inside the 0.25 to 0.4 V range. The
+    collector node carries about 25 fF (the pair's junction and substrate capacitance, the
+    follower's base, 10 um of wire): 385 ohm x 25 fF = 10 ps, so the stage passes the 5 GHz
+    clock with a 20-80 % rise of about 24 ps. 0.8 mA keeps the pair's bases light: 14 fF a
+    side (the bench's cin_ff) on the VCO.
+  followers 0.62 mA each (qf*, sinks qs* Nx=1 over rppd w=1 u l=1.6 u, about 480 ohm,
+    0.30 V): cki carries hogge_pd's five latch clock pairs and 15 fF of its wire, one div2 (two
+    latches) and about 30 fF of wire between the blocks, near 80 fF a side; ckq the same
+    through hogge_pd's matched dummy and div40's first div2. A 0.3 V clock at 5 GHz slews at
+    most pi x 5 GHz x 0.3 V = 4.7 V/ns, i.e. 0.38 mA into 80 fF, so 0.62 mA keeps each follower
+    conducting through the falling edge. A 1.0 mA follower was run (tt, on ten cml_latch loads
+    and two div2): 1.3 ps less delay and 1.9 ps faster edges for 3.1 mW more.
+  all devices npn13G2 Nx=1: fT near 380 GHz at 1 mA, the smallest base and substrate
+    capacitance.
+  wire: 1 fF (10 um) on each collector-to-follower net, 10 fF (100 um) on the bias net that
+    runs to the six mirrors of both channels.} 3860 -1100 0 0 0.25 0.25 {}
 T {I channel: pair, tail, followers and their sinks} 350 -1000 0 0 0.3 0.3 {}
 T {Q channel} 1550 -1000 0 0 0.3 0.3 {}
 T {reference} 2750 -1000 0 0 0.3 0.3 {}

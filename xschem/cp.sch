@@ -6,43 +6,102 @@ S {}
 E {}
 T {cp: charge pump of the lane's phase loop, vdd (1.2 V) domain only.
 
+Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/cp.spice)
+puts the prefix x in front of each kit device and subcircuit (CC here is XCC there).
+
 Ports: upp upn dnp dnn vctl icp_0 icp_1 en vdd vss
-  upp/upn  level L (hogge_pd Error pulses): upp > upn means pump UP (source into vctl); about 10 fF an input.
+  upp/upn  level L (hogge_pd Error pulses): differential, common mode 0.6 to 0.8 V,
+           single-ended swing at least 0.2 V; upp > upn means pump UP (source into vctl).
+           About 10 fF per input (one real and one replica switch).
   dnp/dnn  level L (hogge_pd Reference pulses); dnp > dnn means pump DN (sink from vctl).
   vctl     output current into the resistive loop node (lpf), 0.3 to 0.9 V.
-  icp_1,icp_0  CMOS code: Icp = 25, 50, 75, 100 uA for codes 0..3; UP pumps Icp, DN pumps k Icp, k = 0.625.
-  en       CMOS: 0 = output off (frequency acquisition), 1 = pumping; bias and amplifiers keep running.
-
-Topology: all steering is by NMOS differential pairs at level L; no device in the pulse path turns a
-mirror on or off, so no mirror node swings.
-  - Pair A (UP): its vctl-side switch (gate upn) sinks Icp from vctl while UP is idle; an UP pulse
-    steers that Icp to the dummy node dum. Pair B (DN): its dummy-side switch (gate dnn) carries k Icp
-    into dum while DN is idle; a DN pulse steers it onto the vctl-side switch (gate dnp).
-  - A PMOS source MP0 gives a constant Icp into vctl: net +Icp during UP, -k Icp during DN, 0 idle.
-    The tails of A and B are ratioed k : 1 (w 2.65u : 4u, same l and degeneration).
-  - MP0's gate pg comes from a replica: pairs RU (upp/upn) and RD (dnp/dnn) into node r, fed by MPR
-    (two MP0 units). EA1 (cp_ea) moves pg until v(r) = v(vctl), so MP0 = Icp at every vctl 0.3 to 0.9 V.
-  - The dump sides of A and B go to dum, which EA2 holds at v(vctl) through the PMOS source MPDR; a MOS
-    capacitor holds dum during a pulse; a bleed of Icp (gate enb) flows into dum only while en = 0.
-  - Both error amplifiers are deliberately slow (tails about 0.4 uA, Miller capacitors 0.3 pF).
-  - Bias: one rppd reference (RREF) from vdd into the diode MNREF (one tail unit, about 25 uA),
-    mirrored 1:1 into tail units. Every tail (A, B, RU, RD, bleed) has one unit on nref, one on rb1
-    (icp_0) and two on rb2 (icp_1); a code bit connects its line to nref through an NMOS pass device
-    or grounds it. Icp goes as 1/RREF and the lpf's R is the same rppd kind and width.
-  - en: each tail unit has its own series NMOS under its source (w=4u l=0.13u); those of pairs A and
-    B take en as gate, the others vdd. MP0 has a series PMOS (gate enb), MPR an identical one, always on.
-
-Sizes and reasons:
+  icp_1,icp_0  CMOS code: Icp = 25, 50, 75, 100 uA nominal for codes 0..3 (code 1 is
+           the full-rate nominal). UP pumps Icp; DN pumps k Icp with k = 0.625, the
+           weighting that puts the half-rate detector's lock point at its eye centre.
+  en       CMOS: 0 = output off (high impedance, frequency acquisition), 1 = pumping.
+           The bias and both error amplifiers keep running while en = 0.} 4200 -1900 0 0 0.25 0.25 {}
+T {Topology: all steering is by NMOS differential pairs at level L; no device in the pulse
+path turns a mirror on or off, so no mirror node swings.
+  - Pair A (UP): its vctl-side switch (gate upn) sinks Icp from vctl while UP is idle; an
+    UP pulse steers that Icp to the dummy node dum instead.
+  - Pair B (DN): its dummy-side switch (gate dnn) carries Icp into dum while DN is idle; a
+    DN pulse steers Icp onto the vctl-side switch (gate dnp), sinking it from vctl.
+  - A PMOS source MP0 gives a constant Icp into vctl. The net vctl current is +Icp during
+    UP, -k Icp during DN, 0 idle, (1 - k) Icp with both: the UP and DN steps are the tails
+    of two NMOS pairs whose tail units are ratioed k : 1 (w 2.65u : 4u, same l and
+    degeneration), so the weighting is a matched device ratio.
+  - MP0's gate pg comes from a replica: pairs RU (gates upp/upn) and RD (gates dnp/dnn),
+    both drains on node r, fed by MPR (two MP0 units). One switch of each replica pair is
+    always on at the L high level, so the replica tails sit where the real tails sit
+    whatever the input common mode and code. Error amplifier EA1 (cp_ea) moves pg until
+    v(r) = v(vctl): then MPR has MP0's drain voltage and the replica switches have pair
+    A's, so MP0 = Icp at every vctl from 0.3 to 0.9 V and the idle current stays near 0.
+    Each L input sees one real and one replica switch.
+  - The dump sides of A and B go to dum, which EA2 holds at v(vctl) through the PMOS
+    source MPDR: both switches of a pair then see the same drain voltage, so their
+    off-state leakage and the tail voltage do not depend on which side conducts. A MOS
+    capacitor holds dum during a pulse. A bleed of Icp (replica lines, switch gate enb)
+    flows into dum only while en = 0, so MPDR carries Icp in both states and en steps
+    no current through it.
+  - Both error amplifiers are deliberately slow (tails about 0.4 uA, Miller capacitors
+    0.3 pF; cp_ea's sheet puts the loop's unity gain near 5 MHz, gm / (2 pi C) with its
+    10 uS and 0.3 pF, where the hand-written cp header said near 1 MHz; no bench measures it): they trim the sources at DC and at the loop's slow
+    drift; a fast EA1 moves pg while vctl is still moving and MPR's Miller current shows
+    up in MP0 (about gm_EA x delta vctl), which was seen as 5 to 7 % too much charge.
+  - Bias: one rppd reference (RREF) from vdd into the diode MNREF (one tail unit, about
+    25 uA), mirrored 1:1 into tail units. Every tail (A, B, RU, RD, bleed) has one unit
+    on nref (always), one on rb1 (icp_0) and two on rb2 (icp_1); a code bit connects its
+    line to nref through an NMOS pass device or grounds it. Icp goes as 1/RREF and the
+    lpf's R is the same rppd kind and width, so Icp*R keeps the resistor corner out;
+    (vdd - Vgs) is left: Icp*R is 0.153 V slow, 0.172 V tt, 0.193 V fast (code 1).
+  - en: each tail unit of pairs A, B, RU and RD, and MNREF and MNPB, has its own series NMOS
+    under its source (w=4u l=0.13u, about 3 mV at 25 uA; pair B's are 2.65u like its tail
+    units, so each unit sees the same degeneration); those of pairs A and B (KA*, KB*) take en
+    as gate, the others vdd. The bleed's tail units (TBL0..TBL2) have none: they are switched
+    by the bleed switch SBL (gate enb). MP0 has a series PMOS (gate enb) and
+    MPR an identical one, always on. So en = 0 opens every current path to vctl without
+    disturbing the gate lines; when en rises the nref line still dips by the tail
+    sources' coupling (vctl moves about 20 mV for about 10 ns into the lpf).} 4936 -1900 0 0 0.25 0.25 {}
+T {Sizes and reasons:
   RREF rppd w=1u l=100u b=0 (25.8 kohm at tt): (vdd - Vgs(MNREF)) / RREF near 25 uA.
-  Tail unit and MNREF: sg13_lv_nmos w=4u l=1u: 25 uA at Vgs near 0.45 V; l=1u for output resistance.
-  Switches: w=6u l=0.13u ng=2: overdrive about 0.12 V at 100 uA (code 3).
-  MP0: sg13_lv_pmos w=48u l=1u ng=8: saturated down to 0.24 V of Vds. MPR is two (m=2); MPDR one.
-  Series switches: NMOS w=4u l=0.13u per tail unit; PMOS w=16u l=0.13u ng=4 per MP0 unit.
-  CC, CC2 cap_cmim 14u x 14u (0.3 pF). dum MOS capacitor: NMOS w=10u l=4u (about 0.6 pF).
+  Tail unit and MNREF: sg13_lv_nmos w=4u l=1u: 25 uA at Vgs near 0.45 V, saturated with
+    the tail node at 0.2 to 0.3 V (input common mode 0.6 to 0.8 V); l=1u for output
+    resistance and matching.
+  Switches: w=6u l=0.13u ng=2: overdrive about 0.12 V at 100 uA (code 3), so a
+    differential input of 0.2 V (the minimum L swing) steers nearly all of Icp (about 3 %
+    stays on the off side at code 3, the same in both pairs and in the replicas).
+  MP0: sg13_lv_pmos w=48u l=1u ng=8: |Vgs| near 0.6 V at 100 uA, so pg stays within
+    the error amplifier's output range at every corner and code, and MP0 stays
+    saturated down to 0.24 V of Vds (vctl 0.9 V at the slow corner's 1.14 V). MPR is two
+    of these (m=2); MPDR one (carries 0 to 2 Icp).
+  Series switches: NMOS w=4u l=0.13u per tail unit (2.65u in pair B, none in the bleed); PMOS
+    w=16u l=0.13u ng=4 per MP0 unit (KP0 on MP0, KPR m=2 on MPR).
+  (The hand-written circuits/cp.spice's header gave every tail unit a 4u series NMOS; its
+  netlist, and this sheet, have the ones above. This text follows the netlist.)
+  cp_ea: see its own sheet (cp_ea). CC, CC2 cap_cmim 14u x 14u (0.3 pF).
+  dum MOS capacitor: NMOS w=10u l=4u (about 0.6 pF).
   Logic: inverters w=0.5u/1u l=0.13u, pass and pull-down NMOS w=0.5u l=0.13u (static).
-  Wire loads (cparasitic, 0.1 fF/um): vctl 40 um, dum 30 um, r 30 um, pg 30 um, each output tail 10 um.
+  Wire loads (cparasitic, 0.1 fF/um): vctl 40 um, dum 30 um, r 30 um, pg 30 um, each
+    output tail 10 um.
 
-Power at tt, code 1, idle: 248 uA from vdd (0.30 mW). Internal nodes for a deck: pg, r, dum, gd.} 4200 -1900 0 0 0.25 0.25 {}
+Power at tt, code 1, idle: 248 uA from vdd (0.30 mW): reference 25 uA, replicas 100 uA,
+  MP0 50 uA (into pair A), MPDR 50 uA (into pair B), error amplifiers and their
+  biases about 20 uA. The output's own capacitance on vctl is about 0.1 pF.
+Internal nodes for a deck: pg (MP0 gate), r (replica drain), dum, gd (MPDR gate): they
+  start from the operating point; no initial condition is needed.
+
+Notes from the hand-written netlist's body:
+  reference: rppd into one diode-connected tail unit (always on); every tail unit of the
+    pairs, this one included, has its own series NMOS under its source (see en above).
+  code lines: rb1 follows icp_0, rb2 follows icp_1 (the base unit sits on nref).
+  pair B (DN): idle dumps k Icp, DN pulse sinks it from vctl. k = 0.625: each tail unit and its
+    series switch are narrower than pair A's (w=2.65u against 4u, same l; the narrow-width effect
+    makes that 0.625 in current, from the bench), because the detector's Reference pulses carry
+    1/k times the Error pulses' width at the eye centre (hogge_pd's bench: k = 0.61 tt, 0.68 slow,
+    0.60 fast); with equal currents the loop would have no lock point inside the eye (failure
+    note hogge_pd-equal-pump-currents).
+  error amplifiers: EA1 moves pg until v(r) = v(vctl), Miller capacitor CC from pg to r; EA2
+    moves gd until v(dum) = v(vctl), CC2 from gd to dum.} 5906 -1900 0 0 0.25 0.25 {}
 T {control logic: enb and the code complements} 150 -1920 0 0 0.3 0.3 {}
 T {reference and code lines} 950 -1920 0 0 0.3 0.3 {}
 T {replica source MPR, output source MP0, dummy source MPDR} 2150 -1920 0 0 0.3 0.3 {}

@@ -5,37 +5,72 @@ V {}
 S {}
 E {}
 T {ctle: one-stage continuous-time linear equaliser, npn13G2 differential pair with split tails and
+
+Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/ctle.spice)
+puts the prefix x in front of each kit device and subcircuit (cb here is xcb there).
 source (emitter) degeneration, cascoded, rppd loads to vcc.
 
-Topology: pair q1 (base inp) and q2 (base inn), each emitter on its own tail (mt1, mt2); between the
-emitters the degeneration, rppd Rs (rs) in parallel with cap_cmim Cs (cs): Rs sets the DC gain, Cs
-shorts it above the zero 1/(2 pi Rs Cs) and gives the peaking. Common-base cascodes (qc1, qc2) on the
-collectors, their bases on a divider of vcc (rb1, rb2, bypassed by cb); rppd loads (rl1, rl2) to vcc.
-The tails are lv NMOS mirrored (10:1) from a reference branch inside the block: rppd rr from vcc into
-the diode-connected mr. outp is on q2's side, so outp - outn follows inp - inn. No bias port, no ideal
-source.
+Topology: pair q1 (base inp) and q2 (base inn), each emitter on its own tail (mt1, mt2);
+between the emitters the degeneration, rppd Rs (rs) in parallel with cap_cmim Cs (cs): Rs sets
+the DC gain, Cs shorts it above the zero 1/(2 pi Rs Cs) and gives the peaking. Common-base
+cascodes (qc1, qc2) on the collectors, their bases on a divider of vcc (rb1, rb2, bypassed by
+cb); rppd loads (rl1, rl2) to vcc. The tails are lv NMOS mirrored (10:1) from a reference
+branch inside the block: rppd rr from vcc into the diode-connected mr. outp is on q2's side,
+so outp - outn follows inp - inn (no inversion). No bias port, no ideal source.
 
 Ports: inp inn outp outn vcc vss
-  inp/inn   the pad nodes, common mode vcm (1.09 V slow, 1.15 V tt, 1.21 V fast), up to +-0.2 V a side
-  outp/outn level D: high = vcc, common mode vcc - 0.25 V at tt, swing up to +-0.25 V a side
+  inp/inn   the pad nodes, common mode vcm (0.46 vcc: 1.09 V slow, 1.15 V tt, 1.21 V fast, from
+            bias through the termination's legs), up to +-0.2 V a side of signal
+  outp/outn level D: high = vcc, common mode vcc - 0.25 V at tt (vcc - 0.23 slow, vcc - 0.28
+            fast), swing up to +-0.25 V a side (the tail steered fully); into hogge_pd's data
+            input (two cml_latch data pairs) and the lane's 10 fF of wire
   vcc 2.5 V, vss ground
 
-Headroom (tt): emitters at vcm - Vbe = 0.33 V (the tails' Vds); cascode bases at 0.79 vcc = 1.98 V, so
-the pair's collectors sit at 1.16 V (pair Vbc at most +0.19 V); cascode Vce at most 1.38 V (fast).
+Headroom (tt, at balance; the ctle bench prints the worst of balance and a +-0.4 V DC input):
+  emitters at vcm - Vbe = 0.33 V (0.34 slow, 0.37 fast): the tails' Vds, above their 0.15 V
+    saturation voltage with the emitters' +-0.1 V of low-frequency signal.
+  cascode bases at 0.79 vcc = 1.98 V, so the pair's collectors sit at 1.16 V: pair Vce 0.83 V,
+    pair Vbc = vcm + 0.2 - 1.16 = +0.19 V at most (kit limit +0.4 V).
+  cascode Vce = out - 1.16 V: 1.09 V at balance, 1.34 V with its side off (output at vcc),
+    1.38 V at the fast corner, under the kit's 1.6 V. Without the cascode the pair's Vce would
+    be vcc - 0.25 - 0.33 = 1.9 V at tt.} 1600 -1200 0 0 0.25 0.25 {}
+T {Sizes and reasons (tt):
+  tails 0.97 mA each (1.95 mA in all): the reference is (vcc - Vgs)/Rref = 0.10 mA, and the tail
+    devices are ten of the reference device (mt1, mt2 w = 50 um, ng = 10 each, against mr w = 5 um; l = 0.3 um
+    for output resistance); the tails' Vds is 0.33 V against the reference's 0.51 V, so the
+    ratio is a little under 10. With RL from the same rppd as Rref, the load drop I RL follows
+    (vcc - Vgs) RL / (10 Rref) and not the sheet resistance.
+  rr rppd w = 0.5 um, l = 36.5 um, about 19 kohm: (2.5 - 0.51) V / 19 kohm = 0.10 mA.
+  cng cap_cmim 10 x 10 um (150 fF) on the mirror gate: with Rref a 55 MHz low-pass for vcc's
+    noise into the tails.
+  loads RL rppd w = 5 um, l = 4.67 um, about 250 ohm: 0.97 mA x 250 ohm = 0.24 V of common-mode
+    drop, so the output sits at vcc - 0.25 V and its swing, fully steered (0 to 1.95 mA), spans
+    vcc to vcc - 0.48 V: level D, +-0.24 V a side. With the load (hogge_pd's two latch inputs,
+    about 13 fF tracking and 4.5 fF holding, and 14 fF of wire) and the cascode's collector
+    (about 8 fF), RL x C puts the output pole near 15 GHz.
+  pair and cascodes npn13G2 Nx = 4: re = 7 ohm; at 0.97 mA fT is near 200 GHz. The high-frequency
+    gain is RL / (1/gm + re) = 250 / 34 = 7.4 in theory (the bench gives about 4.5 with rb and
+    the output pole).
+  Rs rppd w = 3 um, l = 4.87 um, about 433 ohm: the half-circuit degeneration Rs/2 = 216 ohm
+    against 1/gm + re = 34 ohm sets the DC gain near 1 (0 to 1 dB) and the ideal boost
+    1 + (Rs/2)/(1/gm + re) = 7.4 (17 dB) of which about 11 dB is reached at 5 GHz. The pair stays
+    linear (gain within 5 %) to +-0.4 V of differential input at low frequency, the pad's
+    long-run level (0.8 Vppd sent, less the channel's 0.9 dB of DC loss). w = 3 um keeps Rs's
+    signal current (up to 0.97 mA) under 0.35 mA/um.
+  Cs cap_cmim 16 x 16 um, 386 fF: zero at 1/(2 pi 433 ohm 386 fF) = 0.95 GHz, degeneration pole
+    about 7.4 times higher (7 GHz); boost 10.8 to 11.3 dB from DC to 5 GHz over the corners,
+    against the channel's 14 dB (15 dB at 5 GHz, 0.9 dB at DC). The cmim's bottom plate to
+    substrate is not in the kit's model (its extraction adds it).
+  cascode bias: rb1 rppd w = 0.5 um l = 7.5 um (4.0 kohm) from vcc, rb2 l = 30 um (15.6 kohm)
+    to vss: 0.13 mA, vcb = 0.796 vcc less the cascodes' base currents (a few mV); cb cap_cmim
+    20 x 20 um (600 fF) holds it at high frequency against the cascodes' common-mode currents.
+  wire (cparasitic, 0.1 fF/um): emitters 20 um (2 fF) each across Rs, Cs and the tail; pair to
+    cascode 10 um (1 fF); outputs 20 um (2 fF) inside the block (the lane adds 10 fF to the
+    detector); vcb and the mirror gate 50 um (5 fF), each running to both sides.
 
-Sizes and reasons (tt):
-  tails 0.97 mA each: reference (vcc - Vgs)/Rref = 0.10 mA, tail devices ten of the reference device
-    (mt w = 50 um, ng = 10 against mr w = 5 um; l = 0.3 um).
-  rr rppd w = 0.5 um, l = 36.5 um, about 19 kohm. cng cap_cmim 10 x 10 um (150 fF): 55 MHz low-pass.
-  loads RL rppd w = 5 um, l = 4.67 um, about 250 ohm: output at vcc - 0.25 V, pole near 15 GHz.
-  pair and cascodes npn13G2 Nx = 4: re = 7 ohm; at 0.97 mA fT is near 200 GHz.
-  Rs rppd w = 3 um, l = 4.87 um, about 433 ohm: DC gain near 1, ideal boost 7.4 (17 dB).
-  Cs cap_cmim 16 x 16 um, 386 fF: zero at 0.95 GHz; boost 10.8 to 11.3 dB at 5 GHz over the corners.
-  cascode bias: rb1 rppd 0.5 x 7.5 um (4.0 kohm), rb2 0.5 x 30 um (15.6 kohm): 0.13 mA; cb cap_cmim
-    20 x 20 um (600 fF).
-  wire (cparasitic, 0.1 fF/um): emitters 2 fF each, pair to cascode 1 fF, outputs 2 fF, vcb and the
-    mirror gate 5 fF.
-At tt the block draws about 2.2 mA from vcc (5.5 mW).} 1600 -1200 0 0 0.25 0.25 {}
+At tt the block draws about 2.2 mA from vcc (5.5 mW): tails 1.9 mA, reference 0.10 mA, cascode
+divider 0.13 mA. Input capacitance (differential mode, each side, 5 GHz): about 20 fF tt, 28 fF
+slow, 15 fF fast (the ctle bench prints it).} 2348 -1200 0 0 0.25 0.25 {}
 T {loads} 520 -1000 0 0 0.3 0.3 {}
 T {cascodes} 520 -820 0 0 0.3 0.3 {}
 T {pair, degeneration Rs // Cs} 440 -640 0 0 0.3 0.3 {}

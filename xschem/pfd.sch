@@ -6,23 +6,43 @@ S {}
 E {}
 T {pfd: tri-state phase-frequency detector for frequency acquisition, CMOS (vdd 1.2 V).
 
+Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/pfd.spice)
+puts the prefix x in front of each kit device and subcircuit (FD here is XFD there).
+
 Ports: ref fdiv up dn vdd vss
   ref   CMOS, the 125 MHz bench reference (rising edges count).
   fdiv  CMOS, the VCO divided by 40 (div40), 125 MHz at lock.
   up    CMOS out to the logic: high from a ref rising edge until reset (ref leads).
   dn    CMOS out to the logic: high from an fdiv rising edge until reset (fdiv leads).
 
-Topology: two resettable positive-edge D flip-flops (pfd_dff), D tied high, clocked by ref
-and fdiv; once both outputs are high, a NAND and an inverter raise rst, and one more
-inverter drops rstb; they clear both flops. The reset path keeps the two outputs high for a
-minimum time while both are set, so an offset of a few ps still gives two full-swing pulses
-whose widths differ by the offset: no dead zone. up and dn leave through two-stage buffers.
+Topology: two resettable positive-edge D flip-flops (pfd_dff, its own sheet), D tied
+high, clocked by ref and fdiv; once both outputs are high, a NAND (NAP, NBP, NAN, NBN: n0 = NAND(upi, dni)) and two
+inverters (the reset delay: D1 gives rst = not n0, D2 gives rstb = not rst) raise rst and drop
+rstb, which clear both flops. The delay keeps the two outputs high for a minimum time while both
+are set (the pfd bench at tt: rst high for 175 ps, up and dn pulses of 205 ps at zero offset), so
+an offset of a few ps still gives two full-swing pulses whose widths differ by the
+offset: no dead zone. up and dn leave through two-stage buffers.
 
-Sizes and reasons: all l = 0.13u. Inverters n 0.5u / p 1u (the PMOS about half as strong
-per width); NAND2 n 1u (stacked) / p 1u; output buffers end in n 1u / p 2u to drive about
-20 fF (the logic's input and 100 um of wire).
-Wire loads (cparasitic, 0.1 fF/um): ref and fdiv 20 um, rst and rstb 20 um each, the
-internal up/dn nets and the NAND output n0 10 um.} 2300 -900 0 0 0.25 0.25 {}
+pfd_dff (ck rst rstb q): static transmission-gate master-slave flop, D = vdd; ck is buffered
+  inside the flop by two inverters (ckb = not ck, ckd = ck) for the transmission gates.
+  Master (transparent while ck = 0): TG from vdd into node a; b = NAND(a, rstb);
+  feedback INV(b) through a TG that conducts while ck = 1. Slave (transparent while
+  ck = 1): TG from b into node c; q = NOR(c, rst); feedback INV(q) through a TG that
+  conducts while ck = 0. rst forces b = 1 and q = 0, so the flop holds 0 until the
+  next rising edge of ck whatever the phase of ck when rst falls. Static: no node
+  decays while an input stops (a divider that stalls during acquisition).
+
+Sizes and reasons: all l = 0.13u. Inverters n 0.5u / p 1u (the PMOS about half as
+strong per width); NAND2 n 1u (stacked) / p 1u; NOR2 n 0.5u / p 2u (stacked);
+transmission gates n 0.5u / p 1u; output buffers end in n 1u / p 2u to drive about
+20 fF (the logic's input and 100 um of wire). The reset delay is the NAND and two
+minimum inverters (D1, D2: n 0.5u / p 1u); the NAND's output n0 carries a cparasitic of 1 fF
+(10 um), rst and rstb 2 fF (20 um) each, as the wire loads below: enough for q to reach the
+rails before it is cleared, short enough for offsets near 1 ns at 125 MHz.
+(The hand-written circuits/pfd.spice's header said four inverters, each on 1 fF; its netlist,
+and this sheet, have two inverters and 1 fF on n0 only. This text follows the netlist.)
+Wire loads (cparasitic, 0.1 fF/um): ref and fdiv 20 um, rst and rstb 20 um each,
+the internal up/dn nets (upi, dni) and n0 10 um.} 2300 -900 0 0 0.25 0.25 {}
 T {flops (D = vdd)} 220 -860 0 0 0.3 0.3 {}
 T {reset: NAND(upi, dni), then rst and rstb} 700 -880 0 0 0.3 0.3 {}
 T {output buffers} 1700 -880 0 0 0.3 0.3 {}

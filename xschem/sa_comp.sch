@@ -6,30 +6,44 @@ S {}
 E {}
 T {sa_comp: StrongARM latch comparator with reset and an SR output latch, vdd domain.
 
-Topology: a clocked NMOS tail (mt) under an NMOS input pair (m1 on inp, m2 on inn) whose drains dip/din
-feed a cross-coupled inverter pair (m3/m5 on ln, m4/m6 on lp). While clk is low four PMOS (m7..m10)
-hold ln, lp, dip and din at vdd; when clk rises the pair discharges dip and din at rates set by inp and
-inn, and the cross-coupled pair regenerates: inp > inn pulls ln low and leaves lp high. An inverter on
-each of ln and lp gives set and rst (both 0 during reset), and a NOR2 SR latch holds the decision
-through the reset phase, so outp/outn change once per clock, just after clk rises. The inverters keep
-the SR latch's state-dependent load off ln and lp.
+Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/sa_comp.spice)
+puts the prefix x in front of each kit device and subcircuit (m1 here is xm1 there).
+
+Topology: a clocked NMOS tail (mt) under an NMOS input pair (m1 on inp, m2 on inn) whose drains
+dip/din feed a cross-coupled inverter pair (m3/m5 on ln, m4/m6 on lp). While clk is low four
+PMOS (m7..m10) hold ln, lp, dip and din at vdd; when clk rises the pair discharges dip and din
+at rates set by inp and inn, and the cross-coupled pair regenerates: inp > inn pulls ln low
+and leaves lp high. An inverter on each of ln and lp gives set and rst (both 0 during reset),
+and a NOR2 SR latch holds the decision through the reset phase, so outp/outn change once per
+clock, just after clk rises. The inverters keep the SR latch's state-dependent load off ln and
+lp (a NAND latch on them directly repeated its last decision; a failure note records it).
 
 Ports: inp inn clk outp outn vdd vss
-  inp, inn   analog inputs in the vdd domain; common mode about 0.6 V to vdd (0.87 to 0.91 V in term_cal).
-  clk        CMOS; high = evaluate, low = reset (125 MHz in term_cal).
-  outp/outn  CMOS, complementary: outp = 1 when inp > inn at the last rising edge of clk.
+  inp, inn   analog inputs in the vdd domain; common mode about 0.6 V to vdd (the pair needs
+             its Vgs and the tail's Vds). In term_cal they sit at 0.87 to 0.91 V.
+  clk        CMOS; high = evaluate, low = reset. term_cal and the bench run it at the logic's
+             125 MHz (4 ns to decide; the slowest decision in the bench takes 1.9 ns).
+  outp/outn  CMOS, complementary: outp = 1 when inp > inn at the last rising edge of clk;
+             valid about 1.2 ns after the edge for a 5 mV input (tt; 1.9 ns slow, 0.9 ns
+             fast), until the next edge.
   vdd, vss   1.2 V and ground.
 
 Sizes:
-  mt     nmos w = 1 um, l = 0.13 um: a current-limited tail, so the pair integrates at a small overdrive.
-  m1/m2  nmos w = 32 um (16 fingers), l = 1 um: 32 um2 of gate each for a small Vt spread.
-  m3/m4  nmos w = 8 um (4 fingers), l = 0.5 um: their mismatch reaches the input divided by the gain.
-  m5/m6  pmos w = 4 um (2 fingers), l = 0.3 um.
-  m7..m10 reset pmos w = 1 um, l = 0.13 um.
+  mt     nmos w = 1 um, l = 0.13 um: a current-limited tail, so the pair integrates at a small
+         overdrive (0.15 to 0.2 V) and gives gain before the latch pair takes over; with a 4 um
+         tail the offset was about twice as large.
+  m1/m2  nmos w = 32 um (16 fingers), l = 1 um: 32 um2 of gate each for a small Vt spread (the
+         kit's 3.9 mV um / sqrt(WL) gives 0.7 mV a device).
+  m3/m4  nmos w = 8 um (4 fingers), l = 0.5 um: their mismatch reaches the input divided by the
+         pair's gain; at 2/0.13 um they dominated the offset.
+  m5/m6  pmos w = 4 um (2 fingers), l = 0.3 um: 8/0.5 um made no difference to the offset.
+  m7..m10 reset pmos w = 1 um, l = 0.13 um: reset of ln, lp (about 20 fF) and dip, din (about
+         60 fF with the pair's drains) well within the 4 ns low phase.
   buffers nmos 0.5/0.13, pmos 1/0.13; SR latch NOR2 nmos 0.5/0.13, pmos 2/0.13 (two in series).
   wire: 2 fF on ln, lp (inside the cluster), 5 fF on outp, outn (50 um to the user).
-Figures (sa_comp bench, tt): offset 2.5 mV rms over eight mismatch samples, clock to output 1.25 ns
-at +-5 mV, no static current; 74 uA average from vdd at 125 MHz.} 100 -1500 0 0 0.25 0.25 {}
+Figures (sa_comp bench, tt): offset 2.5 mV rms over eight mismatch samples (seeds 1 to 8, one a
+  run), clock to output 1.25 ns at +-5 mV, no static current; 74 uA average from vdd at 125 MHz
+  with a changing input.} 2990 -1010 0 0 0.25 0.25 {}
 T {StrongARM core: reset PMOS, cross-coupled pair, input pair, clocked tail} 150 -960 0 0 0.3 0.3 {}
 T {buffers: set, rst} 1200 -960 0 0 0.3 0.3 {}
 T {NOR2 SR latch} 1750 -960 0 0 0.3 0.3 {}

@@ -6,11 +6,15 @@ S {}
 E {}
 T {term: trimmed differential input termination, 100 ohm, two 50 ohm legs to the common mode.
 
-Topology: each leg (inp to vcm, inn to vcm) is a fixed rppd (rm) in parallel with five binary-weighted
-branches, each a resistor (rb0..rb4) in series with an lv PMOS switch on the vcm side. Five inverters
-turn the trim inputs into the switch gates, shared by both legs. Each leg is drawn as eight identical
-slices of 400 ohm in parallel (every resistor m = 8 of one geometry, every switch 8 times the slice's
-width and fingers), so that term_cal's replica, one slice, tracks the leg.
+Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/term.spice)
+puts the prefix x in front of each kit device and subcircuit (in0 here is xin0 there).
+
+Topology: each leg (inp to vcm, inn to vcm) is a fixed rppd (rm) in parallel with five
+binary-weighted branches, each a resistor (rb0..rb4) in series with an lv PMOS switch on the
+vcm side. Five inverters in the block turn the trim inputs into the switch gates, shared by
+both legs. Each leg is drawn as eight identical slices of 400 ohm in parallel (every resistor
+m = 8 of one geometry, every switch 8 times the slice's width and fingers), so that term_cal's
+replica, one slice, tracks the leg in sheet resistance, head resistance and switch resistance.
 
 Ports: inp inn vcm trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss
   inp, inn   the pad nodes (through pad_esd), at vcm with up to +-0.2 V of signal.
@@ -18,22 +22,48 @@ Ports: inp inn vcm trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss
   trim_k     CMOS (0 / vdd), LSB first. trim_k = 1 switches branch k of both legs in.
   vdd, vss   1.2 V CMOS supply (inverters, PMOS wells), ground (resistor substrate).
 
-Code: c = sum trim_k 2^k; rdiff falls monotonically as c rises: 116.2 ohm at code 0, 99.5 at 15,
-86.2 at 31 at tt (128.8 / 110.4 / 96.2 slow, 104.7 / 88.6 / 76.5 fast).
+Code: c = sum trim_k 2^k. Each leg's conductance is G(c) = Gm + sum trim_k 2^k Gb, branch k
+being 2^k times the LSB branch at tt, so rdiff = 2 / G(c) falls monotonically as c rises:
+code 0 is the highest resistance, code 31 the lowest. The code sweep (DC, vcm from a source)
+gives rdiff 116.2 ohm at code 0, 99.5 at code 15 and 86.2 at code 31 at tt (128.8 / 110.4 /
+96.2 slow, 104.7 / 88.6 / 76.5 fast), steps of 0.84 to 1.12% at tt; every step is positive at
+the three corners (at least 0.37%, at fast's 7 -> 8). The calibration lands on code 15 at tt,
+27 slow and 4 fast (term bench, no mismatch).
 
-Branch resistors: bits 0..2 rhigh, bits 3..4 rppd: all-rppd LSB branches would hang 104 fF a side on
-the pads (48 fF as drawn); bits 0..2 together stay below bit 3 at every corner, so the code stays
-monotonic, and the replica uses the same materials.
-Switches: lv PMOS, l = 0.13 um, source and drain at vcm; a gate at vss gives |Vgs| = vcm; wells at vdd.
+Branch resistors: bits 0..2 are rhigh, bits 3..4 rppd. The LSB branches must be tens of kohm,
+and rppd at its minimum width (0.5 um) would need 9 to 37 um2 a slice for them, whose
+capacitance to substrate hangs on the pads: with all branches rppd (and full-width MSB switches)
+the block showed 104 fF a side at 5 GHz at code 15, against 48 fF as drawn here, and the pad
+bench's return loss was 12.8 dB at tt. rhigh at 0.5 um needs a fifth of the area. rhigh's corners differ
+from rppd's (+5% slow at 100 C, -20% fast at 0 C, against rppd's +11.6% and -10.4%): bits 0..2
+together stay below bit 3 (at most 7.84 LSB at fast), so the code stays monotonic, and the
+replica uses the same materials, so the calibration tracks either.
 
-Sizes (one slice; the leg is eight of them):
-  rm   rppd w = 4 um, l = 6.9 um, about 460 ohm (57.5 ohm a leg).
-  branch k in all 41.8 kohm / 2^k: one code step 0.19 mS a leg at tt (0.95% of 20 mS).
-  rb0..rb2 rhigh w = 0.5 um, l = 11.51 / 5.707 / 2.804 um, switches w = 0.5 / 1 / 2 um a slice.
-  rb3, rb4 rppd w = 0.5 um, l = 7.89 / 3.81 um, switches w = 2 / 4 um a slice.
+Switches: lv PMOS, l = 0.13 um. Their source and drain sit at vcm, so a gate at vss gives
+|Vgs| = vcm (1.09 to 1.21 V) and a gate at vdd turns them off (Vgs = vdd - vcm, about
++0.05 V). NMOS gated at vdd would have only vdd - vcm of drive. Wells at vdd: the body sits
+0.05 V above the source; the off switch's drain follows the pad up to vcm + 0.2 V, at most
+0.15 V above the well, and the largest terminal difference is the gate's 1.26 V at the fast
+corner, inside the 1.32 V limit of lv devices. The switch on the vcm side keeps its drain and
+gate capacitance behind the branch resistor, away from the pad.} 2970 -900 0 0 0.25 0.25 {}
+T {Sizes (one slice; the leg is eight of them; Ron about 2.1 kohm um at tt, +34% slow, -27% fast):
+  rm   rppd w = 4 um, l = 6.9 um, about 460 ohm (57.5 ohm a leg): code 0 stays above 50 ohm a
+       leg at the fast corner (rppd -10%), so the calibration always has codes on both sides.
+  branch k in all (resistor and switch) 41.8 kohm / 2^k, so one code step is 0.19 mS a leg at
+       tt (0.95% of 20 mS); 31 steps cover the 4.4 mS that the leg lacks at the slow corner
+       (rppd +11.6%, switches +34%) with 3.8% to spare, and code 0 is 4.7% above at fast.
+  rb0..rb2 rhigh w = 0.5 um, l = 11.51 / 5.707 / 2.804 um (37.6 / 18.8 / 9.4 kohm, heads
+       included), with switches w = 0.5 / 1 / 2 um (4.2 / 2.1 / 1.05 kohm: a tenth of the branch).
+  rb3, rb4 rppd w = 0.5 um, l = 7.89 / 3.81 um (4.17 / 2.09 kohm), with switches w = 2 / 4 um
+       (1.05 / 0.52 kohm: a fifth of the branch, half the width a tenth would need, to halve
+       the drain capacitance that an off MSB switch hangs behind 260 to 520 ohm on the pad).
   Switch fingers: 0.5 um for bit 0, 1 um for the others.
-  inverters: nmos 0.5/0.13, pmos 1/0.13 (static gates only).
-  wire: each switch gate net 100 um (10 fF); vcm inside the block 50 um (5 fF).} 100 -1500 0 0 0.25 0.25 {}
+  inverters: nmos 0.5/0.13, pmos 1/0.13; they only hold static gates (about 60 fF of switch
+       gate for bit 4).
+  wire: each switch gate net runs to both legs, 100 um (10 fF); vcm inside the block 50 um
+       (5 fF). inp and inn get no wire here: the lane adds the wire from the pads.
+Capacitance a side (differential mode, AC of the block alone at 5 GHz, tt): 78 fF at code 0,
+48 fF at code 15, 29 fF at code 31 (42 fF slow at code 26, 70 fF fast at code 4).} 3718 -900 0 0 0.25 0.25 {}
 T {inp leg: fixed rppd and five branches} 300 -820 0 0 0.3 0.3 {}
 T {inn leg} 1600 -820 0 0 0.3 0.3 {}
 T {gate drivers: g_k = not trim_k} 300 -360 0 0 0.3 0.3 {}

@@ -17,7 +17,8 @@ are schematics with junction areas and estimated wire loads. The lane trains its
 the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
 tt, slow and fast with the codes the logic found. What is not met or not built yet is in
 signoff/pending: the timing margin, the fine Kvco's spread over the corners on the extracted VCO, the
-OpenROAD flow, the half-speed and idle modes' transistor parts, the datasheet and the xschem views.
+OpenROAD flow, the half-speed and idle modes' transistor parts and the datasheet. The sixteen leaf
+cells are xschem schematics, from which `make netlist` generates their circuits/ netlists.
 
 ## Block diagram
 
