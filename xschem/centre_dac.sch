@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {centre_dac: six-bit binary-weighted PMOS current DAC that centres the VCO, from a kit-resistor
+reference, sourcing its current into the VCO's icentre pin.
 
 Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/centre_dac.spice)
 puts the prefix x in front of each kit device and subcircuit (b0 here is xb0 there).
-reference, sourcing its current into the VCO's icentre pin.
 
 Topology: one reference branch, a PMOS diode (m=10 units) from vdd over an rppd to vss; an
 always-on source of 14 units; for bit k, 2^k unit PMOS sources, each in series with a PMOS switch

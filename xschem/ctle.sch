@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {ctle: one-stage continuous-time linear equaliser, npn13G2 differential pair with split tails and
+source (emitter) degeneration, cascoded, rppd loads to vcc.
 
 Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/ctle.spice)
 puts the prefix x in front of each kit device and subcircuit (cb here is xcb there).
-source (emitter) degeneration, cascoded, rppd loads to vcc.
 
 Topology: pair q1 (base inp) and q2 (base inn), each emitter on its own tail (mt1, mt2);
 between the emitters the degeneration, rppd Rs (rs) in parallel with cap_cmim Cs (cs): Rs sets

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {tune: the loop's dual-path V-to-I, fine from vctl - vref directly, coarse of gain M near 6 behind an
+RC low-pass, both as currents sourced from vdd by PMOS into the VCO's pins.
 
 Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/tune.spice)
 puts the prefix x in front of each kit device and subcircuit (c1 here is xc1 there).
-RC low-pass, both as currents sourced from vdd by PMOS into the VCO's pins.
 
 Topology: two identical NMOS two-tail degenerated pairs (fine core on vctl, coarse core on vlp).
 In each, the input device's drain goes to vdd and the vref-side device's drain to a PMOS diode,

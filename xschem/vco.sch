@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {vco: two-stage HBT CML ring oscillator at 5 GHz with quadrature outputs, its delay steered by the
+tuning and centring currents.
 
 Names: the instance names here are the sheet's; the netlist that `make netlist` writes (circuits/vco.spice)
 puts the prefix x in front of each kit device and subcircuit (q1 here is xq1 there).
-tuning and centring currents.
 
 Topology: two identical stages in a ring (vco_stage); stage A drives ip/in from qn/qp (the ring's
 inversion), stage B drives qp/qn from ip/in, so Q lags I by a quarter period (88.7 to 89.2 deg over
