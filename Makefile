@@ -16,8 +16,15 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane model logic flow bench benches channel lock layout drc lvs tables
+.PHONY: help venv test pytest signoff lane model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
+
+# The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
+# checks that this list is that one).
+LEAF_CELLS := pad_esd term sa_comp bias ctle cml_latch cml_xor cp lpf tune vco centre_dac clkbuf cml2cmos \
+              demux15 pfd
+XSCHEM_OUT := $(abspath build/xschem)
+XSCHEM_REF ?= circuits
 
 help:
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
@@ -34,6 +41,11 @@ help:
 	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml --only drc (lvs)"
 	@echo "make tables RUN='...'          the spec table of the last signoff runs into README.md and docs/datasheet.md"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
+	@echo "make netlist                   xschem in batch on xschem/CELL.sch for each leaf cell: writes the generated"
+	@echo "                               circuits/CELL.spice (committed) and build/xschem/CELL.spice"
+	@echo "make xschem-build              the same netlists into build/xschem/ only (signoff's rebuilt compares them)"
+	@echo "make xschem-check              make xschem-build, then each netlist against circuits/CELL.spice (netgen);"
+	@echo "                               XSCHEM_REF=DIR compares with DIR/CELL.spice instead"
 
 $(VENV)/done: requirements.txt
 	$(BASE_PY) -m venv $(VENV)
@@ -47,7 +59,7 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # Every configuration, whole; the open items are printed first. A FAIL stops CI; OPEN and PASS do not.
-signoff: venv
+signoff: venv xschem-build
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run -j $(JOBS) $$c || status=1; done; exit $$status
@@ -109,3 +121,20 @@ tables: venv
 	@test -n "$(RUN)" || { echo "give RUN='the run that made the figures'"; exit 2; }
 	$(PY) -m beryl.tables --run "$(RUN)" --lane build/signoff/lane/spec/values.csv \
 	    --vco build/signoff/vco/spec/values.csv --write README.md docs/datasheet.md
+
+# The leaf cells' netlists are generated: xschem in batch (no X display) on xschem/CELL.sch, the top as a
+# .subckt in its symbol's port order with its nested sub-schematics in the same file, through the
+# project's xschemrc (which sources the kit's), behind a header that says so (beryl/xschemcheck.py).
+# `make netlist` writes build/xschem/CELL.spice and the committed circuits/CELL.spice; `make xschem-build`
+# writes build/xschem/ only, for signoff's [[rebuilt]] (signoff/lane.toml): the committed files must equal
+# a fresh netlist. xschem's own output and logs are in build/xschem/raw/.
+netlist:
+	$(BASE_PY) -m beryl.xschemcheck --write $(LEAF_CELLS)
+
+xschem-build:
+	@rm -f $(XSCHEM_OUT)/*.spice
+	$(BASE_PY) -m beryl.xschemcheck --write --no-copy $(LEAF_CELLS)
+
+# Compares build/xschem/ (written here, circuits/ untouched) with XSCHEM_REF (circuits/ unless given).
+xschem-check: xschem-build venv
+	$(PY) -m beryl.xschemcheck --ref $(XSCHEM_REF) $(LEAF_CELLS)
