@@ -15,10 +15,12 @@ block with both V-to-I converters (tune) are drawn in Magic (layout/), DRC-clean
 LVS-matched, and every bench that holds them simulates their capacitance extraction; the other blocks
 are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
 the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
-tt, slow and fast with the codes the logic found. What is not met or not built yet is in
-signoff/pending: the timing margin, the fine Kvco's spread over the corners on the extracted VCO, the
-OpenROAD flow, the half-speed and idle modes' transistor parts and the datasheet. The sixteen leaf
-cells are xschem schematics, from which `make netlist` generates their circuits/ netlists.
+tt, slow and fast with the codes the logic found. The sixteen leaf cells are xschem schematics (xschem/), from
+which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
+The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
+fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
+timing margin, the fine Kvco's spread over the corners on the extracted VCO, and the half-speed and idle
+modes' transistor parts.
 
 ## Block diagram
 
@@ -238,7 +240,8 @@ modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/trai
 
 | path | what |
 |---|---|
-| circuits/ | one block a file, hand-written SPICE with topology and sizing notes; lane.spice is the top |
+| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
+| xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
 | rtl/ | the SystemVerilog logic, top beryl_logic |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
 | benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model and lane), term, pad, vco, logic, flow |
