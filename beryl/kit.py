@@ -98,6 +98,8 @@ def spiceinit_text():
 class Context:
     """Where a bench runs, and the corner header and cells netlist it includes."""
 
+    surroundings = ()     # leaf blocks taken from circuits/ around the blocks under test (signoff only)
+
     def __init__(self, bench, corner_name=None, seed=None, surroundings=()):
         env = os.environ
         self.surroundings = tuple(surroundings)
