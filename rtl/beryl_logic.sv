@@ -146,13 +146,6 @@ module beryl_logic #(
 
   beryl_icp u_icp (.centre(code), .half(half), .icp(icp_table));
 
-  // Pull-in gear: while the sequencer waits for lock after the handover (LOCK), the pump runs at its
-  // largest code, so that the proportional path can pull in what frequency acquisition leaves (up to
-  // half a centring step, about 24 MHz at tt, against about 7 MHz at the lowest code before the coarse
-  // path follows); in data the mode's table code holds the loop's bandwidth (beryl_icp).
-  logic pull_in;
-  assign pull_in = (state == 4'd5);      // beryl_seq's S_LOCK
-
   // the codes at the lane's pins, registered: an override, else the trained value
   always_ff @(posedge clk or negedge rstc_n) begin
     if (!rstc_n) begin
@@ -162,7 +155,7 @@ module beryl_logic #(
     end else begin
       trim <= ovr_trim ? trim_ovr : cal_trim;
       code <= ovr_code ? code_ovr : acq_code;
-      icp  <= ovr_icp ? icp_ovr : (pull_in ? 2'd3 : icp_table);
+      icp  <= ovr_icp ? icp_ovr : icp_table;
     end
   end
 

@@ -98,8 +98,7 @@ The lane bench (`benches/model.py --lane`) at each corner:
    cold start with the data 300 ppm fast: the sequencer's power-up, the termination's successive
    approximation on cmp, frequency acquisition (a successive approximation of the centring code on the
    PFD's slips, then the nearer of the last two codes), the pump code from the centring code and the
-   mode (beryl/model/icp.py, rtl/beryl_icp.sv), the handover (en) with the pump at its largest code
-   while the loop pulls in, lock detect, then the mode's pump code in data, PRBS7 checked. The
+   mode (beryl/model/icp.py, rtl/beryl_icp.sv), the handover (en) and lock detect, PRBS7 checked. The
    codes it settles on are checked against the model's own best ones.
 3. **The loop-filter voltages** for those codes: the model's DC lock point, vctl - vref = vlp - vrf =
    (5 GHz - f_code) / (Kvco_fine + Kvco_coarse).
