@@ -105,8 +105,14 @@ def goal_value(goal, values):
     return max(got) / min(got)
 
 
-def table(limits_and_values):
-    """Markdown lines for [(limits dict, values dict, configuration name)]."""
+def source(spec, bench, extracted):
+    text = SOURCE_ROW.get(spec["name"], SOURCE.get(bench, bench))
+    return text if extracted else text.replace(", X", "")
+
+
+def table(limits_and_values, extracted=True):
+    """Markdown lines for [(limits dict, values dict, configuration name)]. extracted: whether the run
+    simulated the drawn vco and tune as their extraction (X in the source column)."""
     lines = ["| Row | Limit | Unit | tt | slow | fast | Source | Bench |", "|---|---|---|---|---|---|---|---|"]
     for limits, values, _name in limits_and_values:
         for spec in limits.get("spec", []):
@@ -128,7 +134,7 @@ def table(limits_and_values):
                 row = ["not measured", "", ""]
             name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
             lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(row)
-                         + f" | {SOURCE_ROW.get(spec['name'], SOURCE.get(bench, bench))} | {bench} |")
+                         + f" | {source(spec, bench, extracted)} | {bench} |")
         for goal in limits.get("goal", []):
             value = goal_value(goal, values)
             text = "not measured" if value is None else fmt(value)
@@ -154,6 +160,8 @@ def main(argv=None):
     ap.add_argument("--lane", required=True, help="spec/values.csv of signoff run signoff/lane.toml")
     ap.add_argument("--vco", help="spec/values.csv of signoff run signoff/vco.toml")
     ap.add_argument("--write", nargs="*", default=[])
+    ap.add_argument("--schematic-vco", action="store_true",
+                    help="the run simulated vco and tune as schematics (a run from before they were drawn)")
     args = ap.parse_args(argv)
     try:
         parts = [(read_limits(ROOT / "signoff/lane.limits.toml"), read_values(args.lane), "lane")]
@@ -163,7 +171,7 @@ def main(argv=None):
                            "(schematic level, junction areas and estimated wire loads), X the drawn vco and tune "
                            "as their capacitance extraction, M the link model on parameters from transistor block "
                            "simulations at that corner, L the RTL under cocotb against the model.", ""]
-                          + table(parts))
+                          + table(parts, extracted=not args.schematic_vco))
         for path in args.write:
             write_between(path, block)
     except (OSError, TableError, tomllib.TOMLDecodeError, KeyError) as error:

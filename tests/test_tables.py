@@ -73,3 +73,13 @@ def test_missing_values_file_and_markers(tmp_path, capsys):
     doc.write_text(f"a\n{tables.BEGIN}\nold\n{tables.END}\nb\n")
     tables.write_between(doc, "new")
     assert doc.read_text() == f"a\n{tables.BEGIN}\nnew\n{tables.END}\nb\n"
+
+
+def test_source_without_extraction(tmp_path):
+    limits = {"spec": [{"name": "e", "figure": "lane.prbs_errors", "max": 0},
+                       {"name": "j", "figure": "model.bw", "max": 12}]}
+    csv = write(tmp_path, "row,where,value,unit,netlist\ne,tt,0,bits,s\nj,tt,8,MHz,s\n")
+    values = tables.read_values(csv)
+    assert "| T, X | lane |" in rows(tables.table([(limits, values, "x")]))["e"]
+    got = rows(tables.table([(limits, values, "x")], extracted=False))
+    assert "| T | lane |" in got["e"] and "| M (on T) | model |" in got["j"]

@@ -19,8 +19,8 @@ tt, slow and fast with the codes the logic found. The sixteen leaf cells are xsc
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
-timing margin, the fine Kvco's spread over the corners on the extracted VCO, and the half-speed and idle
-modes' transistor parts.
+timing margin, the fine Kvco's spread over the corners on the extracted VCO, the logic bench's cold
+starts at tt on the extracted VCO, and the half-speed and idle modes' transistor parts.
 
 ## Block diagram
 
@@ -43,7 +43,55 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
+Figures of the whole `signoff run signoff/lane.toml` of CI on a clean clone of main at commit 28b3dc4 (2026-12-19, before the VCO was drawn: vco and tune as schematics, tune's coarse mirror 1:5; signoff/vco.toml did not exist yet). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+
+| Row | Limit | Unit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| prbs_errors_typical | at most 0 | bits | **0** |  |  | T | lane |
+| prbs_bits_typical | at least 254 | bits | **320** |  |  | T | lane |
+| prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T | lane |
+| prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T | lane |
+| termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
+| termination_mismatch | 90 to 110 | ohm | **99.56 to 100.6 (5 samples)** |  |  | T | term |
+| return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
+| vco_fmin | at most 4.6 | GHz | **4.452** | **4.597** | **4.321** | T | vco |
+| vco_fmax | at least 5.4 | GHz | **5.570** | **5.475** | **5.707** | T | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 310.8 |  |  | T | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 245.1 |  | T | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 380.4 | T | vco |
+| jtf_bw_full | 4 to 12 | MHz | **7.767** | **10.38** | **10.53** | M (on T) | model |
+| jtf_peak_full | at most 1 | dB | **0.6533** | **0.4505** | **0.6098** | M (on T) | model |
+| jtf_bw_half | 4 to 12 | MHz | **8.676** | **8.083** | **8.184** | M (on T) | model |
+| jtf_peak_half | at most 1 | dB | **0.6003** | **0.5433** | **0.7398** | M (on T) | model |
+| timing_margin | at least 0.2 | UI | -0.2425 | -0.1706 | -0.2001 | M (on T) | model |
+| timing_jitter (stretch) | none | UI | 0.0818 | 0.0665 | 0.0819 | M (on T) | model |
+| model_eye_agreement | at most 20 | % | **0.1700** | **2.837** | **0.6140** | M against T | lane |
+| energy | at most 20 | pJ/bit | **10.23** |  |  | T | lane |
+| logic_failures | at most 0 |  | **0** |  |  | L | logic |
+| logic_cases | at least 2 |  | **14** |  |  | L | logic |
+| flow_setup_slack | at least 0 | ns | not measured |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | not measured |  |  | flow | flow |
+| flow_violations | at most 0 |  | not measured |  |  | flow | flow |
+| wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T) | model |
+| idle_power (stretch) | at most 0.3 |  | not measured |  |  | T | idle |
+| prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T | lane_half |
+| prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T | lane_half |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.552** | | | from the rows above | |
 <!-- spec table: end -->
+
+That run is the last whole one that finished. Since then the VCO and its tuning block are drawn and
+simulated as their extraction, tune's coarse mirror is 1:6, and the leaf cells are netlisted from xschem;
+the figures of those changes are from `signoff sim` runs of each bench on 2026-12-19 (extracted vco and
+tune; under "The drawn VCO" below): PRBS7 0 errors in 320 / 280 / 320 bits (tt / slow / fast), energy
+10.23 / 8.21 / 12.90 pJ/bit, eye_error_pct 0.31 / 2.92 / 1.15; vco_fmin 4.379 / 4.536 / 4.150 GHz,
+vco_fmax 5.707 / 5.516 / 5.839 GHz, fine Kvco 316.7 / 236.7 / 398.0 MHz/V (kvco_fine_spread 1.68, open);
+jtf_bw_full 8.07 / 10.16 / 11.23 MHz, jtf_peak_full 0.75 / 0.54 / 0.69 dB, jtf_bw_half 9.01 / 7.94 /
+8.74 MHz, jtf_peak_half 0.69 / 0.65 / 0.83 dB, timing_margin -0.35 / -0.11 / -0.29 UI (open), rj
+0.089 / 0.068 / 0.091 UI; the logic bench 5 failures in 14 cases, all cold starts at tt (open,
+docs/failures/logic-pull-in-after-handover.md); the flow bench 0 routing violations, setup slack
++0.127 ns, hold slack +0.108 ns; vco_fmax_extracted (signoff/vco.toml) 5.707 / 5.516 / 5.839 GHz, DRC
+and LVS clean. A whole run of both configurations on a clean clone of main was started and had not
+finished when this session stopped.
 
 "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
 (benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
@@ -74,12 +122,14 @@ Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module (
 ../shared/lock again and runs `make test`. The Python packages the specification names (numpy, scipy,
 control, scikit-rf, matplotlib) and cocotb are all served by the registry and pinned in requirements.txt.
 
-CI's wall time: `.ci/run` on a clean clone of main (commit 28b3dc4), on this machine's 8 cores,
-took 3013 s (50 min): set-up and pytest (238 tests) about 1.5 min, `signoff run signoff/lane.toml`'s
-spec check 1987 s (the three corner lanes, the model at three corners, the logic, term, pad and vco
-benches, in parallel) and its faults check 934 s (three planted faults, each rerunning its row at every
-corner). Other work shared the machine during that run. Verdict: SIGNOFF OPEN, every failure on
-signoff/pending.
+CI's wall time: `.ci/run` on a clean clone of main (commit 28b3dc4, before the drawn VCO, the flow and
+the xschem views), on this machine's 8 cores, took 3013 s (50 min): set-up and pytest (238 tests) about
+1.5 min, `signoff run signoff/lane.toml`'s spec check 1987 s (the three corner lanes, the model at three
+corners, the logic, term, pad and vco benches, in parallel) and its faults check 934 s (three planted
+faults, each rerunning its row at every corner). Other work shared the machine during that run. Since
+then CI also builds the layouts, runs the flow bench (about 8 min on 2 cores), the rebuilt check of the
+xschem netlists and signoff/vco.toml (its DRC, LVS and vco bench at three corners, about 8 min, and the
+layout fault); no whole run of that has finished yet, so its wall time is not recorded.
 
 ## How the lane trains
 
