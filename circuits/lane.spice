@@ -26,6 +26,8 @@
 *        rstdiv         CMOS (logic): 1 = the clock dividers (xd25, xd125, div40) held in reset; they
 *                       start dividing about 0.9 ns after it falls. The logic holds it high through
 *                       power-up until the VCO runs and drops it once; only gates load it.
+*        half           CMOS (logic): 1 = the 5 Gb/s half-speed mode (not connected in this revision)
+*        idle           CMOS (logic): 1 = idle (not connected in this revision)
 *        q_0..q_39      recovered word, CMOS, q_0 earliest; clk250 its clock
 *        cmp            calibration comparator output; up, dn: PFD outputs (to the logic)
 *        vcc 2.5 V (HBT), vdd 1.2 V (CMOS), vss
@@ -39,7 +41,7 @@
 * demux14 to cml2cmos 50 um (5 fF), cml2cmos to demux15 100 um (10 fF), charge pump to vctl and tune 60 um
 * (6 fF); rstdiv, a static CMOS line, carries no wire load.
 .subckt lane rxp rxn refclk rext calclk trim_0 trim_1 trim_2 trim_3 trim_4
-+ code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en rstdiv
++ code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en rstdiv half idle
 + q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
 + q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 q_32 q_33 q_34 q_35 q_36 q_37 q_38 q_39
 + clk250 cmp up dn vcc vdd vss
