@@ -350,14 +350,17 @@ class AnalogLane:
         """The centring code whose free-running frequency is nearest 5 GHz (p.vco.f_code)."""
         return min(range(64), key=lambda c: abs(self.p.vco.f_code(c) - F_TARGET))
 
-    def hold_range(self):
-        """(low, high) of the VCO's free-running frequency error, Hz, that the loop can hold at the
-        present pump code and mode: the pump's largest mean current (theta_w at +-0.5 UI), through R
-        and both paths (the clip at v_range included)."""
+    def hold_range(self, icp=None):
+        """(low, high) of the VCO's free-running frequency error, Hz, that the loop can hold at a pump
+        code (icp; None: the present one) and the present mode: the pump's largest mean current (theta_w
+        at +-0.5 UI), through R and both paths (the clip at v_range included)."""
         p, det = self.p.loop, self.detector
+        code = self.icp if icp is None else icp
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < len(p.icp_up):
+            raise AnalogError(f"no pump code {code!r}")
         out = []
         for edge in (-0.5, 0.5):
-            v = p.r * p.icp_up[self.icp] * det.kpd * (edge - det.lock_ui)
+            v = p.r * p.icp_up[code] * det.kpd * (edge - det.lock_ui)
             vc = min(max(v, -self.p.vco.v_range), self.p.vco.v_range)
             out.append((self.p.vco.kvco_fine + self.p.vco.kvco_coarse) * vc)
         return min(out), max(out)

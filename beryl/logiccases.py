@@ -36,6 +36,9 @@ WAKE_TIMEOUT = 1024
 # the specification's stretch row: wake from idle to clean data within 2 us (the model's figure), in
 # cycles of the 125 MHz clock; the idle and wake cases hold WAKECYCLES to it
 WAKE_BOUND_CYCLES = 250
+# the pump code of the pull-in gear (rtl/beryl_icp.sv: the largest, while the sequencer is in LOCK or
+# WAKELOCK); a step meant to be beyond the loop's hold range there is sized at this code
+PULL_IN_ICP = 3
 
 # register addresses (rtl/beryl_regs.sv)
 ID, CTRL, STATUS, FLAGS = 0x00, 0x01, 0x02, 0x03
@@ -429,7 +432,8 @@ async def idle_wake(rig, figures):
 
 async def wake_fallback(rig, figures):
     """(1) A wake into a model that can't lock (a step of the VCO's frequency beyond the loop's hold
-    range, set during idle): the short windows see slips, the sequencer times out after
+    range at the pull-in gear's pump code, which WAKELOCK runs at, set during idle): the short windows
+    see slips, the sequencer times out after
     WAKE_TIMEOUT, flags wake_timeout and falls back to acquisition (en low); the step is removed
     then, and it reaches clean data again with the trim code kept and no calibration.
     (2) Idle and a good wake, then a step the other way in data: lock detect, handed the lock by the
@@ -437,7 +441,10 @@ async def wake_fallback(rig, figures):
     lock_loss case's re-acquisition)."""
     lane = rig.lane
     kept = await go_idle(rig, figures)
-    low, high = lane.hold_range()
+    # the wake's step beyond the hold range of WAKELOCK's pump code (the gear's), the step in data
+    # beyond that of the data's code (the pins' code in idle, kept from data)
+    high = lane.hold_range(icp=PULL_IN_ICP)[1]
+    low = lane.hold_range()[0]
     step_up, step_down = rig.case.get("steps", [3 * high, 3 * low])
     figures["step_mhz"] = [round(step_up / 1e6, 1), round(step_down / 1e6, 1)]
     lane.df = step_up

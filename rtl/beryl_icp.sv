@@ -3,19 +3,35 @@
 // gets more pump current; half speed halves the detector's phase per VCO phase and takes about
 // twice the current of full rate. The bands are the design's table (beryl/model/icp.py, BANDS,
 // chosen from the model's jitter-transfer bandwidth); tests/test_rtl_icp.py holds this module to
-// that table over every code and both modes.
+// that table over every code and both modes, with pull_in low.
 //
 //   centring code   full rate   half speed
 //   0 .. 23         0           1
 //   24 .. 40        0           2
 //   41 .. 63        1           3
+//
+// The pull-in gear: while pull_in is high (beryl_seq: in LOCK and WAKELOCK, the loop pulling in after
+// the handover) the pump runs at its largest code, 3, in both modes. Frequency acquisition leaves the
+// VCO up to half a centring step from the data (the step is about 47 MHz at tt; code 34 is 21 MHz
+// above 5 GHz, and data 300 ppm fast leave 19.5 MHz), and until the coarse path follows, only the
+// proportional path holds that error: at the table's code at tt (code 0, 26.8 uA) the detector's
+// largest mean output holds 9.2 MHz down and 11.4 MHz up there (the link model on the logic bench's
+// tt set, extracted VCO), less than the residual, so the loop slips cycles, the detector's sawtooth
+// averages out and the coarse path never follows. At code 3 (97 uA, 3.6 times the current) the
+// proportional path holds 33 MHz down and 41 MHz up, the phase locks without slipping, and the coarse
+// node then takes the offset over within a few of its loop time constants (tau / (1 + M), 0.15 us at
+// tt). After idle the coarse node has relaxed toward vref, so a wake has the same residual to
+// pull in as a cold start: hence WAKELOCK too. In DATA, pull_in is low and the table's code sets the
+// loop's bandwidth (the jitter-transfer rows are the table code's): the gear only speeds the pull-in.
 module beryl_icp (
     input  logic [5:0] centre,
     input  logic       half,
+    input  logic       pull_in,
     output logic [1:0] icp
 );
   always_comb begin
-    if (centre >= 6'd41) icp = half ? 2'd3 : 2'd1;
+    if (pull_in) icp = 2'd3;
+    else if (centre >= 6'd41) icp = half ? 2'd3 : 2'd1;
     else if (centre >= 6'd24) icp = half ? 2'd2 : 2'd0;
     else icp = half ? 2'd1 : 2'd0;
   end

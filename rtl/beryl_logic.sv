@@ -80,6 +80,7 @@ module beryl_logic #(
   logic        ev_pwr, ev_cal, ev_acq, ev_lock, ev_wake, ev_lost;
   logic [15:0] wake_cycles;
   logic [1:0]  icp_table;
+  logic        pull_in;                // the sequencer's pull-in gear (beryl_icp)
   logic        rstc_n;                 // clk's domain reset
   // recovered-clock domain
   logic        rst250_n;
@@ -139,12 +140,13 @@ module beryl_logic #(
       .skip_acq(ovr_code), .up_step(up_step), .dn_step(dn_step), .cal_done(cal_done),
       .acq_done(acq_done), .locked(locked), .lost(lock_lost_pulse), .wake_ok(wake_ok), .state(state),
       .cal_run(cal_run), .acq_run(acq_run), .lock_run(lock_run), .lock_preset(lock_preset),
-      .wake_run(wake_run), .en(en), .rstdiv(rstdiv),
+      .wake_run(wake_run), .en(en), .pull_in(pull_in), .rstdiv(rstdiv),
       .idle(idle), .pwr_timeout(ev_pwr), .cal_timeout(ev_cal), .acq_timeout(ev_acq),
       .lock_timeout(ev_lock), .wake_timeout(ev_wake), .lock_lost(ev_lost),
       .wake_cycles(wake_cycles));
 
-  beryl_icp u_icp (.centre(code), .half(half), .icp(icp_table));
+  // the pump code: the mode's table code, or the largest while the loop pulls in (LOCK, WAKELOCK)
+  beryl_icp u_icp (.centre(code), .half(half), .pull_in(pull_in), .icp(icp_table));
 
   // the codes at the lane's pins, registered: an override, else the trained value
   always_ff @(posedge clk or negedge rstc_n) begin

@@ -9,7 +9,8 @@
 //   ACQ      frequency acquisition, pump off (skipped with the centring-code override); time-out
 //            ACQ_TIMEOUT: flag acq_timeout, FAIL
 //   LOCK     handover: en high, the phase detector drives the loop; waits for lock detect;
-//            time-out LOCK_TIMEOUT: flag lock_timeout, FAIL
+//            time-out LOCK_TIMEOUT: flag lock_timeout, FAIL. pull_in high (the pump's pull-in
+//            gear, beryl_icp: its largest code while the loop pulls in what acquisition left)
 //   DATA     locked. Lock lost: flag lock_lost, count it, back to ACQ (the trim code is kept).
 //            idle requested: IDLE
 //   IDLE     pump off, the lane's idle control high, dividers held; every code is kept
@@ -21,7 +22,8 @@
 //            detect preset to locked (lock_preset), so that its normal windows take over there.
 //            No good window in WAKE_TIMEOUT cycles: flag wake_timeout, and fall back to ACQ (as
 //            after a lost lock: the trim code is kept). Counts the cycles from the end of idle
-//            to DATA (wake_cycles)
+//            to DATA (wake_cycles). pull_in high, as in LOCK: in idle the coarse node relaxes
+//            toward vref, so the loop has acquisition's residual to pull in again
 //   FAIL     pump off; codes kept; waits for start
 // start (a pulse) begins again from PWRUP in any state. Each wait's timer is a count of clk cycles.
 //
@@ -60,6 +62,7 @@ module beryl_seq #(
     output logic        lock_preset,   // pulse: lock detect starts as locked (wake path)
     output logic        wake_run,      // the wake detector's enable
     output logic        en,
+    output logic        pull_in,       // the pump's pull-in gear (LOCK, WAKELOCK; beryl_icp)
     output logic        rstdiv,
     output logic        idle,
     output logic        pwr_timeout,   // pulses
@@ -125,6 +128,7 @@ module beryl_seq #(
       lock_preset  <= 1'b0;
       wake_run     <= 1'b0;
       en           <= 1'b0;
+      pull_in      <= 1'b0;
       rstdiv       <= 1'b1;
       idle         <= 1'b0;
       pwr_timeout  <= 1'b0;
@@ -168,6 +172,7 @@ module beryl_seq #(
       lock_preset <= !start && state == S_WAKELOCK && next == S_DATA;
       wake_run <= state == S_WAKELOCK && next == S_WAKELOCK && timer >= 16'(WAKE_PULL - 1);
       en       <= next == S_LOCK || next == S_DATA || next == S_WAKELOCK;
+      pull_in  <= next == S_LOCK || next == S_WAKELOCK;
       rstdiv   <= next == S_OFF || next == S_PWRUP || next == S_IDLE || next == S_WAKE;
       idle     <= next == S_IDLE;
     end

@@ -160,6 +160,23 @@ def test_a_step_beyond_the_hold_range_is_not_held():
     assert abs(lane.f - 5e9) > high
 
 
+def test_hold_range_at_a_named_pump_code():
+    """hold_range(icp) scales with that code's current (no clip at the stated set's figures), the default
+    is the present code's, and a code that doesn't exist fails."""
+    p = load(TT)
+    lane = AnalogLane(p, theta0=0.0)
+    lane.set_inputs(icp=1)
+    assert lane.hold_range() == lane.hold_range(icp=1)
+    low0, high0 = lane.hold_range(icp=0)
+    low3, high3 = lane.hold_range(icp=3)
+    ratio = p.loop.icp_up[3] / p.loop.icp_up[0]
+    assert ratio > 3
+    assert high3 == pytest.approx(ratio * high0, rel=1e-9) and low3 == pytest.approx(ratio * low0, rel=1e-9)
+    for bad in (4, -1, True, 1.0):
+        with pytest.raises(AnalogError):
+            lane.hold_range(icp=bad)
+
+
 # ---- words
 def collect_words(lane, until):
     words = []

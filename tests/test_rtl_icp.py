@@ -1,5 +1,6 @@
 """The pump code per mode in RTL (rtl/beryl_icp.sv) is the rule's table (beryl.model.icp.icp_code),
-at every centring code and in both modes, run in Icarus Verilog. A missing iverilog fails."""
+at every centring code and in both modes with the pull-in gear off, and the largest code (3) at every
+centring code and in both modes with it on; run in Icarus Verilog. A missing iverilog fails."""
 
 import re
 import shutil
@@ -12,13 +13,14 @@ from beryl.model.icp import CENTRE_CODES, icp_code
 
 TB = """`timescale 1ns/1ns
 module tb;
-  logic [5:0] c; logic h; logic [1:0] icp;
-  beryl_icp u (.centre(c), .half(h), .icp(icp));
+  logic [5:0] c; logic h; logic p; logic [1:0] icp;
+  beryl_icp u (.centre(c), .half(h), .pull_in(p), .icp(icp));
   initial begin
-    for (int hh = 0; hh < 2; hh++)
-      for (int cc = 0; cc < 64; cc++) begin
-        c = cc; h = hh; #1 $display("ICP %0d %0d %0d", cc, hh, icp);
-      end
+    for (int pp = 0; pp < 2; pp++)
+      for (int hh = 0; hh < 2; hh++)
+        for (int cc = 0; cc < 64; cc++) begin
+          c = cc; h = hh; p = pp; #1 $display("ICP %0d %0d %0d %0d", cc, hh, pp, icp);
+        end
     $finish;
   end
 endmodule
@@ -26,14 +28,14 @@ endmodule
 
 
 def table(text):
-    """{(code, half): icp} from the bench's lines; every code and mode must be there once."""
+    """{(code, half, pull_in): icp} from the bench's lines; every code, mode and gear must be there once."""
     got = {}
-    for code, half, icp in re.findall(r"^ICP (\d+) (\d+) (\d+)$", text, re.M):
-        key = (int(code), bool(int(half)))
+    for code, half, pull_in, icp in re.findall(r"^ICP (\d+) (\d+) (\d+) (\d+)$", text, re.M):
+        key = (int(code), bool(int(half)), bool(int(pull_in)))
         if key in got:
             raise ValueError(f"code {key} printed twice")
         got[key] = int(icp)
-    want = {(c, h) for c in range(CENTRE_CODES) for h in (False, True)}
+    want = {(c, h, p) for c in range(CENTRE_CODES) for h in (False, True) for p in (False, True)}
     if set(got) != want:
         raise ValueError(f"{len(want - set(got))} codes missing from the bench's output")
     return got
@@ -49,16 +51,19 @@ def test_rtl_pump_code_is_the_rule_at_every_code_and_mode(tmp_path):
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", "sim"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     got = table(run.stdout)
-    wrong = [(c, h, v, icp_code(c, h)) for (c, h), v in got.items() if v != icp_code(c, h)]
-    assert not wrong, f"(code, half, RTL, rule): {wrong[:8]}"
+    wrong = [(c, h, v, icp_code(c, h)) for (c, h, p), v in got.items() if not p and v != icp_code(c, h)]
+    assert not wrong, f"gear off, (code, half, RTL, rule): {wrong[:8]}"
+    # the gear: the largest code at every centring code and in both modes, whatever the table says
+    wrong = [(c, h, v) for (c, h, p), v in got.items() if p and v != 3]
+    assert not wrong, f"gear on, (code, half, RTL) not 3: {wrong[:8]}"
 
 
 def test_table_reader_rejects_missing_and_repeated_lines():
-    full = "".join(f"ICP {c} {h} 0\n" for h in (0, 1) for c in range(64))
-    assert len(table(full)) == 128
+    full = "".join(f"ICP {c} {h} {p} 0\n" for p in (0, 1) for h in (0, 1) for c in range(64))
+    assert len(table(full)) == 256
     with pytest.raises(ValueError):
-        table(full.replace("ICP 63 1 0\n", ""))
+        table(full.replace("ICP 63 1 1 0\n", ""))
     with pytest.raises(ValueError):
-        table(full + "ICP 5 0 0\n")
+        table(full + "ICP 5 0 1 0\n")
     with pytest.raises(ValueError):
         table("garbled\n")
