@@ -148,7 +148,9 @@ The lane bench (`benches/model.py --lane`) at each corner:
    cold start with the data 300 ppm fast: the sequencer's power-up, the termination's successive
    approximation on cmp, frequency acquisition (a successive approximation of the centring code on the
    PFD's slips, then the nearer of the last two codes), the pump code from the centring code and the
-   mode (beryl/model/icp.py, rtl/beryl_icp.sv), the handover (en) and lock detect, PRBS7 checked. The
+   mode (beryl/model/icp.py, rtl/beryl_icp.sv), the handover (en) with the pump at its largest code
+   while the loop pulls in (the pull-in gear, in LOCK and after a wake in WAKELOCK), lock detect, then
+   the mode's pump code in data, PRBS7 checked. The
    codes it settles on are checked against the model's own best ones.
 3. **The loop-filter voltages** for those codes: the model's DC lock point, vctl - vref = vlp - vrf =
    (5 GHz - f_code) / (Kvco_fine + Kvco_coarse).
@@ -247,9 +249,10 @@ concern: the sequencer (beryl_seq: power-up, calibration, acquisition, lock, dat
 wait with a time-out by count and a flag), termination calibration (beryl_termcal), frequency acquisition
 and the PFD monitor (beryl_acq, beryl_pfdmon: up and dn each clock a Gray counter, synchronised into the
 logic's clock), lock detect (beryl_lockdet: PFD slips over 2048-cycle windows), the pump code per mode
-(beryl_icp), the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's
-domain), the PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a
-request and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. Wake goes back
+(beryl_icp: the table code in data, the largest code while the loop pulls in, in LOCK and WAKELOCK),
+the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's domain), the
+PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a request
+and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
 sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4440 cells at the typical

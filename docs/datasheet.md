@@ -60,12 +60,16 @@ Each wait has a time-out counted in 125 MHz cycles, and a flag in the status reg
    handed over).
 5. ACQ: frequency acquisition, pump off: successive approximation of the centring code on the PFD's
    slips, then the nearer of the last two codes (time-out 40000: acq_timeout).
-6. LOCK: en high, the phase detector drives the loop; lock detect over 2048-cycle windows (time-out
-   16384: lock_timeout).
-7. DATA: locked; PRBS7 checked, errors counted. Loss of lock goes back to ACQ with the trim kept.
+6. LOCK: en high, the phase detector drives the loop with the pump at its largest code (the pull-in
+   gear: acquisition leaves up to half a centring step, more than the table code's proportional path
+   holds before the coarse path follows); lock detect over 2048-cycle windows (time-out 16384:
+   lock_timeout).
+7. DATA: locked; the mode's pump code (the jitter-transfer rows' loop); PRBS7 checked, errors counted.
+   Loss of lock goes back to ACQ with the trim kept.
 
-Idle and wake: IDLE (pump off, codes kept, dividers held), WAKE (64 cycles), WAKELOCK (32 cycles of pull-in,
-then a 128-cycle window with at most one slip), DATA.
+Idle and wake: IDLE (pump off, codes kept, dividers held), WAKE (64 cycles), WAKELOCK (the pump at its
+largest code, as in LOCK, since the coarse node relaxes in idle; 32 cycles of pull-in, then a 128-cycle
+window with at most one slip), DATA (the mode's pump code).
 
 ## Specification, every row at every corner
 
