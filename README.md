@@ -19,8 +19,8 @@ tt, slow and fast with the codes the logic found. The sixteen leaf cells are xsc
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
-timing margin, the fine Kvco's spread over the corners on the extracted VCO, the logic bench's cold
-starts at tt on the extracted VCO, and the half-speed and idle modes' transistor parts.
+timing margin, the fine Kvco's spread over the corners on the extracted VCO, and the half-speed and
+idle modes' transistor parts.
 
 ## Block diagram
 
@@ -87,8 +87,10 @@ tune; under "The drawn VCO" below): PRBS7 0 errors in 320 / 280 / 320 bits (tt /
 vco_fmax 5.707 / 5.516 / 5.839 GHz, fine Kvco 316.7 / 236.7 / 398.0 MHz/V (kvco_fine_spread 1.68, open);
 jtf_bw_full 8.07 / 10.16 / 11.23 MHz, jtf_peak_full 0.75 / 0.54 / 0.69 dB, jtf_bw_half 9.01 / 7.94 /
 8.74 MHz, jtf_peak_half 0.69 / 0.65 / 0.83 dB, timing_margin -0.35 / -0.11 / -0.29 UI (open), rj
-0.089 / 0.068 / 0.091 UI; the logic bench 5 failures in 14 cases, all cold starts at tt (open,
-docs/failures/logic-pull-in-after-handover.md); the flow bench 0 routing violations, setup slack
+0.089 / 0.068 / 0.091 UI; the logic bench 0 failures in 14 cases with the pump's pull-in gear
+(benches/logic.py --jobs 2 --ngspice 2 in the environment `signoff sim` gives the logic bench, the
+extracted vco and tune in its netlist, 2026-12-19; five cold starts at tt had ended in lock_timeout
+before it: docs/failures/logic-pull-in-after-handover.md); the flow bench 0 routing violations, setup slack
 +0.127 ns, hold slack +0.108 ns; vco_fmax_extracted (signoff/vco.toml) 5.707 / 5.516 / 5.839 GHz, DRC
 and LVS clean. A whole run of both configurations on a clean clone of main was started and had not
 finished when this session stopped.

@@ -52,8 +52,21 @@ idle and wake, a lost lock, a wake time-out and a lock time-out: code 3 in LOCK 
 cycle, the table code elsewhere, both modes) and tests/test_rtl_icp.py (every code and mode, gear on
 and off).
 
-Results with attempt 2: see the logic bench's run and the training at three corners in the README's
-Results section and signoff/pending.
+Results with attempt 2 (the link model on parameter sets from transistor block simulations, vco and
+tune extracted; bits are the model's, counted by the RTL's checker):
+- The logic bench, benches/logic.py --jobs 2 --ngspice 2 in the environment `signoff sim` gives the
+  logic bench (its netlist with the extracted vco and tune), 2026-12-19: failures = 0, cases = 14, in
+  2233 s of wall time. cold_start_tt reached data in 166.6 us with trim 15, centring code 34, pump code
+  0 in data, 2082 words (166,560 bits) without error at -0.19 UI; lock_loss lost the lock after both
+  steps (241.7 and -194.9 MHz) and re-acquired; idle_wake at tt, slow and fast: 224 wake cycles, no bit
+  made wrong after data; wake_fallback: the wake time-out after 1172 cycles (23 fast slips in the wake
+  window), clean re-acquisition, and after the second wake 525 words without error.
+- The lane bench's training (beryl.logicsim.train on that run's three sets, seed 1, data 300 ppm fast):
+  every run reached data; trim / centring / pump code in data: tt 15 / 34 / 0, slow 27 / 56 / 1, fast
+  4 / 21 / 0, and tt at half speed 15 / 34 / 2: the pump code in data is the mode's table code.
+- The planted logic fault (tests/faults/logic_prbs_count.patch, which still applies) on a copy: the
+  prbs_inject case fails ("the checker counted 9 errors for 12 flipped bits"), on the tt set of that
+  run and on the stated set (benches/logic.py --stated --only prbs_inject,cold_start_tt: failures = 1).
 
 Left open by this fix: the wake detector's short window cannot tell a loop slipping at a residual of
 about 20 MHz from a locked one (half a PFD slip a microsecond); with the gear it does not have to, but
