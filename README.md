@@ -90,8 +90,8 @@ jtf_bw_full 8.07 / 10.16 / 11.23 MHz, jtf_peak_full 0.75 / 0.54 / 0.69 dB, jtf_b
 0.089 / 0.068 / 0.091 UI; the logic bench 0 failures in 14 cases with the pump's pull-in gear
 (benches/logic.py --jobs 2 --ngspice 2 in the environment `signoff sim` gives the logic bench, the
 extracted vco and tune in its netlist, 2026-12-19; five cold starts at tt had ended in lock_timeout
-before it: docs/failures/logic-pull-in-after-handover.md); the flow bench 0 routing violations, setup slack
-+0.127 ns, hold slack +0.108 ns; vco_fmax_extracted (signoff/vco.toml) 5.707 / 5.516 / 5.839 GHz, DRC
+before it: docs/failures/logic-pull-in-after-handover.md); the flow bench with the gear 0 routing
+violations, setup slack +0.227 ns, hold slack +0.099 ns; vco_fmax_extracted (signoff/vco.toml) 5.707 / 5.516 / 5.839 GHz, DRC
 and LVS clean. A whole run of both configurations on a clean clone of main was started and had not
 finished when this session stopped.
 
@@ -273,7 +273,10 @@ has a stated budget. Two runs by hand (`python3 benches/flow.py`) and one under 
 flow`, 2026-12-19, on a shared machine, gave the same figures in 480 to 570 s of wall time each: 0 routing
 violations, worst setup slack +0.127 ns (slow; +0.726 at fast), worst hold slack
 +0.108 ns (fast; +0.333 at slow), 6,004 cells, 109,699 um^2 of cells, 50% of the core; the block is
-503 um square (docs/layout-logic.png).
+503 um square (docs/layout-logic.png, from those runs). With the pump's pull-in gear (one more flop and
+a multiplexer on the pump code), one `signoff sim signoff/lane.toml flow` run, 2026-12-19: 0 routing
+violations, worst setup slack +0.227 ns (slow; +0.794 at fast), worst hold slack +0.099 ns (fast;
++0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core.
 
 The logic bench (benches/logic.py) runs the RTL against the model on parameter sets it measures itself at
 tt, slow and fast (transistor block simulations) and on stated sets (tests/cases/) for the off-nominal

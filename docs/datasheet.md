@@ -121,7 +121,7 @@ extracted VCO (signoff sim runs of each bench, 2026-12-19) are in the README's R
 short, at tt / slow / fast: PRBS7 0 errors in 320 / 280 / 320 bits, energy 10.23 / 8.21 / 12.90 pJ/bit,
 vco_fmin 4.379 / 4.536 / 4.150 GHz and vco_fmax 5.707 / 5.516 / 5.839 GHz, jitter transfer within its
 rows in both modes, timing_margin -0.35 / -0.11 / -0.29 UI (open), kvco_fine_spread 1.68 (open), the
-logic bench 0 failures in 14 cases (with the pump's pull-in gear), the flow's slack +0.127 ns setup and +0.108 ns hold.
+logic bench 0 failures in 14 cases (with the pump's pull-in gear), the flow's slack +0.227 ns setup and +0.099 ns hold (with the gear).
 
 ## Power by block
 
