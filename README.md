@@ -273,10 +273,11 @@ has a stated budget. Two runs by hand (`python3 benches/flow.py`) and one under 
 flow`, 2026-12-19, on a shared machine, gave the same figures in 480 to 570 s of wall time each: 0 routing
 violations, worst setup slack +0.127 ns (slow; +0.726 at fast), worst hold slack
 +0.108 ns (fast; +0.333 at slow), 6,004 cells, 109,699 um^2 of cells, 50% of the core; the block is
-503 um square (docs/layout-logic.png, from those runs). With the pump's pull-in gear (one more flop and
+503 um square. With the pump's pull-in gear (one more flop and
 a multiplexer on the pump code), one `signoff sim signoff/lane.toml flow` run, 2026-12-19: 0 routing
 violations, worst setup slack +0.227 ns (slow; +0.794 at fast), worst hold slack +0.099 ns (fast;
-+0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core.
++0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core. docs/layout-logic.png is that run's routed block
+(benches/layout_plot.py on its 6_final.gds).
 
 The logic bench (benches/logic.py) runs the RTL against the model on parameter sets it measures itself at
 tt, slow and fast (transistor block simulations) and on stated sets (tests/cases/) for the off-nominal
