@@ -21,6 +21,10 @@
 *   swing_full_v, swing_half_v oi_p's single-ended peak-to-peak
 *   cm_full_v, cm_half_v       oi_p's mean
 *   i_full_ma, i_half_ma       xa's vcc current
+*   vce_max_MODE_v             the largest Vce over the window of the I selection's cascodes, pairs
+*                              and tails and of the output followers (the kit's limit 1.6 V)
+*   vbc_max_MODE_v             the largest Vbc of the same devices, either pair (selected or not)
+*                              (the project's limit +0.4 V)
 .include header.spice
 .include cells.spice
 .include circuits/div2.spice
@@ -62,7 +66,9 @@ xckd oq_p oq_n 0 hogge_pd_ckdummy
 xcwqp oq_p 0 cparasitic c=25f
 xcwqn oq_n 0 cparasitic c=25f
 
-.save v(vdd) v(cki_p) v(cki_n) v(oi_p) v(oi_n) v(oq_p) v(oq_n) i(vsa)
+.save v(vdd) v(cki_p) v(cki_n) v(oi_p) v(oi_n) v(oq_p) v(oq_n) i(vsa) v(vcca)
++ v(xa.si_p) v(xa.si_n) v(xa.xi1) v(xa.xi2) v(xa.eai) v(xa.ebi) v(xa.vcas) v(xa.nba) v(xa.nbb)
++ v(xa.dvi_p) v(xa.dvi_n)
 .control
 foreach hm 0 1
   if $hm eq 1
@@ -101,6 +107,37 @@ foreach hm 0 1
   meas tran isup avg i(vsa) from=4n to=8n > /dev/null
   meas tran vddv avg v(vdd) from=0 to=1n > /dev/null
   let swing = smax - smin
+  * device limits of the I selection (the Q one is the same circuit)
+  let vce1 = v(xa.si_n) - v(xa.xi1)
+  let vce2 = v(xa.si_p) - v(xa.xi2)
+  let vce3 = v(xa.xi1) - v(xa.eai)
+  let vce4 = v(xa.xi2) - v(xa.eai)
+  let vce5 = v(xa.xi1) - v(xa.ebi)
+  let vce6 = v(xa.xi2) - v(xa.ebi)
+  let vce7 = v(xa.eai)
+  let vce8 = v(xa.ebi)
+  let vce9 = v(vcca) - v(oi_p)
+  let vbc1 = v(xa.vcas) - v(xa.si_n)
+  let vbc2 = v(xa.vcas) - v(xa.si_p)
+  let vbc3 = v(cki_p) - v(xa.xi1)
+  let vbc4 = v(cki_n) - v(xa.xi2)
+  let vbc5 = v(xa.dvi_p) - v(xa.xi1)
+  let vbc6 = v(xa.dvi_n) - v(xa.xi2)
+  let vbc7 = v(xa.nba) - v(xa.eai)
+  let vbc8 = v(xa.nbb) - v(xa.ebi)
+  let vbc9 = v(xa.si_p) - v(vcca)
+  let vcemax = 0
+  let vbcmax = -10
+  foreach k 1 2 3 4 5 6 7 8 9
+    meas tran mx max vce$k from=4n to=8n > /dev/null
+    if mx > vcemax
+      let vcemax = mx
+    end
+    meas tran mb max vbc$k from=4n to=8n > /dev/null
+    if mb > vbcmax
+      let vbcmax = mb
+    end
+  end
   let ima = -isup * 1e3
   if $hm eq 0
     echo "f_full_ghz = $&f_ghz"
@@ -109,6 +146,8 @@ foreach hm 0 1
     echo "swing_full_v = $&swing"
     echo "cm_full_v = $&cm"
     echo "i_full_ma = $&ima"
+    echo "vce_max_full_v = $&vcemax"
+    echo "vbc_max_full_v = $&vbcmax"
   end
   if $hm eq 1
     echo "f_half_ghz = $&f_ghz"
@@ -117,6 +156,8 @@ foreach hm 0 1
     echo "swing_half_v = $&swing"
     echo "cm_half_v = $&cm"
     echo "i_half_ma = $&ima"
+    echo "vce_max_half_v = $&vcemax"
+    echo "vbc_max_half_v = $&vbcmax"
   end
 end
 .endc

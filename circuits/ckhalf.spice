@@ -19,25 +19,25 @@
 *     clock (cki or ckq) and B on the divided one (dvi or dvq), whose collectors meet in one
 *     common-base (cascode) npn pair into rppd loads to vcc; two emitter followers shift the
 *     loads' level D to level C at the outputs. Each pair has its own npn tail (a mirror without
-*     degeneration, like cml_latch's tail, from a reference of its own); the reference of pair A
-*     is fed from vcc through a small sg13_hv_pmos switch whose gate is hvh, and the reference of
-*     pair B hangs on the divider's rail vcl. hvh is the second one-device shifter (an
-*     sg13_hv_nmos with its gate on ngate, against an rhigh pull-up): half = 0 leaves ngate at
-*     vcc, so hvh is low and the switch of pair A conducts, while vcl is off and pair B has no
-*     tail current; half = 1 pulls ngate low, vcl on, hvh at vcc and pair A's reference off.
+*     degeneration, like cml_latch's tail, from a reference of its own). Pair A's reference runs
+*     from vcc, and an sg13_hv_nmos (xka) with its gate on the CMOS `half` pulls its base node to
+*     vss while half = 1, so pair A's tails carry nothing; pair B's reference hangs on the
+*     divider's rail vcl, so at half = 0 (vcl off) pair B's tails carry nothing. While half = 0
+*     an sg13_hv_nmos (xncl, gate on ngate, which is then at vcc) holds vcl at vss, so the off
+*     divider has a defined state (docs/failures/ckhalf-operating-point-shifter-chain.md: a
+*     second shifter chained on ngate had left the block with no operating point).
 *     The cascode is there because the inputs are at level C (common mode near 1.45 V, high
 *     near 1.6 V) and the loads at level D: a pair with its collectors on the loads would see
-*     Vce up to about 1.9 V (over the kit's 1.6 V); with the cascode's bases at vcas = vcc -
-*     0.35 V the pairs' collectors sit near 1.3 V (Vbc at most about 0.3 V, Vce about 0.6 V)
-*     and the cascodes' Vce at most about 1.25 V. The followers' sinks and the loads are those
-*     of clkbuf (degenerated npn mirrors from a reference of their own, always on). No ideal
+*     Vce up to about 1.9 V (over the kit's 1.6 V); with the cascode's bases at vcas = 0.9 vcc
+*     the pairs' collectors sit near 1.37 V and every device stays inside the limits (Figures).
+*     The followers' sinks and the loads are those of clkbuf (degenerated npn mirrors from a reference of their own, always on). No ideal
 *     element.
 *
 * Ports: cki_p cki_n ckq_p ckq_n half rst oi_p oi_n oq_p oq_n vcc vss
 *   cki_p/cki_n, ckq_p/ckq_n  clkbuf's 5 GHz I and Q, level C.
 *   half   CMOS (0 / vdd): 0 = full rate (oi/oq = cki/ckq through the selections, the divider off:
 *          no current in its rail), 1 = half rate (oi/oq = the divided I/Q at 2.5 GHz). Only two
-*          gates load it (the shifter's 4 um x 0.45 um hv NMOS).
+*          gates load it (the shifter's and xka's, 4 um x 0.45 um hv NMOS each).
 *   rst    CMOS (0 / vdd): 1 = the divider held in reset (l2p and l1p pinned high), as div2's rst;
 *          the lane drives it from rstdiv. Only a gate (8 um x 0.45 um) loads it.
 *   oi_p/oi_n  level C: the detector's clock (hogge_pd's cki) and xd25's clock.
@@ -49,30 +49,47 @@
 *     (about 13 fF a side), so their sinks are half of div2's (rppd w=1 u l=6.2 u, about 0.26 mA
 *     each) from div2's reference (0.10 mA).
 *   selection tails: xqta*/xqtb* npn Nx=8 on a diode npn Nx=1 (cml_latch's ratio), the reference
-*     rppd w=0.5 u l=25.4 u (about 13 kohm) from vcc (pair A, through xswa) or vcl (pair B):
-*     about 0.12 mA in the reference, 1.0 mA in each tail, clkbuf's pair current, since the
-*     loads and the followers are clkbuf's and the outputs take the same loads as cki/ckq did.
+*     rppd w=0.5 u l=30 u (about 15 kohm) from vcc (pair A) or vcl (pair B): about 0.1 mA in
+*     the reference and near 1 mA in each tail, clkbuf's pair current, since the loads and the
+*     followers are clkbuf's and the outputs take the same loads as cki/ckq did (25.4 u gave
+*     0.41 V of single-ended swing at tt, over level D's 0.4 V; 30 u gives 0.36 V).
 *     The tails' bases sit near 0.85 V and the pairs' emitters near 0.72 V, so a tail's Vbc is
 *     near +0.13 V; with no degeneration the tail keeps its Vce (about 0.7 V) where clkbuf's
 *     degenerated one would saturate under level C inputs.
-*   xswa: sg13_hv_pmos w=10 u l=0.45 u: about 0.1 V across it at 0.12 mA with |Vgs| near vcc.
+*   xka: sg13_hv_nmos w=4 u l=0.45 u: at half = 1 it takes pair A's reference current (0.1 mA,
+*     which the half mode pays) with its drain well under a Vbe. xncl: sg13_hv_nmos w=2 u
+*     l=0.45 u, only a clamp on a rail that is already off.
 *   loads: rppd w=2 u l=2.7 u (about 320 ohm): with 1.0 mA about 0.32 V a side, level D.
-*   cascode bias vcas: rppd divider from vcc (w=0.5 u l=13.5 u, about 7 kohm) over (w=0.5 u l=82 u,
-*     about 43 kohm): about 50 uA, vcas = 0.86 vcc (2.15 V at tt); the four cascode bases draw a
-*     few uA; a cap_cmim of 10 um x 10 um holds it at the clock's frequency.
+*   cascode bias vcas: rppd divider from vcc (w=0.5 u l=9.6 u, about 5 kohm) over (w=0.5 u l=86 u,
+*     about 45 kohm): about 50 uA, vcas = 0.9 vcc (2.25 V at tt), so the pairs' collectors sit near
+*     1.37 V and a deselected pair's Vbc stays under 0.4 V while its bases still swing
+*     (docs/failures/ckhalf-deselected-pair-vbc.md); the four cascode bases draw a few uA; a cap_cmim
+*     of 10 um x 10 um holds it at the clock's frequency.
 *   followers: clkbuf's (npn Nx=1, sinks npn Nx=1 over rppd w=1 u l=1.6 u, about 0.8 mA each from a
 *     reference of 0.20 mA: rppd w=0.5 u l=12.8 u into a diode npn over rppd w=0.5 u l=3.1 u), since
 *     oi carries what cki carried before (hogge_pd's five clock pairs and its wire, xd25's two
 *     clock pairs and the lane's wire).
-*   second shifter: rhigh w=0.5 u l=37 u (div2's pull-up, about 120 kohm: about 20 uA while half =
-*     0, none while half = 1) and an sg13_hv_nmos w=4 u l=0.45 u; its output hvh drives only
-*     xswa's gate.
 *   wire: 3 fF (30 um) on each ring net, 2 fF (20 um) on each divider follower base, 5 fF (50 um)
 *     on each divided output to pair B, 3 fF (30 um) on each cascode emitter node, 2 fF on each
-*     load node, 10 fF (100 um) on each bias net, 5 fF on rs, hvh and ngate.
+*     load node, 10 fF (100 um) on each bias net, 5 fF on rs and ngate.
 *
-* Figures (benches/ckhalf.sp, schematic, see docs/block-benches.md for the run): delays, swing,
-* quadrature error and currents at tt, slow and fast are in the block-bench table there.
+* Figures (benches/ckhalf.sp, the schematic with junction areas and the estimated wire loads, 5 GHz
+* sine clocks at level C, the lane's loads on oi and oq; run of 2026-12-19 by beryl.bench, recorded in
+* the block-bench record), tt / slow / fast:
+*   full rate (half = 0): oi at 5.000 GHz; delay from a rising crossing of cki to oi's 12.3 / 17.3 /
+*     8.9 ps; I/Q quadrature error (oq's crossing against a quarter period after oi's) -0.16 / -0.89 /
+*     +0.31 ps (the sources' quadrature passed on); oi_p single-ended 0.36 / 0.31 / 0.40 V
+*     peak-to-peak, mean 1.50 / 1.44 / 1.58 V (level C); vcc current 4.61 / 3.84 / 5.54 mA (11.5 mW
+*     at tt: what the full-rate lane pays for the selections, the divider drawing nothing).
+*   half rate (half = 1): oi at 2.500 GHz; delay from cki's rising crossing to oi's crossing 36.5 /
+*     48.3 / 28.2 ps; quadrature error -0.02 / -1.94 / +0.37 ps (of 100 ps, under 2 degrees); oi_p
+*     0.40 / 0.35 / 0.43 V peak-to-peak, mean 1.49 / 1.43 / 1.58 V; vcc current 6.94 / 5.83 / 8.34 mA.
+*   device limits over the clock (I selection's cascodes, pairs selected or not, tails, output
+*     followers): largest Vce 1.33 / 1.48 / 1.41 V full rate, 1.25 / 1.15 / 1.30 V half rate (under
+*     1.6 V); largest Vbc 0.24 / 0.19 / 0.27 V full rate, 0.33 / 0.33 / 0.34 V half rate (under
+*     +0.4 V; docs/failures/ckhalf-deselected-pair-vbc.md).
+*   The full-rate delay adds to the loop's clock path, which the loop takes out; xd25 takes the same
+*     oi as the detector, so the relation between the detector's retimed bits and ck25 is unchanged.
 .subckt ckhalf cki_p cki_n ckq_p ckq_n half rst oi_p oi_n oq_p oq_n vcc vss
 * ---- divider's rail switch and level shifter (div2's)
 xsw vcl ngate vcc vcc sg13_hv_pmos w=800e-6 l=0.45e-6 ng=40
@@ -123,8 +140,8 @@ xqrefd nbd nbd erd vss npn13G2 Nx=1
 xrerd erd vss vss rppd w=0.5e-6 l=9.5e-6 b=0
 Ccnbd nbd vss {10e-15*cap_cpara}
 * ---- cascode bias
-xrcas1 vcc vcas vss rppd w=0.5e-6 l=13.5e-6 b=0
-xrcas2 vcas vss vss rppd w=0.5e-6 l=82e-6 b=0
+xrcas1 vcc vcas vss rppd w=0.5e-6 l=9.6e-6 b=0
+xrcas2 vcas vss vss rppd w=0.5e-6 l=86e-6 b=0
 xccas vcas vss cap_cmim w=10e-6 l=10e-6
 * ---- tail references: pair A's from vcc, its base node pulled to vss by xka while half = 1; pair B's on vcl
 xrrefa vcc nba vss rppd w=0.5e-6 l=30e-6 b=0

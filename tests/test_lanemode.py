@@ -74,3 +74,16 @@ def test_codes_with_the_other_mode_s_half_pin_are_refused(name, wrong):
 def test_the_lane_run_refuses_a_mode_it_does_not_have():
     with pytest.raises(BenchError, match="no lane mode"):
         lanebench.run(FakeContext(), CODES, 0.6, 1e9, lane_mode="quarter")
+
+
+def test_the_bench_refuses_half_without_lane(capsys):
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench_script", path)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    assert script.main(["--half"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "--lane" in captured.err

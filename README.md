@@ -290,7 +290,7 @@ modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/trai
 
 | path | what |
 |---|---|
-| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
+| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
 | rtl/ | the SystemVerilog logic, top beryl_logic |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
