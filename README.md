@@ -160,6 +160,15 @@ The lane bench (`benches/model.py --lane`) at each corner:
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
 
+**The half-speed mode, 5 Gb/s** (`benches/model.py --lane --half`, bench lane_half, tt): the same steps with
+the half-rate detector characterised too, the logic's half mode (its pump code), the lane's half pin at 1,
+so that ckhalf (circuits/ckhalf.spice) clocks the detector and xd25 with cki divided by 2 in quadrature
+(the detector at 2.5 GHz, ck25 1.25 GHz, k2 625 MHz, 40-bit words at 125 MHz; the VCO and div40 stay at
+5 GHz), bits of 200 ps, two 5 ns open-loop runs, the closed loop for 73.5 ns and the words read from 16 ns
+(seven words, 280 bits, at least). At full rate ckhalf passes cki/ckq through its CML selections (12 ps
+at tt) with its divider off; the selections draw 4.6 mA from vcc at tt (11.5 mW, about 1.15 pJ/bit at
+10 Gb/s; ckhalf bench, schematic).
+
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
 by two bench currents that fall to zero by 20 ps (standing in for the device noise that starts a real

@@ -31,7 +31,7 @@ and wake. The block diagram and the design's equations are in the README.
 | vss | ground | 0 V | the one substrate net |
 | q_0 .. q_39, clk250 | out | CMOS | the recovered 40-bit word at 250 MHz (q_0 earliest) and its clock, to the logic |
 | cmp, up, dn | out | CMOS | the calibration comparator's result and the PFD's outputs, to the logic |
-| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset |
+| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv, half | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (1 = 5 Gb/s) |
 | logic: clk, rst_n, reg_addr[4:0], reg_wdata[15:0], reg_we, reg_re, reg_rdata[15:0] | in / out | CMOS | the logic's 125 MHz clock and its plain register interface (map in rtl/beryl_regs.sv) |
 | logic: q80[79:0], q80_valid, locked | out | CMOS | 80-bit words at 125 MHz, and lock |
 
