@@ -167,7 +167,9 @@ so that ckhalf (circuits/ckhalf.spice) clocks the detector and xd25 with cki div
 5 GHz), bits of 200 ps, two 5 ns open-loop runs, the closed loop for 73.5 ns and the words read from 16 ns
 (seven words, 280 bits, at least). At full rate ckhalf passes cki/ckq through its CML selections (12 ps
 at tt) with its divider off; the selections draw 4.6 mA from vcc at tt (11.5 mW, about 1.15 pJ/bit at
-10 Gb/s; ckhalf bench, schematic).
+10 Gb/s; ckhalf bench, schematic). The full-rate lane bench at tt with ckhalf in the path (`signoff sim
+signoff/lane.toml lane --corner tt`, 2026-12-19, schematic lane with the extracted vco and tune): 0 errors
+in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56.
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
