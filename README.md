@@ -20,7 +20,8 @@ which `make netlist` generates their circuits/ netlists; the levels above them a
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
 timing margin, the fine Kvco's spread over the corners on the extracted VCO, the logic bench's cold
-starts at tt on the extracted VCO, and the half-speed and idle modes' transistor parts.
+starts at tt on the extracted VCO, and the idle mode's transistor parts. The 5 Gb/s half-speed
+mode runs on transistors at tt (ckhalf, the lane_half bench).
 
 ## Block diagram
 
@@ -28,10 +29,10 @@ starts at tt on the extracted VCO, and the half-speed and idle modes' transistor
  rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz, PRBS7 checker
                   |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
  rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 = k2, also to both demux14 - cml2cmos)
-                          up/dn |  ^ cki/ckq (5 GHz)
+                          up/dn |  ^ pdi/pdq: ckhalf (half = 0: cki/ckq, 5 GHz; half = 1: cki / 2 in quadrature, 2.5 GHz)
                                 v  |
              cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
-                                                                   +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf
+                                                                   +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf - ckhalf
                                      centre_dac (code) ------------------------------------------------+
              vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn
  logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle; q, clk250 -> 80 b, PRBS7 count; registers
@@ -169,7 +170,11 @@ so that ckhalf (circuits/ckhalf.spice) clocks the detector and xd25 with cki div
 at tt) with its divider off; the selections draw 4.6 mA from vcc at tt (11.5 mW, about 1.15 pJ/bit at
 10 Gb/s; ckhalf bench, schematic). The full-rate lane bench at tt with ckhalf in the path (`signoff sim
 signoff/lane.toml lane --corner tt`, 2026-12-19, schematic lane with the extracted vco and tune): 0 errors
-in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56.
+in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56. The lane_half bench at tt (`signoff
+sim signoff/lane.toml lane_half --corner tt`, 2026-12-19, same sources): the logic's half mode chose
+pump code 2; 0 errors in 280 bits compared (prbs_errors_half, prbs_bits_half; a short run, no error
+rate); 23.9 pJ/bit at 5 Gb/s (information); the data sat 0.44 to 0.45 UI after the detector's clock
+crossing from 20 ns on; wall time 75 min under a shared machine (its lane run 59 min).
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance

@@ -40,9 +40,14 @@ and wake. The block diagram and the design's equations are in the README.
 - **Full rate, 10 Gb/s.** The detector runs on the VCO's 5 GHz I and Q; the pump code comes from the
   centring code found (rtl/beryl_icp.sv), to hold the jitter-transfer bandwidth over the corners. Built
   and simulated on transistors at tt, slow and fast.
-- **Half speed, 5 Gb/s.** The logic's half mode, its pump code and the model's half-speed jitter transfer
-  are built (rows jtf_bw_half, jtf_peak_half); the transistor clock path for it (a divide-by-2 into the
-  detector's clock path) and its lane run are not built yet (signoff/pending: half-speed-mode).
+- **Half speed, 5 Gb/s.** half = 1: ckhalf divides cki by 2 in quadrature for the detector and xd25
+  (detector 2.5 GHz, ck25 1.25 GHz, k2 625 MHz, 40-bit words at 125 MHz); the VCO and div40 stay at
+  5 GHz. The logic's half mode sets its own pump code. The model's half-speed jitter transfer is met at
+  every corner (rows jtf_bw_half, jtf_peak_half). The transistor lane at tt (lane_half bench, `signoff
+  sim`, 2026-12-19, schematic with the extracted vco and tune): 0 errors in 280 bits compared (a short
+  run: no error rate), pump code 2 from the logic, 23.9 pJ/bit at 5 Gb/s (information: the clock path
+  runs at its full-rate power). At full rate ckhalf's selections cost 11.5 mW at tt (ckhalf bench):
+  the full-rate lane at tt went from 10.23 to 11.39 pJ/bit with it, 0 errors in 320 bits.
 - **Idle.** The logic's idle keeps every trained code (trim, centring code, pump code) and wake returns to
   data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). The
   lane's power-down controls and the idle power bench are not built yet (signoff/pending: idle-mode), and
@@ -160,4 +165,4 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 signoff/pending holds every row not met and every part not built, with figures and reasons; among them
 the timing margin (the ring VCO's noise), the fine Kvco's spread over the corners on the extracted VCO,
-the logic's OpenROAD flow, the half-speed and idle modes on transistors and the xschem views.
+the logic's OpenROAD flow, the idle mode on transistors and the xschem views.
