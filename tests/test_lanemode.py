@@ -87,3 +87,25 @@ def test_the_bench_refuses_half_without_lane(capsys):
     assert script.main(["--half"]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "--lane" in captured.err
+
+
+@pytest.mark.parametrize("flip", [None, (3, 17)])
+def test_half_mode_words_compared_with_the_stream_sent(flip):
+    """PRBS7 words at the half mode's word time, read and compared as the lane bench does: none wrong,
+    then one bit flipped in word 3, which must count as one error."""
+    from beryl.prbs import compare
+    from beryl.words import sample_words
+    from test_words import VDD, synthetic
+
+    m = lanedeck.mode("half")
+    sent = prbs7(40 * 9)
+    words = sent[5:5 + 40 * 8].reshape(8, 40).copy()      # the lane's words start anywhere in the stream
+    if flip:
+        words[flip] ^= 1
+    period = m.word_ns * 1e-9
+    got, times = sample_words(synthetic(words, period=period, change=0.45 * period), VDD,
+                              t_from=0.75 * period, word_ns=m.word_ns)
+    result = compare(got.reshape(-1), sent)
+    assert result["offset"] == 5
+    assert result["errors"] == (1 if flip else 0)
+    assert result["bits"] == 40 * len(got) and len(got) >= 7
