@@ -170,7 +170,8 @@ so that ckhalf (circuits/ckhalf.spice) clocks the detector and xd25 with cki div
 at tt) with its divider off; the selections draw 4.6 mA from vcc at tt (11.5 mW, about 1.15 pJ/bit at
 10 Gb/s; ckhalf bench, schematic). The full-rate lane bench at tt with ckhalf in the path (`signoff sim
 signoff/lane.toml lane --corner tt`, 2026-12-19, schematic lane with the extracted vco and tune): 0 errors
-in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56. The lane_half bench at tt (`signoff
+in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56; at slow 0 errors in 280 bits,
+9.13 pJ/bit (8.21 without), eye_error_pct 2.32; the fast corner was not run with ckhalf. The lane_half bench at tt (`signoff
 sim signoff/lane.toml lane_half --corner tt`, 2026-12-19, same sources): the logic's half mode chose
 pump code 2; 0 errors in 280 bits compared (prbs_errors_half, prbs_bits_half; a short run, no error
 rate); 23.9 pJ/bit at 5 Gb/s (information); the data sat 0.44 to 0.45 UI after the detector's clock
