@@ -19,8 +19,8 @@ tt, slow and fast with the codes the logic found. The sixteen leaf cells are xsc
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
-timing margin, the fine Kvco's spread over the corners on the extracted VCO, and the half-speed and
-idle modes' transistor parts.
+timing margin, the fine Kvco's spread over the corners on the extracted VCO, and the idle mode's
+transistor parts. The 5 Gb/s half-speed mode runs on transistors at tt (ckhalf, the lane_half bench).
 
 ## Block diagram
 
@@ -28,10 +28,10 @@ idle modes' transistor parts.
  rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz, PRBS7 checker
                   |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
  rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 = k2, also to both demux14 - cml2cmos)
-                          up/dn |  ^ cki/ckq (5 GHz)
+                          up/dn |  ^ pdi/pdq: ckhalf (half = 0: cki/ckq, 5 GHz; half = 1: cki / 2 in quadrature, 2.5 GHz)
                                 v  |
              cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
-                                                                   +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf
+                                                                   +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf - ckhalf
                                      centre_dac (code) ------------------------------------------------+
              vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn
  logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle; q, clk250 -> 80 b, PRBS7 count; registers
@@ -163,6 +163,22 @@ The lane bench (`benches/model.py --lane`) at each corner:
    words read at clk250's rising edges from 10 ns on and compared with the bits sent; the energy from
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
+
+**The half-speed mode, 5 Gb/s** (`benches/model.py --lane --half`, bench lane_half, tt): the same steps with
+the half-rate detector characterised too, the logic's half mode (its pump code), the lane's half pin at 1,
+so that ckhalf (circuits/ckhalf.spice) clocks the detector and xd25 with cki divided by 2 in quadrature
+(the detector at 2.5 GHz, ck25 1.25 GHz, k2 625 MHz, 40-bit words at 125 MHz; the VCO and div40 stay at
+5 GHz), bits of 200 ps, two 5 ns open-loop runs, the closed loop for 73.5 ns and the words read from 16 ns
+(seven words, 280 bits, at least). At full rate ckhalf passes cki/ckq through its CML selections (12 ps
+at tt) with its divider off; the selections draw 4.6 mA from vcc at tt (11.5 mW, about 1.15 pJ/bit at
+10 Gb/s; ckhalf bench, schematic). The full-rate lane bench at tt with ckhalf in the path (`signoff sim
+signoff/lane.toml lane --corner tt`, 2026-12-19, schematic lane with the extracted vco and tune): 0 errors
+in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56; at slow 0 errors in 280 bits,
+9.13 pJ/bit (8.21 without), eye_error_pct 2.32; the fast corner was not run with ckhalf. The lane_half bench at tt (`signoff
+sim signoff/lane.toml lane_half --corner tt`, 2026-12-19, same sources): the logic's half mode chose
+pump code 2; 0 errors in 280 bits compared (prbs_errors_half, prbs_bits_half; a short run, no error
+rate); 23.9 pJ/bit at 5 Gb/s (information); the data sat 0.44 to 0.45 UI after the detector's clock
+crossing from 20 ns on; wall time 75 min under a shared machine (its lane run 59 min).
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
@@ -299,7 +315,7 @@ modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/trai
 
 | path | what |
 |---|---|
-| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
+| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
 | rtl/ | the SystemVerilog logic, top beryl_logic |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
