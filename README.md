@@ -20,7 +20,8 @@ which `make netlist` generates their circuits/ netlists; the levels above them a
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
 timing margin, the fine Kvco's spread over the corners on the extracted VCO, and the idle mode's
-transistor parts. The 5 Gb/s half-speed mode runs on transistors at tt (ckhalf, the lane_half bench).
+transistor parts. The 5 Gb/s half-speed mode runs on transistors at tt (ckhalf, the lane_half bench, a long
+run outside CI: `make lane-half`).
 
 ## Block diagram
 
@@ -164,7 +165,8 @@ The lane bench (`benches/model.py --lane`) at each corner:
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
 
-**The half-speed mode, 5 Gb/s** (`benches/model.py --lane --half`, bench lane_half, tt): the same steps with
+**The half-speed mode, 5 Gb/s** (`benches/model.py --lane --half`, bench lane_half in sweeps/lane_half.toml, tt; a
+long run outside CI, `make lane-half`, recorded in sweeps/results/lane_half_tt.txt): the same steps with
 the half-rate detector characterised too, the logic's half mode (its pump code), the lane's half pin at 1,
 so that ckhalf (circuits/ckhalf.spice) clocks the detector and xd25 with cki divided by 2 in quadrature
 (the detector at 2.5 GHz, ck25 1.25 GHz, k2 625 MHz, 40-bit words at 125 MHz; the VCO and div40 stay at
@@ -178,7 +180,10 @@ in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56; at slow 0 
 sim signoff/lane.toml lane_half --corner tt`, 2026-12-19, same sources): the logic's half mode chose
 pump code 2; 0 errors in 280 bits compared (prbs_errors_half, prbs_bits_half; a short run, no error
 rate); 23.9 pJ/bit at 5 Gb/s (information); the data sat 0.44 to 0.45 UI after the detector's clock
-crossing from 20 ns on; wall time 75 min under a shared machine (its lane run 59 min).
+crossing from 20 ns on; wall time 75 min under a shared machine (its lane run 59 min). That run time is why the
+bench is not in CI's signoff/lane.toml: beside the rest of `signoff run` it would take CI past its 120
+minutes. So CI's run prints the two stretch rows as not measured (signoff notes a stretch row with no
+bench and refuses a pending row under which nothing fails); their figures are this recorded run's.
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance

@@ -43,8 +43,8 @@ and wake. The block diagram and the design's equations are in the README.
 - **Half speed, 5 Gb/s.** half = 1: ckhalf divides cki by 2 in quadrature for the detector and xd25
   (detector 2.5 GHz, ck25 1.25 GHz, k2 625 MHz, 40-bit words at 125 MHz); the VCO and div40 stay at
   5 GHz. The logic's half mode sets its own pump code. The model's half-speed jitter transfer is met at
-  every corner (rows jtf_bw_half, jtf_peak_half). The transistor lane at tt (lane_half bench, `signoff
-  sim`, 2026-12-19, schematic with the extracted vco and tune): 0 errors in 280 bits compared (a short
+  every corner (rows jtf_bw_half, jtf_peak_half). The transistor lane at tt (lane_half bench, a long run
+  outside CI, `make lane-half`, recorded in sweeps/results/lane_half_tt.txt; 2026-12-19, schematic with the extracted vco and tune): 0 errors in 280 bits compared (a short
   run: no error rate), pump code 2 from the logic, 23.9 pJ/bit at 5 Gb/s (information: the clock path
   runs at its full-rate power). At full rate ckhalf's selections cost 11.5 mW at tt (ckhalf bench):
   the full-rate lane at tt went from 10.23 to 11.39 pJ/bit with it, 0 errors in 320 bits.
