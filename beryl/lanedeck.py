@@ -114,7 +114,9 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               "* pump off, as during frequency acquisition) in the open loop",
               f"Ven en 0 {vdd}" if closed else "Ven en 0 0",
               "* rstdiv: the logic's release of the clock dividers' reset (the start procedure's item 8): high",
-              "* through the operating point, falling at RSTDIV_NS",
+              "* through the operating point, falling at RSTDIV_NS; held high in idle (codes' idle = 1), as the",
+              "* logic holds the dividers in its IDLE state",
+              f"Vrstdiv rstdiv 0 {vdd}" if codes.get("idle", 0) else
               f"Vrstdiv rstdiv 0 PWL(0 {vdd} {RSTDIV_NS * 1e3:.0f}p {vdd} {RSTDIV_NS * 1e3 + 50:.0f}p 0)"]
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
     lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(6)]

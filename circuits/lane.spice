@@ -54,11 +54,22 @@ xterm rxp_c rxn_c vcm trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss term
 xcal rext trim_0 trim_1 trim_2 trim_3 trim_4 calclk cmp vdd vss term_cal
 Cw_rxp rxp_c vss {4e-15*cap_cpara}
 Cw_rxn rxn_c vss {4e-15*cap_cpara}
+* ---- idle: four rail switches (railsw) from vcc, one a block group, each about 8 mA at tt; idle = 1
+*      opens them. vsw_d: ctle and hogge_pd; vsw_e and vsw_o: each demux14 with the four cml2cmos of
+*      its outputs; vsw_k: the clock dividers xd25, xd125 and div40, and the cml2cmos of ck1g25.
+xsd idle vsw_d vcc vdd vss railsw
+xse idle vsw_e vcc vdd vss railsw
+xso idle vsw_o vcc vdd vss railsw
+xsk idle vsw_k vcc vdd vss railsw
+Cw_swd vsw_d vss {20e-15*cap_cpara}
+Cw_swe vsw_e vss {20e-15*cap_cpara}
+Cw_swo vsw_o vss {20e-15*cap_cpara}
+Cw_swk vsw_k vss {20e-15*cap_cpara}
 * ---- equaliser and phase detector
-xctle rxp_c rxn_c ctp ctn vcc vss ctle
+xctle rxp_c rxn_c ctp ctn vsw_d vss ctle
 Cw_ctp ctp vss {10e-15*cap_cpara}
 Cw_ctn ctn vss {10e-15*cap_cpara}
-xpd ctp ctn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc vss hogge_pd
+xpd ctp ctn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vsw_d vss hogge_pd
 
 * ---- loop: charge pump, resistive node, dual-path tuning, centring, VCO, clock buffers
 xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd vss cp
@@ -78,8 +89,8 @@ Cw_cqp ckq_p vss {15e-15*cap_cpara}
 Cw_cqn ckq_n vss {15e-15*cap_cpara}
 * ---- dividers: ck25 (2.5 GHz, edges after cki_p's rising edges) for the demultiplexers' first stages;
 *      k2 (1.25 GHz, edges after ck25's falling edges) for their second stages and for demux15
-xd25 cki_p cki_n vdd rstdiv ck25p ck25n vcc vss div2
-xd125 ck25n ck25p vdd rstdiv k2p k2n vcc vss div2
+xd25 cki_p cki_n vdd rstdiv ck25p ck25n vsw_k vss div2
+xd125 ck25n ck25p vdd rstdiv k2p k2n vsw_k vss div2
 Cw_c25p ck25p vss {10e-15*cap_cpara}
 Cw_c25n ck25n vss {10e-15*cap_cpara}
 Cw_k2p k2p vss {15e-15*cap_cpara}
@@ -89,8 +100,8 @@ Cw_evp evp vss {15e-15*cap_cpara}
 Cw_evn evn vss {15e-15*cap_cpara}
 Cw_odp odp vss {15e-15*cap_cpara}
 Cw_odn odn vss {15e-15*cap_cpara}
-xdme evp evn ck25p ck25n k2p k2n qe0p qe0n qe1p qe1n qe2p qe2n qe3p qe3n vcc vss demux14
-xdmo odp odn ck25p ck25n k2p k2n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vcc vss demux14
+xdme evp evn ck25p ck25n k2p k2n qe0p qe0n qe1p qe1n qe2p qe2n qe3p qe3n vsw_e vss demux14
+xdmo odp odn ck25p ck25n k2p k2n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vsw_o vss demux14
 
 * ---- to CMOS: d_2j = odd q_j, d_2j+1 = even q_j. hogge_pd's od holds the bit sent one UI
 *      before ev's (od is sampled on cki's rising edge, half a clock period before ev's falling
@@ -98,15 +109,15 @@ xdmo odp odn ck25p ck25n k2p k2n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vcc vss
 *      od is the earlier. ck1g25 is k2 inverted (xcck takes k2n on its + input): demux14's outputs
 *      change just after k2 rises, and ck1g25 rises at k2's falling edges, half a 1.25 GHz period
 *      later, which centres demux15's sampling in the data (benches/demux_chain.sp).
-xc0 qo0p qo0n d_0 vcc vdd vss cml2cmos
-xc1 qe0p qe0n d_1 vcc vdd vss cml2cmos
-xc2 qo1p qo1n d_2 vcc vdd vss cml2cmos
-xc3 qe1p qe1n d_3 vcc vdd vss cml2cmos
-xc4 qo2p qo2n d_4 vcc vdd vss cml2cmos
-xc5 qe2p qe2n d_5 vcc vdd vss cml2cmos
-xc6 qo3p qo3n d_6 vcc vdd vss cml2cmos
-xc7 qe3p qe3n d_7 vcc vdd vss cml2cmos
-xcck k2n k2p ck1g25 vcc vdd vss cml2cmos
+xc0 qo0p qo0n d_0 vsw_o vdd vss cml2cmos
+xc1 qe0p qe0n d_1 vsw_e vdd vss cml2cmos
+xc2 qo1p qo1n d_2 vsw_o vdd vss cml2cmos
+xc3 qe1p qe1n d_3 vsw_e vdd vss cml2cmos
+xc4 qo2p qo2n d_4 vsw_o vdd vss cml2cmos
+xc5 qe2p qe2n d_5 vsw_e vdd vss cml2cmos
+xc6 qo3p qo3n d_6 vsw_o vdd vss cml2cmos
+xc7 qe3p qe3n d_7 vsw_e vdd vss cml2cmos
+xcck k2n k2p ck1g25 vsw_k vdd vss cml2cmos
 Cw_d0 d_0 vss {10e-15*cap_cpara}
 Cw_d1 d_1 vss {10e-15*cap_cpara}
 Cw_d2 d_2 vss {10e-15*cap_cpara}
@@ -123,6 +134,6 @@ xdm15 d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 ck1g25
 + clk250 vdd vss demux15
 
 * ---- frequency acquisition
-xd40 ckq_p ckq_n rstdiv fdiv vdd vcc vss div40
+xd40 ckq_p ckq_n rstdiv fdiv vdd vsw_k vss div40
 xpfd refclk fdiv up dn vdd vss pfd
 .ends lane
