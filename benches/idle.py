@@ -3,7 +3,7 @@
 
     python3 benches/idle.py [--corner tt]      (signoff runs it at tt alone: the row is the typical's)
 
-Two runs of the whole transistor lane (beryl.lanedeck's deck and start procedure: every block as
+Two runs of the whole transistor lane, idle first (beryl.lanedeck's deck and start procedure: every block as
 transistors, the VCO and tune as their extraction under signoff, the bench transmitter, channel and
 pads; the operating point held off balance, KLU, gear, steps of at most 3 ps):
 
@@ -86,8 +86,8 @@ def main(argv=None):
     start = time.monotonic()
     try:
         ctx = Context("idle", args.corner)
+        idle, off = one_run(ctx, 1, IDLE_NS, IDLE_WINDOW_NS)      # first: a lane that never idles fails soonest
         active, on = one_run(ctx, 0, ACTIVE_NS, ACTIVE_WINDOW_NS)
-        idle, off = one_run(ctx, 1, IDLE_NS, IDLE_WINDOW_NS)
         ratio = idlepower.power_ratio(idle, active)
     except (BenchError, ValueError, KeyError) as error:
         # the readers' and the measurement's errors are ValueErrors

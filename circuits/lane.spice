@@ -27,10 +27,38 @@
 *                       start dividing about 0.9 ns after it falls. The logic holds it high through
 *                       power-up until the VCO runs and drops it once; only gates load it.
 *        half           CMOS (logic): 1 = the 5 Gb/s half-speed mode (not connected in this revision)
-*        idle           CMOS (logic): 1 = idle (not connected in this revision)
+*        idle           CMOS (logic): 1 = idle: the four rail switches (railsw) open; only their
+*                       input inverters' gates load it (about 3 fF each), a static line with no wire load
 *        q_0..q_39      recovered word, CMOS, q_0 earliest; clk250 its clock
 *        cmp            calibration comparator output; up, dn: PFD outputs (to the logic)
 *        vcc 2.5 V (HBT), vdd 1.2 V (CMOS), vss
+*
+* Idle (idle = 1; the logic's IDLE state also holds en = 0 and rstdiv = 1, and keeps every code):
+*   Off: four railsw switches from vcc feed switched rails, one a block group, each about 8 mA at tt
+*   (railsw's header: the drop, about 18 mV at tt and 24 mV slow at its bench's 8 mA, is sized for
+*   the data path's headroom at the slow corner's 2.375 V): vsw_d the CTLE and hogge_pd; vsw_e and
+*   vsw_o each demux14 with the four cml2cmos of its outputs; vsw_k the CML dividers xd25, xd125 and
+*   div40 (their own div2 switches stay on, in series) and the cml2cmos of ck1g25. These are every
+*   tail of the data path, the detector, the demultiplexers and the dividers. With a rail off, its
+*   blocks' nodes fall to the leakage level (well under 1 V, no current); every input that a block on
+*   a switched rail takes from a block that stays on goes into a stacked pair (the CTLE's input pair
+*   from the pads, the detector's and xd25's clock pairs from clkbuf, div40's from ckq), whose
+*   collector node reaches the dead rail only through another junction in reverse (the CTLE's
+*   cascodes, the latches' data pairs), so no current flows from a block that is on into a rail
+*   that is off (the idle bench's idle power shows it).
+*   On, and why: bias (vcm holds the pads' common mode, vref the loop's reference: the coarse node
+*   relaxes to it), term and pad_esd (the line stays terminated at the trimmed 100 ohm for the link
+*   partner; the trim switches are static), term_cal (static; it draws only while calclk runs), cp
+*   (en = 0 turns the pump's outputs off; its small bias stays), lpf, tune and centre_dac (they hold
+*   the VCO's currents at the kept centring code), the VCO (it keeps running, as the wake model
+*   assumes, so wake needs no ring start) and clkbuf (its input pairs hang on the running VCO's
+*   outputs at level D: with its rail off their base-collector junctions would conduct from the VCO
+*   into the dead rail), demux15 and the PFD (CMOS on vdd, static while their clocks stop).
+*   Kept: the codes are the logic's registers, on the pins throughout; the loop keeps the VCO's
+*   frequency at f_code plus the coarse node, which relaxes towards vref with tune's time constant
+*   (beryl/model/wake.py). The idle bench (benches/idle.py) measures idle power over active power.
+*   Wake: idle falls, the rails return within twice their drop of vcc in 13 to 31 ns (railsw bench,
+*   fast to slow), then the logic drops rstdiv and raises en.
 *
 * Wire loads between blocks: cparasitic at 0.1 fF/um on the lower metals, lengths estimated from a
 * floorplan with the pads on the west edge, the data path in a row eastwards and the VCO in the middle:
@@ -39,7 +67,8 @@
 * detector to demultiplexers 150 um (15 fF), xd25 to both demux14 and xd125 100 um (10 fF a side on ck25),
 * xd125 (between the two demux14) to both demux14 and to the cml2cmos of ck1g25 150 um (15 fF a side on k2),
 * demux14 to cml2cmos 50 um (5 fF), cml2cmos to demux15 100 um (10 fF), charge pump to vctl and tune 60 um
-* (6 fF); rstdiv, a static CMOS line, carries no wire load.
+* (6 fF); each switched rail 200 um from its switch to its blocks (20 fF; a wide rail, whose resistance,
+* well under the switch's 2.2 ohm, is not modelled); rstdiv and idle, static CMOS lines, carry no wire load.
 .subckt lane rxp rxn refclk rext calclk trim_0 trim_1 trim_2 trim_3 trim_4
 + code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en rstdiv half idle
 + q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
