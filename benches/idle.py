@@ -45,10 +45,11 @@ from beryl.termsearch import R_EXT  # noqa: E402
 # trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
 # VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-19: centre 34, see README)
 CODES = dict(trim=15, code=34, icp=1)
-ACTIVE_NS = 6.0
+ACTIVE_NS = 6.05       # the window's end inside the run
 ACTIVE_WINDOW_NS = (2.0, 6.0)
-IDLE_NS = 4.0
-IDLE_WINDOW_NS = (1.0, 4.0)
+IDLE_AT_NS = 0.3       # idle rises here (the start's holds have let go at 20 ps)
+IDLE_NS = 16.05
+IDLE_WINDOW_NS = (10.0, 16.0)
 SETTLE_TOL = 0.02
 RAIL_OFF_V = 1.0       # a switched-off rail sits near 0.5 V at most (leakage and junctions); vcc is 2.5 V
 RAIL_ON_DROP_V = 0.1   # an active rail sits about 20 mV under vcc (railsw's drop at 8 mA)
@@ -56,7 +57,9 @@ RAILS = ("v(xlane.vsw_d)", "v(xlane.vsw_e)", "v(xlane.vsw_o)", "v(xlane.vsw_k)")
 
 
 def one_run(ctx, idle, stop_ns, window_ns):
-    codes = dict(CODES, rext=R_EXT, idle=idle, ic=initial_conditions(ctx, ctx.vdd / 2))
+    codes = dict(CODES, rext=R_EXT, ic=initial_conditions(ctx, ctx.vdd / 2))
+    if idle:
+        codes["idle_at_ns"] = IDLE_AT_NS
     name = "idle_idle" if idle else "idle_active"
     text, _ = deck(ctx, codes, int(round(stop_ns * 1e-9 / UI)) + 2, stop_ns, closed=not idle, name=name,
                    save=RAILS)

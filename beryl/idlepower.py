@@ -16,7 +16,9 @@ Vcc and Vdd). A supply that absorbs power on average (a sign or a wiring mistake
 figure.
 
 Settled: the window's mean power over its first half and over its second half differ by at most
-tol of the whole window's mean (each supply and the total). A missing vector, a window outside the
+tol of the whole window's total power, for each supply and for the total (a small supply's power
+is judged against the lane's, so that a CMOS load's pattern within a half window, a few percent of
+its own small power, does not count while a change of the lane's power does). A missing vector, a window outside the
 run, or a non-finite sample raises IdleError (a ValueError).
 """
 
@@ -76,11 +78,11 @@ def settled(plot, vcc, vdd, t0, t1, tol):
     first = supply_power(plot, vcc, vdd, t0, mid)
     second = supply_power(plot, vcc, vdd, mid, t1)
     for key in ("vcc", "vdd", "total"):
-        dev = abs(second[key] - first[key]) / whole[key]
+        dev = abs(second[key] - first[key]) / whole["total"]
         if dev > tol:
             raise IdleError(f"the {key} power has not settled over {t0 * 1e9:g}..{t1 * 1e9:g} ns: "
                             f"{first[key] * 1e3:.4g} mW in the first half, {second[key] * 1e3:.4g} mW in the "
-                            f"second ({dev * 100:.2f} % apart, more than {tol * 100:g} %)")
+                            f"second ({dev * 100:.2f} % of the total apart, more than {tol * 100:g} %)")
     return whole
 
 

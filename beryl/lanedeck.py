@@ -99,6 +99,8 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
 
     trim = codes["trim"]
     code = codes["code"]
+    idle_at = codes.get("idle_at_ns")
+    idling = bool(codes.get("idle", 0)) or idle_at is not None
     lines = [f"* lane at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"']
     lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}"]
     lines += [f"* bench transmitter, Thevenin: +-0.4 V behind 50 ohm a side, its first bit at {tx_delay * 1e12:.2f} ps",
@@ -114,14 +116,19 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               "* pump off, as during frequency acquisition) in the open loop",
               f"Ven en 0 {vdd}" if closed else "Ven en 0 0",
               "* rstdiv: the logic's release of the clock dividers' reset (the start procedure's item 8): high",
-              "* through the operating point, falling at RSTDIV_NS; held high in idle (codes' idle = 1), as the",
-              "* logic holds the dividers in its IDLE state",
-              f"Vrstdiv rstdiv 0 {vdd}" if codes.get("idle", 0) else
+              "* through the operating point, falling at RSTDIV_NS; held high in idle (codes' idle = 1 or",
+              "* idle_at_ns given), as the logic holds the dividers in its IDLE state",
+              f"Vrstdiv rstdiv 0 {vdd}" if idling else
               f"Vrstdiv rstdiv 0 PWL(0 {vdd} {RSTDIV_NS * 1e3:.0f}p {vdd} {RSTDIV_NS * 1e3 + 50:.0f}p 0)"]
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
     lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(6)]
     lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
-    lines += [f"Vhalf half 0 {level(codes.get('half', 0))}", f"Vidle idle 0 {level(codes.get('idle', 0))}"]
+    lines += [f"Vhalf half 0 {level(codes.get('half', 0))}"]
+    if idle_at is None:
+        lines += [f"Vidle idle 0 {level(codes.get('idle', 0))}"]
+    else:
+        lines += ["* idle: the logic's idle pin rising at idle_at_ns (the idle bench: into idle from the held start)",
+                  f"Vidle idle 0 PWL(0 0 {idle_at * 1e3:.0f}p 0 {idle_at * 1e3 + 50:.0f}p {vdd})"]
     q = " ".join(f"q_{i}" for i in range(40))
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
               + " ".join(f"code_{k}" for k in range(6)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]

@@ -78,9 +78,11 @@ def test_settled_passes_a_steady_power_and_fails_a_step_or_a_drift():
     step = lambda t: np.where(t < 3e-9, 10e-3, 9e-3)              # 10 % down in the second half
     with pytest.raises(ip.IdleError, match="not settled"):
         ip.settled(plot(step, 1e-3), VCC, VDD, 1e-9, 4e-9, 0.02)
-    drift = lambda t: 1e-3 * (1 + 0.2 * t / 4e-9)                 # vdd current rising 5 % per ns
+    drift = lambda t: 10e-3 * (1 + 0.2 * t / 4e-9)                # vdd current rising 5 % per ns
     with pytest.raises(ip.IdleError, match="vdd"):
-        ip.settled(plot(10e-3, drift), VCC, VDD, 1e-9, 4e-9, 0.02)
+        ip.settled(plot(1e-3, drift), VCC, VDD, 1e-9, 4e-9, 0.02)
+    # the same drift on a vdd power of 1/20 of the total moves the total by under 2 %: it passes
+    ip.settled(plot(10e-3, lambda t: 1e-3 * (1 + 0.2 * t / 4e-9)), VCC, VDD, 1e-9, 4e-9, 0.02)
     # a 1 % step in the total is within 2 %
     small = lambda t: np.where(t < 2.5e-9, 10e-3, 9.95e-3)
     ip.settled(plot(small, 1e-3), VCC, VDD, 1e-9, 4e-9, 0.02)
