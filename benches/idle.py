@@ -7,15 +7,17 @@ Two runs of the whole transistor lane, idle first (beryl.lanedeck's deck and sta
 transistors, the VCO and tune as their extraction under signoff, the bench transmitter, channel and
 pads; the operating point held off balance, KLU, gear, steps of at most 3 ps):
 
-1. Active: idle = 0, en = 1 (the pump on), rstdiv falling at 0.3 ns as at the lane's start, PRBS7
+1. Idle: the logic's IDLE state as its pins give it: from the lane's held start (the operating
+   point with idle = 0, en = 0, the dividers held by rstdiv, as the logic's power-up holds them),
+   idle rises at IDLE_AT_NS with en = 0 (the pump off) and rstdiv high (the dividers held), the same
+   codes, the same PRBS7 arriving at the pads; IDLE_NS long. The rail switches open and clamp their
+   rails within a few ns (railsw's bench); the power is averaged over IDLE_WINDOW_NS, after that.
+   (With idle high from the operating point on, the lane had no operating point:
+   docs/failures/lane-idle-floating-rails.md.)
+2. Active: idle = 0, en = 1 (the pump on), rstdiv falling at 0.3 ns as at the lane's start, PRBS7
    through the channel, ACTIVE_NS long; the power averaged over ACTIVE_WINDOW_NS, one 40-bit word
    (whole periods of the 5, 2.5 and 1.25 GHz clocks and of clk250), from where the dividers and
    demultiplexers run.
-2. Idle: the logic's IDLE state as its pins give it: idle = 1, en = 0 (the pump off), rstdiv held
-   high (the dividers held), the same codes, the same PRBS7 arriving at the pads; IDLE_NS long, the
-   power averaged over IDLE_WINDOW_NS. The idle state holds from the operating point on, so the run
-   shows the state itself (what the rail switches leave on), not the way into it (the switches'
-   turn-off, about 1 us, is in the railsw block bench).
 
 The codes are stated, not trained (the power hangs on them by far less than the settling tolerance,
 and training would add the block simulations and the logic to the bench's time): trim, centring and
@@ -23,8 +25,8 @@ pump codes as the logic finds them at tt (CODES), the coarse node at vref, where
 (beryl/model/wake.py). The data's phase against the clock is left where the transmitter's start
 puts it: the power of the CML data path does not depend on it.
 
-Each run must be in its state: in the active run every switched rail within RAIL_ON_DROP_V of vcc,
-in the idle run every switched rail below RAIL_OFF_V throughout its window; and each window's power
+Each run must be in its state: in the active run every switched rail within RAIL_ON_DROP_V of its
+supply (vcc, or vdd for vdd_c), in the idle run every switched rail below RAIL_OFF_V throughout its window; and each window's power
 must have settled (its two halves within SETTLE_TOL). Otherwise the bench fails: no figure, exit 1.
 Prints power_ratio (idle over active, beryl.idlepower) and '#' lines with both powers in mW.
 """
@@ -48,12 +50,14 @@ CODES = dict(trim=15, code=34, icp=1)
 ACTIVE_NS = 6.05       # the window's end inside the run
 ACTIVE_WINDOW_NS = (2.0, 6.0)
 IDLE_AT_NS = 0.3       # idle rises here (the start's holds have let go at 20 ps)
-IDLE_NS = 16.05
-IDLE_WINDOW_NS = (10.0, 16.0)
+IDLE_NS = 14.05
+IDLE_WINDOW_NS = (10.0, 14.0)
 SETTLE_TOL = 0.02
-RAIL_OFF_V = 1.0       # a switched-off rail sits near 0.5 V at most (leakage and junctions); vcc is 2.5 V
-RAIL_ON_DROP_V = 0.1   # an active rail sits about 20 mV under vcc (railsw's drop at 8 mA)
-RAILS = ("v(xlane.vsw_d)", "v(xlane.vsw_e)", "v(xlane.vsw_o)", "v(xlane.vsw_k)")
+RAIL_OFF_V = 0.25      # a switched-off rail is clamped to vss (railsw); a tenth of vcc
+RAIL_ON_DROP_V = 0.1   # an active rail sits about 20 mV under its supply (railsw's drop at 8 mA)
+RAILS_VCC = ("v(xlane.vsw_d)", "v(xlane.vsw_e)", "v(xlane.vsw_o)", "v(xlane.vsw_k)")
+RAILS_VDD = ("v(xlane.vdd_c)",)
+RAILS = RAILS_VCC + RAILS_VDD
 
 
 def one_run(ctx, idle, stop_ns, window_ns):
@@ -63,13 +67,14 @@ def one_run(ctx, idle, stop_ns, window_ns):
     name = "idle_idle" if idle else "idle_active"
     text, _ = deck(ctx, codes, int(round(stop_ns * 1e-9 / UI)) + 2, stop_ns, closed=not idle, name=name,
                    save=RAILS)
-    ctx.run(name, text, minutes=12)
+    ctx.run(name, text, minutes=14)
     plot = raw.last_plot(ctx.dir / f"{name}.raw", "transient")
     t0, t1 = window_ns[0] * 1e-9, window_ns[1] * 1e-9
     if idle:
         levels = idlepower.rails_off(plot, RAILS, t0, t1, RAIL_OFF_V)
     else:
-        levels = idlepower.rails_on(plot, RAILS, t0, t1, ctx.vcc, RAIL_ON_DROP_V)
+        levels = idlepower.rails_on(plot, RAILS_VCC, t0, t1, ctx.vcc, RAIL_ON_DROP_V)
+        levels.update(idlepower.rails_on(plot, RAILS_VDD, t0, t1, ctx.vdd, RAIL_ON_DROP_V))
     power = idlepower.settled(plot, ctx.vcc, ctx.vdd, t0, t1, SETTLE_TOL)
     return power, levels
 

@@ -15,6 +15,8 @@
 *   sw_gate_off_v     the switch gate, off (the buffer's PMOS pulling it up to vcc)
 *   sw_ton_ns         idle's fall to v(vsw) within 2 x the on drop of vcc, copy 3
 *   sw_toff_ns        idle's rise to v(vsw) below vcc / 10 (the clamp and the load), copy 3
+*   swd_drop_mv, swd_ron_ohm   copy 4 (the switch from vdd), on: vdd - v(vsw), and over the load current
+*   swd_ton_ns, swd_toff_ns    copy 4, as copy 3's but to within twice its drop of vdd and below vdd / 10
 *   sw_ecross_pj      energy from vcc in copy 3 over both edges beyond the load's (the crowbar while
 *                     the switch and the clamp are both partly on, and the gates' charge)
 .include header.spice
@@ -35,6 +37,11 @@ X3 id3 s3 vcc3 vdd3 0 railsw
 R1 s1 0 310
 R2 s2 0 310
 R3 s3 0 310
+* copy 4: the switch on vdd (its vcc pin at vdd), the lane's rail for the cml2cmos' CMOS stages,
+* loaded by 1.5 kohm (0.8 mA); the same transient as copy 3
+Vdd4 vdd4 0 {vdd}
+X4 id3 s4 vdd4 vdd4 0 railsw
+R4 s4 0 1500
 
 .control
 set noaskquit
@@ -73,6 +80,22 @@ let lim_off = v(vcc1) / 10
 set lon = $&lim_on
 set loff = $&lim_off
 tran 0.05n 300n 0 0.05n
+meas tran dd4 find v(s4) at=150n
+let swd_drop_mv = (v(vdd4)[0] - dd4) * 1e3
+let swd_ron_ohm = (v(vdd4)[0] - dd4) / (dd4 / 1500)
+echo "swd_drop_mv = $&swd_drop_mv"
+echo "swd_ron_ohm = $&swd_ron_ohm"
+let lim4on = v(vdd4)[0] - 2 * (v(vdd4)[0] - dd4)
+let lim4off = v(vdd4)[0] / 10
+set l4on = $&lim4on
+set l4off = $&lim4off
+meas tran ton4 when v(s4)=$l4on rise=1
+meas tran toff4 when v(s4)=$l4off fall=1 from=200n
+let swd_ton_ns = (ton4 - 100e-9) * 1e9
+let swd_toff_ns = (toff4 - 200e-9) * 1e9
+echo "swd_ton_ns = $&swd_ton_ns"
+echo "swd_toff_ns = $&swd_toff_ns"
+
 meas tran ton when v(s3)=$lon rise=1
 meas tran toff when v(s3)=$loff fall=1 from=200n
 let sw_ton_ns = (ton - 100e-9) * 1e9

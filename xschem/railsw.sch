@@ -74,7 +74,7 @@ N 320 -510 320 -490 {}
 C {lab_pin.sym} 320 -490 0 1 {name=in_s lab=vss}
 N 320 -540 390 -540 {}
 C {lab_pin.sym} 390 -540 0 1 {name=in_b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=pa w=2e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=x}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -700 0 0 {name=pa w=1e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=x}
 N 620 -730 620 -750 {}
 C {lab_pin.sym} 620 -750 0 1 {name=pa_s lab=vcc}
 C {lab_pin.sym} 580 -700 0 0 {name=pa_g lab=b}
@@ -82,7 +82,7 @@ N 620 -670 620 -650 {}
 C {lab_pin.sym} 620 -650 0 1 {name=pa_d lab=a}
 N 620 -700 690 -700 {}
 C {lab_pin.sym} 690 -700 0 1 {name=pa_b lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -540 0 0 {name=na w=4e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -540 0 0 {name=na w=8e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=x}
 N 620 -570 620 -590 {}
 C {lab_pin.sym} 620 -590 0 1 {name=na_d lab=a}
 C {lab_pin.sym} 580 -540 0 0 {name=na_g lab=idle}
@@ -90,7 +90,7 @@ N 620 -510 620 -490 {}
 C {lab_pin.sym} 620 -490 0 1 {name=na_s lab=vss}
 N 620 -540 690 -540 {}
 C {lab_pin.sym} 690 -540 0 1 {name=na_b lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=pb w=2e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=x}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=pb w=1e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=x}
 N 820 -730 820 -750 {}
 C {lab_pin.sym} 820 -750 0 1 {name=pb_s lab=vcc}
 C {lab_pin.sym} 780 -700 0 0 {name=pb_g lab=a}
@@ -98,7 +98,7 @@ N 820 -670 820 -650 {}
 C {lab_pin.sym} 820 -650 0 1 {name=pb_d lab=b}
 N 820 -700 890 -700 {}
 C {lab_pin.sym} 890 -700 0 1 {name=pb_b lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -540 0 0 {name=nb w=4e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -540 0 0 {name=nb w=8e-6 l=0.45e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=x}
 N 820 -570 820 -590 {}
 C {lab_pin.sym} 820 -590 0 1 {name=nb_d lab=b}
 C {lab_pin.sym} 780 -540 0 0 {name=nb_g lab=idlen}

@@ -15,7 +15,7 @@ block with both V-to-I converters (tune) are drawn in Magic (layout/), DRC-clean
 LVS-matched, and every bench that holds them simulates their capacitance extraction; the other blocks
 are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
 the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
-tt, slow and fast with the codes the logic found. The sixteen leaf cells are xschem schematics (xschem/), from
+tt, slow and fast with the codes the logic found. The seventeen leaf cells are xschem schematics (xschem/), from
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
