@@ -14,7 +14,9 @@ Ports: idle vsw vcc vdd vss
   idle  CMOS (0 / vdd, the logic's pin): 0 = the rail is on (active), 1 = off (idle). Only three
         gates load it (the input inverter's and na's, about 8 fF); it draws nothing static.
   vsw   the switched rail: vcc less the switch's drop while on; held at vss by the clamp while off.
-  vcc   2.5 V: the switch's source, the level shifter and the buffer.  vdd 1.2 V: the input inverter.
+  vcc   the supply switched, and the level shifter's and buffer's: 2.5 V vcc for the lane's four
+        data-path rails; the lane's fifth railsw has it at vdd (1.2 V) for the cml2cmos' CMOS stages.
+  vdd   1.2 V: the input inverter.
 
 Topology: an lv CMOS inverter (ip, in) on vdd makes idlen = not idle. A cross-coupled level shifter
 to vcc: sg13_hv_nmos na (gate idle) and nb (gate idlen) pull a or b to vss, sg13_hv_pmos pa and pb,
@@ -45,16 +47,24 @@ loaded by a 310 ohm bench resistor, 8.0 / 7.6 / 8.4 mA):
     switch sees |Vgs| = vcc, and at vcc while off.
   cl: sg13_hv_nmos w=40 u l=0.45 u ng=2: discharges the rail's decoupling and its blocks' nodes in
     a few ns and then holds vsw at 7 nV / 0.46 uV / 35 nV. While gsw crosses between the
-    thresholds, switch and clamp are both partly on: that and the gates' charge cost 109 / 102 /
-    125 pJ from vcc for one wake and one entry into idle together, nothing in between.
-  na, nb: sg13_hv_nmos w=4 u, pa, pb: sg13_hv_pmos w=2 u (l=0.45 u): the NMOS twice the PMOS width
-    so that each side overturns the cross-coupled pair at the slow corner's vdd on the NMOS gates.
+    thresholds, switch and clamp are both partly on: that, the gates' charge and the decoupling's
+    cost 109 / 99 / 126 pJ from vcc for one wake and one entry into idle together, nothing in
+    between.
+  na, nb: sg13_hv_nmos w=8 u, pa, pb: sg13_hv_pmos w=1 u (l=0.45 u): the NMOS, its gate at only
+    vdd, must overturn the PMOS, whose gate swings the full vcc. With 4 u against 2 u the flip took
+    about 5 ns at tt (the rail below vcc / 10 7.1 ns after idle rose, 15.1 ns slow; in the idle
+    bench's first run the lane's rails began to fall 5 ns after idle); with 8 u against 1 u, 4.9 ns
+    in all (6.8 ns slow), most of it the rail's discharge.
   ip, in: sg13_lv_pmos w=1 u, sg13_lv_nmos w=0.5 u, l=0.13 u: drive nb's gate.
   cdec: cap_cmim 30 u x 30 u, m=4 (about 5.5 pF), at the switch's drain: the rail's charge for its
     blocks' current steps within the switch's own time constant (2.2 ohm x 5.5 pF, about 12 ps); the
     rail's blocks add their own capacitance.
-  Timing: idle falling to vsw within twice its drop of vcc 3.9 / 12.6 / 2.8 ns; idle rising to vsw
-    below vcc / 10 7.1 / 15.1 / 4.9 ns, both with the bench's load and decoupling only.
+  Timing: idle falling to vsw within twice its drop of vcc 4.2 / 5.6 / 3.5 ns; idle rising to vsw
+    below vcc / 10 4.9 / 6.8 / 3.9 ns, both with the bench's load and decoupling only.
+  On vdd (the bench's copy 4, the cell's vcc pin at vdd, 1.5 kohm load, 0.8 mA): the switch sees
+    only |Vgs| = vdd: 5.6 / 7.7 / 4.2 ohm, 4.5 / 5.8 / 3.5 mV of drop; on within twice that in
+    15 / 23 / 11 ns, off below vdd / 10 in 14 / 20 / 10 ns (the clamp's gate at vdd only). The
+    cml2cmos' CMOS stages need no more: their outputs are static while their CML side is off.
   Static: 0.2 / 9.2 / 1.1 nA from vcc while off; while on, no current but the load's (under 0.2 nA
     more); the inverter under 0.2 nA from vdd in either state.
   Wire: 5 fF (50 um) on gsw across the switch's fingers, 10 fF (100 um) on vsw inside the cell.} 740 -400 0 0 0.3 0.3 {}
