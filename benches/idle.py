@@ -25,8 +25,8 @@ pump codes as the logic finds them at tt (CODES), the coarse node at vref, where
 (beryl/model/wake.py). The data's phase against the clock is left where the transmitter's start
 puts it: the power of the CML data path does not depend on it.
 
-Each run must be in its state: in the active run every switched rail within RAIL_ON_DROP_V of its
-supply (vcc, or vdd for vdd_c), in the idle run every switched rail below RAIL_OFF_V throughout its window; and each window's power
+Each run must be in its state: in the active run every switched rail within RAIL_ON_DROP_V of vcc,
+in the idle run every switched rail below RAIL_OFF_V throughout its window; and each window's power
 must have settled (its two halves within SETTLE_TOL). Otherwise the bench fails: no figure, exit 1.
 Prints power_ratio (idle over active, beryl.idlepower) and '#' lines with both powers in mW.
 """
@@ -50,14 +50,12 @@ CODES = dict(trim=15, code=34, icp=1)
 ACTIVE_NS = 6.05       # the window's end inside the run
 ACTIVE_WINDOW_NS = (2.0, 6.0)
 IDLE_AT_NS = 0.3       # idle rises here (the start's holds have let go at 20 ps)
-IDLE_NS = 14.05
-IDLE_WINDOW_NS = (10.0, 14.0)
+IDLE_NS = 12.05
+IDLE_WINDOW_NS = (8.0, 12.0)    # the rails below a tenth of vcc from about 6.5 ns at tt
 SETTLE_TOL = 0.02
 RAIL_OFF_V = 0.25      # a switched-off rail is clamped to vss (railsw); a tenth of vcc
 RAIL_ON_DROP_V = 0.1   # an active rail sits about 20 mV under its supply (railsw's drop at 8 mA)
-RAILS_VCC = ("v(xlane.vsw_d)", "v(xlane.vsw_e)", "v(xlane.vsw_o)", "v(xlane.vsw_k)")
-RAILS_VDD = ("v(xlane.vdd_c)",)
-RAILS = RAILS_VCC + RAILS_VDD
+RAILS = ("v(xlane.vsw_d)", "v(xlane.vsw_e)", "v(xlane.vsw_o)", "v(xlane.vsw_k)")
 
 
 def one_run(ctx, idle, stop_ns, window_ns):
@@ -73,8 +71,7 @@ def one_run(ctx, idle, stop_ns, window_ns):
     if idle:
         levels = idlepower.rails_off(plot, RAILS, t0, t1, RAIL_OFF_V)
     else:
-        levels = idlepower.rails_on(plot, RAILS_VCC, t0, t1, ctx.vcc, RAIL_ON_DROP_V)
-        levels.update(idlepower.rails_on(plot, RAILS_VDD, t0, t1, ctx.vdd, RAIL_ON_DROP_V))
+        levels = idlepower.rails_on(plot, RAILS, t0, t1, ctx.vcc, RAIL_ON_DROP_V)
     power = idlepower.settled(plot, ctx.vcc, ctx.vdd, t0, t1, SETTLE_TOL)
     return power, levels
 

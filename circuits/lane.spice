@@ -27,7 +27,7 @@
 *                       start dividing about 0.9 ns after it falls. The logic holds it high through
 *                       power-up until the VCO runs and drops it once; only gates load it.
 *        half           CMOS (logic): 1 = the 5 Gb/s half-speed mode (not connected in this revision)
-*        idle           CMOS (logic): 1 = idle: the five rail switches (railsw) open; only three
+*        idle           CMOS (logic): 1 = idle: the four rail switches (railsw) open; only three
 *                       gates in each load it (about 10 fF a switch), a static line with no wire load
 *        q_0..q_39      recovered word, CMOS, q_0 earliest; clk250 its clock
 *        cmp            calibration comparator output; up, dn: PFD outputs (to the logic)
@@ -38,10 +38,7 @@
 *   (railsw's header: the drop, about 18 mV at tt and 24 mV slow at its bench's 8 mA, is sized for
 *   the data path's headroom at the slow corner's 2.375 V): vsw_d the CTLE and hogge_pd; vsw_e and
 *   vsw_o each demux14 with the four cml2cmos of its outputs; vsw_k the CML dividers xd25, xd125 and
-*   div40 (their own div2 switches stay on, in series) and the cml2cmos of ck1g25; a fifth railsw,
-*   on vdd, feeds vdd_c, the nine cml2cmos' CMOS stages (with their tails off, those stages' nodes
-*   floated and their inverters drew a growing shoot-through current from vdd in the idle bench's
-*   first run). These are every
+*   div40 (their own div2 switches stay on, in series) and the cml2cmos of ck1g25. These are every
 *   tail of the data path, the detector, the demultiplexers and the dividers. With a rail off, railsw's
 *   clamp holds it at vss (a floating rail left the lane with no operating point in idle:
 *   docs/failures/lane-idle-floating-rails.md), and its blocks carry no current; every input that a block on
@@ -57,13 +54,21 @@
 *   the VCO's currents at the kept centring code), the VCO (it keeps running, as the wake model
 *   assumes, so wake needs no ring start) and clkbuf (its input pairs hang on the running VCO's
 *   outputs at level D: with its rail off their base-collector junctions would conduct from the VCO
-*   into the dead rail), demux15 and the PFD (CMOS on vdd, static while their clocks stop).
+*   into the dead rail), demux15 and the PFD (CMOS on vdd, static while their clocks stop), and the
+*   CMOS stages of the nine cml2cmos and of div40's converter on vdd. The cml2cmos' CMOS stages lose
+*   their tail bias with their CML rail, so their inner node floats and drifts on leakage, and their
+*   inverters draw a slowly changing current from vdd while it passes their threshold (in the idle
+*   bench at tt, vdd's power rose about 0.05 mW a ns, 0.25 % of the idle power, 6 to 14 ns after
+*   idle). A switch on their vdd (railsw with its supply pin at vdd) was tried: its hv devices,
+*   driven from 1.2 V, took more than 10 ns to open and the rail had fallen only to 0.8 V 14 ns after
+*   idle, so it was taken out (docs/failures/lane-idle-floating-rails.md); a pull-up on that node in
+*   cml2cmos is the fix left open.
 *   Kept: the codes are the logic's registers, on the pins throughout; the loop keeps the VCO's
 *   frequency at f_code plus the coarse node, which relaxes towards vref with tune's time constant
 *   (beryl/model/wake.py). The idle bench (benches/idle.py) measures idle power over active power.
-*   Into idle, the rails fall below a tenth of their supply within 4 to 7 ns of idle (vdd_c 10 to
-*   20 ns; railsw bench, fast to slow); at wake, idle falls and the rails return within twice their
-*   drop of their supply in 3 to 6 ns (vdd_c 11 to 23 ns), then the
+*   Into idle, the rails fall below a tenth of vcc within 4 to 7 ns of idle (railsw bench, fast to
+*   slow; in the lane at tt within about 6.5 ns, the idle bench); at wake, idle falls and the rails
+*   return within twice their drop of vcc in 3 to 6 ns, then the
 *   logic drops rstdiv and raises en.
 *
 * Wire loads between blocks: cparasitic at 0.1 fF/um on the lower metals, lengths estimated from a
@@ -89,22 +94,17 @@ xterm rxp_c rxn_c vcm trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss term
 xcal rext trim_0 trim_1 trim_2 trim_3 trim_4 calclk cmp vdd vss term_cal
 Cw_rxp rxp_c vss {4e-15*cap_cpara}
 Cw_rxn rxn_c vss {4e-15*cap_cpara}
-* ---- idle: four rail switches (railsw) from vcc, one a block group, each about 8 mA at tt, and one from
-*      vdd for the cml2cmos' CMOS stages; idle = 1
+* ---- idle: four rail switches (railsw) from vcc, one a block group, each about 8 mA at tt; idle = 1
 *      opens them and clamps the rails to vss. vsw_d: ctle and hogge_pd; vsw_e and vsw_o: each demux14 with the four cml2cmos of
 *      its outputs; vsw_k: the clock dividers xd25, xd125 and div40, and the cml2cmos of ck1g25.
 xsd idle vsw_d vcc vdd vss railsw
 xse idle vsw_e vcc vdd vss railsw
 xso idle vsw_o vcc vdd vss railsw
 xsk idle vsw_k vcc vdd vss railsw
-* the nine cml2cmos' CMOS stages on vdd_c: the same cell switching vdd (its supply pin at vdd), about
-* 0.8 mA at tt; off, their outputs (demux15's inputs) sit at vss instead of floating with their tails
-xsc idle vdd_c vdd vdd vss railsw
 Cw_swd vsw_d vss {20e-15*cap_cpara}
 Cw_swe vsw_e vss {20e-15*cap_cpara}
 Cw_swo vsw_o vss {20e-15*cap_cpara}
 Cw_swk vsw_k vss {20e-15*cap_cpara}
-Cw_swc vdd_c vss {20e-15*cap_cpara}
 * ---- equaliser and phase detector
 xctle rxp_c rxn_c ctp ctn vsw_d vss ctle
 Cw_ctp ctp vss {10e-15*cap_cpara}
@@ -149,15 +149,15 @@ xdmo odp odn ck25p ck25n k2p k2n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vsw_o v
 *      od is the earlier. ck1g25 is k2 inverted (xcck takes k2n on its + input): demux14's outputs
 *      change just after k2 rises, and ck1g25 rises at k2's falling edges, half a 1.25 GHz period
 *      later, which centres demux15's sampling in the data (benches/demux_chain.sp).
-xc0 qo0p qo0n d_0 vsw_o vdd_c vss cml2cmos
-xc1 qe0p qe0n d_1 vsw_e vdd_c vss cml2cmos
-xc2 qo1p qo1n d_2 vsw_o vdd_c vss cml2cmos
-xc3 qe1p qe1n d_3 vsw_e vdd_c vss cml2cmos
-xc4 qo2p qo2n d_4 vsw_o vdd_c vss cml2cmos
-xc5 qe2p qe2n d_5 vsw_e vdd_c vss cml2cmos
-xc6 qo3p qo3n d_6 vsw_o vdd_c vss cml2cmos
-xc7 qe3p qe3n d_7 vsw_e vdd_c vss cml2cmos
-xcck k2n k2p ck1g25 vsw_k vdd_c vss cml2cmos
+xc0 qo0p qo0n d_0 vsw_o vdd vss cml2cmos
+xc1 qe0p qe0n d_1 vsw_e vdd vss cml2cmos
+xc2 qo1p qo1n d_2 vsw_o vdd vss cml2cmos
+xc3 qe1p qe1n d_3 vsw_e vdd vss cml2cmos
+xc4 qo2p qo2n d_4 vsw_o vdd vss cml2cmos
+xc5 qe2p qe2n d_5 vsw_e vdd vss cml2cmos
+xc6 qo3p qo3n d_6 vsw_o vdd vss cml2cmos
+xc7 qe3p qe3n d_7 vsw_e vdd vss cml2cmos
+xcck k2n k2p ck1g25 vsw_k vdd vss cml2cmos
 Cw_d0 d_0 vss {10e-15*cap_cpara}
 Cw_d1 d_1 vss {10e-15*cap_cpara}
 Cw_d2 d_2 vss {10e-15*cap_cpara}

@@ -14,8 +14,7 @@ Ports: idle vsw vcc vdd vss
   idle  CMOS (0 / vdd, the logic's pin): 0 = the rail is on (active), 1 = off (idle). Only three
         gates load it (the input inverter's and na's, about 8 fF); it draws nothing static.
   vsw   the switched rail: vcc less the switch's drop while on; held at vss by the clamp while off.
-  vcc   the supply switched, and the level shifter's and buffer's: 2.5 V vcc for the lane's four
-        data-path rails; the lane's fifth railsw has it at vdd (1.2 V) for the cml2cmos' CMOS stages.
+  vcc   2.5 V, the supply switched, and the level shifter's and buffer's.
   vdd   1.2 V: the input inverter.
 
 Topology: an lv CMOS inverter (ip, in) on vdd makes idlen = not idle. A cross-coupled level shifter
@@ -61,10 +60,12 @@ loaded by a 310 ohm bench resistor, 8.0 / 7.6 / 8.4 mA):
     rail's blocks add their own capacitance.
   Timing: idle falling to vsw within twice its drop of vcc 4.2 / 5.6 / 3.5 ns; idle rising to vsw
     below vcc / 10 4.9 / 6.8 / 3.9 ns, both with the bench's load and decoupling only.
-  On vdd (the bench's copy 4, the cell's vcc pin at vdd, 1.5 kohm load, 0.8 mA): the switch sees
-    only |Vgs| = vdd: 5.6 / 7.7 / 4.2 ohm, 4.5 / 5.8 / 3.5 mV of drop; on within twice that in
-    15 / 23 / 11 ns, off below vdd / 10 in 14 / 20 / 10 ns (the clamp's gate at vdd only). The
-    cml2cmos' CMOS stages need no more: their outputs are static while their CML side is off.
+  On vdd (the bench's copy 4, the cell's vcc pin at vdd, 1.5 kohm load, 0.8 mA), tried for the
+    cml2cmos' CMOS stages and not used: the switch sees only |Vgs| = vdd (5.6 / 7.7 / 4.2 ohm), and
+    the buffer, its hv devices driven from 1.2 V, moves the 6.4 pF gate slowly: on within twice the
+    drop in 15 / 23 / 11 ns, off below vdd / 10 in 14 / 20 / 10 ns with the bench's load, and in the
+    lane, where the load draws almost nothing once its CML side is off, still at 0.8 V 14 ns after
+    idle (docs/failures/lane-idle-floating-rails.md).
   Static: 0.2 / 9.2 / 1.1 nA from vcc while off; while on, no current but the load's (under 0.2 nA
     more); the inverter under 0.2 nA from vdd in either state.
   Wire: 5 fF (50 um) on gsw across the switch's fingers, 10 fF (100 um) on vsw inside the cell.} 740 -400 0 0 0.3 0.3 {}

@@ -20,3 +20,14 @@ nanoseconds (no static current in either state), and a strong clamp (hv NMOS w=4
 the same node) holds the rail at vss while off. The idle bench starts from the operating point the
 lane bench uses (idle = 0, the dividers held) and raises idle at 0.3 ns; the rails fall and the
 power is measured once they are off and settled.
+
+A second floating node, on vdd: with their CML rail off, the nine cml2cmos lose the tail bias of
+their CMOS stage (its reference hangs on the CML rail), whose load node then floats on leakage; in
+the idle runs at tt vdd's power rose by about 0.05 mW a ns from 6 to 14 ns after idle (0.25 % of
+the idle power a ns) as that node drifted through the next inverter's threshold. A fifth railsw
+with its supply pin at vdd, feeding the nine cml2cmos' vdd, was tried (signoff sim of bench idle at
+tt, 2026-12-19): driven from 1.2 V, its buffer moved the switch's 6.4 pF gate so slowly that the
+rail was still at 1.2 V 10 ns after idle and at 0.8 V at 14 ns, while the vdd power climbed faster
+as the inverters' supply sagged through their thresholds; the bench failed (the rail not off in its
+window). It was taken out again. Open: a small lv switch of its own for that supply, or a weak
+pull-up on the floating node in cml2cmos, so that the node is defined in idle.
