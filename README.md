@@ -20,7 +20,7 @@ which `make netlist` generates their circuits/ netlists; the levels above them a
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
 timing margin, the fine Kvco's spread over the corners on the extracted VCO, the logic bench's cold
-starts at tt on the extracted VCO, and the half-speed and idle modes' transistor parts.
+starts at tt on the extracted VCO, and the half-speed mode's transistor part.
 
 ## Block diagram
 
@@ -160,6 +160,13 @@ The lane bench (`benches/model.py --lane`) at each corner:
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
 
+Idle (circuits/lane.spice's header, xschem/railsw.sch): the logic's idle pin opens four rail
+switches (railsw, an sg13_hv_pmos from vcc behind a level shifter, with a clamp to vss while off),
+which feed the CTLE and detector, each demux14 with its cml2cmos, and the CML dividers; bias, term,
+pump (off), tune, centre_dac, the VCO and its clock buffers stay on, so the VCO keeps running at the
+kept centring code, as the wake model assumes, and every code stays in the logic's registers. The
+idle bench (benches/idle.py) runs the transistor lane into idle and active at tt: IDLE_RESULT
+
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
 by two bench currents that fall to zero by 20 ps (standing in for the device noise that starts a real
@@ -235,8 +242,9 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   1 - H. Left out: vertical noise, flicker noise of the ring's mirrors, supply noise.
 - Timing margin at 1e-12 (Q = 7.03, dual-Dirac): the distance from the recovered sampling phase (the
   detector's lock point plus the static error) to the nearer eye edge less Q rj.
-- Wake (beryl/model/wake.py): from idle (every code kept, the pump off, the coarse node relaxing towards
-  vref) to a sampling phase inside the margin window; wake_us is printed as its 20 us horizon when some
+- Wake (beryl/model/wake.py): from idle as the lane holds it (every code kept, the pump off, the data
+  path's rails off, the VCO running, the coarse node relaxing towards vref) to a sampling phase inside
+  the margin window; wake_us is printed as its 20 us horizon when some
   start never enters the window, as it never does while the margin is negative.
 
 ## The logic

@@ -31,7 +31,7 @@ and wake. The block diagram and the design's equations are in the README.
 | vss | ground | 0 V | the one substrate net |
 | q_0 .. q_39, clk250 | out | CMOS | the recovered 40-bit word at 250 MHz (q_0 earliest) and its clock, to the logic |
 | cmp, up, dn | out | CMOS | the calibration comparator's result and the PFD's outputs, to the logic |
-| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset |
+| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, idle (1 = the data path's rails off) |
 | logic: clk, rst_n, reg_addr[4:0], reg_wdata[15:0], reg_we, reg_re, reg_rdata[15:0] | in / out | CMOS | the logic's 125 MHz clock and its plain register interface (map in rtl/beryl_regs.sv) |
 | logic: q80[79:0], q80_valid, locked | out | CMOS | 80-bit words at 125 MHz, and lock |
 
@@ -44,9 +44,12 @@ and wake. The block diagram and the design's equations are in the README.
   are built (rows jtf_bw_half, jtf_peak_half); the transistor clock path for it (a divide-by-2 into the
   detector's clock path) and its lane run are not built yet (signoff/pending: half-speed-mode).
 - **Idle.** The logic's idle keeps every trained code (trim, centring code, pump code) and wake returns to
-  data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). The
-  lane's power-down controls and the idle power bench are not built yet (signoff/pending: idle-mode), and
-  the model's wake time is printed at its 20 us horizon while the timing margin is negative.
+  data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). In the
+  lane, idle opens four rail switches (railsw) that feed the CTLE and detector, both CML demultiplexers
+  with their CML-to-CMOS converters, and the CML dividers, and clamps those rails to vss; bias,
+  termination, tuning, centring DAC, the VCO and its clock buffers stay on (the VCO keeps running at
+  the kept code), and the pump is off. IDLE_DS The model's wake time is printed at its 20 us horizon
+  while the timing margin is negative.
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
 
