@@ -165,7 +165,12 @@ switches (railsw, an sg13_hv_pmos from vcc behind a level shifter, with a clamp 
 which feed the CTLE and detector, each demux14 with its cml2cmos, and the CML dividers; bias, term,
 pump (off), tune, centre_dac, the VCO and its clock buffers stay on, so the VCO keeps running at the
 kept centring code, as the wake model assumes, and every code stays in the logic's registers. The
-idle bench (benches/idle.py) runs the transistor lane into idle and active at tt: IDLE_RESULT
+idle bench (benches/idle.py) runs the transistor lane into idle and active at tt: 19.70 mW in idle
+(8 to 12 ns after idle rose; every switched rail under 0.1 V from about 6.5 ns on) against 101.37 mW
+active, power_ratio 0.194 (signoff sim of bench idle at tt, 2026-12-19, vco and tune extracted). Of the
+idle power the clock buffers take about 10.8 mW and the VCO 4.9 mW (their block benches): the price of
+a ring that keeps running. Open: the cml2cmos' CMOS stages float in idle and their vdd current drifts
+slowly (docs/failures/lane-idle-floating-rails.md).
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance

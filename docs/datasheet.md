@@ -48,8 +48,10 @@ and wake. The block diagram and the design's equations are in the README.
   lane, idle opens four rail switches (railsw) that feed the CTLE and detector, both CML demultiplexers
   with their CML-to-CMOS converters, and the CML dividers, and clamps those rails to vss; bias,
   termination, tuning, centring DAC, the VCO and its clock buffers stay on (the VCO keeps running at
-  the kept code), and the pump is off. IDLE_DS The model's wake time is printed at its 20 us horizon
-  while the timing margin is negative.
+  the kept code), and the pump is off. Idle power 19.70 mW against 101.37 mW active at tt, a ratio of
+  0.194 (transistor lane, vco and tune extracted; idle bench, signoff sim at tt, 2026-12-19); the rails
+  are off within about 6.5 ns of idle and return within 3 to 6 ns at wake (railsw bench). The model's
+  wake time is printed at its 20 us horizon while the timing margin is negative.
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
 
@@ -147,6 +149,10 @@ energy (the lane bench, vcc and vdd currents over the compared window, clock buf
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
 | sum | | 100.8 | 81.0 | 127.0 | |
 
+In idle (the idle bench at tt, the transistor lane with vco and tune extracted) the lane takes 19.70 mW:
+16.46 mW from vcc (VCO, clock buffers, bias) and 3.24 mW from vdd; the four rail switches (railsw) cost
+their drop, about 18 mV at 8 mA each at tt, while active.
+
 The logic's power is not estimated (it is not placed and routed yet).
 
 ## Plots
@@ -163,4 +169,4 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 signoff/pending holds every row not met and every part not built, with figures and reasons; among them
 the timing margin (the ring VCO's noise), the fine Kvco's spread over the corners on the extracted VCO,
-the logic's OpenROAD flow, the half-speed and idle modes on transistors and the xschem views.
+the logic's OpenROAD flow, the half-speed mode on transistors and the xschem views.
