@@ -10,7 +10,7 @@ plus what the coarse node still holds and needs no restart at wake; the coarse n
 vref (vrf) with tune's time constant tau, vlp - vref = v_lock exp(-t_idle / tau), which is the one piece
 of the loop's state that idle does not keep (the lane has no switch that would hold it). What wake
 redoes before the loop runs and this model does not count: the switched rails' return (within twice the
-switch's drop of vcc 3 to 13 ns after idle falls, the railsw block bench at fast and slow) and the
+switch's drop of vcc 3 to 6 ns after idle falls, the railsw block bench at fast and slow) and the
 dividers' start after the logic drops rstdiv (about 0.9 ns, div2's bench), both far under the wake row's
 2 us and inside the logic's WAKE_SETTLE wait. At wake the pump is enabled (its en step, about 20 mV on
 vctl for 10 ns in benches/cp.sp, is left out) with the clock at any phase against the data.
