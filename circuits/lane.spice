@@ -58,8 +58,8 @@
 *   CMOS stages of the nine cml2cmos and of div40's converter on vdd. The cml2cmos' CMOS stages lose
 *   their tail bias with their CML rail, so their inner node floats and drifts on leakage, and their
 *   inverters draw a slowly changing current from vdd while it passes their threshold (in the idle
-*   bench at tt, vdd's power rose about 0.05 mW a ns, 0.25 % of the idle power, 6 to 14 ns after
-*   idle). A switch on their vdd (railsw with its supply pin at vdd) was tried: its hv devices,
+*   bench at tt, vdd's power rose by about 0.03 mW a ns, 0.15 % of the idle power, 8 to 12 ns after
+*   idle, 3.19 to 3.27 mW). A switch on their vdd (railsw with its supply pin at vdd) was tried: its hv devices,
 *   driven from 1.2 V, took more than 10 ns to open and the rail had fallen only to 0.8 V 14 ns after
 *   idle, so it was taken out (docs/failures/lane-idle-floating-rails.md); a pull-up on that node in
 *   cml2cmos is the fix left open.
@@ -68,8 +68,7 @@
 *   (beryl/model/wake.py). The idle bench (benches/idle.py) measures idle power over active power.
 *   Into idle, the rails fall below a tenth of vcc within 4 to 7 ns of idle (railsw bench, fast to
 *   slow; in the lane at tt within about 6.5 ns, the idle bench); at wake, idle falls and the rails
-*   return within twice their drop of vcc in 3 to 6 ns, then the
-*   logic drops rstdiv and raises en.
+*   return within twice their drop of vcc in 3 to 6 ns, then the logic drops rstdiv and raises en.
 *
 * Wire loads between blocks: cparasitic at 0.1 fF/um on the lower metals, lengths estimated from a
 * floorplan with the pads on the west edge, the data path in a row eastwards and the VCO in the middle:

@@ -23,8 +23,9 @@ power is measured once they are off and settled.
 
 A second floating node, on vdd: with their CML rail off, the nine cml2cmos lose the tail bias of
 their CMOS stage (its reference hangs on the CML rail), whose load node then floats on leakage; in
-the idle runs at tt vdd's power rose by about 0.05 mW a ns from 6 to 14 ns after idle (0.25 % of
-the idle power a ns) as that node drifted through the next inverter's threshold. A fifth railsw
+the idle bench's runs at tt vdd's power rose by 0.02 to 0.03 mW a ns from 8 ns after idle on (3.19 to
+3.27 mW over 8 to 12 ns, 0.15 % of the idle power a ns) as that node drifted towards the next
+inverter's threshold; how far it goes in a long idle is not simulated. A fifth railsw
 with its supply pin at vdd, feeding the nine cml2cmos' vdd, was tried (signoff sim of bench idle at
 tt, 2026-12-19): driven from 1.2 V, its buffer moved the switch's 6.4 pF gate so slowly that the
 rail was still at 1.2 V 10 ns after idle and at 0.8 V at 14 ns, while the vdd power climbed faster
