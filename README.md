@@ -170,7 +170,12 @@ idle bench (benches/idle.py) runs the transistor lane into idle and active at tt
 active, power_ratio 0.194 (signoff sim of bench idle at tt, 2026-12-19, vco and tune extracted). Of the
 idle power the clock buffers take about 10.8 mW and the VCO 4.9 mW (their block benches): the price of
 a ring that keeps running. Open: the cml2cmos' CMOS stages float in idle and their vdd current drifts
-slowly (docs/failures/lane-idle-floating-rails.md).
+slowly (docs/failures/lane-idle-floating-rails.md). With the switches in the lane, the lane bench
+(signoff sim, 2026-12-19) gave 0 errors in 280 bits at slow, energy 8.13 pJ/bit, eye_error_pct 3.63
+(the present railsw), and 0 errors in 320 bits at tt, 10.16 pJ/bit, eye_error_pct 0.60 (the first
+railsw, the same switch with a resistive-pull-up shifter and no clamp); without them 10.23 and 8.21
+pJ/bit: the switches' drop (about 20 mV) lowers the CML blocks' currents a little more than it costs.
+The fast corner has not been run with the switches.
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
