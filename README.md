@@ -172,8 +172,8 @@ idle power the clock buffers take about 10.8 mW and the VCO 4.9 mW (their block 
 a ring that keeps running. Open: the cml2cmos' CMOS stages float in idle and their vdd current drifts
 slowly (docs/failures/lane-idle-floating-rails.md). With the switches in the lane, the lane bench
 (signoff sim, 2026-12-19) gave 0 errors in 280 bits at slow, energy 8.13 pJ/bit, eye_error_pct 3.63
-(the present railsw), and 0 errors in 320 bits at tt, 10.16 pJ/bit, eye_error_pct 0.60 (the first
-railsw, the same switch with a resistive-pull-up shifter and no clamp); without them 10.23 and 8.21
+and 0 errors in 320 bits at tt, 10.14 pJ/bit, eye_error_pct 0.60 (with the first railsw, the same
+switch behind a resistive-pull-up shifter and no clamp, 10.16 pJ/bit); without them 10.23 and 8.21
 pJ/bit: the switches' drop (about 20 mV) lowers the CML blocks' currents a little more than it costs.
 The fast corner has not been run with the switches.
 
