@@ -15,13 +15,13 @@ block with both V-to-I converters (tune) are drawn in Magic (layout/), DRC-clean
 LVS-matched, and every bench that holds them simulates their capacitance extraction; the other blocks
 are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
 the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
-tt, slow and fast with the codes the logic found. The sixteen leaf cells are xschem schematics (xschem/), from
+tt, slow and fast with the codes the logic found. The seventeen leaf cells are xschem schematics (xschem/), from
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
-timing margin, the fine Kvco's spread over the corners on the extracted VCO, and the idle mode's
-transistor parts. The 5 Gb/s half-speed mode runs on transistors at tt (ckhalf, the lane_half bench, a long
-run outside CI: `make lane-half`).
+timing margin and the fine Kvco's spread over the corners on the extracted VCO. The 5 Gb/s half-speed
+mode runs on transistors at tt (ckhalf, the lane_half bench, a long run outside CI: `make lane-half`), and
+the idle state switches the data path's rails off (railsw, the idle bench).
 
 ## Block diagram
 
@@ -185,6 +185,25 @@ bench is not in CI's signoff/lane.toml: beside the rest of `signoff run` it woul
 minutes. So CI's run prints the two stretch rows as not measured (signoff notes a stretch row with no
 bench and refuses a pending row under which nothing fails); their figures are this recorded run's.
 
+Idle (circuits/lane.spice's header, xschem/railsw.sch): the logic's idle pin opens four rail
+switches (railsw, an sg13_hv_pmos from vcc behind a level shifter, with a clamp to vss while off),
+which feed the CTLE and detector, each demux14 with its cml2cmos, and the CML dividers; bias, term,
+pump (off), tune, centre_dac, the VCO and its clock buffers stay on, so the VCO keeps running at the
+kept centring code, as the wake model assumes, and every code stays in the logic's registers. The
+idle bench (benches/idle.py) runs the transistor lane into idle and active at tt: 19.70 mW in idle
+(8 to 12 ns after idle rose; every switched rail under 0.1 V from about 6.5 ns on) against 101.37 mW
+active, power_ratio 0.194 (signoff sim of bench idle at tt, 2026-12-19, vco and tune extracted). Of the
+idle power the clock buffers take about 10.8 mW and the VCO 4.9 mW (their block benches): the price of
+a ring that keeps running. Open: the cml2cmos' CMOS stages float in idle and their vdd current drifts
+slowly (docs/failures/lane-idle-floating-rails.md). With the switches in the lane, the lane bench
+(signoff sim, 2026-12-19) gave 0 errors in 280 bits at slow, energy 8.13 pJ/bit, eye_error_pct 3.63
+and 0 errors in 320 bits at tt, 10.14 pJ/bit, eye_error_pct 0.60 (with the first railsw, the same
+switch behind a resistive-pull-up shifter and no clamp, 10.16 pJ/bit); without them 10.23 and 8.21
+pJ/bit: the switches' drop (about 20 mV) lowers the CML blocks' currents a little more than it costs.
+The fast corner has not been run with the switches. These runs were made on the lane without ckhalf;
+in the merged lane ckhalf sits on vcc and stays on in idle (its selections' 4.6 mA at tt, about 11.5 mW:
+a switch for it is open), which the idle bench's figure in CI includes.
+
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
 by two bench currents that fall to zero by 20 ps (standing in for the device noise that starts a real
@@ -260,8 +279,9 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   1 - H. Left out: vertical noise, flicker noise of the ring's mirrors, supply noise.
 - Timing margin at 1e-12 (Q = 7.03, dual-Dirac): the distance from the recovered sampling phase (the
   detector's lock point plus the static error) to the nearer eye edge less Q rj.
-- Wake (beryl/model/wake.py): from idle (every code kept, the pump off, the coarse node relaxing towards
-  vref) to a sampling phase inside the margin window; wake_us is printed as its 20 us horizon when some
+- Wake (beryl/model/wake.py): from idle as the lane holds it (every code kept, the pump off, the data
+  path's rails off, the VCO running, the coarse node relaxing towards vref) to a sampling phase inside
+  the margin window; wake_us is printed as its 20 us horizon when some
   start never enters the window, as it never does while the margin is negative.
 
 ## The logic
@@ -324,9 +344,9 @@ modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/trai
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
 | rtl/ | the SystemVerilog logic, top beryl_logic |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
-| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model and lane), term, pad, vco, logic, flow |
+| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model and lane), term, pad, vco, logic, flow, idle (idle power over active power) |
 | channel/ | the bench channel, generated by `python3 -m beryl.channel` (beryl/channel.py) |
-| beryl/ | kit header and ngspice runner, raw reader, measurements (PRBS, energy, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the block characterisation (charac), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
+| beryl/ | kit header and ngspice runner, raw reader, measurements (PRBS, energy, idle power, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the block characterisation (charac), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code, the model, the logic and its synthesis; tests/cases/ stated parameter sets; tests/faults/ the planted faults |
 | layout/ | the drawn blocks' Magic scripts (vco.tcl, tune.tcl), extblock.py (EXTBlock on Magic's rppd), png.py (a GDS to a PNG) |
 | signoff/ | lane.toml and vco.toml, the locked lane.limits.toml and vco.limits.toml, pending |
