@@ -125,14 +125,13 @@ Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module (
 ../shared/lock again and runs `make test`. The Python packages the specification names (numpy, scipy,
 control, scikit-rf, matplotlib) and cocotb are all served by the registry and pinned in requirements.txt.
 
-CI's wall time: `.ci/run` on a clean clone of main (commit 28b3dc4, before the drawn VCO, the flow and
-the xschem views), on this machine's 8 cores, took 3013 s (50 min): set-up and pytest (238 tests) about
-1.5 min, `signoff run signoff/lane.toml`'s spec check 1987 s (the three corner lanes, the model at three
-corners, the logic, term, pad and vco benches, in parallel) and its faults check 934 s (three planted
-faults, each rerunning its row at every corner). Other work shared the machine during that run. Since
-then CI also builds the layouts, runs the flow bench (about 8 min on 2 cores), the rebuilt check of the
-xschem netlists and signoff/vco.toml (its DRC, LVS and vco bench at three corners, about 8 min, and the
-layout fault); no whole run of that has finished yet, so its wall time is not recorded.
+CI's wall time: `.ci/run` on a clean clone of main, on this machine's 8 cores: 3013 s (50 min) at commit
+28b3dc4 (before the drawn VCO, the flow and the xschem views; set-up and pytest about 1.5 min,
+`signoff run signoff/lane.toml`'s spec check 1987 s, its faults check 934 s), and 5034 s (84 min) at
+commit 00638e5 (the drawn VCO extracted in every bench that holds it, the flow bench, the rebuilt check
+of the xschem netlists, signoff/vco.toml after signoff/lane.toml; the CI run of that landing, which
+passed). Since then the idle bench (about 15 min at tt) joined CI; the half-speed lane (about 75 min at
+tt) is a long run outside it (`make lane-half`).
 
 ## How the lane trains
 
