@@ -27,6 +27,14 @@ PARENTS = ("term_cal", "hogge_pd", "div2", "div40", "ckhalf", "demux14", "lane")
 EXTRA_MODELS = ("sg13g2_esd.lib",)
 
 
+# Each run's `minutes` is about twice its time on this machine alone. Under `signoff run` eight benches
+# share the eight cores, each with up to two ngspice, and a run takes two to three times as long: in one
+# CI run the model bench's ring-noise transient passed its 20 minutes at tt and slow
+# (docs/failures/ci-charac-ring-time-out.md). The guard is that times LOAD_FACTOR; the bench's own
+# `minutes` in signoff/lane.toml bounds the whole.
+LOAD_FACTOR = 3
+
+
 class BenchError(RuntimeError):
     """A bench that can't give a figure: bad input, a failed simulation, a missing file."""
 
@@ -164,17 +172,18 @@ class Context:
 
     def run(self, name, deck, minutes=30):
         """Write deck to NAME.sp in the run folder, run ngspice in batch mode, return its log text.
-        Any ngspice error, a time-out or a non-zero exit raises BenchError."""
+        Any ngspice error, a time-out or a non-zero exit raises BenchError. A run's length is its own
+        (the deck's time steps); minutes, times LOAD_FACTOR, only guards against a hung ngspice."""
         path = self.dir / f"{name}.sp"
         path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
         log = self.dir / f"{name}.log"
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir, env=self.env, capture_output=True,
-                                  text=True, timeout=minutes * 60)
+                                  text=True, timeout=minutes * 60 * LOAD_FACTOR)
         except FileNotFoundError:
             raise BenchError("ngspice is not installed") from None
         except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice {name} timed out after {minutes} minutes") from None
+            raise BenchError(f"ngspice {name} timed out after {minutes * LOAD_FACTOR} minutes") from None
         text = done.stdout + done.stderr
         log.write_text(text)
         bad = spice_errors(text)
