@@ -15,13 +15,12 @@ block with both V-to-I converters (tune) are drawn in Magic (layout/), DRC-clean
 LVS-matched, and every bench that holds them simulates their capacitance extraction; the other blocks
 are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
 the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
-tt, slow and fast with the codes the logic found. The seventeen leaf cells are xschem schematics (xschem/), from
+tt, slow and fast with the codes the logic found. The sixteen leaf cells are xschem schematics (xschem/), from
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
-timing margin and the fine Kvco's spread over the corners on the extracted VCO. The 5 Gb/s half-speed
-mode runs on transistors at tt (ckhalf, the lane_half bench, a long run outside CI: `make lane-half`), and
-the idle state switches the data path's rails off (railsw, the idle bench).
+timing margin, the fine Kvco's spread over the corners on the extracted VCO and the 5 Gb/s half-speed
+mode's and the idle state's transistor parts.
 
 ## Block diagram
 
@@ -29,10 +28,10 @@ the idle state switches the data path's rails off (railsw, the idle bench).
  rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz, PRBS7 checker
                   |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
  rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 = k2, also to both demux14 - cml2cmos)
-                          up/dn |  ^ pdi/pdq: ckhalf (half = 0: cki/ckq, 5 GHz; half = 1: cki / 2 in quadrature, 2.5 GHz)
+                          up/dn |  ^ cki/ckq (5 GHz)
                                 v  |
              cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
-                                                                   +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf - ckhalf
+                                                                   +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf
                                      centre_dac (code) ------------------------------------------------+
              vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn
  logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle; q, clk250 -> 80 b, PRBS7 count; registers
@@ -130,8 +129,8 @@ CI's wall time: `.ci/run` on a clean clone of main, on this machine's 8 cores: 3
 `signoff run signoff/lane.toml`'s spec check 1987 s, its faults check 934 s), and 5034 s (84 min) at
 commit 00638e5 (the drawn VCO extracted in every bench that holds it, the flow bench, the rebuilt check
 of the xschem netlists, signoff/vco.toml after signoff/lane.toml; the CI run of that landing, which
-passed). Since then the idle bench (about 15 min at tt) joined CI; the half-speed lane (about 75 min at
-tt) is a long run outside it (`make lane-half`).
+passed). Since then the logic bench runs every cold start to data (the pull-in gear), and every ngspice
+run's hang guard is three times longer (docs/failures/ci-charac-ring-time-out.md).
 
 ## How the lane trains
 
@@ -164,44 +163,19 @@ The lane bench (`benches/model.py --lane`) at each corner:
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
 
-**The half-speed mode, 5 Gb/s** (`benches/model.py --lane --half`, bench lane_half in sweeps/lane_half.toml, tt; a
-long run outside CI, `make lane-half`, recorded in sweeps/results/lane_half_tt.txt): the same steps with
-the half-rate detector characterised too, the logic's half mode (its pump code), the lane's half pin at 1,
-so that ckhalf (circuits/ckhalf.spice) clocks the detector and xd25 with cki divided by 2 in quadrature
-(the detector at 2.5 GHz, ck25 1.25 GHz, k2 625 MHz, 40-bit words at 125 MHz; the VCO and div40 stay at
-5 GHz), bits of 200 ps, two 5 ns open-loop runs, the closed loop for 73.5 ns and the words read from 16 ns
-(seven words, 280 bits, at least). At full rate ckhalf passes cki/ckq through its CML selections (12 ps
-at tt) with its divider off; the selections draw 4.6 mA from vcc at tt (11.5 mW, about 1.15 pJ/bit at
-10 Gb/s; ckhalf bench, schematic). The full-rate lane bench at tt with ckhalf in the path (`signoff sim
-signoff/lane.toml lane --corner tt`, 2026-12-19, schematic lane with the extracted vco and tune): 0 errors
-in 320 bits, 11.39 pJ/bit (10.23 without ckhalf), eye_error_pct 1.56; at slow 0 errors in 280 bits,
-9.13 pJ/bit (8.21 without), eye_error_pct 2.32; the fast corner was not run with ckhalf. The lane_half bench at tt (`signoff
-sim signoff/lane.toml lane_half --corner tt`, 2026-12-19, same sources): the logic's half mode chose
-pump code 2; 0 errors in 280 bits compared (prbs_errors_half, prbs_bits_half; a short run, no error
-rate); 23.9 pJ/bit at 5 Gb/s (information); the data sat 0.44 to 0.45 UI after the detector's clock
-crossing from 20 ns on; wall time 75 min under a shared machine (its lane run 59 min). That run time is why the
-bench is not in CI's signoff/lane.toml: beside the rest of `signoff run` it would take CI past its 120
-minutes. So CI's run prints the two stretch rows as not measured (signoff notes a stretch row with no
-bench and refuses a pending row under which nothing fails); their figures are this recorded run's.
+**The half-speed mode, 5 Gb/s, on transistors** is not in this revision (signoff/pending): a half-speed
+clock path (ckhalf: a quadrature CML divide-by-2 on cki and CML 2:1 selections before the detector and
+xd25) and a lane_half bench were built and run (0 errors in 280 bits at 5 Gb/s at tt; at full rate 0 errors
+in 320 bits at tt and 280 at slow, 11.39 pJ/bit at tt; its operating point found at fast, with no run
+there) and taken out again before landing: the 5 Gb/s run took 75 min, too long for CI, and the CI run of
+the merged lane (with the idle switches too) failed at fast and ran past its time
+(docs/failures/ci-merged-lane-fast-and-time.md). They stand in the history (the merges of the half-speed
+clock path and of the idle state).
 
-Idle (circuits/lane.spice's header, xschem/railsw.sch): the logic's idle pin opens four rail
-switches (railsw, an sg13_hv_pmos from vcc behind a level shifter, with a clamp to vss while off),
-which feed the CTLE and detector, each demux14 with its cml2cmos, and the CML dividers; bias, term,
-pump (off), tune, centre_dac, the VCO and its clock buffers stay on, so the VCO keeps running at the
-kept centring code, as the wake model assumes, and every code stays in the logic's registers. The
-idle bench (benches/idle.py) runs the transistor lane into idle and active at tt: 19.70 mW in idle
-(8 to 12 ns after idle rose; every switched rail under 0.1 V from about 6.5 ns on) against 101.37 mW
-active, power_ratio 0.194 (signoff sim of bench idle at tt, 2026-12-19, vco and tune extracted). Of the
-idle power the clock buffers take about 10.8 mW and the VCO 4.9 mW (their block benches): the price of
-a ring that keeps running. Open: the cml2cmos' CMOS stages float in idle and their vdd current drifts
-slowly (docs/failures/lane-idle-floating-rails.md). With the switches in the lane, the lane bench
-(signoff sim, 2026-12-19) gave 0 errors in 280 bits at slow, energy 8.13 pJ/bit, eye_error_pct 3.63
-and 0 errors in 320 bits at tt, 10.14 pJ/bit, eye_error_pct 0.60 (with the first railsw, the same
-switch behind a resistive-pull-up shifter and no clamp, 10.16 pJ/bit); without them 10.23 and 8.21
-pJ/bit: the switches' drop (about 20 mV) lowers the CML blocks' currents a little more than it costs.
-The fast corner has not been run with the switches. These runs were made on the lane without ckhalf;
-in the merged lane ckhalf sits on vcc and stays on in idle (its selections' 4.6 mA at tt, about 11.5 mW:
-a switch for it is open), which the idle bench's figure in CI includes.
+**Idle on transistors** is not in this revision (signoff/pending): rail switches (railsw) for the data
+path, the dividers and the demultiplexers, and an idle bench, were built (0.194 of active power at tt;
+the lane with them 0 errors in 320 bits at tt and 280 at slow) and taken out again: with them the lane
+has no operating point at fast (docs/failures/ci-merged-lane-fast-and-time.md).
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
@@ -339,7 +313,7 @@ modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/trai
 
 | path | what |
 |---|---|
-| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
+| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
 | rtl/ | the SystemVerilog logic, top beryl_logic |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |

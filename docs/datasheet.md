@@ -31,7 +31,7 @@ and wake. The block diagram and the design's equations are in the README.
 | vss | ground | 0 V | the one substrate net |
 | q_0 .. q_39, clk250 | out | CMOS | the recovered 40-bit word at 250 MHz (q_0 earliest) and its clock, to the logic |
 | cmp, up, dn | out | CMOS | the calibration comparator's result and the PFD's outputs, to the logic |
-| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv, half, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (1 = 5 Gb/s), idle (1 = the data path's rails off) |
+| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv, half, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (not connected in this revision), idle (not connected in this revision) |
 | logic: clk, rst_n, reg_addr[4:0], reg_wdata[15:0], reg_we, reg_re, reg_rdata[15:0] | in / out | CMOS | the logic's 125 MHz clock and its plain register interface (map in rtl/beryl_regs.sv) |
 | logic: q80[79:0], q80_valid, locked | out | CMOS | 80-bit words at 125 MHz, and lock |
 
@@ -40,23 +40,14 @@ and wake. The block diagram and the design's equations are in the README.
 - **Full rate, 10 Gb/s.** The detector runs on the VCO's 5 GHz I and Q; the pump code comes from the
   centring code found (rtl/beryl_icp.sv), to hold the jitter-transfer bandwidth over the corners. Built
   and simulated on transistors at tt, slow and fast.
-- **Half speed, 5 Gb/s.** half = 1: ckhalf divides cki by 2 in quadrature for the detector and xd25
-  (detector 2.5 GHz, ck25 1.25 GHz, k2 625 MHz, 40-bit words at 125 MHz); the VCO and div40 stay at
-  5 GHz. The logic's half mode sets its own pump code. The model's half-speed jitter transfer is met at
-  every corner (rows jtf_bw_half, jtf_peak_half). The transistor lane at tt (lane_half bench, a long run
-  outside CI, `make lane-half`, recorded in sweeps/results/lane_half_tt.txt; 2026-12-19, schematic with the extracted vco and tune): 0 errors in 280 bits compared (a short
-  run: no error rate), pump code 2 from the logic, 23.9 pJ/bit at 5 Gb/s (information: the clock path
-  runs at its full-rate power). At full rate ckhalf's selections cost 11.5 mW at tt (ckhalf bench):
-  the full-rate lane at tt went from 10.23 to 11.39 pJ/bit with it, 0 errors in 320 bits.
+- **Half speed, 5 Gb/s.** The logic's half mode sets its own pump code, and the model's half-speed jitter
+  transfer is met at every corner (rows jtf_bw_half, jtf_peak_half). The lane's divide-by-2 into the
+  detector's clock path is not in this revision (signoff/pending): built and run once (0 errors in 280
+  bits at 5 Gb/s at tt) and taken out again for CI's time (README, How the lane trains).
 - **Idle.** The logic's idle keeps every trained code (trim, centring code, pump code) and wake returns to
-  data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). In the
-  lane, idle opens four rail switches (railsw) that feed the CTLE and detector, both CML demultiplexers
-  with their CML-to-CMOS converters, and the CML dividers, and clamps those rails to vss; bias,
-  termination, tuning, centring DAC, the VCO and its clock buffers stay on (the VCO keeps running at
-  the kept code), and the pump is off. Idle power 19.70 mW against 101.37 mW active at tt, a ratio of
-  0.194 (transistor lane, vco and tune extracted; idle bench, signoff sim at tt, 2026-12-19); the rails
-  are off within about 6.5 ns of idle and return within 3 to 6 ns at wake (railsw bench). The model's
-  wake time is printed at its 20 us horizon while the timing margin is negative.
+  data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). The
+  lane's power-down controls and the idle power bench are not in this revision (signoff/pending:
+  idle-mode). The model's wake time is printed at its 20 us horizon while the timing margin is negative.
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
 
@@ -158,9 +149,6 @@ energy (the lane bench, vcc and vdd currents over the compared window, clock buf
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
 | sum | | 100.8 | 81.0 | 127.0 | |
 
-In idle (the idle bench at tt, the transistor lane with vco and tune extracted) the lane takes 19.70 mW:
-16.46 mW from vcc (VCO, clock buffers, bias) and 3.24 mW from vdd; the four rail switches (railsw) cost
-their drop, about 18 mV at 8 mA each at tt, while active.
 
 The logic's power is not estimated (it is not placed and routed yet).
 
@@ -178,5 +166,4 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 signoff/pending holds every row not met and every part not built, with figures and reasons: the timing
 margin (the ring VCO's noise) and the fine Kvco's spread over the corners on the extracted VCO (a goal).
-The half-speed lane's two stretch rows are measured by a long run outside CI (`make lane-half`,
-sweeps/results/lane_half_tt.txt), so CI's run notes them as not measured.
+The half-speed mode's and the idle state's transistor parts are among them.

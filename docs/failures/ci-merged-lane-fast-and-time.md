@@ -1,0 +1,27 @@
+# CI: the lane with both the half-speed clock path and the idle rail switches failed at fast, and ran long
+
+What was seen: `.ci/run` on a clean clone of main at ade6597 (2026-12-19, 23:02, nothing else running),
+with the half-speed clock path (ckhalf between clkbuf and the detector and xd25) and the idle state
+(four railsw rail switches for the CTLE and detector, the demultiplexers with their cml2cmos, and the CML
+dividers) merged into the lane. The lane bench at fast stopped in its first open-loop run: "Transient op
+failed, timestep too small ... trouble with xlane.xctle.xqc1" after gmin and source stepping failed,
+with singular-matrix warnings at xlane.xcck.t3 (ck1g25's cml2cmos) and in the detector's latch reference
+(xlane.xpd.xl5). Neither branch had been run at fast before the merge (each ran tt and slow). At slow
+the merged lane gave 0 errors in 280 bits (9.04 pJ/bit). The run also went slowly: the spec check's
+lanes took about 70 minutes (block simulations 29 min, closed loop 40 min at slow) at a load of 11 to 13
+on 8 cores, and the model bench at tt and slow timed out (ci-charac-ring-time-out.md), so the whole run
+would have passed 120 minutes; it was stopped at 00:20.
+
+Which part: that run's fast open-loop deck, rerun by hand on its own header and cells with the lane
+netlist swapped: the lane with ckhalf and no rail switches found its operating point and ran (tran to
+30 ps); the lane with the rail switches and no ckhalf failed as the merged lane did. So the rail switches
+(or their clamps holding the switched rails at vss while the held start's operating point is solved,
+with idle low) leave the fast lane with no operating point that ngspice reaches.
+
+What was done: both parts were taken out of main again before landing (they stand in its history, the
+merges of the half-speed clock path and of the idle state), so that the landing's CI runs the lane that
+passed at every corner before; signoff/pending holds half-speed-mode and idle-mode again. Next: the rail
+switches' operating point at fast (railsw alone in its block bench was fine at fast; the lane's start
+with the switches on needs its own look), then the lane at all three corners with each part before any
+merge, and CI's time: the half-speed lane (75 min) is a long run outside CI, and the spec check needs to
+fit with the idle bench in it.
