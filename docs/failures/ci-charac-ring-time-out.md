@@ -13,4 +13,4 @@ under that load more than 20. The guard is a hang guard, not a limit of the desi
 its own deck's (its time steps).
 
 Fix: beryl.kit.LOAD_FACTOR = 3 multiplies every run's guard; the benches' own `minutes` in
-signoff/lane.toml (model 90, lane 90, idle 60) bound the whole. Not yet run in CI with the fix.
+signoff/lane.toml (model 90, lane 90) bound the whole. Not yet run in CI with the fix.
