@@ -90,10 +90,12 @@ jtf_bw_full 8.07 / 10.16 / 11.23 MHz, jtf_peak_full 0.75 / 0.54 / 0.69 dB, jtf_b
 0.089 / 0.068 / 0.091 UI; the logic bench 0 failures in 14 cases with the pump's pull-in gear
 (benches/logic.py --jobs 2 --ngspice 2 in the environment `signoff sim` gives the logic bench, the
 extracted vco and tune in its netlist, 2026-12-19; five cold starts at tt had ended in lock_timeout
-before it: docs/failures/logic-pull-in-after-handover.md); the flow bench with the gear 0 routing
+before it: docs/failures/logic-pull-in-after-handover.md; the logic bench inside a whole CI run on a clean clone
+of a later main, with the half-speed and idle parts then merged and since taken out, 2026-12-19, also gave 0
+failures in 14 cases); the flow bench with the gear 0 routing
 violations, setup slack +0.227 ns, hold slack +0.099 ns; vco_fmax_extracted (signoff/vco.toml) 5.707 / 5.516 / 5.839 GHz, DRC
-and LVS clean. A whole run of both configurations on a clean clone of main was started and had not
-finished when this session stopped.
+and LVS clean. No whole run of both configurations on a clean clone of this state of main has finished (the one run
+this session was of the merged main, which failed at fast: docs/failures/ci-merged-lane-fast-and-time.md).
 
 "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
 (benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
