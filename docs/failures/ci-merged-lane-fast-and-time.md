@@ -14,9 +14,14 @@ would have passed 120 minutes; it was stopped at 00:20.
 
 Which part: that run's fast open-loop deck, rerun by hand on its own header and cells with the lane
 netlist swapped: the lane with ckhalf and no rail switches found its operating point and ran (tran to
-30 ps); the lane with the rail switches and no ckhalf failed as the merged lane did. So the rail switches
-(or their clamps holding the switched rails at vss while the held start's operating point is solved,
-with idle low) leave the fast lane with no operating point that ngspice reaches.
+30 ps); the lane with the rail switches and no ckhalf failed as the merged lane did. So the rail switches leave
+the fast lane with no operating point that ngspice reaches. Narrowed further on the same deck (each a run
+to 30 ps, 2026-12-20): with railsw's body replaced by a 2 ohm resistor (a diagnostic only) the operating
+point is found; with its switch device alone (the 3000 um sg13_hv_pmos written as one device of ng=150,
+gate tied to vss, shifter and clamp removed) it is not; with the same switch written as m=150 devices of
+20 um (ng=1) it is. So the cause is the switch's device form in the kit's model at fast, not the shifter
+or the clamp. Fix to try first: the switch as m parallel devices in the sheet (the same width), then
+the lane at all three corners.
 
 What was done: both parts were taken out of main again before landing (they stand in its history, the
 merges of the half-speed clock path and of the idle state), so that the landing's CI runs the lane that
