@@ -25,7 +25,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, 
 from cocotb.simtime import get_sim_time
 
 from beryl.analog import F_TARGET, AnalogLane
-from beryl.model.icp import icp_code
+from beryl.model.icp import PULL_IN_CODE, icp_code
 from beryl.model.params import load
 
 PERIOD_PS = 8000
@@ -36,9 +36,6 @@ WAKE_TIMEOUT = 1024
 # the specification's stretch row: wake from idle to clean data within 2 us (the model's figure), in
 # cycles of the 125 MHz clock; the idle and wake cases hold WAKECYCLES to it
 WAKE_BOUND_CYCLES = 250
-# the pump code of the pull-in gear (rtl/beryl_icp.sv: the largest, while the sequencer is in LOCK or
-# WAKELOCK); a step meant to be beyond the loop's hold range there is sized at this code
-PULL_IN_ICP = 3
 
 # register addresses (rtl/beryl_regs.sv)
 ID, CTRL, STATUS, FLAGS = 0x00, 0x01, 0x02, 0x03
@@ -443,7 +440,7 @@ async def wake_fallback(rig, figures):
     kept = await go_idle(rig, figures)
     # the wake's step beyond the hold range of WAKELOCK's pump code (the gear's), the step in data
     # beyond that of the data's code (the pins' code in idle, kept from data)
-    high = lane.hold_range(icp=PULL_IN_ICP)[1]
+    high = lane.hold_range(icp=PULL_IN_CODE)[1]
     low = lane.hold_range()[0]
     step_up, step_down = rig.case.get("steps", [3 * high, 3 * low])
     figures["step_mhz"] = [round(step_up / 1e6, 1), round(step_down / 1e6, 1)]

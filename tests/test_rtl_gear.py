@@ -11,7 +11,7 @@ import subprocess
 import pytest
 
 from beryl.logicsim import RTL
-from beryl.model.icp import icp_code
+from beryl.model.icp import PULL_IN_CODE, icp_code
 
 S_LOCK, S_DATA, S_WAKELOCK, S_ACQ, S_FAIL, S_IDLE = 5, 6, 9, 4, 10, 7
 CENTRE = 34          # tt's centring code on the extracted VCO: table code 0 at full rate, 2 at half speed
@@ -104,7 +104,7 @@ def wrong_cycles(rows, half):
     bad = []
     for cycle, state, en, pull_in, icp in rows:
         gear = state in (S_LOCK, S_WAKELOCK)
-        want = 3 if gear else table
+        want = PULL_IN_CODE if gear else table
         if icp != want or pull_in != gear or en != (state in (S_LOCK, S_DATA, S_WAKELOCK)):
             bad.append((cycle, state, en, pull_in, icp, want))
     return bad
@@ -126,7 +126,7 @@ def test_gear_is_the_largest_code_in_lock_and_wakelock_and_the_table_code_elsewh
     assert states[-1] == S_FAIL
     # in data, the table code of the mode, which differs from the gear's (so a gear left on is seen)
     data_codes = {r[4] for r in rows if r[1] == S_DATA}
-    assert data_codes == {icp_code(CENTRE, half)} and 3 not in data_codes
+    assert data_codes == {icp_code(CENTRE, half)} and PULL_IN_CODE not in data_codes
 
 
 def test_rule_check_catches_a_gear_left_on_in_data_and_one_missing_in_wakelock():

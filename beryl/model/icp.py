@@ -27,6 +27,10 @@ three corners and both modes is 10.5 / 7.8 = 1.36: the pump's 25 uA steps are to
 
 CENTRE_CODES = 64
 
+# the pump's largest code, which rtl/beryl_icp.sv's pull-in gear takes while the sequencer is in LOCK or
+# WAKELOCK, in both modes (the table's code in every other state)
+PULL_IN_CODE = 3
+
 # (lowest centring code of a band, pump code at full rate, pump code at half speed), bands rising
 BANDS = (
     (0, 0, 1),
