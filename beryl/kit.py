@@ -39,6 +39,87 @@ class BenchError(RuntimeError):
     """A bench that can't give a figure: bad input, a failed simulation, a missing file."""
 
 
+# ---------------------------------------------------------------------------------------------------------
+# Parallel devices of an extracted netlist, merged for speed
+#
+# Magic extracts each unit of a drawn array as a device of its own: the drawn VCO's mirrors and tails, which
+# the schematic writes as one instance with m = 24, come back as 24 instances with the same four nets and
+# the same sizes and junction areas (only the end units of a row have other areas). Each is one more
+# evaluation of the kit's PSP model at every time step, and the extracted VCO and tune hold 440 MOS
+# instances where the schematics hold 40: a transient of the VCO bench took 194 s on the extraction as
+# signoff gives it and 50 s after this merge, with the same frequencies (to 0.1 kHz at 5 GHz), pin currents
+# and .noise spectrum (to 1e-8). The merge is exact: instances of one of the kit's MOS models inside one
+# subcircuit, with the same four nets in the same order and every parameter but m equal as written, are
+# one instance with m the sum of theirs; in the kit's models m scales every current, charge and noise
+# source. Nothing else is touched: other devices, capacitors, nets and their names stay as extracted.
+# Not under mismatch (a run with a seed): there each unit draws its own mismatch, which one instance of
+# m units would not.
+
+MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+_INTEGER = re.compile(r"^[0-9]+$")
+
+
+def _mos_key(tokens):
+    """(model, nets, parameters but m) and m of an instance line's tokens, or None for a line that is not a
+    plain instance of a merged model (four nets, every parameter name=value, m a whole number if given)."""
+    if len(tokens) < 6 or tokens[0][0] not in "xX":
+        return None
+    heads = [i for i, tok in enumerate(tokens) if "=" not in tok]
+    if heads != list(range(heads[-1] + 1)) or len(heads) != 6 or tokens[5].lower() not in MERGED_MODELS:
+        return None
+    params, m = [], 1
+    for tok in tokens[6:]:
+        name, _, value = tok.partition("=")
+        if not name or not value:
+            return None
+        if name.lower() == "m":
+            if not _INTEGER.match(value):
+                return None
+            m = int(value)
+        else:
+            params.append((name.lower(), value))
+    return (tokens[5].lower(), tuple(tokens[1:5]), tuple(params)), m
+
+
+def merge_parallel(text):
+    """The netlist text with every group of parallel identical MOS instances (see above) written as one
+    instance with m the group's sum, at the place of the group's first; (text, instances before, after).
+    Continuation lines are joined first; a group never spans two subcircuits."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] = lines[-1] + " " + line[1:].strip()
+        else:
+            lines.append(line)
+    out, groups = [], {}
+    before = after = 0
+
+    def close():
+        for slot, tokens, m in groups.values():
+            kept = [tok for tok in tokens[:6]] + [tok for tok in tokens[6:] if tok.partition("=")[0].lower() != "m"]
+            out[slot] = " ".join(kept + ([f"m={m}"] if m != 1 else []))
+        groups.clear()
+
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower() in (".subckt", ".ends", ".end"):
+            close()
+        found = _mos_key(tokens) if tokens else None
+        if found is None:
+            out.append(line)
+            continue
+        key, m = found
+        before += 1
+        if key in groups:
+            groups[key][2] += m
+            continue
+        after += 1
+        groups[key] = [len(out), tokens, m]
+        out.append(line)
+    close()
+    return "\n".join(out) + "\n", before, after
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "ihp-sg13g2").is_dir():
@@ -103,6 +184,25 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
+def merged_netlist(given, folder, seed=None):
+    """signoff's cells netlist with its parallel MOS instances merged (merge_parallel), written as
+    FOLDER/cells_merged.spice with a comment line that says so; the given file itself under mismatch
+    (seed) or when nothing merges. The decks then include the file returned."""
+    if seed:
+        return given
+    try:
+        text = given.read_text()
+    except OSError as error:
+        raise BenchError(f"the cells netlist can't be read: {error}") from None
+    merged, before, after = merge_parallel(text)
+    if before == after:
+        return given
+    path = Path(folder) / "cells_merged.spice"
+    path.write_text(f"* {given}, with its {before} MOS instances of the kit's models written as {after} "
+                    f"(parallel identical units merged into m; beryl.kit.merge_parallel)\n" + merged)
+    return path
+
+
 class Context:
     """Where a bench runs, and the corner header and cells netlist it includes."""
 
@@ -117,7 +217,7 @@ class Context:
             self.seed = int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else None
             self.dir = Path(env["SIGNOFF_DIR"])
             self.header = Path(env["SIGNOFF_HEADER"])
-            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.netlist = merged_netlist(Path(env["SIGNOFF_NETLIST"]), self.dir, self.seed)
             self.env = dict(env)
         else:
             self.signoff = False

@@ -120,7 +120,8 @@ class CornerContext(kit.Context):
     """A kit.Context for a named corner in a folder of this bench's own. Under signoff the logic bench
     has no corner of its own (no_corners), so it makes the three: the corner's model header
     (kit.header_text), the cells (signoff's $SIGNOFF_NETLIST when it gives one, else the leaf blocks
-    of circuits/), a .spiceinit (num_threads=1), as kit.Context does by hand. slots: a Slots that
+    of circuits/; parallel MOS units merged as kit.Context does under signoff, kit.merged_netlist), a
+    .spiceinit (num_threads=1), as kit.Context does by hand. slots: a Slots that
     each ngspice run holds while it runs, taken at `priority` as kind 'ngspice' (None: no limit)."""
 
     def __init__(self, corner_name, folder, slots=None, priority=0):
@@ -142,6 +143,7 @@ class CornerContext(kit.Context):
             self.netlist.write_text(Path(given).read_text())
         else:
             self.netlist.write_text("* the leaf blocks of circuits/\n" + "".join(f.read_text() + "\n" for f in kit.leaf_files()))
+        self.netlist = kit.merged_netlist(self.netlist, self.dir)      # parallel units of a drawn block as m
         (self.dir / ".spiceinit").write_text(kit.spiceinit_text())
         self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):

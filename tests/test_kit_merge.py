@@ -1,0 +1,137 @@
+"""beryl.kit.merge_parallel and merged_netlist: parallel identical MOS units of an extracted netlist written
+as one instance with m, exactly, and nothing else touched."""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from beryl import kit
+from beryl.kit import BenchError, merge_parallel, merged_netlist
+
+UNIT = "sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0"
+EDGE = "sg13_lv_nmos ad=0.19p pd=1.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0"
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line[:1] in "xX"]
+
+
+def test_identical_units_become_one_instance_with_their_count():
+    text = ".subckt vco a b c vss\n" + "".join(f"X{k} a b c vss {UNIT}\n" for k in range(5)) + ".ends\n"
+    merged, before, after = merge_parallel(text)
+    assert (before, after) == (5, 1)
+    (line,) = instances(merged)
+    assert line[:6] == ["X0", "a", "b", "c", "vss", "sg13_lv_nmos"] and line[-1] == "m=5"
+    assert "ad=0.38p" in line and "w=2u" in line
+
+
+def test_given_multipliers_add_and_a_lone_instance_keeps_its_own():
+    text = f"X1 d g s b {UNIT} m=2\nX2 d g s b {UNIT} m=3\nX3 d g s2 b {UNIT} m=4\n"
+    merged, before, after = merge_parallel(text)
+    assert (before, after) == (3, 2)
+    got = {line[0]: line for line in instances(merged)}
+    assert got["X1"][-1] == "m=5" and got["X3"][-1] == "m=4"
+    assert [t for t in got["X1"] if t.startswith("m=")] == ["m=5"]
+
+
+@pytest.mark.parametrize("second", [
+    f"X1 d g s b {EDGE}",                          # an end unit: other junction areas
+    f"X1 s g d b {UNIT}",                          # drain and source the other way round
+    f"X1 d g s b {UNIT.replace('nmos', 'pmos')}",  # another model
+    f"X1 d g s b {UNIT} m={{n}}",                  # a multiplier that is an expression
+    f"X1 d g s b {UNIT} dtemp",                    # a token that is no parameter
+])
+def test_units_that_differ_in_anything_are_not_merged(second):
+    text = f"X0 d g s b {UNIT}\n{second}\n"
+    merged, before, after = merge_parallel(text)
+    assert len(instances(merged)) == 2
+    assert merged.splitlines() == text.splitlines()
+
+
+def test_no_group_spans_two_subcircuits_and_the_order_is_kept():
+    text = (".subckt one d g s b\n" + f"X0 d g s b {UNIT}\nC1 d 0 1f\nX1 d g s b {UNIT}\n.ends\n"
+            + ".subckt two d g s b\n" + f"X0 d g s b {UNIT}\n.ends two\n")
+    merged, before, after = merge_parallel(text)
+    assert (before, after) == (3, 2)
+    lines = merged.splitlines()
+    assert lines[0] == ".subckt one d g s b" and lines[1].endswith("m=2") and lines[2] == "C1 d 0 1f"
+    assert lines[3] == ".ends" and lines[5].startswith("X0 d g s b") and "m=" not in lines[5]
+
+
+def test_other_devices_are_left_alone_even_in_parallel():
+    text = ("X0 c b e s npn13G2 Nx=1\nX1 c b e s npn13G2 Nx=1\nX2 a b s rppd w=1u l=3u\nX3 a b s rppd w=1u l=3u\n"
+            "X4 a b cap_cmim w=5u l=5u\nX5 a b cap_cmim w=5u l=5u\n* X6 d g s b " + UNIT + "\n")
+    merged, before, after = merge_parallel(text)
+    assert (before, after) == (0, 0) and merged.splitlines() == text.splitlines()
+
+
+def test_continuation_lines_are_joined_before_comparing():
+    text = f"X0 d g s b sg13_lv_nmos w=2u\n+ l=1u\nX1 d g s b sg13_lv_nmos w=2u l=1u\n"
+    merged, before, after = merge_parallel(text)
+    assert (before, after) == (2, 1)
+    (line,) = instances(merged)
+    assert line == ["X0", "d", "g", "s", "b", "sg13_lv_nmos", "w=2u", "l=1u", "m=2"]
+
+
+def test_merged_netlist_writes_a_copy_only_when_it_merges(tmp_path):
+    given = tmp_path / "cells.spice"
+    given.write_text(f".subckt a d g s b\nX0 d g s b {UNIT}\nX1 d g s b {UNIT}\n.ends\n")
+    path = merged_netlist(given, tmp_path)
+    assert path == tmp_path / "cells_merged.spice"
+    assert path.read_text().startswith("* ") and "2 MOS instances" in path.read_text().splitlines()[0]
+    assert merged_netlist(given, tmp_path, seed=3) == given          # mismatch: every unit its own
+    given.write_text(f".subckt a d g s b\nX0 d g s b {UNIT}\n.ends\n")
+    assert merged_netlist(given, tmp_path / "elsewhere") == given
+    with pytest.raises(BenchError):
+        merged_netlist(tmp_path / "missing.spice", tmp_path)
+
+
+def test_signoff_context_includes_the_merged_copy(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt a d g s b\nX0 d g s b {UNIT}\nX1 d g s b {UNIT}\n.ends\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    for key, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
+                           SIGNOFF_CORNER="tt").items():
+        monkeypatch.setenv(key, str(value))
+    ctx = kit.Context("merge_test")
+    assert f'.include "{tmp_path / "cells_merged.spice"}"' in ctx.includes(())
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert f'.include "{netlist}"' in kit.Context("merge_test").includes(())
+
+
+def test_ngspice_gives_the_same_currents_and_waveform_merged(tmp_path):
+    """Five units of a mirror, and an inverter-like stage of three units driving a capacitor, simulated as
+    written and merged: the same drain currents and the same transient, at tt in ngspice with the kit."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    cells = (".subckt stage in out vdd vss\n"
+             + "".join(f"X{k} out in vss vss {UNIT}\n" for k in range(3))
+             + "".join(f"XP{k} out in vdd vdd sg13_lv_pmos w=4u l=0.13u ad=0.8p as=0.8p pd=4.8u ps=4.8u\n" for k in range(2))
+             + f"XE out in vss vss {EDGE}\nC1 out vss 20f\n.ends\n"
+             + ".subckt mirror ref out vss\n" + "".join(f"XM{k} out ref vss vss {UNIT}\n" for k in range(5))
+             + f"XR ref ref vss vss {UNIT}\n.ends\n")
+    merged, before, after = merge_parallel(cells)
+    assert (before, after) == (12, 5)
+    (tmp_path / ".spiceinit").write_text(kit.spiceinit_text())
+    (tmp_path / "header.spice").write_text(kit.header_text("tt"))
+    found = {}
+    for tag, text in (("as_written", cells), ("merged", merged)):
+        (tmp_path / f"cells_{tag}.spice").write_text(text)
+        deck = (f"* merge check\n.include header.spice\n.include cells_{tag}.spice\n"
+                "vdd vdd 0 1.2\niref vdd ref 50u\nvout vo 0 0.6\nxm ref vo 0 mirror\n"
+                "vin in 0 pulse(0 1.2 0.1n 50p 50p 0.4n 1n)\nxs in out vdd 0 stage\n"
+                ".control\nop\nlet i = i(vout)\necho \"imirror = $&i\"\n"
+                "tran 1p 2n\nmeas tran tfall when v(out)=0.6 fall=1\nmeas tran trise when v(out)=0.6 rise=1\n"
+                "let vlate = v(out)[length(v(out))-1]\necho \"vend = $&vlate\"\n.endc\n.end\n")
+        (tmp_path / f"{tag}.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)), timeout=300)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        found[tag] = kit.measured(done.stdout, ["imirror", "tfall", "trise", "vend"])
+    a, b = found["as_written"], found["merged"]
+    assert a["imirror"] < -100e-6        # five units of the reference's 50 uA flow into vout's source
+    assert a["trise"] > a["tfall"] > 0.1e-9
+    for name in a:
+        assert b[name] == pytest.approx(a[name], rel=1e-6, abs=1e-15), name
