@@ -201,7 +201,17 @@ script stops with an error and writes no GDS when PDK_ROOT holds no kit or the k
 (tests/test_layout.py). signoff/vco.toml (kind analog) includes the locked signoff/vco.limits.toml and
 holds both cells' DRC, LVS and extraction (capacitance only) and the row vco_fmax_extracted at every
 corner; signoff/lane.toml gives both cells their layout keys, so the lane and every bench that holds
-them simulate the extraction.
+them simulate the extraction. Magic gives each unit of a drawn array as a device of its own (the VCO's
+mirrors and tails, m = 24 on the schematic, come back as 24 instances): the extracted vco and tune hold
+440 MOS instances where the schematics hold 40. Each command bench (beryl.kit.Context, and the logic
+bench's corner sets) simulates signoff's netlist with the units that are exactly in parallel (the same
+model, the same four nets in the same order, every parameter but m the same, end units with other
+junction areas kept apart) written as one instance with m their sum (beryl.kit.merge_parallel; the copy
+is cells_merged.spice in the run folder). It is exact, as m scales every current, charge and noise
+source of the kit's models: three transients of the VCO bench at tt gave the same frequencies to 0.1 kHz, the
+pin currents and the .noise spectrum to 1e-8, in 50 s in place of 194 s (tests/test_kit_merge.py holds
+ngspice to it on a small circuit). Under mismatch (a sample's seed) nothing is merged, as each unit draws
+its own.
 
 - vco (docs/layout-vco.png), 80 x 69 um, 5521 um^2: the two stages side by side, stage B mirrored from
   stage A about the cell's axis; the four loads over their collectors; the ring outputs on four

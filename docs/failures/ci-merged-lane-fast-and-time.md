@@ -30,3 +30,21 @@ switches' operating point at fast (railsw alone in its block bench was fine at f
 with the switches on needs its own look), then the lane at all three corners with each part before any
 merge, and CI's time: the half-speed lane (75 min) is a long run outside CI, and the spec check needs to
 fit with the idle bench in it.
+
+Attempt 2 (2026-12-20), the fix above: both parts back on a branch (the take-out reverted) with the
+switch in the sheet as 150 units of w=20 u (m=150), and the benches on signoff's netlist with its
+parallel units merged (beryl.kit.merge_parallel, in main since). `signoff sim signoff/lane.toml lane
+--corner fast`: the first open-loop run again had no operating point ("Transient op failed, timestep too
+small", trouble at xlane.xctle.xqc1, singular matrices at xlane.xcck.ep and the detector's latch). That
+run's deck, cut to 30 ps, each variant one run: merged netlist: fails as it is, with .nodeset on the
+shifter, the switch's gate and the rails (their active levels), with itl1 1000 and 50 gmin and source
+steps, and with gmin 1e-11; the switch alone (gate at vss, no shifter or clamp) fails too. Netlist as
+extracted (no merge): the lane fails as it is and passes with the nodesets; the switch alone passes.
+So the switch's form was not the cause: the lane with its four rail switches at fast sits at the edge of
+what ngspice's operating point reaches, and which way a run falls changes with the netlist's form (the
+merge is exact, but gmin stepping adds its conductances a device). The idle bench on that branch at tt:
+power_ratio 0.280 (ckhalf stays on vcc in idle), under 0.3. Not landed: a lane whose start hangs on the
+form of its netlist is no lane to sign. Next: a start for the switched rails that does not rest on the
+operating point (the rails ramped from vss with their switches on, the rest of the lane from its own
+operating point with the rails held, then released), or rails that stay up through the operating point
+and are switched only in idle by the same devices.
