@@ -217,7 +217,8 @@ class Context:
             self.seed = int(env["SIGNOFF_SEED"]) if env.get("SIGNOFF_SEED") else None
             self.dir = Path(env["SIGNOFF_DIR"])
             self.header = Path(env["SIGNOFF_HEADER"])
-            self.netlist = merged_netlist(Path(env["SIGNOFF_NETLIST"]), self.dir, self.seed)
+            self.given = Path(env["SIGNOFF_NETLIST"])
+            self.netlist = merged_netlist(self.given, self.dir, self.seed)
             self.env = dict(env)
         else:
             self.signoff = False
@@ -230,6 +231,7 @@ class Context:
             self.header.write_text(header_text(self.corner, seed))
             self.netlist = self.dir / "cells.spice"
             self.netlist.write_text("* the leaf blocks of circuits/\n" + "".join(f.read_text() + "\n" for f in leaf_files()))
+            self.given = self.netlist
             (self.dir / ".spiceinit").write_text(spiceinit_text())
             self.env = dict(env, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
         self.values = corner(self.corner)
@@ -246,10 +248,12 @@ class Context:
     def temp(self):
         return float(self.values["temp"])
 
-    def includes(self, parents=PARENTS):
+    def includes(self, parents=PARENTS, as_given=False):
         """The lines a deck starts with: models, the leaf cells, the bench's surroundings, then the parents
-        it needs."""
-        return (f'.include "{self.header}"\n.include "{self.netlist}"\n' + self.surrounding_includes()
+        it needs. The leaf cells are the netlist with its parallel units merged (merged_netlist), or with
+        as_given the netlist as signoff gave it (the whole lane's decks: see beryl.lanedeck)."""
+        cells = getattr(self, "given", self.netlist) if as_given else self.netlist
+        return (f'.include "{self.header}"\n.include "{cells}"\n' + self.surrounding_includes()
                 + parent_includes(parents))
 
     def surrounding_includes(self):

@@ -143,6 +143,7 @@ class CornerContext(kit.Context):
             self.netlist.write_text(Path(given).read_text())
         else:
             self.netlist.write_text("* the leaf blocks of circuits/\n" + "".join(f.read_text() + "\n" for f in kit.leaf_files()))
+        self.given = self.netlist
         self.netlist = kit.merged_netlist(self.netlist, self.dir)      # parallel units of a drawn block as m
         (self.dir / ".spiceinit").write_text(kit.spiceinit_text())
         self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.dir), PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")

@@ -135,3 +135,18 @@ def test_ngspice_gives_the_same_currents_and_waveform_merged(tmp_path):
     assert a["trise"] > a["tfall"] > 0.1e-9
     for name in a:
         assert b[name] == pytest.approx(a[name], rel=1e-6, abs=1e-15), name
+
+
+def test_the_whole_lanes_decks_take_the_netlist_as_given(monkeypatch, tmp_path):
+    """beryl.lanedeck's decks include signoff's netlist as it is, the block decks the merged copy."""
+    from beryl import lanedeck
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt a d g s b\nX0 d g s b {UNIT}\nX1 d g s b {UNIT}\n.ends\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    for key, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
+                           SIGNOFF_CORNER="tt").items():
+        monkeypatch.setenv(key, str(value))
+    ctx = kit.Context("merge_test")
+    assert f'.include "{netlist}"' in ctx.includes((), as_given=True)
+    text, _ = lanedeck.deck(ctx, dict(trim=15, code=34, icp=0, rext=1, ic=[]), 20, 1.0)
+    assert f'.include "{netlist}"' in text and "cells_merged.spice" not in text

@@ -211,7 +211,8 @@ is cells_merged.spice in the run folder). It is exact, as m scales every current
 source of the kit's models: three transients of the VCO bench at tt gave the same frequencies to 0.1 kHz, the
 pin currents and the .noise spectrum to 1e-8, in 50 s in place of 194 s (tests/test_kit_merge.py holds
 ngspice to it on a small circuit). Under mismatch (a sample's seed) nothing is merged, as each unit draws
-its own.
+its own. The whole lane's decks (beryl.lanedeck) take the netlist as given: on the merged form ngspice
+found no operating point of the lane at fast (docs/failures/lane-fast-op-merged-netlist.md).
 
 - vco (docs/layout-vco.png), 80 x 69 um, 5521 um^2: the two stages side by side, stage B mirrored from
   stage A about the cell's axis; the four loads over their collectors; the ring outputs on four
