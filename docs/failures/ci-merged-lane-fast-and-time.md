@@ -48,3 +48,13 @@ form of its netlist is no lane to sign. Next: a start for the switched rails tha
 operating point (the rails ramped from vss with their switches on, the rest of the lane from its own
 operating point with the rails held, then released), or rails that stay up through the operating point
 and are switched only in idle by the same devices.
+
+Attempt 3 (2026-12-20, same branch): the whole lane's decks on the netlist as given (as in main) and
+.nodeset guesses for every rail switch's shifter nodes, gate, idlen and rail at the starting state's
+levels (beryl.lanedeck.rail_nodesets on that branch, with a test). `signoff sim signoff/lane.toml lane
+--corner fast`: the first open-loop run found its operating point and ran its 3 ns; the second, the same
+deck with the coarse node's .ic moved by the first run's frequency error, had none ("Transient op
+failed", gmin and source stepping failed). So the nodesets move the edge and do not remove it. Not
+landed. What stays open is the start itself: the lane's start takes the whole lane's DC operating point
+with the rails up, and with four 3000 um switches between vcc and the CML blocks that search fails at
+fast. The next step is a start that does not ask for it (see attempt 2's last lines).
