@@ -43,59 +43,51 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of the whole `signoff run signoff/lane.toml` of CI on a clean clone of main at commit 28b3dc4 (2026-12-19, before the VCO was drawn: vco and tune as schematics, tune's coarse mirror 1:5; signoff/vco.toml did not exist yet). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit 53d92d7, 2026-12-20 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in the block decks; 5202 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| prbs_errors_typical | at most 0 | bits | **0** |  |  | T | lane |
-| prbs_bits_typical | at least 254 | bits | **320** |  |  | T | lane |
-| prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T | lane |
-| prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T | lane |
+| prbs_errors_typical | at most 0 | bits | **0** |  |  | T, X | lane |
+| prbs_bits_typical | at least 254 | bits | **320** |  |  | T, X | lane |
+| prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T, X | lane |
+| prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
-| termination_mismatch | 90 to 110 | ohm | **99.56 to 100.6 (5 samples)** |  |  | T | term |
+| termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.452** | **4.597** | **4.321** | T | vco |
-| vco_fmax | at least 5.4 | GHz | **5.570** | **5.475** | **5.707** | T | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 310.8 |  |  | T | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 245.1 |  | T | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 380.4 | T | vco |
-| jtf_bw_full | 4 to 12 | MHz | **7.767** | **10.38** | **10.53** | M (on T) | model |
-| jtf_peak_full | at most 1 | dB | **0.6533** | **0.4505** | **0.6098** | M (on T) | model |
-| jtf_bw_half | 4 to 12 | MHz | **8.676** | **8.083** | **8.184** | M (on T) | model |
-| jtf_peak_half | at most 1 | dB | **0.6003** | **0.5433** | **0.7398** | M (on T) | model |
-| timing_margin | at least 0.2 | UI | -0.2425 | -0.1706 | -0.2001 | M (on T) | model |
-| timing_jitter (stretch) | none | UI | 0.0818 | 0.0665 | 0.0819 | M (on T) | model |
-| model_eye_agreement | at most 20 | % | **0.1700** | **2.837** | **0.6140** | M against T | lane |
-| energy | at most 20 | pJ/bit | **10.23** |  |  | T | lane |
+| vco_fmin | at most 4.6 | GHz | **4.379** | **4.536** | **4.150** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 316.7 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 236.7 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 398 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **8.073** | **10.24** | **11.23** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.7482** | **0.5358** | **0.6856** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **9.008** | **7.909** | **8.737** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.6882** | **0.6501** | **0.8306** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | -0.3486 | -0.1125 | -0.2889 | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0892 | 0.0673 | 0.0911 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **0.3130** | **2.919** | **1.153** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **10.23** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **14** |  |  | L | logic |
-| flow_setup_slack | at least 0 | ns | not measured |  |  | flow | flow |
-| flow_hold_slack | at least 0 | ns | not measured |  |  | flow | flow |
-| flow_violations | at most 0 |  | not measured |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T) | model |
+| flow_setup_slack | at least 0 | ns | **0.2266** |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | **0.0988** |  |  | flow | flow |
+| flow_violations | at most 0 |  | **0** |  |  | flow | flow |
+| wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T, X) | model |
 | idle_power (stretch) | at most 0.3 |  | not measured |  |  | T | idle |
-| prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T | lane_half |
-| prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T | lane_half |
-| kvco_fine_spread (goal) | at most 1.6 | | **1.552** | | | from the rows above | |
+| prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
+| prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
+| kvco_fine_spread (goal) | at most 1.6 | | 1.681 | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
 <!-- spec table: end -->
 
-That run is the last whole one that finished. Since then the VCO and its tuning block are drawn and
-simulated as their extraction, tune's coarse mirror is 1:6, and the leaf cells are netlisted from xschem;
-the figures of those changes are from `signoff sim` runs of each bench on 2026-12-19 (extracted vco and
-tune; under "The drawn VCO" below): PRBS7 0 errors in 320 / 280 / 320 bits (tt / slow / fast), energy
-10.23 / 8.21 / 12.90 pJ/bit, eye_error_pct 0.31 / 2.92 / 1.15; vco_fmin 4.379 / 4.536 / 4.150 GHz,
-vco_fmax 5.707 / 5.516 / 5.839 GHz, fine Kvco 316.7 / 236.7 / 398.0 MHz/V (kvco_fine_spread 1.68, open);
-jtf_bw_full 8.07 / 10.16 / 11.23 MHz, jtf_peak_full 0.75 / 0.54 / 0.69 dB, jtf_bw_half 9.01 / 7.94 /
-8.74 MHz, jtf_peak_half 0.69 / 0.65 / 0.83 dB, timing_margin -0.35 / -0.11 / -0.29 UI (open), rj
-0.089 / 0.068 / 0.091 UI; the logic bench 0 failures in 14 cases with the pump's pull-in gear
-(benches/logic.py --jobs 2 --ngspice 2 in the environment `signoff sim` gives the logic bench, the
-extracted vco and tune in its netlist, 2026-12-19; five cold starts at tt had ended in lock_timeout
-before it: docs/failures/logic-pull-in-after-handover.md; the logic bench inside a whole CI run on a clean clone
-of a later main, with the half-speed and idle parts then merged and since taken out, 2026-12-19, also gave 0
-failures in 14 cases); the flow bench with the gear 0 routing
-violations, setup slack +0.227 ns, hold slack +0.099 ns; vco_fmax_extracted (signoff/vco.toml) 5.707 / 5.516 / 5.839 GHz, DRC
-and LVS clean. No whole run of both configurations on a clean clone of this state of main has finished (the one run
-this session was of the merged main, which failed at fast: docs/failures/ci-merged-lane-fast-and-time.md).
+That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (every failing item on
+signoff/pending: the timing margin and the goal kvco_fine_spread) and SIGNOFF PASS for signoff/vco.toml
+(DRC, LVS, extraction, vco_fmax_extracted, the layout fault caught); its faults check caught all three
+planted faults of signoff/lane.toml. The lane's figures are the transistor lane with the drawn vco and
+tune as their extraction (T, X); the logic bench's 0 failures in 14 cases include the pump's pull-in gear
+(docs/failures/logic-pull-in-after-handover.md), and the flow bench's figures are the routed logic with
+it. Not in the table: the 5 Gb/s half-speed lane and the idle state, built and run on transistors but not
+in this revision (signoff/pending, and below).
 
 "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
 (benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
@@ -127,12 +119,20 @@ Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module (
 control, scikit-rf, matplotlib) and cocotb are all served by the registry and pinned in requirements.txt.
 
 CI's wall time: `.ci/run` on a clean clone of main, on this machine's 8 cores: 3013 s (50 min) at commit
-28b3dc4 (before the drawn VCO, the flow and the xschem views; set-up and pytest about 1.5 min,
-`signoff run signoff/lane.toml`'s spec check 1987 s, its faults check 934 s), and 5034 s (84 min) at
-commit 00638e5 (the drawn VCO extracted in every bench that holds it, the flow bench, the rebuilt check
-of the xschem netlists, signoff/vco.toml after signoff/lane.toml; the CI run of that landing, which
-passed). Since then the logic bench runs every cold start to data (the pull-in gear), and every ngspice
-run's hang guard is three times longer (docs/failures/ci-charac-ring-time-out.md).
+28b3dc4 (before the drawn VCO, the flow and the xschem views), 5034 s (84 min) at commit 00638e5 (the
+drawn VCO extracted in every bench that holds it, the flow bench, the rebuilt check, signoff/vco.toml),
+and 5202 s (87 min) at commit 53d92d7 (2026-12-20; set-up, pytest and layout about 4 min, the spec check
+of signoff/lane.toml 3425 s, its faults check 1399 s, signoff/vco.toml about 6 min; 386 min of CPU),
+with other runs beside it for most of its first 70 minutes (three lane benches, then four more at lower
+priority).
+After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
+state (c87f92f) did not finish within its 7200 s; what made it slower than 00638e5's was not measured.
+Most of the simulation time went to the drawn VCO's 440 extracted MOS instances in every VCO
+characterisation (the lane, model and logic benches at three corners, and the faults' copies), which
+the merge of parallel units (under "The drawn VCO") cut by about four: the model bench at tt alone took
+34.8 min as extracted and 14.5 min merged (`signoff sim`, 2026-12-20, the same figures). The spec
+check's longest bench is now the lane (block simulations, then the whole lane's closed loop on the
+netlist as given).
 
 ## How the lane trains
 
@@ -177,7 +177,11 @@ clock path and of the idle state).
 **Idle on transistors** is not in this revision (signoff/pending): rail switches (railsw) for the data
 path, the dividers and the demultiplexers, and an idle bench, were built (0.194 of active power at tt;
 the lane with them 0 errors in 320 bits at tt and 280 at slow) and taken out again: with them the lane
-has no operating point at fast (docs/failures/ci-merged-lane-fast-and-time.md).
+has no operating point at fast (docs/failures/ci-merged-lane-fast-and-time.md). Attempts 2 and 3
+(2026-12-20, on a branch with ckhalf and the switches back): the switch as 150 units of w=20 u in place
+of one ng=150 device, then .nodeset guesses for each switch's nodes in the lane's decks; the idle bench
+at tt gave power_ratio 0.280 (ckhalf stays on in idle), but at fast the first open-loop run found its
+operating point and the second did not, so it stays out.
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance

@@ -43,11 +43,13 @@ and wake. The block diagram and the design's equations are in the README.
 - **Half speed, 5 Gb/s.** The logic's half mode sets its own pump code, and the model's half-speed jitter
   transfer is met at every corner (rows jtf_bw_half, jtf_peak_half). The lane's divide-by-2 into the
   detector's clock path is not in this revision (signoff/pending): built and run once (0 errors in 280
-  bits at 5 Gb/s at tt) and taken out again for CI's time (README, How the lane trains).
+  bits at 5 Gb/s at tt, a short run) and taken out again with the idle switches (README, How the lane
+  trains).
 - **Idle.** The logic's idle keeps every trained code (trim, centring code, pump code) and wake returns to
   data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). The
   lane's power-down controls and the idle power bench are not in this revision (signoff/pending:
-  idle-mode). The model's wake time is printed at its 20 us horizon while the timing margin is negative.
+  idle-mode): built (power_ratio 0.280 at tt with the half-speed path on in idle, idle bench) but with
+  the rail switches the lane has no operating point at fast that ngspice reaches. The model's wake time is printed at its 20 us horizon while the timing margin is negative.
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
 
@@ -81,48 +83,48 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of the whole `signoff run signoff/lane.toml` of CI on a clean clone of main at commit 28b3dc4 (2026-12-19, before the VCO was drawn: vco and tune as schematics, tune's coarse mirror 1:5; signoff/vco.toml did not exist yet). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit 53d92d7, 2026-12-20 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in the block decks; 5202 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| prbs_errors_typical | at most 0 | bits | **0** |  |  | T | lane |
-| prbs_bits_typical | at least 254 | bits | **320** |  |  | T | lane |
-| prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T | lane |
-| prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T | lane |
+| prbs_errors_typical | at most 0 | bits | **0** |  |  | T, X | lane |
+| prbs_bits_typical | at least 254 | bits | **320** |  |  | T, X | lane |
+| prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T, X | lane |
+| prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
-| termination_mismatch | 90 to 110 | ohm | **99.56 to 100.6 (5 samples)** |  |  | T | term |
+| termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.452** | **4.597** | **4.321** | T | vco |
-| vco_fmax | at least 5.4 | GHz | **5.570** | **5.475** | **5.707** | T | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 310.8 |  |  | T | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 245.1 |  | T | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 380.4 | T | vco |
-| jtf_bw_full | 4 to 12 | MHz | **7.767** | **10.38** | **10.53** | M (on T) | model |
-| jtf_peak_full | at most 1 | dB | **0.6533** | **0.4505** | **0.6098** | M (on T) | model |
-| jtf_bw_half | 4 to 12 | MHz | **8.676** | **8.083** | **8.184** | M (on T) | model |
-| jtf_peak_half | at most 1 | dB | **0.6003** | **0.5433** | **0.7398** | M (on T) | model |
-| timing_margin | at least 0.2 | UI | -0.2425 | -0.1706 | -0.2001 | M (on T) | model |
-| timing_jitter (stretch) | none | UI | 0.0818 | 0.0665 | 0.0819 | M (on T) | model |
-| model_eye_agreement | at most 20 | % | **0.1700** | **2.837** | **0.6140** | M against T | lane |
-| energy | at most 20 | pJ/bit | **10.23** |  |  | T | lane |
+| vco_fmin | at most 4.6 | GHz | **4.379** | **4.536** | **4.150** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 316.7 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 236.7 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 398 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **8.073** | **10.24** | **11.23** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.7482** | **0.5358** | **0.6856** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **9.008** | **7.909** | **8.737** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.6882** | **0.6501** | **0.8306** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | -0.3486 | -0.1125 | -0.2889 | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0892 | 0.0673 | 0.0911 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **0.3130** | **2.919** | **1.153** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **10.23** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **14** |  |  | L | logic |
-| flow_setup_slack | at least 0 | ns | not measured |  |  | flow | flow |
-| flow_hold_slack | at least 0 | ns | not measured |  |  | flow | flow |
-| flow_violations | at most 0 |  | not measured |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T) | model |
+| flow_setup_slack | at least 0 | ns | **0.2266** |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | **0.0988** |  |  | flow | flow |
+| flow_violations | at most 0 |  | **0** |  |  | flow | flow |
+| wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T, X) | model |
 | idle_power (stretch) | at most 0.3 |  | not measured |  |  | T | idle |
-| prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T | lane_half |
-| prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T | lane_half |
-| kvco_fine_spread (goal) | at most 1.6 | | **1.552** | | | from the rows above | |
+| prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
+| prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
+| kvco_fine_spread (goal) | at most 1.6 | | 1.681 | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
 <!-- spec table: end -->
 
-That is the last whole run that finished, from before the VCO was drawn. The figures on the drawn,
-extracted VCO (signoff sim runs of each bench, 2026-12-19) are in the README's Results section; in
-short, at tt / slow / fast: PRBS7 0 errors in 320 / 280 / 320 bits, energy 10.23 / 8.21 / 12.90 pJ/bit,
-vco_fmin 4.379 / 4.536 / 4.150 GHz and vco_fmax 5.707 / 5.516 / 5.839 GHz, jitter transfer within its
-rows in both modes, timing_margin -0.35 / -0.11 / -0.29 UI (open), kvco_fine_spread 1.68 (open), the
-logic bench 0 failures in 14 cases (with the pump's pull-in gear), the flow's slack +0.227 ns setup and +0.099 ns hold (with the gear).
+That is the last whole run: signoff/lane.toml SIGNOFF OPEN with only the timing margin and the goal
+kvco_fine_spread failing (both on signoff/pending), signoff/vco.toml SIGNOFF PASS, every planted fault
+caught. The lane's figures are on the transistor lane with the drawn vco and tune as their extraction;
+the logic bench's include the pump's pull-in gear. The PRBS figures are short transistor runs (the bits
+shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 
 ## Power by block
 
