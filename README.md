@@ -172,7 +172,10 @@ in 320 bits at tt and 280 at slow, 11.39 pJ/bit at tt; its operating point found
 there) and taken out again before landing: the 5 Gb/s run took 75 min, too long for CI, and the CI run of
 the merged lane (with the idle switches too) failed at fast and ran past its time
 (docs/failures/ci-merged-lane-fast-and-time.md). They stand in the history (the merges of the half-speed
-clock path and of the idle state).
+clock path and of the idle state). A CI run of the lane with ckhalf alone (2026-12-20, branch half2) gave
+0 errors in 320 bits at tt and 280 at slow, and 105 wrong bits in 320 at fast: the closed loop started
+half a UI from its lock point there and slipped (docs/failures/ckhalf-lane-fast-errors.md), so it stays
+out.
 
 **Idle on transistors** is not in this revision (signoff/pending): rail switches (railsw) for the data
 path, the dividers and the demultiplexers, and an idle bench, were built (0.194 of active power at tt;

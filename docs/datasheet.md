@@ -43,8 +43,8 @@ and wake. The block diagram and the design's equations are in the README.
 - **Half speed, 5 Gb/s.** The logic's half mode sets its own pump code, and the model's half-speed jitter
   transfer is met at every corner (rows jtf_bw_half, jtf_peak_half). The lane's divide-by-2 into the
   detector's clock path is not in this revision (signoff/pending): built and run once (0 errors in 280
-  bits at 5 Gb/s at tt, a short run) and taken out again with the idle switches (README, How the lane
-  trains).
+  bits at 5 Gb/s at tt, a short run) and taken out again; with it alone in the lane the full-rate lane
+  made 105 wrong bits in 320 at fast (README, How the lane trains).
 - **Idle.** The logic's idle keeps every trained code (trim, centring code, pump code) and wake returns to
   data without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). The
   lane's power-down controls and the idle power bench are not in this revision (signoff/pending:
