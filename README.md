@@ -210,7 +210,7 @@ holds both cells' DRC, LVS and extraction (capacitance only) and the row vco_fma
 corner; signoff/lane.toml gives both cells their layout keys, so the lane and every bench that holds
 them simulate the extraction. Magic gives each unit of a drawn array as a device of its own (the VCO's
 mirrors and tails, m = 24 on the schematic, come back as 24 instances): the extracted vco and tune hold
-440 MOS instances where the schematics hold 40. Each command bench (beryl.kit.Context, and the logic
+440 MOS instances where the schematics hold 31. Each command bench (beryl.kit.Context, and the logic
 bench's corner sets) simulates signoff's netlist with the units that are exactly in parallel (the same
 model, the same four nets in the same order, every parameter but m the same, end units with other
 junction areas kept apart) written as one instance with m their sum (beryl.kit.merge_parallel; the copy
