@@ -18,6 +18,12 @@ it, so ckhalf's delay alone does not explain half a UI; candidates are the phase
 output against cki at fast (which edge of pdi the detector's latches take) and the start's lock phase
 there.
 
+ckhalf's own block bench (benches/ckhalf.sp on the half2 branch, `python3 -m beryl.bench` by hand with the
+kit's corner header, schematic, 2026-12-20), tt / fast: full rate 4.99986 / 4.99983 GHz, the selections'
+delay 12.3 / 8.9 ps, quadrature error -0.16 / +0.31 ps, swing 0.357 / 0.402 V at a common mode of 1.495 /
+1.583 V, 4.61 / 5.54 mA; half rate 2.49986 / 2.49988 GHz, delay 36.5 / 28.2 ps. So the block alone
+behaves at fast; what differs is in the lane (its loads, the start, or how the phase is read).
+
 What was done: not landed; main keeps the lane without ckhalf (its last whole CI run passed at every
 corner), and signoff/pending keeps half-speed-mode. The branch half2 holds the lane with ckhalf.
 Next: the fast lane's open-loop and closed-loop runs read against both pdi and cki, ckhalf's block bench at
