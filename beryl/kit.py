@@ -96,7 +96,7 @@ def merge_parallel(text):
 
     def close():
         for slot, tokens, m in groups.values():
-            kept = [tok for tok in tokens[:6]] + [tok for tok in tokens[6:] if tok.partition("=")[0].lower() != "m"]
+            kept = tokens[:6] + [tok for tok in tokens[6:] if tok.partition("=")[0].lower() != "m"]
             out[slot] = " ".join(kept + ([f"m={m}"] if m != 1 else []))
         groups.clear()
 

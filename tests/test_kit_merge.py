@@ -9,9 +9,11 @@ import pytest
 
 from beryl import kit
 from beryl.kit import BenchError, merge_parallel, merged_netlist
+from test_kit_surroundings import signoff_env
 
 UNIT = "sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0"
 EDGE = "sg13_lv_nmos ad=0.19p pd=1.38u as=0.38p ps=2.38u w=2u l=1u pre_layout=0"
+TWO_UNITS = f".subckt a d g s b\nX0 d g s b {UNIT}\nX1 d g s b {UNIT}\n.ends\n"
 
 
 def instances(text):
@@ -89,12 +91,8 @@ def test_merged_netlist_writes_a_copy_only_when_it_merges(tmp_path):
 
 
 def test_signoff_context_includes_the_merged_copy(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt a d g s b\nX0 d g s b {UNIT}\nX1 d g s b {UNIT}\n.ends\n")
-    (tmp_path / "header.spice").write_text("* header\n")
-    for key, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
-                           SIGNOFF_CORNER="tt").items():
-        monkeypatch.setenv(key, str(value))
     ctx = kit.Context("merge_test")
     assert f'.include "{tmp_path / "cells_merged.spice"}"' in ctx.includes(())
     monkeypatch.setenv("SIGNOFF_SEED", "7")
@@ -140,12 +138,8 @@ def test_ngspice_gives_the_same_currents_and_waveform_merged(tmp_path):
 def test_the_whole_lanes_decks_take_the_netlist_as_given(monkeypatch, tmp_path):
     """beryl.lanedeck's decks include signoff's netlist as it is, the block decks the merged copy."""
     from beryl import lanedeck
+    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt a d g s b\nX0 d g s b {UNIT}\nX1 d g s b {UNIT}\n.ends\n")
-    (tmp_path / "header.spice").write_text("* header\n")
-    for key, value in dict(SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
-                           SIGNOFF_CORNER="tt").items():
-        monkeypatch.setenv(key, str(value))
     ctx = kit.Context("merge_test")
     assert f'.include "{netlist}"' in ctx.includes((), as_given=True)
     text, _ = lanedeck.deck(ctx, dict(trim=15, code=34, icp=0, rext=1, ic=[]), 20, 1.0)
