@@ -16,7 +16,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -27,6 +27,8 @@ XSCHEM_OUT := $(abspath build/xschem)
 XSCHEM_REF ?= circuits
 
 help:
+	@echo "make lane-half                 the long run outside CI: the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml),"
+	@echo "                               its result written to sweeps/results/lane_half_tt.txt"
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
 	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
@@ -65,6 +67,18 @@ signoff: venv xschem-build
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run -j $(JOBS) $$c || status=1; done; exit $$status
 
 test: pytest layout signoff
+
+# The long run outside CI: the half-speed transistor lane at tt (sweeps/lane_half.toml, about 75 min). Its
+# result, pass or fail, is written to sweeps/results/lane_half_tt.txt, which is committed.
+lane-half: venv layout
+	@mkdir -p build/signoff sweeps/results
+	@status=0; signoff sim sweeps/lane_half.toml lane_half --corner tt --out build/signoff/lane_half \
+	    > build/signoff/lane_half.out 2>&1 || status=$$?; \
+	{ echo "# The half-speed transistor lane at tt: the recorded result of the long run, written by make lane-half"; \
+	  echo "# on $$(date -u +%Y-%m-%d) (signoff sim sweeps/lane_half.toml lane_half --corner tt; exit status $$status)."; \
+	  echo; echo "== signoff sim =="; cat build/signoff/lane_half.out; echo; echo "== lane_summary.txt =="; \
+	  cat build/signoff/lane_half/spec/lane_half/tt/lane_summary.txt 2>/dev/null || echo "(none: the bench failed)"; \
+	} > sweeps/results/lane_half_tt.txt; cat sweeps/results/lane_half_tt.txt; exit $$status
 
 lane: venv
 	$(PY) benches/model.py --lane --corner $(CORNER)

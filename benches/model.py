@@ -3,6 +3,7 @@
 
     python3 benches/model.py [--corner tt] [--jobs 2]           the model bench
     python3 benches/model.py --lane [--corner tt] [--jobs 2]    the lane bench
+    python3 benches/model.py --lane --half [--corner tt]        the half-speed lane bench (lane_half)
 
 (signoff runs both at every corner with $SIGNOFF_* set.)
 
@@ -32,6 +33,16 @@ The lane bench goes on from the same block simulations to the transistor lane:
    (beryl.lanebench.eye_agreement).
 Prints prbs_errors, bits_compared, eye_error_pct, energy_pj_bit, and '#' information lines; writes
 params.json and lane_summary.txt into the run folder.
+
+The half-speed lane bench (--lane --half, lane_half in signoff/lane.toml) is the same at 5 Gb/s:
+1. beryl.charac.measure of term, vco, the loop with the detector in both modes (the half-rate one with
+   2.5 GHz clocks and the half mode's pump code) and the pulse response.
+2. beryl.logicsim.train(..., half=True, ppm=300): the logic's half mode, its codes and its pump code.
+3. The lock start as above (the VCO still locks at 5 GHz).
+4. beryl.lanebench.run(..., lane_mode="half"): the whole lane with half = 1 (ckhalf divides the detector's
+   clock by 2), bits of 200 ps from the bench transmitter, words of 40 bits every 8 ns read from 16 ns.
+Prints prbs_errors and bits_compared, and '#' information lines (the energy per bit among them); no eye
+agreement (the model's pulse response is the 10 Gb/s one).
 
 Any failure prints its reason on stderr, no figure, and exits 1.
 """
@@ -75,38 +86,45 @@ def model_bench(ctx, jobs, start):
     return lines
 
 
-def lane_bench(ctx, jobs, start):
+def lane_bench(ctx, jobs, start, half=False):
+    lane_mode = "half" if half else "full"
     log = []
     try:
-        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full",))
+        # the loop needs the full-rate detector in either mode; half adds the half-rate one
+        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",))
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
     params.extra = {"source": f"transistor block benches (schematic) at {ctx.corner}, beryl.charac via "
-                              f"benches/model.py --lane, {time.strftime('%Y-%m-%d')}"}
+                              f"benches/model.py --lane{' --half' if half else ''}, {time.strftime('%Y-%m-%d')}"}
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start
-    got = logicsim.train(ctx.dir / "params.json", ctx.dir / "logic", half=False, ppm=300.0)
+    got = logicsim.train(ctx.dir / "params.json", ctx.dir / "logic", half=half, ppm=300.0)
     codes = dict(trim=int(got["trim"]), code=int(got["code"]), icp=int(got["icp"]), rext=R_EXT)
     vref = ctx.vdd / 2
     vlp, dv = lanebench.lock_start(params, codes["code"], vref)
     t_logic = time.monotonic() - start
     info = [f"codes the logic found on the model at {ctx.corner} (beryl.logicsim.train, RTL under cocotb, data "
-            f"+300 ppm): trim {codes['trim']}, centre {codes['code']}, pump {codes['icp']}; the model's best "
+            f"+300 ppm, {lane_mode} mode): trim {codes['trim']}, centre {codes['code']}, pump {codes['icp']}; the model's best "
             f"trim {got.get('best_trim')}, centre {got.get('best_code')}; f_code {got.get('f_code_mhz')} MHz",
             f"loop-filter start from the model's lock point: vctl - vref = vlp - vrf = {dv * 1e3:+.2f} mV, "
             f"coarse node {vlp:.4f} V (vref = vdd/2 = {vref:.4f} V)"]
-    out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse)
-    pct, model_h = lanebench.eye_agreement(params, out)
+    out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse, lane_mode=lane_mode)
     info += out["info"]
-    info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
-                f"(the same {out['eye']['bits']} bits sent): {pct:.2f} % apart")
+    if not half:
+        pct, model_h = lanebench.eye_agreement(params, out)
+        info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
+                    f"(the same {out['eye']['bits']} bits sent): {pct:.2f} % apart")
+    else:
+        info.append(f"energy {out['energy'] * 1e12:.3f} pJ/bit at 5 Gb/s (vcc and vdd over the words compared; "
+                    "information: no row)")
     wall = time.monotonic() - start
     info.append(f"wall time {wall:.0f} s: block simulations {t_charac:.0f} s, logic {t_logic - t_charac:.0f} s, "
                 f"transistor lane {wall - t_logic:.0f} s; run folder {ctx.dir}")
     (ctx.dir / "lane_summary.txt").write_text("\n".join(info) + "\n")
     lines = [f"# {line}" for line in info]
-    lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}", f"eye_error_pct = {pct:.3f}",
-              f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
+    lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}"]
+    if not half:
+        lines += [f"eye_error_pct = {pct:.3f}", f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
     return lines
 
 
@@ -115,12 +133,19 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--jobs", type=int, default=2, help="concurrent ngspice processes (each one thread)")
     ap.add_argument("--lane", action="store_true", help="go on to the logic on the model and the transistor lane")
+    ap.add_argument("--half", action="store_true", help="with --lane: the 5 Gb/s half-speed lane (lane_half)")
     args = ap.parse_args(argv)
+    if args.half and not args.lane:
+        print("model: --half is the half-speed lane bench and needs --lane", file=sys.stderr)
+        return 1
     start = time.monotonic()
-    name = "lane" if args.lane else "model"
+    name = ("lane_half" if args.half else "lane") if args.lane else "model"
     try:
         ctx = Context(name, args.corner)
-        lines = (lane_bench if args.lane else model_bench)(ctx, args.jobs, start)
+        if args.lane:
+            lines = lane_bench(ctx, args.jobs, start, half=args.half)
+        else:
+            lines = model_bench(ctx, args.jobs, start)
     except (BenchError, ValueError, logicsim.LogicSimError, termcal.CalError, KeyError) as error:
         # every reader's error (raw, eye, words, phase, freq, pda, params, model) is a ValueError
         print(f"{name}: {error}", file=sys.stderr)

@@ -3,7 +3,8 @@ model, the words compared with the bits sent, the energy, and the eye at the CTL
 model's (benches/model.py --lane runs it after the block simulations and the logic).
 
     vlp, dv = lock_start(params, code, vref)   # the coarse node's start: the model's lock point
-    out = run(ctx, codes, vlp, kc)        # codes: trim, code, icp, rext; vlp (V) the coarse node's start
+    out = run(ctx, codes, vlp, kc, lane_mode="full")   # codes: trim, code, icp, rext; vlp (V) the coarse
+                                                        # node's start; lane_mode "full" or "half"
     out["errors"], out["bits"], out["energy"], out["eye"], out["info"]
     pct, model_h = eye_agreement(params, out)   # the model's eye on the same bits, and the agreement
 
@@ -11,9 +12,13 @@ model's (benches/model.py --lane runs it after the block simulations and the log
    (beryl.lanedeck.open_loop): the coarse low-pass voltage moved to where the lane's own simulation runs
    the VCO at 5 GHz, and the data's phase at the detector, from which the transmitter's start delay that
    puts the data at the lock phase follows.
-2. The closed-loop run (beryl.lanedeck's start procedure) for STOP_NS; every 40-bit word read at clk250's
-   rising edges from LOCK_NS on is compared with the bits sent (the stream q_0..q_39 of successive words,
-   aligned once against the PRBS7 sent).
+2. The closed-loop run (beryl.lanedeck's start procedure) for the mode's stop_ns; every 40-bit word read at
+   clk250's rising edges from the mode's lock_ns on is compared with the bits sent (the stream q_0..q_39 of
+   successive words, aligned once against the PRBS7 sent); the word clock must run at the mode's word
+   time (4 ns at full rate, 8 ns at half rate).
+
+The mode (beryl.lanedeck.MODES) sets the bit time, the word time, the runs' lengths and the half pin:
+full is the 10 Gb/s lane, half the 5 Gb/s lane with ckhalf dividing the detector's clock by 2.
 3. Energy per bit from the vcc and vdd currents over the compared window (the bench's channel,
    transmitter and sources draw nothing from them).
 4. The eye at the CTLE's output (v(ctp) - v(ctn), the detector's input), from LOCK_NS to the end, with
@@ -29,11 +34,11 @@ from . import raw
 from .energy import energy_per_bit
 from .eye import eye
 from .kit import BenchError
-from .lanedeck import LOCK_NS, MAX_STEP_PS, STOP_NS, UI, WORD_NS, deck, initial_conditions, open_loop
+from .lanedeck import MAX_STEP_PS, UI, deck, initial_conditions, mode, open_loop
 from .model import pda
 from .phase import PhaseError, data_phase, window_means
 from .prbs import compare
-from .words import words_from_raw
+from .words import sample_words
 
 
 TARGET_HZ = 5.0e9
@@ -51,9 +56,10 @@ def lock_start(params, code, vref, target=TARGET_HZ):
     return vref + dv, dv
 
 
-def settling(plot, window=5e-9):
+def settling(plot, window=5e-9, ui=UI):
     """Information lines: vctl - vref (mV) averaged over each window from 0, and the data's phase at the
-    detector (UI after cki's crossing) over each window from 2.5 ns, where the data has arrived."""
+    detector (UI after the crossing of the detector's clock pdi) over each window from 2.5 ns, where the
+    data has arrived."""
     t = plot["time"]
     dv = window_means(t, plot["v(xlane.vctl)"] - plot["v(xlane.vref)"], window)
     lines = ["vctl - vref (mV, time-averaged): " + "; ".join(f"{a * 1e9:.0f}-{b * 1e9:.0f} ns {m * 1e3:+.1f}"
@@ -61,13 +67,13 @@ def settling(plot, window=5e-9):
     ph, a = [], 2.5e-9
     while a + window <= t[-1] + 1e-15:
         try:
-            p, _ = data_phase(t, plot["v(xlane.ctp)"], plot["v(xlane.ctn)"], plot["v(xlane.cki_p)"],
-                              plot["v(xlane.cki_n)"], UI, a, a + window)
+            p, _ = data_phase(t, plot["v(xlane.ctp)"], plot["v(xlane.ctn)"], plot["v(xlane.pdi_p)"],
+                              plot["v(xlane.pdi_n)"], ui, a, a + window)
             ph.append(f"{a * 1e9:.1f}-{(a + window) * 1e9:.1f} ns {p:.3f}")
         except PhaseError as error:
             ph.append(f"{a * 1e9:.1f}-{(a + window) * 1e9:.1f} ns none ({error})")
         a += window
-    lines.append("data phase at the detector (UI after cki's crossing): " + "; ".join(ph))
+    lines.append("data phase at the detector (UI after pdi's crossing): " + "; ".join(ph))
     return lines
 
 
@@ -87,32 +93,38 @@ def ctle_eye(plot, bits, tx_delay, start, ui=UI):
     return got, first, last
 
 
-def run(ctx, codes, vlp, kc, stop_ns=STOP_NS, max_step_ps=MAX_STEP_PS):
-    """The transistor lane at ctx's corner from codes (trim, code, icp, rext) and the coarse node's start
-    vlp (V), with the coarse Kvco kc (Hz/V) for the open-loop trim. Returns dict(errors, bits, offset,
-    energy (J/bit), words, eye (the CTLE eye's dict), eye_bits (first, last), bits_sent, info, start).
-    Raises BenchError (or the readers' errors) when a run fails or a figure can't be read."""
-    info = []
-    start = open_loop(ctx, codes, vlp, kc)
+def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="full"):
+    """The transistor lane at ctx's corner in lane_mode ("full" or "half") from codes (trim, code, icp,
+    rext) and the coarse node's start vlp (V), with the coarse Kvco kc (Hz/V) for the open-loop trim;
+    stop_ns defaults to the mode's. Returns dict(errors, bits, offset, energy (J/bit), words, eye (the
+    CTLE eye's dict), eye_bits (first, last), bits_sent, info, start). Raises BenchError (or the readers'
+    errors) when a run fails or a figure can't be read, or the mode is not one of the lane's."""
+    m = mode(lane_mode)
+    stop_ns = m.stop_ns if stop_ns is None else stop_ns
+    codes = dict(codes, half=m.half)
+    info = [f"lane mode {m.name}: {1e-9 / m.ui:.0f} Gb/s (UI {m.ui * 1e12:.0f} ps), half = {m.half}, words of 40 "
+            f"bits every {m.word_ns:g} ns, read from {m.lock_ns:g} ns to {stop_ns:g} ns"]
+    start = open_loop(ctx, codes, vlp, kc, lane_mode=m)
     runs = ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in start["runs"])
     info.append(f"open-loop lane runs: {runs}; the closed loop starts at {start['vlp']:.4f} V")
     info.append(f"data phase at the detector in the last open-loop run {start['phase']:.3f} UI (coherence "
                 f"{start['coherence']:.2f}, taken to a 5 GHz clock); transmitter delay {start['tx_delay'] * 1e12:.1f} ps")
     closed = dict(codes, ic=initial_conditions(ctx, start["vlp"]))
-    n_bits = int(round(stop_ns * 1e-9 / UI)) + 2
-    text, bits = deck(ctx, closed, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"])
-    ctx.run("lane", text, minutes=55)
+    n_bits = int(round(stop_ns * 1e-9 / m.ui)) + 2
+    text, bits = deck(ctx, closed, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"], lane_mode=m)
+    ctx.run("lane", text, minutes=75 if m.half else 55)
     plot = raw.last_plot(ctx.dir / "lane.raw", "transient")
-    words, times = words_from_raw(ctx.dir / "lane.raw", ctx.vdd, LOCK_NS * 1e-9)
+    words, times = sample_words(plot, ctx.vdd, m.lock_ns * 1e-9, word_ns=m.word_ns)
     result = compare(words.reshape(-1), bits)
-    t0, t1 = times[0] - WORD_NS * 1e-9, times[-1]
-    energy = energy_per_bit(plot["time"], [(ctx.vcc, -plot["i(vcc)"]), (ctx.vdd, -plot["i(vdd)"])], t0, t1, 1 / UI)
+    t0, t1 = times[0] - m.word_ns * 1e-9, times[-1]
+    energy = energy_per_bit(plot["time"], [(ctx.vcc, -plot["i(vcc)"]), (ctx.vdd, -plot["i(vdd)"])], t0, t1,
+                            1 / m.ui)
     info.append(f"{len(words)} words from {times[0] * 1e9:.2f} ns to {times[-1] * 1e9:.2f} ns, aligned at bit "
                 f"{result['offset']} of the stream sent")
-    got, first, last = ctle_eye(plot, bits, start["tx_delay"], LOCK_NS * 1e-9)
+    got, first, last = ctle_eye(plot, bits, start["tx_delay"], m.lock_ns * 1e-9, ui=m.ui)
     info.append(f"CTLE output eye (transistors): {got['height'] * 1e3:.1f} mV inner height, {got['width_ui']:.3f} UI "
-                f"wide, over bits {first}..{last - 1} sent ({got['bits']} bits) from {LOCK_NS:g} ns")
-    info += settling(plot)
+                f"wide, over bits {first}..{last - 1} sent ({got['bits']} bits) from {m.lock_ns:g} ns")
+    info += settling(plot, ui=m.ui)
     return dict(errors=result["errors"], bits=result["bits"], offset=result["offset"], energy=energy,
                 words=len(words), eye=got, eye_bits=(first, last), bits_sent=bits, info=info, start=start)
 

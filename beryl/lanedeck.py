@@ -53,6 +53,7 @@ every attempt behind it):
    word boundary, which the comparison finds.
 """
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import raw
@@ -87,11 +88,54 @@ PHASE_FROM_NS = 1.5   # the open-loop run's phase window: the PRBS7's first seve
                       # its first transitions reach the detector near 1.2 ns
 
 
+@dataclass(frozen=True)
+class Mode:
+    """One of the lane's two modes: the bit time, the word time (40 bits), where the words are read from
+    and how long the closed loop runs, the open-loop runs' length and phase window, the level of the
+    lane's half pin, and the divide ratio from the VCO (5 GHz) to the detector's clock."""
+    name: str
+    ui: float          # s
+    word_ns: float     # 40 bits
+    lock_ns: float     # words read from here on
+    stop_ns: float     # closed-loop run length
+    pre_ns: float      # each open-loop run
+    phase_from_ns: float
+    half: int          # the lane's half pin
+    clock_div: int     # VCO frequency / detector clock frequency
+
+
+# full: the lane bench as it was (10 Gb/s; seven words of 40 bits read from LOCK_NS to STOP_NS).
+# half: 5 Gb/s, ckhalf dividing the detector's clock by 2: a word of 40 bits takes 8 ns (clk250 at
+# 125 MHz). Words read from 16 ns (two words after the dividers' release near 1.2 ns) to 73.5 ns, so
+# seven words (280 bits) at least; each open-loop run lasts 5 ns with the phase window from 2 ns
+# (the first transitions reach the detector near 1.9 ns, seven bits of 200 ps after the first;
+# 3 ns hold about 15 bits, seven or so crossings).
+MODES = {
+    "full": Mode("full", UI, WORD_NS, LOCK_NS, STOP_NS, PRE_NS, PHASE_FROM_NS, 0, 1),
+    "half": Mode("half", 2 * UI, 2 * WORD_NS, 16.0, 73.5, 5.0, 2.0, 1, 2),
+}
+
+
+def mode(name):
+    """The Mode of a name ('full' or 'half'); anything else raises BenchError."""
+    if isinstance(name, Mode):
+        return name
+    try:
+        return MODES[name]
+    except (KeyError, TypeError):
+        raise BenchError(f"no lane mode {name!r}: the lane has {', '.join(MODES)}") from None
+
+
 def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name="lane", tx_delay=0.0,
-         save=()):
+         save=(), lane_mode="full"):
+    """The deck's text and the bits sent. The mode sets the transmitter's bit time and the half pin;
+    codes['half'], if given, must agree with it."""
+    m = mode(lane_mode)
+    if codes.get("half", m.half) != m.half:
+        raise BenchError(f"codes give half = {codes['half']}, but the {m.name} mode drives half = {m.half}")
     bits = prbs7(n_bits)
-    txp = pwl(bits, ui=UI, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
-    txn = pwl(1 - bits, ui=UI, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
+    txp = pwl(bits, ui=m.ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
+    txn = pwl(1 - bits, ui=m.ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
     vdd = ctx.vdd
 
     def level(bit):
@@ -122,7 +166,9 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
     lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(6)]
     lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
-    lines += [f"Vhalf half 0 {level(codes.get('half', 0))}", f"Vidle idle 0 {level(codes.get('idle', 0))}"]
+    lines += [f"* half: the {m.name} mode (1 = 5 Gb/s, ckhalf divides the detector's clock by 2)",
+              f"Vhalf half 0 {level(m.half)}"]
+    lines += [f"Vidle idle 0 {level(codes.get('idle', 0))}"]
     q = " ".join(f"q_{i}" for i in range(40))
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
               + " ".join(f"code_{k}" for k in range(6)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]
@@ -130,7 +176,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     lines += ["* solver and integration: the start procedure's items 2 to 4 (beryl/lanedeck.py)", OPTIONS]
     vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",
                "v(xlane.vref)", "v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)", "v(xlane.vip)",
-               "v(xlane.vin)", "v(xlane.cki_p)", "v(xlane.cki_n)", "v(xlane.xtune.vlp)", "v(xlane.ck25p)",
+               "v(xlane.vin)", "v(xlane.pdi_p)", "v(xlane.pdi_n)", "v(xlane.xtune.vlp)", "v(xlane.ck25p)",
                "v(xlane.ck25n)", "v(xlane.k2p)", "v(xlane.k2n)", "v(xlane.ck1g25)"] + list(save)
     lines += [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p",
               "rusage totiter traniter tranpoints time", f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
@@ -158,7 +204,7 @@ def initial_conditions(ctx, vlp):
     return lines
 
 
-def open_loop(ctx, codes, vlp, kc):
+def open_loop(ctx, codes, vlp, kc, lane_mode="full"):
     """The open-loop runs: the whole lane with the pump off (en = 0), so vctl sits at vref, for PRE_NS
     each, from the same start as the closed-loop run. From each: the VCO's frequency f (ip - in after
     1 ns) and the coarse low-pass voltage moved by (5 GHz - f) / kc. The centring search ran the VCO
@@ -167,18 +213,22 @@ def open_loop(ctx, codes, vlp, kc):
     with 2 ps steps and 5.027 GHz with 5 ps), which can be more than the fine path holds. A run more
     than F_TOL from 5 GHz is followed by a second at the moved voltage (MAX_OPEN_RUNS in all).
 
-    The last run also gives the data's phase at the detector (the CTLE's output against cki, from
-    PHASE_FROM_NS to the end, with the transmitter starting at 0), taken back to what it would be
-    against a clock at exactly 5 GHz that started with this one (that run's clock is off by its
-    f - 5 GHz, which the last move of vlp takes out), and the transmitter delay that puts it at
-    LOCK_PHASE.
+    The last run also gives the data's phase at the detector (the CTLE's output against the detector's
+    clock pdi, ckhalf's output: cki at full rate, cki divided by 2 at half rate; from the mode's
+    phase_from_ns to the end, with the transmitter starting at 0), taken back to what it would be
+    against a VCO at exactly 5 GHz that started with this one (that run's clock is off by its
+    f - 5 GHz, divided by the mode's clock_div at the detector, which the last move of vlp takes out),
+    and the transmitter delay that puts it at LOCK_PHASE. The mode sets the bit time, the runs' length
+    and the phase window.
 
     Returns dict(vlp, f (the last run's), runs [(vlp, f)], phase, coherence, tx_delay)."""
+    m = mode(lane_mode)
     runs = []
     for k in range(MAX_OPEN_RUNS):
         pre = dict(codes, ic=initial_conditions(ctx, vlp))
         name = f"lane_open{k + 1}"
-        text, _ = deck(ctx, pre, int(round(PRE_NS * 1e-9 / UI)) + 2, PRE_NS, closed=False, name=name)
+        text, _ = deck(ctx, pre, int(round(m.pre_ns * 1e-9 / m.ui)) + 2, m.pre_ns, closed=False, name=name,
+                       lane_mode=m)
         ctx.run(name, text, minutes=20)
         p = raw.last_plot(ctx.dir / f"{name}.raw", "transient")
         f, _ = frequency(p["time"], p["v(xlane.vip)"], p["v(xlane.vin)"], settle=1e-9)
@@ -194,7 +244,8 @@ def open_loop(ctx, codes, vlp, kc):
             raise BenchError(f"after {MAX_OPEN_RUNS} open-loop runs the lane is still at {f / 1e9:.4f} GHz "
                              f"({vlp:.4f} V): the coarse Kvco given ({kc / 1e6:.0f} MHz/V) does not describe it")
         vlp = new
-    phase, r = data_phase(p["time"], p["v(xlane.ctp)"], p["v(xlane.ctn)"], p["v(xlane.cki_p)"],
-                          p["v(xlane.cki_n)"], UI, PHASE_FROM_NS * 1e-9, PRE_NS * 1e-9,
-                          drift=2 * (f - TARGET_HZ))
-    return dict(vlp=new, f=f, runs=runs, phase=phase, coherence=r, tx_delay=tx_delay(phase, 0.0, UI, LOCK_PHASE))
+    phase, r = data_phase(p["time"], p["v(xlane.ctp)"], p["v(xlane.ctn)"], p["v(xlane.pdi_p)"],
+                          p["v(xlane.pdi_n)"], m.ui, m.phase_from_ns * 1e-9, m.pre_ns * 1e-9,
+                          drift=2 * (f - TARGET_HZ) / m.clock_div)
+    return dict(vlp=new, f=f, runs=runs, phase=phase, coherence=r,
+                tx_delay=tx_delay(phase, 0.0, m.ui, LOCK_PHASE))

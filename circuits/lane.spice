@@ -1,4 +1,4 @@
-* lane: the beryl-lock receiver slice, 10 Gb/s NRZ with its own clock recovery (first cut, full rate).
+* lane: the beryl-lock receiver slice, 10 Gb/s NRZ with its own clock recovery, and a 5 Gb/s half-speed mode.
 *
 * Data path: rxp/rxn pads (pad_esd, ESD rail on vcc) -> 100 ohm termination with trim (term) -> CTLE ->
 * half-rate linear (Hogge) detector on CML latches (hogge_pd), which also retimes the even and odd bits ->
@@ -7,11 +7,20 @@
 * Clock recovery: hogge_pd up/dn -> charge pump (cp, current set by icp_1..0, enabled by en) into the
 * resistive loop-filter node vctl (lpf: rppd to vref, small cmim) -> tune: fine V-to-I from vctl and a
 * coarse V-to-I of gain M behind an RC low-pass -> two-stage CML ring VCO at 5 GHz with quadrature, centred
-* by centre_dac (code_5..0) -> clkbuf -> cki (I) and ckq (Q).
-* Clock division: div2 xd25 on cki gives 2.5 GHz (ck25) for both demux14; a second div2, xd125, clocked on
+* by centre_dac (code_5..0) -> clkbuf -> cki (I) and ckq (Q) -> ckhalf (xhalf) -> pdi (I) and pdq (Q), the
+* detector's clocks: cki/ckq themselves through ckhalf's CML selections at full rate (half = 0), or ckhalf's
+* quadrature divide-by-2 of cki at half rate (half = 1).
+* The two modes' clocks:   full rate (half = 0)    half rate (half = 1)
+*   data                   10 Gb/s, UI 100 ps      5 Gb/s, UI 200 ps
+*   VCO, cki/ckq, div40    5 GHz                   5 GHz (the reference loop locks it at 5 GHz in both)
+*   pdi/pdq (detector)     5 GHz                   2.5 GHz
+*   ck25 (demux14 first)   2.5 GHz                 1.25 GHz
+*   k2, ck1g25             1.25 GHz                625 MHz
+*   q_0..q_39, clk250      40 bits at 250 MHz      40 bits at 125 MHz
+* Clock division: div2 xd25 on pdi gives ck25 (2.5 GHz at full rate) for both demux14; a second div2, xd125, clocked on
 * ck25's falling edges, gives the one 1.25 GHz clock k2 that both demux14 split on and that a cml2cmos turns
 * (inverted) into ck1g25 for demux15, so the even and odd streams and demux15 share one divider. rstdiv
-* resets xd25, xd125 and div40's two div2; they start dividing from their reset state when it falls.
+* resets xd25, xd125, ckhalf's divider and div40's two div2; they start dividing from their reset state when it falls.
 * Frequency acquisition: div40 on ckq gives 125 MHz, which the PFD compares with refclk; up/dn go to the
 * logic, which sets code and then hands over with en.
 * Termination calibration: term_cal holds a replica leg at the same trim against the bench precision
@@ -23,10 +32,11 @@
 *        calclk         CMOS clock of the calibration comparator (logic)
 *        trim_0..4      termination trim code (logic); code_0..5 VCO centring code (logic)
 *        icp_0, icp_1   charge-pump current code (logic); en: 1 = the phase detector drives the loop
-*        rstdiv         CMOS (logic): 1 = the clock dividers (xd25, xd125, div40) held in reset; they
+*        rstdiv         CMOS (logic): 1 = the clock dividers (xd25, xd125, ckhalf's, div40) held in reset; they
 *                       start dividing about 0.9 ns after it falls. The logic holds it high through
 *                       power-up until the VCO runs and drops it once; only gates load it.
-*        half           CMOS (logic): 1 = the 5 Gb/s half-speed mode (not connected in this revision)
+*        half           CMOS (logic): 1 = the 5 Gb/s half-speed mode (ckhalf divides the detector's clock by
+*                       2); 0 = full rate. Static: set before rstdiv falls. Only gates load it.
 *        idle           CMOS (logic): 1 = idle (not connected in this revision)
 *        q_0..q_39      recovered word, CMOS, q_0 earliest; clk250 its clock
 *        cmp            calibration comparator output; up, dn: PFD outputs (to the logic)
@@ -34,12 +44,13 @@
 *
 * Wire loads between blocks: cparasitic at 0.1 fF/um on the lower metals, lengths estimated from a
 * floorplan with the pads on the west edge, the data path in a row eastwards and the VCO in the middle:
-* pad to termination and CTLE 40 um (4 fF), CTLE to detector 100 um (10 fF), clock buffers to detector and
-* dividers 150 um (15 fF on each of cki/ckq), VCO to clock buffers 200 um (20 fF, as benches/vco.py assumes),
+* pad to termination and CTLE 40 um (4 fF), CTLE to detector 100 um (10 fF), clock buffers to ckhalf and
+* div40 150 um (15 fF on each of cki/ckq), ckhalf to the detector and xd25 150 um (15 fF on each of pdi/pdq),
+* VCO to clock buffers 200 um (20 fF, as benches/vco.py assumes),
 * detector to demultiplexers 150 um (15 fF), xd25 to both demux14 and xd125 100 um (10 fF a side on ck25),
 * xd125 (between the two demux14) to both demux14 and to the cml2cmos of ck1g25 150 um (15 fF a side on k2),
 * demux14 to cml2cmos 50 um (5 fF), cml2cmos to demux15 100 um (10 fF), charge pump to vctl and tune 60 um
-* (6 fF); rstdiv, a static CMOS line, carries no wire load.
+* (6 fF); rstdiv and half, static CMOS lines, carry no wire load.
 .subckt lane rxp rxn refclk rext calclk trim_0 trim_1 trim_2 trim_3 trim_4
 + code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en rstdiv half idle
 + q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
@@ -58,7 +69,7 @@ Cw_rxn rxn_c vss {4e-15*cap_cpara}
 xctle rxp_c rxn_c ctp ctn vcc vss ctle
 Cw_ctp ctp vss {10e-15*cap_cpara}
 Cw_ctn ctn vss {10e-15*cap_cpara}
-xpd ctp ctn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc vss hogge_pd
+xpd ctp ctn pdi_p pdi_n pdq_p pdq_n upp upn dnp dnn evp evn odp odn vcc vss hogge_pd
 
 * ---- loop: charge pump, resistive node, dual-path tuning, centring, VCO, clock buffers
 xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd vss cp
@@ -76,9 +87,16 @@ Cw_cip cki_p vss {15e-15*cap_cpara}
 Cw_cin cki_n vss {15e-15*cap_cpara}
 Cw_cqp ckq_p vss {15e-15*cap_cpara}
 Cw_cqn ckq_n vss {15e-15*cap_cpara}
-* ---- dividers: ck25 (2.5 GHz, edges after cki_p's rising edges) for the demultiplexers' first stages;
-*      k2 (1.25 GHz, edges after ck25's falling edges) for their second stages and for demux15
-xd25 cki_p cki_n vdd rstdiv ck25p ck25n vcc vss div2
+* ---- the detector's clocks: cki/ckq (half = 0) or cki divided by 2 in quadrature (half = 1); its divider
+*      is reset with the others by rstdiv (its selections draw 4.6 mA at tt)
+xhalf cki_p cki_n ckq_p ckq_n half rstdiv pdi_p pdi_n pdq_p pdq_n vcc vss ckhalf
+Cw_pip pdi_p vss {15e-15*cap_cpara}
+Cw_pin pdi_n vss {15e-15*cap_cpara}
+Cw_pqp pdq_p vss {15e-15*cap_cpara}
+Cw_pqn pdq_n vss {15e-15*cap_cpara}
+* ---- dividers: ck25 (2.5 GHz at full rate, edges after pdi_p's rising edges) for the demultiplexers' first
+*      stages; k2 (1.25 GHz at full rate, edges after ck25's falling edges) for their second stages and demux15
+xd25 pdi_p pdi_n vdd rstdiv ck25p ck25n vcc vss div2
 xd125 ck25n ck25p vdd rstdiv k2p k2n vcc vss div2
 Cw_c25p ck25p vss {10e-15*cap_cpara}
 Cw_c25n ck25n vss {10e-15*cap_cpara}

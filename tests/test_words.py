@@ -68,3 +68,42 @@ def test_missing_vector_and_bad_files(tmp_path):
     (tmp_path / "garbled.raw").write_text("Title: x\nDate: y\nthis is not a raw file\n")
     with pytest.raises(RawError):
         words_from_raw(tmp_path / "garbled.raw", VDD)
+
+
+# ---- the mode's word time: 4 ns at 10 Gb/s, 8 ns at 5 Gb/s (beryl.lanedeck.MODES)
+
+def test_half_mode_words_at_125_mhz_are_read_in_order():
+    rng = np.random.default_rng(11)
+    words = rng.integers(0, 2, size=(5, 40))
+    got, times = sample_words(synthetic(words, period=8e-9, change=3.6e-9), VDD, t_from=6e-9, word_ns=8.0)
+    assert np.array_equal(got, words[: len(got)])
+    assert len(got) == 5
+    assert np.allclose(np.diff(times), 8e-9, atol=30e-12)
+
+
+@pytest.mark.parametrize("period, word_ns", [(8e-9, 4.0), (4e-9, 8.0)])
+def test_a_word_clock_at_the_other_mode_s_rate_is_refused(period, word_ns):
+    words = np.zeros((6, 40), dtype=int)
+    with pytest.raises(WordError, match="period"):
+        sample_words(synthetic(words, period=period, change=0.45 * period), VDD, t_from=0.75 * period,
+                     word_ns=word_ns)
+
+
+def test_one_word_clock_period_off_is_refused():
+    words = np.zeros((6, 40), dtype=int)
+    plot = synthetic(words, period=8e-9, change=3.6e-9)
+    t = plot["time"]
+    clk = plot["v(clk250)"].copy()
+    clk[(t >= 25.5e-9) & (t < 26e-9)] = 0.0   # one extra rising edge at 26 ns: a slipped divider
+    plot["v(clk250)"] = clk
+    with pytest.raises(WordError, match="period"):
+        sample_words(plot, VDD, t_from=6e-9, word_ns=8.0)
+
+
+def test_a_word_time_needs_two_edges_and_a_positive_value():
+    words = np.zeros((2, 40), dtype=int)
+    plot = synthetic(words, period=8e-9, change=3.6e-9)
+    with pytest.raises(WordError, match="one rising edge"):
+        sample_words(plot, VDD, t_from=12e-9, word_ns=8.0)
+    with pytest.raises(WordError, match="positive"):
+        sample_words(synthetic(np.zeros((4, 40), dtype=int)), VDD, t_from=3e-9, word_ns=0.0)

@@ -1,0 +1,111 @@
+"""The lane's two modes (beryl.lanedeck.MODES): bit and word times, the half pin and the transmitter's
+bits in the deck, and a mode that the lane doesn't have."""
+
+import re
+
+import numpy as np
+import pytest
+
+from beryl import lanebench, lanedeck
+from beryl.kit import BenchError
+from beryl.prbs import prbs7
+
+
+class FakeContext:
+    corner = "tt"
+    vdd = 1.2
+
+    def includes(self):
+        return "* includes"
+
+
+CODES = dict(trim=13, code=30, icp=1, rext=2000.0, ic=[])
+
+
+def _tx_points(text):
+    """(time, value) pairs of Vtxp's PWL."""
+    block = text.split("Vtxp txp_s 0 PWL(\n", 1)[1].split("\n+ )", 1)[0]
+    return np.array([[float(x) for x in line[2:].split()] for line in block.splitlines()])
+
+
+def test_the_modes_bit_and_word_times():
+    full, half = lanedeck.mode("full"), lanedeck.mode("half")
+    assert full.ui == pytest.approx(100e-12) and half.ui == pytest.approx(200e-12)
+    assert full.word_ns == pytest.approx(4.0) and half.word_ns == pytest.approx(8.0)
+    # a word is 40 bits in both modes
+    assert full.word_ns * 1e-9 / full.ui == pytest.approx(40) and half.word_ns * 1e-9 / half.ui == pytest.approx(40)
+    assert (full.half, half.half) == (0, 1) and (full.clock_div, half.clock_div) == (1, 2)
+    # at least seven words after the lock in each: the specification's 254 bits need seven
+    for m in (full, half):
+        assert (m.stop_ns - m.lock_ns) // m.word_ns >= 7
+    # the full-rate lane is the bench it was
+    assert (full.lock_ns, full.stop_ns, full.pre_ns) == (10.0, 39.5, 3.0)
+
+
+@pytest.mark.parametrize("name", ["quarter", "", None, "HALF"])
+def test_a_mode_the_lane_does_not_have_is_refused(name):
+    with pytest.raises(BenchError, match="no lane mode"):
+        lanedeck.mode(name)
+
+
+@pytest.mark.parametrize("name, ui, pin", [("full", 100e-12, "0.0"), ("half", 200e-12, "1.2")])
+def test_the_deck_sends_the_mode_s_bits_and_drives_its_half_pin(name, ui, pin):
+    n = 30
+    text, bits = lanedeck.deck(FakeContext(), CODES, n, 5.0, lane_mode=name, tx_delay=50e-12)
+    assert np.array_equal(bits, prbs7(n))
+    assert re.search(rf"^Vhalf half 0 {re.escape(pin)}$", text, re.M)
+    pts = _tx_points(text)
+    assert pts[-1, 0] == pytest.approx(50e-12 + n * ui, rel=1e-6)
+    # from idle (0 V) to bit 0 (a one) at the first bit's start; the next change (PRBS7 from all ones:
+    # bit 7 is the first zero) is centred 7 UI after it
+    assert (pts[1, 0] + pts[2, 0]) / 2 == pytest.approx(50e-12, abs=1e-15)
+    first = np.nonzero(bits != bits[0])[0][0]
+    assert first == 7
+    mid = (pts[3, 0] + pts[4, 0]) / 2
+    assert mid == pytest.approx(50e-12 + first * ui, abs=1e-15)
+
+
+@pytest.mark.parametrize("name, wrong", [("full", 1), ("half", 0)])
+def test_codes_with_the_other_mode_s_half_pin_are_refused(name, wrong):
+    with pytest.raises(BenchError, match="half"):
+        lanedeck.deck(FakeContext(), dict(CODES, half=wrong), 10, 2.0, lane_mode=name)
+
+
+def test_the_lane_run_refuses_a_mode_it_does_not_have():
+    with pytest.raises(BenchError, match="no lane mode"):
+        lanebench.run(FakeContext(), CODES, 0.6, 1e9, lane_mode="quarter")
+
+
+def test_the_bench_refuses_half_without_lane(capsys):
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench_script", path)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    assert script.main(["--half"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "--lane" in captured.err
+
+
+@pytest.mark.parametrize("flip", [None, (3, 17)])
+def test_half_mode_words_compared_with_the_stream_sent(flip):
+    """PRBS7 words at the half mode's word time, read and compared as the lane bench does: none wrong,
+    then one bit flipped in word 3, which must count as one error."""
+    from beryl.prbs import compare
+    from beryl.words import sample_words
+    from test_words import VDD, synthetic
+
+    m = lanedeck.mode("half")
+    sent = prbs7(40 * 9)
+    words = sent[5:5 + 40 * 8].reshape(8, 40).copy()      # the lane's words start anywhere in the stream
+    if flip:
+        words[flip] ^= 1
+    period = m.word_ns * 1e-9
+    got, times = sample_words(synthetic(words, period=period, change=0.45 * period), VDD,
+                              t_from=0.75 * period, word_ns=m.word_ns)
+    result = compare(got.reshape(-1), sent)
+    assert result["offset"] == 5
+    assert result["errors"] == (1 if flip else 0)
+    assert result["bits"] == 40 * len(got) and len(got) >= 7

@@ -72,7 +72,7 @@ route or site. These two rules go into every helper's brief.
 
 | path | what |
 |---|---|
-| circuits/NAME.spice | one block a file; subcircuit names and port order as in the blocks-and-ports table. The sixteen leaf cells (signoff/lane.toml's [library] cells) are generated from their xschem schematics by `make netlist` and committed (do not edit them: edit the sheet); the parents (term_cal, hogge_pd, div2, div40, demux14, lane) are hand-written SPICE |
+| circuits/NAME.spice | one block a file; subcircuit names and port order as in the blocks-and-ports table. The sixteen leaf cells (signoff/lane.toml's [library] cells) are generated from their xschem schematics by `make netlist` and committed (do not edit them: edit the sheet); the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lane) are hand-written SPICE |
 | xschem/CELL.sch, CELL.sym | each leaf block's source: an xschem schematic and symbol on the kit's symbols (nested cells such as vco_stage as their own), whose text blocks carry the notes (ports, topology, sizes and their reasons). `make netlist` writes circuits/CELL.spice (and build/xschem/CELL.spice) with xschem in batch behind a generated-file header; `make xschem-build` writes build/xschem/ only, which signoff's [[rebuilt]] (signoff/lane.toml) compares with the committed files; `make xschem-check` compares build/xschem/ with circuits/CELL.spice, or XSCHEM_REF=DIR, through netgen (beryl/xschemcheck.py, xschem/compare_setup.tcl) |
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
 | benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic, flow |
@@ -92,7 +92,7 @@ A block deck is a plain ngspice deck that starts
     * title
     .include header.spice
     .include cells.spice
-    .include circuits/hogge_pd.spice      (only for a parent block: term_cal, hogge_pd, div2, div40, demux14, lane)
+    .include circuits/hogge_pd.spice      (only for a parent block: term_cal, hogge_pd, div2, div40, ckhalf, demux14, lane)
 
 and prints its figures as `name = number` (`.meas`, or `print`/`echo` in `.control`). `make bench B=NAME
 CORNER=tt` (or `python3 -m beryl.bench benches/NAME.sp --corner tt`) writes the corner's model header (the same
@@ -137,6 +137,7 @@ HBTs and resistors there.
 | vco | ifine, icoarse, icentre: currents into pins that the VCO holds at 0.3 to 0.8 V | ip/in/qp/qn: D |
 | clkbuf | D (from the VCO) | C |
 | div2 | ck: C; half: CMOS (1 = dividing); rst: CMOS (1 = reset) | C |
+| ckhalf | cki, ckq: C (5 GHz); half: CMOS (1 = divided by 2); rst: CMOS (1 = divider reset) | C (5 GHz, or 2.5 GHz I/Q) |
 | div40 | ck: C; rst: CMOS (1 = reset) | fdiv: CMOS |
 | demux14 | d: D; ck: C at 2.5 GHz; k2: C at 1.25 GHz | D |
 | cml2cmos | D or C | CMOS |
@@ -179,13 +180,18 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
 ## The lane's clock plan (first cut)
 
 - The VCO runs at 5 GHz and gives I and Q; clkbuf turns them into `cki` and `ckq` at level C.
+- ckhalf (xhalf) gives the detector and xd25 their clocks `pdi`/`pdq`: cki/ckq through two CML 2:1 selections
+  at full rate (half = 0, about 12 ps later at tt), or at half rate (half = 1) cki divided by 2 in quadrature
+  (its two latch outputs, I and Q, a quarter of the 2.5 GHz period apart), so the detector runs at 2.5 GHz on
+  5 Gb/s data, ck25 at 1.25 GHz, k2 at 625 MHz and the words of 40 bits come at 125 MHz. div40 stays on ckq:
+  the reference loop locks the VCO at 5 GHz in both modes. Its divider is reset by rstdiv with the others.
 - hogge_pd (half-rate linear detector, after Savoj and Razavi's half-rate Hogge): L1 is transparent while cki_p
   is high, L3 while it is low; L2 follows L1 and L4 follows L3 on the opposite phase. Error = Y1 xor Y2 (`up`),
   Reference = X1 xor X2 (`dn`). X1 (L2) holds the even bits and changes after cki_p falls. X2 (L4) holds the odd
   bits and changes after cki_p rises; one more latch (transparent while cki_p is low) moves it to change after
   cki_p falls too, so `ev` and `od` change on the same edge and one divided clock serves both demultiplexers.
   ckq drives a load matched to cki's, so the ring's two stages are loaded alike.
-- A div2 (xd25) on cki gives 2.5 GHz (ck25) whose edges follow cki_p's rising edges, the middle of the ev and
+- A div2 (xd25) on pdi gives 2.5 GHz (ck25) whose edges follow pdi_p's rising edges, the middle of the ev and
   od bits; it clocks both demux14's first stages. Each demux14 splits its 5 Gb/s stream on both edges of ck25,
   then splits again on both edges of the 1.25 GHz clock k2: q0..q3 at 1.25 Gb/s, q0 the earliest bit of a
   group of four.

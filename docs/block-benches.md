@@ -33,6 +33,27 @@ Each figure is the first value a deck printed under that name; the decks' header
 | dac_out_lo_pct | 100.096 | 100.094 | 100.095 |
 | dac_out_hi_pct | 99.633 | 99.6286 | 99.6101 |
 
+## ckhalf
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| f_full_ghz | 4.99986 | 4.99989 | 4.99983 |
+| dly_full_ps | 12.293 | 17.329 | 8.881 |
+| quad_full_ps | -0.157437 | -0.890125 | 0.30725 |
+| swing_full_v | 0.35656 | 0.305776 | 0.401906 |
+| cm_full_v | 1.49541 | 1.44418 | 1.58309 |
+| i_full_ma | 4.60526 | 3.84271 | 5.53539 |
+| vce_max_full_v | 1.33158 | 1.47871 | 1.40889 |
+| vbc_max_full_v | 0.242119 | 0.192024 | 0.266948 |
+| f_half_ghz | 2.49986 | 2.49987 | 2.49988 |
+| dly_half_ps | 36.525 | 48.268 | 28.196 |
+| quad_half_ps | -0.0176875 | -1.93631 | 0.37 |
+| swing_half_v | 0.397037 | 0.351837 | 0.432571 |
+| cm_half_v | 1.48597 | 1.42922 | 1.57605 |
+| i_half_ma | 6.94169 | 5.82757 | 8.3355 |
+| vce_max_half_v | 1.25052 | 1.14955 | 1.30375 |
+| vbc_max_half_v | 0.332395 | 0.332813 | 0.337857 |
+
 ## clkbuf
 
 | figure | tt | slow | fast |
