@@ -15,7 +15,7 @@ class FakeContext:
     corner = "tt"
     vdd = 1.2
 
-    def includes(self):
+    def includes(self, as_given=False):
         return "* includes"
 
 
