@@ -22,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
 # checks that this list is that one).
 LEAF_CELLS := pad_esd term sa_comp bias ctle cml_latch cml_xor cp lpf tune vco centre_dac clkbuf cml2cmos \
-              demux15 pfd
+              demux15 pfd railsw
 XSCHEM_OUT := $(abspath build/xschem)
 XSCHEM_REF ?= circuits
 

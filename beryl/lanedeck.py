@@ -51,6 +51,13 @@ every attempt behind it):
    xd125 makes the one 1.25 GHz clock k2 that both demux14 and demux15 take, so no relative phase of
    the dividers can go wrong; demux15's divide-by-5 corrects itself from any state and only sets the
    word boundary, which the comparison finds.
+9. The idle state's four rail switches (railsw) are on through the operating point, and the switched
+   rails and the switches' gates are held there (.ic, released at t = 0) at their active levels: each
+   rail at vcc less RAIL_DROP_V (the switch's drop in its block bench at 8 mA at that corner), each gate
+   at 0 V. Without the hold no method of ngspice's reached the whole lane's operating point at fast
+   with the switches in, with nodesets neither (docs/failures/ci-merged-lane-fast-and-time.md); held,
+   the operating point is the lane's without switches, and after the release each rail settles to its
+   own drop (a few mV away) within the first picoseconds.
 """
 
 from dataclasses import dataclass
@@ -84,6 +91,12 @@ MAX_TRIM_V = 0.06     # a larger coarse move means the centring search does not 
 LOCK_PHASE = 0.5      # data crossings half a UI after the clock's: the detector's lock point
 RSTDIV_NS = 0.3       # rstdiv falls here (item 8): the VCO's hold has let go at 20 ps and the ring runs at
                       # full swing within its first period; the dividers start about 0.9 ns later
+# The switched rails' hold for the operating point (item 9): the switch's drop at 8 mA in railsw's block
+# bench (benches/railsw.sp), by corner; any other corner name takes the typical one's (a start value only:
+# the rail settles to its own drop once released).
+RAILS = ("vsw_d", "vsw_e", "vsw_o", "vsw_k")
+RAIL_SWITCHES = ("xsd", "xse", "xso", "xsk")
+RAIL_DROP_V = {"tt": 0.0177, "slow": 0.0241, "fast": 0.0143}
 PHASE_FROM_NS = 1.5   # the open-loop run's phase window: the PRBS7's first seven bits are ones, and
                       # its first transitions reach the detector near 1.2 ns
 
@@ -143,6 +156,8 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
 
     trim = codes["trim"]
     code = codes["code"]
+    idle_at = codes.get("idle_at_ns")
+    idling = bool(codes.get("idle", 0)) or idle_at is not None
     # the netlist as signoff gives it, its parallel units not merged (beryl.kit.merge_parallel): the same
     # circuit, but ngspice's operating point of the whole lane at fast is reached on this form and not on
     # the merged one (gmin stepping adds its conductances a device; docs/failures/lane-fast-op-merged-netlist.md)
@@ -161,14 +176,20 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               "* pump off, as during frequency acquisition) in the open loop",
               f"Ven en 0 {vdd}" if closed else "Ven en 0 0",
               "* rstdiv: the logic's release of the clock dividers' reset (the start procedure's item 8): high",
-              "* through the operating point, falling at RSTDIV_NS",
+              "* through the operating point, falling at RSTDIV_NS; held high in idle (codes' idle = 1 or",
+              "* idle_at_ns given), as the logic holds the dividers in its IDLE state",
+              f"Vrstdiv rstdiv 0 {vdd}" if idling else
               f"Vrstdiv rstdiv 0 PWL(0 {vdd} {RSTDIV_NS * 1e3:.0f}p {vdd} {RSTDIV_NS * 1e3 + 50:.0f}p 0)"]
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
     lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(6)]
     lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
     lines += [f"* half: the {m.name} mode (1 = 5 Gb/s, ckhalf divides the detector's clock by 2)",
               f"Vhalf half 0 {level(m.half)}"]
-    lines += [f"Vidle idle 0 {level(codes.get('idle', 0))}"]
+    if idle_at is None:
+        lines += [f"Vidle idle 0 {level(codes.get('idle', 0))}"]
+    else:
+        lines += ["* idle: the logic's idle pin rising at idle_at_ns (the idle bench: into idle from the held start)",
+                  f"Vidle idle 0 PWL(0 0 {idle_at * 1e3:.0f}p 0 {idle_at * 1e3 + 50:.0f}p {vdd})"]
     q = " ".join(f"q_{i}" for i in range(40))
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
               + " ".join(f"code_{k}" for k in range(6)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]
@@ -183,6 +204,15 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     return "\n".join(lines) + "\n", bits
 
 
+def rail_holds(ctx):
+    """The .ic lines that hold the four switched rails at vcc less the corner's RAIL_DROP_V and the rail
+    switches' gates at 0 V (on) through the operating point (the start procedure's item 9)."""
+    rail = ctx.vcc - RAIL_DROP_V.get(ctx.corner, RAIL_DROP_V["tt"])
+    return ["* switched rails and rail-switch gates held at their active levels for the operating point",
+            ".ic " + " ".join(f"v(xlane.{r})={rail:.4f}" for r in RAILS)
+            + " " + " ".join(f"v(xlane.{x}.gsw)=0" for x in RAIL_SWITCHES)]
+
+
 def initial_conditions(ctx, vlp):
     """The lane's starting state (the start procedure's items 1 and 5, in the module's docstring).
 
@@ -195,8 +225,11 @@ def initial_conditions(ctx, vlp):
       only push it.)
     - The clock dividers need nothing here: they sit in their reset state through the operating point
       and start from it when rstdiv falls (deck(); the start procedure's item 8).
+    - The switched rails and their switches' gates are held at their active levels through the
+      operating point (item 9): rail_holds(ctx).
     """
-    lines = [f".ic v(xlane.xtune.vlp)={vlp:.5f}",
+    lines = [f".ic v(xlane.xtune.vlp)={vlp:.5f}"] + rail_holds(ctx)
+    lines += [
              "* start-up holds (bench): a current from the first node to the second raises the second;",
              "* on for the operating point, zero from 20 ps",
              f"Ihold_vco xlane.vin xlane.vip {HOLD_PWL.format(amp=HOLD_VCO)}",

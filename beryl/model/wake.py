@@ -1,12 +1,19 @@
 """Wake from idle to clean data: the loop's re-acquisition from the held codes (a time-domain estimate).
 
-What idle is taken to be (the model's assumption; the idle mode is not built yet): every code is kept
-(trim, centring, pump); the pump is off (en = 0), so vctl sits at vref through the lpf's resistor; the
-VCO, tune, centre_dac and bias keep running, so the VCO free-runs at f_code(centre) plus what the coarse
-node still holds; the coarse node vlp relaxes toward vref (vrf) with tune's time constant tau,
-vlp - vref = v_lock exp(-t_idle / tau); the data path's blocks restart within nanoseconds, which is not
-counted. At wake the pump is enabled (its en step, about 20 mV on vctl for 10 ns in benches/cp.sp, is
-left out) with the clock at any phase against the data.
+What idle is, as the lane's circuit holds it (circuits/lane.spice, its idle state; the logic's IDLE
+state, rtl/beryl_seq.sv): every code is kept in the logic's registers (trim, centring, pump) and stays
+on the lane's pins; the pump is off (en = 0), so vctl sits at vref through the lpf's resistor; the rail
+switches (railsw) take the supply from the CTLE, the detector, both CML demultiplexers, the CML-to-CMOS
+converters and the CML dividers (xd25, xd125, div40, which the logic also holds in reset), while bias,
+term, tune, centre_dac, the VCO and its clock buffers stay on. So the VCO free-runs at f_code(centre)
+plus what the coarse node still holds and needs no restart at wake; the coarse node vlp relaxes toward
+vref (vrf) with tune's time constant tau, vlp - vref = v_lock exp(-t_idle / tau), which is the one piece
+of the loop's state that idle does not keep (the lane has no switch that would hold it). What wake
+redoes before the loop runs and this model does not count: the switched rails' return (within twice the
+switch's drop of vcc 3 to 6 ns after idle falls, the railsw block bench at fast and slow) and the
+dividers' start after the logic drops rstdiv (about 0.9 ns, div2's bench), both far under the wake row's
+2 us and inside the logic's WAKE_SETTLE wait. At wake the pump is enabled (its en step, about 20 mV on
+vctl for 10 ns in benches/cp.sp, is left out) with the clock at any phase against the data.
 
 The loop then runs nonlinear, on the detector bench's own characteristic (mean pump current in Icp
 against phase, periodic in 1 UI) and the loop node taken as quasi-static (the ripple pole, near 1 ns,

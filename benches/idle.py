@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""The idle bench: the transistor lane's supply power in idle over its power while active, at tt.
+
+    python3 benches/idle.py [--corner tt]      (signoff runs it at tt alone: the row is the typical's)
+
+Two runs of the whole transistor lane, idle first (beryl.lanedeck's deck and start procedure: every block as
+transistors, the VCO and tune as their extraction under signoff, the bench transmitter, channel and
+pads; the operating point held off balance, KLU, gear, steps of at most 3 ps):
+
+1. Idle: the logic's IDLE state as its pins give it: from the lane's held start (the operating
+   point with idle = 0, en = 0, the dividers held by rstdiv, as the logic's power-up holds them),
+   idle rises at IDLE_AT_NS with en = 0 (the pump off) and rstdiv high (the dividers held), the same
+   codes, the same PRBS7 arriving at the pads; IDLE_NS long. The rail switches open and clamp their
+   rails within a few ns (railsw's bench); the power is averaged over IDLE_WINDOW_NS, after that.
+   (With idle high from the operating point on, the lane had no operating point:
+   docs/failures/lane-idle-floating-rails.md.)
+2. Active: idle = 0, en = 1 (the pump on), rstdiv falling at 0.3 ns as at the lane's start, PRBS7
+   through the channel, ACTIVE_NS long; the power averaged over ACTIVE_WINDOW_NS, one 40-bit word
+   (whole periods of the 5, 2.5 and 1.25 GHz clocks and of clk250), from where the dividers and
+   demultiplexers run.
+
+The codes are stated, not trained (the power hangs on them by far less than the settling tolerance,
+and training would add the block simulations and the logic to the bench's time): trim, centring and
+pump codes as the logic finds them at tt (CODES), the coarse node at vref, where idle leaves it
+(beryl/model/wake.py). The data's phase against the clock is left where the transmitter's start
+puts it: the power of the CML data path does not depend on it.
+
+Each run must be in its state: in the active run every switched rail within RAIL_ON_DROP_V of vcc,
+in the idle run every switched rail below RAIL_OFF_V throughout its window; and each window's power
+must have settled (its two halves within SETTLE_TOL). Otherwise the bench fails: no figure, exit 1.
+Prints power_ratio (idle over active, beryl.idlepower) and '#' lines with both powers in mW.
+"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from beryl import idlepower, raw  # noqa: E402
+from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.lanedeck import UI, deck, initial_conditions  # noqa: E402
+from beryl.termsearch import R_EXT  # noqa: E402
+
+# trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
+# VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-19: trim 15, centre 34, pump 0)
+CODES = dict(trim=15, code=34, icp=0)
+ACTIVE_NS = 6.05       # the window's end inside the run
+ACTIVE_WINDOW_NS = (2.0, 6.0)
+IDLE_AT_NS = 0.3       # idle rises here (the start's holds have let go at 20 ps)
+IDLE_NS = 12.05
+IDLE_WINDOW_NS = (8.0, 12.0)    # the rails below a tenth of vcc from about 6.5 ns at tt
+SETTLE_TOL = 0.02
+RAIL_OFF_V = 0.25      # a switched-off rail is clamped to vss (railsw); a tenth of vcc
+RAIL_ON_DROP_V = 0.1   # an active rail sits about 20 mV under its supply (railsw's drop at 8 mA)
+RAILS = ("v(xlane.vsw_d)", "v(xlane.vsw_e)", "v(xlane.vsw_o)", "v(xlane.vsw_k)")
+
+
+def one_run(ctx, idle, stop_ns, window_ns):
+    codes = dict(CODES, rext=R_EXT, ic=initial_conditions(ctx, ctx.vdd / 2))
+    if idle:
+        codes["idle_at_ns"] = IDLE_AT_NS
+    name = "idle_idle" if idle else "idle_active"
+    text, _ = deck(ctx, codes, int(round(stop_ns * 1e-9 / UI)) + 2, stop_ns, closed=not idle, name=name,
+                   save=RAILS)
+    ctx.run(name, text, minutes=14)
+    plot = raw.last_plot(ctx.dir / f"{name}.raw", "transient")
+    t0, t1 = window_ns[0] * 1e-9, window_ns[1] * 1e-9
+    if idle:
+        levels = idlepower.rails_off(plot, RAILS, t0, t1, RAIL_OFF_V)
+    else:
+        levels = idlepower.rails_on(plot, RAILS, t0, t1, ctx.vcc, RAIL_ON_DROP_V)
+    power = idlepower.settled(plot, ctx.vcc, ctx.vdd, t0, t1, SETTLE_TOL)
+    return power, levels
+
+
+def describe(label, power, levels, window_ns):
+    rails = ", ".join(f"{n[8:-1]} {lo:.3f} to {hi:.3f} V" for n, (lo, hi) in levels.items())
+    return [f"{label} power {power['total'] * 1e3:.3f} mW (vcc {power['vcc'] * 1e3:.3f} mW, vdd "
+            f"{power['vdd'] * 1e3:.3f} mW), averaged over {window_ns[0]:g} to {window_ns[1]:g} ns, "
+            f"settled within {SETTLE_TOL * 100:g} %",
+            f"{label} switched rails: {rails}"]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the idle bench: idle power over active power")
+    ap.add_argument("--corner", default="tt")
+    args = ap.parse_args(argv)
+    start = time.monotonic()
+    try:
+        ctx = Context("idle", args.corner)
+        idle, off = one_run(ctx, 1, IDLE_NS, IDLE_WINDOW_NS)      # first: a lane that never idles fails soonest
+        active, on = one_run(ctx, 0, ACTIVE_NS, ACTIVE_WINDOW_NS)
+        ratio = idlepower.power_ratio(idle, active)
+    except (BenchError, ValueError, KeyError) as error:
+        # the readers' and the measurement's errors are ValueErrors
+        print(f"idle: {error}", file=sys.stderr)
+        return 1
+    info = [f"transistor lane at {ctx.corner} ({'VCO and tune extracted, signoff' if ctx.signoff else 'schematics, by hand'}), "
+            f"codes stated: trim {CODES['trim']}, centre {CODES['code']}, pump {CODES['icp']}; coarse node at vref"]
+    info += describe("active", active, on, ACTIVE_WINDOW_NS)
+    info += describe("idle", idle, off, IDLE_WINDOW_NS)
+    info.append(f"wall time {time.monotonic() - start:.0f} s; run folder {ctx.dir}")
+    print("\n".join(f"# {line}" for line in info))
+    print(f"power_ratio = {ratio:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
