@@ -38,12 +38,17 @@ every attempt behind it):
    crossings at the detector (the eye centre, LOCK_PHASE) from the first bit, measured in the
    open-loop run, so the loop needs little phase pull-in either (the lock phase itself sits a little
    off the eye centre at some corners; the lane bench prints the data's phase over the run).
-7. The charge pump is enabled (en = 1) from the operating point on. Held off balance, the detector's
-   latches hold one static level each, so both XORs are at rest and the pump is idle at DC (vctl =
-   vref at t = 0 at tt and slow, to 0.1 mV). With the balanced operating point of old the XORs sat
-   half on, the pump put a net 10 uA into vctl and en had to wait for the transient
-   (docs/failures/lane-operating-point-pump.md); raising en at 0.1 ns then moved vctl by 20 mV for
-   about 10 ns (the pump's enable transient), which the run no longer has.
+7. The charge pump is off (en = 0) for the operating point and the bench, standing for the logic's
+   handover, raises en at EN_NS in the closed loop. At DC the detector's holding latches have no
+   state that the holds define, and which one ngspice lands in follows the netlist: with en = 1 from
+   the operating point, the lane with ckhalf in the clock path at fast had an XOR on at DC, the pump
+   held vctl 18 mV over vref and vref 16.5 mV high, and since tune's filtered copy of vref (vrf) starts
+   there while the coarse node's .ic was found against vrf = vref, the coarse path ran the VCO 50 MHz
+   slow through the whole run and the loop slipped (docs/failures/ckhalf-lane-fast-errors.md; at tt
+   and slow the XORs had landed at rest). With en = 0 at DC, vctl = vref = vrf at the operating point
+   whatever the latches hold (docs/failures/lane-operating-point-pump.md: the first time this was
+   met). Raising en costs the pump's enable transient, about 20 mV on vctl for about 10 ns, which the
+   loop takes out before the words are read.
 8. The clock dividers (xd25, xd125 and div40's two div2) are held in reset through the operating point
    (rstdiv high, as the logic holds it through power-up), so each sits in its defined reset state and
    not at a balanced point of its ring, and start dividing from it when the bench, standing for the
@@ -82,6 +87,7 @@ F_TOL = 10e6          # an open-loop run within this of 5 GHz needs no second ru
 MAX_OPEN_RUNS = 2
 MAX_TRIM_V = 0.06     # a larger coarse move means the centring search does not describe this lane
 LOCK_PHASE = 0.5      # data crossings half a UI after the clock's: the detector's lock point
+EN_NS = 0.1           # en rises here in the closed loop (item 7): the pump off for the operating point
 RSTDIV_NS = 0.3       # rstdiv falls here (item 8): the VCO's hold has let go at 20 ps and the ring runs at
                       # full swing within its first period; the dividers start about 0.9 ns later
 PHASE_FROM_NS = 1.5   # the open-loop run's phase window: the PRBS7's first seven bits are ones, and
@@ -157,9 +163,9 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               f"* the bench precision resistor, Kelvin-tied to the vdd that term_cal uses",
               f"Rext rext vdd {codes['rext']}",
               "Vcal calclk 0 0",
-              "* en: 1 from the operating point on in the closed loop (the start procedure's item 7), 0 (the",
-              "* pump off, as during frequency acquisition) in the open loop",
-              f"Ven en 0 {vdd}" if closed else "Ven en 0 0",
+              "* en: 0 for the operating point and rising at EN_NS in the closed loop (the start procedure's",
+              "* item 7), 0 throughout (the pump off, as during frequency acquisition) in the open loop",
+              f"Ven en 0 PWL(0 0 {EN_NS * 1e3:.0f}p 0 {EN_NS * 1e3 + 50:.0f}p {vdd})" if closed else "Ven en 0 0",
               "* rstdiv: the logic's release of the clock dividers' reset (the start procedure's item 8): high",
               "* through the operating point, falling at RSTDIV_NS",
               f"Vrstdiv rstdiv 0 PWL(0 {vdd} {RSTDIV_NS * 1e3:.0f}p {vdd} {RSTDIV_NS * 1e3 + 50:.0f}p 0)"]

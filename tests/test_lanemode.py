@@ -109,3 +109,20 @@ def test_half_mode_words_compared_with_the_stream_sent(flip):
     assert result["offset"] == 5
     assert result["errors"] == (1 if flip else 0)
     assert result["bits"] == 40 * len(got) and len(got) >= 7
+
+
+@pytest.mark.parametrize("closed", [True, False])
+def test_the_pump_is_off_for_the_operating_point(closed):
+    """en is 0 at t = 0 in both runs; the closed loop raises it to vdd at EN_NS, the open loop never."""
+    text, _ = lanedeck.deck(FakeContext(), CODES, 30, 5.0, closed=closed)
+    line = re.search(r"^Ven en 0 (.*)$", text, re.M).group(1)
+    if not closed:
+        assert line == "0"
+        return
+    pts = [float(x.rstrip("p")) for x in re.match(r"PWL\((.*)\)", line).group(1).split()]
+    times, levels = pts[0::2], pts[1::2]
+    assert levels[0] == 0.0 and times[0] == 0.0
+    assert levels[-1] == pytest.approx(FakeContext.vdd)
+    # low until EN_NS, high 50 ps later (times in ps)
+    assert times[levels.index(FakeContext.vdd) - 1] == pytest.approx(lanedeck.EN_NS * 1e3)
+    assert times[levels.index(FakeContext.vdd)] == pytest.approx(lanedeck.EN_NS * 1e3 + 50)
