@@ -22,14 +22,19 @@
 #     (Metal2), the 1.2 V domain, which serves nothing else and stops short of both edges, apart from
 #     vcc.
 #   mirror rows (LV NMOS, one unit device per finger), top to bottom: x family (its diode and both
-#     latch tails), ifine, icoarse (two rows), y family (diode and both input tails), icentre (two
-#     rows). In every row the stage-A and stage-B tail units alternate A B B A ... about the row's
-#     centre, so A and B share one centroid in each row, with the diode and sink units in the middle.
+#     latch tails), ifine (three rows: the diode with latch-tail units, latch-tail units, input-tail
+#     units), icoarse (two rows), y family (diode and both input tails), icentre (two rows). In every
+#     row the stage-A and stage-B tail units alternate A B B A ... about the row's centre, with the
+#     diode and sink units in the middle: A and B share one centroid where each has an even number
+#     of drain slots; where each has an odd number (x row 11, ifine's second row 3 and third row 5)
+#     the two are mirror images about the centre, their centroids within 0.3 slot of it.
+#     Every ifine row's gate track runs to the left edge, where Metal4 joins them as it joins the
+#     icoarse and icentre rows.
 #     Under each row its ptap rail (Metal1 on the tap, Metal2 beside it) to vss, which also keeps every
 #     N+ region within the 20 um latch-up rule; above it its Metal3 tracks. Metal4 trunks join the
 #     rows' tail tracks to the cascodes' emitters (sla, slb, sia, sib) and the references to their
 #     diodes (x, y).
-#   references: rx (l = 67 um) and ry (l = 72 um), each one straight rppd strip (w=1, bar 0), along
+#   references: rx (l = 70.8 um) and ry (l = 67.4 um), each one straight rppd strip (w=1, bar 0), along
 #     the bottom edge, the cell's far side from the ring; vcc at their left ends.
 #   Pins ifine, icoarse, icentre on Metal3 at the left edge (towards tune and centre_dac); vss on the
 #   strap down the right edge (Metal1 and Metal2) that joins every rail and every transistor ring.
@@ -111,7 +116,7 @@ for {set i 0} {$i < 8} {incr i} { set X($i) [expr {$XC + ($i - 3.5) * $P}] }
 
 # references along the bottom edge (left ends to vcc), their right heads feed the x and y trunks
 set RXL 2.6
-foreach {name l yc} {ry 72 1.2 rx 67 3.2} {
+foreach {name l yc} {ry 67.4 1.2 rx 70.8 3.2} {
     box [f $RXL]um [f [expr {$yc - 0.5}]]um [f $RXL]um [f [expr {$yc - 0.5}]]um
     magic::gencell sg13g2::rppd $name w 1 l $l bar 0 guard 0
     select cell $name
@@ -205,11 +210,13 @@ set y0 5.5
 foreach {name w l pat single gate A B S leftpin} {
     me2 1   2 BADDDDAB             ""  icentre sia sib x 1
     me1 1   2 ABDDSDDBA            ""  icentre sia sib x 1
-    my  2   1 ABBAABBAABDDBAABBAABBA D y       sia sib "" 0
+    my  2   1 ABBAABBADDABBAABBA   D y       sia sib "" 0
     mc2 1   2 BADDDDDDDDAB         ""  icoarse sla slb y 1
     mc1 1   2 ABDDDDSDDDDBA        ""  icoarse sla slb y 1
-    mf  0.5 2 ABDDDDDDDDBA         S   ifine   sla slb y 1
-    mx  2   1 ABBAABBAABBADDDABBAABBAABBA "" x sla slb "" 0
+    mf3 0.5 2 ABBAABBAAB           ""  ifine   sia sib "" 1
+    mf2 0.5 2 ABBAAB               ""  ifine   sla slb "" 1
+    mf  0.5 2 ABBADDDDABBA         ""  ifine   sla slb "" 1
+    mx  2   1 ABBAABBAABADDDBABBAABBAAB "" x sla slb "" 0
 } {
     mosrow $name $w $l $pat $single $y0 $gate $A $B $S $leftpin
     set y0 [expr {$ROWTOP + 1.4}]
@@ -375,8 +382,8 @@ foreach n {sia sla slb sib} {
 r m4 [expr {$TRUNK(x) - 0.5}] [expr {3.2 - 0.5}] [expr {$TRUNK(x) + 0.5}] [expr {[lindex [lsort -real $TRK(x)] end] + 0.3}]
 r m4 [expr {$TRUNK(y) - 0.5}] [expr {1.2 - 0.5}] [expr {$TRUNK(y) + 0.5}] [expr {[lindex [lsort -real $TRK(y)] end] + 0.3}]
 
-# the two icoarse rows and the two icentre rows joined at the left edge (Metal4)
-foreach n {icoarse icentre} {
+# the two icoarse rows, the two icentre rows and the three ifine rows joined at the left edge (Metal4)
+foreach n {icoarse icentre ifine} {
     set ys [lsort -real $TRK($n)]
     foreach y $ys { via via3 m3 m4 0.9 $y 1 1 }
     r m4 0.6 [expr {[lindex $ys 0] - 0.2}] 1.2 [expr {[lindex $ys end] + 0.2}]

@@ -21,10 +21,12 @@ cross-coupled pair (and the less in the input pair), the longer each stage regen
 lower the frequency. Steering was chosen over tail-current tuning with load compensation because
 the total current per stage, hence the swing at level D and the supply current, stays put while
 the frequency moves (the swing moves only with the ratio, by about 1 % over the analog range).
-  latch tail  = 4 x I(x) + (ifine + icoarse) / 4
-  input tail  = 4 x I(y) + icentre / 2
-  and the sinks at x and y take icentre / 8 and (ifine + icoarse) / 16 back, so each stage's
-  total, 4 x (I(rx) + I(ry)), does not depend on the pin currents.
+  latch tail  = 22/6 x I(x) + 14/8 x ifine + icoarse / 4
+  input tail  = 16/5 x I(y) + 10/8 x ifine + icentre / 2
+  and the sinks at x and y take icentre / 8 and icoarse / 16 back, so the centring and coarse
+  currents steer (each stage's total moves by under 0.05 x their own current), while the fine
+  current goes into both tails (fine split, under Sizes): the total moves by 3 x the fine
+  current's change, about 4 % at the ends of the fine range (vctl - vref = -+0.3 V).
 ifine and icoarse come from tune, falling as vctl rises (its output is the vref-side device of
 each pair, the one whose headroom is safe), so they slow the ring: the frequency rises with vctl.
 icentre comes from centre_dac and speeds the ring: the frequency rises with the code.
@@ -34,33 +36,50 @@ R-ratio x (vcc - Vgs)), and vary with vcc by about 1.2 x its own 5 %.
 
 Ports: ifine icoarse icentre ip in qp qn vcc vdd vss
   ifine, icoarse, icentre  currents sourced into the VCO (by tune's and centre_dac's PMOS); each
-                 pin is an NMOS diode to vss, held at 0.3 to 0.55 V over its current range.
+                 pin is an NMOS diode to vss, at 0.47 to 0.68 V at each corner's lock code with
+                 vctl = vlp = vref -+0.3 V (op, vco and tune extracted, 2026-12-20).
   ip/in, qp/qn   level D: high near vcc (vcc - 0.04 to 0.07 V at the peak), single-ended swing
                  0.25 to 0.40 V over the corners at 5 GHz (vco bench), I from stage A, Q from B.
                  Load assumed: clkbuf's npn pair bases and 20 fF (200 um) of wire on each output.
   vcc 2.5 V (ring, references), vdd 1.2 V (cascode bases only; no vdd current), vss.} 2690 -900 0 0 0.25 0.25 {}
 T {Sizes and reasons (currents at tt, lock):
-  pairs: npn13G2 Nx=1, about 0.44 mA (input) and 0.46 mA (latch) per stage at lock: the smallest device,
+  pairs: npn13G2 Nx=1, about 0.45 mA (input) and 0.46 mA (latch) per stage at lock: the smallest device,
     whose junctions add least to the stage's own load; its fT is far above what a 5 GHz ring needs.
   loads: rppd w=2 u l=3.68 u (about 490 ohm with the heads), with about 0.9 mA a stage: 0.32 V
     single-ended swing at tt (0.25 V slow, 0.40 V fast: the window's two ends). The stage's RC with clkbuf's bases and 25 fF of wire (5 fF of it inside the cell, see wire:) puts 5 GHz at a
     steering ratio near 0.5, where the latch still regenerates the swing to within 10 % of I x R.
     Wider swing would pass Vbc = +0.4 V at the fast corner (the latch pair's Vbc is the swing).
   cascodes: npn13G2 Nx=1, bases at vdd; Vce 1.0 to 1.2 V, under the kit's 1.6 V.
-  references: rx rppd w=1 u l=67 u (about 17.5 kohm) and ry l=72 u (about 18.8 kohm) from vcc,
-    about 117 and 108 uA, into diodes of m=6 and m=5 units (w=2 u, l=1 u); tails m=24 and m=20
-    (ratio 4): latch 0.47 mA and input 0.43 mA fixed per stage before the pins' share.
+  references: rx rppd w=1 u l=70.8 u (about 18.5 kohm) and ry l=67.4 u (about 17.6 kohm) from
+    vcc, about 111 and 115 uA, into diodes of m=6 and m=5 units (w=2 u, l=1 u); tails m=22 and m=16:
+    latch 0.41 mA and input 0.37 mA fixed per stage before the pins' share, 60 uA under the
+    0.47 and 0.43 mA that the fine path's steering alone needed, because the fine path now adds
+    70 uA (latch) and 50 uA (input) of DC at tt; the stage's total, hence the swing, stays where
+    it was (vco bench, extracted: 0.314 / 0.244 / 0.389 V tt / slow / fast).
   pin families (each a count of one unit device, so ratios hold over corners):
-    ifine: unit w=0.5 u l=2 u; diode m=16, one m=4 output into each latch tail (1/4), sink m=1 at y
-      (1/16). 40 uA at lock (tune's fine DC) puts the pin near 0.45 V.
-    icoarse: unit w=1 u l=2 u; diode m=32, outputs m=8 (1/4), sink m=2 at y (1/16); about 200 uA.
+    ifine: unit w=0.5 u l=2 u; diode m=8, outputs m=14 into each latch tail (14/8) and m=10 into
+      each input tail (10/8), no sink. 40 uA at lock (tune's fine DC) puts the pin near 0.58 V
+      (0.50 to 0.67 V over the corners and vctl - vref = -+0.3 V; op, extracted).
+    icoarse: unit w=1 u l=2 u; diode m=32, outputs m=8 (1/4), sink m=2 at y (1/16, which the y
+      mirror's 16/5 makes 0.2 x icoarse out of each input tail); about 200 uA.
     icentre: unit w=1 u l=2 u; diode m=16, outputs m=8 into each input tail (1/2), sink m=2 at x
-      (1/8); 44 to 242 uA over the codes (tt).
-  The centring weight is twice the tuning weight so that the DAC's 63 steps of about 3 uA span
-    2.1 to 4.0 GHz over the corners (33 to 63 MHz a step), while the fine path's 41 uA/V
-    (about 10 uA/V in each tail) gives 311 MHz/V at tt (245 slow, 380 fast: ratio 1.55).
-  Supplies at lock (vco bench, VCO alone on vcc; VCO, tune and DAC on vdd): vcc 1.97 mA (4.9 mW)
-    at tt, 1.64 slow, 2.40 fast; vdd 0.62 mA (0.74 mW) at tt.
+      (1/8, which the x mirror's 22/6 makes 0.46 x icentre out of each latch tail); 44 to 242 uA
+      over the codes (tt).
+  fine split: at the lock point a microampere more in each latch tail slows the ring by 18.2 /
+    17.2 / 15.3 MHz (fast / tt / slow) and one more in each input tail speeds it by 18.6 / 16.9 /
+    14.9 MHz (the vco bench's lock point with bench sinks added on the tails, the extracted
+    steering-only design, 2026-12-20): both fall where the corner locks at a higher centring code
+    (codes 21 / 34 / 56), while their sum, the effect of the stage's total, goes from +0.4 to -0.4.
+    The fine current that only steered (1/4 in, 1/4 out) gave a fine Kvco with max/min 1.68 over
+    the corners, on top of the V-to-I's own 1.34 (rppd degeneration); one that goes into both
+    tails, 14/8 to the latch and 10/8 to the input, sets the sum's trend against the fall, and
+    max/min is 1.47. Its gain is the difference of the two terms, hence the mirror's larger ratios.
+  The centring weight is twice the coarse path's steering weight so that the DAC's 63 steps of
+    about 3 uA span 2.1 to 4.0 GHz over the corners (30 to 63 MHz a step), while the fine path's
+    41 uA/V gives 335.9 MHz/V at tt, 259.1 slow, 381.5 fast (max/min 1.47; vco bench, vco and tune
+    extracted, 2026-12-20; centring codes 33 / 57 / 20).
+  Supplies at lock (vco bench, extracted, VCO alone on vcc; VCO, tune and DAC on vdd): vcc 1.99 mA
+    (5.0 mW) at tt, 1.66 slow, 2.43 fast; vdd 0.66 mA (0.79 mW) at tt.
   wire: none in this schematic. The drawn cell (layout/vco.tcl, cell vco) gives its own wire
     capacitance through its extraction (signoff extract signoff/vco.toml vco): about 9 fF on each
     of ip, in, qp, qn inside the cell (the bus, the cross-coupling and the next stage's bases),
@@ -132,7 +151,7 @@ N 1020 -420 1020 -400 {}
 C {lab_pin.sym} 1020 -400 0 1 {name=qclb_e lab=slb}
 N 1020 -450 1080 -450 {}
 C {lab_pin.sym} 1080 -450 0 1 {name=qclb_s lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 -770 0 0 {name=rx w=1u l=67u model=rppd body=vss spiceprefix=x b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -770 0 0 {name=rx w=1u l=70.8u model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 1300 -800 0 0 {name=rx_p lab=vcc}
 C {lab_pin.sym} 1300 -740 0 0 {name=rx_m lab=x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -600 0 0 {name=mdx w=2u l=1u ng=1 m=6 model=sg13_lv_nmos spiceprefix=x}
@@ -143,7 +162,7 @@ N 1300 -570 1300 -550 {}
 C {lab_pin.sym} 1300 -550 0 1 {name=mdx_s lab=vss}
 N 1300 -600 1370 -600 {}
 C {lab_pin.sym} 1370 -600 0 1 {name=mdx_b lab=vss}
-C {sg13g2_pr/rppd.sym} 1550 -770 0 0 {name=ry w=1u l=72u model=rppd body=vss spiceprefix=x b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1550 -770 0 0 {name=ry w=1u l=67.4u model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 1550 -800 0 0 {name=ry_p lab=vcc}
 C {lab_pin.sym} 1550 -740 0 0 {name=ry_m lab=y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1530 -600 0 0 {name=mdy w=2u l=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=x}
@@ -154,7 +173,7 @@ N 1550 -570 1550 -550 {}
 C {lab_pin.sym} 1550 -550 0 1 {name=mdy_s lab=vss}
 N 1550 -600 1620 -600 {}
 C {lab_pin.sym} 1620 -600 0 1 {name=mdy_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=mdf w=0.5u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=mdf w=0.5u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=x}
 N 1820 -630 1820 -650 {}
 C {lab_pin.sym} 1820 -650 0 1 {name=mdf_d lab=ifine}
 C {lab_pin.sym} 1780 -600 0 0 {name=mdf_g lab=ifine}
@@ -178,7 +197,7 @@ N 2320 -570 2320 -550 {}
 C {lab_pin.sym} 2320 -550 0 1 {name=mde_s lab=vss}
 N 2320 -600 2390 -600 {}
 C {lab_pin.sym} 2390 -600 0 1 {name=mde_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=mla w=2u l=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -260 0 0 {name=mla w=2u l=1u ng=1 m=22 model=sg13_lv_nmos spiceprefix=x}
 N 220 -290 220 -310 {}
 C {lab_pin.sym} 220 -310 0 1 {name=mla_d lab=sla}
 C {lab_pin.sym} 180 -260 0 0 {name=mla_g lab=x}
@@ -186,7 +205,7 @@ N 220 -230 220 -210 {}
 C {lab_pin.sym} 220 -210 0 1 {name=mla_s lab=vss}
 N 220 -260 290 -260 {}
 C {lab_pin.sym} 290 -260 0 1 {name=mla_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -260 0 0 {name=mfa w=0.5u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -260 0 0 {name=mfa w=0.5u l=2u ng=1 m=14 model=sg13_lv_nmos spiceprefix=x}
 N 470 -290 470 -310 {}
 C {lab_pin.sym} 470 -310 0 1 {name=mfa_d lab=sla}
 C {lab_pin.sym} 430 -260 0 0 {name=mfa_g lab=ifine}
@@ -202,7 +221,7 @@ N 720 -230 720 -210 {}
 C {lab_pin.sym} 720 -210 0 1 {name=mca_s lab=vss}
 N 720 -260 790 -260 {}
 C {lab_pin.sym} 790 -260 0 1 {name=mca_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -260 0 0 {name=mlb w=2u l=1u ng=1 m=24 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -260 0 0 {name=mlb w=2u l=1u ng=1 m=22 model=sg13_lv_nmos spiceprefix=x}
 N 970 -290 970 -310 {}
 C {lab_pin.sym} 970 -310 0 1 {name=mlb_d lab=slb}
 C {lab_pin.sym} 930 -260 0 0 {name=mlb_g lab=x}
@@ -210,7 +229,7 @@ N 970 -230 970 -210 {}
 C {lab_pin.sym} 970 -210 0 1 {name=mlb_s lab=vss}
 N 970 -260 1040 -260 {}
 C {lab_pin.sym} 1040 -260 0 1 {name=mlb_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=mfb w=0.5u l=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -260 0 0 {name=mfb w=0.5u l=2u ng=1 m=14 model=sg13_lv_nmos spiceprefix=x}
 N 1220 -290 1220 -310 {}
 C {lab_pin.sym} 1220 -310 0 1 {name=mfb_d lab=slb}
 C {lab_pin.sym} 1180 -260 0 0 {name=mfb_g lab=ifine}
@@ -226,7 +245,7 @@ N 1470 -230 1470 -210 {}
 C {lab_pin.sym} 1470 -210 0 1 {name=mcb_s lab=vss}
 N 1470 -260 1540 -260 {}
 C {lab_pin.sym} 1540 -260 0 1 {name=mcb_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=mya w=2u l=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=mya w=2u l=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=x}
 N 220 -110 220 -130 {}
 C {lab_pin.sym} 220 -130 0 1 {name=mya_d lab=sia}
 C {lab_pin.sym} 180 -80 0 0 {name=mya_g lab=y}
@@ -242,7 +261,7 @@ N 470 -50 470 -30 {}
 C {lab_pin.sym} 470 -30 0 1 {name=mea_s lab=vss}
 N 470 -80 540 -80 {}
 C {lab_pin.sym} 540 -80 0 1 {name=mea_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -80 0 0 {name=myb w=2u l=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -80 0 0 {name=myb w=2u l=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=x}
 N 720 -110 720 -130 {}
 C {lab_pin.sym} 720 -130 0 1 {name=myb_d lab=sib}
 C {lab_pin.sym} 680 -80 0 0 {name=myb_g lab=y}
@@ -258,14 +277,22 @@ N 970 -50 970 -30 {}
 C {lab_pin.sym} 970 -30 0 1 {name=meb_s lab=vss}
 N 970 -80 1040 -80 {}
 C {lab_pin.sym} 1040 -80 0 1 {name=meb_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=mfy w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=mfia w=0.5u l=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=x}
 N 1220 -110 1220 -130 {}
-C {lab_pin.sym} 1220 -130 0 1 {name=mfy_d lab=y}
-C {lab_pin.sym} 1180 -80 0 0 {name=mfy_g lab=ifine}
+C {lab_pin.sym} 1220 -130 0 1 {name=mfia_d lab=sia}
+C {lab_pin.sym} 1180 -80 0 0 {name=mfia_g lab=ifine}
 N 1220 -50 1220 -30 {}
-C {lab_pin.sym} 1220 -30 0 1 {name=mfy_s lab=vss}
+C {lab_pin.sym} 1220 -30 0 1 {name=mfia_s lab=vss}
 N 1220 -80 1290 -80 {}
-C {lab_pin.sym} 1290 -80 0 1 {name=mfy_b lab=vss}
+C {lab_pin.sym} 1290 -80 0 1 {name=mfia_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -80 0 0 {name=mfib w=0.5u l=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=x}
+N 1970 -110 1970 -130 {}
+C {lab_pin.sym} 1970 -130 0 1 {name=mfib_d lab=sib}
+C {lab_pin.sym} 1930 -80 0 0 {name=mfib_g lab=ifine}
+N 1970 -50 1970 -30 {}
+C {lab_pin.sym} 1970 -30 0 1 {name=mfib_s lab=vss}
+N 1970 -80 2040 -80 {}
+C {lab_pin.sym} 2040 -80 0 1 {name=mfib_b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -80 0 0 {name=mcy w=1u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=x}
 N 1470 -110 1470 -130 {}
 C {lab_pin.sym} 1470 -130 0 1 {name=mcy_d lab=y}
