@@ -19,8 +19,7 @@ tt, slow and fast with the codes the logic found. The sixteen leaf cells are xsc
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
 fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
-timing margin, the fine Kvco's spread over the corners on the extracted VCO and the 5 Gb/s half-speed
-mode's and the idle state's transistor parts.
+timing margin and the 5 Gb/s half-speed mode's and the idle state's transistor parts.
 
 ## Block diagram
 
@@ -210,7 +209,7 @@ holds both cells' DRC, LVS and extraction (capacitance only) and the row vco_fma
 corner; signoff/lane.toml gives both cells their layout keys, so the lane and every bench that holds
 them simulate the extraction. Magic gives each unit of a drawn array as a device of its own (the VCO's
 mirrors and tails, m = 24 on the schematic, come back as 24 instances): the extracted vco and tune hold
-440 MOS instances where the schematics hold 31. Each command bench (beryl.kit.Context, and the logic
+459 MOS instances where the schematics hold 32. Each command bench (beryl.kit.Context, and the logic
 bench's corner sets) simulates signoff's netlist with the units that are exactly in parallel (the same
 model, the same four nets in the same order, every parameter but m the same, end units with other
 junction areas kept apart) written as one instance with m their sum (beryl.kit.merge_parallel; the copy
@@ -221,13 +220,13 @@ ngspice to it on a small circuit). Under mismatch (a sample's seed) nothing is m
 its own. The whole lane's decks (beryl.lanedeck) take the netlist as given: on the merged form ngspice
 found no operating point of the lane at fast (docs/failures/lane-fast-op-merged-netlist.md).
 
-- vco (docs/layout-vco.png), 80 x 69 um, 5521 um^2: the two stages side by side, stage B mirrored from
+- vco (docs/layout-vco.png), 80 x 78 um, 6193 um^2: the two stages side by side, stage B mirrored from
   stage A about the cell's axis; the four loads over their collectors; the ring outputs on four
   Metal3 tracks with Metal2 stubs (one metal pair), equal in length (67.3 um each), stacked so that no
   output runs beside its complement; every npn13G2's substrate ring contacted to vss; the tail mirror
-  rows with stage A's and stage B's units interleaved A B B A about the axis; the cascodes' vdd strap
-  apart from vcc; the two long reference rppd at the bottom edge. Extracted wire: 448 fF in all,
-  8.9 to 9.3 fF on each ring output (the schematic had estimated 5 fF).
+  rows with stage A's and stage B's units interleaved A B B A about the axis (the fine pin's mirror in
+  three rows); the cascodes' vdd strap apart from vcc; the two long reference rppd at the bottom edge.
+  Extracted wire: 482 fF in all, 8.9 to 9.3 fF on each ring output (the schematic had estimated 5 fF).
 - tune (docs/layout-tune.png), 303 x 79.5 um, 24136 um^2: the two 300 um low-pass rppd straight along
   the south edge with their twin 3 x 3 cap_cmim arrays in the west, away from the cores; the sinks,
   degeneration rppd, pairs and PMOS mirrors in rows from vss to vdd with each pair's units interleaved
@@ -242,12 +241,16 @@ which widened the range by about 16 %. The vco bench's range (GHz), fmin / fmax:
 | schematic, 1:5 mirror (the last CI run) | 4.452 / 5.570 | 4.597 / 5.475 | 4.321 / 5.707 |
 | schematic, 1:6 mirror | 4.390 / 5.689 | 4.537 / 5.552 | 4.184 / 5.793 |
 | extracted vco and tune, 1:6 mirror | 4.379 / 5.707 | 4.536 / 5.516 | 4.150 / 5.839 |
+| the same, fine current into both tails | 4.400 / 5.626 | 4.576 / 5.487 | 4.231 / 5.759 |
 
 From the schematic to the extraction (1:6 mirror), fmin moved -11, -1 and -34 MHz and fmax +18, -36 and
 +46 MHz (tt, slow, fast); the slow corner keeps 64 MHz on fmin and 116 MHz on fmax. The extracted ring
 is faster at a given centring code (codes 34 / 56 / 21 against 37 / 58 / 23), and the fine Kvco at lock
 moved to 316.7 / 236.7 / 398.0 MHz/V, a spread of 1.68 against the goal's 1.6
-(docs/failures/vco-kvco-spread-extracted.md). These range figures are from `signoff sim` runs of the vco
+(docs/failures/vco-kvco-spread-extracted.md). With the fine current into both tails of each stage
+(14/8 of it to the latch tail, 10/8 to the input tail, the fixed tails lowered by its DC; that
+note's attempt 2) the extracted fine Kvco is 335.9 / 259.1 / 381.5 MHz/V, max/min 1.47 (2026-12-20),
+and the coarse path's gain is about 10 % lower, so slow keeps 24 MHz on fmin and 87 MHz on fmax. These range figures are from `signoff sim` runs of the vco
 bench; the table above under Results holds the whole run's.
 
 ## The link model
