@@ -50,7 +50,7 @@ T {Sizes and reasons (currents at tt, lock):
     steering ratio near 0.5, where the latch still regenerates the swing to within 10 % of I x R.
     Wider swing would pass Vbc = +0.4 V at the fast corner (the latch pair's Vbc is the swing).
   cascodes: npn13G2 Nx=1, bases at vdd; Vce 1.0 to 1.2 V, under the kit's 1.6 V.
-  references: rx rppd w=1 u l=70.8 u (about 18.5 kohm) and ry l=67.4 u (about 17.6 kohm) from
+  references: rx rppd w=1 u l=70.8 u (about 18.4 kohm) and ry l=67.4 u (about 17.5 kohm) from
     vcc, about 111 and 115 uA, into diodes of m=6 and m=5 units (w=2 u, l=1 u); tails m=22 and m=16:
     latch 0.41 mA and input 0.37 mA fixed per stage before the pins' share, 60 uA under the
     0.47 and 0.43 mA that the fine path's steering alone needed, because the fine path now adds
