@@ -22,7 +22,7 @@ scaled with the DAC's, so that g_fine rises where the ring's current-to-frequenc
 ring whose free-running frequency spreads less over the corners (its tails from a reference that
 tracks the HBT and load corners), so that every corner locks near the same steering ratio.
 
-Attempt 2 (fine current into both tails, drawn and extracted; kept on this branch). What was
+Attempt 2 (fine current into both tails, drawn and extracted; the design kept). What was
 changed: the VCO's fine pin family. A measurement first, at each corner's lock point of attempt 1
 (extracted vco and tune, the vco bench's lock deck with bench current sinks of -+5 uA added on the
 tails, one run a corner, by a throwaway script that was not committed): a microampere more in each
@@ -58,8 +58,7 @@ max/min 1.47 (attempt 1, rerun the same way the same day: 316.7 / 236.7 / 398.0 
 (at least 5.4 GHz) are met at every corner, slow's fmin by 24 MHz (attempt 1: 64 MHz): the coarse
 Kvco fell by about 10 % (1738 against 1922 MHz/V at tt), because the y mirror's ratio that the
 coarse sink at y goes through is now 16/5 instead of 4. vcc current +0.9 to +1.4 %, vdd current
-within 1.5 % of attempt 1's; the
-swing is attempt 1's to 0.006 V. The fine current now moves each stage's total by 3 x its own
+within 1.5 % of attempt 1's; the swing is attempt 1's to 0.006 V. The fine current now moves each stage's total by 3 x its own
 change (about 4 % at the ends of the fine range) where attempt 1's held it; the fine path's noise
 was not simulated (its mirror carries 3 x ifine into the tails where attempt 1's carried 9/16 x).
 On the schematics (`signoff sim` of a copy of signoff/vco.toml without the layout keys, vco.spice
@@ -72,9 +71,10 @@ not reproduce where the extracted ring locks, and this design's gain, a differen
 tail terms, follows the lock point: the extraction is the figure that counts. Attempt 1 on the
 same stand-in with 9 fF locks at 46 (tt) and 31 (fast) where its extraction locks at 34 and 21;
 with 5 fF it gives 310.2 / 244.5 / 379.8 MHz/V (codes 37 / 58 / 23, max/min 1.55), so at the same
-lock codes attempt 2's schematic is flatter (1.20) than its extraction (1.47): the sum of the two
-tail terms that the design leans on is small, and the extraction's ring has less of it than the
-schematic's. Its fine Kvco at tt also differs, 376 on the schematic against 336 extracted.
+lock codes attempt 2's schematic is flatter (1.20) than its extraction (1.47), which suggests that
+the sum of the two tail terms, which the design leans on, changes more over the corners on the
+schematic's ring than on the extraction's (the tail sensitivities were not measured on the
+schematic). Its fine Kvco at tt also differs, 376 on the schematic against 336 extracted.
 
 Attempt 3 (the same split pushed further; simulated, not drawn, not kept). What was changed from
 attempt 2: more of the fine current into the input tails, latch/input 20/16 of a diode of 8
