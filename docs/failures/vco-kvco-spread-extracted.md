@@ -61,6 +61,17 @@ coarse sink at y goes through is now 16/5 instead of 4. vcc current +0.9 to +1.4
 within 1.5 % of attempt 1's; the swing is attempt 1's to 0.006 V. The fine current now moves each stage's total by 3 x its own
 change (about 4 % at the ends of the fine range) where attempt 1's held it; the fine path's noise
 was not simulated (its mirror carries 3 x ifine into the tails where attempt 1's carried 9/16 x).
+The loop and noise as the model bench gives them (`signoff sim signoff/lane.toml model --corner C`,
+vco and tune extracted, 2026-12-20, attempt 1 from a checkout of the design before attempt 2, the
+same day): jitter-transfer bandwidth 8.07 -> 8.41 / 10.24 -> 11.12 / 11.23 -> 10.70 MHz and peaking
+0.75 -> 0.62 / 0.54 -> 0.42 / 0.69 -> 0.67 dB (tt / slow / fast, attempt 1 -> attempt 2); the VCO's
+free-running noise at tt -67.7 -> -67.9 dBc/Hz at 1 MHz, ring period jitter 960 -> 963 fs (the bench
+takes the pins' current noise and the ring's tail and load noise; the VCO's own pin-mirror devices
+are in neither, before or after); random jitter 0.0892 -> 0.0855 / 0.0673 -> 0.0642 / 0.0911 ->
+0.0917 UI rms; timing margin (a row still open) -0.349 -> -0.337 / -0.113 -> -0.076 / -0.289 ->
+-0.384 UI. The fast corner's loss is its static phase error, 0.075 -> 0.165 UI: its centring code
+leaves the VCO 30 MHz below 5 GHz where attempt 1's left it 15 MHz (the DAC's step there is
+63 MHz), and (M + 1) x Kvco_fine is 9 % lower with the weaker coarse path.
 On the schematics (`signoff sim` of a copy of signoff/vco.toml without the layout keys, vco.spice
 with wire capacitors on ip, in, qp and qn standing in for the extraction's): with 9 fF a side the
 ring is too slow at slow for the DAC to reach 5 GHz (code 63 below it; the same for attempt 1),
