@@ -58,9 +58,10 @@ max/min 1.47 (attempt 1, rerun the same way the same day: 316.7 / 236.7 / 398.0 
 (at least 5.4 GHz) are met at every corner, slow's fmin by 24 MHz (attempt 1: 64 MHz): the coarse
 Kvco fell by about 10 % (1738 against 1922 MHz/V at tt), because the y mirror's ratio that the
 coarse sink at y goes through is now 16/5 instead of 4. vcc current +0.9 to +1.4 %, vdd current
-within 1.5 % of attempt 1's; the swing is attempt 1's to 0.006 V. The fine current now moves each stage's total by 3 x its own
-change (about 4 % at the ends of the fine range) where attempt 1's held it; the fine path's noise
-was not simulated (its mirror carries 3 x ifine into the tails where attempt 1's carried 9/16 x).
+within 1.5 % of attempt 1's; the swing is attempt 1's to 0.006 V. The fine current now moves each
+stage's total by 3 x its own change (about 4 % at the ends of the fine range) where attempt 1's
+held it; the noise of the VCO's own fine-mirror devices was not simulated (the mirror carries
+3 x ifine into the tails where attempt 1's carried 9/16 x).
 The loop and noise as the model bench gives them (`signoff sim signoff/lane.toml model --corner C`,
 vco and tune extracted, 2026-12-20, attempt 1 from a checkout of the design before attempt 2, the
 same day): jitter-transfer bandwidth 8.07 -> 8.41 / 10.24 -> 11.12 / 11.23 -> 10.70 MHz and peaking
