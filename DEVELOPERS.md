@@ -72,10 +72,10 @@ route or site. These two rules go into every helper's brief.
 
 | path | what |
 |---|---|
-| circuits/NAME.spice | one block a file; subcircuit names and port order as in the blocks-and-ports table. The sixteen leaf cells (signoff/lane.toml's [library] cells) are generated from their xschem schematics by `make netlist` and committed (do not edit them: edit the sheet); the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lane) are hand-written SPICE |
+| circuits/NAME.spice | one block a file; subcircuit names and port order as in the blocks-and-ports table. The seventeen leaf cells (signoff/lane.toml's [library] cells) are generated from their xschem schematics by `make netlist` and committed (do not edit them: edit the sheet); the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lane) are hand-written SPICE |
 | xschem/CELL.sch, CELL.sym | each leaf block's source: an xschem schematic and symbol on the kit's symbols (nested cells such as vco_stage as their own), whose text blocks carry the notes (ports, topology, sizes and their reasons). `make netlist` writes circuits/CELL.spice (and build/xschem/CELL.spice) with xschem in batch behind a generated-file header; `make xschem-build` writes build/xschem/ only, which signoff's [[rebuilt]] (signoff/lane.toml) compares with the committed files; `make xschem-check` compares build/xschem/ with circuits/CELL.spice, or XSCHEM_REF=DIR, through netgen (beryl/xschemcheck.py, xschem/compare_setup.tcl) |
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
-| benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic, flow |
+| benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic, flow, idle |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC (beryl_logic.sdc), tracks, global routing, the post-CTS repair, and the bench's extraction and timing scripts (extract.tcl, sta.tcl); beryl/flow.py runs them |
 | rtl/ | the SystemVerilog logic (one module a concern, top beryl_logic; the register map is in beryl_regs.sv) |
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
@@ -144,6 +144,7 @@ HBTs and resistors there.
 | demux15, pfd | CMOS | CMOS |
 | sa_comp, term_cal | analog inputs in the vdd domain; clk: CMOS | CMOS |
 | bias | | vcm = 0.46 vcc (1.15 V at tt); vref = vdd/2 (0.6 V) |
+| railsw | idle: CMOS (1 = off) | vsw: vcc less about 18 mV at 8 mA (on), vss (off, clamped) |
 
 **Bias.** No ideal source inside the IP. Each CML block biases its own tails from a kit resistor (a reference
 branch of rppd from a supply into a diode-connected device, mirrored to the tails), since the cell ports carry no
