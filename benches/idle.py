@@ -45,8 +45,8 @@ from beryl.lanedeck import UI, deck, initial_conditions  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
 # trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
-# VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-19: trim 15, centre 34, pump 0)
-CODES = dict(trim=15, code=34, icp=0)
+# VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-20: trim 15, centre 33, pump 0)
+CODES = dict(trim=15, code=33, icp=0)
 ACTIVE_NS = 6.05       # the window's end inside the run
 ACTIVE_WINDOW_NS = (2.0, 6.0)
 IDLE_AT_NS = 0.3       # idle rises here (the start's holds have let go at 20 ps)

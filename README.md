@@ -15,11 +15,13 @@ block with both V-to-I converters (tune) are drawn in Magic (layout/), DRC-clean
 LVS-matched, and every bench that holds them simulates their capacitance extraction; the other blocks
 are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
 the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
-tt, slow and fast with the codes the logic found. The sixteen leaf cells are xschem schematics (xschem/), from
+tt, slow and fast with the codes the logic found. The seventeen leaf cells are xschem schematics (xschem/), from
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
 The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block, timed at slow and
-fast. docs/datasheet.md is the datasheet. What is not met or not built yet is in signoff/pending: the
-timing margin and the 5 Gb/s half-speed mode's and the idle state's transistor parts.
+fast. Both modes and the idle state are in the transistor lane: the 5 Gb/s half-speed mode (ckhalf divides
+the detector's clock by 2) runs at tt as a long run outside CI (`make lane-half`, its recorded result in
+sweeps/results/lane_half_tt.txt), and CI's idle bench measures the lane's idle power over its active power
+at tt. docs/datasheet.md is the datasheet. What is not met is in signoff/pending: the timing margin.
 
 ## Block diagram
 
@@ -27,13 +29,14 @@ timing margin and the 5 Gb/s half-speed mode's and the idle state's transistor p
  rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz, PRBS7 checker
                   |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
  rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 = k2, also to both demux14 - cml2cmos)
-                          up/dn |  ^ cki/ckq (5 GHz)
+                          up/dn |  ^ pdi/pdq: ckhalf (half = 0: cki/ckq at 5 GHz; half = 1: cki / 2 in quadrature) <- cki/ckq
                                 v  |
              cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
                                                                    +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf
                                      centre_dac (code) ------------------------------------------------+
              vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn
  logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle; q, clk250 -> 80 b, PRBS7 count; registers
+ idle: four railsw rail switches from vcc feed the CTLE and detector, each demux14 with its cml2cmos, and the CML dividers
 ```
 
 ## Results
@@ -85,8 +88,9 @@ signoff/pending: the timing margin and the goal kvco_fine_spread) and SIGNOFF PA
 planted faults of signoff/lane.toml. The lane's figures are the transistor lane with the drawn vco and
 tune as their extraction (T, X); the logic bench's 0 failures in 14 cases include the pump's pull-in gear
 (docs/failures/logic-pull-in-after-handover.md), and the flow bench's figures are the routed logic with
-it. Not in the table: the 5 Gb/s half-speed lane and the idle state, built and run on transistors but not
-in this revision (signoff/pending, and below).
+it. The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor
+lane is a long run outside it (sweeps/lane_half.toml, `make lane-half`), whose recorded result is below
+under "How the lane trains".
 
 "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
 (benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
@@ -110,6 +114,9 @@ signoff/pending, which CI prints.
                   # bits_compared, eye_error_pct, energy_pj_bit (CORNER=slow or fast for the others)
     make test     # the tests: short pytest tests, the drawn blocks' GDS (make layout), then `signoff run`
                   # whole on each configuration in signoff/ (lane.toml, vco.toml)
+
+Outside CI, `make lane-half` runs the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml) and writes its
+result, pass or fail, to sweeps/results/lane_half_tt.txt, which is committed.
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
 Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff` command, the kit under PDK_ROOT (default
@@ -164,34 +171,37 @@ The lane bench (`benches/model.py --lane`) at each corner:
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
 
-**The half-speed mode, 5 Gb/s, on transistors** is not in this revision (signoff/pending): a half-speed
-clock path (ckhalf: a quadrature CML divide-by-2 on cki and CML 2:1 selections before the detector and
-xd25) and a lane_half bench were built and run (0 errors in 280 bits at 5 Gb/s at tt; at full rate 0 errors
-in 320 bits at tt and 280 at slow, 11.39 pJ/bit at tt; its operating point found at fast, with no run
-there) and taken out again before landing: the 5 Gb/s run took 75 min, too long for CI, and the CI run of
-the merged lane (with the idle switches too) failed at fast and ran past its time
-(docs/failures/ci-merged-lane-fast-and-time.md). They stand in the history (the merges of the half-speed
-clock path and of the idle state). A CI run of the lane with ckhalf alone (2026-12-20, branch half2) gave
-0 errors in 320 bits at tt and 280 at slow, and 105 wrong bits in 320 at fast: the closed loop started
-half a UI from its lock point there and slipped (docs/failures/ckhalf-lane-fast-errors.md), so it stays
-out.
+**The half-speed mode, 5 Gb/s, on transistors.** ckhalf (circuits/ckhalf.spice: a quadrature CML
+divide-by-2 on cki and two CML 2:1 selections) gives the detector and xd25 their clocks pdi/pdq: cki/ckq
+at full rate (half = 0, about 12 ps later at tt), cki divided by 2 in quadrature at half rate (half = 1), so
+the detector runs at 2.5 GHz on 5 Gb/s data while the reference loop keeps the VCO at 5 GHz. The lane_half
+bench (`benches/model.py --lane --half`, sweeps/lane_half.toml, `make lane-half`) runs the same steps as
+the lane bench with the logic in its half mode (its own pump code) and 200 ps bits, words of 40 bits every
+8 ns read from 16 ns to 73.5 ns. It runs outside CI for its time; its recorded result at tt is
+sweeps/results/lane_half_tt.txt.
 
-**Idle on transistors** is not in this revision (signoff/pending): rail switches (railsw) for the data
-path, the dividers and the demultiplexers, and an idle bench, were built (0.194 of active power at tt;
-the lane with them 0 errors in 320 bits at tt and 280 at slow) and taken out again: with them the lane
-has no operating point at fast (docs/failures/ci-merged-lane-fast-and-time.md). Attempts 2 and 3
-(2026-12-20, on a branch with ckhalf and the switches back): the switch as 150 units of w=20 u in place
-of one ng=150 device, then .nodeset guesses for each switch's nodes in the lane's decks; the idle bench
-at tt gave power_ratio 0.280 (ckhalf stays on in idle), but at fast the first open-loop run found its
-operating point and the second did not, so it stays out.
+**Idle on transistors.** Four rail switches (railsw: a 3000 um sg13_hv_pmos header of 150 units, its
+level shifter and an hv clamp to vss) feed the CTLE and the detector, each demux14 with the four
+cml2cmos of its outputs, and the CML dividers (xd25, xd125, div40) with ck1g25's cml2cmos; idle = 1
+opens them and clamps the rails. On in idle, and why (circuits/lane.spice's header): bias, term and
+term_cal (the line stays terminated), the pump's bias, lpf, tune, centre_dac, the VCO, clkbuf and ckhalf
+(the VCO keeps running at its kept centring code, so wake needs no ring start), and the CMOS on vdd. The
+logic's IDLE keeps every code and holds en low and rstdiv high. The idle bench (benches/idle.py, at tt in
+CI) runs the whole transistor lane active and then into idle from the same start with the stated tt
+codes: power_ratio 0.280 (112.9 mW active, 31.6 mW idle; `signoff sim signoff/lane.toml idle --corner tt`,
+2026-12-20).
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
 by two bench currents that fall to zero by 20 ps (standing in for the device noise that starts a real
 ring and resolves its latches; balanced, the slow lane has no operating point that ngspice reaches), the
 clock dividers held in their reset (rstdiv, which the logic drives; the bench drops it at 0.3 ns), the
-KLU solver for the operating point, gear integration with steps of at most 3 ps, and the pump on from
-the start.
+KLU solver for the operating point, gear integration with steps of at most 3 ps, the pump off for the
+operating point and enabled at 0.1 ns (with it on at DC the detector's undefined holding latches could
+leave it driving vref off its value: docs/failures/ckhalf-lane-fast-errors.md), and the idle state's
+switched rails and their switches' gates held at their active levels through the operating point (without
+the hold ngspice found no operating point of the fast lane with the switches in:
+docs/failures/ci-merged-lane-fast-and-time.md).
 
 ## The drawn VCO
 
@@ -336,11 +346,12 @@ modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/trai
 
 | path | what |
 |---|---|
-| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
+| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
 | rtl/ | the SystemVerilog logic, top beryl_logic |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
-| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model and lane), term, pad, vco, logic, flow, idle (idle power over active power) |
+| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power) |
+| sweeps/ | the long run outside CI (lane_half.toml, `make lane-half`) and its recorded result (sweeps/results/) |
 | channel/ | the bench channel, generated by `python3 -m beryl.channel` (beryl/channel.py) |
 | beryl/ | kit header and ngspice runner, raw reader, measurements (PRBS, energy, idle power, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the block characterisation (charac), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code, the model, the logic and its synthesis; tests/cases/ stated parameter sets; tests/faults/ the planted faults |

@@ -58,3 +58,16 @@ failed", gmin and source stepping failed). So the nodesets move the edge and do 
 landed. What stays open is the start itself: the lane's start takes the whole lane's DC operating point
 with the rails up, and with four 3000 um switches between vcc and the CML blocks that search fails at
 fast. The next step is a start that does not ask for it (see attempt 2's last lines).
+
+Attempt 4 (2026-12-20), the start that does not rest on the operating point's search for the switched
+rails: the lane's decks hold the four switched rails at vcc less the switch's drop at that corner
+(RAIL_DROP_V, from railsw's block bench) and the switches' gates at 0 V through the operating point (.ic,
+released at t = 0; beryl/lanedeck.py, the start procedure's item 9), with the switch as 150 units. The
+first open-loop deck at fast that had failed in attempts 2 and 3, cut to 30 ps: without the hold no
+operating point, with it found (29 s), the rails then at 2.609 to 2.607 V against the hold's 2.611 V; the
+3 ns open-loop deck with the hold at two coarse-node starts (0.6348 V and 0.6075 V): both ran. The lane
+bench at fast (`signoff sim signoff/lane.toml lane --corner fast`, ckhalf and the rail switches in, the
+pump on from the operating point as the start had it then): every operating point found, 0 errors in 320
+bits, 14.26 pJ/bit. The idle bench at tt: power_ratio 0.280 (112.8 mW active, 31.6 mW idle, the rails
+at 0.000 to 0.104 V in idle). Fixed: the idle state is in the lane again, with the lane bench at tt,
+slow and fast and the idle bench in CI.

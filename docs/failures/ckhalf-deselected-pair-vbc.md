@@ -1,9 +1,5 @@
 # ckhalf: the deselected pair's Vbc at 0.44 V in half mode
 
-This block is not in the present revision: it was built, merged and taken out again before landing
-(docs/failures/ci-merged-lane-fast-and-time.md); its files are in main's history, in the merges of the
-half-speed clock path and of the idle state. The note is kept for when it returns.
-
 Seen: benches/ckhalf.sp at tt with the cascodes' bases at vcas = 0.86 vcc (2.15 V): vbc_max_half_v
 0.438 V, over the project's +0.4 V (vbc_max_full_v 0.348 V).
 

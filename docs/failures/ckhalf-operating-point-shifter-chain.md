@@ -1,9 +1,5 @@
 # ckhalf: no operating point at full rate with a second level shifter on ngate
 
-This block is not in the present revision: it was built, merged and taken out again before landing
-(docs/failures/ci-merged-lane-fast-and-time.md); its files are in main's history, in the merges of the
-half-speed clock path and of the idle state. The note is kept for when it returns.
-
 Seen: the first ckhalf (benches/ckhalf.sp at tt, half = 0, with the lane's loads on oi and oq) had no
 operating point: dynamic and true gmin stepping and source stepping failed, then "Transient op failed,
 timestep too small", with "The temperature limiting function received NaN" from the HBT models and

@@ -1,9 +1,5 @@
 # lane: no operating point in idle with the switched rails left floating
 
-This block is not in the present revision: it was built, merged and taken out again before landing
-(docs/failures/ci-merged-lane-fast-and-time.md); its files are in main's history, in the merges of the
-half-speed clock path and of the idle state. The note is kept for when it returns.
-
 What was seen: the first rail switch (railsw as a copy of div2's `half` switch: an rhigh pull-up
 level shifter, the switch alone on the rail) gave the idle bench's idle run, idle = 1 from the
 operating point, no operating point at tt on the extracted VCO: dynamic and true gmin stepping,
