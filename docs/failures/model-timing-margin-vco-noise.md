@@ -20,3 +20,111 @@ swing and no regenerative latch in the delay stage), low-pass filtering of the c
 DAC's output currents at the VCO's pins (tune's coarse core sits after its RC, so its own noise reaches
 the pin unfiltered), and a wider loop within 12 MHz. The half-speed mode (5 Gb/s, a note) keeps +0.11 UI
 at tt.
+
+## Where attempts 2 and 3 stand
+
+Attempts 2 and 3 were made on the revision before the VCO's fine current went into both tails
+(vco-kvco-spread-extracted.md, attempt 2), and they are not in this revision: the lag branch changes the
+lpf, the model, charac, the wake model, the logic bench's analog side and the lane deck, and the whole
+run that would land them (with the half-speed path, the idle switches and the new fine current) was not
+made in the session that made them. They are kept outside main for the next. This revision's figures are
+those of signoff/pending's timing_margin row.
+
+## Attempt 2: the static phase error (lpf lag branch)
+
+Breakdown first (model bench at tt, `signoff sim signoff/lane.toml model --corner tt`, vco and tune
+extracted, at 139b638, 2026-12-20): margin -0.349 UI; eye -0.424 .. +0.428 UI; sampling phase -0.146 UI
+(lock +0.009, static error -0.155 UI at -300 ppm: the centring code leaves the VCO 21 MHz above 5 GHz); Q rj
+= 7.03 x 0.0892 = 0.627 UI, whose variance is the ring's white noise 75 % (0.0774 UI), the pins 24 % (0.0433
+UI), the transmitter 1 % (0.0100 UI). The pins per device (the model bench's noise deck run again with
+ngspice's per-device output noise, each weighted by |1 - H|^2 / f^2 at full rate): tune 66 % (the coarse
+PMOS mirror's diode 25 %, tune's reference diode 16 %, the coarse core's vref-side tail sink 15 %, the
+coarse mirror's output 5 %), centre_dac 34 % (its reference diode 21 %, bit 5's sources 7 %, the always-on
+sources 3 %, its reference resistor 2 %); pump, lpf resistor, bias and the VCO's pin mirrors under 0.1 %
+each. Slow and fast: -0.113 and -0.289 UI, rj 0.067 and 0.091 UI, static -0.023 and +0.075 UI.
+
+Why a static error: the loop is type 1 (vctl - vref = R i), so holding the VCO df off its free-running
+frequency takes a mean pump current, hence a phase error df / (Kvco_fine (M+1) R Icp Kpd); the DAC's step
+(33 to 63 MHz) leaves up to half a step. Change: the lpf's resistor reaches vref through a lag branch, rppd
+64 kohm parallel cap_cmim 455 pF (336 units of 30 x 30 um, about 0.3 mm^2): DC resistance about 20 R, so the
+static error falls about 20 times, while the node is R again above the zero 1 / (2 pi R C2) (88 to 132 kHz
+over the corners). The capacitor is set by the peaking: the coarse path's doublet already gives 0.54 to 0.83
+dB, and the model alone (the branch's nominal values put into the breakdown runs' parameter sets) gives, for
+the half-speed mode at fast (the binding case), 1.12 dB with 200 pF, 1.03 with 300, 0.98 with 400. The
+model, charac (a four-element fit of the node's measured Z), the wake loop and the logic bench's analog side
+take the branch; the lane deck's closed-loop run starts it at vref. lpf has no layout.
+
+Model bench, vco and tune extracted, 2026-12-20 (`signoff sim signoff/lane.toml model --corner C`):
+
+| corner | margin_ui | rj_rms_ui (ring / pins) | static UI | jtf_bw full / half MHz | peak full / half dB |
+|---|---|---|---|---|---|
+| tt | -0.349 -> -0.211 | 0.0892 -> 0.0906 (0.0786 / 0.0439) | -0.155 -> -0.008 | 8.07 / 9.01 -> 7.90 / 8.79 | 0.75 / 0.69 -> 0.89 / 0.82 |
+| slow | -0.113 -> -0.097 | 0.0673 -> 0.0682 (0.0582 / 0.0342) | -0.023 -> -0.001 | 10.24 / 7.91 -> 9.89 / 7.69 | 0.54 / 0.65 -> 0.63 / 0.77 |
+| fast | -0.289 -> -0.228 | 0.0911 -> 0.0923 (0.0825 / 0.0400) | +0.075 -> +0.004 | 11.23 / 8.74 -> 10.96 / 8.58 | 0.69 / 0.83 -> 0.81 / 0.99 |
+
+Part of the bandwidths' fall is the measurement: the fit's R (3216 ohm at tt) is the node's resistance above
+150 kHz, where tune's low-pass resistor loads it; the old |Z(1 kHz)| read 3308 ohm. rj rises by about 1 %
+with the peaking. The half-speed mode's margin (a note) falls (tt +0.154 -> +0.125 UI): its detector's lock
+point (+0.049 UI at tt) had been offset by the static error. The signoff logic and fault benches were not
+run on it (the logic bench on stated sets and the lane bench: attempt 3 (a)). Not in this revision (above): it
+removes the static term at every corner.
+
+## Attempt 3: less ring and pin noise
+
+(a) centre_dac: its reference diode reaches the sources' gates through 100 kohm rppd with 21.7 pF of
+cap_cmim to vdd (73 kHz). In this type-1 loop a pin's white frequency noise counts up to the loop bandwidth,
+so the corner must sit far below it. Model bench, vco and tune extracted, with attempt 2, 2026-12-20:
+
+| corner | margin_ui | rj_rms_ui (ring / pins) | jtf_bw full / half MHz | peak full / half dB |
+|---|---|---|---|---|
+| tt | -0.211 -> -0.195 | 0.0906 -> 0.0881 (0.0786 / 0.0385) | 7.90 / 8.79 | 0.89 / 0.82 |
+| slow | -0.097 -> -0.076 | 0.0682 -> 0.0654 (0.0582 / 0.0280) | 9.89 / 7.69 | 0.63 / 0.77 |
+| fast | -0.228 -> -0.220 | 0.0923 -> 0.0912 (0.0827 / 0.0373) | 10.96 / 8.58 | 0.81 / 0.99 |
+
+Not drawn; not in this revision. The logic bench (`python3 benches/logic.py --stated`, its stated sets given
+the lag branch the model bench fitted at each corner, in a copy of that revision) ran its 14 cases with 0
+failures on the model. The lane bench at tt with attempts 2 and 3 (a) (`signoff sim signoff/lane.toml lane --corner tt`,
+vco and tune extracted, 2026-12-20): prbs_errors 0 in 320 bits, model_eye_agreement 0.26 %, energy 10.23
+pJ/bit (the README's whole CI run at 53d92d7: 0, 320, 0.31 %, 10.23). Its first run stopped at the second
+open-loop run, whose operating point was not found with the lag branch's .ic in the deck; the same deck
+without it passed, so the .ic now stands in the closed-loop run alone (there it starts vctl - vref at -0.3
+mV, where the operating point alone put it at -4.9 mV). At fast and slow (the same command, --corner fast,
+slow): 0 in 320 bits, 0.74 %, 12.90 pJ/bit, and 0 in 280 bits, 3.09 %, 8.21 pJ/bit (the CI run: 0 and 1.15
+%, 0 and 2.92 %). The signoff logic bench and the fault check were not run.
+
+(b) The ring at twice the current and the same swing (schematic only; not kept): every ring device
+doubled (pairs and cascodes Nx=2, loads m=2 at half the resistance, references, tails and the pin mirrors'
+outputs m doubled, so the pins' frequency gains stay), plus 30 fF of cap_cmim (4.45 um square) on each of
+ip, in, qp, qn, the fixed load the doubled devices no longer carry (without it the ring ran at 5.66 GHz at
+code 0). charac's ring noise sizing took the m=2 load. vcc current at lock 1.97 -> 3.94 mA at tt: +4.9 mW,
++0.49 pJ/bit. Swing 0.336 V at tt, 0.264 slow, 0.410 fast (0.339 and 0.413 on the unchanged schematic at tt
+and fast, the extracted cell 0.310 and 0.383: the doubled ring keeps the swing). Ring period jitter at tt
+(the charac ring deck on the schematics): 990 -> 668 fs. Model bench with --schematic (vco and tune as
+schematics), with attempt 2 and (a), 2026-12-20 (`signoff sim signoff/lane.toml model --corner C
+--schematic`, in a copy of that revision whose circuits/vco.spice was edited directly, not through the sheet):
+
+| corner | margin_ui | rj_rms_ui (ring / pins) | jtf_bw full / half MHz | peak full / half dB |
+|---|---|---|---|---|
+| tt | -0.047 | 0.0670 (0.0536 / 0.0390) | 8.22 / 9.15 | 0.87 / 0.79 |
+| slow | +0.028 | 0.0508 (0.0406 / 0.0288) | 10.75 / 8.33 | 0.59 / 0.73 |
+| fast | -0.052 | 0.0660 (0.0533 / 0.0376) | 11.26 / 8.81 | 0.80 / 0.98 |
+
+For comparison at tt, attempt 2 on the unchanged schematic ring (its vco and noise parts measured on the
+schematics, the rest from the attempt-2 run): -0.208 UI, rj 0.0902. The vco and tune are drawn, so (b) would
+need layout/vco.tcl redrawn; it was not kept.
+
+## What the row needs
+
+With attempts 2 and 3 (a) (vco and tune extracted) the row read -0.195 / -0.076 / -0.220 UI (tt /
+slow / fast), rj 0.088 / 0.065 / 0.091 UI. At tt, with the static error gone (sampling phase +0.005 UI) and
+the eye at -0.424 .. +0.428 UI, 0.2 UI needs Q rj <= 0.224 UI, rj <= 0.032 UI rms: the best figure (attempt
+3, -0.047 UI at tt, -0.052 at fast) has 0.067, about twice that. The transmitter's stated 1 ps takes 0.010,
+so the VCO may give about 0.030 UI, against 0.054 (ring) and 0.039 (pins) in attempt 3: the ring's noise
+power must fall about 5 times more (a ring of about ten times today's current, some 44 mW more, +4.4 pJ/bit,
+if the swing can't grow; or an LC VCO), and the pins' about 4 times: the tune's coarse core and mirror
+(their noise reaches the pin unfiltered behind the low-pass) and its reference, which needs tune's low-pass
+moved behind its coarse V-to-I, and its redraw. One more point, on the model: the ring at four times the
+current (as (b), loads m=4, 90 fF a node; vcc 7.88 mA at tt, +14.8 mW, +1.5 pJ/bit; ring period jitter 462
+fs, the charac ring deck on the schematics), its vco and noise parts put into attempt 3's tt parameter set,
+gives +0.040 UI, rj 0.055 (ring 0.037, pins 0.039): the pins then lead, and with no ring noise at all they
+alone would hold the margin near +0.14 UI.
