@@ -45,7 +45,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit 53d92d7, 2026-12-20 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in the block decks; 5202 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit 6f0412c, 2026-12-20 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in the block decks; 2714 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -56,41 +56,42 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.379** | **4.536** | **4.150** | T, X | vco |
-| vco_fmax | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 316.7 |  |  | T, X | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 236.7 |  | T, X | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 398 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **8.073** | **10.24** | **11.23** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.7482** | **0.5358** | **0.6856** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **9.008** | **7.909** | **8.737** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.6882** | **0.6501** | **0.8306** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | -0.3486 | -0.1125 | -0.2889 | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0892 | 0.0673 | 0.0911 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **0.3130** | **2.919** | **1.153** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **10.23** |  |  | T, X | lane |
+| vco_fmin | at most 4.6 | GHz | **4.400** | **4.575** | **4.231** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **5.625** | **5.487** | **5.759** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 335.9 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 259.1 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 381.5 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **8.406** | **11.12** | **10.70** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.6216** | **0.4189** | **0.6681** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **9.406** | **8.522** | **8.327** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.5709** | **0.5102** | **0.8094** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | -0.3370 | -0.0761 | -0.3844 | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0855 | 0.0642 | 0.0917 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.834** | **2.883** | **0.4070** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **11.30** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **14** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.2266** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0988** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | not measured |  |  | T | idle |
+| idle_power (stretch) | at most 0.3 |  | **0.2807** |  |  | T | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| kvco_fine_spread (goal) | at most 1.6 | | 1.681 | | | from the rows above | |
-| vco_fmax_extracted | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.472** | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **5.625** | **5.487** | **5.759** | T, X | vco |
 <!-- spec table: end -->
 
-That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (every failing item on
-signoff/pending: the timing margin and the goal kvco_fine_spread) and SIGNOFF PASS for signoff/vco.toml
+That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (the one failing item,
+the timing margin, is on signoff/pending; the goal kvco_fine_spread is met) and SIGNOFF PASS for signoff/vco.toml
 (DRC, LVS, extraction, vco_fmax_extracted, the layout fault caught); its faults check caught all three
 planted faults of signoff/lane.toml. The lane's figures are the transistor lane with the drawn vco and
 tune as their extraction (T, X); the logic bench's 0 failures in 14 cases include the pump's pull-in gear
 (docs/failures/logic-pull-in-after-handover.md), and the flow bench's figures are the routed logic with
 it. The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor
-lane is a long run outside it (sweeps/lane_half.toml, `make lane-half`), whose recorded result is below
-under "How the lane trains".
+lane is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
+(sweeps/results/lane_half_tt.txt, 2026-12-20, the same circuits as that CI run): 0 errors in 280 bits at
+5 Gb/s at tt (T, X), a short run that proves no low error rate; more under "How the lane trains".
 
 "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
 (benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
@@ -127,10 +128,13 @@ control, scikit-rf, matplotlib) and cocotb are all served by the registry and pi
 CI's wall time: `.ci/run` on a clean clone of main, on this machine's 8 cores: 3013 s (50 min) at commit
 28b3dc4 (before the drawn VCO, the flow and the xschem views), 5034 s (84 min) at commit 00638e5 (the
 drawn VCO extracted in every bench that holds it, the flow bench, the rebuilt check, signoff/vco.toml),
-and 5202 s (87 min) at commit 53d92d7 (2026-12-20; set-up, pytest and layout about 4 min, the spec check
+5202 s (87 min) at commit 53d92d7 (2026-12-20; set-up, pytest and layout about 4 min, the spec check
 of signoff/lane.toml 3425 s, its faults check 1399 s, signoff/vco.toml about 6 min; 386 min of CPU),
 with other runs beside it for most of its first 70 minutes (three lane benches, then four more at lower
-priority).
+priority), and 2714 s (45 min) at commit 6f0412c (2026-12-20, with the half-speed clock path, the idle
+switches and the idle bench; the spec check 2032 s, its faults check 510 s, signoff/vco.toml about 2
+min; 184 min of CPU), with the long lane_half run beside it throughout and two more lane benches for
+part of it.
 After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
 state (c87f92f) did not finish within its 7200 s; what made it slower than 00638e5's was not measured.
 Most of the simulation time went to the drawn VCO's 440 extracted MOS instances in every VCO
@@ -177,8 +181,11 @@ at full rate (half = 0, about 12 ps later at tt), cki divided by 2 in quadrature
 the detector runs at 2.5 GHz on 5 Gb/s data while the reference loop keeps the VCO at 5 GHz. The lane_half
 bench (`benches/model.py --lane --half`, sweeps/lane_half.toml, `make lane-half`) runs the same steps as
 the lane bench with the logic in its half mode (its own pump code) and 200 ps bits, words of 40 bits every
-8 ns read from 16 ns to 73.5 ns. It runs outside CI for its time; its recorded result at tt is
-sweeps/results/lane_half_tt.txt.
+8 ns read from 16 ns to 73.5 ns. It runs outside CI for its time (2612 s at tt beside a CI run); its
+recorded result at tt (sweeps/results/lane_half_tt.txt, 2026-12-20): codes trim 15, centre 33 and the
+half mode's pump code 2 from the logic on the model; 0 errors in 280 bits (seven words of 40 bits at
+125 MHz), the data's phase at the detector settled at 0.43 to 0.44 UI after pdi's crossing, the CTLE's
+eye 608 mV and 0.97 UI, 23.7 pJ/bit at 5 Gb/s (information, no row).
 
 **Idle on transistors.** Four rail switches (railsw: a 3000 um sg13_hv_pmos header of 150 units, its
 level shifter and an hv clamp to vss) feed the CTLE and the detector, each demux14 with the four
@@ -188,8 +195,8 @@ term_cal (the line stays terminated), the pump's bias, lpf, tune, centre_dac, th
 (the VCO keeps running at its kept centring code, so wake needs no ring start), and the CMOS on vdd. The
 logic's IDLE keeps every code and holds en low and rstdiv high. The idle bench (benches/idle.py, at tt in
 CI) runs the whole transistor lane active and then into idle from the same start with the stated tt
-codes: power_ratio 0.280 (112.9 mW active, 31.6 mW idle; `signoff sim signoff/lane.toml idle --corner tt`,
-2026-12-20).
+codes: power_ratio 0.281 in the whole run above (112.8 mW active, 31.7 mW idle in a `signoff sim
+signoff/lane.toml idle --corner tt` run of the same circuits, 2026-12-20).
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance

@@ -44,7 +44,9 @@ and wake. The block diagram and the design's equations are in the README.
   the detector runs at 2.5 GHz, the words come at 125 MHz, and the reference loop keeps the VCO at 5 GHz.
   The logic's half mode sets its own pump code, and the model's half-speed jitter transfer is met at every
   corner (rows jtf_bw_half, jtf_peak_half). On transistors at tt (every block as transistors, vco and tune
-  extracted): `make lane-half`, a long run outside CI, records its result in sweeps/results/lane_half_tt.txt.
+  extracted): 0 errors in 280 bits at 5 Gb/s (a short run, no error rate), 23.7 pJ/bit (`make lane-half`, a
+  long run outside CI, 2026-12-20, recorded in sweeps/results/lane_half_tt.txt; rows prbs_errors_half and
+  prbs_bits_half).
   At full rate ckhalf passes cki/ckq through its selections (about 12 ps at tt) and draws 4.6 mA at tt.
 - **Idle.** idle = 1 opens four rail switches (railsw) from vcc: the CTLE and the detector, each demux14
   with its cml2cmos, and the CML dividers with ck1g25's cml2cmos; the rails are clamped to vss. What stays
@@ -52,9 +54,9 @@ and wake. The block diagram and the design's equations are in the README.
   the VCO, clkbuf and ckhalf (the VCO keeps running at the kept centring code, so wake needs no ring start),
   the pump's bias, and the CMOS on vdd. The logic's idle keeps every trained code (trim, centring code,
   pump code), holds en low and rstdiv high, and wake returns to data without training (224 logic cycles,
-  1.79 us, on the model at every corner, logic bench). Idle power over active power at tt: 0.280 (112.9 mW
-  active, 31.6 mW idle; idle bench, transistor lane, `signoff sim` of 2026-12-20; the whole run's figure
-  is in the table below). The model's wake time is printed
+  1.79 us, on the model at every corner, logic bench). Idle power over active power at tt: 0.281 (the whole run
+  below; 112.8 mW active, 31.7 mW idle in a `signoff sim` run of the idle bench on the same circuits,
+  2026-12-20). The model's wake time is printed
   at its 20 us horizon while the timing margin is negative.
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
@@ -89,7 +91,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit 53d92d7, 2026-12-20 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in the block decks; 5202 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit 6f0412c, 2026-12-20 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in the block decks; 2714 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -100,35 +102,35 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.379** | **4.536** | **4.150** | T, X | vco |
-| vco_fmax | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 316.7 |  |  | T, X | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 236.7 |  | T, X | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 398 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **8.073** | **10.24** | **11.23** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.7482** | **0.5358** | **0.6856** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **9.008** | **7.909** | **8.737** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.6882** | **0.6501** | **0.8306** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | -0.3486 | -0.1125 | -0.2889 | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0892 | 0.0673 | 0.0911 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **0.3130** | **2.919** | **1.153** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **10.23** |  |  | T, X | lane |
+| vco_fmin | at most 4.6 | GHz | **4.400** | **4.575** | **4.231** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **5.625** | **5.487** | **5.759** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 335.9 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 259.1 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 381.5 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **8.406** | **11.12** | **10.70** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.6216** | **0.4189** | **0.6681** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **9.406** | **8.522** | **8.327** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.5709** | **0.5102** | **0.8094** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | -0.3370 | -0.0761 | -0.3844 | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0855 | 0.0642 | 0.0917 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.834** | **2.883** | **0.4070** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **11.30** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **14** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.2266** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0988** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | not measured |  |  | T | idle |
+| idle_power (stretch) | at most 0.3 |  | **0.2807** |  |  | T | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| kvco_fine_spread (goal) | at most 1.6 | | 1.681 | | | from the rows above | |
-| vco_fmax_extracted | at least 5.4 | GHz | **5.707** | **5.516** | **5.839** | T, X | vco |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.472** | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **5.625** | **5.487** | **5.759** | T, X | vco |
 <!-- spec table: end -->
 
-That is the last whole run: signoff/lane.toml SIGNOFF OPEN with only the timing margin and the goal
-kvco_fine_spread failing (both on signoff/pending), signoff/vco.toml SIGNOFF PASS, every planted fault
-caught. The lane's figures are on the transistor lane with the drawn vco and tune as their extraction;
+That is the last whole run: signoff/lane.toml SIGNOFF OPEN with only the timing margin failing (on
+signoff/pending; the goal kvco_fine_spread met), signoff/vco.toml SIGNOFF PASS, every planted fault
+caught. The half-speed rows are the long run's outside CI (below, Modes). The lane's figures are on the transistor lane with the drawn vco and tune as their extraction;
 the logic bench's include the pump's pull-in gear. The PRBS figures are short transistor runs (the bits
 shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 
@@ -137,7 +139,7 @@ shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 At 10 Gb/s, from each block's own bench at that corner (schematic, signoff-free decks of docs/block-
 benches.md; the vco bench on the extracted vco and tune), times the number in the lane. The lane's own
 energy (the lane bench, vcc and vdd currents over the compared window, clock buffers included) is
-10.23 / 8.21 / 12.90 pJ/bit (tt / slow / fast), against the sum's 10.08 / 8.10 / 12.70.
+11.30 / 9.04 / 14.27 pJ/bit (tt / slow / fast, the whole run above), against the sum's 11.29 / 9.09 / 14.21.
 
 | Block | In the lane | tt mW | slow mW | fast mW | From |
 |---|---|---|---|---|---|
@@ -146,8 +148,8 @@ energy (the lane bench, vcc and vdd currents over the compared window, clock buf
 | ctle (vcc) | 1 | 5.46 | 4.32 | 7.06 | ctle deck |
 | hogge_pd (vcc) | 1 | 14.03 | 11.27 | 17.60 | hogge_pd deck |
 | cp (vdd) | 1 | 0.27 | 0.21 | 0.36 | cp deck |
-| vco (vcc) | 1 | 4.93 | 3.90 | 6.30 | vco bench, extracted |
-| tune and centre_dac (vdd) | 1 | 0.81 | 0.69 | 0.99 | vco bench, extracted |
+| vco (vcc) | 1 | 4.98 | 3.93 | 6.39 | vco bench, extracted (the whole run above) |
+| tune and centre_dac (vdd) | 1 | 0.79 | 0.70 | 0.98 | vco bench, extracted (the whole run above) |
 | clkbuf (vcc) | 1 | 10.82 | 8.35 | 13.83 | clkbuf deck |
 | div2 (vcc): xd25, xd125 | 2 | 10.53 | 8.45 | 13.24 | div2 deck |
 | demux14 (vcc) | 2 | 36.56 | 29.62 | 45.74 | demux14 deck |
@@ -157,7 +159,7 @@ energy (the lane bench, vcc and vdd currents over the compared window, clock buf
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
 | ckhalf (vcc), full rate | 1 | 11.53 | 9.12 | 14.54 | ckhalf deck (4.61 / 3.84 / 5.54 mA) |
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
-| sum | | 112.9 | 90.9 | 142.0 | |
+| sum | | 112.9 | 90.9 | 142.1 | |
 
 
 The logic's power is not estimated (it is not placed and routed yet).
@@ -166,9 +168,9 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 - docs/channel-loss.png: the bench channel's loss.
 - docs/ctle-eye.png: the eye at the CTLE's output (transistors).
-- docs/lane-tt.png: the transistor lane at tt: vctl - vref over the run, and the eye at the CTLE output over the compared window.
-- docs/model-bathtub-tt.png: the model's margin scan (bathtub) at tt.
-- docs/model-jtf.png: jitter transfer at three corners, both modes (model).
+- docs/lane-tt.png: the transistor lane at tt (vco and tune extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of the whole run above (6f0412c, 2026-12-20).
+- docs/model-bathtub-tt.png: the model's margin scan (bathtub) at tt, on the model bench's parameters of the whole run above.
+- docs/model-jtf.png: jitter transfer at three corners, both modes (model), on the model bench's parameters of the whole run above.
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
 
