@@ -14,7 +14,7 @@ pads; the operating point held off balance, KLU, gear, steps of at most 3 ps):
    rails within a few ns (railsw's bench); the power is averaged over IDLE_WINDOW_NS, after that.
    (With idle high from the operating point on, the lane had no operating point:
    docs/failures/lane-idle-floating-rails.md.)
-2. Active: idle = 0, en = 1 (the pump on), rstdiv falling at 0.3 ns as at the lane's start, PRBS7
+2. Active: idle = 0, en rising at 0.1 ns (the pump on, as at the lane's start), rstdiv falling at 0.3 ns, PRBS7
    through the channel, ACTIVE_NS long; the power averaged over ACTIVE_WINDOW_NS, one 40-bit word
    (whole periods of the 5, 2.5 and 1.25 GHz clocks and of clk250), from where the dividers and
    demultiplexers run.
