@@ -126,3 +126,19 @@ def test_the_pump_is_off_for_the_operating_point(closed):
     # low until EN_NS, high 50 ps later (times in ps)
     assert times[levels.index(FakeContext.vdd) - 1] == pytest.approx(lanedeck.EN_NS * 1e3)
     assert times[levels.index(FakeContext.vdd)] == pytest.approx(lanedeck.EN_NS * 1e3 + 50)
+
+
+@pytest.mark.parametrize("corner, drop", [("fast", 0.0143), ("slow", 0.0241), ("tt", 0.0177), ("mc_1", 0.0177)])
+def test_the_switched_rails_are_held_at_their_active_levels(corner, drop):
+    """Every switched rail held at vcc less the corner's drop (a corner of no table: the typical's) and
+    every rail switch's gate at 0 V (on), in the lines that start every lane deck."""
+    ctx = FakeContext()
+    ctx.corner, ctx.vcc = corner, 2.5
+    lines = lanedeck.initial_conditions(ctx, 0.6)
+    ic = " ".join(line for line in lines if line.startswith(".ic"))
+    for rail in ("vsw_d", "vsw_e", "vsw_o", "vsw_k"):
+        got = float(re.search(rf"v\(xlane\.{rail}\)=([0-9.]+)", ic).group(1))
+        assert got == pytest.approx(2.5 - drop, abs=1e-4)
+    for sw in ("xsd", "xse", "xso", "xsk"):
+        assert re.search(rf"v\(xlane\.{sw}\.gsw\)=0(\s|$)", ic)
+    assert re.search(r"v\(xlane\.xtune\.vlp\)=0\.60000", ic)
