@@ -192,7 +192,8 @@ level shifter and an hv clamp to vss) feed the CTLE and the detector, each demux
 cml2cmos of its outputs, and the CML dividers (xd25, xd125, div40) with ck1g25's cml2cmos; idle = 1
 opens them and clamps the rails. On in idle, and why (circuits/lane.spice's header): bias, term and
 term_cal (the line stays terminated), the pump's bias, lpf, tune, centre_dac, the VCO, clkbuf and ckhalf
-(the VCO keeps running at its kept centring code, so wake needs no ring start), and the CMOS on vdd. The
+(the VCO keeps running at its kept centring code, so wake needs no ring start; ckhalf, on vcc, takes
+about 11.5 mW of the idle power at tt, and moving it onto a switched rail is open), and the CMOS on vdd. The
 logic's IDLE keeps every code and holds en low and rstdiv high. The idle bench (benches/idle.py, at tt in
 CI) runs the whole transistor lane active and then into idle from the same start with the stated tt
 codes: power_ratio 0.281 in the whole run above (112.8 mW active, 31.7 mW idle in a `signoff sim
