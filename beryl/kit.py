@@ -47,9 +47,9 @@ class BenchError(RuntimeError):
 # the same sizes and junction areas (only the end units of a row have other areas). Each is one more
 # evaluation of the kit's PSP model at every time step, and the extracted VCO and tune hold 459 MOS
 # instances where the schematics hold 32 (440 and 31 when this was timed): three transients of the VCO
-# bench took 194 s on the extraction as
-# signoff gives it and 50 s after this merge, with the same frequencies (to 0.1 kHz at 5 GHz), pin currents
-# and .noise spectrum (to 1e-8). The merge is exact: instances of one of the kit's MOS models inside one
+# bench took 194 s on the extraction as signoff gives it and 50 s after this merge, with the same
+# frequencies (to 0.1 kHz at 5 GHz), pin currents and .noise spectrum (to 1e-8). The merge is exact:
+# instances of one of the kit's MOS models inside one
 # subcircuit, with the same four nets in the same order and every parameter but m equal as written, are
 # one instance with m the sum of theirs; in the kit's models m scales every current, charge and noise
 # source. Nothing else is touched: other devices, capacitors, nets and their names stay as extracted.

@@ -234,13 +234,11 @@ def initial_conditions(ctx, vlp):
     - The switched rails and their switches' gates are held at their active levels through the
       operating point (item 9): rail_holds(ctx).
     """
-    lines = [f".ic v(xlane.xtune.vlp)={vlp:.5f}"] + rail_holds(ctx)
-    lines += [
-             "* start-up holds (bench): a current from the first node to the second raises the second;",
-             "* on for the operating point, zero from 20 ps",
-             f"Ihold_vco xlane.vin xlane.vip {HOLD_PWL.format(amp=HOLD_VCO)}",
-             f"Ihold_data xlane.ctn xlane.ctp {HOLD_PWL.format(amp=HOLD_DATA)}"]
-    return lines
+    return [f".ic v(xlane.xtune.vlp)={vlp:.5f}", *rail_holds(ctx),
+            "* start-up holds (bench): a current from the first node to the second raises the second;",
+            "* on for the operating point, zero from 20 ps",
+            f"Ihold_vco xlane.vin xlane.vip {HOLD_PWL.format(amp=HOLD_VCO)}",
+            f"Ihold_data xlane.ctn xlane.ctp {HOLD_PWL.format(amp=HOLD_DATA)}"]
 
 
 def open_loop(ctx, codes, vlp, kc, lane_mode="full"):
