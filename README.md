@@ -136,7 +136,8 @@ switches and the idle bench; the spec check 2032 s, its faults check 510 s, sign
 min; 184 min of CPU), with the long lane_half run beside it throughout and two more lane benches for
 part of it; and 2519 s (42 min) at commit fb8b768 (2026-12-20, the same circuits and benches, nothing
 beside it; the spec check 1692 s, its faults check 634 s; every figure of spec/values.csv the same as
-6f0412c's).
+6f0412c's); and, the last, 2976 s (50 min) at commit 7d3cef4 (2026-12-20, after a no-op refactor of the
+idle bench's rail names; the spec check 2123 s, its faults check 678 s; the same verdicts and figures).
 After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
 state (c87f92f) did not finish within its 7200 s; what made it slower than 00638e5's was not measured.
 Most of the simulation time went to the drawn VCO's 440 extracted MOS instances in every VCO
