@@ -2,10 +2,13 @@
 """Plot a lane run: the loop's control voltage (vctl - vref, what the tuning sees) over the run, and the
 eye at the CTLE output over the compared window, folded at the bit period.
 
-    python3 benches/lane_plot.py [RAW] [--corner tt] [--out docs/lane-tt.png]
+    python3 benches/lane_plot.py [RAW] --source extracted|schematic [--corner tt] [--out docs/lane-tt.png]
 
 RAW defaults to build/bench/lane/CORNER/lane.raw, which `make lane` (benches/model.py --lane) leaves. The
-figure's title names the run. Fails with a clear message on a missing or garbled raw file.
+figure's title names the run and what was simulated, which the raw file does not record, so --source is
+required: "extracted" for a run under signoff (the drawn blocks as their capacitance extraction, the
+others as schematics), "schematic" for `make lane` by hand (every block from circuits/). Fails with a
+clear message on a missing or garbled raw file.
 """
 
 import argparse
@@ -21,6 +24,8 @@ from beryl import raw  # noqa: E402
 from beryl.lanedeck import LOCK_NS  # noqa: E402
 
 UI = 100e-12
+SOURCES = {"extracted": "transistors, vco and tune extracted (C), other blocks schematic",
+           "schematic": "transistors, every block schematic"}
 
 
 def main(argv=None):
@@ -28,6 +33,8 @@ def main(argv=None):
     ap.add_argument("raw", nargs="?")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out")
+    ap.add_argument("--source", required=True, choices=sorted(SOURCES),
+                    help="what the run simulated: extracted (under signoff) or schematic (make lane)")
     ap.add_argument("--from-ns", type=float, default=LOCK_NS, help="start of the eye window (the lane's LOCK_NS)")
     args = ap.parse_args(argv)
     path = Path(args.raw) if args.raw else ROOT / "build" / "bench" / "lane" / args.corner / "lane.raw"
@@ -63,7 +70,7 @@ def main(argv=None):
     b.set_xlabel("time mod 2 UI (UI)")
     b.set_ylabel("CTLE output, differential (mV)")
     b.set_title(f"CTLE output from {args.from_ns:g} ns", fontsize=8)
-    fig.suptitle(f"lane at {args.corner}, transistor schematic, benches/model.py --lane ({path.name})", fontsize=8)
+    fig.suptitle(f"lane at {args.corner}, {SOURCES[args.source]}, benches/model.py --lane ({path.name})", fontsize=8)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
