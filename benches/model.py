@@ -12,11 +12,13 @@ The model bench:
    response of transmitter, channel, pads, term, ctle and the detector's input, and the VCO's noise, all
    as ngspice runs of the schematic at this corner (jobs concurrent single-threaded ngspice processes).
 2. beryl.model.evaluate: jitter transfer in both modes, static phase error, peak-distortion eye, random
-   jitter, timing margin at 1e-12 with 300 ppm, wake time.
-Prints exactly jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db, margin_ui, rj_rms_ui
-and wake_us as 'name = number', and information lines starting with '#'. Writes params.json (the
-parameter set, for `python3 -m beryl.model`) and model_summary.txt (the notes and the charac log) into
-the run folder.
+   jitter, timing margin at 1e-12 with 300 ppm in both modes, wake time, the VCO's phase noise.
+Prints exactly jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db, margin_ui, rj_rms_ui,
+wake_us, vco_pn_1mhz_dbc (the free-running VCO's L(1 MHz), every part of its noise) and margin_half_ui (the
+5 Gb/s mode's margin) as 'name = number', and information lines starting with '#' (among them the random
+jitter by part: the ring's output nodes and tails, the tails by device group, the pins by block; and each
+block simulation's wall time). Writes params.json (the parameter set, for `python3 -m beryl.model`) and
+model_summary.txt (the notes and the charac log) into the run folder.
 
 The lane bench goes on from the same block simulations to the transistor lane:
 1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector

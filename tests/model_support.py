@@ -53,5 +53,17 @@ def corner(pulse_params=None, noise=True):
                         c_ripple=0.56e-12, tau=1.06e-6, m=5.09, full=detector(), half=detector(0.58, 0.05),
                         i_idle=[0.15e-6, 0.53e-6, 1.2e-6, 2.2e-6]),
         pulse=pulse_params or pulse(),
-        noise=NoiseParams(f_hz=f.tolist(), s_f_pins=(1e4 * (1 + 1e5 / f)).tolist(), sigma_t_ring_s=50e-15,
-                          f_ring_hz=5e9, ring_periods=100) if noise else None)
+        noise=noise_params(f) if noise else None)
+
+
+def noise_params(f, pins=None, tails=None, sigma_t=50e-15, f0=5e9):
+    """A stated NoiseParams on the frequencies f: the pins' and tails' spectra (default a white level with a
+    1/f corner), each split into two shares of 3/4 and 1/4."""
+    f = np.asarray(f, dtype=float)
+    pins = 1e4 * (1 + 1e5 / f) if pins is None else np.asarray(pins, dtype=float)
+    tails = 3e3 * (1 + 1e6 / f) if tails is None else np.asarray(tails, dtype=float)
+    return NoiseParams(f_hz=f.tolist(), s_f_pins=pins.tolist(), s_f_tails=tails.tolist(),
+                       pin_blocks={"tune": (0.75 * pins).tolist(), "centre_dac": (0.25 * pins).tolist()},
+                       tail_groups={"references": (0.75 * tails).tolist(), "cascodes": (0.25 * tails).tolist()},
+                       k_tails_hz_a={"tia": 1e12, "tla": -2e12}, sigma_t_out_s=sigma_t, f_ring_hz=f0,
+                       ring_periods=100)

@@ -1,4 +1,5 @@
-"""Jitter through 1 - H, the margin at 1e-12 and the bathtub (beryl.model.budget)."""
+"""Jitter through 1 - H, the VCO's noise parts, phase noise, the margin at 1e-12 and the bathtub
+(beryl.model.budget, beryl.model.evaluate)."""
 
 import math
 
@@ -7,7 +8,11 @@ import pytest
 import control
 
 from beryl.model import budget
-from beryl.model.params import NoiseParams
+from beryl.model import evaluate as ev
+from model_support import corner, noise_params
+
+F = np.logspace(3, 9, 121)
+TINY = 1e-20          # a part that is there but negligible (the spectra must be positive)
 
 
 def first_order(fb):
@@ -16,9 +21,13 @@ def first_order(fb):
     return control.feedback(k / s, 1)
 
 
-def white_fm(level, sigma_t=0.0, f0=5e9):
-    f = np.logspace(3, 9, 121)
-    return NoiseParams(f_hz=f.tolist(), s_f_pins=[level] * f.size, sigma_t_ring_s=sigma_t, f_ring_hz=f0, ring_periods=100)
+def white(pins=TINY, tails=TINY, sigma_t=0.0, f0=5e9):
+    return noise_params(F, pins=np.full(F.size, pins), tails=np.full(F.size, tails), sigma_t=sigma_t, f0=f0)
+
+
+@pytest.fixture(autouse=True)
+def short_wake(monkeypatch):
+    monkeypatch.setattr(ev, "WAKE_HORIZON_US", 2.0)
 
 
 def test_margin_known_eye_and_jitter_both_sides():
@@ -43,23 +52,66 @@ def test_bathtub_is_1e12_at_q_from_each_edge():
         budget.bathtub(0.0, -0.4, 0.4, 0.0)
 
 
-def test_white_fm_through_a_first_order_high_pass():
+def test_white_fm_through_a_first_order_high_pass_each_part():
     # S_phi = S / f^2 through |1 - H|^2 = f^2 / (f^2 + fb^2): sigma^2 = S pi / (2 fb) rad^2 (0 to infinity)
     level, fb = 1e4, 8e6
     h = first_order(fb)
-    got = budget.vco_jitter_ui(white_fm(level), h, "full")
-    want_rad = math.sqrt(level * math.pi / (2 * fb))
-    assert got["total"] == pytest.approx(want_rad / math.pi, rel=0.02)               # 1 UI = pi rad at full rate
-    assert budget.vco_jitter_ui(white_fm(level), h, "half")["total"] == pytest.approx(want_rad / (2 * math.pi), rel=0.02)
-    assert budget.vco_jitter_ui(white_fm(4 * level), h, "full")["total"] == pytest.approx(2 * got["total"], rel=1e-6)
-    assert got["ring"] == 0.0
+    want_ui = math.sqrt(level * math.pi / (2 * fb)) / math.pi           # 1 UI = pi rad at full rate
+    for part in ("pins", "tails"):
+        got = budget.vco_jitter_ui(white(**{part: level}), h, "full")
+        assert got[part] == pytest.approx(want_ui, rel=0.02)
+        assert got["total"] == pytest.approx(want_ui, rel=0.02)
+        assert got["outputs"] == 0.0
+    both = budget.vco_jitter_ui(white(pins=level, tails=level), h, "full")
+    assert both["total"] == pytest.approx(math.sqrt(2) * want_ui, rel=0.02)
+    assert both["ring"] == pytest.approx(want_ui, rel=0.02)                  # the ring's own: tails and outputs
+    # a factor of 2 in one part's spectrum shows as sqrt 2 in its jitter, and in the total's power
+    twice = budget.vco_jitter_ui(white(pins=level, tails=2 * level), h, "full")
+    assert twice["tails"] == pytest.approx(math.sqrt(2) * both["tails"], rel=1e-6)
+    assert twice["pins"] == pytest.approx(both["pins"], rel=1e-6)
+    assert twice["total"] ** 2 == pytest.approx(twice["pins"] ** 2 + twice["tails"] ** 2, rel=1e-6)
+    # half rate: one VCO period is 1 UI, so half the UI
+    assert budget.vco_jitter_ui(white(pins=level), h, "half")["total"] == pytest.approx(want_ui / 2, rel=0.02)
 
 
-def test_ring_period_jitter_as_white_fm():
-    # sigma_T = 100 fs at 5 GHz: S_f = 2 f0^3 sigma_T^2 = 2.5e3 Hz^2/Hz; L(1 MHz) = f0^3 sigma_T^2 / f^2
-    n = white_fm(0.0, sigma_t=100e-15)
-    assert budget.s_f(n, [1e6])[0] == pytest.approx(2 * 5e9 ** 3 * 1e-26, rel=1e-9)
-    assert budget.phase_noise_dbc(n, [1e6])[0] == pytest.approx(10 * math.log10(5e9 ** 3 * 1e-26 / 1e12), abs=1e-9)
+def test_output_nodes_period_jitter_is_white_fm():
+    # sigma_T = 100 fs at 5 GHz: S_f = 2 f0^3 sigma_T^2 = 2.5e3 Hz^2/Hz; L(f) = S_f / (2 f^2)
+    n = white(sigma_t=100e-15)
+    assert budget.white_fm(100e-15, 5e9) == pytest.approx(2.5e3, rel=1e-12)
+    assert budget.period_jitter(2.5e3, 5e9) == pytest.approx(100e-15, rel=1e-12)
+    assert budget.s_f(n, [1e6])[0] == pytest.approx(2.5e3, rel=1e-9)
+    assert budget.phase_noise_dbc(n, [1e6])[0] == pytest.approx(10 * math.log10(2.5e3 / (2 * 1e12)), abs=1e-6)
+    assert budget.phase_noise_dbc(n, [1e6], "outputs")[0] == pytest.approx(10 * math.log10(1.25e-9), abs=1e-6)
+    # twice the period jitter: four times S_f, +6.02 dB
+    assert budget.phase_noise_dbc(white(sigma_t=200e-15), [1e6])[0] - budget.phase_noise_dbc(n, [1e6])[0] == \
+        pytest.approx(10 * math.log10(4), abs=1e-6)
+    with pytest.raises(budget.BudgetError):
+        budget.period_jitter(-1.0, 5e9)
+
+
+def test_white_tails_give_their_period_jitter_and_phase_noise():
+    # a white tails' S_f of 1e4 Hz^2/Hz at 5 GHz: sigma_T^2 = S_f / (2 f0^3) = 4e-26, 200 fs;
+    # L(1 MHz) = 1e4 / 2e12 = -83.0 dBc/Hz, L(10 MHz) 20 dB lower
+    n = white(tails=1e4)
+    assert budget.period_jitter(1e4, 5e9) == pytest.approx(200e-15, rel=1e-9)
+    assert budget.phase_noise_dbc(n, [1e6])[0] == pytest.approx(10 * math.log10(5e-9), abs=1e-3)
+    assert budget.phase_noise_dbc(n, [1e7])[0] == pytest.approx(10 * math.log10(5e-11), abs=1e-3)
+    # the same S_f as output-node white FM gives the same jitter through 1 - H
+    h = first_order(8e6)
+    a = budget.vco_jitter_ui(n, h, "full")
+    b = budget.vco_jitter_ui(white(sigma_t=200e-15), h, "full")
+    assert a["tails"] == pytest.approx(b["outputs"], rel=0.01)
+
+
+def test_shares_add_in_power_and_show_a_factor_of_2():
+    h = first_order(8e6)
+    n = white(pins=1e4, tails=1e4)          # each part split 3/4 and 1/4 (model_support.noise_params)
+    got = budget.shares_ui(n, h, "full")
+    part = budget.vco_jitter_ui(n, h, "full")
+    assert got["tails"]["references"] == pytest.approx(math.sqrt(3) * got["tails"]["cascodes"], rel=1e-6)
+    assert got["pins"]["tune"] == pytest.approx(math.sqrt(3) * got["pins"]["centre_dac"], rel=1e-6)
+    for name in ("pins", "tails"):
+        assert sum(v ** 2 for v in got[name].values()) == pytest.approx(part[name] ** 2, rel=1e-6)
 
 
 def test_transmitter_jitter_passes_nearly_whole():
@@ -72,3 +124,36 @@ def test_transmitter_jitter_passes_nearly_whole():
 def test_no_noise_fails():
     with pytest.raises(budget.BudgetError):
         budget.s_f(None, [1e6])
+    with pytest.raises(budget.BudgetError):
+        budget.vco_jitter_ui(None, first_order(8e6), "full")
+
+
+def test_the_phase_noise_figure_is_every_part_at_1_mhz():
+    # model_support's stated noise at 1 MHz: pins 1e4 (1 + 0.1), tails 3e3 (1 + 1), outputs 2 f0^3 (50 fs)^2 = 625
+    r = ev.evaluate(corner())
+    want = 10 * math.log10((1.1e4 + 6e3 + 625) / (2 * 1e12))
+    assert r.figures["vco_pn_1mhz_dbc"] == pytest.approx(want, abs=0.01)
+    p = corner()
+    p.noise.s_f_tails = [2 * v for v in p.noise.s_f_tails]
+    p.noise.tail_groups = {k: [2 * x for x in v] for k, v in p.noise.tail_groups.items()}
+    assert ev.evaluate(p).figures["vco_pn_1mhz_dbc"] == pytest.approx(
+        10 * math.log10((1.1e4 + 1.2e4 + 625) / (2 * 1e12)), abs=0.01)
+
+
+@pytest.mark.parametrize("lock", [-0.12, 0.12])
+def test_margin_half_is_the_worse_offset_sign_either_way(lock):
+    p = corner()
+    p.loop.half.lock_ui = lock
+    r = ev.evaluate(p)
+    # the same figure by hand, each sign of the offset
+    h2 = r.detail["half"]["h"]
+    pr2 = r.detail["eye"]["pr"].widened(2)
+    from beryl.prbs import prbs7
+    e_l, e_r, _ = budget.eye_edges(pr2, prbs7(127))
+    rj = math.hypot(budget.vco_jitter_ui(p.noise, h2, "half")["total"], budget.tx_jitter_ui(h2, "half"))
+    each = {s: budget.margin_ui(lock + e, e_l, e_r, rj) for s, e in r.detail["half"]["static"].items()}
+    assert len(each) == 2 and each[1] != pytest.approx(each[-1])
+    assert r.figures["margin_half_ui"] == pytest.approx(min(each.values()), rel=1e-9)
+    assert r.figures["margin_ui"] == pytest.approx(min(budget.margin_ui(p.loop.full.lock_ui + e, r.detail["eye"]["left"],
+                                                                        r.detail["eye"]["right"], r.detail["eye"]["rj"])
+                                                       for e in r.detail["full"]["static"].values()), rel=1e-9)

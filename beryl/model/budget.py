@@ -2,12 +2,20 @@
 
 VCO noise. The VCO's frequency deviation has the one-sided PSD (Hz^2/Hz)
 
-    S_f(f) = S_f,pins(f) + 2 f0^3 sigma_T^2
+    S_f(f) = S_f,pins(f) + S_f,tails(f) + 2 f0^3 sigma_T,out^2
 
-S_f,pins from the .noise bench of the currents into the VCO's pins (tune, centre_dac, bias, the idle pump
-and the lpf's resistor on vctl), 2 f0^3 sigma_T^2 the ring's own white noise as white FM (a period jitter
-sigma_T accumulates as a random walk of variance sigma_T^2 f0 t, whose phase PSD is
-S_phi = 2 f0^3 sigma_T^2 / f^2, i.e. L(f) = f0^3 sigma_T^2 / f^2). Its phase, VCO rad: S_phi = S_f / f^2.
+three uncorrelated parts measured by beryl.vconoise: S_f,pins from the .noise bench of the currents into
+the VCO's pins (tune, centre_dac, bias, the idle pump and the lpf's resistor on vctl); S_f,tails from the
+.noise bench of the ring's four tail currents (its references, tail mirrors, pin mirrors and cascodes),
+each weighted by its measured frequency gain (quasi-static FM); 2 f0^3 sigma_T,out^2 the white noise at
+the ring's output nodes as white FM (a period jitter sigma_T accumulates as a random walk of variance
+sigma_T^2 f0 t, whose phase PSD is S_phi = 2 f0^3 sigma_T^2 / f^2; so sigma_T^2 = S_f / (2 f0^3) for a
+white S_f). Its phase, VCO rad: S_phi = S_f / f^2, and the free-running phase noise is
+
+    L(f) = S_phi(f) / 2 = S_f(f) / (2 f^2)                    (dBc/Hz as 10 log10)
+
+The parts' spectra are interpolated log-log between the bench's frequencies (1 kHz to 1 GHz, 10 a
+decade); each part's shares (the pins' blocks, the tails' device groups) are split the same way.
 
 A noise entering at the VCO reaches the sampling phase error through 1 / (1 + G) = 1 - H (Lee, Chapter 2,
 Section 2.1.4, eq. 2.12: a band-pass from the VCO's input, a high-pass from its phase), so
@@ -61,30 +69,73 @@ def qf(x):
     return 0.5 * erfc(np.asarray(x, dtype=float) / math.sqrt(2))
 
 
-def s_f(noise, f):
-    """S_f(f), Hz^2/Hz: the pins' spectrum interpolated log-log, plus the ring's white FM."""
+def _loglog(fb, sb, f):
+    sb = np.maximum(np.asarray(sb, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(f), np.log(np.asarray(fb, dtype=float)), np.log(sb)))
+
+
+def _noise(noise):
     if noise is None:
         raise BudgetError("the parameter set has no VCO noise")
-    fb = np.asarray(noise.f_hz)
-    sb = np.maximum(np.asarray(noise.s_f_pins), 1e-300)
+    return noise
+
+
+def white_fm(sigma_t, f0):
+    """S_f of the white FM whose period jitter is sigma_t at f0: 2 f0^3 sigma_t^2, Hz^2/Hz."""
+    return 2 * f0 ** 3 * sigma_t ** 2
+
+
+def period_jitter(s_white, f0):
+    """The rms period jitter of a white S_f (Hz^2/Hz) at f0: sqrt(S_f / (2 f0^3)), s."""
+    if not (s_white >= 0 and f0 > 0):
+        raise BudgetError(f"a period jitter needs S_f >= 0 and f0 > 0, not {s_white!r}, {f0!r}")
+    return math.sqrt(s_white / (2 * f0 ** 3))
+
+
+def parts(noise, f):
+    """{'pins', 'tails', 'outputs'}: each part's S_f(f), Hz^2/Hz."""
+    noise = _noise(noise)
     f = np.asarray(f, dtype=float)
-    pins = np.exp(np.interp(np.log(f), np.log(fb), np.log(sb)))
-    return pins + 2 * noise.f_ring_hz ** 3 * noise.sigma_t_ring_s ** 2
+    return {"pins": _loglog(noise.f_hz, noise.s_f_pins, f), "tails": _loglog(noise.f_hz, noise.s_f_tails, f),
+            "outputs": np.full_like(f, white_fm(noise.sigma_t_out_s, noise.f_ring_hz))}
+
+
+def s_f(noise, f):
+    """S_f(f), Hz^2/Hz: the three parts' sum."""
+    return sum(parts(noise, f).values())
+
+
+def _grid(noise, h, points):
+    f = np.logspace(math.log10(noise.f_hz[0]), math.log10(noise.f_hz[-1]), points)
+    w = np.abs(1 - np.asarray(h(2j * np.pi * f), dtype=complex)) ** 2
+    return f, w
+
+
+def _ui(f, w, sf, mode):
+    """sqrt(int S_f / f^2 |1 - H|^2 df + S_f(f_max) / f_max) in UI of the mode (module docstring)."""
+    var = np.trapezoid(sf / f ** 2 * w, f) + sf[-1] / f[-1]
+    return math.sqrt(var) * loop.UI_PER_VCO_PERIOD[mode] / (2 * math.pi)
 
 
 def vco_jitter_ui(noise, h, mode, points=2000):
-    """sigma_vco in UI of the mode (module docstring): {'total', 'pins', 'ring'}."""
-    f_lo, f_hi = noise.f_hz[0], noise.f_hz[-1]
-    f = np.logspace(math.log10(f_lo), math.log10(f_hi), points)
-    w = np.abs(1 - np.asarray(h(2j * np.pi * f), dtype=complex)) ** 2
-    ring = 2 * noise.f_ring_hz ** 3 * noise.sigma_t_ring_s ** 2
-    total_f = s_f(noise, f)
-    scale = (loop.UI_PER_VCO_PERIOD[mode] / (2 * math.pi)) ** 2
-    out = {}
-    for name, sf in (("total", total_f), ("pins", total_f - ring), ("ring", np.full_like(f, ring))):
-        var = np.trapezoid(sf / f ** 2 * w, f) + sf[-1] / f_hi
-        out[name] = math.sqrt(var * scale)
+    """sigma_vco in UI of the mode (module docstring): {'total', 'pins', 'tails', 'outputs', 'ring'}, ring
+    being the ring's own (tails and output nodes together). The parts add in power."""
+    noise = _noise(noise)
+    f, w = _grid(noise, h, points)
+    got = parts(noise, f)
+    out = {name: _ui(f, w, sf, mode) for name, sf in got.items()}
+    out["total"] = _ui(f, w, sum(got.values()), mode)
+    out["ring"] = _ui(f, w, got["tails"] + got["outputs"], mode)
     return out
+
+
+def shares_ui(noise, h, mode, points=2000):
+    """{'pins': {block: UI}, 'tails': {group: UI}}: each share of the two .noise parts through 1 - H, in UI
+    of the mode (they add in power to their part's)."""
+    noise = _noise(noise)
+    f, w = _grid(noise, h, points)
+    return {part: {name: _ui(f, w, _loglog(noise.f_hz, s, f), mode) for name, s in table.items()}
+            for part, table in (("pins", noise.pin_blocks), ("tails", noise.tail_groups))}
 
 
 def tx_jitter_ui(h, mode, sigma_s=TX_RJ_S, points=2000):
@@ -96,9 +147,11 @@ def tx_jitter_ui(h, mode, sigma_s=TX_RJ_S, points=2000):
     return math.sqrt(var) * BAUD[mode]
 
 
-def phase_noise_dbc(noise, f):
-    """L(f) = S_phi / 2 in dBc/Hz (free-running VCO)."""
-    return 10 * np.log10(s_f(noise, f) / np.asarray(f, dtype=float) ** 2 / 2)
+def phase_noise_dbc(noise, f, part=None):
+    """L(f) = S_phi / 2 = S_f / (2 f^2) in dBc/Hz (free-running VCO): all parts, or one of parts()."""
+    f = np.asarray(f, dtype=float)
+    sf = s_f(noise, f) if part is None else parts(noise, f)[part]
+    return 10 * np.log10(sf / f ** 2 / 2)
 
 
 def eye_edges(pr, bits, h_min=H_MIN_V):

@@ -2,13 +2,15 @@
 
     result = evaluate(params)
     result.figures      {name: number}: jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db,
-                        margin_ui, rj_rms_ui, wake_us
+                        margin_ui, rj_rms_ui, wake_us, vco_pn_1mhz_dbc, margin_half_ui
     result.notes        information lines (parameters used, pump codes, static errors, jitter terms)
     result.detail       the pieces, for plots
 
 Pump codes: beryl.model.icp's rule at the corner's centring code, for each mode. Timing margin, random
-jitter and wake are at full rate (10 Gb/s), the rate the specification's margin row binds; the half-speed
-mode's margin is a note. Every figure is the model's, from parameters measured on transistor block
+jitter and wake are at full rate (10 Gb/s), the rate the specification's margin row binds;
+margin_half_ui is the half-speed mode's margin (5 Gb/s: the 10 Gb/s pulse response widened to two UI, the
+half-speed loop and detector), computed the same way. vco_pn_1mhz_dbc is the free-running VCO's phase
+noise L(1 MHz) = S_f / (2 f^2), every part of its noise (beryl.model.budget). Every figure is the model's, from parameters measured on transistor block
 benches at the corner (beryl.charac); the margin is an estimate with the jitter and eye it states.
 """
 
@@ -21,7 +23,8 @@ from . import budget, loop, pda, wake
 from .icp import icp_code
 
 FIGURES = ("jtf_bw_full_mhz", "jtf_peak_full_db", "jtf_bw_half_mhz", "jtf_peak_half_db", "margin_ui", "rj_rms_ui",
-           "wake_us")
+           "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui")
+PN_OFFSET_HZ = 1e6
 PPM = 300.0
 WAKE_HORIZON_US = 20.0
 
@@ -101,31 +104,40 @@ def evaluate(params, wake_phases=wake.START_PHASES):
     worst = min(margins, key=margins.get)
     r.figures["margin_ui"] = margins[worst]
     r.detail["eye"] = {"left": e_l, "right": e_r, "rj": rj, "phi": phis[worst], "info": info, "pr": pr}
-    l1m = float(budget.phase_noise_dbc(params.noise, [1e6])[0])
+    noise = params.noise
+    l1m = float(budget.phase_noise_dbc(noise, [PN_OFFSET_HZ])[0])
+    r.figures["vco_pn_1mhz_dbc"] = l1m
     n.append(f"pulse response: peak {pr.v.max() * 1e3:.1f} mV, low level {pr.v_low * 1e3:.1f} mV, trim code "
              f"{params.pulse.trim_code}; peak-distortion eye {info['height_v'] * 1e3:.1f} mV inner height, edges "
              f"{e_l:+.4f} .. {e_r:+.4f} UI at {budget.H_MIN_V * 1e3:.0f} mV about 0 V, from the PRBS7 mean crossing "
              f"+ 0.5 UI ({info['crossings']} crossings); best phase there {info['best_ui']:+.4f} UI")
-    n.append(f"VCO noise: L(1 MHz) {l1m:.1f} dBc/Hz free-running; ring period jitter "
-             f"{params.noise.sigma_t_ring_s * 1e15:.2f} fs rms ({params.noise.ring_periods} periods)")
-    n.append(f"jitter at full rate through 1 - H: VCO {vj['total']:.5f} UI rms (pins {vj['pins']:.5f}, ring "
-             f"{vj['ring']:.5f}), transmitter {tx:.5f} UI ({budget.TX_RJ_S * 1e12:.1f} ps rms, stated); total "
-             f"{rj:.5f} UI; Q(1e-12) = {budget.Q_1E12}")
+    pn = {p: float(budget.phase_noise_dbc(noise, [PN_OFFSET_HZ], p)[0]) for p in ("pins", "tails", "outputs")}
+    n.append(f"VCO noise: L(1 MHz) {l1m:.1f} dBc/Hz free-running (pins {pn['pins']:.1f}, ring's tails "
+             f"{pn['tails']:.1f}, ring's output nodes {pn['outputs']:.1f}); output-node period jitter "
+             f"{noise.sigma_t_out_s * 1e15:.2f} fs rms ({noise.ring_periods} periods); tails' gains "
+             + ", ".join(f"{t} {k / 1e12:+.3f}" for t, k in noise.k_tails_hz_a.items()) + " MHz/uA")
+    n.append(f"jitter at full rate through 1 - H: VCO {vj['total']:.5f} UI rms (ring {vj['ring']:.5f}: output nodes "
+             f"{vj['outputs']:.5f}, tails {vj['tails']:.5f}; pins {vj['pins']:.5f}), transmitter {tx:.5f} UI "
+             f"({budget.TX_RJ_S * 1e12:.1f} ps rms, stated); total {rj:.5f} UI; Q(1e-12) = {budget.Q_1E12}")
+    shares = budget.shares_ui(noise, h, "full")
+    for part, label in (("tails", "the ring's tails by device group"), ("pins", "the pins by block")):
+        n.append(f"jitter at full rate, {label}: " + ", ".join(
+            f"{name} {ui:.5f}" for name, ui in sorted(shares[part].items(), key=lambda kv: (-kv[1], kv[0]))) + " UI")
     for s in (+1, -1):
         n.append(f"margin at {s * PPM:+.0f} ppm: sampling phase {phis[s]:+.4f} UI, margin {margins[s]:+.4f} UI"
                  + (" (the worse)" if s == worst else ""))
 
-    # the half-speed mode's margin (a note): the same lane, a two-UI pulse of the 10 Gb/s response
+    # the half-speed mode's margin: the same lane, a two-UI pulse of the 10 Gb/s response
     pr2 = pr.widened(2)
     h2 = r.detail["half"]["h"]
-    try:
-        e_l2, e_r2, _ = budget.eye_edges(pr2, bits)
-        rj2 = math.hypot(budget.vco_jitter_ui(params.noise, h2, "half")["total"], budget.tx_jitter_ui(h2, "half"))
-        m2 = min(budget.margin_ui(lp.half.lock_ui + e, e_l2, e_r2, rj2) for e in r.detail["half"]["static"].values())
-        n.append(f"half speed (5 Gb/s): eye {e_l2:+.4f} .. {e_r2:+.4f} UI, rj {rj2:.5f} UI, margin {m2:+.4f} UI "
-                 "(a note; the row binds at 10 Gb/s)")
-    except budget.BudgetError as error:
-        n.append(f"half speed: no eye edges ({error})")
+    e_l2, e_r2, _ = budget.eye_edges(pr2, bits)
+    vj2 = budget.vco_jitter_ui(noise, h2, "half")
+    rj2 = math.hypot(vj2["total"], budget.tx_jitter_ui(h2, "half"))
+    margins2 = {s: budget.margin_ui(lp.half.lock_ui + e, e_l2, e_r2, rj2) for s, e in r.detail["half"]["static"].items()}
+    worst2 = min(margins2, key=margins2.get)
+    r.figures["margin_half_ui"] = margins2[worst2]
+    n.append(f"half speed (5 Gb/s): eye {e_l2:+.4f} .. {e_r2:+.4f} UI, rj {rj2:.5f} UI (VCO {vj2['total']:.5f}: ring "
+             f"{vj2['ring']:.5f}, pins {vj2['pins']:.5f}), margin {margins2[worst2]:+.4f} UI at {worst2 * PPM:+.0f} ppm")
 
     # wake at full rate
     window = (e_l + budget.Q_1E12 * rj + wake.MARGIN_ROW_UI, e_r - budget.Q_1E12 * rj - wake.MARGIN_ROW_UI)

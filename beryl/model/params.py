@@ -50,12 +50,19 @@ PulseParams (optional: beryl.charac's pulse part)
                steady low level
   v_low        the steady low level there, V
   trim_code    the termination code of the run
-NoiseParams (optional: beryl.charac's noise part)
-  f_hz, s_f_pins  the one-sided PSD of the VCO's frequency deviation from the currents into its pins,
-               Hz^2/Hz, at frequencies f_hz (rising)
-  sigma_t_ring_s  the ring's rms period jitter from its own white noise, s (white FM)
+NoiseParams (optional: beryl.charac's noise part, beryl.vconoise)
+  f_hz         the frequencies of the spectra below, Hz (rising)
+  s_f_pins     the one-sided PSD of the VCO's frequency deviation from the currents into its pins (tune,
+               centre_dac, bias, the idle pump, the lpf's resistor), Hz^2/Hz at f_hz, positive
+  s_f_tails    the same from the ring's own tail currents (references, tail mirrors, the VCO's pin
+               mirrors, cascodes) as quasi-static FM, Hz^2/Hz at f_hz, positive
+  pin_blocks, tail_groups  {block or device group: its share of s_f_pins or s_f_tails, Hz^2/Hz at f_hz}:
+               each share not negative, the shares adding up to their part within 1 % at every frequency
+  k_tails_hz_a the tails' frequency gains the tails' spectrum used, {tail net: Hz/A} (at least one)
+  sigma_t_out_s  the ring's rms period jitter from the white noise at its output nodes, s (white FM)
   f_ring_hz, ring_periods  the frequency of that run and the periods it counted
-  k_fine_hz_a, k_coarse_hz_a, k_centre_hz_a  the pins' frequency gains the spectrum used, Hz/A
+  k_fine_hz_a, k_coarse_hz_a, k_centre_hz_a  the pins' frequency gains the pins' spectrum used, Hz/A
+  i_tails_a    the tails' currents at the lock point, {tail net: A} (information)
 """
 
 import json
@@ -241,32 +248,80 @@ class PulseParams:
             raise ParamsError(f"pulse.trim_code must be a trim code or null, not {self.trim_code!r}")
 
 
+SHARE_TOLERANCE = 0.01        # the shares of a noise part add up to it within this, at every frequency
+
+
+def _spectrum(name, values, count):
+    s = _numbers(name, values, count)
+    if any(v <= 0 for v in s):
+        raise ParamsError(f"{name} must be positive at every frequency")
+    return s
+
+
+def _table(name, table, count=None, check=None):
+    if not isinstance(table, dict) or not table:
+        raise ParamsError(f"{name} must be a table with at least one entry, not {table!r}")
+    out = {}
+    for key, value in table.items():
+        if not isinstance(key, str) or not key:
+            raise ParamsError(f"{name} has a key that is not a name: {key!r}")
+        out[key] = check(f"{name}[{key}]", value, count)
+    return out
+
+
+def _share(name, values, count):
+    s = _numbers(name, values, count)
+    if any(v < 0 for v in s):
+        raise ParamsError(f"{name} must not be negative")
+    return s
+
+
+def _shares_add_up(name, shares, part):
+    total = [sum(col) for col in zip(*shares.values())]
+    worst = max(abs(t / p - 1) for t, p in zip(total, part))
+    if worst > SHARE_TOLERANCE:
+        raise ParamsError(f"{name} add up to their part within {worst:.2%} only, not {SHARE_TOLERANCE:.0%}")
+
+
 @dataclass
 class NoiseParams:
     f_hz: list
     s_f_pins: list
-    sigma_t_ring_s: float
+    s_f_tails: list
+    pin_blocks: dict
+    tail_groups: dict
+    k_tails_hz_a: dict
+    sigma_t_out_s: float
     f_ring_hz: float
     ring_periods: int = 0
     k_fine_hz_a: float = None
     k_coarse_hz_a: float = None
     k_centre_hz_a: float = None
+    i_tails_a: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.f_hz = _numbers("noise.f_hz", self.f_hz, positive=True)
         if len(self.f_hz) < 2 or any(b <= a for a, b in zip(self.f_hz, self.f_hz[1:])):
             raise ParamsError("noise.f_hz must hold at least two rising frequencies")
-        self.s_f_pins = _numbers("noise.s_f_pins", self.s_f_pins, len(self.f_hz))
-        if any(v < 0 for v in self.s_f_pins):
-            raise ParamsError("noise.s_f_pins must not be negative")
-        self.sigma_t_ring_s = _number("noise.sigma_t_ring_s", self.sigma_t_ring_s)
-        if self.sigma_t_ring_s < 0:
-            raise ParamsError("noise.sigma_t_ring_s must not be negative")
+        n = len(self.f_hz)
+        self.s_f_pins = _spectrum("noise.s_f_pins", self.s_f_pins, n)
+        self.s_f_tails = _spectrum("noise.s_f_tails", self.s_f_tails, n)
+        self.pin_blocks = _table("noise.pin_blocks", self.pin_blocks, n, _share)
+        self.tail_groups = _table("noise.tail_groups", self.tail_groups, n, _share)
+        _shares_add_up("noise.pin_blocks", self.pin_blocks, self.s_f_pins)
+        _shares_add_up("noise.tail_groups", self.tail_groups, self.s_f_tails)
+        self.k_tails_hz_a = _table("noise.k_tails_hz_a", self.k_tails_hz_a, None, lambda k, v, _: _number(k, v))
+        self.sigma_t_out_s = _number("noise.sigma_t_out_s", self.sigma_t_out_s)
+        if self.sigma_t_out_s < 0:
+            raise ParamsError("noise.sigma_t_out_s must not be negative")
         self.f_ring_hz = _number("noise.f_ring_hz", self.f_ring_hz, positive=True)
         if isinstance(self.ring_periods, bool) or not isinstance(self.ring_periods, int) or self.ring_periods < 0:
             raise ParamsError(f"noise.ring_periods must be a count, not {self.ring_periods!r}")
         for name in ("k_fine_hz_a", "k_coarse_hz_a", "k_centre_hz_a"):
             setattr(self, name, _optional(f"noise.{name}", getattr(self, name)))
+        if self.i_tails_a != {}:
+            self.i_tails_a = _table("noise.i_tails_a", self.i_tails_a, None,
+                                    lambda k, v, _: _number(k, v, positive=True))
 
 
 @dataclass
