@@ -34,8 +34,8 @@ tails; the pin mirrors feed all four) add with their signs. It holds every devic
 sets a tail's current, white and flicker: the references x and y (rppd into diodes), the tail
 mirrors, the VCO's own pin mirrors (diodes and outputs) and the npn cascodes (shot, flicker, base
 resistance). The per-device output noise splits it by device group (tail_group: references, tail
-mirrors, pin mirrors, cascodes; ring for the ring's pairs and loads, whose noise hardly reaches the
-cascodes' collector currents). The same run's operating point gives each stage's current (its two
+mirrors, pin mirrors, cascodes; ring for the devices on the outputs, the ring's pairs and loads, whose
+noise hardly reaches the cascodes' collector currents; other for the rest). The same run's operating point gives each stage's current (its two
 tails) and its load resistance, (vcc - v(out)) over half the stage's current at the balanced point.
 
 (3) The output nodes: a transient of the VCO at the lock point (beryl.vcosearch's deck) with seeded
@@ -190,10 +190,10 @@ def tail_group(name, model, nets, diode_nets):
         if gate in (drain, source):
             return "references"
         return "tail mirrors"
-    if model in RESISTOR_MODELS:
-        return "references" if set(nets[:2]) & diode_nets else "ring"
-    if name[0] == "x":
-        return "ring"          # the ring's npn pairs, its loads, the schematic's vco_stage instances
+    if model in RESISTOR_MODELS and set(nets[:2]) & diode_nets:
+        return "references"
+    if name[0] == "x" and set(nets) & set(OUTPUTS):
+        return "ring"          # the ring's npn pairs and loads, the schematic's vco_stage instances
     return "other"
 
 

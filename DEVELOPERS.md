@@ -79,7 +79,7 @@ route or site. These two rules go into every helper's brief.
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC (beryl_logic.sdc), tracks, global routing, the post-CTS repair, and the bench's extraction and timing scripts (extract.tcl, sta.tcl); beryl/flow.py runs them |
 | rtl/ | the SystemVerilog logic (one module a concern, top beryl_logic; the register map is in beryl_regs.sv) |
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
-| beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
+| beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac) and the VCO's noise (vconoise); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code and the channel; tests/cases/ inputs written here |
 | layout/ | the drawn blocks: one Magic script a block (vco.tcl, tune.tcl; `make layout`), extblock.py (the EXTBlock layer Magic leaves out of its rppd), png.py (the docs' layout PNGs) |
 | signoff/ | lane.toml (the lane's configuration), vco.toml (the drawn blocks' DRC, LVS, extraction and own row), the locked lane.limits.toml and vco.limits.toml, pending (open items) |

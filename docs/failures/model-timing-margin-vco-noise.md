@@ -128,3 +128,27 @@ current (as (b), loads m=4, 90 fF a node; vcc 7.88 mA at tt, +14.8 mW, +1.5 pJ/b
 fs, the charac ring deck on the schematics), its vco and noise parts put into attempt 3's tt parameter set,
 gives +0.040 UI, rj 0.055 (ring 0.037, pins 0.039): the pins then lead, and with no ring noise at all they
 alone would hold the margin near +0.14 UI.
+
+## The VCO's noise measured again (the tails as quasi-static FM)
+
+Not an attempt at the row: the measurement changed. beryl/vconoise.py now takes the ring's four tail
+currents from a .noise of the VCO's own references, mirrors and cascodes, each weighted by its measured
+frequency gain, in place of the transient's 2qI guess, and splits the jitter by part, device group and
+block (docs/failures/charac-noise-tails-near-2f0.md: what it leaves out near 2 f0). Model bench, vco and
+tune extracted, 2026-12-20 (`signoff sim signoff/lane.toml model --corner C`, the circuits of this
+revision; "before" is the README's whole run at 6f0412c and, for the split at tt, the model bench run of
+the revision before this change):
+
+| corner | margin_ui | rj_rms_ui | VCO: ring's output nodes / tails / pins, UI | L(1 MHz) dBc/Hz | margin_half_ui |
+|---|---|---|---|---|---|
+| tt | -0.337 -> -0.342 | 0.0855 -> 0.0861 | 0.0577 / 0.0499 / 0.0387 (ring 0.0755 with 2qI tails, pins 0.0387) | -67.9 -> -66.9 | +0.069 -> +0.068 |
+| slow | -0.076 -> -0.090 | 0.0642 -> 0.0662 | 0.0461 / 0.0354 / 0.0300 | -68.2 | +0.174 |
+| fast | -0.384 -> -0.353 | 0.0917 -> 0.0873 | 0.0601 / 0.0504 / 0.0369 | -65.7 | -0.037 |
+
+The tails by device group (tt / slow / fast, UI): references 0.0425 / 0.0297 / 0.0433, the VCO's pin
+mirrors 0.0190 / 0.0145 / 0.0186, tail mirrors 0.0177 / 0.0127 / 0.0179, cascodes 0.0015 / 0.0018 /
+0.0011. The pins by block: tune 0.0313 / 0.0216 / 0.0322, centre_dac 0.0228 / 0.0207 / 0.0180, the pump,
+the lpf, bias and the VCO's own devices under 0.001 each. So the ring's tails come mostly from its two
+references (rppd into diodes, unfiltered, mirrored up to 22:6): a filter on the references' gates (as
+attempt 3 (a) did for centre_dac) is the next cheap step on the tails' part, which is 34 % of the VCO's
+jitter power at tt.
