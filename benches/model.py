@@ -25,8 +25,9 @@ The lane bench goes on from the same block simulations to the transistor lane:
 2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
    parameter set just measured, a cold start with the data 300 ppm fast): the trim, centring and pump
    codes it settles on.
-3. The loop-filter voltages for those codes from the model's lock point: at DC the coarse node follows
-   vctl, so vctl - vref = vlp - vrf = (5 GHz - f_code(code)) / (Kvco_fine + Kvco_coarse).
+3. The loop-filter voltages for those codes from the model's lock point: at DC the coarse state follows
+   vctl - vref, so vctl - vref = u = (5 GHz - f_code(code)) / (Kvco_fine + Kvco_coarse); the lane holds
+   tune's coarse node at the coarse map's voltage for u (beryl.lanedeck.initial_conditions).
 4. beryl.lanebench.run: the whole lane as transistors at this corner with those codes and that start
    (open-loop runs, then the closed loop through pads and channel), the words compared with the bits
    sent, the energy, the eye at the CTLE's output; and the model's eye for the same bits
@@ -106,8 +107,8 @@ def lane_bench(ctx, jobs, start, half=False):
     info = [f"codes the logic found on the model at {ctx.corner} (beryl.logicsim.train, RTL under cocotb, data "
             f"+300 ppm, {lane_mode} mode): trim {codes['trim']}, centre {codes['code']}, pump {codes['icp']}; the model's best "
             f"trim {got.get('best_trim')}, centre {got.get('best_code')}; f_code {got.get('f_code_mhz')} MHz",
-            f"loop-filter start from the model's lock point: vctl - vref = vlp - vrf = {dv * 1e3:+.2f} mV, "
-            f"coarse node {vlp:.4f} V (vref = vdd/2 = {vref:.4f} V)"]
+            f"loop-filter start from the model's lock point: vctl - vref = coarse state = {dv * 1e3:+.2f} mV, "
+            f"{vlp:.4f} V in volts of vctl (vref = vdd/2 = {vref:.4f} V)"]
     out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse, lane_mode=lane_mode)
     info += out["info"]
     if not half:

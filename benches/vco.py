@@ -8,8 +8,10 @@
 signoff's netlist: signoff/vco.toml's bench holds only the drawn vco and tune (extracted), with the
 centring DAC, the clock buffers and bias as their stimulus, load and reference.
 
-Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, vlp_lock_v, kvco_coarse_mhz_v, vco_ivcc_ma,
-vco_ivdd_ma; writes vco_summary.txt beside the decks' logs. Exits non-zero on any failure.
+Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, vlp_lock_v (the coarse state at lock in volts
+of vctl: vref plus vctl - vref), vcg_lock_v (tune's coarse node there, the filtered gate of its coarse
+output mirror), kvco_coarse_mhz_v, vco_ivcc_ma, vco_ivdd_ma; writes vco_summary.txt beside the decks'
+logs. Exits non-zero on any failure.
 """
 
 import argparse
@@ -41,6 +43,7 @@ def main(argv=None):
     print(f"kvco_fine_mhz_v = {got['kvco_fine'] / 1e6:.1f}")
     print(f"centre_code = {got['centre_code']}")
     print(f"vlp_lock_v = {got['vlp_lock']:.4f}")
+    print(f"vcg_lock_v = {got['vcg_lock']:.4f}")
     print(f"kvco_coarse_mhz_v = {got['kvco_coarse'] / 1e6:.1f}")
     print(f"vco_ivcc_ma = {got['ivcc'] * 1e3:.3f}")
     print(f"vco_ivdd_ma = {got['ivdd'] * 1e3:.3f}")

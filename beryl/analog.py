@@ -24,8 +24,8 @@ logic's clock rises at k T_ref.
 Loop (en = 1): the detector's mean pump current i = Icp_up[icp] Kpd (theta_w - lock_ui), theta_w
 the sampling phase from the eye centre in UI wrapped to [-0.5, 0.5) (the detector's characteristic
 jumps at the bit edges), positive = clock late. The loop node v = vctl - vref: dv/dt =
-(R i - v) / (R C) (the resistive node with its ripple pole); the coarse node vlp: dvlp/dt =
-(v - vlp) / tau. With en = 0 the pump is off and both relax toward zero. theta integrates the data
+(R i - v) / (R C) (the resistive node with its ripple pole); the coarse state vlp (volts of vctl -
+vref; tune's coarse node is its image): dvlp/dt = (v - vlp) / tau. With en = 0 the pump is off and both relax toward zero. theta integrates the data
 rate minus the sampling rate: d theta / dt = f_bit - 2 f (full rate, f_bit = 10 Gb/s (1 + ppm)) or
 f_bit - f (half speed, 5 Gb/s): a clock faster than the data samples earlier.
 

@@ -23,7 +23,7 @@ term   one deck, operating points at the 32 trim codes: term_cal's replica and t
                     the replica drops, against a code step near 0.9 %; its hysteresis (about +-0.3 mV,
                     0.1 %) is left out too. Mismatch draws are the term bench's business.
 vco    beryl.vcosearch.characterise (the centring search, the tuning curve, fine and coarse Kvco at
-       the 5 GHz lock point), plus one deck at codes 0, 8, 48, 63 (vctl = vlp = vref): f0 at every
+       the 5 GHz lock point), plus one deck at codes 0, 8, 48, 63 (vctl = vref): f0 at every
        code tried, so that f_code interpolates over the whole DAC.
 loop   cp       operating points, vctl held at vdd/2: UP on, DN on and idle at codes 0..3 (inputs at
                 level L, common mode 0.7 V, 0.2 V single-ended swing, as benches/cp.sp):
@@ -31,8 +31,9 @@ loop   cp       operating points, vctl held at vdd/2: UP on, DN on and idle at c
        lpf      AC impedance of the loop node as the lane draws it: lpf, cp (code 1, en = 1, inputs
                 idle), tune's input and 6 fF of wire (lane.spice): r = |Z(1 kHz)|, c_ripple =
                 1 / (2 pi r f_-3dB)
-       tune     AC from vctl to the coarse node vlp: tau = 1 / (2 pi f_-3dB); tune's own current
-                ratio M is logged, while m = kvco_coarse / kvco_fine is the VCO's as measured
+       tune     AC from vctl to the coarse current (tune's low-pass sits behind its coarse V-to-I, on
+                the output mirror's gate): tau = 1 / (2 pi f_-3dB) of |i(icoarse) / vctl|; tune's own
+                current ratio M is logged, while m = kvco_coarse / kvco_fine is the VCO's as measured
        detector hogge_pd and cp together: hogge_pd (transistors) driven by PRBS7 data at level D and
                 bench clocks at level C (40 ps edges, ckq a quarter period after cki), its up/dn into
                 the real cp, whose output is held at vdd/2 (vref) by a bench source: that source's
@@ -85,7 +86,7 @@ BASE = ("term", "vco", "loop")
 # ---- term
 I_TEST = 1e-4                 # small-signal differential test current (beryl.termsearch.I_SMALL)
 
-# ---- vco: codes measured besides the search's, vctl = vlp = vref
+# ---- vco: codes measured besides the search's, vctl = vref
 EXTRA_CODES = (0, 8, 48, 63)
 
 # ---- cp: input levels as benches/cp.sp (level L, minimum swing)
@@ -301,7 +302,7 @@ meas ac lpf_f3 when z=lim fall=1
 
 
 def tune_deck(ctx):
-    return f"""* charac tune: the coarse low-pass from vctl to vlp, and tune's own current ratio
+    return f"""* charac tune: the coarse low-pass from vctl to the coarse current, and tune's own current ratio
 {ctx.includes(())}
 vsup vdd 0 {{vdd}}
 vref vref 0 {{vdd/2}}
@@ -316,7 +317,7 @@ let gc = (i(vc)[2] - i(vc)[0]) / 0.1
 let mt = gc / gf
 echo "tune_m = $&mt"
 ac dec 100 1e3 1e8
-let h = abs(v(xt.vlp))
+let h = abs(i(vc)) / abs(i(vc)[0])
 meas ac tune_f3 when h=0.70710678 fall=1
 .endc
 .end

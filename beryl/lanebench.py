@@ -2,14 +2,14 @@
 model, the words compared with the bits sent, the energy, and the eye at the CTLE's output against the
 model's (benches/model.py --lane runs it after the block simulations and the logic).
 
-    vlp, dv = lock_start(params, code, vref)   # the coarse node's start: the model's lock point
+    vlp, dv = lock_start(params, code, vref)   # the coarse state's start: the model's lock point
     out = run(ctx, codes, vlp, kc, lane_mode="full")   # codes: trim, code, icp, rext; vlp (V) the coarse
-                                                        # node's start; lane_mode "full" or "half"
+                                                        # state's start in volts of vctl; lane_mode "full" or "half"
     out["errors"], out["bits"], out["energy"], out["eye"], out["info"]
     pct, model_h = eye_agreement(params, out)   # the model's eye on the same bits, and the agreement
 
 1. One or two open-loop runs of the whole lane (pump off, 3 ns each) from the coarse node's start
-   (beryl.lanedeck.open_loop): the coarse low-pass voltage moved to where the lane's own simulation runs
+   (beryl.lanedeck.open_loop): the coarse state (tune's coarse node) moved to where the lane's own simulation runs
    the VCO at 5 GHz, and the data's phase at the detector, from which the transmitter's start delay that
    puts the data at the lock phase follows.
 2. The closed-loop run (beryl.lanedeck's start procedure) for the mode's stop_ns; every 40-bit word read at
@@ -45,9 +45,10 @@ TARGET_HZ = 5.0e9
 
 
 def lock_start(params, code, vref, target=TARGET_HZ):
-    """The loop-filter voltages of the model's lock point at a centring code: at DC the coarse node follows
-    vctl, so vctl - vref = vlp - vrf = dv = (target - f_code(code)) / (Kvco_fine + Kvco_coarse). Returns
-    (vref + dv, dv). A dv beyond the tuning paths' range (the model's v_range) raises BenchError."""
+    """The loop-filter voltages of the model's lock point at a centring code: at DC the coarse state (in volts
+    of vctl - vref) follows vctl - vref, so vctl - vref = u = dv = (target - f_code(code)) / (Kvco_fine +
+    Kvco_coarse). Returns (vref + dv, dv): the coarse state in volts of vctl, and dv. A dv beyond the tuning
+    paths' range (the model's v_range) raises BenchError."""
     vco = params.vco
     dv = (target - vco.f_code(code)) / (vco.kvco_fine + vco.kvco_coarse)
     if abs(dv) > vco.v_range:
@@ -95,7 +96,8 @@ def ctle_eye(plot, bits, tx_delay, start, ui=UI):
 
 def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="full"):
     """The transistor lane at ctx's corner in lane_mode ("full" or "half") from codes (trim, code, icp,
-    rext) and the coarse node's start vlp (V), with the coarse Kvco kc (Hz/V) for the open-loop trim;
+    rext) and the coarse state's start vlp (V in volts of vctl; beryl.lanedeck.initial_conditions), with the
+    coarse Kvco kc (Hz/V) for the open-loop trim;
     stop_ns defaults to the mode's. Returns dict(errors, bits, offset, energy (J/bit), words, eye (the
     CTLE eye's dict), eye_bits (first, last), bits_sent, info, start). Raises BenchError (or the readers'
     errors) when a run fails or a figure can't be read, or the mode is not one of the lane's."""

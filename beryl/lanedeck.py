@@ -32,8 +32,10 @@ every attempt behind it):
    stopped within its first 0.5 ns ("timestep too small", at the same instant under Sparse and
    KLU); 3 ps and 2 ps ran. The relaxed tolerances of the kit's issue threads made it stop sooner
    (reltol 2e-3 and 4e-3 at 72 ps), so none is used: the tolerances are ngspice's defaults.
-5. The coarse low-pass node starts (.ic) where the lane's own open-loop simulation runs the VCO at
-   5 GHz (open_loop), so the loop needs no frequency correction.
+5. tune's coarse node (xtune.vcg, the filtered gate of its coarse output mirror) starts (.ic) where the
+   lane's own open-loop simulation runs the VCO at 5 GHz (open_loop), so the loop needs no frequency
+   correction. The start is kept as the coarse state in volts of vctl (vlp = vdd/2 + u, u = vctl - vref
+   at DC) and written as the node voltage of beryl.vcosearch's coarse map at u.
 6. The transmitter starts after a delay that puts its data crossings half a UI from the clock's
    crossings at the detector (the eye centre, LOCK_PHASE) from the first bit, measured in the
    open-loop run, so the loop needs little phase pull-in either (the lock phase itself sits a little
@@ -42,12 +44,13 @@ every attempt behind it):
    handover, raises en at EN_NS in the closed loop. At DC the detector's holding latches have no
    state that the holds define, and which one ngspice lands in follows the netlist: with en = 1 from
    the operating point, the lane with ckhalf in the clock path at fast had an XOR on at DC, the pump
-   held vctl 18 mV over vref and vref 16.5 mV high, and since tune's filtered copy of vref (vrf) starts
-   there while the coarse node's .ic was found against vrf = vref, the coarse path ran the VCO 50 MHz
-   slow through the whole run and the loop slipped (docs/failures/ckhalf-lane-fast-errors.md; at tt
-   and slow the XORs had landed at rest). With en = 0 at DC, vctl = vref = vrf at the operating point
-   whatever the latches hold (docs/failures/lane-operating-point-pump.md: the first time this was
-   met). Raising en costs the pump's enable transient, about 20 mV on vctl for about 10 ns, which the
+   held vctl 18 mV over vref and vref 16.5 mV high, and since tune's filtered copy of vref (vrf, in
+   tune before its coarse low-pass moved behind the V-to-I) started there while the coarse node's .ic
+   was found against vrf = vref, the coarse path ran the VCO 50 MHz slow through the whole run and the
+   loop slipped (docs/failures/ckhalf-lane-fast-errors.md; at tt and slow the XORs had landed at rest).
+   With en = 0 at DC, vctl = vref at the operating point whatever the latches hold, which the coarse
+   map (measured at vctl = vref + u) assumes (docs/failures/lane-operating-point-pump.md: the first
+   time this was met). Raising en costs the pump's enable transient, about 20 mV on vctl for about 10 ns, which the
    loop takes out before the words are read.
 8. The clock dividers (xd25, xd125 and div40's two div2) are held in reset through the operating point
    (rstdiv high, as the logic holds it through power-up), so each sits in its defined reset state and
@@ -68,7 +71,7 @@ every attempt behind it):
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import raw
+from . import raw, vcosearch
 from .freq import frequency
 from .kit import BenchError
 from .phase import data_phase, tx_delay
@@ -203,7 +206,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     lines += ["* solver and integration: the start procedure's items 2 to 4 (beryl/lanedeck.py)", OPTIONS]
     vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",
                "v(xlane.vref)", "v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)", "v(xlane.vip)",
-               "v(xlane.vin)", "v(xlane.pdi_p)", "v(xlane.pdi_n)", "v(xlane.xtune.vlp)", "v(xlane.ck25p)",
+               "v(xlane.vin)", "v(xlane.pdi_p)", "v(xlane.pdi_n)", f"v(xlane.xtune.{vcosearch.COARSE_NODE})", "v(xlane.ck25p)",
                "v(xlane.ck25n)", "v(xlane.k2p)", "v(xlane.k2n)", "v(xlane.ck1g25)"] + list(save)
     lines += [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p",
               "rusage totiter traniter tranpoints time", f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
@@ -222,8 +225,10 @@ def rail_holds(ctx):
 def initial_conditions(ctx, vlp):
     """The lane's starting state (the start procedure's items 1 and 5, in the module's docstring).
 
-    - tune's coarse low-pass node starts (.ic) at vlp, where the open-loop runs put the VCO at 5 GHz.
-      Its RC is near 1 us, so the loop moves it little within the run.
+    - tune's coarse node starts (.ic) at the coarse state vlp (V in volts of vctl: vdd/2 plus the state u
+      in volts of vctl - vref), where the open-loop runs put the VCO at 5 GHz: the node's voltage is the
+      coarse map's at u (beryl.vcosearch.coarse_map, tune alone at ctx's corner). Its RC is near 2 us, so
+      the loop moves it little within the run.
     - Two bench currents hold the VCO ring and the data path off balance for the operating point and
       fall to zero between 10 and 20 ps: from vin to vip (vip high, so cki_p starts high) and from
       ctn to ctp. (An .ic on a ring node instead made every operating-point method fail for the
@@ -234,7 +239,10 @@ def initial_conditions(ctx, vlp):
     - The switched rails and their switches' gates are held at their active levels through the
       operating point (item 9): rail_holds(ctx).
     """
-    return [f".ic v(xlane.xtune.vlp)={vlp:.5f}", *rail_holds(ctx),
+    u = vlp - 0.5 * ctx.vdd
+    node = vcosearch.coarse_map(ctx).node_v(u)
+    return [f"* tune's coarse node held at the coarse state {u * 1e3:+.2f} mV of vctl - vref (the coarse map)",
+            f".ic v(xlane.xtune.{vcosearch.COARSE_NODE})={node:.5f}", *rail_holds(ctx),
             "* start-up holds (bench): a current from the first node to the second raises the second;",
             "* on for the operating point, zero from 20 ps",
             f"Ihold_vco xlane.vin xlane.vip {HOLD_PWL.format(amp=HOLD_VCO)}",
@@ -244,7 +252,7 @@ def initial_conditions(ctx, vlp):
 def open_loop(ctx, codes, vlp, kc, lane_mode="full"):
     """The open-loop runs: the whole lane with the pump off (en = 0), so vctl sits at vref, for PRE_NS
     each, from the same start as the closed-loop run. From each: the VCO's frequency f (ip - in after
-    1 ns) and the coarse low-pass voltage moved by (5 GHz - f) / kc. The centring search ran the VCO
+    1 ns) and the coarse state moved by (5 GHz - f) / kc. The centring search ran the VCO
     alone with 1 to 2 ps steps; the lane runs with up to 3 ps, and the simulated ring's frequency
     moves with the step and the load (a simulator effect, benches/vco.py at tt: code 30 gave 4.991 GHz
     with 2 ps steps and 5.027 GHz with 5 ps), which can be more than the fine path holds. A run more
@@ -254,11 +262,13 @@ def open_loop(ctx, codes, vlp, kc, lane_mode="full"):
     clock pdi, ckhalf's output: cki at full rate, cki divided by 2 at half rate; from the mode's
     phase_from_ns to the end, with the transmitter starting at 0), taken back to what it would be
     against a VCO at exactly 5 GHz that started with this one (that run's clock is off by its
-    f - 5 GHz, divided by the mode's clock_div at the detector, which the last move of vlp takes out),
+    f - 5 GHz, divided by the mode's clock_div at the detector, which the last move of the coarse state
+    takes out),
     and the transmitter delay that puts it at LOCK_PHASE. The mode sets the bit time, the runs' length
     and the phase window.
 
-    Returns dict(vlp, f (the last run's), runs [(vlp, f)], phase, coherence, tx_delay)."""
+    Returns dict(vlp, f (the last run's), runs [(vlp, f)], phase, coherence, tx_delay); vlp is the coarse
+    state in volts of vctl, as initial_conditions takes it."""
     m = mode(lane_mode)
     runs = []
     for k in range(MAX_OPEN_RUNS):

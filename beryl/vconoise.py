@@ -121,9 +121,10 @@ def noise_from_raw(path):
 
 
 def ring_deck(ctx, centre, vlp, vref, sources):
-    """beryl.vcosearch's lock deck with the noise sources (lines) added and one long transient."""
+    """beryl.vcosearch's lock deck with the noise sources (lines) added and one long transient; vlp: the
+    coarse state at lock (V of vctl - vref), held on tune's coarse node through vcosearch's coarse map."""
     title = "charac_ring"
-    run = dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, **vcosearch.code_bits(centre))
+    run = dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp), **vcosearch.code_bits(centre))
     body = vcosearch.transient(title, run, RING_STOP, RING_STEP)
     text = vcosearch.deck(ctx, title, body, hold_vlp=True)
     return text.replace(".options method=gear", "\n".join(sources) + "\n.options method=gear"), title
@@ -197,9 +198,9 @@ def measure_noise(ctx, vco, pump_code, log):
 
 
 def ring_bias(ctx, centre, vlp, vref):
-    """The ring's tail currents and load resistance at the lock point (operating point)."""
+    """The ring's tail currents and load resistance at the lock point (operating point); vlp as ring_deck's."""
     title = "charac_ring_op"
-    run = dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, **vcosearch.code_bits(centre))
+    run = dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp), **vcosearch.code_bits(centre))
     body = [f"alterparam {k}={v:.6g}" for k, v in run.items()] + ["reset", "op"]
     # each stage's total current from its load drops at the operating point, (2 vcc - v(outp) - v(outn)) / R;
     # the op printout's device currents are not used (the kit's npn small-signal values are wrong there)

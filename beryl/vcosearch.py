@@ -10,26 +10,38 @@ centre_dac and vco as in the lane, the VCO's four outputs each loaded by clkbuf'
 add). Bench supplies: vcc and vdd of the VCO, tune and DAC on their own sources (their currents
 are the figures), clkbuf and bias on others. The code bits are bench sources at 0 or vdd.
 
+The coarse node. tune's coarse low-pass sits behind its coarse V-to-I: the coarse node is x<tune>.vcg,
+the filtered gate of its output mirror (xschem/tune.sch), a voltage that is not one of vctl's. The
+coarse state is kept in volts of vctl - vref (u, relaxing with tune's tau), as the model keeps it: at DC
+vcg follows vctl, and the map u -> v(vcg) (coarse_map: an operating-point sweep of tune alone at the
+corner, vref from the bias block as here) gives the node voltage that a held state u needs. A run that
+holds the coarse state at u writes .ic v(xt.vcg) = map(u) (coarse_hold).
+
 Three or four ngspice runs, each one process looping over short transients (.ic on the ring to
-start it; .ic on x<tune>.vlp to hold the coarse node, which moves by well under 1 % of a step in a
-3 ns run because its RC is near 1 us; vrf, tune's filtered copy of vref, is held by .ic at the
-vref of the first operating point, so that the low-pass resistor's current in the later operating
-points, where vctl differs from vlp, does not move it through the bias block's output resistance):
-  1. the centring code by successive approximation at vctl = vlp = vref, most significant bit
+start it; .ic on x<tune>.vcg to hold the coarse node, which moves by well under 1 % of a step in a
+3 ns run because its RC is near 2 us):
+  1. the centring code by successive approximation at vctl = vref (the coarse node at its DC),
+     most significant bit
      first, a bit kept while the trial is at most 5 GHz (ngspice's own measure steers; beryl.freq
      re-reads every trial and the bench fails if they disagree), then (a second run) the
      neighbour not yet tried; the code is the nearer of the two to 5 GHz. 2 ps steps, 2.8 ns.
-  2. at that code, vctl = vref and vlp = vref - 40, 0, +40 mV (1 ps steps, 3 ns): vlp at 5 GHz
-     from a quadratic through the three; and the DC tuning curve, vctl = vlp = vref + dv for dv
-     = -0.3, -0.15, 0, 0.15, 0.3 V (2 ps steps): fmin and fmax are its extremes.
-  3. at the lock point (vctl = vref, vlp at its lock value), 1 ps steps, 3 ns: f (must be within
-     10 MHz of 5 GHz), vctl = vref -+ 50 mV with vlp held (fine Kvco), vlp -+ 40 mV with vctl =
-     vref (coarse Kvco, logged), and the supply currents averaged over the window.
+  2. at that code, vctl = vref and the coarse state u = -40, 0, +40 mV (1 ps steps, 3 ns): u at
+     5 GHz from a quadratic through the three (vlp_lock = vref + u, in volts of vctl); and the DC
+     tuning curve, vctl = vref + dv with the coarse state u = dv, for dv = -0.3, -0.15, 0, 0.15,
+     0.3 V (2 ps steps): fmin and fmax are its extremes.
+  3. at the lock point (vctl = vref, the coarse state at its lock value), 1 ps steps, 3 ns: f
+     (must be within 10 MHz of 5 GHz), vctl = vref -+ 50 mV with the coarse state held (fine Kvco),
+     the coarse state -+ 40 mV with vctl = vref (coarse Kvco, logged), and the supply currents
+     averaged over the window.
 Frequencies come from beryl.freq: rising crossings of ip - in (and of qp - qn, which must agree)
 after 1 ns (0.8 ns in the search), the mean period over whole cycles.
 
     got = characterise(ctx)      # a dict of figures (Hz, Hz/V, V, A) and log lines; BenchError on failure
+    cmap = coarse_map(ctx)       # tune's coarse node against the coarse state u (V of vctl - vref)
+    run = dict(dv=0.0, **coarse_hold(ctx, u), **code_bits(code))   # a run that holds the coarse state at u
 """
+
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -47,8 +59,11 @@ SEARCH_STOP, SEARCH_STEP, SEARCH_SETTLE = 2.8e-9, 2e-12, 0.8e-9
 FINE_STOP, FINE_STEP, FINE_SETTLE = 3.0e-9, 1e-12, 1.0e-9
 CURVE_STOP, CURVE_STEP = 2.8e-9, 2e-12
 
+COARSE_NODE = "vcg"          # tune's coarse node: its output mirror's gate behind the low-pass
+MAP_DV = tuple(round(-0.35 + 0.01 * k, 2) for k in range(71))   # the map's points, V of vctl - vref
+
 CIRCUIT = """
-.param dv=0 vlp0=0.6 vrf0=0.6 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param dv=0 vcg0=0.6 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 * supplies: VCO, tune and DAC on vccv/vddv; clkbuf and bias on vccl/vddl
 vccv vccv 0 {{vcc}}
 vddv vddv 0 {{vdd}}
@@ -71,15 +86,90 @@ xwin in 0 cparasitic c={wire}
 xwqp qp 0 cparasitic c={wire}
 xwqn qn 0 cparasitic c={wire}
 .ic v(ip)={{vcc}} v(in)={{vcc-0.3}}
-{vlp_ic}
-.save v(ip) v(in) v(qp) v(qn) v(vctl) v(vref) v(xt.vlp) v(xt.vrf) i(vccv) i(vddv)
+{vcg_ic}
+.save v(ip) v(in) v(qp) v(qn) v(vctl) v(vref) v(xt.vcg) i(vccv) i(vddv)
 """
 
 
+@dataclass(frozen=True)
+class CoarseMap:
+    """tune's coarse node vcg against the coarse state u = vctl - vref at DC (V), at one corner: u rising,
+    vcg rising with it (the coarse diode's current falls as vctl rises). node_v(u) interpolates; a u
+    outside the points measured raises BenchError, as does a map that is not one."""
+    u: tuple
+    v: tuple
+
+    def __post_init__(self):
+        u, v = np.asarray(self.u, dtype=float), np.asarray(self.v, dtype=float)
+        if u.ndim != 1 or u.size < 3 or u.size != v.size or not np.all(np.isfinite(v)):
+            raise BenchError(f"the coarse map needs matching points, at least three: {self.u} {self.v}")
+        if np.any(np.diff(u) <= 0) or np.any(np.diff(v) <= 0):
+            raise BenchError("the coarse map does not rise with vctl - vref: tune's coarse node is not its image")
+
+    def node_v(self, u):
+        if not (self.u[0] - 1e-9 <= u <= self.u[-1] + 1e-9):
+            raise BenchError(f"a coarse state of {u * 1e3:+.1f} mV is outside the map "
+                             f"({self.u[0] * 1e3:+.0f} .. {self.u[-1] * 1e3:+.0f} mV)")
+        return float(np.interp(u, self.u, self.v))
+
+    def slope(self, u):
+        """d v(vcg) / du at u (V/V), from the two points about u."""
+        k = int(np.clip(np.searchsorted(self.u, u), 1, len(self.u) - 1))
+        return (self.v[k] - self.v[k - 1]) / (self.u[k] - self.u[k - 1])
+
+
+def coarse_map_deck(ctx):
+    """tune alone (its outputs into bench sources at the VCO's pin voltages; vref from the bias block, as
+    in the VCO bench and the lane), vctl = vref + dv from a floating bench source, swept over MAP_DV."""
+    lo, hi, step = MAP_DV[0], MAP_DV[-1], round(MAP_DV[1] - MAP_DV[0], 6)
+    return "\n".join([f"* vco bench: coarse_map, tune's coarse node against vctl - vref (operating points)",
+                      ctx.includes(parents=()), "vddv vddv 0 {vdd}", "vccl vccl 0 {vcc}", "vddl vddl 0 {vdd}",
+                      "xbias vcm vref vccl vddl 0 bias", "vctl vctl vref dc 0", "vf ifine 0 0.58",
+                      "vc icoarse 0 0.54", "xt vctl vref ifine icoarse vddv 0 tune", ".control",
+                      f"dc vctl {lo:.4f} {hi:.4f} {step:.4f}", "let nv = length(v(xt.vcg))",
+                      'echo "map_points = $&nv"', f"print v(xt.{COARSE_NODE})", ".endc", ".end"]) + "\n"
+
+
+def coarse_map_from_log(text):
+    """The CoarseMap of the map deck's log (its printed table: index, dv, v(xt.vcg))."""
+    count = None
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("map_points ="):
+            count = int(float(line.split("=")[1]))
+        elif len(words) == 3 and words[0].isdigit():
+            try:
+                rows.append((int(words[0]), float(words[1]), float(words[2])))
+            except ValueError:
+                continue
+    if count is None or len(rows) != count or count != len(MAP_DV):
+        raise BenchError(f"the coarse map printed {len(rows)} points of {count} (expected {len(MAP_DV)})")
+    if [r[0] for r in rows] != list(range(count)):
+        raise BenchError("the coarse map's table is garbled")
+    return CoarseMap(u=tuple(round(r[1], 6) for r in rows), v=tuple(r[2] for r in rows))
+
+
+def coarse_map(ctx):
+    """The CoarseMap of ctx's corner: measured once for a Context (one ngspice run of coarse_map_deck) and
+    kept on it as ctx.tune_coarse_map for the runs that follow in the same bench."""
+    found = getattr(ctx, "tune_coarse_map", None)
+    if found is None:
+        found = coarse_map_from_log(ctx.run("vco_coarse_map", coarse_map_deck(ctx), minutes=5))
+        ctx.tune_coarse_map = found
+    return found
+
+
+def coarse_hold(ctx, u):
+    """The run parameters that hold tune's coarse state at u (V of vctl - vref): {'vcg0': v(vcg)}."""
+    return {"vcg0": coarse_map(ctx).node_v(u)}
+
+
 def deck(ctx, title, body, hold_vlp):
-    """A deck whose .control section runs `body` (lines) after an operating point that prints vref."""
+    """A deck whose .control section runs `body` (lines) after an operating point that prints vref; with
+    hold_vlp, tune's coarse node starts every run at the run's vcg0 (.ic)."""
     lines = [f"* vco bench: {title}", ctx.includes(parents=()),
-             CIRCUIT.format(wire=WIRE_F, vlp_ic=".ic v(xt.vlp)={vlp0} v(xt.vrf)={vrf0}" if hold_vlp else ""),
+             CIRCUIT.format(wire=WIRE_F, vcg_ic=f".ic v(xt.{COARSE_NODE})={{vcg0}}" if hold_vlp else ""),
              ".options method=gear", ".control", "set filetype=binary", "set appendwrite",
              f"shell rm -f {title}.raw", "op", "let vref_now = v(vref)", 'echo "vref_v = $&vref_now"']
     return "\n".join(lines + body + [".endc", ".end"]) + "\n"
@@ -89,7 +179,7 @@ def transient(title, run, t_stop, t_max):
     """Control lines for one short transient with the parameters of `run`, written to TITLE.raw."""
     lines = [f"alterparam {k}={v:.6g}" for k, v in run.items()]
     return lines + ["reset", f"tran 1p {t_stop:.4g} 0 {t_max:.3g}",
-                    f"write {title}.raw v(ip) v(in) v(qp) v(qn) v(vctl) v(vref) v(xt.vlp) v(xt.vrf) i(vccv) i(vddv)"]
+                    f"write {title}.raw v(ip) v(in) v(qp) v(qn) v(vctl) v(vref) v(xt.{COARSE_NODE}) i(vccv) i(vddv)"]
 
 
 def search_body(title):
@@ -170,7 +260,8 @@ def quadrature_deg(plot, settle):
 
 def characterise(ctx):
     """The centring search, the DC tuning curve and the lock point at ctx's corner (transistors).
-    Returns a dict: fmin, fmax (Hz), kvco_fine, kvco_coarse (Hz/V), centre_code, vlp_lock, vref (V),
+    Returns a dict: fmin, fmax (Hz), kvco_fine, kvco_coarse (Hz/V), centre_code, vlp_lock (vref plus the
+    coarse state at lock, V in volts of vctl), vcg_lock (tune's coarse node there, V), vref (V),
     ivcc, ivdd (A, VCO, tune and DAC at lock), tried ({code: Hz} of the search), curve ([(dv, Hz)]),
     log (lines for the run folder). Raises BenchError on any failure."""
     log = []
@@ -196,7 +287,7 @@ def characterise(ctx):
                                for c in need], SEARCH_STOP, SEARCH_STEP), len(need), hold_vlp=False)
         for c, plot in zip(need, plots):
             tried[c] = measure(plot, SEARCH_SETTLE, min_cycles=5)
-    log.append("code  f_GHz (vctl = vlp = vref)")
+    log.append("code  f_GHz (vctl = vref, the coarse node at its DC)")
     log += [f"{c:4d}  {'stopped' if f is None else f'{f / 1e9:.4f}'}" for c, f in sorted(tried.items())]
     if code not in tried or tried[code] is None or tried[code] > TARGET:
         raise BenchError(f"the DAC does not reach down to 5 GHz: code 0 gives {tried.get(0)}")
@@ -209,11 +300,14 @@ def characterise(ctx):
         code += 1
     log.append(f"centre code {code}: {tried[code] / 1e9:.4f} GHz; LSB there {lsb / 1e6:.1f} MHz")
 
-    # 2. vlp at lock, and the DC tuning curve
+    # 2. the coarse state at lock, and the DC tuning curve
     bits = code_bits(code)
-    body = runs_body("vco_curve", [dict(dv=0.0, vlp0=vref + d, vrf0=vref, **bits) for d in (-VLP_DV, 0.0, VLP_DV)],
+    cmap = coarse_map(ctx)
+    log.append("coarse map (tune alone): v(vcg) " + ", ".join(f"{cmap.node_v(d):.4f}" for d in (-0.3, -VLP_DV, 0.0, VLP_DV, 0.3))
+               + f" V at vctl - vref = -0.3, -{VLP_DV}, 0, +{VLP_DV}, +0.3 V")
+    body = runs_body("vco_curve", [dict(dv=0.0, **coarse_hold(ctx, d), **bits) for d in (-VLP_DV, 0.0, VLP_DV)],
                      FINE_STOP, FINE_STEP)
-    body += runs_body("vco_curve", [dict(dv=d, vlp0=vref + d, vrf0=vref, **bits) for d in RANGE_DV], CURVE_STOP, CURVE_STEP)
+    body += runs_body("vco_curve", [dict(dv=d, **coarse_hold(ctx, d), **bits) for d in RANGE_DV], CURVE_STOP, CURVE_STEP)
     _, plots, _ = simulate(ctx, "vco_curve", body, 3 + len(RANGE_DV), hold_vlp=True)
     f_lp = [measure(p, FINE_SETTLE) for p in plots[:3]]
     curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in plots[3:]]
@@ -224,18 +318,21 @@ def characterise(ctx):
     roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-12]
     roots = [r for r in roots if abs(r) < 0.3]
     if not roots:
-        raise BenchError(f"no vlp within 0.3 V of vref gives 5 GHz: {f_lp}")
-    vlp_lock = vref + min(roots, key=abs)
+        raise BenchError(f"no coarse state within 0.3 V gives 5 GHz: {f_lp}")
+    u_lock = min(roots, key=abs)
+    vlp_lock = vref + u_lock
     fmin, fmax = span(curve)
-    log.append("dv_V  f_GHz (DC tuning curve, vlp = vctl = vref + dv)")
+    log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
     log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
     if np.any(np.diff(curve) <= 0):
         log.append("note: the tuning curve is not monotonic")
 
     # 3. the lock point: fine and coarse Kvco, supply currents
-    runs = [dict(dv=0.0, vlp0=vlp_lock, vrf0=vref, **bits),
-            dict(dv=-KVCO_DV, vlp0=vlp_lock, vrf0=vref, **bits), dict(dv=KVCO_DV, vlp0=vlp_lock, vrf0=vref, **bits),
-            dict(dv=0.0, vlp0=vlp_lock - VLP_DV, vrf0=vref, **bits), dict(dv=0.0, vlp0=vlp_lock + VLP_DV, vrf0=vref, **bits)]
+    hold = coarse_hold(ctx, u_lock)
+    runs = [dict(dv=0.0, **hold, **bits),
+            dict(dv=-KVCO_DV, **hold, **bits), dict(dv=KVCO_DV, **hold, **bits),
+            dict(dv=0.0, **coarse_hold(ctx, u_lock - VLP_DV), **bits),
+            dict(dv=0.0, **coarse_hold(ctx, u_lock + VLP_DV), **bits)]
     _, plots, _ = simulate(ctx, "vco_lock", runs_body("vco_lock", runs, FINE_STOP, FINE_STEP), len(runs),
                            hold_vlp=True)
     f_lock, f_lo, f_hi, c_lo, c_hi = (measure(p, FINE_SETTLE) for p in plots)
@@ -250,16 +347,17 @@ def characterise(ctx):
     ivdd = -window_mean(lock, "i(vddv)", FINE_SETTLE) * 1e3
     sw, high = swing(lock, FINE_SETTLE)
     per = periods(lock["time"], lock["v(ip)"], lock["v(in)"], settle=FINE_SETTLE)
-    vlp_drift = float(np.ptp(lock["v(xt.vlp)"] - lock["v(xt.vrf)"]))
-    log += [f"lock: {f_lock / 1e9:.5f} GHz at vctl = vref = {vref:.4f} V, vlp = {vlp_lock:.4f} V "
-            f"(vlp - vrf moved {vlp_drift * 1e3:.3f} mV in the run)",
+    vcg_drift = float(np.ptp(lock[f"v(xt.{COARSE_NODE})"])) / cmap.slope(u_lock)
+    log += [f"lock: {f_lock / 1e9:.5f} GHz at vctl = vref = {vref:.4f} V, coarse state {u_lock * 1e3:+.2f} mV "
+            f"(vlp_lock {vlp_lock:.4f} V; v(vcg) {hold['vcg0']:.4f} V, which moved by {vcg_drift * 1e3:.3f} mV of "
+            f"vctl - vref in the run)",
             f"fine: {f_lo / 1e9:.5f} / {f_hi / 1e9:.5f} GHz at vctl = vref -+ {KVCO_DV} V: {kvco_fine:.1f} MHz/V",
-            f"coarse: {c_lo / 1e9:.5f} / {c_hi / 1e9:.5f} GHz at vlp -+ {VLP_DV} V: {kvco_coarse:.1f} MHz/V "
+            f"coarse: {c_lo / 1e9:.5f} / {c_hi / 1e9:.5f} GHz at the coarse state -+ {VLP_DV} V: {kvco_coarse:.1f} MHz/V "
             f"(M = {kvco_coarse / kvco_fine:.2f})",
             f"ip single-ended swing {sw:.3f} V, high level {high:.3f} V (vcc - {ctx.vcc - high:.3f} V); "
             f"Q behind I by {quadrature_deg(lock, FINE_SETTLE):.1f} deg; period spread (numerical, no noise) "
             f"{np.std(per) * 1e15:.1f} fs rms over {len(per)} periods",
             f"supplies at lock: vcc {ivcc:.3f} mA, vdd {ivdd:.3f} mA (VCO, tune and DAC)"]
     return dict(fmin=fmin, fmax=fmax, kvco_fine=kvco_fine * 1e6, kvco_coarse=kvco_coarse * 1e6, centre_code=code,
-                vlp_lock=vlp_lock, vref=vref, ivcc=ivcc * 1e-3, ivdd=ivdd * 1e-3, tried=tried,
+                vlp_lock=vlp_lock, vcg_lock=hold["vcg0"], vref=vref, ivcc=ivcc * 1e-3, ivdd=ivdd * 1e-3, tried=tried,
                 curve=list(zip(RANGE_DV, curve)), log=log)

@@ -6,14 +6,19 @@ import re
 import numpy as np
 import pytest
 
-from beryl import lanebench, lanedeck
+from beryl import lanebench, lanedeck, vcosearch
 from beryl.kit import BenchError
 from beryl.prbs import prbs7
+
+# a stated coarse map (tune's coarse node against the coarse state): v = 0.5 + 0.3 u
+MAP_U = (-0.35, 0.0, 0.35)
+MAP = vcosearch.CoarseMap(u=MAP_U, v=tuple(0.5 + 0.3 * u for u in MAP_U))
 
 
 class FakeContext:
     corner = "tt"
     vdd = 1.2
+    tune_coarse_map = MAP
 
     def includes(self, as_given=False):
         return "* includes"
@@ -141,4 +146,24 @@ def test_the_switched_rails_are_held_at_their_active_levels(corner, drop):
         assert got == pytest.approx(2.5 - drop, abs=1e-4)
     for sw in ("xsd", "xse", "xso", "xsk"):
         assert re.search(rf"v\(xlane\.{sw}\.gsw\)=0(\s|$)", ic)
-    assert re.search(r"v\(xlane\.xtune\.vlp\)=0\.60000", ic)
+    # the coarse state 0.6 V in volts of vctl is vctl - vref = 0 at vdd = 1.2 V: the map's 0.5 V
+    assert re.search(r"v\(xlane\.xtune\.vcg\)=0\.50000(\s|$)", ic)
+    assert "vlp" not in ic and "vrf" not in ic
+
+
+@pytest.mark.parametrize("vlp, node", [(0.62, 0.506), (0.55, 0.485)])
+def test_the_coarse_state_is_held_on_tune_s_coarse_node_through_the_map(vlp, node):
+    """The coarse state (V in volts of vctl, vdd/2 + u) is written as the map's node voltage at u, with its
+    sign: u = +20 mV gives 0.5 + 0.3 x 0.02 V, u = -50 mV 0.5 - 0.3 x 0.05 V."""
+    ctx = FakeContext()
+    ctx.vcc = 2.5
+    lines = lanedeck.initial_conditions(ctx, vlp)
+    got = [float(m) for line in lines for m in re.findall(r"v\(xlane\.xtune\.vcg\)=([0-9.]+)", line)]
+    assert got == [pytest.approx(node, abs=1e-5)]
+
+
+def test_a_coarse_state_beyond_the_map_is_refused():
+    ctx = FakeContext()
+    ctx.vcc = 2.5
+    with pytest.raises(BenchError, match="outside the map"):
+        lanedeck.initial_conditions(ctx, 0.6 + 0.4)

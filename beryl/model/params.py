@@ -18,19 +18,22 @@ TermParams
   cmp_offset   the comparator's offset referred to the ratio r_rep / r_ext - 1 (dimensionless):
                cmp = 1 while r_rep / r_ext - 1 > cmp_offset
 VcoParams
-  codes, f0    free-running frequency f0[i] at centring code codes[i], vctl = vlp = vref, Hz (codes rising,
-               at least 2; f0 between them is interpolated linearly, and outside them extrapolated from
-               the nearest two)
+  (the coarse state vlp - vref is kept in volts of vctl - vref: at DC it equals vctl - vref; tune's
+  coarse node, the filtered gate of its coarse output mirror, is its image through the DC map that
+  beryl.vcosearch measures)
+  codes, f0    free-running frequency f0[i] at centring code codes[i], vctl = vref and the coarse state
+               0, Hz (codes rising, at least 2; f0 between them is interpolated linearly, and outside
+               them extrapolated from the nearest two)
   kvco_fine    Hz/V at the lock point, fine path (vctl - vref)
-  kvco_coarse  Hz/V at the lock point, coarse path (vlp - vrf)
-  v_range      the largest |vctl - vref| and |vlp - vrf| the V-to-I paths take, V
-  centre_code  the code the centring search found (nearest 5 GHz at vctl = vlp = vref), or None
-  vlp_lock     vlp - vrf that puts the VCO at 5 GHz at that code with vctl = vref, V (or None)
-  fmin, fmax   the DC tuning curve's extremes at that code (vctl = vlp = vref -+ 0.3 V), Hz (or None)
+  kvco_coarse  Hz/V at the lock point, coarse path (the coarse state vlp - vref)
+  v_range      the largest |vctl - vref| and |vlp - vref| the V-to-I paths take, V
+  centre_code  the code the centring search found (nearest 5 GHz at vctl = vref, coarse state 0), or None
+  vlp_lock     the coarse state vlp - vref that puts the VCO at 5 GHz at that code with vctl = vref, V (or None)
+  fmin, fmax   the DC tuning curve's extremes at that code (vctl - vref = vlp - vref = -+ 0.3 V), Hz (or None)
 LoopParams
   icp_up, icp_dn  the pump's UP and DN currents at codes 0..3, A
   r, c_ripple  the loop node's resistor and ripple capacitance (with the pump's own), ohm and F
-  tau          the coarse low-pass RC, s
+  tau          the coarse low-pass time constant (tune's RC behind its coarse V-to-I), s
   m            the coarse path's gain over the fine path's, kvco_coarse / kvco_fine
   full, half   DetectorParams of the two modes
   i_idle       the pump's current with UP and DN both off at codes 0..3, A (sourced positive), or None

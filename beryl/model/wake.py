@@ -6,8 +6,9 @@ on the lane's pins; the pump is off (en = 0), so vctl sits at vref through the l
 switches (railsw) take the supply from the CTLE, the detector, both CML demultiplexers, the CML-to-CMOS
 converters and the CML dividers (xd25, xd125, div40, which the logic also holds in reset), while bias,
 term, tune, centre_dac, the VCO and its clock buffers stay on. So the VCO free-runs at f_code(centre)
-plus what the coarse node still holds and needs no restart at wake; the coarse node vlp relaxes toward
-vref (vrf) with tune's time constant tau, vlp - vref = v_lock exp(-t_idle / tau), which is the one piece
+plus what the coarse node still holds and needs no restart at wake; the coarse state vlp (in volts of vctl;
+tune's coarse node, its output mirror's filtered gate, is its image) relaxes toward vref with tune's time
+constant tau, vlp - vref = v_lock exp(-t_idle / tau), which is the one piece
 of the loop's state that idle does not keep (the lane has no switch that would hold it). What wake
 redoes before the loop runs and this model does not count: the switched rails' return (within twice the
 switch's drop of vcc 3 to 6 ns after idle falls, the railsw block bench at fast and slow) and the
@@ -21,7 +22,7 @@ is left out):
 
     i      = Icp y(e)                                   y: the bench's i_icp against phase_ui, periodic
     v      = R i                                        (vctl - vref)
-    f_vco  = f_free + Kf v + M Kf vc                    vc = vlp - vref
+    f_vco  = f_free + Kf v + M Kf vc                    vc = vlp - vref, the coarse state
     de/dt  = n (f_d - f_vco)                            e: clock lateness, UI; n UI per VCO period
     dvc/dt = (v - vc) / tau
 

@@ -1,0 +1,108 @@
+"""beryl.vcosearch's coarse map: tune's coarse node (the filtered gate of its coarse output mirror) against
+the coarse state u = vctl - vref at DC, and the hold that writes a coarse state as that node's voltage.
+Known answers on stated maps, maps that are not maps, and the map deck's log, whole, short and garbled."""
+
+import re
+
+import pytest
+
+from beryl import vcosearch
+from beryl.kit import BenchError
+
+
+def linear_map(a=0.5, b=0.3, points=vcosearch.MAP_DV):
+    return vcosearch.CoarseMap(u=tuple(points), v=tuple(a + b * u for u in points))
+
+
+class FakeContext:
+    def __init__(self, cmap=None, log=None):
+        self.runs = []
+        self.log = log
+        if cmap is not None:
+            self.tune_coarse_map = cmap
+
+    def includes(self, parents=()):
+        return "* includes"
+
+    def run(self, name, deck, minutes=30):
+        self.runs.append((name, deck))
+        return self.log
+
+
+def map_log(values, count=None):
+    """A log as the map deck prints it: its point count and ngspice's table of index, dv, v(xt.vcg)."""
+    lines = [f"map_points = {len(values) if count is None else count}", "Index   v-sweep         v(xt.vcg)",
+             "-" * 40]
+    lines += [f"{k}\t{u:.9e}\t{v:.10e}\t" for k, (u, v) in enumerate(values)]
+    return "\n".join(lines) + "\n"
+
+
+def test_node_voltage_interpolates_with_its_sign():
+    m = linear_map()
+    assert m.node_v(0.1) == pytest.approx(0.53, abs=1e-9)
+    assert m.node_v(-0.2) == pytest.approx(0.44, abs=1e-9)
+    assert m.node_v(0.0) == pytest.approx(0.5, abs=1e-9)
+    assert m.slope(0.0) == pytest.approx(0.3, rel=1e-6)
+
+
+def test_a_state_outside_the_map_is_refused():
+    m = linear_map()
+    for u in (0.36, -0.36, 1.0):
+        with pytest.raises(BenchError, match="outside the map"):
+            m.node_v(u)
+
+
+@pytest.mark.parametrize("u, v", [((-0.1, 0.0, 0.1), (0.52, 0.50, 0.48)),     # falling: not tune's image
+                                  ((0.1, 0.0, -0.1), (0.48, 0.50, 0.52)),     # points out of order
+                                  ((-0.1, 0.0, 0.1), (0.48, 0.48, 0.52)),     # flat
+                                  ((-0.1, 0.1), (0.48, 0.52)),                # too few
+                                  ((-0.1, 0.0, 0.1), (0.48, 0.50))])          # unequal lengths
+def test_a_map_that_is_not_one_is_refused(u, v):
+    with pytest.raises(BenchError):
+        vcosearch.CoarseMap(u=u, v=v)
+
+
+def test_the_map_deck_sweeps_vctl_over_the_points_and_prints_the_coarse_node():
+    text = vcosearch.coarse_map_deck(FakeContext())
+    assert re.search(r"^dc vctl -0\.3500 0\.3500 0\.0100$", text, re.M)
+    assert "print v(xt.vcg)" in text and "xt vctl vref ifine icoarse vddv 0 tune" in text
+    assert "xbias vcm vref" in text and "vctl vctl vref dc 0" in text
+
+
+def test_the_map_from_the_deck_s_log():
+    values = [(u, 0.5 + 0.3 * u) for u in vcosearch.MAP_DV]
+    m = vcosearch.coarse_map_from_log(map_log(values))
+    assert m.node_v(0.05) == pytest.approx(0.515, abs=1e-9)
+    assert m.u == tuple(vcosearch.MAP_DV)
+
+
+def test_a_short_or_garbled_map_log_fails():
+    values = [(u, 0.5 + 0.3 * u) for u in vcosearch.MAP_DV]
+    with pytest.raises(BenchError, match="points"):
+        vcosearch.coarse_map_from_log(map_log(values[:-1]))                   # a point missing
+    with pytest.raises(BenchError, match="points"):
+        vcosearch.coarse_map_from_log(map_log(values).replace("map_points", "map_count"))
+    garbled = map_log(values).replace("\n5\t", "\n6\t", 1)                    # an index out of order
+    with pytest.raises(BenchError, match="garbled"):
+        vcosearch.coarse_map_from_log(garbled)
+    with pytest.raises(BenchError):
+        vcosearch.coarse_map_from_log("")
+
+
+def test_the_map_is_measured_once_for_a_context():
+    values = [(u, 0.5 + 0.3 * u) for u in vcosearch.MAP_DV]
+    ctx = FakeContext(log=map_log(values))
+    assert vcosearch.coarse_hold(ctx, 0.1) == {"vcg0": pytest.approx(0.53, abs=1e-9)}
+    assert vcosearch.coarse_hold(ctx, -0.1) == {"vcg0": pytest.approx(0.47, abs=1e-9)}
+    assert [name for name, _ in ctx.runs] == ["vco_coarse_map"]
+
+
+def test_the_vco_decks_hold_the_coarse_node_and_nothing_of_the_old_one():
+    ctx = FakeContext(cmap=linear_map())
+    held = vcosearch.deck(ctx, "t", [], hold_vlp=True)
+    assert re.search(r"^\.ic v\(xt\.vcg\)=\{vcg0\}$", held, re.M)
+    free = vcosearch.deck(ctx, "t", [], hold_vlp=False)
+    assert ".ic v(xt.vcg)" not in free
+    for text in (held, free, "\n".join(vcosearch.transient("t", dict(dv=0.0, vcg0=0.5), 1e-9, 1e-12))):
+        assert "vlp" not in text and "vrf" not in text
+    assert "v(xt.vcg)" in "\n".join(vcosearch.transient("t", dict(dv=0.0, vcg0=0.5), 1e-9, 1e-12))
