@@ -3,40 +3,43 @@
 #   cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #       ../../layout/tune.tcl           (make build/layout/tune.gds; then layout/extblock.py)
 #
-# Floorplan (x east, y north, um; the VCO sits north of this block; 303 x 79.5 um):
+# Floorplan (x east, y north, um; the VCO sits north of this block; 392 x 97.5 um):
 #
-#  y 81 +-------------------------------+        icoarse (x 200)          ifine (x 271), Metal4 to the edge
-#       |  vlp array    |  vrf array    |  y 63-66  vdd strap (Metal3, 3 um)
-#       |  cap_cmim     |  cap_cmim     |  y 47-62  PMOS band: coarse mirror 2 x 28 | fine mirror 2 x 8
-#       |  3 x 3 of     |  3 x 3 of     |  y 27-46  pair band: coarse pair 2 x 32   | fine pair 2 x 8  vctl vref
-#       |  22.3 um      |  22.3 um      |  y 25     rppd cs1-cs2 | rppd vdd-nb (ref) | rppd fs1-fs2   (east edge)
-#       |  x 3-75       |  x 80-152     |  y 12-24  sinks 2 x 40: coarse sinks | ref diode | fine sinks
-#  y 9  +-------------------------------+  y 9-11.5 vss strap (Metal3, 2.5 um), x 150-300
-#  y 5-6   vrf and vlp buses (Metal3), from the strips' west ends and the arrays to the coarse pair's gates
-#  y 3     rppd w=0.5 l=300 vref -> vrf, one straight strip, x 5-306 ----------------------- vref (east end)
-#  y 1.5   rppd w=0.5 l=300 vctl -> vlp, one straight strip, x 3-304 ----------------------- vctl (east end)
+#  y 99 +-------------------------------+     icoarse (x 300)          ifine (x 350.5), Metal4 to the edge
+#       |                               |  y 95-98  vdd strap (Metal3, 3 um), x 152-395
+#       |  vcg arrays: 2 x (3 x 3)      |  y 78-94  PMOS band: coarse mirror 2 x 31 (4/4 um) | fine mirror 2 x 5 (2/1 um)
+#       |  cap_cmim of 22.3 um, top     |  y 58-77  pair band: coarse pair 2 x 12 | fine pair 2 x 8 (5/0.5 um), vctl vref
+#       |  plates vcg, bottom plates    |  y 56     rppd cs1-cs2 (x 240) | rppd nb-vdd (x 278) | rppd fs1-fs2 (x 330)
+#       |  vdd; x 3-152, y 9-82         |  y 12-56  sinks and reference diode, 4 rows of 24 (6/8 um):
+#       |                               |           coarse sinks x 168-268 | reference diode 277-305 | fine sinks 314-377
+#  y 9  +-------------------------------+  y 9-11.5 vss strap (Metal3, 2.5 um), x 150-395
+#  y 5-6   nb bus (y 5.2) from rb's west end to x 278; vcg bus (y 6.2) from the arrays and cf's west end to x 160.5
+#  y 3     rppd w=0.5 l=160 cf, cd2 (east end, x 250.7) -> vcg (west end, x 90.2), one straight strip
+#  y 1.5   rppd w=0.5 l=300 rb, nb (west end, x 3.2) -> nbf (east end, x 303.7), one straight strip
 #
-# Why: the two 300 um low-pass strips are the longest devices, so they set the block's width; they
-# lie straight and side by side along the south edge, their two 3 x 3 cmim arrays side by side in
-# the west, so that the vctl and vref filters are twins (same devices, same orientation, same
-# surroundings) and both sit away from the cores. The strips' east ends (vctl, vref) are beside
-# the fine core, whose gates take vctl and vref directly, so vctl's wire is short (its capacitance
-# is the loop filter's load); their west ends (vlp, vrf) are beside the cap arrays, and the coarse
-# core, whose gates take vlp and vrf, sits next to the arrays. The cores run from vss (south) to
-# vdd (north): the tail sinks and the reference diode share one array of 2 x 40 units of 2/2 um
-# (the reference diode's 16 units in its middle, each core's two sinks interleaved 1221 / 2112 so
-# that both sinks of a core share a centroid), then the three rppd in one row (each core's
-# degeneration rppd over its own sinks, between the sinks and the pair; the reference rppd over the
-# reference diode), then each core's pair (input and vref-side devices interleaved 1221 / 2112 over
-# two rows), then the PMOS mirrors (diode units spread among the output units, same centroid), and
-# the vdd strap, so that ifine and icoarse leave on the north edge that faces the VCO.
+# Why: the coarse low-pass sits behind the coarse V-to-I, on the output mirror's gate vcg, so the 18
+# cap_cmim units (two 3 x 3 arrays, one net) take the west side, their top plates (vcg) coming down
+# to a bus on the south edge, their bottom plates to vdd (the cap is from vcg to vdd). The two long
+# rppd lie straight along the south edge: cf from the coarse diode's gate (cd2, its east end under
+# the coarse pair) to vcg at the arrays, and the reference filter rb (nb to the sinks' gates nbf).
+# The cores run from vss (south) to vdd (north): the four tail sinks and the reference diode share
+# one array of 4 rows of 24 units of 6/8 um (each row: 12 coarse sinks, 4 reference units, 8 fine
+# sinks; each core's two sinks interleaved 0110 / 1001 so that both sinks of a core share a
+# centroid), then the three rppd in one row (each core's degeneration rppd over its own sinks, the
+# reference rppd over the reference diode), then the pairs (input and vref-side devices
+# interleaved over two rows; both cores' gates on one vctl and one vref track, the coarse pair at
+# the east end of the coarse sinks and the fine pair at the west end of the fine sinks, so that the
+# gate tracks are short), then the PMOS mirrors (diode units spread among the output units, same
+# centroid), and the vdd strap, so that ifine and icoarse leave on the north edge that faces the VCO.
 # Every m unit of the schematic is one device from the kit's generator (sg13g2:: gencells); the
 # units of a row sit on one pitch, their source and drain strips (Metal2) drop to the row's
-# Metal3 tracks, their gates take the tracks above; Metal4 verticals join a net's tracks across
-# rows; pSD substrate ties run under every NMOS row (LU.b) and nSD well ties under every PMOS row;
-# a dummy gate (poly alone) one pitch beyond each end of every row gives the end units the poly
-# neighbours of the inner ones. The cmim arrays are 3 x 3 units because the kit's generator draws
-# no cmim side over 30 um (the schematic's m=9 units of 22.3 um).
+# Metal3 tracks, their gates take the tracks above (two gate tracks where a row holds two gate
+# nets: the sinks' nbf and the reference diode's nb, the outputs' vcg and the coarse diode's cd2);
+# Metal4 verticals join a net's tracks across rows; pSD substrate ties run under every NMOS row
+# (LU.b) and nSD well ties under every PMOS row; a dummy gate (poly alone) one pitch beyond each end
+# of every row gives the end units the poly neighbours of the inner ones. The cmim arrays are 3 x 3
+# units because the kit's generator draws no cmim side over 30 um (the schematic's m=18 units of
+# 22.3 um).
 
 # ---- the kit: stop before anything is drawn if it is not there ----------------------------------
 set kitdir ""
@@ -87,9 +90,10 @@ proc vertical {net x y1 y2 {w 0.3}} {
 # Last: a dummy gate's poly (half length, bottom and top from the centre), drawn one pitch beyond
 # each end of a row so that the end units see the same poly neighbours as the inner ones.
 array set unit {
-    A {sg13_lv_nmos {w 2 l 2 nf 1 m 1 topc 1 botc 0} -1.34 -1.275 1.19 -1.065 1.125 {1.0 -1.275 1.085}}
+    S {sg13_lv_nmos {w 6 l 8 nf 1 m 1 topc 1 botc 0} -4.34 -3.275 4.19 -3.065 3.125 {4.0 -3.275 3.085}}
     B {sg13_lv_nmos {w 5 l 0.5 nf 1 m 1 topc 1 botc 0} -0.59 -2.775 0.44 -2.565 2.625 {0.25 -2.775 2.585}}
-    C {sg13_lv_pmos {w 4 l 1 nf 1 m 1 topc 1 botc 0} -1.15 -2.405 0.69 -2.065 2.125 {0.5 -2.275 2.085}}
+    M {sg13_lv_pmos {w 4 l 4 nf 1 m 1 topc 1 botc 0} -2.65 -2.405 2.19 -2.065 2.125 {2.0 -2.275 2.085}}
+    F {sg13_lv_pmos {w 2 l 1 nf 1 m 1 topc 1 botc 0} -1.15 -1.405 0.69 -1.065 1.125 {0.5 -1.275 1.085}}
 }
 set ::unitdef {}
 proc unitcell {kind x y} {
@@ -185,30 +189,32 @@ proc rpad {net x y} {
 }
 
 # ---- the low-pass strips, south edge --------------------------------------------------------------
-# vctl -> vlp from x 3, vref -> vrf from x 5: same length, the west ends apart so that each
-# reaches its bus in Metal2 without crossing the other.
-lassign [rppd xrlp 3.0 1.5 300] lpW lpE lpY
-lassign [rppd xrlr 5.0 3.0 300] lrW lrE lrY
-set xvlp 160.5 ;# the vlp and vrf verticals up to the coarse pair's gates
-set xvrf 161.5
-set yvrf 5.2
-set yvlp 6.2
-track vrf [expr {$lrW - 0.25}] [expr {$xvrf + 0.25}] $yvrf
-track vlp [expr {$lpW - 0.25}] [expr {$xvlp + 0.25}] $yvlp
-foreach {net x y0 y1} [list vlp $lpW $lpY $yvlp vrf $lrW $lrY $yvrf] {
+# rb (reference filter): nb at its west end, nbf at its east end; cf (coarse low-pass): vcg at its
+# west end, cd2 at its east end.
+lassign [rppd xrb 3.0 1.5 300] rbW rbE rbY
+lassign [rppd xcf 90.0 3.0 160] cfW cfE cfY
+set xvcg 160.5 ;# the vcg vertical up to the output mirror's gates
+set ynb 5.2
+set yvcg 6.2
+set xnb [expr {278.0 + 0.19}]   ;# the reference rppd rr's west pad (nb)
+track nb [expr {$rbW - 0.25}] [expr {$xnb + 0.25}] $ynb
+track vcg 5.0 [expr {$xvcg + 0.25}] $yvcg
+foreach {net x y0 y1} [list nb $rbW $rbY $ynb vcg $cfW $cfY $yvcg] {
     rpad $net $x $y0
     rect metal2 [expr {$x - 0.1}] [expr {$y0 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
     via via2 $x $y1
 }
+rpad nbf $rbE $rbY
+rpad cd2 $cfE $cfY
 
-# ---- the two 3 x 3 cap_cmim arrays (vlp west, vrf east of it) -------------------------------------
+# ---- the two 3 x 3 cap_cmim arrays (vcg: top plates; vdd: bottom plates) -------------------------
 # Units 23.5 um (Metal5 bottom plate), pitch 24.2: the top plates (TopMetal1) are joined by 3 um
-# bars, the bottom plates (Metal5) too; each array's top plate comes down to its bus through a
+# bars, the bottom plates (Metal5) too; each array's top plate comes down to the vcg bus through a
 # TopVia1 / Via4 / Via3 stack south of the array, clear of the MIM.
 set cp 24.2
 set cy0 9.0
 set capdef ""
-foreach {arr ax net ybus} [list V 3.0 vlp $yvlp R 80.0 vrf $yvrf] {
+foreach {arr ax} [list V 3.0 R 80.0] {
     for {set j 0} {$j < 3} {incr j} {
         for {set i 0} {$i < 3} {incr i} {
             set x [expr {$ax + $i * $cp}]
@@ -237,79 +243,86 @@ foreach {arr ax net ybus} [list V 3.0 vlp $yvlp R 80.0 vrf $yvrf] {
     }
     # the top plate's way down: TopMetal1 from the middle unit of the south row, then the stack
     set xs [expr {$ax + 11.75 + $cp}]
-    rect metal6 [expr {$xs - 1.0}] [expr {$ybus - 0.9}] [expr {$xs + 1.0}] [expr {$cy0 + 1.8}]
-    rect metal5 [expr {$xs - 0.7}] [expr {$ybus - 0.7}] [expr {$xs + 0.7}] [expr {$ybus + 0.7}]
-    via via5 $xs $ybus 0.62
-    rect metal4 [expr {$xs - 0.3}] [expr {$ybus - 0.3}] [expr {$xs + 0.3}] [expr {$ybus + 0.3}]
-    via via4 $xs $ybus
-    via via3 $xs $ybus
+    rect metal6 [expr {$xs - 1.0}] [expr {$yvcg - 0.9}] [expr {$xs + 1.0}] [expr {$cy0 + 1.8}]
+    rect metal5 [expr {$xs - 0.7}] [expr {$yvcg - 0.7}] [expr {$xs + 0.7}] [expr {$yvcg + 0.7}]
+    via via5 $xs $yvcg 0.62
+    rect metal4 [expr {$xs - 0.3}] [expr {$yvcg - 0.3}] [expr {$xs + 0.3}] [expr {$yvcg + 0.3}]
+    via via4 $xs $yvcg
+    via via3 $xs $yvcg
 }
-# bottom plates: array to array, and the east array to the vss strap
+# bottom plates: array to array, and the east array's to a Metal4 vertical that goes up to the vdd
+# strap (Via4 clear of the MIM by 5 um)
 set rmid [expr {$cy0 + 11.75}]
 rect metal5 [expr {3.0 + 2 * $cp + 23.0}] [expr {$rmid - 1.5}] [expr {80.5}] [expr {$rmid + 1.5}]
+rect metal5 [expr {80.0 + 2 * $cp + 22.0}] [expr {$rmid - 1.25}] 158.5 [expr {$rmid + 1.25}]
+set xcapvdd 157.4
+rect via4 156.6 [expr {$rmid - 1.05}] 158.2 [expr {$rmid + 1.05}]
 
 # ---- the core: rows from vss (south) to vdd (north) ---------------------------------------------
 set xw 163.5   ;# vss verticals at the core's west and east ends
-set xe 296.5
+set xe 391.0
 set yss0 9.0   ;# vss strap
 set yss1 11.5
-track vss 150.0 300.0 [expr {($yss0 + $yss1) / 2}] [expr {$yss1 - $yss0}]
-# the east cap array's bottom plate onto the vss strap (Via4 clear of the MIM by 5 um)
-rect metal5 [expr {80.0 + 2 * $cp + 22.0}] [expr {$yss0 + 0.25}] 158.5 [expr {$yss1 - 0.25}]
-rect metal4 156.4 [expr {$yss0 + 0.25}] 158.4 [expr {$yss1 - 0.25}]
-rect via4 156.6 [expr {$yss0 + 0.45}] 158.2 [expr {$yss1 - 0.45}]
-rect via3 156.6 [expr {$yss0 + 0.45}] 158.2 [expr {$yss1 - 0.45}]
+track vss 150.0 395.0 [expr {($yss0 + $yss1) / 2}] [expr {$yss1 - $yss0}]
 
 # the resistor row's west ends (x of the poly) and, from them, the x of each pad's vertical
-set rxc 168.5
-set rxr 209.6
-set rxf 255.2
-set cs1x [expr {$rxc + 0.19}]; set cs2x [expr {$rxc + 36.5 + 0.86 - 0.19}]
+set rxc 240.0
+set rxr 278.0
+set rxf 330.0
+set cs1x [expr {$rxc + 0.19}]; set cs2x [expr {$rxc + 13.5 + 0.86 - 0.19}]
 set nbx [expr {$rxr + 0.19}];  set vddrx [expr {$rxr + 41 + 0.86 - 0.19}]
 set fs1x [expr {$rxf + 0.19}]; set fs2x [expr {$rxf + 36.5 + 0.86 - 0.19}]
+set cd2x $cfE
+set nbfx $rbE
 
-# -- sink band: 2 rows of 40 units (A, 2/2 um) at 3.1 um: coarse sinks, the reference diode, fine
-# sinks. Tracks under each row: cs1|fs1, cs2|fs2, nb, vss; the gate track (nb) over the pads.
-set sx0 169.34
-set sp 3.1
-proc sinkrow {pat} {
+# -- sink band: 4 rows of 24 units (S, 6/8 um) at 9.1 um: 12 coarse sinks, 4 reference units, 8
+# fine sinks. Tracks under each row: cs1|fs1, cs2|fs2, nb, vss; gate tracks: nbf over the pads, nb
+# (the reference diode's gates) 0.6 um above.
+set sx0 168.0
+set sp 9.1
+proc sinkrow {cpat fpat} {
     set devs {}
-    foreach q [split [string repeat $pat 4] ""] { lappend devs [list [expr {$q ? "cs2" : "cs1"}] vss nb] }
-    for {set k 0} {$k < 8} {incr k} { lappend devs {nb vss nb} }
-    foreach q [split [string repeat $pat 4] ""] { lappend devs [list [expr {$q ? "fs2" : "fs1"}] vss nb] }
+    foreach q [split [string repeat $cpat 3] ""] { lappend devs [list [expr {$q ? "cs2" : "cs1"}] vss nbf] }
+    for {set k 0} {$k < 4} {incr k} { lappend devs {nb vss nb} }
+    foreach q [split [string repeat $fpat 2] ""] { lappend devs [list [expr {$q ? "fs2" : "fs1"}] vss nbf] }
     return $devs
 }
 set y [expr {$yss1 + 1.3}]
-foreach pat {0110 1001} {
+set ysink0 $y
+foreach pat {0110 1001 0110 1001} {
     set tie $y
     set t3 [expr {$tie + 0.6}]; set t2 [expr {$t3 + 0.6}]; set t1 [expr {$t2 + 0.6}]; set t0 [expr {$t1 + 0.6}]
-    set yc [expr {$t0 + 0.45 + 1.065}]
+    set yc [expr {$t0 + 0.45 + 3.065}]
     set sd [dict create cs1 $t0 fs1 $t0 cs2 $t1 fs2 $t1 nb $t2 vss $t3]
-    set gt [dict create nb [expr {$yc + 1.125}]]
-    unitrow A $sx0 $sp $yc [sinkrow $pat] $sd $gt $tie vss \
-        [dict create vss [list [expr {$xw - 0.6}] [expr {$xe + 0.6}]] nb [list [expr {$nbx - 0.3}] 243] \
-             cs1 [list [expr {$cs1x - 0.3}] 200] cs2 [list 180 [expr {$cs2x + 0.3}]] \
-             fs1 [list 243 [expr {$fs2x + 0.3}]] fs2 [list 243 [expr {$fs2x + 0.3}]]]
+    set gt [dict create nbf [expr {$yc + 3.125}] nb [expr {$yc + 3.725}]]
+    unitrow S $sx0 $sp $yc [sinkrow $pat $pat] $sd $gt $tie vss \
+        [dict create vss [list [expr {$xw - 0.6}] [expr {$xe + 0.6}]] \
+             cs1 [list [expr {$cs1x - 0.25}] [expr {$cs1x + 0.25}]] cs2 [list [expr {$cs2x - 0.25}] [expr {$cs2x + 0.25}]] \
+             fs1 [list [expr {$fs1x - 0.25}] [expr {$fs1x + 0.25}]] fs2 [list [expr {$fs2x - 0.25}] [expr {$fs2x + 0.25}]]]
     tiestrip p $xw $xe $tie
     stack13 vss $xw $tie
     stack13 vss $xe $tie
-    set y [expr {$yc + 1.125 + 0.15 + 0.9}]
+    set ynbftop [expr {$yc + 3.125}]
+    set y [expr {$yc + 3.725 + 0.15 + 0.9}]
 }
 set ysinktop $y
 
 # -- resistor row: coarse degeneration (cs1 - cs2), reference (nb - vdd), fine degeneration (fs1 - fs2)
 set yr [expr {$y + 0.3}]
-rppd xcr $rxc $yr 36.5
+rppd xcr $rxc $yr 13.5
 rppd xrr $rxr $yr 41
 lassign [rppd xfr $rxf $yr 36.5] - - ry
 foreach net {cs1 cs2 nb vdd fs1 fs2} x [list $cs1x $cs2x $nbx $vddrx $fs1x $fs2x] { rpad $net $x $ry }
 set y [expr {$yr + 0.5 + 1.2}]
 
-# -- pair band: 2 rows of units (B, 5/0.5 um) at 1.6 um: coarse pair (32 a row) and fine pair (8 a row)
-# Tracks under each row: cs1|fs1, cs2|fs2, vdd, cd2|fd2; gates: vlp|vctl over the pads, vrf|vref above.
-set px0 167.6
-set fx0 261.6
+# -- pair band: 2 rows of units (B, 5/0.5 um) at 1.6 um: coarse pair (12 a row) and fine pair (8 a
+# row). Tracks under each row: cs1|fs1, cs2|fs2, vdd, cd2|fd2; gates: vctl over the pads, vref above.
+set px0 244.0
+set fx0 316.0
 set pp 1.6
+set xvctl 290.0
+set xvref 292.0
+set xfd2 344.0
 proc pairrow {pat n a b} {
     set devs {}
     foreach q [split [string repeat $pat $n] ""] { lappend devs [expr {$q ? $b : $a}] }
@@ -323,13 +336,13 @@ foreach pat {0110 1001} {
     set g0 [expr {$yc + 2.625}]
     set g1 [expr {$g0 + 0.6}]
     set sd [dict create cs1 $t0 fs1 $t0 cs2 $t1 fs2 $t1 vdd $t2 cd2 $t3 fd2 $t3]
-    set gt [dict create vlp $g0 vctl $g0 vrf $g1 vref $g1]
-    unitrow B $px0 $pp $yc [pairrow $pat 8 {vdd cs1 vlp} {cd2 cs2 vrf}] $sd $gt $tie "" \
-        [dict create g:vlp [list [expr {$xvlp - 0.25}] 170] g:vrf [list [expr {$xvrf - 0.25}] 170] \
-             cs1 [list [expr {$cs1x - 0.3}] 200] cs2 [list 180 [expr {$cs2x + 0.3}]]]
+    set gt [dict create vctl $g0 vref $g1]
+    unitrow B $px0 $pp $yc [pairrow $pat 3 {vdd cs1 vctl} {cd2 cs2 vref}] $sd $gt $tie "" \
+        [dict create cs1 [list [expr {$cs1x - 0.25}] 250] g:vctl [list 244 [expr {$fx0 + 2 * $pp}]] \
+             g:vref [list 244 [expr {$fx0 + 2 * $pp}]]]
     unitrow B $fx0 $pp $yc [pairrow $pat 2 {vdd fs1 vctl} {fd2 fs2 vref}] $sd $gt $tie "" \
-        [dict create fs1 [list [expr {$fs1x - 0.25}] 270] fs2 [list 270 [expr {$fs2x + 0.25}]] \
-             fd2 {262 276.5} g:vctl [list 262 [expr {$lpE + 0.25}]] g:vref [list 262 [expr {$lrE + 0.25}]]]
+        [dict create fs1 [list 316 [expr {$fs1x + 0.25}]] fs2 [list 316 [expr {$fs2x + 0.25}]] \
+             fd2 [list 316 [expr {$xfd2 + 0.25}]]]
     tiestrip p $xw $xe $tie
     stack13 vss $xw $tie
     stack13 vss $xe $tie
@@ -337,41 +350,47 @@ foreach pat {0110 1001} {
 }
 set ypairtop $y
 
-# -- PMOS band, in one n-well: 2 rows of units (C, 4/1 um) at 2.6 um: the coarse mirror (28 a row,
-# the diode's 4 units at 3, 10, 17, 24) and the fine mirror (8 a row, diode and output interleaved).
-# Tracks under each row: cd2|fd2, icoarse|ifine, vdd (with the well tie); gate track cd2|fd2.
-set qx0 169.3
-set qf0 262.0
-set qp 2.6
+# -- PMOS band, in one n-well: 2 rows of units at 5.6 um (M, 4/4 um: the coarse mirror, 31 a row,
+# the diode's 6 units at 2, 7, 12, 18, 23, 28) and at 2.6 um (F, 2/1 um: the fine mirror, 5 a row,
+# diode and output interleaved 01010 / 10101). Tracks under each row: cd2|fd2, icoarse|ifine, vdd
+# (with the well tie); gate tracks: vcg (the outputs) and fd2 over the pads, cd2 (the coarse diode)
+# 0.6 um above.
+set qx0 168.0
+set qf0 346.0
+set qp 5.6
+set qpf 2.6
+set xicoarse 300.0
+set xifine 350.5
 set y [expr {$y + 1.5}]
 set ynw0 [expr {$y - 0.6}]
-foreach fpat {01100110 10011001} {
+foreach fpat {01010 10101} {
     set tie $y
     set t2 [expr {$tie + 0.6}]; set t1 [expr {$t2 + 0.6}]; set t0 [expr {$t1 + 0.6}]
     set yc [expr {$t0 + 0.45 + 2.065}]
     set sd [dict create cd2 $t0 fd2 $t0 icoarse $t1 ifine $t1 vdd $t2]
-    set gt [dict create cd2 [expr {$yc + 2.125}] fd2 [expr {$yc + 2.125}]]
     set devs {}
-    for {set k 0} {$k < 28} {incr k} {
-        lappend devs [expr {$k in {3 10 17 24} ? {cd2 vdd cd2} : {icoarse vdd cd2}}]
+    for {set k 0} {$k < 31} {incr k} {
+        lappend devs [expr {$k in {2 7 12 18 23 28} ? {cd2 vdd cd2} : {icoarse vdd vcg}}]
     }
-    unitrow C $qx0 $qp $yc $devs $sd $gt $tie vdd {}
+    unitrow M $qx0 $qp $yc $devs $sd [dict create vcg [expr {$yc + 2.125}] cd2 [expr {$yc + 2.725}]] $tie vdd \
+        [dict create g:vcg [list [expr {$xvcg - 0.25}] 170]]
     set devs {}
     foreach q [split $fpat ""] { lappend devs [expr {$q ? {fd2 vdd fd2} : {ifine vdd fd2}}] }
-    unitrow C $qf0 $qp $yc $devs $sd $gt $tie vdd {}
-    tiestrip n 167.0 [expr {$qx0 + 27 * $qp + 1.5}] $tie
-    tiestrip n [expr {$qf0 - 1.5}] [expr {$qf0 + 7 * $qp + 1.5}] $tie
-    set y [expr {$yc + 2.125 + 0.15 + 0.9}]
+    unitrow F $qf0 $qpf $yc $devs $sd [dict create fd2 [expr {$yc + 1.125}]] $tie vdd \
+        [dict create fd2 [list [expr {$xfd2 - 0.25}] 347] g:fd2 [list [expr {$xfd2 - 0.25}] 347]]
+    tiestrip n [expr {$qx0 - 2.6}] [expr {$qx0 + 30 * $qp + 2.6}] $tie
+    tiestrip n [expr {$qf0 - 1.5}] [expr {$qf0 + 4 * $qpf + 1.5}] $tie
+    set y [expr {$yc + 2.725 + 0.15 + 0.9}]
 }
 set ynw1 [expr {$y - 0.5}]
-rect nwell [expr {$qx0 - $qp - 1.5}] $ynw0 [expr {$qx0 + 28 * $qp + 1.5}] $ynw1
-rect nwell [expr {$qf0 - $qp - 1.5}] $ynw0 [expr {$qf0 + 8 * $qp + 1.5}] $ynw1
+rect nwell [expr {$qx0 - $qp - 1.5}] $ynw0 [expr {$qx0 + 31 * $qp + 1.5}] $ynw1
+rect nwell [expr {$qf0 - $qpf - 1.5}] $ynw0 [expr {$qf0 + 5 * $qpf + 1.5}] $ynw1
 
 # -- vdd strap, then the block's north edge
 set yvdd0 [expr {$y + 0.3}]
 set yvdd1 [expr {$yvdd0 + 3.0}]
-track vdd 160.0 300.0 [expr {($yvdd0 + $yvdd1) / 2}] 3.0
-# the north edge: the cap arrays' top (higher than the core's), where ifine and icoarse end
+track vdd 152.0 395.0 [expr {($yvdd0 + $yvdd1) / 2}] 3.0
+# the north edge: above the vdd strap (the arrays' top is lower), where ifine and icoarse end
 set ytop [expr {max($yvdd1 + 1.0, $cy0 + 2 * $cp + 23.5)}]
 
 # ---- Metal4 verticals: each joins its net's tracks where it crosses them ---------------------------
@@ -380,37 +399,34 @@ vertical vss $xw $yss0 $ypairtop 1.0
 vertical vss $xe $yss0 $ypairtop 1.0
 vertical cs1 $cs1x $ysb $ypairtop
 vertical cs2 $cs2x $ysb $ypairtop
-vertical nb $nbx $ysb [expr {$ry + 0.5}]
+vertical nb $nbx [expr {$ynb - 0.3}] [expr {$ry + 0.5}]
+vertical nbf $nbfx [expr {$rbY - 0.3}] [expr {$ynbftop + 0.3}]
 vertical fs1 $fs1x $ysb $ypairtop
 vertical fs2 $fs2x $ysb $ypairtop
+vertical cd2 $cd2x [expr {$cfY - 0.3}] $yvdd0
+vertical vcg $xvcg [expr {$yvcg - 0.3}] $yvdd0
+vertical vdd $xcapvdd [expr {$rmid - 1.25}] $yvdd1 2.0
 vertical vdd $vddrx [expr {$ry - 0.5}] $yvdd1 0.4
-vertical vdd 185.0 $ypair0 $yvdd1 1.0
-vertical vdd 266.0 $ypair0 $yvdd1 1.0
-vertical vdd 230.0 $ypairtop $yvdd1 1.0
-vertical cd2 214.0 $ypair0 $yvdd0
-vertical fd2 276.0 $ypair0 $yvdd0
-vertical vlp $xvlp [expr {$yvlp - 0.3}] $ypairtop
-vertical vrf $xvrf [expr {$yvrf - 0.3}] $ypairtop
-vertical icoarse 200.0 $ypairtop $ytop
-vertical ifine 271.0 $ypairtop $ytop
-# vctl and vref: from the strips' east pads (Metal2 -> Metal3 -> Metal4) up the east edge
-rpad vctl $lpE $lpY
-rpad vref $lrE $lrY
-set yport [expr {$ypairtop + 0.5}]
-vertical vctl $lpE [expr {$lpY - 0.3}] $yport
-vertical vref $lrE [expr {$lrY - 0.3}] $yport
+vertical vdd 246.5 $ypair0 $yvdd1 1.0
+vertical vdd 200.0 $ypairtop $yvdd1 1.0
+vertical vdd 356.8 $ypairtop $yvdd1 0.4
+vertical fd2 $xfd2 $ypair0 $yvdd0
+vertical vctl $xvctl $ypair0 $ypairtop
+vertical vref $xvref $ypair0 $ypairtop
+vertical icoarse $xicoarse $ypairtop $ytop
+vertical ifine $xifine $ypairtop $ytop
 
 # ---- ports: labels on metal in this cell -----------------------------------------------------------
 proc port {name layer x1 y1 x2 y2} {
     box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     label $name c $layer
 }
-port icoarse metal4 199.85 [expr {$ytop - 0.6}] 200.15 $ytop
-port ifine metal4 270.85 [expr {$ytop - 0.6}] 271.15 $ytop
-port vctl metal4 [expr {$lpE - 0.15}] [expr {$yport - 0.6}] [expr {$lpE + 0.15}] $yport
-port vref metal4 [expr {$lrE - 0.15}] [expr {$yport - 0.6}] [expr {$lrE + 0.15}] $yport
-port vdd metal3 160.0 $yvdd0 162.0 $yvdd1
-port vss metal3 150.0 $yss0 152.0 $yss1
+port icoarse metal4 [expr {$xicoarse - 0.15}] [expr {$ytop - 0.6}] [expr {$xicoarse + 0.15}] $ytop
+port ifine metal4 [expr {$xifine - 0.15}] [expr {$ytop - 0.6}] [expr {$xifine + 0.15}] $ytop
+port vctl metal4 [expr {$xvctl - 0.15}] [expr {$ypairtop - 0.6}] [expr {$xvctl + 0.15}] $ypairtop
+port vref metal4 [expr {$xvref - 0.15}] [expr {$ypairtop - 0.6}] [expr {$xvref + 0.15}] $ypairtop
+port vdd metal3 380.0 $yvdd0 382.0 $yvdd1
+port vss metal3 380.0 $yss0 382.0 $yss1
 
 select top cell
 lassign [box values] bx1 by1 bx2 by2

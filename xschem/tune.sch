@@ -218,7 +218,7 @@ N 1370 -310 1370 -290 {}
 C {lab_pin.sym} 1370 -290 0 1 {name=cs2_s lab=vss}
 N 1370 -340 1440 -340 {}
 C {lab_pin.sym} 1440 -340 0 1 {name=cs2_b lab=vss}
-C {sg13g2_pr/rppd.sym} 1650 -800 0 0 {name=cf w=0.5u l=170u model=rppd body=vss spiceprefix=x b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1650 -800 0 0 {name=cf w=0.5u l=160u model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 1650 -830 0 0 {name=cf_p lab=cd2}
 C {lab_pin.sym} 1650 -770 0 0 {name=cf_m lab=vcg}
 C {sg13g2_pr/cap_cmim.sym} 1650 -620 0 0 {name=cc model=cap_cmim w=22.3u l=22.3u m=18 spiceprefix=x}

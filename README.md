@@ -168,8 +168,10 @@ The lane bench (`benches/model.py --lane`) at each corner:
    while the loop pulls in (the pull-in gear, in LOCK and after a wake in WAKELOCK), lock detect, then
    the mode's pump code in data, PRBS7 checked. The
    codes it settles on are checked against the model's own best ones.
-3. **The loop-filter voltages** for those codes: the model's DC lock point, vctl - vref = vlp - vrf =
-   (5 GHz - f_code) / (Kvco_fine + Kvco_coarse).
+3. **The loop-filter voltages** for those codes: the model's DC lock point, vctl - vref = the coarse
+   state = (5 GHz - f_code) / (Kvco_fine + Kvco_coarse); the coarse state is kept in volts of vctl -
+   vref, and the lane holds tune's coarse node (vcg, the filtered gate of its coarse output mirror) at
+   the voltage that its DC map gives for it (beryl/vcosearch.py's coarse map, tune alone at the corner).
 4. **The transistor lane** (beryl/lanebench.py, beryl/lanedeck.py) with those codes: one or two 3 ns
    open-loop runs (pump off) move the coarse node to where the lane's own simulation runs at 5 GHz (the
    simulated ring's frequency moves with the time step and the load) and give the data's phase, from
@@ -230,7 +232,7 @@ holds both cells' DRC, LVS and extraction (capacitance only) and the row vco_fma
 corner; signoff/lane.toml gives both cells their layout keys, so the lane and every bench that holds
 them simulate the extraction. Magic gives each unit of a drawn array as a device of its own (the VCO's
 mirrors and tails, m = 24 on the schematic, come back as 24 instances): the extracted vco and tune hold
-459 MOS instances where the schematics hold 32. Each command bench (beryl.kit.Context, and the logic
+435 MOS instances where the schematics hold 31. Each command bench (beryl.kit.Context, and the logic
 bench's corner sets) simulates signoff's netlist with the units that are exactly in parallel (the same
 model, the same four nets in the same order, every parameter but m the same, end units with other
 junction areas kept apart) written as one instance with m their sum (beryl.kit.merge_parallel; the copy
@@ -248,11 +250,13 @@ found no operating point of the lane at fast (docs/failures/lane-fast-op-merged-
   rows with stage A's and stage B's units interleaved A B B A about the axis (the fine pin's mirror in
   three rows); the cascodes' vdd strap apart from vcc; the two long reference rppd at the bottom edge.
   Extracted wire: 482 fF in all, 8.9 to 9.3 fF on each ring output (the schematic had estimated 5 fF).
-- tune (docs/layout-tune.png), 303 x 79.5 um, 24136 um^2: the two 300 um low-pass rppd straight along
-  the south edge with their twin 3 x 3 cap_cmim arrays in the west, away from the cores; the sinks,
-  degeneration rppd, pairs and PMOS mirrors in rows from vss to vdd with each pair's units interleaved
-  1221 / 2112; ifine and icoarse leave on the edge that faces the VCO. Extracted wire: 935 fF; vctl
-  24.6 fF, vlp 98.7 fF.
+- tune (docs/layout-tune.png), 392 x 97.5 um, 38285 um^2: the coarse low-pass behind the coarse V-to-I,
+  its 18 cap_cmim units in two 3 x 3 arrays in the west (top plates the coarse node vcg, the output
+  mirror's gate; bottom plates vdd), its rppd (160 um) and the reference filter's (300 um) straight
+  along the south edge; the sinks and the reference diode (96 units of 6/8 um), the degeneration rppd,
+  the pairs and the PMOS mirrors in rows from vss to vdd, each core's sinks and each pair's units
+  interleaved 0110 / 1001; ifine and icoarse leave on the edge that faces the VCO. Extracted wire:
+  1952 fF; vctl 46.4 fF, vcg 293 fF.
 
 Sized for margin before drawing: tune's coarse output mirror went from 1:5 to 1:6 (M from 5.2 to 6.2),
 which widened the range by about 16 %. The vco bench's range (GHz), fmin / fmax:
