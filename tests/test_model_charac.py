@@ -165,3 +165,15 @@ def test_plot_count_and_missing_raw_fail(tmp_path):
     (tmp_path / "cut.raw").write_bytes((tmp_path / "one.raw").read_bytes()[:300])
     with pytest.raises(BenchError):
         C._plots(tmp_path / "cut.raw", 1)
+
+
+def test_tune_deck_reads_the_coarse_current_behind_the_low_pass():
+    """tune's low-pass sits behind its coarse V-to-I: tau comes from the coarse current's own -3 dB point
+    (normalised to its low-frequency value), not from a node voltage."""
+    class Ctx:
+        def includes(self, parents=()):
+            return "* includes"
+    text = C.tune_deck(Ctx())
+    assert "let h = abs(i(vc)) / abs(i(vc)[0])" in text
+    assert "meas ac tune_f3 when h=0.70710678 fall=1" in text
+    assert "vlp" not in text and "vrf" not in text

@@ -28,11 +28,11 @@ cf itself reaches the pin through the pole; only co's own noise is unfiltered, a
 gm/I. The cap goes to vdd so that co's source-gate voltage holds above the pole.
 Bias: one reference, rppd rr from vdd into the NMOS diode mnb, then rppd rb (157 kohm) into the
 four sinks' gates (nbf): rb and the sinks' gate capacitance (about 25 pF) filter the reference and
-rb at about 40 kHz (tune bench's sizes, AC at tt), so the fine sinks, whose noise goes to ifine
-unfiltered, get a quiet bias. The sinks and mnb are one unit (w=6 u, l=8 u).
+rb itself at 39.4 kHz (tune bench at tt), so the fine sinks, whose noise goes to ifine unfiltered,
+get a quiet bias. The sinks and mnb are one unit (w=6 u, l=8 u).
 
 Ports: vctl vref ifine icoarse vdd vss
-  vctl, vref  gates only: both cores' input gates (vctl: 129 fF at 8 MHz, tune bench at tt);
+  vctl, vref  gates only: both cores' input gates (vctl: 128.5 fF at 8 MHz, tune bench at tt);
               vref 0.57 to 0.63 V (vdd/2), vctl = vref +- 0.3 V.
   ifine       40.2 uA at vctl = vref (tt), falling as vctl rises: -40.9 uA/V at tt, -35.1 slow,
               -46.7 fast (tune bench, pins held at 0.58 V and 0.54 V), into the VCO's pin
@@ -41,8 +41,10 @@ Ports: vctl vref ifine icoarse vdd vss
               -358.0 uA/V, 10.19; fast 302.1 uA, -482.2 uA/V, 10.33); over vctl - vref = -0.3 ..
               +0.3 V it swings from 362.4 to 121.2 uA at tt (297.9 to 98.5 slow, 442.2 to 159.1
               fast), into the VCO's pin (an NMOS diode, 0.54 V at 244 uA at tt; 0.64 V at 300 uA
-              at slow). The VCO bench (schematic): M = Kvco coarse / fine at lock 8.93 at tt
-              (3095.8 / 346.8 MHz/V), 8.29 slow (2332.3 / 281.4), 10.17 fast (3913.7 / 384.7).
+              at slow). M = Kvco coarse / fine at lock, VCO bench: schematic 8.93 at tt
+              (3096.1 / 346.7 MHz/V), 8.29 slow (2332.3 / 281.4), 10.18 fast (3914.9 / 384.7);
+              extracted vco and tune 8.69 at tt (2890.7 / 332.5), 8.33 slow (2129.1 / 255.6),
+              9.58 fast (3610.9 / 376.9).
   vdd 1.2 V, vss: 0.536 mA at tt (outputs included; tune bench), 0.447 slow, 0.655 fast.
 Internal node vcg: the coarse node (co's filtered gate). At DC it follows vctl; a deck that holds
   the coarse state u (volts of vctl - vref) writes .ic v(x<tune>.vcg) at the voltage of the coarse
@@ -57,49 +59,57 @@ T {Sizes and reasons (figures: tune bench, benches/tune.sp, schematic, and the r
     pole) takes those sources down to a few 1e-4 UI each.
   reference: rppd rr w=0.5 u l=41 u (about 21.5 kohm) from vdd into mnb (16 units of w=6 u l=8 u),
     about 40 uA; the sinks are the same unit (fine 16 + 16, coarse 24 + 24 units), so each fine tail
-    is 40 uA and each coarse tail 60 uA. Unit W/L 0.75 (16 units: W/L 12): moderate to strong
-    inversion (vgt near 0.14 V at tt, 0.16 V slow), so a sink's noise is lower than the earlier weak-
-    inversion 2/2 u units' at the same current, while the fine vref-side sink keeps its source-drain
-    voltage 40 to 60 mV above vdsat at slow (vctl - vref = -0.3 .. +0.3 V; PSP's vsat). l=8 u: low
-    flicker and a large gate area, which is the reference filter's capacitance.
+    is 40 uA and each coarse tail 60 uA. Unit W/L 0.75 (16 units: W/L 12, vgt near 0.14 V at tt,
+    0.16 V slow): as low a gm/I as the slow corner leaves room for, the fine vref-side sink keeping
+    40 to 80 mV over vdsat at slow (vctl - vref = -0.3 .. +0.3 V; PSP's vsat); its noise into ifine,
+    0.0030 UI (below), is about that of the earlier weak-inversion 2/2 u units (W/L 16). l=8 u: low
+    flicker, matching, and a large gate area, which is the reference filter's capacitance.
   reference filter: rppd rb w=0.5 u l=300 u (157 kohm) from nb to the sinks' gates nbf; with the
     gates (about 25 pF) the corner is 39.4 kHz at tt (37.2 slow, 41.4 fast). A cap_cmim beside it
     was tried: 3 pF more moved the corner to 35 kHz and the pin jitter by under 1e-4 UI.
   input devices: w=5 u l=0.5 u, fine m=8 (40 u, about 1 uA/um, weak inversion), coarse m=12 (60 u at
     60 uA, the same current density, so both cores' sources sit alike); l=0.5 u keeps vctl's load at
-    129 fF at 8 MHz (the earlier tune: 67 fF with the coarse core behind the low-pass).
+    128.5 fF at 8 MHz (the earlier tune: 67 fF with the coarse core behind the low-pass).
   degeneration: fine rppd w=0.5 u l=36.5 u (about 19.1 kohm): -40.9 uA/V at tt, -35.1 slow, -46.7
     fast, as the earlier tune. Coarse rppd w=0.5 u l=13.5 u: the core gives about 101 uA/V at tt,
     x 4.17 at the output, tune's own ratio 10.32 at tt (10.19 slow, 10.33 fast), which with the
-    VCO's pin gains puts M near 9 at tt (VCO bench: 8.93 at tt, 8.29 slow, 10.17 fast).
-  fine mirror: PMOS w=2 u l=1 u, diode fp m=5, output fo m=5 (1:1, W/L 10): vgt near 0.31 V, about
-    four times less gm (so channel noise) at 40 uA than the earlier 4/1 u x 8 in weak inversion.
+    VCO's pin gains puts M near 9 at tt (VCO bench, schematic: 8.93 at tt, 8.29 slow, 10.18 fast;
+    see the failure note on M at fast).
+  fine mirror: PMOS w=2 u l=1 u, diode fp m=5, output fo m=5 (1:1, W/L 10): vgt near 0.31 V, against the
+    earlier 4/1 u x 8 in weak inversion: fo 0.0036 UI and fp 0.0035 at the sampler (0.0043, 0.0041).
     l=1 u, not longer: the mirror is in the loop's signal path; at l=4 u (W/L 10) its gate load
     put a pole near 4 MHz (the fine current 84 deg behind at 34 MHz, scratch run), at l=1 u the
     fine current is 9.9 deg behind at 30 MHz (tune bench at tt; 12.9 slow, 8.3 fast).
   coarse mirror: PMOS w=4 u l=4 u, diode cp m=12, output co m=50 (1:4.17): co carries the VCO's
-    coarse DC (245.7 uA at tt) at vgt near 0.36 V, the lowest gm/I that the pin and the core leave
+    coarse DC (245.7 uA at tt) at vgt near 0.34 V, the lowest gm/I that the pin and the core leave
     room for: at slow, vctl - vref = -0.3 V (the most current), co keeps 0.13 V over vdsat with the
     pin at 0.64 V, and the coarse pair's vref-side device c2, whose drain is cp's gate, is just at
     the edge of saturation (which is where the coarse slope compresses to 71 %). l=4 u: co's
     flicker is 2 % of its noise in the model's weighting, and its gate (about 8 pF with cp's) adds
     to the low-pass capacitance.
-  coarse low-pass: rppd cf w=0.5 u l=170 u b=0 (about 89 kohm, one straight strip for LVS) from cp's
+  coarse low-pass: rppd cf w=0.5 u l=160 u b=0 (about 84 kohm, one straight strip for LVS) from cp's
     gate to vcg, cap_cmim cc m=18 units of w=l=22.3 u (two 3 x 3 arrays, about 13.6 pF) from vcg to
-    vdd, with co's and cp's gates: tau 1.94 us, corner 82.0 kHz at tt (70.3 slow, 96.2 fast), zero
-    (M+1)/(2 pi tau) with the VCO bench's M: 815 kHz at tt, 653 slow, 1074 fast,
-    under 1.3 MHz and under a sixth of the 8 MHz loop bandwidth.
+    vdd, with co's and cp's gates (about 8 pF): tau 1.83 us, corner 86.9 kHz at tt (74.4 slow, 101.8
+    fast), zero (M+1)/(2 pi tau) with the VCO bench's M 863 kHz at tt, 691 slow, 1138 fast (on the
+    extraction: corner 86.0 / 73.6 / 100.8 kHz, zero 833 / 687 / 1066 kHz), under 1.3 MHz and under
+    a sixth of the 8 MHz loop bandwidth. At 170 u the extracted zero at tt was 787 kHz.
   wire: none added; the cores sit beside the VCO's pins, and the lane adds vctl's wire.
 Noise (the model bench's pin .noise at tt, schematic, split per device, weighted as the model does):
   tune 0.0092 UI rms of the pins' 0.0227 UI at the sampler (16 % of their power; the earlier tune
   gave 0.0327 of 0.0383, 72 %): co 0.0065, fo 0.0036, fp 0.0035, fs2 0.0030, cf 0.0020, rb 0.0015,
   fr 0.0011, every other device of tune under 0.0006 (signoff sim signoff/lane.toml model --corner tt
-  --schematic, 2026-12-20, the VCO of that revision; centre_dac 0.019 UI of the pins' figure). A
+  --schematic, 2026-12-20, the VCO of that revision; centre_dac 0.019 UI of the pins' figure). On the
+  extracted vco and tune (the same command without --schematic): tune 0.0089 of the pins' 0.0251 UI,
+  co 0.0061, random jitter 0.0808 UI rms at the sampler (the whole run before: 0.0855). A
   first-order weighting 1/(f^2 + fb^2) at the loop bandwidth, which leaves out the loop's (M+1) below
   the coarse pole, gives tune 0.0142 UI (rb 0.0099, co 0.0058, cf 0.0052): there the filtered
   sources count, and the model's loop takes them down.
-Layout: layout/tune.tcl (floorplan in its header; docs/layout-tune.png). The drawing is of the
-  earlier tune and is redrawn for this one.} 3100 -1100 0 0 0.25 0.25 {}
+Layout: layout/tune.tcl (floorplan in its header; docs/layout-tune.png), 392 x 97.5 um (the earlier
+  tune 303 x 79.5): the 96 sink units of 6/8 um and the 62 units of the coarse mirror set its width.
+  Extracted (signoff extract, C only): 1951 fF of wiring; vctl 46.4 fF (its gate tracks over both
+  pairs), vcg 293 fF, fd2 37.2 fF, ifine 9.8 fF, icoarse 147 fF. The tune bench with the extracted
+  subcircuit in place of this one, at tt: tune's ratio 10.32, corner 86.0 kHz, vctl's input 155.5 fF
+  at 8 MHz (128.5 here), the fine current 4.2 deg behind at 30 MHz.} 3100 -1100 0 0 0.25 0.25 {}
 T {reference and its RC filter} 120 -900 0 0 0.3 0.3 {}
 T {fine core (vctl - vref), its PMOS mirror} 450 -900 0 0 0.3 0.3 {}
 T {coarse core (vctl - vref), its PMOS diode} 1050 -900 0 0 0.3 0.3 {}

@@ -256,7 +256,7 @@ found no operating point of the lane at fast (docs/failures/lane-fast-op-merged-
   along the south edge; the sinks and the reference diode (96 units of 6/8 um), the degeneration rppd,
   the pairs and the PMOS mirrors in rows from vss to vdd, each core's sinks and each pair's units
   interleaved 0110 / 1001; ifine and icoarse leave on the edge that faces the VCO. Extracted wire:
-  1952 fF; vctl 46.4 fF, vcg 293 fF.
+  1951 fF; vctl 46.4 fF, vcg 293 fF.
 
 Sized for margin before drawing: tune's coarse output mirror went from 1:5 to 1:6 (M from 5.2 to 6.2),
 which widened the range by about 16 %. The vco bench's range (GHz), fmin / fmax:
