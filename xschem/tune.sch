@@ -44,7 +44,11 @@ Ports: vctl vref ifine icoarse vdd vss
               at slow). M = Kvco coarse / fine at lock, VCO bench: schematic 8.93 at tt
               (3096.1 / 346.7 MHz/V), 8.29 slow (2332.3 / 281.4), 10.18 fast (3914.9 / 384.7);
               extracted vco and tune 8.69 at tt (2890.7 / 332.5), 8.33 slow (2129.1 / 255.6),
-              9.58 fast (3610.9 / 376.9).
+              9.58 fast (3610.9 / 376.9). The VCO's range there (GHz, fmin / fmax): schematic
+              4.099 / 6.089 tt, 4.355 / 5.823 slow, 3.751 / 6.326 fast; extracted 4.144 / 6.001,
+              4.407 / 5.743, 3.861 / 6.237 (signoff sim signoff/vco.toml vco, 2026-12-20; the
+              schematic's slow run with cf at 170 u, the same DC circuit, as the one with 160 u
+              stopped in the bench's search: see the failure note on the VCO bench's search).
   vdd 1.2 V, vss: 0.536 mA at tt (outputs included; tune bench), 0.447 slow, 0.655 fast.
 Internal node vcg: the coarse node (co's filtered gate). At DC it follows vctl; a deck that holds
   the coarse state u (volts of vctl - vref) writes .ic v(x<tune>.vcg) at the voltage of the coarse
