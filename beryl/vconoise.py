@@ -397,7 +397,7 @@ def tail_gains_deck(ctx, centre, vlp, vref):
     runs = []
     for tail in TAILS:
         for sign in (-1, 1):
-            runs.append((tail, sign, dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, **vcosearch.code_bits(centre),
+            runs.append((tail, sign, dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp), **vcosearch.code_bits(centre),
                                           **dict(zero, **{f"ig_{tail}": sign * TAIL_DI}))))
     body = vcosearch.runs_body(title, [r for _, _, r in runs], TAIL_STOP, TAIL_STEP)
     text = vcosearch.deck(ctx, title, body, hold_vlp=True)
@@ -468,9 +468,10 @@ def stages_from_op(got, vcc):
 
 
 def ring_deck(ctx, centre, vlp, vref, sources):
-    """beryl.vcosearch's lock deck with the noise sources (lines) added and one long transient."""
+    """beryl.vcosearch's lock deck with the noise sources (lines) added and one long transient; vlp: the
+    coarse state at lock (V of vctl - vref), held on tune's coarse node through vcosearch's coarse map."""
     title = "charac_ring"
-    run = dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, **vcosearch.code_bits(centre))
+    run = dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp), **vcosearch.code_bits(centre))
     body = vcosearch.transient(title, run, RING_STOP, RING_STEP)
     text = vcosearch.deck(ctx, title, body, hold_vlp=True)
     return text.replace(".options method=gear", "\n".join(sources) + "\n.options method=gear"), title
