@@ -114,7 +114,7 @@ CHANGES = [
     ("bias", r"^(xcc vcm vss cap_cmim w=58e-6 l=58e-6) m=4", r"\g<1> m=3", "a MIM capacitor's m"),
     ("cml_latch", r"^\.subckt cml_latch dp dn ckp ckn qp qn", ".subckt cml_latch dp dn ckp ckn qn qp",
      "the port order"),
-    ("centre_dac", r"^(xb2 code_2 pg icentre vdd vss centre_dac_bit) n=4", r"\g<1> n=5",
+    ("centre_dac", r"^(xb2 code_2 pgf icentre vdd vss centre_dac_bit) n=4", r"\g<1> n=5",
      "a subcircuit instance's parameter"),
     ("demux15", r"^(xl1_3 s1_3 ld q_35 vdd vss demux15_dff) wp=1e-6", r"\g<1> wp=2e-6",
      "a load flop's output PMOS"),
