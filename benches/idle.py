@@ -45,8 +45,10 @@ from beryl.lanedeck import RAILS as RAIL_NODES, UI, deck, initial_conditions  # 
 from beryl.termsearch import R_EXT  # noqa: E402
 
 # trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
-# VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-20: trim 15, centre 33, pump 0)
-CODES = dict(trim=15, code=33, icp=0)
+# VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-20: trim 15, centre 33 of the
+# six-bit DAC, pump 0), the centring code put on the nine-bit DAC at the same current (8 x 33 = 264;
+# centre_dac's code 8 c is the six-bit code c)
+CODES = dict(trim=15, code=264, icp=0)
 ACTIVE_NS = 6.05       # the window's end inside the run
 ACTIVE_WINDOW_NS = (2.0, 6.0)
 IDLE_AT_NS = 0.3       # idle rises here (the start's holds have let go at 20 ps)

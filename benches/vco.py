@@ -8,8 +8,9 @@
 signoff's netlist: signoff/vco.toml's bench holds only the drawn vco and tune (extracted), with the
 centring DAC, the clock buffers and bias as their stimulus, load and reference.
 
-Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, vlp_lock_v, kvco_coarse_mhz_v, vco_ivcc_ma,
-vco_ivdd_ma; writes vco_summary.txt beside the decks' logs. Exits non-zero on any failure.
+Prints fmin_ghz, fmax_ghz, kvco_fine_mhz_v, centre_code, centre_residual_mhz (the free-running frequency at
+that code, vctl = vlp = vref, less 5 GHz), centre_step_mhz (the step from that code's pair), vlp_lock_v,
+kvco_coarse_mhz_v, vco_ivcc_ma, vco_ivdd_ma; writes vco_summary.txt beside the decks' logs. Exits non-zero on any failure.
 """
 
 import argparse
@@ -40,6 +41,8 @@ def main(argv=None):
     print(f"fmax_ghz = {got['fmax'] / 1e9:.4f}")
     print(f"kvco_fine_mhz_v = {got['kvco_fine'] / 1e6:.1f}")
     print(f"centre_code = {got['centre_code']}")
+    print(f"centre_residual_mhz = {(got['centre_f'] - 5e9) / 1e6:.3f}")
+    print(f"centre_step_mhz = {got['centre_lsb'] / 1e6:.3f}")
     print(f"vlp_lock_v = {got['vlp_lock']:.4f}")
     print(f"kvco_coarse_mhz_v = {got['kvco_coarse'] / 1e6:.1f}")
     print(f"vco_ivcc_ma = {got['ivcc'] * 1e3:.3f}")

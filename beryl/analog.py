@@ -10,8 +10,12 @@ comes from a beryl.model.params.CornerParams, measured by the block simulations 
 Comparator (term_cal): on each rising edge of calclk the decision is p.term.decide(trim), the
 replica above target; cmp follows cmp_delay later and holds until the next edge.
 
-VCO and dividers: f = p.vco.f(code, v, vlp) + df (p.vco.f clips v and vlp to +-v_range); the VCO
-phase N (cycles) integrates f. With the dividers released (rstdiv low), fdiv rises each time
+VCO and dividers: f = f_c + Kvco_fine v + Kvco_coarse vlp + df (v and vlp clipped to +-v_range, as
+p.vco.f does), where f_c, the centring code's part, follows p.vco.f_code(code) through a first-order
+lag of CENTRE_TAU (0.5 us): the VCO filters its icentre mirror's gate (a time constant of 0.4 to
+0.55 us over the corners), so after a code change the pin settles with that lag (the DAC itself
+settles within tens of ns: centre_dac's bench). A code outside the DAC's range 0 .. CENTRE_CODES - 1
+is refused (AnalogError). The VCO phase N (cycles) integrates f. With the dividers released (rstdiv low), fdiv rises each time
 (N - N_release) / 40 passes a whole number and the word clock clk250 each time (N - N_release) / 20
 does (/ 40 at half speed, where a divide-by-2 feeds the detector and the demultiplexers); while
 they are held, neither toggles. In idle the VCO stops (f = 0).
@@ -37,7 +41,7 @@ delivers the last 40 samples, q_0 the earliest. While theta_w lies outside the d
 chosen bits of coming words, for the PRBS checker's test.
 
 Integration: between events the inputs are constant and the state advances in one step (the pump
-current held at its start value, v and vlp by their exact exponentials toward it); events are at
+current held at its start value, v, vlp and f_c by their exact exponentials toward their targets); events are at
 most max_step apart (4 ns; 2 ns while the word clock runs), against a loop time constant near
 25 ns (the ripple pole, near 1.5 ns, is exact for a held current).
 
@@ -53,12 +57,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .model.params import CornerParams, ParamsError
+from .model.params import CENTRE_CODES, CornerParams, ParamsError, centre_code_valid
 from .prbs import prbs7
 
 T_REF = 8e-9            # the 125 MHz reference
 F_TARGET = 5e9          # the VCO's frequency at lock: 40 x 125 MHz
 WORD = 40               # bits per recovered word
+CENTRE_TAU = 0.5e-6     # the VCO's icentre pin: first-order settling after a centring-code change, s
 BIT_RATE = {False: 10e9, True: 5e9}   # full rate, half speed
 
 
@@ -144,7 +149,8 @@ class AnalogLane:
         self.flips = {}                   # {word index: [bit, ...]} to invert
         self.wrong_bits = 0               # bits made wrong by the eye (not the injected ones)
         self.injected_bits = 0
-        self._f0_code, self._f0 = None, 0.0
+        self.f_centre = params.vco.f_code(0)   # the code's part of f, settled at code 0 (the pins after reset)
+        self._target_code, self._target = None, 0.0
         self.f = self.frequency()
 
     # ---- inputs
@@ -152,6 +158,8 @@ class AnalogLane:
         for name, value in values.items():
             if name not in ("trim", "code", "icp", "en", "rstdiv", "idle", "half"):
                 raise AnalogError(f"no input {name!r}")
+            if name == "code" and not centre_code_valid(value):
+                raise AnalogError(f"centring code {value!r} is outside the DAC's range 0..{CENTRE_CODES - 1}")
             value = int(value)
             if name == "rstdiv" and not value and self.rstdiv:
                 # the dividers start counting from their reset state
@@ -159,7 +167,7 @@ class AnalogLane:
                 self.sample_base = math.floor(self.pc)
                 self.k_fdiv, self.k_word, self.words_since_release = 1, 1, 0
             setattr(self, name, bool(value) if name in ("en", "rstdiv", "idle", "half") else value)
-        if not 0 <= self.code < 64 or not 0 <= self.trim < 32 or not 0 <= self.icp < 4:
+        if not centre_code_valid(self.code) or not 0 <= self.trim < 32 or not 0 <= self.icp < 4:
             raise AnalogError(f"codes out of range: trim {self.trim}, code {self.code}, icp {self.icp}")
         if self.half and not self.has_mode(True):
             raise AnalogError("the 5 Gb/s mode on a parameter set whose half-speed detector was not measured "
@@ -194,17 +202,22 @@ class AnalogLane:
     def bit_rate(self):
         return BIT_RATE[self.half] * (1 + self.ppm * 1e-6)
 
-    def frequency(self, v=None, vlp=None):
+    def frequency(self, v=None, vlp=None, f_centre=None):
         if self.idle:
             return 0.0
         vco = self.p.vco
         lim = vco.v_range
         vf = min(max(self.v if v is None else v, -lim), lim)
         vc = min(max(self.vlp if vlp is None else vlp, -lim), lim)
-        if self._f0_code != self.code:
-            self._f0_code, self._f0 = self.code, vco.f_code(self.code)
-        # p.vco.f(code, vf, vc), with f_code kept while the code stays
-        return max(self._f0 + vco.kvco_fine * vf + vco.kvco_coarse * vc + self.df, 0.0)
+        fc = self.f_centre if f_centre is None else f_centre
+        # p.vco.f(code, vf, vc), with f_code(code) through the pin's lag (f_centre)
+        return max(fc + vco.kvco_fine * vf + vco.kvco_coarse * vc + self.df, 0.0)
+
+    def f_centre_target(self):
+        """The centring code's part of f once the pin has settled: p.vco.f_code(code) (kept while the code stays)."""
+        if self._target_code != self.code:
+            self._target_code, self._target = self.code, self.p.vco.f_code(self.code)
+        return self._target
 
     def pump_current(self):
         if not self.en or self.idle:
@@ -252,7 +265,11 @@ class AnalogLane:
         b = math.exp(-dt / p.tau)
         vlp_avg = v_avg + (self.vlp - v_avg) * (1 - b) * p.tau / dt
         vlp_end = v_avg + (self.vlp - v_avg) * b
-        f = self.frequency(v_avg, vlp_avg)
+        fc_inf = self.f_centre_target()
+        c = math.exp(-dt / CENTRE_TAU)
+        fc_avg = fc_inf + (self.f_centre - fc_inf) * (1 - c) * CENTRE_TAU / dt
+        self.f_centre = fc_inf + (self.f_centre - fc_inf) * c
+        f = self.frequency(v_avg, vlp_avg, fc_avg)
         self.n_vco += f * dt
         dpc = (1 if self.half else 2) * f * dt
         self.pc += dpc
@@ -348,7 +365,7 @@ class AnalogLane:
 
     def best_code(self):
         """The centring code whose free-running frequency is nearest 5 GHz (p.vco.f_code)."""
-        return min(range(64), key=lambda c: abs(self.p.vco.f_code(c) - F_TARGET))
+        return min(range(CENTRE_CODES), key=lambda c: abs(self.p.vco.f_code(c) - F_TARGET))
 
     def hold_range(self, icp=None):
         """(low, high) of the VCO's free-running frequency error, Hz, that the loop can hold at a pump

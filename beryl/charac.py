@@ -23,8 +23,8 @@ term   one deck, operating points at the 32 trim codes: term_cal's replica and t
                     the replica drops, against a code step near 0.9 %; its hysteresis (about +-0.3 mV,
                     0.1 %) is left out too. Mismatch draws are the term bench's business.
 vco    beryl.vcosearch.characterise (the centring search, the tuning curve, fine and coarse Kvco at
-       the 5 GHz lock point), plus one deck at codes 0, 8, 48, 63 (vctl = vlp = vref): f0 at every
-       code tried, so that f_code interpolates over the whole DAC.
+       the 5 GHz lock point), plus one deck at EXTRA_CODES (0, 64, 384 and the top code 511; vctl = vlp
+       = vref): f0 at every code tried, so that f_code interpolates over the whole DAC.
 loop   cp       operating points, vctl held at vdd/2: UP on, DN on and idle at codes 0..3 (inputs at
                 level L, common mode 0.7 V, 0.2 V single-ended swing, as benches/cp.sp):
                 icp_up = I(UP on) - I(idle), icp_dn = I(idle) - I(DN on), i_idle
@@ -70,7 +70,7 @@ import numpy as np
 
 from . import vcosearch
 from .kit import BenchError, measured
-from .model.params import (ICP_CODES, TRIM_CODES, CornerParams, DetectorParams, LoopParams,
+from .model.params import (CENTRE_CODES, ICP_CODES, TRIM_CODES, CornerParams, DetectorParams, LoopParams,
                            PulseParams, TermParams, VcoParams)
 from .prbs import prbs7, pwl
 from .raw import RawError, read
@@ -85,8 +85,9 @@ BASE = ("term", "vco", "loop")
 # ---- term
 I_TEST = 1e-4                 # small-signal differential test current (beryl.termsearch.I_SMALL)
 
-# ---- vco: codes measured besides the search's, vctl = vlp = vref
-EXTRA_CODES = (0, 8, 48, 63)
+# ---- vco: codes measured besides the search's, vctl = vlp = vref: both ends of the DAC and two between
+# (the six-bit DAC's 0, 8, 48, 63 at the same currents: the nine-bit code 8 c is the six-bit code c)
+EXTRA_CODES = (0, 64, 384, CENTRE_CODES - 1)
 
 # ---- cp: input levels as benches/cp.sp (level L, minimum swing)
 L_CM, L_SW = 0.7, 0.1

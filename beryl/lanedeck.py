@@ -71,6 +71,7 @@ from pathlib import Path
 from . import raw
 from .freq import frequency
 from .kit import BenchError
+from .model.params import CENTRE_BITS, CENTRE_CODES, centre_code_valid
 from .phase import data_phase, tx_delay
 from .prbs import prbs7, pwl
 
@@ -162,6 +163,8 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
 
     trim = codes["trim"]
     code = codes["code"]
+    if not centre_code_valid(code):
+        raise BenchError(f"centring code {code!r} is outside the DAC's range 0..{CENTRE_CODES - 1}")
     idle_at = codes.get("idle_at_ns")
     idling = bool(codes.get("idle", 0)) or idle_at is not None
     # the netlist as signoff gives it, its parallel units not merged (beryl.kit.merge_parallel): the same
@@ -187,7 +190,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               f"Vrstdiv rstdiv 0 {vdd}" if idling else
               f"Vrstdiv rstdiv 0 PWL(0 {vdd} {RSTDIV_NS * 1e3:.0f}p {vdd} {RSTDIV_NS * 1e3 + 50:.0f}p 0)"]
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
-    lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(6)]
+    lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(CENTRE_BITS)]
     lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
     lines += [f"* half: the {m.name} mode (1 = 5 Gb/s, ckhalf divides the detector's clock by 2)",
               f"Vhalf half 0 {level(m.half)}"]
@@ -198,7 +201,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
                   f"Vidle idle 0 PWL(0 0 {idle_at * 1e3:.0f}p 0 {idle_at * 1e3 + 50:.0f}p {vdd})"]
     q = " ".join(f"q_{i}" for i in range(40))
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
-              + " ".join(f"code_{k}" for k in range(6)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]
+              + " ".join(f"code_{k}" for k in range(CENTRE_BITS)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]
     lines += codes["ic"]
     lines += ["* solver and integration: the start procedure's items 2 to 4 (beryl/lanedeck.py)", OPTIONS]
     vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",

@@ -37,7 +37,7 @@ from . import vcosearch
 from .charac import _bits, _l_levels, _plots, _vector
 from .freq import FreqError, periods
 from .kit import BenchError, measured
-from .model.params import NoiseParams
+from .model.params import CENTRE_BITS, CENTRE_CODES, NoiseParams
 from .raw import RawError, read
 
 K_BOLTZMANN = 1.380649e-23
@@ -53,7 +53,7 @@ RING_STOP, RING_SETTLE, RING_STEP = 23e-9, 1e-9, 1e-12
 
 def _noise_circuit(ctx, centre, pump_code):
     up = _l_levels(0, 0)
-    c = _bits(centre, 6)
+    c = _bits(centre, CENTRE_BITS)
     b0, b1 = _bits(pump_code, 2)
     return [ctx.includes(()), "vccv vcc 0 {vcc}", "vddv vdd 0 {vdd}", "xbias vcm vref vcc vdd 0 bias",
             "* the loop node as in the lane: pump idle (en = 1), lpf, wire",
@@ -62,7 +62,7 @@ def _noise_circuit(ctx, centre, pump_code):
             "xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd 0 cp", "xlpf vctl vref 0 lpf", "cw vctl 0 {6e-15*cap_cpara}",
             "xt vctl vref tf tc vdd 0 tune"] + \
            [f"vcd{k} code_{k} 0 {bit * ctx.vdd}" for k, bit in enumerate(c)] + \
-           ["xd code_0 code_1 code_2 code_3 code_4 code_5 te vdd 0 centre_dac",
+           [f"xd {vcosearch.code_pins()} te vdd 0 centre_dac",
             "* 0 V bench sources in series with the VCO's pins: their currents are the pins' currents",
             "vsf tf ifine 0", "vsc tc icoarse 0", "vse te icentre 0",
             "xv ifine icoarse icentre ip in qp qn vcc vdd 0 vco"]
@@ -71,19 +71,19 @@ def _noise_circuit(ctx, centre, pump_code):
 def gains_deck(ctx, centre):
     """The pins' gains in the VCO bench's own arrangement (beryl.vcosearch: vctl = vref + dv from a floating
     bench source, so that vref carries no current), in which kvco_fine and kvco_coarse were measured."""
-    c = _bits(centre, 6)
+    c = _bits(centre, CENTRE_BITS)
     lines = ["* charac noise gains: the pins' currents against vctl - vref and the centring code", ctx.includes(()),
              "vccv vcc 0 {vcc}", "vddv vdd 0 {vdd}", "xbias vcm vref vcc vdd 0 bias", "vdv vctl vref dc 0",
              "xt vctl vref tf tc vdd 0 tune"]
     lines += [f"vcd{k} code_{k} 0 {bit * ctx.vdd}" for k, bit in enumerate(c)]
-    lines += ["xd code_0 code_1 code_2 code_3 code_4 code_5 te vdd 0 centre_dac",
+    lines += [f"xd {vcosearch.code_pins()} te vdd 0 centre_dac",
               "vsf tf ifine 0", "vsc tc icoarse 0", "vse te icentre 0",
               "xv ifine icoarse icentre ip in qp qn vcc vdd 0 vco", ".control"]
     for tag, dv in (("m", -G_DV), ("p", G_DV)):
         lines += [f"alter vdv dc = {dv}", "op", "let a = i(vsf)", "let b = i(vsc)",
                   f'echo "g_if_{tag} = $&a"', f'echo "g_ic_{tag} = $&b"']
     lines += ["alter vdv dc = 0", "op", "let a = i(vse)", 'echo "g_ie_0 = $&a"']
-    nxt = _bits(min(centre + 1, 63), 6)
+    nxt = _bits(min(centre + 1, CENTRE_CODES - 1), CENTRE_BITS)
     lines += [f"alter vcd{k} dc = {bit * ctx.vdd}" for k, bit in enumerate(nxt)]
     lines += ["op", "let a = i(vse)", 'echo "g_ie_1 = $&a"', ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -15,10 +15,12 @@ start it; .ic on x<tune>.vlp to hold the coarse node, which moves by well under 
 3 ns run because its RC is near 1 us; vrf, tune's filtered copy of vref, is held by .ic at the
 vref of the first operating point, so that the low-pass resistor's current in the later operating
 points, where vctl differs from vlp, does not move it through the bias block's output resistance):
-  1. the centring code by successive approximation at vctl = vlp = vref, most significant bit
-     first, a bit kept while the trial is at most 5 GHz (ngspice's own measure steers; beryl.freq
-     re-reads every trial and the bench fails if they disagree), then (a second run) the
-     neighbour not yet tried; the code is the nearer of the two to 5 GHz. 2 ps steps, 2.8 ns.
+  1. the centring code by successive approximation over the DAC's BITS bits (nine transients) at
+     vctl = vlp = vref, most significant bit first, a bit kept while the trial is at most 5 GHz
+     (ngspice's own measure steers; beryl.freq re-reads every trial and the bench fails if they
+     disagree), then (a second run) the neighbour not yet tried; the code is the nearer of the two
+     to 5 GHz (its residual, the frequency there less 5 GHz, at most half the DAC's step, 4 to 8 MHz
+     over the corners, plus the measurement's own error). 2 ps steps, 2.8 ns.
   2. at that code, vctl = vref and vlp = vref - 40, 0, +40 mV (1 ps steps, 3 ns): vlp at 5 GHz
      from a quadratic through the three; and the DC tuning curve, vctl = vlp = vref + dv for dv
      = -0.3, -0.15, 0, 0.15, 0.3 V (2 ps steps): fmin and fmax are its extremes.
@@ -35,10 +37,11 @@ import numpy as np
 
 from .freq import FreqError, frequency, periods, rising_crossings, slope, span
 from .kit import BenchError
+from .model.params import CENTRE_BITS, CENTRE_CODES, centre_code_valid
 from .raw import RawError, read
 
 TARGET = 5.0e9
-BITS = 6
+BITS = CENTRE_BITS            # the centring code's width (beryl.model.params, the one constant)
 RANGE_DV = (-0.30, -0.15, 0.0, 0.15, 0.30)
 KVCO_DV = 0.05
 VLP_DV = 0.04
@@ -48,7 +51,7 @@ FINE_STOP, FINE_STEP, FINE_SETTLE = 3.0e-9, 1e-12, 1.0e-9
 CURVE_STOP, CURVE_STEP = 2.8e-9, 2e-12
 
 CIRCUIT = """
-.param dv=0 vlp0=0.6 vrf0=0.6 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param dv=0 vlp0=0.6 vrf0=0.6 {bit_params}
 * supplies: VCO, tune and DAC on vccv/vddv; clkbuf and bias on vccl/vddl
 vccv vccv 0 {{vcc}}
 vddv vddv 0 {{vdd}}
@@ -56,14 +59,9 @@ vccl vccl 0 {{vcc}}
 vddl vddl 0 {{vdd}}
 xbias vcm vref vccl vddl 0 bias
 vctl vctl vref dc {{dv}}
-vc0 code_0 0 dc {{vdd*b0}}
-vc1 code_1 0 dc {{vdd*b1}}
-vc2 code_2 0 dc {{vdd*b2}}
-vc3 code_3 0 dc {{vdd*b3}}
-vc4 code_4 0 dc {{vdd*b4}}
-vc5 code_5 0 dc {{vdd*b5}}
+{bit_sources}
 xt vctl vref ifine icoarse vddv 0 tune
-xd code_0 code_1 code_2 code_3 code_4 code_5 icentre vddv 0 centre_dac
+xd {code_pins} icentre vddv 0 centre_dac
 xv ifine icoarse icentre ip in qp qn vccv vddv 0 vco
 xb ip in qp qn cki_p cki_n ckq_p ckq_n vccl 0 clkbuf
 xwip ip 0 cparasitic c={wire}
@@ -79,7 +77,10 @@ xwqn qn 0 cparasitic c={wire}
 def deck(ctx, title, body, hold_vlp):
     """A deck whose .control section runs `body` (lines) after an operating point that prints vref."""
     lines = [f"* vco bench: {title}", ctx.includes(parents=()),
-             CIRCUIT.format(wire=WIRE_F, vlp_ic=".ic v(xt.vlp)={vlp0} v(xt.vrf)={vrf0}" if hold_vlp else ""),
+             CIRCUIT.format(wire=WIRE_F, vlp_ic=".ic v(xt.vlp)={vlp0} v(xt.vrf)={vrf0}" if hold_vlp else "",
+                            bit_params=" ".join(f"b{k}=0" for k in range(BITS)),
+                            bit_sources="\n".join(f"vc{k} code_{k} 0 dc {{vdd*b{k}}}" for k in range(BITS)),
+                            code_pins=code_pins()),
              ".options method=gear", ".control", "set filetype=binary", "set appendwrite",
              f"shell rm -f {title}.raw", "op", "let vref_now = v(vref)", 'echo "vref_v = $&vref_now"']
     return "\n".join(lines + body + [".endc", ".end"]) + "\n"
@@ -106,7 +107,15 @@ def search_body(title):
     return lines
 
 
+def code_pins():
+    """The DAC's code ports, code_0 .. code_{BITS - 1}, as a deck's instance line lists them."""
+    return " ".join(f"code_{k}" for k in range(BITS))
+
+
 def code_bits(code):
+    """The bit parameters b0 .. b{BITS - 1} of a centring code; a code outside the DAC's range is refused."""
+    if not centre_code_valid(code):
+        raise BenchError(f"centring code {code!r} is outside the DAC's range 0..{CENTRE_CODES - 1}")
     return {f"b{k}": (code >> k) & 1 for k in range(BITS)}
 
 
@@ -170,7 +179,8 @@ def quadrature_deg(plot, settle):
 
 def characterise(ctx):
     """The centring search, the DC tuning curve and the lock point at ctx's corner (transistors).
-    Returns a dict: fmin, fmax (Hz), kvco_fine, kvco_coarse (Hz/V), centre_code, vlp_lock, vref (V),
+    Returns a dict: fmin, fmax (Hz), kvco_fine, kvco_coarse (Hz/V), centre_code, centre_f (Hz, its free-running
+    frequency in the search, vctl = vlp = vref), centre_lsb (Hz, the step there), vlp_lock, vref (V),
     ivcc, ivdd (A, VCO, tune and DAC at lock), tried ({code: Hz} of the search), curve ([(dv, Hz)]),
     log (lines for the run folder). Raises BenchError on any failure."""
     log = []
@@ -190,7 +200,7 @@ def characterise(ctx):
     steered = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("trial_hz =")]
     if len(steered) != BITS or any((a > TARGET) != (b > TARGET) for a, b in zip(steered, tried.values())):
         raise BenchError(f"ngspice's search measures {steered} disagree with beryl.freq's {list(tried.values())}")
-    need = [c for c in (code, code + 1) if c not in tried and c < 2 ** BITS]
+    need = [c for c in (code, code + 1) if c not in tried and c < CENTRE_CODES]
     if need:
         _, plots, _ = simulate(ctx, "vco_search2", runs_body("vco_search2", [dict(dv=0.0, **code_bits(c))
                                for c in need], SEARCH_STOP, SEARCH_STEP), len(need), hold_vlp=False)
@@ -200,8 +210,8 @@ def characterise(ctx):
     log += [f"{c:4d}  {'stopped' if f is None else f'{f / 1e9:.4f}'}" for c, f in sorted(tried.items())]
     if code not in tried or tried[code] is None or tried[code] > TARGET:
         raise BenchError(f"the DAC does not reach down to 5 GHz: code 0 gives {tried.get(0)}")
-    if code + 1 >= 2 ** BITS or tried.get(code + 1) is None:
-        raise BenchError("the DAC does not reach up to 5 GHz: code 63 is below it")
+    if code + 1 >= CENTRE_CODES or tried.get(code + 1) is None:
+        raise BenchError(f"the DAC does not reach up to 5 GHz: code {CENTRE_CODES - 1} is below it")
     if tried[code + 1] <= tried[code]:
         raise BenchError(f"the DAC is not monotonic at code {code}")
     lsb = tried[code + 1] - tried[code]
@@ -261,5 +271,5 @@ def characterise(ctx):
             f"{np.std(per) * 1e15:.1f} fs rms over {len(per)} periods",
             f"supplies at lock: vcc {ivcc:.3f} mA, vdd {ivdd:.3f} mA (VCO, tune and DAC)"]
     return dict(fmin=fmin, fmax=fmax, kvco_fine=kvco_fine * 1e6, kvco_coarse=kvco_coarse * 1e6, centre_code=code,
-                vlp_lock=vlp_lock, vref=vref, ivcc=ivcc * 1e-3, ivdd=ivdd * 1e-3, tried=tried,
+                centre_f=tried[code], centre_lsb=lsb, vlp_lock=vlp_lock, vref=vref, ivcc=ivcc * 1e-3, ivdd=ivdd * 1e-3, tried=tried,
                 curve=list(zip(RANGE_DV, curve)), log=log)

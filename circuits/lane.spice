@@ -7,7 +7,7 @@
 * Clock recovery: hogge_pd up/dn -> charge pump (cp, current set by icp_1..0, enabled by en) into the
 * resistive loop-filter node vctl (lpf: rppd to vref, small cmim) -> tune: fine V-to-I from vctl and a
 * coarse V-to-I of gain M behind an RC low-pass -> two-stage CML ring VCO at 5 GHz with quadrature, centred
-* by centre_dac (code_5..0) -> clkbuf -> cki (I) and ckq (Q) -> ckhalf (xhalf) -> pdi (I) and pdq (Q), the
+* by centre_dac (code_8..0) -> clkbuf -> cki (I) and ckq (Q) -> ckhalf (xhalf) -> pdi (I) and pdq (Q), the
 * detector's clocks: cki/ckq themselves through ckhalf's CML selections at full rate (half = 0), or ckhalf's
 * quadrature divide-by-2 of cki at half rate (half = 1).
 * The two modes' clocks:   full rate (half = 0)    half rate (half = 1)
@@ -30,7 +30,7 @@
 *        refclk         125 MHz CMOS reference (bench)
 *        rext           bench precision resistor to vss
 *        calclk         CMOS clock of the calibration comparator (logic)
-*        trim_0..4      termination trim code (logic); code_0..5 VCO centring code (logic)
+*        trim_0..4      termination trim code (logic); code_0..8 VCO centring code (logic)
 *        icp_0, icp_1   charge-pump current code (logic); en: 1 = the phase detector drives the loop
 *        rstdiv         CMOS (logic): 1 = the clock dividers (xd25, xd125, ckhalf's, div40) held in reset; they
 *                       start dividing about 0.9 ns after it falls. The logic holds it high through
@@ -92,7 +92,7 @@
 * well under the switch's 2.2 ohm, is not modelled); rstdiv, half and idle, static CMOS lines, carry no
 * wire load.
 .subckt lane rxp rxn refclk rext calclk trim_0 trim_1 trim_2 trim_3 trim_4
-+ code_0 code_1 code_2 code_3 code_4 code_5 icp_0 icp_1 en rstdiv half idle
++ code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 icp_0 icp_1 en rstdiv half idle
 + q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
 + q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 q_32 q_33 q_34 q_35 q_36 q_37 q_38 q_39
 + clk250 cmp up dn vcc vdd vss
@@ -127,7 +127,7 @@ xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd vss cp
 xlpf vctl vref vss lpf
 Cw_vctl vctl vss {6e-15*cap_cpara}
 xtune vctl vref ifine icoarse vdd vss tune
-xdac code_0 code_1 code_2 code_3 code_4 code_5 icentre vdd vss centre_dac
+xdac code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 icentre vdd vss centre_dac
 xvco ifine icoarse icentre vip vin vqp vqn vcc vdd vss vco
 xckb vip vin vqp vqn cki_p cki_n ckq_p ckq_n vcc vss clkbuf
 Cw_vip vip vss {20e-15*cap_cpara}

@@ -47,8 +47,8 @@ def corner(pulse_params=None, noise=True):
     return CornerParams(
         corner="tt", vdd=1.2, vcc=2.5, temp=27.0,
         term=TermParams(r_ext=397.0, r_rep=[460.0 - 3.7 * c for c in range(32)], rdiff=[116.0 - 0.97 * c for c in range(32)]),
-        vco=VcoParams(codes=[0, 30, 31, 63], f0=[3.6e9, 4.99e9, 5.036e9, 6.5e9], kvco_fine=310e6, kvco_coarse=1580e6,
-                      centre_code=30, vlp_lock=0.011, fmin=4.45e9, fmax=5.57e9),
+        vco=VcoParams(codes=[0, 240, 248, 511], f0=[3.6e9, 4.99e9, 5.036e9, 6.5e9], kvco_fine=310e6, kvco_coarse=1580e6,
+                      centre_code=240, vlp_lock=0.011, fmin=4.45e9, fmax=5.57e9),
         loop=LoopParams(icp_up=[26e-6, 52e-6, 75e-6, 97e-6], icp_dn=[17e-6, 33e-6, 49e-6, 64e-6], r=3307.0,
                         c_ripple=0.56e-12, tau=1.06e-6, m=5.09, full=detector(), half=detector(0.58, 0.05),
                         i_idle=[0.15e-6, 0.53e-6, 1.2e-6, 2.2e-6]),

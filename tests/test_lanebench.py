@@ -14,11 +14,11 @@ UI = 100e-12
 
 
 def test_lock_start_is_the_dc_lock_point_with_its_sign():
-    p = corner()                       # code 30: 4.99 GHz, code 31: 5.036 GHz; Kf 310, Kc 1580 MHz/V
-    v, dv = lanebench.lock_start(p, 30, 0.6)
+    p = corner()                       # code 240: 4.99 GHz, code 248: 5.036 GHz; Kf 310, Kc 1580 MHz/V
+    v, dv = lanebench.lock_start(p, 240, 0.6)
     assert dv == pytest.approx(10e6 / 1.89e9, rel=1e-9)          # 5.29 mV up: the VCO is slow there
     assert v == pytest.approx(0.6 + dv, rel=1e-12)
-    v, dv = lanebench.lock_start(p, 31, 0.57)
+    v, dv = lanebench.lock_start(p, 248, 0.57)
     assert dv == pytest.approx(-36e6 / 1.89e9, rel=1e-9)         # fast there: down
     with pytest.raises(BenchError, match="beyond"):
         lanebench.lock_start(p, 0, 0.6)                          # 1.4 GHz off: 0.74 V, beyond 0.3 V

@@ -1,13 +1,16 @@
 """The lane's two modes (beryl.lanedeck.MODES): bit and word times, the half pin and the transmitter's
-bits in the deck, and a mode that the lane doesn't have."""
+bits in the deck, and a mode that the lane doesn't have; the centring code's nine bits on the deck's
+sources and the lane's pins, and a code outside the DAC's range refused (the lane deck and the vco
+search's bit sources)."""
 
 import re
 
 import numpy as np
 import pytest
 
-from beryl import lanebench, lanedeck
+from beryl import lanebench, lanedeck, vcosearch
 from beryl.kit import BenchError
+from beryl.model.params import CENTRE_BITS, CENTRE_CODES
 from beryl.prbs import prbs7
 
 
@@ -19,7 +22,7 @@ class FakeContext:
         return "* includes"
 
 
-CODES = dict(trim=13, code=30, icp=1, rext=2000.0, ic=[])
+CODES = dict(trim=13, code=240, icp=1, rext=2000.0, ic=[])
 
 
 def _tx_points(text):
@@ -63,6 +66,30 @@ def test_the_deck_sends_the_mode_s_bits_and_drives_its_half_pin(name, ui, pin):
     assert first == 7
     mid = (pts[3, 0] + pts[4, 0]) / 2
     assert mid == pytest.approx(50e-12 + first * ui, abs=1e-15)
+
+
+def test_the_deck_drives_every_centring_bit_and_the_lane_s_code_pins():
+    """code 0b101101001 (361) on the nine bit sources, LSB first, and code_0 .. code_8 on the lane's line."""
+    text, _ = lanedeck.deck(FakeContext(), dict(CODES, code=361), 10, 2.0)
+    got = [re.search(rf"^Vcode{k} code_{k} 0 (\S+)$", text, re.M).group(1) for k in range(CENTRE_BITS)]
+    assert got == ["1.2" if 361 >> k & 1 else "0.0" for k in range(CENTRE_BITS)]
+    assert not re.search(rf"^Vcode{CENTRE_BITS} ", text, re.M)
+    lane_line = next(line for line in text.splitlines() if line.startswith("xlane "))
+    assert " ".join(f"code_{k}" for k in range(CENTRE_BITS)) + " icp_0" in lane_line
+
+
+@pytest.mark.parametrize("code", [CENTRE_CODES, -1, 1000, True, 30.0])
+def test_a_centring_code_outside_the_dacs_range_is_refused(code):
+    with pytest.raises(BenchError, match="centring code"):
+        lanedeck.deck(FakeContext(), dict(CODES, code=code), 10, 2.0)
+    with pytest.raises(BenchError, match="centring code"):
+        vcosearch.code_bits(code)
+
+
+def test_the_search_s_bits_are_the_code_s():
+    assert vcosearch.code_bits(CENTRE_CODES - 1) == {f"b{k}": 1 for k in range(CENTRE_BITS)}
+    assert vcosearch.code_bits(256) == {f"b{k}": int(k == 8) for k in range(CENTRE_BITS)}
+    assert vcosearch.code_pins() == " ".join(f"code_{k}" for k in range(CENTRE_BITS))
 
 
 @pytest.mark.parametrize("name, wrong", [("full", 1), ("half", 0)])

@@ -9,11 +9,13 @@ import numpy as np
 import pytest
 
 from beryl import prbs
-from beryl.analog import T_REF, AnalogError, AnalogLane, wrap_ui
-from beryl.model.params import ParamsError, from_dict, load, to_dict
+from beryl.analog import CENTRE_TAU, T_REF, AnalogError, AnalogLane, wrap_ui
+from beryl.model.params import CENTRE_CODES, ParamsError, from_dict, load, to_dict
 from beryl.logicsim import CASES
 
 TT = CASES / "logic_tt.json"
+TOP = CENTRE_CODES - 1
+CODE = 240               # near tt's crossing in the stated set (4.991 GHz)
 
 
 def params(**changes):
@@ -37,7 +39,16 @@ def run(lane, until, on_change=None):
 
 def flat_vco(f):
     """A VCO at f at every code (vctl = vlp = vref)."""
-    return params(vco__codes=[0, 63], vco__f0=[f, f])
+    return params(vco__codes=[0, TOP], vco__f0=[f, f])
+
+
+def settled(lane, **inputs):
+    """set_inputs, with the VCO's centring pin taken as settled at the new code (the tests of the loop
+    start there; the pin's own lag has its tests below)."""
+    lane.set_inputs(**inputs)
+    lane.f_centre = lane.f_centre_target()
+    lane.f = lane.frequency()
+    return lane
 
 
 # ---- comparator
@@ -131,10 +142,10 @@ def test_loop_settles_at_the_static_phase_of_a_type_one_loop(ppm, df):
     p = load(TT)
     lane = AnalogLane(p, ppm=ppm, theta0=0.0)
     lane.df = df
-    lane.set_inputs(code=30, icp=1, rstdiv=0, en=1)
+    settled(lane, code=CODE, icp=1, rstdiv=0, en=1)
     run(lane, 30e-6)
     det, loop = p.loop.full, p.loop
-    v = (5e9 * (1 + ppm * 1e-6) - p.vco.f_code(30) - df) / (p.vco.kvco_fine + p.vco.kvco_coarse)
+    v = (5e9 * (1 + ppm * 1e-6) - p.vco.f_code(CODE) - df) / (p.vco.kvco_fine + p.vco.kvco_coarse)
     want = det.lock_ui + v / (loop.r * loop.icp_up[1] * det.kpd)
     assert lane.phase_ui() == pytest.approx(want, abs=2e-3)
     assert lane.f == pytest.approx(5e9 * (1 + ppm * 1e-6), rel=1e-7)
@@ -144,9 +155,9 @@ def test_loop_settles_at_the_static_phase_of_a_type_one_loop(ppm, df):
 def test_pump_off_leaves_the_vco_free_running():
     p = load(TT)
     lane = AnalogLane(p, ppm=300)
-    lane.set_inputs(code=30, rstdiv=0, en=0)
+    settled(lane, code=CODE, rstdiv=0, en=0)
     run(lane, 5e-6)
-    assert lane.f == pytest.approx(p.vco.f_code(30), rel=1e-12)
+    assert lane.f == pytest.approx(p.vco.f_code(CODE), rel=1e-12)
 
 
 def test_a_step_beyond_the_hold_range_is_not_held():
@@ -155,7 +166,7 @@ def test_a_step_beyond_the_hold_range_is_not_held():
     low, high = lane.hold_range()
     assert low < 0 < high
     lane.df = -3 * high                                     # the loop must push up by 3x what it can
-    lane.set_inputs(code=30, icp=0, rstdiv=0, en=1)
+    settled(lane, code=CODE, icp=0, rstdiv=0, en=1)
     run(lane, 30e-6)
     assert abs(lane.f - 5e9) > high
 
@@ -190,7 +201,7 @@ def bits_of(words):
 
 def test_locked_words_are_the_prbs7_in_order():
     lane = AnalogLane(load(TT), ppm=300, theta0=0.0, seed=4)
-    lane.set_inputs(code=30, icp=1, rstdiv=0, en=1)
+    settled(lane, code=CODE, icp=1, rstdiv=0, en=1)
     run(lane, 8e-6)
     words = collect_words(lane, 12e-6)
     assert len(words) == pytest.approx(4e-6 * 250e6, abs=2)
@@ -201,7 +212,7 @@ def test_locked_words_are_the_prbs7_in_order():
 
 def test_outside_the_eye_half_the_bits_are_wrong():
     lane = AnalogLane(params(loop__full__eye_ui=[-0.05, 0.05]), theta0=0.3, seed=5)
-    lane.set_inputs(code=30, rstdiv=0, en=0)
+    settled(lane, code=CODE, rstdiv=0, en=0)
     lane.df = 5e9 - lane.frequency()                        # on frequency, the phase stays at 0.3 UI
     words = collect_words(lane, 4e-6)
     assert abs(lane.phase_ui() - 0.3) < 0.01
@@ -210,7 +221,7 @@ def test_outside_the_eye_half_the_bits_are_wrong():
 
 def test_injected_flips_are_exactly_those_bits():
     lane = AnalogLane(load(TT), ppm=0, theta0=0.0)
-    lane.set_inputs(code=30, icp=1, rstdiv=0, en=1)
+    settled(lane, code=CODE, icp=1, rstdiv=0, en=1)
     run(lane, 8e-6)
     clean_lane = copy.deepcopy(lane)
     lane.inject({3: [0, 39], 4: [0], 7: [11, 12, 13]})
@@ -237,9 +248,45 @@ def test_wrap_ui():
 
 
 def test_best_code_is_nearest_5ghz_either_side():
-    assert AnalogLane(params(vco__codes=[0, 63], vco__f0=[4.0e9, 4.0e9 + 63 * 50e6])).best_code() == 20
-    assert AnalogLane(params(vco__codes=[0, 63], vco__f0=[4.0e9 - 20e6, 4.0e9 - 20e6 + 63 * 50e6])).best_code() == 20
-    assert AnalogLane(params(vco__codes=[0, 63], vco__f0=[4.0e9 - 30e6, 4.0e9 - 30e6 + 63 * 50e6])).best_code() == 21
+    """6.25 MHz a code from 4 GHz at code 0: 5 GHz at code 160; shifted 2.5 MHz down, 160 is 2.5 MHz below
+    and 161 3.75 above; shifted 3.5 MHz down, 161 (2.75 above) is nearer than 160 (3.5 below)."""
+    step = 6.25e6
+    for shift, want in ((0.0, 160), (-2.5e6, 160), (-3.5e6, 161)):
+        f0 = [4.0e9 + shift, 4.0e9 + shift + TOP * step]
+        assert AnalogLane(params(vco__codes=[0, TOP], vco__f0=f0)).best_code() == want
+
+
+# ---- the centring pin's lag
+def test_a_code_change_settles_with_the_pins_time_constant():
+    """After a code change the free-running frequency moves to f_code(new) as 1 - exp(-t / 0.5 us): a
+    third of the way short of it after one time constant, within 1e-4 of the step after 10, and the
+    VCO's cycles are the integral of that (checked at one time constant against the closed form)."""
+    assert CENTRE_TAU == 0.5e-6
+    p = load(TT)
+    lane = settled(AnalogLane(p), code=128, rstdiv=0)
+    f_a, f_b = p.vco.f_code(128), p.vco.f_code(256)
+    run(lane, 1e-6)
+    assert lane.f == pytest.approx(f_a, rel=1e-12)
+    n0, t0 = lane.n_vco, lane.t
+    lane.set_inputs(code=256)
+    assert lane.f == pytest.approx(f_a, rel=1e-12)              # the pin has not moved yet
+    run(lane, t0 + CENTRE_TAU)
+    dt = lane.t - t0
+    assert lane.f == pytest.approx(f_b - (f_b - f_a) * math.exp(-dt / CENTRE_TAU), rel=1e-9)
+    cycles = f_b * dt - (f_b - f_a) * CENTRE_TAU * (1 - math.exp(-dt / CENTRE_TAU))
+    assert lane.n_vco - n0 == pytest.approx(cycles, rel=1e-9)
+    run(lane, t0 + 10 * CENTRE_TAU)
+    assert abs(lane.f - f_b) < 1e-4 * (f_b - f_a)
+    assert abs(lane.f - f_b) > 1e-6 * (f_b - f_a)               # a lag, not a jump
+
+
+def test_a_code_outside_the_dacs_range_is_refused():
+    lane = AnalogLane(load(TT))
+    lane.set_inputs(code=TOP)
+    for bad in (CENTRE_CODES, -1, 1000, True, 2.0):
+        with pytest.raises(AnalogError, match="centring code"):
+            lane.set_inputs(code=bad)
+        assert lane.code == TOP
 
 
 def test_bad_inputs_fail(tmp_path):
@@ -247,7 +294,7 @@ def test_bad_inputs_fail(tmp_path):
         AnalogLane({"corner": "tt"})
     lane = AnalogLane(load(TT))
     with pytest.raises(AnalogError):
-        lane.set_inputs(code=64)
+        lane.set_inputs(code=CENTRE_CODES)
     with pytest.raises(AnalogError):
         lane.set_inputs(speed=1)
     with pytest.raises(AnalogError):

@@ -68,7 +68,7 @@ def test_static_error_known_answer_and_sign():
     assert loop.static_error_ui(p, "full", 1, -df) == pytest.approx(-want, rel=1e-12)
     # the VCO free-running slow (data above f_code): the clock lags, the error is positive
     offs = loop.offsets(p, 300.0)
-    free = p.vco.f_code(30)
+    free = p.vco.f_code(240)
     assert offs[+1] == pytest.approx(5e9 * 1.0003 - free) and offs[-1] == pytest.approx(5e9 * 0.9997 - free)
     assert offs[+1] > offs[-1]
     assert loop.vctl_at(p, df) == pytest.approx(df / (p.vco.kvco_fine * (lp.m + 1)))

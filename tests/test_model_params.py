@@ -13,8 +13,8 @@ def test_round_trip(tmp_path):
     P.save(p, tmp_path / "p.json")
     q = P.load(tmp_path / "p.json")
     assert q == p
-    assert q.vco.f_code(30) == pytest.approx(4.99e9)
-    assert q.vco.f_code(30.5) == pytest.approx(0.5 * (4.99e9 + 5.036e9))
+    assert q.vco.f_code(240) == pytest.approx(4.99e9)
+    assert q.vco.f_code(244) == pytest.approx(0.5 * (4.99e9 + 5.036e9))
     assert q.term.decide(15) and not q.term.decide(31)
     assert q.loop.full.phase_ui == p.loop.full.phase_ui
 
@@ -50,7 +50,8 @@ def test_missing_empty_garbled(tmp_path):
     lambda d: d["pulse"].update(v=[0.1] * 10),
     lambda d: d["noise"].update(f_hz=[1e6, 1e3] + d["noise"]["f_hz"][2:]),
     lambda d: d["noise"].update(s_f_pins=[-1.0] * len(d["noise"]["f_hz"])),
-    lambda d: d["vco"].update(centre_code=64),
+    lambda d: d["vco"].update(centre_code=512),
+    lambda d: d["vco"].update(codes=[0, 30, 31, 512]),
     lambda d: d.update(spare=1),
 ])
 def test_garbled_fields_fail(tmp_path, edit):

@@ -23,9 +23,14 @@ Full rate can only take code 0 at fast and tt (code 1 is above 12 MHz there) and
 (code 0 would be 5.4 MHz, twice away from the others); half speed then takes the code nearest the same
 8 to 10.5 MHz. The band edges sit half way between the corners' centring codes. The spread over the
 three corners and both modes is 10.5 / 7.8 = 1.36: the pump's 25 uA steps are too coarse for 1.3.
+
+The table was chosen on the six-bit centring DAC (codes 0 .. 63, the corners' codes above in its steps).
+The nine-bit DAC has the same full scale and offset, its code 8 c giving the six-bit code c's current, so
+the bands keep their frequencies with their thresholds x 8 (24 -> 192, 41 -> 328); the table is to be
+chosen again on the nine-bit DAC's figures.
 """
 
-CENTRE_CODES = 64
+from .params import CENTRE_CODES  # noqa: F401  (the centring code's range, from the one constant)
 
 # the pump's largest code, which rtl/beryl_icp.sv's pull-in gear takes while the sequencer is in LOCK or
 # WAKELOCK, in both modes (the table's code in every other state)
@@ -34,8 +39,8 @@ PULL_IN_CODE = 3
 # (lowest centring code of a band, pump code at full rate, pump code at half speed), bands rising
 BANDS = (
     (0, 0, 1),
-    (24, 0, 2),
-    (41, 1, 3),
+    (192, 0, 2),
+    (328, 1, 3),
 )
 
 

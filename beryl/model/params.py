@@ -18,9 +18,9 @@ TermParams
   cmp_offset   the comparator's offset referred to the ratio r_rep / r_ext - 1 (dimensionless):
                cmp = 1 while r_rep / r_ext - 1 > cmp_offset
 VcoParams
-  codes, f0    free-running frequency f0[i] at centring code codes[i], vctl = vlp = vref, Hz (codes rising,
-               at least 2; f0 between them is interpolated linearly, and outside them extrapolated from
-               the nearest two)
+  codes, f0    free-running frequency f0[i] at centring code codes[i] (0 .. CENTRE_CODES - 1), vctl = vlp =
+               vref, Hz (codes rising, at least 2; f0 between them is interpolated linearly, and outside
+               them extrapolated from the nearest two)
   kvco_fine    Hz/V at the lock point, fine path (vctl - vref)
   kvco_coarse  Hz/V at the lock point, coarse path (vlp - vrf)
   v_range      the largest |vctl - vref| and |vlp - vrf| the V-to-I paths take, V
@@ -65,6 +65,16 @@ from pathlib import Path
 
 TRIM_CODES = 32
 ICP_CODES = 4
+# The centring code's width: centre_dac's bits (code_0 .. code_8), the one constant every Python user of
+# the code takes (the decks' bit sources, the searches, the model, the logic bench); the logic's own is
+# CENTRE_BITS in rtl/beryl_pkg.sv, which tests/test_rtl_icp.py holds to this one.
+CENTRE_BITS = 9
+CENTRE_CODES = 2 ** CENTRE_BITS
+
+
+def centre_code_valid(code):
+    """Whether code is a centring code of the DAC: a whole number 0 .. CENTRE_CODES - 1 (not a bool)."""
+    return isinstance(code, int) and not isinstance(code, bool) and 0 <= code < CENTRE_CODES
 
 
 class ParamsError(ValueError):
@@ -127,8 +137,8 @@ class VcoParams:
     def __post_init__(self):
         if not isinstance(self.codes, (list, tuple)) or len(self.codes) < 2:
             raise ParamsError("vco.codes must list at least two centring codes")
-        if any(isinstance(c, bool) or not isinstance(c, int) for c in self.codes):
-            raise ParamsError(f"vco.codes must be integers: {self.codes!r}")
+        if not all(centre_code_valid(c) for c in self.codes):
+            raise ParamsError(f"vco.codes must be centring codes 0..{CENTRE_CODES - 1}: {self.codes!r}")
         self.codes = list(self.codes)
         if any(b <= a for a, b in zip(self.codes, self.codes[1:])):
             raise ParamsError(f"vco.codes must rise: {self.codes}")
@@ -136,9 +146,8 @@ class VcoParams:
         self.kvco_fine = _number("vco.kvco_fine", self.kvco_fine, positive=True)
         self.kvco_coarse = _number("vco.kvco_coarse", self.kvco_coarse, positive=True)
         self.v_range = _number("vco.v_range", self.v_range, positive=True)
-        if self.centre_code is not None and (isinstance(self.centre_code, bool) or not isinstance(self.centre_code, int)
-                                             or not 0 <= self.centre_code < 64):
-            raise ParamsError(f"vco.centre_code must be a code 0..63 or null, not {self.centre_code!r}")
+        if self.centre_code is not None and not centre_code_valid(self.centre_code):
+            raise ParamsError(f"vco.centre_code must be a code 0..{CENTRE_CODES - 1} or null, not {self.centre_code!r}")
         self.vlp_lock = _optional("vco.vlp_lock", self.vlp_lock)
         self.fmin = _optional("vco.fmin", self.fmin, positive=True)
         self.fmax = _optional("vco.fmax", self.fmax, positive=True)
