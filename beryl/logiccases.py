@@ -8,8 +8,8 @@ a case that raises, times out or never ends writes no line and beryl.logicsim co
 The job comes from the file named by $BERYL_LOGIC_JOB: {"results": path, "cases": [{"name", "kind",
 "params": path, "seed", "ppm", "max_cycles", and options: "trace" (a file for the model's state
 every 20 ns), "half", "dead_vco", "words", "steps", ...}]}. kind is one of
-cold_start, cal_fail, acq_fail, lock_loss, idle_wake, wake_fallback, prbs_inject, registers (KINDS
-below). Every
+cold_start, cal_fail, acq_fail, lock_loss, idle_wake, wake_fallback, prbs_inject, registers,
+code_refused (KINDS below). Every
 wait is bounded by a count of clock cycles, and each case by max_cycles (cocotb's time-out, in
 simulated time).
 """
@@ -24,13 +24,17 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.simtime import get_sim_time
 
-from beryl.analog import F_TARGET, AnalogLane
+from beryl.analog import F_TARGET, AnalogError, AnalogLane
 from beryl.model.icp import PULL_IN_CODE, icp_code
-from beryl.model.params import load
+from beryl.model.params import CENTRE_BITS, CENTRE_CODES, load
 
 PERIOD_PS = 8000
 LOCK_WIN = 2048          # beryl_logic's lock detect window (the top's parameter), cycles
-ACQ_WIN = 2048           # frequency acquisition's window, cycles
+ACQ_WIN = 2048           # frequency acquisition's window in its search, cycles
+ACQ_WIN_FINE = 8192      # and in its last choice (beryl_logic's ACQ_WIN_FINE)
+# the centring residual that acquisition may leave: the VCO's free-running frequency at the code chosen
+# at most this far from 5 GHz (half the DAC's largest step, 7.9 MHz at fast, and the last choice's error)
+RESIDUAL_MAX_HZ = 5e6
 WAKE_SETTLE = 64         # beryl_logic's wake settling and the wake path's fallback time-out, cycles
 WAKE_TIMEOUT = 1024
 # the specification's stretch row: wake from idle to clean data within 2 us (the model's figure), in
@@ -46,9 +50,11 @@ WAKESLIPS = 0x14
 # CTRL bits
 START, HALF, IDLE, OVR_TRIM, OVR_CODE, OVR_ICP, PRBS_CLEAR = (1 << b for b in range(7))
 # FLAGS bits
-F_PWR, F_CAL, F_ACQ, F_LOCK, F_WAKE, F_LOST, F_CALNB, F_ACQNB, F_PRBSERR, F_RESYNC = (1 << b for b in range(10))
+(F_PWR, F_CAL, F_ACQ, F_LOCK, F_WAKE, F_LOST, F_CALNB, F_ACQNB, F_PRBSERR, F_RESYNC,
+ F_CODEREF) = (1 << b for b in range(11))
 FLAG_NAMES = ("pwr_timeout", "cal_timeout", "acq_timeout", "lock_timeout", "wake_timeout", "lock_lost",
-              "cal_nobracket", "acq_nobracket", "prbs_errors", "prbs_resync")
+              "cal_nobracket", "acq_nobracket", "prbs_errors", "prbs_resync", "code_refused")
+ALL_FLAGS = (1 << len(FLAG_NAMES)) - 1
 # sequencer states (rtl/beryl_seq.sv)
 S_OFF, S_PWRUP, S_PFDWAIT, S_CAL, S_ACQ, S_LOCK, S_DATA, S_IDLE, S_WAKE, S_WAKELOCK, S_FAIL = range(11)
 
@@ -226,22 +232,27 @@ class Rig:
 
     def check_codes(self, trim, code, icp, half=False):
         """The codes the logic settled on against the model's own best: the trim code the model's
-        comparator gives; the centring code nearest 5 GHz by f_code, or one whose distance from
-        5 GHz is within the acquisition's resolution (2 counts of its window: 2 / 2048 of 5 GHz,
-        4.9 MHz) of the best's; the pump code by beryl.model.icp.icp_code."""
+        comparator gives; the centring code's residual, its free-running frequency by f_code less
+        5 GHz, at most RESIDUAL_MAX_HZ (5 MHz), and the code nearest 5 GHz or one whose distance from
+        5 GHz is within the last choice's resolution (2 counts of its long window: 2 / 8192 of 5 GHz,
+        1.2 MHz) of the best's; the pump code by beryl.model.icp.icp_code."""
         lane, vco = self.lane, self.params.vco
         best_trim, best_code = lane.best_trim(), lane.best_code()
         check(trim == best_trim, f"trim code {trim}, the model's comparator gives {best_trim}")
-        resolution = 2 * F_TARGET / ACQ_WIN
-        err = abs(vco.f_code(code) - F_TARGET)
+        resolution = 2 * F_TARGET / ACQ_WIN_FINE
+        residual = vco.f_code(code) - F_TARGET
+        err = abs(residual)
         best = abs(vco.f_code(best_code) - F_TARGET)
+        check(err <= RESIDUAL_MAX_HZ, f"centring code {code} leaves the VCO {residual / 1e6:+.2f} MHz from 5 GHz, "
+              f"beyond {RESIDUAL_MAX_HZ / 1e6:.0f} MHz")
         check(code == best_code or err - best <= resolution,
               f"centring code {code} ({vco.f_code(code) / 1e6:.2f} MHz), the nearest 5 GHz is {best_code} "
               f"({vco.f_code(best_code) / 1e6:.2f} MHz)")
         want = icp_code(code, half)
         check(icp == want, f"pump code {icp} at centring code {code}, the rule gives {want}")
         return {"trim": trim, "code": code, "icp": icp, "best_trim": best_trim, "best_code": best_code,
-                "f_code_mhz": vco.f_code(code) / 1e6}
+                "f_code_mhz": vco.f_code(code) / 1e6, "residual_mhz": round(residual / 1e6, 3),
+                "best_residual_mhz": round((vco.f_code(best_code) - F_TARGET) / 1e6, 3)}
 
     async def bring_up(self, figures, max_cycles, ctrl=0):
         """Start the sequencer and wait for data; check the flags (but the PRBS checker's, which
@@ -275,7 +286,7 @@ async def cold_start(rig, figures):
     With half, in the 5 Gb/s mode (the pump code by the rule's half-speed column)."""
     half = bool(rig.case.get("half"))
     check(rig.lane.has_mode(half), "the parameter set's detector of this mode was not measured (none in the set)")
-    await rig.bring_up(figures, rig.case.get("bring_up_cycles", 60000), ctrl=HALF if half else 0)
+    await rig.bring_up(figures, rig.case.get("bring_up_cycles", 90000), ctrl=HALF if half else 0)
     check(int(rig.dut.half.value) == half and rig.lane.half == half, "the half pin does not follow the mode")
     trim, code, icp = await rig.codes()
     figures.update(rig.check_codes(trim, code, icp, half))
@@ -306,9 +317,9 @@ async def cal_fail(rig, figures):
 async def acq_fail(rig, figures):
     """Acquisition can't succeed (no code reaches 5 GHz): flagged, no handover."""
     vco = rig.params.vco
-    check(vco.f_code(63) < F_TARGET, "this parameter set reaches 5 GHz: not a failing acquisition")
+    check(vco.f_code(CENTRE_CODES - 1) < F_TARGET, "this parameter set reaches 5 GHz: not a failing acquisition")
     await rig.write(CTRL, START)
-    s, waited = await rig.wait_state((S_FAIL, S_DATA, S_LOCK), rig.case.get("bring_up_cycles", 60000), step=512)
+    s, waited = await rig.wait_state((S_FAIL, S_DATA, S_LOCK), rig.case.get("bring_up_cycles", 90000), step=512)
     flags = await rig.read(FLAGS)
     figures["flags"] = flag_text(flags)
     check(s == S_FAIL, f"ended in state {s}, not FAIL")
@@ -322,7 +333,7 @@ async def lock_loss(rig, figures):
     """Loss of lock and re-acquisition: a step of the VCO's frequency beyond the loop's hold range
     (up, then down), held until the logic drops en, then removed."""
     lane = rig.lane
-    await rig.bring_up(figures, rig.case.get("bring_up_cycles", 60000))
+    await rig.bring_up(figures, rig.case.get("bring_up_cycles", 90000))
     await rig.data_check(figures, 500, "_before")
     low, high = lane.hold_range()
     for n, step in enumerate(rig.case.get("steps", [3 * high, 3 * low])):
@@ -335,14 +346,14 @@ async def lock_loss(rig, figures):
             waited += 16
         lane.df = 0.0
         figures[f"loss_detect_cycles_{tag}"] = waited
-        s, _ = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("reacquire_cycles", 40000))
+        s, _ = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("reacquire_cycles", 70000))
         flags = await rig.read(FLAGS)
         check(s == S_DATA, f"after the {tag} step: state {s}, flags {flag_text(flags)}")
         check(flags & F_LOST, f"after the {tag} step: no lock-lost flag ({flag_text(flags)})")
         check(not flags & (F_ACQ | F_LOCK | F_CAL | F_PWR), f"after the {tag} step: flags {flag_text(flags)}")
         lost = await rig.read(LOSTCOUNT)
         check(lost == n + 1, f"lost count {lost} after {n + 1} losses")
-        await rig.write(FLAGS, 0x3FF)
+        await rig.write(FLAGS, ALL_FLAGS)
         trim, code, icp = await rig.codes()
         figures.update({f"{k}_{tag}": v for k, v in rig.check_codes(trim, code, icp).items()})
         await rig.data_check(figures, rig.case.get("words", 1000), f"_{tag}")
@@ -353,7 +364,7 @@ async def go_idle(rig, figures):
     """Bring-up to data, a window of clean words, then idle: checks the pins and the codes in idle.
     Returns the codes and the counters that a wake must leave alone."""
     lane = rig.lane
-    await rig.bring_up(figures, rig.case.get("bring_up_cycles", 60000))
+    await rig.bring_up(figures, rig.case.get("bring_up_cycles", 90000))
     await rig.data_check(figures, 500, "_before")
     before = await rig.codes()
     kept = (before, rig.calclk_edges, rig.code_changes, rig.trim_changes)
@@ -465,14 +476,14 @@ async def wake_fallback(rig, figures):
                                              "the fallback was not for slips")
     s = await rig.state()
     check(s == S_ACQ, f"after the wake time-out: state {s}, not acquisition")
-    s, _ = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("reacquire_cycles", 40000))
+    s, _ = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("reacquire_cycles", 70000))
     flags = await rig.read(FLAGS)
     figures["flags_after_fallback"] = flag_text(flags)
     check(s == S_DATA, f"after the fallback: state {s}, flags {flag_text(flags)}")
     check(flags & F_WAKE, f"after the fallback: no wake time-out flag ({flag_text(flags)})")
     check(not flags & (F_ACQ | F_LOCK | F_CAL | F_PWR | F_LOST), f"after the fallback: flags {flag_text(flags)}")
     check(rig.calclk_edges == kept[1], "the fallback ran a new calibration")
-    await rig.write(FLAGS, 0x3FF)
+    await rig.write(FLAGS, ALL_FLAGS)
     trim, code, icp = await rig.codes()
     check(trim == kept[0][0], f"trim code {trim} after the fallback, {kept[0][0]} before")
     figures.update({f"{k}_fallback": v for k, v in rig.check_codes(trim, code, icp).items()})
@@ -569,14 +580,17 @@ async def registers(rig, figures):
         check(got == value, f"CTRL wrote {value:#x}, read {got:#x}")
         check(await rig.state() == S_OFF, "writing CTRL without start moved the sequencer")
         check(int(d.half.value) == (value >> 1 & 1), f"half pin {int(d.half.value)} with CTRL {value:#x}")
-    # the override registers: every bit set and clear, and its pin with the override on
-    for reg, pin, width, ovr in ((TRIM_OVR, d.trim, 5, OVR_TRIM), (CODE_OVR, d.code, 6, OVR_CODE),
+    # the override registers: every bit set and clear, and its pin with the override on; TRIM_OVR and
+    # ICP_OVR keep their low bits of a wider write, CODE_OVR refuses one above its range (the
+    # code_refused case), so it is written within it here
+    for reg, pin, width, ovr in ((TRIM_OVR, d.trim, 5, OVR_TRIM), (CODE_OVR, d.code, CENTRE_BITS, OVR_CODE),
                                  (ICP_OVR, d.icp, 2, OVR_ICP)):
         mask = (1 << width) - 1
+        upper = 0 if reg == CODE_OVR else 0xFFFF & ~mask
         for value in (mask, 0, 0x5555 & mask, 0xAAAA & mask):
-            await rig.write(reg, value | (0xFFFF & ~mask))
+            await rig.write(reg, value | upper)
             got = await rig.read(reg)
-            check(got == value, f"register {reg:#x} wrote {value:#x} (upper bits set), read {got:#x}")
+            check(got == value, f"register {reg:#x} wrote {value | upper:#x}, read {got:#x}")
             await rig.write(CTRL, ovr)
             await ClockCycles(d.clk, 3)
             check(int(pin.value) == value, f"override {reg:#x} = {value:#x}: pin reads {int(pin.value):#x}")
@@ -584,7 +598,7 @@ async def registers(rig, figures):
             await rig.write(CTRL, 0)
     # the pump code from the rule at every centring code, both modes (centring override, no pump override)
     for half in (0, 1):
-        for code in range(64):
+        for code in range(CENTRE_CODES):
             await rig.write(CODE_OVR, code)
             await rig.write(CTRL, OVR_CODE | (HALF if half else 0))
             await ClockCycles(d.clk, 3)
@@ -601,11 +615,71 @@ async def registers(rig, figures):
     await rig.write(FLAGS, F_PWR)
     check(await rig.read(FLAGS) == 0, "writing 1 did not clear the power-up flag")
     check(not rig.en_seen, "en rose with a dead VCO")
-    figures["checked"] = "ID, SCRATCH, CTRL, TRIM_OVR, CODE_OVR, ICP_OVR, pins, pump rule x 128, FLAGS W1C"
+    figures["checked"] = (f"ID, SCRATCH, CTRL, TRIM_OVR, CODE_OVR, ICP_OVR, pins, pump rule x {2 * CENTRE_CODES}, "
+                          "FLAGS W1C")
+
+
+async def code_refused(rig, figures):
+    """A centring code outside the DAC's range (0 .. CENTRE_CODES - 1), written to CODE_OVR through the
+    registers, is refused: the register keeps its value, the code at the lane's pins does not move and
+    FLAGS' code_refused (sticky, write 1 to clear) is set; the top code itself is taken. The lane's
+    analog side (beryl.analog) refuses such a code as well. Then the same in data, with the lane
+    locked on the override: the refused writes leave the code, the lock and the words clean."""
+    d, lane = rig.dut, rig.lane
+    top = CENTRE_CODES - 1
+    bad = (CENTRE_CODES, CENTRE_CODES | 5, 1000, 0x8000, 0xFFFF)
+    figures["refused_values"] = [hex(v) for v in bad]
+    # the analog side: a code outside the range can't be set on the model
+    try:
+        lane.set_inputs(code=CENTRE_CODES)
+        refused = False
+    except AnalogError:
+        refused = True
+    check(refused, f"the analog model took centring code {CENTRE_CODES}")
+    check(lane.code == int(d.code.value), "a refused code moved the model's code")
+    # with the sequencer off: the top code is taken, codes above it are refused
+    await rig.write(CODE_OVR, top)
+    check(await rig.read(CODE_OVR) == top, f"CODE_OVR does not read back the top code {top}")
+    check(await rig.read(FLAGS) == 0, f"the top code set flags {flag_text(await rig.read(FLAGS))}")
+    await rig.write(CTRL, OVR_CODE)
+    await ClockCycles(d.clk, 3)
+    check(int(d.code.value) == top, f"the top code's override: the pins read {int(d.code.value)}")
+    for value in bad:
+        await rig.write(CODE_OVR, value)
+        got = await rig.read(CODE_OVR)
+        check(got == top, f"CODE_OVR {value:#x} (outside the range): the register reads {got:#x}, not {top:#x}")
+        check(int(d.code.value) == top, f"CODE_OVR {value:#x}: the pins moved to {int(d.code.value)}")
+        flags = await rig.read(FLAGS)
+        check(flags == F_CODEREF, f"CODE_OVR {value:#x}: flags {flag_text(flags)}, not code_refused alone")
+        await rig.write(FLAGS, F_CODEREF)
+        check(await rig.read(FLAGS) == 0, "writing 1 did not clear code_refused")
+    await rig.write(CTRL, 0)
+    # in data, locked on the override at the model's best codes
+    best_trim, best_code = lane.best_trim(), lane.best_code()
+    await rig.write(TRIM_OVR, best_trim)
+    await rig.write(CODE_OVR, best_code)
+    await rig.bring_up(figures, rig.case.get("bring_up_cycles", 30000), ctrl=OVR_TRIM | OVR_CODE)
+    await rig.data_check(figures, 200, "_before")
+    changes = rig.code_changes
+    for value in bad:
+        await rig.write(CODE_OVR, value)
+        check(await rig.read(CODE_OVR) == best_code, f"in data, CODE_OVR {value:#x} moved the register")
+        flags = await rig.read(FLAGS)
+        check(flags & F_CODEREF, f"in data, CODE_OVR {value:#x}: no code_refused flag ({flag_text(flags)})")
+        await rig.write(FLAGS, F_CODEREF)
+    check(rig.code_changes == changes and lane.code == best_code,
+          f"the refused writes moved the code at the pins ({rig.code_changes - changes} changes)")
+    status = await rig.read(STATUS)
+    check(status & 0xF == S_DATA and status >> 4 & 1, f"the refused writes lost the lock: status {status:#x}")
+    await rig.data_check(figures, 500, "_after")
+    flags = await rig.read(FLAGS)
+    check(flags & ~(F_PRBSERR | F_RESYNC) == 0, f"after the refused writes in data: flags {flag_text(flags)}")
+    figures["code"] = best_code
 
 
 KINDS = {"cold_start": cold_start, "cal_fail": cal_fail, "acq_fail": acq_fail, "lock_loss": lock_loss,
-         "idle_wake": idle_wake, "wake_fallback": wake_fallback, "prbs_inject": prbs_inject, "registers": registers}
+         "idle_wake": idle_wake, "wake_fallback": wake_fallback, "prbs_inject": prbs_inject, "registers": registers,
+         "code_refused": code_refused}
 
 
 def _job():

@@ -30,17 +30,19 @@ from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-# leaves first, the top last
-RTL_FILES = ("beryl_sync2.sv", "beryl_rstsync.sv", "beryl_pulsesync.sv", "beryl_snapshot.sv", "beryl_pfdmon.sv",
-             "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv", "beryl_demux12.sv",
+# the package first (Icarus needs it before its users), then leaves, the top last
+RTL_FILES = ("beryl_pkg.sv", "beryl_sync2.sv", "beryl_rstsync.sv", "beryl_pulsesync.sv", "beryl_snapshot.sv",
+             "beryl_pfdmon.sv", "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv", "beryl_demux12.sv",
              "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_logic.sv")
 TOP = "beryl_logic"
 WRAPPER = "beryl_logic_tb"
 CASES = ROOT / "tests" / "cases"
 
 # cycle budgets of each kind of case (clk cycles of 8 ns): cocotb's time-out
-MAX_CYCLES = {"cold_start": 90000, "cal_fail": 12000, "acq_fail": 70000, "lock_loss": 220000,
-              "idle_wake": 120000, "wake_fallback": 200000, "prbs_inject": 40000, "registers": 20000}
+# (frequency acquisition takes about 41,000 cycles with the nine-bit centring code: beryl_acq's header)
+MAX_CYCLES = {"cold_start": 130000, "cal_fail": 12000, "acq_fail": 100000, "lock_loss": 300000,
+              "idle_wake": 160000, "wake_fallback": 280000, "prbs_inject": 40000, "registers": 40000,
+              "code_refused": 40000}
 
 
 class LogicSimError(RuntimeError):
@@ -59,12 +61,14 @@ def wrapper_text():
     """The bench's top: beryl_logic with its default parameters, in a 1 ps time scale."""
     return f"""// Written by beryl/logicsim.py: the logic bench's top, beryl_logic in a 1 ps time scale.
 `timescale 1ps/1ps
-module {WRAPPER} (
+module {WRAPPER}
+  import beryl_pkg::*;
+(
     input  logic        clk, rst_n,
     input  logic [4:0]  reg_addr, input logic [15:0] reg_wdata, input logic reg_we, reg_re,
     output logic [15:0] reg_rdata,
     input  logic        cmp, output logic calclk, output logic [4:0] trim,
-    input  logic        up, dn, output logic [5:0] code, output logic [1:0] icp,
+    input  logic        up, dn, output logic [CENTRE_BITS-1:0] code, output logic [1:0] icp,
     output logic        en, rstdiv, half, idle, locked,
     input  logic        clk250, input logic [39:0] q, output logic [79:0] q80, output logic q80_valid
 );
@@ -208,6 +212,7 @@ def bench_cases(nominal, trace=None):
         case("wake_fallback", "wake_fallback", nominal["tt"], ppm=300.0, seed=24),
         case("prbs_inject", "prbs_inject", nominal["tt"], ppm=0.0, seed=19),
         case("registers", "registers", nominal["tt"], seed=20, dead_vco=True),
+        case("code_refused", "code_refused", nominal["tt"], ppm=0.0, seed=25),
     ]
 
 
@@ -221,7 +226,7 @@ def build(folder):
     runner = get_runner("icarus")
     log = folder / "build.log"
     try:
-        runner.build(sources=[wrapper, *rtl_files()], hdl_toplevel=WRAPPER, build_dir=folder / "sim",
+        runner.build(sources=[*rtl_files(), wrapper], hdl_toplevel=WRAPPER, build_dir=folder / "sim",
                      timescale=("1ps", "1ps"), always=True, log_file=log)
     except (SystemExit, Exception) as error:  # the runner raises SystemExit or CalledProcessError
         raise LogicSimError(f"the RTL did not build under Icarus: {error}; see {log}") from None

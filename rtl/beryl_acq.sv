@@ -2,40 +2,60 @@
 // runs nearest the 125 MHz reference (5 GHz), with the charge pump off (the sequencer holds en low).
 //
 // Measure: at a trial code, after SETTLE_STEP cycles (SETTLE_START at the first trial, so that the
-// coarse low-pass node relaxes to vref with the pump off), count the dn edges over WIN cycles of clk
-// (beryl_pfdmon). The deficit D = WIN - count is the number of cycles that fdiv lost against the
-// reference: D >= 2 means the VCO is slow (below 5 GHz by D / WIN, to a count); D <= 1 means it is
-// fast, or within 2 / WIN of 5 GHz (a faster fdiv gives no deficit: the PFD never counts more
-// cycles than the reference has).
+// coarse low-pass node relaxes to vref with the pump off), count the dn edges over a window of clk
+// cycles (beryl_pfdmon). The deficit D = window - count is the number of cycles that fdiv lost
+// against the reference: D >= 2 means the VCO is slow (below 5 GHz by D / window, to a count); D <= 1
+// means it is fast, or within 2 / window of 5 GHz (a faster fdiv gives no deficit: the PFD never
+// counts more cycles than the reference has). SETTLE_STEP (512 cycles, 4.1 us) is about eight time
+// constants of the VCO's filtered icentre pin (0.4 to 0.55 us), so a code change has settled to
+// well under a count before each window.
 //
-// Search: successive approximation on the sign of the frequency error, most significant bit first:
-// a trial bit is kept while the VCO is slow (a higher code gives a higher frequency). The result k
-// is the highest code that is slow, and k + 1 (tried in the search) is fast. Then the nearer of
-// the two: the deficit at k - 1 is measured as well, so the step of one code is
-// s = D(k-1) - D(k), and k + 1 is taken when D(k) > s / 2 (the fast side can't be measured, so it
-// is taken as s - D(k)). At k = 0 (no step below), code 0 is kept.
+// Search: successive approximation over the CENTRE_BITS bits on the sign of the frequency error,
+// most significant bit first, each trial a window of WIN cycles (one count is 5 GHz / WIN, 2.44 MHz
+// at 2048): a trial bit is kept while the VCO is slow (a higher code gives a higher frequency). The
+// result k is the highest code that is slow, and k + 1 (tried in the search) is not.
 //
-// No crossing: if code 63 is still slow, or code 0 (measured when every trial is fast) is already
-// fast, 5 GHz is out of the VCO's range. The attempt is flagged (nobracket, a pulse) and started
-// again; the sequencer's time-out ends the retries. done stays high with the code once found, until
-// run falls; the code output holds its last value when run is low.
-module beryl_acq #(
+// The nearest code: the search's windows leave f(k) 2.4 to 7.3 MHz plus a step below 5 GHz, against
+// the DAC's steps of 4 to 8 MHz, so the last choice is made on longer windows of WIN_FINE cycles
+// (8192: 0.61 MHz a count). The deficit is measured again at k (D_k) and at k - n (n = FINE_SPAN,
+// 4, or 1 when k < FINE_SPAN), both slow, so s = D(k - n) - D_k is n steps; the crossing of 5 GHz
+// is then j = D_k n / s steps above k, and the code is k + round(j) (j rounded by comparing 2 n D_k
+// with s, 3 s and 5 s: 0 to 3 steps up, the top code at most). The fast side can't be measured,
+// so the step is taken from below. With s over four steps (each deficit to +-1 count) the rounding's
+// error is about 1.3 counts of WIN_FINE (0.8 MHz), so the VCO is left at most half a step plus that
+// from 5 GHz: 4.7 MHz at the largest step (7.9 MHz, at fast). At k = 0 (no step below), code 0 is
+// kept.
+//
+// Time: SETTLE_START + CENTRE_BITS (WIN + SETTLE_STEP) + 2 (WIN_FINE + SETTLE_STEP), about 41,000
+// cycles (0.33 ms) for nine bits.
+//
+// No crossing: if the top code is still slow, or code 0 (measured when every trial is fast) is
+// already fast, 5 GHz is out of the VCO's range. The attempt is flagged (nobracket, a pulse) and
+// started again; the sequencer's time-out ends the retries. done stays high with the code once
+// found, until run falls; the code output holds its last value when run is low.
+module beryl_acq
+  import beryl_pkg::*;
+#(
     parameter int WIN          = 2048,
+    parameter int WIN_FINE     = 8192,
     parameter int SETTLE_START = 1024,
-    parameter int SETTLE_STEP  = 64
+    parameter int SETTLE_STEP  = 512,
+    parameter int FINE_SPAN    = 4
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       run,       // level: search while high, idle when low
-    input  logic [1:0] dn_step,   // dn edges in this cycle, from beryl_pfdmon
-    output logic [5:0] code,      // centring code (the trial while searching)
-    output logic       done,
-    output logic       nobracket, // pulse: an attempt found no crossing (out of range)
-    output logic [7:0] deficit    // last deficit measured, saturated (diagnostics)
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   run,       // level: search while high, idle when low
+    input  logic [1:0]             dn_step,   // dn edges in this cycle, from beryl_pfdmon
+    output logic [CENTRE_BITS-1:0] code,      // centring code (the trial while searching)
+    output logic                   done,
+    output logic                   nobracket, // pulse: an attempt found no crossing (out of range)
+    output logic [7:0]             deficit    // last deficit measured, saturated (diagnostics)
 );
-  // counter widths: WIN, SETTLE_START and SETTLE_STEP must be below 2^15
+  // counter widths: WIN, WIN_FINE, SETTLE_START and SETTLE_STEP must be below 2^15; FINE_SPAN is 1, 2 or 4
   localparam int CW = 16;
   localparam int TW = 16;
+  localparam int AW = CW + 5;          // the last choice's products (8 D, 5 s)
+  localparam int BW = $clog2(CENTRE_BITS);
 
   typedef enum logic [2:0] {
     S_IDLE,
@@ -46,26 +66,46 @@ module beryl_acq #(
   } state_t;
 
   typedef enum logic [1:0] {
-    P_SEARCH,   // the six trials of the successive approximation
+    P_SEARCH,   // the trials of the successive approximation
     P_ZERO,     // code 0, when every trial was fast
-    P_BELOW     // code k - 1, for the step
+    P_FINE,     // code k, a long window
+    P_BELOW     // code k - n, a long window, for the step
   } phase_t;
 
-  state_t        state;
-  phase_t        phase;
-  logic [TW-1:0] timer;
-  logic [CW-1:0] count;
-  logic [2:0]    bitpos;      // the bit on trial (5 down to 0)
-  logic [5:0]    result;      // highest code found slow so far
-  logic          any_slow;
-  logic [CW-1:0] d_k;         // deficit at result
-  logic [CW-1:0] d_meas;      // deficit of the window just ended
-  logic          slow;
+  state_t                 state;
+  phase_t                 phase;
+  logic [TW-1:0]          timer;
+  logic [CW-1:0]          count;
+  logic [BW-1:0]          bitpos;      // the bit on trial (CENTRE_BITS - 1 down to 0)
+  logic [CENTRE_BITS-1:0] result;      // highest code found slow so far (k once the search ends)
+  logic [CENTRE_BITS-1:0] span;        // n: FINE_SPAN, or 1 when k < FINE_SPAN
+  logic                   any_slow;
+  logic [CW-1:0]          d_k;         // the long window's deficit at k
+  logic [CW-1:0]          d_meas;      // deficit of the window just ended
+  logic                   slow;
+  logic                   fine;        // the window in progress is a long one
+  logic [AW-1:0]          lhs, s, s3, s5;
+  logic [1:0]             j;
+  logic [CENTRE_BITS:0]   up_code;     // k + j, one bit wider, before the clamp to the top code
+
+  assign fine = (phase == P_FINE) || (phase == P_BELOW);
 
   always_comb begin
-    // WIN - count, floored at zero: a window may hold one edge more than WIN when fdiv is fast
-    d_meas = (count >= CW'(WIN)) ? '0 : CW'(WIN) - count;
-    slow   = d_meas >= CW'(2);
+    // window - count, floored at zero: a window may hold one edge more than itself when fdiv is fast
+    if (fine) d_meas = (count >= CW'(WIN_FINE)) ? '0 : CW'(WIN_FINE) - count;
+    else      d_meas = (count >= CW'(WIN)) ? '0 : CW'(WIN) - count;
+    slow = d_meas >= CW'(2);
+    // the last choice (phase P_BELOW, d_meas = D(k - n)): j = round(n D_k / s), 0 to 3
+    s   = (d_meas > d_k) ? AW'(d_meas - d_k) : '0;
+    s3  = s + (s << 1);
+    s5  = s + (s << 2);
+    lhs = (AW'(d_k) << 1) * AW'(span);
+    if (s == '0)       j = 2'd0;       // no step seen: keep k
+    else if (lhs > s5) j = 2'd3;
+    else if (lhs > s3) j = 2'd2;
+    else if (lhs > s)  j = 2'd1;
+    else               j = 2'd0;
+    up_code = {1'b0, result} + (CENTRE_BITS + 1)'(j);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -74,11 +114,12 @@ module beryl_acq #(
       phase     <= P_SEARCH;
       timer     <= '0;
       count     <= '0;
-      bitpos    <= 3'd5;
-      result    <= 6'd0;
+      bitpos    <= BW'(CENTRE_BITS - 1);
+      result    <= '0;
+      span      <= CENTRE_BITS'(1);
       any_slow  <= 1'b0;
       d_k       <= '0;
-      code      <= 6'd0;
+      code      <= '0;
       done      <= 1'b0;
       nobracket <= 1'b0;
       deficit   <= 8'd0;
@@ -91,17 +132,17 @@ module beryl_acq #(
         case (state)
           S_IDLE: begin
             phase    <= P_SEARCH;
-            bitpos   <= 3'd5;
-            result   <= 6'd0;
+            bitpos   <= BW'(CENTRE_BITS - 1);
+            result   <= '0;
             any_slow <= 1'b0;
-            code     <= 6'd32;
+            code     <= CENTRE_BITS'(1) << (CENTRE_BITS - 1);
             timer    <= TW'(SETTLE_START);
             state    <= S_SETTLE;
           end
           S_SETTLE: begin
             if (timer == '0) begin
               count <= '0;
-              timer <= TW'(WIN - 1);
+              timer <= fine ? TW'(WIN_FINE - 1) : TW'(WIN - 1);
               state <= S_MEASURE;
             end else begin
               timer <= timer - 1'b1;
@@ -121,38 +162,49 @@ module beryl_acq #(
                 if (slow) begin
                   result   <= code;
                   any_slow <= 1'b1;
-                  d_k      <= d_meas;
                 end
-                if (bitpos != 3'd0) begin
+                if (bitpos != '0) begin
                   bitpos <= bitpos - 1'b1;
-                  code   <= (slow ? code : result) | (6'd1 << (bitpos - 1'b1));
+                  code   <= (slow ? code : result) | (CENTRE_BITS'(1) << (bitpos - 1'b1));
                 end else if (!(slow || any_slow)) begin
                   // every trial fast: try code 0
                   phase <= P_ZERO;
-                  code  <= 6'd0;
-                end else if (slow && code == 6'd63) begin
+                  code  <= '0;
+                end else if (slow && code == CENTRE_BITS'(CENTRE_MAX)) begin
                   // the top code is slow: no crossing
                   nobracket <= 1'b1;
                   state     <= S_IDLE;
                 end else begin
-                  // k >= 1 here (every search trial is at least 1): measure k - 1
-                  phase <= P_BELOW;
-                  code  <= (slow ? code : result) - 6'd1;
+                  // k >= 1 here (every search trial is at least 1): a long window at k
+                  phase  <= P_FINE;
+                  result <= slow ? code : result;
+                  code   <= slow ? code : result;
                 end
               end
               P_ZERO: begin
                 if (slow) begin
-                  code  <= 6'd0;
+                  code  <= '0;
                   state <= S_DONE;
                 end else begin
                   nobracket <= 1'b1;
                   state     <= S_IDLE;
                 end
               end
-              default: begin  // P_BELOW: the deficit one code below k gives the step
-                // k + 1 if D(k) > (D(k-1) - D(k)) / 2, i.e. 3 D(k) > D(k-1)
-                if ((d_k + d_k + d_k) > d_meas) code <= result + 6'd1;
-                else code <= result;
+              P_FINE: begin
+                // D_k, then a long window n codes below k
+                d_k   <= d_meas;
+                phase <= P_BELOW;
+                if (result >= CENTRE_BITS'(FINE_SPAN)) begin
+                  span <= CENTRE_BITS'(FINE_SPAN);
+                  code <= result - CENTRE_BITS'(FINE_SPAN);
+                end else begin
+                  span <= CENTRE_BITS'(1);
+                  code <= result - CENTRE_BITS'(1);
+                end
+              end
+              default: begin  // P_BELOW: k + round(n D_k / s), at most the top code
+                code  <= (up_code > (CENTRE_BITS + 1)'(CENTRE_MAX)) ? CENTRE_BITS'(CENTRE_MAX)
+                                                                   : up_code[CENTRE_BITS-1:0];
                 state <= S_DONE;
               end
             endcase

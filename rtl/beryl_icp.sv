@@ -6,15 +6,20 @@
 // that table over every code and both modes, with pull_in low.
 //
 //   centring code   full rate   half speed
-//   0 .. 23         0           1
-//   24 .. 40        0           2
-//   41 .. 63        1           3
+//   0 .. 191        0           1
+//   192 .. 327      0           2
+//   328 .. 511      1           3
+//
+// The table was chosen on the six-bit centring DAC (bands 0 .. 23, 24 .. 40, 41 .. 63); the nine-bit
+// DAC has the same full scale and offset, its code 8 c at the six-bit code c's current, so the bands
+// keep their frequencies with their thresholds x 8.
 //
 // The pull-in gear: while pull_in is high (beryl_seq: in LOCK and WAKELOCK, the loop pulling in after
 // the handover) the pump runs at its largest code, 3, in both modes. Frequency acquisition leaves the
-// VCO up to half a centring step from the data (the step is about 47 MHz at tt; code 34 is 21 MHz
-// above 5 GHz, and data 300 ppm fast leave 19.5 MHz), and until the coarse path follows, only the
-// proportional path holds that error: at the table's code at tt (code 0, 26.8 uA) the detector's
+// VCO up to half a centring step from the data (these figures are the six-bit DAC's, whose step was
+// about 47 MHz at tt: its code 34 was 21 MHz above 5 GHz, and data 300 ppm fast left 19.5 MHz; the
+// nine-bit DAC's acquisition leaves at most 5 MHz, 6.5 MHz with the data's 300 ppm, and the gear is
+// kept), and until the coarse path follows, only the proportional path holds that error: at the table's code at tt (code 0, 26.8 uA) the detector's
 // largest mean output holds 9.2 MHz down and 11.4 MHz up there (the link model on the logic bench's
 // tt set, extracted VCO), less than the residual, so the loop slips cycles, the detector's sawtooth
 // averages out and the coarse path never follows. At code 3 (97 uA, 3.6 times the current) the
@@ -23,16 +28,18 @@
 // tt). After idle the coarse node has relaxed toward vref, so a wake has the same residual to
 // pull in as a cold start: hence WAKELOCK too. In DATA, pull_in is low and the table's code sets the
 // loop's bandwidth (the jitter-transfer rows are the table code's): the gear only speeds the pull-in.
-module beryl_icp (
-    input  logic [5:0] centre,
-    input  logic       half,
-    input  logic       pull_in,
-    output logic [1:0] icp
+module beryl_icp
+  import beryl_pkg::*;
+(
+    input  logic [CENTRE_BITS-1:0] centre,
+    input  logic                   half,
+    input  logic                   pull_in,
+    output logic [1:0]             icp
 );
   always_comb begin
     if (pull_in) icp = 2'd3;
-    else if (centre >= 6'd41) icp = half ? 2'd3 : 2'd1;
-    else if (centre >= 6'd24) icp = half ? 2'd2 : 2'd0;
+    else if (centre >= CENTRE_BITS'(328)) icp = half ? 2'd3 : 2'd1;
+    else if (centre >= CENTRE_BITS'(192)) icp = half ? 2'd2 : 2'd0;
     else icp = half ? 2'd1 : 2'd0;
   end
 endmodule

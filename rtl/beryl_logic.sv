@@ -19,16 +19,19 @@
 // clock's second edge after rst_n rises.
 // The clock edge of clk should not fall inside the PFD's reset pulse after each reference edge (the
 // fast-slip count of beryl_pfdmon needs it); clk a half period from the reference meets this.
-module beryl_logic #(
+module beryl_logic
+  import beryl_pkg::*;
+#(
     parameter int PWRUP_CYCLES = 512,
     parameter int PWR_TIMEOUT  = 2048,
     parameter int CAL_TIMEOUT  = 2048,
-    parameter int ACQ_TIMEOUT  = 40000,
+    parameter int ACQ_TIMEOUT  = 65000,
     parameter int LOCK_TIMEOUT = 16384,
     parameter int WAKE_SETTLE  = 64,
     parameter int WAKE_PULL    = 32,
     parameter int WAKE_TIMEOUT = 1024,
     parameter int ACQ_WIN      = 2048,
+    parameter int ACQ_WIN_FINE = 8192,
     parameter int LOCK_WIN     = 2048,
     parameter int WAKE_WIN     = 128
 ) (
@@ -47,7 +50,7 @@ module beryl_logic #(
     // frequency acquisition and loop
     input  logic        up,
     input  logic        dn,
-    output logic [5:0]  code,
+    output logic [CENTRE_BITS-1:0] code,
     output logic [1:0]  icp,
     output logic        en,
     output logic        rstdiv,
@@ -63,13 +66,13 @@ module beryl_logic #(
   // register fields
   logic        start, idle_req, ovr_trim, ovr_code, ovr_icp, prbs_clear;
   logic [4:0]  trim_ovr;
-  logic [5:0]  code_ovr;
+  logic [CENTRE_BITS-1:0] code_ovr;
   logic [1:0]  icp_ovr;
   // blocks
   logic [1:0]  up_step, dn_step;
   logic [4:0]  cal_trim;
   logic        cal_run, cal_done, cal_nobracket;
-  logic [5:0]  acq_code;
+  logic [CENTRE_BITS-1:0] acq_code;
   logic        acq_run, acq_done, acq_nobracket;
   logic [7:0]  acq_deficit;
   logic        lock_run, lock_preset, lock_lost_pulse;
@@ -116,7 +119,7 @@ module beryl_logic #(
       .clk(clk), .rst_n(rstc_n), .run(cal_run), .cmp(cmp), .trim(cal_trim), .calclk(calclk),
       .done(cal_done), .nobracket(cal_nobracket));
 
-  beryl_acq #(.WIN(ACQ_WIN)) u_acq (
+  beryl_acq #(.WIN(ACQ_WIN), .WIN_FINE(ACQ_WIN_FINE)) u_acq (
       .clk(clk), .rst_n(rstc_n), .run(acq_run), .dn_step(dn_step), .code(acq_code),
       .done(acq_done), .nobracket(acq_nobracket), .deficit(acq_deficit));
 
@@ -152,7 +155,7 @@ module beryl_logic #(
   always_ff @(posedge clk or negedge rstc_n) begin
     if (!rstc_n) begin
       trim <= 5'd0;
-      code <= 6'd0;
+      code <= '0;
       icp  <= 2'd0;
     end else begin
       trim <= ovr_trim ? trim_ovr : cal_trim;

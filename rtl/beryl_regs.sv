@@ -13,8 +13,12 @@
 //                        [4] wake time-out (no good wake window: back to acquisition)
 //                        [5] lock lost [6] calibration found no crossing
 //                        [7] acquisition found no crossing [8] PRBS errors counted [9] PRBS sync lost
+//                        [10] a centring-code override outside the DAC's range was refused
 //   0x04 TRIM        RO  [4:0] trim code in use          0x05 TRIM_OVR  RW [4:0] its override
-//   0x06 CODE        RO  [5:0] centring code in use      0x07 CODE_OVR  RW [5:0] its override
+//   0x06 CODE        RO  [8:0] centring code in use      0x07 CODE_OVR  RW [8:0] its override: a write
+//                        above the top code (any of bits 15:9 set: outside centre_dac's 0 .. 511) is
+//                        refused, the register keeps its value, and FLAGS[10] is set
+//   (the centring code's width is beryl_pkg's CENTRE_BITS; TRIM_OVR and ICP_OVR keep their low bits)
 //   0x08 ICP         RO  [1:0] pump code in use          0x09 ICP_OVR   RW [1:0] its override
 //   0x0A LOSTCOUNT   RO  [7:0] times lock was lost since the last start (saturating)
 //   0x0B SLIPS       RO  [7:0] slow and [15:8] fast PFD slips in lock detect's last window
@@ -28,7 +32,9 @@
 //   0x13 SCRATCH     RW  [15:0] no function: a full-width register for bus checks
 //   0x14 WAKESLIPS   RO  [7:0] slow and [15:8] fast PFD slips in the wake detector's last window
 // Other addresses read 0 and ignore writes.
-module beryl_regs (
+module beryl_regs
+  import beryl_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic [4:0]  addr,
@@ -45,7 +51,7 @@ module beryl_regs (
     output logic        ovr_icp,
     output logic        prbs_clear,
     output logic [4:0]  trim_ovr,
-    output logic [5:0]  code_ovr,
+    output logic [CENTRE_BITS-1:0] code_ovr,
     output logic [1:0]  icp_ovr,
     // status
     input  logic [3:0]  state,
@@ -57,7 +63,7 @@ module beryl_regs (
     input  logic        rstdiv,
     input  logic        idle,
     input  logic [4:0]  trim,
-    input  logic [5:0]  code,
+    input  logic [CENTRE_BITS-1:0] code,
     input  logic [1:0]  icp,
     input  logic [7:0]  slow_slips,
     input  logic [7:0]  fast_slips,
@@ -80,8 +86,9 @@ module beryl_regs (
 );
   localparam logic [15:0] ID = 16'hBE71;
 
-  logic [9:0]  flags;
-  logic [9:0]  flag_set;
+  logic [10:0] flags;
+  logic [10:0] flag_set;
+  logic        code_refused;      // a write to CODE_OVR above the top code, this cycle
   logic [7:0]  lost_count;
   logic [15:0] err_hi_shadow;
   logic [15:0] word_hi_shadow;
@@ -91,9 +98,10 @@ module beryl_regs (
 
   assign wr_ctrl  = we && addr == 5'h01;
   assign wr_flags = we && addr == 5'h03;
+  assign code_refused = we && addr == 5'h07 && wdata > 16'(CENTRE_MAX);
 
   always_comb begin
-    flag_set = {prbs_resyncs != resyncs_seen && prbs_resyncs != 8'd0, prbs_errors != 32'd0,
+    flag_set = {code_refused, prbs_resyncs != resyncs_seen && prbs_resyncs != 8'd0, prbs_errors != 32'd0,
                 ev_acq_nobracket, ev_cal_nobracket, ev_lock_lost, ev_wake_timeout,
                 ev_lock_timeout, ev_acq_timeout, ev_cal_timeout, ev_pwr_timeout};
   end
@@ -108,9 +116,9 @@ module beryl_regs (
       ovr_icp        <= 1'b0;
       prbs_clear     <= 1'b0;
       trim_ovr       <= 5'd0;
-      code_ovr       <= 6'd0;
+      code_ovr       <= '0;
       icp_ovr        <= 2'd0;
-      flags          <= 10'd0;
+      flags          <= 11'd0;
       lost_count     <= 8'd0;
       err_hi_shadow  <= 16'd0;
       word_hi_shadow <= 16'd0;
@@ -128,12 +136,12 @@ module beryl_regs (
         ovr_icp  <= wdata[5];
       end
       if (we && addr == 5'h05) trim_ovr <= wdata[4:0];
-      if (we && addr == 5'h07) code_ovr <= wdata[5:0];
+      if (we && addr == 5'h07 && !code_refused) code_ovr <= wdata[CENTRE_BITS-1:0];
       if (we && addr == 5'h09) icp_ovr  <= wdata[1:0];
       if (we && addr == 5'h13) scratch  <= wdata;
 
       // sticky flags: an event sets, a written 1 clears (an event in the same cycle wins)
-      flags <= (flags & ~(wr_flags ? wdata[9:0] : 10'd0)) | flag_set;
+      flags <= (flags & ~(wr_flags ? wdata[10:0] : 11'd0)) | flag_set;
       resyncs_seen <= prbs_resyncs;
 
       if (start) lost_count <= 8'd0;
@@ -144,11 +152,11 @@ module beryl_regs (
           5'h00: rdata <= ID;
           5'h01: rdata <= {10'd0, ovr_icp, ovr_code, ovr_trim, idle_req, half, 1'b0};
           5'h02: rdata <= {4'd0, half, idle, rstdiv, prbs_sync, en, acq_done, cal_done, locked, state};
-          5'h03: rdata <= {6'd0, flags};
+          5'h03: rdata <= {5'd0, flags};
           5'h04: rdata <= {11'd0, trim};
           5'h05: rdata <= {11'd0, trim_ovr};
-          5'h06: rdata <= {10'd0, code};
-          5'h07: rdata <= {10'd0, code_ovr};
+          5'h06: rdata <= 16'(code);
+          5'h07: rdata <= 16'(code_ovr);
           5'h08: rdata <= {14'd0, icp};
           5'h09: rdata <= {14'd0, icp_ovr};
           5'h0A: rdata <= {8'd0, lost_count};

@@ -36,7 +36,7 @@ module beryl_seq #(
     parameter int ALIVE_EDGES  = 16,
     parameter int PWR_TIMEOUT  = 2048,
     parameter int CAL_TIMEOUT  = 2048,
-    parameter int ACQ_TIMEOUT  = 40000,
+    parameter int ACQ_TIMEOUT  = 65000,
     parameter int LOCK_TIMEOUT = 16384,
     parameter int WAKE_SETTLE  = 64,
     parameter int WAKE_PULL    = 32,

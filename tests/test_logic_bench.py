@@ -14,12 +14,14 @@ from beryl.logicsim import CASES, ROOT, LogicSimError
 
 def test_a_loop_that_never_locks_fails_its_case(tmp_path):
     """Cold start with a loop too weak to pull the centring residual (tests/cases/logic_noloop.json):
-    calibration and acquisition succeed, lock detect never passes, the sequencer times out: the case
-    must fail, never pass."""
+    calibration and acquisition succeed; lock detect's windows, which count slips against the
+    reference, pass (acquisition leaves the free-running VCO 2.5 MHz from 5 GHz, within their 0.1 %:
+    docs/failures/logic-lock-detect-within-residual.md), so the sequencer declares data, and the
+    PRBS check of the words fails: the case must fail, never pass."""
     cases = [logicsim.case("cold_start_noloop", "cold_start", CASES / "logic_noloop.json", seed=3)]
     results = logicsim.run(cases, tmp_path)
     assert logicsim.summary(results) == (1, 1)
-    assert "lock_timeout" in results[0]["message"], results[0]["message"]
+    assert "PRBS" in results[0]["message"], results[0]["message"]
 
 
 def test_a_case_that_crashes_counts_as_failed(tmp_path):

@@ -14,7 +14,8 @@ from beryl.logicsim import RTL
 from beryl.model.icp import PULL_IN_CODE, icp_code
 
 S_LOCK, S_DATA, S_WAKELOCK, S_ACQ, S_FAIL, S_IDLE = 5, 6, 9, 4, 10, 7
-CENTRE = 34          # tt's centring code on the extracted VCO: table code 0 at full rate, 2 at half speed
+CENTRE = 272         # tt's centring current on the extracted VCO (the six-bit DAC's 34): table code 0 at full
+                     # rate, 2 at half speed
 
 # The bench prints 'C <cycle> <state> <en> <pull_in> <icp>' on every negative clock edge, and 'END' last.
 TB = """`timescale 1ns/1ns
@@ -37,7 +38,8 @@ module tb;
       .lock_run(lock_run), .lock_preset(lock_preset), .wake_run(wake_run), .en(en), .pull_in(pull_in),
       .rstdiv(rstdiv), .idle(idle), .pwr_timeout(pwr_to), .cal_timeout(cal_to), .acq_timeout(acq_to),
       .lock_timeout(lock_to), .wake_timeout(wake_to), .lock_lost(lock_lost), .wake_cycles(wake_cycles));
-  beryl_icp ui (.centre(6'dCENTRE), .half(half), .pull_in(pull_in), .icp(icp));
+  logic [beryl_pkg::CENTRE_BITS-1:0] centre = @CENTRE@;
+  beryl_icp ui (.centre(centre), .half(half), .pull_in(pull_in), .icp(icp));
   always @(negedge clk) begin
     cyc <= cyc + 1;
     if (rst_n) $display("C %0d %0d %0d %0d %0d", cyc, state, en, pull_in, icp);
@@ -90,9 +92,10 @@ def run_bench(tmp_path, half):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed: the test can't run")
-    (tmp_path / "tb.sv").write_text(TB.replace("HALF", str(int(half))).replace("CENTRE", str(CENTRE)))
-    build = subprocess.run(["iverilog", "-g2012", "-o", "sim", "tb.sv", str(RTL / "beryl_seq.sv"),
-                            str(RTL / "beryl_icp.sv")], cwd=tmp_path, capture_output=True, text=True)
+    (tmp_path / "tb.sv").write_text(TB.replace("HALF", str(int(half))).replace("@CENTRE@", str(CENTRE)))
+    build = subprocess.run(["iverilog", "-g2012", "-o", "sim", str(RTL / "beryl_pkg.sv"), "tb.sv",
+                            str(RTL / "beryl_seq.sv"), str(RTL / "beryl_icp.sv")], cwd=tmp_path,
+                           capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run(["vvp", "-n", "sim"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     return trace(run.stdout)
