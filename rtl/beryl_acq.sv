@@ -18,13 +18,15 @@
 // The nearest code: the search's windows leave f(k) 2.4 to 7.3 MHz plus a step below 5 GHz, against
 // the DAC's steps of 4 to 8 MHz, so the last choice is made on longer windows of WIN_FINE cycles
 // (8192: 0.61 MHz a count). The deficit is measured again at k (D_k) and at k - n (n = FINE_SPAN,
-// 4, or 1 when k < FINE_SPAN), both slow, so s = D(k - n) - D_k is n steps; the crossing of 5 GHz
+// 4, or k when k < FINE_SPAN), both slow, so s = D(k - n) - D_k is n steps; the crossing of 5 GHz
 // is then j = D_k n / s steps above k, and the code is k + round(j) (j rounded by comparing 2 n D_k
 // with s, 3 s and 5 s: 0 to 3 steps up, the top code at most). The fast side can't be measured,
 // so the step is taken from below. With s over four steps (each deficit to +-1 count) the rounding's
 // error is about 1.3 counts of WIN_FINE (0.8 MHz), so the VCO is left at most half a step plus that
 // from 5 GHz: 4.7 MHz at the largest step (7.9 MHz, at fast). At k = 0 (no step below), code 0 is
-// kept.
+// kept; at k below FINE_SPAN the step is taken over k codes only, and the rounding may miss the
+// nearest code by one (tests/test_rtl_acq.py: k = 1 with 3.7 MHz steps took a code 2.96 MHz above
+// 5 GHz for one 0.74 MHz below; the corners' codes are near 140 to 460).
 //
 // Time: SETTLE_START + CENTRE_BITS (WIN + SETTLE_STEP) + 2 (WIN_FINE + SETTLE_STEP), about 41,000
 // cycles (0.33 ms) for nine bits.
@@ -51,7 +53,7 @@ module beryl_acq
     output logic                   nobracket, // pulse: an attempt found no crossing (out of range)
     output logic [7:0]             deficit    // last deficit measured, saturated (diagnostics)
 );
-  // counter widths: WIN, WIN_FINE, SETTLE_START and SETTLE_STEP must be below 2^15; FINE_SPAN is 1, 2 or 4
+  // counter widths: WIN, WIN_FINE, SETTLE_START and SETTLE_STEP must be below 2^15; FINE_SPAN 1 to 4
   localparam int CW = 16;
   localparam int TW = 16;
   localparam int AW = CW + 5;          // the last choice's products (8 D, 5 s)
@@ -78,7 +80,7 @@ module beryl_acq
   logic [CW-1:0]          count;
   logic [BW-1:0]          bitpos;      // the bit on trial (CENTRE_BITS - 1 down to 0)
   logic [CENTRE_BITS-1:0] result;      // highest code found slow so far (k once the search ends)
-  logic [CENTRE_BITS-1:0] span;        // n: FINE_SPAN, or 1 when k < FINE_SPAN
+  logic [CENTRE_BITS-1:0] span;        // n: FINE_SPAN, or k when k < FINE_SPAN
   logic                   any_slow;
   logic [CW-1:0]          d_k;         // the long window's deficit at k
   logic [CW-1:0]          d_meas;      // deficit of the window just ended
@@ -198,8 +200,8 @@ module beryl_acq
                   span <= CENTRE_BITS'(FINE_SPAN);
                   code <= result - CENTRE_BITS'(FINE_SPAN);
                 end else begin
-                  span <= CENTRE_BITS'(1);
-                  code <= result - CENTRE_BITS'(1);
+                  span <= result;          // 1 to FINE_SPAN - 1: down to code 0
+                  code <= '0;
                 end
               end
               default: begin  // P_BELOW: k + round(n D_k / s), at most the top code

@@ -133,7 +133,7 @@ HBTs and resistors there.
 | hogge_pd | d: D; cki, ckq: C | up/dn: L; ev/od: D, both changing on the same clock edge |
 | cp | up/dn: L; icp, en: CMOS | current into vctl (vctl 0.3 to 0.9 V) |
 | lpf, tune | vctl, vref near 0.6 V | tune: currents sourced into the VCO's current inputs |
-| centre_dac | code: CMOS | current sourced into the VCO |
+| centre_dac | code_0 .. code_8: CMOS (nine bits; the width is beryl/model/params.py's CENTRE_BITS and rtl/beryl_pkg.sv's, one constant each side) | current sourced into the VCO |
 | vco | ifine, icoarse, icentre: currents into pins that the VCO holds at 0.3 to 0.8 V | ip/in/qp/qn: D |
 | clkbuf | D (from the VCO) | C |
 | div2 | ck: C; half: CMOS (1 = dividing); rst: CMOS (1 = reset) | C |

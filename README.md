@@ -162,8 +162,9 @@ The lane bench (`benches/model.py --lane`) at each corner:
    its analog side that parameter set: term_cal's comparator from the replica model, the VCO, div40 and a
    tri-state PFD against the 125 MHz reference, and the loop with the detector's gain and lock point. A
    cold start with the data 300 ppm fast: the sequencer's power-up, the termination's successive
-   approximation on cmp, frequency acquisition (a successive approximation of the centring code on the
-   PFD's slips, then the nearer of the last two codes), the pump code from the centring code and the
+   approximation on cmp, frequency acquisition (a successive approximation of the nine-bit centring
+   code on the PFD's slips, then the deficit again at the result and four codes below over longer
+   windows, and the code nearest 5 GHz from their step: rtl/beryl_acq.sv), the pump code from the centring code and the
    mode (beryl/model/icp.py, rtl/beryl_icp.sv), the handover (en) with the pump at its largest code
    while the loop pulls in (the pull-in gear, in LOCK and after a wake in WAKELOCK), lock detect, then
    the mode's pump code in data, PRBS7 checked. The
@@ -343,7 +344,8 @@ cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at 
 against the model's best; calibration that can't succeed (the precision resistor above and below the trim
 range: time-out, flags, no handover); acquisition that can't succeed; loss of lock and re-acquisition;
 idle and wake at every corner with every code kept; a wake that can't lock; the PRBS checker counting
-injected errors exactly; the registers. docs/training-tt.png is a cold start at tt.
+injected errors exactly; the registers; a centring code outside the DAC's range (0 .. 511) written
+through the registers, refused with a flag (FLAGS[10]), and refused by the model. docs/training-tt.png is a cold start at tt.
 
 ## Plots
 
@@ -374,7 +376,8 @@ DEVELOPERS.md holds the rules of the work, the design conventions (levels, suppl
 lane's clock plan. The blocks' ports follow the shared blocks-and-ports table but for three, changed with
 the dividers' reset: div2 has `rst` (ckp ckn half rst op on vcc vss), div40 has `rst` (ckp ckn rst fdiv vdd
 vcc vss), demux14 takes the shared 1.25 GHz clock (dp dn ckp ckn k2p k2n q0p .. q3n vcc vss), and the lane
-has `rstdiv` after `en`.
+has `rstdiv` after `en`; and centre_dac has nine code bits (code_0 .. code_8 icentre vdd vss), so the lane's
+control bus carries code_0 .. code_8 (the width is beryl/model/params.py's CENTRE_BITS and rtl/beryl_pkg.sv's).
 
 ## Reference documents
 

@@ -13,7 +13,7 @@ Differential input pads with ESD, a 100 ohm termination trimmed against an exter
 one HBT CTLE stage, a half-rate linear (Hogge) phase detector on CML latches that also retimes the even
 and odd bits, a charge pump into a resistive loop node, single-input dual-path tuning (a fine V-to-I from
 the loop node and a coarse one of gain M behind an RC low-pass) of a two-stage CML ring VCO at 5 GHz with
-quadrature outputs, centred by a 6-bit current DAC; two CML 1:4 demultiplexers, CML-to-CMOS converters
+quadrature outputs, centred by a 9-bit current DAC; two CML 1:4 demultiplexers, CML-to-CMOS converters
 and a CMOS 1:5 deliver 40-bit words at 250 MHz. The SystemVerilog logic (125 MHz) makes 80-bit words at
 125 MHz, calibrates the termination, acquires the frequency from a PFD against the 125 MHz reference,
 hands the loop over to the phase detector, sets the pump current per mode, checks PRBS7 and holds idle
@@ -31,7 +31,7 @@ and wake. The block diagram and the design's equations are in the README.
 | vss | ground | 0 V | the one substrate net |
 | q_0 .. q_39, clk250 | out | CMOS | the recovered 40-bit word at 250 MHz (q_0 earliest) and its clock, to the logic |
 | cmp, up, dn | out | CMOS | the calibration comparator's result and the PFD's outputs, to the logic |
-| calclk, trim_0..4, code_0..5, icp_0..1, en, rstdiv, half, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (1 = 5 Gb/s: ckhalf divides the detector's clock by 2; static, set before rstdiv falls), idle (1 = the four rail switches open) |
+| calclk, trim_0..4, code_0..8, icp_0..1, en, rstdiv, half, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (1 = 5 Gb/s: ckhalf divides the detector's clock by 2; static, set before rstdiv falls), idle (1 = the four rail switches open) |
 | logic: clk, rst_n, reg_addr[4:0], reg_wdata[15:0], reg_we, reg_re, reg_rdata[15:0] | in / out | CMOS | the logic's 125 MHz clock and its plain register interface (map in rtl/beryl_regs.sv) |
 | logic: q80[79:0], q80_valid, locked | out | CMOS | 80-bit words at 125 MHz, and lock |
 
@@ -69,11 +69,14 @@ Each wait has a time-out counted in 125 MHz cycles, and a flag in the status reg
 4. CAL: termination calibration, successive approximation of trim on cmp, clocked by calclk (time-out
    2048: cal_timeout; a precision resistor outside the trim range ends here, and the loop is never
    handed over).
-5. ACQ: frequency acquisition, pump off: successive approximation of the centring code on the PFD's
-   slips, then the nearer of the last two codes (time-out 40000: acq_timeout).
+5. ACQ: frequency acquisition, pump off: successive approximation of the nine-bit centring code on the
+   PFD's slips (2048-cycle windows, 512 cycles of settling after each code), then the deficit again at
+   the result and four codes below (8192-cycle windows) and the code nearest 5 GHz from their step:
+   about 41,000 cycles (0.33 ms); time-out 65000: acq_timeout.
 6. LOCK: en high, the phase detector drives the loop with the pump at its largest code (the pull-in
-   gear: acquisition leaves up to half a centring step, more than the table code's proportional path
-   holds before the coarse path follows); lock detect over 2048-cycle windows (time-out 16384:
+   gear: the six-bit DAC's acquisition left up to half its centring step, more than the table code's
+   proportional path holds before the coarse path follows; kept with the nine-bit DAC, whose
+   acquisition leaves at most 5 MHz); lock detect over 2048-cycle windows (time-out 16384:
    lock_timeout).
 7. DATA: locked; the mode's pump code (the jitter-transfer rows' loop); PRBS7 checked, errors counted.
    Loss of lock goes back to ACQ with the trim kept.
