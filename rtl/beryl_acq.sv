@@ -54,6 +54,7 @@ module beryl_acq
     output logic [7:0]             deficit    // last deficit measured, saturated (diagnostics)
 );
   // counter widths: WIN, WIN_FINE, SETTLE_START and SETTLE_STEP must be below 2^15; FINE_SPAN 1 to 4
+  // (the last choice's 2 n D_k is shifts for n up to 4)
   localparam int CW = 16;
   localparam int TW = 16;
   localparam int AW = CW + 5;          // the last choice's products (8 D, 5 s)
@@ -101,7 +102,13 @@ module beryl_acq
     s   = (d_meas > d_k) ? AW'(d_meas - d_k) : '0;
     s3  = s + (s << 1);
     s5  = s + (s << 2);
-    lhs = (AW'(d_k) << 1) * AW'(span);
+    // 2 n D_k by shifts and one add (n is 1 to 4), no multiplier
+    case (span[2:0])
+      3'd1:    lhs = AW'(d_k) << 1;
+      3'd2:    lhs = AW'(d_k) << 2;
+      3'd3:    lhs = (AW'(d_k) << 1) + (AW'(d_k) << 2);
+      default: lhs = AW'(d_k) << 3;
+    endcase
     if (s == '0)       j = 2'd0;       // no step seen: keep k
     else if (lhs > s5) j = 2'd3;
     else if (lhs > s3) j = 2'd2;
