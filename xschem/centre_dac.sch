@@ -29,7 +29,7 @@ Ports: code_0..code_8 icentre vdd vss
           0.71 V slow, 0.36 to 0.60 V fast). Figures (centre_dac bench, into 0.42 V):
           tt   44.2 uA at code 0, 0.394 uA a step, 245.7 uA at code 511
           slow 35.5 uA, 0.316 uA a step, 197.1 uA; fast 54.8 uA, 0.489 uA a step, 304.7 uA
-          monotonic at every corner: every step within 1e-5 LSB of one LSB (nominal devices)
+          monotonic at every corner: every step within 2e-5 LSB of one LSB (nominal devices)
           (the six-bit DAC it replaces: 44.2 / 3.14 / 242.2 uA at tt, 35.9 .. 196.6 slow, 55.5 ..
           304.3 fast; code 8 c here is code c there, and its top code is 63 7/8 of those steps).
   vdd 1.2 V, vss.
@@ -49,18 +49,21 @@ Sizes and reasons:
   filter: rf rppd w=0.5 u l=28.1 u (about 14 kohm), cf cap_cmim 25 x 25 um m=9 (8.4 pF), with the
     sources' gates (about 13 pF): tau 0.42 us at tt (0.50 slow, 0.37 fast; AC from pg to the pin).
     It carries no signal: a code change steers currents and leaves pgf nearly still, so the DAC
-    settles in tens of ns and the VCO's pin (its own filter) sets the settling. The largest
-    disturbance, code 256 to 255 (all nine bits), is 0.04 LSB 100 ns after the step and 0.004 LSB
-    1 us after it at tt (0.06 and 0.009 at slow); code 0 to 256, -0.06 and -0.007 LSB (centre_dac
-    bench). The noise of rr, mn, mnm and md reaches the pin only below the filter's corner; rf's
+    settles in tens of ns and the VCO's pin (its own filter) sets the settling. After a step of code
+    0 to 256 the current is -0.05 LSB from its end value 100 ns later and -0.006 LSB 1 us later at
+    tt (-0.05 / -0.008 slow, -0.05 / -0.004 fast); after 256 to 255 (all nine bits change), 0.002
+    and 0.0003 LSB (centre_dac bench). The noise of rr, mn, mnm and md reaches the pin only below the filter's corner; rf's
     own is kT/C over that band, hence the large C.
   noise (centre_dac .noise, current into a source at 0.42 V, weighted by |1 - H|^2 / f^2 with a
     first-order H at 8 MHz, the loop's band; a scratch deck): 0.29 / 0.26 / 0.23 times the six-bit
     DAC's at the same currents (codes 168 / 272 / 448 against 21 / 34 / 56, tt); at 272 the units
     54 %, the reference chain and filter the rest. The six-bit DAC's was 63 % its reference diode.
-  steering pair: PMOS w=0.5 u l=0.13 u a unit each: on, the switch drops a few mV; the dump side
-    holds its unit's drain near 0.51 V, close to the pin's, so the source's operating point hardly
-    moves when the bit changes.
+  steering pair: PMOS w=0.5 u l=0.13 u a unit each (sw's gate from the bit's inverter, sd's the code
+    line itself): on, the switch drops a few mV; the dump side holds its unit's drain near 0.51 V,
+    close to the pin's, so the source's operating point hardly moves when the bit changes.
+  devices: 49 MOS (five a bit and four), against the six-bit DAC's 26; a VCO transient deck of the
+    schematic vco and tune (beryl.vcosearch's lock deck, tt) took 36 s of CPU with the six-bit DAC
+    and 57 s with this one.
   vdd current: 0.33 mA at tt (0.26 slow, 0.40 fast), the same at every code (the units are
     steered, never turned off; the six-bit DAC drew 0.08 to 0.27 mA at tt).
   wire: none added (a compact array beside the VCO's pin).} 1500 -1100 0 0 0.25 0.25 {}

@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {centre_dac_bit: one bit of centre_dac. n unit sources (gate pg, w=0.3 u l=8 u), each steered by a pair
-of PMOS switches (w=0.5 u l=0.13 u): sw to out while c = 1 (gate cb = not c), sd to vss while c = 0
-(gate cd = not cb). Two minimum-size static inverters give cb and cd, so both switch gates are
-driven alike. The parameter n (1, 2, 4 ... 256) is the bit's weight, a count of identical devices (m = n).
-The unit sources conduct in both states, so the gate node pg carries no charge step when the bit changes.} 100 -900 0 0 0.25 0.25 {}
-T {inverters: cb = not c, cd = not cb} 150 -520 0 0 0.3 0.3 {}
+of PMOS switches (w=0.5 u l=0.13 u): sw to out while c = 1 (gate cb = not c, from a minimum-size static
+inverter), sd to vss while c = 0 (gate c itself). The parameter n (1, 2, 4 ... 256) is the bit's weight, a
+count of identical devices (m = n). The unit sources conduct in both states, so the gate node pg carries
+no charge step when the bit changes. Five devices a bit: a second inverter for sd's gate (seven devices,
+the first cut) cost 6 % more simulation time in the VCO's decks, for a static code.} 100 -900 0 0 0.25 0.25 {}
+T {inverter: cb = not c} 150 -520 0 0 0.3 0.3 {}
 T {n unit sources, steered to out or to vss} 700 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -100 -400 0 0 {name=p1 lab=c}
 C {ipin.sym} -100 -370 0 0 {name=p2 lab=pg}
@@ -32,22 +33,6 @@ N 220 -220 220 -200 {}
 C {lab_pin.sym} 220 -200 0 1 {name=i1n_s lab=vss}
 N 220 -250 290 -250 {}
 C {lab_pin.sym} 290 -250 0 1 {name=i1n_b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 -400 0 0 {name=i2p w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=x}
-N 470 -430 470 -450 {}
-C {lab_pin.sym} 470 -450 0 1 {name=i2p_s lab=vdd}
-C {lab_pin.sym} 430 -400 0 0 {name=i2p_g lab=cb}
-N 470 -370 470 -350 {}
-C {lab_pin.sym} 470 -350 0 1 {name=i2p_d lab=cd}
-N 470 -400 540 -400 {}
-C {lab_pin.sym} 540 -400 0 1 {name=i2p_b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -250 0 0 {name=i2n w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=x}
-N 470 -280 470 -300 {}
-C {lab_pin.sym} 470 -300 0 1 {name=i2n_d lab=cd}
-C {lab_pin.sym} 430 -250 0 0 {name=i2n_g lab=cb}
-N 470 -220 470 -200 {}
-C {lab_pin.sym} 470 -200 0 1 {name=i2n_s lab=vss}
-N 470 -250 540 -250 {}
-C {lab_pin.sym} 540 -250 0 1 {name=i2n_b lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 -400 0 0 {name=ms w=0.3u l=8u ng=1 m=\{n\} model=sg13_lv_pmos spiceprefix=x}
 N 770 -430 770 -450 {}
 C {lab_pin.sym} 770 -450 0 1 {name=ms_s lab=vdd}
@@ -67,7 +52,7 @@ C {lab_pin.sym} 840 -250 0 1 {name=sw_b lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=sd w=0.5u l=0.13u ng=1 m=\{n\} model=sg13_lv_pmos spiceprefix=x}
 N 1020 -280 1020 -300 {}
 C {lab_pin.sym} 1020 -300 0 1 {name=sd_s lab=ds}
-C {lab_pin.sym} 980 -250 0 0 {name=sd_g lab=cd}
+C {lab_pin.sym} 980 -250 0 0 {name=sd_g lab=c}
 N 1020 -220 1020 -200 {}
 C {lab_pin.sym} 1020 -200 0 1 {name=sd_d lab=vss}
 N 1020 -250 1090 -250 {}

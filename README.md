@@ -316,8 +316,8 @@ PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the regist
 and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
-sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4440 cells at the typical
-Liberty before layout).
+sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4972 cells at the typical
+Liberty before layout, 93,100 um^2, with the nine-bit centring code; 4455 cells, 87,300 um^2, with the six-bit one).
 
 The flow bench (benches/flow.py, `make flow`; beryl/flow.py, the design's files in flow/) takes the RTL
 through Yosys (read_slang) and the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME;
