@@ -57,7 +57,7 @@ module beryl_acq
   // (the last choice's 2 n D_k is shifts for n up to 4)
   localparam int CW = 16;
   localparam int TW = 16;
-  localparam int AW = CW + 5;          // the last choice's products (8 D, 5 s)
+  localparam int AW = 12;              // the last choice's sums: 8 D and 5 s of 8-bit deficits
   localparam int BW = $clog2(CENTRE_BITS);
 
   typedef enum logic [2:0] {
@@ -83,8 +83,10 @@ module beryl_acq
   logic [CENTRE_BITS-1:0] result;      // highest code found slow so far (k once the search ends)
   logic [CENTRE_BITS-1:0] span;        // n: FINE_SPAN, or k when k < FINE_SPAN
   logic                   any_slow;
-  logic [CW-1:0]          d_k;         // the long window's deficit at k
+  logic [7:0]             d_k;         // the long window's deficit at k, saturated at 255
   logic [CW-1:0]          d_meas;      // deficit of the window just ended
+  logic [7:0]             d_sat;       // the same, saturated at 255 (the last choice's deficits: a normal
+                                       // search leaves about 5 to 40 counts of the long window there)
   logic                   slow;
   logic                   fine;        // the window in progress is a long one
   logic [AW-1:0]          lhs, s, s3, s5;
@@ -98,8 +100,9 @@ module beryl_acq
     if (fine) d_meas = (count >= CW'(WIN_FINE)) ? '0 : CW'(WIN_FINE) - count;
     else      d_meas = (count >= CW'(WIN)) ? '0 : CW'(WIN) - count;
     slow = d_meas >= CW'(2);
-    // the last choice (phase P_BELOW, d_meas = D(k - n)): j = round(n D_k / s), 0 to 3
-    s   = (d_meas > d_k) ? AW'(d_meas - d_k) : '0;
+    d_sat = (d_meas > CW'(255)) ? 8'd255 : d_meas[7:0];
+    // the last choice (phase P_BELOW, d_sat = D(k - n)): j = round(n D_k / s), 0 to 3
+    s   = (d_sat > d_k) ? AW'(d_sat - d_k) : '0;
     s3  = s + (s << 1);
     s5  = s + (s << 2);
     // 2 n D_k by shifts and one add (n is 1 to 4), no multiplier
@@ -163,7 +166,7 @@ module beryl_acq
             else timer <= timer - 1'b1;
           end
           S_DECIDE: begin
-            deficit <= (d_meas > CW'(255)) ? 8'd255 : d_meas[7:0];
+            deficit <= d_sat;
             timer   <= TW'(SETTLE_STEP);
             state   <= S_SETTLE;
             case (phase)
@@ -201,7 +204,7 @@ module beryl_acq
               end
               P_FINE: begin
                 // D_k, then a long window n codes below k
-                d_k   <= d_meas;
+                d_k   <= d_sat;
                 phase <= P_BELOW;
                 if (result >= CENTRE_BITS'(FINE_SPAN)) begin
                   span <= CENTRE_BITS'(FINE_SPAN);
