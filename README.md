@@ -275,6 +275,14 @@ note's attempt 2) the extracted fine Kvco is 335.9 / 259.1 / 381.5 MHz/V, max/mi
 and the coarse path's gain is about 10 % lower, so slow keeps 24 MHz on fmin and 87 MHz on fmax. These range figures are from `signoff sim` runs of the vco
 bench; the table above under Results holds the whole run's.
 
+The centring DAC has nine bits (centre_dac: the six-bit DAC's full scale and offset, 0.394 uA a step at
+tt against 3.14; its unit sources at low gm/I, steered between the pin and vss, their gates fed from the
+reference through an RC low-pass of 0.42 us; the sheet's notes). With it the vco bench found codes 266 /
+461 / 166 (tt / slow / fast), the VCO's free-running frequency there 1.80 / -0.34 / -2.43 MHz from 5 GHz,
+steps of 5.66 / 3.70 / 7.78 MHz; fmin / fmax 4.421 / 5.648, 4.575 / 5.487 and 4.258 / 5.787 GHz, fine Kvco
+335.9 / 259.1 / 381.4 MHz/V (`signoff sim signoff/vco.toml vco --corner C`, vco and tune extracted,
+2026-12-20). The six-bit DAC left the VCO up to 30 MHz from 5 GHz (codes 34 / 56 / 21).
+
 ## The link model
 
 beryl/model/ (numpy, scipy, control), on one corner's parameter set, every equation in its module's
@@ -316,8 +324,8 @@ PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the regist
 and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
-sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4972 cells at the typical
-Liberty before layout, 93,100 um^2, with the nine-bit centring code; 4455 cells, 87,300 um^2, with the six-bit one).
+sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4653 cells at the typical
+Liberty before layout, 89,900 um^2, with the nine-bit centring code; 4455 cells, 87,300 um^2, with the six-bit one).
 
 The flow bench (benches/flow.py, `make flow`; beryl/flow.py, the design's files in flow/) takes the RTL
 through Yosys (read_slang) and the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME;
