@@ -157,7 +157,7 @@ def measure_noise(ctx, vco, pump_code, log):
     g_fine = (g["g_if_p"] - g["g_if_m"]) / dv
     g_coarse = (g["g_ic_p"] - g["g_ic_m"]) / dv
     lsb = g["g_ie_1"] - g["g_ie_0"]
-    if centre >= 63:
+    if centre >= CENTRE_CODES - 1:
         raise BenchError("the centring code is the DAC's last: no step above it to measure")
     df_code = vco.f_code(centre + 1) - vco.f_code(centre)
     if not (g_fine < 0 and g_coarse < 0 and lsb > 0 and df_code > 0):
