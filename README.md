@@ -281,7 +281,10 @@ reference through an RC low-pass of 0.42 us; the sheet's notes). With it the vco
 461 / 166 (tt / slow / fast), the VCO's free-running frequency there 1.80 / -0.34 / -2.43 MHz from 5 GHz,
 steps of 5.66 / 3.70 / 7.78 MHz; fmin / fmax 4.421 / 5.648, 4.575 / 5.487 and 4.258 / 5.787 GHz, fine Kvco
 335.9 / 259.1 / 381.4 MHz/V (`signoff sim signoff/vco.toml vco --corner C`, vco and tune extracted,
-2026-12-20). The six-bit DAC left the VCO up to 30 MHz from 5 GHz (codes 34 / 56 / 21).
+2026-12-20). The six-bit DAC left the VCO up to 30 MHz from 5 GHz (codes 34 / 56 / 21). On the model bench
+at tt (`signoff sim signoff/lane.toml model --corner tt`, vco and tune extracted, 2026-12-20; model figures)
+the static phase error at 300 ppm is -0.0245 UI at worst (0.16 UI with the six-bit DAC), rj 0.0829 UI
+(pins 0.0328, ring 0.0754) and the timing margin -0.174 UI (-0.337 in the whole run under Results).
 
 ## The link model
 
