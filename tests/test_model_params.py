@@ -13,8 +13,8 @@ def test_round_trip(tmp_path):
     P.save(p, tmp_path / "p.json")
     q = P.load(tmp_path / "p.json")
     assert q == p
-    assert q.vco.f_code(30) == pytest.approx(4.99e9)
-    assert q.vco.f_code(30.5) == pytest.approx(0.5 * (4.99e9 + 5.036e9))
+    assert q.vco.f_code(240) == pytest.approx(4.99e9)
+    assert q.vco.f_code(244) == pytest.approx(0.5 * (4.99e9 + 5.036e9))
     assert q.term.decide(15) and not q.term.decide(31)
     assert q.loop.full.phase_ui == p.loop.full.phase_ui
 
@@ -61,7 +61,8 @@ def test_missing_empty_garbled(tmp_path):
     lambda d: d["noise"].update(k_tails_hz_a={"tia": "big"}),
     lambda d: d["noise"].update(sigma_t_out_s=-1e-15),
     lambda d: d["noise"].update(sigma_t_ring_s=1e-15),
-    lambda d: d["vco"].update(centre_code=64),
+        lambda d: d["vco"].update(centre_code=512),
+    lambda d: d["vco"].update(codes=[0, 30, 31, 512]),
     lambda d: d.update(spare=1),
 ])
 def test_garbled_fields_fail(tmp_path, edit):

@@ -162,8 +162,9 @@ The lane bench (`benches/model.py --lane`) at each corner:
    its analog side that parameter set: term_cal's comparator from the replica model, the VCO, div40 and a
    tri-state PFD against the 125 MHz reference, and the loop with the detector's gain and lock point. A
    cold start with the data 300 ppm fast: the sequencer's power-up, the termination's successive
-   approximation on cmp, frequency acquisition (a successive approximation of the centring code on the
-   PFD's slips, then the nearer of the last two codes), the pump code from the centring code and the
+   approximation on cmp, frequency acquisition (a successive approximation of the nine-bit centring
+   code on the PFD's slips, then the deficit again at the result and four codes below over longer
+   windows, and the code nearest 5 GHz from their step: rtl/beryl_acq.sv), the pump code from the centring code and the
    mode (beryl/model/icp.py, rtl/beryl_icp.sv), the handover (en) with the pump at its largest code
    while the loop pulls in (the pull-in gear, in LOCK and after a wake in WAKELOCK), lock detect, then
    the mode's pump code in data, PRBS7 checked. The
@@ -278,6 +279,17 @@ note's attempt 2) the extracted fine Kvco is 335.9 / 259.1 / 381.5 MHz/V, max/mi
 and the coarse path's gain is about 10 % lower, so slow keeps 24 MHz on fmin and 87 MHz on fmax. These range figures are from `signoff sim` runs of the vco
 bench; the table above under Results holds the whole run's.
 
+The centring DAC has nine bits (centre_dac: the six-bit DAC's full scale and offset, 0.394 uA a step at
+tt against 3.14; its unit sources at low gm/I, steered between the pin and vss, their gates fed from the
+reference through an RC low-pass of 0.42 us; the sheet's notes). With it the vco bench found codes 266 /
+461 / 166 (tt / slow / fast), the VCO's free-running frequency there 1.80 / -0.34 / -2.43 MHz from 5 GHz,
+steps of 5.66 / 3.70 / 7.78 MHz; fmin / fmax 4.421 / 5.648, 4.575 / 5.487 and 4.258 / 5.787 GHz, fine Kvco
+335.9 / 259.1 / 381.4 MHz/V (`signoff sim signoff/vco.toml vco --corner C`, vco and tune extracted,
+2026-12-20). The six-bit DAC left the VCO up to 30 MHz from 5 GHz (codes 34 / 56 / 21). On the model bench
+at tt (`signoff sim signoff/lane.toml model --corner tt`, vco and tune extracted, 2026-12-20; model figures)
+the static phase error at 300 ppm is -0.0245 UI at worst (0.16 UI with the six-bit DAC), rj 0.0829 UI
+(pins 0.0328, ring 0.0754) and the timing margin -0.174 UI (-0.337 in the whole run under Results).
+
 ## The link model
 
 beryl/model/ (numpy, scipy, control), on one corner's parameter set, every equation in its module's
@@ -326,8 +338,8 @@ PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the regist
 and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
-sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4440 cells at the typical
-Liberty before layout).
+sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4653 cells at the typical
+Liberty before layout, 89,900 um^2, with the nine-bit centring code; 4455 cells, 87,300 um^2, with the six-bit one).
 
 The flow bench (benches/flow.py, `make flow`; beryl/flow.py, the design's files in flow/) takes the RTL
 through Yosys (read_slang) and the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME;
@@ -354,7 +366,8 @@ cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at 
 against the model's best; calibration that can't succeed (the precision resistor above and below the trim
 range: time-out, flags, no handover); acquisition that can't succeed; loss of lock and re-acquisition;
 idle and wake at every corner with every code kept; a wake that can't lock; the PRBS checker counting
-injected errors exactly; the registers. docs/training-tt.png is a cold start at tt.
+injected errors exactly; the registers; a centring code outside the DAC's range (0 .. 511) written
+through the registers, refused with a flag (FLAGS[10]), and refused by the model. docs/training-tt.png is a cold start at tt.
 
 ## Plots
 
@@ -385,7 +398,8 @@ DEVELOPERS.md holds the rules of the work, the design conventions (levels, suppl
 lane's clock plan. The blocks' ports follow the shared blocks-and-ports table but for three, changed with
 the dividers' reset: div2 has `rst` (ckp ckn half rst op on vcc vss), div40 has `rst` (ckp ckn rst fdiv vdd
 vcc vss), demux14 takes the shared 1.25 GHz clock (dp dn ckp ckn k2p k2n q0p .. q3n vcc vss), and the lane
-has `rstdiv` after `en`.
+has `rstdiv` after `en`; and centre_dac has nine code bits (code_0 .. code_8 icentre vdd vss), so the lane's
+control bus carries code_0 .. code_8 (the width is beryl/model/params.py's CENTRE_BITS and rtl/beryl_pkg.sv's).
 
 ## Reference documents
 
