@@ -2,48 +2,56 @@
 #
 #   make build/layout/vco.gds    (runs this script in build/layout, then layout/extblock.py)
 #
-# Floorplan, top to bottom (80 um wide; the ring and every mirror row are centred on the axis x = 40 um,
-# and stage B is stage A mirrored about it):
-#   vcc: a Metal2 strap over the four rppd loads, and down the left edge to the references.
-#   loads (rppd w=2 l=3.68): in, ip | qp, qn, each over the two collectors of its output.
-#   ring output bus: four Metal3 tracks, bottom to top qp, ip, qn, in, so that no track runs beside
-#     its own complement; every stub to it is Metal2 (collectors and loads straight up and down, each
-#     base by a riser inside its transistor's ring), so the outputs use the one pair Metal2/Metal3.
-#     Each track spans its own stubs and is then lengthened at its outer end until the four nets are
-#     equal in length (the script prints them); ports ip, in, qp, qn at the tracks' right ends.
-#   ring row: eight npn13G2 (the kit's cell) at 6.7 um, A.q3 A.q1 A.q2 A.q4 | B.q4 B.q2 B.q1 B.q3: in
-#     each stage the input pair sits inside (next to the other stage, whose outputs drive it) and the
-#     cross-coupled pair outside, so the two collectors of each output are adjacent, under their load,
-#     and each net spans at most six positions. Every transistor's substrate ring carries contacts and
-#     a Metal1 ring to vss: the substrate taps around the HBTs.
-#   tails: emitters down on Metal3 to the tail tracks (tia, tib over the input pairs; tla, tlb below
-#     them, the length of each stage), then on Metal2 to the cascodes' collectors. The four cascodes
-#     (npn13G2) sit under the input pairs, A.ci A.cl | B.cl B.ci; their bases on the vdd strap
-#     (Metal2), the 1.2 V domain, which serves nothing else and stops short of both edges, apart from
-#     vcc.
-#   mirror rows (LV NMOS, one unit device per finger), top to bottom: x family (its diode and both
-#     latch tails), ifine (three rows: the diode with latch-tail units, latch-tail units, input-tail
-#     units), icoarse (two rows), y family (diode and both input tails), icentre (two rows). In every
-#     row the stage-A and stage-B tail units alternate A B B A ... about the row's centre, with the
-#     diode and sink units in the middle: A and B share one centroid where each has an even number
-#     of drain slots; where each has an odd number (x row 11, ifine's second row 3 and third row 5)
-#     the two are mirror images about the centre, their centroids within 0.3 slot of it.
-#     Every ifine row's gate track runs to the left edge, where Metal4 joins them as it joins the
-#     icoarse and icentre rows.
-#     Under each row its ptap rail (Metal1 on the tap, Metal2 beside it) to vss, which also keeps every
-#     N+ region within the 20 um latch-up rule; above it its Metal3 tracks. Metal4 trunks join the
-#     rows' tail tracks to the cascodes' emitters (sla, slb, sia, sib) and the references to their
-#     diodes (x, y).
-#   references: rx (l = 70.8 um) and ry (l = 67.4 um), each one straight rppd strip (w=1, bar 0), along
-#     the bottom edge, the cell's far side from the ring; vcc at their left ends.
-#   Pins ifine, icoarse, icentre on Metal3 at the left edge (towards tune and centre_dac); vss on the
-#   strap down the right edge (Metal1 and Metal2) that joins every rail and every transistor ring.
+# Floorplan, bottom to top (x east, y north, um; 174 um wide; the ring rows are centred on x = 84 um,
+# stage B the mirror image of stage A about it):
+#   filter strips: rf1 .. rf4 (rppd w=0.5 l=150, in series r -> rfa -> rfb -> rfc -> rf), four straight
+#     strips at 1.5 um pitch along the bottom edge, their ends joined by Metal2 jogs, alternately east and
+#     west; above them rr (rppd w=1 l=46.2, vcc at its west end, r at its east end) and re (rppd w=0.5
+#     l=36, ef west, icentre east), each with its own Metal3 track to the left column.
+#   band: mce (16 NMOS capacitors w=10 l=10, two rows of 8, gates on ef, source, drain and bulk on vss)
+#     in the west; cf (two cap_cmim 30 x 30 um, top plates rf, bottom plates vss) in the east, its top
+#     plate down to the rf track west of it, its bottom plate onto the vss strap.
+#   mirror rows: every mirror unit (w=2 l=2) of the schematic, 802 units, one device each, in rows of
+#     48 at 3.1 um (tune's unit rows): in order the fixed latch tails (mla, mlb; gate rf), the fixed
+#     input tails (mia, mib; rf), the reference diode mr, the ifine diode and its latch and input outputs,
+#     the icoarse diode and its latch outputs, the icentre diode mde, the centre outputs (mea, meb; gate
+#     ef). In each family the stage-A and stage-B units alternate A B B A, so both stages share the
+#     family's centroid along the row. Under each row its pSD tie (vss) with a Metal2 rail over it (the
+#     row's vss return, about 1 mA, with the tie's Metal1 and the vss track) and its Metal3 tracks: vss,
+#     the diode nets, the four tails; above it the gate tracks. Every tail track spans the row, so it
+#     crosses every Metal4 trunk of its tail.
+#   left column: Metal4 verticals ifine, icoarse, icentre, ef, rf, r (0.4 um at 0.8 um pitch) that join
+#     their nets' tracks in every row and reach the strips; vcc on Metal2 at the very edge, from the top
+#     strap down to rr. Pins ifine, icoarse, icentre on Metal3 at the left edge (towards tune and
+#     centre_dac).
+#   tail trunks: one Metal4 trunk (1.2 um) from each cascode's emitter straight down through every
+#     mirror row, 24 in all (6 a tail, 0.6 mA each), joining the tail's tracks wherever they cross.
+#   cascode row: 24 npn13G2, each under the pair unit whose tail it carries: A.cl x3 A.ci x6 A.cl x3 |
+#     B.cl x3 B.ci x6 B.cl x3; bases on the vdd strap (Metal2) below the row.
+#   tail tracks: Metal3, ti* (upper) over the input pairs, tl* (lower) the length of each stage.
+#   ring row: 24 npn13G2 at 6.7 um, A.q3 x3 A.q1 x3 A.q2 x3 A.q4 x3 | B.q4 x3 B.q2 x3 B.q1 x3 B.q3 x3:
+#     in each stage the input pair sits inside (next to the other stage, whose outputs drive it) and the
+#     cross-coupled pair outside, so the six collectors of each output are adjacent, under its load.
+#     Every transistor's substrate ring carries contacts and a Metal1 ring to vss.
+#   ring output bus: four Metal3 tracks, bottom to top qp, ip, qn, in (no track beside its own
+#     complement), every stub Metal2; each track spans its own stubs and is then lengthened at its outer
+#     end until the four nets are equal in length (the script prints them); ports at the tracks' right
+#     ends. Each output's six collector stubs run on up to its load bar (Metal2, over the bus).
+#   loads: each output's 8 rppd units (w=2 l=3.68) over its six collectors, bottom heads on the load
+#     bar, top heads on the vcc strap.
+#   vcc strap: Metal2 and Metal3, 7 um (the cell's 14 mA), from the left edge.
+#   output capacitors: one cap_cmim 13.75 x 13.75 um over each output's group, above the strap: bottom
+#     plate (Metal5) down onto the strap (Via4, Via3), top plate (TopMetal1) down through a TopVia1 /
+#     Via4 stack and a Metal4 vertical over the loads to its load bar.
+#   vss: a strap of Metal1, Metal2 and Metal3 (6 um) down the right edge, which every row's tie and vss
+#     track, every transistor ring and cf's bottom plate reach.
 #
-# Devices are exactly as the schematic: each m unit is one finger of its row (the extraction merges
-# parallel fingers into m), HBTs Nx=1, rppd with bar 0 and no bends. Magic leaves EXTBlock out of its
-# rppd, which layout/extblock.py adds to the GDS afterwards. Magic's GDS writer reports "parent and
-# child disagree on CIF" for pSD where the contacts drawn here sit on the kit cell's substrate ring
-# (about 120 notes); the pSD it writes is the union of the two, which the kit's DRC deck passes.
+# Devices are exactly as the schematic: every m unit a device of its own (the extraction and LVS merge
+# parallel units), HBTs Nx=1 from the kit's cell, rppd with bar 0 and no bends, cap_cmim under 30 um a
+# side. Magic leaves EXTBlock out of its rppd, which layout/extblock.py adds to the GDS afterwards.
+# Magic's GDS writer reports "parent and child disagree on CIF" for pSD where the contacts drawn here
+# sit on the kit cell's substrate ring; the pSD it writes is the union of the two, which the kit's DRC
+# deck passes.
 
 # ---- the kit: stop before writing anything if it is not there
 proc fail {msg} {
@@ -60,7 +68,7 @@ if {![file isfile $prgds]} {
 if {[tech name] ne "ihp-sg13g2"} {
     fail "Magic's technology is [tech name], not ihp-sg13g2 (run with the kit's magicrc)"
 }
-foreach p {sg13g2::sg13_lv_nmos_draw sg13g2::rppd_draw} {
+foreach p {sg13g2::sg13_lv_nmos_draw sg13g2::rppd_draw sg13g2::cap_cmim_draw} {
     if {[info procs $p] eq ""} { fail "the kit's device generator $p is not loaded" }
 }
 gds readonly true
@@ -70,11 +78,12 @@ if {[lsearch -exact [cellname list allcells] npn13G2] < 0} {
     fail "the kit's npn13G2 cell is not in $prgds"
 }
 
+drc off
 load vco -silent
 box 0 0 0 0
 
 # ---- small local helpers: a rectangle, a via array, a port label
-proc f {v} { return [format %.3f $v] }
+proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc r {layer x1 y1 x2 y2} {
     box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
     paint $layer
@@ -107,126 +116,283 @@ proc ow {net layer x1 y1 x2 y2} {
     set olen($net) [expr {$olen($net) + ($dx > $dy ? $dx : $dy)}]
 }
 
-# ---- floorplan constants (um); the ring's heights follow from the mirror rows' top
-set XC 40.0            ;# the mirror axis
-set P 6.7              ;# npn13G2 pitch in the ring and cascode rows (substrate implants abut)
-set XR 78.2            ;# left edge of the vss strap
-set XRE 79.7           ;# right edge of the vss strap
-for {set i 0} {$i < 8} {incr i} { set X($i) [expr {$XC + ($i - 3.5) * $P}] }
+# Metal3 tracks and Metal4 verticals, kept so that a Via3 goes only where a net's vertical crosses a
+# track of that same net (as in tune.tcl)
+set ::tracks {}
+proc track {net x1 x2 y {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    r m3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    lappend ::tracks [list $net $x1 $x2 [expr {$y - $h}] [expr {$y + $h}]]
+}
+proc vertical {net x y1 y2 {w 0.4}} {
+    set h [expr {$w / 2.0}]
+    r m4 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    foreach t $::tracks {
+        lassign $t tn tx1 tx2 ty1 ty2
+        if {$tn ne $net || $x - $h < $tx1 || $x + $h > $tx2 || $ty1 < $y1 || $ty2 > $y2} { continue }
+        set ax [expr {$w - 0.1}]
+        set ay [expr {$ty2 - $ty1 - 0.1}]
+        r via3 [expr {$x - $ax / 2}] [expr {$ty1 + 0.05}] [expr {$x + $ax / 2}] [expr {$ty1 + 0.05 + $ay}]
+    }
+}
 
-# references along the bottom edge (left ends to vcc), their right heads feed the x and y trunks
-set RXL 2.6
-foreach {name l yc} {ry 67.4 1.2 rx 70.8 3.2} {
-    box [f $RXL]um [f [expr {$yc - 0.5}]]um [f $RXL]um [f [expr {$yc - 0.5}]]um
-    magic::gencell sg13g2::rppd $name w 1 l $l bar 0 guard 0
+# ---- floorplan constants (um)
+set XC 84.0            ;# the ring's axis
+set P 6.7              ;# npn13G2 pitch in the ring and cascode rows (substrate implants abut)
+set XR 167.5           ;# left edge of the vss strap
+set XRE 173.5          ;# right edge of the vss strap
+for {set i 0} {$i < 24} {incr i} { set X($i) [expr {$XC + ($i - 11.5) * $P}] }
+# the left column's verticals
+array set XV {ifine 0.9 icoarse 1.7 icentre 2.5 ef 3.3 rf 4.1 r 4.9}
+set XVCC0 0.2          ;# vcc on Metal2 at the left edge
+set XVCC1 0.6
+
+# rppd from the kit's generator, turned to run east-west: poly from x to x + l + 0.86 at y .. y + w, its
+# terminals' Metal2 pads centred 0.19 um in from each end; returns {west pad x, east pad x, pad y}
+proc rppdh {name x y w l} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
     select cell $name
     rotate 90
-    move to [f $RXL]um [f [expr {$yc - 0.5}]]um
     select clear
-    set head [expr {$l / 2.0 + 0.24}]
-    set xo [expr {$RXL + $l / 2.0 + 0.43}]
-    # vcc end
-    r m2 1.8 [expr {$yc - 0.3}] [expr {$xo - $head + 0.185}] [expr {$yc + 0.3}]
-    # x or y end: Via2 and Via3 up to its trunk
-    set xh [expr {$xo + $head}]
-    via via2 m2 m3 $xh $yc 1 2
-    via via3 m3 m4 $xh $yc 1 2
-    set TRUNK([string index $name 1]) $xh
+    return [list [expr {$x + 0.19}] [expr {$x + $l + 0.86 - 0.19}] [expr {$y + $w / 2.0}]]
+}
+# a resistor pad's Metal2 with a Metal3 landing (a track of its net, for a vertical that lands on it)
+proc rpad {net x y} {
+    r m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    track $net [expr {$x - 0.25}] [expr {$x + 0.25}] $y 0.5
+    via via2 m2 m3 $x $y
 }
 
-# ---- mirror rows
-# A row is one multi-finger device: terminals alternate source (even, to the ptap rail below) and
-# drain (odd); each drain slot serves two fingers, and an odd row ends in a one-finger drain ($single).
-# Pattern letters: A stage-A tail, B stage-B tail, D the diode (the gate net), S the sink.
-# Tracks above the row (Metal3), index 0 first: the gate net, then A, B and the sink.
-set TRUNK(sia) $X(1); set TRUNK(sla) $X(2); set TRUNK(slb) $X(5); set TRUNK(sib) $X(6)
-proc mosrow {name w l pat single y0 gate A B S leftpin} {
-    global XC XR XRE TRUNK TRK ROWTOP RAILS
-    set net(A) $A; set net(B) $B; set net(D) $gate; set net(S) $S
-    set tracks [list $gate $A $B]
-    if {$S ne ""} { lappend tracks $S }
-    set slots [split $pat ""]
-    set nf [expr {2 * [llength $slots] + ($single ne "" ? 1 : 0)}]
-    set pitch [expr {$l + 0.38}]
-    set width [expr {0.3 + $nf * $pitch}]
-    set xll [expr {$XC - $width / 2.0}]
-    set xur [expr {$XC + $width / 2.0}]
-    box [f $xll]um [f $y0]um [f $xll]um [f $y0]um
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l $l nf $nf m 1 topc 1 botc 0 conn_gates 1 \
-        viasrc 0 viadrn 0 viagate 0 doports 0 guard 0
+# ---- the filter strips along the bottom edge
+set SX 7.5
+set ys {1.0 2.5 4.0 5.5}
+set pads {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend pads [rppdh rf[expr {$k + 1}] $SX [lindex $ys $k] 0.5 150]
+}
+# jogs: rf1 east - rf2 east (rfa), rf2 west - rf3 west (rfb), rf3 east - rf4 east (rfc)
+foreach {a b side} {0 1 1 1 2 0 2 3 1} {
+    set x [lindex [lindex $pads $a] $side]
+    set y1 [lindex [lindex $pads $a] 2]
+    set y2 [lindex [lindex $pads $b] 2]
+    r m2 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+}
+# r at rf1's west end, rf at rf4's west end, each by Metal2 to its vertical's landing
+lassign [lindex $pads 0] w1 - y1
+r m2 [expr {$XV(r) - 0.25}] [expr {$y1 - 0.2}] [expr {$w1 + 0.2}] [expr {$y1 + 0.2}]
+rpad r $XV(r) $y1
+lassign [lindex $pads 3] w4 - y4
+r m2 [expr {$XV(rf) - 0.25}] [expr {$y4 - 0.2}] [expr {$w4 + 0.2}] [expr {$y4 + 0.2}]
+rpad rf $XV(rf) $y4
+
+# rr: vcc (west) to r (east); r's track back to the left column
+lassign [rppdh rr $SX 7.0 1 46.2] rrW rrE rrY
+r m2 $XVCC0 [expr {$rrY - 0.3}] [expr {$rrW + 0.185}] [expr {$rrY + 0.3}]
+rpad r $rrE $rrY
+track r [expr {$XV(r) - 0.25}] [expr {$rrE + 0.25}] $rrY
+# re: ef (west) to icentre (east), each on its own track to the left column
+lassign [rppdh re 60.0 9.0 0.5 36] reW reE reY
+rpad ef $reW $reY
+track ef [expr {$XV(ef) - 0.25}] [expr {$reW + 0.25}] $reY
+set yic [expr {$reY + 0.8}]
+r m2 [expr {$reE - 0.2}] [expr {$reY - 0.2}] [expr {$reE + 0.2}] [expr {$yic + 0.2}]
+rpad icentre $reE $yic
+track icentre [expr {$XV(icentre) - 0.25}] [expr {$reE + 0.25}] $yic
+
+# ---- unit devices (one m unit each): generator parameters, the lower-left corner of the cell from its
+# centre, the drain and source strips' x from the centre, the strips' bottom, the gate pad's y, and a
+# dummy gate's poly (half length, bottom and top from the centre)
+array set unit {
+    A {sg13_lv_nmos {w 2 l 2 nf 1 m 1 topc 1 botc 0} -1.34 -1.275 1.19 -1.065 1.125 {1.0 -1.275 1.085}}
+    K {sg13_lv_nmos {w 10 l 10 nf 1 m 1 topc 1 botc 0} -5.34 -5.275 5.19 -5.065 5.125 {}}
+}
+set ::unitdef {}
+proc unitcell {kind x y} {
+    lassign $::unit($kind) dev params llx lly
+    box [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um
+    if {![dict exists $::unitdef $kind]} {
+        set name "u$kind"
+        magic::gencell sg13g2::$dev $name {*}$params
+        dict set ::unitdef $kind [instance list celldef $name]
+    } else {
+        getcell [dict get $::unitdef $kind]
+    }
     select clear
-    # ptap rail
-    r psd $xll [expr {$y0 - 0.75}] $xur [expr {$y0 - 0.35}]
-    r psc [expr {$xll + 0.2}] [expr {$y0 - 0.67}] [expr {$xur - 0.2}] [expr {$y0 - 0.43}]
-    # the rail: Metal1 on the tap, Metal2 beside it through a row of Via1 (the row's whole current)
-    r m1 [expr {$xll - 0.2}] [expr {$y0 - 1.1}] $XRE [expr {$y0 - 0.3}]
-    r m2 [expr {$xll - 0.2}] [expr {$y0 - 1.1}] $XRE [expr {$y0 - 0.6}]
-    r via1 $xll [expr {$y0 - 1.05}] [expr {$XR - 0.3}] [expr {$y0 - 0.85}]
-    lappend RAILS [expr {$y0 - 0.95}]
-    for {set i 0} {$i < [llength $tracks]} {incr i} {
-        set yt($i) [expr {$y0 + $w + 1.13 + 0.7 * $i}]
-        set ti([lindex $tracks $i]) $i
-    }
-    set ymid [expr {$y0 + 0.18 + $w / 2.0}]
-    set last [expr {$nf % 2 ? $nf - 1 : $nf}]
-    set mid [expr {($nf / 4) * 2}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$xll + 0.15 + $k * $pitch}]
-        if {$k % 2 == 0} {
-            r m1 [expr {$x - 0.13}] [expr {$y0 - 0.3}] [expr {$x + 0.13}] [expr {$y0 + 0.3}]
-            if {$k == 0 || $k == $mid || $k == $last} {
-                # gate tap: Via1 on a pad over the gate bar, Metal2 up to the gate track
-                set yg [expr {$y0 + $w + 0.475}]
-                r m1 [expr {$x - 0.155}] [expr {$y0 + $w + 0.32}] [expr {$x + 0.155}] [expr {$y0 + $w + 0.63}]
-                r via1 [expr {$x - 0.1}] [expr {$yg - 0.1}] [expr {$x + 0.1}] [expr {$yg + 0.1}]
-                r m2 [expr {$x - 0.155}] [expr {$yg - 0.155}] [expr {$x + 0.155}] [expr {$yt(0) + 0.15}]
-                r via2 [expr {$x - 0.1}] [expr {$yt(0) - 0.1}] [expr {$x + 0.1}] [expr {$yt(0) + 0.1}]
-            }
-        } else {
-            if {$k == $nf} { set letter $single } else { set letter [lindex $slots [expr {($k - 1) / 2}]] }
-            set t $ti($net($letter))
-            r via1 [expr {$x - 0.1}] [expr {$ymid - 0.1}] [expr {$x + 0.1}] [expr {$ymid + 0.1}]
-            r m2 [expr {$x - 0.13}] [expr {$ymid - 0.15}] [expr {$x + 0.13}] [expr {$yt($t) + 0.15}]
-            r via2 [expr {$x - 0.1}] [expr {$yt($t) - 0.1}] [expr {$x + 0.1}] [expr {$yt($t) + 0.1}]
+}
+# A row of units on one pitch (tune.tcl's unitrow). devs: one {drain source gate} a unit, west to east.
+# sd: net -> the y of its Metal3 track under the row; gt: net -> the y of its gate track (the pad's y,
+# or higher). tie: the y of the row's substrate tie, whose net (vss) also takes a Via1 on its strips.
+# ext: net (or g:net) -> {x1 x2} that its track must also span.
+proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
+    lassign $::unit($kind) dev params llx lly dx sb gy dummy
+    if {$dummy ne ""} {
+        lassign $dummy dh dy1 dy2
+        foreach xd [list [expr {$x0 - $pitch}] [expr {$x0 + [llength $devs] * $pitch}]] {
+            r poly [expr {$xd - $dh}] [expr {$yc + $dy1}] [expr {$xd + $dh}] [expr {$yc + $dy2}]
         }
     }
-    # tracks, run out to their trunk or to the left edge for a pin
-    for {set i 0} {$i < [llength $tracks]} {incr i} {
-        set n [lindex $tracks $i]
-        set x1 $xll; set x2 $xur
-        if {[info exists TRUNK($n)]} {
-            if {$TRUNK($n) - 0.4 < $x1} { set x1 [expr {$TRUNK($n) - 0.4}] }
-            if {$TRUNK($n) + 0.4 > $x2} { set x2 [expr {$TRUNK($n) + 0.4}] }
-            via via3 m3 m4 $TRUNK($n) $yt($i) 2 1
+    set span [dict create]
+    set i 0
+    foreach d $devs {
+        lassign $d dn sn gn
+        set xc [expr {$x0 + $i * $pitch}]
+        unitcell $kind $xc $yc
+        foreach net [list $dn $sn] x [list [expr {$xc - $dx}] [expr {$xc + $dx}]] {
+            set ty [dict get $sd $net]
+            set ybot [expr {$ty - 0.15}]
+            if {$net eq $tienet} { set ybot [expr {min($ybot, $tie - 0.15)}] }
+            r m2 [expr {$x - 0.1}] $ybot [expr {$x + 0.1}] [expr {$yc + $sb + 0.1}]
+            via via2 m2 m3 $x $ty
+            if {$net eq $tienet} { via via1 m1 m2 $x $tie }
+            dict lappend span $net $x
         }
-        if {$i == 0 && $leftpin} { set x1 0.2 }
-        r m3 $x1 [expr {$yt($i) - 0.15}] $x2 [expr {$yt($i) + 0.15}]
-        lappend TRK($n) $yt($i)
+        set ty [dict get $gt $gn]
+        set py [expr {$yc + $gy}]
+        if {$ty > $py + 0.01} { r m2 [expr {$xc - 0.1}] $py [expr {$xc + 0.1}] [expr {$ty + 0.15}] }
+        via via2 m2 m3 $xc $ty
+        dict lappend span "g:$gn" $xc
+        incr i
     }
-    set ROWTOP [expr {$yt([expr {[llength $tracks] - 1}]) + 0.15}]
+    dict for {key xs} $span {
+        if {[string match g:* $key]} { set net [string range $key 2 end]; set ty [dict get $gt $net]
+        } else { set net $key; set ty [dict get $sd $net] }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        if {[dict exists $ext $key]} {
+            lassign [dict get $ext $key] e1 e2
+            set x1 [expr {min($x1, $e1)}]; set x2 [expr {max($x2, $e2)}]
+        }
+        track $net $x1 $x2 $ty
+    }
+}
+# A tie strip (contacts over pSD) with Metal1 over it, x1 .. x2 at y
+proc tiestrip {x1 x2 y} {
+    r psd [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    r psc $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    r m1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
 }
 
-set y0 5.5
-foreach {name w l pat single gate A B S leftpin} {
-    me2 1   2 BADDDDAB             ""  icentre sia sib x 1
-    me1 1   2 ABDDSDDBA            ""  icentre sia sib x 1
-    my  2   1 ABBAABBADDABBAABBA   D y       sia sib "" 0
-    mc2 1   2 BADDDDDDDDAB         ""  icoarse sla slb y 1
-    mc1 1   2 ABDDDDSDDDDBA        ""  icoarse sla slb y 1
-    mf3 0.5 2 ABBAABBAAB           ""  ifine   sia sib "" 1
-    mf2 0.5 2 ABBAAB               ""  ifine   sla slb "" 1
-    mf  0.5 2 ABBADDDDABBA         ""  ifine   sla slb "" 1
-    mx  2   1 ABBAABBAABADDDBABBAABBAAB "" x sla slb "" 0
-} {
-    mosrow $name $w $l $pat $single $y0 $gate $A $B $S $leftpin
-    set y0 [expr {$ROWTOP + 1.4}]
-    if {$name eq "me1"} { set yE1 [lindex $TRK(icentre) end] }
-    if {$name eq "mc1"} { set yC1 [lindex $TRK(icoarse) end] }
-    if {$name eq "mf"}  { set yF [lindex $TRK(ifine) end] }
+# ---- the band: mce (two rows of 8 NMOS capacitors) west, cf (two cap_cmim 30 um) east
+set yb0 11.8
+set KX0 15.2
+set KP 11.1
+set y $yb0
+set KROWS {}
+for {set row 0} {$row < 2} {incr row} {
+    set tie $y
+    set tv [expr {$tie + 0.6}]
+    set yc [expr {$tv + 0.45 + 5.065}]
+    set yg [expr {$yc + 5.125}]
+    set devs {}
+    for {set k 0} {$k < 8} {incr k} { lappend devs {vss vss ef} }
+    unitrow K $KX0 $KP $yc $devs [dict create vss $tv] [dict create ef $yg] $tie vss \
+        [dict create vss [list $KX0 [expr {$XR + 0.3}]] g:ef [list [expr {$XV(ef) - 0.25}] 10]]
+    tiestrip [expr {$KX0 - 6.0}] [expr {$XR + 0.5}] $tie
+    set y [expr {$yg + 0.15 + 0.9}]
 }
+# cf: two units side by side, bottom plates (Metal5) and top plates (TopMetal1) joined by bars
+set CFX 101.4
+set CFP 32.4
+set CFW 31.2
+for {set k 0} {$k < 2} {incr k} {
+    box [f [expr {$CFX + $k * $CFP}]]um [f $yb0]um [f [expr {$CFX + $k * $CFP}]]um [f $yb0]um
+    magic::gencell sg13g2::cap_cmim cf$k w 30 l 30
+    select clear
+}
+set cfy [expr {$yb0 + $CFW / 2.0}]
+r metal5 [expr {$CFX + $CFW - 1.0}] [expr {$cfy - 2.0}] [expr {$CFX + $CFP + 1.0}] [expr {$cfy + 2.0}]
+r metal6 [expr {$CFX + $CFW - 2.0}] [expr {$cfy - 2.0}] [expr {$CFX + $CFP + 2.0}] [expr {$cfy + 2.0}]
+# bottom plate onto the vss strap: Metal5 east over the strap, Via4 and Via3 there (4 um from the MIM)
+set cfe [expr {$CFX + $CFP + $CFW}]
+r metal5 [expr {$cfe - 1.0}] [expr {$cfy - 3.0}] [expr {$XRE - 0.2}] [expr {$cfy + 3.0}]
+via via4 m4 m5 [expr {($XR + $XRE) / 2.0}] $cfy 6 3
+via via3 m3 m4 [expr {($XR + $XRE) / 2.0}] $cfy 6 3
+# top plate west to a TopVia1 / Via4 / Via3 stack clear of the bottom plate, then the rf track west
+set yrf [expr {$yb0 + $CFW - 4.0}]
+set xs [expr {$CFX - 2.2}]
+r metal6 [expr {$xs - 1.0}] [expr {$yrf - 1.0}] [expr {$CFX + 3.0}] [expr {$yrf + 1.0}]
+r metal5 [expr {$xs - 0.7}] [expr {$yrf - 0.7}] [expr {$xs + 0.7}] [expr {$yrf + 0.7}]
+box [f [expr {$xs - 0.31}]]um [f [expr {$yrf - 0.31}]]um [f [expr {$xs + 0.31}]]um [f [expr {$yrf + 0.31}]]um
+paint via5
+r m4 [expr {$xs - 0.3}] [expr {$yrf - 0.3}] [expr {$xs + 0.3}] [expr {$yrf + 0.3}]
+r via4 [expr {$xs - 0.1}] [expr {$yrf - 0.1}] [expr {$xs + 0.1}] [expr {$yrf + 0.1}]
+r via3 [expr {$xs - 0.1}] [expr {$yrf - 0.1}] [expr {$xs + 0.1}] [expr {$yrf + 0.1}]
+track rf [expr {$XV(rf) - 0.25}] [expr {$xs + 0.3}] $yrf
+set yband [expr {max($y, $yb0 + $CFW) + 1.3}]
+
+# ---- the mirror rows
+# the units in order: {drain source gate} each; a family of outputs alternates A B B A
+set units {}
+proc family {gate a b n} {
+    global units
+    for {set k 0} {$k < 2 * $n} {incr k} {
+        lappend units [list [expr {($k % 4 == 0 || $k % 4 == 3) ? $a : $b}] vss $gate]
+    }
+}
+proc diodes {net n} {
+    global units
+    for {set k 0} {$k < $n} {incr k} { lappend units [list $net vss $net] }
+}
+family rf sla slb 108
+family rf sia sib 85
+diodes r 8
+diodes ifine 2
+family ifine sla slb 32
+family ifine sia sib 23
+diodes icoarse 16
+family icoarse sla slb 64
+diodes icentre 8
+family ef sia sib 72
+set NROW 48
+set UP 3.1
+set TAILS {sla slb sia sib}
+set ALLX [list 6.0 [expr {$XR - 0.6}]]
+set y $yband
+set yrows0 $y
+set row 0
+while {[llength $units] > 0} {
+    set devs [lrange $units 0 [expr {$NROW - 1}]]
+    set units [lrange $units $NROW end]
+    # nets under the row: vss, then the diode nets, then the tails; gate nets above
+    set dnets {}
+    set gnets {}
+    foreach d $devs {
+        lassign $d dn sn gn
+        if {$dn ni $dnets} { lappend dnets $dn }
+        if {$gn ni $gnets} { lappend gnets $gn }
+    }
+    set under [list vss]
+    foreach n $dnets { if {$n ni $TAILS} { lappend under $n } }
+    foreach n $TAILS { if {$n in $dnets} { lappend under $n } }
+    set tie $y
+    set sd [dict create]
+    set k 1
+    foreach n $under { dict set sd $n [expr {$tie + 0.6 * $k}]; incr k }
+    set yc [expr {$tie + 0.6 * [llength $under] + 0.45 + 1.065}]
+    set gt [dict create]
+    set k 0
+    foreach n $gnets { dict set gt $n [expr {$yc + 1.125 + 0.6 * $k}]; incr k }
+    set ext [dict create vss [list 6.0 [expr {$XR + 0.3}]]]
+    foreach n $TAILS { dict set ext $n $ALLX }
+    foreach n $under { if {[info exists XV($n)]} { dict set ext $n [list [expr {$XV($n) - 0.25}] 10] } }
+    foreach n $gnets { if {[info exists XV($n)]} { dict set ext g:$n [list [expr {$XV($n) - 0.25}] 10] } }
+    # a short last row sits at the row's centre
+    set x0 [expr {$XC - ([llength $devs] - 1) * $UP / 2.0}]
+    unitrow A $x0 $UP $yc $devs $sd $gt $tie vss $ext
+    tiestrip 6.5 [expr {$XR + 0.5}] $tie
+    # the row's vss return (about 1 mA): Metal2 over the tie beside its Metal1 and the vss track
+    r m2 6.5 [expr {$tie - 0.2}] [expr {$XR + 0.5}] [expr {$tie + 0.2}]
+    set ROWGATE($row) $gt
+    set y [expr {$yc + 1.125 + 0.6 * ([llength $gnets] - 1) + 0.15 + 0.9}]
+    incr row
+}
+set yrows1 [expr {$y - 0.9}]
+puts stdout [format "vco.tcl: %d mirror rows from y = %.2f to %.2f um" $row $yrows0 $yrows1]
 
 # ---- the ring's heights
-set YC [expr {round(($ROWTOP + 3.7) * 20) / 20.0}]   ;# cascode row (npn origin = emitter centre)
+set YC [expr {round(($yrows1 + 4.4) * 20) / 20.0}]   ;# cascode row (npn origin = emitter centre)
+set YVDD [expr {$YC - 2.7}]  ;# vdd strap centre (1 um tall)
 set YH [expr {$YC + 7.5}]    ;# ring row
 set YTI [expr {$YC + 2.9}]   ;# tail tracks: input pairs' (ti*), latch pairs' (tl*)
 set YTL [expr {$YC + 1.9}]
@@ -234,7 +400,10 @@ set T0 [expr {$YH + 2.4}]    ;# ring output bus, track k at T0 + TP k
 set TP 1.6                   ;# bus track pitch (0.3 um tracks, 1.3 um apart)
 set k 0
 foreach net {qp ip qn in} { set TB($net) [expr {$T0 + $TP * $k}]; set olen($net) 0.0; incr k }
-set YL [expr {$T0 + 3 * $TP + 2.8}]    ;# load centres
+set YBAR [expr {$T0 + 3 * $TP + 1.3}]  ;# each output's load bar (Metal2, 0.8 um)
+set YL [expr {$YBAR + 3.0}]            ;# load centres
+set YVCC [expr {$YL + 2.6}]            ;# vcc strap, YVCC .. YVCC + 7
+set YCAP [expr {$YVCC + 8.0}]          ;# output capacitors' bottom edge (Metal5)
 
 # ---- an npn13G2 with its substrate ring contacted and tied in Metal1
 proc hbt {x y} {
@@ -266,17 +435,22 @@ proc hbt {x y} {
     }
 }
 
-# ---- ring row: position, the side of its base riser (+1 right in stage A, -1 left in stage B, both
-# towards the axis), C, B, E
-set ring {
-    0  1 in ip tla
-    1  1 in qn tia
-    2  1 ip qp tia
-    3  1 ip in tla
-    4 -1 qp qn tlb
-    5 -1 qp in tib
-    6 -1 qn ip tib
-    7 -1 qn qp tlb
+# ---- ring row: per group of three units, the side of its base riser (+1 right in stage A, -1 left in
+# stage B, both towards the axis), C, B, E
+set groups {
+     1 in ip tla
+     1 in qn tia
+     1 ip qp tia
+     1 ip in tla
+    -1 qp qn tlb
+    -1 qp in tib
+    -1 qn ip tib
+    -1 qn qp tlb
+}
+set ring {}
+set i 0
+foreach {side c b e} $groups {
+    for {set u 0} {$u < 3} {incr u} { lappend ring $i $side $c $b $e; incr i }
 }
 foreach net {ip qp in qn} { set xlo($net) 1e9; set xhi($net) -1e9 }
 proc span {net x1 x2} {
@@ -287,8 +461,8 @@ proc span {net x1 x2} {
 foreach {i side c b e} $ring {
     set x $X($i)
     hbt $x $YH
-    # collector: from its pad straight up to its bus track (0.7 um, two Via2)
-    ow $c m2 [expr {$x - 0.35}] [expr {$YH + 1.6}] [expr {$x + 0.35}] [expr {$TB($c) + 0.15}]
+    # collector: from its pad straight up through the bus (a via onto its own track) to its load bar
+    ow $c m2 [expr {$x - 0.45}] [expr {$YH + 1.6}] [expr {$x + 0.45}] [expr {$YBAR + 0.4}]
     via via2 m2 m3 $x $TB($c) 2 1
     span $c [expr {$x - 0.4}] [expr {$x + 0.4}]
     # base: its pad runs to a riser 2 um to the side, inside the ring, then up to its bus track
@@ -306,49 +480,58 @@ foreach {i side c b e} $ring {
     r m3 [expr {$x - 0.6}] [expr {$yt - 0.3}] [expr {$x + 0.6}] $YH
 }
 # the rings' Metal1 joined between neighbours and run to the vss strap
-for {set i 0} {$i < 7} {incr i} {
+for {set i 0} {$i < 23} {incr i} {
     r m1 [expr {$X($i) + 2.65}] [expr {$YH - 3.13}] [expr {$X([expr {$i + 1}]) - 2.65}] [expr {$YH + 3.58}]
 }
-r m1 [expr {$X(7) + 2.65}] [expr {$YH - 3.13}] $XRE [expr {$YH - 2.63}]
+r m1 [expr {$X(23) + 2.65}] [expr {$YH - 3.13}] $XRE [expr {$YH - 2.63}]
 
-# tail tracks (Metal3, 0.6 um): ti* (upper) joins the input pair's emitters, tl* (lower) the latch pair's
-r m3 [expr {$X(1) - 0.6}] [expr {$YTI - 0.3}] [expr {$X(2) + 0.6}] [expr {$YTI + 0.3}]
-r m3 [expr {$X(0) - 0.6}] [expr {$YTL - 0.3}] [expr {$X(3) + 0.6}] [expr {$YTL + 0.3}]
-r m3 [expr {$X(5) - 0.6}] [expr {$YTI - 0.3}] [expr {$X(6) + 0.6}] [expr {$YTI + 0.3}]
-r m3 [expr {$X(4) - 0.6}] [expr {$YTL - 0.3}] [expr {$X(7) + 0.6}] [expr {$YTL + 0.3}]
+# tail tracks (Metal3, 0.6 um): ti* (upper) joins the input pairs' emitters, tl* (lower) the latch pairs'
+r m3 [expr {$X(3) - 0.6}] [expr {$YTI - 0.3}] [expr {$X(8) + 0.6}] [expr {$YTI + 0.3}]
+r m3 [expr {$X(0) - 0.6}] [expr {$YTL - 0.3}] [expr {$X(11) + 0.6}] [expr {$YTL + 0.3}]
+r m3 [expr {$X(15) - 0.6}] [expr {$YTI - 0.3}] [expr {$X(20) + 0.6}] [expr {$YTI + 0.3}]
+r m3 [expr {$X(12) - 0.6}] [expr {$YTL - 0.3}] [expr {$X(23) + 0.6}] [expr {$YTL + 0.3}]
 
-# ---- cascodes: qcia at X1, qcla at X2, qclb at X5, qcib at X6 (collector from its tail track,
-# base down to the vdd strap, emitter by a Metal4 trunk down to the mirror rows)
-set YVDD [expr {$YC - 2.7}]  ;# vdd strap centre (1 um tall)
-foreach {i yt} [list 1 $YTI 2 $YTL 5 $YTL 6 $YTI] {
+# ---- cascodes: one under each pair unit, carrying that unit's tail (collector up to its tail track,
+# base down to the vdd strap, emitter onto its tail's Metal4 trunk)
+for {set i 0} {$i < 24} {incr i} {
     set x $X($i)
+    set inner [expr {($i >= 3 && $i <= 8) || ($i >= 15 && $i <= 20)}]
+    set yt [expr {$inner ? $YTI : $YTL}]
+    if {$i < 12} { set tail [expr {$inner ? "sia" : "sla"}] } else { set tail [expr {$inner ? "sib" : "slb"}] }
+    set CASC($i) $tail
     hbt $x $YC
     r m2 [expr {$x - 0.56}] [expr {$YC + 1.6}] [expr {$x + 0.56}] [expr {$yt + 0.15}]
     via via2 m2 m3 $x $yt 3 1
     r m2 [expr {$x - 0.56}] [expr {$YVDD}] [expr {$x + 0.56}] [expr {$YC - 1.025}]
     via via3 m3 m4 $x $YC 2 2
 }
-r m2 [expr {$X(1) - 1.0}] [expr {$YVDD - 0.5}] [expr {$XR - 0.6}] [expr {$YVDD + 0.5}]
-# cascode rings: X1-X2 and X5-X6 abut; joined along their top and bottom sides and run to vss
-foreach yy [list [expr {$YC - 3.13}] [expr {$YC + 3.08}]] {
-    r m1 [expr {$X(2) + 2.65}] $yy [expr {$X(5) - 2.65}] [expr {$yy + 0.5}]
-    r m1 [expr {$X(6) + 2.65}] $yy $XRE [expr {$yy + 0.5}]
+r m2 [expr {$X(0) - 1.0}] [expr {$YVDD - 0.5}] [expr {$XR - 0.6}] [expr {$YVDD + 0.5}]
+for {set i 0} {$i < 23} {incr i} {
+    r m1 [expr {$X($i) + 2.65}] [expr {$YC - 3.13}] [expr {$X([expr {$i + 1}]) - 2.65}] [expr {$YC + 3.58}]
 }
-foreach {a b} {1 2 5 6} {
-    r m1 [expr {$X($a) + 2.65}] [expr {$YC - 3.13}] [expr {$X($b) - 2.65}] [expr {$YC + 3.58}]
+r m1 [expr {$X(23) + 2.65}] [expr {$YC - 3.13}] $XRE [expr {$YC - 2.63}]
+r m1 [expr {$X(23) + 2.65}] [expr {$YC + 3.08}] $XRE [expr {$YC + 3.58}]
+
+# ---- tail trunks (Metal4, 1.2 um): from each cascode's emitter down through every mirror row
+for {set i 0} {$i < 24} {incr i} {
+    vertical $CASC($i) $X($i) [expr {$yrows0 - 0.3}] [expr {$YC + 0.4}] 1.2
 }
 
-# ---- loads: rppd w=2 l=3.68 (bar 0, no guard), bottom head to its bus track, top head to vcc
-set YVCC [expr {$YL + 2.6}]
-foreach {net j} {in 0 ip 1 qp 2 qn 3} {
-    set x [expr {($X([expr {2 * $j}]) + $X([expr {2 * $j + 1}])) / 2.0}]
-    box [f [expr {$x - 1.0}]]um [f [expr {$YL - 2.27}]]um [f [expr {$x - 1.0}]]um [f [expr {$YL - 2.27}]]um
-    magic::gencell sg13g2::rppd rl_$net w 2 l 3.68 bar 0 guard 0
-    select clear
-    ow $net m2 [expr {$x - 0.35}] [expr {$TB($net) - 0.15}] [expr {$x + 0.35}] [expr {$YL - 1.9}]
-    via via2 m2 m3 $x $TB($net) 2 1
-    span $net [expr {$x - 0.4}] [expr {$x + 0.4}]
-    r m2 [expr {$x - 0.4}] [expr {$YL + 1.9}] [expr {$x + 0.4}] $YVCC
+# ---- loads: each output's 8 rppd units (w=2 l=3.68, bar 0, no guard) over its six collectors, the
+# bottom heads on the load bar, the top heads up to the vcc strap
+set LP 4.4
+foreach {net g} {in 0 ip 1 qp 2 qn 3} {
+    set gc [expr {($X([expr {6 * $g}]) + $X([expr {6 * $g + 5}])) / 2.0}]
+    set GC($net) $gc
+    r m2 [expr {$gc - 17.4}] [expr {$YBAR - 0.4}] [expr {$gc + 17.4}] [expr {$YBAR + 0.4}]
+    for {set k 0} {$k < 8} {incr k} {
+        set x [expr {$gc + ($k - 3.5) * $LP}]
+        box [f [expr {$x - 1.0}]]um [f [expr {$YL - 2.27}]]um [f [expr {$x - 1.0}]]um [f [expr {$YL - 2.27}]]um
+        magic::gencell sg13g2::rppd rl_${net}_$k w 2 l 3.68 bar 0 guard 0
+        select clear
+        r m2 [expr {$x - 0.4}] [expr {$YBAR}] [expr {$x + 0.4}] [expr {$YL - 1.9}]
+        r m2 [expr {$x - 0.4}] [expr {$YL + 1.9}] [expr {$x + 0.4}] [expr {$YVCC + 0.5}]
+    }
 }
 
 # ---- the bus: each track spans its own stubs, then the shorter nets' tracks are lengthened at their
@@ -374,37 +557,72 @@ foreach net {ip qp in qn} {
 }
 foreach net {ip in qp qn} { puts stdout [format "vco.tcl: ring output %s routed %.2f um (Metal2 and Metal3)" $net $olen($net)] }
 
-# trunks (Metal4, 1 um): each from its top to its lowest track
-foreach n {sia sla slb sib} {
-    r m4 [expr {$TRUNK($n) - 0.5}] [expr {[lindex [lsort -real $TRK($n)] 0] - 0.3}] \
-        [expr {$TRUNK($n) + 0.5}] [expr {$YC + 0.4}]
+# ---- vcc strap (Metal2 and Metal3, joined by Via2 along it)
+set YVCC1 [expr {$YVCC + 7.0}]
+r m2 $XVCC0 $YVCC [expr {$X(23) + 1.0}] $YVCC1
+r m3 $XVCC0 $YVCC [expr {$X(23) + 1.0}] $YVCC1
+for {set x 2.0} {$x < $X(23)} {set x [expr {$x + 4.0}]} {
+    via via2 m2 m3 $x [expr {($YVCC + $YVCC1) / 2.0}] 2 12
 }
-r m4 [expr {$TRUNK(x) - 0.5}] [expr {3.2 - 0.5}] [expr {$TRUNK(x) + 0.5}] [expr {[lindex [lsort -real $TRK(x)] end] + 0.3}]
-r m4 [expr {$TRUNK(y) - 0.5}] [expr {1.2 - 0.5}] [expr {$TRUNK(y) + 0.5}] [expr {[lindex [lsort -real $TRK(y)] end] + 0.3}]
+# down the left edge to rr
+r m2 $XVCC0 [expr {$rrY - 0.3}] $XVCC1 $YVCC1
 
-# the two icoarse rows, the two icentre rows and the three ifine rows joined at the left edge (Metal4)
-foreach n {icoarse icentre ifine} {
-    set ys [lsort -real $TRK($n)]
-    foreach y $ys { via via3 m3 m4 0.9 $y 1 1 }
-    r m4 0.6 [expr {[lindex $ys 0] - 0.2}] 1.2 [expr {[lindex $ys end] + 0.2}]
+# ---- output capacitors: one cap_cmim over each output's group, above the strap
+foreach net {in ip qp qn} {
+    set gc $GC($net)
+    set cx0 [expr {$gc - 7.475}]
+    box [f $cx0]um [f $YCAP]um [f $cx0]um [f $YCAP]um
+    magic::gencell sg13g2::cap_cmim co_$net w 13.75 l 13.75
+    select clear
+    # bottom plate: Metal5 down over the strap (west half), Via4 and Via3 onto the strap's Metal3
+    r metal5 $cx0 [expr {$YVCC + 0.5}] [expr {$gc - 1.0}] [expr {$YCAP + 1.0}]
+    via via4 m4 m5 [expr {$gc - 4.2}] [expr {$YVCC + 3.5}] 8 3
+    via via3 m3 m4 [expr {$gc - 4.2}] [expr {$YVCC + 3.5}] 8 3
+    # top plate: TopMetal1 down on the east side to a TopVia1 / Via4 stack below the plate, then a
+    # Metal4 vertical over the strap and the loads to the load bar (Via3, Via2)
+    set xs [expr {$gc + 4.5}]
+    set ysk [expr {$YCAP - 1.5}]
+    r metal6 [expr {$xs - 1.0}] [expr {$ysk - 1.0}] [expr {$xs + 1.0}] [expr {$YCAP + 2.0}]
+    r metal5 [expr {$xs - 0.7}] [expr {$ysk - 0.7}] [expr {$xs + 0.7}] [expr {$ysk + 0.7}]
+    box [f [expr {$xs - 0.31}]]um [f [expr {$ysk - 0.31}]]um [f [expr {$xs + 0.31}]]um [f [expr {$ysk + 0.31}]]um
+    paint via5
+    r m4 [expr {$xs - 0.6}] [expr {$YBAR - 0.3}] [expr {$xs + 0.6}] [expr {$ysk + 0.3}]
+    r via4 [expr {$xs - 0.1}] [expr {$ysk - 0.1}] [expr {$xs + 0.1}] [expr {$ysk + 0.1}]
+    via via3 m3 m4 $xs $YBAR 2 1
+    via via2 m2 m3 $xs $YBAR 2 1
 }
 
-# ---- supplies: vcc over the loads and down the left edge, vss strap on the right edge
-r m2 0.3 $YVCC [expr {$X(7) + 1.0}] [expr {$YVCC + 1.5}]
-r m2 0.3 0.7 1.8 [expr {$YVCC + 1.5}]
-r m1 $XR 4.3 $XRE [expr {$YH + 3.58}]
-r m2 $XR 4.3 $XRE [expr {$YVDD + 1.0}]
-foreach y [lsort -real $RAILS] {
-    r via1 [expr {$XR + 0.3}] [expr {$y - 0.1}] [expr {$XRE - 0.3}] [expr {$y + 0.1}]
+# ---- the left column's verticals (Metal4) over every row, and the pins
+set ytop [expr {$yrows1 + 0.3}]
+vertical r $XV(r) 0.9 $ytop
+vertical rf $XV(rf) 5.4 $ytop
+vertical ef $XV(ef) 8.9 $ytop
+vertical icentre $XV(icentre) 9.5 $ytop
+vertical icoarse $XV(icoarse) $yrows0 $ytop
+vertical ifine $XV(ifine) $yrows0 $ytop
+# pins: a Metal3 stub from the left edge to each pin's vertical, at the top of the mirror rows
+set k 0
+foreach n {ifine icoarse icentre} {
+    set yp [expr {$yrows1 - 0.3 - 0.8 * $k}]
+    track $n 0.2 [expr {$XV($n) + 0.25}] $yp
+    r via3 [expr {$XV($n) - 0.15}] [expr {$yp - 0.1}] [expr {$XV($n) + 0.15}] [expr {$yp + 0.1}]
+    lab $n m3 0.4 $yp
+    incr k
+}
+
+# ---- vss strap down the right edge: Metal1, Metal2 and Metal3 joined by Via1 and Via2
+r m1 $XR 0.5 $XRE [expr {$YH + 3.58}]
+r m2 $XR 0.5 $XRE [expr {$YVDD - 1.0}]
+r m3 $XR 0.5 $XRE [expr {$YVDD - 1.0}]
+for {set y 2.0} {$y < $YVDD - 2.0} {set y [expr {$y + 3.0}]} {
+    via via1 m1 m2 [expr {($XR + $XRE) / 2.0}] $y 12 2
+    via via2 m2 m3 [expr {($XR + $XRE) / 2.0}] $y 12 2
 }
 
 # ---- ports
-lab vcc m2 1.05 [expr {$YVCC + 0.75}]
+lab vcc m2 [expr {$XVCC0 + 1.0}] [expr {$YVCC1 - 1.0}]
 lab vdd m2 [expr {$XR - 0.9}] $YVDD
-lab vss m1 [expr {($XR + $XRE) / 2.0}] 20.0
-lab ifine m3 0.4 $yF
-lab icoarse m3 0.4 $yC1
-lab icentre m3 0.4 $yE1
+lab vss m1 [expr {($XR + $XRE) / 2.0}] [expr {$YH}]
 
 select top cell
 puts stdout "vco.tcl: cell vco [box values] um"
