@@ -45,8 +45,8 @@ class BenchError(RuntimeError):
 # Magic extracts each unit of a drawn array as a device of its own: the drawn VCO's mirrors and tails, which
 # the schematic writes as one instance with m = 24, come back as 24 instances with the same four nets and
 # the same sizes and junction areas (only the end units of a row have other areas). Each is one more
-# evaluation of the kit's PSP model at every time step, and the extracted VCO and tune hold 459 MOS
-# instances where the schematics hold 32 (440 and 31 when this was timed): three transients of the VCO
+# evaluation of the kit's PSP model at every time step, and the extracted VCO and tune hold 1050 MOS
+# instances where the schematics hold 30 (440 and 31 when this was timed): three transients of the VCO
 # bench took 194 s on the extraction as signoff gives it and 50 s after this merge, with the same
 # frequencies (to 0.1 kHz at 5 GHz), pin currents and .noise spectrum (to 1e-8). The merge is exact:
 # instances of one of the kit's MOS models inside one

@@ -54,7 +54,7 @@ Ports: ifine icoarse icentre ip in qp qn vcc vdd vss
   ifine, icoarse, icentre  currents sourced into the VCO (by tune's and centre_dac's PMOS); each pin
                  an NMOS diode to vss of the same W/L as the previous ring's (so its voltage is the
                  same), at 0.49 to 0.66 V at each corner's lock code with vctl = vref (op of the lock run).
-  ip/in, qp/qn   level D: high near vcc (vcc - 0.05 to 0.08 V at the peak), single-ended swing
+  ip/in, qp/qn   level D: high near vcc (vcc - 0.05 to 0.09 V at the peak), single-ended swing
                  0.26 to 0.38 V over the corners at 5 GHz (vco bench), I from stage A, Q from B.
                  Load assumed: clkbuf's npn pair bases and the bench's 20 fF of wire on each output.
   vcc 2.5 V (ring, reference), vdd 1.2 V (cascode bases only: their base currents), vss.} 3150 -1100 0 0 0.25 0.25 {}
@@ -94,12 +94,26 @@ T {Sizes and reasons (currents at tt, lock):
       slow fmin 4.527 GHz, fmax 5.568, fine Kvco 334.2 MHz/V, code 52, swing 0.260 V, vcc 12.13 mA
       fast fmin 4.333 GHz, fmax 5.854, fine Kvco 365.0 MHz/V, code 20, swing 0.379 V, vcc 16.46 mA
     fine Kvco max/min 1.09 (the goal 1.6); slow keeps 73 MHz on fmin and 168 MHz on fmax.
+  On the drawn cell's extraction (layout/vco.tcl; `signoff sim signoff/vco.toml vco --corner C`, vco and
+    tune extracted, 2026-12-20), the figures that count for the rows:
+      tt   fmin 4.451 GHz, fmax 5.718, fine Kvco 364.7 MHz/V, code 36, swing 0.314 V, vcc 14.16 mA
+      slow fmin 4.558 GHz, fmax 5.571, fine Kvco 330.8 MHz/V, code 58, swing 0.259 V, vcc 12.38 mA
+      fast fmin 4.288 GHz, fmax 5.772, fine Kvco 372.9 MHz/V, code 22, swing 0.370 V, vcc 16.53 mA
+    fine Kvco max/min 1.13; slow keeps 42 MHz on fmin and 171 MHz on fmax. Pins' gains at tt: fine -9.0,
+    coarse -6.9, centre +14.6 MHz/uA. Ring noise (the same deck on the extraction, parallel units merged):
+    output-node sources 223 fs at tt, 197 slow, 262 fast; all sources 270 / 246 / 308 fs. Fixed
+    reference's pole 32.2 / 28.4 / 36.3 kHz; the centre filter's time to 63 % 0.449 to 0.491 us at tt,
+    0.488 to 0.542 slow, 0.415 to 0.451 fast (the steps above).
   Device limits at the lock point (3 ns transient, terminal voltages, schematic): pairs' Vbc at most
-    +0.325 V at tt, +0.267 slow, +0.387 fast (the latch pair's Vbc is the swing); every Vce at most 1.29 V.
-  Supplies at lock (vco bench, VCO alone on vcc; VCO, tune and DAC on vdd): vcc 13.93 mA (34.8 mW) at tt,
-    where the previous ring drew 1.99 mA (5.0 mW): 29.9 mW more, 3.0 pJ/bit at 10 Gb/s; vdd 0.680 mA
-    against 0.636 (the cascodes' base currents, about 0.05 mW more).
-  wire: none in this schematic; the drawn cell's extraction carries its wiring.} 4000 -1100 0 0 0.25 0.25 {}
+    +0.325 V at tt, +0.267 slow, +0.387 fast (the latch pair's Vbc is the swing; +0.379 on the extraction
+    at fast); every Vce at most 1.29 V.
+  Supplies at lock (vco bench, VCO alone on vcc; VCO, tune and DAC on vdd): vcc 14.16 mA (35.4 mW) at tt
+    on the extraction (13.93 on the schematic), where the previous ring drew 1.99 mA (5.0 mW): 30.4 mW
+    more, 3.0 pJ/bit at 10 Gb/s; vdd 0.696 mA against 0.636 (the cascodes' base currents, about 0.07 mW
+    more).
+  wire: none in this schematic. The drawn cell gives its own wiring through its extraction: about 40 fF
+    on each of ip, in, qp, qn (17 to 18 fF of it to vss, the rest to the other outputs, the tails and vcc),
+    where the schematic runs above assumed 20 fF to vss; 0.5 pF on ef and 0.65 pF on rf.} 4000 -1100 0 0 0.25 0.25 {}
 C {ipin.sym} -100 -1000 0 0 {name=pin1 lab=ifine}
 C {ipin.sym} -100 -970 0 0 {name=pin2 lab=icoarse}
 C {ipin.sym} -100 -940 0 0 {name=pin3 lab=icentre}

@@ -230,7 +230,7 @@ holds both cells' DRC, LVS and extraction (capacitance only) and the row vco_fma
 corner; signoff/lane.toml gives both cells their layout keys, so the lane and every bench that holds
 them simulate the extraction. Magic gives each unit of a drawn array as a device of its own (the VCO's
 mirrors and tails, m = 24 on the schematic, come back as 24 instances): the extracted vco and tune hold
-459 MOS instances where the schematics hold 32. Each command bench (beryl.kit.Context, and the logic
+1050 MOS instances where the schematics hold 30 (818 of them in the VCO). Each command bench (beryl.kit.Context, and the logic
 bench's corner sets) simulates signoff's netlist with the units that are exactly in parallel (the same
 model, the same four nets in the same order, every parameter but m the same, end units with other
 junction areas kept apart) written as one instance with m their sum (beryl.kit.merge_parallel; the copy
@@ -241,13 +241,17 @@ ngspice to it on a small circuit). Under mismatch (a sample's seed) nothing is m
 its own. The whole lane's decks (beryl.lanedeck) take the netlist as given: on the merged form ngspice
 found no operating point of the lane at fast (docs/failures/lane-fast-op-merged-netlist.md).
 
-- vco (docs/layout-vco.png), 80 x 78 um, 6193 um^2: the two stages side by side, stage B mirrored from
-  stage A about the cell's axis; the four loads over their collectors; the ring outputs on four
-  Metal3 tracks with Metal2 stubs (one metal pair), equal in length (67.3 um each), stacked so that no
-  output runs beside its complement; every npn13G2's substrate ring contacted to vss; the tail mirror
-  rows with stage A's and stage B's units interleaved A B B A about the axis (the fine pin's mirror in
-  three rows); the cascodes' vdd strap apart from vcc; the two long reference rppd at the bottom edge.
-  Extracted wire: 482 fF in all, 8.9 to 9.3 fF on each ring output (the schematic had estimated 5 fF).
+- vco (docs/layout-vco.png), 173 x 197 um, 34071 um^2 (the ring at about 7.7 times its former current,
+  xschem/vco.sch): the ring row of 24 npn13G2 units (three a device) with stage B mirrored from stage A
+  about the cell's axis, a cascode under each pair unit, each output's eight load units over its six
+  collectors on a Metal2 load bar, the ring outputs on four Metal3 tracks equal in length (228 um of
+  Metal2 and Metal3 each, collector stubs included), stacked so that no output runs beside its
+  complement; the four output cap_cmim above the vcc strap; 802 mirror units (w=2 l=2, one device
+  each) in 17 rows of 48 with each family's stage-A and stage-B units interleaved A B B A, joined to the
+  cascodes by 24 Metal4 trunks; the centre pin's NMOS capacitor and the fixed reference's cap_cmim in a
+  band below the rows; the four 150 um filter strips and the reference rppd at the bottom edge.
+  Extracted wire: 3.97 pF in all, 39.5 to 41.7 fF on each ring output (16.8 to 18.2 fF of it to vss,
+  the rest to the other outputs, the tails and vcc), where the schematic runs assumed 20 fF to vss.
 - tune (docs/layout-tune.png), 303 x 79.5 um, 24136 um^2: the two 300 um low-pass rppd straight along
   the south edge with their twin 3 x 3 cap_cmim arrays in the west, away from the cores; the sinks,
   degeneration rppd, pairs and PMOS mirrors in rows from vss to vdd with each pair's units interleaved
