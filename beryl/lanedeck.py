@@ -87,7 +87,7 @@ PRE_NS = 3.0          # each open-loop run
 TARGET_HZ = 5.0e9
 MAX_STEP_PS = 3       # largest time step (ps): item 4 of the start procedure
 OPTIONS = ".options klu method=gear"
-HOLD_VCO = "300u"     # stage A's loads are about 490 ohm: 0.3 mA moves each output by about a swing
+HOLD_VCO = "2.4m"     # stage A's loads are about 64 ohm: 2.4 mA moves each output by about a swing
 HOLD_DATA = "150u"    # the CTLE's loads are about 250 ohm: about 40 mV a side at the detector's input
 HOLD_PWL = "PWL(0 {amp} 10p {amp} 20p 0)"
 F_TOL = 10e6          # an open-loop run within this of 5 GHz needs no second run
