@@ -26,3 +26,10 @@ ring +0.04 to +0.34 at tt). The search passes at all three corners now, but a tr
 that band of 5 GHz still stops the bench; this is the bench's check comparing two windows, and its
 chance grows as the DAC's step shrinks (a 9-bit DAC's step near 8 MHz at fast): not fixed here, left
 to the bench (beryl.vcosearch).
+
+Seen in the lane too (`signoff sim signoff/lane.toml lane --corner tt`, vco and tune extracted,
+2026-12-20): 0 errors in 320 bits, but the data's phase at the detector moved from 0.51 to 0.75 UI
+after pdi's crossing over 2.5 to 37.5 ns and vctl - vref from -12.5 to -20.6 mV, still moving at the
+end: the loop is still pulling in over the compared window. The ring's start-up drift (about 0.15 %
+of frequency over the first 10 ns, which the lane's open-loop runs measure early) is a likely part of
+it; that was not isolated.
