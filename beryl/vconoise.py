@@ -49,8 +49,10 @@ What it assumes, in one place (VCO_INSTANCE, PINS, TAILS, OUTPUTS below): the VC
 has the ports of the blocks-and-ports table; its four stage tail nets are tia, tla (stage a, whose
 outputs are ip, in) and tib, tlb (stage b: qp, qn), each the collector net of one npn cascode named
 xqcia, xqcla, xqcib, xqclb, collector first on its line (more terminals and parameters, m among
-them, are kept as written); the MOS whose gate is a pin are the pin mirrors, other diode-connected
-MOS are the references. In $SIGNOFF_NETLIST the extracted VCO is flat inside its subcircuit with the
+them, are kept as written); the MOS whose gate is a pin, or a net that a pin reaches through the VCO's
+resistors (a filtered pin mirror), and those resistors are the pin mirrors; other diode-connected MOS
+and the resistors that reach their gates (a reference's own rppd, its gate filter) are the references;
+a MOS whose gate is neither is a tail mirror. In $SIGNOFF_NETLIST the extracted VCO is flat inside its subcircuit with the
 schematic's net names, and the npn instances keep their names (beryl.kit.merge_parallel merges the
 MOS units); the schematic's ring sits in vco_stage instances, which count as the ring. A netlist
 without those lines or nets fails (BenchError), no figure.
@@ -179,19 +181,46 @@ def devices(lines):
     return out
 
 
-def tail_group(name, model, nets, diode_nets):
-    """The device group of one VCO device for the tails' split (module docstring)."""
+SUPPLY_NETS = ("vcc", "vdd", "vss", "0")
+
+
+def _through_resistors(devs, starts):
+    """The nets reached from `starts` through the VCO's resistors (its filters' rppd strips and series
+    pieces), supplies excluded: a gate filtered from a diode or a pin stays in that diode's family."""
+    edges = {}
+    for model, nets in devs.values():
+        if model in RESISTOR_MODELS and len(nets) >= 2:
+            a, b = nets[0], nets[1]
+            if a not in SUPPLY_NETS and b not in SUPPLY_NETS:
+                edges.setdefault(a, set()).add(b)
+                edges.setdefault(b, set()).add(a)
+    seen, todo = set(starts), list(starts)
+    while todo:
+        for n in edges.get(todo.pop(), ()):
+            if n not in seen:
+                seen.add(n)
+                todo.append(n)
+    return seen
+
+
+def tail_group(name, model, nets, pin_nets, ref_nets):
+    """The device group of one VCO device for the tails' split (module docstring): pin_nets are the pins
+    and the nets their resistors reach (a pin mirror's filtered gate), ref_nets the references' diode
+    nets and the nets their resistors reach (the fixed tails' filtered gate)."""
     if name in {c.lower() for c in TAILS.values()}:
         return "cascodes"
     if model in MOS_MODELS and len(nets) >= 3:
         drain, gate, source = nets[:3]
-        if gate in PINS:
+        if gate in pin_nets:
             return "pin mirrors"
-        if gate in (drain, source):
+        if gate in (drain, source) and gate in ref_nets:
             return "references"
         return "tail mirrors"
-    if model in RESISTOR_MODELS and set(nets[:2]) & diode_nets:
-        return "references"
+    if model in RESISTOR_MODELS:
+        if set(nets[:2]) & pin_nets:
+            return "pin mirrors"
+        if set(nets[:2]) & ref_nets:
+            return "references"
     if name[0] == "x" and set(nets) & set(OUTPUTS):
         return "ring"          # the ring's npn pairs and loads, the schematic's vco_stage instances
     return "other"
@@ -199,11 +228,13 @@ def tail_group(name, model, nets, diode_nets):
 
 def groups_of(devs):
     """{device: group} for the VCO's devices (tail_group)."""
-    diode_nets = set()
+    pin_nets = _through_resistors(devs, PINS)
+    diodes = set()
     for model, nets in devs.values():
-        if model in MOS_MODELS and len(nets) >= 3 and nets[1] not in PINS and nets[1] in (nets[0], nets[2]):
-            diode_nets.add(nets[1])
-    return {name: tail_group(name, model, nets, diode_nets) for name, (model, nets) in devs.items()}
+        if model in MOS_MODELS and len(nets) >= 3 and nets[1] not in pin_nets and nets[1] in (nets[0], nets[2]):
+            diodes.add(nets[1])
+    ref_nets = _through_resistors(devs, diodes) - pin_nets
+    return {name: tail_group(name, model, nets, pin_nets, ref_nets) for name, (model, nets) in devs.items()}
 
 
 def probed_vco(text):

@@ -120,10 +120,14 @@ def test_probed_copy_of_the_schematic_vco():
     text, groups = C.probed_vco((ROOT / "circuits" / "vco.spice").read_text())
     assert all(f"vprobe_{t} {t} {t}{C.PROBE_SUFFIX} 0" in text for t in C.TAILS)
     assert groups["xsa"] == groups["xsb"] == "ring"
-    assert groups["xmdx"] == groups["xmdy"] == groups["xrx"] == groups["xry"] == "references"
-    assert groups["xmla"] == groups["xmya"] == "tail mirrors"
-    assert groups["xmdf"] == groups["xmfa"] == groups["xmcy"] == groups["xmex"] == "pin mirrors"
+    # one reference (rr into the diode mr) whose gate reaches the four fixed tails through four rppd strips
+    assert groups["xmr"] == groups["xrr"] == groups["xrf1"] == groups["xrf4"] == "references"
+    assert groups["xmla"] == groups["xmia"] == groups["xmlb"] == groups["xmib"] == "tail mirrors"
+    # the pins' diodes and outputs, the centre pin's gate filter (re, the MOS capacitor mce) among them
+    assert groups["xmdf"] == groups["xmfa"] == groups["xmca"] == groups["xmde"] == "pin mirrors"
+    assert groups["xre"] == groups["xmce"] == groups["xmea"] == groups["xmeb"] == "pin mirrors"
     assert groups["xqcia"] == "cascodes"
+    assert groups["xcf"] == "other"                   # a capacitor: no noise of its own
 
 
 @pytest.mark.parametrize("edit, message", [
