@@ -23,8 +23,9 @@ start it; .ic on x<tune>.vcg to hold the coarse node, which moves by well under 
   1. the centring code by successive approximation over the DAC's BITS bits (nine transients) at
      vctl = vref (the coarse node at its DC), most significant bit first, a bit kept while the trial
      is at most 5 GHz (ngspice's own measure steers; beryl.freq re-reads every trial and the bench
-     fails if they disagree), then (a second run) the neighbour not yet tried; the code is the nearer
-     of the two to 5 GHz (its residual, the frequency there less 5 GHz, at most half the DAC's step,
+     fails if they put a trial on different sides of 5 GHz, unless beryl.freq's reading is within
+     SEARCH_TOL of it: sar_code), then (a second run) the neighbours not yet tried, one code further
+     where such a trial moved the crossing; the code is the nearer of the two about 5 GHz (its residual, the frequency there less 5 GHz, at most half the DAC's step,
      4 to 8 MHz over the corners, plus the measurement's own error). 2 ps steps, 2.8 ns.
   2. at that code, vctl = vref and the coarse state u = -40, 0, +40 mV (1 ps steps, 3 ns): u at
      5 GHz from a quadratic through the three (vlp_lock = vref + u, in volts of vctl); and the DC
@@ -60,6 +61,11 @@ WIRE_F = 20e-15
 SEARCH_STOP, SEARCH_STEP, SEARCH_SETTLE = 2.8e-9, 2e-12, 0.8e-9
 FINE_STOP, FINE_STEP, FINE_SETTLE = 3.0e-9, 1e-12, 1.0e-9
 CURVE_STOP, CURVE_STEP = 2.8e-9, 2e-12
+# ngspice's own reading (5 periods after SEARCH_SETTLE, which steers the search inside the deck) and beryl.freq's
+# (every whole period after it) differ by up to about 1.1 MHz at fast, where the ring's self-heating still drifts
+# after the operating point (docs/failures/vco-self-heating-search.md); a trial that close to 5 GHz may fall on
+# either side in the two readings, and either choice is good: the last steps take the crossing from beryl.freq
+SEARCH_TOL = 3e6
 
 COARSE_NODE = "vcg"          # tune's coarse node: its output mirror's gate behind the low-pass
 MAP_DV = tuple(round(-0.35 + 0.01 * k, 2) for k in range(71))   # the map's points, V of vctl - vref
@@ -266,6 +272,25 @@ def quadrature_deg(plot, settle):
     return 360.0 * lag / period
 
 
+def sar_code(steered, freqs, tol=SEARCH_TOL):
+    """(code, {trial code: beryl.freq's Hz}) of the deck's successive approximation: the trials it ran follow
+    ngspice's own readings (steered, Hz, one a bit from the most significant), so the code does too; each
+    trial's beryl.freq reading (freqs) must fall on the same side of 5 GHz, or within tol of it (there both
+    readings are 5 GHz to within their own error). BenchError on a count that is not BITS or a trial that
+    the two readings put apart on different sides."""
+    if len(steered) != BITS or len(freqs) != BITS:
+        raise BenchError(f"the search ran {len(steered)} steered trials and {len(freqs)} were read, not {BITS}")
+    tried, code = {}, 0
+    for k, st, f in zip(reversed(range(BITS)), steered, freqs):
+        trial = code | (1 << k)
+        if (st > TARGET) != (f > TARGET) and abs(f - TARGET) > tol:
+            raise BenchError(f"ngspice's search measures {steered} disagree with beryl.freq's {freqs} at code {trial}")
+        tried[trial] = f
+        if st <= TARGET:
+            code = trial
+    return code, tried
+
+
 def characterise(ctx):
     """The centring search, the DC tuning curve and the lock point at ctx's corner (transistors).
     Returns a dict: fmin, fmax (Hz), kvco_fine, kvco_coarse (Hz/V), centre_code, centre_f (Hz, its free-running
@@ -275,27 +300,36 @@ def characterise(ctx):
     log (lines for the run folder). Raises BenchError on any failure."""
     log = []
 
-    # 1. the centring code: successive approximation, then the neighbour it did not try
+    # 1. the centring code: successive approximation, then the neighbours it did not try
     vref, plots, text = simulate(ctx, "vco_search", search_body("vco_search"), BITS, hold_vlp=False)
     log.append(f"corner {ctx.corner}: vref = {vref:.4f} V")
-    tried, code = {}, 0
-    for k, plot in zip(reversed(range(BITS)), plots):
-        trial = code | (1 << k)
+    steered = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("trial_hz =")]
+    freqs = []
+    for plot in plots:
         f = measure(plot, SEARCH_SETTLE, min_cycles=5)
         if f is None:
-            raise BenchError(f"the VCO does not oscillate at code {trial}")
-        tried[trial] = f
-        if f <= TARGET:
-            code = trial
-    steered = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("trial_hz =")]
-    if len(steered) != BITS or any((a > TARGET) != (b > TARGET) for a, b in zip(steered, tried.values())):
-        raise BenchError(f"ngspice's search measures {steered} disagree with beryl.freq's {list(tried.values())}")
-    need = [c for c in (code, code + 1) if c not in tried and c < CENTRE_CODES]
-    if need:
-        _, plots, _ = simulate(ctx, "vco_search2", runs_body("vco_search2", [dict(dv=0.0, **code_bits(c))
-                               for c in need], SEARCH_STOP, SEARCH_STEP), len(need), hold_vlp=False)
-        for c, plot in zip(need, plots):
-            tried[c] = measure(plot, SEARCH_SETTLE, min_cycles=5)
+            raise BenchError(f"the VCO does not oscillate at trial {len(freqs) + 1} of the search")
+        freqs.append(f)
+    code, tried = sar_code(steered, freqs)
+
+    def more(codes, title):
+        need = [c for c in codes if 0 <= c < CENTRE_CODES and c not in tried]
+        if need:
+            _, got, _ = simulate(ctx, title, runs_body(title, [dict(dv=0.0, **code_bits(c)) for c in need], SEARCH_STOP,
+                                                       SEARCH_STEP), len(need), hold_vlp=False)
+            for c, plot in zip(need, got):
+                tried[c] = measure(plot, SEARCH_SETTLE, min_cycles=5)
+
+    more((code, code + 1), "vco_search2")
+    # a trial within SEARCH_TOL of 5 GHz that the two readings put on different sides (sar_code) leaves the
+    # crossing one code away from the search's: below it if the code reads above 5 GHz, above it if the
+    # next code still reads at or below
+    if tried.get(code) is not None and tried[code] > TARGET and code > 0:
+        more((code - 1,), "vco_search3")
+        code -= 1
+    elif tried.get(code + 1) is not None and tried[code + 1] <= TARGET and code + 2 < CENTRE_CODES:
+        more((code + 2,), "vco_search3")
+        code += 1
     log.append("code  f_GHz (vctl = vref, the coarse node at its DC)")
     log += [f"{c:4d}  {'stopped' if f is None else f'{f / 1e9:.4f}'}" for c, f in sorted(tried.items())]
     if code not in tried or tried[code] is None or tried[code] > TARGET:
@@ -304,6 +338,8 @@ def characterise(ctx):
         raise BenchError(f"the DAC does not reach up to 5 GHz: code {CENTRE_CODES - 1} is below it")
     if tried[code + 1] <= tried[code]:
         raise BenchError(f"the DAC is not monotonic at code {code}")
+    if tried[code + 1] <= TARGET:
+        raise BenchError(f"no step of the DAC crosses 5 GHz near code {code}: {tried}")
     lsb = tried[code + 1] - tried[code]
     if tried[code + 1] - TARGET < TARGET - tried[code]:
         code += 1

@@ -1,0 +1,63 @@
+"""The VCO bench's centring search as the deck steers it (beryl.vcosearch.sar_code): a known VCO curve gives
+its code; a trial that the two readings put on different sides of 5 GHz is taken as ngspice steered it when
+both are within SEARCH_TOL of 5 GHz (either side), and fails beyond it; a wrong count of trials fails."""
+
+import pytest
+
+from beryl import vcosearch as V
+from beryl.kit import BenchError
+
+T = V.TARGET
+
+
+def f_of(code):
+    """A rising stand-in VCO: 4 GHz at code 0, 5 MHz a code."""
+    return 4.0e9 + 5e6 * code
+
+
+def steer(f=f_of, bias=0.0):
+    """The deck's successive approximation (ngspice keeps a bit while its reading is at most 5 GHz), with its
+    reading offset by bias from f; returns (steered readings, the trials' true frequencies, the code)."""
+    code, steered, freqs = 0, [], []
+    for k in reversed(range(V.BITS)):
+        trial = code | (1 << k)
+        steered.append(f(trial) + bias)
+        freqs.append(f(trial))
+        if f(trial) + bias <= T:
+            code = trial
+    return steered, freqs, code
+
+
+def test_known_curve_gives_its_code():
+    steered, freqs, code = steer()
+    got, tried = V.sar_code(steered, freqs)
+    assert got == code == 200                      # 4 GHz + 200 x 5 MHz = 5 GHz exactly: kept (at most 5 GHz)
+    assert f_of(got) <= T < f_of(got + 1)
+    assert set(tried) == {256, 128, 192, 224, 208, 200, 204, 202, 201}
+
+
+@pytest.mark.parametrize("bias, shift, expect", [
+    (+2.0e6, -1.0e6, 199),    # code 200 at 4.999 GHz, read 5.001 by ngspice: dropped, the search ends at 199
+    (-2.0e6, -4.0e6, 201),    # code 201 at 5.001 GHz, read 4.999 by ngspice: kept, the search ends at 201
+])
+def test_readings_apart_near_the_target_follow_ngspice_in_both_directions(bias, shift, expect):
+    curve = lambda c: 4.0e9 + 5e6 * c + shift
+    steered, freqs, code = steer(curve, bias)
+    got, _ = V.sar_code(steered, freqs)
+    assert got == code == expect
+
+
+def test_readings_apart_beyond_the_tolerance_fail():
+    steered, freqs, _ = steer(bias=0.0)
+    wrong = list(steered)
+    wrong[0] = freqs[0] - 2 * (freqs[0] - T) + 0.0   # code 256 read 5.28 GHz by beryl.freq, 4.72 by ngspice
+    with pytest.raises(BenchError, match="disagree"):
+        V.sar_code(wrong, freqs)
+
+
+def test_wrong_counts_fail():
+    steered, freqs, _ = steer()
+    with pytest.raises(BenchError, match="steered trials"):
+        V.sar_code(steered[:-1], freqs)
+    with pytest.raises(BenchError, match="steered trials"):
+        V.sar_code(steered, freqs + [T])
