@@ -103,7 +103,7 @@ def measure_corner(corner, out, slots, jobs):
         params = measure(ctx, parts=("term", "vco", "loop"), jobs=jobs, log=log, pd_phases=phases, modes=modes)
     finally:
         (ctx.dir / "charac_log.txt").write_text("\n".join(log) + "\n")
-    params.extra = dict(params.extra, source=f"transistor block simulations (schematic) at {corner}, beryl.charac "
+    params.extra = dict(params.extra, source=f"block simulations, {ctx.source()}, at {corner}, beryl.charac "
                                             f"via benches/logic.py, {time.strftime('%Y-%m-%d')}")
     path = out / f"params_{corner}.json"
     P.save(params, path)

@@ -74,7 +74,7 @@ def model_bench(ctx, jobs, start):
         params = measure(ctx, jobs=jobs, log=log)
     finally:
         (ctx.dir / "model_summary.txt").write_text("\n".join(log) + "\n")
-    params.extra = {"source": f"transistor block benches (schematic) at {ctx.corner}, beryl.charac via "
+    params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
                               f"benches/model.py, {time.strftime('%Y-%m-%d')}",
                     "charac_s": round(time.monotonic() - start, 1)}
     P.save(params, ctx.dir / "params.json")
@@ -97,7 +97,7 @@ def lane_bench(ctx, jobs, start, half=False):
         params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",))
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
-    params.extra = {"source": f"transistor block benches (schematic) at {ctx.corner}, beryl.charac via "
+    params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
                               f"benches/model.py --lane{' --half' if half else ''}, {time.strftime('%Y-%m-%d')}"}
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start

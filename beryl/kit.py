@@ -249,6 +249,23 @@ class Context:
     def temp(self):
         return float(self.values["temp"])
 
+    def extracted(self):
+        """The cells whose layouts signoff extracted in this run's netlist ('* NAME, extracted by Magic' before
+        their subcircuit, as signoff writes it), sorted; none by hand, where every block is from circuits/."""
+        try:
+            text = self.given.read_text()
+        except OSError as error:
+            raise BenchError(f"the cells netlist can't be read: {error}") from None
+        return sorted(m[1] for m in re.finditer(r"^\*\s+(\w+), extracted by Magic\s*$", text, re.M))
+
+    def source(self):
+        """What a bench at this context simulates, for a figure's source: 'transistors (vco and tune
+        extracted, C; other blocks schematic)' or 'transistors (schematic)'."""
+        cells = self.extracted()
+        if not cells:
+            return "transistors (schematic)"
+        return f"transistors ({' and '.join(cells)} extracted, C; other blocks schematic)"
+
     def includes(self, parents=PARENTS, as_given=False):
         """The lines a deck starts with: models, the leaf cells, the bench's surroundings, then the parents
         it needs. The leaf cells are the netlist with its parallel units merged (merged_netlist), or with

@@ -144,3 +144,14 @@ def test_the_whole_lanes_decks_take_the_netlist_as_given(monkeypatch, tmp_path):
     assert f'.include "{netlist}"' in ctx.includes((), as_given=True)
     text, _ = lanedeck.deck(ctx, dict(trim=15, code=34, icp=0, rext=1, ic=[]), 20, 1.0)
     assert f'.include "{netlist}"' in text and "cells_merged.spice" not in text
+
+
+def test_a_bench_names_the_cells_signoff_extracted(monkeypatch, tmp_path):
+    """Context.source() reads signoff's '* NAME, extracted by Magic' lines; a netlist with none is schematic."""
+    signoff_env(monkeypatch, tmp_path, "* The cells of bench b\n* tune, extracted by Magic\n.subckt tune a b\n.ends\n"
+                "* vco, extracted by Magic\n.subckt vco a b\n.ends\n* bias\n.subckt bias a b\n.ends\n")
+    ctx = kit.Context("source_test")
+    assert ctx.extracted() == ["tune", "vco"]
+    assert ctx.source() == "transistors (tune and vco extracted, C; other blocks schematic)"
+    signoff_env(monkeypatch, tmp_path, "* The cells of bench b\n* bias\n.subckt bias a b\n.ends\n")
+    assert kit.Context("source_test").source() == "transistors (schematic)"
