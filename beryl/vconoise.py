@@ -20,8 +20,8 @@ centre_dac, bias, the idle pump and the lpf's resistor as they reach the pins. n
 output noise (pts_per_summary 1, every vector of the noise plot written) splits it by block: the
 top-level instance each device sits in (PIN_BLOCKS).
 
-(2) The tails: each of the four currents that set the ring's delay (the stage tails, TAILS) taken as
-quasi-static FM, df = K_t i_t. K_t, Hz per A into the tail, is measured at the lock point (the code
+(2) The tails: the four currents that set the ring's delay (the stage tails, TAILS), in two parts,
+S_f,tails = S_f,qs + S_f,2f0. (2a) Each taken as quasi-static FM, df = K_t i_t. K_t, Hz per A into the tail, is measured at the lock point (the code
 and coarse node of beryl.vcosearch's lock deck, vctl = vref) by short transients with a bench
 current of -+TAIL_DI drawn out of the tail net (x<vco>.tia ...: top-level elements name the flattened
 nodes), which adds to the current the stage's pairs carry: K_t = (f(+dI) - f(-dI)) / (2 dI). The
@@ -35,8 +35,29 @@ sets a tail's current, white and flicker: the references x and y (rppd into diod
 mirrors, the VCO's own pin mirrors (diodes and outputs) and the npn cascodes (shot, flicker, base
 resistance). The per-device output noise splits it by device group (tail_group: references, tail
 mirrors, pin mirrors, cascodes; ring for the devices on the outputs, the ring's pairs and loads, whose
-noise hardly reaches the cascodes' collector currents; other for the rest). The same run's operating point gives each stage's current (its two
-tails) and its load resistance, (vcc - v(out)) over half the stage's current at the balanced point.
+noise hardly reaches the cascodes' collector currents; other for the rest). The same run's operating
+point gives each stage's current (its two tails) and its load resistance, (vcc - v(out)) over half the
+stage's current at the balanced point.
+
+(2b) Near 2 f0: each stage's tails set its delay at both of its transitions a period, so the ring also
+turns a tail current near 2 f0 into frequency deviation at its offset from 2 f0 (near f0 the gain is a
+tenth of that, and the budget leaves it out). The gain K2_t (complex, Hz/A: the FM's phasor over the
+current's, both seen from the ring's own phase) is measured at the lock point by short transients of
+the same lock deck (conversion_deck), a bench sinusoidal current of K2_AMP drawn out of one tail net a
+run at 2 TARGET + K2_DF (the upper sideband) or 2 TARGET - K2_DF (lower), 1 ps steps to K2_STOP:
+conversion_fm fits the ring's rising I crossings after K2_SETTLE (beryl.freq) by a line, a quadratic
+drift and a sinusoid (and its second harmonic) in the tone's phase less twice the ring's, so that the
+phase of K2 has the same reference in every run. The runs measure tia and tla (CONVERSION_TAILS);
+stage b switches a quarter period after stage a, half a period of 2 f0, so tib and tlb take their
+stage-a twin's gain negated (STAGE_B). The same .noise run as (2a) goes on, linearly from TWO_F0 -
+TAILS_2F0_SPAN to TWO_F0 + TAILS_2F0_SPAN, with each sideband's sum_t K2_t i(probe_t): a complex weight
+needs three real outputs (quadrature_lines: the weights' real parts, their imaginary parts, and the
+real parts plus j f/(2 f0) times the imaginary parts through a bench capacitor read by a 0 V bench
+source), which quadrature_from_raws combines into |sum_t K2_t i_t|^2 for the total and for every
+device, so that correlated parts keep their signs and phases. NoiseParams carries both sidebands'
+spectra (s_w2_upper, s_w2_lower) with their device groups and the gains; beryl.model.budget folds them
+onto the offset, S_f,2f0(f) = S_w2,upper(2 f0 + f) + S_w2,lower(2 f0 - f) (its docstring: the
+assumptions).
 
 (3) The output nodes: a transient of the VCO at the lock point (beryl.vcosearch's deck) with seeded
 trrandom gaussian current sources (bench) at the ring's four outputs, each 4kT/R_load + 2q I_stage/2
@@ -55,23 +76,33 @@ schematic's net names, and the npn instances keep their names (beryl.kit.merge_p
 MOS units); the schematic's ring sits in vco_stage instances, which count as the ring. A netlist
 without those lines or nets fails (BenchError), no figure.
 
-Checked at tt (scratch runs of these decks, the extracted VCO, 2026-12-20; docs/failures/
-charac-noise-tails-near-2f0.md): a 5 uA sinusoid into tia gives FM of 8.55, 8.55 and 8.01 MHz/uA at
-100, 400 and 1000 MHz against K_tia = 8.65 MHz/uA from the DC steps, so the tails act quasi-statically
-over the span the budget integrates; the fine pin's gain computed from the tails' gains and the fine
-mirror's ratios (14/8 into each latch tail, 10/8 into each input tail) is -8.97 MHz/uA against the -8.31
-measured at the pin.
+Checked (scratch runs of these decks on the extracted VCO, 2026-12-20; docs/failures/
+charac-noise-tails-near-2f0.md): a 5 uA sinusoid into tia at tt gives FM of 8.55, 8.55 and 8.01 MHz/uA
+at 100, 400 and 1000 MHz against K_tia = 8.65 MHz/uA from the DC steps, so the tails act
+quasi-statically over the span the budget integrates (conversion_fm on a 400 MHz tone, harmonic 0:
+8.64 MHz/uA at +1.8 degrees, the reader's sign and phase); the fine pin's gain computed from the tails'
+gains and the fine mirror's ratios (14/8 into each latch tail, 10/8 into each input tail) is -8.97
+MHz/uA against the -8.31 measured at the pin. Near 2 f0, at 2 f0 -+ 400 MHz (upper / lower), the input
+tails convert 8.0 / 8.4 MHz/uA and the latch tails 4.7 / 5.3 at tt (slow 6.9 / 7.2 and 4.2 / 4.8, fast
+8.5 / 9.0 and 5.4 / 5.9); all four tails measured at the three corners: stage b's within 2.3 % of stage
+a's in magnitude and 180 -+ 6 degrees from it in phase. The gain moves smoothly with the tone's
+frequency (tla at tt: 6.2, 5.7, 5.3, 5.1 MHz/uA at 8, 9, 9.6, 9.8 GHz; 4.9, 4.7, 4.3, 3.6 at 10.2, 10.4,
+11, 12 GHz), so the sum of the two sidebands' squares at -+ 400 MHz is the small-offset gain's to
+second order. A 5 uA tone pulls the ring by about 4 MHz towards half the tone's frequency and reads
+1 % lower than 2.5 uA (K2_AMP, fit residual under 10 fs), a 10 uA one by 20 MHz; 5 ns runs agree with
+11 ns ones within 1 %. The ring transient with white 2qI sources in the four tails alone (three seeds,
+706 periods) gives 612 fs of period jitter against 610 fs from quasi-static plus conversion with
+these gains and 409 fs from the quasi-static part alone.
 
-Left out: the tails' noise near 2 f0 and its multiples, which the ring's switching turns into phase
-noise besides the quasi-static part (a tone at 2 f0 + 400 MHz into tia gave 7.8 MHz/uA of FM at 400
-MHz, near the quasi-static gain, from both sidebands; at f0 + 400 MHz 0.8 MHz/uA): the log prints the
-tails' current noise near 2 f0 weighted by their gains (their .noise at the DC operating point, run on
-to TAILS_F_HI) so that its size is known, but the budget does not take it; the output nodes' sources
-are stationary estimates, while the real ones are cyclostationary (the shot noise follows the
-switching current, which an impulse sensitivity weighting would take); the base resistance and base
-shot noise of the ring's own pairs; the VCO's own devices in (1) count once more there through the
-small share of their noise that tune's output resistance takes (under 0.1 % of the pins' power at
-tt); clkbuf, supply and substrate noise.
+Left out: the conversion near f0 (0.8 MHz/uA at f0 + 400 MHz, about 1 % of the conversion's power)
+and near 4 f0 and above, which the white-source check above finds small; the conversion gains'
+change over the offsets (K2_t is measured at one offset: budget docstring); the tails' noise near 2 f0
+is their .noise at the DC operating point, while the ring's switching makes it cyclostationary; the
+output nodes' sources are stationary estimates, while the real ones are cyclostationary (the shot
+noise follows the switching current, which an impulse sensitivity weighting would take); the base
+resistance and base shot noise of the ring's own pairs; the VCO's own devices in (1) count once more
+there through the small share of their noise that tune's output resistance takes (under 0.1 % of the
+pins' power at tt); clkbuf, supply and substrate noise.
 """
 
 import math
@@ -81,7 +112,7 @@ import numpy as np
 
 from . import vcosearch
 from .charac import _bits, _l_levels, _plots, _timed, _vector
-from .freq import FreqError, periods
+from .freq import FreqError, periods, rising_crossings
 from .kit import BenchError, measured
 from .model.params import NoiseParams
 from .raw import RawError, read
@@ -107,7 +138,14 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
 
 NOISE_F = (1e3, 1e9)          # .noise span of the spectra the budget takes
-TAILS_F_HI = 3e10             # the tails' run goes on to here, for the log's reading of their noise near 2 f0
+TWO_F0 = 2 * vcosearch.TARGET  # the tails' conversion folds their noise about here
+TAILS_2F0_SPAN = NOISE_F[1]   # the tails' .noise near 2 f0 runs from TWO_F0 - this to TWO_F0 + this, linearly,
+TAILS_2F0_POINTS = 81         # 25 MHz apart (their spectrum there varies over GHz: a pole of the cascodes' nodes)
+QUAD_SCALE = 1e-12            # V per Hz of the complex-weighted outputs (1 V a THz: weights near 1 keep the
+                              # operating point's matrix well conditioned; at 1 V a Hz it failed to converge)
+TAU_QUAD = 1 / (2 * math.pi * TWO_F0)  # s: the bench capacitor (F, read as a current times 1 ohm) that turns a
+                                        # weight's imaginary part into j (f / 2 f0)
+QUAD_TOLERANCE = 1e-6         # a device's combined power may come out below zero by this share of its parts only
 NOISE_POINTS = 10             # per decade
 NOISE_OPTIONS = ".options sparse"
 SUM_TOLERANCE = 1e-3          # the per-device contributions must add up to the total within this
@@ -116,6 +154,15 @@ TAIL_DI = 5e-6                # bench current drawn out of a tail net for its ga
 # the tail-gain runs: 1 ps steps to 2 ns, the frequency over the last 1 ns (5 periods); at tt their gains
 # were within 0.04 % of those from 3 ns runs measured over 2 ns (beryl.vcosearch's fine Kvco runs)
 TAIL_STOP, TAIL_STEP, TAIL_SETTLE, TAIL_MIN_CYCLES = 2.0e-9, 1e-12, 1.0e-9, 4
+# the tails' conversion near 2 f0: a tone of K2_AMP at 2 TARGET +- K2_DF into one tail a run, 1 ps steps to
+# K2_STOP, its FM read from the crossings after K2_SETTLE
+SIDEBANDS = {"upper": 1, "lower": -1}
+CONVERSION_TAILS = ("tia", "tla")              # measured; stage b's by symmetry (STAGE_B)
+STAGE_B = {"tib": "tia", "tlb": "tla"}          # stage b's tail: stage a's like it, whose conversion gain it negates
+K2_DF, K2_AMP = 400e6, 2.5e-6
+K2_STOP, K2_STEP, K2_SETTLE, K2_MIN_CYCLES, K2_ITERATIONS = 5.0e-9, 1e-12, 1.0e-9, 10, 4
+K2_INDEX_MAX = 0.15           # a reading whose phase modulation index is above this is not linear: it fails
+K2_RESIDUAL_MAX = 0.1         # nor one whose fit leaves more than this share of the crossings' modulation
 RING_NOISE_GAIN = 5.0         # amplitude scale of the ring's injected noise (x3 and x10 agreed within their statistics at tt)
 RING_NOISE_TS = 2e-12         # trrandom hold time: white to far above 5 GHz
 RING_STOP, RING_SETTLE, RING_STEP = 23e-9, 1e-9, 1e-12
@@ -369,11 +416,65 @@ def gains_deck(ctx, centre):
 
 
 def _noise_control(raw, f_hi=NOISE_F[1]):
-    f_lo = NOISE_F[0]
-    return ["* the analysis's nominal input: a bench source on a node of its own", "vnin nin 0 dc 0 ac 1",
-            "rnin nin 0 1k", NOISE_OPTIONS, ".control", "set filetype=binary",
-            f"noise v(nf) vnin dec {NOISE_POINTS} {f_lo:.3e} {f_hi:.3e} 1",
-            "setplot noise1", f"write {raw} all", ".endc", ".end"]
+    return _noise_runs([(raw, "nf", f"dec {NOISE_POINTS} {NOISE_F[0]:.3e} {f_hi:.3e}")])
+
+
+def _noise_runs(runs):
+    """The nominal input and the control lines of one or more .noise runs, each (raw file, output node,
+    sweep), every vector of each run's noise plot written (the k-th run's spectra are ngspice's plot
+    noise<2k-1>, its integrated noise noise<2k>)."""
+    lines = ["* the analysis's nominal input: a bench source on a node of its own", "vnin nin 0 dc 0 ac 1",
+             "rnin nin 0 1k", NOISE_OPTIONS, ".control", "set filetype=binary"]
+    for k, (raw, node, sweep) in enumerate(runs):
+        lines += [f"noise v({node}) vnin {sweep} 1", f"setplot noise{2 * k + 1}", f"write {raw} all"]
+    return lines + [".endc", ".end"]
+
+
+def quadrature_lines(tag, weights, current, scale=QUAD_SCALE):
+    """Bench lines for the complex weights {tail: w} of the currents {tail: expression}, in volts per unit
+    of the weighted sum given by scale: three outputs of real weights, v(n<tag>a) = scale sum Re(w) i,
+    v(n<tag>b) = scale sum Im(w) i and v(n<tag>c) = v(n<tag>a) + 1 ohm x the current of a noiseless bench
+    capacitor of TAU_QUAD farads driven by v(n<tag>b), i.e. scale (sum Re(w) i + j 2 pi f TAU_QUAD sum Im(w) i)
+    (a capacitor: the outputs' DC values drive no DC current); quadrature_from_raws turns their three
+    .noise spectra into |sum w i|^2."""
+    re = " + ".join(f"{w.real * scale:.6e}*{current[t]}" for t, w in weights.items())
+    im = " + ".join(f"{w.imag * scale:.6e}*{current[t]}" for t, w in weights.items())
+    return [f"b{tag}a n{tag}a 0 v = {re}", f"b{tag}b n{tag}b 0 v = {im}", f"c{tag}q n{tag}b n{tag}q {TAU_QUAD:.6e}",
+            f"v{tag}q n{tag}q 0 0", f"b{tag}c n{tag}c 0 v = v(n{tag}a) + i(v{tag}q)"]
+
+
+def quadrature_power(f, sa, sb, sc, tau=TAU_QUAD):
+    """|A + jB|^2 from the spectra of A, B and A + jcB (c = 2 pi f tau): |A|^2 + |B|^2 - 2 Im(A* B), with
+    -2 Im(A* B) = (|A + jcB|^2 - |A|^2 - c^2 |B|^2) / c. Each argument is one spectrum (an array on f)."""
+    c = 2 * np.pi * np.asarray(f, dtype=float) * tau
+    return sa + sb + (sc - sa - c ** 2 * sb) / c
+
+
+def quadrature_from_raws(paths, where, scale=QUAD_SCALE):
+    """(f, S, {device: S}) of |sum w i|^2 from the three raw files of quadrature_lines' outputs a, b, c
+    (noise_from_raw each; the same frequencies and devices in all three), the outputs' scale taken out. A
+    device's combined power may fall below zero by QUAD_TOLERANCE of its parts' only (then it is taken as
+    zero): more is a garbled run."""
+    got = [noise_from_raw(p) for p in paths]
+    got = [(f_, s_ / scale ** 2, {k: v / scale ** 2 for k, v in d_.items()}) for f_, s_, d_ in got]
+    f = got[0][0]
+    for g in got[1:]:
+        if g[0].size != f.size or np.any(np.abs(g[0] / f - 1) > 1e-9):
+            raise BenchError(f"{where}: the three runs have different frequencies")
+        if set(g[2]) != set(got[0][2]):
+            raise BenchError(f"{where}: the three runs name different devices")
+    total = quadrature_power(f, got[0][1], got[1][1], got[2][1])
+    scale = got[0][1] + got[1][1]
+    if np.any(total <= QUAD_TOLERANCE * scale):
+        raise BenchError(f"{where}: the combined spectrum is not positive")
+    devs = {}
+    for name in got[0][2]:
+        sa, sb, sc = (g[2][name] for g in got)
+        s = quadrature_power(f, sa, sb, sc)
+        if np.any(s < -QUAD_TOLERANCE * (sa + sb)):
+            raise BenchError(f"{where}: the device {name} combines to a negative power")
+        devs[name] = np.maximum(s, 0.0)
+    return f, total, devs
 
 
 def noise_deck(ctx, centre, pump_code, k_fine, k_coarse, k_centre):
@@ -426,21 +527,149 @@ def tail_gains(plots, runs):
     return out, f
 
 
-def tails_noise_deck(ctx, probe_path, i_pins, k_tails):
+def conversion_deck(ctx, centre, vlp, vref, tails=CONVERSION_TAILS, df=None, amp=None, stop=None):
+    """beryl.vcosearch's lock deck with a bench sinusoidal current source out of each tail net (amplitude
+    parameters ka_<tail>, frequency kf) and one short transient for each tail and sideband: a tone of
+    K2_AMP at 2 TARGET +- K2_DF into that tail alone; (deck text, title, runs), runs (tail, sideband,
+    tone frequency, amplitude, parameters)."""
+    df = K2_DF if df is None else df
+    amp = K2_AMP if amp is None else amp
+    stop = K2_STOP if stop is None else stop
+    title = "charac_tail_conversion"
+    zero = {f"ka_{t}": 0.0 for t in TAILS}
+    runs = []
+    for tail in tails:
+        if tail not in TAILS:
+            raise BenchError(f"no tail {tail}")
+        for side, sign in SIDEBANDS.items():
+            f_tone = 2 * vcosearch.TARGET + sign * df
+            runs.append((tail, side, f_tone, amp, dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, kf=f_tone,
+                                                       **vcosearch.code_bits(centre),
+                                                       **dict(zero, **{f"ka_{tail}": amp}))))
+    body = vcosearch.runs_body(title, [r[-1] for r in runs], stop, K2_STEP)
+    text = vcosearch.deck(ctx, title, body, hold_vlp=True)
+    sources = ["* bench sinusoidal currents drawn out of the VCO's tail nets (added to the current its pairs carry)",
+               ".param kf=1e10 " + " ".join(f"{k}=0" for k in zero)]
+    sources += [f"ik2_{t} {VCO_INSTANCE}.{t} 0 dc 0 sin(0 {{ka_{t}}} {{kf}} 0)" for t in TAILS]
+    return text.replace(".options method=gear", "\n".join(sources) + "\n.options method=gear"), title, runs
+
+
+def conversion_fm(t, vp, vn, f_tone, amp, settle, harmonic=2, td=0.0, min_cycles=None):
+    """The FM gain (complex, Hz/A) of a tone amp sin(2 pi f_tone (t - td)) (A, drawn out of a tail)
+    that the ring turns into frequency deviation at f_tone - harmonic f_ring, read from the rising
+    crossings t_k of vp - vn after settle (beryl.freq), and {'f_ring', 'df', 'residual_s', 'beta',
+    'crossings'}.
+
+    The crossings are fitted by t_k = t_0 + k T + Re{X exp(j Phi_k)}, Phi_k the tone's phase at the
+    unperturbed crossing t_0 + k T less harmonic times the ring's phase there (2 pi k: the ring's phase
+    is 0 at its rising I crossings), refitted until t_0 and T settle. A frequency deviation Re{F exp(j
+    Phi(t))}, Phi rising at Delta = 2 pi (f_tone - harmonic f_ring), moves the crossings by
+    -Re{F exp(j Phi) / (j Delta f_ring)}, so F = -j Delta f_ring X and the gain is F / amp: its phase is
+    that of the FM against the tone's current phasor seen from the ring's own phase, the same reference
+    for every tail (the runs start alike). harmonic 0 reads the quasi-static FM of a low tone (a positive
+    real gain for a tail that raises the frequency as current is drawn out)."""
+    try:
+        tk = rising_crossings(t, vp, vn, settle)
+    except FreqError as error:
+        raise BenchError(f"the ring under a tone: {error}") from None
+    need = K2_MIN_CYCLES if min_cycles is None else min_cycles
+    if tk.size < need + 1:
+        raise BenchError(f"the ring under a tone gave {tk.size} rising crossings after {settle:.3g} s, fewer than "
+                         f"{need + 1}")
+    if not (f_tone > 0 and amp > 0):
+        raise BenchError(f"a conversion gain needs a tone of positive frequency and amplitude, not {f_tone!r}, {amp!r}")
+    k = np.arange(tk.size, dtype=float)
+    slope, t0 = np.polyfit(k, tk, 1)
+    for _ in range(K2_ITERATIONS):
+        phi = 2 * np.pi * f_tone * (t0 + k * slope - td) - np.pi / 2 - harmonic * 2 * np.pi * k
+        a = np.column_stack([np.ones_like(k), k, (k / k[-1]) ** 2, np.cos(phi), np.sin(phi),
+                             np.cos(2 * phi), np.sin(2 * phi)])
+        coef = np.linalg.lstsq(a, tk, rcond=None)[0]
+        t0, slope = coef[0], coef[1]
+    f_ring = 1.0 / slope
+    delta = 2 * np.pi * (f_tone - harmonic * f_ring)
+    if abs(delta) * (tk[-1] - tk[0]) < 2 * np.pi or abs(delta) > np.pi * f_ring:
+        raise BenchError(f"the tone at {f_tone / 1e9:.5f} GHz is {delta / 2 / np.pi / 1e6:+.1f} MHz from {harmonic} "
+                         f"x the ring's {f_ring / 1e9:.5f} GHz: not a frequency this window resolves")
+    x = coef[3] - 1j * coef[4]
+    fm = -1j * delta * f_ring * x
+    res = tk - a @ coef
+    info = {"f_ring": f_ring, "df": delta / (2 * np.pi), "residual_s": float(np.std(res)),
+            "beta": float(abs(fm) / abs(delta / (2 * np.pi))), "crossings": int(tk.size)}
+    if not np.isfinite(fm) or info["beta"] > K2_INDEX_MAX or info["residual_s"] > K2_RESIDUAL_MAX * abs(x):
+        raise BenchError(f"the ring under a {amp * 1e6:.3g} uA tone at {f_tone / 1e9:.5f} GHz: modulation index "
+                         f"{info['beta']:.3g} (at most {K2_INDEX_MAX}), fit residual {info['residual_s'] * 1e15:.1f} fs "
+                         f"against {abs(x) * 1e15:.1f} fs of modulation (at most {K2_RESIDUAL_MAX:.0%}): not a linear reading")
+    return complex(fm / amp), info
+
+
+def conversion_gains(plots, runs):
+    """{sideband: {tail: complex Hz/A}} and {(tail, sideband): info} from the conversion deck's plots
+    (conversion_fm on the I crossings after K2_SETTLE)."""
+    if len(plots) != len(runs):
+        raise BenchError(f"the conversion deck gave {len(plots)} runs for {len(runs)}")
+    out, info = {side: {} for side in SIDEBANDS}, {}
+    for plot, (tail, side, f_tone, amp, _) in zip(plots, runs):
+        k, got = conversion_fm(_vector(plot, "time"), _vector(plot, "v(ip)"), _vector(plot, "v(in)"), f_tone, amp,
+                               K2_SETTLE)
+        out[side][tail] = k
+        info[(tail, side)] = got
+    for side, table in out.items():
+        if set(table) != set(CONVERSION_TAILS):
+            raise BenchError(f"the conversion deck measured the tails {sorted(table)} for the {side} sideband, not "
+                             f"{list(CONVERSION_TAILS)}")
+    return out, info
+
+
+def complete_conversion(k2):
+    """Every tail's conversion gain from the measured ones: stage b's tails switch a quarter period after
+    stage a's (the quadrature ring), half a period of 2 f0, so each takes the negated gain of its stage-a
+    twin (STAGE_B; module docstring)."""
+    out = {}
+    for side, table in k2.items():
+        row = dict(table)
+        for tail, twin in STAGE_B.items():
+            if twin not in table:
+                raise BenchError(f"no conversion gain of {twin} for the {side} sideband")
+            row.setdefault(tail, -table[twin])
+        missing = [t for t in TAILS if t not in row]
+        if missing:
+            raise BenchError(f"no conversion gain for the tails {missing}")
+        out[side] = {t: complex(row[t]) for t in TAILS}
+    return out
+
+
+def tails_2f0_raw(side, part):
+    return f"charac_tails_2f0_{side}_{part}.raw"
+
+
+def tails_noise_deck(ctx, probe_path, i_pins, k_tails, k2=None):
     """.noise of the VCO alone (the probed copy), its pins fed by noiseless bench currents at their lock
-    values, v(nf) = sum_t K_t i(probe_t); its control section first prints the operating point."""
+    values: v(nf) = sum_t K_t i(probe_t) from NOISE_F[0] to NOISE_F[1], and, with k2 ({sideband: {tail:
+    complex Hz/A}}), each sideband's sum_t K2_t i(probe_t) from TWO_F0 - TAILS_2F0_SPAN to TWO_F0 +
+    TAILS_2F0_SPAN (quadrature_lines: three runs a sideband); its control section first prints the
+    operating point."""
+    current = {t: f"i(v.{VCO_INSTANCE}.vprobe_{t})" for t in TAILS}
     lines = ["* charac tails noise: the VCO's frequency noise from its own tail currents (.noise, Sparse)",
              ctx.includes(()), f'.include "{probe_path}"', "vccv vcc 0 {vcc}", "vddv vdd 0 {vdd}",
              "* noiseless bench currents into the VCO's pins at their lock values (upstream blocks are the pins' part)"]
     lines += [f"ipin_{p} 0 {p} dc {i_pins[p]:.6e}" for p in PINS]
     lines += [f"{VCO_INSTANCE} ifine icoarse icentre ip in qp qn vcc vdd 0 {PROBED_SUBCKT}",
               "* bench behavioural source: the VCO's frequency deviation in Hz, one volt a hertz",
-              "bnf nf 0 v = " + " + ".join(f"{k_tails[t]:.6e}*i(v.{VCO_INSTANCE}.vprobe_{t})" for t in TAILS)]
-    control = _noise_control("charac_tails_noise.raw", TAILS_F_HI)
+              "bnf nf 0 v = " + " + ".join(f"{k_tails[t]:.6e}*{current[t]}" for t in TAILS)]
+    runs = [("charac_tails_noise.raw", "nf", f"dec {NOISE_POINTS} {NOISE_F[0]:.3e} {NOISE_F[1]:.3e}")]
+    if k2 is not None:
+        sweep = f"lin {TAILS_2F0_POINTS} {TWO_F0 - TAILS_2F0_SPAN:.6e} {TWO_F0 + TAILS_2F0_SPAN:.6e}"
+        for side in SIDEBANDS:
+            tag = f"k{side[0]}"
+            lines += [f"* bench outputs: the tails' currents weighted by their {side}-sideband conversion gains "
+                      "(Hz/A, complex)"] + quadrature_lines(tag, k2[side], current)
+            runs += [(tails_2f0_raw(side, part), f"n{tag}{part}", sweep) for part in "abc"]
+    control = _noise_runs(runs)
     k = control.index(".control")
     op = ["op"]
     for t in TAILS:
-        op += [f"let a = i(v.{VCO_INSTANCE}.vprobe_{t})", f'echo "tail_i_{t} = $&a"']
+        op += [f"let a = {current[t]}", f'echo "tail_i_{t} = $&a"']
     for node in OUTPUTS:
         op += [f"let a = v({node})", f'echo "out_v_{node} = $&a"']
     lines += control[:k + 1] + op + control[k + 1:]
@@ -537,31 +766,55 @@ def measure_noise(ctx, vco, pump_code, log):
     log.append("noise: tails' gains " + ", ".join(
         f"{t} {k / 1e12:+.4g} MHz/uA ({f_runs[(t, -1)] / 1e9:.5f} / {f_runs[(t, 1)] / 1e9:.5f} GHz at "
         f"-+{TAIL_DI * 1e6:g} uA)" for t, k in k_tails.items()))
+    deck, title, runs = conversion_deck(ctx, centre, vco.vlp_lock, vref)
+    _timed(log, "noise tail conversion", ctx.run, title, deck, 20)
+    measured_k2, k2_info = conversion_gains(_plots(ctx.dir / f"{title}.raw", len(runs)), runs)
+    k2 = complete_conversion(measured_k2)
+    log.append(f"noise: tails' conversion gains near 2 f0 (a {K2_AMP * 1e6:g} uA tone at 2 f0 -+ {K2_DF / 1e6:g} MHz; "
+               "MHz/uA, degrees against the tone seen from the ring's I phase): " + "; ".join(
+                   f"{t} {side} {abs(k2[side][t]) / 1e12:.4f} at {math.degrees(np.angle(k2[side][t])):+.1f}"
+                   + (f" (ring {k2_info[(t, side)]['f_ring'] / 1e9:.5f} GHz, FM at {k2_info[(t, side)]['df'] / 1e6:+.1f} MHz, "
+                      f"index {k2_info[(t, side)]['beta']:.3f}, fit residual {k2_info[(t, side)]['residual_s'] * 1e15:.1f} fs)"
+                      if (t, side) in k2_info else f" (-{STAGE_B[t]}'s)")
+                   for side in SIDEBANDS for t in TAILS))
     probe, groups = probed_vco(ctx.netlist.read_text())
     probe_path = ctx.dir / f"{PROBED_SUBCKT}.spice"
     probe_path.write_text(probe)
-    text = _timed(log, "noise tails", ctx.run, "charac_tails_noise", tails_noise_deck(ctx, probe_path, i_pins, k_tails), 10)
+    text = _timed(log, "noise tails", ctx.run, "charac_tails_noise", tails_noise_deck(ctx, probe_path, i_pins, k_tails, k2),
+                  10)
     got = measured(text, [f"tail_i_{t}" for t in TAILS] + [f"out_v_{n}" for n in OUTPUTS])
     i_tails = {t: got[f"tail_i_{t}"] for t in TAILS}
     if not all(i > 0 for i in i_tails.values()):
         raise BenchError(f"tail currents at the operating point: {i_tails}")
     stages = stages_from_op(got, ctx.vcc)
-    f_all, s_all, contrib_t = noise_from_raw(ctx.dir / "charac_tails_noise.raw")
-    keep = f_all <= NOISE_F[1] * (1 + 1e-9)
-    if int(keep.sum()) != f.size or np.any(np.abs(f_all[keep] / f - 1) > 1e-9):
+    f_t, s_tails, contrib_t = noise_from_raw(ctx.dir / "charac_tails_noise.raw")
+    if f_t.size != f.size or np.any(np.abs(f_t / f - 1) > 1e-9):
         raise BenchError("the tails' and the pins' noise runs have different frequencies")
-    s_tails = s_all[keep]
-    tgroups = {g_: s[keep] for g_, s in split(contrib_t, tail_device_group(groups), "the tails' noise").items()}
+    group_of = tail_device_group(groups)
+    tgroups = split(contrib_t, group_of, "the tails' noise")
+    w2 = {}
+    for side in SIDEBANDS:
+        f2, s_w2, contrib_2 = quadrature_from_raws([ctx.dir / tails_2f0_raw(side, part) for part in "abc"],
+                                                   f"the tails' noise near 2 f0 ({side} sideband)")
+        w2[side] = (s_w2, split(contrib_2, group_of, f"the tails' noise near 2 f0 ({side} sideband)"))
+    if abs(f2[0] - (TWO_F0 - TAILS_2F0_SPAN)) > 1e-6 * TWO_F0 or abs(f2[-1] - (TWO_F0 + TAILS_2F0_SPAN)) > 1e-6 * TWO_F0:
+        raise BenchError(f"the tails' noise near 2 f0 ran from {f2[0]:.6g} to {f2[-1]:.6g} Hz, not 2 f0 -+ "
+                         f"{TAILS_2F0_SPAN:.3g} Hz")
     shot = sum(k_tails[t] ** 2 * 2 * Q_ELECTRON * i_tails[t] for t in TAILS)
+    shot2 = sum((abs(k2["upper"][t]) ** 2 + abs(k2["lower"][t]) ** 2) * 2 * Q_ELECTRON * i_tails[t] for t in TAILS)
     k10 = int(np.argmin(np.abs(np.log(f / 1e7))))
-    k2f = int(np.argmin(np.abs(np.log(f_all / (2 * vcosearch.TARGET)))))
+    k2f = int(np.argmin(np.abs(f2 - TWO_F0)))
+    near = float(w2["upper"][0][k2f] + w2["lower"][0][k2f])
     log.append("noise: tails at lock " + ", ".join(f"{t} {i * 1e3:.4f} mA" for t, i in i_tails.items())
-               + f"; S_f,tails at {f[k10] / 1e6:.0f} MHz {s_tails[k10]:.4g} Hz^2/Hz against {shot:.4g} from 2qI "
-               f"in each tail (uncorrelated), at 1 kHz {s_tails[0]:.4g}; stages " + ", ".join(
+               + f"; S_f,tails quasi-static at {f[k10] / 1e6:.0f} MHz {s_tails[k10]:.4g} Hz^2/Hz against {shot:.4g} from "
+               f"2qI in each tail (uncorrelated), at 1 kHz {s_tails[0]:.4g}; stages " + ", ".join(
                    f"{s} {i * 1e3:.4f} mA, load {r:.1f} ohm" for s, (i, r) in stages.items()))
-    log.append(f"noise: the tails' current noise near 2 f0 weighted by their gains (not in the budget: module "
-               f"docstring), {s_all[k2f]:.4g} Hz^2/Hz at {f_all[k2f] / 1e9:.2f} GHz, {s_all[k2f] / s_tails[k10]:.2f} of "
-               f"the level at {f[k10] / 1e6:.0f} MHz")
+    log.append(f"noise: the tails' noise near 2 f0 weighted by their conversion gains, at {f2[k2f] / 1e9:.3f} GHz: upper "
+               f"{w2['upper'][0][k2f]:.4g}, lower {w2['lower'][0][k2f]:.4g} Hz^2/Hz, folded onto low offsets {near:.4g} "
+               f"({near / s_tails[k10]:.2f} of the quasi-static level at {f[k10] / 1e6:.0f} MHz, against {shot2:.4g} from "
+               f"2qI in each tail); at 2 f0 -+ {TAILS_2F0_SPAN / 1e9:g} GHz {w2['lower'][0][0]:.4g} / {w2['upper'][0][-1]:.4g}; "
+               "by device group at 2 f0: " + ", ".join(
+                   f"{g_} {(w2['upper'][1][g_][k2f] + w2['lower'][1][g_][k2f]) / near:.1%}" for g_ in sorted(w2["upper"][1])))
 
     # (3) the output nodes: the seeded transient, its sources sized from (2)'s operating point
     sources = ring_sources(stages, ctx.temp)
@@ -583,7 +836,12 @@ def measure_noise(ctx, vco, pump_code, log):
                f"{np.std(per, ddof=1) * 1e15:.1f} fs at x{RING_NOISE_GAIN:g} amplitude) over {per.size} periods at "
                f"{f_ring / 1e9:.4f} GHz")
     return NoiseParams(f_hz=[float(x) for x in f], s_f_pins=[float(x) for x in s_pins],
-                       s_f_tails=[float(x) for x in s_tails],
+                       s_f_tails=[float(x) for x in s_tails], two_f0_hz=TWO_F0, f2_hz=[float(x) for x in f2],
+                       s_w2_upper=[float(x) for x in w2["upper"][0]], s_w2_lower=[float(x) for x in w2["lower"][0]],
+                       w2_groups_upper={g_: [float(x) for x in v] for g_, v in w2["upper"][1].items()},
+                       w2_groups_lower={g_: [float(x) for x in v] for g_, v in w2["lower"][1].items()},
+                       k2_tails_hz_a={side: {t: [float(k.real), float(k.imag)] for t, k in table.items()}
+                                      for side, table in k2.items()},
                        pin_blocks={b: [float(x) for x in s] for b, s in blocks.items()},
                        tail_groups={g_: [float(x) for x in s] for g_, s in tgroups.items()},
                        k_tails_hz_a={t: float(k) for t, k in k_tails.items()},

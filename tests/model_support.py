@@ -56,14 +56,24 @@ def corner(pulse_params=None, noise=True):
         noise=noise_params(f) if noise else None)
 
 
-def noise_params(f, pins=None, tails=None, sigma_t=50e-15, f0=5e9):
+def noise_params(f, pins=None, tails=None, sigma_t=50e-15, f0=5e9, upper=1e3, lower=1e3):
     """A stated NoiseParams on the frequencies f: the pins' and tails' spectra (default a white level with a
-    1/f corner), each split into two shares of 3/4 and 1/4."""
+    1/f corner), each split into two shares of 3/4 and 1/4; near 2 f0 (10 GHz -+ 1 GHz, 81 points) the
+    conversion-weighted spectra upper and lower (numbers: white; or arrays on those points), each split into
+    shares of 0.6 and 0.4, so that the folded part is upper + lower at every offset for white ones."""
     f = np.asarray(f, dtype=float)
     pins = 1e4 * (1 + 1e5 / f) if pins is None else np.asarray(pins, dtype=float)
     tails = 3e3 * (1 + 1e6 / f) if tails is None else np.asarray(tails, dtype=float)
+    f2 = np.linspace(9e9, 11e9, 81)
+    up = np.broadcast_to(np.asarray(upper, dtype=float), f2.shape)
+    lo = np.broadcast_to(np.asarray(lower, dtype=float), f2.shape)
     return NoiseParams(f_hz=f.tolist(), s_f_pins=pins.tolist(), s_f_tails=tails.tolist(),
                        pin_blocks={"tune": (0.75 * pins).tolist(), "centre_dac": (0.25 * pins).tolist()},
                        tail_groups={"references": (0.75 * tails).tolist(), "cascodes": (0.25 * tails).tolist()},
                        k_tails_hz_a={"tia": 1e12, "tla": -2e12}, sigma_t_out_s=sigma_t, f_ring_hz=f0,
+                       two_f0_hz=1e10, f2_hz=f2.tolist(), s_w2_upper=up.tolist(), s_w2_lower=lo.tolist(),
+                       w2_groups_upper={"cascodes": (0.6 * up).tolist(), "tail mirrors": (0.4 * up).tolist()},
+                       w2_groups_lower={"cascodes": (0.6 * lo).tolist(), "tail mirrors": (0.4 * lo).tolist()},
+                       k2_tails_hz_a={"upper": {"tia": [2e11, -8e11], "tla": [3e11, 4e11]},
+                                      "lower": {"tia": [2e11, -9e11], "tla": [3e11, 5e11]}},
                        ring_periods=100)

@@ -21,8 +21,11 @@ def first_order(fb):
     return control.feedback(k / s, 1)
 
 
-def white(pins=TINY, tails=TINY, sigma_t=0.0, f0=5e9):
-    return noise_params(F, pins=np.full(F.size, pins), tails=np.full(F.size, tails), sigma_t=sigma_t, f0=f0)
+def white(pins=TINY, tails=TINY, sigma_t=0.0, f0=5e9, upper=TINY, lower=TINY):
+    """White parts: pins, tails (quasi-static), the output nodes' period jitter, and the conversion-weighted
+    tails' noise above (upper) and below (lower) 2 f0."""
+    return noise_params(F, pins=np.full(F.size, pins), tails=np.full(F.size, tails), sigma_t=sigma_t, f0=f0,
+                        upper=upper, lower=lower)
 
 
 @pytest.fixture(autouse=True)
@@ -57,8 +60,9 @@ def test_white_fm_through_a_first_order_high_pass_each_part():
     level, fb = 1e4, 8e6
     h = first_order(fb)
     want_ui = math.sqrt(level * math.pi / (2 * fb)) / math.pi           # 1 UI = pi rad at full rate
-    for part in ("pins", "tails"):
-        got = budget.vco_jitter_ui(white(**{part: level}), h, "full")
+    for part, kwargs in (("pins", {"pins": level}), ("tails_qs", {"tails": level}),
+                         ("tails_2f0", {"upper": 0.25 * level, "lower": 0.75 * level})):
+        got = budget.vco_jitter_ui(white(**kwargs), h, "full")
         assert got[part] == pytest.approx(want_ui, rel=0.02)
         assert got["total"] == pytest.approx(want_ui, rel=0.02)
         assert got["outputs"] == 0.0
@@ -68,6 +72,7 @@ def test_white_fm_through_a_first_order_high_pass_each_part():
     # a factor of 2 in one part's spectrum shows as sqrt 2 in its jitter, and in the total's power
     twice = budget.vco_jitter_ui(white(pins=level, tails=2 * level), h, "full")
     assert twice["tails"] == pytest.approx(math.sqrt(2) * both["tails"], rel=1e-6)
+    assert twice["tails_qs"] == pytest.approx(twice["tails"], rel=1e-6) and twice["tails_2f0"] < 1e-9
     assert twice["pins"] == pytest.approx(both["pins"], rel=1e-6)
     assert twice["total"] ** 2 == pytest.approx(twice["pins"] ** 2 + twice["tails"] ** 2, rel=1e-6)
     # half rate: one VCO period is 1 UI, so half the UI
@@ -103,15 +108,59 @@ def test_white_tails_give_their_period_jitter_and_phase_noise():
     assert a["tails"] == pytest.approx(b["outputs"], rel=0.01)
 
 
+def test_the_conversion_folds_both_sidebands_onto_the_offset():
+    # S_w2 above 2 f0 rising linearly, 1e3 + 2e-6 (F - 2 f0); below it a constant 500: at an offset f the
+    # folded part is 1e3 + 2e-6 f + 500 (a swapped sideband would read 500 + 1e3 + 2e-6 (-f) clipped, or twice one)
+    f2 = np.linspace(9e9, 11e9, 81)
+    up = 1e3 + 2e-6 * np.maximum(f2 - 1e10, 0) + 7e3 * (f2 < 1e10)      # what lies below 2 f0 is not the upper one's
+    lo = 500 + 9e3 * (f2 > 1e10)                                        # nor above it the lower one's
+    n = noise_params(F, upper=up, lower=lo)
+    for f in (0.0, 1e3, 3e8, 1e9):
+        assert budget.fold(n, [f])[0] == pytest.approx(1e3 + 2e-6 * f + 500, rel=1e-9)
+    assert budget.parts(n, [3e8])["tails_2f0"][0] == pytest.approx(2100.0, rel=1e-9)
+    # the shares fold the same way and add up to the part
+    got = budget.fold(n, [3e8], n.w2_groups_upper["cascodes"], n.w2_groups_lower["cascodes"])[0]
+    assert got == pytest.approx(0.6 * 2100.0, rel=1e-9)
+    # twice the upper sideband: its share of the fold doubles, the lower one's stays
+    n2 = noise_params(F, upper=2 * up, lower=lo)
+    assert budget.fold(n2, [3e8])[0] == pytest.approx(2 * 1600.0 + 500, rel=1e-9)
+    # an offset beyond the spectrum's reach, or a negative one, fails
+    with pytest.raises(budget.BudgetError):
+        budget.fold(n, [1.2e9])
+    with pytest.raises(budget.BudgetError):
+        budget.fold(n, [-1e6])
+
+
+def test_the_conversion_is_white_fm_in_the_phase_noise_and_jitter():
+    # white S_w2: 3e3 above and 1e3 below 2 f0 fold onto 4e3 Hz^2/Hz at every offset: L(1 MHz) = 4e3 / 2e12
+    n = white(upper=3e3, lower=1e3)
+    assert budget.phase_noise_dbc(n, [1e6], "tails_2f0")[0] == pytest.approx(10 * math.log10(2e-9), abs=1e-6)
+    assert budget.phase_noise_dbc(n, [1e6], "tails")[0] == pytest.approx(10 * math.log10(2e-9), abs=1e-6)
+    both = white(tails=4e3, upper=3e3, lower=1e3)
+    assert budget.phase_noise_dbc(both, [1e6], "tails")[0] == pytest.approx(10 * math.log10(4e-9), abs=1e-6)
+    h = first_order(8e6)
+    a = budget.vco_jitter_ui(both, h, "full")
+    assert a["tails_2f0"] == pytest.approx(a["tails_qs"], rel=1e-6)
+    assert a["tails"] ** 2 == pytest.approx(a["tails_qs"] ** 2 + a["tails_2f0"] ** 2, rel=1e-6)
+    assert a["total"] == pytest.approx(a["tails"], rel=1e-6)
+    with pytest.raises(budget.BudgetError):
+        budget.phase_noise_dbc(n, [1e6], "tails_4f0")
+
+
 def test_shares_add_in_power_and_show_a_factor_of_2():
     h = first_order(8e6)
     n = white(pins=1e4, tails=1e4)          # each part split 3/4 and 1/4 (model_support.noise_params)
     got = budget.shares_ui(n, h, "full")
     part = budget.vco_jitter_ui(n, h, "full")
-    assert got["tails"]["references"] == pytest.approx(math.sqrt(3) * got["tails"]["cascodes"], rel=1e-6)
+    assert got["tails_qs"]["references"] == pytest.approx(math.sqrt(3) * got["tails_qs"]["cascodes"], rel=1e-6)
     assert got["pins"]["tune"] == pytest.approx(math.sqrt(3) * got["pins"]["centre_dac"], rel=1e-6)
-    for name in ("pins", "tails"):
+    for name in ("pins", "tails_qs"):
         assert sum(v ** 2 for v in got[name].values()) == pytest.approx(part[name] ** 2, rel=1e-6)
+    n = white(upper=2e3, lower=1e3)          # near 2 f0 split 0.6 and 0.4
+    got = budget.shares_ui(n, h, "full")["tails_2f0"]
+    part = budget.vco_jitter_ui(n, h, "full")["tails_2f0"]
+    assert got["cascodes"] == pytest.approx(math.sqrt(1.5) * got["tail mirrors"], rel=1e-6)
+    assert got["cascodes"] ** 2 + got["tail mirrors"] ** 2 == pytest.approx(part ** 2, rel=1e-6)
 
 
 def test_transmitter_jitter_passes_nearly_whole():
@@ -129,15 +178,21 @@ def test_no_noise_fails():
 
 
 def test_the_phase_noise_figure_is_every_part_at_1_mhz():
-    # model_support's stated noise at 1 MHz: pins 1e4 (1 + 0.1), tails 3e3 (1 + 1), outputs 2 f0^3 (50 fs)^2 = 625
+    # model_support's stated noise at 1 MHz: pins 1e4 (1 + 0.1), tails 3e3 (1 + 1) quasi-static and 1e3 + 1e3
+    # near 2 f0, outputs 2 f0^3 (50 fs)^2 = 625
     r = ev.evaluate(corner())
-    want = 10 * math.log10((1.1e4 + 6e3 + 625) / (2 * 1e12))
+    want = 10 * math.log10((1.1e4 + 6e3 + 2e3 + 625) / (2 * 1e12))
     assert r.figures["vco_pn_1mhz_dbc"] == pytest.approx(want, abs=0.01)
     p = corner()
     p.noise.s_f_tails = [2 * v for v in p.noise.s_f_tails]
     p.noise.tail_groups = {k: [2 * x for x in v] for k, v in p.noise.tail_groups.items()}
     assert ev.evaluate(p).figures["vco_pn_1mhz_dbc"] == pytest.approx(
-        10 * math.log10((1.1e4 + 1.2e4 + 625) / (2 * 1e12)), abs=0.01)
+        10 * math.log10((1.1e4 + 1.2e4 + 2e3 + 625) / (2 * 1e12)), abs=0.01)
+    p = corner()
+    p.noise.s_w2_lower = [4 * v for v in p.noise.s_w2_lower]
+    p.noise.w2_groups_lower = {k: [4 * x for x in v] for k, v in p.noise.w2_groups_lower.items()}
+    assert ev.evaluate(p).figures["vco_pn_1mhz_dbc"] == pytest.approx(
+        10 * math.log10((1.1e4 + 6e3 + 5e3 + 625) / (2 * 1e12)), abs=0.01)
 
 
 @pytest.mark.parametrize("lock", [-0.12, 0.12])

@@ -61,6 +61,18 @@ def test_missing_empty_garbled(tmp_path):
     lambda d: d["noise"].update(k_tails_hz_a={"tia": "big"}),
     lambda d: d["noise"].update(sigma_t_out_s=-1e-15),
     lambda d: d["noise"].update(sigma_t_ring_s=1e-15),
+    lambda d: d["noise"].pop("s_w2_upper"),
+    lambda d: d["noise"].pop("two_f0_hz"),
+    lambda d: d["noise"].update(two_f0_hz=1.05e10),                       # the spectrum no longer reaches 1 GHz above
+    lambda d: d["noise"].update(f2_hz=d["noise"]["f2_hz"][1:], s_w2_upper=d["noise"]["s_w2_upper"][1:]),
+    lambda d: d["noise"].update(s_w2_lower=[0.0] * len(d["noise"]["f2_hz"])),
+    lambda d: d["noise"].update(s_w2_lower=d["noise"]["s_w2_lower"][:-1]),
+    lambda d: d["noise"]["w2_groups_upper"].update(cascodes=[2 * v for v in d["noise"]["w2_groups_upper"]["cascodes"]]),
+    lambda d: d["noise"]["w2_groups_lower"].update(references=d["noise"]["w2_groups_lower"].pop("cascodes")),
+    lambda d: d["noise"].update(k2_tails_hz_a={"upper": d["noise"]["k2_tails_hz_a"]["upper"]}),
+    lambda d: d["noise"]["k2_tails_hz_a"]["lower"].pop("tla"),
+    lambda d: d["noise"]["k2_tails_hz_a"]["lower"].update(tla=[1e12]),
+    lambda d: d["noise"]["k2_tails_hz_a"]["upper"].update(tla=[1e12, "j"]),
     lambda d: d["vco"].update(centre_code=64),
     lambda d: d.update(spare=1),
 ])

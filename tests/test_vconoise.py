@@ -208,3 +208,186 @@ def test_output_node_sources_sizes():
     line = C.trrandom_line("i1", "a", "b", 1e-22)
     sigma = float(line.split()[-2])
     assert sigma == pytest.approx(C.RING_NOISE_GAIN * np.sqrt(1e-22 / (2 * C.RING_NOISE_TS)), rel=1e-5)
+
+
+# ---- the tails' conversion near 2 f0
+
+def _modulated_ring(f_tone, k2, amp=2.5e-6, f0=5.0007e9, t_stop=6e-9, harmonic=2, t_first=0.13e-9, wobble=0.0):
+    """The ring's I outputs with the frequency deviation Re{k2 amp exp(j Phi(t))} that a tone amp sin(2 pi
+    f_tone t) gives through a conversion gain k2 (Phi: the tone's phase less harmonic times the ring's)."""
+    t = np.arange(0, t_stop, 0.5e-12)
+    theta0 = 2 * np.pi * f0 * (t - t_first)
+    phi = 2 * np.pi * f_tone * t - np.pi / 2 - harmonic * theta0
+    delta = 2 * np.pi * (f_tone - harmonic * f0)
+    dphi = np.real(2 * np.pi * k2 * amp * np.exp(1j * phi) / (1j * delta)) + wobble * np.sin(2 * np.pi * 7.3e8 * t)
+    v = 0.15 * np.sin(theta0 + dphi)
+    return t, v, -v
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_conversion_gain_known_answer_both_sidebands(side):
+    f_tone = 1e10 + side * 4e8
+    for k2 in (7.8e12 * np.exp(-1j * np.radians(76)), 2 * 7.8e12 * np.exp(-1j * np.radians(76)),
+               -4.7e12 * np.exp(1j * np.radians(62))):
+        t, vp, vn = _modulated_ring(f_tone, k2)
+        got, info = C.conversion_fm(t, vp, vn, f_tone, 2.5e-6, 1e-9)
+        assert abs(got / k2 - 1) < 0.01                                     # magnitude and phase: a factor 2, a sign
+        assert info["f_ring"] == pytest.approx(5.0007e9, rel=5e-5)
+        assert info["df"] == pytest.approx(side * 4e8 - 2 * 0.0007e9, rel=1e-3)
+    # the same waveform read with the wrong amplitude gives the gain scaled by it
+    t, vp, vn = _modulated_ring(f_tone, 7.8e12)
+    assert abs(C.conversion_fm(t, vp, vn, f_tone, 1.25e-6, 1e-9)[0] / 15.6e12 - 1) < 0.01
+
+
+def test_conversion_reader_gives_the_quasi_static_gain_its_sign():
+    # harmonic 0: a 400 MHz tone drawn out of a tail that raises the frequency reads a positive real gain
+    t, vp, vn = _modulated_ring(4e8, 8.6e12, harmonic=0)
+    got, _ = C.conversion_fm(t, vp, vn, 4e8, 2.5e-6, 1e-9, harmonic=0)
+    assert abs(got / 8.6e12 - 1) < 0.01
+    t, vp, vn = _modulated_ring(4e8, -8.6e12, harmonic=0)
+    assert abs(C.conversion_fm(t, vp, vn, 4e8, 2.5e-6, 1e-9, harmonic=0)[0] / -8.6e12 - 1) < 0.01
+
+
+def test_conversion_reader_fails_on_what_it_cannot_read():
+    t, vp, vn = _modulated_ring(1.04e10, 7.8e12)
+    with pytest.raises(BenchError, match="crossings"):
+        C.conversion_fm(t, 0 * vp + 0.1, vn * 0, 1.04e10, 5e-6, 1e-9)             # a stopped ring
+    with pytest.raises(BenchError, match="crossings"):
+        C.conversion_fm(t, vp, vn, 1.04e10, 5e-6, 5.5e-9)                          # too short a window
+    with pytest.raises(BenchError, match="resolves"):
+        C.conversion_fm(t, vp, vn, 2 * 5.0007e9 + 1e6, 5e-6, 1e-9)                # a tone on 2 f0: no offset to read
+    with pytest.raises(BenchError):
+        C.conversion_fm(t, vp, vn, 1.04e10, 0.0, 1e-9)
+    with pytest.raises(BenchError):
+        C.conversion_fm(t, np.where(t > 3e-9, np.nan, vp), vn, 1.04e10, 5e-6, 1e-9)
+    # a tone that modulates the ring too far (index 0.3), or crossings the fit does not hold: not linear
+    t2, vp2, vn2 = _modulated_ring(1.04e10, 4 * 7.8e12, amp=7.5e-6)
+    with pytest.raises(BenchError, match="not a linear reading"):
+        C.conversion_fm(t2, vp2, vn2, 1.04e10, 7.5e-6, 1e-9)
+    t3, vp3, vn3 = _modulated_ring(1.04e10, 7.8e12, wobble=0.02)           # a second modulation the tone did not make
+    with pytest.raises(BenchError, match="not a linear reading"):
+        C.conversion_fm(t3, vp3, vn3, 1.04e10, 2.5e-6, 1e-9)
+    t4, vp4, vn4 = _modulated_ring(1.04e10, 7.8e12, wobble=0.0005)         # one well below the tone's passes
+    assert abs(C.conversion_fm(t4, vp4, vn4, 1.04e10, 2.5e-6, 1e-9)[0] / 7.8e12 - 1) < 0.02
+
+
+def _conversion_runs():
+    return [(t, side, 1e10 + sign * 4e8, 2.5e-6, {}) for t in C.CONVERSION_TAILS for side, sign in C.SIDEBANDS.items()]
+
+
+def test_conversion_gains_of_the_runs_and_stage_b_by_symmetry():
+    want = {("tia", "upper"): 7.9e12 * np.exp(-1.32j), ("tia", "lower"): 8.3e12 * np.exp(-1.34j),
+            ("tla", "upper"): 4.7e12 * np.exp(1.08j), ("tla", "lower"): 5.3e12 * np.exp(1.07j)}
+    runs = _conversion_runs()
+    plots = []
+    for tail, side, f_tone, amp, _ in runs:
+        t, vp, vn = _modulated_ring(f_tone, want[(tail, side)], t_stop=5e-9)
+        plots.append(Plot("t", "Transient Analysis", "real", ["time", "v(ip)", "v(in)"], np.column_stack([t, vp, vn])))
+    got, info = C.conversion_gains(plots, runs)
+    for (tail, side), k in want.items():
+        assert abs(got[side][tail] / k - 1) < 0.01
+    full = C.complete_conversion(got)
+    assert set(full["upper"]) == set(C.TAILS)
+    assert full["lower"]["tib"] == -got["lower"]["tia"] and full["upper"]["tlb"] == -got["upper"]["tla"]
+    assert full["upper"]["tia"] == got["upper"]["tia"]
+    with pytest.raises(BenchError, match="runs for"):
+        C.conversion_gains(plots[:3], runs)
+    with pytest.raises(BenchError, match="measured the tails"):
+        C.conversion_gains(plots[:2], runs[:2])
+    with pytest.raises(BenchError, match="no conversion gain of tla"):
+        C.complete_conversion({"upper": {"tia": 1e12}, "lower": {"tia": 1e12, "tla": 1e12}})
+
+
+def test_conversion_deck_tones_one_tail_a_run():
+    class Ctx:
+        def includes(self, parents):
+            return ".include header\n.include cells\n"
+    deck, title, runs = C.conversion_deck(Ctx(), 33, 0.016, 0.6)
+    assert [(r[0], r[1]) for r in runs] == [("tia", "upper"), ("tia", "lower"), ("tla", "upper"), ("tla", "lower")]
+    assert runs[0][2] == pytest.approx(2 * 5e9 + C.K2_DF) and runs[1][2] == pytest.approx(2 * 5e9 - C.K2_DF)
+    assert runs[2][4]["ka_tla"] == C.K2_AMP and runs[2][4]["ka_tia"] == 0.0 and runs[2][4]["kf"] == runs[2][2]
+    for t in C.TAILS:
+        assert f"ik2_{t} xv.{t} 0 dc 0 sin(0 {{ka_{t}}} {{kf}} 0)" in deck
+    assert deck.count(f"tran 1p {C.K2_STOP:.4g}") == 4
+
+
+def test_quadrature_power_is_the_complex_weighted_sum():
+    rng = np.random.default_rng(3)
+    f = np.linspace(9e9, 11e9, 9)
+    a = rng.normal(size=f.size) + 1j * rng.normal(size=f.size)
+    b = rng.normal(size=f.size) + 1j * rng.normal(size=f.size)
+    c = 2 * np.pi * f * C.TAU_QUAD
+    got = C.quadrature_power(f, abs(a) ** 2, abs(b) ** 2, abs(a + 1j * c * b) ** 2)
+    assert got == pytest.approx(abs(a + 1j * b) ** 2, rel=1e-9)
+    assert not np.allclose(got, abs(a - 1j * b) ** 2, rtol=0.01)               # the sign of j shows
+    assert c[4] == pytest.approx(1.0, rel=1e-12)                               # j exactly at 2 f0
+
+
+def _rc_quadrature_deck(weights):
+    """A resistor's noise into two probed branches in quadrature (a capacitor and a noiseless resistor):
+    i1 = v j w C, i2 = v / R2, the quadrature outputs of weights on them, three .noise runs near 2 f0."""
+    lines = ["* quadrature outputs on two currents in quadrature", "r1 a 0 1k", "vp1 a b1 0", "c1 b1 0 15.158e-15",
+             "vp2 a b2 0", "r2 b2 0 1k noisy=0"]
+    lines += C.quadrature_lines("kq", weights, {"p1": "i(vp1)", "p2": "i(vp2)"}, scale=1.0)
+    sweep = "lin 21 9e9 11e9"
+    return "\n".join(lines + C._noise_runs([(f"q_{p}.raw", f"nkq{p}", sweep) for p in "abc"])) + "\n"
+
+
+@pytest.mark.parametrize("g", [0.5, -0.5])
+def test_quadrature_outputs_through_ngspice_known_answer(tmp_path, g):
+    import shutil
+    import subprocess
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    (tmp_path / "q.sp").write_text(_rc_quadrature_deck({"p1": 1 + 0j, "p2": 1j * g}))
+    subprocess.run(["ngspice", "-b", "q.sp"], cwd=tmp_path, check=True, capture_output=True)
+    f, s, dev = C.quadrature_from_raws([tmp_path / f"q_{p}.raw" for p in "abc"], "test", scale=1.0)
+    # |i1 + j g i2|^2 = |v|^2 (w C + g / R2)^2, |v|^2 = 4kT/R1 |1 / (1/R1 + 1/R2 + j w C)|^2 at 27 C
+    w, r, cap = 2 * np.pi * f, 1e3, 15.158e-15
+    v2 = 4 * C.K_BOLTZMANN * 300.15 / r * np.abs(1 / (2 / r + 1j * w * cap)) ** 2
+    assert s == pytest.approx(v2 * (w * cap + g / r) ** 2, rel=1e-3)
+    assert set(dev) - set(C.BENCH_DEVICES) == {"r1"} and dev["r1"] == pytest.approx(s, rel=1e-3)
+
+
+def test_quadrature_from_raws_fails_on_garbled_runs(tmp_path):
+    f = np.linspace(9e9, 11e9, 21)
+    def raw(name, s, devices=("r1",), freq=f):
+        vec = {"frequency": freq, "onoise_spectrum": np.sqrt(s)}
+        vec.update({f"onoise_{d}": np.sqrt(s / len(devices)) for d in devices})
+        write_raw(tmp_path / name, "Noise Spectral Density Curves", vec)
+        return tmp_path / name
+    c = 2 * np.pi * f * C.TAU_QUAD
+    a, b = 1.0 + 0 * f, 4.0 + 0 * f
+    good = [raw("a.raw", a), raw("b.raw", b), raw("c.raw", a + c ** 2 * b)]     # A and B in phase: |A + jB|^2 = 5
+    assert C.quadrature_from_raws(good, "test", scale=1.0)[1] == pytest.approx(5.0 + 0 * f, rel=1e-9)
+    assert C.quadrature_from_raws(good, "test", scale=1e-3)[1] == pytest.approx(5e6 + 0 * f, rel=1e-9)
+    with pytest.raises(BenchError, match="different frequencies"):
+        C.quadrature_from_raws(good[:2] + [raw("cf.raw", a + c ** 2 * b, freq=f * 1.01)], "test")
+    with pytest.raises(BenchError, match="different devices"):
+        C.quadrature_from_raws(good[:2] + [raw("cd.raw", a + c ** 2 * b, devices=("r2",))], "test")
+    # |A + jcB|^2 below (|A| - c |B|)^2, which no A and B allow: the combination goes negative where c < 1
+    bad = [raw("a4.raw", 4 * a), raw("b4.raw", b / 4), raw("c4.raw", 0.1 + 0 * f)]
+    with pytest.raises(BenchError, match="not positive"):
+        C.quadrature_from_raws(bad, "test")
+    with pytest.raises(BenchError):
+        C.quadrature_from_raws(good[:2] + [tmp_path / "none.raw"], "test")
+
+
+def test_tails_noise_deck_near_2f0_weights_each_sideband(tmp_path):
+    class Ctx:
+        def includes(self, parents):
+            return ".include header\n.include cells\n"
+    k = {"tia": 1.5e12, "tla": -2.5e12, "tib": 1.5e12, "tlb": -2.5e12}
+    k2 = {"upper": {"tia": 2e12 - 7e12j, "tla": 2e12 + 4e12j, "tib": -2e12 + 7e12j, "tlb": -2e12 - 4e12j},
+          "lower": {"tia": 1e12 - 8e12j, "tla": 3e12 + 5e12j, "tib": -1e12 + 8e12j, "tlb": -3e12 - 5e12j}}
+    deck = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", {"ifine": 40e-6, "icoarse": 240e-6, "icentre": 150e-6}, k, k2)
+    lines = deck.splitlines()
+    ua = next(line for line in lines if line.startswith("bkua "))
+    ub = next(line for line in lines if line.startswith("bkub "))
+    assert "2.000000e+00*i(v.xv.vprobe_tia)" in ua and "-2.000000e+00*i(v.xv.vprobe_tlb)" in ua     # 1 V a THz
+    assert "-7.000000e+00*i(v.xv.vprobe_tia)" in ub and "5.000000e+00*i(v.xv.vprobe_tla)" not in ub
+    assert f"ckuq nkub nkuq {C.TAU_QUAD:.6e}" in lines and "bklc nklc 0 v = v(nkla) + i(vklq)" in lines
+    assert "noise v(nf) vnin dec 10 1.000e+03 1.000e+09 1" in lines
+    assert "noise v(nkuc) vnin lin 81 9.000000e+09 1.100000e+10 1" in lines
+    i = lines.index("noise v(nklb) vnin lin 81 9.000000e+09 1.100000e+10 1")
+    assert lines[i + 1:i + 3] == ["setplot noise11", "write charac_tails_2f0_lower_b.raw all"]

@@ -2,20 +2,33 @@
 
 VCO noise. The VCO's frequency deviation has the one-sided PSD (Hz^2/Hz)
 
-    S_f(f) = S_f,pins(f) + S_f,tails(f) + 2 f0^3 sigma_T,out^2
+    S_f(f) = S_f,pins(f) + S_f,tails(f) + 2 f0^3 sigma_T,out^2,   S_f,tails(f) = S_f,qs(f) + S_f,2f0(f)
 
-three uncorrelated parts measured by beryl.vconoise: S_f,pins from the .noise bench of the currents into
-the VCO's pins (tune, centre_dac, bias, the idle pump and the lpf's resistor on vctl); S_f,tails from the
-.noise bench of the ring's four tail currents (its references, tail mirrors, pin mirrors and cascodes),
-each weighted by its measured frequency gain (quasi-static FM); 2 f0^3 sigma_T,out^2 the white noise at
-the ring's output nodes as white FM (a period jitter sigma_T accumulates as a random walk of variance
-sigma_T^2 f0 t, whose phase PSD is S_phi = 2 f0^3 sigma_T^2 / f^2; so sigma_T^2 = S_f / (2 f0^3) for a
-white S_f). Its phase, VCO rad: S_phi = S_f / f^2, and the free-running phase noise is
+uncorrelated parts measured by beryl.vconoise: S_f,pins from the .noise bench of the currents into the
+VCO's pins (tune, centre_dac, bias, the idle pump and the lpf's resistor on vctl); the ring's four tail
+currents (its references, tail mirrors, pin mirrors and cascodes) from the .noise bench of the VCO, in
+two parts: S_f,qs, their noise at f weighted by each tail's measured frequency gain (quasi-static FM),
+and S_f,2f0, their noise near 2 f0, which the ring's switching turns into frequency deviation at the
+offset from 2 f0 (each stage's tails set its delay at each of its two transitions a period):
+
+    S_f,2f0(f) = S_w2,upper(2 f0 + f) + S_w2,lower(2 f0 - f)
+
+S_w2 = |sum_t K2_t i_t|^2 the tails' current noise weighted by each tail's complex conversion gain K2_t,
+measured for a tone above 2 f0 (upper) and one below (lower), the two sidebands folding onto f. This
+takes the two sidebands' noise as independent (stationary noise: its components at 2 f0 + f and 2 f0 - f
+are uncorrelated), each K2_t as flat over the span (measured at one offset, beryl.vconoise.K2_DF), the
+tails' noise from their .noise at the DC operating point (the ring's switching makes it cyclostationary:
+left out), and leaves out the conversion near f0 (a tenth of the gain, beryl.vconoise) and near 4 f0 and
+above. 2 f0^3 sigma_T,out^2 is the white noise at the ring's output nodes as white FM (a period jitter
+sigma_T accumulates as a random walk of variance sigma_T^2 f0 t, whose phase PSD is S_phi = 2 f0^3
+sigma_T^2 / f^2; so sigma_T^2 = S_f / (2 f0^3) for a white S_f). Its phase, VCO rad: S_phi = S_f / f^2,
+and the free-running phase noise is
 
     L(f) = S_phi(f) / 2 = S_f(f) / (2 f^2)                    (dBc/Hz as 10 log10)
 
 The parts' spectra are interpolated log-log between the bench's frequencies (1 kHz to 1 GHz, 10 a
-decade); each part's shares (the pins' blocks, the tails' device groups) are split the same way.
+decade), S_w2 linearly between its frequencies near 2 f0 (2 f0 -+ 1 GHz, 25 MHz apart); each part's
+shares (the pins' blocks, the tails' device groups) are split the same way.
 
 A noise entering at the VCO reaches the sampling phase error through 1 / (1 + G) = 1 - H (Lee, Chapter 2,
 Section 2.1.4, eq. 2.12: a band-pass from the VCO's input, a high-pass from its phase), so
@@ -92,16 +105,36 @@ def period_jitter(s_white, f0):
     return math.sqrt(s_white / (2 * f0 ** 3))
 
 
-def parts(noise, f):
-    """{'pins', 'tails', 'outputs'}: each part's S_f(f), Hz^2/Hz."""
+PARTS = ("pins", "tails_qs", "tails_2f0", "outputs")
+
+
+def fold(noise, f, upper=None, lower=None):
+    """S_w2,upper(2 f0 + f) + S_w2,lower(2 f0 - f), Hz^2/Hz (module docstring): the noise's own S_w2, or the
+    shares given (on noise.f2_hz). An offset outside 0 .. the reach of noise.f2_hz raises BudgetError."""
     noise = _noise(noise)
     f = np.asarray(f, dtype=float)
-    return {"pins": _loglog(noise.f_hz, noise.s_f_pins, f), "tails": _loglog(noise.f_hz, noise.s_f_tails, f),
-            "outputs": np.full_like(f, white_fm(noise.sigma_t_out_s, noise.f_ring_hz))}
+    f2 = np.asarray(noise.f2_hz, dtype=float)
+    two = noise.two_f0_hz
+    tol = 1e-9 * two
+    if f.size and (np.min(f) < 0 or np.max(two + f) > f2[-1] + tol or np.min(two - f) < f2[0] - tol):
+        raise BudgetError(f"offsets up to {np.max(f):.6g} Hz fold outside the spectrum near 2 f0 "
+                          f"({f2[0]:.6g} to {f2[-1]:.6g} Hz)")
+    up = noise.s_w2_upper if upper is None else upper
+    lo = noise.s_w2_lower if lower is None else lower
+    return (np.interp(np.minimum(two + f, f2[-1]), f2, np.asarray(up, dtype=float))
+            + np.interp(np.maximum(two - f, f2[0]), f2, np.asarray(lo, dtype=float)))
+
+
+def parts(noise, f):
+    """{'pins', 'tails_qs', 'tails_2f0', 'outputs'}: each part's S_f(f), Hz^2/Hz (module docstring)."""
+    noise = _noise(noise)
+    f = np.asarray(f, dtype=float)
+    return {"pins": _loglog(noise.f_hz, noise.s_f_pins, f), "tails_qs": _loglog(noise.f_hz, noise.s_f_tails, f),
+            "tails_2f0": fold(noise, f), "outputs": np.full_like(f, white_fm(noise.sigma_t_out_s, noise.f_ring_hz))}
 
 
 def s_f(noise, f):
-    """S_f(f), Hz^2/Hz: the three parts' sum."""
+    """S_f(f), Hz^2/Hz: the parts' sum."""
     return sum(parts(noise, f).values())
 
 
@@ -118,24 +151,28 @@ def _ui(f, w, sf, mode):
 
 
 def vco_jitter_ui(noise, h, mode, points=2000):
-    """sigma_vco in UI of the mode (module docstring): {'total', 'pins', 'tails', 'outputs', 'ring'}, ring
-    being the ring's own (tails and output nodes together). The parts add in power."""
+    """sigma_vco in UI of the mode (module docstring): each of PARTS, and 'tails' (tails_qs and tails_2f0),
+    'ring' (the ring's own: tails and output nodes) and 'total'. The parts add in power."""
     noise = _noise(noise)
     f, w = _grid(noise, h, points)
     got = parts(noise, f)
     out = {name: _ui(f, w, sf, mode) for name, sf in got.items()}
+    out["tails"] = _ui(f, w, got["tails_qs"] + got["tails_2f0"], mode)
+    out["ring"] = _ui(f, w, got["tails_qs"] + got["tails_2f0"] + got["outputs"], mode)
     out["total"] = _ui(f, w, sum(got.values()), mode)
-    out["ring"] = _ui(f, w, got["tails"] + got["outputs"], mode)
     return out
 
 
 def shares_ui(noise, h, mode, points=2000):
-    """{'pins': {block: UI}, 'tails': {group: UI}}: each share of the two .noise parts through 1 - H, in UI
-    of the mode (they add in power to their part's)."""
+    """{'pins': {block: UI}, 'tails_qs': {group: UI}, 'tails_2f0': {group: UI}}: each share of the .noise
+    parts through 1 - H, in UI of the mode (they add in power to their part's)."""
     noise = _noise(noise)
     f, w = _grid(noise, h, points)
-    return {part: {name: _ui(f, w, _loglog(noise.f_hz, s, f), mode) for name, s in table.items()}
-            for part, table in (("pins", noise.pin_blocks), ("tails", noise.tail_groups))}
+    out = {part: {name: _ui(f, w, _loglog(noise.f_hz, s, f), mode) for name, s in table.items()}
+           for part, table in (("pins", noise.pin_blocks), ("tails_qs", noise.tail_groups))}
+    out["tails_2f0"] = {name: _ui(f, w, fold(noise, f, noise.w2_groups_upper[name], noise.w2_groups_lower[name]), mode)
+                        for name in noise.w2_groups_upper}
+    return out
 
 
 def tx_jitter_ui(h, mode, sigma_s=TX_RJ_S, points=2000):
@@ -148,9 +185,18 @@ def tx_jitter_ui(h, mode, sigma_s=TX_RJ_S, points=2000):
 
 
 def phase_noise_dbc(noise, f, part=None):
-    """L(f) = S_phi / 2 = S_f / (2 f^2) in dBc/Hz (free-running VCO): all parts, or one of parts()."""
+    """L(f) = S_phi / 2 = S_f / (2 f^2) in dBc/Hz (free-running VCO): all parts, one of PARTS, or 'tails'
+    (tails_qs and tails_2f0)."""
     f = np.asarray(f, dtype=float)
-    sf = s_f(noise, f) if part is None else parts(noise, f)[part]
+    got = parts(noise, f)
+    if part is None:
+        sf = sum(got.values())
+    elif part == "tails":
+        sf = got["tails_qs"] + got["tails_2f0"]
+    elif part in got:
+        sf = got[part]
+    else:
+        raise BudgetError(f"no noise part {part!r}")
     return 10 * np.log10(sf / f ** 2 / 2)
 
 

@@ -111,16 +111,23 @@ def evaluate(params, wake_phases=wake.START_PHASES):
              f"{params.pulse.trim_code}; peak-distortion eye {info['height_v'] * 1e3:.1f} mV inner height, edges "
              f"{e_l:+.4f} .. {e_r:+.4f} UI at {budget.H_MIN_V * 1e3:.0f} mV about 0 V, from the PRBS7 mean crossing "
              f"+ 0.5 UI ({info['crossings']} crossings); best phase there {info['best_ui']:+.4f} UI")
-    pn = {p: float(budget.phase_noise_dbc(noise, [PN_OFFSET_HZ], p)[0]) for p in ("pins", "tails", "outputs")}
+    pn = {p: float(budget.phase_noise_dbc(noise, [PN_OFFSET_HZ], p)[0])
+          for p in ("pins", "tails", "tails_qs", "tails_2f0", "outputs")}
     n.append(f"VCO noise: L(1 MHz) {l1m:.1f} dBc/Hz free-running (pins {pn['pins']:.1f}, ring's tails "
-             f"{pn['tails']:.1f}, ring's output nodes {pn['outputs']:.1f}); output-node period jitter "
-             f"{noise.sigma_t_out_s * 1e15:.2f} fs rms ({noise.ring_periods} periods); tails' gains "
+             f"{pn['tails']:.1f}: quasi-static {pn['tails_qs']:.1f}, near 2 f0 {pn['tails_2f0']:.1f}; ring's output "
+             f"nodes {pn['outputs']:.1f}); output-node period jitter {noise.sigma_t_out_s * 1e15:.2f} fs rms "
+             f"({noise.ring_periods} periods); tails' gains "
              + ", ".join(f"{t} {k / 1e12:+.3f}" for t, k in noise.k_tails_hz_a.items()) + " MHz/uA")
+    n.append("tails' conversion gains near 2 f0 (MHz/uA, degrees): " + "; ".join(
+        f"{side} " + ", ".join(f"{t} {math.hypot(*k) / 1e12:.3f} at {math.degrees(math.atan2(k[1], k[0])):+.1f}"
+                               for t, k in table.items()) for side, table in noise.k2_tails_hz_a.items()))
     n.append(f"jitter at full rate through 1 - H: VCO {vj['total']:.5f} UI rms (ring {vj['ring']:.5f}: output nodes "
-             f"{vj['outputs']:.5f}, tails {vj['tails']:.5f}; pins {vj['pins']:.5f}), transmitter {tx:.5f} UI "
+             f"{vj['outputs']:.5f}, tails {vj['tails']:.5f} (quasi-static {vj['tails_qs']:.5f}, near 2 f0 "
+             f"{vj['tails_2f0']:.5f}); pins {vj['pins']:.5f}), transmitter {tx:.5f} UI "
              f"({budget.TX_RJ_S * 1e12:.1f} ps rms, stated); total {rj:.5f} UI; Q(1e-12) = {budget.Q_1E12}")
     shares = budget.shares_ui(noise, h, "full")
-    for part, label in (("tails", "the ring's tails by device group"), ("pins", "the pins by block")):
+    for part, label in (("tails_qs", "the ring's tails (quasi-static) by device group"),
+                        ("tails_2f0", "the ring's tails (near 2 f0) by device group"), ("pins", "the pins by block")):
         n.append(f"jitter at full rate, {label}: " + ", ".join(
             f"{name} {ui:.5f}" for name, ui in sorted(shares[part].items(), key=lambda kv: (-kv[1], kv[0]))) + " UI")
     for s in (+1, -1):

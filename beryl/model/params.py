@@ -59,6 +59,17 @@ NoiseParams (optional: beryl.charac's noise part, beryl.vconoise)
   pin_blocks, tail_groups  {block or device group: its share of s_f_pins or s_f_tails, Hz^2/Hz at f_hz}:
                each share not negative, the shares adding up to their part within 1 % at every frequency
   k_tails_hz_a the tails' frequency gains the tails' spectrum used, {tail net: Hz/A} (at least one)
+  two_f0_hz    2 f0, about which the ring turns its tails' noise into frequency deviation besides the
+               quasi-static part (beryl.vconoise, beryl.model.budget), Hz
+  f2_hz        the frequencies of the two spectra below, Hz (rising, reaching at least f_hz's last
+               frequency below and above two_f0_hz, so that every offset of f_hz folds onto them)
+  s_w2_upper, s_w2_lower  the tails' current noise at f2_hz weighted by each tail's conversion gain for a
+               tone above (upper) or below (lower) 2 f0: |sum_t K2_t i_t|^2, Hz^2/Hz, positive (the budget
+               takes the upper one above two_f0_hz, the lower one below it)
+  w2_groups_upper, w2_groups_lower  {device group: its share of s_w2_upper or s_w2_lower}, as tail_groups
+               (the same groups in both)
+  k2_tails_hz_a  the conversion gains those spectra used, {'upper': {tail net: [re, im]}, 'lower': ...},
+               Hz/A (complex, as [real, imaginary]; the tails of k_tails_hz_a)
   sigma_t_out_s  the ring's rms period jitter from the white noise at its output nodes, s (white FM)
   f_ring_hz, ring_periods  the frequency of that run and the periods it counted
   k_fine_hz_a, k_coarse_hz_a, k_centre_hz_a  the pins' frequency gains the pins' spectrum used, Hz/A
@@ -293,6 +304,13 @@ class NoiseParams:
     k_tails_hz_a: dict
     sigma_t_out_s: float
     f_ring_hz: float
+    two_f0_hz: float
+    f2_hz: list
+    s_w2_upper: list
+    s_w2_lower: list
+    w2_groups_upper: dict
+    w2_groups_lower: dict
+    k2_tails_hz_a: dict
     ring_periods: int = 0
     k_fine_hz_a: float = None
     k_coarse_hz_a: float = None
@@ -319,9 +337,41 @@ class NoiseParams:
             raise ParamsError(f"noise.ring_periods must be a count, not {self.ring_periods!r}")
         for name in ("k_fine_hz_a", "k_coarse_hz_a", "k_centre_hz_a"):
             setattr(self, name, _optional(f"noise.{name}", getattr(self, name)))
+        self._check_2f0()
         if self.i_tails_a != {}:
             self.i_tails_a = _table("noise.i_tails_a", self.i_tails_a, None,
                                     lambda k, v, _: _number(k, v, positive=True))
+
+
+    def _check_2f0(self):
+        self.two_f0_hz = _number("noise.two_f0_hz", self.two_f0_hz, positive=True)
+        self.f2_hz = _numbers("noise.f2_hz", self.f2_hz, positive=True)
+        if len(self.f2_hz) < 3 or any(b <= a for a, b in zip(self.f2_hz, self.f2_hz[1:])):
+            raise ParamsError("noise.f2_hz must hold at least three rising frequencies")
+        reach = self.f_hz[-1] * (1 - 1e-9)
+        if self.f2_hz[0] > self.two_f0_hz - reach or self.f2_hz[-1] < self.two_f0_hz + reach:
+            raise ParamsError(f"noise.f2_hz ({self.f2_hz[0]:.6g} to {self.f2_hz[-1]:.6g} Hz) must reach "
+                              f"{self.f_hz[-1]:.6g} Hz below and above noise.two_f0_hz ({self.two_f0_hz:.6g} Hz)")
+        n = len(self.f2_hz)
+        for side in ("upper", "lower"):
+            name = f"s_w2_{side}"
+            setattr(self, name, _spectrum(f"noise.{name}", getattr(self, name), n))
+            name = f"w2_groups_{side}"
+            setattr(self, name, _table(f"noise.{name}", getattr(self, name), n, _share))
+            _shares_add_up(f"noise.{name}", getattr(self, name), getattr(self, f"s_w2_{side}"))
+        if set(self.w2_groups_upper) != set(self.w2_groups_lower):
+            raise ParamsError("noise.w2_groups_upper and noise.w2_groups_lower must name the same groups")
+        k2 = self.k2_tails_hz_a
+        if not isinstance(k2, dict) or set(k2) != {"upper", "lower"}:
+            raise ParamsError(f"noise.k2_tails_hz_a must be a table of the sidebands upper and lower, not {k2!r}")
+
+        self.k2_tails_hz_a = {side: _table(f"noise.k2_tails_hz_a[{side}]", k2[side], None,
+                                           lambda name, value, _: _numbers(name, value, 2))
+                              for side in ("upper", "lower")}
+        for side, table in self.k2_tails_hz_a.items():
+            if set(table) != set(self.k_tails_hz_a):
+                raise ParamsError(f"noise.k2_tails_hz_a[{side}] must name the tails of noise.k_tails_hz_a "
+                                  f"({sorted(self.k_tails_hz_a)}), not {sorted(table)}")
 
 
 @dataclass
