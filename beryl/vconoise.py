@@ -21,23 +21,23 @@ output noise (pts_per_summary 1, every vector of the noise plot written) splits 
 top-level instance each device sits in (PIN_BLOCKS).
 
 (2) The tails: the four currents that set the ring's delay (the stage tails, TAILS), in two parts,
-S_f,tails = S_f,qs + S_f,2f0. (2a) Each taken as quasi-static FM, df = K_t i_t. K_t, Hz per A into the tail, is measured at the lock point (the code
-and coarse node of beryl.vcosearch's lock deck, vctl = vref) by short transients with a bench
-current of -+TAIL_DI drawn out of the tail net (x<vco>.tia ...: top-level elements name the flattened
-nodes), which adds to the current the stage's pairs carry: K_t = (f(+dI) - f(-dI)) / (2 dI). The
-tails' noise currents come from a .noise (Sparse) of the VCO alone, its pins fed by noiseless bench
-DC currents at their lock values (so nothing upstream is in: that is the pins' part), in a probed
-copy of the VCO's subcircuit written into the run folder (probed_vco: a 0 V bench source in series
-with each cascode's collector lead, nothing else changed), and a bench behavioural source v(nf) =
-sum_t K_t i(probe_t): the correlated parts (one reference feeds both latch tails, another both input
-tails; the pin mirrors feed all four) add with their signs. It holds every device of the VCO that
-sets a tail's current, white and flicker: the references x and y (rppd into diodes), the tail
-mirrors, the VCO's own pin mirrors (diodes and outputs) and the npn cascodes (shot, flicker, base
-resistance). The per-device output noise splits it by device group (tail_group: references, tail
-mirrors, pin mirrors, cascodes; ring for the devices on the outputs, the ring's pairs and loads, whose
-noise hardly reaches the cascodes' collector currents; other for the rest). The same run's operating
-point gives each stage's current (its two tails) and its load resistance, (vcc - v(out)) over half the
-stage's current at the balanced point.
+S_f,tails = S_f,qs + S_f,2f0. (2a) Each taken as quasi-static FM, df = K_t i_t. K_t, Hz per A into the
+tail, is measured at the lock point (the code and coarse node of beryl.vcosearch's lock deck, vctl =
+vref) by short transients with a bench current of -+TAIL_DI drawn out of the tail net (x<vco>.tia ...:
+top-level elements name the flattened nodes), which adds to the current the stage's pairs carry: K_t =
+(f(+dI) - f(-dI)) / (2 dI). The tails' noise currents come from a .noise (Sparse) of the VCO alone, its
+pins fed by noiseless bench DC currents at their lock values (so nothing upstream is in: that is the
+pins' part), in a probed copy of the VCO's subcircuit written into the run folder (probed_vco: a 0 V
+bench source in series with each cascode's collector lead, nothing else changed), and a bench
+behavioural source v(nf) = sum_t K_t i(probe_t): the correlated parts (one reference feeds both latch
+tails, another both input tails; the pin mirrors feed all four) add with their signs. It holds every
+device of the VCO that sets a tail's current, white and flicker: the references x and y (rppd into
+diodes), the tail mirrors, the VCO's own pin mirrors (diodes and outputs) and the npn cascodes (shot,
+flicker, base resistance). The per-device output noise splits it by device group (tail_group:
+references, tail mirrors, pin mirrors, cascodes; ring for the devices on the outputs, the ring's pairs
+and loads, whose noise hardly reaches the cascodes' collector currents; other for the rest). The same
+run's operating point gives each stage's current (its two tails) and its load resistance, (vcc - v(out))
+over half the stage's current at the balanced point.
 
 (2b) Near 2 f0: each stage's tails set its delay at both of its transitions a period, so the ring also
 turns a tail current near 2 f0 into frequency deviation at its offset from 2 f0 (near f0 the gain is a

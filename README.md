@@ -291,15 +291,19 @@ feeds the detector); n = 2 or 1 UI per VCO period.
 - Random jitter (beryl/model/budget.py): the VCO's frequency noise, S_f = S_f,pins + S_f,tails +
   2 f0^3 sigma_T,out^2 (beryl/vconoise.py): the pins' noise from a .noise run of tune, centre_dac, bias,
   the idle pump and the loop resistor into the VCO's pins, each pin weighted by its measured frequency
-  gain; the ring's four tail currents as quasi-static FM, their noise from a .noise run of the VCO alone
-  (its references, tail mirrors, pin mirrors and cascodes, white and flicker, through a probe in each
-  cascode's collector lead) weighted by each tail's frequency gain measured at the lock point by short
-  transients; the ring's output nodes' white noise (load thermal and collector shot noise, estimates) as
-  a period jitter sigma_T,out from a seeded transient. High-passed by 1 - H; a stated 1 ps rms transmitter
-  jitter (not a measurement), also through 1 - H. The model bench prints each part's jitter at the
-  sampler, the tails by device group and the pins by block, and the free-running L(1 MHz)
-  (vco_pn_1mhz_dbc). Left out: vertical noise, the tails' noise near 2 f0, the cyclostationary nature of
-  the output nodes' noise, clkbuf, supply noise.
+  gain; the ring's four tail currents from a .noise run of the VCO alone (its references, tail mirrors,
+  pin mirrors and cascodes, white and flicker, through a probe in each cascode's collector lead) in two
+  parts, S_f,tails = S_f,qs + S_f,2f0: their noise at f weighted by each tail's frequency gain
+  (quasi-static FM), and their noise near 2 f0, which the ring's switching turns into frequency
+  deviation at the offset from 2 f0, weighted by each tail's complex conversion gain and folded from
+  both sidebands, S_f,2f0(f) = S_w2,upper(2 f0 + f) + S_w2,lower(2 f0 - f), both gains measured at the
+  lock point by short transients (a current step, a tone at 2 f0 -+ 400 MHz); the ring's output nodes'
+  white noise (load thermal and collector shot noise, estimates) as a period jitter sigma_T,out from a
+  seeded transient. High-passed by 1 - H; a stated 1 ps rms transmitter jitter (not a measurement), also
+  through 1 - H. The model bench prints each part's jitter at the sampler, the tails' two parts each by
+  device group and the pins by block, and the free-running L(1 MHz) (vco_pn_1mhz_dbc). Left out:
+  vertical noise, the tails' conversion near f0 and near 4 f0 and above, the cyclostationary nature of
+  the tails' and output nodes' noise, clkbuf, supply noise.
 - Timing margin at 1e-12 (Q = 7.03, dual-Dirac): the distance from the recovered sampling phase (the
   detector's lock point plus the static error) to the nearer eye edge less Q rj; margin_ui at 10 Gb/s,
   margin_half_ui in the 5 Gb/s mode (the 10 Gb/s pulse response widened to two UI, the half-speed loop).

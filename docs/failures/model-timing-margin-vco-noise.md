@@ -152,3 +152,18 @@ the lpf, bias and the VCO's own devices under 0.001 each. So the ring's tails co
 references (rppd into diodes, unfiltered, mirrored up to 22:6): a filter on the references' gates (as
 attempt 3 (a) did for centre_dac) is the next cheap step on the tails' part, which is 34 % of the VCO's
 jitter power at tt.
+
+## The tails' conversion near 2 f0 (measured)
+
+Not an attempt at the row: the measurement grew. beryl/vconoise.py now also measures each tail's
+conversion gain for a tone near 2 f0 and the tails' noise there, and the budget takes S_f,tails =
+quasi-static + near 2 f0 (docs/failures/charac-noise-tails-near-2f0.md: the method, its check against the
+white-source transient, and the table by corner). Model bench, vco and tune extracted, 2026-12-20
+(`signoff sim signoff/lane.toml model --corner C`): margin_ui -0.408 / -0.151 / -0.410 UI (tt / slow /
+fast), rj 0.0956 / 0.0748 / 0.0954 UI, the tails 0.0649 / 0.0497 / 0.0635 UI (near 2 f0 0.0415 / 0.0348 /
+0.0386, mostly the cascodes and tail mirrors), L(1 MHz) -66.2 / -67.4 / -65.1 dBc/Hz, margin_half_ui
++0.036 / +0.141 / -0.069 UI. The ring's share of the VCO's jitter power at tt is now 83 %; filtering the
+references' gates leaves the tails near 2 f0 (0.042 UI at tt) as their floor, so the tails' part can't
+fall below about 0.05 UI at tt (with the tail mirrors' and pin mirrors' quasi-static part) without
+cascodes and tail mirrors that are quieter near 10 GHz.
+
