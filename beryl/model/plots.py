@@ -1,14 +1,18 @@
-"""The model's plots for docs/: jitter transfer at the three corners in both modes, and the bathtub at tt.
+"""The model's plots for docs/: jitter transfer at the three corners in both modes, the bathtub at each
+corner, and the free-running VCO's phase noise at each corner with its parts.
 
     python3 -m beryl.model.plots [--params DIR] [--out docs]
 
 reads DIR/{tt,slow,fast}/params.json (default build/bench/model: the model bench's run folders, each
-written by benches/model.py from transistor block simulations at its corner) and writes
-docs/model-jtf.png and docs/model-bathtub-tt.png. Each figure's title names its source and run. A missing
-or garbled parameter file fails with its reason; no plot is written from part of the corners.
+written by benches/model.py from transistor block simulations at its corner; under signoff
+build/signoff/lane/spec/model/CORNER) and writes docs/model-jtf.png, docs/model-bathtub-CORNER.png and
+docs/model-phase-noise.png. Each figure's title names its source (what the block simulations simulated,
+from the set) and run. A missing or garbled parameter file fails with its reason; no plot is written
+from part of the corners.
 """
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -35,6 +39,43 @@ def _runs(results):
     return f"benches/model.py, {', '.join(dates)}" if dates else "stated sets"
 
 
+def _source(results):
+    """What the sets' block simulations simulated ('transistors (vco and tune extracted, ...)'), from their
+    sources as benches/model.py writes them ('block benches, WHAT, at CORNER, ...')."""
+    found = set()
+    for p, _ in results.values():
+        src = p.extra.get("source", "")
+        found.add(src.split(", at ")[0].replace("block benches, ", "") if src.startswith("block benches, ")
+                  else "transistors")
+    return "; ".join(sorted(found))
+
+
+def plot_phase_noise(results, out):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6.2, 3.8), dpi=110)
+    colours = {"tt": "C0", "slow": "C3", "fast": "C2"}
+    styles = {"pins": ":", "tails": "--", "outputs": "-."}
+    for corner, (p, r) in results.items():
+        f = np.logspace(math.log10(max(p.noise.f_hz[0], 1e3)), math.log10(min(p.noise.f_hz[-1], 1e9)), 400)
+        total = budget.phase_noise_dbc(p.noise, f)
+        l1m = float(budget.phase_noise_dbc(p.noise, [1e6])[0])
+        ax.semilogx(f, total, color=colours.get(corner, "k"), lw=1.2, label=f"{corner}: all, {l1m:.1f} dBc/Hz at 1 MHz")
+        if corner == "tt":
+            for part in budget.parts(p.noise, f):
+                ax.semilogx(f, budget.phase_noise_dbc(p.noise, f, part), styles.get(part, ":"), color="0.35", lw=0.9,
+                            label=f"tt: {part}")
+    ax.axvline(1e6, color="0.6", lw=0.5, ls=":")
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, loc="lower left")
+    ax.set_title("Free-running VCO phase noise at 5 GHz, model on transistor noise benches (beryl.vconoise):\n"
+                 f"{_source(results)}; {_runs(results)}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def plot_jtf(results, out):
     plt = _plt()
     fig, ax = plt.subplots(figsize=(6.2, 3.8), dpi=110)
@@ -55,9 +96,8 @@ def plot_jtf(results, out):
     ax.set_ylabel("|H| (dB)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, loc="lower left")
-    ax.set_title("Jitter transfer, model: parameters from transistor block simulations (schematic) at each\n"
-                 f"corner, {_runs(results)}; bandwidth spread max/min {spread(bws):.2f}; shaded: 4 to 12 MHz",
-                 fontsize=7)
+    ax.set_title(f"Jitter transfer, model on block simulations at each corner, {_source(results)}:\n"
+                 f"{_runs(results)}; bandwidth spread max/min {spread(bws):.2f}; shaded: 4 to 12 MHz", fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
@@ -83,7 +123,7 @@ def plot_bathtub(p, r, out):
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, loc="lower center")
     ax.set_title(f"Bathtub at {p.corner}, model estimate: peak-distortion eye, rj {e['rj']:.4f} UI rms, margin "
-                 f"{r.figures['margin_ui']:+.3f} UI\nparameters from transistor block simulations (schematic), "
+                 f"{r.figures['margin_ui']:+.3f} UI\nparameters from block simulations, {_source({p.corner: (p, r)})}, "
                  f"{_runs({p.corner: (p, r)})}", fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
@@ -102,11 +142,14 @@ def main(argv=None):
             results[c] = (p, evaluate(p))
         args.out.mkdir(parents=True, exist_ok=True)
         plot_jtf(results, args.out / "model-jtf.png")
-        plot_bathtub(*results["tt"], args.out / "model-bathtub-tt.png")
+        for c in CORNERS:
+            plot_bathtub(*results[c], args.out / f"model-bathtub-{c}.png")
+        plot_phase_noise(results, args.out / "model-phase-noise.png")
     except (ParamsError, ModelError, ValueError) as error:
         print(f"beryl.model.plots: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.out / 'model-jtf.png'} and {args.out / 'model-bathtub-tt.png'}")
+    print(f"wrote {args.out / 'model-jtf.png'}, model-bathtub-{{{','.join(CORNERS)}}}.png and model-phase-noise.png in "
+          f"{args.out}")
     return 0
 
 
