@@ -56,13 +56,18 @@ class BenchError(RuntimeError):
 # Not under mismatch (a run with a seed): there each unit draws its own mismatch, which one instance of
 # m units would not.
 
-MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")
+# npn13G2 (the kit's subcircuit, four nets: c b e bn): the drawn VCO's pair and cascode units are Nx = 1
+# copies on the same nets, and m on its instance scales the VBIC device within it; three units against
+# one of m = 3 (a driven stage with a 200 ohm load, its operating point and a transient, hbt_typ) gave
+# the same supply current to 1.4e-5 and the same waveform to 1e-6 V (a scratch deck, 2026-12-20)
 _INTEGER = re.compile(r"^[0-9]+$")
 
 
 def _mos_key(tokens):
     """(model, nets, parameters but m) and m of an instance line's tokens, or None for a line that is not a
-    plain instance of a merged model (four nets, every parameter name=value, m a whole number if given)."""
+    plain instance of a merged model (four nets, every parameter name=value, m a whole number if given):
+    the kit's MOS and npn13G2 subcircuits."""
     if len(tokens) < 6 or tokens[0][0] not in "xX":
         return None
     heads = [i for i, tok in enumerate(tokens) if "=" not in tok]

@@ -126,7 +126,10 @@ Q_ELECTRON = 1.602176634e-19
 VCO_SUBCKT = "vco"
 VCO_INSTANCE = "xv"           # the VCO's instance in every deck here (beryl.vcosearch's deck names it so too)
 PINS = ("ifine", "icoarse", "icentre")
-TAILS = {"tia": "xqcia", "tla": "xqcla", "tib": "xqcib", "tlb": "xqclb"}   # tail net: its npn cascode
+TAILS = {"tia": "xqcia", "tla": "xqcla", "tib": "xqcib", "tlb": "xqclb"}   # tail net: its npn cascode's name
+                                                                            # on the schematic (the extraction
+                                                                            # names its units X<n>)
+NPN_MODELS = ("npn13g2",)     # a cascode unit: an npn instance whose collector is a tail net
 STAGE_OF_TAIL = {"tia": "a", "tla": "a", "tib": "b", "tlb": "b"}
 OUTPUTS = {"ip": "a", "in": "a", "qp": "b", "qn": "b"}                      # output node: its stage
 PROBED_SUBCKT = "vco_tailprobe"
@@ -254,7 +257,7 @@ def tail_group(name, model, nets, pin_nets, ref_nets):
     """The device group of one VCO device for the tails' split (module docstring): pin_nets are the pins
     and the nets their resistors reach (a pin mirror's filtered gate), ref_nets the references' diode
     nets and the nets their resistors reach (the fixed tails' filtered gate)."""
-    if name in {c.lower() for c in TAILS.values()}:
+    if model in NPN_MODELS and nets and nets[0] in TAILS:
         return "cascodes"
     if model in MOS_MODELS and len(nets) >= 3:
         drain, gate, source = nets[:3]
@@ -286,36 +289,39 @@ def groups_of(devs):
 
 def probed_vco(text):
     """(the probed copy's text, {device: group}) from the cells netlist's text: the VCO subcircuit renamed
-    PROBED_SUBCKT, each cascode's collector moved to a net of its own reached from the tail net through a
-    0 V bench source vprobe_<tail> (its current, from the tail net into the collector, is the tail's
-    current). BenchError if a cascode or tail net is not found where the module docstring says."""
+    PROBED_SUBCKT, the collectors of each tail's cascode units (the npn instances whose collector is the
+    tail net: the schematic's xqcia .. with m, or the extraction's units) moved to a net of their own,
+    reached from the tail net through a 0 V bench source vprobe_<tail> (its current, from the tail net
+    into the collectors, is the tail's current). BenchError if a tail has no cascode unit or its net
+    reaches nothing else."""
     lines = subckt_lines(text)
     head = lines[0].split()
     devs = devices(lines)
     nets = {n for _, ns in devs.values() for n in ns}
+    for tail in TAILS:
+        if tail + PROBE_SUFFIX in nets:
+            raise BenchError(f"the VCO already has a net {tail + PROBE_SUFFIX}")
     out = [" ".join([".subckt", PROBED_SUBCKT] + head[2:])]
     found = {}
     for line in lines[1:-1]:
         tokens = line.split()
         name = tokens[0].lower() if tokens else ""
-        tail = next((t for t, c in TAILS.items() if c.lower() == name), None)
-        if tail is None:
+        model, dnets = devs.get(name, (None, []))
+        if model in NPN_MODELS and dnets and dnets[0] in TAILS:
+            tail = dnets[0]
+            found.setdefault(tail, []).append(name)
+            out.append(" ".join([tokens[0], tail + PROBE_SUFFIX] + tokens[2:]))
+        else:
             out.append(line)
-            continue
-        if len(tokens) < 3 or tokens[1].lower() != tail:
-            raise BenchError(f"the VCO's cascode {TAILS[tail]} has its collector on {tokens[1] if len(tokens) > 1 else 'nothing'}, "
-                             f"not on the tail net {tail}: {line!r}")
-        probe = tail + PROBE_SUFFIX
-        if probe in nets:
-            raise BenchError(f"the VCO already has a net {probe}")
-        out += [f"* bench probe: the tail {tail}'s current, into {TAILS[tail]}'s collector",
-                f"vprobe_{tail} {tail} {probe} 0", " ".join([tokens[0], probe] + tokens[2:])]
-        found[tail] = name
-    missing = [f"{c} (collector on {t})" for t, c in TAILS.items() if t not in found]
+    missing = [t_ for t_ in TAILS if t_ not in found]
     if missing:
-        raise BenchError(f"the VCO subcircuit has no cascode line {', '.join(missing)}")
-    for tail, cascode in found.items():
-        if not any(tail in ns for n, (_, ns) in devs.items() if n != cascode):
+        raise BenchError("the VCO subcircuit has no cascode (an npn whose collector is the tail net) on "
+                         + ", ".join(missing))
+    probes = [f"* bench probe: the tail {tail}'s current, into its cascode units' collectors ({', '.join(found[tail])})"
+              f"\nvprobe_{tail} {tail} {tail}{PROBE_SUFFIX} 0" for tail in TAILS]
+    out[1:1] = "\n".join(probes).split("\n")
+    for tail, units in found.items():
+        if not any(tail in ns for n, (_, ns) in devs.items() if n not in units):
             raise BenchError(f"the VCO's tail net {tail} reaches nothing but its cascode")
     ports = [n.lower() for n in head[2:]]
     for node in OUTPUTS:
@@ -323,7 +329,7 @@ def probed_vco(text):
             raise BenchError(f"the VCO subcircuit has no port {node}")
     out.append(".ends")
     header = (f"* {PROBED_SUBCKT}: the cells netlist's {VCO_SUBCKT} subcircuit with a 0 V bench source in series "
-              "with each cascode's collector (beryl.vconoise.probed_vco, a measurement probe; nothing else changed)")
+              "with each tail's cascode collectors (beryl.vconoise.probed_vco, a measurement probe; nothing else changed)")
     return "\n".join([header] + out) + "\n", groups_of(devs)
 
 

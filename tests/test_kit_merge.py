@@ -63,10 +63,20 @@ def test_no_group_spans_two_subcircuits_and_the_order_is_kept():
 
 
 def test_other_devices_are_left_alone_even_in_parallel():
-    text = ("X0 c b e s npn13G2 Nx=1\nX1 c b e s npn13G2 Nx=1\nX2 a b s rppd w=1u l=3u\nX3 a b s rppd w=1u l=3u\n"
+    text = ("X2 a b s rppd w=1u l=3u\nX3 a b s rppd w=1u l=3u\n"
             "X4 a b cap_cmim w=5u l=5u\nX5 a b cap_cmim w=5u l=5u\n* X6 d g s b " + UNIT + "\n")
     merged, before, after = merge_parallel(text)
     assert (before, after) == (0, 0) and merged.splitlines() == text.splitlines()
+
+
+def test_npn_units_on_the_same_nets_merge_and_others_do_not():
+    text = ("X0 c b e s npn13G2 Nx=1\nX1 c b e s npn13G2 Nx=1\nX2 c b e2 s npn13G2 Nx=1\nX3 c b e s npn13G2 Nx=2\n"
+            "X4 c b e s npn13G2 Nx=1 m=3\n")
+    merged, before, after = merge_parallel(text)
+    assert (before, after) == (5, 3)
+    lines = instances(merged)
+    assert lines[0] == ["X0", "c", "b", "e", "s", "npn13G2", "Nx=1", "m=5"]       # X0, X1 and X4's three
+    assert lines[1][0] == "X2" and lines[2][0] == "X3" and all("m=" not in t for t in lines[1] + lines[2])
 
 
 def test_continuation_lines_are_joined_before_comparing():
@@ -133,6 +143,34 @@ def test_ngspice_gives_the_same_currents_and_waveform_merged(tmp_path):
     assert a["trise"] > a["tfall"] > 0.1e-9
     for name in a:
         assert b[name] == pytest.approx(a[name], rel=1e-6, abs=1e-15), name
+
+
+def test_ngspice_gives_the_same_npn_stage_merged(tmp_path):
+    """Three npn13G2 units of a driven stage (a 200 ohm load, an emitter resistor) as written and as one of
+    m = 3: the same supply current (to 1e-4, the units' self-heating networks) and the same waveform."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    cells = ".subckt st c b e\n" + "".join(f"X{k} c b e 0 npn13G2 Nx=1\n" for k in range(3)) + ".ends\n"
+    merged, before, after = merge_parallel(cells)
+    assert (before, after) == (3, 1)
+    (tmp_path / ".spiceinit").write_text(kit.spiceinit_text())
+    (tmp_path / "header.spice").write_text(kit.header_text("tt"))
+    found = {}
+    for tag, text in (("as_written", cells), ("merged", merged)):
+        (tmp_path / f"cells_{tag}.spice").write_text(text)
+        (tmp_path / f"{tag}.sp").write_text(
+            f"* npn merge check\n.include header.spice\n.include cells_{tag}.spice\n"
+            "vcc vcc 0 2.5\nrl vcc c 200\nvb bb 0 dc 0.85 pulse(0.80 0.92 0.1n 20p 20p 0.2n 0.5n)\nrb bb b 50\n"
+            "re e 0 20\ncl c 0 20f\nx1 c b e st\n.control\nop\nlet i = i(vcc)\necho \"icc = $&i\"\ntran 0.5p 2n\n"
+            "meas tran vmin min v(c)\nmeas tran vavg avg v(c) from=1n to=2n\n.endc\n.end\n")
+        done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=tmp_path, capture_output=True, text=True,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)), timeout=300)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        found[tag] = kit.measured(done.stdout, ["icc", "vmin", "vavg"])
+    a, b = found["as_written"], found["merged"]
+    assert a["icc"] < -0.5e-3 and a["vmin"] < 2.2
+    assert b["icc"] == pytest.approx(a["icc"], rel=1e-4)
+    assert b["vmin"] == pytest.approx(a["vmin"], abs=1e-4) and b["vavg"] == pytest.approx(a["vavg"], abs=1e-4)
 
 
 def test_the_whole_lanes_decks_take_the_netlist_as_given(monkeypatch, tmp_path):

@@ -105,6 +105,12 @@ def test_probed_copy_of_an_extracted_vco():
         assert f"vprobe_{tail} {tail} {tail}{C.PROBE_SUFFIX} 0" in lines
         line = next(line for line in lines if line.lower().startswith(cascode + " "))
         assert line.split()[1] == tail + C.PROBE_SUFFIX
+    # the extraction's units of one cascode, each moved (X865, X866 on tlb as the drawn VCO gives them)
+    text2, groups2 = C.probed_vco(EXTRACTED.replace("Xqclb tlb vdd slb vss npn13g2 nx=1",
+                                                    "X865 tlb vdd slb vss npn13g2 nx=1\nX866 tlb vdd slb vss npn13g2 nx=1"))
+    assert "X865 tlb_cprobe vdd slb vss npn13g2 nx=1" in text2 and "X866 tlb_cprobe vdd slb vss npn13g2 nx=1" in text2
+    assert text2.count("vprobe_tlb tlb tlb_cprobe 0") == 1
+    assert groups2["x865"] == groups2["x866"] == "cascodes"
     assert "Xqcla tla_cprobe vdd sla vss npn13g2 nx=1 m=2" in lines                   # m and the rest kept
     assert "Xqcib tib_cprobe vdd sib vss npn13g2 nx=1" in lines                       # continuation joined
     assert "Cw32 in tia 3.5e-16" in lines and "r1 a b 1k" not in text                 # nothing else changed
@@ -131,8 +137,8 @@ def test_probed_copy_of_the_schematic_vco():
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda t: t.replace("Xqcia tia vdd", "Xqcix tia vdd"), "no cascode line xqcia"),
-    (lambda t: t.replace("Xqclb tlb vdd", "Xqclb slb vdd"), "collector on slb"),
+    (lambda t: t.replace("Xqcia tia vdd", "Xqcia tix vdd"), "no cascode .* on tia"),
+    (lambda t: t.replace("Xqclb tlb vdd", "Xqclb slb vdd"), "no cascode .* on tlb"),
     (lambda t: t.replace(".subckt vco ", ".subckt vco2 "), "0 subcircuits"),
     (lambda t: t + t[t.index(".subckt vco "):t.index(".subckt other")], "2 subcircuits"),
     (lambda t: t.replace("Xsa_xq1 in qn tia", "Xsa_xq1 in qn tix").replace("Cw32 in tia", "Cw32 in tix"),
