@@ -580,7 +580,7 @@ def conversion_deck(ctx, centre, vlp, vref, tails=CONVERSION_TAILS, df=None, amp
             raise BenchError(f"no tail {tail}")
         for side, sign in SIDEBANDS.items():
             f_tone = 2 * vcosearch.TARGET + sign * df
-            runs.append((tail, side, f_tone, amp, dict(dv=0.0, vlp0=vref + vlp, vrf0=vref, kf=f_tone,
+            runs.append((tail, side, f_tone, amp, dict(dv=0.0, kf=f_tone, **vcosearch.coarse_hold(ctx, vlp),
                                                        **vcosearch.code_bits(centre),
                                                        **dict(zero, **{f"ka_{tail}": amp}))))
     body = vcosearch.runs_body(title, [r[-1] for r in runs], stop, K2_STEP)

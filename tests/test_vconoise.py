@@ -349,10 +349,18 @@ def test_conversion_gains_of_the_runs_and_stage_b_by_symmetry():
 
 
 def test_conversion_deck_tones_one_tail_a_run():
+    from beryl.vcosearch import CoarseMap
+
     class Ctx:
+        tune_coarse_map = CoarseMap(u=(-0.1, 0.0, 0.1), v=(0.5, 0.6, 0.7))
+
         def includes(self, parents):
             return ".include header\n.include cells\n"
     deck, title, runs = C.conversion_deck(Ctx(), 33, 0.016, 0.6)
+    declared = {w.split("=")[0] for line in deck.splitlines() if line.startswith(".param") for w in line.split()[1:]}
+    altered = {line.split()[1].split("=")[0] for line in deck.splitlines() if line.startswith("alterparam")}
+    assert altered and altered <= declared                        # every run parameter is one the deck declares
+    assert runs[0][4]["vcg0"] == pytest.approx(0.616)   # tune's coarse node held at vlp's point
     assert [(r[0], r[1]) for r in runs] == [("tia", "upper"), ("tia", "lower"), ("tla", "upper"), ("tla", "lower")]
     assert runs[0][2] == pytest.approx(2 * 5e9 + C.K2_DF) and runs[1][2] == pytest.approx(2 * 5e9 - C.K2_DF)
     assert runs[2][4]["ka_tla"] == C.K2_AMP and runs[2][4]["ka_tia"] == 0.0 and runs[2][4]["kf"] == runs[2][2]
