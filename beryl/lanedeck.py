@@ -170,10 +170,10 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
         raise BenchError(f"centring code {code!r} is outside the DAC's range 0..{CENTRE_CODES - 1}")
     idle_at = codes.get("idle_at_ns")
     idling = bool(codes.get("idle", 0)) or idle_at is not None
-    # the netlist as signoff gives it, its parallel units not merged (beryl.kit.merge_parallel): the same
-    # circuit, but ngspice's operating point of the whole lane at fast is reached on this form and not on
-    # the merged one (gmin stepping adds its conductances a device; docs/failures/lane-fast-op-merged-netlist.md)
-    lines = [f"* lane at {ctx.corner}", ctx.includes(as_given=True), f'.include "{ROOT / "channel" / "channel.spice"}"']
+    # the netlist with the drawn blocks' parallel units merged (beryl.kit.merge_parallel), as the block
+    # decks take it: the same circuit; with the redesigned VCO the whole lane's operating point is reached
+    # on it at every corner, as it was not at fast with the previous ring (docs/failures/lane-fast-op-merged-netlist.md)
+    lines = [f"* lane at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"']
     lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}"]
     lines += [f"* bench transmitter, Thevenin: +-0.4 V behind 50 ohm a side, its first bit at {tx_delay * 1e12:.2f} ps",
               "Vtxp txp_s 0 PWL(", txp, "+ )", "Vtxn txn_s 0 PWL(", txn, "+ )",

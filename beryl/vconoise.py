@@ -109,6 +109,7 @@ pins' power at tt); clkbuf, supply and substrate noise.
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -713,6 +714,16 @@ def tails_noise_deck(ctx, probe_path, i_pins, k_tails, k2=None):
     return "\n".join(lines) + "\n"
 
 
+def tails_op_deck(ctx, probe_path, i_pins):
+    """The tails deck's circuit (tails_noise_deck: the probed VCO alone, its pins fed at their lock values)
+    with its operating point printed and no .noise run: the stages' currents and loads for the ring's
+    output-node sources, before the tails' gains are known (the behavioural output's weights, here 0,
+    load nothing)."""
+    text = tails_noise_deck(ctx, probe_path, i_pins, {t: 0.0 for t in TAILS})
+    keep = [line for line in text.splitlines() if not line.startswith(("noise v(", "setplot ", "write "))]
+    return "\n".join(keep).replace("* charac tails noise:", "* charac tails op:", 1) + "\n"
+
+
 def stages_from_op(got, vcc):
     """{stage: (current, load resistance)} from the tails deck's operating point: a stage's current is its
     two tails', its load (vcc - v(out)) over half of it, the mean of its two outputs (balanced)."""
@@ -797,7 +808,46 @@ def measure_noise(ctx, vco, pump_code, log):
     f, s_pins, contrib = noise_from_raw(ctx.dir / "charac_noise.raw")
     blocks = split(contrib, pin_block, "the pins' noise")
 
-    # (2) the tails: gains at the lock point, then the probed VCO's .noise
+    # (2) the tails: gains at the lock point, then the probed VCO's .noise; and beside it (3) the output
+    # nodes' seeded transient (the bench's longest run), its sources sized from the probed VCO's operating
+    # point, which a run of its own gives first: one ngspice more than the bench's pool while (2) runs
+    probe, groups = probed_vco(ctx.netlist.read_text())
+    probe_path = ctx.dir / f"{PROBED_SUBCKT}.spice"
+    probe_path.write_text(probe)
+    got_op = measured(ctx.run("charac_tails_op", tails_op_deck(ctx, probe_path, i_pins), minutes=10),
+                      [f"tail_i_{t}" for t in TAILS] + [f"out_v_{n}" for n in OUTPUTS])
+    stages = stages_from_op(got_op, ctx.vcc)
+    log3 = []
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        ring = beside.submit(_ring_jitter, ctx, centre, vco, vref, stages, log3)
+        k_tails, k2, i_tails, s_tails, tgroups, w2, f2 = _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path,
+                                                                      groups, stages, log)
+        sources, per, sigma_t, f_ring = ring.result()
+    log.extend(log3)
+    log.append("noise: output-node sources " + ", ".join(f"{n} {math.sqrt(p) * 1e12:.2f} pA/rtHz" for n, _, _, p in sources))
+    log.append(f"noise: ring period jitter from its output nodes {sigma_t * 1e15:.2f} fs rms (from "
+               f"{np.std(per, ddof=1) * 1e15:.1f} fs at x{RING_NOISE_GAIN:g} amplitude) over {per.size} periods at "
+               f"{f_ring / 1e9:.4f} GHz")
+    return NoiseParams(f_hz=[float(x) for x in f], s_f_pins=[float(x) for x in s_pins],
+                       s_f_tails=[float(x) for x in s_tails], two_f0_hz=TWO_F0, f2_hz=[float(x) for x in f2],
+                       s_w2_upper=[float(x) for x in w2["upper"][0]], s_w2_lower=[float(x) for x in w2["lower"][0]],
+                       w2_groups_upper={g_: [float(x) for x in v] for g_, v in w2["upper"][1].items()},
+                       w2_groups_lower={g_: [float(x) for x in v] for g_, v in w2["lower"][1].items()},
+                       k2_tails_hz_a={side: {t: [float(k.real), float(k.imag)] for t, k in table.items()}
+                                      for side, table in k2.items()},
+                       pin_blocks={b: [float(x) for x in s] for b, s in blocks.items()},
+                       tail_groups={g_: [float(x) for x in s] for g_, s in tgroups.items()},
+                       k_tails_hz_a={t: float(k) for t, k in k_tails.items()},
+                       sigma_t_out_s=sigma_t, f_ring_hz=f_ring, ring_periods=int(per.size), k_fine_hz_a=k_fine,
+                       k_coarse_hz_a=k_coarse, k_centre_hz_a=k_centre,
+                       i_tails_a={t: float(i) for t, i in i_tails.items()})
+
+
+
+def _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path, groups, stages, log):
+    """measure_noise's part (2): the tails' gains at the lock point and their conversion near 2 f0, then the
+    probed VCO's .noise (its operating point held to the stages measured before); (k_tails, k2, i_tails,
+    s_tails, tail groups, w2, f2)."""
     deck, title, runs = tail_gains_deck(ctx, centre, vco.vlp_lock, vref)
     _timed(log, "noise tail gains", ctx.run, title, deck, 20)
     k_tails, f_runs = tail_gains(_plots(ctx.dir / f"{title}.raw", len(runs)), runs)
@@ -815,16 +865,16 @@ def measure_noise(ctx, vco, pump_code, log):
                       f"index {k2_info[(t, side)]['beta']:.3f}, fit residual {k2_info[(t, side)]['residual_s'] * 1e15:.1f} fs)"
                       if (t, side) in k2_info else f" (-{STAGE_B[t]}'s)")
                    for side in SIDEBANDS for t in TAILS))
-    probe, groups = probed_vco(ctx.netlist.read_text())
-    probe_path = ctx.dir / f"{PROBED_SUBCKT}.spice"
-    probe_path.write_text(probe)
     text = _timed(log, "noise tails", ctx.run, "charac_tails_noise", tails_noise_deck(ctx, probe_path, i_pins, k_tails, k2),
                   10)
     got = measured(text, [f"tail_i_{t}" for t in TAILS] + [f"out_v_{n}" for n in OUTPUTS])
     i_tails = {t: got[f"tail_i_{t}"] for t in TAILS}
     if not all(i > 0 for i in i_tails.values()):
         raise BenchError(f"tail currents at the operating point: {i_tails}")
-    stages = stages_from_op(got, ctx.vcc)
+    again = stages_from_op(got, ctx.vcc)
+    if any(abs(again[k][j] / stages[k][j] - 1) > 1e-4 for k in stages for j in (0, 1)):
+        raise BenchError(f"the tails' .noise deck and its operating-point run disagree on the stages: {again} "
+                         f"against {stages}")
     f_t, s_tails, contrib_t = noise_from_raw(ctx.dir / "charac_tails_noise.raw")
     if f_t.size != f.size or np.any(np.abs(f_t / f - 1) > 1e-9):
         raise BenchError("the tails' and the pins' noise runs have different frequencies")
@@ -853,8 +903,12 @@ def measure_noise(ctx, vco, pump_code, log):
                f"2qI in each tail); at 2 f0 -+ {TAILS_2F0_SPAN / 1e9:g} GHz {w2['lower'][0][0]:.4g} / {w2['upper'][0][-1]:.4g}; "
                "by device group at 2 f0: " + ", ".join(
                    f"{g_} {(w2['upper'][1][g_][k2f] + w2['lower'][1][g_][k2f]) / near:.1%}" for g_ in sorted(w2["upper"][1])))
+    return k_tails, k2, i_tails, s_tails, tgroups, w2, f2
 
-    # (3) the output nodes: the seeded transient, its sources sized from (2)'s operating point
+
+def _ring_jitter(ctx, centre, vco, vref, stages, log):
+    """measure_noise's part (3): the output nodes' seeded transient, its sources sized from the stages'
+    currents and loads; (sources, periods, sigma_t, f_ring)."""
     sources = ring_sources(stages, ctx.temp)
     lines = [f"* ring noise (bench): trrandom gaussian currents at the outputs, amplitude x{RING_NOISE_GAIN:g} of the estimate"]
     lines += [trrandom_line(*s) for s in sources]
@@ -869,20 +923,4 @@ def measure_noise(ctx, vco, pump_code, log):
         raise BenchError(f"the noisy ring gave {per.size} periods, fewer than 40")
     sigma_t = float(np.std(per, ddof=1)) / RING_NOISE_GAIN
     f_ring = 1.0 / float(np.mean(per))
-    log.append("noise: output-node sources " + ", ".join(f"{n} {math.sqrt(p) * 1e12:.2f} pA/rtHz" for n, _, _, p in sources))
-    log.append(f"noise: ring period jitter from its output nodes {sigma_t * 1e15:.2f} fs rms (from "
-               f"{np.std(per, ddof=1) * 1e15:.1f} fs at x{RING_NOISE_GAIN:g} amplitude) over {per.size} periods at "
-               f"{f_ring / 1e9:.4f} GHz")
-    return NoiseParams(f_hz=[float(x) for x in f], s_f_pins=[float(x) for x in s_pins],
-                       s_f_tails=[float(x) for x in s_tails], two_f0_hz=TWO_F0, f2_hz=[float(x) for x in f2],
-                       s_w2_upper=[float(x) for x in w2["upper"][0]], s_w2_lower=[float(x) for x in w2["lower"][0]],
-                       w2_groups_upper={g_: [float(x) for x in v] for g_, v in w2["upper"][1].items()},
-                       w2_groups_lower={g_: [float(x) for x in v] for g_, v in w2["lower"][1].items()},
-                       k2_tails_hz_a={side: {t: [float(k.real), float(k.imag)] for t, k in table.items()}
-                                      for side, table in k2.items()},
-                       pin_blocks={b: [float(x) for x in s] for b, s in blocks.items()},
-                       tail_groups={g_: [float(x) for x in s] for g_, s in tgroups.items()},
-                       k_tails_hz_a={t: float(k) for t, k in k_tails.items()},
-                       sigma_t_out_s=sigma_t, f_ring_hz=f_ring, ring_periods=int(per.size), k_fine_hz_a=k_fine,
-                       k_coarse_hz_a=k_coarse, k_centre_hz_a=k_centre,
-                       i_tails_a={t: float(i) for t, i in i_tails.items()})
+    return sources, per, sigma_t, f_ring

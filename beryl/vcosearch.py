@@ -43,6 +43,7 @@ after 1 ns (0.8 ns in the search), the mean period over whole cycles.
     run = dict(dv=0.0, **coarse_hold(ctx, u), **code_bits(code))   # a run that holds the coarse state at u
 """
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -350,14 +351,27 @@ def characterise(ctx):
     cmap = coarse_map(ctx)
     log.append("coarse map (tune alone): v(vcg) " + ", ".join(f"{cmap.node_v(d):.4f}" for d in (-0.3, -VLP_DV, 0.0, VLP_DV, 0.3))
                + f" V at vctl - vref = -0.3, -{VLP_DV}, 0, +{VLP_DV}, +0.3 V")
-    body = runs_body("vco_curve", [dict(dv=0.0, **coarse_hold(ctx, d), **bits) for d in (-VLP_DV, 0.0, VLP_DV)],
-                     FINE_STOP, FINE_STEP)
-    body += runs_body("vco_curve", [dict(dv=d, **coarse_hold(ctx, d), **bits) for d in RANGE_DV], CURVE_STOP, CURVE_STEP)
-    _, plots, _ = simulate(ctx, "vco_curve", body, 3 + len(RANGE_DV), hold_vlp=True)
-    f_lp = [measure(p, FINE_SETTLE) for p in plots[:3]]
-    curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in plots[3:]]
-    if any(f is None for f in f_lp + curve):
-        raise BenchError(f"the VCO stopped in the tuning curve: {f_lp} {curve}")
+    # the DC tuning curve's range points (vco_range) run beside the coarse-state points and the lock point's
+    # runs, which need none of them: one ngspice more than the bench's pool, for the chain's longest part
+    beside = ThreadPoolExecutor(max_workers=1)
+    try:
+        ranged = beside.submit(simulate, ctx, "vco_range",
+                               runs_body("vco_range", [dict(dv=d, **coarse_hold(ctx, d), **bits) for d in RANGE_DV],
+                                         CURVE_STOP, CURVE_STEP), len(RANGE_DV), True)
+        body = runs_body("vco_curve", [dict(dv=0.0, **coarse_hold(ctx, d), **bits) for d in (-VLP_DV, 0.0, VLP_DV)],
+                         FINE_STOP, FINE_STEP)
+        _, plots, _ = simulate(ctx, "vco_curve", body, 3, hold_vlp=True)
+        f_lp = [measure(p, FINE_SETTLE) for p in plots]
+        if any(f is None for f in f_lp):
+            raise BenchError(f"the VCO stopped in the tuning curve: {f_lp}")
+        return _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged)
+    finally:
+        beside.shutdown(wait=True)
+
+
+def _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged):
+    """characterise's steps 2 (the coarse state at lock, the curve's range points from the future `ranged`)
+    and 3 (the lock point); its dict."""
     dvs = np.array([-VLP_DV, 0.0, VLP_DV])
     fit = np.polyfit(dvs, np.array(f_lp), 2)
     roots = [r.real for r in np.roots(fit - np.array([0, 0, TARGET])) if abs(r.imag) < 1e-12]
@@ -366,11 +380,6 @@ def characterise(ctx):
         raise BenchError(f"no coarse state within 0.3 V gives 5 GHz: {f_lp}")
     u_lock = min(roots, key=abs)
     vlp_lock = vref + u_lock
-    fmin, fmax = span(curve)
-    log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
-    log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
-    if np.any(np.diff(curve) <= 0):
-        log.append("note: the tuning curve is not monotonic")
 
     # 3. the lock point: fine and coarse Kvco, supply currents
     hold = coarse_hold(ctx, u_lock)
@@ -381,6 +390,15 @@ def characterise(ctx):
     _, plots, _ = simulate(ctx, "vco_lock", runs_body("vco_lock", runs, FINE_STOP, FINE_STEP), len(runs),
                            hold_vlp=True)
     f_lock, f_lo, f_hi, c_lo, c_hi = (measure(p, FINE_SETTLE) for p in plots)
+    _, range_plots, _ = ranged.result()
+    curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in range_plots]
+    if any(f is None for f in curve):
+        raise BenchError(f"the VCO stopped in the tuning curve: {curve}")
+    fmin, fmax = span(curve)
+    log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
+    log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
+    if np.any(np.diff(curve) <= 0):
+        log.append("note: the tuning curve is not monotonic")
     if None in (f_lock, f_lo, f_hi, c_lo, c_hi):
         raise BenchError("the VCO stopped at the lock point")
     if abs(f_lock - TARGET) > 10e6:

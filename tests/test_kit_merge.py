@@ -173,15 +173,15 @@ def test_ngspice_gives_the_same_npn_stage_merged(tmp_path):
     assert b["vmin"] == pytest.approx(a["vmin"], abs=1e-4) and b["vavg"] == pytest.approx(a["vavg"], abs=1e-4)
 
 
-def test_the_whole_lanes_decks_take_the_netlist_as_given(monkeypatch, tmp_path):
-    """beryl.lanedeck's decks include signoff's netlist as it is, the block decks the merged copy."""
+def test_the_whole_lanes_decks_take_the_merged_netlist(monkeypatch, tmp_path):
+    """beryl.lanedeck's decks include the merged copy of signoff's netlist, as the block decks do."""
     from beryl import lanedeck
     signoff_env(monkeypatch, tmp_path, TWO_UNITS)
     netlist = tmp_path / "cells.spice"
     ctx = kit.Context("merge_test")
     assert f'.include "{netlist}"' in ctx.includes((), as_given=True)
     text, _ = lanedeck.deck(ctx, dict(trim=15, code=34, icp=0, rext=1, ic=[]), 20, 1.0)
-    assert f'.include "{netlist}"' in text and "cells_merged.spice" not in text
+    assert "cells_merged.spice" in text and f'.include "{netlist}"' not in text
 
 
 def test_a_bench_names_the_cells_signoff_extracted(monkeypatch, tmp_path):

@@ -14,8 +14,9 @@ from beryl.logicsim import RTL
 from beryl.model.icp import PULL_IN_CODE, icp_code
 
 S_LOCK, S_DATA, S_WAKELOCK, S_ACQ, S_FAIL, S_IDLE = 5, 6, 9, 4, 10, 7
-CENTRE = 272         # tt's centring current on the extracted VCO (the six-bit DAC's 34): table code 0 at full
-                     # rate, 2 at half speed
+CENTRE = 178         # the fast corner's centring code in the model bench (nine-bit DAC): table code 0 at full
+                     # rate, 2 at half speed, both below the gear's 3 (tt's band takes 3 at half speed, where
+                     # a gear left on in data would not show)
 
 # The bench prints 'C <cycle> <state> <en> <pull_in> <icp>' on every negative clock edge, and 'END' last.
 TB = """`timescale 1ns/1ns

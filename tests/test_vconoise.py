@@ -197,6 +197,21 @@ def test_tails_noise_deck_weights_each_probe(tmp_path):
     assert ".options sparse" in deck and "noise v(nf) vnin dec 10" in deck and "write charac_tails_noise.raw all" in deck
 
 
+def test_tails_op_deck_is_the_tails_circuit_with_its_operating_point_and_no_noise_run(tmp_path):
+    class Ctx:
+        def includes(self, parents):
+            return ".include header\n.include cells\n"
+    pins = {"ifine": 40e-6, "icoarse": 240e-6, "icentre": 150e-6}
+    deck = C.tails_op_deck(Ctx(), tmp_path / "p.spice", pins)
+    full = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", pins, {t: 1e12 for t in C.TAILS})
+    circuit = lambda text: [l for l in text.splitlines() if not l.startswith(("*", "bnf", "noise", "setplot", "write"))]
+    assert circuit(deck) == circuit(full)                         # the same circuit and the same op prints
+    assert "noise v(" not in deck and "write " not in deck and "setplot" not in deck
+    for t in C.TAILS:
+        assert f'echo "tail_i_{t} = $&a"' in deck
+    assert deck.index(".control") < deck.index("\nop\n") < deck.index(".endc")
+
+
 def test_stages_from_the_operating_point():
     got = {"tail_i_tia": 0.43e-3, "tail_i_tla": 0.45e-3, "tail_i_tib": 0.40e-3, "tail_i_tlb": 0.40e-3,
            "out_v_ip": 2.275, "out_v_in": 2.275, "out_v_qp": 2.3, "out_v_qn": 2.3}

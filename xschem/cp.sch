@@ -15,8 +15,10 @@ Ports: upp upn dnp dnn vctl icp_0 icp_1 en vdd vss
            About 10 fF per input (one real and one replica switch).
   dnp/dnn  level L (hogge_pd Reference pulses); dnp > dnn means pump DN (sink from vctl).
   vctl     output current into the resistive loop node (lpf), 0.3 to 0.9 V.
-  icp_1,icp_0  CMOS code: Icp = 25, 50, 75, 100 uA nominal for codes 0..3 (code 1 is
-           the full-rate nominal). UP pumps Icp; DN pumps k Icp with k = 0.625, the
+  icp_1,icp_0  CMOS code: Icp = 25, 37.5, 62.5, 75 uA nominal for codes 0..3 (weights 2, 3,
+           5, 6 half units: code 1 is half a step above code 0, so that the loop's bandwidth can
+           be placed between 9 and 11 MHz at every corner; beryl/model/icp.py gives the table
+           that the logic uses and why). UP pumps Icp; DN pumps k Icp with k = 0.625, the
            weighting that puts the half-rate detector's lock point at its eye centre.
   en       CMOS: 0 = output off (high impedance, frequency acquisition), 1 = pumping.
            The bias and both error amplifiers keep running while en = 0.} 4200 -1900 0 0 0.25 0.25 {}
@@ -28,7 +30,7 @@ path turns a mirror on or off, so no mirror node swings.
     DN pulse steers Icp onto the vctl-side switch (gate dnp), sinking it from vctl.
   - A PMOS source MP0 gives a constant Icp into vctl. The net vctl current is +Icp during
     UP, -k Icp during DN, 0 idle, (1 - k) Icp with both: the UP and DN steps are the tails
-    of two NMOS pairs whose tail units are ratioed k : 1 (w 2.65u : 4u, same l and
+    of two NMOS pairs whose tail units are ratioed k : 1 (w 1.325u : 2u a half unit, same l and
     degeneration), so the weighting is a matched device ratio.
   - MP0's gate pg comes from a replica: pairs RU (gates upp/upn) and RD (gates dnp/dnn),
     both drains on node r, fed by MPR (two MP0 units). One switch of each replica pair is
@@ -48,15 +50,17 @@ path turns a mirror on or off, so no mirror node swings.
     10 uS and 0.3 pF, where the hand-written cp header said near 1 MHz; no bench measures it): they trim the sources at DC and at the loop's slow
     drift; a fast EA1 moves pg while vctl is still moving and MPR's Miller current shows
     up in MP0 (about gm_EA x delta vctl), which was seen as 5 to 7 % too much charge.
-  - Bias: one rppd reference (RREF) from vdd into the diode MNREF (one tail unit, about
-    25 uA), mirrored 1:1 into tail units. Every tail (A, B, RU, RD, bleed) has one unit
-    on nref (always), one on rb1 (icp_0) and two on rb2 (icp_1); a code bit connects its
+  - Bias: one rppd reference (RREF) from vdd into the diode MNREF (w=4u, about 25 uA),
+    mirrored into half units (w=2u, about 12.5 uA each). Every tail (A, B, RU, RD, bleed)
+    has two half units on nref (always), one on rb1 (icp_0) and three on rb2 (icp_1),
+    so Icp is 2, 3, 5 or 6 half units; a code bit connects its
     line to nref through an NMOS pass device or grounds it. Icp goes as 1/RREF and the
     lpf's R is the same rppd kind and width, so Icp*R keeps the resistor corner out;
-    (vdd - Vgs) is left: Icp*R is 0.153 V slow, 0.172 V tt, 0.193 V fast (code 1).
+    (vdd - Vgs) is left: Icp*R was 0.153 V slow, 0.172 V tt, 0.193 V fast at 50 uA.
   - en: each tail unit of pairs A, B, RU and RD, and MNREF and MNPB, has its own series NMOS
-    under its source (w=4u l=0.13u, about 3 mV at 25 uA; pair B's are 2.65u like its tail
-    units, so each unit sees the same degeneration); those of pairs A and B (KA*, KB*) take en
+    under its source (w=2u l=0.13u a half unit, about 3 mV at 12.5 uA; pair B's are 1.325u
+    like its tail units, so each unit sees the same degeneration; MNREF's and MNPB's are
+    w=4u); those of pairs A and B (KA*, KB*) take en
     as gate, the others vdd. The bleed's tail units (TBL0..TBL2) have none: they are switched
     by the bleed switch SBL (gate enb). MP0 has a series PMOS (gate enb) and
     MPR an identical one, always on. So en = 0 opens every current path to vctl without
@@ -64,17 +68,17 @@ path turns a mirror on or off, so no mirror node swings.
     sources' coupling (vctl moves about 20 mV for about 10 ns into the lpf).} 4936 -1900 0 0 0.25 0.25 {}
 T {Sizes and reasons:
   RREF rppd w=1u l=100u b=0 (25.8 kohm at tt): (vdd - Vgs(MNREF)) / RREF near 25 uA.
-  Tail unit and MNREF: sg13_lv_nmos w=4u l=1u: 25 uA at Vgs near 0.45 V, saturated with
+  MNREF sg13_lv_nmos w=4u l=1u, tail half unit w=2u l=1u: 25 and 12.5 uA at Vgs near 0.45 V, saturated with
     the tail node at 0.2 to 0.3 V (input common mode 0.6 to 0.8 V); l=1u for output
     resistance and matching.
-  Switches: w=6u l=0.13u ng=2: overdrive about 0.12 V at 100 uA (code 3), so a
+  Switches: w=6u l=0.13u ng=2: overdrive about 0.12 V at 100 uA (sized for the earlier code 3; 75 uA now), so a
     differential input of 0.2 V (the minimum L swing) steers nearly all of Icp (about 3 %
     stays on the off side at code 3, the same in both pairs and in the replicas).
   MP0: sg13_lv_pmos w=48u l=1u ng=8: |Vgs| near 0.6 V at 100 uA, so pg stays within
     the error amplifier's output range at every corner and code, and MP0 stays
     saturated down to 0.24 V of Vds (vctl 0.9 V at the slow corner's 1.14 V). MPR is two
     of these (m=2); MPDR one (carries 0 to 2 Icp).
-  Series switches: NMOS w=4u l=0.13u per tail unit (2.65u in pair B, none in the bleed); PMOS
+  Series switches: NMOS w=2u l=0.13u per tail half unit (1.325u in pair B, none in the bleed); PMOS
     w=16u l=0.13u ng=4 per MP0 unit (KP0 on MP0, KPR m=2 on MPR).
   (The hand-written circuits/cp.spice's header gave every tail unit a 4u series NMOS; its
   netlist, and this sheet, have the ones above. This text follows the netlist.)
@@ -84,7 +88,7 @@ T {Sizes and reasons:
   Wire loads (cparasitic, 0.1 fF/um): vctl 40 um, dum 30 um, r 30 um, pg 30 um, each
     output tail 10 um.
 
-Power at tt, code 1, idle: 248 uA from vdd (0.30 mW): reference 25 uA, replicas 100 uA,
+Power at tt, idle, before the half units (code 1 then 50 uA): 248 uA from vdd (0.30 mW): reference 25 uA, replicas 100 uA,
   MP0 50 uA (into pair A), MPDR 50 uA (into pair B), error amplifiers and their
   biases about 20 uA. The output's own capacitance on vctl is about 0.1 pF.
 Internal nodes for a deck: pg (MP0 gate), r (replica drain), dum, gd (MPDR gate): they
@@ -324,7 +328,7 @@ N 470 -1270 470 -1250 {}
 C {lab_pin.sym} 470 -1250 0 1 {name=SA2_s lab=ta}
 N 470 -1300 540 -1300 {}
 C {lab_pin.sym} 540 -1300 0 1 {name=SA2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1140 0 0 {name=TA0 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -1140 0 0 {name=TA0 w=2.3u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 220 -1170 220 -1190 {}
 C {lab_pin.sym} 220 -1190 0 1 {name=TA0_d lab=ta}
 C {lab_pin.sym} 180 -1140 0 0 {name=TA0_g lab=nref}
@@ -332,7 +336,7 @@ N 220 -1110 220 -1090 {}
 C {lab_pin.sym} 220 -1090 0 1 {name=TA0_s lab=sa0}
 N 220 -1140 290 -1140 {}
 C {lab_pin.sym} 290 -1140 0 1 {name=TA0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -1140 0 0 {name=TA1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -1140 0 0 {name=TA1 w=2.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 470 -1170 470 -1190 {}
 C {lab_pin.sym} 470 -1190 0 1 {name=TA1_d lab=ta}
 C {lab_pin.sym} 430 -1140 0 0 {name=TA1_g lab=rb1}
@@ -340,7 +344,7 @@ N 470 -1110 470 -1090 {}
 C {lab_pin.sym} 470 -1090 0 1 {name=TA1_s lab=sa1}
 N 470 -1140 540 -1140 {}
 C {lab_pin.sym} 540 -1140 0 1 {name=TA1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1140 0 0 {name=TA2 w=4u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -1140 0 0 {name=TA2 w=2.3u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 720 -1170 720 -1190 {}
 C {lab_pin.sym} 720 -1190 0 1 {name=TA2_d lab=ta}
 C {lab_pin.sym} 680 -1140 0 0 {name=TA2_g lab=rb2}
@@ -348,7 +352,7 @@ N 720 -1110 720 -1090 {}
 C {lab_pin.sym} 720 -1090 0 1 {name=TA2_s lab=sa2}
 N 720 -1140 790 -1140 {}
 C {lab_pin.sym} 790 -1140 0 1 {name=TA2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -980 0 0 {name=KA0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -980 0 0 {name=KA0 w=2.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 220 -1010 220 -1030 {}
 C {lab_pin.sym} 220 -1030 0 1 {name=KA0_d lab=sa0}
 C {lab_pin.sym} 180 -980 0 0 {name=KA0_g lab=en}
@@ -356,7 +360,7 @@ N 220 -950 220 -930 {}
 C {lab_pin.sym} 220 -930 0 1 {name=KA0_s lab=vss}
 N 220 -980 290 -980 {}
 C {lab_pin.sym} 290 -980 0 1 {name=KA0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -980 0 0 {name=KA1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -980 0 0 {name=KA1 w=2.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 470 -1010 470 -1030 {}
 C {lab_pin.sym} 470 -1030 0 1 {name=KA1_d lab=sa1}
 C {lab_pin.sym} 430 -980 0 0 {name=KA1_g lab=en}
@@ -364,7 +368,7 @@ N 470 -950 470 -930 {}
 C {lab_pin.sym} 470 -930 0 1 {name=KA1_s lab=vss}
 N 470 -980 540 -980 {}
 C {lab_pin.sym} 540 -980 0 1 {name=KA1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -980 0 0 {name=KA2 w=4u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -980 0 0 {name=KA2 w=2.3u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 720 -1010 720 -1030 {}
 C {lab_pin.sym} 720 -1030 0 1 {name=KA2_d lab=sa2}
 C {lab_pin.sym} 680 -980 0 0 {name=KA2_g lab=en}
@@ -388,7 +392,7 @@ N 1470 -1270 1470 -1250 {}
 C {lab_pin.sym} 1470 -1250 0 1 {name=SB2_s lab=tb}
 N 1470 -1300 1540 -1300 {}
 C {lab_pin.sym} 1540 -1300 0 1 {name=SB2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1140 0 0 {name=TB0 w=2.65u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1140 0 0 {name=TB0 w=1.525u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 1220 -1170 1220 -1190 {}
 C {lab_pin.sym} 1220 -1190 0 1 {name=TB0_d lab=tb}
 C {lab_pin.sym} 1180 -1140 0 0 {name=TB0_g lab=nref}
@@ -396,7 +400,7 @@ N 1220 -1110 1220 -1090 {}
 C {lab_pin.sym} 1220 -1090 0 1 {name=TB0_s lab=sb0}
 N 1220 -1140 1290 -1140 {}
 C {lab_pin.sym} 1290 -1140 0 1 {name=TB0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -1140 0 0 {name=TB1 w=2.65u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -1140 0 0 {name=TB1 w=1.525u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1470 -1170 1470 -1190 {}
 C {lab_pin.sym} 1470 -1190 0 1 {name=TB1_d lab=tb}
 C {lab_pin.sym} 1430 -1140 0 0 {name=TB1_g lab=rb1}
@@ -404,7 +408,7 @@ N 1470 -1110 1470 -1090 {}
 C {lab_pin.sym} 1470 -1090 0 1 {name=TB1_s lab=sb1}
 N 1470 -1140 1540 -1140 {}
 C {lab_pin.sym} 1540 -1140 0 1 {name=TB1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -1140 0 0 {name=TB2 w=2.65u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -1140 0 0 {name=TB2 w=1.525u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 1720 -1170 1720 -1190 {}
 C {lab_pin.sym} 1720 -1190 0 1 {name=TB2_d lab=tb}
 C {lab_pin.sym} 1680 -1140 0 0 {name=TB2_g lab=rb2}
@@ -412,7 +416,7 @@ N 1720 -1110 1720 -1090 {}
 C {lab_pin.sym} 1720 -1090 0 1 {name=TB2_s lab=sb2}
 N 1720 -1140 1790 -1140 {}
 C {lab_pin.sym} 1790 -1140 0 1 {name=TB2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -980 0 0 {name=KB0 w=2.65u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -980 0 0 {name=KB0 w=1.525u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 1220 -1010 1220 -1030 {}
 C {lab_pin.sym} 1220 -1030 0 1 {name=KB0_d lab=sb0}
 C {lab_pin.sym} 1180 -980 0 0 {name=KB0_g lab=en}
@@ -420,7 +424,7 @@ N 1220 -950 1220 -930 {}
 C {lab_pin.sym} 1220 -930 0 1 {name=KB0_s lab=vss}
 N 1220 -980 1290 -980 {}
 C {lab_pin.sym} 1290 -980 0 1 {name=KB0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -980 0 0 {name=KB1 w=2.65u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -980 0 0 {name=KB1 w=1.525u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1470 -1010 1470 -1030 {}
 C {lab_pin.sym} 1470 -1030 0 1 {name=KB1_d lab=sb1}
 C {lab_pin.sym} 1430 -980 0 0 {name=KB1_g lab=en}
@@ -428,7 +432,7 @@ N 1470 -950 1470 -930 {}
 C {lab_pin.sym} 1470 -930 0 1 {name=KB1_s lab=vss}
 N 1470 -980 1540 -980 {}
 C {lab_pin.sym} 1540 -980 0 1 {name=KB1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -980 0 0 {name=KB2 w=2.65u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -980 0 0 {name=KB2 w=1.525u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 1720 -1010 1720 -1030 {}
 C {lab_pin.sym} 1720 -1030 0 1 {name=KB2_d lab=sb2}
 C {lab_pin.sym} 1680 -980 0 0 {name=KB2_g lab=en}
@@ -452,7 +456,7 @@ N 2470 -1270 2470 -1250 {}
 C {lab_pin.sym} 2470 -1250 0 1 {name=SRU2_s lab=tru}
 N 2470 -1300 2540 -1300 {}
 C {lab_pin.sym} 2540 -1300 0 1 {name=SRU2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1140 0 0 {name=TRU0 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -1140 0 0 {name=TRU0 w=2.3u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 2220 -1170 2220 -1190 {}
 C {lab_pin.sym} 2220 -1190 0 1 {name=TRU0_d lab=tru}
 C {lab_pin.sym} 2180 -1140 0 0 {name=TRU0_g lab=nref}
@@ -460,7 +464,7 @@ N 2220 -1110 2220 -1090 {}
 C {lab_pin.sym} 2220 -1090 0 1 {name=TRU0_s lab=su0}
 N 2220 -1140 2290 -1140 {}
 C {lab_pin.sym} 2290 -1140 0 1 {name=TRU0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -1140 0 0 {name=TRU1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -1140 0 0 {name=TRU1 w=2.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2470 -1170 2470 -1190 {}
 C {lab_pin.sym} 2470 -1190 0 1 {name=TRU1_d lab=tru}
 C {lab_pin.sym} 2430 -1140 0 0 {name=TRU1_g lab=rb1}
@@ -468,7 +472,7 @@ N 2470 -1110 2470 -1090 {}
 C {lab_pin.sym} 2470 -1090 0 1 {name=TRU1_s lab=su1}
 N 2470 -1140 2540 -1140 {}
 C {lab_pin.sym} 2540 -1140 0 1 {name=TRU1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -1140 0 0 {name=TRU2 w=4u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -1140 0 0 {name=TRU2 w=2.3u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 2720 -1170 2720 -1190 {}
 C {lab_pin.sym} 2720 -1190 0 1 {name=TRU2_d lab=tru}
 C {lab_pin.sym} 2680 -1140 0 0 {name=TRU2_g lab=rb2}
@@ -476,7 +480,7 @@ N 2720 -1110 2720 -1090 {}
 C {lab_pin.sym} 2720 -1090 0 1 {name=TRU2_s lab=su2}
 N 2720 -1140 2790 -1140 {}
 C {lab_pin.sym} 2790 -1140 0 1 {name=TRU2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -980 0 0 {name=KU0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -980 0 0 {name=KU0 w=2.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 2220 -1010 2220 -1030 {}
 C {lab_pin.sym} 2220 -1030 0 1 {name=KU0_d lab=su0}
 C {lab_pin.sym} 2180 -980 0 0 {name=KU0_g lab=vdd}
@@ -484,7 +488,7 @@ N 2220 -950 2220 -930 {}
 C {lab_pin.sym} 2220 -930 0 1 {name=KU0_s lab=vss}
 N 2220 -980 2290 -980 {}
 C {lab_pin.sym} 2290 -980 0 1 {name=KU0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -980 0 0 {name=KU1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -980 0 0 {name=KU1 w=2.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2470 -1010 2470 -1030 {}
 C {lab_pin.sym} 2470 -1030 0 1 {name=KU1_d lab=su1}
 C {lab_pin.sym} 2430 -980 0 0 {name=KU1_g lab=vdd}
@@ -492,7 +496,7 @@ N 2470 -950 2470 -930 {}
 C {lab_pin.sym} 2470 -930 0 1 {name=KU1_s lab=vss}
 N 2470 -980 2540 -980 {}
 C {lab_pin.sym} 2540 -980 0 1 {name=KU1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -980 0 0 {name=KU2 w=4u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -980 0 0 {name=KU2 w=2.3u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 2720 -1010 2720 -1030 {}
 C {lab_pin.sym} 2720 -1030 0 1 {name=KU2_d lab=su2}
 C {lab_pin.sym} 2680 -980 0 0 {name=KU2_g lab=vdd}
@@ -516,7 +520,7 @@ N 3470 -1270 3470 -1250 {}
 C {lab_pin.sym} 3470 -1250 0 1 {name=SRD2_s lab=trd}
 N 3470 -1300 3540 -1300 {}
 C {lab_pin.sym} 3540 -1300 0 1 {name=SRD2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -1140 0 0 {name=TRD0 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -1140 0 0 {name=TRD0 w=2.3u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 3220 -1170 3220 -1190 {}
 C {lab_pin.sym} 3220 -1190 0 1 {name=TRD0_d lab=trd}
 C {lab_pin.sym} 3180 -1140 0 0 {name=TRD0_g lab=nref}
@@ -524,7 +528,7 @@ N 3220 -1110 3220 -1090 {}
 C {lab_pin.sym} 3220 -1090 0 1 {name=TRD0_s lab=sd0}
 N 3220 -1140 3290 -1140 {}
 C {lab_pin.sym} 3290 -1140 0 1 {name=TRD0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -1140 0 0 {name=TRD1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -1140 0 0 {name=TRD1 w=2.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3470 -1170 3470 -1190 {}
 C {lab_pin.sym} 3470 -1190 0 1 {name=TRD1_d lab=trd}
 C {lab_pin.sym} 3430 -1140 0 0 {name=TRD1_g lab=rb1}
@@ -532,7 +536,7 @@ N 3470 -1110 3470 -1090 {}
 C {lab_pin.sym} 3470 -1090 0 1 {name=TRD1_s lab=sd1}
 N 3470 -1140 3540 -1140 {}
 C {lab_pin.sym} 3540 -1140 0 1 {name=TRD1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -1140 0 0 {name=TRD2 w=4u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -1140 0 0 {name=TRD2 w=2.3u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 3720 -1170 3720 -1190 {}
 C {lab_pin.sym} 3720 -1190 0 1 {name=TRD2_d lab=trd}
 C {lab_pin.sym} 3680 -1140 0 0 {name=TRD2_g lab=rb2}
@@ -540,7 +544,7 @@ N 3720 -1110 3720 -1090 {}
 C {lab_pin.sym} 3720 -1090 0 1 {name=TRD2_s lab=sd2}
 N 3720 -1140 3790 -1140 {}
 C {lab_pin.sym} 3790 -1140 0 1 {name=TRD2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -980 0 0 {name=KD0 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -980 0 0 {name=KD0 w=2.3u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 3220 -1010 3220 -1030 {}
 C {lab_pin.sym} 3220 -1030 0 1 {name=KD0_d lab=sd0}
 C {lab_pin.sym} 3180 -980 0 0 {name=KD0_g lab=vdd}
@@ -548,7 +552,7 @@ N 3220 -950 3220 -930 {}
 C {lab_pin.sym} 3220 -930 0 1 {name=KD0_s lab=vss}
 N 3220 -980 3290 -980 {}
 C {lab_pin.sym} 3290 -980 0 1 {name=KD0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -980 0 0 {name=KD1 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 -980 0 0 {name=KD1 w=2.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3470 -1010 3470 -1030 {}
 C {lab_pin.sym} 3470 -1030 0 1 {name=KD1_d lab=sd1}
 C {lab_pin.sym} 3430 -980 0 0 {name=KD1_g lab=vdd}
@@ -556,7 +560,7 @@ N 3470 -950 3470 -930 {}
 C {lab_pin.sym} 3470 -930 0 1 {name=KD1_s lab=vss}
 N 3470 -980 3540 -980 {}
 C {lab_pin.sym} 3540 -980 0 1 {name=KD1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -980 0 0 {name=KD2 w=4u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -980 0 0 {name=KD2 w=2.3u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 3720 -1010 3720 -1030 {}
 C {lab_pin.sym} 3720 -1030 0 1 {name=KD2_d lab=sd2}
 C {lab_pin.sym} 3680 -980 0 0 {name=KD2_g lab=vdd}
@@ -580,7 +584,7 @@ N 470 -670 470 -650 {}
 C {lab_pin.sym} 470 -650 0 1 {name=SBL_s lab=tbl}
 N 470 -700 540 -700 {}
 C {lab_pin.sym} 540 -700 0 1 {name=SBL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -540 0 0 {name=TBL0 w=2.65u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -540 0 0 {name=TBL0 w=1.525u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 470 -570 470 -590 {}
 C {lab_pin.sym} 470 -590 0 1 {name=TBL0_d lab=tbl}
 C {lab_pin.sym} 430 -540 0 0 {name=TBL0_g lab=nref}
@@ -588,7 +592,7 @@ N 470 -510 470 -490 {}
 C {lab_pin.sym} 470 -490 0 1 {name=TBL0_s lab=vss}
 N 470 -540 540 -540 {}
 C {lab_pin.sym} 540 -540 0 1 {name=TBL0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -540 0 0 {name=TBL1 w=2.65u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -540 0 0 {name=TBL1 w=1.525u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 -570 720 -590 {}
 C {lab_pin.sym} 720 -590 0 1 {name=TBL1_d lab=tbl}
 C {lab_pin.sym} 680 -540 0 0 {name=TBL1_g lab=rb1}
@@ -596,7 +600,7 @@ N 720 -510 720 -490 {}
 C {lab_pin.sym} 720 -490 0 1 {name=TBL1_s lab=vss}
 N 720 -540 790 -540 {}
 C {lab_pin.sym} 790 -540 0 1 {name=TBL1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -540 0 0 {name=TBL2 w=2.65u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -540 0 0 {name=TBL2 w=1.525u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 970 -570 970 -590 {}
 C {lab_pin.sym} 970 -590 0 1 {name=TBL2_d lab=tbl}
 C {lab_pin.sym} 930 -540 0 0 {name=TBL2_g lab=rb2}

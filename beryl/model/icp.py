@@ -10,24 +10,24 @@ detector), so it takes about twice the current of full rate for the same bandwid
 
     icp_code(centre_code, half) -> 0..3
 
-The table is the design's, chosen from the model's jitter-transfer bandwidth at each corner and pump code
-(beryl.model on the parameters benches/model.py measured from transistor block simulations; model
-figures, -3 dB bandwidth / peaking):
+The table is the design's, chosen from the model's jitter-transfer bandwidth and timing margin at each
+corner and pump code (beryl.model on the parameters that benches/model.py measured from transistor block
+simulations, vco and tune extracted, runs of 2026-12-21; the pump's currents at each code from cp's own
+operating point at that corner; model figures, -3 dB bandwidth / peaking, and the margin at 1e-12 with
+300 ppm):
 
-    corner (centring code)   full rate, codes 0 1 2 3                 half speed, codes 0 1 2 3
-    fast (17)                10.5 / 0.61  21.1  32.2  43.2 MHz        4.6 / 1.17  8.2 / 0.74  11.8  15.3 MHz
-    tt   (30)                 7.8 / 0.65  15.4  23.3  31.3 MHz        3.4 / 1.24  6.1  8.7 / 0.60  11.2 MHz
-    slow (51)                 5.4  10.4 / 0.45  15.5  20.6 MHz        2.6  4.5  6.3  8.1 / 0.54 MHz
+    corner (centring code)   full rate                                 half speed
+    fast (178)               code 0: 11.1 MHz / 0.63 dB, margin 0.210  code 2: 10.5 MHz / 0.66 dB
+    tt   (287)               code 0:  9.6 MHz / 0.54 dB, margin 0.208  code 3: 10.7 MHz / 0.49 dB
+    slow (476)               code 1: 11.4 MHz / 0.36 dB, margin 0.215  code 3:  8.8 MHz / 0.44 dB
 
-Full rate can only take code 0 at fast and tt (code 1 is above 12 MHz there) and takes code 1 at slow
-(code 0 would be 5.4 MHz, twice away from the others); half speed then takes the code nearest the same
-8 to 10.5 MHz. The band edges sit half way between the corners' centring codes. The spread over the
-three corners and both modes is 10.5 / 7.8 = 1.36: the pump's 25 uA steps are too coarse for 1.3.
-
-The table was chosen on the six-bit centring DAC (codes 0 .. 63, the corners' codes above in its steps).
-The nine-bit DAC has the same full scale and offset, its code 8 c giving the six-bit code c's current, so
-the bands keep their frequencies with their thresholds x 8 (24 -> 192, 41 -> 328); the table is to be
-chosen again on the nine-bit DAC's figures.
+The pump's codes are 2, 3, 5 and 6 half units (cp's sheet; about 28, 42, 67 and 80 uA at tt): the
+redesigned VCO's fine Kvco spreads only 1.13 over the corners, so the slow corner needs about 1.4 times
+tt's current, not twice. On the earlier codes of 1, 2, 3 and 4 units the slow corner had 7.1 MHz at
+code 0 (margin 0.180, and no wake within 2 us) or 14.4 MHz at code 1 (above 12 MHz); with the half
+step its code 1 gives 11.4 MHz. The ring's own noise falls with the bandwidth (1 - H), so each corner
+takes the highest code under 12 MHz. Half speed takes the code nearest 9 to 11 MHz (its code 0 peaks
+above 1 dB at every corner). The band edges sit half way between the corners' centring codes.
 """
 
 from .params import CENTRE_CODES  # noqa: F401  (the centring code's range, from the one constant)
@@ -38,9 +38,9 @@ PULL_IN_CODE = 3
 
 # (lowest centring code of a band, pump code at full rate, pump code at half speed), bands rising
 BANDS = (
-    (0, 0, 1),
-    (192, 0, 2),
-    (328, 1, 3),
+    (0, 0, 2),
+    (232, 0, 3),
+    (381, 1, 3),
 )
 
 
