@@ -11,7 +11,13 @@ model's (benches/model.py --lane runs it after the block simulations and the log
 1. One or two open-loop runs of the whole lane (pump off, 3 ns each) from the coarse node's start
    (beryl.lanedeck.open_loop): the coarse state (tune's coarse node) moved to where the lane's own simulation runs
    the VCO at 5 GHz, and the data's phase at the detector, from which the transmitter's start delay that
-   puts the data at the lock phase follows.
+   puts the data at the lock phase follows. Beside them, the VCO alone (beryl.vcosearch's lock deck) from
+   its operating point for the closed loop's length: the ring's devices heat once it oscillates (the
+   operating point holds stage A off balance), so its frequency drifts over the first tens of ns
+   (docs/failures/vco-self-heating-search.md; docs/failures/lane-vco-drift-slip.md); the closed loop's
+   coarse start takes out that run's drift from the open-loop runs' reading (1 ns to their end) to the
+   compared words' window (thermal_drift), so the VCO sits at 5 GHz on average over the words, as a lane
+   that has run for microseconds through acquisition would.
 2. The closed-loop run (beryl.lanedeck's start procedure) for the mode's stop_ns; every 40-bit word read at
    clk250's rising edges from the mode's lock_ns on is compared with the bits sent (the stream q_0..q_39 of
    successive words, aligned once against the PRBS7 sent); the word clock must run at the mode's word
@@ -29,19 +35,69 @@ full is the 10 Gb/s lane, half the 5 Gb/s lane with ckhalf dividing the detector
 """
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
-from . import raw
+import numpy as np
+
+from . import raw, vcosearch
 from .energy import energy_per_bit
 from .eye import eye
 from .kit import BenchError
+from .freq import FreqError, rising_crossings
 from .lanedeck import MAX_STEP_PS, UI, deck, initial_conditions, mode, open_loop
 from .model import pda
+from .model.icp import PULL_IN_CODE
 from .phase import PhaseError, data_phase, window_means
 from .prbs import compare
 from .words import sample_words
 
 
 TARGET_HZ = 5.0e9
+# the pull-in gear's end in the closed loop: the logic pumps at its largest code in LOCK and hands over to
+# the table's code in DATA (rtl/beryl_icp.sv); the bench stands for that handover GEAR_BEFORE_NS before the
+# compared words (scaled with the bit time at half rate), after the ring's fastest drift (8 ns at full rate)
+GEAR_BEFORE_NS = 2.0
+DRIFT_STEP = 2e-12      # the VCO-alone drift run's largest step: the drift is a difference of two windows of one run
+DRIFT_MAX_HZ = 40e6     # a larger drift over the run means the VCO alone does not describe the lane's
+DRIFT_MIN_CYCLES = 8    # whole periods in each window
+
+
+def drift_deck(ctx, code, vlp, stop_ns):
+    """The VCO alone (beryl.vcosearch's lock deck: tune, centre_dac, clkbuf's load) at the centring code and
+    the coarse state vlp (V in volts of vctl), from its operating point for the lane's closed-loop length;
+    (deck text, title)."""
+    title = "lane_vco_drift"
+    run = dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp - 0.5 * ctx.vdd), **vcosearch.code_bits(code))
+    return vcosearch.deck(ctx, title, vcosearch.transient(title, run, stop_ns * 1e-9, DRIFT_STEP), hold_vlp=True), title
+
+
+def window_frequency(times, a, b):
+    """The mean frequency (Hz) over the rising crossings times within [a, b] s: whole periods from the first
+    to the last; fewer than DRIFT_MIN_CYCLES periods raise BenchError."""
+    k = times[(times >= a) & (times <= b)]
+    if k.size < DRIFT_MIN_CYCLES + 1:
+        raise BenchError(f"the VCO alone gave {max(k.size - 1, 0)} periods between {a * 1e9:g} and {b * 1e9:g} ns, "
+                         f"fewer than {DRIFT_MIN_CYCLES}")
+    return (k.size - 1) / (k[-1] - k[0])
+
+
+def thermal_drift(plot, early, window):
+    """The VCO's frequency drift from its operating point (its devices' self-heating settling once it
+    oscillates: docs/failures/vco-self-heating-search.md), from one VCO-alone run: the mean frequency over
+    the window `window` (s, the lane's compared words) less that over `early` (s, the window in which the
+    open-loop lane runs read the frequency). Returns dict(df, f_early, f_window). A run with too few
+    crossings, or a drift beyond DRIFT_MAX_HZ, raises BenchError."""
+    try:
+        times = rising_crossings(plot["time"], plot["v(ip)"], plot["v(in)"], 0.0)
+    except (FreqError, KeyError) as error:
+        raise BenchError(f"the VCO-alone drift run: {error}") from None
+    f_early = window_frequency(times, *early)
+    f_window = window_frequency(times, *window)
+    df = f_window - f_early
+    if not np.isfinite(df) or abs(df) > DRIFT_MAX_HZ:
+        raise BenchError(f"the VCO alone drifts {df / 1e6:+.1f} MHz from {early[0] * 1e9:g}..{early[1] * 1e9:g} ns to "
+                         f"{window[0] * 1e9:g}..{window[1] * 1e9:g} ns, beyond {DRIFT_MAX_HZ / 1e6:.0f} MHz")
+    return dict(df=df, f_early=f_early, f_window=f_window)
 
 
 def lock_start(params, code, vref, target=TARGET_HZ):
@@ -106,12 +162,29 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     codes = dict(codes, half=m.half)
     info = [f"lane mode {m.name}: {1e-9 / m.ui:.0f} Gb/s (UI {m.ui * 1e12:.0f} ps), half = {m.half}, words of 40 "
             f"bits every {m.word_ns:g} ns, read from {m.lock_ns:g} ns to {stop_ns:g} ns"]
-    start = open_loop(ctx, codes, vlp, kc, lane_mode=m)
+    # the VCO alone for the closed loop's length beside the open-loop runs: its self-heating drift between
+    # the open-loop runs' reading and the compared words, which the closed loop's coarse start takes out
+    text_d, title_d = drift_deck(ctx, codes["code"], vlp, stop_ns)
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        drift_run = beside.submit(ctx.run, title_d, text_d, 40)
+        start = open_loop(ctx, codes, vlp, kc, lane_mode=m)
+        drift_run.result()
+    drift = thermal_drift(raw.last_plot(ctx.dir / f"{title_d}.raw", "transient"), (1e-9, m.pre_ns * 1e-9),
+                          (m.lock_ns * 1e-9, stop_ns * 1e-9))
+    vlp_closed = start["vlp"] - drift["df"] / kc
     runs = ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in start["runs"])
-    info.append(f"open-loop lane runs: {runs}; the closed loop starts at {start['vlp']:.4f} V")
+    info.append(f"open-loop lane runs: {runs}; coarse state for 5 GHz there {start['vlp']:.4f} V")
+    info.append(f"VCO alone from its operating point (self-heating): {drift['f_early'] / 1e9:.5f} GHz over 1 to "
+                f"{m.pre_ns:g} ns, {drift['f_window'] / 1e9:.5f} GHz over {m.lock_ns:g} to {stop_ns:g} ns "
+                f"({drift['df'] / 1e6:+.2f} MHz); the closed loop starts at {vlp_closed:.4f} V "
+                f"({-drift['df'] / kc * 1e3:+.2f} mV, coarse Kvco {kc / 1e6:.0f} MHz/V)")
     info.append(f"data phase at the detector in the last open-loop run {start['phase']:.3f} UI (coherence "
                 f"{start['coherence']:.2f}, taken to a 5 GHz clock); transmitter delay {start['tx_delay'] * 1e12:.1f} ps")
-    closed = dict(codes, ic=initial_conditions(ctx, start["vlp"]))
+    start = dict(start, drift=drift, vlp_closed=vlp_closed)
+    gear_ns = m.lock_ns - GEAR_BEFORE_NS * m.ui / UI
+    closed = dict(codes, ic=initial_conditions(ctx, vlp_closed), gear_ns=gear_ns)
+    info.append(f"pump at the pull-in gear's code {PULL_IN_CODE} until {gear_ns:g} ns (the logic's LOCK state), then "
+                f"the table's code {codes['icp']} (DATA)")
     n_bits = int(round(stop_ns * 1e-9 / m.ui)) + 2
     text, bits = deck(ctx, closed, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"], lane_mode=m)
     ctx.run("lane", text, minutes=75 if m.half else 55)

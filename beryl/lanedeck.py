@@ -74,6 +74,7 @@ from pathlib import Path
 from . import raw, vcosearch
 from .freq import frequency
 from .kit import BenchError
+from .model.icp import PULL_IN_CODE
 from .model.params import CENTRE_BITS, CENTRE_CODES, centre_code_valid
 from .phase import data_phase, tx_delay
 from .prbs import prbs7, pwl
@@ -194,7 +195,18 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               f"Vrstdiv rstdiv 0 PWL(0 {vdd} {RSTDIV_NS * 1e3:.0f}p {vdd} {RSTDIV_NS * 1e3 + 50:.0f}p 0)"]
     lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
     lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(CENTRE_BITS)]
-    lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
+    gear_ns = codes.get("gear_ns")
+    if gear_ns is None:
+        lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
+    else:
+        # the logic's pull-in gear (rtl/beryl_icp.sv: the largest code while its sequencer is in LOCK, the
+        # table's code in DATA), standing for the handover: PULL_IN_CODE until gear_ns, then the table's code
+        if not (closed and 0 < gear_ns < stop_ns):
+            raise BenchError(f"the pull-in gear's end {gear_ns!r} ns must fall inside a closed-loop run of {stop_ns} ns")
+        lines += ["* icp: the pull-in gear's code until the bench's handover to data, then the table's code"]
+        lines += [f"Vicp{k} icp_{k} 0 PWL(0 {level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3:.0f}p "
+                  f"{level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3 + 50:.0f}p {level((codes['icp'] >> k) & 1)})"
+                  for k in range(2)]
     lines += [f"* half: the {m.name} mode (1 = 5 Gb/s, ckhalf divides the detector's clock by 2)",
               f"Vhalf half 0 {level(m.half)}"]
     if idle_at is None:

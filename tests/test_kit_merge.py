@@ -193,3 +193,23 @@ def test_a_bench_names_the_cells_signoff_extracted(monkeypatch, tmp_path):
     assert ctx.source() == "transistors (tune and vco extracted, C; other blocks schematic)"
     signoff_env(monkeypatch, tmp_path, "* The cells of bench b\n* bias\n.subckt bias a b\n.ends\n")
     assert kit.Context("source_test").source() == "transistors (schematic)"
+
+
+def test_the_lanes_closed_loop_pumps_at_the_gear_until_the_handover(monkeypatch, tmp_path):
+    """With gear_ns, the pump code pins step from the pull-in gear's code (3) to the table's at gear_ns; without
+    it they hold the table's code; a gear outside the closed-loop run is refused."""
+    from beryl import lanedeck
+    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
+    ctx = kit.Context("merge_test")
+    base = dict(trim=15, code=34, icp=1, rext=1, ic=[])
+    text, _ = lanedeck.deck(ctx, dict(base, gear_ns=8.0), 200, 20.0)
+    vdd = f"{ctx.vdd}"
+    assert f"Vicp0 icp_0 0 PWL(0 {vdd} 8000p {vdd} 8050p {vdd})" in text        # bit 0: 1 in code 3 and in code 1
+    assert f"Vicp1 icp_1 0 PWL(0 {vdd} 8000p {vdd} 8050p 0.0)" in text          # bit 1: 1 in code 3, 0 in code 1
+    plain, _ = lanedeck.deck(ctx, base, 200, 20.0)
+    assert f"Vicp0 icp_0 0 {vdd}" in plain and "Vicp1 icp_1 0 0.0" in plain
+    for bad in (0.0, 25.0):
+        with pytest.raises(kit.BenchError, match="pull-in gear"):
+            lanedeck.deck(ctx, dict(base, gear_ns=bad), 200, 20.0)
+    with pytest.raises(kit.BenchError, match="pull-in gear"):
+        lanedeck.deck(ctx, dict(base, gear_ns=8.0), 200, 20.0, closed=False)

@@ -80,3 +80,41 @@ def test_a_waveform_too_short_for_an_eye_fails(lane_like):
     short = t[t < 1e-9]
     with pytest.raises(EyeError):
         lanebench.ctle_eye(plot_of(waveform(pr, bits, 0.0, short), short), bits, 0.0, 0.5e-9)
+
+
+def _chirped_ring(f0, df, tau, t_stop, dt=1e-12):
+    """ip - in of a ring whose frequency settles from f0 to f0 + df with time constant tau."""
+    t = np.arange(0.0, t_stop, dt)
+    phase = 2 * np.pi * (f0 * t + df * (t - tau * (1 - np.exp(-t / tau))))
+    v = 0.2 * np.sin(phase)
+    return {"time": t, "v(ip)": v, "v(in)": -v}
+
+
+def _window_mean(f0, df, tau, a, b):
+    """The mean frequency of _chirped_ring over [a, b]: the phase's rise over the window."""
+    cyc = lambda t: f0 * t + df * (t - tau * (1 - np.exp(-t / tau)))
+    return (cyc(b) - cyc(a)) / (b - a)
+
+
+@pytest.mark.parametrize("df", [+12e6, -6e6])
+def test_thermal_drift_is_the_compared_window_less_the_open_loop_reading(df):
+    plot = _chirped_ring(5.0e9, df, 5e-9, 39.5e-9)
+    got = lanebench.thermal_drift(plot, (1e-9, 3e-9), (10e-9, 39.5e-9))
+    want = _window_mean(5.0e9, df, 5e-9, 10e-9, 39.5e-9) - _window_mean(5.0e9, df, 5e-9, 1e-9, 3e-9)
+    # whole periods only, so within about one period's worth of the windows' ends
+    assert got["df"] == pytest.approx(want, abs=0.4e6)
+    assert np.sign(got["df"]) == np.sign(df) and abs(got["df"]) > 0.5 * abs(df)   # its sign and size show
+    assert got["f_window"] - got["f_early"] == pytest.approx(got["df"])
+
+
+def test_thermal_drift_refuses_a_short_or_stopped_run_and_a_huge_drift():
+    plot = _chirped_ring(5.0e9, 10e6, 5e-9, 11e-9)     # five periods in the compared window
+    with pytest.raises(BenchError, match="periods between 10 and 39.5 ns"):
+        lanebench.thermal_drift(plot, (1e-9, 3e-9), (10e-9, 39.5e-9))
+    flat = {"time": np.linspace(0, 40e-9, 4001), "v(ip)": np.full(4001, 0.1), "v(in)": np.zeros(4001)}
+    with pytest.raises(BenchError, match="periods"):
+        lanebench.thermal_drift(flat, (1e-9, 3e-9), (10e-9, 39.5e-9))
+    with pytest.raises(BenchError, match="drift run"):
+        lanebench.thermal_drift({"time": flat["time"], "v(ip)": flat["v(ip)"]}, (1e-9, 3e-9), (10e-9, 39.5e-9))
+    with pytest.raises(BenchError, match="beyond"):
+        lanebench.thermal_drift(_chirped_ring(5.0e9, 80e6, 5e-9, 39.5e-9), (1e-9, 3e-9), (10e-9, 39.5e-9))

@@ -105,7 +105,7 @@ CHANGES = [
     ("sa_comp", r"^(xm1 dip inp tail vss sg13_lv_nmos w=32e-6 l=1e-6 )ng=16", r"\g<1>ng=8",
      "a MOS's fingers"),
     ("cp", r"^(XSB1 vctl dnp tb vss sg13_lv_nmos )w=6u", r"\g<1>w=6.05u", "a MOS's width by 0.8 %"),
-    ("cp", r"^(XTA2 ta rb2 sa2 vss sg13_lv_nmos w=4u l=1u ng=1) m=2", r"\g<1> m=1", "a MOS's multiplier"),
+    ("cp", r"^(XTA2 ta rb2 sa2 vss sg13_lv_nmos w=2.3u l=1u ng=1) m=3", r"\g<1> m=2", "a MOS's multiplier"),
     ("cp", r"^(XND2O de dd2 vss vss sg13_lv_nmos w=2u) l=1u", r"\g<1> l=2u",
      "a length inside the nested cp_ea"),
     ("lpf", r"^(XR vctl vref vss rppd w=1u l=12.6u m=1) b=0", r"\g<1> b=1", "a resistor's bends"),
