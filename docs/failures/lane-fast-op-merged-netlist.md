@@ -20,3 +20,10 @@ Fix: the whole lane's decks (beryl.lanedeck: the open-loop runs and the closed l
 netlist as it is given (kit.Context.includes(as_given=True)); the block decks keep the merged copy, where
 the time goes (the VCO's characterisation, its noise, the ring). tests/test_kit_merge.py holds the
 lane's deck to the netlist as given. The lane at tt, slow and fast run again with this.
+
+Revisited (2026-12-20 and 21): with the redesigned VCO (its pairs, loads and cascodes as fewer, larger
+parallel units, one filtered reference), the whole lane on the merged netlist reached its operating
+point and ran at tt, slow and fast (`signoff sim signoff/lane.toml lane --corner C --samples 0`, vco and
+tune extracted, every open-loop run and the closed loop), while the netlist as extracted cost CI's lane
+benches most of its time (the spec check 6647 s in the run of 2026-12-20, whose total passed 7200 s). The
+lane's decks take the merged netlist again (beryl.lanedeck.deck); tests/test_kit_merge.py holds them to it.
