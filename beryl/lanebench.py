@@ -42,13 +42,15 @@ import numpy as np
 from . import raw, vcosearch
 from .energy import energy_per_bit
 from .eye import eye
-from .kit import BenchError
 from .freq import FreqError, rising_crossings
+from .kit import BenchError
 from .lanedeck import MAX_STEP_PS, UI, deck, initial_conditions, mode, open_loop
 from .model import pda
 from .model.icp import PULL_IN_CODE
+from .model.params import CENTRE_CODES
 from .phase import PhaseError, data_phase, window_means
 from .prbs import compare
+from .termsearch import R_EXT
 from .words import sample_words
 
 
@@ -98,6 +100,25 @@ def thermal_drift(plot, early, window):
         raise BenchError(f"the VCO alone drifts {df / 1e6:+.1f} MHz from {early[0] * 1e9:g}..{early[1] * 1e9:g} ns to "
                          f"{window[0] * 1e9:g}..{window[1] * 1e9:g} ns, beyond {DRIFT_MAX_HZ / 1e6:.0f} MHz")
     return dict(df=df, f_early=f_early, f_window=f_window)
+
+
+OP_CHECK_NS = 0.02      # the operating-point check's transient after its operating point
+OP_CHECK_TRIM = 15      # mid-range termination trim (five bits) for the check
+
+
+def operating_point(ctx, lane_mode="full"):
+    """The whole lane's operating point, first: the open-loop deck's start (beryl.lanedeck's start procedure,
+    the same holds, the pump off, the dividers held) with the termination trim at mid-range, the centring
+    code at the DAC's mid-scale and the coarse state at vref, and OP_CHECK_NS of transient. The lane bench
+    runs it before the block simulations, so that a lane whose operating point is not found (seen under
+    mismatch: docs/failures/lane-mismatch-operating-point.md) fails in a minute or two rather than after
+    them; the codes found later move DC levels only. Raises BenchError with ngspice's message when it
+    fails; returns the run's log text."""
+    m = mode(lane_mode)
+    codes = dict(trim=OP_CHECK_TRIM, code=CENTRE_CODES // 2, icp=0, rext=R_EXT, half=m.half,
+                 ic=initial_conditions(ctx, 0.5 * ctx.vdd))
+    text, _ = deck(ctx, codes, 4, OP_CHECK_NS, closed=False, name="lane_op", lane_mode=m)
+    return ctx.run("lane_op", text, minutes=20)
 
 
 def lock_start(params, code, vref, target=TARGET_HZ):

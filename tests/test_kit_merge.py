@@ -213,3 +213,31 @@ def test_the_lanes_closed_loop_pumps_at_the_gear_until_the_handover(monkeypatch,
             lanedeck.deck(ctx, dict(base, gear_ns=bad), 200, 20.0)
     with pytest.raises(kit.BenchError, match="pull-in gear"):
         lanedeck.deck(ctx, dict(base, gear_ns=8.0), 200, 20.0, closed=False)
+
+
+def test_the_lanes_operating_point_check_runs_the_open_loop_start_with_mid_range_codes(monkeypatch, tmp_path):
+    """beryl.lanebench.operating_point: the open-loop deck (pump off, no gear) with trim 15 and the DAC's
+    mid-scale code, a 20 ps transient, run as lane_op; ngspice's failure is the bench's."""
+    from beryl import lanebench, vcosearch
+    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
+    ctx = kit.Context("merge_test")
+    ctx.tune_coarse_map = vcosearch.CoarseMap(u=(-0.1, 0.0, 0.1), v=(0.5, 0.6, 0.7))
+    ran = {}
+
+    def fake_run(name, deck, minutes=30):
+        ran[name] = deck
+        return "ok"
+    monkeypatch.setattr(ctx, "run", fake_run)
+    assert lanebench.operating_point(ctx) == "ok"
+    deck = ran["lane_op"]
+    vdd = f"{ctx.vdd}"
+    assert "tran 1p 0.02n 0 3p" in deck and "Ven en 0 0" in deck
+    assert f"Vcode8 code_8 0 {vdd}" in deck and "Vcode7 code_7 0 0.0" in deck        # 256: mid-scale
+    assert f"Vtrim0 trim_0 0 {vdd}" in deck and "Vtrim4 trim_4 0 0.0" in deck        # 15
+    assert ".ic v(xlane.xtune.vcg)=0.60000" in deck                                    # coarse state at vref
+
+    def failing(name, deck, minutes=30):
+        raise kit.BenchError("ngspice lane_op failed (exit 1): ['Error: Transient op failed, timestep too small']")
+    monkeypatch.setattr(ctx, "run", failing)
+    with pytest.raises(kit.BenchError, match="op failed"):
+        lanebench.operating_point(ctx)

@@ -144,8 +144,8 @@ Most of the simulation time went to the drawn VCO's 440 extracted MOS instances 
 characterisation (the lane, model and logic benches at three corners, and the faults' copies), which
 the merge of parallel units (under "The drawn VCO") cut by about four: the model bench at tt alone took
 34.8 min as extracted and 14.5 min merged (`signoff sim`, 2026-12-20, the same figures). The spec
-check's longest bench is now the lane (block simulations, then the whole lane's closed loop on the
-netlist as given).
+check's longest bench is now the lane (block simulations, then the whole lane's closed loop; on the
+merged netlist again since the VCO's redesign, docs/failures/lane-fast-op-merged-netlist.md).
 
 ## How the lane trains
 
@@ -176,7 +176,12 @@ The lane bench (`benches/model.py --lane`) at each corner:
 4. **The transistor lane** (beryl/lanebench.py, beryl/lanedeck.py) with those codes: one or two 3 ns
    open-loop runs (pump off) move the coarse node to where the lane's own simulation runs at 5 GHz (the
    simulated ring's frequency moves with the time step and the load) and give the data's phase, from
-   which the transmitter's delay puts the data at the lock phase; then the closed loop for 39.5 ns, the
+   which the transmitter's delay puts the data at the lock phase; beside them the VCO alone for 39.5 ns
+   from its operating point, whose self-heating drift (+7 MHz at tt, +16 MHz at fast by 30 ns: the ring's
+   devices heat once it oscillates) the closed loop's coarse start takes out, so the ring sits at 5 GHz
+   on average over the compared words as a lane that has run through acquisition would
+   (docs/failures/lane-vco-drift-slip.md); then the closed loop for 39.5 ns, the pump at the pull-in
+   gear's code until 8 ns and at the table's code after it (the logic's LOCK, then DATA), the
    words read at clk250's rising edges from 10 ns on and compared with the bits sent; the energy from
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).

@@ -167,3 +167,42 @@ references' gates leaves the tails near 2 f0 (0.042 UI at tt) as their floor, so
 fall below about 0.05 UI at tt (with the tail mirrors' and pin mirrors' quasi-static part) without
 cascodes and tail mirrors that are quieter near 10 GHz.
 
+
+## Attempt 4: the VCO, its tuning and the centring step redesigned for noise (this revision)
+
+What changed (each block's sheet and layout script give its reasons): the ring at about 7.7 times its
+stage current at the same swing (loads of about 64 ohm, pairs as m=3 units, cascodes m=6, vcc 14.2 mA at
+tt, +30 mW, +3.0 pJ/bit), one filtered reference for its fixed tails and an RC-filtered gate on its
+centre pin's mirror; tune's coarse RC moved behind its coarse V-to-I (onto the output mirror's gate vcg,
+tau 1.83 us), so the coarse core's and mirror's noise is filtered too, and its sink bias filtered;
+centre_dac at nine bits with its reference filtered (tau 0.42 us), the logic's acquisition over nine
+bits; vco and tune redrawn (DRC 0, LVS match). The model's noise as measured by beryl/vconoise.py (the
+tails as quasi-static FM and near 2 f0, the pins by block). The output-node period jitter fell from 734
+to 223 fs at tt (extracted).
+
+Model bench, vco and tune extracted, 2026-12-20/21 (`signoff sim signoff/lane.toml model --corner C
+--samples 0`, runs /work/runs/m2 with the earlier pump codes and /work/runs/m3 with the half-unit pump):
+
+| corner | margin_ui (m2) | rj (m2) | jtf_bw_full (m2) | margin_ui (m3) | rj (m3) | jtf_bw_full (m3) | L(1 MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | +0.2020 | 0.0287 | 9.03 MHz, code 0 | +0.1951 | 0.0284 | 9.21 MHz, code 0 | -76.4 dBc/Hz |
+| slow | +0.2276 | 0.0222 | 14.40 MHz, code 1 | +0.2079 | 0.0241 | 11.33 MHz, code 1 | -77.7 dBc/Hz |
+| fast | +0.2029 | 0.0294 | 10.37 MHz, code 0 | +0.1995 | 0.0284 | 11.26 MHz, code 0 | -75.6 dBc/Hz |
+
+The ring's part of the jitter at tt (m3): output nodes 0.0169 UI, tails 0.0157 (quasi-static 0.0082, near
+2 f0 0.0133, mostly the cascodes), pins 0.0133 (centre_dac and tune about 0.010 each), transmitter 0.010
+(stated). So the noise now meets the row with little to spare at every corner, and two things decide
+it at the edge:
+
+- The loop's bandwidth at slow: with the earlier pump codes (1, 2, 3, 4 units) slow's code 1 gave 14.4
+  MHz (above the 12 MHz row) and code 0 7.1 MHz (margin 0.180, no wake within 2 us). The pump's codes are
+  now 2, 3, 5, 6 half units (cp's sheet), code 1 at 1.47 times code 0, and slow's code 1 gives 11.3 MHz.
+- The detector's lock point: the first half units (2.3u, pair B 1.525u) moved the DN/UP ratio at the
+  detector bench's code 1 from 0.638 to 0.649 at tt (the narrow units' current per um differs), and the
+  full-rate lock point by +0.009 UI at tt and +0.012 UI at fast, which the right eye edge took from the
+  margin (m3's 0.195 and 0.1995). Pair B's half units at 1.5u put the ratio back at 0.636 to 0.647 (cp's
+  operating point at code 1, tt / slow / fast); the whole run's figures are those under Results.
+
+What the row's remaining spread is: the lock point sits -0.047 UI (slow) to +0.018 UI (tt) from the
+detector bench's eye centre and the static error at +300 ppm adds +0.013 to +0.015 UI; with the sampling
+phase at the eye's centre every corner would keep about 0.02 UI more.
