@@ -35,7 +35,7 @@ help:
 	@echo "make logic                     the logic bench: the RTL under cocotb around the model, tt, slow, fast"
 	@echo "make flow                      the logic through Yosys and the stock OpenROAD flow, routed, timed at"
 	@echo "                               slow and fast (build/flow); draws docs/layout-logic.png"
-	@echo "make test                      the tests: pytest, then signoff run on each configuration in signoff/"
+	@echo "make test                      the tests: pytest beside signoff run on each configuration in signoff/"
 	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
@@ -66,7 +66,15 @@ signoff: venv xschem-build
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run -j $(JOBS) $$c || status=1; done; exit $$status
 
-test: pytest layout signoff
+# pytest runs beside signoff (its tests take one core for about 6 minutes, which the signoff runs' first
+# minutes would otherwise wait for), its output kept in build/pytest.log and printed after them; make
+# test fails if either does.
+test: venv layout
+	@mkdir -p build
+	@( $(MAKE) --no-print-directory pytest > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
+	  $(MAKE) --no-print-directory signoff; s=$$?; wait; echo "== pytest (beside signoff) =="; \
+	  cat build/pytest.log; p=$$(cat build/pytest.rc 2>/dev/null || echo 1); \
+	  echo "pytest exit $$p, signoff exit $$s"; [ "$$s" = 0 ] && [ "$$p" = 0 ]
 
 # The long run outside CI: the half-speed transistor lane at tt (sweeps/lane_half.toml, about 75 min). Its
 # result, pass or fail, is written to sweeps/results/lane_half_tt.txt, which is committed.

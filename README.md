@@ -113,8 +113,8 @@ signoff/pending, which CI prints.
     make lane     # the lane at tt: block simulations, the logic on the model for the codes, PRBS7 through
                   # transmitter, channel, pads and the whole transistor lane; prints prbs_errors,
                   # bits_compared, eye_error_pct, energy_pj_bit (CORNER=slow or fast for the others)
-    make test     # the tests: short pytest tests, the drawn blocks' GDS (make layout), then `signoff run`
-                  # whole on each configuration in signoff/ (lane.toml, vco.toml)
+    make test     # the tests: the drawn blocks' GDS (make layout), then `signoff run` whole on each
+                  # configuration in signoff/ (lane.toml, vco.toml), the short pytest tests beside it
 
 Outside CI, `make lane-half` runs the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml) and writes its
 result, pass or fail, to sweeps/results/lane_half_tt.txt, which is committed.
