@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import idlepower, raw  # noqa: E402
-from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.lanedeck import RAILS as RAIL_NODES, UI, deck, initial_conditions  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
@@ -90,6 +90,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the idle bench: idle power over active power")
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
+    yield_to_the_lane()
     start = time.monotonic()
     try:
         ctx = Context("idle", args.corner)

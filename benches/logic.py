@@ -65,7 +65,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import logicsim  # noqa: E402
-from beryl.kit import ROOT as KROOT, BenchError  # noqa: E402
+from beryl.kit import ROOT as KROOT, BenchError, yield_to_the_lane  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -190,6 +190,7 @@ def main(argv=None):
     ap.add_argument("--stated", action="store_true", help="the stated sets of tests/cases/, not block simulations")
     ap.add_argument("--only", help="comma-separated case names (while working)")
     args = ap.parse_args(argv)
+    yield_to_the_lane()
     start = time.monotonic()
     notes = []
     out = folder()

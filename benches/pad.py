@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import rl, termcal  # noqa: E402
-from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.raw import RawError, last_plot  # noqa: E402
 from beryl.termsearch import R_EXT, TermBench, need_cells  # noqa: E402
 
@@ -119,6 +119,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seed", type=int)
     args = ap.parse_args(argv)
+    yield_to_the_lane()
     try:
         ctx = Context("pad", args.corner, args.seed)
         need_cells(ctx, ("pad_esd", "term", "sa_comp", "bias", "ctle"))

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import termcal  # noqa: E402
-from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.termsearch import R_EXT, TermBench, need_cells  # noqa: E402
 
 
@@ -25,6 +25,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seed", type=int)
     args = ap.parse_args(argv)
+    yield_to_the_lane()
     try:
         ctx = Context("term", args.corner, args.seed)
         need_cells(ctx, ("term", "sa_comp", "bias"))

@@ -21,7 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.vcosearch import characterise  # noqa: E402
 
 
@@ -32,6 +32,7 @@ def main(argv=None):
                     help="leaf blocks taken from circuits/ around the blocks under test (signoff/vco.toml: the "
                          "DAC, clock buffers and bias around the drawn vco and tune)")
     args = ap.parse_args(argv)
+    yield_to_the_lane()
     try:
         ctx = Context("vco", args.corner, surroundings=[n for n in args.surroundings.split(",") if n])
         got = characterise(ctx)

@@ -34,6 +34,17 @@ EXTRA_MODELS = ("sg13g2_esd.lib",)
 # `minutes` in signoff/lane.toml bounds the whole.
 LOAD_FACTOR = 3
 
+# CPU priority of the benches that are not the lane (os.nice increment; their ngspice runs inherit it): in
+# a whole signoff run every core is busy for most of it, and the lane bench (block simulations, then the
+# whole lane's closed loop) is the spec check's longest, so it is given the cores first; the others' work
+# and figures are the same, only their share of the cores while the lane runs is smaller.
+BENCH_NICE = 5
+
+
+def yield_to_the_lane():
+    """Lower this process's CPU priority by BENCH_NICE (benches other than the lane call it first)."""
+    os.nice(BENCH_NICE)
+
 
 class BenchError(RuntimeError):
     """A bench that can't give a figure: bad input, a failed simulation, a missing file."""
