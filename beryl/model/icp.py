@@ -1,8 +1,9 @@
 """The charge-pump code per mode from the centring code, as the logic chooses it (rtl/: the same table, held to
 this one by a test).
 
-The loop gain Icp R Kpd Kvco_fine spreads by about 1.9 from the slow to the fast corner at one pump code,
-mostly through the ring VCO's Kvco (it falls where the devices are slow). The corner also shows in the
+The loop gain Icp R Kpd Kvco_fine spreads by about 1.5 from the slow to the fast corner at one pump code
+(1.9 with the ring before its redesign), through the pump's current (Icp goes as 1/RREF, R as the same
+rppd, but (vdd - Vgs) falls at slow) and the ring VCO's Kvco (it falls where the devices are slow). The corner also shows in the
 centring code that frequency acquisition finds: the slow corner needs a high code, the fast corner a low
 one. So the logic picks the pump code from the centring code and the mode: a higher code (a slower VCO)
 gets more pump current. Half speed halves the detector's phase per VCO phase (a divide-by-2 feeds the
@@ -12,14 +13,13 @@ detector), so it takes about twice the current of full rate for the same bandwid
 
 The table is the design's, chosen from the model's jitter-transfer bandwidth and timing margin at each
 corner and pump code (beryl.model on the parameters that benches/model.py measured from transistor block
-simulations, vco and tune extracted, runs of 2026-12-21; the pump's currents at each code from cp's own
-operating point at that corner; model figures, -3 dB bandwidth / peaking, and the margin at 1e-12 with
-300 ppm):
+simulations, vco and tune extracted). Its figures in the CI run of 2026-12-21 at bfab982 (model; -3 dB
+bandwidth / peaking, and the margin at 1e-12 with 300 ppm):
 
     corner (centring code)   full rate                                 half speed
-    fast (178)               code 0: 11.1 MHz / 0.63 dB, margin 0.210  code 2: 10.5 MHz / 0.66 dB
-    tt   (287)               code 0:  9.6 MHz / 0.54 dB, margin 0.208  code 3: 10.7 MHz / 0.49 dB
-    slow (476)               code 1: 11.4 MHz / 0.36 dB, margin 0.215  code 3:  8.8 MHz / 0.44 dB
+    fast (178)               code 0: 11.3 MHz / 0.62 dB, margin 0.208  code 2: 10.3 MHz / 0.67 dB
+    tt   (287)               code 0:  9.7 MHz / 0.53 dB, margin 0.208  code 3: 10.6 MHz / 0.50 dB
+    slow (476)               code 1: 11.4 MHz / 0.36 dB, margin 0.214  code 3:  8.8 MHz / 0.44 dB
 
 The pump's codes are 2, 3, 5 and 6 half units (cp's sheet; about 28, 42, 67 and 80 uA at tt): the
 redesigned VCO's fine Kvco spreads only 1.13 over the corners, so the slow corner needs about 1.4 times

@@ -247,8 +247,9 @@ is cells_merged.spice in the run folder). It is exact, as m scales every current
 source of the kit's models: three transients of the VCO bench at tt gave the same frequencies to 0.1 kHz, the
 pin currents and the .noise spectrum to 1e-8, in 50 s in place of 194 s (tests/test_kit_merge.py holds
 ngspice to it on a small circuit). Under mismatch (a sample's seed) nothing is merged, as each unit draws
-its own. The whole lane's decks (beryl.lanedeck) take the netlist as given: on the merged form ngspice
-found no operating point of the lane at fast (docs/failures/lane-fast-op-merged-netlist.md).
+its own. The whole lane's decks (beryl.lanedeck) take the merged netlist too: with the previous ring
+ngspice found no operating point of the lane at fast on it, with the redesigned one it does at every
+corner (docs/failures/lane-fast-op-merged-netlist.md).
 
 - vco (docs/layout-vco.png), 173 x 197 um, 34071 um^2 (the ring at about 7.7 times its former current,
   xschem/vco.sch): the ring row of 24 npn13G2 units (three a device) with stage B mirrored from stage A
@@ -291,14 +292,14 @@ bench; the table above under Results holds the whole run's.
 
 The centring DAC has nine bits (centre_dac: the six-bit DAC's full scale and offset, 0.394 uA a step at
 tt against 3.14; its unit sources at low gm/I, steered between the pin and vss, their gates fed from the
-reference through an RC low-pass of 0.42 us; the sheet's notes). With it the vco bench found codes 266 /
-461 / 166 (tt / slow / fast), the VCO's free-running frequency there 1.80 / -0.34 / -2.43 MHz from 5 GHz,
-steps of 5.66 / 3.70 / 7.78 MHz; fmin / fmax 4.421 / 5.648, 4.575 / 5.487 and 4.258 / 5.787 GHz, fine Kvco
-335.9 / 259.1 / 381.4 MHz/V (`signoff sim signoff/vco.toml vco --corner C`, vco and tune extracted,
-2026-12-20). The six-bit DAC left the VCO up to 30 MHz from 5 GHz (codes 34 / 56 / 21). On the model bench
-at tt (`signoff sim signoff/lane.toml model --corner tt`, vco and tune extracted, 2026-12-20; model figures)
-the static phase error at 300 ppm is -0.0245 UI at worst (0.16 UI with the six-bit DAC), rj 0.0829 UI
-(pins 0.0328, ring 0.0754) and the timing margin -0.174 UI (-0.337 in the whole run under Results).
+reference through an RC low-pass of 0.42 us; the sheet's notes). With it and the redesigned ring, the
+vco bench of the whole run under Results (CI at bfab982, 2026-12-21, vco and tune extracted) found codes
+287 / 476 / 178 (tt / slow / fast), the VCO's free-running frequency there -1.80 / -1.47 / -3.04 MHz from
+5 GHz, steps of 5.71 / 3.40 / 8.05 MHz; fmin / fmax 4.183 / 6.094, 4.388 / 5.856 and 3.963 / 6.287 GHz
+over the coarse and fine paths' range, fine Kvco 361.1 / 326.2 / 369.2 MHz/V (max/min 1.13), VCO, tune
+and DAC at 14.20 / 12.47 / 16.50 mA from vcc. The six-bit DAC left the VCO up to 30 MHz from 5 GHz
+(codes 34 / 56 / 21); the model bench's static phase error at 300 ppm is now +0.013 to +0.015 UI at
+worst (0.16 UI with the six-bit DAC).
 
 ## The link model
 

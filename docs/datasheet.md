@@ -56,8 +56,9 @@ and wake. The block diagram and the design's equations are in the README.
   pump code), holds en low and rstdiv high, and wake returns to data without training (224 logic cycles,
   1.79 us, on the model at every corner, logic bench). Idle power over active power at tt: 0.281 (the whole run
   below; 112.8 mW active, 31.7 mW idle in a `signoff sim` run of the idle bench on the same circuits,
-  2026-12-20). The model's wake time is printed
-  at its 20 us horizon while the timing margin is negative.
+  2026-12-20). The model's wake time (the
+  time until the margin is back at 0.2 UI after wake) is 0.59 / 0.20 / 0.47 us (tt / slow / fast, the
+  whole run below; stretch row, at most 2 us).
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
 
@@ -137,12 +138,44 @@ caught. The half-speed rows are the long run's outside CI (below, Modes). The la
 the logic bench's include the pump's pull-in gear. The PRBS figures are short transistor runs (the bits
 shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 
+## Timing budget at 10 Gb/s (model)
+
+From the model bench of the whole run under Specification (CI at bfab982, 2026-12-21; vco and tune
+extracted; model figures on transistor block simulations at each corner): the margin at 1e-12 with the
+data 300 ppm off, dual-Dirac (Q = 7.03), the worse of +-300 ppm. The random jitter is an estimate with
+the noise the model names (the README's "The link model"); mismatch is not in it (the detector's lock
+point and the clock's quadrature under mismatch are not measured yet).
+
+| | tt | slow | fast |
+|---|---|---|---|
+| eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4242 .. +0.4282 | -0.4247 .. +0.4279 | -0.4183 .. +0.4253 |
+| detector's lock point from its eye centre (pump code 1 bench), UI | +0.0105 | -0.0415 | +0.0033 |
+| static phase error at +300 / -300 ppm, UI | +0.0144 / +0.0013 | +0.0127 / -0.0001 | +0.0149 / +0.0051 |
+| sampling phase at the worse offset, UI | +0.0250 | -0.0416 | +0.0182 |
+| rj at the sampler, UI rms | 0.0278 | 0.0240 | 0.0284 |
+| of it: the ring's output nodes | 0.0165 | 0.0138 | 0.0182 |
+| of it: the ring's tails, quasi-static / near 2 f0 | 0.0080 / 0.0130 | 0.0062 / 0.0114 | 0.0079 / 0.0128 |
+| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0130 | 0.0110 | 0.0122 |
+| of it: the transmitter (1 ps rms, stated) | 0.0100 | 0.0100 | 0.0100 |
+| Q rj, UI | 0.196 | 0.169 | 0.199 |
+| **timing margin, UI (at least 0.2)** | **0.2076** | **0.2142** | **0.2076** |
+| loop: pump code, -3 dB bandwidth, peaking | 0, 9.70 MHz, 0.53 dB | 1, 11.41 MHz, 0.36 dB | 0, 11.26 MHz, 0.62 dB |
+| VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.4 | -77.7 | -75.6 |
+| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.330 | 0.0132, 0.349 | 0.0147, 0.303 |
+
+The rows' quadrature sums: the ring 0.0225 / 0.0189 / 0.0236 UI, the whole VCO 0.0260 / 0.0218 / 0.0265
+UI. What is left: the lock point's spread over the corners (-0.042 to +0.011 UI) and the static error
+at +300 ppm (+0.013 to +0.015 UI) take about 0.02 UI; the ring's output nodes and its cascodes' noise
+near 2 f0 are the largest parts of rj. The margin row does not include mismatch.
+
 ## Power by block
 
 At 10 Gb/s, from each block's own bench at that corner (schematic, signoff-free decks of docs/block-
 benches.md; the vco bench on the extracted vco and tune), times the number in the lane. The lane's own
 energy (the lane bench, vcc and vdd currents over the compared window, clock buffers included) is
-11.30 / 9.04 / 14.27 pJ/bit (tt / slow / fast, the whole run above), against the sum's 11.29 / 9.09 / 14.21.
+14.38 / 11.63 / 18.01 pJ/bit (tt / slow / fast, the whole run above), against the sum's 14.37 / 11.67 / 17.94.
+The redesigned ring costs about 30 mW (3.0 pJ/bit) at tt over the previous one (docs/failures/model-timing-margin-vco-noise.md,
+attempt 4).
 
 | Block | In the lane | tt mW | slow mW | fast mW | From |
 |---|---|---|---|---|---|
@@ -150,9 +183,9 @@ energy (the lane bench, vcc and vdd currents over the compared window, clock buf
 | sa_comp (vdd) | 1 | 0.09 | 0.08 | 0.10 | sa_comp deck |
 | ctle (vcc) | 1 | 5.46 | 4.32 | 7.06 | ctle deck |
 | hogge_pd (vcc) | 1 | 14.03 | 11.27 | 17.60 | hogge_pd deck |
-| cp (vdd) | 1 | 0.27 | 0.21 | 0.36 | cp deck |
-| vco (vcc) | 1 | 4.98 | 3.93 | 6.39 | vco bench, extracted (the whole run above) |
-| tune and centre_dac (vdd) | 1 | 0.79 | 0.70 | 0.98 | vco bench, extracted (the whole run above) |
+| cp (vdd) | 1 | 0.27 | 0.21 | 0.36 | cp deck (before the pump's half units; not run again) |
+| vco (vcc) | 1 | 35.51 | 29.62 | 43.31 | vco bench (the whole run above: 14.20 / 12.47 / 16.50 mA from vcc at lock) |
+| tune and centre_dac (vdd) | 1 | 1.06 | 0.86 | 1.35 | vco bench (the whole run above: 0.881 / 0.755 / 1.068 mA from vdd) |
 | clkbuf (vcc) | 1 | 10.82 | 8.35 | 13.83 | clkbuf deck |
 | div2 (vcc): xd25, xd125 | 2 | 10.53 | 8.45 | 13.24 | div2 deck |
 | demux14 (vcc) | 2 | 36.56 | 29.62 | 45.74 | demux14 deck |
@@ -162,7 +195,7 @@ energy (the lane bench, vcc and vdd currents over the compared window, clock buf
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
 | ckhalf (vcc), full rate | 1 | 11.53 | 9.12 | 14.54 | ckhalf deck (4.61 / 3.84 / 5.54 mA) |
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
-| sum | | 112.9 | 90.9 | 142.1 | |
+| sum | | 143.7 | 116.7 | 179.4 | |
 
 
 The logic's power is not estimated (it is not placed and routed yet).
@@ -171,13 +204,16 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 - docs/channel-loss.png: the bench channel's loss.
 - docs/ctle-eye.png: the eye at the CTLE's output (transistors).
-- docs/lane-tt.png: the transistor lane at tt (vco and tune extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of the whole run above (6f0412c, 2026-12-20).
-- docs/model-bathtub-tt.png: the model's margin scan (bathtub) at tt, on the model bench's parameters of the whole run above.
+- docs/lane-tt.png: the transistor lane at tt (vco and tune extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of the whole run above (bfab982, 2026-12-21): the pull-in gear until 8 ns, then the table's code.
+- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of the whole run above.
+- docs/model-phase-noise.png: the VCO's free-running phase noise by part (model: the pins, the ring's tails quasi-static and near 2 f0, its output nodes), the same parameters.
 - docs/model-jtf.png: jitter transfer at three corners, both modes (model), on the model bench's parameters of the whole run above.
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
 
 ## Open items
 
-signoff/pending holds every row not met, with its figure and reason: the timing margin (the ring VCO's
-noise). Every cell, mode and fault of the specification is built.
+signoff/pending holds every row not met, with its figure and reason: the lane's two mismatch rows
+(prbs_errors_mismatch, prbs_bits_mismatch: no operating point of the whole lane under mismatch yet), and
+the two locked configurations not built yet (datapath: the data path's cells drawn; lanes2: the two-lane
+slice). The timing margin is met at every corner (model, the table above).
