@@ -213,7 +213,7 @@ def measure_term(ctx):
 
 
 def measure_vco(ctx, log):
-    got = vcosearch.characterise(ctx)
+    got = vcosearch.characterise(ctx, with_range=False)     # fmin and fmax: the vco bench's, not the model's
     log += got["log"]
     tried = {c: f for c, f in got["tried"].items() if f is not None}
     need = [c for c in EXTRA_CODES if c not in tried]

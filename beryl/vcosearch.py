@@ -292,8 +292,10 @@ def sar_code(steered, freqs, tol=SEARCH_TOL):
     return code, tried
 
 
-def characterise(ctx):
-    """The centring search, the DC tuning curve and the lock point at ctx's corner (transistors).
+def characterise(ctx, with_range=True):
+    """The centring search, the DC tuning curve and the lock point at ctx's corner (transistors). With
+    with_range False the curve's range points are not run (fmin and fmax None, curve empty): the
+    parameter sets of the lane, model and logic benches use neither; the vco bench's rows do.
     Returns a dict: fmin, fmax (Hz), kvco_fine, kvco_coarse (Hz/V), centre_code, centre_f (Hz, its free-running
     frequency in the search, vctl = vref), centre_lsb (Hz, the step there), vlp_lock (vref plus the coarse
     state at lock, V in volts of vctl), vcg_lock (tune's coarse node there, V), vref (V),
@@ -357,7 +359,7 @@ def characterise(ctx):
     try:
         ranged = beside.submit(simulate, ctx, "vco_range",
                                runs_body("vco_range", [dict(dv=d, **coarse_hold(ctx, d), **bits) for d in RANGE_DV],
-                                         CURVE_STOP, CURVE_STEP), len(RANGE_DV), True)
+                                         CURVE_STOP, CURVE_STEP), len(RANGE_DV), True) if with_range else None
         body = runs_body("vco_curve", [dict(dv=0.0, **coarse_hold(ctx, d), **bits) for d in (-VLP_DV, 0.0, VLP_DV)],
                          FINE_STOP, FINE_STEP)
         _, plots, _ = simulate(ctx, "vco_curve", body, 3, hold_vlp=True)
@@ -390,15 +392,19 @@ def _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged):
     _, plots, _ = simulate(ctx, "vco_lock", runs_body("vco_lock", runs, FINE_STOP, FINE_STEP), len(runs),
                            hold_vlp=True)
     f_lock, f_lo, f_hi, c_lo, c_hi = (measure(p, FINE_SETTLE) for p in plots)
-    _, range_plots, _ = ranged.result()
-    curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in range_plots]
-    if any(f is None for f in curve):
-        raise BenchError(f"the VCO stopped in the tuning curve: {curve}")
-    fmin, fmax = span(curve)
-    log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
-    log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
-    if np.any(np.diff(curve) <= 0):
-        log.append("note: the tuning curve is not monotonic")
+    if ranged is None:
+        curve, fmin, fmax = [], None, None
+        log.append("the DC tuning curve's range points: not run (the parameter set needs no fmin or fmax)")
+    else:
+        _, range_plots, _ = ranged.result()
+        curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in range_plots]
+        if any(f is None for f in curve):
+            raise BenchError(f"the VCO stopped in the tuning curve: {curve}")
+        fmin, fmax = span(curve)
+        log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
+        log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
+        if np.any(np.diff(curve) <= 0):
+            log.append("note: the tuning curve is not monotonic")
     if None in (f_lock, f_lo, f_hi, c_lo, c_hi):
         raise BenchError("the VCO stopped at the lock point")
     if abs(f_lock - TARGET) > 10e6:

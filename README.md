@@ -82,16 +82,22 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | vco_fmax_extracted | at least 5.4 | GHz | **5.625** | **5.487** | **5.759** | T, X | vco |
 <!-- spec table: end -->
 
-That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (the one failing item,
-the timing margin, is on signoff/pending; the goal kvco_fine_spread is met) and SIGNOFF PASS for signoff/vco.toml
-(DRC, LVS, extraction, vco_fmax_extracted, the layout fault caught); its faults check caught all three
-planted faults of signoff/lane.toml. The lane's figures are the transistor lane with the drawn vco and
-tune as their extraction (T, X); the logic bench's 0 failures in 14 cases include the pump's pull-in gear
+That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (the two failing items,
+the mismatch rows prbs_errors_mismatch and prbs_bits_mismatch, are on signoff/pending: no operating point
+of the whole lane under mismatch yet, docs/failures/lane-mismatch-operating-point.md; in that run the
+three samples were stopped by hand in their block simulations once every other bench had ended, as they
+would have failed at the lane's operating point) and SIGNOFF PASS for signoff/vco.toml. The timing margin
+is met at every corner: 0.2076 / 0.2142 / 0.2076 UI (model, on the redesigned VCO, tune and centring DAC,
+vco and tune extracted; the datasheet's timing budget gives its parts). The stretch rows missed:
+vco_phase_noise_1mhz (-76.4 / -77.7 / -75.6 dBc/Hz against -85) and idle_power (0.434 against 0.3: the
+redesigned ring's 35 mW stay on in idle). The lane's figures are the transistor lane with the drawn vco and
+tune as their extraction (T, X); the logic bench's 0 failures in 15 cases include the pump's pull-in gear
 (docs/failures/logic-pull-in-after-handover.md), and the flow bench's figures are the routed logic with
 it. The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor
 lane is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
-(sweeps/results/lane_half_tt.txt, 2026-12-20, the same circuits as that CI run): 0 errors in 280 bits at
-5 Gb/s at tt (T, X), a short run that proves no low error rate; more under "How the lane trains".
+(sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign and the pump's
+half units; not run again since): 0 errors in 280 bits at 5 Gb/s at tt (T, X), a short run that proves
+no low error rate; more under "How the lane trains".
 
 "Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
 (benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
@@ -207,8 +213,10 @@ term_cal (the line stays terminated), the pump's bias, lpf, tune, centre_dac, th
 about 11.5 mW of the idle power at tt, and moving it onto a switched rail is open), and the CMOS on vdd. The
 logic's IDLE keeps every code and holds en low and rstdiv high. The idle bench (benches/idle.py, at tt in
 CI) runs the whole transistor lane active and then into idle from the same start with the stated tt
-codes: power_ratio 0.281 in the whole run above (112.8 mW active, 31.7 mW idle in a `signoff sim
-signoff/lane.toml idle --corner tt` run of the same circuits, 2026-12-20).
+codes: power_ratio 0.434 in the whole run above (143.3 mW active, 62.1 mW idle): the stretch row (at
+most 0.3) is missed since the ring's redesign, whose 35 mW stay on in idle (0.281 with the previous ring,
+112.8 mW active and 31.7 mW idle); a lower ring current in idle, or the ring off with a restart on wake,
+would win it back.
 
 The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
 attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance

@@ -54,9 +54,10 @@ and wake. The block diagram and the design's equations are in the README.
   the VCO, clkbuf and ckhalf (the VCO keeps running at the kept centring code, so wake needs no ring start),
   the pump's bias, and the CMOS on vdd. The logic's idle keeps every trained code (trim, centring code,
   pump code), holds en low and rstdiv high, and wake returns to data without training (224 logic cycles,
-  1.79 us, on the model at every corner, logic bench). Idle power over active power at tt: 0.281 (the whole run
-  below; 112.8 mW active, 31.7 mW idle in a `signoff sim` run of the idle bench on the same circuits,
-  2026-12-20). The model's wake time (the
+  1.79 us, on the model at every corner, logic bench). Idle power over active power at tt: 0.434 (the whole run
+  below; 143.3 mW active, 62.1 mW idle): the stretch row (at most 0.3) is missed since the ring's
+  redesign, as the VCO, which keeps running in idle so that wake needs no ring start, now draws about
+  35 mW of it (0.281 with the previous ring). The model's wake time (the
   time until the margin is back at 0.2 UI after wake) is 0.59 / 0.20 / 0.47 us (tt / slow / fast, the
   whole run below; stretch row, at most 2 us).
 
