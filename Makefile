@@ -5,7 +5,11 @@ BASE_PY ?= $(shell test -x /usr/bin/python3 && echo /usr/bin/python3 || command 
 VENV    := build/venv
 PY      := $(abspath $(VENV))/bin/python3
 CORNER  ?= tt
-JOBS    ?= $(shell nproc)
+# signoff's -j: 1.5 times the cores. The benches run one ngspice thread each, two or three a bench, and
+# are CPU-bound either way; but signoff shares its slots among the [[fault]] entries' runs (seen in CI's run
+# at bfab982 with -j 8 and three faults: the loop-filter fault's three model-bench corners ran two at a
+# time, the third after them, some 20 minutes more), so the slots are set for three a fault.
+JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
