@@ -30,7 +30,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import flow  # noqa: E402
-from beryl.kit import yield_to_the_lane  # noqa: E402
 
 FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "cells", "area_um2", "utilisation_pct",
            "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
@@ -58,7 +57,6 @@ def main(argv=None):
     ap.add_argument("--rtl", type=Path, default=flow.RTL, help="the SystemVerilog folder (default rtl/)")
     ap.add_argument("--png", type=Path, help="draw the routed block into this PNG")
     args = ap.parse_args(argv)
-    yield_to_the_lane()
     start = time.monotonic()
     notes = []
     out = folder()

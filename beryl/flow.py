@@ -40,7 +40,7 @@ CORNERS = {
     "fast": {"lib": "sg13g2_stdcell_fast_1p32V_m40C.lib", "rc_factor": 0.89},
 }
 
-FLOW_MINUTES = 45      # the whole stock flow; the bench's own limit in signoff/lane.toml is 60
+FLOW_MINUTES = 80      # the whole stock flow (about 40 min in CI's run at bfab982); the bench's own limit in signoff/lane.toml is 100
 STA_MINUTES = 10       # one corner's timing
 
 

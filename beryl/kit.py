@@ -37,7 +37,8 @@ LOAD_FACTOR = 3
 # CPU priority of the benches that are not the lane (os.nice increment; their ngspice runs inherit it): in
 # a whole signoff run every core is busy for most of it, and the lane bench (block simulations, then the
 # whole lane's closed loop) is the spec check's longest, so it is given the cores first; the others' work
-# and figures are the same, only their share of the cores while the lane runs is smaller.
+# and figures are the same, only their share of the cores while the lane runs is smaller. The flow bench
+# (one OpenROAD process at a time, under its stock flow's own time-out) keeps its priority.
 BENCH_NICE = 5
 
 

@@ -144,6 +144,20 @@ part of it; and 2519 s (42 min) at commit fb8b768 (2026-12-20, the same circuits
 beside it; the spec check 1692 s, its faults check 634 s; every figure of spec/values.csv the same as
 6f0412c's); and, the last, 2976 s (50 min) at commit 7d3cef4 (2026-12-20, after a no-op refactor of the
 idle bench's rail names; the spec check 2123 s, its faults check 678 s; the same verdicts and figures).
+At bfab982 (2026-12-21: the redesigned VCO, tune and centring DAC, the pump's half units, the lane on the
+merged netlist with its drift-corrected start and pull-in gear; `.ci/run` on a clean clone, nothing else
+on the machine but two short operating-point checks): set-up and pytest 6 min; the spec check of
+signoff/lane.toml 5866 s (98 min), every core busy for its first 81 min, when the last nominal bench
+(the lane at fast, 4764 s) ended, and then the three mismatch samples' block simulations alone until
+they were stopped by hand (as extracted, under mismatch nothing is merged; they would have failed at the
+lane's operating point); its faults check about 50 min, the loop-filter fault's model bench at tt and
+slow together and then at fast (signoff shares its -j slots among the faults); so the stop's CI limit of
+7200 s would not have been met. Cut after it, and not yet measured in a whole run: the lane bench
+checks the whole lane's operating point first (a mismatch sample fails in a minute or two), the benches
+are listed longest first and all but the lane and the flow yield CPU to it (os.nice; the long benches'
+time-outs raised to 100 minutes, the stock flow's to 80), pytest runs beside signoff,
+the lane, model and logic benches leave out the VCO's range points, and signoff's -j is 1.5 times the
+cores, so that each fault gets three slots.
 After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
 state (c87f92f) did not finish within its 7200 s; what made it slower than 00638e5's was not measured.
 Most of the simulation time went to the drawn VCO's 440 extracted MOS instances in every VCO
