@@ -171,6 +171,8 @@ merged netlist again since the VCO's redesign, docs/failures/lane-fast-op-merged
 
 The lane bench (`benches/model.py --lane`) at each corner:
 
+0. **The whole lane's operating point** first (beryl.lanebench.operating_point: the open-loop deck's
+   start with mid-range codes, 20 ps), so that a lane without one fails in a minute or two.
 1. **Block simulations** (beryl/charac.py, transistors at the corner, under signoff through
    $SIGNOFF_HEADER and $SIGNOFF_NETLIST): term's and term_cal's replica resistance at every trim code,
    the VCO's frequency at a handful of centring codes and its fine and coarse Kvco at lock (tune,
