@@ -45,7 +45,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit 6f0412c, 2026-12-20 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in the block decks; 2714 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit bfab982, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck but under mismatch; 9623 s, beyond CI's 7200 s: the spec check 5866 s, its three mismatch samples stopped by hand, the faults check 2824 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -56,30 +56,36 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.400** | **4.575** | **4.231** | T, X | vco |
-| vco_fmax | at least 5.4 | GHz | **5.625** | **5.487** | **5.759** | T, X | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 335.9 |  |  | T, X | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 259.1 |  | T, X | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 381.5 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **8.406** | **11.12** | **10.70** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.6216** | **0.4189** | **0.6681** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **9.406** | **8.522** | **8.327** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.5709** | **0.5102** | **0.8094** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | -0.3370 | -0.0761 | -0.3844 | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0855 | 0.0642 | 0.0917 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.834** | **2.883** | **0.4070** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **11.30** |  |  | T, X | lane |
+| vco_fmin | at most 4.6 | GHz | **4.183** | **4.388** | **3.963** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 361.1 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 326.2 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.2 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **9.700** | **11.41** | **11.26** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5304** | **0.3627** | **0.6237** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.61** | **8.824** | **10.33** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4952** | **0.4398** | **0.6667** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2076** | **0.2142** | **0.2076** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0278 | 0.0240 | 0.0284 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.834** | **2.883** | **0.2410** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **14.38** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
-| logic_cases | at least 2 |  | **14** |  |  | L | logic |
-| flow_setup_slack | at least 0 | ns | **0.2266** |  |  | flow | flow |
-| flow_hold_slack | at least 0 | ns | **0.0988** |  |  | flow | flow |
+| logic_cases | at least 2 |  | **15** |  |  | L | logic |
+| flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | 20 | 20 | 20 | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | **0.2807** |  |  | T | idle |
+| wake_time (stretch) | at most 2 | us | **0.5920** | **0.2040** | **0.4720** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4335 |  |  | T | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| kvco_fine_spread (goal) | at most 1.6 | | **1.472** | | | from the rows above | |
-| vco_fmax_extracted | at least 5.4 | GHz | **5.625** | **5.487** | **5.759** | T, X | vco |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.71 | -75.56 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3296** | **0.3485** | **0.3034** | M (on T, X) | model |
+| prbs_errors_mismatch | at most 0 | bits | not measured |  |  | T, X | lane |
+| prbs_bits_mismatch | at least 254 | bits | not measured |  |  | T, X | lane |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | not measured |  |  | detector | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | not measured |  |  | clock | clock |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.132** | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
 <!-- spec table: end -->
 
 That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (the two failing items,
