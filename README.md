@@ -156,9 +156,9 @@ on the machine but two short operating-point checks): set-up and pytest 6 min; t
 signoff/lane.toml 5866 s (98 min), every core busy for its first 81 min, when the last nominal bench
 (the lane at fast, 4764 s) ended, and then the three mismatch samples' block simulations alone until
 they were stopped by hand (as extracted, under mismatch nothing is merged; they would have failed at the
-lane's operating point); its faults check about 50 min, the loop-filter fault's model bench at tt and
-slow together and then at fast (signoff shares its -j slots among the faults); so the stop's CI limit of
-7200 s would not have been met. Cut after it, and not yet measured in a whole run: the lane bench
+lane's operating point); its faults check 2824 s, the loop-filter fault's model bench at tt and slow
+together and then at fast (signoff shares its -j slots among the faults); signoff/vco.toml 641 s for its
+spec check; 9623 s in all, so CI's limit of 7200 s was not met. Cut after it, and not yet measured in a whole run: the lane bench
 checks the whole lane's operating point first (a mismatch sample fails in a minute or two), the benches
 are listed longest first and all but the lane and the flow yield CPU to it (os.nice; the long benches'
 time-outs raised to 100 minutes, the stock flow's to 80), pytest runs beside signoff,
