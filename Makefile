@@ -65,10 +65,16 @@ pytest: venv
 	$(PY) -m pytest -q tests
 
 # Every configuration, whole; the open items are printed first. A FAIL stops CI; OPEN and PASS do not.
+# The configurations run at once (signoff/vco.toml's 11 minutes beside signoff/lane.toml's, whose faults
+# check leaves cores idle), each into build/signoff/NAME.run.log, printed in turn when all have ended.
 signoff: venv xschem-build
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d'
-	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run -j $(JOBS) $$c || status=1; done; exit $$status
+	@mkdir -p build/signoff; for c in $(CONFIGS); do n=$$(basename $$c .toml); rm -f build/signoff/$$n.run.rc; \
+	  ( signoff run -j $(JOBS) $$c > build/signoff/$$n.run.log 2>&1; echo $$? > build/signoff/$$n.run.rc ) & done; \
+	  wait; status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c =="; \
+	  cat build/signoff/$$n.run.log; rc=$$(cat build/signoff/$$n.run.rc 2>/dev/null || echo 1); \
+	  [ "$$rc" = 0 ] || status=1; done; exit $$status
 
 # pytest runs beside signoff (its tests take one core for about 6 minutes, which the signoff runs' first
 # minutes would otherwise wait for), its output kept in build/pytest.log and printed after them; make

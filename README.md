@@ -163,7 +163,8 @@ checks the whole lane's operating point first (a mismatch sample fails in a minu
 are listed longest first and all but the lane and the flow yield CPU to it (os.nice; the long benches'
 time-outs raised to 100 minutes, the stock flow's to 80), pytest runs beside signoff,
 the lane, model and logic benches leave out the VCO's range points, and signoff's -j is 1.5 times the
-cores, so that each fault gets three slots.
+cores, so that each fault gets three slots (signoff gives each fault its -j over the number of faults),
+and signoff/lane.toml and signoff/vco.toml run at once.
 After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
 state (c87f92f) did not finish within its 7200 s; what made it slower than 00638e5's was not measured.
 Most of the simulation time went to the drawn VCO's 440 extracted MOS instances in every VCO
