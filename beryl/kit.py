@@ -15,6 +15,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from . import simcache
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
@@ -65,8 +67,15 @@ class BenchError(RuntimeError):
 # subcircuit, with the same four nets in the same order and every parameter but m equal as written, are
 # one instance with m the sum of theirs; in the kit's models m scales every current, charge and noise
 # source. Nothing else is touched: other devices, capacitors, nets and their names stay as extracted.
-# Not under mismatch (a run with a seed): there each unit draws its own mismatch, which one instance of
-# m units would not.
+# Under mismatch (a run with a seed) too. The kit draws a MOS instance's threshold and mobility mismatch with
+# a sigma of A / sqrt(m W L) (sg13g2_moslv_mod_mismatch.lib: delvto, factuo), so one instance of m units
+# draws the mismatch of their parallel sum, to first order the same as m units drawing their own: this is
+# the sigma that the schematic's one instance with m = 24 gets (a scratch deck, 2026-12-21, mos_tt_mismatch,
+# 40 seeds: four units of 2u / 0.5u at vgs = vds = 0.6 V against one instance of m = 4, drain current
+# sigma / mean 1.12 % and 1.15 %). Its width and length draws (dw, dl, not
+# scaled by m: 4 nm and 2 nm) and the HBT's area draw (qarea, 10 %, per instance) are then one draw for
+# the group, sqrt(m) larger than the group's average of m draws: the merged netlist errs on the side of
+# more mismatch there. The merge stays exact without a seed.
 
 MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")
 # npn13G2 (the kit's subcircuit, four nets: c b e bn): the drawn VCO's pair and cascode units are Nx = 1
@@ -204,10 +213,8 @@ def spiceinit_text():
 
 def merged_netlist(given, folder, seed=None):
     """signoff's cells netlist with its parallel MOS instances merged (merge_parallel), written as
-    FOLDER/cells_merged.spice with a comment line that says so; the given file itself under mismatch
-    (seed) or when nothing merges. The decks then include the file returned."""
-    if seed:
-        return given
+    FOLDER/cells_merged.spice with a comment line that says so; the given file itself when nothing
+    merges. The decks then include the file returned. Under mismatch (seed) too: see above."""
     try:
         text = given.read_text()
     except OSError as error:
@@ -291,6 +298,13 @@ class Context:
         return (f'.include "{self.header}"\n.include "{cells}"\n' + self.surrounding_includes()
                 + parent_includes(parents))
 
+    def surrounding_files(self):
+        """The files of the leaf blocks taken as surroundings (see surrounding_includes)."""
+        if not self.surroundings or not self.signoff:
+            return []
+        leaves = {p.stem: p for p in leaf_files()}
+        return [leaves[n] for n in self.surroundings if n in leaves]
+
     def surrounding_includes(self):
         """.include lines for the leaf blocks that a drawn block's own bench takes as its surroundings
         from circuits/ (the schematics of a stimulus or a load, such as the centring DAC that feeds the
@@ -312,9 +326,30 @@ class Context:
     def run(self, name, deck, minutes=30):
         """Write deck to NAME.sp in the run folder, run ngspice in batch mode, return its log text.
         Any ngspice error, a time-out or a non-zero exit raises BenchError. A run's length is its own
-        (the deck's time steps); minutes, times LOAD_FACTOR, only guards against a hung ngspice."""
+        (the deck's time steps); minutes, times LOAD_FACTOR, only guards against a hung ngspice.
+        Under signoff a deck whose inputs another bench has simulated already is not simulated again:
+        its log and raw files are taken from beryl.simcache (the log's first line says so)."""
+        text = deck if deck.rstrip().endswith(".end") else deck + "\n.end\n"
         path = self.dir / f"{name}.sp"
-        path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+        path.write_text(text)
+        if not simcache.enabled():
+            return self._simulate(name, path, minutes)
+        init = Path(self.env.get("SPICE_USERINIT_DIR") or self.dir) / ".spiceinit"
+        try:
+            digest = simcache.key(text, self.dir, {self.given, self.netlist, *self.surrounding_files()}, init)
+        except simcache.CacheError as error:
+            raise BenchError(f"ngspice {name}: {error}") from None
+        with simcache.held(digest):
+            kept = simcache.fetch(digest, self.dir)
+            if kept is not None:
+                (self.dir / f"{name}.log").write_text(f"* beryl.simcache: the log and raw files of an earlier run of "
+                                                       f"the same inputs, key {digest}\n" + kept)
+                return kept
+            log = self._simulate(name, path, minutes)
+            simcache.store(digest, self.dir, text, log)
+            return log
+
+    def _simulate(self, name, path, minutes):
         log = self.dir / f"{name}.log"
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir, env=self.env, capture_output=True,
