@@ -22,29 +22,15 @@ out by PRIORITY: the block simulations before the cases, tt's first, so that tt'
 are the most) is there early and its cases run beside slow's and fast's block simulations, and the
 last corner's cases, each in a run of its own, end the bench.
 
-What each corner's detector measurement holds (beryl.charac's detector deck, hogge_pd with cp), and why
-it is enough for the cases. The model (beryl.analog) takes from a detector only kpd, lock_ui and eye_ui:
-the pump current is Icp kpd (phase - lock_ui), linear, and bits are wrong outside eye_ui. charac finds
-kpd from the grid points within 0.2 UI of the lock point, the lock point where the current rises through
-zero, and the eye as the widest run of error-free points (an inner bound, capped by the grid's ends).
-benches/model.py's runs on charac.PD_PHASES (-0.5 .. +0.625 UI in steps of 0.125, 10 runs a mode) put
-the lock point at +0.06 to +0.11 UI on the bench's axis and the eye from -0.375 (slow: -0.25) to +0.5,
-in both modes at every corner.
-  full rate, every corner: FULL_RATE_PHASES, -0.25 .. +0.25 in steps of 0.125 and +0.5 (6 runs). kpd
-     and the lock point are those of PD_PHASES (the same grid points lie within 0.2 UI of a lock point
-     between -0.05 and +0.3); the eye is -0.25 .. +0.5, +-0.375 UI about +0.125: PD_PHASES' at slow,
-     and 0.125 UI short of it on the early side at tt and fast. The cases' data sit within 0.15 UI of
-     that centre (the centring residual that the loop holds moves them from the lock point), 0.25 UI
-     or more inside the eye's ends; PD_PHASES_LIGHT, as many runs, would end the eye at -0.125 and
-     +0.25 and leave them 0.09 UI at tt (0.12 slow, 0.16 fast).
-  5 Gb/s mode, at tt only (its one case, cold_start_tt_half, runs there): HALF_SPEED_PHASES, the four
-     inner points of charac.PD_PHASES_LIGHT (its outer two, -0.5 and +0.625, fall on the bit edges and
-     only end the eye, which the four end at the same place). kpd and the lock point are those of
-     PD_PHASES; the eye is -0.125 .. +0.25 (+-0.19 UI about +0.0625), an inner bound of PD_PHASES'
-     +-0.44: the half-speed case's data sit within 0.05 UI of the lock point, about 0.1 UI from that
-     centre, so the narrower eye only makes its check stricter.
-  slow and fast: no half-speed detector (no half-speed case runs there); the set's loop.half is none,
-     and beryl.analog refuses the 5 Gb/s mode on such a set.
+What each corner's detector measurement holds (beryl.charac's detector deck, hogge_pd with cp). The model
+(beryl.analog) takes from a detector only kpd, lock_ui and eye_ui: the pump current is Icp kpd (phase -
+lock_ui), linear, and bits are wrong outside eye_ui. The grid is benches/model.py's own, charac.PD_PHASES
+(-0.5 .. +0.625 UI in steps of 0.125, 10 runs a mode), full rate at every corner and the 5 Gb/s mode at
+tt (its one case, cold_start_tt_half, runs there): the same decks on the same cells as the model and lane
+benches' at that corner, which under signoff are simulated once (beryl.simcache) and whose parameter
+sets the cases then share. slow and fast have no half-speed detector (no half-speed case runs there);
+the set's loop.half is none, and beryl.analog refuses the 5 Gb/s mode on such a set. (Before the cache
+the bench took sparser grids of its own, six and four points, to save its own runs.)
 
 Prints `failures = N` and `cases = N`, and '#' lines: the parameter sets, each case's result and
 figures (from the model: bits are the model's, counted by the RTL's checker), and the times. Exits 1
@@ -69,8 +55,6 @@ from beryl.kit import ROOT as KROOT, BenchError, yield_to_the_lane  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-FULL_RATE_PHASES = (-0.25, -0.125, 0.0, 0.125, 0.25, 0.5)
-HALF_SPEED_PHASES = (-0.125, 0.0, 0.125, 0.25)        # charac.PD_PHASES_LIGHT's four inner points
 # who takes a free process first: tt's block simulations (its cases are the most and the longest),
 # then its cases, then slow's and fast's, then the stated sets' cases
 GROUP_CASES = 1          # cases per Icarus run
@@ -86,9 +70,10 @@ def folder():
 
 def measurement(corner):
     """(modes, pd_phases) of beryl.charac.measure at a corner (see the header)."""
+    from beryl.charac import PD_PHASES
     if corner == "tt":
-        return ("full", "half"), {"full": FULL_RATE_PHASES, "half": HALF_SPEED_PHASES}
-    return ("full",), {"full": FULL_RATE_PHASES}
+        return ("full", "half"), {"full": PD_PHASES, "half": PD_PHASES}
+    return ("full",), {"full": PD_PHASES}
 
 
 def measure_corner(corner, out, slots, jobs):
