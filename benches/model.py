@@ -34,8 +34,12 @@ The lane bench goes on from the same block simulations to the transistor lane:
    (open-loop runs, then the closed loop through pads and channel), the words compared with the bits
    sent, the energy, the eye at the CTLE's output; and the model's eye for the same bits
    (beryl.lanebench.eye_agreement).
-Prints prbs_errors, bits_compared, eye_error_pct, energy_pj_bit, and '#' information lines; writes
-params.json and lane_summary.txt into the run folder.
+5. Where the transistor lane's recovered clock samples: the data's phase at the detector over the compared
+   words, on the detector bench's axis (beryl.lanebench.sampling_phase), against the model's sampling
+   phase there (the detector's eye centre plus its lock point; no static error at 0 ppm).
+Prints prbs_errors, bits_compared, eye_error_pct, energy_pj_bit, sampling_phase_ui and phase_error_ui (the
+lane's sampling phase less the model's, UI), and '#' information lines; writes params.json and
+lane_summary.txt into the run folder.
 
 The half-speed lane bench (--lane --half, lane_half in signoff/lane.toml) is the same at 5 Gb/s:
 1. beryl.charac.measure of term, vco, the loop with the detector in both modes (the half-rate one with
@@ -92,10 +96,12 @@ def model_bench(ctx, jobs, start):
 def lane_bench(ctx, jobs, start, half=False):
     lane_mode = "half" if half else "full"
     log = []
-    # the whole lane's operating point first (beryl.lanebench.operating_point): a lane without one fails here
+    # the reference start and the whole lane's operating point first (beryl.lanebench.operating_point): a lane
+    # without one fails here; its nodesets go into every whole-lane deck after it
     t_op = time.monotonic()
-    lanebench.operating_point(ctx, lane_mode)
-    log.append(f"# time the whole lane's operating point (mid-range codes): {time.monotonic() - t_op:.1f} s")
+    nodeset = lanebench.operating_point(ctx, lane_mode)
+    log.append(f"# time the reference start and the whole lane's operating point (mid-range codes): "
+               f"{time.monotonic() - t_op:.1f} s, {len(nodeset)} .nodeset lines")
     try:
         # the loop needs the full-rate detector in either mode; half adds the half-rate one
         params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",))
@@ -106,7 +112,7 @@ def lane_bench(ctx, jobs, start, half=False):
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start
     got = logicsim.train(ctx.dir / "params.json", ctx.dir / "logic", half=half, ppm=300.0)
-    codes = dict(trim=int(got["trim"]), code=int(got["code"]), icp=int(got["icp"]), rext=R_EXT)
+    codes = dict(trim=int(got["trim"]), code=int(got["code"]), icp=int(got["icp"]), rext=R_EXT, nodeset=nodeset)
     vref = ctx.vdd / 2
     vlp, dv = lanebench.lock_start(params, codes["code"], vref)
     t_logic = time.monotonic() - start
@@ -121,6 +127,11 @@ def lane_bench(ctx, jobs, start, half=False):
         pct, model_h = lanebench.eye_agreement(params, out)
         info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
                     f"(the same {out['eye']['bits']} bits sent): {pct:.2f} % apart")
+        model_phase = lanebench.model_sampling_phase(params)
+        phase_error = lanebench.phase_difference(out["sampling_phase"], model_phase)
+        info.append(f"sampling phase on the detector bench's axis: transistor lane {out['sampling_phase']:+.4f} UI, model "
+                    f"{model_phase:+.4f} UI (the detector's eye centre {params.loop.full.eye_centre_ui:+.4f} plus its lock "
+                    f"point {params.loop.full.lock_ui:+.4f}, no static error at 0 ppm): {phase_error:+.4f} UI apart")
     else:
         info.append(f"energy {out['energy'] * 1e12:.3f} pJ/bit at 5 Gb/s (vcc and vdd over the words compared; "
                     "information: no row)")
@@ -131,7 +142,8 @@ def lane_bench(ctx, jobs, start, half=False):
     lines = [f"# {line}" for line in info]
     lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}"]
     if not half:
-        lines += [f"eye_error_pct = {pct:.3f}", f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
+        lines += [f"eye_error_pct = {pct:.3f}", f"energy_pj_bit = {out['energy'] * 1e12:.3f}",
+                  f"sampling_phase_ui = {out['sampling_phase']:.4f}", f"phase_error_ui = {phase_error:.4f}"]
     return lines
 
 

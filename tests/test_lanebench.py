@@ -118,3 +118,27 @@ def test_thermal_drift_refuses_a_short_or_stopped_run_and_a_huge_drift():
         lanebench.thermal_drift({"time": flat["time"], "v(ip)": flat["v(ip)"]}, (1e-9, 3e-9), (10e-9, 39.5e-9))
     with pytest.raises(BenchError, match="beyond"):
         lanebench.thermal_drift(_chirped_ring(5.0e9, 80e6, 5e-9, 39.5e-9), (1e-9, 3e-9), (10e-9, 39.5e-9))
+
+
+def test_the_lanes_sampling_phase_on_the_detector_benchs_axis():
+    from beryl import lanebench
+    # data 0.39 UI after the clock's crossing: the clock's next crossing 0.61 UI after the data's, 0.11 past the centre
+    assert lanebench.sampling_phase(0.39) == pytest.approx(0.11)
+    assert lanebench.sampling_phase(0.61) == pytest.approx(-0.11)        # the other side: the sign shows
+    assert lanebench.sampling_phase(0.0) == pytest.approx(-0.5)          # wrapped into [-0.5, 0.5)
+    assert lanebench.sampling_phase(0.999) == pytest.approx(-0.499)
+    for bad in (-0.01, 1.0, float("nan")):
+        with pytest.raises(BenchError):
+            lanebench.sampling_phase(bad)
+    assert lanebench.phase_difference(0.11, 0.05) == pytest.approx(0.06)
+    assert lanebench.phase_difference(0.05, 0.11) == pytest.approx(-0.06)
+    assert lanebench.phase_difference(0.45, -0.45) == pytest.approx(-0.1)   # across the wrap
+
+
+def test_the_models_sampling_phase_is_the_lock_point_on_the_bench_axis():
+    from types import SimpleNamespace
+    from beryl import lanebench
+    params = SimpleNamespace(loop=SimpleNamespace(full=SimpleNamespace(eye_centre_ui=0.0625, lock_ui=0.009)))
+    assert lanebench.model_sampling_phase(params) == pytest.approx(0.0715)
+    params = SimpleNamespace(loop=SimpleNamespace(full=SimpleNamespace(eye_centre_ui=0.0625, lock_ui=-0.02)))
+    assert lanebench.model_sampling_phase(params) == pytest.approx(0.0425)
