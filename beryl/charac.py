@@ -365,16 +365,17 @@ def _data_sources(bits, ui):
             "vdn dn dcm PWL(", pwl(bits, ui=ui, edge=D_EDGE, high=-0.15, low=0.15, t0=t0), "+ )"]
 
 
-def detector_stop(ui):
-    return (PD_T0_UI + PD_BITS + max(PD_PHASES)) * ui
+def detector_stop(ui, n_bits=PD_BITS):
+    return (PD_T0_UI + n_bits + max(PD_PHASES)) * ui
 
 
-def _detector_lines(ctx, mode):
-    """The detector deck's circuit without the pump: bench clocks and data, hogge_pd, its ev/od loads."""
+def _detector_lines(ctx, mode, bits=None):
+    """The detector deck's circuit without the pump: bench clocks and data (bits: PRBS7's first PD_BITS
+    unless given), hogge_pd, its ev/od loads."""
     ui = MODES[mode]["ui"]
     per = 1.0 / MODES[mode]["clock"]
     lines = [ctx.includes(("hogge_pd",)), ".param ph=0", "vsup vcc 0 {vcc}", "vsupd vdd 0 {vdd}"]
-    lines += _clock_sources(ui, per, "ph") + _data_sources(prbs7(PD_BITS), ui)
+    lines += _clock_sources(ui, per, "ph") + _data_sources(prbs7(PD_BITS) if bits is None else bits, ui)
     lines += ["x1 dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc 0 hogge_pd",
               "* ev and od: one demux14 input and its wire each (as benches/hogge_pd.sp)",
               "xce1 evp 0 cparasitic c=30f", "xce2 evn 0 cparasitic c=30f",
@@ -411,12 +412,12 @@ def op_nodes(ctx, name, lines):
     return nodes
 
 
-def detector_nodesets(ctx, mode, code):
+def detector_nodesets(ctx, mode, code, bits=None):
     """.nodeset lines for the detector deck. hogge_pd and cp each find their operating point alone, but
     together neither gmin nor source stepping converges (docs/failures/charac-detector-operating-point.md):
     the detector's operating point (no pump) and then the pump's with its inputs at the detector's output
     levels are the start for the whole."""
-    pd = op_nodes(ctx, f"charac_pd_{mode}_op1", _detector_lines(ctx, mode))
+    pd = op_nodes(ctx, f"charac_pd_{mode}_op1", _detector_lines(ctx, mode, bits))
     try:
         levels = {n: pd[n] for n in ("upp", "upn", "dnp", "dnn")}
     except KeyError as error:
@@ -427,15 +428,18 @@ def detector_nodesets(ctx, mode, code):
     return [f".nodeset v({k})={v:.9g}" for k, v in sorted(keep.items())]
 
 
-def detector_deck(ctx, mode, code, phases, name, nodesets=()):
+def detector_deck(ctx, mode, code, phases, name, nodesets=(), bits=None):
+    """The detector and pump deck, one transient a phase (UI) into NAME.raw; bits: the data (PRBS7's
+    first PD_BITS unless given), which also sets each run's length."""
     ui = MODES[mode]["ui"]
     save = "v(evp) v(evn) v(odp) v(odn) v(upp) v(upn) v(dnp) v(dnn) i(vhold)"
     lines = [f"* charac detector, {mode}: hogge_pd and cp together, pump code {code}"]
-    lines += _detector_lines(ctx, mode) + _pump_lines(ctx, code) + list(nodesets)
+    lines += _detector_lines(ctx, mode, bits) + _pump_lines(ctx, code) + list(nodesets)
     lines += [f".save {save}", ".options reltol=4e-3", ".control", "set filetype=binary", "set appendwrite",
               f"shell rm -f {name}.raw"]
     for p in phases:
-        lines += [f"alterparam ph = {p:.6g}", "reset", f"tran 1p {detector_stop(ui):.4e} 0 5p", f"write {name}.raw {save}"]
+        stop = detector_stop(ui) if bits is None else detector_stop(ui, len(bits))
+        lines += [f"alterparam ph = {p:.6g}", "reset", f"tran 1p {stop:.4e} 0 5p", f"write {name}.raw {save}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""The clock bench: the I-to-Q phase error at the detector's clock inputs, as transistors (beryl.matching).
+
+    python3 benches/clock.py [--corner tt] [--seed N]      (signoff sets the corner and the seed)
+
+The VCO (vco, with tune, centre_dac and bias, beryl.vcosearch's deck; vco and tune as signoff gives them,
+extracted where drawn) loaded by clkbuf, the centring DAC at mid-scale and vctl = vref, one transient
+from its operating point (the ring kicked off balance) of beryl.matching.CLOCK_STOP; from CLOCK_SETTLE on,
+the phase of ckq behind cki at clkbuf's outputs against 90 degrees. Prints `quadrature_deg = X` and '#'
+lines (the frequency, the I periods measured). signoff repeats it on fixed mismatch seeds
+(quadrature_error_mismatch: three sigma about the mean). Exits 1 with a message and no figure on any
+failure.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from beryl import matching, raw, vcosearch  # noqa: E402
+from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
+from beryl.model.params import CENTRE_CODES  # noqa: E402
+
+CODE = CENTRE_CODES // 2
+CLOCKS = "v(cki_p) v(cki_n) v(ckq_p) v(ckq_n)"
+
+
+def run(ctx):
+    title = "clock"
+    body = [f"alterparam {k}={v}" for k, v in vcosearch.code_bits(CODE).items()]
+    body += ["reset", f"tran 1p {matching.CLOCK_STOP:.4g} 0 {matching.CLOCK_STEP:.3g}",
+             f"write {title}.raw v(ip) v(in) {CLOCKS}"]
+    text = vcosearch.deck(ctx, title, body, hold_vlp=False)
+    # clkbuf's outputs, beside the VCO's own vectors that the deck saves
+    text = text.replace("\n.control\n", f"\n.save {CLOCKS}\n.control\n", 1)
+    ctx.run(title, text, minutes=20)
+    try:
+        plot = raw.last_plot(ctx.dir / f"{title}.raw", "transient")
+        err, period, n = matching.quadrature(plot["time"], plot["v(cki_p)"], plot["v(cki_n)"], plot["v(ckq_p)"],
+                                             plot["v(ckq_n)"], matching.CLOCK_SETTLE)
+    except (raw.RawError, KeyError, OSError) as error:
+        raise BenchError(f"the clock run: {error}") from None
+    return [f"quadrature_deg = {err:.5f}",
+            f"# {n} I periods from {matching.CLOCK_SETTLE * 1e9:g} ns, {1e-9 / period:.4f} GHz at centring code {CODE}",
+            f"# corner {ctx.corner}, seed {ctx.seed}; {ctx.source()}"]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the clock's I-to-Q phase error at the detector's clock inputs")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--seed", type=int)
+    args = ap.parse_args(argv)
+    yield_to_the_lane()
+    try:
+        lines = run(Context("clock", args.corner, args.seed))
+    except (BenchError, ValueError) as error:
+        print(f"clock: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+"""Where matching sets the sampling phase: the detector's lock point and the clock's quadrature, each a short
+transistor run that signoff repeats on fixed mismatch seeds (benches/detector.py, benches/clock.py).
+
+Detector (figure detector.lock_ui). hogge_pd with its pump (cp at the full-rate bench's code), the pump's
+output held at vref by a bench source, bench clocks at 5 GHz and bench data at 10 Gb/s, as beryl.charac's
+detector deck; the data a PRBS5 (x^5 + x^3 + 1, period 31, 16 transitions a period, PRBS7's density), so
+that each phase's run is 42 bits (4.2 ns) rather than PRBS7's 138. The mean pump current over one whole
+period (after LOCK_SETTLE_BITS) at each of LOCK_PHASES (UI, the clock's delay against the data on
+charac's axis), and the lock point where it rises through zero, linear between the two phases about it.
+The nominal lock point at tt lies near +0.06 UI on this axis (charac's PD_PHASES grid: docs/datasheet.md),
+so LOCK_PHASES bracket it by 0.125 UI on either side; a seed whose zero is outside them fails.
+
+Clock (figure clock.quadrature_deg). The VCO with its tuning, centring DAC and bias, loaded by clkbuf (as
+beryl.vcosearch's deck, vctl = vref, the DAC at mid-scale), from its operating point with the ring kicked
+off balance; after CLOCK_SETTLE the I-to-Q phase at clkbuf's outputs (the detector's clock inputs): for each
+rising crossing of cki, the delay to the next rising crossing of ckq, as degrees of the mean period, less
+90. The mean over every I crossing in the window.
+"""
+
+import math
+
+import numpy as np
+
+from .freq import FreqError, rising_crossings
+from .kit import BenchError
+
+LOCK_PHASES = (-0.0625, 0.0625, 0.1875)
+LOCK_SETTLE_BITS = 8
+LOCK_PERIOD = 31
+CLOCK_SETTLE = 1.5e-9
+CLOCK_STOP = 4.0e-9
+CLOCK_STEP = 2e-12
+CLOCK_MIN_CYCLES = 8
+
+
+def prbs5(n, state=0x1F):
+    """n bits of x^5 + x^3 + 1 from a non-zero 5-bit state (the register's output, as beryl.prbs.prbs7)."""
+    if not 0 < state < 32:
+        raise BenchError("a PRBS5 state is 5 bits and not zero")
+    if n < 0:
+        raise BenchError("a negative bit count")
+    bits = np.empty(n, dtype=np.uint8)
+    s = state
+    for i in range(n):
+        new = ((s >> 4) ^ (s >> 2)) & 1
+        bits[i] = (s >> 4) & 1
+        s = ((s << 1) | new) & 0x1F
+    return bits
+
+
+def lock_bits():
+    """The detector bench's data: settle bits, one whole PRBS5 period, three more (the run's tail)."""
+    return prbs5(LOCK_SETTLE_BITS + LOCK_PERIOD + 3)
+
+
+def lock_point(phases, current):
+    """The phase (UI) at which current (A, one value a phase, phases rising) rises through zero, linear
+    between the two phases about it; the crossing nearest the middle of the phases if several. No rising
+    zero, phases not rising, or a value that is not finite raises BenchError."""
+    ph = np.asarray(phases, dtype=float)
+    y = np.asarray(current, dtype=float)
+    if ph.size < 2 or ph.shape != y.shape or np.any(np.diff(ph) <= 0) or not np.all(np.isfinite(y)):
+        raise BenchError(f"the lock point needs two or more rising phases with a finite current each: {phases} {current}")
+    zeros = [ph[k] + (ph[k + 1] - ph[k]) * (-y[k]) / (y[k + 1] - y[k])
+             for k in range(ph.size - 1) if y[k] < 0 <= y[k + 1]]
+    if not zeros:
+        raise BenchError("the mean pump current does not rise through zero between "
+                         f"{ph[0]:+.4f} and {ph[-1]:+.4f} UI (uA: {np.round(y * 1e6, 3).tolist()})")
+    middle = 0.5 * (ph[0] + ph[-1])
+    return float(min(zeros, key=lambda z: abs(z - middle)))
+
+
+def quadrature(t, ip, in_, qp, qn, settle, min_cycles=CLOCK_MIN_CYCLES):
+    """(error_deg, period_s, cycles) of the I-to-Q phase: for each rising crossing of ip - in after settle
+    that has a later rising crossing of qp - qn, that delay as degrees of the mean I period, less 90;
+    the mean over them. Fewer than min_cycles whole I periods raise BenchError."""
+    try:
+        ti = rising_crossings(t, ip, in_, settle)
+        tq = rising_crossings(t, qp, qn, settle)
+    except FreqError as error:
+        raise BenchError(f"the clock's crossings: {error}") from None
+    if len(ti) < min_cycles + 1 or len(tq) < 2:
+        raise BenchError(f"the clock gave {max(len(ti) - 1, 0)} I periods after {settle * 1e9:g} ns, fewer than {min_cycles}")
+    period = (ti[-1] - ti[0]) / (len(ti) - 1)
+    lags = []
+    for a in ti:
+        later = tq[tq > a]
+        if later.size:
+            lags.append((later[0] - a) % period)
+    if len(lags) < min_cycles:
+        raise BenchError(f"only {len(lags)} I crossings have a Q crossing after them")
+    deg = 360.0 * np.asarray(lags) / period
+    err = float(np.mean(deg) - 90.0)
+    if not math.isfinite(err):
+        raise BenchError("the quadrature is not finite")
+    return err, float(period), len(lags)

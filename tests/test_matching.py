@@ -1,0 +1,68 @@
+"""beryl.matching: the detector bench's data and lock point, the clock bench's quadrature, on known answers."""
+
+import numpy as np
+import pytest
+
+from beryl import matching
+from beryl.kit import BenchError
+
+
+def test_prbs5_is_maximal_and_balanced():
+    bits = matching.prbs5(62)
+    assert np.array_equal(bits[:31], bits[31:])                      # period 31
+    assert all(not np.array_equal(bits[:31], np.roll(bits[:31], k)) for k in range(1, 31))
+    assert int(bits[:31].sum()) == 16                                 # 16 ones, 15 zeros
+    assert int(np.count_nonzero(np.diff(np.concatenate([bits[:31], bits[:1]])))) == 16   # 16 transitions
+    assert len(matching.lock_bits()) == matching.LOCK_SETTLE_BITS + 31 + 3
+    with pytest.raises(BenchError):
+        matching.prbs5(4, state=0)
+
+
+def test_lock_point_of_a_known_line():
+    ph = (-0.0625, 0.0625, 0.1875)
+    # current = 2 uA/UI * (phase - 0.04): its zero is at 0.04
+    cur = [2e-6 * (p - 0.04) for p in ph]
+    assert matching.lock_point(ph, cur) == pytest.approx(0.04, abs=1e-12)
+    # the slope's size does not matter, its sign does: a falling current has no lock point
+    assert matching.lock_point(ph, [10 * c for c in cur]) == pytest.approx(0.04, abs=1e-12)
+    with pytest.raises(BenchError, match="does not rise through zero"):
+        matching.lock_point(ph, [-c for c in cur])
+    # a zero beyond the phases is a failure, not an extrapolation
+    with pytest.raises(BenchError, match="does not rise through zero"):
+        matching.lock_point(ph, [2e-6 * (p - 0.3) for p in ph])
+
+
+def test_lock_point_refuses_garbled_input():
+    for phases, cur in (((0.1, 0.0), (-1e-6, 1e-6)), ((0.0,), (1e-6,)), ((0.0, 0.1), (-1e-6, float("nan"))),
+                        ((0.0, 0.1, 0.2), (-1e-6, 1e-6))):
+        with pytest.raises(BenchError):
+            matching.lock_point(phases, cur)
+
+
+def clocks(f, lag_deg, n=4000, stop=4e-9):
+    t = np.linspace(0.0, stop, n)
+    w = 2 * np.pi * f
+    ip, qp = np.sin(w * t), np.sin(w * t - np.deg2rad(lag_deg))
+    return t, ip, -ip, qp, -qp
+
+
+def test_quadrature_of_known_clocks_both_ways():
+    for lag, want in ((90.0, 0.0), (93.0, 3.0), (87.5, -2.5)):
+        err, period, n = matching.quadrature(*clocks(5e9, lag), settle=1.5e-9)
+        assert err == pytest.approx(want, abs=0.05)
+        assert period == pytest.approx(200e-12, rel=1e-4) and n >= 8
+    # I and Q swapped: Q then leads by 90, which reads as 270 - 90 = 180 degrees off, not 0
+    t, ip, in_, qp, qn = clocks(5e9, 90.0)
+    err, _, _ = matching.quadrature(t, qp, qn, ip, in_, settle=1.5e-9)
+    assert err == pytest.approx(180.0, abs=0.05)
+    # a factor of 2 in frequency keeps the angle, halves the period
+    err, period, _ = matching.quadrature(*clocks(10e9, 93.0, n=8000), settle=1.5e-9)
+    assert err == pytest.approx(3.0, abs=0.1) and period == pytest.approx(100e-12, rel=1e-3)
+
+
+def test_quadrature_needs_enough_periods():
+    with pytest.raises(BenchError):
+        matching.quadrature(*clocks(1e9, 90.0), settle=1.5e-9)          # 2 periods after settle
+    t, ip, in_, qp, qn = clocks(5e9, 90.0)
+    with pytest.raises(BenchError):
+        matching.quadrature(t, ip, in_, np.zeros_like(qp) + 1, qn * 0, settle=1.5e-9)   # Q never crosses
