@@ -96,12 +96,10 @@ def model_bench(ctx, jobs, start):
 def lane_bench(ctx, jobs, start, half=False):
     lane_mode = "half" if half else "full"
     log = []
-    # the reference start and the whole lane's operating point first (beryl.lanebench.operating_point): a lane
-    # without one fails here; its nodesets go into every whole-lane deck after it
+    # the whole lane's operating point first (beryl.lanebench.operating_point): a lane without one fails here
     t_op = time.monotonic()
-    nodeset = lanebench.operating_point(ctx, lane_mode)
-    log.append(f"# time the reference start and the whole lane's operating point (mid-range codes): "
-               f"{time.monotonic() - t_op:.1f} s, {len(nodeset)} .nodeset lines")
+    lanebench.operating_point(ctx, lane_mode)
+    log.append(f"# time the whole lane's operating point (mid-range codes): {time.monotonic() - t_op:.1f} s")
     try:
         # the loop needs the full-rate detector in either mode; half adds the half-rate one
         params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",))
@@ -112,7 +110,7 @@ def lane_bench(ctx, jobs, start, half=False):
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start
     got = logicsim.train(ctx.dir / "params.json", ctx.dir / "logic", half=half, ppm=300.0)
-    codes = dict(trim=int(got["trim"]), code=int(got["code"]), icp=int(got["icp"]), rext=R_EXT, nodeset=nodeset)
+    codes = dict(trim=int(got["trim"]), code=int(got["code"]), icp=int(got["icp"]), rext=R_EXT)
     vref = ctx.vdd / 2
     vlp, dv = lanebench.lock_start(params, codes["code"], vref)
     t_logic = time.monotonic() - start

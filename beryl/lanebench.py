@@ -34,9 +34,7 @@ full is the 10 Gb/s lane, half the 5 Gb/s lane with ckhalf dividing the detector
    over each 5 ns, as information lines.
 """
 
-import copy
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -108,81 +106,20 @@ OP_CHECK_NS = 0.02      # the operating-point check's transient after its operat
 OP_CHECK_TRIM = 15      # mid-range termination trim (five bits) for the check
 
 
-NODESET_PER_LINE = 6
-
-
-def nominal_header(ctx):
-    """The model header of ctx's corner without mismatch: ctx's own when it has no seed, else its header
-    with each kit section's _mismatch variant written as the nominal section and the seed as 1, as signoff
-    writes the corner's nominal header, in ctx.dir/header_nominal.spice. A seeded header with no
-    mismatch section raises BenchError."""
-    if not ctx.seed:
-        return ctx.header
-    text = ctx.header.read_text()
-    nominal, sections = re.subn(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
-    nominal = re.sub(r"(?im)^\.option\s+seed\s*=\s*\d+", ".option seed=1", nominal)
-    if not sections or "_mismatch" in nominal.lower():
-        raise BenchError(f"the header {ctx.header} of seed {ctx.seed} has no mismatch section to take out")
-    path = ctx.dir / "header_nominal.spice"
-    path.write_text(f"* {ctx.corner} without mismatch, from {ctx.header.name} (beryl.lanebench.nominal_header)\n" + nominal)
-    return path
-
-
-def nodeset_lines(plot, held=()):
-    """.nodeset lines of every node voltage of a transient plot at its first point (the operating point),
-    NODESET_PER_LINE a line; the bench's own sources' nodes are set too (harmless), device-internal nodes
-    (a name with #) and the nodes in held (the .ic holds, lower case) are not. A plot with no node or a
-    value that is not finite raises BenchError."""
-    pairs = []
-    for name in plot.names:
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if name == "time" or "#" in node or node.startswith("i(") or node in held:
-            continue
-        value = float(plot[name][0])
-        if not math.isfinite(value):
-            raise BenchError(f"the reference operating point has {node} = {value}")
-        pairs.append(f"v({node})={value:.6g}")
-    if not pairs:
-        raise BenchError("the reference operating point's plot holds no node voltage")
-    return [".nodeset " + " ".join(pairs[i:i + NODESET_PER_LINE]) for i in range(0, len(pairs), NODESET_PER_LINE)]
-
-
-def _held(lines):
-    """The nodes of .ic lines, lower case."""
-    return {m.lower() for line in lines if line.lstrip().lower().startswith(".ic")
-            for m in re.findall(r"v\(([^)]+)\)", line, re.I)}
-
-
 def operating_point(ctx, lane_mode="full"):
-    """The reference start and the whole lane's operating point, first (before the block simulations, so that
-    a lane whose operating point is not found fails in a minute or two rather than after them:
-    docs/failures/lane-mismatch-operating-point.md). The open-loop deck's start (beryl.lanedeck's start
-    procedure, the same holds, the pump off, the dividers held) with the termination trim at mid-range, the
-    centring code at the DAC's mid-scale and the coarse state at vref, OP_CHECK_NS of transient:
-    1. on the nominal netlist at ctx's corner (nominal_header), every node written (lane_ref): the
-       reference start;
-    2. under mismatch (a seed), the same deck on ctx's own netlist with the reference's node voltages as
-       .nodeset (lane_op): ngspice's first guess is then the nominal operating point, from which the
-       seed's is found. Without a seed the reference is this lane's own operating point and step 2 would
-       repeat it.
-    The same nodesets go into every whole-lane deck after it (codes' nodeset). Returns the nodeset
-    lines; raises BenchError with ngspice's message when either run fails."""
+    """The whole lane's operating point, first: the open-loop deck's start (beryl.lanedeck's start procedure,
+    the same holds, the pump off, the dividers held) with the termination trim at mid-range, the centring
+    code at the DAC's mid-scale and the coarse state at vref, and OP_CHECK_NS of transient. The lane bench
+    runs it before the block simulations, so that a lane whose operating point is not found (seen under
+    mismatch: docs/failures/lane-mismatch-operating-point.md) fails in a minute or two rather than after
+    them; the codes found later move DC levels only. The same for the nominal netlist and every seed (the
+    nominal operating point given as .nodeset was tried and made it slower: the note). Raises BenchError
+    with ngspice's message when it fails; returns the run's log text."""
     m = mode(lane_mode)
     codes = dict(trim=OP_CHECK_TRIM, code=CENTRE_CODES // 2, icp=0, rext=R_EXT, half=m.half,
                  ic=initial_conditions(ctx, 0.5 * ctx.vdd))
-    twin = copy.copy(ctx)
-    twin.header = nominal_header(ctx)
-    text, _ = deck(twin, dict(codes, write_all=True), 4, OP_CHECK_NS, closed=False, name="lane_ref", lane_mode=m)
-    twin.run("lane_ref", text, minutes=20)
-    try:
-        plot = raw.last_plot(ctx.dir / "lane_ref.raw", "transient")
-    except (raw.RawError, OSError) as error:
-        raise BenchError(f"the reference operating point: {error}") from None
-    nodeset = nodeset_lines(plot, _held(codes["ic"]))
-    if ctx.seed:
-        text, _ = deck(ctx, dict(codes, nodeset=nodeset), 4, OP_CHECK_NS, closed=False, name="lane_op", lane_mode=m)
-        ctx.run("lane_op", text, minutes=20)
-    return nodeset
+    text, _ = deck(ctx, codes, 4, OP_CHECK_NS, closed=False, name="lane_op", lane_mode=m)
+    return ctx.run("lane_op", text, minutes=20)
 
 
 def lock_start(params, code, vref, target=TARGET_HZ):

@@ -218,17 +218,13 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
               + " ".join(f"code_{k}" for k in range(CENTRE_BITS)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]
     lines += codes["ic"]
-    if codes.get("nodeset"):
-        lines += ["* the reference start (beryl.lanebench.reference_start): the nominal netlist's operating point at",
-                  "* this corner as the first guess of this one's"] + list(codes["nodeset"])
     lines += ["* solver and integration: the start procedure's items 2 to 4 (beryl/lanedeck.py)", OPTIONS]
     vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",
                "v(xlane.vref)", "v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)", "v(xlane.vip)",
                "v(xlane.vin)", "v(xlane.pdi_p)", "v(xlane.pdi_n)", f"v(xlane.xtune.{vcosearch.COARSE_NODE})", "v(xlane.ck25p)",
                "v(xlane.ck25n)", "v(xlane.k2p)", "v(xlane.k2n)", "v(xlane.ck1g25)"] + list(save)
-    written = "all" if codes.get("write_all") else " ".join(vectors)
     lines += [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p",
-              "rusage totiter traniter tranpoints time", f"write {name}.raw {written}", ".endc", ".end"]
+              "rusage totiter traniter tranpoints time", f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", bits
 
 

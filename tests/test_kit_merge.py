@@ -220,11 +220,8 @@ def test_the_lanes_closed_loop_pumps_at_the_gear_until_the_handover(monkeypatch,
 
 def test_the_lanes_operating_point_check_runs_the_open_loop_start_with_mid_range_codes(monkeypatch, tmp_path):
     """beryl.lanebench.operating_point: the open-loop deck (pump off, no gear) with trim 15 and the DAC's
-    mid-scale code, a 20 ps transient, run on the nominal header as lane_ref (every node written); under a
-    seed the same deck again on the seed's header with the reference's nodes as .nodeset (lane_op). ngspice's
-    failure is the bench's."""
-    import numpy as np
-    from beryl import lanebench, raw, vcosearch
+    mid-scale code, a 20 ps transient, run as lane_op; ngspice's failure is the bench's."""
+    from beryl import lanebench, vcosearch
     signoff_env(monkeypatch, tmp_path, TWO_UNITS)
     ctx = kit.Context("merge_test")
     ctx.tune_coarse_map = vcosearch.CoarseMap(u=(-0.1, 0.0, 0.1), v=(0.5, 0.6, 0.7))
@@ -233,61 +230,17 @@ def test_the_lanes_operating_point_check_runs_the_open_loop_start_with_mid_range
     def fake_run(name, deck, minutes=30):
         ran[name] = deck
         return "ok"
-    names = ["time", "v(xlane.vctl)", "v(xlane.xq1.t)", "v(q.xlane.xq1.qnpn13g2#collci)", "i(vcc)", "v(xlane.xtune.vcg)"]
-    plot = raw.Plot("t", "Transient Analysis", "real", names, np.array([[0.0, 0.6, 3.2, 1.1, -0.01, 0.6],
-                                                                         [1e-12, 0.61, 3.3, 1.2, -0.01, 0.6]]))
-    monkeypatch.setattr(raw, "last_plot", lambda path, kind=None: plot)
     monkeypatch.setattr(ctx, "run", fake_run)
-    nodeset = lanebench.operating_point(ctx)
-    # the first point, node voltages only: no device-internal node, no current, no node that an .ic holds
-    assert nodeset == [".nodeset v(xlane.vctl)=0.6 v(xlane.xq1.t)=3.2"]
-    assert set(ran) == {"lane_ref"}                       # no seed: the reference is this lane's own
-    deck = ran["lane_ref"]
+    assert lanebench.operating_point(ctx) == "ok"
+    deck = ran["lane_op"]
     vdd = f"{ctx.vdd}"
-    assert "tran 1p 0.02n 0 3p" in deck and "Ven en 0 0" in deck and "write lane_ref.raw all" in deck
+    assert "tran 1p 0.02n 0 3p" in deck and "Ven en 0 0" in deck
     assert f"Vcode8 code_8 0 {vdd}" in deck and "Vcode7 code_7 0 0.0" in deck        # 256: mid-scale
     assert f"Vtrim0 trim_0 0 {vdd}" in deck and "Vtrim4 trim_4 0 0.0" in deck        # 15
     assert ".ic v(xlane.xtune.vcg)=0.60000" in deck                                    # coarse state at vref
-
-    # under a seed: the reference on the nominal header, then the check on the seed's with the nodesets
-    (tmp_path / "header.spice").write_text("* tt sample 3\n.lib /k/cornerMOSlv.lib mos_tt_mismatch\n"
-                                           ".lib /k/cornerHBT.lib hbt_typ_mismatch\n.option seed=3 \n.temp 27\n")
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
-    ctx = kit.Context("merge_test")
-    ctx.tune_coarse_map = vcosearch.CoarseMap(u=(-0.1, 0.0, 0.1), v=(0.5, 0.6, 0.7))
-    ran.clear()
-    monkeypatch.setattr(ctx, "run", fake_run)
-    lanebench.operating_point(ctx)
-    assert set(ran) == {"lane_ref", "lane_op"}
-    nominal = tmp_path / "header_nominal.spice"
-    assert f'.include "{nominal}"' in ran["lane_ref"] and f'.include "{tmp_path / "header.spice"}"' in ran["lane_op"]
-    text = nominal.read_text()
-    assert "mos_tt\n" in text and "hbt_typ\n" in text and "_mismatch" not in text and ".option seed=1" in text
-    assert ".nodeset v(xlane.vctl)=0.6" in ran["lane_op"] and ".nodeset" not in ran["lane_ref"]
 
     def failing(name, deck, minutes=30):
         raise kit.BenchError("ngspice lane_op failed (exit 1): ['Error: Transient op failed, timestep too small']")
     monkeypatch.setattr(ctx, "run", failing)
     with pytest.raises(kit.BenchError, match="op failed"):
         lanebench.operating_point(ctx)
-
-
-def test_a_seeded_header_without_mismatch_sections_is_refused(monkeypatch, tmp_path):
-    from beryl import lanebench
-    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
-    (tmp_path / "header.spice").write_text("* tt\n.lib /k/cornerMOSlv.lib mos_tt\n.option seed=2\n")
-    monkeypatch.setenv("SIGNOFF_SEED", "2")
-    with pytest.raises(kit.BenchError, match="no mismatch section"):
-        lanebench.nominal_header(kit.Context("merge_test"))
-
-
-def test_nodesets_refuse_an_empty_or_broken_reference():
-    import numpy as np
-    from beryl import lanebench, raw
-    with pytest.raises(kit.BenchError):
-        lanebench.nodeset_lines(raw.Plot("t", "tran", "real", ["time", "i(vcc)"], np.array([[0.0, 1.0]])))
-    with pytest.raises(kit.BenchError):
-        lanebench.nodeset_lines(raw.Plot("t", "tran", "real", ["time", "v(a)"], np.array([[0.0, float("nan")]])))
-    lines = lanebench.nodeset_lines(raw.Plot("t", "tran", "real", ["time"] + [f"v(n{k})" for k in range(7)],
-                                             np.array([[0.0] + [0.1 * k for k in range(7)]])))
-    assert len(lines) == 2 and lines[1] == ".nodeset v(n6)=0.6"
