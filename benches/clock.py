@@ -6,8 +6,10 @@
 The VCO (vco, with tune, centre_dac and bias, beryl.vcosearch's deck; vco and tune as signoff gives them,
 extracted where drawn) loaded by clkbuf, the centring DAC at mid-scale and vctl = vref, one transient
 from its operating point (the ring kicked off balance) of beryl.matching.CLOCK_STOP; from CLOCK_SETTLE on,
-the phase of ckq behind cki at clkbuf's outputs against 90 degrees. Prints `quadrature_deg = X` and '#'
-lines (the frequency, the I periods measured). signoff repeats it on fixed mismatch seeds
+the phase of ckq behind cki at clkbuf's outputs against 90 degrees, and cki's duty-cycle error as the odd
+bits' sampling instant against the even ones' in UI (information: in this lane ckq clocks only div40 and a
+dummy). Prints `quadrature_deg = X`, `duty_skew_ui = Y` and '#' lines (the frequency, the I periods
+measured). signoff repeats it on fixed mismatch seeds
 (quadrature_error_mismatch: three sigma about the mean). Exits 1 with a message and no figure on any
 failure.
 """
@@ -40,9 +42,13 @@ def run(ctx):
         plot = raw.last_plot(ctx.dir / f"{title}.raw", "transient")
         err, period, n = matching.quadrature(plot["time"], plot["v(cki_p)"], plot["v(cki_n)"], plot["v(ckq_p)"],
                                              plot["v(ckq_n)"], matching.CLOCK_SETTLE)
+        skew, _ = matching.duty_skew(plot["time"], plot["v(cki_p)"], plot["v(cki_n)"], matching.CLOCK_SETTLE)
     except (raw.RawError, KeyError, OSError) as error:
         raise BenchError(f"the clock run: {error}") from None
-    return [f"quadrature_deg = {err:.5f}",
+    # the detector samples even bits on cki's falling edges, odd bits on its rising ones: a period is 2 UI
+    return [f"quadrature_deg = {err:.5f}", f"duty_skew_ui = {2.0 * skew:.5f}",
+            f"# cki's high time less half its period: {skew * period * 1e12:+.3f} ps, {2.0 * skew:+.5f} UI at 10 Gb/s "
+            f"(the odd bits' sampling instant against the even ones'; ckq clocks only div40 and a dummy)",
             f"# {n} I periods from {matching.CLOCK_SETTLE * 1e9:g} ns, {1e-9 / period:.4f} GHz at centring code {CODE}",
             f"# corner {ctx.corner}, seed {ctx.seed}; {ctx.source()}"]
 

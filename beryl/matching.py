@@ -14,7 +14,10 @@ Clock (figure clock.quadrature_deg). The VCO with its tuning, centring DAC and b
 beryl.vcosearch's deck, vctl = vref, the DAC at mid-scale), from its operating point with the ring kicked
 off balance; after CLOCK_SETTLE the I-to-Q phase at clkbuf's outputs (the detector's clock inputs): for each
 rising crossing of cki, the delay to the next rising crossing of ckq, as degrees of the mean period, less
-90. The mean over every I crossing in the window.
+90. The mean over every I crossing in the window. Beside it, cki's duty-cycle error: in this lane ckq
+clocks only div40 and a matched dummy inside hogge_pd, and the detector samples the even bits on cki's
+falling edges and the odd bits on its rising ones, so the odd bits' sampling instant against the even ones'
+is cki's high time less half its period (duty_skew), which the clock bench prints in UI as information.
 """
 
 import math
@@ -94,3 +97,21 @@ def quadrature(t, ip, in_, qp, qn, settle, min_cycles=CLOCK_MIN_CYCLES):
     if not math.isfinite(err):
         raise BenchError("the quadrature is not finite")
     return err, float(period), len(lags)
+
+
+def duty_skew(t, vp, vn, settle, min_cycles=CLOCK_MIN_CYCLES):
+    """(skew, cycles): the mean high time of vp - vn after settle (each rising crossing to the next falling
+    one) less half the mean period, as a fraction of the period (positive: high longer than low). Fewer
+    than min_cycles whole periods raise BenchError."""
+    try:
+        up = rising_crossings(t, vp, vn, settle)
+        down = rising_crossings(t, vn, vp, settle)
+    except FreqError as error:
+        raise BenchError(f"the clock's crossings: {error}") from None
+    if len(up) < min_cycles + 1 or len(down) < 2:
+        raise BenchError(f"the clock gave {max(len(up) - 1, 0)} periods after {settle * 1e9:g} ns, fewer than {min_cycles}")
+    period = (up[-1] - up[0]) / (len(up) - 1)
+    highs = [down[down > a][0] - a for a in up if np.any(down > a)]
+    if len(highs) < min_cycles:
+        raise BenchError(f"only {len(highs)} rising crossings have a falling one after them")
+    return float(np.mean(highs) / period - 0.5), len(highs)

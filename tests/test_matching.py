@@ -66,3 +66,23 @@ def test_quadrature_needs_enough_periods():
     t, ip, in_, qp, qn = clocks(5e9, 90.0)
     with pytest.raises(BenchError):
         matching.quadrature(t, ip, in_, np.zeros_like(qp) + 1, qn * 0, settle=1.5e-9)   # Q never crosses
+
+
+def test_duty_skew_of_known_clocks_both_ways():
+    t = np.linspace(0.0, 4e-9, 8000)
+    w = 2 * np.pi * 5e9
+    for offset, want in ((0.0, 0.0), (0.2, None), (-0.2, None)):
+        v = np.sin(w * t) + offset                                     # an offset lengthens the high time
+        skew, n = matching.duty_skew(t, v, np.zeros_like(v), settle=1.5e-9)
+        if want is not None:
+            assert skew == pytest.approx(want, abs=2e-3)
+        else:
+            assert np.sign(skew) == np.sign(offset)
+            assert abs(skew) == pytest.approx(np.arcsin(abs(offset)) / np.pi, abs=2e-3)
+    # swapping the pair swaps the sign
+    v = np.sin(w * t) + 0.2
+    a, _ = matching.duty_skew(t, v, np.zeros_like(v), settle=1.5e-9)
+    b, _ = matching.duty_skew(t, np.zeros_like(v), v, settle=1.5e-9)
+    assert a == pytest.approx(-b, abs=2e-3)
+    with pytest.raises(BenchError):
+        matching.duty_skew(t[:1000], v[:1000], np.zeros(1000), settle=0.0)

@@ -8,10 +8,45 @@ latch's reference resistor. CI's run of 2026-12-20 (three samples, the lock's pr
 prbs_bits_mismatch rows) stopped the same way in lane_open1, each after its whole block
 characterisation (about 20 minutes of two ngspice processes a sample under CI's load).
 
-Cause: not found yet. The lane's start procedure (beryl/lanedeck.py, items 1 to 9) was made on the
-nominal netlist; under mismatch its holds do not lead ngspice's operating-point search to a solution.
-
-Not a fix, a cost cut: the lane bench now runs the whole lane's operating point first
+First cost cut (2026-12-21): the lane bench runs the whole lane's operating point first
 (beryl.lanebench.operating_point: the open-loop deck's start with mid-range codes, 20 ps of transient),
-before the block simulations, so that a lane without one fails in a minute or two. The start that holds
-under mismatch is the mismatch issue's work; the two rows stay on signoff/pending.
+before the block simulations, so that a lane without one fails in a minute or two.
+
+Second step (2026-12-21): the drawn blocks' parallel units are merged under mismatch too (beryl.kit's
+note: one instance of m MOS units draws the mismatch of their sum, as the schematic's m does; the HBT's
+area draw is then one for the group, more mismatch than the group's average). With it, seeds 1 and 2 of
+the tt header (mos_tt_mismatch and the other _mismatch sections, `.option seed=N`) reach the whole lane's
+operating point check in 81 s and 91 s; seed 3 does not (100 s, then "Transient op failed, timestep
+too small" at xlane.xctle.xqc1).
+
+What seed 3 does (scratch runs of the operating-point deck, 2026-12-21, /work/runs/mm3): as at the
+nominal netlist, the direct Newton iteration meets a singular matrix (seed 3: the noise node of a demux15
+output NMOS, n.xlane.xdm15.xo2n_5...#NOI; nominal: the centring DAC's gate node xdac.pg) and ngspice goes
+to dynamic gmin stepping, which completes at the nominal netlist and seeds 1 and 2; at seed 3 it stops
+with "The temperature limiting function received NaN" (an HBT's self-heating node), then true gmin
+stepping, source stepping and the transient operating point fail. The HBTs' area draws at seed 3 lie
+within 0.72 .. 1.29 (the kit's qarea, sigma 10 %), the MOS threshold draws within -52 .. +66 mV and the
+mobility factors within 0.94 .. 1.06 (`show` of every instance): no parameter is out of the ordinary.
+
+Attempts, none of which changes a circuit (each on seed 3's deck, the other options as the lane's):
+1. The nominal operating point given back as a nodeset: the nominal netlist's operating point at the
+   same corner and codes (every node of the whole lane, 5257 of them, from a run with `write all`) as
+   .nodeset. Seed 3: still in dynamic gmin stepping after 20 minutes, stopped (no NaN met by then).
+   Seeds 1 and 2, which converge without it in 81 and 91 s, had not converged after 6.5 minutes each,
+   stopped: the nodeset makes the start slower, so it was taken out again.
+2. Every node held by .ic at the nominal operating point: dynamic gmin stepping, not converged in 10
+   minutes, stopped. With `uic` from those values: "Timestep too small" at the first time point (a VCO
+   HBT).
+3. Options: rshunt = 1e12 (with the nodeset; not converged in 10 minutes), gmin = 1e-9, gminsteps = 100
+   (the NaN in spice3 gmin stepping, then source stepping failed), noopiter (the NaN in dynamic gmin
+   stepping), itl1 = 1000 with the nodeset (with and without rshunt = 1e9: no result in 20 minutes),
+   optran 1 1 1 10p 2n 0 and optran 0 0 0 5p 3n 1n (a supply ramp: the NaN at its first step).
+4. The unmerged netlist (as signoff gives it): the NaN in dynamic gmin stepping as well.
+
+Cause: not found. The start (the holds of beryl/lanedeck.py's items 1 to 9) leaves ngspice's operating
+point search to gmin stepping at every netlist, and at seed 3 one of its steps goes to NaN in an HBT's
+thermal node.
+
+State: prbs_errors_mismatch and prbs_bits_mismatch stay on signoff/pending. Seeds 1 and 2 run the whole
+lane (the README's mismatch section gives what they show); seed 3 fails at its operating point, a failed
+sample (never a skipped one), in about two minutes.
