@@ -228,6 +228,14 @@ def merged_netlist(given, folder, seed=None):
     return path
 
 
+def _has_mismatch(header):
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise BenchError(f"the model header can't be read: {error}") from None
+    return re.search(r"(?im)^\.lib\s+\S+\s+\w+_mismatch\s*$", text) is not None
+
+
 class Context:
     """Where a bench runs, and the corner header and cells netlist it includes."""
 
@@ -243,6 +251,9 @@ class Context:
             self.dir = Path(env["SIGNOFF_DIR"])
             self.header = Path(env["SIGNOFF_HEADER"])
             self.given = Path(env["SIGNOFF_NETLIST"])
+            if self.seed and not _has_mismatch(self.header):
+                raise BenchError(f"seed {self.seed} given, but the header {self.header} loads no _mismatch section: "
+                                 "a mismatch sample would be the nominal circuit")
             self.netlist = merged_netlist(self.given, self.dir, self.seed)
             self.env = dict(env)
         else:

@@ -108,6 +108,10 @@ def test_signoff_context_includes_the_merged_copy(monkeypatch, tmp_path):
     ctx = kit.Context("merge_test")
     assert f'.include "{tmp_path / "cells_merged.spice"}"' in ctx.includes(())
     monkeypatch.setenv("SIGNOFF_SEED", "7")         # under mismatch too (beryl.kit's note on the merge)
+    # a seed with a header that loads no mismatch section is refused: the sample would be the nominal circuit
+    with pytest.raises(kit.BenchError, match="no _mismatch section"):
+        kit.Context("merge_test")
+    (tmp_path / "header.spice").write_text("* tt sample 7\n.lib /k/cornerMOSlv.lib mos_tt_mismatch\n.option seed=7\n")
     assert f'.include "{tmp_path / "cells_merged.spice"}"' in kit.Context("merge_test").includes(())
     assert f'.include "{netlist}"' in kit.Context("merge_test").includes((), as_given=True)
 
