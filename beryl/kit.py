@@ -9,6 +9,7 @@ defines, and the netlist is every leaf block of circuits/.
 ngspice always runs single-threaded (num_threads=1), one process per call.
 """
 
+import copy
 import os
 import re
 import subprocess
@@ -283,6 +284,25 @@ class Context:
     @property
     def temp(self):
         return float(self.values["temp"])
+
+    def nominal_twin(self):
+        """This context without mismatch: itself when it has no seed; under a seed a copy whose header is
+        this one's with each kit section's _mismatch variant written as the nominal section and the seed
+        as 1 (as signoff writes the corner's nominal header), in DIR/header_nominal.spice, and no seed.
+        The same cells and run folder: its runs need names of their own."""
+        if not self.seed:
+            return self
+        text = self.header.read_text()
+        nominal, sections = re.subn(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+        nominal = re.sub(r"(?im)^\.option\s+seed\s*=\s*\d+", ".option seed=1", nominal)
+        if not sections or "_mismatch" in nominal.lower():
+            raise BenchError(f"the header {self.header} of seed {self.seed} has no mismatch section to take out")
+        twin = copy.copy(self)
+        twin.header = self.dir / "header_nominal.spice"
+        twin.header.write_text(f"* {self.corner} without mismatch, from {self.header.name} (beryl.kit nominal_twin)\n"
+                               + nominal)
+        twin.seed = None
+        return twin
 
     def extracted(self):
         """The cells whose layouts signoff extracted in this run's netlist ('* NAME, extracted by Magic' before

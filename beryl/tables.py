@@ -17,6 +17,7 @@ import argparse
 import csv
 import math
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -85,6 +86,8 @@ def limit_text(spec):
 
 
 def fmt(value):
+    if value == 0:
+        return "0"
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
     digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
@@ -127,8 +130,15 @@ def table(limits_and_values, extracted=True):
                 if not vals:
                     row.append("")
                     continue
-                text = fmt(vals[0]) if len(vals) == 1 else f"{fmt(min(vals))} to {fmt(max(vals))} ({len(vals)} samples)"
-                ok = all(met(v, spec) for v in vals) and ("min" in spec or "max" in spec)
+                if spec.get("statistic") == "3sigma" and len(vals) > 1:
+                    # as signoff judges it: the samples' mean plus and minus three (sample) sigmas
+                    mean, s3 = statistics.fmean(vals), 3.0 * statistics.stdev(vals)
+                    text = f"3 sigma {fmt(s3)} about {fmt(mean)}: {fmt(mean - s3)} to {fmt(mean + s3)} ({len(vals)} samples)"
+                    ok = met(mean - s3, spec) and met(mean + s3, spec)
+                else:
+                    text = fmt(vals[0]) if len(vals) == 1 else f"{fmt(min(vals))} to {fmt(max(vals))} ({len(vals)} samples)"
+                    ok = all(met(v, spec) for v in vals)
+                ok = ok and ("min" in spec or "max" in spec)
                 row.append(f"**{text}**" if ok else text)
             if not got:
                 row = ["not measured", "", ""]

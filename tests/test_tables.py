@@ -54,6 +54,20 @@ def test_samples_are_a_range(tmp_path):
     assert "**51 to 58 (2 samples)**" in got["gain"]
 
 
+def test_a_three_sigma_row_is_judged_as_signoff_does(tmp_path):
+    limits = {"spec": [{"name": "lock", "figure": "detector.lock_ui", "max": 0.03, "samples": 3, "statistic": "3sigma"}]}
+    # mean 0, sample sigma 0.01: 3 sigma 0.03, met at its edge
+    csv = write(tmp_path, "row,where,value,unit,netlist\nlock,tt sample 1,-0.01,UI,s\nlock,tt sample 2,0,UI,s\n"
+                "lock,tt sample 3,0.01,UI,s\n")
+    got = rows(tables.table([(limits, tables.read_values(csv), "x")]))
+    assert "**3 sigma 0.0300 about 0: -0.0300 to 0.0300 (3 samples)**" in got["lock"]
+    # the same spread about a mean of 0.02: mean + 3 sigma = 0.05, beyond the limit, though each sample is within it
+    csv = write(tmp_path, "row,where,value,unit,netlist\nlock,tt sample 1,0.01,UI,s\nlock,tt sample 2,0.02,UI,s\n"
+                "lock,tt sample 3,0.03,UI,s\n")
+    got = rows(tables.table([(limits, tables.read_values(csv), "x")]))
+    assert "3 sigma 0.0300 about 0.0200: -0.0100 to 0.0500 (3 samples)" in got["lock"] and "**" not in got["lock"]
+
+
 @pytest.mark.parametrize("text, says", [
     ("", "no values file"),
     ("row,value\ngain,3\n", "not a spec values file"),
