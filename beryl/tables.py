@@ -30,7 +30,7 @@ CORNERS = ("tt", "slow", "fast")
 # loads), X the drawn vco and tune as their extraction within it, M the link model on parameters from
 # transistor block simulations at that corner, L the RTL under cocotb against the model.
 SOURCE = {"lane": "T, X", "vco": "T, X", "model": "M (on T, X)", "term": "T", "pad": "T", "logic": "L",
-          "flow": "flow", "idle": "T", "lane_half": "T, X"}
+          "flow": "flow", "idle": "T", "lane_half": "T, X", "detector": "T", "clock": "T, X"}
 SOURCE_ROW = {"model_eye_agreement": "M against T, X"}
 
 
@@ -55,7 +55,7 @@ def read_values(path):
                 raise TableError(f"{path}: row {line.get('row')!r} at {line.get('where')!r}: value "
                                  f"{line.get('value')!r} does not parse") from None
             where = line["where"] or ""
-            if where.split(" ")[0] not in CORNERS:
+            if where.split(" ")[0].rstrip(",") not in CORNERS:
                 raise TableError(f"{path}: row {line['row']!r}: corner {where!r} is not one of {CORNERS}")
             out.setdefault(line["row"], []).append((where, value))
     return out
@@ -122,11 +122,27 @@ def table(limits_and_values, extracted=True):
             bench = spec["figure"].split(".")[0]
             got = values.get(spec["name"], [])
             cells = {c: [] for c in CORNERS}
+            stats = {}
             for where, value in got:
-                cells[where.split(" ")[0]].append(value)
+                corner = where.split(" ")[0].rstrip(",")
+                m = re.search(r"3sigma of (\d+) samples", where)
+                if m:
+                    # signoff's record of a 3sigma row: the samples' mean less and plus three sigma
+                    stats.setdefault(corner, [int(m[1])]).append(value)
+                else:
+                    cells[corner].append(value)
             row = []
             for c in CORNERS:
                 vals = cells[c]
+                if c in stats:
+                    n, bounds = stats[c][0], stats[c][1:]
+                    if len(bounds) != 2:
+                        raise TableError(f"row {spec['name']!r} at {c}: a 3sigma record needs two bounds, not {len(bounds)}")
+                    lo, hi = min(bounds), max(bounds)
+                    text = f"3 sigma {fmt((hi - lo) / 2)} about {fmt((hi + lo) / 2)}: {fmt(lo)} to {fmt(hi)} ({n} samples)"
+                    ok = met(lo, spec) and met(hi, spec) and ("min" in spec or "max" in spec)
+                    row.append(f"**{text}**" if ok else text)
+                    continue
                 if not vals:
                     row.append("")
                     continue
@@ -141,7 +157,7 @@ def table(limits_and_values, extracted=True):
                 ok = ok and ("min" in spec or "max" in spec)
                 row.append(f"**{text}**" if ok else text)
             if not got:
-                row = ["not measured", "", ""]
+                row = ["no sample gave a value" if spec.get("samples") else "not measured", "", ""]
             name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
             lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(row)
                          + f" | {source(spec, bench, extracted)} | {bench} |")

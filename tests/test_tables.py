@@ -68,6 +68,23 @@ def test_a_three_sigma_row_is_judged_as_signoff_does(tmp_path):
     assert "3 sigma 0.0300 about 0.0200: -0.0100 to 0.0500 (3 samples)" in got["lock"] and "**" not in got["lock"]
 
 
+def test_signoffs_record_of_a_three_sigma_row(tmp_path):
+    limits = {"spec": [{"name": "lock", "figure": "detector.lock_ui", "max": 0.03, "samples": 30, "statistic": "3sigma"}]}
+    for a, b in ((-0.1667, 0.1497), (0.1497, -0.1667)):          # either order
+        csv = write(tmp_path, f'row,where,value,unit,netlist\nlock,"tt, 3sigma of 30 samples",{a},UI,s\n'
+                    f'lock,"tt, 3sigma of 30 samples",{b},UI,s\n')
+        got = rows(tables.table([(limits, tables.read_values(csv), "x")]))
+        assert "| 3 sigma 0.1582 about -0.0085: -0.1667 to 0.1497 (30 samples) |" in got["lock"]
+    csv = write(tmp_path, 'row,where,value,unit,netlist\nlock,"tt, 3sigma of 30 samples",0.01,UI,s\n'
+                'lock,"tt, 3sigma of 30 samples",-0.02,UI,s\n')
+    assert "**3 sigma" in rows(tables.table([(limits, tables.read_values(csv), "x")]))["lock"]
+    got = rows(tables.table([(limits, tables.read_values(write(tmp_path, "row,where,value,unit,netlist\n")), "x")]))
+    assert "| no sample gave a value |" in got["lock"]
+    csv = write(tmp_path, 'row,where,value,unit,netlist\nlock,"tt, 3sigma of 30 samples",0.01,UI,s\n')
+    with pytest.raises(tables.TableError, match="two bounds"):
+        tables.table([(limits, tables.read_values(csv), "x")])
+
+
 @pytest.mark.parametrize("text, says", [
     ("", "no values file"),
     ("row,value\ngain,3\n", "not a spec values file"),

@@ -45,7 +45,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit bfab982, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck but under mismatch; 9623 s, beyond CI's 7200 s: the spec check 5866 s, its three mismatch samples stopped by hand, the faults check 2824 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit e86d91c, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 3607 s in all: the spec check 3359 s, the faults check 192 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -80,22 +80,23 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.71 | -75.56 | M (on T, X) | model |
 | timing_margin_half (stretch) | at least 0.2 | UI | **0.3296** | **0.3485** | **0.3034** | M (on T, X) | model |
-| prbs_errors_mismatch | at most 0 | bits | not measured |  |  | T, X | lane |
-| prbs_bits_mismatch | at least 254 | bits | not measured |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | not measured |  |  | detector | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | not measured |  |  | clock | clock |
+| prbs_errors_mismatch | at most 0 | bits | no sample gave a value |  |  | T, X | lane |
+| prbs_bits_mismatch | at least 254 | bits | no sample gave a value |  |  | T, X | lane |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1582 about -0.0085: -0.1668 to 0.1497 (30 samples) |  |  | T | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.13 about -0.9608: -13.09 to 11.17 (30 samples) |  |  | T, X | clock |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.132** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
 <!-- spec table: end -->
 
 That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (the two failing items,
-the mismatch rows prbs_errors_mismatch and prbs_bits_mismatch, are on signoff/pending: no operating point
-of the whole lane under mismatch yet, docs/failures/lane-mismatch-operating-point.md; in that run the
-three samples were stopped by hand in their block simulations once every other bench had ended, as they
-would have failed at the lane's operating point) and SIGNOFF PASS for signoff/vco.toml. The timing margin
+the mismatch rows prbs_errors_mismatch and prbs_bits_mismatch, are on signoff/pending: each of the three
+seeds failed at one of its whole-lane operating points, under "Mismatch" and in
+docs/failures/lane-mismatch-operating-point.md) and SIGNOFF PASS for signoff/vco.toml. Every figure but
+the two new mismatch rows is the same as in the run before it (bfab982). The timing margin
 is met at every corner: 0.2076 / 0.2142 / 0.2076 UI (model, on the redesigned VCO, tune and centring DAC,
-vco and tune extracted; the datasheet's timing budget gives its parts). The stretch rows missed:
-vco_phase_noise_1mhz (-76.4 / -77.7 / -75.6 dBc/Hz against -85) and idle_power (0.434 against 0.3: the
+vco and tune extracted; the datasheet's timing budget gives its parts, and beside them the mismatch it
+does not include). The stretch rows missed: lock_offset_mismatch (0.158 UI at three sigma against 0.03),
+quadrature_error_mismatch (12.1 deg against 2), vco_phase_noise_1mhz (-76.4 / -77.7 / -75.6 dBc/Hz against -85) and idle_power (0.434 against 0.3: the
 redesigned ring's 35 mW stay on in idle). The lane's figures are the transistor lane with the drawn vco and
 tune as their extraction (T, X); the logic bench's 0 failures in 15 cases include the pump's pull-in gear
 (docs/failures/logic-pull-in-after-handover.md), and the flow bench's figures are the routed logic with
@@ -158,13 +159,24 @@ signoff/lane.toml 5866 s (98 min), every core busy for its first 81 min, when th
 they were stopped by hand (as extracted, under mismatch nothing is merged; they would have failed at the
 lane's operating point); its faults check 2824 s, the loop-filter fault's model bench at tt and slow
 together and then at fast (signoff shares its -j slots among the faults); signoff/vco.toml 641 s for its
-spec check; 9623 s in all, so CI's limit of 7200 s was not met. Cut after it, and not yet measured in a whole run: the lane bench
-checks the whole lane's operating point first (a mismatch sample fails in a minute or two), the benches
-are listed longest first and all but the lane and the flow yield CPU to it (os.nice; the long benches'
-time-outs raised to 100 minutes, the stock flow's to 80), pytest runs beside signoff,
-the lane, model and logic benches leave out the VCO's range points, and signoff's -j is 1.5 times the
-cores, so that each fault gets three slots (signoff gives each fault its -j over the number of faults),
-and signoff/lane.toml and signoff/vco.toml run at once.
+spec check; 9623 s in all, so CI's limit of 7200 s was not met. Cut after it: the lane bench checks the
+whole lane's operating point first (a mismatch sample fails in a minute or two), the benches are listed
+longest first and all but the lane and the flow yield CPU to it (os.nice; the long benches' time-outs
+raised to 100 minutes as hang guards, the vco benches' too, the stock flow's to 80), pytest runs beside
+signoff, the lane, model and logic benches leave out the VCO's range points, signoff's -j is 1.5 times
+the cores (each fault gets its -j over the number of faults), signoff/lane.toml and signoff/vco.toml run
+at once, and, the largest cut, the simulation cache (beryl/simcache.py): under signoff a deck whose
+inputs (the deck, its included files, the subcircuits it reaches, the header's kit sections, seed and
+parameters) another bench has simulated is not simulated again, so the lane, model, logic and both
+configurations' vco benches, which measure the same blocks at each corner, share one run of each deck,
+and a planted fault's copy simulates only the decks that reach its patched cell. At e86d91c (2026-12-21,
+`.ci/run` on a clean clone, nothing else on the machine): 3607 s (60 min) in all; the spec check of
+signoff/lane.toml 3359 s, its longest bench the nominal lanes (the one at tt 3111 s: block simulations
+765 s, the logic 44 s, the transistor lane 2303 s) beside the three mismatch samples (each failing at a
+whole-lane operating point) and the detector and clock benches' 60 seeded runs; its faults check 192 s;
+signoff/vco.toml beside it; every figure the same as bfab982's but the new mismatch rows. (The landing
+CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
+passed their 30 minutes.)
 After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
 state (c87f92f) did not finish within its 7200 s; what made it slower than 00638e5's was not measured.
 Most of the simulation time went to the drawn VCO's 440 extracted MOS instances in every VCO
@@ -214,6 +226,12 @@ The lane bench (`benches/model.py --lane`) at each corner:
    words read at clk250's rising edges from 10 ns on and compared with the bits sent; the energy from
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
+5. **The sampling phase**: the data's phase at the detector over the compared words, on the detector
+   bench's axis (the clock's delay against the data, 0 with its crossing on the bit's centre), against the
+   model's sampling phase there (the detector's eye centre plus its lock point; no static error at 0
+   ppm): sampling_phase_ui and phase_error_ui. CI's run at e86d91c: +0.085 / +0.055 / +0.072 UI (tt / slow
+   / fast), +0.012 / -0.028 / +0.006 UI from the model's: within 0.03 UI at every corner, so the margin
+   the model gives is taken at the phase where the transistor lane samples, to that much.
 
 **The half-speed mode, 5 Gb/s, on transistors.** ckhalf (circuits/ckhalf.spice: a quadrature CML
 divide-by-2 on cki and two CML 2:1 selections) gives the detector and xd25 their clocks pdi/pdq: cki/ckq
@@ -252,6 +270,53 @@ leave it driving vref off its value: docs/failures/ckhalf-lane-fast-errors.md), 
 switched rails and their switches' gates held at their active levels through the operating point (without
 the hold ngspice found no operating point of the fast lane with the switches in:
 docs/failures/ci-merged-lane-fast-and-time.md).
+
+## Mismatch
+
+signoff runs the benches of the mismatch rows on its fixed seeds at tt: the header's kit sections in their
+_mismatch variants with `.option seed=N`, so that each MOS, HBT, resistor and capacitor instance draws its
+own mismatch. The drawn blocks' parallel units are merged under mismatch too (beryl.kit's note: one
+instance of m MOS units draws the mismatch of their sum, as the schematic's m does; an HBT group then
+draws one area, more mismatch than the group's average). A bench given a seed whose header loads no
+_mismatch section fails. The kit's HBT mismatch is an area factor of sigma 10 % on every instance,
+whatever its emitter size (sg13g2_hbt_mod_mismatch.lib: qarea), about 2.5 mV of Vbe a device; only
+parallel instances average it. It dominates the figures below.
+
+**The lane on three seeds** (prbs_errors_mismatch, prbs_bits_mismatch; binding, on signoff/pending). The
+lane bench's whole procedure on each seed, block simulations, logic and codes, start and all, as for
+the nominal netlist. In CI's run at e86d91c (2026-12-21) no seed reached its compared words: each failed
+at a whole-lane operating point, a failed sample. Seed 3 at the first check (mid-range codes: ngspice's
+gmin stepping, which every netlist of the lane needs from the start's holds, goes to NaN in an HBT's
+self-heating node); seed 1 at its closed loop's (its check and both open-loop runs converged, with the
+logic's codes trim 15, centring code 275, pump code 0 found on its own block simulations, the detector's
+lock point -0.022 UI from its eye centre against the nominal +0.011); seed 2 at its first open-loop
+run's, whose deck differs from its converged check only in the centring code (292 against 256).
+docs/failures/lane-mismatch-operating-point.md records the attempts (the nominal operating point as
+.nodeset on every node, every node held by .ic, uic, rshunt, gmin, gminsteps, noopiter, itl1, a
+supply-ramped transient operating point) and the next step. So no figure of the lane under mismatch
+exists yet; the nominal run beside them: the data settled 0.415 UI after pdi's crossing over the
+compared words, the clock sampling at +0.085 UI on the detector bench's axis, the CTLE's eye 601 mV and
+0.92 UI (T, X, 320 bits).
+
+**The detector's lock point and the clock's quadrature** (detector and clock benches, beryl/matching.py;
+lock_offset_mismatch and quadrature_error_mismatch, stretch, 30 seeds at tt, CI's run at e86d91c). Each
+bench prints the seed's figure less the nominal netlist's (the same bench on the header with the
+mismatch sections as the nominal ones, one run that beryl.simcache keeps for every seed), since signoff
+judges the samples' mean plus and minus three sigma against the limit.
+
+| Figure (transistors, tt, 30 seeds) | nominal | mean offset | sigma | 3 sigma | limit (stretch) |
+|---|---|---|---|---|---|
+| detector: lock point (hogge_pd and cp, PRBS5 data), UI | +0.0705 on charac's axis | -0.0085 | 0.0527 | 0.158 | 0.03: missed |
+| clock: I-to-Q phase error at clkbuf's outputs, deg | -3.16 | -0.96 | 4.04 | 12.1 | 2: missed |
+| clock: cki's duty-cycle error, the odd bits' instant against the even ones', UI (information) | -0.0100 | -0.0095 | 0.0326 | 0.098 | none |
+
+In this lane ckq clocks only div40 and a matched dummy inside hogge_pd, and the detector samples the even
+bits on cki's falling edges and the odd ones on its rising edges: the quadrature error moves no sampling
+instant here, while cki's duty-cycle error does, and so does the lock point's offset. Both together are
+about 0.16 UI at three sigma; against the nominal margin of 0.208 UI (tt, model) they leave little, and
+the margin row does not include them (the datasheet's timing budget). The detector's offset comes from
+the kit's HBT area draw in its samplers, XORs and level shifters; larger devices do not reduce it in the
+kit's model, parallel instances would (four of each: half the sigma).
 
 ## The drawn VCO
 

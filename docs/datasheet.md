@@ -96,7 +96,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit bfab982, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck but under mismatch; 9623 s, beyond CI's 7200 s: the spec check 5866 s, its three mismatch samples stopped by hand, the faults check 2824 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit e86d91c, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 3607 s in all: the spec check 3359 s, the faults check 192 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -131,10 +131,10 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.71 | -75.56 | M (on T, X) | model |
 | timing_margin_half (stretch) | at least 0.2 | UI | **0.3296** | **0.3485** | **0.3034** | M (on T, X) | model |
-| prbs_errors_mismatch | at most 0 | bits | not measured |  |  | T, X | lane |
-| prbs_bits_mismatch | at least 254 | bits | not measured |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | not measured |  |  | detector | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | not measured |  |  | clock | clock |
+| prbs_errors_mismatch | at most 0 | bits | no sample gave a value |  |  | T, X | lane |
+| prbs_bits_mismatch | at least 254 | bits | no sample gave a value |  |  | T, X | lane |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1582 about -0.0085: -0.1668 to 0.1497 (30 samples) |  |  | T | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.13 about -0.9608: -13.09 to 11.17 (30 samples) |  |  | T, X | clock |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.132** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
 <!-- spec table: end -->
@@ -147,11 +147,12 @@ shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 
 ## Timing budget at 10 Gb/s (model)
 
-From the model bench of the whole run under Specification (CI at bfab982, 2026-12-21; vco and tune
-extracted; model figures on transistor block simulations at each corner): the margin at 1e-12 with the
-data 300 ppm off, dual-Dirac (Q = 7.03), the worse of +-300 ppm. The random jitter is an estimate with
-the noise the model names (the README's "The link model"); mismatch is not in it (the detector's lock
-point and the clock's quadrature under mismatch are not measured yet).
+From the model bench of the whole run under Specification (CI at e86d91c, 2026-12-21, every figure of
+the model the same as at bfab982; vco and tune extracted; model figures on transistor block simulations
+at each corner): the margin at 1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the worse of
++-300 ppm. The random jitter is an estimate with the noise the model names (the README's "The link
+model"). Mismatch is not in the margin: its lines below, from the same run's detector and clock benches
+(transistors, 30 fixed seeds at tt), stand beside it.
 
 | | tt | slow | fast |
 |---|---|---|---|
@@ -169,11 +170,20 @@ point and the clock's quadrature under mismatch are not measured yet).
 | loop: pump code, -3 dB bandwidth, peaking | 0, 9.70 MHz, 0.53 dB | 1, 11.41 MHz, 0.36 dB | 0, 11.26 MHz, 0.62 dB |
 | VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.4 | -77.7 | -75.6 |
 | 5 Gb/s mode: rj, margin, UI | 0.0134, 0.330 | 0.0132, 0.349 | 0.0147, 0.303 |
+| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | +0.012 | -0.028 | +0.006 |
+| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 seeds), UI | 0.158 | | |
+| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench), UI | 0.098 | | |
+| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 12.1 | | |
 
 The rows' quadrature sums: the ring 0.0225 / 0.0189 / 0.0236 UI, the whole VCO 0.0260 / 0.0218 / 0.0265
 UI. What is left: the lock point's spread over the corners (-0.042 to +0.011 UI) and the static error
 at +300 ppm (+0.013 to +0.015 UI) take about 0.02 UI; the ring's output nodes and its cascodes' noise
-near 2 f0 are the largest parts of rj. The margin row does not include mismatch.
+near 2 f0 are the largest parts of rj. The margin row does not include mismatch. Plainly: the lock point's
+offset (0.158 UI at three sigma) and cki's duty-cycle error (0.098 UI), both from the kit's HBT area
+mismatch (sigma 10 % an instance), would take most of the margin's 0.208 UI at tt if added as worst
+cases; their sum in quadrature, 0.186 UI, leaves 0.02 UI. A margin that holds over mismatch needs the
+detector's samplers, XORs and level shifters, and clkbuf's pairs, built of parallel instances (the
+README's mismatch section).
 
 ## Power by block
 
@@ -221,6 +231,9 @@ The logic's power is not estimated (it is not placed and routed yet).
 ## Open items
 
 signoff/pending holds every row not met, with its figure and reason: the lane's two mismatch rows
-(prbs_errors_mismatch, prbs_bits_mismatch: no operating point of the whole lane under mismatch yet), and
+(prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at one of its whole-lane
+operating points, docs/failures/lane-mismatch-operating-point.md), and
 the two locked configurations not built yet (datapath: the data path's cells drawn; lanes2: the two-lane
-slice). The timing margin is met at every corner (model, the table above).
+slice). The timing margin is met at every corner (model, the table above). Missed stretch rows:
+vco_phase_noise_1mhz, idle_power, lock_offset_mismatch (0.158 UI at three sigma against 0.03) and
+quadrature_error_mismatch (12.1 deg against 2).

@@ -43,10 +43,32 @@ Attempts, none of which changes a circuit (each on seed 3's deck, the other opti
    optran 1 1 1 10p 2n 0 and optran 0 0 0 5p 3n 1n (a supply ramp: the NaN at its first step).
 4. The unmerged netlist (as signoff gives it): the NaN in dynamic gmin stepping as well.
 
-Cause: not found. The start (the holds of beryl/lanedeck.py's items 1 to 9) leaves ngspice's operating
-point search to gmin stepping at every netlist, and at seed 3 one of its steps goes to NaN in an HBT's
-thermal node.
+What CI's run at e86d91c (2026-12-21, the three samples of the rows) then showed: each whole-lane deck
+takes its own operating point, and under mismatch that search is a lottery in the pins' DC levels.
+- seed 1: the check (mid-range codes) and both open-loop runs (the logic's codes: trim 15, centring code
+  275, pump code 0) converge; the closed loop does not ("Transient op failed"). Its deck differs from the
+  open-loop ones at DC only in the pump's code pins (the pull-in gear's code 3 from t = 0, the pump
+  itself off, en = 0) and the coarse node's .ic. The same deck with the pump's code pins at the table's
+  code 0 at DC, rising to the gear's code from 20 to 70 ps, converged (a scratch run of 20 ps, 113 s,
+  /work/runs/s1cl); as it is, it failed again there.
+- seed 2: the check converges; the first open-loop run, whose deck differs from the check's at DC only in
+  the centring code (292 for the check's 256) and the coarse node's .ic by 0.2 mV, does not.
+- seed 3: the check does not (above).
+Seed 2's failing open-loop deck tried again (scratch runs of 20 ps, /work/runs/retry) with the Sparse
+solver for KLU, the two start-up holds at 1.5 and 0.67 times their currents, rshunt = 1e9, gmin = 1e-11,
+gminsteps = 20 and srcsteps = 20: "The temperature limiting function received NaN" in every one.
 
-State: prbs_errors_mismatch and prbs_bits_mismatch stay on signoff/pending. Seeds 1 and 2 run the whole
-lane (the README's mismatch section gives what they show); seed 3 fails at its operating point, a failed
-sample (never a skipped one), in about two minutes.
+Cause: not found. The start (the holds of beryl/lanedeck.py's items 1 to 9) leaves ngspice's operating
+point search to gmin stepping at every netlist, and under mismatch one of its steps can go to NaN in an
+HBT's thermal node; which pin levels that happens at follows no pattern seen here.
+
+Next step, not yet taken (it changes the nominal lanes' start, which CI's time did not allow to run
+again): the pump's code pins at DC at the open-loop runs' level in every whole-lane deck (the pump is off
+there, en = 0; the gear's code from 20 ps on, before en rises at 100 ps), which seed 1's scratch run above
+supports. It would not bring seed 2: the centring code, the one difference of its failing deck, cannot be
+moved after the operating point, since the VCO's centre filter (re 18.6 kohm, mce about 18 pF: 0.33 us)
+would take a microsecond to follow it; nor seed 3, whose check fails.
+
+State: prbs_errors_mismatch and prbs_bits_mismatch stay on signoff/pending; each seed fails at an
+operating point, a failed sample (never a skipped one): seed 3 in about two minutes, seeds 1 and 2 after
+their block simulations and the logic.
