@@ -103,6 +103,13 @@ def thermal_drift(plot, early, window):
 
 
 OP_CHECK_NS = 0.02      # the operating-point check's transient after its operating point
+GEAR_FROM_PS = 20.0     # the closed loop's second try: the pull-in gear's code from here (en rises at 100 ps)
+_OP_FAILED = ("Transient op failed", "operating point could not be simulated")
+
+
+def operating_point_failed(error):
+    """Whether a BenchError of ctx.run is ngspice's failure to find the operating point (and not another)."""
+    return any(text in str(error) for text in _OP_FAILED)
 OP_CHECK_TRIM = 15      # mid-range termination trim (five bits) for the check
 
 
@@ -208,8 +215,10 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     info.append(f"pump at the pull-in gear's code {PULL_IN_CODE} until {gear_ns:g} ns (the logic's LOCK state), then "
                 f"the table's code {codes['icp']} (DATA)")
     n_bits = int(round(stop_ns * 1e-9 / m.ui)) + 2
-    text, bits = deck(ctx, closed, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"], lane_mode=m)
-    ctx.run("lane", text, minutes=75 if m.half else 55)
+    bits, note = closed_loop(ctx, closed, lambda c: deck(ctx, c, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"],
+                                                         lane_mode=m), 75 if m.half else 55)
+    if note:
+        info.append(note)
     plot = raw.last_plot(ctx.dir / "lane.raw", "transient")
     words, times = sample_words(plot, ctx.vdd, m.lock_ns * 1e-9, word_ns=m.word_ns)
     result = compare(words.reshape(-1), bits)
@@ -233,6 +242,30 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     return dict(errors=result["errors"], bits=result["bits"], offset=result["offset"], energy=energy,
                 words=len(words), eye=got, eye_bits=(first, last), bits_sent=bits, info=info, start=start,
                 sampling_phase=phase)
+
+
+def closed_loop(ctx, closed, build, minutes):
+    """Run the closed-loop deck build(closed) -> (text, bits) as `lane`; returns (bits, note). When ngspice
+    finds no operating point (operating_point_failed), the start's second try, the same for every netlist:
+    the closed loop's deck differs at DC from the open-loop runs' (which found theirs) only in the pump's
+    code pins and the coarse node's .ic, so the pins go to the open-loop runs' level at DC (the table's
+    code; the pump is off there, en = 0) with the gear's code from GEAR_FROM_PS, before en rises
+    (docs/failures/lane-mismatch-operating-point.md: seed 1's closed loop). The first try's log is kept
+    as lane_first_try.log; any other failure, or a second failure, raises."""
+    text, bits = build(closed)
+    try:
+        ctx.run("lane", text, minutes=minutes)
+        return bits, None
+    except BenchError as error:
+        if not operating_point_failed(error):
+            raise
+    first = ctx.dir / "lane.log"
+    if first.is_file():
+        first.replace(ctx.dir / "lane_first_try.log")
+    text, bits = build(dict(closed, gear_from_ps=GEAR_FROM_PS))
+    ctx.run("lane", text, minutes=minutes)
+    return bits, (f"the closed loop's operating point with the gear's pump code at DC was not found (lane_first_try.log); "
+                  f"taken with the table's code at DC and the gear's from {GEAR_FROM_PS:g} ps")
 
 
 def sampling_phase(x):

@@ -51,7 +51,10 @@ every attempt behind it):
    With en = 0 at DC, vctl = vref at the operating point whatever the latches hold, which the coarse
    map (measured at vctl = vref + u) assumes (docs/failures/lane-operating-point-pump.md: the first
    time this was met). Raising en costs the pump's enable transient, about 20 mV on vctl for about 10 ns, which the
-   loop takes out before the words are read.
+   loop takes out before the words are read. The closed loop's pump code pins start at the pull-in gear's
+   code; when ngspice finds no operating point so (seen under mismatch), the second try holds them at the
+   table's code at DC, as the open-loop runs do, and moves them to the gear's code from 20 ps, before en
+   rises (beryl.lanebench.closed_loop, the same for every netlist).
 8. The clock dividers (xd25, xd125 and div40's two div2) are held in reset through the operating point
    (rstdiv high, as the logic holds it through power-up), so each sits in its defined reset state and
    not at a balanced point of its ring, and start dividing from it when the bench, standing for the
@@ -203,10 +206,23 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
         # table's code in DATA), standing for the handover: PULL_IN_CODE until gear_ns, then the table's code
         if not (closed and 0 < gear_ns < stop_ns):
             raise BenchError(f"the pull-in gear's end {gear_ns!r} ns must fall inside a closed-loop run of {stop_ns} ns")
-        lines += ["* icp: the pull-in gear's code until the bench's handover to data, then the table's code"]
-        lines += [f"Vicp{k} icp_{k} 0 PWL(0 {level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3:.0f}p "
-                  f"{level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3 + 50:.0f}p {level((codes['icp'] >> k) & 1)})"
-                  for k in range(2)]
+        start = codes.get("gear_from_ps")
+        if start is None:
+            lines += ["* icp: the pull-in gear's code until the bench's handover to data, then the table's code"]
+            lines += [f"Vicp{k} icp_{k} 0 PWL(0 {level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3:.0f}p "
+                      f"{level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3 + 50:.0f}p {level((codes['icp'] >> k) & 1)})"
+                      for k in range(2)]
+        else:
+            # the start's second try (beryl.lanebench.run): the table's code at DC, as in the open-loop runs,
+            # the gear's from `start` ps, before en rises
+            if not (0 < start and start + 50 < EN_NS * 1e3):
+                raise BenchError(f"the pull-in gear's start {start!r} ps must fall between 0 and en's rise at {EN_NS * 1e3:.0f} ps")
+            lines += ["* icp: the table's code at DC (as the open-loop runs), the pull-in gear's code from "
+                      f"{start:.0f} ps until the bench's handover to data, then the table's code again"]
+            lines += [f"Vicp{k} icp_{k} 0 PWL(0 {level((codes['icp'] >> k) & 1)} {start:.0f}p {level((codes['icp'] >> k) & 1)} "
+                      f"{start + 50:.0f}p {level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3:.0f}p "
+                      f"{level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3 + 50:.0f}p {level((codes['icp'] >> k) & 1)})"
+                      for k in range(2)]
     lines += [f"* half: the {m.name} mode (1 = 5 Gb/s, ckhalf divides the detector's clock by 2)",
               f"Vhalf half 0 {level(m.half)}"]
     if idle_at is None:

@@ -222,6 +222,32 @@ def test_the_lanes_closed_loop_pumps_at_the_gear_until_the_handover(monkeypatch,
         lanedeck.deck(ctx, dict(base, gear_ns=8.0), 200, 20.0, closed=False)
 
 
+def test_the_closed_loops_second_try_holds_the_tables_pump_code_at_dc(monkeypatch, tmp_path):
+    """gear_from_ps: the table's pump code at DC, the gear's from that time (before en rises at 100 ps) to
+    gear_ns, the table's after; a start outside 0 .. 50 ps before en's rise is refused."""
+    from beryl import lanedeck
+    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
+    ctx = kit.Context("merge_test")
+    base = dict(trim=15, code=34, icp=1, rext=1, ic=[], gear_ns=8.0)
+    text, _ = lanedeck.deck(ctx, dict(base, gear_from_ps=20.0), 200, 20.0)
+    vdd = f"{ctx.vdd}"
+    # code 1 (bit 0 set, bit 1 clear) at DC, code 3 from 20 to 70 ps on, code 1 again after 8 ns
+    assert f"Vicp0 icp_0 0 PWL(0 {vdd} 20p {vdd} 70p {vdd} 8000p {vdd} 8050p {vdd})" in text
+    assert f"Vicp1 icp_1 0 PWL(0 0.0 20p 0.0 70p {vdd} 8000p {vdd} 8050p 0.0)" in text
+    for bad in (0.0, 50.0, -5.0):
+        with pytest.raises(kit.BenchError, match="gear's start"):
+            lanedeck.deck(ctx, dict(base, gear_from_ps=bad), 200, 20.0)
+
+
+def test_only_an_operating_point_failure_is_tried_again():
+    from beryl import lanebench
+    assert lanebench.operating_point_failed(kit.BenchError(
+        "ngspice lane failed (exit 1): ['Error: Transient op failed, timestep too small']"))
+    assert lanebench.operating_point_failed(kit.BenchError("... The operating point could not be simulated successfully."))
+    assert not lanebench.operating_point_failed(kit.BenchError("ngspice lane timed out after 165 minutes"))
+    assert not lanebench.operating_point_failed(kit.BenchError("ngspice lane failed (exit 1): ['Error: no such vector']"))
+
+
 def test_the_lanes_operating_point_check_runs_the_open_loop_start_with_mid_range_codes(monkeypatch, tmp_path):
     """beryl.lanebench.operating_point: the open-loop deck (pump off, no gear) with trim 15 and the DAC's
     mid-scale code, a 20 ps transient, run as lane_op; ngspice's failure is the bench's."""

@@ -142,3 +142,40 @@ def test_the_models_sampling_phase_is_the_lock_point_on_the_bench_axis():
     assert lanebench.model_sampling_phase(params) == pytest.approx(0.0715)
     params = SimpleNamespace(loop=SimpleNamespace(full=SimpleNamespace(eye_centre_ui=0.0625, lock_ui=-0.02)))
     assert lanebench.model_sampling_phase(params) == pytest.approx(0.0425)
+
+
+class _FakeRuns:
+    """ctx.run that fails as told, writing a log as kit.Context.run does."""
+
+    def __init__(self, folder, failures):
+        self.dir, self.failures, self.decks = folder, list(failures), []
+
+    def run(self, name, text, minutes=30):
+        self.decks.append(text)
+        (self.dir / f"{name}.log").write_text(f"log of try {len(self.decks)}\n")
+        if self.failures:
+            raise BenchError(self.failures.pop(0))
+        return "ok"
+
+
+def test_the_closed_loop_tries_again_only_after_an_operating_point_failure(tmp_path):
+    from beryl import lanebench
+
+    def build(codes):
+        return f"deck gear_from={codes.get('gear_from_ps')}", ["bits"]
+    op_failed = "ngspice lane failed (exit 1): ['Error: Transient op failed, timestep too small']"
+    # the first try runs: one run, no note, the deck as it was
+    ctx = _FakeRuns(tmp_path, [])
+    assert lanebench.closed_loop(ctx, {"icp": 0}, build, 55) == (["bits"], None)
+    assert ctx.decks == ["deck gear_from=None"]
+    # an operating-point failure: a second try with the gear's code from GEAR_FROM_PS; the first log kept
+    ctx = _FakeRuns(tmp_path, [op_failed])
+    bits, note = lanebench.closed_loop(ctx, {"icp": 0}, build, 55)
+    assert ctx.decks == ["deck gear_from=None", f"deck gear_from={lanebench.GEAR_FROM_PS}"] and "table's code at DC" in note
+    assert (tmp_path / "lane_first_try.log").read_text() == "log of try 1\n"
+    # another failure is not tried again; a second failure raises
+    for failures, tries in ((["ngspice lane timed out after 165 minutes"], 1), ([op_failed, op_failed], 2)):
+        ctx = _FakeRuns(tmp_path, failures)
+        with pytest.raises(BenchError):
+            lanebench.closed_loop(ctx, {"icp": 0}, build, 55)
+        assert len(ctx.decks) == tries

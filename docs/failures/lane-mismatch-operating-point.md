@@ -62,12 +62,13 @@ Cause: not found. The start (the holds of beryl/lanedeck.py's items 1 to 9) leav
 point search to gmin stepping at every netlist, and under mismatch one of its steps can go to NaN in an
 HBT's thermal node; which pin levels that happens at follows no pattern seen here.
 
-Next step, not yet taken (it changes the nominal lanes' start, which CI's time did not allow to run
-again): the pump's code pins at DC at the open-loop runs' level in every whole-lane deck (the pump is off
-there, en = 0; the gear's code from 20 ps on, before en rises at 100 ps), which seed 1's scratch run above
-supports. It would not bring seed 2: the centring code, the one difference of its failing deck, cannot be
-moved after the operating point, since the VCO's centre filter (re 18.6 kohm, mce about 18 pF: 0.33 us)
-would take a microsecond to follow it; nor seed 3, whose check fails.
+Taken after that run, as a second try for every netlist (beryl.lanebench.closed_loop): when the closed
+loop's operating point is not found, its deck again with the pump's code pins at DC at the open-loop runs'
+level (the pump is off there, en = 0) and the gear's code from 20 ps, before en rises at 100 ps, which seed
+1's scratch run above supports; a nominal lane, whose first try converges, is unchanged. It does not bring
+seed 2: the centring code, the one difference of its failing deck, cannot be moved after the operating
+point, since the VCO's centre filter (re 18.6 kohm, mce about 18 pF: 0.33 us) would take a microsecond to
+follow it; nor seed 3, whose check fails.
 
 State: prbs_errors_mismatch and prbs_bits_mismatch stay on signoff/pending; each seed fails at an
 operating point, a failed sample (never a skipped one): seed 3 in about two minutes, seeds 1 and 2 after
