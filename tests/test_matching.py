@@ -86,3 +86,21 @@ def test_duty_skew_of_known_clocks_both_ways():
     assert a == pytest.approx(-b, abs=2e-3)
     with pytest.raises(BenchError):
         matching.duty_skew(t[:1000], v[:1000], np.zeros(1000), settle=0.0)
+
+
+def test_the_mismatch_plot_reads_each_seeds_figure(tmp_path):
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("mismatch_plot", Path(__file__).parent.parent / "benches" / "mismatch_plot.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    for seed, value in ((1, -0.03), (2, 0.05), (10, 0.01)):
+        d = tmp_path / "detector" / f"tt_sample_{seed}"
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(f"# a line\nlock_ui = {value}\n")
+    assert plot.seeds(tmp_path, "detector", "lock_ui") == {1: -0.03, 2: 0.05, 10: 0.01}
+    (tmp_path / "detector" / "tt_sample_2" / "command.log").write_text("detector: no operating point\n")
+    with pytest.raises(ValueError, match="no lock_ui"):
+        plot.seeds(tmp_path, "detector", "lock_ui")
+    with pytest.raises(ValueError, match="0 seeds"):
+        plot.seeds(tmp_path, "clock", "quadrature_deg")

@@ -486,7 +486,8 @@ docs/layout-logic.png (the routed logic, `benches/layout_plot.py` on the flow's 
 `benches/flow.py --png`), docs/channel-loss.png (the bench channel), docs/ctle-eye.png, docs/lane-tt.png (`python3
 benches/lane_plot.py` on the lane's raw file), docs/model-jtf.png (jitter transfer, three corners, two
 modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/training-tt.png
-(`python3 benches/logic_plot.py`).
+(`python3 benches/logic_plot.py`), docs/mismatch-tt.png (the detector's and clock's 30 seeds of CI's run at
+e86d91c, `python3 benches/mismatch_plot.py build/signoff/lane/spec --run TEXT`).
 
 ## Where things are
 

@@ -227,6 +227,7 @@ The logic's power is not estimated (it is not placed and routed yet).
 - docs/model-jtf.png: jitter transfer at three corners, both modes (model), on the model bench's parameters of the whole run above.
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
+- docs/mismatch-tt.png: the detector's lock-point offset, the clock's I-to-Q error offset and cki's duty-cycle error offset over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at e86d91c), with their mean and three sigma.
 
 ## Open items
 
