@@ -342,8 +342,11 @@ junction areas kept apart) written as one instance with m their sum (beryl.kit.m
 is cells_merged.spice in the run folder). It is exact, as m scales every current, charge and noise
 source of the kit's models: three transients of the VCO bench at tt gave the same frequencies to 0.1 kHz, the
 pin currents and the .noise spectrum to 1e-8, in 50 s in place of 194 s (tests/test_kit_merge.py holds
-ngspice to it on a small circuit). Under mismatch (a sample's seed) nothing is merged, as each unit draws
-its own. The whole lane's decks (beryl.lanedeck) take the merged netlist too: with the previous ring
+ngspice to it on a small circuit). Under mismatch (a sample's seed) the units are merged too: one instance
+of m MOS units draws the threshold and mobility mismatch of their sum, as the schematic's one instance
+with m does (the kit's sigma goes as 1 / sqrt(m W L); a scratch deck of four units against one of m = 4,
+40 seeds, gave a drain-current sigma of 1.12 % and 1.15 %), while the width, length and HBT area draws are
+then one for the group, more mismatch than the group's average (beryl.kit's note). The whole lane's decks (beryl.lanedeck) take the merged netlist too: with the previous ring
 ngspice found no operating point of the lane at fast on it, with the redesigned one it does at every
 corner (docs/failures/lane-fast-op-merged-netlist.md).
 
