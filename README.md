@@ -45,7 +45,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit e86d91c, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 3607 s in all: the spec check 3359 s, the faults check 192 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit a959e36, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 4886 s in all: the spec check 4622 s, the faults check 200 s; every figure the same as in the run at e86d91c before it). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -89,10 +89,9 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 <!-- spec table: end -->
 
 That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (the two failing items,
-the mismatch rows prbs_errors_mismatch and prbs_bits_mismatch, are on signoff/pending: each of the three
-seeds failed at one of its whole-lane operating points, under "Mismatch" and in
-docs/failures/lane-mismatch-operating-point.md) and SIGNOFF PASS for signoff/vco.toml. Every figure but
-the two new mismatch rows is the same as in the run before it (bfab982). The timing margin
+the mismatch rows prbs_errors_mismatch and prbs_bits_mismatch, are on signoff/pending: no seed gave a
+PRBS figure, under "Mismatch" and in docs/failures/lane-mismatch-operating-point.md) and SIGNOFF PASS for
+signoff/vco.toml. Every figure but the two new mismatch rows is the same as at bfab982. The timing margin
 is met at every corner: 0.2076 / 0.2142 / 0.2076 UI (model, on the redesigned VCO, tune and centring DAC,
 vco and tune extracted; the datasheet's timing budget gives its parts, and beside them the mismatch it
 does not include). The stretch rows missed: lock_offset_mismatch (0.158 UI at three sigma against 0.03),
@@ -174,7 +173,10 @@ and a planted fault's copy simulates only the decks that reach its patched cell.
 signoff/lane.toml 3359 s, its longest bench the nominal lanes (the one at tt 3111 s: block simulations
 765 s, the logic 44 s, the transistor lane 2303 s) beside the three mismatch samples (each failing at a
 whole-lane operating point) and the detector and clock benches' 60 seeded runs; its faults check 192 s;
-signoff/vco.toml beside it; every figure the same as bfab982's but the new mismatch rows. (The landing
+signoff/vco.toml beside it; every figure the same as bfab982's but the new mismatch rows. At a959e36
+(the closed loop's second try, with which seed 1's lane runs its whole closed loop): 4886 s (81 min), the
+spec check 4622 s, its longest bench that sample's lane, the faults check 200 s; the same figures.
+(The landing
 CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
 passed their 30 minutes.)
 After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
@@ -292,11 +294,19 @@ logic's codes trim 15, centring code 275, pump code 0 found on its own block sim
 lock point -0.022 UI from its eye centre against the nominal +0.011); seed 2 at its first open-loop
 run's, whose deck differs from its converged check only in the centring code (292 against 256).
 docs/failures/lane-mismatch-operating-point.md records the attempts (the nominal operating point as
-.nodeset on every node, every node held by .ic, uic, rshunt, gmin, gminsteps, noopiter, itl1, a
-supply-ramped transient operating point) and the next step. So no figure of the lane under mismatch
-exists yet; the nominal run beside them: the data settled 0.415 UI after pdi's crossing over the
-compared words, the clock sampling at +0.085 UI on the detector bench's axis, the CTLE's eye 601 mV and
-0.92 UI (T, X, 320 bits).
+.nodeset on every node, every node held by .ic, uic, rshunt, gmin, gminsteps, srcsteps, noopiter, itl1,
+the Sparse solver, the holds scaled, a supply-ramped transient operating point). After it the closed
+loop got a second try for every netlist (beryl.lanebench.closed_loop: the pump's code pins at the
+open-loop runs' level at DC, the gear's code from 20 ps); in CI's run at a959e36 seed 1's closed loop
+then ran its 39.5 ns, and its words, compared by hand afterwards with the bench's own reader and
+comparison on that run's lane.raw, held 51 errors in 280 bits: its data phase at the detector ran through
+the whole period (0.27, 0.05, 0.85, 0.67, 0.50, 0.30, 0.13 UI after pdi's crossing over successive 5 ns),
+a loop that slips, about 18 MHz from lock, and vctl - vref swung between -13 and +31 mV. The bench itself
+printed no figure for that sample: its reading of the settled phase refused a data phase of coherence
+0.08, and so the sample failed there. Seeds 2 and 3 failed as before. So the lane under mismatch neither
+starts at every seed nor, at the one seed that runs, locks; the nominal run beside them: the data settled
+0.415 UI after pdi's crossing over the compared words, the clock sampling at +0.085 UI on the detector
+bench's axis, the CTLE's eye 601 mV and 0.92 UI (T, X, 320 bits).
 
 **The detector's lock point and the clock's quadrature** (detector and clock benches, beryl/matching.py;
 lock_offset_mismatch and quadrature_error_mismatch, stretch, 30 seeds at tt, CI's run at e86d91c). Each

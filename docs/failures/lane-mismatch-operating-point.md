@@ -70,6 +70,16 @@ seed 2: the centring code, the one difference of its failing deck, cannot be mov
 point, since the VCO's centre filter (re 18.6 kohm, mce about 18 pF: 0.33 us) would take a microsecond to
 follow it; nor seed 3, whose check fails.
 
-State: prbs_errors_mismatch and prbs_bits_mismatch stay on signoff/pending; each seed fails at an
-operating point, a failed sample (never a skipped one): seed 3 in about two minutes, seeds 1 and 2 after
-their block simulations and the logic.
+What CI's run at a959e36 (2026-12-21) showed with the second try: seed 1's closed loop found its
+operating point and ran its 39.5 ns, but did not lock. Its words, compared by hand afterwards with the
+bench's own reader and comparison on that run's lane.raw: 51 errors in 280 bits; its data phase at the
+detector ran through the whole period (0.27, 0.05, 0.85, 0.67, 0.50, 0.30, 0.13 UI after pdi's crossing
+over successive 5 ns), a slip of about 18 MHz, vctl - vref between -13 and +31 mV. The bench printed no
+figure for that sample: its reading of the settled phase (phase_error_ui) refused a data phase of
+coherence 0.08 and failed it there, before the words' figures were printed. Why the seed's loop does not
+lock was not found (its detector's lock point is -0.022 UI from its eye centre, the nominal's +0.011; the
+pump's UP / DN balance under the seed was not looked at).
+
+State: prbs_errors_mismatch and prbs_bits_mismatch stay on signoff/pending; each seed is a failed sample
+(never a skipped one): seed 3 at its check in about two minutes, seed 2 at its first open-loop run, seed 1
+after its closed loop, which slips.
