@@ -224,7 +224,9 @@ The lane bench (`benches/model.py --lane`) at each corner:
    devices heat once it oscillates) the closed loop's coarse start takes out, so the ring sits at 5 GHz
    on average over the compared words as a lane that has run through acquisition would
    (docs/failures/lane-vco-drift-slip.md); then the closed loop for 39.5 ns, the pump at the pull-in
-   gear's code until 8 ns and at the table's code after it (the logic's LOCK, then DATA), the
+   gear's code until 8 ns and at the table's code after it (the logic's LOCK, then DATA; should ngspice
+   find no operating point with the gear's code at DC, a second try holds the table's code there, as the
+   open-loop runs do, and the gear's from 20 ps: beryl.lanebench.closed_loop), the
    words read at clk250's rising edges from 10 ns on and compared with the bits sent; the energy from
    the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
    the same bits through the pulse response (eye_error_pct).
