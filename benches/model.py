@@ -38,7 +38,8 @@ The lane bench goes on from the same block simulations to the transistor lane:
    words, on the detector bench's axis (beryl.lanebench.sampling_phase), against the model's sampling
    phase there (the detector's eye centre plus its lock point; no static error at 0 ppm).
 Prints prbs_errors, bits_compared, eye_error_pct, energy_pj_bit, sampling_phase_ui and phase_error_ui (the
-lane's sampling phase less the model's, UI), and '#' information lines; writes params.json and
+lane's sampling phase less the model's, UI; left out, with a '#' line saying so, when the lane holds no one
+phase over the compared words, as a slipping loop does), and '#' information lines; writes params.json and
 lane_summary.txt into the run folder.
 
 The half-speed lane bench (--lane --half, lane_half in signoff/lane.toml) is the same at 5 Gb/s:
@@ -126,10 +127,15 @@ def lane_bench(ctx, jobs, start, half=False):
         info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
                     f"(the same {out['eye']['bits']} bits sent): {pct:.2f} % apart")
         model_phase = lanebench.model_sampling_phase(params)
-        phase_error = lanebench.phase_difference(out["sampling_phase"], model_phase)
-        info.append(f"sampling phase on the detector bench's axis: transistor lane {out['sampling_phase']:+.4f} UI, model "
-                    f"{model_phase:+.4f} UI (the detector's eye centre {params.loop.full.eye_centre_ui:+.4f} plus its lock "
-                    f"point {params.loop.full.lock_ui:+.4f}, no static error at 0 ppm): {phase_error:+.4f} UI apart")
+        if out["sampling_phase"] is None:
+            phase_error = None
+            info.append(f"sampling phase: the model's {model_phase:+.4f} UI; the transistor lane holds none (above), so "
+                        "sampling_phase_ui and phase_error_ui are not printed")
+        else:
+            phase_error = lanebench.phase_difference(out["sampling_phase"], model_phase)
+            info.append(f"sampling phase on the detector bench's axis: transistor lane {out['sampling_phase']:+.4f} UI, "
+                        f"model {model_phase:+.4f} UI (the detector's eye centre {params.loop.full.eye_centre_ui:+.4f} plus "
+                        f"its lock point {params.loop.full.lock_ui:+.4f}, no static error at 0 ppm): {phase_error:+.4f} UI apart")
     else:
         info.append(f"energy {out['energy'] * 1e12:.3f} pJ/bit at 5 Gb/s (vcc and vdd over the words compared; "
                     "information: no row)")
@@ -140,8 +146,9 @@ def lane_bench(ctx, jobs, start, half=False):
     lines = [f"# {line}" for line in info]
     lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}"]
     if not half:
-        lines += [f"eye_error_pct = {pct:.3f}", f"energy_pj_bit = {out['energy'] * 1e12:.3f}",
-                  f"sampling_phase_ui = {out['sampling_phase']:.4f}", f"phase_error_ui = {phase_error:.4f}"]
+        lines += [f"eye_error_pct = {pct:.3f}", f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
+        if phase_error is not None:
+            lines += [f"sampling_phase_ui = {out['sampling_phase']:.4f}", f"phase_error_ui = {phase_error:.4f}"]
     return lines
 
 

@@ -235,10 +235,14 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
         x, r = data_phase(plot["time"], plot["v(xlane.ctp)"], plot["v(xlane.ctn)"], plot["v(xlane.pdi_p)"],
                           plot["v(xlane.pdi_n)"], m.ui, m.lock_ns * 1e-9, plot["time"][-1])
     except PhaseError as error:
-        raise BenchError(f"the lane's settled data phase from {m.lock_ns:g} ns: {error}") from None
-    phase = sampling_phase(x)
-    info.append(f"settled over the compared words ({m.lock_ns:g} ns to the end): data {x:.4f} UI after pdi's crossing "
-                f"(coherence {r:.2f}), the clock sampling at {phase:+.4f} UI on the detector bench's axis")
+        # a loop that does not hold one phase (seen under mismatch: a slipping lane) has no sampling phase;
+        # its words are still compared and printed, and the phase figures are left out with this line
+        phase = None
+        info.append(f"no settled sampling phase over the compared words ({m.lock_ns:g} ns to the end): {error}")
+    else:
+        phase = sampling_phase(x)
+        info.append(f"settled over the compared words ({m.lock_ns:g} ns to the end): data {x:.4f} UI after pdi's "
+                    f"crossing (coherence {r:.2f}), the clock sampling at {phase:+.4f} UI on the detector bench's axis")
     return dict(errors=result["errors"], bits=result["bits"], offset=result["offset"], energy=energy,
                 words=len(words), eye=got, eye_bits=(first, last), bits_sent=bits, info=info, start=start,
                 sampling_phase=phase)

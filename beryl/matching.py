@@ -26,6 +26,7 @@ import numpy as np
 
 from .freq import FreqError, rising_crossings
 from .kit import BenchError
+from .prbs import PrbsError, lfsr
 
 LOCK_PHASES = (-0.0625, 0.0625, 0.1875)
 LOCK_SETTLE_BITS = 8
@@ -37,18 +38,11 @@ CLOCK_MIN_CYCLES = 8
 
 
 def prbs5(n, state=0x1F):
-    """n bits of x^5 + x^3 + 1 from a non-zero 5-bit state (the register's output, as beryl.prbs.prbs7)."""
-    if not 0 < state < 32:
-        raise BenchError("a PRBS5 state is 5 bits and not zero")
-    if n < 0:
-        raise BenchError("a negative bit count")
-    bits = np.empty(n, dtype=np.uint8)
-    s = state
-    for i in range(n):
-        new = ((s >> 4) ^ (s >> 2)) & 1
-        bits[i] = (s >> 4) & 1
-        s = ((s << 1) | new) & 0x1F
-    return bits
+    """n bits of x^5 + x^3 + 1 from a non-zero 5-bit state (beryl.prbs.lfsr, as PRBS7)."""
+    try:
+        return lfsr(n, 5, 3, state)
+    except PrbsError as error:
+        raise BenchError(str(error)) from None
 
 
 def lock_bits():
@@ -73,45 +67,38 @@ def lock_point(phases, current):
     return float(min(zeros, key=lambda z: abs(z - middle)))
 
 
+def _delays(t, ap, an, bp, bn, settle, min_cycles, what):
+    """(delays, period): for each rising crossing of ap - an after settle that has a later rising crossing of
+    bp - bn, the time to it; and the mean period of ap - an. Fewer than min_cycles whole periods, or fewer
+    than min_cycles delays, raise BenchError; `what` names the two signals in the message."""
+    try:
+        ta = rising_crossings(t, ap, an, settle)
+        tb = rising_crossings(t, bp, bn, settle)
+    except FreqError as error:
+        raise BenchError(f"the clock's crossings: {error}") from None
+    if len(ta) < min_cycles + 1 or len(tb) < 2:
+        raise BenchError(f"the clock gave {max(len(ta) - 1, 0)} periods after {settle * 1e9:g} ns, fewer than {min_cycles}")
+    period = (ta[-1] - ta[0]) / (len(ta) - 1)
+    delays = [tb[tb > a][0] - a for a in ta if np.any(tb > a)]
+    if len(delays) < min_cycles:
+        raise BenchError(f"only {len(delays)} crossings of {what[0]} have one of {what[1]} after them")
+    return np.asarray(delays), float(period)
+
+
 def quadrature(t, ip, in_, qp, qn, settle, min_cycles=CLOCK_MIN_CYCLES):
     """(error_deg, period_s, cycles) of the I-to-Q phase: for each rising crossing of ip - in after settle
     that has a later rising crossing of qp - qn, that delay as degrees of the mean I period, less 90;
     the mean over them. Fewer than min_cycles whole I periods raise BenchError."""
-    try:
-        ti = rising_crossings(t, ip, in_, settle)
-        tq = rising_crossings(t, qp, qn, settle)
-    except FreqError as error:
-        raise BenchError(f"the clock's crossings: {error}") from None
-    if len(ti) < min_cycles + 1 or len(tq) < 2:
-        raise BenchError(f"the clock gave {max(len(ti) - 1, 0)} I periods after {settle * 1e9:g} ns, fewer than {min_cycles}")
-    period = (ti[-1] - ti[0]) / (len(ti) - 1)
-    lags = []
-    for a in ti:
-        later = tq[tq > a]
-        if later.size:
-            lags.append((later[0] - a) % period)
-    if len(lags) < min_cycles:
-        raise BenchError(f"only {len(lags)} I crossings have a Q crossing after them")
-    deg = 360.0 * np.asarray(lags) / period
-    err = float(np.mean(deg) - 90.0)
+    lags, period = _delays(t, ip, in_, qp, qn, settle, min_cycles, ("I", "Q"))
+    err = float(np.mean(360.0 * (lags % period) / period) - 90.0)
     if not math.isfinite(err):
         raise BenchError("the quadrature is not finite")
-    return err, float(period), len(lags)
+    return err, period, len(lags)
 
 
 def duty_skew(t, vp, vn, settle, min_cycles=CLOCK_MIN_CYCLES):
     """(skew, cycles): the mean high time of vp - vn after settle (each rising crossing to the next falling
     one) less half the mean period, as a fraction of the period (positive: high longer than low). Fewer
     than min_cycles whole periods raise BenchError."""
-    try:
-        up = rising_crossings(t, vp, vn, settle)
-        down = rising_crossings(t, vn, vp, settle)
-    except FreqError as error:
-        raise BenchError(f"the clock's crossings: {error}") from None
-    if len(up) < min_cycles + 1 or len(down) < 2:
-        raise BenchError(f"the clock gave {max(len(up) - 1, 0)} periods after {settle * 1e9:g} ns, fewer than {min_cycles}")
-    period = (up[-1] - up[0]) / (len(up) - 1)
-    highs = [down[down > a][0] - a for a in up if np.any(down > a)]
-    if len(highs) < min_cycles:
-        raise BenchError(f"only {len(highs)} rising crossings have a falling one after them")
+    highs, period = _delays(t, vp, vn, vn, vp, settle, min_cycles, ("the rise", "the fall"))
     return float(np.mean(highs) / period - 0.5), len(highs)

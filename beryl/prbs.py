@@ -16,19 +16,25 @@ class PrbsError(ValueError):
     pass
 
 
-def prbs7(n, state=0x7F):
-    """n bits of x^7 + x^6 + 1 from a non-zero 7-bit state."""
-    if not 0 < state < 128:
-        raise PrbsError("a PRBS7 state is 7 bits and not zero")
+def lfsr(n, order, tap, state):
+    """n bits of the maximal-length sequence x^order + x^tap + 1 from a non-zero order-bit state: the bit
+    sent is the register's top bit, the new bit the exclusive-or of its top bit and bit tap - 1."""
+    if not 0 < state < (1 << order):
+        raise PrbsError(f"a PRBS{order} state is {order} bits and not zero")
     if n < 0:
         raise PrbsError("a negative bit count")
     bits = np.empty(n, dtype=np.uint8)
-    s = state
+    s, mask = state, (1 << order) - 1
     for i in range(n):
-        new = ((s >> 6) ^ (s >> 5)) & 1
-        bits[i] = (s >> 6) & 1
-        s = ((s << 1) | new) & 0x7F
+        new = ((s >> (order - 1)) ^ (s >> (tap - 1))) & 1
+        bits[i] = (s >> (order - 1)) & 1
+        s = ((s << 1) | new) & mask
     return bits
+
+
+def prbs7(n, state=0x7F):
+    """n bits of x^7 + x^6 + 1 from a non-zero 7-bit state."""
+    return lfsr(n, 7, 6, state)
 
 
 def pwl(bits, ui=100e-12, edge=25e-12, high=0.2, low=-0.2, t0=0.0, idle=None):

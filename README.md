@@ -305,7 +305,8 @@ comparison on that run's lane.raw, held 51 errors in 280 bits: its data phase at
 the whole period (0.27, 0.05, 0.85, 0.67, 0.50, 0.30, 0.13 UI after pdi's crossing over successive 5 ns),
 a loop that slips, about 18 MHz from lock, and vctl - vref swung between -13 and +31 mV. The bench itself
 printed no figure for that sample: its reading of the settled phase refused a data phase of coherence
-0.08, and so the sample failed there. Seeds 2 and 3 failed as before. So the lane under mismatch neither
+0.08, and so the sample failed there (since then a lane that holds no one phase leaves out only its phase
+figures and still prints its words' errors and count; not yet run in a whole CI). Seeds 2 and 3 failed as before. So the lane under mismatch neither
 starts at every seed nor, at the one seed that runs, locks; the nominal run beside them: the data settled
 0.415 UI after pdi's crossing over the compared words, the clock sampling at +0.085 UI on the detector
 bench's axis, the CTLE's eye 601 mV and 0.92 UI (T, X, 320 bits).

@@ -76,7 +76,9 @@ bench's own reader and comparison on that run's lane.raw: 51 errors in 280 bits;
 detector ran through the whole period (0.27, 0.05, 0.85, 0.67, 0.50, 0.30, 0.13 UI after pdi's crossing
 over successive 5 ns), a slip of about 18 MHz, vctl - vref between -13 and +31 mV. The bench printed no
 figure for that sample: its reading of the settled phase (phase_error_ui) refused a data phase of
-coherence 0.08 and failed it there, before the words' figures were printed. Why the seed's loop does not
+coherence 0.08 and failed it there, before the words' figures were printed. Mended after that run: a lane
+that holds no one phase leaves out only sampling_phase_ui and phase_error_ui (a '#' line says why) and
+prints prbs_errors and bits_compared (not yet run in a whole CI). Why the seed's loop does not
 lock was not found (its detector's lock point is -0.022 UI from its eye centre, the nominal's +0.011; the
 pump's UP / DN balance under the seed was not looked at).
 
