@@ -43,8 +43,10 @@ help:
 	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
-	@echo "make layout                    the drawn blocks' GDS (build/layout/vco.gds, tune.gds) and docs/layout-*.png"
-	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml --only drc (lvs)"
+	@echo "make layout                    the drawn blocks' GDS (build/layout/CELL.gds: vco, tune, ctle, cml_latch, cml_xor,"
+	@echo "                               clkbuf) and docs/layout-*.png"
+	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml and"
+	@echo "                               signoff/datapath.toml --only drc (lvs)"
 	@echo "make tables RUN='...'          the spec table of the last signoff runs into README.md and docs/datasheet.md"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
 	@echo "make netlist                   xschem in batch on xschem/CELL.sch for each leaf cell: writes the generated"
@@ -127,11 +129,11 @@ lock:
 # out of its rppd (layout/extblock.py), then a PNG of the layout (layout/png.py, KLayout's Python module).
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KPY      ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-DRAWN    := vco tune
+DRAWN    := vco tune ctle cml_latch cml_xor clkbuf
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=docs/layout-%.png)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/prims.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/$*.tcl) < /dev/null \
@@ -144,9 +146,11 @@ docs/layout-%.png: build/layout/%.gds layout/png.py
 
 drc: layout
 	signoff run signoff/vco.toml --only drc
+	signoff run signoff/datapath.toml --only drc
 
 lvs: layout
 	signoff run signoff/vco.toml --only lvs
+	signoff run signoff/datapath.toml --only lvs
 
 # The specification's table in the README and the datasheet, from the last whole signoff runs' records.
 tables: venv

@@ -96,11 +96,12 @@ def test_schematic_matches_circuits(netlists, cell, tmp_path):
 # Deliberately changed copies of the hand-written files: (cell, pattern, replacement, what changed).
 # Each pattern must occur exactly once, so a test can't pass by changing nothing.
 CHANGES = [
-    ("cml_xor", r"^(Ccw5 m1 vss \{)3e-15", r"\g<1>4e-15", "a wire capacitor's value"),
-    ("cml_xor", r"^Ccw1 yp vss", "Ccw1 yn vss", "a wire capacitor moved to another node"),
+    ("cml2cmos", r"^(Cwxp xp vss \{)2e-15", r"\g<1>3e-15", "a wire capacitor's value"),
+    ("cml2cmos", r"^Cwo1p o1p vss", "Cwo1p o1n vss", "a wire capacitor moved to another node"),
     ("lpf", r"^(CW vctl vss \{)2f", r"\g<1>2.01f", "a wire capacitor's value by 0.5 %"),
     ("pad_esd", r"^(Rw pad core \{)0\.1", r"\g<1>0.2", "the wire resistor's value"),
-    ("cml_xor", r"^(xqtail tail nbias vss vss npn13G2 )Nx=8", r"\g<1>Nx=4", "an HBT's Nx"),
+    ("cml_xor", r"^(xqtail tail nbias vss vss npn13G2 Nx=1 )m=8", r"\g<1>m=4", "an HBT's m"),
+    ("ctle", r"^(xqc1 outn vcb c1 vss npn13G2 )Nx=1 m=4", r"\g<1>Nx=4 m=1", "an HBT's Nx against its m"),
     ("cml_latch", r"^xqt1 qn dp et vss", "xqt1 qn dp ex vss", "an emitter moved"),
     ("sa_comp", r"^(xm1 dip inp tail vss sg13_lv_nmos w=32e-6 l=1e-6 )ng=16", r"\g<1>ng=8",
      "a MOS's fingers"),

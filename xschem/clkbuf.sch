@@ -39,8 +39,9 @@ T {Sizes (currents from the tt operating point; total 4.3 mA from vcc, 10.8 mW):
     rppd w=2 u l=2.7 u (about 385 ohm): 0.32 V single-ended at tt, set a little above the
     level's nominal 0.30 V so that the slow corner (vcc 5 % low, 100 C, worst-case sheet)
     keeps 0.27 V and the fast corner stays at 0.36 V, inside the 0.25 to 0.4 V range. The
-    collector node carries about 25 fF (the pair's junction and substrate capacitance, the
-    follower's base, 10 um of wire): 385 ohm x 25 fF = 10 ps, so the stage passes the 5 GHz
+    collector node carries about 26 fF (the pair's junction and substrate capacitance, the
+    follower's base, 2.3 fF of the drawn cell's wiring and terminal metal, see wire):
+    385 ohm x 26 fF = 10 ps, so the stage passes the 5 GHz
     clock with a 20-80 % rise of about 24 ps. 0.8 mA keeps the pair's bases light: 14 fF a
     side (the bench's cin_ff) on the VCO.
   followers 0.62 mA each (qf*, sinks qs* Nx=1 over rppd w=1 u l=1.6 u, about 480 ohm,
@@ -52,12 +53,17 @@ T {Sizes (currents from the tt operating point; total 4.3 mA from vcc, 10.8 mW):
     and two div2): 1.3 ps less delay and 1.9 ps faster edges for 3.1 mW more.
   all devices npn13G2 Nx=1: fT near 380 GHz at 1 mA, the smallest base and substrate
     capacitance.
-  wire: 1 fF (10 um) on each collector-to-follower net, 10 fF (100 um) on the bias net that
-    runs to the six mirrors of both channels.} 3860 -1100 0 0 0.25 0.25 {}
+  wire: none on this sheet; the drawn cell's extraction (layout/clkbuf.tcl, signoff extract)
+    gives it, each net in all: ci_n, ci_p, cq_n, cq_p 2.34 fF (1.92 fF of it the devices' own
+    terminal metal: the pair's collector 0.57, the follower's base 0.41, the load's rppd head
+    0.94; the 6.8 um of Metal2 between them 0.42), cki_n and ckq_n 2.41 fF, cki_p and ckq_p
+    2.38 fF, nb 11.6 fF, ti and tq 3.9 fF, ip in qp qn 0.75 fF, against the former estimates of
+    1 fF on each collector net and 10 fF on nb. The clkbuf bench at tt on the extracted cell:
+    vppd 0.634 / 0.632 V, I delay 12.4 ps, rise 24.3 ps, I/Q skew 0.21 ps, cin 14.8 fF.} 3860 -1100 0 0 0.25 0.25 {}
 T {I channel: pair, tail, followers and their sinks} 350 -1000 0 0 0.3 0.3 {}
 T {Q channel} 1550 -1000 0 0 0.3 0.3 {}
 T {reference} 2750 -1000 0 0 0.3 0.3 {}
-T {wire} 300 -280 0 0 0.3 0.3 {}
+T {wire: from the drawn cell's extraction (see the notes)} 300 -280 0 0 0.3 0.3 {}
 C {ipin.sym} -100 -900 0 0 {name=p1 lab=ip}
 C {ipin.sym} -100 -870 0 0 {name=p2 lab=in}
 C {ipin.sym} -100 -840 0 0 {name=p3 lab=qp}
@@ -224,18 +230,3 @@ C {lab_pin.sym} 2860 -700 0 1 {name=qref_s lab=vss}
 C {sg13g2_pr/rppd.sym} 2800 -560 0 0 {name=rer w=0.5e-6 l=3.1e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 2800 -590 0 0 {name=rer_p lab=er}
 C {lab_pin.sym} 2800 -530 0 0 {name=rer_m lab=vss}
-C {capa.sym} 300 -200 0 0 {name=Ccwb m=1 value=\{10e-15*cap_cpara\}}
-C {lab_pin.sym} 300 -230 0 0 {name=Ccwb_p lab=nb}
-C {lab_pin.sym} 300 -170 0 0 {name=Ccwb_m lab=vss}
-C {capa.sym} 450 -200 0 0 {name=Ccwi1 m=1 value=\{1e-15*cap_cpara\}}
-C {lab_pin.sym} 450 -230 0 0 {name=Ccwi1_p lab=ci_p}
-C {lab_pin.sym} 450 -170 0 0 {name=Ccwi1_m lab=vss}
-C {capa.sym} 600 -200 0 0 {name=Ccwi2 m=1 value=\{1e-15*cap_cpara\}}
-C {lab_pin.sym} 600 -230 0 0 {name=Ccwi2_p lab=ci_n}
-C {lab_pin.sym} 600 -170 0 0 {name=Ccwi2_m lab=vss}
-C {capa.sym} 750 -200 0 0 {name=Ccwq1 m=1 value=\{1e-15*cap_cpara\}}
-C {lab_pin.sym} 750 -230 0 0 {name=Ccwq1_p lab=cq_p}
-C {lab_pin.sym} 750 -170 0 0 {name=Ccwq1_m lab=vss}
-C {capa.sym} 900 -200 0 0 {name=Ccwq2 m=1 value=\{1e-15*cap_cpara\}}
-C {lab_pin.sym} 900 -230 0 0 {name=Ccwq2_p lab=cq_n}
-C {lab_pin.sym} 900 -170 0 0 {name=Ccwq2_m lab=vss}

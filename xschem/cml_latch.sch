@@ -36,7 +36,11 @@ Sizes:
     are the same rppd, so the swing follows (vcc - Vbe) x rload / rref and not the sheet
     resistance.
   switching devices npn13G2 Nx=1: at 0.4 mA the device's fT is near 300 GHz.
-  wire: 2 fF (20 um) on each cross-coupling net inside the cell.
+  wire: none in the schematic; the drawn cell's extraction (layout/cml_latch.tcl, signoff extract)
+    gives it: qp 2.81 fF and qn 2.72 fF (each 17.4 um of Metal2 with its devices' and load's own
+    metal; 2 fF a side was the estimate), et 6.6 fF, ex 5.2 fF, tail 12.3 fF, dp dn ckp ckn 0.39 to
+    0.40 fF each. The cml_latch bench on the extracted cell: clock to output 30.0 / 43.3 / 22.8 ps
+    (tt / slow / fast), every sampled bit right.
 
 Figures (cml_latch bench, schematic with wire estimates; tt / slow / fast): clock to output
 28 / 41 / 22 ps, data to output 26 / 31 / 22 ps with 50 ps of set-up, settled swing 0.32 /
@@ -52,7 +56,6 @@ T {loads} 330 -800 0 0 0.3 0.3 {}
 T {tracking pair                      cross-coupled pair} 280 -620 0 0 0.3 0.3 {}
 T {clock pair} 600 -380 0 0 0.3 0.3 {}
 T {tail mirror and its reference} 680 -200 0 0 0.3 0.3 {}
-T {wire} 1300 -760 0 0 0.3 0.3 {}
 C {ipin.sym} 100 -800 0 0 {name=p1 lab=dp}
 C {ipin.sym} 100 -770 0 0 {name=p2 lab=dn}
 C {ipin.sym} 100 -740 0 0 {name=p3 lab=ckp}
@@ -115,7 +118,7 @@ N 950 -270 950 -250 {}
 C {lab_pin.sym} 950 -250 0 1 {name=qc2_e lab=tail}
 N 950 -300 1010 -300 {}
 C {lab_pin.sym} 1010 -300 0 1 {name=qc2_s lab=vss}
-C {sg13g2_pr/npn13G2.sym} 680 -100 0 0 {name=qtail model=npn13G2 spiceprefix=x Nx=8}
+C {sg13g2_pr/npn13G2.sym} 680 -100 0 0 {name=qtail model=npn13G2 spiceprefix=x Nx=1 m=8 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 700 -130 700 -150 {}
 C {lab_pin.sym} 700 -150 0 1 {name=qtail_c lab=tail}
 C {lab_pin.sym} 660 -100 0 0 {name=qtail_b lab=nbias}
@@ -134,9 +137,3 @@ C {lab_pin.sym} 1030 -100 0 1 {name=qref_s lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 -250 0 0 {name=rref w=0.5e-6 l=62e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 1200 -280 0 0 {name=rref_p lab=vcc}
 C {lab_pin.sym} 1200 -220 0 0 {name=rref_m lab=nbias}
-C {capa.sym} 1300 -650 0 0 {name=Ccw1 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 1300 -680 0 0 {name=Ccw1_p lab=qp}
-C {lab_pin.sym} 1300 -620 0 0 {name=Ccw1_m lab=vss}
-C {capa.sym} 1450 -650 0 0 {name=Ccw2 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 1450 -680 0 0 {name=Ccw2_p lab=qn}
-C {lab_pin.sym} 1450 -620 0 0 {name=Ccw2_m lab=vss}

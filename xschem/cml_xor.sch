@@ -39,8 +39,12 @@ Sizes:
   rref: rppd w=0.5 u l=62 u, about 32 kohm: (vcc - Vbe) / 32 k = 0.054 mA.
   rfs: rppd w=0.5 u l=5.6 u, about 3 kohm: the sinks' Vce drop (see Levels).
   devices npn13G2 Nx=1 in the signal path: fT near 300 GHz at 0.4 mA.
-  wire: 2 fF (20 um) on each output and on each followed b net, 3 fF (30 um) on the lower
-    pair's collectors, which run across the quad.
+  wire: none on this sheet; the drawn cell's extraction (layout/cml_xor.tcl, signoff extract)
+    gives it: yp 2.98, yn 3.06, bsp and bsn 2.75, m1 3.54, m2 3.53, tail 12.3 fF, each net in all
+    (the npn13G2 cells' own terminal metal included: about 0.55 fF a collector or base, 1 fF an
+    emitter), against the former estimates of 2 fF on each output and each followed b net and
+    3 fF on m1, m2. The cml_xor bench with the extracted cell (tt / slow / fast): a to y
+    11.6 / 9.6 / 12.3 ps, b to y 21.3 / 28.9 / 17.1 ps, 50 ps pulses 0.14 / 0.11 / 0.19 V.
 
 Figures (cml_xor bench, schematic; tt / slow / fast), both inputs toggling at 5 GHz, b 50 ps
 after a, into the latch's fanout: a to y 11 / 9 / 12 ps, b to y 22 / 30 / 18 ps, static swing
@@ -53,7 +57,6 @@ T {loads} 780 -1000 0 0 0.3 0.3 {}
 T {upper quad on a: b high gives y = not a, b low gives y = a} 500 -800 0 0 0.3 0.3 {}
 T {lower pair on b} 780 -590 0 0 0.3 0.3 {}
 T {tail mirror and its reference} 860 -400 0 0 0.3 0.3 {}
-T {wire} 300 -220 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -900 0 0 {name=p1 lab=ap}
 C {ipin.sym} -200 -870 0 0 {name=p2 lab=an}
 C {ipin.sym} -200 -840 0 0 {name=p3 lab=bp}
@@ -90,7 +93,7 @@ C {lab_pin.sym} 120 -510 0 0 {name=rfs1_m lab=fs1}
 C {sg13g2_pr/rppd.sym} 320 -540 0 0 {name=rfs2 w=0.5e-6 l=5.6e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 320 -570 0 0 {name=rfs2_p lab=bsn}
 C {lab_pin.sym} 320 -510 0 0 {name=rfs2_m lab=fs2}
-C {sg13g2_pr/npn13G2.sym} 100 -380 0 0 {name=qfs1 model=npn13G2 spiceprefix=x Nx=2}
+C {sg13g2_pr/npn13G2.sym} 100 -380 0 0 {name=qfs1 model=npn13G2 spiceprefix=x Nx=1 m=2 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 120 -410 120 -430 {}
 C {lab_pin.sym} 120 -430 0 1 {name=qfs1_c lab=fs1}
 C {lab_pin.sym} 80 -380 0 0 {name=qfs1_b lab=nbias}
@@ -98,7 +101,7 @@ N 120 -350 120 -330 {}
 C {lab_pin.sym} 120 -330 0 1 {name=qfs1_e lab=vss}
 N 120 -380 180 -380 {}
 C {lab_pin.sym} 180 -380 0 1 {name=qfs1_s lab=vss}
-C {sg13g2_pr/npn13G2.sym} 300 -380 0 0 {name=qfs2 model=npn13G2 spiceprefix=x Nx=2}
+C {sg13g2_pr/npn13G2.sym} 300 -380 0 0 {name=qfs2 model=npn13G2 spiceprefix=x Nx=1 m=2 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 320 -410 320 -430 {}
 C {lab_pin.sym} 320 -430 0 1 {name=qfs2_c lab=fs2}
 C {lab_pin.sym} 280 -380 0 0 {name=qfs2_b lab=nbias}
@@ -154,7 +157,7 @@ N 1140 -470 1140 -450 {}
 C {lab_pin.sym} 1140 -450 0 1 {name=qb2_e lab=tail}
 N 1140 -500 1200 -500 {}
 C {lab_pin.sym} 1200 -500 0 1 {name=qb2_s lab=vss}
-C {sg13g2_pr/npn13G2.sym} 870 -300 0 0 {name=qtail model=npn13G2 spiceprefix=x Nx=8}
+C {sg13g2_pr/npn13G2.sym} 870 -300 0 0 {name=qtail model=npn13G2 spiceprefix=x Nx=1 m=8 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 890 -330 890 -350 {}
 C {lab_pin.sym} 890 -350 0 1 {name=qtail_c lab=tail}
 C {lab_pin.sym} 850 -300 0 0 {name=qtail_b lab=nbias}
@@ -173,21 +176,3 @@ C {lab_pin.sym} 1230 -300 0 1 {name=qref_s lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 -420 0 0 {name=rref w=0.5e-6 l=62e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 1400 -450 0 0 {name=rref_p lab=vcc}
 C {lab_pin.sym} 1400 -390 0 0 {name=rref_m lab=nbias}
-C {capa.sym} 300 -120 0 0 {name=Ccw1 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 300 -150 0 0 {name=Ccw1_p lab=yp}
-C {lab_pin.sym} 300 -90 0 0 {name=Ccw1_m lab=vss}
-C {capa.sym} 450 -120 0 0 {name=Ccw2 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 450 -150 0 0 {name=Ccw2_p lab=yn}
-C {lab_pin.sym} 450 -90 0 0 {name=Ccw2_m lab=vss}
-C {capa.sym} 600 -120 0 0 {name=Ccw3 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 600 -150 0 0 {name=Ccw3_p lab=bsp}
-C {lab_pin.sym} 600 -90 0 0 {name=Ccw3_m lab=vss}
-C {capa.sym} 750 -120 0 0 {name=Ccw4 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 750 -150 0 0 {name=Ccw4_p lab=bsn}
-C {lab_pin.sym} 750 -90 0 0 {name=Ccw4_m lab=vss}
-C {capa.sym} 900 -120 0 0 {name=Ccw5 m=1 value=\{3e-15*cap_cpara\}}
-C {lab_pin.sym} 900 -150 0 0 {name=Ccw5_p lab=m1}
-C {lab_pin.sym} 900 -90 0 0 {name=Ccw5_m lab=vss}
-C {capa.sym} 1050 -120 0 0 {name=Ccw6 m=1 value=\{3e-15*cap_cpara\}}
-C {lab_pin.sym} 1050 -150 0 0 {name=Ccw6_p lab=m2}
-C {lab_pin.sym} 1050 -90 0 0 {name=Ccw6_m lab=vss}

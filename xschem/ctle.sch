@@ -64,9 +64,12 @@ T {Sizes and reasons (tt):
   cascode bias: rb1 rppd w = 0.5 um l = 7.5 um (4.0 kohm) from vcc, rb2 l = 30 um (15.6 kohm)
     to vss: 0.13 mA, vcb = 0.796 vcc less the cascodes' base currents (a few mV); cb cap_cmim
     20 x 20 um (600 fF) holds it at high frequency against the cascodes' common-mode currents.
-  wire (cparasitic, 0.1 fF/um): emitters 20 um (2 fF) each across Rs, Cs and the tail; pair to
-    cascode 10 um (1 fF); outputs 20 um (2 fF) inside the block (the lane adds 10 fF to the
-    detector); vcb and the mirror gate 50 um (5 fF), each running to both sides.
+  wire: no estimate on the sheet; the drawn cell (layout/ctle.tcl) gives it, from its extraction
+    (signoff extract, Magic, capacitance only), each net's total: outp, outn 5.4 fF each (2.3 of
+    them the npn13G2 cells' own collector metal), c1, c2 9.6 fF (6.7 the kit cells' metal of the
+    pair collectors and cascode emitters), e1 15.1 fF and e2 18.0 fF (4.4 the pair's emitters; e2
+    also carries cs's bottom plate, about 3 fF to substrate), inp, inn 4.4 fF, vcb 19.0 fF, ng
+    18.1 fF (both held by cb and cng). The lane adds its 10 fF of wire to the detector.
 
 At tt the block draws about 2.2 mA from vcc (5.5 mW): tails 1.9 mA, reference 0.10 mA, cascode
 divider 0.13 mA. Input capacitance (differential mode, each side, 5 GHz): about 20 fF tt, 28 fF
@@ -77,7 +80,6 @@ T {pair, degeneration Rs // Cs} 440 -640 0 0 0.3 0.3 {}
 T {tails} 520 -380 0 0 0.3 0.3 {}
 T {mirror reference} 1050 -580 0 0 0.3 0.3 {}
 T {cascode bias} 1050 -980 0 0 0.3 0.3 {}
-T {wire} 300 -220 0 0 0.3 0.3 {}
 C {ipin.sym} -100 -900 0 0 {name=p1 lab=inp}
 C {ipin.sym} -100 -870 0 0 {name=p2 lab=inn}
 C {opin.sym} -100 -820 0 0 {name=p3 lab=outp}
@@ -90,7 +92,7 @@ C {lab_pin.sym} 400 -870 0 0 {name=rl1_m lab=outn}
 C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=rl2 w=5e-6 l=4.67e-6 model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 800 -930 0 0 {name=rl2_p lab=vcc}
 C {lab_pin.sym} 800 -870 0 0 {name=rl2_m lab=outp}
-C {sg13g2_pr/npn13G2.sym} 380 -740 0 0 {name=qc1 model=npn13G2 spiceprefix=x Nx=4}
+C {sg13g2_pr/npn13G2.sym} 380 -740 0 0 {name=qc1 model=npn13G2 spiceprefix=x Nx=1 m=4 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 400 -770 400 -790 {}
 C {lab_pin.sym} 400 -790 0 1 {name=qc1_c lab=outn}
 C {lab_pin.sym} 360 -740 0 0 {name=qc1_b lab=vcb}
@@ -98,7 +100,7 @@ N 400 -710 400 -690 {}
 C {lab_pin.sym} 400 -690 0 1 {name=qc1_e lab=c1}
 N 400 -740 460 -740 {}
 C {lab_pin.sym} 460 -740 0 1 {name=qc1_s lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 -740 0 0 {name=qc2 model=npn13G2 spiceprefix=x Nx=4}
+C {sg13g2_pr/npn13G2.sym} 780 -740 0 0 {name=qc2 model=npn13G2 spiceprefix=x Nx=1 m=4 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 800 -770 800 -790 {}
 C {lab_pin.sym} 800 -790 0 1 {name=qc2_c lab=outp}
 C {lab_pin.sym} 760 -740 0 0 {name=qc2_b lab=vcb}
@@ -106,7 +108,7 @@ N 800 -710 800 -690 {}
 C {lab_pin.sym} 800 -690 0 1 {name=qc2_e lab=c2}
 N 800 -740 860 -740 {}
 C {lab_pin.sym} 860 -740 0 1 {name=qc2_s lab=vss}
-C {sg13g2_pr/npn13G2.sym} 380 -560 0 0 {name=q1 model=npn13G2 spiceprefix=x Nx=4}
+C {sg13g2_pr/npn13G2.sym} 380 -560 0 0 {name=q1 model=npn13G2 spiceprefix=x Nx=1 m=4 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 400 -590 400 -610 {}
 C {lab_pin.sym} 400 -610 0 1 {name=q1_c lab=c1}
 C {lab_pin.sym} 360 -560 0 0 {name=q1_b lab=inp}
@@ -114,7 +116,7 @@ N 400 -530 400 -510 {}
 C {lab_pin.sym} 400 -510 0 1 {name=q1_e lab=e1}
 N 400 -560 460 -560 {}
 C {lab_pin.sym} 460 -560 0 1 {name=q1_s lab=vss}
-C {sg13g2_pr/npn13G2.sym} 780 -560 0 0 {name=q2 model=npn13G2 spiceprefix=x Nx=4}
+C {sg13g2_pr/npn13G2.sym} 780 -560 0 0 {name=q2 model=npn13G2 spiceprefix=x Nx=1 m=4 format="@spiceprefix@name @pinlist @model Nx=@Nx m=@m"}
 N 800 -590 800 -610 {}
 C {lab_pin.sym} 800 -610 0 1 {name=q2_c lab=c2}
 C {lab_pin.sym} 760 -560 0 0 {name=q2_b lab=inn}
@@ -167,27 +169,3 @@ C {lab_pin.sym} 1100 -700 0 0 {name=rb2_m lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 -730 0 0 {name=cb model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=x}
 C {lab_pin.sym} 1300 -760 0 0 {name=cb_p lab=vcb}
 C {lab_pin.sym} 1300 -700 0 0 {name=cb_m lab=vss}
-C {capa.sym} 300 -120 0 0 {name=Cwe1 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 300 -150 0 0 {name=Cwe1_p lab=e1}
-C {lab_pin.sym} 300 -90 0 0 {name=Cwe1_m lab=vss}
-C {capa.sym} 450 -120 0 0 {name=Cwe2 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 450 -150 0 0 {name=Cwe2_p lab=e2}
-C {lab_pin.sym} 450 -90 0 0 {name=Cwe2_m lab=vss}
-C {capa.sym} 600 -120 0 0 {name=Cwc1 m=1 value=\{1e-15*cap_cpara\}}
-C {lab_pin.sym} 600 -150 0 0 {name=Cwc1_p lab=c1}
-C {lab_pin.sym} 600 -90 0 0 {name=Cwc1_m lab=vss}
-C {capa.sym} 750 -120 0 0 {name=Cwc2 m=1 value=\{1e-15*cap_cpara\}}
-C {lab_pin.sym} 750 -150 0 0 {name=Cwc2_p lab=c2}
-C {lab_pin.sym} 750 -90 0 0 {name=Cwc2_m lab=vss}
-C {capa.sym} 900 -120 0 0 {name=Cwo1 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 900 -150 0 0 {name=Cwo1_p lab=outp}
-C {lab_pin.sym} 900 -90 0 0 {name=Cwo1_m lab=vss}
-C {capa.sym} 1050 -120 0 0 {name=Cwo2 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 1050 -150 0 0 {name=Cwo2_p lab=outn}
-C {lab_pin.sym} 1050 -90 0 0 {name=Cwo2_m lab=vss}
-C {capa.sym} 1200 -120 0 0 {name=Cwb m=1 value=\{5e-15*cap_cpara\}}
-C {lab_pin.sym} 1200 -150 0 0 {name=Cwb_p lab=vcb}
-C {lab_pin.sym} 1200 -90 0 0 {name=Cwb_m lab=vss}
-C {capa.sym} 1350 -120 0 0 {name=Cwg m=1 value=\{5e-15*cap_cpara\}}
-C {lab_pin.sym} 1350 -150 0 0 {name=Cwg_p lab=ng}
-C {lab_pin.sym} 1350 -90 0 0 {name=Cwg_m lab=vss}

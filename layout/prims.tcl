@@ -1,0 +1,118 @@
+# prims.tcl: the kit check and the few drawing primitives that the data path's cell scripts share
+# (layout/ctle.tcl, cml_latch.tcl, cml_xor.tcl, clkbuf.tcl source it; vco.tcl and tune.tcl keep their
+# own, older copies). It draws nothing by itself.
+#
+#   kit CELL         stop (exit 1, no GDS) unless PDK_ROOT holds ihp-sg13g2, Magic runs on the kit's
+#                    technology, the kit's MOS, rppd and cap_cmim generators are loaded and the kit's
+#                    npn13G2 is read (gds readonly true) from sg13g2_pr.gds; then opens CELL
+#   f V              a coordinate on the 5 nm grid
+#   r LAYER X1 Y1 X2 Y2            a rectangle (um)
+#   via CUT LO HI X Y [NX NY]      NX by NY cuts at 0.41 um pitch centred on (X, Y), LO and HI pads
+#   lab NAME LAYER X Y             a port label on metal in the top cell
+#   hbt X Y          the kit's npn13G2 (Nx = 1) centred at (X, Y), its substrate ring contacted and
+#                    tied in Metal1 (the ring's Metal1 is vss); collector strip up on Metal2 above
+#                    the device (pad X-0.56..X+0.56, Y+1.035..Y+1.6), base strip down on Metal2 below it
+#                    (Y-1.235..Y-1.025), emitter on a 1.2 um Metal3 pad at its centre. Pitch 6.7 um
+#                    (the substrate implants abut).
+#   rppdh NAME X Y W L             the kit's rppd turned east-west from (X, Y), bar 0, no guard;
+#                    returns {west pad x, east pad x, pad y} (its terminals' Metal2 pads)
+#   done CELL        writes CELL.gds from the top cell and quits
+
+proc fail {msg} {
+    puts stderr "[file tail [info script]]: $msg"
+    exit 1
+}
+
+proc kit {cell} {
+    global env
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
+        fail "PDK_ROOT does not hold ihp-sg13g2 (PDK_ROOT=[expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : {unset}}])"
+    }
+    set prgds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+    if {![file isfile $prgds]} { fail "no kit cell library $prgds" }
+    if {[tech name] ne "ihp-sg13g2"} {
+        fail "Magic's technology is [tech name], not ihp-sg13g2 (run with the kit's magicrc)"
+    }
+    foreach p {sg13g2::sg13_lv_nmos_draw sg13g2::rppd_draw sg13g2::cap_cmim_draw} {
+        if {[info procs $p] eq ""} { fail "the kit's device generator $p is not loaded" }
+    }
+    gds readonly true
+    gds rescale false
+    if {[catch {gds read $prgds} err]} { fail "could not read $prgds: $err" }
+    if {[lsearch -exact [cellname list allcells] npn13G2] < 0} {
+        fail "the kit's npn13G2 cell is not in $prgds"
+    }
+    drc off
+    load $cell -silent
+    box 0 0 0 0
+}
+
+proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc r {layer x1 y1 x2 y2} {
+    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
+    paint $layer
+}
+
+proc via {cut lo hi x y {nx 1} {ny 1}} {
+    set hx [expr {0.095 + 0.205 * ($nx - 1) + 0.06}]
+    set hy [expr {0.095 + 0.205 * ($ny - 1) + 0.06}]
+    r $lo [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    r $hi [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set cx [expr {$x + 0.41 * $i - 0.205 * ($nx - 1)}]
+            set cy [expr {$y + 0.41 * $j - 0.205 * ($ny - 1)}]
+            r $cut [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+        }
+    }
+}
+
+proc lab {name layer x y} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    label $name c $layer
+    port make
+}
+
+proc hbt {x y} {
+    box 0 0 0 0
+    getcell npn13G2 child 0 0 parent [f $x]um [f $y]um
+    select clear
+    r m1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y - 2.63}]
+    r m1 [expr {$x - 3.15}] [expr {$y + 3.08}] [expr {$x + 3.15}] [expr {$y + 3.58}]
+    r m1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x - 2.65}] [expr {$y + 3.58}]
+    r m1 [expr {$x + 2.65}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y + 3.58}]
+    r psc [expr {$x - 3.0}] [expr {$y - 2.96}] [expr {$x + 3.0}] [expr {$y - 2.8}]
+    r psc [expr {$x - 3.0}] [expr {$y + 3.25}] [expr {$x + 3.0}] [expr {$y + 3.41}]
+    r psc [expr {$x - 2.98}] [expr {$y - 2.5}] [expr {$x - 2.82}] [expr {$y + 2.9}]
+    r psc [expr {$x + 2.82}] [expr {$y - 2.5}] [expr {$x + 2.98}] [expr {$y + 2.9}]
+    foreach dx {-0.41 0 0.41} {
+        r via1 [expr {$x + $dx - 0.1}] [expr {$y + 1.04}] [expr {$x + $dx + 0.1}] [expr {$y + 1.24}]
+        r via1 [expr {$x + $dx - 0.1}] [expr {$y - 1.23}] [expr {$x + $dx + 0.1}] [expr {$y - 1.03}]
+    }
+    r m2 [expr {$x - 0.56}] [expr {$y + 1.035}] [expr {$x + 0.56}] [expr {$y + 1.6}]
+    r m2 [expr {$x - 0.56}] [expr {$y - 1.235}] [expr {$x + 0.56}] [expr {$y - 1.025}]
+    r m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    foreach dx {-0.41 0 0.41} {
+        foreach dy {-0.41 0 0.41} {
+            set cy [expr {$y - 0.005 + $dy}]
+            r via2 [expr {$x + $dx - 0.1}] [expr {$cy - 0.1}] [expr {$x + $dx + 0.1}] [expr {$cy + 0.1}]
+        }
+    }
+}
+
+proc rppdh {name x y w l} {
+    box [f $x]um [f $y]um [f $x]um [f $y]um
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    select cell $name
+    rotate 90
+    select clear
+    return [list [expr {$x + 0.19}] [expr {$x + $l + 0.86 - 0.19}] [expr {$y + $w / 2.0}]]
+}
+
+proc done {cell} {
+    select top cell
+    puts stdout "[file tail [info script]]: cell $cell [box values] um"
+    gds write $cell.gds
+    quit -noprompt
+}

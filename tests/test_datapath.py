@@ -1,0 +1,89 @@
+"""benches/datapath.py: each block's figure from its deck's values (the worse of two in both orders), the
+deck's includes replaced by signoff's, and a cell that did not come extracted, a missing figure or a garbled
+deck failing."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from beryl.kit import CIRCUITS, BenchError, Context
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("datapath", ROOT / "benches" / "datapath.py")
+datapath = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datapath)
+
+
+def signoff_env(monkeypatch, tmp_path, netlist_text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for key, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
+                           SIGNOFF_CORNER="slow").items():
+        monkeypatch.setenv(key, str(value))
+    return Context("datapath_test")
+
+
+def figure(block, values):
+    return datapath.BLOCKS[block][3](values)
+
+
+def test_each_block_prints_its_rows_figure_the_worse_of_two_in_both_orders():
+    assert figure("ctle", {"ctle_gain_5g_db": 11.5}) == ("gain_5g_db", 11.5)
+    assert figure("latch", {"latch_tcq_max_ps": 41.0, "latch_tcq_ps": 30.0}) == ("tcq_ps", 41.0)
+    # the slower input, whichever it is
+    assert figure("xor", {"xor_delay_a_ps": 12.0, "xor_delay_b_ps": 25.0}) == ("delay_ps", 25.0)
+    assert figure("xor", {"xor_delay_a_ps": 25.0, "xor_delay_b_ps": 12.0}) == ("delay_ps", 25.0)
+    # the smaller swing, I or Q
+    assert figure("clkbuf", {"cki_vppd": 0.54, "ckq_vppd": 0.71}) == ("vppd_v", 0.54)
+    assert figure("clkbuf", {"cki_vppd": 0.71, "ckq_vppd": 0.54}) == ("vppd_v", 0.54)
+
+
+def test_the_latch_reads_the_largest_delay_not_the_mean():
+    assert datapath.BLOCKS["latch"][2] == ("latch_tcq_max_ps",)
+
+
+def test_deck_includes_become_signoffs(monkeypatch, tmp_path):
+    ctx = signoff_env(monkeypatch, tmp_path, "* ctle, extracted by Magic\n.subckt ctle a\n.ends\n")
+    deck = ("* a title\n.include header.spice\n.include cells.spice\n.include circuits/div2.spice\n"
+            ".include circuits/hogge_pd.spice\nx1 a ctle\n.end\n")
+    text = datapath.deck_text(ctx, deck)
+    lines = text.splitlines()
+    assert lines[0] == "* a title"
+    assert f'.include "{tmp_path / "header.spice"}"' in lines
+    assert f'.include "{tmp_path / "cells.spice"}"' in lines
+    assert "header.spice\n" not in text.replace(str(tmp_path / "header.spice"), "")
+    # the parents from circuits/, children first (hogge_pd before div2, as kit.PARENTS orders them)
+    hogge = lines.index(f'.include "{CIRCUITS / "hogge_pd.spice"}"')
+    div2 = lines.index(f'.include "{CIRCUITS / "div2.spice"}"')
+    assert hogge < div2
+    assert lines[-2:] == ["x1 a ctle", ".end"]
+
+
+def test_a_garbled_deck_fails(monkeypatch, tmp_path):
+    ctx = signoff_env(monkeypatch, tmp_path, "* x\n")
+    with pytest.raises(BenchError, match="header.spice and cells.spice"):
+        datapath.deck_text(ctx, "* t\n.include header.spice\nx1 a b\n")
+    with pytest.raises(BenchError, match="not a level above"):
+        datapath.deck_text(ctx, "* t\n.include header.spice\n.include cells.spice\n.include circuits/ctle.spice\n")
+
+
+def test_a_cell_not_extracted_fails(monkeypatch, tmp_path):
+    ctx = signoff_env(monkeypatch, tmp_path, "* ctle, extracted by Magic\n.subckt ctle a\n.ends\n"
+                                             ".subckt cml_latch a\n.ends\n")
+    with pytest.raises(BenchError, match="cml_latch not extracted"):
+        datapath.check_extracted(ctx, ("ctle", "cml_latch"))
+    datapath.check_extracted(ctx, ("ctle",))
+
+
+def test_a_missing_figure_fails(monkeypatch, tmp_path):
+    ctx = signoff_env(monkeypatch, tmp_path, "* cml_xor, extracted by Magic\n* cml_latch, extracted by Magic\n")
+    monkeypatch.setattr(ctx, "run", lambda name, deck, minutes=30: "xor_delay_a_ps = 12.0\nno more\n")
+    with pytest.raises(BenchError, match="xor_delay_b_ps"):
+        datapath.run(ctx, "xor")
+    monkeypatch.setattr(ctx, "run", lambda name, deck, minutes=30: "xor_delay_a_ps = 12.0\nxor_delay_b_ps = 31.5\n")
+    lines = datapath.run(ctx, "xor")
+    assert lines[0] == "delay_ps = 31.5"
+    assert "# xor_delay_a_ps = 12" in lines
