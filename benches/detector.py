@@ -34,7 +34,7 @@ def balance(ctx, name):
     code = charac.PD_CODE[MODE]
     bits = matching.lock_bits()
     nodesets = charac.detector_nodesets(ctx, MODE, code, bits)
-    ctx.run(name, charac.detector_deck(ctx, MODE, code, matching.LOCK_PHASES, name, nodesets, bits), minutes=20)
+    charac.run_detector_deck(ctx, MODE, code, matching.LOCK_PHASES, name, nodesets, bits)
     plots = charac._plots(ctx.dir / f"{name}.raw", len(matching.LOCK_PHASES))
     ui = charac.MODES[MODE]["ui"]
     means = []

@@ -535,9 +535,27 @@ def _chunks(seq, n):
     return [list(seq[i::n]) for i in range(n)]
 
 
+_OP_FAILED = ("operating point could not be simulated", "Transient op failed")
+
+
+def run_detector_deck(ctx, mode, code, phases, name, nodesets, bits=None):
+    """Run the detector deck into NAME.raw. Where ngspice finds no operating point from the blocks' own
+    operating points as .nodeset (seen at slow with the drawn data-path cells: the combined Newton went to
+    NaN in an HBT's self-heating node; docs/failures/charac-detector-operating-point.md), a second try
+    holds every one of those nodes at its value by .ic while the operating point is found (the transient
+    then starts from that point, the nodes released). A deck whose first try converges is unchanged."""
+    try:
+        ctx.run(name, detector_deck(ctx, mode, code, phases, name, nodesets, bits), minutes=20)
+    except BenchError as error:
+        if not nodesets or not any(s in str(error) for s in _OP_FAILED):
+            raise
+        held = [line.replace(".nodeset ", ".ic ", 1) for line in nodesets]
+        ctx.run(name, detector_deck(ctx, mode, code, phases, name, held, bits), minutes=20)
+
+
 def run_detector_chunk(ctx, mode, code, phases, tag, nodesets):
     name = f"charac_pd_{mode}_{tag}"
-    ctx.run(name, detector_deck(ctx, mode, code, phases, name, nodesets), minutes=20)
+    run_detector_deck(ctx, mode, code, phases, name, nodesets)
     plots = _plots(ctx.dir / f"{name}.raw", len(phases))
     return {p: detector_point(plot, mode, p) for p, plot in zip(phases, plots)}
 

@@ -177,3 +177,40 @@ def test_tune_deck_reads_the_coarse_current_behind_the_low_pass():
     assert "let h = abs(i(vc)) / abs(i(vc)[0])" in text
     assert "meas ac tune_f3 when h=0.70710678 fall=1" in text
     assert "vlp" not in text and "vrf" not in text
+
+
+class _FailingOnce:
+    """A context whose first run fails with the given ngspice message; it keeps every deck it is given."""
+    def __init__(self, message):
+        self.message, self.decks = message, []
+
+    def run(self, name, deck, minutes=30):
+        self.decks.append(deck)
+        if len(self.decks) == 1 and self.message:
+            raise BenchError(self.message)
+        return ""
+
+    def includes(self, parents=()):
+        return "* includes\n"
+
+
+def test_detector_deck_second_try_holds_the_nodes_by_ic_only_on_an_operating_point_failure(monkeypatch):
+    monkeypatch.setattr(C, "_detector_lines", lambda ctx, mode, bits=None: ["* detector"])
+    monkeypatch.setattr(C, "_pump_lines", lambda ctx, code, levels=None: ["* pump"])
+    nodesets = [".nodeset v(x1.a)=1.5", ".nodeset v(xcp.b)=0.25"]
+    ctx = _FailingOnce("ngspice charac_pd_full_0 failed (exit 1): ['Error: Transient op failed, timestep too small']")
+    C.run_detector_deck(ctx, "full", 1, [0.0], "charac_pd_full_0", nodesets)
+    assert len(ctx.decks) == 2
+    assert ".nodeset v(x1.a)=1.5" in ctx.decks[0] and ".ic" not in ctx.decks[0]
+    assert ".ic v(x1.a)=1.5" in ctx.decks[1] and ".ic v(xcp.b)=0.25" in ctx.decks[1] and ".nodeset" not in ctx.decks[1]
+    # a first try that converges is the only run
+    ctx = _FailingOnce("")
+    C.run_detector_deck(ctx, "full", 1, [0.0], "x", nodesets)
+    assert len(ctx.decks) == 1
+    # any other failure, or no operating points to hold, is raised
+    ctx = _FailingOnce("ngspice x failed (exit 1): ['Error: no such vector']")
+    with pytest.raises(BenchError, match="no such vector"):
+        C.run_detector_deck(ctx, "full", 1, [0.0], "x", nodesets)
+    ctx = _FailingOnce("ngspice x failed: ['Error: The operating point could not be simulated successfully.']")
+    with pytest.raises(BenchError, match="operating point"):
+        C.run_detector_deck(ctx, "full", 1, [0.0], "x", [])

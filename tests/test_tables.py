@@ -114,3 +114,15 @@ def test_source_without_extraction(tmp_path):
     assert "| T, X | lane |" in rows(tables.table([(limits, values, "x")]))["e"]
     got = rows(tables.table([(limits, values, "x")], extracted=False))
     assert "| T | lane |" in got["e"] and "| M (on T) | model |" in got["j"]
+
+
+def test_source_of_a_drawn_cells_bench_and_of_a_schematic_run(tmp_path):
+    limits = {"spec": [{"name": "tcq", "figure": "latch.tcq_ps", "max": 50, "unit": "ps"},
+                       {"name": "errors", "figure": "lane.prbs_errors", "max": 0}]}
+    csv = write(tmp_path, "row,where,value,unit,netlist\ntcq,tt,31.8,ps,layout\ntcq,slow,46.6,ps,layout\n"
+                "tcq,fast,24.0,ps,layout\nerrors,tt,0,,layout\n")
+    got = rows(tables.table([(limits, tables.read_values(csv), "datapath")]))
+    assert got["tcq"].endswith("| X | latch |")
+    assert got["errors"].endswith("| T, X | lane |")
+    got = rows(tables.table([(limits, tables.read_values(csv), "datapath")], extracted=False))
+    assert got["errors"].endswith("| T | lane |")

@@ -29,7 +29,7 @@ Sizes:
   tail 0.43 mA: the output node carries two latch inputs, one XOR input and 20 fF of wire
     (about 45 fF with the cell's own collectors); 740 ohm x 45 fF = 33 ps, so the cell
     tracks a new bit within half a 5 GHz period (cml_latch bench: 29 ps from data to output
-    with 50 ps of set-up at tt, 35 ps at slow). Set by the mirror: qtail Nx=8, qref Nx=1, so
+    with 50 ps of set-up at tt, 35 ps at slow). Set by the mirror: qtail Nx=1 m=8 (eight units), qref Nx=1, so
     the reference carries an eighth of the tail (0.054 mA).
   rload: rppd w=1 u l=2.5 u, about 710 ohm: 0.43 mA x 710 ohm = 0.30 V single-ended swing.
   rref: rppd w=0.5 u l=62 u, about 32 kohm: (vcc - Vbe) / 32 k = 0.054 mA. Loads and reference
@@ -51,7 +51,8 @@ Changes (ports and levels unchanged since the first cut): the mirror went from N
 0.10 mA reference (rref l=31 u) to Nx=8 on a 0.054 mA reference (rref l=62 u): the same
 tail, half the reference current (0.05 mA less a latch, about 1.5 mA over the lane's latches).
 The loads went from l=2.6 u to l=2.5 u (750 to 710 ohm), which keeps the fast corner's
-largest Vbc under 0.4 V.} 1600 -900 0 0 0.25 0.25 {}
+largest Vbc under 0.4 V. Drawn (layout/cml_latch.tcl): qtail's Nx=8 became eight Nx=1
+units (the kit's npn13G2 cell is Nx=1 only), the same tail within 0.3 ps of clock to output.} 1600 -900 0 0 0.25 0.25 {}
 T {loads} 330 -800 0 0 0.3 0.3 {}
 T {tracking pair                      cross-coupled pair} 280 -620 0 0 0.3 0.3 {}
 T {clock pair} 600 -380 0 0 0.3 0.3 {}

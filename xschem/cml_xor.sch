@@ -30,9 +30,9 @@ kit's 1.6 V; with it, at most about 1.45 V. The resistor is in series with a cur
 so it does not load the followed node.
 
 Sizes:
-  tail 0.43 mA (qtail Nx=8 on the Nx=1 reference of 0.054 mA): the same current and loads as
+  tail 0.43 mA (qtail Nx=1 m=8 on the Nx=1 reference of 0.054 mA): the same current and loads as
     cml_latch, for the same fanout (about 45 fF on each output) at 5 GHz.
-  followers 0.11 mA each (qfs1, qfs2 Nx=2): each drives one base of the lower pair, about
+  followers 0.11 mA each (qfs1, qfs2 Nx=1 m=2): each drives one base of the lower pair, about
     10 fF with wire; 0.1 mA keeps the follower's slew (I/C = 10 mV/ps) well above the input's
     0.3 V in 25 ps.
   rload: rppd w=1 u l=2.5 u, about 710 ohm: 0.30 V single-ended swing at 0.43 mA.

@@ -48,7 +48,7 @@ T {Sizes and reasons (tt):
     vcc to vcc - 0.48 V: level D, +-0.24 V a side. With the load (hogge_pd's two latch inputs,
     about 13 fF tracking and 4.5 fF holding, and 14 fF of wire) and the cascode's collector
     (about 8 fF), RL x C puts the output pole near 15 GHz.
-  pair and cascodes npn13G2 Nx = 4: re = 7 ohm; at 0.97 mA fT is near 200 GHz. The high-frequency
+  pair and cascodes npn13G2 Nx = 1 m = 4 (four units of the kit's cell, the only size it draws): re = 7 ohm; at 0.97 mA fT is near 200 GHz. The high-frequency
     gain is RL / (1/gm + re) = 250 / 34 = 7.4 in theory (the bench gives about 4.5 with rb and
     the output pole).
   Rs rppd w = 3 um, l = 4.87 um, about 433 ohm: the half-circuit degeneration Rs/2 = 216 ohm

@@ -10,10 +10,12 @@ at 125 MHz. The HBT data path runs at 2.5 V (vcc), the CMOS at 1.2 V (vdd). The 
 (rtl/) calibrates the termination, centres the VCO from its frequency detector, hands the loop over to
 the phase detector, sets the pump current per mode, checks PRBS7 and holds idle and wake.
 
-Every block of the data path and the clock recovery is transistors. The VCO ring (vco) and its tuning
-block with both V-to-I converters (tune) are drawn in Magic (layout/), DRC-clean in the kit's deck and
-LVS-matched, and every bench that holds them simulates their capacitance extraction; the other blocks
-are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
+Every block of the data path and the clock recovery is transistors. Six leaf cells are drawn in Magic
+(layout/), DRC-clean in the kit's deck and LVS-matched: the VCO ring (vco) and its tuning block with both
+V-to-I converters (tune), and the data path's high-speed cells, the CTLE (ctle), the CML latch
+(cml_latch) of which the detector, dividers and demultiplexers are built, the Gilbert XOR (cml_xor) and
+the clock buffer (clkbuf). Every bench that holds them simulates their capacitance extraction; the other
+blocks, and the wires between blocks, are schematics with junction areas and estimated wire loads. The lane trains itself: the logic runs on
 the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at
 tt, slow and fast with the codes the logic found. The seventeen leaf cells are xschem schematics (xschem/), from
 which `make netlist` generates their circuits/ netlists; the levels above them are hand-written SPICE.
@@ -113,9 +115,12 @@ ratio of 1e-12 with the noise and jitter named under "The link model".
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). It judges what the project
-builds: signoff/lane.toml (kind models: the lane's rows) and signoff/vco.toml (kind analog: the drawn
-VCO's DRC, LVS, extraction and its own row), which include the specification's locked limits
-(signoff/lane.limits.toml and signoff/vco.limits.toml, unchanged copies of ../shared/lock). Its last
+builds: signoff/lane.toml (kind models: the lane's rows), signoff/vco.toml (kind analog: the drawn
+VCO's DRC, LVS, extraction and its own row) and signoff/datapath.toml (kind analog: the same for the
+drawn ctle, cml_latch, cml_xor and clkbuf, and a row on each alone), which include the specification's
+locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml and signoff/datapath.limits.toml,
+unchanged copies of ../shared/lock; signoff/lanes2.limits.toml is copied too, for the two-lane slice not
+built yet). Its last
 line is the verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints.
@@ -126,7 +131,8 @@ signoff/pending, which CI prints.
                   # transmitter, channel, pads and the whole transistor lane; prints prbs_errors,
                   # bits_compared, eye_error_pct, energy_pj_bit (CORNER=slow or fast for the others)
     make test     # the tests: the drawn blocks' GDS (make layout), then `signoff run` whole on each
-                  # configuration in signoff/ (lane.toml, vco.toml), the short pytest tests beside it
+                  # configuration in signoff/ (lane.toml, vco.toml, datapath.toml), the short pytest
+                  # tests beside it
 
 Outside CI, `make lane-half` runs the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml) and writes its
 result, pass or fail, to sweeps/results/lane_half_tt.txt, which is committed.
@@ -413,6 +419,75 @@ and DAC at 14.20 / 12.47 / 16.50 mA from vcc. The six-bit DAC left the VCO up to
 (codes 34 / 56 / 21); the model bench's static phase error at 300 ppm is now +0.013 to +0.015 UI at
 worst (0.16 UI with the six-bit DAC).
 
+## The drawn data path
+
+    make layout   # also build/layout/ctle.gds, cml_latch.gds, cml_xor.gds, clkbuf.gds and their PNGs
+    signoff run signoff/datapath.toml   # their DRC, LVS, extraction and the four rows on each block alone
+
+The four high-speed leaf cells that every bit passes through are drawn, one short Magic script a cell
+(layout/ctle.tcl, cml_latch.tcl, cml_xor.tcl, clkbuf.tcl), each with its floorplan and the reasons for it
+in its header, on a few shared primitives (layout/prims.tcl: the kit check, a rectangle, a via array, a
+port label, the kit's npn13G2 with its substrate ring contacted, an rppd turned east-west). As for the
+VCO: HBTs from the kit's cell (Nx = 1 only, so the schematics' Nx = 4 and Nx = 8 devices became Nx = 1
+m = 4 and m = 8 units; on the blocks' decks at tt, the estimates kept, the CTLE's 5 GHz gain moved by
+-0.01 dB, the latch's clock to output by -0.3 ps and its swing by -1 mV, the XOR's slower input by -0.4 ps), MOS, rppd and cap_cmim from the kit's generators, EXTBlock added by layout/extblock.py;
+a script run without the kit stops with an error and no GDS (tests/test_layout.py). The four schematics
+lost their in-cell wire estimates (an ideal capacitor has no drawn counterpart, and LVS refuses it); the
+extraction gives that capacitance now. signoff/datapath.toml (kind analog) includes the locked
+signoff/datapath.limits.toml and holds the four cells' DRC (0 in the kit's deck), LVS (match), extraction
+(capacitance) and a row on each block alone at every corner: benches/datapath.py runs the block's own
+deck of benches/ with signoff's netlist, in which the block and the cells of its load are extracted, and
+refuses a deck whose cells did not come extracted (tests/test_datapath.py). Its planted fault
+(tests/faults/cml_latch_diode_open.patch) leaves the Metal2 leg of the latch mirror's reference diode out
+of the script, which its LVS catches. signoff/lane.toml gives the same four cells their layouts, so the
+lane and every bench that holds them simulate the extractions.
+
+| Cell | Size (um) | Area (um^2) | Wiring (fF, extracted) | Fast nets, extracted (the schematic's former estimate) |
+|---|---|---|---|---|
+| ctle (docs/layout-ctle.png) | 60.8 x 43.4 | 2639 | 120.4 | outp / outn 5.44 / 5.44 (2), c1 / c2 9.61 / 9.65 (1), e1 / e2 15.1 / 18.0 (2) |
+| cml_latch (docs/layout-cml_latch.png) | 63.2 x 15.5 | 978 | 53.8 | qp / qn 2.81 / 2.72 (2); et 6.6, ex 5.2, tail 12.3 |
+| cml_xor (docs/layout-cml_xor.png) | 63.2 x 24.8 | 1566 | 72.3 | yp / yn 2.98 / 3.06 (2), bsp / bsn 2.75 / 2.75 (2), m1 / m2 3.54 / 3.53 (3) |
+| clkbuf (docs/layout-clkbuf.png) | 21.6 x 51.6 | 1114 | 69.2 | ci_p, ci_n, cq_p, cq_n 2.34 each (1), nb 11.6 (10), cki_*, ckq_* 2.38 to 2.41 |
+
+The areas and wiring are signoff's figures (CELL.area_um2, CELL.wiring_fF); the nets' capacitances are
+signoff extract's netlists (2026-12-21), each net's total. Much of each excess over the estimates is the
+kit cell's own terminal metal, which no wiring removes (an npn13G2 alone extracts 0.55 fF on its collector,
+0.54 on its base and 1.11 on its emitter, each pad included); the rest, and what each layout did about it,
+is in the failure notes docs/failures/ctle-layout-*.md, cml_latch-layout-*.md, cml_xor-layout-*.md and
+clkbuf-layout-*.md. In short: ctle is mirror-symmetric about its axis with each device's four units side
+by side, the cascodes over the pairs at abutting rows, its three capacitors over the tails and bias strips
+(cs's bottom plate on e2, as the schematic orders its plates); cml_latch has its tracking and
+cross-coupled pairs point-symmetric in one row, so that qn and qp are each one straight Metal2 wire
+(17.4 um, equal) from the load through two collectors to the cross-coupled base, the tail mirror's eight
+units in the row below with the reference at their centroid, and the 62 um reference rppd straight along
+the south edge (it sets the cell's width); cml_xor's quad mirrors yp onto yn (21.4 um each) and m1 onto m2
+(12.5 um each); clkbuf's Q half is the mirror image of its I half about the shared reference, each
+output 12.4 um on Metal3 to the east edge. The ports sit on the nets' own metal, not drawn out to the
+edges: no top level is drawn, and a wire to an edge would add to the very nets that matter.
+
+Each block alone, schematic with its former estimates (the blocks' decks at e8e8cbd, `python3 -m
+beryl.bench`) against extracted (signoff run signoff/datapath.toml, 2026-12-21), tt / slow / fast:
+
+| Row (limit) | schematic, estimates | extracted |
+|---|---|---|
+| ctle.gain_5g_db (at least 10 dB) | 11.99 / 11.25 / 11.72 | 12.00 / 11.21 / 11.78 |
+| latch.tcq_ps (at most 50 ps) | 28.7 / 42.0 / 21.8 | 31.8 / 46.6 / 24.0 |
+| xor.delay_ps (at most 40 ps) | 21.9 / 29.6 / 17.5 | 21.9 / 29.7 / 17.6 |
+| clkbuf.vppd_v (at least 0.5 V) | 0.631 / 0.540 / 0.714 | 0.632 / 0.536 / 0.718 |
+
+The latch's clock-to-output time moved most (+3 to +4.6 ps): its load, two latch inputs and an XOR input,
+is extracted too, and the cells' terminal metal adds to every output node; the slow corner keeps 3.4 ps.
+
+LANE_TABLE_PLACEHOLDER
+
+What stays estimated: the wire loads between blocks (cparasitic at 0.1 fF/um on lengths estimated from
+the floorplan) in circuits/lane.spice (39) and in the hand-written levels above the leaf cells, hogge_pd
+(23), div2 (8), div40 (8), demux14 (28), ckhalf (26) and term_cal (9), until a top level is drawn; the
+devices of those levels themselves (hogge_pd's sampling latches hogge_pd_latch, cml_latch's topology at
+twice its tail, and its level shifters; the dividers' reset switches), which are schematics with their
+own estimates; and the leaf cells not drawn (pad_esd, term, sa_comp, bias, cp, lpf, centre_dac,
+cml2cmos, demux15, pfd, railsw), schematics with junction areas and their estimated wire loads.
+
 ## The link model
 
 beryl/model/ (numpy, scipy, control), on one corner's parameter set, every equation in its module's
@@ -513,13 +588,13 @@ e86d91c, `python3 benches/mismatch_plot.py build/signoff/lane/spec --run TEXT`).
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
 | rtl/ | the SystemVerilog logic, top beryl_logic |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
-| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power), detector (the lock point) and clock (the quadrature), the two short mismatch benches |
+| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power), detector (the lock point) and clock (the quadrature), the two short mismatch benches, datapath (a drawn data-path cell alone on its block deck) |
 | sweeps/ | the long run outside CI (lane_half.toml, `make lane-half`) and its recorded result (sweeps/results/) |
 | channel/ | the bench channel, generated by `python3 -m beryl.channel` (beryl/channel.py) |
 | beryl/ | kit header and ngspice runner, the simulation cache (simcache: a deck simulated once in a signoff run), raw reader, measurements (PRBS, energy, idle power, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the mismatch benches' measurements (matching), the block characterisation (charac) and the VCO's noise (vconoise), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code, the model, the logic and its synthesis; tests/cases/ stated parameter sets; tests/faults/ the planted faults |
-| layout/ | the drawn blocks' Magic scripts (vco.tcl, tune.tcl), extblock.py (EXTBlock on Magic's rppd), png.py (a GDS to a PNG) |
-| signoff/ | lane.toml and vco.toml, the locked lane.limits.toml and vco.limits.toml, pending |
+| layout/ | the drawn blocks' Magic scripts (vco.tcl, tune.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl, clkbuf.tcl; the last four on prims.tcl's few primitives), extblock.py (EXTBlock on Magic's rppd), png.py (a GDS to a PNG) |
+| signoff/ | lane.toml, vco.toml and datapath.toml, the locked lane.limits.toml, vco.limits.toml, datapath.limits.toml and lanes2.limits.toml, pending |
 | docs/ | plots; block-benches.md, every block deck's figures at tt, slow and fast (generated by `make benches`); docs/failures/: one note per design failure met, with its cause and fix |
 
 DEVELOPERS.md holds the rules of the work, the design conventions (levels, supplies, device limits) and the

@@ -2,7 +2,8 @@
 
 beryl-lock is a 10 Gb/s NRZ receiver slice with its own clock and data recovery, in IHP SG13G2 (the open
 kit ihp-sg13g2), for short links between accelerators over a board trace or a short twinax cable. It is a
-design on transistors at schematic level, with two blocks drawn (the VCO ring and its tuning block); it
+design on transistors at schematic level, with six leaf cells drawn (the VCO ring, its tuning block, the
+CTLE, the CML latch, the XOR and the clock buffer) and simulated as their extraction; it
 is not fabricated, and every figure below is from simulation: transistors in ngspice, the link model in
 Python, or the logic in Icarus Verilog. No compliance with any standard is claimed; the channel is the
 project's own model (docs/channel-loss.png).
@@ -185,6 +186,26 @@ cases; their sum in quadrature, 0.186 UI, leaves 0.02 UI. A margin that holds ov
 detector's samplers, XORs and level shifters, and clkbuf's pairs, built of parallel instances (the
 README's mismatch section).
 
+## Drawn cells
+
+Drawn in Magic (layout/), DRC 0 in the kit's deck and LVS-matched; every bench that holds them simulates
+their capacitance extraction. Areas and wiring are signoff's figures (CELL.area_um2, CELL.wiring_fF: the
+extraction's capacitance in all); the rows on each block alone are signoff/datapath.toml's (the table
+above). The ports lie on the nets' own metal inside each cell (no top level is drawn).
+
+| Cell | Size (um) | Area (um^2) | Extracted wiring (fF) |
+|---|---|---|---|
+| vco | 173 x 197 | 34071 | 3970 |
+| tune | 392 x 97.5 | 38285 | 1951 |
+| ctle | 60.8 x 43.4 | 2639 | 120.4 |
+| cml_latch | 63.2 x 15.5 | 978 | 53.8 |
+| cml_xor | 63.2 x 24.8 | 1566 | 72.3 |
+| clkbuf | 21.6 x 51.6 | 1114 | 69.2 |
+
+The drawn cells' area is 78653 um^2. The lane holds more cml_latch and cml_xor instances than drawn once
+(in hogge_pd, div2, div40 and demux14), and no top level is drawn, so the lane's area is not given; the
+wire loads between blocks stay estimates (README, "The drawn data path").
+
 ## Power by block
 
 At 10 Gb/s, from each block's own bench at that corner (schematic, signoff-free decks of docs/block-
@@ -227,6 +248,8 @@ The logic's power is not estimated (it is not placed and routed yet).
 - docs/model-jtf.png: jitter transfer at three corners, both modes (model), on the model bench's parameters of the whole run above.
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
+- docs/layout-ctle.png, docs/layout-cml_latch.png, docs/layout-cml_xor.png, docs/layout-clkbuf.png: the
+  drawn data-path cells (areas and extracted wiring in the section "Drawn cells" above).
 - docs/mismatch-tt.png: the detector's lock-point offset, the clock's I-to-Q error offset and cki's duty-cycle error offset over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at e86d91c), with their mean and three sigma.
 
 ## Open items

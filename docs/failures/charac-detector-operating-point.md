@@ -16,3 +16,16 @@ it, so the combined stepping fails where each block alone succeeds.
 Fix: beryl.charac.detector_nodesets runs the detector's operating point alone, then the pump's with its
 inputs at the detector's up/dn levels, and gives the whole deck their node voltages as .nodeset (bench
 aid only, no circuit change); the combined operating point then converges at once (tt, slow, fast).
+
+Seen again (2026-12-21, with the data path's cells drawn: cml_latch and cml_xor inside hogge_pd as their
+extraction): at slow the lane and model benches stopped at the detector's first chunk
+(charac_pd_full_0): with the two blocks' operating points as .nodeset, dynamic and true gmin stepping
+and source stepping failed ("The temperature limiting function received NaN": an HBT's self-heating node
+in x1.xl1.xqt1) and the transient operating point too; tt and fast converged. In scratch copies of that
+deck's operating point, more gmin steps, srcsteps, itl1, rshunt and noopiter all failed the same way;
+the same nodes held by .ic instead of .nodeset converged at once.
+
+Fix: beryl.charac.run_detector_deck, used by the characterisation's chunks and the detector bench: where
+the first try fails at its operating point, a second try holds every node of the two blocks' operating
+points by .ic while the operating point is found (the transient then starts there, each node released);
+a deck whose first try converges is unchanged (tests/test_model_charac.py).
