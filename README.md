@@ -23,7 +23,9 @@ The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block
 fast. Both modes and the idle state are in the transistor lane: the 5 Gb/s half-speed mode (ckhalf divides
 the detector's clock by 2) runs at tt as a long run outside CI (`make lane-half`, its recorded result in
 sweeps/results/lane_half_tt.txt), and CI's idle bench measures the lane's idle power over its active power
-at tt. docs/datasheet.md is the datasheet. What is not met is in signoff/pending: the timing margin.
+at tt. docs/datasheet.md is the datasheet. What is not met is in signoff/pending: with the data path's
+cells drawn, the timing margin at tt and slow and the full-rate loop bandwidth at slow (the model), and
+the lane under mismatch.
 
 ## Block diagram
 
@@ -478,7 +480,32 @@ beryl.bench`) against extracted (signoff run signoff/datapath.toml, 2026-12-21),
 The latch's clock-to-output time moved most (+3 to +4.6 ps): its load, two latch inputs and an XOR input,
 is extracted too, and the cells' terminal metal adds to every output node; the slow corner keeps 3.4 ps.
 
-LANE_TABLE_PLACEHOLDER
+The lane on the extraction (signoff sim runs of the lane, model and logic benches, 2026-12-21, every cell
+listed in signoff/lane.toml's [[cell]] entries as its extraction) against the schematics (CI at a959e36,
+vco and tune extracted), tt / slow / fast:
+
+| Figure | schematic data path | drawn data path, extracted |
+|---|---|---|
+| PRBS7 errors in bits compared (transistors) | 0 in 320 / 0 in 280 / 0 in 320 | 0 in 320 / 0 in 280 / 0 in 320 |
+| model_eye_agreement, % | 1.83 / 2.88 / 0.24 | 1.93 / 2.95 / 0.63 |
+| energy, pJ/bit (transistors) | 14.38 / 11.63 / 18.01 | 14.37 / 11.62 / 17.98 |
+| sampling phase on the detector bench's axis, UI (transistors) | +0.085 / +0.055 / +0.072 | +0.081 / +0.050 / +0.070 |
+| its difference from the model's, UI | +0.012 / -0.028 / +0.006 | +0.011 / -0.013 / +0.004 |
+| timing_margin, UI (model; at least 0.2) | 0.2076 / 0.2142 / 0.2076 | **0.1656 / 0.1881** / 0.2100 |
+| jtf_bw_full, MHz (model; 4 to 12) | 9.70 / 11.41 / 11.26 | 9.92 / **12.11** / 11.53 |
+| wake_time, us (model; stretch, at most 2) | 0.592 / 0.204 / 0.472 | 20 (the horizon) / 20 / 0.44 |
+| logic_failures of logic_cases (the RTL on the model) | 0 of 15 | 0 of 15 |
+
+Bold: missed, on signoff/pending. The transistor lane carries PRBS7 at every corner on the extraction (a
+short run: the bits simulated, no error rate). The model lost margin at tt and slow and the slow corner's
+bandwidth went past 12 MHz: the detector's samplers (hogge_pd_latch, still a schematic inside hogge_pd)
+drive the extracted XOR's and latches' inputs, and their eye edge moved by about +0.04 UI while the
+detector's lock point stayed, and the extracted detector's gain at lock is higher. Where it stands, with
+the two attempts made (the XOR's a input balanced: no effect; the samplers at 1.25 times their tail at the
+same swing: the margin back to 0.2114 UI at tt in a scratch run, but the detector deck at fast then stops
+in a level shifter's time step), is docs/failures/model-margin-and-bandwidth-extracted-detector.md. The
+wake row follows the margin: the loop settles at a phase outside the model's wake window (the phases with
+at least 0.2 UI of margin), so no run enters it within the 20 us horizon at tt and slow.
 
 What stays estimated: the wire loads between blocks (cparasitic at 0.1 fF/um on lengths estimated from
 the floorplan) in circuits/lane.spice (39) and in the hand-written levels above the leaf cells, hogge_pd

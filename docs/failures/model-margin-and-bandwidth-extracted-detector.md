@@ -1,0 +1,49 @@
+# model: the timing margin (tt, slow) and the slow corner's loop bandwidth lost with the data path drawn
+
+What was seen: with ctle, cml_latch, cml_xor and clkbuf drawn and simulated as their extraction (the
+lane configuration's model bench, `signoff sim signoff/lane.toml model --corner C`, 2026-12-21), the
+model's timing margin is 0.1656 / 0.1881 / 0.2100 UI (tt / slow / fast) against 0.2076 / 0.2142 / 0.2076
+with the schematics (CI at a959e36), and the full-rate jitter-transfer bandwidth at slow is 12.11 MHz
+against the row's 12 (11.41 before); tt and fast stay inside (9.92, 11.53 MHz). The transistor lane is not
+what moved: it carried PRBS7 without error at tt and fast on the extraction (0 errors in 320 bits each),
+and its sampling phase on the detector bench's axis moved from +0.085 to +0.081 UI at tt.
+
+Cause, the margin: the model places the sampling instant at the detector's lock point less the centre of
+the detector's own samplers' eye (the widest run of clock phases at which the retimed bits are all right).
+At tt the lock point stayed (the detector bench's three-phase balance: +0.0705 UI on its axis with the
+schematics and their estimates, +0.0676 with cml_latch and cml_xor extracted), but the samplers' eye
+edge moved by about +0.04 UI: at a clock phase of -0.375 UI the samplers get 0 of 126 bits wrong on the
+schematics and 28 of 126 on the extraction (-0.4375 UI: 47 wrong in both). With only cml_xor extracted
+17 are wrong there, with only cml_latch 0; the cells that the samplers (hogge_pd_latch, a schematic in
+hogge_pd) drive, the error XOR's inputs and the next latches' data pairs, carry their drawn terminal and
+wire capacitance now (the XOR's a input 3.61 fF on ap, 1.93 fF on an, which the schematic had as none),
+and the samplers' outputs track the data more slowly before each hold. On the model's 0.125 UI grid the
+eye's centre went from +0.0625 to +0.125 UI, so the model's lock point relative to it went from about
++0.01 to -0.055 UI (tt) and -0.062 UI (slow), and the sampling phase at -300 ppm to -0.066 / -0.072 UI
+from the data eye's best phase (+0.047 UI). The scratch runs above were `benches/detector.py` and the
+charac detector deck at the phases named, on netlists that take each cell either from the extraction
+or from the schematic of e8e8cbd (with its estimates), at tt.
+
+Cause, the bandwidth at slow: the detector's gain at the lock point grew with the extraction (Kpd
+0.7675 Icp/UI at slow, the pump at the table's code 1, 33.5 uA), and the loop's bandwidth with it.
+
+Attempts:
+1. The error XOR's a input balanced (layout/cml_xor.tcl redrawn in a scratch copy: ap 2.94 fF, an 2.92
+   fF, its outputs 0.2 fF lighter, DRC and LVS clean): at -0.375 UI the samplers still got 28 of 126 bits
+   wrong (the same as before it). Not in main: the imbalance is not what moves the samplers; their load
+   is.
+2. Faster samplers: hogge_pd_latch's tail 1.25 times (Nx=16 to Nx=10 m=2, 1.08 mA) with its loads at
+   w = 2.5 um (284 ohm, the same 0.30 V swing), in a scratch copy of hogge_pd. At tt the samplers' eye
+   edge moved back past the schematics' (28 of 126 wrong at -0.4375 UI, 20 at -0.40625, 0 at -0.375;
+   the schematics: 47 at -0.4375, 0 at -0.375), the lock point +0.0726 UI, and the model bench gave
+   margin 0.2114 UI, bandwidth 9.30 MHz, wake 0.356 us at tt (`signoff sim ... model --corner tt` in the
+   scratch copy, 2026-12-21). At fast its detector deck stopped ("Timestep too small" in a level
+   shifter's sink, x1.xls.xs4.xqs, at 7.8 ns; with Nx=20 in place of Nx=10 m=2 the same at tt), and
+   slow did not end before this note. Not in main: the fast corner's deck first, then slow's figures
+   and the whole lane at every corner on it.
+
+Fix: open. What would move it: attempt 2 once its level shifter runs at fast, lighter sampler loads (the XOR's a input redrawn shorter:
+an estimated 2 fF a side with the quad in the order qa1 qa2 qa3 qa4), and the pump table or the loop
+filter's resistor for the slow corner's bandwidth (the pump's code 0 at slow gives about 8 MHz, where the
+margin falls; the resistor 3 % lower would put slow near 11.75 MHz and tt near 9.6 MHz). The rows stay on
+signoff/pending, timing_margin with its figures at tt and slow, jtf_bw_full with slow's.
