@@ -49,7 +49,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit a959e36, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 4886 s in all: the spec check 4622 s, the faults check 200 s; every figure the same as in the run at e86d91c before it). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml, signoff/vco.toml and signoff/datapath.toml) on a clean clone of main at commit 86f4bc1, 2026-12-21 (the data path's ctle, cml_latch, cml_xor and clkbuf drawn, with vco and tune, and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 4480 s in all: signoff/lane.toml's spec check 4175 s, its faults check 227 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -59,58 +59,70 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
-| return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.183** | **4.388** | **3.963** | T, X | vco |
-| vco_fmax | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 361.1 |  |  | T, X | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 326.2 |  | T, X | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.2 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.700** | **11.41** | **11.26** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5304** | **0.3627** | **0.6237** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.61** | **8.824** | **10.33** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4952** | **0.4398** | **0.6667** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2076** | **0.2142** | **0.2076** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0278 | 0.0240 | 0.0284 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.834** | **2.883** | **0.2410** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **14.38** |  |  | T, X | lane |
+| return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T | pad |
+| vco_fmin | at most 4.6 | GHz | **4.186** | **4.390** | **3.970** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **6.096** | **5.858** | **6.293** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **9.924** | 12.11 | **11.53** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5199** | **0.3462** | **0.6106** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.66** | **8.911** | **10.28** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4924** | **0.4354** | **0.6670** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | 0.1656 | 0.1881 | **0.2100** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0275 | 0.0235 | 0.0280 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.929** | **2.948** | **0.6300** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **14.37** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **15** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.5920** | **0.2040** | **0.4720** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4335 |  |  | T | idle |
+| wake_time (stretch) | at most 2 | us | 20 | 20 | **0.4400** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4340 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.71 | -75.56 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3296** | **0.3485** | **0.3034** | M (on T, X) | model |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.73 | -75.57 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3347** | **0.3570** | **0.3156** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | no sample gave a value |  |  | T, X | lane |
 | prbs_bits_mismatch | at least 254 | bits | no sample gave a value |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1582 about -0.0085: -0.1668 to 0.1497 (30 samples) |  |  | T | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.13 about -0.9608: -13.09 to 11.17 (30 samples) |  |  | T, X | clock |
-| kvco_fine_spread (goal) | at most 1.6 | | **1.132** | | | from the rows above | |
-| vco_fmax_extracted | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | no sample gave a value |  |  | T, X | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.92 about -0.6375: -13.55 to 12.28 (30 samples) |  |  | T, X | clock |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
+| ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
+| latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
+| xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
+| clkbuf_swing_extracted | at least 0.5 | V | **0.6325** | **0.5363** | **0.7185** | X | clkbuf |
 <!-- spec table: end -->
 
-That run is the last whole one, and it ended SIGNOFF OPEN for signoff/lane.toml (the two failing items,
-the mismatch rows prbs_errors_mismatch and prbs_bits_mismatch, are on signoff/pending: no seed gave a
-PRBS figure, under "Mismatch" and in docs/failures/lane-mismatch-operating-point.md) and SIGNOFF PASS for
-signoff/vco.toml. Every figure but the two new mismatch rows is the same as at bfab982. The timing margin
-is met at every corner: 0.2076 / 0.2142 / 0.2076 UI (model, on the redesigned VCO, tune and centring DAC,
-vco and tune extracted; the datasheet's timing budget gives its parts, and beside them the mismatch it
-does not include). The stretch rows missed: lock_offset_mismatch (0.158 UI at three sigma against 0.03),
-quadrature_error_mismatch (12.1 deg against 2), vco_phase_noise_1mhz (-76.4 / -77.7 / -75.6 dBc/Hz against -85) and idle_power (0.434 against 0.3: the
-redesigned ring's 35 mW stay on in idle). The lane's figures are the transistor lane with the drawn vco and
-tune as their extraction (T, X); the logic bench's 0 failures in 15 cases include the pump's pull-in gear
-(docs/failures/logic-pull-in-after-handover.md), and the flow bench's figures are the routed logic with
-it. The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor
-lane is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
-(sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign and the pump's
-half units; not run again since): 0 errors in 280 bits at 5 Gb/s at tt (T, X), a short run that proves
-no low error rate; more under "How the lane trains".
+That run is the last whole one. It ended SIGNOFF PASS for signoff/datapath.toml (the four drawn cells'
+DRC, LVS, extraction and rows, its planted layout fault caught) and signoff/vco.toml, and SIGNOFF OPEN for
+signoff/lane.toml, whose four failing items are on signoff/pending: the timing margin, 0.1656 / 0.1881 /
+0.2100 UI (model) against 0.2 at tt and slow, and the full-rate jitter-transfer bandwidth, 12.11 MHz at
+slow against at most 12, both lost when the data path's cells became their extraction (0.2076 / 0.2142 /
+0.2076 UI and 11.41 MHz on the schematics; under "The drawn data path" and in
+docs/failures/model-margin-and-bandwidth-extracted-detector.md), and the two mismatch rows
+prbs_errors_mismatch and prbs_bits_mismatch (no seed gave a PRBS figure: under "Mismatch" and in
+docs/failures/lane-mismatch-operating-point.md). Its faults check caught all three faults (the loop
+filter's held to the half-speed bandwidth row while the full-rate one is open). The transistor lane
+carried PRBS7 without error at every corner on the extraction (0 in 320 / 280 / 320 bits). The stretch
+rows missed: wake_time (20 us, the model's horizon, at tt and slow, with the margin under 0.2 UI at the
+settled phase), lock_offset_mismatch (no value: seed 29's detector deck stopped at a level shifter's time
+step; the other 29 seeds, read from their logs: 0.163 UI at three sigma about -0.006, against 0.03),
+quadrature_error_mismatch (12.9 deg at three sigma about -0.64, against 2), vco_phase_noise_1mhz (-76.4 /
+-77.7 / -75.6 dBc/Hz against -85) and idle_power (0.434 against 0.3: the ring's 35 mW stay on in idle).
+The lane's figures are the transistor lane with the six drawn cells as their extraction (T, X); the logic
+bench's 0 failures in 15 cases include the pump's pull-in gear (docs/failures/logic-pull-in-after-
+handover.md), and the flow bench's figures are the routed logic with it. The half-speed rows
+(prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane is a long run
+outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result (sweeps/results/lane_half_tt.txt,
+2026-12-20, on the circuits before the VCO's redesign, the pump's half units and the drawn data path; not
+run again since): 0 errors in 280 bits at 5 Gb/s at tt (T, X), a short run that proves no low error rate;
+more under "How the lane trains".
 
-"Bench" names the signoff bench of signoff/lane.toml that printed the figure in that run
-(benches/model.py is the model bench and, with --lane, the lane bench). The PRBS figures are short transistor runs: they show that the bits simulated came through
+"Bench" names the signoff bench that printed the figure in that run (benches/model.py is the model bench
+and, with --lane, the lane bench; ctle, latch, xor and clkbuf are signoff/datapath.toml's, benches/datapath.py). The PRBS figures are short transistor runs: they show that the bits simulated came through
 without error, and prove no low error rate. The model's margin and jitter are estimates at a bit-error
 ratio of 1e-12 with the noise and jitter named under "The link model".
 
@@ -183,7 +195,15 @@ signoff/lane.toml 3359 s, its longest bench the nominal lanes (the one at tt 311
 whole-lane operating point) and the detector and clock benches' 60 seeded runs; its faults check 192 s;
 signoff/vco.toml beside it; every figure the same as bfab982's but the new mismatch rows. At a959e36
 (the closed loop's second try, with which seed 1's lane runs its whole closed loop): 4886 s (81 min), the
-spec check 4622 s, its longest bench that sample's lane, the faults check 200 s; the same figures.
+spec check 4622 s, its longest bench that sample's lane, the faults check 200 s; the same figures. At
+86f4bc1 (2026-12-21, the data path's four cells drawn and extracted in every bench that holds them, and
+signoff/datapath.toml beside the other two; `.ci/run` on a clean clone, nothing else on the machine but a
+docs run of the block decks at low priority in its first minutes): 4480 s (75 min) in all; the spec check
+of signoff/lane.toml 4175 s, its faults check 227 s; signoff/vco.toml's spec check 2315 s and
+signoff/datapath.toml's 129 s beside it. The drawn cells made no bench slower: the lane at tt took 2786 s
+(block simulations 868 s, the transistor lane 1867 s) where it took 3111 s at e86d91c, the extracted cells
+adding capacitors and no nodes ("c" extraction), their parallel units merged as the VCO's are; all three
+mismatch seeds now stop at an operating point, so no seed's closed loop runs.
 (The landing
 CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
 passed their 30 minutes.)
@@ -319,23 +339,32 @@ starts at every seed nor, at the one seed that runs, locks; the nominal run besi
 0.415 UI after pdi's crossing over the compared words, the clock sampling at +0.085 UI on the detector
 bench's axis, the CTLE's eye 601 mV and 0.92 UI (T, X, 320 bits).
 
+With the data path's cells drawn (CI at 86f4bc1, 2026-12-21) the seeds fail earlier: seeds 1 and 2 at the
+whole lane's first operating-point check, seed 3 (which now passes it and its block simulations) at its
+second open-loop run's operating point, each in ngspice's gmin stepping as before. No seed's closed loop
+ran in that run.
+
 **The detector's lock point and the clock's quadrature** (detector and clock benches, beryl/matching.py;
-lock_offset_mismatch and quadrature_error_mismatch, stretch, 30 seeds at tt, CI's run at e86d91c). Each
+lock_offset_mismatch and quadrature_error_mismatch, stretch, 30 seeds at tt; CI's run at e86d91c on the
+schematic data path, and at 86f4bc1 with cml_latch, cml_xor and clkbuf extracted). Each
 bench prints the seed's figure less the nominal netlist's (the same bench on the header with the
 mismatch sections as the nominal ones, one run that beryl.simcache keeps for every seed), since signoff
 judges the samples' mean plus and minus three sigma against the limit.
 
 | Figure (transistors, tt, 30 seeds) | nominal | mean offset | sigma | 3 sigma | limit (stretch) |
 |---|---|---|---|---|---|
-| detector: lock point (hogge_pd and cp, PRBS5 data), UI | +0.0705 on charac's axis | -0.0085 | 0.0527 | 0.158 | 0.03: missed |
-| clock: I-to-Q phase error at clkbuf's outputs, deg | -3.16 | -0.96 | 4.04 | 12.1 | 2: missed |
-| clock: cki's duty-cycle error, the odd bits' instant against the even ones', UI (information) | -0.0100 | -0.0095 | 0.0326 | 0.098 | none |
+| detector: lock point (hogge_pd and cp, PRBS5 data), UI; e86d91c | +0.0705 on charac's axis | -0.0085 | 0.0527 | 0.158 | 0.03: missed |
+| the same, 86f4bc1 (29 seeds: seed 29's deck stopped at a level shifter's time step, so signoff gives the row no value; read from the seeds' logs) | +0.0676 | -0.0056 | 0.0544 | 0.163 | 0.03: missed |
+| clock: I-to-Q phase error at clkbuf's outputs, deg; e86d91c | -3.16 | -0.96 | 4.04 | 12.1 | 2: missed |
+| the same, 86f4bc1 | -3.16 | -0.64 | 4.31 | 12.9 | 2: missed |
+| clock: cki's duty-cycle error, the odd bits' instant against the even ones', UI (information); e86d91c | -0.0100 | -0.0095 | 0.0326 | 0.098 | none |
+| the same, 86f4bc1 | -0.0100 | -0.0059 | 0.0307 | 0.092 | none |
 
 In this lane ckq clocks only div40 and a matched dummy inside hogge_pd, and the detector samples the even
 bits on cki's falling edges and the odd ones on its rising edges: the quadrature error moves no sampling
 instant here, while cki's duty-cycle error does, and so does the lock point's offset. Both together are
-about 0.16 UI at three sigma; against the nominal margin of 0.208 UI (tt, model) they leave little, and
-the margin row does not include them (the datasheet's timing budget). The detector's offset comes from
+about 0.16 to 0.19 UI at three sigma; against the nominal margin (0.208 UI at tt on the schematic data
+path, 0.166 on the extraction; model) they leave little or nothing, and the margin row does not include them (the datasheet's timing budget). The detector's offset comes from
 the kit's HBT area draw in its samplers, XORs and level shifters; larger devices do not reduce it in the
 kit's model, parallel instances would (four of each: half the sigma).
 
@@ -480,9 +509,10 @@ beryl.bench`) against extracted (signoff run signoff/datapath.toml, 2026-12-21),
 The latch's clock-to-output time moved most (+3 to +4.6 ps): its load, two latch inputs and an XOR input,
 is extracted too, and the cells' terminal metal adds to every output node; the slow corner keeps 3.4 ps.
 
-The lane on the extraction (signoff sim runs of the lane, model and logic benches, 2026-12-21, every cell
-listed in signoff/lane.toml's [[cell]] entries as its extraction) against the schematics (CI at a959e36,
-vco and tune extracted), tt / slow / fast:
+The lane on the extraction (CI at 86f4bc1, the whole run under Results, every cell listed in
+signoff/lane.toml's [[cell]] entries as its extraction; signoff sim runs of the lane, model and logic
+benches before it gave the same figures) against the schematics (CI at a959e36, vco and tune extracted),
+tt / slow / fast:
 
 | Figure | schematic data path | drawn data path, extracted |
 |---|---|---|

@@ -97,7 +97,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean clone of main at commit a959e36, 2026-12-21 (vco and tune drawn and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 4886 s in all: the spec check 4622 s, the faults check 200 s; every figure the same as in the run at e86d91c before it). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn vco and tune as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of the whole .ci/run (signoff/lane.toml, signoff/vco.toml and signoff/datapath.toml) on a clean clone of main at commit 86f4bc1, 2026-12-21 (the data path's ctle, cml_latch, cml_xor and clkbuf drawn, with vco and tune, and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 4480 s in all: signoff/lane.toml's spec check 4175 s, its faults check 227 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -107,84 +107,94 @@ Figures of the whole .ci/run (signoff/lane.toml and signoff/vco.toml) on a clean
 | prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
-| return_loss | at least 10 | dB | **14.40** | **13.96** | **14.38** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.183** | **4.388** | **3.963** | T, X | vco |
-| vco_fmax | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 361.1 |  |  | T, X | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 326.2 |  | T, X | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.2 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.700** | **11.41** | **11.26** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5304** | **0.3627** | **0.6237** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.61** | **8.824** | **10.33** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4952** | **0.4398** | **0.6667** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2076** | **0.2142** | **0.2076** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0278 | 0.0240 | 0.0284 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.834** | **2.883** | **0.2410** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **14.38** |  |  | T, X | lane |
+| return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T | pad |
+| vco_fmin | at most 4.6 | GHz | **4.186** | **4.390** | **3.970** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **6.096** | **5.858** | **6.293** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **9.924** | 12.11 | **11.53** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5199** | **0.3462** | **0.6106** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.66** | **8.911** | **10.28** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4924** | **0.4354** | **0.6670** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | 0.1656 | 0.1881 | **0.2100** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0275 | 0.0235 | 0.0280 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.929** | **2.948** | **0.6300** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **14.37** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **15** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.5920** | **0.2040** | **0.4720** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4335 |  |  | T | idle |
+| wake_time (stretch) | at most 2 | us | 20 | 20 | **0.4400** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4340 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.71 | -75.56 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3296** | **0.3485** | **0.3034** | M (on T, X) | model |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.73 | -75.57 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3347** | **0.3570** | **0.3156** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | no sample gave a value |  |  | T, X | lane |
 | prbs_bits_mismatch | at least 254 | bits | no sample gave a value |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1582 about -0.0085: -0.1668 to 0.1497 (30 samples) |  |  | T | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.13 about -0.9608: -13.09 to 11.17 (30 samples) |  |  | T, X | clock |
-| kvco_fine_spread (goal) | at most 1.6 | | **1.132** | | | from the rows above | |
-| vco_fmax_extracted | at least 5.4 | GHz | **6.094** | **5.856** | **6.287** | T, X | vco |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | no sample gave a value |  |  | T, X | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.92 about -0.6375: -13.55 to 12.28 (30 samples) |  |  | T, X | clock |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
+| ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
+| latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
+| xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
+| clkbuf_swing_extracted | at least 0.5 | V | **0.6325** | **0.5363** | **0.7185** | X | clkbuf |
 <!-- spec table: end -->
 
-That is the last whole run: signoff/lane.toml SIGNOFF OPEN with only the timing margin failing (on
-signoff/pending; the goal kvco_fine_spread met), signoff/vco.toml SIGNOFF PASS, every planted fault
-caught. The half-speed rows are the long run's outside CI (below, Modes). The lane's figures are on the transistor lane with the drawn vco and tune as their extraction;
-the logic bench's include the pump's pull-in gear. The PRBS figures are short transistor runs (the bits
-shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
+That is the last whole run: signoff/datapath.toml and signoff/vco.toml SIGNOFF PASS, signoff/lane.toml
+SIGNOFF OPEN with four rows failing, all on signoff/pending: the timing margin at tt and slow and the
+full-rate bandwidth at slow (the model, on the extracted data path; the timing budget below), and the
+lane's two mismatch rows; the goal kvco_fine_spread met, every planted fault caught. The half-speed rows
+are the long run's outside CI (below, Modes). The lane's figures are on the transistor lane with the six
+drawn cells as their extraction; the logic bench's include the pump's pull-in gear. The PRBS figures are
+short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at
+1e-12.
 
 ## Timing budget at 10 Gb/s (model)
 
-From the model bench of the whole run under Specification (CI at e86d91c, 2026-12-21, every figure of
-the model the same as at bfab982; vco and tune extracted; model figures on transistor block simulations
-at each corner): the margin at 1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the worse of
-+-300 ppm. The random jitter is an estimate with the noise the model names (the README's "The link
-model"). Mismatch is not in the margin: its lines below, from the same run's detector and clock benches
-(transistors, 30 fixed seeds at tt), stand beside it.
+From the model bench on the drawn data path (ctle, cml_latch, cml_xor, clkbuf, vco and tune extracted;
+`signoff sim signoff/lane.toml model --corner C`, 2026-12-21, the same decks as the whole run under
+Specification; model figures on transistor block simulations at each corner): the margin at 1e-12 with the
+data 300 ppm off, dual-Dirac (Q = 7.03), the worse of +-300 ppm. The random jitter is an estimate with the
+noise the model names (the README's "The link model"). Mismatch is not in the margin: its lines below,
+from the detector and clock benches of the whole run under Specification (transistors, 30 fixed seeds at
+tt; the lock point's 3 sigma from the 29 seeds that gave a value), stand beside it.
 
 | | tt | slow | fast |
 |---|---|---|---|
-| eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4242 .. +0.4282 | -0.4247 .. +0.4279 | -0.4183 .. +0.4253 |
-| detector's lock point from its eye centre (pump code 1 bench), UI | +0.0105 | -0.0415 | +0.0033 |
-| static phase error at +300 / -300 ppm, UI | +0.0144 / +0.0013 | +0.0127 / -0.0001 | +0.0149 / +0.0051 |
-| sampling phase at the worse offset, UI | +0.0250 | -0.0416 | +0.0182 |
-| rj at the sampler, UI rms | 0.0278 | 0.0240 | 0.0284 |
-| of it: the ring's output nodes | 0.0165 | 0.0138 | 0.0182 |
-| of it: the ring's tails, quasi-static / near 2 f0 | 0.0080 / 0.0130 | 0.0062 / 0.0114 | 0.0079 / 0.0128 |
-| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0130 | 0.0110 | 0.0122 |
+| eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4248 .. +0.4280 | -0.4249 .. +0.4284 | -0.4197 .. +0.4261 |
+| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | -0.0549 | -0.0618 | +0.0038 |
+| static phase error at +300 / -300 ppm, UI | +0.0022 / -0.0106 | +0.0023 / -0.0099 | -0.0066 / -0.0163 |
+| sampling phase at the worse offset, UI | -0.0655 | -0.0717 | -0.0125 |
+| rj at the sampler, UI rms | 0.0276 | 0.0235 | 0.0280 |
+| of it: the ring's output nodes | 0.0164 | 0.0134 | 0.0180 |
+| of it: the ring's tails, quasi-static / near 2 f0 | 0.0078 / 0.0129 | 0.0059 / 0.0111 | 0.0078 / 0.0126 |
+| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0128 | 0.0106 | 0.0120 |
 | of it: the transmitter (1 ps rms, stated) | 0.0100 | 0.0100 | 0.0100 |
-| Q rj, UI | 0.196 | 0.169 | 0.199 |
-| **timing margin, UI (at least 0.2)** | **0.2076** | **0.2142** | **0.2076** |
-| loop: pump code, -3 dB bandwidth, peaking | 0, 9.70 MHz, 0.53 dB | 1, 11.41 MHz, 0.36 dB | 0, 11.26 MHz, 0.62 dB |
+| Q rj, UI | 0.194 | 0.165 | 0.197 |
+| timing margin, UI (at least 0.2) | 0.1656 (missed) | 0.1881 (missed) | **0.2100** |
+| loop: pump code, -3 dB bandwidth, peaking | 0, 9.92 MHz, 0.52 dB | 1, 12.11 MHz (missed: at most 12), 0.35 dB | 0, 11.53 MHz, 0.61 dB |
 | VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.4 | -77.7 | -75.6 |
-| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.330 | 0.0132, 0.349 | 0.0147, 0.303 |
-| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | +0.012 | -0.028 | +0.006 |
-| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 seeds), UI | 0.158 | | |
-| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench), UI | 0.098 | | |
-| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 12.1 | | |
+| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.335 | 0.0132, 0.357 | 0.0147, 0.316 |
+| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | +0.011 | -0.013 | +0.004 |
+| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 29 of 30 seeds), UI | 0.163 | | |
+| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench), UI | 0.092 | | |
+| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 12.9 | | |
 
-The rows' quadrature sums: the ring 0.0225 / 0.0189 / 0.0236 UI, the whole VCO 0.0260 / 0.0218 / 0.0265
-UI. What is left: the lock point's spread over the corners (-0.042 to +0.011 UI) and the static error
-at +300 ppm (+0.013 to +0.015 UI) take about 0.02 UI; the ring's output nodes and its cascodes' noise
-near 2 f0 are the largest parts of rj. The margin row does not include mismatch. Plainly: the lock point's
-offset (0.158 UI at three sigma) and cki's duty-cycle error (0.098 UI), both from the kit's HBT area
-mismatch (sigma 10 % an instance), would take most of the margin's 0.208 UI at tt if added as worst
-cases; their sum in quadrature, 0.186 UI, leaves 0.02 UI. A margin that holds over mismatch needs the
-detector's samplers, XORs and level shifters, and clkbuf's pairs, built of parallel instances (the
-README's mismatch section).
+What moved with the extraction (against the schematics' 0.2076 / 0.2142 / 0.2076 UI): the samplers
+(hogge_pd_latch) drive the extracted XOR's and latches' inputs, and their eye edge moved by about +0.04 UI
+at tt while the detector's lock point stayed, so the sampling instant sits 0.055 to 0.062 UI before the
+samplers' eye centre at tt and slow (on the characterisation's 0.125 UI grid); and the extracted
+detector's gain at lock is higher, which puts slow's bandwidth 0.11 MHz over the row
+(docs/failures/model-margin-and-bandwidth-extracted-detector.md: the attempts). The rj parts are
+unchanged to 0.001 UI. The margin row does not include mismatch. Plainly: the lock point's offset (0.163
+UI at three sigma) and cki's duty-cycle error (0.092 UI), both from the kit's HBT area mismatch (sigma 10
+% an instance), would take the whole margin if added as worst cases. A margin that holds over mismatch
+needs the detector's samplers, XORs and level shifters, and clkbuf's pairs, built of parallel instances
+(the README's mismatch section).
 
 ## Drawn cells
 
@@ -211,7 +221,7 @@ wire loads between blocks stay estimates (README, "The drawn data path").
 At 10 Gb/s, from each block's own bench at that corner (schematic, signoff-free decks of docs/block-
 benches.md; the vco bench on the extracted vco and tune), times the number in the lane. The lane's own
 energy (the lane bench, vcc and vdd currents over the compared window, clock buffers included) is
-14.38 / 11.63 / 18.01 pJ/bit (tt / slow / fast, the whole run above), against the sum's 14.37 / 11.67 / 17.94.
+14.37 / 11.62 / 17.98 pJ/bit (tt / slow / fast, the whole run above), against the sum's 14.35 / 11.66 / 17.90.
 The redesigned ring costs about 30 mW (3.0 pJ/bit) at tt over the previous one (docs/failures/model-timing-margin-vco-noise.md,
 attempt 4).
 
@@ -220,20 +230,20 @@ attempt 4).
 | bias (vcc, vdd) | 1 | 0.75 | 0.61 | 0.92 | bias deck |
 | sa_comp (vdd) | 1 | 0.09 | 0.08 | 0.10 | sa_comp deck |
 | ctle (vcc) | 1 | 5.46 | 4.32 | 7.06 | ctle deck |
-| hogge_pd (vcc) | 1 | 14.03 | 11.27 | 17.60 | hogge_pd deck |
-| cp (vdd) | 1 | 0.27 | 0.21 | 0.36 | cp deck (before the pump's half units; not run again) |
+| hogge_pd (vcc) | 1 | 14.00 | 11.25 | 17.56 | hogge_pd deck |
+| cp (vdd) | 1 | 0.23 | 0.17 | 0.30 | cp deck |
 | vco (vcc) | 1 | 35.51 | 29.62 | 43.31 | vco bench (the whole run above: 14.20 / 12.47 / 16.50 mA from vcc at lock) |
 | tune and centre_dac (vdd) | 1 | 1.06 | 0.86 | 1.35 | vco bench (the whole run above: 0.881 / 0.755 / 1.068 mA from vdd) |
 | clkbuf (vcc) | 1 | 10.82 | 8.35 | 13.83 | clkbuf deck |
-| div2 (vcc): xd25, xd125 | 2 | 10.53 | 8.45 | 13.24 | div2 deck |
-| demux14 (vcc) | 2 | 36.56 | 29.62 | 45.74 | demux14 deck |
+| div2 (vcc): xd25, xd125 | 2 | 10.52 | 8.44 | 13.21 | div2 deck |
+| demux14 (vcc) | 2 | 36.44 | 29.56 | 45.51 | demux14 deck |
 | cml2cmos (vcc, vdd) | 9 | 4.69 | 3.86 | 6.04 | cml2cmos deck |
 | demux15 (vdd) | 1 | 1.01 | 0.90 | 1.14 | demux15 deck |
-| div40 (vcc, vdd) | 1 | 10.81 | 8.68 | 13.58 | div40 deck |
+| div40 (vcc, vdd) | 1 | 10.79 | 8.67 | 13.55 | div40 deck |
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
 | ckhalf (vcc), full rate | 1 | 11.53 | 9.12 | 14.54 | ckhalf deck (4.61 / 3.84 / 5.54 mA) |
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
-| sum | | 143.7 | 116.7 | 179.4 | |
+| sum | | 143.5 | 116.6 | 179.0 | |
 
 
 The logic's power is not estimated (it is not placed and routed yet).
@@ -254,10 +264,11 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 ## Open items
 
-signoff/pending holds every row not met, with its figure and reason: the lane's two mismatch rows
-(prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at one of its whole-lane
-operating points, docs/failures/lane-mismatch-operating-point.md), and
-the two locked configurations not built yet (datapath: the data path's cells drawn; lanes2: the two-lane
-slice). The timing margin is met at every corner (model, the table above). Missed stretch rows:
-vco_phase_noise_1mhz, idle_power, lock_offset_mismatch (0.158 UI at three sigma against 0.03) and
-quadrature_error_mismatch (12.1 deg against 2).
+signoff/pending holds every row not met, with its figure and reason: the timing margin (0.1656 / 0.1881 UI
+at tt and slow against 0.2) and the full-rate bandwidth at slow (12.11 MHz against 12), both since the data
+path's cells became their extraction (docs/failures/model-margin-and-bandwidth-extracted-detector.md);
+the lane's two mismatch rows (prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at
+one of its whole-lane operating points, docs/failures/lane-mismatch-operating-point.md); and the locked
+configuration not built yet (lanes2: the two-lane slice). Missed stretch rows: wake_time at tt and slow,
+vco_phase_noise_1mhz, idle_power, lock_offset_mismatch (no value in the run: one seed's deck stopped; the
+other 29 give 0.163 UI at three sigma against 0.03) and quadrature_error_mismatch (12.9 deg against 2).

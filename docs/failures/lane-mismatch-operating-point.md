@@ -85,3 +85,9 @@ pump's UP / DN balance under the seed was not looked at).
 State: prbs_errors_mismatch and prbs_bits_mismatch stay on signoff/pending; each seed is a failed sample
 (never a skipped one): seed 3 at its check in about two minutes, seed 2 at its first open-loop run, seed 1
 after its closed loop, which slips.
+
+With the data path's cells drawn (CI at 86f4bc1, 2026-12-21: ctle, cml_latch, cml_xor and clkbuf as
+their extraction, their parallel units merged, under mismatch too): seeds 1 and 2 fail the whole lane's
+first operating-point check, and seed 3, which now passes it and its block simulations, fails its second
+open-loop run's operating point; each in ngspice's gmin stepping as before. Nothing was tried on them in
+this revision.
