@@ -39,10 +39,26 @@ Attempts:
    margin 0.2114 UI, bandwidth 9.30 MHz, wake 0.356 us at tt (`signoff sim ... model --corner tt` in the
    scratch copy, 2026-12-21). At fast its detector deck stopped ("Timestep too small" in a level
    shifter's sink, x1.xls.xs4.xqs, at 7.8 ns; with Nx=20 in place of Nx=10 m=2 the same at tt), and
-   slow did not end before this note. Not in main: the fast corner's deck first, then slow's figures
-   and the whole lane at every corner on it.
+   slow was stopped before it ended. Not in main.
+3. Attempt 2 with the detector deck's tolerance tightened (reltol 4e-3 to 1e-3; the same scratch copy):
+   the model bench gave margin 0.2114 / 0.2323 UI and full-rate bandwidth 9.30 / 11.46 MHz at tt / slow
+   (both rows met there; lock +0.0135 / +0.0237 UI from the samplers' eye centre, wake 0.356 / 0.056 us),
+   but at fast the detector's second chunk stopped at the same level shifter's time step (4.3 ns). On
+   that chunk's deck alone, trtol = 1, reltol 3e-4 and xmu = 0.4 stopped the same way (at 2.1, 1.5 and
+   0.3 ns) and a maximum step of 2 ps in place of 5 ps ran it through. The sink (hogge_pd_leg's xqs,
+   Nx=4, its collector the level shifter's output into the pump's gates) is where ngspice's step
+   collapses; the same stop ended one mismatch seed's detector deck in CI at 86f4bc1 (seed 29), with the
+   samplers as in main. With both (reltol 1e-3 and a 2 ps maximum step in beryl.charac's detector deck,
+   the samplers as in attempt 2), the model bench ran at every corner (`signoff sim signoff/lane.toml
+   model --corner C` in the scratch copy, 2026-12-21): margin 0.2170 / 0.2334 / 0.2143 UI, full-rate
+   bandwidth 9.79 / 11.43 / 11.08 MHz, peaking 0.53 / 0.36 / 0.63 dB, wake 0.30 / 0.10 / 0.38 us (tt /
+   slow / fast): every model row met. Not in main: the whole transistor lane at every corner on it, the
+   logic bench and a whole CI run were not made in the session that made it. The changes, for the next:
+   hogge_pd_latch's xqtail Nx=16 to Nx=10 m=2 and its loads xrl1, xrl2 w=2e-6 to 2.5e-6 (circuits/
+   hogge_pd.spice); beryl.charac.detector_deck's `.options reltol=4e-3` to 1e-3 and its `tran 1p STOP 0
+   5p` to `0 2p`.
 
-Fix: open. What would move it: attempt 2 once its level shifter runs at fast, lighter sampler loads (the XOR's a input redrawn shorter:
+Fix: open in main; attempt 3 meets both rows on the model at every corner and awaits the lane's runs. Other ways, lighter sampler loads (the XOR's a input redrawn shorter:
 an estimated 2 fF a side with the quad in the order qa1 qa2 qa3 qa4), and the pump table or the loop
 filter's resistor for the slow corner's bandwidth (the pump's code 0 at slow gives about 8 MHz, where the
 margin falls; the resistor 3 % lower would put slow near 11.75 MHz and tt near 9.6 MHz). The rows stay on
