@@ -531,9 +531,11 @@ short run: the bits simulated, no error rate). The model lost margin at tt and s
 bandwidth went past 12 MHz: the detector's samplers (hogge_pd_latch, still a schematic inside hogge_pd)
 drive the extracted XOR's and latches' inputs, and their eye edge moved by about +0.04 UI while the
 detector's lock point stayed, and the extracted detector's gain at lock is higher. Where it stands, with
-the two attempts made (the XOR's a input balanced: no effect; the samplers at 1.25 times their tail at the
-same swing: the margin back to 0.2114 UI at tt in a scratch run, but the detector deck at fast then stops
-in a level shifter's time step), is docs/failures/model-margin-and-bandwidth-extracted-detector.md. The
+the three attempts made (the XOR's a input balanced: no effect; the samplers at 1.25 times their tail at
+the same swing: the margin back to 0.2114 UI at tt in a scratch copy, but the detector deck at fast then
+stops in a level shifter's time step; that with the detector deck at reltol 1e-3 and a 2 ps step: margin
+0.2170 / 0.2334 / 0.2143 UI and bandwidth 9.79 / 11.43 / 11.08 MHz on the model, not yet in main, the
+whole lane at every corner on it still to run), is docs/failures/model-margin-and-bandwidth-extracted-detector.md. The
 wake row follows the margin: the loop settles at a phase outside the model's wake window (the phases with
 at least 0.2 UI of margin), so no run enters it within the 20 us horizon at tt and slow.
 
