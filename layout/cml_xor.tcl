@@ -41,7 +41,7 @@
 # quad's middle; bp, bn on Metal3 pads on the followers' bases; yp, yn on their tracks), vcc on the
 # rail, vss on the south strap; nothing is drawn on Metal4 or above, so every pin can be reached from
 # Metal4. Every HBT is the kit's npn13G2 (Nx = 1), through prims.tcl's hbt (the tail mirror and the
-# sinks) or hbt2 below (the same without the emitter's Metal3 pad, for the emitters wired in Metal2);
+# sinks; with PAD 0, no emitter Metal3 pad, for the emitters wired in Metal2);
 # every substrate ring is contacted and tied in Metal1, joined to its neighbours in the row and in the
 # row below, and row 1's to the vss strap. Metal widths for the currents (the kit's LEF: Metal1 1
 # mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a cut): output stubs and tracks 0.3 um (0.43 mA, the whole
@@ -100,28 +100,6 @@ proc cpad {x y} {
     }
     r m3 [expr {$x - 0.36}] [expr {$y + 1.295}] [expr {$x + 0.36}] [expr {$y + 1.6}]
 }
-# prims.tcl's hbt without the emitter's Metal3 pad and its nine Via2 (0.15 fF less on the emitter):
-# for the HBTs whose emitters are wired in Metal2 (the quad's m1, m2, the lower pair's tail, the
-# followers' bsp, bsn)
-proc hbt2 {x y} {
-    box 0 0 0 0
-    getcell npn13G2 child 0 0 parent [f $x]um [f $y]um
-    select clear
-    r m1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y - 2.63}]
-    r m1 [expr {$x - 3.15}] [expr {$y + 3.08}] [expr {$x + 3.15}] [expr {$y + 3.58}]
-    r m1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x - 2.65}] [expr {$y + 3.58}]
-    r m1 [expr {$x + 2.65}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y + 3.58}]
-    r psc [expr {$x - 3.0}] [expr {$y - 2.96}] [expr {$x + 3.0}] [expr {$y - 2.8}]
-    r psc [expr {$x - 3.0}] [expr {$y + 3.25}] [expr {$x + 3.0}] [expr {$y + 3.41}]
-    r psc [expr {$x - 2.98}] [expr {$y - 2.5}] [expr {$x - 2.82}] [expr {$y + 2.9}]
-    r psc [expr {$x + 2.82}] [expr {$y - 2.5}] [expr {$x + 2.98}] [expr {$y + 2.9}]
-    foreach dx {-0.41 0 0.41} {
-        r via1 [expr {$x + $dx - 0.1}] [expr {$y + 1.04}] [expr {$x + $dx + 0.1}] [expr {$y + 1.24}]
-        r via1 [expr {$x + $dx - 0.1}] [expr {$y - 1.23}] [expr {$x + $dx + 0.1}] [expr {$y - 1.03}]
-    }
-    r m2 [expr {$x - 0.56}] [expr {$y + 1.035}] [expr {$x + 0.56}] [expr {$y + 1.6}]
-    r m2 [expr {$x - 0.56}] [expr {$y - 1.235}] [expr {$x + 0.56}] [expr {$y - 1.025}]
-}
 # Metal1 between the rings of HBTs k1 and k2 (next to each other) in a row at y
 proc hfill {y k1 k2} {
     r m1 [expr {[X $k1] + 2.65}] [expr {$y - 3.13}] [expr {[X $k2] - 2.65}] [expr {$y + 3.58}]
@@ -133,8 +111,8 @@ proc vfill {ylo yhi k1 k2} {
 
 # ---- the HBTs
 for {set k -4} {$k <= 4} {incr k} { hbt [X $k] $Y1 }
-foreach k {-4 -3 -2 -1 1 2 3 4} { if {abs($k) >= 3} { hbt [X $k] $Y2 } else { hbt2 [X $k] $Y2 } }
-foreach k {-1.5 -0.5 0.5 1.5} { hbt2 [X $k] $Y3 }
+foreach k {-4 -3 -2 -1 1 2 3 4} { if {abs($k) >= 3} { hbt [X $k] $Y2 } else { hbt [X $k] $Y2 0 } }
+foreach k {-1.5 -0.5 0.5 1.5} { hbt [X $k] $Y3 0 }
 for {set k -4} {$k < 4} {incr k} { hfill $Y1 $k [expr {$k + 1}] }
 foreach k {-4 -3 -2 1 2 3} { hfill $Y2 $k [expr {$k + 1}] }
 foreach k {-1.5 -0.5 0.5} { hfill $Y3 $k [expr {$k + 1}] }

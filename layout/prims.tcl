@@ -9,11 +9,12 @@
 #   r LAYER X1 Y1 X2 Y2            a rectangle (um)
 #   via CUT LO HI X Y [NX NY]      NX by NY cuts at 0.41 um pitch centred on (X, Y), LO and HI pads
 #   lab NAME LAYER X Y             a port label on metal in the top cell
-#   hbt X Y          the kit's npn13G2 (Nx = 1) centred at (X, Y), its substrate ring contacted and
+#   hbt X Y [PAD]    the kit's npn13G2 (Nx = 1) centred at (X, Y), its substrate ring contacted and
 #                    tied in Metal1 (the ring's Metal1 is vss); collector strip up on Metal2 above
 #                    the device (pad X-0.56..X+0.56, Y+1.035..Y+1.6), base strip down on Metal2 below it
-#                    (Y-1.235..Y-1.025), emitter on a 1.2 um Metal3 pad at its centre. Pitch 6.7 um
-#                    (the substrate implants abut).
+#                    (Y-1.235..Y-1.025), emitter on a 1.2 um Metal3 pad at its centre (PAD 0: no
+#                    pad and no Via2, for an emitter wired in Metal2). Pitch 6.7 um (the substrate
+#                    implants abut).
 #   rppdh NAME X Y W L             the kit's rppd turned east-west from (X, Y), bar 0, no guard;
 #                    returns {west pad x, east pad x, pad y} (its terminals' Metal2 pads)
 #   done CELL        writes CELL.gds from the top cell and quits
@@ -74,7 +75,7 @@ proc lab {name layer x y} {
     port make
 }
 
-proc hbt {x y} {
+proc hbt {x y {pad 1}} {
     box 0 0 0 0
     getcell npn13G2 child 0 0 parent [f $x]um [f $y]um
     select clear
@@ -92,6 +93,7 @@ proc hbt {x y} {
     }
     r m2 [expr {$x - 0.56}] [expr {$y + 1.035}] [expr {$x + 0.56}] [expr {$y + 1.6}]
     r m2 [expr {$x - 0.56}] [expr {$y - 1.235}] [expr {$x + 0.56}] [expr {$y - 1.025}]
+    if {!$pad} { return }
     r m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
     foreach dx {-0.41 0 0.41} {
         foreach dy {-0.41 0 0.41} {

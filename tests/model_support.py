@@ -1,4 +1,5 @@
-"""Helpers for the model tests: an ngspice ascii raw file writer and a stated parameter set."""
+"""Helpers for the tests: an ngspice ascii raw file writer, a stated parameter set for the model tests, and
+signoff's environment for a command bench's Context."""
 
 import numpy as np
 
@@ -77,3 +78,15 @@ def noise_params(f, pins=None, tails=None, sigma_t=50e-15, f0=5e9, upper=1e3, lo
                        k2_tails_hz_a={"upper": {"tia": [2e11, -8e11], "tla": [3e11, 4e11]},
                                       "lower": {"tia": [2e11, -9e11], "tla": [3e11, 5e11]}},
                        ring_periods=100)
+
+
+def signoff_env(monkeypatch, tmp_path, netlist_text, corner="tt"):
+    """The environment signoff gives a command bench: a header, this cells netlist, the run folder and the
+    corner, all in tmp_path."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    for key, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
+                           SIGNOFF_CORNER=corner).items():
+        monkeypatch.setenv(key, str(value))

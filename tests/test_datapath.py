@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import model_support
 from beryl.kit import CIRCUITS, BenchError, Context
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,13 +17,8 @@ spec.loader.exec_module(datapath)
 
 
 def signoff_env(monkeypatch, tmp_path, netlist_text):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(netlist_text)
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    for key, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
-                           SIGNOFF_CORNER="slow").items():
-        monkeypatch.setenv(key, str(value))
+    """signoff's environment at slow (model_support.signoff_env) and the bench's Context in it."""
+    model_support.signoff_env(monkeypatch, tmp_path, netlist_text, corner="slow")
     return Context("datapath_test")
 
 

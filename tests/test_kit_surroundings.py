@@ -3,16 +3,7 @@
 import pytest
 
 from beryl.kit import CIRCUITS, BenchError, Context
-
-
-def signoff_env(monkeypatch, tmp_path, netlist_text):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(netlist_text)
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    for key, value in dict(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=tmp_path,
-                           SIGNOFF_CORNER="tt").items():
-        monkeypatch.setenv(key, str(value))
+from model_support import signoff_env
 
 
 def test_surroundings_are_included_from_circuits(monkeypatch, tmp_path):

@@ -11,7 +11,7 @@ for 7.5 um. ap's Metal2 track ran 0.265 um below an's bar for 7.8 um.
 Fix: yn's track 1.5 um above yp's (0.34 fF between them), ap's track 0.8 um below an's bar (0.44
 fF); the vcc rail moved from Metal3 to Metal2 (as Metal3, 1.5 um above yn's track, it gave yn 0.47
 fF to vcc and yp 0.18 fF); the emitter nodes and the followers' outputs wired in Metal2 (the
-script's hbt2, without the emitter's Metal3 pad). The extraction then gives yp 2.98, yn 3.06, bsp and
+script's hbt2, since then prims.tcl's hbt with PAD 0: without the emitter's Metal3 pad). The extraction then gives yp 2.98, yn 3.06, bsp and
 bsn 2.75, m1 3.54, m2 3.53 fF. Of each output, 1.3 fF is the two collectors' own metal and the
 load's end: a lone npn13G2 as prims.tcl draws it extracts 0.55 fF on its collector, 0.54 fF on its
 base and 1.11 fF on its emitter (0.96 fF without the Metal3 pad).
