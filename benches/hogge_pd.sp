@@ -367,13 +367,15 @@ xco1 odp 0 cparasitic c=30f
 xco2 odn 0 cparasitic c=30f
 
 .save v(upp) v(upn) v(dnp) v(dnn) v(evp) v(evn) v(odp) v(odn) v(vcc1) i(vsup1) i(vckip) i(vckqp)
-.options reltol=4e-3
+* reltol 1e-3 and a 2 ps maximum step, as the link model's detector deck (beryl.charac): at 4e-3 and
+* 5 ps the step collapsed at fast in a sampler (hogge_pd_latch at 2.5 times cml_latch's tail).
+.options reltol=1e-3
 .control
 set idx = 0
 foreach p -0.5 -0.375 -0.25 -0.125 0 0.125 0.25 0.375 0.5 0.625 0.75
   alterparam ph = $p
   reset
-  tran 1p 13.8n 0 5p
+  tran 1p 13.8n 0 2p
   linearize v(upp) v(upn) v(dnp) v(dnn) v(evp) v(evn) v(odp) v(odn) v(vcc1) i(vsup1) i(vckip) i(vckqp)
   let up = v(upp) - v(upn)
   let dn = v(dnp) - v(dnn)

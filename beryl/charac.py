@@ -435,11 +435,14 @@ def detector_deck(ctx, mode, code, phases, name, nodesets=(), bits=None):
     save = "v(evp) v(evn) v(odp) v(odn) v(upp) v(upn) v(dnp) v(dnn) i(vhold)"
     lines = [f"* charac detector, {mode}: hogge_pd and cp together, pump code {code}"]
     lines += _detector_lines(ctx, mode, bits) + _pump_lines(ctx, code) + list(nodesets)
-    lines += [f".save {save}", ".options reltol=4e-3", ".control", "set filetype=binary", "set appendwrite",
+    # reltol 1e-3 and a 2 ps maximum step: at 4e-3 and 5 ps ngspice's step collapsed in a level
+    # shifter's sink (hogge_pd_leg's xqs) at fast with the samplers at 2.5 times cml_latch's tail
+    # (docs/failures/model-margin-and-bandwidth-extracted-detector.md, attempt 3).
+    lines += [f".save {save}", ".options reltol=1e-3", ".control", "set filetype=binary", "set appendwrite",
               f"shell rm -f {name}.raw"]
     for p in phases:
         stop = detector_stop(ui) if bits is None else detector_stop(ui, len(bits))
-        lines += [f"alterparam ph = {p:.6g}", "reset", f"tran 1p {stop:.4e} 0 5p", f"write {name}.raw {save}"]
+        lines += [f"alterparam ph = {p:.6g}", "reset", f"tran 1p {stop:.4e} 0 2p", f"write {name}.raw {save}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -14,9 +14,11 @@
 *   two thirds of mean(dn): a charge pump with equal UP and DN currents never balances inside
 *   the eye (up - dn comes nearest zero at the eye's late edge, where it is flat). The pump must
 *   weight DN by k against UP (hogge_pd bench: pd_k, 0.61 at tt).
-*   L1 and L3, the samplers, are hogge_pd_latch (cml_latch at twice the tail): with cml_latch
+*   L1 and L3, the samplers, are hogge_pd_latch (cml_latch at 2.5 times the tail): with cml_latch
 *   there, the samplers' set-up time put the sampling eye's centre 0.19 UI (tt) to 0.25 UI
-*   (slow) after the phase of edges on bit centres; with twice the tail, 0.06 to 0.12 UI.
+*   (slow) after the phase of edges on bit centres; with twice the tail, 0.06 to 0.12 UI on the
+*   schematics, and the drawn XOR and latches they drive moved it 0.04 UI later again, which the
+*   2.5 times tail takes back.
 *   up and dn leave through four level shifters (hogge_pd_ls) to level L for the charge pump.
 *   ckq carries only a dummy load (hogge_pd_ckdummy) matched to what cki carries.
 *
@@ -121,19 +123,24 @@ xc1 ckp vss cap_cmim w=4.4e-6 l=4.4e-6
 xc2 ckn vss cap_cmim w=4.4e-6 l=4.4e-6
 .ends hogge_pd_ckdummy
 
-* hogge_pd_latch: the sampling latches L1 and L3, cml_latch's topology at twice its tail
-* (0.86 mA, qtail Nx=16 on the same 0.054 mA reference) and half its loads (rppd w=2 u l=2.5 u,
-* about 355 ohm), for the same 0.30 V swing at half the output time constant.
+* hogge_pd_latch: the sampling latches L1 and L3, cml_latch's topology at 2.5 times its tail
+* (1.08 mA, qtail Nx=10 m=2, 20 emitters on the same 0.054 mA reference; the kit's model takes
+* Nx up to 10) and 0.4 times its loads (rppd w=2.5 u l=2.5 u, about 284 ohm), for the same 0.30 V
+* swing at 0.4 times the output time constant. The samplers drive the error XOR's inputs and the
+* next latches' data pairs as drawn (their terminal and wire capacitance, extracted); at twice the
+* tail (Nx=16, 355 ohm) their outputs tracked the data too slowly before each hold and the
+* samplers' eye edge moved 0.04 UI late, costing the timing margin at tt and slow
+* (docs/failures/model-margin-and-bandwidth-extracted-detector.md, attempt 3).
 .subckt hogge_pd_latch dp dn ckp ckn qp qn vcc vss
-xrl1 vcc qp vss rppd w=2e-6 l=2.5e-6 b=0
-xrl2 vcc qn vss rppd w=2e-6 l=2.5e-6 b=0
+xrl1 vcc qp vss rppd w=2.5e-6 l=2.5e-6 b=0
+xrl2 vcc qn vss rppd w=2.5e-6 l=2.5e-6 b=0
 xqt1 qn dp et vss npn13G2 Nx=1
 xqt2 qp dn et vss npn13G2 Nx=1
 xqx1 qn qp ex vss npn13G2 Nx=1
 xqx2 qp qn ex vss npn13G2 Nx=1
 xqc1 et ckp tail vss npn13G2 Nx=1
 xqc2 ex ckn tail vss npn13G2 Nx=1
-xqtail tail nbias vss vss npn13G2 Nx=16
+xqtail tail nbias vss vss npn13G2 Nx=10 m=2
 xqref nbias nbias vss vss npn13G2 Nx=1
 xrref vcc nbias vss rppd w=0.5e-6 l=62e-6 b=0
 Ccw1 qp vss {2e-15*cap_cpara}

@@ -509,41 +509,43 @@ beryl.bench`) against extracted (signoff run signoff/datapath.toml, 2026-12-21),
 The latch's clock-to-output time moved most (+3 to +4.6 ps): its load, two latch inputs and an XOR input,
 is extracted too, and the cells' terminal metal adds to every output node; the slow corner keeps 3.4 ps.
 
-The lane on the extraction (CI at 86f4bc1, the whole run under Results, every cell listed in
-signoff/lane.toml's [[cell]] entries as its extraction; signoff sim runs of the lane, model and logic
-benches before it gave the same figures) against the schematics (CI at a959e36, vco and tune extracted),
-tt / slow / fast:
+The lane on the extraction, every cell listed in signoff/lane.toml's [[cell]] entries as its extraction,
+against the schematics (CI at a959e36, vco and tune extracted), tt / slow / fast. The middle column is CI's
+run at 86f4bc1, the samplers as they were; the right-hand one, the samplers redrawn (hogge_pd_latch at 2.5
+times cml_latch's tail, attempt 3 of docs/failures/model-margin-and-bandwidth-extracted-detector.md), is
+from `signoff sim signoff/lane.toml BENCH --corner C` runs of the lane, model and logic benches
+(2026-12-21), the whole run under Results after them:
 
-| Figure | schematic data path | drawn data path, extracted |
-|---|---|---|
-| PRBS7 errors in bits compared (transistors) | 0 in 320 / 0 in 280 / 0 in 320 | 0 in 320 / 0 in 280 / 0 in 320 |
-| model_eye_agreement, % | 1.83 / 2.88 / 0.24 | 1.93 / 2.95 / 0.63 |
-| energy, pJ/bit (transistors) | 14.38 / 11.63 / 18.01 | 14.37 / 11.62 / 17.98 |
-| sampling phase on the detector bench's axis, UI (transistors) | +0.085 / +0.055 / +0.072 | +0.081 / +0.050 / +0.070 |
-| its difference from the model's, UI | +0.012 / -0.028 / +0.006 | +0.011 / -0.013 / +0.004 |
-| timing_margin, UI (model; at least 0.2) | 0.2076 / 0.2142 / 0.2076 | **0.1656 / 0.1881** / 0.2100 |
-| jtf_bw_full, MHz (model; 4 to 12) | 9.70 / 11.41 / 11.26 | 9.92 / **12.11** / 11.53 |
-| wake_time, us (model; stretch, at most 2) | 0.592 / 0.204 / 0.472 | 20 (the horizon) / 20 / 0.44 |
-| logic_failures of logic_cases (the RTL on the model) | 0 of 15 | 0 of 15 |
+| Figure | schematic data path | extracted, samplers at twice the tail | extracted, samplers at 2.5 times |
+|---|---|---|---|
+| PRBS7 errors in bits compared (transistors) | 0 in 320 / 0 in 280 / 0 in 320 | 0 in 320 / 0 in 280 / 0 in 320 | 0 in 320 / 0 in 280 / 0 in 320 |
+| model_eye_agreement, % | 1.83 / 2.88 / 0.24 | 1.93 / 2.95 / 0.63 | 1.98 / 3.10 / 0.62 |
+| energy, pJ/bit (transistors) | 14.38 / 11.63 / 18.01 | 14.37 / 11.62 / 17.98 | 14.47 / 11.70 / 18.11 |
+| sampling phase on the detector bench's axis, UI (transistors) | +0.085 / +0.055 / +0.072 | +0.081 / +0.050 / +0.070 | +0.082 / +0.053 / +0.072 |
+| its difference from the model's, UI | +0.012 / -0.028 / +0.006 | +0.011 / -0.013 / +0.004 | +0.007 / -0.032 / -0.004 |
+| timing_margin, UI (model; at least 0.2) | 0.2076 / 0.2142 / 0.2076 | **0.1656 / 0.1881** / 0.2100 | 0.2169 / 0.2334 / 0.2143 |
+| jtf_bw_full, MHz (model; 4 to 12) | 9.70 / 11.41 / 11.26 | 9.92 / **12.11** / 11.53 | 9.79 / 11.43 / 11.08 |
+| wake_time, us (model; stretch, at most 2) | 0.592 / 0.204 / 0.472 | **20** (the horizon) / **20** / 0.44 | 0.30 / 0.10 / 0.38 |
+| logic_failures of logic_cases (the RTL on the model) | 0 of 15 | 0 of 15 | 0 of 15 |
 
-Bold: missed, on signoff/pending. The transistor lane carries PRBS7 at every corner on the extraction (a
-short run: the bits simulated, no error rate). The model lost margin at tt and slow and the slow corner's
-bandwidth went past 12 MHz: the detector's samplers (hogge_pd_latch, still a schematic inside hogge_pd)
-drive the extracted XOR's and latches' inputs, and their eye edge moved by about +0.04 UI while the
-detector's lock point stayed, and the extracted detector's gain at lock is higher. Where it stands, with
-the three attempts made (the XOR's a input balanced: no effect; the samplers at 1.25 times their tail at
-the same swing: the margin back to 0.2114 UI at tt in a scratch copy, but the detector deck at fast then
-stops in a level shifter's time step; that with the detector deck at reltol 1e-3 and a 2 ps step: margin
-0.2170 / 0.2334 / 0.2143 UI and bandwidth 9.79 / 11.43 / 11.08 MHz on the model, not yet in main, the
-whole lane at every corner on it still to run), is docs/failures/model-margin-and-bandwidth-extracted-detector.md. The
-wake row follows the margin: the loop settles at a phase outside the model's wake window (the phases with
-at least 0.2 UI of margin), so no run enters it within the 20 us horizon at tt and slow.
+Bold: missed. The transistor lane carries PRBS7 at every corner on the extraction (a short run: the bits
+simulated, no error rate). With the samplers at twice cml_latch's tail the model lost margin at tt and
+slow and the slow corner's bandwidth went past 12 MHz: the detector's samplers (hogge_pd_latch, a
+schematic inside hogge_pd) drive the extracted XOR's and latches' inputs, their eye edge moved by about
++0.04 UI while the detector's lock point stayed, and the extracted detector's gain at lock was higher.
+Three attempts are recorded in docs/failures/model-margin-and-bandwidth-extracted-detector.md: the XOR's
+a input balanced (no effect); the samplers at 1.25 times their tail at the same swing (the margin back at
+tt, but the detector deck at fast then stopped in a level shifter's time step); and that with the
+detector deck at reltol 1e-3 and a 2 ps maximum step, which is in main and meets every row above. The
+samplers' faster outputs put the lock point 0.012 / 0.023 / 0.013 UI after their eye centre (it was 0.055
+to 0.062 UI before it at tt and slow), and the wake row follows the margin back inside 2 us. The
+samplers' extra tail costs 0.10 pJ/bit at tt.
 
 What stays estimated: the wire loads between blocks (cparasitic at 0.1 fF/um on lengths estimated from
 the floorplan) in circuits/lane.spice (39) and in the hand-written levels above the leaf cells, hogge_pd
 (23), div2 (8), div40 (8), demux14 (28), ckhalf (26) and term_cal (9), until a top level is drawn; the
 devices of those levels themselves (hogge_pd's sampling latches hogge_pd_latch, cml_latch's topology at
-twice its tail, and its level shifters; the dividers' reset switches), which are schematics with their
+2.5 times its tail, and its level shifters; the dividers' reset switches), which are schematics with their
 own estimates; and the leaf cells not drawn (pad_esd, term, sa_comp, bias, cp, lpf, centre_dac,
 cml2cmos, demux15, pfd, railsw), schematics with junction areas and their estimated wire loads.
 

@@ -155,42 +155,44 @@ short transistor runs (the bits shown, no error rate); the margin and jitter are
 
 ## Timing budget at 10 Gb/s (model)
 
-From the model bench on the drawn data path (ctle, cml_latch, cml_xor, clkbuf, vco and tune extracted;
-`signoff sim signoff/lane.toml model --corner C`, 2026-12-21, the same decks as the whole run under
-Specification; model figures on transistor block simulations at each corner): the margin at 1e-12 with the
+From the model bench on the drawn data path (ctle, cml_latch, cml_xor, clkbuf, vco and tune extracted; the
+detector's samplers at 2.5 times cml_latch's tail; `signoff sim signoff/lane.toml model --corner C`,
+2026-12-21; model figures on transistor block simulations at each corner): the margin at 1e-12 with the
 data 300 ppm off, dual-Dirac (Q = 7.03), the worse of +-300 ppm. The random jitter is an estimate with the
-noise the model names (the README's "The link model"). Mismatch is not in the margin: its lines below,
-from the detector and clock benches of the whole run under Specification (transistors, 30 fixed seeds at
-tt; the lock point's 3 sigma from the 29 seeds that gave a value), stand beside it.
+noise the model names (the README's "The link model"). Mismatch is not in the margin: its lines below
+(transistors, 30 fixed seeds at tt; the lock point's from `signoff sim signoff/lane.toml detector --corner
+tt`, 2026-12-21, every seed giving a value; the clock's from the clock bench of the whole run under
+Specification) stand beside it.
 
 | | tt | slow | fast |
 |---|---|---|---|
-| eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4248 .. +0.4280 | -0.4249 .. +0.4284 | -0.4197 .. +0.4261 |
-| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | -0.0549 | -0.0618 | +0.0038 |
-| static phase error at +300 / -300 ppm, UI | +0.0022 / -0.0106 | +0.0023 / -0.0099 | -0.0066 / -0.0163 |
-| sampling phase at the worse offset, UI | -0.0655 | -0.0717 | -0.0125 |
-| rj at the sampler, UI rms | 0.0276 | 0.0235 | 0.0280 |
-| of it: the ring's output nodes | 0.0164 | 0.0134 | 0.0180 |
-| of it: the ring's tails, quasi-static / near 2 f0 | 0.0078 / 0.0129 | 0.0059 / 0.0111 | 0.0078 / 0.0126 |
-| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0128 | 0.0106 | 0.0120 |
+| eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4240 .. +0.4262 | -0.4244 .. +0.4269 | -0.4186 .. +0.4248 |
+| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | +0.0123 | +0.0225 | +0.0131 |
+| static phase error at +300 / -300 ppm, UI | +0.0022 / -0.0108 | +0.0025 / -0.0104 | -0.0069 / -0.0169 |
+| sampling phase at the worse offset, UI | +0.0146 | +0.0250 | -0.0038 |
+| rj at the sampler, UI rms | 0.0277 | 0.0240 | 0.0285 |
+| of it: the ring's output nodes | 0.0164 | 0.0137 | 0.0183 |
+| of it: the ring's tails, quasi-static / near 2 f0 | 0.0079 / 0.0129 | 0.0061 / 0.0114 | 0.0080 / 0.0128 |
+| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0129 | 0.0109 | 0.0123 |
 | of it: the transmitter (1 ps rms, stated) | 0.0100 | 0.0100 | 0.0100 |
-| Q rj, UI | 0.194 | 0.165 | 0.197 |
-| timing margin, UI (at least 0.2) | 0.1656 (missed) | 0.1881 (missed) | **0.2100** |
-| loop: pump code, -3 dB bandwidth, peaking | 0, 9.92 MHz, 0.52 dB | 1, 12.11 MHz (missed: at most 12), 0.35 dB | 0, 11.53 MHz, 0.61 dB |
+| Q rj, UI | 0.195 | 0.169 | 0.200 |
+| timing margin, UI (at least 0.2) | **0.2169** | **0.2334** | **0.2143** |
+| loop: pump code, -3 dB bandwidth, peaking | 0, 9.79 MHz, 0.53 dB | 1, 11.43 MHz, 0.36 dB | 0, 11.08 MHz, 0.63 dB |
 | VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.4 | -77.7 | -75.6 |
-| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.335 | 0.0132, 0.357 | 0.0147, 0.316 |
-| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | +0.011 | -0.013 | +0.004 |
-| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 29 of 30 seeds), UI | 0.163 | | |
+| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.332 | 0.0131, 0.338 | 0.0147, 0.310 |
+| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | +0.007 | -0.032 | -0.004 |
+| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 of 30 seeds), UI | 0.161 | | |
 | not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench), UI | 0.092 | | |
 | not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 12.9 | | |
 
-What moved with the extraction (against the schematics' 0.2076 / 0.2142 / 0.2076 UI): the samplers
-(hogge_pd_latch) drive the extracted XOR's and latches' inputs, and their eye edge moved by about +0.04 UI
-at tt while the detector's lock point stayed, so the sampling instant sits 0.055 to 0.062 UI before the
-samplers' eye centre at tt and slow (on the characterisation's 0.125 UI grid); and the extracted
-detector's gain at lock is higher, which puts slow's bandwidth 0.11 MHz over the row
-(docs/failures/model-margin-and-bandwidth-extracted-detector.md: the attempts). The rj parts are
-unchanged to 0.001 UI. The margin row does not include mismatch. Plainly: the lock point's offset (0.163
+What moved with the extraction: with the samplers (hogge_pd_latch) at twice cml_latch's tail, as on the
+schematics (0.2076 / 0.2142 / 0.2076 UI), they drive the extracted XOR's and latches' inputs, and their
+eye edge moved by about +0.04 UI at tt while the detector's lock point stayed: the margin fell to 0.1656 /
+0.1881 / 0.2100 UI and slow's bandwidth rose to 12.11 MHz (CI at 86f4bc1). At 2.5 times the tail, at the
+same swing, their outputs settle before each hold again, the lock point sits 0.012 to 0.023 UI after
+their eye centre, and both rows are met at every corner
+(docs/failures/model-margin-and-bandwidth-extracted-detector.md: the three attempts). The rj parts moved
+by at most 0.0004 UI. The margin row does not include mismatch. Plainly: the lock point's offset (0.161
 UI at three sigma) and cki's duty-cycle error (0.092 UI), both from the kit's HBT area mismatch (sigma 10
 % an instance), would take the whole margin if added as worst cases. A margin that holds over mismatch
 needs the detector's samplers, XORs and level shifters, and clkbuf's pairs, built of parallel instances
@@ -221,7 +223,8 @@ wire loads between blocks stay estimates (README, "The drawn data path").
 At 10 Gb/s, from each block's own bench at that corner (schematic, signoff-free decks of docs/block-
 benches.md; the vco bench on the extracted vco and tune), times the number in the lane. The lane's own
 energy (the lane bench, vcc and vdd currents over the compared window, clock buffers included) is
-14.37 / 11.62 / 17.98 pJ/bit (tt / slow / fast, the whole run above), against the sum's 14.35 / 11.66 / 17.90.
+14.47 / 11.70 / 18.11 pJ/bit (tt / slow / fast; `signoff sim signoff/lane.toml lane --corner C`,
+2026-12-21, the detector's samplers at 2.5 times cml_latch's tail), against the sum's 14.46 / 11.74 / 18.03.
 The redesigned ring costs about 30 mW (3.0 pJ/bit) at tt over the previous one (docs/failures/model-timing-margin-vco-noise.md,
 attempt 4).
 
@@ -230,7 +233,7 @@ attempt 4).
 | bias (vcc, vdd) | 1 | 0.75 | 0.61 | 0.92 | bias deck |
 | sa_comp (vdd) | 1 | 0.09 | 0.08 | 0.10 | sa_comp deck |
 | ctle (vcc) | 1 | 5.46 | 4.32 | 7.06 | ctle deck |
-| hogge_pd (vcc) | 1 | 14.00 | 11.25 | 17.56 | hogge_pd deck |
+| hogge_pd (vcc) | 1 | 15.04 | 12.05 | 18.88 | hogge_pd deck |
 | cp (vdd) | 1 | 0.23 | 0.17 | 0.30 | cp deck |
 | vco (vcc) | 1 | 35.51 | 29.62 | 43.31 | vco bench (the whole run above: 14.20 / 12.47 / 16.50 mA from vcc at lock) |
 | tune and centre_dac (vdd) | 1 | 1.06 | 0.86 | 1.35 | vco bench (the whole run above: 0.881 / 0.755 / 1.068 mA from vdd) |
@@ -243,7 +246,7 @@ attempt 4).
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
 | ckhalf (vcc), full rate | 1 | 11.53 | 9.12 | 14.54 | ckhalf deck (4.61 / 3.84 / 5.54 mA) |
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
-| sum | | 143.5 | 116.6 | 179.0 | |
+| sum | | 144.6 | 117.4 | 180.3 | |
 
 
 The logic's power is not estimated (it is not placed and routed yet).

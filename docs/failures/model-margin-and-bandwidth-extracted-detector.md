@@ -58,8 +58,13 @@ Attempts:
    hogge_pd.spice); beryl.charac.detector_deck's `.options reltol=4e-3` to 1e-3 and its `tran 1p STOP 0
    5p` to `0 2p`.
 
-Fix: open in main; attempt 3 meets both rows on the model at every corner and awaits the lane's runs. Other ways, lighter sampler loads (the XOR's a input redrawn shorter:
-an estimated 2 fF a side with the quad in the order qa1 qa2 qa3 qa4), and the pump table or the loop
-filter's resistor for the slow corner's bandwidth (the pump's code 0 at slow gives about 8 MHz, where the
-margin falls; the resistor 3 % lower would put slow near 11.75 MHz and tt near 9.6 MHz). The rows stay on
-signoff/pending, timing_margin with its figures at tt and slow, jtf_bw_full with slow's.
+Fix: attempt 3, in main (circuits/hogge_pd.spice's hogge_pd_latch, beryl.charac.detector_deck). Its runs
+there, 2026-12-21, on the drawn cells as extracted (`signoff sim signoff/lane.toml BENCH --corner C`, one
+bench a corner): the model bench, margin 0.2169 / 0.2334 / 0.2143 UI, full-rate bandwidth 9.79 / 11.43 /
+11.08 MHz, peaking 0.53 / 0.36 / 0.63 dB, wake 0.30 / 0.10 / 0.38 us (tt / slow / fast), the lock point
++0.012 / +0.023 / +0.013 UI from the samplers' eye centre; the lane bench, PRBS7 0 errors in 320 / 280 /
+320 bits (transistors; a short run, no error rate), eye agreement 1.98 / 3.10 / 0.62 %, energy 14.47 /
+11.70 / 18.11 pJ/bit (+0.10 pJ/bit at tt: the two samplers' extra 0.22 mA each from vcc); the logic bench
+0 failures of 15 cases; the detector bench's 30 mismatch seeds all ran at every corner (the lock point's
+3 sigma 0.161 / 0.181 / 0.153 UI; in CI at 86f4bc1 one seed's deck had stopped in the same level shifter). Both
+rows left signoff/pending, and the loop-filter fault is held to the full-rate bandwidth row again.
