@@ -24,7 +24,7 @@ from beryl import raw  # noqa: E402
 from beryl.lanedeck import LOCK_NS  # noqa: E402
 
 UI = 100e-12
-SOURCES = {"extracted": "transistors, vco and tune extracted (C), other blocks schematic",
+SOURCES = {"extracted": "transistors, vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted (C), other blocks schematic",
            "schematic": "transistors, every block schematic"}
 
 
@@ -70,7 +70,7 @@ def main(argv=None):
     b.set_xlabel("time mod 2 UI (UI)")
     b.set_ylabel("CTLE output, differential (mV)")
     b.set_title(f"CTLE output from {args.from_ns:g} ns", fontsize=8)
-    fig.suptitle(f"lane at {args.corner}, {SOURCES[args.source]}, benches/model.py --lane ({path.name})", fontsize=8)
+    fig.suptitle(f"lane at {args.corner}, benches/model.py --lane ({path.name})\n{SOURCES[args.source]}", fontsize=8)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

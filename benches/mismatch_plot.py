@@ -59,7 +59,7 @@ def main(argv=None):
         ax.set_xlabel(label, fontsize=8)
         ax.tick_params(labelsize=7)
     axes[0].set_ylabel("seeds", fontsize=8)
-    fig.suptitle(f"Mismatch at tt, transistors (vco and tune extracted in the clock bench): {args.run}", fontsize=8)
+    fig.suptitle(f"Mismatch at tt, transistors (cml_latch and cml_xor extracted in the detector bench; vco, tune and clkbuf in the clock bench): {args.run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(args.out, dpi=110)
     print(f"mismatch_plot: {args.out}")

@@ -14,6 +14,7 @@ from part of the corners.
 import argparse
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,12 @@ def _plt():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     return plt
+
+
+def _wrap(*parts, width=105):
+    """A title of PARTS, each begun on its own line and broken at WIDTH characters, so that none runs
+    past the figure's edge."""
+    return "\n".join(textwrap.fill(part, width) for part in parts)
 
 
 def _runs(results):
@@ -69,8 +76,8 @@ def plot_phase_noise(results, out):
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, loc="lower left")
-    ax.set_title("Free-running VCO phase noise at 5 GHz, model on transistor noise benches (beryl.vconoise):\n"
-                 f"{_source(results)}; {_runs(results)}", fontsize=7)
+    ax.set_title(_wrap("Free-running VCO phase noise at 5 GHz, model on transistor noise benches (beryl.vconoise):",
+                       f"{_source(results)}; {_runs(results)}"), fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
@@ -96,8 +103,8 @@ def plot_jtf(results, out):
     ax.set_ylabel("|H| (dB)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, loc="lower left")
-    ax.set_title(f"Jitter transfer, model on block simulations at each corner, {_source(results)}:\n"
-                 f"{_runs(results)}; bandwidth spread max/min {spread(bws):.2f}; shaded: 4 to 12 MHz", fontsize=7)
+    ax.set_title(_wrap(f"Jitter transfer, model on block simulations at each corner, {_source(results)}:",
+                       f"{_runs(results)}; bandwidth spread max/min {spread(bws):.2f}; shaded: 4 to 12 MHz"), fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)
@@ -122,9 +129,9 @@ def plot_bathtub(p, r, out):
     ax.set_ylabel("bit-error ratio")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, loc="lower center")
-    ax.set_title(f"Bathtub at {p.corner}, model estimate: peak-distortion eye, rj {e['rj']:.4f} UI rms, margin "
-                 f"{r.figures['margin_ui']:+.3f} UI\nparameters from block simulations, {_source({p.corner: (p, r)})}, "
-                 f"{_runs({p.corner: (p, r)})}", fontsize=7)
+    ax.set_title(_wrap(f"Bathtub at {p.corner}, model estimate: peak-distortion eye, rj {e['rj']:.4f} UI rms, margin "
+                       f"{r.figures['margin_ui']:+.3f} UI", f"parameters from block simulations, {_source({p.corner: (p, r)})}, "
+                       f"{_runs({p.corner: (p, r)})}"), fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

@@ -49,7 +49,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml, signoff/vco.toml and signoff/datapath.toml) on a clean clone of main at commit 86f4bc1, 2026-12-21 (the data path's ctle, cml_latch, cml_xor and clkbuf drawn, with vco and tune, and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 4480 s in all: signoff/lane.toml's spec check 4175 s, its faults check 227 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run on a clean clone of main at 246773e (2026-12-21, 2249 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -65,53 +65,52 @@ Figures of the whole .ci/run (signoff/lane.toml, signoff/vco.toml and signoff/da
 | kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
 | kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
 | kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.924** | 12.11 | **11.53** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5199** | **0.3462** | **0.6106** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.66** | **8.911** | **10.28** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4924** | **0.4354** | **0.6670** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | 0.1656 | 0.1881 | **0.2100** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0275 | 0.0235 | 0.0280 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.929** | **2.948** | **0.6300** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **14.37** |  |  | T, X | lane |
+| jtf_bw_full | 4 to 12 | MHz | **9.794** | **11.43** | **11.08** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5252** | **0.3613** | **0.6296** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.64** | **8.957** | **10.34** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4931** | **0.4337** | **0.6642** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2169** | **0.2334** | **0.2143** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0277 | 0.0240 | 0.0285 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.975** | **3.104** | **0.6220** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **14.47** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **15** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | 20 | 20 | **0.4400** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4340 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.3000** | **0.1000** | **0.3840** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4305 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.73 | -75.57 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3347** | **0.3570** | **0.3156** | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3316** | **0.3382** | **0.3102** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | no sample gave a value |  |  | T, X | lane |
 | prbs_bits_mismatch | at least 254 | bits | no sample gave a value |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | no sample gave a value |  |  | T, X | detector |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1611 about -0.0023: -0.1634 to 0.1588 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.92 about -0.6375: -13.55 to 12.28 (30 samples) |  |  | T, X | clock |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
-| clkbuf_swing_extracted | at least 0.5 | V | **0.6325** | **0.5363** | **0.7185** | X | clkbuf |
+| clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 <!-- spec table: end -->
 
-That run is the last whole one. It ended SIGNOFF PASS for signoff/datapath.toml (the four drawn cells'
+That run is the last whole one (`.ci/run` on a clean clone, empty HOME: exit 0 in 2249 s, pytest 627
+passed and 1 expected failure). It ended SIGNOFF PASS for signoff/datapath.toml (the four drawn cells'
 DRC, LVS, extraction and rows, its planted layout fault caught) and signoff/vco.toml, and SIGNOFF OPEN for
-signoff/lane.toml, whose four failing items are on signoff/pending: the timing margin, 0.1656 / 0.1881 /
-0.2100 UI (model) against 0.2 at tt and slow, and the full-rate jitter-transfer bandwidth, 12.11 MHz at
-slow against at most 12, both lost when the data path's cells became their extraction (0.2076 / 0.2142 /
-0.2076 UI and 11.41 MHz on the schematics; under "The drawn data path" and in
-docs/failures/model-margin-and-bandwidth-extracted-detector.md), and the two mismatch rows
-prbs_errors_mismatch and prbs_bits_mismatch (no seed gave a PRBS figure: under "Mismatch" and in
-docs/failures/lane-mismatch-operating-point.md). Its faults check caught all three faults (the loop
-filter's held to the half-speed bandwidth row while the full-rate one is open). The transistor lane
-carried PRBS7 without error at every corner on the extraction (0 in 320 / 280 / 320 bits). The stretch
-rows missed: wake_time (20 us, the model's horizon, at tt and slow, with the margin under 0.2 UI at the
-settled phase), lock_offset_mismatch (no value: seed 29's detector deck stopped at a level shifter's time
-step; the other 29 seeds, read from their logs: 0.163 UI at three sigma about -0.006, against 0.03),
-quadrature_error_mismatch (12.9 deg at three sigma about -0.64, against 2), vco_phase_noise_1mhz (-76.4 /
--77.7 / -75.6 dBc/Hz against -85) and idle_power (0.434 against 0.3: the ring's 35 mW stay on in idle).
+signoff/lane.toml, whose two failing items are on signoff/pending: the mismatch rows prbs_errors_mismatch
+and prbs_bits_mismatch (no seed gave a PRBS figure: seed 1 failed at the whole lane's first
+operating-point check, seed 3 at its first open-loop run's, seed 2 at its closed loop's; under "Mismatch"
+and in docs/failures/lane-mismatch-operating-point.md). The timing margin and the full-rate bandwidth,
+which the extraction had cost at tt and slow (0.1656 / 0.1881 UI, 12.11 MHz at slow, CI at 86f4bc1), are
+met again with the detector's samplers at 2.5 times cml_latch's tail (under "The drawn data path").
+Its faults check caught all three faults. The transistor lane carried PRBS7 without error at every corner
+on the extraction (0 in 320 / 280 / 320 bits). The stretch rows missed: lock_offset_mismatch (0.161 UI at
+three sigma about -0.002, all 30 seeds, against 0.03), quadrature_error_mismatch (12.9 deg at three sigma
+about -0.64, against 2), vco_phase_noise_1mhz (-76.4 / -77.7 / -75.6 dBc/Hz against -85) and idle_power
+(0.431 against 0.3: the ring's 35 mW stay on in idle); wake_time is met at every corner (0.30 / 0.10 /
+0.38 us).
 The lane's figures are the transistor lane with the six drawn cells as their extraction (T, X); the logic
 bench's 0 failures in 15 cases include the pump's pull-in gear (docs/failures/logic-pull-in-after-
 handover.md), and the flow bench's figures are the routed logic with it. The half-speed rows
@@ -204,6 +203,13 @@ signoff/datapath.toml's 129 s beside it. The drawn cells made no bench slower: t
 (block simulations 868 s, the transistor lane 1867 s) where it took 3111 s at e86d91c, the extracted cells
 adding capacitors and no nodes ("c" extraction), their parallel units merged as the VCO's are; all three
 mismatch seeds now stop at an operating point, so no seed's closed loop runs.
+At 246773e (2026-12-21, the detector's samplers at 2.5 times cml_latch's tail and its decks at a 2 ps
+step; `.ci/run` on a clean clone, nothing else on the machine): 2249 s (37 min) in all; the spec check of
+signoff/lane.toml 2124 s, its faults check 76 s; signoff/vco.toml's spec check 1208 s and
+signoff/datapath.toml's 78 s beside it; the lane at tt 1947 s (block simulations 778 s, the transistor
+lane 1141 s). Every part ran faster than at 86f4bc1, pytest too (144 s), though the decks are no
+smaller and one seed's closed loop ran; the machine's own speed, not measured here, is the likeliest
+cause, so the earlier times are the ones to plan on.
 (The landing
 CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
 passed their 30 minutes.)
@@ -342,11 +348,13 @@ bench's axis, the CTLE's eye 601 mV and 0.92 UI (T, X, 320 bits).
 With the data path's cells drawn (CI at 86f4bc1, 2026-12-21) the seeds fail earlier: seeds 1 and 2 at the
 whole lane's first operating-point check, seed 3 (which now passes it and its block simulations) at its
 second open-loop run's operating point, each in ngspice's gmin stepping as before. No seed's closed loop
-ran in that run.
+ran in that run. With the detector's samplers at 2.5 times cml_latch's tail (CI at 246773e) seed 1 fails
+at the first check, seed 3 at its first open-loop run and seed 2, which passes both open-loop runs, at
+its closed loop's operating point ("Transient op failed, timestep too small" in each).
 
 **The detector's lock point and the clock's quadrature** (detector and clock benches, beryl/matching.py;
 lock_offset_mismatch and quadrature_error_mismatch, stretch, 30 seeds at tt; CI's run at e86d91c on the
-schematic data path, and at 86f4bc1 with cml_latch, cml_xor and clkbuf extracted). Each
+schematic data path, and at 86f4bc1 and 246773e with cml_latch, cml_xor and clkbuf extracted). Each
 bench prints the seed's figure less the nominal netlist's (the same bench on the header with the
 mismatch sections as the nominal ones, one run that beryl.simcache keeps for every seed), since signoff
 judges the samples' mean plus and minus three sigma against the limit.
@@ -355,16 +363,21 @@ judges the samples' mean plus and minus three sigma against the limit.
 |---|---|---|---|---|---|
 | detector: lock point (hogge_pd and cp, PRBS5 data), UI; e86d91c | +0.0705 on charac's axis | -0.0085 | 0.0527 | 0.158 | 0.03: missed |
 | the same, 86f4bc1 (29 seeds: seed 29's deck stopped at a level shifter's time step, so signoff gives the row no value; read from the seeds' logs) | +0.0676 | -0.0056 | 0.0544 | 0.163 | 0.03: missed |
+| the same, 246773e (the samplers at 2.5 times the tail, the deck at a 2 ps step: all 30 seeds) | +0.0723 | -0.0023 | 0.0537 | 0.161 | 0.03: missed |
 | clock: I-to-Q phase error at clkbuf's outputs, deg; e86d91c | -3.16 | -0.96 | 4.04 | 12.1 | 2: missed |
 | the same, 86f4bc1 | -3.16 | -0.64 | 4.31 | 12.9 | 2: missed |
 | clock: cki's duty-cycle error, the odd bits' instant against the even ones', UI (information); e86d91c | -0.0100 | -0.0095 | 0.0326 | 0.098 | none |
 | the same, 86f4bc1 | -0.0100 | -0.0059 | 0.0307 | 0.092 | none |
 
+The clock's figures at 246773e are 86f4bc1's (the clock bench's decks hold no detector): 12.9 deg and
+0.092 UI at three sigma.
+
 In this lane ckq clocks only div40 and a matched dummy inside hogge_pd, and the detector samples the even
 bits on cki's falling edges and the odd ones on its rising edges: the quadrature error moves no sampling
 instant here, while cki's duty-cycle error does, and so does the lock point's offset. Both together are
 about 0.16 to 0.19 UI at three sigma; against the nominal margin (0.208 UI at tt on the schematic data
-path, 0.166 on the extraction; model) they leave little or nothing, and the margin row does not include them (the datasheet's timing budget). The detector's offset comes from
+path, 0.166 on the extraction, 0.217 with the samplers at 2.5 times the tail; model) they leave little
+or nothing, and the margin row does not include them (the datasheet's timing budget). The detector's offset comes from
 the kit's HBT area draw in its samplers, XORs and level shifters; larger devices do not reduce it in the
 kit's model, parallel instances would (four of each: half the sigma).
 

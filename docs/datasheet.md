@@ -97,7 +97,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of the whole .ci/run (signoff/lane.toml, signoff/vco.toml and signoff/datapath.toml) on a clean clone of main at commit 86f4bc1, 2026-12-21 (the data path's ctle, cml_latch, cml_xor and clkbuf drawn, with vco and tune, and simulated as their capacitance extraction, their parallel units merged in every deck, under mismatch too; 4480 s in all: signoff/lane.toml's spec check 4175 s, its faults check 227 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run on a clean clone of main at 246773e (2026-12-21, 2249 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -113,41 +113,41 @@ Figures of the whole .ci/run (signoff/lane.toml, signoff/vco.toml and signoff/da
 | kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
 | kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
 | kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.924** | 12.11 | **11.53** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5199** | **0.3462** | **0.6106** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.66** | **8.911** | **10.28** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4924** | **0.4354** | **0.6670** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | 0.1656 | 0.1881 | **0.2100** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0275 | 0.0235 | 0.0280 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.929** | **2.948** | **0.6300** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **14.37** |  |  | T, X | lane |
+| jtf_bw_full | 4 to 12 | MHz | **9.794** | **11.43** | **11.08** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5252** | **0.3613** | **0.6296** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.64** | **8.957** | **10.34** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4931** | **0.4337** | **0.6642** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2169** | **0.2334** | **0.2143** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0277 | 0.0240 | 0.0285 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.975** | **3.104** | **0.6220** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **14.47** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **15** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | 20 | 20 | **0.4400** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4340 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.3000** | **0.1000** | **0.3840** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4305 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.73 | -75.57 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3347** | **0.3570** | **0.3156** | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3316** | **0.3382** | **0.3102** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | no sample gave a value |  |  | T, X | lane |
 | prbs_bits_mismatch | at least 254 | bits | no sample gave a value |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | no sample gave a value |  |  | T, X | detector |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1611 about -0.0023: -0.1634 to 0.1588 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.92 about -0.6375: -13.55 to 12.28 (30 samples) |  |  | T, X | clock |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
-| clkbuf_swing_extracted | at least 0.5 | V | **0.6325** | **0.5363** | **0.7185** | X | clkbuf |
+| clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 <!-- spec table: end -->
 
 That is the last whole run: signoff/datapath.toml and signoff/vco.toml SIGNOFF PASS, signoff/lane.toml
-SIGNOFF OPEN with four rows failing, all on signoff/pending: the timing margin at tt and slow and the
-full-rate bandwidth at slow (the model, on the extracted data path; the timing budget below), and the
-lane's two mismatch rows; the goal kvco_fine_spread met, every planted fault caught. The half-speed rows
+SIGNOFF OPEN with two rows failing, both on signoff/pending: the lane's two mismatch rows; the timing
+margin and the full-rate bandwidth met at every corner on the extracted data path (the timing budget
+below); the goal kvco_fine_spread met, every planted fault caught. The half-speed rows
 are the long run's outside CI (below, Modes). The lane's figures are on the transistor lane with the six
 drawn cells as their extraction; the logic bench's include the pump's pull-in gear. The PRBS figures are
 short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at
@@ -255,23 +255,20 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 - docs/channel-loss.png: the bench channel's loss.
 - docs/ctle-eye.png: the eye at the CTLE's output (transistors).
-- docs/lane-tt.png: the transistor lane at tt (vco and tune extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of the whole run above (bfab982, 2026-12-21): the pull-in gear until 8 ns, then the table's code.
-- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of the whole run above.
+- docs/lane-tt.png: the transistor lane at tt (vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of the whole run above (246773e, 2026-12-21; `python3 benches/lane_plot.py RAW --source extracted`): the pull-in gear until 8 ns, then the table's code.
+- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of the whole run above (246773e; `python3 -m beryl.model.plots --params DIR` on its params.json, the same figures as the timing budget's runs).
 - docs/model-phase-noise.png: the VCO's free-running phase noise by part (model: the pins, the ring's tails quasi-static and near 2 f0, its output nodes), the same parameters.
-- docs/model-jtf.png: jitter transfer at three corners, both modes (model), on the model bench's parameters of the whole run above.
+- docs/model-jtf.png: jitter transfer at three corners, both modes (model), the same parameters.
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
 - docs/layout-ctle.png, docs/layout-cml_latch.png, docs/layout-cml_xor.png, docs/layout-clkbuf.png: the
   drawn data-path cells (areas and extracted wiring in the section "Drawn cells" above).
-- docs/mismatch-tt.png: the detector's lock-point offset, the clock's I-to-Q error offset and cki's duty-cycle error offset over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at e86d91c), with their mean and three sigma.
+- docs/mismatch-tt.png: the detector's lock-point offset, the clock's I-to-Q error offset and cki's duty-cycle error offset over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at 246773e), with their mean and three sigma.
 
 ## Open items
 
-signoff/pending holds every row not met, with its figure and reason: the timing margin (0.1656 / 0.1881 UI
-at tt and slow against 0.2) and the full-rate bandwidth at slow (12.11 MHz against 12), both since the data
-path's cells became their extraction (docs/failures/model-margin-and-bandwidth-extracted-detector.md);
-the lane's two mismatch rows (prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at
-one of its whole-lane operating points, docs/failures/lane-mismatch-operating-point.md); and the locked
-configuration not built yet (lanes2: the two-lane slice). Missed stretch rows: wake_time at tt and slow,
-vco_phase_noise_1mhz, idle_power, lock_offset_mismatch (no value in the run: one seed's deck stopped; the
-other 29 give 0.163 UI at three sigma against 0.03) and quadrature_error_mismatch (12.9 deg against 2).
+signoff/pending holds every row not met, with its figure and reason: the lane's two mismatch rows
+(prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at one of its whole-lane operating
+points, docs/failures/lane-mismatch-operating-point.md); and the locked configuration not built yet
+(lanes2: the two-lane slice). Missed stretch rows: vco_phase_noise_1mhz, idle_power, lock_offset_mismatch
+(0.161 UI at three sigma, 30 seeds, against 0.03) and quadrature_error_mismatch (12.9 deg against 2).

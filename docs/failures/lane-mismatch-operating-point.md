@@ -91,3 +91,9 @@ their extraction, their parallel units merged, under mismatch too): seeds 1 and 
 first operating-point check, and seed 3, which now passes it and its block simulations, fails its second
 open-loop run's operating point; each in ngspice's gmin stepping as before. Nothing was tried on them in
 this revision.
+
+With the detector's samplers at 2.5 times cml_latch's tail and the detector decks at a 2 ps step (CI at
+246773e, 2026-12-21): seed 1 fails the first check, seed 3 its first open-loop run's operating point,
+and seed 2, which now passes its check and both open-loop runs, its closed loop's ("Transient op failed,
+timestep too small" in each log). Nothing was tried on them in this revision either; the rows stay on
+signoff/pending.
