@@ -1,6 +1,6 @@
 # prims.tcl: the kit check and the few drawing primitives that the data path's cell scripts share
-# (layout/ctle.tcl, cml_latch.tcl, cml_xor.tcl, clkbuf.tcl source it; vco.tcl and tune.tcl keep their
-# own, older copies). It draws nothing by itself.
+# (layout/vco.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl and clkbuf.tcl source it; tune.tcl keeps its own,
+# older helpers under other names). It draws nothing by itself.
 #
 #   kit CELL         stop (exit 1, no GDS) unless PDK_ROOT holds ihp-sg13g2, Magic runs on the kit's
 #                    technology, the kit's MOS, rppd and cap_cmim generators are loaded and the kit's

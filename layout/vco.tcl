@@ -53,60 +53,11 @@
 # sit on the kit cell's substrate ring; the pSD it writes is the union of the two, which the kit's DRC
 # deck passes.
 
-# ---- the kit: stop before writing anything if it is not there
-proc fail {msg} {
-    puts stderr "vco.tcl: $msg"
-    exit 1
-}
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2]} {
-    fail "PDK_ROOT does not hold ihp-sg13g2 (PDK_ROOT=[expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : {unset}}])"
-}
-set prgds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-if {![file isfile $prgds]} {
-    fail "no kit cell library $prgds"
-}
-if {[tech name] ne "ihp-sg13g2"} {
-    fail "Magic's technology is [tech name], not ihp-sg13g2 (run with the kit's magicrc)"
-}
-foreach p {sg13g2::sg13_lv_nmos_draw sg13g2::rppd_draw sg13g2::cap_cmim_draw} {
-    if {[info procs $p] eq ""} { fail "the kit's device generator $p is not loaded" }
-}
-gds readonly true
-gds rescale false
-if {[catch {gds read $prgds} err]} { fail "could not read $prgds: $err" }
-if {[lsearch -exact [cellname list allcells] npn13G2] < 0} {
-    fail "the kit's npn13G2 cell is not in $prgds"
-}
+# ---- the kit (stop before writing anything if it is not there) and the shared primitives: f, r, via,
+# lab, hbt and rppdh (layout/prims.tcl)
+source [file join [file dirname [info script]] prims.tcl]
+kit vco
 
-drc off
-load vco -silent
-box 0 0 0 0
-
-# ---- small local helpers: a rectangle, a via array, a port label
-proc f {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc r {layer x1 y1 x2 y2} {
-    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-# nx by ny cuts of via type $cut at 0.41 um pitch centred on (x, y), with $lo and $hi pads around them
-proc via {cut lo hi x y {nx 1} {ny 1}} {
-    set hx [expr {0.095 + 0.205 * ($nx - 1) + 0.06}]
-    set hy [expr {0.095 + 0.205 * ($ny - 1) + 0.06}]
-    r $lo [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    r $hi [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            set cx [expr {$x + 0.41 * $i - 0.205 * ($nx - 1)}]
-            set cy [expr {$y + 0.41 * $j - 0.205 * ($ny - 1)}]
-            r $cut [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
-        }
-    }
-}
-proc lab {name layer x y} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    label $name c $layer
-    port make
-}
 # ring-output wiring is painted through this, which keeps each net's length (um of Metal2 and Metal3)
 proc ow {net layer x1 y1 x2 y2} {
     global olen
@@ -147,16 +98,6 @@ array set XV {ifine 0.9 icoarse 1.7 icentre 2.5 ef 3.3 rf 4.1 r 4.9}
 set XVCC0 0.2          ;# vcc on Metal2 at the left edge
 set XVCC1 0.6
 
-# rppd from the kit's generator, turned to run east-west: poly from x to x + l + 0.86 at y .. y + w, its
-# terminals' Metal2 pads centred 0.19 um in from each end; returns {west pad x, east pad x, pad y}
-proc rppdh {name x y w l} {
-    box [f $x]um [f $y]um [f $x]um [f $y]um
-    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
-    select cell $name
-    rotate 90
-    select clear
-    return [list [expr {$x + 0.19}] [expr {$x + $l + 0.86 - 0.19}] [expr {$y + $w / 2.0}]]
-}
 # a resistor pad's Metal2 with a Metal3 landing (a track of its net, for a vertical that lands on it)
 proc rpad {net x y} {
     r m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -405,35 +346,8 @@ set YL [expr {$YBAR + 3.0}]            ;# load centres
 set YVCC [expr {$YL + 2.6}]            ;# vcc strap, YVCC .. YVCC + 7
 set YCAP [expr {$YVCC + 8.0}]          ;# output capacitors' bottom edge (Metal5)
 
-# ---- an npn13G2 with its substrate ring contacted and tied in Metal1
-proc hbt {x y} {
-    box 0 0 0 0
-    getcell npn13G2 child 0 0 parent [f $x]um [f $y]um
-    select clear
-    r m1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y - 2.63}]
-    r m1 [expr {$x - 3.15}] [expr {$y + 3.08}] [expr {$x + 3.15}] [expr {$y + 3.58}]
-    r m1 [expr {$x - 3.15}] [expr {$y - 3.13}] [expr {$x - 2.65}] [expr {$y + 3.58}]
-    r m1 [expr {$x + 2.65}] [expr {$y - 3.13}] [expr {$x + 3.15}] [expr {$y + 3.58}]
-    r psc [expr {$x - 3.0}] [expr {$y - 2.96}] [expr {$x + 3.0}] [expr {$y - 2.8}]
-    r psc [expr {$x - 3.0}] [expr {$y + 3.25}] [expr {$x + 3.0}] [expr {$y + 3.41}]
-    r psc [expr {$x - 2.98}] [expr {$y - 2.5}] [expr {$x - 2.82}] [expr {$y + 2.9}]
-    r psc [expr {$x + 2.82}] [expr {$y - 2.5}] [expr {$x + 2.98}] [expr {$y + 2.9}]
-    # three Via1 on the collector strip (top) and on the base strip (bottom)
-    foreach dx {-0.41 0 0.41} {
-        r via1 [expr {$x + $dx - 0.1}] [expr {$y + 1.04}] [expr {$x + $dx + 0.1}] [expr {$y + 1.24}]
-        r via1 [expr {$x + $dx - 0.1}] [expr {$y - 1.23}] [expr {$x + $dx + 0.1}] [expr {$y - 1.03}]
-    }
-    r m2 [expr {$x - 0.56}] [expr {$y + 1.035}] [expr {$x + 0.56}] [expr {$y + 1.6}]
-    r m2 [expr {$x - 0.56}] [expr {$y - 1.235}] [expr {$x + 0.56}] [expr {$y - 1.025}]
-    # the emitter: 3 x 3 Via2 to a Metal3 pad
-    r m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    foreach dx {-0.41 0 0.41} {
-        foreach dy {-0.41 0 0.41} {
-            set cy [expr {$y - 0.005 + $dy}]
-            r via2 [expr {$x + $dx - 0.1}] [expr {$cy - 0.1}] [expr {$x + $dx + 0.1}] [expr {$cy + 0.1}]
-        }
-    }
-}
+# ---- the HBTs: prims.tcl's hbt (the kit's npn13G2, its substrate ring contacted and tied in Metal1,
+# the emitter on a Metal3 pad)
 
 # ---- ring row: per group of three units, the side of its base riser (+1 right in stage A, -1 left in
 # stage B, both towards the axis), C, B, E
