@@ -27,6 +27,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # checks that this list is that one).
 LEAF_CELLS := pad_esd term sa_comp bias ctle cml_latch cml_xor cp lpf tune vco centre_dac clkbuf cml2cmos \
               demux15 pfd railsw
+# The two-lane slice's own leaf cells, for its top (the reference loop's selection, refsel): netlisted and
+# compared as the lane's are (tests/test_xschem.py); signoff/lanes2.toml, which will rebuild them, is not
+# built yet.
+SLICE_CELLS := refsel
 XSCHEM_OUT := $(abspath build/xschem)
 XSCHEM_REF ?= circuits
 
@@ -166,12 +170,12 @@ tables: venv
 # writes build/xschem/ only, for signoff's [[rebuilt]] (signoff/lane.toml): the committed files must equal
 # a fresh netlist. xschem's own output and logs are in build/xschem/raw/.
 netlist:
-	$(BASE_PY) -m beryl.xschemcheck --write $(LEAF_CELLS)
+	$(BASE_PY) -m beryl.xschemcheck --write $(LEAF_CELLS) $(SLICE_CELLS)
 
 xschem-build:
 	@rm -f $(XSCHEM_OUT)/*.spice
-	$(BASE_PY) -m beryl.xschemcheck --write --no-copy $(LEAF_CELLS)
+	$(BASE_PY) -m beryl.xschemcheck --write --no-copy $(LEAF_CELLS) $(SLICE_CELLS)
 
 # Compares build/xschem/ (written here, circuits/ untouched) with XSCHEM_REF (circuits/ unless given).
 xschem-check: xschem-build venv
-	$(PY) -m beryl.xschemcheck --ref $(XSCHEM_REF) $(LEAF_CELLS)
+	$(PY) -m beryl.xschemcheck --ref $(XSCHEM_REF) $(LEAF_CELLS) $(SLICE_CELLS)

@@ -18,18 +18,28 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = xc.leaf_cells()
 
 
+def _make_list(name):
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    found = re.search(rf"^{name}\s*:=\s*(.*)$", text, re.M)
+    assert found, f"Makefile has no {name}"
+    return found.group(1).split()
+
+
+# The two-lane slice's own leaf cells (Makefile SLICE_CELLS): netlisted and checked as the lane's are; no
+# configuration rebuilds them yet (signoff/lanes2.toml is not built).
+SLICE = _make_list("SLICE_CELLS")
+ALL = CELLS + SLICE
+
+
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     """Every leaf cell netlisted once into a temporary folder: {cell: path}."""
     out = tmp_path_factory.mktemp("xschem")
-    return {cell: xc.netlist(cell, out) for cell in CELLS}
+    return {cell: xc.netlist(cell, out) for cell in ALL}
 
 
 def _make_cells():
-    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
-    found = re.search(r"^LEAF_CELLS\s*:=\s*(.*)$", text, re.M)
-    assert found, "Makefile has no LEAF_CELLS"
-    return found.group(1).split()
+    return _make_list("LEAF_CELLS")
 
 
 def test_cell_lists_agree():
@@ -39,12 +49,13 @@ def test_cell_lists_agree():
     for cell in CELLS:
         assert (ROOT / "xschem" / f"{cell}.sch").is_file(), cell
         assert (ROOT / "xschem" / f"{cell}.sym").is_file(), cell
+    assert not set(SLICE) & set(lane)
 
 
 PARENTS = ["term_cal", "hogge_pd", "div2", "div40", "ckhalf", "demux14", "lane"]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ALL)
 def test_committed_netlist_is_a_fresh_netlist(cell, tmp_path):
     fresh = xc.write_netlist(cell, tmp_path)
     committed = (ROOT / "circuits" / f"{cell}.spice").read_text()
@@ -77,7 +88,7 @@ def test_rebuilt_entries_name_the_leaf_cells():
     assert pairs == [(f"circuits/{c}.spice", f"build/xschem/{c}.spice") for c in CELLS]
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ALL)
 def test_netlist_is_a_bare_subckt(netlists, cell):
     text = netlists[cell].read_text()
     assert xc.lint(text) == []
@@ -87,7 +98,7 @@ def test_netlist_is_a_bare_subckt(netlists, cell):
     assert heads[cell][0] == ref[cell][0], "port order"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", ALL)
 def test_schematic_matches_circuits(netlists, cell, tmp_path):
     res = xc.compare(cell, netlists[cell], ROOT / "circuits" / f"{cell}.spice", tmp_path)
     assert res.ok, "\n".join(res.problems)

@@ -486,6 +486,25 @@ Each figure is the first value a deck printed under that name; the decks' header
 | eoff | 1.42062e-11 | 9.30188e-12 | 2.18723e-11 |
 | sw_ecross_pj | 108.156 | 99.2696 | 124.63 |
 
+## refsel
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| refsel_swing_a_v | 0.321591 | 0.280457 | 0.355278 |
+| refsel_swing_b_v | 0.321591 | 0.280457 | 0.355278 |
+| refsel_cm_v | 1.55591 | 1.50005 | 1.6499 |
+| refsel_dly_a_ps | 14.307 | 19.197 | 10.958 |
+| refsel_dly_b_ps | 14.307 | 19.197 | 10.958 |
+| refsel_feed_a_db | -61.1302 | -56.4963 | -62.7847 |
+| refsel_feed_b_db | -61.1302 | -56.4963 | -62.7864 |
+| refsel_feed_db | -61.1302 | -56.4963 | -62.7847 |
+| refsel_load_a | 1.00352 | 1.0021 | 1.00463 |
+| refsel_load_b | 1.00352 | 1.0021 | 1.00463 |
+| refsel_i_ma | 2.09073 | 1.77564 | 2.48687 |
+| refsel_power_mw | 5.22683 | 4.21714 | 6.52804 |
+| refsel_vce_max_v | 1.34887 | 1.30068 | 1.42847 |
+| refsel_vbc_max_v | 0.219151 | 0.155391 | 0.247818 |
+
 ## sa_comp
 
 | figure | tt | slow | fast |
