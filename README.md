@@ -49,7 +49,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run on a clean clone of main at 246773e (2026-12-21, 2249 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run on a clean clone of main at 118dd53 (2026-12-21, 2135 s; the same figures as at 246773e). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -96,8 +96,9 @@ Figures of CI's run on a clean clone of main at 246773e (2026-12-21, 2249 s). Bo
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 <!-- spec table: end -->
 
-That run is the last whole one (`.ci/run` on a clean clone, empty HOME: exit 0 in 2249 s, pytest 627
-passed and 1 expected failure). It ended SIGNOFF PASS for signoff/datapath.toml (the four drawn cells'
+That run is the last whole one (`.ci/run` on a clean clone, empty HOME: exit 0 in 2135 s, pytest 630
+passed and 1 expected failure; every figure the same as at 246773e, 2249 s, whose run the plots and the
+mismatch figures below are from). It ended SIGNOFF PASS for signoff/datapath.toml (the four drawn cells'
 DRC, LVS, extraction and rows, its planted layout fault caught) and signoff/vco.toml, and SIGNOFF OPEN for
 signoff/lane.toml, whose two failing items are on signoff/pending: the mismatch rows prbs_errors_mismatch
 and prbs_bits_mismatch (no seed gave a PRBS figure: seed 1 failed at the whole lane's first
@@ -210,6 +211,9 @@ signoff/datapath.toml's 78 s beside it; the lane at tt 1947 s (block simulations
 lane 1141 s). Every part ran faster than at 86f4bc1, pytest too (144 s), though the decks are no
 smaller and one seed's closed loop ran; the machine's own speed, not measured here, is the likeliest
 cause, so the earlier times are the ones to plan on.
+At 118dd53 (the same circuits in the lane, refsel and its deck added beside them; `.ci/run` on a clean
+clone): 2135 s (36 min) in all; the spec check of signoff/lane.toml 2002 s, its faults check 97 s;
+signoff/vco.toml's spec check 1009 s, signoff/datapath.toml's 56 s.
 (The landing
 CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
 passed their 30 minutes.)

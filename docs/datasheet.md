@@ -97,7 +97,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of CI's run on a clean clone of main at 246773e (2026-12-21, 2249 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run on a clean clone of main at 118dd53 (2026-12-21, 2135 s; the same figures as at 246773e). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -255,8 +255,8 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 - docs/channel-loss.png: the bench channel's loss.
 - docs/ctle-eye.png: the eye at the CTLE's output (transistors).
-- docs/lane-tt.png: the transistor lane at tt (vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of the whole run above (246773e, 2026-12-21; `python3 benches/lane_plot.py RAW --source extracted`): the pull-in gear until 8 ns, then the table's code.
-- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of the whole run above (246773e; `python3 -m beryl.model.plots --params DIR` on its params.json, the same figures as the timing budget's runs).
+- docs/lane-tt.png: the transistor lane at tt (vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of CI's run at 246773e (2026-12-21; `python3 benches/lane_plot.py RAW --source extracted`): the pull-in gear until 8 ns, then the table's code.
+- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of CI's run at 246773e (the same figures as the last whole run; `python3 -m beryl.model.plots --params DIR` on its params.json, the same figures as the timing budget's runs).
 - docs/model-phase-noise.png: the VCO's free-running phase noise by part (model: the pins, the ring's tails quasi-static and near 2 f0, its output nodes), the same parameters.
 - docs/model-jtf.png: jitter transfer at three corners, both modes (model), the same parameters.
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
