@@ -19,8 +19,10 @@
 *   refsel_cm_v                         yp's mean, run 1 (level C)
 *   refsel_dly_a_ps, refsel_dly_b_ps    from a rising crossing of the lane's input (ap - an or
 *                                       bp - bn) to the next rising crossing of yp - yn
-*   refsel_feed_db                      the worse of 20 log10 (feed / selected swing), yp - yn peak
-*                                       to peak with the selected lane held against its swing running
+*   refsel_feed_a_db, refsel_feed_b_db  20 log10 (feed / swing) for lane 0 deselected (run 4's yp - yn
+*                                       peak to peak over run 1's, lane 0 selected) and lane 1 (run 2's
+*                                       over run 3's)
+*   refsel_feed_db                      the worse of the two
 *   refsel_load_a, refsel_load_b        the input current's peak to peak (through its 30 ohm) with
 *                                       the lane deselected over that with it selected: how much the
 *                                       lane's clkbuf sees the selection (1 = no change)

@@ -38,18 +38,14 @@ def netlists(tmp_path_factory):
     return {cell: xc.netlist(cell, out) for cell in ALL}
 
 
-def _make_cells():
-    return _make_list("LEAF_CELLS")
-
-
 def test_cell_lists_agree():
     lane = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())["library"]["cells"]
     assert CELLS == lane
-    assert _make_cells() == lane
-    for cell in CELLS:
+    assert _make_list("LEAF_CELLS") == lane
+    assert SLICE and not set(SLICE) & set(lane)
+    for cell in ALL:
         assert (ROOT / "xschem" / f"{cell}.sch").is_file(), cell
         assert (ROOT / "xschem" / f"{cell}.sym").is_file(), cell
-    assert not set(SLICE) & set(lane)
 
 
 PARENTS = ["term_cal", "hogge_pd", "div2", "div40", "ckhalf", "demux14", "lane"]
