@@ -214,6 +214,8 @@ cause, so the earlier times are the ones to plan on.
 At 118dd53 (the same circuits in the lane, refsel and its deck added beside them; `.ci/run` on a clean
 clone): 2135 s (36 min) in all; the spec check of signoff/lane.toml 2002 s, its faults check 97 s;
 signoff/vco.toml's spec check 1009 s, signoff/datapath.toml's 56 s.
+At 3e74d20 (review mends of a test and a deck's header after it): 2317 s (39 min) in all, the spec check of
+signoff/lane.toml 2208 s, every figure the same.
 (The landing
 CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
 passed their 30 minutes.)
