@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lanes2-corners model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -37,6 +37,8 @@ XSCHEM_REF ?= circuits
 help:
 	@echo "make lane-half                 the long run outside CI: the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml),"
 	@echo "                               its result written to sweeps/results/lane_half_tt.txt"
+	@echo "make lanes2-corners            outside CI: the two-lane slice's bench at slow and fast (signoff/lanes2.toml),"
+	@echo "                               the results written to sweeps/results/lanes2_slow.txt and lanes2_fast.txt"
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
 	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
@@ -103,6 +105,21 @@ lane-half: venv layout
 	  echo; echo "== signoff sim =="; cat build/signoff/lane_half.out; echo; echo "== lane_summary.txt =="; \
 	  cat build/signoff/lane_half/spec/lane_half/tt/lane_summary.txt 2>/dev/null || echo "(none: the bench failed)"; \
 	} > sweeps/results/lane_half_tt.txt; cat sweeps/results/lane_half_tt.txt; exit $$status
+
+# The two-lane slice at slow and fast, outside CI (signoff/lanes2.toml's rows are the typical corner's):
+# signoff sim of its bench at each, both at once; each result, pass or fail, is written to
+# sweeps/results/lanes2_CORNER.txt, which is committed.
+lanes2-corners: venv layout xschem-build
+	@mkdir -p build/signoff sweeps/results
+	@for c in slow fast; do ( status=0; signoff sim signoff/lanes2.toml lanes2 --corner $$c --samples 0 \
+	    --out build/signoff/lanes2_$$c > build/signoff/lanes2_$$c.out 2>&1 || status=$$?; \
+	  { echo "# The two-lane slice at $$c: the recorded result of the run outside CI, written by make lanes2-corners"; \
+	    echo "# on $$(date -u +%Y-%m-%d) (signoff sim signoff/lanes2.toml lanes2 --corner $$c; exit status $$status)."; \
+	    echo; echo "== signoff sim =="; cat build/signoff/lanes2_$$c.out; echo; echo "== lanes2_summary.txt =="; \
+	    cat build/signoff/lanes2_$$c/spec/lanes2/$$c/lanes2_summary.txt 2>/dev/null || echo "(none: the bench failed)"; \
+	  } > sweeps/results/lanes2_$$c.txt; echo $$status > build/signoff/lanes2_$$c.rc ) & done; wait; \
+	  cat sweeps/results/lanes2_slow.txt sweeps/results/lanes2_fast.txt; \
+	  [ "$$(cat build/signoff/lanes2_slow.rc)" = 0 ] && [ "$$(cat build/signoff/lanes2_fast.rc)" = 0 ]
 
 lane: venv
 	$(PY) benches/model.py --lane --corner $(CORNER)

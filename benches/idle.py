@@ -41,7 +41,7 @@ sys.path.insert(0, str(ROOT))
 
 from beryl import idlepower, raw  # noqa: E402
 from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
-from beryl.lanedeck import RAILS as RAIL_NODES, UI, deck, initial_conditions  # noqa: E402
+from beryl.lanedeck import UI, deck, initial_conditions, rail_nodes  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
 # trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
@@ -57,7 +57,7 @@ IDLE_WINDOW_NS = (8.0, 12.0)    # the rails below a tenth of vcc from about 6.5 
 SETTLE_TOL = 0.02
 RAIL_OFF_V = 0.25      # a switched-off rail is clamped to vss (railsw); a tenth of vcc
 RAIL_ON_DROP_V = 0.1   # an active rail sits about 20 mV under its supply (railsw's drop at 8 mA)
-RAILS = tuple(f"v(xlane.{r})" for r in RAIL_NODES)   # the lane's switched rails, as the deck holds them
+RAILS = tuple(f"v({n})" for n in rail_nodes())   # the lane's switched rails, as the deck holds them
 
 
 def one_run(ctx, idle, stop_ns, window_ns):

@@ -42,8 +42,8 @@ def main(argv=None):
     try:
         p = raw.last_plot(path, "transient")
         t = p["time"]
-        vctl = p["v(xlane.vctl)"] - p["v(xlane.vref)"]
-        ctle = p["v(xlane.ctp)"] - p["v(xlane.ctn)"]
+        vctl = p["v(xlane.xrx.vctl)"] - p["v(xlane.xrx.vref)"]
+        ctle = p["v(xlane.xrx.ctp)"] - p["v(xlane.xrx.ctn)"]
     except (raw.RawError, KeyError) as error:
         print(f"lane_plot: {error}", file=sys.stderr)
         return 1

@@ -103,7 +103,62 @@ def wrap_ui(theta):
     return theta - math.floor(theta + 0.5)
 
 
-class AnalogLane:
+class Pfd:
+    """The tri-state PFD against the reference (the module's docstring): its outputs up and dn, the reference
+    edges' count k_ref, the scheduled output changes and the reset in progress. AnalogLane is one (its own
+    reference loop); beryl.analog2.Slice holds one more, shared by two lanes."""
+
+    def _pfd_init(self, timing):
+        self.timing = timing
+        self.k_ref = 0                    # next reference edge index
+        self.up = 0
+        self.dn = 0
+        self.reset_until = -1.0           # PFD reset in progress until this time
+        self.pending = []                 # [(time, name, value)] scheduled PFD output changes
+
+    def _pfd_next(self):
+        """The PFD's next event: the next reference edge or scheduled output change."""
+        times = [self.timing.ref_offset + self.k_ref * T_REF]
+        if self.pending:
+            times.append(min(p[0] for p in self.pending))
+        return min(times)
+
+    def _pfd_due(self, t, out, eps=1e-15):
+        """At time t: the scheduled output changes that are due, then the reference edge if it is due."""
+        if self.pending and min(p[0] for p in self.pending) <= t + eps:
+            due = sorted(p for p in self.pending if p[0] <= t + eps)
+            self.pending = [p for p in self.pending if p[0] > t + eps]
+            for _, name, value in due:
+                if getattr(self, name) != value:
+                    setattr(self, name, value)
+                    out.append((name, value))
+            self._pfd_reset()
+        if self.timing.ref_offset + self.k_ref * T_REF <= t + eps:
+            self.k_ref += 1
+            self._pfd_edge("up", out)
+
+    def _pfd_edge(self, name, out):
+        """A rising edge at the PFD's input for output name: lost while the output is high or the
+        reset is on."""
+        if getattr(self, name) or self.t < self.reset_until - 1e-15:
+            return
+        if any(p[1] == name and p[2] == 1 for p in self.pending):
+            return
+        if self.timing.pfd_delay > 0:
+            self.pending.append((self.t + self.timing.pfd_delay, name, 1))
+        else:
+            setattr(self, name, 1)
+            out.append((name, 1))
+            self._pfd_reset()
+
+    def _pfd_reset(self):
+        """Both outputs high: both fall together pfd_reset later."""
+        if self.up and self.dn and self.reset_until < self.t - 1e-15:
+            self.reset_until = self.t + self.timing.pfd_reset
+            self.pending += [(self.reset_until, "up", 0), (self.reset_until, "dn", 0)]
+
+
+class AnalogLane(Pfd):
     """The analog side of one lane at a corner's parameters (see the module's docstring)."""
 
     def __init__(self, params, *, seed=1, ppm=0.0, timing=None, theta0=None):
@@ -112,7 +167,7 @@ class AnalogLane:
         if not (isinstance(ppm, (int, float)) and math.isfinite(ppm) and abs(ppm) < 1e4):
             raise AnalogError(f"data offset {ppm!r} ppm is not a small finite number")
         self.p = params
-        self.timing = timing or Timing.from_params(params)
+        self._pfd_init(timing or Timing.from_params(params))
         self.ppm = float(ppm)
         self.rng = np.random.default_rng(seed)
         self.data = prbs7(127)
@@ -135,13 +190,8 @@ class AnalogLane:
         self.v = 0.0
         self.vlp = 0.0
         self.f = 0.0
-        self.k_ref = 0                    # next reference edge index
         self.k_fdiv = 1                   # next fdiv edge (in units of 40 VCO cycles after release)
         self.k_word = 1                   # next word clock edge (in half periods after release)
-        self.up = 0
-        self.dn = 0
-        self.reset_until = -1.0           # PFD reset in progress until this time
-        self.pending = []                 # [(time, name, value)] scheduled PFD output changes
         self.clk250 = 0
         self.sample_base = 0              # clock sample position at the dividers' release
         self.words_since_release = 0
@@ -244,9 +294,7 @@ class AnalogLane:
     def next_event(self):
         """The time of the next event: a reference edge, an fdiv or word clock edge, a scheduled PFD
         change, or the next integration step (at most max_step ahead)."""
-        times = [self.t + self.timing.max_step, self.timing.ref_offset + self.k_ref * T_REF]
-        if self.pending:
-            times.append(min(p[0] for p in self.pending))
+        times = [self.t + self.timing.max_step, self._pfd_next()]
         if not self.rstdiv and not self.idle:
             times.append(self._crossing_time(self.n_release + 40 * self.k_fdiv))
             times.append(self._crossing_time(self.n_release + self._word_div() * self.k_word / 2))
@@ -290,19 +338,8 @@ class AnalogLane:
             # dividers held (or the VCO stopped): the word clock stays low
             self.clk250 = 0
             out.append(("clk250", 0))
-        # scheduled PFD output changes
-        if self.pending and min(p[0] for p in self.pending) <= t + eps:
-            due = sorted(p for p in self.pending if p[0] <= t + eps)
-            self.pending = [p for p in self.pending if p[0] > t + eps]
-            for _, name, value in due:
-                if getattr(self, name) != value:
-                    setattr(self, name, value)
-                    out.append((name, value))
-            self._pfd_reset()
-        # the reference edge
-        if self.timing.ref_offset + self.k_ref * T_REF <= t + eps:
-            self.k_ref += 1
-            self._pfd_edge("up", out)
+        # scheduled PFD output changes, then the reference edge
+        self._pfd_due(t, out, eps)
         if not self.rstdiv and not self.idle:
             # fdiv edge
             if self.n_vco >= self.n_release + 40 * self.k_fdiv - 1e-6:
@@ -318,26 +355,6 @@ class AnalogLane:
                     # mid-period: the word the next rising edge takes
                     out.append(("q", self._word()))
         return out
-
-    def _pfd_edge(self, name, out):
-        """A rising edge at the PFD's input for output name: lost while the output is high or the
-        reset is on."""
-        if getattr(self, name) or self.t < self.reset_until - 1e-15:
-            return
-        if any(p[1] == name and p[2] == 1 for p in self.pending):
-            return
-        if self.timing.pfd_delay > 0:
-            self.pending.append((self.t + self.timing.pfd_delay, name, 1))
-        else:
-            setattr(self, name, 1)
-            out.append((name, 1))
-            self._pfd_reset()
-
-    def _pfd_reset(self):
-        """Both outputs high: both fall together pfd_reset later."""
-        if self.up and self.dn and self.reset_until < self.t - 1e-15:
-            self.reset_until = self.t + self.timing.pfd_reset
-            self.pending += [(self.reset_until, "up", 0), (self.reset_until, "dn", 0)]
 
     def _word(self):
         """The next 40-bit word (bit i = q_i), sampled up to the coming rising edge of clk250."""

@@ -64,11 +64,10 @@ DRIFT_MAX_HZ = 40e6     # a larger drift over the run means the VCO alone does n
 DRIFT_MIN_CYCLES = 8    # whole periods in each window
 
 
-def drift_deck(ctx, code, vlp, stop_ns):
+def drift_deck(ctx, code, vlp, stop_ns, title="lane_vco_drift"):
     """The VCO alone (beryl.vcosearch's lock deck: tune, centre_dac, clkbuf's load) at the centring code and
     the coarse state vlp (V in volts of vctl), from its operating point for the lane's closed-loop length;
-    (deck text, title)."""
-    title = "lane_vco_drift"
+    (deck text, title: the run's name)."""
     run = dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp - 0.5 * ctx.vdd), **vcosearch.code_bits(code))
     return vcosearch.deck(ctx, title, vcosearch.transient(title, run, stop_ns * 1e-9, DRIFT_STEP), hold_vlp=True), title
 
@@ -147,14 +146,14 @@ def settling(plot, window=5e-9, ui=UI):
     detector (UI after the crossing of the detector's clock pdi) over each window from 2.5 ns, where the
     data has arrived."""
     t = plot["time"]
-    dv = window_means(t, plot["v(xlane.vctl)"] - plot["v(xlane.vref)"], window)
+    dv = window_means(t, plot["v(xlane.xrx.vctl)"] - plot["v(xlane.xrx.vref)"], window)
     lines = ["vctl - vref (mV, time-averaged): " + "; ".join(f"{a * 1e9:.0f}-{b * 1e9:.0f} ns {m * 1e3:+.1f}"
                                                            for a, b, m in dv)]
     ph, a = [], 2.5e-9
     while a + window <= t[-1] + 1e-15:
         try:
-            p, _ = data_phase(t, plot["v(xlane.ctp)"], plot["v(xlane.ctn)"], plot["v(xlane.pdi_p)"],
-                              plot["v(xlane.pdi_n)"], ui, a, a + window)
+            p, _ = data_phase(t, plot["v(xlane.xrx.ctp)"], plot["v(xlane.xrx.ctn)"], plot["v(xlane.xrx.pdi_p)"],
+                              plot["v(xlane.xrx.pdi_n)"], ui, a, a + window)
             ph.append(f"{a * 1e9:.1f}-{(a + window) * 1e9:.1f} ns {p:.3f}")
         except PhaseError as error:
             ph.append(f"{a * 1e9:.1f}-{(a + window) * 1e9:.1f} ns none ({error})")
@@ -169,7 +168,7 @@ def ctle_eye(plot, bits, tx_delay, start, ui=UI):
     indices (first, last) of the bits it measured at its best phase, for the model's eye on the same
     bits."""
     t = plot["time"]
-    v = plot["v(xlane.ctp)"] - plot["v(xlane.ctn)"]
+    v = plot["v(xlane.xrx.ctp)"] - plot["v(xlane.xrx.ctn)"]
     got = eye(t, v, ui, bits=bits, t_bits=tx_delay, start=start, stop=t[-1])
     d = got["delay"]
     first = max(0, math.ceil((start - tx_delay - d) / ui - 1e-9))
@@ -232,8 +231,8 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
                 f"wide, over bits {first}..{last - 1} sent ({got['bits']} bits) from {m.lock_ns:g} ns")
     info += settling(plot, ui=m.ui)
     try:
-        x, r = data_phase(plot["time"], plot["v(xlane.ctp)"], plot["v(xlane.ctn)"], plot["v(xlane.pdi_p)"],
-                          plot["v(xlane.pdi_n)"], m.ui, m.lock_ns * 1e-9, plot["time"][-1])
+        x, r = data_phase(plot["time"], plot["v(xlane.xrx.ctp)"], plot["v(xlane.xrx.ctn)"], plot["v(xlane.xrx.pdi_p)"],
+                          plot["v(xlane.xrx.pdi_n)"], m.ui, m.lock_ns * 1e-9, plot["time"][-1])
     except PhaseError as error:
         # a loop that does not hold one phase (seen under mismatch: a slipping lane) has no sampling phase;
         # its words are still compared and printed, and the phase figures are left out with this line

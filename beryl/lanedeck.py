@@ -111,6 +111,7 @@ RSTDIV_NS = 0.3       # rstdiv falls here (item 8): the VCO's hold has let go at
 RAILS = ("vsw_d", "vsw_e", "vsw_o", "vsw_k")
 RAIL_SWITCHES = ("xsd", "xse", "xso", "xsk")
 RAIL_DROP_V = {"tt": 0.0177, "slow": 0.0241, "fast": 0.0143}
+RX = "xlane.xrx"      # the receiver (lanerx) in the lane's deck: the lane subcircuit xlane's xrx
 PHASE_FROM_NS = 1.5   # the open-loop run's phase window: the PRBS7's first seven bits are ones, and
                       # its first transitions reach the detector near 1.2 ns
 
@@ -153,17 +154,21 @@ def mode(name):
         raise BenchError(f"no lane mode {name!r}: the lane has {', '.join(MODES)}") from None
 
 
-def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name="lane", tx_delay=0.0,
-         save=(), lane_mode="full"):
-    """The deck's text and the bits sent. The mode sets the transmitter's bit time and the half pin;
-    codes['half'], if given, must agree with it."""
-    m = mode(lane_mode)
-    if codes.get("half", m.half) != m.half:
-        raise BenchError(f"codes give half = {codes['half']}, but the {m.name} mode drives half = {m.half}")
-    bits = prbs7(n_bits)
-    txp = pwl(bits, ui=m.ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
-    txn = pwl(1 - bits, ui=m.ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
-    vdd = ctx.vdd
+def transmitter(bits, ui, tx_delay, tag=""):
+    """The bench transmitter's lines for bits of ui seconds, its first bit at tx_delay: two PWL sources,
+    Thevenin +-TX_SWING behind 50 ohm a side, into the channel, AC-coupled to the pads rxp{tag}/rxn{tag}."""
+    txp = pwl(bits, ui=ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
+    txn = pwl(1 - bits, ui=ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=tx_delay, idle=0.0)
+    return [f"* bench transmitter, Thevenin: +-0.4 V behind 50 ohm a side, its first bit at {tx_delay * 1e12:.2f} ps",
+            f"Vtxp{tag} txp{tag}_s 0 PWL(", txp, "+ )", f"Vtxn{tag} txn{tag}_s 0 PWL(", txn, "+ )",
+            f"Rtxp{tag} txp{tag}_s txp{tag} 50", f"Rtxn{tag} txn{tag}_s txn{tag} 50",
+            f"xch{tag} txp{tag} txn{tag} chp{tag} chn{tag} channel",
+            "* bench AC coupling", f"Cacp{tag} chp{tag} rxp{tag} 10n", f"Cacn{tag} chn{tag} rxn{tag} 10n"]
+
+
+def code_sources(vdd, codes, closed, stop_ns, tag=""):
+    """A lane's code pins as CMOS levels: trim{tag}_k, code{tag}_k and icp{tag}_k (the pull-in gear's code
+    until codes' gear_ns, if given, then the table's; with gear_from_ps, the table's code at DC first)."""
 
     def level(bit):
         return f"{vdd if bit else 0.0}"
@@ -172,35 +177,11 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     code = codes["code"]
     if not centre_code_valid(code):
         raise BenchError(f"centring code {code!r} is outside the DAC's range 0..{CENTRE_CODES - 1}")
-    idle_at = codes.get("idle_at_ns")
-    idling = bool(codes.get("idle", 0)) or idle_at is not None
-    # the netlist with the drawn blocks' parallel units merged (beryl.kit.merge_parallel), as the block
-    # decks take it: the same circuit; with the redesigned VCO the whole lane's operating point is reached
-    # on it at every corner, as it was not at fast with the previous ring (docs/failures/lane-fast-op-merged-netlist.md)
-    lines = [f"* lane at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"']
-    lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}"]
-    lines += [f"* bench transmitter, Thevenin: +-0.4 V behind 50 ohm a side, its first bit at {tx_delay * 1e12:.2f} ps",
-              "Vtxp txp_s 0 PWL(", txp, "+ )", "Vtxn txn_s 0 PWL(", txn, "+ )",
-              "Rtxp txp_s txp 50", "Rtxn txn_s txn 50",
-              "xch txp txn chp chn channel",
-              "* bench AC coupling", "Cacp chp rxp 10n", "Cacn chn rxn 10n"]
-    lines += [f"Vref refclk 0 PULSE(0 {vdd} 1n 50p 50p 3.95n 8n)",
-              f"* the bench precision resistor, Kelvin-tied to the vdd that term_cal uses",
-              f"Rext rext vdd {codes['rext']}",
-              "Vcal calclk 0 0",
-              "* en: 0 for the operating point and rising at EN_NS in the closed loop (the start procedure's",
-              "* item 7), 0 throughout (the pump off, as during frequency acquisition) in the open loop",
-              f"Ven en 0 PWL(0 0 {EN_NS * 1e3:.0f}p 0 {EN_NS * 1e3 + 50:.0f}p {vdd})" if closed else "Ven en 0 0",
-              "* rstdiv: the logic's release of the clock dividers' reset (the start procedure's item 8): high",
-              "* through the operating point, falling at RSTDIV_NS; held high in idle (codes' idle = 1 or",
-              "* idle_at_ns given), as the logic holds the dividers in its IDLE state",
-              f"Vrstdiv rstdiv 0 {vdd}" if idling else
-              f"Vrstdiv rstdiv 0 PWL(0 {vdd} {RSTDIV_NS * 1e3:.0f}p {vdd} {RSTDIV_NS * 1e3 + 50:.0f}p 0)"]
-    lines += [f"Vtrim{k} trim_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
-    lines += [f"Vcode{k} code_{k} 0 {level((code >> k) & 1)}" for k in range(CENTRE_BITS)]
+    lines = [f"Vtrim{tag}{k} trim{tag}_{k} 0 {level((trim >> k) & 1)}" for k in range(5)]
+    lines += [f"Vcode{tag}{k} code{tag}_{k} 0 {level((code >> k) & 1)}" for k in range(CENTRE_BITS)]
     gear_ns = codes.get("gear_ns")
     if gear_ns is None:
-        lines += [f"Vicp{k} icp_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
+        lines += [f"Vicp{tag}{k} icp{tag}_{k} 0 {level((codes['icp'] >> k) & 1)}" for k in range(2)]
     else:
         # the logic's pull-in gear (rtl/beryl_icp.sv: the largest code while its sequencer is in LOCK, the
         # table's code in DATA), standing for the handover: PULL_IN_CODE until gear_ns, then the table's code
@@ -209,7 +190,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
         start = codes.get("gear_from_ps")
         if start is None:
             lines += ["* icp: the pull-in gear's code until the bench's handover to data, then the table's code"]
-            lines += [f"Vicp{k} icp_{k} 0 PWL(0 {level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3:.0f}p "
+            lines += [f"Vicp{tag}{k} icp{tag}_{k} 0 PWL(0 {level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3:.0f}p "
                       f"{level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3 + 50:.0f}p {level((codes['icp'] >> k) & 1)})"
                       for k in range(2)]
         else:
@@ -219,10 +200,63 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
                 raise BenchError(f"the pull-in gear's start {start!r} ps must fall between 0 and en's rise at {EN_NS * 1e3:.0f} ps")
             lines += ["* icp: the table's code at DC (as the open-loop runs), the pull-in gear's code from "
                       f"{start:.0f} ps until the bench's handover to data, then the table's code again"]
-            lines += [f"Vicp{k} icp_{k} 0 PWL(0 {level((codes['icp'] >> k) & 1)} {start:.0f}p {level((codes['icp'] >> k) & 1)} "
+            lines += [f"Vicp{tag}{k} icp{tag}_{k} 0 PWL(0 {level((codes['icp'] >> k) & 1)} {start:.0f}p {level((codes['icp'] >> k) & 1)} "
                       f"{start + 50:.0f}p {level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3:.0f}p "
                       f"{level((PULL_IN_CODE >> k) & 1)} {gear_ns * 1e3 + 50:.0f}p {level((codes['icp'] >> k) & 1)})"
                       for k in range(2)]
+    return lines
+
+
+def en_source(vdd, closed, tag="", at_ns=EN_NS):
+    """en{tag}: 0 for the operating point, rising at at_ns (EN_NS) in the closed loop; 0 throughout in the
+    open loop."""
+    return (f"Ven{tag} en{tag} 0 PWL(0 0 {at_ns * 1e3:.0f}p 0 {at_ns * 1e3 + 50:.0f}p {vdd})" if closed
+            else f"Ven{tag} en{tag} 0 0")
+
+
+def rstdiv_source(vdd, idling=False, node="rstdiv", source="Vrstdiv", at_ns=RSTDIV_NS):
+    """The dividers' reset (node): high through the operating point, falling at at_ns (RSTDIV_NS); held
+    high when idling."""
+    return (f"{source} {node} 0 {vdd}" if idling else
+            f"{source} {node} 0 PWL(0 {vdd} {at_ns * 1e3:.0f}p {vdd} {at_ns * 1e3 + 50:.0f}p 0)")
+
+
+REFCLK = "Vref refclk 0 PULSE(0 {vdd} 1n 50p 50p 3.95n 8n)"   # the 125 MHz reference, CMOS
+
+
+def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name="lane", tx_delay=0.0,
+         save=(), lane_mode="full"):
+    """The deck's text and the bits sent. The mode sets the transmitter's bit time and the half pin;
+    codes['half'], if given, must agree with it."""
+    m = mode(lane_mode)
+    if codes.get("half", m.half) != m.half:
+        raise BenchError(f"codes give half = {codes['half']}, but the {m.name} mode drives half = {m.half}")
+    bits = prbs7(n_bits)
+    vdd = ctx.vdd
+
+    def level(bit):
+        return f"{vdd if bit else 0.0}"
+
+    idle_at = codes.get("idle_at_ns")
+    idling = bool(codes.get("idle", 0)) or idle_at is not None
+    # the netlist with the drawn blocks' parallel units merged (beryl.kit.merge_parallel), as the block
+    # decks take it: the same circuit; with the redesigned VCO the whole lane's operating point is reached
+    # on it at every corner, as it was not at fast with the previous ring (docs/failures/lane-fast-op-merged-netlist.md)
+    lines = [f"* lane at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"']
+    lines += ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}"]
+    lines += transmitter(bits, m.ui, tx_delay)
+    lines += [REFCLK.format(vdd=vdd),
+              f"* the bench precision resistor, Kelvin-tied to the vdd that term_cal uses",
+              f"Rext rext vdd {codes['rext']}",
+              "Vcal calclk 0 0",
+              "* en: 0 for the operating point and rising at EN_NS in the closed loop (the start procedure's",
+              "* item 7), 0 throughout (the pump off, as during frequency acquisition) in the open loop",
+              en_source(vdd, closed),
+              "* rstdiv: the logic's release of the clock dividers' reset (the start procedure's item 8): high",
+              "* through the operating point, falling at RSTDIV_NS; held high in idle (codes' idle = 1 or",
+              "* idle_at_ns given), as the logic holds the dividers in its IDLE state",
+              rstdiv_source(vdd, idling)]
+    lines += code_sources(vdd, codes, closed, stop_ns)
     lines += [f"* half: the {m.name} mode (1 = 5 Gb/s, ckhalf divides the detector's clock by 2)",
               f"Vhalf half 0 {level(m.half)}"]
     if idle_at is None:
@@ -235,26 +269,45 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               + " ".join(f"code_{k}" for k in range(CENTRE_BITS)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]
     lines += codes["ic"]
     lines += ["* solver and integration: the start procedure's items 2 to 4 (beryl/lanedeck.py)", OPTIONS]
-    vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", "v(xlane.vctl)",
-               "v(xlane.vref)", "v(xlane.ctp)", "v(xlane.ctn)", "v(rxp)", "v(rxn)", "v(xlane.vip)",
-               "v(xlane.vin)", "v(xlane.pdi_p)", "v(xlane.pdi_n)", f"v(xlane.xtune.{vcosearch.COARSE_NODE})", "v(xlane.ck25p)",
-               "v(xlane.ck25n)", "v(xlane.k2p)", "v(xlane.k2n)", "v(xlane.ck1g25)"] + list(save)
-    lines += [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p",
-              "rusage totiter traniter tranpoints time", f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
+    vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)"] + rx_vectors(RX) + list(save)
+    lines += tran_control(stop_ns, max_step_ps, name, vectors)
     return "\n".join(lines) + "\n", bits
 
 
-def rail_holds(ctx):
+def rx_vectors(rx, pads=("v(rxp)", "v(rxn)")):
+    """The receiver's nodes that the lane benches read (and its pads'), for a receiver at instance path rx."""
+    return ([f"v({rx}.{n})" for n in ("vctl", "vref", "ctp", "ctn")] + list(pads)
+            + [f"v({rx}.{n})" for n in ("vip", "vin", "pdi_p", "pdi_n", f"xtune.{vcosearch.COARSE_NODE}", "ck25p",
+                                         "ck25n", "k2p", "k2n", "ck1g25")])
+
+
+def tran_control(stop_ns, max_step_ps, name, vectors):
+    """The deck's control block: the transient to stop_ns with steps of at most max_step_ps, into name.raw."""
+    return [".control", "set filetype=binary", f"tran 1p {stop_ns}n 0 {max_step_ps}p",
+            "rusage totiter traniter tranpoints time", f"write {name}.raw {' '.join(vectors)}", ".endc", ".end"]
+
+
+def rail_nodes(rx=RX, outer=None):
+    """The deck's paths of the four switched rails of the receiver at rx. vsw_k leaves the receiver through
+    its port (the single lane's div40 sits on it), so its node is the level above's: outer, or by default
+    the parent's vsw_k (the single lane's xlane.vsw_k); the others are the receiver's own."""
+    outer = f"{rx.rsplit('.', 1)[0]}.vsw_k" if outer is None else outer
+    return tuple(outer if r == "vsw_k" else f"{rx}.{r}" for r in RAILS)
+
+
+def rail_holds(ctx, rx=RX, outer=None):
     """The .ic lines that hold the four switched rails at vcc less the corner's RAIL_DROP_V and the rail
-    switches' gates at 0 V (on) through the operating point (the start procedure's item 9)."""
+    switches' gates at 0 V (on) through the operating point (the start procedure's item 9); rx is the
+    receiver's instance path in the deck, outer the path of its vsw_k (rail_nodes)."""
     rail = ctx.vcc - RAIL_DROP_V.get(ctx.corner, RAIL_DROP_V["tt"])
     return ["* switched rails and rail-switch gates held at their active levels for the operating point",
-            ".ic " + " ".join(f"v(xlane.{r})={rail:.4f}" for r in RAILS)
-            + " " + " ".join(f"v(xlane.{x}.gsw)=0" for x in RAIL_SWITCHES)]
+            ".ic " + " ".join(f"v({n})={rail:.4f}" for n in rail_nodes(rx, outer))
+            + " " + " ".join(f"v({rx}.{x}.gsw)=0" for x in RAIL_SWITCHES)]
 
 
-def initial_conditions(ctx, vlp):
-    """The lane's starting state (the start procedure's items 1 and 5, in the module's docstring).
+def initial_conditions(ctx, vlp, rx=RX, outer=None):
+    """The lane's starting state (the start procedure's items 1 and 5, in the module's docstring); rx is
+    the receiver's (lanerx's) instance path in the deck, outer the path of its vsw_k (rail_nodes).
 
     - tune's coarse node starts (.ic) at the coarse state vlp (V in volts of vctl: vdd/2 plus the state u
       in volts of vctl - vref), where the open-loop runs put the VCO at 5 GHz: the node's voltage is the
@@ -272,12 +325,13 @@ def initial_conditions(ctx, vlp):
     """
     u = vlp - 0.5 * ctx.vdd
     node = vcosearch.coarse_map(ctx).node_v(u)
+    suffix = "" if rx == RX else "_" + rx.replace(".", "_")
     return [f"* tune's coarse node held at the coarse state {u * 1e3:+.2f} mV of vctl - vref (the coarse map)",
-            f".ic v(xlane.xtune.{vcosearch.COARSE_NODE})={node:.5f}", *rail_holds(ctx),
+            f".ic v({rx}.xtune.{vcosearch.COARSE_NODE})={node:.5f}", *rail_holds(ctx, rx, outer),
             "* start-up holds (bench): a current from the first node to the second raises the second;",
             "* on for the operating point, zero from 20 ps",
-            f"Ihold_vco xlane.vin xlane.vip {HOLD_PWL.format(amp=HOLD_VCO)}",
-            f"Ihold_data xlane.ctn xlane.ctp {HOLD_PWL.format(amp=HOLD_DATA)}"]
+            f"Ihold_vco{suffix} {rx}.vin {rx}.vip {HOLD_PWL.format(amp=HOLD_VCO)}",
+            f"Ihold_data{suffix} {rx}.ctn {rx}.ctp {HOLD_PWL.format(amp=HOLD_DATA)}"]
 
 
 def open_loop(ctx, codes, vlp, kc, lane_mode="full"):
@@ -309,7 +363,7 @@ def open_loop(ctx, codes, vlp, kc, lane_mode="full"):
                        lane_mode=m)
         ctx.run(name, text, minutes=20)
         p = raw.last_plot(ctx.dir / f"{name}.raw", "transient")
-        f, _ = frequency(p["time"], p["v(xlane.vip)"], p["v(xlane.vin)"], settle=1e-9)
+        f, _ = frequency(p["time"], p["v(xlane.xrx.vip)"], p["v(xlane.xrx.vin)"], settle=1e-9)
         runs.append((vlp, f))
         new = vlp + (TARGET_HZ - f) / kc
         if abs(new - runs[0][0]) > MAX_TRIM_V:
@@ -322,8 +376,8 @@ def open_loop(ctx, codes, vlp, kc, lane_mode="full"):
             raise BenchError(f"after {MAX_OPEN_RUNS} open-loop runs the lane is still at {f / 1e9:.4f} GHz "
                              f"({vlp:.4f} V): the coarse Kvco given ({kc / 1e6:.0f} MHz/V) does not describe it")
         vlp = new
-    phase, r = data_phase(p["time"], p["v(xlane.ctp)"], p["v(xlane.ctn)"], p["v(xlane.pdi_p)"],
-                          p["v(xlane.pdi_n)"], m.ui, m.phase_from_ns * 1e-9, m.pre_ns * 1e-9,
+    phase, r = data_phase(p["time"], p["v(xlane.xrx.ctp)"], p["v(xlane.xrx.ctn)"], p["v(xlane.xrx.pdi_p)"],
+                          p["v(xlane.xrx.pdi_n)"], m.ui, m.phase_from_ns * 1e-9, m.pre_ns * 1e-9,
                           drift=2 * (f - TARGET_HZ) / m.clock_div)
     return dict(vlp=new, f=f, runs=runs, phase=phase, coherence=r,
                 tx_delay=tx_delay(phase, 0.0, m.ui, LOCK_PHASE))

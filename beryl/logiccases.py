@@ -720,6 +720,7 @@ def _make(job, case):
 
 
 _JOB = _job()
-if _JOB is not None:
+# a job for this module's cases (the two-lane slice's, beryl.logiccases2, imports this module for its helpers)
+if _JOB is not None and _JOB.get("module", __name__) == __name__:
     for _case in _JOB["cases"]:
         globals()[f"test_{_case['name']}"] = _make(_JOB, _case)

@@ -32,17 +32,24 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 # the package first (Icarus needs it before its users), then leaves, the top last
 RTL_FILES = ("beryl_pkg.sv", "beryl_sync2.sv", "beryl_rstsync.sv", "beryl_pulsesync.sv", "beryl_snapshot.sv",
-             "beryl_pfdmon.sv", "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv", "beryl_demux12.sv",
-             "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_logic.sv")
+             "beryl_pfdmon.sv", "beryl_wordmon.sv", "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv",
+             "beryl_demux12.sv", "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_lanectl.sv", "beryl_logic.sv",
+             "beryl_logic2.sv")
 TOP = "beryl_logic"
 WRAPPER = "beryl_logic_tb"
+# the two-lane slice's logic (top beryl_logic2) and its cases (beryl.logiccases2)
+TOP2 = "beryl_logic2"
+WRAPPER2 = "beryl_logic2_tb"
+CASES2_MODULE = "beryl.logiccases2"
 CASES = ROOT / "tests" / "cases"
 
 # cycle budgets of each kind of case (clk cycles of 8 ns): cocotb's time-out
 # (frequency acquisition takes about 41,000 cycles with the nine-bit centring code: beryl_acq's header)
 MAX_CYCLES = {"cold_start": 130000, "cal_fail": 12000, "acq_fail": 100000, "lock_loss": 300000,
               "idle_wake": 160000, "wake_fallback": 280000, "prbs_inject": 40000, "registers": 40000,
-              "code_refused": 40000}
+              "code_refused": 40000,
+              # the two-lane slice's (beryl.logiccases2): two acquisitions in turn, or one and a time-out
+              "slice_cold": 200000, "slice_one_fails": 240000, "slice_reacquire": 330000}
 
 
 class LogicSimError(RuntimeError):
@@ -57,22 +64,40 @@ def rtl_files():
     return files
 
 
-def wrapper_text():
-    """The bench's top: beryl_logic with its default parameters, in a 1 ps time scale."""
-    return f"""// Written by beryl/logicsim.py: the logic bench's top, beryl_logic in a 1 ps time scale.
-`timescale 1ps/1ps
-module {WRAPPER}
-  import beryl_pkg::*;
-(
-    input  logic        clk, rst_n,
+def wrapper_text(top=TOP):
+    """The bench's top: beryl_logic (or beryl_logic2, the two-lane slice's) with its default parameters,
+    in a 1 ps time scale."""
+    if top == TOP2:
+        lane = lambda k: (f"    input  logic cmp_{k}, output logic calclk_{k}, output logic [4:0] trim_{k},\n"
+                          f"    output logic [CENTRE_BITS-1:0] code_{k}, output logic [1:0] icp_{k},\n"
+                          f"    output logic en_{k}, rstdiv_{k}, half_{k}, idle_{k}, locked_{k},\n"
+                          f"    input  logic clk250_{k}, input logic [39:0] q_{k}, output logic [79:0] q80_{k}, "
+                          f"output logic q80_valid_{k}")
+        ports = ("    input  logic        clk, rst_n,\n"
+                 "    input  logic [1:0]  reg_lane, input logic [4:0] reg_addr, input logic [15:0] reg_wdata,\n"
+                 "    input  logic        reg_we, reg_re, output logic [15:0] reg_rdata, output logic [2:0] refused,\n"
+                 "    input  logic        up, dn, output logic sel, rstref, output logic [1:0] grant,\n"
+                 + lane("a") + ",\n" + lane("b"))
+        name, title = WRAPPER2, "the two-lane logic bench's top, beryl_logic2"
+    elif top == TOP:
+        ports = """    input  logic        clk, rst_n,
     input  logic [4:0]  reg_addr, input logic [15:0] reg_wdata, input logic reg_we, reg_re,
     output logic [15:0] reg_rdata,
     input  logic        cmp, output logic calclk, output logic [4:0] trim,
     input  logic        up, dn, output logic [CENTRE_BITS-1:0] code, output logic [1:0] icp,
     output logic        en, rstdiv, half, idle, locked,
-    input  logic        clk250, input logic [39:0] q, output logic [79:0] q80, output logic q80_valid
+    input  logic        clk250, input logic [39:0] q, output logic [79:0] q80, output logic q80_valid"""
+        name, title = WRAPPER, "the logic bench's top, beryl_logic"
+    else:
+        raise LogicSimError(f"no bench top for {top!r}")
+    return f"""// Written by beryl/logicsim.py: {title} in a 1 ps time scale.
+`timescale 1ps/1ps
+module {name}
+  import beryl_pkg::*;
+(
+{ports}
 );
-  {TOP} u_logic (.*);
+  {top} u_logic (.*);
 endmodule
 """
 
@@ -188,6 +213,32 @@ def case(name, kind, params, **options):
     return {"name": name, "kind": kind, "params": str(Path(params).resolve()), "max_cycles": MAX_CYCLES[kind], **options}
 
 
+def slice_case(name, kind, params, **options):
+    """One case of the two-lane slice (beryl.logiccases2): params {"a": file, "b": file}, a parameter file
+    (JSON) for each lane."""
+    if kind not in MAX_CYCLES or not kind.startswith("slice_"):
+        raise LogicSimError(f"unknown kind of two-lane case {kind!r}")
+    if not isinstance(params, dict) or set(params) != {"a", "b"}:
+        raise LogicSimError(f"case {name}: a parameter file for each of lanes a and b, not {params!r}")
+    for lane, path in params.items():
+        if not Path(path).is_file():
+            raise LogicSimError(f"case {name}: no parameter file {path} for lane {lane}")
+    return {"name": name, "kind": kind, "params": {k: str(Path(v).resolve()) for k, v in params.items()},
+            "max_cycles": MAX_CYCLES[kind], **options}
+
+
+def slice_cases(tt):
+    """The two-lane logic bench's cases, on the parameter set tt (the block simulations' at tt) for both
+    lanes but the failing one: lane a's data 300 ppm fast and lane b's 300 ppm slow in each."""
+    ppm = {"a": 300.0, "b": -300.0}
+    return [
+        slice_case("slice_cold", "slice_cold", {"a": tt, "b": tt}, ppm=ppm, seeds={"a": 31, "b": 32}),
+        slice_case("slice_one_fails", "slice_one_fails", {"a": CASES / "logic_vco_low.json", "b": tt}, ppm=ppm,
+                   seeds={"a": 33, "b": 34}),
+        slice_case("slice_reacquire", "slice_reacquire", {"a": tt, "b": tt}, ppm=ppm, seeds={"a": 35, "b": 36}),
+    ]
+
+
 def bench_cases(nominal, trace=None):
     """The logic bench's cases. nominal: {"tt", "slow", "fast": parameter file}, the block
     simulations' sets (or stated ones); the off-nominal cases use the stated sets of tests/cases/.
@@ -216,33 +267,36 @@ def bench_cases(nominal, trace=None):
     ]
 
 
-def build(folder):
+def build(folder, top=TOP):
     need_tools()
     from cocotb_tools.runner import get_runner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    wrapper = folder / f"{WRAPPER}.sv"
-    wrapper.write_text(wrapper_text())
+    name = WRAPPER2 if top == TOP2 else WRAPPER
+    wrapper = folder / f"{name}.sv"
+    wrapper.write_text(wrapper_text(top))
     runner = get_runner("icarus")
     log = folder / "build.log"
     try:
-        runner.build(sources=[*rtl_files(), wrapper], hdl_toplevel=WRAPPER, build_dir=folder / "sim",
+        runner.build(sources=[*rtl_files(), wrapper], hdl_toplevel=name, build_dir=folder / "sim",
                      timescale=("1ps", "1ps"), always=True, log_file=log)
     except (SystemExit, Exception) as error:  # the runner raises SystemExit or CalledProcessError
         raise LogicSimError(f"the RTL did not build under Icarus: {error}; see {log}") from None
     return runner
 
 
-def run(cases, folder):
+def run(cases, folder, top=TOP):
     """Build, run every case in one simulation, and return the results in the order of cases:
-    [{"name", "passed", "message", "figures", ...}]."""
+    [{"name", "passed", "message", "figures", ...}]. top beryl_logic2 runs the two-lane slice's cases
+    (beryl.logiccases2)."""
     folder = Path(folder)
-    runner = build(folder)
+    runner = build(folder, top)
     results_path = folder / "results.jsonl"
     if results_path.exists():
         results_path.unlink()
     job = folder / "job.json"
-    job.write_text(json.dumps({"results": str(results_path), "cases": cases}, indent=1))
+    module = CASES2_MODULE if top == TOP2 else "beryl.logiccases"
+    job.write_text(json.dumps({"results": str(results_path), "module": module, "cases": cases}, indent=1))
     log = folder / "sim.log"
     env = {"BERYL_LOGIC_JOB": str(job), "PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
            "COCOTB_RANDOM_SEED": "1", "PYTHONDONTWRITEBYTECODE": "1",
@@ -255,7 +309,8 @@ def run(cases, folder):
     pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
     stopped = None
     try:
-        runner.test(test_module="beryl.logiccases", hdl_toplevel=WRAPPER, build_dir=folder / "sim",
+        runner.test(test_module=module,
+                    hdl_toplevel=WRAPPER2 if top == TOP2 else WRAPPER, build_dir=folder / "sim",
                     test_dir=folder / "sim", extra_env=env, results_xml=str(folder / "results.xml"),
                     log_file=log)
     except SystemExit as error:       # the simulator's exit code was not 0

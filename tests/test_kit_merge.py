@@ -267,7 +267,7 @@ def test_the_lanes_operating_point_check_runs_the_open_loop_start_with_mid_range
     assert "tran 1p 0.02n 0 3p" in deck and "Ven en 0 0" in deck
     assert f"Vcode8 code_8 0 {vdd}" in deck and "Vcode7 code_7 0 0.0" in deck        # 256: mid-scale
     assert f"Vtrim0 trim_0 0 {vdd}" in deck and "Vtrim4 trim_4 0 0.0" in deck        # 15
-    assert ".ic v(xlane.xtune.vcg)=0.60000" in deck                                    # coarse state at vref
+    assert ".ic v(xlane.xrx.xtune.vcg)=0.60000" in deck                                    # coarse state at vref
 
     def failing(name, deck, minutes=30):
         raise kit.BenchError("ngspice lane_op failed (exit 1): ['Error: Transient op failed, timestep too small']")

@@ -34,7 +34,7 @@ def waveform(pr, bits, tx_delay, t, scale=1.0):
 
 
 def plot_of(v, t):
-    return {"time": t, "v(xlane.ctp)": v / 2, "v(xlane.ctn)": -v / 2}
+    return {"time": t, "v(xlane.xrx.ctp)": v / 2, "v(xlane.xrx.ctn)": -v / 2}
 
 
 @pytest.fixture(scope="module")

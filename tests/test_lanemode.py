@@ -168,13 +168,14 @@ def test_the_switched_rails_are_held_at_their_active_levels(corner, drop):
     ctx.corner, ctx.vcc = corner, 2.5
     lines = lanedeck.initial_conditions(ctx, 0.6)
     ic = " ".join(line for line in lines if line.startswith(".ic"))
-    for rail in ("vsw_d", "vsw_e", "vsw_o", "vsw_k"):
-        got = float(re.search(rf"v\(xlane\.{rail}\)=([0-9.]+)", ic).group(1))
+    # vsw_k leaves the receiver through its port (the lane's div40 sits on it): the lane's own node
+    for rail in ("xrx.vsw_d", "xrx.vsw_e", "xrx.vsw_o", "vsw_k"):
+        got = float(re.search(rf"v\(xlane\.{re.escape(rail)}\)=([0-9.]+)", ic).group(1))
         assert got == pytest.approx(2.5 - drop, abs=1e-4)
     for sw in ("xsd", "xse", "xso", "xsk"):
-        assert re.search(rf"v\(xlane\.{sw}\.gsw\)=0(\s|$)", ic)
+        assert re.search(rf"v\(xlane\.xrx\.{sw}\.gsw\)=0(\s|$)", ic)
     # the coarse state 0.6 V in volts of vctl is vctl - vref = 0 at vdd = 1.2 V: the map's 0.5 V
-    assert re.search(r"v\(xlane\.xtune\.vcg\)=0\.50000(\s|$)", ic)
+    assert re.search(r"v\(xlane\.xrx\.xtune\.vcg\)=0\.50000(\s|$)", ic)
     assert "vlp" not in ic and "vrf" not in ic
 
 
@@ -185,7 +186,7 @@ def test_the_coarse_state_is_held_on_tune_s_coarse_node_through_the_map(vlp, nod
     ctx = FakeContext()
     ctx.vcc = 2.5
     lines = lanedeck.initial_conditions(ctx, vlp)
-    got = [float(m) for line in lines for m in re.findall(r"v\(xlane\.xtune\.vcg\)=([0-9.]+)", line)]
+    got = [float(m) for line in lines for m in re.findall(r"v\(xlane\.xrx\.xtune\.vcg\)=([0-9.]+)", line)]
     assert got == [pytest.approx(node, abs=1e-5)]
 
 

@@ -48,7 +48,7 @@ def test_cell_lists_agree():
         assert (ROOT / "xschem" / f"{cell}.sym").is_file(), cell
 
 
-PARENTS = ["term_cal", "hogge_pd", "div2", "div40", "ckhalf", "demux14", "lane"]
+PARENTS = ["term_cal", "hogge_pd", "div2", "div40", "ckhalf", "demux14", "lanerx", "lane", "lanes2"]
 
 
 @pytest.mark.parametrize("cell", ALL)
@@ -82,6 +82,11 @@ def test_rebuilt_entries_name_the_leaf_cells():
     lane = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
     pairs = [(r["committed"], r["built"]) for r in lane.get("rebuilt", [])]
     assert pairs == [(f"circuits/{c}.spice", f"build/xschem/{c}.spice") for c in CELLS]
+    # the two-lane slice's own leaf cells are rebuilt in its configuration
+    slice_ = tomllib.loads((ROOT / "signoff" / "lanes2.toml").read_text())
+    pairs = [(r["committed"], r["built"]) for r in slice_.get("rebuilt", [])]
+    assert pairs == [(f"circuits/{c}.spice", f"build/xschem/{c}.spice") for c in SLICE]
+    assert set(slice_["library"]["cells"]) == set(lane["library"]["cells"]) | set(SLICE)
 
 
 @pytest.mark.parametrize("cell", ALL)

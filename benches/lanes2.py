@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""The two-lane slice's bench (signoff/lanes2.toml, bench lanes2): two receiver lanes sharing one reference
+loop (circuits/lanes2.spice), trained by the two-lane logic (rtl/beryl_logic2.sv) on the model, then the
+whole slice as transistors with those codes.
+
+    python3 benches/lanes2.py [--corner tt] [--jobs 2]
+
+1. beryl.charac.measure of what the logic and the lanes need: term, vco, the loop with the full-rate
+   detector (the block decks of the lane bench, at this corner): the parameter set params.json.
+2. The two-lane logic on the model (beryl.logicsim with top beryl_logic2: the RTL in Icarus under cocotb
+   around beryl.analog2.Slice, both lanes at this parameter set, lane a's data 300 ppm fast and lane b's
+   300 ppm slow): its three cases (beryl.logiccases2: slice_cold, slice_one_fails, slice_reacquire), each
+   in its own Icarus run, at once. slice_cold's codes for each lane go to the transistor slice.
+3. Each lane's coarse start from the model's lock point at its centring code (beryl.lanebench.lock_start).
+4. beryl.lanes2deck.run: the transistor slice (each lane's open-loop runs, then the closed loop with lane
+   a's transmitter at +300 ppm and lane b's at -300 ppm and a quarter UI late), both lanes' words compared,
+   the slice's energy per bit over 2 x 10 Gb/s.
+Prints logic_failures and logic_cases (the two-lane logic's cases) as soon as the logic's cases have run,
+then prbs_errors (both lanes' errors summed), bits_compared_min (the lane that compared fewer),
+energy_pj_bit, and '#' information lines; writes params.json, lanes2_summary.txt and the logic's run folders
+(logic/CASE/) into the run folder.
+
+Any failure prints its reason on stderr and exits 1, with no figure after it (the logic's, printed before
+the transistor slice runs, stand).
+"""
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from beryl import lanebench, lanes2deck, logicsim, termcal  # noqa: E402
+from beryl.charac import BASE, measure  # noqa: E402
+from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.model import params as P  # noqa: E402
+from beryl.termsearch import R_EXT  # noqa: E402
+
+LANES = lanes2deck.LANES
+
+
+def bench(ctx, jobs, start, emit):
+    """The bench; emit(lines) prints lines as soon as they are known (the logic's figures before the
+    transistor slice runs)."""
+    log = []
+    try:
+        params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("full",))
+    finally:
+        (ctx.dir / "lanes2_charac.txt").write_text("\n".join(log) + "\n")
+    params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
+                              f"benches/lanes2.py, {time.strftime('%Y-%m-%d')}"}
+    P.save(params, ctx.dir / "params.json")
+    t_charac = time.monotonic() - start
+    cases = logicsim.slice_cases(ctx.dir / "params.json")
+    # each case in its own Icarus run, all at once
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        runs = [pool.submit(logicsim.run, [c], ctx.dir / "logic" / c["name"], logicsim.TOP2) for c in cases]
+        results = [r for run in runs for r in run.result()]
+    failures, n = logicsim.summary(results)
+    info = [f"logic case {r['name']}: {'passed' if r['passed'] else 'FAILED: ' + r['message']} "
+            f"({r.get('sim_us', '?')} us simulated; the loop served {r.get('figures', {}).get('served', '?')})"
+            for r in results]
+    t_logic = time.monotonic() - start
+    info.append(f"block simulations {t_charac:.0f} s, logic {t_logic - t_charac:.0f} s")
+    (ctx.dir / "lanes2_summary.txt").write_text("\n".join(info) + "\n")
+    emit([f"# {line}" for line in info] + [f"logic_failures = {failures}", f"logic_cases = {n}"])
+    cold = results[0]
+    if not cold["passed"]:
+        raise logicsim.LogicSimError(f"the two-lane logic did not bring both lanes up: {cold['message']}")
+    fig = cold["figures"]
+    codes = {k: dict(trim=int(fig[f"trim_{k}"]), code=int(fig[f"code_{k}"]), icp=int(fig[f"icp_{k}"]), rext=R_EXT)
+             for k in LANES}
+    vref = ctx.vdd / 2
+    vlp = {}
+    for k in LANES:
+        vlp[k], dv = lanebench.lock_start(params, codes[k]["code"], vref)
+        info.append(f"lane {k}: codes from the two-lane logic on the model (slice_cold, data "
+                    f"{'+300' if k == 'a' else '-300'} ppm): trim {codes[k]['trim']}, centre {codes[k]['code']}, "
+                    f"pump {codes[k]['icp']}; coarse start {vlp[k]:.4f} V ({dv * 1e3:+.2f} mV from vref)")
+    (ctx.dir / "lanes2_summary.txt").write_text("\n".join(info) + "\n")
+    out = lanes2deck.run(ctx, codes, vlp, params.vco.kvco_coarse)
+    info += out["info"]
+    wall = time.monotonic() - start
+    info.append(f"wall time {wall:.0f} s: block simulations {t_charac:.0f} s, logic {t_logic - t_charac:.0f} s, "
+                f"transistor slice {wall - t_logic:.0f} s; run folder {ctx.dir}")
+    (ctx.dir / "lanes2_summary.txt").write_text("\n".join(info) + "\n")
+    emit([f"# {line}" for line in info[len(results) + 1:]]
+         + [f"prbs_errors = {out['errors']}", f"bits_compared_min = {out['bits_min']}",
+            f"energy_pj_bit = {out['energy'] * 1e12:.3f}"])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the two-lane slice's bench")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--jobs", type=int, default=2, help="concurrent ngspice processes (each one thread)")
+    args = ap.parse_args(argv)
+    start = time.monotonic()
+    def emit(lines):
+        print("\n".join(lines), flush=True)
+
+    try:
+        ctx = Context("lanes2", args.corner)
+        bench(ctx, args.jobs, start, emit)
+    except (BenchError, ValueError, logicsim.LogicSimError, termcal.CalError, KeyError) as error:
+        print(f"lanes2: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

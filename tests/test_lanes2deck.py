@@ -1,0 +1,100 @@
+"""The two-lane slice's transistor deck (beryl.lanes2deck): the slice's instance line against
+circuits/lanes2.spice's ports, each lane's own transmitter at its own rate and delay and its own code pins,
+each lane's start on its own receiver, and bad inputs refused."""
+
+import re
+
+import numpy as np
+import pytest
+
+from beryl import lanes2deck
+from beryl.kit import BenchError, CIRCUITS
+
+from test_lanemode import MAP, FakeContext as LaneContext
+
+
+class FakeContext(LaneContext):
+    vcc = 2.5
+    corner = "tt"
+
+
+def _lanes(**over):
+    base = dict(trim=13, code=240, icp=1, rext=397.0)
+    lanes = {"a": dict(base, ic=[], tx_delay=30e-12, ppm=300.0), "b": dict(base, code=300, ic=[], tx_delay=55e-12, ppm=-300.0)}
+    for lane, values in over.items():
+        lanes[lane].update(values)
+    return lanes
+
+
+def _ports(text, name):
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def _pwl_last_time(text, source):
+    block = text.split(source, 1)[1].split("\n+ )", 1)[0]
+    return float(block.splitlines()[-1][2:].split()[0])
+
+
+def test_the_instance_line_matches_the_slice_s_ports():
+    ports = _ports((CIRCUITS / "lanes2.spice").read_text(), "lanes2")
+    line = lanes2deck.instance().split()
+    assert line[0] == "xs" and line[-1] == "lanes2"
+    nodes = line[1:-1]
+    assert len(nodes) == len(ports)
+    # the deck's node for each port: the port's own name, ground for vss
+    assert [("vss" if n == "0" else n) for n in nodes] == ports
+
+
+def test_each_lane_has_its_own_transmitter_rate_delay_and_codes():
+    n = 40
+    text, sent = lanes2deck.deck(FakeContext(), _lanes(), n, 5.0)
+    assert set(sent) == {"a", "b"} and np.array_equal(sent["a"], sent["b"])
+    for lane, delay, ppm in (("a", 30e-12, 300.0), ("b", 55e-12, -300.0)):
+        ui = 100e-12 / (1 + ppm * 1e-6)
+        assert _pwl_last_time(text, f"Vtxp_{lane} txp_{lane}_s 0 PWL(\n") == pytest.approx(delay + n * ui, rel=1e-7)
+    # lane b's centring code 300 = 0b100101100 on its own pins, lane a's 240 on its
+    for lane, code in (("a", 240), ("b", 300)):
+        got = [re.search(rf"^Vcode_{lane}{k} code_{lane}_{k} 0 (\S+)$", text, re.M).group(1) for k in range(9)]
+        assert got == ["1.2" if code >> k & 1 else "0.0" for k in range(9)]
+    # the shared loop's pin sel static at lane b
+    assert re.search(r"^Vsel sel 0 1\.2$", text, re.M)
+
+
+def test_each_lane_starts_on_its_own_receiver():
+    ctx = FakeContext()
+    ctx.tune_coarse_map = MAP
+    ics = {lane: lanes2deck.initial_conditions(ctx, 0.6, lane) for lane in "ab"}
+    text, _ = lanes2deck.deck(ctx, _lanes(a=dict(ic=ics["a"]), b=dict(ic=ics["b"])), 10, 20.0)
+    for lane in "ab":
+        # the single lane's holds and coarse start, on this lane's receiver
+        assert re.search(rf"^Ihold_vco_xs_x{lane} xs\.x{lane}\.vin xs\.x{lane}\.vip PWL\(0 2\.4m 10p 2\.4m 20p 0\)$", text, re.M)
+        assert re.search(rf"^Ihold_data_xs_x{lane} xs\.x{lane}\.ctn xs\.x{lane}\.ctp PWL\(0 150u 10p 150u 20p 0\)$", text, re.M)
+        assert f"v(xs.x{lane}.xtune.vcg)=0.50000" in text
+        # its switched rails held, vsw_k at the slice's own node for it (a port of lanerx)
+        for rail in (f"xs.x{lane}.vsw_d", f"xs.x{lane}.vsw_e", f"xs.x{lane}.vsw_o", f"xs.vsw_k_{lane}"):
+            assert re.search(rf"v\({re.escape(rail)}\)=2\.48", text), rail
+        # the pump off until EN_NS, the dividers held until RSTDIV_NS, as the single lane's start
+        assert re.search(rf"^Ven_{lane} en_{lane} 0 PWL\(0 0 100p 0 150p 1\.2\)$", text, re.M)
+        assert re.search(rf"^Vrstdiv_{lane} rstdiv_{lane} 0 PWL\(0 1\.2 300p 1\.2 350p 0\)$", text, re.M)
+        assert re.search(rf"^Vidle_{lane} idle_{lane} 0 0\.0$", text, re.M)
+    assert re.search(r"^Vrstref rstref 0 PWL\(0 1\.2 300p 1\.2 350p 0\)$", text, re.M)
+    assert re.search(r"^\.options klu method=gear$", text, re.M)
+    assert "xlane" not in text and "xs.xa.vsw_k" not in text
+
+
+@pytest.mark.parametrize("lanes, sel", [
+    ({"a": _lanes()["a"]}, 1),                    # a lane missing
+    (_lanes(), 2),                                # no such selection
+    (_lanes(b=dict(ppm=3e4)), 1),                 # not a small offset
+    (_lanes(a=dict(code=512)), 1),                # outside the DAC's range
+])
+def test_bad_inputs_are_refused(lanes, sel):
+    with pytest.raises(BenchError):
+        lanes2deck.deck(FakeContext(), lanes, 10, 2.0, sel=sel)

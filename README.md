@@ -23,9 +23,9 @@ The logic goes through Yosys and the kit's stock OpenROAD flow to a routed block
 fast. Both modes and the idle state are in the transistor lane: the 5 Gb/s half-speed mode (ckhalf divides
 the detector's clock by 2) runs at tt as a long run outside CI (`make lane-half`, its recorded result in
 sweeps/results/lane_half_tt.txt), and CI's idle bench measures the lane's idle power over its active power
-at tt. docs/datasheet.md is the datasheet. What is not met is in signoff/pending: with the data path's
-cells drawn, the timing margin at tt and slow and the full-rate loop bandwidth at slow (the model), and
-the lane under mismatch.
+at tt. The two-lane slice (circuits/lanes2.spice, signoff/lanes2.toml) shares one reference loop between two
+lanes, trained in turn by the two-lane logic (rtl/beryl_logic2.sv). docs/datasheet.md is the datasheet.
+What is not met is in signoff/pending: the lane under mismatch and the two-lane slice's transistor rows (ngspice finds no operating point for two whole lanes in one deck).
 
 ## Block diagram
 
@@ -131,10 +131,10 @@ ratio of 1e-12 with the noise and jitter named under "The link model".
 The project needs the machine's sign-off command `signoff` (`signoff help`). It judges what the project
 builds: signoff/lane.toml (kind models: the lane's rows), signoff/vco.toml (kind analog: the drawn
 VCO's DRC, LVS, extraction and its own row) and signoff/datapath.toml (kind analog: the same for the
-drawn ctle, cml_latch, cml_xor and clkbuf, and a row on each alone), which include the specification's
-locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml and signoff/datapath.limits.toml,
-unchanged copies of ../shared/lock; signoff/lanes2.limits.toml is copied too, for the two-lane slice not
-built yet). Its last
+drawn ctle, cml_latch, cml_xor and clkbuf, and a row on each alone) and signoff/lanes2.toml (kind models:
+the two-lane slice's rows), which include the specification's locked limits (signoff/lane.limits.toml,
+signoff/vco.limits.toml, signoff/datapath.limits.toml and signoff/lanes2.limits.toml, unchanged copies
+of ../shared/lock). Its last
 line is the verdict, and only SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints.
@@ -145,11 +145,13 @@ signoff/pending, which CI prints.
                   # transmitter, channel, pads and the whole transistor lane; prints prbs_errors,
                   # bits_compared, eye_error_pct, energy_pj_bit (CORNER=slow or fast for the others)
     make test     # the tests: the drawn blocks' GDS (make layout), then `signoff run` whole on each
-                  # configuration in signoff/ (lane.toml, vco.toml, datapath.toml), the short pytest
-                  # tests beside it
+                  # configuration in signoff/ (lane.toml, vco.toml, datapath.toml, lanes2.toml), the
+                  # short pytest tests beside it
 
 Outside CI, `make lane-half` runs the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml) and writes its
-result, pass or fail, to sweeps/results/lane_half_tt.txt, which is committed.
+result, pass or fail, to sweeps/results/lane_half_tt.txt, and `make lanes2-corners` runs the two-lane
+slice's bench at slow and fast and writes sweeps/results/lanes2_slow.txt and lanes2_fast.txt; both are
+committed.
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
 Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff` command, the kit under PDK_ROOT (default
@@ -568,17 +570,35 @@ devices of those levels themselves (hogge_pd's sampling latches hogge_pd_latch, 
 own estimates; and the leaf cells not drawn (pad_esd, term, sa_comp, bias, cp, lpf, centre_dac,
 cml2cmos, demux15, pfd, railsw), schematics with junction areas and their estimated wire loads.
 
-## The two-lane slice (begun)
+## The two-lane slice
 
-The specification's later work is a second lane sharing the reference loop: two receiver lanes, each with
-its own clock recovery, and one div40 and PFD against the 125 MHz reference, fed from either lane's VCO.
-Built so far is the selection that feeds the shared div40, refsel (xschem/refsel.sch, circuits/refsel.spice,
-its block deck benches/refsel.sp): a CML 2:1 selection of the two lanes' Q clocks (each lane's clkbuf ckq,
-level C) at level C, sel = 0 lane 0, 1 lane 1. Both input pairs carry their tail all the time and common-base
-pairs steer each pair's current into the shared loads or into vcc, so that a lane's clock input is the same
-load whether it is selected or not: the lane that carries data while the other is acquired sees no change
-at its clkbuf when the selection moves. A first cut in ckhalf's way (the deselected pair's tail turned off)
-halved the deselected input's 5 GHz current (0.48 of the selected one at tt) and let a deselected
+The specification's later work is a second lane sharing the reference loop: links between accelerators are
+several lanes wide, and a lane with its own frequency-acquisition loop pays for it in power and area. The
+slice (circuits/lanes2.spice) holds two receiver lanes, a and b, each everything of the single lane but its
+reference loop (lanerx, circuits/lanerx.spice: pads, termination and its calibration, bias, CTLE, detector,
+pump, loop node, tuning, centring DAC, VCO, clock buffers, ckhalf, dividers, demultiplexers, word clock),
+and one reference loop shared between them: refsel, a CML 2:1 selection of the two lanes' Q clocks, one
+div40 and one PFD against the 125 MHz reference. The single lane (circuits/lane.spice) is now lanerx and
+its own div40 and PFD: the same circuit, one level deeper, with its ports, rows and verdicts unchanged.
+
+```
+ rxp_a/rxn_a - lanerx a -- q_a_0..39, clk250_a            rxp_b/rxn_b - lanerx b -- q_b_0..39, clk250_b
+                  | ckq_a (Q clock)                                         | ckq_b
+                  +------------------> refsel (sel) <-----------------------+
+                                          | (the selected lane's Q clock, 5 GHz)
+                                        div40 (rstref) - pfd <- refclk 125 MHz -> up, dn
+ logic (rtl/beryl_logic2.sv, 125 MHz): two beryl_lanectl (each lane's codes, pump, lock detect on its own
+ word clock, PRBS checker) and the arbiter: sel, rstref; each lane's trim, code, icp, en, rstdiv, half, idle
+```
+
+What is shared, and why (the header of circuits/lanes2.spice): the frequency acquisition, which a lane
+needs only between its power-up and the handover and again after a lost lock, so one loop serves both in
+turn; and the supplies (one vcc, one vdd). Not shared: each lane's bias (its vref is the return of its own
+loop node: shared, one lane's pump current would move the other's VCO), its termination calibration (each
+termination has its own mismatch) and its rail switches (each lane idles on its own). refsel keeps both
+input pairs on and steers the deselected one into vcc, so a lane's clock buffer sees the same load
+selected or not: the lane that carries data is not disturbed when the other is selected. A first cut in
+ckhalf's way (the deselected tail off) halved the deselected input's 5 GHz current and let a deselected
 lane's clock through at -37 dB (docs/failures/refsel-deselected-lane-load.md); the sheet's notes give the
 sizes and their reasons.
 
@@ -592,9 +612,68 @@ sizes and their reasons.
 | vcc current, mA | 2.09 | 1.78 | 2.49 |
 | largest Vce / Vbc, V (1.6 / +0.4) | 1.35 / 0.22 | 1.30 / 0.16 | 1.43 / 0.25 |
 
-Not built yet, on signoff/pending as lanes2: the two-lane top (circuits/lanes2.spice), the logic for two
-lanes (acquisition of each lane in turn through the shared loop, each lane's lock detect while the other
-holds the loop), signoff/lanes2.toml with its bench, and the figures of what the sharing saves.
+The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic is
+one of them with its own loop), so each lane's registers, calibration, acquisition, pump code, lock
+detect and PRBS checker are its own. A lane asks for the loop (beryl_seq's req) from the end of its
+power-up wait through PFDWAIT, calibration and acquisition; it waits for the grant at the end of PWRUP
+(its dividers held) and in ACQ (acquisition not run and ACQ's time-out not counting), so a lane under
+acquisition always counts its own VCO. The arbiter gives the free loop to a lane that asks (both asking:
+the one not served last, lane a first), sets sel, waits 8 cycles for refsel and div40 to settle, grants, and
+frees the loop when the lane stops asking. Lock detect in LOCK, WAKELOCK and DATA counts the lane's own
+word clock (beryl_wordmon: clk250 / 2 at full rate, clk250 at half rate, the VCO / 40 as fdiv is, in Gray
+code into clk's domain) in place of the PFD's dn edges, so the lane not holding the loop keeps its lock
+detect. rstref, the shared div40's reset, falls with the first lane's release of its dividers. Bad input:
+a code written for a lane (TRIM_OVR, CODE_OVR, ICP_OVR) while it holds the shared loop, and any access at
+lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); the register
+map is beryl_logic2.sv's header.
+
+The bench (signoff/lanes2.toml, bench lanes2, benches/lanes2.py): the block simulations the logic and the
+lanes need at tt (term, vco, loop), the two-lane logic on the model (beryl.analog2.Slice: two lanes'
+models and the shared loop's; the RTL in Icarus under cocotb, lane a's data 300 ppm fast and lane b's 300
+ppm slow), its three cases (beryl.logiccases2: both cold starts; lane a's acquisition that can't succeed,
+its VCO short of 5 GHz, while lane b comes up after it; lane a re-acquired after a lost lock while lane b
+carries data), then the whole slice as transistors at tt with the codes of the cold starts: each lane
+through its own channel, lane a's transmitter at +300 ppm, lane b's at -300 ppm and a quarter UI late,
+both lanes' words compared. Two lanes in one ngspice deck needed two changes to the single lane's start:
+rshunt = 1e11 (without it ngspice found no operating point for two lanes where it finds one's) and no
+holds on the switched rails (with them the first time point failed); docs/failures/lanes2-operating-point.md
+has the record. Slow and fast are `make lanes2-corners`, outside CI, with their results in
+sweeps/results/.
+
+Results (`signoff sim signoff/lanes2.toml lanes2 --corner tt`, 2026-12-22, the drawn cells as extracted;
+the logic on the model of that run's block simulations):
+
+| lanes2 at tt | figure | row |
+|---|---|---|
+| logic cases (L) | 3, 0 failures | lanes2_training (at most 0): met |
+| both cold starts | both lanes in data after 696 us, the loop serving lane a then lane b; each lane trim 15, centre 289, pump 0 (the model's best), 1045 80-bit words each, 0 errors | |
+| lane a's VCO short of 5 GHz | lane a: acquisition time-out and no-crossing flags, FAIL, en never high; lane b: data after it, 1045 words, 0 errors | |
+| lane a re-acquired | lost lock seen in 3696 cycles, the loop granted 8 cycles later, data again after 45 240 cycles (0.36 ms); lane b in data throughout, 49 357 words (3.9 Mbit) counted across it, 0 errors, its model's phase in the eye; a code written for lane a while it held the loop and an access at lane index 3 refused and flagged, a code for lane b taken | |
+| prbs_errors, bits_compared_min, energy_pj_bit (T, X) | none: ngspice finds no operating point of the slice | lanes2_prbs_errors, lanes2_prbs_bits, lanes2_energy: not met (signoff/pending) |
+
+The transistor slice is not simulated: ngspice finds no operating point for two whole lanes in one deck,
+where it finds one lane's in 16 s (two copies of the single lane's own converging deck fail alike), and
+neither one lane's operating point as the first guess, nor its options, nor a start from zero supplies
+or from idle brought it (docs/failures/lanes2-operating-point.md). So no error count, bit count or
+energy of the slice is claimed. The bench runs the slice's deck, prints the logic's figures and fails at
+its first open-loop run's operating point; its rows stay on signoff/pending. Slow and fast
+(`make lanes2-corners`): sweeps/results/lanes2_slow.txt and lanes2_fast.txt, the same failure.
+
+What the sharing saves. Device area (`python3 -m beryl.devarea`: the devices' own area, MOS gates,
+resistor and MIM bodies, summed through every level; a layout is several times it): one lane's reference
+loop is div40 2562 um2 (70 HBT emitters) and the PFD 7.5 um2; refsel is 423 um2 (35 emitters). Two single
+lanes hold 182 571 um2 of devices, the slice 180 424 um2: the shared loop saves 2147 um2 (1.2 %), one
+div40 and PFD less and one refsel more. Power (block decks at tt, docs/block-benches.md): div40 10.79 mW,
+the PFD 0.05 mW, refsel 5.2 mW (2.09 mA from 2.5 V): the slice draws 5.6 mW less than two single lanes,
+about 2 % of their 289 mW (14.47 pJ/bit each at 10 Gb/s, CI's lane bench). Small, since a lane's reference
+loop is a small part of it; the rest of each lane (its clock recovery, data path and demultiplexers) is
+what a lane needs of its own.
+
+What is not modelled: the supplies are the bench's ideal sources, one vcc and one vdd for both lanes and
+the shared loop, so no supply or ground impedance, no package, no coupling through a shared rail or the
+substrate between the two lanes' VCOs (which run 600 ppm apart in the bench: a coupling would pull them);
+no wire between the lanes but the estimated ckq routes to refsel (20 fF a side) and refsel to div40
+(15 fF a side).
 
 ## The link model
 
@@ -692,17 +771,17 @@ e86d91c, `python3 benches/mismatch_plot.py build/signoff/lane/spec --run TEXT`).
 
 | path | what |
 |---|---|
-| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`; refsel is the two-lane slice's), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14) and the top, lane.spice, hand-written SPICE with topology and sizing notes |
+| circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`; refsel is the two-lane slice's), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lanerx: a lane without its reference loop) and the tops, lane.spice (the single lane) and lanes2.spice (the two-lane slice), hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
-| rtl/ | the SystemVerilog logic, top beryl_logic |
+| rtl/ | the SystemVerilog logic: top beryl_logic (the single lane), beryl_logic2 (the two-lane slice), each lane a beryl_lanectl |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
-| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power), detector (the lock point) and clock (the quadrature), the two short mismatch benches, datapath (a drawn data-path cell alone on its block deck) |
-| sweeps/ | the long run outside CI (lane_half.toml, `make lane-half`) and its recorded result (sweeps/results/) |
+| benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power), detector (the lock point) and clock (the quadrature), the two short mismatch benches, datapath (a drawn data-path cell alone on its block deck), lanes2 (the two-lane slice) |
+| sweeps/ | the long runs outside CI (lane_half.toml, `make lane-half`; the two-lane slice at slow and fast, `make lanes2-corners`) and their recorded results (sweeps/results/) |
 | channel/ | the bench channel, generated by `python3 -m beryl.channel` (beryl/channel.py) |
-| beryl/ | kit header and ngspice runner, the simulation cache (simcache: a deck simulated once in a signoff run), raw reader, measurements (PRBS, energy, idle power, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the mismatch benches' measurements (matching), the block characterisation (charac) and the VCO's noise (vconoise), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
+| beryl/ | kit header and ngspice runner, the simulation cache (simcache: a deck simulated once in a signoff run), raw reader, measurements (PRBS, energy, idle power, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the mismatch benches' measurements (matching), the block characterisation (charac) and the VCO's noise (vconoise), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases), the two-lane slice's (analog2, logiccases2) and its transistor deck (lanes2deck), the device-area count (devarea) |
 | tests/ | pytest tests of the measurement code, the model, the logic and its synthesis; tests/cases/ stated parameter sets; tests/faults/ the planted faults |
 | layout/ | the drawn blocks' Magic scripts (vco.tcl, tune.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl, clkbuf.tcl; all but tune.tcl on prims.tcl's few primitives), extblock.py (EXTBlock on Magic's rppd), png.py (a GDS to a PNG) |
-| signoff/ | lane.toml, vco.toml and datapath.toml, the locked lane.limits.toml, vco.limits.toml, datapath.limits.toml and lanes2.limits.toml, pending |
+| signoff/ | lane.toml, vco.toml, datapath.toml and lanes2.toml, the locked lane.limits.toml, vco.limits.toml, datapath.limits.toml and lanes2.limits.toml, pending |
 | docs/ | plots; block-benches.md, every block deck's figures at tt, slow and fast (generated by `make benches`); docs/failures/: one note per design failure met, with its cause and fix |
 
 DEVELOPERS.md holds the rules of the work, the design conventions (levels, supplies, device limits) and the

@@ -251,6 +251,37 @@ attempt 4).
 
 The logic's power is not estimated (it is not placed and routed yet).
 
+## The two-lane slice (circuits/lanes2.spice)
+
+Two receiver lanes, a and b, each the single lane less its reference loop (lanerx), and one reference loop
+shared: refsel (CML 2:1 of the two lanes' Q clocks), one div40 and one PFD against refclk. The logic
+(rtl/beryl_logic2.sv) acquires each lane in turn through the shared loop and keeps each lane's codes,
+pump code, lock detect (on its own word clock) and PRBS checker apart. The block diagram, the reasons for
+what is shared and the bench are in the README's section "The two-lane slice".
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rxp_a, rxn_a, rxp_b, rxn_b | in | AC-coupled differential | each lane's data from its own channel |
+| refclk | in | CMOS, 125 MHz | the shared loop's reference |
+| sel | in | CMOS, static while a lane is acquired | refsel: 0 = lane a's Q clock to div40, 1 = lane b's |
+| rstref | in | CMOS | 1 = the shared div40 held in reset (the logic: while both lanes hold their dividers) |
+| up, dn | out | CMOS | the shared PFD's outputs, to the logic |
+| each lane's pins with _a or _b | | | as the single lane's (rext, calclk, trim, code, icp, en, rstdiv, half, idle; q, clk250, cmp) |
+| logic: reg_lane[1:0], reg_addr, reg_wdata, reg_we, reg_re, reg_rdata | in / out | CMOS | 0 lane a's registers, 1 lane b's, 2 the slice's (ID2 0xBE72, STATUS2, FLAGS2), 3 none (refused, flagged) |
+| logic: refused[2:0], grant[1:0] | out | CMOS | FLAGS2's refusals (lane index 3; a code for lane a, for lane b, while it held the shared loop); which lane holds the loop |
+
+| Two-lane slice at tt | Figure | Source |
+|---|---|---|
+| logic cases: both cold starts; one lane's acquisition failing while the other comes up; one lane re-acquired while the other carries data | 3 cases, 0 failures (lanes2_training met) | L |
+| bring-up of both lanes in turn through the one loop | 696 us (each lane's acquisition about 0.33 ms) | L |
+| re-acquisition of one lane, the other in data | 45 240 cycles (0.36 ms); the other lane 0 errors in 3.9 Mbit across it | L |
+| PRBS7 through both transistor lanes, energy per bit | not simulated: ngspice finds no operating point for two whole lanes (docs/failures/lanes2-operating-point.md); rows pending | T, X |
+| shared loop's saving over two single lanes: devices | 2147 um2 of 182 571 um2 (div40 and PFD 2570 um2 less, refsel 423 um2 more; device area, `python3 -m beryl.devarea`) | netlists |
+| shared loop's saving over two single lanes: power | 5.6 mW of 289 mW (div40 10.79 mW and PFD 0.05 mW less, refsel 5.2 mW more; block decks at tt) | T |
+
+The two lanes share the supplies as the bench's ideal sources: no supply or ground impedance, package or
+substrate coupling between them is modelled.
+
 ## Plots
 
 - docs/channel-loss.png: the bench channel's loss.
@@ -269,6 +300,7 @@ The logic's power is not estimated (it is not placed and routed yet).
 
 signoff/pending holds every row not met, with its figure and reason: the lane's two mismatch rows
 (prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at one of its whole-lane operating
-points, docs/failures/lane-mismatch-operating-point.md); and the locked configuration not built yet
-(lanes2: the two-lane slice). Missed stretch rows: vco_phase_noise_1mhz, idle_power, lock_offset_mismatch
+points, docs/failures/lane-mismatch-operating-point.md); and the two-lane slice's three transistor rows
+(lanes2_prbs_errors, lanes2_prbs_bits, lanes2_energy: ngspice finds no operating point for two whole
+lanes in one deck, docs/failures/lanes2-operating-point.md). Missed stretch rows: vco_phase_noise_1mhz, idle_power, lock_offset_mismatch
 (0.161 UI at three sigma, 30 seeds, against 0.03) and quadrature_error_mismatch (12.9 deg against 2).
