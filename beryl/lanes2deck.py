@@ -13,9 +13,9 @@ coarse state, its switched rails held, its pump off until EN_NS and its dividers
 the shared div40 is held by rstref with them, as the logic releases it with the first lane's rstdiv.
 refsel's sel is static at SEL, the lane that the logic acquired last (lane b after both cold starts:
 beryl.logiccases2), so the shared loop runs on lane b's clock while both lanes carry data, and lane a's
-clock goes to refsel's dump side. ngspice finds no operating point of the slice so, where it finds the
-single lane's (docs/failures/lanes2-operating-point.md: the attempts), and the first run raises with
-ngspice's message.
+clock goes to refsel's dump side. The slice's supplies come first in its port list (instance()): with them
+last, ngspice's parameter pass read vdd as a parameter inside the slice and the lanes had no supply
+(docs/failures/lanes2-operating-point.md).
 
 1. Open-loop runs (the pumps off, PRE_NS each, both transmitters at the nominal rate from t = 0): each
    lane's VCO frequency from FREQ_FROM_NS and the data's phase at its detector from PHASE_FROM_NS, each
@@ -36,7 +36,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import raw
 from .energy import energy_per_bit
-from .freq import frequency
+from .freq import FreqError, frequency
 from .kit import BenchError
 from .lanebench import GEAR_BEFORE_NS, drift_deck, thermal_drift
 from .lanedeck import initial_conditions as single_initial_conditions
@@ -73,8 +73,8 @@ def _pins(lane):
 def instance():
     """The slice's instance line, its ports in circuits/lanes2.spice's order."""
     q = {lane: " ".join(f"q_{lane}_{i}" for i in range(40)) for lane in LANES}
-    return (f"xs {_pins('a')} {_pins('b')} refclk sel rstref {q['a']} clk250_a {q['b']} clk250_b "
-            "cmp_a cmp_b up dn vcc vdd 0 lanes2")
+    return (f"xs vcc vdd 0 {_pins('a')} {_pins('b')} refclk sel rstref {q['a']} clk250_a {q['b']} clk250_b "
+            "cmp_a cmp_b up dn lanes2")
 
 
 def deck(ctx, lanes, n_bits, stop_ns, closed=True, name="lanes2", max_step_ps=MAX_STEP_PS, sel=SEL):
@@ -232,9 +232,9 @@ def run(ctx, codes, vlp, kc, stop_ns=STOP_NS):
     info.append(f"energy over {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns: {energy * 1e12:.3f} pJ/bit at 2 x 10 Gb/s "
                 f"({energy * len(LANES) / UI * 1e3:.2f} mW)")
     try:
-        f, _ = frequency(plot["time"], plot["v(xs.fdiv)"], 0.5 * ctx.vdd, settle=2e-9)
+        f, _ = frequency(plot["time"], plot["v(xs.fdiv)"] - 0.5 * ctx.vdd, settle=2e-9, min_cycles=3)
         info.append(f"the shared div40's output from 2 ns: {f / 1e6:.3f} MHz (lane b's VCO / 40)")
-    except Exception as error:  # noqa: BLE001 - an information line only
+    except FreqError as error:  # an information line only
         info.append(f"the shared div40's output: not read ({error})")
     return dict(errors=sum(o["errors"] for o in out.values()), bits_min=min(o["bits"] for o in out.values()),
                 energy=energy, power=energy * len(LANES) / UI, lanes=out, info=info, start=start)

@@ -3,10 +3,10 @@ README and the datasheet, so that both say what the run said.
 
     python3 -m beryl.tables --run "TEXT" --lane build/signoff/lane/spec/values.csv \\
         --vco build/signoff/vco/spec/values.csv [--datapath build/signoff/datapath/spec/values.csv]
-        [--write README.md docs/datasheet.md]
+        [--lanes2 build/signoff/lanes2/spec/values.csv] [--write README.md docs/datasheet.md]
 
 Each [[spec]] row and [[goal]] of the locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml,
-signoff/datapath.limits.toml)
+signoff/datapath.limits.toml, signoff/lanes2.limits.toml)
 gets a line: its limit, its figure at tt, slow and fast (or each sample), whether it is met (bold),
 where the figure comes from, and the bench that printed it. A goal's value is computed from the rows'
 figures as the limits' formula says (max / min of the named rows). With --write, the table replaces
@@ -34,8 +34,8 @@ CORNERS = ("tt", "slow", "fast")
 # against the model. The datapath configuration's benches (ctle, latch, xor, clkbuf) hold drawn cells only.
 SOURCE = {"lane": "T, X", "vco": "T, X", "model": "M (on T, X)", "term": "T", "pad": "T", "logic": "L",
           "flow": "flow", "idle": "T, X", "lane_half": "T, X", "detector": "T, X", "clock": "T, X",
-          "ctle": "X", "latch": "X", "xor": "X", "clkbuf": "X"}
-SOURCE_ROW = {"model_eye_agreement": "M against T, X"}
+          "ctle": "X", "latch": "X", "xor": "X", "clkbuf": "X", "lanes2": "T, X"}
+SOURCE_ROW = {"model_eye_agreement": "M against T, X", "lanes2_training": "L"}
 
 
 class TableError(Exception):
@@ -190,6 +190,7 @@ def main(argv=None):
     ap.add_argument("--lane", required=True, help="spec/values.csv of signoff run signoff/lane.toml")
     ap.add_argument("--vco", help="spec/values.csv of signoff run signoff/vco.toml")
     ap.add_argument("--datapath", help="spec/values.csv of signoff run signoff/datapath.toml")
+    ap.add_argument("--lanes2", help="spec/values.csv of signoff run signoff/lanes2.toml")
     ap.add_argument("--write", nargs="*", default=[])
     ap.add_argument("--schematic-vco", action="store_true",
                     help="the run simulated every block as a schematic (a run from before any was drawn)")
@@ -200,6 +201,8 @@ def main(argv=None):
             parts.append((read_limits(ROOT / "signoff/vco.limits.toml"), read_values(args.vco), "vco"))
         if args.datapath:
             parts.append((read_limits(ROOT / "signoff/datapath.limits.toml"), read_values(args.datapath), "datapath"))
+        if args.lanes2:
+            parts.append((read_limits(ROOT / "signoff/lanes2.limits.toml"), read_values(args.lanes2), "lanes2"))
         block = "\n".join([f"Figures of {args.run}. Bold: met at every corner or sample shown. Source: T transistors "
                            "(schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, "
                            "ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block "

@@ -34,12 +34,15 @@
 *            has released its own dividers (every rstdiv high) and releases it with the first
 *   refclk   125 MHz CMOS reference; up, dn the PFD's outputs (to the logic)
 * Each lane's pins are lanerx's with the suffix _a or _b (q_a_0..q_a_39 and clk250_a lane a's word).
+* The supplies come first: ngspice's parameter pass reads a .subckt line to about 1008 characters only, and
+* a port past that whose name is a parameter's (vdd) became a node named {vdd} inside, not the supply
+* (docs/failures/lanes2-operating-point.md); this line is 1016 characters long.
 *
 * Wire loads, on the floorplan of the two lanes side by side with the shared loop between their VCOs:
 * each lane's clock buffers to refsel 200 um (20 fF on each of ckq_p/ckq_n, beyond lanerx's own 15 fF to
 * its ckhalf), refsel to div40 150 um (15 fF a side, as refsel's bench), div40 to the PFD short (its
 * fdiv is one CMOS gate's load, none added); sel and rstref, static CMOS lines, carry none.
-.subckt lanes2 rxp_a rxn_a rext_a calclk_a trim_a_0 trim_a_1 trim_a_2 trim_a_3 trim_a_4
+.subckt lanes2 vcc vdd vss rxp_a rxn_a rext_a calclk_a trim_a_0 trim_a_1 trim_a_2 trim_a_3 trim_a_4
 + code_a_0 code_a_1 code_a_2 code_a_3 code_a_4 code_a_5 code_a_6 code_a_7 code_a_8 icp_a_0 icp_a_1 en_a rstdiv_a half_a idle_a
 + rxp_b rxn_b rext_b calclk_b trim_b_0 trim_b_1 trim_b_2 trim_b_3 trim_b_4
 + code_b_0 code_b_1 code_b_2 code_b_3 code_b_4 code_b_5 code_b_6 code_b_7 code_b_8 icp_b_0 icp_b_1 en_b rstdiv_b half_b idle_b
@@ -48,7 +51,7 @@
 + q_a_20 q_a_21 q_a_22 q_a_23 q_a_24 q_a_25 q_a_26 q_a_27 q_a_28 q_a_29 q_a_30 q_a_31 q_a_32 q_a_33 q_a_34 q_a_35 q_a_36 q_a_37 q_a_38 q_a_39 clk250_a
 + q_b_0 q_b_1 q_b_2 q_b_3 q_b_4 q_b_5 q_b_6 q_b_7 q_b_8 q_b_9 q_b_10 q_b_11 q_b_12 q_b_13 q_b_14 q_b_15 q_b_16 q_b_17 q_b_18 q_b_19
 + q_b_20 q_b_21 q_b_22 q_b_23 q_b_24 q_b_25 q_b_26 q_b_27 q_b_28 q_b_29 q_b_30 q_b_31 q_b_32 q_b_33 q_b_34 q_b_35 q_b_36 q_b_37 q_b_38 q_b_39 clk250_b
-+ cmp_a cmp_b up dn vcc vdd vss
++ cmp_a cmp_b up dn
 * ---- the two lanes
 xa rxp_a rxn_a rext_a calclk_a trim_a_0 trim_a_1 trim_a_2 trim_a_3 trim_a_4
 + code_a_0 code_a_1 code_a_2 code_a_3 code_a_4 code_a_5 code_a_6 code_a_7 code_a_8 icp_a_0 icp_a_1 en_a rstdiv_a half_a idle_a

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from beryl import lanes2deck
+from beryl import kit
 from beryl.kit import BenchError, CIRCUITS
 
 from test_lanemode import MAP, FakeContext as LaneContext
@@ -98,3 +99,29 @@ def test_each_lane_starts_on_its_own_receiver():
 def test_bad_inputs_are_refused(lanes, sel):
     with pytest.raises(BenchError):
         lanes2deck.deck(FakeContext(), lanes, 10, 2.0, sel=sel)
+
+
+def _joined_subckt_lines(text):
+    lines, out = text.splitlines(), []
+    for i, line in enumerate(lines):
+        if line.lower().startswith(".subckt "):
+            joined = line
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                joined += " " + more[1:].strip()
+            out.append(joined)
+    return out
+
+
+def test_no_port_named_as_a_parameter_lies_past_what_ngspice_reads():
+    """ngspice's parameter pass reads a .subckt line to about 1008 characters: a port past that whose name
+    is a parameter's (vdd) became a node named {vdd} inside the slice (docs/failures/lanes2-operating-point.md).
+    Every circuit's ports that share a name with the corner header's parameters lie within 1000."""
+    params = set(re.findall(r"^\.param\s+(\w+)\s*=", kit.header_text("tt"), re.M | re.I))
+    assert {"vdd", "vcc"} <= {p.lower() for p in params}
+    for path in sorted(CIRCUITS.glob("*.spice")):
+        for line in _joined_subckt_lines(path.read_text()):
+            for m in re.finditer(r"\S+", line):
+                if m.group().lower() in {p.lower() for p in params}:
+                    assert m.end() <= 1000, f"{path.name}: port {m.group()} ends at character {m.end()}"

@@ -1,6 +1,6 @@
-"""The logic synthesises: Yosys reads rtl/ with read_slang (built in) and maps it to the kit's
-sg13g2_stdcell library (typical Liberty: dfflibmap and abc), with no warning, no latch and no cell
-left unmapped. A missing yosys or Liberty file fails the test with its reason (never a skip).
+"""The logic synthesises, the single lane's top and the two-lane slice's: Yosys reads rtl/ with read_slang
+(built in) and maps it to the kit's sg13g2_stdcell library (typical Liberty: dfflibmap and abc), with no
+warning, no latch and no cell left unmapped. A missing yosys or Liberty file fails the test with its reason (never a skip).
 
 Yosys's default abc script for a Liberty file runs scorr and dretime, which print 'ABC: Warning: The
 network is combinational' for every combinational cone; the script here is that default without
@@ -62,12 +62,12 @@ def problems(log, cells, latches):
     return found, counts
 
 
-def run_yosys(folder):
+def run_yosys(folder, top=logicsim.TOP):
     if shutil.which("yosys") is None:
         pytest.fail("yosys is not installed: the synthesis test can't run")
     if not LIB.is_file():
         pytest.fail(f"no Liberty file {LIB}: the synthesis test can't run")
-    (folder / "synth.ys").write_text(script(LIB, logicsim.rtl_files()))
+    (folder / "synth.ys").write_text(script(LIB, logicsim.rtl_files(), top))
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "dumb")
     done = subprocess.run(["yosys", "-s", "synth.ys"], cwd=folder, env=env, capture_output=True, text=True,
                           timeout=600)
@@ -83,6 +83,18 @@ def test_rtl_synthesises_to_the_kit_cells_clean(tmp_path):
     assert not found, found[:10]
     flops = sum(n for name, n in counts.items() if name.startswith("sg13g2_df"))
     assert flops > 500, f"only {flops} flip-flops: the design did not elaborate whole"
+
+
+def test_two_lane_logic_synthesises_to_the_kit_cells_clean(tmp_path):
+    """The two-lane slice's top (beryl_logic2: two lanes and the arbiter) maps as cleanly, with more than
+    twice the single lane's flip-flops' worth of state (two lanes, each with its word-clock monitor)."""
+    rc, log, cells = run_yosys(tmp_path, logicsim.TOP2)
+    (tmp_path / "yosys.log").write_text(log)
+    assert rc == 0, f"yosys failed (exit {rc}); see {tmp_path / 'yosys.log'}"
+    found, counts = problems(log, cells, latch_cells(LIB.read_text()))
+    assert not found, found[:10]
+    flops = sum(n for name, n in counts.items() if name.startswith("sg13g2_df"))
+    assert flops > 1000, f"only {flops} flip-flops: the slice's logic did not elaborate whole"
 
 
 # ---- the checks above, on known inputs

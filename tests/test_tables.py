@@ -126,3 +126,14 @@ def test_source_of_a_drawn_cells_bench_and_of_a_schematic_run(tmp_path):
     assert got["errors"].endswith("| T, X | lane |")
     got = rows(tables.table([(limits, tables.read_values(csv), "datapath")], extracted=False))
     assert got["errors"].endswith("| T | lane |")
+
+
+def test_source_of_the_two_lane_slice_s_rows(tmp_path):
+    limits = {"spec": [{"name": "lanes2_prbs_errors", "figure": "lanes2.prbs_errors", "max": 0, "corners": ["tt"]},
+                       {"name": "lanes2_training", "figure": "lanes2.logic_failures", "max": 0, "corners": ["tt"]}]}
+    csv = write(tmp_path, "row,where,value,unit,netlist\nlanes2_prbs_errors,tt,0,bits,layout\n"
+                "lanes2_training,tt,1,,layout\n")
+    got = rows(tables.table([(limits, tables.read_values(csv), "lanes2")]))
+    assert got["lanes2_prbs_errors"].endswith("| T, X | lanes2 |") and "**0**" in got["lanes2_prbs_errors"]
+    # the logic's row is the RTL on the model; a failure is not bold
+    assert got["lanes2_training"].endswith("| L | lanes2 |") and "**" not in got["lanes2_training"]

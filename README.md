@@ -25,7 +25,7 @@ the detector's clock by 2) runs at tt as a long run outside CI (`make lane-half`
 sweeps/results/lane_half_tt.txt), and CI's idle bench measures the lane's idle power over its active power
 at tt. The two-lane slice (circuits/lanes2.spice, signoff/lanes2.toml) shares one reference loop between two
 lanes, trained in turn by the two-lane logic (rtl/beryl_logic2.sv). docs/datasheet.md is the datasheet.
-What is not met is in signoff/pending: the lane under mismatch and the two-lane slice's transistor rows (ngspice finds no operating point for two whole lanes in one deck).
+What is not met is in signoff/pending: the lane under mismatch.
 
 ## Block diagram
 
@@ -634,40 +634,47 @@ ppm slow), its three cases (beryl.logiccases2: both cold starts; lane a's acquis
 its VCO short of 5 GHz, while lane b comes up after it; lane a re-acquired after a lost lock while lane b
 carries data), then the whole slice as transistors at tt with the codes of the cold starts: each lane
 through its own channel, lane a's transmitter at +300 ppm, lane b's at -300 ppm and a quarter UI late,
-both lanes' words compared. Two lanes in one ngspice deck needed two changes to the single lane's start:
-rshunt = 1e11 (without it ngspice found no operating point for two lanes where it finds one's) and no
-holds on the switched rails (with them the first time point failed); docs/failures/lanes2-operating-point.md
-has the record. Slow and fast are `make lanes2-corners`, outside CI, with their results in
+both lanes' words compared, each lane started as the single lane is (beryl/lanedeck.py's start
+procedure, on its own receiver). Slow and fast are `make lanes2-corners`, outside CI, with their results in
 sweeps/results/.
 
-Results (`signoff sim signoff/lanes2.toml lanes2 --corner tt`, 2026-12-22, the drawn cells as extracted;
-the logic on the model of that run's block simulations):
+Results (`signoff sim signoff/lanes2.toml lanes2 --corner CORNER`, 2026-12-22, the circuits and benches as
+committed with these figures; the drawn cells as extracted, the other blocks schematics; the
+logic on the model of the same run's block simulations; slow and fast are `make lanes2-corners`, recorded
+in sweeps/results/):
 
-| lanes2 at tt | figure | row |
-|---|---|---|
-| logic cases (L) | 3, 0 failures | lanes2_training (at most 0): met |
-| both cold starts | both lanes in data after 696 us, the loop serving lane a then lane b; each lane trim 15, centre 289, pump 0 (the model's best), 1045 80-bit words each, 0 errors | |
-| lane a's VCO short of 5 GHz | lane a: acquisition time-out and no-crossing flags, FAIL, en never high; lane b: data after it, 1045 words, 0 errors | |
-| lane a re-acquired | lost lock seen in 3696 cycles, the loop granted 8 cycles later, data again after 45 240 cycles (0.36 ms); lane b in data throughout, 49 357 words (3.9 Mbit) counted across it, 0 errors, its model's phase in the eye; a code written for lane a while it held the loop and an access at lane index 3 refused and flagged, a code for lane b taken | |
-| prbs_errors, bits_compared_min, energy_pj_bit (T, X) | none: ngspice finds no operating point of the slice | lanes2_prbs_errors, lanes2_prbs_bits, lanes2_energy: not met (signoff/pending) |
+| lanes2 | tt | slow | fast | row (at tt) |
+|---|---|---|---|---|
+| logic cases, failures (L) | 3, 0 | 3, 0 | 3, 0 | lanes2_training (at most 0): met |
+| PRBS7 errors, both lanes summed (T, X) | 0 | 0 | 0 | lanes2_prbs_errors (at most 0): met |
+| bits compared, the lane with fewer (T, X; short runs, no error rate) | 320 | 280 | 320 | lanes2_prbs_bits (at least 254): met |
+| energy of the slice over 2 x 10 Gb/s, pJ/bit (T, X) | 14.211 (284.2 mW) | 11.494 (229.9 mW) | 17.778 (355.6 mW) | lanes2_energy (at most 20): met |
+| data phase at the detector, lane a / lane b, UI after pdi's crossing | 0.380 / 0.616 | 0.395 / 0.672 | 0.383 / 0.599 | |
 
-The transistor slice is not simulated: ngspice finds no operating point for two whole lanes in one deck,
-where it finds one lane's in 16 s (two copies of the single lane's own converging deck fail alike), and
-neither one lane's operating point as the first guess, nor its options, nor a start from zero supplies
-or from idle brought it (docs/failures/lanes2-operating-point.md). So no error count, bit count or
-energy of the slice is claimed. The bench runs the slice's deck, prints the logic's figures and fails at
-its first open-loop run's operating point; its rows stay on signoff/pending. Slow and fast
-(`make lanes2-corners`): sweeps/results/lanes2_slow.txt and lanes2_fast.txt, the same failure.
+At tt the logic brings both lanes up in 696 us, the loop serving lane a, then lane b (each lane trim 15,
+centre 289, pump 0, the model's best; 1045 80-bit words each, 0 errors); with lane a's VCO short of
+5 GHz, lane a times out to FAIL with its acquisition flags and never raises en, and lane b comes up after
+it; with lane a re-acquired after a lost lock (seen in 3696 cycles, the loop granted 8 cycles later,
+data again after 45 240 cycles, 0.36 ms), lane b stays in data, 49 357 words (3.9 Mbit) counted across it
+with 0 errors and its model's phase in the eye; a code written for lane a while it held the loop and an
+access at lane index 3 are refused and flagged, a code for lane b is taken. In the transistor slice each
+lane's words were aligned and compared at once (8 words each at tt, from 11.2 ns); lane b, started a
+quarter UI late, pulls in over the first 15 ns (docs/lanes2-tt.png), and the two lanes sit on either side
+of the eye centre by their static phase error at +-300 ppm. A first run of the slice had no operating
+point: the supplies were last in its long port list, past the 1008 characters of a .subckt line that
+ngspice's parameter pass reads, and inside the slice vdd became a node named {vdd}
+(docs/failures/lanes2-operating-point.md); the supplies now come first, and a test holds every circuit's
+ports that share a parameter's name within 1000 characters.
 
 What the sharing saves. Device area (`python3 -m beryl.devarea`: the devices' own area, MOS gates,
 resistor and MIM bodies, summed through every level; a layout is several times it): one lane's reference
 loop is div40 2562 um2 (70 HBT emitters) and the PFD 7.5 um2; refsel is 423 um2 (35 emitters). Two single
 lanes hold 182 571 um2 of devices, the slice 180 424 um2: the shared loop saves 2147 um2 (1.2 %), one
-div40 and PFD less and one refsel more. Power (block decks at tt, docs/block-benches.md): div40 10.79 mW,
-the PFD 0.05 mW, refsel 5.2 mW (2.09 mA from 2.5 V): the slice draws 5.6 mW less than two single lanes,
-about 2 % of their 289 mW (14.47 pJ/bit each at 10 Gb/s, CI's lane bench). Small, since a lane's reference
-loop is a small part of it; the rest of each lane (its clock recovery, data path and demultiplexers) is
-what a lane needs of its own.
+div40 and PFD less and one refsel more. Power at tt, transistors: the slice 284.2 mW (14.211 pJ/bit over
+20 Gb/s, above), two single lanes 289.4 mW (14.473 pJ/bit each at 10 Gb/s, the lane bench of the same
+netlists): 5.2 mW (1.8 %) less, as the block decks predict (div40 10.79 mW and the PFD 0.05 mW less, refsel
+5.2 mW more: 5.6 mW, docs/block-benches.md). Small, since a lane's reference loop is a small part of it;
+the rest of each lane (its clock recovery, data path and demultiplexers) is what a lane needs of its own.
 
 What is not modelled: the supplies are the bench's ideal sources, one vcc and one vdd for both lanes and
 the shared loop, so no supply or ground impedance, no package, no coupling through a shared rail or the
@@ -765,7 +772,9 @@ docs/layout-logic.png (the routed logic, `benches/layout_plot.py` on the flow's 
 benches/lane_plot.py` on the lane's raw file), docs/model-jtf.png (jitter transfer, three corners, two
 modes) and docs/model-bathtub-tt.png (`python3 -m beryl.model.plots`), docs/training-tt.png
 (`python3 benches/logic_plot.py`), docs/mismatch-tt.png (the detector's and clock's 30 seeds of CI's run at
-e86d91c, `python3 benches/mismatch_plot.py build/signoff/lane/spec --run TEXT`).
+e86d91c, `python3 benches/mismatch_plot.py build/signoff/lane/spec --run TEXT`), docs/lanes2-tt.png (the two-lane slice at tt: each lane's
+loop control voltage and data phase over the run, `python3 benches/lanes2_plot.py RAW --run TEXT` on the
+lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22).
 
 ## Where things are
 

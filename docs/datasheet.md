@@ -270,15 +270,18 @@ what is shared and the bench are in the README's section "The two-lane slice".
 | logic: reg_lane[1:0], reg_addr, reg_wdata, reg_we, reg_re, reg_rdata | in / out | CMOS | 0 lane a's registers, 1 lane b's, 2 the slice's (ID2 0xBE72, STATUS2, FLAGS2), 3 none (refused, flagged) |
 | logic: refused[2:0], grant[1:0] | out | CMOS | FLAGS2's refusals (lane index 3; a code for lane a, for lane b, while it held the shared loop); which lane holds the loop |
 
-| Two-lane slice at tt | Figure | Source |
-|---|---|---|
-| logic cases: both cold starts; one lane's acquisition failing while the other comes up; one lane re-acquired while the other carries data | 3 cases, 0 failures (lanes2_training met) | L |
-| bring-up of both lanes in turn through the one loop | 696 us (each lane's acquisition about 0.33 ms) | L |
-| re-acquisition of one lane, the other in data | 45 240 cycles (0.36 ms); the other lane 0 errors in 3.9 Mbit across it | L |
-| PRBS7 through both transistor lanes, energy per bit | not simulated: ngspice finds no operating point for two whole lanes (docs/failures/lanes2-operating-point.md); rows pending | T, X |
-| shared loop's saving over two single lanes: devices | 2147 um2 of 182 571 um2 (div40 and PFD 2570 um2 less, refsel 423 um2 more; device area, `python3 -m beryl.devarea`) | netlists |
-| shared loop's saving over two single lanes: power | 5.6 mW of 289 mW (div40 10.79 mW and PFD 0.05 mW less, refsel 5.2 mW more; block decks at tt) | T |
+| Two-lane slice (`signoff sim signoff/lanes2.toml lanes2`, 2026-12-22) | tt | slow | fast | Source |
+|---|---|---|---|---|
+| logic cases: both cold starts; one lane's acquisition failing while the other comes up; one lane re-acquired while the other carries data | 3, 0 failures | 3, 0 failures | 3, 0 failures | L |
+| PRBS7 through both transistor lanes (+300 and -300 ppm), errors summed | 0 in 2 x 320 bits | 0 in 2 x 280 bits | 0 in 2 x 320 bits | T, X |
+| energy of the slice over 2 x 10 Gb/s, every clock buffer and the shared loop included | 14.211 pJ/bit | 11.494 pJ/bit | 17.778 pJ/bit | T, X |
+| bring-up of both lanes in turn through the one loop (tt) | 696 us | | | L |
+| re-acquisition of one lane, the other in data (tt) | 0.36 ms; the other lane 0 errors in 3.9 Mbit across it | | | L |
+| the shared loop's saving over two single lanes, power (tt) | 5.2 mW of 289.4 mW | | | T, X |
+| the shared loop's saving over two single lanes, devices | 2147 um2 of 182 571 um2 (`python3 -m beryl.devarea`) | | | netlists |
 
+Short runs prove no low error rate; the rows are the typical corner's (the locked limits), slow and fast
+are the recorded runs outside CI (sweeps/results/).
 The two lanes share the supplies as the bench's ideal sources: no supply or ground impedance, package or
 substrate coupling between them is modelled.
 
@@ -294,13 +297,12 @@ substrate coupling between them is modelled.
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
 - docs/layout-ctle.png, docs/layout-cml_latch.png, docs/layout-cml_xor.png, docs/layout-clkbuf.png: the
   drawn data-path cells (areas and extracted wiring in the section "Drawn cells" above).
+- docs/lanes2-tt.png: the two-lane slice at tt (transistors, the drawn cells extracted): each lane's loop control voltage and data phase over the closed loop, lane a at +300 ppm, lane b at -300 ppm and a quarter UI late (`python3 benches/lanes2_plot.py` on the lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22).
 - docs/mismatch-tt.png: the detector's lock-point offset, the clock's I-to-Q error offset and cki's duty-cycle error offset over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at 246773e), with their mean and three sigma.
 
 ## Open items
 
 signoff/pending holds every row not met, with its figure and reason: the lane's two mismatch rows
 (prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at one of its whole-lane operating
-points, docs/failures/lane-mismatch-operating-point.md); and the two-lane slice's three transistor rows
-(lanes2_prbs_errors, lanes2_prbs_bits, lanes2_energy: ngspice finds no operating point for two whole
-lanes in one deck, docs/failures/lanes2-operating-point.md). Missed stretch rows: vco_phase_noise_1mhz, idle_power, lock_offset_mismatch
+points, docs/failures/lane-mismatch-operating-point.md). Missed stretch rows: vco_phase_noise_1mhz, idle_power, lock_offset_mismatch
 (0.161 UI at three sigma, 30 seeds, against 0.03) and quadrature_error_mismatch (12.9 deg against 2).
