@@ -11,7 +11,7 @@ set tree_built [expr {[info exists ::clock_tree_built] && $::clock_tree_built}]
 set sta_only [expr {[info exists ::beryl_sta_only] && $::beryl_sta_only}]
 
 # ---- clocks
-# clk: the logic's own clock, the 125 MHz reference (rtl/beryl_lanectl.sv's header, for beryl_logic's one lane).
+# clk: the logic's own clock, the 125 MHz reference (rtl/beryl_logic.sv's header).
 create_clock -name clk -period 8.0 [get_ports clk]
 # clk250: the recovered 250 MHz word clock from the lane's demux15 (the CMOS 1:5).
 create_clock -name clk250 -period 4.0 [get_ports clk250]
@@ -41,7 +41,7 @@ if {$tree_built} {
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# ---- crossings between the clocks, each synchronised in the RTL (rtl/beryl_lanectl.sv's header lists
+# ---- crossings between the clocks, each synchronised in the RTL (rtl/beryl_logic.sv's header lists
 # them), so the clocks are asynchronous groups; clk125w is clk250's own division and shares its group.
 #   clk -> clk250: the PRBS counters' clear, a toggle through two flops (beryl_pulsesync u_clear); the
 #                  snapshot's request, two flops (beryl_snapshot u_snap, its beryl_sync2 u_req).

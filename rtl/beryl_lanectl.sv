@@ -1,7 +1,9 @@
-// beryl_lanectl: one receiver lane's control logic: its registers, sequencer, termination calibration,
-// frequency acquisition, lock detect, pump code, and its recovered-data domain. beryl_logic is one of
-// these for the single lane, with its own reference loop (SHARED = 0, grant tied high); beryl_logic2 holds
-// two, which share one reference loop (SHARED = 1). It runs at 125 MHz on clk, derived from the 125 MHz
+// beryl_lanectl: one receiver lane's control logic when its reference loop is shared (beryl_logic2 holds
+// two): its registers, sequencer (beryl_seq_shared), termination calibration, frequency acquisition, lock
+// detect, pump code, and its recovered-data domain. It is beryl_logic's body (the single lane's, with its
+// own loop) with the loop's request and grant and lock detect on the lane's own word clock; beryl_logic
+// keeps its own body so that its synthesised netlist and routed block stay as they were
+// (docs/failures/logic-wrapper-flow-slack.md). It runs at 125 MHz on clk, derived from the 125 MHz
 // reference; the PRBS checker and the last 1:2 run on the lane's recovered clock clk250, which is not
 // synchronous with it (the data may be 300 ppm off).
 //
@@ -10,17 +12,17 @@
 // dividers' reset, 1 = held); half (5 Gb/s mode) and idle (the idle power-down) for the lane's mode pins;
 // up, dn from the reference loop's PFD (circuits/lane.spice's own, or the slice's shared one).
 //
-// The reference loop shared (SHARED = 1): the lane asks for the loop (req) from the end of its power-up
+// The reference loop shared: the lane asks for the loop (req) from the end of its power-up
 // wait through PFDWAIT, CAL and ACQ, and waits for grant before PFDWAIT and while in ACQ (beryl_seq);
 // the PFD's counts (beryl_pfdmon on up and dn) serve only PFDWAIT and acquisition, which run only under
 // grant. Lock detect and the wake path's detector count the lane's own word clock instead (beryl_wordmon:
 // clk250 / 2 at full rate, clk250 at half rate, 125 MHz at lock as fdiv is), so that a lane in LOCK,
-// WAKELOCK or DATA needs nothing of the shared loop. With SHARED = 0 they count the PFD's dn edges.
+// WAKELOCK or DATA needs nothing of the shared loop (beryl_logic's count the PFD's dn edges).
 //
 // Clock domains and crossings:
 //   clk     everything but what follows
 //   up, dn  a 4-bit Gray counter each (beryl_pfdmon), into clk through two-flop synchronisers
-//   clk250  beryl_demux12 and beryl_prbs7chk (and beryl_wordmon's count, SHARED = 1); reset by
+//   clk250  beryl_demux12, beryl_prbs7chk and beryl_wordmon's count; reset by
 //           beryl_rstsync; the PRBS counts reach clk by a request/acknowledge snapshot (beryl_snapshot),
 //           in_sync by a two-flop synchroniser, the counters' clear from clk by a toggle
 //           (beryl_pulsesync), beryl_wordmon's Gray count through two-flop synchronisers
@@ -33,7 +35,6 @@
 module beryl_lanectl
   import beryl_pkg::*;
 #(
-    parameter bit SHARED       = 1'b0,
     parameter int PWRUP_CYCLES = 512,
     parameter int PWR_TIMEOUT  = 2048,
     parameter int CAL_TIMEOUT  = 2048,
@@ -74,7 +75,7 @@ module beryl_lanectl
     input  logic [39:0] q,
     output logic [79:0] q80,
     output logic        q80_valid,
-    // the reference loop (SHARED = 1): req, the lane asks for it; grant, it holds it (tie high: its own)
+    // the shared reference loop: req, the lane asks for it; grant, it holds it
     input  logic        grant,
     output logic        req
 );
@@ -150,7 +151,7 @@ module beryl_lanectl
       .locked(wake_ok), .lost(wake_lost_unused), .slow_slips(wake_slow_slips),
       .fast_slips(wake_fast_slips));
 
-  beryl_seq #(
+  beryl_seq_shared #(
       .PWRUP_CYCLES(PWRUP_CYCLES), .PWR_TIMEOUT(PWR_TIMEOUT), .CAL_TIMEOUT(CAL_TIMEOUT),
       .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT), .WAKE_SETTLE(WAKE_SETTLE),
       .WAKE_PULL(WAKE_PULL), .WAKE_TIMEOUT(WAKE_TIMEOUT)
@@ -200,14 +201,8 @@ module beryl_lanectl
 
   beryl_sync2 #(.W(1)) u_sync_prbs (.clk(clk), .rst_n(rstc_n), .d(sync250), .q(prbs_sync));
 
-  // ---- what lock detect counts: the PFD's dn edges (the lane's own reference loop), or the lane's own
-  //      word clock at 125 MHz (a shared loop, which the lane holds only while it acquires)
-  generate
-    if (SHARED) begin : g_own
-      beryl_wordmon u_wordmon (
-          .clk(clk), .rstc_n(rstc_n), .clk250(clk250), .rst250_n(rst250_n), .half(half), .step(lock_step));
-    end else begin : g_pfd
-      assign lock_step = dn_step;
-    end
-  endgenerate
+  // ---- what lock detect counts: the lane's own word clock at 125 MHz (the shared loop is the lane's only
+  //      while it acquires)
+  beryl_wordmon u_wordmon (
+      .clk(clk), .rstc_n(rstc_n), .clk250(clk250), .rst250_n(rst250_n), .half(half), .step(lock_step));
 endmodule

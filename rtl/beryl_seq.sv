@@ -27,12 +27,6 @@
 //   FAIL     pump off; codes kept; waits for start
 // start (a pulse) begins again from PWRUP in any state. Each wait's timer is a count of clk cycles.
 //
-// A reference loop shared between lanes (beryl_logic2): req asks for it from the end of PWRUP's wait
-// through PFDWAIT, CAL and ACQ (ACQ without the code override), and grant says this lane holds it.
-// PWRUP goes on to PFDWAIT only under grant (its dividers stay held until then), and ACQ searches only
-// under grant: while it waits, acquisition is not run and ACQ's timer stays at 0, so its time-out counts
-// from the grant. A lane with its own loop ties grant high, which leaves every transition as it was.
-//
 // Wake time: WAKE_SETTLE + WAKE_PULL + one wake window of 128 = 224 cycles from the end of idle to
 // DATA (1.79 us at 125 MHz) when the first window is good, as the logic bench reads WAKECYCLES at
 // every corner. The loop has WAKE_PULL + 128 cycles (1.28 us) to settle before data are declared,
@@ -52,8 +46,6 @@ module beryl_seq #(
     input  logic        rst_n,
     input  logic        start,
     input  logic        idle_req,
-    input  logic        grant,         // the reference loop is this lane's (tied high when it is its own)
-    output logic        req,           // this lane asks for the reference loop
     input  logic        skip_cal,
     input  logic        skip_acq,
     input  logic [1:0]  up_step,
@@ -98,18 +90,13 @@ module beryl_seq #(
   logic [7:0]  dn_edges;
   logic [15:0] wake_count;
   logic [3:0]  next;
-  logic        acq_wait;    // in ACQ, waiting for the shared reference loop
-
-  assign acq_wait = state == S_ACQ && !skip_acq && !grant;
-  assign req = (state == S_PWRUP && timer >= 16'(PWRUP_CYCLES - 1)) || state == S_PFDWAIT || state == S_CAL
-               || (state == S_ACQ && !skip_acq);
 
   // the next state, and whether the present one timed out
   always_comb begin
     next = state;
     case (state)
       S_OFF:      next = S_OFF;
-      S_PWRUP:    if (timer >= 16'(PWRUP_CYCLES - 1) && grant) next = S_PFDWAIT;
+      S_PWRUP:    if (timer == 16'(PWRUP_CYCLES - 1)) next = S_PFDWAIT;
       S_PFDWAIT:  if (up_edges >= 8'(ALIVE_EDGES) && dn_edges >= 8'(ALIVE_EDGES)) next = S_CAL;
                   else if (timer == 16'(PWR_TIMEOUT - 1)) next = S_FAIL;
       S_CAL:      if (skip_cal || cal_done) next = S_ACQ;
@@ -154,7 +141,7 @@ module beryl_seq #(
       wake_cycles  <= 16'd0;
     end else begin
       state <= next;
-      timer <= (next != state || start || acq_wait) ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 1'b1);
+      timer <= (next != state || start) ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 1'b1);
 
       // the flags: the state that timed out, on the cycle it leaves for FAIL
       pwr_timeout  <= !start && state == S_PFDWAIT  && next == S_FAIL;
@@ -180,7 +167,7 @@ module beryl_seq #(
 
       // outputs, registered from the next state
       cal_run  <= next == S_CAL && !skip_cal;
-      acq_run  <= next == S_ACQ && !skip_acq && grant;
+      acq_run  <= next == S_ACQ && !skip_acq;
       lock_run <= next == S_LOCK || next == S_DATA;
       lock_preset <= !start && state == S_WAKELOCK && next == S_DATA;
       wake_run <= state == S_WAKELOCK && next == S_WAKELOCK && timer >= 16'(WAKE_PULL - 1);

@@ -612,9 +612,9 @@ sizes and their reasons.
 | vcc current, mA | 2.09 | 1.78 | 2.49 |
 | largest Vce / Vbc, V (1.6 / +0.4) | 1.35 / 0.22 | 1.30 / 0.16 | 1.43 / 0.25 |
 
-The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic is
-one of them with its own loop), so each lane's registers, calibration, acquisition, pump code, lock
-detect and PRBS checker are its own. A lane asks for the loop (beryl_seq's req) from the end of its
+The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic's
+body) with the shared loop's request and grant, so each lane's registers, calibration, acquisition, pump
+code, lock detect and PRBS checker are its own. A lane asks for the loop (beryl_seq_shared's req) from the end of its
 power-up wait through PFDWAIT, calibration and acquisition; it waits for the grant at the end of PWRUP
 (its dividers held) and in ACQ (acquisition not run and ACQ's time-out not counting), so a lane under
 acquisition always counts its own VCO. The arbiter gives the free loop to a lane that asks (both asking:
@@ -731,7 +731,12 @@ logic's clock), lock detect (beryl_lockdet: PFD slips over 2048-cycle windows), 
 (beryl_icp: the table code in data, the largest code while the loop pulls in, in LOCK and WAKELOCK),
 the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's domain), the
 PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a request
-and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. Wake goes back
+and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. The two-lane slice's
+top beryl_logic2 holds two beryl_lanectl, each beryl_logic's body on a copy of the sequencer with the
+shared loop's waits (beryl_seq_shared) and lock detect on the lane's own word clock (beryl_wordmon), and
+the shared loop's arbiter ("The two-lane slice"); beryl_logic and beryl_seq stay as they were, so that the
+single lane's synthesised netlist and routed block do too (docs/failures/logic-wrapper-flow-slack.md).
+Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
 sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4653 cells at the typical
@@ -782,7 +787,7 @@ lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22)
 |---|---|
 | circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`; refsel is the two-lane slice's), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lanerx: a lane without its reference loop) and the tops, lane.spice (the single lane) and lanes2.spice (the two-lane slice), hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
-| rtl/ | the SystemVerilog logic: top beryl_logic (the single lane), beryl_logic2 (the two-lane slice), each lane a beryl_lanectl |
+| rtl/ | the SystemVerilog logic: top beryl_logic (the single lane), beryl_logic2 (the two-lane slice: two beryl_lanectl on beryl_seq_shared) |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
 | benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power), detector (the lock point) and clock (the quadrature), the two short mismatch benches, datapath (a drawn data-path cell alone on its block deck), lanes2 (the two-lane slice) |
 | sweeps/ | the long runs outside CI (lane_half.toml, `make lane-half`; the two-lane slice at slow and fast, `make lanes2-corners`) and their recorded results (sweeps/results/) |
