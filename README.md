@@ -49,7 +49,7 @@ The specification's table of the last whole `signoff run` of signoff/lane.toml a
 written into this file and the datasheet by `python3 -m beryl.tables` from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run on a clean clone of main at 118dd53 (2026-12-21, 2135 s; the same figures as at 246773e). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run on a clean clone of main at b05f903 (2026-12-22, 3275 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -94,6 +94,10 @@ Figures of CI's run on a clean clone of main at 118dd53 (2026-12-21, 2135 s; the
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
+| lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
+| lanes2_prbs_bits | at least 254 | bits | **320** |  |  | T, X | lanes2 |
+| lanes2_energy | at most 20 | pJ/bit | **14.21** |  |  | T, X | lanes2 |
+| lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
 That run is the last whole one (`.ci/run` on a clean clone, empty HOME: exit 0 in 2135 s, pytest 630
@@ -218,6 +222,11 @@ clone): 2135 s (36 min) in all; the spec check of signoff/lane.toml 2002 s, its 
 signoff/vco.toml's spec check 1009 s, signoff/datapath.toml's 56 s.
 At 3e74d20 (review mends of a test and a deck's header after it): 2317 s (39 min) in all, the spec check of
 signoff/lane.toml 2208 s, every figure the same.
+At b05f903 (2026-12-22, the two-lane slice's configuration signoff/lanes2.toml beside the others;
+`.ci/run` on a clean clone): 3275 s (55 min) in all; signoff/lanes2.toml's spec check 3239 s (its bench:
+block simulations 396 s, the three logic cases 218 s, the transistor slice 2610 s), signoff/lane.toml's
+2378 s and its faults check 96 s, every figure of lane's spec/values.csv the same as at 9adf3a0; pytest
+670 passed, 1 xfailed.
 (The landing
 CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
 passed their 30 minutes.)
@@ -614,8 +623,8 @@ sizes and their reasons.
 
 The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic's
 body) with the shared loop's request and grant, so each lane's registers, calibration, acquisition, pump
-code, lock detect and PRBS checker are its own. A lane asks for the loop (beryl_seq_shared's req) from the end of its
-power-up wait through PFDWAIT, calibration and acquisition; it waits for the grant at the end of PWRUP
+code, lock detect and PRBS checker are its own. A lane asks for the loop (beryl_seq_shared's req) from
+the end of its power-up wait through PFDWAIT, calibration and acquisition; it waits for the grant at the end of PWRUP
 (its dividers held) and in ACQ (acquisition not run and ACQ's time-out not counting), so a lane under
 acquisition always counts its own VCO. The arbiter gives the free loop to a lane that asks (both asking:
 the one not served last, lane a first), sets sel, waits 8 cycles for refsel and div40 to settle, grants, and

@@ -97,7 +97,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of CI's run on a clean clone of main at 118dd53 (2026-12-21, 2135 s; the same figures as at 246773e). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run on a clean clone of main at b05f903 (2026-12-22, 3275 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -142,6 +142,10 @@ Figures of CI's run on a clean clone of main at 118dd53 (2026-12-21, 2135 s; the
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
+| lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
+| lanes2_prbs_bits | at least 254 | bits | **320** |  |  | T, X | lanes2 |
+| lanes2_energy | at most 20 | pJ/bit | **14.21** |  |  | T, X | lanes2 |
+| lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
 That is the last whole run: signoff/datapath.toml and signoff/vco.toml SIGNOFF PASS, signoff/lane.toml
