@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half lanes2-corners model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -37,6 +37,8 @@ XSCHEM_REF ?= circuits
 help:
 	@echo "make lane-half                 the long run outside CI: the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml),"
 	@echo "                               its result written to sweeps/results/lane_half_tt.txt"
+	@echo "make lane-seeds                outside CI: the lane bench on ten more mismatch samples at tt (signoff sim"
+	@echo "                               --samples 10 --seed 2), the result written to sweeps/results/lane_seeds_tt.txt"
 	@echo "make lanes2-corners            outside CI: the two-lane slice's bench at slow and fast (signoff/lanes2.toml),"
 	@echo "                               the results written to sweeps/results/lanes2_slow.txt and lanes2_fast.txt"
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
@@ -120,6 +122,22 @@ lanes2-corners: venv layout xschem-build
 	  } > sweeps/results/lanes2_$$c.txt; echo $$status > build/signoff/lanes2_$$c.rc ) & done; wait; \
 	  cat sweeps/results/lanes2_slow.txt sweeps/results/lanes2_fast.txt; \
 	  [ "$$(cat build/signoff/lanes2_slow.rc)" = 0 ] && [ "$$(cat build/signoff/lanes2_fast.rc)" = 0 ]
+
+# Ten more mismatch samples of the lane at tt, outside CI (signoff/lane.toml's rows take three): signoff sim of
+# the lane bench with another draw of its samples (--seed 2); the result, pass or fail, is written to
+# sweeps/results/lane_seeds_tt.txt, which is committed.
+lane-seeds: venv layout xschem-build
+	@mkdir -p build/signoff sweeps/results
+	@status=0; signoff sim signoff/lane.toml lane --corner tt --samples 10 --seed 2 -j $(JOBS) \
+	    --out build/signoff/lane_seeds > build/signoff/lane_seeds.out 2>&1 || status=$$?; \
+	{ echo "# The lane on ten more mismatch samples at tt: the recorded result of the run outside CI, written by"; \
+	  echo "# make lane-seeds on $$(date -u +%Y-%m-%d) (signoff sim signoff/lane.toml lane --corner tt --samples 10"; \
+	  echo "# --seed 2; exit status $$status)."; \
+	  echo; echo "== signoff sim =="; cat build/signoff/lane_seeds.out; \
+	  for d in build/signoff/lane_seeds/spec/lane/tt_sample_*; do echo; echo "== $$d: command.log (figures, last lines)"; \
+	    grep -E '^(prbs_errors|bits_compared|eye_error_pct|energy_pj_bit|sampling_phase_ui|phase_error_ui) =' $$d/command.log \
+	      || tail -3 $$d/command.log; done; \
+	} > sweeps/results/lane_seeds_tt.txt; cat sweeps/results/lane_seeds_tt.txt; exit $$status
 
 lane: venv
 	$(PY) benches/model.py --lane --corner $(CORNER)

@@ -39,9 +39,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import idlepower, raw  # noqa: E402
+from beryl import idlepower, lanestart  # noqa: E402
 from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
-from beryl.lanedeck import UI, deck, initial_conditions, rail_nodes  # noqa: E402
+from beryl.lanedeck import UI, deck, initial_conditions, prepared, rail_nodes  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
 # trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
@@ -51,7 +51,7 @@ from beryl.termsearch import R_EXT  # noqa: E402
 CODES = dict(trim=15, code=264, icp=0)
 ACTIVE_NS = 6.05       # the window's end inside the run
 ACTIVE_WINDOW_NS = (2.0, 6.0)
-IDLE_AT_NS = 0.3       # idle rises here (the start's holds have let go at 20 ps)
+IDLE_AT_NS = 0.3       # idle rises here, after the start
 IDLE_NS = 12.05
 IDLE_WINDOW_NS = (8.0, 12.0)    # the rails below a tenth of vcc from about 6.5 ns at tt
 SETTLE_TOL = 0.02
@@ -65,10 +65,13 @@ def one_run(ctx, idle, stop_ns, window_ns):
     if idle:
         codes["idle_at_ns"] = IDLE_AT_NS
     name = "idle_idle" if idle else "idle_active"
-    text, _ = deck(ctx, codes, int(round(stop_ns * 1e-9 / UI)) + 2, stop_ns, closed=not idle, name=name,
-                   save=RAILS)
-    ctx.run(name, text, minutes=14)
-    plot = raw.last_plot(ctx.dir / f"{name}.raw", "transient")
+    text, _ = prepared(ctx, codes, lambda c: deck(ctx, c, int(round(stop_ns * 1e-9 / UI)) + 2, stop_ns,
+                                                  closed=not idle, name=name, save=RAILS), name=name)
+    # a hang guard (kit.Context.run multiplies it by its load factor): the bench yields its CPU to the lane
+    # (beryl.kit.yield_to_the_lane); beside other benches (a run of 2026-12-22 with about twenty ngspice
+    # processes on the eight cores) its 14.5 ns of lane had not ended at the earlier guard's 42 minutes
+    ctx.run(name, text, minutes=40)
+    plot = lanestart.shifted(ctx.dir / f"{name}.raw")
     t0, t1 = window_ns[0] * 1e-9, window_ns[1] * 1e-9
     if idle:
         levels = idlepower.rails_off(plot, RAILS, t0, t1, RAIL_OFF_V)

@@ -97,10 +97,10 @@ def model_bench(ctx, jobs, start):
 def lane_bench(ctx, jobs, start, half=False):
     lane_mode = "half" if half else "full"
     log = []
-    # the whole lane's operating point first (beryl.lanebench.operating_point): a lane without one fails here
+    # the whole lane's power-up start first (beryl.lanebench.start_check): a lane that can't start fails here
     t_op = time.monotonic()
-    lanebench.operating_point(ctx, lane_mode)
-    log.append(f"# time the whole lane's operating point (mid-range codes): {time.monotonic() - t_op:.1f} s")
+    lanebench.start_check(ctx, lane_mode)
+    log.append(f"# time the whole lane's power-up start check (mid-range codes): {time.monotonic() - t_op:.1f} s")
     try:
         # the loop needs the full-rate detector in either mode; half adds the half-rate one
         params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",))

@@ -8,20 +8,21 @@ model's (benches/model.py --lane runs it after the block simulations and the log
     out["errors"], out["bits"], out["energy"], out["eye"], out["info"]
     pct, model_h = eye_agreement(params, out)   # the model's eye on the same bits, and the agreement
 
-1. One or two open-loop runs of the whole lane (pump off, 3 ns each) from the coarse node's start
-   (beryl.lanedeck.open_loop): the coarse state (tune's coarse node) moved to where the lane's own simulation runs
-   the VCO at 5 GHz, and the data's phase at the detector, from which the transmitter's start delay that
-   puts the data at the lock phase follows. Beside them, the VCO alone (beryl.vcosearch's lock deck) from
-   its operating point for the closed loop's length: the ring's devices heat once it oscillates (the
-   operating point holds stage A off balance), so its frequency drifts over the first tens of ns
+1. One or two open-loop runs of the whole lane (pump off, 3 ns each after the power-up start of
+   beryl.lanestart) from the coarse node's start (beryl.lanedeck.open_loop): the coarse state (tune's coarse
+   node) moved to where the lane's own simulation runs the VCO at 5 GHz, and the data's phase at the
+   detector, from which the transmitter's start delay that puts the data at the lock phase follows. Beside
+   them, the VCO alone with the same start (drift_deck: the same supplies' ramp, the lane's own presets and,
+   under a mismatch sample, the lane's own draws) for the closed loop's length: the devices start cold and
+   heat once the ring runs, so its frequency drifts over the first tens of ns
    (docs/failures/vco-self-heating-search.md; docs/failures/lane-vco-drift-slip.md); the closed loop's
    coarse start takes out that run's drift from the open-loop runs' reading (1 ns to their end) to the
    compared words' window (thermal_drift), so the VCO sits at 5 GHz on average over the words, as a lane
    that has run for microseconds through acquisition would.
-2. The closed-loop run (beryl.lanedeck's start procedure) for the mode's stop_ns; every 40-bit word read at
-   clk250's rising edges from the mode's lock_ns on is compared with the bits sent (the stream q_0..q_39 of
-   successive words, aligned once against the PRBS7 sent); the word clock must run at the mode's word
-   time (4 ns at full rate, 8 ns at half rate).
+2. The closed-loop run (the same start) for the mode's stop_ns; every 40-bit word read at clk250's rising
+   edges from the mode's lock_ns on is compared with the bits sent (the stream q_0..q_39 of successive
+   words, aligned once against the PRBS7 sent); the word clock must run at the mode's word time (4 ns at
+   full rate, 8 ns at half rate). Every time here counts from the start's end (beryl.lanestart.START_NS).
 
 The mode (beryl.lanedeck.MODES) sets the bit time, the word time, the runs' lengths and the half pin:
 full is the 10 Gb/s lane, half the 5 Gb/s lane with ckhalf dividing the detector's clock by 2.
@@ -39,12 +40,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import raw, vcosearch
+from . import draws, lanestart, raw, vcosearch
 from .energy import energy_per_bit
 from .eye import eye
 from .freq import FreqError, rising_crossings
 from .kit import BenchError
-from .lanedeck import MAX_STEP_PS, UI, deck, initial_conditions, mode, open_loop
+from .lanedeck import MAX_STEP_PS, RX, UI, deck, initial_conditions, lane_draws, mode, open_loop, prepared
 from .model import pda
 from .model.icp import PULL_IN_CODE
 from .model.params import CENTRE_CODES
@@ -64,12 +65,72 @@ DRIFT_MAX_HZ = 40e6     # a larger drift over the run means the VCO alone does n
 DRIFT_MIN_CYCLES = 8    # whole periods in each window
 
 
-def drift_deck(ctx, code, vlp, stop_ns, title="lane_vco_drift"):
-    """The VCO alone (beryl.vcosearch's lock deck: tune, centre_dac, clkbuf's load) at the centring code and
-    the coarse state vlp (V in volts of vctl), from its operating point for the lane's closed-loop length;
-    (deck text, title: the run's name)."""
-    run = dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp - 0.5 * ctx.vdd), **vcosearch.code_bits(code))
-    return vcosearch.deck(ctx, title, vcosearch.transient(title, run, stop_ns * 1e-9, DRIFT_STEP), hold_vlp=True), title
+# the lane's receiver paths and the VCO-alone deck's (beryl.vcosearch's instance names)
+ALONE = {"xtune": "xt", "xdac": "xd", "xvco": "xv", "xckb": "xb", "xbias": "xbias"}
+ALONE_NETS = ("vref", "vcm", "ifine", "icoarse", "icentre")
+
+
+def alone_presets(presets, rx=RX):
+    """The lane's start presets (beryl.lanestart.targets) on the VCO-alone deck's nodes: the receiver's tune,
+    centring DAC, VCO and bias under the deck's instance names, and its nets between them; vctl (a bench
+    source there) and the blocks the deck lacks (lpf, cp) left out."""
+    out = {}
+    for node, v in presets.items():
+        if not node.startswith(rx + "."):
+            continue
+        rest = node[len(rx) + 1:]
+        head, _, tail = rest.partition(".")
+        if not tail and head in ALONE_NETS:
+            out[head] = v
+        elif tail and head in ALONE:
+            out[f"{ALONE[head]}.{tail}"] = v
+    if not out:
+        raise BenchError(f"no preset of the receiver {rx} maps onto the VCO-alone deck")
+    return out
+
+
+def drift_deck(ctx, code, vlp, stop_ns, presets, title="lane_vco_drift", rx=RX):
+    """The VCO alone (tune, centre_dac, the VCO, clkbuf's load and the bias block, as beryl.vcosearch's decks
+    and with its instance names) at the centring code and the coarse state vlp (V in volts of vctl), with the
+    lane's power-up start (beryl.lanestart: supplies and code pins ramped from zero, the ring kicked during
+    the ramp, the bias networks preset at the lane's own operating point, `presets`, and released; cold
+    devices), for the start and the lane's closed-loop length; under a mismatch sample its devices take the
+    lane's own draws (lanedeck.lane_draws, renamed). (deck text, title: the run's name)."""
+    u = vlp - 0.5 * ctx.vdd
+    vcg = vcosearch.coarse_map(ctx).node_v(u)
+    bits = vcosearch.code_bits(code)
+    vdd = ctx.vdd
+    alone = alone_presets(presets, rx)
+    alone[f"xt.{vcosearch.COARSE_NODE}"] = vcg
+    ramp = lanestart.ramp
+    w = vcosearch.WIRE_F
+    lines = [f"* lane bench: the VCO alone at centring code {code} and coarse state {u * 1e3:+.2f} mV, from the lane's "
+             "power-up start", ctx.includes(parents=()),
+             f"vccv vccv 0 {ramp('{vcc}')}", f"vddv vddv 0 {ramp('{vdd}')}", f"vccl vccl 0 {ramp('{vcc}')}",
+             f"vddl vddl 0 {ramp('{vdd}')}", "xbias vcm vref vccl vddl 0 bias", "vctl vctl vref dc 0"]
+    lines += [f"vc{k} code_{k} 0 {ramp(vdd if bits[f'b{k}'] else 0.0)}" for k in range(vcosearch.BITS)]
+    lines += ["xt vctl vref ifine icoarse vddv 0 tune", f"xd {vcosearch.code_pins()} icentre vddv 0 centre_dac",
+              "xv ifine icoarse icentre ip in qp qn vccv vddv 0 vco",
+              "xb ip in qp qn cki_p cki_n ckq_p ckq_n vccl 0 clkbuf",
+              *(f"xw{n} {n} 0 cparasitic c={w}" for n in ("ip", "in", "qp", "qn")),
+              f".ic v(xt.{vcosearch.COARSE_NODE})={vcg:.5f}",
+              f"Ihold_vco in ip PWL(0 {lanestart.HOLD_VCO} {lanestart.HOLD_NS:g}n {lanestart.HOLD_VCO} "
+              f"{lanestart.HOLD_NS + 0.1:g}n 0)"]
+    lines += lanestart.clamp_lines(alone)
+    lines += [".options method=gear", ".control", "set filetype=binary",
+              f"tran 1p {stop_ns + lanestart.START_NS:g}n 0 {DRIFT_STEP:.3g} uic",
+              f"write {title}.raw v(ip) v(in) v(qp) v(qn) v(vctl) v(vref) v(xt.{vcosearch.COARSE_NODE}) i(vccv) i(vddv)",
+              ".endc", ".end"]
+    text = "\n".join(lines) + "\n"
+    if ctx.seed:
+        drawn = getattr(ctx, "lane_draws_found", None)
+        if drawn is None:
+            raise BenchError("the VCO-alone run of a mismatch sample needs the lane's draws first (lanedeck.lane_draws)")
+        values = {}
+        for old, new in ALONE.items():
+            values.update(draws.rename(drawn[0], f"{rx}.{old}", new))
+        text = draws.with_alters(text, values)
+    return text, title
 
 
 def window_frequency(times, a, b):
@@ -83,7 +144,7 @@ def window_frequency(times, a, b):
 
 
 def thermal_drift(plot, early, window):
-    """The VCO's frequency drift from its operating point (its devices' self-heating settling once it
+    """The VCO's frequency drift from its power-up start (its devices' self-heating settling once it
     oscillates: docs/failures/vco-self-heating-search.md), from one VCO-alone run: the mean frequency over
     the window `window` (s, the lane's compared words) less that over `early` (s, the window in which the
     open-loop lane runs read the frequency). Returns dict(df, f_early, f_window). A run with too few
@@ -101,31 +162,22 @@ def thermal_drift(plot, early, window):
     return dict(df=df, f_early=f_early, f_window=f_window)
 
 
-OP_CHECK_NS = 0.02      # the operating-point check's transient after its operating point
-GEAR_FROM_PS = 20.0     # the closed loop's second try: the pull-in gear's code from here (en rises at 100 ps)
-_OP_FAILED = ("Transient op failed", "operating point could not be simulated")
-
-
-def operating_point_failed(error):
-    """Whether a BenchError of ctx.run is ngspice's failure to find the operating point (and not another)."""
-    return any(text in str(error) for text in _OP_FAILED)
+START_CHECK_NS = 0.5    # the start check's run after the start
 OP_CHECK_TRIM = 15      # mid-range termination trim (five bits) for the check
 
 
-def operating_point(ctx, lane_mode="full"):
-    """The whole lane's operating point, first: the open-loop deck's start (beryl.lanedeck's start procedure,
-    the same holds, the pump off, the dividers held) with the termination trim at mid-range, the centring
-    code at the DAC's mid-scale and the coarse state at vref, and OP_CHECK_NS of transient. The lane bench
-    runs it before the block simulations, so that a lane whose operating point is not found (seen under
-    mismatch: docs/failures/lane-mismatch-operating-point.md) fails in a minute or two rather than after
-    them; the codes found later move DC levels only. The same for the nominal netlist and every seed (the
-    nominal operating point given as .nodeset was tried and made it slower: the note). Raises BenchError
-    with ngspice's message when it fails; returns the run's log text."""
+def start_check(ctx, lane_mode="full"):
+    """The whole lane's power-up start first (beryl.lanestart), with the termination trim at mid-range, the
+    centring code at the DAC's mid-scale and the coarse state at vref, the pump off and the dividers held, to
+    START_CHECK_NS after the start: the lane bench runs it before the block simulations, so that a lane that
+    can't start fails in a minute or two rather than after them. The same for the nominal netlist and every
+    mismatch sample. Raises BenchError with ngspice's message when it fails; returns the run's log text."""
     m = mode(lane_mode)
     codes = dict(trim=OP_CHECK_TRIM, code=CENTRE_CODES // 2, icp=0, rext=R_EXT, half=m.half,
                  ic=initial_conditions(ctx, 0.5 * ctx.vdd))
-    text, _ = deck(ctx, codes, 4, OP_CHECK_NS, closed=False, name="lane_op", lane_mode=m)
-    return ctx.run("lane_op", text, minutes=20)
+    text, _ = prepared(ctx, codes, lambda c: deck(ctx, c, 4, START_CHECK_NS, closed=False, name="lane_start",
+                                                  lane_mode=m), name="lane_start")
+    return ctx.run("lane_start", text, minutes=20)
 
 
 def lock_start(params, code, vref, target=TARGET_HZ):
@@ -192,17 +244,23 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
             f"bits every {m.word_ns:g} ns, read from {m.lock_ns:g} ns to {stop_ns:g} ns"]
     # the VCO alone for the closed loop's length beside the open-loop runs: its self-heating drift between
     # the open-loop runs' reading and the compared words, which the closed loop's coarse start takes out
-    text_d, title_d = drift_deck(ctx, codes["code"], vlp, stop_ns)
+    start_text, _ = deck(ctx, dict(codes, ic=initial_conditions(ctx, vlp)), 4, START_CHECK_NS, closed=False,
+                         name="lane_drift_start", lane_mode=m)
+    if ctx.seed:
+        lane_draws(ctx, start_text)
+    presets = lanestart.targets(ctx, start_text, [RX], ctx.seed and lane_draws(ctx, start_text)[0],
+                                name="lane_drift_start_op")
+    text_d, title_d = drift_deck(ctx, codes["code"], vlp, stop_ns, presets)
     with ThreadPoolExecutor(max_workers=1) as beside:
         drift_run = beside.submit(ctx.run, title_d, text_d, 40)
         start = open_loop(ctx, codes, vlp, kc, lane_mode=m)
         drift_run.result()
-    drift = thermal_drift(raw.last_plot(ctx.dir / f"{title_d}.raw", "transient"), (1e-9, m.pre_ns * 1e-9),
+    drift = thermal_drift(lanestart.shifted(ctx.dir / f"{title_d}.raw"), (1e-9, m.pre_ns * 1e-9),
                           (m.lock_ns * 1e-9, stop_ns * 1e-9))
     vlp_closed = start["vlp"] - drift["df"] / kc
     runs = ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in start["runs"])
     info.append(f"open-loop lane runs: {runs}; coarse state for 5 GHz there {start['vlp']:.4f} V")
-    info.append(f"VCO alone from its operating point (self-heating): {drift['f_early'] / 1e9:.5f} GHz over 1 to "
+    info.append(f"VCO alone from the power-up start (self-heating): {drift['f_early'] / 1e9:.5f} GHz over 1 to "
                 f"{m.pre_ns:g} ns, {drift['f_window'] / 1e9:.5f} GHz over {m.lock_ns:g} to {stop_ns:g} ns "
                 f"({drift['df'] / 1e6:+.2f} MHz); the closed loop starts at {vlp_closed:.4f} V "
                 f"({-drift['df'] / kc * 1e3:+.2f} mV, coarse Kvco {kc / 1e6:.0f} MHz/V)")
@@ -214,11 +272,10 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     info.append(f"pump at the pull-in gear's code {PULL_IN_CODE} until {gear_ns:g} ns (the logic's LOCK state), then "
                 f"the table's code {codes['icp']} (DATA)")
     n_bits = int(round(stop_ns * 1e-9 / m.ui)) + 2
-    bits, note = closed_loop(ctx, closed, lambda c: deck(ctx, c, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"],
-                                                         lane_mode=m), 75 if m.half else 55)
-    if note:
-        info.append(note)
-    plot = raw.last_plot(ctx.dir / "lane.raw", "transient")
+    text, bits = prepared(ctx, closed, lambda c: deck(ctx, c, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"],
+                                                      lane_mode=m))
+    ctx.run("lane", text, minutes=75 if m.half else 55)
+    plot = lanestart.shifted(ctx.dir / "lane.raw")
     words, times = sample_words(plot, ctx.vdd, m.lock_ns * 1e-9, word_ns=m.word_ns)
     result = compare(words.reshape(-1), bits)
     t0, t1 = times[0] - m.word_ns * 1e-9, times[-1]
@@ -245,30 +302,6 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     return dict(errors=result["errors"], bits=result["bits"], offset=result["offset"], energy=energy,
                 words=len(words), eye=got, eye_bits=(first, last), bits_sent=bits, info=info, start=start,
                 sampling_phase=phase)
-
-
-def closed_loop(ctx, closed, build, minutes):
-    """Run the closed-loop deck build(closed) -> (text, bits) as `lane`; returns (bits, note). When ngspice
-    finds no operating point (operating_point_failed), the start's second try, the same for every netlist:
-    the closed loop's deck differs at DC from the open-loop runs' (which found theirs) only in the pump's
-    code pins and the coarse node's .ic, so the pins go to the open-loop runs' level at DC (the table's
-    code; the pump is off there, en = 0) with the gear's code from GEAR_FROM_PS, before en rises
-    (docs/failures/lane-mismatch-operating-point.md: seed 1's closed loop). The first try's log is kept
-    as lane_first_try.log; any other failure, or a second failure, raises."""
-    text, bits = build(closed)
-    try:
-        ctx.run("lane", text, minutes=minutes)
-        return bits, None
-    except BenchError as error:
-        if not operating_point_failed(error):
-            raise
-    first = ctx.dir / "lane.log"
-    if first.is_file():
-        first.replace(ctx.dir / "lane_first_try.log")
-    text, bits = build(dict(closed, gear_from_ps=GEAR_FROM_PS))
-    ctx.run("lane", text, minutes=minutes)
-    return bits, (f"the closed loop's operating point with the gear's pump code at DC was not found (lane_first_try.log); "
-                  f"taken with the table's code at DC and the gear's from {GEAR_FROM_PS:g} ps")
 
 
 def sampling_phase(x):

@@ -7,21 +7,23 @@ open-loop runs and its closed loop, the words of both lanes compared.
     out = run(ctx, codes, vlp, kc)                  # the lanes2 bench's transistor part
     out["errors"], out["bits_min"], out["energy"], out["lanes"]["a"]["errors"], out["info"]
 
-The start: each lane as the single lane starts (beryl.lanedeck's procedure, items 1 to 9, on the lane's
-own receiver: its VCO and data path held off balance for the operating point, its coarse node at the
-coarse state, its switched rails held, its pump off until EN_NS and its dividers held until RSTDIV_NS);
-the shared div40 is held by rstref with them, as the logic releases it with the first lane's rstdiv.
-refsel's sel is static at SEL, the lane that the logic acquired last (lane b after both cold starts:
-beryl.logiccases2), so the shared loop runs on lane b's clock while both lanes carry data, and lane a's
-clock goes to refsel's dump side. The slice's supplies come first in its port list (instance()): with them
-last, ngspice's parameter pass read vdd as a parameter inside the slice and the lanes had no supply
+The start: each lane as the single lane starts (the power-up start of beryl.lanestart on both receivers at
+once: the supplies and every pin ramped from zero, each receiver's bias networks preset at the operating
+point of the slice's own bias deck and released, each ring and data path kicked during the ramp, each pump
+off until EN_NS and each lane's dividers held until RSTDIV_NS after the start; every time here counts from
+the start's end); the shared div40 is held by rstref with them, as the logic releases it with the first
+lane's rstdiv. refsel's sel is static at SEL, the lane that the logic acquired last (lane b after both cold
+starts: beryl.logiccases2), so the shared loop runs on lane b's clock while both lanes carry data, and lane
+a's clock goes to refsel's dump side. The slice's supplies come first in its port list (instance()): with
+them last, ngspice's parameter pass read vdd as a parameter inside the slice and the lanes had no supply
 (docs/failures/lanes2-operating-point.md).
 
 1. Open-loop runs (the pumps off, PRE_NS each, both transmitters at the nominal rate from t = 0): each
    lane's VCO frequency from FREQ_FROM_NS and the data's phase at its detector from PHASE_FROM_NS, each
    lane's coarse state moved to 5 GHz (MAX_OPEN_RUNS in all; both lanes move in the same runs). Beside
-   them, the VCO alone for each lane's centring code and coarse state (beryl.lanebench.drift_deck): its
-   self-heating drift, which each lane's closed-loop start takes out, as the single lane's bench does.
+   them, the VCO alone for each lane with the same start, its own presets and (under a mismatch sample) its
+   own draws (beryl.lanebench.drift_deck): its self-heating drift, which each lane's closed-loop start takes
+   out, as the single lane's bench does.
 2. The closed loop, STOP_NS: lane a's transmitter PPM["a"] off the nominal 10 Gb/s and lane b's
    PPM["b"], lane a's first bit where its data meet its detector's lock phase, lane b's PHASE_B_UI later
    (lane b's loop pulls that in); each lane's pump at the pull-in gear's code until GEAR_NS, then its
@@ -34,15 +36,15 @@ last, ngspice's parameter pass read vdd as a parameter inside the slice and the 
 
 from concurrent.futures import ThreadPoolExecutor
 
-from . import raw
+from . import lanestart
 from .energy import energy_per_bit
 from .freq import FreqError, frequency
 from .kit import BenchError
-from .lanebench import GEAR_BEFORE_NS, drift_deck, thermal_drift
+from .lanebench import GEAR_BEFORE_NS, START_CHECK_NS, drift_deck, thermal_drift
 from .lanedeck import initial_conditions as single_initial_conditions
-from .lanedeck import (EN_NS, LOCK_PHASE, MAX_OPEN_RUNS, MAX_STEP_PS, MAX_TRIM_V, OPTIONS,
-                       REFCLK, ROOT, F_TOL, TARGET_HZ, UI, code_sources, en_source, rstdiv_source, rx_vectors,
-                       tran_control, transmitter)
+from .lanedeck import (EN_NS, LOCK_PHASE, MAX_OPEN_RUNS, MAX_STEP_PS, MAX_TRIM_V, OPTIONS, SUPPLIES,
+                       ROOT, F_TOL, TARGET_HZ, UI, code_sources, en_source, lane_draws, level_source, prepared,
+                       refclk_source, rstdiv_source, rx_vectors, tran_control, transmitter)
 from .model.params import CENTRE_BITS
 from .phase import PhaseError, data_phase, tx_delay
 from .prbs import compare, prbs7
@@ -85,10 +87,11 @@ def deck(ctx, lanes, n_bits, stop_ns, closed=True, name="lanes2", max_step_ps=MA
     if sel not in (0, 1):
         raise BenchError(f"refsel's sel is 0 or 1, not {sel!r}")
     vdd = ctx.vdd
+    presets = {lane: lanes[lane].get("start") for lane in LANES}
     lines = [f"* the two-lane slice at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"',
-             "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", REFCLK.format(vdd=vdd),
+             *SUPPLIES, refclk_source(vdd),
              "* the shared loop: refsel's selection (static), div40's reset released with the lanes' dividers",
-             f"Vsel sel 0 {vdd if sel else 0.0}", rstdiv_source(vdd, node="rstref", source="Vrstref")]
+             level_source("Vsel", "sel", vdd if sel else 0.0), rstdiv_source(vdd, node="rstref", source="Vrstref")]
     sent = {}
     for lane in LANES:
         c = lanes[lane]
@@ -99,13 +102,18 @@ def deck(ctx, lanes, n_bits, stop_ns, closed=True, name="lanes2", max_step_ps=MA
         sent[lane] = bits
         tag = f"_{lane}"
         lines += [f"* ---- lane {lane}: transmitter at {ppm:+.0f} ppm, channel, codes, pins"]
-        lines += transmitter(bits, UI / (1 + ppm * 1e-6), c["tx_delay"], tag)
+        vcm = (presets[lane] or {}).get(f"{RX[lane]}.vcm", 0.458 * ctx.vcc)
+        lines += transmitter(bits, UI / (1 + ppm * 1e-6), c["tx_delay"], tag, vcm=vcm)
         lines += [f"Rext{tag} rext{tag} vdd {c['rext']}", f"Vcal{tag} calclk{tag} 0 0",
                   en_source(vdd, closed, tag), rstdiv_source(vdd, node=f"rstdiv{tag}", source=f"Vrstdiv{tag}")]
         lines += code_sources(vdd, c, closed, stop_ns, tag)
-        lines += [f"Vhalf{tag} half{tag} 0 0.0", f"Vidle{tag} idle{tag} 0 0.0"]
+        lines += [level_source(f"Vhalf{tag}", f"half{tag}", 0.0), level_source(f"Vidle{tag}", f"idle{tag}", 0.0)]
         lines += c["ic"]
-    lines += [instance(), "* solver and integration: beryl.lanedeck's start procedure, items 2 to 4", OPTIONS]
+    lines += [instance()]
+    for lane in LANES:
+        if presets[lane]:
+            lines += lanestart.kick_lines(RX[lane], tag=f"_{lane}") + lanestart.clamp_lines(presets[lane], tag=f"_{lane}")
+    lines += ["* solver and integration: beryl.lanedeck's, items 2 and 3", OPTIONS]
     vectors = ["i(Vcc)", "i(Vdd)", "v(xs.fdiv)"]
     for lane in LANES:
         vectors += [f"v(q_{lane}_{i})" for i in range(40)] + [f"v(clk250_{lane})"]
@@ -115,10 +123,21 @@ def deck(ctx, lanes, n_bits, stop_ns, closed=True, name="lanes2", max_step_ps=MA
 
 
 def initial_conditions(ctx, vlp, lane):
-    """A lane's start: beryl.lanedeck's (its start procedure's items 1, 5 and 9: the coarse node at the
-    coarse state vlp, the VCO ring and the data path held off balance until 20 ps, the switched rails held)
-    on the lane's receiver."""
-    return single_initial_conditions(ctx, vlp, rx=RX[lane], outer=K_RAIL[lane])
+    """A lane's coarse state: beryl.lanedeck's (the coarse node at the coarse state vlp) on the lane's
+    receiver."""
+    return single_initial_conditions(ctx, vlp, rx=RX[lane])
+
+
+def build(ctx, lanes, n_bits, stop_ns, closed=True, name="lanes2"):
+    """deck() with the power-up start's presets (beryl.lanestart) of both receivers, each lane's in its codes'
+    'start' (beryl.lanedeck.prepared, on both receivers at once)."""
+
+    def make(c):
+        per = {lane: dict(lanes[lane], start=None if c["start"] is None else
+                          {k: v for k, v in c["start"].items() if k.startswith(RX[lane] + ".")}) for lane in LANES}
+        return deck(ctx, per, n_bits, stop_ns, closed=closed, name=name)
+
+    return prepared(ctx, dict(start=None), make, receivers=[RX[lane] for lane in LANES], name=name)
 
 
 def lane_plot(plot, lane):
@@ -143,9 +162,9 @@ def open_loop(ctx, codes, vlp, kc):
         lanes = {lane: dict(codes[lane], ic=initial_conditions(ctx, vlp[lane], lane), tx_delay=0.0, ppm=0.0)
                  for lane in LANES}
         name = f"lanes2_open{k + 1}"
-        text, _ = deck(ctx, lanes, int(round(PRE_NS * 1e-9 / UI)) + 2, PRE_NS, closed=False, name=name)
+        text, _ = build(ctx, lanes, int(round(PRE_NS * 1e-9 / UI)) + 2, PRE_NS, closed=False, name=name)
         ctx.run(name, text, minutes=40)
-        p = raw.last_plot(ctx.dir / f"{name}.raw", "transient")
+        p = lanestart.shifted(ctx.dir / f"{name}.raw")
         f = {lane: frequency(p["time"], p[f"v({RX[lane]}.vip)"], p[f"v({RX[lane]}.vin)"], settle=FREQ_FROM_NS * 1e-9)[0]
              for lane in LANES}
         runs.append({lane: (vlp[lane], f[lane]) for lane in LANES})
@@ -181,9 +200,14 @@ def run(ctx, codes, vlp, kc, stop_ns=STOP_NS):
             f"{PHASE_B_UI:g} UI after its lock phase; refsel's sel = {SEL} (lane b's clock to the shared div40)"]
     # the VCO alone once for each distinct centring code and coarse start (both lanes' when they agree)
     keys = {lane: (codes[lane]["code"], round(vlp[lane], 6)) for lane in LANES}
-    distinct = sorted(set(keys.values()))
-    drift_text = {key: drift_deck(ctx, key[0], key[1], stop_ns, title=f"lanes2_vco_drift{n + 1}")
-                  for n, key in enumerate(distinct)}
+    start_lanes = {lane: dict(codes[lane], ic=initial_conditions(ctx, vlp[lane], lane), tx_delay=0.0, ppm=0.0)
+                   for lane in LANES}
+    start_text, _ = deck(ctx, start_lanes, 4, START_CHECK_NS, closed=False, name="lanes2_drift_start")
+    values = lane_draws(ctx, start_text)[0] if ctx.seed else None
+    presets = lanestart.targets(ctx, start_text, [RX[lane] for lane in LANES], values, name="lanes2_drift_start_op")
+    # the VCO alone once a lane (each lane's own presets, and draws under a mismatch sample)
+    drift_text = {lane: drift_deck(ctx, keys[lane][0], keys[lane][1], stop_ns, presets,
+                                   title=f"lanes2_vco_drift_{lane}", rx=RX[lane]) for lane in LANES}
     with ThreadPoolExecutor(max_workers=2) as beside:
         jobs = [beside.submit(ctx.run, title, text, 40) for text, title in drift_text.values()]
         start = open_loop(ctx, codes, vlp, kc)
@@ -191,8 +215,8 @@ def run(ctx, codes, vlp, kc, stop_ns=STOP_NS):
             job.result()
     lanes, closed_vlp = {}, {}
     for lane in LANES:
-        title = drift_text[keys[lane]][1]
-        drift = thermal_drift(raw.last_plot(ctx.dir / f"{title}.raw", "transient"), (FREQ_FROM_NS * 1e-9, PRE_NS * 1e-9),
+        title = drift_text[lane][1]
+        drift = thermal_drift(lanestart.shifted(ctx.dir / f"{title}.raw"), (FREQ_FROM_NS * 1e-9, PRE_NS * 1e-9),
                               (LOCK_NS * 1e-9, stop_ns * 1e-9))
         closed_vlp[lane] = start["vlp"][lane] - drift["df"] / kc
         delay = start["tx_delay"][lane] + (PHASE_B_UI * UI if lane == "b" else 0.0)
@@ -206,9 +230,9 @@ def run(ctx, codes, vlp, kc, stop_ns=STOP_NS):
     info.append(f"pumps at the pull-in gear's code until {GEAR_NS:g} ns (the logic's LOCK state), then each lane's "
                 f"table code; en rises at {EN_NS:g} ns")
     n_bits = int(round(stop_ns * 1e-9 / UI * (1 + max(abs(v) for v in PPM.values()) * 1e-6))) + 4
-    text, sent = deck(ctx, lanes, n_bits, stop_ns)
+    text, sent = build(ctx, lanes, n_bits, stop_ns)
     ctx.run("lanes2", text, minutes=CLOSED_MINUTES)
-    plot = raw.last_plot(ctx.dir / "lanes2.raw", "transient")
+    plot = lanestart.shifted(ctx.dir / "lanes2.raw")
     out, windows = {}, []
     for lane in LANES:
         q = lane_plot(plot, lane)

@@ -203,77 +203,69 @@ def test_a_bench_names_the_cells_signoff_extracted(monkeypatch, tmp_path):
 
 
 def test_the_lanes_closed_loop_pumps_at_the_gear_until_the_handover(monkeypatch, tmp_path):
-    """With gear_ns, the pump code pins step from the pull-in gear's code (3) to the table's at gear_ns; without
-    it they hold the table's code; a gear outside the closed-loop run is refused."""
-    from beryl import lanedeck
+    """With gear_ns, the pump code pins ramp with vdd to the pull-in gear's code (3) and step to the table's at
+    gear_ns after the start; without it they ramp to the table's code; a gear outside the closed-loop run is
+    refused, and so is the earlier start's second try (gear_from_ps)."""
+    from beryl import lanedeck, lanestart
     signoff_env(monkeypatch, tmp_path, TWO_UNITS)
     ctx = kit.Context("merge_test")
     base = dict(trim=15, code=34, icp=1, rext=1, ic=[])
     text, _ = lanedeck.deck(ctx, dict(base, gear_ns=8.0), 200, 20.0)
     vdd = f"{ctx.vdd}"
-    assert f"Vicp0 icp_0 0 PWL(0 {vdd} 8000p {vdd} 8050p {vdd})" in text        # bit 0: 1 in code 3 and in code 1
-    assert f"Vicp1 icp_1 0 PWL(0 {vdd} 8000p {vdd} 8050p 0.0)" in text          # bit 1: 1 in code 3, 0 in code 1
+    g = (8.0 + lanestart.START_NS) * 1e3
+    assert f"Vicp0 icp_0 0 PWL(0 0 1n {vdd} {g:.0f}p {vdd} {g + 50:.0f}p {vdd})" in text   # bit 0: 1 in codes 3 and 1
+    assert f"Vicp1 icp_1 0 PWL(0 0 1n {vdd} {g:.0f}p {vdd} {g + 50:.0f}p 0.0)" in text     # bit 1: 1 in code 3, 0 in 1
     plain, _ = lanedeck.deck(ctx, base, 200, 20.0)
-    assert f"Vicp0 icp_0 0 {vdd}" in plain and "Vicp1 icp_1 0 0.0" in plain
+    assert f"Vicp0 icp_0 0 PWL(0 0 1n {vdd})" in plain and "Vicp1 icp_1 0 PWL(0 0 1n 0.0)" in plain
     for bad in (0.0, 25.0):
         with pytest.raises(kit.BenchError, match="pull-in gear"):
             lanedeck.deck(ctx, dict(base, gear_ns=bad), 200, 20.0)
     with pytest.raises(kit.BenchError, match="pull-in gear"):
         lanedeck.deck(ctx, dict(base, gear_ns=8.0), 200, 20.0, closed=False)
+    with pytest.raises(kit.BenchError, match="second try"):
+        lanedeck.deck(ctx, dict(base, gear_ns=8.0, gear_from_ps=20.0), 200, 20.0)
 
 
-def test_the_closed_loops_second_try_holds_the_tables_pump_code_at_dc(monkeypatch, tmp_path):
-    """gear_from_ps: the table's pump code at DC, the gear's from that time (before en rises at 100 ps) to
-    gear_ns, the table's after; a start outside 0 .. 50 ps before en's rise is refused."""
-    from beryl import lanedeck
-    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
-    ctx = kit.Context("merge_test")
-    base = dict(trim=15, code=34, icp=1, rext=1, ic=[], gear_ns=8.0)
-    text, _ = lanedeck.deck(ctx, dict(base, gear_from_ps=20.0), 200, 20.0)
-    vdd = f"{ctx.vdd}"
-    # code 1 (bit 0 set, bit 1 clear) at DC, code 3 from 20 to 70 ps on, code 1 again after 8 ns
-    assert f"Vicp0 icp_0 0 PWL(0 {vdd} 20p {vdd} 70p {vdd} 8000p {vdd} 8050p {vdd})" in text
-    assert f"Vicp1 icp_1 0 PWL(0 0.0 20p 0.0 70p {vdd} 8000p {vdd} 8050p 0.0)" in text
-    for bad in (0.0, 50.0, -5.0):
-        with pytest.raises(kit.BenchError, match="gear's start"):
-            lanedeck.deck(ctx, dict(base, gear_from_ps=bad), 200, 20.0)
-
-
-def test_only_an_operating_point_failure_is_tried_again():
-    from beryl import lanebench
-    assert lanebench.operating_point_failed(kit.BenchError(
-        "ngspice lane failed (exit 1): ['Error: Transient op failed, timestep too small']"))
-    assert lanebench.operating_point_failed(kit.BenchError("... The operating point could not be simulated successfully."))
-    assert not lanebench.operating_point_failed(kit.BenchError("ngspice lane timed out after 165 minutes"))
-    assert not lanebench.operating_point_failed(kit.BenchError("ngspice lane failed (exit 1): ['Error: no such vector']"))
-
-
-def test_the_lanes_operating_point_check_runs_the_open_loop_start_with_mid_range_codes(monkeypatch, tmp_path):
-    """beryl.lanebench.operating_point: the open-loop deck (pump off, no gear) with trim 15 and the DAC's
-    mid-scale code, a 20 ps transient, run as lane_op; ngspice's failure is the bench's."""
+def test_the_lanes_start_check_runs_the_open_loop_start_with_mid_range_codes(monkeypatch, tmp_path):
+    """beryl.lanebench.start_check: the bias deck's operating point (lane_start_start_op: the receiver's bias
+    blocks alone, supplies at their levels), then the open-loop deck (pump off, no gear) with trim 15 and the
+    DAC's mid-scale code, 0.5 ns after the start, with the presets the first run gave; ngspice's failure is
+    the bench's."""
     from beryl import lanebench, vcosearch
-    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
+    from model_support import write_raw
+    signoff_env(monkeypatch, tmp_path, TWO_UNITS + ".subckt vco ip in r vcc vss\nXq ip r in vss npn13G2 Nx=1\n.ends\n")
     ctx = kit.Context("merge_test")
     ctx.tune_coarse_map = vcosearch.CoarseMap(u=(-0.1, 0.0, 0.1), v=(0.5, 0.6, 0.7))
     ran = {}
 
     def fake_run(name, deck, minutes=30):
         ran[name] = deck
+        if name.endswith("_start_op"):
+            write_raw(tmp_path / "start_op.raw", "Operating Point", {"v(vcc)": [2.5], "v(xlane.xrx.vref)": [0.601],
+                                                                     "v(xlane.xrx.xtune.nb)": [0.32],
+                                                                     "v(xlane.xrx.xtune.x11.1)": [0.5]})
         return "ok"
     monkeypatch.setattr(ctx, "run", fake_run)
-    assert lanebench.operating_point(ctx) == "ok"
-    deck = ran["lane_op"]
+    assert lanebench.start_check(ctx) == "ok"
+    op, deck = ran["lane_start_start_op"], ran["lane_start"]
     vdd = f"{ctx.vdd}"
-    assert "tran 1p 0.02n 0 3p" in deck and "Ven en 0 0" in deck
-    assert f"Vcode8 code_8 0 {vdd}" in deck and "Vcode7 code_7 0 0.0" in deck        # 256: mid-scale
-    assert f"Vtrim0 trim_0 0 {vdd}" in deck and "Vtrim4 trim_4 0 0.0" in deck        # 15
-    assert ".ic v(xlane.xrx.xtune.vcg)=0.60000" in deck                                    # coarse state at vref
+    assert "\nop\n" in op and "Vcc vcc 0 {vcc}" in op and f"Vcode8 code_8 0 {vdd}" in op       # levels after the ramp
+    assert "lanerx_start.spice" in op and "Bstart" not in op and "Ihold" not in op
+    assert "tran 1p 3n 0 3p uic" in deck and "Ven en 0 0" in deck
+    assert f"Vcode8 code_8 0 PWL(0 0 1n {vdd})" in deck and "Vcode7 code_7 0 PWL(0 0 1n 0.0)" in deck   # 256
+    assert f"Vtrim0 trim_0 0 PWL(0 0 1n {vdd})" in deck and "Vtrim4 trim_4 0 PWL(0 0 1n 0.0)" in deck   # 15
+    assert ".ic v(xlane.xrx.xtune.vcg)=0.60000" in deck                                          # coarse state at vref
+    # the two preset nodes of the receiver (not vcc, not a cap's inner plate), and the kicks
+    assert "Bstart_0 xlane.xrx.vref 0 I={1*(v(xlane.xrx.vref)-(0.601))" in deck
+    assert "Bstart_1 xlane.xrx.xtune.nb 0 I=" in deck and "Bstart_2" not in deck and "Ihold_vco" in deck
 
     def failing(name, deck, minutes=30):
-        raise kit.BenchError("ngspice lane_op failed (exit 1): ['Error: Transient op failed, timestep too small']")
+        if name.endswith("_start_op"):
+            return fake_run(name, deck)
+        raise kit.BenchError("ngspice lane_start failed (exit 1): ['Error: Timestep too small']")
     monkeypatch.setattr(ctx, "run", failing)
-    with pytest.raises(kit.BenchError, match="op failed"):
-        lanebench.operating_point(ctx)
+    with pytest.raises(kit.BenchError, match="Timestep"):
+        lanebench.start_check(ctx)
 
 
 def test_the_nominal_twin_of_a_seeded_context(monkeypatch, tmp_path):

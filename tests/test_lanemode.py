@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from beryl import lanebench, lanedeck, vcosearch
+from beryl import lanebench, lanedeck, lanestart, vcosearch
 from beryl.kit import BenchError
 from beryl.model.params import CENTRE_BITS, CENTRE_CODES
 from beryl.prbs import prbs7
@@ -21,6 +21,8 @@ MAP = vcosearch.CoarseMap(u=MAP_U, v=tuple(0.5 + 0.3 * u for u in MAP_U))
 class FakeContext:
     corner = "tt"
     vdd = 1.2
+    vcc = 2.5
+    seed = None
     tune_coarse_map = MAP
 
     def includes(self, as_given=False):
@@ -32,7 +34,7 @@ CODES = dict(trim=13, code=240, icp=1, rext=2000.0, ic=[])
 
 def _tx_points(text):
     """(time, value) pairs of Vtxp's PWL."""
-    block = text.split("Vtxp txp_s 0 PWL(\n", 1)[1].split("\n+ )", 1)[0]
+    block = text.split("Vtxp txp_s txcm PWL(\n", 1)[1].split("\n+ )", 1)[0]
     return np.array([[float(x) for x in line[2:].split()] for line in block.splitlines()])
 
 
@@ -61,22 +63,27 @@ def test_the_deck_sends_the_mode_s_bits_and_drives_its_half_pin(name, ui, pin):
     n = 30
     text, bits = lanedeck.deck(FakeContext(), CODES, n, 5.0, lane_mode=name, tx_delay=50e-12)
     assert np.array_equal(bits, prbs7(n))
-    assert re.search(rf"^Vhalf half 0 {re.escape(pin)}$", text, re.M)
+    # the half pin ramped with the supplies to the mode's level (the power-up start)
+    assert re.search(rf"^Vhalf half 0 PWL\(0 0 1n {re.escape(pin)}\)$", text, re.M)
     pts = _tx_points(text)
-    assert pts[-1, 0] == pytest.approx(50e-12 + n * ui, rel=1e-6)
+    t0 = lanestart.START_NS * 1e-9 + 50e-12        # the first bit, after the start
+    assert pts[-1, 0] == pytest.approx(t0 + n * ui, rel=1e-6)
     # from idle (0 V) to bit 0 (a one) at the first bit's start; the next change (PRBS7 from all ones:
     # bit 7 is the first zero) is centred 7 UI after it
-    assert (pts[1, 0] + pts[2, 0]) / 2 == pytest.approx(50e-12, abs=1e-15)
+    assert (pts[1, 0] + pts[2, 0]) / 2 == pytest.approx(t0, abs=1e-15)
     first = np.nonzero(bits != bits[0])[0][0]
     assert first == 7
     mid = (pts[3, 0] + pts[4, 0]) / 2
-    assert mid == pytest.approx(50e-12 + first * ui, abs=1e-15)
+    assert mid == pytest.approx(t0 + first * ui, abs=1e-15)
+    # DC-coupled about the receiver's common mode, ramped with the supplies; no operating point (uic)
+    assert re.search(r"^Vtxcm txcm 0 PWL\(0 0 1n 1\.14500\)$", text, re.M)
+    assert re.search(r"^tran 1p 7\.5n 0 3p uic$", text, re.M)
 
 
 def test_the_deck_drives_every_centring_bit_and_the_lane_s_code_pins():
     """code 0b101101001 (361) on the nine bit sources, LSB first, and code_0 .. code_8 on the lane's line."""
     text, _ = lanedeck.deck(FakeContext(), dict(CODES, code=361), 10, 2.0)
-    got = [re.search(rf"^Vcode{k} code_{k} 0 (\S+)$", text, re.M).group(1) for k in range(CENTRE_BITS)]
+    got = [re.search(rf"^Vcode{k} code_{k} 0 PWL\(0 0 1n (\S+)\)$", text, re.M).group(1) for k in range(CENTRE_BITS)]
     assert got == ["1.2" if 361 >> k & 1 else "0.0" for k in range(CENTRE_BITS)]
     assert not re.search(rf"^Vcode{CENTRE_BITS} ", text, re.M)
     lane_line = next(line for line in text.splitlines() if line.startswith("xlane "))
@@ -144,9 +151,10 @@ def test_half_mode_words_compared_with_the_stream_sent(flip):
 
 
 @pytest.mark.parametrize("closed", [True, False])
-def test_the_pump_is_off_for_the_operating_point(closed):
-    """en is 0 at t = 0 in both runs; the closed loop raises it to vdd at EN_NS, the open loop never."""
-    text, _ = lanedeck.deck(FakeContext(), CODES, 30, 5.0, closed=closed)
+def test_the_pump_is_off_through_the_start(closed):
+    """en is 0 from t = 0 through the start in both runs; the closed loop raises it to vdd at EN_NS after the
+    start, the open loop never."""
+    text, _ = lanedeck.deck(FakeContext(), dict(CODES, vcm=1.145), 30, 5.0, closed=closed)
     line = re.search(r"^Ven en 0 (.*)$", text, re.M).group(1)
     if not closed:
         assert line == "0"
@@ -155,28 +163,36 @@ def test_the_pump_is_off_for_the_operating_point(closed):
     times, levels = pts[0::2], pts[1::2]
     assert levels[0] == 0.0 and times[0] == 0.0
     assert levels[-1] == pytest.approx(FakeContext.vdd)
-    # low until EN_NS, high 50 ps later (times in ps)
-    assert times[levels.index(FakeContext.vdd) - 1] == pytest.approx(lanedeck.EN_NS * 1e3)
-    assert times[levels.index(FakeContext.vdd)] == pytest.approx(lanedeck.EN_NS * 1e3 + 50)
+    # low until EN_NS after the start, high 50 ps later (times in ps)
+    t0 = lanestart.START_NS * 1e3
+    assert times[levels.index(FakeContext.vdd) - 1] == pytest.approx(t0 + lanedeck.EN_NS * 1e3)
+    assert times[levels.index(FakeContext.vdd)] == pytest.approx(t0 + lanedeck.EN_NS * 1e3 + 50)
 
 
-@pytest.mark.parametrize("corner, drop", [("fast", 0.0143), ("slow", 0.0241), ("tt", 0.0177), ("mc_1", 0.0177)])
-def test_the_switched_rails_are_held_at_their_active_levels(corner, drop):
-    """Every switched rail held at vcc less the corner's drop (a corner of no table: the typical's) and
-    every rail switch's gate at 0 V (on), in the lines that start every lane deck."""
-    ctx = FakeContext()
-    ctx.corner, ctx.vcc = corner, 2.5
-    lines = lanedeck.initial_conditions(ctx, 0.6)
-    ic = " ".join(line for line in lines if line.startswith(".ic"))
-    # vsw_k leaves the receiver through its port (the lane's div40 sits on it): the lane's own node
-    for rail in ("xrx.vsw_d", "xrx.vsw_e", "xrx.vsw_o", "vsw_k"):
-        got = float(re.search(rf"v\(xlane\.{re.escape(rail)}\)=([0-9.]+)", ic).group(1))
-        assert got == pytest.approx(2.5 - drop, abs=1e-4)
-    for sw in ("xsd", "xse", "xso", "xsk"):
-        assert re.search(rf"v\(xlane\.xrx\.{sw}\.gsw\)=0(\s|$)", ic)
-    # the coarse state 0.6 V in volts of vctl is vctl - vref = 0 at vdd = 1.2 V: the map's 0.5 V
-    assert re.search(r"v\(xlane\.xrx\.xtune\.vcg\)=0\.50000(\s|$)", ic)
-    assert "vlp" not in ic and "vrf" not in ic
+def test_the_supplies_and_the_dividers_reset_ramp_from_zero():
+    """vcc and vdd ramp from 0 over the start's ramp; rstdiv rises with vdd and falls RSTDIV_NS after the
+    start; no rail, gate or ring node is held by an .ic (only tune's coarse node)."""
+    text, _ = lanedeck.deck(FakeContext(), dict(CODES, vcm=1.145), 30, 5.0)
+    assert re.search(r"^Vcc vcc 0 PWL\(0 0 1n \{vcc\}\)$", text, re.M)
+    assert re.search(r"^Vdd vdd 0 PWL\(0 0 1n \{vdd\}\)$", text, re.M)
+    t0 = lanestart.START_NS + lanedeck.RSTDIV_NS
+    assert re.search(rf"^Vrstdiv rstdiv 0 PWL\(0 0 1n 1\.2 {t0 * 1e3:.0f}p 1\.2 {t0 * 1e3 + 50:.0f}p 0\)$", text, re.M)
+    assert [l for l in text.splitlines() if l.startswith(".ic")] == []       # CODES' ic is empty here
+    assert "Bstart" not in text and "Ihold" not in text                   # no presets given: no start lines
+
+
+def test_a_deck_with_presets_has_the_kicks_and_the_clamps():
+    text, _ = lanedeck.deck(FakeContext(), dict(CODES, start={"xlane.xrx.vref": 0.6, "xlane.xrx.vcm": 1.15}), 30, 5.0)
+    assert re.search(r"^Ihold_vco xlane\.xrx\.vin xlane\.xrx\.vip PWL\(0 2\.4m 1\.2n 2\.4m 1\.3n 0\)$", text, re.M)
+    assert len(re.findall(r"^Bstart_\d+ ", text, re.M)) == 2
+    assert re.search(r"^Vtxcm txcm 0 PWL\(0 0 1n 1\.15000\)$", text, re.M)     # the preset vcm
+
+
+def test_the_transmitter_needs_the_receivers_common_mode():
+    with pytest.raises(BenchError, match="common mode"):
+        lanedeck.transmitter(prbs7(10), 100e-12, 0.0, vcm=None)
+    with pytest.raises(BenchError, match="common mode"):
+        lanedeck.transmitter(prbs7(10), 100e-12, 0.0, vcm=0.1)
 
 
 @pytest.mark.parametrize("vlp, node", [(0.62, 0.506), (0.55, 0.485)])

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from beryl import lanes2deck
+from beryl import lanes2deck, lanestart
 from beryl import kit
 from beryl.kit import BenchError, CIRCUITS
 
@@ -59,33 +59,41 @@ def test_each_lane_has_its_own_transmitter_rate_delay_and_codes():
     assert set(sent) == {"a", "b"} and np.array_equal(sent["a"], sent["b"])
     for lane, delay, ppm in (("a", 30e-12, 300.0), ("b", 55e-12, -300.0)):
         ui = 100e-12 / (1 + ppm * 1e-6)
-        assert _pwl_last_time(text, f"Vtxp_{lane} txp_{lane}_s 0 PWL(\n") == pytest.approx(delay + n * ui, rel=1e-7)
-    # lane b's centring code 300 = 0b100101100 on its own pins, lane a's 240 on its
+        t0 = lanestart.START_NS * 1e-9
+        assert _pwl_last_time(text, f"Vtxp_{lane} txp_{lane}_s txcm_{lane} PWL(\n") == pytest.approx(t0 + delay + n * ui,
+                                                                                                   rel=1e-7)
+    # lane b's centring code 300 = 0b100101100 on its own pins, lane a's 240 on its, ramped with vdd
     for lane, code in (("a", 240), ("b", 300)):
-        got = [re.search(rf"^Vcode_{lane}{k} code_{lane}_{k} 0 (\S+)$", text, re.M).group(1) for k in range(9)]
+        got = [re.search(rf"^Vcode_{lane}{k} code_{lane}_{k} 0 PWL\(0 0 1n (\S+)\)$", text, re.M).group(1)
+               for k in range(9)]
         assert got == ["1.2" if code >> k & 1 else "0.0" for k in range(9)]
     # the shared loop's pin sel static at lane b
-    assert re.search(r"^Vsel sel 0 1\.2$", text, re.M)
+    assert re.search(r"^Vsel sel 0 PWL\(0 0 1n 1\.2\)$", text, re.M)
 
 
 def test_each_lane_starts_on_its_own_receiver():
     ctx = FakeContext()
     ctx.tune_coarse_map = MAP
     ics = {lane: lanes2deck.initial_conditions(ctx, 0.6, lane) for lane in "ab"}
-    text, _ = lanes2deck.deck(ctx, _lanes(a=dict(ic=ics["a"]), b=dict(ic=ics["b"])), 10, 20.0)
+    presets = {lane: {f"xs.x{lane}.vref": 0.6, f"xs.x{lane}.vcm": 1.1 + 0.01 * (lane == "b")} for lane in "ab"}
+    text, _ = lanes2deck.deck(ctx, _lanes(a=dict(ic=ics["a"], start=presets["a"]), b=dict(ic=ics["b"], start=presets["b"])),
+                              10, 20.0)
+    en, rst = [(lanestart.START_NS + x) * 1e3 for x in (0.1, 0.3)]
     for lane in "ab":
-        # the single lane's holds and coarse start, on this lane's receiver
-        assert re.search(rf"^Ihold_vco_xs_x{lane} xs\.x{lane}\.vin xs\.x{lane}\.vip PWL\(0 2\.4m 10p 2\.4m 20p 0\)$", text, re.M)
-        assert re.search(rf"^Ihold_data_xs_x{lane} xs\.x{lane}\.ctn xs\.x{lane}\.ctp PWL\(0 150u 10p 150u 20p 0\)$", text, re.M)
+        # the single lane's kicks, presets and coarse start, on this lane's receiver
+        assert re.search(rf"^Ihold_vco_{lane} xs\.x{lane}\.vin xs\.x{lane}\.vip PWL\(0 2\.4m 1\.2n 2\.4m 1\.3n 0\)$", text, re.M)
+        assert re.search(rf"^Ihold_data_{lane} xs\.x{lane}\.ctn xs\.x{lane}\.ctp PWL\(0 150u 1\.2n 150u 1\.3n 0\)$", text, re.M)
+        assert re.search(rf"^Bstart_{lane}_0 xs\.x{lane}\.vcm 0 I=", text, re.M)
+        assert re.search(rf"^Bstart_{lane}_1 xs\.x{lane}\.vref 0 I=", text, re.M)
         assert f"v(xs.x{lane}.xtune.vcg)=0.50000" in text
-        # its switched rails held, vsw_k at the slice's own node for it (a port of lanerx)
-        for rail in (f"xs.x{lane}.vsw_d", f"xs.x{lane}.vsw_e", f"xs.x{lane}.vsw_o", f"xs.vsw_k_{lane}"):
-            assert re.search(rf"v\({re.escape(rail)}\)=2\.48", text), rail
-        # the pump off until EN_NS, the dividers held until RSTDIV_NS, as the single lane's start
-        assert re.search(rf"^Ven_{lane} en_{lane} 0 PWL\(0 0 100p 0 150p 1\.2\)$", text, re.M)
-        assert re.search(rf"^Vrstdiv_{lane} rstdiv_{lane} 0 PWL\(0 1\.2 300p 1\.2 350p 0\)$", text, re.M)
-        assert re.search(rf"^Vidle_{lane} idle_{lane} 0 0\.0$", text, re.M)
-    assert re.search(r"^Vrstref rstref 0 PWL\(0 1\.2 300p 1\.2 350p 0\)$", text, re.M)
+        # the pump off until EN_NS, the dividers held until RSTDIV_NS after the start, as the single lane's
+        assert re.search(rf"^Ven_{lane} en_{lane} 0 PWL\(0 0 {en:.0f}p 0 {en + 50:.0f}p 1\.2\)$", text, re.M)
+        assert re.search(rf"^Vrstdiv_{lane} rstdiv_{lane} 0 PWL\(0 0 1n 1\.2 {rst:.0f}p 1\.2 {rst + 50:.0f}p 0\)$", text, re.M)
+        assert re.search(rf"^Vidle_{lane} idle_{lane} 0 PWL\(0 0 1n 0\.0\)$", text, re.M)
+    # each transmitter about its own receiver's common mode
+    assert re.search(r"^Vtxcm_a txcm_a 0 PWL\(0 0 1n 1\.10000\)$", text, re.M)
+    assert re.search(r"^Vtxcm_b txcm_b 0 PWL\(0 0 1n 1\.11000\)$", text, re.M)
+    assert re.search(rf"^Vrstref rstref 0 PWL\(0 0 1n 1\.2 {rst:.0f}p 1\.2 {rst + 50:.0f}p 0\)$", text, re.M)
     assert re.search(r"^\.options klu method=gear$", text, re.M)
     assert "xlane" not in text and "xs.xa.vsw_k" not in text
 

@@ -163,88 +163,15 @@ Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module (
 ../shared/lock again and runs `make test`. The Python packages the specification names (numpy, scipy,
 control, scikit-rf, matplotlib) and cocotb are all served by the registry and pinned in requirements.txt.
 
-CI's wall time: `.ci/run` on a clean clone of main, on this machine's 8 cores: 3013 s (50 min) at commit
-28b3dc4 (before the drawn VCO, the flow and the xschem views), 5034 s (84 min) at commit 00638e5 (the
-drawn VCO extracted in every bench that holds it, the flow bench, the rebuilt check, signoff/vco.toml),
-5202 s (87 min) at commit 53d92d7 (2026-12-20; set-up, pytest and layout about 4 min, the spec check
-of signoff/lane.toml 3425 s, its faults check 1399 s, signoff/vco.toml about 6 min; 386 min of CPU),
-with other runs beside it for most of its first 70 minutes (three lane benches, then four more at lower
-priority), and 2714 s (45 min) at commit 6f0412c (2026-12-20, with the half-speed clock path, the idle
-switches and the idle bench; the spec check 2032 s, its faults check 510 s, signoff/vco.toml about 2
-min; 184 min of CPU), with the long lane_half run beside it throughout and two more lane benches for
-part of it; and 2519 s (42 min) at commit fb8b768 (2026-12-20, the same circuits and benches, nothing
-beside it; the spec check 1692 s, its faults check 634 s; every figure of spec/values.csv the same as
-6f0412c's); and, the last, 2976 s (50 min) at commit 7d3cef4 (2026-12-20, after a no-op refactor of the
-idle bench's rail names; the spec check 2123 s, its faults check 678 s; the same verdicts and figures).
-At bfab982 (2026-12-21: the redesigned VCO, tune and centring DAC, the pump's half units, the lane on the
-merged netlist with its drift-corrected start and pull-in gear; `.ci/run` on a clean clone, nothing else
-on the machine but two short operating-point checks): set-up and pytest 6 min; the spec check of
-signoff/lane.toml 5866 s (98 min), every core busy for its first 81 min, when the last nominal bench
-(the lane at fast, 4764 s) ended, and then the three mismatch samples' block simulations alone until
-they were stopped by hand (as extracted, under mismatch nothing is merged; they would have failed at the
-lane's operating point); its faults check 2824 s, the loop-filter fault's model bench at tt and slow
-together and then at fast (signoff shares its -j slots among the faults); signoff/vco.toml 641 s for its
-spec check; 9623 s in all, so CI's limit of 7200 s was not met. Cut after it: the lane bench checks the
-whole lane's operating point first (a mismatch sample fails in a minute or two), the benches are listed
-longest first and all but the lane and the flow yield CPU to it (os.nice; the long benches' time-outs
-raised to 100 minutes as hang guards, the vco benches' too, the stock flow's to 80), pytest runs beside
-signoff, the lane, model and logic benches leave out the VCO's range points, signoff's -j is 1.5 times
-the cores (each fault gets its -j over the number of faults), signoff/lane.toml and signoff/vco.toml run
-at once, and, the largest cut, the simulation cache (beryl/simcache.py): under signoff a deck whose
-inputs (the deck, its included files, the subcircuits it reaches, the header's kit sections, seed and
-parameters) another bench has simulated is not simulated again, so the lane, model, logic and both
-configurations' vco benches, which measure the same blocks at each corner, share one run of each deck,
-and a planted fault's copy simulates only the decks that reach its patched cell. At e86d91c (2026-12-21,
-`.ci/run` on a clean clone, nothing else on the machine): 3607 s (60 min) in all; the spec check of
-signoff/lane.toml 3359 s, its longest bench the nominal lanes (the one at tt 3111 s: block simulations
-765 s, the logic 44 s, the transistor lane 2303 s) beside the three mismatch samples (each failing at a
-whole-lane operating point) and the detector and clock benches' 60 seeded runs; its faults check 192 s;
-signoff/vco.toml beside it; every figure the same as bfab982's but the new mismatch rows. At a959e36
-(the closed loop's second try, with which seed 1's lane runs its whole closed loop): 4886 s (81 min), the
-spec check 4622 s, its longest bench that sample's lane, the faults check 200 s; the same figures. At
-86f4bc1 (2026-12-21, the data path's four cells drawn and extracted in every bench that holds them, and
-signoff/datapath.toml beside the other two; `.ci/run` on a clean clone, nothing else on the machine but a
-docs run of the block decks at low priority in its first minutes): 4480 s (75 min) in all; the spec check
-of signoff/lane.toml 4175 s, its faults check 227 s; signoff/vco.toml's spec check 2315 s and
-signoff/datapath.toml's 129 s beside it. The drawn cells made no bench slower: the lane at tt took 2786 s
-(block simulations 868 s, the transistor lane 1867 s) where it took 3111 s at e86d91c, the extracted cells
-adding capacitors and no nodes ("c" extraction), their parallel units merged as the VCO's are; all three
-mismatch seeds now stop at an operating point, so no seed's closed loop runs.
-At 246773e (2026-12-21, the detector's samplers at 2.5 times cml_latch's tail and its decks at a 2 ps
-step; `.ci/run` on a clean clone, nothing else on the machine): 2249 s (37 min) in all; the spec check of
-signoff/lane.toml 2124 s, its faults check 76 s; signoff/vco.toml's spec check 1208 s and
-signoff/datapath.toml's 78 s beside it; the lane at tt 1947 s (block simulations 778 s, the transistor
-lane 1141 s). Every part ran faster than at 86f4bc1, pytest too (144 s), though the decks are no
-smaller and one seed's closed loop ran; the machine's own speed, not measured here, is the likeliest
-cause, so the earlier times are the ones to plan on.
-At 118dd53 (the same circuits in the lane, refsel and its deck added beside them; `.ci/run` on a clean
-clone): 2135 s (36 min) in all; the spec check of signoff/lane.toml 2002 s, its faults check 97 s;
-signoff/vco.toml's spec check 1009 s, signoff/datapath.toml's 56 s.
-At 3e74d20 (review mends of a test and a deck's header after it): 2317 s (39 min) in all, the spec check of
-signoff/lane.toml 2208 s, every figure the same.
-At b05f903 (2026-12-22, the two-lane slice's configuration signoff/lanes2.toml beside the others;
-`.ci/run` on a clean clone): 3275 s (55 min) in all; signoff/lanes2.toml's spec check 3239 s (its bench:
-block simulations 396 s, the three logic cases 218 s, the transistor slice 2610 s), signoff/lane.toml's
-2378 s and its faults check 96 s, every figure of lane's spec/values.csv the same as at 9adf3a0; pytest
-670 passed, 1 xfailed.
-(The landing
-CI of 9b40661, before the cache, failed: with signoff/vco.toml beside signoff/lane.toml both vco benches
-passed their 30 minutes.)
-After 00638e5 the logic bench began to run every cold start to data, and the stop's CI run of that
-state (c87f92f) did not finish within its 7200 s; what made it slower than 00638e5's was not measured.
-Most of the simulation time went to the drawn VCO's 440 extracted MOS instances in every VCO
-characterisation (the lane, model and logic benches at three corners, and the faults' copies), which
-the merge of parallel units (under "The drawn VCO") cut by about four: the model bench at tt alone took
-34.8 min as extracted and 14.5 min merged (`signoff sim`, 2026-12-20, the same figures). The spec
-check's longest bench is now the lane (block simulations, then the whole lane's closed loop; on the
-merged netlist again since the VCO's redesign, docs/failures/lane-fast-op-merged-netlist.md).
+CI's wall time: the last run's is below with its breakdown; the history of earlier runs is in
+docs/ci-time-history.md.
 
 ## How the lane trains
 
 The lane bench (`benches/model.py --lane`) at each corner:
 
-0. **The whole lane's operating point** first (beryl.lanebench.operating_point: the open-loop deck's
-   start with mid-range codes, 20 ps), so that a lane without one fails in a minute or two.
+0. **The whole lane's power-up start** first (beryl.lanebench.start_check: the start below with mid-range
+   codes, to 0.5 ns after it), so that a lane that can't start fails in a minute or two.
 1. **Block simulations** (beryl/charac.py, transistors at the corner, under signoff through
    $SIGNOFF_HEADER and $SIGNOFF_NETLIST): term's and term_cal's replica resistance at every trim code,
    the VCO's frequency at a handful of centring codes and its fine and coarse Kvco at lock (tune,
@@ -267,20 +194,19 @@ The lane bench (`benches/model.py --lane`) at each corner:
    state = (5 GHz - f_code) / (Kvco_fine + Kvco_coarse); the coarse state is kept in volts of vctl -
    vref, and the lane holds tune's coarse node (vcg, the filtered gate of its coarse output mirror) at
    the voltage that its DC map gives for it (beryl/vcosearch.py's coarse map, tune alone at the corner).
-4. **The transistor lane** (beryl/lanebench.py, beryl/lanedeck.py) with those codes: one or two 3 ns
-   open-loop runs (pump off) move the coarse node to where the lane's own simulation runs at 5 GHz (the
-   simulated ring's frequency moves with the time step and the load) and give the data's phase, from
-   which the transmitter's delay puts the data at the lock phase; beside them the VCO alone for 39.5 ns
-   from its operating point, whose self-heating drift (+7 MHz at tt, +16 MHz at fast by 30 ns: the ring's
-   devices heat once it oscillates) the closed loop's coarse start takes out, so the ring sits at 5 GHz
-   on average over the compared words as a lane that has run through acquisition would
-   (docs/failures/lane-vco-drift-slip.md); then the closed loop for 39.5 ns, the pump at the pull-in
-   gear's code until 8 ns and at the table's code after it (the logic's LOCK, then DATA; should ngspice
-   find no operating point with the gear's code at DC, a second try holds the table's code there, as the
-   open-loop runs do, and the gear's from 20 ps: beryl.lanebench.closed_loop), the
-   words read at clk250's rising edges from 10 ns on and compared with the bits sent; the energy from
-   the vcc and vdd currents over that window; the eye at the CTLE's output against the model's eye for
-   the same bits through the pulse response (eye_error_pct).
+4. **The transistor lane** (beryl/lanebench.py, beryl/lanedeck.py) with those codes, every run from the
+   power-up start (below): one or two 3 ns open-loop runs (pump off) move the coarse node to where the
+   lane's own simulation runs at 5 GHz (the simulated ring's frequency moves with the time step and the
+   load) and give the data's phase, from which the transmitter's delay puts the data at the lock phase;
+   beside them the VCO alone with the same start (the lane's own presets and, under a mismatch sample,
+   its own draws) for 39.5 ns, whose self-heating drift (the devices start cold and heat within tens of
+   ns) the closed loop's coarse start takes out, so the ring sits at 5 GHz on average over the compared
+   words as a lane that has run through acquisition would (docs/failures/lane-vco-drift-slip.md); then the
+   closed loop for 39.5 ns, the pump at the pull-in gear's code until 8 ns and at the table's code after
+   it (the logic's LOCK, then DATA), the words read at clk250's rising edges from 10 ns on and compared
+   with the bits sent; the energy from the vcc and vdd currents over that window; the eye at the CTLE's
+   output against the model's eye for the same bits through the pulse response (eye_error_pct). Every
+   time here counts from the start's end.
 5. **The sampling phase**: the data's phase at the detector over the compared words, on the detector
    bench's axis (the clock's delay against the data, 0 with its crossing on the bit's centre), against the
    model's sampling phase there (the detector's eye centre plus its lock point; no static error at 0
@@ -314,17 +240,18 @@ most 0.3) is missed since the ring's redesign, whose 35 mW stay on in idle (0.28
 112.8 mW active and 31.7 mW idle); a lower ring current in idle, or the ring off with a restart on wake,
 would win it back.
 
-The lane's start (beryl/lanedeck.py's docstring; docs/failures/lane-corner-operating-point.md holds every
-attempt behind it): the DC operating point is taken with the VCO ring and the data path held off balance
-by two bench currents that fall to zero by 20 ps (standing in for the device noise that starts a real
-ring and resolves its latches; balanced, the slow lane has no operating point that ngspice reaches), the
-clock dividers held in their reset (rstdiv, which the logic drives; the bench drops it at 0.3 ns), the
-KLU solver for the operating point, gear integration with steps of at most 3 ps, the pump off for the
-operating point and enabled at 0.1 ns (with it on at DC the detector's undefined holding latches could
-leave it driving vref off its value: docs/failures/ckhalf-lane-fast-errors.md), and the idle state's
-switched rails and their switches' gates held at their active levels through the operating point (without
-the hold ngspice found no operating point of the fast lane with the switches in:
-docs/failures/ci-merged-lane-fast-and-time.md).
+The lane's start (beryl/lanestart.py; docs/failures/lane-mismatch-operating-point.md has why): no
+operating point of the whole lane is solved, for the nominal lane and every mismatch sample alike. Its
+supplies and every pin the logic drives ramp from zero over 1 ns (`tran ... uic`), as silicon powers up;
+the bias networks, whose time constants (60 ns to 2 us) a power-up in silicon settles long before the
+logic's first step, are held by bench presets (1 ohm to their value) at the operating point of the same
+netlist with only the bias blocks, the termination and the CTLE in it (a circuit with one solution, at the
+lane's own mismatch draws under a sample: beryl.draws) and released by 2.2 ns; the ring and the data path
+are kicked during the ramp by two bench currents; the dividers stay in reset (rstdiv, which the logic
+drives) until 0.3 ns after the start and the pump off until 0.1 ns after it; every HBT starts at the
+ambient temperature. The bench transmitter is DC-coupled about the receiver's own common mode. KLU, gear
+integration and steps of at most 3 ps stay from the earlier start (docs/failures/lane-corner-operating-point.md
+holds every attempt behind them), and every time the benches name counts from the start's end (2.5 ns).
 
 ## Mismatch
 

@@ -97,3 +97,53 @@ With the detector's samplers at 2.5 times cml_latch's tail and the detector deck
 and seed 2, which now passes its check and both open-loop runs, its closed loop's ("Transient op failed,
 timestep too small" in each log). Nothing was tried on them in this revision either; the rows stay on
 signoff/pending.
+
+## Cause, found by bisection (2026-12-22)
+
+What was done: seed 1's failing deck (the whole lane's first operating-point check, lane_op, as `signoff sim
+signoff/lane.toml lane --corner tt --samples 3` wrote it at 5e5fb12: the drawn cells extracted, merged units)
+made deterministic and then bisected (beryl.draws):
+1. `listing e` of the deck under seed 1's header gives every instance's draw (1441 MOS: w, l, delvto,
+   factuo; 511 npn13G2 after the merge: area; 349 resistors: nsmm_rsh, nsmm_w, nsmm_l; 69 cap_cmim:
+   scale); written back as `alter` lines (7391 of them) before the analysis, the deck fails exactly as the
+   seed's own (the NaN in dynamic gmin stepping, then "Transient op failed", trouble at xctle.x30), and the
+   same with the header's seed changed to 7 (the two logs the same line for line): the sample no longer
+   depends on the seed. With every draw at its nominal value it converges.
+2. Each receiver block's draws alone (every other instance nominal), 34 runs: only the even demultiplexer,
+   xdme, fails alone. Its fifteen latches alone: only xdme.xb1 (path B's first latch, the one sampling on
+   ck's falling edge). Its eleven devices alone: none fails; all but one, ten runs: only leaving out
+   xqx1 passes; xqx1 with each other device: only xqx1 with xqx2 fails.
+So two draws take the lane's operating point away: the cross-coupled pair of xdme.xb1, areas 0.835 (xqx1)
+and 1.191 (xqx2), about 9 mV of Vbe apart. At the solution that latch is transparent (ck25, from xd25 held in
+reset, high: its clock pair steers the tail to the tracking pair) and its cross pair nearly off (ckn 0.30 V
+under ckp); b1p - b1n = +0.306 V following ev, and every node of the latch, the demultiplexer and the
+lane is within a fraction of a mV of the nominal solution with xqx1's draw alone (which converges). The
+solution is there and unique; what breaks is ngspice's path to it: dynamic gmin stepping, which every
+lane netlist needs (the direct Newton iteration meets a singular matrix at once), loads every node, so that
+on its way the clocks lose their decisiveness and the lane's holding latches pass their folds; which
+draws make a fold stop the continuation follows no circuit property here (a quarter of every draw of seed 1,
+scaled from the nominal, failed as well; the nominal netlist and seeds 2 and 3 come through the check by the
+same search). The NaN that every log shows (the temperature limiting function in an HBT's self-heating
+node) is met in the nominal netlist's converging search too, and is not what decides.
+
+Attempt 4 (circuit), not taken: the VCO's four tail cascodes have their bases on vdd, a stiff rail with
+nothing that limits their current when an emitter is pulled down (as gmin stepping does): with a 500 ohm
+rppd and a 150 fF cap_cmim from vdd in their place (a scratch copy of the merged netlist) seed 1 failed the
+same way and the NaN was still there: not the cause.
+
+## Fix: the start that silicon has (beryl/lanestart.py)
+
+No operating point of the whole lane is solved any more, for the nominal lane and every sample alike: the
+supplies and the logic's pins ramp from zero over 1 ns (`tran ... uic`), the bias networks (bias, lpf, cp,
+tune, centre_dac, the VCO's bias and filter nodes and the receiver's nets between them, whose time constants
+of 60 ns to 2 us a power-up in silicon settles before the logic's first step) are held by bench presets at
+the operating point of the same netlist with only those blocks in it (a circuit with one solution, at the
+lane's own draws under a sample: beryl.draws) and released by 2.2 ns, the ring and the data path are kicked
+during the ramp, the dividers held in reset and the pump off, and every figure's time counts from 2.5 ns.
+The bench transmitter is DC-coupled about the receiver's own common mode (the 10 nF of AC coupling would hold
+a charge the start can't set). First checks on seed 1's frozen deck: the start ran through (97 s for 4 ns)
+where the operating point had failed; with presets of 20 ohm the coarse node, whose 13 pF to vdd takes 16 mA
+while vdd ramps, ended 52 mV off its preset (0.565 V for 0.513 V) and vref 8 mV: the presets are 1 ohm since,
+held to 1.8 ns, and every preset node is then within 1 mV of its value at the release but the pump's
+error-amplifier nodes, which follow their real inputs within a ns. The lane bench's first run is now this start with mid-range codes (start_check), about
+100 s at tt under load.
