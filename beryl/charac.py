@@ -58,8 +58,9 @@ pulse  transmitter (800 mVppd: +-0.4 V behind 50 ohm a side, 25 ps edges, DC-cou
        differential CTLE outputs (the sampler's input), so the clocks' feed-through, the same in
        both, drops out. Sampled every PULSE_DT from PULSE_LEAD before the pulse is sent.
 noise  the VCO's noise (beryl.vconoise.measure_noise: the pins' .noise, the tails' gains, their
-       conversion gains near 2 f0 and their .noise, and the ring's seeded transient at its output nodes;
-       its module docstring has the decks).
+       conversion gains near 2 f0 and their .noise, and the ring's seeded transient with sources at its
+       output nodes and at its pairs' bases, the base resistance from the kit's model file; its module
+       docstring has the decks).
 """
 
 import math

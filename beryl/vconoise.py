@@ -7,6 +7,8 @@ The VCO's frequency deviation is read as three uncorrelated parts, each a one-si
 
     S_f = S_f,pins + S_f,tails + 2 f0^3 sigma_T,out^2
 
+(sigma_T,out: the ring's period jitter from the white noise at its output nodes and at its pairs' bases.)
+
 (1) The pins: .noise, under the Sparse solver (`.options sparse`: KLU breaks .noise), of the VCO's
 control side as the lane draws it: bias, cp (idle, en = 1, at PD_CODE['full']), lpf, tune, centre_dac
 at the centring code, the VCO at its DC operating point; a 0 V bench source in series with each pin
@@ -28,7 +30,8 @@ top-level elements name the flattened nodes), which adds to the current the stag
 (f(+dI) - f(-dI)) / (2 dI). The tails' noise currents come from a .noise (Sparse) of the VCO alone, its
 pins fed by noiseless bench DC currents at their lock values (so nothing upstream is in: that is the
 pins' part), in a probed copy of the VCO's subcircuit written into the run folder (probed_vco: a 0 V
-bench source in series with each cascode's collector lead, nothing else changed), and a bench
+bench source in series with each cascode's collector lead, each ring transistor's base on a lead net of
+its own, closed here by a 0 V bench source; nothing else changed), and a bench
 behavioural source v(nf) = sum_t K_t i(probe_t): the correlated parts (one reference feeds both latch
 tails, another both input tails; the pin mirrors feed all four) add with their signs. It holds every
 device of the VCO that sets a tail's current, white and flicker: the references x and y (rppd into
@@ -59,12 +62,27 @@ spectra (s_w2_upper, s_w2_lower) with their device groups and the gains; beryl.m
 onto the offset, S_f,2f0(f) = S_w2,upper(2 f0 + f) + S_w2,lower(2 f0 - f) (its docstring: the
 assumptions).
 
-(3) The output nodes: a transient of the VCO at the lock point (beryl.vcosearch's deck) with seeded
-trrandom gaussian current sources (bench) at the ring's four outputs, each 4kT/R_load + 2q I_stage/2
-(the load's thermal noise and the collector shot noise of the two transistors on that node), sized
-from the operating point of (2), not from .noise, and raised by RING_NOISE_GAIN in amplitude so that
-the jitter stands far above the simulator's own (about 6 fs); sigma_T,out = the rms period jitter /
-RING_NOISE_GAIN over the periods after 1 ns. The tails have no source here: they are (2).
+(3) The output nodes and the ring pairs' bases: a transient of the VCO at the lock point
+(beryl.vcosearch's deck, its VCO the probed copy) with seeded trrandom gaussian sources (bench), all of
+them current sources, raised by RING_NOISE_GAIN in amplitude so that the jitter stands far above the
+simulator's own (about 6 fs); sigma_T,out = the rms period jitter / RING_NOISE_GAIN over the periods
+after 1 ns. The sources, stationary estimates sized from the operating point of (2), not from .noise:
+- at each of the ring's four outputs 4kT/R_load + 2q I_stage/2 (the load's thermal noise and the
+  collector shot noise of the two transistors on that node; ring_sources);
+- at each of the ring's eight transistors (ring_plan: the npn instances whose collector and base are
+  output nodes, an input pair and a latch pair a stage; a transistor is its Nx=1 units in parallel, three
+  on the drawn VCO) its base resistance's thermal noise 4kT rb, a voltage in series with its base lead,
+  and its base shot noise 2q Ib, a current from the lead into the emitter (base_sources). rb is one
+  unit's rbx + rbi at zero bias and the corner's temperature, computed from the kit's VBIC parameters in
+  the kit's model file as the corner header loads it (kit_base_resistance: at tt 25.86 + 82.11 = 107.97
+  ohm a unit, 35.99 ohm for three), over the units in parallel; Ib is the transistor's base current at
+  the balanced operating point, read through the 0 V source that closes its lead in the operating-point
+  deck (tails_op_deck). The series voltage is a bench VCVS of gain 1 in the lead, controlled by a node
+  that a trrandom current drives into RB_CONTROL_R (ring_noise_lines): in one deck ngspice leaves
+  trrandom current sources' noise wrong beside trrandom voltage sources (the review's runs: 2 to 12 % of
+  their sigma; known-traps.md), so the deck holds current sources only, and ring_deck refuses a deck that
+  mixes the two kinds (check_trrandom_kinds).
+The tails have no source here: they are (2).
 
 What it assumes, in one place (VCO_INSTANCE, PINS, TAILS, OUTPUTS below): the VCO subcircuit `vco`
 has the ports of the blocks-and-ports table; its four stage tail nets are tia, tla (stage a, whose
@@ -101,15 +119,22 @@ and near 4 f0 and above, which the white-source check above finds small; the con
 change over the offsets (K2_t is measured at one offset: budget docstring); the tails' noise near 2 f0
 is their .noise at the DC operating point, while the ring's switching makes it cyclostationary; the
 output nodes' sources are stationary estimates, while the real ones are cyclostationary (the shot
-noise follows the switching current, which an impulse sensitivity weighting would take); the base
-resistance and base shot noise of the ring's own pairs; the VCO's own devices in (1) count once more
+noise follows the switching current, which an impulse sensitivity weighting would take); the ring
+pairs' rb is the zero-bias one (VBIC's rbi falls as the base charge grows under forward bias, so the
+bias-dependent value is smaller) and takes no emitter-area draw under mismatch; the ring pairs' own rb and
+base shot noise also reach the tails' currents a little, so (2)'s 'ring' group counts that small share
+once more; the VCO's own devices in (1) count once more
 there through the small share of their noise that tune's output resistance takes (under 0.1 % of the
 pins' power at tt); clkbuf, supply and substrate noise.
 """
 
+import ast
 import math
+import operator
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -135,6 +160,7 @@ STAGE_OF_TAIL = {"tia": "a", "tla": "a", "tib": "b", "tlb": "b"}
 OUTPUTS = {"ip": "a", "in": "a", "qp": "b", "qn": "b"}                      # output node: its stage
 PROBED_SUBCKT = "vco_tailprobe"
 PROBE_SUFFIX = "_cprobe"      # the cascode's collector net in the probed copy
+STAGE_COPY_SUFFIX = "_probed"  # the schematic's stage subcircuit, copied with its ring bases on lead nets
 
 # ---- groups of the splits
 PIN_BLOCKS = {"xbias": "bias", "xcp": "cp", "xlpf": "lpf", "xt": "tune", "xd": "centre_dac", VCO_INSTANCE: "vco"}
@@ -172,6 +198,19 @@ K2_RESIDUAL_MAX = 0.1         # nor one whose fit leaves more than this share of
 RING_NOISE_GAIN = 5.0         # amplitude scale of the ring's injected noise (x3 and x10 agreed within their statistics at tt)
 RING_NOISE_TS = 2e-12         # trrandom hold time: white to far above 5 GHz
 RING_STOP, RING_SETTLE, RING_STEP = 23e-9, 1e-9, 1e-12
+# the ring pairs' base noise (part 3): each ring transistor's base lead moved to a net of its own in the probed
+# copy (BASE_SUFFIX), closed by a 0 V bench source in the .noise and operating-point decks and by a bench VCVS
+# in the ring transient, whose control node carries a trrandom current into RB_CONTROL_R (one kind of source
+# in the deck: check_trrandom_kinds)
+BASE_SUFFIX = "_rbase"
+# ohm: the control node's resistor (the VCVS's gain 1 makes its voltage the base's). 1 ohm, not 1 kohm: with 1
+# kohm the ring deck's transient operating point at tt (its .ic on ip and in) failed in every stepping ngspice
+# tried, the same deck with 1 ohm (or with the VCVSs' controls grounded) converged as the deck without them
+# (scratch runs of the model bench's charac_ring deck, tt, extracted VCO)
+RB_CONTROL_R = 1.0
+RING_TRANSISTORS = 8          # two stages, each an input pair and a latch pair
+HBT_CORNER_LIB = "cornerhbt.lib"   # the kit's HBT corner file, as the corner header's .lib line names it
+HBT_SUBCKT, HBT_MODEL = "npn13g2", "npn13g2_nx_vbic"
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -288,13 +327,181 @@ def groups_of(devs):
     return {name: tail_group(name, model, nets, pin_nets, ref_nets) for name, (model, nets) in devs.items()}
 
 
+@dataclass(frozen=True)
+class RingTransistor:
+    """One transistor of the ring's pairs (an input pair's or a latch pair's half): its units (instance paths
+    under the VCO: the extraction's X<n>, or the schematic's xsa.xq1 with its m), how many Nx = nx units
+    sit in parallel (instances times m), and its nets as top-level nodes of a deck whose VCO instance is
+    VCO_INSTANCE with its outputs on nets of the same names: the base (an output node), the base lead in
+    the probed copy (probed_vco: a net of its own, which each deck closes), the emitter (a tail net) and
+    the collector (an output node)."""
+    key: str
+    units: tuple
+    count: int
+    nx: float
+    base: str
+    lead: str
+    emitter: str
+    collector: str
+
+
+def _instance_params(line):
+    """{name: value} of an instance line's name=value tokens, names in lower case."""
+    out = {}
+    for tok in line.split()[1:]:
+        if "=" in tok:
+            k, _, v = tok.partition("=")
+            out[k.lower()] = v
+    return out
+
+
+def _number_param(line, name, default):
+    value = _instance_params(line).get(name)
+    if value is None:
+        return default
+    try:
+        got = float(value)
+    except ValueError:
+        raise BenchError(f"the VCO's line {line!r}: {name}={value} is not a number") from None
+    if not got > 0:
+        raise BenchError(f"the VCO's line {line!r}: {name}={value} is not positive")
+    return got
+
+
+def _ring_units(lines, devs, port_map):
+    """[(unit name, c, b, e, units, nx)] of the npn instances among lines whose collector and base are output
+    nodes, the nets mapped to the VCO's through port_map (identity at the VCO's own level)."""
+    out = []
+    for line in lines[1:-1]:
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.;+":
+            continue
+        name = tokens[0].lower()
+        model, nets = devs.get(name, (None, []))
+        if model not in NPN_MODELS or len(nets) < 3:
+            continue
+        c, b, e = (port_map.get(n, n) for n in nets[:3])
+        if c in OUTPUTS and b in OUTPUTS:
+            m = _number_param(line, "m", 1.0)
+            if m != int(m):
+                raise BenchError(f"the VCO's line {line!r}: m is not a whole number")
+            out.append((name, nets[1], c, b, e, int(m), _number_param(line, "nx", 1.0)))
+    return out
+
+
+def _top_node(net, ports, where):
+    """A VCO-level net as a deck's top-level node: an output port by its own name (every deck here puts the
+    VCO's outputs on nets of the same names), an inner net as VCO_INSTANCE.net."""
+    if net in ports:
+        if net not in OUTPUTS:
+            raise BenchError(f"{where}: a ring transistor's net {net} is a VCO port other than an output")
+        return net
+    return f"{VCO_INSTANCE}.{net}"
+
+
+def ring_plan(text):
+    """(the ring's transistors [RingTransistor], flat edits {unit: base lead net}, nested edits {stage
+    subcircuit: {unit: base lead net}}, the VCO's stage instances) from the cells netlist's text. The ring's
+    transistors are the npn instances whose collector and base are output nodes: in the extraction flat in
+    the VCO (units of one transistor share their three nets), in the schematic inside the VCO's instances of
+    a stage subcircuit (vco_stage, whose ports map to the VCO's nets). BenchError unless there are
+    RING_TRANSISTORS of them, each output node the base of two and the collector of two, each emitter a tail
+    net and each tail the emitter of two."""
+    lines = subckt_lines(text)
+    ports = [n.lower() for n in lines[0].split()[2:]]
+    devs = devices(lines)
+    nets = {n for _, ns in devs.values() for n in ns}
+    groups = {}                      # (instance path prefix, c, b, e): [unit paths], units, nx, local base, lead
+    flat, nested, stages = {}, {}, set()
+    for name, local_b, c, b, e, m, nx in _ring_units(lines, devs, {}):
+        groups.setdefault(("", c, b, e), []).append((name, local_b, m, nx))
+    for name, (model, inst_nets) in devs.items():
+        if name[0] != "x" or model in NPN_MODELS + MOS_MODELS + RESISTOR_MODELS or not set(inst_nets) & set(OUTPUTS):
+            continue
+        if not re.search(rf"(?im)^\s*\.subckt\s+{re.escape(model)}\s", text):
+            continue
+        sub = subckt_lines(text, model)
+        sub_ports = [n.lower() for n in sub[0].split()[2:]]
+        if len(sub_ports) != len(inst_nets):
+            raise BenchError(f"the VCO's instance {name} of {model} has {len(inst_nets)} nets for {len(sub_ports)} ports")
+        port_map = dict(zip(sub_ports, inst_nets))
+        units = _ring_units(sub, devices(sub), port_map)
+        if units:
+            stages.add(name)
+            edits = nested.setdefault(model, {})
+            for unit, local_b, c, b, e, m, nx in units:
+                edits[unit] = f"{local_b}{BASE_SUFFIX}_{unit}"
+                groups.setdefault((name, c, b, e), []).append((f"{name}.{unit}", local_b, m, nx))
+    ring = []
+    for k, ((inst, c, b, e), units) in enumerate(sorted(groups.items(), key=lambda kv: (kv[0][2], kv[0][3], kv[0][1], kv[0][0]))):
+        nxs = {nx for _, _, _, nx in units}
+        if len(nxs) != 1:
+            raise BenchError(f"the ring transistor on {c}, {b}, {e} has units of different Nx: {sorted(nxs)}")
+        if inst:
+            # in a stage subcircuit one instance line (its m units) is one transistor, on a lead of its own
+            lead_nets = sorted({f"{inst}.{local_b}{BASE_SUFFIX}_{u.split('.')[-1]}" for u, local_b, _, _ in units})
+        else:
+            lead = f"{b}{BASE_SUFFIX}{k}"
+            if lead in nets:
+                raise BenchError(f"the VCO already has a net {lead}")
+            for u, _, _, _ in units:
+                flat[u] = lead
+            lead_nets = [lead]
+        if len(lead_nets) != 1:
+            raise BenchError(f"the ring transistor on {c}, {b}, {e} in {inst} is written as {len(lead_nets)} instance lines")
+        ring.append(RingTransistor(key=f"q{k}", units=tuple(u for u, _, _, _ in units),
+                                   count=sum(m for _, _, m, _ in units), nx=nxs.pop(),
+                                   base=_top_node(b, ports, "the ring"),
+                                   lead=f"{VCO_INSTANCE}.{lead_nets[0]}", emitter=_top_node(e, ports, "the ring"),
+                                   collector=_top_node(c, ports, "the ring")))
+    where = "the VCO's ring"
+    if len(ring) != RING_TRANSISTORS:
+        raise BenchError(f"{where}: {len(ring)} transistors whose collector and base are output nodes, not "
+                         f"{RING_TRANSISTORS}")
+    for node in OUTPUTS:
+        nb = sum(q.base == node for q in ring)
+        nc = sum(q.collector == node for q in ring)
+        if nb != 2 or nc != 2:
+            raise BenchError(f"{where}: the output {node} is the base of {nb} and the collector of {nc} transistors, "
+                             "not two and two")
+    for tail in TAILS:
+        ne = sum(q.emitter == f"{VCO_INSTANCE}.{tail}" for q in ring)
+        if ne != 2:
+            raise BenchError(f"{where}: the tail {tail} is the emitter of {ne} ring transistors, not two")
+    return ring, flat, nested, stages
+
+
+def ring_transistors(text):
+    """The ring's transistors (ring_plan), as the probed copy's decks see them."""
+    return ring_plan(text)[0]
+
+
+def _with_token(line, index, value):
+    tokens = line.split()
+    return " ".join(tokens[:index] + [value] + tokens[index + 1:])
+
+
+def _model_index(line):
+    """The index of an instance line's model (subcircuit) token: the last before the first name=value."""
+    tokens = line.split()
+    k = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
+    return k - 1
+
+
 def probed_vco(text):
     """(the probed copy's text, {device: group}) from the cells netlist's text: the VCO subcircuit renamed
-    PROBED_SUBCKT, the collectors of each tail's cascode units (the npn instances whose collector is the
-    tail net: the schematic's xqcia .. with m, or the extraction's units) moved to a net of their own,
-    reached from the tail net through a 0 V bench source vprobe_<tail> (its current, from the tail net
-    into the collectors, is the tail's current). BenchError if a tail has no cascode unit or its net
-    reaches nothing else."""
+    PROBED_SUBCKT, with two kinds of measurement probe and nothing else changed:
+    - the collectors of each tail's cascode units (the npn instances whose collector is the tail net: the
+      schematic's xqcia .. with m, or the extraction's units) moved to a net of their own, reached from the
+      tail net through a 0 V bench source vprobe_<tail> (its current, from the tail net into the
+      collectors, is the tail's current);
+    - the base of each ring transistor (ring_plan) moved to a lead net of its own (BASE_SUFFIX), which the
+      copy leaves open: every deck of the copy closes each lead from the top level (a 0 V bench source in the
+      .noise and operating-point decks, whose current is the transistor's base current; the base noise's
+      VCVS in the ring transient). In the schematic the ring sits in stage instances: their subcircuit is
+      copied as <stage>_probed with its units' bases so moved, and the copy's stage instances name it.
+    BenchError if a tail has no cascode unit or its net reaches nothing else, or the ring is not the one
+    ring_plan expects."""
     lines = subckt_lines(text)
     head = lines[0].split()
     devs = devices(lines)
@@ -302,25 +509,14 @@ def probed_vco(text):
     for tail in TAILS:
         if tail + PROBE_SUFFIX in nets:
             raise BenchError(f"the VCO already has a net {tail + PROBE_SUFFIX}")
-    out = [" ".join([".subckt", PROBED_SUBCKT] + head[2:])]
     found = {}
-    for line in lines[1:-1]:
-        tokens = line.split()
-        name = tokens[0].lower() if tokens else ""
-        model, dnets = devs.get(name, (None, []))
+    for name, (model, dnets) in devs.items():
         if model in NPN_MODELS and dnets and dnets[0] in TAILS:
-            tail = dnets[0]
-            found.setdefault(tail, []).append(name)
-            out.append(" ".join([tokens[0], tail + PROBE_SUFFIX] + tokens[2:]))
-        else:
-            out.append(line)
+            found.setdefault(dnets[0], []).append(name)
     missing = [t_ for t_ in TAILS if t_ not in found]
     if missing:
         raise BenchError("the VCO subcircuit has no cascode (an npn whose collector is the tail net) on "
                          + ", ".join(missing))
-    probes = [f"* bench probe: the tail {tail}'s current, into its cascode units' collectors ({', '.join(found[tail])})"
-              f"\nvprobe_{tail} {tail} {tail}{PROBE_SUFFIX} 0" for tail in TAILS]
-    out[1:1] = "\n".join(probes).split("\n")
     for tail, units in found.items():
         if not any(tail in ns for n, (_, ns) in devs.items() if n not in units):
             raise BenchError(f"the VCO's tail net {tail} reaches nothing but its cascode")
@@ -328,10 +524,161 @@ def probed_vco(text):
     for node in OUTPUTS:
         if node not in ports:
             raise BenchError(f"the VCO subcircuit has no port {node}")
+    ring, flat, nested, stages = ring_plan(text)
+    out = [" ".join([".subckt", PROBED_SUBCKT] + head[2:])]
+    for line in lines[1:-1]:
+        tokens = line.split()
+        name = tokens[0].lower() if tokens else ""
+        model, dnets = devs.get(name, (None, []))
+        if model in NPN_MODELS and dnets and dnets[0] in TAILS:
+            out.append(" ".join([tokens[0], dnets[0] + PROBE_SUFFIX] + tokens[2:]))
+        elif name in flat:
+            out.append(_with_token(line, 2, flat[name]))
+        elif name in stages:
+            out.append(_with_token(line, _model_index(line), model + STAGE_COPY_SUFFIX))
+        else:
+            out.append(line)
+    probes = [f"* bench probe: the tail {tail}'s current, into its cascode units' collectors ({', '.join(found[tail])})"
+              f"\nvprobe_{tail} {tail} {tail}{PROBE_SUFFIX} 0" for tail in TAILS]
+    out[1:1] = "\n".join(probes).split("\n")
     out.append(".ends")
+    for stage, edits in sorted(nested.items()):
+        sub = subckt_lines(text, stage)
+        out.append(" ".join([".subckt", stage + STAGE_COPY_SUFFIX] + sub[0].split()[2:]))
+        for line in sub[1:-1]:
+            tokens = line.split()
+            name = tokens[0].lower() if tokens else ""
+            out.append(_with_token(line, 2, edits[name]) if name in edits else line)
+        out.append(".ends")
     header = (f"* {PROBED_SUBCKT}: the cells netlist's {VCO_SUBCKT} subcircuit with a 0 V bench source in series "
-              "with each tail's cascode collectors (beryl.vconoise.probed_vco, a measurement probe; nothing else changed)")
+              "with each tail's cascode collectors and each ring transistor's base on a lead net of its own, which "
+              "the deck closes (beryl.vconoise.probed_vco, measurement probes; nothing else changed): "
+              + ", ".join(f"{q.key} {'+'.join(q.units)} base {q.base} lead {q.lead}" for q in ring))
     return "\n".join([header] + out) + "\n", groups_of(devs)
+
+
+def base_closures(ring):
+    """The probed copy's base leads closed by 0 V bench sources vrb_<key> (base net to lead: its current is
+    the transistor's base current), for the decks that take no base noise (.noise and operating points)."""
+    return ["* bench: each ring transistor's base lead closed by a 0 V source (its current: the base current)"] + \
+           [f"vrb_{q.key} {q.base} {q.lead} 0" for q in ring]
+
+
+# ---------------------------------------------------------------------------------------------------------
+# the ring pairs' base resistance, from the kit's model files
+
+
+_OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+        ast.Pow: operator.pow}
+
+
+def _evaluate(expr, names, where):
+    """A model file's parameter expression (numbers, names, + - * / ** and brackets) with names {lower: value};
+    BenchError on anything else or an unknown name."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in names:
+                raise BenchError(f"{where}: {expr!r} names {node.id}, which the kit's corner section does not set")
+            return names[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPS:
+            return _OPS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            v = walk(node.operand)
+            return -v if isinstance(node.op, ast.USub) else v
+        raise BenchError(f"{where}: {expr!r} is not an expression this reader evaluates")
+    try:
+        tree = ast.parse(expr.strip().strip("'\""), mode="eval")
+    except SyntaxError:
+        raise BenchError(f"{where}: {expr!r} is not an expression") from None
+    value = walk(tree)
+    if not math.isfinite(value):
+        raise BenchError(f"{where}: {expr!r} is {value}")
+    return value
+
+
+def _lib_section(path, section):
+    """The lines of .LIB SECTION through its .ENDL in a kit file."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BenchError(f"the kit's HBT corner file can't be read: {error}") from None
+    start = [i for i, l in enumerate(lines) if re.match(rf"\s*\.lib\s+{re.escape(section)}\s*$", l, re.I)]
+    if len(start) != 1:
+        raise BenchError(f"{path}: {len(start)} sections named {section}, not one")
+    for j in range(start[0] + 1, len(lines)):
+        if re.match(r"\s*\.endl\b", lines[j], re.I):
+            return lines[start[0] + 1:j]
+    raise BenchError(f"{path}: the section {section} has no .ENDL")
+
+
+def kit_base_resistance(header, nx, temp_c):
+    """(rb, info): the zero-bias base resistance rbx + rbi of one npn13G2 unit of nx emitters at temp_c, ohm,
+    computed from the kit's own files as the corner header loads them: the header's .lib line of the HBT
+    corner file (cornerHBT.lib, its section hbt_typ, hbt_wcs, hbt_bcs or a _mismatch one), that section's
+    .param values (vbic_rbx among them) and the model file it includes (sg13g2_hbt_mod.lib, or its mismatch
+    twin), whose npn13G2 subcircuit holds the VBIC model npn13G2_NX_vbic with rbx and rbi as expressions of
+    Nx and vbic_rbx, tnom, and the temperature exponent xrb (ngspice's VBIC takes it for xrbx and xrbi when
+    those are not given): rb(T) = rbx (T/Tnom)^xrbx + rbi (T/Tnom)^xrbi. At zero bias VBIC's rbi is not
+    divided by a base charge above 1 (qb = 1): under forward bias qb grows and rbi falls, so this is the
+    larger value. The emitter-area draw of a mismatch sample (area = qarea) is not in it.
+    info: {'file', 'section', 'rbx', 'rbi', 'xrbx', 'xrbi', 'tnom', 'vbic_rbx'}. BenchError on a header
+    without that .lib line, a section or model not found, or a value that is not a number."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise BenchError(f"the corner header can't be read: {error}") from None
+    libs = [(m[1].strip("'\""), m[2]) for m in re.finditer(r"(?im)^\s*\.lib\s+(\S+)\s+(\w+)\s*$", text)
+            if Path(m[1].strip("'\"")).name.lower() == HBT_CORNER_LIB]
+    if len(libs) != 1:
+        raise BenchError(f"the corner header {header} loads the kit's {HBT_CORNER_LIB} {len(libs)} times, not once")
+    lib, section = Path(libs[0][0]), libs[0][1]
+    names, include = {}, None
+    for line in _lib_section(lib, section):
+        m = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+        if m:
+            try:
+                names[m[1].lower()] = float(m[2])
+            except ValueError:
+                names[m[1].lower()] = None          # a statistical expression: an error only if the model takes it
+            continue
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m:
+            if include is not None:
+                raise BenchError(f"{lib}: the section {section} includes more than one model file")
+            include = lib.parent / m[1].strip("'\"")
+    if include is None:
+        raise BenchError(f"{lib}: the section {section} includes no model file")
+    for k in [k for k, v in names.items() if v is None]:
+        del names[k]
+    try:
+        model_text = include.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"the kit's HBT model file can't be read: {error}") from None
+    sub = subckt_lines(model_text, HBT_SUBCKT)
+    models = [l for l in sub if re.match(rf"\s*\.model\s+{re.escape(HBT_MODEL)}\s", l, re.I)]
+    if len(models) != 1:
+        raise BenchError(f"{include}: the subcircuit {HBT_SUBCKT} holds {len(models)} models {HBT_MODEL}, not one")
+    params = {m[1].lower(): m[2] for m in re.finditer(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", models[0])}
+    where = f"{include.name} ({section})"
+    env = dict(names, nx=float(nx))
+    got = {}
+    for key in ("rbx", "rbi", "tnom"):
+        if key not in params:
+            raise BenchError(f"{where}: the model {HBT_MODEL} sets no {key}")
+        got[key] = _evaluate(params[key], env, where)
+    xrb = _evaluate(params["xrb"], env, where) if "xrb" in params else 0.0
+    got["xrbx"] = _evaluate(params["xrbx"], env, where) if "xrbx" in params else xrb
+    got["xrbi"] = _evaluate(params["xrbi"], env, where) if "xrbi" in params else xrb
+    if not (got["rbx"] >= 0 and got["rbi"] >= 0 and got["rbx"] + got["rbi"] > 0):
+        raise BenchError(f"{where}: rbx {got['rbx']} and rbi {got['rbi']} ohm")
+    rt = (temp_c + 273.15) / (got["tnom"] + 273.15)
+    rb = got["rbx"] * rt ** got["xrbx"] + got["rbi"] * rt ** got["xrbi"]
+    got.update(file=str(include), section=section, vbic_rbx=names.get("vbic_rbx"))
+    return rb, got
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -681,19 +1028,20 @@ def tails_2f0_raw(side, part):
     return f"charac_tails_2f0_{side}_{part}.raw"
 
 
-def tails_noise_deck(ctx, probe_path, i_pins, k_tails, k2=None):
-    """.noise of the VCO alone (the probed copy), its pins fed by noiseless bench currents at their lock
-    values: v(nf) = sum_t K_t i(probe_t) from NOISE_F[0] to NOISE_F[1], and, with k2 ({sideband: {tail:
-    complex Hz/A}}), each sideband's sum_t K2_t i(probe_t) from TWO_F0 - TAILS_2F0_SPAN to TWO_F0 +
-    TAILS_2F0_SPAN (quadrature_lines: three runs a sideband); its control section first prints the
-    operating point."""
+def tails_noise_deck(ctx, probe_path, i_pins, ring, k_tails, k2=None):
+    """.noise of the VCO alone (the probed copy, its ring's base leads closed by 0 V bench sources:
+    base_closures of ring), its pins fed by noiseless bench currents at their lock values: v(nf) = sum_t
+    K_t i(probe_t) from NOISE_F[0] to NOISE_F[1], and, with k2 ({sideband: {tail: complex Hz/A}}), each
+    sideband's sum_t K2_t i(probe_t) from TWO_F0 - TAILS_2F0_SPAN to TWO_F0 + TAILS_2F0_SPAN
+    (quadrature_lines: three runs a sideband); its control section first prints the operating point: the
+    tails' currents, the outputs' voltages and each ring transistor's base current (ring_ib_<key>)."""
     current = {t: f"i(v.{VCO_INSTANCE}.vprobe_{t})" for t in TAILS}
     lines = ["* charac tails noise: the VCO's frequency noise from its own tail currents (.noise, Sparse)",
              ctx.includes(()), f'.include "{probe_path}"', "vccv vcc 0 {vcc}", "vddv vdd 0 {vdd}",
              "* noiseless bench currents into the VCO's pins at their lock values (upstream blocks are the pins' part)"]
     lines += [f"ipin_{p} 0 {p} dc {i_pins[p]:.6e}" for p in PINS]
-    lines += [f"{VCO_INSTANCE} ifine icoarse icentre ip in qp qn vcc vdd 0 {PROBED_SUBCKT}",
-              "* bench behavioural source: the VCO's frequency deviation in Hz, one volt a hertz",
+    lines += [f"{VCO_INSTANCE} ifine icoarse icentre ip in qp qn vcc vdd 0 {PROBED_SUBCKT}"] + base_closures(ring)
+    lines += ["* bench behavioural source: the VCO's frequency deviation in Hz, one volt a hertz",
               "bnf nf 0 v = " + " + ".join(f"{k_tails[t]:.6e}*{current[t]}" for t in TAILS)]
     runs = [("charac_tails_noise.raw", "nf", f"dec {NOISE_POINTS} {NOISE_F[0]:.3e} {NOISE_F[1]:.3e}")]
     if k2 is not None:
@@ -710,16 +1058,18 @@ def tails_noise_deck(ctx, probe_path, i_pins, k_tails, k2=None):
         op += [f"let a = {current[t]}", f'echo "tail_i_{t} = $&a"']
     for node in OUTPUTS:
         op += [f"let a = v({node})", f'echo "out_v_{node} = $&a"']
+    for q in ring:
+        op += [f"let a = i(vrb_{q.key})", f'echo "ring_ib_{q.key} = $&a"']
     lines += control[:k + 1] + op + control[k + 1:]
     return "\n".join(lines) + "\n"
 
 
-def tails_op_deck(ctx, probe_path, i_pins):
+def tails_op_deck(ctx, probe_path, i_pins, ring):
     """The tails deck's circuit (tails_noise_deck: the probed VCO alone, its pins fed at their lock values)
-    with its operating point printed and no .noise run: the stages' currents and loads for the ring's
-    output-node sources, before the tails' gains are known (the behavioural output's weights, here 0,
-    load nothing)."""
-    text = tails_noise_deck(ctx, probe_path, i_pins, {t: 0.0 for t in TAILS})
+    with its operating point printed and no .noise run: the stages' currents and loads and the ring
+    transistors' base currents for the ring's transient sources, before the tails' gains are known (the
+    behavioural output's weights, here 0, load nothing)."""
+    text = tails_noise_deck(ctx, probe_path, i_pins, ring, {t: 0.0 for t in TAILS})
     keep = [line for line in text.splitlines() if not line.startswith(("noise v(", "setplot ", "write "))]
     return "\n".join(keep).replace("* charac tails noise:", "* charac tails op:", 1) + "\n"
 
@@ -741,33 +1091,134 @@ def stages_from_op(got, vcc):
 
 
 # ---------------------------------------------------------------------------------------------------------
-# the output nodes: the seeded transient
+# the output nodes and the ring pairs' bases: the seeded transient
 
 
-def ring_deck(ctx, centre, vlp, vref, sources):
-    """beryl.vcosearch's lock deck with the noise sources (lines) added and one long transient; vlp: the
-    coarse state at lock (V of vctl - vref), held on tune's coarse node through vcosearch's coarse map."""
+def ring_deck(ctx, centre, vlp, vref, sources, probe_path):
+    """beryl.vcosearch's lock deck with its VCO as the probed copy (probe_path: probed_vco's file, its tail
+    probes 0 V sources, its ring's base leads closed by the base sources' VCVSs), the noise sources' lines
+    added and one long transient; vlp: the coarse state at lock (V of vctl - vref), held on tune's coarse
+    node through vcosearch's coarse map. BenchError if the deck's trrandom sources are not all of one kind
+    (check_trrandom_kinds)."""
     title = "charac_ring"
     run = dict(dv=0.0, **vcosearch.coarse_hold(ctx, vlp), **vcosearch.code_bits(centre))
     body = vcosearch.transient(title, run, RING_STOP, RING_STEP)
     text = vcosearch.deck(ctx, title, body, hold_vlp=True)
-    return text.replace(".options method=gear", "\n".join(sources) + "\n.options method=gear"), title
+    vco_line = f"{VCO_INSTANCE} ifine icoarse icentre ip in qp qn vccv vddv 0 {VCO_SUBCKT}"
+    if text.count(vco_line + "\n") != 1:
+        raise BenchError(f"the VCO bench's lock deck has no line {vco_line!r} to take the probed copy")
+    text = text.replace(vco_line + "\n", f'.include "{probe_path}"\n{vco_line[:-len(VCO_SUBCKT)]}{PROBED_SUBCKT}\n')
+    text = text.replace(".options method=gear", "\n".join(sources) + "\n.options method=gear")
+    check_trrandom_kinds(text, title)
+    return text, title
 
 
 def ring_sources(stages, temp_c):
-    """Noise current sources (bench, trrandom gaussian, seeded by the header's .option seed) at the ring's
-    outputs: (name, node a, node b, one-sided PSD A^2/Hz). stages: {stage: (current A, load ohm)}."""
+    """Noise current sources at the ring's outputs, one a node: the load's thermal noise and the collector
+    shot noise of the two transistors on it, 4kT/R_load + 2q I_stage/2 (stationary estimates), each
+    (name, 'current', node a, node b, one-sided PSD A^2/Hz). stages: {stage: (current A, load ohm)}."""
     kt4 = 4 * K_BOLTZMANN * (temp_c + 273.15)
     out = []
     for node, st in OUTPUTS.items():
         i, r = stages[st]
-        out.append((f"inr_{node}", "vccv", node, kt4 / r + 2 * Q_ELECTRON * i / 2))
+        out.append((f"inr_{node}", "current", "vccv", node, kt4 / r + 2 * Q_ELECTRON * i / 2))
+    return out
+
+
+def base_sources(ring, rb, ib, temp_c):
+    """Noise sources at the ring transistors' bases, two a transistor: its base resistance's thermal noise
+    4kT rb_q, a voltage in series with its base lead ('series', base net, lead; V^2/Hz), rb_q = rb[nx] /
+    count (rb: {nx: ohm of one unit}, kit_base_resistance; the transistor's units in parallel), and its
+    base shot noise 2q Ib_q, a current from the lead into the emitter ('current'; A^2/Hz), Ib_q from ib
+    ({key: A}, the balanced operating point's base current). Each (name, kind, node a, node b, PSD)."""
+    kt4 = 4 * K_BOLTZMANN * (temp_c + 273.15)
+    out = []
+    for q in ring:
+        if q.nx not in rb or not rb[q.nx] > 0:
+            raise BenchError(f"no base resistance for the ring transistor {q.key}'s units (Nx {q.nx:g})")
+        if not ib.get(q.key, 0) > 0:
+            raise BenchError(f"no base current for the ring transistor {q.key}")
+        out.append((f"rb_{q.key}", "series", q.base, q.lead, kt4 * rb[q.nx] / q.count))
+        out.append((f"ibs_{q.key}", "current", q.lead, q.emitter, 2 * Q_ELECTRON * ib[q.key]))
+    return out
+
+
+def base_currents(got, ring):
+    """{key: A}: each ring transistor's base current at the balanced operating point (the op deck's
+    ring_ib_<key>), BenchError unless it is positive and below a tenth of its tail's half (a current gain
+    of at least 10)."""
+    out = {}
+    for q in ring:
+        ib = got[f"ring_ib_{q.key}"]
+        tail = q.emitter.split(".")[-1]
+        ic = got[f"tail_i_{tail}"] / 2
+        if not (ib > 0 and ib < ic / 10):
+            raise BenchError(f"the ring transistor {q.key} ({'+'.join(q.units)}) draws {ib * 1e6:.4g} uA of base "
+                             f"current at the operating point, its half of {tail} {ic * 1e6:.4g} uA")
+        out[q.key] = ib
     return out
 
 
 def trrandom_line(name, a, b, psd):
+    """A trrandom gaussian source (seeded by the header's .option seed) of one-sided PSD psd (white to far
+    above 5 GHz: a value held RING_NOISE_TS, sigma^2 = S / (2 TS)), raised by RING_NOISE_GAIN in amplitude."""
     sigma = RING_NOISE_GAIN * math.sqrt(psd / (2 * RING_NOISE_TS))
     return f"{name} {a} {b} dc 0 trrandom(2 {RING_NOISE_TS:.3e} 0 {sigma:.6e} 0)"
+
+
+def ring_noise_lines(sources):
+    """The deck lines of the ring's noise sources, (name, kind, a, b, PSD) each, every one a trrandom
+    current source: in one deck ngspice leaves trrandom current sources' noise wrong beside trrandom voltage
+    sources (known-traps.md: 2 to 12 % of their sigma), so no voltage source is trrandom here.
+    - 'current' (A^2/Hz): i<...> from a to b, as trrandom_line (its name must begin with i).
+    - 'series' (V^2/Hz), a noise voltage in series from net a to net b: a bench VCVS e<name> a b with gain 1,
+      controlled by the node n<name>, which a trrandom current i<name> of PSD / RB_CONTROL_R^2 drives into a
+      resistor r<name> of RB_CONTROL_R to ground, so that v(a) - v(b) is the noise voltage. A transient has
+      no device noise, so the resistor adds none; the VCVS is ideal, so the lead it closes carries the base
+      current as a wire would (at DC 0 V: the circuit's operating point is the one without it).
+    BenchError on a name twice, a current source whose name does not begin with i, or an unknown kind."""
+    lines, names = [], set()
+    for name, kind, a, b, psd in sources:
+        if not psd > 0:
+            raise BenchError(f"the noise source {name} has PSD {psd!r}")
+        if kind == "current":
+            if not name.lower().startswith("i"):
+                raise BenchError(f"the noise current {name} must be an i element")
+            new = [trrandom_line(name, a, b, psd)]
+        elif kind == "series":
+            new = [f"e{name} {a} {b} n{name} 0 1", f"r{name} n{name} 0 {RB_CONTROL_R:g}",
+                   trrandom_line(f"i{name}", "0", f"n{name}", psd / RB_CONTROL_R ** 2)]
+        else:
+            raise BenchError(f"the noise source {name} is of no known kind: {kind!r}")
+        for line in new:
+            element = line.split()[0].lower()
+            if element in names:
+                raise BenchError(f"the ring's noise sources name {element} twice")
+            names.add(element)
+        lines += new
+    return lines
+
+
+def check_trrandom_kinds(text, where="the deck"):
+    """The kind of the deck's trrandom sources ('i', 'v', or None for none), BenchError if it holds both
+    trrandom voltage and current sources (ngspice then leaves the current sources' noise wrong: known-traps.md)
+    or a trrandom on an element that is neither."""
+    kinds = {}
+    for line in _joined(text):
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.;" or "trrandom" not in line.lower():
+            continue
+        if not re.search(r"(?i)\btrrandom\s*\(", line):
+            continue
+        kind = tokens[0][0].lower()
+        if kind not in "iv":
+            raise BenchError(f"{where}: a trrandom source on {tokens[0]}, which is neither a voltage nor a current source")
+        kinds.setdefault(kind, []).append(tokens[0])
+    if len(kinds) > 1:
+        raise BenchError(f"{where} mixes trrandom voltage sources ({', '.join(kinds['v'][:4])}) with trrandom current "
+                         f"sources ({', '.join(kinds['i'][:4])}): ngspice leaves the current sources' noise wrong "
+                         "beside voltage sources; use one kind")
+    return next(iter(kinds), None)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -808,24 +1259,41 @@ def measure_noise(ctx, vco, pump_code, log):
     f, s_pins, contrib = noise_from_raw(ctx.dir / "charac_noise.raw")
     blocks = split(contrib, pin_block, "the pins' noise")
 
-    # (2) the tails: gains at the lock point, then the probed VCO's .noise; and beside it (3) the output
-    # nodes' seeded transient (the bench's longest run), its sources sized from the probed VCO's operating
-    # point, which a run of its own gives first: one ngspice more than the bench's pool while (2) runs
-    probe, groups = probed_vco(ctx.netlist.read_text())
+    # (2) the tails: gains at the lock point, then the probed VCO's .noise; and beside it (3) the seeded
+    # transient with the output nodes' and the ring pairs' bases' sources (the bench's longest run), sized from
+    # the probed VCO's operating point (stages, base currents), which a run of its own gives first, and the
+    # kit's base resistance: one ngspice more than the bench's pool while (2) runs
+    text = ctx.netlist.read_text()
+    probe, groups = probed_vco(text)
+    ring = ring_transistors(text)
     probe_path = ctx.dir / f"{PROBED_SUBCKT}.spice"
     probe_path.write_text(probe)
-    got_op = measured(ctx.run("charac_tails_op", tails_op_deck(ctx, probe_path, i_pins), minutes=10),
-                      [f"tail_i_{t}" for t in TAILS] + [f"out_v_{n}" for n in OUTPUTS])
+    got_op = measured(ctx.run("charac_tails_op", tails_op_deck(ctx, probe_path, i_pins, ring), minutes=10),
+                      [f"tail_i_{t}" for t in TAILS] + [f"out_v_{n}" for n in OUTPUTS]
+                      + [f"ring_ib_{q.key}" for q in ring])
     stages = stages_from_op(got_op, ctx.vcc)
+    ib = base_currents(got_op, ring)
+    rb = {}
+    for nx in sorted({q.nx for q in ring}):
+        rb[nx], info = kit_base_resistance(ctx.header, nx, ctx.temp)
+        log.append(f"noise: base resistance of one npn13G2 unit (Nx {nx:g}) at zero bias and {ctx.temp:g} C from the kit's "
+                   f"{Path(info['file']).name} ({info['section']}, vbic_rbx {info['vbic_rbx']}): rbx {info['rbx']:.3f} + "
+                   f"rbi {info['rbi']:.3f} ohm at tnom {info['tnom']:g} C, xrb {info['xrbx']:g} / {info['xrbi']:g}: "
+                   f"{rb[nx]:.3f} ohm")
+    sources = ring_sources(stages, ctx.temp) + base_sources(ring, rb, ib, ctx.temp)
     log3 = []
     with ThreadPoolExecutor(max_workers=1) as beside:
-        ring = beside.submit(_ring_jitter, ctx, centre, vco, vref, stages, log3)
+        ringrun = beside.submit(_ring_jitter, ctx, centre, vco, vref, sources, probe_path, log3)
         k_tails, k2, i_tails, s_tails, tgroups, w2, f2 = _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path,
-                                                                      groups, stages, log)
-        sources, per, sigma_t, f_ring = ring.result()
+                                                                      ring, groups, stages, log)
+        per, sigma_t, f_ring = ringrun.result()
     log.extend(log3)
-    log.append("noise: output-node sources " + ", ".join(f"{n} {math.sqrt(p) * 1e12:.2f} pA/rtHz" for n, _, _, p in sources))
-    log.append(f"noise: ring period jitter from its output nodes {sigma_t * 1e15:.2f} fs rms (from "
+    log.append("noise: output-node sources " + ", ".join(f"{n} {math.sqrt(p) * 1e12:.2f} pA/rtHz"
+                                                         for n, _, _, _, p in sources if n.startswith("inr_")))
+    log.append("noise: ring transistors' base sources (4kT rb in series with the base, 2q Ib from base to emitter): "
+               + ", ".join(f"{q.key} ({'+'.join(q.units)}, {q.count} x Nx {q.nx:g}) rb {rb[q.nx] / q.count:.3f} ohm "
+                           f"Ib {ib[q.key] * 1e6:.3f} uA" for q in ring))
+    log.append(f"noise: ring period jitter from its output nodes and its pairs' bases {sigma_t * 1e15:.2f} fs rms (from "
                f"{np.std(per, ddof=1) * 1e15:.1f} fs at x{RING_NOISE_GAIN:g} amplitude) over {per.size} periods at "
                f"{f_ring / 1e9:.4f} GHz")
     return NoiseParams(f_hz=[float(x) for x in f], s_f_pins=[float(x) for x in s_pins],
@@ -840,11 +1308,12 @@ def measure_noise(ctx, vco, pump_code, log):
                        k_tails_hz_a={t: float(k) for t, k in k_tails.items()},
                        sigma_t_out_s=sigma_t, f_ring_hz=f_ring, ring_periods=int(per.size), k_fine_hz_a=k_fine,
                        k_coarse_hz_a=k_coarse, k_centre_hz_a=k_centre,
-                       i_tails_a={t: float(i) for t, i in i_tails.items()})
+                       i_tails_a={t: float(i) for t, i in i_tails.items()},
+                       ring_bases={q.key: [float(rb[q.nx] / q.count), float(ib[q.key])] for q in ring})
 
 
 
-def _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path, groups, stages, log):
+def _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path, ring, groups, stages, log):
     """measure_noise's part (2): the tails' gains at the lock point and their conversion near 2 f0, then the
     probed VCO's .noise (its operating point held to the stages measured before); (k_tails, k2, i_tails,
     s_tails, tail groups, w2, f2)."""
@@ -865,7 +1334,7 @@ def _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path, groups, stages, l
                       f"index {k2_info[(t, side)]['beta']:.3f}, fit residual {k2_info[(t, side)]['residual_s'] * 1e15:.1f} fs)"
                       if (t, side) in k2_info else f" (-{STAGE_B[t]}'s)")
                    for side in SIDEBANDS for t in TAILS))
-    text = _timed(log, "noise tails", ctx.run, "charac_tails_noise", tails_noise_deck(ctx, probe_path, i_pins, k_tails, k2),
+    text = _timed(log, "noise tails", ctx.run, "charac_tails_noise", tails_noise_deck(ctx, probe_path, i_pins, ring, k_tails, k2),
                   10)
     got = measured(text, [f"tail_i_{t}" for t in TAILS] + [f"out_v_{n}" for n in OUTPUTS])
     i_tails = {t: got[f"tail_i_{t}"] for t in TAILS}
@@ -906,13 +1375,14 @@ def _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path, groups, stages, l
     return k_tails, k2, i_tails, s_tails, tgroups, w2, f2
 
 
-def _ring_jitter(ctx, centre, vco, vref, stages, log):
-    """measure_noise's part (3): the output nodes' seeded transient, its sources sized from the stages'
-    currents and loads; (sources, periods, sigma_t, f_ring)."""
-    sources = ring_sources(stages, ctx.temp)
-    lines = [f"* ring noise (bench): trrandom gaussian currents at the outputs, amplitude x{RING_NOISE_GAIN:g} of the estimate"]
-    lines += [trrandom_line(*s) for s in sources]
-    deck, title = ring_deck(ctx, centre, vco.vlp_lock, vref, lines)
+def _ring_jitter(ctx, centre, vco, vref, sources, probe_path, log):
+    """measure_noise's part (3): the seeded transient with the output nodes' and the ring pairs' bases'
+    sources (ring_sources, base_sources); (periods, sigma_t, f_ring)."""
+    lines = [f"* ring noise (bench): trrandom gaussian currents at the outputs, at the ring pairs' bases (base shot "
+             f"noise) and into the controls of the VCVSs in series with their bases (base resistance), amplitude "
+             f"x{RING_NOISE_GAIN:g} of the estimate; trrandom current sources only (beryl.vconoise.ring_noise_lines)"]
+    lines += ring_noise_lines(sources)
+    deck, title = ring_deck(ctx, centre, vco.vlp_lock, vref, lines, probe_path)
     _timed(log, "noise ring transient", ctx.run, title, deck, 20)
     plot = _plots(ctx.dir / f"{title}.raw", 1)[0]
     try:
@@ -923,4 +1393,4 @@ def _ring_jitter(ctx, centre, vco, vref, stages, log):
         raise BenchError(f"the noisy ring gave {per.size} periods, fewer than 40")
     sigma_t = float(np.std(per, ddof=1)) / RING_NOISE_GAIN
     f_ring = 1.0 / float(np.mean(per))
-    return sources, per, sigma_t, f_ring
+    return per, sigma_t, f_ring

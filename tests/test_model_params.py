@@ -61,6 +61,9 @@ def test_missing_empty_garbled(tmp_path):
     lambda d: d["noise"].update(k_tails_hz_a={"tia": "big"}),
     lambda d: d["noise"].update(sigma_t_out_s=-1e-15),
     lambda d: d["noise"].update(sigma_t_ring_s=1e-15),
+    lambda d: d["noise"].update(ring_bases={"q0": [-36.0, 2.4e-6]}),                 # a base resistance below 0
+    lambda d: d["noise"].update(ring_bases={"q0": [36.0]}),                          # rb without its base current
+    lambda d: d["noise"].update(ring_bases={"q0": [36.0, "2.4 uA"]}),
     lambda d: d["noise"].pop("s_w2_upper"),
     lambda d: d["noise"].pop("two_f0_hz"),
     lambda d: d["noise"].update(two_f0_hz=1.05e10),                       # the spectrum no longer reaches 1 GHz above
@@ -100,3 +103,15 @@ def test_half_speed_detector_may_be_absent_but_the_model_refuses_it():
     assert part.loop.half is None
     with pytest.raises(ModelError, match="half-speed"):
         evaluate(part)
+
+
+def test_ring_bases_round_trip_and_may_be_absent(tmp_path):
+    """noise.ring_bases, the ring pairs' base sources' sizes (information), is kept through save and load; a set
+    measured before they were in (no such key) loads with it empty."""
+    d = P.to_dict(corner())
+    d["noise"]["ring_bases"] = {"q0": [35.99, 2.39e-6], "q1": [35.99, 2.55e-6]}
+    (tmp_path / "p.json").write_text(json.dumps(d))
+    assert P.load(tmp_path / "p.json").noise.ring_bases == {"q0": [35.99, 2.39e-6], "q1": [35.99, 2.55e-6]}
+    d["noise"].pop("ring_bases")
+    (tmp_path / "q.json").write_text(json.dumps(d))
+    assert P.load(tmp_path / "q.json").noise.ring_bases == {}

@@ -27,9 +27,15 @@ X35 vcc x vss rppd l=70.8u w=1u
 X95 vcc y vss rppd l=67.4u w=1u
 X107 vcc ip vss rppd l=3.68u w=2u
 Xsa_xq1 in qn tia vss npn13g2 nx=1
+X904 ip qp tia vss npn13g2 nx=1
+X905 ip qp tia vss npn13g2 nx=1
+X906 ip qp tia vss npn13g2 nx=1
 Xsa_xq3 in ip tla vss npn13g2 nx=1
+Xsa_xq4 ip in tla vss npn13g2 nx=1 m=2
 Xsb_xq1 qn ip tib vss npn13g2 nx=1
+Xsb_xq2 qp in tib vss npn13g2 nx=1
 Xsb_xq3 qn qp tlb vss npn13g2 nx=1
+Xsb_xq4 qp qn tlb vss npn13g2 nx=1
 Xqcia tia vdd sia vss npn13g2 nx=1
 Xqcla tla vdd sla vss npn13g2 nx=1 m=2
 Xqcib tib vdd sib vss npn13g2
@@ -41,6 +47,7 @@ Cw32 in tia 3.5e-16
 r1 a b 1k
 .ends
 """
+RING = C.ring_transistors(EXTRACTED)
 
 
 def test_noise_reader_per_device(tmp_path):
@@ -114,6 +121,12 @@ def test_probed_copy_of_an_extracted_vco():
     assert "Xqcla tla_cprobe vdd sla vss npn13g2 nx=1 m=2" in lines                   # m and the rest kept
     assert "Xqcib tib_cprobe vdd sib vss npn13g2 nx=1" in lines                       # continuation joined
     assert "Cw32 in tia 3.5e-16" in lines and "r1 a b 1k" not in text                 # nothing else changed
+    # each ring transistor's base on a lead of its own (its units together), the lead open in the copy
+    leads = {q.units: q.lead.split(".", 1)[1] for q in RING}
+    assert "X904 ip " + leads[("x904", "x905", "x906")] + " tia vss npn13g2 nx=1" in lines
+    assert "X906 ip " + leads[("x904", "x905", "x906")] + " tia vss npn13g2 nx=1" in lines
+    assert "Xsa_xq4 ip " + leads[("xsa_xq4",)] + " tla vss npn13g2 nx=1 m=2" in lines
+    assert not any(l.split()[:3] == ["X904", "ip", "qp"] for l in lines)
     assert groups["xqcia"] == groups["xqclb"] == "cascodes"
     assert groups["x0"] == groups["x4"] == "pin mirrors"
     assert groups["x17"] == groups["x81"] == groups["x35"] == groups["x95"] == "references"
@@ -141,8 +154,8 @@ def test_probed_copy_of_the_schematic_vco():
     (lambda t: t.replace("Xqclb tlb vdd", "Xqclb slb vdd"), "no cascode .* on tlb"),
     (lambda t: t.replace(".subckt vco ", ".subckt vco2 "), "0 subcircuits"),
     (lambda t: t + t[t.index(".subckt vco "):t.index(".subckt other")], "2 subcircuits"),
-    (lambda t: t.replace("Xsa_xq1 in qn tia", "Xsa_xq1 in qn tix").replace("Cw32 in tia", "Cw32 in tix"),
-     "reaches nothing but its cascode"),
+    (lambda t: t.replace("Xsa_xq1 in qn tia", "Xsa_xq1 in qn tix").replace("Cw32 in tia", "Cw32 in tix")
+     .replace("ip qp tia", "ip qp tix"), "reaches nothing but its cascode"),
     (lambda t: t.replace(".ends\n.subckt other", ".subckt other"), "no .ends"),
     (lambda t: t.replace("qp qn vcc vdd vss\n", "qp qx vcc vdd vss\n", 1), "no port qn"),
 ])
@@ -190,7 +203,8 @@ def test_tails_noise_deck_weights_each_probe(tmp_path):
         def includes(self, parents):
             return ".include header\n.include cells\n"
     k = {"tia": 1.5e12, "tla": -2.5e12, "tib": 1.5e12, "tlb": -2.5e12}
-    deck = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", {"ifine": 40e-6, "icoarse": 240e-6, "icentre": 150e-6}, k)
+    deck = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", {"ifine": 40e-6, "icoarse": 240e-6, "icentre": 150e-6},
+                              RING, k)
     line = next(line for line in deck.splitlines() if line.startswith("bnf "))
     assert "1.500000e+12*i(v.xv.vprobe_tia)" in line and "-2.500000e+12*i(v.xv.vprobe_tlb)" in line
     assert "ipin_icoarse 0 icoarse dc 2.400000e-04" in deck
@@ -202,8 +216,8 @@ def test_tails_op_deck_is_the_tails_circuit_with_its_operating_point_and_no_nois
         def includes(self, parents):
             return ".include header\n.include cells\n"
     pins = {"ifine": 40e-6, "icoarse": 240e-6, "icentre": 150e-6}
-    deck = C.tails_op_deck(Ctx(), tmp_path / "p.spice", pins)
-    full = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", pins, {t: 1e12 for t in C.TAILS})
+    deck = C.tails_op_deck(Ctx(), tmp_path / "p.spice", pins, RING)
+    full = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", pins, RING, {t: 1e12 for t in C.TAILS})
     circuit = lambda text: [l for l in text.splitlines() if not l.startswith(("*", "bnf", "noise", "setplot", "write"))]
     assert circuit(deck) == circuit(full)                         # the same circuit and the same op prints
     assert "noise v(" not in deck and "write " not in deck and "setplot" not in deck
@@ -224,7 +238,7 @@ def test_stages_from_the_operating_point():
 
 def test_output_node_sources_sizes():
     stages = {"a": (0.88e-3, 510.0), "b": (0.90e-3, 490.0)}
-    src = {n: (a, b, psd) for n, a, b, psd in C.ring_sources(stages, 27.0)}
+    src = {n: (a, b, psd) for n, kind, a, b, psd in C.ring_sources(stages, 27.0) if kind == "current"}
     kt4 = 4 * 1.380649e-23 * 300.15
     assert set(src) == {"inr_ip", "inr_in", "inr_qp", "inr_qn"}                      # no tail sources: the tails are .noise's
     assert src["inr_ip"][2] == pytest.approx(kt4 / 510.0 + 2 * 1.602176634e-19 * 0.44e-3)
@@ -453,7 +467,8 @@ def test_tails_noise_deck_near_2f0_weights_each_sideband(tmp_path):
     k = {"tia": 1.5e12, "tla": -2.5e12, "tib": 1.5e12, "tlb": -2.5e12}
     k2 = {"upper": {"tia": 2e12 - 7e12j, "tla": 2e12 + 4e12j, "tib": -2e12 + 7e12j, "tlb": -2e12 - 4e12j},
           "lower": {"tia": 1e12 - 8e12j, "tla": 3e12 + 5e12j, "tib": -1e12 + 8e12j, "tlb": -3e12 - 5e12j}}
-    deck = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", {"ifine": 40e-6, "icoarse": 240e-6, "icentre": 150e-6}, k, k2)
+    deck = C.tails_noise_deck(Ctx(), tmp_path / "p.spice", {"ifine": 40e-6, "icoarse": 240e-6, "icentre": 150e-6},
+                              RING, k, k2)
     lines = deck.splitlines()
     ua = next(line for line in lines if line.startswith("bkua "))
     ub = next(line for line in lines if line.startswith("bkub "))
@@ -464,3 +479,187 @@ def test_tails_noise_deck_near_2f0_weights_each_sideband(tmp_path):
     assert "noise v(nkuc) vnin lin 81 9.000000e+09 1.100000e+10 1" in lines
     i = lines.index("noise v(nklb) vnin lin 81 9.000000e+09 1.100000e+10 1")
     assert lines[i + 1:i + 3] == ["setplot noise11", "write charac_tails_2f0_lower_b.raw all"]
+
+
+# ---- the ring pairs' base noise: the ring's transistors, the kit's rb, the sources' sizes and kinds
+
+def test_ring_transistors_of_an_extracted_vco():
+    ring = {q.units: q for q in RING}
+    assert len(RING) == C.RING_TRANSISTORS and len({q.key for q in RING}) == 8
+    q = ring[("x904", "x905", "x906")]                        # three Nx=1 units on the same nets: one transistor
+    assert (q.count, q.nx, q.base, q.collector, q.emitter) == (3, 1.0, "qp", "ip", "xv.tia")
+    assert q.lead.startswith("xv.qp" + C.BASE_SUFFIX)
+    assert ring[("xsa_xq4",)].count == 2                      # m counts its units
+    assert ring[("xsa_xq1",)].base == "qn" and ring[("xsa_xq1",)].emitter == "xv.tia"
+    assert len({q.lead for q in RING}) == 8                   # a lead of its own for each transistor
+    assert sorted(q.emitter for q in RING) == sorted(f"xv.{t}" for t in C.TAILS for _ in (0, 1))
+
+
+def test_ring_transistors_of_the_schematic_vco():
+    text = (ROOT / "circuits" / "vco.spice").read_text()
+    ring = C.ring_transistors(text)
+    assert len(ring) == 8 and all(q.count == 3 and q.nx == 1.0 for q in ring)
+    by_unit = {q.units[0]: q for q in ring}
+    assert by_unit["xsa.xq1"].base == "qn" and by_unit["xsa.xq1"].collector == "in"   # xsa: inp = qn, outn = in
+    assert by_unit["xsa.xq1"].lead == "xv.xsa.inp" + C.BASE_SUFFIX + "_xq1" and by_unit["xsa.xq1"].emitter == "xv.tia"
+    assert by_unit["xsb.xq4"].base == "qn" and by_unit["xsb.xq4"].emitter == "xv.tlb"  # xsb: outn = qn, tl = tlb
+    copy = C.probed_vco(text)[0].splitlines()
+    assert "xsa qn qp ip in tia tla vcc vss vco_stage" + C.STAGE_COPY_SUFFIX in copy
+    assert "xq1 outn inp" + C.BASE_SUFFIX + "_xq1 ti vss npn13G2 Nx=1 m=3" in copy
+    assert "xq4 outp outn" + C.BASE_SUFFIX + "_xq4 tl vss npn13G2 Nx=1 m=3" in copy
+    assert sum(l.startswith(".subckt vco_stage") for l in copy) == 1 and copy[-1] == ".ends"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("Xsb_xq4 qp qn tlb vss npn13g2 nx=1\n", ""), "7 transistors"),
+    (lambda t: t.replace("Xsb_xq4 qp qn tlb", "Xsb_xq4 qp ip tlb"), "the output ip is the base of 3"),
+    (lambda t: t.replace("Xsb_xq4 qp qn tlb", "Xsb_xq4 qp qn tib"), "the tail tib is the emitter of 3"),
+    (lambda t: t.replace("X905 ip qp tia vss npn13g2 nx=1", "X905 ip qp tia vss npn13g2 nx=2"), "different Nx"),
+    (lambda t: t.replace("Xsa_xq4 ip in tla vss npn13g2 nx=1 m=2", "Xsa_xq4 ip in tla vss npn13g2 nx=1 m=x"),
+     "not a number"),
+])
+def test_ring_transistors_fail_clearly(edit, message):
+    with pytest.raises(BenchError, match=message):
+        C.ring_transistors(edit(EXTRACTED))
+
+
+def _kit(tmp_path, rbx="'6.93E+00*(4/Nx)**0.95*vbic_rbx'", section_params=".param vbic_rbx = 1.12", xrb="0.90"):
+    """A small kit in the layout of IHP's: a corner file whose section includes a model file with npn13G2."""
+    (tmp_path / "hbt_mod.lib").write_text(
+        "* model\n.subckt npn13G2 c b e bn\n.param Nx=1\nQnpn13G2 c b e s1 t npn13G2_NX_vbic\n"
+        ".model npn13G2_NX_vbic npn\n+ level = 9\n+ tnom = 27\n"
+        f"+ rbx = {rbx}\n+ rbi = '2.20E+01*(4/Nx)**0.95*vbic_rbx'\n+ xrb = {xrb}\n+ xre = -0.42\n.ends npn13G2\n"
+        ".subckt npn13G2l c b e bn\n.model npn13G2l_NX_vbic npn\n+ rbx = 1\n.ends npn13G2l\n")
+    (tmp_path / "cornerHBT.lib").write_text(
+        ".LIB hbt_typ\n.param vbic_rbx = 1.0\n.include hbt_mod.lib\n.ENDL hbt_typ\n"
+        f".LIB hbt_wcs\n{section_params}\n.param vbic_re = 1.2\n.include hbt_mod.lib\n.ENDL hbt_wcs\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* slow\n.lib {tmp_path / 'cornerMOSlv.lib'} mos_ss\n.lib {tmp_path / 'cornerHBT.lib'} hbt_wcs\n"
+                      ".temp 100\n")
+    return header
+
+
+def test_kit_base_resistance_known_answer(tmp_path):
+    rb, info = C.kit_base_resistance(_kit(tmp_path), 1, 100.0)
+    scale = 1.12 * 4 ** 0.95 * (373.15 / 300.15) ** 0.9          # vbic_rbx, (4/Nx)^0.95, (T/Tnom)^xrb
+    assert rb == pytest.approx((6.93 + 22.0) * scale, rel=1e-9)
+    assert info["section"] == "hbt_wcs" and info["vbic_rbx"] == 1.12 and info["xrbx"] == 0.9
+    rb2, _ = C.kit_base_resistance(_kit(tmp_path), 2, 27.0)     # Nx = 2 at tnom: half the emitter, (4/2)^0.95
+    assert rb2 == pytest.approx((6.93 + 22.0) * 1.12 * 2 ** 0.95, rel=1e-9)
+
+
+def test_kit_base_resistance_of_the_kit_at_tt(tmp_path):
+    """The kit's own files at tt: one Nx=1 unit about 108 ohm at 27 C, so three in parallel about 36 ohm (the
+    review's figure for a ring transistor)."""
+    from beryl.kit import pdk_root
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {pdk_root() / 'ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib'} hbt_typ\n")
+    rb, info = C.kit_base_resistance(header, 1, 27.0)
+    assert rb / 3 == pytest.approx(36.0, abs=0.1) and info["rbx"] < info["rbi"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda h: h.write_text("* no hbt\n.lib x/cornerMOSlv.lib mos_tt\n"), "0 times"),
+    (lambda h: h.write_text(h.read_text().replace("hbt_wcs", "hbt_bcs")), "0 sections named hbt_bcs"),
+    (lambda h: (h.parent / "hbt_mod.lib").write_text("* empty\n"), "0 subcircuits named npn13g2"),
+    (lambda h: (h.parent / "hbt_mod.lib").unlink(), "can't be read"),
+])
+def test_kit_base_resistance_fails_on_missing_or_garbled_kits(tmp_path, edit, message):
+    header = _kit(tmp_path)
+    edit(header)
+    with pytest.raises(BenchError, match=message):
+        C.kit_base_resistance(header, 1, 27.0)
+
+
+@pytest.mark.parametrize("kw, message", [
+    (dict(rbx="'6.93*vbic_rbz'"), "names vbic_rbz"),
+    (dict(rbx="'6.93*__import__(1)'"), "not an expression this reader evaluates"),
+    (dict(section_params=".param vbic_rbx = 'gauss(1, 0.04, 3)'"), "names vbic_rbx"),
+])
+def test_kit_base_resistance_refuses_what_it_cannot_evaluate(tmp_path, kw, message):
+    with pytest.raises(BenchError, match=message):
+        C.kit_base_resistance(_kit(tmp_path, **kw), 1, 27.0)
+
+
+def test_base_sources_sizes_and_kinds():
+    ib = {q.key: 1e-6 * (k + 1) for k, q in enumerate(RING)}
+    src = {name: (kind, a, b, psd) for name, kind, a, b, psd in C.base_sources(RING, {1.0: 108.0}, ib, 27.0)}
+    kt4 = 4 * C.K_BOLTZMANN * 300.15
+    assert len(src) == 16
+    for k, q in enumerate(RING):
+        kind, a, b, psd = src[f"rb_{q.key}"]
+        assert (kind, a, b) == ("series", q.base, q.lead) and psd == pytest.approx(kt4 * 108.0 / q.count, rel=1e-12)
+        kind, a, b, psd = src[f"ibs_{q.key}"]
+        assert (kind, a, b) == ("current", q.lead, q.emitter)
+        assert psd == pytest.approx(2 * 1.602176634e-19 * 1e-6 * (k + 1), rel=1e-12)
+    with pytest.raises(BenchError, match="no base resistance"):
+        C.base_sources(RING, {2.0: 108.0}, ib, 27.0)
+    with pytest.raises(BenchError, match="no base current"):
+        C.base_sources(RING, {1.0: 108.0}, dict(ib, q3=0.0), 27.0)
+
+
+def test_base_currents_from_the_operating_point():
+    got = {f"tail_i_{t}": 1e-3 for t in C.TAILS}
+    got.update({f"ring_ib_{q.key}": 2e-6 for q in RING})
+    assert C.base_currents(got, RING) == {q.key: 2e-6 for q in RING}
+    with pytest.raises(BenchError, match="base current"):
+        C.base_currents(dict(got, ring_ib_q0=-2e-6), RING)                # the lead's current the wrong way
+    with pytest.raises(BenchError, match="base current"):
+        C.base_currents(dict(got, ring_ib_q1=1e-4), RING)                 # a current gain of 5
+    with pytest.raises(KeyError):
+        C.base_currents({k: v for k, v in got.items() if k != "ring_ib_q2"}, RING)
+
+
+def test_ring_noise_lines_are_current_sources_only():
+    src = [("inr_ip", "current", "vccv", "ip", 1e-22), ("rb_q0", "series", "in", "xv.in_rbase0", 6e-19)]
+    lines = C.ring_noise_lines(src)
+    assert lines[0].startswith("inr_ip vccv ip dc 0 trrandom(2 ")
+    assert lines[1] == "erb_q0 in xv.in_rbase0 nrb_q0 0 1" and lines[2] == f"rrb_q0 nrb_q0 0 {C.RB_CONTROL_R:g}"
+    assert lines[3].startswith("irb_q0 0 nrb_q0 dc 0 trrandom(2 ")
+    sigma = float(lines[3].split()[-2])                                   # A into RB_CONTROL_R: V at the control
+    assert sigma * C.RB_CONTROL_R == pytest.approx(C.RING_NOISE_GAIN * np.sqrt(6e-19 / (2 * C.RING_NOISE_TS)), rel=1e-5)
+    assert C.check_trrandom_kinds("\n".join(lines)) == "i"
+    with pytest.raises(BenchError, match="i element"):
+        C.ring_noise_lines([("vnr_ip", "current", "vccv", "ip", 1e-22)])
+    with pytest.raises(BenchError, match="twice"):
+        C.ring_noise_lines(src + [("inr_ip", "current", "vccv", "in", 1e-22)])
+    with pytest.raises(BenchError, match="no known kind"):
+        C.ring_noise_lines([("inr_ip", "voltage", "vccv", "ip", 1e-22)])
+    with pytest.raises(BenchError, match="PSD"):
+        C.ring_noise_lines([("inr_ip", "current", "vccv", "ip", float("nan"))])
+
+
+def test_a_deck_mixing_trrandom_voltage_and_current_sources_is_refused():
+    currents = "\n".join(C.ring_noise_lines([("inr_ip", "current", "vccv", "ip", 1e-22)]))
+    voltage = "vrb_q0 in xv.in_rbase0 dc 0 trrandom(2 2e-12 0 1e-3 0)"
+    assert C.check_trrandom_kinds(voltage) == "v" and C.check_trrandom_kinds("* none\nr1 a 0 1k") is None
+    with pytest.raises(BenchError, match="mixes trrandom voltage sources .vrb_q0. with trrandom current sources .inr_ip."):
+        C.check_trrandom_kinds(currents + "\n" + voltage, "the ring deck")
+    with pytest.raises(BenchError, match="mixes"):                           # a continuation line's trrandom too
+        C.check_trrandom_kinds(currents + "\nvx a b dc 0\n+ trrandom(2 2e-12 0 1 0)")
+    with pytest.raises(BenchError, match="neither"):
+        C.check_trrandom_kinds("bx a b v = trrandom(2 2e-12 0 1 0)")
+    assert C.check_trrandom_kinds(currents + "\n* vx a b dc 0 trrandom(2 2e-12 0 1 0)") == "i"   # a comment
+
+
+def test_the_ring_deck_generator_refuses_a_mixed_deck(tmp_path, monkeypatch):
+    """ring_deck on the VCO bench's lock deck: the probed copy in place of the VCO and the sources in; a
+    trrandom voltage source among the lines makes it raise."""
+    from beryl import vcosearch
+    monkeypatch.setattr(vcosearch, "coarse_hold", lambda ctx, u: {"vcg0": 0.5})
+
+    class Ctx:
+        def includes(self, parents=()):
+            return ".include header\n.include cells\n"
+    currents = C.ring_noise_lines([("inr_ip", "current", "vccv", "ip", 1e-22), ("rb_q0", "series", "in", "xv.l", 1e-19)])
+    text, title = C.ring_deck(Ctx(), 289, 0.0, 0.6, currents, tmp_path / "p.spice")
+    assert title == "charac_ring" and f'.include "{tmp_path / "p.spice"}"' in text
+    assert f"xv ifine icoarse icentre ip in qp qn vccv vddv 0 {C.PROBED_SUBCKT}" in text
+    assert " 0 vco\n" not in text and "erb_q0 in xv.l nrb_q0 0 1" in text
+    with pytest.raises(BenchError, match="mixes"):
+        C.ring_deck(Ctx(), 289, 0.0, 0.6, currents + ["vbad a b dc 0 trrandom(2 2e-12 0 1e-3 0)"], tmp_path / "p.spice")
+
+
+def test_the_project_s_written_decks_hold_one_kind_of_trrandom_source():
+    for path in sorted(ROOT.glob("benches/*.sp")) + sorted(ROOT.glob("circuits/*.spice")):
+        C.check_trrandom_kinds(path.read_text(), str(path))

@@ -19,7 +19,8 @@ takes the two sidebands' noise as independent (stationary noise: its components 
 are uncorrelated), each K2_t as flat over the span (measured at one offset, beryl.vconoise.K2_DF), the
 tails' noise from their .noise at the DC operating point (the ring's switching makes it cyclostationary:
 left out), and leaves out the conversion near f0 (a tenth of the gain, beryl.vconoise) and near 4 f0 and
-above. 2 f0^3 sigma_T,out^2 is the white noise at the ring's output nodes as white FM (a period jitter
+above. 2 f0^3 sigma_T,out^2 is the white noise at the ring's output nodes and its pairs' bases (load
+thermal, collector shot, base resistance and base shot noise: beryl.vconoise's part 3) as white FM (a period jitter
 sigma_T accumulates as a random walk of variance sigma_T^2 f0 t, whose phase PSD is S_phi = 2 f0^3
 sigma_T^2 / f^2; so sigma_T^2 = S_f / (2 f0^3) for a white S_f). Its phase, VCO rad: S_phi = S_f / f^2,
 and the free-running phase noise is

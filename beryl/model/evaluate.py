@@ -115,13 +115,19 @@ def evaluate(params, wake_phases=wake.START_PHASES):
           for p in ("pins", "tails", "tails_qs", "tails_2f0", "outputs")}
     n.append(f"VCO noise: L(1 MHz) {l1m:.1f} dBc/Hz free-running (pins {pn['pins']:.1f}, ring's tails "
              f"{pn['tails']:.1f}: quasi-static {pn['tails_qs']:.1f}, near 2 f0 {pn['tails_2f0']:.1f}; ring's output "
-             f"nodes {pn['outputs']:.1f}); output-node period jitter {noise.sigma_t_out_s * 1e15:.2f} fs rms "
+             f"nodes and bases {pn['outputs']:.1f}); output-node and base period jitter {noise.sigma_t_out_s * 1e15:.2f} fs rms "
              f"({noise.ring_periods} periods); tails' gains "
              + ", ".join(f"{t} {k / 1e12:+.3f}" for t, k in noise.k_tails_hz_a.items()) + " MHz/uA")
+    if noise.ring_bases:
+        rbs = [v[0] for v in noise.ring_bases.values()]
+        ibs = [v[1] * 1e6 for v in noise.ring_bases.values()]
+        n.append(f"the ring pairs' base noise in that period jitter ({len(rbs)} transistors): 4kT rb with rb "
+                 f"{min(rbs):.2f} to {max(rbs):.2f} ohm a transistor (rbx + rbi at zero bias from the kit's VBIC "
+                 f"parameters), 2q Ib with Ib {min(ibs):.3f} to {max(ibs):.3f} uA (balanced operating point)")
     n.append("tails' conversion gains near 2 f0 (MHz/uA, degrees): " + "; ".join(
         f"{side} " + ", ".join(f"{t} {math.hypot(*k) / 1e12:.3f} at {math.degrees(math.atan2(k[1], k[0])):+.1f}"
                                for t, k in table.items()) for side, table in noise.k2_tails_hz_a.items()))
-    n.append(f"jitter at full rate through 1 - H: VCO {vj['total']:.5f} UI rms (ring {vj['ring']:.5f}: output nodes "
+    n.append(f"jitter at full rate through 1 - H: VCO {vj['total']:.5f} UI rms (ring {vj['ring']:.5f}: output nodes and bases "
              f"{vj['outputs']:.5f}, tails {vj['tails']:.5f} (quasi-static {vj['tails_qs']:.5f}, near 2 f0 "
              f"{vj['tails_2f0']:.5f}); pins {vj['pins']:.5f}), transmitter {tx:.5f} UI "
              f"({budget.TX_RJ_S * 1e12:.1f} ps rms, stated); total {rj:.5f} UI; Q(1e-12) = {budget.Q_1E12}")

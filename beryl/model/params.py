@@ -73,10 +73,13 @@ NoiseParams (optional: beryl.charac's noise part, beryl.vconoise)
                (the same groups in both)
   k2_tails_hz_a  the conversion gains those spectra used, {'upper': {tail net: [re, im]}, 'lower': ...},
                Hz/A (complex, as [real, imaginary]; the tails of k_tails_hz_a)
-  sigma_t_out_s  the ring's rms period jitter from the white noise at its output nodes, s (white FM)
+  sigma_t_out_s  the ring's rms period jitter from the white noise at its output nodes (load thermal and
+               collector shot noise) and at its pairs' bases (base resistance and base shot noise), s (white FM)
   f_ring_hz, ring_periods  the frequency of that run and the periods it counted
   k_fine_hz_a, k_coarse_hz_a, k_centre_hz_a  the pins' frequency gains the pins' spectrum used, Hz/A
   i_tails_a    the tails' currents at the lock point, {tail net: A} (information)
+  ring_bases   {ring transistor: [rb ohm, base current A]}, the base sources' sizes that sigma_t_out_s
+               took (information; empty in a set measured before they were in)
 """
 
 import json
@@ -328,6 +331,7 @@ class NoiseParams:
     k_coarse_hz_a: float = None
     k_centre_hz_a: float = None
     i_tails_a: dict = field(default_factory=dict)
+    ring_bases: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.f_hz = _numbers("noise.f_hz", self.f_hz, positive=True)
@@ -353,6 +357,9 @@ class NoiseParams:
         if self.i_tails_a != {}:
             self.i_tails_a = _table("noise.i_tails_a", self.i_tails_a, None,
                                     lambda k, v, _: _number(k, v, positive=True))
+        if self.ring_bases != {}:
+            self.ring_bases = _table("noise.ring_bases", self.ring_bases, None,
+                                     lambda k, v, _: _numbers(k, v, 2, positive=True))
 
 
     def _check_2f0(self):
