@@ -77,8 +77,8 @@ after 1 ns. The sources, stationary estimates sized from the operating point of 
   the kit's model file as the corner header loads it (kit_base_resistance: at tt 25.86 + 82.11 = 107.97
   ohm a unit, 35.99 ohm for three), over the units in parallel; Ib is the transistor's base current at
   the balanced operating point, read through the 0 V source that closes its lead in the operating-point
-  deck (tails_op_deck). The series voltage is a bench VCVS of gain 1 in the lead, controlled by a node
-  that a trrandom current drives into RB_CONTROL_R (ring_noise_lines): in one deck ngspice leaves
+  deck (tails_op_deck). The series voltage is in its Norton form, a bench resistor of RB_SERIES_R (0.1
+  ohm) closing the lead with a trrandom current across it (ring_noise_lines): in one deck ngspice leaves
   trrandom current sources' noise wrong beside trrandom voltage sources (the review's runs: 2 to 12 % of
   their sigma; known-traps.md), so the deck holds current sources only, and ring_deck refuses a deck that
   mixes the two kinds (check_trrandom_kinds).
@@ -199,15 +199,17 @@ RING_NOISE_GAIN = 5.0         # amplitude scale of the ring's injected noise (x3
 RING_NOISE_TS = 2e-12         # trrandom hold time: white to far above 5 GHz
 RING_STOP, RING_SETTLE, RING_STEP = 23e-9, 1e-9, 1e-12
 # the ring pairs' base noise (part 3): each ring transistor's base lead moved to a net of its own in the probed
-# copy (BASE_SUFFIX), closed by a 0 V bench source in the .noise and operating-point decks and by a bench VCVS
-# in the ring transient, whose control node carries a trrandom current into RB_CONTROL_R (one kind of source
-# in the deck: check_trrandom_kinds)
+# copy (BASE_SUFFIX), closed by a 0 V bench source in the .noise and operating-point decks and, in the ring
+# transient, by a bench resistor of RB_SERIES_R with a trrandom current across it (ring_noise_lines: the Norton
+# form of the series noise voltage; one kind of source in the deck, check_trrandom_kinds)
 BASE_SUFFIX = "_rbase"
-# ohm: the control node's resistor (the VCVS's gain 1 makes its voltage the base's). 1 ohm, not 1 kohm: with 1
-# kohm the ring deck's transient operating point at tt (its .ic on ip and in) failed in every stepping ngspice
-# tried, the same deck with 1 ohm (or with the VCVSs' controls grounded) converged as the deck without them
-# (scratch runs of the model bench's charac_ring deck, tt, extracted VCO)
-RB_CONTROL_R = 1.0
+# ohm: the series resistor of that Norton form, 0.3 % of a ring transistor's 36 ohm of rb at tt. A branch
+# element in the leads broke the ring deck's transient operating point (its .ic on ip and in): 0 V sources,
+# or VCVSs (gain 1, controlled by a trrandom current into a resistor to ground: 1 kohm failed at tt, 1 ohm
+# failed at slow), made ngspice's gmin and source stepping fail at slow, where the deck without them
+# converges; the resistor closure (1 or 0.1 ohm) converged at tt and slow (scratch runs of the model bench's
+# charac_ring deck, extracted VCO)
+RB_SERIES_R = 0.1
 RING_TRANSISTORS = 8          # two stages, each an input pair and a latch pair
 HBT_CORNER_LIB = "cornerhbt.lib"   # the kit's HBT corner file, as the corner header's .lib line names it
 HBT_SUBCKT, HBT_MODEL = "npn13g2", "npn13g2_nx_vbic"
@@ -498,7 +500,7 @@ def probed_vco(text):
     - the base of each ring transistor (ring_plan) moved to a lead net of its own (BASE_SUFFIX), which the
       copy leaves open: every deck of the copy closes each lead from the top level (a 0 V bench source in the
       .noise and operating-point decks, whose current is the transistor's base current; the base noise's
-      VCVS in the ring transient). In the schematic the ring sits in stage instances: their subcircuit is
+      series resistor and current in the ring transient). In the schematic the ring sits in stage instances: their subcircuit is
       copied as <stage>_probed with its units' bases so moved, and the copy's stage instances name it.
     BenchError if a tail has no cascode unit or its net reaches nothing else, or the ring is not the one
     ring_plan expects."""
@@ -1096,7 +1098,7 @@ def stages_from_op(got, vcc):
 
 def ring_deck(ctx, centre, vlp, vref, sources, probe_path):
     """beryl.vcosearch's lock deck with its VCO as the probed copy (probe_path: probed_vco's file, its tail
-    probes 0 V sources, its ring's base leads closed by the base sources' VCVSs), the noise sources' lines
+    probes 0 V sources, its ring's base leads closed by the base sources' resistors), the noise sources' lines
     added and one long transient; vlp: the coarse state at lock (V of vctl - vref), held on tune's coarse
     node through vcosearch's coarse map. BenchError if the deck's trrandom sources are not all of one kind
     (check_trrandom_kinds)."""
@@ -1171,11 +1173,12 @@ def ring_noise_lines(sources):
     current source: in one deck ngspice leaves trrandom current sources' noise wrong beside trrandom voltage
     sources (known-traps.md: 2 to 12 % of their sigma), so no voltage source is trrandom here.
     - 'current' (A^2/Hz): i<...> from a to b, as trrandom_line (its name must begin with i).
-    - 'series' (V^2/Hz), a noise voltage in series from net a to net b: a bench VCVS e<name> a b with gain 1,
-      controlled by the node n<name>, which a trrandom current i<name> of PSD / RB_CONTROL_R^2 drives into a
-      resistor r<name> of RB_CONTROL_R to ground, so that v(a) - v(b) is the noise voltage. A transient has
-      no device noise, so the resistor adds none; the VCVS is ideal, so the lead it closes carries the base
-      current as a wire would (at DC 0 V: the circuit's operating point is the one without it).
+    - 'series' (V^2/Hz), a noise voltage in series between nets a and b, in its Norton form: a bench
+      resistor r<name> of RB_SERIES_R from a to b (which closes the lead) and across it a trrandom current
+      i<name> of PSD / RB_SERIES_R^2, so that v(a) - v(b) holds RB_SERIES_R times that current, the noise
+      voltage, whatever the nets' impedances. A transient has no device noise, so the resistor adds none; it
+      adds RB_SERIES_R to the base's series resistance (0.3 % of a ring transistor's rb at tt) and no branch
+      equation, which the ring deck's transient operating point needs (RB_SERIES_R's comment).
     BenchError on a name twice, a current source whose name does not begin with i, or an unknown kind."""
     lines, names = [], set()
     for name, kind, a, b, psd in sources:
@@ -1186,8 +1189,7 @@ def ring_noise_lines(sources):
                 raise BenchError(f"the noise current {name} must be an i element")
             new = [trrandom_line(name, a, b, psd)]
         elif kind == "series":
-            new = [f"e{name} {a} {b} n{name} 0 1", f"r{name} n{name} 0 {RB_CONTROL_R:g}",
-                   trrandom_line(f"i{name}", "0", f"n{name}", psd / RB_CONTROL_R ** 2)]
+            new = [f"r{name} {a} {b} {RB_SERIES_R:g}", trrandom_line(f"i{name}", a, b, psd / RB_SERIES_R ** 2)]
         else:
             raise BenchError(f"the noise source {name} is of no known kind: {kind!r}")
         for line in new:
@@ -1378,9 +1380,10 @@ def _tails_part(ctx, centre, vco, vref, i_pins, f, probe_path, ring, groups, sta
 def _ring_jitter(ctx, centre, vco, vref, sources, probe_path, log):
     """measure_noise's part (3): the seeded transient with the output nodes' and the ring pairs' bases'
     sources (ring_sources, base_sources); (periods, sigma_t, f_ring)."""
-    lines = [f"* ring noise (bench): trrandom gaussian currents at the outputs, at the ring pairs' bases (base shot "
-             f"noise) and into the controls of the VCVSs in series with their bases (base resistance), amplitude "
-             f"x{RING_NOISE_GAIN:g} of the estimate; trrandom current sources only (beryl.vconoise.ring_noise_lines)"]
+    lines = [f"* ring noise (bench): trrandom gaussian currents at the outputs, from the ring pairs' bases to their "
+             f"emitters (base shot noise) and across a {RB_SERIES_R:g} ohm resistor in each base lead (base resistance, "
+             f"its Norton form), amplitude x{RING_NOISE_GAIN:g} of the estimate; trrandom current sources only "
+             "(beryl.vconoise.ring_noise_lines)"]
     lines += ring_noise_lines(sources)
     deck, title = ring_deck(ctx, centre, vco.vlp_lock, vref, lines, probe_path)
     _timed(log, "noise ring transient", ctx.run, title, deck, 20)

@@ -1,14 +1,15 @@
 """The ring's noise sources through ngspice (beryl.vconoise.ring_noise_lines): a small deck of the kind the
 ring transient uses (trrandom current sources from a supply into output-like nodes, a base-like lead closed
-by the base noise's VCVS, a base shot current from the lead into an emitter-like node, DC supplies beside
-them), each source's sigma read back from the waveforms against the size the generator was given.
+by the base noise's series resistor with its trrandom current across it, a base shot current from the lead
+into an emitter-like node, DC supplies beside them), each source's sigma read back from the waveforms
+against the size the generator was given.
 
 Why: in one deck ngspice leaves trrandom current sources' noise wrong beside trrandom voltage sources (the
 review's runs: 2 to 12 % of their sigma; known-traps.md), which a bench that mixes them reads as a ring
 almost without noise. The generator makes every source a current; this test holds each one to its sigma
 within SIGMA_TOL (10,000 held values a source: the estimate's own error is 0.7 %), so a factor of 2, a source
-that lost its noise or a control resistor taken wrongly fails, and holds the VCVS's voltage to its control
-node's with the sign it was given."""
+that lost its noise or a series resistor taken wrongly fails, and holds the series voltage to what a voltage
+in series does to the nets it joins (a divider between their loads, with its sign)."""
 
 import os
 import shutil
@@ -44,8 +45,8 @@ def _deck():
     lines += C.ring_noise_lines(SOURCES)
     assert C.check_trrandom_kinds("\n".join(lines)) == "i"
     stop = HOLDS * C.RING_NOISE_TS
-    vectors = [f"v({n})" for n in C.OUTPUTS] + ["v(vccv)", "v(b0)", "v(b1)", "v(lead0)", "v(lead1)", "v(nrb_q0)", "v(nrb_q1)",
-                                                 "v(emit0)", "v(emit1)"]
+    vectors = [f"v({n})" for n in C.OUTPUTS] + ["v(vccv)", "v(b0)", "v(b1)", "v(lead0)", "v(lead1)", "v(emit0)",
+                                                 "v(emit1)"]
     lines += [".options method=gear", ".control", "set filetype=binary", f"tran 1p {stop:.4g} 0 1p",
               "write sig.raw " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -74,7 +75,7 @@ def _sigma(psd):
 
 def _signals(run):
     """{source: (its signal, the sigma it was given)}: a current as the voltage on its resistor over that
-    resistor, a series voltage as the VCVS's own across its two nets."""
+    resistor, a series voltage as the voltage across the two nets it joins."""
     out = {}
     for name, kind, a, b, psd in SOURCES:
         if kind == "series":
@@ -93,11 +94,18 @@ def test_each_source_gives_the_sigma_it_was_sized_for(run):
         assert abs(np.mean(signal)) < 0.05 * sigma, f"{name}: a mean of {np.mean(signal):.3g}"
 
 
-def test_the_series_voltage_is_its_control_node_s_with_its_sign(run):
-    for name, _, a, b, psd in SOURCES:
-        if name.startswith("rb_"):
-            across = run[f"v({a})"] - run[f"v({b})"]
-            assert across == pytest.approx(run[f"v(n{name})"], abs=1e-4 * _sigma(psd))   # v(a) - v(b) = v(control)
+def test_the_series_voltage_acts_as_a_voltage_in_series(run):
+    """v(a) - v(b) = v_n in series between a base net (R_NODE to a supply) and its lead (R_LEAD to ground), the
+    base shot current i_s out of the lead into its emitter node: the lead moves by -v_n R_LEAD / (R_NODE +
+    R_LEAD) - i_s R_p, the base net by +v_n R_NODE / (R_NODE + R_LEAD) - i_s R_p (R_p = R_NODE || R_LEAD)."""
+    rp = R_NODE * R_LEAD / (R_NODE + R_LEAD)
+    for k, (name, _, a, b, psd) in enumerate(s for s in SOURCES if s[0].startswith("rb_")):
+        vn = run[f"v({a})"] - run[f"v({b})"]
+        i_s = run[f"v(emit{k})"] / R_EMIT
+        for node, share in ((b, -R_LEAD / (R_NODE + R_LEAD)), (a, R_NODE / (R_NODE + R_LEAD))):
+            v = run[f"v({node})"] - np.mean(run[f"v({node})"])
+            want = share * (vn - np.mean(vn)) - rp * (i_s - np.mean(i_s))
+            assert v == pytest.approx(want, abs=2e-3 * _sigma(psd)), f"{name} at {node}"
 
 
 def test_the_sources_are_independent(run):

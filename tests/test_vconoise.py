@@ -614,10 +614,10 @@ def test_ring_noise_lines_are_current_sources_only():
     src = [("inr_ip", "current", "vccv", "ip", 1e-22), ("rb_q0", "series", "in", "xv.in_rbase0", 6e-19)]
     lines = C.ring_noise_lines(src)
     assert lines[0].startswith("inr_ip vccv ip dc 0 trrandom(2 ")
-    assert lines[1] == "erb_q0 in xv.in_rbase0 nrb_q0 0 1" and lines[2] == f"rrb_q0 nrb_q0 0 {C.RB_CONTROL_R:g}"
-    assert lines[3].startswith("irb_q0 0 nrb_q0 dc 0 trrandom(2 ")
-    sigma = float(lines[3].split()[-2])                                   # A into RB_CONTROL_R: V at the control
-    assert sigma * C.RB_CONTROL_R == pytest.approx(C.RING_NOISE_GAIN * np.sqrt(6e-19 / (2 * C.RING_NOISE_TS)), rel=1e-5)
+    assert lines[1] == f"rrb_q0 in xv.in_rbase0 {C.RB_SERIES_R:g}" and len(lines) == 3    # the lead closed by it
+    assert lines[2].startswith("irb_q0 in xv.in_rbase0 dc 0 trrandom(2 ")                  # across it
+    sigma = float(lines[2].split()[-2])                                   # A across RB_SERIES_R: V in series
+    assert sigma * C.RB_SERIES_R == pytest.approx(C.RING_NOISE_GAIN * np.sqrt(6e-19 / (2 * C.RING_NOISE_TS)), rel=1e-5)
     assert C.check_trrandom_kinds("\n".join(lines)) == "i"
     with pytest.raises(BenchError, match="i element"):
         C.ring_noise_lines([("vnr_ip", "current", "vccv", "ip", 1e-22)])
@@ -655,7 +655,7 @@ def test_the_ring_deck_generator_refuses_a_mixed_deck(tmp_path, monkeypatch):
     text, title = C.ring_deck(Ctx(), 289, 0.0, 0.6, currents, tmp_path / "p.spice")
     assert title == "charac_ring" and f'.include "{tmp_path / "p.spice"}"' in text
     assert f"xv ifine icoarse icentre ip in qp qn vccv vddv 0 {C.PROBED_SUBCKT}" in text
-    assert " 0 vco\n" not in text and "erb_q0 in xv.l nrb_q0 0 1" in text
+    assert " 0 vco\n" not in text and f"rrb_q0 in xv.l {C.RB_SERIES_R:g}" in text
     with pytest.raises(BenchError, match="mixes"):
         C.ring_deck(Ctx(), 289, 0.0, 0.6, currents + ["vbad a b dc 0 trrandom(2 2e-12 0 1e-3 0)"], tmp_path / "p.spice")
 
