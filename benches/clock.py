@@ -7,14 +7,13 @@ The VCO (vco, with tune, centre_dac and bias, beryl.vcosearch's deck; vco and tu
 extracted where drawn) loaded by clkbuf, the centring DAC at mid-scale and vctl = vref, one transient
 from its operating point (the ring kicked off balance) of beryl.matching.CLOCK_STOP; from CLOCK_SETTLE on,
 the phase of ckq behind cki at clkbuf's outputs against 90 degrees, and cki's duty-cycle error as the odd
-bits' sampling instant against the even ones' in UI (information: in this lane ckq clocks only div40 and a
-dummy). Under a seed the same on the nominal netlist (the header's _mismatch sections as the nominal ones;
-one run, the same for every seed, which beryl.simcache keeps). Prints `quadrature_deg = X` and
-`duty_skew_ui = Y`, each the seed's less the nominal netlist's (0 without a seed: signoff's statistic takes
-the samples' mean plus and minus three sigma against the row's limit, so the figure is the offset that
-mismatch gives), and '#' lines (both netlists' own figures, the frequency, the I periods measured). signoff repeats it on fixed mismatch seeds
-(quadrature_error_mismatch: three sigma about the mean). Exits 1 with a message and no figure on any
-failure.
+bits' sampling instant against the even ones' in UI (in this lane ckq clocks only div40 and a dummy).
+Prints `quadrature_deg = X` (the I-to-Q error, degrees) and `duty_skew_ui = Y` (the duty-cycle error, UI),
+this netlist's own (the seed's, under a seed), and '#' lines: what is printed and why, the high time in
+ps, the frequency and the I periods measured. signoff repeats it on fixed mismatch seeds
+(quadrature_error_mismatch, duty_skew_mismatch): their statistic is three sigma about the samples' mean,
+which the nominal netlist's figure, the same constant in every seed, does not change, so no nominal run is
+made. Exits 1 with a message and no figure on any failure.
 """
 
 import argparse
@@ -52,15 +51,15 @@ def quadrature(ctx, title):
 
 
 def run(ctx):
-    nominal = ctx.nominal_twin()
     err, skew, period, n = quadrature(ctx, "clock")
-    err0, skew0, _, _ = quadrature(nominal, "clock_nominal") if nominal is not ctx else (err, skew, period, n)
+    which = f"seed {ctx.seed}" if ctx.seed else "no mismatch"
     # the detector samples even bits on cki's falling edges, odd bits on its rising ones: a period is 2 UI
-    return [f"quadrature_deg = {err - err0:.5f}", f"duty_skew_ui = {2.0 * (skew - skew0):.5f}",
-            f"# I-to-Q phase error {err:+.4f} deg, the nominal netlist's {err0:+.4f} deg: {err - err0:+.4f} deg of offset",
-            f"# cki's high time less half its period: {skew * period * 1e12:+.3f} ps, {2.0 * skew:+.5f} UI at 10 Gb/s, "
-            f"the nominal netlist's {2.0 * skew0:+.5f} UI (the odd bits' sampling instant against the even ones'; ckq "
-            f"clocks only div40 and a dummy)",
+    return [f"quadrature_deg = {err:.5f}", f"duty_skew_ui = {2.0 * skew:.5f}",
+            f"# quadrature_deg and duty_skew_ui: this netlist's own ({which}), not less a nominal one: the rows' "
+            "statistic, three sigma about the samples' mean, is the same either way",
+            f"# I-to-Q phase error {err:+.4f} deg (ckq's delay behind cki less 90 degrees)",
+            f"# cki's high time less half its period: {skew * period * 1e12:+.3f} ps, {2.0 * skew:+.5f} UI at 10 Gb/s "
+            "(the odd bits' sampling instant against the even ones'; ckq clocks only div40 and a dummy)",
             f"# {n} I periods from {matching.CLOCK_SETTLE * 1e9:g} ns, {1e-9 / period:.4f} GHz at centring code {CODE}",
             f"# corner {ctx.corner}, seed {ctx.seed}; {ctx.source()}"]
 

@@ -6,14 +6,13 @@
 hogge_pd and cp (the full-rate bench's code) at 10 Gb/s PRBS5 data and 5 GHz bench clocks, the pump's output
 held at vref: the operating points of beryl.charac's detector deck (detector_nodesets), then one run a phase
 of beryl.matching.LOCK_PHASES; the mean pump current over one PRBS5 period at each, and the phase where it
-rises through zero; under a seed the same on the nominal netlist (the header's _mismatch sections as the
-nominal ones; one run, the same for every seed, which beryl.simcache keeps). Prints `lock_ui = X`, the
-seed's lock point less the nominal one (UI; 0 without a seed): signoff's statistic takes the samples' mean
-plus and minus three sigma against the row's limit, so the figure is the offset that mismatch gives, and
-'#' lines: each phase's mean current, both lock points on beryl.charac's axis of the clock's delay
-against the data. signoff repeats it on fixed mismatch seeds
-(lock_offset_mismatch: three sigma about the mean). Exits 1 with a message and no figure on any failure,
-a seed whose operating point is not found or whose current has no zero among the phases included.
+rises through zero. Prints `lock_ui = X`, this netlist's own lock point (UI, on beryl.charac's axis of the
+clock's delay against the data; the seed's, under a seed), and '#' lines: what is printed and why, each
+phase's mean current, the corner, seed and source. signoff repeats it on fixed mismatch seeds
+(lock_offset_mismatch): its statistic is three sigma about the samples' mean, which the nominal lock point,
+the same constant in every seed, does not change, so no nominal run is made. Exits 1 with a message and
+no figure on any failure, a seed whose operating point is not found or whose current has no zero among
+the phases included.
 """
 
 import argparse
@@ -46,13 +45,12 @@ def balance(ctx, name):
 
 
 def run(ctx):
-    nominal = ctx.nominal_twin()
     lock, means = balance(ctx, "detector")
-    lock0, _ = balance(nominal, "detector_nominal") if nominal is not ctx else (lock, means)
-    lines = [f"lock_ui = {lock - lock0:.6f}"]
+    lines = [f"lock_ui = {lock:.6f}",
+             f"# lock_ui: the lock point of this netlist ({'seed ' + str(ctx.seed) if ctx.seed else 'no mismatch'}) "
+             "on charac's axis (the clock's delay against the data, UI), not less a nominal one: the row's "
+             "statistic, three sigma about the samples' mean, is the same either way"]
     lines += [f"# phase {p:+.4f} UI: mean pump current {m * 1e6:+.4f} uA" for p, m in zip(matching.LOCK_PHASES, means)]
-    lines.append(f"# the lock point {lock:+.5f} UI on charac's axis, the nominal netlist's {lock0:+.5f} UI: "
-                 f"{lock - lock0:+.5f} UI of offset")
     lines.append(f"# corner {ctx.corner}, seed {ctx.seed}, pump code {charac.PD_CODE[MODE]}; {ctx.source()}")
     return lines
 

@@ -27,10 +27,10 @@ What each corner's detector measurement holds (beryl.charac's detector deck, hog
 lock_ui), linear, and bits are wrong outside eye_ui. The grid is benches/model.py's own, charac.PD_PHASES
 (-0.5 .. +0.625 UI in steps of 0.125, 10 runs a mode), full rate at every corner and the 5 Gb/s mode at
 tt (its one case, cold_start_tt_half, runs there): the same decks on the same cells as the model and lane
-benches' at that corner, which under signoff are simulated once (beryl.simcache) and whose parameter
-sets the cases then share. slow and fast have no half-speed detector (no half-speed case runs there);
-the set's loop.half is none, and beryl.analog refuses the 5 Gb/s mode on such a set. (Before the cache
-the bench took sparser grids of its own, six and four points, to save its own runs.)
+benches' at that corner, so that the cases run on the parameters those benches measure; the bench
+simulates them itself (benches share no results). slow and fast have no half-speed detector (no
+half-speed case runs there); the set's loop.half is none, and beryl.analog refuses the 5 Gb/s mode on
+such a set.
 
 Prints `failures = N` and `cases = N`, and '#' lines: the parameter sets, each case's result and
 figures (from the model: bits are the model's, counted by the RTL's checker), and the times. Exits 1

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Plot the mismatch benches' seeds of one signoff run: the detector's lock-point offset, the clock's I-to-Q
-error offset and cki's duty-cycle error offset, one histogram each, with the samples' mean and three sigma.
+"""Plot the mismatch benches' seeds of one signoff run: the detector's lock point, the clock's I-to-Q error and
+cki's duty-cycle error (each seed's own figure), one histogram each, with the samples' mean and three sigma.
 
     python3 benches/mismatch_plot.py RUN_SPEC_FOLDER --run "TEXT" [--out docs/mismatch-tt.png]
 
@@ -16,9 +16,9 @@ import statistics
 import sys
 from pathlib import Path
 
-FIGURES = (("detector", "lock_ui", "lock point less the nominal one, UI"),
-           ("clock", "quadrature_deg", "I-to-Q error less the nominal one, deg"),
-           ("clock", "duty_skew_ui", "cki's duty-cycle error less the nominal one, UI"))
+FIGURES = (("detector", "lock_ui", "lock point on the detector bench's axis, UI"),
+           ("clock", "quadrature_deg", "I-to-Q error, deg"),
+           ("clock", "duty_skew_ui", "cki's duty-cycle error, UI"))
 
 
 def seeds(folder, bench, name):

@@ -9,14 +9,14 @@ defines, and the netlist is every leaf block of circuits/.
 ngspice always runs single-threaded (num_threads=1), one process per call.
 """
 
-import copy
 import os
 import re
 import subprocess
+import tempfile
+import threading
+import time
 import tomllib
 from pathlib import Path
-
-from . import simcache
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -285,25 +285,6 @@ class Context:
     def temp(self):
         return float(self.values["temp"])
 
-    def nominal_twin(self):
-        """This context without mismatch: itself when it has no seed; under a seed a copy whose header is
-        this one's with each kit section's _mismatch variant written as the nominal section and the seed
-        as 1 (as signoff writes the corner's nominal header), in DIR/header_nominal.spice, and no seed.
-        The same cells and run folder: its runs need names of their own."""
-        if not self.seed:
-            return self
-        text = self.header.read_text()
-        nominal, sections = re.subn(r"(?im)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
-        nominal = re.sub(r"(?im)^\.option\s+seed\s*=\s*\d+", ".option seed=1", nominal)
-        if not sections or "_mismatch" in nominal.lower():
-            raise BenchError(f"the header {self.header} of seed {self.seed} has no mismatch section to take out")
-        twin = copy.copy(self)
-        twin.header = self.dir / "header_nominal.spice"
-        twin.header.write_text(f"* {self.corner} without mismatch, from {self.header.name} (beryl.kit nominal_twin)\n"
-                               + nominal)
-        twin.seed = None
-        return twin
-
     def extracted(self):
         """The cells whose layouts signoff extracted in this run's netlist ('* NAME, extracted by Magic' before
         their subcircuit, as signoff writes it), sorted; none by hand, where every block is from circuits/."""
@@ -357,43 +338,53 @@ class Context:
     def run(self, name, deck, minutes=30):
         """Write deck to NAME.sp in the run folder, run ngspice in batch mode, return its log text.
         Any ngspice error, a time-out or a non-zero exit raises BenchError. A run's length is its own
-        (the deck's time steps); minutes, times LOAD_FACTOR, only guards against a hung ngspice.
-        Under signoff a deck whose inputs another bench has simulated already is not simulated again:
-        its log and raw files are taken from beryl.simcache (the log's first line says so)."""
+        (the deck's time steps); minutes, times LOAD_FACTOR, only guards against a hung ngspice. Every
+        deck is simulated: benches share no results and keep none."""
         text = deck if deck.rstrip().endswith(".end") else deck + "\n.end\n"
         path = self.dir / f"{name}.sp"
         path.write_text(text)
-        if not simcache.enabled():
-            return self._simulate(name, path, minutes)
-        init = Path(self.env.get("SPICE_USERINIT_DIR") or self.dir) / ".spiceinit"
-        try:
-            digest = simcache.key(text, self.dir, {self.given, self.netlist, *self.surrounding_files()}, init)
-        except simcache.CacheError as error:
-            raise BenchError(f"ngspice {name}: {error}") from None
-        with simcache.held(digest):
-            kept = simcache.fetch(digest, self.dir)
-            if kept is not None:
-                (self.dir / f"{name}.log").write_text(f"* beryl.simcache: the log and raw files of an earlier run of "
-                                                       f"the same inputs, key {digest}\n" + kept)
-                return kept
-            log = self._simulate(name, path, minutes)
-            simcache.store(digest, self.dir, text, log)
-            return log
+        return self._simulate(name, path, minutes)
+
+    def times(self):
+        """[(run name, CPU s, wall s)] of this context's ngspice runs so far, in the order they ended: the
+        CPU time is ngspice's own (user and system, from the operating system's account of the process)."""
+        return list(self.__dict__.get("_times", ()))
 
     def _simulate(self, name, path, minutes):
         log = self.dir / f"{name}.log"
-        try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.dir, env=self.env, capture_output=True,
-                                  text=True, timeout=minutes * 60 * LOAD_FACTOR)
-        except FileNotFoundError:
-            raise BenchError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice {name} timed out after {minutes * LOAD_FACTOR} minutes") from None
-        text = done.stdout + done.stderr
+        limit = minutes * 60 * LOAD_FACTOR
+        start = time.monotonic()
+        with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+            try:
+                proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.dir, env=self.env, stdout=out,
+                                        stderr=err, stdin=subprocess.DEVNULL)
+            except FileNotFoundError:
+                raise BenchError("ngspice is not installed") from None
+            stopped = threading.Event()
+
+            def stop():
+                stopped.set()
+                proc.kill()
+
+            timer = threading.Timer(limit, stop)
+            timer.start()
+            try:
+                _, status, usage = os.wait4(proc.pid, 0)     # the process's own CPU account
+            finally:
+                timer.cancel()
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            out.seek(0)
+            err.seek(0)
+            text = out.read() + err.read()
+        wall = time.monotonic() - start
+        cpu = usage.ru_utime + usage.ru_stime
+        self.__dict__.setdefault("_times", []).append((name, cpu, wall))
         log.write_text(text)
+        if stopped.is_set():
+            raise BenchError(f"ngspice {name} timed out after {minutes * LOAD_FACTOR} minutes")
         bad = spice_errors(text)
-        if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {bad[:2]}; see {log}")
+        if proc.returncode != 0 or bad:
+            raise BenchError(f"ngspice {name} failed (exit {proc.returncode}): {bad[:2]}; see {log}")
         return text
 
 

@@ -17,7 +17,11 @@ rising crossing of cki, the delay to the next rising crossing of ckq, as degrees
 90. The mean over every I crossing in the window. Beside it, cki's duty-cycle error: in this lane ckq
 clocks only div40 and a matched dummy inside hogge_pd, and the detector samples the even bits on cki's
 falling edges and the odd bits on its rising ones, so the odd bits' sampling instant against the even ones'
-is cki's high time less half its period (duty_skew), which the clock bench prints in UI as information.
+is cki's high time less half its period (duty_skew), which the clock bench prints in UI (figure
+clock.duty_skew_ui, the row duty_skew_mismatch).
+
+Each bench prints the seed's own figure, not less the nominal netlist's: the rows' statistic is three
+sigma about the samples' mean, which a constant offset does not change, so no nominal run is needed.
 """
 
 import math

@@ -274,26 +274,3 @@ def test_the_lanes_operating_point_check_runs_the_open_loop_start_with_mid_range
     monkeypatch.setattr(ctx, "run", failing)
     with pytest.raises(kit.BenchError, match="op failed"):
         lanebench.operating_point(ctx)
-
-
-def test_the_nominal_twin_of_a_seeded_context(monkeypatch, tmp_path):
-    """kit.Context.nominal_twin: the header's _mismatch sections as the nominal ones and seed 1, in a file of
-    its own; itself without a seed; a seeded header with no mismatch section refused."""
-    signoff_env(monkeypatch, tmp_path, TWO_UNITS)
-    ctx = kit.Context("merge_test")
-    assert ctx.nominal_twin() is ctx
-    (tmp_path / "header.spice").write_text("* tt sample 3\n.lib /k/cornerMOSlv.lib mos_tt_mismatch\n"
-                                           ".lib /k/cornerHBT.lib hbt_typ_mismatch\n.option seed=3 \n.temp 27\n")
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
-    ctx = kit.Context("merge_test")
-    twin = ctx.nominal_twin()
-    assert twin is not ctx and twin.seed is None and ctx.seed == 3 and twin.dir == ctx.dir
-    text = twin.header.read_text()
-    assert twin.header == tmp_path / "header_nominal.spice" and ctx.header == tmp_path / "header.spice"
-    assert "mos_tt\n" in text and "hbt_typ\n" in text and "_mismatch" not in text and ".option seed=1" in text
-    assert ".temp 27" in text
-    assert f'.include "{twin.header}"' in twin.includes(()) and f'.include "{ctx.header}"' in ctx.includes(())
-    # a header whose mismatch sections were lost after the context was made
-    (tmp_path / "header.spice").write_text("* tt\n.lib /k/cornerMOSlv.lib mos_tt\n.option seed=3\n")
-    with pytest.raises(kit.BenchError, match="no mismatch section"):
-        ctx.nominal_twin()

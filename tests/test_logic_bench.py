@@ -97,7 +97,7 @@ def test_plan_puts_each_case_with_the_corner_set_it_needs():
             assert "half" in modes and set(phases) == set(modes)
     for corner in ("slow", "fast"):
         assert bench.measurement(corner)[0] == ("full",)
-    # the model bench's own grid, so that its detector decks are the model and lane benches' (beryl.simcache)
+    # the model bench's own grid, so that its detector figures are the model and lane benches'
     from beryl import charac
     for corner in ("tt", "slow", "fast"):
         modes, phases = bench.measurement(corner)

@@ -15,3 +15,7 @@ file, for it), so they are simulated once and both vco benches copy them; their 
 of 100 minutes like the other long benches'. CI at e86d91c: 3607 s in all, both configurations green
 (lane.toml OPEN with only its pending rows, vco.toml PASS), the lane configuration's vco bench at each
 corner within the block simulations' time.
+
+Since: the simulation cache was removed (benches share no results: each bench simulates its own decks, and
+a planted fault's copy all of its decks again); the vco benches' time-outs stay hang guards of 100
+minutes.
