@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half lanes2-corners model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lanes2-corners model logic logic-prbs flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -43,6 +43,8 @@ help:
 	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
 	@echo "make logic                     the logic bench: the RTL under cocotb around the model, tt, slow, fast"
+	@echo "make logic-prbs                the logic bench's PRBS-checker case on the stated sets, which must pass"
+	@echo "                               (benches/logic_cases.py; the fault logic_prbs_count runs it)"
 	@echo "make flow                      the logic through Yosys and the stock OpenROAD flow, routed, timed at"
 	@echo "                               slow and fast (build/flow); draws docs/layout-logic.png"
 	@echo "make test                      the tests: pytest beside signoff run on each configuration in signoff/"
@@ -129,6 +131,12 @@ model: venv
 
 logic: venv
 	$(PY) benches/logic.py
+
+# The logic bench's PRBS-checker case (prbs_inject: errors injected into the words, each counted) on the
+# stated parameter sets, no ngspice, a few seconds; benches/logic_cases.py fails unless it ran and passed.
+# signoff/lane.toml's fault logic_prbs_count (a slip in the checker's count) runs it.
+logic-prbs: venv
+	$(PY) benches/logic_cases.py --stated --only prbs_inject
 
 flow: venv
 	$(PY) benches/flow.py --png docs/layout-logic.png

@@ -90,7 +90,7 @@ def model_bench(ctx, jobs, start):
     (ctx.dir / "model_summary.txt").write_text("\n".join(notes + ["", "block simulations:"] + log) + "\n")
     lines = [f"{name} = {result.figures[name]:.6g}" for name in FIGURES]
     lines += [f"# {line}" for line in notes]
-    lines += [f"# {line.lstrip('# ')}" for line in log if line.startswith("# time")]
+    lines += [f"# {line.lstrip('# ')}" for line in log if line.startswith(("# time", "# cpu"))]
     return lines
 
 
@@ -120,8 +120,13 @@ def lane_bench(ctx, jobs, start, half=False):
             f"trim {got.get('best_trim')}, centre {got.get('best_code')}; f_code {got.get('f_code_mhz')} MHz",
             f"loop-filter start from the model's lock point: vctl - vref = coarse state = {dv * 1e3:+.2f} mV, "
             f"{vlp:.4f} V in volts of vctl (vref = vdd/2 = {vref:.4f} V)"]
+    before_lane = len(ctx.times())
     out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse, lane_mode=lane_mode)
     info += out["info"]
+    cpu = [c for _, c, _ in ctx.times()]
+    info.append(f"ngspice CPU: {sum(cpu[:before_lane]):.0f} s before the transistor lane (its operating point check "
+                f"and the block simulations: lane_charac.txt has each run's), {sum(cpu[before_lane:]):.0f} s in its "
+                f"{len(cpu) - before_lane} transistor lane runs")
     if not half:
         pct, model_h = lanebench.eye_agreement(params, out)
         info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "

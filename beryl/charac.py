@@ -136,6 +136,20 @@ def _timed(log, name, fn, *args):
     return out
 
 
+def _runs(ctx):
+    """kit.Context.times() of a context; none for a stand-in context without it (the tests')."""
+    return ctx.times() if hasattr(ctx, "times") else []
+
+
+def cpu_lines(ctx, first=0):
+    """'# cpu' log lines of ctx's ngspice runs (kit.Context.times) from the first-th on: each run's own CPU
+    time and wall time, and their sum; the wall time of concurrent runs overlaps, their CPU time does not."""
+    runs = _runs(ctx)[first:]
+    lines = [f"# cpu {name}: {cpu:.1f} s (wall {wall:.1f} s)" for name, cpu, wall in runs]
+    lines.append(f"# cpu all {len(runs)} ngspice runs: {sum(c for _, c, _ in runs):.1f} s")
+    return lines
+
+
 def _bits(code, count):
     return [(code >> k) & 1 for k in range(count)]
 
@@ -665,6 +679,7 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
             raise BenchError(f"the detector's phases must be at least four, rising, up to {max(PD_PHASES)} UI: {grid}")
         grids[mode] = grid
     log = [] if log is None else log
+    first = len(_runs(ctx))
     out = {}
     with _pool(jobs) as pool:
         futures = {}
@@ -700,7 +715,10 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
                         lambda mode=mode, i=i, chunk=chunk: _timed(log, f"detector {mode} chunk {i}", run_detector_chunk,
                                                                    ctx, mode, PD_CODE[mode], chunk, str(i),
                                                                    starts[mode].result()))
-        results = {key: fut.result() for key, fut in futures.items()}
+        try:
+            results = {key: fut.result() for key, fut in futures.items()}
+        finally:
+            log.extend(cpu_lines(ctx, first))
 
     if "vco" in results:
         vco, noise = results["vco"]
