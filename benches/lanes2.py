@@ -47,7 +47,8 @@ def bench(ctx, jobs, start, emit):
     transistor slice runs)."""
     log = []
     try:
-        params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("full",))
+        # kpd, lock_ui and eye_ui of the full-rate detector, no whole characteristic (beryl.charac.measure_parts)
+        params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("full",), whole=())
     finally:
         (ctx.dir / "lanes2_charac.txt").write_text("\n".join(log) + "\n")
     params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "

@@ -25,10 +25,10 @@ last corner's cases, each in a run of its own, end the bench.
 What each corner's detector measurement holds (beryl.charac's detector deck, hogge_pd with cp). The model
 (beryl.analog) takes from a detector only kpd, lock_ui and eye_ui: the pump current is Icp kpd (phase -
 lock_ui), linear, and bits are wrong outside eye_ui. The grid is benches/model.py's own, charac.PD_PHASES
-(-0.5 .. +0.625 UI in steps of 0.125, 10 runs a mode), full rate at every corner and the 5 Gb/s mode at
-tt (its one case, cold_start_tt_half, runs there): the same decks on the same cells as the model and lane
-benches' at that corner, so that the cases run on the parameters those benches measure; the bench
-simulates them itself (benches share no results). slow and fast have no half-speed detector (no
+(-0.5 .. +0.625 UI in steps of 0.125), full rate at every corner and the 5 Gb/s mode at tt (its one
+case, cold_start_tt_half, runs there), of which it runs the phases that kpd, lock_ui and eye_ui read
+(beryl.charac.measure_parts with whole=(): seven of the ten at every corner so far), so that the cases
+run on the figures those benches measure; the bench simulates them itself (benches share no results). slow and fast have no half-speed detector (no
 half-speed case runs there); the set's loop.half is none, and beryl.analog refuses the 5 Gb/s mode on
 such a set.
 
@@ -85,7 +85,8 @@ def measure_corner(corner, out, slots, jobs):
     log = []
     modes, phases = measurement(corner)
     try:
-        params = measure(ctx, parts=("term", "vco", "loop"), jobs=jobs, log=log, pd_phases=phases, modes=modes)
+        params = measure(ctx, parts=("term", "vco", "loop"), jobs=jobs, log=log, pd_phases=phases, modes=modes,
+                         whole=())
     finally:
         (ctx.dir / "charac_log.txt").write_text("\n".join(log) + "\n")
     params.extra = dict(params.extra, source=f"block simulations, {ctx.source()}, at {corner}, beryl.charac "

@@ -23,7 +23,8 @@ model_summary.txt (the notes and the charac log) into the run folder.
 The lane bench goes on from the same block simulations to the transistor lane:
 1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector
    (the lane runs at 10 Gb/s), and the pulse response (the model's eye); the same decks as the model
-   bench's.
+   bench's, but for the detector's phases that no figure of the lane reads (kpd, lock_ui and eye_ui are
+   those of the whole grid: beryl.charac.measure_parts, whole).
 2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
    parameter set just measured, a cold start with the data 300 ppm fast): the trim, centring and pump
    codes it settles on.
@@ -102,8 +103,11 @@ def lane_bench(ctx, jobs, start, half=False):
     lanebench.operating_point(ctx, lane_mode)
     log.append(f"# time the whole lane's operating point (mid-range codes): {time.monotonic() - t_op:.1f} s")
     try:
-        # the loop needs the full-rate detector in either mode; half adds the half-rate one
-        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",))
+        # the loop needs the full-rate detector in either mode; half adds the half-rate one. The lane reads kpd,
+        # lock_ui and eye_ui of each (the logic's model, the lock start, the sampling phase) and no detector's
+        # whole characteristic (which only the model's wake needs): whole=()
+        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",),
+                         whole=())
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
     params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "

@@ -40,8 +40,10 @@ loop   cp       operating points, vctl held at vdd/2: UP on, DN on and idle at c
                 current is the pump current. Per mode (full: 5 GHz clocks, 10 Gb/s; half: 2.5 GHz
                 clocks, 5 Gb/s, as the divide-by-2 gives the detector in the half-speed mode) at
                 the pump code of that mode (PD_CODE), at the phases PD_PHASES (clock delay in UI of
-                that mode from edges on the bit centres): the mean pump current over one PRBS7
-                period (127 UI) and the ev/od bits against those sent. The operating point starts
+                that mode from edges on the bit centres; a mode whose whole characteristic the caller
+                does not need, only the phases that kpd, lock_ui and eye_ui read: measure_parts'
+                whole): the mean pump current over one PRBS7 period (127 UI) and the ev/od bits
+                against those sent. The operating point starts
                 from each block's own as .nodeset (docs/failures/charac-detector-operating-point.md).
                 The model applies kpd, in units of the bench code's UP current, at the pump code
                 the rule picks, as if the characteristic scaled with Icp.
@@ -98,6 +100,13 @@ L_CM, L_SW = 0.7, 0.1
 MODES = {"full": {"ui": 100e-12, "clock": 5e9}, "half": {"ui": 200e-12, "clock": 2.5e9}}
 PD_CODE = {"full": 1, "half": 3}      # pump code of each mode's bench (Kpd is per unit of that code's Icp)
 PD_PHASES = tuple(-0.5 + 0.125 * k for k in range(10))   # -0.5 .. +0.625 UI: the eye and one whole period
+# The phases of PD_PHASES that kpd, lock_ui and eye_ui read at every corner so far: the eye's ends (-0.375,
+# +0.5) and the phases beyond them, where bits are wrong (-0.5, +0.625), and those within PD_SLOPE_SPAN of
+# the lock point (0, 0.125, 0.25 about the lock points near +0.07 to +0.11 UI on this axis). A mode whose
+# whole characteristic is not needed (the model's wake runs on the full-rate one alone) runs these first,
+# then any other phase of PD_PHASES that its figures would read (detector_phases_needed), so its kpd,
+# lock_ui and eye_ui are those of the whole grid (see measure_parts).
+PD_PHASES_FIRST = (-0.5, -0.375, 0.0, 0.125, 0.25, 0.5, 0.625)
 # fewer runs for a caller that needs kpd and lock_ui only (the eye then spans -0.125 .. +0.25 at most)
 PD_PHASES_LIGHT = (-0.5, -0.125, 0.0, 0.125, 0.25, 0.625)
 PD_SETTLE_BITS = 8
@@ -226,20 +235,46 @@ def measure_term(ctx):
 # vco
 
 
-def measure_vco(ctx, log):
+# EXTRA_CODES that the centring search can't try before its third trial (its first is the DAC's middle
+# code, its second the middle of the upper or the lower half), so that no run of the search gives them at
+# the corners seen so far: their deck runs beside the search (vco_codes_early); the others after it, if the
+# search did not try them.
+_SEARCH_FIRST = {1 << (vcosearch.BITS - 1), 3 << (vcosearch.BITS - 2), 1 << (vcosearch.BITS - 2)}
+EARLY_CODES = tuple(c for c in EXTRA_CODES if c not in _SEARCH_FIRST)
+
+
+def vco_codes(ctx, codes, title):
+    """{code: Hz} of the VCO at each code, vctl = vref, the coarse node at its DC (the search's own runs, 2.8
+    ns at 2 ps steps), from one deck TITLE; a code at which it does not oscillate raises BenchError."""
+    body = vcosearch.runs_body(title, [dict(dv=0.0, **vcosearch.code_bits(c)) for c in codes],
+                               vcosearch.SEARCH_STOP, vcosearch.SEARCH_STEP)
+    _, plots, _ = vcosearch.simulate(ctx, title, body, len(codes), hold_vlp=False)
+    found = {}
+    for c, plot in zip(codes, plots):
+        f = vcosearch.measure(plot, vcosearch.SEARCH_SETTLE, min_cycles=5)
+        if f is None:
+            raise BenchError(f"the VCO does not oscillate at code {c}")
+        found[c] = f
+    return found
+
+
+def vco_codes_early(ctx):
+    """vco_codes at EARLY_CODES, which need no result of the search (measure_parts runs it beside it)."""
+    return vco_codes(ctx, EARLY_CODES, "charac_vco_codes")
+
+
+def measure_vco(ctx, log, early=None):
+    """VcoParams at ctx's corner: vcosearch.characterise, and the frequency at every code it tried and at
+    EXTRA_CODES. early: a future of vco_codes_early run beside the search, or None to run it here after
+    it. A code that the search tried keeps the search's own reading."""
     got = vcosearch.characterise(ctx, with_range=False)     # fmin and fmax: the vco bench's, not the model's
     log += got["log"]
     tried = {c: f for c, f in got["tried"].items() if f is not None}
+    for c, f in (early.result() if early is not None else vco_codes_early(ctx)).items():
+        tried.setdefault(c, f)
     need = [c for c in EXTRA_CODES if c not in tried]
     if need:
-        body = vcosearch.runs_body("charac_vco_codes", [dict(dv=0.0, **vcosearch.code_bits(c)) for c in need],
-                                   vcosearch.SEARCH_STOP, vcosearch.SEARCH_STEP)
-        _, plots, _ = vcosearch.simulate(ctx, "charac_vco_codes", body, len(need), hold_vlp=False)
-        for c, plot in zip(need, plots):
-            f = vcosearch.measure(plot, vcosearch.SEARCH_SETTLE, min_cycles=5)
-            if f is None:
-                raise BenchError(f"the VCO does not oscillate at code {c}")
-            tried[c] = f
+        tried.update(vco_codes(ctx, need, "charac_vco_codes_more"))
     codes = sorted(tried)
     f0 = [tried[c] for c in codes]
     if any(b <= a for a, b in zip(f0, f0[1:])):
@@ -547,6 +582,31 @@ def detector_params(phases, current, errors, icp):
                           eye_centre_ui=float(centre))
 
 
+def detector_phases_needed(points, grid, icp):
+    """The phases of grid (rising) not among points ({phase: detector_point}) that detector_params would read
+    on the whole grid, as the points run so far place the lock point and the eye: the grid's phases within
+    PD_SLOPE_SPAN of the lock point and the two about it (kpd, lock_ui), and the grid's phases just outside
+    the eye's two ends (where bits must be wrong for the eye to end there: eye_ui and its centre). A grid
+    phase inside the eye that is not run is taken as error-free, as those on either side of it are (the
+    samplers fail at the eye's ends, not within it), and the mean current as rising through zero once
+    inside the eye, as at every corner so far. Where the points run give no eye or no lock point, every
+    grid phase not run."""
+    g = [float(p) for p in grid]
+    left = [p for p in g if p not in points]
+    ph = sorted(points)
+    try:
+        det = detector_params(ph, [points[p][0] for p in ph], [points[p][1] for p in ph], icp)
+    except BenchError:
+        return left
+    lock = det.lock_ui + det.eye_centre_ui
+    first, last = det.eye_centre_ui + det.eye_ui[0], det.eye_centre_ui + det.eye_ui[1]
+    need = {p for p in g if abs(p - lock) <= PD_SLOPE_SPAN + 1e-9}
+    below, above = [p for p in g if p <= lock], [p for p in g if p > lock]
+    need |= set(below[-1:]) | set(above[:1])
+    need |= set([p for p in g if p < first - 1e-9][-1:]) | set([p for p in g if p > last + 1e-9][:1])
+    return sorted(p for p in left if p in need)
+
+
 def _chunks(seq, n):
     n = max(1, min(n, len(seq)))
     return [list(seq[i::n]) for i in range(n)]
@@ -643,14 +703,19 @@ def measure_pulse(ctx, trim):
 # all parts
 
 
-def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES)):
+def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES), whole=("full",)):
     """{part: result} for the parts asked, from block simulations at ctx's corner. log: a list that gets
     the runs' notes and each piece's wall time. pd_phases: the detector's phase grid (UI, rising), or a
     table {mode: grid} with a grid for each mode simulated; a sparser grid than PD_PHASES
     (PD_PHASES_LIGHT) costs less but bounds the eye only to its own points.
     modes: the detector modes simulated (both by default; the full-rate one always when the loop is
     asked). A half-speed detector left out is None in the set's LoopParams, and whatever needs it
-    (the model's half-speed rows, a half-speed case on the model) refuses the set."""
+    (the model's half-speed rows, a half-speed case on the model) refuses the set.
+    whole: the modes whose whole characteristic (every phase of the grid) the caller needs: the model's
+    wake runs on the full-rate one. Any other mode on the grid PD_PHASES runs PD_PHASES_FIRST, then the
+    phases of PD_PHASES that its kpd, lock_ui and eye_ui would read (detector_phases_needed), until none
+    is left: the same three figures as on the whole grid, with the characteristic (phase_ui, i_icp)
+    at the phases run."""
     parts = tuple(parts)
     unknown = [p for p in parts if p not in PARTS]
     if unknown or not parts:
@@ -658,6 +723,9 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
     if isinstance(modes, str):
         modes = (modes,)
     modes = tuple(modes)
+    whole = (whole,) if isinstance(whole, str) else tuple(whole)
+    if any(m not in MODES for m in whole):
+        raise BenchError(f"the modes whose whole characteristic is asked must be some of {', '.join(MODES)}: {whole!r}")
     if not modes or len(set(modes)) != len(modes) or any(m not in MODES for m in modes):
         raise BenchError(f"the detector modes must be some of {', '.join(MODES)}, each once: {modes!r}")
     if "loop" in parts and "full" not in modes:
@@ -678,6 +746,9 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
         if len(grid) < 4 or any(b <= a for a, b in zip(grid, grid[1:])) or max(grid) > max(PD_PHASES):
             raise BenchError(f"the detector's phases must be at least four, rising, up to {max(PD_PHASES)} UI: {grid}")
         grids[mode] = grid
+    # the phases each mode runs first: its whole grid, or PD_PHASES_FIRST of the grid PD_PHASES (then topped up)
+    reduced = {m for m in modes if m not in whole and grids[m] == PD_PHASES}
+    firsts = {m: (PD_PHASES_FIRST if m in reduced else grids[m]) for m in modes}
     log = [] if log is None else log
     first = len(_runs(ctx))
     out = {}
@@ -692,12 +763,15 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
         def chain_vco():
             from .vconoise import measure_noise      # here: beryl.vconoise takes its deck helpers from this module
             vlog = []
-            vco = _timed(vlog, "vco", measure_vco, ctx, vlog)
+            vco = _timed(vlog, "vco", measure_vco, ctx, vlog, early)
             noise = _timed(vlog, "noise", measure_noise, ctx, vco, PD_CODE["full"], vlog) if "noise" in parts else None
             log.extend(vlog)
             return vco, noise
 
         if "vco" in parts or "noise" in parts or "loop" in parts:
+            # the codes that need no result of the search run beside it, on a second process (none with one job:
+            # measure_vco runs them itself); submitted first, so that the chain never waits on a task queued behind it
+            early = pool.submit(_timed, log, "vco codes", vco_codes_early, ctx) if jobs > 1 else None
             futures["vco"] = pool.submit(chain_vco)
         if "term" in parts or "pulse" in parts:
             futures["term"] = pool.submit(chain_term)
@@ -708,7 +782,7 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
             starts = {mode: pool.submit(_timed, log, f"detector {mode} operating points", detector_nodesets, ctx, mode,
                                         PD_CODE[mode]) for mode in modes}
             for mode in modes:
-                for i, chunk in enumerate(_chunks(grids[mode], PD_CHUNKS)):
+                for i, chunk in enumerate(_chunks(firsts[mode], PD_CHUNKS)):
                     # FIFO: the operating-point task of this mode was taken before this chunk, so waiting
                     # on it here can't hold up the pool for good
                     futures[("pd", mode, i)] = pool.submit(
@@ -740,6 +814,17 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
             for key, value in results.items():
                 if isinstance(key, tuple) and key[0] == "pd" and key[1] == mode:
                     points.update(value)
+            more = 0
+            while mode in reduced and (need := detector_phases_needed(points, grids[mode], up[PD_CODE[mode]])):
+                log.append(f"detector {mode}: the points run read phases {', '.join(f'{p:+.3f}' for p in need)} too: run")
+                points.update(_timed(log, f"detector {mode} more {more}", run_detector_chunk, ctx, mode, PD_CODE[mode],
+                                     need, f"more{more}", starts[mode].result()))
+                more += 1
+            if mode in reduced:
+                skipped = [p for p in grids[mode] if p not in points]
+                log.append(f"detector {mode}: phases {', '.join(f'{p:+.3f}' for p in skipped) or 'none'} of the grid not "
+                           "run: inside the eye and beyond 0.2 UI of the lock point, so no figure (kpd, lock_ui, eye_ui) reads "
+                           "them (beryl.charac.detector_phases_needed)")
             ph = sorted(points)
             det = detector_params(ph, [points[p][0] for p in ph], [points[p][1] for p in ph], up[PD_CODE[mode]])
             det.icp_code = PD_CODE[mode]
@@ -765,15 +850,16 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
     return out
 
 
-def measure(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES)):
+def measure(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES), whole=("full",)):
     """CornerParams at ctx's corner from the parts asked (term, vco and loop always; pulse and noise when
     asked). pd_phases: the detector's phase grid; modes: the detector modes simulated (see measure_parts:
-    a half-speed detector left out is None). Raises BenchError on any failure."""
+    a half-speed detector left out is None); whole: the modes whose whole characteristic is needed (see
+    measure_parts). Raises BenchError on any failure."""
     parts = tuple(parts)
     missing = [p for p in BASE if p not in parts]
     if missing:
         raise BenchError(f"a parameter set needs the parts {', '.join(BASE)}; {', '.join(missing)} not asked")
-    got = measure_parts(ctx, parts, jobs, log, pd_phases, modes)
+    got = measure_parts(ctx, parts, jobs, log, pd_phases, modes, whole)
     extra = {}
     return CornerParams(corner=ctx.corner, vdd=ctx.vdd, vcc=ctx.vcc, temp=ctx.temp, term=got["term"], vco=got["vco"],
                         loop=got["loop"], pulse=got.get("pulse"), noise=got.get("noise"), extra=extra)

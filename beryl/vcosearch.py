@@ -28,13 +28,16 @@ start it; .ic on x<tune>.vcg to hold the coarse node, which moves by well under 
      where such a trial moved the crossing; the code is the nearer of the two about 5 GHz (its residual, the frequency there less 5 GHz, at most half the DAC's step,
      4 to 8 MHz over the corners, plus the measurement's own error). 2 ps steps, 2.8 ns.
   2. at that code, vctl = vref and the coarse state u = -40, 0, +40 mV (1 ps steps, 3 ns): u at
-     5 GHz from a quadratic through the three (vlp_lock = vref + u, in volts of vctl); and the DC
-     tuning curve, vctl = vref + dv with the coarse state u = dv, for dv = -0.3, -0.15, 0, 0.15,
-     0.3 V (2 ps steps): fmin and fmax are its extremes.
+     5 GHz from a quadratic through the three (vlp_lock = vref + u, in volts of vctl), and the coarse
+     Kvco, the quadratic's slope at that u (coarse_slope: for a quadratic, the slope between
+     u -+ 40 mV, which the lock point's two coarse runs measured until they were left out: in the
+     model bench at tt before that change (signoff sim, the extracted VCO), their secant and this slope
+     read from the same run's raw files were 2918.96 and 2918.78 MHz/V);
+     and the DC tuning curve, vctl = vref + dv with the coarse state u = dv, for dv = -0.3, -0.15, 0,
+     0.15, 0.3 V (2 ps steps): fmin and fmax are its extremes.
   3. at the lock point (vctl = vref, the coarse state at its lock value), 1 ps steps, 3 ns: f
      (must be within 10 MHz of 5 GHz), vctl = vref -+ 50 mV with the coarse state held (fine Kvco),
-     the coarse state -+ 40 mV with vctl = vref (coarse Kvco, logged), and the supply currents
-     averaged over the window.
+     and the supply currents averaged over the window.
 Frequencies come from beryl.freq: rising crossings of ip - in (and of qp - qn, which must agree)
 after 1 ns (0.8 ns in the search), the mean period over whole cycles.
 
@@ -371,6 +374,20 @@ def characterise(ctx, with_range=True):
         beside.shutdown(wait=True)
 
 
+def coarse_slope(f_lp, u):
+    """d f / d u (Hz/V) at the coarse state u (V) of the quadratic through f_lp (Hz), the frequencies at the
+    coarse states -VLP_DV, 0, +VLP_DV: for a quadratic, the secant between u - VLP_DV and u + VLP_DV.
+    Three finite frequencies, rising with the coarse state, and u within VLP_DV of 0, or BenchError."""
+    f = np.asarray(f_lp, dtype=float)
+    if f.shape != (3,) or not np.all(np.isfinite(f)) or not (f[0] < f[1] < f[2]):
+        raise BenchError(f"the coarse Kvco needs three frequencies rising with the coarse state: {f_lp}")
+    if not abs(u) <= VLP_DV:
+        raise BenchError(f"the coarse state at lock, {u * 1e3:+.1f} mV, is outside the runs' -+{VLP_DV * 1e3:.0f} mV")
+    a = (f[2] - 2 * f[1] + f[0]) / (2 * VLP_DV ** 2)
+    b = (f[2] - f[0]) / (2 * VLP_DV)
+    return float(b + 2 * a * u)
+
+
 def _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged):
     """characterise's steps 2 (the coarse state at lock, the curve's range points from the future `ranged`)
     and 3 (the lock point); its dict."""
@@ -383,15 +400,13 @@ def _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged):
     u_lock = min(roots, key=abs)
     vlp_lock = vref + u_lock
 
-    # 3. the lock point: fine and coarse Kvco, supply currents
+    # 3. the lock point: fine Kvco, supply currents (the coarse Kvco from step 2's quadratic)
     hold = coarse_hold(ctx, u_lock)
     runs = [dict(dv=0.0, **hold, **bits),
-            dict(dv=-KVCO_DV, **hold, **bits), dict(dv=KVCO_DV, **hold, **bits),
-            dict(dv=0.0, **coarse_hold(ctx, u_lock - VLP_DV), **bits),
-            dict(dv=0.0, **coarse_hold(ctx, u_lock + VLP_DV), **bits)]
+            dict(dv=-KVCO_DV, **hold, **bits), dict(dv=KVCO_DV, **hold, **bits)]
     _, plots, _ = simulate(ctx, "vco_lock", runs_body("vco_lock", runs, FINE_STOP, FINE_STEP), len(runs),
                            hold_vlp=True)
-    f_lock, f_lo, f_hi, c_lo, c_hi = (measure(p, FINE_SETTLE) for p in plots)
+    f_lock, f_lo, f_hi = (measure(p, FINE_SETTLE) for p in plots)
     if ranged is None:
         curve, fmin, fmax = [], None, None
         log.append("the DC tuning curve's range points: not run (the parameter set needs no fmin or fmax)")
@@ -405,12 +420,12 @@ def _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged):
         log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
         if np.any(np.diff(curve) <= 0):
             log.append("note: the tuning curve is not monotonic")
-    if None in (f_lock, f_lo, f_hi, c_lo, c_hi):
+    if None in (f_lock, f_lo, f_hi):
         raise BenchError("the VCO stopped at the lock point")
     if abs(f_lock - TARGET) > 10e6:
         raise BenchError(f"the lock point gives {f_lock / 1e9:.4f} GHz, not 5 GHz")
     kvco_fine = slope(vref - KVCO_DV, f_lo, vref + KVCO_DV, f_hi) / 1e6
-    kvco_coarse = slope(vlp_lock - VLP_DV, c_lo, vlp_lock + VLP_DV, c_hi) / 1e6
+    kvco_coarse = coarse_slope(f_lp, u_lock) / 1e6
     lock = plots[0]
     ivcc = -window_mean(lock, "i(vccv)", FINE_SETTLE) * 1e3
     ivdd = -window_mean(lock, "i(vddv)", FINE_SETTLE) * 1e3
@@ -421,8 +436,8 @@ def _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged):
             f"(vlp_lock {vlp_lock:.4f} V; v(vcg) {hold['vcg0']:.4f} V, which moved by {vcg_drift * 1e3:.3f} mV of "
             f"vctl - vref in the run)",
             f"fine: {f_lo / 1e9:.5f} / {f_hi / 1e9:.5f} GHz at vctl = vref -+ {KVCO_DV} V: {kvco_fine:.1f} MHz/V",
-            f"coarse: {c_lo / 1e9:.5f} / {c_hi / 1e9:.5f} GHz at the coarse state -+ {VLP_DV} V: {kvco_coarse:.1f} MHz/V "
-            f"(M = {kvco_coarse / kvco_fine:.2f})",
+            f"coarse: {' / '.join(f'{f / 1e9:.5f}' for f in f_lp)} GHz at the coarse state -{VLP_DV}, 0, +{VLP_DV} V, "
+            f"their quadratic's slope at {u_lock * 1e3:+.2f} mV: {kvco_coarse:.1f} MHz/V (M = {kvco_coarse / kvco_fine:.2f})",
             f"ip single-ended swing {sw:.3f} V, high level {high:.3f} V (vcc - {ctx.vcc - high:.3f} V); "
             f"Q behind I by {quadrature_deg(lock, FINE_SETTLE):.1f} deg; period spread (numerical, no noise) "
             f"{np.std(per) * 1e15:.1f} fs rms over {len(per)} periods",

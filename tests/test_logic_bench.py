@@ -181,7 +181,8 @@ def fake_blocks(monkeypatch, calls):
     tt = load(CASES / "logic_tt.json")
     up = [2.5e-5, 5e-5, 7.5e-5, 1e-4]
     monkeypatch.setattr(C, "measure_term", lambda ctx: tt.term)
-    monkeypatch.setattr(C, "measure_vco", lambda ctx, log: tt.vco)
+    monkeypatch.setattr(C, "measure_vco", lambda ctx, log, early=None: tt.vco)
+    monkeypatch.setattr(C, "vco_codes_early", lambda ctx: {})
     for name in ("cp_deck", "lpf_deck", "tune_deck"):
         monkeypatch.setattr(C, name, lambda ctx: "")
     monkeypatch.setattr(C, "cp_from_log", lambda text: (up, [0.62 * u for u in up], [0.0] * 4))
@@ -219,6 +220,51 @@ def test_measure_simulates_only_the_modes_and_phases_asked(monkeypatch):
                       pd_phases={"full": grid, "half": C.PD_PHASES_LIGHT})
     assert sorted(x for m, ph in calls if m == "half" for x in ph) == sorted(C.PD_PHASES_LIGHT)
     assert mixed.loop.half.kpd == pytest.approx(0.5) and mixed.extra == {}
+
+
+@pytest.mark.parametrize("zero, wrong", [
+    ({"full": 0.0875, "half": 0.1}, ()),                   # the lock points of every corner so far
+    ({"full": -0.05, "half": 0.2}, ()),                    # lock points that bring -0.25, -0.125 and +0.375 in
+    ({"full": 0.0875, "half": 0.1}, (-0.375,)),            # an eye that ends at -0.25
+    ({"full": 0.0875, "half": 0.1}, (-0.375, 0.5)),        # ... and at +0.375
+])
+def test_a_mode_without_its_whole_characteristic_gives_the_whole_grids_figures(monkeypatch, zero, wrong):
+    """whole=(): each mode runs PD_PHASES_FIRST and then the phases its figures read, and its kpd, lock_ui and
+    eye_ui are those of the whole grid PD_PHASES; with whole (the default, the full-rate mode) every phase."""
+    calls = []
+    fake_blocks(monkeypatch, calls)
+    slope = {"full": 0.7, "half": 0.5}
+    up = [2.5e-5, 5e-5, 7.5e-5, 1e-4]
+
+    def chunk(ctx, mode, code, phases, tag, nodesets):
+        calls.append((mode, tuple(phases)))
+        bad = set(wrong) | {-0.5, 0.625}
+        return {p: (slope[mode] * (p - zero[mode]) * up[code], 64 if p in bad else 0, 126, 0.5, 0.5) for p in phases}
+    monkeypatch.setattr(C, "run_detector_chunk", chunk)
+    some = C.measure(FakeCtx(), parts=C.BASE, whole=())
+    run = {m: sorted(x for n, ph in calls if n == m for x in ph) for m in ("full", "half")}
+    calls.clear()
+    every = C.measure(FakeCtx(), parts=C.BASE, whole=("full", "half"))
+    assert all(sorted(x for n, ph in calls if n == m for x in ph) == list(C.PD_PHASES) for m in ("full", "half"))
+    for mode in ("full", "half"):
+        a, b = getattr(some.loop, mode), getattr(every.loop, mode)
+        assert (a.kpd, a.lock_ui, *a.eye_ui, a.eye_centre_ui) == pytest.approx((b.kpd, b.lock_ui, *b.eye_ui, b.eye_centre_ui))
+        assert len(run[mode]) == len(set(run[mode])) and set(run[mode]) <= set(C.PD_PHASES)
+        assert set(C.PD_PHASES_FIRST) <= set(run[mode])
+        if not wrong and zero == {"full": 0.0875, "half": 0.1}:
+            assert run[mode] == sorted(C.PD_PHASES_FIRST)          # seven runs, not ten
+    if zero["full"] < 0:
+        assert {-0.25, -0.125} <= set(run["full"]) and 0.375 not in run["full"]
+    if zero["half"] > 0.15:
+        assert 0.375 in run["half"]
+    if wrong == (-0.375,):
+        assert {-0.25, -0.125} <= set(run["full"]) and a.eye_ui == pytest.approx([-0.375, 0.375])
+    # the default: the full-rate mode's whole characteristic (the model's wake), the half-rate one's figures
+    calls.clear()
+    C.measure(FakeCtx(), parts=C.BASE)
+    assert sorted(x for n, ph in calls if n == "full" for x in ph) == list(C.PD_PHASES)
+    with pytest.raises(BenchError, match="whole characteristic"):
+        C.measure(FakeCtx(), parts=C.BASE, whole=("quarter",))
 
 
 def test_measure_rejects_bad_modes_and_phase_tables(monkeypatch):

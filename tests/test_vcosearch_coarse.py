@@ -106,3 +106,27 @@ def test_the_vco_decks_hold_the_coarse_node_and_nothing_of_the_old_one():
     for text in (held, free, "\n".join(vcosearch.transient("t", dict(dv=0.0, vcg0=0.5), 1e-9, 1e-12))):
         assert "vlp" not in text and "vrf" not in text
     assert "v(xt.vcg)" in "\n".join(vcosearch.transient("t", dict(dv=0.0, vcg0=0.5), 1e-9, 1e-12))
+
+
+def test_the_coarse_kvco_is_the_quadratics_slope_at_the_lock():
+    """coarse_slope: f = f0 + k u + c u^2 at u = -40, 0, +40 mV gives k + 2 c u at any u within the runs;
+    a factor of 2 in the frequencies' spread doubles it, and garbled or falling frequencies are refused."""
+    dv = vcosearch.VLP_DV
+    f0, k, c = 5.0e9, 2.9e9, 1.0e9
+
+    def f(u):
+        return f0 + k * u + c * u * u
+
+    runs = [f(-dv), f(0.0), f(dv)]
+    for u in (0.0, 0.7e-3, -2.5e-3, dv):
+        assert vcosearch.coarse_slope(runs, u) == pytest.approx(k + 2 * c * u, rel=1e-9)
+    # the secant over u -+ 40 mV, which the lock point's two runs measured before
+    u = 0.7e-3
+    assert vcosearch.coarse_slope(runs, u) == pytest.approx((f(u + dv) - f(u - dv)) / (2 * dv), rel=1e-9)
+    wide = [f0 + 2 * (x - f0) for x in runs]
+    assert vcosearch.coarse_slope(wide, 0.0) == pytest.approx(2 * k, rel=1e-9)
+    for bad in ([runs[2], runs[1], runs[0]], runs[:2], [runs[0], float("nan"), runs[2]]):
+        with pytest.raises(BenchError):
+            vcosearch.coarse_slope(bad, 0.0)
+    with pytest.raises(BenchError, match="outside"):
+        vcosearch.coarse_slope(runs, 0.05)
