@@ -27,7 +27,8 @@ What each corner's detector measurement holds (beryl.charac's detector deck, hog
 lock_ui), linear, and bits are wrong outside eye_ui. The grid is benches/model.py's own, charac.PD_PHASES
 (-0.5 .. +0.625 UI in steps of 0.125), full rate at every corner and the 5 Gb/s mode at tt (its one
 case, cold_start_tt_half, runs there), of which it runs the phases that kpd, lock_ui and eye_ui read
-(beryl.charac.measure_parts with whole=(): seven of the ten at every corner so far), so that the cases
+(beryl.charac.measure_parts with whole=(): eight of the ten at full rate, seven at half rate, topped up
+where the lock point or the eye asks for more), so that the cases
 run on the figures those benches measure; the bench simulates them itself (benches share no results). slow and fast have no half-speed detector (no
 half-speed case runs there); the set's loop.half is none, and beryl.analog refuses the 5 Gb/s mode on
 such a set.

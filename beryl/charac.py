@@ -100,13 +100,16 @@ L_CM, L_SW = 0.7, 0.1
 MODES = {"full": {"ui": 100e-12, "clock": 5e9}, "half": {"ui": 200e-12, "clock": 2.5e9}}
 PD_CODE = {"full": 1, "half": 3}      # pump code of each mode's bench (Kpd is per unit of that code's Icp)
 PD_PHASES = tuple(-0.5 + 0.125 * k for k in range(10))   # -0.5 .. +0.625 UI: the eye and one whole period
-# The phases of PD_PHASES that kpd, lock_ui and eye_ui read at every corner so far: the eye's ends (-0.375,
-# +0.5) and the phases beyond them, where bits are wrong (-0.5, +0.625), and those within PD_SLOPE_SPAN of
-# the lock point (0, 0.125, 0.25 about the lock points near +0.07 to +0.11 UI on this axis). A mode whose
-# whole characteristic is not needed (the model's wake runs on the full-rate one alone) runs these first,
-# then any other phase of PD_PHASES that its figures would read (detector_phases_needed), so its kpd,
-# lock_ui and eye_ui are those of the whole grid (see measure_parts).
-PD_PHASES_FIRST = (-0.5, -0.375, 0.0, 0.125, 0.25, 0.5, 0.625)
+# The phases of PD_PHASES that kpd, lock_ui and eye_ui read, for each mode: the eye's ends (-0.375, +0.5)
+# and the phases beyond them, where bits are wrong (-0.5, +0.625), and those within PD_SLOPE_SPAN of the
+# lock point. On this axis the lock points were +0.0748 and +0.0756 UI at full rate, +0.1073 and +0.1176 at
+# half rate (the model bench at tt and fast, signoff sim, before this grid was used), so the slope reads
+# -0.125 (at tt, 0.1998 UI from the lock point), 0, 0.125, 0.25 at full rate and 0, 0.125, 0.25 at half
+# rate. A mode whose whole characteristic is not needed (the model's wake runs on the full-rate one alone)
+# runs these first, then any other phase of PD_PHASES that its figures would read (detector_phases_needed),
+# so its kpd, lock_ui and eye_ui are those of the whole grid (see measure_parts).
+PD_PHASES_FIRST = {"full": (-0.5, -0.375, -0.125, 0.0, 0.125, 0.25, 0.5, 0.625),
+                   "half": (-0.5, -0.375, 0.0, 0.125, 0.25, 0.5, 0.625)}
 # fewer runs for a caller that needs kpd and lock_ui only (the eye then spans -0.125 .. +0.25 at most)
 PD_PHASES_LIGHT = (-0.5, -0.125, 0.0, 0.125, 0.25, 0.625)
 PD_SETTLE_BITS = 8
@@ -748,7 +751,7 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
         grids[mode] = grid
     # the phases each mode runs first: its whole grid, or PD_PHASES_FIRST of the grid PD_PHASES (then topped up)
     reduced = {m for m in modes if m not in whole and grids[m] == PD_PHASES}
-    firsts = {m: (PD_PHASES_FIRST if m in reduced else grids[m]) for m in modes}
+    firsts = {m: (PD_PHASES_FIRST[m] if m in reduced else grids[m]) for m in modes}
     log = [] if log is None else log
     first = len(_runs(ctx))
     out = {}

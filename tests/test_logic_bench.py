@@ -250,9 +250,9 @@ def test_a_mode_without_its_whole_characteristic_gives_the_whole_grids_figures(m
         a, b = getattr(some.loop, mode), getattr(every.loop, mode)
         assert (a.kpd, a.lock_ui, *a.eye_ui, a.eye_centre_ui) == pytest.approx((b.kpd, b.lock_ui, *b.eye_ui, b.eye_centre_ui))
         assert len(run[mode]) == len(set(run[mode])) and set(run[mode]) <= set(C.PD_PHASES)
-        assert set(C.PD_PHASES_FIRST) <= set(run[mode])
+        assert set(C.PD_PHASES_FIRST[mode]) <= set(run[mode])
         if not wrong and zero == {"full": 0.0875, "half": 0.1}:
-            assert run[mode] == sorted(C.PD_PHASES_FIRST)          # seven runs, not ten
+            assert run[mode] == sorted(C.PD_PHASES_FIRST[mode])    # eight and seven runs, not ten
     if zero["full"] < 0:
         assert {-0.25, -0.125} <= set(run["full"]) and 0.375 not in run["full"]
     if zero["half"] > 0.15:
