@@ -23,7 +23,8 @@ model_summary.txt (the notes and the charac log) into the run folder.
 The lane bench goes on from the same block simulations to the transistor lane:
 1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector
    (the lane runs at 10 Gb/s), and the pulse response (the model's eye); the same decks as the model
-   bench's.
+   bench's, but for the detector's phases that no figure of the lane reads (kpd, lock_ui and eye_ui are
+   those of the whole grid: beryl.charac.measure_parts, whole).
 2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
    parameter set just measured, a cold start with the data 300 ppm fast): the trim, centring and pump
    codes it settles on.
@@ -90,7 +91,7 @@ def model_bench(ctx, jobs, start):
     (ctx.dir / "model_summary.txt").write_text("\n".join(notes + ["", "block simulations:"] + log) + "\n")
     lines = [f"{name} = {result.figures[name]:.6g}" for name in FIGURES]
     lines += [f"# {line}" for line in notes]
-    lines += [f"# {line.lstrip('# ')}" for line in log if line.startswith("# time")]
+    lines += [f"# {line.lstrip('# ')}" for line in log if line.startswith(("# time", "# cpu"))]
     return lines
 
 
@@ -102,8 +103,11 @@ def lane_bench(ctx, jobs, start, half=False):
     lanebench.start_check(ctx, lane_mode)
     log.append(f"# time the whole lane's power-up start check (mid-range codes): {time.monotonic() - t_op:.1f} s")
     try:
-        # the loop needs the full-rate detector in either mode; half adds the half-rate one
-        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",))
+        # the loop needs the full-rate detector in either mode; half adds the half-rate one. The lane reads kpd,
+        # lock_ui and eye_ui of each (the logic's model, the lock start, the sampling phase) and no detector's
+        # whole characteristic (which only the model's wake needs): whole=()
+        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",),
+                         whole=())
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
     params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
@@ -120,8 +124,13 @@ def lane_bench(ctx, jobs, start, half=False):
             f"trim {got.get('best_trim')}, centre {got.get('best_code')}; f_code {got.get('f_code_mhz')} MHz",
             f"loop-filter start from the model's lock point: vctl - vref = coarse state = {dv * 1e3:+.2f} mV, "
             f"{vlp:.4f} V in volts of vctl (vref = vdd/2 = {vref:.4f} V)"]
+    before_lane = len(ctx.times())
     out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse, lane_mode=lane_mode)
     info += out["info"]
+    cpu = [c for _, c, _ in ctx.times()]
+    info.append(f"ngspice CPU: {sum(cpu[:before_lane]):.0f} s before the transistor lane (its operating point check "
+                f"and the block simulations: lane_charac.txt has each run's), {sum(cpu[before_lane:]):.0f} s in its "
+                f"{len(cpu) - before_lane} transistor lane runs")
     if not half:
         pct, model_h = lanebench.eye_agreement(params, out)
         info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
