@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half lanes2-corners model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lanes2-corners sensitivity model logic flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -39,6 +39,9 @@ help:
 	@echo "                               its result written to sweeps/results/lane_half_tt.txt"
 	@echo "make lanes2-corners            outside CI: the two-lane slice's bench at slow and fast (signoff/lanes2.toml),"
 	@echo "                               the results written to sweeps/results/lanes2_slow.txt and lanes2_fast.txt"
+	@echo "make sensitivity [MC='RUN...'] outside CI: each instance's mismatch draw by one sigma on the detector's and"
+	@echo "                               the clock's decks at tt (schematic and extracted), ranked; the record written"
+	@echo "                               to sweeps/results/sensitivity_tt.txt; MC: signoff sim runs of their 30 seeds"
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
 	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
@@ -120,6 +123,34 @@ lanes2-corners: venv layout xschem-build
 	  } > sweeps/results/lanes2_$$c.txt; echo $$status > build/signoff/lanes2_$$c.rc ) & done; wait; \
 	  cat sweeps/results/lanes2_slow.txt sweeps/results/lanes2_fast.txt; \
 	  [ "$$(cat build/signoff/lanes2_slow.rc)" = 0 ] && [ "$$(cat build/signoff/lanes2_fast.rc)" = 0 ]
+
+# The offsets by cause, outside CI (beryl/sensitivity.py): each instance's mismatch draw moved alone by one
+# sigma on the detector bench's and the clock bench's nominal decks at tt, on the schematics (circuits/'
+# leaf cells) and on the cells as signoff gives them (the drawn cells extracted: the cells netlist of a
+# signoff sim run of one sample of each bench), three ngspice at once. The tables, pass or fail, are written
+# to sweeps/results/sensitivity_tt.txt, which is committed; MC='RUN ...' (signoff sim run folders of the
+# detector's and the clock's 30 seeds at tt) puts the samples' sigma beside each root-sum-square.
+SENS_OUT := build/sensitivity
+sensitivity: venv layout
+	@mkdir -p build/signoff sweeps/results $(SENS_OUT)
+	@status=0; export BERYL_SIMCACHE=0; \
+	signoff sim signoff/lane.toml detector clock --corner tt --samples 1 -j 2 --out build/signoff/sens_cells \
+	    > $(SENS_OUT)/cells.out 2>&1 || status=$$?; \
+	for b in detector clock; do \
+	  $(PY) -m beryl.sensitivity run $$b --corner tt --jobs 3 --out $(SENS_OUT)/$${b}_schematic \
+	      > $(SENS_OUT)/$${b}_schematic.out 2>&1 || status=1; \
+	  cells=build/signoff/sens_cells/spec/$$b/tt_sample_1/cells.spice; \
+	  if [ -f $$cells ]; then $(PY) -m beryl.sensitivity run $$b --corner tt --jobs 3 --cells $$cells \
+	      --out $(SENS_OUT)/$${b}_extracted > $(SENS_OUT)/$${b}_extracted.out 2>&1 || status=1; \
+	  else echo "no cells netlist $$cells: signoff sim failed" >> $(SENS_OUT)/cells.out; status=1; fi; \
+	done; \
+	{ echo "# The offsets by cause at tt: each instance's mismatch draw moved alone by one sigma (beryl/sensitivity.py),"; \
+	  echo "# written by make sensitivity on $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD) (exit status $$status)."; \
+	  echo "# Cells: schematic (circuits/) and as signoff gives them (build/signoff/sens_cells); MC: $(or $(MC),none)."; \
+	  for f in $(SENS_OUT)/*_schematic/sensitivity.json $(SENS_OUT)/*_extracted/sensitivity.json; do \
+	    echo; $(PY) -m beryl.sensitivity table $$f $(foreach m,$(MC),--mc $(m)) || status=1; done; \
+	  echo "== runs that failed =="; grep -h -i "fail\|error" $(SENS_OUT)/*.out || echo "(none)"; \
+	} > sweeps/results/sensitivity_tt.txt; cat sweeps/results/sensitivity_tt.txt; exit $$status
 
 lane: venv
 	$(PY) benches/model.py --lane --corner $(CORNER)
