@@ -68,17 +68,20 @@ class BenchError(RuntimeError):
 # subcircuit, with the same four nets in the same order and every parameter but m equal as written, are
 # one instance with m the sum of theirs; in the kit's models m scales every current, charge and noise
 # source. Nothing else is touched: other devices, capacitors, nets and their names stay as extracted.
-# Under mismatch (a run with a seed) too. The kit draws a MOS instance's threshold and mobility mismatch with
-# a sigma of A / sqrt(m W L) (sg13g2_moslv_mod_mismatch.lib: delvto, factuo), so one instance of m units
-# draws the mismatch of their parallel sum, to first order the same as m units drawing their own: this is
-# the sigma that the schematic's one instance with m = 24 gets (a scratch deck, 2026-12-21, mos_tt_mismatch,
-# 40 seeds: four units of 2u / 0.5u at vgs = vds = 0.6 V against one instance of m = 4, drain current
-# sigma / mean 1.12 % and 1.15 %). Its width and length draws (dw, dl, not
-# scaled by m: 4 nm and 2 nm) and the HBT's area draw (qarea, 10 %, per instance) are then one draw for
-# the group, sqrt(m) larger than the group's average of m draws: the merged netlist errs on the side of
-# more mismatch there. The merge stays exact without a seed.
+# Under mismatch (a run with a seed) the MOS units only. The kit draws a MOS instance's threshold and
+# mobility mismatch with a sigma of A / sqrt(m W L) (sg13g2_moslv_mod_mismatch.lib: delvto, factuo), so one
+# instance of m units draws the mismatch of their parallel sum, to first order the same as m units drawing
+# their own: this is the sigma that the schematic's one instance with m = 24 gets (a scratch deck,
+# 2026-12-21, mos_tt_mismatch, 40 seeds: four units of 2u / 0.5u at vgs = vds = 0.6 V against one instance
+# of m = 4, drain current sigma / mean 1.12 % and 1.15 %); only its width and length draws (dw, dl, 4 nm and
+# 2 nm, not scaled by m) become one draw for the group. The kit's npn13G2 draws one area (qarea, agauss(1,
+# 0.1)) per instance whatever its Nx or m (sg13g2_hbt_mod_mismatch.lib), so a merged group of m units would
+# draw one area for all of them, sqrt(m) times the sigma of the m units' average that a layout's units
+# give: under a seed the npn13G2 units stay the instances they are drawn as, each with its own draw
+# (merge_parallel's hbt=False). Without a seed every merge is exact.
 
-MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MERGED_MODELS = MOS_MODELS + ("npn13g2",)
 # npn13G2 (the kit's subcircuit, four nets: c b e bn): the drawn VCO's pair and cascode units are Nx = 1
 # copies on the same nets, and m on its instance scales the VBIC device within it; three units against
 # one of m = 3 (a driven stage with a 200 ohm load, its operating point and a transient, hbt_typ) gave
@@ -86,14 +89,14 @@ MERGED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
 _INTEGER = re.compile(r"^[0-9]+$")
 
 
-def _mos_key(tokens):
+def _mos_key(tokens, models=MERGED_MODELS):
     """(model, nets, parameters but m) and m of an instance line's tokens, or None for a line that is not a
-    plain instance of a merged model (four nets, every parameter name=value, m a whole number if given):
+    plain instance of one of models (four nets, every parameter name=value, m a whole number if given):
     the kit's MOS and npn13G2 subcircuits."""
     if len(tokens) < 6 or tokens[0][0] not in "xX":
         return None
     heads = [i for i, tok in enumerate(tokens) if "=" not in tok]
-    if heads != list(range(heads[-1] + 1)) or len(heads) != 6 or tokens[5].lower() not in MERGED_MODELS:
+    if heads != list(range(heads[-1] + 1)) or len(heads) != 6 or tokens[5].lower() not in models:
         return None
     params, m = [], 1
     for tok in tokens[6:]:
@@ -109,10 +112,12 @@ def _mos_key(tokens):
     return (tokens[5].lower(), tuple(tokens[1:5]), tuple(params)), m
 
 
-def merge_parallel(text):
+def merge_parallel(text, hbt=True):
     """The netlist text with every group of parallel identical MOS instances (see above) written as one
     instance with m the group's sum, at the place of the group's first; (text, instances before, after).
-    Continuation lines are joined first; a group never spans two subcircuits."""
+    With hbt (the default) npn13G2 units merge too; without it (a run under mismatch) they are left as they
+    are and not counted. Continuation lines are joined first; a group never spans two subcircuits."""
+    models = MERGED_MODELS if hbt else MOS_MODELS
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -132,7 +137,7 @@ def merge_parallel(text):
         tokens = line.split()
         if tokens and tokens[0].lower() in (".subckt", ".ends", ".end"):
             close()
-        found = _mos_key(tokens) if tokens else None
+        found = _mos_key(tokens, models) if tokens else None
         if found is None:
             out.append(line)
             continue
@@ -213,19 +218,26 @@ def spiceinit_text():
 
 
 def merged_netlist(given, folder, seed=None):
-    """signoff's cells netlist with its parallel MOS instances merged (merge_parallel), written as
-    FOLDER/cells_merged.spice with a comment line that says so; the given file itself when nothing
-    merges. The decks then include the file returned. Under mismatch (seed) too: see above."""
+    """signoff's cells netlist with its parallel MOS and npn13G2 instances merged (merge_parallel), written
+    as FOLDER/cells_merged.spice with a comment line that says so; the given file itself when nothing
+    merges. The decks then include the file returned. Under mismatch (seed) the MOS units only: each
+    npn13G2 unit keeps its own area draw (see above)."""
     try:
         text = given.read_text()
     except OSError as error:
         raise BenchError(f"the cells netlist can't be read: {error}") from None
-    merged, before, after = merge_parallel(text)
+    merged, before, after = merge_parallel(text, hbt=not seed)
     if before == after:
         return given
     path = Path(folder) / "cells_merged.spice"
-    path.write_text(f"* {given}, with its {before} MOS instances of the kit's models written as {after} "
-                    f"(parallel identical units merged into m; beryl.kit.merge_parallel)\n" + merged)
+    if seed:
+        what = (f"its {before} MOS instances of the kit's models written as {after} (parallel identical MOS "
+                f"units merged into m; beryl.kit.merge_parallel). Under mismatch (seed {seed}) MOS units only: "
+                "each npn13G2 unit is its own instance, drawing its own area as a layout's units do")
+    else:
+        what = (f"its {before} MOS and npn13G2 instances of the kit's models written as {after} (parallel "
+                "identical units merged into m; beryl.kit.merge_parallel)")
+    path.write_text(f"* {given}, with {what}\n" + merged)
     return path
 
 

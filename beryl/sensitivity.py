@@ -419,7 +419,9 @@ def measure_all(measure, base, move_list, jobs=3, log=print):
 
 def contributions(base_figs, rows, factors, figures):
     """[{device, instance, kind, param, step, r_factor, contribution: {figure: change at one sigma}}] of the
-    moves that ran, and the names of those that failed. A figure a move's run did not give raises."""
+    moves that ran, and the names of those that failed; a move of minus one sigma (a negative step) gives
+    its change negated, so that a linear figure's contributions are the same either way. A figure a move's
+    run did not give raises."""
     out, failed = [], []
     for device, param, step, figs, error in rows:
         if figs is None:
@@ -430,7 +432,7 @@ def contributions(base_figs, rows, factors, figures):
         for f in figures:
             if f not in figs or f not in base_figs:
                 raise SensitivityError(f"{_nice(device)}'s run gave no {f}")
-            contrib[f] = (figs[f] - base_figs[f]) * k
+            contrib[f] = (figs[f] - base_figs[f]) * k * (1.0 if step > 0 else -1.0)
         out.append(dict(device=device, instance=_nice(device), kind=draws.kind(device), param=param, step=step,
                         r_factor=k, contribution=contrib))
     return out, failed
@@ -445,11 +447,13 @@ def ranked(rows, figure):
     return sorted(rows, key=lambda r: (-abs(r["contribution"][figure]), r["instance"]))
 
 
-def by_block(rows, figure, depth=2):
-    """{instance path's first depth levels: RSS of its instances' contributions}, largest first."""
+def by_block(rows, figure, depth=None):
+    """{block: RSS of its instances' contributions}, largest first; a block is the instance path less its last
+    level (the subcircuit instance the device sits in), or with depth its first depth levels."""
     out = {}
     for r in rows:
-        key = ".".join(r["instance"].split(".")[:depth])
+        path = r["instance"].split(".")
+        key = ".".join(path[:depth] if depth else path[:-1]) or path[0]
         out[key] = out.get(key, 0.0) + r["contribution"][figure] ** 2
     return dict(sorted(((k, math.sqrt(v)) for k, v in out.items()), key=lambda kv: -kv[1]))
 
@@ -494,7 +498,8 @@ def table(record, top=10, mc=None):
     """The record's text: for each figure the top instances by |contribution|, their share of the RSS's
     variance, the blocks' RSS, the RSS and (mc: {figure: values}) the samples' sigma beside it."""
     rows = record["rows"]
-    lines = [f"# {record['bench']} at {record['corner']}: {record['source']}",
+    lines = [f"# {record['bench']} at {record['corner']}: {record['source']}"
+             + ("; each draw moved by MINUS one sigma, the changes negated" if record.get("sign", 1) == -1 else ""),
              f"# cells {record['cells']}; run folders under {record['out']}; {len(rows)} instances moved, "
              f"{len(record['failed'])} failed",
              f"# base (every draw nominal, under the _mismatch sections): "
@@ -516,7 +521,8 @@ def table(record, top=10, mc=None):
                          f"{100 * c * c / total ** 2 if total else 0:>5.1f}%  {100 * acc / total ** 2 if total else 0:>9.1f}%")
         lines.append(f"RSS of all {len(rows)}: {total:.6f} (3 x RSS {3 * total:.6f})")
         blocks = by_block(rows, fig)
-        lines.append("by block (RSS of its instances): " + ", ".join(f"{k} {v:.5f}" for k, v in list(blocks.items())[:8]))
+        lines.append("by block (RSS of its instances, the subcircuit each sits in): "
+                     + ", ".join(f"{k} {v:.5f}" for k, v in list(blocks.items())[:10]))
         if mc and fig in mc:
             mean, sigma, n = sample_sigma(mc[fig])
             ratio = total / sigma if sigma else float("inf")
@@ -547,9 +553,13 @@ def make_context(bench, corner, cells, out):
     return kit.Context(f"sensitivity_{bench}")
 
 
-def run(bench, corner, cells, out, jobs=3, only=(), log=print):
+def run(bench, corner, cells, out, jobs=3, only=(), log=print, sign=1):
     """The whole measurement (the module's note) for bench (a name of BENCHES, or an object with their name,
-    figures, tolerance, deck, op_deck and measure); returns the record (also written to out/sensitivity.json)."""
+    figures, tolerance, deck, op_deck and measure); returns the record (also written to out/sensitivity.json).
+    sign -1 moves each draw by minus one sigma (a check of linearity: the contributions are then the change
+    at -1 sigma, negated)."""
+    if sign not in (1, -1):
+        raise SensitivityError(f"sign must be 1 or -1, not {sign!r}")
     start = time.monotonic()
     out = Path(out).resolve()
     bench = BENCHES[bench]() if isinstance(bench, str) else bench
@@ -559,7 +569,8 @@ def run(bench, corner, cells, out, jobs=3, only=(), log=print):
     drawn, _ = draws.capture(ctx, deck, "draws")
     nominal_text = (ctx.dir / "draws_nominal.lst").read_text()
     base = base_values(drawn, draws.read_listing(nominal_text, drawn=False))
-    move_list = select(moves(base, read_geometry(nominal_text), delvto_coefficients()), only)
+    move_list = [(d, p, sign * step) for d, p, step in
+                 select(moves(base, read_geometry(nominal_text), delvto_coefficients()), only)]
     log(f"{bench_name}: {len(base)} instances in the deck, {len(move_list)} to move; {ctx.source()}")
     resistors = sorted(d for d in base if draws.kind(d) == "res")
     factors = {}
@@ -583,7 +594,7 @@ def run(bench, corner, cells, out, jobs=3, only=(), log=print):
     for f in bench.figures:
         if abs(base_figs[f] - nominal_figs[f]) > bench.tolerance[f]:
             failed.append(f"the base's {f} {base_figs[f]:+.6g} is not the nominal netlist's {nominal_figs[f]:+.6g}")
-    record = dict(bench=bench_name, corner=corner, source=ctx.source(), cells=str(ctx.given), out=str(out),
+    record = dict(bench=bench_name, corner=corner, sign=sign, source=ctx.source(), cells=str(ctx.given), out=str(out),
                   figures=list(bench.figures), base=base_figs, nominal=nominal_figs, rows=table_rows, failed=failed,
                   resistor_factors={_nice(r): v for r, v in factors.items()}, instances=len(base),
                   seconds=round(time.monotonic() - start, 1))
@@ -601,6 +612,7 @@ def main(argv=None):
     r.add_argument("--out", type=Path, required=True)
     r.add_argument("--jobs", type=int, default=3)
     r.add_argument("--only", nargs="*", default=(), help="these instances only")
+    r.add_argument("--sign", type=int, default=1, choices=(1, -1), help="-1: each draw by minus one sigma")
     r.add_argument("--mc", type=Path, help="a signoff sim run folder of the bench's samples, for their sigma")
     r.add_argument("--top", type=int, default=10)
     t = sub.add_parser("table", help="the tables of records written by run")
@@ -611,7 +623,7 @@ def main(argv=None):
     try:
         if args.verb == "run":
             kit.yield_to_the_lane()
-            record = run(args.bench, args.corner, args.cells, args.out, args.jobs, args.only)
+            record = run(args.bench, args.corner, args.cells, args.out, args.jobs, args.only, sign=args.sign)
             mc = mc_samples(args.mc, args.bench, record["figures"]) if args.mc else None
             print(table(record, args.top, mc), end="")
             return 1 if record["failed"] else 0

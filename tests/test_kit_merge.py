@@ -79,6 +79,30 @@ def test_npn_units_on_the_same_nets_merge_and_others_do_not():
     assert lines[1][0] == "X2" and lines[2][0] == "X3" and all("m=" not in t for t in lines[1] + lines[2])
 
 
+def test_under_mismatch_npn_units_stay_instances_and_mos_units_merge(tmp_path):
+    """The kit draws one npn13G2 area per instance whatever its m: under a seed each unit keeps its own draw
+    (three instances stay three), while the MOS units still merge (their sigma scales with m); without a seed
+    both merge."""
+    text = (".subckt p c b e s d g\n" + "".join(f"XQ{k} c b e s npn13G2 Nx=1\n" for k in range(3))
+            + f"XM0 d g s s {UNIT}\nXM1 d g s s {UNIT}\n.ends\n")
+    merged, before, after = merge_parallel(text, hbt=False)
+    assert (before, after) == (2, 1)
+    assert [line[0] for line in instances(merged)] == ["XQ0", "XQ1", "XQ2", "XM0"]
+    assert all("m=" not in t for line in instances(merged)[:3] for t in line)
+    given = tmp_path / "cells.spice"
+    given.write_text(text)
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    plain = merged_netlist(given, tmp_path / "a").read_text()
+    assert [line[0] for line in instances(plain)] == ["XQ0", "XM0"] and instances(plain)[0][-1] == "m=3"
+    seeded = merged_netlist(given, tmp_path / "b", seed=3).read_text()
+    assert [line[0] for line in instances(seeded)] == ["XQ0", "XQ1", "XQ2", "XM0"]
+    assert "MOS units only" in seeded.splitlines()[0] and "seed 3" in seeded.splitlines()[0]
+    # npn units alone under a seed: nothing merges, and the netlist is the one given
+    given.write_text(".subckt p c b e s\n" + "".join(f"XQ{k} c b e s npn13G2 Nx=1\n" for k in range(3)) + ".ends\n")
+    assert merged_netlist(given, tmp_path / "b", seed=3) == given
+
+
 def test_continuation_lines_are_joined_before_comparing():
     text = f"X0 d g s b sg13_lv_nmos w=2u\n+ l=1u\nX1 d g s b sg13_lv_nmos w=2u l=1u\n"
     merged, before, after = merge_parallel(text)
@@ -92,7 +116,7 @@ def test_merged_netlist_writes_a_copy_only_when_it_merges(tmp_path):
     given.write_text(f".subckt a d g s b\nX0 d g s b {UNIT}\nX1 d g s b {UNIT}\n.ends\n")
     path = merged_netlist(given, tmp_path)
     assert path == tmp_path / "cells_merged.spice"
-    assert path.read_text().startswith("* ") and "2 MOS instances" in path.read_text().splitlines()[0]
+    assert path.read_text().startswith("* ") and "2 MOS and npn13G2 instances" in path.read_text().splitlines()[0]
     # under mismatch too: one instance of m units draws the sigma of their sum (beryl.kit's note)
     (tmp_path / "s").mkdir()
     assert merged_netlist(given, tmp_path / "s", seed=3) == tmp_path / "s" / "cells_merged.spice"

@@ -120,8 +120,14 @@ def test_contributions_ranking_and_rss_of_a_linear_toy():
     assert [r["instance"] for r in sens.ranked(got, "f")] == ["a.x2", "a.x1", "b.r1"]
     assert [r["instance"] for r in sens.ranked(list(reversed(got)), "f")] == ["a.x2", "a.x1", "b.r1"]
     assert sens.by_block(got, "f", depth=1) == {"a": pytest.approx(math.sqrt(0.34)), "b": pytest.approx(0.03)}
+    assert sens.by_block(got, "f") == sens.by_block(got, "f", depth=1)          # each device's own subcircuit
     with pytest.raises(sens.SensitivityError, match="gave no h"):
         sens.contributions(base_figs, rows, {}, ("f", "h"))
+    # minus one sigma: the changes negated, the same contributions for a linear figure
+    minus = [(d, p, -step) for d, p, step in mv[:3]]
+    _, rows = sens.measure_all(_linear(coefficients)(base), base, minus, jobs=1, log=lambda s: None)
+    again, _ = sens.contributions(base_figs, rows, {"n.b.r1.nr1": (1.5, 0.01, 0.005, 0.002)}, ("f",))
+    assert {r["instance"]: r["contribution"]["f"] for r in again} == {k: pytest.approx(v, rel=1e-9) for k, v in c.items()}
 
 
 def test_the_resistors_factor_is_the_whole_resistances_sigma_over_its_sheets():
