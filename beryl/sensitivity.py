@@ -52,6 +52,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -461,6 +462,90 @@ def by_block(rows, figure, depth=None):
 _FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
+def predicted(record, drawn):
+    """{figure: the linear prediction of a sample's change from the nominal circuit}: each instance's
+    contribution (its change at one sigma) times its draw in sigmas: npn13G2 (area - 1) / 0.1, MOS delvto / its
+    sigma, cap_cmim (scale - 1) / its sigma; a resistor's rsh effect (its contribution / r_factor) times
+    nsmm_rsh + (dr_w / dr_rsh) nsmm_w + (dr_l / dr_rsh) nsmm_l (the kit draws each nsmm about 1, so the
+    resistors carry a mean shift). drawn: the sample's draws (beryl.draws.read_listing). An instance of the
+    record that the sample does not hold raises SensitivityError."""
+    out = {f: 0.0 for f in record["figures"]}
+    for r in record["rows"]:
+        d = drawn.get(r["device"])
+        if d is None:
+            raise SensitivityError(f"the sample's listing has no {r['instance']}: not the netlist of the record")
+        step = abs(r["step"])
+        kind = r["kind"]
+        if kind == "hbt":
+            z = (d["area"] - 1.0) / step
+        elif kind == "mos":
+            z = d["delvto"] / step
+        elif kind == "cap":
+            z = (d["scale"] - 1.0) / step
+        elif kind == "res":
+            k, rsh, w, l = record["resistor_factors"][r["instance"]]
+            z = (d["nsmm_rsh"] + (w / rsh) * d["nsmm_w"] + (l / rsh) * d["nsmm_l"]) / k
+        else:
+            raise SensitivityError(f"{r['instance']}: no kind {kind!r}")
+        for f in out:
+            out[f] += r["contribution"][f] * z
+    return out
+
+
+DECKS = {"detector": "detector.sp", "clock": "clock.sp"}
+
+
+def check(record, run, out, jobs=3, log=print):
+    """Each sample of a signoff sim run (RUN/spec/BENCH/*_sample_N) against the record's linear prediction
+    from that sample's own draws (a `listing e` of the sample's deck, run in out/): [(sample, {figure:
+    (measured, predicted)})]. A sample without its deck or its figures raises."""
+    bench = record["bench"]
+    values = mc_samples(run, bench, record["figures"])
+    folders = sorted(Path(run, "spec", bench).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text(kit.spiceinit_text())
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(out), OPENBLAS_NUM_THREADS="1")
+
+    def one(folder):
+        try:
+            deck = (folder / DECKS[bench]).read_text()
+        except OSError as error:
+            raise SensitivityError(f"{folder}: {error}") from None
+        name = folder.name
+        (out / f"{name}.sp").write_text(draws.listing_deck(deck, f"{name}.lst"))
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out, env=env, capture_output=True, text=True)
+        if done.returncode != 0 or not (out / f"{name}.lst").is_file():
+            raise SensitivityError(f"the listing of {folder} failed: {kit.spice_errors(done.stdout + done.stderr)[:2]}")
+        return predicted(record, draws.read_listing((out / f"{name}.lst").read_text()))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        preds = list(pool.map(one, folders))
+    rows = []
+    for k, (folder, pred) in enumerate(zip(folders, preds)):
+        rows.append((folder.name, {f: (values[f][k], pred[f]) for f in record["figures"]}))
+        log(f"{folder.name}: " + ", ".join(f"{f} {values[f][k]:+.5f} measured, {pred[f]:+.5f} predicted"
+                                           for f in record["figures"]))
+    return rows
+
+
+def check_table(record, rows):
+    """The text of check()'s rows: for each figure the samples' sigma measured and predicted (n - 1, the same
+    samples), their correlation and the residual's sigma."""
+    lines = [f"# {record['bench']}: each sample's figure against the linear prediction from its own draws"]
+    for f in record["figures"]:
+        m = [r[1][f][0] for r in rows]
+        p = [r[1][f][1] for r in rows]
+        _, sm, n = sample_sigma(m)
+        _, sp, _ = sample_sigma(p)
+        _, sr, _ = sample_sigma([a - b for a, b in zip(m, p)])
+        mm, mp = sum(m) / n, sum(p) / n
+        cov = sum((a - mm) * (b - mp) for a, b in zip(m, p)) / (n - 1)
+        lines.append(f"{f}: {n} samples, sigma measured {sm:.6f}, predicted {sp:.6f} (ratio {sp / sm:.3f}), "
+                     f"correlation {cov / (sm * sp):.3f}, residual sigma {sr:.6f}")
+    return "\n".join(lines) + "\n"
+
+
 def mc_samples(run, bench, figures):
     """{figure: [value of each sample]} from a signoff sim run folder's samples of bench (RUN/spec/BENCH/
     CORNER_sample_N/command.log, `NAME = value`). No sample, or a sample without a figure, raises."""
@@ -615,6 +700,11 @@ def main(argv=None):
     r.add_argument("--sign", type=int, default=1, choices=(1, -1), help="-1: each draw by minus one sigma")
     r.add_argument("--mc", type=Path, help="a signoff sim run folder of the bench's samples, for their sigma")
     r.add_argument("--top", type=int, default=10)
+    c = sub.add_parser("check", help="each sample of a signoff sim run against the record's linear prediction")
+    c.add_argument("record", type=Path)
+    c.add_argument("--mc", type=Path, required=True, help="a signoff sim run folder of the bench's samples")
+    c.add_argument("--out", type=Path, required=True, help="where the samples' listings are run")
+    c.add_argument("--jobs", type=int, default=3)
     t = sub.add_parser("table", help="the tables of records written by run")
     t.add_argument("records", nargs="+", type=Path)
     t.add_argument("--mc", type=Path, action="append", default=[], help="run folders of the benches' samples")
@@ -627,6 +717,13 @@ def main(argv=None):
             mc = mc_samples(args.mc, args.bench, record["figures"]) if args.mc else None
             print(table(record, args.top, mc), end="")
             return 1 if record["failed"] else 0
+        if args.verb == "check":
+            record = json.loads(args.record.read_text())
+            rows = check(record, args.mc, args.out, args.jobs)
+            text = check_table(record, rows)
+            (args.out / "check.txt").write_text(text)
+            print(text, end="")
+            return 0
         status = 0
         for path in args.records:
             record = json.loads(path.read_text())

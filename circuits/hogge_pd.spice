@@ -43,7 +43,7 @@
 *
 * Sizes:
 *   L2, L4, L5 and the XORs: the cells as they are (0.43 mA tails). L1, L3: hogge_pd_latch.
-*   level shifters 0.22 mA a leg (sinks Nx=4 on one shared reference, xqref with rppd w=0.5 u
+*   level shifters 0.22 mA a leg (sinks of four Nx=1 units on one shared reference, xqref with rppd w=0.5 u
 *     l=62 u, 0.054 mA): the follower's falling edge is slewed by the sink into about 25 fF
 *     (the charge pump's two input pairs, 20 fF, and the block's wire), 9 mV/ps, so a 0.3 V
 *     edge takes about 35 ps. At 0.11 mA a leg the 50 ps Error pulses lost their shape: the
@@ -89,7 +89,7 @@ Cwr2 rn vss {2e-15*cap_cpara}
 .ends hogge_pd
 
 * hogge_pd_ls: four level shifters, level D to level L: follower, diode-connected npn, rppd
-* drop, npn current sink (Nx=4, 0.22 mA); one rppd reference (0.054 mA) into a diode-connected
+* drop, npn current sink (four Nx=1 units, 0.22 mA); one rppd reference (0.054 mA) into a diode-connected
 * npn (Nx=1) sets the four sinks.
 .subckt hogge_pd_ls vcc ep en rp rn upp upn dnp dnn vss
 xref vcc nbl vss rppd w=0.5e-6 l=62e-6 b=0
@@ -101,11 +101,20 @@ xs4 vcc rn dnn nbl vss hogge_pd_leg
 .ends hogge_pd_ls
 
 * hogge_pd_leg: one level-shifter leg (follower, diode, rppd drop, sink).
+* The sink is four Nx=1 units in parallel (xqs1 .. xqs4), as a layout draws it, not one Nx=4 instance: the
+* kit draws one emitter-area mismatch (sigma 10 %) per npn13G2 instance whatever its Nx, and the sinks'
+* currents set the followers' falling slew, so the four legs' sinks were 73 % of the variance of the
+* detector's lock point under mismatch (beryl.sensitivity at tt on signoff's cells: each sink's area +10 %
+* moved it by -0.035 to +0.036 UI, of an RSS of 0.066 UI; run /work/runs/off_sens_det_ext0). Four units
+* average their draws: sigma 5 % a sink.
 .subckt hogge_pd_leg vcc in out nbl vss
 xqf vcc in e1 vss npn13G2 Nx=1
 xqd e1 e1 e2 vss npn13G2 Nx=1
 xrls e2 out vss rppd w=1e-6 l=0.8e-6 b=0
-xqs out nbl vss vss npn13G2 Nx=4
+xqs1 out nbl vss vss npn13G2 Nx=1
+xqs2 out nbl vss vss npn13G2 Nx=1
+xqs3 out nbl vss vss npn13G2 Nx=1
+xqs4 out nbl vss vss npn13G2 Nx=1
 Cw1 e1 vss {1e-15*cap_cpara}
 Cw2 out vss {2e-15*cap_cpara}
 .ends hogge_pd_leg

@@ -213,3 +213,22 @@ def test_the_toy_pairs_sensitivities_come_out_at_their_known_values(tmp_path, mo
     assert "xp.xq1" in sens.table(record)
     with pytest.raises(sens.SensitivityError, match="no instance xp.xq9"):
         sens.run(ToyPair(), "tt", tmp_path / "cells.spice", tmp_path / "out2", only=["xp.xq9"], log=lambda s: None)
+
+
+def test_a_samples_prediction_is_each_contribution_times_its_draw_in_sigmas():
+    record = {"figures": ["f"], "resistor_factors": {"x.r1": [1.25, 0.008, -0.006, 0.0]}, "rows": [
+        {"device": "q.x.q1.qnpn13g2", "instance": "x.q1", "kind": "hbt", "step": 0.1, "contribution": {"f": 0.03}},
+        {"device": "n.x.m1.nsg13_lv_nmos", "instance": "x.m1", "kind": "mos", "step": -0.002, "contribution": {"f": -0.01}},
+        {"device": "n.x.r1.nr1", "instance": "x.r1", "kind": "res", "step": 1.0, "contribution": {"f": 0.004}}]}
+    drawn = {"q.x.q1.qnpn13g2": {"area": 1.2}, "n.x.m1.nsg13_lv_nmos": {"delvto": -0.001, "w": 1e-6},
+             "n.x.r1.nr1": {"nsmm_rsh": 1.0, "nsmm_w": 1.0, "nsmm_l": 0.5}}
+    # 0.03 x 2 + (-0.01) x (-0.5) + 0.004 / 1.25 x (1 - 0.75 x 1 + 0 x 0.5)
+    assert sens.predicted(record, drawn) == {"f": pytest.approx(0.06 + 0.005 + 0.0008)}
+    drawn["q.x.q1.qnpn13g2"]["area"] = 0.8                      # the other sign
+    assert sens.predicted(record, drawn) == {"f": pytest.approx(-0.06 + 0.005 + 0.0008)}
+    del drawn["n.x.r1.nr1"]
+    with pytest.raises(sens.SensitivityError, match="no x.r1"):
+        sens.predicted(record, drawn)
+    rows = [(f"s{k}", {"f": (v, v * 0.5)}) for k, v in enumerate((0.1, -0.2, 0.05, 0.3))]
+    text = sens.check_table({"bench": "b", "figures": ["f"]}, rows)
+    assert "ratio 0.500" in text and "correlation 1.000" in text
