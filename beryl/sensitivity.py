@@ -495,10 +495,12 @@ def predicted(record, drawn):
 DECKS = {"detector": "detector.sp", "clock": "clock.sp"}
 
 
-def check(record, run, out, jobs=3, log=print):
+def check(record, run, out, jobs=3, log=print, circuits=None):
     """Each sample of a signoff sim run (RUN/spec/BENCH/*_sample_N) against the record's linear prediction
     from that sample's own draws (a `listing e` of the sample's deck, run in out/): [(sample, {figure:
-    (measured, predicted)})]. A sample without its deck or its figures raises."""
+    (measured, predicted)})]. circuits: a folder whose NAME.spice takes the place of each `.include` of
+    .../circuits/NAME.spice in the decks (the parents as the run had them, when circuits/ has changed since).
+    A sample without its deck or its figures raises."""
     bench = record["bench"]
     values = mc_samples(run, bench, record["figures"])
     folders = sorted(Path(run, "spec", bench).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
@@ -513,6 +515,9 @@ def check(record, run, out, jobs=3, log=print):
         except OSError as error:
             raise SensitivityError(f"{folder}: {error}") from None
         name = folder.name
+        if circuits:
+            deck = re.sub(r'(?m)^\.include\s+"[^"]*/circuits/(\w+\.spice)"',
+                          lambda m: f'.include "{Path(circuits).resolve() / m[1]}"', deck)
         (out / f"{name}.sp").write_text(draws.listing_deck(deck, f"{name}.lst"))
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out, env=env, capture_output=True, text=True)
         if done.returncode != 0 or not (out / f"{name}.lst").is_file():
@@ -705,6 +710,7 @@ def main(argv=None):
     c.add_argument("--mc", type=Path, required=True, help="a signoff sim run folder of the bench's samples")
     c.add_argument("--out", type=Path, required=True, help="where the samples' listings are run")
     c.add_argument("--jobs", type=int, default=3)
+    c.add_argument("--circuits", type=Path, help="the parents' folder the samples ran with (default: as the decks say)")
     t = sub.add_parser("table", help="the tables of records written by run")
     t.add_argument("records", nargs="+", type=Path)
     t.add_argument("--mc", type=Path, action="append", default=[], help="run folders of the benches' samples")
@@ -719,7 +725,7 @@ def main(argv=None):
             return 1 if record["failed"] else 0
         if args.verb == "check":
             record = json.loads(args.record.read_text())
-            rows = check(record, args.mc, args.out, args.jobs)
+            rows = check(record, args.mc, args.out, args.jobs, circuits=args.circuits)
             text = check_table(record, rows)
             (args.out / "check.txt").write_text(text)
             print(text, end="")
