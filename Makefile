@@ -129,18 +129,21 @@ lanes2-corners: venv layout xschem-build
 # leaf cells) and on the cells as signoff gives them (the drawn cells extracted: the cells netlist of a
 # signoff sim run of one sample of each bench), three ngspice at once. The tables, pass or fail, are written
 # to sweeps/results/sensitivity_tt.txt, which is committed; MC='RUN ...' (signoff sim run folders of the
-# detector's and the clock's 30 seeds at tt) puts the samples' sigma beside each root-sum-square.
+# detector's and the clock's 30 seeds at tt, of the same commit) puts the samples' sigma beside each
+# root-sum-square, and each sample's figure against the extracted record's linear prediction from that
+# sample's own draws (beryl.sensitivity check). SENS_JOBS: ngspice at once (3).
 SENS_OUT := build/sensitivity
+SENS_JOBS ?= 3
 sensitivity: venv layout
-	@mkdir -p build/signoff sweeps/results $(SENS_OUT)
+	@rm -rf $(SENS_OUT); mkdir -p build/signoff sweeps/results $(SENS_OUT)
 	@status=0; export BERYL_SIMCACHE=0; \
 	signoff sim signoff/lane.toml detector clock --corner tt --samples 1 -j 2 --out build/signoff/sens_cells \
 	    > $(SENS_OUT)/cells.out 2>&1 || status=$$?; \
 	for b in detector clock; do \
-	  $(PY) -m beryl.sensitivity run $$b --corner tt --jobs 3 --out $(SENS_OUT)/$${b}_schematic \
+	  $(PY) -m beryl.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --out $(SENS_OUT)/$${b}_schematic \
 	      > $(SENS_OUT)/$${b}_schematic.out 2>&1 || status=1; \
 	  cells=build/signoff/sens_cells/spec/$$b/tt_sample_1/cells.spice; \
-	  if [ -f $$cells ]; then $(PY) -m beryl.sensitivity run $$b --corner tt --jobs 3 --cells $$cells \
+	  if [ -f $$cells ]; then $(PY) -m beryl.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --cells $$cells \
 	      --out $(SENS_OUT)/$${b}_extracted > $(SENS_OUT)/$${b}_extracted.out 2>&1 || status=1; \
 	  else echo "no cells netlist $$cells: signoff sim failed" >> $(SENS_OUT)/cells.out; status=1; fi; \
 	done; \
@@ -149,6 +152,9 @@ sensitivity: venv layout
 	  echo "# Cells: schematic (circuits/) and as signoff gives them (build/signoff/sens_cells); MC: $(or $(MC),none)."; \
 	  for f in $(SENS_OUT)/*_schematic/sensitivity.json $(SENS_OUT)/*_extracted/sensitivity.json; do \
 	    echo; $(PY) -m beryl.sensitivity table $$f $(foreach m,$(MC),--mc $(m)) || status=1; done; \
+	  for b in detector clock; do f=$(SENS_OUT)/$${b}_extracted/sensitivity.json; [ -f $$f ] || continue; \
+	    for m in $(MC); do if [ -d $$m/spec/$$b ]; then echo; $(PY) -m beryl.sensitivity check $$f --mc $$m \
+	      --out $(SENS_OUT)/check_$$b --jobs $(SENS_JOBS) || status=1; fi; done; done; \
 	  echo "== runs that failed =="; grep -h -i "fail\|error" $(SENS_OUT)/*.out || echo "(none)"; \
 	} > sweeps/results/sensitivity_tt.txt; cat sweeps/results/sensitivity_tt.txt; exit $$status
 

@@ -575,6 +575,30 @@ def mc_samples(run, bench, figures):
     return out
 
 
+def sigma_interval(sigma, n, z=1.959964):
+    """The 95 % interval of a normal population's sigma from a sample sigma of n values (chi-square with
+    n - 1 degrees of freedom, its quantiles by Wilson and Hilferty's cube-root normal approximation)."""
+    k = n - 1
+    if k < 2:
+        raise SensitivityError("an interval of sigma needs three samples or more")
+
+    def quantile(zp):
+        return k * (1 - 2 / (9 * k) + zp * math.sqrt(2 / (9 * k))) ** 3
+    return sigma * math.sqrt(k / quantile(z)), sigma * math.sqrt(k / quantile(-z))
+
+
+def mc_source(run, bench):
+    """What the run's first sample simulated, as its bench printed it ('transistors (...)'), or '?'."""
+    folders = sorted(Path(run, "spec", bench).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    for folder in folders[:1]:
+        try:
+            m = re.search(r"transistors \([^)]*\)", (folder / "command.log").read_text())
+        except OSError:
+            return "?"
+        return m[0] if m else "?"
+    return "?"
+
+
 def sample_sigma(values):
     """(mean, sigma with n - 1, n); fewer than two values raise."""
     n = len(values)
@@ -584,9 +608,10 @@ def sample_sigma(values):
     return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1)), n
 
 
-def table(record, top=10, mc=None):
+def table(record, top=10, mc=None, mc_what=None):
     """The record's text: for each figure the top instances by |contribution|, their share of the RSS's
-    variance, the blocks' RSS, the RSS and (mc: {figure: values}) the samples' sigma beside it."""
+    variance, the blocks' RSS, the RSS and (mc: {figure: values}) the samples' sigma beside it (mc_what: the
+    samples' run and cells, for the line)."""
     rows = record["rows"]
     lines = [f"# {record['bench']} at {record['corner']}: {record['source']}"
              + ("; each draw moved by MINUS one sigma, the changes negated" if record.get("sign", 1) == -1 else ""),
@@ -617,8 +642,12 @@ def table(record, top=10, mc=None):
             mean, sigma, n = sample_sigma(mc[fig])
             ratio = total / sigma if sigma else float("inf")
             verdict = "agree" if abs(ratio - 1) <= AGREE else "DO NOT agree"
-            lines.append(f"the {n} seeds: sigma {sigma:.6f} (n - 1), mean {mean:+.6f}, 3 sigma {3 * sigma:.6f}; "
-                         f"RSS / sigma = {ratio:.3f}: they {verdict} within {100 * AGREE:.0f} %")
+            lo, hi = sigma_interval(sigma, n)
+            inside = "inside" if lo <= total <= hi else "OUTSIDE"
+            lines.append(f"the {n} seeds{f' ({mc_what})' if mc_what else ''}: sigma {sigma:.6f} (n - 1), "
+                         f"mean {mean:+.6f}, 3 sigma {3 * sigma:.6f}; "
+                         f"RSS / sigma = {ratio:.3f}: they {verdict} within {100 * AGREE:.0f} %; the RSS is {inside} "
+                         f"the 95 % interval of the sigma that {n} samples give, {lo:.6f} .. {hi:.6f}")
     return "\n".join(lines) + "\n"
 
 
@@ -721,7 +750,8 @@ def main(argv=None):
             kit.yield_to_the_lane()
             record = run(args.bench, args.corner, args.cells, args.out, args.jobs, args.only, sign=args.sign)
             mc = mc_samples(args.mc, args.bench, record["figures"]) if args.mc else None
-            print(table(record, args.top, mc), end="")
+            what = f"{args.mc}, {mc_source(args.mc, args.bench)}" if args.mc else None
+            print(table(record, args.top, mc, what), end="")
             return 1 if record["failed"] else 0
         if args.verb == "check":
             record = json.loads(args.record.read_text())
@@ -733,11 +763,12 @@ def main(argv=None):
         status = 0
         for path in args.records:
             record = json.loads(path.read_text())
-            mc = None
+            mc = what = None
             for folder in args.mc:
                 if Path(folder, "spec", record["bench"]).is_dir():
                     mc = mc_samples(folder, record["bench"], record["figures"])
-            print(table(record, args.top, mc))
+                    what = f"{folder}, {mc_source(folder, record['bench'])}"
+            print(table(record, args.top, mc, what))
             status |= bool(record["failed"])
         return status
     except (BenchError, OSError, ValueError, KeyError) as error:

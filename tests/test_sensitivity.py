@@ -163,6 +163,9 @@ def test_the_samples_sigma_is_signoffs_n_minus_one_and_a_failed_sample_fails(tmp
         sens.mc_samples(tmp_path, "clock", ("duty_skew_ui",))
     with pytest.raises(sens.SensitivityError):
         sens.sample_sigma([0.1])
+    # chi-square with 29 degrees of freedom: 16.047 and 45.722 at 2.5 % and 97.5 %
+    lo, hi = sens.sigma_interval(1.0, 30)
+    assert lo == pytest.approx(math.sqrt(29 / 45.722), rel=2e-3) and hi == pytest.approx(math.sqrt(29 / 16.047), rel=2e-3)
 
 
 class ToyPair:
