@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners model logic logic-prbs flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners sensitivity model logic logic-prbs flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -41,6 +41,9 @@ help:
 	@echo "                               --samples 10 --seed 2), the result written to sweeps/results/lane_seeds_tt.txt"
 	@echo "make lanes2-corners            outside CI: the two-lane slice's bench at slow and fast (signoff/lanes2.toml),"
 	@echo "                               the results written to sweeps/results/lanes2_slow.txt and lanes2_fast.txt"
+	@echo "make sensitivity [MC='RUN...'] outside CI: each instance's mismatch draw by one sigma on the detector's and"
+	@echo "                               the clock's decks at tt (schematic and extracted), ranked; the record written"
+	@echo "                               to sweeps/results/sensitivity_tt.txt; MC: signoff sim runs of their 30 seeds"
 	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
 	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
@@ -140,6 +143,40 @@ lane-seeds: venv layout xschem-build
 	    grep -E '^(prbs_errors|bits_compared|eye_error_pct|energy_pj_bit|sampling_phase_ui|phase_error_ui) =' $$d/command.log \
 	      || tail -3 $$d/command.log; done; \
 	} > sweeps/results/lane_seeds_tt.txt; cat sweeps/results/lane_seeds_tt.txt; exit $$status
+
+# The offsets by cause, outside CI (beryl/sensitivity.py): each instance's mismatch draw moved alone by one
+# sigma on the detector bench's and the clock bench's nominal decks at tt, on the schematics (circuits/'
+# leaf cells) and on the cells as signoff gives them (the drawn cells extracted: the cells netlist of a
+# signoff sim run of one sample of each bench), three ngspice at once. The tables, pass or fail, are written
+# to sweeps/results/sensitivity_tt.txt, which is committed; MC='RUN ...' (signoff sim run folders of the
+# detector's and the clock's 30 seeds at tt, of the same commit) puts the samples' sigma beside each
+# root-sum-square, and each sample's figure against the extracted record's linear prediction from that
+# sample's own draws (beryl.sensitivity check). SENS_JOBS: ngspice at once (3).
+SENS_OUT := build/sensitivity
+SENS_JOBS ?= 3
+sensitivity: venv layout
+	@rm -rf $(SENS_OUT); mkdir -p build/signoff sweeps/results $(SENS_OUT)
+	@status=0; export BERYL_SIMCACHE=0; \
+	signoff sim signoff/lane.toml detector clock --corner tt --samples 1 -j 2 --out build/signoff/sens_cells \
+	    > $(SENS_OUT)/cells.out 2>&1 || status=$$?; \
+	for b in detector clock; do \
+	  $(PY) -m beryl.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --out $(SENS_OUT)/$${b}_schematic \
+	      > $(SENS_OUT)/$${b}_schematic.out 2>&1 || status=1; \
+	  cells=build/signoff/sens_cells/spec/$$b/tt_sample_1/cells.spice; \
+	  if [ -f $$cells ]; then $(PY) -m beryl.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --cells $$cells \
+	      --out $(SENS_OUT)/$${b}_extracted > $(SENS_OUT)/$${b}_extracted.out 2>&1 || status=1; \
+	  else echo "no cells netlist $$cells: signoff sim failed" >> $(SENS_OUT)/cells.out; status=1; fi; \
+	done; \
+	{ echo "# The offsets by cause at tt: each instance's mismatch draw moved alone by one sigma (beryl/sensitivity.py),"; \
+	  echo "# written by make sensitivity on $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD) (exit status $$status)."; \
+	  echo "# Cells: schematic (circuits/) and as signoff gives them (build/signoff/sens_cells); MC: $(or $(MC),none)."; \
+	  for f in $(SENS_OUT)/*_schematic/sensitivity.json $(SENS_OUT)/*_extracted/sensitivity.json; do \
+	    echo; $(PY) -m beryl.sensitivity table $$f $(foreach m,$(MC),--mc $(m)) || status=1; done; \
+	  for b in detector clock; do f=$(SENS_OUT)/$${b}_extracted/sensitivity.json; [ -f $$f ] || continue; \
+	    for m in $(MC); do if [ -d $$m/spec/$$b ]; then echo; $(PY) -m beryl.sensitivity check $$f --mc $$m \
+	      --out $(SENS_OUT)/check_$$b --jobs $(SENS_JOBS) || status=1; fi; done; done; \
+	  echo "== runs that failed =="; grep -h -i "fail\|error" $(SENS_OUT)/*.out || echo "(none)"; \
+	} > sweeps/results/sensitivity_tt.txt; cat sweeps/results/sensitivity_tt.txt; exit $$status
 
 lane: venv
 	$(PY) benches/model.py --lane --corner $(CORNER)
