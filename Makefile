@@ -20,7 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners sensitivity model logic logic-prbs flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners sensitivity model logic logic-prbs loop-check flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -50,6 +50,8 @@ help:
 	@echo "make logic                     the logic bench: the RTL under cocotb around the model, tt, slow, fast"
 	@echo "make logic-prbs                the logic bench's PRBS-checker case on the stated sets, which must pass"
 	@echo "                               (benches/logic_cases.py; the fault logic_prbs_count runs it)"
+	@echo "make loop-check                the pump, the loop node and tune at tt against the stated loop's jitter"
+	@echo "                               transfer (benches/loop_check.py; the fault lpf_resistor_long runs it)"
 	@echo "make flow                      the logic through Yosys and the stock OpenROAD flow, routed, timed at"
 	@echo "                               slow and fast (build/flow); draws docs/layout-logic.png"
 	@echo "make test                      the tests: pytest beside signoff run on each configuration in signoff/"
@@ -192,6 +194,11 @@ logic: venv
 # signoff/lane.toml's fault logic_prbs_count (a slip in the checker's count) runs it.
 logic-prbs: venv
 	$(PY) benches/logic_cases.py --stated --only prbs_inject
+
+# The loop's passive blocks at tt (seconds): cp, lpf and tune on circuits/' schematics, their jitter transfer
+# with the stated set's VCO and detector against the stated loop's (tests/cases/loop_tt.json).
+loop-check: venv
+	$(PY) benches/loop_check.py
 
 flow: venv
 	$(PY) benches/flow.py --png docs/layout-logic.png

@@ -5,8 +5,9 @@
 
 hogge_pd and cp (the full-rate bench's code) at 10 Gb/s PRBS5 data and 5 GHz bench clocks, the pump's output
 held at vref: the operating points of beryl.charac's detector deck (detector_nodesets), then one run a phase
-of beryl.matching.LOCK_PHASES; the mean pump current over one PRBS5 period at each, and the phase where it
-rises through zero. Prints `lock_ui = X`, this netlist's own lock point (UI, on beryl.charac's axis of the
+of beryl.matching.LOCK_PHASES (and, when the current has no rising zero among them, one more phase at a time
+beyond the end where the zero lies, up to beryl.matching.LOCK_EXTRA); the mean pump current over one PRBS5
+period at each, and the phase where it rises through zero. Prints `lock_ui = X`, this netlist's own lock point (UI, on beryl.charac's axis of the
 clock's delay against the data; the seed's, under a seed), and '#' lines: what is printed and why, each
 phase's mean current, the corner, seed and source. signoff repeats it on fixed mismatch seeds
 (lock_offset_mismatch): its statistic is three sigma about the samples' mean, which the nominal lock point,
@@ -33,24 +34,38 @@ def balance(ctx, name):
     code = charac.PD_CODE[MODE]
     bits = matching.lock_bits()
     nodesets = charac.detector_nodesets(ctx, MODE, code, bits)
-    charac.run_detector_deck(ctx, MODE, code, matching.LOCK_PHASES, name, nodesets, bits)
-    plots = charac._plots(ctx.dir / f"{name}.raw", len(matching.LOCK_PHASES))
     ui = charac.MODES[MODE]["ui"]
-    means = []
-    for phase, plot in zip(matching.LOCK_PHASES, plots):
-        a = (charac.PD_T0_UI + matching.LOCK_SETTLE_BITS + phase) * ui
-        means.append(charac._window_mean(charac._vector(plot, "time"), charac._vector(plot, "i(vhold)"),
-                                         a, a + matching.LOCK_PERIOD * ui))
-    return matching.lock_point(matching.LOCK_PHASES, means), means
+
+    def means_of(phases, deck):
+        charac.run_detector_deck(ctx, MODE, code, phases, deck, nodesets, bits)
+        plots = charac._plots(ctx.dir / f"{deck}.raw", len(phases))
+        got = []
+        for phase, plot in zip(phases, plots):
+            a = (charac.PD_T0_UI + matching.LOCK_SETTLE_BITS + phase) * ui
+            got.append(charac._window_mean(charac._vector(plot, "time"), charac._vector(plot, "i(vhold)"),
+                                           a, a + matching.LOCK_PERIOD * ui))
+        return got
+
+    points = dict(zip(matching.LOCK_PHASES, means_of(matching.LOCK_PHASES, name)))
+    # a zero outside the phases (a seed's offset): one phase further on its side at a time
+    for extra in range(matching.LOCK_EXTRA):
+        phases = sorted(points)
+        more = matching.next_lock_phase(phases, [points[p] for p in phases])
+        if more is None:
+            break
+        points[more] = means_of((more,), f"{name}_more{extra}")[0]
+    phases = sorted(points)
+    means = [points[p] for p in phases]
+    return matching.lock_point(phases, means), phases, means
 
 
 def run(ctx):
-    lock, means = balance(ctx, "detector")
+    lock, phases, means = balance(ctx, "detector")
     lines = [f"lock_ui = {lock:.6f}",
              f"# lock_ui: the lock point of this netlist ({'seed ' + str(ctx.seed) if ctx.seed else 'no mismatch'}) "
              "on charac's axis (the clock's delay against the data, UI), not less a nominal one: the row's "
              "statistic, three sigma about the samples' mean, is the same either way"]
-    lines += [f"# phase {p:+.4f} UI: mean pump current {m * 1e6:+.4f} uA" for p, m in zip(matching.LOCK_PHASES, means)]
+    lines += [f"# phase {p:+.4f} UI: mean pump current {m * 1e6:+.4f} uA" for p, m in zip(phases, means)]
     lines.append(f"# corner {ctx.corner}, seed {ctx.seed}, pump code {charac.PD_CODE[MODE]}; {ctx.source()}")
     return lines
 

@@ -8,7 +8,9 @@ that each phase's run is 42 bits (4.2 ns) rather than PRBS7's 138. The mean pump
 period (after LOCK_SETTLE_BITS) at each of LOCK_PHASES (UI, the clock's delay against the data on
 charac's axis), and the lock point where it rises through zero, linear between the two phases about it.
 The nominal lock point at tt lies near +0.06 UI on this axis (charac's PD_PHASES grid: docs/datasheet.md),
-so LOCK_PHASES bracket it by 0.125 UI on either side; a seed whose zero is outside them fails.
+so LOCK_PHASES bracket it by 0.125 UI on either side; a seed whose current has no rising zero among them
+(all above zero: the zero is earlier; all below: later) gets one more phase 0.125 UI beyond that end
+(next_lock_phase), up to LOCK_EXTRA of them, and fails only when none of those brings the zero in.
 
 Clock (figure clock.quadrature_deg). The VCO with its tuning, centring DAC and bias, loaded by clkbuf (as
 beryl.vcosearch's deck, vctl = vref, the DAC at mid-scale), from its operating point with the ring kicked
@@ -33,6 +35,8 @@ from .kit import BenchError
 from .prbs import PrbsError, lfsr
 
 LOCK_PHASES = (-0.0625, 0.0625, 0.1875)
+LOCK_STEP = 0.125
+LOCK_EXTRA = 2
 LOCK_SETTLE_BITS = 8
 LOCK_PERIOD = 31
 CLOCK_SETTLE = 1.5e-9
@@ -69,6 +73,21 @@ def lock_point(phases, current):
                          f"{ph[0]:+.4f} and {ph[-1]:+.4f} UI (uA: {np.round(y * 1e6, 3).tolist()})")
     middle = 0.5 * (ph[0] + ph[-1])
     return float(min(zeros, key=lambda z: abs(z - middle)))
+
+
+def next_lock_phase(phases, current):
+    """The phase (UI) to run next when current (one value a phase, phases rising) has no rising zero: LOCK_STEP
+    below the lowest phase when every current is above zero (the zero lies earlier), above the highest when
+    every one is below (later); None when a rising zero is among them or the currents change sign without one
+    (a characteristic that is not a detector's, which lock_point refuses)."""
+    y = np.asarray(current, dtype=float)
+    if not np.all(np.isfinite(y)) or y.size != len(phases) or y.size < 2:
+        raise BenchError(f"the lock point needs a finite current at each phase: {phases} {current}")
+    if np.all(y > 0):
+        return float(min(phases)) - LOCK_STEP
+    if np.all(y < 0):
+        return float(max(phases)) + LOCK_STEP
+    return None
 
 
 def _delays(t, ap, an, bp, bn, settle, min_cycles, what):

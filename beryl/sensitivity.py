@@ -314,7 +314,7 @@ class Detector:
         return self.deck(ctx, charac.detector_nodesets(ctx, mode, charac.PD_CODE[mode], matching.lock_bits()))
 
     def measure(self, ctx):
-        lock, _ = self.bench.balance(ctx, "detector")
+        lock = self.bench.balance(ctx, "detector")[0]
         return {"lock_ui": lock}
 
 

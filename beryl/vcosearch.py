@@ -295,10 +295,11 @@ def sar_code(steered, freqs, tol=SEARCH_TOL):
     return code, tried
 
 
-def characterise(ctx, with_range=True):
+def characterise(ctx, with_range=True, with_lock=True):
     """The centring search, the DC tuning curve and the lock point at ctx's corner (transistors). With
     with_range False the curve's range points are not run (fmin and fmax None, curve empty): the
-    parameter sets of the lane, model and logic benches use neither; the vco bench's rows do.
+    parameter sets of the lane, model and logic benches use neither; the vco bench's rows do. With
+    with_lock False (range_only) the search and the range points alone: signoff/vco.toml's row reads fmax.
     Returns a dict: fmin, fmax (Hz), kvco_fine, kvco_coarse (Hz/V), centre_code, centre_f (Hz, its free-running
     frequency in the search, vctl = vref), centre_lsb (Hz, the step there), vlp_lock (vref plus the coarse
     state at lock, V in volts of vctl), vcg_lock (tune's coarse node there, V), vref (V),
@@ -358,6 +359,8 @@ def characterise(ctx, with_range=True):
                + f" V at vctl - vref = -0.3, -{VLP_DV}, 0, +{VLP_DV}, +0.3 V")
     # the DC tuning curve's range points (vco_range) run beside the coarse-state points and the lock point's
     # runs, which need none of them: one ngspice more than the bench's pool, for the chain's longest part
+    if not with_lock:
+        return range_only(ctx, log, code, bits, tried, lsb, vref)
     beside = ThreadPoolExecutor(max_workers=1)
     try:
         ranged = beside.submit(simulate, ctx, "vco_range",
@@ -372,6 +375,25 @@ def characterise(ctx, with_range=True):
         return _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged)
     finally:
         beside.shutdown(wait=True)
+
+
+def range_only(ctx, log, code, bits, tried, lsb, vref):
+    """characterise with_lock False: the DC tuning curve's range points at the centring code, no lock point;
+    its dict with fmin, fmax, curve, centre_code, centre_f, centre_lsb, vref, tried and log (the lock point's
+    figures None)."""
+    _, range_plots, _ = simulate(ctx, "vco_range", runs_body("vco_range", [dict(dv=d, **coarse_hold(ctx, d), **bits)
+                                                                           for d in RANGE_DV], CURVE_STOP, CURVE_STEP),
+                                 len(RANGE_DV), True)
+    curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in range_plots]
+    if any(f is None for f in curve):
+        raise BenchError(f"the VCO stopped in the tuning curve: {curve}")
+    fmin, fmax = span(curve)
+    log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
+    log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
+    log.append("the lock point (Kvco, the coarse state at lock, the supplies): not run (range only)")
+    return dict(fmin=fmin, fmax=fmax, kvco_fine=None, kvco_coarse=None, centre_code=code, centre_f=tried[code],
+                centre_lsb=lsb, vlp_lock=None, vcg_lock=None, vref=vref, ivcc=None, ivdd=None, tried=tried,
+                curve=list(zip(RANGE_DV, curve)), log=log)
 
 
 def coarse_slope(f_lp, u):

@@ -20,6 +20,7 @@ def bench(name):
 
 class FakeContext:
     corner = "tt"
+    dir = Path("/nonexistent")
 
     def __init__(self, seed):
         self.seed = seed
@@ -38,7 +39,7 @@ def test_the_detector_prints_the_seeds_own_lock_point(monkeypatch):
 
     def balance(ctx, name):
         calls.append((ctx.seed, name))
-        return {None: 0.0723, 4: 0.0311, 7: 0.1105}[ctx.seed], [-2e-6, 1e-6, 3e-6]
+        return {None: 0.0723, 4: 0.0311, 7: 0.1105}[ctx.seed], [-0.0625, 0.0625, 0.1875], [-2e-6, 1e-6, 3e-6]
 
     monkeypatch.setattr(det, "balance", balance)
     for seed, want in ((None, 0.0723), (4, 0.0311), (7, 0.1105)):
@@ -80,3 +81,56 @@ def test_a_failed_measurement_prints_no_figure_and_exits_1(monkeypatch, capsys, 
     assert module.main(["--seed", "2"]) == 1
     out = capsys.readouterr()
     assert out.out == "" and "garbled" in out.err
+
+
+def test_a_zero_outside_the_phases_gets_one_more_phase_on_its_side():
+    from beryl import matching
+    ph = list(matching.LOCK_PHASES)
+    assert matching.next_lock_phase(ph, [0.3e-6, 4.4e-6, 7.9e-6]) == pytest.approx(ph[0] - matching.LOCK_STEP)
+    assert matching.next_lock_phase(ph, [-7.9e-6, -4.4e-6, -0.3e-6]) == pytest.approx(ph[-1] + matching.LOCK_STEP)
+    assert matching.next_lock_phase(ph, [-2e-6, 1e-6, 3e-6]) is None
+    with pytest.raises(BenchError):
+        matching.next_lock_phase(ph, [1e-6, float("nan"), 2e-6])
+
+
+def test_the_detector_bench_extends_its_phases_until_the_zero_is_in(monkeypatch):
+    """balance on known linear characteristics: a zero at -0.14 UI (below the phases, as seed 9's
+    at 397b853): one more phase, the zero read between it and the lowest; at -0.25, two; above the phases at
+    +0.30, one above; at -0.40 UI, beyond LOCK_EXTRA phases: it fails."""
+    from beryl import charac, matching
+    det = bench("detector")
+    ran = []
+
+    def characteristic(zero):
+        def fake_deck(ctx, mode, code, phases, name, nodesets, bits):
+            ran.append((name, tuple(phases)))
+            fake_deck.last = [30e-6 * (p - zero) for p in phases]
+        return fake_deck
+
+    for zero, extra in ((-0.14, 1), (-0.25, 2), (0.30, 1), (-0.40, None)):
+        ok = extra is not None
+        ran.clear()
+        deck = characteristic(zero)
+        monkeypatch.setattr(charac, "detector_nodesets", lambda *a, **k: [])
+        monkeypatch.setattr(charac, "_plots", lambda path, n: [None] * n)
+        monkeypatch.setattr(charac, "_vector", lambda plot, name: None)
+        values = iter(())
+
+        def window_mean(t, i, a, b):
+            nonlocal values
+            return next(values)
+
+        def run_deck(*args, deck=deck):
+            nonlocal values
+            deck(*args)
+            values = iter(deck.last)
+        monkeypatch.setattr(charac, "run_detector_deck", run_deck)
+        monkeypatch.setattr(charac, "_window_mean", window_mean)
+        if ok:
+            lock, phases, means = det.balance(FakeContext(9), "detector")
+            assert lock == pytest.approx(zero, abs=1e-9)
+            assert len(ran) == 1 + extra and ran[1][0] == "detector_more0" and len(phases) == 3 + extra
+        else:
+            with pytest.raises(BenchError, match="does not rise through zero"):
+                det.balance(FakeContext(9), "detector")
+            assert len(ran) == 1 + matching.LOCK_EXTRA

@@ -130,3 +130,24 @@ def test_the_coarse_kvco_is_the_quadratics_slope_at_the_lock():
             vcosearch.coarse_slope(bad, 0.0)
     with pytest.raises(BenchError, match="outside"):
         vcosearch.coarse_slope(runs, 0.05)
+
+
+def test_range_only_runs_the_range_points_alone_and_reads_their_extremes(monkeypatch):
+    """characterise with_lock False (signoff/vco.toml's --range-only): one deck, the range points at the
+    centring code; fmin and fmax their extremes whatever their order, no lock point's figures."""
+    ctx = FakeContext(cmap=linear_map())
+    freqs = {-0.3: 4.55e9, -0.15: 4.8e9, 0.0: 5.0e9, 0.15: 5.3e9, 0.3: 5.2e9}
+    ran = []
+
+    def fake_simulate(ctx_, title, body, count, hold_vlp):
+        ran.append((title, count, hold_vlp))
+        return 0.6, [freqs[d] for d in vcosearch.RANGE_DV], ""
+    monkeypatch.setattr(vcosearch, "simulate", fake_simulate)
+    monkeypatch.setattr(vcosearch, "measure", lambda plot, settle, min_cycles=8: plot)
+    got = vcosearch.range_only(ctx, [], 289, vcosearch.code_bits(289), {289: 4.995e9}, 8e6, 0.6)
+    assert ran == [("vco_range", len(vcosearch.RANGE_DV), True)]
+    assert got["fmin"] == 4.55e9 and got["fmax"] == 5.3e9
+    assert got["centre_code"] == 289 and got["kvco_fine"] is None and got["ivcc"] is None
+    freqs[0.15] = None                      # a point where the ring stopped
+    with pytest.raises(BenchError, match="stopped"):
+        vcosearch.range_only(ctx, [], 289, vcosearch.code_bits(289), {289: 4.995e9}, 8e6, 0.6)

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""The loop's own blocks against the stated loop: the pump, the loop node and tune simulated at tt, their
+jitter transfer with the stated VCO and detector, judged against the stated set's own.
+
+    python3 benches/loop_check.py [--corner tt] [--stated tests/cases/logic_tt.json]    (make loop-check)
+
+The model bench measures the whole loop (the VCO's search and lock point, the detector's characteristic in
+both modes, the VCO's noise) at every corner, most of an hour each; the jitter-transfer rows read it. A
+slip in one of the loop's passive blocks (signoff/lane.toml's planted fault lpf_resistor_long: the loop
+node's resistor drawn twice as long) moves the jitter transfer through R, C, the pump's currents or tune's
+low-pass alone, which three short decks measure in seconds (beryl.charac's cp, lpf and tune decks, the
+same as the model bench's, on circuits/' schematics at the corner).
+
+The stated set (default tests/cases/loop_tt.json: the parameter set of a model bench run at tt, copied by
+`python3 benches/loop_check.py --state-from RUN/params.json`, whose note names the run) gives the VCO's
+gains and centring code and the detector's gain; its loop fields (pump currents, R, C_ripple, tune's
+tau and M) are replaced by the ones just simulated, and beryl.model.evaluate.jtf gives the 10 Gb/s mode's
+jitter-transfer bandwidth and peaking at the mode's pump code, against the stated set's own (the loop as
+designed). The check passes when
+- the bandwidth is within BW_TOL (15 %) of the stated set's, and
+- the peaking is within PEAK_TOL_DB (0.5 dB) of the stated set's;
+each block's figures and the two loops' are printed. A block whose deck fails, a figure that can't be
+read, or a stated set that can't be read fails with 'loop check failed: ' and the reason, as does a
+loop outside the tolerances (exit 1).
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from beryl import charac  # noqa: E402
+from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.model import params as P  # noqa: E402
+from beryl.model.evaluate import jtf  # noqa: E402
+from beryl.model.icp import icp_code  # noqa: E402
+
+SAYS = "loop check failed"
+STATED = ROOT / "tests" / "cases" / "loop_tt.json"
+BW_TOL = 0.15          # relative: the corners' own spread of the stated loops is about 10 %
+PEAK_TOL_DB = 0.5
+
+
+def simulate(ctx):
+    """{'icp_up', 'icp_dn', 'r', 'c_ripple', 'tau', 'm'} of the loop's blocks at ctx's corner."""
+    up, dn, _ = charac.cp_from_log(ctx.run("loop_cp", charac.cp_deck(ctx), 10))
+    r, c = charac.lpf_from_log(ctx.run("loop_lpf", charac.lpf_deck(ctx), 10))
+    tau, m = charac.tune_from_log(ctx.run("loop_tune", charac.tune_deck(ctx), 10))
+    return dict(icp_up=up, icp_dn=dn, r=r, c_ripple=c, tau=tau, m=m)
+
+
+def judge(stated, blocks):
+    """(ok, lines): the 10 Gb/s jitter transfer of the stated set with its loop fields replaced by blocks',
+    against the stated set's own. ValueError (ParamsError) on a set that can't be built."""
+    code = icp_code(stated.vco.centre_code, False)
+    _, bw0, peak0 = jtf(stated, "full", code)
+    data = P.to_dict(stated)
+    data["loop"].update(blocks)
+    trial = P.from_dict(data)
+    _, bw, peak = jtf(trial, "full", code)
+    lp = stated.loop
+    lines = [f"pump UP at code {code}: {blocks['icp_up'][code] * 1e6:.2f} uA (stated {lp.icp_up[code] * 1e6:.2f}); "
+             f"DN {blocks['icp_dn'][code] * 1e6:.2f} uA (stated {lp.icp_dn[code] * 1e6:.2f})",
+             f"loop node: R {blocks['r']:.1f} ohm (stated {lp.r:.1f}), C_ripple {blocks['c_ripple'] * 1e12:.4f} pF "
+             f"(stated {lp.c_ripple * 1e12:.4f})",
+             f"tune: tau {blocks['tau'] * 1e6:.4f} us (stated {lp.tau * 1e6:.4f}), M {blocks['m']:.3f} (stated {lp.m:.3f})",
+             f"10 Gb/s jitter transfer: bandwidth {bw / 1e6:.3f} MHz, peaking {peak:.3f} dB; the stated loop's "
+             f"{bw0 / 1e6:.3f} MHz, {peak0:.3f} dB"]
+    bad = []
+    if not abs(bw / bw0 - 1) <= BW_TOL:
+        bad.append(f"bandwidth {bw / 1e6:.3f} MHz is {100 * (bw / bw0 - 1):+.1f} % from the stated loop's "
+                   f"{bw0 / 1e6:.3f} MHz (at most {100 * BW_TOL:.0f} %)")
+    if not abs(peak - peak0) <= PEAK_TOL_DB:
+        bad.append(f"peaking {peak:.3f} dB is {peak - peak0:+.3f} dB from the stated loop's {peak0:.3f} dB "
+                   f"(at most {PEAK_TOL_DB} dB)")
+    return not bad, lines + bad
+
+
+def state_from(params_json, out):
+    """Write the stated set: the model bench's parameter set params_json, read and checked by
+    beryl.model.params, with a note naming where it came from."""
+    params = P.load(params_json)
+    if params.vco.centre_code is None or params.loop.full is None:
+        raise ValueError(f"{params_json} names no centring code or no full-rate detector")
+    source = (params.extra or {}).get("source", "no source recorded")
+    params.extra = {"note": f"stated set for benches/loop_check.py, copied by its --state-from from {params_json} "
+                            f"(the model bench's parameter set: {source})"}
+    P.save(params, out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the loop's pump, node and tune against the stated loop")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--stated", default=str(STATED), help="the stated parameter set (JSON, beryl.model.params)")
+    ap.add_argument("--state-from", metavar="PARAMS_JSON",
+                    help="write the stated set (--stated) from a model bench run's params.json, and stop")
+    args = ap.parse_args(argv)
+    if args.state_from:
+        state_from(args.state_from, args.stated)
+        return 0
+    try:
+        stated = P.load(args.stated)
+        ctx = Context("loop_check", args.corner)
+        ok, lines = judge(stated, simulate(ctx))
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        print(f"{SAYS}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(f"# {line}" for line in lines))
+    if not ok:
+        print(f"{SAYS}: " + "; ".join(lines[4:]), file=sys.stderr)
+        return 1
+    print(f"loop check passed at {ctx.corner} ({ctx.source()})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
