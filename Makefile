@@ -158,7 +158,7 @@ SENS_OUT := build/sensitivity
 SENS_JOBS ?= 3
 sensitivity: venv layout
 	@rm -rf $(SENS_OUT); mkdir -p build/signoff sweeps/results $(SENS_OUT)
-	@status=0; export BERYL_SIMCACHE=0; \
+	@status=0; \
 	signoff sim signoff/lane.toml detector clock --corner tt --samples 1 -j 2 --out build/signoff/sens_cells \
 	    > $(SENS_OUT)/cells.out 2>&1 || status=$$?; \
 	for b in detector clock; do \

@@ -22,7 +22,8 @@ model_summary.txt (the notes and the charac log) into the run folder.
 
 The lane bench goes on from the same block simulations to the transistor lane:
 1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector
-   (the lane runs at 10 Gb/s), and the pulse response (the model's eye); the same decks as the model
+   (the lane runs at 10 Gb/s), and the pulse response (the model's eye; not under a seed, where no row reads
+   eye_error_pct); the same decks as the model
    bench's, but for the detector's phases that no figure of the lane reads (kpd, lock_ui and eye_ui are
    those of the whole grid: beryl.charac.measure_parts, whole).
 2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
@@ -106,8 +107,10 @@ def lane_bench(ctx, jobs, start, half=False):
         # the loop needs the full-rate detector in either mode; half adds the half-rate one. The lane reads kpd,
         # lock_ui and eye_ui of each (the logic's model, the lock start, the sampling phase) and no detector's
         # whole characteristic (which only the model's wake needs): whole=()
-        params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",),
-                         whole=())
+        # under a seed no pulse response: it gives only the model's eye for eye_error_pct, a row of the nominal
+        # netlist alone (signoff's mismatch rows read prbs_errors and bits_compared)
+        params = measure(ctx, parts=BASE if ctx.seed else LANE_PARTS, jobs=jobs, log=log,
+                         modes=("full", "half") if half else ("full",), whole=())
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
     params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
@@ -131,10 +134,16 @@ def lane_bench(ctx, jobs, start, half=False):
     info.append(f"ngspice CPU: {sum(cpu[:before_lane]):.0f} s before the transistor lane (its operating point check "
                 f"and the block simulations: lane_charac.txt has each run's), {sum(cpu[before_lane:]):.0f} s in its "
                 f"{len(cpu) - before_lane} transistor lane runs")
-    if not half:
+    pct = None
+    if not half and params.pulse is None:
+        info.append(f"CTLE output eye: transistors {out['eye']['height'] * 1e3:.1f} mV over {out['eye']['bits']} bits; "
+                    "no model eye under a seed (no pulse response run: eye_error_pct is the nominal netlist's row), so "
+                    "eye_error_pct is not printed")
+    elif not half:
         pct, model_h = lanebench.eye_agreement(params, out)
         info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
                     f"(the same {out['eye']['bits']} bits sent): {pct:.2f} % apart")
+    if not half:
         model_phase = lanebench.model_sampling_phase(params)
         if out["sampling_phase"] is None:
             phase_error = None
@@ -155,7 +164,7 @@ def lane_bench(ctx, jobs, start, half=False):
     lines = [f"# {line}" for line in info]
     lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}"]
     if not half:
-        lines += [f"eye_error_pct = {pct:.3f}", f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
+        lines += ([f"eye_error_pct = {pct:.3f}"] if pct is not None else []) + [f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
         if phase_error is not None:
             lines += [f"sampling_phase_ui = {out['sampling_phase']:.4f}", f"phase_error_ui = {phase_error:.4f}"]
     return lines

@@ -654,8 +654,7 @@ def table(record, top=10, mc=None, mc_what=None):
 def make_context(bench, corner, cells, out):
     """kit.Context in signoff mode in out: the corner's header with the kit's _mismatch sections (seed 1; every
     draw is written over by alter lines), cells as $SIGNOFF_NETLIST (signoff's cells netlist of a run folder,
-    or the leaf cells of circuits/ when None, written to out/cells.spice), out/.spiceinit. BERYL_SIMCACHE=0:
-    no run takes another's results."""
+    or the leaf cells of circuits/ when None, written to out/cells.spice), out/.spiceinit."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     header = out / "header.spice"
@@ -668,7 +667,7 @@ def make_context(bench, corner, cells, out):
     (out / ".spiceinit").write_text(kit.spiceinit_text())
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(Path(cells).resolve()), SIGNOFF_DIR=str(out),
                       SIGNOFF_CORNER=corner, SIGNOFF_SEED="1", SPICE_USERINIT_DIR=str(out), PDK="ihp-sg13g2",
-                      OPENBLAS_NUM_THREADS="1", BERYL_SIMCACHE="0")
+                      OPENBLAS_NUM_THREADS="1")
     return kit.Context(f"sensitivity_{bench}")
 
 

@@ -9,7 +9,7 @@ from beryl import kit, sensitivity as sens
 from beryl.kit import BenchError
 
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED",
-                "SPICE_USERINIT_DIR", "PDK", "OPENBLAS_NUM_THREADS", "BERYL_SIMCACHE")
+                "SPICE_USERINIT_DIR", "PDK", "OPENBLAS_NUM_THREADS")
 
 
 def test_the_kits_delvto_coefficients_are_read_from_its_files(tmp_path):

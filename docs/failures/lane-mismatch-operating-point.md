@@ -102,7 +102,9 @@ signoff/pending.
 
 What was done: seed 1's failing deck (the whole lane's first operating-point check, lane_op, as `signoff sim
 signoff/lane.toml lane --corner tt --samples 3` wrote it at 5e5fb12: the drawn cells extracted, merged units)
-made deterministic and then bisected (beryl.draws):
+made deterministic and then bisected, by scratch scripts whose steps beryl.draws now holds (its listing
+reader and alter writer, `python3 -m beryl.draws bisect`; that committed command was not run again on
+this deck for this note):
 1. `listing e` of the deck under seed 1's header gives every instance's draw (1441 MOS: w, l, delvto,
    factuo; 511 npn13G2 after the merge: area; 349 resistors: nsmm_rsh, nsmm_w, nsmm_l; 69 cap_cmim:
    scale); written back as `alter` lines (7391 of them) before the analysis, the deck fails exactly as the
