@@ -49,8 +49,11 @@ from beryl.termsearch import R_EXT  # noqa: E402
 # six-bit DAC, pump 0), the centring code put on the nine-bit DAC at the same current (8 x 33 = 264;
 # centre_dac's code 8 c is the six-bit code c)
 CODES = dict(trim=15, code=264, icp=0)
-ACTIVE_NS = 6.05       # the window's end inside the run
-ACTIVE_WINDOW_NS = (2.0, 6.0)
+# the active window one word (4 ns) from 4 ns: from the power-up start the dividers, released at 0.3 ns,
+# and the demultiplexers behind them draw about 5 % more from vcc until 3.5 ns (run of 2026-12-22 at tt:
+# 59 to 61 mA over 2 to 3 ns, 56.2 to 56.5 mA in every half ns from 3.5 to 6 ns), so 2 to 6 ns was not settled
+ACTIVE_NS = 8.05       # the window's end inside the run
+ACTIVE_WINDOW_NS = (4.0, 8.0)
 IDLE_AT_NS = 0.3       # idle rises here, after the start
 IDLE_NS = 12.05
 IDLE_WINDOW_NS = (8.0, 12.0)    # the rails below a tenth of vcc from about 6.5 ns at tt

@@ -22,8 +22,8 @@ model_summary.txt (the notes and the charac log) into the run folder.
 
 The lane bench goes on from the same block simulations to the transistor lane:
 1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector
-   (the lane runs at 10 Gb/s), and the pulse response (the model's eye; not under a seed, where no row reads
-   eye_error_pct); the same decks as the model
+   (the lane runs at 10 Gb/s), and the pulse response (the model's eye); under a seed neither the pulse
+   response (no row reads eye_error_pct there) nor the detector (SEED_DETECTOR, stated: no figure reads it); the same decks as the model
    bench's, but for the detector's phases that no figure of the lane reads (kpd, lock_ui and eye_ui are
    those of the whole grid: beryl.charac.measure_parts, whole).
 2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
@@ -73,6 +73,13 @@ from beryl.model.evaluate import FIGURES, evaluate  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
 LANE_PARTS = BASE + ("pulse",)
+# Under a seed the lane bench simulates no detector: none of its figures reads one (the codes the logic finds
+# come from the termination's replica, the VCO's frequency against the centring code and the pump's table;
+# the detector's gain, lock point and eye only time the model's loop and its lock detect), so the logic's
+# model takes this full-rate detector, the one the lane bench measured at tt on the nominal netlist
+# (signoff sim signoff/lane.toml lane --corner tt, 2026-12-22, the drawn cells extracted: its params.json's
+# loop.full), stated. The seed's own lock point is the detector bench's figure (lock_offset_mismatch).
+SEED_DETECTOR = dict(kpd=0.7149, lock_ui=0.0133, eye_ui=[-0.4375, 0.4375], icp_code=1, eye_centre_ui=0.0625)
 
 
 def model_bench(ctx, jobs, start):
@@ -109,8 +116,13 @@ def lane_bench(ctx, jobs, start, half=False):
         # whole characteristic (which only the model's wake needs): whole=()
         # under a seed no pulse response: it gives only the model's eye for eye_error_pct, a row of the nominal
         # netlist alone (signoff's mismatch rows read prbs_errors and bits_compared)
-        params = measure(ctx, parts=BASE if ctx.seed else LANE_PARTS, jobs=jobs, log=log,
-                         modes=("full", "half") if half else ("full",), whole=())
+        # and no detector (SEED_DETECTOR, stated)
+        if ctx.seed:
+            params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("half",) if half else (), whole=(),
+                             stated={"full": P.DetectorParams(**SEED_DETECTOR)})
+        else:
+            params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",),
+                             whole=())
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
     params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
@@ -143,7 +155,13 @@ def lane_bench(ctx, jobs, start, half=False):
         pct, model_h = lanebench.eye_agreement(params, out)
         info.append(f"CTLE output eye: model {model_h * 1e3:.1f} mV, transistors {out['eye']['height'] * 1e3:.1f} mV "
                     f"(the same {out['eye']['bits']} bits sent): {pct:.2f} % apart")
-    if not half:
+    phase_error = None
+    if not half and ctx.seed:
+        info.append("sampling phase: " + ("none held (above)" if out["sampling_phase"] is None else
+                                          f"transistor lane {out['sampling_phase']:+.4f} UI on the detector bench's axis")
+                    + "; no model sampling phase under a seed (its detector is stated, not simulated), so phase_error_ui is "
+                    "not printed")
+    elif not half:
         model_phase = lanebench.model_sampling_phase(params)
         if out["sampling_phase"] is None:
             phase_error = None
@@ -165,8 +183,10 @@ def lane_bench(ctx, jobs, start, half=False):
     lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}"]
     if not half:
         lines += ([f"eye_error_pct = {pct:.3f}"] if pct is not None else []) + [f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
+        if out["sampling_phase"] is not None:
+            lines.append(f"sampling_phase_ui = {out['sampling_phase']:.4f}")
         if phase_error is not None:
-            lines += [f"sampling_phase_ui = {out['sampling_phase']:.4f}", f"phase_error_ui = {phase_error:.4f}"]
+            lines.append(f"phase_error_ui = {phase_error:.4f}")
     return lines
 
 

@@ -707,7 +707,8 @@ def measure_pulse(ctx, trim):
 # all parts
 
 
-def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES), whole=("full",)):
+def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES), whole=("full",),
+                  stated=None):
     """{part: result} for the parts asked, from block simulations at ctx's corner. log: a list that gets
     the runs' notes and each piece's wall time. pd_phases: the detector's phase grid (UI, rising), or a
     table {mode: grid} with a grid for each mode simulated; a sparser grid than PD_PHASES
@@ -719,8 +720,14 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
     wake runs on the full-rate one. Any other mode on the grid PD_PHASES runs PD_PHASES_FIRST, then the
     phases of PD_PHASES that its kpd, lock_ui and eye_ui would read (detector_phases_needed), until none
     is left: the same three figures as on the whole grid, with the characteristic (phase_ui, i_icp)
-    at the phases run."""
+    at the phases run.
+    stated: {mode: DetectorParams} of detectors not simulated but given (a caller whose figures read no
+    detector: the lane bench under a seed, whose logic's model needs one for its loop); a mode may not be
+    both simulated and stated."""
     parts = tuple(parts)
+    stated = dict(stated or {})
+    if any(m not in MODES for m in stated) or set(stated) & set(modes if not isinstance(modes, str) else (modes,)):
+        raise BenchError(f"the stated detectors {sorted(stated)} must be modes of {', '.join(MODES)} not simulated too")
     unknown = [p for p in parts if p not in PARTS]
     if unknown or not parts:
         raise BenchError(f"unknown parts {unknown}; the parts are {', '.join(PARTS)}")
@@ -730,9 +737,9 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
     whole = (whole,) if isinstance(whole, str) else tuple(whole)
     if any(m not in MODES for m in whole):
         raise BenchError(f"the modes whose whole characteristic is asked must be some of {', '.join(MODES)}: {whole!r}")
-    if not modes or len(set(modes)) != len(modes) or any(m not in MODES for m in modes):
+    if (not modes and not stated) or len(set(modes)) != len(modes) or any(m not in MODES for m in modes):
         raise BenchError(f"the detector modes must be some of {', '.join(MODES)}, each once: {modes!r}")
-    if "loop" in parts and "full" not in modes:
+    if "loop" in parts and "full" not in modes and "full" not in stated:
         raise BenchError(f"the loop needs the full-rate detector; the modes asked are {modes!r}")
     if isinstance(pd_phases, dict):
         lacking = [m for m in modes if m not in pd_phases]
@@ -839,6 +846,10 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
                     f"{points[p][4]:.3f}" for p in ph]
             log.append(f"  eye {det.eye_ui[0]:+.3f} .. {det.eye_ui[1]:+.3f} UI about {det.eye_centre_ui:+.4f}; "
                        f"lock {det.lock_ui:+.4f} UI from the centre; Kpd {det.kpd:.4f} Icp/UI")
+        for mode, det in stated.items():
+            dets[mode] = det
+            log.append(f"detector {mode}: stated, not simulated (Kpd {det.kpd:.4f} Icp/UI, lock {det.lock_ui:+.4f} UI, "
+                       f"eye {det.eye_ui[0]:+.3f} .. {det.eye_ui[1]:+.3f} UI)")
         for mode in MODES:
             if mode not in dets:
                 dets[mode] = None
@@ -854,16 +865,16 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
     return out
 
 
-def measure(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES), whole=("full",)):
+def measure(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes=tuple(MODES), whole=("full",), stated=None):
     """CornerParams at ctx's corner from the parts asked (term, vco and loop always; pulse and noise when
     asked). pd_phases: the detector's phase grid; modes: the detector modes simulated (see measure_parts:
     a half-speed detector left out is None); whole: the modes whose whole characteristic is needed (see
-    measure_parts). Raises BenchError on any failure."""
+    measure_parts); stated: detectors given, not simulated (see measure_parts). Raises BenchError on any failure."""
     parts = tuple(parts)
     missing = [p for p in BASE if p not in parts]
     if missing:
         raise BenchError(f"a parameter set needs the parts {', '.join(BASE)}; {', '.join(missing)} not asked")
-    got = measure_parts(ctx, parts, jobs, log, pd_phases, modes, whole)
+    got = measure_parts(ctx, parts, jobs, log, pd_phases, modes, whole, stated)
     extra = {}
     return CornerParams(corner=ctx.corner, vdd=ctx.vdd, vcc=ctx.vcc, temp=ctx.temp, term=got["term"], vco=got["vco"],
                         loop=got["loop"], pulse=got.get("pulse"), noise=got.get("noise"), extra=extra)

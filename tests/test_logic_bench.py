@@ -74,7 +74,7 @@ import numpy as np  # noqa: E402
 
 from beryl import charac as C  # noqa: E402
 from beryl.kit import BenchError  # noqa: E402
-from beryl.model.params import load  # noqa: E402
+from beryl.model.params import DetectorParams, load  # noqa: E402
 
 
 def bench_module():
@@ -298,3 +298,19 @@ def test_a_wake_path_slower_than_the_bound_fails_its_case(tmp_path, monkeypatch)
     results = logicsim.run(cases, tmp_path / "run")
     assert logicsim.summary(results) == (1, 1)
     assert "wake took 352 cycles" in results[0]["message"], results[0]["message"]
+
+
+def test_a_stated_detector_is_taken_as_given_and_not_simulated(monkeypatch):
+    """measure(..., modes=(), stated={'full': D}): no detector run, the set's loop.full is D and loop.half none;
+    a mode both simulated and stated, an unknown stated mode, and no detector at all are refused."""
+    calls = []
+    fake_blocks(monkeypatch, calls)
+    det = DetectorParams(kpd=0.7149, lock_ui=0.0133, eye_ui=[-0.4375, 0.4375], icp_code=1, eye_centre_ui=0.0625)
+    p = C.measure(FakeCtx(), parts=C.BASE, modes=(), whole=(), stated={"full": det})
+    assert calls == [] and p.loop.full is det and p.loop.half is None
+    assert p.loop.r == pytest.approx(3300.0)                       # the pump, node and tune still simulated
+    half = C.measure(FakeCtx(), parts=C.BASE, modes=("half",), whole=(), stated={"full": det})
+    assert {m for m, _ in calls} == {"half"} and half.loop.full is det and half.loop.half.kpd == pytest.approx(0.5)
+    for modes, stated in ((("full",), {"full": det}), ((), {"third": det}), ((), {})):
+        with pytest.raises(BenchError):
+            C.measure(FakeCtx(), parts=C.BASE, modes=modes, whole=(), stated=stated)
