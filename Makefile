@@ -5,11 +5,13 @@ BASE_PY ?= $(shell test -x /usr/bin/python3 && echo /usr/bin/python3 || command 
 VENV    := build/venv
 PY      := $(abspath $(VENV))/bin/python3
 CORNER  ?= tt
-# signoff's -j: 1.5 times the cores. The benches run one ngspice thread each, two or three a bench, and
-# are CPU-bound either way; but signoff shares its slots among the [[fault]] entries' runs (seen in CI's run
-# at bfab982 with -j 8 and three faults: the loop-filter fault's three model-bench corners ran two at a
-# time, the third after them, some 20 minutes more), so the slots are set for three a fault.
-JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# signoff's -j: 3 times the cores. The benches run one ngspice thread each, two or three a bench, and are
+# CPU-bound either way, and all but the lane's yield the CPU to it (beryl.kit.yield_to_the_lane); signoff
+# starts every corner's run of each bench before any mismatch sample's (CI's run at e437c2b with -j 12: the
+# lane's three samples, the longest runs, started 35 to 48 minutes in, behind the other benches' corners),
+# so the slots are enough for every long run, the lane's samples among them, to start at once and the
+# machine to stay busy to the end.
+JOBS    ?= $(shell echo $$(( $$(nproc) * 3 )))
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk

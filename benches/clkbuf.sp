@@ -61,7 +61,12 @@ xcwo2 hin 0 cparasitic c=30f
 xcwo3 hqp 0 cparasitic c=30f
 xcwo4 hqn 0 cparasitic c=30f
 
-.options reltol=1e-3
+* rshunt: 1 Tohm from every node to ground, for the operating point at slow on the drawn clkbuf (merged
+* units) with hogge_pd's level-shifter sinks as four units each: without it ngspice's gmin stepping found
+* none there (CI's run at e437c2b: "Transient op failed" at xc.xqti); with it, with the cells unmerged,
+* with the sinks merged back into one instance of m = 4, or with the earlier Nx=4 sinks, the same cki
+* swing to six digits, 0.535408 V (scratch runs of that deck, docs/failures/clkbuf-slow-operating-point.md)
+.options reltol=1e-3 rshunt=1e12
 .control
 * ---- input capacitance: small signal at the balanced operating point ----
 ac lin 1 5e9 5e9

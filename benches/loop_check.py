@@ -78,15 +78,15 @@ def judge(stated, blocks):
     return not bad, lines + bad
 
 
-def state_from(params_json, out):
-    """Write the stated set: the model bench's parameter set params_json, read and checked by
+def state_from(params_json, out, purpose="benches/loop_check.py"):
+    """Write a stated set for purpose: a bench's parameter set params_json, read and checked by
     beryl.model.params, with a note naming where it came from."""
     params = P.load(params_json)
     if params.vco.centre_code is None or params.loop.full is None:
         raise ValueError(f"{params_json} names no centring code or no full-rate detector")
     source = (params.extra or {}).get("source", "no source recorded")
-    params.extra = {"note": f"stated set for benches/loop_check.py, copied by its --state-from from {params_json} "
-                            f"(the model bench's parameter set: {source})"}
+    params.extra = {"note": f"stated set for {purpose}, copied by its --state-from from {params_json} "
+                            f"(the bench's parameter set: {source})"}
     P.save(params, out)
 
 

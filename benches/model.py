@@ -22,8 +22,8 @@ model_summary.txt (the notes and the charac log) into the run folder.
 
 The lane bench goes on from the same block simulations to the transistor lane:
 1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector
-   (the lane runs at 10 Gb/s), and the pulse response (the model's eye); under a seed neither the pulse
-   response (no row reads eye_error_pct there) nor the detector (SEED_DETECTOR, stated: no figure reads it); the same decks as the model
+   (the lane runs at 10 Gb/s), and the pulse response (the model's eye); under a seed at full rate none:
+   the logic trains on the stated set SEED_SET (below, at SEED_SET); the same decks as the model
    bench's, but for the detector's phases that no figure of the lane reads (kpd, lock_ui and eye_ui are
    those of the whole grid: beryl.charac.measure_parts, whole).
 2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
@@ -80,6 +80,15 @@ LANE_PARTS = BASE + ("pulse",)
 # (signoff sim signoff/lane.toml lane --corner tt, 2026-12-22, the drawn cells extracted: its params.json's
 # loop.full), stated. The seed's own lock point is the detector bench's figure (lock_offset_mismatch).
 SEED_DETECTOR = dict(kpd=0.7149, lock_ui=0.0133, eye_ui=[-0.4375, 0.4375], icp_code=1, eye_centre_ui=0.0625)
+# Under a seed at full rate no block simulation at all: ngspice draws each instance's mismatch in the order of
+# the deck, so a block deck under seed N is another sample than the whole lane's under seed N (seed 1 in the
+# lane bench's run of 2026-12-22: its block decks put code 293 at 5001.8 MHz, the lane's own VCO ran at
+# 5092.6 MHz there), and its codes describe the lane no better than the nominal netlist's. The logic trains on
+# this stated set, the lane bench's parameter set at tt on the nominal netlist (the same run; copied by
+# `python3 benches/model.py --state-from RUN/params.json`, its note names the run), and the lane's own
+# open-loop runs then move the coarse node to where the seed's own VCO runs at 5 GHz, as its loop would
+# after acquisition.
+SEED_SET = ROOT / "tests" / "cases" / "lane_tt.json"
 
 
 def model_bench(ctx, jobs, start):
@@ -117,16 +126,23 @@ def lane_bench(ctx, jobs, start, half=False):
         # under a seed no pulse response: it gives only the model's eye for eye_error_pct, a row of the nominal
         # netlist alone (signoff's mismatch rows read prbs_errors and bits_compared)
         # and no detector (SEED_DETECTOR, stated)
-        if ctx.seed:
-            params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("half",) if half else (), whole=(),
+        if ctx.seed and not half:
+            params = P.load(SEED_SET)
+            log.append(f"under seed {ctx.seed}: no block simulation; the stated set {SEED_SET.name} "
+                       f"({params.extra.get('note', 'no note')})")
+        elif ctx.seed:
+            params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("half",), whole=(),
                              stated={"full": P.DetectorParams(**SEED_DETECTOR)})
         else:
             params = measure(ctx, parts=LANE_PARTS, jobs=jobs, log=log, modes=("full", "half") if half else ("full",),
                              whole=())
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
-    params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
-                              f"benches/model.py --lane{' --half' if half else ''}, {time.strftime('%Y-%m-%d')}"}
+    if ctx.seed and not half:
+        params.extra = {"source": f"stated set {SEED_SET} (under seed {ctx.seed}: no block simulation)"}
+    else:
+        params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
+                                  f"benches/model.py --lane{' --half' if half else ''}, {time.strftime('%Y-%m-%d')}"}
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start
     got = logicsim.train(ctx.dir / "params.json", ctx.dir / "logic", half=half, ppm=300.0)
@@ -196,7 +212,17 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2, help="concurrent ngspice processes (each one thread)")
     ap.add_argument("--lane", action="store_true", help="go on to the logic on the model and the transistor lane")
     ap.add_argument("--half", action="store_true", help="with --lane: the 5 Gb/s half-speed lane (lane_half)")
+    ap.add_argument("--state-from", metavar="PARAMS_JSON",
+                    help="write SEED_SET, the stated set the lane bench trains on under a seed, from a lane bench "
+                         "run's params.json at tt, and stop")
     args = ap.parse_args(argv)
+    if args.state_from:
+        import importlib.util
+        spec = importlib.util.spec_from_file_location("loop_check", ROOT / "benches" / "loop_check.py")
+        loop_check = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(loop_check)
+        loop_check.state_from(args.state_from, SEED_SET, purpose="benches/model.py --lane under a seed")
+        return 0
     if args.half and not args.lane:
         print("model: --half is the half-speed lane bench and needs --lane", file=sys.stderr)
         return 1

@@ -60,7 +60,7 @@ LOCK_NS = 10.0        # words read from here on
 STOP_NS = 39.5        # run length: seven words (280 bits) read after LOCK_NS
 WORD_NS = 4.0         # 40 bits at 10 Gb/s
 ICP_CODE = 1          # charge-pump code at full rate (50 uA)
-PRE_NS = 3.0          # each open-loop run
+PRE_NS = 4.0          # each open-loop run (3 ns until CI's run at e437c2b: see PHASE_FROM_NS)
 TARGET_HZ = 5.0e9
 MAX_STEP_PS = 3       # largest time step (ps): item 3 of the start
 OPTIONS = ".options klu method=gear"
@@ -73,8 +73,11 @@ RSTDIV_NS = 0.3       # rstdiv falls here (item 7): the ring has run since the r
                       # about 0.9 ns later
 RAILS = ("vsw_d", "vsw_e", "vsw_o", "vsw_k")
 RX = "xlane.xrx"      # the receiver (lanerx) in the lane's deck: the lane subcircuit xlane's xrx
-PHASE_FROM_NS = 1.5   # the open-loop run's phase window: the PRBS7's first seven bits are ones, and
-                      # its first transitions reach the detector near 1.2 ns after the transmitter's first
+PHASE_FROM_NS = 2.0   # the open-loop run's phase window: the PRBS7's first seven bits are ones, and
+                      # its first transitions reach the detector near 1.2 ns after the transmitter's first;
+                      # from the power-up start the CTLE's output swings fully only from about 1.9 ns at
+                      # slow (CI's run at e437c2b: 1.5 to 3 ns held 3 data crossings there, 4 at tt and fast,
+                      # and the open-loop run failed at slow), so the window is 2 to 4 ns, about 10 crossings
 
 
 @dataclass(frozen=True)

@@ -49,7 +49,7 @@ def test_the_modes_bit_and_word_times():
     for m in (full, half):
         assert (m.stop_ns - m.lock_ns) // m.word_ns >= 7
     # the full-rate lane is the bench it was
-    assert (full.lock_ns, full.stop_ns, full.pre_ns) == (10.0, 39.5, 3.0)
+    assert (full.lock_ns, full.stop_ns, full.pre_ns) == (10.0, 39.5, 4.0)
 
 
 @pytest.mark.parametrize("name", ["quarter", "", None, "HALF"])

@@ -153,9 +153,12 @@ signoff/pending, which CI prints.
                   # short pytest tests beside it
 
 Outside CI, `make lane-half` runs the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml) and writes its
-result, pass or fail, to sweeps/results/lane_half_tt.txt, and `make lanes2-corners` runs the two-lane
-slice's bench at slow and fast and writes sweeps/results/lanes2_slow.txt and lanes2_fast.txt; both are
-committed.
+result, pass or fail, to sweeps/results/lane_half_tt.txt, `make lanes2-corners` runs the two-lane
+slice's bench at slow and fast and writes sweeps/results/lanes2_slow.txt and lanes2_fast.txt, `make
+lane-seeds` runs the lane bench on ten more mismatch samples at tt (sweeps/results/lane_seeds_tt.txt) and
+`make sensitivity` the offsets by cause (sweeps/results/sensitivity_tt.txt); their records are committed.
+`make loop-check` (seconds: the pump, the loop node and tune at tt against the stated loop's jitter
+transfer) and `make logic-prbs` are the short checks that two planted faults run.
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
 Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff` command, the kit under PDK_ROOT (default
@@ -178,7 +181,13 @@ The lane bench (`benches/model.py --lane`) at each corner:
    centre_dac, vco, clkbuf), the pump's UP and DN currents per code, the loop node's R and ripple C, the
    coarse low-pass's RC and M, hogge_pd and cp together against the clock's phase with PRBS7 data (the
    detector's gain Kpd and lock point, its eye), and the one-UI pulse response of transmitter, channel,
-   pads, term and CTLE. These make the corner's parameter set (beryl/model/params.py).
+   pads, term and CTLE. These make the corner's parameter set (beryl/model/params.py). Under a mismatch
+   sample no pulse response (its only reader is eye_error_pct, a row of the nominal netlist) and no
+   detector: none of the lane's figures reads one (the codes come from the termination's replica, the
+   VCO's frequency against the centring code and the pump's table; the detector's gain, lock point and
+   eye only time the model's loop), so the logic's model takes the full-rate detector that the lane bench
+   measured at tt, stated in benches/model.py (SEED_DETECTOR); on earlier runs' sets at slow and fast the
+   logic found the same codes with it as with the corner's own detector.
 2. **The logic on the model** (beryl/logicsim.py, beryl/analog.py): the real RTL in Icarus under cocotb,
    its analog side that parameter set: term_cal's comparator from the replica model, the VCO, div40 and a
    tri-state PFD against the 125 MHz reference, and the loop with the detector's gain and lock point. A
@@ -642,8 +651,18 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   deviation at the offset from 2 f0, weighted by each tail's complex conversion gain and folded from
   both sidebands, S_f,2f0(f) = S_w2,upper(2 f0 + f) + S_w2,lower(2 f0 - f), both gains measured at the
   lock point by short transients (a current step, a tone at 2 f0 -+ 400 MHz); the ring's output nodes'
-  white noise (load thermal and collector shot noise, estimates) as a period jitter sigma_T,out from a
-  seeded transient. High-passed by 1 - H; a stated 1 ps rms transmitter jitter (not a measurement), also
+  white noise (load thermal and collector shot noise, estimates) and the ring pairs' base noise (each of
+  the eight ring transistors' base resistance, 4kT rb, and its base shot noise, 2q Ib) as a period
+  jitter sigma_T,out from a seeded transient (beryl/vconoise.py). rb is computed from the kit's VBIC
+  parameters of one npn13G2 unit (sg13g2_hbt_mod.lib: rbx + rbi at zero bias and the corner's
+  temperature, 108.0 ohm a unit at tt) for the ring pair's three Nx=1 units in parallel, 36.0 ohm a
+  transistor at tt; the base resistance's voltage goes in as a current in its Norton form beside a
+  0.1 ohm closing each base lead, since ngspice leaves a trrandom current source's noise wrong when
+  trrandom voltage sources share its deck (a trap found at review: 2 to 12 % of its sigma), so every
+  trrandom source in the deck is a current (tests/test_ring_noise_sigma.py: sources of each kind alone
+  and both as currents give their stated sigma). At tt the output nodes and bases give 252.7 fs of
+  period jitter over 109 periods (the review measured 222 fs for the output nodes alone and 97 fs for
+  the bases alone on the same deck; model bench, signoff sim at tt, 2026-12-22). High-passed by 1 - H; a stated 1 ps rms transmitter jitter (not a measurement), also
   through 1 - H. The model bench prints each part's jitter at the sampler, the tails' two parts each by
   device group and the pins by block, and the free-running L(1 MHz) (vco_pn_1mhz_dbc). Left out:
   vertical noise, the tails' conversion near f0 and near 4 f0 and above, the cyclostationary nature of

@@ -79,3 +79,6 @@ the merge of parallel units (under "The drawn VCO") cut by about four: the model
 34.8 min as extracted and 14.5 min merged (`signoff sim`, 2026-12-20, the same figures). The spec
 check's longest bench is now the lane (block simulations, then the whole lane's closed loop; on the
 merged netlist again since the VCO's redesign, docs/failures/lane-fast-op-merged-netlist.md).
+At 397b853 (2026-12-22, the landing CI of that stop, on a clean clone: the draws tool beside the same circuits
+and benches, the simulation cache still in): 5320 s (89 min) in all; no breakdown was kept. The three
+mismatch seeds' lane benches still failed at their first whole-lane operating point in a minute or two.

@@ -149,3 +149,12 @@ while vdd ramps, ended 52 mV off its preset (0.565 V for 0.513 V) and vref 8 mV:
 held to 1.8 ns, and every preset node is then within 1 mV of its value at the release but the pump's
 error-amplifier nodes, which follow their real inputs within a ns. The lane bench's first run is now this start with mid-range codes (start_check), about
 100 s at tt under load.
+
+Result (signoff sim signoff/lane.toml lane --corner tt --samples 3, 2026-12-22, at 56d252f: the drawn cells
+extracted, MOS units merged and HBT units their own instances under a seed): the nominal lane and all three
+seeds start, train and carry PRBS7 without error through their closed loops, 0 errors in 280 bits each
+(seeds 1, 2, 3: the logic's codes trim 15 / 15 / 14, centre 293 / 296 / 285, pump 0; the lane's own VCO at
+those codes 5.093 / 4.987 / 4.963 GHz in the first open-loop run, since the block decks draw another sample
+of the seed than the lane's, so a second open-loop run set the coarse node's start, 5.001 / 4.999 / 5.000
+GHz; energy 14.62 / 14.74 / 14.62 pJ/bit). prbs_errors_mismatch and prbs_bits_mismatch left
+signoff/pending; CI's run is in the README.
