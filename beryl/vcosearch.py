@@ -377,6 +377,20 @@ def characterise(ctx, with_range=True, with_lock=True):
         beside.shutdown(wait=True)
 
 
+def range_curve(range_plots, log):
+    """(curve, fmin, fmax) from the range points' plots (RANGE_DV's order): each one's frequency, their
+    extremes; the table into log, with a note when the curve does not rise. A stopped ring raises BenchError."""
+    curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in range_plots]
+    if any(f is None for f in curve):
+        raise BenchError(f"the VCO stopped in the tuning curve: {curve}")
+    fmin, fmax = span(curve)
+    log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
+    log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
+    if np.any(np.diff(curve) <= 0):
+        log.append("note: the tuning curve is not monotonic")
+    return curve, fmin, fmax
+
+
 def range_only(ctx, log, code, bits, tried, lsb, vref):
     """characterise with_lock False: the DC tuning curve's range points at the centring code, no lock point;
     its dict with fmin, fmax, curve, centre_code, centre_f, centre_lsb, vref, tried and log (the lock point's
@@ -384,12 +398,7 @@ def range_only(ctx, log, code, bits, tried, lsb, vref):
     _, range_plots, _ = simulate(ctx, "vco_range", runs_body("vco_range", [dict(dv=d, **coarse_hold(ctx, d), **bits)
                                                                            for d in RANGE_DV], CURVE_STOP, CURVE_STEP),
                                  len(RANGE_DV), True)
-    curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in range_plots]
-    if any(f is None for f in curve):
-        raise BenchError(f"the VCO stopped in the tuning curve: {curve}")
-    fmin, fmax = span(curve)
-    log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
-    log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
+    curve, fmin, fmax = range_curve(range_plots, log)
     log.append("the lock point (Kvco, the coarse state at lock, the supplies): not run (range only)")
     return dict(fmin=fmin, fmax=fmax, kvco_fine=None, kvco_coarse=None, centre_code=code, centre_f=tried[code],
                 centre_lsb=lsb, vlp_lock=None, vcg_lock=None, vref=vref, ivcc=None, ivdd=None, tried=tried,
@@ -434,14 +443,7 @@ def _lock_point(ctx, log, code, bits, cmap, f_lp, vref, tried, lsb, ranged):
         log.append("the DC tuning curve's range points: not run (the parameter set needs no fmin or fmax)")
     else:
         _, range_plots, _ = ranged.result()
-        curve = [measure(p, SEARCH_SETTLE, min_cycles=5) for p in range_plots]
-        if any(f is None for f in curve):
-            raise BenchError(f"the VCO stopped in the tuning curve: {curve}")
-        fmin, fmax = span(curve)
-        log.append("dv_V  f_GHz (DC tuning curve, vctl = vref + dv, the coarse state dv)")
-        log += [f"{d:+.2f}  {f / 1e9:.4f}" for d, f in zip(RANGE_DV, curve)]
-        if np.any(np.diff(curve) <= 0):
-            log.append("note: the tuning curve is not monotonic")
+        curve, fmin, fmax = range_curve(range_plots, log)
     if None in (f_lock, f_lo, f_hi):
         raise BenchError("the VCO stopped at the lock point")
     if abs(f_lock - TARGET) > 10e6:

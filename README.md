@@ -25,7 +25,8 @@ the detector's clock by 2) runs at tt as a long run outside CI (`make lane-half`
 sweeps/results/lane_half_tt.txt), and CI's idle bench measures the lane's idle power over its active power
 at tt. The two-lane slice (circuits/lanes2.spice, signoff/lanes2.toml) shares one reference loop between two
 lanes, trained in turn by the two-lane logic (rtl/beryl_logic2.sv). docs/datasheet.md is the datasheet.
-What is not met is in signoff/pending: the lane under mismatch.
+What is not built yet is in signoff/pending: the loop's and the termination's cells drawn, and the
+link model's jitter tolerance.
 
 ## Block diagram
 
@@ -169,6 +170,8 @@ control, scikit-rf, matplotlib) and cocotb are all served by the registry and pi
 CI's wall time: the last run's is below with its breakdown; the history of earlier runs is in
 docs/ci-time-history.md.
 
+<<CI_TIME>>
+
 ## How the lane trains
 
 The lane bench (`benches/model.py --lane`) at each corner:
@@ -182,12 +185,13 @@ The lane bench (`benches/model.py --lane`) at each corner:
    coarse low-pass's RC and M, hogge_pd and cp together against the clock's phase with PRBS7 data (the
    detector's gain Kpd and lock point, its eye), and the one-UI pulse response of transmitter, channel,
    pads, term and CTLE. These make the corner's parameter set (beryl/model/params.py). Under a mismatch
-   sample no pulse response (its only reader is eye_error_pct, a row of the nominal netlist) and no
-   detector: none of the lane's figures reads one (the codes come from the termination's replica, the
-   VCO's frequency against the centring code and the pump's table; the detector's gain, lock point and
-   eye only time the model's loop), so the logic's model takes the full-rate detector that the lane bench
-   measured at tt, stated in benches/model.py (SEED_DETECTOR); on earlier runs' sets at slow and fast the
-   logic found the same codes with it as with the corner's own detector.
+   sample none: ngspice draws each instance's mismatch in the order of the deck, so a block deck under
+   seed N is another sample than the whole lane's (seed 1 in a run of 2026-12-22: its block decks put the
+   centring code 293 at 5001.8 MHz, the lane's own VCO ran at 5092.6 MHz there), and its codes describe
+   the lane no better than the nominal netlist's; the logic trains on the stated set tests/cases/lane_tt.json
+   (the nominal lane bench's parameter set at tt, copied by `python3 benches/model.py --state-from`), and
+   the lane's own open-loop runs (step 4) move the coarse node to where the sample's own VCO runs at 5 GHz,
+   as its loop would after acquisition.
 2. **The logic on the model** (beryl/logicsim.py, beryl/analog.py): the real RTL in Icarus under cocotb,
    its analog side that parameter set: term_cal's comparator from the replica model, the VCO, div40 and a
    tri-state PFD against the 125 MHz reference, and the loop with the detector's gain and lock point. A
@@ -266,73 +270,124 @@ holds every attempt behind them), and every time the benches name counts from th
 
 signoff runs the benches of the mismatch rows on its fixed seeds at tt: the header's kit sections in their
 _mismatch variants with `.option seed=N`, so that each MOS, HBT, resistor and capacitor instance draws its
-own mismatch. The drawn blocks' parallel units are merged under mismatch too (beryl.kit's note: one
-instance of m MOS units draws the mismatch of their sum, as the schematic's m does; an HBT group then
-draws one area, more mismatch than the group's average). A bench given a seed whose header loads no
-_mismatch section fails. The kit's HBT mismatch is an area factor of sigma 10 % on every instance,
-whatever its emitter size (sg13g2_hbt_mod_mismatch.lib: qarea), about 2.5 mV of Vbe a device; only
-parallel instances average it. It dominates the figures below.
+own mismatch. The kit's HBT mismatch is an area factor of sigma 10 % on every npn13G2 instance, whatever
+its emitter size (sg13g2_hbt_mod_mismatch.lib: qarea), about 2.5 mV of Vbe a device, so only parallel
+instances average it. Under a seed beryl.kit merges the drawn blocks' parallel MOS units (one instance of m
+units draws the mismatch of their sum, as the schematic's m does) and leaves every npn13G2 unit an instance
+of its own (a merged group of m units drew one area, sqrt(m) times the sigma of the m units' average that a
+layout gives); the merged netlist's first line says so. A bench given a seed whose header loads no
+_mismatch section fails. ngspice draws an instance's mismatch in the order of the deck, so a block deck at
+seed N is another sample than the whole lane's at seed N: the lane's start presets take the lane's own
+draws (beryl.draws), and the lane's open-loop runs correct the coarse node's start for the lane's own
+VCO.
 
-**The lane on three seeds** (prbs_errors_mismatch, prbs_bits_mismatch; binding, on signoff/pending). The
-lane bench's whole procedure on each seed, block simulations, logic and codes, start and all, as for
-the nominal netlist. In CI's run at e86d91c (2026-12-21) no seed reached its compared words: each failed
-at a whole-lane operating point, a failed sample. Seed 3 at the first check (mid-range codes: ngspice's
-gmin stepping, which every netlist of the lane needs from the start's holds, goes to NaN in an HBT's
-self-heating node); seed 1 at its closed loop's (its check and both open-loop runs converged, with the
-logic's codes trim 15, centring code 275, pump code 0 found on its own block simulations, the detector's
-lock point -0.022 UI from its eye centre against the nominal +0.011); seed 2 at its first open-loop
-run's, whose deck differs from its converged check only in the centring code (292 against 256).
-docs/failures/lane-mismatch-operating-point.md records the attempts (the nominal operating point as
-.nodeset on every node, every node held by .ic, uic, rshunt, gmin, gminsteps, srcsteps, noopiter, itl1,
-the Sparse solver, the holds scaled, a supply-ramped transient operating point). After it the closed
-loop got a second try for every netlist (beryl.lanebench.closed_loop: the pump's code pins at the
-open-loop runs' level at DC, the gear's code from 20 ps); in CI's run at a959e36 seed 1's closed loop
-then ran its 39.5 ns, and its words, compared by hand afterwards with the bench's own reader and
-comparison on that run's lane.raw, held 51 errors in 280 bits: its data phase at the detector ran through
-the whole period (0.27, 0.05, 0.85, 0.67, 0.50, 0.30, 0.13 UI after pdi's crossing over successive 5 ns),
-a loop that slips, about 18 MHz from lock, and vctl - vref swung between -13 and +31 mV. The bench itself
-printed no figure for that sample: its reading of the settled phase refused a data phase of coherence
-0.08, and so the sample failed there (since then a lane that holds no one phase leaves out only its phase
-figures and still prints its words' errors and count; not yet run in a whole CI). Seeds 2 and 3 failed as before. So the lane under mismatch neither
-starts at every seed nor, at the one seed that runs, locks; the nominal run beside them: the data settled
-0.415 UI after pdi's crossing over the compared words, the clock sampling at +0.085 UI on the detector
-bench's axis, the CTLE's eye 601 mV and 0.92 UI (T, X, 320 bits).
+**Why the lane did not start** (docs/failures/lane-mismatch-operating-point.md). Seed 1's failing deck,
+made deterministic (every instance's draw written back as an `alter` line: 7391 of them; the deck then
+fails alike under any seed's header), and bisected, the draws of half the instances at a time set back to
+nominal: of the receiver's blocks only the even demultiplexer fails alone, of its fifteen latches only
+xdme.xb1, and of its devices only the cross-coupled pair xqx1 with xqx2 (areas 0.835 and 1.191). The
+operating point is there and unique; what broke was ngspice's path to it, the dynamic gmin stepping that
+every whole-lane netlist needed: on its way a transparent latch's nearly-off cross pair passed a fold.
+No circuit change removes that (a quarter of every draw failed too; the VCO's cascode bases behind a
+resistor did not help).
 
-With the data path's cells drawn (CI at 86f4bc1, 2026-12-21) the seeds fail earlier: seeds 1 and 2 at the
-whole lane's first operating-point check, seed 3 (which now passes it and its block simulations) at its
-second open-loop run's operating point, each in ngspice's gmin stepping as before. No seed's closed loop
-ran in that run. With the detector's samplers at 2.5 times cml_latch's tail (CI at 246773e) seed 1 fails
-at the first check, seed 3 at its first open-loop run and seed 2, which passes both open-loop runs, at
-its closed loop's operating point ("Transient op failed, timestep too small" in each).
+**The start that silicon has** (beryl/lanestart.py), for the nominal lane and every seed alike: no
+whole-lane operating point is solved; the supplies and the logic's pins ramp from zero over 1 ns (`tran
+... uic`), the bias networks (bias, cp, lpf, tune, centre_dac, the VCO's bias side and the receiver's nets
+between them, whose time constants of 60 ns to 2 us a power-up settles long before the logic's first
+step) are held at the operating point of a deck with only those blocks in it (one solution; under a seed
+with the lane's own draws) and released by 2.2 ns, the ring and the data path are kicked during the ramp,
+the dividers held in reset and the pump off, and every figure's time counts from 2.5 ns.
 
-**The detector's lock point and the clock's quadrature** (detector and clock benches, beryl/matching.py;
-lock_offset_mismatch and quadrature_error_mismatch, stretch, 30 seeds at tt; CI's run at e86d91c on the
-schematic data path, and at 86f4bc1 and 246773e with cml_latch, cml_xor and clkbuf extracted). In those
-runs each bench printed the seed's figure less the nominal netlist's; it now prints the seed's own (the
-lock point on the detector's axis, the I-to-Q error, the duty-cycle error) from one run, since signoff
-judges three sigma about the samples' mean, which a constant nominal offset does not change.
+**The lane on three seeds** (prbs_errors_mismatch, prbs_bits_mismatch; binding, met): the lane bench on
+each seed, the transistor lane from the power-up start through pads and channel.
 
-| Figure (transistors, tt, 30 seeds) | nominal | mean offset | sigma | 3 sigma | limit (stretch) |
+| sample (tt) | codes the logic found: trim, centre, pump | the lane's VCO at that code (first open-loop run, then with the coarse start) | errors / bits | energy, pJ/bit | sampling phase, UI |
 |---|---|---|---|---|---|
-| detector: lock point (hogge_pd and cp, PRBS5 data), UI; e86d91c | +0.0705 on charac's axis | -0.0085 | 0.0527 | 0.158 | 0.03: missed |
-| the same, 86f4bc1 (29 seeds: seed 29's deck stopped at a level shifter's time step, so signoff gives the row no value; read from the seeds' logs) | +0.0676 | -0.0056 | 0.0544 | 0.163 | 0.03: missed |
-| the same, 246773e (the samplers at 2.5 times the tail, the deck at a 2 ps step: all 30 seeds) | +0.0723 | -0.0023 | 0.0537 | 0.161 | 0.03: missed |
-| clock: I-to-Q phase error at clkbuf's outputs, deg; e86d91c | -3.16 | -0.96 | 4.04 | 12.1 | 2: missed |
-| the same, 86f4bc1 | -3.16 | -0.64 | 4.31 | 12.9 | 2: missed |
-| clock: cki's duty-cycle error, the odd bits' instant against the even ones', UI (information); e86d91c | -0.0100 | -0.0095 | 0.0326 | 0.098 | none |
-| the same, 86f4bc1 | -0.0100 | -0.0059 | 0.0307 | 0.092 | none |
+| nominal | 15, 289, 0 | 5.0035 GHz | 0 / 280 | 14.503 | +0.0627 |
+| seed 1 | 15, 293, 0 | 5.0926, then 5.0011 GHz | 0 / 280 | 14.618 | +0.0637 |
+| seed 2 | 15, 296, 0 | 4.9865, then 4.9988 GHz | 0 / 280 | 14.738 | +0.0728 |
+| seed 3 | 14, 285, 0 | 4.9631, then 4.9996 GHz | 0 / 280 | 14.618 | +0.0779 |
 
-The clock's figures at 246773e are 86f4bc1's (the clock bench's decks hold no detector): 12.9 deg and
-0.092 UI at three sigma.
+Transistors with the drawn cells extracted (T, X); `signoff sim signoff/lane.toml lane --corner tt
+--samples 3` at 56d252f (2026-12-22), where each seed's codes still came from its own block simulations
+(another sample of the seed than the lane's, which is why the first open-loop run was off by up to 93
+MHz). Since 48ade75 a seed trains on the stated tt set instead (How the lane trains, step 1), so that its
+codes are the nominal's, 15, 289, 0, and its own open-loop runs set its start. 280 bits a sample: short
+runs that prove no low error rate.
 
-In this lane ckq clocks only div40 and a matched dummy inside hogge_pd, and the detector samples the even
-bits on cki's falling edges and the odd ones on its rising edges: the quadrature error moves no sampling
-instant here, while cki's duty-cycle error does, and so does the lock point's offset. Both together are
-about 0.16 to 0.19 UI at three sigma; against the nominal margin (0.208 UI at tt on the schematic data
-path, 0.166 on the extraction, 0.217 with the samplers at 2.5 times the tail; model) they leave little
-or nothing, and the margin row does not include them (the datasheet's timing budget). The detector's offset comes from
-the kit's HBT area draw in its samplers, XORs and level shifters; larger devices do not reduce it in the
-kit's model, parallel instances would (four of each: half the sigma).
+**Ten more seeds** (`make lane-seeds`: `signoff sim signoff/lane.toml lane --corner tt --samples 10 --seed
+2`, outside CI): its first run (2026-12-22, at 81180dc) was stopped before any sample ended,
+to leave the machine to CI: no record yet.
+
+**The offsets by cause** (beryl/sensitivity.py, `make sensitivity`: each instance's draw moved alone by one
+sigma on the detector bench's deck at tt, every other draw at the nominal value, on signoff's cells with
+cml_latch and cml_xor extracted; 205 instances, at 397b853's design). The lock point's variance, ranked:
+
+| rank | instance | draw (one sigma) | lock point moves, UI | share |
+|---|---|---|---|---|
+| 1 | x1.xls.xs1.xqs (level shifter sink) | area +10 % | +0.0362 | 30.4 % |
+| 2 | x1.xls.xs2.xqs | area +10 % | -0.0349 | 28.2 % |
+| 3 | x1.xls.xs4.xqs | area +10 % | +0.0194 | 8.7 % |
+| 4 | x1.xls.xs3.xqs | area +10 % | -0.0163 | 6.1 % |
+| 5 | xcp.xsa1 (pump's steering pair) | delvto 4.4 mV | -0.0116 | 3.1 % |
+| 6 | xcp.xsa2 (pump's steering pair) | delvto 4.4 mV | +0.0100 | 2.3 % |
+| 7 | xcp.xta0 (pump tail) | delvto 1.8 mV | -0.0090 | 1.9 % |
+| 8 | x1.xls.xs1.xqd | area +10 % | -0.0079 | 1.4 % |
+| 9 | x1.xls.xs2.xqd | area +10 % | +0.0077 | 1.4 % |
+| 10 | x1.xls.xs1.xqf | area +10 % | -0.0073 | 1.2 % |
+
+Their root-sum-square over all 205 instances is 0.0657 UI against the 30 seeds' sigma of 0.0537 UI at that
+design (beryl.sensitivity check on the same seeds: the linear prediction from each seed's own draws gives
+0.0534 UI, correlation 0.91). The level shifters' four sinks, each one Nx=4 instance, held 73 % of the
+variance: each is now four Nx=1 units in parallel, as a layout draws them (circuits/hogge_pd.spice; a leg
+alone at tt, slow and fast: supply current within 0.2 %, rising edge within 0.4 ps). By block the rest
+is the level shifters' other devices, the pump's steering pair and tail, the XORs and the latches. The
+drawn cells' HBTs (cml_latch, cml_xor, clkbuf) are extracted as units already, each its own instance
+under mismatch since be86499; their placement was not changed to common-centroid in this revision, and
+the kit's mismatch model draws each instance at random with no gradient across a cell, so no figure here
+would show a placement.
+
+The clock's duty-cycle error by cause was run on 72 of its 195 instances (the resistors, capacitors and
+the bias and tune MOS, before the run was stopped): none moves it by more than 0.0007 UI; its HBTs, the
+ring's and clkbuf's, were not reached. What the HBT units did: the clock bench's 30 seeds at tt with each
+drawn unit its own instance against the same seeds merged (be86499 against 8bc411e): I-to-Q 3 sigma
+12.9 to 8.2 deg, cki's duty-cycle error 3 sigma 0.092 to 0.074 UI (sigma times three).
+
+`signoff sim signoff/lane.toml detector` and `clock --corner tt --samples 30` at the commits named (the
+runs beryl.sensitivity's records name); CI's run of the final state gives the rows their figures.
+
+| Figure (transistors, tt, 30 seeds) | mean | sigma | 3 sigma | limit (stretch) |
+|---|---|---|---|---|
+| detector: lock point (hogge_pd and cp, PRBS5 data), UI; 397b853, the sinks one Nx=4 instance each | -0.0023 | 0.0537 | 0.161 | 0.03: missed |
+| the same, affbcc8, the sinks four Nx=1 units each (29 of 30 seeds: seed 9's zero lay below the bench's three phases, about -0.14 UI off; the bench now runs one more phase there) | +0.0031 | 0.0477 | 0.143 | 0.03: missed |
+| clock: I-to-Q phase error at clkbuf's outputs, deg; 8bc411e, the drawn units merged under mismatch | | 4.31 | 12.9 | 2: missed |
+| the same, be86499, each HBT unit its own instance | -0.10 | 2.75 | 8.24 | 2: missed |
+| clock: cki's duty-cycle error, the odd bits' instant against the even ones', UI; 8bc411e | | 0.0307 | 0.092 | 0.03: missed |
+| the same, be86499 | +0.0027 | 0.0245 | 0.074 | 0.03: missed |
+
+**Trims at bring-up, where sizing cannot reach the target.** Each remaining device's share is a few per
+cent; halving the lock point's sigma again would take four times the units everywhere in the detector and
+the pump. A designer gives the receiver two trims that the logic sets at bring-up (proposed, not built):
+- the lock point: a signed current DAC on the pump's output (vctl), an LSB of about 1 % of the pump
+  code's Icp, which moves the lock point by I / (Icp Kpd), about 0.014 UI an LSB at Kpd 0.71 Icp/UI,
+  five bits for +-0.2 UI; calibrated from the data itself: with the loop locked on PRBS7 the logic steps
+  the trim and counts the PRBS checker's errors at each step with the CTLE's gain stepped down until
+  errors appear, finds the two codes at which the error count rises (the eye's two edges as the loop
+  holds the clock) and sets the trim halfway;
+- cki's duty cycle: a signed current into clkbuf's cki pair's emitters (the same DAC), calibrated from
+  the clock itself: cki_p - cki_n through an RC low-pass to sa_comp (the StrongARM that the termination's
+  calibration already has), whose sign steps a successive approximation of the trim code, as the
+  termination's is stepped (rtl/beryl_termcal.sv), to the code at which the low-passed difference crosses
+  zero (50 % duty).
+The quadrature error needs none here: ckq clocks only div40 and a matched dummy inside hogge_pd, so it moves
+no sampling instant.
+
+**The budget at tt** (the datasheet's timing budget): the margin at tt, 0.2023 UI (model, on the transistor block simulations with the drawn cells extracted,
+the ring's base noise in; 56d252f), less the quadrature sum of the two mismatch terms that move a sampling
+instant, the lock point's 0.143 UI and cki's duty-cycle error's 0.074 UI at three sigma, leaves 0.2023 -
+0.161 = 0.041 UI for a part at three sigma: short of the 0.1 UI aimed at. The trims above are what would
+close it.
 
 ## The drawn VCO
 
@@ -716,9 +771,13 @@ violations, worst setup slack +0.227 ns (slow; +0.794 at fast), worst hold slack
 +0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core. docs/layout-logic.png is that run's routed block
 (benches/layout_plot.py on its 6_final.gds).
 
-The logic bench (benches/logic.py) runs the RTL against the model on parameter sets it measures itself at
-tt, slow and fast (transistor block simulations) and on stated sets (tests/cases/) for the off-nominal
-cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt, the codes checked
+The logic bench (benches/logic.py) runs the RTL against the model. In CI it runs on the stated sets
+(`--stated`: tests/cases/logic_{tt,slow,fast}.json, whose figures tests/cases/logic_sets.py traces to the
+block benches, and the off-nominal sets): its own block simulations at tt, slow and fast cost about 4200 s
+of ngspice CPU, for which CI's time had no room (its run at e437c2b), while the lane bench at each corner
+runs the logic's cold start on that corner's own measured set (How the lane trains, step 2). Without
+`--stated` it measures its sets itself (transistor block simulations at the three corners). On the stated
+sets (2026-12-22): 15 cases, 0 failures, 593 s of wall time. The cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt, the codes checked
 against the model's best; calibration that can't succeed (the precision resistor above and below the trim
 range: time-out, flags, no handover); acquisition that can't succeed; loss of lock and re-acquisition;
 idle and wake at every corner with every code kept; a wake that can't lock; the PRBS checker counting

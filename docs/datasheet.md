@@ -160,47 +160,43 @@ short transistor runs (the bits shown, no error rate); the margin and jitter are
 ## Timing budget at 10 Gb/s (model)
 
 From the model bench on the drawn data path (ctle, cml_latch, cml_xor, clkbuf, vco and tune extracted; the
-detector's samplers at 2.5 times cml_latch's tail; `signoff sim signoff/lane.toml model --corner C`,
-2026-12-21; model figures on transistor block simulations at each corner): the margin at 1e-12 with the
-data 300 ppm off, dual-Dirac (Q = 7.03), the worse of +-300 ppm. The random jitter is an estimate with the
-noise the model names (the README's "The link model"). Mismatch is not in the margin: its lines below
-(transistors, 30 fixed seeds at tt; the lock point's from `signoff sim signoff/lane.toml detector --corner
-tt`, 2026-12-21, every seed giving a value; the clock's from the clock bench of the whole run under
-Specification) stand beside it.
+detector's samplers at 2.5 times cml_latch's tail, its level shifters' sinks as four Nx=1 units each;
+`signoff sim signoff/lane.toml model --corner C` at 56d252f, 2026-12-22; model figures on transistor block
+simulations at each corner): the margin at 1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the
+worse of +-300 ppm. The random jitter is an estimate with the noise the model names (the README's "The link
+model"), the ring pairs' base noise now among it. Mismatch is not in the margin: its lines below
+(transistors, 30 fixed seeds at tt, `signoff sim signoff/lane.toml detector` and `clock --corner tt
+--samples 30` at affbcc8 and be86499) stand beside it, and the last line takes them from it.
 
 | | tt | slow | fast |
 |---|---|---|---|
 | eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4240 .. +0.4262 | -0.4244 .. +0.4269 | -0.4186 .. +0.4248 |
-| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | +0.0123 | +0.0225 | +0.0131 |
-| static phase error at +300 / -300 ppm, UI | +0.0022 / -0.0108 | +0.0025 / -0.0104 | -0.0069 / -0.0169 |
-| sampling phase at the worse offset, UI | +0.0146 | +0.0250 | -0.0038 |
-| rj at the sampler, UI rms | 0.0277 | 0.0240 | 0.0285 |
-| of it: the ring's output nodes | 0.0164 | 0.0137 | 0.0183 |
-| of it: the ring's tails, quasi-static / near 2 f0 | 0.0079 / 0.0129 | 0.0061 / 0.0114 | 0.0080 / 0.0128 |
-| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0129 | 0.0109 | 0.0123 |
+| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | +0.0133 | +0.0240 | +0.0135 |
+| static phase error at +300 / -300 ppm, UI | +0.0024 / -0.0113 | +0.0024 / -0.0104 | -0.0068 / -0.0169 |
+| sampling phase at the worse offset, UI | +0.0157 | +0.0265 | -0.0034 |
+| rj at the sampler, UI rms | 0.0296 | 0.0253 | 0.0297 |
+| of it: the ring's output nodes and its pairs' bases | 0.0190 | 0.0160 | 0.0201 |
+| of it: the ring's tails, quasi-static / near 2 f0 | 0.0081 / 0.0132 | 0.0061 / 0.0113 | 0.0080 / 0.0128 |
+| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0132 | 0.0109 | 0.0122 |
 | of it: the transmitter (1 ps rms, stated) | 0.0100 | 0.0100 | 0.0100 |
-| Q rj, UI | 0.195 | 0.169 | 0.200 |
-| timing margin, UI (at least 0.2) | **0.2169** | **0.2334** | **0.2143** |
-| loop: pump code, -3 dB bandwidth, peaking | 0, 9.79 MHz, 0.53 dB | 1, 11.43 MHz, 0.36 dB | 0, 11.08 MHz, 0.63 dB |
-| VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.4 | -77.7 | -75.6 |
-| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.332 | 0.0131, 0.338 | 0.0147, 0.310 |
-| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | +0.007 | -0.032 | -0.004 |
-| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 of 30 seeds), UI | 0.161 | | |
-| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench), UI | 0.092 | | |
-| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 12.9 | | |
+| Q rj, UI | 0.208 | 0.178 | 0.209 |
+| timing margin, UI (at least 0.2) | **0.2023** | **0.2223** | **0.2064** |
+| loop: pump code, -3 dB bandwidth, peaking | 0, 9.34 MHz, 0.54 dB | 1, 11.47 MHz, 0.36 dB | 0, 11.12 MHz, 0.63 dB |
+| VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.1 | -77.3 | -75.3 |
+| 5 Gb/s mode: rj, margin, UI | 0.0140, 0.328 | 0.0139, 0.333 | 0.0153, 0.306 |
+| the transistor lane's sampling phase less the model's (lane bench at tt, phase_error_ui), UI | -0.013 | | |
+| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 29 of 30 seeds at affbcc8), UI | 0.143 | | |
+| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench, be86499), UI | 0.074 | | |
+| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench, be86499; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 8.2 | | |
+| **the margin less the two mismatch terms that move a sampling instant, their quadrature sum (0.161 UI), for a part at three sigma, UI (aim: at least 0.1)** | **0.041** | | |
 
-What moved with the extraction: with the samplers (hogge_pd_latch) at twice cml_latch's tail, as on the
-schematics (0.2076 / 0.2142 / 0.2076 UI), they drive the extracted XOR's and latches' inputs, and their
-eye edge moved by about +0.04 UI at tt while the detector's lock point stayed: the margin fell to 0.1656 /
-0.1881 / 0.2100 UI and slow's bandwidth rose to 12.11 MHz (CI at 86f4bc1). At 2.5 times the tail, at the
-same swing, their outputs settle before each hold again, the lock point sits 0.012 to 0.023 UI after
-their eye centre, and both rows are met at every corner
-(docs/failures/model-margin-and-bandwidth-extracted-detector.md: the three attempts). The rj parts moved
-by at most 0.0004 UI. The margin row does not include mismatch. Plainly: the lock point's offset (0.161
-UI at three sigma) and cki's duty-cycle error (0.092 UI), both from the kit's HBT area mismatch (sigma 10
-% an instance), would take the whole margin if added as worst cases. A margin that holds over mismatch
-needs the detector's samplers, XORs and level shifters, and clkbuf's pairs, built of parallel instances
-(the README's mismatch section).
+What moved: the ring pairs' base noise (4kT rb with rb 36.0 ohm a transistor at tt, three Nx=1 units of
+108.0 ohm, and 2q Ib) took the ring's output-node period jitter from 222 to 253 fs at tt and the margin
+from 0.2169 to 0.2074 UI (the noise run at 47b77a2); the level shifters' unit sinks moved the detector's
+lock point by +0.001 UI and the margin to 0.2023 UI; the row is met at every corner, with 0.002 UI to
+spare at tt. Under mismatch a part at three sigma keeps 0.041 UI: the README's mismatch section gives the
+offsets by cause and the two trims (the lock point's, from the PRBS checker's errors at the eye's edges;
+cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up calibration would set.
 
 ## Drawn cells
 
