@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import idlepower, lanestart  # noqa: E402
-from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
+from beryl.kit import BenchError, Context  # noqa: E402
 from beryl.lanedeck import UI, deck, initial_conditions, prepared, rail_nodes  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
@@ -96,7 +96,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the idle bench: idle power over active power")
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
-    yield_to_the_lane()
+    # no yield: its two whole-lane runs are one chain, as the lane's closed loop is (see benches/model.py)
     start = time.monotonic()
     try:
         ctx = Context("idle", args.corner)

@@ -42,7 +42,8 @@ LOAD_FACTOR = 3
 # a whole signoff run every core is busy for most of it, and the lane bench (block simulations, then the
 # whole lane's closed loop) is the spec check's longest, so it is given the cores first; the others' work
 # and figures are the same, only their share of the cores while the lane runs is smaller. The flow bench
-# (one OpenROAD process at a time, under its stock flow's own time-out) keeps its priority.
+# (one OpenROAD process at a time, under its stock flow's own time-out), the model bench and the idle bench
+# (long chains of decks, one after another, which otherwise end a CI run last) keep their priority.
 BENCH_NICE = 5
 
 

@@ -101,30 +101,25 @@ Figures of CI's run on a clean clone of main at b05f903 (2026-12-22, 3275 s). Bo
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That run is the last whole one (`.ci/run` on a clean clone, empty HOME: exit 0 in 2135 s, pytest 630
-passed and 1 expected failure; every figure the same as at 246773e, 2249 s, whose run the plots and the
-mismatch figures below are from). It ended SIGNOFF PASS for signoff/datapath.toml (the four drawn cells'
-DRC, LVS, extraction and rows, its planted layout fault caught) and signoff/vco.toml, and SIGNOFF OPEN for
-signoff/lane.toml, whose two failing items are on signoff/pending: the mismatch rows prbs_errors_mismatch
-and prbs_bits_mismatch (no seed gave a PRBS figure: seed 1 failed at the whole lane's first
-operating-point check, seed 3 at its first open-loop run's, seed 2 at its closed loop's; under "Mismatch"
-and in docs/failures/lane-mismatch-operating-point.md). The timing margin and the full-rate bandwidth,
-which the extraction had cost at tt and slow (0.1656 / 0.1881 UI, 12.11 MHz at slow, CI at 86f4bc1), are
-met again with the detector's samplers at 2.5 times cml_latch's tail (under "The drawn data path").
-Its faults check caught all three faults. The transistor lane carried PRBS7 without error at every corner
-on the extraction (0 in 320 / 280 / 320 bits). The stretch rows missed: lock_offset_mismatch (0.161 UI at
-three sigma about -0.002, all 30 seeds, against 0.03), quadrature_error_mismatch (12.9 deg at three sigma
-about -0.64, against 2), vco_phase_noise_1mhz (-76.4 / -77.7 / -75.6 dBc/Hz against -85) and idle_power
-(0.431 against 0.3: the ring's 35 mW stay on in idle); wake_time is met at every corner (0.30 / 0.10 /
-0.38 us).
-The lane's figures are the transistor lane with the six drawn cells as their extraction (T, X); the logic
-bench's 0 failures in 15 cases include the pump's pull-in gear (docs/failures/logic-pull-in-after-
-handover.md), and the flow bench's figures are the routed logic with it. The half-speed rows
-(prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane is a long run
-outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result (sweeps/results/lane_half_tt.txt,
-2026-12-20, on the circuits before the VCO's redesign, the pump's half units and the drawn data path; not
-run again since): 0 errors in 280 bits at 5 Gb/s at tt (T, X), a short run that proves no low error rate;
-more under "How the lane trains".
+That table is CI's run at b05f903 (3275 s), the last whole run that ended. Since then (this revision, a
+`signoff sim` of each bench, 2026-12-22; transistors with the drawn cells extracted, the model on their
+block simulations): the lane's three mismatch seeds at tt start from the power-up start and carry PRBS7
+without error, 0 in 280 bits each (under "Mismatch"), so prbs_errors_mismatch and prbs_bits_mismatch are
+met and off signoff/pending; the lane at tt 0 errors in 280 bits, 14.503 pJ/bit, its CTLE eye 1.81 % from
+the model's; the model with the ring pairs' base noise: margin_ui 0.2023 / 0.2223 / 0.2064 UI (met at
+every corner), rj 0.0296 / 0.0253 / 0.0297 UI, jtf_bw_full 9.34 / 11.47 / 11.12 MHz, jtf_bw_half 10.69 /
+9.00 / 10.38 MHz, L(1 MHz) -76.1 / -77.3 / -75.3 dBc/Hz, wake 0.64 / 0.20 / 0.48 us; idle_power 0.4295
+(stretch: missed); the two-lane slice 0 errors in 280 bits, 14.237 pJ/bit, 3 of 3 training cases; the
+logic bench on its stated sets 0 failures in 15 cases. The mismatch stretch rows: lock_offset_mismatch
+0.143 UI (29 of 30 seeds at affbcc8), quadrature_error_mismatch 8.2 deg and duty_skew_mismatch 0.074 UI
+(be86499) at three sigma, all missed; energy_goal 14.50 pJ/bit against 10, missed; jtol_high_freq and
+jtol_low_freq not measured (the model has no jitter tolerance yet: signoff/pending).
+<<RUN2_RESULTS>>
+The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane
+is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
+(sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign, the pump's half
+units and the drawn data path; not run again since): 0 errors in 280 bits at 5 Gb/s at tt (T, X), a short
+run that proves no low error rate; more under "How the lane trains".
 
 "Bench" names the signoff bench that printed the figure in that run (benches/model.py is the model bench
 and, with --lane, the lane bench; ctle, latch, xor and clkbuf are signoff/datapath.toml's, benches/datapath.py). The PRBS figures are short transistor runs: they show that the bits simulated came through
@@ -170,7 +165,19 @@ control, scikit-rf, matplotlib) and cocotb are all served by the registry and pi
 CI's wall time: the last run's is below with its breakdown; the history of earlier runs is in
 docs/ci-time-history.md.
 
-<<CI_TIME>>
+CI's run at e437c2b (2026-12-22, `.ci/run` on a clean clone, signoff -j 12 a configuration) was stopped
+at 76 min on two failures, the lane at slow and the clkbuf bench at slow, both mended at 48ade75. It
+showed every core busy from the start (a load of 22 to 31 on the 8 cores), the lane's three mismatch
+samples, the longest runs, starting only 35, 40 and 48 minutes in, behind every other bench's corners,
+and the model benches half through their block simulations at 74 min at their lower priority. The
+ngspice CPU by bench in this revision's `signoff sim` runs: the lane at tt 3282 s (block simulations
+1418 s, the transistor lane 1864 s); a mismatch sample 4235 s (1774 s + 2461 s, before 48ade75); the model
+3610 to 3750 s a corner; idle about 1900 s; the two-lane slice about 3500 s; the logic bench's block
+simulations about 4200 s and its cases 624 s; the detector's and the clock's 30 seeds about 2000 s and
+1400 s; some 52 000 s in all, more than 108 minutes of the 8 cores. Cut at 48ade75: the logic bench on
+its stated sets (about 4200 s), a sample's lane bench with no block simulation (about 1200 s each), and
+signoff's -j three times the cores, so that every lane sample starts in the first wave; the long
+benches' hang guards are 150 minutes. <<RUN2_TIME>>
 
 ## How the lane trains
 
@@ -809,7 +816,7 @@ lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22)
 | beryl/ | kit header and ngspice runner (every deck simulated in its bench's own run folder), raw reader, measurements (PRBS, energy, idle power, eye, return loss, frequency, phase, words), the searches shared by benches (termsearch, vcosearch), the lane's deck and start (lanedeck, lanebench), the mismatch benches' measurements (matching), the block characterisation (charac) and the VCO's noise (vconoise), the link model (beryl/model/), the logic bench's analog side and cocotb glue (analog, logicsim, logiccases), the two-lane slice's (analog2, logiccases2) and its transistor deck (lanes2deck), the device-area count (devarea) |
 | tests/ | pytest tests of the measurement code, the model, the logic and its synthesis; tests/cases/ stated parameter sets; tests/faults/ the planted faults |
 | layout/ | the drawn blocks' Magic scripts (vco.tcl, tune.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl, clkbuf.tcl; all but tune.tcl on prims.tcl's few primitives), extblock.py (EXTBlock on Magic's rppd), png.py (a GDS to a PNG) |
-| signoff/ | lane.toml, vco.toml, datapath.toml and lanes2.toml, the locked lane.limits.toml, vco.limits.toml, datapath.limits.toml and lanes2.limits.toml, pending |
+| signoff/ | lane.toml, vco.toml, datapath.toml and lanes2.toml, the locked lane.limits.toml, vco.limits.toml, datapath.limits.toml, lanes2.limits.toml and loop.limits.toml (its configuration, loop.toml, is not built: signoff/pending), pending |
 | docs/ | plots; block-benches.md, every block deck's figures at tt, slow and fast (generated by `make benches`); docs/failures/: one note per design failure met, with its cause and fix |
 
 DEVELOPERS.md holds the rules of the work, the design conventions (levels, supplies, device limits) and the

@@ -148,14 +148,12 @@ Figures of CI's run on a clean clone of main at b05f903 (2026-12-22, 3275 s). Bo
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That is the last whole run: signoff/datapath.toml and signoff/vco.toml SIGNOFF PASS, signoff/lane.toml
-SIGNOFF OPEN with two rows failing, both on signoff/pending: the lane's two mismatch rows; the timing
-margin and the full-rate bandwidth met at every corner on the extracted data path (the timing budget
-below); the goal kvco_fine_spread met, every planted fault caught. The half-speed rows
-are the long run's outside CI (below, Modes). The lane's figures are on the transistor lane with the six
-drawn cells as their extraction; the logic bench's include the pump's pull-in gear. The PRBS figures are
-short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at
-1e-12.
+That table is CI's run at b05f903, the last whole run that ended; the figures of this revision (each
+bench's `signoff sim`, 2026-12-22) are in the README under Results: the lane's three mismatch seeds 0
+errors in 280 bits each (prbs_errors_mismatch and prbs_bits_mismatch met), the margin with the ring pairs'
+base noise 0.2023 / 0.2223 / 0.2064 UI (the timing budget below). The PRBS figures are short transistor
+runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
+<<RUN2_DS>>
 
 ## Timing budget at 10 Gb/s (model)
 
