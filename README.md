@@ -114,7 +114,10 @@ logic bench on its stated sets 0 failures in 15 cases. The mismatch stretch rows
 0.143 UI (29 of 30 seeds at affbcc8), quadrature_error_mismatch 8.2 deg and duty_skew_mismatch 0.074 UI
 (be86499) at three sigma, all missed; energy_goal 14.50 pJ/bit against 10, missed; jtol_high_freq and
 jtol_low_freq not measured (the model has no jitter tolerance yet: signoff/pending).
-<<RUN2_RESULTS>>
+`.ci/run` on a clean clone at 48ade75 (with the mends of the run before it, below) had not ended when
+this revision was written: at 79 minutes the lane at slow was past its open-loop runs (the failure of the
+run before it) and in its closed loop, as were the other two corners' lanes and the three mismatch
+samples', and its pytest had passed (767, 1 expected failure); its figures are not in this file.
 The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane
 is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
 (sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign, the pump's half
@@ -177,7 +180,12 @@ simulations about 4200 s and its cases 624 s; the detector's and the clock's 30 
 1400 s; some 52 000 s in all, more than 108 minutes of the 8 cores. Cut at 48ade75: the logic bench on
 its stated sets (about 4200 s), a sample's lane bench with no block simulation (about 1200 s each), and
 signoff's -j three times the cores, so that every lane sample starts in the first wave; the long
-benches' hang guards are 150 minutes. <<RUN2_TIME>>
+benches' hang guards are 150 minutes. The run at 48ade75 (-j 24, a clean
+clone): the lane's samples started in its first minute and were in their closed loops by about 35
+minutes, but at 79 minutes, with every lane in its closed loop, the model benches, yielding to the lanes,
+were only at their detector decks (the third and fourth of their chains' steps), which would have ended
+it past its limit; since 308aa99 the model and idle benches keep their priority. Its end was not reached
+in this session, so CI's time for this revision is not known.
 
 ## How the lane trains
 

@@ -153,7 +153,6 @@ bench's `signoff sim`, 2026-12-22) are in the README under Results: the lane's t
 errors in 280 bits each (prbs_errors_mismatch and prbs_bits_mismatch met), the margin with the ring pairs'
 base noise 0.2023 / 0.2223 / 0.2064 UI (the timing budget below). The PRBS figures are short transistor
 runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
-<<RUN2_DS>>
 
 ## Timing budget at 10 Gb/s (model)
 
