@@ -154,8 +154,10 @@ signoff/pending, which CI prints.
 Outside CI, `make lane-half` runs the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml) and writes its
 result, pass or fail, to sweeps/results/lane_half_tt.txt, `make lanes2-corners` runs the two-lane
 slice's bench at slow and fast and writes sweeps/results/lanes2_slow.txt and lanes2_fast.txt, `make
-lane-seeds` runs the lane bench on ten more mismatch samples at tt (sweeps/results/lane_seeds_tt.txt) and
-`make sensitivity` the offsets by cause (sweeps/results/sensitivity_tt.txt); their records are committed.
+lane-seeds` runs the lane bench on ten more mismatch samples at tt (sweeps/results/lane_seeds_tt.txt: its
+first run was stopped unfinished, so no record is committed yet) and `make sensitivity` the offsets by
+cause (sweeps/results/sensitivity_tt.txt, which gathers the detector's runs of its steps made outside it).
+The other records are committed.
 `make loop-check` (seconds: the pump, the loop node and tune at tt against the stated loop's jitter
 transfer) and `make logic-prbs` are the short checks that two planted faults run.
 
