@@ -116,8 +116,9 @@ logic bench on its stated sets 0 failures in 15 cases. The mismatch stretch rows
 jtol_low_freq not measured (the model has no jitter tolerance yet: signoff/pending).
 `.ci/run` on a clean clone at 48ade75 (with the mends of the run before it, below) had not ended when
 this revision was written: at 79 minutes the lane at slow was past its open-loop runs (the failure of the
-run before it) and in its closed loop, as were the other two corners' lanes and the three mismatch
-samples', and its pytest had passed (767, 1 expected failure); its figures are not in this file.
+run before it) and in its closed loop, as were the other two corners' lanes, and its pytest had passed (767, 1 expected
+failure); the three mismatch samples then ended with 0 errors in 280 bits each (under "Mismatch"); its
+other figures are not in this file.
 The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane
 is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
 (sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign, the pump's half
@@ -330,8 +331,11 @@ Transistors with the drawn cells extracted (T, X); `signoff sim signoff/lane.tom
 --samples 3` at 56d252f (2026-12-22), where each seed's codes still came from its own block simulations
 (another sample of the seed than the lane's, which is why the first open-loop run was off by up to 93
 MHz). Since 48ade75 a seed trains on the stated tt set instead (How the lane trains, step 1), so that its
-codes are the nominal's, 15, 289, 0, and its own open-loop runs set its start. 280 bits a sample: short
-runs that prove no low error rate.
+codes are the nominal's, 15, 289, 0, and its own open-loop runs set its start: in CI's run at 48ade75
+(unfinished, above) seeds 1, 2 and 3 so gave 0 errors in 280 bits each, 14.605 / 14.716 / 14.629 pJ/bit,
+the lane's VCO at code 289 5.0703 / 4.9426 / 4.9816 GHz in the first open-loop run and 5.0006 / 4.9999 /
+4.9996 GHz with the coarse start, the clock sampling at +0.0743 / +0.0771 / +0.0758 UI, each in about
+2640 s of ngspice CPU (4235 s before). 280 bits a sample: short runs that prove no low error rate.
 
 **Ten more seeds** (`make lane-seeds`: `signoff sim signoff/lane.toml lane --corner tt --samples 10 --seed
 2`, outside CI): its first run (2026-12-22, at 81180dc) was stopped before any sample ended,
