@@ -117,8 +117,11 @@ jtol_low_freq not measured (the model has no jitter tolerance yet: signoff/pendi
 `.ci/run` on a clean clone at 48ade75 (with the mends of the run before it, below) had not ended when
 this revision was written: at 79 minutes the lane at slow was past its open-loop runs (the failure of the
 run before it) and in its closed loop, as were the other two corners' lanes, and its pytest had passed (767, 1 expected
-failure); the three mismatch samples then ended with 0 errors in 280 bits each (under "Mismatch"); its
-other figures are not in this file.
+failure); the three mismatch samples then ended with 0 errors in 280 bits each (under "Mismatch"), the lane
+at tt with 0 in 280 (14.503 pJ/bit) and the lane at slow with 1 error in 280 bits (11.731 pJ/bit; locked,
+its data phase steady at 0.38 to 0.42 UI after pdi's crossing, the CTLE eye 545.5 mV and 0.890 UI wide): a
+regression of this revision (0 in 280 at 9c18eb8), on signoff/pending with that figure, its cause not yet
+looked for. Its other figures are not in this file.
 The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane
 is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
 (sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign, the pump's half
