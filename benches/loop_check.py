@@ -78,18 +78,6 @@ def judge(stated, blocks):
     return not bad, lines + bad
 
 
-def state_from(params_json, out, purpose="benches/loop_check.py"):
-    """Write a stated set for purpose: a bench's parameter set params_json, read and checked by
-    beryl.model.params, with a note naming where it came from."""
-    params = P.load(params_json)
-    if params.vco.centre_code is None or params.loop.full is None:
-        raise ValueError(f"{params_json} names no centring code or no full-rate detector")
-    source = (params.extra or {}).get("source", "no source recorded")
-    params.extra = {"note": f"stated set for {purpose}, copied by its --state-from from {params_json} "
-                            f"(the bench's parameter set: {source})"}
-    P.save(params, out)
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the loop's pump, node and tune against the stated loop")
     ap.add_argument("--corner", default="tt")
@@ -98,7 +86,7 @@ def main(argv=None):
                     help="write the stated set (--stated) from a model bench run's params.json, and stop")
     args = ap.parse_args(argv)
     if args.state_from:
-        state_from(args.state_from, args.stated)
+        P.state_from(args.state_from, args.stated, purpose="benches/loop_check.py")
         return 0
     try:
         stated = P.load(args.stated)

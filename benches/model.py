@@ -217,11 +217,7 @@ def main(argv=None):
                          "run's params.json at tt, and stop")
     args = ap.parse_args(argv)
     if args.state_from:
-        import importlib.util
-        spec = importlib.util.spec_from_file_location("loop_check", ROOT / "benches" / "loop_check.py")
-        loop_check = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(loop_check)
-        loop_check.state_from(args.state_from, SEED_SET, purpose="benches/model.py --lane under a seed")
+        P.state_from(args.state_from, SEED_SET, purpose="benches/model.py --lane under a seed")
         return 0
     if args.half and not args.lane:
         print("model: --half is the half-speed lane bench and needs --lane", file=sys.stderr)

@@ -65,8 +65,8 @@ def test_state_from_refuses_a_set_without_a_centring_code(tmp_path):
     src = tmp_path / "params.json"
     src.write_text(json.dumps(data))
     with pytest.raises(ValueError, match="no centring code"):
-        loop_check.state_from(src, tmp_path / "out.json")
+        P.state_from(src, tmp_path / "out.json", purpose="benches/loop_check.py")
     data = json.loads(loop_check.STATED.read_text())
     src.write_text(json.dumps(data))
-    loop_check.state_from(src, tmp_path / "out.json")
+    P.state_from(src, tmp_path / "out.json", purpose="benches/loop_check.py")
     assert "copied by its --state-from" in json.loads((tmp_path / "out.json").read_text())["extra"]["note"]

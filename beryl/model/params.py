@@ -471,3 +471,16 @@ def load(path):
     except json.JSONDecodeError as error:
         raise ParamsError(f"{path} is not JSON: {error}") from None
     return from_dict(data)
+
+
+def state_from(params_json, out, purpose):
+    """Write a stated set for purpose (the bench that reads it): a bench run's parameter set params_json, read
+    and checked here, with a note naming where it came from. A set with no centring code or no full-rate
+    detector raises ValueError."""
+    params = load(params_json)
+    if params.vco.centre_code is None or params.loop.full is None:
+        raise ValueError(f"{params_json} names no centring code or no full-rate detector")
+    source = (params.extra or {}).get("source", "no source recorded")
+    params.extra = {"note": f"stated set for {purpose}, copied by its --state-from from {params_json} "
+                            f"(the bench's parameter set: {source})"}
+    save(params, out)

@@ -175,7 +175,9 @@ control, scikit-rf, matplotlib) and cocotb are all served by the registry and pi
 CI's wall time: the last run's is below with its breakdown; the history of earlier runs is in
 docs/ci-time-history.md.
 
-CI's run at e437c2b (2026-12-22, `.ci/run` on a clean clone, signoff -j 12 a configuration) was stopped
+The last whole CI run that ended was the landing run of 397b853 (2026-12-22): 5320 s, no breakdown kept,
+with the simulation cache still in and the mismatch seeds failing in minutes. CI's run at e437c2b
+(2026-12-22, `.ci/run` on a clean clone, signoff -j 12 a configuration) was stopped
 at 76 min on two failures, the lane at slow and the clkbuf bench at slow, both mended at 48ade75. It
 showed every core busy from the start (a load of 22 to 31 on the 8 cores), the lane's three mismatch
 samples, the longest runs, starting only 35, 40 and 48 minutes in, behind every other bench's corners,
