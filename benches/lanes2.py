@@ -5,8 +5,10 @@ whole slice as transistors with those codes.
 
     python3 benches/lanes2.py [--corner tt] [--jobs 2]
 
-1. beryl.charac.measure of what the logic and the lanes need: term, vco, the loop with the full-rate
-   detector (the block decks of the lane bench, at this corner): the parameter set params.json.
+1. No block simulation: the parameter set is the stated set of the corner, tests/cases/lane_CORNER.json,
+   the lane bench's (the model bench holds it to its own block simulations at that corner; the set's
+   term, vco and loop are what this bench measured itself until then, the same to every digit at tt in
+   the runs of 2026-12-22), written to params.json.
 2. The two-lane logic on the model (beryl.logicsim with top beryl_logic2: the RTL in Icarus under cocotb
    around beryl.analog2.Slice, both lanes at this parameter set, lane a's data 300 ppm fast and lane b's
    300 ppm slow): its three cases (beryl.logiccases2: slice_cold, slice_one_fails, slice_reacquire), each
@@ -34,7 +36,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import lanebench, lanes2deck, logicsim, termcal  # noqa: E402
-from beryl.charac import BASE, measure  # noqa: E402
 from beryl.kit import BenchError, Context  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
@@ -45,14 +46,14 @@ LANES = lanes2deck.LANES
 def bench(ctx, jobs, start, emit):
     """The bench; emit(lines) prints lines as soon as they are known (the logic's figures before the
     transistor slice runs)."""
-    log = []
-    try:
-        # kpd, lock_ui and eye_ui of the full-rate detector, no whole characteristic (beryl.charac.measure_parts)
-        params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("full",), whole=())
-    finally:
-        (ctx.dir / "lanes2_charac.txt").write_text("\n".join(log) + "\n")
-    params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
-                              f"benches/lanes2.py, {time.strftime('%Y-%m-%d')}"}
+    # the stated set of the corner (beryl.model.params.stated_path), as the lane bench: no block simulation
+    stated = P.stated_path(ctx.corner)
+    if not stated.is_file():
+        raise BenchError(f"no stated set {stated} for the two-lane slice at {ctx.corner}")
+    params = P.load(stated)
+    (ctx.dir / "lanes2_charac.txt").write_text(f"no block simulation: the stated set {stated.name} "
+                                               f"({params.extra.get('note', 'no note')})\n")
+    params.extra = {"source": f"stated set {stated} (no block simulation)"}
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start
     cases = logicsim.slice_cases(ctx.dir / "params.json")

@@ -10,7 +10,10 @@
 The model bench:
 1. beryl.charac.measure: term, vco, loop (cp, lpf, tune, and hogge_pd with cp in both modes), the pulse
    response of transmitter, channel, pads, term, ctle and the detector's input, and the VCO's noise, all
-   as ngspice runs of the schematic at this corner (jobs concurrent single-threaded ngspice processes).
+   as ngspice runs of the schematic at this corner (jobs concurrent single-threaded ngspice processes);
+   on the nominal netlist, the stated set of the corner (tests/cases/lane_CORNER.json, which the lane bench
+   trains on) held to them: the bench fails when a figure of the set moved (beryl.model.params.
+   stated_differences).
 2. beryl.model.evaluate: jitter transfer in both modes, static phase error, peak-distortion eye, random
    jitter, timing margin at 1e-12 with 300 ppm in both modes, wake time, the VCO's phase noise.
 Prints exactly jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db, margin_ui, rj_rms_ui,
@@ -20,14 +23,12 @@ jitter by part: the ring's output nodes (with its pairs' base noise) and tails (
 device group, the pins by block; and each block simulation's wall time). Writes params.json (the parameter set, for `python3 -m beryl.model`) and
 model_summary.txt (the notes and the charac log) into the run folder.
 
-The lane bench goes on from the same block simulations to the transistor lane:
-1. beryl.charac.measure of what the lane's figures need: term, vco, the loop with the full-rate detector
-   (the lane runs at 10 Gb/s), and the pulse response (the model's eye); under a seed at full rate none:
-   the logic trains on the stated set SEED_SET (below, at SEED_SET); the same decks as the model
-   bench's, but for the detector's phases that no figure of the lane reads (kpd, lock_ui and eye_ui are
-   those of the whole grid: beryl.charac.measure_parts, whole).
+The lane bench, at full rate, trains on the stated set of its corner and simulates the transistor lane:
+1. No block simulation: the parameter set is the stated set tests/cases/lane_CORNER.json (the lane bench's
+   own set of a named run at that corner, nominal netlist; the model bench holds it to its block
+   simulations), under a seed too (the comment at SEED_DETECTOR says why).
 2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
-   parameter set just measured, a cold start with the data 300 ppm fast): the trim, centring and pump
+   stated parameter set, a cold start with the data 300 ppm fast): the trim, centring and pump
    codes it settles on.
 3. The loop-filter voltages for those codes from the model's lock point: at DC the coarse state follows
    vctl - vref, so vctl - vref = u = (5 GHz - f_code(code)) / (Kvco_fine + Kvco_coarse); the lane holds
@@ -73,22 +74,23 @@ from beryl.model.evaluate import FIGURES, evaluate  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
 LANE_PARTS = BASE + ("pulse",)
-# Under a seed the lane bench simulates no detector: none of its figures reads one (the codes the logic finds
-# come from the termination's replica, the VCO's frequency against the centring code and the pump's table;
-# the detector's gain, lock point and eye only time the model's loop and its lock detect), so the logic's
-# model takes this full-rate detector, the one the lane bench measured at tt on the nominal netlist
-# (signoff sim signoff/lane.toml lane --corner tt, 2026-12-22, the drawn cells extracted: its params.json's
-# loop.full), stated. The seed's own lock point is the detector bench's figure (lock_offset_mismatch).
+# The lane bench at full rate runs no block simulation: its logic trains on the stated set of its corner,
+# tests/cases/lane_CORNER.json (beryl.model.params.stated_path), the lane bench's own parameter set of a named
+# run at that corner on the nominal netlist (copied by `python3 benches/model.py --state-from RUN/params.json`,
+# whose note names the run), and the model bench at that corner, which simulates every block the set holds,
+# fails when its own figures and the set's part company (beryl.model.params.stated_differences: within a
+# millionth), so the set cannot go stale unseen. The lane's own figures come from the transistor lane with the
+# codes the logic finds; the set gives the logic's model (the termination's replica, the VCO's frequency at
+# its codes, the pump's table: the codes; the loop's gains and the detector: the model loop's timing and lock
+# detect) and the model's eye for eye_error_pct. Under a seed the same set: ngspice draws each instance's
+# mismatch in the order of the deck, so a block deck under seed N is another sample than the whole lane's
+# under seed N (seed 1 in the lane bench's run of 2026-12-22: its block decks put code 293 at 5001.8 MHz, the
+# lane's own VCO ran at 5092.6 MHz there), and the lane's own open-loop runs then move the coarse node to
+# where the seed's own VCO runs at 5 GHz, as its loop would after acquisition. The half-speed lane bench
+# (lane_half, a sweep outside CI) simulates its blocks: no stated set holds a half-rate detector.
+# The half-speed lane bench under a seed simulates no full-rate detector: this one, the lane bench's at tt
+# (its stated set's loop.full), stated.
 SEED_DETECTOR = dict(kpd=0.7149, lock_ui=0.0133, eye_ui=[-0.4375, 0.4375], icp_code=1, eye_centre_ui=0.0625)
-# Under a seed at full rate no block simulation at all: ngspice draws each instance's mismatch in the order of
-# the deck, so a block deck under seed N is another sample than the whole lane's under seed N (seed 1 in the
-# lane bench's run of 2026-12-22: its block decks put code 293 at 5001.8 MHz, the lane's own VCO ran at
-# 5092.6 MHz there), and its codes describe the lane no better than the nominal netlist's. The logic trains on
-# this stated set, the lane bench's parameter set at tt on the nominal netlist (the same run; copied by
-# `python3 benches/model.py --state-from RUN/params.json`, its note names the run), and the lane's own
-# open-loop runs then move the coarse node to where the seed's own VCO runs at 5 GHz, as its loop would
-# after acquisition.
-SEED_SET = ROOT / "tests" / "cases" / "lane_tt.json"
 
 
 def model_bench(ctx, jobs, start):
@@ -97,6 +99,20 @@ def model_bench(ctx, jobs, start):
         params = measure(ctx, jobs=jobs, log=log)
     finally:
         (ctx.dir / "model_summary.txt").write_text("\n".join(log) + "\n")
+    # the stated set of this corner, which the lane bench trains on, held to this bench's own block simulations
+    # (under a seed, none: the set is the nominal netlist's)
+    stated = P.stated_path(ctx.corner)
+    if not ctx.seed:
+        if not stated.is_file():
+            raise BenchError(f"no stated set {stated} for the lane bench at {ctx.corner}")
+        moved = P.stated_differences(params, P.load(stated))
+        log.append(f"stated set {stated.name}: " + ("every figure it holds agrees with this bench's own"
+                                                     if not moved else f"{len(moved)} figures moved"))
+        if moved:
+            (ctx.dir / "model_summary.txt").write_text("\n".join(log + moved) + "\n")
+            raise BenchError(f"the stated set {stated} no longer matches the blocks at {ctx.corner} ({len(moved)} "
+                             f"figures, first {moved[0]}): write it again with `python3 benches/model.py --state-from "
+                             f"RUN/params.json` from a lane bench run at {ctx.corner}")
     params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
                               f"benches/model.py, {time.strftime('%Y-%m-%d')}",
                     "charac_s": round(time.monotonic() - start, 1)}
@@ -115,10 +131,12 @@ def model_bench(ctx, jobs, start):
 def lane_bench(ctx, jobs, start, half=False):
     lane_mode = "half" if half else "full"
     log = []
-    # the whole lane's power-up start first (beryl.lanebench.start_check): a lane that can't start fails here
-    t_op = time.monotonic()
-    lanebench.start_check(ctx, lane_mode)
-    log.append(f"# time the whole lane's power-up start check (mid-range codes): {time.monotonic() - t_op:.1f} s")
+    # at half rate, the whole lane's power-up start first (beryl.lanebench.start_check): a lane that can't start
+    # fails here, before the block simulations (at full rate there are none to save: the stated set)
+    if half:
+        t_op = time.monotonic()
+        lanebench.start_check(ctx, lane_mode)
+        log.append(f"# time the whole lane's power-up start check (mid-range codes): {time.monotonic() - t_op:.1f} s")
     try:
         # the loop needs the full-rate detector in either mode; half adds the half-rate one. The lane reads kpd,
         # lock_ui and eye_ui of each (the logic's model, the lock start, the sampling phase) and no detector's
@@ -126,10 +144,13 @@ def lane_bench(ctx, jobs, start, half=False):
         # under a seed no pulse response: it gives only the model's eye for eye_error_pct, a row of the nominal
         # netlist alone (signoff's mismatch rows read prbs_errors and bits_compared)
         # and no detector (SEED_DETECTOR, stated)
-        if ctx.seed and not half:
-            params = P.load(SEED_SET)
-            log.append(f"under seed {ctx.seed}: no block simulation; the stated set {SEED_SET.name} "
-                       f"({params.extra.get('note', 'no note')})")
+        if not half:
+            stated = P.stated_path(ctx.corner)
+            if not stated.is_file():
+                raise BenchError(f"no stated set {stated} for the lane bench at {ctx.corner}")
+            params = P.load(stated)
+            log.append(f"{f'under seed {ctx.seed}' if ctx.seed else 'nominal netlist'}: no block simulation; the "
+                       f"stated set {stated.name} ({params.extra.get('note', 'no note')})")
         elif ctx.seed:
             params = measure(ctx, parts=BASE, jobs=jobs, log=log, modes=("half",), whole=(),
                              stated={"full": P.DetectorParams(**SEED_DETECTOR)})
@@ -138,8 +159,8 @@ def lane_bench(ctx, jobs, start, half=False):
                              whole=())
     finally:
         (ctx.dir / "lane_charac.txt").write_text("\n".join(log) + "\n")
-    if ctx.seed and not half:
-        params.extra = {"source": f"stated set {SEED_SET} (under seed {ctx.seed}: no block simulation)"}
+    if not half:
+        params.extra = {"source": f"stated set {P.stated_path(ctx.corner)} (no block simulation)"}
     else:
         params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
                                   f"benches/model.py --lane{' --half' if half else ''}, {time.strftime('%Y-%m-%d')}"}
@@ -213,11 +234,12 @@ def main(argv=None):
     ap.add_argument("--lane", action="store_true", help="go on to the logic on the model and the transistor lane")
     ap.add_argument("--half", action="store_true", help="with --lane: the 5 Gb/s half-speed lane (lane_half)")
     ap.add_argument("--state-from", metavar="PARAMS_JSON",
-                    help="write SEED_SET, the stated set the lane bench trains on under a seed, from a lane bench "
-                         "run's params.json at tt, and stop")
+                    help="write tests/cases/lane_CORNER.json, the stated set the lane bench trains on at that "
+                         "corner, from a lane bench run's params.json there, and stop")
     args = ap.parse_args(argv)
     if args.state_from:
-        P.state_from(args.state_from, SEED_SET, purpose="benches/model.py --lane under a seed")
+        corner = P.load(args.state_from).corner
+        P.state_from(args.state_from, P.stated_path(corner), purpose=f"benches/model.py --lane at {corner}")
         return 0
     if args.half and not args.lane:
         print("model: --half is the half-speed lane bench and needs --lane", file=sys.stderr)

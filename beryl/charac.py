@@ -263,8 +263,11 @@ def vco_codes(ctx, codes, title):
 
 
 def vco_codes_early(ctx):
-    """vco_codes at EARLY_CODES, which need no result of the search (measure_parts runs it beside it)."""
-    return vco_codes(ctx, EARLY_CODES, "charac_vco_codes")
+    """vco_codes at EARLY_CODES, which need no result of the search (measure_parts runs it beside it); at every
+    one of EXTRA_CODES where the search starts from a stated guess (beryl.vcosearch.stated_guess), which tries
+    none of them."""
+    codes = EXTRA_CODES if vcosearch.stated_guess(ctx.corner) is not None else EARLY_CODES
+    return vco_codes(ctx, codes, "charac_vco_codes")
 
 
 def measure_vco(ctx, log, early=None):

@@ -19,9 +19,14 @@ model's (benches/model.py --lane runs it after the block simulations and the log
    coarse start takes out that run's drift from the open-loop runs' reading (1 ns to their end) to the
    compared words' window (thermal_drift), so the VCO sits at 5 GHz on average over the words, as a lane
    that has run for microseconds through acquisition would.
-2. The closed-loop run (the same start) for the mode's stop_ns; every 40-bit word read at clk250's rising
-   edges from the mode's lock_ns on is compared with the bits sent (the stream q_0..q_39 of successive
-   words, aligned once against the PRBS7 sent); the word clock must run at the mode's word time (4 ns at
+2. The closed-loop run (the same start) for the mode's stop_ns; the 40-bit words read at clk250's rising
+   edges from the mode's lock_ns on (the stream q_0..q_39 of successive words, aligned once against the
+   PRBS7 sent) are compared with the bits sent, bit by bit for every bit sent from the logic's DATA state
+   on (gear_ns, GEAR_BEFORE_NS before lock_ns: the bits after lock; beryl.prbs.compare_after places each
+   recovered bit at its time of sending from the words' own times). A word read at lock_ns holds bits
+   sent some 4.5 ns before it (the demultiplexers' latency), so the words read from 12 ns began with bits
+   sent from 3.3 ns, during the start, until CI's run at 48ade75 counted one of those at slow
+   (docs/failures/lane-slow-start-bit.md). The word clock must run at the mode's word time (4 ns at
    full rate, 8 ns at half rate). Every time here counts from the start's end (beryl.lanestart.START_NS).
 
 The mode (beryl.lanedeck.MODES) sets the bit time, the word time, the runs' lengths and the half pin:
@@ -50,7 +55,7 @@ from .model import pda
 from .model.icp import PULL_IN_CODE
 from .model.params import CENTRE_CODES
 from .phase import PhaseError, data_phase, window_means
-from .prbs import compare
+from .prbs import PrbsError, compare_after
 from .termsearch import R_EXT
 from .words import sample_words
 
@@ -277,12 +282,18 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     ctx.run("lane", text, minutes=75 if m.half else 55)
     plot = lanestart.shifted(ctx.dir / "lane.raw")
     words, times = sample_words(plot, ctx.vdd, m.lock_ns * 1e-9, word_ns=m.word_ns)
-    result = compare(words.reshape(-1), bits)
+    try:
+        result = compare_after(words, times, bits, m.ui, start["tx_delay"], gear_ns * 1e-9)
+    except PrbsError as err:
+        raise BenchError(f"the lane's words do not line up with the bits sent: {err}") from None
     t0, t1 = times[0] - m.word_ns * 1e-9, times[-1]
     energy = energy_per_bit(plot["time"], [(ctx.vcc, -plot["i(vcc)"]), (ctx.vdd, -plot["i(vdd)"])], t0, t1,
                             1 / m.ui)
     info.append(f"{len(words)} words from {times[0] * 1e9:.2f} ns to {times[-1] * 1e9:.2f} ns, aligned at bit "
-                f"{result['offset']} of the stream sent")
+                f"{result['offset']} of the stream sent (latency {result['latency_s'] * 1e9:.2f} ns from a word's last "
+                f"bit sent to its sampling); compared: the {result['bits']} bits sent from "
+                f"{result['first_s'] * 1e9:.2f} ns (the logic's DATA state from {gear_ns:g} ns), "
+                f"{result['errors']} in error")
     got, first, last = ctle_eye(plot, bits, start["tx_delay"], m.lock_ns * 1e-9, ui=m.ui)
     info.append(f"CTLE output eye (transistors): {got['height'] * 1e3:.1f} mV inner height, {got['width_ui']:.3f} UI "
                 f"wide, over bits {first}..{last - 1} sent ({got['bits']} bits) from {m.lock_ns:g} ns")

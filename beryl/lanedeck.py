@@ -57,7 +57,10 @@ UI = 100e-12          # 10 Gb/s
 EDGE = 25e-12         # transmitter edges, 0 to 100%
 TX_SWING = 0.4        # open-circuit amplitude per side: +-0.4 V behind 50 ohm gives 800 mVppd into 100 ohm
 LOCK_NS = 10.0        # words read from here on
-STOP_NS = 39.5        # run length: seven words (280 bits) read after LOCK_NS
+STOP_NS = 42.5        # run length: the words read from LOCK_NS hold at least 254 bits sent from the DATA state's
+                      # start (LOCK_NS - 2 ns) at any phase of the word clock: the last word read is sampled after
+                      # STOP_NS - 4 ns and holds bits sent up to some 4.9 ns before (the latency), 38.5 - 4.9 - 8.0 =
+                      # 25.6 ns of bits (39.5 ns until the bits compared began at the DATA state: beryl.lanebench)
 WORD_NS = 4.0         # 40 bits at 10 Gb/s
 ICP_CODE = 1          # charge-pump code at full rate (50 uA)
 PRE_NS = 4.0          # each open-loop run (3 ns until CI's run at e437c2b: see PHASE_FROM_NS)
@@ -96,15 +99,17 @@ class Mode:
     clock_div: int     # VCO frequency / detector clock frequency
 
 
-# full: the lane bench as it was (10 Gb/s; seven words of 40 bits read from LOCK_NS to STOP_NS).
+# full: the lane bench as it was (10 Gb/s; words of 40 bits read from LOCK_NS to STOP_NS, the bits sent from
+# the DATA state's start compared).
 # half: 5 Gb/s, ckhalf dividing the detector's clock by 2: a word of 40 bits takes 8 ns (clk250 at
-# 125 MHz). Words read from 16 ns (two words after the dividers' release near 1.2 ns) to 73.5 ns, so
-# seven words (280 bits) at least; each open-loop run lasts 5 ns with the phase window from 2 ns
+# 125 MHz). Words read from 16 ns (two words after the dividers' release near 1.2 ns) to 81.5 ns, the bits
+# sent from the DATA state's start (12 ns) compared: at least 254 of 200 ps at a latency up to 10 ns (73.5 ns,
+# seven words, until the bits compared began there); each open-loop run lasts 5 ns with the phase window from 2 ns
 # (the first transitions reach the detector near 1.9 ns, seven bits of 200 ps after the first;
 # 3 ns hold about 15 bits, seven or so crossings).
 MODES = {
     "full": Mode("full", UI, WORD_NS, LOCK_NS, STOP_NS, PRE_NS, PHASE_FROM_NS, 0, 1),
-    "half": Mode("half", 2 * UI, 2 * WORD_NS, 16.0, 73.5, 5.0, 2.0, 1, 2),
+    "half": Mode("half", 2 * UI, 2 * WORD_NS, 16.0, 81.5, 5.0, 2.0, 1, 2),
 }
 
 

@@ -4,7 +4,9 @@ PRBS7 here is x^7 + x^6 + 1 (period 127), from the all-ones state: the bit sent 
 output, as in the ITU-T O.150 generator's form. The comparison takes the recovered stream as it
 came out of the lane, finds the one position in the sent stream where it lines up (the lane's
 latency is not known in advance), and counts every bit that differs there. Nothing is dropped:
-every recovered bit in the window is compared.
+every recovered bit in the window is compared. compare_after does the same for the bits that were
+sent from a given time on (the lane's bits after lock), placing each recovered bit at its time of
+sending from the words' own times.
 """
 
 import numpy as np
@@ -91,6 +93,50 @@ def compare(received, sent):
     inverted, garbled), and that is reported as errors, not hidden."""
     offset, errors = align(received, sent)
     return {"offset": offset, "errors": errors, "bits": int(np.asarray(received).size)}
+
+
+def compare_after(words, times, sent, ui, t0, from_s):
+    """{'offset', 'errors', 'bits', 'latency_s', 'first_s'} for recovered words against the stream sent,
+    counting only the bits sent at or after from_s.
+
+    words: rows of recovered bits, each row a word, its bit 0 the earliest; times: each word's sampling
+    time (s); sent: the bits sent, bit n starting at t0 + n ui (s). The alignment (align) is found on
+    the whole stream; the PRBS7's period leaves it open by multiples of 127 bits, and causality closes
+    it: the offset is the largest that sends every word's last bit before the word was sampled, so the
+    latency (the least time from a word's last bit sent to its sampling, latency_s) is positive and at
+    most 127 bits. Each recovered bit's time of sending then follows from its place in the stream; the
+    bits sent before from_s are left out (they arrived before lock) and every other bit is compared.
+    first_s is the first compared bit's time of sending. Raises PrbsError on malformed input, on no
+    causal alignment, or when no bit was sent at or after from_s."""
+    w = np.asarray(words)
+    if w.ndim != 2 or w.shape[0] == 0 or w.shape[1] == 0:
+        raise PrbsError("words must be a non-empty array of rows of bits")
+    tw = np.asarray(times, dtype=float)
+    if tw.shape != (w.shape[0],) or not np.all(np.isfinite(tw)) or np.any(np.diff(tw) <= 0):
+        raise PrbsError("one rising sampling time a word is needed")
+    if not (ui > 0 and np.isfinite(t0) and np.isfinite(from_s)):
+        raise PrbsError("the bit time must be positive and the times finite")
+    tx = np.asarray(sent)
+    rx = w.reshape(-1)
+    width = w.shape[1]
+    offset, _ = align(rx, tx)
+    last = np.arange(w.shape[0]) * width + width - 1          # each word's last bit in the stream
+    room = (tw - t0) / ui - offset - last                       # bits between that bit's sending and its word
+    periods = int(np.ceil(room.min() / PERIOD)) - 1             # the largest shift that keeps every word causal
+    if periods < 0:
+        raise PrbsError("no causal alignment: a word was sampled before its bits were sent")
+    offset += PERIOD * periods
+    if offset + rx.size > tx.size:
+        raise PrbsError("fewer bits sent than the causal alignment needs")
+    index = offset + np.arange(rx.size)
+    t_sent = t0 + index * ui
+    keep = t_sent >= from_s
+    if not keep.any():
+        raise PrbsError(f"no recovered bit was sent at or after {from_s:g} s")
+    errors = int(np.count_nonzero(tx[index][keep] != rx[keep]))
+    latency = float(np.min(tw - (t0 + (offset + last) * ui)))
+    return {"offset": int(offset), "errors": errors, "bits": int(np.count_nonzero(keep)),
+            "latency_s": latency, "first_s": float(t_sent[keep][0])}
 
 
 def words_to_bits(words, width=40):

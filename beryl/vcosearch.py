@@ -295,7 +295,50 @@ def sar_code(steered, freqs, tol=SEARCH_TOL):
     return code, tried
 
 
-def characterise(ctx, with_range=True, with_lock=True):
+GUESS_STEPS = 3      # codes a stated guess may be off before the search falls back to successive approximation
+
+
+def bracket_from_guess(trial, guess, steps=GUESS_STEPS):
+    """(code, tried) with tried[code] <= 5 GHz < tried[code + 1], from a guess of the code, or None when the
+    guess is more than `steps` codes off, the DAC's end is reached, or the ring stops. trial(codes) runs the
+    VCO at each code (vctl = vref) and returns {code: Hz or None}; the guess and its upper neighbour first,
+    then one code at a time down (the code reads above 5 GHz) or up (the next code still reads at or below).
+    The first run takes the guess's lower neighbour too, since a centring code (the nearer end of the step
+    about 5 GHz) may be the upper end.
+    The code is the one successive approximation gives on a rising curve: the highest code at or below 5 GHz.
+    Its result rests on the trials alone; the guess only saves the trials the search would run."""
+    if not (centre_code_valid(guess) and guess + 1 < CENTRE_CODES):
+        return None
+    code = guess
+    tried = dict(trial([c for c in (code - 1, code, code + 1) if c >= 0]))   # a centre code is either end of its step
+    if code > 0 and tried.get(code - 1) is not None and tried[code - 1] <= TARGET < (tried.get(code) or 0):
+        return code - 1, tried
+    for _ in range(steps + 1):
+        lo, hi = tried.get(code), tried.get(code + 1)
+        if lo is None or hi is None:
+            return None
+        if lo <= TARGET < hi:
+            return code, tried
+        code += -1 if lo > TARGET else 1
+        if code < 0 or code + 1 >= CENTRE_CODES or abs(code - guess) > steps:
+            return None
+        need = [c for c in (code, code + 1) if c not in tried]
+        if need:
+            tried.update(trial(need))
+    return None
+
+
+def stated_guess(corner):
+    """The centring code of the corner's stated set (beryl.model.params.stated_path), or None when there is none:
+    the search's first guess (bracket_from_guess checks it by its own trials)."""
+    from .model import params as P
+    path = P.stated_path(corner)
+    if not path.is_file():
+        return None
+    return P.load(path).vco.centre_code
+
+
+def characterise(ctx, with_range=True, with_lock=True, guess=None):
     """The centring search, the DC tuning curve and the lock point at ctx's corner (transistors). With
     with_range False the curve's range points are not run (fmin and fmax None, curve empty): the
     parameter sets of the lane, model and logic benches use neither; the vco bench's rows do. With
@@ -306,37 +349,57 @@ def characterise(ctx, with_range=True, with_lock=True):
     ivcc, ivdd (A, VCO, tune and DAC at lock), tried ({code: Hz} of the search), curve ([(dv, Hz)]),
     log (lines for the run folder). Raises BenchError on any failure."""
     log = []
+    vrefs = []
 
-    # 1. the centring code: successive approximation, then the neighbours it did not try
-    vref, plots, text = simulate(ctx, "vco_search", search_body("vco_search"), BITS, hold_vlp=False)
-    log.append(f"corner {ctx.corner}: vref = {vref:.4f} V")
-    steered = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("trial_hz =")]
-    freqs = []
-    for plot in plots:
-        f = measure(plot, SEARCH_SETTLE, min_cycles=5)
-        if f is None:
-            raise BenchError(f"the VCO does not oscillate at trial {len(freqs) + 1} of the search")
-        freqs.append(f)
-    code, tried = sar_code(steered, freqs)
+    def trials(codes, title):
+        v, got, _ = simulate(ctx, title, runs_body(title, [dict(dv=0.0, **code_bits(c)) for c in codes], SEARCH_STOP,
+                                                   SEARCH_STEP), len(codes), hold_vlp=False)
+        vrefs.append(v)
+        return {c: measure(plot, SEARCH_SETTLE, min_cycles=5) for c, plot in zip(codes, got)}
 
-    def more(codes, title):
-        need = [c for c in codes if 0 <= c < CENTRE_CODES and c not in tried]
-        if need:
-            _, got, _ = simulate(ctx, title, runs_body(title, [dict(dv=0.0, **code_bits(c)) for c in need], SEARCH_STOP,
-                                                       SEARCH_STEP), len(need), hold_vlp=False)
-            for c, plot in zip(need, got):
-                tried[c] = measure(plot, SEARCH_SETTLE, min_cycles=5)
+    # 1. the centring code: from a guess (the corner's stated set, by default), checked by its own trials, or by
+    # successive approximation and then the neighbours it did not try
+    if guess is None:
+        guess = stated_guess(ctx.corner)
+    found = None
+    if guess is not None:
+        steps = iter(range(1, GUESS_STEPS + 2))
+        found = bracket_from_guess(lambda codes: trials(codes, "vco_search" if not vrefs else
+                                                        f"vco_search_step{next(steps)}"), guess)
+        log.append(f"centring search from the guess {guess} (the stated set of {ctx.corner}): " +
+                   (f"code {found[0]} below and {found[0] + 1} above 5 GHz in {len(found[1])} trials" if found else
+                    f"no crossing within {GUESS_STEPS} codes of it; successive approximation"))
+    if found is not None:
+        code, tried = found
+        vref = vrefs[0]
+        log.insert(0, f"corner {ctx.corner}: vref = {vref:.4f} V")
+    else:
+        vref, plots, text = simulate(ctx, "vco_search_sar", search_body("vco_search_sar"), BITS, hold_vlp=False)
+        log.insert(0, f"corner {ctx.corner}: vref = {vref:.4f} V")
+        steered = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("trial_hz =")]
+        freqs = []
+        for plot in plots:
+            f = measure(plot, SEARCH_SETTLE, min_cycles=5)
+            if f is None:
+                raise BenchError(f"the VCO does not oscillate at trial {len(freqs) + 1} of the search")
+            freqs.append(f)
+        code, tried = sar_code(steered, freqs)
 
-    more((code, code + 1), "vco_search2")
-    # a trial within SEARCH_TOL of 5 GHz that the two readings put on different sides (sar_code) leaves the
-    # crossing one code away from the search's: below it if the code reads above 5 GHz, above it if the
-    # next code still reads at or below
-    if tried.get(code) is not None and tried[code] > TARGET and code > 0:
-        more((code - 1,), "vco_search3")
-        code -= 1
-    elif tried.get(code + 1) is not None and tried[code + 1] <= TARGET and code + 2 < CENTRE_CODES:
-        more((code + 2,), "vco_search3")
-        code += 1
+        def more(codes, title):
+            need = [c for c in codes if 0 <= c < CENTRE_CODES and c not in tried]
+            if need:
+                tried.update(trials(need, title))
+
+        more((code, code + 1), "vco_search2")
+        # a trial within SEARCH_TOL of 5 GHz that the two readings put on different sides (sar_code) leaves the
+        # crossing one code away from the search's: below it if the code reads above 5 GHz, above it if the
+        # next code still reads at or below
+        if tried.get(code) is not None and tried[code] > TARGET and code > 0:
+            more((code - 1,), "vco_search3")
+            code -= 1
+        elif tried.get(code + 1) is not None and tried[code + 1] <= TARGET and code + 2 < CENTRE_CODES:
+            more((code + 2,), "vco_search3")
+            code += 1
     log.append("code  f_GHz (vctl = vref, the coarse node at its DC)")
     log += [f"{c:4d}  {'stopped' if f is None else f'{f / 1e9:.4f}'}" for c, f in sorted(tried.items())]
     if code not in tried or tried[code] is None or tried[code] > TARGET:

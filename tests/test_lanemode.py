@@ -45,11 +45,14 @@ def test_the_modes_bit_and_word_times():
     # a word is 40 bits in both modes
     assert full.word_ns * 1e-9 / full.ui == pytest.approx(40) and half.word_ns * 1e-9 / half.ui == pytest.approx(40)
     assert (full.half, half.half) == (0, 1) and (full.clock_div, half.clock_div) == (1, 2)
-    # at least seven words after the lock in each: the specification's 254 bits need seven
-    for m in (full, half):
-        assert (m.stop_ns - m.lock_ns) // m.word_ns >= 7
-    # the full-rate lane is the bench it was
-    assert (full.lock_ns, full.stop_ns, full.pre_ns) == (10.0, 39.5, 4.0)
+    # the bits sent from the DATA state (GEAR_BEFORE_NS before lock_ns: 2 ns at full rate, 4 ns at half) that
+    # the words read before stop_ns hold: at least the specification's 254 at any phase of the word clock, the
+    # last word sampled after stop_ns - word_ns holding bits sent up to a latency of 4.9 ns (full) or 10 ns
+    # (half) before it
+    for m, latency in ((full, 4.9), (half, 10.0)):
+        data_ns = m.lock_ns - 2.0 * m.ui / 100e-12
+        assert (m.stop_ns - m.word_ns - latency - data_ns) * 1e-9 / m.ui >= 254
+    assert (full.lock_ns, full.stop_ns, full.pre_ns) == (10.0, 42.5, 4.0)
 
 
 @pytest.mark.parametrize("name", ["quarter", "", None, "HALF"])

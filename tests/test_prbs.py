@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from beryl.prbs import PrbsError, compare, prbs7, pwl, words_to_bits
+from beryl.prbs import PrbsError, compare, compare_after, prbs7, pwl, words_to_bits
 
 
 def test_prbs7_is_maximal_length():
@@ -80,3 +80,62 @@ def test_pwl_levels_and_edges():
         pwl([], ui=100e-12)
     with pytest.raises(PrbsError):
         pwl([0, 2])
+
+
+# compare_after: the bits sent from a time on, each recovered bit placed at its time of sending by causality.
+UI_T = 100e-12
+
+
+def lane_like(start, n_words=7, latency=4.5e-9, t0=7e-12):
+    """Words of a lane whose first recovered bit is sent bit `start`, each word sampled `latency` after
+    its last bit was sent."""
+    sent = prbs7(600)
+    rx = sent[start:start + 40 * n_words].copy()
+    times = np.array([t0 + (start + 40 * w + 39) * UI_T + latency for w in range(n_words)])
+    return sent, rx, times, t0
+
+
+def test_compare_after_keeps_the_bits_sent_after_the_time_and_finds_the_latency():
+    sent, rx, times, t0 = lane_like(150)         # offset 150: align alone gives 23, 127 bits early
+    got = compare_after(rx.reshape(7, 40), times, sent, UI_T, t0, t0 + 200 * UI_T)
+    assert got["offset"] == 150
+    assert got["bits"] == 280 - 50 and got["errors"] == 0
+    assert got["latency_s"] == pytest.approx(4.5e-9, abs=1e-15)
+    assert got["first_s"] == pytest.approx(t0 + 200 * UI_T)
+    # a bit in error before the time is not counted; one after it is, exactly once
+    early, late = rx.copy(), rx.copy()
+    early[10] ^= 1
+    late[100] ^= 1
+    assert compare_after(early.reshape(7, 40), times, sent, UI_T, t0, t0 + 200 * UI_T)["errors"] == 0
+    assert compare_after(late.reshape(7, 40), times, sent, UI_T, t0, t0 + 200 * UI_T)["errors"] == 1
+    # both in error, in either order of the two flips: one counted
+    both = early.copy()
+    both[100] ^= 1
+    assert compare_after(both.reshape(7, 40), times, sent, UI_T, t0, t0 + 200 * UI_T)["errors"] == 1
+
+
+def test_compare_after_counts_with_the_true_bit_time():
+    sent, rx, times, t0 = lane_like(150)
+    half = compare_after(rx.reshape(7, 40), times, sent, UI_T, t0, t0 + 200 * UI_T)
+    assert half["bits"] == 230
+    # a bit time twice too long leaves the words with no causal alignment; half as long asks for more bits
+    # than were sent (a 600-bit stream): neither gives a count
+    for wrong in (2 * UI_T, UI_T / 2):
+        with pytest.raises(PrbsError):
+            compare_after(rx.reshape(7, 40), times, sent, wrong, t0, t0 + 200 * UI_T)
+
+
+def test_compare_after_refuses_acausal_short_or_garbled_input():
+    sent, rx, times, t0 = lane_like(30, latency=4.5e-9)
+    with pytest.raises(PrbsError):               # every word sampled 10 ns before its bits went out
+        compare_after(rx.reshape(7, 40), times - 10e-9, sent, UI_T, t0, 0.0)
+    with pytest.raises(PrbsError):               # no bit sent after the time
+        compare_after(rx.reshape(7, 40), times, sent, UI_T, t0, 1.0)
+    with pytest.raises(PrbsError):               # a sampling time missing
+        compare_after(rx.reshape(7, 40), times[:-1], sent, UI_T, t0, 0.0)
+    with pytest.raises(PrbsError):               # times out of order
+        compare_after(rx.reshape(7, 40), times[::-1], sent, UI_T, t0, 0.0)
+    with pytest.raises(PrbsError):
+        compare_after(np.zeros((0, 40)), [], sent, UI_T, t0, 0.0)
+    with pytest.raises(PrbsError):               # not bits
+        compare_after(np.full((7, 40), 2), times, sent, UI_T, t0, 0.0)

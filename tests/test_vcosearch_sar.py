@@ -61,3 +61,57 @@ def test_wrong_counts_fail():
         V.sar_code(steered[:-1], freqs)
     with pytest.raises(BenchError, match="steered trials"):
         V.sar_code(steered, freqs + [T])
+
+
+# bracket_from_guess: the centring code from a guess, checked by its own trials (the stated set's code)
+
+
+def runner(f=f_of):
+    """A trial function on the stand-in curve that records each call's codes."""
+    calls = []
+
+    def trial(codes):
+        calls.append(list(codes))
+        return {c: f(c) for c in codes}
+    return trial, calls
+
+
+@pytest.mark.parametrize("guess", [200, 201])
+def test_a_right_guess_takes_one_run_and_gives_the_search_s_code(guess):
+    f = lambda c: 4.0e9 + 5e6 * c - 1e6      # 200 at 4.999 GHz, 201 at 5.004 GHz: the search's code is 200
+    trial, calls = runner(f)
+    code, tried = V.bracket_from_guess(trial, guess)
+    assert code == 200 and tried[200] <= T < tried[201]
+    assert len(calls) == 1                   # either end of the step: one deck of three codes
+
+
+@pytest.mark.parametrize("guess, runs", [(197, 4), (203, 3), (198, 3)])
+def test_a_guess_a_few_codes_off_steps_to_the_same_code(guess, runs):
+    f = lambda c: 4.0e9 + 5e6 * c - 1e6
+    trial, calls = runner(f)
+    code, _ = V.bracket_from_guess(trial, guess)
+    assert code == 200
+    assert len(calls) == runs and all(calls)      # no run without a code
+
+
+def test_a_guess_too_far_off_or_a_stopped_ring_gives_none():
+    f = lambda c: 4.0e9 + 5e6 * c - 1e6
+    trial, calls = runner(f)
+    assert V.bracket_from_guess(trial, 190) is None          # ten codes off: successive approximation instead
+    assert len(calls) <= V.GUESS_STEPS + 1
+    trial, _ = runner(lambda c: None)
+    assert V.bracket_from_guess(trial, 200) is None
+    trial, _ = runner(f)
+    assert V.bracket_from_guess(trial, V.CENTRE_CODES - 1) is None   # no code above the top one
+    assert V.bracket_from_guess(trial, -3) is None
+
+
+def test_the_guess_and_the_search_agree_on_every_crossing():
+    for shift in (-7e6, -2e6, 0.0, 2e6, 4.9e6):
+        f = lambda c, s=shift: 4.0e9 + 5e6 * c + s
+        steered, freqs, sar = steer(f)
+        want, _ = V.sar_code(steered, freqs)
+        for guess in (want - 2, want, want + 1, want + 3):
+            trial, _ = runner(f)
+            got = V.bracket_from_guess(trial, guess)
+            assert got is not None and got[0] == want, (shift, guess)

@@ -484,3 +484,84 @@ def state_from(params_json, out, purpose):
     params.extra = {"note": f"stated set for {purpose}, copied by its --state-from from {params_json} "
                             f"(the bench's parameter set: {source})"}
     save(params, out)
+
+
+# ---- the stated sets: the lane bench's parameter set at each corner, committed (tests/cases/lane_CORNER.json,
+# written by `python3 benches/model.py --state-from RUN/params.json`), which the lane bench's logic trains on
+# and the model bench holds to its own block simulations at that corner (stated_differences)
+STATED_DIR = Path(__file__).resolve().parents[2] / "tests" / "cases"
+STATED_REL = 1e-6           # relative agreement of a stated figure with the model bench's own
+
+
+def stated_path(corner):
+    """The stated set of a corner: tests/cases/lane_CORNER.json."""
+    return STATED_DIR / f"lane_{corner}.json"
+
+
+def _agree(a, b, rel=STATED_REL):
+    if isinstance(a, bool) or isinstance(b, bool) or isinstance(a, int) and isinstance(b, int):
+        return a == b
+    if isinstance(a, (int, float)) and isinstance(b, (int, float)):
+        return math.isfinite(a) and math.isfinite(b) and abs(a - b) <= rel * max(abs(a), abs(b))
+    return a == b
+
+
+def _walk(a, b, path, out):
+    if isinstance(a, dict) and isinstance(b, dict):
+        for key in sorted(set(a) | set(b)):
+            if key not in a or key not in b:
+                out.append(f"{path}/{key}: in one set only")
+            else:
+                _walk(a[key], b[key], f"{path}/{key}", out)
+    elif isinstance(a, list) and isinstance(b, list):
+        if len(a) != len(b):
+            out.append(f"{path}: {len(a)} values against {len(b)}")
+        else:
+            for k, (x, y) in enumerate(zip(a, b)):
+                _walk(x, y, f"{path}[{k}]", out)
+    elif not _agree(a, b):
+        out.append(f"{path}: measured {a!r}, stated {b!r}")
+
+
+def _on_common(measured, stated, keys, values, path, out):
+    """Compare two tables (keys -> values) where both hold a key; none in common is a difference."""
+    got = dict(zip(measured[keys], measured[values]))
+    want = dict(zip(stated[keys], stated[values]))
+    common = sorted(set(got) & set(want))
+    if not common:
+        out.append(f"{path}: no {keys} in common")
+    for k in common:
+        _walk(got[k], want[k], f"{path}[{keys} {k}]", out)
+
+
+def stated_differences(measured, stated):
+    """Where a stated set (tests/cases/lane_CORNER.json) and the model bench's own parameter set at that corner
+    disagree, as lines (none when they agree): the corner and supplies, the termination, the VCO (its
+    frequency at the codes both measured, its gains, centring code and lock point), the loop and its full-rate
+    detector (its current at the phases both ran) and the pulse response, each number within STATED_REL.
+    What the stated set does not hold (the noise, the half-rate detector, the tuning range, the note) is not
+    compared."""
+    a, b = to_dict(measured), to_dict(stated)
+    out = []
+    for key in ("corner", "vdd", "vcc", "temp"):
+        _walk(a[key], b[key], key, out)
+    _walk(a["term"], b["term"], "term", out)
+    va, vb = dict(a["vco"]), dict(b["vco"])
+    _on_common(va, vb, "codes", "f0", "vco", out)
+    for key in ("kvco_fine", "kvco_coarse", "v_range", "centre_code", "vlp_lock"):
+        _walk(va[key], vb[key], f"vco/{key}", out)
+    la, lb = dict(a["loop"]), dict(b["loop"])
+    for key in ("icp_up", "icp_dn", "r", "c_ripple", "tau", "m", "i_idle"):
+        _walk(la[key], lb[key], f"loop/{key}", out)
+    if la["full"] is None or lb["full"] is None:
+        out.append("loop/full: a full-rate detector missing")
+    else:
+        fa, fb = dict(la["full"]), dict(lb["full"])
+        _on_common(fa, fb, "phase_ui", "i_icp", "loop/full", out)
+        for key in ("kpd", "lock_ui", "eye_ui", "icp_code", "eye_centre_ui"):
+            _walk(fa[key], fb[key], f"loop/full/{key}", out)
+    if a["pulse"] is None or b["pulse"] is None:
+        out.append("pulse: a pulse response missing")
+    else:
+        _walk(a["pulse"], b["pulse"], "pulse", out)
+    return out

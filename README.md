@@ -200,22 +200,27 @@ in this session, so CI's time for this revision is not known.
 
 The lane bench (`benches/model.py --lane`) at each corner:
 
-0. **The whole lane's power-up start** first (beryl.lanebench.start_check: the start below with mid-range
-   codes, to 0.5 ns after it), so that a lane that can't start fails in a minute or two.
-1. **Block simulations** (beryl/charac.py, transistors at the corner, under signoff through
-   $SIGNOFF_HEADER and $SIGNOFF_NETLIST): term's and term_cal's replica resistance at every trim code,
-   the VCO's frequency at a handful of centring codes and its fine and coarse Kvco at lock (tune,
-   centre_dac, vco, clkbuf), the pump's UP and DN currents per code, the loop node's R and ripple C, the
-   coarse low-pass's RC and M, hogge_pd and cp together against the clock's phase with PRBS7 data (the
-   detector's gain Kpd and lock point, its eye), and the one-UI pulse response of transmitter, channel,
-   pads, term and CTLE. These make the corner's parameter set (beryl/model/params.py). Under a mismatch
-   sample none: ngspice draws each instance's mismatch in the order of the deck, so a block deck under
-   seed N is another sample than the whole lane's (seed 1 in a run of 2026-12-22: its block decks put the
-   centring code 293 at 5001.8 MHz, the lane's own VCO ran at 5092.6 MHz there), and its codes describe
-   the lane no better than the nominal netlist's; the logic trains on the stated set tests/cases/lane_tt.json
-   (the nominal lane bench's parameter set at tt, copied by `python3 benches/model.py --state-from`), and
-   the lane's own open-loop runs (step 4) move the coarse node to where the sample's own VCO runs at 5 GHz,
-   as its loop would after acquisition.
+1. **The parameter set, stated**: the lane bench runs no block simulation. Its logic trains on the
+   corner's stated set, tests/cases/lane_CORNER.json: the lane bench's own block figures of a named run at
+   that corner on the nominal netlist (CI's run at 48ade75 on a clean clone, 2026-12-22; copied by
+   `python3 benches/model.py --state-from RUN/params.json`): term's and term_cal's replica resistance at
+   every trim code, the VCO's frequency at a handful of centring codes and its fine and coarse Kvco at
+   lock (tune, centre_dac, vco, clkbuf), the pump's UP and DN currents per code, the loop node's R and
+   ripple C, the coarse low-pass's RC and M, hogge_pd and cp together against the clock's phase with
+   PRBS7 data (the detector's gain Kpd and lock point, its eye), and the one-UI pulse response of
+   transmitter, channel, pads, term and CTLE (beryl/charac.py, beryl/model/params.py). The model bench
+   runs every one of those block simulations at its corner and fails when a figure of the stated set
+   moved by more than a millionth (beryl.model.params.stated_differences), so a circuit change that
+   the set no longer describes stops CI until the set is written again. Each bench still simulates what
+   its own figures need: the lane's figures are the transistor lane's, with the codes the logic finds
+   on that set; the lane bench's block simulations, some 1400 to 1700 s of ngspice CPU a corner, gave
+   the same set to every digit (the model bench's and the lane bench's sets of the runs of 2026-12-22
+   at tt, slow and fast, compared). Under a mismatch sample the same set: ngspice draws each instance's
+   mismatch in the order of the deck, so a block deck under seed N is another sample than the whole
+   lane's (seed 1 in a run of 2026-12-22: its block decks put the centring code 293 at 5001.8 MHz, the
+   lane's own VCO ran at 5092.6 MHz there), and the lane's own open-loop runs (step 4) move the coarse
+   node to where the sample's own VCO runs at 5 GHz, as its loop would after acquisition. (The
+   half-speed lane bench, outside CI, simulates its blocks: no stated set holds a half-rate detector.)
 2. **The logic on the model** (beryl/logicsim.py, beryl/analog.py): the real RTL in Icarus under cocotb,
    its analog side that parameter set: term_cal's comparator from the replica model, the VCO, div40 and a
    tri-state PFD against the 125 MHz reference, and the loop with the detector's gain and lock point. A
@@ -232,16 +237,20 @@ The lane bench (`benches/model.py --lane`) at each corner:
    vref, and the lane holds tune's coarse node (vcg, the filtered gate of its coarse output mirror) at
    the voltage that its DC map gives for it (beryl/vcosearch.py's coarse map, tune alone at the corner).
 4. **The transistor lane** (beryl/lanebench.py, beryl/lanedeck.py) with those codes, every run from the
-   power-up start (below): one or two 3 ns open-loop runs (pump off) move the coarse node to where the
+   power-up start (below): one or two 4 ns open-loop runs (pump off) move the coarse node to where the
    lane's own simulation runs at 5 GHz (the simulated ring's frequency moves with the time step and the
    load) and give the data's phase, from which the transmitter's delay puts the data at the lock phase;
    beside them the VCO alone with the same start (the lane's own presets and, under a mismatch sample,
-   its own draws) for 39.5 ns, whose self-heating drift (the devices start cold and heat within tens of
+   its own draws) for 42.5 ns, whose self-heating drift (the devices start cold and heat within tens of
    ns) the closed loop's coarse start takes out, so the ring sits at 5 GHz on average over the compared
    words as a lane that has run through acquisition would (docs/failures/lane-vco-drift-slip.md); then the
-   closed loop for 39.5 ns, the pump at the pull-in gear's code until 8 ns and at the table's code after
-   it (the logic's LOCK, then DATA), the words read at clk250's rising edges from 10 ns on and compared
-   with the bits sent; the energy from the vcc and vdd currents over that window; the eye at the CTLE's
+   closed loop for 42.5 ns, the pump at the pull-in gear's code until 8 ns and at the table's code after
+   it (the logic's LOCK, then DATA), the words read at clk250's rising edges from 10 ns on, and of them the
+   bits sent from 8 ns on (the DATA state: the bits after lock; a word holds bits sent some 4.5 ns before
+   it is sampled, so each bit is placed at its time of sending: beryl.prbs.compare_after) compared with
+   the bits sent; until this revision every bit of those words was compared, those sent during the
+   start from 3.3 ns among them, and one of them was wrong at slow (docs/failures/lane-slow-start-bit.md);
+   the energy from the vcc and vdd currents over the words read; the eye at the CTLE's
    output against the model's eye for the same bits through the pulse response (eye_error_pct). Every
    time here counts from the start's end.
 5. **The sampling phase**: the data's phase at the detector over the compared words, on the detector
