@@ -46,7 +46,7 @@ help:
 	@echo "make sensitivity [MC='RUN...'] outside CI: each instance's mismatch draw by one sigma on the detector's and"
 	@echo "                               the clock's decks at tt (schematic and extracted), ranked; the record written"
 	@echo "                               to sweeps/results/sensitivity_tt.txt; MC: signoff sim runs of their 30 seeds"
-	@echo "make lane [CORNER=tt]          the lane at one corner: block simulations, the logic on the model for the"
+	@echo "make lane [CORNER=tt]          the lane at one corner: the logic on the corner's stated set for the"
 	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
 	@echo "make logic                     the logic bench: the RTL under cocotb around the model, tt, slow, fast"

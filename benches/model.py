@@ -180,9 +180,10 @@ def lane_bench(ctx, jobs, start, half=False):
     out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse, lane_mode=lane_mode)
     info += out["info"]
     cpu = [c for _, c, _ in ctx.times()]
-    info.append(f"ngspice CPU: {sum(cpu[:before_lane]):.0f} s before the transistor lane (its operating point check "
-                f"and the block simulations: lane_charac.txt has each run's), {sum(cpu[before_lane:]):.0f} s in its "
-                f"{len(cpu) - before_lane} transistor lane runs")
+    before = (f"{sum(cpu[:before_lane]):.0f} s before the transistor lane (its start check and the block simulations: "
+              "lane_charac.txt has each run's)" if before_lane else "none before the transistor lane (the stated set)")
+    info.append(f"ngspice CPU: {before}, {sum(cpu[before_lane:]):.0f} s in its {len(cpu) - before_lane} transistor "
+                "lane runs")
     pct = None
     if not half and params.pulse is None:
         info.append(f"CTLE output eye: transistors {out['eye']['height'] * 1e3:.1f} mV over {out['eye']['bits']} bits; "
