@@ -25,9 +25,8 @@ the detector's clock by 2) runs at tt as a long run outside CI (`make lane-half`
 sweeps/results/lane_half_tt.txt), and CI's idle bench measures the lane's idle power over its active power
 at tt. The two-lane slice (circuits/lanes2.spice, signoff/lanes2.toml) shares one reference loop between two
 lanes, trained in turn by the two-lane logic (rtl/beryl_logic2.sv). docs/datasheet.md is the datasheet.
-What is not met or not built yet is in signoff/pending: the lane at slow (1 error in 280 bits in CI's
-last run, a regression of this revision), the loop's and the termination's cells drawn, and the link
-model's jitter tolerance.
+What is not met or not built yet is in signoff/pending: the loop's and the termination's cells drawn,
+and the link model's jitter tolerance.
 
 ## Block diagram
 
