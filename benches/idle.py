@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from beryl import idlepower, lanestart  # noqa: E402
-from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.kit import MODEL_NICE, BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.lanedeck import UI, deck, initial_conditions, prepared, rail_nodes  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
 
@@ -70,8 +70,8 @@ def one_run(ctx, idle, stop_ns, window_ns):
     name = "idle_idle" if idle else "idle_active"
     text, _ = prepared(ctx, codes, lambda c: deck(ctx, c, int(round(stop_ns * 1e-9 / UI)) + 2, stop_ns,
                                                   closed=not idle, name=name, save=RAILS), name=name)
-    # a hang guard (kit.Context.run multiplies it by its load factor): the bench yields its CPU to the lane
-    # (beryl.kit.yield_to_the_lane); beside other benches (a run of 2026-12-22 with about twenty ngspice
+    # a hang guard (kit.Context.run multiplies it by its load factor): the bench gives up some CPU priority
+    # (beryl.kit.MODEL_NICE); beside other benches (a run of 2026-12-22 with about twenty ngspice
     # processes on the eight cores) its 14.5 ns of lane had not ended at the earlier guard's 42 minutes
     ctx.run(name, text, minutes=40)
     plot = lanestart.shifted(ctx.dir / f"{name}.raw")
@@ -96,7 +96,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the idle bench: idle power over active power")
     ap.add_argument("--corner", default="tt")
     args = ap.parse_args(argv)
-    # no yield: its two whole-lane runs are one chain, as the lane's closed loop is (see benches/model.py)
+    # its two whole-lane runs are one chain: MODEL_NICE, as the model bench's (beryl.kit)
+    yield_to_the_lane(MODEL_NICE)
     start = time.monotonic()
     try:
         ctx = Context("idle", args.corner)

@@ -68,7 +68,7 @@ sys.path.insert(0, str(ROOT))
 
 from beryl import lanebench, logicsim, termcal  # noqa: E402
 from beryl.charac import BASE, measure  # noqa: E402
-from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.kit import LANE_NICE, MODEL_NICE, BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 from beryl.model.evaluate import FIGURES, evaluate  # noqa: E402
 from beryl.termsearch import R_EXT  # noqa: E402
@@ -245,10 +245,10 @@ def main(argv=None):
     if args.half and not args.lane:
         print("model: --half is the half-speed lane bench and needs --lane", file=sys.stderr)
         return 1
-    # the model bench keeps its CPU priority, as the lane's: its VCO chain (search, lock point, noise decks, the
-    # ring's 23 ns transient last) is its longest part and runs one deck after another; yielding, it was left
-    # at its third step at 65 minutes of CI's run at 48ade75 while every lane ran its closed loop, and would
-    # have ended CI's run last
+    # CPU priority (beryl.kit): the lane bench gives up LANE_NICE, the model bench MODEL_NICE; the model's chain
+    # (search, lock point, noise decks, the ring's 23 ns transient last) at the lowest priority, BENCH_NICE,
+    # was left at its third step at 65 minutes of CI's run at 48ade75 and would have ended that run last
+    yield_to_the_lane(LANE_NICE if args.lane else MODEL_NICE)
     start = time.monotonic()
     name = ("lane_half" if args.half else "lane") if args.lane else "model"
     try:

@@ -38,18 +38,24 @@ EXTRA_MODELS = ("sg13g2_esd.lib",)
 # `minutes` in signoff/lane.toml bounds the whole.
 LOAD_FACTOR = 3
 
-# CPU priority of the benches that are not the lane (os.nice increment; their ngspice runs inherit it): in
-# a whole signoff run every core is busy for most of it, and the lane bench (block simulations, then the
-# whole lane's closed loop) is the spec check's longest, so it is given the cores first; the others' work
-# and figures are the same, only their share of the cores while the lane runs is smaller. The flow bench
-# (one OpenROAD process at a time, under its stock flow's own time-out), the model bench and the idle bench
-# (long chains of decks, one after another, which otherwise end a CI run last) keep their priority.
+# CPU priority (os.nice increments; a bench's ngspice runs inherit its own): in a whole CI run every core is
+# busy for its first hour, and the run ends with the longest chain of decks that must run one after another,
+# so the longer a bench's chain, the larger its share of the cores. The two-lane slice (its logic, its
+# open-loop runs, then the closed loop of both lanes, some 55 min of CPU one deck after another) keeps the
+# top priority (none given up); the lane bench (its open-loop runs, then the closed loop, 35 to 41 min)
+# gives up LANE_NICE; the model and idle benches (a VCO chain, then the noise decks; two whole-lane runs)
+# MODEL_NICE; every other bench BENCH_NICE (yield_to_the_lane). In CI's run at 2af3e02, all but the last at
+# the top priority, the slice's closed loop began at 38 min and ended the run at some 105 min, while the
+# lanes ended at about 90. The work and the figures are the same at any priority.
 BENCH_NICE = 5
+LANE_NICE = 1
+MODEL_NICE = 3
 
 
-def yield_to_the_lane():
-    """Lower this process's CPU priority by BENCH_NICE (benches other than the lane call it first)."""
-    os.nice(BENCH_NICE)
+def yield_to_the_lane(step=BENCH_NICE):
+    """Lower this process's CPU priority by step (BENCH_NICE unless given: LANE_NICE for the lane bench,
+    MODEL_NICE for the model and idle benches)."""
+    os.nice(step)
 
 
 class BenchError(RuntimeError):
