@@ -43,13 +43,13 @@ LOAD_FACTOR = 3
 # so the longer a bench's chain, the larger its share of the cores. The two-lane slice (its logic, its
 # open-loop runs, then the closed loop of both lanes, some 55 min of CPU one deck after another) keeps the
 # top priority (none given up); the lane bench (its open-loop runs, then the closed loop, 35 to 41 min)
-# gives up LANE_NICE; the model and idle benches (a VCO chain, then the noise decks; two whole-lane runs)
+# gives up LANE_NICE; the model and idle benches (a VCO chain, then the noise decks, some 33 min; two whole-lane runs)
 # MODEL_NICE; every other bench BENCH_NICE (yield_to_the_lane). In CI's run at 2af3e02, all but the last at
-# the top priority, the slice's closed loop began at 38 min and ended the run at some 105 min, while the
+# the top priority, the slice's closed loop began at 38 min and was still running at 110 min, while the
 # lanes ended at about 90. The work and the figures are the same at any priority.
 BENCH_NICE = 5
 LANE_NICE = 1
-MODEL_NICE = 3
+MODEL_NICE = 2
 
 
 def yield_to_the_lane(step=BENCH_NICE):

@@ -82,3 +82,27 @@ merged netlist again since the VCO's redesign, docs/failures/lane-fast-op-merged
 At 397b853 (2026-12-22, the landing CI of that stop, on a clean clone: the draws tool beside the same circuits
 and benches, the simulation cache still in): 5320 s (89 min) in all; no breakdown was kept. The three
 mismatch seeds' lane benches still failed at their first whole-lane operating point in a minute or two.
+
+Moved from the README at 2af3e02 (the paragraph it had before that run):
+
+The last whole CI run that ended was the landing run of 397b853 (2026-12-22): 5320 s, no breakdown kept,
+with the simulation cache still in and the mismatch seeds failing in minutes. CI's run at e437c2b
+(2026-12-22, `.ci/run` on a clean clone, signoff -j 12 a configuration) was stopped
+at 76 min on two failures, the lane at slow and the clkbuf bench at slow, both mended at 48ade75. It
+showed every core busy from the start (a load of 22 to 31 on the 8 cores), the lane's three mismatch
+samples, the longest runs, starting only 35, 40 and 48 minutes in, behind every other bench's corners,
+and the model benches half through their block simulations at 74 min at their lower priority. The
+ngspice CPU by bench in this revision's `signoff sim` runs: the lane at tt 3282 s (block simulations
+1418 s, the transistor lane 1864 s); a mismatch sample 4235 s (1774 s + 2461 s, before 48ade75); the model
+3610 to 3750 s a corner; idle about 1900 s; the two-lane slice about 3500 s; the logic bench's block
+simulations about 4200 s and its cases 624 s; the detector's and the clock's 30 seeds about 2000 s and
+1400 s; some 52 000 s in all, more than 108 minutes of the 8 cores. Cut at 48ade75: the logic bench on
+its stated sets (about 4200 s), a sample's lane bench with no block simulation (about 1200 s each), and
+signoff's -j three times the cores, so that every lane sample starts in the first wave; the long
+benches' hang guards are 150 minutes. The run at 48ade75 (-j 24, a clean
+clone): the lane's samples started in its first minute and were in their closed loops by about 35
+minutes, but at 79 minutes, with every lane in its closed loop, the model benches, yielding to the lanes,
+were only at their detector decks (the third and fourth of their chains' steps), which would have ended
+it past its limit; since 308aa99 the model and idle benches keep their priority. Its end was not reached
+in this session, so CI's time for this revision is not known.
+That state's landing CI (ca1594c) was stopped at its 7200 s (docs/failures/ci-stop-time-out-ca1594c.md).

@@ -161,9 +161,9 @@ detector's samplers at 2.5 times cml_latch's tail, its level shifters' sinks as 
 `signoff sim signoff/lane.toml model --corner C` at 56d252f, 2026-12-22; model figures on transistor block
 simulations at each corner): the margin at 1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the
 worse of +-300 ppm. The random jitter is an estimate with the noise the model names (the README's "The link
-model"), the ring pairs' base noise now among it. Mismatch is not in the margin: its lines below
-(transistors, 30 fixed seeds at tt, `signoff sim signoff/lane.toml detector` and `clock --corner tt
---samples 30` at affbcc8 and be86499) stand beside it, and the last line takes them from it.
+model"), the ring pairs' base noise now among it; CI's run at 2af3e02 gave the same margins, rj and loop
+figures to four digits. Mismatch is not in the margin: its lines below (transistors, 30 fixed seeds at tt,
+the detector and clock benches of CI's run at 2af3e02) stand beside it, and the last line takes them from it.
 
 | | tt | slow | fast |
 |---|---|---|---|
@@ -182,16 +182,17 @@ model"), the ring pairs' base noise now among it. Mismatch is not in the margin:
 | VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.1 | -77.3 | -75.3 |
 | 5 Gb/s mode: rj, margin, UI | 0.0140, 0.328 | 0.0139, 0.333 | 0.0153, 0.306 |
 | the transistor lane's sampling phase less the model's (lane bench at tt, phase_error_ui), UI | -0.013 | | |
-| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 29 of 30 seeds at affbcc8), UI | 0.143 | | |
-| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench, be86499), UI | 0.074 | | |
-| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench, be86499; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 8.2 | | |
-| **the margin less the two mismatch terms that move a sampling instant, their quadrature sum (0.161 UI), for a part at three sigma, UI (aim: at least 0.1)** | **0.041** | | |
+| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 of 30 seeds, CI's run at 2af3e02), UI | 0.105 | | |
+| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench, CI's run at 2af3e02), UI | 0.0736 | | |
+| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench, CI's run at 2af3e02; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 8.24 | | |
+| **the margin less the two mismatch terms that move a sampling instant, their quadrature sum (0.129 UI), for a part at three sigma, UI (aim: at least 0.1)** | **0.074** | | |
 
 What moved: the ring pairs' base noise (4kT rb with rb 36.0 ohm a transistor at tt, three Nx=1 units of
 108.0 ohm, and 2q Ib) took the ring's output-node period jitter from 222 to 253 fs at tt and the margin
 from 0.2169 to 0.2074 UI (the noise run at 47b77a2); the level shifters' unit sinks moved the detector's
 lock point by +0.001 UI and the margin to 0.2023 UI; the row is met at every corner, with 0.002 UI to
-spare at tt. Under mismatch a part at three sigma keeps 0.041 UI: the README's mismatch section gives the
+spare at tt. Under mismatch a part at three sigma keeps 0.074 UI (0.041 UI with affbcc8's 29 detector seeds):
+the README's mismatch section gives the
 offsets by cause and the two trims (the lock point's, from the PRBS checker's errors at the eye's edges;
 cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up calibration would set.
 
