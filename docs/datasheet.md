@@ -97,14 +97,14 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of CI's run on a clean clone of main at b05f903 (2026-12-22, 3275 s). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 2af3e02 (a clean clone, 2026-12-23). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | prbs_errors_typical | at most 0 | bits | **0** |  |  | T, X | lane |
-| prbs_bits_typical | at least 254 | bits | **320** |  |  | T, X | lane |
+| prbs_bits_typical | at least 254 | bits | **279** |  |  | T, X | lane |
 | prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T, X | lane |
-| prbs_bits_corners | at least 254 | bits | **320** | **280** | **320** | T, X | lane |
+| prbs_bits_corners | at least 254 | bits | **279** | **273** | **299** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T | pad |
@@ -113,46 +113,46 @@ Figures of CI's run on a clean clone of main at b05f903 (2026-12-22, 3275 s). Bo
 | kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
 | kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
 | kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.794** | **11.43** | **11.08** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5252** | **0.3613** | **0.6296** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.64** | **8.957** | **10.34** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4931** | **0.4337** | **0.6642** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2169** | **0.2334** | **0.2143** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0277 | 0.0240 | 0.0285 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.975** | **3.104** | **0.6220** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **14.47** |  |  | T, X | lane |
-| logic_failures | at most 0 |  | **0** |  |  | L | logic |
-| logic_cases | at least 2 |  | **15** |  |  | L | logic |
+| jtf_bw_full | 4 to 12 | MHz | **9.343** | **11.47** | **11.12** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5445** | **0.3604** | **0.6277** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.69** | **8.995** | **10.38** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4913** | **0.4323** | **0.6623** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2023** | **0.2223** | **0.2062** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.809** | **2.628** | **0.5270** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **14.50** |  |  | T, X | lane |
+| logic_failures | at most 0 |  | not measured |  |  | L | logic |
+| logic_cases | at least 2 |  | not measured |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.3000** | **0.1000** | **0.3840** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4305 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4295 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.40 | -77.73 | -75.57 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3316** | **0.3382** | **0.3102** | M (on T, X) | model |
-| prbs_errors_mismatch | at most 0 | bits | no sample gave a value |  |  | T, X | lane |
-| prbs_bits_mismatch | at least 254 | bits | no sample gave a value |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1611 about -0.0023: -0.1634 to 0.1588 (30 samples) |  |  | T, X | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 12.92 about -0.6375: -13.55 to 12.28 (30 samples) |  |  | T, X | clock |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.08 | -77.30 | -75.27 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3275** | **0.3332** | **0.3058** | M (on T, X) | model |
+| prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
+| prbs_bits_mismatch | at least 254 | bits | **275 to 283 (3 samples)** |  |  | T, X | lane |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1054 about 0.0983: -0.0071 to 0.2038 (30 samples) |  |  | T, X | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 8.243 about -3.256: -11.50 to 4.987 (30 samples) |  |  | T, X | clock |
+| duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0736 about -0.0073: -0.0809 to 0.0663 (30 samples) |  |  | T, X | clock |
+| energy_goal (stretch) | at most 10 | pJ/bit | 14.50 |  |  | T, X | lane |
+| jtol_high_freq (stretch) | at least 0.3 | UIpp | not measured |  |  | M (on T, X) | model |
+| jtol_low_freq (stretch) | at least 1.5 | UIpp | not measured |  |  | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
-| lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
-| lanes2_prbs_bits | at least 254 | bits | **320** |  |  | T, X | lanes2 |
-| lanes2_energy | at most 20 | pJ/bit | **14.21** |  |  | T, X | lanes2 |
-| lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at b05f903, the last whole run that ended; the figures of this revision (each
-bench's `signoff sim`, 2026-12-22) are in the README under Results: the lane's three mismatch seeds 0
-errors in 280 bits each (prbs_errors_mismatch and prbs_bits_mismatch met), the margin with the ring pairs'
-base noise 0.2023 / 0.2223 / 0.2064 UI (the timing budget below). The PRBS figures are short transistor
-runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
+That table is CI's run at 2af3e02 (a clean clone, 2026-12-23): every binding row met but the logic bench's
+two, which signoff voided in that run (the bench listed cells whose netlist it never read; its own figures
+0 failures in 15 cases; mended at 539ed28); the two-lane slice's rows are not in it (its run was stopped
+before its end; the README says why). The PRBS figures are short transistor runs (the bits shown, no error
+rate); the margin and jitter are the model's estimates at 1e-12.
 
 ## Timing budget at 10 Gb/s (model)
 
@@ -296,7 +296,7 @@ substrate coupling between them is modelled.
 - docs/layout-ctle.png, docs/layout-cml_latch.png, docs/layout-cml_xor.png, docs/layout-clkbuf.png: the
   drawn data-path cells (areas and extracted wiring in the section "Drawn cells" above).
 - docs/lanes2-tt.png: the two-lane slice at tt (transistors, the drawn cells extracted): each lane's loop control voltage and data phase over the closed loop, lane a at +300 ppm, lane b at -300 ppm and a quarter UI late (`python3 benches/lanes2_plot.py` on the lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22).
-- docs/mismatch-tt.png: the detector's lock-point offset, the clock's I-to-Q error offset and cki's duty-cycle error offset over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at 246773e), with their mean and three sigma.
+- docs/mismatch-tt.png: the detector's lock point, the clock's I-to-Q error and cki's duty-cycle error over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at 2af3e02, `python3 benches/mismatch_plot.py`), with their mean and three sigma.
 
 ## Open items
 
