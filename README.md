@@ -139,7 +139,7 @@ signoff/pending, which CI prints.
 
 ## Two commands, on a fresh machine
 
-    make lane     # the lane at tt: block simulations, the logic on the model for the codes, PRBS7 through
+    make lane     # the lane at tt: the logic on the stated set for the codes, PRBS7 through
                   # transmitter, channel, pads and the whole transistor lane; prints prbs_errors,
                   # bits_compared, eye_error_pct, energy_pj_bit (CORNER=slow or fast for the others)
     make test     # the tests: the drawn blocks' GDS (make layout), then `signoff run` whole on each
@@ -657,8 +657,10 @@ a code written for a lane (TRIM_OVR, CODE_OVR, ICP_OVR) while it holds the share
 lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); the register
 map is beryl_logic2.sv's header.
 
-The bench (signoff/lanes2.toml, bench lanes2, benches/lanes2.py): the block simulations the logic and the
-lanes need at tt (term, vco, loop), the two-lane logic on the model (beryl.analog2.Slice: two lanes'
+The bench (signoff/lanes2.toml, bench lanes2, benches/lanes2.py): the corner's stated set (the lane
+bench's, tests/cases/lane_CORNER.json, which the model bench holds to its block simulations; until this
+revision the bench ran the term, vco and loop decks itself, the same figures to every digit), the
+two-lane logic on the model (beryl.analog2.Slice: two lanes'
 models and the shared loop's; the RTL in Icarus under cocotb, lane a's data 300 ppm fast and lane b's 300
 ppm slow), its three cases (beryl.logiccases2: both cold starts; lane a's acquisition that can't succeed,
 its VCO short of 5 GHz, while lane b comes up after it; lane a re-acquired after a lost lock while lane b
