@@ -110,7 +110,11 @@ failures in 15 cases; the cells are off its entry since 539ed28, as the flow ben
 stretch rows, all missed: lock_offset_mismatch 0.105 UI at three sigma (each seed's lock point on the
 detector bench's axis, their mean +0.098 UI), quadrature_error_mismatch 8.24 deg, duty_skew_mismatch
 0.0736 UI; energy_goal 14.50 pJ/bit against 10, missed; jtol_high_freq and jtol_low_freq not measured
-(the model has no jitter tolerance yet: signoff/pending). The two-lane slice's rows are not in it: that
+(the model has no jitter tolerance yet: signoff/pending). CI's run at 2b796bc (a clean clone, begun 03:38
+UTC, 2026-12-23; the same code with the CPU priorities of beryl.kit): signoff/lane.toml SIGNOFF PASS (spec
+check 5367 s, every row of it met, the logic bench's two among them), signoff/vco.toml and
+signoff/datapath.toml SIGNOFF PASS; its two-lane slice was still in its closed loop at 97 min, when the
+session that ran it ended. The two-lane slice's rows are not in the table: that
 run's slice was stopped before its end (below); at b05f903 they were 0 errors in 320 bits a lane, 14.21
 pJ/bit and 0 training failures, and its three logic cases passed again in this run.
 The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane
