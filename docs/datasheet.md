@@ -97,7 +97,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (the README's "The link model").
 
 <!-- spec table: begin -->
-Figures of CI's run at 2af3e02 (a clean clone, 2026-12-23). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -121,8 +121,8 @@ Figures of CI's run at 2af3e02 (a clean clone, 2026-12-23). Bold: met at every c
 | timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
 | model_eye_agreement | at most 20 | % | **1.809** | **2.628** | **0.5270** | M against T, X | lane |
 | energy | at most 20 | pJ/bit | **14.50** |  |  | T, X | lane |
-| logic_failures | at most 0 |  | not measured |  |  | L | logic |
-| logic_cases | at least 2 |  | not measured |  |  | L | logic |
+| logic_failures | at most 0 |  | **0** |  |  | L | logic |
+| logic_cases | at least 2 |  | **15** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
@@ -146,13 +146,13 @@ Figures of CI's run at 2af3e02 (a clean clone, 2026-12-23). Bold: met at every c
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
+| lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
+| lanes2_prbs_bits | at least 254 | bits | **280** |  |  | T, X | lanes2 |
+| lanes2_energy | at most 20 | pJ/bit | **14.24** |  |  | T, X | lanes2 |
+| lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at 2af3e02 (a clean clone, 2026-12-23): every binding row met but the logic bench's
-two, which signoff voided in that run (the bench listed cells whose netlist it never read; its own figures
-0 failures in 15 cases; mended at 539ed28); the two-lane slice's rows are not in it (its run was stopped
-before its end; the README says why). The PRBS figures are short transistor runs (the bits shown, no error
-rate); the margin and jitter are the model's estimates at 1e-12.
+That table is CI's run at 2b796bc (a clean clone, 2026-12-23, 99 min): every binding row met. The PRBS figures are short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 
 ## Timing budget at 10 Gb/s (model)
 
@@ -296,7 +296,7 @@ substrate coupling between them is modelled.
 - docs/layout-ctle.png, docs/layout-cml_latch.png, docs/layout-cml_xor.png, docs/layout-clkbuf.png: the
   drawn data-path cells (areas and extracted wiring in the section "Drawn cells" above).
 - docs/lanes2-tt.png: the two-lane slice at tt (transistors, the drawn cells extracted): each lane's loop control voltage and data phase over the closed loop, lane a at +300 ppm, lane b at -300 ppm and a quarter UI late (`python3 benches/lanes2_plot.py` on the lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22).
-- docs/mismatch-tt.png: the detector's lock point, the clock's I-to-Q error and cki's duty-cycle error over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at 2af3e02, `python3 benches/mismatch_plot.py`), with their mean and three sigma.
+- docs/mismatch-tt.png: the detector's lock point, the clock's I-to-Q error and cki's duty-cycle error over 30 fixed seeds at tt (transistors; the detector and clock benches of CI's run at 2b796bc, `python3 benches/mismatch_plot.py`), with their mean and three sigma.
 
 ## Open items
 
