@@ -148,14 +148,14 @@ lane-seeds: venv layout xschem-build
 	      || tail -3 $$d/command.log; done; \
 	} > sweeps/results/lane_seeds_tt.txt; cat sweeps/results/lane_seeds_tt.txt; exit $$status
 
-# The offsets by cause, outside CI (beryl/sensitivity.py): each instance's mismatch draw moved alone by one
+# The offsets by cause, outside CI (beryl/mismatch/sensitivity.py): each instance's mismatch draw moved alone by one
 # sigma on the detector bench's and the clock bench's nominal decks at tt, on the schematics (circuits/'
 # leaf cells) and on the cells as signoff gives them (the drawn cells extracted: the cells netlist of a
 # signoff sim run of one sample of each bench), three ngspice at once. The tables, pass or fail, are written
 # to sweeps/results/sensitivity_tt.txt, which is committed; MC='RUN ...' (signoff sim run folders of the
 # detector's and the clock's 30 seeds at tt, of the same commit) puts the samples' sigma beside each
 # root-sum-square, and each sample's figure against the extracted record's linear prediction from that
-# sample's own draws (beryl.sensitivity check). SENS_JOBS: ngspice at once (3).
+# sample's own draws (beryl.mismatch.sensitivity check). SENS_JOBS: ngspice at once (3).
 SENS_OUT := build/sensitivity
 SENS_JOBS ?= 3
 sensitivity: venv layout
@@ -164,20 +164,20 @@ sensitivity: venv layout
 	signoff sim signoff/lane.toml detector clock --corner tt --samples 1 -j 2 --out build/signoff/sens_cells \
 	    > $(SENS_OUT)/cells.out 2>&1 || status=$$?; \
 	for b in detector clock; do \
-	  $(PY) -m beryl.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --out $(SENS_OUT)/$${b}_schematic \
+	  $(PY) -m beryl.mismatch.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --out $(SENS_OUT)/$${b}_schematic \
 	      > $(SENS_OUT)/$${b}_schematic.out 2>&1 || status=1; \
 	  cells=build/signoff/sens_cells/spec/$$b/tt_sample_1/cells.spice; \
-	  if [ -f $$cells ]; then $(PY) -m beryl.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --cells $$cells \
+	  if [ -f $$cells ]; then $(PY) -m beryl.mismatch.sensitivity run $$b --corner tt --jobs $(SENS_JOBS) --cells $$cells \
 	      --out $(SENS_OUT)/$${b}_extracted > $(SENS_OUT)/$${b}_extracted.out 2>&1 || status=1; \
 	  else echo "no cells netlist $$cells: signoff sim failed" >> $(SENS_OUT)/cells.out; status=1; fi; \
 	done; \
-	{ echo "# The offsets by cause at tt: each instance's mismatch draw moved alone by one sigma (beryl/sensitivity.py),"; \
+	{ echo "# The offsets by cause at tt: each instance's mismatch draw moved alone by one sigma (beryl/mismatch/sensitivity.py),"; \
 	  echo "# written by make sensitivity on $$(date -u +%Y-%m-%d) at $$(git rev-parse --short HEAD) (exit status $$status)."; \
 	  echo "# Cells: schematic (circuits/) and as signoff gives them (build/signoff/sens_cells); MC: $(or $(MC),none)."; \
 	  for f in $(SENS_OUT)/*_schematic/sensitivity.json $(SENS_OUT)/*_extracted/sensitivity.json; do \
-	    echo; $(PY) -m beryl.sensitivity table $$f $(foreach m,$(MC),--mc $(m)) || status=1; done; \
+	    echo; $(PY) -m beryl.mismatch.sensitivity table $$f $(foreach m,$(MC),--mc $(m)) || status=1; done; \
 	  for b in detector clock; do f=$(SENS_OUT)/$${b}_extracted/sensitivity.json; [ -f $$f ] || continue; \
-	    for m in $(MC); do if [ -d $$m/spec/$$b ]; then echo; $(PY) -m beryl.sensitivity check $$f --mc $$m \
+	    for m in $(MC); do if [ -d $$m/spec/$$b ]; then echo; $(PY) -m beryl.mismatch.sensitivity check $$f --mc $$m \
 	      --out $(SENS_OUT)/check_$$b --jobs $(SENS_JOBS) || status=1; fi; done; done; \
 	  echo "== runs that failed =="; grep -h -i "fail\|error" $(SENS_OUT)/*.out || echo "(none)"; \
 	} > sweeps/results/sensitivity_tt.txt; cat sweeps/results/sensitivity_tt.txt; exit $$status
@@ -248,23 +248,23 @@ lvs: layout
 # The specification's table in the README and the datasheet, from the last whole signoff runs' records.
 tables: venv
 	@test -n "$(RUN)" || { echo "give RUN='the run that made the figures'"; exit 2; }
-	$(PY) -m beryl.tables --run "$(RUN)" --lane build/signoff/lane/spec/values.csv \
+	$(PY) -m beryl.views.tables --run "$(RUN)" --lane build/signoff/lane/spec/values.csv \
 	    --vco build/signoff/vco/spec/values.csv --datapath build/signoff/datapath/spec/values.csv \
 	    --write README.md docs/datasheet.md
 
 # The leaf cells' netlists are generated: xschem in batch (no X display) on xschem/CELL.sch, the top as a
 # .subckt in its symbol's port order with its nested sub-schematics in the same file, through the
-# project's xschemrc (which sources the kit's), behind a header that says so (beryl/xschemcheck.py).
+# project's xschemrc (which sources the kit's), behind a header that says so (beryl/views/xschemcheck.py).
 # `make netlist` writes build/xschem/CELL.spice and the committed circuits/CELL.spice; `make xschem-build`
 # writes build/xschem/ only, for signoff's [[rebuilt]] (signoff/lane.toml): the committed files must equal
 # a fresh netlist. xschem's own output and logs are in build/xschem/raw/.
 netlist:
-	$(BASE_PY) -m beryl.xschemcheck --write $(LEAF_CELLS) $(SLICE_CELLS)
+	$(BASE_PY) -m beryl.views.xschemcheck --write $(LEAF_CELLS) $(SLICE_CELLS)
 
 xschem-build:
 	@rm -f $(XSCHEM_OUT)/*.spice
-	$(BASE_PY) -m beryl.xschemcheck --write --no-copy $(LEAF_CELLS) $(SLICE_CELLS)
+	$(BASE_PY) -m beryl.views.xschemcheck --write --no-copy $(LEAF_CELLS) $(SLICE_CELLS)
 
 # Compares build/xschem/ (written here, circuits/ untouched) with XSCHEM_REF (circuits/ unless given).
 xschem-check: xschem-build venv
-	$(PY) -m beryl.xschemcheck --ref $(XSCHEM_REF) $(LEAF_CELLS) $(SLICE_CELLS)
+	$(PY) -m beryl.views.xschemcheck --ref $(XSCHEM_REF) $(LEAF_CELLS) $(SLICE_CELLS)

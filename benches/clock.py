@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""The clock bench: the I-to-Q phase error at the detector's clock inputs, as transistors (beryl.matching).
+"""The clock bench: the I-to-Q phase error at the detector's clock inputs, as transistors (beryl.mismatch.matching).
 
     python3 benches/clock.py [--corner tt] [--seed N]      (signoff sets the corner and the seed)
 
-The VCO (vco, with tune, centre_dac and bias, beryl.vcosearch's deck; vco and tune as signoff gives them,
+The VCO (vco, with tune, centre_dac and bias, beryl.charac.vcosearch's deck; vco and tune as signoff gives them,
 extracted where drawn) loaded by clkbuf, the centring DAC at mid-scale and vctl = vref, one transient
-from its operating point (the ring kicked off balance) of beryl.matching.CLOCK_STOP; from CLOCK_SETTLE on,
+from its operating point (the ring kicked off balance) of beryl.mismatch.matching.CLOCK_STOP; from CLOCK_SETTLE on,
 the phase of ckq behind cki at clkbuf's outputs against 90 degrees, and cki's duty-cycle error as the odd
 bits' sampling instant against the even ones' in UI (in this lane ckq clocks only div40 and a dummy).
 Prints `quadrature_deg = X` (the I-to-Q error, degrees) and `duty_skew_ui = Y` (the duty-cycle error, UI),
@@ -23,8 +23,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import matching, raw, vcosearch  # noqa: E402
+from beryl.charac import vcosearch  # noqa: E402
 from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
+from beryl.measure import raw  # noqa: E402
+from beryl.mismatch import matching  # noqa: E402
 from beryl.model.params import CENTRE_CODES  # noqa: E402
 
 CODE = CENTRE_CODES // 2

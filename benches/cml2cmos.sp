@@ -4,7 +4,7 @@
 *
 * Clock instance xck: PULSE with 50 ps edges (0-100%), 0.3 V a side around vcc - 1.05 V (level C),
 *   inp - inn crossing upwards at 1.0 ns + k x 800 ps and downwards 400 ps later (50 % duty).
-* Data instance xdat: bits 40..63 of beryl.prbs.prbs7(127), made by
+* Data instance xdat: bits 40..63 of beryl.measure.prbs.prbs7(127), made by
 *   pwl(bits, ui=800e-12, edge=50e-12, high=0.15, low=-0.15, t0=1.2e-9, idle=-0.15)
 *   (and the complement for inn) around vcc - 0.15 V (level D): an edge at 1.2 ns + n x 800 ps
 *   wherever bit n differs from bit n-1.

@@ -22,7 +22,7 @@
 *   latch_vce_max_v, latch_vbc_max_v  x1's largest Vce and Vbc over any npn, transients included
 *                  (the kit's limits: 1.6 V and +0.4 V)
 *
-* Data: 40 bits, bits 72..111 of beryl.prbs.prbs7(127), made by
+* Data: 40 bits, bits 72..111 of beryl.measure.prbs.prbs7(127), made by
 *   pwl(prbs7(127)[72:112], ui=200e-12, edge=25e-12, high=0.15, low=-0.15, t0=150e-12, idle=-0.15)
 * around a common mode of vcc - 0.15 V (level D). Clock: PULSE with 40 ps edges (0-100%),
 * 0.3 V a side around vcc - 1.05 V (level C).

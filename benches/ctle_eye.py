@@ -3,7 +3,7 @@
     python3 benches/ctle_eye.py [--corner tt] [--plot docs/ctle-eye.png]
 
 Bench (transistor schematic of the IP's blocks, ideal parts only on the bench side):
-  transmitter  PRBS7 (beryl.prbs: x^7+x^6+1 from all ones) at 10 Gb/s, 25 ps edges (0-100%),
+  transmitter  PRBS7 (beryl.measure.prbs: x^7+x^6+1 from all ones) at 10 Gb/s, 25 ps edges (0-100%),
                800 mVppd into a matched load: +-0.4 V EMF a side behind 50 ohm, DC-coupled with
                its common mode at 0.46 vcc (the receiver's vcm at no load)
   channel      channel/channel.spice (beryl.channel: 15 dB at 5 GHz)
@@ -13,7 +13,7 @@ Bench (transistor schematic of the IP's blocks, ideal parts only on the bench si
   CTLE         ctle, its own vcc source (for its current), 10 fF of wire on each output
   load         hogge_pd's data input: two cml_latch data pairs (clocked in antiphase by a bench
                5 GHz clock at level C, as hogge_pd's L1 and L3 are) and 4 fF of wire a side
-Measured with beryl.eye on the differential waveforms, with the bits sent: eye height (mV,
+Measured with beryl.measure.eye on the differential waveforms, with the bits sent: eye height (mV,
 differential, inner, at the best sampling phase) and width (UI, at the zero crossing), over the
 bits after 3 ns of settling, at the CTLE output and at the pad.
 
@@ -31,10 +31,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl.eye import EyeError, eye  # noqa: E402
 from beryl.kit import BenchError, Context, measured  # noqa: E402
-from beryl.prbs import prbs7, pwl  # noqa: E402
-from beryl.raw import RawError, read  # noqa: E402
+from beryl.measure.eye import EyeError, eye  # noqa: E402
+from beryl.measure.prbs import prbs7, pwl  # noqa: E402
+from beryl.measure.raw import RawError, read  # noqa: E402
 
 UI = 100e-12
 EDGE = 25e-12

@@ -2,7 +2,7 @@
 * every word bit against the stream sent, scans the inputs' setup and hold, and prints the timing
 * the word gives the logic. Written by benches/stimulus/demux15.py from its template; edit those.
 *
-* Stimulus: the serial stream b = beryl.prbs.prbs7(127), repeated; lane k carries
+* Stimulus: the serial stream b = beryl.measure.prbs.prbs7(127), repeated; lane k carries
 *   d_k(n) = b[(8n + k) mod 127], n = 0 .. 26 (d_k the k-th bit of each group of eight, as in the
 *   lane), 0 / vdd with 50 ps edges (0-100 %). Bit n is centred on the rising edge n of ck1g25:
 *   ck1g25 is a PULSE 0 to vdd with 50 ps edges, crossing vdd/2 upwards at 1.0 ns + n x 800 ps and

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The flow bench: the logic (rtl/, top beryl_logic) through Yosys and the kit's stock OpenROAD flow for
 ihp-sg13g2 to a routed block, then OpenSTA at the slow and the fast corner, one corner loaded at a time,
-with the SDC's 5% derates (beryl/flow.py does the work; flow/ holds the design's config.mk, SDC, track,
+with the SDC's 5% derates (beryl/views/flow.py does the work; flow/ holds the design's config.mk, SDC, track,
 routing and post-CTS scripts and the timing script).
 
     python3 benches/flow.py [--rtl DIR] [--png FILE]
@@ -29,7 +29,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import flow  # noqa: E402
+from beryl.views import flow  # noqa: E402
 
 FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "cells", "area_um2", "utilisation_pct",
            "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",

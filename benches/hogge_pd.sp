@@ -1,6 +1,6 @@
 * hogge_pd bench: the detector's characteristic over the data-to-clock phase, and its bits.
 *
-* Stimulus (bench sources only): dp/dn carry PRBS7 at 10 Gb/s, 151 bits (beryl.prbs.prbs7(151),
+* Stimulus (bench sources only): dp/dn carry PRBS7 at 10 Gb/s, 151 bits (beryl.measure.prbs.prbs7(151),
 * from the all-ones state), made by pwl(bits, ui=100e-12, edge=25e-12, high=+-0.15, low=-+0.15,
 * t0=200e-12) around vcc - 0.15 V (level D); bit i occupies 200 ps + i x 100 ps. cki and ckq are
 * 5 GHz PULSE clocks (40 ps edges, 0.3 V a side around vcc - 1.05 V, level C), ckq 50 ps (90

@@ -3,7 +3,7 @@
 
     python3 benches/idle.py [--corner tt]      (signoff runs it at tt alone: the row is the typical's)
 
-Two runs of the whole transistor lane, idle first (beryl.lanedeck's deck and start procedure: every block as
+Two runs of the whole transistor lane, idle first (beryl.lane.lanedeck's deck and start procedure: every block as
 transistors, the VCO and tune as their extraction under signoff, the bench transmitter, channel and
 pads; the operating point held off balance, KLU, gear, steps of at most 3 ps):
 
@@ -28,7 +28,7 @@ puts it: the power of the CML data path does not depend on it.
 Each run must be in its state: in the active run every switched rail within RAIL_ON_DROP_V of vcc,
 in the idle run every switched rail below RAIL_OFF_V throughout its window; and each window's power
 must have settled (its two halves within SETTLE_TOL). Otherwise the bench fails: no figure, exit 1.
-Prints power_ratio (idle over active, beryl.idlepower) and '#' lines with both powers in mW.
+Prints power_ratio (idle over active, beryl.lane.idlepower) and '#' lines with both powers in mW.
 """
 
 import argparse
@@ -39,10 +39,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import idlepower, lanestart  # noqa: E402
+from beryl.charac.termsearch import R_EXT  # noqa: E402
 from beryl.kit import MODEL_NICE, BenchError, Context, yield_to_the_lane  # noqa: E402
-from beryl.lanedeck import UI, deck, initial_conditions, prepared, rail_nodes  # noqa: E402
-from beryl.termsearch import R_EXT  # noqa: E402
+from beryl.lane import idlepower, lanestart  # noqa: E402
+from beryl.lane.lanedeck import UI, deck, initial_conditions, prepared, rail_nodes  # noqa: E402
 
 # trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
 # VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-20: trim 15, centre 33 of the

@@ -20,8 +20,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import raw  # noqa: E402
-from beryl.lanedeck import LOCK_NS  # noqa: E402
+from beryl.lane.lanedeck import LOCK_NS  # noqa: E402
+from beryl.measure import raw  # noqa: E402
 
 UI = 100e-12
 SOURCES = {"extracted": "transistors, vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted (C), other blocks schematic",

@@ -9,12 +9,12 @@ whole slice as transistors with those codes.
    the lane bench's (the model bench holds it to its own block simulations at that corner; the set's
    term, vco and loop are what this bench measured itself until then, the same to every digit at tt in
    the runs of 2026-12-22), written to params.json.
-2. The two-lane logic on the model (beryl.logicsim with top beryl_logic2: the RTL in Icarus under cocotb
-   around beryl.analog2.Slice, both lanes at this parameter set, lane a's data 300 ppm fast and lane b's
-   300 ppm slow): its three cases (beryl.logiccases2: slice_cold, slice_one_fails, slice_reacquire), each
+2. The two-lane logic on the model (beryl.logic.logicsim with top beryl_logic2: the RTL in Icarus under cocotb
+   around beryl.logic.analog2.Slice, both lanes at this parameter set, lane a's data 300 ppm fast and lane b's
+   300 ppm slow): its three cases (beryl.logic.logiccases2: slice_cold, slice_one_fails, slice_reacquire), each
    in its own Icarus run, at once. slice_cold's codes for each lane go to the transistor slice.
-3. Each lane's coarse start from the model's lock point at its centring code (beryl.lanebench.lock_start).
-4. beryl.lanes2deck.run: the transistor slice (each lane's open-loop runs, then the closed loop with lane
+3. Each lane's coarse start from the model's lock point at its centring code (beryl.lane.lanebench.lock_start).
+4. beryl.lane.lanes2deck.run: the transistor slice (each lane's open-loop runs, then the closed loop with lane
    a's transmitter at +300 ppm and lane b's at -300 ppm and a quarter UI late), both lanes' words compared,
    the slice's energy per bit over 2 x 10 Gb/s.
 Prints logic_failures and logic_cases (the two-lane logic's cases) as soon as the logic's cases have run,
@@ -35,10 +35,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import lanebench, lanes2deck, logicsim, termcal  # noqa: E402
+from beryl.charac import termcal  # noqa: E402
+from beryl.charac.termsearch import R_EXT  # noqa: E402
 from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.lane import lanebench, lanes2deck  # noqa: E402
+from beryl.logic import logicsim  # noqa: E402
 from beryl.model import params as P  # noqa: E402
-from beryl.termsearch import R_EXT  # noqa: E402
 
 LANES = lanes2deck.LANES
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Plot a two-lane slice run (beryl.lanes2deck's closed loop): each lane's loop control voltage (vctl -
+"""Plot a two-lane slice run (beryl.lane.lanes2deck's closed loop): each lane's loop control voltage (vctl -
 vref, its mean over one PRBS7 period) and each lane's data phase at its detector over 2.5 ns windows
-(beryl.phase.data_phase: the data's crossings after the detector clock's, UI), over the run.
+(beryl.lane.phase.data_phase: the data's crossings after the detector clock's, UI), over the run.
 
     python3 benches/lanes2_plot.py RAW --run "TEXT" [--out docs/lanes2-tt.png]
 
@@ -19,9 +19,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import raw  # noqa: E402
-from beryl.lanes2deck import LANES, LOCK_NS, PPM, RX  # noqa: E402
-from beryl.phase import PhaseError, data_phase  # noqa: E402
+from beryl.lane.lanes2deck import LANES, LOCK_NS, PPM, RX  # noqa: E402
+from beryl.lane.phase import PhaseError, data_phase  # noqa: E402
+from beryl.measure import raw  # noqa: E402
 
 UI = 100e-12
 WINDOW = 2.5e-9

@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """The logic bench: the SystemVerilog logic (rtl/) in Icarus Verilog under cocotb, closed around the
-link model's analog side (beryl.analog) at parameters from block simulations.
+link model's analog side (beryl.logic.analog) at parameters from block simulations.
 
     python3 benches/logic.py [--jobs 4] [--ngspice 3] [--stated] [--only NAME,NAME]
     (signoff runs it with no arguments)
 
-1. For tt, slow and fast: beryl.charac.measure(parts term, vco, loop): transistor block simulations of
+1. For tt, slow and fast: beryl.charac.corner.measure(parts term, vco, loop): transistor block simulations of
    the schematic at that corner (under signoff too: the bench has no corner of its own and makes the
    three), the three corners at once. With --stated, the stated sets tests/cases/logic_{tt,slow,fast}.json
    instead (no ngspice; the figures then say so).
-2. beryl.logicsim: every case (beryl.logicsim.bench_cases), each self-checking and bounded by a count of
+2. beryl.logic.logicsim: every case (beryl.logic.logicsim.bench_cases), each self-checking and bounded by a count of
    clock cycles: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt;
    calibration that can't succeed (both ways); acquisition that can't succeed; loss of lock and
    re-acquisition; idle and wake at tt, slow and fast (held to the specification's 2 us); a wake that
@@ -23,14 +23,14 @@ are the most) is there early and its cases run beside slow's and fast's block si
 last corner's cases, each in a run of its own, end the bench.
 
 What each corner's detector measurement holds (beryl.charac's detector deck, hogge_pd with cp). The model
-(beryl.analog) takes from a detector only kpd, lock_ui and eye_ui: the pump current is Icp kpd (phase -
+(beryl.logic.analog) takes from a detector only kpd, lock_ui and eye_ui: the pump current is Icp kpd (phase -
 lock_ui), linear, and bits are wrong outside eye_ui. The grid is benches/model.py's own, charac.PD_PHASES
 (-0.5 .. +0.625 UI in steps of 0.125), full rate at every corner and the 5 Gb/s mode at tt (its one
 case, cold_start_tt_half, runs there), of which it runs the phases that kpd, lock_ui and eye_ui read
-(beryl.charac.measure_parts with whole=(): eight of the ten at full rate, seven at half rate, topped up
+(beryl.charac.corner.measure_parts with whole=(): eight of the ten at full rate, seven at half rate, topped up
 where the lock point or the eye asks for more), so that the cases
 run on the figures those benches measure; the bench simulates them itself (benches share no results). slow and fast have no half-speed detector (no
-half-speed case runs there); the set's loop.half is none, and beryl.analog refuses the 5 Gb/s mode on
+half-speed case runs there); the set's loop.half is none, and beryl.logic.analog refuses the 5 Gb/s mode on
 such a set.
 
 Prints `failures = N` and `cases = N`, and '#' lines: the parameter sets, each case's result and
@@ -51,8 +51,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import logicsim  # noqa: E402
 from beryl.kit import ROOT as KROOT, BenchError, yield_to_the_lane  # noqa: E402
+from beryl.logic import logicsim  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -70,8 +70,8 @@ def folder():
 
 
 def measurement(corner):
-    """(modes, pd_phases) of beryl.charac.measure at a corner (see the header)."""
-    from beryl.charac import PD_PHASES
+    """(modes, pd_phases) of beryl.charac.corner.measure at a corner (see the header)."""
+    from beryl.charac.detector import PD_PHASES
     if corner == "tt":
         return ("full", "half"), {"full": PD_PHASES, "half": PD_PHASES}
     return ("full",), {"full": PD_PHASES}
@@ -80,7 +80,7 @@ def measurement(corner):
 def measure_corner(corner, out, slots, jobs):
     """Block simulations at one corner; the set's file and a note. Its ngspice runs take the shared
     slots at the corner's priority (tt first: its cases are the most)."""
-    from beryl.charac import measure
+    from beryl.charac.corner import measure
     ctx = logicsim.CornerContext(corner, out / "charac", slots=slots, priority=PRIORITY[corner])
     start = time.monotonic()
     log = []
@@ -99,7 +99,7 @@ def measure_corner(corner, out, slots, jobs):
 
 
 def plan(only=None):
-    """The cases (beryl.logicsim.bench_cases, with the stated sets standing in for the nominal ones) and
+    """The cases (beryl.logic.logicsim.bench_cases, with the stated sets standing in for the nominal ones) and
     which corner's nominal set each needs: {case name: corner or None}."""
     stand_in = {c: logicsim.CASES / f"logic_{c}.json" for c in CORNERS}
     cases = logicsim.bench_cases(stand_in)

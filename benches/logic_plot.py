@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The training trace at tt: the logic's cold start (beryl.logicsim's case cold_start_tt, the RTL in
+"""The training trace at tt: the logic's cold start (beryl.logic.logicsim's case cold_start_tt, the RTL in
 Icarus Verilog closed around the model) with the model's state recorded every 20 ns, plotted.
 
     python3 benches/logic_plot.py [--params FILE] [--out docs/training-tt.png]
@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import logicsim  # noqa: E402
+from beryl.logic import logicsim  # noqa: E402
 from beryl.model.params import load  # noqa: E402
 
 

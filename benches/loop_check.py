@@ -8,7 +8,7 @@ The model bench measures the whole loop (the VCO's search and lock point, the de
 both modes, the VCO's noise) at every corner, most of an hour each; the jitter-transfer rows read it. A
 slip in one of the loop's passive blocks (signoff/lane.toml's planted fault lpf_resistor_long: the loop
 node's resistor drawn twice as long) moves the jitter transfer through R, C, the pump's currents or tune's
-low-pass alone, which three short decks measure in seconds (beryl.charac's cp, lpf and tune decks, the
+low-pass alone, which three short decks measure in seconds (beryl.charac.cp's, lpf's and tune's decks, the
 same as the model bench's, on circuits/' schematics at the corner).
 
 The stated set (default tests/cases/loop_tt.json: the parameter set of a model bench run at tt, copied by
@@ -31,7 +31,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import charac  # noqa: E402
+from beryl.charac import cp, lpf, tune  # noqa: E402
 from beryl.kit import BenchError, Context  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 from beryl.model.evaluate import jtf  # noqa: E402
@@ -45,9 +45,9 @@ PEAK_TOL_DB = 0.5
 
 def simulate(ctx):
     """{'icp_up', 'icp_dn', 'r', 'c_ripple', 'tau', 'm'} of the loop's blocks at ctx's corner."""
-    up, dn, _ = charac.cp_from_log(ctx.run("loop_cp", charac.cp_deck(ctx), 10))
-    r, c = charac.lpf_from_log(ctx.run("loop_lpf", charac.lpf_deck(ctx), 10))
-    tau, m = charac.tune_from_log(ctx.run("loop_tune", charac.tune_deck(ctx), 10))
+    up, dn, _ = cp.cp_from_log(ctx.run("loop_cp", cp.cp_deck(ctx), 10))
+    r, c = lpf.lpf_from_log(ctx.run("loop_lpf", lpf.lpf_deck(ctx), 10))
+    tau, m = tune.tune_from_log(ctx.run("loop_tune", tune.tune_deck(ctx), 10))
     return dict(icp_up=up, icp_dn=dn, r=r, c_ripple=c, tau=tau, m=m)
 
 

@@ -8,7 +8,7 @@
 (signoff runs both at every corner with $SIGNOFF_* set.)
 
 The model bench:
-1. beryl.charac.measure: term, vco, loop (cp, lpf, tune, and hogge_pd with cp in both modes), the pulse
+1. beryl.charac.corner.measure: term, vco, loop (cp, lpf, tune, and hogge_pd with cp in both modes), the pulse
    response of transmitter, channel, pads, term, ctle and the detector's input, and the VCO's noise, all
    as ngspice runs of the schematic at this corner (jobs concurrent single-threaded ngspice processes);
    on the nominal netlist, the stated set of the corner (tests/cases/lane_CORNER.json, which the lane bench
@@ -27,18 +27,18 @@ The lane bench, at full rate, trains on the stated set of its corner and simulat
 1. No block simulation: the parameter set is the stated set tests/cases/lane_CORNER.json (the lane bench's
    own set of a named run at that corner, nominal netlist; the model bench holds it to its block
    simulations), under a seed too (the comment at SEED_DETECTOR says why).
-2. The logic on the model (beryl.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
+2. The logic on the model (beryl.logic.logicsim.train: the real RTL in Icarus under cocotb, its analog side the
    stated parameter set, a cold start with the data 300 ppm fast): the trim, centring and pump
    codes it settles on.
 3. The loop-filter voltages for those codes from the model's lock point: at DC the coarse state follows
    vctl - vref, so vctl - vref = u = (5 GHz - f_code(code)) / (Kvco_fine + Kvco_coarse); the lane holds
-   tune's coarse node at the coarse map's voltage for u (beryl.lanedeck.initial_conditions).
-4. beryl.lanebench.run: the whole lane as transistors at this corner with those codes and that start
+   tune's coarse node at the coarse map's voltage for u (beryl.lane.lanedeck.initial_conditions).
+4. beryl.lane.lanebench.run: the whole lane as transistors at this corner with those codes and that start
    (open-loop runs, then the closed loop through pads and channel), the words compared with the bits
    sent, the energy, the eye at the CTLE's output; and the model's eye for the same bits
-   (beryl.lanebench.eye_agreement).
+   (beryl.lane.lanebench.eye_agreement).
 5. Where the transistor lane's recovered clock samples: the data's phase at the detector over the compared
-   words, on the detector bench's axis (beryl.lanebench.sampling_phase), against the model's sampling
+   words, on the detector bench's axis (beryl.lane.lanebench.sampling_phase), against the model's sampling
    phase there (the detector's eye centre plus its lock point; no static error at 0 ppm).
 Prints prbs_errors, bits_compared, eye_error_pct, energy_pj_bit, sampling_phase_ui and phase_error_ui (the
 lane's sampling phase less the model's, UI; left out, with a '#' line saying so, when the lane holds no one
@@ -46,11 +46,11 @@ phase over the compared words, as a slipping loop does), and '#' information lin
 lane_summary.txt into the run folder.
 
 The half-speed lane bench (--lane --half, lane_half in signoff/lane.toml) is the same at 5 Gb/s:
-1. beryl.charac.measure of term, vco, the loop with the detector in both modes (the half-rate one with
+1. beryl.charac.corner.measure of term, vco, the loop with the detector in both modes (the half-rate one with
    2.5 GHz clocks and the half mode's pump code) and the pulse response.
-2. beryl.logicsim.train(..., half=True, ppm=300): the logic's half mode, its codes and its pump code.
+2. beryl.logic.logicsim.train(..., half=True, ppm=300): the logic's half mode, its codes and its pump code.
 3. The lock start as above (the VCO still locks at 5 GHz).
-4. beryl.lanebench.run(..., lane_mode="half"): the whole lane with half = 1 (ckhalf divides the detector's
+4. beryl.lane.lanebench.run(..., lane_mode="half"): the whole lane with half = 1 (ckhalf divides the detector's
    clock by 2), bits of 200 ps from the bench transmitter, words of 40 bits every 8 ns read from 16 ns.
 Prints prbs_errors and bits_compared, and '#' information lines (the energy per bit among them); no eye
 agreement (the model's pulse response is the 10 Gb/s one).
@@ -66,12 +66,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import lanebench, logicsim, termcal  # noqa: E402
-from beryl.charac import BASE, measure  # noqa: E402
+from beryl.charac import termcal  # noqa: E402
+from beryl.charac.corner import BASE, measure  # noqa: E402
+from beryl.charac.termsearch import R_EXT  # noqa: E402
 from beryl.kit import LANE_NICE, MODEL_NICE, BenchError, Context, yield_to_the_lane  # noqa: E402
+from beryl.lane import lanebench  # noqa: E402
+from beryl.logic import logicsim  # noqa: E402
 from beryl.model import params as P  # noqa: E402
 from beryl.model.evaluate import FIGURES, evaluate  # noqa: E402
-from beryl.termsearch import R_EXT  # noqa: E402
 
 LANE_PARTS = BASE + ("pulse",)
 # The lane bench at full rate runs no block simulation: its logic trains on the stated set of its corner,
@@ -131,7 +133,7 @@ def model_bench(ctx, jobs, start):
 def lane_bench(ctx, jobs, start, half=False):
     lane_mode = "half" if half else "full"
     log = []
-    # at half rate, the whole lane's power-up start first (beryl.lanebench.start_check): a lane that can't start
+    # at half rate, the whole lane's power-up start first (beryl.lane.lanebench.start_check): a lane that can't start
     # fails here, before the block simulations (at full rate there are none to save: the stated set)
     if half:
         t_op = time.monotonic()
@@ -171,7 +173,7 @@ def lane_bench(ctx, jobs, start, half=False):
     vref = ctx.vdd / 2
     vlp, dv = lanebench.lock_start(params, codes["code"], vref)
     t_logic = time.monotonic() - start
-    info = [f"codes the logic found on the model at {ctx.corner} (beryl.logicsim.train, RTL under cocotb, data "
+    info = [f"codes the logic found on the model at {ctx.corner} (beryl.logic.logicsim.train, RTL under cocotb, data "
             f"+300 ppm, {lane_mode} mode): trim {codes['trim']}, centre {codes['code']}, pump {codes['icp']}; the model's best "
             f"trim {got.get('best_trim')}, centre {got.get('best_code')}; f_code {got.get('f_code_mhz')} MHz",
             f"loop-filter start from the model's lock point: vctl - vref = coarse state = {dv * 1e3:+.2f} mV, "

@@ -7,10 +7,10 @@ The load is the lane's input as lane.spice draws it: pad_esd on both pads (ESD r
 the lane's 40 um (4 fF) of wire from each pad to term and ctle, term with its common mode from
 bias, ctle (its outputs with the lane's 10 fF of wire), and term_cal with the bench precision
 resistor (397 ohm, rext to vdd) on the same trim bus. One deck serves every run, as in
-benches/term.py: first the calibration search of beryl.termsearch, driven code by code on term_cal's
+benches/term.py: first the calibration search of beryl.charac.termsearch, driven code by code on term_cal's
 transistors (benches share no results, so it runs again here), then an AC analysis at the code
 found with a floating 100 ohm differential port (1 V between two 50 ohm resistors to the pads).
-beryl.rl turns v(rxp), v(rxn) and the port current into S11dd and picks the worst return loss
+beryl.measure.rl turns v(rxp), v(rxn) and the port current into S11dd and picks the worst return loss
 over 10 MHz to 5 GHz (500 linear points, both ends included).
 
 Prints on stdout only `rl_min_db = X` (positive dB, larger is better). The run folder keeps the
@@ -28,10 +28,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import rl, termcal  # noqa: E402
+from beryl.charac import termcal  # noqa: E402
+from beryl.charac.termsearch import R_EXT, TermBench, need_cells  # noqa: E402
 from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
-from beryl.raw import RawError, last_plot  # noqa: E402
-from beryl.termsearch import R_EXT, TermBench, need_cells  # noqa: E402
+from beryl.measure import rl  # noqa: E402
+from beryl.measure.raw import RawError, last_plot  # noqa: E402
 
 FMIN, FMAX = 10e6, 5e9
 Z0 = 100.0
@@ -67,7 +68,7 @@ rportn sn rxn {Z0 / 2}
 
 
 class Bench(TermBench):
-    """The calibration search of beryl.termsearch on this bench's deck, then the return loss."""
+    """The calibration search of beryl.charac.termsearch on this bench's deck, then the return loss."""
 
     def __init__(self, ctx):
         super().__init__(ctx, deck=deck)

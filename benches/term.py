@@ -1,5 +1,5 @@
 """term bench: termination calibration with term_cal's transistors, then term's differential
-resistance at the code found (beryl.termsearch holds the search and the measurement).
+resistance at the code found (beryl.charac.termsearch holds the search and the measurement).
 
     python3 benches/term.py [--corner tt] [--seed N]       (signoff sets the corner and seed)
 
@@ -15,9 +15,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from beryl import termcal  # noqa: E402
+from beryl.charac import termcal  # noqa: E402
+from beryl.charac.termsearch import R_EXT, TermBench, need_cells  # noqa: E402
 from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
-from beryl.termsearch import R_EXT, TermBench, need_cells  # noqa: E402
 
 
 def main(argv=None):

@@ -1,5 +1,5 @@
 """vco bench: the VCO with both V-to-I paths (tune) and the centring DAC, loaded by clkbuf
-(beryl.vcosearch holds the decks and the searches; its header tells what each run does).
+(beryl.charac.vcosearch holds the decks and the searches; its header tells what each run does).
 
     python3 benches/vco.py [--corner tt] [--surroundings centre_dac,clkbuf,bias] [--range-only]
                                                   (signoff runs it with $SIGNOFF_* set)
@@ -22,8 +22,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from beryl.charac.vcosearch import characterise  # noqa: E402
 from beryl.kit import BenchError, Context, yield_to_the_lane  # noqa: E402
-from beryl.vcosearch import characterise  # noqa: E402
 
 
 def main(argv=None):

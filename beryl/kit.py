@@ -344,7 +344,7 @@ class Context:
     def includes(self, parents=PARENTS, as_given=False):
         """The lines a deck starts with: models, the leaf cells, the bench's surroundings, then the parents
         it needs. The leaf cells are the netlist with its parallel units merged (merged_netlist), or with
-        as_given the netlist as signoff gave it (the whole lane's decks: see beryl.lanedeck)."""
+        as_given the netlist as signoff gave it (the whole lane's decks: see beryl.lane.lanedeck)."""
         cells = getattr(self, "given", self.netlist) if as_given else self.netlist
         return (f'.include "{self.header}"\n.include "{cells}"\n' + self.surrounding_includes()
                 + parent_includes(parents))

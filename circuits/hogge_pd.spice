@@ -104,7 +104,7 @@ xs4 vcc rn dnn nbl vss hogge_pd_leg
 * The sink is four Nx=1 units in parallel (xqs1 .. xqs4), as a layout draws it, not one Nx=4 instance: the
 * kit draws one emitter-area mismatch (sigma 10 %) per npn13G2 instance whatever its Nx, and the sinks'
 * currents set the followers' falling slew, so the four legs' sinks were 73 % of the variance of the
-* detector's lock point under mismatch (beryl.sensitivity at tt on signoff's cells: each sink's area +10 %
+* detector's lock point under mismatch (beryl.mismatch.sensitivity at tt on signoff's cells: each sink's area +10 %
 * moved it by -0.035 to +0.036 UI, of an RSS of 0.066 UI; run /work/runs/off_sens_det_ext0). Four units
 * average their draws: sigma 5 % a sink.
 .subckt hogge_pd_leg vcc in out nbl vss

@@ -1,6 +1,6 @@
 // beryl_prbs7chk: PRBS7 checker on the 80-bit words, in the recovered clock's domain.
 //
-// PRBS7 is x^7 + x^6 + 1, as beryl/prbs.py sends it: each bit is the XOR of the bits seven and six
+// PRBS7 is x^7 + x^6 + 1, as beryl/measure/prbs.py sends it: each bit is the XOR of the bits seven and six
 // before it, o[n] = o[n-7] ^ o[n-6]. Bit 0 of each word is the earliest.
 //
 // Self-synchronising: while not in sync, each word seeds the checker's history with its own last

@@ -1,14 +1,14 @@
-"""The two-lane slice's model (beryl.analog2.Slice): the shared div40 counts the selected lane's VCO and only
+"""The two-lane slice's model (beryl.logic.analog2.Slice): the shared div40 counts the selected lane's VCO and only
 it, carries its count across a change of sel, is held by rstref; each lane keeps its own word clock; and
 bad inputs are refused."""
 
 import pytest
 
-from beryl.analog import AnalogError, T_REF
-from beryl.analog2 import DIV, Slice
+from beryl.logic.analog import AnalogError, T_REF
+from beryl.logic.analog2 import DIV, Slice
 from beryl.model.params import load
 
-from beryl.logicsim import CASES
+from beryl.logic.logicsim import CASES
 
 TT = CASES / "logic_tt.json"
 

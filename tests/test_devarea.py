@@ -1,10 +1,10 @@
-"""The device-area count (beryl.devarea): a netlist of known areas, a subcircuit's parameters and m, the
+"""The device-area count (beryl.views.devarea): a netlist of known areas, a subcircuit's parameters and m, the
 slice's netlists adding up, and what it refuses."""
 
 import pytest
 
-from beryl import devarea
-from beryl.devarea import DevAreaError, area, subcircuits
+from beryl.views import devarea
+from beryl.views.devarea import DevAreaError, area, subcircuits
 
 NET = """* a known netlist
 .subckt inv a y vdd vss wn=0.5e-6

@@ -1,4 +1,4 @@
-"""beryl.draws: each instance's mismatch draw read from ngspice's listing and written back as alter lines,
+"""beryl.mismatch.draws: each instance's mismatch draw read from ngspice's listing and written back as alter lines,
 so that a deck is the same sample under any seed."""
 
 import os
@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from beryl import draws, kit
+from beryl import kit
+from beryl.mismatch import draws
 
 CASE = Path(__file__).resolve().parent / "cases" / "draws_listing.txt"
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from beryl.energy import EnergyError, energy_per_bit, integrate
+from beryl.measure.energy import EnergyError, energy_per_bit, integrate
 
 
 def test_constant_current_known_answer():

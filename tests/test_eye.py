@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from beryl.eye import EyeError, eye, main
-from beryl.prbs import prbs7
+from beryl.measure.eye import EyeError, eye, main
+from beryl.measure.prbs import prbs7
 
 UI = 100e-12
 

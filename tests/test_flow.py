@@ -1,4 +1,4 @@
-"""The flow bench's report parsers (beryl/flow.py) on known texts, and its refusals: a missing or garbled
+"""The flow bench's report parsers (beryl/views/flow.py) on known texts, and its refusals: a missing or garbled
 report, and RTL that does not synthesise (through the flow's own synthesis target, which stops within
 seconds on it). The whole flow is not run here (benches/flow.py, the flow bench, does that)."""
 
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from beryl import flow
+from beryl.views import flow
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -1,9 +1,9 @@
-"""Frequency and period from rising zero crossings (beryl.freq), on signals with known answers."""
+"""Frequency and period from rising zero crossings (beryl.measure.freq), on signals with known answers."""
 
 import numpy as np
 import pytest
 
-from beryl.freq import FreqError, frequency, periods, rising_crossings, slope, span
+from beryl.measure.freq import FreqError, frequency, periods, rising_crossings, slope, span
 
 
 def sine(f, t_end, step, phase=0.0, amp=0.15):

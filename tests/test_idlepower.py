@@ -1,10 +1,10 @@
-"""The idle bench's measurement (beryl.idlepower): power from the supply currents, settling, the
+"""The idle bench's measurement (beryl.lane.idlepower): power from the supply currents, settling, the
 switched rails' state, the ratio."""
 
 import numpy as np
 import pytest
 
-from beryl import idlepower as ip
+from beryl.lane import idlepower as ip
 
 VCC, VDD = 2.5, 1.2
 

@@ -205,8 +205,8 @@ def test_ngspice_gives_the_same_npn_stage_merged(tmp_path):
 
 
 def test_the_whole_lanes_decks_take_the_merged_netlist(monkeypatch, tmp_path):
-    """beryl.lanedeck's decks include the merged copy of signoff's netlist, as the block decks do."""
-    from beryl import lanedeck
+    """beryl.lane.lanedeck's decks include the merged copy of signoff's netlist, as the block decks do."""
+    from beryl.lane import lanedeck
     signoff_env(monkeypatch, tmp_path, TWO_UNITS)
     netlist = tmp_path / "cells.spice"
     ctx = kit.Context("merge_test")
@@ -230,7 +230,7 @@ def test_the_lanes_closed_loop_pumps_at_the_gear_until_the_handover(monkeypatch,
     """With gear_ns, the pump code pins ramp with vdd to the pull-in gear's code (3) and step to the table's at
     gear_ns after the start; without it they ramp to the table's code; a gear outside the closed-loop run is
     refused, and so is the earlier start's second try (gear_from_ps)."""
-    from beryl import lanedeck, lanestart
+    from beryl.lane import lanedeck, lanestart
     signoff_env(monkeypatch, tmp_path, TWO_UNITS)
     ctx = kit.Context("merge_test")
     base = dict(trim=15, code=34, icp=1, rext=1, ic=[])
@@ -251,11 +251,12 @@ def test_the_lanes_closed_loop_pumps_at_the_gear_until_the_handover(monkeypatch,
 
 
 def test_the_lanes_start_check_runs_the_open_loop_start_with_mid_range_codes(monkeypatch, tmp_path):
-    """beryl.lanebench.start_check: the bias deck's operating point (lane_start_start_op: the receiver's bias
+    """beryl.lane.lanebench.start_check: the bias deck's operating point (lane_start_start_op: the receiver's bias
     blocks alone, supplies at their levels), then the open-loop deck (pump off, no gear) with trim 15 and the
     DAC's mid-scale code, 0.5 ns after the start, with the presets the first run gave; ngspice's failure is
     the bench's."""
-    from beryl import lanebench, vcosearch
+    from beryl.lane import lanebench
+    from beryl.charac import vcosearch
     from model_support import write_raw
     signoff_env(monkeypatch, tmp_path, TWO_UNITS + ".subckt vco ip in r vcc vss\nXq ip r in vss npn13G2 Nx=1\n.ends\n")
     ctx = kit.Context("merge_test")

@@ -42,7 +42,7 @@ def test_no_surroundings_and_outside_signoff_add_nothing(monkeypatch, tmp_path):
 
 def test_a_context_made_without_the_base_init_has_no_surroundings(monkeypatch, tmp_path):
     """Subclasses that set their own fields (the logic bench's CornerContext) still make decks."""
-    from beryl.logicsim import CornerContext
+    from beryl.logic.logicsim import CornerContext
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     ctx = CornerContext("tt", tmp_path)
     text = ctx.includes(())

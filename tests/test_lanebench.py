@@ -1,13 +1,13 @@
-"""The lane bench's own measurement pieces (beryl.lanebench): the model's lock-point start, and the CTLE
+"""The lane bench's own measurement pieces (beryl.lane.lanebench): the model's lock-point start, and the CTLE
 eye of a transistor waveform against the model's eye on the same bits."""
 
 import numpy as np
 import pytest
 
-from beryl import lanebench
 from beryl.kit import BenchError
+from beryl.lane import lanebench
+from beryl.measure.prbs import prbs7
 from beryl.model import pda
-from beryl.prbs import prbs7
 from model_support import corner
 
 UI = 100e-12
@@ -75,7 +75,7 @@ def test_a_closed_transistor_eye_has_nothing_to_agree_with(lane_like):
 
 
 def test_a_waveform_too_short_for_an_eye_fails(lane_like):
-    from beryl.eye import EyeError
+    from beryl.measure.eye import EyeError
     p, pr, bits, t = lane_like
     short = t[t < 1e-9]
     with pytest.raises(EyeError):
@@ -121,7 +121,7 @@ def test_thermal_drift_refuses_a_short_or_stopped_run_and_a_huge_drift():
 
 
 def test_the_lanes_sampling_phase_on_the_detector_benchs_axis():
-    from beryl import lanebench
+    from beryl.lane import lanebench
     # data 0.39 UI after the clock's crossing: the clock's next crossing 0.61 UI after the data's, 0.11 past the centre
     assert lanebench.sampling_phase(0.39) == pytest.approx(0.11)
     assert lanebench.sampling_phase(0.61) == pytest.approx(-0.11)        # the other side: the sign shows
@@ -137,7 +137,7 @@ def test_the_lanes_sampling_phase_on_the_detector_benchs_axis():
 
 def test_the_models_sampling_phase_is_the_lock_point_on_the_bench_axis():
     from types import SimpleNamespace
-    from beryl import lanebench
+    from beryl.lane import lanebench
     params = SimpleNamespace(loop=SimpleNamespace(full=SimpleNamespace(eye_centre_ui=0.0625, lock_ui=0.009)))
     assert lanebench.model_sampling_phase(params) == pytest.approx(0.0715)
     params = SimpleNamespace(loop=SimpleNamespace(full=SimpleNamespace(eye_centre_ui=0.0625, lock_ui=-0.02)))

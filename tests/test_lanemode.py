@@ -1,4 +1,4 @@
-"""The lane's two modes (beryl.lanedeck.MODES): bit and word times, the half pin and the transmitter's
+"""The lane's two modes (beryl.lane.lanedeck.MODES): bit and word times, the half pin and the transmitter's
 bits in the deck, and a mode that the lane doesn't have; the centring code's nine bits on the deck's
 sources and the lane's pins, and a code outside the DAC's range refused (the lane deck and the vco
 search's bit sources)."""
@@ -8,10 +8,11 @@ import re
 import numpy as np
 import pytest
 
-from beryl import lanebench, lanedeck, lanestart, vcosearch
+from beryl.charac import vcosearch
 from beryl.kit import BenchError
+from beryl.lane import lanebench, lanedeck, lanestart
+from beryl.measure.prbs import prbs7
 from beryl.model.params import CENTRE_BITS, CENTRE_CODES
-from beryl.prbs import prbs7
 
 # a stated coarse map (tune's coarse node against the coarse state): v = 0.5 + 0.3 u
 MAP_U = (-0.35, 0.0, 0.35)
@@ -135,8 +136,8 @@ def test_the_bench_refuses_half_without_lane(capsys):
 def test_half_mode_words_compared_with_the_stream_sent(flip):
     """PRBS7 words at the half mode's word time, read and compared as the lane bench does: none wrong,
     then one bit flipped in word 3, which must count as one error."""
-    from beryl.prbs import compare
-    from beryl.words import sample_words
+    from beryl.measure.prbs import compare
+    from beryl.lane.words import sample_words
     from test_words import VDD, synthetic
 
     m = lanedeck.mode("half")

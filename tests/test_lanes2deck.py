@@ -1,4 +1,4 @@
-"""The two-lane slice's transistor deck (beryl.lanes2deck): the slice's instance line against
+"""The two-lane slice's transistor deck (beryl.lane.lanes2deck): the slice's instance line against
 circuits/lanes2.spice's ports, each lane's own transmitter at its own rate and delay and its own code pins,
 each lane's start on its own receiver, and bad inputs refused."""
 
@@ -7,9 +7,9 @@ import re
 import numpy as np
 import pytest
 
-from beryl import lanes2deck, lanestart
 from beryl import kit
 from beryl.kit import BenchError, CIRCUITS
+from beryl.lane import lanes2deck, lanestart
 
 from test_lanemode import MAP, FakeContext as LaneContext
 

@@ -1,14 +1,14 @@
-"""beryl.lanestart, the lane's power-up start: which nodes are preset, the bias deck made from a lane deck
+"""beryl.lane.lanestart, the lane's power-up start: which nodes are preset, the bias deck made from a lane deck
 (only the bias blocks, supplies and pins at their levels after the ramp, an operating point), the presets'
-lines and window, the shifted time axis, and the VCO-alone run's presets (beryl.lanebench)."""
+lines and window, the shifted time axis, and the VCO-alone run's presets (beryl.lane.lanebench)."""
 
 import re
 
 import numpy as np
 import pytest
 
-from beryl import lanebench, lanestart
 from beryl.kit import CIRCUITS, BenchError
+from beryl.lane import lanebench, lanestart
 from model_support import write_raw
 
 
@@ -185,7 +185,7 @@ class _VcoCtx:
 
 
 def test_the_vco_alone_run_has_the_lanes_start_and_draws():
-    from beryl import vcosearch
+    from beryl.charac import vcosearch
     ctx = _VcoCtx()
     ctx.tune_coarse_map = vcosearch.CoarseMap(u=(-0.35, 0.0, 0.35), v=(0.395, 0.5, 0.605))
     presets = {"xlane.xrx.vref": 0.6, "xlane.xrx.xtune.nb": 0.32, "xlane.xrx.xtune.vcg": 0.7, "xlane.xrx.xvco.rf": 0.57}

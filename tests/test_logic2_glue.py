@@ -1,12 +1,12 @@
-"""The two-lane logic bench's glue (beryl.logicsim): its cases and their refusals, and the bench top that
+"""The two-lane logic bench's glue (beryl.logic.logicsim): its cases and their refusals, and the bench top that
 wraps beryl_logic2 with every pin of the slice's logic."""
 
 import re
 
 import pytest
 
-from beryl import logicsim
-from beryl.logicsim import CASES, LogicSimError
+from beryl.logic import logicsim
+from beryl.logic.logicsim import CASES, LogicSimError
 
 TT = CASES / "logic_tt.json"
 

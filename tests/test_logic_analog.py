@@ -1,4 +1,4 @@
-"""The logic bench's analog side (beryl.analog): known answers for the comparator, the PFD, the loop's
+"""The logic bench's analog side (beryl.logic.analog): known answers for the comparator, the PFD, the loop's
 static phase and the recovered words, and bad inputs that must fail."""
 
 import copy
@@ -8,10 +8,10 @@ import math
 import numpy as np
 import pytest
 
-from beryl import prbs
-from beryl.analog import CENTRE_TAU, T_REF, AnalogError, AnalogLane, wrap_ui
+from beryl.logic.analog import CENTRE_TAU, T_REF, AnalogError, AnalogLane, wrap_ui
+from beryl.logic.logicsim import CASES
+from beryl.measure import prbs
 from beryl.model.params import CENTRE_CODES, ParamsError, from_dict, load, to_dict
-from beryl.logicsim import CASES
 
 TT = CASES / "logic_tt.json"
 TOP = CENTRE_CODES - 1
@@ -316,7 +316,7 @@ def test_bad_inputs_fail(tmp_path):
 
 
 def test_half_speed_refused_on_a_set_without_its_detector():
-    """A set from beryl.charac.measure(modes=("full",)) holds no half-speed detector (loop.half is None):
+    """A set from beryl.charac.corner.measure(modes=("full",)) holds no half-speed detector (loop.half is None):
     the model runs it at full rate and refuses the 5 Gb/s mode."""
     p = params()
     p.loop.half = None

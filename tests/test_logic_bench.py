@@ -1,4 +1,4 @@
-"""The logic bench (beryl.logicsim, benches/logic.py): a model that can't converge makes its case
+"""The logic bench (beryl.logic.logicsim, benches/logic.py): a model that can't converge makes its case
 fail; a case that crashes counts as failed; a missing tool or an empty run is an error; the bench
 prints its two figures. These run the real RTL in Icarus Verilog under cocotb."""
 
@@ -8,8 +8,8 @@ import sys
 
 import pytest
 
-from beryl import logicsim
-from beryl.logicsim import CASES, ROOT, LogicSimError
+from beryl.logic import logicsim
+from beryl.logic.logicsim import CASES, ROOT, LogicSimError
 
 
 def test_a_loop_that_never_locks_fails_its_case(tmp_path):
@@ -65,14 +65,15 @@ def test_bench_fails_without_its_inputs(tmp_path):
     assert "failures =" not in done.stdout
 
 
-# ---- the bench's plan, its process slots, and beryl.charac.measure's keywords (no ngspice)
+# ---- the bench's plan, its process slots, and beryl.charac.corner.measure's keywords (no ngspice)
 import importlib.util  # noqa: E402
 import threading  # noqa: E402
 import time  # noqa: E402
 
 import numpy as np  # noqa: E402
 
-from beryl import charac as C  # noqa: E402
+from beryl.charac import corner as C  # noqa: E402
+from beryl.charac import detector as D  # noqa: E402
 from beryl.kit import BenchError  # noqa: E402
 from beryl.model.params import DetectorParams, load  # noqa: E402
 
@@ -98,10 +99,9 @@ def test_plan_puts_each_case_with_the_corner_set_it_needs():
     for corner in ("slow", "fast"):
         assert bench.measurement(corner)[0] == ("full",)
     # the model bench's own grid, so that its detector figures are the model and lane benches'
-    from beryl import charac
     for corner in ("tt", "slow", "fast"):
         modes, phases = bench.measurement(corner)
-        assert phases == {m: charac.PD_PHASES for m in modes}
+        assert phases == {m: D.PD_PHASES for m in modes}
     with pytest.raises(LogicSimError, match="no such case"):
         bench.plan("idle_wake,no_such_case")
 
@@ -176,7 +176,7 @@ class FakeCtx:
 
 
 def fake_blocks(monkeypatch, calls):
-    """beryl.charac's decks replaced by known answers: a detector whose mean current is
+    """beryl.charac's decks replaced by known answers in beryl.charac.corner: a detector whose mean current is
     0.7 Icp (phase - 0.0875 UI) at full rate and 0.5 Icp (phase - 0.1) at half speed, no bit wrong."""
     tt = load(CASES / "logic_tt.json")
     up = [2.5e-5, 5e-5, 7.5e-5, 1e-4]
@@ -211,14 +211,14 @@ def test_measure_simulates_only_the_modes_and_phases_asked(monkeypatch):
     assert p.loop.full.eye_ui == pytest.approx([-0.4375, 0.4375])
     assert p.loop.full.lock_ui == pytest.approx(0.025)
     calls.clear()
-    both = C.measure(FakeCtx(), parts=C.BASE, pd_phases=C.PD_PHASES_LIGHT)        # the default modes
+    both = C.measure(FakeCtx(), parts=C.BASE, pd_phases=D.PD_PHASES_LIGHT)        # the default modes
     assert {m for m, _ in calls} == {"full", "half"} and both.extra == {}
     assert both.loop.half.kpd == pytest.approx(0.5) and both.loop.full.kpd == pytest.approx(0.7)
     assert both.loop.half.eye_ui == pytest.approx([-0.5625, 0.5625])              # -0.5 .. +0.625 all clean here
     calls.clear()
     mixed = C.measure(FakeCtx(), parts=C.BASE, modes=("half", "full"),
-                      pd_phases={"full": grid, "half": C.PD_PHASES_LIGHT})
-    assert sorted(x for m, ph in calls if m == "half" for x in ph) == sorted(C.PD_PHASES_LIGHT)
+                      pd_phases={"full": grid, "half": D.PD_PHASES_LIGHT})
+    assert sorted(x for m, ph in calls if m == "half" for x in ph) == sorted(D.PD_PHASES_LIGHT)
     assert mixed.loop.half.kpd == pytest.approx(0.5) and mixed.extra == {}
 
 
@@ -245,14 +245,14 @@ def test_a_mode_without_its_whole_characteristic_gives_the_whole_grids_figures(m
     run = {m: sorted(x for n, ph in calls if n == m for x in ph) for m in ("full", "half")}
     calls.clear()
     every = C.measure(FakeCtx(), parts=C.BASE, whole=("full", "half"))
-    assert all(sorted(x for n, ph in calls if n == m for x in ph) == list(C.PD_PHASES) for m in ("full", "half"))
+    assert all(sorted(x for n, ph in calls if n == m for x in ph) == list(D.PD_PHASES) for m in ("full", "half"))
     for mode in ("full", "half"):
         a, b = getattr(some.loop, mode), getattr(every.loop, mode)
         assert (a.kpd, a.lock_ui, *a.eye_ui, a.eye_centre_ui) == pytest.approx((b.kpd, b.lock_ui, *b.eye_ui, b.eye_centre_ui))
-        assert len(run[mode]) == len(set(run[mode])) and set(run[mode]) <= set(C.PD_PHASES)
-        assert set(C.PD_PHASES_FIRST[mode]) <= set(run[mode])
+        assert len(run[mode]) == len(set(run[mode])) and set(run[mode]) <= set(D.PD_PHASES)
+        assert set(D.PD_PHASES_FIRST[mode]) <= set(run[mode])
         if not wrong and zero == {"full": 0.0875, "half": 0.1}:
-            assert run[mode] == sorted(C.PD_PHASES_FIRST[mode])    # eight and seven runs, not ten
+            assert run[mode] == sorted(D.PD_PHASES_FIRST[mode])    # eight and seven runs, not ten
     if zero["full"] < 0:
         assert {-0.25, -0.125} <= set(run["full"]) and 0.375 not in run["full"]
     if zero["half"] > 0.15:
@@ -262,7 +262,7 @@ def test_a_mode_without_its_whole_characteristic_gives_the_whole_grids_figures(m
     # the default: the full-rate mode's whole characteristic (the model's wake), the half-rate one's figures
     calls.clear()
     C.measure(FakeCtx(), parts=C.BASE)
-    assert sorted(x for n, ph in calls if n == "full" for x in ph) == list(C.PD_PHASES)
+    assert sorted(x for n, ph in calls if n == "full" for x in ph) == list(D.PD_PHASES)
     with pytest.raises(BenchError, match="whole characteristic"):
         C.measure(FakeCtx(), parts=C.BASE, whole=("quarter",))
 
@@ -274,9 +274,9 @@ def test_measure_rejects_bad_modes_and_phase_tables(monkeypatch):
         with pytest.raises(BenchError, match="modes"):
             C.measure(ctx, parts=C.BASE, modes=modes)
     with pytest.raises(BenchError, match="phase table"):
-        C.measure(ctx, parts=C.BASE, modes=("full", "half"), pd_phases={"full": C.PD_PHASES})
+        C.measure(ctx, parts=C.BASE, modes=("full", "half"), pd_phases={"full": D.PD_PHASES})
     with pytest.raises(BenchError, match="phase table"):
-        C.measure(ctx, parts=C.BASE, modes=("full",), pd_phases={"full": C.PD_PHASES, "third": C.PD_PHASES})
+        C.measure(ctx, parts=C.BASE, modes=("full",), pd_phases={"full": D.PD_PHASES, "third": D.PD_PHASES})
     for grid in ((0.0, 0.1, 0.2), (0.0, 0.2, 0.1, 0.3), (0.0, 0.1, 0.2, 0.9), ("a", 0.1, 0.2, 0.3)):
         with pytest.raises(BenchError, match="phases"):
             C.measure(ctx, parts=C.BASE, modes=("full",), pd_phases=grid)

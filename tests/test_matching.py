@@ -1,10 +1,10 @@
-"""beryl.matching: the detector bench's data and lock point, the clock bench's quadrature, on known answers."""
+"""beryl.mismatch.matching: the detector bench's data and lock point, the clock bench's quadrature, on known answers."""
 
 import numpy as np
 import pytest
 
-from beryl import matching
 from beryl.kit import BenchError
+from beryl.mismatch import matching
 
 
 def test_prbs5_is_maximal_and_balanced():

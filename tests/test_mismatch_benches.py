@@ -84,7 +84,7 @@ def test_a_failed_measurement_prints_no_figure_and_exits_1(monkeypatch, capsys, 
 
 
 def test_a_zero_outside_the_phases_gets_one_more_phase_on_its_side():
-    from beryl import matching
+    from beryl.mismatch import matching
     ph = list(matching.LOCK_PHASES)
     assert matching.next_lock_phase(ph, [0.3e-6, 4.4e-6, 7.9e-6]) == pytest.approx(ph[0] - matching.LOCK_STEP)
     assert matching.next_lock_phase(ph, [-7.9e-6, -4.4e-6, -0.3e-6]) == pytest.approx(ph[-1] + matching.LOCK_STEP)
@@ -97,7 +97,8 @@ def test_the_detector_bench_extends_its_phases_until_the_zero_is_in(monkeypatch)
     """balance on known linear characteristics: a zero at -0.14 UI (below the phases, as seed 9's
     at 397b853): one more phase, the zero read between it and the lowest; at -0.25, two; above the phases at
     +0.30, one above; at -0.40 UI, beyond LOCK_EXTRA phases: it fails."""
-    from beryl import charac, matching
+    from beryl.charac import common, detector
+    from beryl.mismatch import matching
     det = bench("detector")
     ran = []
 
@@ -111,9 +112,9 @@ def test_the_detector_bench_extends_its_phases_until_the_zero_is_in(monkeypatch)
         ok = extra is not None
         ran.clear()
         deck = characteristic(zero)
-        monkeypatch.setattr(charac, "detector_nodesets", lambda *a, **k: [])
-        monkeypatch.setattr(charac, "_plots", lambda path, n: [None] * n)
-        monkeypatch.setattr(charac, "_vector", lambda plot, name: None)
+        monkeypatch.setattr(detector, "detector_nodesets", lambda *a, **k: [])
+        monkeypatch.setattr(common, "plots", lambda path, n: [None] * n)
+        monkeypatch.setattr(common, "vector", lambda plot, name: None)
         values = iter(())
 
         def window_mean(t, i, a, b):
@@ -124,8 +125,8 @@ def test_the_detector_bench_extends_its_phases_until_the_zero_is_in(monkeypatch)
             nonlocal values
             deck(*args)
             values = iter(deck.last)
-        monkeypatch.setattr(charac, "run_detector_deck", run_deck)
-        monkeypatch.setattr(charac, "_window_mean", window_mean)
+        monkeypatch.setattr(detector, "run_detector_deck", run_deck)
+        monkeypatch.setattr(detector, "window_mean", window_mean)
         if ok:
             lock, phases, means = det.balance(FakeContext(9), "detector")
             assert lock == pytest.approx(zero, abs=1e-9)

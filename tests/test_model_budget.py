@@ -203,7 +203,7 @@ def test_margin_half_is_the_worse_offset_sign_either_way(lock):
     # the same figure by hand, each sign of the offset
     h2 = r.detail["half"]["h"]
     pr2 = r.detail["eye"]["pr"].widened(2)
-    from beryl.prbs import prbs7
+    from beryl.measure.prbs import prbs7
     e_l, e_r, _ = budget.eye_edges(pr2, prbs7(127))
     rj = math.hypot(budget.vco_jitter_ui(p.noise, h2, "half")["total"], budget.tx_jitter_ui(h2, "half"))
     each = {s: budget.margin_ui(lock + e, e_l, e_r, rj) for s, e in r.detail["half"]["static"].items()}

@@ -3,12 +3,13 @@
 import numpy as np
 import pytest
 
-from beryl import charac as C
+from beryl.charac import common, corner, cp, detector, lpf, pulse, term, tune
 from beryl.kit import BenchError
-from beryl.raw import Plot
+from beryl.measure.prbs import prbs7
+from beryl.measure.raw import Plot
 from model_support import write_raw
 
-PH = list(C.PD_PHASES)
+PH = list(detector.PD_PHASES)
 
 
 def term_log(drop=0.31, r0=460.0, step=3.7):
@@ -16,41 +17,41 @@ def term_log(drop=0.31, r0=460.0, step=3.7):
     for c in range(32):
         r_rep = r0 - step * c
         lines += [f"term_vdp_{c} = {0.0001 * (116 - c):.9g}", f"term_vdm_{c} = {-0.0001 * (116 - c):.9g}",
-                  f"term_drep_{c} = {drop * r_rep / C.R_EXT:.9g}", f"term_dext_{c} = {drop:.9g}"]
+                  f"term_drep_{c} = {drop * r_rep / term.R_EXT:.9g}", f"term_dext_{c} = {drop:.9g}"]
     return "\n".join(lines)
 
 
 def test_term_reader_known_answer():
-    t = C.term_from_log(term_log())
+    t = term.term_from_log(term_log())
     assert t.r_rep[0] == pytest.approx(460.0) and t.r_rep[31] == pytest.approx(460.0 - 3.7 * 31)
     assert t.rdiff[0] == pytest.approx(116.0) and t.rdiff[20] == pytest.approx(96.0)
     # the code the search keeps: the highest with r_rep above 397 ohm: 460 - 3.7 c > 397 -> c <= 17
-    assert C.calibrated_code(t) == 17
+    assert term.calibrated_code(t) == 17
 
 
 def test_term_reader_missing_or_dead():
     with pytest.raises(BenchError):
-        C.term_from_log(term_log().replace("term_dext_7 =", "term_dext_x ="))
+        term.term_from_log(term_log().replace("term_dext_7 =", "term_dext_x ="))
     with pytest.raises(BenchError):
-        C.term_from_log(term_log(drop=0.0))
+        term.term_from_log(term_log(drop=0.0))
 
 
 def test_cp_lpf_tune_readers():
     lines = []
     for c in range(4):
         lines += [f"cp_idle_{c} = 1e-7", f"cp_up_{c} = {25e-6 * (c + 1) + 1e-7}", f"cp_dn_{c} = {-16e-6 * (c + 1) + 1e-7}"]
-    up, dn, idle = C.cp_from_log("\n".join(lines))
+    up, dn, idle = cp.cp_from_log("\n".join(lines))
     assert up == pytest.approx([25e-6, 50e-6, 75e-6, 100e-6]) and dn == pytest.approx([16e-6, 32e-6, 48e-6, 64e-6])
     with pytest.raises(BenchError):
-        C.cp_from_log("\n".join(lines[:-1]))
-    r, c = C.lpf_from_log("lpf_r = 3300\nlpf_f3 = 100e6")
+        cp.cp_from_log("\n".join(lines[:-1]))
+    r, c = lpf.lpf_from_log("lpf_r = 3300\nlpf_f3 = 100e6")
     assert r == 3300 and c == pytest.approx(1 / (2 * np.pi * 3300 * 100e6))
     with pytest.raises(BenchError):
-        C.lpf_from_log("lpf_r = 3300\n")
-    tau, m = C.tune_from_log("tune_f3 = 150e3\ntune_m = 5.2")
+        lpf.lpf_from_log("lpf_r = 3300\n")
+    tau, m = tune.tune_from_log("tune_f3 = 150e3\ntune_m = 5.2")
     assert tau == pytest.approx(1 / (2 * np.pi * 150e3)) and m == 5.2
     with pytest.raises(BenchError):
-        C.tune_from_log("tune_f3 = 150e9\ntune_m = 5.2")
+        tune.tune_from_log("tune_f3 = 150e9\ntune_m = 5.2")
 
 
 def errors(first, last):
@@ -61,14 +62,14 @@ def test_detector_known_characteristic():
     icp = 50e-6
     kpd, zero = 0.7, 0.1          # y = kpd (phase - zero) on the bench axis
     cur = [icp * kpd * (p - zero) for p in PH]
-    d = C.detector_params(PH, cur, errors(-0.375, 0.5), icp)
+    d = detector.detector_params(PH, cur, errors(-0.375, 0.5), icp)
     assert d.eye_centre_ui == pytest.approx(0.0625)
     assert d.eye_ui == pytest.approx([-0.4375, 0.4375])
     assert d.kpd == pytest.approx(kpd)
     assert d.lock_ui == pytest.approx(zero - 0.0625)
     assert d.phase_ui[0] == pytest.approx(-0.5625) and d.i_icp[4] == pytest.approx(kpd * (0.0 - zero))
     # a factor of 2 in the current shows as twice the slope
-    assert C.detector_params(PH, [2 * x for x in cur], errors(-0.375, 0.5), icp).kpd == pytest.approx(2 * kpd)
+    assert detector.detector_params(PH, [2 * x for x in cur], errors(-0.375, 0.5), icp).kpd == pytest.approx(2 * kpd)
 
 
 def test_detector_picks_the_rising_zero_nearest_the_centre_in_both_orders():
@@ -76,11 +77,11 @@ def test_detector_picks_the_rising_zero_nearest_the_centre_in_both_orders():
     eye = errors(-0.375, 0.5)                       # centre 0.0625
     # rising zeros at -0.3125 and +0.1875: the right one is nearer
     right = [-1, -1, 1, 1, -1, -1, 1, 1, 1, -1]
-    d = C.detector_params(PH, [icp * 0.1 * y for y in right], eye, icp)
+    d = detector.detector_params(PH, [icp * 0.1 * y for y in right], eye, icp)
     assert d.lock_ui + d.eye_centre_ui == pytest.approx(0.1875)
     # rising zeros at -0.1875 and +0.4375: the left one is nearer
     left = [-1, -1, -1, 1, 1, -1, -1, -1, 1, -1]
-    d = C.detector_params(PH, [icp * 0.1 * y for y in left], eye, icp)
+    d = detector.detector_params(PH, [icp * 0.1 * y for y in left], eye, icp)
     assert d.lock_ui + d.eye_centre_ui == pytest.approx(-0.1875)
 
 
@@ -88,20 +89,20 @@ def test_detector_fails_without_eye_lock_or_slope():
     icp = 50e-6
     cur = [icp * 0.7 * (p - 0.1) for p in PH]
     with pytest.raises(BenchError, match="no eye"):
-        C.detector_params(PH, cur, [64] * len(PH), icp)
+        detector.detector_params(PH, cur, [64] * len(PH), icp)
     with pytest.raises(BenchError, match="does not rise through zero"):
-        C.detector_params(PH, [-icp * 0.2] * len(PH), errors(-0.375, 0.5), icp)
+        detector.detector_params(PH, [-icp * 0.2] * len(PH), errors(-0.375, 0.5), icp)
     with pytest.raises(BenchError, match="does not rise through zero"):
-        C.detector_params(PH, [-x for x in cur], errors(-0.375, 0.5), icp)       # the sign swapped: falling
+        detector.detector_params(PH, [-x for x in cur], errors(-0.375, 0.5), icp)       # the sign swapped: falling
     with pytest.raises(BenchError):
-        C.detector_params(PH[:3], cur[:3], errors(-0.375, 0.5)[:3], icp)
+        detector.detector_params(PH[:3], cur[:3], errors(-0.375, 0.5)[:3], icp)
 
 
 def test_detector_point_reads_current_and_bits():
     mode, ui = "full", 100e-12
-    t = np.arange(0, C.detector_stop(ui), 1e-12)
-    bits = C.prbs7(C.PD_BITS)
-    t0 = C.PD_T0_UI * ui
+    t = np.arange(0, detector.detector_stop(ui), 1e-12)
+    bits = prbs7(detector.PD_BITS)
+    t0 = detector.PD_T0_UI * ui
     # ev and od hold the right bits after each falling edge (a square wave per bit pair), current 3 uA
     ev = np.zeros_like(t)
     od = np.zeros_like(t)
@@ -113,58 +114,58 @@ def test_detector_point_reads_current_and_bits():
     zero = np.zeros_like(t)
     names = ["time", "v(evp)", "v(evn)", "v(odp)", "v(odn)", "v(upp)", "v(upn)", "v(dnp)", "v(dnn)", "i(vhold)"]
     data = np.column_stack([t, ev, zero, od, zero, zero, zero, zero, zero, np.full_like(t, 3e-6)])
-    mean_i, wrong, checked, _, _ = C.detector_point(Plot("t", "Transient Analysis", "real", names, data), mode, 0.0)
+    mean_i, wrong, checked, _, _ = detector.detector_point(Plot("t", "Transient Analysis", "real", names, data), mode, 0.0)
     assert mean_i == pytest.approx(3e-6) and wrong == 0 and checked > 100
     data[:, 1] *= -1                                                         # ev inverted: every ev bit wrong
-    _, wrong, checked, _, _ = C.detector_point(Plot("t", "Transient Analysis", "real", names, data), mode, 0.0)
+    _, wrong, checked, _, _ = detector.detector_point(Plot("t", "Transient Analysis", "real", names, data), mode, 0.0)
     assert wrong == checked // 2
     with pytest.raises(BenchError):
-        C.detector_point(Plot("t", "Transient Analysis", "real", names[:-1], data[:, :-1]), mode, 0.0)
+        detector.detector_point(Plot("t", "Transient Analysis", "real", names[:-1], data[:, :-1]), mode, 0.0)
 
 
 def test_pulse_reader(tmp_path):
-    t = np.arange(0, C.PULSE_STOP + 1e-12, 2e-12)
+    t = np.arange(0, pulse.PULSE_STOP + 1e-12, 2e-12)
     pulse = 0.5 * np.exp(-0.5 * ((t - 1.6e-9) / 40e-12) ** 2)
     low = np.full_like(t, -0.19)
     write_raw(tmp_path / "p.raw", "Transient Analysis", {"time": t, "v(ctap)": pulse + low / 2, "v(ctan)": -low / 2,
                                                           "v(ctbp)": low / 2, "v(ctbn)": -low / 2})
-    p = C.pulse_from_raw(tmp_path / "p.raw", 15)
+    p = pulse.pulse_from_raw(tmp_path / "p.raw", 15)
     v = np.array(p.v)
     assert p.v_low == pytest.approx(-0.19)
     assert v.max() == pytest.approx(0.5, rel=1e-3)
-    assert p.t_first_s + int(np.argmax(v)) * p.dt_s == pytest.approx(1.6e-9 - C.PULSE_AT, abs=1.5e-12)
+    assert p.t_first_s + int(np.argmax(v)) * p.dt_s == pytest.approx(1.6e-9 - pulse.PULSE_AT, abs=1.5e-12)
     with pytest.raises(BenchError):
-        C.pulse_from_raw(tmp_path / "none.raw", 15)
+        pulse.pulse_from_raw(tmp_path / "none.raw", 15)
     (tmp_path / "bad.raw").write_text("Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n")
     with pytest.raises(BenchError):
-        C.pulse_from_raw(tmp_path / "bad.raw", 15)
+        pulse.pulse_from_raw(tmp_path / "bad.raw", 15)
     short = t < 3e-9
     write_raw(tmp_path / "s.raw", "Transient Analysis", {"time": t[short], "v(ctap)": pulse[short], "v(ctan)": low[short],
                                                           "v(ctbp)": low[short], "v(ctbn)": low[short]})
     with pytest.raises(BenchError, match="stops"):
-        C.pulse_from_raw(tmp_path / "s.raw", 15)
+        pulse.pulse_from_raw(tmp_path / "s.raw", 15)
 
 
 def test_unknown_parts_fail():
     class Ctx:
         pass
     with pytest.raises(BenchError):
-        C.measure_parts(Ctx(), parts=("eye",))
+        corner.measure_parts(Ctx(), parts=("eye",))
     with pytest.raises(BenchError):
-        C.measure(Ctx(), parts=("term", "vco"))
+        corner.measure(Ctx(), parts=("term", "vco"))
 
 
 def test_plot_count_and_missing_raw_fail(tmp_path):
     t = np.linspace(0, 1e-9, 50)
     write_raw(tmp_path / "one.raw", "Transient Analysis", {"time": t, "v(a)": t})
-    assert len(C._plots(tmp_path / "one.raw", 1)) == 1
+    assert len(common.plots(tmp_path / "one.raw", 1)) == 1
     with pytest.raises(BenchError, match="where 3 were run"):
-        C._plots(tmp_path / "one.raw", 3)                 # a deck whose runs stopped early
+        common.plots(tmp_path / "one.raw", 3)                 # a deck whose runs stopped early
     with pytest.raises(BenchError):
-        C._plots(tmp_path / "none.raw", 1)
+        common.plots(tmp_path / "none.raw", 1)
     (tmp_path / "cut.raw").write_bytes((tmp_path / "one.raw").read_bytes()[:300])
     with pytest.raises(BenchError):
-        C._plots(tmp_path / "cut.raw", 1)
+        common.plots(tmp_path / "cut.raw", 1)
 
 
 def test_tune_deck_reads_the_coarse_current_behind_the_low_pass():
@@ -173,7 +174,7 @@ def test_tune_deck_reads_the_coarse_current_behind_the_low_pass():
     class Ctx:
         def includes(self, parents=()):
             return "* includes"
-    text = C.tune_deck(Ctx())
+    text = tune.tune_deck(Ctx())
     assert "let h = abs(i(vc)) / abs(i(vc)[0])" in text
     assert "meas ac tune_f3 when h=0.70710678 fall=1" in text
     assert "vlp" not in text and "vrf" not in text
@@ -195,22 +196,22 @@ class _FailingOnce:
 
 
 def test_detector_deck_second_try_holds_the_nodes_by_ic_only_on_an_operating_point_failure(monkeypatch):
-    monkeypatch.setattr(C, "_detector_lines", lambda ctx, mode, bits=None: ["* detector"])
-    monkeypatch.setattr(C, "_pump_lines", lambda ctx, code, levels=None: ["* pump"])
+    monkeypatch.setattr(detector, "_detector_lines", lambda ctx, mode, bits=None: ["* detector"])
+    monkeypatch.setattr(detector, "_pump_lines", lambda ctx, code, levels=None: ["* pump"])
     nodesets = [".nodeset v(x1.a)=1.5", ".nodeset v(xcp.b)=0.25"]
     ctx = _FailingOnce("ngspice charac_pd_full_0 failed (exit 1): ['Error: Transient op failed, timestep too small']")
-    C.run_detector_deck(ctx, "full", 1, [0.0], "charac_pd_full_0", nodesets)
+    detector.run_detector_deck(ctx, "full", 1, [0.0], "charac_pd_full_0", nodesets)
     assert len(ctx.decks) == 2
     assert ".nodeset v(x1.a)=1.5" in ctx.decks[0] and ".ic" not in ctx.decks[0]
     assert ".ic v(x1.a)=1.5" in ctx.decks[1] and ".ic v(xcp.b)=0.25" in ctx.decks[1] and ".nodeset" not in ctx.decks[1]
     # a first try that converges is the only run
     ctx = _FailingOnce("")
-    C.run_detector_deck(ctx, "full", 1, [0.0], "x", nodesets)
+    detector.run_detector_deck(ctx, "full", 1, [0.0], "x", nodesets)
     assert len(ctx.decks) == 1
     # any other failure, or no operating points to hold, is raised
     ctx = _FailingOnce("ngspice x failed (exit 1): ['Error: no such vector']")
     with pytest.raises(BenchError, match="no such vector"):
-        C.run_detector_deck(ctx, "full", 1, [0.0], "x", nodesets)
+        detector.run_detector_deck(ctx, "full", 1, [0.0], "x", nodesets)
     ctx = _FailingOnce("ngspice x failed: ['Error: The operating point could not be simulated successfully.']")
     with pytest.raises(BenchError, match="operating point"):
-        C.run_detector_deck(ctx, "full", 1, [0.0], "x", [])
+        detector.run_detector_deck(ctx, "full", 1, [0.0], "x", [])

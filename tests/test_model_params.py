@@ -90,7 +90,7 @@ def test_garbled_fields_fail(tmp_path, edit):
 
 
 def test_half_speed_detector_may_be_absent_but_the_model_refuses_it():
-    """A full-rate-only set (beryl.charac.measure with modes=("full",)) loads with loop.half None; the
+    """A full-rate-only set (beryl.charac.corner.measure with modes=("full",)) loads with loop.half None; the
     model's evaluation, whose half-speed rows need it, refuses that set and accepts the same set whole."""
     from beryl.model import params as P
     from beryl.model.evaluate import ModelError, evaluate

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
+from beryl.measure.prbs import prbs7
 from beryl.model import pda
-from beryl.prbs import prbs7
 from model_support import pulse
 
 UI, DT = 100e-12, 1e-12

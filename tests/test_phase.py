@@ -1,10 +1,10 @@
-"""The data's phase against the clock (beryl.phase), on waveforms with known answers."""
+"""The data's phase against the clock (beryl.lane.phase), on waveforms with known answers."""
 
 import numpy as np
 import pytest
 
-from beryl.phase import PhaseError, circular_mean, crossings, data_phase, phase_track, tx_delay, window_means, wrap
-from beryl.prbs import prbs7
+from beryl.lane.phase import PhaseError, circular_mean, crossings, data_phase, phase_track, tx_delay, window_means, wrap
+from beryl.measure.prbs import prbs7
 
 UI = 100e-12
 STEP = 0.5e-12

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from beryl.prbs import PrbsError, compare, compare_after, prbs7, pwl, words_to_bits
+from beryl.measure.prbs import PrbsError, compare, compare_after, prbs7, pwl, words_to_bits
 
 
 def test_prbs7_is_maximal_length():

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from beryl.raw import RawError, last_plot, read
+from beryl.measure.raw import RawError, last_plot, read
 
 DECK = """* rc step for the raw reader
 V1 a 0 pulse(0 1 1n 10p 10p 50n 100n) ac 1

@@ -1,4 +1,4 @@
-"""The ring's noise sources through ngspice (beryl.vconoise.ring_noise_lines): a small deck of the kind the
+"""The ring's noise sources through ngspice (beryl.charac.vconoise.ring_noise_lines): a small deck of the kind the
 ring transient uses (trrandom current sources from a supply into output-like nodes, a base-like lead closed
 by the base noise's series resistor with its trrandom current across it, a base shot current from the lead
 into an emitter-like node, DC supplies beside them), each source's sigma read back from the waveforms
@@ -18,8 +18,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from beryl import vconoise as C
-from beryl.raw import read
+from beryl.charac import vconoise as C
+from beryl.measure.raw import read
 
 SIGMA_TOL = 0.04            # relative: 5.6 times the estimate's own error over HOLDS values
 HOLDS = 10000               # trrandom values a source: RING_NOISE_TS each
@@ -28,7 +28,7 @@ R_NODE, R_LEAD, R_EMIT = 1e3, 10e3, 2e3
 
 # (name, kind, a, b, PSD): four output nodes' currents of different sizes, two base leads' series voltages
 # (about 4kT 36 ohm; a base net fed from a supply through a resistor, the lead loaded to ground) and two base
-# shot currents from the leads into emitter nodes, as beryl.vconoise sizes them; each node a source drives has
+# shot currents from the leads into emitter nodes, as beryl.charac.vconoise sizes them; each node a source drives has
 # its resistor alone, so that a current is read as the voltage on it
 SOURCES = [("inr_ip", "current", "vccv", "ip", 1.7e-22), ("inr_in", "current", "vccv", "in", 4.0e-22),
            ("inr_qp", "current", "vccv", "qp", 1.0e-23), ("inr_qn", "current", "vccv", "qn", 1.0e-21),

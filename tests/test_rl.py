@@ -1,4 +1,4 @@
-"""Differential return loss (beryl.rl): known loads, the worst point, bad inputs."""
+"""Differential return loss (beryl.measure.rl): known loads, the worst point, bad inputs."""
 
 import shutil
 import subprocess
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from beryl.rl import RlError, return_loss_db, s11dd, s11dd_from_raw, worst_return_loss
+from beryl.measure.rl import RlError, return_loss_db, s11dd, s11dd_from_raw, worst_return_loss
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -15,7 +15,7 @@ import subprocess
 
 import pytest
 
-from beryl.logicsim import RTL
+from beryl.logic.logicsim import RTL
 from beryl.model.params import CENTRE_CODES
 
 F_REF = 125e6

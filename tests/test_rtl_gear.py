@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from beryl.logicsim import RTL
+from beryl.logic.logicsim import RTL
 from beryl.model.icp import PULL_IN_CODE, icp_code
 
 S_LOCK, S_DATA, S_WAKELOCK, S_ACQ, S_FAIL, S_IDLE = 5, 6, 9, 4, 10, 7

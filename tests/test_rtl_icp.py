@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from beryl.logicsim import RTL
+from beryl.logic.logicsim import RTL
 from beryl.model.icp import CENTRE_CODES, icp_code
 from beryl.model.params import CENTRE_BITS
 

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from beryl.logicsim import RTL
+from beryl.logic.logicsim import RTL
 
 # Each scenario: the detector enabled at a negative clock edge with dn steps per cycle from a pattern;
 # the bench prints 'EV <scenario> <locked|lost> <value> <cycles since enable>' at each change.

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from beryl import logicsim
+from beryl.logic import logicsim
 
 LIB = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
        / "sg13g2_stdcell_typ_1p20V_25C.lib")

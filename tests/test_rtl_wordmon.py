@@ -15,7 +15,7 @@ import subprocess
 
 import pytest
 
-from beryl.logicsim import RTL
+from beryl.logic.logicsim import RTL
 
 # 'S <cycle> <step>' on every rising edge of clk after reset, 'END' last; the word clock's half period
 # (ps) and half are the bench's parameters

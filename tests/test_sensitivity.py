@@ -1,12 +1,13 @@
-"""beryl.sensitivity: each instance's draw moved by one sigma, and the figures' changes by cause."""
+"""beryl.mismatch.sensitivity: each instance's draw moved by one sigma, and the figures' changes by cause."""
 
 import math
 import shutil
 
 import pytest
 
-from beryl import kit, sensitivity as sens
+from beryl import kit
 from beryl.kit import BenchError
+from beryl.mismatch import sensitivity as sens
 
 SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED",
                 "SPICE_USERINIT_DIR", "PDK", "OPENBLAS_NUM_THREADS")

@@ -1,8 +1,8 @@
-"""beryl.tables: the specification's table from signoff's values.csv."""
+"""beryl.views.tables: the specification's table from signoff's values.csv."""
 
 import pytest
 
-from beryl import tables
+from beryl.views import tables
 
 LIMITS = {"spec": [{"name": "gain", "figure": "ac.gain_db", "min": 50, "unit": "dB"},
                    {"name": "noise", "figure": "ac.noise_uv", "max": 10, "unit": "uV"},

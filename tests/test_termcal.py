@@ -1,4 +1,4 @@
-"""Termination calibration search and decision reading (beryl.termcal)."""
+"""Termination calibration search and decision reading (beryl.charac.termcal)."""
 
 import shutil
 import subprocess
@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from beryl import termcal
-from beryl.termcal import CalError, check_bracket, decisions, per_code, sar
+from beryl.charac import termcal
+from beryl.charac.termcal import CalError, check_bracket, decisions, per_code, sar
 
 CASES = Path(__file__).resolve().parent / "cases"
 T = termcal.PERIOD
@@ -135,7 +135,7 @@ def test_trim_and_clock_sources_in_ngspice(tmp_path):
             + "write bus.raw v(clk) v(t0) v(t1) v(t2) v(t3) v(t4)\n.endc\n.end\n")
     (tmp_path / "bus.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "bus.sp"], cwd=tmp_path, check=True, capture_output=True)
-    from beryl.raw import last_plot
+    from beryl.measure.raw import last_plot
     p = last_plot(tmp_path / "bus.raw", "transient")
     t = p["time"]
     hold = termcal.HOLD

@@ -1,4 +1,4 @@
-"""The VCO noise readers, the probed copy of the VCO, the tails' gains and the source sizes (beryl.vconoise):
+"""The VCO noise readers, the probed copy of the VCO, the tails' gains and the source sizes (beryl.charac.vconoise):
 known answers, and missing or garbled inputs fail."""
 
 from pathlib import Path
@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from beryl import vconoise as C
+from beryl.charac import vconoise as C
 from beryl.kit import BenchError
-from beryl.raw import Plot
+from beryl.measure.raw import Plot
 from model_support import write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -378,7 +378,7 @@ def test_conversion_gains_of_the_runs_and_stage_b_by_symmetry():
 
 
 def test_conversion_deck_tones_one_tail_a_run():
-    from beryl.vcosearch import CoarseMap
+    from beryl.charac.vcosearch import CoarseMap
 
     class Ctx:
         tune_coarse_map = CoarseMap(u=(-0.1, 0.0, 0.1), v=(0.5, 0.6, 0.7))
@@ -645,7 +645,7 @@ def test_a_deck_mixing_trrandom_voltage_and_current_sources_is_refused():
 def test_the_ring_deck_generator_refuses_a_mixed_deck(tmp_path, monkeypatch):
     """ring_deck on the VCO bench's lock deck: the probed copy in place of the VCO and the sources in; a
     trrandom voltage source among the lines makes it raise."""
-    from beryl import vcosearch
+    from beryl.charac import vcosearch
     monkeypatch.setattr(vcosearch, "coarse_hold", lambda ctx, u: {"vcg0": 0.5})
 
     class Ctx:

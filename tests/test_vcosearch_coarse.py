@@ -1,4 +1,4 @@
-"""beryl.vcosearch's coarse map: tune's coarse node (the filtered gate of its coarse output mirror) against
+"""beryl.charac.vcosearch's coarse map: tune's coarse node (the filtered gate of its coarse output mirror) against
 the coarse state u = vctl - vref at DC, and the hold that writes a coarse state as that node's voltage.
 Known answers on stated maps, maps that are not maps, and the map deck's log, whole, short and garbled."""
 
@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from beryl import vcosearch
+from beryl.charac import vcosearch
 from beryl.kit import BenchError
 
 

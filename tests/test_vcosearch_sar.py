@@ -1,10 +1,10 @@
-"""The VCO bench's centring search as the deck steers it (beryl.vcosearch.sar_code): a known VCO curve gives
+"""The VCO bench's centring search as the deck steers it (beryl.charac.vcosearch.sar_code): a known VCO curve gives
 its code; a trial that the two readings put on different sides of 5 GHz is taken as ngspice steered it when
 both are within SEARCH_TOL of 5 GHz (either side), and fails beyond it; a wrong count of trials fails."""
 
 import pytest
 
-from beryl import vcosearch as V
+from beryl.charac import vcosearch as V
 from beryl.kit import BenchError
 
 T = V.TARGET
@@ -50,7 +50,7 @@ def test_readings_apart_near_the_target_follow_ngspice_in_both_directions(bias, 
 def test_readings_apart_beyond_the_tolerance_fail():
     steered, freqs, _ = steer(bias=0.0)
     wrong = list(steered)
-    wrong[0] = freqs[0] - 2 * (freqs[0] - T) + 0.0   # code 256 read 5.28 GHz by beryl.freq, 4.72 by ngspice
+    wrong[0] = freqs[0] - 2 * (freqs[0] - T) + 0.0   # code 256 read 5.28 GHz by beryl.measure.freq, 4.72 by ngspice
     with pytest.raises(BenchError, match="disagree"):
         V.sar_code(wrong, freqs)
 

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from beryl.raw import RawError
-from beryl.words import WordError, sample_words, words_from_raw
+from beryl.lane.words import WordError, sample_words, words_from_raw
+from beryl.measure.raw import RawError
 
 VDD = 1.2
 
@@ -70,7 +70,7 @@ def test_missing_vector_and_bad_files(tmp_path):
         words_from_raw(tmp_path / "garbled.raw", VDD)
 
 
-# ---- the mode's word time: 4 ns at 10 Gb/s, 8 ns at 5 Gb/s (beryl.lanedeck.MODES)
+# ---- the mode's word time: 4 ns at 10 Gb/s, 8 ns at 5 Gb/s (beryl.lane.lanedeck.MODES)
 
 def test_half_mode_words_at_125_mhz_are_read_in_order():
     rng = np.random.default_rng(11)

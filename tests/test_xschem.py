@@ -1,7 +1,7 @@
 """The xschem leaf cells, the source of circuits/CELL.spice: each committed leaf netlist is what
 `make netlist` writes (xschem in batch on xschem/CELL.sch, behind the generated-file header) and must
 equal a fresh netlist (signoff/lane.toml's [[rebuilt]] entries judge the same in signoff). Each netlist
-is also compared by netgen with the committed circuits/CELL.spice (beryl/xschemcheck.py), and the
+is also compared by netgen with the committed circuits/CELL.spice (beryl/views/xschemcheck.py), and the
 compare itself on deliberately changed copies of the committed files, each of which must fail.
 The parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lane) stay hand-written.
 """
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from beryl import xschemcheck as xc
+from beryl.views import xschemcheck as xc
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = xc.leaf_cells()

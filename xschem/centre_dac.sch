@@ -62,7 +62,7 @@ Sizes and reasons:
     line itself): on, the switch drops a few mV; the dump side holds its unit's drain near 0.51 V,
     close to the pin's, so the source's operating point hardly moves when the bit changes.
   devices: 49 MOS (five a bit and four), against the six-bit DAC's 26; a VCO transient deck of the
-    schematic vco and tune (beryl.vcosearch's lock deck, tt) took 36 s of CPU with the six-bit DAC
+    schematic vco and tune (beryl.charac.vcosearch's lock deck, tt) took 36 s of CPU with the six-bit DAC
     and 57 s with this one.
   vdd current: 0.33 mA at tt (0.26 slow, 0.40 fast), the same at every code (the units are
     steered, never turned off; the six-bit DAC drew 0.08 to 0.27 mA at tt).

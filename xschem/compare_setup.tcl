@@ -1,5 +1,5 @@
 # netgen setup for the compare of an xschem netlist (build/xschem/CELL.spice) with the hand-written
-# circuits/CELL.spice (beryl/xschemcheck.py). It reads the kit's LVS setup first, then puts back
+# circuits/CELL.spice (beryl/views/xschemcheck.py). It reads the kit's LVS setup first, then puts back
 # what that setup leaves out for layout-versus-schematic and a compare of two schematics must keep:
 #   ng (MOS fingers), Nx (HBT emitters) and b (resistor bends), which the kit's setup deletes;
 #   sizes to a part in a million, where the kit allows 1% (a layout's grid).

@@ -52,7 +52,7 @@ Ports: vctl vref ifine icoarse vdd vss
   vdd 1.2 V, vss: 0.536 mA at tt (outputs included; tune bench), 0.447 slow, 0.655 fast.
 Internal node vcg: the coarse node (co's filtered gate). At DC it follows vctl; a deck that holds
   the coarse state u (volts of vctl - vref) writes .ic v(x<tune>.vcg) at the voltage of the coarse
-  map at u (beryl/vcosearch.py: an operating-point sweep of tune alone at the corner; tt: 0.4350,
+  map at u (beryl/charac/vcosearch.py: an operating-point sweep of tune alone at the corner; tt: 0.4350,
   0.5138, 0.6247 V at u = -0.3, 0, +0.3 V).} 2300 -1100 0 0 0.25 0.25 {}
 T {Sizes and reasons (figures: tune bench, benches/tune.sp, schematic, and the runs named):
   Why this topology: in the earlier tune the low-pass (rppd 157 kohm + 6.8 pF) sat before the coarse

@@ -61,7 +61,7 @@ Ports: ifine icoarse icentre ip in qp qn vcc vdd vss
 T {Sizes and reasons (currents at tt, lock):
   ring current: each stage about 6.9 mA at lock (the previous ring 0.9 mA), the swing kept, so the loads
     are an eighth and every node carries about eight times the capacitance: the white noise of the loads and
-    collectors falls by that factor in its effect on the period. Output-node sources alone (beryl.vconoise's
+    collectors falls by that factor in its effect on the period. Output-node sources alone (beryl.charac.vconoise's
     ring deck: ring_sources, trrandom_line, ring_deck, periods; x5, 109 periods; this ring's load and stage
     currents): 235 fs rms period jitter at tt, 204 slow, 271 fast; with the four tails' 2qI sources too 279 /
     253 / 322 fs. The previous ring on the same deck (schematic with 9 fF a side): 666 and 830 fs at tt.

@@ -3,7 +3,7 @@
 
     python3 benches/stimulus/cml.py        (from the project root)
 
-Every stream comes from beryl.prbs.prbs7(127) through beryl.prbs.pwl; each template's header
+Every stream comes from beryl.measure.prbs.prbs7(127) through beryl.measure.prbs.pwl; each template's header
 gives the segment, unit interval, edges and levels used here.
 """
 
@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from beryl.prbs import prbs7, pwl  # noqa: E402
+from beryl.measure.prbs import prbs7, pwl  # noqa: E402
 B = prbs7(127)
 
 

@@ -3,7 +3,7 @@
 * falling edges; checks the order q0..q3 and prints the figures below.
 * Written by benches/stimulus/cml.py from benches/stimulus/demux14.template.sp; edit those.
 *
-* Stimulus: data = the first 64 bits of beryl.prbs.prbs7(127), made by
+* Stimulus: data = the first 64 bits of beryl.measure.prbs.prbs7(127), made by
 *   pwl(bits, ui=200e-12, edge=30e-12, high=0.15, low=-0.15, t0=200e-12, idle=-0.15)
 * (and its complement for dn) around a common mode of vcc - 0.15 V (level D): bit n spans
 * 200 ps from 200 ps + n x 200 ps. Clock: PULSE with 40 ps edges (0-100%), 0.3 V a side around

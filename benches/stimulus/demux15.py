@@ -3,7 +3,7 @@
     python3 benches/stimulus/demux15.py        (from the project root)
 
 The deck's text outside the generated parts is TEMPLATE below. Lane k carries d_k(n) =
-b[(8n + k) mod 127], n = 0 .. NB-1, with b = beryl.prbs.prbs7(127): d_k is the k-th bit of each
+b[(8n + k) mod 127], n = 0 .. NB-1, with b = beryl.measure.prbs.prbs7(127): d_k is the k-th bit of each
 group of eight, as in the lane. Bit n is centred on the rising edge n of ck1g25 (1.0 ns + n x
 800 ps): its edges sit at the falling edges, 400 ps either side, 50 ps long (0-100 %).
 
@@ -23,7 +23,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from beryl.prbs import prbs7  # noqa: E402
+from beryl.measure.prbs import prbs7  # noqa: E402
 NB = 27
 T0 = 1.0e-9
 UI = 800e-12

@@ -5,7 +5,7 @@
 * both demux14 and, through a fifth cml2cmos on k2 inverted (k2n to its + input), ck1g25 for demux15.
 * Written by benches/stimulus/cml.py from benches/stimulus/demux_chain.template.sp; edit those.
 *
-* Stimulus: the stream x(0..179) = the first 180 bits of beryl.prbs.prbs7(180) at 10 Gb/s; od carries
+* Stimulus: the stream x(0..179) = the first 180 bits of beryl.measure.prbs.prbs7(180) at 10 Gb/s; od carries
 *   x(0), x(2), x(4), ... and ev x(1), x(3), ... (od the earlier bit of each pair, as in the lane), each
 *   pwl(bits, ui=200e-12, edge=30e-12, high=0.15, low=-0.15, t0=200e-12, idle=-0.15) around
 *   vcc - 0.15 V: bit n of each spans 200 ps from 200 ps + n x 200 ps (od and ev change together,

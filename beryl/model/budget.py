@@ -4,7 +4,7 @@ VCO noise. The VCO's frequency deviation has the one-sided PSD (Hz^2/Hz)
 
     S_f(f) = S_f,pins(f) + S_f,tails(f) + 2 f0^3 sigma_T,out^2,   S_f,tails(f) = S_f,qs(f) + S_f,2f0(f)
 
-uncorrelated parts measured by beryl.vconoise: S_f,pins from the .noise bench of the currents into the
+uncorrelated parts measured by beryl.charac.vconoise: S_f,pins from the .noise bench of the currents into the
 VCO's pins (tune, centre_dac, bias, the idle pump and the lpf's resistor on vctl); the ring's four tail
 currents (its references, tail mirrors, pin mirrors and cascodes) from the .noise bench of the VCO, in
 two parts: S_f,qs, their noise at f weighted by each tail's measured frequency gain (quasi-static FM),
@@ -16,11 +16,11 @@ offset from 2 f0 (each stage's tails set its delay at each of its two transition
 S_w2 = |sum_t K2_t i_t|^2 the tails' current noise weighted by each tail's complex conversion gain K2_t,
 measured for a tone above 2 f0 (upper) and one below (lower), the two sidebands folding onto f. This
 takes the two sidebands' noise as independent (stationary noise: its components at 2 f0 + f and 2 f0 - f
-are uncorrelated), each K2_t as flat over the span (measured at one offset, beryl.vconoise.K2_DF), the
+are uncorrelated), each K2_t as flat over the span (measured at one offset, beryl.charac.vconoise.K2_DF), the
 tails' noise from their .noise at the DC operating point (the ring's switching makes it cyclostationary:
-left out), and leaves out the conversion near f0 (a tenth of the gain, beryl.vconoise) and near 4 f0 and
+left out), and leaves out the conversion near f0 (a tenth of the gain, beryl.charac.vconoise) and near 4 f0 and
 above. 2 f0^3 sigma_T,out^2 is the white noise at the ring's output nodes and its pairs' bases (load
-thermal, collector shot, base resistance and base shot noise: beryl.vconoise's part 3) as white FM (a period jitter
+thermal, collector shot, base resistance and base shot noise: beryl.charac.vconoise's part 3) as white FM (a period jitter
 sigma_T accumulates as a random walk of variance sigma_T^2 f0 t, whose phase PSD is S_phi = 2 f0^3
 sigma_T^2 / f^2; so sigma_T^2 = S_f / (2 f0^3) for a white S_f). Its phase, VCO rad: S_phi = S_f / f^2,
 and the free-running phase noise is

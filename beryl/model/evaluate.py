@@ -18,9 +18,9 @@ import math
 from dataclasses import dataclass, field
 
 
-from ..prbs import prbs7
 from . import budget, loop, pda, wake
 from .icp import icp_code
+from ..measure.prbs import prbs7
 
 FIGURES = ("jtf_bw_full_mhz", "jtf_peak_full_db", "jtf_bw_half_mhz", "jtf_peak_half_db", "margin_ui", "rj_rms_ui",
            "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui")

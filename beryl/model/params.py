@@ -4,7 +4,7 @@ Every field is in SI units (ohm, V, A, F, s, Hz, Hz/V) unless its name says othe
 is written and read as JSON (`save`, `load`); a missing file, a missing or extra key, a value of the
 wrong kind or a non-finite number raises ParamsError, so no model or logic bench runs on a garbled set.
 
-    p = measure(ctx)                 # beryl.charac: the block simulations at ctx's corner
+    p = measure(ctx)                 # beryl.charac.corner: the block simulations at ctx's corner
     p = load("params.json")          # or a stated set (tests/cases/, the logic bench's off-nominal cases)
     p.term.decide(code)              # term_cal's comparator at a trim code: True = termination above target
     p.vco.f(code, vf, vc)            # VCO frequency at a centring code, fine and coarse inputs (V from vref)
@@ -20,7 +20,7 @@ TermParams
 VcoParams
   (the coarse state vlp - vref is kept in volts of vctl - vref: at DC it equals vctl - vref; tune's
   coarse node, the filtered gate of its coarse output mirror, is its image through the DC map that
-  beryl.vcosearch measures)
+  beryl.charac.vcosearch measures)
   codes, f0    free-running frequency f0[i] at centring code codes[i] (0 .. CENTRE_CODES - 1), vctl = vref and the coarse state
                0, Hz (codes rising, at least 2; f0 between them is interpolated linearly, and outside
                them extrapolated from the nearest two)
@@ -53,7 +53,7 @@ PulseParams (optional: beryl.charac's pulse part)
                steady low level
   v_low        the steady low level there, V
   trim_code    the termination code of the run
-NoiseParams (optional: beryl.charac's noise part, beryl.vconoise)
+NoiseParams (optional: beryl.charac's noise part, beryl.charac.vconoise)
   f_hz         the frequencies of the spectra below, Hz (rising)
   s_f_pins     the one-sided PSD of the VCO's frequency deviation from the currents into its pins (tune,
                centre_dac, bias, the idle pump, the lpf's resistor), Hz^2/Hz at f_hz, positive
@@ -63,7 +63,7 @@ NoiseParams (optional: beryl.charac's noise part, beryl.vconoise)
                each share not negative, the shares adding up to their part within 1 % at every frequency
   k_tails_hz_a the tails' frequency gains the tails' spectrum used, {tail net: Hz/A} (at least one)
   two_f0_hz    2 f0, about which the ring turns its tails' noise into frequency deviation besides the
-               quasi-static part (beryl.vconoise, beryl.model.budget), Hz
+               quasi-static part (beryl.charac.vconoise, beryl.model.budget), Hz
   f2_hz        the frequencies of the two spectra below, Hz (rising, reaching at least f_hz's last
                frequency below and above two_f0_hz, so that every offset of f_hz folds onto them)
   s_w2_upper, s_w2_lower  the tails' current noise at f2_hz weighted by each tail's conversion gain for a

@@ -76,7 +76,7 @@ def plot_phase_noise(results, out):
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6, loc="lower left")
-    ax.set_title(_wrap("Free-running VCO phase noise at 5 GHz, model on transistor noise benches (beryl.vconoise):",
+    ax.set_title(_wrap("Free-running VCO phase noise at 5 GHz, model on transistor noise benches (beryl.charac.vconoise):",
                        f"{_source(results)}; {_runs(results)}"), fontsize=7)
     fig.tight_layout()
     fig.savefig(out)

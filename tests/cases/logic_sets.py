@@ -1,6 +1,6 @@
 """Stated parameter sets for the logic bench (tests/cases/logic_*.json), written by this script:
 `python3 tests/cases/logic_sets.py` writes them again. They are stated, not measured: the logic
-bench's nominal cases take their sets from the block simulations (beryl.charac.measure) at each
+bench's nominal cases take their sets from the block simulations (beryl.charac.corner.measure) at each
 corner; these serve the off-nominal cases, the tests, and work before that characterisation runs.
 
 Where each nominal figure comes from (docs/block-benches.md, transistor schematic, and the vco and

@@ -1,0 +1,222 @@
+"""The specification's table by corner, from signoff's own record of a run (spec/values.csv), for the
+README and the datasheet, so that both say what the run said.
+
+    python3 -m beryl.views.tables --run "TEXT" --lane build/signoff/lane/spec/values.csv \\
+        --vco build/signoff/vco/spec/values.csv [--datapath build/signoff/datapath/spec/values.csv]
+        [--lanes2 build/signoff/lanes2/spec/values.csv] [--write README.md docs/datasheet.md]
+
+Each [[spec]] row and [[goal]] of the locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml,
+signoff/datapath.limits.toml, signoff/lanes2.limits.toml)
+gets a line: its limit, its figure at tt, slow and fast (or each sample), whether it is met (bold),
+where the figure comes from, and the bench that printed it. A goal's value is computed from the rows'
+figures as the limits' formula says (max / min of the named rows). With --write, the table replaces
+what stands between the lines '<!-- spec table: begin -->' and '<!-- spec table: end -->' in each file
+(an error if a file lacks them); without, it is printed. A missing or garbled values file, a row whose
+value does not parse, or a corner that the limits do not name is an error (exit 1).
+"""
+
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BEGIN, END = "<!-- spec table: begin -->", "<!-- spec table: end -->"
+CORNERS = ("tt", "slow", "fast")
+
+# Where each bench's figures come from: T transistors (schematic, with junction areas and estimated wire
+# loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their extraction within it,
+# M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb
+# against the model. The datapath configuration's benches (ctle, latch, xor, clkbuf) hold drawn cells only.
+SOURCE = {"lane": "T, X", "vco": "T, X", "model": "M (on T, X)", "term": "T", "pad": "T", "logic": "L",
+          "flow": "flow", "idle": "T, X", "lane_half": "T, X", "detector": "T, X", "clock": "T, X",
+          "ctle": "X", "latch": "X", "xor": "X", "clkbuf": "X", "lanes2": "T, X"}
+SOURCE_ROW = {"model_eye_agreement": "M against T, X", "lanes2_training": "L"}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(path):
+    """{row: [(where, value), ...]} from a spec/values.csv."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise TableError(f"{path}: no values file")
+    out = {}
+    with path.open(newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a spec values file (header {reader.fieldnames})")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: row {line.get('row')!r} at {line.get('where')!r}: value "
+                                 f"{line.get('value')!r} does not parse") from None
+            where = line["where"] or ""
+            if where.split(" ")[0].rstrip(",") not in CORNERS:
+                raise TableError(f"{path}: row {line['row']!r}: corner {where!r} is not one of {CORNERS}")
+            out.setdefault(line["row"], []).append((where, value))
+    return out
+
+
+def read_limits(path):
+    with Path(path).open("rb") as f:
+        return tomllib.load(f)
+
+
+def met(value, spec):
+    if "min" in spec and value < spec["min"]:
+        return False
+    if "max" in spec and value > spec["max"]:
+        return False
+    return True
+
+
+def limit_text(spec):
+    lo, hi = spec.get("min"), spec.get("max")
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g}"
+    if lo is not None:
+        return f"at least {lo:g}"
+    if hi is not None:
+        return f"at most {hi:g}"
+    return "none"
+
+
+def fmt(value):
+    if value == 0:
+        return "0"
+    if value == int(value) and abs(value) < 1e6:
+        return str(int(value))
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def goal_value(goal, values):
+    """A goal 'max(rows) / min(rows)' over the named spec rows' figures."""
+    m = re.fullmatch(r"\s*max\(([^)]*)\)\s*/\s*min\(([^)]*)\)\s*", goal.get("value", ""))
+    if not m:
+        raise TableError(f"goal {goal.get('figure')}: formula {goal.get('value')!r} is not max(..)/min(..)")
+    names = [n.strip().strip("'\"").removeprefix("spec.") for n in m.group(1).split(",")]
+    got = []
+    for name in names:
+        if name not in values:
+            return None
+        got += [v for _, v in values[name]]
+    return max(got) / min(got)
+
+
+def source(spec, bench, extracted):
+    text = SOURCE_ROW.get(spec["name"], SOURCE.get(bench, bench))
+    return text if extracted else text.replace(", X", "")
+
+
+def table(limits_and_values, extracted=True):
+    """Markdown lines for [(limits dict, values dict, configuration name)]. extracted: whether the run
+    simulated the drawn vco and tune as their extraction (X in the source column)."""
+    lines = ["| Row | Limit | Unit | tt | slow | fast | Source | Bench |", "|---|---|---|---|---|---|---|---|"]
+    for limits, values, _name in limits_and_values:
+        for spec in limits.get("spec", []):
+            bench = spec["figure"].split(".")[0]
+            got = values.get(spec["name"], [])
+            cells = {c: [] for c in CORNERS}
+            stats = {}
+            for where, value in got:
+                corner = where.split(" ")[0].rstrip(",")
+                m = re.search(r"3sigma of (\d+) samples", where)
+                if m:
+                    # signoff's record of a 3sigma row: the samples' mean less and plus three sigma
+                    stats.setdefault(corner, [int(m[1])]).append(value)
+                else:
+                    cells[corner].append(value)
+            row = []
+            for c in CORNERS:
+                vals = cells[c]
+                if c in stats:
+                    n, bounds = stats[c][0], stats[c][1:]
+                    if len(bounds) != 2:
+                        raise TableError(f"row {spec['name']!r} at {c}: a 3sigma record needs two bounds, not {len(bounds)}")
+                    lo, hi = min(bounds), max(bounds)
+                    text = f"3 sigma {fmt((hi - lo) / 2)} about {fmt((hi + lo) / 2)}: {fmt(lo)} to {fmt(hi)} ({n} samples)"
+                    ok = met(lo, spec) and met(hi, spec) and ("min" in spec or "max" in spec)
+                    row.append(f"**{text}**" if ok else text)
+                    continue
+                if not vals:
+                    row.append("")
+                    continue
+                if spec.get("statistic") == "3sigma" and len(vals) > 1:
+                    # as signoff judges it: the samples' mean plus and minus three (sample) sigmas
+                    mean, s3 = statistics.fmean(vals), 3.0 * statistics.stdev(vals)
+                    text = f"3 sigma {fmt(s3)} about {fmt(mean)}: {fmt(mean - s3)} to {fmt(mean + s3)} ({len(vals)} samples)"
+                    ok = met(mean - s3, spec) and met(mean + s3, spec)
+                else:
+                    text = fmt(vals[0]) if len(vals) == 1 else f"{fmt(min(vals))} to {fmt(max(vals))} ({len(vals)} samples)"
+                    ok = all(met(v, spec) for v in vals)
+                ok = ok and ("min" in spec or "max" in spec)
+                row.append(f"**{text}**" if ok else text)
+            if not got:
+                row = ["no sample gave a value" if spec.get("samples") else "not measured", "", ""]
+            name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+            lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(row)
+                         + f" | {source(spec, bench, extracted)} | {bench} |")
+        for goal in limits.get("goal", []):
+            value = goal_value(goal, values)
+            text = "not measured" if value is None else fmt(value)
+            if value is not None and met(value, goal):
+                text = f"**{text}**"
+            lines.append(f"| {goal['figure']} (goal) | {limit_text(goal)} | | {text} | | | from the rows above | |")
+    return lines
+
+
+def write_between(path, block):
+    path = Path(path)
+    text = path.read_text()
+    if BEGIN not in text or END not in text or text.index(BEGIN) > text.index(END):
+        raise TableError(f"{path}: no '{BEGIN}' ... '{END}' lines")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    path.write_text(head + BEGIN + "\n" + block + "\n" + END + tail)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--run", required=True, help="the run that made the figures, as the table names it")
+    ap.add_argument("--lane", required=True, help="spec/values.csv of signoff run signoff/lane.toml")
+    ap.add_argument("--vco", help="spec/values.csv of signoff run signoff/vco.toml")
+    ap.add_argument("--datapath", help="spec/values.csv of signoff run signoff/datapath.toml")
+    ap.add_argument("--lanes2", help="spec/values.csv of signoff run signoff/lanes2.toml")
+    ap.add_argument("--write", nargs="*", default=[])
+    ap.add_argument("--schematic-vco", action="store_true",
+                    help="the run simulated every block as a schematic (a run from before any was drawn)")
+    args = ap.parse_args(argv)
+    try:
+        parts = [(read_limits(ROOT / "signoff/lane.limits.toml"), read_values(args.lane), "lane")]
+        if args.vco:
+            parts.append((read_limits(ROOT / "signoff/vco.limits.toml"), read_values(args.vco), "vco"))
+        if args.datapath:
+            parts.append((read_limits(ROOT / "signoff/datapath.limits.toml"), read_values(args.datapath), "datapath"))
+        if args.lanes2:
+            parts.append((read_limits(ROOT / "signoff/lanes2.limits.toml"), read_values(args.lanes2), "lanes2"))
+        block = "\n".join([f"Figures of {args.run}. Bold: met at every corner or sample shown. Source: T transistors "
+                           "(schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, "
+                           "ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block "
+                           "simulations at that corner, L the RTL under cocotb against the model.", ""]
+                          + table(parts, extracted=not args.schematic_vco))
+        for path in args.write:
+            write_between(path, block)
+    except (OSError, TableError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    if not args.write:
+        print(block)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

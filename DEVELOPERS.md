@@ -73,10 +73,10 @@ route or site. These two rules go into every helper's brief.
 | path | what |
 |---|---|
 | circuits/NAME.spice | one block a file; subcircuit names and port order as in the blocks-and-ports table. The seventeen leaf cells (signoff/lane.toml's [library] cells) are generated from their xschem schematics by `make netlist` and committed (do not edit them: edit the sheet); the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lanerx, and the tops lane and lanes2) are hand-written SPICE; refsel, the two-lane slice's own leaf cell, is netlisted from its sheet the same way and rebuilt in signoff/lanes2.toml |
-| xschem/CELL.sch, CELL.sym | each leaf block's source: an xschem schematic and symbol on the kit's symbols (nested cells such as vco_stage as their own), whose text blocks carry the notes (ports, topology, sizes and their reasons). `make netlist` writes circuits/CELL.spice (and build/xschem/CELL.spice) with xschem in batch behind a generated-file header; `make xschem-build` writes build/xschem/ only, which signoff's [[rebuilt]] (signoff/lane.toml) compares with the committed files; `make xschem-check` compares build/xschem/ with circuits/CELL.spice, or XSCHEM_REF=DIR, through netgen (beryl/xschemcheck.py, xschem/compare_setup.tcl) |
+| xschem/CELL.sch, CELL.sym | each leaf block's source: an xschem schematic and symbol on the kit's symbols (nested cells such as vco_stage as their own), whose text blocks carry the notes (ports, topology, sizes and their reasons). `make netlist` writes circuits/CELL.spice (and build/xschem/CELL.spice) with xschem in batch behind a generated-file header; `make xschem-build` writes build/xschem/ only, which signoff's [[rebuilt]] (signoff/lane.toml) compares with the committed files; `make xschem-check` compares build/xschem/ with circuits/CELL.spice, or XSCHEM_REF=DIR, through netgen (beryl/views/xschemcheck.py, xschem/compare_setup.tcl) |
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
 | benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic, flow, idle, detector, clock; and of signoff/lanes2.toml: lanes2.py; logic_cases.py judges some of the logic bench's cases (`make logic-prbs`, the command of the logic's planted fault) |
-| flow/ | the logic's stock OpenROAD flow: config.mk, the SDC (beryl_logic.sdc), tracks, global routing, the post-CTS repair, and the bench's extraction and timing scripts (extract.tcl, sta.tcl); beryl/flow.py runs them |
+| flow/ | the logic's stock OpenROAD flow: config.mk, the SDC (beryl_logic.sdc), tracks, global routing, the post-CTS repair, and the bench's extraction and timing scripts (extract.tcl, sta.tcl); beryl/views/flow.py runs them |
 | rtl/ | the SystemVerilog logic (one module a concern; top beryl_logic for the single lane and beryl_logic2 for the two-lane slice, whose lanes are beryl_lanectl on beryl_seq_shared: copies of beryl_logic's body and of beryl_seq, so a change to the sequence or the lane's wiring goes into both; the register map is in beryl_regs.sv, the slice's in beryl_logic2.sv) |
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
 | beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac) and the VCO's noise (vconoise); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
@@ -216,7 +216,7 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
   The VCO's ring has no reset: for the operating point the lane bench holds it off balance with a bench
   current that falls to zero by 20 ps, standing in for the device noise that starts a real ring (an .ic on
   a ring node leaves the lane with no operating point: docs/failures/lane-ic-operating-point.md); a second
-  such current between the CTLE's outputs does the same for the data latches (beryl/lanedeck.py, the
+  such current between the CTLE's outputs does the same for the data latches (beryl/lane/lanedeck.py, the
   start procedure).
 - The logic's clock: the logic (rtl/) runs on the 125 MHz reference, with its clock edge away from the
   PFD's reset pulse after each reference edge (rtl/beryl_logic.sv: the fast-slip count of the PFD monitor

@@ -276,7 +276,7 @@ what is shared and the bench are in the README's section "The two-lane slice".
 | bring-up of both lanes in turn through the one loop (tt) | 696 us | | | L |
 | re-acquisition of one lane, the other in data (tt) | 0.36 ms; the other lane 0 errors in 3.9 Mbit across it | | | L |
 | the shared loop's saving over two single lanes, power (tt) | 5.2 mW of 289.4 mW | | | T, X |
-| the shared loop's saving over two single lanes, devices | 2147 um2 of 182 571 um2 (`python3 -m beryl.devarea`) | | | netlists |
+| the shared loop's saving over two single lanes, devices | 2147 um2 of 182 571 um2 (`python3 -m beryl.views.devarea`) | | | netlists |
 
 Short runs prove no low error rate; the rows are the typical corner's (the locked limits), slow and fast
 are the recorded runs outside CI (sweeps/results/).

@@ -13,7 +13,7 @@ Cause: not found in full. At DC the pump's inputs are gates, so nothing flows be
 the detector needs true gmin stepping to converge and the pump's error amplifiers do not converge under
 it, so the combined stepping fails where each block alone succeeds.
 
-Fix: beryl.charac.detector_nodesets runs the detector's operating point alone, then the pump's with its
+Fix: beryl.charac.detector.detector_nodesets runs the detector's operating point alone, then the pump's with its
 inputs at the detector's up/dn levels, and gives the whole deck their node voltages as .nodeset (bench
 aid only, no circuit change); the combined operating point then converges at once (tt, slow, fast).
 
@@ -25,7 +25,7 @@ in x1.xl1.xqt1) and the transient operating point too; tt and fast converged. In
 deck's operating point, more gmin steps, srcsteps, itl1, rshunt and noopiter all failed the same way;
 the same nodes held by .ic instead of .nodeset converged at once.
 
-Fix: beryl.charac.run_detector_deck, used by the characterisation's chunks and the detector bench: where
+Fix: beryl.charac.detector.run_detector_deck, used by the characterisation's chunks and the detector bench: where
 the first try fails at its operating point, a second try holds every node of the two blocks' operating
 points by .ic while the operating point is found (the transient then starts there, each node released);
 a deck whose first try converges is unchanged (tests/test_model_charac.py).

@@ -12,6 +12,6 @@
 2. `noise v(nf) vddv ...` aborted with "Noise input source vddv has no AC value" and "no such plot named
    noise1". Fix: a bench source with `ac 1` on a node of its own (vnin) is the nominal input; only the
    output noise is used.
-3. An operating point in beryl.vcosearch's deck printed `2*v(vccv) - v(ip) - v(in)` as an invalid RHS:
+3. An operating point in beryl.charac.vcosearch's deck printed `2*v(vccv) - v(ip) - v(in)` as an invalid RHS:
    the deck's .save keeps only the VCO's outputs, so v(vccv) is no vector there. Fix: the supply's value
    is written into the expression as a number.

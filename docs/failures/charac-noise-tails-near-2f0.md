@@ -2,7 +2,7 @@
 
 What was seen: the model bench's ring transient used to inject a white 2qI current into each of the
 VCO's four tail nets (a shot-noise guess for the cascoded mirrors) and read the ring's period jitter.
-beryl/vconoise.py now measures each tail's frequency gain at the lock point and the tails' own noise
+beryl/charac/vconoise.py now measures each tail's frequency gain at the lock point and the tails' own noise
 (.noise of the VCO with its pins fed by ideal currents, a probe in each cascode's collector lead). At tt
 (`signoff sim signoff/lane.toml model --corner tt`, vco and tune extracted, 2026-12-20):
 
@@ -20,7 +20,7 @@ beryl/vconoise.py now measures each tail's frequency gain at the lock point and 
   with the 2qI transient, margin -0.342 against -0.337 UI, L(1 MHz) -66.9 against -67.9 dBc/Hz.
 
 That the two readings land close is partly chance, and partly a second effect the quasi-static reading
-leaves out. Scratch runs at tt with the same decks (beryl.vcosearch's lock deck, extracted VCO):
+leaves out. Scratch runs at tt with the same decks (beryl.charac.vcosearch's lock deck, extracted VCO):
 
 1. A 5 uA sinusoid into tia at 100, 400 and 1000 MHz: FM of 8.55, 8.55 and 8.01 MHz/uA. The gain is
    quasi-static over the span the budget integrates.
@@ -43,7 +43,7 @@ quasi-static FM (every tail's gain and the split by device group printed), the t
 output nodes alone, and the part near 2 f0 was left out and stated, with the log's reading of the tails'
 weighted noise near 2 f0 (2 x 0.8 x 2.9e4 = 4.7e4 Hz^2/Hz of white FM estimated at tt from items 2 and 3).
 
-Fix: beryl/vconoise.py measures the conversion and the budget takes it (its module docstring has the
+Fix: beryl/charac/vconoise.py measures the conversion and the budget takes it (its module docstring has the
 decks; beryl/model/budget.py the formula and its assumptions):
 
 - each tail's conversion gain K2_t, complex, from four short transients of the lock deck (5 ns, a

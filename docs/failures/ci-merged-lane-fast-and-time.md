@@ -51,7 +51,7 @@ and are switched only in idle by the same devices.
 
 Attempt 3 (2026-12-20, same branch): the whole lane's decks on the netlist as given (as in main) and
 .nodeset guesses for every rail switch's shifter nodes, gate, idlen and rail at the starting state's
-levels (beryl.lanedeck.rail_nodesets on that branch, with a test). `signoff sim signoff/lane.toml lane
+levels (beryl.lane.lanedeck.rail_nodesets on that branch, with a test). `signoff sim signoff/lane.toml lane
 --corner fast`: the first open-loop run found its operating point and ran its 3 ns; the second, the same
 deck with the coarse node's .ic moved by the first run's frequency error, had none ("Transient op
 failed", gmin and source stepping failed). So the nodesets move the edge and do not remove it. Not
@@ -62,7 +62,7 @@ fast. The next step is a start that does not ask for it (see attempt 2's last li
 Attempt 4 (2026-12-20), the start that does not rest on the operating point's search for the switched
 rails: the lane's decks hold the four switched rails at vcc less the switch's drop at that corner
 (RAIL_DROP_V, from railsw's block bench) and the switches' gates at 0 V through the operating point (.ic,
-released at t = 0; beryl/lanedeck.py, the start procedure's item 9), with the switch as 150 units. The
+released at t = 0; beryl/lane/lanedeck.py, the start procedure's item 9), with the switch as 150 units. The
 first open-loop deck at fast that had failed in attempts 2 and 3, cut to 30 ps: without the hold no
 operating point, with it found (29 s), the rails then at 2.609 to 2.607 V against the hold's 2.611 V; the
 3 ns open-loop deck with the hold at two coarse-node starts (0.6348 V and 0.6075 V): both ran. The lane

@@ -26,7 +26,7 @@ Fix (this revision): the lane and two-lane benches train on the corner's stated 
 holds to its own block simulations at that corner, failing when a figure moved by more than a millionth
 (beryl.model.params.stated_differences); the lane's fail-fast start check runs only at half rate, where
 block simulations follow it; the VCO search starts from the stated set's centring code and checks it by
-its own trials, the code below and above (beryl.vcosearch.bracket_from_guess: three trials where the
+its own trials, the code below and above (beryl.charac.vcosearch.bracket_from_guess: three trials where the
 search ran eleven; the same code on a rising curve, and successive approximation where the guess is more
 than three codes off). Saved, by the same accounts: some 4600 s of the lane's block simulations and
 start checks, 1157 s of the two-lane slice's, and about 280 s in each of the nine VCO searches; added,

@@ -8,7 +8,7 @@ and the closed loop then stopped with "timestep too small". Every block deck con
 corner.
 
 All runs below are of the schematic (transistors) in ngspice-45, one thread, on copies of the lane
-deck written by beryl/lanedeck.py with the landed codes (slow: trim 27, centre 51, coarse 0.5597 V;
+deck written by beryl/lane/lanedeck.py with the landed codes (slow: trim 27, centre 51, coarse 0.5597 V;
 fast: 4, 17, 0.6365 V; tt: 15, 30, 0.5947 V), in run folders under build/ of the `corners` worktree.
 
 ## Fast: what stopped the transient
@@ -107,7 +107,7 @@ switching HBT and MOS stages with the trapezoidal rule, or with steps of 4 ps an
 Newton iteration of a step land where no step size recovers (a simulator trap, the kit's issue
 thread on hard-switched HBT transients).
 
-**Fix.** beryl/lanedeck.py: the operating point with the VCO ring and the data path held off
+**Fix.** beryl/lane/lanedeck.py: the operating point with the VCO ring and the data path held off
 balance (the holds fall to zero over 10 to 20 ps), `.options klu method=gear`, steps of at most 3
 ps; the dividers' start-up kicks are kept but nothing rests on them (their clocks are static at DC,
 so each has its own DC state). The results at each corner are in the lane bench's summary
@@ -143,7 +143,7 @@ being the lowest there), with the bits clean throughout.
 ## With the dividers' reset (after the merge)
 
 The dividers now have a reset (rstdiv, held high through the operating point and released at 0.3 ns:
-beryl/lanedeck.py, item 8) and demux14 takes the one shared 1.25 GHz clock; the dividers' kicks are
+beryl/lane/lanedeck.py, item 8) and demux14 takes the one shared 1.25 GHz clock; the dividers' kicks are
 gone. Runs of `python3 benches/lane.py --corner CORNER` with this start (the transistor term and VCO
 searches for the codes; schematic, one thread each, three corners at once):
 

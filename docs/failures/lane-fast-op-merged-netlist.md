@@ -16,7 +16,7 @@ takes another path. The lane at fast has no operating point that the solver reac
 switches' runs of the same day, ci-merged-lane-fast-and-time.md, fell either way with the form of the
 netlist too).
 
-Fix: the whole lane's decks (beryl.lanedeck: the open-loop runs and the closed loop) include signoff's
+Fix: the whole lane's decks (beryl.lane.lanedeck: the open-loop runs and the closed loop) include signoff's
 netlist as it is given (kit.Context.includes(as_given=True)); the block decks keep the merged copy, where
 the time goes (the VCO's characterisation, its noise, the ring). tests/test_kit_merge.py holds the
 lane's deck to the netlist as given. The lane at tt, slow and fast run again with this.
@@ -26,4 +26,4 @@ parallel units, one filtered reference), the whole lane on the merged netlist re
 point and ran at tt, slow and fast (`signoff sim signoff/lane.toml lane --corner C --samples 0`, vco and
 tune extracted, every open-loop run and the closed loop), while the netlist as extracted cost CI's lane
 benches most of its time (the spec check 6647 s in the run of 2026-12-20, whose total passed 7200 s). The
-lane's decks take the merged netlist again (beryl.lanedeck.deck); tests/test_kit_merge.py holds them to it.
+lane's decks take the merged netlist again (beryl.lane.lanedeck.deck); tests/test_kit_merge.py holds them to it.

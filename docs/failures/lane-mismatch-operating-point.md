@@ -9,7 +9,7 @@ prbs_bits_mismatch rows) stopped the same way in lane_open1, each after its whol
 characterisation (about 20 minutes of two ngspice processes a sample under CI's load).
 
 First cost cut (2026-12-21): the lane bench runs the whole lane's operating point first
-(beryl.lanebench.operating_point: the open-loop deck's start with mid-range codes, 20 ps of transient),
+(beryl.lane.lanebench.operating_point: the open-loop deck's start with mid-range codes, 20 ps of transient),
 before the block simulations, so that a lane without one fails in a minute or two.
 
 Second step (2026-12-21): the drawn blocks' parallel units are merged under mismatch too (beryl.kit's
@@ -58,11 +58,11 @@ Seed 2's failing open-loop deck tried again (scratch runs of 20 ps, /work/runs/r
 solver for KLU, the two start-up holds at 1.5 and 0.67 times their currents, rshunt = 1e9, gmin = 1e-11,
 gminsteps = 20 and srcsteps = 20: "The temperature limiting function received NaN" in every one.
 
-Cause: not found. The start (the holds of beryl/lanedeck.py's items 1 to 9) leaves ngspice's operating
+Cause: not found. The start (the holds of beryl/lane/lanedeck.py's items 1 to 9) leaves ngspice's operating
 point search to gmin stepping at every netlist, and under mismatch one of its steps can go to NaN in an
 HBT's thermal node; which pin levels that happens at follows no pattern seen here.
 
-Taken after that run, as a second try for every netlist (beryl.lanebench.closed_loop): when the closed
+Taken after that run, as a second try for every netlist (beryl.lane.lanebench.closed_loop): when the closed
 loop's operating point is not found, its deck again with the pump's code pins at DC at the open-loop runs'
 level (the pump is off there, en = 0) and the gear's code from 20 ps, before en rises at 100 ps, which seed
 1's scratch run above supports; a nominal lane, whose first try converges, is unchanged. It does not bring
@@ -102,8 +102,8 @@ signoff/pending.
 
 What was done: seed 1's failing deck (the whole lane's first operating-point check, lane_op, as `signoff sim
 signoff/lane.toml lane --corner tt --samples 3` wrote it at 5e5fb12: the drawn cells extracted, merged units)
-made deterministic and then bisected, by scratch scripts whose steps beryl.draws now holds (its listing
-reader and alter writer, `python3 -m beryl.draws bisect`; that committed command was not run again on
+made deterministic and then bisected, by scratch scripts whose steps beryl.mismatch.draws now holds (its listing
+reader and alter writer, `python3 -m beryl.mismatch.draws bisect`; that committed command was not run again on
 this deck for this note):
 1. `listing e` of the deck under seed 1's header gives every instance's draw (1441 MOS: w, l, delvto,
    factuo; 511 npn13G2 after the merge: area; 349 resistors: nsmm_rsh, nsmm_w, nsmm_l; 69 cap_cmim:
@@ -133,14 +133,14 @@ nothing that limits their current when an emitter is pulled down (as gmin steppi
 rppd and a 150 fF cap_cmim from vdd in their place (a scratch copy of the merged netlist) seed 1 failed the
 same way and the NaN was still there: not the cause.
 
-## Fix: the start that silicon has (beryl/lanestart.py)
+## Fix: the start that silicon has (beryl/lane/lanestart.py)
 
 No operating point of the whole lane is solved any more, for the nominal lane and every sample alike: the
 supplies and the logic's pins ramp from zero over 1 ns (`tran ... uic`), the bias networks (bias, lpf, cp,
 tune, centre_dac, the VCO's bias and filter nodes and the receiver's nets between them, whose time constants
 of 60 ns to 2 us a power-up in silicon settles before the logic's first step) are held by bench presets at
 the operating point of the same netlist with only those blocks in it (a circuit with one solution, at the
-lane's own draws under a sample: beryl.draws) and released by 2.2 ns, the ring and the data path are kicked
+lane's own draws under a sample: beryl.mismatch.draws) and released by 2.2 ns, the ring and the data path are kicked
 during the ramp, the dividers held in reset and the pump off, and every figure's time counts from 2.5 ns.
 The bench transmitter is DC-coupled about the receiver's own common mode (the 10 nF of AC coupling would hold
 a charge the start can't set). First checks on seed 1's frozen deck: the start ran through (97 s for 4 ns)

@@ -19,7 +19,7 @@ and raises it at 0.1 ns, the logic's handover to the phase detector. With en = 0
 has vctl = vref = vrf = 0.600 V at tt.
 
 Later: with the start procedure that holds the VCO ring and the data path off balance for the
-operating point (beryl/lanedeck.py), the detector's XORs are at rest at DC and the pump is idle, so
+operating point (beryl/lane/lanedeck.py), the detector's XORs are at rest at DC and the pump is idle, so
 the closed-loop run now has en = 1 from the operating point on: at tt and slow vctl = vref at t = 0
 (0.6001 / 0.6001 V and 0.5700 / 0.5700 V), and the pump's enable transient (vctl about 20 mV off for
 about 10 ns) is gone from the run.

@@ -15,6 +15,6 @@ tt: demux15's 797 MOS transistors about 40%, the rest (about 495 npn13G2, 450 ot
 60%; the channel's 4,500 linear nodes cost nothing measurable.
 
 Later: with the start procedure that holds the VCO ring and the data path off balance for the
-operating point (beryl/lanedeck.py), the fast lane stopped within its first 0.5 ns with 5 ps and
+operating point (beryl/lane/lanedeck.py), the fast lane stopped within its first 0.5 ns with 5 ps and
 4 ps steps (gear, KLU or Sparse alike) and ran with 3 ps and 2 ps; the lane now runs with steps of at
 most 3 ps (docs/failures/lane-corner-operating-point.md).

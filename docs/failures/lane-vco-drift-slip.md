@@ -12,7 +12,7 @@ phase settled near 0.46 UI.
 Cause: the ring's self-heating (docs/failures/vco-self-heating-search.md). The operating point holds
 stage A off balance; once the ring oscillates every device carries half its tail on average and the
 junction temperatures settle over tens of ns, the frequency rising with them. A 30 ns run of the VCO
-alone at the lane's lock point (beryl.vcosearch's lock deck, noiseless, 1 ps steps) read 5.00002 GHz
+alone at the lane's lock point (beryl.charac.vcosearch's lock deck, noiseless, 1 ps steps) read 5.00002 GHz
 over 1 to 3 ns, 5.00455 over 7.5 to 10, 5.00637 over 15 to 17.5 and 5.00721 over 28 to 30.5 ns at tt
 (+7.2 MHz), and 5.00002, 5.00985, 5.01377, 5.01559 GHz at fast (+15.6 MHz). The lane's open-loop runs
 read the frequency over 1 to 3 ns, so the closed loop started on target and the ring then ran up to
@@ -21,7 +21,7 @@ the proportional path at the table's code 0 holds about 9 MHz at fast: beyond th
 lane has oscillated for microseconds through acquisition before data: the drift is the bench's start
 from a non-oscillating operating point.
 
-Fix (beryl/lanebench.py): the VCO alone runs for the closed loop's length beside the open-loop runs,
+Fix (beryl/lane/lanebench.py): the VCO alone runs for the closed loop's length beside the open-loop runs,
 and the closed loop's coarse start takes out its drift from the open-loop runs' window to the compared
 words' window (thermal_drift: the mean frequency over 10 to 39.5 ns less that over 1 to 3 ns), so the
 ring sits at 5 GHz on average over the words; and the pump runs at the pull-in gear's code 3 until 8 ns,

@@ -2,7 +2,7 @@
 
 What was seen (2026-12-22, tt, the drawn cells as extracted, scratch runs in /work/runs/l2dev): the
 two-lane slice's first open-loop deck (circuits/lanes2.spice: two lanerx, refsel, div40, PFD; each lane
-started as the single lane is, beryl/lanedeck.py's items 1 to 9) stopped before its first time point:
+started as the single lane is, beryl/lane/lanedeck.py's items 1 to 9) stopped before its first time point:
 direct Newton met a singular matrix, and dynamic gmin stepping, true gmin stepping, source stepping and
 the transient operating point all failed ("Transient op failed, timestep too small", at lane a's CTLE
 cascode), after about 15 minutes. The single lane's deck at the same corner and codes reaches its
@@ -39,6 +39,6 @@ whole slice at tt, slow and fast with 0 errors in each lane (README, "The two-la
 
 Found on the way, and mended: splitting the lane into lanerx left the start's .ic on the dividers' rail
 vsw_k at a node that no longer existed (the rail leaves lanerx through its port), which ngspice ignores
-with a warning. beryl.lanedeck.rail_nodes names that rail at the level above (xlane.vsw_k, as before the
+with a warning. beryl.lane.lanedeck.rail_nodes names that rail at the level above (xlane.vsw_k, as before the
 split), so the single lane's deck text is the same as before the split again (the lane bench at tt gave
 the same figures without that hold).

@@ -1,6 +1,6 @@
 # logic bench: the block simulations took longer than the bench's time-out
 
-What was seen: benches/logic.py spent about 770 s of CPU per corner in beryl.charac.measure (term, vco,
+What was seen: benches/logic.py spent about 770 s of CPU per corner in beryl.charac.corner.measure (term, vco,
 loop), the three corners one after the other with two ngspice processes each: beyond the 10 minutes
 that the signoff configuration gives the bench, before its 2 minutes of Icarus.
 
@@ -9,7 +9,7 @@ in both modes at every corner: about 240 s of CPU for full rate and 390 s for th
 tt, more at slow and fast, while the bench's only half-speed case runs at tt and the model takes from
 a detector only its Kpd, lock point and eye.
 
-Fix: beryl.charac.measure takes modes= and a per-mode pd_phases= (defaults unchanged, as
+Fix: beryl.charac.corner.measure takes modes= and a per-mode pd_phases= (defaults unchanged, as
 benches/model.py uses them). The bench asks for the full-rate detector at every corner on 6 phases
 (the same Kpd and lock point as PD_PHASES, an eye at most 0.125 UI short on one side) and for the
 half-speed detector at tt only, on PD_PHASES_LIGHT's four inner points (benches/logic.py's header says

@@ -9,6 +9,6 @@ handover, and after wake) the words can match the sequence for a few words in a 
 syncs, and then counts errors and loses sync as the phase slips: true counts of words that were not
 yet clean.
 
-Fix (beryl/logiccases.py): at data, the bench requires every other flag clear, clears the two PRBS
+Fix (beryl/logic/logiccases.py): at data, the bench requires every other flag clear, clears the two PRBS
 flags, and then clears the counters and checks its window of words. The logic is unchanged: a user
 clears the counters after lock, as the bench does.

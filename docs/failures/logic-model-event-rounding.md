@@ -10,5 +10,5 @@ cycle), the event did not fire, and the next event was the same one. (2) Each ca
 whose time started at 0 while the simulator's clock was at the previous case's end: the model
 processed the missed reference edges one per call, past the stall guard.
 
-Fix (beryl/logiccases.py): events are rounded up (ceil), never early; the model's time is counted from
+Fix (beryl/logic/logiccases.py): events are rounded up (ceil), never early; the model's time is counted from
 the case's own clock start (t0_ps), which is also where the reference's edges are aligned.

@@ -61,7 +61,7 @@ tune extracted; bits are the model's, counted by the RTL's checker):
   steps (241.7 and -194.9 MHz) and re-acquired; idle_wake at tt, slow and fast: 224 wake cycles, no bit
   made wrong after data; wake_fallback: the wake time-out after 1172 cycles (23 fast slips in the wake
   window), clean re-acquisition, and after the second wake 525 words without error.
-- The lane bench's training (beryl.logicsim.train on that run's three sets, seed 1, data 300 ppm fast):
+- The lane bench's training (beryl.logic.logicsim.train on that run's three sets, seed 1, data 300 ppm fast):
   every run reached data; trim / centring / pump code in data: tt 15 / 34 / 0, slow 27 / 56 / 1, fast
   4 / 21 / 0, and tt at half speed 15 / 34 / 2: the pump code in data is the mode's table code.
 - The planted logic fault (tests/faults/logic_prbs_count.patch, which still applies) on a copy: the

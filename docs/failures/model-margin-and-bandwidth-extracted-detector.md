@@ -55,10 +55,10 @@ Attempts:
    slow / fast): every model row met. Not in main: the whole transistor lane at every corner on it, the
    logic bench and a whole CI run were not made in the session that made it. The changes, for the next:
    hogge_pd_latch's xqtail Nx=16 to Nx=10 m=2 and its loads xrl1, xrl2 w=2e-6 to 2.5e-6 (circuits/
-   hogge_pd.spice); beryl.charac.detector_deck's `.options reltol=4e-3` to 1e-3 and its `tran 1p STOP 0
+   hogge_pd.spice); beryl.charac.detector.detector_deck's `.options reltol=4e-3` to 1e-3 and its `tran 1p STOP 0
    5p` to `0 2p`.
 
-Fix: attempt 3, in main (circuits/hogge_pd.spice's hogge_pd_latch, beryl.charac.detector_deck). Its runs
+Fix: attempt 3, in main (circuits/hogge_pd.spice's hogge_pd_latch, beryl.charac.detector.detector_deck). Its runs
 there, 2026-12-21, on the drawn cells as extracted (`signoff sim signoff/lane.toml BENCH --corner C`, one
 bench a corner): the model bench, margin 0.2169 / 0.2334 / 0.2143 UI, full-rate bandwidth 9.79 / 11.43 /
 11.08 MHz, peaking 0.53 / 0.36 / 0.63 dB, wake 0.30 / 0.10 / 0.38 us (tt / slow / fast), the lock point

@@ -131,7 +131,7 @@ alone would hold the margin near +0.14 UI.
 
 ## The VCO's noise measured again (the tails as quasi-static FM)
 
-Not an attempt at the row: the measurement changed. beryl/vconoise.py now takes the ring's four tail
+Not an attempt at the row: the measurement changed. beryl/charac/vconoise.py now takes the ring's four tail
 currents from a .noise of the VCO's own references, mirrors and cascodes, each weighted by its measured
 frequency gain, in place of the transient's 2qI guess, and splits the jitter by part, device group and
 block (docs/failures/charac-noise-tails-near-2f0.md: what it leaves out near 2 f0). Model bench, vco and
@@ -155,7 +155,7 @@ jitter power at tt.
 
 ## The tails' conversion near 2 f0 (measured)
 
-Not an attempt at the row: the measurement grew. beryl/vconoise.py now also measures each tail's
+Not an attempt at the row: the measurement grew. beryl/charac/vconoise.py now also measures each tail's
 conversion gain for a tone near 2 f0 and the tails' noise there, and the budget takes S_f,tails =
 quasi-static + near 2 f0 (docs/failures/charac-noise-tails-near-2f0.md: the method, its check against the
 white-source transient, and the table by corner). Model bench, vco and tune extracted, 2026-12-20
@@ -176,7 +176,7 @@ tt, +30 mW, +3.0 pJ/bit), one filtered reference for its fixed tails and an RC-f
 centre pin's mirror; tune's coarse RC moved behind its coarse V-to-I (onto the output mirror's gate vcg,
 tau 1.83 us), so the coarse core's and mirror's noise is filtered too, and its sink bias filtered;
 centre_dac at nine bits with its reference filtered (tau 0.42 us), the logic's acquisition over nine
-bits; vco and tune redrawn (DRC 0, LVS match). The model's noise as measured by beryl/vconoise.py (the
+bits; vco and tune redrawn (DRC 0, LVS match). The model's noise as measured by beryl/charac/vconoise.py (the
 tails as quasi-static FM and near 2 f0, the pins by block). The output-node period jitter fell from 734
 to 223 fs at tt (extracted).
 

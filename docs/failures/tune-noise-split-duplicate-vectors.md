@@ -10,4 +10,4 @@ name. Also, without the points-per-summary argument the noise1 plot holds the to
 
 Fix: the scratch split sums every column of a repeated name, and takes a device's total from its
 vector without a suffix (the sum of the split vectors matched the total spectrum's jitter to 1e-5
-UI). The committed measurement (beryl/vconoise.py) reads the total spectrum only and is not affected.
+UI). The committed measurement (beryl/charac/vconoise.py) reads the total spectrum only and is not affected.

@@ -2,10 +2,10 @@
 
 What was seen: the ring at about 7.7 times the previous stage current (xschem/vco.sch), first with each
 pair device as m=2 units of npn13G2 Nx=1, on the schematic with estimated wire loads (the vco bench's
-decks, beryl.vcosearch, run on a scratch netlist, 2026-12-20): at fast the bench stopped with "ngspice's
-search measures [..., 4998310000.0, ...] disagree with beryl.freq's [..., 5000063022.5, ...]": one trial
+decks, beryl.charac.vcosearch, run on a scratch netlist, 2026-12-20): at fast the bench stopped with "ngspice's
+search measures [..., 4998310000.0, ...] disagree with beryl.measure.freq's [..., 5000063022.5, ...]": one trial
 of the centring search read 1.75 MHz below 5 GHz by ngspice's measure (five periods after 0.8 ns) and
-just above it by beryl.freq (the mean period from 0.8 to 2.8 ns). A 10 ns run at the tt lock point
+just above it by beryl.measure.freq (the mean period from 0.8 to 2.8 ns). A 10 ns run at the tt lock point
 showed the period falling from 200.43 to 199.77 ps (0.3 %) and Q's lag behind I rising from 84.9 to 87.7
 degrees, still moving at the end.
 
@@ -25,7 +25,7 @@ wire loads, 2026-12-20): +0.4 to +0.6 MHz at tt, +0.1 to +0.2 slow, +0.9 to +1.1
 ring +0.04 to +0.34 at tt). The search passes at all three corners now, but a trial that lands within
 that band of 5 GHz still stops the bench; this is the bench's check comparing two windows, and its
 chance grows as the DAC's step shrinks (a 9-bit DAC's step near 8 MHz at fast): not fixed here, left
-to the bench (beryl.vcosearch).
+to the bench (beryl.charac.vcosearch).
 
 Seen in the lane too (`signoff sim signoff/lane.toml lane --corner tt`, vco and tune extracted,
 2026-12-20): 0 errors in 320 bits, but the data's phase at the detector moved from 0.51 to 0.75 UI

@@ -7,7 +7,7 @@ clone), so signoff's rebuilt check would fail there with no change to a schemati
 
 Cause: xschem writes the absolute path of each schematic and symbol it expands as a comment.
 
-Fix: beryl/xschemcheck.py (generated_text) writes xschem's own output to build/xschem/raw/ and then
+Fix: beryl/views/xschemcheck.py (generated_text) writes xschem's own output to build/xschem/raw/ and then
 the committed form: the generated-file header, then xschem's text with the project's xschem folder
 replaced by `xschem/`. tests/test_xschem.py checks that no committed leaf netlist holds the clone's
 folder name and that each equals a fresh netlist.

@@ -10,7 +10,7 @@ its format names; a hand-written line may leave ng (the kit's MOS subcircuits de
 a subcircuit parameter at its default. netgen knows no defaults.
 
 Fix: the compare writes the defaults out in both temporary copies (with_defaults in
-beryl/xschemcheck.py): ng=1 on a MOS line without ng, and a subcircuit's .subckt defaults on its
+beryl/views/xschemcheck.py): ng=1 on a MOS line without ng, and a subcircuit's .subckt defaults on its
 instance lines that leave them out. Nothing else is changed. The netlists simulate alike: the
 cml_latch, centre_dac, pfd, demux15 and cp benches at tt printed the same figures with the xschem
 netlists in place of circuits/ (schematic, one corner each).

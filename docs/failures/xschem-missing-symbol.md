@@ -7,5 +7,5 @@ status 0; the netlist had "*  CW -  capaXX  IS MISSING !!!!" in place of the cap
 Cause: xschem in batch reports a missing symbol as a message and a comment, not as an error.
 
 Fix: `make netlist` fails when the log or the netlist says "not found", "is missing" or "error",
-and beryl/xschemcheck.py fails a netlist with an "IS MISSING" line (tests/test_xschem.py keeps such
+and beryl/views/xschemcheck.py fails a netlist with an "IS MISSING" line (tests/test_xschem.py keeps such
 a netlist as a case that must fail).

@@ -8,7 +8,7 @@ Cause: the estimated wire loads are C elements whose value is an expression of t
 factor cap_cpara (and Rw in pad_esd of res_rpara). Neither file defines those parameters, so netgen
 keeps each value as an unresolved expression and leaves it out of the property compare.
 
-Fix: beryl/xschemcheck.py copies both files into its temporary folder behind a line
+Fix: beryl/views/xschemcheck.py copies both files into its temporary folder behind a line
 `.param cap_cpara=1 res_rpara=1`; netgen then resolves the values and compares them (a 0.5 % change,
 2f to 2.01f, is reported with the tolerance of xschem/compare_setup.tcl). tests/test_xschem.py keeps
 a changed value, a moved capacitor and a changed wire resistor as changed copies that must fail.
