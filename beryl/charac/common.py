@@ -23,7 +23,7 @@ def timed(log, name, fn, *args):
     return out
 
 
-def runs(ctx):
+def run_times(ctx):
     """kit.Context.times() of a context; none for a stand-in context without it (the tests')."""
     return ctx.times() if hasattr(ctx, "times") else []
 
@@ -31,7 +31,7 @@ def runs(ctx):
 def cpu_lines(ctx, first=0):
     """'# cpu' log lines of ctx's ngspice runs (kit.Context.times) from the first-th on: each run's own CPU
     time and wall time, and their sum; the wall time of concurrent runs overlaps, their CPU time does not."""
-    runs = runs(ctx)[first:]
+    runs = run_times(ctx)[first:]
     lines = [f"# cpu {name}: {cpu:.1f} s (wall {wall:.1f} s)" for name, cpu, wall in runs]
     lines.append(f"# cpu all {len(runs)} ngspice runs: {sum(c for _, c, _ in runs):.1f} s")
     return lines

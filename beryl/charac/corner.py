@@ -97,7 +97,7 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
     reduced = {m for m in modes if m not in whole and grids[m] == PD_PHASES}
     firsts = {m: (PD_PHASES_FIRST[m] if m in reduced else grids[m]) for m in modes}
     log = [] if log is None else log
-    first = len(common.runs(ctx))
+    first = len(common.run_times(ctx))
     out = {}
     with common.pool(jobs) as pool:
         futures = {}
@@ -108,7 +108,6 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
             return term, pulse
 
         def chain_vco():
-            from .charac.vconoise import measure_noise  # here: beryl.charac.vconoise takes its deck helpers from this module
             vlog = []
             vco = common.timed(vlog, "vco", measure_vco, ctx, vlog, early)
             noise = common.timed(vlog, "noise", measure_noise, ctx, vco, PD_CODE["full"], vlog) if "noise" in parts else None
