@@ -72,50 +72,107 @@ def flag_text(flags):
     return ",".join(n for b, n in enumerate(FLAG_NAMES) if flags >> b & 1) or "none"
 
 
-class Rig:
-    """The DUT with its clock, its register bus, and the analog lane on its pins."""
+# the lane's pins that the logic drives and the analog side reads
+LANE_PINS = ("trim", "code", "icp", "en", "rstdiv", "idle", "half")
 
-    def __init__(self, dut, case, trace=None):
+
+async def power_on(dut, zeros):
+    """rst_n low and the inputs named in zeros at 0, the clock started; rst_n released after 4 cycles, 2 more
+    cycles waited. Returns the clock's first rising edge in ps, from which the model's time is counted (the
+    reference's edges are ref_offset after the clock's)."""
+    dut.rst_n.value = 0
+    for name in zeros:
+        getattr(dut, name).value = 0
+    t0_ps = round(get_sim_time("ps"))
+    Clock(dut.clk, PERIOD_PS, unit="ps").start(start_high=True)
+    await ClockCycles(dut.clk, 4)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 2)
+    return t0_ps
+
+
+async def drive_model(dut, model, t0_ps, what, after=None):
+    """The analog model on the DUT's pins, for good: advanced from one of its events to the next, each output
+    change written to the pin of its name; after(model), when given, after each step. what names the model
+    in the error raised when it makes no progress."""
+    now = round(get_sim_time("ps")) - t0_ps
+    model.advance_to(now * 1e-12)
+    stalls = 0
+    while True:
+        t_ps = math.ceil(model.next_event() * 1e12)
+        if t_ps > now:
+            await Timer(t_ps - now, unit="ps")
+            now = t_ps
+            stalls = 0
+        else:
+            stalls += 1
+            if stalls > 1000:
+                raise RuntimeError(f"{what} makes no progress at {now} ps")
+        for name, value in model.advance_to(now * 1e-12):
+            getattr(dut, name).value = value
+        if after is not None:
+            after(model)
+
+
+async def bus_write(dut, addr, data, lane=None):
+    """One register write, set up on a falling clock edge and held for one cycle; lane: reg_lane (the
+    two-lane slice's bus), none on the single lane's."""
+    await FallingEdge(dut.clk)
+    if lane is not None:
+        dut.reg_lane.value = lane
+    dut.reg_addr.value = addr
+    dut.reg_wdata.value = data
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk)
+    dut.reg_we.value = 0
+
+
+async def bus_read(dut, addr, lane=None):
+    """One register read, as bus_write: the data one cycle after the address."""
+    await FallingEdge(dut.clk)
+    if lane is not None:
+        dut.reg_lane.value = lane
+    dut.reg_addr.value = addr
+    dut.reg_re.value = 1
+    await FallingEdge(dut.clk)
+    dut.reg_re.value = 0
+    return int(dut.reg_rdata.value)
+
+
+class Rig:
+    """The DUT with its clock, its register bus, and the analog lane on its pins. params and lane: a lane's
+    parameter set and model given (the two-lane slice's LanePort, one lane of its Slice), not made here."""
+
+    def __init__(self, dut, case, trace=None, params=None, lane=None):
         self.dut = dut
         self.case = case
-        self.params = load(case["params"])
-        self.lane = AnalogLane(self.params, seed=case.get("seed", 1), ppm=case.get("ppm", 0.0))
+        self.params = load(case["params"]) if params is None else params
+        self.lane = (AnalogLane(self.params, seed=case.get("seed", 1), ppm=case.get("ppm", 0.0)) if lane is None
+                     else lane)
         self.trace = trace
+        self.next_trace = 0.0
         self.calclk_edges = 0
         self.en_seen = False
         self.code_changes = 0
         self.trim_changes = 0
         self.stopped = False
 
+    def pin(self, name):
+        """The DUT's pin of that name for this lane."""
+        return getattr(self.dut, name)
+
     async def start(self):
         d = self.dut
-        d.rst_n.value = 0
-        d.reg_addr.value = 0
-        d.reg_wdata.value = 0
-        d.reg_we.value = 0
-        d.reg_re.value = 0
-        d.cmp.value = 0
-        d.up.value = 0
-        d.dn.value = 0
-        d.clk250.value = 0
-        d.q.value = 0
-        # the model's time is counted from the clock's first rising edge (the reference's edges
-        # are ref_offset after the clock's)
-        self.t0_ps = round(get_sim_time("ps"))
-        Clock(d.clk, PERIOD_PS, unit="ps").start(start_high=True)
-        await ClockCycles(d.clk, 4)
-        d.rst_n.value = 1
-        await ClockCycles(d.clk, 2)
+        self.t0_ps = await power_on(d, ("reg_addr", "reg_wdata", "reg_we", "reg_re", "cmp", "up", "dn", "clk250", "q"))
         self._pins()
-        cocotb.start_soon(self._analog())
+        cocotb.start_soon(drive_model(d, self.lane, self.t0_ps, "the analog model",
+                                      self._trace if self.trace is not None else None))
         cocotb.start_soon(self._watch_pins())
         cocotb.start_soon(self._comparator())
 
     # ---- the analog side
     def _pins(self):
-        d = self.dut
-        values = dict(trim=int(d.trim.value), code=int(d.code.value), icp=int(d.icp.value), en=int(d.en.value),
-                      rstdiv=int(d.rstdiv.value), idle=int(d.idle.value), half=int(d.half.value))
+        values = {name: int(self.pin(name).value) for name in LANE_PINS}
         if self.case.get("dead_vco"):
             values["idle"] = 1          # the registers case: a lane whose VCO never runs
         if values["code"] != self.lane.code:
@@ -126,65 +183,35 @@ class Rig:
         self.lane.set_inputs(**values)
 
     async def _watch_pins(self):
-        d = self.dut
-        signals = (d.trim, d.code, d.icp, d.en, d.rstdiv, d.idle, d.half)
+        signals = [self.pin(name) for name in LANE_PINS]
         while True:
             await First(*(ValueChange(s) for s in signals))
             self._pins()
 
     async def _comparator(self):
-        d = self.dut
         while True:
-            await RisingEdge(d.calclk)
+            await RisingEdge(self.pin("calclk"))
             self.calclk_edges += 1
-            decision = self.lane.decide(int(d.trim.value))
+            decision = self.lane.decide(int(self.pin("trim").value))
             cocotb.start_soon(self._cmp_after(decision))
 
     async def _cmp_after(self, decision):
         await Timer(max(1, round(self.lane.timing.cmp_delay * 1e12)), unit="ps")
-        self.dut.cmp.value = decision
+        self.pin("cmp").value = decision
 
-    async def _analog(self):
-        d, lane = self.dut, self.lane
-        now = round(get_sim_time("ps")) - self.t0_ps
-        lane.advance_to(now * 1e-12)
-        stalls = 0
-        next_trace = 0.0
-        while True:
-            t_ps = math.ceil(lane.next_event() * 1e12)
-            if t_ps > now:
-                await Timer(t_ps - now, unit="ps")
-                now = t_ps
-                stalls = 0
-            else:
-                stalls += 1
-                if stalls > 1000:
-                    raise RuntimeError(f"the analog model makes no progress at {now} ps")
-            for name, value in lane.advance_to(now * 1e-12):
-                getattr(d, name).value = value
-            if self.trace is not None and lane.t >= next_trace:
-                next_trace = lane.t + 20e-9
-                self.trace.append((lane.t, lane.trim, lane.code, int(lane.en), int(d.locked.value),
-                                   lane.f, lane.phase_ui(), lane.v, lane.vlp))
+    def _trace(self, lane):
+        """The model's state every 20 ns, for the case's trace file."""
+        if lane.t >= self.next_trace:
+            self.next_trace = lane.t + 20e-9
+            self.trace.append((lane.t, lane.trim, lane.code, int(lane.en), int(self.dut.locked.value),
+                               lane.f, lane.phase_ui(), lane.v, lane.vlp))
 
     # ---- the register bus
     async def write(self, addr, data):
-        d = self.dut
-        await FallingEdge(d.clk)
-        d.reg_addr.value = addr
-        d.reg_wdata.value = data
-        d.reg_we.value = 1
-        await FallingEdge(d.clk)
-        d.reg_we.value = 0
+        await bus_write(self.dut, addr, data)
 
     async def read(self, addr):
-        d = self.dut
-        await FallingEdge(d.clk)
-        d.reg_addr.value = addr
-        d.reg_re.value = 1
-        await FallingEdge(d.clk)
-        d.reg_re.value = 0
-        return int(d.reg_rdata.value)
+        return await bus_read(self.dut, addr)
 
     async def read32(self, lo):
         low = await self.read(lo)
@@ -682,25 +709,28 @@ KINDS = {"cold_start": cold_start, "cal_fail": cal_fail, "acq_fail": acq_fail, "
          "code_refused": code_refused}
 
 
-def _job():
+def read_job():
+    """The job of $BERYL_LOGIC_JOB, or None outside a logic bench's run."""
     path = os.environ.get("BERYL_LOGIC_JOB")
     if not path:
         return None
     return json.loads(Path(path).read_text())
 
 
-def _record(job, line):
+def record(job, line):
     with open(job["results"], "a") as f:
         f.write(json.dumps(line) + "\n")
 
 
-def _make(job, case):
-    kind = KINDS[case["kind"]]
+def case_test(job, case, kinds, new_rig, module, finish=None):
+    """The cocotb test of one case of the job: new_rig(dut, case) started, the case's kind of kinds run on it,
+    its line of results written (passed, or its failure's message; its figures either way); finish(rig,
+    case), when given, after that."""
+    kind = kinds[case["kind"]]
 
     async def run(dut):
         figures = {}
-        trace = [] if case.get("trace") else None
-        rig = Rig(dut, case, trace)
+        rig = new_rig(dut, case)
         await rig.start()
         line = {"name": case["name"], "kind": case["kind"], "params": case["params"]}
         try:
@@ -710,17 +740,31 @@ def _make(job, case):
             line.update(passed=False, message=str(error))
         line["figures"] = figures
         line["sim_us"] = round(get_sim_time("ns") / 1e3, 2)
-        _record(job, line)
-        if trace is not None:
-            Path(case["trace"]).write_text(json.dumps({"case": case["name"], "columns": [
-                "t_s", "trim", "code", "en", "locked", "f_hz", "phase_ui", "v", "vlp"], "rows": trace}))
+        record(job, line)
+        if finish is not None:
+            finish(rig, case)
 
     run.__name__ = case["name"]
+    run.__module__ = module
     return cocotb.test(timeout_time=case["max_cycles"] * PERIOD_PS, timeout_unit="ps", name=case["name"])(run)
 
 
-_JOB = _job()
-# a job for this module's cases (the two-lane slice's, beryl.logic.logiccases2, imports this module for its helpers)
-if _JOB is not None and _JOB.get("module", __name__) == __name__:
-    for _case in _JOB["cases"]:
-        globals()[f"test_{_case['name']}"] = _make(_JOB, _case)
+def add_tests(namespace, kinds, new_rig, finish=None):
+    """One cocotb test a case into namespace (a cases module's globals()) when the job is that module's (the
+    job's "module"; a job that names none is this module's, the single lane's)."""
+    job = read_job()
+    module = namespace["__name__"]
+    if job is not None and job.get("module", __name__) == module:
+        for case in job["cases"]:
+            namespace[f"test_{case['name']}"] = case_test(job, case, kinds, new_rig, module, finish)
+
+
+def write_trace(rig, case):
+    if rig.trace is not None:
+        Path(case["trace"]).write_text(json.dumps({"case": case["name"], "columns": [
+            "t_s", "trim", "code", "en", "locked", "f_hz", "phase_ui", "v", "vlp"], "rows": rig.trace}))
+
+
+# the two-lane slice's cases (beryl.logic.logiccases2) import this module for its rig and runner: a job of
+# theirs adds no test here
+add_tests(globals(), KINDS, lambda dut, case: Rig(dut, case, [] if case.get("trace") else None), write_trace)

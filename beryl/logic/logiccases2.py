@@ -21,20 +21,15 @@ path}, "ppm": {"a": .., "b": ..}, "seeds": {"a": .., "b": ..}):
                     and a code written for lane b is taken
 """
 
-import json
-import math
-import os
-from pathlib import Path
-
 import cocotb
-from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ClockCycles, FallingEdge, First, Lock, RisingEdge, Timer, ValueChange
+from cocotb.triggers import ClockCycles, First, Lock, ValueChange
 
 from beryl.logic.analog2 import LANES, Slice
 from beryl.logic.logiccases import (ALL_FLAGS, CODE_OVR, CTRL, F_ACQ, F_ACQNB, F_CAL, F_LOCK, F_LOST, F_PRBSERR,
-                              F_PWR, F_RESYNC, FLAGS, LOCK_WIN, LOSTCOUNT, PERIOD_PS, S_ACQ, S_DATA, S_FAIL, START,
-                              STATUS, CaseFailure, Rig, check, flag_text)
+                                    F_PWR, F_RESYNC, FLAGS, LOCK_WIN, LOSTCOUNT, S_ACQ, S_DATA, S_FAIL, START, STATUS,
+                                    CaseFailure, Rig, add_tests, bus_read, bus_write, check, drive_model, flag_text,
+                                    power_on)
 from beryl.model.params import CENTRE_CODES, load
 
 INDEX = {"a": 0, "b": 1}
@@ -42,26 +37,17 @@ SLICE_REGS = 2           # reg_lane of the slice's own registers
 NO_LANE = 3              # a lane index out of range
 ID2, STATUS2, FLAGS2 = 0x00, 0x01, 0x02
 R_NOLANE, R_CODE_A, R_CODE_B = 1, 2, 4       # FLAGS2 bits
-LANE_PINS = ("trim", "code", "icp", "en", "rstdiv", "idle", "half")
 
 
 class LanePort(Rig):
     """One lane of the slice as the single lane's Rig sees its lane: its register file (at reg_lane =
-    INDEX[name]), its model (the Slice's lane) and its parameters, so that Rig's helpers (wait_state,
-    prbs_window, data_check, codes, check_codes) serve it."""
+    INDEX[name]), its pins (name_a or name_b), its model (the Slice's lane) and its parameters, so that
+    Rig's pins, comparator and helpers (wait_state, prbs_window, data_check, codes, check_codes) serve it."""
 
     def __init__(self, slice_rig, name, params):
+        super().__init__(slice_rig.dut, slice_rig.case, params=params, lane=slice_rig.model.lanes[name])
         self.slice_rig = slice_rig
-        self.dut = slice_rig.dut
-        self.case = slice_rig.case
         self.name = name
-        self.params = params
-        self.lane = slice_rig.model.lanes[name]
-        self.trace = None
-        self.calclk_edges = 0
-        self.en_seen = False
-        self.code_changes = 0
-        self.trim_changes = 0
 
     async def write(self, addr, data):
         await self.slice_rig.write(INDEX[self.name], addr, data)
@@ -89,42 +75,17 @@ class SliceRig:
 
     async def start(self):
         d = self.dut
-        d.rst_n.value = 0
-        for name in ("reg_lane", "reg_addr", "reg_wdata", "reg_we", "reg_re", "up", "dn"):
-            getattr(d, name).value = 0
-        for k in LANES:
-            for name in ("cmp", "clk250", "q"):
-                getattr(d, f"{name}_{k}").value = 0
-        self.t0_ps = round(get_sim_time("ps"))
-        Clock(d.clk, PERIOD_PS, unit="ps").start(start_high=True)
-        await ClockCycles(d.clk, 4)
-        d.rst_n.value = 1
-        await ClockCycles(d.clk, 2)
-        for k in LANES:
-            self._pins(k)
-            cocotb.start_soon(self._watch_pins(k))
-            cocotb.start_soon(self._comparator(k))
+        self.t0_ps = await power_on(d, ["reg_lane", "reg_addr", "reg_wdata", "reg_we", "reg_re", "up", "dn"]
+                                    + [f"{name}_{k}" for k in LANES for name in ("cmp", "clk250", "q")])
+        for port in self.ports.values():
+            port._pins()
+            cocotb.start_soon(port._watch_pins())
+            cocotb.start_soon(port._comparator())
         self._shared()
         cocotb.start_soon(self._watch_shared())
-        cocotb.start_soon(self._analog())
+        cocotb.start_soon(drive_model(d, self.model, self.t0_ps, "the slice's model"))
 
-    # ---- the analog side
-    def _pins(self, k):
-        port, d = self.ports[k], self.dut
-        values = {name: int(getattr(d, f"{name}_{k}").value) for name in LANE_PINS}
-        if values["code"] != port.lane.code:
-            port.code_changes += 1
-        if values["trim"] != port.lane.trim:
-            port.trim_changes += 1
-        port.en_seen |= bool(values["en"])
-        self.model.set_inputs(k, **values)
-
-    async def _watch_pins(self, k):
-        signals = [getattr(self.dut, f"{name}_{k}") for name in LANE_PINS]
-        while True:
-            await First(*(ValueChange(s) for s in signals))
-            self._pins(k)
-
+    # ---- the shared loop
     def _shared(self):
         d = self.dut
         self.model.set_shared(sel=int(d.sel.value), rstref=int(d.rstref.value))
@@ -142,58 +103,14 @@ class SliceRig:
             await First(ValueChange(d.sel), ValueChange(d.rstref), ValueChange(d.grant))
             self._shared()
 
-    async def _comparator(self, k):
-        port = self.ports[k]
-        while True:
-            await RisingEdge(port.pin("calclk"))
-            port.calclk_edges += 1
-            decision = port.lane.decide(int(port.pin("trim").value))
-            cocotb.start_soon(self._cmp_after(port, decision))
-
-    async def _cmp_after(self, port, decision):
-        await Timer(max(1, round(port.lane.timing.cmp_delay * 1e12)), unit="ps")
-        port.pin("cmp").value = decision
-
-    async def _analog(self):
-        d, model = self.dut, self.model
-        now = round(get_sim_time("ps")) - self.t0_ps
-        model.advance_to(now * 1e-12)
-        stalls = 0
-        while True:
-            t_ps = math.ceil(model.next_event() * 1e12)
-            if t_ps > now:
-                await Timer(t_ps - now, unit="ps")
-                now = t_ps
-                stalls = 0
-            else:
-                stalls += 1
-                if stalls > 1000:
-                    raise RuntimeError(f"the slice's model makes no progress at {now} ps")
-            for name, value in model.advance_to(now * 1e-12):
-                getattr(d, name).value = value
-
     # ---- the register bus, one transaction at a time
     async def write(self, lane, addr, data):
-        d = self.dut
         async with self.bus:
-            await FallingEdge(d.clk)
-            d.reg_lane.value = lane
-            d.reg_addr.value = addr
-            d.reg_wdata.value = data
-            d.reg_we.value = 1
-            await FallingEdge(d.clk)
-            d.reg_we.value = 0
+            await bus_write(self.dut, addr, data, lane)
 
     async def read(self, lane, addr):
-        d = self.dut
         async with self.bus:
-            await FallingEdge(d.clk)
-            d.reg_lane.value = lane
-            d.reg_addr.value = addr
-            d.reg_re.value = 1
-            await FallingEdge(d.clk)
-            d.reg_re.value = 0
-            return int(d.reg_rdata.value)
+            return await bus_read(self.dut, addr, lane)
 
     # ---- checks
     def check_arbiter(self):
@@ -354,34 +271,4 @@ async def slice_reacquire(rig, figures):
 KINDS = {"slice_cold": slice_cold, "slice_one_fails": slice_one_fails, "slice_reacquire": slice_reacquire}
 
 
-def _job():
-    path = os.environ.get("BERYL_LOGIC_JOB")
-    return json.loads(Path(path).read_text()) if path else None
-
-
-def _make(job, case):
-    kind = KINDS[case["kind"]]
-
-    async def run(dut):
-        figures = {}
-        rig = SliceRig(dut, case)
-        await rig.start()
-        line = {"name": case["name"], "kind": case["kind"], "params": case["params"]}
-        try:
-            await kind(rig, figures)
-            line.update(passed=True, message="")
-        except CaseFailure as error:
-            line.update(passed=False, message=str(error))
-        line["figures"] = figures
-        line["sim_us"] = round(get_sim_time("ns") / 1e3, 2)
-        with open(job["results"], "a") as f:
-            f.write(json.dumps(line) + "\n")
-
-    run.__name__ = case["name"]
-    return cocotb.test(timeout_time=case["max_cycles"] * PERIOD_PS, timeout_unit="ps", name=case["name"])(run)
-
-
-_JOB = _job()
-if _JOB is not None and _JOB.get("module") == __name__:
-    for _case in _JOB["cases"]:
-        globals()[f"test_{_case['name']}"] = _make(_JOB, _case)
+add_tests(globals(), KINDS, SliceRig)
