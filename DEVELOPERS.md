@@ -79,7 +79,7 @@ route or site. These two rules go into every helper's brief.
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC (beryl_logic.sdc), tracks, global routing, the post-CTS repair, and the bench's extraction and timing scripts (extract.tcl, sta.tcl); beryl/views/flow.py runs them |
 | rtl/ | the SystemVerilog logic (one module a concern; top beryl_logic for the single lane and beryl_logic2 for the two-lane slice, whose lanes are beryl_lanectl on beryl_seq_shared: copies of beryl_logic's body and of beryl_seq, so a change to the sequence or the lane's wiring goes into both; the register map is in beryl_regs.sv, the slice's in beryl_logic2.sv) |
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
-| beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac) and the VCO's noise (vconoise); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
+| beryl/ | Python, by role (docs/code-layout.md; each sub-package's docstring): the kit header and ngspice runner (kit.py), one block deck (bench.py), the bench channel (channel.py); beryl/charac/ the link model's block characterisation, one module a block (term with termsearch and termcal, vco with vcosearch and vconoise, cp, lpf, tune, detector, pulse; corner.py all of them at one corner); beryl/model/ the link model; beryl/lane/ the lane's and the two-lane slice's transistor decks and benches; beryl/logic/ the logic bench's analog side and cocotb glue and cases, one lane and two; beryl/mismatch/ the mismatch draws, the mismatch benches' runs and the offsets by cause; beryl/measure/ the generic readers (raw, freq, eye, rl, energy, prbs); beryl/views/ the schematics' compare, device area, the logic's routed flow and the spec table |
 | tests/ | pytest tests of the measurement code and the channel; tests/cases/ inputs written here |
 | layout/ | the drawn blocks: one Magic script a block (vco.tcl, tune.tcl; `make layout`), extblock.py (the EXTBlock layer Magic leaves out of its rppd), png.py (the docs' layout PNGs) |
 | signoff/ | lane.toml (the lane's configuration), vco.toml (the drawn blocks' DRC, LVS, extraction and own row), the locked lane.limits.toml and vco.limits.toml, pending (open items) |
