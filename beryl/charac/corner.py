@@ -2,7 +2,7 @@
 
     params = measure(ctx, jobs=2)                      # CornerParams with pulse and noise (beryl.model.params)
     params = measure(ctx, parts=("term", "vco", "loop"))   # what the logic bench needs
-    params = measure(ctx, parts=BASE, modes=("full",), pd_phases=PD_PHASES_LIGHT)   # fewer detector runs
+    params = measure(ctx, parts=BASE, modes=("full",), pd_phases=detector.PD_PHASES_LIGHT)   # fewer detector runs
 
 Every figure here comes from ngspice runs of the IP's own blocks at ctx's corner (ctx.includes(): the
 corner's model header and the cells netlist; under signoff $SIGNOFF_HEADER and $SIGNOFF_NETLIST). Bench

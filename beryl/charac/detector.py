@@ -39,7 +39,7 @@ PD_PHASES = tuple(-0.5 + 0.125 * k for k in range(10))   # -0.5 .. +0.625 UI: th
 # -0.125 (at tt, 0.1998 UI from the lock point), 0, 0.125, 0.25 at full rate and 0, 0.125, 0.25 at half
 # rate. A mode whose whole characteristic is not needed (the model's wake runs on the full-rate one alone)
 # runs these first, then any other phase of PD_PHASES that its figures would read (detector_phases_needed),
-# so its kpd, lock_ui and eye_ui are those of the whole grid (see measure_parts).
+# so its kpd, lock_ui and eye_ui are those of the whole grid (see beryl.charac.corner.measure_parts).
 PD_PHASES_FIRST = {"full": (-0.5, -0.375, -0.125, 0.0, 0.125, 0.25, 0.5, 0.625),
                    "half": (-0.5, -0.375, 0.0, 0.125, 0.25, 0.5, 0.625)}
 # fewer runs for a caller that needs kpd and lock_ui only (the eye then spans -0.125 .. +0.25 at most)

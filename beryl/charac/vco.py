@@ -37,7 +37,7 @@ def vco_codes(ctx, codes, title):
 
 
 def vco_codes_early(ctx):
-    """vco_codes at EARLY_CODES, which need no result of the search (measure_parts runs it beside it); at every
+    """vco_codes at EARLY_CODES, which need no result of the search (corner.measure_parts runs it beside it); at every
     one of EXTRA_CODES where the search starts from a stated guess (beryl.charac.vcosearch.stated_guess), which tries
     none of them."""
     codes = EXTRA_CODES if vcosearch.stated_guess(ctx.corner) is not None else EARLY_CODES
