@@ -125,9 +125,9 @@ def test_detector_point_reads_current_and_bits():
 
 def test_pulse_reader(tmp_path):
     t = np.arange(0, pulse.PULSE_STOP + 1e-12, 2e-12)
-    pulse = 0.5 * np.exp(-0.5 * ((t - 1.6e-9) / 40e-12) ** 2)
+    shape = 0.5 * np.exp(-0.5 * ((t - 1.6e-9) / 40e-12) ** 2)
     low = np.full_like(t, -0.19)
-    write_raw(tmp_path / "p.raw", "Transient Analysis", {"time": t, "v(ctap)": pulse + low / 2, "v(ctan)": -low / 2,
+    write_raw(tmp_path / "p.raw", "Transient Analysis", {"time": t, "v(ctap)": shape + low / 2, "v(ctan)": -low / 2,
                                                           "v(ctbp)": low / 2, "v(ctbn)": -low / 2})
     p = pulse.pulse_from_raw(tmp_path / "p.raw", 15)
     v = np.array(p.v)
@@ -140,7 +140,7 @@ def test_pulse_reader(tmp_path):
     with pytest.raises(BenchError):
         pulse.pulse_from_raw(tmp_path / "bad.raw", 15)
     short = t < 3e-9
-    write_raw(tmp_path / "s.raw", "Transient Analysis", {"time": t[short], "v(ctap)": pulse[short], "v(ctan)": low[short],
+    write_raw(tmp_path / "s.raw", "Transient Analysis", {"time": t[short], "v(ctap)": shape[short], "v(ctan)": low[short],
                                                           "v(ctbp)": low[short], "v(ctbn)": low[short]})
     with pytest.raises(BenchError, match="stops"):
         pulse.pulse_from_raw(tmp_path / "s.raw", 15)
