@@ -46,8 +46,11 @@ help:
 	@echo "make sensitivity [MC='RUN...'] outside CI: each instance's mismatch draw by one sigma on the detector's and"
 	@echo "                               the clock's decks at tt (schematic and extracted), ranked; the record written"
 	@echo "                               to sweeps/results/sensitivity_tt.txt; MC: signoff sim runs of their 30 seeds"
-	@echo "make lane [CORNER=tt]          the lane at one corner: the logic on the corner's stated set for the"
-	@echo "                               codes, PRBS7 through pads, channel and the transistor lane"
+	@echo "make lane [CORNER=tt]          the lane at one corner as CI runs it (signoff sim signoff/lane.toml lane, the"
+	@echo "  [SAMPLES=0]                  drawn cells' GDS first): the logic on the link model for the codes, PRBS7"
+	@echo "                               through pads, channel and the transistor lane with the drawn cells extracted;"
+	@echo "                               then its figures against the README's table at CORNER (about 30 min at tt,"
+	@echo "                               2 cores); SAMPLES=3 adds the three mismatch samples' runs (8 cores)"
 	@echo "make model [CORNER=tt]         the link model at one corner on its block simulations"
 	@echo "make logic                     the logic bench: the RTL under cocotb around the model, tt, slow, fast"
 	@echo "make logic-prbs                the logic bench's PRBS-checker case on the stated sets, which must pass"
@@ -182,8 +185,19 @@ sensitivity: venv layout
 	  echo "== runs that failed =="; grep -h -i "fail\|error" $(SENS_OUT)/*.out || echo "(none)"; \
 	} > sweeps/results/sensitivity_tt.txt; cat sweeps/results/sensitivity_tt.txt; exit $$status
 
-lane: venv
-	$(PY) benches/model.py --lane --corner $(CORNER)
+# The lane at one corner as CI runs it: signoff/lane.toml's lane bench through signoff sim (the logic on the
+# link model for the codes, then PRBS7 through pads, channel and the transistor lane, the drawn cells as
+# signoff gives them, their extraction: hence layout), into build/signoff/lane-CORNER; then its figures
+# against the README's table at that corner (beryl.tables --against), which fails on a figure that differs
+# or on nothing to compare. SAMPLES=3 adds the mismatch rows' three samples at tt (four lane runs at once,
+# two ngspice each); 0 leaves them out, one lane run on two cores.
+SAMPLES ?= 0
+lane: venv layout
+	@mkdir -p build/signoff
+	@status=0; signoff sim signoff/lane.toml lane --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+	    --out build/signoff/lane-$(CORNER) || status=$$?; \
+	$(PY) -m beryl.tables --against README.md --corner $(CORNER) \
+	    --lane build/signoff/lane-$(CORNER)/spec/values.csv || status=1; exit $$status
 
 model: venv
 	$(PY) benches/model.py --corner $(CORNER)

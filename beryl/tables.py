@@ -4,6 +4,7 @@ README and the datasheet, so that both say what the run said.
     python3 -m beryl.tables --run "TEXT" --lane build/signoff/lane/spec/values.csv \\
         --vco build/signoff/vco/spec/values.csv [--datapath build/signoff/datapath/spec/values.csv]
         [--lanes2 build/signoff/lanes2/spec/values.csv] [--write README.md docs/datasheet.md]
+    python3 -m beryl.tables --against README.md --corner tt --lane build/signoff/lane-tt/spec/values.csv
 
 Each [[spec]] row and [[goal]] of the locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml,
 signoff/datapath.limits.toml, signoff/lanes2.limits.toml)
@@ -12,7 +13,9 @@ where the figure comes from, and the bench that printed it. A goal's value is co
 figures as the limits' formula says (max / min of the named rows). With --write, the table replaces
 what stands between the lines '<!-- spec table: begin -->' and '<!-- spec table: end -->' in each file
 (an error if a file lacks them); without, it is printed. A missing or garbled values file, a row whose
-value does not parse, or a corner that the limits do not name is an error (exit 1).
+value does not parse, or a corner that the limits do not name is an error (exit 1). With --against (make
+lane), a lane run's figures at one corner are printed against a document's table at that corner, written as
+the table writes them; it exits 1 unless at least one was compared and every one is the same.
 """
 
 import argparse
@@ -184,9 +187,61 @@ def write_between(path, block):
     path.write_text(head + BEGIN + "\n" + block + "\n" + END + tail)
 
 
+def table_cells(lines, corner):
+    """{row: its text at one corner} from the table's lines (as table() writes them), the stretch and goal
+    marks taken off the names. A line of the table with other than the eight columns is an error."""
+    col = 3 + CORNERS.index(corner)
+    out = {}
+    for line in lines:
+        if not line.startswith("|") or line.startswith("| Row |") or line.startswith("|---"):
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise TableError(f"a table line with {len(cells)} columns, not 8: {line!r}")
+        name = cells[0].removesuffix(" (stretch)").removesuffix(" (goal)")
+        out[name] = (cells[col], cells[7])
+    return out
+
+
+def doc_table(path):
+    """The lines between a document's spec table markers."""
+    text = Path(path).read_text()
+    if BEGIN not in text or END not in text or text.index(BEGIN) > text.index(END):
+        raise TableError(f"{path}: no '{BEGIN}' ... '{END}' lines")
+    return text.split(BEGIN, 1)[1].split(END, 1)[0].splitlines()
+
+
+def against(doc, values, corner, limits):
+    """A run's figures at one corner against a document's table there: (report lines, every figure the
+    same). Each row that the run gave a figure at the corner is written as table() writes it and compared
+    with the document's text; the document's rows of the run's benches that the run has no figure for are
+    listed as not in it. No row compared is a failure, as is a row of the run that the document lacks."""
+    if corner not in CORNERS:
+        raise TableError(f"corner {corner!r} is not one of {CORNERS}")
+    mine = table_cells(table([(limits, values, "run")]), corner)
+    theirs = table_cells(doc_table(doc), corner)
+    ran = {row for row, got in values.items() if any(w.split(" ")[0].rstrip(",") == corner for w, _ in got)}
+    benches = {mine[row][1] for row in ran if row in mine}
+    lines = [f"| Row | this run: values.csv | this run, as the table writes it | {Path(doc).name} at {corner} | |",
+             "|---|---|---|---|---|"]
+    same = bool(ran)
+    for row, (text, bench) in mine.items():
+        if row in ran:
+            raw = ", ".join(f"{v:g}" for w, v in values[row] if w.split(" ")[0].rstrip(",") == corner)
+            doc_text = theirs.get(row, (None, None))[0]
+            verdict = "same" if doc_text == text else ("not in the document" if doc_text is None else "DIFFERS")
+            same = same and verdict == "same"
+            lines.append(f"| {row} | {raw} | {text} | {doc_text if doc_text is not None else ''} | {verdict} |")
+        elif bench in benches and row in theirs and theirs[row][0]:
+            lines.append(f"| {row} | | | {theirs[row][0]} | not in this run |")
+    if not ran:
+        lines.append(f"| (none) | no figure at {corner} in this run | | | nothing compared |")
+    return lines, same
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--run", required=True, help="the run that made the figures, as the table names it")
+    ap.add_argument("--run", help="the run that made the figures, as the table names it (needed unless --against)")
     ap.add_argument("--lane", required=True, help="spec/values.csv of signoff run signoff/lane.toml")
     ap.add_argument("--vco", help="spec/values.csv of signoff run signoff/vco.toml")
     ap.add_argument("--datapath", help="spec/values.csv of signoff run signoff/datapath.toml")
@@ -194,7 +249,24 @@ def main(argv=None):
     ap.add_argument("--write", nargs="*", default=[])
     ap.add_argument("--schematic-vco", action="store_true",
                     help="the run simulated every block as a schematic (a run from before any was drawn)")
+    ap.add_argument("--against", metavar="DOC",
+                    help="print the --lane run's figures at --corner against DOC's table there, writing nothing; "
+                         "exit 1 unless every figure is the same")
+    ap.add_argument("--corner", default="tt", help="with --against: the corner compared")
     args = ap.parse_args(argv)
+    if args.against:
+        try:
+            lines, same = against(args.against, read_values(args.lane), args.corner,
+                                  read_limits(ROOT / "signoff/lane.limits.toml"))
+        except (OSError, TableError, tomllib.TOMLDecodeError, KeyError) as error:
+            print(f"tables: {error}", file=sys.stderr)
+            return 1
+        print(f"The figures of {args.lane} at {args.corner} against {args.against}'s table:")
+        print("\n".join(lines))
+        print("every figure the same" if same else f"tables: not every figure the same as {args.against}'s")
+        return 0 if same else 1
+    if not args.run:
+        ap.error("--run is needed unless --against")
     try:
         parts = [(read_limits(ROOT / "signoff/lane.limits.toml"), read_values(args.lane), "lane")]
         if args.vco:

@@ -137,3 +137,62 @@ def test_source_of_the_two_lane_slice_s_rows(tmp_path):
     assert got["lanes2_prbs_errors"].endswith("| T, X | lanes2 |") and "**0**" in got["lanes2_prbs_errors"]
     # the logic's row is the RTL on the model; a failure is not bold
     assert got["lanes2_training"].endswith("| L | lanes2 |") and "**" not in got["lanes2_training"]
+
+
+AGAINST_LIMITS = {"spec": [{"name": "errors", "figure": "lane.prbs_errors", "max": 0, "unit": "bits"},
+                           {"name": "energy", "figure": "lane.energy_pj_bit", "max": 20, "unit": "pJ/bit"},
+                           {"name": "errors_mm", "figure": "lane.prbs_errors", "max": 0, "samples": 3},
+                           {"name": "gain", "figure": "ac.gain_db", "min": 50}]}
+AGAINST_CSV = "row,where,value,unit,netlist\nerrors,tt,0,bits,s\nenergy,tt,14.499,pJ/bit,s\nerrors,slow,0,bits,s\n"
+
+
+def doc_of(tmp_path, csv_text):
+    """A document whose table is the one that table() writes from csv_text, between the markers."""
+    values = tables.read_values(write(tmp_path, csv_text, "doc_values.csv"))
+    block = "\n".join(tables.table([(AGAINST_LIMITS, values, "x")]))
+    return write(tmp_path, f"# doc\n{tables.BEGIN}\nFigures of a run.\n\n{block}\n{tables.END}\ntail\n", "doc.md")
+
+
+def test_against_the_same_run_is_the_same(tmp_path):
+    doc = doc_of(tmp_path, AGAINST_CSV)
+    lines, same = tables.against(doc, tables.read_values(write(tmp_path, AGAINST_CSV)), "tt", AGAINST_LIMITS)
+    assert same
+    text = "\n".join(lines)
+    assert "| energy | 14.499 | **14.50** | **14.50** | same |" in text
+    assert "| errors | 0 | **0** | **0** | same |" in text
+    # a row of the run's bench with no figure in the run is listed, not compared; another bench's row is left out
+    assert "| errors_mm | | | no sample gave a value | not in this run |" in text
+    assert "gain" not in text
+
+
+def test_against_catches_a_changed_figure_and_the_wrong_corner(tmp_path):
+    doc = doc_of(tmp_path, AGAINST_CSV)
+    # a factor of two in the energy, or an error more, is a difference
+    for changed in (AGAINST_CSV.replace("14.499", "28.998"), AGAINST_CSV.replace("errors,tt,0", "errors,tt,1")):
+        lines, same = tables.against(doc, tables.read_values(write(tmp_path, changed)), "tt", AGAINST_LIMITS)
+        assert not same and "DIFFERS" in "\n".join(lines)
+    # the slow column of the document holds the slow figure only: the tt energy is not there
+    doc_slow = doc_of(tmp_path, "row,where,value,unit,netlist\nerrors,slow,0,bits,s\n")
+    lines, same = tables.against(doc_slow, tables.read_values(write(tmp_path, AGAINST_CSV)), "tt", AGAINST_LIMITS)
+    assert not same
+
+
+def test_against_fails_on_nothing_to_compare_and_missing_input(tmp_path, capsys, monkeypatch):
+    doc = doc_of(tmp_path, AGAINST_CSV)
+    lines, same = tables.against(doc, tables.read_values(write(tmp_path, AGAINST_CSV)), "fast", AGAINST_LIMITS)
+    assert not same and "nothing compared" in "\n".join(lines)
+    with pytest.raises(tables.TableError, match="is not one of"):
+        tables.against(doc, {}, "nokit", AGAINST_LIMITS)
+    with pytest.raises(tables.TableError, match="no '<!-- spec table"):
+        tables.against(write(tmp_path, "no table\n", "bare.md"), {}, "tt", AGAINST_LIMITS)
+    bad = write(tmp_path, f"{tables.BEGIN}\n| errors | at most 0 | **0** |\n{tables.END}\n", "short.md")
+    with pytest.raises(tables.TableError, match="columns, not 8"):
+        tables.against(bad, {}, "tt", AGAINST_LIMITS)
+    # the command line: a missing values file or document fails, and so does a difference
+    assert tables.main(["--against", str(doc), "--lane", str(tmp_path / "missing.csv")]) == 1
+    assert tables.main(["--against", str(tmp_path / "missing.md"), "--lane", str(write(tmp_path, AGAINST_CSV))]) == 1
+    monkeypatch.setattr(tables, "read_limits", lambda path: AGAINST_LIMITS)
+    assert tables.main(["--against", str(doc), "--lane", str(write(tmp_path, AGAINST_CSV))]) == 0
+    assert tables.main(["--against", str(doc), "--lane",
+                        str(write(tmp_path, AGAINST_CSV.replace("14.499", "28.998")))]) == 1
+    assert "not every figure the same" in capsys.readouterr().out
