@@ -264,7 +264,7 @@ tables: venv
 	@test -n "$(RUN)" || { echo "give RUN='the run that made the figures'"; exit 2; }
 	$(PY) -m beryl.tables --run "$(RUN)" --lane build/signoff/lane/spec/values.csv \
 	    --vco build/signoff/vco/spec/values.csv --datapath build/signoff/datapath/spec/values.csv \
-	    --write README.md docs/datasheet.md
+	    --lanes2 build/signoff/lanes2/spec/values.csv --write README.md docs/datasheet.md
 
 # The leaf cells' netlists are generated: xschem in batch (no X display) on xschem/CELL.sch, the top as a
 # .subckt in its symbol's port order with its nested sub-schematics in the same file, through the

@@ -215,7 +215,9 @@ def against(doc, values, corner, limits):
     """A run's figures at one corner against a document's table there: (report lines, every figure the
     same). Each row that the run gave a figure at the corner is written as table() writes it and compared
     with the document's text; the document's rows of the run's benches that the run has no figure for are
-    listed as not in it. No row compared is a failure, as is a row of the run that the document lacks."""
+    listed as not in it. A figure of the run at a corner where the document's row is empty (signoff sim's
+    --corner gives a tt-only row at slow too) is listed and compared with nothing. No row compared is a
+    failure, as is a row of the run that the document lacks."""
     if corner not in CORNERS:
         raise TableError(f"corner {corner!r} is not one of {CORNERS}")
     mine = table_cells(table([(limits, values, "run")]), corner)
@@ -224,19 +226,25 @@ def against(doc, values, corner, limits):
     benches = {mine[row][1] for row in ran if row in mine}
     lines = [f"| Row | this run: values.csv | this run, as the table writes it | {Path(doc).name} at {corner} | |",
              "|---|---|---|---|---|"]
-    same = bool(ran)
+    compared, differs = 0, False
     for row, (text, bench) in mine.items():
         if row in ran:
             raw = ", ".join(f"{v:g}" for w, v in values[row] if w.split(" ")[0].rstrip(",") == corner)
             doc_text = theirs.get(row, (None, None))[0]
-            verdict = "same" if doc_text == text else ("not in the document" if doc_text is None else "DIFFERS")
-            same = same and verdict == "same"
+            if doc_text is None:
+                verdict, differs = "not in the document", True
+            elif doc_text == "":
+                verdict = f"the document has no figure at {corner}"
+            elif doc_text == text:
+                verdict, compared = "same", compared + 1
+            else:
+                verdict, differs = "DIFFERS", True
             lines.append(f"| {row} | {raw} | {text} | {doc_text if doc_text is not None else ''} | {verdict} |")
         elif bench in benches and row in theirs and theirs[row][0]:
             lines.append(f"| {row} | | | {theirs[row][0]} | not in this run |")
-    if not ran:
-        lines.append(f"| (none) | no figure at {corner} in this run | | | nothing compared |")
-    return lines, same
+    if not compared:
+        lines.append(f"| (none) | | | | nothing compared at {corner} |")
+    return lines, compared > 0 and not differs
 
 
 def main(argv=None):

@@ -16,7 +16,7 @@
 *                        and the lane carrying data is not disturbed when the other is selected; a
 *                        deselected lane's clock is -61 / -57 / -63 dB under the selected one at div40.
 *   vcc, vdd, vss        the supplies, one pin each (the bench's ideal sources: no supply or ground
-*                        impedance, package or shared-rail coupling is modelled; see the README).
+*                        impedance, package or shared-rail coupling is modelled; see docs/two-lane-slice.md).
 * What is not shared, and why:
 *   bias                 each lane's vref is the return of its own loop node (lpf's resistor and tune's
 *                        reference): shared, one lane's pump current would move the other lane's VCO.

@@ -196,3 +196,17 @@ def test_against_fails_on_nothing_to_compare_and_missing_input(tmp_path, capsys,
     assert tables.main(["--against", str(doc), "--lane",
                         str(write(tmp_path, AGAINST_CSV.replace("14.499", "28.998")))]) == 1
     assert "not every figure the same" in capsys.readouterr().out
+
+
+def test_against_a_figure_where_the_document_has_none(tmp_path):
+    # signoff sim --corner slow gives a tt-only row at slow too: listed, compared with nothing; the rest same
+    doc = doc_of(tmp_path, AGAINST_CSV)
+    run = "row,where,value,unit,netlist\nerrors,slow,0,bits,s\nenergy,slow,13.1,pJ/bit,s\n"
+    lines, same = tables.against(doc, tables.read_values(write(tmp_path, run)), "slow", AGAINST_LIMITS)
+    text = "\n".join(lines)
+    assert same and "| errors | 0 | **0** | **0** | same |" in text
+    assert "| energy | 13.1 | **13.10** |  | the document has no figure at slow |" in text
+    # only such figures: nothing compared, a failure
+    run = "row,where,value,unit,netlist\nenergy,slow,13.1,pJ/bit,s\n"
+    lines, same = tables.against(doc, tables.read_values(write(tmp_path, run)), "slow", AGAINST_LIMITS)
+    assert not same and "nothing compared at slow" in "\n".join(lines)

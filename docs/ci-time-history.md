@@ -1,6 +1,32 @@
-# CI's wall time: the history of earlier runs
+# CI's wall time: the last run and the history of earlier runs
 
-Moved here from the README, which keeps the last run's time and its breakdown. Each entry is `.ci/run` on a clean
+## The last run
+
+Moved here from the README, which keeps the last run's time in one line.
+
+CI's run at 2b796bc (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine): 5959 s (99 min) in all, the benches' CPU priority by their chains' length (beryl.kit); the two-lane slice's closed loop began at 30 min (38 in the run before), and from 51 min its ngspice was given nice -10 by hand so that the run would end inside the session that ran it, which shortens that run's time by up to some ten minutes against CI's own. Before it, CI's run at 2af3e02 (the same work, every bench but the last at one priority; nothing else on the machine until its last
+minutes): signoff/lane.toml's spec check 5592 s and its faults check 31 s (that configuration ended at
+about 98 min), signoff/vco.toml's spec check 2992 s, signoff/datapath.toml's 249 s; signoff/lanes2.toml's
+slice, whose closed loop began at 38 min, was still in it at 110 min (some 2800 s of its CPU done, near its
+end), when it was stopped by hand to leave the machine to the next run: so about 6600 s in all, inside
+the limit with too little room. ngspice CPU by bench, from
+each bench's own account (the process's user and system time): the lane 2098 / 1989 / 2657 s at tt / slow
+/ fast and 2713 / 2704 / 2761 s on its three seeds (no block simulation: the stated sets); the model 3629 /
+4257 / 3749 s (its VCO's noise about 1520 s a corner, the detector in both modes about 1400 s, the VCO's
+search, codes, curve and lock point about 600 s); the two-lane slice's transistor runs some 3300 s; the
+idle bench's two whole-lane runs, the detector's and the clock's 31 runs each, the vco benches of two
+configurations and the rest, not each accounted in this run, some 9000 s by earlier runs' accounts; about
+39 000 s in all, 81 minutes of the 8 cores. Every core was busy for its first 75 minutes (a load of 31 to
+43); the lanes' closed loops, begun at 30 to 38 minutes, ended at 80 to 95, and the two-lane slice's last. Cut before it (docs/failures/ci-stop-time-out-
+ca1594c.md): the lane's and the two-lane slice's block simulations (stated sets held by the model bench),
+the lane's start check at full rate and eight of the eleven trials of each VCO search; the first whole
+run since the landing run of 397b853 (5320 s, with the simulation cache still in). After it (539ed28) the
+benches' CPU priority follows their chains' length (beryl.kit: the two-lane slice first, then the lane,
+then the model and idle benches, then the rest), so that the slice, the longest chain, ends sooner. The history of earlier runs, the stopped ones of this issue among them, follows.
+
+## Earlier runs
+
+Moved here from the README, which kept the last run's time and its breakdown. Each entry is `.ci/run` on a clean
 clone of main on this machine's 8 cores, as the README of its time recorded it (the commit named in it); the
 simulation cache it mentions (beryl/simcache.py) was removed after the last of them: benches share no results.
 

@@ -18,7 +18,7 @@ quadrature outputs, centred by a 9-bit current DAC; two CML 1:4 demultiplexers, 
 and a CMOS 1:5 deliver 40-bit words at 250 MHz. The SystemVerilog logic (125 MHz) makes 80-bit words at
 125 MHz, calibrates the termination, acquires the frequency from a PFD against the 125 MHz reference,
 hands the loop over to the phase detector, sets the pump current per mode, checks PRBS7 and holds idle
-and wake. The block diagram and the design's equations are in the README.
+and wake. The block diagram is in the README, the design's equations in docs/link-model.md.
 
 ## Pins and levels
 
@@ -94,7 +94,7 @@ Corners: tt (27 C, vdd 1.2 V, vcc 2.5 V, typical models), slow (ss, 100 C, 1.14 
 capacitors and HBTs at their worst case for speed) and fast (ff, 0 C, 1.26 V, 2.625 V, best case). The
 PRBS figures are short transistor runs: they show that the bits simulated came through without error and
 prove no low error rate. The timing margin and jitter are model estimates at 1e-12 with the noise and
-jitter the model names (the README's "The link model").
+jitter the model names (docs/link-model.md).
 
 <!-- spec table: begin -->
 Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
@@ -160,8 +160,8 @@ From the model bench on the drawn data path (ctle, cml_latch, cml_xor, clkbuf, v
 detector's samplers at 2.5 times cml_latch's tail, its level shifters' sinks as four Nx=1 units each;
 `signoff sim signoff/lane.toml model --corner C` at 56d252f, 2026-12-22; model figures on transistor block
 simulations at each corner): the margin at 1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the
-worse of +-300 ppm. The random jitter is an estimate with the noise the model names (the README's "The link
-model"), the ring pairs' base noise now among it; CI's run at 2af3e02 gave the same margins, rj and loop
+worse of +-300 ppm. The random jitter is an estimate with the noise the model names (docs/link-model.md),
+the ring pairs' base noise now among it; CI's run at 2af3e02 gave the same margins, rj and loop
 figures to four digits. Mismatch is not in the margin: its lines below (transistors, 30 fixed seeds at tt,
 the detector and clock benches of CI's run at 2af3e02) stand beside it, and the last line takes them from it.
 
@@ -192,7 +192,7 @@ What moved: the ring pairs' base noise (4kT rb with rb 36.0 ohm a transistor at 
 from 0.2169 to 0.2074 UI (the noise run at 47b77a2); the level shifters' unit sinks moved the detector's
 lock point by +0.001 UI and the margin to 0.2023 UI; the row is met at every corner, with 0.002 UI to
 spare at tt. Under mismatch a part at three sigma keeps 0.074 UI (0.041 UI with affbcc8's 29 detector seeds):
-the README's mismatch section gives the
+docs/mismatch.md gives the
 offsets by cause and the two trims (the lock point's, from the PRBS checker's errors at the eye's edges;
 cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up calibration would set.
 
@@ -214,7 +214,7 @@ above). The ports lie on the nets' own metal inside each cell (no top level is d
 
 The drawn cells' area is 78653 um^2. The lane holds more cml_latch and cml_xor instances than drawn once
 (in hogge_pd, div2, div40 and demux14), and no top level is drawn, so the lane's area is not given; the
-wire loads between blocks stay estimates (README, "The drawn data path").
+wire loads between blocks stay estimates (docs/drawn-cells.md, "The drawn data path").
 
 ## Power by block
 
@@ -255,7 +255,7 @@ Two receiver lanes, a and b, each the single lane less its reference loop (laner
 shared: refsel (CML 2:1 of the two lanes' Q clocks), one div40 and one PFD against refclk. The logic
 (rtl/beryl_logic2.sv) acquires each lane in turn through the shared loop and keeps each lane's codes,
 pump code, lock detect (on its own word clock) and PRBS checker apart. The block diagram, the reasons for
-what is shared and the bench are in the README's section "The two-lane slice".
+what is shared and the bench are in docs/two-lane-slice.md.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|

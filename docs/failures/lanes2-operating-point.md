@@ -35,7 +35,7 @@ checks that no port of any circuit whose name is one of the header's parameters 
 of its joined .subckt line. With it, the slice's deck with the single lane's start reaches its operating
 point by dynamic gmin stepping in 69 s, each lane's vref at 0.600 V, vdd 7.1 mA and vcc 118 mA for the
 slice (the single lane: 3.6 and 57 mA), every switched rail at its held level; the bench then ran the
-whole slice at tt, slow and fast with 0 errors in each lane (README, "The two-lane slice").
+whole slice at tt, slow and fast with 0 errors in each lane (docs/two-lane-slice.md).
 
 Found on the way, and mended: splitting the lane into lanerx left the start's .ic on the dividers' rail
 vsw_k at a node that no longer existed (the rail leaves lanerx through its port), which ngspice ignores

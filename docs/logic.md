@@ -1,0 +1,58 @@
+# The logic
+
+The SystemVerilog logic (rtl/), its synthesis and routed block (the flow bench) and the logic bench's cases.
+The whole CI run's figures are the README's results table; each figure here names the run that made it.
+
+![the routed logic](layout-logic.png)
+
+rtl/, synthesisable SystemVerilog at 125 MHz on the reference (its clock edge away from the PFD's reset
+pulse: the logic bench clocks it half a reference period from the reference's rising edge), one module a
+concern: the sequencer (beryl_seq: power-up, calibration, acquisition, lock, data, idle and wake, each
+wait with a time-out by count and a flag), termination calibration (beryl_termcal), frequency acquisition
+and the PFD monitor (beryl_acq, beryl_pfdmon: up and dn each clock a Gray counter, synchronised into the
+logic's clock), lock detect (beryl_lockdet: PFD slips over 2048-cycle windows), the pump code per mode
+(beryl_icp: the table code in data, the largest code while the loop pulls in, in LOCK and WAKELOCK),
+the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's domain), the
+PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a request
+and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. The two-lane slice's
+top beryl_logic2 holds two beryl_lanectl, each beryl_logic's body on a copy of the sequencer with the
+shared loop's waits (beryl_seq_shared) and lock detect on the lane's own word clock (beryl_wordmon), and
+the shared loop's arbiter (docs/two-lane-slice.md); beryl_logic and beryl_seq stay as they were, so that the
+single lane's synthesised netlist and routed block do too (docs/failures/logic-wrapper-flow-slack.md).
+Wake goes back
+to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
+corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
+sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4653 cells at the typical
+Liberty before layout, 89,900 um^2, with the nine-bit centring code; 4455 cells, 87,300 um^2, with the six-bit one).
+
+The flow bench (benches/flow.py, `make flow`; beryl/flow.py, the design's files in flow/) takes the RTL
+through Yosys (read_slang) and the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME;
+nothing of it copied) to a routed block, repaired at the slow and fast corners, then times it with OpenSTA
+at the kit's slow and fast Liberty, one corner loaded a session, with the SDC's 5% derates and parasitics
+extracted from the routed wires (the platform's rules, scaled by 1.11 at slow and 0.89 at fast). The SDC
+(flow/beryl_logic.sdc) names the 125 MHz reference clock, the recovered clk250, the PFD's up and dn (they
+clock the Gray counters), and the forwarded 125 MHz word clock on q80_valid, which only the timing-only
+sessions create (docs/failures/flow-forwarded-clock-resizer-crash.md); the crossings between them are
+asynchronous groups, each synchronised in the RTL (the SDC names the module for each), and every port
+has a stated budget. Two runs by hand (`python3 benches/flow.py`) and one under `signoff sim signoff/lane.toml
+flow`, 2026-12-19, on a shared machine, gave the same figures in 480 to 570 s of wall time each: 0 routing
+violations, worst setup slack +0.127 ns (slow; +0.726 at fast), worst hold slack
++0.108 ns (fast; +0.333 at slow), 6,004 cells, 109,699 um^2 of cells, 50% of the core; the block is
+503 um square. With the pump's pull-in gear (one more flop and
+a multiplexer on the pump code), one `signoff sim signoff/lane.toml flow` run, 2026-12-19: 0 routing
+violations, worst setup slack +0.227 ns (slow; +0.794 at fast), worst hold slack +0.099 ns (fast;
++0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core. docs/layout-logic.png is that run's routed block
+(benches/layout_plot.py on its 6_final.gds).
+
+The logic bench (benches/logic.py) runs the RTL against the model. In CI it runs on the stated sets
+(`--stated`: tests/cases/logic_{tt,slow,fast}.json, whose figures tests/cases/logic_sets.py traces to the
+block benches, and the off-nominal sets): its own block simulations at tt, slow and fast cost about 4200 s
+of ngspice CPU, for which CI's time had no room (its run at e437c2b), while the lane bench at each corner
+runs the logic's cold start on that corner's own measured set (docs/training.md, step 2). Without
+`--stated` it measures its sets itself (transistor block simulations at the three corners). On the stated
+sets (2026-12-22): 15 cases, 0 failures, 593 s of wall time. The cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt, the codes checked
+against the model's best; calibration that can't succeed (the precision resistor above and below the trim
+range: time-out, flags, no handover); acquisition that can't succeed; loss of lock and re-acquisition;
+idle and wake at every corner with every code kept; a wake that can't lock; the PRBS checker counting
+injected errors exactly; the registers; a centring code outside the DAC's range (0 .. 511) written
+through the registers, refused with a flag (FLAGS[10]), and refused by the model. docs/training-tt.png is a cold start at tt.

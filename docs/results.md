@@ -1,0 +1,40 @@
+# The results table: notes
+
+What the README's results table holds, row by row where it needs words: the run that made it, the stretch rows
+missed, the rows measured outside CI and what the short PRBS runs prove. The table itself is the README's
+(and the datasheet's), written by `make tables`.
+
+That table is CI's run at 2b796bc (`.ci/run` on a clean clone, 2026-12-23, 5959 s, 99 min with the slice's
+last deck raised in priority by hand, docs/ci-time-history.md; every configuration SIGNOFF PASS or OPEN): every binding row
+met at every corner and sample, the lane at slow among them (0 errors in 273 bits; the one error of CI's run
+at 48ade75 was a bit sent during the start, docs/failures/lane-slow-start-bit.md), the two-lane slice 0.0
+errors in 280.0 bits a lane at least, 14.237 pJ/bit. The same code as CI's run at 2af3e02 (2b796bc changed
+the CPU priorities and the docs after it), whose figures it repeats; that run failed only the logic bench's
+two rows, which signoff voided (the bench listed the lane's cells while, on its stated sets, it reads no
+netlist of signoff's; mended at 539ed28). The mismatch stretch rows, all missed: lock_offset_mismatch 0.105
+UI at three sigma (each seed's lock point on the detector bench's axis, their mean +0.098 UI),
+quadrature_error_mismatch 8.24 deg, duty_skew_mismatch 0.0736 UI; energy_goal 14.50 pJ/bit against 10,
+missed; jtol_high_freq and jtol_low_freq not measured (the model has no jitter tolerance yet:
+signoff/pending).
+The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane
+is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
+(sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign, the pump's half
+units and the drawn data path; not run again since): 0 errors in 280 bits at 5 Gb/s at tt (T, X), a short
+run that proves no low error rate; more in docs/training.md.
+
+"Bench" names the signoff bench that printed the figure in that run (benches/model.py is the model bench
+and, with --lane, the lane bench; ctle, latch, xor and clkbuf are signoff/datapath.toml's, benches/datapath.py). The PRBS figures are short transistor runs: they show that the bits simulated came through
+without error, and prove no low error rate. The model's margin and jitter are estimates at a bit-error
+ratio of 1e-12 with the noise and jitter named in docs/link-model.md.
+
+## Runs outside CI
+
+Outside CI, `make lane-half` runs the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml) and writes its
+result, pass or fail, to sweeps/results/lane_half_tt.txt, `make lanes2-corners` runs the two-lane
+slice's bench at slow and fast and writes sweeps/results/lanes2_slow.txt and lanes2_fast.txt, `make
+lane-seeds` runs the lane bench on ten more mismatch samples at tt (sweeps/results/lane_seeds_tt.txt: its
+first run was stopped unfinished, so no record is committed yet) and `make sensitivity` the offsets by
+cause (sweeps/results/sensitivity_tt.txt, which gathers the detector's runs of its steps made outside it).
+The other records are committed.
+`make loop-check` (seconds: the pump, the loop node and tune at tt against the stated loop's jitter
+transfer) and `make logic-prbs` are the short checks that two planted faults run. `make help` lists every target.
