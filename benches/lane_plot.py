@@ -4,10 +4,11 @@ eye at the CTLE output over the compared window, folded at the bit period.
 
     python3 benches/lane_plot.py [RAW] --source extracted|schematic [--corner tt] [--out docs/lane-tt.png]
 
-RAW defaults to build/bench/lane/CORNER/lane.raw, which `make lane` (benches/model.py --lane) leaves. The
-figure's title names the run and what was simulated, which the raw file does not record, so --source is
-required: "extracted" for a run under signoff (the drawn blocks as their capacitance extraction, the
-others as schematics), "schematic" for `make lane` by hand (every block from circuits/). Fails with a
+RAW defaults to build/signoff/lane-CORNER/spec/lane/CORNER/lane.raw, which `make lane` (signoff sim of the
+lane bench) leaves. The figure's title names the run and what was simulated, which the raw file does not
+record, so --source is required: "extracted" for a run under signoff, `make lane` among them (the drawn
+blocks as their capacitance extraction, the others as schematics), "schematic" for `python3 benches/model.py
+--lane` by hand (every block from circuits/; it leaves build/bench/lane/CORNER/lane.raw). Fails with a
 clear message on a missing or garbled raw file.
 """
 
@@ -34,10 +35,10 @@ def main(argv=None):
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out")
     ap.add_argument("--source", required=True, choices=sorted(SOURCES),
-                    help="what the run simulated: extracted (under signoff) or schematic (make lane)")
+                    help="what the run simulated: extracted (under signoff, make lane) or schematic (benches/model.py by hand)")
     ap.add_argument("--from-ns", type=float, default=LOCK_NS, help="start of the eye window (the lane's LOCK_NS)")
     args = ap.parse_args(argv)
-    path = Path(args.raw) if args.raw else ROOT / "build" / "bench" / "lane" / args.corner / "lane.raw"
+    path = Path(args.raw) if args.raw else ROOT / "build" / "signoff" / f"lane-{args.corner}" / "spec" / "lane" / args.corner / "lane.raw"
     out = Path(args.out) if args.out else ROOT / "docs" / f"lane-{args.corner}.png"
     try:
         p = raw.last_plot(path, "transient")

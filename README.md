@@ -97,9 +97,8 @@ Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every c
 <!-- spec table: end -->
 
 That table is CI's run at 2b796bc (`.ci/run` on a clean clone, 2026-12-23; every configuration SIGNOFF PASS
-or OPEN): every binding row met at every corner and sample. The stretch rows missed, the half-speed rows
-(measured outside CI) and what the short PRBS runs and the model's estimates prove: [The results table:
-notes](docs/results.md).
+or OPEN): every binding row met at every corner and sample. The stretch rows missed, the half-speed rows and
+what the short PRBS runs and the model's estimates prove: [The results table: notes](docs/results.md).
 
 ## Sign-off
 
@@ -120,12 +119,16 @@ termination's cells drawn, and the link model's jitter tolerance.
                   # configuration in signoff/ (lane.toml, vco.toml, datapath.toml, lanes2.toml), the
                   # short pytest tests beside it
 
-`make lane` takes LANE_TIME on two cores (LANE_RUN) and prints the lane bench's figures (prbs_errors,
-bits_compared, eye_error_pct, energy_pj_bit, sampling_phase_ui, phase_error_ui), then each of the table's
-lane rows at tt as build/signoff/lane-tt/spec/values.csv gives it and as the table writes it, beside the
-table's own, and fails unless every one is the same. CORNER=slow or fast compares those columns;
-SAMPLES=3 adds the three mismatch samples (four lane runs at once, eight cores). `make test` is what
-CI runs (99 min in its last run: [CI's wall time](docs/ci-time-history.md)).
+`make lane` took 31 min on two cores (2026-12-23, on 903412e's circuits and benches, beside other runs: the
+bench's wall time 1846 s, 1902 s of ngspice CPU). It prints the lane bench's figures (prbs_errors 0,
+bits_compared 279, eye_error_pct 1.809, energy_pj_bit 14.499, sampling_phase_ui 0.0609, phase_error_ui
+-0.0149: each the same as CI's run at 2b796bc), signoff sim's rows (called "on the schematic", after "Not a
+sign-off. Schematic of pad_esd, term, ... and 6 more", the eleven cells with no layout; its cells.spice holds
+the six drawn ones as extracted), then each of the table's lane rows at tt from
+build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
+CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
+once, eight cores). `make test` is what CI runs (99 min in its last run: [CI's wall
+time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
 Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff`
@@ -144,19 +147,16 @@ registry and pinned in requirements.txt.
 | block deck | benches/CELL.sp (`make bench B=CELL`); every deck's figures in docs/block-benches.md (`make benches`) |
 | characterisation, lane deck, model | beryl/ and beryl/model/, run by the command benches benches/*.py (signoff/*.toml's [[bench]]) |
 | logic | rtl/ (SystemVerilog); flow/ (Yosys and the stock OpenROAD flow, `make flow`) |
-| sign-off | signoff/*.toml, the locked *.limits.toml, signoff/pending |
 
 ## Read next
 
-- [How the lane trains](docs/training.md): the lane bench's steps, the half-speed mode and idle on transistors
-- [The link model](docs/link-model.md): its equations and the reference documents
-- [The drawn cells](docs/drawn-cells.md), [Mismatch](docs/mismatch.md), [The two-lane slice](docs/two-lane-slice.md),
+- [How the lane trains](docs/training.md), [The link model](docs/link-model.md) (with the reference documents),
+  [The drawn cells](docs/drawn-cells.md), [Mismatch](docs/mismatch.md), [The two-lane slice](docs/two-lane-slice.md),
   [The logic](docs/logic.md) (the RTL, its routed block, the logic bench)
-- [The results table: notes](docs/results.md), with the runs outside CI (`make lane-half`, `make lanes2-corners`, ...)
-- [The datasheet](docs/datasheet.md), [Plots](docs/plots.md), [CI's wall time](docs/ci-time-history.md),
-  [the block decks' figures](docs/block-benches.md)
-- [Every directory](docs/directories.md); [the Python package, module by module](docs/code-layout.md)
-- [Design failures](docs/failures/): one note per failure met, with its cause and fix
-- [For the developers](DEVELOPERS.md): the rules of the work, the design conventions, the clock plan
+- [The results table: notes](docs/results.md) (with the runs outside CI), [The datasheet](docs/datasheet.md),
+  [Plots](docs/plots.md), [CI's wall time](docs/ci-time-history.md), [the block decks' figures](docs/block-benches.md)
+- [Every directory](docs/directories.md), [the Python package, module by module](docs/code-layout.md)
+- [Design failures](docs/failures/), one note per failure met with its cause and fix; [For the
+  developers](DEVELOPERS.md): the rules of the work, the design conventions, the clock plan
 
 No compliance with any standard is claimed; the channel is the project's own model.
