@@ -12,10 +12,17 @@ loop control voltage and data phase over the run, `python3 benches/lanes2_plot.p
 lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22).
 
 ![channel loss](channel-loss.png)
+
 ![the CTLE's eye](ctle-eye.png)
+
 ![the lane at tt](lane-tt.png)
+
 ![the model's bathtub at tt](model-bathtub-tt.png)
+
 ![jitter transfer](model-jtf.png)
+
 ![training at tt](training-tt.png)
+
 ![mismatch at tt](mismatch-tt.png)
+
 ![the two-lane slice at tt](lanes2-tt.png)
