@@ -188,7 +188,7 @@ sensitivity: venv layout
 # The lane at one corner as CI runs it: signoff/lane.toml's lane bench through signoff sim (the logic on the
 # link model for the codes, then PRBS7 through pads, channel and the transistor lane, the drawn cells as
 # signoff gives them, their extraction: hence layout), into build/signoff/lane-CORNER; then its figures
-# against the README's table at that corner (beryl.tables --against), which fails on a figure that differs
+# against the README's table at that corner (beryl.views.tables --against), which fails on a figure that differs
 # or on nothing to compare. SAMPLES=3 adds the mismatch rows' three samples at tt (four lane runs at once,
 # two ngspice each); 0 leaves them out, one lane run on two cores.
 SAMPLES ?= 0
@@ -196,7 +196,7 @@ lane: venv layout
 	@mkdir -p build/signoff
 	@status=0; signoff sim signoff/lane.toml lane --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
 	    --out build/signoff/lane-$(CORNER) || status=$$?; \
-	$(PY) -m beryl.tables --against README.md --corner $(CORNER) \
+	$(PY) -m beryl.views.tables --against README.md --corner $(CORNER) \
 	    --lane build/signoff/lane-$(CORNER)/spec/values.csv || status=1; exit $$status
 
 model: venv

@@ -38,7 +38,7 @@ budget and power by block.
 ## Results
 
 The specification's table of the last whole `signoff run` of each configuration in signoff/, written into
-this file and the datasheet by `make tables` (`python3 -m beryl.tables`) from those runs' spec/values.csv.
+this file and the datasheet by `make tables` (`python3 -m beryl.views.tables`) from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
 Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.

@@ -36,7 +36,7 @@ ngspice to it on a small circuit). Under mismatch (a sample's seed) the units ar
 of m MOS units draws the threshold and mobility mismatch of their sum, as the schematic's one instance
 with m does (the kit's sigma goes as 1 / sqrt(m W L); a scratch deck of four units against one of m = 4,
 40 seeds, gave a drain-current sigma of 1.12 % and 1.15 %), while the width, length and HBT area draws are
-then one for the group, more mismatch than the group's average (beryl.kit's note). The whole lane's decks (beryl.lanedeck) take the merged netlist too: with the previous ring
+then one for the group, more mismatch than the group's average (beryl.kit's note). The whole lane's decks (beryl.lane.lanedeck) take the merged netlist too: with the previous ring
 ngspice found no operating point of the lane at fast on it, with the redesigned one it does at every
 corner (docs/failures/lane-fast-op-merged-netlist.md).
 

@@ -19,7 +19,7 @@ feeds the detector); n = 2 or 1 UI per VCO period.
 - Peak-distortion eye (beryl/model/pda.py) from the pulse response at the CTLE's output: the cursors on
   the UI grid, the worst-case inner eye against the sampling phase.
 - Random jitter (beryl/model/budget.py): the VCO's frequency noise, S_f = S_f,pins + S_f,tails +
-  2 f0^3 sigma_T,out^2 (beryl/vconoise.py): the pins' noise from a .noise run of tune, centre_dac, bias,
+  2 f0^3 sigma_T,out^2 (beryl/charac/vconoise.py): the pins' noise from a .noise run of tune, centre_dac, bias,
   the idle pump and the loop resistor into the VCO's pins, each pin weighted by its measured frequency
   gain; the ring's four tail currents from a .noise run of the VCO alone (its references, tail mirrors,
   pin mirrors and cascodes, white and flicker, through a probe in each cascode's collector lead) in two
@@ -30,7 +30,7 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   lock point by short transients (a current step, a tone at 2 f0 -+ 400 MHz); the ring's output nodes'
   white noise (load thermal and collector shot noise, estimates) and the ring pairs' base noise (each of
   the eight ring transistors' base resistance, 4kT rb, and its base shot noise, 2q Ib) as a period
-  jitter sigma_T,out from a seeded transient (beryl/vconoise.py). rb is computed from the kit's VBIC
+  jitter sigma_T,out from a seeded transient (beryl/charac/vconoise.py). rb is computed from the kit's VBIC
   parameters of one npn13G2 unit (sg13g2_hbt_mod.lib: rbx + rbi at zero bias and the corner's
   temperature, 108.0 ohm a unit at tt) for the ring pair's three Nx=1 units in parallel, 36.0 ohm a
   transistor at tt; the base resistance's voltage goes in as a current in its Norton form beside a

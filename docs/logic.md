@@ -25,7 +25,7 @@ corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang
 sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4653 cells at the typical
 Liberty before layout, 89,900 um^2, with the nine-bit centring code; 4455 cells, 87,300 um^2, with the six-bit one).
 
-The flow bench (benches/flow.py, `make flow`; beryl/flow.py, the design's files in flow/) takes the RTL
+The flow bench (benches/flow.py, `make flow`; beryl/views/flow.py, the design's files in flow/) takes the RTL
 through Yosys (read_slang) and the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME;
 nothing of it copied) to a routed block, repaired at the slow and fast corners, then times it with OpenSTA
 at the kit's slow and fast Liberty, one corner loaded a session, with the SDC's 5% derates and parasitics

@@ -15,7 +15,7 @@ of its own (a merged group of m units drew one area, sqrt(m) times the sigma of 
 layout gives); the merged netlist's first line says so. A bench given a seed whose header loads no
 _mismatch section fails. ngspice draws an instance's mismatch in the order of the deck, so a block deck at
 seed N is another sample than the whole lane's at seed N: the lane's start presets take the lane's own
-draws (beryl.draws), and the lane's open-loop runs correct the coarse node's start for the lane's own
+draws (beryl.mismatch.draws), and the lane's open-loop runs correct the coarse node's start for the lane's own
 VCO.
 
 **Why the lane did not start** (docs/failures/lane-mismatch-operating-point.md). Seed 1's failing deck,
@@ -28,7 +28,7 @@ every whole-lane netlist needed: on its way a transparent latch's nearly-off cro
 No circuit change removes that (a quarter of every draw failed too; the VCO's cascode bases behind a
 resistor did not help).
 
-**The start that silicon has** (beryl/lanestart.py), for the nominal lane and every seed alike: no
+**The start that silicon has** (beryl/lane/lanestart.py), for the nominal lane and every seed alike: no
 whole-lane operating point is solved; the supplies and the logic's pins ramp from zero over 1 ns (`tran
 ... uic`), the bias networks (bias, cp, lpf, tune, centre_dac, the VCO's bias side and the receiver's nets
 between them, whose time constants of 60 ns to 2 us a power-up settles long before the logic's first
@@ -60,7 +60,7 @@ open-loop run was off by up to 93 MHz), seeds 1, 2 and 3 gave 0 errors in 280 bi
 2`, outside CI): its first run (2026-12-22, at 81180dc) was stopped before any sample ended,
 to leave the machine to CI: no record yet.
 
-**The offsets by cause** (beryl/sensitivity.py, `make sensitivity`: each instance's draw moved alone by one
+**The offsets by cause** (beryl/mismatch/sensitivity.py, `make sensitivity`: each instance's draw moved alone by one
 sigma on the detector bench's deck at tt, every other draw at the nominal value, on signoff's cells with
 cml_latch and cml_xor extracted; 205 instances, at 397b853's design). The lock point's variance, ranked:
 
@@ -78,7 +78,7 @@ cml_latch and cml_xor extracted; 205 instances, at 397b853's design). The lock p
 | 10 | x1.xls.xs1.xqf | area +10 % | -0.0073 | 1.2 % |
 
 Their root-sum-square over all 205 instances is 0.0657 UI against the 30 seeds' sigma of 0.0537 UI at that
-design (beryl.sensitivity check on the same seeds: the linear prediction from each seed's own draws gives
+design (beryl.mismatch.sensitivity check on the same seeds: the linear prediction from each seed's own draws gives
 0.0534 UI, correlation 0.91). The level shifters' four sinks, each one Nx=4 instance, held 73 % of the
 variance: each is now four Nx=1 units in parallel, as a layout draws them (circuits/hogge_pd.spice; a leg
 alone at tt, slow and fast: supply current within 0.2 %, rising edge within 0.4 ps). By block the rest
@@ -95,7 +95,7 @@ drawn unit its own instance against the same seeds merged (be86499 against 8bc41
 12.9 to 8.2 deg, cki's duty-cycle error 3 sigma 0.092 to 0.074 UI (sigma times three).
 
 `signoff sim signoff/lane.toml detector` and `clock --corner tt --samples 30` at the commits named (the
-runs beryl.sensitivity's records name); CI's run of the final state gives the rows their figures.
+runs beryl.mismatch.sensitivity's records name); CI's run of the final state gives the rows their figures.
 
 | Figure (transistors, tt, 30 seeds) | mean | sigma | 3 sigma | limit (stretch) |
 |---|---|---|---|---|

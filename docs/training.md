@@ -18,7 +18,7 @@ The lane bench (`benches/model.py --lane`) at each corner:
    lock (tune, centre_dac, vco, clkbuf), the pump's UP and DN currents per code, the loop node's R and
    ripple C, the coarse low-pass's RC and M, hogge_pd and cp together against the clock's phase with
    PRBS7 data (the detector's gain Kpd and lock point, its eye), and the one-UI pulse response of
-   transmitter, channel, pads, term and CTLE (beryl/charac.py, beryl/model/params.py). The model bench
+   transmitter, channel, pads, term and CTLE (beryl/charac/, beryl/model/params.py). The model bench
    runs every one of those block simulations at its corner and fails when a figure of the stated set
    moved by more than a millionth (beryl.model.params.stated_differences), so a circuit change that
    the set no longer describes stops CI until the set is written again. Each bench still simulates what
@@ -31,7 +31,7 @@ The lane bench (`benches/model.py --lane`) at each corner:
    lane's own VCO ran at 5092.6 MHz there), and the lane's own open-loop runs (step 4) move the coarse
    node to where the sample's own VCO runs at 5 GHz, as its loop would after acquisition. (The
    half-speed lane bench, outside CI, simulates its blocks: no stated set holds a half-rate detector.)
-2. **The logic on the model** (beryl/logicsim.py, beryl/analog.py): the real RTL in Icarus under cocotb,
+2. **The logic on the model** (beryl/logic/logicsim.py, beryl/logic/analog.py): the real RTL in Icarus under cocotb,
    its analog side that parameter set: term_cal's comparator from the replica model, the VCO, div40 and a
    tri-state PFD against the 125 MHz reference, and the loop with the detector's gain and lock point. A
    cold start with the data 300 ppm fast: the sequencer's power-up, the termination's successive
@@ -45,8 +45,8 @@ The lane bench (`benches/model.py --lane`) at each corner:
 3. **The loop-filter voltages** for those codes: the model's DC lock point, vctl - vref = the coarse
    state = (5 GHz - f_code) / (Kvco_fine + Kvco_coarse); the coarse state is kept in volts of vctl -
    vref, and the lane holds tune's coarse node (vcg, the filtered gate of its coarse output mirror) at
-   the voltage that its DC map gives for it (beryl/vcosearch.py's coarse map, tune alone at the corner).
-4. **The transistor lane** (beryl/lanebench.py, beryl/lanedeck.py) with those codes, every run from the
+   the voltage that its DC map gives for it (beryl/charac/vcosearch.py's coarse map, tune alone at the corner).
+4. **The transistor lane** (beryl/lane/lanebench.py, beryl/lane/lanedeck.py) with those codes, every run from the
    power-up start (below): one or two 4 ns open-loop runs (pump off) move the coarse node to where the
    lane's own simulation runs at 5 GHz (the simulated ring's frequency moves with the time step and the
    load) and give the data's phase, from which the transmitter's delay puts the data at the lock phase;
@@ -57,7 +57,7 @@ The lane bench (`benches/model.py --lane`) at each corner:
    closed loop for 42.5 ns, the pump at the pull-in gear's code until 8 ns and at the table's code after
    it (the logic's LOCK, then DATA), the words read at clk250's rising edges from 10 ns on, and of them the
    bits sent from 8 ns on (the DATA state: the bits after lock; a word holds bits sent some 4.5 ns before
-   it is sampled, so each bit is placed at its time of sending: beryl.prbs.compare_after) compared with
+   it is sampled, so each bit is placed at its time of sending: beryl.measure.prbs.compare_after) compared with
    the bits sent; until this revision every bit of those words was compared, those sent during the
    start from 3.3 ns among them, and one of them was wrong at slow (docs/failures/lane-slow-start-bit.md);
    the energy from the vcc and vdd currents over the words read; the eye at the CTLE's
@@ -96,13 +96,13 @@ most 0.3) is missed since the ring's redesign, whose 35 mW stay on in idle (0.28
 112.8 mW active and 31.7 mW idle); a lower ring current in idle, or the ring off with a restart on wake,
 would win it back.
 
-The lane's start (beryl/lanestart.py; docs/failures/lane-mismatch-operating-point.md has why): no
+The lane's start (beryl/lane/lanestart.py; docs/failures/lane-mismatch-operating-point.md has why): no
 operating point of the whole lane is solved, for the nominal lane and every mismatch sample alike. Its
 supplies and every pin the logic drives ramp from zero over 1 ns (`tran ... uic`), as silicon powers up;
 the bias networks, whose time constants (60 ns to 2 us) a power-up in silicon settles long before the
 logic's first step, are held by bench presets (1 ohm to their value) at the operating point of the same
 netlist with only the bias blocks, the termination and the CTLE in it (a circuit with one solution, at the
-lane's own mismatch draws under a sample: beryl.draws) and released by 2.2 ns; the ring and the data path
+lane's own mismatch draws under a sample: beryl.mismatch.draws) and released by 2.2 ns; the ring and the data path
 are kicked during the ramp by two bench currents; the dividers stay in reset (rstdiv, which the logic
 drives) until 0.3 ns after the start and the pump off until 0.1 ns after it; every HBT starts at the
 ambient temperature. The bench transmitter is DC-coupled about the receiver's own common mode. KLU, gear

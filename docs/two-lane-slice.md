@@ -64,13 +64,13 @@ map is beryl_logic2.sv's header.
 The bench (signoff/lanes2.toml, bench lanes2, benches/lanes2.py): the corner's stated set (the lane
 bench's, tests/cases/lane_CORNER.json, which the model bench holds to its block simulations; until this
 revision the bench ran the term, vco and loop decks itself, the same figures to every digit), the
-two-lane logic on the model (beryl.analog2.Slice: two lanes'
+two-lane logic on the model (beryl.logic.analog2.Slice: two lanes'
 models and the shared loop's; the RTL in Icarus under cocotb, lane a's data 300 ppm fast and lane b's 300
-ppm slow), its three cases (beryl.logiccases2: both cold starts; lane a's acquisition that can't succeed,
+ppm slow), its three cases (beryl.logic.logiccases2: both cold starts; lane a's acquisition that can't succeed,
 its VCO short of 5 GHz, while lane b comes up after it; lane a re-acquired after a lost lock while lane b
 carries data), then the whole slice as transistors at tt with the codes of the cold starts: each lane
 through its own channel, lane a's transmitter at +300 ppm, lane b's at -300 ppm and a quarter UI late,
-both lanes' words compared, each lane started as the single lane is (beryl/lanedeck.py's start
+both lanes' words compared, each lane started as the single lane is (beryl/lane/lanedeck.py's start
 procedure, on its own receiver). Slow and fast are `make lanes2-corners`, outside CI, with their results in
 sweeps/results/.
 
@@ -102,7 +102,7 @@ ngspice's parameter pass reads, and inside the slice vdd became a node named {vd
 (docs/failures/lanes2-operating-point.md); the supplies now come first, and a test holds every circuit's
 ports that share a parameter's name within 1000 characters.
 
-What the sharing saves. Device area (`python3 -m beryl.devarea`: the devices' own area, MOS gates,
+What the sharing saves. Device area (`python3 -m beryl.views.devarea`: the devices' own area, MOS gates,
 resistor and MIM bodies, summed through every level; a layout is several times it): one lane's reference
 loop is div40 2562 um2 (70 HBT emitters) and the PFD 7.5 um2; refsel is 423 um2 (35 emitters). Two single
 lanes hold 182 571 um2 of devices, the slice 180 424 um2: the shared loop saves 2147 um2 (1.2 %), one
