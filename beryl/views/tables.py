@@ -4,7 +4,7 @@ README and the datasheet, so that both say what the run said.
     python3 -m beryl.views.tables --run "TEXT" --lane build/signoff/lane/spec/values.csv \\
         --vco build/signoff/vco/spec/values.csv [--datapath build/signoff/datapath/spec/values.csv]
         [--lanes2 build/signoff/lanes2/spec/values.csv] [--write README.md docs/datasheet.md]
-    python3 -m beryl.tables --against README.md --corner tt --lane build/signoff/lane-tt/spec/values.csv
+    python3 -m beryl.views.tables --against README.md --corner tt --lane build/signoff/lane-tt/spec/values.csv
 
 Each [[spec]] row and [[goal]] of the locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml,
 signoff/datapath.limits.toml, signoff/lanes2.limits.toml)
