@@ -145,7 +145,10 @@ registry and pinned in requirements.txt.
 | SPICE above the leaf cells | circuits/: the parents and the tops lane.spice and lanes2.spice, hand-written with topology and sizing notes |
 | layout | layout/CELL.tcl (Magic) for vco, tune, ctle, cml_latch, cml_xor, clkbuf; `make layout` builds build/layout/CELL.gds and docs/layout-CELL.png; signoff extracts it |
 | block deck | benches/CELL.sp (`make bench B=CELL`); every deck's figures in docs/block-benches.md (`make benches`) |
-| characterisation, lane deck, model | beryl/ and beryl/model/, run by the command benches benches/*.py (signoff/*.toml's [[bench]]) |
+| characterisation | beryl/charac/, a module a block (term, vco with vcosearch and vconoise, cp, lpf, tune, detector, pulse), run by benches/model.py |
+| the lane's deck | beryl/lane/ (lanedeck, lanebench, lanestart, lanes2deck), run by benches/model.py --lane and benches/lanes2.py |
+| the logic's model | beryl/logic/ (the analog side as the logic sees it, the cocotb cases, the Icarus glue), run by benches/logic.py |
+| link model | beryl/model/ (jitter transfer, timing budget, wake, pulse-response eye), run by benches/model.py |
 | logic | rtl/ (SystemVerilog); flow/ (Yosys and the stock OpenROAD flow, `make flow`) |
 
 ## Read next
