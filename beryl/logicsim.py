@@ -33,7 +33,7 @@ RTL = ROOT / "rtl"
 # the package first (Icarus needs it before its users), then leaves, the top last
 RTL_FILES = ("beryl_pkg.sv", "beryl_sync2.sv", "beryl_rstsync.sv", "beryl_pulsesync.sv", "beryl_snapshot.sv",
              "beryl_pfdmon.sv", "beryl_wordmon.sv", "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv",
-             "beryl_demux12.sv", "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_seq_shared.sv", "beryl_regs.sv", "beryl_lanectl.sv",
+             "beryl_demux12.sv", "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_lanectl.sv",
              "beryl_logic.sv",
              "beryl_logic2.sv")
 TOP = "beryl_logic"

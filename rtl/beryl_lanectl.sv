@@ -1,28 +1,31 @@
-// beryl_lanectl: one receiver lane's control logic when its reference loop is shared (beryl_logic2 holds
-// two): its registers, sequencer (beryl_seq_shared), termination calibration, frequency acquisition, lock
-// detect, pump code, and its recovered-data domain. It is beryl_logic's body (the single lane's, with its
-// own loop) with the loop's request and grant and lock detect on the lane's own word clock; beryl_logic
-// keeps its own body so that its synthesised netlist and routed block stay as they were
-// (docs/failures/logic-wrapper-flow-slack.md). It runs at 125 MHz on clk, derived from the 125 MHz
-// reference; the PRBS checker and the last 1:2 run on the lane's recovered clock clk250, which is not
-// synchronous with it (the data may be 300 ppm off).
+// beryl_lanectl: one receiver lane's control logic: its registers (beryl_regs), sequencer (beryl_seq),
+// termination calibration, frequency acquisition, lock detect, pump code, and its recovered-data domain
+// (the last 1:2 and the PRBS checker). The single lane's top, beryl_logic, is one of these with its own
+// reference loop (grant tied high); the two-lane slice's, beryl_logic2, is two of them and the shared
+// loop's arbiter. It runs at 125 MHz on clk, derived from the 125 MHz reference; the PRBS checker and the
+// last 1:2 run on the lane's recovered clock clk250, which is not synchronous with it (the data may be
+// 300 ppm off).
 //
-// Lane pins (circuits/lanerx.spice, CMOS at vdd): trim[k] = trim_k, calclk, cmp (term_cal);
-// code[k] = code_k (centre_dac); icp[k] = icp_k, en (cp); q[k] = q_k, clk250 (demux15); rstdiv (the
-// dividers' reset, 1 = held); half (5 Gb/s mode) and idle (the idle power-down) for the lane's mode pins;
-// up, dn from the reference loop's PFD (circuits/lane.spice's own, or the slice's shared one).
+// Lane pins (circuits/lane.spice's and circuits/lanerx.spice's, CMOS at vdd): trim[k] = trim_k, calclk,
+// cmp (term_cal); code[k] = code_k (centre_dac); icp[k] = icp_k, en (cp); q[k] = q_k, clk250 (demux15);
+// rstdiv (the dividers' reset, 1 = held); half (5 Gb/s mode) and idle (the idle power-down) for the lane's
+// mode pins; up, dn from the reference loop's PFD (the lane's own, or the slice's shared one).
 //
-// The reference loop shared: the lane asks for the loop (req) from the end of its power-up
-// wait through PFDWAIT, CAL and ACQ, and waits for grant before PFDWAIT and while in ACQ (beryl_seq);
-// the PFD's counts (beryl_pfdmon on up and dn) serve only PFDWAIT and acquisition, which run only under
-// grant. Lock detect and the wake path's detector count the lane's own word clock instead (beryl_wordmon:
-// clk250 / 2 at full rate, clk250 at half rate, 125 MHz at lock as fdiv is), so that a lane in LOCK,
-// WAKELOCK or DATA needs nothing of the shared loop (beryl_logic's count the PFD's dn edges).
+// SHARED_LOOP chooses what lock detect counts:
+//   0  the lane's own loop (beryl_logic): lock detect and the wake path's detector count the PFD's dn
+//      edges (beryl_pfdmon), as acquisition does
+//   1  the loop shared (beryl_logic2): they count the lane's own word clock instead (beryl_wordmon:
+//      clk250 / 2 at full rate, clk250 at half rate, 125 MHz at lock as fdiv is), so that a lane in LOCK,
+//      WAKELOCK or DATA needs nothing of the shared loop; the PFD's counts serve only PFDWAIT and
+//      acquisition, which run only under grant
+// The loop's request and grant: the lane asks for the loop (req) from the end of its power-up wait
+// through PFDWAIT, CAL and ACQ, and waits for grant before PFDWAIT and while in ACQ (beryl_seq); a grant
+// that arrives while it is not asking is ignored and flagged (FLAGS[11], beryl_seq's header).
 //
 // Clock domains and crossings:
 //   clk     everything but what follows
 //   up, dn  a 4-bit Gray counter each (beryl_pfdmon), into clk through two-flop synchronisers
-//   clk250  beryl_demux12, beryl_prbs7chk and beryl_wordmon's count; reset by
+//   clk250  beryl_demux12, beryl_prbs7chk (and beryl_wordmon's count with SHARED_LOOP); reset by
 //           beryl_rstsync; the PRBS counts reach clk by a request/acknowledge snapshot (beryl_snapshot),
 //           in_sync by a two-flop synchroniser, the counters' clear from clk by a toggle
 //           (beryl_pulsesync), beryl_wordmon's Gray count through two-flop synchronisers
@@ -32,6 +35,10 @@
 // clock's second edge after rst_n rises.
 // The clock edge of clk should not fall inside the PFD's reset pulse after each reference edge (the
 // fast-slip count of beryl_pfdmon needs it); clk a half period from the reference meets this.
+//
+// Timing (flow/beryl_logic.sdc; the routed block's worst paths set these choices): the codes at the
+// lane's pins are registered here; the acquisition's next code comes from registered terms (beryl_acq's
+// header) and the PRBS checker's counts from a pipelined sum (beryl_prbs7chk's header).
 module beryl_lanectl
   import beryl_pkg::*;
 #(
@@ -46,7 +53,8 @@ module beryl_lanectl
     parameter int ACQ_WIN      = 2048,
     parameter int ACQ_WIN_FINE = 8192,
     parameter int LOCK_WIN     = 2048,
-    parameter int WAKE_WIN     = 128
+    parameter int WAKE_WIN     = 128,
+    parameter bit SHARED_LOOP  = 1'b0   // 1: lock detect on the lane's word clock (above)
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -110,6 +118,7 @@ module beryl_lanectl
   logic [71:0] snap;
   logic        prbs_sync;
   logic [1:0]  lock_step;              // what lock detect and the wake detector count
+  logic        grant_stray;            // a grant that the lane did not ask for (a pulse)
 
   beryl_rstsync u_rstc (.clk(clk), .rst_n(rst_n), .rst_n_sync(rstc_n));
 
@@ -127,7 +136,7 @@ module beryl_lanectl
       .prbs_resyncs(snap[71:64]),
       .ev_pwr_timeout(ev_pwr), .ev_cal_timeout(ev_cal), .ev_acq_timeout(ev_acq),
       .ev_lock_timeout(ev_lock), .ev_wake_timeout(ev_wake), .ev_lock_lost(ev_lost),
-      .ev_cal_nobracket(cal_nobracket), .ev_acq_nobracket(acq_nobracket));
+      .ev_cal_nobracket(cal_nobracket), .ev_acq_nobracket(acq_nobracket), .ev_grant_stray(grant_stray));
 
   beryl_pfdmon u_pfdmon (
       .clk(clk), .rst_n(rst_n), .rstc_n(rstc_n), .up(up), .dn(dn), .up_step(up_step), .dn_step(dn_step));
@@ -151,12 +160,13 @@ module beryl_lanectl
       .locked(wake_ok), .lost(wake_lost_unused), .slow_slips(wake_slow_slips),
       .fast_slips(wake_fast_slips));
 
-  beryl_seq_shared #(
+  beryl_seq #(
       .PWRUP_CYCLES(PWRUP_CYCLES), .PWR_TIMEOUT(PWR_TIMEOUT), .CAL_TIMEOUT(CAL_TIMEOUT),
       .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT), .WAKE_SETTLE(WAKE_SETTLE),
       .WAKE_PULL(WAKE_PULL), .WAKE_TIMEOUT(WAKE_TIMEOUT)
   ) u_seq (
-      .clk(clk), .rst_n(rstc_n), .start(start), .idle_req(idle_req), .grant(grant), .req(req), .skip_cal(ovr_trim),
+      .clk(clk), .rst_n(rstc_n), .start(start), .idle_req(idle_req), .grant(grant), .req(req),
+      .grant_stray(grant_stray), .skip_cal(ovr_trim),
       .skip_acq(ovr_code), .up_step(up_step), .dn_step(dn_step), .cal_done(cal_done),
       .acq_done(acq_done), .locked(locked), .lost(lock_lost_pulse), .wake_ok(wake_ok), .state(state),
       .cal_run(cal_run), .acq_run(acq_run), .lock_run(lock_run), .lock_preset(lock_preset),
@@ -201,8 +211,12 @@ module beryl_lanectl
 
   beryl_sync2 #(.W(1)) u_sync_prbs (.clk(clk), .rst_n(rstc_n), .d(sync250), .q(prbs_sync));
 
-  // ---- what lock detect counts: the lane's own word clock at 125 MHz (the shared loop is the lane's only
-  //      while it acquires)
-  beryl_wordmon u_wordmon (
-      .clk(clk), .rstc_n(rstc_n), .clk250(clk250), .rst250_n(rst250_n), .half(half), .step(lock_step));
+  // ---- what lock detect counts: the PFD's dn edges with the lane's own loop, the lane's own word clock
+  //      at 125 MHz when the loop is shared (the loop is then the lane's only while it acquires)
+  if (SHARED_LOOP) begin : g_wordmon
+    beryl_wordmon u_wordmon (
+        .clk(clk), .rstc_n(rstc_n), .clk250(clk250), .rst250_n(rst250_n), .half(half), .step(lock_step));
+  end else begin : g_pfd
+    assign lock_step = dn_step;
+  end
 endmodule

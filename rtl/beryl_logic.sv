@@ -1,13 +1,17 @@
-// beryl_logic: the receiver slice's control logic, top level. It runs at 125 MHz on clk, derived
-// from the 125 MHz reference; the PRBS checker and the last 1:2 run on the lane's recovered clock
-// clk250, which is not synchronous with it (the data may be 300 ppm off).
+// beryl_logic: the receiver slice's control logic for the single lane, top level: one beryl_lanectl (the
+// lane's registers, sequencer, calibration, acquisition, lock detect, pump code and recovered-data domain)
+// with its own reference loop: grant tied high (the loop is the lane's throughout, so the sequencer never
+// waits for it and never sees a grant it did not ask for) and lock detect on the PFD's dn edges
+// (SHARED_LOOP 0). The two-lane slice's top, beryl_logic2, holds two of the same beryl_lanectl.
+// It runs at 125 MHz on clk, derived from the 125 MHz reference; the PRBS checker and the last 1:2 run on
+// the lane's recovered clock clk250, which is not synchronous with it (the data may be 300 ppm off).
 //
 // Lane pins (circuits/lane.spice, CMOS at vdd): trim[k] = trim_k, calclk, cmp (term_cal);
 // code[k] = code_k (centre_dac); icp[k] = icp_k, en (cp); up, dn (pfd); q[k] = q_k, clk250
 // (demux15); rstdiv (the dividers' reset, 1 = held); half (5 Gb/s mode) and idle (the idle
 // power-down) for the lane's mode pins.
 //
-// Clock domains and crossings:
+// Clock domains and crossings (beryl_lanectl's header gives each):
 //   clk     everything but what follows
 //   up, dn  a 4-bit Gray counter each (beryl_pfdmon), into clk through two-flop synchronisers
 //   clk250  beryl_demux12 and beryl_prbs7chk; reset by beryl_rstsync; their counts reach clk by a
@@ -63,124 +67,16 @@ module beryl_logic
     output logic [79:0] q80,
     output logic        q80_valid
 );
-  // register fields
-  logic        start, idle_req, ovr_trim, ovr_code, ovr_icp, prbs_clear;
-  logic [4:0]  trim_ovr;
-  logic [CENTRE_BITS-1:0] code_ovr;
-  logic [1:0]  icp_ovr;
-  // blocks
-  logic [1:0]  up_step, dn_step;
-  logic [4:0]  cal_trim;
-  logic        cal_run, cal_done, cal_nobracket;
-  logic [CENTRE_BITS-1:0] acq_code;
-  logic        acq_run, acq_done, acq_nobracket;
-  logic [7:0]  acq_deficit;
-  logic        lock_run, lock_preset, lock_lost_pulse;
-  logic [7:0]  slow_slips, fast_slips;
-  logic        wake_run, wake_ok, wake_lost_unused;
-  logic [7:0]  wake_slow_slips, wake_fast_slips;
-  logic [3:0]  state;
-  logic        ev_pwr, ev_cal, ev_acq, ev_lock, ev_wake, ev_lost;
-  logic [15:0] wake_cycles;
-  logic [1:0]  icp_table;
-  logic        pull_in;                // the sequencer's pull-in gear (beryl_icp)
-  logic        rstc_n;                 // clk's domain reset
-  // recovered-clock domain
-  logic        rst250_n;
-  logic        clear250;
-  logic        sync250;
-  logic [31:0] err250, words250;
-  logic [7:0]  resync250;
-  logic [71:0] snap;
-  logic        prbs_sync;
+  logic req_unused;       // the lane's request: its own loop needs no arbiter
 
-  beryl_rstsync u_rstc (.clk(clk), .rst_n(rst_n), .rst_n_sync(rstc_n));
-
-  beryl_regs u_regs (
-      .clk(clk), .rst_n(rstc_n),
-      .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re), .rdata(reg_rdata),
-      .start(start), .half(half), .idle_req(idle_req), .ovr_trim(ovr_trim), .ovr_code(ovr_code),
-      .ovr_icp(ovr_icp), .prbs_clear(prbs_clear), .trim_ovr(trim_ovr), .code_ovr(code_ovr),
-      .icp_ovr(icp_ovr),
-      .state(state), .locked(locked), .cal_done(cal_done), .acq_done(acq_done), .en(en),
-      .prbs_sync(prbs_sync), .rstdiv(rstdiv), .idle(idle), .trim(trim), .code(code), .icp(icp),
-      .slow_slips(slow_slips), .fast_slips(fast_slips), .wake_slow_slips(wake_slow_slips),
-      .wake_fast_slips(wake_fast_slips), .acq_deficit(acq_deficit),
-      .wake_cycles(wake_cycles), .prbs_errors(snap[31:0]), .prbs_words(snap[63:32]),
-      .prbs_resyncs(snap[71:64]),
-      .ev_pwr_timeout(ev_pwr), .ev_cal_timeout(ev_cal), .ev_acq_timeout(ev_acq),
-      .ev_lock_timeout(ev_lock), .ev_wake_timeout(ev_wake), .ev_lock_lost(ev_lost),
-      .ev_cal_nobracket(cal_nobracket), .ev_acq_nobracket(acq_nobracket));
-
-  beryl_pfdmon u_pfdmon (
-      .clk(clk), .rst_n(rst_n), .rstc_n(rstc_n), .up(up), .dn(dn), .up_step(up_step), .dn_step(dn_step));
-
-  beryl_termcal u_termcal (
-      .clk(clk), .rst_n(rstc_n), .run(cal_run), .cmp(cmp), .trim(cal_trim), .calclk(calclk),
-      .done(cal_done), .nobracket(cal_nobracket));
-
-  beryl_acq #(.WIN(ACQ_WIN), .WIN_FINE(ACQ_WIN_FINE)) u_acq (
-      .clk(clk), .rst_n(rstc_n), .run(acq_run), .dn_step(dn_step), .code(acq_code),
-      .done(acq_done), .nobracket(acq_nobracket), .deficit(acq_deficit));
-
-  beryl_lockdet #(.WIN(LOCK_WIN)) u_lockdet (
-      .clk(clk), .rst_n(rstc_n), .enable(lock_run), .preset(lock_preset), .dn_step(dn_step),
-      .locked(locked), .lost(lock_lost_pulse), .slow_slips(slow_slips), .fast_slips(fast_slips));
-
-  // the wake path's short confirmation: one good window of WAKE_WIN cycles, at most 1 slip (the
-  // limits are in beryl_lockdet's header)
-  beryl_lockdet #(.WIN(WAKE_WIN), .TOL(1), .GOOD(1), .BAD(1)) u_wakedet (
-      .clk(clk), .rst_n(rstc_n), .enable(wake_run), .preset(1'b0), .dn_step(dn_step),
-      .locked(wake_ok), .lost(wake_lost_unused), .slow_slips(wake_slow_slips),
-      .fast_slips(wake_fast_slips));
-
-  beryl_seq #(
+  beryl_lanectl #(
       .PWRUP_CYCLES(PWRUP_CYCLES), .PWR_TIMEOUT(PWR_TIMEOUT), .CAL_TIMEOUT(CAL_TIMEOUT),
       .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT), .WAKE_SETTLE(WAKE_SETTLE),
-      .WAKE_PULL(WAKE_PULL), .WAKE_TIMEOUT(WAKE_TIMEOUT)
-  ) u_seq (
-      .clk(clk), .rst_n(rstc_n), .start(start), .idle_req(idle_req), .skip_cal(ovr_trim),
-      .skip_acq(ovr_code), .up_step(up_step), .dn_step(dn_step), .cal_done(cal_done),
-      .acq_done(acq_done), .locked(locked), .lost(lock_lost_pulse), .wake_ok(wake_ok), .state(state),
-      .cal_run(cal_run), .acq_run(acq_run), .lock_run(lock_run), .lock_preset(lock_preset),
-      .wake_run(wake_run), .en(en), .pull_in(pull_in), .rstdiv(rstdiv),
-      .idle(idle), .pwr_timeout(ev_pwr), .cal_timeout(ev_cal), .acq_timeout(ev_acq),
-      .lock_timeout(ev_lock), .wake_timeout(ev_wake), .lock_lost(ev_lost),
-      .wake_cycles(wake_cycles));
-
-  // the pump code: the mode's table code, or the largest while the loop pulls in (LOCK, WAKELOCK)
-  beryl_icp u_icp (.centre(code), .half(half), .pull_in(pull_in), .icp(icp_table));
-
-  // the codes at the lane's pins, registered: an override, else the trained value
-  always_ff @(posedge clk or negedge rstc_n) begin
-    if (!rstc_n) begin
-      trim <= 5'd0;
-      code <= '0;
-      icp  <= 2'd0;
-    end else begin
-      trim <= ovr_trim ? trim_ovr : cal_trim;
-      code <= ovr_code ? code_ovr : acq_code;
-      icp  <= ovr_icp ? icp_ovr : icp_table;
-    end
-  end
-
-  // ---- recovered-clock domain
-  beryl_rstsync u_rst250 (.clk(clk250), .rst_n(rst_n), .rst_n_sync(rst250_n));
-
-  beryl_demux12 u_demux12 (
-      .clk250(clk250), .rst_n(rst250_n), .q(q), .q80(q80), .q80_valid(q80_valid));
-
-  beryl_pulsesync u_clear (
-      .src_clk(clk), .src_rst_n(rstc_n), .src_pulse(prbs_clear),
-      .dst_clk(clk250), .dst_rst_n(rst250_n), .dst_pulse(clear250));
-
-  beryl_prbs7chk u_prbs (
-      .clk250(clk250), .rst_n(rst250_n), .word(q80), .valid(q80_valid), .clear(clear250),
-      .in_sync(sync250), .errors(err250), .words(words250), .resyncs(resync250));
-
-  beryl_snapshot #(.W(72)) u_snap (
-      .src_clk(clk250), .src_rst_n(rst250_n), .src_value({resync250, words250, err250}),
-      .dst_clk(clk), .dst_rst_n(rstc_n), .q(snap));
-
-  beryl_sync2 #(.W(1)) u_sync_prbs (.clk(clk), .rst_n(rstc_n), .d(sync250), .q(prbs_sync));
+      .WAKE_PULL(WAKE_PULL), .WAKE_TIMEOUT(WAKE_TIMEOUT), .ACQ_WIN(ACQ_WIN), .ACQ_WIN_FINE(ACQ_WIN_FINE),
+      .LOCK_WIN(LOCK_WIN), .WAKE_WIN(WAKE_WIN), .SHARED_LOOP(1'b0)
+  ) u_lane (
+      .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_re(reg_re),
+      .reg_rdata(reg_rdata), .cmp(cmp), .calclk(calclk), .trim(trim), .up(up), .dn(dn), .code(code),
+      .icp(icp), .en(en), .rstdiv(rstdiv), .half(half), .idle(idle), .locked(locked), .clk250(clk250), .q(q),
+      .q80(q80), .q80_valid(q80_valid), .grant(1'b1), .req(req_unused));
 endmodule

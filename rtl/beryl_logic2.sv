@@ -1,6 +1,8 @@
 // beryl_logic2: the two-lane slice's control logic, top level (circuits/lanes2.spice: two receiver lanes,
-// a and b, and one reference loop, refsel, div40 and PFD, shared between them). Two beryl_lanectl (each lane's registers, sequencer, calibration, acquisition, lock detect on its own word
-// clock, pump code and PRBS checker, kept apart), and the shared loop's arbiter. It runs at 125 MHz on
+// a and b, and one reference loop, refsel, div40 and PFD, shared between them). Two beryl_lanectl, the
+// single lane's logic (each lane's registers, sequencer, calibration, acquisition, lock detect, pump code
+// and PRBS checker, kept apart), with SHARED_LOOP 1 (lock detect on the lane's own word clock), and the
+// shared loop's arbiter. It runs at 125 MHz on
 // clk, derived from the reference, as beryl_logic does; each lane's clk250 is its own domain.
 //
 // The arbiter: a lane asks for the loop (req, beryl_seq) from the end of its power-up wait through PFDWAIT,
@@ -161,14 +163,14 @@ module beryl_logic2
   end
 
   // ---- the two lanes
-  beryl_lanectl u_a (
+  beryl_lanectl #(.SHARED_LOOP(1'b1)) u_a (
       .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(we_lane[0]),
       .reg_re(reg_re && reg_lane == 2'd0), .reg_rdata(rdata_a), .cmp(cmp_a), .calclk(calclk_a),
       .trim(trim_a), .up(up), .dn(dn), .code(code_a), .icp(icp_a), .en(en_a), .rstdiv(rstdiv_a),
       .half(half_a), .idle(idle_a), .locked(locked_a), .clk250(clk250_a), .q(q_a), .q80(q80_a),
       .q80_valid(q80_valid_a), .grant(grant[0]), .req(req[0]));
 
-  beryl_lanectl u_b (
+  beryl_lanectl #(.SHARED_LOOP(1'b1)) u_b (
       .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(we_lane[1]),
       .reg_re(reg_re && reg_lane == 2'd1), .reg_rdata(rdata_b), .cmp(cmp_b), .calclk(calclk_b),
       .trim(trim_b), .up(up), .dn(dn), .code(code_b), .icp(icp_b), .en(en_b), .rstdiv(rstdiv_b),

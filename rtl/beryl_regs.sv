@@ -14,6 +14,9 @@
 //                        [5] lock lost [6] calibration found no crossing
 //                        [7] acquisition found no crossing [8] PRBS errors counted [9] PRBS sync lost
 //                        [10] a centring-code override outside the DAC's range was refused
+//                        [11] a grant of the shared reference loop arrived while the lane was not
+//                        asking for it, and was ignored (beryl_seq; the two-lane slice only: the single
+//                        lane's own loop is granted throughout and never sets it)
 //   0x04 TRIM        RO  [4:0] trim code in use          0x05 TRIM_OVR  RW [4:0] its override
 //   0x06 CODE        RO  [8:0] centring code in use      0x07 CODE_OVR  RW [8:0] its override: a write
 //                        above the top code (any of bits 15:9 set: outside centre_dac's 0 .. 511) is
@@ -82,12 +85,13 @@ module beryl_regs
     input  logic        ev_wake_timeout,
     input  logic        ev_lock_lost,
     input  logic        ev_cal_nobracket,
-    input  logic        ev_acq_nobracket
+    input  logic        ev_acq_nobracket,
+    input  logic        ev_grant_stray
 );
   localparam logic [15:0] ID = 16'hBE71;
 
-  logic [10:0] flags;
-  logic [10:0] flag_set;
+  logic [11:0] flags;
+  logic [11:0] flag_set;
   logic        code_refused;      // a write to CODE_OVR above the top code, this cycle
   logic [7:0]  lost_count;
   logic [15:0] err_hi_shadow;
@@ -101,7 +105,7 @@ module beryl_regs
   assign code_refused = we && addr == 5'h07 && wdata > 16'(CENTRE_MAX);
 
   always_comb begin
-    flag_set = {code_refused, prbs_resyncs != resyncs_seen && prbs_resyncs != 8'd0, prbs_errors != 32'd0,
+    flag_set = {ev_grant_stray, code_refused, prbs_resyncs != resyncs_seen && prbs_resyncs != 8'd0, prbs_errors != 32'd0,
                 ev_acq_nobracket, ev_cal_nobracket, ev_lock_lost, ev_wake_timeout,
                 ev_lock_timeout, ev_acq_timeout, ev_cal_timeout, ev_pwr_timeout};
   end
@@ -118,7 +122,7 @@ module beryl_regs
       trim_ovr       <= 5'd0;
       code_ovr       <= '0;
       icp_ovr        <= 2'd0;
-      flags          <= 11'd0;
+      flags          <= 12'd0;
       lost_count     <= 8'd0;
       err_hi_shadow  <= 16'd0;
       word_hi_shadow <= 16'd0;
@@ -141,7 +145,7 @@ module beryl_regs
       if (we && addr == 5'h13) scratch  <= wdata;
 
       // sticky flags: an event sets, a written 1 clears (an event in the same cycle wins)
-      flags <= (flags & ~(wr_flags ? wdata[10:0] : 11'd0)) | flag_set;
+      flags <= (flags & ~(wr_flags ? wdata[11:0] : 12'd0)) | flag_set;
       resyncs_seen <= prbs_resyncs;
 
       if (start) lost_count <= 8'd0;
@@ -152,7 +156,7 @@ module beryl_regs
           5'h00: rdata <= ID;
           5'h01: rdata <= {10'd0, ovr_icp, ovr_code, ovr_trim, idle_req, half, 1'b0};
           5'h02: rdata <= {4'd0, half, idle, rstdiv, prbs_sync, en, acq_done, cal_done, locked, state};
-          5'h03: rdata <= {5'd0, flags};
+          5'h03: rdata <= {4'd0, flags};
           5'h04: rdata <= {11'd0, trim};
           5'h05: rdata <= {11'd0, trim_ovr};
           5'h06: rdata <= 16'(code);

@@ -1,4 +1,7 @@
-// beryl_seq: the bring-up sequencer, and idle and wake.
+// beryl_seq: the bring-up sequencer, and idle and wake, of one lane (beryl_lanectl): the single lane's, whose
+// reference loop is its own (beryl_logic: grant tied high), and each lane's of the two-lane slice, whose
+// loop is shared (beryl_logic2: grant from its arbiter). One file for both, so that a change to the
+// sequence is made once.
 //
 //   OFF      after reset: dividers held (rstdiv), pump off (en low); waits for start
 //   PWRUP    PWRUP_CYCLES with the dividers held, for the bias and the VCO to start
@@ -27,10 +30,21 @@
 //   FAIL     pump off; codes kept; waits for start
 // start (a pulse) begins again from PWRUP in any state. Each wait's timer is a count of clk cycles.
 //
-// Wake time: WAKE_SETTLE + WAKE_PULL + one wake window of 128 = 224 cycles from the end of idle to
-// DATA (1.79 us at 125 MHz) when the first window is good, as the logic bench reads WAKECYCLES at
-// every corner. The loop has WAKE_PULL + 128 cycles (1.28 us) to settle before data are declared,
-// against the link model's re-settling to within 0.05 UI in 0.1 to 1.2 us (beryl/model/wake.py).
+// The reference loop shared between lanes (beryl_logic2): req asks for it from the end of PWRUP's wait
+// through PFDWAIT, CAL and ACQ (ACQ without the code override), and grant says this lane holds it.
+// PWRUP goes on to PFDWAIT only under grant (its timer held at its last count and its dividers held until
+// then), and ACQ searches only under grant: while it waits, acquisition is not run and ACQ's timer stays at
+// 0, so its time-out counts from the grant. With grant high throughout (the single lane's own loop) it
+// runs as a sequencer with no loop to wait for: every wait for grant is then a constant that synthesis
+// removes.
+// A grant that the lane did not ask for is ignored: grant is read only in PWRUP's last count and in ACQ,
+// where req is high, and on the edge into ACQ, where req rises (acquisition's enable is registered from
+// the next state, as every output here is); in any other cycle a grant changes nothing. Its arrival (a
+// rising edge of grant while req is low) gives a pulse on grant_stray, which the lane's registers keep as
+// a sticky flag (beryl_regs FLAGS[11]). The arbiter of beryl_logic2 drops grant on the cycle after req
+// falls, which is no arrival; a grant high out of reset (the single lane's, tied
+// high) is none either, so grant_q resets to 1.
+//
 module beryl_seq #(
     parameter int PWRUP_CYCLES = 512,
     parameter int ALIVE_EDGES  = 16,
@@ -46,6 +60,9 @@ module beryl_seq #(
     input  logic        rst_n,
     input  logic        start,
     input  logic        idle_req,
+    input  logic        grant,         // the reference loop is this lane's
+    output logic        req,           // this lane asks for the reference loop
+    output logic        grant_stray,   // pulse: a grant arrived while the lane was not asking
     input  logic        skip_cal,
     input  logic        skip_acq,
     input  logic [1:0]  up_step,
@@ -90,13 +107,17 @@ module beryl_seq #(
   logic [7:0]  dn_edges;
   logic [15:0] wake_count;
   logic [3:0]  next;
+  logic        grant_q;     // grant one cycle before
+
+  assign req = (state == S_PWRUP && timer == 16'(PWRUP_CYCLES - 1)) || state == S_PFDWAIT || state == S_CAL
+               || (state == S_ACQ && !skip_acq);
 
   // the next state, and whether the present one timed out
   always_comb begin
     next = state;
     case (state)
       S_OFF:      next = S_OFF;
-      S_PWRUP:    if (timer == 16'(PWRUP_CYCLES - 1)) next = S_PFDWAIT;
+      S_PWRUP:    if (timer == 16'(PWRUP_CYCLES - 1) && grant) next = S_PFDWAIT;
       S_PFDWAIT:  if (up_edges >= 8'(ALIVE_EDGES) && dn_edges >= 8'(ALIVE_EDGES)) next = S_CAL;
                   else if (timer == 16'(PWR_TIMEOUT - 1)) next = S_FAIL;
       S_CAL:      if (skip_cal || cal_done) next = S_ACQ;
@@ -139,9 +160,14 @@ module beryl_seq #(
       lock_lost    <= 1'b0;
       wake_count   <= 16'd0;
       wake_cycles  <= 16'd0;
+      grant_q      <= 1'b1;
+      grant_stray  <= 1'b0;
     end else begin
       state <= next;
-      timer <= (next != state || start) ? 16'd0 : (timer == 16'hFFFF ? timer : timer + 1'b1);
+      // the waits for the shared loop (grant low): ACQ's timer at 0, PWRUP's held at its last count
+      timer <= (next != state || start || (state == S_ACQ && !skip_acq && !grant)) ? 16'd0 :
+               ((timer == 16'hFFFF || (state == S_PWRUP && timer == 16'(PWRUP_CYCLES - 1) && !grant))
+                ? timer : timer + 1'b1);
 
       // the flags: the state that timed out, on the cycle it leaves for FAIL
       pwr_timeout  <= !start && state == S_PFDWAIT  && next == S_FAIL;
@@ -150,6 +176,8 @@ module beryl_seq #(
       lock_timeout <= !start && state == S_LOCK     && next == S_FAIL;
       wake_timeout <= !start && state == S_WAKELOCK && next == S_ACQ;
       lock_lost    <= !start && state == S_DATA     && lost;
+      grant_q      <= grant;
+      grant_stray  <= grant && !grant_q && !req;
 
       // PFD edges while the dividers are released, before calibration
       if (next == S_PFDWAIT && state == S_PFDWAIT) begin
@@ -167,7 +195,7 @@ module beryl_seq #(
 
       // outputs, registered from the next state
       cal_run  <= next == S_CAL && !skip_cal;
-      acq_run  <= next == S_ACQ && !skip_acq;
+      acq_run  <= next == S_ACQ && !skip_acq && grant;
       lock_run <= next == S_LOCK || next == S_DATA;
       lock_preset <= !start && state == S_WAKELOCK && next == S_DATA;
       wake_run <= state == S_WAKELOCK && next == S_WAKELOCK && timer >= 16'(WAKE_PULL - 1);

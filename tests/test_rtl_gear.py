@@ -33,7 +33,8 @@ module tb;
   int cyc = 0;
   always #4 clk = ~clk;
   beryl_seq #(.PWRUP_CYCLES(8), .LOCK_TIMEOUT(64), .WAKE_SETTLE(4), .WAKE_PULL(4), .WAKE_TIMEOUT(32)) u (
-      .clk(clk), .rst_n(rst_n), .start(start), .idle_req(idle_req), .skip_cal(1'b0), .skip_acq(1'b0),
+      .clk(clk), .rst_n(rst_n), .start(start), .idle_req(idle_req), .grant(1'b1), .req(), .grant_stray(),
+      .skip_cal(1'b0), .skip_acq(1'b0),
       .up_step(up_step), .dn_step(dn_step), .cal_done(cal_done), .acq_done(acq_done), .locked(locked),
       .lost(lost), .wake_ok(wake_ok), .state(state), .cal_run(cal_run), .acq_run(acq_run),
       .lock_run(lock_run), .lock_preset(lock_preset), .wake_run(wake_run), .en(en), .pull_in(pull_in),

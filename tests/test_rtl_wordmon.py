@@ -5,7 +5,7 @@
   (half rate) give a step sum equal to the elapsed time over 8 ns, within the synchronisers' lag; a word
   clock 1 % fast gives cycles of two steps, one 1 % slow gives cycles of none; a stopped word clock gives
   no steps; the full-rate count on a 125 MHz clock (half told wrong) gives half the steps.
-- beryl_seq_shared's grant (the two-lane slice's sequencer): without grant the sequencer waits at the end of PWRUP (the dividers held) and in ACQ
+- beryl_seq's grant (each lane's sequencer; the two-lane slice's arbiter drives it): without grant the sequencer waits at the end of PWRUP (the dividers held) and in ACQ
   (acquisition not run, ACQ's timer at 0), asks for the loop (req) in both, and goes on once it is given.
 A missing iverilog fails."""
 
@@ -95,13 +95,14 @@ module tb;
   logic clk = 0, rst_n = 0, start = 0, grant = 0, cal_done = 0;
   logic [1:0] step = 2'd1;
   logic [3:0] state;
-  logic req, cal_run, acq_run, lock_run, lock_preset, wake_run, en, pull_in, rstdiv, idle;
+  logic req, stray, cal_run, acq_run, lock_run, lock_preset, wake_run, en, pull_in, rstdiv, idle;
   logic pwr_to, cal_to, acq_to, lock_to, wake_to, lock_lost;
   logic [15:0] wake_cycles;
   int cyc = 0;
   always #4 clk = ~clk;
-  beryl_seq_shared #(.PWRUP_CYCLES(8), .ACQ_TIMEOUT(40)) u (
-      .clk(clk), .rst_n(rst_n), .start(start), .idle_req(1'b0), .grant(grant), .req(req), .skip_cal(1'b0),
+  beryl_seq #(.PWRUP_CYCLES(8), .ACQ_TIMEOUT(40)) u (
+      .clk(clk), .rst_n(rst_n), .start(start), .idle_req(1'b0), .grant(grant), .req(req), .grant_stray(stray),
+      .skip_cal(1'b0),
       .skip_acq(1'b0), .up_step(step), .dn_step(step), .cal_done(cal_done), .acq_done(1'b0), .locked(1'b0),
       .lost(1'b0), .wake_ok(1'b0), .state(state), .cal_run(cal_run), .acq_run(acq_run), .lock_run(lock_run),
       .lock_preset(lock_preset), .wake_run(wake_run), .en(en), .pull_in(pull_in), .rstdiv(rstdiv), .idle(idle),
@@ -131,7 +132,7 @@ S_PWRUP, S_PFDWAIT, S_CAL, S_ACQ, S_FAIL = 1, 2, 3, 4, 10
 
 
 def test_the_sequencer_waits_for_the_shared_loop(tmp_path):
-    out = _build_run(tmp_path, SEQ_TB, [RTL / "beryl_seq_shared.sv"])
+    out = _build_run(tmp_path, SEQ_TB, [RTL / "beryl_seq.sv"])
     rows = [tuple(int(x) for x in m) for m in re.findall(r"^C (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$", out, re.M)]
     by_cycle = {r[0]: r for r in rows}
     states = [r[1] for r in rows]
