@@ -22,7 +22,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners sensitivity model logic logic-prbs loop-check flow bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners sensitivity model logic logic-prbs loop-check flow flow-lanes2 bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -56,6 +56,8 @@ help:
 	@echo "                               transfer (benches/loop_check.py; the fault lpf_resistor_long runs it)"
 	@echo "make flow                      the logic through Yosys and the stock OpenROAD flow, routed, timed at"
 	@echo "                               slow and fast (build/flow); draws docs/layout-logic.png"
+	@echo "make flow-lanes2               outside CI: the two-lane slice's logic (top beryl_logic2) through the same flow,"
+	@echo "                               its record written to sweeps/results/flow_lanes2.txt"
 	@echo "make test                      the tests: pytest beside signoff run on each configuration in signoff/"
 	@echo "make bench B=NAME [CORNER=tt]  a block's own deck, benches/NAME.sp, at one corner"
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
@@ -204,6 +206,17 @@ loop-check: venv
 
 flow: venv
 	$(PY) benches/flow.py --png docs/layout-logic.png
+
+# The two-lane slice's logic (top beryl_logic2) through the same flow and timing, outside CI and not a
+# signoff row: its record, pass or fail, is written to sweeps/results/flow_lanes2.txt, which is committed.
+flow-lanes2: venv
+	@mkdir -p build/flow_lanes2 sweeps/results
+	@status=0; SIGNOFF_DIR=$(abspath build/flow_lanes2) $(PY) benches/flow.py --top beryl_logic2 \
+	    > build/flow_lanes2.out 2>&1 || status=$$?; \
+	{ echo "# The two-lane slice's logic (top beryl_logic2) through the stock OpenROAD flow, timed at slow and fast:"; \
+	  echo "# the record of the run outside CI, written by make flow-lanes2 on $$(date -u +%Y-%m-%d)"; \
+	  echo "# (benches/flow.py --top beryl_logic2; exit status $$status)."; \
+	  echo; cat build/flow_lanes2.out; } > sweeps/results/flow_lanes2.txt; cat sweeps/results/flow_lanes2.txt; exit $$status
 
 bench: venv
 	@test -n "$(B)" || { echo "give B=NAME"; exit 2; }

@@ -4,7 +4,7 @@ ihp-sg13g2 to a routed block, then OpenSTA at the slow and the fast corner, one 
 with the SDC's 5% derates (beryl/flow.py does the work; flow/ holds the design's config.mk, SDC, track,
 routing and post-CTS scripts and the timing script).
 
-    python3 benches/flow.py [--rtl DIR] [--png FILE]
+    python3 benches/flow.py [--rtl DIR] [--png FILE] [--top beryl_logic2]
     (signoff runs it with no arguments; it works in $SIGNOFF_DIR, or build/flow by hand)
 
 Prints setup_slack_ns and hold_slack_ns (the worst of slow and fast), route_violations (the detailed
@@ -12,6 +12,9 @@ router's, from its report), and for information cells, area_um2 and utilisation_
 each corner's slacks and electrical violation counts; '#' lines give the times and where the reports
 are. Exits 1 with a message and no figure on any failure: RTL that does not synthesise, a flow stage
 that fails, a routing or timing report that is missing or unreadable.
+
+--top beryl_logic2 takes the two-lane slice's logic (flow/beryl_logic2.sdc) through the same flow and
+timing in place of the single lane's (`make flow-lanes2`; not a signoff row).
 
 --rtl DIR takes the SystemVerilog from DIR in place of rtl/ (tests/test_flow.py gives it RTL that
 fails to synthesise). --png FILE draws the routed block from 6_final.gds with KLayout's Python module
@@ -56,12 +59,14 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the logic through Yosys and the stock OpenROAD flow, timed at slow and fast")
     ap.add_argument("--rtl", type=Path, default=flow.RTL, help="the SystemVerilog folder (default rtl/)")
     ap.add_argument("--png", type=Path, help="draw the routed block into this PNG")
+    ap.add_argument("--top", default=flow.DESIGN, choices=flow.TOPS,
+                    help="the logic's top: beryl_logic (the single lane, default) or beryl_logic2 (the two-lane slice)")
     args = ap.parse_args(argv)
     start = time.monotonic()
     notes = []
     out = folder()
     try:
-        figures = flow.run_all(out, args.rtl, notes)
+        figures = flow.run_all(out, args.rtl, notes, args.top)
         if args.png:
             draw(figures["gds"], args.png)
             notes.append(f"layout drawn into {args.png}")
@@ -72,7 +77,7 @@ def main(argv=None):
         print(f"# {line}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# whole bench {time.monotonic() - start:.0f} s of wall time, {used.ru_utime + used.ru_stime:.0f} s of CPU "
-          f"in its child processes; source: the RTL through Yosys and the stock OpenROAD flow (routed layout, "
+          f"in its child processes; top {args.top}; source: the RTL through Yosys and the stock OpenROAD flow (routed layout, "
           f"parasitics extracted from it)")
     for name in FIGURES:
         value = figures[name]

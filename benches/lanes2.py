@@ -11,7 +11,8 @@ whole slice as transistors with those codes.
    the runs of 2026-12-22), written to params.json.
 2. The two-lane logic on the model (beryl.logicsim with top beryl_logic2: the RTL in Icarus under cocotb
    around beryl.analog2.Slice, both lanes at this parameter set, lane a's data 300 ppm fast and lane b's
-   300 ppm slow): its three cases (beryl.logiccases2: slice_cold, slice_one_fails, slice_reacquire), each
+   300 ppm slow): its four cases (beryl.logiccases2: slice_cold, slice_one_fails, slice_reacquire,
+   slice_both_ask), each
    in its own Icarus run, at once. slice_cold's codes for each lane go to the transistor slice.
 3. Each lane's coarse start from the model's lock point at its centring code (beryl.lanebench.lock_start).
 4. beryl.lanes2deck.run: the transistor slice (each lane's open-loop runs, then the closed loop with lane

@@ -1,5 +1,6 @@
 """The logic through Yosys and the kit's stock OpenROAD flow, and its timing at slow and fast: the code
-behind benches/flow.py.
+behind benches/flow.py. The top is the single lane's logic, beryl_logic (the signoff row's), or the
+two-lane slice's, beryl_logic2 (`make flow-lanes2`, not a row), each with its own SDC, flow/TOP.sdc.
 
 1. synthesis, then the rest of the stock flow (OpenROAD-flow-scripts for ihp-sg13g2 under $FLOW_HOME,
    with the project's flow/config.mk and flow/beryl_logic.sdc; nothing of the flow is copied), every
@@ -24,11 +25,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
 CONFIG = FLOW_DIR / "config.mk"
-SDC = FLOW_DIR / "beryl_logic.sdc"
+SDC = FLOW_DIR / "beryl_logic.sdc"          # the single lane's; a top's own is flow/TOP.sdc (sdc_for)
 STA_TCL = FLOW_DIR / "sta.tcl"
 EXTRACT_TCL = FLOW_DIR / "extract.tcl"
 RTL = ROOT / "rtl"
 DESIGN = "beryl_logic"
+TOPS = ("beryl_logic", "beryl_logic2")
 PLATFORM = "ihp-sg13g2"
 
 # The corners the flow repairs (flow/config.mk's SLOW_LIB_FILES and FAST_LIB_FILES: the kit's own slow and
@@ -41,6 +43,8 @@ CORNERS = {
 }
 
 FLOW_MINUTES = 80      # the whole stock flow (about 40 min in CI's run at bfab982); the bench's own limit in signoff/lane.toml is 100
+# the two-lane slice's logic, about twice the cells: twice the single lane's limit
+FLOW_MINUTES_BY_TOP = {"beryl_logic": FLOW_MINUTES, "beryl_logic2": 2 * FLOW_MINUTES}
 STA_MINUTES = 10       # one corner's timing
 
 
@@ -159,12 +163,28 @@ def need_tools():
         raise FlowError(f"not installed: {', '.join(missing)}")
 
 
-def flow_env(rtl):
+def check_top(top):
+    if top not in TOPS:
+        raise FlowError(f"no flow for top {top!r}: the tops are {', '.join(TOPS)}")
+    return top
+
+
+def sdc_for(top):
+    """The SDC of a top: flow/TOP.sdc, which must be there."""
+    path = FLOW_DIR / f"{check_top(top)}.sdc"
+    if not path.is_file():
+        raise FlowError(f"no SDC for {top}: {path}")
+    return path
+
+
+def flow_env(rtl, top=DESIGN):
     python = flow_python()
     env = dict(os.environ)
     env["PATH"] = f"{python.parent}{os.pathsep}{env.get('PATH', '')}"
     env["PYTHON_EXE"] = str(python)
     env["BERYL_RTL"] = str(Path(rtl).resolve())
+    # flow/config.mk's top (DESIGN_NAME and its SDC)
+    env["BERYL_TOP"] = check_top(top)
     env.setdefault("TMPDIR", "/tmp")
     return env
 
@@ -172,11 +192,13 @@ def flow_env(rtl):
 class Run:
     """One run of the flow in OUT: WORK_HOME is OUT/orfs; the make logs are OUT/make_*.log."""
 
-    def __init__(self, out, rtl=RTL):
+    def __init__(self, out, rtl=RTL, top=DESIGN):
         self.out = Path(out).resolve()
         self.work = self.out / "orfs"
         self.rtl = Path(rtl).resolve()
-        tail = Path(PLATFORM) / DESIGN / "base"
+        self.top = check_top(top)
+        self.sdc = sdc_for(top)
+        tail = Path(PLATFORM) / top / "base"
         self.results = self.work / "results" / tail
         self.reports = self.work / "reports" / tail
         self.logs = self.work / "logs" / tail
@@ -194,7 +216,7 @@ class Run:
             fh.write("# " + " ".join(cmd) + "\n")
             fh.flush()
             try:
-                done = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=flow_env(self.rtl),
+                done = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=flow_env(self.rtl, self.top),
                                       timeout=minutes * 60)
             except subprocess.TimeoutExpired:
                 raise FlowError(f"the flow's {target or 'whole'} run took more than {minutes} minutes; see {log}")
@@ -208,7 +230,7 @@ class Run:
             ylog = self.logs / "1_1_yosys_canonicalize.log"
             if not ylog.is_file():
                 ylog = self.logs / "1_2_yosys.log"
-            errors = slang_errors(self.rtl, self.out)
+            errors = slang_errors(self.rtl, self.out, self.top)
             for path in (ylog, log):
                 if path.is_file():
                     errors += [ln.strip() for ln in path.read_text(errors="replace").splitlines()
@@ -219,7 +241,7 @@ class Run:
 
     def place_and_route(self):
         """The rest of the stock flow, to 6_final.odb and 6_final.gds."""
-        rc, log = self.make("", "make_flow.log", FLOW_MINUTES)
+        rc, log = self.make("", "make_flow.log", FLOW_MINUTES_BY_TOP[self.top])
         if rc != 0:
             stage = last_log(self.logs)
             raise FlowError(f"the flow failed (make exit {rc}) at {stage.name if stage else 'an unknown stage'}; "
@@ -264,7 +286,7 @@ class Run:
         sta_dir = self.out / "sta"
         sta_dir.mkdir(parents=True, exist_ok=True)
         spef = sta_dir / f"{corner}.spef"
-        env = dict(os.environ, BERYL_CORNER=corner, BERYL_LIB=str(lib), BERYL_ODB=str(odb), BERYL_SDC=str(SDC),
+        env = dict(os.environ, BERYL_CORNER=corner, BERYL_LIB=str(lib), BERYL_ODB=str(odb), BERYL_SDC=str(self.sdc),
                    BERYL_RCX_RULES=str(rules), BERYL_RC_FACTOR=str(spec["rc_factor"]), BERYL_SPEF=str(spef))
         text = self._openroad(EXTRACT_TCL, env, sta_dir / f"{corner}_extract.txt", f"extraction at {corner}")
         if "beryl_extract done" not in text or not spef.is_file():
@@ -274,12 +296,12 @@ class Run:
         return parse_corner_report(text, corner), report
 
 
-def slang_errors(rtl, folder):
+def slang_errors(rtl, folder, top=DESIGN):
     """The SystemVerilog front end's own error lines for the RTL in RTL (the flow's Yosys log keeps only
     'Design elaboration failed'): read_slang alone, in a Yosys of its own."""
     files = " ".join(str(f) for f in sorted(Path(rtl).glob("*.sv")))
     try:
-        done = subprocess.run(["yosys", "-p", f"read_slang {files} --top {DESIGN}"], capture_output=True, text=True,
+        done = subprocess.run(["yosys", "-p", f"read_slang {files} --top {top}"], capture_output=True, text=True,
                               cwd=folder, timeout=120)
     except (OSError, subprocess.TimeoutExpired):
         return []
@@ -292,8 +314,8 @@ def last_log(logs):
     return found[-1] if found else None
 
 
-def run_all(out, rtl=RTL, notes=None):
-    """The whole bench in OUT (its own parts of OUT emptied first: orfs/, sta/, make_*.log): synthesis, place
+def run_all(out, rtl=RTL, notes=None, top=DESIGN):
+    """The whole bench in OUT for the logic under top (beryl_logic or beryl_logic2) (its own parts of OUT emptied first: orfs/, sta/, make_*.log): synthesis, place
     and route, route violations, slow and fast timing. Returns {figure name: value}; raises FlowError on
     any failure."""
     notes = notes if notes is not None else []
@@ -304,7 +326,7 @@ def run_all(out, rtl=RTL, notes=None):
     for log in out.glob("make_*.log"):
         log.unlink()
     need_tools()
-    run = Run(out, rtl)
+    run = Run(out, rtl, top)
     start = time.monotonic()
     run.synthesise()
     notes.append(f"synthesis {time.monotonic() - start:.0f} s")

@@ -19,6 +19,10 @@ path}, "ppm": {"a": .., "b": ..}, "seeds": {"a": .., "b": ..}):
                     with clean words and its model's phase in the eye throughout; while lane a holds the
                     loop, a code written for it and an access at lane index 3 are refused with their flags,
                     and a code written for lane b is taken
+  slice_both_ask    both lanes started on the same edge (START2): both ask for the loop on the same cycle and
+                    are served in turn, never both (lane a first, lane b having been served last after
+                    reset); after lane a alone is acquired again, both started at once are served lane b
+                    first; both end in data, and neither lane's FLAGS[11] (a grant it did not ask for) is set
 """
 
 import json
@@ -40,7 +44,11 @@ from beryl.model.params import CENTRE_CODES, load
 INDEX = {"a": 0, "b": 1}
 SLICE_REGS = 2           # reg_lane of the slice's own registers
 NO_LANE = 3              # a lane index out of range
-ID2, STATUS2, FLAGS2 = 0x00, 0x01, 0x02
+ID2, STATUS2, FLAGS2, START2 = 0x00, 0x01, 0x02, 0x03
+F_GRANT = 1 << 11                            # a lane's FLAGS[11]: a grant it did not ask for (beryl_regs)
+# cycles from START2 until both lanes ask and one holds the loop: the power-up wait (beryl_seq's
+# PWRUP_CYCLES, 512), the arbiter's SEL_SETTLE (8) and a margin
+BOTH_ASK_CYCLES = 512 + 8 + 24
 R_NOLANE, R_CODE_A, R_CODE_B = 1, 2, 4       # FLAGS2 bits
 LANE_PINS = ("trim", "code", "icp", "en", "rstdiv", "idle", "half")
 
@@ -351,7 +359,46 @@ async def slice_reacquire(rig, figures):
     figures["served"] = "".join(rig.served())
 
 
-KINDS = {"slice_cold": slice_cold, "slice_one_fails": slice_one_fails, "slice_reacquire": slice_reacquire}
+async def slice_both_ask(rig, figures):
+    """Both lanes asking at once, twice: served in turn, never both, the one not served last first."""
+    d = rig.dut
+    a = rig.ports["a"]
+
+    async def start_both(tag, first):
+        await rig.write(SLICE_REGS, START2, 0b11)
+        await ClockCycles(d.clk, BOTH_ASK_CYCLES)
+        status2 = await rig.read(SLICE_REGS, STATUS2)
+        figures[f"status2_{tag}"] = status2
+        check(status2 >> 4 & 3 == 3, f"{tag}: both lanes started at once, not both asking: STATUS2 {status2:#x}")
+        check(status2 & 3 == 1 << INDEX[first], f"{tag}: STATUS2 {status2:#x}, not lane {first}'s grant alone")
+        await rig.wait_states({k: (S_DATA,) for k in LANES}, rig.case.get("bring_up_cycles", 190000), step=512)
+        for k in LANES:
+            port = rig.ports[k]
+            await in_data(port, figures)
+            trim, code, icp = await port.codes()
+            figures.update({f"{name}_{k}_{tag}": v for name, v in port.check_codes(trim, code, icp).items()})
+
+    await start_both("first", "a")
+    check(rig.served() == ["a", "b"], f"the loop served {rig.served()}, not lane a and then lane b")
+    # lane a alone again: it is then the lane served last
+    await a.write(CTRL, START)
+    await rig.wait_states({"a": (S_DATA,)}, rig.case.get("reacquire_cycles", 110000), step=512)
+    await in_data(a, figures)
+    check(rig.served() == ["a", "b", "a"], f"the loop served {rig.served()}")
+    await start_both("second", "b")
+    check(rig.served() == ["a", "b", "a", "b", "a"], f"the loop served {rig.served()}, not lane b and then lane a "
+          "after lane a was served last")
+    for k in LANES:
+        await rig.ports[k].data_check(figures, rig.case.get("words", 1000), f"_{k}")
+        flags = await rig.ports[k].read(FLAGS)
+        check(not flags & F_GRANT, f"lane {k}: a grant it did not ask for (FLAGS {flags:#x})")
+    check(int(d.refused.value) == 0, f"refusals flagged: {int(d.refused.value):#x}")
+    rig.check_arbiter()
+    figures["served"] = "".join(rig.served())
+
+
+KINDS = {"slice_cold": slice_cold, "slice_one_fails": slice_one_fails, "slice_reacquire": slice_reacquire,
+         "slice_both_ask": slice_both_ask}
 
 
 def _job():

@@ -50,7 +50,9 @@ MAX_CYCLES = {"cold_start": 130000, "cal_fail": 12000, "acq_fail": 100000, "lock
               "idle_wake": 160000, "wake_fallback": 280000, "prbs_inject": 40000, "registers": 40000,
               "code_refused": 40000,
               # the two-lane slice's (beryl.logiccases2): two acquisitions in turn, or one and a time-out
-              "slice_cold": 200000, "slice_one_fails": 240000, "slice_reacquire": 330000}
+              "slice_cold": 200000, "slice_one_fails": 240000, "slice_reacquire": 330000,
+              # both lanes asking at once, twice, and lane a alone between: five acquisitions
+              "slice_both_ask": 360000}
 
 
 class LogicSimError(RuntimeError):
@@ -237,6 +239,7 @@ def slice_cases(tt):
         slice_case("slice_one_fails", "slice_one_fails", {"a": CASES / "logic_vco_low.json", "b": tt}, ppm=ppm,
                    seeds={"a": 33, "b": 34}),
         slice_case("slice_reacquire", "slice_reacquire", {"a": tt, "b": tt}, ppm=ppm, seeds={"a": 35, "b": 36}),
+        slice_case("slice_both_ask", "slice_both_ask", {"a": tt, "b": tt}, ppm=ppm, seeds={"a": 37, "b": 38}),
     ]
 
 

@@ -1,5 +1,7 @@
 # beryl_logic through the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 (make -C $FLOW_HOME
 # DESIGN_CONFIG=<this file>). benches/flow.py runs it with WORK_HOME under $SIGNOFF_DIR (or build/flow).
+# BERYL_TOP (benches/flow.py --top) takes another top through the same settings: beryl_logic2, the two-lane
+# slice's logic, with its own SDC (flow/beryl_logic2.sdc).
 # What each setting is for, with the traps of the signoff help's closing page (every kit, ihp-sg13g2):
 # docs/failures/flow-*.md keeps the ones met here.
 
@@ -8,16 +10,17 @@ BERYL_ROOT := $(patsubst %/,%,$(dir $(BERYL_FLOW)))
 # the RTL folder: the project's rtl/ unless the bench is given another (a failing-RTL check)
 export BERYL_RTL ?= $(BERYL_ROOT)/rtl
 
-export DESIGN_NAME     = beryl_logic
-export DESIGN_NICKNAME = beryl_logic
+export BERYL_TOP ?= beryl_logic
+export DESIGN_NAME     = $(BERYL_TOP)
+export DESIGN_NICKNAME = $(BERYL_TOP)
 export PLATFORM        = ihp-sg13g2
 
 # SystemVerilog through Yosys's built-in slang frontend
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(BERYL_RTL)/*.sv))
-export SDC_FILE           = $(BERYL_FLOW)/beryl_logic.sdc
+export SDC_FILE           = $(BERYL_FLOW)/$(BERYL_TOP).sdc
 # the same SDC under a name of the project's own: SDC_FILE is unset by the time POST_CTS_TCL runs
-export BERYL_SDC          = $(BERYL_FLOW)/beryl_logic.sdc
+export BERYL_SDC          = $(BERYL_FLOW)/$(BERYL_TOP).sdc
 # abc's target: the fastest clock, clk250 (4 ns)
 export ABC_CLOCK_PERIOD_IN_PS = 4000
 

@@ -31,6 +31,21 @@
 // Time: SETTLE_START + CENTRE_BITS (WIN + SETTLE_STEP) + 2 (WIN_FINE + SETTLE_STEP), about 41,000
 // cycles (0.33 ms) for nine bits.
 //
+// Timing: the next code is the end of a path from the window's count, and at 125 MHz it was the
+// routed block's longest (24 levels of logic: the count's deficit, D(k - n) - D_k, 3 s and 5 s, the
+// three compares, k + j and the clamp, in the one DECIDE cycle). The same arithmetic is laid out so that
+// DECIDE starts from registers with no adder behind them, and the windows, the codes and the cycle on
+// which each code changes are as they were:
+//   - the deficit is counted down during the window (rem, from the window's length, by each cycle's dn
+//     edges, floored at 0: max(window - count, 0) as before), and with it 3 rem and 5 rem, so that
+//     D = min(rem, 255), 3 D and 5 D are registers or constants at DECIDE;
+//   - with s = D - D_k > 0, 2 n D_k > m s is 2 n D_k + m D_k > m D (m = 1, 3, 5), whose left sides
+//     (t1, t3, t5) are registered from D_k and n, which are set a whole settling time and window before
+//     they are read;
+//   - k + j, clamped to the top code, is registered for j = 0 to 3 from k (result), which is set in the
+//     search's last DECIDE, two windows before the last choice reads it.
+// DECIDE is then one compare of registers and a choice among registered codes.
+//
 // No crossing: if the top code is still slow, or code 0 (measured when every trial is fast) is
 // already fast, 5 GHz is out of the VCO's range. The attempt is flagged (nobracket, a pulse) and
 // started again; the sequencer's time-out ends the retries. done stays high with the code once
@@ -78,33 +93,45 @@ module beryl_acq
   state_t                 state;
   phase_t                 phase;
   logic [TW-1:0]          timer;
-  logic [CW-1:0]          count;
+  logic [CW-1:0]          rem;         // the window's deficit so far: its length less its dn edges, floored at 0
+  logic [CW-1:0]          rem3, rem5;  // 3 rem and 5 rem, counted alongside (at most 5 WIN_FINE, below 2^16)
   logic [BW-1:0]          bitpos;      // the bit on trial (CENTRE_BITS - 1 down to 0)
   logic [CENTRE_BITS-1:0] result;      // highest code found slow so far (k once the search ends)
   logic [CENTRE_BITS-1:0] span;        // n: FINE_SPAN, or k when k < FINE_SPAN
   logic                   any_slow;
   logic [7:0]             d_k;         // the long window's deficit at k, saturated at 255
-  logic [CW-1:0]          d_meas;      // deficit of the window just ended
-  logic [7:0]             d_sat;       // the same, saturated at 255 (the last choice's deficits: a normal
-                                       // search leaves about 5 to 40 counts of the long window there)
+  logic [7:0]             d_sat;       // the window's deficit, saturated at 255 (the last choice's deficits: a
+                                       // normal search leaves about 5 to 40 counts of the long window there)
+  logic [AW-1:0]          d3, d5;      // 3 d_sat and 5 d_sat
   logic                   slow;
   logic                   fine;        // the window in progress is a long one
-  logic [AW-1:0]          lhs, s, s3, s5;
+  logic                   rem_big;     // rem above 255: d_sat saturated
+  logic [AW-1:0]          lhs;         // 2 n D_k
+  logic [AW-1:0]          t1, t3, t5;  // 2 n D_k + m D_k, m = 1, 3, 5 (registered)
   logic [1:0]             j;
-  logic [CENTRE_BITS:0]   up_code;     // k + j, one bit wider, before the clamp to the top code
+  logic [CENTRE_BITS-1:0] up_code [4]; // k + j clamped to the top code, j = 0 to 3 (registered)
+  logic [CW-1:0]          rem_first, rem_step; // the window's length; this cycle's dn edges, floored
+  logic                   rem_floor;
 
   assign fine = (phase == P_FINE) || (phase == P_BELOW);
 
   always_comb begin
-    // window - count, floored at zero: a window may hold one edge more than itself when fdiv is fast
-    if (fine) d_meas = (count >= CW'(WIN_FINE)) ? '0 : CW'(WIN_FINE) - count;
-    else      d_meas = (count >= CW'(WIN)) ? '0 : CW'(WIN) - count;
-    slow = d_meas >= CW'(2);
-    d_sat = (d_meas > CW'(255)) ? 8'd255 : d_meas[7:0];
-    // the last choice (phase P_BELOW, d_sat = D(k - n)): j = round(n D_k / s), 0 to 3
-    s   = (d_sat > d_k) ? AW'(d_sat - d_k) : '0;
-    s3  = s + (s << 1);
-    s5  = s + (s << 2);
+    // the deficit so far, floored at zero: a window may hold one edge more than itself when fdiv is fast
+    rem_first = fine ? CW'(WIN_FINE) : CW'(WIN);
+    rem_floor = rem <= CW'(dn_step);
+    rem_step  = CW'(dn_step);
+    slow    = rem >= CW'(2);
+    rem_big = rem > CW'(255);
+    d_sat   = rem_big ? 8'd255 : rem[7:0];
+    d3      = rem_big ? AW'(3 * 255) : rem3[AW-1:0];
+    d5      = rem_big ? AW'(5 * 255) : rem5[AW-1:0];
+    // the last choice (phase P_BELOW, d_sat = D(k - n)): j = round(n D_k / s), 0 to 3, s = d_sat - d_k;
+    // for s > 0, 2 n D_k > m s is t_m > m d_sat
+    if (d_sat <= d_k)  j = 2'd0;       // no step seen (s = 0): keep k
+    else if (t5 > d5)  j = 2'd3;
+    else if (t3 > d3)  j = 2'd2;
+    else if (t1 > AW'(d_sat)) j = 2'd1;
+    else               j = 2'd0;
     // 2 n D_k by shifts and one add (n is 1 to 4), no multiplier
     case (span[2:0])
       3'd1:    lhs = AW'(d_k) << 1;
@@ -112,12 +139,23 @@ module beryl_acq
       3'd3:    lhs = (AW'(d_k) << 1) + (AW'(d_k) << 2);
       default: lhs = AW'(d_k) << 3;
     endcase
-    if (s == '0)       j = 2'd0;       // no step seen: keep k
-    else if (lhs > s5) j = 2'd3;
-    else if (lhs > s3) j = 2'd2;
-    else if (lhs > s)  j = 2'd1;
-    else               j = 2'd0;
-    up_code = {1'b0, result} + (CENTRE_BITS + 1)'(j);
+  end
+
+  // the last choice's terms, from registers that are set long before they are read (above)
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      t1 <= '0;
+      t3 <= '0;
+      t5 <= '0;
+      for (int m = 0; m < 4; m++) up_code[m] <= '0;
+    end else begin
+      t1 <= lhs + AW'(d_k);
+      t3 <= lhs + AW'(d_k) + (AW'(d_k) << 1);
+      t5 <= lhs + AW'(d_k) + (AW'(d_k) << 2);
+      for (int m = 0; m < 4; m++)
+        up_code[m] <= ({1'b0, result} + (CENTRE_BITS + 1)'(m) > (CENTRE_BITS + 1)'(CENTRE_MAX))
+                      ? CENTRE_BITS'(CENTRE_MAX) : result + CENTRE_BITS'(m);
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -125,7 +163,9 @@ module beryl_acq
       state     <= S_IDLE;
       phase     <= P_SEARCH;
       timer     <= '0;
-      count     <= '0;
+      rem       <= '0;
+      rem3      <= '0;
+      rem5      <= '0;
       bitpos    <= BW'(CENTRE_BITS - 1);
       result    <= '0;
       span      <= CENTRE_BITS'(1);
@@ -153,7 +193,9 @@ module beryl_acq
           end
           S_SETTLE: begin
             if (timer == '0) begin
-              count <= '0;
+              rem   <= rem_first;
+              rem3  <= 3 * rem_first;
+              rem5  <= 5 * rem_first;
               timer <= fine ? TW'(WIN_FINE - 1) : TW'(WIN - 1);
               state <= S_MEASURE;
             end else begin
@@ -161,7 +203,9 @@ module beryl_acq
             end
           end
           S_MEASURE: begin
-            count <= count + CW'(dn_step);
+            rem  <= rem_floor ? '0 : rem - rem_step;
+            rem3 <= rem_floor ? '0 : rem3 - 3 * rem_step;
+            rem5 <= rem_floor ? '0 : rem5 - 5 * rem_step;
             if (timer == '0) state <= S_DECIDE;
             else timer <= timer - 1'b1;
           end
@@ -215,8 +259,7 @@ module beryl_acq
                 end
               end
               default: begin  // P_BELOW: k + round(n D_k / s), at most the top code
-                code  <= (up_code > (CENTRE_BITS + 1)'(CENTRE_MAX)) ? CENTRE_BITS'(CENTRE_MAX)
-                                                                   : up_code[CENTRE_BITS-1:0];
+                code  <= up_code[j];
                 state <= S_DONE;
               end
             endcase

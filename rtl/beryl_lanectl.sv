@@ -64,6 +64,7 @@ module beryl_lanectl
     input  logic        reg_we,
     input  logic        reg_re,
     output logic [15:0] reg_rdata,
+    input  logic        start_in,     // a start from outside the lane (beryl_regs), 0 in the single lane
     // termination calibration
     input  logic        cmp,
     output logic        calclk,
@@ -124,7 +125,7 @@ module beryl_lanectl
 
   beryl_regs u_regs (
       .clk(clk), .rst_n(rstc_n),
-      .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re), .rdata(reg_rdata),
+      .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .re(reg_re), .rdata(reg_rdata), .start_in(start_in),
       .start(start), .half(half), .idle_req(idle_req), .ovr_trim(ovr_trim), .ovr_code(ovr_code),
       .ovr_icp(ovr_icp), .prbs_clear(prbs_clear), .trim_ovr(trim_ovr), .code_ovr(code_ovr),
       .icp_ovr(icp_ovr),

@@ -76,7 +76,7 @@ module beryl_logic
       .LOCK_WIN(LOCK_WIN), .WAKE_WIN(WAKE_WIN), .SHARED_LOOP(1'b0)
   ) u_lane (
       .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_re(reg_re),
-      .reg_rdata(reg_rdata), .cmp(cmp), .calclk(calclk), .trim(trim), .up(up), .dn(dn), .code(code),
+      .reg_rdata(reg_rdata), .start_in(1'b0), .cmp(cmp), .calclk(calclk), .trim(trim), .up(up), .dn(dn), .code(code),
       .icp(icp), .en(en), .rstdiv(rstdiv), .half(half), .idle(idle), .locked(locked), .clk250(clk250), .q(q),
       .q80(q80), .q80_valid(q80_valid), .grant(1'b1), .req(req_unused));
 endmodule

@@ -6,8 +6,8 @@
 // clk, derived from the reference, as beryl_logic does; each lane's clk250 is its own domain.
 //
 // The arbiter: a lane asks for the loop (req, beryl_seq) from the end of its power-up wait through PFDWAIT,
-// CAL and ACQ. With the loop free, a lane that asks is chosen (both asking: the one not served last, lane
-// a first after reset), sel is set to it (refsel passes its Q clock to div40), and after SEL_SETTLE cycles
+// CAL and ACQ. With the loop free, a lane that asks is chosen (both asking at once: the one not served
+// last, lane a first after reset; the other is served in turn once the loop is free again, never both), sel is set to it (refsel passes its Q clock to div40), and after SEL_SETTLE cycles
 // it gets grant; it holds it until it stops asking (its acquisition ended, failed or restarted), then the
 // loop is free. The lane that holds the loop sees the PFD's counts; the other lane's acquisition and
 // PFDWAIT wait (beryl_seq), while its lock detect, in LOCK, WAKELOCK and DATA, counts its own word clock.
@@ -26,6 +26,9 @@
 //                             0x02 FLAGS2 W1C sticky, write 1 to clear: [0] an access at lane index 3 was
 //                                  refused [1] a code written for lane a while it held the shared loop
 //                                  was refused [2] the same for lane b
+//                             0x03 START2 W [0] start lane a [1] start lane b (write 1: a pulse, reads 0):
+//                                  with both bits, both lanes start on the same edge, as CTRL[0] written
+//                                  to each would start it, and both ask for the loop on the same cycle
 //                             others read 0 and ignore writes
 //   reg_lane 3   no such lane: a write is refused (nothing changes), a read returns 0; FLAGS2[0] is set
 // A code written for a lane (TRIM_OVR 0x05, CODE_OVR 0x07, ICP_OVR 0x09) while that lane holds the shared
@@ -89,6 +92,7 @@ module beryl_logic2
   logic [1:0]  lane_q;
   logic [15:0] slice_rdata;
   logic [2:0]  flags;
+  logic [1:0]  start2;           // START2's pulses, one a lane
 
   beryl_rstsync u_rstc (.clk(clk), .rst_n(rst_n), .rst_n_sync(rstc_n));
 
@@ -100,6 +104,7 @@ module beryl_logic2
   always_ff @(posedge clk or negedge rstc_n) begin
     if (!rstc_n) begin
       flags       <= 3'd0;
+      start2      <= 2'd0;
       lane_q      <= 2'd0;
       slice_rdata <= 16'd0;
     end else begin
@@ -113,6 +118,7 @@ module beryl_logic2
         endcase
       end
       if (reg_we && reg_lane == 2'd2 && reg_addr == 5'h02) flags <= flags & ~reg_wdata[2:0];
+      start2 <= (reg_we && reg_lane == 2'd2 && reg_addr == 5'h03) ? reg_wdata[1:0] : 2'd0;
       if ((reg_we || reg_re) && reg_lane == 2'd3) flags[0] <= 1'b1;
       if (reg_we && reg_lane == 2'd0 && code_reg && grant[0]) flags[1] <= 1'b1;
       if (reg_we && reg_lane == 2'd1 && code_reg && grant[1]) flags[2] <= 1'b1;
@@ -165,14 +171,14 @@ module beryl_logic2
   // ---- the two lanes
   beryl_lanectl #(.SHARED_LOOP(1'b1)) u_a (
       .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(we_lane[0]),
-      .reg_re(reg_re && reg_lane == 2'd0), .reg_rdata(rdata_a), .cmp(cmp_a), .calclk(calclk_a),
+      .reg_re(reg_re && reg_lane == 2'd0), .reg_rdata(rdata_a), .start_in(start2[0]), .cmp(cmp_a), .calclk(calclk_a),
       .trim(trim_a), .up(up), .dn(dn), .code(code_a), .icp(icp_a), .en(en_a), .rstdiv(rstdiv_a),
       .half(half_a), .idle(idle_a), .locked(locked_a), .clk250(clk250_a), .q(q_a), .q80(q80_a),
       .q80_valid(q80_valid_a), .grant(grant[0]), .req(req[0]));
 
   beryl_lanectl #(.SHARED_LOOP(1'b1)) u_b (
       .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(we_lane[1]),
-      .reg_re(reg_re && reg_lane == 2'd1), .reg_rdata(rdata_b), .cmp(cmp_b), .calclk(calclk_b),
+      .reg_re(reg_re && reg_lane == 2'd1), .reg_rdata(rdata_b), .start_in(start2[1]), .cmp(cmp_b), .calclk(calclk_b),
       .trim(trim_b), .up(up), .dn(dn), .code(code_b), .icp(icp_b), .en(en_b), .rstdiv(rstdiv_b),
       .half(half_b), .idle(idle_b), .locked(locked_b), .clk250(clk250_b), .q(q_b), .q80(q80_b),
       .q80_valid(q80_valid_b), .grant(grant[1]), .req(req[1]));

@@ -34,7 +34,8 @@
 //   0x12 PRBSRESYNC  RO  [7:0] times the checker lost sync since the last clear
 //   0x13 SCRATCH     RW  [15:0] no function: a full-width register for bus checks
 //   0x14 WAKESLIPS   RO  [7:0] slow and [15:8] fast PFD slips in the wake detector's last window
-// Other addresses read 0 and ignore writes.
+// Other addresses read 0 and ignore writes. start_in (a pulse from outside the lane: the two-lane slice's
+// START2, beryl_logic2) starts the lane as a write of CTRL[0] does, without touching CTRL's other bits.
 module beryl_regs
   import beryl_pkg::*;
 (
@@ -45,6 +46,7 @@ module beryl_regs
     input  logic        we,
     input  logic        re,
     output logic [15:0] rdata,
+    input  logic        start_in,
     // control
     output logic        start,
     output logic        half,
@@ -130,7 +132,7 @@ module beryl_regs
       scratch        <= 16'd0;
       rdata          <= 16'd0;
     end else begin
-      start      <= wr_ctrl && wdata[0];
+      start      <= (wr_ctrl && wdata[0]) || start_in;
       prbs_clear <= wr_ctrl && wdata[6];
       if (wr_ctrl) begin
         half     <= wdata[1];

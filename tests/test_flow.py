@@ -178,3 +178,25 @@ def test_bench_stops_on_rtl_that_does_not_synthesise(tmp_path):
     assert "synthesis failed" in done.stderr
     assert "beryl_logic.sv:7:20: error: expected expression" in done.stderr
     assert "slack" not in done.stdout and " = " not in done.stdout
+
+
+def test_each_top_has_its_sdc_and_an_unknown_top_is_refused(tmp_path):
+    for top in flow.TOPS:
+        sdc = flow.sdc_for(top)
+        assert sdc.name == f"{top}.sdc" and f"create_clock -name clk " in sdc.read_text()
+        assert flow.Run(tmp_path, top=top).results.parts[-2] == top
+    # the two-lane slice's SDC names both lanes' word clocks and no single-lane port
+    text = flow.sdc_for("beryl_logic2").read_text()
+    assert "clk250_a" in text and "clk250_b" in text and "[get_ports clk250]" not in text
+    with pytest.raises(flow.FlowError, match="no flow for top"):
+        flow.sdc_for("beryl_logic3")
+    with pytest.raises(flow.FlowError, match="no flow for top"):
+        flow.Run(tmp_path, top="nokit_logic")
+
+
+def test_the_top_reaches_the_flow_s_config(monkeypatch):
+    monkeypatch.setattr(flow, "flow_python", lambda: Path(sys.executable))
+    assert flow.flow_env(flow.RTL)["BERYL_TOP"] == "beryl_logic"
+    assert flow.flow_env(flow.RTL, "beryl_logic2")["BERYL_TOP"] == "beryl_logic2"
+    text = flow.CONFIG.read_text()
+    assert "export DESIGN_NAME     = $(BERYL_TOP)" in text and "$(BERYL_FLOW)/$(BERYL_TOP).sdc" in text

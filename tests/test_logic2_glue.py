@@ -13,7 +13,7 @@ TT = CASES / "logic_tt.json"
 
 def test_the_slice_cases_name_both_lanes_and_their_offsets():
     cases = logicsim.slice_cases(TT)
-    assert [c["kind"] for c in cases] == ["slice_cold", "slice_one_fails", "slice_reacquire"]
+    assert [c["kind"] for c in cases] == ["slice_cold", "slice_one_fails", "slice_reacquire", "slice_both_ask"]
     for c in cases:
         assert set(c["params"]) == {"a", "b"} and c["ppm"] == {"a": 300.0, "b": -300.0}
         assert c["max_cycles"] == logicsim.MAX_CYCLES[c["kind"]]
