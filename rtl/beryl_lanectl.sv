@@ -118,6 +118,7 @@ module beryl_lanectl
   logic [7:0]  resync250;
   logic [71:0] snap;
   logic        prbs_sync;
+  logic [79:0] word250;                // the 80-bit words for the checker (beryl_demux12's own copy)
   logic [1:0]  lock_step;              // what lock detect and the wake detector count
   logic        grant_stray;            // a grant that the lane did not ask for (a pulse)
 
@@ -196,14 +197,14 @@ module beryl_lanectl
   beryl_rstsync u_rst250 (.clk(clk250), .rst_n(rst_n), .rst_n_sync(rst250_n));
 
   beryl_demux12 u_demux12 (
-      .clk250(clk250), .rst_n(rst250_n), .q(q), .q80(q80), .q80_valid(q80_valid));
+      .clk250(clk250), .rst_n(rst250_n), .q(q), .q80(q80), .q80_valid(q80_valid), .word(word250));
 
   beryl_pulsesync u_clear (
       .src_clk(clk), .src_rst_n(rstc_n), .src_pulse(prbs_clear),
       .dst_clk(clk250), .dst_rst_n(rst250_n), .dst_pulse(clear250));
 
   beryl_prbs7chk u_prbs (
-      .clk250(clk250), .rst_n(rst250_n), .word(q80), .valid(q80_valid), .clear(clear250),
+      .clk250(clk250), .rst_n(rst250_n), .word(word250), .valid(q80_valid), .clear(clear250),
       .in_sync(sync250), .errors(err250), .words(words250), .resyncs(resync250));
 
   beryl_snapshot #(.W(72)) u_snap (

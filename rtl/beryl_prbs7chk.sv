@@ -15,18 +15,21 @@
 // MHz the routed block's worst path was the error counter's 32-bit saturating sum (+0.114 ns of 4 ns at
 // the slow corner), with the eight groups' sum next to it; the same stages now hold less each, and the
 // counts come out on the same cycles as before:
-//   stage 0  the 80-bit compare (one XOR of at most seven history bits and the word's bit), and the
-//            differing bits counted in pairs (40 counts of 2 bits)
-//   stage 1  eight groups of ten bits (five pairs each): 4-bit counts
-//   stage 2  the groups summed in two halves of four (two 6-bit counts, 0 to 40)
-//   stage 3  the halves' sum (the word's count, for sync) and, beside it, the error counter's low byte
-//            plus both halves (a three-input 8-bit add), registered with its carry as a pending update;
-//            the words counter's increment
-//   then     the pending update is written into the error counter on the next cycle (no valid word
-//            comes then): the low byte from the add, each byte above it its registered increment when
-//            every byte below carries, or the saturated count. errors, the counter's output, is that
-//            update while it is pending (a mux of registers), so its value on each cycle is what a single
-//            32-bit add in stage 3 gave.
+//   before   the expected word and the history after it, registered from the history on the cycle
+//            before each valid word (the history changes only on a valid word's cycle)
+//   stage 0  the 80-bit compare (the word against the registered expected word), and the differing bits
+//            counted in fours (20 counts of 3 bits)
+//   stage 1  four groups of twenty bits (five fours each): 5-bit counts
+//   stage 2  the word's count (the four groups summed as a pair of pairs)
+//   stage 3  the word's sync flags (no bit different; more than BAD_BITS), and beside them the error
+//            counter's low byte plus the word's count, registered with its carry as a pending update; the
+//            words counter's increment
+//   then     the pending updates are written on the next cycle (no valid word comes then): the error
+//            counter's low byte from the add, each byte above it its registered increment when every byte
+//            below carries, or the saturated count; the sync state and the resync count from the flags.
+//            errors, resyncs and the compare stage's view of the sync state are those updates while they
+//            are pending (a mux of registers), so their values on each cycle are what the state written in
+//            stage 3 gave; in_sync, the output into clk's domain, is the sync register, one cycle later.
 // Terms that the carries need are registered beside the counters from their present values (each
 // byte's increment and whether it is all ones, the saturations, and the same for resyncs): the counters change at most every
 // other cycle, so each such term, one cycle old, is always the present value's when it is read. Each
@@ -76,42 +79,95 @@ module beryl_prbs7chk #(
   for (genvar k = 0; k < 7; k++) begin : g_next
     assign hist_next_own[k] = ^(hist & MASKS[(N + k)*7 +: 7]);
   end
-  assign diff = expect_bits ^ word;
+  // the expected word and the history after it, registered from hist on every cycle: hist changes only on
+  // a valid word's cycle, every other cycle, so on the next valid word's cycle they are hist's. The XORs of
+  // the history, each history bit in dozens of them, are then off the compare stage's path.
+  logic [N-1:0] expect_q;
+  logic [6:0]   next_own_q;
+  assign diff = expect_q ^ word;
 
-  // stage 0: compare, and the differing bits counted in pairs (2 bits a pair)
-  logic [1:0]   pair0 [N/2];
+  // stage 0: compare, and the differing bits counted in fours (3 bits each)
+  logic [2:0]   quad0 [N/4];
+  logic [2:0]   quad  [N/4];
   logic         v0, counted0;
-  // stage 1: counts of eight groups of ten
-  logic [3:0]   part1 [8];
-  logic [3:0]   part  [8];
+  // stage 1: counts of four groups of twenty
+  logic [4:0]   part1 [4];
+  logic [4:0]   part  [4];
   logic         v1, counted1;
-  // stage 2: the counts of the word's two halves
-  logic [5:0]   half2 [2];
-  logic [5:0]   half  [2];
+  // stage 2: the word's count
+  logic [6:0]   sum2;
+  logic [6:0]   sum;
   logic         v2, counted2;
-  // stage 3: the word's count
-  logic [6:0]   sum3;
 
   logic [7:0]   good_run;
   logic [7:0]   bad_run;
 
-  // each group of ten (five pairs): pairs of pairs (3 bits), eight (4 bits), and the last pair
-  for (genvar g = 0; g < 8; g++) begin : g_count
-    logic [2:0] p4a, p4b;
-    logic [3:0] p8;
-    assign p4a = 3'(pair0[g*5]) + 3'(pair0[g*5 + 1]);
-    assign p4b = 3'(pair0[g*5 + 2]) + 3'(pair0[g*5 + 3]);
-    assign p8  = 4'(p4a) + 4'(p4b);
-    assign part[g] = p8 + 4'(pair0[g*5 + 4]);
+  // each four bits: two pairs, then their sum
+  for (genvar i = 0; i < N/4; i++) begin : g_quad
+    logic [1:0] pa, pb;
+    assign pa = 2'(diff[4*i]) + 2'(diff[4*i + 1]);
+    assign pb = 2'(diff[4*i + 2]) + 2'(diff[4*i + 3]);
+    assign quad[i] = 3'(pa) + 3'(pb);
   end
-  // each half's count: four groups summed as pairs of pairs
-  for (genvar h = 0; h < 2; h++) begin : g_half
-    logic [4:0] q0, q1;
-    assign q0 = 5'(part1[h*4]) + 5'(part1[h*4 + 1]);
-    assign q1 = 5'(part1[h*4 + 2]) + 5'(part1[h*4 + 3]);
-    assign half[h] = 6'(q0) + 6'(q1);
+  // each group of twenty (five fours): pairs of fours (4 bits), sixteen (5 bits), and the last four
+  for (genvar g = 0; g < 4; g++) begin : g_count
+    logic [3:0] p8a, p8b;
+    logic [4:0] p16;
+    assign p8a = 4'(quad0[g*5]) + 4'(quad0[g*5 + 1]);
+    assign p8b = 4'(quad0[g*5 + 2]) + 4'(quad0[g*5 + 3]);
+    assign p16 = 5'(p8a) + 5'(p8b);
+    assign part[g] = p16 + 5'(quad0[g*5 + 4]);
   end
-  assign sum3 = 7'(half2[0]) + 7'(half2[1]);
+  // the word's count: the four groups summed as a pair of pairs
+  logic [5:0] s40a, s40b;
+  assign s40a = 6'(part1[0]) + 6'(part1[1]);
+  assign s40b = 6'(part1[2]) + 6'(part1[3]);
+  assign sum  = 7'(s40a) + 7'(s40b);
+
+  // ---- sync (the header's stage 3 and the cycle after it): stage 3 registers the word's flags (no bit
+  // different; more than BAD_BITS different), and the next cycle writes the sync state from them. What the
+  // state is on that cycle (sync_now: the compare stage reads it for the next word) is the update while it
+  // is pending, so the compare stage sees each word's sync state on the cycle it did when the state was
+  // written in stage 3. in_sync, into clk's domain through a synchroniser, is the register itself (a
+  // synchroniser takes no mux's output): it follows one cycle of clk250 (4 ns) after that.
+  logic       sync_q, sync_pend, counted3, zero3, bad3, clear3;
+  logic       sync_next, sync_now, drop;
+  logic [7:0] good_next, bad_next;
+  logic [7:0] resyncs_q;                 // the resync counter as last written
+  logic [7:0] resyncs_inc;               // resyncs_q + 1, and whether it is at its top (registered)
+  logic       resyncs_full;
+  always_comb begin
+    sync_next = sync_q;
+    good_next = good_run;
+    bad_next  = bad_run;
+    drop      = 1'b0;
+    if (!sync_q) begin
+      bad_next = 8'd0;
+      if (!zero3) begin
+        good_next = 8'd0;
+      end else if (good_run == 8'(LOCK_WORDS - 1)) begin
+        sync_next = 1'b1;
+        good_next = 8'd0;
+      end else begin
+        good_next = good_run + 1'b1;
+      end
+    end else if (counted3) begin
+      good_next = 8'd0;
+      if (!bad3) begin
+        bad_next = 8'd0;
+      end else if (bad_run == 8'(BAD_WORDS - 1)) begin
+        sync_next = 1'b0;
+        bad_next  = 8'd0;
+        drop      = 1'b1;
+      end else begin
+        bad_next = bad_run + 1'b1;
+      end
+    end
+  end
+  assign sync_now = sync_pend ? sync_next : sync_q;
+  assign in_sync  = sync_q;
+  // resyncs while a drop is pending: its count then, as the error counter's output is
+  assign resyncs = (sync_pend && drop && !clear3 && !resyncs_full) ? resyncs_inc : resyncs_q;
 
   // ---- the counters (the header's stage 3 and the cycle after it)
   logic [31:0] err_q;                    // the error counter as last written
@@ -120,8 +176,6 @@ module beryl_prbs7chk #(
   logic [7:0]  err_inc [4], word_inc [4];
   logic [3:0]  err_ones, word_ones;
   logic        err_near_full, words_full;
-  logic [7:0]  resyncs_inc;              // resyncs + 1, and whether resyncs is at its top (registered)
-  logic        resyncs_full;
   logic [3:0]  err_carry, word_carry;    // carry into each byte
   logic [31:0] err_update, words_next;
 
@@ -165,81 +219,78 @@ module beryl_prbs7chk #(
       end
       err_near_full <= err_q > 32'hFFFF_FFFF - 32'd80;
       words_full    <= !clear && words == 32'hFFFF_FFFF;
-      resyncs_inc   <= clear ? 8'd1 : resyncs + 8'd1;
-      resyncs_full  <= !clear && resyncs == 8'hFF;
+      resyncs_inc   <= clear ? 8'd1 : resyncs_q + 8'd1;
+      resyncs_full  <= !clear && resyncs_q == 8'hFF;
     end
   end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       hist     <= 7'd0;
-      for (int i = 0; i < N/2; i++) pair0[i] <= 2'd0;
+      for (int i = 0; i < N/4; i++) quad0[i] <= 3'd0;
+      expect_q   <= '0;
+      next_own_q <= '0;
       v0       <= 1'b0;
       counted0 <= 1'b0;
-      for (int g = 0; g < 8; g++) part1[g] <= 4'd0;
+      for (int g = 0; g < 4; g++) part1[g] <= 5'd0;
       v1       <= 1'b0;
       counted1 <= 1'b0;
-      for (int h = 0; h < 2; h++) half2[h] <= 6'd0;
+      sum2     <= 7'd0;
       v2       <= 1'b0;
       counted2 <= 1'b0;
-      in_sync  <= 1'b0;
+      sync_q   <= 1'b0;
+      sync_pend <= 1'b0;
+      counted3 <= 1'b0;
+      zero3    <= 1'b0;
+      bad3     <= 1'b0;
+      clear3   <= 1'b0;
       good_run <= 8'd0;
       bad_run  <= 8'd0;
       err_q    <= 32'd0;
       pend     <= 1'b0;
       pend_lo  <= 9'd0;
       words    <= 32'd0;
-      resyncs  <= 8'd0;
+      resyncs_q <= 8'd0;
     end else begin
       // stage 0
       v0 <= valid;
       if (valid) begin
-        for (int i = 0; i < N/2; i++) pair0[i] <= 2'(diff[2*i]) + 2'(diff[2*i + 1]);
-        counted0 <= in_sync;
-        hist     <= in_sync ? hist_next_own : word[N-1:N-7];
+        for (int i = 0; i < N/4; i++) quad0[i] <= quad[i];
+        counted0 <= sync_now;
+        hist     <= sync_now ? next_own_q : word[N-1:N-7];
       end
+      expect_q   <= expect_bits;
+      next_own_q <= hist_next_own;
       // stage 1
       v1       <= v0;
       counted1 <= counted0;
-      for (int g = 0; g < 8; g++) part1[g] <= part[g];
+      for (int g = 0; g < 4; g++) part1[g] <= part[g];
       // stage 2
       v2       <= v1;
       counted2 <= counted1;
-      for (int h = 0; h < 2; h++) half2[h] <= half[h];
+      sum2     <= sum;
       // stage 3: counters and sync; the error counter's pending update written on the next cycle
       pend    <= !clear && v2 && counted2;
-      pend_lo <= 9'(err_q[7:0]) + 9'(half2[0]) + 9'(half2[1]);
+      pend_lo <= 9'(err_q[7:0]) + 9'(sum2);
       if (clear) begin
         err_q   <= 32'd0;
         words   <= 32'd0;
-        resyncs <= 8'd0;
+        resyncs_q <= 8'd0;
       end else begin
         if (pend) err_q <= err_update;
         if (v2 && counted2) words <= words_next;
       end
-      if (v2) begin
-        if (!in_sync) begin
-          bad_run <= 8'd0;
-          if (sum3 != 7'd0) begin
-            good_run <= 8'd0;
-          end else if (good_run == 8'(LOCK_WORDS - 1)) begin
-            in_sync  <= 1'b1;
-            good_run <= 8'd0;
-          end else begin
-            good_run <= good_run + 1'b1;
-          end
-        end else if (counted2) begin
-          good_run <= 8'd0;
-          if (sum3 <= 7'(BAD_BITS)) begin
-            bad_run <= 8'd0;
-          end else if (bad_run == 8'(BAD_WORDS - 1)) begin
-            in_sync <= 1'b0;
-            bad_run <= 8'd0;
-            if (!clear && !resyncs_full) resyncs <= resyncs_inc;
-          end else begin
-            bad_run <= bad_run + 1'b1;
-          end
-        end
+      // stage 3: the word's sync flags; the sync state written on the next cycle
+      sync_pend <= v2;
+      counted3  <= counted2;
+      zero3     <= sum2 == 7'd0;
+      bad3      <= sum2 > 7'(BAD_BITS);
+      clear3    <= clear;
+      if (sync_pend) begin
+        sync_q   <= sync_next;
+        good_run <= good_next;
+        bad_run  <= bad_next;
+        if (!clear && drop && !clear3 && !resyncs_full) resyncs_q <= resyncs_inc;
       end
     end
   end

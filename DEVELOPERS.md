@@ -77,7 +77,7 @@ route or site. These two rules go into every helper's brief.
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
 | benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic, flow, idle, detector, clock; and of signoff/lanes2.toml: lanes2.py; logic_cases.py judges some of the logic bench's cases (`make logic-prbs`, the command of the logic's planted fault) |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC (beryl_logic.sdc), tracks, global routing, the post-CTS repair, and the bench's extraction and timing scripts (extract.tcl, sta.tcl); beryl/flow.py runs them |
-| rtl/ | the SystemVerilog logic (one module a concern; top beryl_logic for the single lane and beryl_logic2 for the two-lane slice, whose lanes are beryl_lanectl on beryl_seq_shared: copies of beryl_logic's body and of beryl_seq, so a change to the sequence or the lane's wiring goes into both; the register map is in beryl_regs.sv, the slice's in beryl_logic2.sv) |
+| rtl/ | the SystemVerilog logic (one module a concern; top beryl_logic for the single lane, one beryl_lanectl (the lane's logic, on beryl_seq) with its own loop, and beryl_logic2 for the two-lane slice, two beryl_lanectl and the shared loop's arbiter; the register map is in beryl_regs.sv, the slice's in beryl_logic2.sv) |
 | channel/ | the bench channel: its generator (Python, scikit-rf) and the netlist it wrote |
 | beryl/ | Python: kit header and ngspice runner (kit.py), raw reader, measurements, channel; the searches shared by benches (termsearch, vcosearch); the lane's deck and start (lanedeck, lanebench); the block characterisation for the model (charac) and the VCO's noise (vconoise); the link model (beryl/model/); the logic bench's analog side and cocotb glue (analog, logicsim, logiccases) |
 | tests/ | pytest tests of the measurement code and the channel; tests/cases/ inputs written here |

@@ -646,9 +646,10 @@ sizes and their reasons.
 | vcc current, mA | 2.09 | 1.78 | 2.49 |
 | largest Vce / Vbc, V (1.6 / +0.4) | 1.35 / 0.22 | 1.30 / 0.16 | 1.43 / 0.25 |
 
-The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic's
-body) with the shared loop's request and grant, so each lane's registers, calibration, acquisition, pump
-code, lock detect and PRBS checker are its own. A lane asks for the loop (beryl_seq_shared's req) from
+The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic is
+one of them with its own loop, grant tied high) with the shared loop's request and grant, so each lane's
+registers, calibration, acquisition, pump code, lock detect and PRBS checker are its own. A lane asks for
+the loop (beryl_seq's req) from
 the end of its power-up wait through PFDWAIT, calibration and acquisition; it waits for the grant at the end of PWRUP
 (its dividers held) and in ACQ (acquisition not run and ACQ's time-out not counting), so a lane under
 acquisition always counts its own VCO. The arbiter gives the free loop to a lane that asks (both asking:
@@ -658,17 +659,19 @@ word clock (beryl_wordmon: clk250 / 2 at full rate, clk250 at half rate, the VCO
 code into clk's domain) in place of the PFD's dn edges, so the lane not holding the loop keeps its lock
 detect. rstref, the shared div40's reset, falls with the first lane's release of its dividers. Bad input:
 a code written for a lane (TRIM_OVR, CODE_OVR, ICP_OVR) while it holds the shared loop, and any access at
-lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); the register
-map is beryl_logic2.sv's header.
+lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); a grant that
+arrives while a lane is not asking is ignored and flagged (the lane's FLAGS[11]); two lanes asking at once
+(both started on one edge by the slice's START2) are served in turn, never both. The register map is
+beryl_logic2.sv's header.
 
 The bench (signoff/lanes2.toml, bench lanes2, benches/lanes2.py): the corner's stated set (the lane
 bench's, tests/cases/lane_CORNER.json, which the model bench holds to its block simulations; until this
 revision the bench ran the term, vco and loop decks itself, the same figures to every digit), the
 two-lane logic on the model (beryl.analog2.Slice: two lanes'
 models and the shared loop's; the RTL in Icarus under cocotb, lane a's data 300 ppm fast and lane b's 300
-ppm slow), its three cases (beryl.logiccases2: both cold starts; lane a's acquisition that can't succeed,
+ppm slow), its four cases (beryl.logiccases2: both cold starts; lane a's acquisition that can't succeed,
 its VCO short of 5 GHz, while lane b comes up after it; lane a re-acquired after a lost lock while lane b
-carries data), then the whole slice as transistors at tt with the codes of the cold starts: each lane
+carries data; both lanes asking at once, twice), then the whole slice as transistors at tt with the codes of the cold starts: each lane
 through its own channel, lane a's transmitter at +300 ppm, lane b's at -300 ppm and a quarter UI late,
 both lanes' words compared, each lane started as the single lane is (beryl/lanedeck.py's start
 procedure, on its own receiver). Slow and fast are `make lanes2-corners`, outside CI, with their results in
@@ -778,10 +781,10 @@ logic's clock), lock detect (beryl_lockdet: PFD slips over 2048-cycle windows), 
 the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's domain), the
 PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a request
 and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. The two-lane slice's
-top beryl_logic2 holds two beryl_lanectl, each beryl_logic's body on a copy of the sequencer with the
-shared loop's waits (beryl_seq_shared) and lock detect on the lane's own word clock (beryl_wordmon), and
-the shared loop's arbiter ("The two-lane slice"); beryl_logic and beryl_seq stay as they were, so that the
-single lane's synthesised netlist and routed block do too (docs/failures/logic-wrapper-flow-slack.md).
+top beryl_logic2 holds two beryl_lanectl, the lane's logic, each with lock detect on the lane's own word
+clock (beryl_wordmon), and the shared loop's arbiter ("The two-lane slice"); beryl_logic is one
+beryl_lanectl with its own loop (grant tied high, lock detect on the PFD). One sequencer (beryl_seq, with
+the loop's grant and request) serves both (docs/failures/logic-wrapper-flow-slack.md).
 Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
@@ -837,7 +840,7 @@ lanes2 bench's raw file of `signoff sim signoff/lanes2.toml lanes2`, 2026-12-22)
 |---|---|
 | circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`; refsel is the two-lane slice's), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lanerx: a lane without its reference loop) and the tops, lane.spice (the single lane) and lanes2.spice (the two-lane slice), hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
-| rtl/ | the SystemVerilog logic: top beryl_logic (the single lane), beryl_logic2 (the two-lane slice: two beryl_lanectl on beryl_seq_shared) |
+| rtl/ | the SystemVerilog logic: top beryl_logic (the single lane: one beryl_lanectl), beryl_logic2 (the two-lane slice: two beryl_lanectl and the arbiter) |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
 | benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power), detector (the lock point) and clock (the quadrature and the duty cycle), the two short mismatch benches, datapath (a drawn data-path cell alone on its block deck), lanes2 (the two-lane slice); logic_cases.py (some of the logic bench's cases, each of which must pass: `make logic-prbs`, the logic fault's command) |
 | sweeps/ | the long runs outside CI (lane_half.toml, `make lane-half`; the two-lane slice at slow and fast, `make lanes2-corners`) and their recorded results (sweeps/results/) |
