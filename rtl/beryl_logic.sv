@@ -1,71 +1,30 @@
 // beryl_logic: the receiver slice's control logic for the single lane, top level: one beryl_lanectl (the
-// lane's registers, sequencer, calibration, acquisition, lock detect, pump code and recovered-data domain)
-// with its own reference loop: grant tied high (the loop is the lane's throughout, so the sequencer never
-// waits for it and never sees a grant it did not ask for) and lock detect on the PFD's dn edges
-// (SHARED_LOOP 0). The two-lane slice's top, beryl_logic2, holds two of the same beryl_lanectl.
-// It runs at 125 MHz on clk, derived from the 125 MHz reference; the PRBS checker and the last 1:2 run on
-// the lane's recovered clock clk250, which is not synchronous with it (the data may be 300 ppm off).
-//
-// Lane pins (circuits/lane.spice, CMOS at vdd): trim[k] = trim_k, calclk, cmp (term_cal);
-// code[k] = code_k (centre_dac); icp[k] = icp_k, en (cp); up, dn (pfd); q[k] = q_k, clk250
-// (demux15); rstdiv (the dividers' reset, 1 = held); half (5 Gb/s mode) and idle (the idle
-// power-down) for the lane's mode pins.
-//
-// Clock domains and crossings (beryl_lanectl's header gives each):
-//   clk     everything but what follows
-//   up, dn  a 4-bit Gray counter each (beryl_pfdmon), into clk through two-flop synchronisers
-//   clk250  beryl_demux12 and beryl_prbs7chk; reset by beryl_rstsync; their counts reach clk by a
-//           request/acknowledge snapshot (beryl_snapshot), in_sync by a two-flop synchroniser,
-//           the counters' clear from clk by a toggle (beryl_pulsesync)
-//   cmp     asynchronous (term_cal's StrongARM): a two-flop synchroniser (beryl_termcal)
-// rst_n (asynchronous, active low) reaches only reset synchronisers (beryl_rstsync), one for each
-// domain (clk, clk250, up, dn): each domain's reset asserts at once and is released on its own
-// clock's second edge after rst_n rises.
-// The clock edge of clk should not fall inside the PFD's reset pulse after each reference edge (the
-// fast-slip count of beryl_pfdmon needs it); clk a half period from the reference meets this.
+// lane's registers, sequencer, calibration, acquisition, lock detect, pump code and recovered-data domain;
+// its header gives the lane's pins, the clock domains and their crossings) with its own reference loop:
+// grant tied high (the loop is the lane's throughout, so the sequencer never waits for it and never sees a
+// grant it did not ask for) and lock detect on the PFD's dn edges (SHARED_LOOP 0). The two-lane slice's
+// top, beryl_logic2, holds two of the same beryl_lanectl. It runs at 125 MHz on clk, derived from the
+// 125 MHz reference; the PRBS checker and the last 1:2 run on the lane's recovered clock clk250
+// (circuits/lane.spice's demux15), not synchronous with it.
 module beryl_logic
   import beryl_pkg::*;
 #(
-    parameter int PWRUP_CYCLES = 512,
-    parameter int PWR_TIMEOUT  = 2048,
-    parameter int CAL_TIMEOUT  = 2048,
-    parameter int ACQ_TIMEOUT  = 65000,
-    parameter int LOCK_TIMEOUT = 16384,
-    parameter int WAKE_SETTLE  = 64,
-    parameter int WAKE_PULL    = 32,
-    parameter int WAKE_TIMEOUT = 1024,
-    parameter int ACQ_WIN      = 2048,
-    parameter int ACQ_WIN_FINE = 8192,
-    parameter int LOCK_WIN     = 2048,
+    // the sequencer's waits and time-outs and the detectors' windows, in clk cycles (beryl_lanectl's)
+    parameter int PWRUP_CYCLES = 512, PWR_TIMEOUT = 2048, CAL_TIMEOUT = 2048, ACQ_TIMEOUT = 65000,
+    parameter int LOCK_TIMEOUT = 16384, WAKE_SETTLE = 64, WAKE_PULL = 32, WAKE_TIMEOUT = 1024,
+    parameter int ACQ_WIN = 2048, ACQ_WIN_FINE = 8192, LOCK_WIN = 2048,
     parameter int WAKE_WIN     = 128
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    // register bus
-    input  logic [4:0]  reg_addr,
-    input  logic [15:0] reg_wdata,
-    input  logic        reg_we,
-    input  logic        reg_re,
+    input  logic clk, rst_n,
+    // the register bus (beryl_regs)
+    input  logic [4:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_we, input logic reg_re,
     output logic [15:0] reg_rdata,
-    // termination calibration
-    input  logic        cmp,
-    output logic        calclk,
-    output logic [4:0]  trim,
-    // frequency acquisition and loop
-    input  logic        up,
-    input  logic        dn,
-    output logic [CENTRE_BITS-1:0] code,
-    output logic [1:0]  icp,
-    output logic        en,
-    output logic        rstdiv,
-    output logic        half,
-    output logic        idle,
-    output logic        locked,
-    // recovered data
-    input  logic        clk250,
-    input  logic [39:0] q,
-    output logic [79:0] q80,
-    output logic        q80_valid
+    // the lane: termination calibration, then acquisition, loop and mode
+    input  logic cmp, output logic calclk, output logic [4:0] trim,
+    input  logic up, input logic dn, output logic [CENTRE_BITS-1:0] code, output logic [1:0] icp,
+    output logic en, output logic rstdiv, output logic half, output logic idle, output logic locked,
+    // the recovered data
+    input  logic clk250, input logic [39:0] q, output logic [79:0] q80, output logic q80_valid
 );
   logic req_unused;       // the lane's request: its own loop needs no arbiter
 

@@ -21,3 +21,20 @@ detect on the word clock. Yosys's netlist of beryl_logic (read_slang
 of every file in rtl/, synth, dfflibmap and abc on the typical Liberty, write_verilog -noattr) is then the
 same as at 9adf3a0, to the line. The cost: two copies of the sequencer and of the lane's wiring, each
 header saying that a change goes into both.
+
+Resolution (2026-12-23, the issue "One lane's logic for one lane and two, timing with room"): the copies are
+gone. beryl_seq (rtl/beryl_seq.sv) has the shared loop's grant and request, beryl_lanectl is the one lane's
+logic (its SHARED_LOOP parameter chooses what lock detect counts), beryl_logic is one beryl_lanectl with
+grant tied high, and beryl_logic2 is two with the arbiter; beryl_seq_shared.sv is deleted. The single lane
+keeps its behaviour to the cycle where the benches see it (the lane bench's training at tt, slow, fast and
+at half rate, the two-lane cases, the logic bench's 15 cases: the same figures before and after). The
+room that the thin margin lacked was made in the logic itself: the acquisition's last choice from
+registered terms (rtl/beryl_acq.sv's header) and the PRBS checker's count rebalanced over its stages,
+each carry registered beside its counter (rtl/beryl_prbs7chk.sv's header;
+docs/failures/logic-abc-adder-chains.md and logic-flow-checker-history-fanout.md on the way there). The
+flow bench on that logic (benches/flow.py at fb313ce, run folder /work/runs/rtl/flow3): setup +0.852 ns at
+slow and +0.814 ns at fast, hold +0.154 ns at slow and +0.095 ns at fast, 0 routing violations, 7248
+cells, 134,084 um^2 (50 %). The worst paths are now q80 against its forwarded word clock (its window of
++-1.0 ns of skew at the pins, less the 0.2 ns clock uncertainty), then the checker's resync count into the
+snapshot (+0.894 ns at slow), its word's sum (+0.937) and the error counter's low byte (+0.983); the
+acquisition's code step, the clk domain's worst, has +1.174 ns at slow (+0.885 ns before).
