@@ -807,8 +807,18 @@ violations, worst setup slack +0.127 ns (slow; +0.726 at fast), worst hold slack
 503 um square. With the pump's pull-in gear (one more flop and
 a multiplexer on the pump code), one `signoff sim signoff/lane.toml flow` run, 2026-12-19: 0 routing
 violations, worst setup slack +0.227 ns (slow; +0.794 at fast), worst hold slack +0.099 ns (fast;
-+0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core. docs/layout-logic.png is that run's routed block
-(benches/layout_plot.py on its 6_final.gds).
++0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core. With the logic pipelined for room (the
+acquisition's last choice from registered terms, the PRBS checker's count and counters rebalanced over its
+stages: rtl/beryl_acq.sv's and rtl/beryl_prbs7chk.sv's headers, docs/failures/logic-wrapper-flow-slack.md),
+one `python3 benches/flow.py` run, 2026-12-23 (fb313ce): 0 routing violations, worst setup slack +0.814 ns
+(fast; +0.852 at slow, both q80 against its forwarded word clock), worst hold slack +0.095 ns (fast; +0.154 at
+slow), 7,248 cells, 134,084 um^2 of cells, 50% of the core. docs/layout-logic.png is that run's routed block
+(benches/layout_plot.py on its 6_final.gds). The two-lane slice's logic (top beryl_logic2, flow/beryl_logic2.sdc)
+goes through the same flow and timing by `make flow-lanes2`, outside CI and not a row; its one run, 2026-12-23
+(the RTL of fb313ce, sweeps/results/flow_lanes2.txt): 0 routing violations, worst setup slack +0.727 ns (slow;
++0.774 at fast, both lane b's q80 against its forwarded word clock; the lanes' clk250 paths +0.898 ns and
+above, the register bus +0.836 ns), worst hold slack +0.086 ns (fast; +0.265 at slow), 14,952 cells,
+277,797 um^2 of cells, 50% of the core, 2,900 s of wall time.
 
 The logic bench (benches/logic.py) runs the RTL against the model. In CI it runs on the stated sets
 (`--stated`: tests/cases/logic_{tt,slow,fast}.json, whose figures tests/cases/logic_sets.py traces to the
