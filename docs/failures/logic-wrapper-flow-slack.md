@@ -27,7 +27,9 @@ gone. beryl_seq (rtl/beryl_seq.sv) has the shared loop's grant and request, bery
 logic (its SHARED_LOOP parameter chooses what lock detect counts), beryl_logic is one beryl_lanectl with
 grant tied high, and beryl_logic2 is two with the arbiter; beryl_seq_shared.sv is deleted. The single lane
 keeps its behaviour to the cycle where the benches see it (the lane bench's training at tt, slow, fast and
-at half rate, the two-lane cases, the logic bench's 15 cases: the same figures before and after). The
+at half rate, the two-lane cases, the logic bench's 15 cases: the same figures before and after; the one
+time that moved is the PRBS checker's in_sync into clk's domain, one cycle of clk250 later, which the benches
+read only once settled). The
 room that the thin margin lacked was made in the logic itself: the acquisition's last choice from
 registered terms (rtl/beryl_acq.sv's header) and the PRBS checker's count rebalanced over its stages,
 each carry registered beside its counter (rtl/beryl_prbs7chk.sv's header;
