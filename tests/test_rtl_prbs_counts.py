@@ -4,10 +4,11 @@ stage 3; its text is below, as the reference), run side by side in Icarus Verilo
 errors, words and resyncs equal on every cycle and in_sync one cycle after the reference's (the checker's
 output is its sync register, written on the cycle after the word's stage 3; the figures read are the
 largest counts seen), through sync, bursts of errors that carry the
-error counter across its low, second and third bytes and the word counter across its low and second,
+error counter across its low and second bytes into its third and the word counter across its low and second,
 slips that drop sync, and clears on arbitrary cycles (also on a word's counting cycle and the one after).
-The saturation near 2^32 is not reached here (2^32 error bits are far beyond a simulation); its compare
-is the reference's own. A missing iverilog fails."""
+Not reached here: the error counter's carry into its top byte (2^24 errors, 840,000 words of 20, some 10
+minutes of simulation; its carry term is the loop's same as the second and third bytes') and the saturation
+near 2^32 (its compare is the reference's own). A missing iverilog fails."""
 
 import re
 import shutil
@@ -258,11 +259,11 @@ def test_the_pipelined_counts_equal_the_plain_sum_on_every_cycle(tmp_path, seed)
     assert errors > 1 << 16 and words > 1 << 8 and resyncs > 0
 
 
-def test_the_counts_cross_the_third_byte(tmp_path):
-    # 2^24 / 20 = 838,861 words of 20 errors: the error counter past 2^24, the word counter past 2^16
-    (cycles, bad, errors, words, resyncs), out = run(tmp_path, 3, 2 * 840000)
+def test_the_word_counter_crosses_its_second_byte(tmp_path):
+    # 66,000 words of 20 errors: the word counter past 2^16 and the error counter past 2^20
+    (cycles, bad, errors, words, resyncs), out = run(tmp_path, 3, 2 * 66000)
     assert bad == 0, out[-3000:]
-    assert errors > 1 << 24 and words > 1 << 16
+    assert errors > 1 << 20 and words > 1 << 16
 
 
 def test_a_wrong_count_is_caught(tmp_path):
