@@ -11,9 +11,29 @@
 // slip, or a stream that is not this PRBS), drops sync (counted in resyncs) and the checker seeds
 // again. Errors and words are counted only while in sync; clear (a pulse) zeroes the counters.
 //
-// Timing: one 80-bit compare on each valid word (every other cycle of clk250), then the count of
-// differing bits in two pipeline stages (eight groups of ten bits, then their sum), then the
-// counters: no path longer than one 80-input XOR layer or a 7-bit add per cycle of clk250.
+// Timing: the word's count in four pipeline stages, one valid word every other cycle of clk250. At 250
+// MHz the routed block's worst path was the error counter's 32-bit saturating sum (+0.114 ns of 4 ns at
+// the slow corner), with the eight groups' sum next to it; the same stages now hold less each, and the
+// counts come out on the same cycles as before:
+//   before   the expected word and the history after it, registered from the history on the cycle
+//            before each valid word (the history changes only on a valid word's cycle)
+//   stage 0  the 80-bit compare (the word against the registered expected word), and the differing bits
+//            counted in fours (20 counts of 3 bits)
+//   stage 1  four groups of twenty bits (five fours each): 5-bit counts
+//   stage 2  the word's count (the four groups summed as a pair of pairs)
+//   stage 3  the word's sync flags (no bit different; more than BAD_BITS), and beside them the error
+//            counter's low byte plus the word's count, registered with its carry as a pending update; the
+//            words counter's increment
+//   then     the pending updates are written on the next cycle (no valid word comes then): the error
+//            counter's low byte from the add, each byte above it its registered increment when every byte
+//            below carries, or the saturated count; the sync state and the resync count from the flags.
+//            errors, resyncs and the compare stage's view of the sync state are those updates while they
+//            are pending (a mux of registers), so their values on each cycle are what the state written in
+//            stage 3 gave; in_sync, the output into clk's domain, is the sync register, one cycle later.
+// Terms that the carries need are registered beside the counters from their present values (each
+// byte's increment and whether it is all ones, the saturations, and the same for resyncs): the counters change at most every
+// other cycle, so each such term, one cycle old, is always the present value's when it is read. Each
+// count and sum is a tree of small adds (pairs, then pairs of pairs), not a chain.
 module beryl_prbs7chk #(
     parameter int LOCK_WORDS = 4,
     parameter int BAD_BITS   = 20,
@@ -59,14 +79,20 @@ module beryl_prbs7chk #(
   for (genvar k = 0; k < 7; k++) begin : g_next
     assign hist_next_own[k] = ^(hist & MASKS[(N + k)*7 +: 7]);
   end
-  assign diff = expect_bits ^ word;
+  // the expected word and the history after it, registered from hist on every cycle: hist changes only on
+  // a valid word's cycle, every other cycle, so on the next valid word's cycle they are hist's. The XORs of
+  // the history, each history bit in dozens of them, are then off the compare stage's path.
+  logic [N-1:0] expect_q;
+  logic [6:0]   next_own_q;
+  assign diff = expect_q ^ word;
 
-  // stage 0: compare
-  logic [N-1:0] diff0;
+  // stage 0: compare, and the differing bits counted in fours (3 bits each)
+  logic [2:0]   quad0 [N/4];
+  logic [2:0]   quad  [N/4];
   logic         v0, counted0;
-  // stage 1: counts of eight groups of ten
-  logic [3:0]   part1 [8];
-  logic [3:0]   part  [8];
+  // stage 1: counts of four groups of twenty
+  logic [4:0]   part1 [4];
+  logic [4:0]   part  [4];
   logic         v1, counted1;
   // stage 2: the word's count
   logic [6:0]   sum2;
@@ -76,80 +102,195 @@ module beryl_prbs7chk #(
   logic [7:0]   good_run;
   logic [7:0]   bad_run;
 
-  for (genvar g = 0; g < 8; g++) begin : g_count
-    assign part[g] = 4'(diff0[g*10]) + 4'(diff0[g*10+1]) + 4'(diff0[g*10+2]) + 4'(diff0[g*10+3])
-                   + 4'(diff0[g*10+4]) + 4'(diff0[g*10+5]) + 4'(diff0[g*10+6]) + 4'(diff0[g*10+7])
-                   + 4'(diff0[g*10+8]) + 4'(diff0[g*10+9]);
+  // each four bits: two pairs, then their sum
+  for (genvar i = 0; i < N/4; i++) begin : g_quad
+    logic [1:0] pa, pb;
+    assign pa = 2'(diff[4*i]) + 2'(diff[4*i + 1]);
+    assign pb = 2'(diff[4*i + 2]) + 2'(diff[4*i + 3]);
+    assign quad[i] = 3'(pa) + 3'(pb);
   end
-  assign sum = 7'(part1[0]) + 7'(part1[1]) + 7'(part1[2]) + 7'(part1[3])
-             + 7'(part1[4]) + 7'(part1[5]) + 7'(part1[6]) + 7'(part1[7]);
+  // each group of twenty (five fours): pairs of fours (4 bits), sixteen (5 bits), and the last four
+  for (genvar g = 0; g < 4; g++) begin : g_count
+    logic [3:0] p8a, p8b;
+    logic [4:0] p16;
+    assign p8a = 4'(quad0[g*5]) + 4'(quad0[g*5 + 1]);
+    assign p8b = 4'(quad0[g*5 + 2]) + 4'(quad0[g*5 + 3]);
+    assign p16 = 5'(p8a) + 5'(p8b);
+    assign part[g] = p16 + 5'(quad0[g*5 + 4]);
+  end
+  // the word's count: the four groups summed as a pair of pairs
+  logic [5:0] s40a, s40b;
+  assign s40a = 6'(part1[0]) + 6'(part1[1]);
+  assign s40b = 6'(part1[2]) + 6'(part1[3]);
+  assign sum  = 7'(s40a) + 7'(s40b);
+
+  // ---- sync (the header's stage 3 and the cycle after it): stage 3 registers the word's flags (no bit
+  // different; more than BAD_BITS different), and the next cycle writes the sync state from them. What the
+  // state is on that cycle (sync_now: the compare stage reads it for the next word) is the update while it
+  // is pending, so the compare stage sees each word's sync state on the cycle it did when the state was
+  // written in stage 3. in_sync, into clk's domain through a synchroniser, is the register itself (a
+  // synchroniser takes no mux's output): it follows one cycle of clk250 (4 ns) after that.
+  logic       sync_q, sync_pend, counted3, zero3, bad3, clear3;
+  logic       sync_next, sync_now, drop;
+  logic [7:0] good_next, bad_next;
+  logic [7:0] resyncs_q;                 // the resync counter as last written
+  logic [7:0] resyncs_inc;               // resyncs_q + 1, and whether it is at its top (registered)
+  logic       resyncs_full;
+  always_comb begin
+    sync_next = sync_q;
+    good_next = good_run;
+    bad_next  = bad_run;
+    drop      = 1'b0;
+    if (!sync_q) begin
+      bad_next = 8'd0;
+      if (!zero3) begin
+        good_next = 8'd0;
+      end else if (good_run == 8'(LOCK_WORDS - 1)) begin
+        sync_next = 1'b1;
+        good_next = 8'd0;
+      end else begin
+        good_next = good_run + 1'b1;
+      end
+    end else if (counted3) begin
+      good_next = 8'd0;
+      if (!bad3) begin
+        bad_next = 8'd0;
+      end else if (bad_run == 8'(BAD_WORDS - 1)) begin
+        sync_next = 1'b0;
+        bad_next  = 8'd0;
+        drop      = 1'b1;
+      end else begin
+        bad_next = bad_run + 1'b1;
+      end
+    end
+  end
+  assign sync_now = sync_pend ? sync_next : sync_q;
+  assign in_sync  = sync_q;
+  // resyncs while a drop is pending: its count then, as the error counter's output is
+  assign resyncs = (sync_pend && drop && !clear3 && !resyncs_full) ? resyncs_inc : resyncs_q;
+
+  // ---- the counters (the header's stage 3 and the cycle after it)
+  logic [31:0] err_q;                    // the error counter as last written
+  logic        pend;                     // an update of err_q is pending (the cycle after a counted word)
+  logic [8:0]  pend_lo;                  // its low byte and the carry out of it
+  logic [7:0]  err_inc [4], word_inc [4];
+  logic [3:0]  err_ones, word_ones;
+  logic        err_near_full, words_full;
+  logic [3:0]  err_carry, word_carry;    // carry into each byte
+  logic [31:0] err_update, words_next;
+
+  always_comb begin
+    err_carry[0]  = 1'b0;
+    err_carry[1]  = pend_lo[8];
+    word_carry[0] = 1'b1;
+    word_carry[1] = word_ones[0];
+    for (int b = 2; b < 4; b++) begin
+      err_carry[b]  = err_carry[b-1] && err_ones[b-1];
+      word_carry[b] = word_carry[b-1] && word_ones[b-1];
+    end
+    err_update[7:0] = pend_lo[7:0];
+    for (int b = 1; b < 4; b++) err_update[b*8 +: 8] = err_carry[b] ? err_inc[b] : err_q[b*8 +: 8];
+    for (int b = 0; b < 4; b++) words_next[b*8 +: 8] = word_carry[b] ? word_inc[b] : words[b*8 +: 8];
+    // saturate: the error counter within 80 of the top (a word may hold 80), the word counter at it
+    if (err_near_full) err_update = 32'hFFFF_FFFF;
+    if (words_full) words_next = words;
+  end
+  assign errors = pend ? err_update : err_q;
+
+  // the carries' terms, from the counters' present values
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int b = 0; b < 4; b++) begin
+        err_inc[b]  <= 8'd1;
+        word_inc[b] <= 8'd1;
+      end
+      err_ones      <= 4'd0;
+      word_ones     <= 4'd0;
+      err_near_full <= 1'b0;
+      words_full    <= 1'b0;
+      resyncs_inc   <= 8'd1;
+      resyncs_full  <= 1'b0;
+    end else begin
+      for (int b = 0; b < 4; b++) begin
+        err_inc[b]   <= err_q[b*8 +: 8] + 8'd1;
+        word_inc[b]  <= clear ? 8'd1 : words[b*8 +: 8] + 8'd1;
+        err_ones[b]  <= err_q[b*8 +: 8] == 8'hFF;
+        word_ones[b] <= !clear && words[b*8 +: 8] == 8'hFF;
+      end
+      err_near_full <= err_q > 32'hFFFF_FFFF - 32'd80;
+      words_full    <= !clear && words == 32'hFFFF_FFFF;
+      resyncs_inc   <= clear ? 8'd1 : resyncs_q + 8'd1;
+      resyncs_full  <= !clear && resyncs_q == 8'hFF;
+    end
+  end
 
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       hist     <= 7'd0;
-      diff0    <= '0;
+      for (int i = 0; i < N/4; i++) quad0[i] <= 3'd0;
+      expect_q   <= '0;
+      next_own_q <= '0;
       v0       <= 1'b0;
       counted0 <= 1'b0;
-      for (int g = 0; g < 8; g++) part1[g] <= 4'd0;
+      for (int g = 0; g < 4; g++) part1[g] <= 5'd0;
       v1       <= 1'b0;
       counted1 <= 1'b0;
       sum2     <= 7'd0;
       v2       <= 1'b0;
       counted2 <= 1'b0;
-      in_sync  <= 1'b0;
+      sync_q   <= 1'b0;
+      sync_pend <= 1'b0;
+      counted3 <= 1'b0;
+      zero3    <= 1'b0;
+      bad3     <= 1'b0;
+      clear3   <= 1'b0;
       good_run <= 8'd0;
       bad_run  <= 8'd0;
-      errors   <= 32'd0;
+      err_q    <= 32'd0;
+      pend     <= 1'b0;
+      pend_lo  <= 9'd0;
       words    <= 32'd0;
-      resyncs  <= 8'd0;
+      resyncs_q <= 8'd0;
     end else begin
       // stage 0
       v0 <= valid;
       if (valid) begin
-        diff0    <= diff;
-        counted0 <= in_sync;
-        hist     <= in_sync ? hist_next_own : word[N-1:N-7];
+        for (int i = 0; i < N/4; i++) quad0[i] <= quad[i];
+        counted0 <= sync_now;
+        hist     <= sync_now ? next_own_q : word[N-1:N-7];
       end
+      expect_q   <= expect_bits;
+      next_own_q <= hist_next_own;
       // stage 1
       v1       <= v0;
       counted1 <= counted0;
-      for (int g = 0; g < 8; g++) part1[g] <= part[g];
+      for (int g = 0; g < 4; g++) part1[g] <= part[g];
       // stage 2
       v2       <= v1;
       counted2 <= counted1;
       sum2     <= sum;
-      // stage 3: counters and sync
+      // stage 3: counters and sync; the error counter's pending update written on the next cycle
+      pend    <= !clear && v2 && counted2;
+      pend_lo <= 9'(err_q[7:0]) + 9'(sum2);
       if (clear) begin
-        errors  <= 32'd0;
+        err_q   <= 32'd0;
         words   <= 32'd0;
-        resyncs <= 8'd0;
-      end else if (v2 && counted2) begin
-        errors <= (errors > 32'hFFFF_FFFF - 32'd80) ? 32'hFFFF_FFFF : errors + 32'(sum2);
-        if (words != 32'hFFFF_FFFF) words <= words + 32'd1;
+        resyncs_q <= 8'd0;
+      end else begin
+        if (pend) err_q <= err_update;
+        if (v2 && counted2) words <= words_next;
       end
-      if (v2) begin
-        if (!in_sync) begin
-          bad_run <= 8'd0;
-          if (sum2 != 7'd0) begin
-            good_run <= 8'd0;
-          end else if (good_run == 8'(LOCK_WORDS - 1)) begin
-            in_sync  <= 1'b1;
-            good_run <= 8'd0;
-          end else begin
-            good_run <= good_run + 1'b1;
-          end
-        end else if (counted2) begin
-          good_run <= 8'd0;
-          if (sum2 <= 7'(BAD_BITS)) begin
-            bad_run <= 8'd0;
-          end else if (bad_run == 8'(BAD_WORDS - 1)) begin
-            in_sync <= 1'b0;
-            bad_run <= 8'd0;
-            if (!clear && resyncs != 8'hFF) resyncs <= resyncs + 1'b1;
-          end else begin
-            bad_run <= bad_run + 1'b1;
-          end
-        end
+      // stage 3: the word's sync flags; the sync state written on the next cycle
+      sync_pend <= v2;
+      counted3  <= counted2;
+      zero3     <= sum2 == 7'd0;
+      bad3      <= sum2 > 7'(BAD_BITS);
+      clear3    <= clear;
+      if (sync_pend) begin
+        sync_q   <= sync_next;
+        good_run <= good_next;
+        bad_run  <= bad_next;
+        if (!clear && drop && !clear3 && !resyncs_full) resyncs_q <= resyncs_inc;
       end
     end
   end

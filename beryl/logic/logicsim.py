@@ -33,7 +33,7 @@ RTL = ROOT / "rtl"
 # the package first (Icarus needs it before its users), then leaves, the top last
 RTL_FILES = ("beryl_pkg.sv", "beryl_sync2.sv", "beryl_rstsync.sv", "beryl_pulsesync.sv", "beryl_snapshot.sv",
              "beryl_pfdmon.sv", "beryl_wordmon.sv", "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv",
-             "beryl_demux12.sv", "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_seq_shared.sv", "beryl_regs.sv", "beryl_lanectl.sv",
+             "beryl_demux12.sv", "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_lanectl.sv",
              "beryl_logic.sv",
              "beryl_logic2.sv")
 TOP = "beryl_logic"
@@ -50,7 +50,9 @@ MAX_CYCLES = {"cold_start": 130000, "cal_fail": 12000, "acq_fail": 100000, "lock
               "idle_wake": 160000, "wake_fallback": 280000, "prbs_inject": 40000, "registers": 40000,
               "code_refused": 40000,
               # the two-lane slice's (beryl.logic.logiccases2): two acquisitions in turn, or one and a time-out
-              "slice_cold": 200000, "slice_one_fails": 240000, "slice_reacquire": 330000}
+              "slice_cold": 200000, "slice_one_fails": 240000, "slice_reacquire": 330000,
+              # both lanes asking at once, twice, and lane a alone between: five acquisitions
+              "slice_both_ask": 360000}
 
 
 class LogicSimError(RuntimeError):
@@ -237,6 +239,7 @@ def slice_cases(tt):
         slice_case("slice_one_fails", "slice_one_fails", {"a": CASES / "logic_vco_low.json", "b": tt}, ppm=ppm,
                    seeds={"a": 33, "b": 34}),
         slice_case("slice_reacquire", "slice_reacquire", {"a": tt, "b": tt}, ppm=ppm, seeds={"a": 35, "b": 36}),
+        slice_case("slice_both_ask", "slice_both_ask", {"a": tt, "b": tt}, ppm=ppm, seeds={"a": 37, "b": 38}),
     ]
 
 

@@ -15,10 +15,10 @@ logic's clock), lock detect (beryl_lockdet: PFD slips over 2048-cycle windows), 
 the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's domain), the
 PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a request
 and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. The two-lane slice's
-top beryl_logic2 holds two beryl_lanectl, each beryl_logic's body on a copy of the sequencer with the
-shared loop's waits (beryl_seq_shared) and lock detect on the lane's own word clock (beryl_wordmon), and
-the shared loop's arbiter (docs/two-lane-slice.md); beryl_logic and beryl_seq stay as they were, so that the
-single lane's synthesised netlist and routed block do too (docs/failures/logic-wrapper-flow-slack.md).
+top beryl_logic2 holds two beryl_lanectl, the lane's logic, each with lock detect on the lane's own word
+clock (beryl_wordmon), and the shared loop's arbiter (docs/two-lane-slice.md); beryl_logic is one
+beryl_lanectl with its own loop (grant tied high, lock detect on the PFD). One sequencer (beryl_seq, with
+the loop's grant and request) serves both (docs/failures/logic-wrapper-flow-slack.md).
 Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
@@ -41,8 +41,18 @@ violations, worst setup slack +0.127 ns (slow; +0.726 at fast), worst hold slack
 503 um square. With the pump's pull-in gear (one more flop and
 a multiplexer on the pump code), one `signoff sim signoff/lane.toml flow` run, 2026-12-19: 0 routing
 violations, worst setup slack +0.227 ns (slow; +0.794 at fast), worst hold slack +0.099 ns (fast;
-+0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core. docs/layout-logic.png is that run's routed block
-(benches/layout_plot.py on its 6_final.gds).
++0.309 at slow), 5,986 cells, 108,450 um^2 of cells, 50% of the core. With the logic pipelined for room (the
+acquisition's last choice from registered terms, the PRBS checker's count and counters rebalanced over its
+stages: rtl/beryl_acq.sv's and rtl/beryl_prbs7chk.sv's headers, docs/failures/logic-wrapper-flow-slack.md),
+one `python3 benches/flow.py` run, 2026-12-23 (fb313ce): 0 routing violations, worst setup slack +0.814 ns
+(fast; +0.852 at slow, both q80 against its forwarded word clock), worst hold slack +0.095 ns (fast; +0.154 at
+slow), 7,248 cells, 134,084 um^2 of cells, 50% of the core, a block 554 um square. docs/layout-logic.png is that run's routed block
+(benches/layout_plot.py on its 6_final.gds). The two-lane slice's logic (top beryl_logic2, flow/beryl_logic2.sdc)
+goes through the same flow and timing by `make flow-lanes2`, outside CI and not a row; its one run, 2026-12-23
+(the RTL of fb313ce, sweeps/results/flow_lanes2.txt): 0 routing violations, worst setup slack +0.727 ns (slow;
++0.774 at fast, both lane b's q80 against its forwarded word clock; the lanes' clk250 paths +0.898 ns and
+above, the register bus +0.836 ns), worst hold slack +0.086 ns (fast; +0.265 at slow), 14,952 cells,
+277,797 um^2 of cells, 50% of the core, 2,900 s of wall time.
 
 The logic bench (benches/logic.py) runs the RTL against the model. In CI it runs on the stated sets
 (`--stated`: tests/cases/logic_{tt,slow,fast}.json, whose figures tests/cases/logic_sets.py traces to the

@@ -46,9 +46,10 @@ sizes and their reasons.
 | vcc current, mA | 2.09 | 1.78 | 2.49 |
 | largest Vce / Vbc, V (1.6 / +0.4) | 1.35 / 0.22 | 1.30 / 0.16 | 1.43 / 0.25 |
 
-The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic's
-body) with the shared loop's request and grant, so each lane's registers, calibration, acquisition, pump
-code, lock detect and PRBS checker are its own. A lane asks for the loop (beryl_seq_shared's req) from
+The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic is
+one of them with its own loop, grant tied high) with the shared loop's request and grant, so each lane's
+registers, calibration, acquisition, pump code, lock detect and PRBS checker are its own. A lane asks for
+the loop (beryl_seq's req) from
 the end of its power-up wait through PFDWAIT, calibration and acquisition; it waits for the grant at the end of PWRUP
 (its dividers held) and in ACQ (acquisition not run and ACQ's time-out not counting), so a lane under
 acquisition always counts its own VCO. The arbiter gives the free loop to a lane that asks (both asking:
@@ -58,17 +59,19 @@ word clock (beryl_wordmon: clk250 / 2 at full rate, clk250 at half rate, the VCO
 code into clk's domain) in place of the PFD's dn edges, so the lane not holding the loop keeps its lock
 detect. rstref, the shared div40's reset, falls with the first lane's release of its dividers. Bad input:
 a code written for a lane (TRIM_OVR, CODE_OVR, ICP_OVR) while it holds the shared loop, and any access at
-lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); the register
-map is beryl_logic2.sv's header.
+lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); a grant that
+arrives while a lane is not asking is ignored and flagged (the lane's FLAGS[11]); two lanes asking at once
+(both started on one edge by the slice's START2) are served in turn, never both. The register map is
+beryl_logic2.sv's header.
 
 The bench (signoff/lanes2.toml, bench lanes2, benches/lanes2.py): the corner's stated set (the lane
 bench's, tests/cases/lane_CORNER.json, which the model bench holds to its block simulations; until this
 revision the bench ran the term, vco and loop decks itself, the same figures to every digit), the
 two-lane logic on the model (beryl.logic.analog2.Slice: two lanes'
 models and the shared loop's; the RTL in Icarus under cocotb, lane a's data 300 ppm fast and lane b's 300
-ppm slow), its three cases (beryl.logic.logiccases2: both cold starts; lane a's acquisition that can't succeed,
+ppm slow), its four cases (beryl.logic.logiccases2: both cold starts; lane a's acquisition that can't succeed,
 its VCO short of 5 GHz, while lane b comes up after it; lane a re-acquired after a lost lock while lane b
-carries data), then the whole slice as transistors at tt with the codes of the cold starts: each lane
+carries data; both lanes asking at once, twice), then the whole slice as transistors at tt with the codes of the cold starts: each lane
 through its own channel, lane a's transmitter at +300 ppm, lane b's at -300 ppm and a quarter UI late,
 both lanes' words compared, each lane started as the single lane is (beryl/lane/lanedeck.py's start
 procedure, on its own receiver). Slow and fast are `make lanes2-corners`, outside CI, with their results in
