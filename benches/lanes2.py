@@ -13,18 +13,19 @@ whole slice as transistors with those codes.
    around beryl.logic.analog2.Slice, both lanes at this parameter set, lane a's data 300 ppm fast and lane b's
    300 ppm slow): its four cases (beryl.logic.logiccases2: slice_cold, slice_one_fails, slice_reacquire,
    slice_both_ask), each
-   in its own Icarus run, at once. slice_cold's codes for each lane go to the transistor slice.
+   in its own Icarus run, at once. slice_cold's codes for each lane go to the transistor slice, which starts
+   when slice_cold has ended; the other cases run on beside it.
 3. Each lane's coarse start from the model's lock point at its centring code (beryl.lane.lanebench.lock_start).
 4. beryl.lane.lanes2deck.run: the transistor slice (each lane's open-loop runs, then the closed loop with lane
    a's transmitter at +300 ppm and lane b's at -300 ppm and a quarter UI late), both lanes' words compared,
    the slice's energy per bit over 2 x 10 Gb/s.
-Prints logic_failures and logic_cases (the two-lane logic's cases) as soon as the logic's cases have run,
-then prbs_errors (both lanes' errors summed), bits_compared_min (the lane that compared fewer),
+Prints logic_failures and logic_cases (the two-lane logic's cases) once every case and the transistor
+slice have ended (or the slice has failed), then prbs_errors (both lanes' errors summed), bits_compared_min (the lane that compared fewer),
 energy_pj_bit, and '#' information lines; writes params.json, lanes2_summary.txt and the logic's run folders
 (logic/CASE/) into the run folder.
 
-Any failure prints its reason on stderr and exits 1, with no figure after it (the logic's, printed before
-the transistor slice runs, stand).
+Any failure prints its reason on stderr and exits 1, with no figure after it (the logic's, printed before a
+failure of the transistor slice is raised, stand).
 """
 
 import argparse
@@ -47,8 +48,8 @@ LANES = lanes2deck.LANES
 
 
 def bench(ctx, jobs, start, emit):
-    """The bench; emit(lines) prints lines as soon as they are known (the logic's figures before the
-    transistor slice runs)."""
+    """The bench; emit(lines) prints its figures at its end (the logic cases but the cold start run beside
+    the transistor slice)."""
     # the stated set of the corner (beryl.model.params.stated_path), as the lane bench: no block simulation
     stated = P.stated_path(ctx.corner)
     if not stated.is_file():
@@ -60,20 +61,24 @@ def bench(ctx, jobs, start, emit):
     P.save(params, ctx.dir / "params.json")
     t_charac = time.monotonic() - start
     cases = logicsim.slice_cases(ctx.dir / "params.json")
-    # each case in its own Icarus run, all at once
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        runs = [pool.submit(logicsim.run, [c], ctx.dir / "logic" / c["name"], logicsim.TOP2) for c in cases]
-        results = [r for run in runs for r in run.result()]
-    failures, n = logicsim.summary(results)
-    info = [f"logic case {r['name']}: {'passed' if r['passed'] else 'FAILED: ' + r['message']} "
-            f"({r.get('sim_us', '?')} us simulated; the loop served {r.get('figures', {}).get('served', '?')})"
-            for r in results]
+    # each case in its own Icarus run, all at once; the transistor slice needs only the cold start's codes,
+    # so it starts as soon as that case has ended, and the other cases (the longest, slice_reacquire and
+    # slice_both_ask, simulate 1.1 ms and more of the model against the cold start's 0.7 ms) go on beside
+    # it: their figures are printed with the slice's, at the end
+    pool = ThreadPoolExecutor(max_workers=len(cases))
+    runs = [pool.submit(logicsim.run, [c], ctx.dir / "logic" / c["name"], logicsim.TOP2) for c in cases]
+    try:
+        cold_results = runs[0].result()
+    except BaseException:
+        pool.shutdown(wait=True)
+        raise
+    cold = cold_results[0]
     t_logic = time.monotonic() - start
-    info.append(f"block simulations {t_charac:.0f} s, logic {t_logic - t_charac:.0f} s")
+    info = [case_line(cold), f"block simulations {t_charac:.0f} s, the cold start's logic case "
+                             f"{t_logic - t_charac:.0f} s"]
     (ctx.dir / "lanes2_summary.txt").write_text("\n".join(info) + "\n")
-    emit([f"# {line}" for line in info] + [f"logic_failures = {failures}", f"logic_cases = {n}"])
-    cold = results[0]
     if not cold["passed"]:
+        pool.shutdown(wait=True)
         raise logicsim.LogicSimError(f"the two-lane logic did not bring both lanes up: {cold['message']}")
     fig = cold["figures"]
     codes = {k: dict(trim=int(fig[f"trim_{k}"]), code=int(fig[f"code_{k}"]), icp=int(fig[f"icp_{k}"]), rext=R_EXT)
@@ -86,15 +91,35 @@ def bench(ctx, jobs, start, emit):
                     f"{'+300' if k == 'a' else '-300'} ppm): trim {codes[k]['trim']}, centre {codes[k]['code']}, "
                     f"pump {codes[k]['icp']}; coarse start {vlp[k]:.4f} V ({dv * 1e3:+.2f} mV from vref)")
     (ctx.dir / "lanes2_summary.txt").write_text("\n".join(info) + "\n")
-    out = lanes2deck.run(ctx, codes, vlp, params.vco.kvco_coarse)
+    # the logic's figures are printed whether or not the transistor slice ends (as they were when the cases
+    # ran before it): a failure of the slice is raised after them
+    try:
+        out, slice_error = lanes2deck.run(ctx, codes, vlp, params.vco.kvco_coarse), None
+    except (BenchError, ValueError, KeyError) as error:
+        out, slice_error = None, error
+    finally:
+        pool.shutdown(wait=True)
+    results = [r for run in runs for r in run.result()]
+    failures, n = logicsim.summary(results)
+    info += [case_line(r) for r in results[1:]]
+    emit([f"# {line}" for line in info] + [f"logic_failures = {failures}", f"logic_cases = {n}"])
+    if slice_error is not None:
+        raise slice_error
     info += out["info"]
     wall = time.monotonic() - start
-    info.append(f"wall time {wall:.0f} s: block simulations {t_charac:.0f} s, logic {t_logic - t_charac:.0f} s, "
-                f"transistor slice {wall - t_logic:.0f} s; run folder {ctx.dir}")
+    info.append(f"wall time {wall:.0f} s: block simulations {t_charac:.0f} s, the cold start's logic case "
+                f"{t_logic - t_charac:.0f} s, transistor slice {wall - t_logic:.0f} s (the other logic cases "
+                f"beside it); run folder {ctx.dir}")
     (ctx.dir / "lanes2_summary.txt").write_text("\n".join(info) + "\n")
-    emit([f"# {line}" for line in info[len(results) + 1:]]
+    emit([f"# {line}" for line in out["info"] + info[-1:]]
          + [f"prbs_errors = {out['errors']}", f"bits_compared_min = {out['bits_min']}",
             f"energy_pj_bit = {out['energy'] * 1e12:.3f}"])
+
+
+def case_line(r):
+    """One logic case's line of the summary."""
+    return (f"logic case {r['name']}: {'passed' if r['passed'] else 'FAILED: ' + r['message']} "
+            f"({r.get('sim_us', '?')} us simulated; the loop served {r.get('figures', {}).get('served', '?')})")
 
 
 def main(argv=None):

@@ -16,7 +16,7 @@ import subprocess
 
 import pytest
 
-from beryl.logicsim import RTL, rtl_files
+from beryl.logic.logicsim import RTL, rtl_files
 
 F_GRANT = 1 << 11                          # FLAGS[11] (rtl/beryl_regs.sv)
 CTRL, STATUS, FLAGS = 0x01, 0x02, 0x03

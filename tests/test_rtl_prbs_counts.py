@@ -16,7 +16,7 @@ import subprocess
 
 import pytest
 
-from beryl.logicsim import RTL
+from beryl.logic.logicsim import RTL
 
 # the checker before its pipelining: the reference (its header's timing note is the old design's)
 REFERENCE = """module prbs7chk_plain #(
