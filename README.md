@@ -41,7 +41,7 @@ The specification's table of the last whole `signoff run` of each configuration 
 this file and the datasheet by `make tables` (`python3 -m beryl.views.tables`) from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec checks all passed, its lane faults check failed on the old hunk of the planted fault logic_prbs_count, mended since). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -67,8 +67,8 @@ Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every c
 | energy | at most 20 | pJ/bit | **14.50** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **15** |  |  | L | logic |
-| flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
-| flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
+| flow_setup_slack | at least 0 | ns | **0.8144** |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | **0.0948** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
 | idle_power (stretch) | at most 0.3 |  | 0.4295 |  |  | T, X | idle |
@@ -96,8 +96,12 @@ Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every c
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at 2b796bc (`.ci/run` on a clean clone, 2026-12-23; every configuration SIGNOFF PASS
-or OPEN): every binding row met at every corner and sample. The stretch rows missed, the half-speed rows and
+That table is CI's run at 5ffff1a (`.ci/run` on a clean clone, 2026-12-23, 6038 s): every spec check of every
+configuration passed, every binding row met at every corner and sample, each figure the same as CI's run at
+2b796bc but the flow's (setup slack +0.8144 ns, was +0.1140, with the logic pipelined for room; hold
++0.0948 ns, was +0.0987); signoff/lane.toml's faults check failed on the planted fault logic_prbs_count,
+whose hunk no longer applied to the pipelined checker (mended since: the fault's command fails on a patched
+copy with "logic cases failed: prbs_inject", 7 errors counted of 12 flipped, and passes on a clean one). The stretch rows missed, the half-speed rows and
 what the short PRBS runs and the model's estimates prove: [The results table: notes](docs/results.md).
 
 ## Sign-off
@@ -127,7 +131,7 @@ sign-off. Schematic of pad_esd, term, ... and 6 more", the eleven cells with no 
 the six drawn ones as extracted), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (99 min in its last run: [CI's wall
+once, eight cores). `make test` is what CI runs (101 min in its last run: [CI's wall
 time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus

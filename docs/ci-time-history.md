@@ -4,7 +4,15 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 2b796bc (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine): 5959 s (99 min) in all, the benches' CPU priority by their chains' length (beryl.kit); the two-lane slice's closed loop began at 30 min (38 in the run before), and from 51 min its ngspice was given nice -10 by hand so that the run would end inside the session that ran it, which shortens that run's time by up to some ten minutes against CI's own. Before it, CI's run at 2af3e02 (the same work, every bench but the last at one priority; nothing else on the machine until its last
+CI's run at 5ffff1a (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine until its last ten minutes, no priority
+changed by hand): 6038 s (101 min) in all; signoff/lane.toml's spec check 5235 s (its faults check failed
+in 26 s on the stale hunk of logic_prbs_count), signoff/lanes2.toml's 5966 s (the last to end: its cold
+start's logic case 490 s, the transistor slice 5433 s, the three other logic cases, slice_both_ask new
+among them, now run beside the slice rather than before it; before, the four cases would have taken the
+slice's start to the longest case's end), vco.toml's 2309 s, datapath.toml's 216 s; the flow bench 3553 s
+(7,248 cells against 6,413), pytest 1241 s beside them (801 tests); 676 min of user CPU.
+
+Before it, CI's run at 2b796bc (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine): 5959 s (99 min) in all, the benches' CPU priority by their chains' length (beryl.kit); the two-lane slice's closed loop began at 30 min (38 in the run before), and from 51 min its ngspice was given nice -10 by hand so that the run would end inside the session that ran it, which shortens that run's time by up to some ten minutes against CI's own. Before it, CI's run at 2af3e02 (the same work, every bench but the last at one priority; nothing else on the machine until its last
 minutes): signoff/lane.toml's spec check 5592 s and its faults check 31 s (that configuration ended at
 about 98 min), signoff/vco.toml's spec check 2992 s, signoff/datapath.toml's 249 s; signoff/lanes2.toml's
 slice, whose closed loop began at 38 min, was still in it at 110 min (some 2800 s of its CPU done, near its

@@ -97,7 +97,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (docs/link-model.md).
 
 <!-- spec table: begin -->
-Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec checks all passed, its lane faults check failed on the old hunk of the planted fault logic_prbs_count, mended since). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -123,8 +123,8 @@ Figures of CI's run at 2b796bc (a clean clone, 2026-12-23). Bold: met at every c
 | energy | at most 20 | pJ/bit | **14.50** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **15** |  |  | L | logic |
-| flow_setup_slack | at least 0 | ns | **0.1140** |  |  | flow | flow |
-| flow_hold_slack | at least 0 | ns | **0.0987** |  |  | flow | flow |
+| flow_setup_slack | at least 0 | ns | **0.8144** |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | **0.0948** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
 | idle_power (stretch) | at most 0.3 |  | 0.4295 |  |  | T, X | idle |

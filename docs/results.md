@@ -4,7 +4,15 @@ What the README's results table holds, row by row where it needs words: the run 
 missed, the rows measured outside CI and what the short PRBS runs prove. The table itself is the README's
 (and the datasheet's), written by `make tables`.
 
-That table is CI's run at 2b796bc (`.ci/run` on a clean clone, 2026-12-23, 5959 s, 99 min with the slice's
+That table is CI's run at 5ffff1a (`.ci/run` on a clean clone, 2026-12-23, 6038 s, nothing else on the
+machine): every spec check passed (lane.toml 23 of 23, vco.toml, datapath.toml, lanes2.toml), each of its
+figures compared with CI's run at 2b796bc's spec/values.csv, configuration by configuration (lane 75, vco 3,
+datapath 12, lanes2 4 figures): all the same but the flow's two (setup slack +0.8144 ns against +0.1140,
+hold +0.0948 against +0.0987: the logic pipelined for timing room, docs/logic.md). Its lane faults check
+failed on logic_prbs_count, whose hunk no longer applied to the pipelined checker; the fault was written
+again on the new checker (tests/faults/logic_prbs_count.patch) and its command run on a patched and a clean
+copy (`make logic-prbs`: 7 errors counted of 12 flipped, exit 1, "logic cases failed: prbs_inject"; clean:
+exit 0); no whole CI run on that revision is on record yet. Before it, CI's run at 2b796bc (`.ci/run` on a clean clone, 2026-12-23, 5959 s, 99 min with the slice's
 last deck raised in priority by hand, docs/ci-time-history.md; every configuration SIGNOFF PASS or OPEN): every binding row
 met at every corner and sample, the lane at slow among them (0 errors in 273 bits; the one error of CI's run
 at 48ade75 was a bit sent during the start, docs/failures/lane-slow-start-bit.md), the two-lane slice 0.0
