@@ -21,6 +21,12 @@
 *   swing_full_v, swing_half_v oi_p's single-ended peak-to-peak
 *   cm_full_v, cm_half_v       oi_p's mean
 *   i_full_ma, i_half_ma       xa's vcc current
+*   tr_full_ps, tf_full_ps     oi's (oi_p - oi_n) 20-80 % rise and fall times at full rate, each the mean
+*                              of four edges from 4 ns, 20 and 80 % of oi's own peak-to-peak there
+*   tq_full_ps                 the same of oq, rise and fall together
+*   swing_q_full_v, cm_q_full_v  oq_p's single-ended peak-to-peak and mean at full rate
+*   (edge times at full rate only: the half-rate outputs are read for frequency, delay, swing and
+*   quadrature)
 *   vce_max_MODE_v             the largest Vce over the window of the I selection's cascodes, pairs
 *                              and tails and of the output followers (the kit's limit 1.6 V)
 *   vbc_max_MODE_v             the largest Vbc of the same devices, either pair (selected or not)
@@ -139,6 +145,41 @@ foreach hm 0 1
     end
   end
   let ima = -isup * 1e3
+  meas tran qmax max v(oq_p) from=4n to=8n > /dev/null
+  meas tran qmin min v(oq_p) from=4n to=8n > /dev/null
+  meas tran cmq avg v(oq_p) from=4n to=8n > /dev/null
+  let swingq = qmax - qmin
+  * begin edges: 20-80 % edge times of voi and voq over 4 to 8 ns (tests/test_ckhalf_edges.py runs this
+  * block on known edges); 20 and 80 % of each one's own peak-to-peak, the mean of its first four rising
+  * (then falling) edges from 4 ns
+  foreach s 1 2
+    if $s eq 1
+      let vx = voi
+    else
+      let vx = voq
+    end
+    meas tran emax max vx from=4n to=8n > /dev/null
+    meas tran emin min vx from=4n to=8n > /dev/null
+    let e20 = emin + 0.2 * (emax - emin)
+    let e80 = emin + 0.8 * (emax - emin)
+    let rsum = 0
+    let fsum = 0
+    foreach k 1 2 3 4
+      meas tran ra when vx=$&e20 rise=$k td=4n > /dev/null
+      meas tran rb when vx=$&e80 rise=1 td=$&ra > /dev/null
+      meas tran fa when vx=$&e80 fall=$k td=4n > /dev/null
+      meas tran fb when vx=$&e20 fall=1 td=$&fa > /dev/null
+      let rsum = rsum + rb - ra
+      let fsum = fsum + fb - fa
+    end
+    if $s eq 1
+      let tr_i = rsum / 4 * 1e12
+      let tf_i = fsum / 4 * 1e12
+    else
+      let t_q = (rsum + fsum) / 8 * 1e12
+    end
+  end
+  * end edges
   if $hm eq 0
     echo "f_full_ghz = $&f_ghz"
     echo "dly_full_ps = $&dly_ps"
@@ -146,6 +187,11 @@ foreach hm 0 1
     echo "swing_full_v = $&swing"
     echo "cm_full_v = $&cm"
     echo "i_full_ma = $&ima"
+    echo "tr_full_ps = $&tr_i"
+    echo "tf_full_ps = $&tf_i"
+    echo "tq_full_ps = $&t_q"
+    echo "swing_q_full_v = $&swingq"
+    echo "cm_q_full_v = $&cmq"
     echo "vce_max_full_v = $&vcemax"
     echo "vbc_max_full_v = $&vbcmax"
   end
