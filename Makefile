@@ -27,7 +27,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
 # checks that this list is that one).
-LEAF_CELLS := pad_esd term sa_comp bias ctle cml_latch cml_xor cp lpf tune vco centre_dac clkbuf cml2cmos \
+LEAF_CELLS := pad_esd term sa_comp bias ctle cml_latch cml_latch_lp cml_xor cp lpf tune vco centre_dac clkbuf cml2cmos \
               demux15 pfd railsw
 # The two-lane slice's own leaf cells, for its top (the reference loop's selection, refsel): netlisted and
 # compared as the lane's are (tests/test_xschem.py); signoff/lanes2.toml, which will rebuild them, is not

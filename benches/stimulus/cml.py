@@ -1,4 +1,4 @@
-"""Writes benches/demux14.sp, benches/cml2cmos.sp and benches/demux_chain.sp from their templates
+"""Writes benches/demux14.sp, benches/cml2cmos.sp, benches/cml_latch_lp.sp and benches/demux_chain.sp from their templates
 (benches/stimulus/NAME.template.sp): the PWL stimulus and the table of bits sent.
 
     python3 benches/stimulus/cml.py        (from the project root)
@@ -50,4 +50,5 @@ def write_split(name, bits, ui, edge, t0):
 if __name__ == "__main__":
     write("demux14", B[:64], 200e-12, 30e-12, 200e-12)
     write("cml2cmos", B[40:64], 800e-12, 50e-12, 1.2e-9)
+    write("cml_latch_lp", B[72:96], 800e-12, 50e-12, 600e-12)
     write_split("demux_chain", prbs7(180), 200e-12, 30e-12, 200e-12)

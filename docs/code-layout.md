@@ -25,6 +25,7 @@ the lane is also in the whole-lane benches (benches/model.py --lane, benches/idl
 | bias | circuits/bias.spice | xschem/bias.sch | | benches/bias.sp | benches/term.py, benches/vco.py | (in every deck) |
 | ctle | circuits/ctle.spice | xschem/ctle.sch | layout/ctle.tcl | benches/ctle.sp | benches/datapath.py ctle, benches/ctle_eye.py | beryl/charac/pulse.py (the chain) |
 | cml_latch | circuits/cml_latch.spice | xschem/cml_latch.sch | layout/cml_latch.tcl | benches/cml_latch.sp | benches/datapath.py latch | (in hogge_pd: beryl/charac/detector.py) |
+| cml_latch_lp | circuits/cml_latch_lp.spice | xschem/cml_latch_lp.sch | | benches/cml_latch_lp.sp | | (in demux14) |
 | cml_xor | circuits/cml_xor.spice | xschem/cml_xor.sch | layout/cml_xor.tcl | benches/cml_xor.sp | benches/datapath.py xor | (in hogge_pd: beryl/charac/detector.py) |
 | hogge_pd | circuits/hogge_pd.spice | | | benches/hogge_pd.sp | benches/detector.py | beryl/charac/detector.py (with cp) |
 | cp | circuits/cp.spice | xschem/cp.sch, cp_ea.sch | | benches/cp.sp | benches/loop_check.py | beryl/charac/cp.py |
