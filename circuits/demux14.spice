@@ -17,7 +17,7 @@
 *     latches hold the pair (sb, sa) sampled at that edge and the MSS latches the pair sampled
 *     at the falling edge 400 ps before, so in time order the four bits are q0, q1, q2, q3 (q0
 *     the earliest).
-*  (Until this revision each demux14 had its own divide-by-2 of ck for k2, with no reset: two
+*  (Before k2 became a port, each demux14 had its own divide-by-2 of ck for k2, with no reset: two
 *  demux14 could start in opposite phases and interleave the even and odd bits wrongly. With k2
 *  shared, one divider serves both streams and demux15, and no relative phase can go wrong.)
 *
@@ -26,52 +26,72 @@
 *            200 ps bit (in the lane: just after cki_p falls, hogge_pd's ev or od).
 *   ckp/ckn  2.5 GHz clock, level C (common mode near 1.45 V, 0.3 V swing a side), with its
 *            edges in the middle of the data bits (in the lane: div2 xd25 on cki, edges after
-*            cki_p rises). Its load is the clock pairs of 5 cml_latch (xa*, xb*) and 12 fF of
+*            cki_p rises). Its load is the clock pairs of 5 cml_latch_lp (xa*, xb*) and 12 fF of
 *            wire a side.
 *   k2p/k2n  1.25 GHz clock, level C, toggling just after each FALLING edge of ck (in the lane:
 *            div2 xd125 clocked on ck's falling edges, about 50 ps after them at tt). Its load
 *            is the clock pairs of the 10 second-stage latches and 15 fF of wire a side.
-*   q0p..q3n 1.25 Gb/s data, level D, straight from the output latches' collectors (cml_latch
+*   q0p..q3n 1.25 Gb/s data, level D, straight from the output latches' collectors (cml_latch_lp
 *            rppd loads): each output carries one cml2cmos input and the lane's wire (the bench:
-*            20 fF a side); they change about 75 ps (tt; 81 ps slow, 70 ps fast) after the
+*            20 fF a side); they change about 117 ps (tt; 139 ps slow, 103 ps fast) after the
 *            falling edge of ck that raises k2, with k2 crossing 50 ps after that edge (demux14
-*            bench), all four within 0.2 ps of each other.
+*            bench), all four within 1.2 ps of each other (3.3 ps at slow). With cml_latch in every
+*            place they changed at 74 / 80 / 69 ps: the slower cell costs 44 ps at tt (59 ps at
+*            slow) of the 400 ps before demux15 samples them at ck1g25 (demux_chain bench: setup at
+*            demux15's pins 311 / 289 / 329 ps, 356 / 356 / 364 ps before).
 *            The 1:4 takes bits b(n) of the input in groups q0..q3 = b(4m+s) .. b(4m+s+3); the
 *            group phase s is set by k2's phase against the data.
 *
-* Levels at tt (vcc 2.5 V): latch levels as in cml_latch. The clock inputs take level C, what
-*   cml_latch's clock pair expects.
+* Levels at tt (vcc 2.5 V): latch levels as in cml_latch_lp (cml_latch's). The clock inputs take
+*   level C, what its clock pair expects.
 *
 * Sizes:
-*   cml_latch: the lane's one latch cell (its own header gives its sizes: at this writing a
-*     0.43 mA tail and a 0.054 mA reference); 15 of them, 7.3 mA at tt (6.2 mA slow, 8.7 mA
-*     fast; demux14 bench), 1.6 mA less than with the block's own divider.
-*     The cell is sized for 5 GHz; the ten latches on k2 (1.25 GHz) could run on a smaller tail,
-*     which would take a second, slower latch cell (not built).
+*   cml_latch_lp in all fifteen places (its sheet gives its sizes: a 0.147 mA tail, a third of
+*     cml_latch's, loads and reference three times as long, the same 0.3 V swing; 0.165 mA a cell
+*     with its reference, against cml_latch's 0.487 mA). The block takes 2.48 mA at tt (2.13 mA
+*     slow, 2.94 mA fast; demux14 bench), 6.2 mW from vcc, against 7.29 / 6.22 / 8.67 mA (18.2 mW)
+*     with fifteen cml_latch: 4.81 mA (12.0 mW) less a block, 24.0 mW less for the lane's two.
+*     Why the slow cell serves every stage (demux14 bench, the stage figures at tt / slow / fast;
+*     setup and hold at each latch's data input, track from its own output's last crossing to its
+*     sampling edge, each the smallest over the stage's latches and edges):
+*       second stage, k2 at 1.25 GHz, 400 ps a phase: the masters' input sa/sb settles 195 / 176 /
+*         209 ps before the edge (hold 200 / 216 / 189 ps) and they have followed it 160 / 129 / 181
+*         ps before it; the slaves' input 560 / 529 / 581 ps (hold 41 / 55 / 32 ps, their master's
+*         clock to output), followed 332 / 309 / 347 ps before.
+*       first stage, ck at 2.5 GHz, 5 Gb/s in: the masters' input (the bench's data, 100 ps either
+*         side of the edges) is followed 70.5 / 60.7 / 76.8 ps before the edge (with cml_latch: 86.5
+*         ps at slow), so the cell takes 29 / 39 / 23 ps of the 100 ps; the slaves' input settles
+*         271 / 261 / 277 ps before (hold 40 / 55 / 31 ps), followed 145 / 126 / 159 ps before.
+*       With cml_latch everywhere (the same bench, slow): setup s1s 287, s2m 227, s2s 612 ps; hold
+*       s1s 18, s2m 173, s2s 20 ps; track s1m 86.5, s1s 177, s2m 212, s2s 370 ps. The slower cell
+*       gives up setup and track and gains hold (its clock to output is the next latch's hold).
+*     The eye at q0..q3 at the bench's sampling instants (500 ps after k2 rises): 0.275 / 0.252 /
+*     0.301 V (0.337 / 0.285 / 0.393 V with cml_latch), the outputs settling more slowly.
 *   wire: 12 fF (120 um) a side on ck, which runs to five latches; 2 fF (20 um) on dp/dn;
 *     4 fF (40 um) a side on sa and sb, which run to the four second-stage latches of their
 *     stream; 15 fF (150 um) a side on k2, to ten latches; 2 fF on each latch-to-latch net.
+*     (Estimates, unchanged with the cell: its devices are cml_latch's, in the same places.)
 .subckt demux14 dp dn ckp ckn k2p k2n q0p q0n q1p q1n q2p q2n q3p q3n vcc vss
 * ---- first 1:2 on both edges of ck
 * path A: samples at ck rising
-xa1 dp dn ckn ckp a1p a1n vcc vss cml_latch
-xa2 a1p a1n ckp ckn sap san vcc vss cml_latch
+xa1 dp dn ckn ckp a1p a1n vcc vss cml_latch_lp
+xa2 a1p a1n ckp ckn sap san vcc vss cml_latch_lp
 * path B: samples at ck falling, then one more latch so it changes after ck rises
-xb1 dp dn ckp ckn b1p b1n vcc vss cml_latch
-xb2 b1p b1n ckn ckp b2p b2n vcc vss cml_latch
-xb3 b2p b2n ckp ckn sbp sbn vcc vss cml_latch
+xb1 dp dn ckp ckn b1p b1n vcc vss cml_latch_lp
+xb2 b1p b1n ckn ckp b2p b2n vcc vss cml_latch_lp
+xb3 b2p b2n ckp ckn sbp sbn vcc vss cml_latch_lp
 * ---- second 1:2 of sb (earlier bit of each pair): q2 (MS) and q0 (MSS)
-xe1 sbp sbn k2n k2p e1p e1n vcc vss cml_latch
-xe2 e1p e1n k2p k2n q2p q2n vcc vss cml_latch
-xf1 sbp sbn k2p k2n f1p f1n vcc vss cml_latch
-xf2 f1p f1n k2n k2p f2p f2n vcc vss cml_latch
-xf3 f2p f2n k2p k2n q0p q0n vcc vss cml_latch
+xe1 sbp sbn k2n k2p e1p e1n vcc vss cml_latch_lp
+xe2 e1p e1n k2p k2n q2p q2n vcc vss cml_latch_lp
+xf1 sbp sbn k2p k2n f1p f1n vcc vss cml_latch_lp
+xf2 f1p f1n k2n k2p f2p f2n vcc vss cml_latch_lp
+xf3 f2p f2n k2p k2n q0p q0n vcc vss cml_latch_lp
 * ---- second 1:2 of sa (later bit of each pair): q3 (MS) and q1 (MSS)
-xg1 sap san k2n k2p g1p g1n vcc vss cml_latch
-xg2 g1p g1n k2p k2n q3p q3n vcc vss cml_latch
-xh1 sap san k2p k2n h1p h1n vcc vss cml_latch
-xh2 h1p h1n k2n k2p h2p h2n vcc vss cml_latch
-xh3 h2p h2n k2p k2n q1p q1n vcc vss cml_latch
+xg1 sap san k2n k2p g1p g1n vcc vss cml_latch_lp
+xg2 g1p g1n k2p k2n q3p q3n vcc vss cml_latch_lp
+xh1 sap san k2p k2n h1p h1n vcc vss cml_latch_lp
+xh2 h1p h1n k2n k2p h2p h2n vcc vss cml_latch_lp
+xh3 h2p h2n k2p k2n q1p q1n vcc vss cml_latch_lp
 * ---- estimated wire
 Cwckp ckp vss {12e-15*cap_cpara}
 Cwckn ckn vss {12e-15*cap_cpara}
