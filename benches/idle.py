@@ -25,8 +25,13 @@ pump codes as the logic finds them at tt (CODES), the coarse node at vref, where
 (beryl/model/wake.py). The data's phase against the clock is left where the transmitter's start
 puts it: the power of the CML data path does not depend on it.
 
-Each run must be in its state: in the active run every switched rail within RAIL_ON_DROP_V of vcc,
-in the idle run every switched rail below RAIL_OFF_V throughout its window; and each window's power
+The reference loop is off in both runs (refoff = 1, rstref = 1: beryl.lane.lanedeck, item 9): the logic holds
+it off in idle and from the handover on, and the active run stands for the DATA state, so div40's CML
+rail vsw_f is clamped to vss in both and its power is in neither.
+
+Each run must be in its state: in the active run every switched rail of the receiver within RAIL_ON_DROP_V
+of vcc, in the idle run every switched rail below RAIL_OFF_V throughout its window, and in both div40's
+rail vsw_f below RAIL_OFF_V; and each window's power
 must have settled (its two halves within SETTLE_TOL). Otherwise the bench fails: no figure, exit 1.
 Prints power_ratio (idle over active, beryl.lane.idlepower) and '#' lines with both powers in mW.
 """
@@ -42,7 +47,7 @@ sys.path.insert(0, str(ROOT))
 from beryl.charac.termsearch import R_EXT  # noqa: E402
 from beryl.kit import MODEL_NICE, BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.lane import idlepower, lanestart  # noqa: E402
-from beryl.lane.lanedeck import UI, deck, initial_conditions, prepared, rail_nodes  # noqa: E402
+from beryl.lane.lanedeck import REF_RAIL, UI, deck, initial_conditions, prepared, rail_nodes  # noqa: E402
 
 # trim, centring and pump codes at tt: those the logic settled on at tt on the model of the extracted
 # VCO in the lane bench's run (signoff sim of bench lane at tt, 2026-12-20: trim 15, centre 33 of the
@@ -61,6 +66,7 @@ SETTLE_TOL = 0.02
 RAIL_OFF_V = 0.25      # a switched-off rail is clamped to vss (railsw); a tenth of vcc
 RAIL_ON_DROP_V = 0.1   # an active rail sits about 20 mV under its supply (railsw's drop at 8 mA)
 RAILS = tuple(f"v({n})" for n in rail_nodes())   # the lane's switched rails, as the deck holds them
+REF_RAILS = (f"v({REF_RAIL})",)                   # div40's rail, off in both states (refoff = 1)
 
 
 def one_run(ctx, idle, stop_ns, window_ns):
@@ -80,6 +86,10 @@ def one_run(ctx, idle, stop_ns, window_ns):
         levels = idlepower.rails_off(plot, RAILS, t0, t1, RAIL_OFF_V)
     else:
         levels = idlepower.rails_on(plot, RAILS, t0, t1, ctx.vcc, RAIL_ON_DROP_V)
+    try:
+        levels.update(idlepower.rails_off(plot, REF_RAILS, t0, t1, RAIL_OFF_V))
+    except idlepower.IdleError as error:
+        raise idlepower.IdleError(f"the reference loop is not off in the {name} run: {error}") from None
     power = idlepower.settled(plot, ctx.vcc, ctx.vdd, t0, t1, SETTLE_TOL)
     return power, levels
 

@@ -36,7 +36,9 @@ The lane bench, at full rate, trains on the stated set of its corner and simulat
 4. beryl.lane.lanebench.run: the whole lane as transistors at this corner with those codes and that start
    (open-loop runs, then the closed loop through pads and channel), the words compared with the bits
    sent, the energy, the eye at the CTLE's output; and the model's eye for the same bits
-   (beryl.lane.lanebench.eye_agreement).
+   (beryl.lane.lanebench.eye_agreement). Every transistor run holds the reference loop off (refoff = 1,
+   rstref = 1): the closed loop starts at the logic's handover (en), after which the logic holds div40's
+   CML rail off, so the energy is the lane's in LOCK and DATA (beryl.lane.lanedeck, item 9).
 5. Where the transistor lane's recovered clock samples: the data's phase at the detector over the compared
    words, on the detector bench's axis (beryl.lane.lanebench.sampling_phase), against the model's sampling
    phase there (the detector's eye centre plus its lock point; no static error at 0 ppm).

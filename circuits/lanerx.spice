@@ -22,9 +22,10 @@
 * Clock division: div2 xd25 on pdi gives ck25 (2.5 GHz at full rate) for both demux14; a second div2, xd125, clocked on
 * ck25's falling edges, gives the one 1.25 GHz clock k2 that both demux14 split on and that a cml2cmos turns
 * (inverted) into ck1g25 for demux15, so the even and odd streams and demux15 share one divider. rstdiv
-* resets xd25, xd125, ckhalf's divider and div40's two div2; they start dividing from their reset state when it falls.
-* Frequency acquisition (in the level above): div40 on ckq (ckq_p/ckq_n, out of this subcircuit with the
-* switched rail vsw_k that the single lane's div40 sits on) gives 125 MHz, which the PFD compares with refclk;
+* resets xd25, xd125 and ckhalf's divider; they start dividing from their reset state when it falls (div40's
+* two div2, in the level above, take its rstref instead).
+* Frequency acquisition (in the level above): div40 on ckq (ckq_p/ckq_n, out of this subcircuit; div40's CML
+* sits on a switched rail of its own there, vsw_f, which refoff turns off after the handover) gives 125 MHz, which the PFD compares with refclk;
 * up/dn go to the logic, which sets code and then hands over with en.
 * Termination calibration: term_cal holds a replica leg at the same trim against the bench precision
 * resistor on rext; its StrongARM result is cmp, sampled on calclk.
@@ -34,7 +35,7 @@
 *        calclk         CMOS clock of the calibration comparator (logic)
 *        trim_0..4      termination trim code (logic); code_0..8 VCO centring code (logic)
 *        icp_0, icp_1   charge-pump current code (logic); en: 1 = the phase detector drives the loop
-*        rstdiv         CMOS (logic): 1 = the clock dividers (xd25, xd125, ckhalf's, div40) held in reset; they
+*        rstdiv         CMOS (logic): 1 = the clock dividers (xd25, xd125, ckhalf's) held in reset; they
 *                       start dividing about 0.9 ns after it falls. The logic holds it high through
 *                       power-up until the VCO runs and drops it once; only gates load it.
 *        half           CMOS (logic): 1 = the 5 Gb/s half-speed mode (ckhalf divides the detector's clock by
@@ -45,16 +46,17 @@
 *        cmp            calibration comparator output
 *        ckq_p, ckq_n   clkbuf's Q clock, for the reference loop's div40 (15 fF of wire each here, to
 *                       ckhalf and div40 150 um; a level above adds its own route)
-*        vsw_k          the dividers' switched rail (idle = 1 clamps it to vss), for the single lane's div40
+*        vsw_k          the dividers' switched rail (idle = 1 clamps it to vss), out for the benches that read
+*                       it; nothing above loads it since the single lane's div40 moved onto its own vsw_f
 *        vcc 2.5 V (HBT), vdd 1.2 V (CMOS), vss
 *
 * Idle (idle = 1; the logic's IDLE state also holds en = 0 and rstdiv = 1, and keeps every code):
 *   Off: four railsw switches from vcc feed switched rails, one a block group, each about 8 mA at tt
 *   (railsw's header: the drop, about 18 mV at tt and 24 mV slow at its bench's 8 mA, is sized for
 *   the data path's headroom at the slow corner's 2.375 V): vsw_d the CTLE and hogge_pd; vsw_e and
-*   vsw_o each demux14 with the four cml2cmos of its outputs; vsw_k the CML dividers xd25, xd125 and
-*   the single lane's div40 beside this subcircuit (their own div2 switches stay on, in series) and
-*   the cml2cmos of ck1g25. These are every tail of the data path, the detector, the demultiplexers and the dividers. With a rail off, railsw's
+*   vsw_o each demux14 with the four cml2cmos of its outputs; vsw_k the CML dividers xd25, xd125 (their own div2
+*   switches stay on, in series) and the cml2cmos of ck1g25, about 4.4 mA since div40 left it (the single
+*   lane's div40 sits on its own vsw_f in the level above, which refoff holds off in idle as well). These are every tail of the data path, the detector, the demultiplexers and the dividers. With a rail off, railsw's
 *   clamp holds it at vss (a floating rail left the lane with no operating point in idle:
 *   docs/failures/lane-idle-floating-rails.md), and its blocks carry no current; every input that a block on
 *   a switched rail takes from a block that stays on goes into a stacked pair (the CTLE's input pair
@@ -112,7 +114,7 @@ Cw_rxp rxp_c vss {4e-15*cap_cpara}
 Cw_rxn rxn_c vss {4e-15*cap_cpara}
 * ---- idle: four rail switches (railsw) from vcc, one a block group, each about 8 mA at tt; idle = 1
 *      opens them and clamps the rails to vss. vsw_d: ctle and hogge_pd; vsw_e and vsw_o: each demux14 with the four cml2cmos of
-*      its outputs; vsw_k: the clock dividers xd25, xd125 and div40, and the cml2cmos of ck1g25.
+*      its outputs; vsw_k: the clock dividers xd25 and xd125, and the cml2cmos of ck1g25.
 xsd idle vsw_d vcc vdd vss railsw
 xse idle vsw_e vcc vdd vss railsw
 xso idle vsw_o vcc vdd vss railsw

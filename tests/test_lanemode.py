@@ -215,3 +215,46 @@ def test_a_coarse_state_beyond_the_map_is_refused():
     ctx.vcc = 2.5
     with pytest.raises(BenchError, match="outside the map"):
         lanedeck.initial_conditions(ctx, 0.6 + 0.4)
+
+
+def _lane_ports():
+    from beryl.kit import CIRCUITS
+    lines = (CIRCUITS / "lane.spice").read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(".subckt lane "))
+    words = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_the_lane_instance_line_matches_the_lane_s_ports():
+    text, _ = lanedeck.deck(FakeContext(), dict(CODES, vcm=1.145), 30, 5.0)
+    line = next(l for l in text.splitlines() if l.startswith("xlane "))
+    nodes = line.split()[1:-1]
+    assert line.split()[-1] == "lane"
+    assert [("vss" if n == "0" else n) for n in nodes] == _lane_ports()
+    assert "refoff" in nodes and "rstref" in nodes
+
+
+@pytest.mark.parametrize("codes", [dict(), dict(idle=1), dict(idle_at_ns=0.3)])
+@pytest.mark.parametrize("closed", [True, False])
+def test_the_reference_loop_is_off_in_every_lane_run(codes, closed):
+    """refoff and rstref ramp high with vdd and stay high (item 9): closed, open-loop, idle and into idle."""
+    text, _ = lanedeck.deck(FakeContext(), dict(CODES, vcm=1.145, **codes), 30, 5.0, closed=closed)
+    assert re.search(r"^Vrefoff refoff 0 PWL\(0 0 1n 1\.2\)$", text, re.M)
+    assert re.search(r"^Vrstref rstref 0 PWL\(0 0 1n 1\.2\)$", text, re.M)
+    assert f" v({lanedeck.REF_RAIL})" in text
+
+
+def test_the_ref_rail_line_reads_the_window_and_refuses_a_missing_rail():
+    t = np.linspace(0.0, 10e-9, 11)
+    v = np.where(t < 5e-9, 2.4, 0.003)
+    line = lanebench.ref_rail_line({"time": t, f"v({lanedeck.REF_RAIL})": v}, 6e-9, 10e-9)
+    assert "vsw_f 3.0 to 3.0 mV" in line
+    assert "3.0 to 2400.0 mV" in lanebench.ref_rail_line({"time": t, f"v({lanedeck.REF_RAIL})": v}, 0.0, 10e-9)
+    with pytest.raises(BenchError):
+        lanebench.ref_rail_line({"time": t}, 0.0, 10e-9)
+    with pytest.raises(BenchError):
+        lanebench.ref_rail_line({"time": t, f"v({lanedeck.REF_RAIL})": v}, 20e-9, 30e-9)

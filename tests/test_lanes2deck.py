@@ -93,7 +93,10 @@ def test_each_lane_starts_on_its_own_receiver():
     # each transmitter about its own receiver's common mode
     assert re.search(r"^Vtxcm_a txcm_a 0 PWL\(0 0 1n 1\.10000\)$", text, re.M)
     assert re.search(r"^Vtxcm_b txcm_b 0 PWL\(0 0 1n 1\.11000\)$", text, re.M)
-    assert re.search(rf"^Vrstref rstref 0 PWL\(0 0 1n 1\.2 {rst:.0f}p 1\.2 {rst + 50:.0f}p 0\)$", text, re.M)
+    # the shared loop off with both lanes handed over: refoff and rstref high from the ramp on, never falling
+    assert re.search(r"^Vrefoff refoff 0 PWL\(0 0 1n 1\.2\)$", text, re.M)
+    assert re.search(r"^Vrstref rstref 0 PWL\(0 0 1n 1\.2\)$", text, re.M)
+    assert " v(xs.vsw_f)" in text
     assert re.search(r"^\.options klu method=gear$", text, re.M)
     assert "xlane" not in text and "xs.xa.vsw_k" not in text
 
@@ -133,3 +136,26 @@ def test_no_port_named_as_a_parameter_lies_past_what_ngspice_reads():
             for m in re.finditer(r"\S+", line):
                 if m.group().lower() in {p.lower() for p in params}:
                     assert m.end() <= 1000, f"{path.name}: port {m.group()} ends at character {m.end()}"
+
+
+def _plot(rail, fdiv):
+    t = np.linspace(0.0, 10e-9, 101)
+    return {"time": t, "v(xs.vsw_f)": np.full_like(t, rail), "v(xs.fdiv)": fdiv(t)}
+
+
+def test_the_off_loop_line_gives_the_rail_and_fdiv_s_crossings():
+    line = lanes2deck.off_loop_line(_plot(0.004, lambda t: np.full_like(t, 1.2)), 2e-9, 8e-9, 1.2)
+    assert "vsw_f 4.0 to 4.0 mV" in line and "fdiv 1.200 to 1.200 V (0 crossings" in line
+    # a running fdiv (125 MHz: 8 ns period) crosses vdd / 2 twice a period
+    running = lanes2deck.off_loop_line(_plot(2.48, lambda t: 0.6 + 0.6 * np.sin(2 * np.pi * 125e6 * t + 0.3)),
+                                       0.0, 10e-9, 1.2)
+    assert "vsw_f 2480.0 to 2480.0 mV" in running and "(2 crossings" in running
+
+
+def test_the_off_loop_line_needs_its_vectors_and_a_window():
+    plot = _plot(0.0, lambda t: np.zeros_like(t))
+    del plot["v(xs.vsw_f)"]
+    with pytest.raises(BenchError):
+        lanes2deck.off_loop_line(plot, 0.0, 5e-9, 1.2)
+    with pytest.raises(BenchError):
+        lanes2deck.off_loop_line(_plot(0.0, lambda t: np.zeros_like(t)), 20e-9, 30e-9, 1.2)

@@ -38,6 +38,11 @@ full is the 10 Gb/s lane, half the 5 Gb/s lane with ckhalf dividing the detector
    through the pulse response of the corner (beryl.model.pda.sequence_eye).
 5. How settled the loop is: vctl - vref averaged over each 5 ns, and the data's phase at the detector
    over each 5 ns, as information lines.
+6. The reference loop off: every run has refoff = 1 and rstref = 1 (beryl.lane.lanedeck, item 9). The closed
+   loop starts at the logic's handover (en), so the loop is already off there, as the logic holds it
+   after the handover: div40's CML draws nothing and the energy is the lane's in LOCK and DATA. The
+   open-loop runs take the same pins, so they see ckq loaded as the closed loop does. An information line
+   gives div40's rail vsw_f over the compared words (clamped near vss).
 """
 
 import math
@@ -46,7 +51,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import lanestart
-from .lanedeck import MAX_STEP_PS, RX, UI, deck, initial_conditions, lane_draws, mode, open_loop, prepared
+from .lanedeck import MAX_STEP_PS, REF_RAIL, RX, UI, deck, initial_conditions, lane_draws, mode, open_loop, prepared
 from .phase import PhaseError, data_phase, window_means
 from .words import sample_words
 from ..charac import vcosearch
@@ -297,6 +302,7 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
                 f"bit sent to its sampling); compared: the {result['bits']} bits sent from "
                 f"{result['first_s'] * 1e9:.2f} ns (the logic's DATA state from {gear_ns:g} ns), "
                 f"{result['errors']} in error")
+    info.append(ref_rail_line(plot, t0, t1))
     got, first, last = ctle_eye(plot, bits, start["tx_delay"], m.lock_ns * 1e-9, ui=m.ui)
     info.append(f"CTLE output eye (transistors): {got['height'] * 1e3:.1f} mV inner height, {got['width_ui']:.3f} UI "
                 f"wide, over bits {first}..{last - 1} sent ({got['bits']} bits) from {m.lock_ns:g} ns")
@@ -316,6 +322,22 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     return dict(errors=result["errors"], bits=result["bits"], offset=result["offset"], energy=energy,
                 words=len(words), eye=got, eye_bits=(first, last), bits_sent=bits, info=info, start=start,
                 sampling_phase=phase)
+
+
+def ref_rail_line(plot, t0, t1, node=REF_RAIL):
+    """An information line: div40's switched rail (refoff = 1) over [t0, t1] s, its least and largest voltage.
+    A run without the vector, or a window with no sample, raises BenchError."""
+    try:
+        t = np.asarray(plot["time"])
+        v = np.asarray(plot[f"v({node})"])
+    except (KeyError, IndexError) as error:
+        raise BenchError(f"the lane's run holds no v({node}): {error}") from None
+    inside = (t >= t0) & (t <= t1)
+    if not inside.any():
+        raise BenchError(f"no sample of v({node}) between {t0 * 1e9:g} and {t1 * 1e9:g} ns")
+    w = v[inside]
+    return (f"the reference loop off (refoff = 1, rstref = 1): div40's rail vsw_f {w.min() * 1e3:.1f} to "
+            f"{w.max() * 1e3:.1f} mV over {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns")
 
 
 def sampling_phase(x):

@@ -30,11 +30,19 @@ docs/failures/lane-mismatch-operating-point.md has why). On it, as before:
    EN_NS in the closed loop (the pump's enable transient, about 20 mV on vctl for about 10 ns, which the
    loop takes out before the words are read). The closed loop's pump code pins start at the pull-in
    gear's code.
-7. The clock dividers (xd25, xd125 and div40's two div2) are held in reset through the start (rstdiv
+7. The clock dividers (xd25, xd125 and ckhalf's) are held in reset through the start (rstdiv
    high, as the logic holds it through power-up) and start dividing from it when rstdiv falls at
    RSTDIV_NS (docs/failures/lane-divider-reset-operating-point.md). xd125 makes the one 1.25 GHz clock k2
    that both demux14 and demux15 take, so no relative phase of the dividers can go wrong.
 8. The idle state's four rail switches (railsw) power up with the lane (idle low).
+9. The reference loop is off in every run (refoff = 1 and rstref = 1, ramped with vdd: REFOFF): the closed
+   loop stands for the lane from the logic's handover (en) on, and the logic holds the loop off from the
+   handover (LOCK, DATA, idle), so div40's CML rail vsw_f is clamped to vss and div40 held in reset; the
+   open-loop runs, which put the closed loop's start at the lock point, carry the same loads (ckq into
+   div40's clock pairs with their rail off), so they read the VCO and the data's phase as the closed loop
+   has them; the start check and the idle bench's runs likewise (the idle bench's active state stands for
+   DATA). The start needs no div40: no operating point of the whole lane is solved, and the bias deck of
+   the presets keeps only lanerx (beryl.lane.lanestart.reduced_parent).
 Every time above (EN_NS, RSTDIV_NS, the transmitter's first bit, the runs' lengths and the readers'
 windows) counts from the start's end, beryl.lane.lanestart.START_NS: the decks add it and the readers take the
 plot through beryl.lane.lanestart.shifted().
@@ -77,6 +85,8 @@ EN_NS = 0.1           # en rises here in the closed loop (item 6): the pump off 
 RSTDIV_NS = 0.3       # rstdiv falls here (item 7): the ring has run since the ramp; the dividers start
                       # about 0.9 ns later
 RAILS = ("vsw_d", "vsw_e", "vsw_o", "vsw_k")
+REF_RAIL = "xlane.vsw_f"   # div40's switched rail in the single lane, off with refoff = 1 (item 9)
+REFOFF = 1            # refoff and rstref in every run: the loop off, div40 held (item 9)
 RX = "xlane.xrx"      # the receiver (lanerx) in the lane's deck: the lane subcircuit xlane's xrx
 PHASE_FROM_NS = 2.0   # the open-loop run's phase window: the PRBS7's first seven bits are ones, and
                       # its first transitions reach the detector near 1.2 ns after the transmitter's first;
@@ -193,6 +203,15 @@ def rstdiv_source(vdd, idling=False, node="rstdiv", source="Vrstdiv", at_ns=RSTD
             f"{lanestart.at(at_ns + 0.05)} 0)")
 
 
+def refloop_sources(vdd, tag=""):
+    """The reference loop's pins refoff{tag} and rstref{tag}, both held at REFOFF (high: div40's CML off and its
+    reset held, item 9), ramped with vdd."""
+    level = f"{vdd if REFOFF else 0.0}"
+    return ["* the reference loop off (item 9): refoff = 1 (div40's CML rail clamped to vss), rstref = 1 (div40 held),",
+            "* as the logic holds them from the handover on",
+            level_source(f"Vrefoff{tag}", f"refoff{tag}", level), level_source(f"Vrstref{tag}", f"rstref{tag}", level)]
+
+
 def refclk_source(vdd):
     """The 125 MHz reference (CMOS), its first edge 1 ns after the start."""
     return f"Vref refclk 0 PULSE(0 {vdd} {lanestart.at(1.0)} 50p 50p 3.95n 8n)"
@@ -238,6 +257,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
               "* logic holds the dividers in its IDLE state",
               rstdiv_source(vdd, idling)]
     lines += code_sources(vdd, codes, closed, stop_ns)
+    lines += refloop_sources(vdd)
     lines += [f"* half: the {m.name} mode (1 = 5 Gb/s, ckhalf divides the detector's clock by 2)",
               level_source("Vhalf", "half", level(m.half))]
     if idle_at is None:
@@ -247,12 +267,13 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
                   f"Vidle idle 0 PWL(0 0 {lanestart.at(idle_at)} 0 {lanestart.at(idle_at + 0.05)} {vdd})"]
     q = " ".join(f"q_{i}" for i in range(40))
     lines += [f"xlane rxp rxn refclk rext calclk " + " ".join(f"trim_{k}" for k in range(5)) + " "
-              + " ".join(f"code_{k}" for k in range(CENTRE_BITS)) + f" icp_0 icp_1 en rstdiv half idle {q} clk250 cmp up dn vcc vdd 0 lane"]
+              + " ".join(f"code_{k}" for k in range(CENTRE_BITS)) + f" icp_0 icp_1 en rstdiv half idle refoff rstref {q} clk250 cmp up dn vcc vdd 0 lane"]
     lines += codes["ic"]
     if presets:
         lines += lanestart.kick_lines(RX) + lanestart.clamp_lines(presets)
     lines += ["* solver and integration: items 2 and 3 (beryl/lane/lanedeck.py)", OPTIONS]
-    vectors = [f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)"] + rx_vectors(RX) + list(save)
+    vectors = ([f"v(q_{i})" for i in range(40)] + ["v(clk250)", "i(Vcc)", "i(Vdd)", f"v({REF_RAIL})"] + rx_vectors(RX)
+               + list(save))
     lines += tran_control(stop_ns, max_step_ps, name, vectors)
     return "\n".join(lines) + "\n", bits
 

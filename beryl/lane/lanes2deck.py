@@ -11,8 +11,10 @@ The start: each lane as the single lane starts (the power-up start of beryl.lane
 once: the supplies and every pin ramped from zero, each receiver's bias networks preset at the operating
 point of the slice's own bias deck and released, each ring and data path kicked during the ramp, each pump
 off until EN_NS and each lane's dividers held until RSTDIV_NS after the start; every time here counts from
-the start's end); the shared div40 is held by rstref with them, as the logic releases it with the first
-lane's rstdiv. refsel's sel is static at SEL, the lane that the logic acquired last (lane b after both cold
+the start's end); the shared loop is off in every run (refoff = 1, div40's CML rail vsw_f clamped to vss,
+and rstref = 1, div40 held: beryl.lane.lanedeck, item 9): the closed loop stands for the slice with both lanes
+handed over (each lane's en rising at EN_NS), when the logic holds the shared loop off, and the open-loop
+runs, which set the closed loop's start, carry the same loads. refsel's sel is static at SEL, the lane that the logic acquired last (lane b after both cold
 starts: beryl.logic.logiccases2), so the shared loop runs on lane b's clock while both lanes carry data, and lane
 a's clock goes to refsel's dump side. The slice's supplies come first in its port list (instance()): with
 them last, ngspice's parameter pass read vdd as a parameter inside the slice and the lanes had no supply
@@ -31,28 +33,32 @@ them last, ngspice's parameter pass read vdd as a parameter inside the slice and
    (aligned once: beryl.measure.prbs.compare; a stream it can't align is errors, and no word clock or a word
    clock at another rate raises, beryl.lane.words).
 3. Energy per bit: the vcc and vdd power over the window in which both lanes' words were compared, over
-   the slice's 2 x 10 Gb/s (the bench's channels, transmitters and sources draw nothing from them).
+   the slice's 2 x 10 Gb/s (the bench's channels, transmitters and sources draw nothing from them), with
+   the shared loop off after both lanes are handed over (an information line gives vsw_f and fdiv).
 """
 
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 from . import lanestart
 from .lanebench import GEAR_BEFORE_NS, START_CHECK_NS, drift_deck, thermal_drift
 from .lanedeck import (EN_NS, LOCK_PHASE, MAX_OPEN_RUNS, MAX_STEP_PS, MAX_TRIM_V, OPTIONS, SUPPLIES,
                        ROOT, F_TOL, TARGET_HZ, UI, code_sources, en_source, lane_draws, level_source, prepared,
-                       refclk_source, rstdiv_source, rx_vectors, tran_control, transmitter)
+                       refclk_source, refloop_sources, rstdiv_source, rx_vectors, tran_control, transmitter)
 from .lanedeck import initial_conditions as single_initial_conditions
 from .phase import PhaseError, data_phase, tx_delay
 from .words import sample_words
 from ..kit import BenchError
 from ..measure.energy import energy_per_bit
-from ..measure.freq import FreqError, frequency
+from ..measure.freq import frequency
 from ..measure.prbs import compare, prbs7
 from ..model.params import CENTRE_BITS
 
 LANES = ("a", "b")
 RX = {"a": "xs.xa", "b": "xs.xb"}       # each receiver's instance path in the deck
 K_RAIL = {"a": "xs.vsw_k_a", "b": "xs.vsw_k_b"}   # each receiver's vsw_k (a port of lanerx), in the deck
+REF_RAIL = "xs.vsw_f"  # the shared div40's switched rail, off with refoff = 1
 SEL = 1               # refsel's sel: lane b, the lane the logic acquired last
 PPM = {"a": 300.0, "b": -300.0}         # each transmitter's offset from 10 Gb/s in the closed loop
 PHASE_B_UI = 0.25     # lane b's first bit this much after the delay that puts its data at the lock phase
@@ -75,7 +81,7 @@ def _pins(lane):
 def instance():
     """The slice's instance line, its ports in circuits/lanes2.spice's order."""
     q = {lane: " ".join(f"q_{lane}_{i}" for i in range(40)) for lane in LANES}
-    return (f"xs vcc vdd 0 {_pins('a')} {_pins('b')} refclk sel rstref {q['a']} clk250_a {q['b']} clk250_b "
+    return (f"xs vcc vdd 0 {_pins('a')} {_pins('b')} refclk sel rstref refoff {q['a']} clk250_a {q['b']} clk250_b "
             "cmp_a cmp_b up dn lanes2")
 
 
@@ -90,8 +96,8 @@ def deck(ctx, lanes, n_bits, stop_ns, closed=True, name="lanes2", max_step_ps=MA
     presets = {lane: lanes[lane].get("start") for lane in LANES}
     lines = [f"* the two-lane slice at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"',
              *SUPPLIES, refclk_source(vdd),
-             "* the shared loop: refsel's selection (static), div40's reset released with the lanes' dividers",
-             level_source("Vsel", "sel", vdd if sel else 0.0), rstdiv_source(vdd, node="rstref", source="Vrstref")]
+             "* the shared loop: refsel's selection (static); div40 off and held (both lanes handed over)",
+             level_source("Vsel", "sel", vdd if sel else 0.0), *refloop_sources(vdd)]
     sent = {}
     for lane in LANES:
         c = lanes[lane]
@@ -114,12 +120,31 @@ def deck(ctx, lanes, n_bits, stop_ns, closed=True, name="lanes2", max_step_ps=MA
         if presets[lane]:
             lines += lanestart.kick_lines(RX[lane], tag=f"_{lane}") + lanestart.clamp_lines(presets[lane], tag=f"_{lane}")
     lines += ["* solver and integration: beryl.lane.lanedeck's, items 2 and 3", OPTIONS]
-    vectors = ["i(Vcc)", "i(Vdd)", "v(xs.fdiv)"]
+    vectors = ["i(Vcc)", "i(Vdd)", "v(xs.fdiv)", f"v({REF_RAIL})"]
     for lane in LANES:
         vectors += [f"v(q_{lane}_{i})" for i in range(40)] + [f"v(clk250_{lane})"]
         vectors += rx_vectors(RX[lane], pads=(f"v(rxp_{lane})", f"v(rxn_{lane})"))
     lines += tran_control(stop_ns, max_step_ps, name, vectors)
     return "\n".join(lines) + "\n", sent
+
+
+def off_loop_line(plot, t0, t1, vdd):
+    """An information line: the shared loop off over [t0, t1] s: vsw_f's and fdiv's least and largest voltage
+    (fdiv static: no edge crosses vdd / 2). A missing vector or an empty window raises BenchError."""
+    try:
+        t = np.asarray(plot["time"])
+        rail = np.asarray(plot[f"v({REF_RAIL})"])
+        fdiv = np.asarray(plot["v(xs.fdiv)"])
+    except (KeyError, IndexError) as error:
+        raise BenchError(f"the slice's run holds no {error}") from None
+    inside = (t >= t0) & (t <= t1)
+    if not inside.any():
+        raise BenchError(f"no sample between {t0 * 1e9:g} and {t1 * 1e9:g} ns")
+    r, f = rail[inside], fdiv[inside]
+    edges = int(np.count_nonzero(np.diff(np.sign(f - 0.5 * vdd)) != 0))
+    return (f"the shared loop off (refoff = 1, rstref = 1) over {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns: vsw_f "
+            f"{r.min() * 1e3:.1f} to {r.max() * 1e3:.1f} mV, fdiv {f.min():.3f} to {f.max():.3f} V "
+            f"({edges} crossings of vdd / 2)")
 
 
 def initial_conditions(ctx, vlp, lane):
@@ -255,10 +280,6 @@ def run(ctx, codes, vlp, kc, stop_ns=STOP_NS):
                             len(LANES) / UI)
     info.append(f"energy over {t0 * 1e9:.2f} to {t1 * 1e9:.2f} ns: {energy * 1e12:.3f} pJ/bit at 2 x 10 Gb/s "
                 f"({energy * len(LANES) / UI * 1e3:.2f} mW)")
-    try:
-        f, _ = frequency(plot["time"], plot["v(xs.fdiv)"] - 0.5 * ctx.vdd, settle=2e-9, min_cycles=3)
-        info.append(f"the shared div40's output from 2 ns: {f / 1e6:.3f} MHz (lane b's VCO / 40)")
-    except FreqError as error:  # an information line only
-        info.append(f"the shared div40's output: not read ({error})")
+    info.append(off_loop_line(plot, t0, t1, ctx.vdd))
     return dict(errors=sum(o["errors"] for o in out.values()), bits_min=min(o["bits"] for o in out.values()),
                 energy=energy, power=energy * len(LANES) / UI, lanes=out, info=info, start=start)
