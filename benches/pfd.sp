@@ -12,6 +12,10 @@
 *   pfd_reset_ps: width of the internal reset pulse (x1.rst) at zero offset.
 *   pfd_swing_frac: the lower of the peak up and peak dn at zero offset, over vdd.
 *   pfd_power_uw: vdd power averaged from 9 to 14 ns at zero offset (one pulse pair).
+*   pfd_static_uw: vdd power averaged from 10 to 26 ns (two ref periods) with fdiv static at 0 (div40 off:
+*     the lane's reference loop after the handover) and ref running; a last run of 26 ns.
+*   pfd_static_up_v, pfd_static_dn_v: up's least and dn's largest value over 10..26 ns in that run (up
+*     set by ref's first edge and held, dn low: the flops' reset needs both).
 .include header.spice
 .include cells.spice
 
@@ -115,6 +119,21 @@ if vdmax < vumax
   let pfd_swing_frac = vdmax/vddv
 end
 let pfd_power_uw = idd*vddv*1e6
+* fdiv static (div40 off), ref running
+alter @Vfd[pulse] = [ 0 0 2n 50p 50p 3.95n 8n ]
+tran 1p 26n 0 3p
+meas tran istat avg i(Vdd) from=10n to=26n
+meas tran upst min v(up) from=10n to=26n
+meas tran dnst max v(dn) from=10n to=26n
+let tmp7 = 0 - istat
+let tmp8 = upst
+let tmp9 = dnst
+set pl = $curplot
+setplot const
+let pfd_static_uw = {$pl}.tmp7*vddv*1e6
+let pfd_static_up_v = {$pl}.tmp8
+let pfd_static_dn_v = {$pl}.tmp9
+destroy $pl
 echo "pfd_up_ps_0 = $&pfd_up_ps_0"
 echo "pfd_dn_ps_0 = $&pfd_dn_ps_0"
 echo "pfd_up_ps_p100 = $&pfd_up_ps_p100"
@@ -133,5 +152,8 @@ echo "pfd_dead_zone_ps = $&dz"
 echo "pfd_reset_ps = $&pfd_reset_ps"
 echo "pfd_swing_frac = $&pfd_swing_frac"
 echo "pfd_power_uw = $&pfd_power_uw"
+echo "pfd_static_uw = $&pfd_static_uw"
+echo "pfd_static_up_v = $&pfd_static_up_v"
+echo "pfd_static_dn_v = $&pfd_static_dn_v"
 .endc
 .end

@@ -11,20 +11,40 @@
 * The logic holds refoff = 1 whenever the lane does not need the loop: after the handover (LOCK, DATA), in
 * idle, and until a re-acquisition asks for it again, so the lane carrying data pays none of div40's CML
 * current. div40's reset is rstref (no longer rstdiv, which keeps the lane's own dividers); the logic holds
-* it high while refoff is high and releases it 64 ns after refoff falls: the rail's return after refoff falls and fdiv's first
-* good edge after rstref's release are the div40_wake bench's.
-* What stays on with the loop off, and why nothing conducts into the dead rail:
-*   div40's inputs ckp/ckn (clkbuf's ckq, on) go into xd1's latch clock pairs, a stacked pair whose collector
-*   node reaches vsw_f only through the data pairs' base-emitter junctions in reverse (their bases sit at the
-*   dead latches' outputs, near vss), as lanerx's header has it for its own switched rails; rstref and div2's
-*   half (tied to vdd) drive MOS gates only. div40's CML-to-CMOS converter and its CMOS part are on vdd and
-*   stay powered: with xd2's outputs dead the converter's coupling capacitors carry no signal, its
-*   self-biased first inverters stay at their trip point and the CMOS part stops (fdiv static); the
-*   converter's current from vdd in that state is given by the div40_wake bench (i_vdd_off_ua). The PFD (CMOS on vdd,
-*   pfd_dff) keeps taking refclk: its reference flop's clock inverters switch at 125 MHz and, with fdiv
-*   static, its up output goes high at refclk's first edge and stays (the flop's reset needs both), so the
-*   PFD draws only its reference flop's switching (the pfd deck's power with fdiv stopped); up and dn are
-*   ignored by the logic outside acquisition.
+* it high while refoff is high and releases it 64 ns after refoff falls. The div40_wake bench (railsw and
+* div40 on the div40 bench's 5 GHz level-C clock; schematic; fast / tt / slow):
+*   into off: vsw_f below vcc / 10 4.7 / 6.0 / 8.6 ns after refoff rises.
+*   off: div40 and xsf draw 0.35 / 0.16 / 0.076 mW (against 13.55 / 10.79 / 8.67 mW on, the div40 deck):
+*   from vcc 1.1 / 0.19 / 9.3 nA (the switch's leakage); from vdd 279 / 132 / 67 uA, div40's converter
+*   and CMOS part (on: 272 / 233 / 210 uA), the rest.
+*   wake: vsw_f within twice its drop (8.5 / 9.2 / 11.1 mV) of vcc 3.3 / 3.9 / 5.2 ns after refoff falls;
+*   with rstref released 64 ns after that, fdiv's first rising edge 9.4 / 5.6 / 10.9 ns after the release
+*   and its first good edge (every period from it 40 input cycles, to the run's end: 4 to 5 periods)
+*   9.4 / 13.4 / 10.9 ns after it (one short period at tt), so fdiv is good 73.4 / 77.4 / 74.8 ns after
+*   refoff falls; a frequency acquisition takes microseconds, and the wake from idle needs no acquisition.
+* xsf is the lane's railsw as it stands (sized for about 8 mA: 9.2 mV of drop at tt with div40's 4.2 mA, the
+* wake bench's on_drop_mv), so no new cell; it adds 5003 um2 of devices to the lane (devarea; 3600 um2 of
+* it railsw's MIM decoupling), twice div40's own 2562 um2. A switch and decoupling sized for div40 alone are
+* open (not simulated).
+* What stays on with the loop off, and what conducts into the dead rail (the same bench):
+*   div40's inputs ckp/ckn (clkbuf's ckq, on) go into xd1's latch clock pairs; their DC current from the
+*   clock falls from the pairs' base current, 0.60 / 1.14 / 2.60 uA on, to 0.021 / 0.027 / 0.044 uA off,
+*   and the current out of div40's CML into the clamped rail is under 0.26 uA (slow; the rail stays
+*   under 0.02 mV), so no current flows from a block that is on into the dead rail, as lanerx's header
+*   has it for its own switched rails. rstref and div2's half (tied to vdd) drive MOS gates only.
+*   div40's CML-to-CMOS converter and its CMOS part are on vdd and stay powered: with xd2's outputs dead
+*   the coupling capacitors carry no signal, the CMOS part stops (fdiv static, no crossing while off) and
+*   the converter's self-biased inverters draw the vdd current above (more than the two first stages'
+*   25 uA each at tt: the stages after them sit near their threshold too). Open: the rail's fall is
+*   carried by the coupling capacitors onto the first stages' gates, which go down to -0.71 / -0.66 /
+*   -0.62 V and are back above -0.1 V 5.2 / 6.7 / 9.1 ns after refoff rises: their PMOS see up to about
+*   2 V across the gate oxide (1.86 V at tt) for those ns at each power-down, the same fall that div40 saw
+*   on lanerx's vsw_k at each idle before; at wake they stay under vdd (at most 0.97 V, fast). A clamp on
+*   those gates is not simulated.
+*   The PFD (CMOS on vdd) keeps taking refclk: with fdiv static its up output goes high at refclk's
+*   first edge and stays, dn stays low (the flops' reset needs both), and it draws 2.6 uW at tt from vdd
+*   (the pfd bench's pfd_static_uw, against pfd_power_uw 52 uW with both inputs running); up and dn are
+*   not used by the logic outside acquisition, so no switch is given to it.
 *
 * Ports: lanerx's, and
 *        refoff         CMOS (logic): 1 = the reference loop's CML off (xsf opens, vsw_f clamped to vss);

@@ -38,12 +38,13 @@ def test_a_netlist_of_known_areas():
 def test_the_slice_is_two_receivers_and_one_shared_loop():
     subckts = subcircuits(p.read_text() for p in sorted(devarea.CIRCUITS.glob("*.spice")))
     slice_, rx = area("lanes2", subckts), area("lanerx", subckts)
-    shared = [area(c, subckts) for c in ("refsel", "div40", "pfd")]
+    # the shared loop: refsel, div40, the PFD and div40's rail switch (railsw, refoff)
+    shared = [area(c, subckts) for c in ("refsel", "div40", "pfd", "railsw")]
     assert slice_.total_um2 == pytest.approx(2 * rx.total_um2 + sum(s.total_um2 for s in shared))
     assert slice_.hbt == 2 * rx.hbt + sum(s.hbt for s in shared)
-    # the single lane is a receiver and its own div40 and PFD
+    # the single lane is a receiver and its own div40, PFD and div40's rail switch
     lane = area("lane", subckts)
-    assert lane.total_um2 == pytest.approx(rx.total_um2 + shared[1].total_um2 + shared[2].total_um2)
+    assert lane.total_um2 == pytest.approx(rx.total_um2 + sum(s.total_um2 for s in shared[1:]))
 
 
 @pytest.mark.parametrize("text, match", [

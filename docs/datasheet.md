@@ -33,6 +33,7 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
 | q_0 .. q_39, clk250 | out | CMOS | the recovered 40-bit word at 250 MHz (q_0 earliest) and its clock, to the logic |
 | cmp, up, dn | out | CMOS | the calibration comparator's result and the PFD's outputs, to the logic |
 | calclk, trim_0..4, code_0..8, icp_0..1, en, rstdiv, half, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (1 = 5 Gb/s: ckhalf divides the detector's clock by 2; static, set before rstdiv falls), idle (1 = the four rail switches open) |
+| refoff, rstref | in | CMOS | from the logic: 1 = the reference loop's div40 off (its CML rail switch open; held after the handover, in LOCK, DATA and idle), 1 = div40 held in reset (released 64 ns after refoff falls) |
 | logic: clk, rst_n, reg_addr[4:0], reg_wdata[15:0], reg_we, reg_re, reg_rdata[15:0] | in / out | CMOS | the logic's 125 MHz clock and its plain register interface (map in rtl/beryl_regs.sv) |
 | logic: q80[79:0], q80_valid, locked | out | CMOS | 80-bit words at 125 MHz, and lock |
 
@@ -240,11 +241,11 @@ attempt 4).
 | demux14 (vcc) | 2 | 36.44 | 29.56 | 45.51 | demux14 deck |
 | cml2cmos (vcc, vdd) | 9 | 4.69 | 3.86 | 6.04 | cml2cmos deck |
 | demux15 (vdd) | 1 | 1.01 | 0.90 | 1.14 | demux15 deck |
-| div40 (vcc, vdd) | 1 | 10.79 | 8.67 | 13.55 | div40 deck |
+| div40 (vcc, vdd) and its switch xsf, off after the handover (refoff = 1) | 1 | 0.16 | 0.08 | 0.35 | div40_wake deck (off_power_uw, schematic, `make bench B=div40_wake CORNER=C`, 2026-12-23); on, while the loop acquires: 10.79 / 8.67 / 13.55, div40 deck |
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
 | ckhalf (vcc), full rate | 1 | 11.53 | 9.12 | 14.54 | ckhalf deck (4.61 / 3.84 / 5.54 mA) |
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
-| sum | | 144.6 | 117.4 | 180.3 | |
+| sum | | 133.9 | 108.8 | 167.1 | (144.6 / 117.4 / 180.3 with div40 on) |
 
 
 The logic's power is not estimated (it is not placed and routed yet).
@@ -262,7 +263,8 @@ what is shared and the bench are in docs/two-lane-slice.md.
 | rxp_a, rxn_a, rxp_b, rxn_b | in | AC-coupled differential | each lane's data from its own channel |
 | refclk | in | CMOS, 125 MHz | the shared loop's reference |
 | sel | in | CMOS, static while a lane is acquired | refsel: 0 = lane a's Q clock to div40, 1 = lane b's |
-| rstref | in | CMOS | 1 = the shared div40 held in reset (the logic: while both lanes hold their dividers) |
+| refoff | in | CMOS | 1 = the shared div40's CML off (its rail switch open): while neither lane needs the loop (both handed over, or idle) |
+| rstref | in | CMOS | 1 = the shared div40 held in reset (the logic: while refoff is high; released 64 ns after refoff falls) |
 | up, dn | out | CMOS | the shared PFD's outputs, to the logic |
 | each lane's pins with _a or _b | | | as the single lane's (rext, calclk, trim, code, icp, en, rstdiv, half, idle; q, clk250, cmp) |
 | logic: reg_lane[1:0], reg_addr, reg_wdata, reg_we, reg_re, reg_rdata | in / out | CMOS | 0 lane a's registers, 1 lane b's, 2 the slice's (ID2 0xBE72, STATUS2, FLAGS2), 3 none (refused, flagged) |

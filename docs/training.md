@@ -84,8 +84,9 @@ eye 608 mV and 0.97 UI, 23.7 pJ/bit at 5 Gb/s (information, no row).
 
 **Idle on transistors.** Four rail switches (railsw: a 3000 um sg13_hv_pmos header of 150 units, its
 level shifter and an hv clamp to vss) feed the CTLE and the detector, each demux14 with the four
-cml2cmos of its outputs, and the CML dividers (xd25, xd125, div40) with ck1g25's cml2cmos; idle = 1
-opens them and clamps the rails. On in idle, and why (circuits/lane.spice's header): bias, term and
+cml2cmos of its outputs, and the CML dividers (xd25, xd125) with ck1g25's cml2cmos; idle = 1
+opens them and clamps the rails. div40's CML has a fifth switch of its own (refoff), which the logic holds
+open in idle as from every handover. On in idle, and why (circuits/lane.spice's header): bias, term and
 term_cal (the line stays terminated), the pump's bias, lpf, tune, centre_dac, the VCO, clkbuf and ckhalf
 (the VCO keeps running at its kept centring code, so wake needs no ring start; ckhalf, on vcc, takes
 about 11.5 mW of the idle power at tt, and moving it onto a switched rail is open), and the CMOS on vdd. The

@@ -20,9 +20,9 @@ its own div40 and PFD: the same circuit, one level deeper, with its ports, rows 
                   | ckq_a (Q clock)                                         | ckq_b
                   +------------------> refsel (sel) <-----------------------+
                                           | (the selected lane's Q clock, 5 GHz)
-                                        div40 (rstref) - pfd <- refclk 125 MHz -> up, dn
+                                        div40 (refoff, rstref) - pfd <- refclk 125 MHz -> up, dn
  logic (rtl/beryl_logic2.sv, 125 MHz): two beryl_lanectl (each lane's codes, pump, lock detect on its own
- word clock, PRBS checker) and the arbiter: sel, rstref; each lane's trim, code, icp, en, rstdiv, half, idle
+ word clock, PRBS checker) and the arbiter: sel, refoff, rstref; each lane's trim, code, icp, en, rstdiv, half, idle
 ```
 
 What is shared, and why (the header of circuits/lanes2.spice): the frequency acquisition, which a lane
@@ -57,7 +57,10 @@ the one not served last, lane a first), sets sel, waits 8 cycles for refsel and 
 frees the loop when the lane stops asking. Lock detect in LOCK, WAKELOCK and DATA counts the lane's own
 word clock (beryl_wordmon: clk250 / 2 at full rate, clk250 at half rate, the VCO / 40 as fdiv is, in Gray
 code into clk's domain) in place of the PFD's dn edges, so the lane not holding the loop keeps its lock
-detect. rstref, the shared div40's reset, falls with the first lane's release of its dividers. Bad input:
+detect. The shared div40's CML sits on a rail switch of its own (refoff, circuits/lanes2.spice's header):
+refoff = 1 while neither lane needs the loop (both handed over, or idle), and rstref, the shared div40's
+reset, high with it and released 64 ns after refoff falls (the interface agreed with the logic for issue
+25). Bad input:
 a code written for a lane (TRIM_OVR, CODE_OVR, ICP_OVR) while it holds the shared loop, and any access at
 lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); a grant that
 arrives while a lane is not asking is ignored and flagged (the lane's FLAGS[11]); two lanes asking at once
@@ -107,13 +110,17 @@ ports that share a parameter's name within 1000 characters.
 
 What the sharing saves. Device area (`python3 -m beryl.views.devarea`: the devices' own area, MOS gates,
 resistor and MIM bodies, summed through every level; a layout is several times it): one lane's reference
-loop is div40 2562 um2 (70 HBT emitters) and the PFD 7.5 um2; refsel is 423 um2 (35 emitters). Two single
-lanes hold 182 571 um2 of devices, the slice 180 424 um2: the shared loop saves 2147 um2 (1.2 %), one
-div40 and PFD less and one refsel more. Power at tt, transistors: the slice 284.2 mW (14.211 pJ/bit over
+loop is div40 2562 um2 (70 HBT emitters), the PFD 7.5 um2 and div40's rail switch (railsw, refoff) 5003
+um2 (3600 um2 of it the switch's MIM decoupling, as on the lane's other switched rails, which carry 8 mA to
+div40's 4.2 mA); refsel is 423 um2 (35 emitters). Two single lanes hold 192 577 um2 of devices, the slice
+185 427 um2: the shared loop saves 7150 um2 (3.7 %), one div40, PFD and rail switch less and one refsel
+more (182 571 and 180 424 um2, 1.2 %, before div40's rail switch). Power at tt, transistors: the slice 284.2 mW (14.211 pJ/bit over
 20 Gb/s, above), two single lanes 289.4 mW (14.473 pJ/bit each at 10 Gb/s, the lane bench of the same
 netlists): 5.2 mW (1.8 %) less, as the block decks predict (div40 10.79 mW and the PFD 0.05 mW less, refsel
 5.2 mW more: 5.6 mW, docs/block-benches.md). Small, since a lane's reference loop is a small part of it;
 the rest of each lane (its clock recovery, data path and demultiplexers) is what a lane needs of its own.
+These power figures are from before the shared div40 got its rail switch; the slice's bench now runs with
+the shared loop off (refoff = 1, both lanes handed over) and has not been run since.
 
 What is not modelled: the supplies are the bench's ideal sources, one vcc and one vdd for both lanes and
 the shared loop, so no supply or ground impedance, no package, no coupling through a shared rail or the
