@@ -15,8 +15,8 @@
 * div40 on the div40 bench's 5 GHz level-C clock; schematic; fast / tt / slow):
 *   into off: vsw_f below vcc / 10 4.7 / 6.0 / 8.6 ns after refoff rises.
 *   off: div40 and xsf draw 0.35 / 0.16 / 0.076 mW (against 13.55 / 10.79 / 8.67 mW on, the div40 deck):
-*   from vcc 1.1 / 0.19 / 9.3 nA (the switch's leakage); from vdd 279 / 132 / 67 uA, div40's converter
-*   and CMOS part (on: 272 / 233 / 210 uA), the rest.
+*   from vcc 1.1 / 0.19 / 9.3 nA (the switch, off); from vdd 279 / 132 / 67 uA, div40's converter and
+*   CMOS part (on: 272 / 233 / 210 uA), nearly all of it; the switch's input inverter under 0.2 nA.
 *   wake: vsw_f within twice its drop (8.5 / 9.2 / 11.1 mV) of vcc 3.3 / 3.9 / 5.2 ns after refoff falls;
 *   with rstref released 64 ns after that, fdiv's first rising edge 9.4 / 5.6 / 10.9 ns after the release
 *   and its first good edge (every period from it 40 input cycles, to the run's end: 4 to 5 periods)
@@ -29,18 +29,19 @@
 * What stays on with the loop off, and what conducts into the dead rail (the same bench):
 *   div40's inputs ckp/ckn (clkbuf's ckq, on) go into xd1's latch clock pairs; their DC current from the
 *   clock falls from the pairs' base current, 0.60 / 1.14 / 2.60 uA on, to 0.021 / 0.027 / 0.044 uA off,
-*   and the current out of div40's CML into the clamped rail is under 0.26 uA (slow; the rail stays
-*   under 0.02 mV), so no current flows from a block that is on into the dead rail, as lanerx's header
-*   has it for its own switched rails. rstref and div2's half (tied to vdd) drive MOS gates only.
+*   and the current out of div40's CML into the clamped rail averages 0.039 / 0.046 / 0.26 uA (0.73 uA
+*   at its largest sample, slow) with the rail under 0.02 mV, so no current worth a figure flows from a
+*   block that is on into the dead rail, as lanerx's header has it for its own switched rails. rstref
+*   and div2's half (tied to vdd) drive MOS gates only.
 *   div40's CML-to-CMOS converter and its CMOS part are on vdd and stay powered: with xd2's outputs dead
 *   the coupling capacitors carry no signal, the CMOS part stops (fdiv static, no crossing while off) and
 *   the converter's self-biased inverters draw the vdd current above (more than the two first stages'
-*   25 uA each at tt: the stages after them sit near their threshold too). Open: the rail's fall is
+*   25 uA each at tt, so stages after them conduct too; not resolved further). Open: the rail's fall is
 *   carried by the coupling capacitors onto the first stages' gates, which go down to -0.71 / -0.66 /
 *   -0.62 V and are back above -0.1 V 5.2 / 6.7 / 9.1 ns after refoff rises: their PMOS see up to about
-*   2 V across the gate oxide (1.86 V at tt) for those ns at each power-down, the same fall that div40 saw
-*   on lanerx's vsw_k at each idle before; at wake they stay under vdd (at most 0.97 V, fast). A clamp on
-*   those gates is not simulated.
+*   2 V across the gate oxide (1.86 V at tt) for those ns at each power-down (div40 on lanerx's vsw_k
+*   saw a like fall at each idle before; not measured there); at wake they stay under vdd (at most
+*   0.97 V, fast). A clamp on those gates is not simulated.
 *   The PFD (CMOS on vdd) keeps taking refclk: with fdiv static its up output goes high at refclk's
 *   first edge and stays, dn stays low (the flops' reset needs both), and it draws 2.6 uW at tt from vdd
 *   (the pfd bench's pfd_static_uw, against pfd_power_uw 52 uW with both inputs running); up and dn are
