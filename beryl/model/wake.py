@@ -4,8 +4,11 @@ What idle is, as the lane's circuit holds it (circuits/lane.spice, its idle stat
 state, rtl/beryl_seq.sv): every code is kept in the logic's registers (trim, centring, pump) and stays
 on the lane's pins; the pump is off (en = 0), so vctl sits at vref through the lpf's resistor; the rail
 switches (railsw) take the supply from the CTLE, the detector, both CML demultiplexers, the CML-to-CMOS
-converters and the CML dividers (xd25, xd125, div40, which the logic also holds in reset), while bias,
-term, tune, centre_dac, the VCO and its clock buffers stay on. So the VCO free-runs at f_code(centre)
+converters and the lane's CML dividers (xd25, xd125, which the logic also holds in reset), and div40's own
+switch (refoff; rstref holds it in reset) is open, as it is from every handover on, while bias, term, tune,
+centre_dac, the VCO and its clock buffers stay on. Wake needs nothing of div40 and the PFD: the wake
+detector and lock detect count the lane's own word clock (rtl/beryl_lanectl.sv), so the reference loop stays
+off through it. So the VCO free-runs at f_code(centre)
 plus what the coarse node still holds and needs no restart at wake; the coarse state vlp (in volts of vctl;
 tune's coarse node, its output mirror's filtered gate, is its image) relaxes toward vref with tune's time
 constant tau, vlp - vref = v_lock exp(-t_idle / tau), which is the one piece

@@ -31,8 +31,9 @@ budget and power by block.
                                                                    +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf
                                      centre_dac (code) ------------------------------------------------+
              vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn
- logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle; q, clk250 -> 80 b, PRBS7 count; registers
+ logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle, refoff and rstref (div40's switch and reset); q, clk250 -> 80 b, PRBS7 count; registers
  idle: four railsw rail switches from vcc feed the CTLE and detector, each demux14 with its cml2cmos, and the CML dividers
+ refoff: a fifth railsw feeds div40, off from the handover on (lock detect counts the lane's word clock)
 ```
 
 ## Results
