@@ -25,7 +25,7 @@ LIMITS = ROOT / "signoff" / "lane.limits.toml"
 
 # Blocks that instantiate other blocks. signoff lists only leaf blocks as cells, so that a
 # block once drawn is replaced by its extraction; decks include these files themselves.
-PARENTS = ("term_cal", "hogge_pd", "div2", "div40", "ckhalf", "demux14", "lanerx", "lane", "lanes2")
+PARENTS = ("term_cal", "hogge_pd", "div2", "div2_lp", "div40", "ckhalf", "demux14", "lanerx", "lane", "lanes2")
 
 # Model files the kit keeps outside its corner libraries, which the lane needs (ESD diodes).
 EXTRA_MODELS = ("sg13g2_esd.lib",)

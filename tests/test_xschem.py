@@ -3,7 +3,7 @@
 equal a fresh netlist (signoff/lane.toml's [[rebuilt]] entries judge the same in signoff). Each netlist
 is also compared by netgen with the committed circuits/CELL.spice (beryl/views/xschemcheck.py), and the
 compare itself on deliberately changed copies of the committed files, each of which must fail.
-The parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lane) stay hand-written.
+The parents (term_cal, hogge_pd, div2, div2_lp, div40, ckhalf, demux14, lane) stay hand-written.
 """
 
 import re
@@ -48,7 +48,7 @@ def test_cell_lists_agree():
         assert (ROOT / "xschem" / f"{cell}.sym").is_file(), cell
 
 
-PARENTS = ["term_cal", "hogge_pd", "div2", "div40", "ckhalf", "demux14", "lanerx", "lane", "lanes2"]
+PARENTS = ["term_cal", "hogge_pd", "div2", "div2_lp", "div40", "ckhalf", "demux14", "lanerx", "lane", "lanes2"]
 
 
 @pytest.mark.parametrize("cell", ALL)

@@ -36,6 +36,7 @@ the lane is also in the whole-lane benches (benches/model.py --lane, benches/idl
 | clkbuf | circuits/clkbuf.spice | xschem/clkbuf.sch | layout/clkbuf.tcl | benches/clkbuf.sp | benches/datapath.py clkbuf, benches/clock.py | (the VCO's load: beryl/charac/vcosearch.py) |
 | ckhalf | circuits/ckhalf.spice | | | benches/ckhalf.sp | | |
 | div2 | circuits/div2.spice | | | benches/div2.sp | | |
+| div2_lp | circuits/div2_lp.spice | | | benches/div2_lp.sp, demux_chain.sp | | |
 | div40 | circuits/div40.spice | | | benches/div40.sp | | |
 | pfd | circuits/pfd.spice | xschem/pfd.sch, pfd_dff.sch | | benches/pfd.sp | | |
 | refsel | circuits/refsel.spice | xschem/refsel.sch | | benches/refsel.sp | benches/lanes2.py | |
