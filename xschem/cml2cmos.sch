@@ -49,7 +49,16 @@ T {Sizes:
   S1 loads rl1/2: rppd w=0.5 u l=23 u, about 12 kohm: 50 uA gives 0.6 V single-ended swing, the
     most the followers allow (vcc - (vcc - 0.6 - Vbe) = 1.45 V, under Vce 1.6 V) and a large
     signal for S3; the node carries about 8 fF (drain, follower base, 2 fF wire), 12 k x 8 fF
-    = 0.1 ns, a quarter of the 0.4 ns half period at 1.25 GHz.
+    = 0.1 ns, a quarter of the 0.4 ns half period at 1.25 GHz. Less S1 current was tried at slow
+    (cml2cmos bench on edited netlists, schematic, 2026-12-23; this design there: clock delay
+    420 / 401 ps rise / fall, duty 47.7 %, data delay 441 ps, data spread 34 ps, 144 uA from vcc):
+    a third of the tail and reference with loads three times as long (the same swing, RC near
+    0.3 ns) gave 620 / 528 ps, duty 38.5 %, data 716 ps, spread 122 ps, for 112 uA; half with
+    loads twice as long gave 523 / 490 ps, duty 45.9 %, data 580 ps, spread 59 ps, for 120 uA;
+    two thirds of the tail on these loads (0.4 V swing, ra shortened to match) gave 441 / 412
+    ps, duty 46.4 %, spread 46 ps and saved 6 uA from vcc but drew 3 uA more from vdd. The
+    converter takes 0.52 mW at tt (4.7 mW for the lane's nine); a third of S1 would save
+    about 0.9 mW for the lane at a 38.5 % duty cycle at slow, so S1 stays at 50 uA.
   followers and sinks: 40 uA each, ms1/2 lv NMOS w=1 u l=0.5 u mirrored 2:1 from mr (w=0.5 u
     l=0.5 u) at the replica's 20 uA. 40 uA slews the emitter and shifted nodes (about 15 fF with
     the bypass capacitor's plate and the S3 gate) by 0.6 V in about 0.2 ns on a falling edge,
