@@ -29,16 +29,19 @@
 *            cki_p rises). Its load is the clock pairs of 5 cml_latch_lp (xa*, xb*) and 12 fF of
 *            wire a side.
 *   k2p/k2n  1.25 GHz clock, level C, toggling just after each FALLING edge of ck (in the lane:
-*            div2 xd125 clocked on ck's falling edges, about 50 ps after them at tt). Its load
+*            div2_lp xd125 clocked on ck's falling edges, about 100 ps after them at tt, 128 ps
+*            slow, 81 ps fast: the div2_lp bench's k2_edge_ps; 50 ps when xd125 was a div2). Its load
 *            is the clock pairs of the 10 second-stage latches and 15 fF of wire a side.
 *   q0p..q3n 1.25 Gb/s data, level D, straight from the output latches' collectors (cml_latch_lp
 *            rppd loads): each output carries one cml2cmos input and the lane's wire (the bench:
-*            20 fF a side); they change about 117 ps (tt; 139 ps slow, 103 ps fast) after the
-*            falling edge of ck that raises k2, with k2 crossing 50 ps after that edge (demux14
-*            bench), all four within 1.2 ps of each other (3.3 ps at slow). With cml_latch in every
-*            place they changed at 74 / 80 / 69 ps: the slower cell costs 44 ps at tt (59 ps at
-*            slow) of the 400 ps before demux15 samples them at ck1g25 (demux_chain bench: setup at
-*            demux15's pins 311 / 289 / 329 ps, 356 / 356 / 364 ps before).
+*            20 fF a side); they change about 167 ps (tt; 188 ps slow, 153 ps fast) after the
+*            falling edge of ck that raises k2, with k2 crossing 100 ps after that edge (demux14
+*            bench), all four within 0.6 ps of each other (1.8 ps at slow); with k2 at 50 ps
+*            (xd125 a div2) 117 / 139 / 103 ps. With cml_latch in every place and k2 at 50 ps they
+*            changed at 74 / 80 / 69 ps. ck1g25, made from k2, moves with k2, so demux15's set-up
+*            does not lose the later k2 (demux_chain bench with xd125 a div2_lp: set-up at
+*            demux15's pins 319 / 308 / 333 ps, hold 462 / 457 / 459 ps; 311 / 289 / 329 ps of
+*            set-up with xd125 a div2, 356 / 356 / 364 ps with cml_latch in demux14).
 *            The 1:4 takes bits b(n) of the input in groups q0..q3 = b(4m+s) .. b(4m+s+3); the
 *            group phase s is set by k2's phase against the data.
 *
@@ -54,10 +57,14 @@
 *     Why the slow cell serves every stage (demux14 bench, the stage figures at tt / slow / fast;
 *     setup and hold at each latch's data input, track from its own output's last crossing to its
 *     sampling edge, each the smallest over the stage's latches and edges):
-*       second stage, k2 at 1.25 GHz, 400 ps a phase: the masters' input sa/sb settles 195 / 176 /
-*         209 ps before the edge (hold 200 / 216 / 189 ps) and they have followed it 160 / 129 / 181
-*         ps before it; the slaves' input 560 / 529 / 581 ps (hold 41 / 55 / 32 ps, their master's
-*         clock to output), followed 332 / 309 / 347 ps before.
+*       second stage, k2 at 1.25 GHz, 400 ps a phase, k2 crossing 100 ps after ck falls: the
+*         masters' input sa/sb settles 246 / 226 / 259 ps before the edge (hold 149 / 164 / 138 ps)
+*         and they have followed it 211 / 180 / 231 ps before it; the slaves' input 611 / 580 / 631
+*         ps (hold 40 / 54 / 32 ps, their master's clock to output), followed 332 / 310 / 347 ps
+*         before. With k2 where div2_lp puts it at each corner (128 ps slow, 81 ps fast; copies of
+*         the bench with that k2, no error): masters' setup 255 / 240 ps, hold 135 / 157 ps; slaves'
+*         setup 609 / 612 ps, hold 54 / 32 ps. (With k2 at 50 ps, xd125 a div2: masters' setup
+*         195 / 176 / 209 ps, hold 200 / 216 / 189 ps; slaves' 560 / 529 / 581, hold 41 / 55 / 32.)
 *       first stage, ck at 2.5 GHz, 5 Gb/s in: the masters' input (the bench's data, 100 ps either
 *         side of the edges) is followed 70.5 / 60.7 / 76.8 ps before the edge (with cml_latch: 86.5
 *         ps at slow), so the cell takes 29 / 39 / 23 ps of the 100 ps; the slaves' input settles
@@ -65,8 +72,9 @@
 *       With cml_latch everywhere (the same bench, slow): setup s1s 287, s2m 227, s2s 612 ps; hold
 *       s1s 18, s2m 173, s2s 20 ps; track s1m 86.5, s1s 177, s2m 212, s2s 370 ps. The slower cell
 *       gives up setup and track and gains hold (its clock to output is the next latch's hold).
-*     The eye at q0..q3 at the bench's sampling instants (500 ps after k2 rises): 0.275 / 0.252 /
-*     0.301 V (0.337 / 0.285 / 0.393 V with cml_latch), the outputs settling more slowly.
+*     The eye at q0..q3 at the bench's sampling instants (400 ps after k2 rises, k2 at 100 ps):
+*     0.271 / 0.260 / 0.278 V (with k2 at 50 ps, 500 ps after it: 0.275 / 0.252 / 0.301 V; 0.337 /
+*     0.285 / 0.393 V with cml_latch), the outputs settling more slowly.
 *   wire: 12 fF (120 um) a side on ck, which runs to five latches; 2 fF (20 um) on dp/dn;
 *     4 fF (40 um) a side on sa and sb, which run to the four second-stage latches of their
 *     stream; 15 fF (150 um) a side on k2, to ten latches; 2 fF on each latch-to-latch net.

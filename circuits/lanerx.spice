@@ -154,7 +154,7 @@ Cw_pqn pdq_n vss {15e-15*cap_cpara}
 * ---- dividers: ck25 (2.5 GHz at full rate, edges after pdi_p's rising edges) for the demultiplexers' first
 *      stages; k2 (1.25 GHz at full rate, edges after ck25's falling edges) for their second stages and demux15
 xd25 pdi_p pdi_n vdd rstdiv ck25p ck25n vsw_k vss div2
-xd125 ck25n ck25p vdd rstdiv k2p k2n vsw_k vss div2
+xd125 ck25n ck25p vdd rstdiv k2p k2n vsw_k vss div2_lp
 Cw_c25p ck25p vss {10e-15*cap_cpara}
 Cw_c25n ck25n vss {10e-15*cap_cpara}
 Cw_k2p k2p vss {15e-15*cap_cpara}

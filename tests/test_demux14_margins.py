@@ -16,15 +16,15 @@ from beryl import kit
 ROOT = Path(__file__).resolve().parent.parent
 
 # latch: (input net, output net, first sampling edge ps, period ps, stage), as demux14.spice wires them and
-# the bench clocks them (ck crossing up at 300 + 400 k ps and down at 500 + 400 k; k2 up at 950 + 800 m and
-# down at 1350 + 800 m)
+# the bench clocks them (ck crossing up at 300 + 400 k ps and down at 500 + 400 k; k2 up at 1000 + 800 m and
+# down at 1400 + 800 m)
 LATCHES = {
     "xa1": ("d", "a1", 300, 400, "s1m"), "xb1": ("d", "b1", 500, 400, "s1m"),
     "xa2": ("a1", "sa", 500, 400, "s1s"), "xb2": ("b1", "b2", 300, 400, "s1s"), "xb3": ("b2", "sb", 500, 400, "s1s"),
-    "xe1": ("sb", "e1", 950, 800, "s2m"), "xf1": ("sb", "f1", 1350, 800, "s2m"),
-    "xg1": ("sa", "g1", 950, 800, "s2m"), "xh1": ("sa", "h1", 1350, 800, "s2m"),
-    "xe2": ("e1", "q2", 1350, 800, "s2s"), "xf2": ("f1", "f2", 950, 800, "s2s"), "xf3": ("f2", "q0", 1350, 800, "s2s"),
-    "xg2": ("g1", "q3", 1350, 800, "s2s"), "xh2": ("h1", "h2", 950, 800, "s2s"), "xh3": ("h2", "q1", 1350, 800, "s2s"),
+    "xe1": ("sb", "e1", 1000, 800, "s2m"), "xf1": ("sb", "f1", 1400, 800, "s2m"),
+    "xg1": ("sa", "g1", 1000, 800, "s2m"), "xh1": ("sa", "h1", 1400, 800, "s2m"),
+    "xe2": ("e1", "q2", 1400, 800, "s2s"), "xf2": ("f1", "f2", 1000, 800, "s2s"), "xf3": ("f2", "q0", 1400, 800, "s2s"),
+    "xg2": ("g1", "q3", 1400, 800, "s2s"), "xh2": ("h1", "h2", 1000, 800, "s2s"), "xh3": ("h2", "q1", 1400, 800, "s2s"),
 }
 TOP = {"d", "q0", "q1", "q2", "q3"}          # nets at the bench's top level; the rest are inside xdut
 NETS = sorted({n for i, o, *_ in LATCHES.values() for n in (i, o)})
@@ -43,7 +43,7 @@ def crossings(rng):
     """Crossing times (ps) of one net: gaps of 60 to 900 ps, none within 3 ps of a bench clock edge."""
     out, t = [], 1500.0 + rng.uniform(0, 300)
     while t < 13300:
-        if min(abs((t - 100) % 200), 200 - abs((t - 100) % 200)) > 3 and min(abs((t - 150) % 200), 200 - abs((t - 150) % 200)) > 3:
+        if min(abs((t - 100) % 200), 200 - abs((t - 100) % 200)) > 3 and min(abs(t % 200), 200 - abs(t % 200)) > 3:
             out.append(round(t, 1))
         t += rng.uniform(60, 900)
     return out

@@ -10,12 +10,13 @@
 * vcc - 1.05 V (level C), ckp - ckn crossing upwards at 300 ps + k x 400 ps (the middle of the even
 * bits) and downwards at 500 ps + k x 400 ps (the middle of the odd bits).
 * k2: PULSE with 60 ps edges (0-100%), 0.3 V a side around vcc - 1.05 V (level C), k2p - k2n
-* crossing 50 ps after ck's falling crossings (about where the lane's shared divider xd125 puts
-* it at tt: the div2 bench's k2_edge_ps), upwards after the falling edges k = 1, 3, 5, ... of ck
-* (at 950 ps + m x 800 ps) and downwards after k = 2, 4, ...; low before 950 ps. After the rising
-* edge of k2 at k = 2m + 3 the outputs hold word m:
+* crossing 100 ps after ck's falling crossings (about where the lane's shared divider xd125, a
+* div2_lp, puts it at tt: the div2_lp bench's k2_edge_ps, 99.9 ps; 48.7 ps with the div2 it replaced),
+* upwards after the falling edges k = 1, 3, 5, ... of ck (at 1000 ps + m x 800 ps) and downwards
+* after k = 2, 4, ...; low before 1000 ps. After the rising edge of k2 at k = 2m + 3 the outputs
+* hold word m:
 *   q0, q1, q2, q3 = bit 4m+3, 4m+4, 4m+5, 4m+6,
-* which the bench samples at 2.2 ns + m x 800 ps (500 ps after that k2 edge), m = 0 .. 14.
+* which the bench samples at 2.2 ns + m x 800 ps (400 ps after that k2 edge), m = 0 .. 14.
 * Loads: each output pair carries 20 fF of wire a side (cparasitic) and one cml2cmos (the lane's
 * load), on their own vcc source (vccl), so dmx14_vcc_ma is the block's alone.
 *
@@ -28,7 +29,7 @@
 *   dmx14_eye_v      smallest |qp - qn| at the sampling instants, over q0..q3
 *   dmx14_swing_v    single-ended swing of q0p (max - min, 2 ns to 13.4 ns)
 *   dmx14_tq_ps      mean delay from ck's falling crossing (the one before k2's rise) to the
-*                    crossings of the outputs that change there (k2 crosses 50 ps after it)
+*                    crossings of the outputs that change there (k2 crosses 100 ps after it)
 *   dmx14_tq_max_ps  the largest such delay
 *   dmx14_skew_ps    largest spread of output crossing times at one edge (q0..q3 together)
 *   dmx14_vcc_ma     mean current from vcc (the block alone; the loads have their own supply)
@@ -60,8 +61,8 @@ vckcm ckcm 0 {vcc-1.05}
 vckp ckp ckcm PULSE(-0.15 0.15 280p 40p 40p 160p 400p)
 vckn ckn ckcm PULSE(0.15 -0.15 280p 40p 40p 160p 400p)
 * 1.25 GHz clock k2, level C
-vk2p k2p ckcm PULSE(-0.15 0.15 920p 60p 60p 340p 800p)
-vk2n k2n ckcm PULSE(0.15 -0.15 920p 60p 60p 340p 800p)
+vk2p k2p ckcm PULSE(-0.15 0.15 970p 60p 60p 340p 800p)
+vk2n k2n ckcm PULSE(0.15 -0.15 970p 60p 60p 340p 800p)
 
 * data, level D
 vdcm dcm 0 {vcc-0.15}
@@ -257,7 +258,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = xdut.e1n
     set vp = xdut.sbp
     set vn = xdut.sbn
-    let t0 = 950
+    let t0 = 1000
     let per = 800
     let st = 2
   end
@@ -266,7 +267,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = xdut.f1n
     set vp = xdut.sbp
     set vn = xdut.sbn
-    let t0 = 1350
+    let t0 = 1400
     let per = 800
     let st = 2
   end
@@ -275,7 +276,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = xdut.g1n
     set vp = xdut.sap
     set vn = xdut.san
-    let t0 = 950
+    let t0 = 1000
     let per = 800
     let st = 2
   end
@@ -284,7 +285,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = xdut.h1n
     set vp = xdut.sap
     set vn = xdut.san
-    let t0 = 1350
+    let t0 = 1400
     let per = 800
     let st = 2
   end
@@ -293,7 +294,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = q2n
     set vp = xdut.e1p
     set vn = xdut.e1n
-    let t0 = 1350
+    let t0 = 1400
     let per = 800
     let st = 3
   end
@@ -302,7 +303,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = xdut.f2n
     set vp = xdut.f1p
     set vn = xdut.f1n
-    let t0 = 950
+    let t0 = 1000
     let per = 800
     let st = 3
   end
@@ -311,7 +312,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = q0n
     set vp = xdut.f2p
     set vn = xdut.f2n
-    let t0 = 1350
+    let t0 = 1400
     let per = 800
     let st = 3
   end
@@ -320,7 +321,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = q3n
     set vp = xdut.g1p
     set vn = xdut.g1n
-    let t0 = 1350
+    let t0 = 1400
     let per = 800
     let st = 3
   end
@@ -329,7 +330,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = xdut.h2n
     set vp = xdut.h1p
     set vn = xdut.h1n
-    let t0 = 950
+    let t0 = 1000
     let per = 800
     let st = 3
   end
@@ -338,7 +339,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set on = q1n
     set vp = xdut.h2p
     set vn = xdut.h2n
-    let t0 = 1350
+    let t0 = 1400
     let per = 800
     let st = 3
   end

@@ -1,7 +1,7 @@
 * demux_chain bench: the lane's demultiplexer chain whole: one 10 Gb/s PRBS7 stream split as the lane's
 * hogge_pd splits it into od and ev (5 Gb/s each, level D) -> two demux14 -> eight cml2cmos -> demux15
 * d_0..d_7 (d_2j = odd q_j, d_2j+1 = even q_j, as the lane wires them), with the lane's shared
-* 1.25 GHz divider: one div2 (xd125) clocked on the 2.5 GHz clock's falling edges, whose k2 drives
+* 1.25 GHz divider: one div2_lp (xd125) clocked on the 2.5 GHz clock's falling edges, whose k2 drives
 * both demux14 and, through a fifth cml2cmos on k2 inverted (k2n to its + input), ck1g25 for demux15.
 * Written by benches/stimulus/cml.py from benches/stimulus/demux_chain.template.sp; edit those.
 *
@@ -12,8 +12,8 @@
 *   as hogge_pd's do). Bench clock ckp - ckn (level C, standing in for the lane's ck25) crossing
 *   upwards at 300 ps + k x 400 ps and downwards at 500 ps + k x 400 ps, the middle of the bits.
 * Reset: xd125's rst (standing in for the lane's rstdiv) = vdd through the operating point and to
-*   0.3 ns, falling by 0.35 ns; xd125 then divides from its reset state (div2's header), with k2's
-*   first edge falling, at about 1.5 ns.
+*   0.3 ns, falling by 0.35 ns; xd125 then divides from its reset state (div2_lp's header: in its bench
+*   the first edge, op falling, came 0.78 to 0.92 ns after rst fell, not measured here).
 *   No .ic anywhere in the chain: the word phase comes from the reset and from demux15's own divider.
 * demux15 has its own supply vdd15, which the bench holds at 0 for 0.2 ns and ramps to vdd by
 *   0.7 ns: with the whole chain powered at t = 0 ngspice found no operating point (see
@@ -43,7 +43,7 @@
 *                   800 ps period before)
 .include header.spice
 .include cells.spice
-.include circuits/div2.spice
+.include circuits/div2_lp.spice
 .include circuits/demux14.spice
 
 vsup vcc 0 {vcc}
@@ -72,7 +72,7 @@ vevn evn dcm PWL(
 + )
 
 * the shared 1.25 GHz divider: its edges follow ck's falling edges (its ckp on ckn)
-xd125 ckn ckp vdd rst k2p k2n vcc 0 div2
+xd125 ckn ckp vdd rst k2p k2n vcc 0 div2_lp
 xwk2p k2p 0 cparasitic c=15f
 xwk2n k2n 0 cparasitic c=15f
 xdmo odp odn ckp ckn k2p k2n qo0p qo0n qo1p qo1n qo2p qo2n qo3p qo3n vcc 0 demux14

@@ -72,7 +72,7 @@ route or site. These two rules go into every helper's brief.
 
 | path | what |
 |---|---|
-| circuits/NAME.spice | one block a file; subcircuit names and port order as in the blocks-and-ports table. The seventeen leaf cells (signoff/lane.toml's [library] cells) are generated from their xschem schematics by `make netlist` and committed (do not edit them: edit the sheet); the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lanerx, and the tops lane and lanes2) are hand-written SPICE; refsel, the two-lane slice's own leaf cell, is netlisted from its sheet the same way and rebuilt in signoff/lanes2.toml |
+| circuits/NAME.spice | one block a file; subcircuit names and port order as in the blocks-and-ports table. The seventeen leaf cells (signoff/lane.toml's [library] cells) are generated from their xschem schematics by `make netlist` and committed (do not edit them: edit the sheet); the parents (term_cal, hogge_pd, div2, div2_lp, div40, ckhalf, demux14, lanerx, and the tops lane and lanes2) are hand-written SPICE; refsel, the two-lane slice's own leaf cell, is netlisted from its sheet the same way and rebuilt in signoff/lanes2.toml |
 | xschem/CELL.sch, CELL.sym | each leaf block's source: an xschem schematic and symbol on the kit's symbols (nested cells such as vco_stage as their own), whose text blocks carry the notes (ports, topology, sizes and their reasons). `make netlist` writes circuits/CELL.spice (and build/xschem/CELL.spice) with xschem in batch behind a generated-file header; `make xschem-build` writes build/xschem/ only, which signoff's [[rebuilt]] (signoff/lane.toml) compares with the committed files; `make xschem-check` compares build/xschem/ with circuits/CELL.spice, or XSCHEM_REF=DIR, through netgen (beryl/views/xschemcheck.py, xschem/compare_setup.tcl) |
 | benches/NAME.sp | a block's own plain ngspice deck; `make bench B=NAME CORNER=tt` runs it |
 | benches/NAME.py | a command bench of signoff/lane.toml: model.py (the model bench, and with --lane the lane bench), term, pad, vco, logic, flow, idle, detector, clock; and of signoff/lanes2.toml: lanes2.py; logic_cases.py judges some of the logic bench's cases (`make logic-prbs`, the command of the logic's planted fault) |
@@ -92,7 +92,7 @@ A block deck is a plain ngspice deck that starts
     * title
     .include header.spice
     .include cells.spice
-    .include circuits/hogge_pd.spice      (only for a parent block: term_cal, hogge_pd, div2, div40, ckhalf, demux14, lane)
+    .include circuits/hogge_pd.spice      (only for a parent block: term_cal, hogge_pd, div2, div2_lp, div40, ckhalf, demux14, lane)
 
 and prints its figures as `name = number` (`.meas`, or `print`/`echo` in `.control`). `make bench B=NAME
 CORNER=tt` (or `python3 -m beryl.bench benches/NAME.sp --corner tt`) writes the corner's model header (the same
@@ -137,6 +137,7 @@ HBTs and resistors there.
 | vco | ifine, icoarse, icentre: currents into pins that the VCO holds at 0.3 to 0.8 V | ip/in/qp/qn: D |
 | clkbuf | D (from the VCO) | C |
 | div2 | ck: C; half: CMOS (1 = dividing); rst: CMOS (1 = reset) | C |
+| div2_lp | as div2 (the lane's xd125, 2.5 GHz in) | C |
 | ckhalf | cki, ckq: C (5 GHz); half: CMOS (1 = divided by 2); rst: CMOS (1 = divider reset) | C (5 GHz, or 2.5 GHz I/Q) |
 | div40 | ck: C; rst: CMOS (1 = reset) | fdiv: CMOS |
 | demux14 | d: D; ck: C at 2.5 GHz; k2: C at 1.25 GHz | D |
@@ -196,18 +197,19 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
   od bits; it clocks both demux14's first stages. Each demux14 splits its 5 Gb/s stream on both edges of ck25,
   then splits again on both edges of the 1.25 GHz clock k2: q0..q3 at 1.25 Gb/s, q0 the earliest bit of a
   group of four.
-- One second div2 (xd125), clocked on ck25's falling edges (its ckp on ck25n), gives k2, whose edges follow
-  ck25's falling edges, the middle of the demux14 first stages' 2.5 Gb/s bits. k2 drives the second stages
-  of both demux14 and, inverted (k2n to the converter's + input), the cml2cmos that makes ck1g25 for
-  demux15: the demux14 outputs change just after k2 rises, and ck1g25 rises half a 1.25 GHz period later,
-  in the middle of the d bits (benches/demux_chain.sp: about 355 ps of set-up and 410 to 430 ps of hold
-  at demux15's pins at the three corners). The even and odd streams and demux15 share one divider, so no
+- One low-current divide-by-2, div2_lp (xd125: div2's ring on cml_latch_lp), clocked on ck25's falling edges
+  (its ckp on ck25n), gives k2, whose edges follow ck25's falling edges (about 100 ps after them at tt), near
+  the middle of the demux14 first stages' 2.5 Gb/s bits. k2 drives the second stages of both demux14 and,
+  inverted (k2n to the converter's + input), the cml2cmos that makes ck1g25 for demux15: the demux14 outputs
+  change just after k2 rises, and ck1g25 rises half a 1.25 GHz period later, in the middle of the d bits
+  (benches/demux_chain.sp: 308 to 333 ps of set-up and 457 to 462 ps of hold at demux15's pins at the three
+  corners). The even and odd streams and demux15 share one divider, so no
   relative phase of dividers can interleave the bits wrongly.
 - Eight cml2cmos turn the demux outputs into d_0..d_7, d_k the k-th bit of each group of eight
   (d_2j = odd q_j, d_2j+1 = even q_j: od holds the earlier bit of each pair). demux15 gathers five groups into q_0..q_39 at 250 MHz, q_0 the earliest.
 - div40 on ckq gives 125 MHz for the PFD against the bench reference.
 - The dividers (xd25, xd125 and div40's two div2) have a reset, the lane's `rstdiv` (CMOS, from the logic):
-  while it is 1 each div2 holds op high (hv PMOS pins hold one output of each latch at the rail), and
+  while it is 1 each div2 (and div2_lp) holds op high (hv PMOS pins hold one output of each latch at the rail), and
   about 0.9 ns after it falls they divide from that state. The logic holds rstdiv high until the VCO runs and
   drops it once; the lane bench holds it high through the DC operating point, which then converges with
   the dividers held (docs/failures/lane-divider-reset-operating-point.md), and drops it at 0.3 ns. Their

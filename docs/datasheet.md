@@ -236,7 +236,8 @@ attempt 4).
 | vco (vcc) | 1 | 35.51 | 29.62 | 43.31 | vco bench (the whole run above: 14.20 / 12.47 / 16.50 mA from vcc at lock) |
 | tune and centre_dac (vdd) | 1 | 1.06 | 0.86 | 1.35 | vco bench (the whole run above: 0.881 / 0.755 / 1.068 mA from vdd) |
 | clkbuf (vcc) | 1 | 10.82 | 8.35 | 13.83 | clkbuf deck |
-| div2 (vcc): xd25, xd125 | 2 | 10.52 | 8.44 | 13.21 | div2 deck |
+| div2 (vcc): xd25 | 1 | 5.26 | 4.22 | 6.60 | div2 deck |
+| div2_lp (vcc): xd125 | 1 | 2.42 | 1.95 | 3.04 | div2_lp deck, 2026-12-23 (0.970 / 0.821 / 1.157 mA with the lane's k2 load; 5.26 / 4.22 / 6.60 mW when xd125 was a div2) |
 | demux14 (vcc), fifteen cml_latch_lp | 2 | 12.40 | 10.10 | 15.43 | demux14 deck, 2026-12-23 (2.479 / 2.126 / 2.939 mA; 36.44 / 29.56 / 45.51 mW with fifteen cml_latch) |
 | cml2cmos (vcc, vdd) | 9 | 4.69 | 3.86 | 6.04 | cml2cmos deck |
 | demux15 (vdd) | 1 | 1.01 | 0.90 | 1.14 | demux15 deck |
@@ -246,8 +247,10 @@ attempt 4).
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
 | sum | | 144.6 | 117.4 | 180.3 | |
 
-The sum is of the rows before demux14 took cml_latch_lp (its old 36.44 / 29.56 / 45.51 mW); with the demux14
-row above it is 120.6 / 97.9 / 150.2 mW. The lane bench has not been run with the new demux14.
+The sum is of the rows before demux14 took cml_latch_lp (its old 36.44 / 29.56 / 45.51 mW) and before xd125
+became a div2_lp (a div2's 5.26 / 4.22 / 6.60 mW); with the demux14 row above it is 120.6 / 97.9 / 150.2 mW,
+and with the div2_lp row too 117.8 / 95.6 / 146.6 mW. The lane bench has not been run with the new demux14
+or with div2_lp.
 
 
 The logic's power is not estimated (it is not placed and routed yet).
