@@ -79,10 +79,11 @@ set_input_delay -clock clk -min 0.3 $reg_in
 set_output_delay -clock clk -max 3.0 [get_ports {reg_rdata[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {reg_rdata[*]}]
 
-# Lane controls (calclk, trim, code, icp, en, rstdiv, half, idle, locked): levels that the lane's
+# Lane controls (calclk, trim, code, icp, en, rstdiv, half, idle, locked, and the reference loop's refoff and
+# rstref, its power controller's registered levels to div40's rail switch and reset): levels that the lane's
 # blocks take whenever they come (calclk clocks the StrongARM, whose answer comes back on cmp through a
 # synchroniser); a budget of 2.0 ns of the 8 ns for the wires to the blocks, nothing held.
-set lane_out [get_ports {calclk trim[*] code[*] icp[*] en rstdiv half idle locked}]
+set lane_out [get_ports {calclk trim[*] code[*] icp[*] en rstdiv half idle locked refoff rstref}]
 set_output_delay -clock clk -max 2.0 $lane_out
 set_output_delay -clock clk -min 0.0 $lane_out
 

@@ -53,9 +53,9 @@ set_input_delay -clock clk -max 3.0 $reg_in
 set_input_delay -clock clk -min 0.3 $reg_in
 set_output_delay -clock clk -max 3.0 [get_ports {reg_rdata[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {reg_rdata[*]}]
-# each lane's controls and the slice's levels (the refusals; sel, rstref and grant to refsel and div40)
+# each lane's controls and the slice's levels (the refusals; sel, refoff, rstref and grant to refsel and div40)
 set lane_out [get_ports {calclk_* trim_*[*] code_*[*] icp_*[*] en_* rstdiv_* half_* idle_* locked_* \
-                         refused[*] sel rstref grant[*]}]
+                         refused[*] sel refoff rstref grant[*]}]
 set_output_delay -clock clk -max 2.0 $lane_out
 set_output_delay -clock clk -min 0.0 $lane_out
 # each lane's recovered data from its demux15

@@ -1,23 +1,22 @@
 // beryl_lanectl: one receiver lane's control logic: its registers (beryl_regs), sequencer (beryl_seq),
 // termination calibration, frequency acquisition, lock detect, pump code, and its recovered-data domain
 // (the last 1:2 and the PRBS checker). The single lane's top, beryl_logic, is one of these with its own
-// reference loop (grant tied high); the two-lane slice's, beryl_logic2, is two of them and the shared
-// loop's arbiter. It runs at 125 MHz on clk, derived from the 125 MHz reference; the PRBS checker and the
-// last 1:2 run on the lane's recovered clock clk250, which is not synchronous with it (the data may be
-// 300 ppm off).
+// reference loop and that loop's power controller (beryl_refpwr: grant is its ready); the two-lane slice's,
+// beryl_logic2, is two of them, the shared loop's arbiter and its power controller. It runs at 125 MHz on
+// clk, derived from the 125 MHz reference; the PRBS checker and the last 1:2 run on the lane's recovered
+// clock clk250, which is not synchronous with it (the data may be 300 ppm off).
 //
 // Lane pins (circuits/lane.spice's and circuits/lanerx.spice's, CMOS at vdd): trim[k] = trim_k, calclk,
 // cmp (term_cal); code[k] = code_k (centre_dac); icp[k] = icp_k, en (cp); q[k] = q_k, clk250 (demux15);
-// rstdiv (the dividers' reset, 1 = held); half (5 Gb/s mode) and idle (the idle power-down) for the lane's
-// mode pins; up, dn from the reference loop's PFD (the lane's own, or the slice's shared one).
+// rstdiv (the word clock's dividers' reset, 1 = held); half (5 Gb/s mode) and idle (the idle power-down)
+// for the lane's mode pins; up, dn from the reference loop's PFD (the lane's own, or the slice's shared
+// one). The reference loop's own pins (refoff, rstref) are its power controller's, in the tops.
 //
-// SHARED_LOOP chooses what lock detect counts:
-//   0  the lane's own loop (beryl_logic): lock detect and the wake path's detector count the PFD's dn
-//      edges (beryl_pfdmon), as acquisition does
-//   1  the loop shared (beryl_logic2): they count the lane's own word clock instead (beryl_wordmon:
-//      clk250 / 2 at full rate, clk250 at half rate, 125 MHz at lock as fdiv is), so that a lane in LOCK,
-//      WAKELOCK or DATA needs nothing of the shared loop; the PFD's counts serve only PFDWAIT and
-//      acquisition, which run only under grant
+// Lock detect and the wake path's detector count the lane's own word clock (beryl_wordmon: clk250 / 2 at
+// full rate, clk250 at half rate, 125 MHz at lock as fdiv is), in the single lane and in the slice alike,
+// so that a lane in LOCK, WAKELOCK or DATA needs nothing of the reference loop, which is then powered down;
+// the PFD's counts serve only PFDWAIT and acquisition, which run only under grant. (Until issue 25 the
+// single lane's counted the PFD's dn edges, a parameter SHARED_LOOP choosing; that path is gone.)
 // The loop's request and grant: the lane asks for the loop (req) from the end of its power-up wait
 // through PFDWAIT, CAL and ACQ, and waits for grant before PFDWAIT and while in ACQ (beryl_seq); a grant
 // that arrives while it is not asking is ignored and flagged (FLAGS[11], beryl_seq's header).
@@ -25,7 +24,7 @@
 // Clock domains and crossings:
 //   clk     everything but what follows
 //   up, dn  a 4-bit Gray counter each (beryl_pfdmon), into clk through two-flop synchronisers
-//   clk250  beryl_demux12, beryl_prbs7chk (and beryl_wordmon's count with SHARED_LOOP); reset by
+//   clk250  beryl_demux12, beryl_prbs7chk, beryl_wordmon's count; reset by
 //           beryl_rstsync; the PRBS counts reach clk by a request/acknowledge snapshot (beryl_snapshot),
 //           in_sync by a two-flop synchroniser, the counters' clear from clk by a toggle
 //           (beryl_pulsesync), beryl_wordmon's Gray count through two-flop synchronisers
@@ -53,8 +52,7 @@ module beryl_lanectl
     parameter int ACQ_WIN      = 2048,
     parameter int ACQ_WIN_FINE = 8192,
     parameter int LOCK_WIN     = 2048,
-    parameter int WAKE_WIN     = 128,
-    parameter bit SHARED_LOOP  = 1'b0   // 1: lock detect on the lane's word clock (above)
+    parameter int WAKE_WIN     = 128
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -84,7 +82,7 @@ module beryl_lanectl
     input  logic [39:0] q,
     output logic [79:0] q80,
     output logic        q80_valid,
-    // the shared reference loop: req, the lane asks for it; grant, it holds it
+    // the reference loop: req, the lane asks for it; grant, it holds it (and it is powered up)
     input  logic        grant,
     output logic        req
 );
@@ -213,12 +211,7 @@ module beryl_lanectl
 
   beryl_sync2 #(.W(1)) u_sync_prbs (.clk(clk), .rst_n(rstc_n), .d(sync250), .q(prbs_sync));
 
-  // ---- what lock detect counts: the PFD's dn edges with the lane's own loop, the lane's own word clock
-  //      at 125 MHz when the loop is shared (the loop is then the lane's only while it acquires)
-  if (SHARED_LOOP) begin : g_wordmon
-    beryl_wordmon u_wordmon (
-        .clk(clk), .rstc_n(rstc_n), .clk250(clk250), .rst250_n(rst250_n), .half(half), .step(lock_step));
-  end else begin : g_pfd
-    assign lock_step = dn_step;
-  end
+  // ---- what lock detect and the wake detector count: the lane's own word clock at 125 MHz
+  beryl_wordmon u_wordmon (
+      .clk(clk), .rstc_n(rstc_n), .clk250(clk250), .rst250_n(rst250_n), .half(half), .step(lock_step));
 endmodule

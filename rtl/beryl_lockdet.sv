@@ -1,11 +1,14 @@
-// beryl_lockdet: lock detect from the PFD's cycle slips, counted over windows of WIN cycles of clk.
+// beryl_lockdet: lock detect from cycle slips, counted over windows of WIN cycles of clk. Its input (dn_step)
+// is beryl_wordmon's count of the lane's own word clock at the rate of fdiv (VCO / 40) against clk, read as
+// the PFD's dn edges were read (until issue 25 the single lane's lock detect counted the PFD's dn edges
+// themselves; both tops now count the word clock, so the reference loop can be off after the handover).
 //
 // With the phase detector driving the loop, the VCO follows the data, which may be 300 ppm off the
 // reference: fdiv then slips 0.61 cycles per 2048 reference cycles, so a window of 2048 holds 0 or 1
 // slip (up to 488 ppm). Out of lock the VCO sits near its free-running frequency, whose error is
 // larger (the centring residual, up to half a step, 0.3 to 0.6%: 6 to 12 slips a window; a step
-// beyond the hold range, tens). Per window (from beryl_pfdmon's dn steps): the slow slips are the
-// deficit WIN - (dn edges); the fast slips are the cycles with two dn edges (see beryl_pfdmon). A
+// beyond the hold range, tens). Per window (from beryl_wordmon's steps): the slow slips are the
+// deficit WIN - (counts); the fast slips are the cycles with two counts (beryl_wordmon). A
 // window is good when both are at most TOL: with TOL = 1, a VCO more than 0.1% (4.9 MHz) from
 // 5 GHz fails it. So lock detect says the loop holds the VCO at the data's rate, near the
 // reference's; that the data are sampled inside the eye is the PRBS checker's to show.
@@ -17,7 +20,7 @@
 // in any other lock. slow_slips and fast_slips hold the last window's counts (saturated) for the
 // registers.
 //
-// The same module, with other parameters, is the wake path's short confirmation in beryl_logic
+// The same module, with other parameters, is the wake path's short confirmation in beryl_lanectl
 // (WIN = 128, TOL = 1, GOOD = 1, preset tied low): 300 ppm gives 0.04 slips in 128 cycles (0 or 1,
 // up to 7800 ppm), so a loop that holds the data passes its first window; a VCO more than
 // 2 / 128 (1.6 %, 78 MHz, beyond the loop's hold range, 57 to 74 MHz at the three corners) from

@@ -1,9 +1,9 @@
 // beryl_logic2: the two-lane slice's control logic, top level (circuits/lanes2.spice: two receiver lanes,
 // a and b, and one reference loop, refsel, div40 and PFD, shared between them). Two beryl_lanectl, the
 // single lane's logic (each lane's registers, sequencer, calibration, acquisition, lock detect, pump code
-// and PRBS checker, kept apart), with SHARED_LOOP 1 (lock detect on the lane's own word clock), and the
-// shared loop's arbiter. It runs at 125 MHz on
-// clk, derived from the reference, as beryl_logic does; each lane's clk250 is its own domain.
+// and PRBS checker, kept apart; lock detect on each lane's own word clock), the shared loop's arbiter and
+// its power controller (beryl_refpwr, as the single lane's). It runs at 125 MHz on clk, derived from the
+// reference, as beryl_logic does; each lane's clk250 is its own domain.
 //
 // The arbiter: a lane asks for the loop (req, beryl_seq) from the end of its power-up wait through PFDWAIT,
 // CAL and ACQ. With the loop free, a lane that asks is chosen (both asking at once: the one not served
@@ -13,9 +13,13 @@
 // PFDWAIT wait (beryl_seq), while its lock detect, in LOCK, WAKELOCK and DATA, counts its own word clock.
 // sel changes only while neither lane holds grant, so a lane under acquisition always counts its own VCO;
 // refsel keeps the lane carrying data at the same load whichever is selected (its sheet).
-// rstref, the shared div40's reset, is high while both lanes hold their dividers (rstdiv) and falls with
-// the first lane's release; it is registered, so it never glitches when one lane's rstdiv rises as the
-// other's falls.
+// The shared loop's power (beryl_refpwr, its header): refoff (1 = div40's CML stages off, their rail switch
+// open) and rstref (1 = div40 held in reset) are high whenever neither lane asks; when either asks, refoff
+// falls, rstref REF_WAKE cycles later and ready REF_RUN cycles after that. The arbiter's grant reaches
+// the lanes gated by ready, so a lane chosen while the loop powers up waits for it (its SEL_SETTLE runs
+// meanwhile); both lanes asking while it powers up are held and then served in turn as above; once both
+// are handed over (LOCK, DATA and after) the loop is off again. (Until issue 25, rstref fell with the first
+// lane's rstdiv and the loop ran throughout.)
 //
 // Register bus: reg_lane chooses the register file, reg_addr the register in it (reg_we, reg_re, reg_rdata
 // as beryl_regs: sampled on clk's rising edge, rdata valid from the edge after re):
@@ -23,6 +27,7 @@
 //   reg_lane 1   lane b's registers
 //   reg_lane 2   the slice's: 0x00 ID2 RO 0xBE72
 //                             0x01 STATUS2 RO [0] grant a [1] grant b [2] sel [3] rstref [4] req a [5] req b
+//                                  [6] refoff [7] ready (the loop powered up)
 //                             0x02 FLAGS2 W1C sticky, write 1 to clear: [0] an access at lane index 3 was
 //                                  refused [1] a code written for lane a while it held the shared loop
 //                                  was refused [2] the same for lane b
@@ -37,7 +42,9 @@
 module beryl_logic2
   import beryl_pkg::*;
 #(
-    parameter int SEL_SETTLE = 8       // cycles from sel's change to grant: refsel and div40 settle in ns
+    parameter int SEL_SETTLE = 8,      // cycles from sel's change to grant: refsel and div40 settle in ns
+    parameter int REF_WAKE   = 8,      // the shared loop's power-up (beryl_refpwr's header)
+    parameter int REF_RUN    = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -53,6 +60,7 @@ module beryl_logic2
     input  logic        up,
     input  logic        dn,
     output logic        sel,
+    output logic        refoff,
     output logic        rstref,
     output logic [1:0]  grant,
     // lane a
@@ -93,6 +101,8 @@ module beryl_logic2
   logic [15:0] slice_rdata;
   logic [2:0]  flags;
   logic [1:0]  start2;           // START2's pulses, one a lane
+  logic [1:0]  held;             // the arbiter's choice: the lane that holds the loop once it is up
+  logic        ready;            // the shared loop is powered up (beryl_refpwr)
 
   beryl_rstsync u_rstc (.clk(clk), .rst_n(rst_n), .rst_n_sync(rstc_n));
 
@@ -112,7 +122,7 @@ module beryl_logic2
         lane_q <= reg_lane;
         case (reg_addr)
           5'h00:   slice_rdata <= 16'hBE72;
-          5'h01:   slice_rdata <= {10'd0, req[1], req[0], rstref, sel, grant[1], grant[0]};
+          5'h01:   slice_rdata <= {8'd0, ready, refoff, req[1], req[0], rstref, sel, grant[1], grant[0]};
           5'h02:   slice_rdata <= {13'd0, flags};
           default: slice_rdata <= 16'd0;
         endcase
@@ -135,18 +145,21 @@ module beryl_logic2
   end
   assign refused = flags;
 
-  // ---- the shared loop's arbiter
+  // ---- the shared loop's power, and its arbiter (grant: its choice once the loop is up)
+  beryl_refpwr #(.REF_WAKE(REF_WAKE), .REF_RUN(REF_RUN)) u_refpwr (
+      .clk(clk), .rst_n(rstc_n), .req(req[0] || req[1]), .refoff(refoff), .rstref(rstref), .ready(ready));
+
+  assign grant = held & {2{ready}};
+
   always_ff @(posedge clk or negedge rstc_n) begin
     if (!rstc_n) begin
       arb    <= 2'd0;
       owner  <= 1'b0;
       last   <= 1'b1;
       settle <= 8'd0;
-      grant  <= 2'd0;
+      held   <= 2'd0;
       sel    <= 1'b0;
-      rstref <= 1'b1;
     end else begin
-      rstref <= rstdiv_a && rstdiv_b;
       case (arb)
         2'd0: if (req != 2'd0) begin
           owner <= (req == 2'b11) ? !last : req[1];
@@ -156,11 +169,11 @@ module beryl_logic2
         end
         2'd1: if (!req[owner]) arb <= 2'd0;
               else if (settle == 8'(SEL_SETTLE - 1)) begin
-                grant[owner] <= 1'b1;
+                held[owner] <= 1'b1;
                 arb <= 2'd2;
               end else settle <= settle + 8'd1;
         default: if (!req[owner]) begin
-          grant <= 2'd0;
+          held  <= 2'd0;
           last  <= owner;
           arb   <= 2'd0;
         end
@@ -169,14 +182,14 @@ module beryl_logic2
   end
 
   // ---- the two lanes
-  beryl_lanectl #(.SHARED_LOOP(1'b1)) u_a (
+  beryl_lanectl u_a (
       .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(we_lane[0]),
       .reg_re(reg_re && reg_lane == 2'd0), .reg_rdata(rdata_a), .start_in(start2[0]), .cmp(cmp_a), .calclk(calclk_a),
       .trim(trim_a), .up(up), .dn(dn), .code(code_a), .icp(icp_a), .en(en_a), .rstdiv(rstdiv_a),
       .half(half_a), .idle(idle_a), .locked(locked_a), .clk250(clk250_a), .q(q_a), .q80(q80_a),
       .q80_valid(q80_valid_a), .grant(grant[0]), .req(req[0]));
 
-  beryl_lanectl #(.SHARED_LOOP(1'b1)) u_b (
+  beryl_lanectl u_b (
       .clk(clk), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(we_lane[1]),
       .reg_re(reg_re && reg_lane == 2'd1), .reg_rdata(rdata_b), .start_in(start2[1]), .cmp(cmp_b), .calclk(calclk_b),
       .trim(trim_b), .up(up), .dn(dn), .code(code_b), .icp(icp_b), .en(en_b), .rstdiv(rstdiv_b),

@@ -17,8 +17,10 @@
 // minus the count, equal to its cycle slips; a faster one gives no deficit but, because its dn
 // rises sweep through the period, one cycle of clk with two dn edges (and one with none) per slip,
 // as long as clk's rising edge does not fall inside the PFD's reset pulse after each reference
-// edge (the bench puts clk half a period from the reference). beryl_acq and beryl_lockdet use
-// these counts.
+// edge (the bench puts clk half a period from the reference). beryl_acq and the sequencer's PFDWAIT use
+// these counts (lock detect counts the lane's word clock, beryl_wordmon). While the reference loop is off
+// (beryl_refpwr: refoff and rstref high) fdiv stops, dn stays low and up high after one reference edge,
+// so neither counter moves; they go on from their counts when the loop is powered up again.
 //
 // Each counter's domain has its own reset synchroniser (beryl_rstsync, clocked by up or dn): rst_n
 // asserts it at once, and it is released on the second edge after rst_n rises. The counts' absolute

@@ -16,7 +16,16 @@
 //                        [10] a centring-code override outside the DAC's range was refused
 //                        [11] a grant of the shared reference loop arrived while the lane was not
 //                        asking for it, and was ignored (beryl_seq; the two-lane slice only: the single
-//                        lane's own loop is granted throughout and never sets it)
+//                        lane's own loop is granted only while it asks, and never sets it)
+//                        [12] a mode change refused: a write of CTRL whose half bit differs from the mode in
+//                        use while the sequencer is in PFDWAIT, CAL, ACQ or LOCK (the loop being
+//                        acquired at the mode's rate and pump code); CTRL[1] keeps its value, the write's
+//                        other bits are taken. A write that also starts the lane (CTRL[0] = 1) restarts
+//                        from PWRUP and is taken whole, and a change in any other state (OFF, PWRUP, DATA,
+//                        IDLE, WAKE, WAKELOCK, FAIL) is taken as before: in DATA the half pin follows at
+//                        once, the pump code with it (beryl_icp's table), the lane stays in DATA with its
+//                        centring code, and lock detect (the word clock, counted at the new mode's rate)
+//                        keeps or drops the lock as the loop holds the new rate or not
 //   0x04 TRIM        RO  [4:0] trim code in use          0x05 TRIM_OVR  RW [4:0] its override
 //   0x06 CODE        RO  [8:0] centring code in use      0x07 CODE_OVR  RW [8:0] its override: a write
 //                        above the top code (any of bits 15:9 set: outside centre_dac's 0 .. 511) is
@@ -24,7 +33,7 @@
 //   (the centring code's width is beryl_pkg's CENTRE_BITS; TRIM_OVR and ICP_OVR keep their low bits)
 //   0x08 ICP         RO  [1:0] pump code in use          0x09 ICP_OVR   RW [1:0] its override
 //   0x0A LOSTCOUNT   RO  [7:0] times lock was lost since the last start (saturating)
-//   0x0B SLIPS       RO  [7:0] slow and [15:8] fast PFD slips in lock detect's last window
+//   0x0B SLIPS       RO  [7:0] slow and [15:8] fast slips (of the word clock) in lock detect's last window
 //   0x0C ACQDEFICIT  RO  [7:0] the last deficit frequency acquisition measured
 //   0x0D WAKECYCLES  RO  cycles from the end of idle to data at the last wake (saturating)
 //   0x0E PRBSERR_LO  RO  PRBS errors, low half; reading it latches the high half for 0x0F
@@ -33,7 +42,7 @@
 //   0x11 PRBSWORD_HI RO
 //   0x12 PRBSRESYNC  RO  [7:0] times the checker lost sync since the last clear
 //   0x13 SCRATCH     RW  [15:0] no function: a full-width register for bus checks
-//   0x14 WAKESLIPS   RO  [7:0] slow and [15:8] fast PFD slips in the wake detector's last window
+//   0x14 WAKESLIPS   RO  [7:0] slow and [15:8] fast slips (of the word clock) in the wake detector's last window
 // Other addresses read 0 and ignore writes. start_in (a pulse from outside the lane: the two-lane slice's
 // START2, beryl_logic2) starts the lane as a write of CTRL[0] does, without touching CTRL's other bits.
 module beryl_regs
@@ -92,9 +101,11 @@ module beryl_regs
 );
   localparam logic [15:0] ID = 16'hBE71;
 
-  logic [11:0] flags;
-  logic [11:0] flag_set;
+  logic [12:0] flags;
+  logic [12:0] flag_set;
   logic        code_refused;      // a write to CODE_OVR above the top code, this cycle
+  logic        mode_refused;      // a write of CTRL changing half while the loop is acquired, this cycle
+  logic        acquiring;         // the sequencer in PFDWAIT, CAL, ACQ or LOCK (beryl_seq's states 2 to 5)
   logic [7:0]  lost_count;
   logic [15:0] err_hi_shadow;
   logic [15:0] word_hi_shadow;
@@ -105,9 +116,11 @@ module beryl_regs
   assign wr_ctrl  = we && addr == 5'h01;
   assign wr_flags = we && addr == 5'h03;
   assign code_refused = we && addr == 5'h07 && wdata > 16'(CENTRE_MAX);
+  assign acquiring    = state >= 4'd2 && state <= 4'd5;
+  assign mode_refused = wr_ctrl && !wdata[0] && wdata[1] != half && acquiring;
 
   always_comb begin
-    flag_set = {ev_grant_stray, code_refused, prbs_resyncs != resyncs_seen && prbs_resyncs != 8'd0, prbs_errors != 32'd0,
+    flag_set = {mode_refused, ev_grant_stray, code_refused, prbs_resyncs != resyncs_seen && prbs_resyncs != 8'd0, prbs_errors != 32'd0,
                 ev_acq_nobracket, ev_cal_nobracket, ev_lock_lost, ev_wake_timeout,
                 ev_lock_timeout, ev_acq_timeout, ev_cal_timeout, ev_pwr_timeout};
   end
@@ -124,7 +137,7 @@ module beryl_regs
       trim_ovr       <= 5'd0;
       code_ovr       <= '0;
       icp_ovr        <= 2'd0;
-      flags          <= 12'd0;
+      flags          <= 13'd0;
       lost_count     <= 8'd0;
       err_hi_shadow  <= 16'd0;
       word_hi_shadow <= 16'd0;
@@ -135,7 +148,7 @@ module beryl_regs
       start      <= (wr_ctrl && wdata[0]) || start_in;
       prbs_clear <= wr_ctrl && wdata[6];
       if (wr_ctrl) begin
-        half     <= wdata[1];
+        if (!mode_refused) half <= wdata[1];
         idle_req <= wdata[2];
         ovr_trim <= wdata[3];
         ovr_code <= wdata[4];
@@ -147,7 +160,7 @@ module beryl_regs
       if (we && addr == 5'h13) scratch  <= wdata;
 
       // sticky flags: an event sets, a written 1 clears (an event in the same cycle wins)
-      flags <= (flags & ~(wr_flags ? wdata[11:0] : 12'd0)) | flag_set;
+      flags <= (flags & ~(wr_flags ? wdata[12:0] : 13'd0)) | flag_set;
       resyncs_seen <= prbs_resyncs;
 
       if (start) lost_count <= 8'd0;
@@ -158,7 +171,7 @@ module beryl_regs
           5'h00: rdata <= ID;
           5'h01: rdata <= {10'd0, ovr_icp, ovr_code, ovr_trim, idle_req, half, 1'b0};
           5'h02: rdata <= {4'd0, half, idle, rstdiv, prbs_sync, en, acq_done, cal_done, locked, state};
-          5'h03: rdata <= {4'd0, flags};
+          5'h03: rdata <= {3'd0, flags};
           5'h04: rdata <= {11'd0, trim};
           5'h05: rdata <= {11'd0, trim_ovr};
           5'h06: rdata <= 16'(code);

@@ -1,17 +1,20 @@
 // beryl_seq: the bring-up sequencer, and idle and wake, of one lane (beryl_lanectl): the single lane's, whose
-// reference loop is its own (beryl_logic: grant tied high), and each lane's of the two-lane slice, whose
-// loop is shared (beryl_logic2: grant from its arbiter). One file for both, so that a change to the
+// reference loop is its own (beryl_logic: grant from the loop's power controller, beryl_refpwr), and each
+// lane's of the two-lane slice, whose loop is shared (beryl_logic2: grant from its arbiter, gated by the
+// shared loop's power controller). One file for both, so that a change to the
 // sequence is made once.
 //
 //   OFF      after reset: dividers held (rstdiv), pump off (en low); waits for start
-//   PWRUP    PWRUP_CYCLES with the dividers held, for the bias and the VCO to start
+//   PWRUP    PWRUP_CYCLES with the dividers held, for the bias and the VCO to start; at its last count it
+//            asks for the reference loop (req) and waits there until it is granted (powered up)
 //   PFDWAIT  dividers released; waits until both PFD outputs have shown ALIVE_EDGES edges (div40
 //            runs); time-out PWR_TIMEOUT: flag pwr_timeout, FAIL
 //   CAL      termination calibration (skipped with the trim override); time-out CAL_TIMEOUT:
 //            flag cal_timeout, FAIL (a calibration that can't succeed retries until then)
 //   ACQ      frequency acquisition, pump off (skipped with the centring-code override); time-out
 //            ACQ_TIMEOUT: flag acq_timeout, FAIL
-//   LOCK     handover: en high, the phase detector drives the loop; waits for lock detect;
+//   LOCK     handover: en high, the phase detector drives the loop, the reference loop no longer asked
+//            for (off); waits for lock detect (on the lane's own word clock);
 //            time-out LOCK_TIMEOUT: flag lock_timeout, FAIL. pull_in high (the pump's pull-in
 //            gear, beryl_icp: its largest code while the loop pulls in what acquisition left)
 //   DATA     locked. Lock lost: flag lock_lost, count it, back to ACQ (the trim code is kept).
@@ -21,7 +24,7 @@
 //   WAKELOCK dividers released, en high: no calibration or acquisition (idle kept every code), and
 //            not the lock detector's two 2048-cycle windows: WAKE_PULL cycles for the loop to pull
 //            the phase in, then the wake detector's short windows (wake_run; beryl_logic's second
-//            beryl_lockdet, 128 cycles, at most 1 slip). The first good window: DATA, with lock
+//            beryl_lockdet, 128 cycles, at most 1 slip; both count the lane's word clock). The first good window: DATA, with lock
 //            detect preset to locked (lock_preset), so that its normal windows take over there.
 //            No good window in WAKE_TIMEOUT cycles: flag wake_timeout, and fall back to ACQ (as
 //            after a lost lock: the trim code is kept). Counts the cycles from the end of idle
@@ -30,20 +33,24 @@
 //   FAIL     pump off; codes kept; waits for start
 // start (a pulse) begins again from PWRUP in any state. Each wait's timer is a count of clk cycles.
 //
-// The reference loop shared between lanes (beryl_logic2): req asks for it from the end of PWRUP's wait
-// through PFDWAIT, CAL and ACQ (ACQ without the code override), and grant says this lane holds it.
-// PWRUP goes on to PFDWAIT only under grant (its timer held at its last count and its dividers held until
-// then), and ACQ searches only under grant: while it waits, acquisition is not run and ACQ's timer stays at
-// 0, so its time-out counts from the grant. With grant high throughout (the single lane's own loop) it
-// runs as a sequencer with no loop to wait for: every wait for grant is then a constant that synthesis
-// removes.
+// The reference loop (its div40 and PFD): req asks for it from the end of PWRUP's wait through PFDWAIT, CAL
+// and ACQ (ACQ without the code override), and grant says this lane holds it. In the single lane grant is
+// the loop's power controller's ready (beryl_refpwr: the loop is powered down whenever req is low and
+// powered up when it rises); in the two-lane slice it is the arbiter's grant gated by that ready
+// (beryl_logic2). PWRUP goes on to PFDWAIT only under grant (its timer held at its last count and its
+// dividers held until then), and ACQ searches only under grant: while it waits, acquisition is not run and
+// ACQ's timer stays at 0, so its time-out counts from the grant. A lane in LOCK, DATA, IDLE, WAKE, WAKELOCK,
+// FAIL or OFF asks for nothing: its lock detect and wake detector count its own word clock (beryl_wordmon),
+// so the loop is off there. A re-acquisition (a lost lock, a wake that falls back to ACQ) asks again and
+// waits in ACQ until the loop is up.
 // A grant that the lane did not ask for is ignored: grant is read only in PWRUP's last count and in ACQ,
 // where req is high, and on the edge into ACQ, where req rises (acquisition's enable is registered from
 // the next state, as every output here is); in any other cycle a grant changes nothing. Its arrival (a
-// rising edge of grant while req is low) gives a pulse on grant_stray, which the lane's registers keep as
-// a sticky flag (beryl_regs FLAGS[11]). The arbiter of beryl_logic2 drops grant on the cycle after req
-// falls, which is no arrival; a grant high out of reset (the single lane's, tied
-// high) is none either, so grant_q resets to 1.
+// rising edge of grant while req is low, and was low the cycle before too) gives a pulse on grant_stray,
+// which the lane's registers keep as a sticky flag (beryl_regs FLAGS[11]). A grant that rises on the edge
+// where req falls (a start on the very edge that the loop became ready, or that the arbiter granted) was
+// asked for in the cycle before, and is no arrival; nor is grant falling on the cycle after req falls (the
+// power controller and the arbiter drop it then). grant_q and req_q reset to 0 and 0.
 //
 module beryl_seq #(
     parameter int PWRUP_CYCLES = 512,
@@ -108,6 +115,7 @@ module beryl_seq #(
   logic [15:0] wake_count;
   logic [3:0]  next;
   logic        grant_q;     // grant one cycle before
+  logic        req_q;       // req one cycle before
 
   assign req = (state == S_PWRUP && timer == 16'(PWRUP_CYCLES - 1)) || state == S_PFDWAIT || state == S_CAL
                || (state == S_ACQ && !skip_acq);
@@ -160,7 +168,8 @@ module beryl_seq #(
       lock_lost    <= 1'b0;
       wake_count   <= 16'd0;
       wake_cycles  <= 16'd0;
-      grant_q      <= 1'b1;
+      grant_q      <= 1'b0;
+      req_q        <= 1'b0;
       grant_stray  <= 1'b0;
     end else begin
       state <= next;
@@ -177,7 +186,8 @@ module beryl_seq #(
       wake_timeout <= !start && state == S_WAKELOCK && next == S_ACQ;
       lock_lost    <= !start && state == S_DATA     && lost;
       grant_q      <= grant;
-      grant_stray  <= grant && !grant_q && !req;
+      req_q        <= req;
+      grant_stray  <= grant && !grant_q && !req && !req_q;
 
       // PFD edges while the dividers are released, before calibration
       if (next == S_PFDWAIT && state == S_PFDWAIT) begin

@@ -1,5 +1,6 @@
-// beryl_wordmon: a lane's own frequency monitor for lock detect when the reference loop is shared
-// (beryl_lanectl, the two-lane slice's lane): counts the lane's word clock at 125 MHz and gives, for each
+// beryl_wordmon: a lane's own frequency monitor for lock detect and the wake detector (beryl_lanectl, in
+// the single lane and in each lane of the two-lane slice, so that the reference loop can be off after the
+// handover: beryl_refpwr): counts the lane's word clock at 125 MHz and gives, for each
 // cycle of clk, how many of its edges came in that cycle (0 to 3), as beryl_pfdmon gives the PFD's dn edges.
 //
 // At lock the word clock clk250 runs at the VCO / 20 at full rate (250 MHz) and the VCO / 40 at half

@@ -36,7 +36,7 @@ def test_a_bad_slice_case_is_refused(kind, params, says):
 def test_the_bench_top_wraps_every_pin_of_the_slice_logic():
     text = logicsim.wrapper_text(logicsim.TOP2)
     assert f"module {logicsim.WRAPPER2}" in text and "beryl_logic2 u_logic (.*);" in text
-    for name in ("reg_lane", "refused", "sel", "rstref", "grant", "up", "dn"):
+    for name in ("reg_lane", "refused", "sel", "refoff", "rstref", "grant", "up", "dn"):
         assert re.search(rf"\b{name}\b", text), name
     for lane in "ab":
         for pin in ("cmp", "calclk", "trim", "code", "icp", "en", "rstdiv", "half", "idle", "locked", "clk250", "q",

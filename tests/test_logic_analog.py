@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from beryl.logic.analog import CENTRE_TAU, T_REF, AnalogError, AnalogLane, wrap_ui
+from beryl.logic.analog import CENTRE_TAU, REF_FIRST_S, REF_UP_S, T_REF, AnalogError, AnalogLane, wrap_ui
 from beryl.logic.logicsim import CASES
 from beryl.measure import prbs
 from beryl.model.params import CENTRE_CODES, ParamsError, from_dict, load, to_dict
@@ -51,6 +51,15 @@ def settled(lane, **inputs):
     return lane
 
 
+def divider_on(lane):
+    """div40 powered up as the logic does it: refoff low, the rail's up time waited, then rstref low (and the
+    word clock's dividers released with it)."""
+    lane.set_inputs(refoff=0)
+    lane.advance_to(lane.t + lane.timing.ref_up)
+    lane.set_inputs(rstref=0, rstdiv=0)
+    return lane
+
+
 # ---- comparator
 def test_comparator_crossing_at_the_stated_codes():
     for corner, code in (("tt", 15), ("slow", 27), ("fast", 4)):
@@ -81,14 +90,18 @@ def test_pfd_counts_the_slower_side_and_pulses_with_the_phase(offset):
     """fdiv 1% off the 125 MHz reference over 20 us (2500 reference cycles): up and dn rise once per
     PFD cycle, min(2500, fdiv's cycles) times; up leads when the VCO is slow."""
     f = 5e9 * (1 + offset)
-    lane = AnalogLane(flat_vco(f), theta0=0.0)
-    lane.set_inputs(rstdiv=0)
+    lane = divider_on(AnalogLane(flat_vco(f), theta0=0.0))
+    t_first = lane.t + lane.timing.ref_first            # fdiv's first edge after the release
     got = edges(lane, 20e-6)
-    n_fdiv = 20e-6 * f / 40
+    n_fdiv = 1 + (20e-6 - t_first) * f / 40
     expect = min(2500, n_fdiv)
     assert abs(len(got["dn"]) - expect) <= 1
-    assert abs(len(got["up"]) - len(got["dn"])) <= 1
-    ups, dns = np.array(got["up"][400:1200]), np.array(got["dn"][400:1200])   # after the start's phase has run off
+    # fdiv's first edge resets an up that rose before the divider ran (its rise not in got): the PFD
+    # cycles from the first recorded up on
+    dn = [t for t in got["dn"] if t > got["up"][0]]
+    assert len(got["dn"]) - len(dn) == 1
+    assert abs(len(got["up"]) - len(dn)) <= 1
+    ups, dns = np.array(got["up"][400:1200]), np.array(dn[400:1200])   # after the start's phase has run off
     lead = np.mean(dns - ups > 0)                      # up rose first in the PFD cycle
     assert lead > 0.95 if offset < 0 else lead < 0.05
 
@@ -98,12 +111,11 @@ def test_pfd_pulse_width_is_the_phase_difference_plus_the_reset():
     dn only for the reset pulse."""
     lane = AnalogLane(flat_vco(5e9), theta0=0.0)
     lane.timing.ref_offset = 4e-9
-    lane.set_inputs(rstdiv=0)                           # fdiv every 8 ns from t = 8 ns
-    run(lane, 2e-9)
-    lane.n_vco = lane.n_release - 10                    # fdiv now rises at 10 ns: 6 ns after the reference... 
-    lane.n_release -= 30                                # ... moved to 2 ns after it (fdiv at 6, 14, 22, ... ns)
+    lane.timing.ref_first = 8e-9                        # rstref falls at 6 ns: fdiv at 14, 22, 30, ... ns,
+    divider_on(lane)                                    # 2 ns after the reference's 12, 20, 28, ... ns
     got = edges(lane, 200e-9)
-    up, up_fall = np.array(got["up"][5:15]), np.array(got["up_fall"][5:15])
+    # up rose at 4 ns (before the divider ran) and falls first at 14 ns, its rise not in got: one fall more
+    up, up_fall = np.array(got["up"][5:15]), np.array(got["up_fall"][6:16])
     dn, dn_fall = np.array(got["dn"][5:15]), np.array(got["dn_fall"][5:15])
     reset = lane.timing.pfd_reset
     assert np.allclose(up_fall - up, 2e-9 + reset, atol=2e-12)
@@ -114,8 +126,7 @@ def test_pfd_pulse_width_is_the_phase_difference_plus_the_reset():
 def test_fast_slips_show_as_two_dn_edges_in_one_clock_period():
     """VCO 1% fast: 25 slips in 20 us; with the reference half a period from the clock's edges, each
     slip puts two dn edges into one 8 ns clock period (what beryl_pfdmon counts)."""
-    lane = AnalogLane(flat_vco(5.05e9), theta0=0.0)
-    lane.set_inputs(rstdiv=0)
+    lane = divider_on(AnalogLane(flat_vco(5.05e9), theta0=0.0))
     got = edges(lane, 20e-6)
     per = np.bincount((np.array(got["dn"]) // T_REF).astype(int))
     slips = round(20e-6 * (5.05e9 - 5e9) / 40)
@@ -128,11 +139,85 @@ def test_dividers_held_and_idle_stop_fdiv_and_the_word_clock():
     got = []
     run(lane, 1e-6, lambda t, n, v: got.append(n))
     assert "dn" not in got and "clk250" not in got and got.count("up") == 1     # up stays high
-    lane.set_inputs(rstdiv=0, idle=1)
+    divider_on(lane)
+    lane.set_inputs(idle=1)
     assert lane.frequency() == 0.0
     got.clear()
     run(lane, 2e-6, lambda t, n, v: got.append(n))
     assert "dn" not in got and "clk250" not in got
+
+
+# ---- div40 on its own pins (refoff, rstref)
+def dn_times(lane, until):
+    return [t for t in edges(lane, until)["dn"]]
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_fdiv_first_edge_after_the_release_then_every_40_cycles(corner):
+    """At each corner: no fdiv edge while refoff or rstref is high; rstref released at the rail's up time
+    (6, 8, 5 ns) after refoff; fdiv's first edge div40's figure later (9.7, 11.6, 5.5 ns), then every 8 ns at
+    5 GHz."""
+    p = flat_vco(5e9)
+    p.corner = corner
+    lane = AnalogLane(p, theta0=0.0)
+    assert lane.timing.ref_up == REF_UP_S[corner] and lane.timing.ref_first == REF_FIRST_S[corner]
+    assert dn_times(lane, 100e-9) == []                          # both high
+    t_on = lane.t
+    lane.set_inputs(refoff=0)
+    assert dn_times(lane, 200e-9) == []                          # rail up, still in reset
+    run(lane, lane.t + 50e-9)
+    t_release = lane.t
+    lane.set_inputs(rstref=0)
+    got = np.array(dn_times(lane, t_release + 100e-9))
+    assert got[0] - t_release == pytest.approx(REF_FIRST_S[corner], abs=2e-12)
+    assert np.allclose(np.diff(got), 8e-9, atol=2e-12)
+    assert lane.ref.on_s(lane.t) == pytest.approx(lane.t - t_on, abs=1e-12)
+
+
+@pytest.mark.parametrize("corner,early", [("tt", 5.9e-9), ("slow", 7.9e-9), ("fast", 4.9e-9), ("tt", 0.0)])
+def test_a_release_before_the_rail_is_up_fails(corner, early):
+    p = params()
+    p.corner = corner
+    lane = AnalogLane(p)
+    run(lane, 20e-9)
+    lane.set_inputs(refoff=0)
+    lane.advance_to(lane.t + early)
+    with pytest.raises(AnalogError, match="rail is up only"):
+        lane.set_inputs(rstref=0)
+
+
+def test_the_rail_cut_while_the_divider_counts_fails_and_both_high_stop_it():
+    lane = divider_on(AnalogLane(flat_vco(5e9)))
+    run(lane, 100e-9)
+    with pytest.raises(AnalogError, match="rail off"):
+        lane.set_inputs(refoff=1)
+    lane = divider_on(AnalogLane(flat_vco(5e9)))
+    run(lane, 100e-9)
+    lane.set_inputs(refoff=1, rstref=1)                          # the logic's power-down: both at once
+    t_off = lane.t
+    assert dn_times(lane, 400e-9) == []
+    assert lane.ref.on_s(lane.t) == pytest.approx(t_off - REF_UP_S["tt"] + REF_UP_S["tt"], abs=1e-12)
+    with pytest.raises(AnalogError):
+        lane.set_inputs(refoff=2)
+    p = params()
+    p.corner = "typical"
+    with pytest.raises(AnalogError, match="no div40 wake figures"):
+        AnalogLane(p)
+
+
+def test_a_mode_change_restarts_the_word_clock_at_the_new_rate():
+    """A change of half while the word clock runs: its next edges at the new mode's period (8 ns at half
+    rate, 4 ns at full), not after a stall."""
+    lane = AnalogLane(flat_vco(5e9))
+    lane.set_inputs(rstdiv=0)
+    rises = []
+    run(lane, 200e-9, lambda t, n, v: rises.append(t) if n == "clk250" and v else None)
+    assert np.allclose(np.diff(rises[-10:]), 4e-9, atol=2e-12)
+    t_change = lane.t
+    lane.set_inputs(half=1)
+    rises.clear()
+    run(lane, 300e-9, lambda t, n, v: rises.append(t) if n == "clk250" and v else None)
+    assert rises and rises[0] < t_change + 9e-9 and np.allclose(np.diff(rises), 8e-9, atol=2e-12)
 
 
 # ---- loop

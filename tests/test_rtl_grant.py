@@ -1,5 +1,5 @@
 """A grant of the shared reference loop that the lane did not ask for (rtl/beryl_seq.sv's header), run in
-Icarus Verilog on one beryl_lanectl with the loop shared (SHARED_LOOP 1) and grant driven by the bench:
+Icarus Verilog on one beryl_lanectl with grant driven by the bench (as the two-lane slice's arbiter drives it):
 
 - in OFF (never started) and early in PWRUP (before its last count, req low) a grant pulse changes nothing:
   the state stays, PWRUP still ends waiting for the loop (req high, dividers held), and FLAGS[11] is set
@@ -7,7 +7,7 @@ Icarus Verilog on one beryl_lanectl with the loop shared (SHARED_LOOP 1) and gra
 - a grant while the lane asks (at the end of PWRUP) is taken (PFDWAIT follows) and sets no flag;
 - grant falling after the lane stops asking (a restart while it holds the loop, as the arbiter drops
   grant on the cycle after req falls) is no arrival: no flag;
-- the single lane (beryl_logic, grant tied high) never sets the flag.
+- the single lane (beryl_logic, grant its loop's power controller's ready) never sets the flag.
 A missing iverilog fails."""
 
 import re
@@ -36,7 +36,7 @@ module tb;
   localparam logic [4:0] CTRL = 5'h01, STATUS = 5'h02, FLAGS = 5'h03;
   always #4 clk = ~clk;
   always #2 clk250 = ~clk250;
-  beryl_lanectl #(.PWRUP_CYCLES(8), .SHARED_LOOP(1'b1)) u (
+  beryl_lanectl #(.PWRUP_CYCLES(8)) u (
       .clk(clk), .rst_n(rst_n), .reg_addr(addr), .reg_wdata(wdata), .reg_we(we), .reg_re(re), .reg_rdata(rdata),
       .start_in(1'b0), .cmp(1'b0), .calclk(calclk), .trim(trim), .up(1'b0), .dn(1'b0), .code(code), .icp(icp),
       .en(en), .rstdiv(rstdiv), .half(half), .idle(idle), .locked(locked), .clk250(clk250), .q(40'd0),
@@ -86,7 +86,7 @@ module tb;
   logic clk = 0, clk250 = 0, rst_n = 0, we = 0, re = 0;
   logic [4:0] addr = 0;
   logic [15:0] wdata = 0, rdata;
-  logic calclk, en, rstdiv, half, idle, locked, q80_valid;
+  logic calclk, en, rstdiv, half, idle, locked, q80_valid, refoff, rstref;
   logic [4:0] trim;
   logic [CENTRE_BITS-1:0] code;
   logic [1:0] icp;
@@ -96,8 +96,8 @@ module tb;
   beryl_logic #(.PWRUP_CYCLES(8)) u (
       .clk(clk), .rst_n(rst_n), .reg_addr(addr), .reg_wdata(wdata), .reg_we(we), .reg_re(re), .reg_rdata(rdata),
       .cmp(1'b0), .calclk(calclk), .trim(trim), .up(1'b0), .dn(1'b0), .code(code), .icp(icp), .en(en),
-      .rstdiv(rstdiv), .half(half), .idle(idle), .locked(locked), .clk250(clk250), .q(40'd0), .q80(q80),
-      .q80_valid(q80_valid));
+      .rstdiv(rstdiv), .half(half), .idle(idle), .locked(locked), .refoff(refoff), .rstref(rstref),
+      .clk250(clk250), .q(40'd0), .q80(q80), .q80_valid(q80_valid));
   initial begin
     #20 rst_n = 1;
     repeat (4) @(negedge clk);
@@ -159,7 +159,7 @@ def test_the_single_lane_never_flags_its_own_loop(tmp_path):
     out = _run(tmp_path, LOGIC_TB)
     flags = int(re.search(r"^F (\d+)$", out, re.M).group(1))
     state = int(re.search(r"^S (\d+)$", out, re.M).group(1))
-    assert state != S_OFF                      # started, its loop granted throughout
+    assert state == S_PFDWAIT                  # started, its loop powered up and granted (no PFD edges)
     assert flags & F_GRANT == 0
 
 

@@ -15,10 +15,20 @@ p.vco.f does), where f_c, the centring code's part, follows p.vco.f_code(code) t
 lag of CENTRE_TAU (0.5 us): the VCO filters its icentre mirror's gate (a time constant of 0.4 to
 0.55 us over the corners), so after a code change the pin settles with that lag (the DAC itself
 settles within tens of ns: centre_dac's bench). A code outside the DAC's range 0 .. CENTRE_CODES - 1
-is refused (AnalogError). The VCO phase N (cycles) integrates f. With the dividers released (rstdiv low), fdiv rises each time
-(N - N_release) / 40 passes a whole number and the word clock clk250 each time (N - N_release) / 20
-does (/ 40 at half speed, where a divide-by-2 feeds the detector and the demultiplexers); while
-they are held, neither toggles. In idle the VCO stops (f = 0).
+is refused (AnalogError). The VCO phase N (cycles) integrates f. The word clock's dividers: with rstdiv
+low, the word clock clk250 toggles each time (N - N_release) / 20 passes a half (/ 40 at half speed, where
+a divide-by-2 feeds the detector and the demultiplexers); while held it stays low; a change of half while
+they run restarts their count from that VCO cycle (the word boundary moves, as a real mode change moves
+it). In idle the VCO stops (f = 0).
+
+The reference loop's divider, div40 (RefDivider), on its own pins: refoff (1 = its CML stages off, their
+rail switch open) and rstref (1 = held in reset). It gives no fdiv edge while either is high. After refoff
+falls its rail is up only after ref_up (REF_UP_S: 6 ns at tt, 8 at slow, 5 at fast, the railsw bench's
+range of 3 to 6 ns with room at slow); rstref falling before that, or while refoff is high, or refoff rising
+while rstref is low (the divider's rail cut while it counts), is a logic that does not wait for the rail,
+and raises AnalogError, so a case fails on it. After rstref falls, fdiv's first rising edge comes ref_first
+later (REF_FIRST_S: 9.7 ns at tt, 11.6 at slow, 5.5 at fast, div40's header, schematic), and one every 40
+VCO cycles from it. The model counts the time the rail is on (ref_on_s), the divider's share of a case.
 
 PFD (tri-state): a reference edge raises up and an fdiv edge raises dn, each pfd_delay later,
 unless already high; once both are high they fall together pfd_reset later, and an edge that comes
@@ -46,7 +56,7 @@ most max_step apart (4 ns; 2 ns while the word clock runs), against a loop time 
 25 ns (the ripple pole, near 1.5 ns, is exact for a held current).
 
     lane = AnalogLane(params, seed=1, ppm=300)
-    lane.set_inputs(trim=.., code=.., icp=.., en=.., rstdiv=.., idle=.., half=..)
+    lane.set_inputs(trim=.., code=.., icp=.., en=.., rstdiv=.., idle=.., half=.., refoff=.., rstref=..)
     t = lane.next_event()            # s, the time of the next output change or step
     changes = lane.advance_to(t)     # [(name, value)] for 'up', 'dn', 'clk250', 'q'
     lane.decide(trim)                # the comparator at a trim code
@@ -65,6 +75,10 @@ F_TARGET = 5e9          # the VCO's frequency at lock: 40 x 125 MHz
 WORD = 40               # bits per recovered word
 CENTRE_TAU = 0.5e-6     # the VCO's icentre pin: first-order settling after a centring-code change, s
 BIT_RATE = {False: 10e9, True: 5e9}   # full rate, half speed
+# div40 on its own pins (RefDivider): its rail's up time after refoff falls, and fdiv's first rising edge
+# after rstref falls, s, at each corner (the module's docstring)
+REF_UP_S = {"tt": 6e-9, "slow": 8e-9, "fast": 5e-9}
+REF_FIRST_S = {"tt": 9.7e-9, "slow": 11.6e-9, "fast": 5.5e-9}
 
 
 class AnalogError(ValueError):
@@ -84,11 +98,16 @@ class Timing:
     pfd_reset: float = 0.175e-9
     ref_offset: float = 4e-9
     max_step: float = 4e-9
+    ref_up: float = REF_UP_S["tt"]
+    ref_first: float = REF_FIRST_S["tt"]
 
     @classmethod
     def from_params(cls, params):
         extra = params.extra or {}
-        t = cls()
+        if params.corner not in REF_UP_S:
+            raise AnalogError(f"no div40 wake figures for corner {params.corner!r}: the model has "
+                              f"{', '.join(REF_UP_S)}")
+        t = cls(ref_up=REF_UP_S[params.corner], ref_first=REF_FIRST_S[params.corner])
         for key, name in (("sa_tcq_s", "cmp_delay"), ("pfd_delay_s", "pfd_delay"), ("pfd_reset_s", "pfd_reset")):
             if key in extra:
                 value = extra[key]
@@ -96,6 +115,53 @@ class Timing:
                     raise AnalogError(f"extra.{key} must be a delay between 0 and 4 ns, not {value!r}")
                 setattr(t, name, float(value))
         return t
+
+
+class RefDivider:
+    """div40's power and reset (the module's docstring): set(t, refoff=.., rstref=..) checks the order,
+    first_due(t) says when fdiv's first edge after the release has come (once), on_s(t) the time the rail
+    has been on."""
+
+    def __init__(self, timing):
+        self.timing = timing
+        self.refoff = True
+        self.rstref = True
+        self.t_on = None                 # when refoff fell (the rail switch closed)
+        self.first_at = None             # fdiv's first edge after rstref's fall, while it is to come
+        self.running = False             # fdiv edges come (after the first)
+        self.on_total = 0.0
+
+    def set(self, t, refoff=None, rstref=None):
+        off = self.refoff if refoff is None else bool(refoff)
+        rst = self.rstref if rstref is None else bool(rstref)
+        if off and not rst:
+            raise AnalogError(f"div40 out of reset (rstref 0) with its rail off (refoff 1) at {t * 1e9:.1f} ns")
+        if self.refoff and not off:
+            self.t_on = t
+        elif off and not self.refoff:
+            self.on_total += t - self.t_on
+            self.t_on = None
+        if self.rstref and not rst:
+            up = t - self.t_on
+            if up < self.timing.ref_up - 1e-15:
+                raise AnalogError(f"rstref fell {up * 1e9:.2f} ns after refoff: div40's rail is up only "
+                                  f"{self.timing.ref_up * 1e9:.1f} ns after it (at {t * 1e9:.1f} ns)")
+            self.first_at = t + self.timing.ref_first
+        if rst:
+            self.first_at, self.running = None, False
+        self.refoff, self.rstref = off, rst
+
+    def next_time(self):
+        return math.inf if self.first_at is None else self.first_at
+
+    def first_due(self, t, eps=1e-15):
+        if self.first_at is not None and t >= self.first_at - eps:
+            self.first_at, self.running = None, True
+            return True
+        return False
+
+    def on_s(self, t):
+        return self.on_total + (t - self.t_on if self.t_on is not None else 0.0)
 
 
 def wrap_ui(theta):
@@ -179,18 +245,20 @@ class AnalogLane(Pfd):
         self.rstdiv = True
         self.idle = False
         self.half = False
+        self.ref = RefDivider(self.timing)   # div40 on refoff and rstref
         self.df = 0.0                     # a disturbance added to the VCO's frequency, Hz
         # state
         self.t = 0.0
         self.n_vco = 0.0                  # VCO cycles
-        self.n_release = 0.0              # VCO cycles at the dividers' release
+        self.n_release = 0.0              # VCO cycles at the word clock's dividers' release
+        self.n_ref = 0.0                  # VCO cycles at fdiv's first edge after div40's release
         self.pc = 0.0                     # clock sample positions (UI)
         self.theta = float(self.rng.uniform(-0.5, 0.5) if theta0 is None else theta0)
         self.data_base = int(self.rng.integers(0, 127))
         self.v = 0.0
         self.vlp = 0.0
         self.f = 0.0
-        self.k_fdiv = 1                   # next fdiv edge (in units of 40 VCO cycles after release)
+        self.k_fdiv = 1                   # next fdiv edge (in units of 40 VCO cycles after the first)
         self.k_word = 1                   # next word clock edge (in half periods after release)
         self.clk250 = 0
         self.sample_base = 0              # clock sample position at the dividers' release
@@ -204,25 +272,49 @@ class AnalogLane(Pfd):
         self.f = self.frequency()
 
     # ---- inputs
-    def set_inputs(self, **values):
+    def set_inputs(self, at=None, **values):
+        """The logic's pins. at: the time (s) of the change when the model's own time (its last event) is
+        behind it, for div40's waits (the rail's up time is counted from refoff's fall)."""
+        ref = {}
         for name, value in values.items():
-            if name not in ("trim", "code", "icp", "en", "rstdiv", "idle", "half"):
+            if name not in ("trim", "code", "icp", "en", "rstdiv", "idle", "half", "refoff", "rstref"):
                 raise AnalogError(f"no input {name!r}")
             if name == "code" and not centre_code_valid(value):
                 raise AnalogError(f"centring code {value!r} is outside the DAC's range 0..{CENTRE_CODES - 1}")
+            if name in ("refoff", "rstref"):
+                if int(value) not in (0, 1):
+                    raise AnalogError(f"{name} is 0 or 1, not {value!r}")
+                ref[name] = int(value)
+                continue
             value = int(value)
             if name == "rstdiv" and not value and self.rstdiv:
-                # the dividers start counting from their reset state
-                self.n_release = self.n_vco
-                self.sample_base = math.floor(self.pc)
-                self.k_fdiv, self.k_word, self.words_since_release = 1, 1, 0
+                # the word clock's dividers start counting from their reset state
+                self._restart_words()
+            if name == "half" and bool(value) != self.half and not self.rstdiv:
+                # a mode change while they run: their count starts again from here
+                self._restart_words()
             setattr(self, name, bool(value) if name in ("en", "rstdiv", "idle", "half") else value)
+        if ref:
+            self.ref.set(self.t if at is None else max(self.t, at), **ref)
         if not centre_code_valid(self.code) or not 0 <= self.trim < 32 or not 0 <= self.icp < 4:
             raise AnalogError(f"codes out of range: trim {self.trim}, code {self.code}, icp {self.icp}")
         if self.half and not self.has_mode(True):
             raise AnalogError("the 5 Gb/s mode on a parameter set whose half-speed detector was not measured "
                               "(loop.half is none)")
         self.f = self.frequency()
+
+    def _restart_words(self):
+        self.n_release = self.n_vco
+        self.sample_base = math.floor(self.pc)
+        self.k_word, self.words_since_release = 1, 0
+
+    @property
+    def refoff(self):
+        return int(self.ref.refoff)
+
+    @property
+    def rstref(self):
+        return int(self.ref.rstref)
 
     def decide(self, trim):
         """term_cal's comparator at a trim code: 1 = termination above target."""
@@ -294,9 +386,10 @@ class AnalogLane(Pfd):
     def next_event(self):
         """The time of the next event: a reference edge, an fdiv or word clock edge, a scheduled PFD
         change, or the next integration step (at most max_step ahead)."""
-        times = [self.t + self.timing.max_step, self._pfd_next()]
+        times = [self.t + self.timing.max_step, self._pfd_next(), self.ref.next_time()]
+        if self.ref.running and not self.idle:
+            times.append(self._crossing_time(self.n_ref + 40 * self.k_fdiv))
         if not self.rstdiv and not self.idle:
-            times.append(self._crossing_time(self.n_release + 40 * self.k_fdiv))
             times.append(self._crossing_time(self.n_release + self._word_div() * self.k_word / 2))
         return min(times)
 
@@ -340,11 +433,15 @@ class AnalogLane(Pfd):
             out.append(("clk250", 0))
         # scheduled PFD output changes, then the reference edge
         self._pfd_due(t, out, eps)
-        if not self.rstdiv and not self.idle:
-            # fdiv edge
-            if self.n_vco >= self.n_release + 40 * self.k_fdiv - 1e-6:
-                self.k_fdiv += 1
+        # fdiv: its first edge after div40's release (a VCO that runs), then one every 40 VCO cycles
+        if self.ref.first_due(t, eps):
+            self.n_ref, self.k_fdiv = self.n_vco, 1
+            if self.f > 0:
                 self._pfd_edge("dn", out)
+        elif self.ref.running and not self.idle and self.n_vco >= self.n_ref + 40 * self.k_fdiv - 1e-6:
+            self.k_fdiv += 1
+            self._pfd_edge("dn", out)
+        if not self.rstdiv and not self.idle:
             # word clock edge
             if self.n_vco >= self.n_release + self._word_div() * self.k_word / 2 - 1e-6:
                 rising = self.k_word % 2 == 0

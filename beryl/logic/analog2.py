@@ -10,22 +10,25 @@ refsel: sel = 0 passes lane a's VCO to div40, sel = 1 lane b's. A deselected lan
 (refsel's bench: -57 to -63 dB at div40), and the selection loads neither lane differently (each lane's
 VCO is the same whether selected or not).
 
-div40: held while rstref is high; released, it counts the selected lane's VCO cycles from its reset state,
-and fdiv rises each time the count passes a multiple of 40. When sel changes, the count goes on from where
+div40: on its own pins refoff (1 = its CML stages off, the rail switch open) and rstref (1 = held in reset),
+with the single lane's rules (beryl.logic.analog.RefDivider: no fdiv edge while either is high; rstref may
+fall only once the rail is up, ref_up after refoff's fall, else AnalogError; fdiv's first edge ref_first after
+rstref's fall); from that first edge it counts the selected lane's VCO cycles, and fdiv rises each time the
+count passes a multiple of 40. When sel changes, the count goes on from where
 it was with the other lane's cycles (the divider's state is kept; only its input changes).
 
 PFD: beryl.logic.analog.Pfd on the reference (the same edges as each lane's) and fdiv.
 
     s = Slice({"a": params_a, "b": params_b}, seeds={"a": 1, "b": 2}, ppm={"a": 300, "b": -300})
     s.set_inputs("a", trim=.., code=.., ...)      # a lane's pins, as AnalogLane.set_inputs
-    s.set_shared(sel=0, rstref=1)
+    s.set_shared(sel=0, refoff=0, rstref=1)
     t = s.next_event()
     changes = s.advance_to(t)      # [(name, value)]: 'up', 'dn' (shared), ('clk250_a', v), ('q_a', word), ...
 """
 
 import math
 
-from .analog import AnalogError, AnalogLane, Pfd, Timing
+from .analog import AnalogError, AnalogLane, Pfd, RefDivider, Timing
 from ..model.params import CornerParams
 
 LANES = ("a", "b")
@@ -44,7 +47,7 @@ class Slice(Pfd):
         self._pfd_init(timing or Timing.from_params(params["a"]))
         self.t = 0.0
         self.sel = 0
-        self.rstref = True
+        self.ref = RefDivider(self.timing)
         self.count = 0.0          # div40's count (VCO cycles) at mark
         self.mark = 0.0           # the selected lane's VCO cycles at the last release or change of sel
         self.k_fdiv = 1           # next fdiv edge, in units of DIV counts
@@ -58,9 +61,19 @@ class Slice(Pfd):
             raise AnalogError(f"no lane {lane!r}: the slice has {', '.join(LANES)}")
         self.lanes[lane].set_inputs(**values)
 
-    def set_shared(self, **values):
+    @property
+    def rstref(self):
+        return self.ref.rstref
+
+    @property
+    def refoff(self):
+        return self.ref.refoff
+
+    def set_shared(self, at=None, **values):
+        """sel, refoff, rstref; at as AnalogLane.set_inputs'."""
+        ref = {}
         for name, value in values.items():
-            if name not in ("sel", "rstref"):
+            if name not in ("sel", "rstref", "refoff"):
                 raise AnalogError(f"no shared input {name!r}")
             value = int(value)
             if value not in (0, 1):
@@ -69,22 +82,23 @@ class Slice(Pfd):
                 self.count = self._count()
                 self.sel = value
                 self.mark = self.selected.n_vco
-            if name == "rstref":
-                if self.rstref and not value:
-                    self.count, self.mark, self.k_fdiv = 0.0, self.selected.n_vco, 1
-                self.rstref = bool(value)
+            if name in ("rstref", "refoff"):
+                ref[name] = value
+        if ref:
+            self.ref.set(self.t if at is None else max(self.t, at), **ref)
 
     def _count(self):
         return self.count + (self.selected.n_vco - self.mark)
 
     def _fdiv_time(self):
         lane = self.selected
-        if self.rstref or lane.f <= 0:
+        if not self.ref.running or lane.f <= 0:
             return math.inf
         return self.t + max(DIV * self.k_fdiv - self._count(), 0.0) / lane.f
 
     def next_event(self):
-        return min([lane.next_event() for lane in self.lanes.values()] + [self._pfd_next(), self._fdiv_time()])
+        return min([lane.next_event() for lane in self.lanes.values()]
+                   + [self._pfd_next(), self._fdiv_time(), self.ref.next_time()])
 
     def advance_to(self, t):
         if t < self.t - 1e-15:
@@ -97,7 +111,12 @@ class Slice(Pfd):
                 # its own PFD's up and dn are not the slice's: dropped
         self.t = t
         self._pfd_due(t, out)
-        if not self.rstref and self._count() >= DIV * self.k_fdiv - 1e-6:
+        if self.ref.first_due(t):
+            # fdiv's first edge after the release: the count starts here
+            self.count, self.mark, self.k_fdiv = 0.0, self.selected.n_vco, 1
+            if self.selected.f > 0:
+                self._pfd_edge("dn", out)
+        elif self.ref.running and self._count() >= DIV * self.k_fdiv - 1e-6:
             self.k_fdiv += 1
             self._pfd_edge("dn", out)
         return out

@@ -9,7 +9,7 @@ The job comes from the file named by $BERYL_LOGIC_JOB: {"results": path, "cases"
 "params": path, "seed", "ppm", "max_cycles", and options: "trace" (a file for the model's state
 every 20 ns), "half", "dead_vco", "words", "steps", ...}]}. kind is one of
 cold_start, cal_fail, acq_fail, lock_loss, idle_wake, wake_fallback, prbs_inject, registers,
-code_refused (KINDS below). Every
+code_refused, ref_held, mode_refused (KINDS below). Every
 wait is bounded by a count of clock cycles, and each case by max_cycles (cocotb's time-out, in
 simulated time).
 """
@@ -21,7 +21,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.simtime import get_sim_time
 
 from beryl.logic.analog import F_TARGET, AnalogError, AnalogLane
@@ -40,6 +40,10 @@ WAKE_TIMEOUT = 1024
 # the specification's stretch row: wake from idle to clean data within 2 us (the model's figure), in
 # cycles of the 125 MHz clock; the idle and wake cases hold WAKECYCLES to it
 WAKE_BOUND_CYCLES = 250
+# the reference loop's power-up (beryl_refpwr at beryl_logic's defaults): rstref REF_WAKE cycles after refoff
+# falls, the grant (ready) REF_RUN cycles after rstref
+REF_WAKE = 8
+REF_RUN = 8
 
 # register addresses (rtl/beryl_regs.sv)
 ID, CTRL, STATUS, FLAGS = 0x00, 0x01, 0x02, 0x03
@@ -51,9 +55,10 @@ WAKESLIPS = 0x14
 START, HALF, IDLE, OVR_TRIM, OVR_CODE, OVR_ICP, PRBS_CLEAR = (1 << b for b in range(7))
 # FLAGS bits
 (F_PWR, F_CAL, F_ACQ, F_LOCK, F_WAKE, F_LOST, F_CALNB, F_ACQNB, F_PRBSERR, F_RESYNC,
- F_CODEREF) = (1 << b for b in range(11))
+ F_CODEREF, F_GRANT, F_MODEREF) = (1 << b for b in range(13))
 FLAG_NAMES = ("pwr_timeout", "cal_timeout", "acq_timeout", "lock_timeout", "wake_timeout", "lock_lost",
-              "cal_nobracket", "acq_nobracket", "prbs_errors", "prbs_resync", "code_refused")
+              "cal_nobracket", "acq_nobracket", "prbs_errors", "prbs_resync", "code_refused", "grant_stray",
+              "mode_refused")
 ALL_FLAGS = (1 << len(FLAG_NAMES)) - 1
 # sequencer states (rtl/beryl_seq.sv)
 S_OFF, S_PWRUP, S_PFDWAIT, S_CAL, S_ACQ, S_LOCK, S_DATA, S_IDLE, S_WAKE, S_WAKELOCK, S_FAIL = range(11)
@@ -72,8 +77,10 @@ def flag_text(flags):
     return ",".join(n for b, n in enumerate(FLAG_NAMES) if flags >> b & 1) or "none"
 
 
-# the lane's pins that the logic drives and the analog side reads
+# the lane's pins that the logic drives and the analog side reads (each lane's, in the two-lane slice too),
+# and the single lane's reference loop's (its div40's power and reset; the slice's shared loop has its own)
 LANE_PINS = ("trim", "code", "icp", "en", "rstdiv", "idle", "half")
+REF_PINS = ("refoff", "rstref")
 
 
 async def power_on(dut, zeros):
@@ -143,6 +150,8 @@ class Rig:
     """The DUT with its clock, its register bus, and the analog lane on its pins. params and lane: a lane's
     parameter set and model given (the two-lane slice's LanePort, one lane of its Slice), not made here."""
 
+    pins = LANE_PINS + REF_PINS
+
     def __init__(self, dut, case, trace=None, params=None, lane=None):
         self.dut = dut
         self.case = case
@@ -156,6 +165,9 @@ class Rig:
         self.code_changes = 0
         self.trim_changes = 0
         self.stopped = False
+        self.ref_events = []             # [(time ns, refoff, rstref)] every change of the loop's pins
+        self.acq_starts = []             # [time ns] every rise of acquisition's enable
+        self.loop_errors = []            # acquisition run while the loop was not up
 
     def pin(self, name):
         """The DUT's pin of that name for this lane."""
@@ -169,10 +181,52 @@ class Rig:
                                       self._trace if self.trace is not None else None))
         cocotb.start_soon(self._watch_pins())
         cocotb.start_soon(self._comparator())
+        cocotb.start_soon(self._watch_acq(d.u_logic.u_lane.acq_run))
+
+    # ---- the reference loop's power: where acquisition runs, the loop is up
+    async def _watch_acq(self, acq_run):
+        """Each rise of acquisition's enable (the lane's beryl_lanectl): the loop's pins must then show it
+        up (refoff and rstref low, rstref fallen at least REF_RUN cycles before)."""
+        while True:
+            await RisingEdge(acq_run)
+            now = get_sim_time("ns")
+            self.acq_starts.append(round(now))
+            off, rst = self.ref_state()
+            fell = [t for t, o, r in self.ref_events if not r]
+            if off or rst or not fell or now - fell[-1] < REF_RUN * PERIOD_PS / 1e3 - 1:
+                self.loop_errors.append(f"acquisition started at {now:.0f} ns with refoff {off}, rstref {rst}")
+
+    def ref_state(self):
+        return int(self.pin("refoff").value), int(self.pin("rstref").value)
+
+    def final_check(self):
+        check(not self.loop_errors, "; ".join(self.loop_errors[:3]))
+
+    def check_loop_off(self, figures, tag=""):
+        """The reference loop off: refoff and rstref high at the pins and in the model (no fdiv edge); the
+        time the model's div40 was on so far, a figure."""
+        off, rst = self.ref_state()
+        check(off == 1 and rst == 1, f"the reference loop not off{tag}: refoff {off}, rstref {rst}")
+        check(self.lane.refoff == 1 and self.lane.rstref == 1, "the model's div40 not off")
+        now = self.lane.t
+        figures[f"div40_on_us{tag}"] = round(self.lane.ref.on_s(now) * 1e6, 3)
+        figures[f"div40_on_share{tag}"] = round(self.lane.ref.on_s(now) / now, 4) if now > 0 else 0.0
+
+    def power_ups(self):
+        """[(refoff's fall, rstref's fall) ns] of each power-up of the loop so far (rstref None if it never
+        fell before refoff rose again)."""
+        out, prev = [], (1, 1)
+        for t, off, rst in self.ref_events:
+            if prev[0] == 1 and off == 0:
+                out.append([t, None])
+            if prev[1] == 1 and rst == 0 and out:
+                out[-1][1] = t
+            prev = (off, rst)
+        return [tuple(x) for x in out]
 
     # ---- the analog side
     def _pins(self):
-        values = {name: int(self.pin(name).value) for name in LANE_PINS}
+        values = {name: int(self.pin(name).value) for name in self.pins}
         if self.case.get("dead_vco"):
             values["idle"] = 1          # the registers case: a lane whose VCO never runs
         if values["code"] != self.lane.code:
@@ -180,12 +234,17 @@ class Rig:
         if values["trim"] != self.lane.trim:
             self.trim_changes += 1
         self.en_seen |= bool(values["en"])
-        self.lane.set_inputs(**values)
+        if "refoff" in values:
+            now = (values["refoff"], values["rstref"])
+            if not self.ref_events or self.ref_events[-1][1:] != now:
+                self.ref_events.append((round(get_sim_time("ns")), *now))
+        self.lane.set_inputs(at=(get_sim_time("ps") - self.t0_ps) * 1e-12, **values)
 
     async def _watch_pins(self):
-        signals = [self.pin(name) for name in LANE_PINS]
+        signals = [self.pin(name) for name in self.pins]
         while True:
             await First(*(ValueChange(s) for s in signals))
+            await ReadOnly()              # every pin changed on this edge settled (refoff with rstref)
             self._pins()
 
     async def _comparator(self):
@@ -295,6 +354,7 @@ class Rig:
         status = await self.read(STATUS)
         check(status >> 4 & 1 and status >> 7 & 1, f"in data without lock or en: status {status:#x}")
         figures["bring_up_us"] = round((get_sim_time("ns") - t0) / 1e3, 2)
+        self.check_loop_off(figures, "_at_data")
         return status
 
     async def data_check(self, figures, words, tag=""):
@@ -384,7 +444,30 @@ async def lock_loss(rig, figures):
         trim, code, icp = await rig.codes()
         figures.update({f"{k}_{tag}": v for k, v in rig.check_codes(trim, code, icp).items()})
         await rig.data_check(figures, rig.case.get("words", 1000), f"_{tag}")
+        rig.check_loop_off(figures, f"_{tag}")
     figures["step_mhz"] = [round(s / 1e6, 1) for s in rig.case.get("steps", [3 * high, 3 * low])]
+    power_up_figures(rig, figures, 3)
+
+
+def power_up_figures(rig, figures, count, cut=0):
+    """The loop's power-ups so far (count of them: the cold start's and each re-acquisition's, cut of them
+    cut short by a restart before rstref fell): each other with rstref REF_WAKE cycles after refoff, and
+    acquisition's enable REF_RUN cycles after rstref (one more: it is registered from the grant) or later
+    (a power-up that served PFDWAIT and calibration first)."""
+    ups = rig.power_ups()
+    check(len(ups) == count, f"{len(ups)} power-ups of the reference loop, not {count}: {ups}")
+    check(sum(rst is None for _, rst in ups) == cut, f"the power-ups {ups}: not {cut} of them cut short")
+    waits, runs = [], []
+    for off, rst in ups:
+        if rst is None:
+            continue
+        waits.append(rst - off)
+        later = [a - rst for a in rig.acq_starts if a >= rst]
+        runs.append(later[0] if later else None)
+    check(all(w == REF_WAKE * PERIOD_PS // 1000 for w in waits), f"rstref fell {waits} ns after refoff, "
+          f"not {REF_WAKE} cycles")
+    figures["ref_wake_ns"] = waits
+    figures["acq_after_rstref_ns"] = runs
 
 
 async def go_idle(rig, figures):
@@ -704,9 +787,129 @@ async def code_refused(rig, figures):
     figures["code"] = best_code
 
 
+async def ref_held(rig, figures):
+    """The reference loop asked for while it powers up, the request held and then served, never lost:
+    (1) a start, and while the loop powers up at PWRUP's end (refoff low, rstref still high) a second start:
+    the loop goes off with the restart, and the new PWRUP's request powers it up again and is served (the
+    lane reaches data, the loop off there); (2) in data, a loss of lock: ACQ asks, waits through the power-up
+    (acquisition not run, its timer at 0) and is served REF_RUN cycles after rstref; data again, the loop
+    off. The model raises on a divider released before its rail is up."""
+    d, lane = rig.dut, rig.lane
+    await rig.write(CTRL, START)
+    waited = 0
+    while int(d.refoff.value) == 1:
+        check(waited < 600, f"the loop not asked for {waited} cycles after a start")
+        await RisingEdge(d.clk)
+        waited += 1
+    off, rst = rig.ref_state()
+    check((off, rst) == (0, 1), f"the loop's request at PWRUP's end: refoff {off}, rstref {rst}")
+    figures["asked_after_start_cycles"] = waited
+    await rig.write(CTRL, START)            # a new start while the loop powers up (before rstref falls)
+    await ClockCycles(d.clk, 4)
+    off, rst = rig.ref_state()
+    check((off, rst) == (1, 1), f"after the restart: refoff {off}, rstref {rst}: the loop not off")
+    check(await rig.state() == 1, "the restart did not go back to PWRUP")
+    t0 = get_sim_time("ns")
+    s, _ = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("bring_up_cycles", 90000))
+    flags = await rig.read(FLAGS)
+    check(s == S_DATA, f"after the restart: state {s}, flags {flag_text(flags)}")
+    check(flags & ~(F_PRBSERR | F_RESYNC) == 0, f"after the restart: flags {flag_text(flags)}")
+    await rig.write(FLAGS, F_PRBSERR | F_RESYNC)
+    figures["bring_up_after_restart_us"] = round((get_sim_time("ns") - t0) / 1e3, 2)
+    ups = rig.power_ups()
+    check(len(ups) == 2 and ups[0][1] is None and ups[1][1] is not None,
+          f"the power-ups {ups}: not one cut short by the restart and one served")
+    rig.check_loop_off(figures, "_at_data")
+    trim, code, icp = await rig.codes()
+    figures.update(rig.check_codes(trim, code, icp))
+    await rig.data_check(figures, 500, "_before")
+    # (2) a loss of lock: ACQ asks and waits for the loop
+    high = lane.hold_range()[1]
+    lane.df = 3 * high
+    waited = 0
+    while int(d.en.value) == 1:
+        check(waited < 4 * LOCK_WIN + 2048, f"a step: the logic kept en for {waited} cycles")
+        await ClockCycles(d.clk, 1)
+        waited += 1
+    lane.df = 0.0
+    # en fell with ACQ: the loop powering up, acquisition not yet run
+    await ClockCycles(d.clk, 2)
+    off, rst = rig.ref_state()
+    acq = int(d.u_logic.u_lane.acq_run.value)
+    check(await rig.state() == S_ACQ and (off, rst) == (0, 1) and not acq,
+          f"just after the loss: refoff {off}, rstref {rst}, acquisition's enable {acq} (the loop not yet up)")
+    s, _ = await rig.wait_state((S_DATA, S_FAIL), rig.case.get("reacquire_cycles", 70000))
+    flags = await rig.read(FLAGS)
+    check(s == S_DATA and flags & F_LOST and not flags & (F_ACQ | F_LOCK | F_CAL | F_PWR),
+          f"after the loss: state {s}, flags {flag_text(flags)}")
+    await rig.write(FLAGS, ALL_FLAGS)
+    trim, code, icp = await rig.codes()
+    figures.update({f"{k}_after": v for k, v in rig.check_codes(trim, code, icp).items()})
+    await rig.data_check(figures, 500, "_after")
+    rig.check_loop_off(figures, "_after")
+    power_up_figures(rig, figures, 3, cut=1)
+    runs = figures["acq_after_rstref_ns"]
+    check(runs[-1] is not None and REF_RUN * 8 <= runs[-1] <= REF_RUN * 8 + 16,
+          f"acquisition ran {runs[-1]} ns after rstref fell, not REF_RUN ({REF_RUN}) cycles and one")
+
+
+async def mode_refused(rig, figures):
+    """A mode change while the loop is acquired is refused with a flag: writes of CTRL's half bit during
+    acquisition (ACQ) and the handover (LOCK) are refused (the half pin and CTRL[1] keep the full rate,
+    FLAGS[12] set, sticky until a written 1) and the bring-up goes on to data at full rate with its codes; the
+    same write in DATA is taken (as before issue 25: the half pin follows at once, the pump code takes the
+    rule's half-speed column, the lane stays in data with its centring code) and sets no flag; the lane is in
+    data at 5 Gb/s with clean words after it."""
+    d = rig.dut
+    check(rig.lane.has_mode(True), "the parameter set's half-speed detector was not measured")
+    await rig.write(CTRL, START)
+    refused_in = []
+    for state, budget in ((S_ACQ, 8192), (S_LOCK, 90000)):
+        s, _ = await rig.wait_state((state, S_DATA, S_FAIL), budget, step=64)
+        check(s == state, f"waiting for state {state} to write the mode: state {s}")
+        await rig.write(CTRL, HALF)
+        ctrl = await rig.read(CTRL)
+        flags = await rig.read(FLAGS)
+        check(not ctrl & HALF and int(d.half.value) == 0 and not rig.lane.half,
+              f"the half write in state {state} was taken: CTRL {ctrl:#x}, half pin {int(d.half.value)}")
+        check(flags & F_MODEREF, f"the half write in state {state}: no mode_refused flag ({flag_text(flags)})")
+        await rig.write(FLAGS, F_MODEREF)
+        check(not await rig.read(FLAGS) & F_MODEREF, "writing 1 did not clear mode_refused")
+        refused_in.append(state)
+    figures["refused_in_states"] = refused_in
+    s, _ = await rig.wait_state((S_DATA, S_FAIL), 90000)
+    flags = await rig.read(FLAGS)
+    check(s == S_DATA and flags & ~(F_PRBSERR | F_RESYNC) == 0, f"after the refusals: state {s}, flags {flag_text(flags)}")
+    await rig.write(FLAGS, F_PRBSERR | F_RESYNC)
+    trim, code, icp = await rig.codes()
+    figures.update(rig.check_codes(trim, code, icp, False))
+    rig.check_loop_off(figures, "_at_data")
+    await rig.data_check(figures, 500, "_full")
+    # in DATA: taken
+    await rig.write(CTRL, HALF)
+    await ClockCycles(d.clk, 3)
+    ctrl = await rig.read(CTRL)
+    flags = await rig.read(FLAGS)
+    check(ctrl & HALF and int(d.half.value) == 1 and rig.lane.half, f"the half write in data refused: CTRL {ctrl:#x}")
+    check(not flags & F_MODEREF, f"the half write in data set mode_refused ({flag_text(flags)})")
+    want = icp_code(code, True)
+    check(int(d.icp.value) == want, f"pump code {int(d.icp.value)} after the change to 5 Gb/s, the rule gives {want}")
+    await ClockCycles(d.clk, rig.case.get("settle_cycles", 3 * LOCK_WIN))
+    status = await rig.read(STATUS)
+    flags = await rig.read(FLAGS)
+    figures["flags_after_change"] = flag_text(flags)
+    figures["state_after_change"] = status & 0xF
+    check(status & 0xF == S_DATA and status >> 4 & 1, f"after the change in data: status {status:#x}, flags {flag_text(flags)}")
+    check(not flags & ~(F_PRBSERR | F_RESYNC), f"after the change in data: flags {flag_text(flags)}")
+    check((await rig.codes())[:2] == (trim, code), "the change in data moved the trim or centring code")
+    await rig.write(FLAGS, F_PRBSERR | F_RESYNC)
+    await rig.data_check(figures, 500, "_half")
+    rig.check_loop_off(figures, "_half")
+
+
 KINDS = {"cold_start": cold_start, "cal_fail": cal_fail, "acq_fail": acq_fail, "lock_loss": lock_loss,
          "idle_wake": idle_wake, "wake_fallback": wake_fallback, "prbs_inject": prbs_inject, "registers": registers,
-         "code_refused": code_refused}
+         "code_refused": code_refused, "ref_held": ref_held, "mode_refused": mode_refused}
 
 
 def read_job():
@@ -735,6 +938,8 @@ def case_test(job, case, kinds, new_rig, module, finish=None):
         line = {"name": case["name"], "kind": case["kind"], "params": case["params"]}
         try:
             await kind(rig, figures)
+            if hasattr(rig, "final_check"):
+                rig.final_check()
             line.update(passed=True, message="")
         except CaseFailure as error:
             line.update(passed=False, message=str(error))

@@ -6,12 +6,16 @@ Each case drives the real RTL through its register bus (reg_lane chooses lane a,
 registers), with both lanes' analog sides and the shared loop on the pins, and checks itself, as
 beryl.logic.logiccases does for the single lane (its Rig's register helpers and checks serve each lane here).
 Throughout, a watcher checks the arbiter: never both grants, and sel on the lane that holds the loop
-while it holds it.
+while it holds it; and another that each lane's acquisition starts only with the shared loop up (refoff and
+rstref low, the power controller's ready high) and selected for that lane.
 
 Kinds (the job's "kind"; the job file as beryl.logic.logiccases reads it, with "params": {"a": path, "b":
 path}, "ppm": {"a": .., "b": ..}, "seeds": {"a": .., "b": ..}):
-  slice_cold        both lanes started at once: each acquired in turn through the one loop (lane a first),
-                    both reach data with their codes against their models' best and clean words
+  slice_cold        both lanes started at once (lane b's CTRL written two cycles after lane a's): lane b asks for
+                    the loop while it powers up for lane a (STATUS2 read then: both asking, refoff low, rstref
+                    high, no grant); both are held until it is up and then served in turn (lane a first),
+                    both reach data with their codes against their models' best and clean words, and the loop
+                    is off (refoff and rstref high) once both are in data
   slice_one_fails   lane a's VCO can't reach 5 GHz: its acquisition times out to FAIL while lane b, which
                     waits for the loop, comes up to clean data after it
   slice_reacquire   both in data; lane a loses lock (a step of its VCO beyond the hold range) and is
@@ -27,12 +31,12 @@ path}, "ppm": {"a": .., "b": ..}, "seeds": {"a": .., "b": ..}):
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ClockCycles, First, Lock, ValueChange
+from cocotb.triggers import ClockCycles, First, Lock, ReadOnly, RisingEdge, ValueChange
 
 from beryl.logic.analog2 import LANES, Slice
 from beryl.logic.logiccases import (ALL_FLAGS, CODE_OVR, CTRL, F_ACQ, F_ACQNB, F_CAL, F_LOCK, F_LOST, F_PRBSERR,
                                     F_PWR, F_RESYNC, FLAGS, LOCK_WIN, LOSTCOUNT, S_ACQ, S_DATA, S_FAIL, START, STATUS,
-                                    CaseFailure, Rig, add_tests, bus_read, bus_write, check, drive_model, flag_text,
+                                    CaseFailure, LANE_PINS, Rig, add_tests, bus_read, bus_write, check, drive_model, flag_text,
                                     power_on)
 from beryl.model.params import CENTRE_CODES, load
 
@@ -42,15 +46,19 @@ NO_LANE = 3              # a lane index out of range
 ID2, STATUS2, FLAGS2, START2 = 0x00, 0x01, 0x02, 0x03
 F_GRANT = 1 << 11                            # a lane's FLAGS[11]: a grant it did not ask for (beryl_regs)
 # cycles from START2 until both lanes ask and one holds the loop: the power-up wait (beryl_seq's
-# PWRUP_CYCLES, 512), the arbiter's SEL_SETTLE (8) and a margin
-BOTH_ASK_CYCLES = 512 + 8 + 24
+# PWRUP_CYCLES, 512), the longer of the arbiter's SEL_SETTLE (8) and the shared loop's power-up (beryl_refpwr's
+# REF_WAKE + REF_RUN, 16), and a margin
+BOTH_ASK_CYCLES = 512 + 16 + 16
 R_NOLANE, R_CODE_A, R_CODE_B = 1, 2, 4       # FLAGS2 bits
 
 
 class LanePort(Rig):
     """One lane of the slice as the single lane's Rig sees its lane: its register file (at reg_lane =
     INDEX[name]), its pins (name_a or name_b), its model (the Slice's lane) and its parameters, so that
-    Rig's pins, comparator and helpers (wait_state, prbs_window, data_check, codes, check_codes) serve it."""
+    Rig's pins, comparator and helpers (wait_state, prbs_window, data_check, codes, check_codes) serve it.
+    Its pins are the lane's own (the reference loop's are the slice's, SliceRig's)."""
+
+    pins = LANE_PINS
 
     def __init__(self, slice_rig, name, params):
         super().__init__(slice_rig.dut, slice_rig.case, params=params, lane=slice_rig.model.lanes[name])
@@ -80,23 +88,28 @@ class SliceRig:
         self.bus = Lock()
         self.grants = []                 # [(time ns, grant)] every change of grant
         self.arbiter_errors = []
+        self.loop_errors = []            # acquisition run while the shared loop was not up or not the lane's
 
     async def start(self):
         d = self.dut
         self.t0_ps = await power_on(d, ["reg_lane", "reg_addr", "reg_wdata", "reg_we", "reg_re", "up", "dn"]
                                     + [f"{name}_{k}" for k in LANES for name in ("cmp", "clk250", "q")])
         for port in self.ports.values():
+            port.t0_ps = self.t0_ps
             port._pins()
             cocotb.start_soon(port._watch_pins())
             cocotb.start_soon(port._comparator())
         self._shared()
         cocotb.start_soon(self._watch_shared())
+        for k in LANES:
+            cocotb.start_soon(self._watch_acq(k, getattr(d.u_logic, f"u_{k}").acq_run))
         cocotb.start_soon(drive_model(d, self.model, self.t0_ps, "the slice's model"))
 
     # ---- the shared loop
     def _shared(self):
         d = self.dut
-        self.model.set_shared(sel=int(d.sel.value), rstref=int(d.rstref.value))
+        self.model.set_shared(at=(get_sim_time("ps") - self.t0_ps) * 1e-12, sel=int(d.sel.value),
+                              refoff=int(d.refoff.value), rstref=int(d.rstref.value))
         grant, sel = int(d.grant.value), int(d.sel.value)
         if not self.grants or self.grants[-1][1] != grant:
             self.grants.append((round(get_sim_time("ns")), grant))
@@ -108,8 +121,32 @@ class SliceRig:
     async def _watch_shared(self):
         d = self.dut
         while True:
-            await First(ValueChange(d.sel), ValueChange(d.rstref), ValueChange(d.grant))
+            await First(ValueChange(d.sel), ValueChange(d.refoff), ValueChange(d.rstref), ValueChange(d.grant))
+            await ReadOnly()              # every pin changed on this edge settled (refoff with rstref)
             self._shared()
+
+    async def _watch_acq(self, lane, acq_run):
+        d = self.dut
+        while True:
+            await RisingEdge(acq_run)
+            state = (int(d.refoff.value), int(d.rstref.value), int(d.u_logic.ready.value), int(d.sel.value))
+            if state != (0, 0, 1, INDEX[lane]):
+                self.loop_errors.append(f"lane {lane}'s acquisition started at {get_sim_time('ns'):.0f} ns with "
+                                        f"refoff, rstref, ready, sel {state}")
+
+    def final_check(self):
+        check(not self.loop_errors, "; ".join(self.loop_errors[:3]))
+
+    def check_loop_off(self, figures, tag=""):
+        """The shared loop off (both lanes handed over): refoff and rstref high at the pins and in the model;
+        the time the model's div40 was on, a figure."""
+        d = self.dut
+        off, rst = int(d.refoff.value), int(d.rstref.value)
+        check((off, rst) == (1, 1) and self.model.refoff and self.model.rstref,
+              f"the shared loop not off{tag}: refoff {off}, rstref {rst}")
+        now = self.model.t
+        figures[f"div40_on_us{tag}"] = round(self.model.ref.on_s(now) * 1e6, 3)
+        figures[f"div40_on_share{tag}"] = round(self.model.ref.on_s(now) / now, 4) if now > 0 else 0.0
 
     # ---- the register bus, one transaction at a time
     async def write(self, lane, addr, data):
@@ -152,12 +189,27 @@ async def in_data(port, figures):
     check(status >> 4 & 1 and status >> 7 & 1, f"lane {port.name} in data without lock or en: status {status:#x}")
 
 
-async def both_up(rig, figures):
+async def both_up(rig, figures, probe=False):
     """Start both lanes at once and wait for both in data: each lane's codes and words checked, the loop
-    served lane a, then lane b."""
+    served lane a, then lane b, and off once both are in data. probe: STATUS2 read while the loop powers up
+    for lane a, with lane b's request come meanwhile (both asking, the loop not yet up, no grant)."""
     t0 = get_sim_time("ns")
+    d = rig.dut
     for k in LANES:
         await rig.ports[k].write(CTRL, START)
+    if probe:
+        waited = 0
+        while int(d.refoff.value) == 1:
+            check(waited < 600, f"the shared loop not asked for {waited} cycles after the starts")
+            await RisingEdge(d.clk)
+            waited += 1
+        await ClockCycles(d.clk, 3)          # lane b's request, two cycles after lane a's
+        status2 = await rig.read(SLICE_REGS, STATUS2)
+        figures["status2_powering"] = hex(status2)
+        # [0] [1] grants, [3] rstref, [4] [5] requests, [6] refoff, [7] ready
+        check(status2 & 3 == 0 and status2 >> 3 & 1 and status2 >> 4 & 3 == 3 and not status2 >> 6 & 1
+              and not status2 >> 7 & 1, f"while the loop powers up for lane a: STATUS2 {status2:#x}, not both "
+              "asking, refoff low, rstref high, not ready, no grant")
     await rig.wait_states({k: (S_DATA,) for k in LANES}, rig.case.get("bring_up_cycles", 190000), step=512)
     figures["bring_up_us"] = round((get_sim_time("ns") - t0) / 1e3, 2)
     for k in LANES:
@@ -169,10 +221,14 @@ async def both_up(rig, figures):
     for k in LANES:
         await rig.ports[k].data_check(figures, rig.case.get("words", 1000), f"_{k}")
     rig.check_arbiter()
+    rig.check_loop_off(figures, "_both_data")
+    status2 = await rig.read(SLICE_REGS, STATUS2)
+    check(status2 >> 6 & 1 and status2 >> 3 & 1 and not status2 >> 7 & 1 and status2 & 3 == 0,
+          f"both lanes in data: STATUS2 {status2:#x}, not refoff and rstref high, no grant")
 
 
 async def slice_cold(rig, figures):
-    await both_up(rig, figures)
+    await both_up(rig, figures, probe=True)
     check(int(rig.dut.refused.value) == 0, f"refusals flagged in a clean bring-up: {int(rig.dut.refused.value):#x}")
     figures["served"] = "".join(rig.served())
 
@@ -198,6 +254,7 @@ async def slice_one_fails(rig, figures):
     await b.data_check(figures, rig.case.get("words", 1000), "_b")
     check(await a.state() == S_FAIL, "lane a left FAIL without a start")
     rig.check_arbiter()
+    rig.check_loop_off(figures, "_end")
     figures["served"] = "".join(rig.served())
 
 
@@ -273,6 +330,7 @@ async def slice_reacquire(rig, figures):
     check(await b.read(LOSTCOUNT) == 0, "lane b lost lock")
     check(rig.served()[:3] == ["a", "b", "a"], f"the loop served {rig.served()}")
     rig.check_arbiter()
+    rig.check_loop_off(figures, "_end")
     figures["served"] = "".join(rig.served())
 
 

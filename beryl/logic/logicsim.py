@@ -33,7 +33,7 @@ RTL = ROOT / "rtl"
 # the package first (Icarus needs it before its users), then leaves, the top last
 RTL_FILES = ("beryl_pkg.sv", "beryl_sync2.sv", "beryl_rstsync.sv", "beryl_pulsesync.sv", "beryl_snapshot.sv",
              "beryl_pfdmon.sv", "beryl_wordmon.sv", "beryl_acq.sv", "beryl_lockdet.sv", "beryl_termcal.sv", "beryl_icp.sv",
-             "beryl_demux12.sv", "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_lanectl.sv",
+             "beryl_demux12.sv", "beryl_prbs7chk.sv", "beryl_seq.sv", "beryl_regs.sv", "beryl_lanectl.sv", "beryl_refpwr.sv",
              "beryl_logic.sv",
              "beryl_logic2.sv")
 TOP = "beryl_logic"
@@ -48,7 +48,7 @@ CASES = ROOT / "tests" / "cases"
 # (frequency acquisition takes about 41,000 cycles with the nine-bit centring code: beryl_acq's header)
 MAX_CYCLES = {"cold_start": 130000, "cal_fail": 12000, "acq_fail": 100000, "lock_loss": 300000,
               "idle_wake": 160000, "wake_fallback": 280000, "prbs_inject": 40000, "registers": 40000,
-              "code_refused": 40000,
+              "code_refused": 40000, "ref_held": 200000, "mode_refused": 160000,
               # the two-lane slice's (beryl.logic.logiccases2): two acquisitions in turn, or one and a time-out
               "slice_cold": 200000, "slice_one_fails": 240000, "slice_reacquire": 330000,
               # both lanes asking at once, twice, and lane a alone between: five acquisitions
@@ -79,7 +79,7 @@ def wrapper_text(top=TOP):
         ports = ("    input  logic        clk, rst_n,\n"
                  "    input  logic [1:0]  reg_lane, input logic [4:0] reg_addr, input logic [15:0] reg_wdata,\n"
                  "    input  logic        reg_we, reg_re, output logic [15:0] reg_rdata, output logic [2:0] refused,\n"
-                 "    input  logic        up, dn, output logic sel, rstref, output logic [1:0] grant,\n"
+                 "    input  logic        up, dn, output logic sel, refoff, rstref, output logic [1:0] grant,\n"
                  + lane("a") + ",\n" + lane("b"))
         name, title = WRAPPER2, "the two-lane logic bench's top, beryl_logic2"
     elif top == TOP:
@@ -88,7 +88,7 @@ def wrapper_text(top=TOP):
     output logic [15:0] reg_rdata,
     input  logic        cmp, output logic calclk, output logic [4:0] trim,
     input  logic        up, dn, output logic [CENTRE_BITS-1:0] code, output logic [1:0] icp,
-    output logic        en, rstdiv, half, idle, locked,
+    output logic        en, rstdiv, half, idle, locked, refoff, rstref,
     input  logic        clk250, input logic [39:0] q, output logic [79:0] q80, output logic q80_valid"""
         name, title = WRAPPER, "the logic bench's top, beryl_logic"
     else:
@@ -268,6 +268,8 @@ def bench_cases(nominal, trace=None):
         case("prbs_inject", "prbs_inject", nominal["tt"], ppm=0.0, seed=19),
         case("registers", "registers", nominal["tt"], seed=20, dead_vco=True),
         case("code_refused", "code_refused", nominal["tt"], ppm=0.0, seed=25),
+        case("ref_held", "ref_held", nominal["tt"], ppm=300.0, seed=26),
+        case("mode_refused", "mode_refused", nominal["tt"], ppm=-300.0, seed=27),
     ]
 
 

@@ -15,10 +15,38 @@ logic's clock), lock detect (beryl_lockdet: PFD slips over 2048-cycle windows), 
 the last 1:2 (beryl_demux12, an enable at half the word rate in the recovered clock's domain), the
 PRBS7 checker with its error count (beryl_prbs7chk, counts brought to the register clock by a request
 and acknowledge), registers (beryl_regs: the map is in its header), synchronisers. The two-lane slice's
-top beryl_logic2 holds two beryl_lanectl, the lane's logic, each with lock detect on the lane's own word
-clock (beryl_wordmon), and the shared loop's arbiter (docs/two-lane-slice.md); beryl_logic is one
-beryl_lanectl with its own loop (grant tied high, lock detect on the PFD). One sequencer (beryl_seq, with
-the loop's grant and request) serves both (docs/failures/logic-wrapper-flow-slack.md).
+top beryl_logic2 holds two beryl_lanectl, the lane's logic, and the shared loop's arbiter
+(docs/two-lane-slice.md); beryl_logic is one beryl_lanectl with its own loop. In both, lock detect and the
+wake detector count the lane's own word clock (beryl_wordmon), so that a lane in LOCK, DATA, IDLE, WAKE or
+WAKELOCK needs nothing of the reference loop. One sequencer (beryl_seq, with the loop's grant and
+request) serves both (docs/failures/logic-wrapper-flow-slack.md).
+
+The reference loop off when no lane needs it (issue 25): one power controller, beryl_refpwr, in both tops,
+drives two pins of the loop, refoff (1 = div40's CML stages off, their rail switch open; the PFD then sees
+no fdiv edge) and rstref (1 = div40 held in reset; in the single lane its own pin now, no longer rstdiv,
+which holds the word clock's dividers only). Both are high whenever no lane asks for the loop: in OFF, PWRUP
+until its wait's end, LOCK, DATA, IDLE, WAKE, WAKELOCK and FAIL. A lane asks (req) from PWRUP's end through
+PFDWAIT, CAL and ACQ: at a start, a re-acquisition after a lost lock and a wake that falls back to ACQ.
+When it asks, refoff falls, rstref falls REF_WAKE = 8 cycles (64 ns) later, the rail's power-up wait (the
+railsw bench's rail is up in 3 to 6 ns; the analog side's figure for div40's switch is still to be quoted),
+and the controller's ready rises REF_RUN = 8 cycles after that (div40's first fdiv edge comes 9.7, 11.6 and
+5.5 ns after rstref's fall at tt, slow and fast, div40's header, and the PFD monitor's synchronisers take
+three cycles). The single lane's grant is ready; the slice's is the arbiter's grant gated by ready. PWRUP's
+last count and ACQ wait for grant, so a request while the loop powers up is held until it is up and then
+served, never lost; ACQ's time-out still counts from the grant. In the slice the loop is off whenever
+neither lane asks, powered up when either does, and both lanes asking while it powers up are held and then
+served in turn by the arbiter. The old single-lane path (lock detect on the PFD's dn edges, a parameter
+SHARED_LOOP choosing) is removed: nothing needs the PFD after the handover. The cost: a re-acquisition's
+search starts 17 cycles (136 ns) later than before (16 for the power-up, one for the registered enable), a
+cold start's 16 cycles later at PWRUP's end.
+
+A mode change while the loop is acquired is refused (issue 25, bad input): a write of CTRL whose half bit
+differs from the mode in use while the sequencer is in PFDWAIT, CAL, ACQ or LOCK keeps CTRL[1] (and the
+half pin) and sets the sticky FLAGS[12] (beryl_regs' header); the write's other bits are taken. A write that
+also starts the lane (CTRL[0]) is a restart and is taken whole; in any other state the change is taken as
+before: in DATA the half pin and the pump code (beryl_icp's half-speed column) follow at once and the lane
+stays in data with its codes, lock detect (the word clock, counted at the new mode's rate) keeping the lock.
+
 Wake goes back
 to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to data on the model at every
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
