@@ -67,7 +67,9 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
 Each wait has a time-out counted in 125 MHz cycles, and a flag in the status register.
 
 1. OFF: dividers held in reset (rstdiv), pump off (en low), until start.
-2. PWRUP, 512 cycles: bias and VCO start with the dividers held.
+2. PWRUP, 512 cycles: bias and VCO start with the dividers held; at its end the reference loop (div40 and
+   the PFD, off until then) is powered up: refoff falls, rstref 8 cycles (64 ns) later, and PFDWAIT follows
+   8 cycles after that (beryl_refpwr).
 3. PFDWAIT: dividers released; both PFD outputs must show 16 edges (time-out 2048: pwr_timeout).
 4. CAL: termination calibration, successive approximation of trim on cmp, clocked by calclk (time-out
    2048: cal_timeout; a precision resistor outside the trim range ends here, and the loop is never
@@ -79,10 +81,12 @@ Each wait has a time-out counted in 125 MHz cycles, and a flag in the status reg
 6. LOCK: en high, the phase detector drives the loop with the pump at its largest code (the pull-in
    gear: the six-bit DAC's acquisition left up to half its centring step, more than the table code's
    proportional path holds before the coarse path follows; kept with the nine-bit DAC, whose
-   acquisition leaves at most 5 MHz); lock detect over 2048-cycle windows (time-out 16384:
-   lock_timeout).
+   acquisition leaves at most 5 MHz); lock detect over 2048-cycle windows on the lane's own word clock
+   (time-out 16384: lock_timeout). From here the reference loop is off (refoff and rstref high) until a
+   re-acquisition, which powers it up again as at PWRUP's end before its search.
 7. DATA: locked; the mode's pump code (the jitter-transfer rows' loop); PRBS7 checked, errors counted.
-   Loss of lock goes back to ACQ with the trim kept.
+   Loss of lock goes back to ACQ with the trim kept. A change of the half bit is refused with a flag
+   (FLAGS[12]) in PFDWAIT, CAL, ACQ and LOCK, taken in DATA and the other states.
 
 Idle and wake: IDLE (pump off, codes kept, dividers held), WAKE (64 cycles), WAKELOCK (the pump at its
 largest code, as in LOCK, since the coarse node relaxes in idle; 32 cycles of pull-in, then a 128-cycle
@@ -262,7 +266,7 @@ what is shared and the bench are in docs/two-lane-slice.md.
 | rxp_a, rxn_a, rxp_b, rxn_b | in | AC-coupled differential | each lane's data from its own channel |
 | refclk | in | CMOS, 125 MHz | the shared loop's reference |
 | sel | in | CMOS, static while a lane is acquired | refsel: 0 = lane a's Q clock to div40, 1 = lane b's |
-| rstref | in | CMOS | 1 = the shared div40 held in reset (the logic: while both lanes hold their dividers) |
+| rstref | in | CMOS | 1 = the shared div40 held in reset (the logic, beryl_refpwr: whenever neither lane asks for the loop, and for 8 cycles after refoff falls) |
 | up, dn | out | CMOS | the shared PFD's outputs, to the logic |
 | each lane's pins with _a or _b | | | as the single lane's (rext, calclk, trim, code, icp, en, rstdiv, half, idle; q, clk250, cmp) |
 | logic: reg_lane[1:0], reg_addr, reg_wdata, reg_we, reg_re, reg_rdata | in / out | CMOS | 0 lane a's registers, 1 lane b's, 2 the slice's (ID2 0xBE72, STATUS2, FLAGS2), 3 none (refused, flagged) |

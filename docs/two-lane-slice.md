@@ -47,7 +47,8 @@ sizes and their reasons.
 | largest Vce / Vbc, V (1.6 / +0.4) | 1.35 / 0.22 | 1.30 / 0.16 | 1.43 / 0.25 |
 
 The logic (rtl/beryl_logic2.sv). Each lane is one beryl_lanectl, the single lane's logic (beryl_logic is
-one of them with its own loop, grant tied high) with the shared loop's request and grant, so each lane's
+one of them with its own loop, grant its loop's power controller's ready) with the shared loop's request and
+grant, so each lane's
 registers, calibration, acquisition, pump code, lock detect and PRBS checker are its own. A lane asks for
 the loop (beryl_seq's req) from
 the end of its power-up wait through PFDWAIT, calibration and acquisition; it waits for the grant at the end of PWRUP
@@ -57,7 +58,12 @@ the one not served last, lane a first), sets sel, waits 8 cycles for refsel and 
 frees the loop when the lane stops asking. Lock detect in LOCK, WAKELOCK and DATA counts the lane's own
 word clock (beryl_wordmon: clk250 / 2 at full rate, clk250 at half rate, the VCO / 40 as fdiv is, in Gray
 code into clk's domain) in place of the PFD's dn edges, so the lane not holding the loop keeps its lock
-detect. rstref, the shared div40's reset, falls with the first lane's release of its dividers. Bad input:
+detect. The shared loop's power (beryl_refpwr, as in the single lane, issue 25): refoff (div40's rail switch
+open) and rstref (div40 held in reset) are high whenever neither lane asks; when either asks, refoff falls,
+rstref 8 cycles later and the arbiter's grant is let through 8 cycles after that, so a lane asking while the
+loop powers up is held until it is up and then served; once both lanes are handed over the loop is off
+again (until issue 25 rstref fell with the first lane's release of its dividers and the loop ran
+throughout). Bad input:
 a code written for a lane (TRIM_OVR, CODE_OVR, ICP_OVR) while it holds the shared loop, and any access at
 lane index 3, are refused with a flag (the slice's FLAGS2 register and the refused pins); a grant that
 arrives while a lane is not asking is ignored and flagged (the lane's FLAGS[11]); two lanes asking at once
