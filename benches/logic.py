@@ -14,7 +14,9 @@ link model's analog side (beryl.logic.analog) at parameters from block simulatio
    calibration that can't succeed (both ways); acquisition that can't succeed; loss of lock and
    re-acquisition; idle and wake at tt, slow and fast (held to the specification's 2 us); a wake that
    can't lock (fallback to acquisition); the PRBS checker against injected errors; the registers; a
-   centring code outside the DAC's range, refused by the registers and the model. They
+   centring code outside the DAC's range, refused by the registers and the model; the reference loop
+   asked for while it powers up (held, then served; the loop off in data); a mode change during
+   acquisition, refused with a flag, and taken in data. They
    run in Icarus runs of at most GROUP_CASES cases, the stated sets' cases at once and each corner's as
    soon as its set is there.
 All of it shares one pool of --jobs processes (4), of which at most --ngspice (3) are ngspice, handed

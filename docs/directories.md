@@ -7,7 +7,7 @@ blocks-and-ports table. The Python package's modules, one by one: docs/code-layo
 |---|---|
 | circuits/ | one block a file: the leaf cells' netlists generated from xschem/ (`make netlist`; refsel is the two-lane slice's), the parents (term_cal, hogge_pd, div2, div40, ckhalf, demux14, lanerx: a lane without its reference loop) and the tops, lane.spice (the single lane) and lanes2.spice (the two-lane slice), hand-written SPICE with topology and sizing notes |
 | xschem/ | the leaf cells' xschem schematics and symbols (topology and sizing notes on each sheet), the project's xschemrc, netgen's compare setup |
-| rtl/ | the SystemVerilog logic: top beryl_logic (the single lane: one beryl_lanectl), beryl_logic2 (the two-lane slice: two beryl_lanectl and the arbiter) |
+| rtl/ | the SystemVerilog logic: top beryl_logic (the single lane: one beryl_lanectl and its reference loop's power controller, beryl_refpwr), beryl_logic2 (the two-lane slice: two beryl_lanectl, the arbiter and one beryl_refpwr) |
 | flow/ | the logic's stock OpenROAD flow: config.mk, the SDC, tracks, global routing and post-CTS scripts, and the flow bench's extraction and timing scripts |
 | benches/ | block decks (`make bench B=NAME CORNER=tt`) and the command benches: model.py (model, lane and, with --half, lane_half), term, pad, vco, logic, flow, idle (idle power over active power), detector (the lock point) and clock (the quadrature and the duty cycle), the two short mismatch benches, datapath (a drawn data-path cell alone on its block deck), lanes2 (the two-lane slice); logic_cases.py (some of the logic bench's cases, each of which must pass: `make logic-prbs`, the logic fault's command) |
 | sweeps/ | the long runs outside CI (lane_half.toml, `make lane-half`; the two-lane slice at slow and fast, `make lanes2-corners`) and their recorded results (sweeps/results/) |

@@ -52,6 +52,9 @@ to data after a 128-cycle confirmation window (224 cycles, 1.79 us, from wake to
 corner) and falls back to acquisition if the loop is unlocked. Yosys (read_slang) synthesises it to
 sg13g2_stdcell with no latch and no warning (tests/test_rtl_synth.py; 4653 cells at the typical
 Liberty before layout, 89,900 um^2, with the nine-bit centring code; 4455 cells, 87,300 um^2, with the six-bit one).
+With the reference loop's power controller and lock detect on the word clock (issue 25), the same script
+(the test's, run by hand on 2026-12-23): beryl_logic 5,863 cells, 113,303 um^2 (5,682 cells, 110,473 um^2 on
+the RTL before it, 246d065); beryl_logic2 11,783 cells, 227,736 um^2 (11,754 and 226,854 before).
 
 The flow bench (benches/flow.py, `make flow`; beryl/views/flow.py, the design's files in flow/) takes the RTL
 through Yosys (read_slang) and the kit's stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME;
@@ -88,9 +91,24 @@ block benches, and the off-nominal sets): its own block simulations at tt, slow 
 of ngspice CPU, for which CI's time had no room (its run at e437c2b), while the lane bench at each corner
 runs the logic's cold start on that corner's own measured set (docs/training.md, step 2). Without
 `--stated` it measures its sets itself (transistor block simulations at the three corners). On the stated
-sets (2026-12-22): 15 cases, 0 failures, 593 s of wall time. The cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt, the codes checked
+sets (2026-12-22): 15 cases, 0 failures, 593 s of wall time; with issue 25's logic (2026-12-23, `python3
+benches/logic.py --stated --jobs 2 --ngspice 1`): 17 cases, 0 failures, 187 s of wall time, 362 s of CPU. The cases: cold start to locked data at tt, slow and fast and in the 5 Gb/s mode at tt, the codes checked
 against the model's best; calibration that can't succeed (the precision resistor above and below the trim
 range: time-out, flags, no handover); acquisition that can't succeed; loss of lock and re-acquisition;
 idle and wake at every corner with every code kept; a wake that can't lock; the PRBS checker counting
 injected errors exactly; the registers; a centring code outside the DAC's range (0 .. 511) written
-through the registers, refused with a flag (FLAGS[10]), and refused by the model. docs/training-tt.png is a cold start at tt.
+through the registers, refused with a flag (FLAGS[10]), and refused by the model. docs/training-tt.png is a cold start at tt. The reference loop's power (issue 25): in
+every case that reaches data the loop is off there (refoff and rstref high at the pins and in the model),
+and a watcher fails a case whose acquisition starts without the loop up; the model raises on a divider
+released before its rail is up. ref_held: a start, and a second start while the loop powers up at PWRUP's
+end (the power-up cut short, the loop off with the restart, the new request served: data, codes the model's
+best, clean words); then a loss of lock whose ACQ waits through the power-up (rstref 64 ns after refoff,
+acquisition's enable 72 ns after rstref, as in lock_loss's two re-acquisitions). mode_refused: CTRL's half
+bit written in ACQ and in LOCK, refused (half kept, FLAGS[12] set and cleared by a written 1), data at full
+rate with clean words; the same write in DATA taken (half pin, the rule's half-speed pump code), the lane
+in data at 5 Gb/s with clean words three lock windows later. On the model at tt the div40's rail is on
+329.5 us of a 368.1 us cold start (the acquisition's), and off from the handover on. The two-lane slice's
+cases (beryl.logic.logiccases2, run by hand on the stated tt set, each in its own Icarus run, 2026-12-23):
+4 cases, 0 failures; slice_cold reads STATUS2 while the loop powers up for lane a with lane b's request
+come two cycles later (0x38: both asking, rstref high, refoff low, not ready, no grant), both are served in
+turn (a, then b) and the loop is off once both are in data (div40's rail on 659.0 us of the 713.7 us case).
