@@ -77,7 +77,12 @@ acquisition's last choice from registered terms, the PRBS checker's count and co
 stages: rtl/beryl_acq.sv's and rtl/beryl_prbs7chk.sv's headers, docs/failures/logic-wrapper-flow-slack.md),
 one `python3 benches/flow.py` run, 2026-12-23 (fb313ce): 0 routing violations, worst setup slack +0.814 ns
 (fast; +0.852 at slow, both q80 against its forwarded word clock), worst hold slack +0.095 ns (fast; +0.154 at
-slow), 7,248 cells, 134,084 um^2 of cells, 50% of the core, a block 554 um square. CI's run at 5ffff1a (the flow bench under signoff, 3553 s of wall time beside the other benches) gave the same figures. docs/layout-logic.png is that run's routed block
+slow), 7,248 cells, 134,084 um^2 of cells, 50% of the core, a block 554 um square. CI's run at 5ffff1a (the flow bench under signoff, 3553 s of wall time beside the other benches) gave the same figures. With issue 25's logic (the loop's power controller, lock detect on the word clock, the
+mode refusal), one `make flow` run by hand, 2026-12-23 (the RTL of this revision, 631 s of wall time on two
+threads): 0 routing violations, worst setup slack +0.476 ns (slow, clk250: the PRBS checker's part1 to sum2
+stage, whose RTL did not change; +0.831 at fast), worst hold slack +0.097 ns (fast; +0.224 at slow), no slew,
+capacitance or fanout violation, 7,416 cells, 138,190 um^2 of cells, 51% of the core; the new paths (the word
+clock's monitor into lock detect, the power controller) have 1.8 ns and more at slow. docs/layout-logic.png is that run's routed block
 (benches/layout_plot.py on its 6_final.gds). The two-lane slice's logic (top beryl_logic2, flow/beryl_logic2.sdc)
 goes through the same flow and timing by `make flow-lanes2`, outside CI and not a row; its one run, 2026-12-23
 (the RTL of fb313ce, sweeps/results/flow_lanes2.txt): 0 routing violations, worst setup slack +0.727 ns (slow;
