@@ -88,7 +88,10 @@ goes through the same flow and timing by `make flow-lanes2`, outside CI and not 
 (the RTL of fb313ce, sweeps/results/flow_lanes2.txt): 0 routing violations, worst setup slack +0.727 ns (slow;
 +0.774 at fast, both lane b's q80 against its forwarded word clock; the lanes' clk250 paths +0.898 ns and
 above, the register bus +0.836 ns), worst hold slack +0.086 ns (fast; +0.265 at slow), 14,952 cells,
-277,797 um^2 of cells, 50% of the core, 2,900 s of wall time.
+277,797 um^2 of cells, 50% of the core, 2,900 s of wall time. With issue 25's logic, one `make flow-lanes2` run by hand, 2026-12-23 (the
+record in sweeps/results/flow_lanes2.txt, 1,092 s of wall time): 0 routing violations, worst setup slack
++0.526 ns (slow; +0.751 at fast), worst hold slack +0.078 ns (fast; +0.222 at slow), no slew, capacitance
+or fanout violation, 15,074 cells, 280,777 um^2 of cells, 50% of the core.
 
 The logic bench (benches/logic.py) runs the RTL against the model. In CI it runs on the stated sets
 (`--stated`: tests/cases/logic_{tt,slow,fast}.json, whose figures tests/cases/logic_sets.py traces to the
