@@ -4,6 +4,11 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
+The landing run of 246d065 (2026-12-23, CI's own run on a clean clone of that revision, the same circuits,
+benches and RTL as 5ffff1a's with the planted fault mended): passed, 6298 s (105 min); CI kept no output of
+it (it keeps a run's output only when it fails), so its breakdown is not known. The run at 5ffff1a below is
+the last with one.
+
 CI's run at 5ffff1a (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine until its last ten minutes, no priority
 changed by hand): 6038 s (101 min) in all; signoff/lane.toml's spec check 5235 s (its faults check failed
 in 26 s on the stale hunk of logic_prbs_count), signoff/lanes2.toml's 5966 s (the last to end: its cold
