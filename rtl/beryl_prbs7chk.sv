@@ -13,17 +13,29 @@
 //
 // Timing: the word's count in four pipeline stages, one valid word every other cycle of clk250. At 250
 // MHz the routed block's worst path was the error counter's 32-bit saturating sum (+0.114 ns of 4 ns at
-// the slow corner), with the eight groups' sum next to it; the same stages now hold less each, and the
-// counts come out on the same cycles as before:
+// the slow corner), with the eight groups' sum next to it; the same stages were split into smaller adds,
+// and then the stage that summed four groups of twenty as a pair of pairs (two adds one after the other,
+// 5 and 6 bits) was the worst path (+0.476 ns at slow, routed). The count is now rebalanced over the
+// same stages, more of it in stage 0, whose compare and counts in fours had room, so that stage 2 is a
+// single add; the counts come out on the same cycles as before. One `make flow` on this (2026-12-23,
+// routed, slow): clk250's worst path is now stage 0's (expect_q to oct0, the compare and the count in
+// eights, +0.726 ns), then two more of stage 0 (+0.861, +0.933); stages 1 to 3 are above those (the sum
+// stage was +0.476 ns). On the flow's synthesis alone (make synth, OpenSTA at slow before layout) stage 3's
+// add in nibbles (below) still maps to a chain of some 13 cells: its worst path +1.18 to +1.22 ns in the three
+// versions tried with it, +1.03 to +1.11 ns in three with the add written whole:
 //   before   the expected word and the history after it, registered from the history on the cycle
 //            before each valid word (the history changes only on a valid word's cycle)
 //   stage 0  the 80-bit compare (the word against the registered expected word), and the differing bits
-//            counted in fours (20 counts of 3 bits)
-//   stage 1  four groups of twenty bits (five fours each): 5-bit counts
-//   stage 2  the word's count (the four groups summed as a pair of pairs)
+//            counted in eights (ten counts of 4 bits, each a pair of counts in fours), registered on
+//            every cycle, with no enable (its mux was on this stage's path): what this stage and the two
+//            after it hold on the cycles between words is never read, stage 3 reading them only on a
+//            valid word's cycle (v2)
+//   stage 1  two halves of forty bits (five eights each): 6-bit counts
+//   stage 2  the word's count (the two halves summed: one 6-bit add)
 //   stage 3  the word's sync flags (no bit different; more than BAD_BITS), and beside them the error
-//            counter's low byte plus the word's count, registered with its carry as a pending update; the
-//            words counter's increment
+//            counter's low byte plus the word's count (in nibbles: the high nibble's sum for either carry
+//            out of the low nibble, chosen by that carry), registered with its carry as a pending update;
+//            the words counter's increment
 //   then     the pending updates are written on the next cycle (no valid word comes then): the error
 //            counter's low byte from the add, each byte above it its registered increment when every byte
 //            below carries, or the saturated count; the sync state and the resync count from the flags.
@@ -86,13 +98,14 @@ module beryl_prbs7chk #(
   logic [6:0]   next_own_q;
   assign diff = expect_q ^ word;
 
-  // stage 0: compare, and the differing bits counted in fours (3 bits each)
-  logic [2:0]   quad0 [N/4];
+  // stage 0: compare, and the differing bits counted in fours (3 bits each), then in eights (4 bits each)
   logic [2:0]   quad  [N/4];
+  logic [3:0]   oct   [N/8];
+  logic [3:0]   oct0  [N/8];
   logic         v0, counted0;
-  // stage 1: counts of four groups of twenty
-  logic [4:0]   part1 [4];
-  logic [4:0]   part  [4];
+  // stage 1: counts of two halves of forty
+  logic [5:0]   half1 [2];
+  logic [5:0]   half  [2];
   logic         v1, counted1;
   // stage 2: the word's count
   logic [6:0]   sum2;
@@ -109,20 +122,22 @@ module beryl_prbs7chk #(
     assign pb = 2'(diff[4*i + 2]) + 2'(diff[4*i + 3]);
     assign quad[i] = 3'(pa) + 3'(pb);
   end
-  // each group of twenty (five fours): pairs of fours (4 bits), sixteen (5 bits), and the last four
-  for (genvar g = 0; g < 4; g++) begin : g_count
-    logic [3:0] p8a, p8b;
-    logic [4:0] p16;
-    assign p8a = 4'(quad0[g*5]) + 4'(quad0[g*5 + 1]);
-    assign p8b = 4'(quad0[g*5 + 2]) + 4'(quad0[g*5 + 3]);
-    assign p16 = 5'(p8a) + 5'(p8b);
-    assign part[g] = p16 + 5'(quad0[g*5 + 4]);
+  // each eight: a pair of fours
+  for (genvar i = 0; i < N/8; i++) begin : g_oct
+    assign oct[i] = 4'(quad[2*i]) + 4'(quad[2*i + 1]);
   end
-  // the word's count: the four groups summed as a pair of pairs
-  logic [5:0] s40a, s40b;
-  assign s40a = 6'(part1[0]) + 6'(part1[1]);
-  assign s40b = 6'(part1[2]) + 6'(part1[3]);
-  assign sum  = 7'(s40a) + 7'(s40b);
+  // each half of forty (five eights): two pairs of eights (5 bits each), the fifth eight added to the
+  // first pair, then the second pair
+  for (genvar g = 0; g < 2; g++) begin : g_count
+    logic [4:0] p16a, p16b;
+    logic [5:0] p24;
+    assign p16a = 5'(oct0[g*5]) + 5'(oct0[g*5 + 1]);
+    assign p16b = 5'(oct0[g*5 + 2]) + 5'(oct0[g*5 + 3]);
+    assign p24  = 6'(p16a) + 6'(oct0[g*5 + 4]);
+    assign half[g] = p24 + 6'(p16b);
+  end
+  // the word's count: the two halves summed
+  assign sum = 7'(half1[0]) + 7'(half1[1]);
 
   // ---- sync (the header's stage 3 and the cycle after it): stage 3 registers the word's flags (no bit
   // different; more than BAD_BITS different), and the next cycle writes the sync state from them. What the
@@ -196,6 +211,12 @@ module beryl_prbs7chk #(
     if (words_full) words_next = words;
   end
   assign errors = pend ? err_update : err_q;
+  // stage 3's add of the word's count into the low byte, in nibbles: the high nibble's sum for either
+  // carry out of the low one, chosen by that carry
+  logic [4:0] lo_add, hi_add0, hi_add1;
+  assign lo_add  = 5'(err_q[3:0]) + 5'(sum2[3:0]);
+  assign hi_add0 = 5'(err_q[7:4]) + 5'(sum2[6:4]);
+  assign hi_add1 = 5'(err_q[7:4]) + 5'(sum2[6:4]) + 5'd1;
 
   // the carries' terms, from the counters' present values
   always_ff @(posedge clk250 or negedge rst_n) begin
@@ -227,12 +248,12 @@ module beryl_prbs7chk #(
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n) begin
       hist     <= 7'd0;
-      for (int i = 0; i < N/4; i++) quad0[i] <= 3'd0;
+      for (int i = 0; i < N/8; i++) oct0[i] <= 4'd0;
       expect_q   <= '0;
       next_own_q <= '0;
       v0       <= 1'b0;
       counted0 <= 1'b0;
-      for (int g = 0; g < 4; g++) part1[g] <= 5'd0;
+      for (int g = 0; g < 2; g++) half1[g] <= 6'd0;
       v1       <= 1'b0;
       counted1 <= 1'b0;
       sum2     <= 7'd0;
@@ -252,26 +273,26 @@ module beryl_prbs7chk #(
       words    <= 32'd0;
       resyncs_q <= 8'd0;
     end else begin
-      // stage 0
+      // stage 0 (the counts on every cycle: the header's stage 0)
       v0 <= valid;
       if (valid) begin
-        for (int i = 0; i < N/4; i++) quad0[i] <= quad[i];
         counted0 <= sync_now;
         hist     <= sync_now ? next_own_q : word[N-1:N-7];
       end
       expect_q   <= expect_bits;
       next_own_q <= hist_next_own;
+      for (int i = 0; i < N/8; i++) oct0[i] <= oct[i];
       // stage 1
       v1       <= v0;
       counted1 <= counted0;
-      for (int g = 0; g < 4; g++) part1[g] <= part[g];
+      for (int g = 0; g < 2; g++) half1[g] <= half[g];
       // stage 2
       v2       <= v1;
       counted2 <= counted1;
       sum2     <= sum;
       // stage 3: counters and sync; the error counter's pending update written on the next cycle
       pend    <= !clear && v2 && counted2;
-      pend_lo <= 9'(err_q[7:0]) + 9'(sum2);
+      pend_lo <= {lo_add[4] ? hi_add1 : hi_add0, lo_add[3:0]};
       if (clear) begin
         err_q   <= 32'd0;
         words   <= 32'd0;

@@ -267,12 +267,12 @@ def test_the_word_counter_crosses_its_second_byte(tmp_path):
 
 
 def test_a_wrong_count_is_caught(tmp_path):
-    # the bench's own check: a copy of the checker whose count misses the last group of twenty
+    # the bench's own check: a copy of the checker whose count misses the second half of forty bits
     # (a deliberate test bug, applied to a copy here) must mismatch
     rtl = tmp_path / "rtl"
     rtl.mkdir()
     text = (RTL / "beryl_prbs7chk.sv").read_text()
-    bug = text.replace("assign s40b = 6'(part1[2]) + 6'(part1[3]);", "assign s40b = 6'(part1[2]);")
+    bug = text.replace("assign sum = 7'(half1[0]) + 7'(half1[1]);", "assign sum = 7'(half1[0]);")
     assert bug != text
     (rtl / "beryl_prbs7chk.sv").write_text(bug)
     saved = globals()["RTL"]

@@ -82,7 +82,13 @@ mode refusal), one `make flow` run by hand, 2026-12-23 (the RTL of this revision
 threads): 0 routing violations, worst setup slack +0.476 ns (slow, clk250: the PRBS checker's part1 to sum2
 stage, whose RTL did not change; +0.831 at fast), worst hold slack +0.097 ns (fast; +0.224 at slow), no slew,
 capacitance or fanout violation, 7,416 cells, 138,190 um^2 of cells, 51% of the core; the new paths (the word
-clock's monitor into lock detect, the power controller) have 1.8 ns and more at slow. docs/layout-logic.png is that run's routed block
+clock's monitor into lock detect, the power controller) have 1.8 ns and more at slow. With the PRBS checker's count
+rebalanced again (counted in eights in the compare stage, halves of forty in stage 1, the word's sum one add:
+rtl/beryl_prbs7chk.sv's header, docs/failures/logic-prbs-sum-stage-slack.md), one `make flow` run by hand,
+2026-12-23 (892 s of wall time on two threads): 0 routing violations, worst setup slack +0.726 ns (slow,
+clk250: the checker's compare stage, expect_q to oct0; then q80 against its forwarded word clock, +0.741; +0.778
+at fast, q80), worst hold slack +0.097 ns (fast; +0.239 at slow), no slew, capacitance or fanout violation,
+7,261 cells, 135,498 um^2 of cells, 50% of the core. docs/layout-logic.png is the routed block of the run before this one
 (benches/layout_plot.py on its 6_final.gds). The two-lane slice's logic (top beryl_logic2, flow/beryl_logic2.sdc)
 goes through the same flow and timing by `make flow-lanes2`, outside CI and not a row; its one run, 2026-12-23
 (the RTL of fb313ce, sweeps/results/flow_lanes2.txt): 0 routing violations, worst setup slack +0.727 ns (slow;
