@@ -39,17 +39,18 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
 
 ## Modes
 
-- **Full rate, 10 Gb/s.** The detector runs on the VCO's 5 GHz I and Q; the pump code comes from the
+- **Full rate, 10 Gb/s.** The detector runs on the VCO's 5 GHz I (cki, through ckhalf); the pump code comes from the
   centring code found (rtl/beryl_icp.sv), to hold the jitter-transfer bandwidth over the corners. Built
   and simulated on transistors at tt, slow and fast.
-- **Half speed, 5 Gb/s.** half = 1: ckhalf divides cki by 2 in quadrature for the detector and xd25, so
+- **Half speed, 5 Gb/s.** half = 1: ckhalf divides cki by 2 for the detector and xd25, so
   the detector runs at 2.5 GHz, the words come at 125 MHz, and the reference loop keeps the VCO at 5 GHz.
   The logic's half mode sets its own pump code, and the model's half-speed jitter transfer is met at every
   corner (rows jtf_bw_half, jtf_peak_half). On transistors at tt (every block as transistors, vco and tune
   extracted): 0 errors in 280 bits at 5 Gb/s (a short run, no error rate), 23.7 pJ/bit (`make lane-half`, a
   long run outside CI, 2026-12-20, recorded in sweeps/results/lane_half_tt.txt; rows prbs_errors_half and
   prbs_bits_half).
-  At full rate ckhalf passes cki/ckq through its selections (about 12 ps at tt) and draws 4.6 mA at tt.
+  At full rate ckhalf passes cki through its selection (14.4 ps at tt) and draws 2.72 mA at tt; ckq only
+  loads a matched input pair there (the detector has no Q clock).
 - **Idle.** idle = 1 opens four rail switches (railsw) from vcc: the CTLE and the detector, each demux14
   with its cml2cmos, and the CML dividers with ck1g25's cml2cmos; the rails are clamped to vss. What stays
   on: bias, term and term_cal (the line stays terminated at the trimmed 100 ohm), lpf, tune, centre_dac,
@@ -244,13 +245,13 @@ attempt 4).
 | demux15 (vdd) | 1 | 1.01 | 0.90 | 1.14 | demux15 deck |
 | div40 (vcc, vdd) and its switch xsf, off after the handover (refoff = 1) | 1 | 0.16 | 0.08 | 0.35 | div40_wake deck (off_power_uw, schematic, `make bench B=div40_wake CORNER=C`, 2026-12-23); on, while the loop acquires: 10.79 / 8.67 / 13.55, div40 deck |
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
-| ckhalf (vcc), full rate | 1 | 11.53 | 9.12 | 14.54 | ckhalf deck (4.61 / 3.84 / 5.54 mA) |
+| ckhalf (vcc), full rate | 1 | 6.80 | 5.40 | 8.58 | ckhalf deck, 2026-12-23 (2.722 / 2.273 / 3.270 mA: one selection, ckq into a matched input pair with no loads or followers; 4.13 / 3.37 / 5.00 mA with the Q selection's loads and followers, 4.61 / 3.84 / 5.54 mA, 11.53 / 9.12 / 14.54 mW, at the sizes of 2026-12-19) |
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
 | sum | | 133.9 | 108.8 | 167.1 | (144.6 / 117.4 / 180.3 with div40 on) |
 
 The sum is of the rows before demux14 took cml_latch_lp (its old 36.44 / 29.56 / 45.51 mW) and before xd125
 became a div2_lp (a div2's 5.26 / 4.22 / 6.60 mW); with the demux14 row above it is 120.6 / 97.9 / 150.2 mW,
-and with the div2_lp row too 117.8 / 95.6 / 146.6 mW. The lane bench has not been run with the new demux14
+and with the div2_lp row too 117.8 / 95.6 / 146.6 mW; with the ckhalf row too (its old 11.53 / 9.12 / 14.54 mW) 113.1 / 91.9 / 140.6 mW. The lane bench has not been run with the new demux14
 or with div2_lp.
 
 
