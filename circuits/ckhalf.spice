@@ -27,9 +27,10 @@
 *     current and the same low impedance at their collectors (the cascode's emitters, which do not
 *     depend on what the cascode's collectors see), and pair B with its tail keeps the cascode
 *     carrying the I cascode's current at half rate too (without pair B and dvq the cascode is off
-*     at half rate and ckq's load fell 7 % there: 0.258 to 0.239 of cki's at tt, a run-folder
-*     variant). Pair B and dvq's followers draw only at half rate (vcl off at full rate), and dvq's
-*     followers load the ring's l1 as dvi's load l2. Each pair has its own npn tail (a mirror without
+*     at half rate and ckq's load fell 7 % there, 0.258 to 0.239 of cki's at tt:
+*     docs/failures/ckhalf-q-followers-out-load-and-edges.md). Pair B and dvq's followers draw only
+*     at half rate (vcl off at full rate), and dvq's followers load the ring's l1 as dvi's load l2.
+*     In both, each pair has its own npn tail (a mirror without
 *     degeneration, like cml_latch's tail, from a reference of its own). Pair A's reference runs
 *     from vcc, and an sg13_hv_nmos (xka) with its gate on the CMOS `half` pulls its base node to
 *     vss while half = 1, so pair A's tails carry nothing; pair B's reference hangs on the

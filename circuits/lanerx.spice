@@ -147,7 +147,7 @@ Cw_cin cki_n vss {15e-15*cap_cpara}
 Cw_cqp ckq_p vss {15e-15*cap_cpara}
 Cw_cqn ckq_n vss {15e-15*cap_cpara}
 * ---- the detector's clock: cki (half = 0) or cki divided by 2 (half = 1); its divider is reset with the
-*      others by rstdiv. On vcc, not on a switched rail: it stays on in idle (2.77 mA at tt at full rate,
+*      others by rstdiv. On vcc, not on a switched rail: it stays on in idle (2.72 mA at tt with half = 0,
 *      the ckhalf bench); moving it onto vsw_k is open (not simulated)
 xhalf cki_p cki_n ckq_p ckq_n half rstdiv pdi_p pdi_n vcc vss ckhalf
 Cw_pip pdi_p vss {15e-15*cap_cpara}
