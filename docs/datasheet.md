@@ -224,42 +224,63 @@ wire loads between blocks stay estimates (docs/drawn-cells.md, "The drawn data p
 
 ## Power by block
 
-At 10 Gb/s, from each block's own bench at that corner (schematic, signoff-free decks of docs/block-
-benches.md; the vco bench on the extracted vco and tune), times the number in the lane. The lane's own
-energy (the lane bench, vcc and vdd currents over the compared window, clock buffers included) is
-14.47 / 11.70 / 18.11 pJ/bit (tt / slow / fast; `signoff sim signoff/lane.toml lane --corner C`,
-2026-12-21, the detector's samplers at 2.5 times cml_latch's tail), against the sum's 14.46 / 11.74 / 18.03.
-The redesigned ring costs about 30 mW (3.0 pJ/bit) at tt over the previous one (docs/failures/model-timing-margin-vco-noise.md,
-attempt 4).
+At 10 Gb/s, from each block's own deck at that corner (schematic, the signoff-free decks of docs/block-benches.md;
+the vco bench on the extracted vco and tune), times the number in the lane, before and after issue 25's cuts
+(2026-12-23). The lane's own energy (the lane bench: vcc and vdd currents over the compared window, clock
+buffers included, the drawn cells extracted) is the figure that counts; the sum of the rows is the check on
+it and the map of where the power goes. The lane's own run gives only the two supplies' totals, not a row a
+block (no block's supply is measured apart inside the lane: ngspice's .probe reaches only top-level
+instances), so the rows are the decks'.
 
-| Block | In the lane | tt mW | slow mW | fast mW | From |
-|---|---|---|---|---|---|
-| bias (vcc, vdd) | 1 | 0.75 | 0.61 | 0.92 | bias deck |
-| sa_comp (vdd) | 1 | 0.09 | 0.08 | 0.10 | sa_comp deck |
-| ctle (vcc) | 1 | 5.46 | 4.32 | 7.06 | ctle deck |
-| hogge_pd (vcc) | 1 | 15.04 | 12.05 | 18.88 | hogge_pd deck |
-| cp (vdd) | 1 | 0.23 | 0.17 | 0.30 | cp deck |
-| vco (vcc) | 1 | 35.51 | 29.62 | 43.31 | vco bench (the whole run above: 14.20 / 12.47 / 16.50 mA from vcc at lock) |
-| tune and centre_dac (vdd) | 1 | 1.06 | 0.86 | 1.35 | vco bench (the whole run above: 0.881 / 0.755 / 1.068 mA from vdd) |
-| clkbuf (vcc) | 1 | 10.82 | 8.35 | 13.83 | clkbuf deck |
-| div2 (vcc): xd25 | 1 | 5.26 | 4.22 | 6.60 | div2 deck |
-| div2_lp (vcc): xd125 | 1 | 2.42 | 1.95 | 3.04 | div2_lp deck, 2026-12-23 (0.970 / 0.821 / 1.157 mA with the lane's k2 load; 5.26 / 4.22 / 6.60 mW when xd125 was a div2) |
-| demux14 (vcc), fifteen cml_latch_lp | 2 | 12.40 | 10.10 | 15.43 | demux14 deck, 2026-12-23 (2.479 / 2.126 / 2.939 mA; 36.44 / 29.56 / 45.51 mW with fifteen cml_latch) |
-| cml2cmos (vcc, vdd) | 9 | 4.69 | 3.86 | 6.04 | cml2cmos deck |
-| demux15 (vdd) | 1 | 1.01 | 0.90 | 1.14 | demux15 deck |
-| div40 (vcc, vdd) and its switch xsf, off after the handover (refoff = 1) | 1 | 0.16 | 0.08 | 0.35 | div40_wake deck (off_power_uw, schematic, `make bench B=div40_wake CORNER=C`, 2026-12-23); on, while the loop acquires: 10.79 / 8.67 / 13.55, div40 deck |
-| pfd (vdd) | 1 | 0.05 | 0.05 | 0.06 | pfd deck |
-| ckhalf (vcc), full rate | 1 | 6.80 | 5.40 | 8.58 | ckhalf deck, 2026-12-23 (2.722 / 2.273 / 3.270 mA: one selection, ckq into a matched input pair with no loads or followers; 4.13 / 3.37 / 5.00 mA with the Q selection's loads and followers, 4.61 / 3.84 / 5.54 mA, 11.53 / 9.12 / 14.54 mW, at the sizes of 2026-12-19) |
-| railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.73 | 0.48 | railsw deck, its sheet's figures (17.7 / 24.1 / 14.3 mV at 8.0 / 7.6 / 8.4 mA) |
-| sum | | 133.9 | 108.8 | 167.1 | (144.6 / 117.4 / 180.3 with div40 on) |
+The lane's own energy: 10.316 / 8.362 / 12.903 pJ/bit at tt / slow / fast after the cuts (0 errors in 283 / 273 /
+263 bits; `signoff sim signoff/lane.toml lane --corner C --samples 0` at bcb231c, 2026-12-23, the drawn cells
+extracted), against 14.499 / 11.70 / 18.11 before (CI's run at 5ffff1a at tt; 2026-12-21's runs at slow and fast),
+and the rows' sums of 10.23 / 8.34 / 12.75 (102.3 / 83.4 / 127.5 mW over 10 Gb/s). CI's table gives the figures of its own run.
 
-The sum is of the rows before demux14 took cml_latch_lp (its old 36.44 / 29.56 / 45.51 mW) and before xd125
-became a div2_lp (a div2's 5.26 / 4.22 / 6.60 mW); with the demux14 row above it is 120.6 / 97.9 / 150.2 mW,
-and with the div2_lp row too 117.8 / 95.6 / 146.6 mW; with the ckhalf row too (its old 11.53 / 9.12 / 14.54 mW) 113.1 / 91.9 / 140.6 mW. The lane bench has not been run with the new demux14
-or with div2_lp.
+| Block | In the lane | before, tt mW | tt mW | slow mW | fast mW | From (after) |
+|---|---|---|---|---|---|---|
+| bias (vcc, vdd) | 1 | 0.75 | 0.75 | 0.61 | 0.92 | bias deck |
+| sa_comp (vdd) | 1 | 0.09 | 0.09 | 0.08 | 0.10 | sa_comp deck |
+| ctle (vcc) | 1 | 5.46 | 5.46 | 4.32 | 7.06 | ctle deck |
+| hogge_pd (vcc) | 1 | 15.04 | 15.04 | 12.05 | 18.88 | hogge_pd deck |
+| cp (vdd) | 1 | 0.23 | 0.23 | 0.17 | 0.30 | cp deck |
+| vco (vcc) | 1 | 35.51 | 35.51 | 29.62 | 43.31 | vco bench (14.20 / 12.47 / 16.50 mA from vcc at lock) |
+| tune and centre_dac (vdd) | 1 | 1.06 | 1.06 | 0.86 | 1.35 | vco bench (0.881 / 0.755 / 1.068 mA from vdd) |
+| clkbuf (vcc) | 1 | 10.82 | 10.82 | 8.35 | 13.83 | clkbuf deck |
+| ckhalf (vcc), full rate | 1 | 11.53 | 6.80 | 5.40 | 8.58 | ckhalf deck (2.722 / 2.273 / 3.270 mA: one selection; ckq into a matched input pair with no loads or followers) |
+| div2 (vcc): xd25 | 1 | 5.26 | 5.26 | 4.22 | 6.60 | div2 deck |
+| div2_lp (vcc): xd125 | 1 | 5.26 (a div2) | 2.42 | 1.95 | 3.04 | div2_lp deck (0.970 / 0.821 / 1.157 mA with the lane's k2 load) |
+| demux14 (vcc) | 2 | 36.44 (fifteen cml_latch) | 12.40 | 10.10 | 15.43 | demux14 deck (2.479 / 2.126 / 2.939 mA, fifteen cml_latch_lp) |
+| cml2cmos (vcc, vdd) | 9 | 4.69 | 4.69 | 3.86 | 6.04 | cml2cmos deck (cuts tried and left: its sheet) |
+| demux15 (vdd) | 1 | 1.01 | 1.01 | 0.90 | 1.14 | demux15 deck |
+| div40 (vcc, vdd) with its switch xsf | 1 | 10.79 (on) | 0.16 | 0.08 | 0.35 | div40_wake deck: off from the handover on (refoff = 1); on while the loop acquires, 10.79 / 8.67 / 13.55 (div40 deck) |
+| pfd (vdd) | 1 | 0.05 | 0.05 | 0.05 | 0.06 | pfd deck, running (with fdiv static, 2.6 uW at tt: pfd_static_uw) |
+| railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.57 | 0.73 | 0.48 | railsw deck at 8.0 / 7.6 / 8.4 mA (the rails now carry less: an upper bound) |
+| sum | | 144.6 | 102.3 | 83.4 | 127.5 | |
 
+What each cut cost in margin (the binding rows at every corner, and the figures beside them):
+- div40 off after the handover: no row moves (div40 only feeds the PFD, which only acquisition reads); lock
+  detect and wake count the lane's own word clock. The wake cost is a loop re-acquisition's, not a wake's:
+  77 / 75 / 73 ns from refoff falling to fdiv's first good edge (tt / slow / fast, div40_wake deck), inside
+  the logic's 128 ns (beryl_refpwr: REF_WAKE and REF_RUN, 8 cycles each). The model's wake_time is unchanged:
+  wake needs nothing of the reference loop.
+- demux14 on cml_latch_lp: its slowest stage's hold at slow grew (18 to 55 ps) and its set-up fell (286 to
+  261 ps at the first stage's slaves); the outputs change 117 ps after ck falls at tt (75 before); demux15's
+  set-up at slow fell from 356 to 308 ps (demux_chain deck). demux14's header has every stage's margins.
+- xd125 as a div2_lp: k2 100 / 128 / 81 ps after ck25's falling edge (49 / 61 / 40 before); demux14's
+  second stage keeps 226 ps of set-up and 135 ps of hold at slow.
+- ckhalf: oi's 20-80 % edges within 2.3 % of before at every corner, its delay 2.0 ps longer at tt (the loop
+  takes it out); the detector's characterisation does not use ckhalf, so the model's timing margin does not
+  move.
+- The VCO's current, which sets its noise and so the timing margin, is not touched.
 
-The logic's power is not estimated (it is not placed and routed yet).
+The energy goal (at most 10 pJ/bit at tt, a stretch row) is missed; the VCO holds it up: 35.5 mW of the
+lane's 102 mW (3.55 pJ/bit), sized for its phase noise (docs/failures/model-timing-margin-vco-noise.md,
+attempt 4), with hogge_pd's 15.0 mW (its samplers' tail sets the lock point) and clkbuf's 10.8 mW after
+it. The three attempts: (1) div40 off after the handover, ckhalf's selections trimmed, demux14 on
+cml_latch_lp; (2) xd125 as a div2_lp, and cml2cmos' CML stage at a third, a half and two thirds of its
+current (left: the clock's duty at slow fell to 38.5 % at a third; its sheet); (3) ckhalf's Q selection
+out (its pairs kept as ckq's load).
 
 ## The two-lane slice (circuits/lanes2.spice)
 
