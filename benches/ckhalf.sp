@@ -1,42 +1,40 @@
 * ckhalf bench: the half-speed clock path in both modes with the lane's loads: output frequency,
-* delay from the 5 GHz clock, single-ended swing, edge times, supply current, and the load ckhalf
-* puts on the two clocks (ckq's against cki's).
+* delay from the 5 GHz clock, I/Q quadrature error, single-ended swing and supply current.
 *
 * Circuit: xa (the DUT, the lane's xhalf) takes cki and ckq as two bench sines at level C (common
 * mode vcc - 1.05 V, 0.15 V peak a side, 0.6 Vppd, through 30 ohm a side, about a follower's
 * output impedance, as the div2 bench), 5 GHz, ckq a quarter period behind cki (as the VCO's Q).
-* oi carries the lane's load of the detector's clock: hogge_pd's five clock pairs as cml_latch
+* oi carries the lane's load of the detector's I clock: hogge_pd's five clock pairs as cml_latch
 * dummies with static data (each way round as in hogge_pd), a div2 (the lane's xd25, dividing)
-* and 15 fF of wire a side plus the 10 fF the lane puts between ckhalf and its loads. ckhalf has
-* no Q output (ckq only loads an input pair there). xa has its own supply source (vsa).
+* and 15 fF of wire a side plus the 10 fF the lane puts between ckhalf and its loads; oq carries
+* hogge_pd's Q dummy (hogge_pd_ckdummy) and the same wire. xa has its own supply source (vsa).
 * rst = vdd through the operating point, falling at 0.3 ns (the lane's rstdiv).
 *
 * Each mode is one run of 8 ns with steps of at most 2 ps; the figures are read from 4 ns on:
 *   f_full_ghz, f_half_ghz     oi's frequency (oi_p - oi_n, four periods from its rising crossings)
 *   dly_full_ps                from a rising crossing of cki_p - cki_n to the next rising crossing
-*                              of oi (half = 0: the selection's delay)
+*                              of oi (half = 0: the selections' delay)
 *   dly_half_ps                from a rising crossing of cki to the next crossing of oi, either
 *                              way (half = 1: divider and selection; oi changes after cki rises)
+*   quad_full_ps, quad_half_ps oq's rising crossing minus oi's rising crossing before it, minus a
+*                              quarter of oi's period (0 = quadrature; + = Q late)
 *   swing_full_v, swing_half_v oi_p's single-ended peak-to-peak
 *   cm_full_v, cm_half_v       oi_p's mean
 *   i_full_ma, i_half_ma       xa's vcc current
 *   tr_full_ps, tf_full_ps     oi's (oi_p - oi_n) 20-80 % rise and fall times at full rate, each the mean
 *                              of four edges from 4 ns, 20 and 80 % of oi's own peak-to-peak there
-*   (edge times at full rate only: the half-rate outputs are read for frequency, delay and swing)
+*   tq_full_ps                 the same of oq, rise and fall together
+*   swing_q_full_v, cm_q_full_v  oq_p's single-ended peak-to-peak and mean at full rate
+*   (edge times at full rate only: the half-rate outputs are read for frequency, delay, swing and
+*   quadrature)
 *   vce_max_MODE_v             the largest Vce over the window of the I selection's cascodes, pairs
-*                              and tails, of the output followers, and of ckq's input pair and its
-*                              cascode (the kit's limit 1.6 V)
+*                              and tails and of the output followers (the kit's limit 1.6 V)
 *   vbc_max_MODE_v             the largest Vbc of the same devices, either pair (selected or not)
 *                              (the project's limit +0.4 V)
-*   ckq_load_ratio_p_MODE, ckq_load_ratio_n_MODE
-*                              the 5 GHz fundamental of the current the ckq_p (ckq_n) source delivers
-*                              into xa through its 30 ohm, over that of cki_p (cki_n), 4 to 8 ns (20
-*                              periods): how much of cki's load ckhalf puts on ckq (the VCO sees the
-*                              two through clkbuf's two identical channels)
-*   cki_i5g_MODE_ma            that fundamental's amplitude from the cki_p source, mA
 .include header.spice
 .include cells.spice
 .include circuits/div2.spice
+.include circuits/hogge_pd.spice
 .include circuits/ckhalf.spice
 
 vsa vcca 0 {vcc}
@@ -56,7 +54,7 @@ rcin cins cki_n 30
 rcqp cqps ckq_p 30
 rcqn cqns ckq_n 30
 
-xa cki_p cki_n ckq_p ckq_n half rst oi_p oi_n vcca 0 ckhalf
+xa cki_p cki_n ckq_p ckq_n half rst oi_p oi_n oq_p oq_n vcca 0 ckhalf
 
 * oi's load: hogge_pd's five clock pairs, xd25, wire
 vdp dp 0 {vcc}
@@ -69,10 +67,14 @@ xh5 dp dn oi_n oi_p h5p h5n vcc 0 cml_latch
 xd25 oi_p oi_n vdd rst c25p c25n vcc 0 div2
 xcwip oi_p 0 cparasitic c=25f
 xcwin oi_n 0 cparasitic c=25f
+* oq's load: hogge_pd's Q dummy and wire
+xckd oq_p oq_n 0 hogge_pd_ckdummy
+xcwqp oq_p 0 cparasitic c=25f
+xcwqn oq_n 0 cparasitic c=25f
 
-.save v(vdd) v(cki_p) v(cki_n) v(ckq_p) v(ckq_n) v(cips) v(cins) v(cqps) v(cqns) v(oi_p) v(oi_n) i(vsa) v(vcca)
+.save v(vdd) v(cki_p) v(cki_n) v(oi_p) v(oi_n) v(oq_p) v(oq_n) i(vsa) v(vcca)
 + v(xa.si_p) v(xa.si_n) v(xa.xi1) v(xa.xi2) v(xa.eai) v(xa.ebi) v(xa.vcas) v(xa.nba) v(xa.nbb)
-+ v(xa.dvi_p) v(xa.dvi_n) v(xa.xq1) v(xa.eaq)
++ v(xa.dvi_p) v(xa.dvi_n)
 .control
 foreach hm 0 1
   if $hm eq 1
@@ -81,6 +83,7 @@ foreach hm 0 1
   tran 1p 8n 0 2p
   let vin = v(cki_p) - v(cki_n)
   let voi = v(oi_p) - v(oi_n)
+  let voq = v(oq_p) - v(oq_n)
   let t1 = -1
   let t5 = -1
   meas tran t1 when voi=0 rise=1 td=4n > /dev/null
@@ -101,13 +104,16 @@ foreach hm 0 1
     meas tran tc2 when vin=0 rise=1 td=$&tw2 > /dev/null
     let dly_ps = ((t1 - tc) + (tf - tc2)) / 2 * 1e12
   end
+  let tq = -1
+  meas tran tq when voq=0 rise=1 td=$&t1 > /dev/null
+  let quad_ps = (tq - t1 - per / 4) * 1e12
   meas tran smax max v(oi_p) from=4n to=8n > /dev/null
   meas tran smin min v(oi_p) from=4n to=8n > /dev/null
   meas tran cm avg v(oi_p) from=4n to=8n > /dev/null
   meas tran isup avg i(vsa) from=4n to=8n > /dev/null
   meas tran vddv avg v(vdd) from=0 to=1n > /dev/null
   let swing = smax - smin
-  * device limits of the I selection and of ckq's input pair and its cascode (collectors on vcc)
+  * device limits of the I selection (the Q one is the same circuit)
   let vce1 = v(xa.si_n) - v(xa.xi1)
   let vce2 = v(xa.si_p) - v(xa.xi2)
   let vce3 = v(xa.xi1) - v(xa.eai)
@@ -117,8 +123,6 @@ foreach hm 0 1
   let vce7 = v(xa.eai)
   let vce8 = v(xa.ebi)
   let vce9 = v(vcca) - v(oi_p)
-  let vce10 = v(vcca) - v(xa.xq1)
-  let vce11 = v(xa.xq1) - v(xa.eaq)
   let vbc1 = v(xa.vcas) - v(xa.si_n)
   let vbc2 = v(xa.vcas) - v(xa.si_p)
   let vbc3 = v(cki_p) - v(xa.xi1)
@@ -128,11 +132,9 @@ foreach hm 0 1
   let vbc7 = v(xa.nba) - v(xa.eai)
   let vbc8 = v(xa.nbb) - v(xa.ebi)
   let vbc9 = v(xa.si_p) - v(vcca)
-  let vbc10 = v(xa.vcas) - v(vcca)
-  let vbc11 = v(ckq_p) - v(xa.xq1)
   let vcemax = 0
   let vbcmax = -10
-  foreach k 1 2 3 4 5 6 7 8 9 10 11
+  foreach k 1 2 3 4 5 6 7 8 9
     meas tran mx max vce$k from=4n to=8n > /dev/null
     if mx > vcemax
       let vcemax = mx
@@ -143,87 +145,65 @@ foreach hm 0 1
     end
   end
   let ima = -isup * 1e3
-  * begin load: the 5 GHz fundamental of the current each clock source delivers into xa through its
-  * 30 ohm, over 4 to 8 ns (20 periods); ratios Q over I, p and n sides (tests/test_ckhalf_edges.py
-  * runs this block on known currents)
-  let wt = 2 * pi * 5e9 * time
-  let ldi = 0
-  let ldq = 0
+  meas tran qmax max v(oq_p) from=4n to=8n > /dev/null
+  meas tran qmin min v(oq_p) from=4n to=8n > /dev/null
+  meas tran cmq avg v(oq_p) from=4n to=8n > /dev/null
+  let swingq = qmax - qmin
+  * begin edges: 20-80 % edge times of voi and voq over 4 to 8 ns (tests/test_ckhalf_edges.py runs this
+  * block on known edges); 20 and 80 % of each one's own peak-to-peak, the mean of its first four rising
+  * (then falling) edges from 4 ns
   foreach s 1 2
     if $s eq 1
-      let lci = (v(cips) - v(cki_p)) / 30
-      let lcq = (v(cqps) - v(ckq_p)) / 30
+      let vx = voi
     else
-      let lci = (v(cins) - v(cki_n)) / 30
-      let lcq = (v(cqns) - v(ckq_n)) / 30
+      let vx = voq
     end
-    let lx = lci * cos(wt)
-    let ly = lci * sin(wt)
-    meas tran lai integ lx from=4n to=8n > /dev/null
-    meas tran lbi integ ly from=4n to=8n > /dev/null
-    let lx = lcq * cos(wt)
-    let ly = lcq * sin(wt)
-    meas tran laq integ lx from=4n to=8n > /dev/null
-    meas tran lbq integ ly from=4n to=8n > /dev/null
-    let lri = sqrt(lai * lai + lbi * lbi)
-    let lrq = sqrt(laq * laq + lbq * lbq)
-    * under 0.5 uA of fundamental from cki (1e-15 A s over the window): no clock, no ratio
-    if lri < 1e-15
-      echo "Error: ckhalf load block: no 5 GHz current from the cki source (side $s)"
+    meas tran emax max vx from=4n to=8n > /dev/null
+    meas tran emin min vx from=4n to=8n > /dev/null
+    let e20 = emin + 0.2 * (emax - emin)
+    let e80 = emin + 0.8 * (emax - emin)
+    let rsum = 0
+    let fsum = 0
+    foreach k 1 2 3 4
+      meas tran ra when vx=$&e20 rise=$k td=4n > /dev/null
+      meas tran rb when vx=$&e80 rise=1 td=$&ra > /dev/null
+      meas tran fa when vx=$&e80 fall=$k td=4n > /dev/null
+      meas tran fb when vx=$&e20 fall=1 td=$&fa > /dev/null
+      let rsum = rsum + rb - ra
+      let fsum = fsum + fb - fa
     end
     if $s eq 1
-      let ldi = lrq / lri
-      let lfi = lri / 2n * 1e3
+      let tr_i = rsum / 4 * 1e12
+      let tf_i = fsum / 4 * 1e12
     else
-      let ldq = lrq / lri
+      let t_q = (rsum + fsum) / 8 * 1e12
     end
   end
-  * end load
-  * begin edges: 20-80 % edge times of voi over 4 to 8 ns (tests/test_ckhalf_edges.py runs this block on
-  * known edges); 20 and 80 % of its own peak-to-peak, the mean of its first four rising (then falling)
-  * edges from 4 ns
-  meas tran emax max voi from=4n to=8n > /dev/null
-  meas tran emin min voi from=4n to=8n > /dev/null
-  let e20 = emin + 0.2 * (emax - emin)
-  let e80 = emin + 0.8 * (emax - emin)
-  let rsum = 0
-  let fsum = 0
-  foreach k 1 2 3 4
-    meas tran ra when voi=$&e20 rise=$k td=4n > /dev/null
-    meas tran rb when voi=$&e80 rise=1 td=$&ra > /dev/null
-    meas tran fa when voi=$&e80 fall=$k td=4n > /dev/null
-    meas tran fb when voi=$&e20 fall=1 td=$&fa > /dev/null
-    let rsum = rsum + rb - ra
-    let fsum = fsum + fb - fa
-  end
-  let tr_i = rsum / 4 * 1e12
-  let tf_i = fsum / 4 * 1e12
   * end edges
   if $hm eq 0
     echo "f_full_ghz = $&f_ghz"
     echo "dly_full_ps = $&dly_ps"
+    echo "quad_full_ps = $&quad_ps"
     echo "swing_full_v = $&swing"
     echo "cm_full_v = $&cm"
     echo "i_full_ma = $&ima"
     echo "tr_full_ps = $&tr_i"
     echo "tf_full_ps = $&tf_i"
+    echo "tq_full_ps = $&t_q"
+    echo "swing_q_full_v = $&swingq"
+    echo "cm_q_full_v = $&cmq"
     echo "vce_max_full_v = $&vcemax"
     echo "vbc_max_full_v = $&vbcmax"
-    echo "ckq_load_ratio_p_full = $&ldi"
-    echo "ckq_load_ratio_n_full = $&ldq"
-    echo "cki_i5g_full_ma = $&lfi"
   end
   if $hm eq 1
     echo "f_half_ghz = $&f_ghz"
     echo "dly_half_ps = $&dly_ps"
+    echo "quad_half_ps = $&quad_ps"
     echo "swing_half_v = $&swing"
     echo "cm_half_v = $&cm"
     echo "i_half_ma = $&ima"
     echo "vce_max_half_v = $&vcemax"
     echo "vbc_max_half_v = $&vbcmax"
-    echo "ckq_load_ratio_p_half = $&ldi"
-    echo "ckq_load_ratio_n_half = $&ldq"
-    echo "cki_i5g_half_ma = $&lfi"
   end
 end
 .endc

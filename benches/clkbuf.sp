@@ -6,15 +6,10 @@
 * The source's 375 ohm makes the buffer's input capacitance show in the delay as it would on the
 * VCO. AC 1 A (I, differential) is on the same sinks for the input-capacitance figure.
 *
-* Loads: cki drives one hogge_pd (its five latches' clock pairs and 15 fF of wire a side; its data
-* input held static at level D) and one div2 (dividing, the lane's 2.5 GHz stage); ckq a matched
-* dummy, a cap_cmim of 4.4 um x 4.4 um and 15 fF a side (what hogge_pd's Q port carried until
-* issue 25, when ckhalf's Q output and hogge_pd's Q port were taken out; kept here so that the
-* figures stay those of the loads this bench has always had), and one div2 (div40's first stage);
-* each clock net also carries 30 fF of wire a side between the blocks (cparasitic). In the lane
-* clkbuf now drives ckhalf (and, on ckq, div40) instead, with ckq's load from ckhalf 0.44 of cki's
-* (the ckhalf bench's ckq_load_ratio): this bench's loads are the earlier plan's, not re-run on the
-* lane's. The DUT has its own supply source (vsb).
+* Loads: the lane's. cki and ckq both drive one hogge_pd (cki its five latches' clock pairs, ckq
+* its matched dummy; its data input held static at level D); cki also drives one div2 (dividing,
+* the lane's 2.5 GHz stage), ckq one div2 (div40's first stage); each clock net also carries
+* 30 fF of wire a side between the blocks (cparasitic). The DUT has its own supply source (vsb).
 *
 * Figures (window 1..3 ns, 10 periods):
 *   cki_swing_v, ckq_swing_v   single-ended swing of cki_p / ckq_p (max - min)
@@ -54,12 +49,7 @@ xc ip in qp qn cki_p cki_n ckq_p ckq_n vccb 0 clkbuf
 * loads
 vdp dp 0 {vcc}
 vdn dn 0 {vcc-0.3}
-xpd dp dn cki_p cki_n upp upn dnp dnn evp evn odp odn vcc 0 hogge_pd
-* ckq: the dummy hogge_pd's Q port carried (cap_cmim a side and 15 fF of wire)
-xcqd1 ckq_p 0 cap_cmim w=4.4e-6 l=4.4e-6
-xcqd2 ckq_n 0 cap_cmim w=4.4e-6 l=4.4e-6
-Cwqd1 ckq_p 0 {15e-15*cap_cpara}
-Cwqd2 ckq_n 0 {15e-15*cap_cpara}
+xpd dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc 0 hogge_pd
 xdi cki_p cki_n hon 0 hip hin vcc 0 div2
 xdq ckq_p ckq_n hon 0 hqp hqn vcc 0 div2
 xcwi1 cki_p 0 cparasitic c=30f

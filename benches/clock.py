@@ -7,7 +7,7 @@ The VCO (vco, with tune, centre_dac and bias, beryl.charac.vcosearch's deck; vco
 extracted where drawn) loaded by clkbuf, the centring DAC at mid-scale and vctl = vref, one transient
 from its operating point (the ring kicked off balance) of beryl.mismatch.matching.CLOCK_STOP; from CLOCK_SETTLE on,
 the phase of ckq behind cki at clkbuf's outputs against 90 degrees, and cki's duty-cycle error as the odd
-bits' sampling instant against the even ones' in UI (in this lane ckq clocks only div40 and an input pair in ckhalf).
+bits' sampling instant against the even ones' in UI (in this lane ckq clocks only div40 and a dummy).
 Prints `quadrature_deg = X` (the I-to-Q error, degrees) and `duty_skew_ui = Y` (the duty-cycle error, UI),
 this netlist's own (the seed's, under a seed), and '#' lines: what is printed and why, the high time in
 ps, the frequency and the I periods measured. signoff repeats it on fixed mismatch seeds
@@ -61,7 +61,7 @@ def run(ctx):
             "statistic, three sigma about the samples' mean, is the same either way",
             f"# I-to-Q phase error {err:+.4f} deg (ckq's delay behind cki less 90 degrees)",
             f"# cki's high time less half its period: {skew * period * 1e12:+.3f} ps, {2.0 * skew:+.5f} UI at 10 Gb/s "
-            "(the odd bits' sampling instant against the even ones'; ckq clocks only div40 and an input pair in ckhalf)",
+            "(the odd bits' sampling instant against the even ones'; ckq clocks only div40 and a dummy)",
             f"# {n} I periods from {matching.CLOCK_SETTLE * 1e9:g} ns, {1e-9 / period:.4f} GHz at centring code {CODE}",
             f"# corner {ctx.corner}, seed {ctx.seed}; {ctx.source()}"]
 

@@ -2,8 +2,9 @@
 *
 * Stimulus (bench sources only): dp/dn carry PRBS7 at 10 Gb/s, 151 bits (beryl.measure.prbs.prbs7(151),
 * from the all-ones state), made by pwl(bits, ui=100e-12, edge=25e-12, high=+-0.15, low=-+0.15,
-* t0=200e-12) around vcc - 0.15 V (level D); bit i occupies 200 ps + i x 100 ps. cki is a 5 GHz
-* PULSE clock (40 ps edges, 0.3 V a side around vcc - 1.05 V, level C). At phase ph = 0 cki_p's edges sit on the bit centres (falling edges on even
+* t0=200e-12) around vcc - 0.15 V (level D); bit i occupies 200 ps + i x 100 ps. cki and ckq are
+* 5 GHz PULSE clocks (40 ps edges, 0.3 V a side around vcc - 1.05 V, level C), ckq 50 ps (90
+* degrees) after cki. At phase ph = 0 cki_p's edges sit on the bit centres (falling edges on even
 * bits, rising on odd ones); ph delays both clocks by ph x 1 UI (positive: the clock samples late).
 *
 * Loads: up and dn 20 fF a side (cparasitic), for the charge pump's two input pairs (a real and a
@@ -45,6 +46,8 @@
 *                   pd_k1_max_v its value there
 *   pd_bit_errors, pd_bits_checked  ev and od bits wrong at the grid phases within +-0.25 UI of the
 *                   eye centre
+*   pd_ckq_load_ratio  |5 GHz fundamental of the current drawn from ckq_p| over that from cki_p,
+*                   at phase 0
 *   pd_l_cm_v       common mode of upp, upn, dnp, dnn at phase 0 (level L: 0.6 to 0.8 V)
 *   pd_l_swing_v    single-ended swing of up and dn at phase 0, the smaller (its idle
 *                   differential; level L: at least 0.2 V)
@@ -60,6 +63,8 @@ vsup1 vcc1 0 {vcc}
 vckcm ckcm 0 {vcc-1.05}
 vckip cki_p ckcm PULSE(-0.15 0.15 {330p+ph*100p} 40p 40p 60p 200p)
 vckin cki_n ckcm PULSE(0.15 -0.15 {330p+ph*100p} 40p 40p 60p 200p)
+vckqp ckq_p ckcm PULSE(-0.15 0.15 {380p+ph*100p} 40p 40p 60p 200p)
+vckqn ckq_n ckcm PULSE(0.15 -0.15 {380p+ph*100p} 40p 40p 60p 200p)
 
 vdcm dcm 0 {vcc-0.15}
 vdp dp dcm PWL(
@@ -351,7 +356,7 @@ vdn dn dcm PWL(
 + 1.530000e-08 0.15
 + )
 
-x1 dp dn cki_p cki_n upp upn dnp dnn evp evn odp odn vcc1 0 hogge_pd
+x1 dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc1 0 hogge_pd
 xcu1 upp 0 cparasitic c=20f
 xcu2 upn 0 cparasitic c=20f
 xcd1 dnp 0 cparasitic c=20f
@@ -361,7 +366,7 @@ xce2 evn 0 cparasitic c=30f
 xco1 odp 0 cparasitic c=30f
 xco2 odn 0 cparasitic c=30f
 
-.save v(upp) v(upn) v(dnp) v(dnn) v(evp) v(evn) v(odp) v(odn) v(vcc1) i(vsup1)
+.save v(upp) v(upn) v(dnp) v(dnn) v(evp) v(evn) v(odp) v(odn) v(vcc1) i(vsup1) i(vckip) i(vckqp)
 * reltol 1e-3 and a 2 ps maximum step, as the link model's detector deck (beryl.charac): at 4e-3 and
 * 5 ps the step collapsed at fast in a sampler (hogge_pd_latch at 2.5 times cml_latch's tail).
 .options reltol=1e-3
@@ -371,7 +376,7 @@ foreach p -0.5 -0.375 -0.25 -0.125 0 0.125 0.25 0.375 0.5 0.625 0.75
   alterparam ph = $p
   reset
   tran 1p 13.8n 0 2p
-  linearize v(upp) v(upn) v(dnp) v(dnn) v(evp) v(evn) v(odp) v(odn) v(vcc1) i(vsup1)
+  linearize v(upp) v(upn) v(dnp) v(dnn) v(evp) v(evn) v(odp) v(odn) v(vcc1) i(vsup1) i(vckip) i(vckqp)
   let up = v(upp) - v(upn)
   let dn = v(dnp) - v(dnn)
 * 127 bits: 1000 ps to 13699 ps on the 1 ps grid
@@ -421,6 +426,17 @@ foreach p -0.5 -0.375 -0.25 -0.125 0 0.125 0.25 0.375 0.5 0.625 0.75
   echo "pd_dn_duty_$idx = $&dnd"
   echo "pd_bit_errors_$idx = $&e"
   if abs(phv) < 0.01
+*   5 GHz fundamentals of the clock currents over 63 periods (1000 ps to 13599 ps)
+    let tt = time[1000,13599]
+    let ci = i(vckip)[1000,13599]
+    let cq = i(vckqp)[1000,13599]
+    let wt = 2*pi*5e9*tt
+    let ai = mean(ci*cos(wt))
+    let bi = mean(ci*sin(wt))
+    let aq = mean(cq*cos(wt))
+    let bq = mean(cq*sin(wt))
+    let ratio = sqrt((aq*aq + bq*bq) / (ai*ai + bi*bi))
+    set ckratio = "$&ratio"
     let lcm = mean(v(upp)[1000,13699] + v(upn)[1000,13699] + v(dnp)[1000,13699] + v(dnn)[1000,13699]) / 4
     let lsw = -upi
     if -dni < lsw
@@ -524,6 +540,7 @@ if pd_eye_found > 0.5
     let ii = ii + 1
   end
 end
+let pd_ckq_load_ratio = $ckratio
 let pd_l_cm_v = $lcm
 let pd_l_swing_v = $lsw
 let pd_i_ma = $isup * 1e3
@@ -546,6 +563,7 @@ if pd_eye_found > 0.5
   echo "pd_zero_abs_ui = $&pd_zero_abs_ui"
   echo "pd_zero_ui = $&pd_zero_ui"
 end
+echo "pd_ckq_load_ratio = $&pd_ckq_load_ratio"
 echo "pd_l_cm_v = $&pd_l_cm_v"
 echo "pd_l_swing_v = $&pd_l_swing_v"
 echo "pd_i_ma = $&pd_i_ma"

@@ -1,6 +1,6 @@
-* ckhalf: the half-speed clock path. A quadrature CML divide-by-2 on the buffered 5 GHz clock and a
-* CML 2:1 selection that gives the detector and xd25 either cki (full rate, half = 0) or the divided
-* I at 2.5 GHz (half = 1); ckq drives a matched input pair that gives no output.
+* ckhalf: the half-speed clock path. A quadrature CML divide-by-2 on the buffered 5 GHz clock and
+* two CML 2:1 selections that give the detector and xd25 either cki/ckq (full rate, half = 0) or the
+* divided I/Q at 2.5 GHz (half = 1).
 *
 * Topology:
 *   divider: two cml_latch in a ring on cki, as div2's: xl1 (transparent while cki_p is low: its
@@ -15,22 +15,10 @@
 *     pull-up to vcc). The reset is div2's: `rst` drives the same kind of shifter (xnr against
 *     xrpr), whose node rs is the gate of two sg13_hv_pmos pins from vcl to l1p and l2p, with
 *     matched always-off dummies on l1n and l2n.
-*   selection (I): two npn differential pairs, A on the full-rate clock cki and B on the divided
-*     one dvi, whose collectors meet in one common-base (cascode) npn pair into rppd loads to vcc;
-*     two emitter followers shift the loads' level D to level C at the output oi.
-*   ckq's pair (Q): the same pairs A (on ckq) and B (on dvq), their tails and the cascode pair as
-*     the I selection's, the cascode's collectors on vcc: no loads, no followers, no output. The
-*     detector takes only oi (it has no Q clock port), so until issue 25 the Q selection's loads
-*     and followers drove nothing but a dummy load; they were taken out, and with them 1.4 mA at
-*     tt (Figures). What stays keeps the load ckq carries equal to before, so the VCO's I/Q
-*     balance through clkbuf does not move: pair A's bases see the same devices, the same tail
-*     current and the same low impedance at their collectors (the cascode's emitters, which do not
-*     depend on what the cascode's collectors see), and pair B with its tail keeps the cascode
-*     carrying the I cascode's current at half rate too (without pair B and dvq the cascode is off
-*     at half rate and ckq's load fell 7 % there, 0.258 to 0.239 of cki's at tt:
-*     docs/failures/ckhalf-q-followers-out-load-and-edges.md). Pair B and dvq's followers draw only
-*     at half rate (vcl off at full rate), and dvq's followers load the ring's l1 as dvi's load l2.
-*     In both, each pair has its own npn tail (a mirror without
+*   selections (one for I, one for Q, identical): two npn differential pairs, A on the full-rate
+*     clock (cki or ckq) and B on the divided one (dvi or dvq), whose collectors meet in one
+*     common-base (cascode) npn pair into rppd loads to vcc; two emitter followers shift the
+*     loads' level D to level C at the outputs. Each pair has its own npn tail (a mirror without
 *     degeneration, like cml_latch's tail, from a reference of its own). Pair A's reference runs
 *     from vcc, and an sg13_hv_nmos (xka) with its gate on the CMOS `half` pulls its base node to
 *     vss while half = 1, so pair A's tails carry nothing; pair B's reference hangs on the
@@ -45,17 +33,15 @@
 *     The followers' sinks are degenerated npn mirrors from a reference of their own (clkbuf's kind),
 *     always on. No ideal element.
 *
-* Ports: cki_p cki_n ckq_p ckq_n half rst oi_p oi_n vcc vss
-*   cki_p/cki_n, ckq_p/ckq_n  clkbuf's 5 GHz I and Q, level C. ckhalf loads ckq with 0.44 of what it
-*          puts on cki at full rate and 0.26 at half rate (tt; ckq_load_ratio, Figures): cki also
-*          clocks the divider's two latches, ckq nothing but its input pair; the same ratios as
-*          with the Q selection's loads and followers in place.
-*   half   CMOS (0 / vdd): 0 = full rate (oi = cki through the selection, the divider off: no
-*          current in its rail), 1 = half rate (oi = the divided I at 2.5 GHz). Only two
+* Ports: cki_p cki_n ckq_p ckq_n half rst oi_p oi_n oq_p oq_n vcc vss
+*   cki_p/cki_n, ckq_p/ckq_n  clkbuf's 5 GHz I and Q, level C.
+*   half   CMOS (0 / vdd): 0 = full rate (oi/oq = cki/ckq through the selections, the divider off:
+*          no current in its rail), 1 = half rate (oi/oq = the divided I/Q at 2.5 GHz). Only two
 *          gates load it (the shifter's and xka's, 4 um x 0.45 um hv NMOS each).
 *   rst    CMOS (0 / vdd): 1 = the divider held in reset (l2p and l1p pinned high), as div2's rst;
 *          the lane drives it from rstdiv. Only a gate (8 um x 0.45 um) loads it.
 *   oi_p/oi_n  level C: the detector's clock (hogge_pd's cki) and xd25's clock.
+*   oq_p/oq_n  level C: the detector's Q clock (hogge_pd's ckq, its matched dummy load).
 *
 * Sizes and their reasons:
 *   divider: div2's ring, rail switch, level shifter, reset pins and dummies unchanged (their
@@ -92,55 +78,45 @@
 *     of 10 um x 10 um holds it at the clock's frequency.
 *   followers: npn Nx=1, sinks npn Nx=1 over rppd w=1 u l=1.6 u (clkbuf's), about 0.69 mA each at
 *     tt (0.55 / 0.85 mA slow / fast), from a reference of 0.10 mA (0.09 / 0.12 mA): rppd w=0.5 u
-*     l=26.6 u (13.6 kohm) into a diode npn over rppd w=0.5 u l=8 u (4.2 kohm). Before, 0.20 mA
+*     l=25.6 u (13.1 kohm) into a diode npn over rppd w=0.5 u l=8 u (4.2 kohm). Before, 0.20 mA
 *     (l=12.8 u over l=3.1 u) gave 0.63 mA a sink at tt; the lower reference current saves 0.10 mA,
-*     and l=8 u (7 u kept the sinks' current) buys back the edge time the lower tails cost. The
-*     reference fed four sinks' base currents until the Q followers went (l=25.6 u then); with two,
-*     l=25.6 u left the sinks 1.7 / 4.4 / 0.8 % stronger (tt / slow / fast) and oi's delay 1.0 /
-*     2.0 / 0.4 % shorter; 26.2 u and 26.5 u left slow's delay 1.4 and 1.1 % short, 26.7 u fast's
-*     rise 0.96 % long; 26.6 u keeps every oi figure within 1 % of before at the three corners. oi
+*     and l=8 u (7 u kept the sinks' current) buys back the edge time the lower tails cost. oi
 *     carries what cki carried before ckhalf (hogge_pd's five clock pairs and its wire, xd25's two
 *     clock pairs and the lane's wire).
 *   wire: 3 fF (30 um) on each ring net, 2 fF (20 um) on each divider follower base, 5 fF (50 um)
-*     on each divided output to pair B, 3 fF (30 um) on each cascode emitter node (I and Q), 2 fF on
-*     each I load node, 10 fF (100 um) on each bias net, 5 fF on rs and ngate.
+*     on each divided output to pair B, 3 fF (30 um) on each cascode emitter node, 2 fF on each
+*     load node, 10 fF (100 um) on each bias net, 5 fF on rs and ngate.
 *
 * Figures (benches/ckhalf.sp, the schematic with junction areas and the estimated wire loads, 5 GHz
-* sine clocks at level C, the lane's load on oi; runs of 2026-12-23 by beryl.bench, `make bench
-* B=ckhalf CORNER=c`, on these sizes and, for "before", on the sizes with the Q selection's loads and
-* followers (follower reference l=25.6 u, oq into hogge_pd's former dummy and 25 fF a side)), tt /
-* slow / fast:
-*   full rate (half = 0): oi at 5.000 GHz; vcc current 2.72 / 2.27 / 3.27 mA (6.8 mW at tt: what the
-*     full-rate lane pays for the selection, the divider drawing nothing; before 4.13 / 3.37 /
-*     5.00 mA, 10.3 mW: 1.41 / 1.09 / 1.73 mA saved); oi's 20-80 % rise 23.3 / 29.0 / 18.9 ps and
-*     fall 23.3 / 28.9 / 18.9 ps (before 23.2 / 29.2 / 18.7 and 23.2 / 29.2 / 18.8: +0.3 / -0.9 /
-*     +0.8 %); delay from a rising crossing of cki to oi's 14.4 / 20.0 / 10.6 ps (before 14.4 / 20.2
-*     / 10.6: +0.0 / -1.0 / +0.6 %); oi_p single-ended 0.354 / 0.309 / 0.393 V peak-to-peak (before
-*     0.355 / 0.307 / 0.394), mean 1.49 / 1.44 / 1.59 V (level C); ckq's load over cki's
-*     (ckq_load_ratio, 5 GHz fundamental of each source's current, p / n side) 0.444 / 0.438,
-*     0.443 / 0.440, 0.448 / 0.442 (before 0.444 / 0.438, 0.443 / 0.440, 0.448 / 0.442, within
-*     0.1 %); cki's fundamental 66 / 76 / 58 uA.
+* sine clocks at level C, the lane's loads on oi and oq; runs of 2026-12-23 by beryl.bench, `make bench
+* B=ckhalf CORNER=c`, on these sizes and, for the column "before", on the sizes of 2026-12-19 (tails
+* Nx=8, loads l=2.7 u, follower reference 0.20 mA)), tt / slow / fast:
+*   full rate (half = 0): oi at 5.000 GHz; vcc current 4.13 / 3.37 / 5.00 mA (10.3 mW at tt: what the
+*     full-rate lane pays for the selections, the divider drawing nothing; before 4.61 / 3.84 /
+*     5.54 mA, 11.5 mW); oi's 20-80 % rise 23.2 / 29.2 / 18.7 ps and fall 23.2 / 29.2 / 18.8 ps
+*     (before 23.4 / 28.7 / 19.2 and 23.3 / 28.6 / 19.2: -0.5 / +1.8 / -2.3 %), oq's 20.8 / 25.9 /
+*     17.0 ps (before 21.1 / 25.4 / 17.7); delay from a rising crossing of cki to oi's 14.4 / 20.2 /
+*     10.6 ps (before 12.3 / 17.4 / 8.9: +2.0 / +2.8 / +1.6 ps); I/Q quadrature error (oq's crossing
+*     against a quarter period after oi's) -0.55 / -1.31 / -0.11 ps (before -0.21 / -0.96 / +0.27);
+*     oi_p single-ended 0.355 / 0.307 / 0.394 V peak-to-peak (before 0.356 / 0.306 / 0.402), mean
+*     1.49 / 1.44 / 1.58 V (level C, as before); oq_p 0.365 / 0.322 / 0.400 V, mean 1.49 / 1.44 /
+*     1.58 V.
 *   half rate (half = 1): oi at 2.500 GHz; delay from cki's rising crossing to oi's crossing 37.8 /
-*     50.0 / 29.2 ps (before 37.8 / 50.1 / 29.1: +0.2 / -0.2 / +0.3 %); oi_p 0.376 / 0.345 / 0.403 V
-*     peak-to-peak (before 0.376 / 0.344 / 0.403), mean 1.49 / 1.43 / 1.58 V; vcc current 5.06 /
-*     4.25 / 6.07 mA (before 6.47 / 5.34 / 7.80); ckq_load_ratio 0.258 / 0.270, 0.272 / 0.286, 0.256
-*     / 0.264 (before the same within 0.1 %).
-*   the sizes of 2026-12-19 (tails Nx=8, loads l=2.7 u, follower reference 0.20 mA, the Q selection
-*     whole; runs of 2026-12-23): full rate 4.61 / 3.84 / 5.54 mA, oi's rise 23.4 / 28.7 / 19.2 ps
-*     and fall 23.3 / 28.6 / 19.2 ps, delay 12.3 / 17.4 / 8.9 ps, oi_p 0.356 / 0.306 / 0.402 V;
-*     half rate delay 35.6 / 47.1 / 27.4 ps, oi_p 0.40 / 0.36 / 0.44 V, 6.94 / 5.83 / 8.33 mA.
+*     50.1 / 29.1 ps (before 35.6 / 47.1 / 27.4); quadrature error -0.51 / -2.41 / +0.07 ps (of
+*     100 ps, under 2 degrees); oi_p 0.38 / 0.34 / 0.40 V peak-to-peak (before 0.40 / 0.36 / 0.44),
+*     mean 1.49 / 1.43 / 1.58 V; vcc current 6.47 / 5.34 / 7.80 mA (before 6.94 / 5.83 / 8.33).
 *   device limits over the clock (I selection's cascodes, pairs selected or not, tails, output
-*     followers; ckq's pair A and its cascode, whose Vce is vcc less about 1.37 V): largest Vce 1.33
-*     / 1.49 / 1.41 V full rate, 1.23 / 1.15 / 1.29 V half rate (under 1.6 V); largest Vbc 0.21 /
-*     0.16 / 0.24 V full rate, 0.30 / 0.29 / 0.31 V half rate (under +0.4 V;
-*     docs/failures/ckhalf-deselected-pair-vbc.md).
+*     followers): largest Vce 1.33 / 1.49 / 1.41 V full rate, 1.23 / 1.15 / 1.29 V half rate (under
+*     1.6 V); largest Vbc 0.21 / 0.16 / 0.24 V full rate, 0.30 / 0.30 / 0.31 V half rate (under
+*     +0.4 V; docs/failures/ckhalf-deselected-pair-vbc.md).
 *   The full-rate delay adds to the loop's clock path, which the loop takes out; xd25 takes the same
 *     oi as the detector, so the relation between the detector's retimed bits and ck25 is unchanged.
 *   The link model's detector (beryl.charac.detector, and the detector bench on it) drives hogge_pd
 *     with bench clocks of its own (PULSE, 40 ps 0-100 %, 24 ps 20-80 %, 0.3 V a side about vcc -
 *     1.05 V), not through ckhalf: these edges and this delay do not enter the model's lock point or
-*     timing margin; the transistor lane's detector takes oi itself.
-.subckt ckhalf cki_p cki_n ckq_p ckq_n half rst oi_p oi_n vcc vss
+*     timing margin; the transistor lane's detector takes oi itself. oq goes only to hogge_pd's ckq,
+*     which carries its dummy load alone.
+.subckt ckhalf cki_p cki_n ckq_p ckq_n half rst oi_p oi_n oq_p oq_n vcc vss
 * ---- divider's rail switch and level shifter (div2's)
 xsw vcl ngate vcc vcc sg13_hv_pmos w=800e-6 l=0.45e-6 ng=40
 xrpu vcc ngate vss rhigh w=0.5e-6 l=37e-6 b=0
@@ -216,9 +192,11 @@ Ccxi1 xi1 vss {3e-15*cap_cpara}
 Ccxi2 xi2 vss {3e-15*cap_cpara}
 Ccsi1 si_p vss {2e-15*cap_cpara}
 Ccsi2 si_n vss {2e-15*cap_cpara}
-* ---- Q selection without loads: pair A (ckq's load), pair B, their tails and the cascode, into vcc
-xqcq1 vcc vcas xq1 vss npn13G2 Nx=1
-xqcq2 vcc vcas xq2 vss npn13G2 Nx=1
+* ---- Q selection
+xrlq1 vcc sq_n vss rppd w=2e-6 l=4.25e-6 b=0
+xrlq2 vcc sq_p vss rppd w=2e-6 l=4.25e-6 b=0
+xqcq1 sq_n vcas xq1 vss npn13G2 Nx=1
+xqcq2 sq_p vcas xq2 vss npn13G2 Nx=1
 xqaq1 xq1 ckq_p eaq vss npn13G2 Nx=1
 xqaq2 xq2 ckq_n eaq vss npn13G2 Nx=1
 xqtaq eaq nba vss vss npn13G2 Nx=5
@@ -227,14 +205,22 @@ xqbq2 xq2 dvq_n ebq vss npn13G2 Nx=1
 xqtbq ebq nbb vss vss npn13G2 Nx=5
 Ccxq1 xq1 vss {3e-15*cap_cpara}
 Ccxq2 xq2 vss {3e-15*cap_cpara}
+Ccsq1 sq_p vss {2e-15*cap_cpara}
+Ccsq2 sq_n vss {2e-15*cap_cpara}
 * ---- output followers, level D -> C (clkbuf's)
 xqfo1 vcc si_p oi_p vss npn13G2 Nx=1
 xqfo2 vcc si_n oi_n vss npn13G2 Nx=1
+xqfo3 vcc sq_p oq_p vss npn13G2 Nx=1
+xqfo4 vcc sq_n oq_n vss npn13G2 Nx=1
 xqso1 oi_p nbo eso1 vss npn13G2 Nx=1
 xqso2 oi_n nbo eso2 vss npn13G2 Nx=1
+xqso3 oq_p nbo eso3 vss npn13G2 Nx=1
+xqso4 oq_n nbo eso4 vss npn13G2 Nx=1
 xreso1 eso1 vss vss rppd w=1e-6 l=1.6e-6 b=0
 xreso2 eso2 vss vss rppd w=1e-6 l=1.6e-6 b=0
-xrrefo vcc nbo vss rppd w=0.5e-6 l=26.6e-6 b=0
+xreso3 eso3 vss vss rppd w=1e-6 l=1.6e-6 b=0
+xreso4 eso4 vss vss rppd w=1e-6 l=1.6e-6 b=0
+xrrefo vcc nbo vss rppd w=0.5e-6 l=25.6e-6 b=0
 xqrefo nbo nbo ero vss npn13G2 Nx=1
 xrero ero vss vss rppd w=0.5e-6 l=8e-6 b=0
 Ccnbo nbo vss {10e-15*cap_cpara}

@@ -20,12 +20,12 @@
 *   schematics, and the drawn XOR and latches they drive moved it 0.04 UI later again, which the
 *   2.5 times tail takes back.
 *   up and dn leave through four level shifters (hogge_pd_ls) to level L for the charge pump.
-*   The detector takes the I clock alone (it has no Q clock port: issue 25 took out the Q port and the
-*   dummy load it carried, hogge_pd_ckdummy, when ckhalf stopped driving a Q output).
+*   ckq carries only a dummy load (hogge_pd_ckdummy) matched to what cki carries.
 *
-* Ports: dp dn cki_p cki_n upp upn dnp dnn evp evn odp odn vcc vss
+* Ports: dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc vss
 *   dp/dn          data, level D, 10 Gb/s (two latch inputs, hogge_pd_latch)
 *   cki_p/cki_n    5 GHz I clock, level C: five latches' clock pairs and 15 fF of wire a side
+*   ckq_p/ckq_n    5 GHz Q clock, level C: the dummy (15 fF of wire and a cap_cmim a side)
 *   upp/upn        Error, level L (upp > upn during an Error pulse)
 *   dnp/dnn        Reference, level L (dnp > dnn during a Reference pulse)
 *   evp/evn        bits sampled on cki_p's falling edges, level D, 5 Gb/s, changing after cki_p
@@ -50,13 +50,14 @@
 *     fraction of time up was positive ran 10 % over the XOR output's at 0.125 UI of lag.
 *   rls rppd w=1 u l=0.8 u (about 280 ohm): 0.06 V at 0.22 mA, which centres level L's common
 *     mode in 0.6 to 0.8 V; 280 ohm x 25 fF = 7 ps, so no speed-up capacitor is needed.
-*   wire (cparasitic, 0.1 fF/um): cki_p/cki_n 150 um each (15 fF) across the
+*   ckq dummy: see hogge_pd_ckdummy.
+*   wire (cparasitic, 0.1 fF/um): cki_p/cki_n and ckq_p/ckq_n 150 um each (15 fF) across the
 *     five latches; dp/dn 40 um; Y1, Y2, X1, X2 60 um each (latch to latch and XOR); up/dn from
 *     the XORs to the shifters 20 um; level-shifter outputs 20 um inside the block.
 *
 * Power at tt (hogge_pd bench): 5.6 mA from vcc, 14.0 mW: samplers 2 x 0.91 mA, three
 * cml_latch 3 x 0.49 mA, two cml_xor 2 x 0.71 mA, level shifters 4 x 0.22 + 0.05 mA.
-.subckt hogge_pd dp dn cki_p cki_n upp upn dnp dnn evp evn odp odn vcc vss
+.subckt hogge_pd dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc vss
 xl1 dp dn cki_p cki_n y1p y1n vcc vss hogge_pd_latch
 xl3 dp dn cki_n cki_p y2p y2n vcc vss hogge_pd_latch
 xl2 y1p y1n cki_n cki_p evp evn vcc vss cml_latch
@@ -65,9 +66,12 @@ xl5 x2p x2n cki_n cki_p odp odn vcc vss cml_latch
 xxe y1p y1n y2p y2n ep en vcc vss cml_xor
 xxr evp evn x2p x2n rp rn vcc vss cml_xor
 xls vcc ep en rp rn upp upn dnp dnn vss hogge_pd_ls
+xckd ckq_p ckq_n vss hogge_pd_ckdummy
 * wire
 Cwc1 cki_p vss {15e-15*cap_cpara}
 Cwc2 cki_n vss {15e-15*cap_cpara}
+Cwc3 ckq_p vss {15e-15*cap_cpara}
+Cwc4 ckq_n vss {15e-15*cap_cpara}
 Cwd1 dp vss {4e-15*cap_cpara}
 Cwd2 dn vss {4e-15*cap_cpara}
 Cwy1 y1p vss {6e-15*cap_cpara}
@@ -114,6 +118,19 @@ xqs4 out nbl vss vss npn13G2 Nx=1
 Cw1 e1 vss {1e-15*cap_cpara}
 Cw2 out vss {2e-15*cap_cpara}
 .ends hogge_pd_leg
+
+* hogge_pd_ckdummy: the load ckq_p/ckq_n carry in place of cki's five clock pairs. A clock
+* pair's base is mostly capacitance at 5 GHz (junction plus diffusion charge, about 6 fF a base,
+* 30 fF for five), so the dummy is a cap_cmim a side (4.4 u x 4.4 u, about 30 fF) next to the same
+* 15 fF of wire as cki's; it draws no bias current. Sized from the hogge_pd bench's 5 GHz
+* fundamental of the current each clock source delivers: |I(ckq_p)| / |I(cki_p)| =
+* pd_ckq_load_ratio, 0.99 at tt and 0.96 at slow (cmim and junction capacitance move apart over
+* the corners). Before this the dummy was 4 u x 4 u, ratio 0.91 at tt. The VCO sees the two loads
+* through clkbuf's two identical channels.
+.subckt hogge_pd_ckdummy ckp ckn vss
+xc1 ckp vss cap_cmim w=4.4e-6 l=4.4e-6
+xc2 ckn vss cap_cmim w=4.4e-6 l=4.4e-6
+.ends hogge_pd_ckdummy
 
 * hogge_pd_latch: the sampling latches L1 and L3, cml_latch's topology at 2.5 times its tail
 * (1.08 mA, qtail Nx=10 m=2, 20 emitters on the same 0.054 mA reference; the kit's model takes

@@ -9,14 +9,13 @@
 * Clock recovery: hogge_pd up/dn -> charge pump (cp, current set by icp_1..0, enabled by en) into the
 * resistive loop-filter node vctl (lpf: rppd to vref, small cmim) -> tune: fine V-to-I from vctl and a
 * coarse V-to-I of gain M behind an RC low-pass -> two-stage CML ring VCO at 5 GHz with quadrature, centred
-* by centre_dac (code_8..0) -> clkbuf -> cki (I) and ckq (Q) -> ckhalf (xhalf) -> pdi, the detector's
-* clock (and xd25's): cki itself through ckhalf's CML selection at full rate (half = 0), or ckhalf's
-* divide-by-2 of cki at half rate (half = 1). ckq drives only an input pair in ckhalf (matching cki's load
-* there) and div40 (in the level above); the detector takes no Q clock.
+* by centre_dac (code_8..0) -> clkbuf -> cki (I) and ckq (Q) -> ckhalf (xhalf) -> pdi (I) and pdq (Q), the
+* detector's clocks: cki/ckq themselves through ckhalf's CML selections at full rate (half = 0), or ckhalf's
+* quadrature divide-by-2 of cki at half rate (half = 1).
 * The two modes' clocks:   full rate (half = 0)    half rate (half = 1)
 *   data                   10 Gb/s, UI 100 ps      5 Gb/s, UI 200 ps
 *   VCO, cki/ckq, div40    5 GHz                   5 GHz (the reference loop locks it at 5 GHz in both)
-*   pdi (detector, xd25)   5 GHz                   2.5 GHz
+*   pdi/pdq (detector)     5 GHz                   2.5 GHz
 *   ck25 (demux14 first)   2.5 GHz                 1.25 GHz
 *   k2, ck1g25             1.25 GHz                625 MHz
 *   q_0..q_39, clk250      40 bits at 250 MHz      40 bits at 125 MHz
@@ -91,7 +90,7 @@
 * Wire loads between blocks: cparasitic at 0.1 fF/um on the lower metals, lengths estimated from a
 * floorplan with the pads on the west edge, the data path in a row eastwards and the VCO in the middle:
 * pad to termination and CTLE 40 um (4 fF), CTLE to detector 100 um (10 fF), clock buffers to ckhalf and
-* div40 150 um (15 fF on each of cki/ckq), ckhalf to the detector and xd25 150 um (15 fF on each of pdi_p/pdi_n),
+* div40 150 um (15 fF on each of cki/ckq), ckhalf to the detector and xd25 150 um (15 fF on each of pdi/pdq),
 * VCO to clock buffers 200 um (20 fF, as benches/vco.py assumes),
 * detector to demultiplexers 150 um (15 fF), xd25 to both demux14 and xd125 100 um (10 fF a side on ck25),
 * xd125 (between the two demux14) to both demux14 and to the cml2cmos of ck1g25 150 um (15 fF a side on k2),
@@ -128,7 +127,7 @@ Cw_swk vsw_k vss {20e-15*cap_cpara}
 xctle rxp_c rxn_c ctp ctn vsw_d vss ctle
 Cw_ctp ctp vss {10e-15*cap_cpara}
 Cw_ctn ctn vss {10e-15*cap_cpara}
-xpd ctp ctn pdi_p pdi_n upp upn dnp dnn evp evn odp odn vsw_d vss hogge_pd
+xpd ctp ctn pdi_p pdi_n pdq_p pdq_n upp upn dnp dnn evp evn odp odn vsw_d vss hogge_pd
 
 * ---- loop: charge pump, resistive node, dual-path tuning, centring, VCO, clock buffers
 xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd vss cp
@@ -146,12 +145,14 @@ Cw_cip cki_p vss {15e-15*cap_cpara}
 Cw_cin cki_n vss {15e-15*cap_cpara}
 Cw_cqp ckq_p vss {15e-15*cap_cpara}
 Cw_cqn ckq_n vss {15e-15*cap_cpara}
-* ---- the detector's clock: cki (half = 0) or cki divided by 2 (half = 1); its divider is reset with the
-*      others by rstdiv. On vcc, not on a switched rail: it stays on in idle (2.72 mA at tt with half = 0,
-*      the ckhalf bench); moving it onto vsw_k is open (not simulated)
-xhalf cki_p cki_n ckq_p ckq_n half rstdiv pdi_p pdi_n vcc vss ckhalf
+* ---- the detector's clocks: cki/ckq (half = 0) or cki divided by 2 in quadrature (half = 1); its divider
+*      is reset with the others by rstdiv. On vcc, not on a switched rail: it stays on in idle (its
+*      selections draw 4.6 mA at tt); moving it onto vsw_k is open (not simulated)
+xhalf cki_p cki_n ckq_p ckq_n half rstdiv pdi_p pdi_n pdq_p pdq_n vcc vss ckhalf
 Cw_pip pdi_p vss {15e-15*cap_cpara}
 Cw_pin pdi_n vss {15e-15*cap_cpara}
+Cw_pqp pdq_p vss {15e-15*cap_cpara}
+Cw_pqn pdq_n vss {15e-15*cap_cpara}
 * ---- dividers: ck25 (2.5 GHz at full rate, edges after pdi_p's rising edges) for the demultiplexers' first
 *      stages; k2 (1.25 GHz at full rate, edges after ck25's falling edges) for their second stages and demux15
 xd25 pdi_p pdi_n vdd rstdiv ck25p ck25n vsw_k vss div2

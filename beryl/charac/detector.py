@@ -1,8 +1,8 @@
 """The link model's detector part (detector, of the loop): hogge_pd and cp together, at ctx's corner
 (transistors, schematic): the parameter set's DetectorParams of each mode.
 
-hogge_pd (transistors) driven by PRBS7 data at level D and a bench clock at level C (cki, 40 ps edges; the
-detector has no Q clock), its up/dn into the real cp, whose output is held at vdd/2 (vref) by a bench
+hogge_pd (transistors) driven by PRBS7 data at level D and bench clocks at level C (40 ps edges, ckq a
+quarter period after cki), its up/dn into the real cp, whose output is held at vdd/2 (vref) by a bench
 source: that source's current is the pump current. Per mode (full: 5 GHz clocks, 10 Gb/s; half: 2.5 GHz
 clocks, 5 Gb/s, as the divide-by-2 gives the detector in the half-speed mode) at the pump code of that
 mode (PD_CODE), at the phases PD_PHASES (clock delay in UI of that mode from edges on the bit centres; a
@@ -55,14 +55,15 @@ PD_CHUNKS = 3                 # decks per mode (run concurrently when jobs > 1)
 
 
 def clock_sources(ui, per, ph_expr):
-    """The cki PULSE sources at level C: cki_p's rising edge (its middle) on bit 1's centre at phase 0;
-    ph_expr delays it by ph UI. (hogge_pd takes no Q clock.)"""
+    """cki/ckq PULSE sources at level C: cki_p's rising edge (its middle) on bit 1's centre at phase 0,
+    ckq a quarter period later; ph_expr delays both by ph UI."""
     hi = per / 2 - CK_EDGE
     rise = PD_T0_UI * ui + 1.5 * ui - CK_EDGE / 2
     lines = ["vckcm ckcm 0 {vcc-1.05}"]
-    td = f"{{{rise:.6e}+{ph_expr}*{ui:.6e}}}"
-    lines.append(f"vckip cki_p ckcm PULSE(-0.15 0.15 {td} {CK_EDGE:.3e} {CK_EDGE:.3e} {hi:.6e} {per:.6e})")
-    lines.append(f"vckin cki_n ckcm PULSE(0.15 -0.15 {td} {CK_EDGE:.3e} {CK_EDGE:.3e} {hi:.6e} {per:.6e})")
+    for name, delay in (("i", 0.0), ("q", per / 4)):
+        td = f"{{{rise + delay:.6e}+{ph_expr}*{ui:.6e}}}"
+        lines.append(f"vck{name}p ck{name}_p ckcm PULSE(-0.15 0.15 {td} {CK_EDGE:.3e} {CK_EDGE:.3e} {hi:.6e} {per:.6e})")
+        lines.append(f"vck{name}n ck{name}_n ckcm PULSE(0.15 -0.15 {td} {CK_EDGE:.3e} {CK_EDGE:.3e} {hi:.6e} {per:.6e})")
     return lines
 
 
@@ -84,7 +85,7 @@ def _detector_lines(ctx, mode, bits=None):
     per = 1.0 / MODES[mode]["clock"]
     lines = [ctx.includes(("hogge_pd",)), ".param ph=0", "vsup vcc 0 {vcc}", "vsupd vdd 0 {vdd}"]
     lines += clock_sources(ui, per, "ph") + _data_sources(prbs7(PD_BITS) if bits is None else bits, ui)
-    lines += ["x1 dp dn cki_p cki_n upp upn dnp dnn evp evn odp odn vcc 0 hogge_pd",
+    lines += ["x1 dp dn cki_p cki_n ckq_p ckq_n upp upn dnp dnn evp evn odp odn vcc 0 hogge_pd",
               "* ev and od: one demux14 input and its wire each (as benches/hogge_pd.sp)",
               "xce1 evp 0 cparasitic c=30f", "xce2 evn 0 cparasitic c=30f",
               "xco1 odp 0 cparasitic c=30f", "xco2 odn 0 cparasitic c=30f"]

@@ -56,7 +56,7 @@ def pulse_deck(ctx, trim):
                   f"xterm{tag} c{tag}p c{tag}n vcm {trim_nodes} vdd 0 term",
                   f"xctle{tag} c{tag}p c{tag}n ct{tag}p ct{tag}n vcc 0 ctle",
                   f"cw{tag}3 ct{tag}p 0 {{10e-15*cap_cpara}}", f"cw{tag}4 ct{tag}n 0 {{10e-15*cap_cpara}}",
-                  f"xpd{tag} ct{tag}p ct{tag}n cki_p cki_n up{tag}p up{tag}n dn{tag}p dn{tag}n "
+                  f"xpd{tag} ct{tag}p ct{tag}n cki_p cki_n ckq_p ckq_n up{tag}p up{tag}n dn{tag}p dn{tag}n "
                   f"ev{tag}p ev{tag}n od{tag}p od{tag}n vcc 0 hogge_pd"]
         lines += [f"xl{tag}{i} {node} 0 cparasitic c={c}" for i, (node, c) in enumerate(
             [(f"up{tag}p", "20f"), (f"up{tag}n", "20f"), (f"dn{tag}p", "20f"), (f"dn{tag}n", "20f"),

@@ -17,7 +17,7 @@ beryl.charac.vcosearch's deck, vctl = vref, the DAC at mid-scale), from its oper
 off balance; after CLOCK_SETTLE the I-to-Q phase at clkbuf's outputs (the detector's clock inputs): for each
 rising crossing of cki, the delay to the next rising crossing of ckq, as degrees of the mean period, less
 90. The mean over every I crossing in the window. Beside it, cki's duty-cycle error: in this lane ckq
-clocks only div40 and an input pair in ckhalf (no output), and the detector samples the even bits on cki's
+clocks only div40 and a matched dummy inside hogge_pd, and the detector samples the even bits on cki's
 falling edges and the odd bits on its rising ones, so the odd bits' sampling instant against the even ones'
 is cki's high time less half its period (duty_skew), which the clock bench prints in UI (figure
 clock.duty_skew_ui, the row duty_skew_mismatch).

@@ -130,7 +130,7 @@ HBTs and resistors there.
 | ctle | pad common mode vcm (1.05 to 1.25 V) | D |
 | cml_latch | d: D; ck: C | D |
 | cml_xor | a, b: D (it shifts b itself) | D |
-| hogge_pd | d: D; cki: C | up/dn: L; ev/od: D, both changing on the same clock edge |
+| hogge_pd | d: D; cki, ckq: C | up/dn: L; ev/od: D, both changing on the same clock edge |
 | cp | up/dn: L; icp, en: CMOS | current into vctl (vctl 0.3 to 0.9 V) |
 | lpf, tune | vctl, vref near 0.6 V | tune: currents sourced into the VCO's current inputs |
 | centre_dac | code_0 .. code_8: CMOS (nine bits; the width is beryl/model/params.py's CENTRE_BITS and rtl/beryl_pkg.sv's, one constant each side) | current sourced into the VCO |
@@ -138,7 +138,7 @@ HBTs and resistors there.
 | clkbuf | D (from the VCO) | C |
 | div2 | ck: C; half: CMOS (1 = dividing); rst: CMOS (1 = reset) | C |
 | div2_lp | as div2 (the lane's xd125, 2.5 GHz in) | C |
-| ckhalf | cki, ckq: C (5 GHz); half: CMOS (1 = divided by 2); rst: CMOS (1 = divider reset) | oi: C (5 GHz, or 2.5 GHz) |
+| ckhalf | cki, ckq: C (5 GHz); half: CMOS (1 = divided by 2); rst: CMOS (1 = divider reset) | C (5 GHz, or 2.5 GHz I/Q) |
 | div40 | ck: C; rst: CMOS (1 = reset) | fdiv: CMOS |
 | demux14 | d: D; ck: C at 2.5 GHz; k2: C at 1.25 GHz | D |
 | cml2cmos | D or C | CMOS |
@@ -182,9 +182,9 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
 ## The lane's clock plan (first cut)
 
 - The VCO runs at 5 GHz and gives I and Q; clkbuf turns them into `cki` and `ckq` at level C.
-- ckhalf (xhalf) gives the detector and xd25 their clock `pdi`: cki through a CML 2:1 selection at full rate
-  (half = 0, about 14 ps later at tt), or at half rate (half = 1) cki divided by 2 (the I of its two latch
-  outputs, I and Q a quarter of the 2.5 GHz period apart; ckq drives only a matched input pair in ckhalf), so the detector runs at 2.5 GHz on
+- ckhalf (xhalf) gives the detector and xd25 their clocks `pdi`/`pdq`: cki/ckq through two CML 2:1 selections
+  at full rate (half = 0, about 12 ps later at tt), or at half rate (half = 1) cki divided by 2 in quadrature
+  (its two latch outputs, I and Q, a quarter of the 2.5 GHz period apart), so the detector runs at 2.5 GHz on
   5 Gb/s data, ck25 at 1.25 GHz, k2 at 625 MHz and the words of 40 bits come at 125 MHz. div40 stays on ckq:
   the reference loop locks the VCO at 5 GHz in both modes. Its divider is reset by rstdiv with the others.
 - hogge_pd (half-rate linear detector, after Savoj and Razavi's half-rate Hogge): L1 is transparent while cki_p
@@ -192,8 +192,7 @@ a short note in docs/failures/BLOCK-WHAT.md: what was seen, its cause, the fix.
   Reference = X1 xor X2 (`dn`). X1 (L2) holds the even bits and changes after cki_p falls. X2 (L4) holds the odd
   bits and changes after cki_p rises; one more latch (transparent while cki_p is low) moves it to change after
   cki_p falls too, so `ev` and `od` change on the same edge and one divided clock serves both demultiplexers.
-  hogge_pd takes no Q clock. In ckhalf ckq drives an input pair matched to cki's selection pair; ckhalf's load
-  on ckq is 0.44 of its load on cki at tt (ckhalf bench, ckq_load_ratio), since cki also clocks its divider.
+  ckq drives a load matched to cki's, so the ring's two stages are loaded alike.
 - A div2 (xd25) on pdi gives 2.5 GHz (ck25) whose edges follow pdi_p's rising edges, the middle of the ev and
   od bits; it clocks both demux14's first stages. Each demux14 splits its 5 Gb/s stream on both edges of ck25,
   then splits again on both edges of the 1.25 GHz clock k2: q0..q3 at 1.25 Gb/s, q0 the earliest bit of a

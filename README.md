@@ -25,7 +25,7 @@ budget and power by block.
  rxp/rxn -pad_esd-+-term(trim)-+                        +- demux14 (even) -+            +- RTL 1:2 -> 80 b @ 125 MHz, PRBS7 checker
                   |            +- ctle - hogge_pd ------+                  +- cml2cmos - demux15 - q_0..q_39 @ 250 MHz
  rext - term_cal (replica + sa_comp) -> cmp              +- demux14 (odd) --+      ^ ck1g25 (div2 - div2 = k2, also to both demux14 - cml2cmos)
-                          up/dn |  ^ pdi: ckhalf (half = 0: cki at 5 GHz; half = 1: cki / 2; ckq only loads a matched pair) <- cki/ckq
+                          up/dn |  ^ pdi/pdq: ckhalf (half = 0: cki/ckq at 5 GHz; half = 1: cki / 2 in quadrature) <- cki/ckq
                                 v  |
              cp (icp code, en) - lpf (rppd R + ripple cmim) = vctl -+- fine V-to-I ----------------------+
                                                                    +- RC low-pass - coarse V-to-I (x M) -+- vco - clkbuf

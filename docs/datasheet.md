@@ -39,18 +39,17 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
 
 ## Modes
 
-- **Full rate, 10 Gb/s.** The detector runs on the VCO's 5 GHz I (cki, through ckhalf); the pump code comes from the
+- **Full rate, 10 Gb/s.** The detector runs on the VCO's 5 GHz I and Q; the pump code comes from the
   centring code found (rtl/beryl_icp.sv), to hold the jitter-transfer bandwidth over the corners. Built
   and simulated on transistors at tt, slow and fast.
-- **Half speed, 5 Gb/s.** half = 1: ckhalf divides cki by 2 for the detector and xd25, so
+- **Half speed, 5 Gb/s.** half = 1: ckhalf divides cki by 2 in quadrature for the detector and xd25, so
   the detector runs at 2.5 GHz, the words come at 125 MHz, and the reference loop keeps the VCO at 5 GHz.
   The logic's half mode sets its own pump code, and the model's half-speed jitter transfer is met at every
   corner (rows jtf_bw_half, jtf_peak_half). On transistors at tt (every block as transistors, vco and tune
   extracted): 0 errors in 280 bits at 5 Gb/s (a short run, no error rate), 23.7 pJ/bit (`make lane-half`, a
   long run outside CI, 2026-12-20, recorded in sweeps/results/lane_half_tt.txt; rows prbs_errors_half and
   prbs_bits_half).
-  At full rate ckhalf passes cki through its selection (14.4 ps at tt) and draws 2.72 mA at tt; ckq only
-  loads a matched input pair there (the detector has no Q clock).
+  At full rate ckhalf passes cki/ckq through its selections (about 12 ps at tt) and draws 4.6 mA at tt.
 - **Idle.** idle = 1 opens four rail switches (railsw) from vcc: the CTLE and the detector, each demux14
   with its cml2cmos, and the CML dividers with ck1g25's cml2cmos; the rails are clamped to vss. What stays
   on: bias, term and term_cal (the line stays terminated at the trimmed 100 ohm), lpf, tune, centre_dac,
@@ -232,10 +231,11 @@ it and the map of where the power goes. The lane's own run gives only the two su
 block (no block's supply is measured apart inside the lane: ngspice's .probe reaches only top-level
 instances), so the rows are the decks'.
 
-The lane's own energy: 10.316 / 8.362 / 12.903 pJ/bit at tt / slow / fast after the cuts (0 errors in 283 / 273 /
-263 bits; `signoff sim signoff/lane.toml lane --corner C --samples 0` at bcb231c, 2026-12-23, the drawn cells
-extracted), against 14.499 / 11.70 / 18.11 before (CI's run at 5ffff1a at tt; 2026-12-21's runs at slow and fast),
-and the rows' sums of 10.23 / 8.34 / 12.75 (102.3 / 83.4 / 127.5 mW over 10 Gb/s). CI's table gives the figures of its own run.
+The lane's own energy after the cuts: 10.668 / 8.621 pJ/bit at tt / slow (0 errors in 283 / 273 bits;
+`signoff sim signoff/lane.toml lane --corner C --samples 0` at 06cddef, 2026-12-23, the drawn cells extracted;
+at fast 13.71 pJ/bit at 88bfe64, before xd125 became a div2_lp), against 14.499 / 11.70 / 18.11 before (CI's run
+at 5ffff1a at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.58 / 8.60 / 13.20 (105.8 / 86.0 /
+132.0 mW over 10 Gb/s). The README's table gives the figures of CI's own run.
 
 | Block | In the lane | before, tt mW | tt mW | slow mW | fast mW | From (after) |
 |---|---|---|---|---|---|---|
@@ -247,7 +247,7 @@ and the rows' sums of 10.23 / 8.34 / 12.75 (102.3 / 83.4 / 127.5 mW over 10 Gb/s
 | vco (vcc) | 1 | 35.51 | 35.51 | 29.62 | 43.31 | vco bench (14.20 / 12.47 / 16.50 mA from vcc at lock) |
 | tune and centre_dac (vdd) | 1 | 1.06 | 1.06 | 0.86 | 1.35 | vco bench (0.881 / 0.755 / 1.068 mA from vdd) |
 | clkbuf (vcc) | 1 | 10.82 | 10.82 | 8.35 | 13.83 | clkbuf deck |
-| ckhalf (vcc), full rate | 1 | 11.53 | 6.80 | 5.40 | 8.58 | ckhalf deck (2.722 / 2.273 / 3.270 mA: one selection; ckq into a matched input pair with no loads or followers) |
+| ckhalf (vcc), full rate | 1 | 11.53 | 10.33 | 8.00 | 13.13 | ckhalf deck (4.13 / 3.37 / 5.00 mA: the selections' tails at 0.55 mA, loads and followers' reference scaled) |
 | div2 (vcc): xd25 | 1 | 5.26 | 5.26 | 4.22 | 6.60 | div2 deck |
 | div2_lp (vcc): xd125 | 1 | 5.26 (a div2) | 2.42 | 1.95 | 3.04 | div2_lp deck (0.970 / 0.821 / 1.157 mA with the lane's k2 load) |
 | demux14 (vcc) | 2 | 36.44 (fifteen cml_latch) | 12.40 | 10.10 | 15.43 | demux14 deck (2.479 / 2.126 / 2.939 mA, fifteen cml_latch_lp) |
@@ -256,7 +256,7 @@ and the rows' sums of 10.23 / 8.34 / 12.75 (102.3 / 83.4 / 127.5 mW over 10 Gb/s
 | div40 (vcc, vdd) with its switch xsf | 1 | 10.79 (on) | 0.16 | 0.08 | 0.35 | div40_wake deck: off from the handover on (refoff = 1); on while the loop acquires, 10.79 / 8.67 / 13.55 (div40 deck) |
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.05 | 0.06 | pfd deck, running (with fdiv static, 2.6 uW at tt: pfd_static_uw) |
 | railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.57 | 0.73 | 0.48 | railsw deck at 8.0 / 7.6 / 8.4 mA (the rails now carry less: an upper bound) |
-| sum | | 144.6 | 102.3 | 83.4 | 127.5 | |
+| sum | | 144.6 | 105.8 | 86.0 | 132.0 | |
 
 What each cut cost in margin (the binding rows at every corner, and the figures beside them):
 - div40 off after the handover: no row moves (div40 only feeds the PFD, which only acquisition reads); lock
@@ -269,18 +269,23 @@ What each cut cost in margin (the binding rows at every corner, and the figures 
   set-up at slow fell from 356 to 308 ps (demux_chain deck). demux14's header has every stage's margins.
 - xd125 as a div2_lp: k2 100 / 128 / 81 ps after ck25's falling edge (49 / 61 / 40 before); demux14's
   second stage keeps 226 ps of set-up and 135 ps of hold at slow.
-- ckhalf: oi's 20-80 % edges within 2.3 % of before at every corner, its delay 2.0 ps longer at tt (the loop
+- ckhalf (its selections trimmed): oi's 20-80 % edges within 2.3 % of before at every corner, its delay 2.0 ps longer at tt (the loop
   takes it out); the detector's characterisation does not use ckhalf, so the model's timing margin does not
   move.
 - The VCO's current, which sets its noise and so the timing margin, is not touched.
 
 The energy goal (at most 10 pJ/bit at tt, a stretch row) is missed; the VCO holds it up: 35.5 mW of the
-lane's 102 mW (3.55 pJ/bit), sized for its phase noise (docs/failures/model-timing-margin-vco-noise.md,
+lane's 106 mW (3.55 pJ/bit), sized for its phase noise (docs/failures/model-timing-margin-vco-noise.md,
 attempt 4), with hogge_pd's 15.0 mW (its samplers' tail sets the lock point) and clkbuf's 10.8 mW after
 it. The three attempts: (1) div40 off after the handover, ckhalf's selections trimmed, demux14 on
 cml_latch_lp; (2) xd125 as a div2_lp, and cml2cmos' CML stage at a third, a half and two thirds of its
 current (left: the clock's duty at slow fell to 38.5 % at a third; its sheet); (3) ckhalf's Q selection
-out (its pairs kept as ckq's load).
+out (its pairs kept as ckq's load; hogge_pd's Q port and dummy with it): 2.72 mA at tt on ckhalf's deck, 3.5 mW
+less, and 10.316 / 8.362 / 12.903 pJ/bit in the lane at tt / slow / fast (0 errors in 283 / 273 / 263 bits, at
+bcb231c). It is not in the lane: it changed the detector's characterisation decks, so the stated sets the lane
+bench trains on no longer matched the model bench's block simulations, and CI's run at 6466a1e failed the
+model's rows at every corner (docs/failures/stated-sets-stale-after-ckhalf-q.md); it is kept on the branch
+i25-ckq until the stated sets are written again from model-bench runs at the three corners.
 
 ## The two-lane slice (circuits/lanes2.spice)
 

@@ -123,7 +123,7 @@ the pump. A designer gives the receiver two trims that the logic sets at bring-u
   calibration already has), whose sign steps a successive approximation of the trim code, as the
   termination's is stepped (rtl/beryl_termcal.sv), to the code at which the low-passed difference crosses
   zero (50 % duty).
-The quadrature error needs none here: ckq clocks only div40 and an input pair in ckhalf (no output), so it moves
+The quadrature error needs none here: ckq clocks only div40 and a matched dummy inside hogge_pd, so it moves
 no sampling instant.
 
 **The budget at tt** (the datasheet's timing budget): the margin at tt, 0.2023 UI (model, on the transistor

@@ -71,8 +71,8 @@ The lane bench (`benches/model.py --lane`) at each corner:
    the model gives is taken at the phase where the transistor lane samples, to that much.
 
 **The half-speed mode, 5 Gb/s, on transistors.** ckhalf (circuits/ckhalf.spice: a quadrature CML
-divide-by-2 on cki and a CML 2:1 selection) gives the detector and xd25 their clock pdi: cki at full
-rate (half = 0, about 14 ps later at tt), cki divided by 2 at half rate (half = 1), so
+divide-by-2 on cki and two CML 2:1 selections) gives the detector and xd25 their clocks pdi/pdq: cki/ckq
+at full rate (half = 0, about 12 ps later at tt), cki divided by 2 in quadrature at half rate (half = 1), so
 the detector runs at 2.5 GHz on 5 Gb/s data while the reference loop keeps the VCO at 5 GHz. The lane_half
 bench (`benches/model.py --lane --half`, sweeps/lane_half.toml, `make lane-half`) runs the same steps as
 the lane bench with the logic in its half mode (its own pump code) and 200 ps bits, words of 40 bits every
