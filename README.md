@@ -42,14 +42,14 @@ The specification's table of the last whole `signoff run` of each configuration 
 this file and the datasheet by `make tables` (`python3 -m beryl.views.tables`) from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec checks all passed, its lane faults check failed on the old hunk of the planted fault logic_prbs_count, mended since). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | prbs_errors_typical | at most 0 | bits | **0** |  |  | T, X | lane |
-| prbs_bits_typical | at least 254 | bits | **279** |  |  | T, X | lane |
+| prbs_bits_typical | at least 254 | bits | **283** |  |  | T, X | lane |
 | prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T, X | lane |
-| prbs_bits_corners | at least 254 | bits | **279** | **273** | **299** | T, X | lane |
+| prbs_bits_corners | at least 254 | bits | **283** | **273** | **263** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T | pad |
@@ -64,25 +64,25 @@ Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec c
 | jtf_peak_half | at most 1 | dB | **0.4913** | **0.4323** | **0.6623** | M (on T, X) | model |
 | timing_margin | at least 0.2 | UI | **0.2023** | **0.2223** | **0.2062** | M (on T, X) | model |
 | timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.809** | **2.628** | **0.5270** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **14.50** |  |  | T, X | lane |
+| model_eye_agreement | at most 20 | % | **1.827** | **2.669** | **0.5370** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **10.67** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
-| logic_cases | at least 2 |  | **15** |  |  | L | logic |
-| flow_setup_slack | at least 0 | ns | **0.8144** |  |  | flow | flow |
-| flow_hold_slack | at least 0 | ns | **0.0948** |  |  | flow | flow |
+| logic_cases | at least 2 |  | **17** |  |  | L | logic |
+| flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4295 |  |  | T, X | idle |
+| idle_power (stretch) | at most 0.3 |  | 0.5741 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.08 | -77.30 | -75.27 | M (on T, X) | model |
 | timing_margin_half (stretch) | at least 0.2 | UI | **0.3275** | **0.3332** | **0.3058** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
-| prbs_bits_mismatch | at least 254 | bits | **275 to 283 (3 samples)** |  |  | T, X | lane |
+| prbs_bits_mismatch | at least 254 | bits | **283 to 289 (3 samples)** |  |  | T, X | lane |
 | lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1054 about 0.0983: -0.0071 to 0.2038 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 8.243 about -3.256: -11.50 to 4.987 (30 samples) |  |  | T, X | clock |
 | duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0736 about -0.0073: -0.0809 to 0.0663 (30 samples) |  |  | T, X | clock |
-| energy_goal (stretch) | at most 10 | pJ/bit | 14.50 |  |  | T, X | lane |
+| energy_goal (stretch) | at most 10 | pJ/bit | 10.67 |  |  | T, X | lane |
 | jtol_high_freq (stretch) | at least 0.3 | UIpp | not measured |  |  | M (on T, X) | model |
 | jtol_low_freq (stretch) | at least 1.5 | UIpp | not measured |  |  | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
@@ -93,16 +93,18 @@ Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec c
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 | lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
 | lanes2_prbs_bits | at least 254 | bits | **280** |  |  | T, X | lanes2 |
-| lanes2_energy | at most 20 | pJ/bit | **14.24** |  |  | T, X | lanes2 |
+| lanes2_energy | at most 20 | pJ/bit | **10.93** |  |  | T, X | lanes2 |
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at 5ffff1a (`.ci/run` on a clean clone, 2026-12-23, 6038 s): every spec check of every
-configuration passed, every binding row met at every corner and sample, each figure the same as CI's run at
-2b796bc but the flow's (setup slack +0.8144 ns, was +0.1140, with the logic pipelined for room; hold
-+0.0948 ns, was +0.0987); signoff/lane.toml's faults check failed on the planted fault logic_prbs_count,
-whose hunk no longer applied to the pipelined checker (mended since: the fault's command fails on a patched
-copy with "logic cases failed: prbs_inject", 7 errors counted of 12 flipped, and passes on a clean one). The stretch rows missed, the half-speed rows and
+That table is CI's run at 30de6da (`.ci/run` on a clean clone, 2026-12-23, 3354 s): every configuration SIGNOFF
+PASS, every binding row met at every corner and sample, every planted fault caught. Against CI's run at 5ffff1a
+(before issue 25's power cuts): energy 14.50 -> 10.67 pJ/bit at tt (the two-lane slice 14.24 -> 10.93), with
+div40 off after the handover, demux14 on cml_latch_lp, xd125 a div2_lp and ckhalf's selections trimmed (the
+datasheet's power by block); idle_power 0.4295 -> 0.5741, since idle's power stayed and active's fell; the logic
+bench 17 cases (15); the flow's setup slack +0.7261 ns (+0.8144; the new logic moved the worst path,
+docs/failures/logic-prbs-sum-stage-slack.md). The model's rows are the same (its stated sets agree with its block
+simulations at every corner). The stretch rows missed, the half-speed rows and
 what the short PRBS runs and the model's estimates prove: [The results table: notes](docs/results.md).
 
 ## Sign-off
@@ -124,7 +126,7 @@ termination's cells drawn, and the link model's jitter tolerance.
                   # configuration in signoff/ (lane.toml, vco.toml, datapath.toml, lanes2.toml), the
                   # short pytest tests beside it
 
-`make lane` took 31 min on two cores (2026-12-23, on 903412e's circuits and benches, beside other runs: the
+`make lane` took 31 min on two cores (2026-12-23, on 903412e's circuits and benches, before issue 25's cuts, beside other runs: the
 bench's wall time 1846 s, 1902 s of ngspice CPU). It prints the lane bench's figures (prbs_errors 0,
 bits_compared 279, eye_error_pct 1.809, energy_pj_bit 14.499, sampling_phase_ui 0.0609, phase_error_ui
 -0.0149: each the same as CI's run at 2b796bc), signoff sim's rows (called "on the schematic", after "Not a
@@ -132,7 +134,7 @@ sign-off. Schematic of pad_esd, term, ... and 6 more", the eleven cells with no 
 the six drawn ones as extracted), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (101 min in its last run: [CI's wall
+once, eight cores). `make test` is what CI runs (56 min in its last run: [CI's wall
 time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus

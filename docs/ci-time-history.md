@@ -4,6 +4,15 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
+CI's run at 30de6da (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine): 3354 s (56 min) in
+all, every configuration SIGNOFF PASS; signoff/lane.toml's spec check 2748 s, signoff/lanes2.toml's 3321 s (the
+last to end), vco.toml's 1181 s, datapath.toml's 97 s; pytest 630 s beside them (835 passed, 1 xfailed); 356 min
+of user CPU (676 at 5ffff1a). What took the time down was not taken apart bench by bench; the circuits' changes
+(demux14's fifteen latches and xd125 at a third of their current, div40 held off in every transistor run) and
+the flow's shorter run (its logic, 631 to 892 s by hand) are in it. Before it, CI's run at 6466a1e (the same
+work with ckhalf's Q change, reverted since): 3663 s, its model benches failed on stale stated sets
+(docs/failures/stated-sets-stale-after-ckhalf-q.md).
+
 The landing run of 246d065 (2026-12-23, CI's own run on a clean clone of that revision, the same circuits,
 benches and RTL as 5ffff1a's with the planted fault mended): passed, 6298 s (105 min); CI kept no output of
 it (it keeps a run's output only when it fails), so its breakdown is not known. The run at 5ffff1a below is

@@ -102,14 +102,14 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (docs/link-model.md).
 
 <!-- spec table: begin -->
-Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec checks all passed, its lane faults check failed on the old hunk of the planted fault logic_prbs_count, mended since). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | prbs_errors_typical | at most 0 | bits | **0** |  |  | T, X | lane |
-| prbs_bits_typical | at least 254 | bits | **279** |  |  | T, X | lane |
+| prbs_bits_typical | at least 254 | bits | **283** |  |  | T, X | lane |
 | prbs_errors_corners | at most 0 | bits | **0** | **0** | **0** | T, X | lane |
-| prbs_bits_corners | at least 254 | bits | **279** | **273** | **299** | T, X | lane |
+| prbs_bits_corners | at least 254 | bits | **283** | **273** | **263** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T | pad |
@@ -124,25 +124,25 @@ Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec c
 | jtf_peak_half | at most 1 | dB | **0.4913** | **0.4323** | **0.6623** | M (on T, X) | model |
 | timing_margin | at least 0.2 | UI | **0.2023** | **0.2223** | **0.2062** | M (on T, X) | model |
 | timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.809** | **2.628** | **0.5270** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **14.50** |  |  | T, X | lane |
+| model_eye_agreement | at most 20 | % | **1.827** | **2.669** | **0.5370** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **10.67** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
-| logic_cases | at least 2 |  | **15** |  |  | L | logic |
-| flow_setup_slack | at least 0 | ns | **0.8144** |  |  | flow | flow |
-| flow_hold_slack | at least 0 | ns | **0.0948** |  |  | flow | flow |
+| logic_cases | at least 2 |  | **17** |  |  | L | logic |
+| flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
+| flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4295 |  |  | T, X | idle |
+| idle_power (stretch) | at most 0.3 |  | 0.5741 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.08 | -77.30 | -75.27 | M (on T, X) | model |
 | timing_margin_half (stretch) | at least 0.2 | UI | **0.3275** | **0.3332** | **0.3058** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
-| prbs_bits_mismatch | at least 254 | bits | **275 to 283 (3 samples)** |  |  | T, X | lane |
+| prbs_bits_mismatch | at least 254 | bits | **283 to 289 (3 samples)** |  |  | T, X | lane |
 | lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1054 about 0.0983: -0.0071 to 0.2038 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 8.243 about -3.256: -11.50 to 4.987 (30 samples) |  |  | T, X | clock |
 | duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0736 about -0.0073: -0.0809 to 0.0663 (30 samples) |  |  | T, X | clock |
-| energy_goal (stretch) | at most 10 | pJ/bit | 14.50 |  |  | T, X | lane |
+| energy_goal (stretch) | at most 10 | pJ/bit | 10.67 |  |  | T, X | lane |
 | jtol_high_freq (stretch) | at least 0.3 | UIpp | not measured |  |  | M (on T, X) | model |
 | jtol_low_freq (stretch) | at least 1.5 | UIpp | not measured |  |  | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
@@ -153,7 +153,7 @@ Figures of CI's run at 5ffff1a (.ci/run on a clean clone, 2026-12-23; its spec c
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 | lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
 | lanes2_prbs_bits | at least 254 | bits | **280** |  |  | T, X | lanes2 |
-| lanes2_energy | at most 20 | pJ/bit | **14.24** |  |  | T, X | lanes2 |
+| lanes2_energy | at most 20 | pJ/bit | **10.93** |  |  | T, X | lanes2 |
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
@@ -231,11 +231,11 @@ it and the map of where the power goes. The lane's own run gives only the two su
 block (no block's supply is measured apart inside the lane: ngspice's .probe reaches only top-level
 instances), so the rows are the decks'.
 
-The lane's own energy after the cuts: 10.668 / 8.621 pJ/bit at tt / slow (0 errors in 283 / 273 bits;
-`signoff sim signoff/lane.toml lane --corner C --samples 0` at 06cddef, 2026-12-23, the drawn cells extracted;
-at fast 13.71 pJ/bit at 88bfe64, before xd125 became a div2_lp), against 14.499 / 11.70 / 18.11 before (CI's run
-at 5ffff1a at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.58 / 8.60 / 13.20 (105.8 / 86.0 /
-132.0 mW over 10 Gb/s). The README's table gives the figures of CI's own run.
+The lane's own energy after the cuts: 10.668 / 8.621 / 13.357 pJ/bit at tt / slow / fast (0 errors in 283 / 273 /
+263 bits; CI's run at 30de6da, `.ci/run` on a clean clone, 2026-12-23, the drawn cells extracted; the three
+mismatch samples at tt 10.869 / 10.821 / 10.778), against 14.499 / 11.70 / 18.11 before (CI's run at 5ffff1a
+at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.58 / 8.60 / 13.20 (105.8 / 86.0 / 132.0 mW
+over 10 Gb/s).
 
 | Block | In the lane | before, tt mW | tt mW | slow mW | fast mW | From (after) |
 |---|---|---|---|---|---|---|

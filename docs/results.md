@@ -4,7 +4,16 @@ What the README's results table holds, row by row where it needs words: the run 
 missed, the rows measured outside CI and what the short PRBS runs prove. The table itself is the README's
 (and the datasheet's), written by `make tables`.
 
-That table is CI's run at 5ffff1a (`.ci/run` on a clean clone, 2026-12-23, 6038 s, nothing else on the
+That table is CI's run at 30de6da (`.ci/run` on a clean clone, 2026-12-23, 3354 s, nothing else on the
+machine): every configuration SIGNOFF PASS (lane.toml 23 of 23 and its three faults, vco.toml, datapath.toml,
+lanes2.toml); the lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast and 283 to 289 on the three
+samples, 10.668 pJ/bit at tt (8.621 / 13.357 at slow / fast, not rows), the two-lane slice 0 errors in 280 bits
+a lane, 10.925 pJ/bit; the model's rows as before (timing_margin 0.2023 / 0.2223 / 0.2062 UI). The stretch rows
+missed: energy_goal 10.67 pJ/bit against 10 (the VCO holds it up: the datasheet's power by block),
+idle_power 0.5741 against 0.3 (idle keeps the ring, clkbuf and ckhalf on: 62 mW; issue 25's idle part is not
+built), the mismatch rows as before, jtol_high_freq and jtol_low_freq not measured (signoff/pending).
+
+Before it, CI's run at 5ffff1a (`.ci/run` on a clean clone, 2026-12-23, 6038 s, nothing else on the
 machine): every spec check passed (lane.toml 23 of 23, vco.toml, datapath.toml, lanes2.toml), each of its
 figures compared with CI's run at 2b796bc's spec/values.csv, configuration by configuration (lane 75, vco 3,
 datapath 12, lanes2 4 figures): all the same but the flow's two (setup slack +0.8144 ns against +0.1140,
