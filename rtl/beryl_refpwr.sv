@@ -12,9 +12,10 @@
 // already running. req falling (neither lane asks) turns the loop off on the next edge: ready falls,
 // refoff and rstref rise together.
 // The counts (clk at 125 MHz, 8 ns):
-//   REF_WAKE 8 (64 ns): the rail switch's rail is up 3 to 6 ns after refoff falls (railsw bench,
-//            schematic, the three corners: the analog side's figure for this switch is still to be
-//            quoted), so the wait has more than five times that
+//   REF_WAKE 8 (64 ns): div40's rail (vsw_f) is back within twice its switch's drop of vcc 3.9 / 5.2 /
+//            3.3 ns after refoff falls (tt / slow / fast; benches/div40_wake.sp, schematic), so the wait
+//            has more than twelve times that; fdiv's first good edge comes 77 / 75 / 73 ns after refoff
+//            falls with rstref released at 64 ns, inside REF_WAKE + REF_RUN (128 ns)
 //   REF_RUN  8 (64 ns): fdiv's first rising edge comes 9.7 ns (tt), 11.6 ns (slow), 5.5 ns (fast) after
 //            rstref falls (div40's header, schematic), then three clk cycles through the synchronisers
 // A request that comes while the loop is powering up (req held high by the sequencer: PWRUP held at its

@@ -203,13 +203,13 @@ def rstdiv_source(vdd, idling=False, node="rstdiv", source="Vrstdiv", at_ns=RSTD
             f"{lanestart.at(at_ns + 0.05)} 0)")
 
 
-def refloop_sources(vdd, tag=""):
-    """The reference loop's pins refoff{tag} and rstref{tag}, both held at REFOFF (high: div40's CML off and its
-    reset held, item 9), ramped with vdd."""
+def refloop_sources(vdd):
+    """The reference loop's pins refoff and rstref, both held at REFOFF (high: div40's CML off and its reset
+    held, item 9), ramped with vdd."""
     level = f"{vdd if REFOFF else 0.0}"
     return ["* the reference loop off (item 9): refoff = 1 (div40's CML rail clamped to vss), rstref = 1 (div40 held),",
             "* as the logic holds them from the handover on",
-            level_source(f"Vrefoff{tag}", f"refoff{tag}", level), level_source(f"Vrstref{tag}", f"rstref{tag}", level)]
+            level_source("Vrefoff", "refoff", level), level_source("Vrstref", "rstref", level)]
 
 
 def refclk_source(vdd):
