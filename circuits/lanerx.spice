@@ -40,7 +40,7 @@
 *                       power-up until the VCO runs and drops it once; only gates load it.
 *        half           CMOS (logic): 1 = the 5 Gb/s half-speed mode (ckhalf divides the detector's clock by
 *                       2); 0 = full rate. Static: set before rstdiv falls. Only gates load it.
-*        idle           CMOS (logic): 1 = idle: the four rail switches (railsw) open; only three
+*        idle           CMOS (logic): 1 = idle: the five rail switches (railsw) open; only three
 *                       gates in each load it (about 10 fF a switch), a static line with no wire load
 *        q_0..q_39      recovered word, CMOS, q_0 earliest; clk250 its clock
 *        cmp            calibration comparator output
@@ -51,12 +51,13 @@
 *        vcc 2.5 V (HBT), vdd 1.2 V (CMOS), vss
 *
 * Idle (idle = 1; the logic's IDLE state also holds en = 0 and rstdiv = 1, and keeps every code):
-*   Off: four railsw switches from vcc feed switched rails, one a block group, each about 8 mA at tt
+*   Off: five railsw switches from vcc feed switched rails, one a block group, each at most about 8 mA at tt
 *   (railsw's header: the drop, about 18 mV at tt and 24 mV slow at its bench's 8 mA, is sized for
 *   the data path's headroom at the slow corner's 2.375 V): vsw_d the CTLE and hogge_pd; vsw_e and
 *   vsw_o each demux14 with the four cml2cmos of its outputs; vsw_k the CML dividers xd25, xd125 (their own div2
-*   switches stay on, in series) and the cml2cmos of ck1g25, about 4.4 mA since div40 left it (the single
-*   lane's div40 sits on its own vsw_f in the level above, which refoff holds off in idle as well). These are every tail of the data path, the detector, the demultiplexers and the dividers. With a rail off, railsw's
+*   switches stay on, in series) and the cml2cmos of ck1g25, about 4.4 mA since div40 left it; vsw_h ckhalf,
+*   4.1 mA (6.5 mA in the half mode) (the single
+*   lane's div40 sits on its own vsw_f in the level above, which refoff holds off in idle as well). These are every tail of the data path, the detector, the demultiplexers, the dividers and the detector's clock selections. With a rail off, railsw's
 *   clamp holds it at vss (a floating rail left the lane with no operating point in idle:
 *   docs/failures/lane-idle-floating-rails.md), and its blocks carry no current; every input that a block on
 *   a switched rail takes from a block that stays on goes into a stacked pair (the CTLE's input pair
@@ -69,7 +70,9 @@
 *   partner; the trim switches are static), term_cal (static; it draws only while calclk runs), cp
 *   (en = 0 turns the pump's outputs off; its small bias stays), lpf, tune and centre_dac (they hold
 *   the VCO's currents at the kept centring code), the VCO (it keeps running, as the wake model
-*   assumes, so wake needs no ring start) and clkbuf (its input pairs hang on the running VCO's
+*   assumes, so wake needs no ring start; cutting its ring through its cascodes' bases, its vdd pin, was
+*   simulated and left: the tails' gate charge moves the filtered bias by 86 mV, docs/failures/
+*   vco-idle-cascode-cut.md) and clkbuf (its input pairs hang on the running VCO's
 *   outputs at level D: with its rail off their base-collector junctions would conduct from the VCO
 *   into the dead rail), demux15 and the PFD (CMOS on vdd, static while their clocks stop), and the
 *   CMOS stages of the nine cml2cmos and of div40's converter on vdd. The cml2cmos' CMOS stages lose
@@ -112,17 +115,19 @@ xterm rxp_c rxn_c vcm trim_0 trim_1 trim_2 trim_3 trim_4 vdd vss term
 xcal rext trim_0 trim_1 trim_2 trim_3 trim_4 calclk cmp vdd vss term_cal
 Cw_rxp rxp_c vss {4e-15*cap_cpara}
 Cw_rxn rxn_c vss {4e-15*cap_cpara}
-* ---- idle: four rail switches (railsw) from vcc, one a block group, each about 8 mA at tt; idle = 1
+* ---- idle: five rail switches (railsw) from vcc, one a block group, each at most about 8 mA at tt; idle = 1
 *      opens them and clamps the rails to vss. vsw_d: ctle and hogge_pd; vsw_e and vsw_o: each demux14 with the four cml2cmos of
-*      its outputs; vsw_k: the clock dividers xd25 and xd125, and the cml2cmos of ck1g25.
+*      its outputs; vsw_k: the clock dividers xd25 and xd125, and the cml2cmos of ck1g25; vsw_h: ckhalf.
 xsd idle vsw_d vcc vdd vss railsw
 xse idle vsw_e vcc vdd vss railsw
 xso idle vsw_o vcc vdd vss railsw
 xsk idle vsw_k vcc vdd vss railsw
+xsh idle vsw_h vcc vdd vss railsw
 Cw_swd vsw_d vss {20e-15*cap_cpara}
 Cw_swe vsw_e vss {20e-15*cap_cpara}
 Cw_swo vsw_o vss {20e-15*cap_cpara}
 Cw_swk vsw_k vss {20e-15*cap_cpara}
+Cw_swh vsw_h vss {20e-15*cap_cpara}
 * ---- equaliser and phase detector
 xctle rxp_c rxn_c ctp ctn vsw_d vss ctle
 Cw_ctp ctp vss {10e-15*cap_cpara}
@@ -146,9 +151,15 @@ Cw_cin cki_n vss {15e-15*cap_cpara}
 Cw_cqp ckq_p vss {15e-15*cap_cpara}
 Cw_cqn ckq_n vss {15e-15*cap_cpara}
 * ---- the detector's clocks: cki/ckq (half = 0) or cki divided by 2 in quadrature (half = 1); its divider
-*      is reset with the others by rstdiv. On vcc, not on a switched rail: it stays on in idle (its
-*      selections draw 4.6 mA at tt); moving it onto vsw_k is open (not simulated)
-xhalf cki_p cki_n ckq_p ckq_n half rstdiv pdi_p pdi_n pdq_p pdq_n vcc vss ckhalf
+*      is reset with the others by rstdiv. On a switched rail of its own, vsw_h (xsh), so idle turns it off:
+*      it feeds only the detector and xd25, both off in idle, and its inputs from clkbuf, which stays on,
+*      go into stacked pairs (the selections' pairs under their cascodes, whose bases fall with the rail;
+*      the divider latches' clock pairs under their data pairs), so no current flows from clkbuf into the
+*      dead rail. Its 4.1 mA at tt (6.5 mA in the half mode, 7.8 at fast) are within railsw's 8 mA. On
+*      vsw_k beside the dividers (about 9 mA at tt) the lane at fast had no transient through its start
+*      ("timestep too small" at 2.44 ns of the first open-loop run, 2026-12-23), and with a switch of its
+*      own it ran (docs/failures/lane-fast-ckhalf-on-vsw-k.md)
+xhalf cki_p cki_n ckq_p ckq_n half rstdiv pdi_p pdi_n pdq_p pdq_n vsw_h vss ckhalf
 Cw_pip pdi_p vss {15e-15*cap_cpara}
 Cw_pin pdi_n vss {15e-15*cap_cpara}
 Cw_pqp pdq_p vss {15e-15*cap_cpara}

@@ -34,7 +34,7 @@ docs/failures/lane-mismatch-operating-point.md has why). On it, as before:
    high, as the logic holds it through power-up) and start dividing from it when rstdiv falls at
    RSTDIV_NS (docs/failures/lane-divider-reset-operating-point.md). xd125 makes the one 1.25 GHz clock k2
    that both demux14 and demux15 take, so no relative phase of the dividers can go wrong.
-8. The idle state's four rail switches (railsw) power up with the lane (idle low).
+8. The idle state's five rail switches (railsw) power up with the lane (idle low).
 9. The reference loop is off in every run (refoff = 1 and rstref = 1, ramped with vdd: REFOFF): the closed
    loop stands for the lane from the logic's handover (en) on, and the logic holds the loop off from the
    handover (LOCK, DATA, idle), so div40's CML rail vsw_f is clamped to vss and div40 held in reset; the
@@ -84,7 +84,7 @@ LOCK_PHASE = 0.5      # data crossings half a UI after the clock's: the detector
 EN_NS = 0.1           # en rises here in the closed loop (item 6): the pump off through the start
 RSTDIV_NS = 0.3       # rstdiv falls here (item 7): the ring has run since the ramp; the dividers start
                       # about 0.9 ns later
-RAILS = ("vsw_d", "vsw_e", "vsw_o", "vsw_k")
+RAILS = ("vsw_d", "vsw_e", "vsw_o", "vsw_k", "vsw_h")
 REF_RAIL = "xlane.vsw_f"   # div40's switched rail in the single lane, off with refoff = 1 (item 9)
 REFOFF = 1            # refoff and rstref in every run: the loop off, div40 held (item 9)
 RX = "xlane.xrx"      # the receiver (lanerx) in the lane's deck: the lane subcircuit xlane's xrx
@@ -316,7 +316,7 @@ def tran_control(stop_ns, max_step_ps, name, vectors):
 
 
 def rail_nodes(rx=RX, outer=None):
-    """The deck's paths of the four switched rails of the receiver at rx. vsw_k leaves the receiver through
+    """The deck's paths of the five switched rails of the receiver at rx. vsw_k leaves the receiver through
     its port (the single lane's div40 sits on it), so its node is the level above's: outer, or by default
     the parent's vsw_k (the single lane's xlane.vsw_k); the others are the receiver's own."""
     outer = f"{rx.rsplit('.', 1)[0]}.vsw_k" if outer is None else outer

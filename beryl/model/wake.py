@@ -4,7 +4,7 @@ What idle is, as the lane's circuit holds it (circuits/lane.spice, its idle stat
 state, rtl/beryl_seq.sv): every code is kept in the logic's registers (trim, centring, pump) and stays
 on the lane's pins; the pump is off (en = 0), so vctl sits at vref through the lpf's resistor; the rail
 switches (railsw) take the supply from the CTLE, the detector, both CML demultiplexers, the CML-to-CMOS
-converters and the lane's CML dividers (xd25, xd125, which the logic also holds in reset), and div40's own
+converters, the lane's CML dividers (xd25, xd125, which the logic also holds in reset) and ckhalf, and div40's own
 switch (refoff; rstref holds it in reset) is open, as it is from every handover on, while bias, term, tune,
 centre_dac, the VCO and its clock buffers stay on. Wake needs nothing of div40 and the PFD: the wake
 detector and lock detect count the lane's own word clock (rtl/beryl_lanectl.sv), so the reference loop stays

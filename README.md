@@ -32,7 +32,7 @@ budget and power by block.
                                      centre_dac (code) ------------------------------------------------+
              vco - clkbuf (Q) - div40 - pfd <- refclk 125 MHz (bench) -> up, dn
  logic (rtl/, 125 MHz): cmp, up, dn -> trim, calclk, code, icp, en, rstdiv (dividers' reset), half, idle, refoff and rstref (div40's switch and reset); q, clk250 -> 80 b, PRBS7 count; registers
- idle: four railsw rail switches from vcc feed the CTLE and detector, each demux14 with its cml2cmos, and the CML dividers
+ idle: five railsw rail switches from vcc feed the CTLE and detector, each demux14 with its cml2cmos, the CML dividers, ckhalf
  refoff: a fifth railsw feeds div40, off from the handover on (lock detect counts the lane's word clock)
 ```
 

@@ -32,7 +32,7 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
 | vss | ground | 0 V | the one substrate net |
 | q_0 .. q_39, clk250 | out | CMOS | the recovered 40-bit word at 250 MHz (q_0 earliest) and its clock, to the logic |
 | cmp, up, dn | out | CMOS | the calibration comparator's result and the PFD's outputs, to the logic |
-| calclk, trim_0..4, code_0..8, icp_0..1, en, rstdiv, half, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (1 = 5 Gb/s: ckhalf divides the detector's clock by 2; static, set before rstdiv falls), idle (1 = the four rail switches open) |
+| calclk, trim_0..4, code_0..8, icp_0..1, en, rstdiv, half, idle | in | CMOS | from the logic: comparator clock, termination trim, centring code, pump code, handover, dividers' reset, half-speed mode (1 = 5 Gb/s: ckhalf divides the detector's clock by 2; static, set before rstdiv falls), idle (1 = the five rail switches open) |
 | refoff, rstref | in | CMOS | from the logic: 1 = the reference loop's div40 off (its CML rail switch open; held after the handover, in LOCK, DATA and idle), 1 = div40 held in reset (released 64 ns after refoff falls) |
 | logic: clk, rst_n, reg_addr[4:0], reg_wdata[15:0], reg_we, reg_re, reg_rdata[15:0] | in / out | CMOS | the logic's 125 MHz clock and its plain register interface (map in rtl/beryl_regs.sv) |
 | logic: q80[79:0], q80_valid, locked | out | CMOS | 80-bit words at 125 MHz, and lock |
@@ -50,18 +50,22 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
   long run outside CI, 2026-12-20, recorded in sweeps/results/lane_half_tt.txt; rows prbs_errors_half and
   prbs_bits_half).
   At full rate ckhalf passes cki/ckq through its selections (about 12 ps at tt) and draws 4.6 mA at tt.
-- **Idle.** idle = 1 opens four rail switches (railsw) from vcc: the CTLE and the detector, each demux14
-  with its cml2cmos, and the CML dividers with ck1g25's cml2cmos; the rails are clamped to vss. What stays
-  on: bias, term and term_cal (the line stays terminated at the trimmed 100 ohm), lpf, tune, centre_dac,
-  the VCO, clkbuf and ckhalf (the VCO keeps running at the kept centring code, so wake needs no ring start),
-  the pump's bias, and the CMOS on vdd. The logic's idle keeps every trained code (trim, centring code,
-  pump code), holds en low and rstdiv high, and wake returns to data without training (224 logic cycles,
-  1.79 us, on the model at every corner, logic bench). Idle power over active power at tt: 0.434 (the whole run
-  below; 143.3 mW active, 62.1 mW idle): the stretch row (at most 0.3) is missed since the ring's
-  redesign, as the VCO, which keeps running in idle so that wake needs no ring start, now draws about
-  35 mW of it (0.281 with the previous ring). The model's wake time (the
-  time until the margin is back at 0.2 UI after wake) is 0.59 / 0.20 / 0.47 us (tt / slow / fast, the
-  whole run below; stretch row, at most 2 us).
+- **Idle.** idle = 1 opens five rail switches (railsw) from vcc: the CTLE and the detector, each demux14
+  with its cml2cmos, the CML dividers with ck1g25's cml2cmos, and ckhalf; the rails are clamped to vss.
+  div40's own switch (refoff) is open in idle as from every handover. What stays on: bias, term and
+  term_cal (the line stays terminated at the trimmed 100 ohm), lpf, tune, centre_dac, the VCO and clkbuf
+  (the VCO keeps running at the kept centring code, so wake needs no ring start; clkbuf's input pairs hang
+  on the running ring's outputs), the pump's bias, and the CMOS on vdd. The logic's idle keeps every
+  trained code (trim, centring code, pump code), holds en low and rstdiv high, and wake returns to data
+  without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). Idle power over
+  active power at tt: 0.473 (the idle bench, `signoff sim signoff/lane.toml idle --corner tt`, 2026-12-23,
+  transistors with the VCO and tune extracted: 106.5 mW active, 50.4 mW idle, of which the VCO 35.5 and
+  clkbuf 10.8); 0.574 with ckhalf on vcc (CI's run at 30de6da). The stretch row (at most 0.3) and issue 25's
+  15 % are missed: the ring holds them up. Stopping it through its cascodes' bases moves its filtered bias
+  by 100 mV, hundreds of MHz for some 15 us after wake (docs/failures/vco-idle-cascode-cut.md); a restart
+  that fits the wake model needs a switch in the drawn VCO that holds its filters' charge, which is not
+  built. The model's wake time (the time until the margin is back at 0.2 UI after wake) is 0.64 / 0.20 /
+  0.48 us (tt / slow / fast, CI's run at 30de6da; stretch row, at most 2 us).
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
 
@@ -234,7 +238,7 @@ instances), so the rows are the decks'.
 The lane's own energy after the cuts: 10.668 / 8.621 / 13.357 pJ/bit at tt / slow / fast (0 errors in 283 / 273 /
 263 bits; CI's run at 30de6da, `.ci/run` on a clean clone, 2026-12-23, the drawn cells extracted; the three
 mismatch samples at tt 10.869 / 10.821 / 10.778), against 14.499 / 11.70 / 18.11 before (CI's run at 5ffff1a
-at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.58 / 8.60 / 13.20 (105.8 / 86.0 / 132.0 mW
+at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.59 / 8.62 / 13.21 (105.9 / 86.2 / 132.1 mW
 over 10 Gb/s).
 
 | Block | In the lane | before, tt mW | tt mW | slow mW | fast mW | From (after) |
@@ -247,7 +251,7 @@ over 10 Gb/s).
 | vco (vcc) | 1 | 35.51 | 35.51 | 29.62 | 43.31 | vco bench (14.20 / 12.47 / 16.50 mA from vcc at lock) |
 | tune and centre_dac (vdd) | 1 | 1.06 | 1.06 | 0.86 | 1.35 | vco bench (0.881 / 0.755 / 1.068 mA from vdd) |
 | clkbuf (vcc) | 1 | 10.82 | 10.82 | 8.35 | 13.83 | clkbuf deck |
-| ckhalf (vcc), full rate | 1 | 11.53 | 10.33 | 8.00 | 13.13 | ckhalf deck (4.13 / 3.37 / 5.00 mA: the selections' tails at 0.55 mA, loads and followers' reference scaled) |
+| ckhalf (vsw_h, off in idle), full rate | 1 | 11.53 | 10.33 | 8.00 | 13.13 | ckhalf deck (4.13 / 3.37 / 5.00 mA: the selections' tails at 0.55 mA, loads and followers' reference scaled) |
 | div2 (vcc): xd25 | 1 | 5.26 | 5.26 | 4.22 | 6.60 | div2 deck |
 | div2_lp (vcc): xd125 | 1 | 5.26 (a div2) | 2.42 | 1.95 | 3.04 | div2_lp deck (0.970 / 0.821 / 1.157 mA with the lane's k2 load) |
 | demux14 (vcc) | 2 | 36.44 (fifteen cml_latch) | 12.40 | 10.10 | 15.43 | demux14 deck (2.479 / 2.126 / 2.939 mA, fifteen cml_latch_lp) |
@@ -255,8 +259,8 @@ over 10 Gb/s).
 | demux15 (vdd) | 1 | 1.01 | 1.01 | 0.90 | 1.14 | demux15 deck |
 | div40 (vcc, vdd) with its switch xsf | 1 | 10.79 (on) | 0.16 | 0.08 | 0.35 | div40_wake deck: off from the handover on (refoff = 1); on while the loop acquires, 10.79 / 8.67 / 13.55 (div40 deck) |
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.05 | 0.06 | pfd deck, running (with fdiv static, 2.6 uW at tt: pfd_static_uw) |
-| railsw (vcc): the switch's drop times its rail's current | 4 | 0.57 | 0.57 | 0.73 | 0.48 | railsw deck at 8.0 / 7.6 / 8.4 mA (the rails now carry less: an upper bound) |
-| sum | | 144.6 | 105.8 | 86.0 | 132.0 | |
+| railsw (vcc): the switch's drop times its rail's current | 5 (4 before) | 0.57 | 0.71 | 0.91 | 0.60 | railsw deck at 8.0 / 7.6 / 8.4 mA (the rails now carry less: an upper bound); the fifth, xsh, feeds ckhalf |
+| sum | | 144.6 | 105.9 | 86.2 | 132.1 | |
 
 What each cut cost in margin (the binding rows at every corner, and the figures beside them):
 - div40 off after the handover: no row moves (div40 only feeds the PFD, which only acquisition reads); lock
@@ -315,7 +319,7 @@ what is shared and the bench are in docs/two-lane-slice.md.
 | bring-up of both lanes in turn through the one loop (tt) | 696 us | | | L |
 | re-acquisition of one lane, the other in data (tt) | 0.36 ms; the other lane 0 errors in 3.9 Mbit across it | | | L |
 | the shared loop's saving over two single lanes, power (tt) | 5.2 mW of 289.4 mW | | | T, X |
-| the shared loop's saving over two single lanes, devices | 2147 um2 of 182 571 um2 (`python3 -m beryl.views.devarea`) | | | netlists |
+| the shared loop's saving over two single lanes, devices | 7150 um2 of 207 298 um2 (`python3 -m beryl.views.devarea lane lanes2`, 2026-12-23) | | | netlists |
 
 Short runs prove no low error rate; the rows are the typical corner's (the locked limits), slow and fast
 are the recorded runs outside CI (sweeps/results/).

@@ -82,20 +82,22 @@ half mode's pump code 2 from the logic on the model; 0 errors in 280 bits (seven
 125 MHz), the data's phase at the detector settled at 0.43 to 0.44 UI after pdi's crossing, the CTLE's
 eye 608 mV and 0.97 UI, 23.7 pJ/bit at 5 Gb/s (information, no row).
 
-**Idle on transistors.** Four rail switches (railsw: a 3000 um sg13_hv_pmos header of 150 units, its
+**Idle on transistors.** Five rail switches (railsw: a 3000 um sg13_hv_pmos header of 150 units, its
 level shifter and an hv clamp to vss) feed the CTLE and the detector, each demux14 with the four
-cml2cmos of its outputs, and the CML dividers (xd25, xd125) with ck1g25's cml2cmos; idle = 1
+cml2cmos of its outputs, the CML dividers (xd25, xd125) with ck1g25's cml2cmos, and ckhalf; idle = 1
 opens them and clamps the rails. div40's CML has a fifth switch of its own (refoff), which the logic holds
-open in idle as from every handover. On in idle, and why (circuits/lane.spice's header): bias, term and
-term_cal (the line stays terminated), the pump's bias, lpf, tune, centre_dac, the VCO, clkbuf and ckhalf
-(the VCO keeps running at its kept centring code, so wake needs no ring start; ckhalf, on vcc, takes
-about 11.5 mW of the idle power at tt, and moving it onto a switched rail is open), and the CMOS on vdd. The
+open in idle as from every handover. On in idle, and why (circuits/lanerx.spice's header): bias, term and
+term_cal (the line stays terminated), the pump's bias, lpf, tune, centre_dac, the VCO and clkbuf (the VCO
+keeps running at its kept centring code, so wake needs no ring start; clkbuf's input pairs hang on the
+running ring's outputs, so its rail cannot fall), and the CMOS on vdd. ckhalf feeds only the detector and
+xd25, both off in idle, so it has a rail switch of its own (its clkbuf inputs go into stacked pairs; on
+the dividers' rail the lane at fast did not get through its start: docs/failures/lane-fast-ckhalf-on-vsw-k.md). The
 logic's IDLE keeps every code and holds en low and rstdiv high. The idle bench (benches/idle.py, at tt in
 CI) runs the whole transistor lane active and then into idle from the same start with the stated tt
-codes: power_ratio 0.434 in CI's whole run at bfab982 (143.3 mW active, 62.1 mW idle): the stretch row (at
-most 0.3) is missed since the ring's redesign, whose 35 mW stay on in idle (0.281 with the previous ring,
-112.8 mW active and 31.7 mW idle); a lower ring current in idle, or the ring off with a restart on wake,
-would win it back.
+codes: power_ratio 0.473 (`signoff sim signoff/lane.toml idle --corner tt`, 2026-12-23: 106.5 mW active,
+50.4 mW idle; 0.574 with ckhalf on vcc in CI's run at 30de6da). The stretch row (at most 0.3) is missed:
+the ring's 35.5 mW and clkbuf's 10.8 stay on in idle. The ring cut through its cascodes' bases was
+simulated and left (docs/failures/vco-idle-cascode-cut.md): its filtered bias wakes 100 mV high.
 
 The lane's start (beryl/lane/lanestart.py; docs/failures/lane-mismatch-operating-point.md has why): no
 operating point of the whole lane is solved, for the nominal lane and every mismatch sample alike. Its

@@ -116,9 +116,10 @@ What the sharing saves. Device area (`python3 -m beryl.views.devarea`: the devic
 resistor and MIM bodies, summed through every level; a layout is several times it): one lane's reference
 loop is div40 2562 um2 (70 HBT emitters), the PFD 7.5 um2 and div40's rail switch (railsw, refoff) 5003
 um2 (3600 um2 of it the switch's MIM decoupling, as on the lane's other switched rails, which carry 8 mA to
-div40's 4.2 mA); refsel is 423 um2 (35 emitters). Two single lanes hold 192 577 um2 of devices, the slice
-185 427 um2: the shared loop saves 7150 um2 (3.7 %), one div40, PFD and rail switch less and one refsel
-more (182 571 and 180 424 um2, 1.2 %, before div40's rail switch). Power at tt, transistors: the slice 284.2 mW (14.211 pJ/bit over
+div40's 4.2 mA); refsel is 423 um2 (35 emitters). Two single lanes hold 207 298 um2 of devices, the slice
+200 148 um2 (2026-12-23, with ckhalf's rail switch in each lane): the shared loop saves 7150 um2 (3.4 %), one
+div40, PFD and rail switch less and one refsel more (the count before it: 192 577 and 185 427 um2; 182 571
+and 180 424 um2 before div40's rail switch). Power at tt, transistors: the slice 284.2 mW (14.211 pJ/bit over
 20 Gb/s, above), two single lanes 289.4 mW (14.473 pJ/bit each at 10 Gb/s, the lane bench of the same
 netlists): 5.2 mW (1.8 %) less, as the block decks predict (div40 10.79 mW and the PFD 0.05 mW less, refsel
 5.2 mW more: 5.6 mW, docs/block-benches.md). Small, since a lane's reference loop is a small part of it;
