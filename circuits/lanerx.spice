@@ -122,12 +122,11 @@ xsd idle vsw_d vcc vdd vss railsw
 xse idle vsw_e vcc vdd vss railsw
 xso idle vsw_o vcc vdd vss railsw
 xsk idle vsw_k vcc vdd vss railsw
-xsh idle vsw_h vcc vdd vss railsw
+*     (xsh, vsw_h's switch for ckhalf, is the receiver's last instance, below)
 Cw_swd vsw_d vss {20e-15*cap_cpara}
 Cw_swe vsw_e vss {20e-15*cap_cpara}
 Cw_swo vsw_o vss {20e-15*cap_cpara}
 Cw_swk vsw_k vss {20e-15*cap_cpara}
-Cw_swh vsw_h vss {20e-15*cap_cpara}
 * ---- equaliser and phase detector
 xctle rxp_c rxn_c ctp ctn vsw_d vss ctle
 Cw_ctp ctp vss {10e-15*cap_cpara}
@@ -209,4 +208,11 @@ xdm15 d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 ck1g25
 + q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15 q_16 q_17 q_18 q_19
 + q_20 q_21 q_22 q_23 q_24 q_25 q_26 q_27 q_28 q_29 q_30 q_31 q_32 q_33 q_34 q_35 q_36 q_37 q_38 q_39
 + clk250 vdd vss demux15
+* ---- ckhalf's rail switch (railsw; idle = 1 opens it): the receiver's last instance. The kit draws
+*      mismatch in the order ngspice expands the instances (beryl/mismatch/draws.py), so a device put in
+*      ahead of others moves their draws and makes every fixed mismatch sample another sample; last, it
+*      leaves the draws of every block that was here before as they were
+*      (docs/failures/lane-mismatch-samples-rerolled.md)
+xsh idle vsw_h vcc vdd vss railsw
+Cw_swh vsw_h vss {20e-15*cap_cpara}
 .ends lanerx

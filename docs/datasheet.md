@@ -46,8 +46,8 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
   the detector runs at 2.5 GHz, the words come at 125 MHz, and the reference loop keeps the VCO at 5 GHz.
   The logic's half mode sets its own pump code, and the model's half-speed jitter transfer is met at every
   corner (rows jtf_bw_half, jtf_peak_half). On transistors at tt (every block as transistors, vco and tune
-  extracted): 0 errors in 280 bits at 5 Gb/s (a short run, no error rate), 23.7 pJ/bit (`make lane-half`, a
-  long run outside CI, 2026-12-20, recorded in sweeps/results/lane_half_tt.txt; rows prbs_errors_half and
+  extracted): 0 errors in 296 bits at 5 Gb/s (a short run, no error rate), 22.4 pJ/bit (`make lane-half`, a
+  long run outside CI, 2026-12-23, ckhalf on its own rail switch, recorded in sweeps/results/lane_half_tt.txt; rows prbs_errors_half and
   prbs_bits_half).
   At full rate ckhalf passes cki/ckq through its selections (about 12 ps at tt) and draws 4.6 mA at tt.
 - **Idle.** idle = 1 opens five rail switches (railsw) from vcc: the CTLE and the detector, each demux14

@@ -35,9 +35,9 @@ missed; jtol_high_freq and jtol_low_freq not measured (the model has no jitter t
 signoff/pending).
 The half-speed rows (prbs_errors_half, prbs_bits_half) are not measured in CI: the 5 Gb/s transistor lane
 is a long run outside it (sweeps/lane_half.toml, `make lane-half`). Its recorded result
-(sweeps/results/lane_half_tt.txt, 2026-12-20, on the circuits before the VCO's redesign, the pump's half
-units and the drawn data path; not run again since): 0 errors in 280 bits at 5 Gb/s at tt (T, X), a short
-run that proves no low error rate; more in docs/training.md.
+(sweeps/results/lane_half_tt.txt, 2026-12-23, on the circuits of issue 25 with ckhalf on its own rail
+switch): 0 errors in 296 bits at 5 Gb/s at tt (T, X), a short run that proves no low error rate; more in
+docs/training.md.
 
 "Bench" names the signoff bench that printed the figure in that run (benches/model.py is the model bench
 and, with --lane, the lane bench; ctle, latch, xor and clkbuf are signoff/datapath.toml's, benches/datapath.py). The PRBS figures are short transistor runs: they show that the bits simulated came through

@@ -77,10 +77,11 @@ the detector runs at 2.5 GHz on 5 Gb/s data while the reference loop keeps the V
 bench (`benches/model.py --lane --half`, sweeps/lane_half.toml, `make lane-half`) runs the same steps as
 the lane bench with the logic in its half mode (its own pump code) and 200 ps bits, words of 40 bits every
 8 ns read from 16 ns to 73.5 ns. It runs outside CI for its time (2612 s at tt beside a CI run); its
-recorded result at tt (sweeps/results/lane_half_tt.txt, 2026-12-20): codes trim 15, centre 33 and the
-half mode's pump code 2 from the logic on the model; 0 errors in 280 bits (seven words of 40 bits at
-125 MHz), the data's phase at the detector settled at 0.43 to 0.44 UI after pdi's crossing, the CTLE's
-eye 608 mV and 0.97 UI, 23.7 pJ/bit at 5 Gb/s (information, no row).
+recorded result at tt (sweeps/results/lane_half_tt.txt, 2026-12-23, 2503 s beside other runs): codes
+trim 15, centre 289 (of the nine-bit DAC) and the half mode's pump code 3 from the logic on the model; 0
+errors in 296 bits (the bits sent from the logic's DATA state, in eight words of 40 bits at 125 MHz), the
+data's phase at the detector settled at 0.374 UI after pdi's crossing, the CTLE's eye 606 mV and 0.97 UI,
+22.4 pJ/bit at 5 Gb/s (information, no row).
 
 **Idle on transistors.** Five rail switches (railsw: a 3000 um sg13_hv_pmos header of 150 units, its
 level shifter and an hv clamp to vss) feed the CTLE and the detector, each demux14 with the four
