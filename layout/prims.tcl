@@ -1,6 +1,6 @@
-# prims.tcl: the kit check and the few drawing primitives that the data path's cell scripts share
-# (layout/vco.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl and clkbuf.tcl source it; tune.tcl keeps its own,
-# older helpers under other names). It draws nothing by itself.
+# prims.tcl: the kit check and the few drawing primitives that the drawn cells' scripts share
+# (layout/vco.tcl, tune.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl and clkbuf.tcl source it). It draws
+# nothing by itself.
 #
 #   kit CELL         stop (exit 1, no GDS) unless PDK_ROOT holds ihp-sg13g2, Magic runs on the kit's
 #                    technology, the kit's MOS, rppd and cap_cmim generators are loaded and the kit's
@@ -8,6 +8,7 @@
 #   f V              a coordinate on the 5 nm grid
 #   r LAYER X1 Y1 X2 Y2            a rectangle (um)
 #   via CUT LO HI X Y [NX NY]      NX by NY cuts at 0.41 um pitch centred on (X, Y), LO and HI pads
+#   sqcut CUT X Y [A]              one square cut of side A (0.2 um) centred on (X, Y), no pads
 #   lab NAME LAYER X Y             a port label on metal in the top cell
 #   hbt X Y [PAD]    the kit's npn13G2 (Nx = 1) centred at (X, Y), its substrate ring contacted and
 #                    tied in Metal1 (the ring's Metal1 is vss); collector strip up on Metal2 above
@@ -17,6 +18,13 @@
 #                    implants abut).
 #   rppdh NAME X Y W L             the kit's rppd turned east-west from (X, Y), bar 0, no guard;
 #                    returns {west pad x, east pad x, pad y} (its terminals' Metal2 pads)
+#   track NET X1 X2 Y [W]          a Metal3 track of NET, W (0.3 um) wide, kept in the list ::tracks
+#   vwidth W         the width of a Metal4 vertical drawn without one, from here on (0.4 um until set;
+#                    vco.tcl sets 0.4, tune.tcl 0.3)
+#   vertical NET X Y1 Y2 [W]       a Metal4 vertical of NET (W: vwidth's), and a Via3 (W - 0.1 wide,
+#                    the track's width less 0.1 tall) on every track of NET drawn before it that lies
+#                    under its whole width and within Y1..Y2: a Via3 goes only where a net's vertical
+#                    crosses a track of that same net
 #   done CELL        writes CELL.gds from the top cell and quits
 
 proc fail {msg} {
@@ -66,6 +74,35 @@ proc via {cut lo hi x y {nx 1} {ny 1}} {
             set cy [expr {$y + 0.41 * $j - 0.205 * ($ny - 1)}]
             r $cut [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
         }
+    }
+}
+
+proc sqcut {cut x y {a 0.2}} {
+    set h [expr {$a / 2.0}]
+    r $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+set ::tracks {}
+set ::vwidth 0.4
+
+proc track {net x1 x2 y {w 0.3}} {
+    set h [expr {$w / 2.0}]
+    r m3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    lappend ::tracks [list $net $x1 $x2 [expr {$y - $h}] [expr {$y + $h}]]
+}
+
+proc vwidth {w} { set ::vwidth $w }
+
+proc vertical {net x y1 y2 {w ""}} {
+    if {$w eq ""} { set w $::vwidth }
+    set h [expr {$w / 2.0}]
+    r m4 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    foreach t $::tracks {
+        lassign $t tn tx1 tx2 ty1 ty2
+        if {$tn ne $net || $x - $h < $tx1 || $x + $h > $tx2 || $ty1 < $y1 || $ty2 > $y2} { continue }
+        set ax [expr {$w - 0.1}]
+        set ay [expr {$ty2 - $ty1 - 0.1}]
+        r via3 [expr {$x - $ax / 2}] [expr {$ty1 + 0.05}] [expr {$x + $ax / 2}] [expr {$ty1 + 0.05 + $ay}]
     }
 }
 

@@ -41,49 +41,15 @@
 # units because the kit's generator draws no cmim side over 30 um (the schematic's m=18 units of
 # 22.3 um).
 
-# ---- the kit: stop before anything is drawn if it is not there ----------------------------------
-set kitdir ""
-if {[info exists ::env(PDK_ROOT)]} { set kitdir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic] }
-if {$kitdir eq "" || ![file isfile [file join $kitdir ihp-sg13g2.tech]] || [tech name] ne "ihp-sg13g2" \
-        || [info commands sg13g2::mos_draw] eq ""} {
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "(unset)"}]
-    puts stderr "tune.tcl: no ihp-sg13g2 kit for Magic at PDK_ROOT=$root, or Magic not started with its\
-        magicrc (tech '[tech name]'): set PDK_ROOT to the folder that holds ihp-sg13g2; no GDS written"
-    exit 1
-}
+# ---- the kit (stop before anything is drawn if it is not there: prims.tcl's kit) and the shared
+# primitives: f, r, sqcut (a bare square cut), track, vertical and done (layout/prims.tcl)
+source [file join [file dirname [info script]] prims.tcl]
+kit tune
 
-drc off
-load tune -silent
-select top cell
-
-# ---- small local helpers -----------------------------------------------------------------------
-proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-# a square cut of side a (the cut and its layers' overlap), centred on x y
-proc via {layer x y {a 0.2}} { set h [expr {$a / 2.0}]; rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
-
-# Metal3 tracks and Metal4 verticals, kept so that a Metal3/Metal4 via goes only where a net's
-# vertical crosses a wire of that same net.
-set ::tracks {}
-proc track {net x1 x2 y {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect metal3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-    lappend ::tracks [list $net $x1 $x2 [expr {$y - $h}] [expr {$y + $h}]]
-}
-proc vertical {net x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect metal4 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-    foreach t $::tracks {
-        lassign $t tn tx1 tx2 ty1 ty2
-        if {$tn ne $net || $x - $h < $tx1 || $x + $h > $tx2 || $ty1 < $y1 || $ty2 > $y2} { continue }
-        set ax [expr {$w - 0.1}]
-        set ay [expr {$ty2 - $ty1 - 0.1}]
-        rect via3 [expr {$x - $ax / 2}] [expr {$ty1 + 0.05}] [expr {$x + $ax / 2}] [expr {$ty1 + 0.05 + $ay}]
-    }
-}
+# Metal3 tracks and Metal4 verticals (prims.tcl's track and vertical), so that a Metal3/Metal4 via goes
+# only where a net's vertical crosses a wire of that same net; a vertical here is 0.3 um wide unless
+# given its width
+vwidth 0.3
 
 # The unit devices (one m unit each): generator parameters, the lower-left corner of the cell from
 # its centre, the drain and source strips' x from the centre, the strips' bottom, the gate pad's y.
@@ -98,7 +64,7 @@ array set unit {
 set ::unitdef {}
 proc unitcell {kind x y} {
     lassign $::unit($kind) dev params llx lly
-    box values [g [expr {$x + $llx}]]um [g [expr {$y + $lly}]]um [g [expr {$x + $llx}]]um [g [expr {$y + $lly}]]um
+    box values [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um
     if {![dict exists $::unitdef $kind]} {
         set name "u$kind"
         magic::gencell sg13g2::$dev $name {*}$params
@@ -116,7 +82,7 @@ proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
     lassign $::unit($kind) dev params llx lly dx sb gy dummy
     lassign $dummy dh dy1 dy2
     foreach xd [list [expr {$x0 - $pitch}] [expr {$x0 + [llength $devs] * $pitch}]] {
-        rect poly [expr {$xd - $dh}] [expr {$yc + $dy1}] [expr {$xd + $dh}] [expr {$yc + $dy2}]
+        r poly [expr {$xd - $dh}] [expr {$yc + $dy1}] [expr {$xd + $dh}] [expr {$yc + $dy2}]
     }
     set span [dict create]
     set i 0
@@ -128,17 +94,17 @@ proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
             set ty [dict get $sd $net]
             set ybot [expr {$ty - 0.15}]
             if {$net eq $tienet} { set ybot [expr {min($ybot, $tie - 0.15)}] }
-            rect metal2 [expr {$x - 0.1}] $ybot [expr {$x + 0.1}] [expr {$yc + $sb + 0.1}]
-            via via2 $x $ty
-            if {$net eq $tienet} { via via1 $x $tie }
+            r metal2 [expr {$x - 0.1}] $ybot [expr {$x + 0.1}] [expr {$yc + $sb + 0.1}]
+            sqcut via2 $x $ty
+            if {$net eq $tienet} { sqcut via1 $x $tie }
             dict lappend span $net $x
         }
         set ty [dict get $gt $gn]
         set py [expr {$yc + $gy}]
         # the generator's gate pad on a 0.5 um device is under Metal2's least area (M2.d)
-        if {$kind eq "B"} { rect metal2 [expr {$xc - 0.14}] [expr {$py - 0.145}] [expr {$xc + 0.14}] [expr {$py + 0.4}] }
-        if {$ty > $py + 0.01} { rect metal2 [expr {$xc - 0.1}] $py [expr {$xc + 0.1}] [expr {$ty + 0.15}] }
-        via via2 $xc $ty
+        if {$kind eq "B"} { r metal2 [expr {$xc - 0.14}] [expr {$py - 0.145}] [expr {$xc + 0.14}] [expr {$py + 0.4}] }
+        if {$ty > $py + 0.01} { r metal2 [expr {$xc - 0.1}] $py [expr {$xc + 0.1}] [expr {$ty + 0.15}] }
+        sqcut via2 $xc $ty
         dict lappend span "g:$gn" $xc
         incr i
     }
@@ -158,23 +124,23 @@ proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
 # A tie strip (contacts over pSD, or nSD in the well) with Metal1 over it, x1..x2 at y.
 proc tiestrip {kind x1 x2 y} {
     if {$kind eq "p"} { set c psc; set d psd } else { set c nsc; set d nsd }
-    rect $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    rect $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
+    r $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    r $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    r metal1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
 }
 # Metal1 up to Metal3 at x y (a tie strip's end on a Metal4 vertical), the Metal3 kept as a track
 proc stack13 {net x y} {
-    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    r metal1 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]
+    r metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     track $net [expr {$x - 0.6}] [expr {$x + 0.6}] $y 0.3
-    via via1 $x $y
-    via via2 $x $y
+    sqcut via1 $x $y
+    sqcut via2 $x $y
 }
 
 # rppd from the kit's generator, turned to run east-west: poly from x to x + l + 0.86 at y..y+0.5,
 # its terminals' Metal2 pads centred 0.19 um in from each end (R1 east, R2 west).
 proc rppd {name x y l} {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    box values [f $x]um [f $y]um [f $x]um [f $y]um
     magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
     select cell $name
     rotate 90
@@ -183,9 +149,9 @@ proc rppd {name x y l} {
 }
 # a resistor pad's Metal2 to Metal3 (a track of its net, for the vertical that lands on it)
 proc rpad {net x y} {
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    r metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     track $net [expr {$x - 0.25}] [expr {$x + 0.25}] $y 0.5
-    via via2 $x $y
+    sqcut via2 $x $y
 }
 
 # ---- the low-pass strips, south edge --------------------------------------------------------------
@@ -201,8 +167,8 @@ track nb [expr {$rbW - 0.25}] [expr {$xnb + 0.25}] $ynb
 track vcg 5.0 [expr {$xvcg + 0.25}] $yvcg
 foreach {net x y0 y1} [list nb $rbW $rbY $ynb vcg $cfW $cfY $yvcg] {
     rpad $net $x $y0
-    rect metal2 [expr {$x - 0.1}] [expr {$y0 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
-    via via2 $x $y1
+    r metal2 [expr {$x - 0.1}] [expr {$y0 - 0.15}] [expr {$x + 0.1}] [expr {$y1 + 0.15}]
+    sqcut via2 $x $y1
 }
 rpad nbf $rbE $rbY
 rpad cd2 $cfE $cfY
@@ -219,7 +185,7 @@ foreach {arr ax} [list V 3.0 R 80.0] {
         for {set i 0} {$i < 3} {incr i} {
             set x [expr {$ax + $i * $cp}]
             set y [expr {$cy0 + $j * $cp}]
-            box values [g $x]um [g $y]um [g $x]um [g $y]um
+            box values [f $x]um [f $y]um [f $x]um [f $y]um
             if {$capdef eq ""} {
                 magic::gencell sg13g2::cap_cmim c$arr$i$j w 22.3 l 22.3
                 set capdef [instance list celldef c$arr$i$j]
@@ -235,28 +201,28 @@ foreach {arr ax} [list V 3.0 R 80.0] {
             set e [expr {$ax + 11.75 + $m * $cp}]
             set f [expr {$cy0 + 11.75 + $m * $cp}]
             # top plates (21.9 um) and bottom plates (23.5 um) joined across each gap
-            rect metal6 [expr {$e + 9.95}] [expr {$r - 1.5}] [expr {$e + $cp - 9.95}] [expr {$r + 1.5}]
-            rect metal6 [expr {$c - 1.5}] [expr {$f + 9.95}] [expr {$c + 1.5}] [expr {$f + $cp - 9.95}]
-            rect metal5 [expr {$e + 11.0}] [expr {$r - 1.5}] [expr {$e + $cp - 11.0}] [expr {$r + 1.5}]
-            rect metal5 [expr {$c - 1.5}] [expr {$f + 11.0}] [expr {$c + 1.5}] [expr {$f + $cp - 11.0}]
+            r metal6 [expr {$e + 9.95}] [expr {$r - 1.5}] [expr {$e + $cp - 9.95}] [expr {$r + 1.5}]
+            r metal6 [expr {$c - 1.5}] [expr {$f + 9.95}] [expr {$c + 1.5}] [expr {$f + $cp - 9.95}]
+            r metal5 [expr {$e + 11.0}] [expr {$r - 1.5}] [expr {$e + $cp - 11.0}] [expr {$r + 1.5}]
+            r metal5 [expr {$c - 1.5}] [expr {$f + 11.0}] [expr {$c + 1.5}] [expr {$f + $cp - 11.0}]
         }
     }
     # the top plate's way down: TopMetal1 from the middle unit of the south row, then the stack
     set xs [expr {$ax + 11.75 + $cp}]
-    rect metal6 [expr {$xs - 1.0}] [expr {$yvcg - 0.9}] [expr {$xs + 1.0}] [expr {$cy0 + 1.8}]
-    rect metal5 [expr {$xs - 0.7}] [expr {$yvcg - 0.7}] [expr {$xs + 0.7}] [expr {$yvcg + 0.7}]
-    via via5 $xs $yvcg 0.62
-    rect metal4 [expr {$xs - 0.3}] [expr {$yvcg - 0.3}] [expr {$xs + 0.3}] [expr {$yvcg + 0.3}]
-    via via4 $xs $yvcg
-    via via3 $xs $yvcg
+    r metal6 [expr {$xs - 1.0}] [expr {$yvcg - 0.9}] [expr {$xs + 1.0}] [expr {$cy0 + 1.8}]
+    r metal5 [expr {$xs - 0.7}] [expr {$yvcg - 0.7}] [expr {$xs + 0.7}] [expr {$yvcg + 0.7}]
+    sqcut via5 $xs $yvcg 0.62
+    r metal4 [expr {$xs - 0.3}] [expr {$yvcg - 0.3}] [expr {$xs + 0.3}] [expr {$yvcg + 0.3}]
+    sqcut via4 $xs $yvcg
+    sqcut via3 $xs $yvcg
 }
 # bottom plates: array to array, and the east array's to a Metal4 vertical that goes up to the vdd
 # strap (Via4 clear of the MIM by 5 um)
 set rmid [expr {$cy0 + 11.75}]
-rect metal5 [expr {3.0 + 2 * $cp + 23.0}] [expr {$rmid - 1.5}] [expr {80.5}] [expr {$rmid + 1.5}]
-rect metal5 [expr {80.0 + 2 * $cp + 22.0}] [expr {$rmid - 1.25}] 158.5 [expr {$rmid + 1.25}]
+r metal5 [expr {3.0 + 2 * $cp + 23.0}] [expr {$rmid - 1.5}] [expr {80.5}] [expr {$rmid + 1.5}]
+r metal5 [expr {80.0 + 2 * $cp + 22.0}] [expr {$rmid - 1.25}] 158.5 [expr {$rmid + 1.25}]
 set xcapvdd 157.4
-rect via4 156.6 [expr {$rmid - 1.05}] 158.2 [expr {$rmid + 1.05}]
+r via4 156.6 [expr {$rmid - 1.05}] 158.2 [expr {$rmid + 1.05}]
 
 # ---- the core: rows from vss (south) to vdd (north) ---------------------------------------------
 set xw 163.5   ;# vss verticals at the core's west and east ends
@@ -383,8 +349,8 @@ foreach fpat {01010 10101} {
     set y [expr {$yc + 2.725 + 0.15 + 0.9}]
 }
 set ynw1 [expr {$y - 0.5}]
-rect nwell [expr {$qx0 - $qp - 1.5}] $ynw0 [expr {$qx0 + 31 * $qp + 1.5}] $ynw1
-rect nwell [expr {$qf0 - $qpf - 1.5}] $ynw0 [expr {$qf0 + 5 * $qpf + 1.5}] $ynw1
+r nwell [expr {$qx0 - $qp - 1.5}] $ynw0 [expr {$qx0 + 31 * $qp + 1.5}] $ynw1
+r nwell [expr {$qf0 - $qpf - 1.5}] $ynw0 [expr {$qf0 + 5 * $qpf + 1.5}] $ynw1
 
 # -- vdd strap, then the block's north edge
 set yvdd0 [expr {$y + 0.3}]
@@ -417,20 +383,16 @@ vertical icoarse $xicoarse $ypairtop $ytop
 vertical ifine $xifine $ypairtop $ytop
 
 # ---- ports: labels on metal in this cell -----------------------------------------------------------
-proc port {name layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+# rlab: a label over a rectangle, not made a Magic port (prims.tcl's lab is a point label made a port)
+proc rlab {name layer x1 y1 x2 y2} {
+    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
     label $name c $layer
 }
-port icoarse metal4 [expr {$xicoarse - 0.15}] [expr {$ytop - 0.6}] [expr {$xicoarse + 0.15}] $ytop
-port ifine metal4 [expr {$xifine - 0.15}] [expr {$ytop - 0.6}] [expr {$xifine + 0.15}] $ytop
-port vctl metal4 [expr {$xvctl - 0.15}] [expr {$ypairtop - 0.6}] [expr {$xvctl + 0.15}] $ypairtop
-port vref metal4 [expr {$xvref - 0.15}] [expr {$ypairtop - 0.6}] [expr {$xvref + 0.15}] $ypairtop
-port vdd metal3 380.0 $yvdd0 382.0 $yvdd1
-port vss metal3 380.0 $yss0 382.0 $yss1
+rlab icoarse metal4 [expr {$xicoarse - 0.15}] [expr {$ytop - 0.6}] [expr {$xicoarse + 0.15}] $ytop
+rlab ifine metal4 [expr {$xifine - 0.15}] [expr {$ytop - 0.6}] [expr {$xifine + 0.15}] $ytop
+rlab vctl metal4 [expr {$xvctl - 0.15}] [expr {$ypairtop - 0.6}] [expr {$xvctl + 0.15}] $ypairtop
+rlab vref metal4 [expr {$xvref - 0.15}] [expr {$ypairtop - 0.6}] [expr {$xvref + 0.15}] $ypairtop
+rlab vdd metal3 380.0 $yvdd0 382.0 $yvdd1
+rlab vss metal3 380.0 $yss0 382.0 $yss1
 
-select top cell
-lassign [box values] bx1 by1 bx2 by2
-gds write tune.gds
-puts "tune.tcl: wrote tune.gds, [g [expr {$bx2 - $bx1}]] x [g [expr {$by2 - $by1}]] um from ($bx1, $by1)"
-
-quit -noprompt
+done tune

@@ -54,7 +54,7 @@
 # deck passes.
 
 # ---- the kit (stop before writing anything if it is not there) and the shared primitives: f, r, via,
-# lab, hbt and rppdh (layout/prims.tcl)
+# lab, hbt, rppdh, track and vertical (layout/prims.tcl)
 source [file join [file dirname [info script]] prims.tcl]
 kit vco
 
@@ -67,25 +67,9 @@ proc ow {net layer x1 y1 x2 y2} {
     set olen($net) [expr {$olen($net) + ($dx > $dy ? $dx : $dy)}]
 }
 
-# Metal3 tracks and Metal4 verticals, kept so that a Via3 goes only where a net's vertical crosses a
-# track of that same net (as in tune.tcl)
-set ::tracks {}
-proc track {net x1 x2 y {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    r m3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-    lappend ::tracks [list $net $x1 $x2 [expr {$y - $h}] [expr {$y + $h}]]
-}
-proc vertical {net x y1 y2 {w 0.4}} {
-    set h [expr {$w / 2.0}]
-    r m4 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-    foreach t $::tracks {
-        lassign $t tn tx1 tx2 ty1 ty2
-        if {$tn ne $net || $x - $h < $tx1 || $x + $h > $tx2 || $ty1 < $y1 || $ty2 > $y2} { continue }
-        set ax [expr {$w - 0.1}]
-        set ay [expr {$ty2 - $ty1 - 0.1}]
-        r via3 [expr {$x - $ax / 2}] [expr {$ty1 + 0.05}] [expr {$x + $ax / 2}] [expr {$ty1 + 0.05 + $ay}]
-    }
-}
+# Metal3 tracks and Metal4 verticals: prims.tcl's track and vertical (a Via3 only where a net's vertical
+# crosses a track of that same net); a vertical here is 0.4 um wide unless given its width (tune.tcl's 0.3)
+vwidth 0.4
 
 # ---- floorplan constants (um)
 set XC 84.0            ;# the ring's axis

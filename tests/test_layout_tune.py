@@ -1,9 +1,9 @@
 """layout/tune.tcl refuses a wrong kit before it draws anything, and with the kit writes tune.gds.
 
 Magic runs the script as the Makefile does (batch, no console, the kit's magicrc), in a temporary
-folder. With PDK_ROOT at a folder that holds no kit (the made-up name nokit) the script prints its
-reason on stderr and exits 1, whether Magic found the magicrc or not, and leaves no GDS. A missing
-Magic or kit fails the test with its reason (never a skip)."""
+folder. With PDK_ROOT at a folder that holds no kit (the made-up name nokit) the script (layout/prims.tcl's
+kit check) prints its reason on stderr and exits 1, whether Magic found the magicrc or not, and leaves no
+GDS. A missing Magic or kit fails the test with its reason (never a skip)."""
 
 import os
 import shutil
@@ -30,7 +30,7 @@ def test_wrong_kit_stops_before_any_gds(tmp_path):
     for rcfile in (nokit / RC, KIT / RC):   # Magic with no tech, and Magic with the kit's tech
         done = magic(tmp_path, nokit, rcfile)
         assert done.returncode == 1, done.stdout[-2000:] + done.stderr[-2000:]
-        assert "tune.tcl: no ihp-sg13g2 kit" in done.stderr and str(nokit) in done.stderr
+        assert "tune.tcl: PDK_ROOT does not hold ihp-sg13g2" in done.stderr and str(nokit) in done.stderr
         assert not (tmp_path / "tune.gds").exists()
 
 
@@ -38,5 +38,5 @@ def test_writes_gds_with_the_kit(tmp_path):
     assert (KIT / RC).is_file(), f"no kit: {KIT / RC} is missing"
     done = magic(tmp_path, KIT, KIT / RC)
     assert done.returncode == 0, done.stderr[-2000:]
-    assert "tune.tcl: wrote tune.gds" in done.stdout
+    assert "tune.tcl: cell tune " in done.stdout
     assert (tmp_path / "tune.gds").stat().st_size > 0
