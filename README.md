@@ -42,7 +42,7 @@ The specification's table of the last whole `signoff run` of each configuration 
 this file and the datasheet by `make tables` (`python3 -m beryl.views.tables`) from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 6113f50 (.ci/run on a clean clone, 2026-12-23, 4589 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -64,15 +64,15 @@ Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; ev
 | jtf_peak_half | at most 1 | dB | **0.4913** | **0.4323** | **0.6623** | M (on T, X) | model |
 | timing_margin | at least 0.2 | UI | **0.2023** | **0.2223** | **0.2062** | M (on T, X) | model |
 | timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.827** | **2.669** | **0.5370** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **10.67** |  |  | T, X | lane |
+| model_eye_agreement | at most 20 | % | **1.837** | **2.629** | **0.5530** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **10.66** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **17** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.5741 |  |  | T, X | idle |
+| idle_power (stretch) | at most 0.3 |  | 0.4735 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.08 | -77.30 | -75.27 | M (on T, X) | model |
@@ -82,7 +82,7 @@ Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; ev
 | lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1054 about 0.0983: -0.0071 to 0.2038 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 8.243 about -3.256: -11.50 to 4.987 (30 samples) |  |  | T, X | clock |
 | duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0736 about -0.0073: -0.0809 to 0.0663 (30 samples) |  |  | T, X | clock |
-| energy_goal (stretch) | at most 10 | pJ/bit | 10.67 |  |  | T, X | lane |
+| energy_goal (stretch) | at most 10 | pJ/bit | 10.66 |  |  | T, X | lane |
 | jtol_high_freq (stretch) | at least 0.3 | UIpp | not measured |  |  | M (on T, X) | model |
 | jtol_low_freq (stretch) | at least 1.5 | UIpp | not measured |  |  | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
@@ -93,18 +93,21 @@ Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; ev
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 | lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
 | lanes2_prbs_bits | at least 254 | bits | **280** |  |  | T, X | lanes2 |
-| lanes2_energy | at most 20 | pJ/bit | **10.93** |  |  | T, X | lanes2 |
+| lanes2_energy | at most 20 | pJ/bit | **10.92** |  |  | T, X | lanes2 |
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at 30de6da (`.ci/run` on a clean clone, 2026-12-23, 3354 s): every configuration SIGNOFF
-PASS, every binding row met at every corner and sample, every planted fault caught. Against CI's run at 5ffff1a
-(before issue 25's power cuts): energy 14.50 -> 10.67 pJ/bit at tt (the two-lane slice 14.24 -> 10.93), with
-div40 off after the handover, demux14 on cml_latch_lp, xd125 a div2_lp and ckhalf's selections trimmed (the
-datasheet's power by block); idle_power 0.4295 -> 0.5741, since idle's power stayed and active's fell; the logic
-bench 17 cases (15); the flow's setup slack +0.7261 ns (+0.8144; the new logic moved the worst path,
-docs/failures/logic-prbs-sum-stage-slack.md). The model's rows are the same (its stated sets agree with its block
-simulations at every corner). The stretch rows missed, the half-speed rows and
+That table is CI's run at 6113f50 (`.ci/run` on a clean clone, 2026-12-23, 4589 s, with drawing work beside
+it on the machine): every configuration SIGNOFF PASS, every binding row met at every corner and sample, every
+planted fault caught. Against CI's run at 30de6da: ckhalf on a rail switch of its own, off in idle, so
+idle_power 0.5741 -> 0.4735 (106.5 mW active, 50.4 mW idle; the VCO's 35.5 mW and clkbuf's 10.8 hold it up:
+docs/failures/vco-idle-cascode-cut.md); energy 10.67 -> 10.66 pJ/bit at tt (the two-lane slice 10.93 -> 10.92);
+the lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast and 283 to 289 on the three samples, as before.
+Against CI's run at 5ffff1a (before issue 25's power cuts): energy 14.50 -> 10.66 pJ/bit at tt, with div40 off
+after the handover, demux14 on cml_latch_lp, xd125 a div2_lp and ckhalf's selections trimmed (the datasheet's
+power by block); the logic bench 17 cases (15); the flow's setup slack +0.7261 ns (+0.8144; the new logic moved
+the worst path, docs/failures/logic-prbs-sum-stage-slack.md). The model's rows are the same (its stated sets
+agree with its block simulations at every corner). The stretch rows missed, the half-speed rows and
 what the short PRBS runs and the model's estimates prove: [The results table: notes](docs/results.md).
 
 ## Sign-off
@@ -134,7 +137,7 @@ sign-off. Schematic of pad_esd, term, ... and 6 more", the eleven cells with no 
 the six drawn ones as extracted), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (56 min in its last run: [CI's wall
+once, eight cores). `make test` is what CI runs (76 min in its last run: [CI's wall
 time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus

@@ -4,7 +4,14 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 30de6da (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine): 3354 s (56 min) in
+CI's run at 6113f50 (2026-12-23, `.ci/run` on a clean clone): 4589 s (76 min) in all, every configuration
+SIGNOFF PASS; signoff/lane.toml's spec check 3691 s, signoff/lanes2.toml's 4534 s (the last to end),
+vco.toml's 1551 s, datapath.toml's 145 s; pytest 979 s beside them (835 passed, 1 xfailed). Not alone on the
+machine: four layout helpers (Magic, KLayout, netgen under nice 19) ran for its first 30 min and a build of
+eleven cells' GDS under nice 19 for 32 min; its circuits differ from 30de6da's by one rail switch (ckhalf's), so
+the 20 minutes over that run are the machine's load, not the benches.
+
+Before it, CI's run at 30de6da (2026-12-23, `.ci/run` on a clean clone, nothing else on the machine): 3354 s (56 min) in
 all, every configuration SIGNOFF PASS; signoff/lane.toml's spec check 2748 s, signoff/lanes2.toml's 3321 s (the
 last to end), vco.toml's 1181 s, datapath.toml's 97 s; pytest 630 s beside them (835 passed, 1 xfailed); 356 min
 of user CPU (676 at 5ffff1a). What took the time down was not taken apart bench by bench; the circuits' changes

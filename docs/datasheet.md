@@ -58,14 +58,14 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
   on the running ring's outputs), the pump's bias, and the CMOS on vdd. The logic's idle keeps every
   trained code (trim, centring code, pump code), holds en low and rstdiv high, and wake returns to data
   without training (224 logic cycles, 1.79 us, on the model at every corner, logic bench). Idle power over
-  active power at tt: 0.473 (the idle bench, `signoff sim signoff/lane.toml idle --corner tt`, 2026-12-23,
-  transistors with the VCO and tune extracted: 106.5 mW active, 50.4 mW idle, of which the VCO 35.5 and
+  active power at tt: 0.4735 (the idle bench in CI's run at 6113f50, transistors with the VCO and tune
+  extracted: 106.5 mW active, 50.4 mW idle, of which the VCO 35.5 and
   clkbuf 10.8); 0.574 with ckhalf on vcc (CI's run at 30de6da). The stretch row (at most 0.3) and issue 25's
   15 % are missed: the ring holds them up. Stopping it through its cascodes' bases moves its filtered bias
   by 100 mV, hundreds of MHz for some 15 us after wake (docs/failures/vco-idle-cascode-cut.md); a restart
   that fits the wake model needs a switch in the drawn VCO that holds its filters' charge, which is not
   built. The model's wake time (the time until the margin is back at 0.2 UI after wake) is 0.64 / 0.20 /
-  0.48 us (tt / slow / fast, CI's run at 30de6da; stretch row, at most 2 us).
+  0.48 us (tt / slow / fast, CI's run at 6113f50; stretch row, at most 2 us).
 
 ## Bring-up sequence (rtl/beryl_seq.sv)
 
@@ -106,7 +106,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (docs/link-model.md).
 
 <!-- spec table: begin -->
-Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 6113f50 (.ci/run on a clean clone, 2026-12-23, 4589 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -128,15 +128,15 @@ Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; ev
 | jtf_peak_half | at most 1 | dB | **0.4913** | **0.4323** | **0.6623** | M (on T, X) | model |
 | timing_margin | at least 0.2 | UI | **0.2023** | **0.2223** | **0.2062** | M (on T, X) | model |
 | timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.827** | **2.669** | **0.5370** | M against T, X | lane |
-| energy | at most 20 | pJ/bit | **10.67** |  |  | T, X | lane |
+| model_eye_agreement | at most 20 | % | **1.837** | **2.629** | **0.5530** | M against T, X | lane |
+| energy | at most 20 | pJ/bit | **10.66** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **17** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
 | wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.5741 |  |  | T, X | idle |
+| idle_power (stretch) | at most 0.3 |  | 0.4735 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
 | vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.08 | -77.30 | -75.27 | M (on T, X) | model |
@@ -146,7 +146,7 @@ Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; ev
 | lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1054 about 0.0983: -0.0071 to 0.2038 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 8.243 about -3.256: -11.50 to 4.987 (30 samples) |  |  | T, X | clock |
 | duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0736 about -0.0073: -0.0809 to 0.0663 (30 samples) |  |  | T, X | clock |
-| energy_goal (stretch) | at most 10 | pJ/bit | 10.67 |  |  | T, X | lane |
+| energy_goal (stretch) | at most 10 | pJ/bit | 10.66 |  |  | T, X | lane |
 | jtol_high_freq (stretch) | at least 0.3 | UIpp | not measured |  |  | M (on T, X) | model |
 | jtol_low_freq (stretch) | at least 1.5 | UIpp | not measured |  |  | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
@@ -157,7 +157,7 @@ Figures of CI's run at 30de6da (.ci/run on a clean clone, 2026-12-23, 3354 s; ev
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 | lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
 | lanes2_prbs_bits | at least 254 | bits | **280** |  |  | T, X | lanes2 |
-| lanes2_energy | at most 20 | pJ/bit | **10.93** |  |  | T, X | lanes2 |
+| lanes2_energy | at most 20 | pJ/bit | **10.92** |  |  | T, X | lanes2 |
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
@@ -235,9 +235,10 @@ it and the map of where the power goes. The lane's own run gives only the two su
 block (no block's supply is measured apart inside the lane: ngspice's .probe reaches only top-level
 instances), so the rows are the decks'.
 
-The lane's own energy after the cuts: 10.668 / 8.621 / 13.357 pJ/bit at tt / slow / fast (0 errors in 283 / 273 /
-263 bits; CI's run at 30de6da, `.ci/run` on a clean clone, 2026-12-23, the drawn cells extracted; the three
-mismatch samples at tt 10.869 / 10.821 / 10.778), against 14.499 / 11.70 / 18.11 before (CI's run at 5ffff1a
+The lane's own energy after the cuts: 10.661 / 8.616 / 13.350 pJ/bit at tt / slow / fast (0 errors in 283 / 273 /
+263 bits; CI's run at 6113f50, `.ci/run` on a clean clone, 2026-12-23, the drawn cells extracted, ckhalf on its
+own rail switch; the three mismatch samples at tt 10.863 / 10.815 / 10.772; 10.668 / 8.621 / 13.357 in CI's run
+at 30de6da, with ckhalf on vcc), against 14.499 / 11.70 / 18.11 before (CI's run at 5ffff1a
 at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.59 / 8.62 / 13.21 (105.9 / 86.2 / 132.1 mW
 over 10 Gb/s).
 

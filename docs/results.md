@@ -4,14 +4,21 @@ What the README's results table holds, row by row where it needs words: the run 
 missed, the rows measured outside CI and what the short PRBS runs prove. The table itself is the README's
 (and the datasheet's), written by `make tables`.
 
-That table is CI's run at 30de6da (`.ci/run` on a clean clone, 2026-12-23, 3354 s, nothing else on the
+That table is CI's run at 6113f50 (`.ci/run` on a clean clone, 2026-12-23, 4589 s, layout work beside it on the
 machine): every configuration SIGNOFF PASS (lane.toml 23 of 23 and its three faults, vco.toml, datapath.toml,
 lanes2.toml); the lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast and 283 to 289 on the three
-samples, 10.668 pJ/bit at tt (8.621 / 13.357 at slow / fast, not rows), the two-lane slice 0 errors in 280 bits
-a lane, 10.925 pJ/bit; the model's rows as before (timing_margin 0.2023 / 0.2223 / 0.2062 UI). The stretch rows
-missed: energy_goal 10.67 pJ/bit against 10 (the VCO holds it up: the datasheet's power by block),
-idle_power 0.5741 against 0.3 (idle keeps the ring, clkbuf and ckhalf on: 62 mW; issue 25's idle part is not
-built), the mismatch rows as before, jtol_high_freq and jtol_low_freq not measured (signoff/pending).
+samples, 10.661 pJ/bit at tt (8.616 / 13.350 at slow / fast, not rows), the two-lane slice 0 errors in 280 bits
+a lane, 10.919 pJ/bit; the model's rows as before (timing_margin 0.2023 / 0.2223 / 0.2062 UI). The stretch rows
+missed: energy_goal 10.66 pJ/bit against 10 (the VCO holds it up: the datasheet's power by block; three
+attempts recorded there), idle_power 0.4735 against 0.3 (and issue 25's 15 %): idle keeps the ring (35.5 mW)
+and clkbuf (10.8 mW) on, 50.4 mW of 106.5; three attempts: the ring cut through its cascodes' bases (its
+filtered bias wakes 100 mV high: docs/failures/vco-idle-cascode-cut.md, which also gives a scratch run of the
+fix left open), ckhalf on the dividers' rail (the lane at fast did not start: docs/failures/
+lane-fast-ckhalf-on-vsw-k.md), ckhalf on its own rail switch (0.5741 -> 0.4735, built); the mismatch rows as
+before, jtol_high_freq and jtol_low_freq not measured (signoff/pending).
+
+Before it, CI's run at 30de6da (`.ci/run` on a clean clone, 2026-12-23, 3354 s, nothing else on the machine):
+every configuration SIGNOFF PASS, energy 10.668 pJ/bit at tt, idle_power 0.5741 (ckhalf on vcc).
 
 Before it, CI's run at 5ffff1a (`.ci/run` on a clean clone, 2026-12-23, 6038 s, nothing else on the
 machine): every spec check passed (lane.toml 23 of 23, vco.toml, datapath.toml, lanes2.toml), each of its
