@@ -28,7 +28,7 @@ the lane is also in the whole-lane benches (benches/model.py --lane, benches/idl
 | cml_latch_lp | circuits/cml_latch_lp.spice | xschem/cml_latch_lp.sch | | benches/cml_latch_lp.sp | | (in demux14) |
 | cml_xor | circuits/cml_xor.spice | xschem/cml_xor.sch | layout/cml_xor.tcl | benches/cml_xor.sp | benches/datapath.py xor | (in hogge_pd: beryl/charac/detector.py) |
 | hogge_pd | circuits/hogge_pd.spice | | | benches/hogge_pd.sp | benches/detector.py | beryl/charac/detector.py (with cp) |
-| cp | circuits/cp.spice | xschem/cp.sch, cp_ea.sch | | benches/cp.sp | benches/loop_check.py | beryl/charac/cp.py |
+| cp | circuits/cp.spice | xschem/cp.sch, cp_ea.sch | layout/cp.tcl (cp_ea drawn flat in it) | benches/cp.sp | benches/loop_check.py | beryl/charac/cp.py |
 | lpf | circuits/lpf.spice | xschem/lpf.sch | | benches/lpf.sp | benches/loop_check.py | beryl/charac/lpf.py |
 | tune | circuits/tune.spice | xschem/tune.sch | layout/tune.tcl | benches/tune.sp | benches/vco.py, benches/loop_check.py | beryl/charac/tune.py; with the VCO: vcosearch.py |
 | vco | circuits/vco.spice | xschem/vco.sch, vco_stage.sch | layout/vco.tcl | | benches/vco.py, benches/clock.py | beryl/charac/vco.py, vcosearch.py, vconoise.py |
