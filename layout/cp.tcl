@@ -3,36 +3,39 @@
 #
 #   make -o build/venv/done build/layout/cp.gds    (runs this script in build/layout, then layout/extblock.py)
 #
-# Floorplan (x east, y north, um; the cell is 121.9 x 150.0 um, x 0.3 - 122.2, y 0.5 - 150.5). Six device
+# Floorplan (x east, y north, um; the cell is 74.8 x 147.9 um, x 0.3 - 75.1, y 0.6 - 148.5). Six device
 # rows, south (vss side) to north (vdd side), each with its tie strip (pSD to vss under an NMOS row, nSD to
-# vdd in an n-well under a PMOS row), its source/drain Metal3 tracks under the devices and its gate tracks
-# over them; a channel of Metal4 verticals east of the rows joins each net's tracks:
-#   y 0.5 - 1.5     rref (rppd w=1 l=100, bar 0), one straight strip along the south edge (x 1.0 - 101.9):
-#                   vdd at its west end, nref at its east end (east of the channel, its track runs back
-#                   west to the nref vertical).
-#   y 3.8 - 19.0    K row: the series switches under the tails (w=2.3/1.5 l=0.13, one a tail unit): KREF,
-#                   KU x6, the A/B run's twelve (KA w=2.3 and KB w=1.5 in the same order as their tails),
-#                   KD x6, KPB. Gates en (KA, KB) and vdd (the others).
-#   y 19.9 - 39.8   tail row (l=1 um units): MNREF (the reference diode, w=4), the bleed's three west
+# vdd in the row's n-well under a PMOS row), one Metal3 track a source/drain net under the devices and one a
+# gate net over them (0.6 um pitch); each strip's Metal2 drops to its track, each gate rises to its track.
+# A net with more than one track has one Metal4 vertical (0.4 um; vss and vdd 1 um), placed where its
+# tracks overlap, or at the median of their centres, then moved in 0.4 um steps clear of the others; its
+# tracks run on to it, and a Via3 goes only where it crosses a track of its own net (prims.tcl's track
+# and vertical). So every net's wire stays near its devices: no channel of long tracks.
+#   y 0.9           vdd track from rref's south end.
+#   y 2.0 - 17.2    K row: the series switches (l=0.13, one a tail unit): KREF, KU x6, the A/B run's
+#                   twelve (KA w=2.3 and KB w=1.5 in their tails' order), KD x6, KPB. Gates en (KA, KB),
+#                   vdd (the others).
+#   y 18.1 - 36.8   tail row (l=1 um units): MNREF (the reference diode, w=4), the bleed's three west
 #                   units, replica RU's six, the pairs' twelve in the common-centroid run
 #                   A2 B2 B2 A1 A0 B0 B0 A0 A2 B1 B2 A2 (A: pair A, UP, w=2.3; B: pair B, DN, w=1.5; the
-#                   digit the code line on the gate: 0 nref, 1 rb1, 2 rb2), replica RD's six, the bleed's
-#                   three east units, MNPB (the EA bias, w=0.3 l=8).
-#   y 40.7 - 67.2   switch row: the code logic's NMOS (IE_N, I0_N, I1_N, PR1, DR1, PR2, DR2), then the
-#                   switches (w=6 ng=2, drawn as two 3 um fingers): SBL, SRU1, SRU2, SA1, SB1, SB2, SA2,
-#                   SRD1, SRD2, then the dum MOS capacitor CDUM (w=10 l=4).
-#   y 68.1 - 87.3   EA NMOS row: EA1 then EA2 (cp_ea drawn flat, each NT, N1, N2, NC, NCO, ND1, ND1O,
-#                   ND2, ND2O, the input pair N1 N2 side by side).
-#   y 88.8 - 114.3  EA PMOS row, one n-well: the logic's PMOS (IE_P, I0_P, I1_P) and MPPB, then EA1 and
-#                   EA2 (each PT, P1, P2 side by side, PA1, PA1O, PA2, PA2O, PE, PEO).
-#   y 115.8 - 128.9 source row, one n-well: KPR KP0 KPR (w=16 ng=4: four 4 um fingers), then MPR MP0 MPR
-#                   MPDR (w=48 ng=8: eight 6 um fingers).
-#   y 130 - 150.5   CC (top plate pg, bottom r) and CC2 (top gd, bottom dum), cap_cmim 14 x 14, at the
+#                   digit the code line on its gate: 0 nref, 1 rb1, 2 rb2), replica RD's six, the bleed's
+#                   three east units.
+#   y 37.7 - 64.2   switch row: the code logic's NMOS (IE_N, I0_N, I1_N, PR1, DR1, PR2, DR2), the switches
+#                   (w=6 ng=2, two 3 um fingers) SBL, SRU1, SRU2, SA1, SB1, SB2, SA2, SRD1, SRD2, then the
+#                   dum MOS capacitor CDUM (w=10 l=4).
+#   y 65.1 - 85.5   EA NMOS row: EA1 (turned round: ND2O ND2 ND1O ND1 NCO NC N2 N1 NT), MNPB (the EA
+#                   bias, w=0.3 l=8), EA2 (NT N1 N2 NC NCO ND1 ND1O ND2 ND2O).
+#   y 87.0 - 112.5  EA PMOS row, one n-well: the logic's PMOS (IE_P, I0_P, I1_P), EA1 (turned round: PEO
+#                   PE PA2O PA2 PA1O PA1 P2 P1 PT), MPPB (w=1 l=4), EA2 (PT P1 P2 PA1 PA1O PA2 PA2O PE PEO).
+#   y 114.0 - 127.1 source row, one n-well: KPR KP0 KPR (w=16 ng=4, four 4 um fingers), then MPR MP0 MPR
+#                   MPDR (w=48 ng=8, eight 6 um fingers).
+#   y 128.0         nref track from rref's north end.
+#   y 133.3 - 148.5 CC (top plate pg, bottom r) and CC2 (top gd, bottom dum), cap_cmim 14 x 14, at the
 #                   west; each plate down to a Metal3 track of its own (top plate: TopMetal1 strip,
 #                   TopVia1 / Via4 / Via3; bottom plate: Metal5 tab, Via4 / Via3).
-#   x 81.9 - 123.1  the channel: 48 Metal4 verticals (vss, vdd 1 um, the rest 0.4 um at 0.8 um pitch),
-#                   one for each net with more than one track; a Via3 only where a net's vertical crosses
-#                   a track of that net (prims.tcl's track and vertical).
+#   x 74.1 - 75.1   rref (rppd w=1 l=100, bar 0), one straight strip north-south along the east edge,
+#                   y 2.0 - 102.9: vdd at its south end, nref at its north end, each pad on Metal2 to its
+#                   track (Metal2 over no other Metal2: the rows end 2.5 um west of it).
 # Why: the pump's DN-to-UP current ratio (k = 0.625, a device ratio of pair B's tail units to pair A's)
 # sets the half-rate detector's lock point, so the UP and DN tails are one common-centroid run (both
 # pairs' six units share the run's centroid; each pair's two nref units are symmetric about it, the code
@@ -41,26 +44,34 @@
 # inside, both about one axis). The replicas RU and RD, whose tails must sit where the real tails sit,
 # are beside the run on either side (in the tail, K and switch rows alike), the bleed's units at both
 # ends; MNREF, the diode the tails mirror, is in the same row at the same l. MP0 sits between MPR's two
-# units (common centroid; EA1 holds MPR's drain at vctl, so MP0 copies MPR's current). Each cp_ea's
-# input pair (N1 N2, P1 P2) is side by side.
-# Ports (the lane's floorplan, circuits/lanerx.spice's wire-load notes: pads west, data path eastwards,
-# the pump between the detector and lpf/tune, 60 um to vctl and tune): upp, upn, dnp, dnn (from hogge_pd)
-# on their Metal3 gate tracks run to the west edge and labelled there; vctl (to lpf and tune) on its
-# vertical in the channel at the east; icp_0, icp_1, en, vdd and vss on their verticals' north ends.
+# units (common centroid: EA1 holds MPR's drain at vctl, so MP0 copies MPR's current). The three l=8 um
+# NMOS that mirror nref into the amplifiers' tails (EA1's NT, MNPB, EA2's NT) are side by side, and so
+# are the three l=4 um PMOS on pb (EA1's PT, MPPB, EA2's PT); each cp_ea's input pair (N1 N2, P1 P2)
+# is side by side.
+# Ports (the lane's floorplan, circuits/lanerx.spice's wire-load notes: pads west, the data path
+# eastwards, the pump between the detector and lpf/tune): upp, upn, dnp, dnn (from hogge_pd) on their
+# Metal3 gate tracks, run to the west edge and labelled there; vctl, icp_0, icp_1, en, vdd and vss on
+# their Metal4 verticals' north ends, where the nets are (vctl at x 31.6, y 117.0): a wire to an edge
+# would add to vctl, the net this layout keeps short, and the level above can drop onto a vertical with
+# a via stack (as cml_latch's ports).
 # Devices as the schematic: every m unit one device, ng fingers as the generator's nf (its w a finger's);
 # cp_ea drawn flat in this cell (signoff's LVS flattens the schematic's two cp_ea instances, and matched;
 # the internal nets are e1_* and e2_*). The generator's w=0.5 l=0.13 device is drawn without its strip
 # vias (their Metal2 lay 0.12 um from the gate pad's, M2.b), with one Via1 low on each strip; the w=0.3
-# device's strips get Metal1 to the least area (M1.d).
-# Checks (build/layout/cp.gds from make -o build/venv/done layout; signoff 1.4, a scratch configuration of
-# kind analog with this cell alone, not committed):
-#   signoff run scratch.toml --only drc: PASS, 0 errors in the kit's KLayout deck (density and antenna
+# device's strips get Metal1 to the least area (M1.d) (docs/failures/cp-layout-generator-pads.md).
+# Checks (build/layout/cp.gds from `make -o build/venv/done layout`; signoff 1.4, nice -n 19, on a scratch
+# configuration of kind analog with this cell alone, its three corners as signoff/vco.limits.toml's, not
+# committed):
+#   signoff run scratch.toml --only drc: PASS, no marker in the kit's KLayout deck (density and antenna
 #     rules not run).
 #   signoff run scratch.toml --only lvs: FAIL, "the schematic holds ideal elements, which can't be drawn:
-#     CWV, CWD, CWR, CWA, CWB and 1 more" (circuits/cp.spice's six wire-load capacitors, which this
-#     script does not edit).
+#     CWV, CWD, CWR, CWA, CWB and 1 more" (circuits/cp.spice's six estimated wire loads, which this task
+#     does not edit: docs/failures/cp-layout-ideal-wire-caps.md).
 #   The same LVS on a scratch copy of circuits/cp.spice less those six lines: PASS, "96 devices and 10
-#     ports match", port order as the configuration's.
+#     ports match", port order as the configuration's; with one B tail unit's gate moved from rb1 to rb2
+#     (a scratch copy of this script) it failed (sg13_lv_nmos 64 in the layout, 66 in the schematic).
+#   --only pex on that copy: cp.wiring_fF = 774 (capacitance only); vctl 41 fF in all (6 fF of it to
+#     vss), ta 27, tb 25, r 55, pg 59, dum 46 (the schematic's estimates: 4, 1, 1, 3, 3, 3 fF).
 
 # ---- the kit (stop before anything is drawn if it is not there: prims.tcl's kit) and the shared
 # primitives: f, r, sqcut, lab, rppdh, track, vertical and done (layout/prims.tcl)
@@ -115,6 +126,7 @@ proc place {k xc yc} {
 # Metal3 tracks are collected first (net, y, x1, x2, width) and drawn once the channel's verticals
 # are placed, so that each track of a net that has a vertical runs on to it.
 set ::segs {}
+set ::m4obs {}
 proc seg {net y x1 x2 {w 0.3}} { lappend ::segs [list $net $y $x1 $x2 $w] }
 
 # A tie strip (contacts over pSD, or nSD in the well) with Metal1 over it, x1..x2 at y, and a stack
@@ -221,18 +233,8 @@ proc row {type x0 y0 devs {gap 0.6}} {
 
 # ---- floorplan constants (um)
 set X0 1.5              ;# the rows' west end
-set XR 1.0              ;# rref's west end
-set YR 0.5              ;# rref's south edge
-
-# ---- rref (rppd w=1 l=100) along the south edge: vdd at its west end, nref at its east end, each pad
-# up on Metal2 to a track of its own
-lassign [rppdh xrref $XR $YR 1 100] rrW rrE rrY
-foreach {net x yt} [list vdd $rrW [expr {$YR + 1.8}] nref $rrE [expr {$YR + 2.4}]] {
-    r m2 [expr {$x - 0.2}] [expr {$rrY - 0.2}] [expr {$x + 0.2}] [expr {$yt + 0.15}]
-    sqcut via2 $x $yt
-    seg $net $yt [expr {$x - 0.3}] [expr {$x + 0.3}]
-}
-set y [expr {$YR + 3.3}]
+set Y0 2.0              ;# the first row's tie strip
+set y $Y0
 
 # ---- the tail band: the pairs' tail units and their series switches, the replicas' beside them.
 # Pair A's (UP, w=2.3) and pair B's (DN, w=1.5) twelve tail units in one common-centroid run
@@ -268,7 +270,6 @@ foreach c $rdrd {
 }
 foreach c {2 0 2} { lappend tdevs [list G tbl [dict get $gline $c] vss] }
 lappend kdevs {C spb vdd vss}
-lappend tdevs {D pb nref spb}
 set y [row n $X0 $y $kdevs]
 set y [row n $X0 $y $tdevs]
 
@@ -296,9 +297,11 @@ proc ea_p {p inp out} {
         [list T ${p}da1 ${p}da1 vdd] [list T $out ${p}da1 vdd] [list T ${p}da2 ${p}da2 vdd] \
         [list T ${p}dc ${p}da2 vdd] [list T ${p}de ${p}de vdd] [list T $out ${p}de vdd]]
 }
-set y [row n $X0 $y [concat [ea_n e1_ r pg] [ea_n e2_ dum gd]]]
-set y [row p $X0 [expr {$y + 0.6}] [concat {{P enb en vdd} {P i0b icp_0 vdd} {P i1b icp_1 vdd} {S pb pb vdd}} \
-    [ea_p e1_ r pg] [ea_p e2_ dum gd]]]
+# EA1's list turned round, so that the three l=8 um tails (EA1's NT, MNPB, EA2's NT) and the three l=4 um
+# PMOS (EA1's PT, MPPB, EA2's PT) sit side by side
+set y [row n $X0 $y [concat [lreverse [ea_n e1_ r pg]] {{D pb nref spb}} [ea_n e2_ dum gd]]]
+set y [row p $X0 [expr {$y + 0.6}] [concat {{P enb en vdd} {P i0b icp_0 vdd} {P i1b icp_1 vdd}} \
+    [lreverse [ea_p e1_ r pg]] {{S pb pb vdd}} [ea_p e2_ dum gd]]]
 
 # ---- the PMOS sources: series switches KPR KP0 KPR, then MPR MP0 MPR (MP0 between the replica's two
 # units, common centroid), then the dummy source MPDR
@@ -322,39 +325,90 @@ proc cmim {name x y top ytop bot ybot} {
     r metal5 [expr {$xt - 0.7}] [expr {$yt - 0.7}] [expr {$xt + 0.7}] [expr {$yt + 0.7}]
     sqcut via5 $xt $yt 0.62
     r metal4 [expr {$xt - 0.3}] [expr {$yt - 0.3}] [expr {$xt + 0.3}] [expr {$yt + 0.3}]
+    lappend ::m4obs [list [expr {$xt - 0.3}] [expr {$yt - 0.3}] [expr {$xt + 0.3}] [expr {$yt + 0.3}]]
     sqcut via4 $xt $yt
     sqcut via3 $xt $yt
     seg $top $yt [expr {$xt - 0.3}] [expr {$xt + 0.3}]
     r metal5 [expr {$xb - 0.7}] [expr {$ybt - 0.7}] [expr {$xb + 0.7}] [expr {$y + 0.5}]
     r metal4 [expr {$xb - 0.3}] [expr {$ybt - 0.3}] [expr {$xb + 0.3}] [expr {$ybt + 0.3}]
+    lappend ::m4obs [list [expr {$xb - 0.3}] [expr {$ybt - 0.3}] [expr {$xb + 0.3}] [expr {$ybt + 0.3}]]
     sqcut via4 $xb $ybt
     sqcut via3 $xb $ybt
     seg $bot $ybt [expr {$xb - 0.3}] [expr {$xb + 0.3}]
 }
-set ycap [expr {$y + 5.5}]
+# ---- rref (rppd w=1 l=100, bar 0, as the generator draws it: north-south) along the east edge, from the
+# first row's tie up: vdd at its south end on Metal2 down to a track under the rows, nref at its north
+# end on Metal2 up to a track over the source row
+set xr 0
+foreach b $::rowbox { set xr [expr {max($xr, [lindex $b 2] + 2.5)}] }
+box values [f $xr]um [f $Y0]um [f $xr]um [f $Y0]um
+magic::gencell sg13g2::rppd xrref w 1 l 100 bar 0 guard 0
+set xrp [expr {$xr + 0.5}]
+set ynref $y
+foreach {net yp yt} [list vdd [expr {$Y0 + 0.19}] [expr {$Y0 - 1.1}] nref [expr {$Y0 + 100.67}] $ynref] {
+    r m2 [expr {$xrp - 0.25}] [expr {$yp - 0.25}] [expr {$xrp + 0.25}] [expr {$yp + 0.25}]
+    r m2 [expr {$xrp - 0.2}] [expr {min($yp, $yt) - 0.15}] [expr {$xrp + 0.2}] [expr {max($yp, $yt) + 0.15}]
+    sqcut via2 $xrp $yt
+    seg $net $yt [expr {$xrp - 0.3}] [expr {$xrp + 0.3}]
+}
+set ycap [expr {$ynref + 5.3}]
 cmim xcc $X0 $ycap pg -4.6 r -1.2
 cmim xcc2 [expr {$X0 + 18.2}] $ycap gd -3.4 dum -2.2
 set ytopcell [expr {$ycap + 15.2}]
 
-# ---- the channel: east of the rows (over rref's east part), one Metal4 vertical a net that has more
-# than one track (vss and vdd 1 um, the rest 0.4 um at 0.8 um pitch); every track of such a net runs on
-# to it (rref's nref pad, east of the channel, west to it)
-set xmax 0
-foreach b $::rowbox { set xmax [expr {max($xmax, [lindex $b 2] + 1.0)}] }
+# ---- the verticals: one Metal4 vertical a net that has more than one track (vss and vdd 1 um, the rest
+# 0.4 um), each placed where its tracks overlap (or at the median of their centres), moved in 0.4 um steps
+# to the nearest x clear of every vertical and capacitor pad it would meet; every track of such a net runs
+# on to it. Short tracks on the tail nodes, vctl, r, pg and the rest, not a channel's long ones.
 set byn [dict create]
 foreach s $::segs { dict lappend byn [lindex $s 0] $s }
+set nets {}
+dict for {n ss} $byn {
+    if {[llength $ss] < 2} { continue }
+    set ys {}
+    foreach s $ss { lappend ys [lindex $s 1] }
+    lappend nets [list $n [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]]
+}
 set order {vss vdd}
-foreach n [lsort [dict keys $byn]] { if {$n ni $order} { lappend order $n } }
-set vx [expr {$xmax + 1.0}]
+foreach p [lsort -real -decreasing -index 1 $nets] {
+    if {[lindex $p 0] ni $order} { lappend order [lindex $p 0] }
+}
+set placed $::m4obs
 set vxs [dict create]
 foreach n $order {
-    if {[llength [dict get $byn $n]] < 2} { continue }
+    set ss [dict get $byn $n]
     set w [expr {$n in {vss vdd} ? 1.0 : 0.4}]
-    set vx [expr {$vx + $w / 2.0}]
-    dict set vxs $n [list $vx $w]
-    set vx [expr {$vx + $w / 2.0 + 0.4}]
+    set x1s {}; set x2s {}; set cs {}; set ys {}
+    foreach s $ss {
+        lassign $s - ty x1 x2
+        lappend x1s $x1; lappend x2s $x2; lappend cs [expr {($x1 + $x2) / 2.0}]; lappend ys $ty
+    }
+    set lo [tcl::mathfunc::max {*}$x1s]
+    set hi [tcl::mathfunc::min {*}$x2s]
+    if {$lo + $w <= $hi} {
+        set want [expr {($lo + $hi) / 2.0}]
+    } else {
+        set cs [lsort -real $cs]
+        set want [lindex $cs [expr {[llength $cs] / 2}]]
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    set got ""
+    for {set k 0} {$k < 800} {incr k} {
+        set x [f [expr {$want + 0.4 * (($k + 1) / 2) * ($k % 2 ? 1 : -1)}]]
+        if {$x - $w / 2.0 < 0.5} { continue }
+        set ok 1
+        foreach o $placed {
+            lassign $o ox1 oy1 ox2 oy2
+            if {$oy1 > $y2 + 0.4 || $oy2 < $y1 - 0.4} { continue }
+            if {$x + $w / 2.0 + 0.4 > $ox1 && $x - $w / 2.0 - 0.4 < $ox2} { set ok 0; break }
+        }
+        if {$ok} { set got $x; break }
+    }
+    if {$got eq ""} { fail "no place for the vertical of $n" }
+    dict set vxs $n [list $got $w $y1 $y2]
+    lappend placed [list [expr {$got - $w / 2.0}] $y1 [expr {$got + $w / 2.0}] $y2]
 }
-set xcell [expr {$vx + 0.6}]
 # the single-track inputs from the detector (west: the data path) run to the west edge
 set west {upp upn dnp dnn}
 foreach s $::segs {
@@ -368,10 +422,8 @@ foreach s $::segs {
     track $n $x1 $x2 $ty $w
 }
 dict for {n v} $vxs {
-    lassign $v xv wv
-    set ys {}
-    foreach s [dict get $byn $n] { lappend ys [lindex $s 1] }
-    vertical $n $xv [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] $wv
+    lassign $v xv wv y1 y2
+    vertical $n $xv $y1 $y2 $wv
 }
 
 # ---- ports: labels on metal in this cell; the detector's inputs on their tracks at the west edge, the
@@ -384,10 +436,11 @@ foreach n {vctl icp_0 icp_1 en vdd vss} {
     set ys {}
     foreach s [dict get $byn $n] { lappend ys [lindex $s 1] }
     lab $n m4 $xv [expr {[tcl::mathfunc::max {*}$ys]}]
+    puts stdout [format "cp.tcl: port %s on Metal4 at (%.2f, %.2f)" $n $xv [tcl::mathfunc::max {*}$ys]]
 }
 foreach b $::rowbox name {K tail switch ea_n ea_p sources} {
     puts stdout [format "cp.tcl: row %-7s x %.2f - %.2f, y %.2f - %.2f" $name {*}[lrange $b 0 0] [lindex $b 2] [lindex $b 1] [lindex $b 3]]
 }
-puts stdout [format "cp.tcl: %d tracks, %d verticals, channel x %.2f - %.2f" [llength $::segs] [dict size $vxs] $xmax $xcell]
+puts stdout [format "cp.tcl: %d tracks, %d verticals" [llength $::segs] [dict size $vxs]]
 
 done cp
