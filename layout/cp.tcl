@@ -123,7 +123,7 @@ proc place {k xc yc} {
     }
 }
 
-# Metal3 tracks are collected first (net, y, x1, x2, width) and drawn once the channel's verticals
+# Metal3 tracks are collected first (net, y, x1, x2, width) and drawn once the verticals
 # are placed, so that each track of a net that has a vertical runs on to it.
 set ::segs {}
 set ::m4obs {}
@@ -313,7 +313,7 @@ set y [row p $X0 [expr {$y + 0.6}] {
 # ---- the Miller capacitors CC (top pg, bottom r) and CC2 (top gd, bottom dum), cap_cmim 14 x 14, north
 # of the rows. Each top plate comes down through a TopVia1 / Via4 / Via3 stack south of the capacitor
 # (TopMetal1 strip), each bottom plate through a Metal5 tab and Via4 / Via3; each on a Metal3 track of its
-# own height, on east to its net's vertical.
+# own height, on to its net's vertical.
 proc cmim {name x y top ytop bot ybot} {
     box values [f $x]um [f $y]um [f $x]um [f $y]um
     magic::gencell sg13g2::cap_cmim $name w 14 l 14
