@@ -249,7 +249,7 @@ lock:
 # out of its rppd (layout/extblock.py), then a PNG of the layout (layout/png.py, KLayout's Python module).
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KPY      ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-DRAWN    := vco tune ctle cml_latch cml_xor clkbuf lpf
+DRAWN    := vco tune ctle cml_latch cml_xor clkbuf lpf centre_dac
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=docs/layout-%.png)
 
