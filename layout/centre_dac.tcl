@@ -4,7 +4,78 @@
 #   make -o build/venv/done build/layout/centre_dac.gds    (runs this script in build/layout, then
 #                                                           layout/extblock.py)
 #
-# FLOORPLAN_HEADER
+# Drawn flat: centre_dac_bit's five devices for each of the nine bits are drawn in this script, in
+# the parent's cell (signoff's LVS extracts the flattened layout, and netgen matches it against the
+# schematic with centre_dac_bit flattened into its nine instances; see the results below).
+#
+# Floorplan (x east, y north, um; the cell is 470.7 x 80.5 um, x 0.9 - 471.6, y -0.6 - 79.9):
+#
+#  y 53.7-79.9  xcf: nine cap_cmim 25 x 25 um in a row (x 112.1 - 355.9), top plates pgf (TopMetal1 bars
+#               between them, down to a TopVia1 stack on the pgf vertical at x 110.6), bottom plates
+#               vdd (Metal5 bars; a Metal5 tab and Via4/Via3 from each onto the vdd bus)
+#  y 51.7       xrf, rppd w=0.5 l=28.1 east-west: pg at its west end (x 82.0), pgf at its east end (110.6)
+#  y 50.7       vdd bus (Metal3, 0.6 um), edge vertical to edge vertical; every column's source line ends on it
+#  y 49.8       pgf bus (Metal4) over the DAC's and xmo's gate lines (Metal3), a Via3 on each
+#  y 26.6-49.0  the current-source array: 48 columns of 16 units (PMOS 0.3/8, rows at 1.2 um, columns at
+#               9.4 um), between n-well ties (y 26.6 and 49.0); from the west: a dummy column (x 10.0),
+#               xmd (7 columns, x 19.4 - 75.8: 102 units, the westmost column 6 units and 10 dummies), the
+#               DAC's 32 columns (x 88.2 - 229.2 and 243.2 - 384.2 about the axis x 236.2, a 4.6 um gap at
+#               the axis for the mixed columns' lines), xmo (7 columns, x 396.6 - 453.0: 112 units), a
+#               dummy column (x 462.4). Each column: the units' sources on one Metal2 line (vdd, north to
+#               the vdd bus), drains on another (south to the column's bus), gates on a Metal3 line at
+#               the column's centre (north to pgf; xmd's south to pg with its drains). Columns west of
+#               the axis have the drain line east, columns east of it west: the array is its own mirror.
+#               One row pitch beyond row 0 and row 15, a dummy row of poly alone over every column.
+#  y 19.4-25.7  the buses (Metal3 at 0.7 um): ds_0 (south) to ds_8, then icentre (x 85.2 - 449.0) and,
+#               west of it, pg (xmd's drains and gates)
+#  y 17.9       switch row A: bit 8's xsw (x 92.0 - 223.5) and xsd (226.5 - 358.0)
+#  y 13.5       switch row B: bits 7 to 0, each xsw then xsd (x 92.0 - 401.3)
+#               (each cell the kit's PMOS 0.5/0.13 with nf = the bit's weight and its gates on one bar:
+#               xsw's strips alternate ds_k / icentre, xsd's ds_k / vss; under each row the ds_k,
+#               icentre and vss tracks and an n-well tie with its vdd track; between a bit's two
+#               cells its three verticals: cb_k, ds_k (up to the bus), c_k)
+#  y 8.5, 3.0   the nine inverters, xi1p (PMOS row, in the switch rows' well) over xi1n (NMOS row, its
+#               substrate tie at y 0.8), each at its bit's c_k vertical; code_k is that vertical
+#  west, y 3-17 xmn and xmnm: two rows of 8 NMOS 4/8 (ABBAABBA over BAABBAAB, A xmn, B xmnm), under
+#               the xmd block, their substrate ties to the west vss vertical
+#  y 0.5-1.5    xrr, rppd w=1 l=73.4 east-west (x 6.0 - 80.3): vdd west, ng east
+#  y -0.3       vss track (Metal3) between the edge verticals (vss x 1.5 and 471.0, vdd x 3.0 and 469.5,
+#               Metal4, 1 um); verticals ng (x 80.1), pg (82.0), icentre (85.5), pgf (110.6)
+#
+# Why, the array: the DAC's steps set the static phase error under mismatch, so the 511 unit current
+# sources (xms of the nine bits, PMOS 0.3/8) are built common-centroid. Every column of the DAC is
+# one bit (its 16 units on one drain line) and has its mirror image about the axis: column c and
+# column 31 - c carry the same bit, so every bit's centroid lies on the axis in x, and a full column
+# lies on the array's centre in y. From the outside in (place p = 0 .. 15 from each edge): p even
+# bit 8 (8 pairs of columns), p = 1, 5, 9, 13 bit 7, p = 3, 11 bit 6, p = 7 bit 5, p = 15 (the two
+# columns at the axis) the small bits: in those two, rows r and 15 - r carry the same bit (bit 4 on
+# pairs 0, 2, 4, 6, bit 3 on 1 and 5, bit 2 on 3), and the middle pair holds bit 1 at (west, row 7)
+# and (east, row 8), bit 0 at (west, row 8) and a dummy at (east, row 7): bits 4 to 1 are centred in
+# both x and y, bit 0 is the unit next to the centre. So each weight is spread over the array, the
+# larger ones interleaved with each other, and a linear gradient in x or y adds nothing to any bit's
+# ratio to the others. Their drains leave by their column's line to their bus, the mixed columns'
+# by Metal3 stubs to five Metal4 lines in the gap at the axis. The DAC's columns are flanked by xmd
+# (the reference diode, whose units set the current that every bit copies) and xmo (the always-on
+# part) of the same unit, so that the DAC's outer columns have the same neighbours as its inner ones;
+# a dummy column (source, gate and drain on vdd) ends the array on each side, and the poly dummy rows
+# give rows 0 and 15 the poly neighbours of the inner rows. xmd's and xmo's units are not centroided
+# (their ratio to the DAC is a gain, not a step).
+# Why, the rest: the switches are not matched (each bit's pair steers its current to icentre or to
+# vss), so they are drawn compact, one generator cell a device and bit; the resistors and the NMOS
+# mirror sit west, under xmd, whose pg they drive; the nine caps (on pgf, the sources' common gate)
+# lie north of the array, over nothing of the DAC's.
+# The ports, for the lane's floorplan (circuits/lanerx.spice, its wire-load notes: the VCO in the
+# middle, the logic's static code lines with no wire load): code_0 .. code_8 on the south edge (the
+# inverters' c_k verticals, Metal4, at x 160.5 (code_7), 225.8 (code_8), 264.8, 320.1, 350.9, 369.5,
+# 381.9, 391.3, 399.2 (code_0)); icentre on its bus (Metal3) under xmo, where the level above drops a
+# via stack onto it (Metal4 and up are free there); vdd on the vdd bus, vss on the south vss track.
+#
+# Results (run on this script's GDS from `make -o build/venv/done layout`, signoff 1.4, on a scratch
+# configuration of kind analog with this cell and lpf alone, not committed):
+#   signoff run scratch.toml --only drc    centre_dac: no violation (KLayout deck; density rules run
+#                                          only on cells with density = true, antenna rules not run)
+#   signoff run scratch.toml --only lvs    centre_dac: 52 devices and 12 ports match; port order as
+#                                          the configuration's ports (cell area 37891 um2)
 
 source [file join [file dirname [info script]] prims.tcl]
 kit centre_dac
@@ -86,8 +157,8 @@ set ybus0 [expr {$yA + 1.5}]           ;# ds_0's bus; ds_k at ybus0 + 0.7 k; ice
 proc ybus {k} { return [expr {$::ybus0 + 0.7 * $k}] }
 set yIC [ybus 9]
 set yTs [expr {$yIC + 0.9}]            ;# the array's south well tie
-set Y0 [expr {$yTs + 1.0}]             ;# row 0
-set yTn [expr {$Y0 + ($NR - 1) * $PY + 1.0}]   ;# north well tie
+set Y0 [expr {$yTs + 2.2}]             ;# row 0 (row -1: the south dummy row, poly alone)
+set yTn [expr {$Y0 + ($NR - 1) * $PY + 2.2}]   ;# north well tie (beyond row 16, the north dummy row)
 set yG [expr {$yTn + 0.8}]             ;# pgf bus (Metal4)
 set yV [expr {$yG + 0.9}]              ;# vdd bus (Metal3)
 set yR [expr {$yV + 1.0}]              ;# xrf
@@ -186,6 +257,12 @@ foreach col $cols {
             cnt [expr {$kind eq "dac" ? "dac$bit" : ($kind eq "xmdp" ? "xmd" : $kind)}]
         }
     }
+    # the dummy rows: a unit's poly alone, one row pitch beyond row 0 and row 15, so that the end
+    # rows see the poly of the inner ones on both sides (no diffusion: no device)
+    foreach r [list -1 $NR] {
+        set y [yrow $r]
+        r poly [expr {$x - 4.0}] [expr {$y - 0.425}] [expr {$x + 4.0}] [expr {$y + 0.425}]
+    }
     # source line: from the south tie to the vdd bus, Via1 on both ties, Via2 on the bus
     r m2 [expr {$xs - 0.1}] [expr {$yTs - 0.2}] [expr {$xs + 0.1}] [expr {$yV + 0.15}]
     sqcut via1 $xs $yTs
@@ -254,35 +331,31 @@ set xendA [swrow {8} $XSW0 $yA]
 set xendB [swrow {7 6 5 4 3 2 1 0} $XSW0 $yB]
 set dsx [dict create]
 foreach s $sw {
-    lassign $s k kind x0 n yr
-    set parts [list [list $x0 $n]]
-    foreach part $parts {
-        lassign $part xp np
-        set ox [expr {$np * 0.255 + 0.46}]
-        set xc [expr {$xp + $ox}]
-        box [f $xp]um [f [expr {$yr - 0.77}]]um [f $xp]um [f [expr {$yr - 0.77}]]um
-        set params [list w 0.5 l 0.13 nf $np m 1 topc 1 botc 0 gate_to_polycont 0.45]
-        if {$np > 1} { lappend params conn_gates 1 }
-        magic::gencell sg13g2::sg13_lv_pmos x${kind}$k {*}$params
-        select clear
-        set other [expr {$kind eq "sw" ? "icentre" : "vss"}]
-        set ty [dict create ds [expr {$yr - 1.1}] icentre [expr {$yr - 1.7}] vss [expr {$yr - 2.3}]]
-        for {set i 0} {$i <= $np} {incr i} {
-            set xs [expr {$xc + ($i - $np / 2.0) * 0.51}]
-            set net [expr {$i % 2 == 0 ? "ds$k" : $other}]
-            set tyn [dict get $ty [expr {$i % 2 == 0 ? "ds" : $other}]]
-            r m2 [expr {$xs - 0.1}] [expr {$tyn - 0.15}] [expr {$xs + 0.1}] [expr {$yr - 0.33}]
-            sqcut via2 $xs $tyn
-        }
-        # gate: Via2 on the bar (or the single gate's pad, lengthened to Metal2's least area)
-        set yg [expr {$yr + 0.49}]
-        if {$np == 1} {
-            r m2 [expr {$xc - 0.1}] [expr {$yr + 0.345}] [expr {$xc + 0.1}] [expr {$yr + 1.07}]
-            sqcut via2 $xc $yg
-        } else {
-            for {set j 0} {$j < $np} {incr j 8} {
-                sqcut via2 [expr {$xc + ($j - $np / 2.0 + 0.5) * 0.51}] $yg
-            }
+    lassign $s k kind xp np yr
+    set xc [expr {$xp + $np * 0.255 + 0.46}]
+    box [f $xp]um [f [expr {$yr - 0.77}]]um [f $xp]um [f [expr {$yr - 0.77}]]um
+    set params [list w 0.5 l 0.13 nf $np m 1 topc 1 botc 0 gate_to_polycont 0.45]
+    if {$np > 1} { lappend params conn_gates 1 }
+    magic::gencell sg13g2::sg13_lv_pmos x${kind}$k {*}$params
+    select clear
+    # strips: even ones ds_k, odd ones icentre (xsw) or vss (xsd), each down to its track
+    set other [expr {$kind eq "sw" ? "icentre" : "vss"}]
+    set ty [dict create ds [expr {$yr - 1.1}] icentre [expr {$yr - 1.7}] vss [expr {$yr - 2.3}]]
+    for {set i 0} {$i <= $np} {incr i} {
+        set xs [expr {$xc + ($i - $np / 2.0) * 0.51}]
+        set tyn [dict get $ty [expr {$i % 2 == 0 ? "ds" : $other}]]
+        r m2 [expr {$xs - 0.1}] [expr {$tyn - 0.15}] [expr {$xs + 0.1}] [expr {$yr - 0.33}]
+        sqcut via2 $xs $tyn
+    }
+    # gate: Via2 on the bar every 8 fingers (or on the single gate's pad, lengthened to Metal2's
+    # least area)
+    set yg [expr {$yr + 0.49}]
+    if {$np == 1} {
+        r m2 [expr {$xc - 0.1}] [expr {$yr + 0.345}] [expr {$xc + 0.1}] [expr {$yr + 1.07}]
+        sqcut via2 $xc $yg
+    } else {
+        for {set j 0} {$j < $np} {incr j 8} {
+            sqcut via2 [expr {$xc + ($j - $np / 2.0 + 0.5) * 0.51}] $yg
         }
     }
 }
@@ -351,7 +424,7 @@ foreach g $gaps {
     # verticals: cb and c from the NMOS row up to the switch row's gate tracks
     vert cb$k $xcb [expr {$yNn - 0.9 - 0.2}] [expr {$yr + 0.49 + 0.2}]
     vert c$k $xi [expr {$yNn + 0.9 - 0.2}] [expr {$yr + 0.49 + 0.2}]
-    lab code_$k m4 $xi [expr {$yNn + 0.9}]
+    lab code_$k m4 $xi [expr {$yNn + 2.5}]
 }
 track vdd [expr {$xinv0 - 1.0}] [expr {$XV_VDDE + 0.6}] [expr {$yP - 1.6}]
 track vss [expr {$xinv0 - 1.0}] [expr {$XV_VSSE + 0.6}] [expr {$yNn - 1.5}]

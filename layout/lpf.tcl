@@ -7,7 +7,7 @@
 # vctl. CW is not drawn: it stands in the schematic for the wire that the lane's floorplan estimates,
 # not for a device of this cell (the layout's own wire is what extraction gives).
 #
-# Floorplan (x east, y north, um; the cell is 17.9 x 21.8 um):
+# Floorplan (x east, y north, um; the cell is 17.2 x 21.0 um, x 0.5 - 17.7, y 0.5 - 21.5):
 #   y 0.5 - 1.5    XR, one straight east-west strip (x 1.0 - 14.5): vctl at its west end, vref at
 #                  its east end
 #   y 2.1 - 3.5    west: the top plate's way down (a TopVia1 stack at x 3.0, Metal2 west to XR's
@@ -22,8 +22,17 @@
 # The substrate tie gives XR's body its vss (the schematic's third terminal) and takes the bottom
 # plate.
 #
-# DRC and LVS: see the report of the run that holds this script's cell (signoff on a scratch
-# configuration of kind analog with lpf alone; its results are written below once run).
+# Results (run on this script's GDS from `make -o build/venv/done layout`, signoff 1.4, on scratch
+# configurations of kind analog, not committed):
+#   signoff run scratch.toml --only drc    lpf: no violation (KLayout deck; density rules run only on
+#                                          cells with density = true, antenna rules not run)
+#   signoff run scratch.toml --only lvs    lpf: FAIL, "the schematic holds ideal elements, which can't
+#                                          be drawn: CW" (signoff refuses the schematic's wire load)
+#   the same lvs with the schematic copied without CW (a scratch file, circuits/ unchanged):
+#                                          lpf: 2 devices and 3 ports match; port order as the
+#                                          configuration's ports (cell area 364.64 um2)
+# So lpf's LVS can pass in signoff only once CW leaves circuits/lpf.spice (its 2 fF going to the
+# level above's wire loads, as a drawn block's wire loads do); that is not done here.
 
 source [file join [file dirname [info script]] prims.tcl]
 kit lpf
@@ -76,6 +85,6 @@ via via4 m4 m5 $xb $yt 2 1
 r m2 [expr {$rE - 0.25}] [expr {$rY - 0.25}] [expr {$rE + 0.25}] [expr {$rY + 0.25}]
 lab vctl m2 [expr {$rW + 0.8}] $ys
 lab vref m2 $rE $rY
-lab vss m1 [expr {$xt0 + 0.5}] $yt
+lab vss m1 [expr {$xt0 + 0.5}] [expr {$yt + 0.14}]
 
 done lpf
