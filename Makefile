@@ -66,7 +66,7 @@ help:
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
 	@echo "make layout                    the drawn blocks' GDS (build/layout/CELL.gds: vco, tune, ctle, cml_latch, cml_xor,"
-	@echo "                               clkbuf) and docs/layout-*.png"
+	@echo "                               clkbuf, lpf, centre_dac) and docs/layout-*.png"
 	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml and"
 	@echo "                               signoff/datapath.toml --only drc (lvs)"
 	@echo "make tables RUN='...'          the spec table of the last signoff runs into README.md and docs/datasheet.md"

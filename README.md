@@ -150,7 +150,7 @@ registry and pinned in requirements.txt.
 |---|---|
 | schematic | xschem/CELL.sch, the seventeen leaf cells (topology and sizing notes on each sheet); `make netlist` generates circuits/CELL.spice |
 | SPICE above the leaf cells | circuits/: the parents and the tops lane.spice and lanes2.spice, hand-written with topology and sizing notes |
-| layout | layout/CELL.tcl (Magic) for vco, tune, ctle, cml_latch, cml_xor, clkbuf; `make layout` builds build/layout/CELL.gds and docs/layout-CELL.png; signoff extracts it |
+| layout | layout/CELL.tcl (Magic) for vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac; `make layout` builds build/layout/CELL.gds and docs/layout-CELL.png; signoff extracts it (lpf and centre_dac are in no signoff configuration yet) |
 | block deck | benches/CELL.sp (`make bench B=CELL`); every deck's figures in docs/block-benches.md (`make benches`) |
 | characterisation | beryl/charac/, a module a block (term, vco with vcosearch and vconoise, cp, lpf, tune, detector, pulse), run by benches/model.py |
 | the lane's deck | beryl/lane/ (lanedeck, lanebench, lanestart, lanes2deck), run by benches/model.py --lane and benches/lanes2.py |

@@ -29,10 +29,10 @@ the lane is also in the whole-lane benches (benches/model.py --lane, benches/idl
 | cml_xor | circuits/cml_xor.spice | xschem/cml_xor.sch | layout/cml_xor.tcl | benches/cml_xor.sp | benches/datapath.py xor | (in hogge_pd: beryl/charac/detector.py) |
 | hogge_pd | circuits/hogge_pd.spice | | | benches/hogge_pd.sp | benches/detector.py | beryl/charac/detector.py (with cp) |
 | cp | circuits/cp.spice | xschem/cp.sch, cp_ea.sch | | benches/cp.sp | benches/loop_check.py | beryl/charac/cp.py |
-| lpf | circuits/lpf.spice | xschem/lpf.sch | | benches/lpf.sp | benches/loop_check.py | beryl/charac/lpf.py |
+| lpf | circuits/lpf.spice | xschem/lpf.sch | layout/lpf.tcl | benches/lpf.sp | benches/loop_check.py | beryl/charac/lpf.py |
 | tune | circuits/tune.spice | xschem/tune.sch | layout/tune.tcl | benches/tune.sp | benches/vco.py, benches/loop_check.py | beryl/charac/tune.py; with the VCO: vcosearch.py |
 | vco | circuits/vco.spice | xschem/vco.sch, vco_stage.sch | layout/vco.tcl | | benches/vco.py, benches/clock.py | beryl/charac/vco.py, vcosearch.py, vconoise.py |
-| centre_dac | circuits/centre_dac.spice | xschem/centre_dac.sch, centre_dac_bit.sch | | benches/centre_dac.sp | benches/vco.py | (with the VCO: beryl/charac/vcosearch.py) |
+| centre_dac | circuits/centre_dac.spice | xschem/centre_dac.sch, centre_dac_bit.sch | layout/centre_dac.tcl | benches/centre_dac.sp | benches/vco.py | (with the VCO: beryl/charac/vcosearch.py) |
 | clkbuf | circuits/clkbuf.spice | xschem/clkbuf.sch | layout/clkbuf.tcl | benches/clkbuf.sp | benches/datapath.py clkbuf, benches/clock.py | (the VCO's load: beryl/charac/vcosearch.py) |
 | ckhalf | circuits/ckhalf.spice | | | benches/ckhalf.sp | | |
 | div2 | circuits/div2.spice | | | benches/div2.sp | | |
