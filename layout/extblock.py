@@ -1,11 +1,14 @@
-"""Add the EXTBlock layer (111/0) that Magic leaves out of its GDS to every rppd it drew.
+"""Add the EXTBlock layer (111/0) that Magic leaves out of its GDS to every rppd and rhigh it drew,
+and the nSD (7/0) that it leaves out of every rhigh.
 
     python3 layout/extblock.py build/layout/vco.gds
 
 Magic writes the kit's rppd without EXTBlock, and the kit's LVS and signoff then see no resistor
-(signoff help drawn). The kit's own rppd cell (sg13g2_pr.gds) has EXTBlock over exactly its pSD
-(14/0), so each cell whose name starts with rppd_ gets 111/0 equal to its 14/0. The file is
-rewritten in place; a file with no rppd, or an rppd cell with no pSD, is an error (exit 1).
+(signoff help drawn). The kit's own rppd cell (sg13g2_pr.gds) has EXTBlock over its pSD (14/0),
+so each cell whose name starts with rppd_ gets 111/0 equal to its 14/0. The kit's rhigh cell has
+nSD (7/0) equal to its pSD and EXTBlock over it, so each cell whose name starts with rhigh_ gets
+both 111/0 and 7/0 equal to its 14/0. The file is rewritten in place; a file with no rppd or
+rhigh, or such a cell with no pSD, is an error (exit 1).
 """
 
 import sys
@@ -14,27 +17,33 @@ import klayout.db as db
 
 PSD = (14, 0)
 EXTBLOCK = (111, 0)
+NSD = (7, 0)
+# the layers each resistor cell gets as copies of its pSD, by the start of its name
+COPIES = {"rppd_": (EXTBLOCK,), "rhigh_": (EXTBLOCK, NSD)}
 
 
 def add_extblock(path):
     layout = db.Layout()
     layout.read(path)
     psd = layout.find_layer(*PSD)
-    ext = layout.layer(*EXTBLOCK)
-    count = 0
+    count, rhigh = 0, 0
     for cell in layout.each_cell():
-        if not cell.name.startswith("rppd_"):
+        prefix = next((p for p in COPIES if cell.name.startswith(p)), None)
+        if prefix is None:
             continue
         if psd is None or cell.shapes(psd).is_empty():
-            raise ValueError(f"{path}: rppd cell {cell.name} has no pSD (14/0) to copy")
+            raise ValueError(f"{path}: {prefix[:-1]} cell {cell.name} has no pSD (14/0) to copy")
         region = db.Region(cell.shapes(psd)).merged()
-        cell.shapes(ext).clear()
-        cell.shapes(ext).insert(region)
+        for target in COPIES[prefix]:
+            shapes = cell.shapes(layout.layer(*target))
+            shapes.clear()
+            shapes.insert(region)
         count += 1
+        rhigh += prefix == "rhigh_"
     if count == 0:
-        raise ValueError(f"{path}: no rppd cell found")
+        raise ValueError(f"{path}: no rppd or rhigh cell found")
     layout.write(path)
-    return count
+    return count, rhigh
 
 
 def main(argv):
@@ -42,11 +51,11 @@ def main(argv):
         print("usage: python3 layout/extblock.py FILE.gds", file=sys.stderr)
         return 2
     try:
-        count = add_extblock(argv[1])
+        count, rhigh = add_extblock(argv[1])
     except (OSError, RuntimeError, ValueError) as error:
         print(f"extblock: {error}", file=sys.stderr)
         return 1
-    print(f"extblock: {count} rppd cells given EXTBlock in {argv[1]}")
+    print(f"extblock: {count} resistor cells given EXTBlock, {rhigh} rhigh of them nSD too, in {argv[1]}")
     return 0
 
 

@@ -67,10 +67,28 @@ def test_extblock_copies_psd_of_each_rppd(tmp_path):
                     "sg13_lv_nmos_X": [(14, 0, (0, 0, 1, 1))]})
     got = kpy(ROOT / "layout/extblock.py", gds)
     assert got.returncode == 0, got.stderr
-    assert "2 rppd cells" in got.stdout
+    assert "2 resistor cells given EXTBlock, 0 rhigh" in got.stdout
     assert layer_boxes(gds, "rppd_AAA", (111, 0)) == "(-0.68,-5.61;0.68,5.61)"
     assert layer_boxes(gds, "rppd_BBB", (111, 0)) == "(0,0;2,30)"
     assert layer_boxes(gds, "sg13_lv_nmos_X", (111, 0)) == ""
+
+
+@needs_klayout
+def test_extblock_gives_rhigh_extblock_and_nsd(tmp_path):
+    gds = tmp_path / "h.gds"
+    write_gds(gds, {"rhigh_AAA": [(14, 0, (-3.86, -2.01, 3.86, 2.01)), (5, 0, (-0.74, -1.83, -0.24, -1.4))],
+                    "rppd_BBB": [(14, 0, (0, 0, 2, 30))],
+                    "sg13_lv_pmos_X": [(14, 0, (0, 0, 1, 1))]})
+    got = kpy(ROOT / "layout/extblock.py", gds)
+    assert got.returncode == 0, got.stderr
+    assert "2 resistor cells given EXTBlock, 1 rhigh of them nSD too" in got.stdout
+    assert layer_boxes(gds, "rhigh_AAA", (111, 0)) == "(-3.86,-2.01;3.86,2.01)"
+    assert layer_boxes(gds, "rhigh_AAA", (7, 0)) == "(-3.86,-2.01;3.86,2.01)"
+    assert layer_boxes(gds, "rppd_BBB", (7, 0)) == ""
+    assert layer_boxes(gds, "sg13_lv_pmos_X", (7, 0)) == ""
+    write_gds(gds, {"rhigh_C": [(5, 0, (0, 0, 1, 10))]})
+    got = kpy(ROOT / "layout/extblock.py", gds)
+    assert got.returncode == 1 and "no pSD" in got.stderr
 
 
 @needs_klayout
