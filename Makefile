@@ -66,7 +66,7 @@ help:
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
 	@echo "make layout                    the drawn blocks' GDS (build/layout/CELL.gds: vco, tune, ctle, cml_latch, cml_xor,"
-	@echo "                               clkbuf) and docs/layout-*.png"
+	@echo "                               clkbuf, term) and docs/layout-*.png"
 	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml and"
 	@echo "                               signoff/datapath.toml --only drc (lvs)"
 	@echo "make tables RUN='...'          the spec table of the last signoff runs into README.md and docs/datasheet.md"
@@ -249,7 +249,7 @@ lock:
 # out of its rppd (layout/extblock.py), then a PNG of the layout (layout/png.py, KLayout's Python module).
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KPY      ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-DRAWN    := vco tune ctle cml_latch cml_xor clkbuf
+DRAWN    := vco tune ctle cml_latch cml_xor clkbuf term
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=docs/layout-%.png)
 
