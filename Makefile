@@ -66,7 +66,7 @@ help:
 	@echo "make benches                   every block deck at tt, slow and fast; writes docs/block-benches.md"
 	@echo "make channel                   write channel/channel.spice and docs/channel-loss.png again"
 	@echo "make layout                    the drawn blocks' GDS (build/layout/CELL.gds: vco, tune, ctle, cml_latch, cml_xor,"
-	@echo "                               clkbuf) and docs/layout-*.png"
+	@echo "                               clkbuf, sa_comp) and docs/layout-*.png"
 	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml and"
 	@echo "                               signoff/datapath.toml --only drc (lvs)"
 	@echo "make tables RUN='...'          the spec table of the last signoff runs into README.md and docs/datasheet.md"
@@ -246,10 +246,12 @@ lock:
 	signoff lock
 
 # The drawn blocks: one Magic script each (layout/CELL.tcl), then the EXTBlock layer that Magic leaves
-# out of its rppd (layout/extblock.py), then a PNG of the layout (layout/png.py, KLayout's Python module).
+# out of its rppd (layout/extblock.py, which refuses a GDS with no rppd: the cells of NO_RPPD, which draw
+# none, skip it), then a PNG of the layout (layout/png.py, KLayout's Python module).
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KPY      ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-DRAWN    := vco tune ctle cml_latch cml_xor clkbuf
+DRAWN    := vco tune ctle cml_latch cml_xor clkbuf sa_comp
+NO_RPPD  := sa_comp
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=docs/layout-%.png)
 
@@ -259,7 +261,7 @@ build/layout/%.gds: layout/%.tcl layout/prims.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/$*.tcl) < /dev/null \
 	    > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.magic.log; echo "layout: $* wrote no GDS (build/layout/$*.magic.log)"; exit 1; }
-	$(KPY) layout/extblock.py $@
+	$(if $(filter $*,$(NO_RPPD)),,$(KPY) layout/extblock.py $@)
 
 docs/layout-%.png: build/layout/%.gds layout/png.py
 	$(KPY) layout/png.py $< $@

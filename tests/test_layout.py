@@ -103,7 +103,7 @@ def test_png_renders_and_refuses_missing(tmp_path):
     assert kpy(ROOT / "layout/png.py", tmp_path / "missing.gds", tmp_path / "e.png").returncode == 1
 
 
-@pytest.mark.parametrize("cell", ["vco", "tune", "ctle", "cml_latch", "cml_xor", "clkbuf"])
+@pytest.mark.parametrize("cell", ["vco", "tune", "ctle", "cml_latch", "cml_xor", "clkbuf", "sa_comp"])
 @pytest.mark.parametrize("kit", ["wrong-root", "no-cells"])
 def test_layout_script_refuses_a_wrong_kit(tmp_path, cell, kit):
     """With PDK_ROOT at a folder that is not the kit (or a kit tree without its cell library), the

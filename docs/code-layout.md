@@ -21,7 +21,7 @@ the lane is also in the whole-lane benches (benches/model.py --lane, benches/idl
 | pad_esd | circuits/pad_esd.spice | xschem/pad_esd.sch | | | benches/pad.py | beryl/charac/pulse.py (the chain) |
 | term | circuits/term.spice | xschem/term.sch | | | benches/term.py, benches/pad.py | beryl/charac/term.py, termsearch.py, termcal.py |
 | term_cal | circuits/term_cal.spice | | | | benches/term.py | beryl/charac/term.py, termsearch.py |
-| sa_comp | circuits/sa_comp.spice | xschem/sa_comp.sch | | benches/sa_comp.sp | benches/term.py | (in term_cal: beryl/charac/term.py) |
+| sa_comp | circuits/sa_comp.spice | xschem/sa_comp.sch | layout/sa_comp.tcl | benches/sa_comp.sp | benches/term.py | (in term_cal: beryl/charac/term.py) |
 | bias | circuits/bias.spice | xschem/bias.sch | | benches/bias.sp | benches/term.py, benches/vco.py | (in every deck) |
 | ctle | circuits/ctle.spice | xschem/ctle.sch | layout/ctle.tcl | benches/ctle.sp | benches/datapath.py ctle, benches/ctle_eye.py | beryl/charac/pulse.py (the chain) |
 | cml_latch | circuits/cml_latch.spice | xschem/cml_latch.sch | layout/cml_latch.tcl | benches/cml_latch.sp | benches/datapath.py latch | (in hogge_pd: beryl/charac/detector.py) |
