@@ -49,7 +49,8 @@
 # (labelled on the west one), which take every NMOS row's tie and row 3's vss track.
 # Devices: every device of the schematic is drawn once, from the kit's generator (sg13g2:: gencells):
 # m1 and m2 as 8 units each (LVS merges parallel units; netgen drops ng), every other device as one
-# cell with the schematic's w, l and ng. Source and drain strips drop on Metal2 to their row's Metal3
+# cell with the schematic's w, l and ng. The schematic has no subcircuit: the devices sit flat in this
+# one cell. Source and drain strips drop on Metal2 to their row's Metal3
 # tracks under it, gates rise on Metal2 to the tracks over it, Metal4 verticals join a net's tracks
 # (prims.tcl's track and vertical: a Via3 only where a vertical crosses a track of its own net); a pSD
 # tie under every NMOS row, an nSD tie under the PMOS row, the vss and vdd strips' Metal2 down onto them.
@@ -62,8 +63,10 @@
 #                       (the schematic's wire loads; sa_comp/port_order passes)
 #   the same with the schematic a copy of circuits/sa_comp.spice less its four Ccw lines (a diagnostic,
 #   not the sign-off): PASS lvs 2 of 2 items passed; "sa_comp: 23 devices and 7 ports match" (netgen:
-#   circuits match uniquely). LVS against circuits/sa_comp.spice itself waits on the schematic losing its
-#   wire loads, which this script does not do (the schematic is the reference and is left as it is).
+#   circuits match uniquely); on a copy of this script with the outp label moved onto outn's vertical,
+#   the same run fails: "the ports outp and outn are shorted". LVS against circuits/sa_comp.spice itself
+#   waits on the schematic losing its wire loads, which this script does not do (the schematic is the
+#   reference and is left as it is).
 
 source [file join [file dirname [info script]] prims.tcl]
 kit sa_comp
