@@ -1,6 +1,6 @@
 # prims.tcl: the kit check and the few drawing primitives that the drawn cells' scripts share
-# (layout/vco.tcl, tune.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl and clkbuf.tcl source it). It draws
-# nothing by itself.
+# (layout/vco.tcl, tune.tcl, ctle.tcl, cml_latch.tcl, cml_xor.tcl, clkbuf.tcl, cp.tcl, lpf.tcl,
+# centre_dac.tcl, term.tcl and sa_comp.tcl source it). It draws nothing by itself.
 #
 #   kit CELL         stop (exit 1, no GDS) unless PDK_ROOT holds ihp-sg13g2, Magic runs on the kit's
 #                    technology, the kit's MOS, rppd and cap_cmim generators are loaded and the kit's
