@@ -93,35 +93,13 @@ array set unit {
     P {sg13_lv_pmos {w 0.5 l 0.13 nf 1 m 1 topc 1 botc 0 gate_to_polycont 0.45} 0.715 0.77}
     N {sg13_lv_nmos {w 0.3 l 0.13 nf 1 m 1 topc 1 botc 0 gate_to_polycont 0.45} 0.405 0.54}
 }
-set ::unitdef {}
 proc unitcell {kind x y} {
     lassign $::unit($kind) dev params ox oy
-    box [f [expr {$x - $ox}]]um [f [expr {$y - $oy}]]um [f [expr {$x - $ox}]]um [f [expr {$y - $oy}]]um
-    if {![dict exists $::unitdef $kind]} {
-        set name "u$kind"
-        magic::gencell sg13g2::$dev $name {*}$params
-        dict set ::unitdef $kind [instance list celldef $name]
-    } else {
-        getcell [dict get $::unitdef $kind]
-    }
-    select clear
+    unitat $kind $dev $params [expr {$x - $ox}] [expr {$y - $oy}]
 }
 
 # a tie strip (contacts over pSD, or nSD in the well) with Metal1 over it, x1..x2 at y
-proc tiestrip {kind x1 x2 y} {
-    if {$kind eq "p"} { set c psc; set d psd } else { set c nsc; set d nsd }
-    r $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    r $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    r metal1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
-}
 # Metal1 up to Metal3 at (x, y) on a tie strip, the Metal3 kept as a track of net
-proc stack13 {net x y {hw 0.6}} {
-    r metal1 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]
-    r metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    track $net [expr {$x - $hw}] [expr {$x + $hw}] $y 0.4
-    sqcut via1 $x $y
-    sqcut via2 $x $y
-}
 
 # Metal4 verticals go through vert, which refuses two of different nets closer than 0.8 um (centre
 # to centre, beyond their half widths) where their spans overlap, then draws it (prims.tcl's
@@ -458,7 +436,7 @@ foreach {yk pat} [list $yK1 ABBAABBA $yK2 BAABBAAB] {
     track vss [expr {$XV_VSSW - 0.6}] $x1 $tvss
     track ng [expr {$xk0 - 4.0}] [expr {$XV_NG + 0.3}] [expr {$yk + 2.125}]
     tiestrip p [expr {$XV_VSSW}] $x1 $tie
-    stack13 vss $XV_VSSW $tie
+    stack13 vss $XV_VSSW $tie 0.6 0.4
 }
 
 # ---- xrr (vdd west, ng east) along the south edge, under the NMOS rows

@@ -25,6 +25,13 @@
 #                    the track's width less 0.1 tall) on every track of NET drawn before it that lies
 #                    under its whole width and within Y1..Y2: a Via3 goes only where a net's vertical
 #                    crosses a track of that same net
+#   unitat KIND DEV PARAMS X Y     one unit device of the kit's generator DEV (sg13_lv_nmos ...) with
+#                    PARAMS, its cell's lower-left corner at (X, Y); the first unit of a KIND makes the
+#                    cell uKIND, the later ones place it again (a script's unitcell gives X, Y from its table)
+#   tiestrip KIND X1 X2 Y          a tie strip at Y from X1 to X2: contacts over pSD (KIND p) or nSD
+#                    in the well (KIND n), Metal1 over it
+#   stack13 NET X Y [HW TW]        Metal1 up to Metal3 at (X, Y) on a tie strip, the Metal3 a track of
+#                    NET from X-HW to X+HW (default 0.6) of width TW (default 0.3)
 #   done CELL        writes CELL.gds from the top cell and quits
 
 proc fail {msg} {
@@ -147,6 +154,33 @@ proc rppdh {name x y w l} {
     rotate 90
     select clear
     return [list [expr {$x + 0.19}] [expr {$x + $l + 0.86 - 0.19}] [expr {$y + $w / 2.0}]]
+}
+
+set ::unitdef {}
+proc unitat {kind dev params x y} {
+    box values [f $x]um [f $y]um [f $x]um [f $y]um
+    if {![dict exists $::unitdef $kind]} {
+        magic::gencell sg13g2::$dev u$kind {*}$params
+        dict set ::unitdef $kind [instance list celldef u$kind]
+    } else {
+        getcell [dict get $::unitdef $kind]
+    }
+    select clear
+}
+
+proc tiestrip {kind x1 x2 y} {
+    if {$kind eq "p"} { set c psc; set d psd } else { set c nsc; set d nsd }
+    r $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+    r $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    r m1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
+}
+
+proc stack13 {net x y {hw 0.6} {tw 0.3}} {
+    r m1 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    track $net [expr {$x - $hw}] [expr {$x + $hw}] $y $tw
+    sqcut via1 $x $y
+    sqcut via2 $x $y
 }
 
 proc done {cell} {

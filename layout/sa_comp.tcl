@@ -90,17 +90,9 @@ array set unit {
     R {sg13_lv_pmos {w 1 l 0.13 nf 1 m 1 topc 1 botc 0} 0.715 -0.905 {-0.255 0.255} -0.46 {pad 0.625 0.1}}
     S {sg13_lv_pmos {w 2 l 0.13 nf 1 m 1 topc 1 botc 0} 0.715 -1.405 {-0.255 0.255} -0.96 {pad 1.125 0.1}}
 }
-set ::unitdef {}
 proc unitcell {kind x y} {
     lassign $::unit($kind) dev params hw yb
-    box values [f [expr {$x - $hw}]]um [f [expr {$y + $yb}]]um [f [expr {$x - $hw}]]um [f [expr {$y + $yb}]]um
-    if {![dict exists $::unitdef $kind]} {
-        magic::gencell sg13g2::$dev u$kind {*}$params
-        dict set ::unitdef $kind [instance list celldef u$kind]
-    } else {
-        getcell [dict get $::unitdef $kind]
-    }
-    select clear
+    unitat $kind $dev $params [expr {$x - $hw}] [expr {$y + $yb}]
 }
 
 # spans: "net y" -> the x of every strip, gate or vertical that a Metal3 track of net at y must reach
@@ -147,20 +139,7 @@ proc devrow {yc devs sd gt tie tienet} {
 }
 
 # A tie strip (contacts over pSD, or nSD in the well) with Metal1 over it, x1..x2 at y.
-proc tiestrip {kind x1 x2 y} {
-    if {$kind eq "p"} { set c psc; set d psd } else { set c nsc; set d nsd }
-    r $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    r $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    r m1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
-}
 # Metal1 up to Metal3 at x y (a tie strip's end under a Metal4 vertical), the Metal3 kept as a track
-proc stack13 {net x y} {
-    r m1 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]
-    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    track $net [expr {$x - 0.6}] [expr {$x + 0.6}] $y 0.3
-    sqcut via1 $x $y
-    sqcut via2 $x $y
-}
 
 # ---- floorplan constants (um)
 set XC 16.5           ;# the cell's axis

@@ -260,12 +260,6 @@ foreach col $cols {
 
 # ---- ties and supplies: n-well ties (north under the vdd track, south at YNT), the substrate tie
 # under the vss track; the vdd line (Metal2) at the east end joins the south tie to the north one
-proc tiestrip {kind x1 x2 y} {
-    if {$kind eq "p"} { set c psc; set d psd } else { set c nsc; set d nsd }
-    r $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    r $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    r m1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
-}
 set xt0 [expr {$xw0 + 0.6}]
 tiestrip n $xt0 $xe $YVDD
 tiestrip n $xt0 $xe $YNT

@@ -61,17 +61,10 @@ array set unit {
     M {sg13_lv_pmos {w 4 l 4 nf 1 m 1 topc 1 botc 0} -2.65 -2.405 2.19 -2.065 2.125 {2.0 -2.275 2.085}}
     F {sg13_lv_pmos {w 2 l 1 nf 1 m 1 topc 1 botc 0} -1.15 -1.405 0.69 -1.065 1.125 {0.5 -1.275 1.085}}
 }
-set ::unitdef {}
+
 proc unitcell {kind x y} {
     lassign $::unit($kind) dev params llx lly
-    box values [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um
-    if {![dict exists $::unitdef $kind]} {
-        set name "u$kind"
-        magic::gencell sg13g2::$dev $name {*}$params
-        dict set ::unitdef $kind [instance list celldef $name]
-    } else {
-        getcell [dict get $::unitdef $kind]
-    }
+    unitat $kind $dev $params [expr {$x + $llx}] [expr {$y + $lly}]
 }
 
 # A row of units on one pitch. devs: one {drain source gate} a unit, west to east. sd: net -> the
@@ -122,20 +115,7 @@ proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
 }
 
 # A tie strip (contacts over pSD, or nSD in the well) with Metal1 over it, x1..x2 at y.
-proc tiestrip {kind x1 x2 y} {
-    if {$kind eq "p"} { set c psc; set d psd } else { set c nsc; set d nsd }
-    r $d [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    r $c $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    r metal1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
-}
 # Metal1 up to Metal3 at x y (a tie strip's end on a Metal4 vertical), the Metal3 kept as a track
-proc stack13 {net x y} {
-    r metal1 [expr {$x - 0.2}] [expr {$y - 0.18}] [expr {$x + 0.2}] [expr {$y + 0.18}]
-    r metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    track $net [expr {$x - 0.6}] [expr {$x + 0.6}] $y 0.3
-    sqcut via1 $x $y
-    sqcut via2 $x $y
-}
 
 # rppd from the kit's generator, turned to run east-west: poly from x to x + l + 0.86 at y..y+0.5,
 # its terminals' Metal2 pads centred 0.19 um in from each end (R1 east, R2 west).

@@ -132,19 +132,11 @@ array set unit {
     A {sg13_lv_nmos {w 2 l 2 nf 1 m 1 topc 1 botc 0} -1.34 -1.275 1.19 -1.065 1.125 {1.0 -1.275 1.085}}
     K {sg13_lv_nmos {w 10 l 10 nf 1 m 1 topc 1 botc 0} -5.34 -5.275 5.19 -5.065 5.125 {}}
 }
-set ::unitdef {}
 proc unitcell {kind x y} {
     lassign $::unit($kind) dev params llx lly
-    box [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um [f [expr {$x + $llx}]]um [f [expr {$y + $lly}]]um
-    if {![dict exists $::unitdef $kind]} {
-        set name "u$kind"
-        magic::gencell sg13g2::$dev $name {*}$params
-        dict set ::unitdef $kind [instance list celldef $name]
-    } else {
-        getcell [dict get $::unitdef $kind]
-    }
-    select clear
+    unitat $kind $dev $params [expr {$x + $llx}] [expr {$y + $lly}]
 }
+
 # A row of units on one pitch (tune.tcl's unitrow). devs: one {drain source gate} a unit, west to east.
 # sd: net -> the y of its Metal3 track under the row; gt: net -> the y of its gate track (the pad's y,
 # or higher). tie: the y of the row's substrate tie, whose net (vss) also takes a Via1 on its strips.
@@ -191,12 +183,6 @@ proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
         track $net $x1 $x2 $ty
     }
 }
-# A tie strip (contacts over pSD) with Metal1 over it, x1 .. x2 at y
-proc tiestrip {x1 x2 y} {
-    r psd [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-    r psc $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
-    r m1 [expr {$x1 - 0.05}] [expr {$y - 0.18}] [expr {$x2 + 0.05}] [expr {$y + 0.18}]
-}
 
 # ---- the band: mce (two rows of 8 NMOS capacitors) west, cf (two cap_cmim 30 um) east
 set yb0 11.8
@@ -213,7 +199,7 @@ for {set row 0} {$row < 2} {incr row} {
     for {set k 0} {$k < 8} {incr k} { lappend devs {vss vss ef} }
     unitrow K $KX0 $KP $yc $devs [dict create vss $tv] [dict create ef $yg] $tie vss \
         [dict create vss [list $KX0 [expr {$XR + 0.3}]] g:ef [list [expr {$XV(ef) - 0.25}] 10]]
-    tiestrip [expr {$KX0 - 6.0}] [expr {$XR + 0.5}] $tie
+    tiestrip p [expr {$KX0 - 6.0}] [expr {$XR + 0.5}] $tie
     set y [expr {$yg + 0.15 + 0.9}]
 }
 # cf: two units side by side, bottom plates (Metal5) and top plates (TopMetal1) joined by bars
@@ -305,7 +291,7 @@ while {[llength $units] > 0} {
     # a short last row sits at the row's centre
     set x0 [expr {$XC - ([llength $devs] - 1) * $UP / 2.0}]
     unitrow A $x0 $UP $yc $devs $sd $gt $tie vss $ext
-    tiestrip 6.5 [expr {$XR + 0.5}] $tie
+    tiestrip p 6.5 [expr {$XR + 0.5}] $tie
     # the row's vss return (about 1 mA): Metal2 over the tie beside its Metal1 and the vss track
     r m2 6.5 [expr {$tie - 0.2}] [expr {$XR + 0.5}] [expr {$tie + 0.2}]
     set ROWGATE($row) $gt
