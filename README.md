@@ -137,7 +137,7 @@ sign-off. Schematic of pad_esd, term, ... and 6 more", the eleven cells with no 
 the six drawn ones as extracted), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (76 min in its last run: [CI's wall
+once, eight cores). `make test` is what CI runs (67 min in its last run, at 8e92f2a: [CI's wall
 time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus

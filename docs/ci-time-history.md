@@ -4,7 +4,12 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 6113f50 (2026-12-23, `.ci/run` on a clean clone): 4589 s (76 min) in all, every configuration
+CI's run at 8e92f2a (2026-12-23, `.ci/run` on a clean clone, alone on the machine): 4026 s (67 min) in all, every
+configuration SIGNOFF PASS; lane.toml's spec check 3334 s; pytest 846 passed, 1 xfailed. The spec table is
+from the run before it, at 6113f50 (the same circuits and benches; 8e92f2a adds docs and layout scripts that
+no configuration reads yet).
+
+Before it, CI's run at 6113f50 (2026-12-23, `.ci/run` on a clean clone): 4589 s (76 min) in all, every configuration
 SIGNOFF PASS; signoff/lane.toml's spec check 3691 s, signoff/lanes2.toml's 4534 s (the last to end),
 vco.toml's 1551 s, datapath.toml's 145 s; pytest 979 s beside them (835 passed, 1 xfailed). Not alone on the
 machine: four layout helpers (Magic, KLayout, netgen under nice 19) ran for its first 30 min and a build of
