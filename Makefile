@@ -68,7 +68,7 @@ help:
 	@echo "make layout                    the drawn blocks' GDS (build/layout/CELL.gds: vco, tune, ctle, cml_latch, cml_xor,"
 	@echo "                               clkbuf, cp, lpf, centre_dac, term, sa_comp) and docs/layout-*.png"
 	@echo "make drc, make lvs             the drawn blocks' DRC or LVS: signoff run signoff/vco.toml and"
-	@echo "                               signoff/datapath.toml --only drc (lvs)"
+	@echo "                               signoff/datapath.toml and signoff/loop.toml --only drc (lvs)"
 	@echo "make tables RUN='...'          the spec table of the last signoff runs into README.md and docs/datasheet.md"
 	@echo "make lock                      compare the project's locked copies with ../shared/lock"
 	@echo "make netlist                   xschem in batch on xschem/CELL.sch for each leaf cell: writes the generated"
@@ -269,16 +269,19 @@ docs/layout-%.png: build/layout/%.gds layout/png.py
 drc: layout
 	signoff run signoff/vco.toml --only drc
 	signoff run signoff/datapath.toml --only drc
+	signoff run signoff/loop.toml --only drc
 
 lvs: layout
 	signoff run signoff/vco.toml --only lvs
 	signoff run signoff/datapath.toml --only lvs
+	signoff run signoff/loop.toml --only lvs
 
 # The specification's table in the README and the datasheet, from the last whole signoff runs' records.
 tables: venv
 	@test -n "$(RUN)" || { echo "give RUN='the run that made the figures'"; exit 2; }
 	$(PY) -m beryl.views.tables --run "$(RUN)" --lane build/signoff/lane/spec/values.csv \
 	    --vco build/signoff/vco/spec/values.csv --datapath build/signoff/datapath/spec/values.csv \
+	    --loop build/signoff/loop/spec/values.csv \
 	    --lanes2 build/signoff/lanes2/spec/values.csv --write README.md docs/datasheet.md
 
 # The leaf cells' netlists are generated: xschem in batch (no X display) on xschem/CELL.sch, the top as a

@@ -2,8 +2,8 @@
 *
 * One centre_dac X1 (transistors, schematic), its output into a bench source at 0.42 V
 * (the VCO's icentre pin near tt's lock code), whose current is the reading (> 0: sourced by the
-* DAC). The nine code bits are bench sources at 0 or vdd, set from one parameter, code; one
-* operating point per code, 0 to 511 (about 2 minutes a corner).
+* DAC). The nine code bits are bench sources at 0 or vdd, set from one parameter, code, or in the
+* sweep altered in place; one operating point per code, 0 to 511 (about 5 s a corner on the schematic).
 *   dac_i0_ua         current at code 0 (the always-on part)
 *   dac_ifs_ua        current at code 511
 *   dac_lsb_ua        (code 511 - code 0) / 511
@@ -47,11 +47,34 @@ set noaskquit
 setplot const
 let ic = vector(512)
 * the code sweep: one operating point a code, each op's plot destroyed once read (ngspice's
-* control loops slow down with every plot kept)
+* control loops slow down with every plot kept); the nine bits' sources altered in place (alter: no
+* reparse, where alterparam and reset took about 1 s a code)
+op
+let tmp = v(vdd)
+set pl = $curplot
+setplot const
+let vddv = {$pl}.tmp
+destroy $pl
 let c = 0
 while c < 512
-  alterparam code=$&c
-  reset
+  let bk = vddv * (floor(c / 1) - 2 * floor(c / 2))
+  alter vc0 dc = $&bk
+  let bk = vddv * (floor(c / 2) - 2 * floor(c / 4))
+  alter vc1 dc = $&bk
+  let bk = vddv * (floor(c / 4) - 2 * floor(c / 8))
+  alter vc2 dc = $&bk
+  let bk = vddv * (floor(c / 8) - 2 * floor(c / 16))
+  alter vc3 dc = $&bk
+  let bk = vddv * (floor(c / 16) - 2 * floor(c / 32))
+  alter vc4 dc = $&bk
+  let bk = vddv * (floor(c / 32) - 2 * floor(c / 64))
+  alter vc5 dc = $&bk
+  let bk = vddv * (floor(c / 64) - 2 * floor(c / 128))
+  alter vc6 dc = $&bk
+  let bk = vddv * (floor(c / 128) - 2 * floor(c / 256))
+  alter vc7 dc = $&bk
+  let bk = vddv * (floor(c / 256) - 2 * floor(c / 512))
+  alter vc8 dc = $&bk
   op
   let tmp = i(vo)
   set pl = $curplot

@@ -3,13 +3,15 @@
 *
 * One pump X1; Vm (0 V) between its output and vctl reads its current (> 0: sourced into
 * vctl). The lpf X3 (vref from a bench source at 0.6 V) sits on vctl throughout.
-* DC: Vc holds vctl through Rc = 1 mohm at 0.3, 0.6 and 0.9 V; the L inputs sit at common
+* DC: Vc holds vctl through Rc = 1 mohm at 0.3, 0.5, 0.6, 0.7 and 0.9 V; the L inputs sit at common
 *   mode 0.7 V with the minimum swing (0.2 V single-ended: high 0.8 V, low 0.6 V). UP on
 *   means upp high and upn low with DN off; DN on the reverse.
 *   icp_up_ua_cK = current with UP on, icp_dn_ua_cK = minus the current with DN on, at
 *   vctl = 0.6 V, code K; cp_mismatch_pct = the worst |k UP - DN| / ((k UP + DN)/2), k = 0.625
 *   the pump's designed DN:UP weighting (circuits/cp.spice), over the
-*   four codes and vctl = 0.3, 0.6, 0.9 V; cp_idle_ua = the worst |current| with both off,
+*   four codes and vctl = 0.3 to 0.9 V; cp_updn_mismatch_pct = the same over the four codes and
+*   vctl within vref +- 100 mV (0.5, 0.6, 0.7 V: the range the loop node holds once locked, the
+*   loop limits' cp_ratio_extracted row); cp_idle_ua = the worst |current| with both off,
 *   same sweep; cp_mismatch_cm_pct: the same mismatch at input common modes 0.6 and 0.8 V
 *   (code 1, vctl 0.6 V). cp_leak_na: the worst |current| with en = 0, code 3, UP or DN
 *   on, vctl 0.3 to 0.9 V. cp_idd_ua, cp_power_uw: vdd current and power at code 1, idle,
@@ -62,9 +64,9 @@ let vddv = {$pl}.tmp
 let vh = {$pl}.tmp2
 let vl = {$pl}.tmp3
 destroy $pl
-let iup = vector(12)
-let idn = vector(12)
-let iid = vector(12)
+let iup = vector(20)
+let idn = vector(20)
+let iid = vector(20)
 let k = 0
 foreach b1 0 1
   foreach b0 0 1
@@ -72,7 +74,7 @@ foreach b1 0 1
     let t1 = $b1 * vddv
     alter Vi0 dc = $&t0
     alter Vi1 dc = $&t1
-    foreach vc 0.3 0.6 0.9
+    foreach vc 0.3 0.5 0.6 0.7 0.9
       alter Vc dc = $vc
       * idle
       alter @Vupp[pulse] = [ $&vl $&vl 1n 20p 20p 30p 200p 10 ]
@@ -111,29 +113,41 @@ foreach b1 0 1
 end
 alter @Vdnp[pulse] = [ $&vl $&vl 1n 20p 20p 30p 200p 10 ]
 alter @Vdnn[pulse] = [ $&vh $&vh 1n 20p 20p 30p 200p 10 ]
-echo "# DC currents (uA) per code (k = 3 x code + 0,1,2 for vctl 0.3, 0.6, 0.9): up, dn, idle"
+echo "# DC currents (uA) per code (k = 5 x code + 0..4 for vctl 0.3, 0.5, 0.6, 0.7, 0.9): up, dn, idle"
 let j = 0
-while j < 12
+while j < 20
   let a = iup[j]*1e6
   let b = idn[j]*1e6
   let cc = iid[j]*1e6
   echo "#  k=$&j up $&a dn $&b idle $&cc"
   let j = j + 1
 end
-let icp_up_ua_c0 = iup[1]*1e6
-let icp_up_ua_c1 = iup[4]*1e6
-let icp_up_ua_c2 = iup[7]*1e6
-let icp_up_ua_c3 = iup[10]*1e6
-let icp_dn_ua_c0 = idn[1]*1e6
-let icp_dn_ua_c1 = idn[4]*1e6
-let icp_dn_ua_c2 = idn[7]*1e6
-let icp_dn_ua_c3 = idn[10]*1e6
+let icp_up_ua_c0 = iup[2]*1e6
+let icp_up_ua_c1 = iup[7]*1e6
+let icp_up_ua_c2 = iup[12]*1e6
+let icp_up_ua_c3 = iup[17]*1e6
+let icp_dn_ua_c0 = idn[2]*1e6
+let icp_dn_ua_c1 = idn[7]*1e6
+let icp_dn_ua_c2 = idn[12]*1e6
+let icp_dn_ua_c3 = idn[17]*1e6
 let mm = 200*abs(0.625*iup - idn)/(0.625*iup + idn)
 let cp_mismatch_pct = vecmax(mm)
 let cp_idle_ua = vecmax(abs(iid))*1e6
+* the same mismatch with vctl within vref +- 100 mV (0.5, 0.6, 0.7 V: k = 5 x code + 1..3), every code
+let cp_updn_mismatch_pct = 0
+let j = 0
+while j < 20
+  let r = j - 5*floor(j/5)
+  if (r > 0) & (r < 4)
+    if mm[j] > cp_updn_mismatch_pct
+      let cp_updn_mismatch_pct = mm[j]
+    end
+  end
+  let j = j + 1
+end
 * incremental steps at 0.6 V, code 1, for the charge ratio
-let istep_up = iup[4] - iid[4]
-let istep_dn = idn[4] + iid[4]
+let istep_up = iup[7] - iid[7]
+let istep_dn = idn[7] + iid[7]
 echo "icp_up_ua_c0 = $&icp_up_ua_c0"
 echo "icp_up_ua_c1 = $&icp_up_ua_c1"
 echo "icp_up_ua_c2 = $&icp_up_ua_c2"
@@ -144,6 +158,7 @@ echo "icp_dn_ua_c2 = $&icp_dn_ua_c2"
 echo "icp_dn_ua_c3 = $&icp_dn_ua_c3"
 echo "cp_mismatch_pct = $&cp_mismatch_pct"
 echo "cp_idle_ua = $&cp_idle_ua"
+echo "cp_updn_mismatch_pct = $&cp_updn_mismatch_pct"
 
 * input common mode 0.6 and 0.8 V, code 1, vctl 0.6 V
 alter Vi0 dc = $&vddv

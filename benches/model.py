@@ -79,8 +79,8 @@ from beryl.model.evaluate import FIGURES, evaluate  # noqa: E402
 
 LANE_PARTS = BASE + ("pulse",)
 # The lane bench at full rate runs no block simulation: its logic trains on the stated set of its corner,
-# tests/cases/lane_CORNER.json (beryl.model.params.stated_path), the lane bench's own parameter set of a named
-# run at that corner on the nominal netlist (copied by `python3 benches/model.py --state-from RUN/params.json`,
+# tests/cases/lane_CORNER.json (beryl.model.params.stated_path), the model bench's parameter set (its block
+# simulations) of a named run at that corner on the nominal netlist (copied by `python3 benches/model.py --state-from RUN/params.json`,
 # whose note names the run), and the model bench at that corner, which simulates every block the set holds,
 # fails when its own figures and the set's part company (beryl.model.params.stated_differences: within a
 # millionth), so the set cannot go stale unseen. The lane's own figures come from the transistor lane with the
@@ -103,6 +103,11 @@ def model_bench(ctx, jobs, start):
         params = measure(ctx, jobs=jobs, log=log)
     finally:
         (ctx.dir / "model_summary.txt").write_text("\n".join(log) + "\n")
+    # this run's parameter set, saved first, so that a run whose figures moved leaves the set to state again
+    params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
+                              f"benches/model.py, {time.strftime('%Y-%m-%d')}",
+                    "charac_s": round(time.monotonic() - start, 1)}
+    P.save(params, ctx.dir / "params.json")
     # the stated set of this corner, which the lane bench trains on, held to this bench's own block simulations
     # (under a seed, none: the set is the nominal netlist's)
     stated = P.stated_path(ctx.corner)
@@ -116,11 +121,7 @@ def model_bench(ctx, jobs, start):
             (ctx.dir / "model_summary.txt").write_text("\n".join(log + moved) + "\n")
             raise BenchError(f"the stated set {stated} no longer matches the blocks at {ctx.corner} ({len(moved)} "
                              f"figures, first {moved[0]}): write it again with `python3 benches/model.py --state-from "
-                             f"RUN/params.json` from a lane bench run at {ctx.corner}")
-    params.extra = {"source": f"block benches, {ctx.source()}, at {ctx.corner}, beryl.charac via "
-                              f"benches/model.py, {time.strftime('%Y-%m-%d')}",
-                    "charac_s": round(time.monotonic() - start, 1)}
-    P.save(params, ctx.dir / "params.json")
+                             f"{ctx.dir / 'params.json'}` (this run's own block simulations)")
     result = evaluate(params)
     wall = time.monotonic() - start
     notes = result.notes + [f"wall time {wall:.0f} s (block simulations {params.extra['charac_s']:.0f} s), "
@@ -240,7 +241,7 @@ def main(argv=None):
     ap.add_argument("--half", action="store_true", help="with --lane: the 5 Gb/s half-speed lane (lane_half)")
     ap.add_argument("--state-from", metavar="PARAMS_JSON",
                     help="write tests/cases/lane_CORNER.json, the stated set the lane bench trains on at that "
-                         "corner, from a lane bench run's params.json there, and stop")
+                         "corner, from a model bench run's params.json there (its block simulations), and stop")
     args = ap.parse_args(argv)
     if args.state_from:
         corner = P.load(args.state_from).corner

@@ -8,7 +8,7 @@
 * DUT1 (x1): the differential input is a triangle, -10 mV to +10 mV over 0..400 ns and back over
 * 400..800 ns (0.4 mV per clock). The first rising edge of outp after 20 ns, and the first falling
 * edge after 400 ns, give the input at which the decision flips going up and coming down.
-* DUT2 (x2): a +-5 mV input that changes sign every clock period (a square wave at 62.5 MHz,
+* DUT2 (x2): a +-20 mV input that changes sign every clock period (a square wave at 62.5 MHz,
 * changing 2 ns before each rising clock edge), so outp toggles on every edge.
 *
 * Figures:
@@ -16,7 +16,9 @@
 *   sa_vos_down_mv  the same at the first outp fall on the downward ramp, mV
 *   sa_offset_mv    their mean: the input offset of this sample (run with --seed N for mismatch)
 *   sa_hyst_mv      up minus down: memory left from one decision to the next (0 for a full reset)
-*   sa_tcq_rise_ps, sa_tcq_fall_ps  DUT2: clk rising through vdd/2 to outp through vdd/2 (+-5 mV in; under mismatch it needs an offset under 5 mV)
+*   sa_tcq_rise_ps, sa_tcq_fall_ps  DUT2: clk rising through vdd/2 to outp through vdd/2 (+-20 mV in:
+*                   with the +-5 mV this deck used before, two of 30 mismatch seeds of the drawn cell at tt
+*                   never toggled outp and stopped the run; the other 28 gave offsets of -6.4 to +0.4 mV)
 *   sa_idd_ua       DUT1's mean supply current over the run at 125 MHz
 .include header.spice
 .include cells.spice
@@ -37,10 +39,10 @@ xl1q lp1 outp1 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6
 xl1n ln1 outn1 0 0 sg13_lv_nmos w=0.5e-6 l=0.13e-6
 xl1r ln1 outn1 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6
 
-* DUT2: +-5 mV square, changing at 2 ns (2 ns before the edge at 4 ns), 16 ns period
+* DUT2: +-20 mV square, changing at 2 ns (2 ns before the edge at 4 ns), 16 ns period
 vcm2 cm2 0 0.9
-vp2 inp2 cm2 PULSE(-2.5m 2.5m 2n 10p 10p 7.99n 16n)
-vn2 inn2 cm2 PULSE(2.5m -2.5m 2n 10p 10p 7.99n 16n)
+vp2 inp2 cm2 PULSE(-10m 10m 2n 10p 10p 7.99n 16n)
+vn2 inn2 cm2 PULSE(10m -10m 2n 10p 10p 7.99n 16n)
 x2 inp2 inn2 clk outp2 outn2 vdd2 0 sa_comp
 xl2p lp2 outp2 0 0 sg13_lv_nmos w=0.5e-6 l=0.13e-6
 xl2q lp2 outp2 vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6

@@ -76,6 +76,8 @@
 #                                          only on cells with density = true, antenna rules not run)
 #   signoff run scratch.toml --only lvs    centre_dac: 52 devices and 12 ports match; port order as
 #                                          the configuration's ports (cell area 37891 um2)
+#   and the same in signoff/loop.toml, which holds this cell (signoff run signoff/loop.toml --only
+#   drc,lvs, 2026-12-24): drc PASS, lvs PASS "52 devices and 12 ports match".
 
 source [file join [file dirname [info script]] prims.tcl]
 kit centre_dac

@@ -72,6 +72,9 @@
 #     (a scratch copy of this script) it failed (sg13_lv_nmos 64 in the layout, 66 in the schematic).
 #   --only pex on that copy: cp.wiring_fF = 774 (capacitance only); vctl 41 fF in all (6 fF of it to
 #     vss), ta 27, tb 25, r 55, pg 59, dum 46 (the schematic's estimates: 4, 1, 1, 3, 3, 3 fF).
+#   Since then (2026-12-24) the six wire loads are out of xschem/cp.sch, and signoff/loop.toml holds this
+#   cell: signoff run signoff/loop.toml --only drc,lvs gave drc PASS (no marker) and lvs PASS, "96 devices
+#   and 10 ports match", port order as the configuration's.
 
 # ---- the kit (stop before anything is drawn if it is not there: prims.tcl's kit) and the shared
 # primitives: f, r, sqcut, lab, rppdh, track, vertical and done (layout/prims.tcl)

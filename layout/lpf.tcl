@@ -2,11 +2,10 @@
 #
 #   make -o build/venv/done build/layout/lpf.gds    (runs this script in build/layout, then layout/extblock.py)
 #
-# The schematic's three elements: XR, rppd w=1 l=12.6 from vctl to vref (its body on vss); XC, one
-# cap_cmim of 16 x 16 um from vctl (top plate) to vss (bottom plate); CW, 2 fF of bench wire load on
-# vctl. CW is not drawn: it stands in the schematic for the wire that the lane's floorplan estimates,
-# not for a device of this cell (the layout's own wire is what extraction gives).
-#
+# The schematic's two elements: XR, rppd w=1 l=12.6 from vctl to vref (its body on vss); XC, one
+# cap_cmim of 16 x 16 um from vctl (top plate) to vss (bottom plate). Its third, CW, 2 fF of estimated
+# wire load on vctl, was never drawn and left the schematic on 2026-12-24: the layout's own wire is
+# what extraction gives.
 # Floorplan (x east, y north, um; the cell is 17.2 x 21.0 um, x 0.5 - 17.7, y 0.5 - 21.5):
 #   y 0.5 - 1.5    XR, one straight east-west strip (x 1.0 - 14.5): vctl at its west end, vref at
 #                  its east end
@@ -33,6 +32,9 @@
 #                                          configuration's ports (cell area 364.64 um2)
 # So lpf's LVS can pass in signoff only once CW leaves circuits/lpf.spice (its 2 fF going to the
 # level above's wire loads, as a drawn block's wire loads do); that is not done here.
+# Since then (2026-12-24) CW is out of xschem/lpf.sch, and signoff/loop.toml holds this cell: signoff
+# run signoff/loop.toml --only drc,lvs gave drc PASS (no violation) and lvs PASS, "2 devices and 3
+# ports match", port order as the configuration's.
 
 source [file join [file dirname [info script]] prims.tcl]
 kit lpf

@@ -67,6 +67,9 @@
 #   the same run fails: "the ports outp and outn are shorted". LVS against circuits/sa_comp.spice itself
 #   waits on the schematic losing its wire loads, which this script does not do (the schematic is the
 #   reference and is left as it is).
+#   Since then (2026-12-24) the four wire loads are out of xschem/sa_comp.sch, and signoff/loop.toml
+#   holds this cell: signoff run signoff/loop.toml --only drc,lvs gave drc PASS (no violation) and lvs
+#   PASS, "23 devices and 7 ports match", port order as the configuration's.
 
 source [file join [file dirname [info script]] prims.tcl]
 kit sa_comp

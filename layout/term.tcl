@@ -64,6 +64,10 @@
 #   inp 18.0 fF, inn 17.9 fF (the schematic gives the pads' nets no wire in the block), vcm 97.9 fF
 #   (estimated 5 fF: mostly the strap and the two vcm tracks), g0..g4 4.9 / 5.1 / 8.1 / 8.1 / 14.1 fF
 #   (estimated 10 fF each), np4 / nn4 15.2 / 15.3 fF. Not simulated here.
+#   Since then (2026-12-24) the six wire loads are out of xschem/term.sch, and signoff/loop.toml holds
+#   this cell: signoff run signoff/loop.toml --only drc,lvs gave drc PASS (no violation) and lvs PASS,
+#   "32 devices and 10 ports match", port order as the configuration's; its benches simulate this
+#   extraction (docs/drawn-cells.md, "The drawn loop and termination").
 
 source [file join [file dirname [info script]] prims.tcl]
 kit term

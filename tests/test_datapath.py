@@ -83,3 +83,41 @@ def test_a_missing_figure_fails(monkeypatch, tmp_path):
     lines = datapath.run(ctx, "xor")
     assert lines[0] == "delay_ps = 31.5"
     assert "# xor_delay_a_ps = 12" in lines
+
+
+def test_the_loops_blocks_print_their_rows_figures():
+    assert figure("cp", {"cp_updn_mismatch_pct": 1.9, "cp_mismatch_pct": 3.2}) == ("updn_mismatch_pct", 1.9)
+    assert figure("lpf", {"lpf_pole_loaded_mhz": 72.0, "lpf_pole_mhz": 150.0}) == ("pole_mhz", 72.0)
+    assert figure("dac", {"dac_step_min_lsb": 0.61}) == ("step_min_lsb", 0.61)
+    assert figure("sa", {"sa_offset_mv": -2.8}) == ("offset_mv", -2.8)
+    # the figures the rows read, not the wider or lighter ones beside them
+    assert datapath.BLOCKS["cp"][2] == ("cp_updn_mismatch_pct",)
+    assert datapath.BLOCKS["lpf"][2] == ("lpf_pole_loaded_mhz",)
+    # the loop node's pole is taken with the pump and tune on it, both extracted under signoff
+    assert set(datapath.BLOCKS["lpf"][1]) == {"lpf", "cp", "tune"}
+
+
+def test_a_loop_block_missing_its_figure_fails(monkeypatch, tmp_path):
+    ctx = signoff_env(monkeypatch, tmp_path, "* cp, extracted by Magic\n* lpf, extracted by Magic\n")
+    monkeypatch.setattr(ctx, "run", lambda name, deck, minutes=30: "cp_mismatch_pct = 3.2\n")
+    with pytest.raises(BenchError, match="cp_updn_mismatch_pct"):
+        datapath.run(ctx, "cp")
+
+
+UNITS = ("* centre_dac, extracted by Magic\n* cp, extracted by Magic\n* lpf, extracted by Magic\n"
+         ".subckt centre_dac a b vdd\nX0 a b vdd vdd sg13_lv_pmos w=0.3u l=8u\nX1 a b vdd vdd sg13_lv_pmos w=0.3u l=8u\n.ends\n"
+         ".subckt cp a b vss\nX0 a b vss vss sg13_lv_nmos w=1u l=1u\nX1 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n"
+         ".subckt lpf a\n.ends\n")
+
+
+def test_the_mismatch_blocks_take_the_units_as_drawn(monkeypatch, tmp_path):
+    ctx = signoff_env(monkeypatch, tmp_path, UNITS)
+    assert ctx.netlist != ctx.given                      # the merged copy differs from signoff's netlist
+    decks = {}
+    monkeypatch.setattr(ctx, "run", lambda name, deck, minutes=30: decks.setdefault(name, deck) and
+                        "dac_step_min_lsb = 0.8\ncp_updn_mismatch_pct = 1.0\n")
+    datapath.run(ctx, "dac")
+    datapath.run(ctx, "cp")
+    assert f'.include "{ctx.given}"' in decks["dac"] and f'.include "{ctx.netlist}"' not in decks["dac"]
+    assert f'.include "{ctx.netlist}"' in decks["cp"]
+    assert datapath.AS_GIVEN == {"dac", "sa"}

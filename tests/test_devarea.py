@@ -62,3 +62,21 @@ def test_a_missing_subcircuit_is_an_error():
     with pytest.raises(DevAreaError, match="no subcircuit"):
         area("nosuch", subcircuits([NET]))
     assert devarea.main(["nosuch"]) == 1
+
+
+def test_the_drawn_cells_part_counts_each_instance_with_its_m():
+    subckts = subcircuits([NET])
+    drawn = {"inv": [devarea.Area(), 0.0]}
+    a = area("top", subckts, drawn=drawn)
+    part, count = drawn["inv"]
+    # x1 once (wn = 2 um), x2 three times (wn = 0.5 um): four instances
+    assert count == 4
+    assert part.mos_um2 == pytest.approx((2 * 0.13 + 2 * 0.13) + 3 * (0.5 * 0.13 + 2 * 0.13))
+    assert part.res_um2 == 0 and part.cap_um2 == 0
+    # the total is the same with or without the drawn part split out
+    assert a.total_um2 == pytest.approx(area("top", subckts).total_um2)
+
+
+def test_an_unknown_drawn_cell_fails(capsys):
+    assert devarea.main(["lane", "--drawn", "nokit_cell"]) == 1
+    assert "no subcircuit 'nokit_cell'" in capsys.readouterr().err

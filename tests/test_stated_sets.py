@@ -15,7 +15,9 @@ def test_each_corner_has_a_stated_set_of_its_own(corner):
     s = P.load(P.stated_path(corner))
     assert s.corner == corner
     assert s.vco.centre_code is not None and s.loop.full is not None and s.pulse is not None
-    assert "48ade75" in s.extra["note"]                  # the note names the run it was copied from
+    # the note names the run it was copied from: the model bench at this corner, and its date
+    assert f"signoff sim signoff/lane.toml model --corner {corner}" in s.extra["note"]
+    assert "2026-12-24" in s.extra["note"]
     assert P.stated_differences(s, s) == []
 
 

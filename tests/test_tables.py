@@ -210,3 +210,12 @@ def test_against_a_figure_where_the_document_has_none(tmp_path):
     run = "row,where,value,unit,netlist\nenergy,slow,13.1,pJ/bit,s\n"
     lines, same = tables.against(doc, tables.read_values(write(tmp_path, run)), "slow", AGAINST_LIMITS)
     assert not same and "nothing compared at slow" in "\n".join(lines)
+
+
+def test_the_loop_configurations_rows_are_on_the_drawn_cells():
+    from beryl.views import tables as T
+    spec = {"name": "x", "figure": "term.rdiff_ohm"}
+    assert T.source(spec, "term", True, "loop") == "X (bias: T)"
+    assert T.source(spec, "cp", True, "loop") == "X"
+    # the lane's term bench holds the schematic termination and comparator
+    assert T.source(spec, "term", True, "lane") == "T"

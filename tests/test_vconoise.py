@@ -262,6 +262,8 @@ class _GainsContext:
 
     def run(self, name, deck, minutes=30):
         self.decks.append((name, deck))
+        if name == "charac_noise_pump_op":
+            return "vctl = 0.6\nxcp.pg = 0.65\n"
         if name != "charac_noise_gains":
             raise RuntimeError("the noise deck")
         return "\n".join(["g_if_m = 1.1e-4", "g_if_p = 1.0e-4", "g_ic_m = 2.2e-4", "g_ic_p = 2.0e-4",
@@ -285,8 +287,10 @@ def test_the_top_code_alone_has_no_step_above_it():
     gains = ctx.decks[0][1]
     assert "xd code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 te vdd 0 centre_dac" in gains
     assert "alter vcd6 dc = 1.2" in gains and "alter vcd5 dc = 0.0" in gains       # 63 -> 64
-    noise = ctx.decks[1][1]
+    assert ctx.decks[1][0] == "charac_noise_pump_op"
+    noise = ctx.decks[2][1]
     assert "vcd5 code_5 0 1.2" in noise and "vcd6 code_6 0 0.0" in noise
+    assert ".nodeset v(xcp.pg)=6.5000000000e-01" in noise
 
 
 # ---- the tails' conversion near 2 f0
@@ -663,3 +667,45 @@ def test_the_ring_deck_generator_refuses_a_mixed_deck(tmp_path, monkeypatch):
 def test_the_project_s_written_decks_hold_one_kind_of_trrandom_source():
     for path in sorted(ROOT.glob("benches/*.sp")) + sorted(ROOT.glob("circuits/*.spice")):
         C.check_trrandom_kinds(path.read_text(), str(path))
+
+
+class _PumpCtx:
+    vdd = 1.2
+
+    def includes(self, parents):
+        return ".include header\n.include cells\n"
+
+
+def test_the_pump_op_deck_is_the_noise_decks_loop_node_alone():
+    deck = C.pump_op_deck(_PumpCtx(), 300, 1)
+    noise = C.noise_deck(_PumpCtx(), 300, 1, 1e12, 2e12, 3e12)
+    assert "xcp upp upn dnp dnn vctl icp_0 icp_1 en vdd 0 cp" in deck and "xlpf vctl vref 0 lpf" in deck
+    # no tune, DAC or VCO: the loop node's own operating point
+    assert " tune" not in deck and "centre_dac" not in deck and " vco" not in deck
+    assert deck.index(".control") < deck.index("\nop\n") < deck.index("print all") < deck.index(".endc")
+    # its lines are the noise deck's, in the same order
+    lines = [l for l in deck.splitlines()[1:] if not l.startswith((".control", "op", "print", ".endc", ".end"))]
+    body = noise.splitlines()
+    assert body[1:1 + len(lines)] == lines
+
+
+def test_the_noise_deck_starts_from_the_pumps_own_nets():
+    log = ("Note: op\nvctl = 5.7237738009e-01\nxcp.pg = 6.5063895193e-01\nxcp.r = 5.7862468875e-01\n"
+           "n.xcp.x63.nsg13_lv_nmos#gp = 1.0e-01\nxv.ip = 2.0\nvdd#branch = -1e-3\n")
+    ns = C.pump_nodeset(log)
+    assert ns == [".nodeset v(vctl)=5.7237738009e-01", ".nodeset v(xcp.pg)=6.5063895193e-01",
+                  ".nodeset v(xcp.r)=5.7862468875e-01"]
+    deck = C.noise_deck(_PumpCtx(), 300, 1, 1e12, 2e12, 3e12, ns)
+    assert all(line in deck.splitlines() for line in ns)
+    assert deck.index(".nodeset v(vctl)") < deck.index(".control")
+    # no start given: no .nodeset
+    assert ".nodeset" not in C.noise_deck(_PumpCtx(), 300, 1, 1e12, 2e12, 3e12)
+
+
+def test_a_pump_op_without_vctl_or_the_pumps_nets_fails():
+    with pytest.raises(BenchError, match="no vctl or no net of the pump"):
+        C.pump_nodeset("xcp.pg = 0.65\n")
+    with pytest.raises(BenchError, match="no vctl or no net of the pump"):
+        C.pump_nodeset("vctl = 0.57\nxv.ip = 2.0\n")
+    with pytest.raises(BenchError, match="no vctl or no net of the pump"):
+        C.pump_nodeset("")

@@ -110,7 +110,7 @@ def test_schematic_matches_circuits(netlists, cell, tmp_path):
 CHANGES = [
     ("cml2cmos", r"^(Cwxp xp vss \{)2e-15", r"\g<1>3e-15", "a wire capacitor's value"),
     ("cml2cmos", r"^Cwo1p o1p vss", "Cwo1p o1n vss", "a wire capacitor moved to another node"),
-    ("lpf", r"^(CW vctl vss \{)2f", r"\g<1>2.01f", "a wire capacitor's value by 0.5 %"),
+    ("bias", r"^(Cwr vref vss \{)5e-15", r"\g<1>5.025e-15", "a wire capacitor's value by 0.5 %"),
     ("pad_esd", r"^(Rw pad core \{)0\.1", r"\g<1>0.2", "the wire resistor's value"),
     ("cml_xor", r"^(xqtail tail nbias vss vss npn13G2 Nx=1 )m=8", r"\g<1>m=4", "an HBT's m"),
     ("ctle", r"^(xqc1 outn vcb c1 vss npn13G2 )Nx=1 m=4", r"\g<1>Nx=4 m=1", "an HBT's Nx against its m"),
@@ -168,7 +168,7 @@ def test_model_lines_in_the_netlist_fail(netlists, tmp_path):
 def test_missing_symbol_fails(netlists, tmp_path):
     bad = tmp_path / "lpf.spice"
     bad.write_text(netlists["lpf"].read_text().replace(
-        "CW vctl vss", "*  CW -  capa  IS MISSING !!!!\n*CW vctl vss"))
+        "XC vctl vss", "*  XC -  cap_cmim  IS MISSING !!!!\n*XC vctl vss"))
     res = xc.compare("lpf", bad, ROOT / "circuits" / "lpf.spice", tmp_path / "work")
     assert not res.ok
 

@@ -89,8 +89,9 @@ T {Sizes and reasons:
   cp_ea: see its own sheet (cp_ea). CC, CC2 cap_cmim 14u x 14u (0.3 pF).
   dum MOS capacitor: NMOS w=10u l=4u (about 0.6 pF).
   Logic: inverters w=0.5u/1u l=0.13u, pass and pull-down NMOS w=0.5u l=0.13u (static).
-  Wire loads (cparasitic, 0.1 fF/um): vctl 40 um, dum 30 um, r 30 um, pg 30 um, each
-    output tail 10 um.
+  Wire: none in this schematic (the drawn cell, layout/cp.tcl, gives its wiring through its
+    extraction: 774 fF in all; vctl 40.7, pg 59.1, r 54.8, dum 46.4, ta 27.3 fF, where this sheet's
+    estimates were 4, 3, 3, 3 and 1 fF).
 
 Power at tt, idle, before the half units (code 1 then 50 uA): 248 uA from vdd (0.30 mW): reference 25 uA, replicas 100 uA,
   MP0 50 uA (into pair A), MPDR 50 uA (into pair B), error amplifiers and their
@@ -120,7 +121,6 @@ T {pair B (DN), k = 0.625} 1150 -1400 0 0 0.3 0.3 {}
 T {replica RU} 2150 -1400 0 0 0.3 0.3 {}
 T {replica RD} 3150 -1400 0 0 0.3 0.3 {}
 T {dummy node: MOS capacitor and the bleed (en = 0 only)} 150 -800 0 0 0.3 0.3 {}
-T {estimated wire loads} 150 -380 0 0 0.3 0.3 {}
 C {ipin.sym} -100 -1800 0 0 {name=p1 lab=upp}
 C {ipin.sym} -100 -1770 0 0 {name=p2 lab=upn}
 C {ipin.sym} -100 -1740 0 0 {name=p3 lab=dnp}
@@ -612,21 +612,3 @@ N 970 -510 970 -490 {}
 C {lab_pin.sym} 970 -490 0 1 {name=TBL2_s lab=vss}
 N 970 -540 1040 -540 {}
 C {lab_pin.sym} 1040 -540 0 1 {name=TBL2_b lab=vss}
-C {capa.sym} 200 -300 0 0 {name=CWV m=1 value=\{4f*cap_cpara\}}
-C {lab_pin.sym} 200 -330 0 0 {name=CWV_p lab=vctl}
-C {lab_pin.sym} 200 -270 0 0 {name=CWV_m lab=vss}
-C {capa.sym} 350 -300 0 0 {name=CWD m=1 value=\{3f*cap_cpara\}}
-C {lab_pin.sym} 350 -330 0 0 {name=CWD_p lab=dum}
-C {lab_pin.sym} 350 -270 0 0 {name=CWD_m lab=vss}
-C {capa.sym} 500 -300 0 0 {name=CWR m=1 value=\{3f*cap_cpara\}}
-C {lab_pin.sym} 500 -330 0 0 {name=CWR_p lab=r}
-C {lab_pin.sym} 500 -270 0 0 {name=CWR_m lab=vss}
-C {capa.sym} 650 -300 0 0 {name=CWA m=1 value=\{1f*cap_cpara\}}
-C {lab_pin.sym} 650 -330 0 0 {name=CWA_p lab=ta}
-C {lab_pin.sym} 650 -270 0 0 {name=CWA_m lab=vss}
-C {capa.sym} 800 -300 0 0 {name=CWB m=1 value=\{1f*cap_cpara\}}
-C {lab_pin.sym} 800 -330 0 0 {name=CWB_p lab=tb}
-C {lab_pin.sym} 800 -270 0 0 {name=CWB_m lab=vss}
-C {capa.sym} 950 -300 0 0 {name=CWG m=1 value=\{3f*cap_cpara\}}
-C {lab_pin.sym} 950 -330 0 0 {name=CWG_p lab=pg}
-C {lab_pin.sym} 950 -270 0 0 {name=CWG_m lab=vss}

@@ -33,7 +33,8 @@ Sizes and reasons:
     charge pump's own output capacitance (about 0.1 pF) lowers the pole to about
     101 MHz at tt (benches/lpf.sp); the tune block's input adds its own share.
     A 50 ps, 50 uA pulse (2.5 fC) moves vctl by about 6.5 mV on this capacitor.
-  Wire load: 20 um between R and C, cparasitic 2 fF.} 740 -400 0 0 0.3 0.3 {}
+  Wire: none in this schematic (the drawn cell, layout/lpf.tcl, gives it through its extraction:
+  7.3 fF in all, vctl 4.7 fF, where this sheet's estimate was 2 fF).} 740 -400 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -300 0 1 {name=p1 lab=vctl}
 C {iopin.sym} 60 -270 0 1 {name=p2 lab=vref}
 C {iopin.sym} 60 -240 0 1 {name=p3 lab=vss}
@@ -57,9 +58,3 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 -230 1 0 {name=l3 lab=vctl}
 C {lab_pin.sym} 320 -170 3 0 {name=l4 lab=vss}
-C {capa.sym} 440 -200 0 0 {name=CW
-m=1
-value=\{2f*cap_cpara\}
-}
-C {lab_pin.sym} 440 -230 1 0 {name=l5 lab=vctl}
-C {lab_pin.sym} 440 -170 3 0 {name=l6 lab=vss}

@@ -40,14 +40,14 @@ Sizes:
   m7..m10 reset pmos w = 1 um, l = 0.13 um: reset of ln, lp (about 20 fF) and dip, din (about
          60 fF with the pair's drains) well within the 4 ns low phase.
   buffers nmos 0.5/0.13, pmos 1/0.13; SR latch NOR2 nmos 0.5/0.13, pmos 2/0.13 (two in series).
-  wire: 2 fF on ln, lp (inside the cluster), 5 fF on outp, outn (50 um to the user).
+  wire: none in this schematic (the drawn cell, layout/sa_comp.tcl, gives it through its extraction:
+  115 fF in all; ln 10.2, lp 10.4, outp 9.9, outn 9.7 fF, where this sheet's estimates were 2, 2, 5, 5).
 Figures (sa_comp bench, tt): offset 2.5 mV rms over eight mismatch samples (seeds 1 to 8, one a
   run), clock to output 1.25 ns at +-5 mV, no static current; 74 uA average from vdd at 125 MHz
   with a changing input.} 2990 -1010 0 0 0.25 0.25 {}
 T {StrongARM core: reset PMOS, cross-coupled pair, input pair, clocked tail} 150 -960 0 0 0.3 0.3 {}
 T {buffers: set, rst} 1200 -960 0 0 0.3 0.3 {}
 T {NOR2 SR latch} 1750 -960 0 0 0.3 0.3 {}
-T {wire} 1250 -330 0 0 0.3 0.3 {}
 C {ipin.sym} -100 -900 0 0 {name=p1 lab=inp}
 C {ipin.sym} -100 -870 0 0 {name=p2 lab=inn}
 C {ipin.sym} -100 -840 0 0 {name=p3 lab=clk}
@@ -239,15 +239,3 @@ N 2620 -510 2620 -490 {}
 C {lab_pin.sym} 2620 -490 0 1 {name=sb4_s lab=vss}
 N 2620 -540 2690 -540 {}
 C {lab_pin.sym} 2690 -540 0 1 {name=sb4_b lab=vss}
-C {capa.sym} 1250 -250 0 0 {name=Ccw1 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 1250 -280 0 0 {name=Ccw1_p lab=ln}
-C {lab_pin.sym} 1250 -220 0 0 {name=Ccw1_m lab=vss}
-C {capa.sym} 1400 -250 0 0 {name=Ccw2 m=1 value=\{2e-15*cap_cpara\}}
-C {lab_pin.sym} 1400 -280 0 0 {name=Ccw2_p lab=lp}
-C {lab_pin.sym} 1400 -220 0 0 {name=Ccw2_m lab=vss}
-C {capa.sym} 1550 -250 0 0 {name=Ccw3 m=1 value=\{5e-15*cap_cpara\}}
-C {lab_pin.sym} 1550 -280 0 0 {name=Ccw3_p lab=outp}
-C {lab_pin.sym} 1550 -220 0 0 {name=Ccw3_m lab=vss}
-C {capa.sym} 1700 -250 0 0 {name=Ccw4 m=1 value=\{5e-15*cap_cpara\}}
-C {lab_pin.sym} 1700 -280 0 0 {name=Ccw4_p lab=outn}
-C {lab_pin.sym} 1700 -220 0 0 {name=Ccw4_m lab=vss}

@@ -60,14 +60,14 @@ T {Sizes (one slice; the leg is eight of them; Ron about 2.1 kohm um at tt, +34%
   Switch fingers: 0.5 um for bit 0, 1 um for the others.
   inverters: nmos 0.5/0.13, pmos 1/0.13; they only hold static gates (about 60 fF of switch
        gate for bit 4).
-  wire: each switch gate net runs to both legs, 100 um (10 fF); vcm inside the block 50 um
-       (5 fF). inp and inn get no wire here: the lane adds the wire from the pads.
+  wire: none in this schematic (the drawn cell, layout/term.tcl, gives it through its extraction:
+       297 fF in all; vcm 97.9 fF, g0..g4 4.9 to 14.1 fF, inp 18.0 and inn 17.8 fF, where this
+       sheet's estimates were 5 fF, 10 fF each and none). The lane adds the wire from the pads.
 Capacitance a side (differential mode, AC of the block alone at 5 GHz, tt): 78 fF at code 0,
 48 fF at code 15, 29 fF at code 31 (42 fF slow at code 26, 70 fF fast at code 4).} 3718 -900 0 0 0.25 0.25 {}
 T {inp leg: fixed rppd and five branches} 300 -820 0 0 0.3 0.3 {}
 T {inn leg} 1600 -820 0 0 0.3 0.3 {}
 T {gate drivers: g_k = not trim_k} 300 -360 0 0 0.3 0.3 {}
-T {wire loads} 1800 -360 0 0 0.3 0.3 {}
 C {iopin.sym} -100 -800 0 0 {name=p1 lab=inp}
 C {iopin.sym} -100 -770 0 0 {name=p2 lab=inn}
 C {iopin.sym} -100 -740 0 0 {name=p3 lab=vcm}
@@ -274,21 +274,3 @@ N 1320 -60 1320 -40 {}
 C {lab_pin.sym} 1320 -40 0 1 {name=in4_s lab=vss}
 N 1320 -90 1390 -90 {}
 C {lab_pin.sym} 1390 -90 0 1 {name=in4_b lab=vss}
-C {capa.sym} 1800 -200 0 0 {name=Ccg0 m=1 value=\{10e-15*cap_cpara\}}
-C {lab_pin.sym} 1800 -230 0 0 {name=Ccg0_p lab=g0}
-C {lab_pin.sym} 1800 -170 0 0 {name=Ccg0_m lab=vss}
-C {capa.sym} 1950 -200 0 0 {name=Ccg1 m=1 value=\{10e-15*cap_cpara\}}
-C {lab_pin.sym} 1950 -230 0 0 {name=Ccg1_p lab=g1}
-C {lab_pin.sym} 1950 -170 0 0 {name=Ccg1_m lab=vss}
-C {capa.sym} 2100 -200 0 0 {name=Ccg2 m=1 value=\{10e-15*cap_cpara\}}
-C {lab_pin.sym} 2100 -230 0 0 {name=Ccg2_p lab=g2}
-C {lab_pin.sym} 2100 -170 0 0 {name=Ccg2_m lab=vss}
-C {capa.sym} 2250 -200 0 0 {name=Ccg3 m=1 value=\{10e-15*cap_cpara\}}
-C {lab_pin.sym} 2250 -230 0 0 {name=Ccg3_p lab=g3}
-C {lab_pin.sym} 2250 -170 0 0 {name=Ccg3_m lab=vss}
-C {capa.sym} 2400 -200 0 0 {name=Ccg4 m=1 value=\{10e-15*cap_cpara\}}
-C {lab_pin.sym} 2400 -230 0 0 {name=Ccg4_p lab=g4}
-C {lab_pin.sym} 2400 -170 0 0 {name=Ccg4_m lab=vss}
-C {capa.sym} 2550 -200 0 0 {name=Ccvcm m=1 value=\{5e-15*cap_cpara\}}
-C {lab_pin.sym} 2550 -230 0 0 {name=Ccvcm_p lab=vcm}
-C {lab_pin.sym} 2550 -170 0 0 {name=Ccvcm_m lab=vss}

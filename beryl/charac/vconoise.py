@@ -864,9 +864,42 @@ def quadrature_from_raws(paths, where, scale=QUAD_SCALE):
     return f, total, devs
 
 
-def noise_deck(ctx, centre, pump_code, k_fine, k_coarse, k_centre):
+PUMP_INSTANCE = "xcp"
+TUNE_LINE = "xt vctl vref tf tc vdd 0 tune"
+
+
+def pump_op_deck(ctx, centre, pump_code):
+    """The noise deck's loop node alone (_noise_circuit up to tune: bias for vref, the idle pump, lpf and the
+    wire; tune's input, a gate, carries no DC) with its operating point printed, every net's voltage."""
+    circuit = _noise_circuit(ctx, centre, pump_code)
+    if TUNE_LINE not in circuit:
+        raise BenchError("the noise circuit has no tune line to cut the loop node's deck at")
+    lines = ["* charac noise pump op: the loop node alone (bias, the idle pump, lpf, wire), its operating point"]
+    lines += circuit[:circuit.index(TUNE_LINE)]
+    return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
+
+
+_NODE = re.compile(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def pump_nodeset(log):
+    """.nodeset lines for vctl and every net of the pump (xcp.NET, not a device's inner node) from
+    pump_op_deck's printed operating point. The noise deck starts from them: with the drawn pump extracted,
+    ngspice found no operating point of the whole deck (pump, tune, DAC and VCO) at slow from its own start,
+    and did from the pump's own nets (docs/failures/vconoise-pump-extracted-op.md). BenchError if the log has
+    no vctl or no net of the pump."""
+    found = {m[1].lower(): float(m[2]) for m in _NODE.finditer(log)}
+    nets = sorted(n for n in found if n.startswith(PUMP_INSTANCE + "."))
+    if "vctl" not in found or not nets:
+        raise BenchError("the loop node's operating point printed no vctl or no net of the pump")
+    return [f".nodeset v({n})={found[n]:.10e}" for n in ["vctl"] + nets]
+
+
+def noise_deck(ctx, centre, pump_code, k_fine, k_coarse, k_centre, nodeset=()):
     lines = ["* charac noise: the VCO's frequency noise from the current into its pins (.noise, Sparse)"]
     lines += _noise_circuit(ctx, centre, pump_code)
+    if nodeset:
+        lines += ["* the operating point's start: the loop node's own (pump_op_deck, pump_nodeset)"] + list(nodeset)
     lines += ["* bench behavioural source: the VCO's frequency deviation in Hz, one volt a hertz",
               f"bnf nf 0 v = {k_fine:.6e}*i(vsf) + {k_coarse:.6e}*i(vsc) + {k_centre:.6e}*i(vse)"]
     lines += _noise_control("charac_noise.raw")
@@ -1257,7 +1290,9 @@ def measure_noise(ctx, vco, pump_code, log):
     log.append(f"noise: pins' gains fine {k_fine / 1e12:.4g} MHz/uA, coarse {k_coarse / 1e12:.4g} MHz/uA, "
                f"centre {k_centre / 1e12:.4g} MHz/uA; g_fine {g_fine * 1e6:.3f} uA/V, g_coarse {g_coarse * 1e6:.3f} uA/V, "
                f"DAC step {lsb * 1e6:.3f} uA; pins at lock " + ", ".join(f"{p} {v * 1e6:.2f} uA" for p, v in i_pins.items()))
-    common.timed(log, "noise pins", ctx.run, "charac_noise", noise_deck(ctx, centre, pump_code, k_fine, k_coarse, k_centre), 10)
+    start = pump_nodeset(ctx.run("charac_noise_pump_op", pump_op_deck(ctx, centre, pump_code), minutes=10))
+    common.timed(log, "noise pins", ctx.run, "charac_noise",
+                 noise_deck(ctx, centre, pump_code, k_fine, k_coarse, k_centre, start), 10)
     f, s_pins, contrib = noise_from_raw(ctx.dir / "charac_noise.raw")
     blocks = split(contrib, pin_block, "the pins' noise")
 

@@ -5,6 +5,8 @@ area (a drawn cell's area is several times its device area: wells, spacing, rout
 blocks with one another, as the README's two-lane slice does for what is shared.
 
     python3 -m beryl.views.devarea div40 pfd refsel        # one line a block: um2 of MOS, R, C and the HBT count
+    python3 -m beryl.views.devarea lane --drawn vco,tune,ctle   # and the part of it inside the drawn cells'
+                                                                # instances, with each one's count
 
 A subcircuit that no file defines, a device of a kind not known here, or a size that can't be read raises
 DevAreaError.
@@ -84,8 +86,10 @@ def subcircuits(texts):
     return out
 
 
-def area(name, subckts, given=None, _depth=0):
-    """The device area of subcircuit name (an Area); given: the instance's parameters ({name: text})."""
+def area(name, subckts, given=None, _depth=0, drawn=None):
+    """The device area of subcircuit name (an Area); given: the instance's parameters ({name: text}).
+    drawn: {cell: [Area, count]} of drawn cells, each instance of which inside name adds its area (times
+    its m) and its count there as well as into the total."""
     if _depth > 20:
         raise DevAreaError(f"subcircuits nest deeper than 20 levels at {name}")
     body = subckts.get(name.lower())
@@ -119,7 +123,13 @@ def area(name, subckts, given=None, _depth=0):
                 total.esd += m
             elif kind in subckts:
                 inner = {k: v for k, v in params.items() if k != "m"}
-                total.add(area(kind, subckts, inner, _depth + 1), m)
+                if drawn is not None and kind in drawn:
+                    part = area(kind, subckts, inner, _depth + 1)
+                    drawn[kind][0].add(part, m)
+                    drawn[kind][1] += m
+                    total.add(part, m)
+                else:
+                    total.add(area(kind, subckts, inner, _depth + 1, drawn), m)
             else:
                 raise DevAreaError(f"{name}: {words[0]} is a {kind}, a device this count does not know")
         except KeyError as error:
@@ -130,16 +140,34 @@ def area(name, subckts, given=None, _depth=0):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the device area of blocks, from circuits/")
     ap.add_argument("cells", nargs="+")
+    ap.add_argument("--drawn", default="", help="drawn cells, comma-separated: the part of each block in their instances")
     args = ap.parse_args(argv)
+    names = [n.strip().lower() for n in args.drawn.split(",") if n.strip()]
     try:
         subckts = subcircuits(p.read_text() for p in sorted(CIRCUITS.glob("*.spice")))
-        rows = [(c, area(c, subckts)) for c in args.cells]
+        unknown = [n for n in names if n not in subckts]
+        if unknown:
+            raise DevAreaError(f"no subcircuit {', '.join(map(repr, unknown))} in the netlists read")
+        rows = []
+        for c in args.cells:
+            drawn = {n: [Area(), 0.0] for n in names} if names else None
+            rows.append((c, area(c, subckts, drawn=drawn), drawn))
     except DevAreaError as error:
         print(f"devarea: {error}", file=sys.stderr)
         return 1
-    for cell, a in rows:
+    for cell, a, drawn in rows:
         print(f"{cell}: MOS {a.mos_um2:.1f} um2, R {a.res_um2:.1f} um2, C {a.cap_um2:.1f} um2, "
               f"total {a.total_um2:.1f} um2, {a.hbt:g} HBT emitters, {a.esd:g} ESD diodes")
+        if drawn is None:
+            continue
+        inside = Area()
+        for name in names:
+            part, count = drawn[name]
+            inside.add(part)
+            print(f"  {name}: {count:g} in {cell}, devices {part.total_um2:.1f} um2 in all, {part.hbt:g} HBT emitters")
+        share = 100 * inside.total_um2 / a.total_um2 if a.total_um2 else 0.0
+        print(f"  in the drawn cells: {inside.total_um2:.1f} um2 of {a.total_um2:.1f} um2 ({share:.1f} %), "
+              f"{inside.hbt:g} of {a.hbt:g} HBT emitters")
     return 0
 
 

@@ -3,11 +3,12 @@ README and the datasheet, so that both say what the run said.
 
     python3 -m beryl.views.tables --run "TEXT" --lane build/signoff/lane/spec/values.csv \\
         --vco build/signoff/vco/spec/values.csv [--datapath build/signoff/datapath/spec/values.csv]
-        [--lanes2 build/signoff/lanes2/spec/values.csv] [--write README.md docs/datasheet.md]
+        [--loop build/signoff/loop/spec/values.csv] [--lanes2 build/signoff/lanes2/spec/values.csv]
+        [--write README.md docs/datasheet.md]
     python3 -m beryl.views.tables --against README.md --corner tt --lane build/signoff/lane-tt/spec/values.csv
 
 Each [[spec]] row and [[goal]] of the locked limits (signoff/lane.limits.toml, signoff/vco.limits.toml,
-signoff/datapath.limits.toml, signoff/lanes2.limits.toml)
+signoff/datapath.limits.toml, signoff/loop.limits.toml, signoff/lanes2.limits.toml)
 gets a line: its limit, its figure at tt, slow and fast (or each sample), whether it is met (bold),
 where the figure comes from, and the bench that printed it. A goal's value is computed from the rows'
 figures as the limits' formula says (max / min of the named rows). With --write, the table replaces
@@ -32,12 +33,17 @@ BEGIN, END = "<!-- spec table: begin -->", "<!-- spec table: end -->"
 CORNERS = ("tt", "slow", "fast")
 
 # Where each bench's figures come from: T transistors (schematic, with junction areas and estimated wire
-# loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their extraction within it,
-# M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb
-# against the model. The datapath configuration's benches (ctle, latch, xor, clkbuf) hold drawn cells only.
-SOURCE = {"lane": "T, X", "vco": "T, X", "model": "M (on T, X)", "term": "T", "pad": "T", "logic": "L",
+# loads), X the drawn cells as their extraction within it (DRAWN_LANE in the lane's and the two-lane slice's
+# benches; all eleven, DRAWN_LANE and DRAWN_LOOP, in signoff/loop.toml's), M the link model on parameters from
+# transistor block simulations at that corner, L the RTL under cocotb against the model. The datapath
+# configuration's benches (ctle, latch, xor, clkbuf) and the loop configuration's (cp, lpf, dac, sa, ctle) hold
+# drawn cells only; the loop's term bench the drawn term and sa_comp with the bias schematic around them.
+DRAWN_LANE = "vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac"
+DRAWN_LOOP = "cp, term, sa_comp"
+SOURCE = {"lane": "T, X", "vco": "T, X", "model": "M (on T, X)", "term": "T", "pad": "T, X", "logic": "L",
           "flow": "flow", "idle": "T, X", "lane_half": "T, X", "detector": "T, X", "clock": "T, X",
           "ctle": "X", "latch": "X", "xor": "X", "clkbuf": "X", "lanes2": "T, X"}
+SOURCE_LOOP = {"term": "X (bias: T)"}          # signoff/loop.toml's benches: X unless named here
 SOURCE_ROW = {"model_eye_agreement": "M against T, X", "lanes2_training": "L"}
 
 
@@ -115,7 +121,9 @@ def goal_value(goal, values):
     return max(got) / min(got)
 
 
-def source(spec, bench, extracted):
+def source(spec, bench, extracted, config=None):
+    if config == "loop":
+        return SOURCE_LOOP.get(bench, "X")
     text = SOURCE_ROW.get(spec["name"], SOURCE.get(bench, bench))
     return text if extracted else text.replace(", X", "")
 
@@ -167,7 +175,7 @@ def table(limits_and_values, extracted=True):
                 row = ["no sample gave a value" if spec.get("samples") else "not measured", "", ""]
             name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
             lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | " + " | ".join(row)
-                         + f" | {source(spec, bench, extracted)} | {bench} |")
+                         + f" | {source(spec, bench, extracted, _name)} | {bench} |")
         for goal in limits.get("goal", []):
             value = goal_value(goal, values)
             text = "not measured" if value is None else fmt(value)
@@ -253,6 +261,7 @@ def main(argv=None):
     ap.add_argument("--lane", required=True, help="spec/values.csv of signoff run signoff/lane.toml")
     ap.add_argument("--vco", help="spec/values.csv of signoff run signoff/vco.toml")
     ap.add_argument("--datapath", help="spec/values.csv of signoff run signoff/datapath.toml")
+    ap.add_argument("--loop", help="spec/values.csv of signoff run signoff/loop.toml")
     ap.add_argument("--lanes2", help="spec/values.csv of signoff run signoff/lanes2.toml")
     ap.add_argument("--write", nargs="*", default=[])
     ap.add_argument("--schematic-vco", action="store_true",
@@ -281,11 +290,13 @@ def main(argv=None):
             parts.append((read_limits(ROOT / "signoff/vco.limits.toml"), read_values(args.vco), "vco"))
         if args.datapath:
             parts.append((read_limits(ROOT / "signoff/datapath.limits.toml"), read_values(args.datapath), "datapath"))
+        if args.loop:
+            parts.append((read_limits(ROOT / "signoff/loop.limits.toml"), read_values(args.loop), "loop"))
         if args.lanes2:
             parts.append((read_limits(ROOT / "signoff/lanes2.limits.toml"), read_values(args.lanes2), "lanes2"))
         block = "\n".join([f"Figures of {args.run}. Bold: met at every corner or sample shown. Source: T transistors "
-                           "(schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, "
-                           "ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block "
+                           "(schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance "
+                           f"extraction ({DRAWN_LANE} in the lane's benches, and {DRAWN_LOOP} too in the loop's), M the link model on parameters from transistor block "
                            "simulations at that corner, L the RTL under cocotb against the model.", ""]
                           + table(parts, extracted=not args.schematic_vco))
         for path in args.write:

@@ -27,7 +27,8 @@ term benches' logs at tt):
   detector's: i / Icp = (pd_k - Idn / Iup) x (DN duty, about 0.5) at the eye centre, so lock_ui =
   -i / (Icp kpd): +0.010 tt, -0.053 slow, +0.019 fast. half speed: not measured; stated equal to
   full rate.
-- extra: sa_tcq_s (sa_comp bench, rising), pfd_reset_s (pfd bench).
+- extra: sa_tcq_s (sa_comp bench, rising, with its second comparator's input at +-5 mV: the deck runs it at
+  +-20 mV since 2026-12-24, 1.05 ns at tt, so these are the slower, small-input figures), pfd_reset_s (pfd bench).
 
 Off-nominal sets, each the tt set with one change, named by what it states:
 - logic_cal_above: r_ext = 300 ohm, below the replica at every code (cmp = 1 at every code).

@@ -10,9 +10,11 @@ at 125 MHz. The HBT data path runs at 2.5 V (vcc), the CMOS at 1.2 V (vdd). The 
 (rtl/) calibrates the termination, centres the VCO from its frequency detector, hands the loop over to
 the phase detector, sets the pump current per mode, checks PRBS7 and holds idle and wake.
 
-Every block of the data path and the clock recovery is transistors; six leaf cells (vco, tune, ctle,
-cml_latch, cml_xor, clkbuf) are drawn in Magic, DRC-clean and LVS-matched, and every bench that holds them
-simulates their extraction ([The drawn cells](docs/drawn-cells.md)). The lane trains itself: the logic runs
+Every block of the data path and the clock recovery is transistors; eleven leaf cells (vco, tune, ctle,
+cml_latch, cml_xor, clkbuf, and the loop's and the termination's cp, lpf, centre_dac, term and sa_comp) are
+drawn in Magic, DRC-clean and LVS-matched. The lane simulates eight of them as their extraction; cp, term
+and sa_comp are signed off on their own rows on their extraction, and the lane still holds their schematics
+(on the drawn pump the detector's lock point moved: signoff/pending; [The drawn cells](docs/drawn-cells.md)). The lane trains itself: the logic runs
 on the link model at each corner, and the transistor lane then carries PRBS7 through pads and channel at tt,
 slow and fast with the codes the logic found ([How the lane trains](docs/training.md)). The two-lane slice
 (circuits/lanes2.spice, signoff/lanes2.toml) shares one reference loop between two lanes ([The two-lane
@@ -110,14 +112,58 @@ the worst path, docs/failures/logic-prbs-sum-stage-slack.md). The model's rows a
 agree with its block simulations at every corner). The stretch rows missed, the half-speed rows and
 what the short PRBS runs and the model's estimates prove: [The results table: notes](docs/results.md).
 
+## The drawn cells
+
+Eleven leaf cells are drawn in Magic, one short script a cell on layout/prims.tcl (`make layout`), DRC 0 in
+the kit's deck and LVS-matched in signoff/vco.toml, signoff/datapath.toml and signoff/loop.toml; each
+configuration's benches simulate the capacitance extraction of the cells it gives layouts: all eleven in
+the three configurations of drawn cells, all but cp, term and sa_comp in the lane's
+([The drawn cells](docs/drawn-cells.md)).
+Areas are signoff's; the wiring is each extraction's capacitance in all (2026-12-21 and 2026-12-24).
+
+| Cell | Size (um) | Area (um^2) | Extracted wiring (fF) | Floorplan |
+|---|---|---|---|---|
+| vco (docs/layout-vco.png) | 173 x 197 | 34071 | 3970 | stage B the mirror image of stage A; mirror units interleaved A B B A |
+| tune (docs/layout-tune.png) | 392 x 97.5 | 38285 | 1951 | each core's sinks and pairs interleaved 0110 / 1001 |
+| ctle (docs/layout-ctle.png) | 60.8 x 43.4 | 2639 | 120.4 | mirror-symmetric about its axis |
+| cml_latch (docs/layout-cml_latch.png) | 63.2 x 15.5 | 978 | 53.8 | pairs point-symmetric in one row |
+| cml_xor (docs/layout-cml_xor.png) | 63.2 x 24.8 | 1566 | 72.3 | yp the mirror of yn |
+| clkbuf (docs/layout-clkbuf.png) | 21.6 x 51.6 | 1114 | 69.2 | Q half the mirror of the I half |
+| cp (docs/layout-cp.png) | 74.8 x 147.9 | 11088 | 774 | UP and DN tails common-centroid (A2 B2 B2 A1 A0 B0 B0 A0 A2 B1 B2 A2) |
+| lpf (docs/layout-lpf.png) | 17.2 x 21.0 | 365 | 7.3 | the resistor's vctl end under the capacitor's corner |
+| centre_dac (docs/layout-centre_dac.png) | 470.7 x 80.5 | 37891 | 2660 | the bits' columns about the array's axis, dummies at both ends |
+| term (docs/layout-term.png) | 98.8 x 44.5 | 4392 | 297 | the two legs mirror images about the pads' axis |
+| sa_comp (docs/layout-sa_comp.png) | 32.0 x 37.4 | 1198 | 115 | the input pair interdigitated over two rows, one centroid |
+
+What the layout moved, each loop block alone (signoff/loop.toml's benches, benches/datapath.py and
+benches/term.py), tt / slow / fast: the schematic with its former in-cell wire estimates (the same benches
+outside signoff on circuits/ at ac71a8d, 2026-12-24) against the extraction (`signoff sim signoff/loop.toml`,
+2026-12-24; the README's results table is CI's whole run):
+
+| Row (limit) | schematic, estimates | extracted |
+|---|---|---|
+| cp.updn_mismatch_pct (at most 3 %) | 0.563 / 1.028 / 1.315 | 0.563 / 1.028 / 1.315 |
+| lpf.pole_mhz, with the pump and tune on it (at least 50 MHz) | 80.3 / 68.1 / 94.8 | 72.0 / 61.4 / 84.4 |
+| term.rdiff_ohm at its own calibration code (95 to 105 ohm) | 99.46 / 99.57 / 99.66 (codes 15 / 27 / 4) | 98.47 / 98.69 / 99.65 (codes 16 / 28 / 4) |
+| sa.offset_mv, nominal devices | 0.002 / 0.004 / 0.002 | -2.80 / -3.59 / -2.60 |
+| dac.step_min_lsb, nominal devices (at least 0.5 on every seed) | 1.000 / 1.000 / 1.000 | 1.000 / 1.000 / 1.000 |
+| ctle.gain_5g_db (at least 10 dB) | 11.99 / 11.25 / 11.72 | 12.00 / 11.21 / 11.78 |
+
+Under mismatch (30 fixed seeds at tt on the extractions, each drawn unit its own instance with its own
+draws): the DAC's smallest step 0.332 to 0.969 LSB, every seed monotonic but five below the row's 0.5 LSB
+(dac_monotonic_mismatch, on signoff/pending: docs/failures/centre_dac-monotonic-mismatch.md); the
+comparator's offset three sigma about its mean 4.59 mV (stretch, at most 10), its mean -2.81 mV, which
+is the drawing's own (docs/failures/sa_comp-layout-systematic-offset.md).
+
 ## Sign-off
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). It judges what the project
-builds, signoff/lane.toml, vco.toml, datapath.toml and lanes2.toml ([Where things
+builds, signoff/lane.toml, vco.toml, datapath.toml, loop.toml and lanes2.toml ([Where things
 are](docs/directories.md) says what each holds), which include the specification's locked limits (signoff/*.limits.toml, unchanged copies of
 ../shared/lock). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is on the list of open items, signoff/pending, which CI prints: the loop's and the
-termination's cells drawn, and the link model's jitter tolerance.
+everything that failed is on the list of open items, signoff/pending, which CI prints: the centring DAC's
+smallest step under mismatch (signoff/loop.toml's row dac_monotonic_mismatch, 0.332 LSB at worst of 30 seeds
+against 0.5), and the link model's jitter tolerance.
 
 ## Two commands, on a fresh machine
 
@@ -133,8 +179,8 @@ termination's cells drawn, and the link model's jitter tolerance.
 bench's wall time 1846 s, 1902 s of ngspice CPU). It prints the lane bench's figures (prbs_errors 0,
 bits_compared 279, eye_error_pct 1.809, energy_pj_bit 14.499, sampling_phase_ui 0.0609, phase_error_ui
 -0.0149: each the same as CI's run at 2b796bc), signoff sim's rows (called "on the schematic", after "Not a
-sign-off. Schematic of pad_esd, term, ... and 6 more", the eleven cells with no layout; its cells.spice holds
-the six drawn ones as extracted), then each of the table's lane rows at tt from
+sign-off. Schematic of ...", which names the cells with no layout there (ten now); its cells.spice holds
+the eight the lane takes drawn as extracted; the run quoted here is from before the loop's cells were drawn), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
 once, eight cores). `make test` is what CI runs (67 min in its last run, at 8e92f2a: [CI's wall

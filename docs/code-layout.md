@@ -19,20 +19,20 @@ the lane is also in the whole-lane benches (benches/model.py --lane, benches/idl
 | block | SPICE | schematic | layout | block deck | signoff benches | link-model characterisation |
 |---|---|---|---|---|---|---|
 | pad_esd | circuits/pad_esd.spice | xschem/pad_esd.sch | | | benches/pad.py | beryl/charac/pulse.py (the chain) |
-| term | circuits/term.spice | xschem/term.sch | layout/term.tcl | | benches/term.py, benches/pad.py | beryl/charac/term.py, termsearch.py, termcal.py |
+| term | circuits/term.spice | xschem/term.sch | layout/term.tcl | | benches/term.py (lane and loop), benches/pad.py | beryl/charac/term.py, termsearch.py, termcal.py |
 | term_cal | circuits/term_cal.spice | | | | benches/term.py | beryl/charac/term.py, termsearch.py |
-| sa_comp | circuits/sa_comp.spice | xschem/sa_comp.sch | layout/sa_comp.tcl | benches/sa_comp.sp | benches/term.py | (in term_cal: beryl/charac/term.py) |
+| sa_comp | circuits/sa_comp.spice | xschem/sa_comp.sch | layout/sa_comp.tcl | benches/sa_comp.sp | benches/datapath.py sa, benches/term.py | (in term_cal: beryl/charac/term.py) |
 | bias | circuits/bias.spice | xschem/bias.sch | | benches/bias.sp | benches/term.py, benches/vco.py | (in every deck) |
 | ctle | circuits/ctle.spice | xschem/ctle.sch | layout/ctle.tcl | benches/ctle.sp | benches/datapath.py ctle, benches/ctle_eye.py | beryl/charac/pulse.py (the chain) |
 | cml_latch | circuits/cml_latch.spice | xschem/cml_latch.sch | layout/cml_latch.tcl | benches/cml_latch.sp | benches/datapath.py latch | (in hogge_pd: beryl/charac/detector.py) |
 | cml_latch_lp | circuits/cml_latch_lp.spice | xschem/cml_latch_lp.sch | | benches/cml_latch_lp.sp | | (in demux14) |
 | cml_xor | circuits/cml_xor.spice | xschem/cml_xor.sch | layout/cml_xor.tcl | benches/cml_xor.sp | benches/datapath.py xor | (in hogge_pd: beryl/charac/detector.py) |
 | hogge_pd | circuits/hogge_pd.spice | | | benches/hogge_pd.sp | benches/detector.py | beryl/charac/detector.py (with cp) |
-| cp | circuits/cp.spice | xschem/cp.sch, cp_ea.sch | layout/cp.tcl (cp_ea drawn flat in it) | benches/cp.sp | benches/loop_check.py | beryl/charac/cp.py |
-| lpf | circuits/lpf.spice | xschem/lpf.sch | layout/lpf.tcl | benches/lpf.sp | benches/loop_check.py | beryl/charac/lpf.py |
+| cp | circuits/cp.spice | xschem/cp.sch, cp_ea.sch | layout/cp.tcl (cp_ea drawn flat in it) | benches/cp.sp | benches/datapath.py cp, benches/loop_check.py | beryl/charac/cp.py |
+| lpf | circuits/lpf.spice | xschem/lpf.sch | layout/lpf.tcl | benches/lpf.sp | benches/datapath.py lpf, benches/loop_check.py | beryl/charac/lpf.py |
 | tune | circuits/tune.spice | xschem/tune.sch | layout/tune.tcl | benches/tune.sp | benches/vco.py, benches/loop_check.py | beryl/charac/tune.py; with the VCO: vcosearch.py |
 | vco | circuits/vco.spice | xschem/vco.sch, vco_stage.sch | layout/vco.tcl | | benches/vco.py, benches/clock.py | beryl/charac/vco.py, vcosearch.py, vconoise.py |
-| centre_dac | circuits/centre_dac.spice | xschem/centre_dac.sch, centre_dac_bit.sch | layout/centre_dac.tcl | benches/centre_dac.sp | benches/vco.py | (with the VCO: beryl/charac/vcosearch.py) |
+| centre_dac | circuits/centre_dac.spice | xschem/centre_dac.sch, centre_dac_bit.sch | layout/centre_dac.tcl (its bits drawn flat) | benches/centre_dac.sp, dac_steps.sp | benches/datapath.py dac, benches/vco.py | (with the VCO: beryl/charac/vcosearch.py) |
 | clkbuf | circuits/clkbuf.spice | xschem/clkbuf.sch | layout/clkbuf.tcl | benches/clkbuf.sp | benches/datapath.py clkbuf, benches/clock.py | (the VCO's load: beryl/charac/vcosearch.py) |
 | ckhalf | circuits/ckhalf.spice | | | benches/ckhalf.sp | | |
 | div2 | circuits/div2.spice | | | benches/div2.sp | | |

@@ -2,8 +2,9 @@
 
 beryl-lock is a 10 Gb/s NRZ receiver slice with its own clock and data recovery, in IHP SG13G2 (the open
 kit ihp-sg13g2), for short links between accelerators over a board trace or a short twinax cable. It is a
-design on transistors at schematic level, with six leaf cells drawn (the VCO ring, its tuning block, the
-CTLE, the CML latch, the XOR and the clock buffer) and simulated as their extraction; it
+design on transistors at schematic level, with eleven leaf cells drawn (the VCO ring, its tuning block, the
+CTLE, the CML latch, the XOR, the clock buffer, the charge pump, the loop-filter node, the centring DAC, the
+termination and the StrongARM comparator), the lane simulating all but the last three as their extraction; it
 is not fabricated, and every figure below is from simulation: transistors in ngspice, the link model in
 Python, or the logic in Icarus Verilog. No compliance with any standard is claimed; the channel is the
 project's own model (docs/channel-loss.png).
@@ -208,22 +209,35 @@ cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up cal
 ## Drawn cells
 
 Drawn in Magic (layout/), DRC 0 in the kit's deck and LVS-matched; every bench that holds them simulates
-their capacitance extraction. Areas and wiring are signoff's figures (CELL.area_um2, CELL.wiring_fF: the
-extraction's capacitance in all); the rows on each block alone are signoff/datapath.toml's (the table
-above). The ports lie on the nets' own metal inside each cell (no top level is drawn).
+their capacitance extraction. Areas are signoff's figures (CELL.area_um2); the wiring is the extraction's
+capacitance in all (CELL.wiring_fF for the first six; for the last five the sum of the C elements of
+signoff's extracted netlists, 2026-12-24); the rows on each block alone are signoff/datapath.toml's and
+signoff/loop.toml's (the table above). The ports lie on the nets' own metal inside each cell (no top level
+is drawn). Devices: each cell's device area from its schematic (`python3 -m beryl.views.devarea lane
+--drawn vco,tune,ctle,cml_latch,cml_xor,clkbuf,cp,lpf,centre_dac,term,sa_comp`, 2026-12-24: MOS gate, resistor
+and MIM areas, w l m, summed over every instance in the lane).
 
-| Cell | Size (um) | Area (um^2) | Extracted wiring (fF) |
-|---|---|---|---|
-| vco | 173 x 197 | 34071 | 3970 |
-| tune | 392 x 97.5 | 38285 | 1951 |
-| ctle | 60.8 x 43.4 | 2639 | 120.4 |
-| cml_latch | 63.2 x 15.5 | 978 | 53.8 |
-| cml_xor | 63.2 x 24.8 | 1566 | 72.3 |
-| clkbuf | 21.6 x 51.6 | 1114 | 69.2 |
+| Cell | Size (um) | Area (um^2) | Extracted wiring (fF) | In the lane | Device area in the lane (um^2) |
+|---|---|---|---|---|---|
+| vco | 173 x 197 | 34071 | 3970 | 1 | 7964 |
+| tune | 392 x 97.5 | 38285 | 1951 | 1 | 14947 |
+| ctle | 60.8 x 43.4 | 2639 | 120.4 | 1 | 886 |
+| cml_latch | 63.2 x 15.5 | 978 | 53.8 | 11 | 396 |
+| cml_xor | 63.2 x 24.8 | 1566 | 72.3 | 2 | 83 |
+| clkbuf | 21.6 x 51.6 | 1114 | 69.2 | 1 | 46 |
+| cp | 74.8 x 147.9 | 11088 | 774 | 1 | 906 |
+| lpf | 17.2 x 21.0 | 365 | 7.3 | 1 | 269 |
+| centre_dac | 470.7 x 80.5 | 37891 | 2660 | 1 | 8032 |
+| term | 98.8 x 44.5 | 4392 | 297 | 1 | 716 |
+| sa_comp | 32.0 x 37.4 | 1198 | 115 | 1 | 77 |
 
-The drawn cells' area is 78653 um^2. The lane holds more cml_latch and cml_xor instances than drawn once
-(in hogge_pd, div2, div40 and demux14), and no top level is drawn, so the lane's area is not given; the
-wire loads between blocks stay estimates (docs/drawn-cells.md, "The drawn data path").
+The drawn cells' area is 133 587 um^2 (each drawn once). Their instances hold 34 321 um^2 of the lane's
+103 649 um^2 of device area (33.1 %) and 286 of its 944 HBT emitters; the rest is in the blocks still
+drawn only as schematics, mostly bias (26 997 um^2, nearly all its MIM filter capacitors), the rail
+switches' decoupling (railsw, 5003 um^2 each) and the dividers and demultiplexers' HBTs. The lane holds
+more cml_latch and cml_xor instances than drawn once (in hogge_pd, div2, div40 and demux14), and no top
+level is drawn, so the lane's area is not given; the wire loads between blocks stay estimates
+(docs/drawn-cells.md, "The drawn data path").
 
 ## Power by block
 

@@ -1,9 +1,11 @@
 # The drawn cells
 
-Six leaf cells are drawn in Magic (layout/), DRC-clean in the kit's deck and LVS-matched: the VCO ring (vco)
-and its tuning block with both V-to-I converters (tune), and the data path's high-speed cells, the CTLE
+Eleven leaf cells are drawn in Magic (layout/), DRC-clean in the kit's deck and LVS-matched: the VCO ring (vco)
+and its tuning block with both V-to-I converters (tune), the data path's high-speed cells, the CTLE
 (ctle), the CML latch (cml_latch) of which the detector, dividers and demultiplexers are built, the Gilbert
-XOR (cml_xor) and the clock buffer (clkbuf). Every bench that holds them simulates their capacitance
+XOR (cml_xor) and the clock buffer (clkbuf), and the loop's and the termination's cells, the charge pump
+(cp), the loop-filter node (lpf), the centring DAC (centre_dac), the trimmed termination (term) and the
+StrongARM comparator of its calibration (sa_comp). Every bench that holds them simulates their capacitance
 extraction; the other blocks, and the wires between blocks, are schematics with junction areas and estimated
 wire loads. This page holds their drawing, DRC, LVS and extraction, and the lane on the extraction. The whole
 CI run's figures are the README's results table; each figure here names the run that made it.
@@ -181,10 +183,87 @@ samplers' faster outputs put the lock point 0.012 / 0.023 / 0.013 UI after their
 to 0.062 UI before it at tt and slow), and the wake row follows the margin back inside 2 us. The
 samplers' extra tail costs 0.10 pJ/bit at tt.
 
+## The drawn loop and termination
+
+    make layout   # also build/layout/cp.gds, lpf.gds, centre_dac.gds, term.gds, sa_comp.gds and their PNGs
+    signoff run signoff/loop.toml   # their DRC, LVS, extraction and the rows on each block alone
+
+The five cells whose matching and parasitics set the loop's lock point and the termination's accuracy are
+drawn the same way (layout/cp.tcl, lpf.tcl, centre_dac.tcl, term.tcl, sa_comp.tcl, each with its floorplan
+and reasons in its header, on layout/prims.tcl's primitives; cp_ea drawn flat in cp, centre_dac_bit's nine
+instances flat in centre_dac): the pump's UP and DN tail units in one common-centroid run (A2 B2 B2 A1 A0
+B0 B0 A0 A2 B1 B2 A2, the digit each unit's code line); the DAC's bit columns placed about the array's
+axis, each column its own mirror, a dummy column at each end and a dummy row of poly beyond the first and
+last rows; the termination's inp and inn legs mirror images about the pads' axis, device for device and
+wire for wire, with vcm on the axis; the comparator's input pair interdigitated over two rows (A B B A A
+B B A over B A A B B A A B), one centroid, and its latch halves mirror images about the cell's axis. The
+four schematics with in-cell wire estimates (cp, lpf, term, sa_comp) lost them (an ideal capacitor has no
+drawn counterpart, and LVS refuses it); the extraction gives that capacitance now. signoff/loop.toml (kind
+analog) includes the locked signoff/loop.limits.toml and holds the five cells' DRC (0 in the kit's deck),
+LVS (cp 96 devices and 10 ports, lpf 2 and 3, centre_dac 52 and 12, term 32 and 10, sa_comp 23 and 7, each
+matched) and extraction, with tune, ctle and cml_latch, the cells of the benches' loads; its benches are
+benches/datapath.py's cp, lpf, dac and sa blocks and ctle, and benches/term.py with the bias block (not
+drawn) as its surroundings. Its planted faults: tests/faults/term_vcm_strap_open.patch leaves the vcm strap across the
+pads' axis out of term.tcl, which LVS catches; tests/faults/term_legs_long.patch draws the fixed legs'
+strips twice as long, which the calibrated termination row on the extraction catches (168.5 ohm at tt on a
+patched copy). signoff/lane.toml and signoff/lanes2.toml give lpf and centre_dac their layouts, so the lane,
+the model's block simulations and every bench that holds them simulate those two extractions; cp, term and
+sa_comp stay schematics there (below, "The lane on the loop's extraction").
+
+Extracted wire on the nets that matter (signoff's extracted netlists, 2026-12-24, each net's capacitance in
+all), against the former estimates: cp vctl 40.7 fF (4), pg 59.1 (3), r 54.8 (3), dum 46.4 (3), ta 27.3
+and tb 25.3 (1 each), gd 29.2; lpf vctl 4.7 (2); centre_dac icentre 416, its sources' gate node pgf 888
+(on 8.4 pF of filter capacitor), pg 205; term vcm 97.9 (5), inp 18.0 and inn 17.8 (none: the lane adds the
+pads' wire), the gate lines g0 to g4 4.9 to 14.1 (10 each); sa_comp ln 10.2 and lp 10.4 (2 each), outn 9.7
+and outp 9.9 (5 each), dip 17.4 and din 17.5, inp 22.7 and inn 22.5 (none).
+
+What it moved, each block alone (the README's table "What the layout moved" has the figures at every
+corner): the pump's DC mismatch not at all; the loop node's pole by about -10 % (72.0 against 80.3 MHz at tt:
+the pump's and tune's extracted wiring on vctl, still 1.4 times the row's 50 MHz at slow); the termination by
+-1 ohm at tt and slow, through its calibration, which lands one code higher there (16 against 15, 28
+against 27). That code shift is the drawn comparator's: with nominal devices its extraction has an input
+offset of -2.80 / -3.59 / -2.60 mV at tt / slow / fast where the schematic's is 0.002 mV (its latch halves'
+wiring is not exactly symmetric: ln and lp differ by 0.2 fF, ln couples 0.29 fF to outn and lp 0.02 fF to
+outp; docs/failures/sa_comp-layout-systematic-offset.md), and an offset is a shift of the replica's
+comparison point. The termination row keeps 3.5 ohm at its worst.
+
+The two matching rows, 30 fixed seeds at tt (`signoff sim signoff/loop.toml dac sa --corner tt --samples
+30`, 2026-12-24). Both benches take signoff's netlist as given, each drawn unit its own instance: the kit
+draws a MOS instance's width and length mismatch once whatever its m, so the merged netlist that the other
+benches simulate (beryl.kit.merge_parallel) gave the DAC's 256-unit MSB one unit's width draw, and the
+first run on it had the DAC non-monotonic on 17 seeds (docs/failures/centre_dac-mismatch-merged-units.md).
+The DAC's bench reads its nine carries (benches/dac_steps.sp; a binary DAC's steps are those nine values,
+and the sweep of all 512 codes gave the same 0.464237 LSB on seed 1): the smallest step 0.332 to 0.969 LSB,
+mean 0.715, sigma 0.184, every seed monotonic, five seeds below the row's 0.5 LSB (seeds 1, 6, 8, 19, 22;
+the carries into bits 7 and 8). The row dac_monotonic_mismatch is not met and is on signoff/pending: the
+units (w 0.3, l 8 um) match too coarsely for a 256-unit binary carry (docs/failures/centre_dac-monotonic-
+mismatch.md, with the segmented or larger-unit redesign that would hold it). The comparator's offset: mean
+-2.81 mV (the drawing's systematic offset above), sigma 1.53 mV, three sigma about the mean 4.59 mV
+against the stretch row's 10 mV; its deck's second comparator now sees +-20 mV (at +-5 mV two seeds never
+toggled it and stopped the run).
+
+### The lane on the loop's extraction
+
+With all five loop and termination cells given their layouts in signoff/lane.toml, the transistor lane
+carried PRBS7 as before (`signoff sim signoff/lane.toml lane`, 2026-12-24: 0 errors in 263 bits at fast, 273
+at slow, 13.35 and 8.616 pJ/bit, the same as CI's run at 6113f50), but the model bench's block simulations
+moved the rows that rest on the detector's lock point (`signoff sim signoff/lane.toml model`, each corner,
+2026-12-24, its figures from `python3 -m beryl.model` on the runs' parameter sets): timing_margin 0.1724 /
+0.1899 / 0.1899 UI against the row's 0.2 (0.2023 / 0.2223 / 0.2062 before), jtf_bw_full at slow 12.31 MHz
+against 12, wake_time at the model's 20 us horizon. The lock point moved 0.021 to 0.035 UI later and the
+detector's gain rose 4 to 6 %: the drawn pump's switched nodes carry 25 to 60 fF where the schematic had 1 to
+4 (docs/failures/cp-extracted-lock-point.md). So in this revision the lane takes the drawn lpf and
+centre_dac as their extractions and the pump, the termination and the comparator as their schematics; the
+five cells' own rows are signoff/loop.toml's on the extraction, and the pump's redraw is on signoff/pending.
+The model bench on that arrangement (the same runs, 2026-12-24) gave timing_margin 0.2081 / 0.2241 / 0.2060
+UI, jtf_bw_full 9.83 / 11.45 / 11.11 MHz and wake_time 0.416 / 0.176 / 0.488 us; the README's results table is
+CI's whole run on it.
+
 What stays estimated: the wire loads between blocks (cparasitic at 0.1 fF/um on lengths estimated from
 the floorplan) in circuits/lane.spice (39) and in the hand-written levels above the leaf cells, hogge_pd
 (23), div2 (8), div40 (8), demux14 (28), ckhalf (26) and term_cal (9), until a top level is drawn; the
 devices of those levels themselves (hogge_pd's sampling latches hogge_pd_latch, cml_latch's topology at
 2.5 times its tail, and its level shifters; the dividers' reset switches), which are schematics with their
-own estimates; and the leaf cells not drawn (pad_esd, term, sa_comp, bias, cp, lpf, centre_dac,
-cml2cmos, demux15, pfd, railsw), schematics with junction areas and their estimated wire loads.
+own estimates; the leaf cells not drawn (pad_esd, bias, cml_latch_lp, cml2cmos, demux15, pfd, railsw), schematics with
+junction areas and their estimated wire loads; and in the lane, cp, term and sa_comp, drawn but simulated
+there as their schematics (which carry no in-cell wire estimates now).
