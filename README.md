@@ -99,6 +99,15 @@ Figures of CI's run at 6113f50 (.ci/run on a clean clone, 2026-12-23, 4589 s; ev
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
+CI's run at c8ea5c8 (`.ci/run` on a clean clone, 2026-12-24: signoff/loop.toml and the lpf and centre_dac
+extractions in the lane) gave, as far as it had run when this was written: the lane 0 errors in 283 / 273 /
+263 bits at tt / slow / fast (10.661 / 8.615 / 13.345 pJ/bit), mismatch sample 2 0 errors in 283 bits and
+samples 1 and 3 stopped in the lane's start (signoff/pending); the two-lane slice 0 errors in 280 bits a lane,
+10.919 pJ/bit, SIGNOFF PASS; signoff/loop.toml SIGNOFF OPEN (5 of 6 rows, its two faults caught: the table
+"What the layout moved" below); vco.toml and datapath.toml SIGNOFF PASS; pytest 859 passed, 1 xfailed. The
+model bench's figures from the same circuits (`signoff sim`, 2026-12-24): timing_margin 0.2081 / 0.2241 /
+0.2060 UI, jtf_bw_full 9.83 / 11.45 / 11.11 MHz.
+
 That table is CI's run at 6113f50 (`.ci/run` on a clean clone, 2026-12-23, 4589 s, with drawing work beside
 it on the machine): every configuration SIGNOFF PASS, every binding row met at every corner and sample, every
 planted fault caught. Against CI's run at 30de6da: ckhalf on a rail switch of its own, off in idle, so
