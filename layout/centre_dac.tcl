@@ -25,7 +25,8 @@
 #               the vdd bus), drains on another (south to the column's bus), gates on a Metal3 line at
 #               the column's centre (north to pgf; xmd's south to pg with its drains). Columns west of
 #               the axis have the drain line east, columns east of it west: the array is its own mirror.
-#               One row pitch beyond row 0 and row 15, a dummy row of poly alone over every column.
+#               One row pitch beyond row 0 and row 15, a dummy row of poly alone over every column,
+#               each piece tied to vdd by a poly contact and Metal1 to the well tie beside it.
 #  y 19.4-25.7  the buses (Metal3 at 0.7 um): ds_0 (south) to ds_8, then icentre (x 85.2 - 449.0) and,
 #               west of it, pg (xmd's drains and gates)
 #  y 17.9       switch row A: bit 8's xsw (x 92.0 - 223.5) and xsd (226.5 - 358.0)
@@ -78,6 +79,9 @@
 #                                          the configuration's ports (cell area 37891 um2)
 #   and the same in signoff/loop.toml, which holds this cell (signoff run signoff/loop.toml --only
 #   drc,lvs, 2026-12-24): drc PASS, lvs PASS "52 devices and 12 ports match".
+#   Again once the dummy poly was tied to vdd (signoff run signoff/loop.toml --only drc,lvs,pex,
+#   2026-12-24): drc PASS, lvs PASS (52 devices, 12 ports), and the extraction's floating nets down from
+#   100 to 2 (the two rppd bodies); the extracted wiring 2535 fF in all (2660 before).
 
 source [file join [file dirname [info script]] prims.tcl]
 kit centre_dac
@@ -238,10 +242,18 @@ foreach col $cols {
         }
     }
     # the dummy rows: a unit's poly alone, one row pitch beyond row 0 and row 15, so that the end
-    # rows see the poly of the inner ones on both sides (no diffusion: no device)
-    foreach r [list -1 $NR] {
+    # rows see the poly of the inner ones on both sides (no diffusion: no device). Each is tied to vdd:
+    # a poly contact at the column's centre, 0.2 um from its edge on the well tie's side, and Metal1
+    # down (up) to the tie. Left floating, the 98 poly pieces were 98 nets of coupling capacitance
+    # alone in the extraction, and every VCO deck that holds the DAC ran about four times slower
+    # (docs/failures/centre_dac-floating-dummy-poly.md)
+    foreach {r t} [list -1 $yTs $NR $yTn] {
         set y [yrow $r]
         r poly [expr {$x - 4.0}] [expr {$y - 0.425}] [expr {$x + 4.0}] [expr {$y + 0.425}]
+        set s [expr {$t < $y ? -1 : 1}]
+        set yc [expr {$y + $s * 0.2}]
+        sqcut pc $x $yc 0.16
+        r m1 [expr {$x - 0.13}] [expr {min($t, $yc - 0.13)}] [expr {$x + 0.13}] [expr {max($t, $yc + 0.13)}]
     }
     # source line: from the south tie to the vdd bus, Via1 on both ties, Via2 on the bus
     r m2 [expr {$xs - 0.1}] [expr {$yTs - 0.2}] [expr {$xs + 0.1}] [expr {$yV + 0.15}]

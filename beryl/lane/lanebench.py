@@ -51,7 +51,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import lanestart
-from .lanedeck import MAX_STEP_PS, REF_RAIL, RX, UI, deck, initial_conditions, lane_draws, mode, open_loop, prepared
+from .lanedeck import (MAX_STEP_PS, REF_RAIL, RX, UI, deck, initial_conditions, lane_draws, mode, open_loop, prepared,
+                       run_stepped)
 from .phase import PhaseError, data_phase, window_means
 from .words import sample_words
 from ..charac import vcosearch
@@ -285,9 +286,16 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
     info.append(f"pump at the pull-in gear's code {PULL_IN_CODE} until {gear_ns:g} ns (the logic's LOCK state), then "
                 f"the table's code {codes['icp']} (DATA)")
     n_bits = int(round(stop_ns * 1e-9 / m.ui)) + 2
-    text, bits = prepared(ctx, closed, lambda c: deck(ctx, c, n_bits, stop_ns, max_step_ps, tx_delay=start["tx_delay"],
-                                                      lane_mode=m))
-    ctx.run("lane", text, minutes=75 if m.half else 55)
+    made = {}
+
+    def closed_deck(step):
+        made["text"], made["bits"] = prepared(ctx, closed, lambda c: deck(ctx, c, n_bits, stop_ns, step,
+                                                                          tx_delay=start["tx_delay"], lane_mode=m))
+        return made["text"]
+
+    run_stepped(ctx, "lane", closed_deck, minutes=75 if m.half else 55, max_step_ps=max_step_ps)
+    bits = made["bits"]
+    info += getattr(ctx, "lane_step_notes", [])
     plot = lanestart.shifted(ctx.dir / "lane.raw")
     words, times = sample_words(plot, ctx.vdd, m.lock_ns * 1e-9, word_ns=m.word_ns)
     try:

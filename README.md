@@ -140,7 +140,7 @@ Areas are signoff's; the wiring is each extraction's capacitance in all (2026-12
 | clkbuf (docs/layout-clkbuf.png) | 21.6 x 51.6 | 1114 | 69.2 | Q half the mirror of the I half |
 | cp (docs/layout-cp.png) | 74.8 x 147.9 | 11088 | 774 | UP and DN tails common-centroid (A2 B2 B2 A1 A0 B0 B0 A0 A2 B1 B2 A2) |
 | lpf (docs/layout-lpf.png) | 17.2 x 21.0 | 365 | 7.3 | the resistor's vctl end under the capacitor's corner |
-| centre_dac (docs/layout-centre_dac.png) | 470.7 x 80.5 | 37891 | 2660 | the bits' columns about the array's axis, dummies at both ends |
+| centre_dac (docs/layout-centre_dac.png) | 470.7 x 80.5 | 37891 | 2535 | the bits' columns about the array's axis, dummies at both ends |
 | term (docs/layout-term.png) | 98.8 x 44.5 | 4392 | 297 | the two legs mirror images about the pads' axis |
 | sa_comp (docs/layout-sa_comp.png) | 32.0 x 37.4 | 1198 | 115 | the input pair interdigitated over two rows, one centroid |
 

@@ -15,6 +15,16 @@ lane-mismatch-samples-rerolled.md). Not looked at further in this session: wheth
 CTLE is far off its operating point (a large offset that a start transient cannot cross) or the step
 control alone.
 
-Fix: not made (signoff/pending). The samples are the lane's own three; no seed is changed to pass. The
-next step is the first of the two samples' start deck alone at tt with the CTLE's operating point printed,
-and then either the start's transient options or the CTLE's bias.
+Looked at (2026-12-24, scratch runs in /work/runs/i27s): each sample's first open-loop deck, as CI wrote
+it, run alone. Sample 3 stops at 1.0 ns (the end of the supplies' and pins' ramp, a corner of every PWL
+source at once), sample 1 at 2.8 ns (the dividers' reset falling, RSTDIV_NS after the start). The same
+deck with ngspice's iteration limit per time point raised from 10 to 40 (itl4) stops at the same times;
+with the DAC's floating dummy poly tied to vdd (docs/failures/centre_dac-floating-dummy-poly.md) sample
+3 stops at 1.0 ns still; with steps of up to 2 ps instead of 3 both run to the end (6.5 ns, 201 s and 200
+s). So it is the step control at those two breakpoints, not an operating point that the start can't
+reach: the CTLE's outputs and the ring at 2.8 ns were where sample 2's, which ran, had them.
+
+Fix: a lane run that stops with "timestep too small" at 3 ps is run again at 2 ps, and every later run of
+that sample is at 2 ps too, so that the open-loop runs that set the coarse state and the closed loop see the
+same simulated ring (beryl.lane.lanedeck.run_stepped; the bench's summary lists each such run). No seed is
+changed, and the nominal lane at every corner runs at 3 ps as before.
