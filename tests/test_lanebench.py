@@ -145,50 +145,55 @@ def test_the_models_sampling_phase_is_the_lock_point_on_the_bench_axis():
 
 
 class StepCtx:
-    """A context whose ngspice runs stop with 'timestep too small' whenever the deck's step is above
-    `works_at` ps (None: every run fails with the given message)."""
+    """A context whose ngspice runs stop with 'timestep too small' whenever the deck's step (its text) is
+    not one of `works` (None: every run fails with the given message)."""
 
-    def __init__(self, works_at, message="doAnalyses: TRAN:  Timestep too small; time = 2.8e-09, timestep = 3.75e-24"):
-        self.works_at, self.message, self.runs = works_at, message, []
+    def __init__(self, works, message="doAnalyses: TRAN:  Timestep too small; time = 2.8e-09, timestep = 3.75e-24"):
+        self.works, self.message, self.runs = works, message, []
 
     def run(self, name, text, minutes=30):
-        step = int(text)
+        step = float(text)
         self.runs.append((name, step, minutes))
-        if self.works_at is None or step > self.works_at:
+        if self.works is None or step not in self.works:
             raise BenchError(f"ngspice {name} failed (exit 1): [{self.message!r}]")
         return ""
 
 
-def test_a_run_that_stops_on_its_step_runs_again_at_the_fallback_and_the_context_keeps_it():
+def test_a_run_that_stops_on_its_step_goes_to_the_next_and_the_context_keeps_the_one_that_ran():
     from beryl.lane import lanedeck
-    ctx = StepCtx(works_at=2)
-    assert lanedeck.run_stepped(ctx, "lane_open1", str, minutes=20) == 2
-    assert ctx.runs == [("lane_open1", 3, 20), ("lane_open1", 2, 30)]
-    assert ctx.lane_step_ps == 2
+    assert lanedeck.STEPS_PS == (3, 2.5, 2)
+    ctx = StepCtx(works={2.5, 2})
+    assert lanedeck.run_stepped(ctx, "lane_open1", str, minutes=20) == 2.5
+    assert ctx.runs == [("lane_open1", 3, 20), ("lane_open1", 2.5, 24)]
+    assert ctx.lane_step_ps == 2.5
     assert ctx.lane_step_notes == ["lane_open1: ngspice stopped with 'timestep too small' at 2.80 ns of the deck "
-                                   "with steps of up to 3 ps; run again with up to 2 ps, as every run after it"]
-    assert lanedeck.run_stepped(ctx, "lane", str, minutes=55) == 2          # sticky: no 3 ps try
-    assert ctx.runs[-1] == ("lane", 2, 55) and len(ctx.runs) == 3
+                                   "with steps of up to 3 ps; run again with up to 2.5 ps"]
+    assert lanedeck.run_stepped(ctx, "lane_open2", str, minutes=20) == 2.5       # starts from the kept step
+    assert ctx.runs[-1] == ("lane_open2", 2.5, 24) and len(ctx.runs) == 3
+    ctx.works = {2}                                                             # the closed loop: 2.5 stops
+    assert lanedeck.run_stepped(ctx, "lane", str, minutes=55) == 2
+    assert [r[1] for r in ctx.runs[3:]] == [2.5, 3, 2] and ctx.lane_step_ps == 2
+    assert len(ctx.lane_step_notes) == 3
 
 
 def test_a_run_that_works_at_its_step_is_run_once_and_leaves_no_note():
     from beryl.lane import lanedeck
-    ctx = StepCtx(works_at=3)
+    ctx = StepCtx(works={3})
     assert lanedeck.run_stepped(ctx, "lane", str, minutes=55) == 3
-    assert ctx.runs == [("lane", 3, 55)] and not hasattr(ctx, "lane_step_notes")
+    assert ctx.runs == [("lane", 3, 55)] and ctx.lane_step_notes == []
 
 
-def test_another_failure_or_a_failure_at_the_fallback_is_not_retried():
+def test_another_failure_or_the_last_step_s_is_raised():
     from beryl.lane import lanedeck
-    ctx = StepCtx(works_at=None, message="Error: singular matrix")
+    ctx = StepCtx(works=None, message="Error: singular matrix")
     with pytest.raises(BenchError, match="singular"):
         lanedeck.run_stepped(ctx, "lane", str, minutes=55)
     assert len(ctx.runs) == 1
-    ctx = StepCtx(works_at=1)                                              # fails at 3 and at 2 ps
+    ctx = StepCtx(works=set())                                                 # every step stops
     with pytest.raises(BenchError, match="(?i)timestep too small"):
         lanedeck.run_stepped(ctx, "lane", str, minutes=55)
-    assert [r[1] for r in ctx.runs] == [3, 2]
-    ctx = StepCtx(works_at=1)                                              # a deck asked at 2 ps: no retry
+    assert [r[1] for r in ctx.runs] == [3, 2.5, 2]
+    ctx = StepCtx(works=set())                                                 # a deck asked at 2 ps: no other
     with pytest.raises(BenchError):
         lanedeck.run_stepped(ctx, "lane", str, minutes=55, max_step_ps=2)
-    assert len(ctx.runs) == 1
+    assert [r[1] for r in ctx.runs] == [2]

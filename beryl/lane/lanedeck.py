@@ -20,12 +20,14 @@ docs/failures/lane-mismatch-operating-point.md has why). On it, as before:
    trapezoidal rule the fast lane stopped at 0.40 ns ("timestep too small") under either solver.
 3. Largest time step MAX_STEP_PS = 3 ps: with 5 ps or 4 ps the fast lane stopped within its first 0.5 ns
    ("timestep too small"); 3 ps and 2 ps ran. The tolerances are ngspice's defaults. A run that stops
-   with ngspice's "timestep too small" at 3 ps is run once more at FALLBACK_STEP_PS = 2 ps (run_stepped),
-   and from then on every run of that context is at 2 ps, so that the open-loop runs that set the coarse
-   state and the closed loop see the same simulated ring; the bench's summary says so. Two of the lane's
-   three mismatch samples at tt stopped so at 3 ps (at 1.0 ns, the supplies' ramp's end, and at 2.8 ns,
-   the dividers' reset falling) once the drawn centre_dac's extraction had moved the kit's draws; at 2 ps
-   both ran (docs/failures/lane-mismatch-samples-rerolled-by-extraction.md).
+   with ngspice's "timestep too small" is run again at the next of STEPS_PS (3, 2.5, 2 ps: run_stepped),
+   and the sample's later runs start from the step that ran, so that the open-loop runs that set the
+   coarse state and the closed loop see the same simulated ring where they can; the bench's summary lists
+   each run that stopped. Two of the lane's three mismatch samples at tt stopped so at 3 ps (at 1.0 ns,
+   the supplies' ramp's end, and at 2.8 ns, the dividers' reset falling: breakpoints of the bench's PWL
+   sources) once the drawn centre_dac's extraction had moved the kit's draws; at 2.5 ps and at 2 ps both
+   starts ran, and at 2 ps both closed loops stopped at a transmitter edge at 16.6 ns
+   (docs/failures/lane-mismatch-samples-rerolled-by-extraction.md).
 4. tune's coarse node (xtune.vcg, the filtered gate of its coarse output mirror) starts where the lane's
    own open-loop runs put the VCO at 5 GHz (open_loop): the preset of its node (and its .ic, which the
    bias deck's operating point holds) is the coarse map's voltage for the coarse state u (vlp = vdd/2 + u,
@@ -83,7 +85,7 @@ ICP_CODE = 1          # charge-pump code at full rate (50 uA)
 PRE_NS = 4.0          # each open-loop run (3 ns until CI's run at e437c2b: see PHASE_FROM_NS)
 TARGET_HZ = 5.0e9
 MAX_STEP_PS = 3       # largest time step (ps): item 3 of the start
-FALLBACK_STEP_PS = 2  # the step of a run again after "timestep too small" at MAX_STEP_PS (item 3)
+STEPS_PS = (3, 2.5, 2)  # the steps a run takes in turn after "timestep too small" (item 3, run_stepped)
 OPTIONS = ".options klu method=gear"
 F_TOL = 10e6          # an open-loop run within this of 5 GHz needs no second run
 MAX_OPEN_RUNS = 2
@@ -287,27 +289,30 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
 
 
 def run_stepped(ctx, name, build, minutes, max_step_ps=MAX_STEP_PS):
-    """Run the deck build(step_ps) gives (its text) as NAME at the context's step (item 3): max_step_ps, or
-    FALLBACK_STEP_PS once a run of this context has fallen back. A run that stops with ngspice's "timestep
-    too small" at a larger step is run once more at FALLBACK_STEP_PS, and the context keeps that step
-    (ctx.lane_step_ps) and a line for the summary (ctx.lane_step_notes). Any other failure, or the same
-    at FALLBACK_STEP_PS, raises. Returns the step the run took, in ps."""
-    step = min(max_step_ps, getattr(ctx, "lane_step_ps", max_step_ps))
-    try:
-        ctx.run(name, build(step), minutes=minutes)
-        return step
-    except BenchError as error:
-        if step <= FALLBACK_STEP_PS or "timestep too small" not in str(error).lower():
-            raise
-        first = str(error)
-    ctx.lane_step_ps = FALLBACK_STEP_PS
+    """Run the deck build(step_ps) gives (its text) as NAME (item 3). The steps tried, in turn: the one that
+    last ran for this context (ctx.lane_step_ps), then STEPS_PS's others of at most max_step_ps in their
+    order. A run that stops with ngspice's "timestep too small" goes on to the next step, and the context
+    keeps the step that ran and a line for each run that stopped (ctx.lane_step_notes). Any other failure,
+    or the last step's, raises. Returns the step that ran, in ps."""
+    steps = [s for s in STEPS_PS if s <= max_step_ps] or [max_step_ps]
+    kept = getattr(ctx, "lane_step_ps", None)
+    if kept in steps:
+        steps.remove(kept)
+        steps.insert(0, kept)
     notes = ctx.__dict__.setdefault("lane_step_notes", [])
-    where = re.search(r"time = ([0-9.eE+-]+)", first)
-    at = f" at {float(where[1]) * 1e9:.2f} ns of the deck" if where else ""
-    notes.append(f"{name}: ngspice stopped with 'timestep too small'{at} with steps of up to {step} ps; run again "
-                 f"with up to {FALLBACK_STEP_PS} ps, as every run after it")
-    ctx.run(name, build(FALLBACK_STEP_PS), minutes=minutes * step / FALLBACK_STEP_PS)
-    return FALLBACK_STEP_PS
+    for k, step in enumerate(steps):
+        try:
+            ctx.run(name, build(step), minutes=minutes * max(1.0, MAX_STEP_PS / step))
+        except BenchError as error:
+            if k + 1 == len(steps) or "timestep too small" not in str(error).lower():
+                raise
+            where = re.search(r"time = ([0-9.eE+-]+)", str(error))
+            at = f" at {float(where[1]) * 1e9:.2f} ns of the deck" if where else ""
+            notes.append(f"{name}: ngspice stopped with 'timestep too small'{at} with steps of up to {step:g} ps; "
+                         f"run again with up to {steps[k + 1]:g} ps")
+            continue
+        ctx.lane_step_ps = step
+        return step
 
 
 def prepared(ctx, codes, build, receivers=(RX,), name="lane"):
