@@ -24,7 +24,12 @@ with the DAC's floating dummy poly tied to vdd (docs/failures/centre_dac-floatin
 s). So it is the step control at those two breakpoints, not an operating point that the start can't
 reach: the CTLE's outputs and the ring at 2.8 ns were where sample 2's, which ran, had them.
 
-Fix: a lane run that stops with "timestep too small" at 3 ps is run again at 2 ps, and every later run of
-that sample is at 2 ps too, so that the open-loop runs that set the coarse state and the closed loop see the
-same simulated ring (beryl.lane.lanedeck.run_stepped; the bench's summary lists each such run). No seed is
-changed, and the nominal lane at every corner runs at 3 ps as before.
+Then the whole lane bench at both samples with that fallback (the samples' netlists and headers of CI's run,
+the bench alone, scratch): both open-loop runs went to 2 ps and ran, and both closed loops at 2 ps stopped
+at 16.60 ns, each at the same transmitter edge (bit 141's, a breakpoint of its PWL source), again "timestep
+too small" (in the detector's and ckhalf's latches). The two open-loop starts at 2.5 ps both ran (167 s and
+162 s).
+
+Fix: a lane run that stops with "timestep too small" is run again at the next step of 3, 2.5 and 2 ps, and
+the sample's later runs start from the step that ran (beryl.lane.lanedeck.run_stepped; the bench's summary
+lists each run that stopped). No seed is changed, and the nominal lane at every corner runs at 3 ps as before.
