@@ -14,8 +14,21 @@ um) and near 2 % with the threshold's. At 2 % the carry into bit 8 has a step si
 the carry into bit 7 about 0.32, so a seed falls below 0.5 LSB at one of them with a chance of about 0.13 +
 0.06: some 6 of 30 seeds, where the run gave 5 (an estimate of s, not a separate measurement).
 
-Not fixed (attempt 1 is this measurement). What would hold the row: the four MSBs thermometer-coded (15
-segments of 32 units, decoded in the cell), which leaves binary carries of at most 32 units (sqrt(64) s,
-about 0.16 LSB at 2 %), or units four times the area (w 0.6 l 16, half the sigma, the array four times
-larger, the same current density). Either changes the schematic, the drawing and, for the segmented one,
-the cell's decoder; the logic's codes stay.
+Attempt 1 was this measurement. What would hold the row: the four MSBs thermometer-coded (15 segments of
+32 units, decoded in the cell), which leaves binary carries of at most 32 units (sqrt(64) s, about 0.16 LSB
+at 2 %), or units four times the area (w 0.6 l 16, half the sigma, the array four times larger, the same
+current density).
+
+Attempt 2 (2026-12-24, branch i26-dac4, not landed): the units four times the area, w 0.6 um l 16 um at the
+same W/L, current and gm/I (the sheet, circuits/centre_dac.spice, layout/centre_dac.tcl at a column pitch of
+17.4 um and a row pitch of 1.5 um: the cell 854.7 x 85.8 um, 73 333 um^2; DRC and LVS passed, 52 devices and
+12 ports). Nominal: 43.9 / 0.392 / 244.1 uA at code 0 / a step / code 511 at tt (schematic; 44.2 / 0.394 /
+245.7 before). Under mismatch, the same 30 seeds at tt on its extraction (`signoff sim signoff/loop.toml dac
+--corner tt`): the smallest step 0.676 to 0.983 LSB, mean 0.883, sigma 0.083 (seeds 1, 6, 8, 19 and 22 now
+0.867, 0.967, 0.896, 0.979, 0.899): the row met. But its currents moved the VCO's code grid against 5 GHz:
+the model bench on it (`signoff sim signoff/lane.toml model` at each corner) chose centring codes 291 / 481 /
+182 with the VCO 1.71 / 0.44 / 3.19 MHz below 5 GHz (against 289 / 479 / 180 at 1.00 / 0.93 / 3.58 MHz above
+it), and the timing margin fell to 0.1975 / 0.2198 / 0.1873 UI at tt / slow / fast against the row's 0.2
+(the wake then never entered its window at tt and fast). Not landed: it trades one binding row for
+another. What the margin's own sensitivity to the centring code's residual is, and why it is the thing to
+mend first: docs/failures/timing-margin-centring-residual.md.
