@@ -22,7 +22,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: help venv test pytest signoff lane lane-half lane-seeds lanes2-corners sensitivity model logic logic-prbs loop-check flow flow-lanes2 bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
+.PHONY: help venv test pytest signoff lane lane-half lane-sj lane-seeds lanes2-corners sensitivity model logic logic-prbs loop-check flow flow-lanes2 bench benches channel lock layout drc lvs tables netlist xschem-build xschem-check
 .DELETE_ON_ERROR:
 
 # The leaf cells of signoff/lane.toml ([library] cells), each drawn as xschem/CELL.sch (tests/test_xschem.py
@@ -39,6 +39,8 @@ XSCHEM_REF ?= circuits
 help:
 	@echo "make lane-half                 the long run outside CI: the 5 Gb/s transistor lane at tt (sweeps/lane_half.toml),"
 	@echo "                               its result written to sweeps/results/lane_half_tt.txt"
+	@echo "make lane-sj                   outside CI: the transistor lane at tt under sinusoidal jitter at 100 MHz"
+	@echo "                               (sweeps/lane_sj.toml), written to sweeps/results/lane_sj_tt.txt, docs/lane-sj-tt.png"
 	@echo "make lane-seeds                outside CI: the lane bench on ten more mismatch samples at tt (signoff sim"
 	@echo "                               --samples 10 --seed 2), the result written to sweeps/results/lane_seeds_tt.txt"
 	@echo "make lanes2-corners            outside CI: the two-lane slice's bench at slow and fast (signoff/lanes2.toml),"
@@ -121,6 +123,21 @@ lane-half: venv layout
 	  echo; echo "== signoff sim =="; cat build/signoff/lane_half.out; echo; echo "== lane_summary.txt =="; \
 	  cat build/signoff/lane_half/spec/lane_half/tt/lane_summary.txt 2>/dev/null || echo "(none: the bench failed)"; \
 	} > sweeps/results/lane_half_tt.txt; cat sweeps/results/lane_half_tt.txt; exit $$status
+
+# The transistor lane under sinusoidal jitter at tt, outside CI (sweeps/lane_sj.toml: 100 MHz at 80 % of the
+# model's tolerance there). Its result, pass or fail, is written to sweeps/results/lane_sj_tt.txt and its plot
+# to docs/lane-sj-tt.png, which are committed.
+lane-sj: venv layout
+	@mkdir -p build/signoff sweeps/results
+	@status=0; signoff sim sweeps/lane_sj.toml lane_sj --corner tt --samples 0 --out build/signoff/lane_sj \
+	    > build/signoff/lane_sj.out 2>&1 || status=$$?; \
+	{ echo "# The transistor lane under sinusoidal jitter at tt: the recorded result of the long run, written by make lane-sj"; \
+	  echo "# on $$(date -u +%Y-%m-%d) (signoff sim sweeps/lane_sj.toml lane_sj --corner tt; exit status $$status)."; \
+	  echo; echo "== signoff sim =="; cat build/signoff/lane_sj.out; echo; echo "== lane_summary.txt =="; \
+	  cat build/signoff/lane_sj/spec/lane_sj/tt/lane_summary.txt 2>/dev/null || echo "(none: the bench failed)"; \
+	} > sweeps/results/lane_sj_tt.txt; \
+	if [ -f build/signoff/lane_sj/spec/lane_sj/tt/lane_sj.png ]; then cp build/signoff/lane_sj/spec/lane_sj/tt/lane_sj.png docs/lane-sj-tt.png; fi; \
+	cat sweeps/results/lane_sj_tt.txt; exit $$status
 
 # The two-lane slice at slow and fast, outside CI (signoff/lanes2.toml's rows are the typical corner's):
 # signoff sim of its bench at each, both at once; each result, pass or fail, is written to

@@ -15,10 +15,12 @@ The model bench:
    trains on) held to them: the bench fails when a figure of the set moved (beryl.model.params.
    stated_differences).
 2. beryl.model.evaluate: jitter transfer in both modes, static phase error, peak-distortion eye, random
-   jitter, timing margin at 1e-12 with 300 ppm in both modes, wake time, the VCO's phase noise.
+   jitter, timing margin at 1e-12 with 300 ppm in both modes, wake time, the VCO's phase noise, and the
+   jitter tolerance in both modes (beryl.model.jtol).
 Prints exactly jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db, margin_ui, rj_rms_ui,
-wake_us, vco_pn_1mhz_dbc (the free-running VCO's L(1 MHz), every part of its noise) and margin_half_ui (the
-5 Gb/s mode's margin) as 'name = number', and information lines starting with '#' (among them the random
+wake_us, vco_pn_1mhz_dbc (the free-running VCO's L(1 MHz), every part of its noise), margin_half_ui (the
+5 Gb/s mode's margin), jtol_100mhz_uipp and jtol_1mhz_uipp (the full rate's jitter tolerance at 100 MHz and
+1 MHz, UIpp; both modes' curves are in the '#' lines) as 'name = number', and information lines starting with '#' (among them the random
 jitter by part: the ring's output nodes (with its pairs' base noise) and tails (quasi-static and near 2 f0), the tails' two parts by
 device group, the pins by block; and each block simulation's wall time). Writes params.json (the parameter set, for `python3 -m beryl.model`) and
 model_summary.txt (the notes and the charac log) into the run folder.
@@ -46,6 +48,13 @@ Prints prbs_errors, bits_compared, eye_error_pct, energy_pj_bit, sampling_phase_
 lane's sampling phase less the model's, UI; left out, with a '#' line saying so, when the lane holds no one
 phase over the compared words, as a slipping loop does), and '#' information lines; writes params.json and
 lane_summary.txt into the run folder.
+
+The lane bench under sinusoidal jitter (--lane --sj-mhz F, lane_sj in sweeps/lane_sj.toml, outside CI) is the
+lane bench at full rate with every edge of the transmitter moved by (A / 2) UI sin(2 pi F t), A = SJ_OF_JTOL of
+the model's jitter tolerance at F (beryl.model.jtol on the stated set, at the logic's pump code), its phase
+stated; it also fits the data's and the recovered clock's phase at F over the compared words
+(beryl.lane.sjphase) against the model's H and 1 - H, prints sj_uipp, sj_clock_ui, sj_clock_model_ui,
+sj_error_ui and sj_error_model_ui beside the PRBS7 figures, and draws lane_sj.png in its run folder.
 
 The half-speed lane bench (--lane --half, lane_half in signoff/lane.toml) is the same at 5 Gb/s:
 1. beryl.charac.corner.measure of term, vco, the loop with the detector in both modes (the half-rate one with
@@ -75,7 +84,9 @@ from beryl.kit import LANE_NICE, MODEL_NICE, BenchError, Context, yield_to_the_l
 from beryl.lane import lanebench  # noqa: E402
 from beryl.logic import logicsim  # noqa: E402
 from beryl.model import params as P  # noqa: E402
-from beryl.model.evaluate import FIGURES, evaluate  # noqa: E402
+from beryl.model import jtol  # noqa: E402
+from beryl.model.evaluate import FIGURES, evaluate, jtf  # noqa: E402
+from beryl.lane import sjphase  # noqa: E402
 
 LANE_PARTS = BASE + ("pulse",)
 # The lane bench at full rate runs no block simulation: its logic trains on the stated set of its corner,
@@ -94,6 +105,11 @@ LANE_PARTS = BASE + ("pulse",)
 # (lane_half, a sweep outside CI) simulates its blocks: no stated set holds a half-rate detector.
 # The half-speed lane bench under a seed simulates no full-rate detector: this one, the lane bench's at tt
 # (its stated set's loop.full), stated.
+# The lane bench's transistor point under sinusoidal jitter (--sj-mhz, lane_sj in sweeps/lane_sj.toml): the
+# amplitude a fraction of the model's jitter tolerance at that frequency (the issue's "less 20 %"), and the
+# sinusoid's phase at the first bit, stated so that the run is repeatable.
+SJ_OF_JTOL = 0.8
+SJ_PHASE_DEG = 0.0
 SEED_DETECTOR = dict(kpd=0.7149, lock_ui=0.0133, eye_ui=[-0.4375, 0.4375], icp_code=1, eye_centre_ui=0.0625)
 
 
@@ -133,7 +149,18 @@ def model_bench(ctx, jobs, start):
     return lines
 
 
-def lane_bench(ctx, jobs, start, half=False):
+def sj_point(params, f_hz, icp):
+    """The sinusoidal jitter of the lane bench's transistor point (--sj-mhz): SJ_OF_JTOL of the model's
+    jitter tolerance at f_hz at full rate (beryl.model.jtol, the stated set's loop at the pump code icp the
+    logic chose), its phase SJ_PHASE_DEG at the first bit; and the jitter transfer H there."""
+    r = evaluate(params)
+    h, _, _ = jtf(params, "full", icp)
+    c = r.detail["jtol"]["full"]
+    a = jtol.jtol(params, "full", h, c["margin"], c["e_static"], f=[f_hz])["a_uipp"][0]
+    return {"uipp": SJ_OF_JTOL * float(a), "hz": f_hz, "phase_deg": SJ_PHASE_DEG}, h, float(a)
+
+
+def lane_bench(ctx, jobs, start, half=False, sj_mhz=None):
     lane_mode = "half" if half else "full"
     log = []
     # at half rate, the whole lane's power-up start first (beryl.lane.lanebench.start_check): a lane that can't start
@@ -181,9 +208,27 @@ def lane_bench(ctx, jobs, start, half=False):
             f"trim {got.get('best_trim')}, centre {got.get('best_code')}; f_code {got.get('f_code_mhz')} MHz",
             f"loop-filter start from the model's lock point: vctl - vref = coarse state = {dv * 1e3:+.2f} mV, "
             f"{vlp:.4f} V in volts of vctl (vref = vdd/2 = {vref:.4f} V)"]
+    sj, h_sj = None, None
+    if sj_mhz is not None:
+        sj, h_sj, a_model = sj_point(params, sj_mhz * 1e6, codes["icp"])
+        info.append(f"sinusoidal jitter on the transmitter's edges: {sj['uipp']:.4f} UIpp at {sj_mhz:g} MHz, "
+                    f"{SJ_OF_JTOL:.0%} of the model's jitter tolerance there ({a_model:.4f} UIpp at pump code "
+                    f"{codes['icp']}), {sj['phase_deg']:g} deg at the first bit (stated)")
     before_lane = len(ctx.times())
-    out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse, lane_mode=lane_mode)
+    out = lanebench.run(ctx, codes, vlp, params.vco.kvco_coarse, lane_mode=lane_mode, sj=sj)
     info += out["info"]
+    sj_got = None
+    if sj is not None:
+        sj_got = sjphase.against_model(out["sj"]["data"], out["sj"]["clock"], h_sj, sj["hz"], lanebench.UI)
+        info.append(f"under that jitter: the recovered clock's phase {sj_got['clock_ui']:.4f} UI at "
+                    f"{sj_got['clock_deg']:+.1f} deg from the data's (model H: {sj_got['model_clock_ui']:.4f} UI at "
+                    f"{sj_got['model_clock_deg']:+.1f} deg); the sampling error {sj_got['error_ui']:.4f} UI (model "
+                    f"|1 - H| x the data's {sj_got['data_ui']:.4f}: {sj_got['model_error_ui']:.4f} UI)")
+        sjphase.plot(ctx.dir / "lane_sj.png", out["sj"], sj_got, sj["hz"], lanebench.UI,
+                     f"The transistor lane at {ctx.corner} under sinusoidal jitter, {sj['uipp']:.3f} UIpp at "
+                     f"{sj['hz'] / 1e6:g} MHz ({out['errors']} errors in {out['bits']} bits): phases at the detector "
+                     f"against the model's H at pump code {codes['icp']}; {ctx.source()}; run {ctx.dir.name}, "
+                     f"{time.strftime('%Y-%m-%d')}")
     cpu = [c for _, c, _ in ctx.times()]
     before = (f"{sum(cpu[:before_lane]):.0f} s before the transistor lane (its start check and the block simulations: "
               "lane_charac.txt has each run's)" if before_lane else "none before the transistor lane (the stated set)")
@@ -224,6 +269,10 @@ def lane_bench(ctx, jobs, start, half=False):
     (ctx.dir / "lane_summary.txt").write_text("\n".join(info) + "\n")
     lines = [f"# {line}" for line in info]
     lines += [f"prbs_errors = {out['errors']}", f"bits_compared = {out['bits']}"]
+    if sj_got is not None:
+        lines += [f"sj_uipp = {sj['uipp']:.4f}", f"sj_clock_ui = {sj_got['clock_ui']:.5f}",
+                  f"sj_clock_model_ui = {sj_got['model_clock_ui']:.5f}", f"sj_error_ui = {sj_got['error_ui']:.5f}",
+                  f"sj_error_model_ui = {sj_got['model_error_ui']:.5f}"]
     if not half:
         lines += ([f"eye_error_pct = {pct:.3f}"] if pct is not None else []) + [f"energy_pj_bit = {out['energy'] * 1e12:.3f}"]
         if out["sampling_phase"] is not None:
@@ -239,6 +288,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2, help="concurrent ngspice processes (each one thread)")
     ap.add_argument("--lane", action="store_true", help="go on to the logic on the model and the transistor lane")
     ap.add_argument("--half", action="store_true", help="with --lane: the 5 Gb/s half-speed lane (lane_half)")
+    ap.add_argument("--sj-mhz", type=float, help="with --lane (full rate): sinusoidal jitter at this frequency on the "
+                    "transmitter, at SJ_OF_JTOL of the model's tolerance there (lane_sj)")
     ap.add_argument("--state-from", metavar="PARAMS_JSON",
                     help="write tests/cases/lane_CORNER.json, the stated set the lane bench trains on at that "
                          "corner, from a model bench run's params.json there (its block simulations), and stop")
@@ -250,16 +301,19 @@ def main(argv=None):
     if args.half and not args.lane:
         print("model: --half is the half-speed lane bench and needs --lane", file=sys.stderr)
         return 1
+    if args.sj_mhz is not None and (not args.lane or args.half or not 0.1 <= args.sj_mhz <= 200):
+        print("model: --sj-mhz needs --lane at full rate and a frequency of 0.1 to 200 MHz", file=sys.stderr)
+        return 1
     # CPU priority (beryl.kit): the lane bench gives up LANE_NICE, the model bench MODEL_NICE; the model's chain
     # (search, lock point, noise decks, the ring's 23 ns transient last) at the lowest priority, BENCH_NICE,
     # was left at its third step at 65 minutes of CI's run at 48ade75 and would have ended that run last
     yield_to_the_lane(LANE_NICE if args.lane else MODEL_NICE)
     start = time.monotonic()
-    name = ("lane_half" if args.half else "lane") if args.lane else "model"
+    name = ("lane_half" if args.half else ("lane_sj" if args.sj_mhz is not None else "lane")) if args.lane else "model"
     try:
         ctx = Context(name, args.corner)
         if args.lane:
-            lines = lane_bench(ctx, args.jobs, start, half=args.half)
+            lines = lane_bench(ctx, args.jobs, start, half=args.half, sj_mhz=args.sj_mhz)
         else:
             lines = model_bench(ctx, args.jobs, start)
     except (BenchError, ValueError, logicsim.LogicSimError, termcal.CalError, KeyError) as error:

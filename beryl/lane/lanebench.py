@@ -54,6 +54,7 @@ from . import lanestart
 from .lanedeck import (MAX_STEP_PS, REF_RAIL, RX, UI, deck, initial_conditions, lane_draws, mode, open_loop, prepared,
                        run_stepped)
 from .phase import PhaseError, data_phase, window_means
+from . import sjphase
 from .words import sample_words
 from ..charac import vcosearch
 from ..charac.termsearch import R_EXT
@@ -244,7 +245,7 @@ def ctle_eye(plot, bits, tx_delay, start, ui=UI):
     return got, first, last
 
 
-def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="full"):
+def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="full", sj=None):
     """The transistor lane at ctx's corner in lane_mode ("full" or "half") from codes (trim, code, icp,
     rext) and the coarse state's start vlp (V in volts of vctl; beryl.lane.lanedeck.initial_conditions), with the
     coarse Kvco kc (Hz/V) for the open-loop trim;
@@ -282,7 +283,7 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
                 f"{start['coherence']:.2f}, taken to a 5 GHz clock); transmitter delay {start['tx_delay'] * 1e12:.1f} ps")
     start = dict(start, drift=drift, vlp_closed=vlp_closed)
     gear_ns = m.lock_ns - GEAR_BEFORE_NS * m.ui / UI
-    closed = dict(codes, ic=initial_conditions(ctx, vlp_closed), gear_ns=gear_ns)
+    closed = dict(codes, ic=initial_conditions(ctx, vlp_closed), gear_ns=gear_ns, sj=sj)
     info.append(f"pump at the pull-in gear's code {PULL_IN_CODE} until {gear_ns:g} ns (the logic's LOCK state), then "
                 f"the table's code {codes['icp']} (DATA)")
     n_bits = int(round(stop_ns * 1e-9 / m.ui)) + 2
@@ -327,9 +328,35 @@ def run(ctx, codes, vlp, kc, stop_ns=None, max_step_ps=MAX_STEP_PS, lane_mode="f
         phase = sampling_phase(x)
         info.append(f"settled over the compared words ({m.lock_ns:g} ns to the end): data {x:.4f} UI after pdi's "
                     f"crossing (coherence {r:.2f}), the clock sampling at {phase:+.4f} UI on the detector bench's axis")
+    sj_fit = None
+    if sj is not None:
+        sj_fit = sj_phases(plot, float(sj["hz"]), m.ui, m.lock_ns * 1e-9)
+        info.append(f"under sinusoidal jitter {float(sj['uipp']):.4f} UIpp at {float(sj['hz']) / 1e6:g} MHz: the data at "
+                    f"the detector {sj_fit['data']['amp_s'] / m.ui:.4f} UI, the recovered clock "
+                    f"{sj_fit['clock']['amp_s'] / m.ui:.4f} UI (amplitudes of their phase, fitted over "
+                    f"{m.lock_ns:g} ns to the end: {len(sj_fit['data']['n'])} data and {len(sj_fit['clock']['n'])} "
+                    f"clock crossings, residuals {sj_fit['data']['resid_s'] * 1e12:.2f} and "
+                    f"{sj_fit['clock']['resid_s'] * 1e12:.2f} ps rms)")
     return dict(errors=result["errors"], bits=result["bits"], offset=result["offset"], energy=energy,
                 words=len(words), eye=got, eye_bits=(first, last), bits_sent=bits, info=info, start=start,
-                sampling_phase=phase)
+                sampling_phase=phase, sj=sj_fit, plot=plot if sj is not None else None)
+
+
+def sj_phases(plot, f_sj, ui, t_from):
+    """The data's phase at the detector (the CTLE output's crossings, a bit boundary each) and the recovered
+    clock's (pdi's rising crossings, one a VCO period of 2 UI at full rate) from t_from to the run's end, each
+    fitted to a line and a sinusoid at f_sj (beryl.lane.sjphase). Returns dict(data, clock, t_data, t_clock)."""
+    t = np.asarray(plot["time"])
+    keep = t >= t_from
+    try:
+        td = sjphase.crossings(t[keep], np.asarray(plot["v(xlane.xrx.ctp)"])[keep] - np.asarray(plot["v(xlane.xrx.ctn)"])[keep])
+        tc = sjphase.crossings(t[keep], np.asarray(plot["v(xlane.xrx.pdi_p)"])[keep]
+                               - np.asarray(plot["v(xlane.xrx.pdi_n)"])[keep], rising_only=True)
+        period = float(np.median(np.diff(tc)))
+        return {"data": sjphase.fit_crossings(td, f_sj, ui), "clock": sjphase.fit_crossings(tc, f_sj, period),
+                "t_data": td, "t_clock": tc}
+    except (sjphase.SjError, KeyError, ValueError) as error:
+        raise BenchError(f"the lane's phases under sinusoidal jitter can't be read: {error}") from None
 
 
 def ref_rail_line(plot, t0, t1, node=REF_RAIL):

@@ -56,6 +56,7 @@ windows) counts from the start's end, beryl.lane.lanestart.START_NS: the decks a
 plot through beryl.lane.lanestart.shifted().
 """
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -145,17 +146,39 @@ def mode(name):
         raise BenchError(f"no lane mode {name!r}: the lane has {', '.join(MODES)}") from None
 
 
-def transmitter(bits, ui, tx_delay, tag="", vcm=None):
+def sinusoidal_jitter(sj, ui, t0):
+    """The edge shift of sinusoidal jitter sj = {"uipp": A, "hz": f, "phase_deg": p} (A UIpp, f Hz, p the phase
+    at t0): t -> (A / 2) ui sin(2 pi f (t - t0) + p). None gives None; an amplitude below zero, a frequency
+    that is not positive or a missing key fails."""
+    if sj is None:
+        return None
+    try:
+        a, f, p = float(sj["uipp"]), float(sj["hz"]), float(sj.get("phase_deg", 0.0))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"sinusoidal jitter needs uipp, hz (and phase_deg): {sj!r} ({error})") from None
+    if not (a >= 0 and f > 0 and math.isfinite(a) and math.isfinite(f)):
+        raise BenchError(f"sinusoidal jitter of {a!r} UIpp at {f!r} Hz: the amplitude must be at least 0 and the "
+                         "frequency positive")
+    w, ph = 2 * math.pi * f, math.radians(p)
+    return lambda t: 0.5 * a * ui * math.sin(w * (t - t0) + ph)
+
+
+def transmitter(bits, ui, tx_delay, tag="", vcm=None, sj=None):
     """The bench transmitter's lines for bits of ui seconds, its first bit at tx_delay after the start: two
     PWL sources, Thevenin +-TX_SWING behind 50 ohm a side about a common mode vcm (a bench source ramped with
-    the supplies: beryl.lane.lanestart, item 5), into the channel, DC-coupled to the pads rxp{tag}/rxn{tag}."""
+    the supplies: beryl.lane.lanestart, item 5), into the channel, DC-coupled to the pads rxp{tag}/rxn{tag}.
+    sj (sinusoidal_jitter's dict) moves every edge of both sources by the same sinusoid, seeded by its
+    stated phase at the first bit."""
     if vcm is None or not 0.5 < vcm < 2.0:
         raise BenchError(f"the transmitter's common mode {vcm!r} V is not the receiver's (0.5 to 2 V)")
     t0 = tx_delay + lanestart.START_NS * 1e-9
-    txp = pwl(bits, ui=ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=t0, idle=0.0)
-    txn = pwl(1 - bits, ui=ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=t0, idle=0.0)
+    jit = sinusoidal_jitter(sj, ui, t0)
+    txp = pwl(bits, ui=ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=t0, idle=0.0, jitter=jit)
+    txn = pwl(1 - bits, ui=ui, edge=EDGE, high=TX_SWING, low=-TX_SWING, t0=t0, idle=0.0, jitter=jit)
+    said = "" if sj is None else (f"; sinusoidal jitter {float(sj['uipp']):.4f} UIpp at {float(sj['hz']) / 1e6:g} MHz, "
+                                  f"{float(sj.get('phase_deg', 0.0)):g} deg at the first bit, on every edge")
     return [f"* bench transmitter, Thevenin: +-0.4 V behind 50 ohm a side, its first bit at {tx_delay * 1e12:.2f} ps "
-            f"after the start, about a common mode of {vcm:.4f} V (the receiver's vcm), DC-coupled",
+            f"after the start, about a common mode of {vcm:.4f} V (the receiver's vcm), DC-coupled{said}",
             f"Vtxcm{tag} txcm{tag} 0 {lanestart.ramp(f'{vcm:.5f}')}",
             f"Vtxp{tag} txp{tag}_s txcm{tag} PWL(", txp, "+ )", f"Vtxn{tag} txn{tag}_s txcm{tag} PWL(", txn, "+ )",
             f"Rtxp{tag} txp{tag}_s txp{tag} 50", f"Rtxn{tag} txn{tag}_s txn{tag} 50",
@@ -254,7 +277,7 @@ def deck(ctx, codes, n_bits, stop_ns, max_step_ps=MAX_STEP_PS, closed=True, name
     # decks take it: the same circuit (docs/failures/lane-fast-op-merged-netlist.md)
     lines = [f"* lane at {ctx.corner}", ctx.includes(), f'.include "{ROOT / "channel" / "channel.spice"}"']
     lines += SUPPLIES
-    lines += transmitter(bits, m.ui, tx_delay, vcm=vcm)
+    lines += transmitter(bits, m.ui, tx_delay, vcm=vcm, sj=codes.get("sj"))
     lines += [refclk_source(vdd),
               f"* the bench precision resistor, Kelvin-tied to the vdd that term_cal uses",
               f"Rext rext vdd {codes['rext']}",

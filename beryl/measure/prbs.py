@@ -9,6 +9,8 @@ sent from a given time on (the lane's bits after lock), placing each recovered b
 sending from the words' own times.
 """
 
+import math
+
 import numpy as np
 
 PERIOD = 127
@@ -39,9 +41,11 @@ def prbs7(n, state=0x7F):
     return lfsr(n, 7, 6, state)
 
 
-def pwl(bits, ui=100e-12, edge=25e-12, high=0.2, low=-0.2, t0=0.0, idle=None):
+def pwl(bits, ui=100e-12, edge=25e-12, high=0.2, low=-0.2, t0=0.0, idle=None, jitter=None):
     """PWL text 'time value' pairs for an NRZ waveform: each bit a UI long, 0-100% edges of `edge`
-    centred on the bit boundary. `idle` (default: low) is held before t0."""
+    centred on the bit boundary. `idle` (default: low) is held before t0. jitter, a function of the
+    boundary's time (s) giving a shift (s), moves each edge's centre from t to t + jitter(t): two shifted
+    boundaries closer than an edge (edges that would overlap or change order) are refused."""
     bits = np.asarray(bits)
     if bits.size == 0:
         raise PrbsError("no bits to send")
@@ -53,8 +57,18 @@ def pwl(bits, ui=100e-12, edge=25e-12, high=0.2, low=-0.2, t0=0.0, idle=None):
     start = low if idle is None else idle
     points = [(0.0, start)]
     prev = start
+    last = None
     for i, b in enumerate(bits):
         t = t0 + i * ui
+        if jitter is not None:
+            shift = float(jitter(t))
+            if not math.isfinite(shift):
+                raise PrbsError(f"the jitter at {t * 1e9:.3f} ns is not a number")
+            t += shift
+            if last is not None and t - last < edge:
+                raise PrbsError(f"the jitter puts the boundaries at {last * 1e9:.4f} and {t * 1e9:.4f} ns, closer "
+                                f"than an edge ({edge * 1e12:g} ps)")
+            last = t
         v = level(b)
         if v != prev:
             points.append((max(t - edge / 2, points[-1][0] + 1e-15), prev))

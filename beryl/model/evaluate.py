@@ -2,7 +2,8 @@
 
     result = evaluate(params)
     result.figures      {name: number}: jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db,
-                        margin_ui, rj_rms_ui, wake_us, vco_pn_1mhz_dbc, margin_half_ui
+                        margin_ui, rj_rms_ui, wake_us, vco_pn_1mhz_dbc, margin_half_ui, jtol_100mhz_uipp,
+                        jtol_1mhz_uipp
     result.notes        information lines (parameters used, pump codes, static errors, jitter terms)
     result.detail       the pieces, for plots
 
@@ -10,7 +11,10 @@ Pump codes: beryl.model.icp's rule at the corner's centring code, for each mode.
 jitter and wake are at full rate (10 Gb/s), the rate the specification's margin row binds;
 margin_half_ui is the half-speed mode's margin (5 Gb/s: the 10 Gb/s pulse response widened to two UI, the
 half-speed loop and detector), computed the same way. vco_pn_1mhz_dbc is the free-running VCO's phase
-noise L(1 MHz) = S_f / (2 f^2), every part of its noise (beryl.model.budget). Every figure is the model's, from parameters measured on transistor block
+noise L(1 MHz) = S_f / (2 f^2), every part of its noise (beryl.model.budget). jtol_100mhz_uipp and
+jtol_1mhz_uipp are the full rate's jitter tolerance at 100 MHz and 1 MHz (beryl.model.jtol: the sinusoidal
+jitter, UIpp, at which the 1e-12 margin at the worse 300 ppm sign reaches zero); detail["jtol"] holds both
+modes' curves from 100 kHz to 200 MHz. Every figure is the model's, from parameters measured on transistor block
 benches at the corner (beryl.charac); the margin is an estimate with the jitter and eye it states.
 """
 
@@ -18,12 +22,13 @@ import math
 from dataclasses import dataclass, field
 
 
-from . import budget, loop, pda, wake
+from . import budget, jtol, loop, pda, wake
 from .icp import icp_code
 from ..measure.prbs import prbs7
 
 FIGURES = ("jtf_bw_full_mhz", "jtf_peak_full_db", "jtf_bw_half_mhz", "jtf_peak_half_db", "margin_ui", "rj_rms_ui",
-           "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui")
+           "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui", "jtol_100mhz_uipp", "jtol_1mhz_uipp")
+JTOL_AT_HZ = {"jtol_100mhz_uipp": 100e6, "jtol_1mhz_uipp": 1e6}
 PN_OFFSET_HZ = 1e6
 PPM = 300.0
 WAKE_HORIZON_US = 20.0
@@ -151,6 +156,26 @@ def evaluate(params, wake_phases=wake.START_PHASES):
     r.figures["margin_half_ui"] = margins2[worst2]
     n.append(f"half speed (5 Gb/s): eye {e_l2:+.4f} .. {e_r2:+.4f} UI, rj {rj2:.5f} UI (VCO {vj2['total']:.5f}: ring "
              f"{vj2['ring']:.5f}, pins {vj2['pins']:.5f}), margin {margins2[worst2]:+.4f} UI at {worst2 * PPM:+.0f} ppm")
+
+    # jitter tolerance in both modes: the margin at the worse offset sign, about that sign's static error
+    r.detail["jtol"] = {}
+    for mode, m0, side in (("full", margins[worst], worst), ("half", margins2[worst2], worst2)):
+        d = r.detail[mode]
+        curve = jtol.jtol(params, mode, d["h"], m0, d["static"][side])
+        points = jtol.jtol(params, mode, d["h"], m0, d["static"][side], f=list(JTOL_AT_HZ.values()))
+        curve["at"] = dict(zip(JTOL_AT_HZ, points["a_uipp"]))
+        curve["at_by"] = dict(zip(JTOL_AT_HZ, points["by"]))
+        r.detail["jtol"][mode] = curve
+        g = "none" if curve["gain"] is None else f"{curve['gain']:.3f} Kpd"
+        n.append(f"jitter tolerance, {mode}: {curve['at']['jtol_100mhz_uipp']:.3f} UIpp at 100 MHz, "
+                 f"{curve['at']['jtol_1mhz_uipp']:.3f} UIpp at 1 MHz, {curve['a_uipp'][0]:.2f} UIpp at "
+                 f"{curve['f'][0] / 1e3:.0f} kHz, {curve['a_uipp'][-1]:.3f} at {curve['f'][-1] / 1e6:.0f} MHz "
+                 f"(2 M0 / |1 - H|: M0 {m0:+.4f} UI at {side * PPM:+.0f} ppm, static error {d['static'][side]:+.4f} UI; "
+                 f"error amplitude {curve['eps']:.4f} UI set by the {curve['eps_by']}, the detector's describing-"
+                 f"function gain there {g}; the loop node's swing at most {curve['vctl_mv'].max():.1f} mV of "
+                 f"{jtol.VCTL_SWING_V * 1e3:.0f}; capped by " + ", ".join(sorted(set(curve["by"]))) + ")")
+    r.figures["jtol_100mhz_uipp"] = r.detail["jtol"]["full"]["at"]["jtol_100mhz_uipp"]
+    r.figures["jtol_1mhz_uipp"] = r.detail["jtol"]["full"]["at"]["jtol_1mhz_uipp"]
 
     # wake at full rate
     window = (e_l + budget.Q_1E12 * rj + wake.MARGIN_ROW_UI, e_r - budget.Q_1E12 * rj - wake.MARGIN_ROW_UI)

@@ -1,12 +1,14 @@
 """The model's plots for docs/: jitter transfer at the three corners in both modes, the bathtub at each
-corner, and the free-running VCO's phase noise at each corner with its parts.
+corner, the free-running VCO's phase noise at each corner with its parts, and the jitter tolerance at the
+three corners in both modes (with --tables, the datasheet's JTOL and spread-spectrum tables as markdown on
+stdout).
 
     python3 -m beryl.model.plots [--params DIR] [--out docs]
 
 reads DIR/{tt,slow,fast}/params.json (default build/bench/model: the model bench's run folders, each
 written by benches/model.py from transistor block simulations at its corner; under signoff
-build/signoff/lane/spec/model/CORNER) and writes docs/model-jtf.png, docs/model-bathtub-CORNER.png and
-docs/model-phase-noise.png. Each figure's title names its source (what the block simulations simulated,
+build/signoff/lane/spec/model/CORNER) and writes docs/model-jtf.png, docs/model-bathtub-CORNER.png,
+docs/model-phase-noise.png and docs/model-jtol.png. Each figure's title names its source (what the block simulations simulated,
 from the set) and run. A missing or garbled parameter file fails with its reason; no plot is written
 from part of the corners.
 """
@@ -19,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, loop
+from . import budget, jtol, loop, ssc
 from .evaluate import ModelError, evaluate, spread
 from .params import ParamsError, load
 
@@ -110,6 +112,62 @@ def plot_jtf(results, out):
     plt.close(fig)
 
 
+def plot_jtol(results, out):
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6.2, 3.8), dpi=110)
+    colours = {"tt": "C0", "slow": "C3", "fast": "C2"}
+    for corner, (p, r) in results.items():
+        for mode, style in (("full", "-"), ("half", "--")):
+            c = r.detail["jtol"][mode]
+            capped = sorted(set(c["by"]) - {"margin"})
+            ax.loglog(c["f"], c["a_uipp"], style, color=colours.get(corner, "k"), lw=1.1,
+                      label=f"{corner} {mode}: {c['at']['jtol_100mhz_uipp']:.2f} UIpp at 100 MHz, "
+                            f"{c['at']['jtol_1mhz_uipp']:.2f} at 1 MHz" + (f" (capped: {', '.join(capped)})" if capped else ""))
+    ax.plot([100e6], [0.3], "v", color="k", ms=5, label="rows: at least 0.3 UIpp at 100 MHz, 1.5 at 1 MHz")
+    ax.plot([1e6], [1.5], "v", color="k", ms=5)
+    ax.set_xlabel("sinusoidal jitter frequency (Hz)")
+    ax.set_ylabel("tolerated amplitude (UIpp of the mode)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, loc="upper right")
+    ax.set_title(_wrap("Jitter tolerance at 1e-12, model estimate: 2 M0 / |1 - H| (M0 the timing margin at the worse "
+                       "300 ppm sign, the stated random jitter; beryl.model.jtol), full rate (10 Gb/s, UI 100 ps) and "
+                       "half (5 Gb/s, UI 200 ps)", f"{_source(results)}; {_runs(results)}"), fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
+JTOL_TABLE_HZ = (1e5, 1e6, 10e6, 100e6, 200e6)
+
+
+def tables(results):
+    """The datasheet's two tables (markdown lines): the JTOL curve at JTOL_TABLE_HZ, every corner and mode;
+    and the spread-spectrum analysis at full rate (beryl.model.ssc), every corner."""
+    lines = ["| Corner | Mode | " + " | ".join(f"{f / 1e6:g} MHz" for f in JTOL_TABLE_HZ) + " | M0 (UI) | capped by |",
+             "|---|---|" + "---|" * len(JTOL_TABLE_HZ) + "---|---|"]
+    for corner, (p, r) in results.items():
+        for mode in ("full", "half"):
+            d = r.detail[mode]
+            c = r.detail["jtol"][mode]
+            at = jtol.jtol(p, mode, d["h"], c["margin"], c["e_static"], f=list(JTOL_TABLE_HZ))
+            capped = sorted(set(c["by"]) - {"margin"})
+            lines.append(f"| {corner} | {mode} | " + " | ".join(f"{a:.3g}" for a in at["a_uipp"])
+                         + f" | {c['margin']:.4f} | {', '.join(capped) or 'none'} |")
+    lines += ["", "| Corner | margin, no spread (UI) | error swing under the spread (UI) | margin under the spread (UI) | "
+              "DAC step (MHz) | codes spanned | a step every (us) | error of one step (UI) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, (p, r) in results.items():
+        e = r.detail["eye"]
+        d = r.detail["full"]
+        g = ssc.ssc(p, d["h"], d["code"], (e["left"], e["right"]), e["rj"], p.loop.full.lock_ui)
+        w = g["sides"][g["worst"]]
+        t = g["tracking"]
+        lines.append(f"| {corner} | {r.figures['margin_ui']:.4f} | {w['min']:+.4f} .. {w['max']:+.4f} at "
+                     f"{g['worst'] * ssc.PPM:+.0f} ppm | {g['margin']:.4f} | {t['lsb_hz'] / 1e6:.2f} | {t['codes']:.1f} | "
+                     f"{t['step_every_us']:.2f} | {t['step_error_ui']:.4f} |")
+    return lines
+
+
 def plot_bathtub(p, r, out):
     plt = _plt()
     e = r.detail["eye"]
@@ -141,21 +199,29 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="the model's plots")
     ap.add_argument("--params", type=Path, default=ROOT / "build" / "bench" / "model")
     ap.add_argument("--out", type=Path, default=ROOT / "docs")
+    ap.add_argument("--tables", action="store_true", help="print the datasheet's JTOL and spread tables, no plot")
     args = ap.parse_args(argv)
     try:
         results = {}
         for c in CORNERS:
             p = load(args.params / c / "params.json")
             results[c] = (p, evaluate(p))
+        if args.tables:
+            print(f"<!-- generated by python3 -m beryl.model.plots --tables --params {args.params} "
+                  f"({_runs(results)}) -->")
+            print("\n".join(tables(results)))
+            return 0
         args.out.mkdir(parents=True, exist_ok=True)
         plot_jtf(results, args.out / "model-jtf.png")
+        plot_jtol(results, args.out / "model-jtol.png")
         for c in CORNERS:
             plot_bathtub(*results[c], args.out / f"model-bathtub-{c}.png")
         plot_phase_noise(results, args.out / "model-phase-noise.png")
-    except (ParamsError, ModelError, ValueError) as error:
+    except (ParamsError, ModelError, jtol.JtolError, ssc.SscError, ValueError) as error:
         print(f"beryl.model.plots: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.out / 'model-jtf.png'}, model-bathtub-{{{','.join(CORNERS)}}}.png and model-phase-noise.png in "
+    print(f"wrote {args.out / 'model-jtf.png'}, model-jtol.png, model-bathtub-{{{','.join(CORNERS)}}}.png and "
+          f"model-phase-noise.png in "
           f"{args.out}")
     return 0
 

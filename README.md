@@ -170,11 +170,11 @@ The project needs the machine's sign-off command `signoff` (`signoff help`). It 
 builds, signoff/lane.toml, vco.toml, datapath.toml, loop.toml and lanes2.toml ([Where things
 are](docs/directories.md) says what each holds), which include the specification's locked limits (signoff/*.limits.toml, unchanged copies of
 ../shared/lock). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is on the list of open items, signoff/pending, which CI prints: the lane's three
-mismatch samples, two of which stop in the lane's start since the drawn DAC's extraction re-rolled their
-draws (prbs_errors_mismatch and prbs_bits_mismatch); the centring DAC's smallest step under mismatch
-(signoff/loop.toml's row dac_monotonic_mismatch, 0.332 LSB at worst of 30 seeds against 0.5); the drawn
-pump, termination and comparator not yet in the lane; and the link model's jitter tolerance.
+everything that failed is on the list of open items, signoff/pending, which CI prints: the centring DAC's
+smallest step under mismatch (signoff/loop.toml's row dac_monotonic_mismatch, 0.332 LSB at worst of 30
+seeds against 0.5; larger units met it on a branch but moved the timing margin below its row through the
+centring code's residual, docs/failures/timing-margin-centring-residual.md), and the drawn pump,
+termination and comparator not yet in the lane.
 
 ## Two commands, on a fresh machine
 

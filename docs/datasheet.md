@@ -206,6 +206,10 @@ docs/mismatch.md gives the
 offsets by cause and the two trims (the lock point's, from the PRBS checker's errors at the eye's edges;
 cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up calibration would set.
 
+## Jitter tolerance and spread-spectrum clocking (model)
+
+<!-- JTOL-TABLES -->
+
 ## Drawn cells
 
 Drawn in Magic (layout/), DRC 0 in the kit's deck and LVS-matched; every bench that holds them simulates

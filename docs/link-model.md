@@ -51,6 +51,28 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   path's rails off, the VCO running, the coarse node relaxing towards vref) to a sampling phase inside
   the margin window; wake_us is printed as its 20 us horizon when some
   start never enters the window, as it never does while the margin is negative.
+- Jitter tolerance (beryl/model/jtol.py; Lee, Chapter 4, Section 4.3.2: jitter tolerance as the
+  timing-margin metric): sinusoidal jitter of A UIpp at f on the data leaves the sampling instant
+  (A / 2) |1 - H(j 2 pi f)| from the data at its peak, on each side of the static sampling phase in turn, so
+  the lane holds it while that stays within the timing margin M0 (the margin above, at the worse 300 ppm
+  sign, with the same random jitter and Q): JTOL(f) = 2 M0 / |1 - H(j 2 pi f)|, from 100 kHz to 200 MHz at
+  25 points a decade, in both modes. Where the linear loop stops holding the curve is capped, and says by
+  what: the detector (the describing-function gain of its measured characteristic over the error's swing,
+  about the static error, against Kpd, within 25 %, and the swing within the phases the detector bench
+  measured), the pump (its current Icp Kpd |e| within its full Icp) and the loop node (vctl - vref within
+  +-100 mV, the window of the pump's UP-to-DN row, through Kvco(s) = Kf (M + 1 + s tau) / (1 + s tau)). The
+  model bench prints jtol_100mhz_uipp and jtol_1mhz_uipp (full rate); docs/model-jtol.png has both modes at
+  the three corners.
+- Spread-spectrum clocking, analysed (beryl/model/ssc.py; Lee, Chapter 6, Sections 6.1 and 6.2): the
+  transmitter down-spread by a triangle of 5000 ppm at 33 kHz on top of +-300 ppm; the phase error the
+  loop leaves is the time response of 1 - H to the data's phase (control.forced_response over three
+  periods, the last read), and the margin under the spread is the timing margin with the sampling phase
+  swept over its swing. The centring code stays where the training set it. What a frequency-tracking path
+  would need (the logic stepping the centring code from the loop's own frequency estimate, Lee's Sections
+  6.3.2 and 6.3.3) is given as the DAC's step in frequency, the codes the spread spans and the step rate;
+  not built. The datasheet's section "Jitter tolerance and spread-spectrum clocking" has the figures.
+
+![the jitter tolerance, three corners, two modes](model-jtol.png)
 
 ## Reference documents
 
@@ -58,5 +80,5 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   Express Gen2 Applications": single-input dual-path control (Section III.2), uniform bandwidth control
   (Section III.1), the open-loop gain with the coarse path (Section III.3, eq. 1 and 2).
 - H.-C. Lee, "An Estimation Approach to Clock and Data Recovery" (Stanford University, 2006): the linear
-  (Hogge) detector and the CDR loop and its noise transfer (Chapter 2), frequency offset and timing margin
-  (Chapter 4).
+  (Hogge) detector and the CDR loop and its noise transfer (Chapter 2), frequency offset and timing margin,
+  and jitter tolerance as its metric (Chapter 4), spread-spectrum clocking and its tracking (Chapter 6).
