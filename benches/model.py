@@ -227,8 +227,8 @@ def lane_bench(ctx, jobs, start, half=False, sj_mhz=None):
         sjphase.plot(ctx.dir / "lane_sj.png", out["sj"], sj_got, sj["hz"], lanebench.UI,
                      f"The transistor lane at {ctx.corner} under sinusoidal jitter, {sj['uipp']:.3f} UIpp at "
                      f"{sj['hz'] / 1e6:g} MHz ({out['errors']} errors in {out['bits']} bits): phases at the detector "
-                     f"against the model's H at pump code {codes['icp']}; {ctx.source()}; run {ctx.dir.name}, "
-                     f"{time.strftime('%Y-%m-%d')}")
+                     f"against the model's H at pump code {codes['icp']}\n{ctx.source()}; the lane_sj bench "
+                     f"(sweeps/lane_sj.toml), {time.strftime('%Y-%m-%d')}")
     cpu = [c for _, c, _ in ctx.times()]
     before = (f"{sum(cpu[:before_lane]):.0f} s before the transistor lane (its start check and the block simulations: "
               "lane_charac.txt has each run's)" if before_lane else "none before the transistor lane (the stated set)")

@@ -107,7 +107,7 @@ def plot(path, fits, got, f_sj, ui, title):
     ax.set_ylabel("phase (UI, each less its line)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=6, loc="lower left")
-    ax.set_title(textwrap.fill(title, 110), fontsize=7)
+    ax.set_title("\n".join(textwrap.fill(part, 95) for part in title.split("\n")), fontsize=7)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

@@ -19,7 +19,7 @@ on the link model at each corner, and the transistor lane then carries PRBS7 thr
 slow and fast with the codes the logic found ([How the lane trains](docs/training.md)). The two-lane slice
 (circuits/lanes2.spice, signoff/lanes2.toml) shares one reference loop between two lanes ([The two-lane
 slice](docs/two-lane-slice.md)). [The datasheet](docs/datasheet.md) gives the pins, modes, bring-up, timing
-budget and power by block.
+budget, jitter tolerance (from the model, with one transistor point) and power by block.
 
 ## Block diagram
 
@@ -44,7 +44,7 @@ The specification's table of the last whole `signoff run` of each configuration 
 this file and the datasheet by `make tables` (`python3 -m beryl.views.tables`) from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run at 6113f50 (.ci/run on a clean clone, 2026-12-23, 4589 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 76f793d (.ci/run on a clean clone, 2026-12-24, 4168 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -54,72 +54,75 @@ Figures of CI's run at 6113f50 (.ci/run on a clean clone, 2026-12-23, 4589 s; ev
 | prbs_bits_corners | at least 254 | bits | **283** | **273** | **263** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
-| return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.186** | **4.390** | **3.970** | T, X | vco |
+| return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T, X | pad |
+| vco_fmin | at most 4.6 | GHz | **4.186** | **4.390** | **3.971** | T, X | vco |
 | vco_fmax | at least 5.4 | GHz | **6.096** | **5.858** | **6.293** | T, X | vco |
 | kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
 | kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
 | kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.343** | **11.47** | **11.12** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5445** | **0.3604** | **0.6277** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.69** | **8.995** | **10.38** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4913** | **0.4323** | **0.6623** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2023** | **0.2223** | **0.2062** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.837** | **2.629** | **0.5530** | M against T, X | lane |
+| jtf_bw_full | 4 to 12 | MHz | **9.826** | **11.45** | **11.11** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5237** | **0.3606** | **0.6282** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.66** | **8.970** | **10.35** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4923** | **0.4330** | **0.6635** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2081** | **0.2241** | **0.2060** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0290 | 0.0253 | 0.0297 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.837** | **2.629** | **0.5510** | M against T, X | lane |
 | energy | at most 20 | pJ/bit | **10.66** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **17** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4735 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.4160** | **0.1760** | **0.4880** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4734 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.08 | -77.30 | -75.27 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3275** | **0.3332** | **0.3058** | M (on T, X) | model |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.12 | -77.34 | -75.31 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3271** | **0.3330** | **0.3056** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
-| prbs_bits_mismatch | at least 254 | bits | **283 to 289 (3 samples)** |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1054 about 0.0983: -0.0071 to 0.2038 (30 samples) |  |  | T, X | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 8.243 about -3.256: -11.50 to 4.987 (30 samples) |  |  | T, X | clock |
-| duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0736 about -0.0073: -0.0809 to 0.0663 (30 samples) |  |  | T, X | clock |
+| prbs_bits_mismatch | at least 254 | bits | **277 to 289 (3 samples)** |  |  | T, X | lane |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1037 about 0.0965: -0.0072 to 0.2002 (30 samples) |  |  | T, X | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 7.628 about -3.333: -10.96 to 4.294 (30 samples) |  |  | T, X | clock |
+| duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0722 about -0.0113: -0.0835 to 0.0609 (30 samples) |  |  | T, X | clock |
 | energy_goal (stretch) | at most 10 | pJ/bit | 10.66 |  |  | T, X | lane |
-| jtol_high_freq (stretch) | at least 0.3 | UIpp | not measured |  |  | M (on T, X) | model |
-| jtol_low_freq (stretch) | at least 1.5 | UIpp | not measured |  |  | M (on T, X) | model |
+| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.3999** | **0.4291** | **0.3937** | M (on T, X) | model |
+| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.053** | **4.660** | **5.151** | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
+| ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
+| cp_ratio_extracted | at most 3 | % | **0.5634** | **1.028** | **1.315** | X | cp |
+| lpf_pole_extracted | at least 50 | MHz | **72.01** | **61.37** | **84.45** | X | lpf |
+| term_trimmed_extracted | 95 to 105 | ohm | **98.47** | **98.69** | **99.65** | X (bias: T) | term |
+| dac_monotonic_mismatch | at least 0.5 | LSB | 0.3325 to 0.9692 (30 samples) |  |  | X | dac |
+| sa_offset_mismatch (stretch) | at most 10 | mV | **3 sigma 4.591 about -2.810: -7.400 to 1.781 (30 samples)** |  |  | X | sa |
 | lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
 | lanes2_prbs_bits | at least 254 | bits | **280** |  |  | T, X | lanes2 |
 | lanes2_energy | at most 20 | pJ/bit | **10.92** |  |  | T, X | lanes2 |
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-CI's run at c8ea5c8 (`.ci/run` on a clean clone, 2026-12-24: signoff/loop.toml and the lpf and centre_dac
-extractions in the lane) gave, as far as it had run when this was written: the lane 0 errors in 283 / 273 /
-263 bits at tt / slow / fast (10.661 / 8.615 / 13.345 pJ/bit), mismatch sample 2 0 errors in 283 bits and
-samples 1 and 3 stopped in the lane's start (signoff/pending); the two-lane slice 0 errors in 280 bits a lane,
-10.919 pJ/bit, SIGNOFF PASS; signoff/loop.toml SIGNOFF OPEN (5 of 6 rows, its two faults caught: the table
-"What the layout moved" below); vco.toml and datapath.toml SIGNOFF PASS; pytest 859 passed, 1 xfailed. The
-model bench's figures from the same circuits (`signoff sim`, 2026-12-24): timing_margin 0.2081 / 0.2241 /
-0.2060 UI, jtf_bw_full 9.83 / 11.45 / 11.11 MHz.
-
-That table is CI's run at 6113f50 (`.ci/run` on a clean clone, 2026-12-23, 4589 s, with drawing work beside
-it on the machine): every configuration SIGNOFF PASS, every binding row met at every corner and sample, every
-planted fault caught. Against CI's run at 30de6da: ckhalf on a rail switch of its own, off in idle, so
-idle_power 0.5741 -> 0.4735 (106.5 mW active, 50.4 mW idle; the VCO's 35.5 mW and clkbuf's 10.8 hold it up:
-docs/failures/vco-idle-cascode-cut.md); energy 10.67 -> 10.66 pJ/bit at tt (the two-lane slice 10.93 -> 10.92);
-the lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast and 283 to 289 on the three samples, as before.
-Against CI's run at 5ffff1a (before issue 25's power cuts): energy 14.50 -> 10.66 pJ/bit at tt, with div40 off
-after the handover, demux14 on cml_latch_lp, xd125 a div2_lp and ckhalf's selections trimmed (the datasheet's
-power by block); the logic bench 17 cases (15); the flow's setup slack +0.7261 ns (+0.8144; the new logic moved
-the worst path, docs/failures/logic-prbs-sum-stage-slack.md). The model's rows are the same (its stated sets
-agree with its block simulations at every corner). The stretch rows missed, the half-speed rows and
-what the short PRBS runs and the model's estimates prove: [The results table: notes](docs/results.md).
+That table is CI's run at 76f793d (`.ci/run` on a clean clone, 2026-12-24, 4168 s, with the lane's
+sinusoidal-jitter run beside it for its first 20 minutes): lane.toml, vco.toml, datapath.toml and lanes2.toml
+SIGNOFF PASS, every binding row of theirs met at every corner and sample and every planted fault caught;
+loop.toml SIGNOFF OPEN, its one row not met, dac_monotonic_mismatch, on signoff/pending, its two faults caught;
+pytest 883 passed, 1 xfailed. Against CI's run at 6113f50, the last before issue 26's loop cells: lpf and
+centre_dac simulated as their extraction in the lane and the two-lane slice (cp, term and sa_comp as
+schematics: signoff/pending), so the model's stated sets moved (jtf_bw_full 9.343 -> 9.826 MHz at tt, the
+timing margin 0.2023 / 0.2223 / 0.2062 -> 0.2081 / 0.2241 / 0.2060 UI); the lane 0 errors in 283 / 273 / 263
+bits at tt / slow / fast as before, and 289 / 283 / 277 on the three mismatch samples, whose draws the drawn
+DAC's extraction moved (two of them run at 2.5 ps steps: docs/failures/lane-mismatch-samples-rerolled-by-
+extraction.md); loop.toml's rows on the five drawn loop cells ("What the layout moved" below); the jitter
+tolerance, new in the model, 0.400 / 0.429 / 0.394 UIpp at 100 MHz and 4.05 / 4.66 / 5.15 at 1 MHz (the
+datasheet's section "Jitter tolerance and spread-spectrum clocking", docs/model-jtol.png, and a transistor
+point under 0.32 UIpp at 100 MHz outside CI: 0 errors in 283 bits, the sampling error 3 % from the model's).
+The dummy poly of the drawn DAC, floating until then, made every VCO deck that holds it some four times
+slower (docs/failures/centre_dac-floating-dummy-poly.md); tied to vdd, CI's time came back from 106 to 69 min.
+The stretch rows missed, the half-speed rows and what the short PRBS runs and the model's estimates prove:
+[The results table: notes](docs/results.md).
 
 ## The drawn cells
 
@@ -194,7 +197,7 @@ sign-off. Schematic of ...", which names the cells with no layout there (ten now
 the eight the lane takes drawn as extracted; the run quoted here is from before the loop's cells were drawn), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (67 min in its last run, at 8e92f2a: [CI's wall
+once, eight cores). `make test` is what CI runs (69 min in its last run, at 76f793d: [CI's wall
 time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus

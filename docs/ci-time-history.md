@@ -4,6 +4,14 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
+CI's run at 76f793d (2026-12-24, `.ci/run` on a clean clone; the lane's sinusoidal-jitter run, `make lane-sj`,
+beside it for its first 20 minutes): 4168 s (69 min) in all; lane.toml's spec check 3830 s, lanes2.toml's
+4114 s (the last to end), loop.toml's 2078 s, vco.toml's 1803 s, datapath.toml's 190 s; pytest 1158 s beside
+them (883 passed, 1 xfailed). Before it, CI's run at c8ea5c8 (the same loop cells with the DAC's dummy poly
+floating) took 6384 s (106 min) and failed on the lane's mismatch samples: the model bench's ngspice CPU at tt
+was 5968 s there against 2060 s in this run, with the dummy poly tied to vdd: every VCO deck that holds the DAC some four
+times slower with the 98 floating nets (docs/failures/centre_dac-floating-dummy-poly.md).
+
 CI's run at 8e92f2a (2026-12-23, `.ci/run` on a clean clone, alone on the machine): 4026 s (67 min) in all, every
 configuration SIGNOFF PASS; lane.toml's spec check 3334 s; pytest 846 passed, 1 xfailed. The spec table is
 from the run before it, at 6113f50 (the same circuits and benches; 8e92f2a adds docs and layout scripts that

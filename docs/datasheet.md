@@ -107,7 +107,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (docs/link-model.md).
 
 <!-- spec table: begin -->
-Figures of CI's run at 6113f50 (.ci/run on a clean clone, 2026-12-23, 4589 s; every configuration SIGNOFF PASS). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells (vco, tune, ctle, cml_latch, cml_xor, clkbuf) as their capacitance extraction, M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 76f793d (.ci/run on a clean clone, 2026-12-24, 4168 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -117,45 +117,51 @@ Figures of CI's run at 6113f50 (.ci/run on a clean clone, 2026-12-23, 4589 s; ev
 | prbs_bits_corners | at least 254 | bits | **283** | **273** | **263** | T, X | lane |
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
-| return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T | pad |
-| vco_fmin | at most 4.6 | GHz | **4.186** | **4.390** | **3.970** | T, X | vco |
+| return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T, X | pad |
+| vco_fmin | at most 4.6 | GHz | **4.186** | **4.390** | **3.971** | T, X | vco |
 | vco_fmax | at least 5.4 | GHz | **6.096** | **5.858** | **6.293** | T, X | vco |
 | kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
 | kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
 | kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.343** | **11.47** | **11.12** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5445** | **0.3604** | **0.6277** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.69** | **8.995** | **10.38** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4913** | **0.4323** | **0.6623** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2023** | **0.2223** | **0.2062** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0296 | 0.0253 | 0.0297 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.837** | **2.629** | **0.5530** | M against T, X | lane |
+| jtf_bw_full | 4 to 12 | MHz | **9.826** | **11.45** | **11.11** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.5237** | **0.3606** | **0.6282** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **10.66** | **8.970** | **10.35** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4923** | **0.4330** | **0.6635** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2081** | **0.2241** | **0.2060** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0290 | 0.0253 | 0.0297 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.837** | **2.629** | **0.5510** | M against T, X | lane |
 | energy | at most 20 | pJ/bit | **10.66** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **17** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.6400** | **0.1960** | **0.4800** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4735 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.4160** | **0.1760** | **0.4880** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4734 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.08 | -77.30 | -75.27 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3275** | **0.3332** | **0.3058** | M (on T, X) | model |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.12 | -77.34 | -75.31 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3271** | **0.3330** | **0.3056** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
-| prbs_bits_mismatch | at least 254 | bits | **283 to 289 (3 samples)** |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1054 about 0.0983: -0.0071 to 0.2038 (30 samples) |  |  | T, X | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 8.243 about -3.256: -11.50 to 4.987 (30 samples) |  |  | T, X | clock |
-| duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0736 about -0.0073: -0.0809 to 0.0663 (30 samples) |  |  | T, X | clock |
+| prbs_bits_mismatch | at least 254 | bits | **277 to 289 (3 samples)** |  |  | T, X | lane |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1037 about 0.0965: -0.0072 to 0.2002 (30 samples) |  |  | T, X | detector |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 7.628 about -3.333: -10.96 to 4.294 (30 samples) |  |  | T, X | clock |
+| duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0722 about -0.0113: -0.0835 to 0.0609 (30 samples) |  |  | T, X | clock |
 | energy_goal (stretch) | at most 10 | pJ/bit | 10.66 |  |  | T, X | lane |
-| jtol_high_freq (stretch) | at least 0.3 | UIpp | not measured |  |  | M (on T, X) | model |
-| jtol_low_freq (stretch) | at least 1.5 | UIpp | not measured |  |  | M (on T, X) | model |
+| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.3999** | **0.4291** | **0.3937** | M (on T, X) | model |
+| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.053** | **4.660** | **5.151** | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
+| ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
+| cp_ratio_extracted | at most 3 | % | **0.5634** | **1.028** | **1.315** | X | cp |
+| lpf_pole_extracted | at least 50 | MHz | **72.01** | **61.37** | **84.45** | X | lpf |
+| term_trimmed_extracted | 95 to 105 | ohm | **98.47** | **98.69** | **99.65** | X (bias: T) | term |
+| dac_monotonic_mismatch | at least 0.5 | LSB | 0.3325 to 0.9692 (30 samples) |  |  | X | dac |
+| sa_offset_mismatch (stretch) | at most 10 | mV | **3 sigma 4.591 about -2.810: -7.400 to 1.781 (30 samples)** |  |  | X | sa |
 | lanes2_prbs_errors | at most 0 | bits | **0** |  |  | T, X | lanes2 |
 | lanes2_prbs_bits | at least 254 | bits | **280** |  |  | T, X | lanes2 |
 | lanes2_energy | at most 20 | pJ/bit | **10.92** |  |  | T, X | lanes2 |
@@ -208,7 +214,61 @@ cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up cal
 
 ## Jitter tolerance and spread-spectrum clocking (model)
 
-<!-- JTOL-TABLES -->
+From the link model (beryl/model/jtol.py and ssc.py; docs/link-model.md has the equations) on the model
+bench's parameter sets of CI's run at 76f793d (`.ci/run` on a clean clone, 2026-12-24; its lane configuration's model bench at each corner): estimates, with the random jitter and the eye of the timing budget above.
+
+Jitter tolerance: the peak-to-peak sinusoidal jitter on the data, in UI of the mode, at which the 1e-12
+margin (300 ppm at the worse sign, the stated random jitter, Q = 7.03) reaches zero, 2 M0 / |1 - H(j 2 pi f)|
+(Lee, "An Estimation Approach to Clock and Data Recovery", Section 4.3.2). The rows jtol_high_freq (at 100
+MHz, at least 0.3 UIpp) and jtol_low_freq (at 1 MHz, at least 1.5 UIpp) read the full rate's curve. "capped
+by": the first of the detector's linear range (its describing-function gain over the error's swing within
+25 % of Kpd), the pump's full current and the loop node's +-100 mV that binds; none does from 100 kHz to
+200 MHz at any corner, so the curve is the margin's. Below the loop's bandwidth the linear model's
+tolerance is very large (some 200 to 390 UIpp at 100 kHz); a real receiver's curve is then set by what the
+model leaves out (the phase wander's effect on the logic's word timing, the coarse path's range), which is
+not modelled. docs/model-jtol.png has the curves.
+
+<!-- generated by python3 -m beryl.model.plots --tables --params build/signoff/lane/spec/model, on the parameter sets of CI's run at 76f793d -->
+| Corner | Mode | 0.1 MHz | 1 MHz | 10 MHz | 100 MHz | 200 MHz | M0 (UI) | capped by |
+|---|---|---|---|---|---|---|---|---|
+| tt | full | 201 | 4.05 | 0.48 | 0.4 | 0.41 | 0.2081 | none |
+| tt | half | 342 | 6.91 | 0.779 | 0.627 | 0.645 | 0.3271 | none |
+| slow | full | 200 | 4.66 | 0.546 | 0.429 | 0.442 | 0.2241 | none |
+| slow | half | 237 | 5.47 | 0.744 | 0.643 | 0.659 | 0.3330 | none |
+| fast | full | 280 | 5.15 | 0.496 | 0.394 | 0.405 | 0.2060 | none |
+| fast | half | 386 | 7.09 | 0.715 | 0.586 | 0.602 | 0.3056 | none |
+
+Spread-spectrum clocking, analysed (not built): the transmitter down-spread by a triangle of 5000 ppm at 33 kHz
+(the SATA profile of Lee's Section 6.1) on top of +-300 ppm, through the loop as it is (type 1, its DC gain
+raised M + 1 times by the coarse path, the centring code held where the training set it). The phase error
+follows the spread's frequency offset almost statically (33 kHz is below the coarse path's pole and zero),
+some 0.11 to 0.13 UI at the deepest point, plus a small overshoot at the triangle's corners, and eats about
+half the margin; the lane would still hold 1e-12 with 0.10 to 0.14 UI to spare, but the margin row's 0.2
+UI would not stand under spread-spectrum clocking. A frequency-tracking path would step the centring code
+as the spread moves: the columns at the right give the DAC's step in frequency at the code the training
+chose, the codes the 5000 ppm spans, how often the logic would step (twice the codes spanned per 30 us
+period), and the phase error one step leaves. The logic could take its estimate of the data's frequency
+from the loop's own state, the coarse node's mean against vref or the pump's mean UP-minus-DN, compared with
+its mean (Lee, Section 6.3.2) or differentiated (Section 6.3.3); it is not built.
+
+| Corner | margin, no spread (UI) | error swing under the spread (UI) | margin under the spread (UI) | DAC step (MHz) | codes spanned | a step every (us) | error of one step (UI) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2081 | -0.1305 .. +0.0009 at -300 ppm | 0.1021 | 5.67 | 4.4 | 3.44 | 0.0245 |
+| slow | 0.2241 | -0.1307 .. +0.0029 at -300 ppm | 0.1381 | 3.38 | 7.4 | 2.05 | 0.0145 |
+| fast | 0.2060 | -0.1084 .. -0.0091 at -300 ppm | 0.1146 | 8.06 | 3.1 | 4.88 | 0.0269 |
+
+A transistor point (`make lane-sj`, sweeps/lane_sj.toml, outside CI; its record sweeps/results/lane_sj_tt.txt,
+2026-12-24, on this revision's circuits): the whole transistor lane at tt, the drawn cells extracted as in the
+lane bench, with every transmitter edge moved by 0.320 UIpp of sinusoidal jitter at 100 MHz (80 % of the
+model's 0.400 UIpp there at the lane's pump code, its phase stated). PRBS7: 0 errors in 283 bits, a short run
+that proves no low error rate. Fitted at 100 MHz over the compared words (161 data and 162 clock crossings,
+beryl.lane.sjphase): the data at the detector 0.162 UI (the 0.160 sent, through channel and CTLE), the
+recovered clock 0.0022 UI at -131 deg from the data (the model's H: 0.0083 UI at -141 deg), the sampling
+error, data less clock, 0.164 UI against the model's |1 - H| times the data's, 0.169 UI (3 % apart). The
+clock's fitted response at 100 MHz, 0.22 ps, is a quarter of the model's 0.83 ps; its crossings also carry
+the loop's own slow settling (1.0 ps rms about the fit), which a fit over 3.2 periods does not separate
+from a 100 MHz tone, so that figure is not taken as a measurement of H; the sampling error, which the
+margin reads, agrees within 3 %. docs/lane-sj-tt.png has the phases.
 
 ## Drawn cells
 
@@ -350,9 +410,11 @@ substrate coupling between them is modelled.
 - docs/channel-loss.png: the bench channel's loss.
 - docs/ctle-eye.png: the eye at the CTLE's output (transistors).
 - docs/lane-tt.png: the transistor lane at tt (vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of CI's run at 246773e (2026-12-21; `python3 benches/lane_plot.py RAW --source extracted`): the pull-in gear until 8 ns, then the table's code.
-- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of CI's run at 246773e (the same figures as the last whole run; `python3 -m beryl.model.plots --params DIR` on its params.json, the same figures as the timing budget's runs).
+- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of CI's run at 76f793d (`python3 -m beryl.model.plots --params DIR` on its params.json).
 - docs/model-phase-noise.png: the VCO's free-running phase noise by part (model: the pins, the ring's tails quasi-static and near 2 f0, its output nodes), the same parameters.
 - docs/model-jtf.png: jitter transfer at three corners, both modes (model), the same parameters.
+- docs/model-jtol.png: the jitter tolerance at three corners, both modes (model, beryl.model.jtol), on the model bench's parameter sets of CI's run at 76f793d (`python3 -m beryl.model.plots --params DIR`).
+- docs/lane-sj-tt.png: the transistor lane at tt under sinusoidal jitter, 0.320 UIpp at 100 MHz (80 % of the model's tolerance there): the data's and the recovered clock's phase at the detector, each crossing and fitted, against the model's H and 1 - H (transistors, the drawn cells extracted; `make lane-sj`, 2026-12-24, its record sweeps/results/lane_sj_tt.txt: 0 errors in 283 bits; drawn by beryl.lane.sjphase.plot from that run's raw file).
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
 - docs/layout-ctle.png, docs/layout-cml_latch.png, docs/layout-cml_xor.png, docs/layout-clkbuf.png: the

@@ -4,7 +4,22 @@ What the README's results table holds, row by row where it needs words: the run 
 missed, the rows measured outside CI and what the short PRBS runs prove. The table itself is the README's
 (and the datasheet's), written by `make tables`.
 
-That table is CI's run at 6113f50 (`.ci/run` on a clean clone, 2026-12-23, 4589 s, layout work beside it on the
+That table is CI's run at 76f793d (`.ci/run` on a clean clone, 2026-12-24, 4168 s): lane.toml 23 of 23 and its
+three faults, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS; loop.toml SIGNOFF OPEN, 5 of its 6 rows met
+on the five drawn loop cells' extractions and its two faults caught, the sixth, dac_monotonic_mismatch (0.332
+LSB at worst of 30 seeds against 0.5), on signoff/pending (attempt 2, larger units, met it on a branch but
+moved the timing margin below its row: docs/failures/timing-margin-centring-residual.md). The lane 0 errors in
+283 / 273 / 263 bits at tt / slow / fast, 10.661 pJ/bit at tt (8.615 / 13.345 at slow / fast, not rows); the
+three mismatch samples 0 errors in 289 / 283 / 277 bits, samples 1 and 3 at steps of up to 2.5 ps after their
+first open-loop run stopped at 3 ps (docs/failures/lane-mismatch-samples-rerolled-by-extraction.md); the
+two-lane slice 0 errors in 280 bits a lane, 10.92 pJ/bit. The model's new rows jtol_high_freq and
+jtol_low_freq (stretch) are met at every corner: 0.400 / 0.429 / 0.394 UIpp at 100 MHz and 4.05 / 4.66 /
+5.15 UIpp at 1 MHz, estimates with the stated random jitter (the datasheet's section "Jitter tolerance and
+spread-spectrum clocking"). The stretch rows missed: vco_phase_noise_1mhz, idle_power 0.4734, energy_goal
+10.66 pJ/bit, and the three mismatch stretch rows (lock_offset_mismatch 0.104 UI, quadrature_error_mismatch
+7.63 deg, duty_skew_mismatch 0.0722 UI at three sigma).
+
+Before it, CI's run at 6113f50 (`.ci/run` on a clean clone, 2026-12-23, 4589 s, layout work beside it on the
 machine): every configuration SIGNOFF PASS (lane.toml 23 of 23 and its three faults, vco.toml, datapath.toml,
 lanes2.toml); the lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast and 283 to 289 on the three
 samples, 10.661 pJ/bit at tt (8.616 / 13.350 at slow / fast, not rows), the two-lane slice 0 errors in 280 bits
