@@ -424,7 +424,18 @@ substrate coupling between them is modelled.
 
 ## Open items
 
-signoff/pending holds every row not met, with its figure and reason: the lane's two mismatch rows
-(prbs_errors_mismatch, prbs_bits_mismatch: each of the three seeds fails at one of its whole-lane operating
-points, docs/failures/lane-mismatch-operating-point.md). Missed stretch rows: vco_phase_noise_1mhz, idle_power, lock_offset_mismatch
-(0.161 UI at three sigma, 30 seeds, against 0.03) and quadrature_error_mismatch (12.9 deg against 2).
+signoff/pending holds every row not met, with its figure and reason, and every item not built yet:
+- dac_monotonic_mismatch (signoff/loop.toml): the centring DAC's smallest step under mismatch, 0.332 LSB at
+  worst of 30 seeds at tt against 0.5 (every seed monotonic). Units four times the area met it (0.676 LSB at
+  worst, on a branch) but moved the VCO's code grid, and the timing margin fell below 0.2 at tt and fast
+  (docs/failures/centre_dac-monotonic-mismatch.md).
+- loop_cells_in_lane: the drawn cp, term and sa_comp are signed off on their own rows, but the lane still
+  simulates them as schematics. On the drawn pump the detector's lock point moves 0.032 UI and the margin
+  falls to 0.172 UI at tt (docs/failures/cp-extracted-lock-point.md).
+Both wait on the timing margin's room: at tt and fast the margin row holds only for part of the centring
+code's residual, half a DAC step (docs/failures/timing-margin-centring-residual.md).
+
+Missed stretch rows (CI's run at 76f793d): vco_phase_noise_1mhz (-76.1 / -77.3 / -75.3 dBc/Hz against -85),
+idle_power (0.4734 against 0.3), energy_goal (10.66 pJ/bit against 10), lock_offset_mismatch (0.104 UI at three
+sigma, 30 seeds, against 0.03), quadrature_error_mismatch (7.63 deg against 2) and duty_skew_mismatch (0.0722 UI
+against 0.03). The half-speed rows are measured outside CI (sweeps/results/lane_half_tt.txt).

@@ -237,7 +237,9 @@ and the sweep of all 512 codes gave the same 0.464237 LSB on seed 1): the smalle
 mean 0.715, sigma 0.184, every seed monotonic, five seeds below the row's 0.5 LSB (seeds 1, 6, 8, 19, 22;
 the carries into bits 7 and 8). The row dac_monotonic_mismatch is not met and is on signoff/pending: the
 units (w 0.3, l 8 um) match too coarsely for a 256-unit binary carry (docs/failures/centre_dac-monotonic-
-mismatch.md, with the segmented or larger-unit redesign that would hold it). The comparator's offset: mean
+mismatch.md). Units four times the area (w 0.6, l 16 um, the same W/L), drawn on a branch, met it (0.676 to
+0.983 LSB on the same seeds) but moved the VCO's code grid against 5 GHz, and the timing margin fell below its
+row at tt and fast (docs/failures/timing-margin-centring-residual.md): not landed. The comparator's offset: mean
 -2.81 mV (the drawing's systematic offset above), sigma 1.53 mV, three sigma about the mean 4.59 mV
 against the stretch row's 10 mV; its deck's second comparator now sees +-20 mV (at +-5 mV two seeds never
 toggled it and stopped the run).

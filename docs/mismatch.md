@@ -41,17 +41,20 @@ each seed, the transistor lane from the power-up start through pads and channel.
 
 | sample (tt) | codes the logic found: trim, centre, pump | the lane's VCO at that code (first open-loop run, then with the coarse start) | errors / bits | energy, pJ/bit | sampling phase, UI |
 |---|---|---|---|---|---|
-| nominal | 15, 289, 0 | 5.0037 GHz | 0 / 279 | 14.499 | +0.0609 |
-| seed 1 | 15, 289, 0 | 5.0703, then 5.0006 GHz | 0 / 275 | 14.600 | +0.0719 |
-| seed 2 | 15, 289, 0 | 4.9426, then 4.9999 GHz | 0 / 283 | 14.712 | +0.0761 |
-| seed 3 | 15, 289, 0 | 4.9816, then 4.9996 GHz | 0 / 277 | 14.625 | +0.0748 |
+| nominal | 15, 289, 0 | 5.0037 GHz | 0 / 283 | 10.661 | +0.0702 |
+| seed 1 | 15, 289, 0 | 5.0470, then 5.0000 GHz | 0 / 289 | 10.733 | +0.0676 |
+| seed 2 | 15, 289, 0 | 4.9497, then 4.9994 GHz | 0 / 283 | 10.547 | +0.0821 |
+| seed 3 | 15, 289, 0 | 4.9300, then 4.9991 GHz | 0 / 277 | 10.688 | +0.0995 |
 
-Transistors with the drawn cells extracted (T, X); CI's run at 2af3e02 (`.ci/run` on a clean clone,
-2026-12-23). Every sample trains on the stated tt set (docs/training.md, step 1), so its codes are the
-nominal's, and its own open-loop runs set its start. The bits compared are those sent from the logic's
-DATA state on (8 ns; the words read from 10 ns held bits sent from about 3.4 ns, during the start, until
-this revision: docs/failures/lane-slow-start-bit.md). Each sample took some 2710 to 2760 s of ngspice CPU.
-At 56d252f (`signoff sim signoff/lane.toml lane --corner tt --samples 3`, 2026-12-22), where each seed's
+Transistors with the drawn cells extracted (T, X: vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf and
+centre_dac); CI's run at 76f793d (`.ci/run` on a clean clone, 2026-12-24). The drawn DAC's extraction moved
+the kit's draws, so these are other samples of the three seeds than before it
+(docs/failures/lane-mismatch-samples-rerolled-by-extraction.md); seeds 1 and 3 ran at steps of up to 2.5 ps
+after their first open-loop run stopped at 3 ps (at 2.80 and 1.00 ns of the deck, beryl.lane.lanedeck's
+run_stepped). Every sample trains on the stated tt set (docs/training.md, step 1), so its codes are the
+nominal's, and its own open-loop runs set its start. The bits compared are those sent from the logic's DATA
+state on (8 ns). Before the DAC and lpf were drawn, CI's run at 2af3e02 (2026-12-23) gave 0 errors in 279 /
+275 / 283 / 277 bits on the nominal lane and the three seeds. At 56d252f (`signoff sim signoff/lane.toml lane --corner tt --samples 3`, 2026-12-22), where each seed's
 codes still came from its own block simulations (another sample of the seed than the lane's, so the first
 open-loop run was off by up to 93 MHz), seeds 1, 2 and 3 gave 0 errors in 280 bits each with the codes
 (15, 293, 0), (15, 296, 0) and (14, 285, 0). Short runs that prove no low error rate.
