@@ -88,20 +88,16 @@ kit centre_dac
 vwidth 0.4
 
 # ---- unit devices: the kit's generator, one cell a kind (placed again with getcell); the last two
-# numbers are the generator cell's origin from its lower-left corner, so that a unit is placed by its
-# centre. U: the current-source unit (xmd, xmo, xms: PMOS 0.3/8); K: xmn and xmnm (NMOS 4/8); P and
-# N: the bits' inverters (PMOS 0.5/0.13, NMOS 0.3/0.13), whose gate contact is moved out to 0.45 um
-# from the channel (the generator's 0.22 puts the gate's Metal1, Via1 and Metal2 within M1.b, V1.b and
-# M2.b of the source and drain contacts at l = 0.13).
+# numbers are the cell's lower-left corner from the unit's centre, so that prims.tcl's unitcell places a
+# unit by its centre. U: the current-source unit (xmd, xmo, xms: PMOS 0.3/8); K: xmn and xmnm (NMOS
+# 4/8); P and N: the bits' inverters (PMOS 0.5/0.13, NMOS 0.3/0.13), whose gate contact is moved out to
+# 0.45 um from the channel (the generator's 0.22 puts the gate's Metal1, Via1 and Metal2 within M1.b,
+# V1.b and M2.b of the source and drain contacts at l = 0.13).
 array set unit {
-    U {sg13_lv_pmos {w 0.3 l 8 nf 1 m 1 topc 1 botc 0} 4.65 0.555}
-    K {sg13_lv_nmos {w 4 l 8 nf 1 m 1 topc 1 botc 0} 4.34 2.275}
-    P {sg13_lv_pmos {w 0.5 l 0.13 nf 1 m 1 topc 1 botc 0 gate_to_polycont 0.45} 0.715 0.77}
-    N {sg13_lv_nmos {w 0.3 l 0.13 nf 1 m 1 topc 1 botc 0 gate_to_polycont 0.45} 0.405 0.54}
-}
-proc unitcell {kind x y} {
-    lassign $::unit($kind) dev params ox oy
-    unitat $kind $dev $params [expr {$x - $ox}] [expr {$y - $oy}]
+    U {sg13_lv_pmos {w 0.3 l 8 nf 1 m 1 topc 1 botc 0} -4.65 -0.555}
+    K {sg13_lv_nmos {w 4 l 8 nf 1 m 1 topc 1 botc 0} -4.34 -2.275}
+    P {sg13_lv_pmos {w 0.5 l 0.13 nf 1 m 1 topc 1 botc 0 gate_to_polycont 0.45} -0.715 -0.77}
+    N {sg13_lv_nmos {w 0.3 l 0.13 nf 1 m 1 topc 1 botc 0 gate_to_polycont 0.45} -0.405 -0.54}
 }
 
 # a tie strip (contacts over pSD, or nSD in the well) with Metal1 over it, x1..x2 at y

@@ -27,7 +27,14 @@
 #                    crosses a track of that same net
 #   unitat KIND DEV PARAMS X Y     one unit device of the kit's generator DEV (sg13_lv_nmos ...) with
 #                    PARAMS, its cell's lower-left corner at (X, Y); the first unit of a KIND makes the
-#                    cell uKIND, the later ones place it again (a script's unitcell gives X, Y from its table)
+#                    cell uKIND, the later ones place it again
+#   unitcell KIND X Y              unitat of the calling script's ::unit(KIND) {DEV PARAMS LLX LLY ...},
+#                    its cell's lower-left corner at (X + LLX, Y + LLY) from the unit's centre (X, Y)
+#   unitrow KIND X0 PITCH YC DEVS SD GT TIE TIENET EXT    a row of units on one pitch with their
+#                    Metal2 strips, Via2s and Metal3 tracks (below: vco.tcl's and tune.tcl's rows)
+#   rowvias pad|bare the Via2s (and the tie's Via1s) of the rows drawn from here on: pad, prims' via
+#                    with its Metal2 and Metal3 landings (vco.tcl); bare, a square cut (bare until set)
+#   rpad NET X Y     a resistor pad's 0.5 um Metal2 square, a Metal3 track of NET over it and a Via2
 #   tiestrip KIND X1 X2 Y          a tie strip at Y from X1 to X2: contacts over pSD (KIND p) or nSD
 #                    in the well (KIND n), Metal1 over it
 #   stack13 NET X Y [HW TW]        Metal1 up to Metal3 at (X, Y) on a tie strip, the Metal3 a track of
@@ -166,6 +173,82 @@ proc unitat {kind dev params x y} {
         getcell [dict get $::unitdef $kind]
     }
     select clear
+}
+
+proc unitcell {kind x y} {
+    lassign $::unit($kind) dev params llx lly
+    unitat $kind $dev $params [expr {$x + $llx}] [expr {$y + $lly}]
+}
+
+set ::rowvias bare
+proc rowvias {kind} {
+    if {$kind ni {pad bare}} { fail "rowvias: pad or bare, not $kind" }
+    set ::rowvias $kind
+}
+proc rowcut {cut lo hi x y} {
+    if {$::rowvias eq "pad"} { via $cut $lo $hi $x $y } else { sqcut $cut $x $y }
+}
+
+# A row of units on one pitch. ::unit(KIND) is {DEV PARAMS LLX LLY DX SB GY DUMMY GPAD}: the unit's
+# lower-left corner from its centre, the drain and source strips' x from the centre (-DX, +DX), the
+# strips' bottom and the gate pad's y from the centre; DUMMY {half length, bottom, top} a dummy gate's
+# poly drawn one pitch beyond each end of the row (so the end units see the inner ones' poly
+# neighbours), or empty; GPAD {half width, bottom, top from the pad's y} a Metal2 patch on each gate
+# pad (a pad under Metal2's least area, M2.d), or empty. DEVS: one {drain source gate} a unit, west to
+# east. SD: net -> the y of its Metal3 track under the row; GT: net -> the y of its gate track (the
+# pad's y, or higher). TIE: the y of the row's tie strip, and TIENET the net whose strips also take a
+# Via1 there. EXT: net (or g:net) -> {x1 x2} that its track must also span (a vertical beyond the row).
+proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
+    lassign $::unit($kind) dev params llx lly dx sb gy dummy gpad
+    if {$dummy ne ""} {
+        lassign $dummy dh dy1 dy2
+        foreach xd [list [expr {$x0 - $pitch}] [expr {$x0 + [llength $devs] * $pitch}]] {
+            r poly [expr {$xd - $dh}] [expr {$yc + $dy1}] [expr {$xd + $dh}] [expr {$yc + $dy2}]
+        }
+    }
+    set span [dict create]
+    set i 0
+    foreach d $devs {
+        lassign $d dn sn gn
+        set xc [expr {$x0 + $i * $pitch}]
+        unitcell $kind $xc $yc
+        foreach net [list $dn $sn] x [list [expr {$xc - $dx}] [expr {$xc + $dx}]] {
+            set ty [dict get $sd $net]
+            set ybot [expr {$ty - 0.15}]
+            if {$net eq $tienet} { set ybot [expr {min($ybot, $tie - 0.15)}] }
+            r m2 [expr {$x - 0.1}] $ybot [expr {$x + 0.1}] [expr {$yc + $sb + 0.1}]
+            rowcut via2 m2 m3 $x $ty
+            if {$net eq $tienet} { rowcut via1 m1 m2 $x $tie }
+            dict lappend span $net $x
+        }
+        set ty [dict get $gt $gn]
+        set py [expr {$yc + $gy}]
+        if {$gpad ne ""} {
+            lassign $gpad gh g1 g2
+            r m2 [expr {$xc - $gh}] [expr {$py + $g1}] [expr {$xc + $gh}] [expr {$py + $g2}]
+        }
+        if {$ty > $py + 0.01} { r m2 [expr {$xc - 0.1}] $py [expr {$xc + 0.1}] [expr {$ty + 0.15}] }
+        rowcut via2 m2 m3 $xc $ty
+        dict lappend span "g:$gn" $xc
+        incr i
+    }
+    dict for {key xs} $span {
+        if {[string match g:* $key]} { set net [string range $key 2 end]; set ty [dict get $gt $net]
+        } else { set net $key; set ty [dict get $sd $net] }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        if {[dict exists $ext $key]} {
+            lassign [dict get $ext $key] e1 e2
+            set x1 [expr {min($x1, $e1)}]; set x2 [expr {max($x2, $e2)}]
+        }
+        track $net $x1 $x2 $ty
+    }
+}
+
+proc rpad {net x y} {
+    r m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    track $net [expr {$x - 0.25}] [expr {$x + 0.25}] $y 0.5
+    sqcut via2 $x $y
 }
 
 proc tiestrip {kind x1 x2 y} {

@@ -77,27 +77,23 @@ kit sa_comp
 vwidth 0.3
 
 # ---- the unit devices (one per schematic device or per m1/m2 unit), from the kit's generator.
-# kind: device, generator parameters, half width and bbox bottom from the centre, the strips' x from
-# the centre (west to east), the strips' Metal2 bottom (nf = 1: the generator's Metal2) or "via" (nf > 1:
-# the strips are Metal1 only, a Via1 is drawn 0.825 um below the centre), the gate's way up: "pad" (the
-# generator's Metal2 gate pad or bar at y, a Metal2 drop from it) or "stub" (w = 0.5: no gate via from
-# the generator, whose gate Metal2 would lie 0.12 um from the strips' Metal2; a Metal1 stub from the
-# gate contact up to a Via1 0.8 um above the centre instead); last, the drop's half width (nf > 1: the
-# generator's gate bar's, so that the drop and the fingers' pads leave no Metal2 notch).
+# kind: device, generator parameters, the bbox's lower-left corner from the centre (prims.tcl's
+# unitcell), the strips' x from the centre (west to east), the strips' Metal2 bottom (nf = 1: the
+# generator's Metal2) or "via" (nf > 1: the strips are Metal1 only, a Via1 is drawn 0.825 um below the
+# centre), the gate's way up: "pad" (the generator's Metal2 gate pad or bar at y, a Metal2 drop from
+# it) or "stub" (w = 0.5: no gate via from the generator, whose gate Metal2 would lie 0.12 um from the
+# strips' Metal2; a Metal1 stub from the gate contact up to a Via1 0.8 um above the centre instead);
+# last, the drop's half width (nf > 1: the generator's gate bar's, so that the drop and the fingers'
+# pads leave no Metal2 notch).
 array set unit {
-    P {sg13_lv_nmos {w 2 l 1 nf 2 m 1 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0} 1.53 -1.275 {-1.38 0 1.38} via {pad 1.125 0.3}}
-    X {sg13_lv_nmos {w 2 l 0.5 nf 4 m 1 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0} 1.91 -1.275 {-1.76 -0.88 0 0.88 1.76} via {pad 1.125 0.3}}
-    T {sg13_lv_nmos {w 1 l 0.13 nf 1 m 1 topc 1 botc 0} 0.405 -0.775 {-0.255 0.255} -0.46 {pad 0.625 0.1}}
-    N {sg13_lv_nmos {w 0.5 l 0.13 nf 1 m 1 topc 1 botc 0 viagate 0} 0.405 -0.525 {-0.255 0.255} -0.315 {stub 0.8 0.1}}
-    Q {sg13_lv_pmos {w 2 l 0.3 nf 2 m 1 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0} 1.14 -1.405 {-0.68 0 0.68} via {pad 1.125 0.24}}
-    R {sg13_lv_pmos {w 1 l 0.13 nf 1 m 1 topc 1 botc 0} 0.715 -0.905 {-0.255 0.255} -0.46 {pad 0.625 0.1}}
-    S {sg13_lv_pmos {w 2 l 0.13 nf 1 m 1 topc 1 botc 0} 0.715 -1.405 {-0.255 0.255} -0.96 {pad 1.125 0.1}}
+    P {sg13_lv_nmos {w 2 l 1 nf 2 m 1 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0} -1.53 -1.275 {-1.38 0 1.38} via {pad 1.125 0.3}}
+    X {sg13_lv_nmos {w 2 l 0.5 nf 4 m 1 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0} -1.91 -1.275 {-1.76 -0.88 0 0.88 1.76} via {pad 1.125 0.3}}
+    T {sg13_lv_nmos {w 1 l 0.13 nf 1 m 1 topc 1 botc 0} -0.405 -0.775 {-0.255 0.255} -0.46 {pad 0.625 0.1}}
+    N {sg13_lv_nmos {w 0.5 l 0.13 nf 1 m 1 topc 1 botc 0 viagate 0} -0.405 -0.525 {-0.255 0.255} -0.315 {stub 0.8 0.1}}
+    Q {sg13_lv_pmos {w 2 l 0.3 nf 2 m 1 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0} -1.14 -1.405 {-0.68 0 0.68} via {pad 1.125 0.24}}
+    R {sg13_lv_pmos {w 1 l 0.13 nf 1 m 1 topc 1 botc 0} -0.715 -0.905 {-0.255 0.255} -0.46 {pad 0.625 0.1}}
+    S {sg13_lv_pmos {w 2 l 0.13 nf 1 m 1 topc 1 botc 0} -0.715 -1.405 {-0.255 0.255} -0.96 {pad 1.125 0.1}}
 }
-proc unitcell {kind x y} {
-    lassign $::unit($kind) dev params hw yb
-    unitat $kind $dev $params [expr {$x - $hw}] [expr {$y + $yb}]
-}
-
 # spans: "net y" -> the x of every strip, gate or vertical that a Metal3 track of net at y must reach
 set ::spans [dict create]
 proc reach {net y x} { dict lappend ::spans "$net $y" $x }
@@ -108,7 +104,7 @@ proc reach {net y x} { dict lappend ::spans "$net $y" $x }
 proc devrow {yc devs sd gt tie tienet} {
     foreach d $devs {
         lassign $d kind xc nets gate
-        lassign $::unit($kind) dev params hw yb strips sb g
+        lassign $::unit($kind) dev params llx lly strips sb g
         lassign $g gstyle gy gh
         unitcell $kind $xc $yc
         foreach dx $strips net $nets {

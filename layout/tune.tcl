@@ -42,7 +42,8 @@
 # 22.3 um).
 
 # ---- the kit (stop before anything is drawn if it is not there: prims.tcl's kit) and the shared
-# primitives: f, r, sqcut (a bare square cut), track, vertical and done (layout/prims.tcl)
+# primitives: f, r, sqcut (a bare square cut), track, vertical, rppdh, unitrow, rpad and done
+# (layout/prims.tcl)
 source [file join [file dirname [info script]] prims.tcl]
 kit tune
 
@@ -53,92 +54,22 @@ vwidth 0.3
 
 # The unit devices (one m unit each): generator parameters, the lower-left corner of the cell from
 # its centre, the drain and source strips' x from the centre, the strips' bottom, the gate pad's y.
-# Last: a dummy gate's poly (half length, bottom and top from the centre), drawn one pitch beyond
-# each end of a row so that the end units see the same poly neighbours as the inner ones.
+# Then a dummy gate's poly (half length, bottom and top from the centre), drawn one pitch beyond
+# each end of a row so that the end units see the same poly neighbours as the inner ones; last, for B,
+# a Metal2 patch on its gate pad (the generator's pad on a 0.5 um device is under Metal2's least area,
+# M2.d). The rows: prims.tcl's unitrow, with bare Via2s.
 array set unit {
     S {sg13_lv_nmos {w 6 l 8 nf 1 m 1 topc 1 botc 0} -4.34 -3.275 4.19 -3.065 3.125 {4.0 -3.275 3.085}}
-    B {sg13_lv_nmos {w 5 l 0.5 nf 1 m 1 topc 1 botc 0} -0.59 -2.775 0.44 -2.565 2.625 {0.25 -2.775 2.585}}
+    B {sg13_lv_nmos {w 5 l 0.5 nf 1 m 1 topc 1 botc 0} -0.59 -2.775 0.44 -2.565 2.625 {0.25 -2.775 2.585} {0.14 -0.145 0.4}}
     M {sg13_lv_pmos {w 4 l 4 nf 1 m 1 topc 1 botc 0} -2.65 -2.405 2.19 -2.065 2.125 {2.0 -2.275 2.085}}
     F {sg13_lv_pmos {w 2 l 1 nf 1 m 1 topc 1 botc 0} -1.15 -1.405 0.69 -1.065 1.125 {0.5 -1.275 1.085}}
-}
-
-proc unitcell {kind x y} {
-    lassign $::unit($kind) dev params llx lly
-    unitat $kind $dev $params [expr {$x + $llx}] [expr {$y + $lly}]
-}
-
-# A row of units on one pitch. devs: one {drain source gate} a unit, west to east. sd: net -> the
-# y of its Metal3 track under the row; gt: net -> the y of its gate track (the pad's y, or higher).
-# tie: the y of the row's substrate or well tie strip, and the net whose strips take a Via1 there.
-# ext: net -> {x1 x2} that its track must also reach (a Metal4 vertical's x beyond the row).
-proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
-    lassign $::unit($kind) dev params llx lly dx sb gy dummy
-    lassign $dummy dh dy1 dy2
-    foreach xd [list [expr {$x0 - $pitch}] [expr {$x0 + [llength $devs] * $pitch}]] {
-        r poly [expr {$xd - $dh}] [expr {$yc + $dy1}] [expr {$xd + $dh}] [expr {$yc + $dy2}]
-    }
-    set span [dict create]
-    set i 0
-    foreach d $devs {
-        lassign $d dn sn gn
-        set xc [expr {$x0 + $i * $pitch}]
-        unitcell $kind $xc $yc
-        foreach net [list $dn $sn] x [list [expr {$xc - $dx}] [expr {$xc + $dx}]] {
-            set ty [dict get $sd $net]
-            set ybot [expr {$ty - 0.15}]
-            if {$net eq $tienet} { set ybot [expr {min($ybot, $tie - 0.15)}] }
-            r metal2 [expr {$x - 0.1}] $ybot [expr {$x + 0.1}] [expr {$yc + $sb + 0.1}]
-            sqcut via2 $x $ty
-            if {$net eq $tienet} { sqcut via1 $x $tie }
-            dict lappend span $net $x
-        }
-        set ty [dict get $gt $gn]
-        set py [expr {$yc + $gy}]
-        # the generator's gate pad on a 0.5 um device is under Metal2's least area (M2.d)
-        if {$kind eq "B"} { r metal2 [expr {$xc - 0.14}] [expr {$py - 0.145}] [expr {$xc + 0.14}] [expr {$py + 0.4}] }
-        if {$ty > $py + 0.01} { r metal2 [expr {$xc - 0.1}] $py [expr {$xc + 0.1}] [expr {$ty + 0.15}] }
-        sqcut via2 $xc $ty
-        dict lappend span "g:$gn" $xc
-        incr i
-    }
-    dict for {key xs} $span {
-        if {[string match g:* $key]} { set net [string range $key 2 end]; set ty [dict get $gt $net]
-        } else { set net $key; set ty [dict get $sd $net] }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        if {[dict exists $ext $key]} {
-            lassign [dict get $ext $key] e1 e2
-            set x1 [expr {min($x1, $e1)}]; set x2 [expr {max($x2, $e2)}]
-        }
-        track $net $x1 $x2 $ty
-    }
-}
-
-# A tie strip (contacts over pSD, or nSD in the well) with Metal1 over it, x1..x2 at y.
-# Metal1 up to Metal3 at x y (a tie strip's end on a Metal4 vertical), the Metal3 kept as a track
-
-# rppd from the kit's generator, turned to run east-west: poly from x to x + l + 0.86 at y..y+0.5,
-# its terminals' Metal2 pads centred 0.19 um in from each end (R1 east, R2 west).
-proc rppd {name x y l} {
-    box values [f $x]um [f $y]um [f $x]um [f $y]um
-    magic::gencell sg13g2::rppd $name w 0.5 l $l bar 0 guard 0
-    select cell $name
-    rotate 90
-    select clear
-    return [list [expr {$x + 0.19}] [expr {$x + $l + 0.86 - 0.19}] [expr {$y + 0.25}]]
-}
-# a resistor pad's Metal2 to Metal3 (a track of its net, for the vertical that lands on it)
-proc rpad {net x y} {
-    r metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    track $net [expr {$x - 0.25}] [expr {$x + 0.25}] $y 0.5
-    sqcut via2 $x $y
 }
 
 # ---- the low-pass strips, south edge --------------------------------------------------------------
 # rb (reference filter): nb at its west end, nbf at its east end; cf (coarse low-pass): vcg at its
 # west end, cd2 at its east end.
-lassign [rppd xrb 3.0 1.5 300] rbW rbE rbY
-lassign [rppd xcf 90.0 3.0 160] cfW cfE cfY
+lassign [rppdh xrb 3.0 1.5 0.5 300] rbW rbE rbY
+lassign [rppdh xcf 90.0 3.0 0.5 160] cfW cfE cfY
 set xvcg 160.5 ;# the vcg vertical up to the output mirror's gates
 set ynb 5.2
 set yvcg 6.2
@@ -255,9 +186,9 @@ set ysinktop $y
 
 # -- resistor row: coarse degeneration (cs1 - cs2), reference (nb - vdd), fine degeneration (fs1 - fs2)
 set yr [expr {$y + 0.3}]
-rppd xcr $rxc $yr 13.5
-rppd xrr $rxr $yr 41
-lassign [rppd xfr $rxf $yr 36.5] - - ry
+rppdh xcr $rxc $yr 0.5 13.5
+rppdh xrr $rxr $yr 0.5 41
+lassign [rppdh xfr $rxf $yr 0.5 36.5] - - ry
 foreach net {cs1 cs2 nb vdd fs1 fs2} x [list $cs1x $cs2x $nbx $vddrx $fs1x $fs2x] { rpad $net $x $ry }
 set y [expr {$yr + 0.5 + 1.2}]
 

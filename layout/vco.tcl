@@ -82,13 +82,6 @@ array set XV {ifine 0.9 icoarse 1.7 icentre 2.5 ef 3.3 rf 4.1 r 4.9}
 set XVCC0 0.2          ;# vcc on Metal2 at the left edge
 set XVCC1 0.6
 
-# a resistor pad's Metal2 with a Metal3 landing (a track of its net, for a vertical that lands on it)
-proc rpad {net x y} {
-    r m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    track $net [expr {$x - 0.25}] [expr {$x + 0.25}] $y 0.5
-    via via2 m2 m3 $x $y
-}
-
 # ---- the filter strips along the bottom edge
 set SX 7.5
 set ys {1.0 2.5 4.0 5.5}
@@ -132,57 +125,8 @@ array set unit {
     A {sg13_lv_nmos {w 2 l 2 nf 1 m 1 topc 1 botc 0} -1.34 -1.275 1.19 -1.065 1.125 {1.0 -1.275 1.085}}
     K {sg13_lv_nmos {w 10 l 10 nf 1 m 1 topc 1 botc 0} -5.34 -5.275 5.19 -5.065 5.125 {}}
 }
-proc unitcell {kind x y} {
-    lassign $::unit($kind) dev params llx lly
-    unitat $kind $dev $params [expr {$x + $llx}] [expr {$y + $lly}]
-}
-
-# A row of units on one pitch (tune.tcl's unitrow). devs: one {drain source gate} a unit, west to east.
-# sd: net -> the y of its Metal3 track under the row; gt: net -> the y of its gate track (the pad's y,
-# or higher). tie: the y of the row's substrate tie, whose net (vss) also takes a Via1 on its strips.
-# ext: net (or g:net) -> {x1 x2} that its track must also span.
-proc unitrow {kind x0 pitch yc devs sd gt tie tienet ext} {
-    lassign $::unit($kind) dev params llx lly dx sb gy dummy
-    if {$dummy ne ""} {
-        lassign $dummy dh dy1 dy2
-        foreach xd [list [expr {$x0 - $pitch}] [expr {$x0 + [llength $devs] * $pitch}]] {
-            r poly [expr {$xd - $dh}] [expr {$yc + $dy1}] [expr {$xd + $dh}] [expr {$yc + $dy2}]
-        }
-    }
-    set span [dict create]
-    set i 0
-    foreach d $devs {
-        lassign $d dn sn gn
-        set xc [expr {$x0 + $i * $pitch}]
-        unitcell $kind $xc $yc
-        foreach net [list $dn $sn] x [list [expr {$xc - $dx}] [expr {$xc + $dx}]] {
-            set ty [dict get $sd $net]
-            set ybot [expr {$ty - 0.15}]
-            if {$net eq $tienet} { set ybot [expr {min($ybot, $tie - 0.15)}] }
-            r m2 [expr {$x - 0.1}] $ybot [expr {$x + 0.1}] [expr {$yc + $sb + 0.1}]
-            via via2 m2 m3 $x $ty
-            if {$net eq $tienet} { via via1 m1 m2 $x $tie }
-            dict lappend span $net $x
-        }
-        set ty [dict get $gt $gn]
-        set py [expr {$yc + $gy}]
-        if {$ty > $py + 0.01} { r m2 [expr {$xc - 0.1}] $py [expr {$xc + 0.1}] [expr {$ty + 0.15}] }
-        via via2 m2 m3 $xc $ty
-        dict lappend span "g:$gn" $xc
-        incr i
-    }
-    dict for {key xs} $span {
-        if {[string match g:* $key]} { set net [string range $key 2 end]; set ty [dict get $gt $net]
-        } else { set net $key; set ty [dict get $sd $net] }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        if {[dict exists $ext $key]} {
-            lassign [dict get $ext $key] e1 e2
-            set x1 [expr {min($x1, $e1)}]; set x2 [expr {max($x2, $e2)}]
-        }
-        track $net $x1 $x2 $ty
-    }
-}
+# its rows' Via2s (and ties' Via1s) with Metal2 and Metal3 landings (prims.tcl's unitrow and rowvias)
+rowvias pad
 
 # ---- the band: mce (two rows of 8 NMOS capacitors) west, cf (two cap_cmim 30 um) east
 set yb0 11.8
