@@ -32,3 +32,13 @@ extraction. Open (signoff/pending): the pump redrawn so that ta and tb, and the 
 amplifiers' nodes, carry a few fF (the tail switches abutting their pairs' sources), or its DN weighting
 trimmed for the extraction's charge ratio; then the pump, the termination and the comparator given their
 layouts in the lane, and the model's rows held at every corner.
+
+A second attempt considered and not made (2026-12-24): the DN weighting k trimmed so that the drawn pump's
+lock point moves back. The pump's lock points on the extraction, 0.0452 / 0.0595 / 0.0341 UI at tt / slow
+/ fast, would each have to fall in the window where the model's margin row holds (-0.0095 .. +0.0200,
+-0.0355 .. +0.0460, +0.0075 .. +0.0225 UI: docs/failures/timing-margin-centring-residual.md), so a shift
+common to the corners (a change of the weighting moves each corner's lock point by about the same, to first
+order: an estimate, not simulated) would have to lie within 0.0252 .. 0.0266 UI: 1.4 mUI, less than the lock point's own change between corners. Trimmed
+to that, the row would hold at the three simulated corners and at no part a little off them, so it is not
+built; the drawn pump waits on the margin's room (the ring's random jitter, above) or on the pump redrawn
+with its tails' common nodes small, which moves the lock point less at every corner.

@@ -29,3 +29,14 @@ a third of tt's window), a finer DAC step at fast (a tenth bit, or a smaller uni
 kept by xmo), or a larger coarse-path gain M, which divides the residual's error without moving the
 bandwidth (Rhee et al., Section III.3: M's bound from the loop's stability). Until then the margin row's
 figure at each corner is the simulated grid's, and the DAC's attempt 2 waits for it.
+
+What the margin's room is (the stated sets of the landed design, tests/cases/lane_CORNER.json, through
+beryl.model.evaluate and budget.margin_ui with the detector's lock point swept and both signs of the 300 ppm
+kept; a scratch computation, 2026-12-24): the eye's half width at the sampler is 0.425 / 0.426 / 0.422 UI at
+tt / slow / fast, and Q(1e-12) times the random jitter takes 0.204 / 0.178 / 0.209 UI of it (rj 0.0290 /
+0.0253 / 0.0297 UI rms, the ring's own noise through 1 - H against the transmitter's stated 1 ps). So the
+row is met for lock points in -0.0095 .. +0.0200 UI at tt, -0.0355 .. +0.0460 at slow and only +0.0075 ..
++0.0225 at fast (best 0.2149 / 0.2410 / 0.2078 UI), against the lock points 0.0123 / 0.0224 / 0.0132 that
+the schematic pump gives. The fast corner's window is 15 mUI wide; what takes the room is the random
+jitter, and the row's margin is the ring's phase noise (vco_phase_noise_1mhz, -75 to -77 dBc/Hz against
+the stretch row's -85) more than any one code or pump.
