@@ -4,7 +4,14 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 76f793d (2026-12-24, `.ci/run` on a clean clone; the lane's sinusoidal-jitter run, `make lane-sj`,
+CI's run at c80f89a (2026-12-24, `.ci/run` on a clean clone, the circuits and benches of 76f793d): 4761 s (79
+min) in all; lane.toml's spec check 4301 s, lanes2.toml's 4701 s (the last to end), loop.toml's 2081 s,
+vco.toml's 1763 s, datapath.toml's 154 s; pytest 1032 s beside them (883 passed, 1 xfailed). Not alone on the
+machine: Magic built the eleven drawn cells' GDS twice (the layout scripts' XOR check) and tests/test_layout.py
+ran (330 s) in its first 30 minutes; that load is the likely share of its 10 minutes over the run before it
+(not taken apart).
+
+Before it, CI's run at 76f793d (2026-12-24, `.ci/run` on a clean clone; the lane's sinusoidal-jitter run, `make lane-sj`,
 beside it for its first 20 minutes): 4168 s (69 min) in all; lane.toml's spec check 3830 s, lanes2.toml's
 4114 s (the last to end), loop.toml's 2078 s, vco.toml's 1803 s, datapath.toml's 190 s; pytest 1158 s beside
 them (883 passed, 1 xfailed). Before it, CI's run at c8ea5c8 (the same loop cells with the DAC's dummy poly
