@@ -4,7 +4,13 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at c80f89a (2026-12-24, `.ci/run` on a clean clone, the circuits and benches of 76f793d): 4761 s (79
+CI's run at 1cb865e (2026-12-24, `.ci/run` on a clean clone, alone on the machine; the circuits and benches of
+76f793d, the layout scripts' shared rows, the GDS the same): 4446 s (74 min) in all; lane.toml's spec check 4001
+s, lanes2.toml's 4388 s (the last to end), loop.toml's 2026 s, vco.toml's 1741 s, datapath.toml's 156 s;
+pytest 1114 s beside them (883 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml, SIGNOFF OPEN
+on its DAC row (signoff/pending).
+
+Before it, CI's run at c80f89a (2026-12-24, `.ci/run` on a clean clone, the circuits and benches of 76f793d): 4761 s (79
 min) in all; lane.toml's spec check 4301 s, lanes2.toml's 4701 s (the last to end), loop.toml's 2081 s,
 vco.toml's 1763 s, datapath.toml's 154 s; pytest 1032 s beside them (883 passed, 1 xfailed). Not alone on the
 machine: Magic built the eleven drawn cells' GDS twice (the layout scripts' XOR check) and tests/test_layout.py
