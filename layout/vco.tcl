@@ -54,7 +54,7 @@
 # deck passes.
 
 # ---- the kit (stop before writing anything if it is not there) and the shared primitives: f, r, via,
-# lab, hbt, rppdh, track and vertical (layout/prims.tcl)
+# lab, hbt, rppdh, track, vertical, unitrow, rowvias and rpad (layout/prims.tcl)
 source [file join [file dirname [info script]] prims.tcl]
 kit vco
 

@@ -4,7 +4,12 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 1cb865e (2026-12-24, `.ci/run` on a clean clone, alone on the machine; the circuits and benches of
+CI's run at 10d1fbd (2026-12-24, `.ci/run` on a clean clone, alone on the machine; 1cb865e with the README's
+and this page's CI times): 4297 s (72 min) in all; lane.toml's spec check 3853 s, lanes2.toml's 4237 s (the last
+to end), loop.toml's 2055 s, vco.toml's 1787 s, datapath.toml's 149 s; pytest 1111 s beside them (883 passed, 1
+xfailed). Every configuration SIGNOFF PASS but loop.toml, SIGNOFF OPEN on its DAC row.
+
+Before it, CI's run at 1cb865e (2026-12-24, `.ci/run` on a clean clone, alone on the machine; the circuits and benches of
 76f793d, the layout scripts' shared rows, the GDS the same): 4446 s (74 min) in all; lane.toml's spec check 4001
 s, lanes2.toml's 4388 s (the last to end), loop.toml's 2026 s, vco.toml's 1741 s, datapath.toml's 156 s;
 pytest 1114 s beside them (883 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml, SIGNOFF OPEN
