@@ -31,7 +31,7 @@
 * resistor on rext; its StrongARM result is cmp, sampled on calclk.
 *
 * Ports: rxp rxn        pads, from the channel (AC-coupled on the bench)
-*        rext           bench precision resistor to vss
+*        rext           397 ohm 0.1 % precision resistor from rext to vdd (Kelvin to the lane's vdd)
 *        calclk         CMOS clock of the calibration comparator (logic)
 *        trim_0..4      termination trim code (logic); code_0..8 VCO centring code (logic)
 *        icp_0, icp_1   charge-pump current code (logic); en: 1 = the phase detector drives the loop

@@ -27,7 +27,7 @@ and wake. The block diagram is in the README, the design's equations in docs/lin
 |---|---|---|---|
 | rxp, rxn | in | AC-coupled differential, on vcc's ESD rail | data from the channel |
 | refclk | in | CMOS 0 / vdd, 125 MHz | reference for frequency acquisition |
-| rext | analog | precision resistor to vss | the termination's calibration reference |
+| rext | analog | 397 ohm 0.1 % precision resistor from rext to vdd (Kelvin to the lane's vdd) | the termination's calibration reference |
 | vcc | supply | 2.5 V +- 5 % | HBT circuits (data path, VCO ring, dividers) |
 | vdd | supply | 1.2 V +- 5 % | CMOS (tuning, DAC, pump, demux15, PFD, logic) |
 | vss | ground | 0 V | the one substrate net |
