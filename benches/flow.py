@@ -32,6 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from beryl.kit import MODEL_NICE, yield_to_the_lane  # noqa: E402
 from beryl.views import flow  # noqa: E402
 
 FIGURES = ("setup_slack_ns", "hold_slack_ns", "route_violations", "cells", "area_um2", "utilisation_pct",
@@ -62,6 +63,8 @@ def main(argv=None):
     ap.add_argument("--top", default=flow.DESIGN, choices=flow.TOPS,
                     help="the logic's top: beryl_logic (the single lane, default) or beryl_logic2 (the two-lane slice)")
     args = ap.parse_args(argv)
+    # CPU priority (beryl.kit): the stock flow is one long chain, with the model and idle benches'
+    yield_to_the_lane(MODEL_NICE)
     start = time.monotonic()
     notes = []
     out = folder()

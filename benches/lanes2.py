@@ -39,7 +39,7 @@ sys.path.insert(0, str(ROOT))
 
 from beryl.charac import termcal  # noqa: E402
 from beryl.charac.termsearch import R_EXT  # noqa: E402
-from beryl.kit import BenchError, Context  # noqa: E402
+from beryl.kit import BENCH_NICE, BenchError, Context, yield_to_the_lane  # noqa: E402
 from beryl.lane import lanebench, lanes2deck  # noqa: E402
 from beryl.logic import logicsim  # noqa: E402
 from beryl.model import params as P  # noqa: E402
@@ -66,7 +66,11 @@ def bench(ctx, jobs, start, emit):
     # slice_both_ask, simulate 1.1 ms and more of the model against the cold start's 0.7 ms) go on beside
     # it: their figures are printed with the slice's, at the end
     pool = ThreadPoolExecutor(max_workers=len(cases))
-    runs = [pool.submit(logicsim.run, [c], ctx.dir / "logic" / c["name"], logicsim.TOP2) for c in cases]
+    # the cases the slice does not wait for run at BENCH_NICE (beryl.kit): on Linux a thread's nice value is
+    # its own, and the Icarus process it starts takes it, so the cold start and the transistor slice keep the
+    # top priority (the slice is CI's longest chain)
+    runs = [pool.submit(logicsim.run if k == 0 else side_case, [c], ctx.dir / "logic" / c["name"], logicsim.TOP2)
+            for k, c in enumerate(cases)]
     try:
         cold_results = runs[0].result()
     except BaseException:
@@ -114,6 +118,12 @@ def bench(ctx, jobs, start, emit):
     emit([f"# {line}" for line in out["info"] + info[-1:]]
          + [f"prbs_errors = {out['errors']}", f"bits_compared_min = {out['bits_min']}",
             f"energy_pj_bit = {out['energy'] * 1e12:.3f}"])
+
+
+def side_case(cases, folder, top):
+    """logicsim.run at BENCH_NICE, in this thread and the simulator it starts (see bench)."""
+    yield_to_the_lane(BENCH_NICE)
+    return logicsim.run(cases, folder, top)
 
 
 def case_line(r):

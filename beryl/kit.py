@@ -38,18 +38,25 @@ EXTRA_MODELS = ("sg13g2_esd.lib",)
 # `minutes` in signoff/lane.toml bounds the whole.
 LOAD_FACTOR = 3
 
-# CPU priority (os.nice increments; a bench's ngspice runs inherit its own): in a whole CI run every core is
-# busy for its first hour, and the run ends with the longest chain of decks that must run one after another,
-# so the longer a bench's chain, the larger its share of the cores. The two-lane slice (its logic, its
-# open-loop runs, then the closed loop of both lanes, some 55 min of CPU one deck after another) keeps the
-# top priority (none given up); the lane bench (its open-loop runs, then the closed loop, 35 to 41 min)
-# gives up LANE_NICE; the model and idle benches (a VCO chain, then the noise decks, some 33 min; two whole-lane runs)
-# MODEL_NICE; every other bench BENCH_NICE (yield_to_the_lane). In CI's run at 2af3e02, all but the last at
-# the top priority, the slice's closed loop began at 38 min and was still running at 110 min, while the
-# lanes ended at about 90. The work and the figures are the same at any priority.
-BENCH_NICE = 5
-LANE_NICE = 1
-MODEL_NICE = 2
+# CPU priority (os.nice increments; a bench's ngspice runs inherit its own). A whole CI run does about 29 000 s
+# of CPU on the eight cores (CI's run at 8940918: 28 994 s, 660 % of the cores over 73 min), so it can't end
+# before some 60 min, and it ends with the longest chain of decks that must run one after another: the two-lane
+# slice's (its cold-start logic case, its open-loop runs, then the closed loop of both lanes, about 2 150 s of
+# CPU alone). The scheduler shares a core by weight, and a nice step is only a factor of 1.25: at the earlier
+# steps (0 for the slice, 1, 2 and 5 for the others) the slice got a third to a half of a core while forty to
+# sixty other processes ran (that run: its open-loop run took 880 s of wall time for about 230 s of CPU, its
+# closed loop began at 24 min and ran 49 min of wall time for about 36 min of CPU, nearly alone on the machine
+# for its last 15 min, and set the run's end). So the chains are kept further apart: the slice keeps the top
+# (none given up; its three logic cases that the transistor slice does not wait for run at BENCH_NICE,
+# benches/lanes2.py); the lane bench (its open-loop runs, then the closed loop, some 1 500 s a corner or
+# sample) gives up LANE_NICE; the model, idle and flow benches (the VCO's search and noise chain of some
+# 1 100 s; two whole-lane runs; the stock flow's some 1 300 s) MODEL_NICE; every other bench (short runs, many
+# of them on 30 seeds) BENCH_NICE, a weight of 110 against the slice's 1024, so that they fill the cores the
+# long chains leave and still get some 5 % of a core each when none is left (their time-outs are hang guards
+# of 90 minutes in signoff/*.toml). The work and the figures are the same at any priority.
+BENCH_NICE = 10
+LANE_NICE = 2
+MODEL_NICE = 4
 
 
 def yield_to_the_lane(step=BENCH_NICE):
