@@ -13,8 +13,9 @@ same as the model bench's, on circuits/' schematics at the corner).
 
 The stated set (default tests/cases/loop_tt.json: the parameter set of a model bench run at tt, copied by
 `python3 benches/loop_check.py --state-from RUN/params.json`, whose note names the run) gives the VCO's
-gains and centring code and the detector's gain; its loop fields (pump currents, R, C_ripple, tune's
-tau and M) are replaced by the ones just simulated, and beryl.model.evaluate.jtf gives the 10 Gb/s mode's
+gains and centring code, the detector's gain and the tuning paths (vctl into the VCO's pins, the model
+bench's AC, beryl.charac.tuning); its loop fields (pump currents, R, C_ripple, tune's tau and M) are
+replaced by the ones just simulated, and beryl.model.evaluate.jtf gives the 10 Gb/s mode's
 jitter-transfer bandwidth and peaking at the mode's pump code, against the stated set's own (the loop as
 designed). The check passes when
 - the bandwidth is within BW_TOL (15 %) of the stated set's, and

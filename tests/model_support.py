@@ -3,8 +3,8 @@ signoff's environment for a command bench's Context."""
 
 import numpy as np
 
-from beryl.model.params import (CornerParams, DetectorParams, LoopParams, NoiseParams, PulseParams, TermParams,
-                                VcoParams)
+from beryl.model.params import (CornerParams, DetectorParams, LoopParams, NoiseParams, PathParams, PulseParams,
+                                TermParams, VcoParams)
 
 
 def write_raw(path, plotname, vectors, title="test"):
@@ -43,7 +43,20 @@ def pulse(h0=0.3, post=0.06, pre=-0.03, v_low=-0.165, ui=100e-12, dt=1e-12):
     return PulseParams(ui_s=ui, dt_s=dt, t_first_s=-200e-12, v=v.tolist(), v_low=v_low, trim_code=15)
 
 
-def corner(pulse_params=None, noise=True):
+PATH_F = np.logspace(1, 9, 161)       # beryl.charac.tuning's AC: 10 Hz to 1 GHz, 20 points a decade
+
+
+def ideal_paths(tau, fine_pole_hz=None, f=PATH_F):
+    """PathParams sampled from ideal paths: Hf = 1 (or one pole at fine_pole_hz), Hc = 1 / (1 + s tau), each
+    normalised to 1 at its first frequency as beryl.charac.tuning writes them."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    hf = np.ones_like(s) if fine_pole_hz is None else 1 / (1 + s / (2 * np.pi * fine_pole_hz))
+    hc = 1 / (1 + s * tau)
+    hf, hc = hf / hf[0], hc / hc[0]
+    return PathParams(f_hz=list(map(float, f)), fine=[[z.real, z.imag] for z in hf], coarse=[[z.real, z.imag] for z in hc])
+
+
+def corner(pulse_params=None, noise=True, fine_pole_hz=200e6):
     f = np.logspace(3, 9, 61)
     return CornerParams(
         corner="tt", vdd=1.2, vcc=2.5, temp=27.0,
@@ -52,7 +65,7 @@ def corner(pulse_params=None, noise=True):
                       centre_code=240, vlp_lock=0.011, fmin=4.45e9, fmax=5.57e9),
         loop=LoopParams(icp_up=[26e-6, 52e-6, 75e-6, 97e-6], icp_dn=[17e-6, 33e-6, 49e-6, 64e-6], r=3307.0,
                         c_ripple=0.56e-12, tau=1.06e-6, m=5.09, full=detector(), half=detector(0.58, 0.05),
-                        i_idle=[0.15e-6, 0.53e-6, 1.2e-6, 2.2e-6]),
+                        i_idle=[0.15e-6, 0.53e-6, 1.2e-6, 2.2e-6], paths=ideal_paths(1.06e-6, fine_pole_hz)),
         pulse=pulse_params or pulse(),
         noise=noise_params(f) if noise else None)
 

@@ -183,6 +183,7 @@ def fake_blocks(monkeypatch, calls):
     monkeypatch.setattr(C, "measure_term", lambda ctx: tt.term)
     monkeypatch.setattr(C, "measure_vco", lambda ctx, log, early=None: tt.vco)
     monkeypatch.setattr(C, "vco_codes_early", lambda ctx: {})
+    monkeypatch.setattr(C, "measure_paths", lambda ctx, code, log=None: tt.loop.paths)
     for name in ("cp_deck", "lpf_deck", "tune_deck"):
         monkeypatch.setattr(C, name, lambda ctx: "")
     monkeypatch.setattr(C, "cp_from_log", lambda text: (up, [0.62 * u for u in up], [0.0] * 4))

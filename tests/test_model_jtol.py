@@ -11,7 +11,7 @@ import pytest
 
 from beryl.model import jtol, ssc
 from beryl.model.evaluate import evaluate
-from model_support import corner, detector
+from model_support import corner, detector, ideal_paths
 
 K = 2 * math.pi * 10e6          # a 10 MHz first-order loop
 
@@ -34,7 +34,7 @@ def params(kpd=0.7, lock=0.01, clip=None, kf=310e6, m=5.0, tau=1e-6):
     if clip is not None:
         det.phase_ui = [round(-0.5 + 0.005 * k, 6) for k in range(201)]
         det.i_icp = [max(-clip, min(clip, kpd * (x - lock))) for x in det.phase_ui]
-    return SimpleNamespace(loop=SimpleNamespace(full=det, half=det, m=m, tau=tau),
+    return SimpleNamespace(loop=SimpleNamespace(full=det, half=det, m=m, tau=tau, paths=ideal_paths(tau)),
                            vco=SimpleNamespace(kvco_fine=kf))
 
 

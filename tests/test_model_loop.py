@@ -5,12 +5,12 @@ import math
 import numpy as np
 import pytest
 
-from beryl.model import loop
+from beryl.model import loop, paths
 from model_support import corner
 
 
 def test_first_order_loop_bandwidth_is_k_over_2pi():
-    p = corner()
+    p = corner(fine_pole_hz=None)          # ideal paths: Hf = 1
     for mode, n in (("full", 2), ("half", 1)):
         k = loop.loop_gain(p, mode, 1)
         det = getattr(p.loop, mode)
@@ -28,14 +28,15 @@ def test_full_rate_has_twice_the_gain_of_half_speed_at_one_kpd():
 
 
 def test_doublet_matches_the_closed_form():
-    p = corner()
+    p = corner(fine_pole_hz=None)
     lp = p.loop
     k = loop.loop_gain(p, "full", 1)
     h = loop.jitter_transfer(loop.open_loop(p, "full", 1, ripple=False))
     f = np.array([1e4, 1e5, 3e5, 1e6, 5e6, 2e7])
     s = 2j * np.pi * f
     g = k / s * (lp.m + 1 + s * lp.tau) / (1 + s * lp.tau)
-    assert np.allclose(loop.magnitude(h, f), np.abs(g / (1 + g)), rtol=1e-9)
+    # the paths as measured at 20 points a decade (model_support.ideal_paths), interpolated between them
+    assert np.allclose(loop.magnitude(h, f), np.abs(g / (1 + g)), rtol=1e-5)
     # the doublet peaks a little, and its few degrees of lag at the crossover move the -3 dB point a few
     # per cent above K / 2 pi (the plain integrator's)
     bw, peak = loop.bandwidth_peaking(h)
@@ -44,7 +45,7 @@ def test_doublet_matches_the_closed_form():
 
 
 def test_ripple_pole_adds_peaking():
-    p = corner()
+    p = corner(fine_pole_hz=None)
     p.loop.c_ripple = 20e-12
     _, flat = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, coarse=False, ripple=False)))
     _, peaked = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, coarse=False)))
@@ -52,11 +53,49 @@ def test_ripple_pole_adds_peaking():
 
 
 def test_a_factor_of_two_in_the_gain_moves_the_bandwidth_by_two():
-    p = corner()
+    p = corner(fine_pole_hz=None)
     bw1, _ = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, ripple=False, coarse=False)))
     p.loop.r *= 2
     bw2, _ = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(p, "full", 1, ripple=False, coarse=False)))
     assert bw2 / bw1 == pytest.approx(2.0, rel=1e-3)
+
+
+def test_a_measured_fine_pole_is_the_closed_form_with_that_pole():
+    # the fine path measured with one pole at 15 MHz: G = K / s (1 / (1 + s / wf) + M / (1 + s tau)), at the
+    # measured frequencies and between them; its -3 dB frequency read back, and the reduced loop the same
+    for fp in (15e6, 60e6):
+        p = corner(fine_pole_hz=fp)
+        lp = p.loop
+        k = loop.loop_gain(p, "full", 1)
+        f = np.array([1e4, 1e5, 3e5, 1e6, 5e6, 1.2e7, 2e7, 4.5e7])
+        s = 2j * np.pi * f
+        g = k / s / (1 + s * lp.r * lp.c_ripple) * (1 / (1 + s / (2 * math.pi * fp)) + lp.m / (1 + s * lp.tau))
+        h = loop.jitter_transfer(loop.open_loop(p, "full", 1))
+        assert np.allclose(h(s), g / (1 + g), rtol=1e-4)      # interpolated between the measured points
+        assert np.allclose(loop.jitter_transfer(loop.reduced(p, "full", 1))(s), g / (1 + g), rtol=5e-3)
+        assert paths.Tuning(p).fine_pole_hz == pytest.approx(fp, rel=2e-3)
+    # the pole near the crossover takes phase: more peaking than the ideal path, and a wider -3 dB bandwidth
+    ideal = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(corner(fine_pole_hz=None), "full", 1)))
+    slow = loop.bandwidth_peaking(loop.jitter_transfer(loop.open_loop(corner(fine_pole_hz=15e6), "full", 1)))
+    assert slow[1] > ideal[1] + 0.3 and slow[0] > ideal[0]
+
+
+def test_the_response_holds_on_the_imaginary_axis_only_and_is_one_at_dc():
+    p = corner()
+    h = loop.jitter_transfer(loop.open_loop(p, "full", 1))
+    assert h(np.array([0j]))[0] == 1
+    with pytest.raises(loop.LoopError):
+        h(np.array([1e6 + 2j * np.pi * 1e6]))
+    p.loop.paths = None
+    with pytest.raises(loop.LoopError):
+        loop.open_loop(p, "full", 1)
+
+
+def test_a_loop_still_gaining_at_the_paths_last_frequency_is_refused():
+    p = corner(fine_pole_hz=None)
+    p.loop.r *= 10                              # K / 2 pi near 0.1 GHz: |G| at 1 GHz about 0.1
+    with pytest.raises(loop.LoopError, match="measured further"):
+        loop.open_loop(p, "full", 1, ripple=False)
 
 
 def test_static_error_known_answer_and_sign():

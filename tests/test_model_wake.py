@@ -26,6 +26,26 @@ def test_phase_settles_as_exp_minus_kt_without_the_coarse_path():
     assert np.all(np.abs(vc) < 1e-9)
 
 
+def test_a_slow_fine_path_makes_the_loop_second_order():
+    # the fine path measured with one pole at 5 MHz (1 / wf = 32 ns, a state of the time-stepped loop): with the
+    # coarse path held, x = e - lock obeys x'' + wf x' + wf K x = 0 from x = 0.19, x' = 0 (the fine state at 0)
+    p = corner(fine_pole_hz=5e6)
+    p.loop.full = detector(0.7, 0.01)
+    p.loop.tau = 1e3
+    k = loop.loop_gain(p, "full", 1)
+    wf = 2 * math.pi * 5e6
+    t, e, _ = wake.simulate(p, "full", 1, 0.0, 0.2, 0.0, horizon=200e-9, step=0.1e-9)
+    r = np.roots([1, wf, wf * k]).astype(complex)
+    a = np.linalg.solve([[1, 1], [r[0], r[1]]], [0.19, 0.0])
+    want = 0.01 + np.real(a[0] * np.exp(r[0] * t) + a[1] * np.exp(r[1] * t))
+    assert np.max(np.abs(e[:, 0] - want)) < 2e-3
+    # a fast fine path (1 / wf under two steps) is quasi-static: the first-order answer
+    p2 = corner(fine_pole_hz=500e6)
+    p2.loop.full, p2.loop.tau = detector(0.7, 0.01), 1e3
+    t2, e2, _ = wake.simulate(p2, "full", 1, 0.0, 0.2, 0.0, horizon=100e-9, step=0.1e-9)
+    assert np.max(np.abs(e2[:, 0] - (0.01 + 0.19 * np.exp(-loop.loop_gain(p2, "full", 1) * t2)))) < 1e-3
+
+
 def test_static_error_of_the_time_domain_loop_matches_the_linear_one():
     p = linear_corner()
     df = 3e6

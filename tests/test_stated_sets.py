@@ -2,6 +2,7 @@
 against its own block simulations (beryl.model.params.stated_differences)."""
 
 import copy
+import re
 
 import pytest
 
@@ -17,7 +18,9 @@ def test_each_corner_has_a_stated_set_of_its_own(corner):
     assert s.vco.centre_code is not None and s.loop.full is not None and s.pulse is not None
     # the note names the run it was copied from: the model bench at this corner, and its date
     assert f"signoff sim signoff/lane.toml model --corner {corner}" in s.extra["note"]
-    assert "2026-12-24" in s.extra["note"]
+    assert re.search(r"\b2026-12-\d\d\b", s.extra["note"])
+    # the loop's measured tuning paths, which the model's loop takes (beryl.charac.tuning)
+    assert s.loop.paths is not None and len(s.loop.paths.f_hz) >= 100
     assert P.stated_differences(s, s) == []
 
 

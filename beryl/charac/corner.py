@@ -16,7 +16,9 @@ term   beryl.charac.term: term_cal's replica and term at the 32 trim codes
 vco    beryl.charac.vco: the centring search, the tuning curve and Kvco (beryl.charac.vcosearch), and f0
        at the DAC's ends and between
 loop   beryl.charac.cp (the pump's currents), beryl.charac.lpf (the loop node's impedance),
-       beryl.charac.tune (the coarse low-pass) and beryl.charac.detector (hogge_pd and cp together, per mode)
+       beryl.charac.tune (the coarse low-pass), beryl.charac.tuning (AC from vctl into the VCO's fine and
+       coarse pins at the centring code the vco part found: the tuning paths) and beryl.charac.detector
+       (hogge_pd and cp together, per mode)
 pulse  beryl.charac.pulse: the pulse response from the transmitter to the sampler's input
 noise  the VCO's noise (beryl.charac.vconoise.measure_noise: the pins' .noise, the tails' gains, their
        conversion gains near 2 f0 and their .noise, and the ring's seeded transient with sources at its
@@ -34,6 +36,7 @@ from .lpf import lpf_deck, lpf_from_log
 from .pulse import measure_pulse
 from .term import calibrated_code, measure_term
 from .tune import tune_deck, tune_from_log
+from .tuning import measure_paths
 from .vco import measure_vco, vco_codes_early
 from .vconoise import measure_noise
 from ..kit import BenchError
@@ -110,9 +113,11 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
         def chain_vco():
             vlog = []
             vco = common.timed(vlog, "vco", measure_vco, ctx, vlog, early)
+            paths = (common.timed(vlog, "tuning paths", measure_paths, ctx, vco.centre_code, vlog)
+                     if "loop" in parts else None)
             noise = common.timed(vlog, "noise", measure_noise, ctx, vco, PD_CODE["full"], vlog) if "noise" in parts else None
             log.extend(vlog)
-            return vco, noise
+            return vco, noise, paths
 
         if "vco" in parts or "noise" in parts or "loop" in parts:
             # the codes that need no result of the search run beside it, on a second process (none with one job:
@@ -140,8 +145,9 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
         finally:
             log.extend(common.cpu_lines(ctx, first))
 
+    paths = None
     if "vco" in results:
-        vco, noise = results["vco"]
+        vco, noise, paths = results["vco"]
         out["vco"] = vco
         if noise is not None:
             out["noise"] = noise
@@ -196,7 +202,7 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
                    f"{m_tune:.3f} (tune's currents); pump UP {[round(u * 1e6, 2) for u in up]} uA, "
                    f"DN {[round(d * 1e6, 2) for d in dn]} uA, idle {[round(i * 1e6, 3) for i in idle]} uA")
         out["loop"] = LoopParams(icp_up=up, icp_dn=dn, r=r, c_ripple=c, tau=tau, m=m, full=dets["full"],
-                                 half=dets["half"], i_idle=idle)
+                                 half=dets["half"], i_idle=idle, paths=paths)
     return out
 
 

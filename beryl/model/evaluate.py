@@ -14,20 +14,23 @@ half-speed loop and detector), computed the same way. vco_pn_1mhz_dbc is the fre
 noise L(1 MHz) = S_f / (2 f^2), every part of its noise (beryl.model.budget). jtol_100mhz_uipp and
 jtol_1mhz_uipp are the full rate's jitter tolerance at 100 MHz and 1 MHz (beryl.model.jtol: the sinusoidal
 jitter, UIpp, at which the 1e-12 margin at the worse 300 ppm sign reaches zero); detail["jtol"] holds both
-modes' curves from 100 kHz to 200 MHz. Every figure is the model's, from parameters measured on transistor block
-benches at the corner (beryl.charac); the margin is an estimate with the jitter and eye it states.
+modes' curves from 100 kHz to 200 MHz. fine_path_mhz is the fine tuning path's -3 dB frequency, from vctl into
+the VCO's fine pin (beryl.charac.tuning's AC, the transfer the loop takes: beryl.model.paths). Every figure is
+the model's, from parameters measured on transistor block benches at the corner (beryl.charac); the margin is
+an estimate with the jitter and eye it states.
 """
 
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
 
-from . import budget, jtol, loop, pda, wake
+from . import budget, jtol, loop, paths, pda, wake
 from .icp import icp_code
 from ..measure.prbs import prbs7
 
 FIGURES = ("jtf_bw_full_mhz", "jtf_peak_full_db", "jtf_bw_half_mhz", "jtf_peak_half_db", "margin_ui", "rj_rms_ui",
-           "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui", "jtol_100mhz_uipp", "jtol_1mhz_uipp")
+           "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui", "jtol_100mhz_uipp", "jtol_1mhz_uipp", "fine_path_mhz")
 JTOL_AT_HZ = {"jtol_100mhz_uipp": 100e6, "jtol_1mhz_uipp": 1e6}
 PN_OFFSET_HZ = 1e6
 PPM = 300.0
@@ -63,6 +66,9 @@ def evaluate(params, wake_phases=wake.START_PHASES):
     if params.loop.half is None:
         raise ModelError("the parameter set holds no half-speed detector (beryl.charac measured the full-rate one "
                          "alone): the half-speed rows can't be given")
+    if params.loop.paths is None:
+        raise ModelError("the parameter set holds no measured tuning paths (beryl.charac.tuning): the loop can't be "
+                         "given")
     r = Result()
     n = r.notes
     centre = params.vco.centre_code
@@ -75,6 +81,18 @@ def evaluate(params, wake_phases=wake.START_PHASES):
              f"(zero (M+1)/tau at {(lp.m + 1) / (2 * math.pi * lp.tau) / 1e3:.0f} kHz)")
     n.append("pump UP per code " + ", ".join(f"{u * 1e6:.2f}" for u in lp.icp_up) + " uA; DN "
              + ", ".join(f"{d * 1e6:.2f}" for d in lp.icp_dn) + " uA")
+    try:
+        tun = paths.Tuning(params)
+    except paths.PathError as error:
+        raise ModelError(f"the tuning paths: {error}") from None
+    r.figures["fine_path_mhz"] = tun.fine_pole_hz / 1e6
+    at = [1e6, 1e7, 3e7, 1e8]
+    n.append(f"tuning paths (measured, vctl into the VCO's pins): fine -3 dB at {tun.fine_pole_hz / 1e6:.3f} MHz, coarse "
+             f"-3 dB at {tun.coarse_pole_hz / 1e3:.2f} kHz; T = Hf + M Hc at " + ", ".join(
+                 f"{x / 1e6:g} MHz {abs(v):.4f} at {math.degrees(math.atan2(v.imag, v.real)):+.1f} deg"
+                 for x, v in zip(at, tun(np.array(at)))) + " (ideal paths: "
+             + ", ".join(f"{abs(v):.4f} at {math.degrees(math.atan2(v.imag, v.real)):+.1f} deg" for v in
+                         ((lp.m + 1 + 2j * math.pi * x * lp.tau) / (1 + 2j * math.pi * x * lp.tau) for x in at)) + ")")
 
     offs = loop.offsets(params, PPM)
     for mode in ("full", "half"):

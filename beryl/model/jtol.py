@@ -26,7 +26,8 @@ Where the linear loop stops holding, the curve is capped, and each point says by
   the swing within the phases the bench measured. The largest such eps caps M0 in the formula.
 - "pump": the pump's current Icp Kpd |e| may not exceed its full current Icp: |e_s| + eps <= 1 / Kpd.
 - "vctl": the loop node's swing. The VCO's frequency follows the data's, (A / 2) |H| 2 pi f / n Hz (n UI a
-  VCO period), which vctl - vref holds through Kvco(s) = Kf (M + 1 + s tau) / (1 + s tau); its amplitude may
+  VCO period), which vctl - vref holds through Kvco(s) = Kf T(s), T = Hf + M Hc on the measured paths
+  (beryl.model.paths; for ideal paths Kf (M + 1 + s tau) / (1 + s tau)); its amplitude may
   not exceed VCTL_SWING_V, the window about vref in which the pump's UP-to-DN match is specified (the loop
   configuration's cp row: vref +- 100 mV). A_vctl = 2 n VCTL_SWING_V |Kvco(j 2 pi f)| / (2 pi f |H|).
 The curve is the least of the margin's (or the detector's, or the pump's) amplitude and the loop node's.
@@ -40,7 +41,7 @@ import math
 
 import numpy as np
 
-from . import loop
+from . import loop, paths
 
 F_MIN_HZ = 1e5
 F_MAX_HZ = 2e8
@@ -129,10 +130,12 @@ def detector_limit(det, e_static, upto, tol=DETECTOR_TOL, steps=400):
 
 
 def kvco(params, f):
-    """The VCO's frequency per volt of vctl - vref, fine and coarse paths: Kf (M + 1 + s tau) / (1 + s tau)."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    lp = params.loop
-    return params.vco.kvco_fine * (lp.m + 1 + s * lp.tau) / (1 + s * lp.tau)
+    """The VCO's frequency per volt of vctl - vref, fine and coarse paths: Kf T(f) on the measured paths."""
+    try:
+        t = paths.Tuning(params)
+    except paths.PathError as error:
+        raise JtolError(str(error)) from None
+    return params.vco.kvco_fine * t(np.asarray(f, dtype=float))
 
 
 def jtol(params, mode, h, margin_ui, e_static, f=None):

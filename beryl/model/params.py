@@ -37,6 +37,13 @@ LoopParams
   m            the coarse path's gain over the fine path's, kvco_coarse / kvco_fine
   full, half   DetectorParams of the two modes
   i_idle       the pump's current with UP and DN both off at codes 0..3, A (sourced positive), or None
+  paths        PathParams: the measured transfers from vctl to the VCO's fine and coarse pins, or None (a
+               set for the logic bench, which takes no jitter transfer; the model refuses such a set)
+PathParams (beryl.charac.tuning: AC from vctl through tune into the VCO's pin diodes and mirror gates)
+  f_hz         the frequencies, Hz (rising, at least ten)
+  fine, coarse each pin's voltage against vctl as [re, im] at f_hz, normalised to 1 at the first frequency
+               (the fine pin's: the gate node of the ring's fine tail mirrors, whose currents follow it)
+  fine_pin_v_v, coarse_pin_v_v  each pin's own gain from vctl at the first frequency, V/V (information)
 DetectorParams
   kpd          mean pump current per UI of phase error, in units of the code's UP current, at the lock
                point (the DN weighting of the pump included)
@@ -219,6 +226,42 @@ class DetectorParams:
         self.eye_centre_ui = _optional("detector.eye_centre_ui", self.eye_centre_ui)
 
 
+PATH_MIN_POINTS = 10
+
+
+def _response(name, values, count):
+    if not isinstance(values, (list, tuple)) or len(values) != count:
+        raise ParamsError(f"{name} must hold {count} [re, im] pairs")
+    out = [_numbers(f"{name}[{i}]", v, 2) for i, v in enumerate(values)]
+    if abs(complex(*out[0]) - 1) > 1e-9:
+        raise ParamsError(f"{name} must be normalised to 1 at its first frequency, not {complex(*out[0])!r}")
+    return out
+
+
+@dataclass
+class PathParams:
+    f_hz: list
+    fine: list
+    coarse: list
+    fine_pin_v_v: float = None
+    coarse_pin_v_v: float = None
+
+    def __post_init__(self):
+        self.f_hz = _numbers("loop.paths.f_hz", self.f_hz, positive=True)
+        if len(self.f_hz) < PATH_MIN_POINTS or any(b <= a for a, b in zip(self.f_hz, self.f_hz[1:])):
+            raise ParamsError(f"loop.paths.f_hz must hold at least {PATH_MIN_POINTS} rising frequencies")
+        self.fine = _response("loop.paths.fine", self.fine, len(self.f_hz))
+        self.coarse = _response("loop.paths.coarse", self.coarse, len(self.f_hz))
+        self.fine_pin_v_v = _optional("loop.paths.fine_pin_v_v", self.fine_pin_v_v)
+        self.coarse_pin_v_v = _optional("loop.paths.coarse_pin_v_v", self.coarse_pin_v_v)
+
+    def fine_complex(self):
+        return [complex(re, im) for re, im in self.fine]
+
+    def coarse_complex(self):
+        return [complex(re, im) for re, im in self.coarse]
+
+
 @dataclass
 class LoopParams:
     icp_up: list
@@ -230,6 +273,7 @@ class LoopParams:
     full: DetectorParams
     half: DetectorParams = None
     i_idle: list = None
+    paths: PathParams = None
 
     def __post_init__(self):
         self.icp_up = _numbers("loop.icp_up", self.icp_up, ICP_CODES, positive=True)
@@ -240,6 +284,10 @@ class LoopParams:
         self.m = _number("loop.m", self.m, positive=True)
         if self.i_idle is not None:
             self.i_idle = _numbers("loop.i_idle", self.i_idle, ICP_CODES)
+        if isinstance(self.paths, dict):
+            self.paths = _build(PathParams, self.paths, "loop.paths")
+        elif self.paths is not None and not isinstance(self.paths, PathParams):
+            raise ParamsError(f"loop.paths must be the measured tuning paths or null, not {self.paths!r}")
         for mode in ("full", "half"):
             value = getattr(self, mode)
             if mode == "half" and value is None:
@@ -506,6 +554,15 @@ def _agree(a, b, rel=STATED_REL):
     return a == b
 
 
+def _brief(value):
+    """A value as a difference line shows it: a table or list by its size, anything else as it is."""
+    if isinstance(value, dict):
+        return f"a table of {len(value)} keys"
+    if isinstance(value, list):
+        return f"a list of {len(value)} values"
+    return repr(value)
+
+
 def _walk(a, b, path, out):
     if isinstance(a, dict) and isinstance(b, dict):
         for key in sorted(set(a) | set(b)):
@@ -520,7 +577,7 @@ def _walk(a, b, path, out):
             for k, (x, y) in enumerate(zip(a, b)):
                 _walk(x, y, f"{path}[{k}]", out)
     elif not _agree(a, b):
-        out.append(f"{path}: measured {a!r}, stated {b!r}")
+        out.append(f"{path}: measured {_brief(a)}, stated {_brief(b)}")
 
 
 def _on_common(measured, stated, keys, values, path, out):
@@ -538,7 +595,8 @@ def stated_differences(measured, stated):
     """Where a stated set (tests/cases/lane_CORNER.json) and the model bench's own parameter set at that corner
     disagree, as lines (none when they agree): the corner and supplies, the termination, the VCO (its
     frequency at the codes both measured, its gains, centring code and lock point), the loop and its full-rate
-    detector (its current at the phases both ran) and the pulse response, each number within STATED_REL.
+    detector (its current at the phases both ran), the measured tuning paths and the pulse response, each number
+    within STATED_REL.
     What the stated set does not hold (the noise, the half-rate detector, the tuning range, the note) is not
     compared."""
     a, b = to_dict(measured), to_dict(stated)
@@ -551,7 +609,7 @@ def stated_differences(measured, stated):
     for key in ("kvco_fine", "kvco_coarse", "v_range", "centre_code", "vlp_lock"):
         _walk(va[key], vb[key], f"vco/{key}", out)
     la, lb = dict(a["loop"]), dict(b["loop"])
-    for key in ("icp_up", "icp_dn", "r", "c_ripple", "tau", "m", "i_idle"):
+    for key in ("icp_up", "icp_dn", "r", "c_ripple", "tau", "m", "i_idle", "paths"):
         _walk(la[key], lb[key], f"loop/{key}", out)
     if la["full"] is None or lb["full"] is None:
         out.append("loop/full: a full-rate detector missing")

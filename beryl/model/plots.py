@@ -159,7 +159,9 @@ def tables(results):
     for corner, (p, r) in results.items():
         e = r.detail["eye"]
         d = r.detail["full"]
-        g = ssc.ssc(p, d["h"], d["code"], (e["left"], e["right"]), e["rj"], p.loop.full.lock_ui)
+        # a time response: the loop as its time-stepped uses take it (beryl.model.loop.reduced)
+        h_t = loop.jitter_transfer(loop.reduced(p, "full", d["code"]))
+        g = ssc.ssc(p, h_t, d["code"], (e["left"], e["right"]), e["rj"], p.loop.full.lock_ui)
         w = g["sides"][g["worst"]]
         t = g["tracking"]
         lines.append(f"| {corner} | {r.figures['margin_ui']:.4f} | {w['min']:+.4f} .. {w['max']:+.4f} at "

@@ -25,10 +25,14 @@ is left out):
 
     i      = Icp y(e)                                   y: the bench's i_icp against phase_ui, periodic
     v      = R i                                        (vctl - vref)
-    f_vco  = f_free + Kf v + M Kf vc                    vc = vlp - vref, the coarse state
+    dvf/dt = wf (v - vf)                                vf: the fine path's output, in volts of vctl
+    f_vco  = f_free + Kf vf + M Kf vc                   vc = vlp - vref, the coarse state
     de/dt  = n (f_d - f_vco)                            e: clock lateness, UI; n UI per VCO period
     dvc/dt = (v - vc) / tau
 
+with the tuning paths as beryl.model.loop.reduced takes them: the fine path as one pole wf at its measured
+-3 dB frequency (beryl.model.paths), quasi-static (vf = v) where 1 / wf is under FINE_QS_S, two steps, as the
+ripple pole is; the coarse path as tau. The fine state starts at 0 (the pump off through idle). All this is
 integrated by fourth-order Runge-Kutta with a fixed step, every start phase on a grid and both signs of
 the data's frequency offset at once. The wake time is the last time any run's sampling phase (e, taken
 modulo 1 UI) is outside the window where the timing margin would meet its row, [E_L + Q rj + m_row,
@@ -39,12 +43,13 @@ import math
 
 import numpy as np
 
-from . import loop
+from . import loop, paths
 
 MARGIN_ROW_UI = 0.2
 HORIZON_S = 20e-6
 STEP_S = 1e-9
 START_PHASES = 24
+FINE_QS_S = 2 * STEP_S
 
 
 class WakeError(ValueError):
@@ -71,24 +76,32 @@ def simulate(params, mode, code, df, e0, vc0, horizon=HORIZON_S, step=STEP_S, re
     det = getattr(lp, mode)
     ph, y = characteristic(det)
     icp, r, tau, kf, m = lp.icp_up[code], lp.r, lp.tau, params.vco.kvco_fine, lp.m
+    try:
+        wf = 2 * math.pi * paths.Tuning(params).fine_pole_hz
+    except paths.PathError as error:
+        raise WakeError(str(error)) from None
+    quasi = 1 / wf < FINE_QS_S
     n = loop.UI_PER_VCO_PERIOD[mode]
     e0, vc0, df = np.broadcast_arrays(np.atleast_1d(np.asarray(e0, float)), np.atleast_1d(np.asarray(vc0, float)),
                                       np.atleast_1d(np.asarray(df, float)))
     e, vc = e0.copy(), vc0.copy()
+    vf = np.zeros_like(e)
 
-    def deriv(e, vc):
+    def deriv(e, vc, vf):
         v = r * icp * np.interp(e, ph, y, period=1.0)
-        return n * (df - kf * v - m * kf * vc), (v - vc) / tau
+        fine = v if quasi else vf
+        return n * (df - kf * fine - m * kf * vc), (v - vc) / tau, (np.zeros_like(v) if quasi else wf * (v - vf))
 
     steps = int(math.ceil(horizon / step))
     keep_t, keep_e, keep_v = [0.0], [e.copy()], [vc.copy()]
     for k in range(1, steps + 1):
-        a1, b1 = deriv(e, vc)
-        a2, b2 = deriv(e + 0.5 * step * a1, vc + 0.5 * step * b1)
-        a3, b3 = deriv(e + 0.5 * step * a2, vc + 0.5 * step * b2)
-        a4, b4 = deriv(e + step * a3, vc + step * b3)
+        a1, b1, c1 = deriv(e, vc, vf)
+        a2, b2, c2 = deriv(e + 0.5 * step * a1, vc + 0.5 * step * b1, vf + 0.5 * step * c1)
+        a3, b3, c3 = deriv(e + 0.5 * step * a2, vc + 0.5 * step * b2, vf + 0.5 * step * c2)
+        a4, b4, c4 = deriv(e + step * a3, vc + step * b3, vf + step * c3)
         e = e + step / 6 * (a1 + 2 * a2 + 2 * a3 + a4)
         vc = vc + step / 6 * (b1 + 2 * b2 + 2 * b3 + b4)
+        vf = vf + step / 6 * (c1 + 2 * c2 + 2 * c3 + c4)
         if k % record == 0 or k == steps:
             keep_t.append(k * step)
             keep_e.append(e.copy())
