@@ -14,7 +14,7 @@ same as the model bench's, on circuits/' schematics at the corner).
 The stated set (default tests/cases/loop_tt.json: the parameter set of a model bench run at tt, copied by
 `python3 benches/loop_check.py --state-from RUN/params.json`, whose note names the run) gives the VCO's
 gains and centring code, the detector's gain and the tuning paths (vctl into the VCO's pins, the model
-bench's AC, beryl.charac.tuning); its loop fields (pump currents, R, C_ripple, tune's tau and M) are
+bench's AC, beryl.charac.tuning); its loop fields (pump currents, R, C_ripple and tune's tau) are
 replaced by the ones just simulated, and beryl.model.evaluate.jtf gives the 10 Gb/s mode's
 jitter-transfer bandwidth and peaking at the mode's pump code, against the stated set's own (the loop as
 designed). The check passes when
@@ -45,11 +45,14 @@ PEAK_TOL_DB = 0.5
 
 
 def simulate(ctx):
-    """{'icp_up', 'icp_dn', 'r', 'c_ripple', 'tau', 'm'} of the loop's blocks at ctx's corner."""
+    """{'icp_up', 'icp_dn', 'r', 'c_ripple', 'tau'} of the loop's blocks at ctx's corner. M stays the stated
+    set's, the ratio of the VCO's two Kvco: tune's own current ratio (its deck's tune_m) is not the loop's M,
+    the VCO's fine and coarse pins turning a microampere into different frequencies (the fine pin's family
+    takes eight times tune's core current through its 1:8 mirror)."""
     up, dn, _ = cp.cp_from_log(ctx.run("loop_cp", cp.cp_deck(ctx), 10))
     r, c = lpf.lpf_from_log(ctx.run("loop_lpf", lpf.lpf_deck(ctx), 10))
-    tau, m = tune.tune_from_log(ctx.run("loop_tune", tune.tune_deck(ctx), 10))
-    return dict(icp_up=up, icp_dn=dn, r=r, c_ripple=c, tau=tau, m=m)
+    tau, _ = tune.tune_from_log(ctx.run("loop_tune", tune.tune_deck(ctx), 10))
+    return dict(icp_up=up, icp_dn=dn, r=r, c_ripple=c, tau=tau)
 
 
 def judge(stated, blocks):
@@ -66,7 +69,7 @@ def judge(stated, blocks):
              f"DN {blocks['icp_dn'][code] * 1e6:.2f} uA (stated {lp.icp_dn[code] * 1e6:.2f})",
              f"loop node: R {blocks['r']:.1f} ohm (stated {lp.r:.1f}), C_ripple {blocks['c_ripple'] * 1e12:.4f} pF "
              f"(stated {lp.c_ripple * 1e12:.4f})",
-             f"tune: tau {blocks['tau'] * 1e6:.4f} us (stated {lp.tau * 1e6:.4f}), M {blocks['m']:.3f} (stated {lp.m:.3f})",
+             f"tune: tau {blocks['tau'] * 1e6:.4f} us (stated {lp.tau * 1e6:.4f}); M {lp.m:.3f} (stated, the VCO's)",
              f"10 Gb/s jitter transfer: bandwidth {bw / 1e6:.3f} MHz, peaking {peak:.3f} dB; the stated loop's "
              f"{bw0 / 1e6:.3f} MHz, {peak0:.3f} dB"]
     bad = []

@@ -3,16 +3,17 @@
 #   make -o build/venv/done build/layout/lpf.gds    (runs this script in build/layout, then layout/extblock.py)
 #
 # The schematic's two elements: XR, rppd w=1 l=12.6 from vctl to vref (its body on vss); XC, one
-# cap_cmim of 16 x 16 um from vctl (top plate) to vss (bottom plate). Its third, CW, 2 fF of estimated
+# cap_cmim of 3 x 3 um from vctl (top plate) to vss (bottom plate). Its third, CW, 2 fF of estimated
 # wire load on vctl, was never drawn and left the schematic on 2026-12-24: the layout's own wire is
 # what extraction gives.
-# Floorplan (x east, y north, um; the cell is 17.2 x 21.0 um, x 0.5 - 17.7, y 0.5 - 21.5):
+# Floorplan (x east, y north, um; the cell is 14.1 x 8.2 um, x 0.5 - 14.6, y 0.3 - 8.5):
 #   y 0.5 - 1.5    XR, one straight east-west strip (x 1.0 - 14.5): vctl at its west end, vref at
 #                  its east end
 #   y 2.1 - 3.5    west: the top plate's way down (a TopVia1 stack at x 3.0, Metal2 west to XR's
-#                  vctl pad); east: the substrate tie (pSD contacts, Metal1, x 12.5 - 17.0) and the
-#                  bottom plate's stack (Via1 to Via4) onto a Metal5 tab of the plate
-#   y 4.3 - 21.5   XC, Metal5 bottom plate 17.2 um square (x 0.5 - 17.7), MIM 16 um, TopMetal1 top
+#                  vctl pad); 4 um east of it the bottom plate's stack (Via1 to Via4, x 7.0) in the
+#                  substrate tie (pSD contacts, Metal1, x 3.8 - 8.3), its Metal5 tab running north
+#                  and then west onto the plate's south-east corner
+#   y 4.3 - 8.5    XC, Metal5 bottom plate 4.2 um square (x 0.5 - 4.7), MIM 3 um, TopMetal1 top
 #                  plate, its TopMetal1 bar down to the stack at x 3.0
 # Why: one resistor and one capacitor, nothing to match; the shortest vctl between them is the
 # resistor's west pad under the cap's south-west corner. The ports for the lane's floorplan
@@ -21,25 +22,14 @@
 # The substrate tie gives XR's body its vss (the schematic's third terminal) and takes the bottom
 # plate.
 #
-# Results (run on this script's GDS from `make -o build/venv/done layout`, signoff 1.4, on scratch
-# configurations of kind analog, not committed):
-#   signoff run scratch.toml --only drc    lpf: no violation (KLayout deck; density rules run only on
-#                                          cells with density = true, antenna rules not run)
-#   signoff run scratch.toml --only lvs    lpf: FAIL, "the schematic holds ideal elements, which can't
-#                                          be drawn: CW" (signoff refuses the schematic's wire load)
-#   the same lvs with the schematic copied without CW (a scratch file, circuits/ unchanged):
-#                                          lpf: 2 devices and 3 ports match; port order as the
-#                                          configuration's ports (cell area 364.64 um2)
-# So lpf's LVS can pass in signoff only once CW leaves circuits/lpf.spice (its 2 fF going to the
-# level above's wire loads, as a drawn block's wire loads do); that is not done here.
-# Since then (2026-12-24) CW is out of xschem/lpf.sch, and signoff/loop.toml holds this cell: signoff
-# run signoff/loop.toml --only drc,lvs gave drc PASS (no violation) and lvs PASS, "2 devices and 3
-# ports match", port order as the configuration's.
+# Results: signoff run signoff/loop.toml --only drc,lvs (2026-12-25, this script's GDS from `make layout`):
+# lpf drc "no violation" (the kit's KLayout deck; antenna rules not run), lvs "2 devices and 3 ports match",
+# port order as the configuration's; cell area 115.95 um2.
 
 source [file join [file dirname [info script]] prims.tcl]
 kit lpf
 
-set W 16.0                 ;# XC's side
+set W 3.0                  ;# XC's side
 set RL 12.6                ;# XR's length (w = 1)
 set XR0 1.0                ;# XR's west end (poly)
 set YR0 0.5                ;# XR's south edge
@@ -71,13 +61,15 @@ r m2 [expr {$rW - 0.25}] [expr {$ys - 0.25}] [expr {$xs + 0.25}] [expr {$ys + 0.
 
 # ---- substrate tie (vss) and the bottom plate's stack onto a Metal5 tab
 set yt 2.9
-set xt0 12.5
-set xt1 17.0
+# the bottom plate's stack 4 um east of the top plate's (or under the plate's east side, if wider), the tie about it
+set xb [expr {max($XC0 + 2 * $HM - 1.5, $xs + 4.0)}]
+set xt0 [expr {$xb - 3.2}]
+set xt1 [expr {$xb + 1.3}]
 r psd [expr {$xt0 - 0.07}] [expr {$yt - 0.15}] [expr {$xt1 + 0.07}] [expr {$yt + 0.15}]
 r psc $xt0 [expr {$yt - 0.08}] $xt1 [expr {$yt + 0.08}]
 r m1 [expr {$xt0 - 0.05}] [expr {$yt - 0.18}] [expr {$xt1 + 0.05}] [expr {$yt + 0.18}]
-set xb 15.5
-r m5 [expr {$xb - 0.7}] [expr {$yt - 0.4}] [expr {$xb + 0.7}] [expr {$YC0 + 0.3}]
+r m5 [expr {$xb - 0.7}] [expr {$yt - 0.4}] [expr {$xb + 0.7}] [expr {$YC0 + 1.3}]
+r m5 [expr {min($xb - 0.7, $XC0 + 2 * $HM - 1.0)}] [expr {$YC0 + 0.3}] [expr {$xb + 0.7}] [expr {$YC0 + 1.3}]
 via via1 m1 m2 $xb $yt 2 1
 via via2 m2 m3 $xb $yt 2 1
 via via3 m3 m4 $xb $yt 2 1

@@ -7,7 +7,7 @@
 #
 #  y 99 +-------------------------------+     icoarse (x 300)          ifine (x 350.5), Metal4 to the edge
 #       |                               |  y 95-98  vdd strap (Metal3, 3 um), x 152-395
-#       |  vcg arrays: 2 x (3 x 3)      |  y 78-94  PMOS band: coarse mirror 2 x 31 (4/4 um) | fine mirror 2 x 5 (2/1 um)
+#       |  vcg arrays: 2 x (3 x 3)      |  y 78-94  PMOS band: coarse mirror 2 x 31 (4/4 um) | fine mirror 3 x 15 (0.7/0.35 um)
 #       |  cap_cmim of 22.3 um, top     |  y 58-77  pair band: coarse pair 2 x 12 | fine pair 2 x 8 (5/0.5 um), vctl vref
 #       |  plates vcg, bottom plates    |  y 56     rppd cs1-cs2 (x 240) | rppd nb-vdd (x 278) | rppd fs1-fs2 (x 330)
 #       |  vdd; x 3-152, y 9-82         |  y 12-56  sinks and reference diode, 4 rows of 24 (6/8 um):
@@ -55,14 +55,14 @@ vwidth 0.3
 # The unit devices (one m unit each): generator parameters, the lower-left corner of the cell from
 # its centre, the drain and source strips' x from the centre, the strips' bottom, the gate pad's y.
 # Then a dummy gate's poly (half length, bottom and top from the centre), drawn one pitch beyond
-# each end of a row so that the end units see the same poly neighbours as the inner ones; last, for B,
-# a Metal2 patch on its gate pad (the generator's pad on a 0.5 um device is under Metal2's least area,
-# M2.d). The rows: prims.tcl's unitrow, with bare Via2s.
+# each end of a row so that the end units see the same poly neighbours as the inner ones; last, for B
+# and F, a Metal2 patch on its gate pad (the generator's pad on a 0.5 or 0.35 um device is under
+# Metal2's least area, M2.d). The rows: prims.tcl's unitrow, with bare Via2s.
 array set unit {
     S {sg13_lv_nmos {w 6 l 8 nf 1 m 1 topc 1 botc 0} -4.34 -3.275 4.19 -3.065 3.125 {4.0 -3.275 3.085}}
     B {sg13_lv_nmos {w 5 l 0.5 nf 1 m 1 topc 1 botc 0} -0.59 -2.775 0.44 -2.565 2.625 {0.25 -2.775 2.585} {0.14 -0.145 0.4}}
     M {sg13_lv_pmos {w 4 l 4 nf 1 m 1 topc 1 botc 0} -2.65 -2.405 2.19 -2.065 2.125 {2.0 -2.275 2.085}}
-    F {sg13_lv_pmos {w 2 l 1 nf 1 m 1 topc 1 botc 0} -1.15 -1.405 0.69 -1.065 1.125 {0.5 -1.275 1.085}}
+    F {sg13_lv_pmos {w 0.7 l 0.35 nf 1 m 1 topc 1 botc 0} -0.825 -0.755 0.365 -0.31 0.475 {0.175 -0.625 0.435} {0.14 -0.145 0.4}}
 }
 
 # ---- the low-pass strips, south edge --------------------------------------------------------------
@@ -148,7 +148,7 @@ set rxr 278.0
 set rxf 330.0
 set cs1x [expr {$rxc + 0.19}]; set cs2x [expr {$rxc + 13.5 + 0.86 - 0.19}]
 set nbx [expr {$rxr + 0.19}];  set vddrx [expr {$rxr + 41 + 0.86 - 0.19}]
-set fs1x [expr {$rxf + 0.19}]; set fs2x [expr {$rxf + 36.5 + 0.86 - 0.19}]
+set fs1x [expr {$rxf + 0.19}]; set fs2x [expr {$rxf + 29 + 0.86 - 0.19}]
 set cd2x $cfE
 set nbfx $rbE
 
@@ -188,7 +188,7 @@ set ysinktop $y
 set yr [expr {$y + 0.3}]
 rppdh xcr $rxc $yr 0.5 13.5
 rppdh xrr $rxr $yr 0.5 41
-lassign [rppdh xfr $rxf $yr 0.5 36.5] - - ry
+lassign [rppdh xfr $rxf $yr 0.5 29] - - ry
 foreach net {cs1 cs2 nb vdd fs1 fs2} x [list $cs1x $cs2x $nbx $vddrx $fs1x $fs2x] { rpad $net $x $ry }
 set y [expr {$yr + 0.5 + 1.2}]
 
@@ -228,40 +228,49 @@ foreach pat {0110 1001} {
 set ypairtop $y
 
 # -- PMOS band, in one n-well: 2 rows of units at 5.6 um (M, 4/4 um: the coarse mirror, 31 a row,
-# the diode's 6 units at 2, 7, 12, 18, 23, 28) and at 2.6 um (F, 2/1 um: the fine mirror, 5 a row,
-# diode and output interleaved 01010 / 10101). Tracks under each row: cd2|fd2, icoarse|ifine, vdd
-# (with the well tie); gate tracks: vcg (the outputs) and fd2 over the pads, cd2 (the coarse diode)
-# 0.6 um above.
+# the diode's 6 units at 2, 7, 12, 18, 23, 28) and, east of them from the same bottom tie, 3 rows
+# of units at 1.6 um (F, 0.7/0.35 um: the fine mirror, 1:8, 15 a row, the diode's 5 units at 3 and
+# 11 of the outer rows and 7 of the middle one, about the array's centre). Tracks under each row:
+# cd2|fd2, icoarse|ifine, vdd (with the well tie); gate tracks: vcg (the outputs) and fd2 over the
+# pads, cd2 (the coarse diode) 0.6 um above.
 set qx0 168.0
 set qf0 346.0
 set qp 5.6
-set qpf 2.6
+set qpf 1.6
 set xicoarse 300.0
 set xifine 350.5
 set y [expr {$y + 1.5}]
 set ynw0 [expr {$y - 0.6}]
-foreach fpat {01010 10101} {
+set yf $y
+foreach row {0 1} {
     set tie $y
     set t2 [expr {$tie + 0.6}]; set t1 [expr {$t2 + 0.6}]; set t0 [expr {$t1 + 0.6}]
     set yc [expr {$t0 + 0.45 + 2.065}]
-    set sd [dict create cd2 $t0 fd2 $t0 icoarse $t1 ifine $t1 vdd $t2]
+    set sd [dict create cd2 $t0 icoarse $t1 vdd $t2]
     set devs {}
     for {set k 0} {$k < 31} {incr k} {
         lappend devs [expr {$k in {2 7 12 18 23 28} ? {cd2 vdd cd2} : {icoarse vdd vcg}}]
     }
     unitrow M $qx0 $qp $yc $devs $sd [dict create vcg [expr {$yc + 2.125}] cd2 [expr {$yc + 2.725}]] $tie vdd \
         [dict create g:vcg [list [expr {$xvcg - 0.25}] 170]]
-    set devs {}
-    foreach q [split $fpat ""] { lappend devs [expr {$q ? {fd2 vdd fd2} : {ifine vdd fd2}}] }
-    unitrow F $qf0 $qpf $yc $devs $sd [dict create fd2 [expr {$yc + 1.125}]] $tie vdd \
-        [dict create fd2 [list [expr {$xfd2 - 0.25}] 347] g:fd2 [list [expr {$xfd2 - 0.25}] 347]]
     tiestrip n [expr {$qx0 - 2.6}] [expr {$qx0 + 30 * $qp + 2.6}] $tie
-    tiestrip n [expr {$qf0 - 1.5}] [expr {$qf0 + 4 * $qpf + 1.5}] $tie
     set y [expr {$yc + 2.725 + 0.15 + 0.9}]
 }
+foreach fd {{3 11} {7} {3 11}} {
+    set tie $yf
+    set t2 [expr {$tie + 0.6}]; set t1 [expr {$t2 + 0.6}]; set t0 [expr {$t1 + 0.6}]
+    set yc [expr {$t0 + 0.45 + 0.31}]
+    set devs {}
+    for {set k 0} {$k < 15} {incr k} { lappend devs [expr {$k in $fd ? {fd2 vdd fd2} : {ifine vdd fd2}}] }
+    unitrow F $qf0 $qpf $yc $devs [dict create fd2 $t0 ifine $t1 vdd $t2] [dict create fd2 [expr {$yc + 0.475}]] \
+        $tie vdd [dict create fd2 [list [expr {$xfd2 - 0.25}] 347] g:fd2 [list [expr {$xfd2 - 0.25}] 347]]
+    tiestrip n [expr {$qf0 - 1.0}] [expr {$qf0 + 14 * $qpf + 1.0}] $tie
+    set yf [expr {$yc + 0.475 + 0.15 + 0.9}]
+}
+set y [expr {max($y, $yf)}]
 set ynw1 [expr {$y - 0.5}]
 r nwell [expr {$qx0 - $qp - 1.5}] $ynw0 [expr {$qx0 + 31 * $qp + 1.5}] $ynw1
-r nwell [expr {$qf0 - $qpf - 1.5}] $ynw0 [expr {$qf0 + 5 * $qpf + 1.5}] $ynw1
+r nwell [expr {$qf0 - $qpf - 1.5}] $ynw0 [expr {$qf0 + 15 * $qpf + 1.5}] $ynw1
 
 # -- vdd strap, then the block's north edge
 set yvdd0 [expr {$y + 0.3}]

@@ -11,15 +11,17 @@
 #   band: mce (16 NMOS capacitors w=10 l=10, two rows of 8, gates on ef, source, drain and bulk on vss)
 #     in the west; cf (two cap_cmim 30 x 30 um, top plates rf, bottom plates vss) in the east, its top
 #     plate down to the rf track west of it, its bottom plate onto the vss strap.
-#   mirror rows: every mirror unit (w=2 l=2) of the schematic, 802 units, one device each, in rows of
-#     48 at 3.1 um (tune's unit rows): in order the fixed latch tails (mla, mlb; gate rf), the fixed
-#     input tails (mia, mib; rf), the reference diode mr, the ifine diode and its latch and input outputs,
-#     the icoarse diode and its latch outputs, the icentre diode mde, the centre outputs (mea, meb; gate
-#     ef). In each family the stage-A and stage-B units alternate A B B A, so both stages share the
-#     family's centroid along the row. Under each row its pSD tie (vss) with a Metal2 rail over it (the
-#     row's vss return, about 1 mA, with the tie's Metal1 and the vss track) and its Metal3 tracks: vss,
-#     the diode nets, the four tails; above it the gate tracks. Every tail track spans the row, so it
-#     crosses every Metal4 trunk of its tail.
+#   mirror rows: every mirror unit of the schematic, 816 units, one device each, 17 rows, a row holding
+#     one kind: first the 690 units of kind A (w=2 l=2) in rows of 48 at 3.1 um (tune's unit rows; 15
+#     rows, the last of 18 units), in order the fixed latch tails (mla, mlb; gate rf), the fixed input
+#     tails (mia, mib; rf), the reference diode mr, the icoarse diode and its latch outputs, the icentre
+#     diode mde, the centre outputs (mea, meb; gate ef); then the fine family's 126 units of kind F
+#     (w=0.7 l=0.7) in two rows of 63 at 2.35 um: the ifine diode mdf, its latch outputs (mfa, mfb) and
+#     its input outputs (mfia, mfib). In each family the stage-A and stage-B units alternate A B B A,
+#     so both stages share the family's centroid along the row. Under each row its pSD tie (vss) with a
+#     Metal2 rail over it (the row's vss return, about 1 mA, with the tie's Metal1 and the vss track) and
+#     its Metal3 tracks: vss, the diode nets, the four tails; above it the gate tracks. Every tail track
+#     spans the row, so it crosses every Metal4 trunk of its tail.
 #   left column: Metal4 verticals ifine, icoarse, icentre, ef, rf, r (0.4 um at 0.8 um pitch) that join
 #     their nets' tracks in every row and reach the strips; vcc on Metal2 at the very edge, from the top
 #     strap down to rr. Pins ifine, icoarse, icentre on Metal3 at the left edge (towards tune and
@@ -123,6 +125,7 @@ track icentre [expr {$XV(icentre) - 0.25}] [expr {$reE + 0.25}] $yic
 # dummy gate's poly (half length, bottom and top from the centre)
 array set unit {
     A {sg13_lv_nmos {w 2 l 2 nf 1 m 1 topc 1 botc 0} -1.34 -1.275 1.19 -1.065 1.125 {1.0 -1.275 1.085}}
+    F {sg13_lv_nmos {w 0.7 l 0.7 nf 1 m 1 topc 1 botc 0} -0.69 -0.625 0.54 -0.415 0.475 {0.35 -0.625 0.435}}
     K {sg13_lv_nmos {w 10 l 10 nf 1 m 1 topc 1 botc 0} -5.34 -5.275 5.19 -5.065 5.125 {}}
 }
 # its rows' Via2s (and ties' Via1s) with Metal2 and Metal3 landings (prims.tcl's unitrow and rowvias)
@@ -177,38 +180,43 @@ track rf [expr {$XV(rf) - 0.25}] [expr {$xs + 0.3}] $yrf
 set yband [expr {max($y, $yb0 + $CFW) + 1.3}]
 
 # ---- the mirror rows
-# the units in order: {drain source gate} each; a family of outputs alternates A B B A
-set units {}
+# the units of each kind in order: {drain source gate} each; a family of outputs alternates A B B A
 proc family {gate a b n} {
-    global units
+    global units kind
     for {set k 0} {$k < 2 * $n} {incr k} {
-        lappend units [list [expr {($k % 4 == 0 || $k % 4 == 3) ? $a : $b}] vss $gate]
+        lappend units($kind) [list [expr {($k % 4 == 0 || $k % 4 == 3) ? $a : $b}] vss $gate]
     }
 }
 proc diodes {net n} {
-    global units
-    for {set k 0} {$k < $n} {incr k} { lappend units [list $net vss $net] }
+    global units kind
+    for {set k 0} {$k < $n} {incr k} { lappend units($kind) [list $net vss $net] }
 }
+set kind A
 family rf sla slb 108
 family rf sia sib 85
 diodes r 8
-diodes ifine 2
-family ifine sla slb 32
-family ifine sia sib 23
 diodes icoarse 16
 family icoarse sla slb 64
 diodes icentre 8
 family ef sia sib 72
-set NROW 48
-set UP 3.1
+set kind F
+diodes ifine 16
+family ifine sla slb 32
+family ifine sia sib 23
+# each kind in rows of its own (units a row, pitch in um): the rows in order, {kind pitch units} each
+set rows {}
+foreach {kind NROW UP} {A 48 3.1 F 63 2.35} {
+    for {set i 0} {$i < [llength $units($kind)]} {incr i $NROW} {
+        lappend rows $kind $UP [lrange $units($kind) $i [expr {$i + $NROW - 1}]]
+    }
+}
 set TAILS {sla slb sia sib}
 set ALLX [list 6.0 [expr {$XR - 0.6}]]
 set y $yband
 set yrows0 $y
 set row 0
-while {[llength $units] > 0} {
-    set devs [lrange $units 0 [expr {$NROW - 1}]]
-    set units [lrange $units $NROW end]
+foreach {kind UP devs} $rows {
+    lassign $unit($kind) - - - - - sb gy
     # nets under the row: vss, then the diode nets, then the tails; gate nets above
     set dnets {}
     set gnets {}
@@ -224,22 +232,22 @@ while {[llength $units] > 0} {
     set sd [dict create]
     set k 1
     foreach n $under { dict set sd $n [expr {$tie + 0.6 * $k}]; incr k }
-    set yc [expr {$tie + 0.6 * [llength $under] + 0.45 + 1.065}]
+    set yc [expr {$tie + 0.6 * [llength $under] + 0.45 - $sb}]
     set gt [dict create]
     set k 0
-    foreach n $gnets { dict set gt $n [expr {$yc + 1.125 + 0.6 * $k}]; incr k }
+    foreach n $gnets { dict set gt $n [expr {$yc + $gy + 0.6 * $k}]; incr k }
     set ext [dict create vss [list 6.0 [expr {$XR + 0.3}]]]
     foreach n $TAILS { dict set ext $n $ALLX }
     foreach n $under { if {[info exists XV($n)]} { dict set ext $n [list [expr {$XV($n) - 0.25}] 10] } }
     foreach n $gnets { if {[info exists XV($n)]} { dict set ext g:$n [list [expr {$XV($n) - 0.25}] 10] } }
     # a short last row sits at the row's centre
     set x0 [expr {$XC - ([llength $devs] - 1) * $UP / 2.0}]
-    unitrow A $x0 $UP $yc $devs $sd $gt $tie vss $ext
+    unitrow $kind $x0 $UP $yc $devs $sd $gt $tie vss $ext
     tiestrip p 6.5 [expr {$XR + 0.5}] $tie
     # the row's vss return (about 1 mA): Metal2 over the tie beside its Metal1 and the vss track
     r m2 6.5 [expr {$tie - 0.2}] [expr {$XR + 0.5}] [expr {$tie + 0.2}]
     set ROWGATE($row) $gt
-    set y [expr {$yc + 1.125 + 0.6 * ([llength $gnets] - 1) + 0.15 + 0.9}]
+    set y [expr {$yc + $gy + 0.6 * ([llength $gnets] - 1) + 0.15 + 0.9}]
     incr row
 }
 set yrows1 [expr {$y - 0.9}]

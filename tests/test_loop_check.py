@@ -20,7 +20,7 @@ def stated():
 
 def blocks_of(params, **changes):
     lp = params.loop
-    got = dict(icp_up=list(lp.icp_up), icp_dn=list(lp.icp_dn), r=lp.r, c_ripple=lp.c_ripple, tau=lp.tau, m=lp.m)
+    got = dict(icp_up=list(lp.icp_up), icp_dn=list(lp.icp_dn), r=lp.r, c_ripple=lp.c_ripple, tau=lp.tau)
     got.update(changes)
     return got
 

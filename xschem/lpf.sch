@@ -26,13 +26,21 @@ Sizes and reasons:
     Icp = 50 uA gives Icp*R near 0.17 V, the loop plan's value for an 8 MHz
     jitter-transfer bandwidth. w=1u is the charge pump's reference resistor width, so
     the sheet and width spread cancel in Icp*R (Icp goes as 1/R_ref).
-  C: cap_cmim w=16u l=16u, 0.387 pF at tt (1.5 fF/um2 plus the edge term; +-10% over
-    the cap corners). With R it puts the ripple pole at 1/(2 pi R C) = 124 MHz at tt
-    (103 MHz slow, 152 MHz fast), 13 to 19 times the 8 MHz loop bandwidth, so it
-    costs under 5 degrees of phase at crossover (3.7 degrees at 8 MHz, tt). The
-    charge pump's own output capacitance (about 0.1 pF) lowers the pole to about
-    101 MHz at tt (benches/lpf.sp); the tune block's input adds its own share.
-    A 50 ps, 50 uA pulse (2.5 fC) moves vctl by about 6.5 mV on this capacitor.
+  C: cap_cmim w=3u l=3u, 0.015 pF at tt (1.5 fF/um2 plus the edge term; +-10% over
+    the cap corners): the loop node's capacitance is now mostly the charge pump's own
+    output and tune's input. With R the ripple pole is at 735 MHz with the pump, 251 MHz
+    with tune's input too at tt (226 slow, 278 fast: benches/lpf.sp, schematic,
+    2026-12-25), some 20 times the loop's bandwidth. The loop takes the tuning paths as
+    measured (beryl.charac.tuning), whose fine path keeps a pole near 170 to 370 MHz and
+    a 6 % fall in gain above 40 kHz; every degree of phase the ripple pole takes at the
+    crossover raises the jitter transfer's -3 dB bandwidth by about 1.7 % and its
+    peaking, and with the 16 x 16 um capacitor of the earlier sheet (a loaded pole near
+    75 MHz at tt, 65 at slow) the slow corner's bandwidth stood over the row's 12 MHz
+    once the fine path's pole was in the model (docs/failures/vco-fine-input-pole.md).
+    A 50 ps, 50 uA pulse (2.5 fC) moves vctl by about 12 mV on the loaded node's 0.2 pF,
+    at the detector's 2.5 to 5 GHz rate, where the fine path's measured response has
+    fallen to 0.08 to 0.25 by 1 GHz and falls on above it, and the coarse path passes
+    nothing.
   Wire: none in this schematic (the drawn cell, layout/lpf.tcl, gives it through its extraction:
   7.3 fF in all, vctl 4.7 fF, where this sheet's estimate was 2 fF).} 740 -400 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -300 0 1 {name=p1 lab=vctl}
@@ -51,8 +59,8 @@ C {lab_pin.sym} 200 -230 1 0 {name=l1 lab=vctl}
 C {lab_pin.sym} 200 -170 3 0 {name=l2 lab=vref}
 C {sg13g2_pr/cap_cmim.sym} 320 -200 0 0 {name=C
 model=cap_cmim
-w=16u
-l=16u
+w=3u
+l=3u
 m=1
 spiceprefix=X
 }

@@ -18,8 +18,10 @@ as vctl rises; the VCO takes ifine and icoarse into its latch tails, where less 
 higher frequency. The output is taken on the vref side because its gate, source and drain stay put
 over the input range, while the input device's drain at vdd keeps it saturated up to vctl = 0.9 V
 at vdd = 1.14 V (see the failure note on the input headroom).
-Fine: diode fp mirrored 1:1 by fo to ifine, no filtering (it carries the loop's signal to the
-ripple pole and beyond: -9.9 deg at 30 MHz, tune bench at tt).
+Fine: diode fp mirrored 1:8 by fo to ifine, no filtering (it carries the loop's signal to the
+ripple pole and beyond: -7.1 deg at 30 MHz into the tune bench's held pin, at tt). The 1:8 lets the
+VCO's fine diode carry eight times the current with units of an eighth of the gate, which puts the
+fine path's pole from vctl into the VCO's mirrors near 180 MHz (vco's sheet).
 Coarse (Rhee et al., Section III.3, eq. 1 and 2: one pole, so the open loop stays
 Gb(s)(M+1+s tau)/(1+s tau)): the core's vref-side current into the diode cp; cp's gate -> rppd cf ->
 vcg, the output's gate, cap_cmim cc from vcg to vdd; output co, 1:4.17 (12:50 units) to icoarse.
@@ -34,9 +36,9 @@ get a quiet bias. The sinks and mnb are one unit (w=6 u, l=8 u).
 Ports: vctl vref ifine icoarse vdd vss
   vctl, vref  gates only: both cores' input gates (vctl: 128.5 fF at 8 MHz, tune bench at tt);
               vref 0.57 to 0.63 V (vdd/2), vctl = vref +- 0.3 V.
-  ifine       40.2 uA at vctl = vref (tt), falling as vctl rises: -40.9 uA/V at tt, -35.1 slow,
-              -46.7 fast (tune bench, pins held at 0.58 V and 0.54 V), into the VCO's pin
-              (an NMOS diode, 0.58 V at 40 uA at tt).
+  ifine       318 uA at vctl = vref (tt), falling as vctl rises: -384 uA/V at tt, -327 slow,
+              -441 fast (263 and 394 uA; tune bench, pins held at 0.58 V and 0.54 V), into the
+              VCO's pin (an NMOS diode of 16 units, 0.58 V at 320 uA at tt).
   icoarse     245.7 uA at vctl = vref (tt), -421.9 uA/V, tune's own ratio 10.32 (slow 203.7 uA,
               -358.0 uA/V, 10.19; fast 302.1 uA, -482.2 uA/V, 10.33); over vctl - vref = -0.3 ..
               +0.3 V it swings from 362.4 to 121.2 uA at tt (297.9 to 98.5 slow, 442.2 to 159.1
@@ -49,7 +51,7 @@ Ports: vctl vref ifine icoarse vdd vss
               4.407 / 5.743, 3.861 / 6.237 (signoff sim signoff/vco.toml vco, 2026-12-20; the
               schematic's slow run with cf at 170 u, the same DC circuit, as the one with 160 u
               stopped in the bench's search: see the failure note on the VCO bench's search).
-  vdd 1.2 V, vss: 0.536 mA at tt (outputs included; tune bench), 0.447 slow, 0.655 fast.
+  vdd 1.2 V, vss: 0.814 mA at tt (outputs included; tune bench), 0.677 slow, 0.999 fast.
 Internal node vcg: the coarse node (co's filtered gate). At DC it follows vctl; a deck that holds
   the coarse state u (volts of vctl - vref) writes .ic v(x<tune>.vcg) at the voltage of the coarse
   map at u (beryl/charac/vcosearch.py: an operating-point sweep of tune alone at the corner; tt: 0.4350,
@@ -74,16 +76,22 @@ T {Sizes and reasons (figures: tune bench, benches/tune.sp, schematic, and the r
   input devices: w=5 u l=0.5 u, fine m=8 (40 u, about 1 uA/um, weak inversion), coarse m=12 (60 u at
     60 uA, the same current density, so both cores' sources sit alike); l=0.5 u keeps vctl's load at
     128.5 fF at 8 MHz (the earlier tune: 67 fF with the coarse core behind the low-pass).
-  degeneration: fine rppd w=0.5 u l=36.5 u (about 19.1 kohm): -40.9 uA/V at tt, -35.1 slow, -46.7
-    fast, as the earlier tune. Coarse rppd w=0.5 u l=13.5 u: the core gives about 101 uA/V at tt,
+  degeneration: fine rppd w=0.5 u l=30 u (about 15.7 kohm): the core gives -48.0 uA/V at tt,
+    x 8 at the output (-384 uA/V). Shorter than the earlier l=36.5 u (-40.9 uA/V): the measured fine
+    path falls by 6 % above 40 kHz (the sinks' gate node nbf follows the vctl-side sources through
+    their gate-drain capacitance above its filter's corner) and that much more gain at DC puts the
+    fine Kvco at the loop's crossover back where the loop was designed (vco bench, schematic, tt:
+    397 MHz/V at DC). Coarse rppd w=0.5 u l=13.5 u: the core gives about 101 uA/V at tt,
     x 4.17 at the output, tune's own ratio 10.32 at tt (10.19 slow, 10.33 fast), which with the
     VCO's pin gains puts M near 9 at tt (VCO bench, schematic: 8.93 at tt, 8.29 slow, 10.18 fast;
     see the failure note on M at fast).
-  fine mirror: PMOS w=2 u l=1 u, diode fp m=5, output fo m=5 (1:1, W/L 10): vgt near 0.31 V, against the
-    earlier 4/1 u x 8 in weak inversion: fo 0.0036 UI and fp 0.0035 at the sampler (0.0043, 0.0041).
-    l=1 u, not longer: the mirror is in the loop's signal path; at l=4 u (W/L 10) its gate load
-    put a pole near 4 MHz (the fine current 84 deg behind at 34 MHz, scratch run), at l=1 u the
-    fine current is 9.9 deg behind at 30 MHz (tune bench at tt; 12.9 slow, 8.3 fast).
+  fine mirror: PMOS w=0.7 u l=0.35 u, diode fp m=5, output fo m=40 (1:8, W/L 10 and 80). The mirror is in
+    the loop's signal path: fd2's pole is fp's gm against the 45 units' gates, so the units are small;
+    l=0.35 u, not shorter: at l=0.25 u (w=0.5 u) tune's noise at 1 MHz was twice the earlier mirror's and raised
+    the random jitter at the sampler by 0.00014 UI rms (the model bench's noise at tt, schematic,
+    2026-12-25, the ring's own transient left out), at l=0.35 u tune's share was 0.00963 UI against
+    0.00963 with the earlier 2/1 u 1:1 mirror and fine diode, in the same loop. The fine current is
+    7.1 deg behind at 30 MHz into the held pin (tune bench at tt; 9.5 slow, 5.8 fast).
   coarse mirror: PMOS w=4 u l=4 u, diode cp m=12, output co m=50 (1:4.17): co carries the VCO's
     coarse DC (245.7 uA at tt) at vgt near 0.34 V, the lowest gm/I that the pin and the core leave
     room for: at slow, vctl - vref = -0.3 V (the most current), co keeps 0.13 V over vdsat with the
@@ -110,10 +118,9 @@ Noise (the model bench's pin .noise at tt, schematic, split per device, weighted
   sources count, and the model's loop takes them down.
 Layout: layout/tune.tcl (floorplan in its header; docs/layout-tune.png), 392 x 97.5 um (the earlier
   tune 303 x 79.5): the 96 sink units of 6/8 um and the 62 units of the coarse mirror set its width.
-  Extracted (signoff extract, C only): 1951 fF of wiring; vctl 46.4 fF (its gate tracks over both
-  pairs), vcg 293 fF, fd2 37.2 fF, ifine 9.8 fF, icoarse 147 fF. The tune bench with the extracted
-  subcircuit in place of this one, at tt: tune's ratio 10.32, corner 86.0 kHz, vctl's input 155.5 fF
-  at 8 MHz (128.5 here), the fine current 4.2 deg behind at 30 MHz.} 3100 -1100 0 0 0.25 0.25 {}
+  The fine mirror's 45 units of 0.7/0.35 um in three rows of 15 at 1.6 um, its 5 diode units about the
+  array's centre. Extracted (signoff's pex, C only, 2026-12-25): 1979 fF of wiring; vctl 46.4 fF (its
+  gate tracks over both pairs), vcg 293 fF, fd2 48.1 fF, ifine 36.5 fF, icoarse 147 fF.} 3100 -1100 0 0 0.25 0.25 {}
 T {reference and its RC filter} 120 -900 0 0 0.3 0.3 {}
 T {fine core (vctl - vref), its PMOS mirror} 450 -900 0 0 0.3 0.3 {}
 T {coarse core (vctl - vref), its PMOS diode} 1050 -900 0 0 0.3 0.3 {}
@@ -138,7 +145,7 @@ C {lab_pin.sym} 270 -640 0 1 {name=mnb_b lab=vss}
 C {sg13g2_pr/rppd.sym} 200 -480 0 0 {name=rb w=0.5u l=300u model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 200 -510 0 0 {name=rb_p lab=nb}
 C {lab_pin.sym} 200 -450 0 0 {name=rb_m lab=nbf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=fp w=2u l=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -800 0 0 {name=fp w=0.7u l=0.35u ng=1 m=5 model=sg13_lv_pmos spiceprefix=x}
 N 520 -830 520 -850 {}
 C {lab_pin.sym} 520 -850 0 1 {name=fp_s lab=vdd}
 C {lab_pin.sym} 480 -800 0 0 {name=fp_g lab=fd2}
@@ -146,7 +153,7 @@ N 520 -770 520 -750 {}
 C {lab_pin.sym} 520 -750 0 1 {name=fp_d lab=fd2}
 N 520 -800 590 -800 {}
 C {lab_pin.sym} 590 -800 0 1 {name=fp_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -800 0 0 {name=fo w=2u l=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -800 0 0 {name=fo w=0.7u l=0.35u ng=1 m=40 model=sg13_lv_pmos spiceprefix=x}
 N 770 -830 770 -850 {}
 C {lab_pin.sym} 770 -850 0 1 {name=fo_s lab=vdd}
 C {lab_pin.sym} 730 -800 0 0 {name=fo_g lab=fd2}
@@ -170,7 +177,7 @@ N 770 -590 770 -570 {}
 C {lab_pin.sym} 770 -570 0 1 {name=f2_s lab=fs2}
 N 770 -620 840 -620 {}
 C {lab_pin.sym} 840 -620 0 1 {name=f2_b lab=vss}
-C {sg13g2_pr/rppd.sym} 650 -480 0 0 {name=fr w=0.5u l=36.5u model=rppd body=vss spiceprefix=x b=0 m=1}
+C {sg13g2_pr/rppd.sym} 650 -480 0 0 {name=fr w=0.5u l=29u model=rppd body=vss spiceprefix=x b=0 m=1}
 C {lab_pin.sym} 650 -510 0 0 {name=fr_p lab=fs1}
 C {lab_pin.sym} 650 -450 0 0 {name=fr_m lab=fs2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -340 0 0 {name=fs1 w=6u l=8u ng=1 m=16 model=sg13_lv_nmos spiceprefix=x}

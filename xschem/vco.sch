@@ -18,9 +18,10 @@ cap_cmim from each output to vcc (co..) sets 5 GHz. The tails are LV NMOS mirror
 cascodes whose bases sit at vdd (emitters sia sla sib slb at 0.35 to 0.40 V), so no LV MOS sees more
 than about 0.5 V while the pairs' emitters sit near 1.4 to 1.5 V.
 Tuning: the more current in the cross-coupled pair's tail against the input pair's, the longer each
-stage regenerates and the lower the frequency. With the unit device w=2u l=2u in every mirror:
-  latch tail = 108/8 I(r) + 32/2 ifine + 64/16 icoarse    (13.5 I(r) + 16 ifine + 4 icoarse)
-  input tail =  85/8 I(r) + 23/2 ifine + 72/8 icentre     (10.6 I(r) + 11.5 ifine + 9 icentre, filtered)
+stage regenerates and the lower the frequency. With the unit device w=2u l=2u in every mirror but the
+fine family's (w=0.7u l=0.7u, the same W/L: see the pin families below):
+  latch tail = 108/8 I(r) + 32/16 ifine + 64/16 icoarse   (13.5 I(r) + 2 ifine + 4 icoarse)
+  input tail =  85/8 I(r) + 23/16 ifine + 72/8 icentre    (10.6 I(r) + 1.44 ifine + 9 icentre, filtered)
 ifine and icoarse come from tune, falling as vctl rises, so they slow the ring: the frequency rises with
 vctl. icentre comes from centre_dac and speeds the ring: the frequency rises with the code. ifine and
 icoarse carry the loop's signal and reach the tails unfiltered; tune filters its coarse path itself.
@@ -76,41 +77,42 @@ T {Sizes and reasons (currents at tt, lock):
     previous ring's (at m=2 the emitters would fall to 0.29 V at tt); Vce 1.02 to 1.29 V over the corners, Vbc under -0.22 V.
   reference and fixed tails: see the topology note; mla mlb m=108 (latch), mia mib m=85 (input), 2.16 and
     1.70 mA each at tt before the pins' shares.
-  pin families (unit w=2u l=2u, so ratios hold over corners; each diode the same W/L as before):
-    ifine: diode m=2, outputs m=32 into each latch tail (16 x) and m=23 into each input tail (11.5 x);
-      40 uA at lock puts 0.64 and 0.46 mA of DC into them.
+  pin families (one unit within each family, so ratios hold over corners; each diode the same W/L as before):
+    ifine: unit w=0.7u l=0.7u; diode m=16, outputs m=32 into each latch tail (2 x) and m=23 into each
+      input tail (1.44 x); tune's 320 uA at lock (its fine mirror is 1:8) puts 0.64 and 0.46 mA of DC
+      into them. The family is in the loop's signal path: the diode's 1/gm against every gate of the
+      family is the fine path's pole. At m=2 of w=2u l=2u (440 um^2 of gate on 40 uA) it sat at 8 MHz,
+      inside the loop's band (docs/failures/vco-fine-input-pole.md); eight times the diode's current and
+      units of an eighth of the gate area put it near 180 MHz on this sheet at tt (142 slow, 218 fast;
+      beryl.charac.tuning's AC of vctl into this pin with tune and the DAC, schematic, 2026-12-25). The
+      units' flicker rises with their smaller area; the model bench's noise at tt on that schematic (the
+      pins' .noise, the tails' .noise and their conversion, the ring's own transient left out) gave the
+      pin mirrors' share of the jitter through the loop 0.00816 UI rms against 0.00818 with the earlier
+      units, in the same loop.
     icoarse: diode m=16, outputs m=64 (4 x) into each latch tail; about 200 uA.
     icentre: diode m=8, outputs m=72 (9 x) into each input tail through the filter; 44 to 242 uA over
       the codes (tt).
-    The ratios are 8 x the previous ones less about 10 % (the larger ring turns a microampere of tail
-    current into less frequency than an eighth of the previous one's, and more with m=3 than m=2), so that
-    the pins' gains at lock stay: fine -9.0 MHz/uA, coarse -7.1, centre +15.1 at tt (previous: -8.3, -6.9,
-    +14.6; g = tune's and the DAC's own currents per volt or code at the bench's lock point).
-  Figures (vco bench, `signoff sim signoff/vco.toml vco --corner C --schematic` on a copy of the project
-    whose circuits/vco.spice adds estimated wire loads: 20 fF on each of ip in qp qn, 10 fF on each tail
-    node, 60 fF on each cascode emitter, 40 fF on each pin, 100 fF on rf, 60 fF on ef, 20 fF on r; tune
-    and the DAC as schematics; 2026-12-20):
-      tt   fmin 4.419 GHz, fmax 5.710, fine Kvco 364.8 MHz/V, code 32, swing 0.317 V, vcc 13.93 mA
-      slow fmin 4.527 GHz, fmax 5.568, fine Kvco 334.2 MHz/V, code 52, swing 0.260 V, vcc 12.13 mA
-      fast fmin 4.333 GHz, fmax 5.854, fine Kvco 365.0 MHz/V, code 20, swing 0.379 V, vcc 16.46 mA
-    fine Kvco max/min 1.09 (the goal 1.6); slow keeps 73 MHz on fmin and 168 MHz on fmax.
-  On the drawn cell's extraction (layout/vco.tcl; `signoff sim signoff/vco.toml vco --corner C`, vco and
-    tune extracted, 2026-12-20), the figures that count for the rows:
-      tt   fmin 4.451 GHz, fmax 5.718, fine Kvco 364.7 MHz/V, code 36, swing 0.314 V, vcc 14.16 mA
-      slow fmin 4.558 GHz, fmax 5.571, fine Kvco 330.8 MHz/V, code 58, swing 0.259 V, vcc 12.38 mA
-      fast fmin 4.288 GHz, fmax 5.772, fine Kvco 372.9 MHz/V, code 22, swing 0.370 V, vcc 16.53 mA
-    fine Kvco max/min 1.13; slow keeps 42 MHz on fmin and 171 MHz on fmax. Pins' gains at tt: fine -9.0,
-    coarse -6.9, centre +14.6 MHz/uA. Ring noise (the same deck on the extraction, parallel units merged):
-    output-node sources 223 fs at tt, 197 slow, 262 fast; all sources 270 / 246 / 308 fs. Fixed
-    reference's pole 32.2 / 28.4 / 36.3 kHz; the centre filter's time to 63 % 0.449 to 0.491 us at tt,
-    0.488 to 0.542 slow, 0.415 to 0.451 fast (the steps above).
+    The coarse and centre ratios are 8 x those of the ring before this one less about 10 % (the larger ring
+    turns a microampere of tail current into less frequency than an eighth of the earlier one's), so that
+    their pins' gains stayed; the fine pin's family takes tune's eight times larger current at an eighth of
+    the ratio. Pins' gains at lock on the extraction (the model bench's noise gains, 2026-12-25): fine -1.079
+    MHz/uA at tt (-1.145 slow, -0.965 fast) on 316 uA of pin current, coarse -6.98, centre +14.5.
+  Figures on the drawn cell's extraction (layout/vco.tcl; `signoff sim signoff/lane.toml vco --corner C`, vco,
+    tune and centre_dac extracted, 2026-12-25):
+      tt   fmin 4.172 GHz, fmax 6.126, fine Kvco 414.5 MHz/V, code 286, vcc 14.10 mA
+      slow fmin 4.378 GHz, fmax 5.879, fine Kvco 367.1 MHz/V, code 473, vcc 12.36 mA
+      fast fmin 3.954 GHz, fmax 6.321, fine Kvco 429.0 MHz/V, code 178, vcc 16.42 mA
+    fine Kvco max/min 1.169 (the goal 1.6); slow keeps 222 MHz on fmin and 479 MHz on fmax. The fine path's
+    -3 dB frequency from vctl into this pin (beryl.charac.tuning, with tune and the DAC extracted): 262.9 MHz
+    at tt, 169.1 slow, 349.5 fast. Ring noise (the model bench's ring deck on the extraction, parallel units
+    merged): output-node and base sources 253 fs at tt, 231 slow, 289 fast.
   Device limits at the lock point (3 ns transient, terminal voltages, schematic): pairs' Vbc at most
     +0.325 V at tt, +0.267 slow, +0.387 fast (the latch pair's Vbc is the swing; +0.379 on the extraction
     at fast); every Vce at most 1.29 V.
-  Supplies at lock (vco bench, VCO alone on vcc; VCO, tune and DAC on vdd): vcc 14.16 mA (35.4 mW) at tt
-    on the extraction (13.93 on the schematic), where the previous ring drew 1.99 mA (5.0 mW): 30.4 mW
-    more, 3.0 pJ/bit at 10 Gb/s; vdd 0.696 mA against 0.636 (the cascodes' base currents, about 0.07 mW
-    more).
+  Supplies at lock (vco bench, VCO alone on vcc; VCO, tune and DAC on vdd): vcc 14.10 mA (35.3 mW) at tt
+    on the extraction, where the ring before this one drew 1.99 mA (5.0 mW): 30.3 mW more, 3.0 pJ/bit at
+    10 Gb/s; vdd 1.157 mA (1.39 mW), of it tune's fine current into this pin, 316 uA (its 1:8 mirror), and
+    the cascodes' base currents.
   wire: none in this schematic. The drawn cell gives its own wiring through its extraction: about 40 fF
     on each of ip, in, qp, qn (17 to 18 fF of it to vss, the rest to the other outputs, the tails and vcc),
     where the schematic runs above assumed 20 fF to vss; 0.5 pF on ef and 0.65 pF on rf.} 4000 -1100 0 0 0.25 0.25 {}
@@ -216,7 +218,7 @@ C {sg13g2_pr/cap_cmim.sym} 2270 -650 0 0 {name=cf model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 2270 -680 0 0 {name=cf_p lab=rf}
 C {lab_pin.sym} 2270 -620 0 0 {name=cf_m lab=vss}
 T {pin diodes; the centre pin gate filter} 2400 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -650 0 0 {name=mdf w=2u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -650 0 0 {name=mdf w=0.7u l=0.7u ng=1 m=16 model=sg13_lv_nmos spiceprefix=x}
 N 2420 -680 2420 -700 {}
 C {lab_pin.sym} 2420 -700 0 1 {name=mdf_d lab=ifine}
 C {lab_pin.sym} 2380 -650 0 0 {name=mdf_g lab=ifine}
@@ -260,7 +262,7 @@ N 220 -390 220 -370 {}
 C {lab_pin.sym} 220 -370 0 1 {name=mla_s lab=vss}
 N 220 -420 290 -420 {}
 C {lab_pin.sym} 290 -420 0 1 {name=mla_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -420 0 0 {name=mfa w=2u l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -420 0 0 {name=mfa w=0.7u l=0.7u ng=1 m=32 model=sg13_lv_nmos spiceprefix=x}
 N 470 -450 470 -470 {}
 C {lab_pin.sym} 470 -470 0 1 {name=mfa_d lab=sla}
 C {lab_pin.sym} 430 -420 0 0 {name=mfa_g lab=ifine}
@@ -284,7 +286,7 @@ N 970 -390 970 -370 {}
 C {lab_pin.sym} 970 -370 0 1 {name=mlb_s lab=vss}
 N 970 -420 1040 -420 {}
 C {lab_pin.sym} 1040 -420 0 1 {name=mlb_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -420 0 0 {name=mfb w=2u l=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -420 0 0 {name=mfb w=0.7u l=0.7u ng=1 m=32 model=sg13_lv_nmos spiceprefix=x}
 N 1220 -450 1220 -470 {}
 C {lab_pin.sym} 1220 -470 0 1 {name=mfb_d lab=slb}
 C {lab_pin.sym} 1180 -420 0 0 {name=mfb_g lab=ifine}
@@ -309,7 +311,7 @@ N 220 -170 220 -150 {}
 C {lab_pin.sym} 220 -150 0 1 {name=mia_s lab=vss}
 N 220 -200 290 -200 {}
 C {lab_pin.sym} 290 -200 0 1 {name=mia_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -200 0 0 {name=mfia w=2u l=2u ng=1 m=23 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -200 0 0 {name=mfia w=0.7u l=0.7u ng=1 m=23 model=sg13_lv_nmos spiceprefix=x}
 N 470 -230 470 -250 {}
 C {lab_pin.sym} 470 -250 0 1 {name=mfia_d lab=sia}
 C {lab_pin.sym} 430 -200 0 0 {name=mfia_g lab=ifine}
@@ -333,7 +335,7 @@ N 970 -170 970 -150 {}
 C {lab_pin.sym} 970 -150 0 1 {name=mib_s lab=vss}
 N 970 -200 1040 -200 {}
 C {lab_pin.sym} 1040 -200 0 1 {name=mib_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=mfib w=2u l=2u ng=1 m=23 model=sg13_lv_nmos spiceprefix=x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=mfib w=0.7u l=0.7u ng=1 m=23 model=sg13_lv_nmos spiceprefix=x}
 N 1220 -230 1220 -250 {}
 C {lab_pin.sym} 1220 -250 0 1 {name=mfib_d lab=sib}
 C {lab_pin.sym} 1180 -200 0 0 {name=mfib_g lab=ifine}

@@ -13,13 +13,17 @@ detector), so it takes about twice the current of full rate for the same bandwid
 
 The table is the design's, chosen from the model's jitter-transfer bandwidth and timing margin at each
 corner and pump code (beryl.model on the parameters that benches/model.py measured from transistor block
-simulations, vco and tune extracted). Its figures in the CI run of 2026-12-21 at bfab982 (model; -3 dB
-bandwidth / peaking, and the margin at 1e-12 with 300 ppm):
+simulations, vco and tune extracted, the loop on the measured tuning paths). Its figures in the model bench's
+runs of 2026-12-25 (signoff sim signoff/lane.toml model at each corner; model; -3 dB bandwidth / peaking, and
+the margin at 1e-12 with 300 ppm):
 
     corner (centring code)   full rate                                 half speed
-    fast (178)               code 0: 11.3 MHz / 0.62 dB, margin 0.208  code 2: 10.3 MHz / 0.67 dB
-    tt   (287)               code 0:  9.7 MHz / 0.53 dB, margin 0.208  code 3: 10.6 MHz / 0.50 dB
-    slow (476)               code 1: 11.4 MHz / 0.36 dB, margin 0.214  code 3:  8.8 MHz / 0.44 dB
+    fast (178)               code 0: 11.7 MHz / 0.56 dB, margin 0.202  code 2: 10.9 MHz / 0.59 dB
+    tt   (286)               code 0: 10.3 MHz / 0.47 dB, margin 0.208  code 3: 11.2 MHz / 0.44 dB
+    slow (473)               code 1: 12.0 MHz / 0.33 dB, margin 0.219  code 3:  9.4 MHz / 0.40 dB
+
+(slow's full-rate bandwidth 11.96 MHz, 0.3 % under the row's 12 MHz; at its code 0 the same set gives 7.95 MHz
+and a margin of 0.183 UI.)
 
 The pump's codes are 2, 3, 5 and 6 half units (cp's sheet; about 28, 42, 67 and 80 uA at tt): the
 redesigned VCO's fine Kvco spreads only 1.13 over the corners, so the slow corner needs about 1.4 times

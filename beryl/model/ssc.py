@@ -14,7 +14,8 @@ pole (1 / (2 pi tau)) and zero ((M + 1) / (2 pi tau)) above 33 kHz adding a lag 
 that can't predict a frequency ramp pays in phase error). The error here is the time response of E to
 theta over PERIODS periods (control.forced_response), its last period read; H is the loop as its time-stepped
 uses take it (beryl.model.loop.reduced: the fine path as one pole at its measured -3 dB frequency, the coarse
-path as tau), which at 33 kHz is the measured loop's to well under a per cent.
+path as tau), whose |1 - H| at 33 kHz is within 1 % of the measured loop's (the model bench's parameter sets
+at the three corners, 2026-12-25).
 
 The centring code is static (the logic sets it at the training's CENTRE state and holds it): the margin
 under SSC is the timing margin of beryl.model.evaluate with the sampling phase swept over the lock point

@@ -11,8 +11,14 @@ docstring. Phase of the VCO in rad; at full rate one VCO period is 2 UI, at half
 feeds the detector); n = 2 or 1 UI per VCO period.
 
 - Loop (Rhee et al., Section III.3, eq. 1 and 2): Gb(s) = n Icp R Kpd Kvco_fine / (s (1 + s R C)),
-  G(s) = Gb(s) (M + 1 + s tau) / (1 + s tau), jitter transfer H = G / (1 + G); its -3 dB bandwidth and
-  peaking in both modes at the pump code the logic's rule gives for the corner's centring code.
+  G(s) = Gb(s) T(s), T = Hf + M Hc, jitter transfer H = G / (1 + G); its -3 dB bandwidth and peaking in
+  both modes at the pump code the logic's rule gives for the corner's centring code. Hf and Hc are the
+  measured transfers from vctl into the VCO's own fine and coarse pins, each 1 at DC (beryl/charac/tuning.py:
+  AC on tune, centre_dac at the corner's code, the VCO and clkbuf, 10 Hz to 1 GHz at 20 points a decade;
+  beryl/model/paths.py interpolates them); for ideal paths (Hf = 1, Hc = 1 / (1 + s tau)) T is the
+  specification's (M + 1 + s tau) / (1 + s tau). The fine path's -3 dB frequency is the model bench's
+  fine_path_mhz. The time-stepped uses (wake, the spread-spectrum analysis) take the fine path as one pole
+  at that frequency and the coarse path as tau (beryl.model.loop.reduced).
 - Static phase error (Lee, Chapter 4, Section 4.2: a first-order loop holds a frequency offset with a
   constant phase error): e = df / (Kvco_fine (M + 1) R Icp Kpd) UI, df = 5 GHz (1 +- 300 ppm) - f_code
   at the code found, the worse sign taken.
@@ -60,7 +66,7 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   what: the detector (the describing-function gain of its measured characteristic over the error's swing,
   about the static error, against Kpd, within 25 %, and the swing within the phases the detector bench
   measured), the pump (its current Icp Kpd |e| within its full Icp) and the loop node (vctl - vref within
-  +-100 mV, the window of the pump's UP-to-DN row, through Kvco(s) = Kf (M + 1 + s tau) / (1 + s tau)). The
+  +-100 mV, the window of the pump's UP-to-DN row, through Kvco(s) = Kf T(s), the measured paths). The
   model bench prints jtol_100mhz_uipp and jtol_1mhz_uipp (full rate); docs/model-jtol.png has both modes at
   the three corners.
 - Spread-spectrum clocking, analysed (beryl/model/ssc.py; Lee, Chapter 6, Sections 6.1 and 6.2): the

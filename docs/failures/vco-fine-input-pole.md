@@ -33,5 +33,49 @@ follows the fine and coarse cores' vctl-side sources through the sinks' gate-dra
 volt of vctl above the filter's corner), so that the fine core's current falls by that common part. The
 model took the DC gain at the crossover too, 6 % high.
 
-Fix: see below (the circuit's fine input), and the model now takes the measured paths in every figure that
-uses the loop (beryl.model.loop, paths).
+Fix, at the cause: the fine path's two poles moved well above the loop's band, and the loop's phase budget
+around them given back.
+- vco: the fine family's unit is w=0.7u l=0.7u (the same W/L, an eighth of the gate), the diode mdf m=16
+  (was 2), the outputs' counts as before (mfa, mfb 32; mfia, mfib 23), so the tails see 2 and 1.44 times the
+  pin current. layout/vco.tcl draws the 126 units in two rows of their own (63 at 2.35 um).
+- tune: the fine PMOS mirror 1:8 (fp m=5, fo m=40, both w=0.7u l=0.35u), so tune sources 320 uA into the
+  16-unit diode at the same current density as before; at l=0.25u the mirror's flicker doubled tune's noise
+  at 1 MHz, at l=0.35u it is the earlier mirror's (the model bench's noise parts at tt on the schematic, in
+  one loop: tune 0.00963 UI rms both ways). The fine degeneration rppd fr l=29u (was 36.5u): 3 % more fine
+  gain than the 6 % fall above 40 kHz takes, so the fine Kvco at DC is 414.5 MHz/V at tt (361.6 before).
+- lpf: the ripple capacitor cap_cmim 3 x 3 um (was 16 x 16): the loop node's capacitance is now mostly the
+  pump's and tune's own, 0.226 pF at tt (0.630 before), the ripple pole near 210 MHz. Every degree of
+  excess phase at the crossover raised the jitter transfer's bandwidth by about 1.7 %; with the fine path
+  fixed, the fine Kvco 10 % up and the earlier capacitor, the slow corner's full-rate bandwidth stood at 12.5
+  to 12.8 MHz (a scratch study: the candidates' fine paths, AC on the schematic, on the sets of the model
+  bench's runs of step 1).
+
+Tried before this one:
+- the fine family at w=1u l=1u with tune's mirror 1:8 at w=0.5u l=0.25u (the schematic's AC and noise parts
+  at tt): the fine pole near 175 MHz, and tune's noise twice the earlier at 1 MHz;
+- this design with the 8 x 8 um ripple capacitor and fr l=30u (2026-12-25, extracted): margin 0.2024 /
+  0.2285 / 0.1969 UI, the fast corner under the row (its centring residual -2.06 MHz puts the +300 ppm case
+  0.0117 UI late on a lock point 0.0132 UI late), and slow's bandwidth 11.86 MHz;
+- the earlier capacitor with the fine path fixed (the scratch study above): slow over 12 MHz.
+
+Figures of this design (`signoff sim signoff/lane.toml model --corner C` and `... vco --corner C`, vco, tune,
+lpf and centre_dac extracted, 2026-12-25), tt / slow / fast:
+
+| | tt | slow | fast | row |
+|---|---|---|---|---|
+| fine path -3 dB (MHz) | 262.9 | 169.1 | 349.5 | at least 100 (the project's) |
+| jtf_bw_full (MHz) | 10.33 | 11.96 | 11.74 | 4 to 12 |
+| jtf_peak_full (dB) | 0.471 | 0.333 | 0.559 | under 1 |
+| jtf_bw_half (MHz) | 11.19 | 9.38 | 10.94 | 4 to 12 |
+| jtf_peak_half (dB) | 0.442 | 0.400 | 0.591 | under 1 |
+| timing_margin (UI) | 0.2078 | 0.2188 | 0.2019 | at least 0.2 |
+| rj (UI rms) | 0.0277 | 0.0246 | 0.0283 | |
+| wake (us) | 0.592 | 0.476 | 0.640 | at most 2 (stretch) |
+| fine Kvco (MHz/V) | 414.5 | 367.1 | 429.0 | max / min 1.169, at most 1.6 |
+| fmin / fmax (GHz) | 4.172 / 6.126 | 4.378 / 5.879 | 3.954 / 6.321 | 4.6 / 5.4 |
+
+The rows hold with little to spare: slow's full-rate bandwidth is 0.3 % under 12 MHz and fast's margin 0.0019
+UI over 0.2. What sets them: slow's pump code 1 (3 half units against tt's 2) gives it 1.13 times tt's loop
+gain, as fast's higher pump current at code 0 gives fast 1.13 times, while fast, the noisiest ring, needs the
+most bandwidth for its margin; and the margin at each corner is worse on the late side, by the centring
+residual's share of the static phase error (docs/failures/timing-margin-centring-residual.md).
