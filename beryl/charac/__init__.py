@@ -15,6 +15,8 @@ place:
     cp          the pump's currents at every code
     lpf         the loop node's impedance as the lane draws it
     tune        the coarse path's low-pass and tune's current ratio
+    tuning      the tuning paths (PathParams): AC from vctl through tune into the VCO's own fine and coarse
+                pins at the centring code, which the model's loop takes in place of constant gains
     detector    hogge_pd and cp together, per mode (DetectorParams): a pair, not one block, because the
                 detector's figure is the pump current that its up and dn make
     pulse       the pulse response from the transmitter through channel, pads, term and ctle to the

@@ -1,1 +1,2 @@
-"""The link model: peak-distortion eye, linear loop, timing budget, wake time (beryl.model.*)."""
+"""The link model: peak-distortion eye, linear loop on the measured tuning paths (loop, paths), timing budget,
+wake time, jitter tolerance (beryl.model.*)."""

@@ -30,7 +30,7 @@ the lane is also in the whole-lane benches (benches/model.py --lane, benches/idl
 | hogge_pd | circuits/hogge_pd.spice | | | benches/hogge_pd.sp | benches/detector.py | beryl/charac/detector.py (with cp) |
 | cp | circuits/cp.spice | xschem/cp.sch, cp_ea.sch | layout/cp.tcl (cp_ea drawn flat in it) | benches/cp.sp | benches/datapath.py cp, benches/loop_check.py | beryl/charac/cp.py |
 | lpf | circuits/lpf.spice | xschem/lpf.sch | layout/lpf.tcl | benches/lpf.sp | benches/datapath.py lpf, benches/loop_check.py | beryl/charac/lpf.py |
-| tune | circuits/tune.spice | xschem/tune.sch | layout/tune.tcl | benches/tune.sp | benches/vco.py, benches/loop_check.py | beryl/charac/tune.py; with the VCO: vcosearch.py |
+| tune | circuits/tune.spice | xschem/tune.sch | layout/tune.tcl | benches/tune.sp | benches/vco.py, benches/loop_check.py | beryl/charac/tune.py; with the VCO: vcosearch.py, tuning.py (AC from vctl into the VCO's pins) |
 | vco | circuits/vco.spice | xschem/vco.sch, vco_stage.sch | layout/vco.tcl | | benches/vco.py, benches/clock.py | beryl/charac/vco.py, vcosearch.py, vconoise.py |
 | centre_dac | circuits/centre_dac.spice | xschem/centre_dac.sch, centre_dac_bit.sch | layout/centre_dac.tcl (its bits drawn flat) | benches/centre_dac.sp, dac_steps.sp | benches/datapath.py dac, benches/vco.py | (with the VCO: beryl/charac/vcosearch.py) |
 | clkbuf | circuits/clkbuf.spice | xschem/clkbuf.sch | layout/clkbuf.tcl | benches/clkbuf.sp | benches/datapath.py clkbuf, benches/clock.py | (the VCO's load: beryl/charac/vcosearch.py) |
@@ -55,7 +55,7 @@ The Python package `beryl/`, by role (each sub-package's docstring says what it 
 | beryl/kit.py, bench.py | the kit and ngspice for the benches; one block deck at one corner (`make bench`) |
 | beryl/channel.py | the bench channel's netlist (channel/channel.spice) and its loss (`make channel`) |
 | beryl/charac/ | the link model's block characterisation, one module a block; corner.py runs them all at one corner |
-| beryl/model/ | the link model: loop, pulse-response eye, timing budget, wake, jitter tolerance (jtol.py), spread-spectrum clocking analysed (ssc.py) |
+| beryl/model/ | the link model: loop on the measured tuning paths (loop.py, paths.py), pulse-response eye, timing budget, wake, jitter tolerance (jtol.py), spread-spectrum clocking analysed (ssc.py) |
 | beryl/lane/ | the lane's and the two-lane slice's transistor decks and benches, and the readings of their runs (sjphase.py: the phases under sinusoidal jitter) |
 | beryl/logic/ | the logic bench: the RTL under cocotb around the model of the analog side, one lane and two |
 | beryl/mismatch/ | the kit's mismatch draws, the mismatch benches' runs, the offsets by cause (`make sensitivity`) |

@@ -42,24 +42,26 @@ then one for the group, more mismatch than the group's average (beryl.kit's note
 ngspice found no operating point of the lane at fast on it, with the redesigned one it does at every
 corner (docs/failures/lane-fast-op-merged-netlist.md).
 
-- vco (docs/layout-vco.png), 173 x 197 um, 34071 um^2 (the ring at about 7.7 times its former current,
+- vco (docs/layout-vco.png), 173 x 192 um, 33308 um^2 (the ring at about 7.7 times its former current,
   xschem/vco.sch): the ring row of 24 npn13G2 units (three a device) with stage B mirrored from stage A
   about the cell's axis, a cascode under each pair unit, each output's eight load units over its six
   collectors on a Metal2 load bar, the ring outputs on four Metal3 tracks equal in length (228 um of
   Metal2 and Metal3 each, collector stubs included), stacked so that no output runs beside its
-  complement; the four output cap_cmim above the vcc strap; 802 mirror units (w=2 l=2, one device
-  each) in 17 rows of 48 with each family's stage-A and stage-B units interleaved A B B A, joined to the
-  cascodes by 24 Metal4 trunks; the centre pin's NMOS capacitor and the fixed reference's cap_cmim in a
+  complement; the four output cap_cmim above the vcc strap; 816 mirror units (one device each) in 17
+  rows, a row holding one unit: 690 of w=2 l=2 in 15 rows of 48 at 3.1 um and the fine family's 126 of
+  w=0.7 l=0.7 (the ifine diode's 16 and its outputs) in 2 rows of 63 at 2.35 um, each family's stage-A
+  and stage-B units interleaved A B B A, joined to the cascodes by 24 Metal4 trunks; the centre pin's NMOS capacitor and the fixed reference's cap_cmim in a
   band below the rows; the four 150 um filter strips and the reference rppd at the bottom edge.
-  Extracted wire: 3.97 pF in all, 39.5 to 41.7 fF on each ring output (16.8 to 18.2 fF of it to vss,
-  the rest to the other outputs, the tails and vcc), where the schematic runs assumed 20 fF to vss.
+  Extracted wire: 3.73 pF in all (signoff's pex, 2026-12-25; 3.97 pF before the fine family's smaller
+  units), about 40 fF on each ring output, where the schematic runs assumed 20 fF to vss.
 - tune (docs/layout-tune.png), 392 x 97.5 um, 38285 um^2: the coarse low-pass behind the coarse V-to-I,
   its 18 cap_cmim units in two 3 x 3 arrays in the west (top plates the coarse node vcg, the output
   mirror's gate; bottom plates vdd), its rppd (160 um) and the reference filter's (300 um) straight
   along the south edge; the sinks and the reference diode (96 units of 6/8 um), the degeneration rppd,
   the pairs and the PMOS mirrors in rows from vss to vdd, each core's sinks and each pair's units
-  interleaved 0110 / 1001; ifine and icoarse leave on the edge that faces the VCO. Extracted wire:
-  1951 fF; vctl 46.4 fF, vcg 293 fF.
+  interleaved 0110 / 1001; the fine PMOS mirror (1:8, 45 units of 0.7/0.35 um) in three rows of 15 with
+  its 5 diode units about the array's centre; ifine and icoarse leave on the edge that faces the VCO.
+  Extracted wire: 1979 fF; vctl 46.4 fF, vcg 293 fF, fd2 48.1 fF, ifine 36.5 fF (2026-12-25).
 
 Sized for margin before drawing: tune's coarse output mirror went from 1:5 to 1:6 (M from 5.2 to 6.2),
 which widened the range by about 16 %. The vco bench's range (GHz), fmin / fmax:
