@@ -31,12 +31,12 @@ PARENTS = ("term_cal", "hogge_pd", "div2", "div2_lp", "div40", "ckhalf", "demux1
 EXTRA_MODELS = ("sg13g2_esd.lib",)
 
 
-# Each run's `minutes` is about twice its time on this machine alone. Under `signoff run` eight benches
-# share the eight cores, each with up to two ngspice, and a run takes two to three times as long: in one
-# CI run the model bench's ring-noise transient passed its 20 minutes at tt and slow
-# (docs/failures/ci-charac-ring-time-out.md). The guard is that times LOAD_FACTOR; the bench's own
-# `minutes` in signoff/lane.toml bounds the whole.
-LOAD_FACTOR = 3
+# Each run's `minutes` is about twice its time on this machine alone. Under `signoff run` some sixty processes
+# share the eight cores and a bench at the lowest priority (BENCH_NICE, below) may get a few per cent of a core
+# until the long chains have ended, most of a CI run: in one CI run the model bench's ring-noise transient
+# passed its 20 minutes at tt and slow (docs/failures/ci-charac-ring-time-out.md). The guard, a hang guard,
+# is that times LOAD_FACTOR; the bench's own `minutes` in signoff/*.toml bounds the whole.
+LOAD_FACTOR = 8
 
 # CPU priority (os.nice increments; a bench's ngspice runs inherit its own). A whole CI run does about 29 000 s
 # of CPU on the eight cores (CI's run at 8940918: 28 994 s, 660 % of the cores over 73 min), so it can't end
@@ -51,10 +51,12 @@ LOAD_FACTOR = 3
 # benches/lanes2.py); the lane bench (its open-loop runs, then the closed loop, some 1 500 s a corner or
 # sample) gives up LANE_NICE; the model, idle and flow benches (the VCO's search and noise chain of some
 # 1 100 s; two whole-lane runs; the stock flow's some 1 300 s) MODEL_NICE; every other bench (short runs, many
-# of them on 30 seeds) BENCH_NICE, a weight of 110 against the slice's 1024, so that they fill the cores the
-# long chains leave and still get some 5 % of a core each when none is left (their time-outs are hang guards
-# of 90 minutes in signoff/*.toml). The work and the figures are the same at any priority.
-BENCH_NICE = 10
+# of them on 30 seeds) BENCH_NICE, the lowest, a weight of 15 against the slice's 1024, so that they fill the
+# cores the long chains leave (their time-outs are hang guards: 90 minutes in signoff/*.toml, LOAD_FACTOR
+# above). At BENCH_NICE = 10 (a weight of 110) some forty short processes still held the slice to 0.6 of a
+# core through the first half of a CI run (a run of 7ae78a5, stopped at 27 min). The work and the figures are
+# the same at any priority.
+BENCH_NICE = 19
 LANE_NICE = 2
 MODEL_NICE = 4
 
