@@ -143,6 +143,55 @@ def test_the_presets_are_the_bias_decks_operating_point(tmp_path):
         lanestart.targets(ctx, DECK, ["xlane.xrx", "xs.xb"], name="t_op3")
 
 
+class _OpFailsUnderKlu(_Ctx):
+    """A run that fails as ngspice's KLU operating point did for a slow-corner start, `failure` its message."""
+
+    def __init__(self, folder, failure):
+        super().__init__(folder)
+        self.failure = failure
+
+    def run(self, name, text, minutes=30):
+        if re.search(r"(?im)^\.options\b.*\bklu\b", text):
+            self.decks[name] = text
+            raise BenchError(f"{name}: ngspice failed: {self.failure}")
+        return super().run(name, text, minutes)
+
+
+KLU_DECK = DECK.replace("xlane a b lane\n", "xlane a b lane\n.options klu method=gear\n")
+
+
+def test_an_operating_point_klu_misses_is_solved_under_sparse(tmp_path):
+    ctx = _OpFailsUnderKlu(tmp_path, "Error: Transient op failed, timestep too small")
+    got = lanestart.targets(ctx, KLU_DECK, ["xlane.xrx"], name="t_op")
+    assert got == {"xlane.xrx.vref": pytest.approx(0.6004), "xlane.xrx.xtune.nb": pytest.approx(0.3192)}
+    assert list(ctx.decks) == ["t_op", "t_op_sparse"]
+    assert re.findall(r"(?m)^\.options.*$", ctx.decks["t_op_sparse"]) == [".options method=gear"]
+    assert ".options klu method=gear" in ctx.decks["t_op"]
+    assert len(ctx.lane_step_notes) == 1 and "Sparse 1.3 (t_op_sparse)" in ctx.lane_step_notes[0]
+
+
+def test_a_failure_that_is_no_operating_point_is_not_retried(tmp_path):
+    ctx = _OpFailsUnderKlu(tmp_path, "unknown subckt: vco")
+    with pytest.raises(BenchError, match="unknown subckt"):
+        lanestart.targets(ctx, KLU_DECK, ["xlane.xrx"], name="t_op")
+    assert list(ctx.decks) == ["t_op"] and not hasattr(ctx, "lane_step_notes")
+
+
+@pytest.mark.parametrize("message, want", [
+    ("Error: Transient op failed, timestep too small", True), ("gmin stepping failed", True),
+    ("doAnalyses: the operating point could not be simulated", True), ("timestep too small at 3.2 ns", False),
+    ("", False)])
+def test_which_failures_are_the_operating_points(message, want):
+    assert lanestart.op_failed(message) is want
+
+
+def test_the_sparse_fallback_takes_klu_alone_out_and_needs_it_there():
+    assert lanestart.sparse_fallback("x\n.options klu method=gear\n.end\n") == "x\n.options method=gear\n.end\n"
+    assert lanestart.sparse_fallback(".option reltol=1e-4 klu\n") == ".option reltol=1e-4\n"
+    with pytest.raises(BenchError, match="no KLU"):
+        lanestart.sparse_fallback(".options method=gear\n* klu in a comment\n")
+
+
 def test_the_presets_lines_hold_until_the_clamp_and_are_gone_at_the_release():
     lines = lanestart.clamp_lines({"xlane.xrx.vref": 0.6, "xlane.xrx.vctl": 0.601}, tag="_a")
     assert len(lines) == 3 and lines[1].startswith("Bstart_a_0 xlane.xrx.vctl 0 I={1*(v(xlane.xrx.vctl)-(0.601))")

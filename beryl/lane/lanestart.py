@@ -25,7 +25,10 @@ has no such search: it powers up. So does the lane's bench:
    blocks and the termination in it (bias_deck: the receiver's other blocks, which hold the latches,
    dividers and the data path after the CTLE, taken out; the ring itself stays, at its balanced point, and
    the CTLE's inputs sit at vcm through the termination's legs), at the lane's own draws under a mismatch
-   sample (beryl.mismatch.draws): a circuit with one solution, which ngspice finds in seconds. Nothing of the
+   sample (beryl.mismatch.draws): a circuit with one solution, which ngspice finds in seconds (under KLU, the
+   lane's solver; where KLU's search for it fails, as it did for the slow corner's closed loop in a CI run of
+   5102680 while the Sparse 1.3 solver found it in its first gmin stepping, it is solved again under Sparse:
+   sparse_fallback, a line of the bench's summary says so). Nothing of the
    presets acts after RELEASE_NS, and no bench element stands in for a block after it.
 3. The rest powers up with the supplies from zero as in silicon: the ring is kicked by a bench current
    during the ramp (HOLD_VCO from vin to vip, until HOLD_NS), the data path by another (HOLD_DATA, ctn to
@@ -284,6 +287,24 @@ def bias_deck(deck, folder):
     return out[:m.start()] + ".control\nop\nwrite start_op.raw all\n.endc" + out[m.end():]
 
 
+_OP_FAILED = re.compile(r"operating point could not be simulated|Transient op failed|gmin stepping failed", re.I)
+_KLU = re.compile(r"(?im)^(\s*\.options?\b[^\n]*?)\s+klu\b")
+
+
+def op_failed(message):
+    """Whether an ngspice failure's message is its operating point's search giving up."""
+    return bool(_OP_FAILED.search(message))
+
+
+def sparse_fallback(text):
+    """The bias deck with KLU taken out of its .options, so that ngspice solves it with its default Sparse 1.3;
+    a deck with no KLU option raises (there is nothing to fall back from)."""
+    out, n = _KLU.subn(r"\1", text)
+    if not n:
+        raise BenchError("the bias deck names no KLU solver to fall back from")
+    return out
+
+
 def targets(ctx, deck, receivers, values=None, name="lane_start_op"):
     """{node: V}: the preset values of every receiver at the instance paths `receivers` (e.g. ['xlane.xrx']),
     from the bias deck of `deck` (its text as it runs), at the devices' draws `values` (beryl.mismatch.draws; None for
@@ -293,7 +314,15 @@ def targets(ctx, deck, receivers, values=None, name="lane_start_op"):
         kept = {d: v for d, v in values.items()
                 if any(d.partition(".")[2].startswith(f"{rx}.{b}.") for rx in receivers for b in KEPT)}
         text = draws.with_alters(text, kept)
-    ctx.run(name, text, minutes=10)
+    try:
+        ctx.run(name, text, minutes=10)
+    except BenchError as error:
+        if not op_failed(str(error)):
+            raise
+        text = sparse_fallback(text)
+        ctx.run(f"{name}_sparse", text, minutes=10)
+        ctx.__dict__.setdefault("lane_step_notes", []).append(
+            f"{name}: the start's bias deck found no operating point under KLU; solved under Sparse 1.3 ({name}_sparse)")
     try:
         cells = Path(ctx.netlist).read_text()
     except OSError as error:
