@@ -4,7 +4,42 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 10d1fbd (2026-12-24, `.ci/run` on a clean clone, alone on the machine; 1cb865e with the README's
+CI's run at 6b32689 (2026-12-25, `.ci/run` on a clean clone, alone on the machine; the circuits of issue 38
+and the CI-time work below): 4008 s (67 min) in all, 30 266 s of CPU (user and system, 754 % of one core);
+lane.toml's spec check 3935 s, lanes2.toml's 3800 s, loop.toml's 3777 s, vco.toml's 3670 s, datapath.toml's
+1047 s; pytest 949 s beside them (914 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml,
+SIGNOFF OPEN on its DAC row. From a 30 s sampler of its processes (CPU by bench): the lane bench's six
+transistor lanes 8634 s (1144 to 1757 s each), the model bench 6537 s (1903 / 2108 / 2526 s at fast / tt /
+slow; at tt in CI's run at 5102680, from the same sampler: the ring's transient noise 619 s, the detector's
+six runs some 500, the tails' gains and conversion 452), the two-lane slice 2908 s (from 96 s to 3830 s: its closed loop began at about 9 min),
+the comparator's 30 seeds 2512 s, the flow's OpenROAD 1327 s, the detector's 31 runs 1291 s, the lane
+configuration's vco bench 1172 s, the clock's 31 runs 897 s, the DAC's 30 seeds 600 s, idle 539 s, the logic
+450 s. The eight cores were busy from start to end: 30 266 s over 8 cores is 3783 s, 225 s under the run's
+wall time; the last to end was the lane configuration's vco bench at nice 19 (3980 s). So the run is at its
+CPU's floor: a shorter one needs fewer or shorter transistor runs, and the counts are the rows' (bits
+compared 263 to 289 against the rows' 254; 30 seeds where the lock asks for them).
+
+What was changed for the time, against the landed main's run below (8940918, 4387 s): beryl.kit's CPU
+priorities by chain length, nice 0 for the two-lane slice (the longest single ngspice run, whose closed loop
+had begun at 24 min and run at about half a core), 2 for the lane's transistor runs, 4 for the model's and
+the idle bench's block simulations and the flow, 19 for every short bench (term, pad, detector, clock, vco, the
+loop's and the data path's blocks; a weight of 15 against the slice's 1024), the two-lane slice's logic cases
+beside its transistor run at nice 19; the short benches' `minutes` in the configurations at 90 (their runs
+wait longer at nice 19; an ngspice run's hang guard at 8 times its minutes). A 100 ps clock step for the
+comparator's deck, tried, moved the offset by 0.4 to 0.8 mV on 3 of 7 seeds and was not kept. The closed loop
+of the slice now begins at about 9 min and takes 0.8 of a core; the run's CPU rose by 1272 s (issue 38's
+tuning-path AC and the slow lane's complete run; 5102680's had stopped early).
+
+Before it, CI's run at 5102680 (2026-12-25, `.ci/run` on a clean clone, alone on the machine): 3836 s (64 min),
+and it failed: the lane bench at slow stopped at its first run, the bias deck's operating point under KLU
+(docs/failures/lane-slow-start-op-klu.md); the rest as in 6b32689's, lanes2.toml's spec check 3648 s, pytest
+936 s (906 passed, 1 xfailed).
+
+Before it, CI's run at 8940918 (2026-12-24, `.ci/run` on a clean clone of the landed main, alone on the
+machine): 4387 s (73 min), 28 994 s of CPU (660 %); the two-lane slice's closed loop began at 24 min and
+ended the run at about half a core; pytest 1036 s beside the benches.
+
+Before it, CI's run at 10d1fbd (2026-12-24, `.ci/run` on a clean clone, alone on the machine; 1cb865e with the README's
 and this page's CI times): 4297 s (72 min) in all; lane.toml's spec check 3853 s, lanes2.toml's 4237 s (the last
 to end), loop.toml's 2055 s, vco.toml's 1787 s, datapath.toml's 149 s; pytest 1111 s beside them (883 passed, 1
 xfailed). Every configuration SIGNOFF PASS but loop.toml, SIGNOFF OPEN on its DAC row.

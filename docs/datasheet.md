@@ -107,7 +107,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (docs/link-model.md).
 
 <!-- spec table: begin -->
-Figures of CI's run at 76f793d (.ci/run on a clean clone, 2026-12-24, 4168 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -118,47 +118,47 @@ Figures of CI's run at 76f793d (.ci/run on a clean clone, 2026-12-24, 4168 s; la
 | termination | 90 to 110 | ohm | **99.46** | **99.57** | **99.66** | T | term |
 | termination_mismatch | 90 to 110 | ohm | **99.49 to 100.6 (5 samples)** |  |  | T | term |
 | return_loss | at least 10 | dB | **14.27** | **13.82** | **14.26** | T, X | pad |
-| vco_fmin | at most 4.6 | GHz | **4.186** | **4.390** | **3.971** | T, X | vco |
-| vco_fmax | at least 5.4 | GHz | **6.096** | **5.858** | **6.293** | T, X | vco |
-| kvco_fine_tt (stretch) | none | MHz/V | 361.6 |  |  | T, X | vco |
-| kvco_fine_slow (stretch) | none | MHz/V |  | 326.7 |  | T, X | vco |
-| kvco_fine_fast (stretch) | none | MHz/V |  |  | 369.5 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **9.826** | **11.45** | **11.11** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.5237** | **0.3606** | **0.6282** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **10.66** | **8.970** | **10.35** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4923** | **0.4330** | **0.6635** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2081** | **0.2241** | **0.2060** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0290 | 0.0253 | 0.0297 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.837** | **2.629** | **0.5510** | M against T, X | lane |
+| vco_fmin | at most 4.6 | GHz | **4.172** | **4.378** | **3.954** | T, X | vco |
+| vco_fmax | at least 5.4 | GHz | **6.125** | **5.879** | **6.321** | T, X | vco |
+| kvco_fine_tt (stretch) | none | MHz/V | 414.5 |  |  | T, X | vco |
+| kvco_fine_slow (stretch) | none | MHz/V |  | 367.1 |  | T, X | vco |
+| kvco_fine_fast (stretch) | none | MHz/V |  |  | 429 | T, X | vco |
+| jtf_bw_full | 4 to 12 | MHz | **10.33** | **11.96** | **11.74** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.4706** | **0.3328** | **0.5586** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **11.19** | **9.380** | **10.94** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.4420** | **0.4003** | **0.5905** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2078** | **0.2188** | **0.2019** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0277 | 0.0246 | 0.0283 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.761** | **2.546** | **0.5450** | M against T, X | lane |
 | energy | at most 20 | pJ/bit | **10.66** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **17** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.4160** | **0.1760** | **0.4880** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4734 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.5920** | **0.4760** | **0.6400** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4735 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -76.12 | -77.34 | -75.31 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3271** | **0.3330** | **0.3056** | M (on T, X) | model |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -75.96 | -77.10 | -75.17 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3272** | **0.3292** | **0.3012** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
 | prbs_bits_mismatch | at least 254 | bits | **277 to 289 (3 samples)** |  |  | T, X | lane |
 | lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1037 about 0.0965: -0.0072 to 0.2002 (30 samples) |  |  | T, X | detector |
-| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 7.628 about -3.333: -10.96 to 4.294 (30 samples) |  |  | T, X | clock |
-| duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0722 about -0.0113: -0.0835 to 0.0609 (30 samples) |  |  | T, X | clock |
+| quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 9.177 about -3.187: -12.36 to 5.990 (30 samples) |  |  | T, X | clock |
+| duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0654 about -0.0121: -0.0775 to 0.0533 (30 samples) |  |  | T, X | clock |
 | energy_goal (stretch) | at most 10 | pJ/bit | 10.66 |  |  | T, X | lane |
-| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.3999** | **0.4291** | **0.3937** | M (on T, X) | model |
-| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.053** | **4.660** | **5.151** | M (on T, X) | model |
-| kvco_fine_spread (goal) | at most 1.6 | | **1.131** | | | from the rows above | |
-| vco_fmax_extracted | at least 5.4 | GHz | **6.093** | **5.859** | **6.286** | T, X | vco |
+| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.3920** | **0.4072** | **0.3807** | M (on T, X) | model |
+| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.320** | **4.804** | **5.385** | M (on T, X) | model |
+| kvco_fine_spread (goal) | at most 1.6 | | **1.169** | | | from the rows above | |
+| vco_fmax_extracted | at least 5.4 | GHz | **6.128** | **5.879** | **6.323** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
 | latch_tcq_extracted | at most 50 | ps | **31.80** | **46.57** | **24.00** | X | latch |
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
 | cp_ratio_extracted | at most 3 | % | **0.5634** | **1.028** | **1.315** | X | cp |
-| lpf_pole_extracted | at least 50 | MHz | **72.01** | **61.37** | **84.45** | X | lpf |
+| lpf_pole_extracted | at least 50 | MHz | **178.5** | **160.8** | **197.8** | X | lpf |
 | term_trimmed_extracted | 95 to 105 | ohm | **98.47** | **98.69** | **99.65** | X (bias: T) | term |
 | dac_monotonic_mismatch | at least 0.5 | LSB | 0.3325 to 0.9692 (30 samples) |  |  | X | dac |
 | sa_offset_mismatch (stretch) | at most 10 | mV | **3 sigma 4.591 about -2.810: -7.400 to 1.781 (30 samples)** |  |  | X | sa |
@@ -168,54 +168,53 @@ Figures of CI's run at 76f793d (.ci/run on a clean clone, 2026-12-24, 4168 s; la
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at 2b796bc (a clean clone, 2026-12-23, 99 min): every binding row met. The PRBS figures are short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
+That table is CI's run at 6b32689 (a clean clone, 2026-12-25, 67 min): every binding row met but loop.toml's dac_monotonic_mismatch (signoff/pending). The PRBS figures are short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 
 ## Timing budget at 10 Gb/s (model)
 
-From the model bench on the drawn data path (ctle, cml_latch, cml_xor, clkbuf, vco and tune extracted; the
-detector's samplers at 2.5 times cml_latch's tail, its level shifters' sinks as four Nx=1 units each;
-`signoff sim signoff/lane.toml model --corner C` at 56d252f, 2026-12-22; model figures on transistor block
-simulations at each corner): the margin at 1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the
-worse of +-300 ppm. The random jitter is an estimate with the noise the model names (docs/link-model.md),
-the ring pairs' base noise now among it; CI's run at 2af3e02 gave the same margins, rj and loop
-figures to four digits. Mismatch is not in the margin: its lines below (transistors, 30 fixed seeds at tt,
-the detector and clock benches of CI's run at 2af3e02) stand beside it, and the last line takes them from it.
+From the model bench on the drawn data path and loop node (ctle, cml_latch, cml_xor, clkbuf, vco, tune, lpf
+and centre_dac extracted), on the parameter sets of CI's run at 6b32689 (`.ci/run` on a clean clone,
+2026-12-25; its lane configuration's model bench at each corner; model figures on transistor block
+simulations at each corner, the loop on the tuning paths as measured into the VCO's pins): the margin at
+1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the worse of +-300 ppm. The random jitter is an
+estimate with the noise the model names (docs/link-model.md). Mismatch is not in the margin: its lines below
+(transistors, 30 fixed seeds at tt, the detector and clock benches of the same run) stand beside it, and the
+last line takes them from it.
 
 | | tt | slow | fast |
 |---|---|---|---|
 | eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4240 .. +0.4262 | -0.4244 .. +0.4269 | -0.4186 .. +0.4248 |
-| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | +0.0133 | +0.0240 | +0.0135 |
-| static phase error at +300 / -300 ppm, UI | +0.0024 / -0.0113 | +0.0024 / -0.0104 | -0.0068 / -0.0169 |
-| sampling phase at the worse offset, UI | +0.0157 | +0.0265 | -0.0034 |
-| rj at the sampler, UI rms | 0.0296 | 0.0253 | 0.0297 |
-| of it: the ring's output nodes and its pairs' bases | 0.0190 | 0.0160 | 0.0201 |
-| of it: the ring's tails, quasi-static / near 2 f0 | 0.0081 / 0.0132 | 0.0061 / 0.0113 | 0.0080 / 0.0128 |
-| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0132 | 0.0109 | 0.0122 |
+| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | +0.0123 | +0.0224 | +0.0132 |
+| static phase error at +300 / -300 ppm, UI | +0.0112 / -0.0015 | +0.0126 / -0.0000 | +0.0107 / +0.0008 |
+| sampling phase at the worse offset, UI | +0.0235 | +0.0349 | +0.0239 |
+| rj at the sampler, UI rms | 0.0277 | 0.0246 | 0.0283 |
+| of it: the ring's output nodes and its pairs' bases | 0.0179 | 0.0156 | 0.0192 |
+| of it: the ring's tails, quasi-static / near 2 f0 | 0.0075 / 0.0120 | 0.0059 / 0.0109 | 0.0075 / 0.0119 |
+| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0122 | 0.0105 | 0.0116 |
 | of it: the transmitter (1 ps rms, stated) | 0.0100 | 0.0100 | 0.0100 |
-| Q rj, UI | 0.208 | 0.178 | 0.209 |
-| timing margin, UI (at least 0.2) | **0.2023** | **0.2223** | **0.2064** |
-| loop: pump code, -3 dB bandwidth, peaking | 0, 9.34 MHz, 0.54 dB | 1, 11.47 MHz, 0.36 dB | 0, 11.12 MHz, 0.63 dB |
-| VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.1 | -77.3 | -75.3 |
-| 5 Gb/s mode: rj, margin, UI | 0.0140, 0.328 | 0.0139, 0.333 | 0.0153, 0.306 |
-| the transistor lane's sampling phase less the model's (lane bench at tt, phase_error_ui), UI | -0.013 | | |
-| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 of 30 seeds, CI's run at 2af3e02), UI | 0.105 | | |
-| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench, CI's run at 2af3e02), UI | 0.0736 | | |
-| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench, CI's run at 2af3e02; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 8.24 | | |
-| **the margin less the two mismatch terms that move a sampling instant, their quadrature sum (0.129 UI), for a part at three sigma, UI (aim: at least 0.1)** | **0.074** | | |
+| Q rj, UI | 0.195 | 0.173 | 0.199 |
+| timing margin, UI (at least 0.2) | **0.2078** | **0.2188** | **0.2019** |
+| loop: pump code, -3 dB bandwidth, peaking | 0, 10.33 MHz, 0.47 dB | 1, 11.96 MHz, 0.33 dB | 0, 11.74 MHz, 0.56 dB |
+| the fine tuning path's -3 dB frequency, vctl into the VCO's fine pin (project row: at least 100 MHz) | 262.9 MHz | 169.1 MHz | 349.5 MHz |
+| VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.0 | -77.1 | -75.2 |
+| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.327 | 0.0135, 0.329 | 0.0145, 0.301 |
+| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | -0.052 | -0.007 | -0.005 |
+| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 of 30 seeds), UI | 0.104 | | |
+| not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench), UI | 0.0654 | | |
+| not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 9.18 | | |
+| **the margin less the two mismatch terms that move a sampling instant, their quadrature sum (0.123 UI), for a part at three sigma, UI (aim: at least 0.1)** | **0.085** | | |
 
-What moved: the ring pairs' base noise (4kT rb with rb 36.0 ohm a transistor at tt, three Nx=1 units of
-108.0 ohm, and 2q Ib) took the ring's output-node period jitter from 222 to 253 fs at tt and the margin
-from 0.2169 to 0.2074 UI (the noise run at 47b77a2); the level shifters' unit sinks moved the detector's
-lock point by +0.001 UI and the margin to 0.2023 UI; the row is met at every corner, with 0.002 UI to
-spare at tt. Under mismatch a part at three sigma keeps 0.074 UI (0.041 UI with affbcc8's 29 detector seeds):
-docs/mismatch.md gives the
-offsets by cause and the two trims (the lock point's, from the PRBS checker's errors at the eye's edges;
-cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up calibration would set.
+The margin row is met at every corner, with 0.002 UI to spare at fast. The transistor lane at tt samples 0.052 UI earlier than the model's
+phase over its compared words: its data phase is still moving (0.486 to 0.471 UI over 12.5 to 42.5 ns, vctl
+less vref -0.7 to -2.9 mV), towards the model's point, at slow and fast it is within 0.007 UI; a 42.5 ns
+run does not show where it settles. Under mismatch a part at three sigma keeps 0.085 UI: docs/mismatch.md
+gives the offsets by cause and the two trims (the lock point's, from the PRBS checker's errors at the eye's
+edges; cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up calibration would set.
 
 ## Jitter tolerance and spread-spectrum clocking (model)
 
 From the link model (beryl/model/jtol.py and ssc.py; docs/link-model.md has the equations) on the model
-bench's parameter sets of CI's run at 76f793d (`.ci/run` on a clean clone, 2026-12-24; its lane configuration's model bench at each corner): estimates, with the random jitter and the eye of the timing budget above.
+bench's parameter sets of CI's run at 6b32689 (`.ci/run` on a clean clone, 2026-12-25; its lane configuration's model bench at each corner): estimates, with the random jitter and the eye of the timing budget above.
 
 Jitter tolerance: the peak-to-peak sinusoidal jitter on the data, in UI of the mode, at which the 1e-12
 margin (300 ppm at the worse sign, the stated random jitter, Q = 7.03) reaches zero, 2 M0 / |1 - H(j 2 pi f)|
@@ -228,22 +227,22 @@ tolerance is very large (some 200 to 390 UIpp at 100 kHz); a real receiver's cur
 model leaves out (the phase wander's effect on the logic's word timing, the coarse path's range), which is
 not modelled. docs/model-jtol.png has the curves.
 
-<!-- generated by python3 -m beryl.model.plots --tables --params build/signoff/lane/spec/model, on the parameter sets of CI's run at 76f793d -->
+<!-- generated by python3 -m beryl.model.plots --tables --params build/signoff/lane/spec/model, on the parameter sets of CI's run at 6b32689 -->
 | Corner | Mode | 0.1 MHz | 1 MHz | 10 MHz | 100 MHz | 200 MHz | M0 (UI) | capped by |
 |---|---|---|---|---|---|---|---|---|
-| tt | full | 201 | 4.05 | 0.48 | 0.4 | 0.41 | 0.2081 | none |
-| tt | half | 342 | 6.91 | 0.779 | 0.627 | 0.645 | 0.3271 | none |
-| slow | full | 200 | 4.66 | 0.546 | 0.429 | 0.442 | 0.2241 | none |
-| slow | half | 237 | 5.47 | 0.744 | 0.643 | 0.659 | 0.3330 | none |
-| fast | full | 280 | 5.15 | 0.496 | 0.394 | 0.405 | 0.2060 | none |
-| fast | half | 386 | 7.09 | 0.715 | 0.586 | 0.602 | 0.3056 | none |
+| tt | full | 205 | 4.32 | 0.502 | 0.392 | 0.405 | 0.2078 | none |
+| tt | half | 350 | 7.38 | 0.818 | 0.614 | 0.636 | 0.3272 | none |
+| slow | full | 200 | 4.8 | 0.555 | 0.407 | 0.429 | 0.2188 | none |
+| slow | half | 240 | 5.71 | 0.758 | 0.622 | 0.648 | 0.3292 | none |
+| fast | full | 278 | 5.38 | 0.513 | 0.381 | 0.391 | 0.2019 | none |
+| fast | half | 387 | 7.46 | 0.74 | 0.57 | 0.584 | 0.3012 | none |
 
 Spread-spectrum clocking, analysed (not built): the transmitter down-spread by a triangle of 5000 ppm at 33 kHz
 (the SATA profile of Lee's Section 6.1) on top of +-300 ppm, through the loop as it is (type 1, its DC gain
 raised M + 1 times by the coarse path, the centring code held where the training set it). The phase error
 follows the spread's frequency offset almost statically (33 kHz is below the coarse path's pole and zero),
-some 0.11 to 0.13 UI at the deepest point, plus a small overshoot at the triangle's corners, and eats about
-half the margin; the lane would still hold 1e-12 with 0.10 to 0.14 UI to spare, but the margin row's 0.2
+some 0.09 to 0.12 UI at the deepest point, plus a small overshoot at the triangle's corners, and eats about
+half the margin; the lane would still hold 1e-12 with 0.12 to 0.16 UI to spare, but the margin row's 0.2
 UI would not stand under spread-spectrum clocking. A frequency-tracking path would step the centring code
 as the spread moves: the columns at the right give the DAC's step in frequency at the code the training
 chose, the codes the 5000 ppm spans, how often the logic would step (twice the codes spanned per 30 us
@@ -253,12 +252,13 @@ its mean (Lee, Section 6.3.2) or differentiated (Section 6.3.3); it is not built
 
 | Corner | margin, no spread (UI) | error swing under the spread (UI) | margin under the spread (UI) | DAC step (MHz) | codes spanned | a step every (us) | error of one step (UI) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2081 | -0.1305 .. +0.0009 at -300 ppm | 0.1021 | 5.67 | 4.4 | 3.44 | 0.0245 |
-| slow | 0.2241 | -0.1307 .. +0.0029 at -300 ppm | 0.1381 | 3.38 | 7.4 | 2.05 | 0.0145 |
-| fast | 0.2060 | -0.1084 .. -0.0091 at -300 ppm | 0.1146 | 8.06 | 3.1 | 4.88 | 0.0269 |
+| tt | 0.2078 | -0.1186 .. +0.0098 at -300 ppm | 0.1227 | 5.69 | 4.4 | 3.45 | 0.0241 |
+| slow | 0.2188 | -0.1176 .. +0.0128 at -300 ppm | 0.1561 | 3.45 | 7.3 | 2.09 | 0.0144 |
+| fast | 0.2019 | -0.0889 .. +0.0084 at -300 ppm | 0.1439 | 8.02 | 3.1 | 4.86 | 0.0263 |
 
 A transistor point (`make lane-sj`, sweeps/lane_sj.toml, outside CI; its record sweeps/results/lane_sj_tt.txt,
-2026-12-24, on this revision's circuits): the whole transistor lane at tt, the drawn cells extracted as in the
+2026-12-24, on the circuits before issue 38's redrawn fine path, not run again since; the model's
+tolerance there is now 0.392 UIpp): the whole transistor lane at tt, the drawn cells extracted as in the
 lane bench, with every transmitter edge moved by 0.320 UIpp of sinusoidal jitter at 100 MHz (80 % of the
 model's 0.400 UIpp there at the lane's pump code, its phase stated). PRBS7: 0 errors in 283 bits, a short run
 that proves no low error rate. Fitted at 100 MHz over the compared words (161 data and 162 clock crossings,
@@ -275,28 +275,28 @@ margin reads, agrees within 3 %. docs/lane-sj-tt.png has the phases.
 Drawn in Magic (layout/), DRC 0 in the kit's deck and LVS-matched; every bench that holds them simulates
 their capacitance extraction. Areas are signoff's figures (CELL.area_um2); the wiring is the extraction's
 capacitance in all (CELL.wiring_fF for the first six; for the last five the sum of the C elements of
-signoff's extracted netlists, 2026-12-24); the rows on each block alone are signoff/datapath.toml's and
+signoff's extracted netlists, 2026-12-24; vco, tune and lpf as issue 38 redrew them, 2026-12-25); the rows on each block alone are signoff/datapath.toml's and
 signoff/loop.toml's (the table above). The ports lie on the nets' own metal inside each cell (no top level
 is drawn). Devices: each cell's device area from its schematic (`python3 -m beryl.views.devarea lane
---drawn vco,tune,ctle,cml_latch,cml_xor,clkbuf,cp,lpf,centre_dac,term,sa_comp`, 2026-12-24: MOS gate, resistor
+--drawn vco,tune,ctle,cml_latch,cml_xor,clkbuf,cp,lpf,centre_dac,term,sa_comp`, 2026-12-25: MOS gate, resistor
 and MIM areas, w l m, summed over every instance in the lane).
 
 | Cell | Size (um) | Area (um^2) | Extracted wiring (fF) | In the lane | Device area in the lane (um^2) |
 |---|---|---|---|---|---|
-| vco | 173 x 197 | 34071 | 3970 | 1 | 7964 |
-| tune | 392 x 97.5 | 38285 | 1951 | 1 | 14947 |
+| vco | 173 x 192 | 33308 | 3725 | 1 | 7578 |
+| tune | 392 x 97.5 | 38285 | 1979 | 1 | 14934 |
 | ctle | 60.8 x 43.4 | 2639 | 120.4 | 1 | 886 |
 | cml_latch | 63.2 x 15.5 | 978 | 53.8 | 11 | 396 |
 | cml_xor | 63.2 x 24.8 | 1566 | 72.3 | 2 | 83 |
 | clkbuf | 21.6 x 51.6 | 1114 | 69.2 | 1 | 46 |
 | cp | 74.8 x 147.9 | 11088 | 774 | 1 | 906 |
-| lpf | 17.2 x 21.0 | 365 | 7.3 | 1 | 269 |
+| lpf | 14.1 x 8.2 | 116 | 4.5 | 1 | 22 |
 | centre_dac | 470.7 x 80.5 | 37891 | 2535 | 1 | 8032 |
 | term | 98.8 x 44.5 | 4392 | 297 | 1 | 716 |
 | sa_comp | 32.0 x 37.4 | 1198 | 115 | 1 | 77 |
 
-The drawn cells' area is 133 587 um^2 (each drawn once). Their instances hold 34 321 um^2 of the lane's
-103 649 um^2 of device area (33.1 %) and 286 of its 944 HBT emitters; the rest is in the blocks still
+The drawn cells' area is 132 575 um^2 (each drawn once). Their instances hold 33 675 um^2 of the lane's
+103 003 um^2 of device area (32.7 %) and 286 of its 944 HBT emitters; the rest is in the blocks still
 drawn only as schematics, mostly bias (26 997 um^2, nearly all its MIM filter capacitors), the rail
 switches' decoupling (railsw, 5003 um^2 each) and the dividers and demultiplexers' HBTs. The lane holds
 more cml_latch and cml_xor instances than drawn once (in hogge_pd, div2, div40 and demux14), and no top
@@ -313,12 +313,11 @@ it and the map of where the power goes. The lane's own run gives only the two su
 block (no block's supply is measured apart inside the lane: ngspice's .probe reaches only top-level
 instances), so the rows are the decks'.
 
-The lane's own energy after the cuts: 10.661 / 8.616 / 13.350 pJ/bit at tt / slow / fast (0 errors in 283 / 273 /
-263 bits; CI's run at 6113f50, `.ci/run` on a clean clone, 2026-12-23, the drawn cells extracted, ckhalf on its
-own rail switch; the three mismatch samples at tt 10.863 / 10.815 / 10.772; 10.668 / 8.621 / 13.357 in CI's run
-at 30de6da, with ckhalf on vcc), against 14.499 / 11.70 / 18.11 before (CI's run at 5ffff1a
-at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.59 / 8.62 / 13.21 (105.9 / 86.2 / 132.1 mW
-over 10 Gb/s).
+The lane's own energy: 10.663 / 8.609 / 13.363 pJ/bit at tt / slow / fast (0 errors in 283 / 273 / 263 bits;
+CI's run at 6b32689, `.ci/run` on a clean clone, 2026-12-25, the drawn cells extracted; the three mismatch
+samples at tt 10.758 / 10.546 / 10.680), against 14.499 / 11.70 / 18.11 before issue 25's cuts (CI's run at
+5ffff1a at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.61 / 8.61 / 13.24 (106.1 / 86.1 /
+132.4 mW over 10 Gb/s).
 
 | Block | In the lane | before, tt mW | tt mW | slow mW | fast mW | From (after) |
 |---|---|---|---|---|---|---|
@@ -327,8 +326,8 @@ over 10 Gb/s).
 | ctle (vcc) | 1 | 5.46 | 5.46 | 4.32 | 7.06 | ctle deck |
 | hogge_pd (vcc) | 1 | 15.04 | 15.04 | 12.05 | 18.88 | hogge_pd deck |
 | cp (vdd) | 1 | 0.23 | 0.23 | 0.17 | 0.30 | cp deck |
-| vco (vcc) | 1 | 35.51 | 35.51 | 29.62 | 43.31 | vco bench (14.20 / 12.47 / 16.50 mA from vcc at lock) |
-| tune and centre_dac (vdd) | 1 | 1.06 | 1.06 | 0.86 | 1.35 | vco bench (0.881 / 0.755 / 1.068 mA from vdd) |
+| vco (vcc) | 1 | 35.51 | 35.26 | 29.36 | 43.11 | vco bench (14.10 / 12.36 / 16.42 mA from vcc at lock; CI's run at 6b32689) |
+| tune and centre_dac (vdd) | 1 | 1.06 | 1.39 | 1.12 | 1.78 | vco bench (1.157 / 0.981 / 1.411 mA from vdd, tune's 1:8 fine mirror among it; CI's run at 6b32689) |
 | clkbuf (vcc) | 1 | 10.82 | 10.82 | 8.35 | 13.83 | clkbuf deck |
 | ckhalf (vsw_h, off in idle), full rate | 1 | 11.53 | 10.33 | 8.00 | 13.13 | ckhalf deck (4.13 / 3.37 / 5.00 mA: the selections' tails at 0.55 mA, loads and followers' reference scaled) |
 | div2 (vcc): xd25 | 1 | 5.26 | 5.26 | 4.22 | 6.60 | div2 deck |
@@ -339,7 +338,7 @@ over 10 Gb/s).
 | div40 (vcc, vdd) with its switch xsf | 1 | 10.79 (on) | 0.16 | 0.08 | 0.35 | div40_wake deck: off from the handover on (refoff = 1); on while the loop acquires, 10.79 / 8.67 / 13.55 (div40 deck) |
 | pfd (vdd) | 1 | 0.05 | 0.05 | 0.05 | 0.06 | pfd deck, running (with fdiv static, 2.6 uW at tt: pfd_static_uw) |
 | railsw (vcc): the switch's drop times its rail's current | 5 (4 before) | 0.57 | 0.71 | 0.91 | 0.60 | railsw deck at 8.0 / 7.6 / 8.4 mA (the rails now carry less: an upper bound); the fifth, xsh, feeds ckhalf |
-| sum | | 144.6 | 105.9 | 86.2 | 132.1 | |
+| sum | | 144.6 | 106.1 | 86.1 | 132.4 | |
 
 What each cut cost in margin (the binding rows at every corner, and the figures beside them):
 - div40 off after the handover: no row moves (div40 only feeds the PFD, which only acquisition reads); lock
@@ -357,8 +356,8 @@ What each cut cost in margin (the binding rows at every corner, and the figures 
   move.
 - The VCO's current, which sets its noise and so the timing margin, is not touched.
 
-The energy goal (at most 10 pJ/bit at tt, a stretch row) is missed; the VCO holds it up: 35.5 mW of the
-lane's 106 mW (3.55 pJ/bit), sized for its phase noise (docs/failures/model-timing-margin-vco-noise.md,
+The energy goal (at most 10 pJ/bit at tt, a stretch row) is missed; the VCO holds it up: 35.3 mW of the
+lane's 106 mW (3.53 pJ/bit), sized for its phase noise (docs/failures/model-timing-margin-vco-noise.md,
 attempt 4), with hogge_pd's 15.0 mW (its samplers' tail sets the lock point) and clkbuf's 10.8 mW after
 it. The three attempts: (1) div40 off after the handover, ckhalf's selections trimmed, demux14 on
 cml_latch_lp; (2) xd125 as a div2_lp, and cml2cmos' CML stage at a third, a half and two thirds of its
@@ -410,11 +409,11 @@ substrate coupling between them is modelled.
 - docs/channel-loss.png: the bench channel's loss.
 - docs/ctle-eye.png: the eye at the CTLE's output (transistors).
 - docs/lane-tt.png: the transistor lane at tt (vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of CI's run at 246773e (2026-12-21; `python3 benches/lane_plot.py RAW --source extracted`): the pull-in gear until 8 ns, then the table's code.
-- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of CI's run at 76f793d (`python3 -m beryl.model.plots --params DIR` on its params.json).
+- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of CI's run at 6b32689 (`python3 -m beryl.model.plots --params DIR` on its params.json).
 - docs/model-phase-noise.png: the VCO's free-running phase noise by part (model: the pins, the ring's tails quasi-static and near 2 f0, its output nodes), the same parameters.
 - docs/model-jtf.png: jitter transfer at three corners, both modes (model), the same parameters.
-- docs/model-jtol.png: the jitter tolerance at three corners, both modes (model, beryl.model.jtol), on the model bench's parameter sets of CI's run at 76f793d (`python3 -m beryl.model.plots --params DIR`).
-- docs/lane-sj-tt.png: the transistor lane at tt under sinusoidal jitter, 0.320 UIpp at 100 MHz (80 % of the model's tolerance there): the data's and the recovered clock's phase at the detector, each crossing and fitted, against the model's H and 1 - H (transistors, the drawn cells extracted; `make lane-sj`, 2026-12-24, its record sweeps/results/lane_sj_tt.txt: 0 errors in 283 bits; drawn by beryl.lane.sjphase.plot from that run's raw file).
+- docs/model-jtol.png: the jitter tolerance at three corners, both modes (model, beryl.model.jtol), on the model bench's parameter sets of CI's run at 6b32689 (`python3 -m beryl.model.plots --params DIR`).
+- docs/lane-sj-tt.png: the transistor lane at tt under sinusoidal jitter, 0.320 UIpp at 100 MHz (80 % of the model's tolerance there before issue 38): the data's and the recovered clock's phase at the detector, each crossing and fitted, against the model's H and 1 - H (transistors, the drawn cells extracted; `make lane-sj`, 2026-12-24, its record sweeps/results/lane_sj_tt.txt: 0 errors in 283 bits; drawn by beryl.lane.sjphase.plot from that run's raw file).
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
 - docs/layout-ctle.png, docs/layout-cml_latch.png, docs/layout-cml_xor.png, docs/layout-clkbuf.png: the
@@ -431,11 +430,11 @@ signoff/pending holds every row not met, with its figure and reason, and every i
   (docs/failures/centre_dac-monotonic-mismatch.md).
 - loop_cells_in_lane: the drawn cp, term and sa_comp are signed off on their own rows, but the lane still
   simulates them as schematics. On the drawn pump the detector's lock point moves 0.032 UI and the margin
-  falls to 0.172 UI at tt (docs/failures/cp-extracted-lock-point.md).
+  fell to 0.172 UI at tt, on the circuits before issue 38 (docs/failures/cp-extracted-lock-point.md).
 Both wait on the timing margin's room: at tt and fast the margin row holds only for part of the centring
 code's residual, half a DAC step (docs/failures/timing-margin-centring-residual.md).
 
-Missed stretch rows (CI's run at 76f793d): vco_phase_noise_1mhz (-76.1 / -77.3 / -75.3 dBc/Hz against -85),
-idle_power (0.4734 against 0.3), energy_goal (10.66 pJ/bit against 10), lock_offset_mismatch (0.104 UI at three
-sigma, 30 seeds, against 0.03), quadrature_error_mismatch (7.63 deg against 2) and duty_skew_mismatch (0.0722 UI
+Missed stretch rows (CI's run at 6b32689): vco_phase_noise_1mhz (-76.0 / -77.1 / -75.2 dBc/Hz against -85),
+idle_power (0.4735 against 0.3), energy_goal (10.66 pJ/bit against 10), lock_offset_mismatch (0.104 UI at three
+sigma, 30 seeds, against 0.03), quadrature_error_mismatch (9.18 deg against 2) and duty_skew_mismatch (0.0654 UI
 against 0.03). The half-speed rows are measured outside CI (sweeps/results/lane_half_tt.txt).

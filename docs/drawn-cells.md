@@ -212,16 +212,17 @@ patched copy). signoff/lane.toml and signoff/lanes2.toml give lpf and centre_dac
 the model's block simulations and every bench that holds them simulate those two extractions; cp, term and
 sa_comp stay schematics there (below, "The lane on the loop's extraction").
 
-Extracted wire on the nets that matter (signoff's extracted netlists, 2026-12-24, each net's capacitance in
+Extracted wire on the nets that matter (signoff's extracted netlists, 2026-12-24, lpf's 2026-12-25, each net's capacitance in
 all), against the former estimates: cp vctl 40.7 fF (4), pg 59.1 (3), r 54.8 (3), dum 46.4 (3), ta 27.3
-and tb 25.3 (1 each), gd 29.2; lpf vctl 4.7 (2); centre_dac icentre 416, its sources' gate node pgf 888
+and tb 25.3 (1 each), gd 29.2; lpf vctl 1.9 (2); centre_dac icentre 416, its sources' gate node pgf 888
 (on 8.4 pF of filter capacitor), pg 205; term vcm 97.9 (5), inp 18.0 and inn 17.8 (none: the lane adds the
 pads' wire), the gate lines g0 to g4 4.9 to 14.1 (10 each); sa_comp ln 10.2 and lp 10.4 (2 each), outn 9.7
 and outp 9.9 (5 each), dip 17.4 and din 17.5, inp 22.7 and inn 22.5 (none).
 
 What it moved, each block alone (the README's table "What the layout moved" has the figures at every
-corner): the pump's DC mismatch not at all; the loop node's pole by about -10 % (72.0 against 80.3 MHz at tt:
-the pump's and tune's extracted wiring on vctl, still 1.4 times the row's 50 MHz at slow); the termination by
+corner): the pump's DC mismatch not at all; the loop node's pole by about -29 % (178.5 against 251 MHz at tt, CI's run at 6b32689: the pump's and
+tune's extracted wiring on vctl, against the 3 x 3 um capacitor's 15 fF; 3.2 times the row's 50 MHz at
+slow); the termination by
 -1 ohm at tt and slow, through its calibration, which lands one code higher there (16 against 15, 28
 against 27). That code shift is the drawn comparator's: with nominal devices its extraction has an input
 offset of -2.80 / -3.59 / -2.60 mV at tt / slow / fast where the schematic's is 0.002 mV (its latch halves'

@@ -66,9 +66,13 @@ The lane bench (`benches/model.py --lane`) at each corner:
 5. **The sampling phase**: the data's phase at the detector over the compared words, on the detector
    bench's axis (the clock's delay against the data, 0 with its crossing on the bit's centre), against the
    model's sampling phase there (the detector's eye centre plus its lock point; no static error at 0
-   ppm): sampling_phase_ui and phase_error_ui. CI's run at e86d91c: +0.085 / +0.055 / +0.072 UI (tt / slow
-   / fast), +0.012 / -0.028 / +0.006 UI from the model's: within 0.03 UI at every corner, so the margin
-   the model gives is taken at the phase where the transistor lane samples, to that much.
+   ppm): sampling_phase_ui and phase_error_ui. CI's run at 6b32689: +0.023 / +0.078 / +0.071 UI (tt / slow
+   / fast), -0.052 / -0.007 / -0.005 UI from the model's. At slow and fast the margin the model gives is
+   taken at the phase where the transistor lane samples, to within 0.01 UI; at tt the lane's data phase
+   is still moving over the compared words (0.486 to 0.471 UI over 12.5 to 42.5 ns, towards the model's
+   point), so its mean over them is no settled phase, and the 0.052 UI is that run's, not a measured
+   static offset. (CI's run at e86d91c, before issue 38's fine path: +0.012 / -0.028 / +0.006 UI from the
+   model's.)
 
 **The half-speed mode, 5 Gb/s, on transistors.** ckhalf (circuits/ckhalf.spice: a quadrature CML
 divide-by-2 on cki and two CML 2:1 selections) gives the detector and xd25 their clocks pdi/pdq: cki/ckq

@@ -13,6 +13,8 @@ nref's capacitance.
 Fix: every tail unit has its own series NMOS under its source (gate en for pairs A and B, vdd
 for the rest, the same degeneration on all); MP0 and MPR have identical series PMOS (gate enb
 for MP0). The gate lines no longer move with en. A bleed of Icp into the dummy node while
-en = 0 keeps MPDR's current the same in both states. Now about 20 mV for about 10 ns (38 fC)
-at tt; what is left is nref's dip through the tail units' gate-source capacitance when their
+en = 0 keeps MPDR's current the same in both states. With the loop node's 3 x 3 um
+capacitor (benches/cp.sp at tt, 2026-12-25) the charge is 17.7 fC: a dip of 79 mV for under 0.2 ns, over
+10 mV for 4.3 ns; its time integral on vctl, Q R = 59 pV s, is the same on any capacitor and moves the
+recovered clock by about 0.05 UI through the fine Kvco (414 MHz/V at tt). What is left is nref's dip through the tail units' gate-source capacitance when their
 sources fall.
