@@ -1,4 +1,5 @@
-"""benches/loop_check.py: the loop's blocks against the stated loop (the fault lpf_resistor_long's check)."""
+"""beryl.charac.loopcheck and benches/loop_check.py: the loop's blocks against the stated loop (the fault
+lpf_resistor_long's check)."""
 
 import importlib.util
 import json
@@ -6,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from beryl.charac.loopcheck import judge
 from beryl.model import params as P
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +29,7 @@ def blocks_of(params, **changes):
 
 def test_the_stated_loop_itself_passes_with_its_own_bandwidth():
     s = stated()
-    ok, lines = loop_check.judge(s, blocks_of(s))
+    ok, lines = judge(s, blocks_of(s))
     assert ok and len(lines) == 4
     bw = float(lines[3].split("bandwidth ")[1].split(" MHz")[0])
     assert 5 < bw < 15 and f"the stated loop's {bw:.3f} MHz" in lines[3]
@@ -36,17 +38,17 @@ def test_the_stated_loop_itself_passes_with_its_own_bandwidth():
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_a_loop_resistor_off_by_a_factor_of_two_fails_either_way(factor):
     s = stated()
-    ok, lines = loop_check.judge(s, blocks_of(s, r=s.loop.r * factor))
+    ok, lines = judge(s, blocks_of(s, r=s.loop.r * factor))
     assert not ok and any("bandwidth" in line and "at most 15 %" in line for line in lines[4:])
 
 
 def test_a_small_change_within_the_tolerance_passes_and_a_larger_one_fails():
     s = stated()
-    assert loop_check.judge(s, blocks_of(s, r=s.loop.r * 1.05))[0]
+    assert judge(s, blocks_of(s, r=s.loop.r * 1.05))[0]
     # the pump's currents scale the bandwidth: 40 % more is outside 15 %
     up = [u * 1.4 for u in s.loop.icp_up]
     dn = [d * 1.4 for d in s.loop.icp_dn]
-    assert not loop_check.judge(s, blocks_of(s, icp_up=up, icp_dn=dn))[0]
+    assert not judge(s, blocks_of(s, icp_up=up, icp_dn=dn))[0]
 
 
 def test_a_stated_set_that_cant_be_read_fails_with_the_message(tmp_path, capsys):

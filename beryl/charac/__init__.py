@@ -21,6 +21,8 @@ place:
                 detector's figure is the pump current that its up and dn make
     pulse       the pulse response from the transmitter through channel, pads, term and ctle to the
                 sampler's input (PulseParams): the lane's chain, not one block
+    loopcheck   the pump, the loop node and tune alone against a stated loop's jitter transfer (the loop
+                check, benches/loop_check.py)
     corner      all the parts at one corner, concurrently: CornerParams (measure, measure_parts)
     common      what the modules above share (running decks, timing them, a raw file's plots and
                 vectors), with public names: no module here takes another's private helpers

@@ -54,7 +54,7 @@ The Python package `beryl/`, by role (each sub-package's docstring says what it 
 |---|---|
 | beryl/kit.py, bench.py | the kit and ngspice for the benches; one block deck at one corner (`make bench`) |
 | beryl/channel.py | the bench channel's netlist (channel/channel.spice) and its loss (`make channel`) |
-| beryl/charac/ | the link model's block characterisation, one module a block; corner.py runs them all at one corner |
+| beryl/charac/ | the link model's block characterisation, one module a block; corner.py runs them all at one corner; loopcheck.py the loop check on the pump, the loop node and tune (benches/loop_check.py) |
 | beryl/model/ | the link model: loop on the measured tuning paths (loop.py, paths.py), pulse-response eye, timing budget, wake, jitter tolerance (jtol.py), spread-spectrum clocking analysed (ssc.py) |
 | beryl/lane/ | the lane's and the two-lane slice's transistor decks and benches, and the readings of their runs (sjphase.py: the phases under sinusoidal jitter) |
 | beryl/logic/ | the logic bench: the RTL under cocotb around the model of the analog side, one lane and two |
