@@ -44,7 +44,7 @@ The specification's table of the last whole `signoff run` of each configuration 
 this file and the datasheet by `make tables` (`python3 -m beryl.views.tables`) from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). CI's later run at 9b7f255 gave every figure the same (`beryl.views.tables --against README.md` at each corner, and every other configuration's values.csv the same). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -195,7 +195,7 @@ sign-off. Schematic of ...", which names the cells with no layout there (ten now
 the eight the lane takes drawn as extracted; the run quoted here is from before the loop's cells were drawn), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (67 min in its last run, at 6b32689: [CI's wall time](docs/ci-time-history.md)).
+once, eight cores). `make test` is what CI runs (61 min in its last run, at 9b7f255: [CI's wall time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
 Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff`

@@ -4,7 +4,13 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 6b32689 (2026-12-25, `.ci/run` on a clean clone, alone on the machine; the circuits of issue 38
+CI's run at 9b7f255 (2026-12-25, `.ci/run` on a clean clone, alone on the machine; 6b32689's circuits and
+benches, the loop check's code moved into the package): 3676 s (61 min) in all, 28 003 s of CPU (761 %);
+lane.toml's spec check 3608 s, lanes2.toml's 3471 s, loop.toml's 3450 s, vco.toml's 3392 s, datapath.toml's
+1068 s; pytest 869 s beside them (914 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml,
+SIGNOFF OPEN on its DAC row; every figure the same as 6b32689's. No sampler ran beside it.
+
+Before it, CI's run at 6b32689 (2026-12-25, `.ci/run` on a clean clone, alone on the machine; the circuits of issue 38
 and the CI-time work below): 4008 s (67 min) in all, 30 266 s of CPU (user and system, 754 % of one core);
 lane.toml's spec check 3935 s, lanes2.toml's 3800 s, loop.toml's 3777 s, vco.toml's 3670 s, datapath.toml's
 1047 s; pytest 949 s beside them (914 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml,
