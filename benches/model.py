@@ -20,7 +20,9 @@ The model bench:
 Prints exactly jtf_bw_full_mhz, jtf_peak_full_db, jtf_bw_half_mhz, jtf_peak_half_db, margin_ui, rj_rms_ui,
 wake_us, vco_pn_1mhz_dbc (the free-running VCO's L(1 MHz), every part of its noise), margin_half_ui (the
 5 Gb/s mode's margin), jtol_100mhz_uipp and jtol_1mhz_uipp (the full rate's jitter tolerance at 100 MHz and
-1 MHz, UIpp; both modes' curves are in the '#' lines) as 'name = number', and information lines starting with '#' (among them the random
+1 MHz, UIpp; both modes' curves are in the '#' lines), fine_path_mhz (the fine tuning path's -3 dB frequency) and
+kpd_span_ui (the width of the detector characteristic's bracket about its lock point that Kpd is the slope over,
+the wider mode's) as 'name = number', and information lines starting with '#' (among them the random
 jitter by part: the ring's output nodes (with its pairs' base noise) and tails (quasi-static and near 2 f0), the tails' two parts by
 device group, the pins by block; and each block simulation's wall time). Writes params.json (the parameter set, for `python3 -m beryl.model`) and
 model_summary.txt (the notes and the charac log) into the run folder.

@@ -205,7 +205,8 @@ def test_measure_simulates_only_the_modes_and_phases_asked(monkeypatch):
     grid = (-0.375, -0.25, -0.125, 0.0, 0.125, 0.25, 0.5)
     p = C.measure(FakeCtx(), parts=C.BASE, modes=("full",), pd_phases={"full": grid})
     assert {m for m, _ in calls} == {"full"}
-    assert sorted(x for _, ph in calls for x in ph) == sorted(grid)
+    # the grid, then the fine grid about the lock point (+0.0875 UI on the bench's axis), each phase once
+    assert sorted(x for _, ph in calls for x in ph) == sorted(set(grid) | set(D.fine_phases(0.0875)))
     assert p.loop.half is None
     assert p.loop.full.kpd == pytest.approx(0.7)
     # the eye is the grid's error-free run, -0.375 .. +0.5 about +0.0625; the lock point 0.0875 on the axis
@@ -219,7 +220,7 @@ def test_measure_simulates_only_the_modes_and_phases_asked(monkeypatch):
     calls.clear()
     mixed = C.measure(FakeCtx(), parts=C.BASE, modes=("half", "full"),
                       pd_phases={"full": grid, "half": D.PD_PHASES_LIGHT})
-    assert sorted(x for m, ph in calls if m == "half" for x in ph) == sorted(D.PD_PHASES_LIGHT)
+    assert sorted(x for m, ph in calls if m == "half" for x in ph) == sorted(set(D.PD_PHASES_LIGHT) | set(D.fine_phases(0.1)))
     assert mixed.loop.half.kpd == pytest.approx(0.5) and mixed.extra == {}
 
 
@@ -246,14 +247,17 @@ def test_a_mode_without_its_whole_characteristic_gives_the_whole_grids_figures(m
     run = {m: sorted(x for n, ph in calls if n == m for x in ph) for m in ("full", "half")}
     calls.clear()
     every = C.measure(FakeCtx(), parts=C.BASE, whole=("full", "half"))
-    assert all(sorted(x for n, ph in calls if n == m for x in ph) == list(D.PD_PHASES) for m in ("full", "half"))
+    assert all(sorted(x for n, ph in calls if n == m for x in ph) == sorted(set(D.PD_PHASES) | set(D.fine_phases(zero[m])))
+               for m in ("full", "half"))
     for mode in ("full", "half"):
         a, b = getattr(some.loop, mode), getattr(every.loop, mode)
         assert (a.kpd, a.lock_ui, *a.eye_ui, a.eye_centre_ui) == pytest.approx((b.kpd, b.lock_ui, *b.eye_ui, b.eye_centre_ui))
-        assert len(run[mode]) == len(set(run[mode])) and set(run[mode]) <= set(D.PD_PHASES)
-        assert set(D.PD_PHASES_FIRST[mode]) <= set(run[mode])
+        fine = set(D.fine_phases(zero[mode]))
+        assert len(run[mode]) == len(set(run[mode])) and set(run[mode]) <= set(D.PD_PHASES) | fine
+        assert set(D.PD_PHASES_FIRST[mode]) | fine <= set(run[mode])
         if not wrong and zero == {"full": 0.0875, "half": 0.1}:
-            assert run[mode] == sorted(D.PD_PHASES_FIRST[mode])    # eight and seven runs, not ten
+            # eight and seven phases of the grid, not ten, and the fine grid
+            assert run[mode] == sorted(set(D.PD_PHASES_FIRST[mode]) | fine)
     if zero["full"] < 0:
         assert {-0.25, -0.125} <= set(run["full"]) and 0.375 not in run["full"]
     if zero["half"] > 0.15:
@@ -263,7 +267,7 @@ def test_a_mode_without_its_whole_characteristic_gives_the_whole_grids_figures(m
     # the default: the full-rate mode's whole characteristic (the model's wake), the half-rate one's figures
     calls.clear()
     C.measure(FakeCtx(), parts=C.BASE)
-    assert sorted(x for n, ph in calls if n == "full" for x in ph) == list(D.PD_PHASES)
+    assert sorted(x for n, ph in calls if n == "full" for x in ph) == sorted(set(D.PD_PHASES) | set(D.fine_phases(zero["full"])))
     with pytest.raises(BenchError, match="whole characteristic"):
         C.measure(FakeCtx(), parts=C.BASE, whole=("quarter",))
 

@@ -54,22 +54,65 @@ def test_cp_lpf_tune_readers():
         tune.tune_from_log("tune_f3 = 150e9\ntune_m = 5.2")
 
 
-def errors(first, last):
-    return [0 if first <= p <= last else 64 for p in PH]
+def errors(first, last, phases=PH):
+    return [0 if first <= p <= last else 64 for p in phases]
+
+
+def with_fine(zero):
+    """PD_PHASES and the fine grid about a lock point at zero (the bench's axis), rising."""
+    return sorted(set(PH) | set(detector.fine_phases(zero)))
+
+
+def test_fine_grid_about_the_lock_point():
+    assert detector.fine_phases(0.1) == pytest.approx([0.0, 0.03125, 0.0625, 0.09375, 0.125, 0.15625, 0.1875])
+    assert detector.fine_phases(-0.02) == pytest.approx([-0.09375, -0.0625, -0.03125, 0.0, 0.03125, 0.0625])
+    # the coarse grid's phases lie on the fine one, so that both meet without near-duplicates
+    assert set(detector.fine_phases(0.0)) & set(PH) == {-0.0, 0.0}
+    assert max(detector.fine_phases(0.6)) == pytest.approx(max(PH))        # not beyond the grid's span
 
 
 def test_detector_known_characteristic():
     icp = 50e-6
     kpd, zero = 0.7, 0.1          # y = kpd (phase - zero) on the bench axis
-    cur = [icp * kpd * (p - zero) for p in PH]
-    d = detector.detector_params(PH, cur, errors(-0.375, 0.5), icp)
+    ph = with_fine(zero)
+    cur = [icp * kpd * (p - zero) for p in ph]
+    d = detector.detector_params(ph, cur, errors(-0.375, 0.5, ph), icp)
     assert d.eye_centre_ui == pytest.approx(0.0625)
     assert d.eye_ui == pytest.approx([-0.4375, 0.4375])
     assert d.kpd == pytest.approx(kpd)
     assert d.lock_ui == pytest.approx(zero - 0.0625)
-    assert d.phase_ui[0] == pytest.approx(-0.5625) and d.i_icp[4] == pytest.approx(kpd * (0.0 - zero))
+    assert d.phase_ui[0] == pytest.approx(-0.5625) and d.i_icp[ph.index(0.0)] == pytest.approx(kpd * (0.0 - zero))
     # a factor of 2 in the current shows as twice the slope
-    assert detector.detector_params(PH, [2 * x for x in cur], errors(-0.375, 0.5), icp).kpd == pytest.approx(2 * kpd)
+    assert detector.detector_params(ph, [2 * x for x in cur], errors(-0.375, 0.5, ph), icp).kpd == pytest.approx(2 * kpd)
+
+
+@pytest.mark.parametrize("below, above", [(0.8, 0.5), (0.5, 0.8)])
+def test_detector_gain_is_the_slope_at_the_lock_point_of_a_bent_characteristic(below, above):
+    """A characteristic of slope `below` up to 0.02 UI past the lock point and `above` beyond it (both
+    orders): Kpd is the slope at the lock point, not the coarse grid's chord across the bend."""
+    icp, zero = 50e-6, 0.09
+    bend = zero + 0.02
+
+    def y(p):
+        return below * (p - zero) if p <= bend else below * 0.02 + above * (p - bend)
+    ph = with_fine(zero)
+    d = detector.detector_params(ph, [icp * y(p) for p in ph], errors(-0.375, 0.5, ph), icp)
+    assert d.kpd == pytest.approx(below, rel=1e-9)
+    assert d.lock_ui + d.eye_centre_ui == pytest.approx(zero, abs=1e-12)
+    # on the coarse grid alone the bracket is 0.125 UI wide: refused, and its chord is not the slope
+    with pytest.raises(BenchError, match="at most 0.03125 UI apart"):
+        detector.detector_params(PH, [icp * y(p) for p in PH], errors(-0.375, 0.5), icp)
+    chord = detector.detector_params(PH, [icp * y(p) for p in PH], errors(-0.375, 0.5), icp, fine=False).kpd
+    assert chord == pytest.approx((y(0.125) - y(0.0)) / 0.125) and abs(chord - below) > 0.03
+
+
+def test_detector_phases_needed_adds_the_fine_grid():
+    icp, zero = 50e-6, 0.1
+    points = {p: (icp * 0.7 * (p - zero), 0 if -0.375 <= p <= 0.5 else 64, 126, 0.5, 0.5) for p in PH}
+    need = detector.detector_phases_needed(points, PH, icp)
+    assert need == pytest.approx([0.03125, 0.0625, 0.09375, 0.15625, 0.1875])
+    points.update({p: (icp * 0.7 * (p - zero), 0, 126, 0.5, 0.5) for p in need})
+    assert detector.detector_phases_needed(points, PH, icp) == []
 
 
 def test_detector_picks_the_rising_zero_nearest_the_centre_in_both_orders():
@@ -77,11 +120,11 @@ def test_detector_picks_the_rising_zero_nearest_the_centre_in_both_orders():
     eye = errors(-0.375, 0.5)                       # centre 0.0625
     # rising zeros at -0.3125 and +0.1875: the right one is nearer
     right = [-1, -1, 1, 1, -1, -1, 1, 1, 1, -1]
-    d = detector.detector_params(PH, [icp * 0.1 * y for y in right], eye, icp)
+    d = detector.detector_params(PH, [icp * 0.1 * y for y in right], eye, icp, fine=False)
     assert d.lock_ui + d.eye_centre_ui == pytest.approx(0.1875)
     # rising zeros at -0.1875 and +0.4375: the left one is nearer
     left = [-1, -1, -1, 1, 1, -1, -1, -1, 1, -1]
-    d = detector.detector_params(PH, [icp * 0.1 * y for y in left], eye, icp)
+    d = detector.detector_params(PH, [icp * 0.1 * y for y in left], eye, icp, fine=False)
     assert d.lock_ui + d.eye_centre_ui == pytest.approx(-0.1875)
 
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from beryl.model import loop, paths
+import model_support as support
 from model_support import corner
 
 
@@ -126,3 +127,21 @@ def test_bad_inputs_fail():
     s = control.tf("s")
     with pytest.raises(loop.LoopError):
         loop.bandwidth_peaking(s / (s + 1))                          # a high-pass: no tracking
+
+
+def test_kpd_span_is_the_bracket_about_the_lock_point():
+    """kpd_span: the width of the two characteristic phases about the lock point, whichever side is the finer
+    (unequal spacings in both orders), and a characteristic that does not reach past the lock point fails."""
+    from beryl.model.evaluate import ModelError, kpd_span
+    det = support.detector()                              # the 0.125 UI grid, lock 0.01 UI
+    assert kpd_span(det) == pytest.approx(0.125)
+    ph = [-0.3, -0.1, -0.03125, 0.0, 0.03125, 0.2]
+    for lock, want in ((0.01, 0.03125), (-0.01, 0.03125), (-0.05, 0.06875), (0.1, 0.16875)):
+        det.phase_ui, det.i_icp, det.lock_ui = ph, [p - lock for p in ph], lock
+        assert kpd_span(det) == pytest.approx(want)
+    det.phase_ui, det.i_icp, det.lock_ui = ph, [p - 0.3 for p in ph], 0.3
+    with pytest.raises(ModelError, match="either side"):
+        kpd_span(det)
+    det.phase_ui, det.i_icp = [], []
+    with pytest.raises(ModelError):
+        kpd_span(det)

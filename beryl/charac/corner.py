@@ -30,7 +30,7 @@ import math
 
 from . import common
 from .cp import cp_deck, cp_from_log
-from .detector import (MODES, PD_CHUNKS, PD_CODE, PD_PHASES, PD_PHASES_FIRST, detector_nodesets, detector_params,
+from .detector import (MODES, PD_CHUNKS, PD_CODE, PD_NEAR_SPAN, PD_PHASES, PD_PHASES_FIRST, detector_nodesets, detector_params,
                        detector_phases_needed, run_detector_chunk)
 from .lpf import lpf_deck, lpf_from_log
 from .pulse import measure_pulse
@@ -59,7 +59,8 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
     wake runs on the full-rate one. Any other mode on the grid PD_PHASES runs PD_PHASES_FIRST, then the
     phases of PD_PHASES that its kpd, lock_ui and eye_ui would read (detector_phases_needed), until none
     is left: the same three figures as on the whole grid, with the characteristic (phase_ui, i_icp)
-    at the phases run.
+    at the phases run. Every mode simulated then runs the fine grid about its lock point
+    (beryl.charac.detector.fine_phases), from which its kpd and lock_ui are taken.
     stated: {mode: DetectorParams} of detectors not simulated but given (a caller whose figures read no
     detector: the lane bench under a seed, whose logic's model needs one for its loop); a mode may not be
     both simulated and stated."""
@@ -161,30 +162,39 @@ def measure_parts(ctx, parts=PARTS, jobs=1, log=None, pd_phases=PD_PHASES, modes
         r, c = results["lpf"]
         tau, m_tune = results["tune"]
         dets = {}
+        points = {mode: {} for mode in modes}
+        for key, value in results.items():
+            if isinstance(key, tuple) and key[0] == "pd":
+                points[key[1]].update(value)
+        # the fine grid about each mode's lock point, and a reduced mode's phases of PD_PHASES that its figures
+        # read (detector_phases_needed), the modes' decks side by side, until no mode needs another phase
+        more = 0
+        while need := {m: n for m in modes if (n := detector_phases_needed(points[m], grids[m], up[PD_CODE[m]]))}:
+            for mode, phases in need.items():
+                log.append(f"detector {mode}: the points run read phases {', '.join(f'{p:+.5f}' for p in phases)} too: run")
+            with common.pool(jobs) as pool:
+                futs = [(mode, pool.submit(common.timed, log, f"detector {mode} more {more}.{i}", run_detector_chunk, ctx, mode,
+                                           PD_CODE[mode], chunk, f"more{more}_{i}", starts[mode].result()))
+                        for mode, phases in need.items()
+                        for i, chunk in enumerate(common.chunks(phases, max(1, jobs // len(need))))]
+                for mode, fut in futs:
+                    points[mode].update(fut.result())
+            more += 1
         for mode in modes:
-            points = {}
-            for key, value in results.items():
-                if isinstance(key, tuple) and key[0] == "pd" and key[1] == mode:
-                    points.update(value)
-            more = 0
-            while mode in reduced and (need := detector_phases_needed(points, grids[mode], up[PD_CODE[mode]])):
-                log.append(f"detector {mode}: the points run read phases {', '.join(f'{p:+.3f}' for p in need)} too: run")
-                points.update(common.timed(log, f"detector {mode} more {more}", run_detector_chunk, ctx, mode, PD_CODE[mode],
-                                     need, f"more{more}", starts[mode].result()))
-                more += 1
+            points_mode = points[mode]
             if mode in reduced:
-                skipped = [p for p in grids[mode] if p not in points]
+                skipped = [p for p in grids[mode] if p not in points_mode]
                 log.append(f"detector {mode}: phases {', '.join(f'{p:+.3f}' for p in skipped) or 'none'} of the grid not "
-                           "run: inside the eye and beyond 0.2 UI of the lock point, so no figure (kpd, lock_ui, eye_ui) reads "
-                           "them (beryl.charac.detector.detector_phases_needed)")
-            ph = sorted(points)
-            det = detector_params(ph, [points[p][0] for p in ph], [points[p][1] for p in ph], up[PD_CODE[mode]])
+                           f"run: inside the eye and beyond {PD_NEAR_SPAN} UI of the lock point, so no figure (kpd, lock_ui, "
+                           "eye_ui) reads them (beryl.charac.detector.detector_phases_needed)")
+            ph = sorted(points_mode)
+            det = detector_params(ph, [points_mode[p][0] for p in ph], [points_mode[p][1] for p in ph], up[PD_CODE[mode]])
             det.icp_code = PD_CODE[mode]
             dets[mode] = det
             log.append(f"detector {mode} (pump code {PD_CODE[mode]}, Icp {up[PD_CODE[mode]] * 1e6:.2f} uA): "
                        "phase_UI mean_uA bits_wrong/checked up_duty dn_duty")
-            log += [f"  {p:+.3f} {points[p][0] * 1e6:+8.3f} {points[p][1]:3d}/{points[p][2]} {points[p][3]:.3f} "
-                    f"{points[p][4]:.3f}" for p in ph]
+            log += [f"  {p:+.5f} {points_mode[p][0] * 1e6:+8.3f} {points_mode[p][1]:3d}/{points_mode[p][2]} "
+                    f"{points_mode[p][3]:.3f} {points_mode[p][4]:.3f}" for p in ph]
             log.append(f"  eye {det.eye_ui[0]:+.3f} .. {det.eye_ui[1]:+.3f} UI about {det.eye_centre_ui:+.4f}; "
                        f"lock {det.lock_ui:+.4f} UI from the centre; Kpd {det.kpd:.4f} Icp/UI")
         for mode, det in stated.items():

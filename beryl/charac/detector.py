@@ -13,13 +13,20 @@ the ev/od bits against those sent. The operating point starts from each block's 
 UP current, at the pump code the rule picks, as if the characteristic scaled with Icp.
   eye      the widest run of phases with no bit wrong; eye_ui its ends from its centre
   lock_ui  where the mean current rises through zero inside the eye, from the eye centre
-  kpd      the least-squares slope of mean current / icp_up[code] against phase there (per UI), over
-           the grid points within 0.2 UI of the lock point
+  kpd      the slope of mean current / icp_up[code] against phase at the lock point (per UI): that of
+           the two phases of the fine grid (PD_FINE_STEP apart) that bracket it
+The phases run: the grid PD_PHASES (0.125 UI apart: the eye, the whole characteristic), then the fine grid
+about the lock point that it gives (every multiple of PD_FINE_STEP within PD_FINE_SPAN of it), again until
+the lock point found on the phases run has every fine phase about it run. A jitter transfer is a
+small-signal figure: jitter of small amplitude moves the detector about its lock point, where the loop sees
+the characteristic's slope. The characteristic is not straight over +-0.2 UI, so a fit over such a span
+reads another gain than the loop's (docs/failures/loop-bandwidth-detector-gain-fit.md).
 
 The detector's bench (benches/detector.py, beryl.mismatch.matching) and the pulse response's deck
 (beryl.charac.pulse) take their bench clocks and decks from here.
 """
 
+import math
 import re
 
 import numpy as np
@@ -33,11 +40,11 @@ MODES = {"full": {"ui": 100e-12, "clock": 5e9}, "half": {"ui": 200e-12, "clock":
 PD_CODE = {"full": 1, "half": 3}      # pump code of each mode's bench (Kpd is per unit of that code's Icp)
 PD_PHASES = tuple(-0.5 + 0.125 * k for k in range(10))   # -0.5 .. +0.625 UI: the eye and one whole period
 # The phases of PD_PHASES that kpd, lock_ui and eye_ui read, for each mode: the eye's ends (-0.375, +0.5)
-# and the phases beyond them, where bits are wrong (-0.5, +0.625), and those within PD_SLOPE_SPAN of the
+# and the phases beyond them, where bits are wrong (-0.5, +0.625), and those within PD_NEAR_SPAN of the
 # lock point. On this axis the lock points were +0.0748 and +0.0756 UI at full rate, +0.1073 and +0.1176 at
-# half rate (the model bench at tt and fast, signoff sim, before this grid was used), so the slope reads
-# -0.125 (at tt, 0.1998 UI from the lock point), 0, 0.125, 0.25 at full rate and 0, 0.125, 0.25 at half
-# rate. A mode whose whole characteristic is not needed (the model's wake runs on the full-rate one alone)
+# half rate (the model bench at tt and fast, signoff sim, before this grid was used), so that the phases
+# near it are -0.125 (at tt, 0.1998 UI from the lock point), 0, 0.125, 0.25 at full rate and 0, 0.125, 0.25
+# at half rate. A mode whose whole characteristic is not needed (the model's wake runs on the full-rate one alone)
 # runs these first, then any other phase of PD_PHASES that its figures would read (detector_phases_needed),
 # so its kpd, lock_ui and eye_ui are those of the whole grid (see beryl.charac.corner.measure_parts).
 PD_PHASES_FIRST = {"full": (-0.5, -0.375, -0.125, 0.0, 0.125, 0.25, 0.5, 0.625),
@@ -50,7 +57,10 @@ PD_BITS = PD_SETTLE_BITS + PD_WINDOW_BITS + 3
 PD_T0_UI = 2.0                # bit k is sent over [T0 + k UI, T0 + (k + 1) UI)
 CK_EDGE = 40e-12              # bench clocks, 0 to 100 %
 D_EDGE = 25e-12               # bench data and transmitter edges, 0 to 100 %
-PD_SLOPE_SPAN = 0.2           # UI either side of the lock point used for the slope
+PD_NEAR_SPAN = 0.2            # UI either side of the lock point: the phases of PD_PHASES a mode runs about it (the
+                              # characteristic there, which the jitter tolerance's describing function reads)
+PD_FINE_STEP = 0.03125        # UI: the fine grid about the lock point, a quarter of PD_PHASES' step (its phases lie on it)
+PD_FINE_SPAN = 0.1            # UI either side of the lock point that the fine grid covers
 PD_CHUNKS = 3                 # decks per mode (run concurrently when jobs > 1)
 
 
@@ -193,15 +203,25 @@ def detector_point(plot, mode, phase):
     return mean_i, wrong, checked, float(np.mean(up[keep] > 0)), float(np.mean(dn[keep] > 0))
 
 
-def detector_params(phases, current, errors, icp):
+def fine_phases(lock):
+    """The fine grid about a lock point (UI, on the bench's axis): every multiple of PD_FINE_STEP within
+    PD_FINE_SPAN of it, inside the span of PD_PHASES."""
+    lo = math.ceil((lock - PD_FINE_SPAN) / PD_FINE_STEP - 1e-9)
+    hi = math.floor((lock + PD_FINE_SPAN) / PD_FINE_STEP + 1e-9)
+    return [k * PD_FINE_STEP for k in range(lo, hi + 1) if min(PD_PHASES) <= k * PD_FINE_STEP <= max(PD_PHASES)]
+
+
+def detector_params(phases, current, errors, icp, fine=True):
     """DetectorParams from the mean pump current (A) and the bits wrong at each phase (UI, rising).
 
     eye      the widest run of phases with no bit wrong (at least three); centre its middle
     lock     the phase inside the eye where current / icp rises through zero (linear between the
-             grid points), nearest the centre if there are several
-    kpd      least-squares slope of current / icp against phase over the grid points within
-             PD_SLOPE_SPAN of the lock point (at least the two that bracket it), per UI
-    Raises BenchError when there is no eye, no rising zero inside it, or a slope that is not positive."""
+             phases run), nearest the centre if there are several
+    kpd      the slope of current / icp between the two phases that bracket the lock point, per UI: with
+             fine (the default) they must be at most PD_FINE_STEP apart, the slope at the lock point
+             (fine=False: whatever phases were run, for a first estimate of the lock point)
+    Raises BenchError when there is no eye, no rising zero inside it, a slope that is not positive, or (fine)
+    no fine phases about the lock point."""
     ph = np.asarray(phases, dtype=float)
     y = np.asarray(current, dtype=float) / icp
     err = np.asarray(errors)
@@ -226,15 +246,16 @@ def detector_params(phases, current, errors, icp):
     zeros = []
     for k in range(start, start + best - 1):
         if y[k] < 0 <= y[k + 1]:
-            zeros.append(ph[k] + (ph[k + 1] - ph[k]) * (-y[k]) / (y[k + 1] - y[k]))
+            zeros.append((ph[k] + (ph[k + 1] - ph[k]) * (-y[k]) / (y[k + 1] - y[k]), k))
     if not zeros:
         raise BenchError("the mean pump current does not rise through zero inside the samplers' eye: no lock "
                          f"point (current / Icp at {ph.tolist()}: {np.round(y, 4).tolist()})")
-    lock = min(zeros, key=lambda z: abs(z - centre))
-    near = np.abs(ph - lock) <= PD_SLOPE_SPAN + 1e-9
-    k = int(np.searchsorted(ph, lock))
-    near[max(k - 1, 0)] = near[min(k, ph.size - 1)] = True
-    slope = float(np.polyfit(ph[near], y[near], 1)[0])
+    lock, k = min(zeros, key=lambda z: abs(z[0] - centre))
+    step = ph[k + 1] - ph[k]
+    if fine and step > PD_FINE_STEP + 1e-9:
+        raise BenchError(f"the phases that bracket the lock point ({ph[k]:+.4f}, {ph[k + 1]:+.4f} UI) are {step:.4f} UI "
+                         f"apart: the slope at the lock point needs them at most {PD_FINE_STEP} UI apart")
+    slope = float((y[k + 1] - y[k]) / step)
     if not slope > 0:
         raise BenchError(f"the detector's slope at the lock point is {slope:.4g} Icp per UI: no stable lock")
     return DetectorParams(kpd=slope, lock_ui=float(lock - centre), eye_ui=[float(first - centre), float(last - centre)],
@@ -243,29 +264,28 @@ def detector_params(phases, current, errors, icp):
 
 
 def detector_phases_needed(points, grid, icp):
-    """The phases of grid (rising) not among points ({phase: detector_point}) that detector_params would read
-    on the whole grid, as the points run so far place the lock point and the eye: the grid's phases within
-    PD_SLOPE_SPAN of the lock point and the two about it (kpd, lock_ui), and the grid's phases just outside
-    the eye's two ends (where bits must be wrong for the eye to end there: eye_ui and its centre). A grid
-    phase inside the eye that is not run is taken as error-free, as those on either side of it are (the
-    samplers fail at the eye's ends, not within it), and the mean current as rising through zero once
-    inside the eye, as at every corner so far. Where the points run give no eye or no lock point, every
-    grid phase not run."""
+    """The phases not among points ({phase: detector_point}) that detector_params reads, as the points run so
+    far place the lock point and the eye: the fine grid about the lock point (fine_phases: kpd, lock_ui),
+    the grid's phases within PD_NEAR_SPAN of it, and the grid's phases just outside the eye's two ends
+    (where bits must be wrong for the eye to end there: eye_ui and its centre). A grid phase inside the eye
+    that is not run is taken as error-free, as those on either side of it are (the samplers fail at the
+    eye's ends, not within it), and the mean current as rising through zero once inside the eye, as at
+    every corner so far. Where the points run give no eye or no lock point, every grid phase not run."""
     g = [float(p) for p in grid]
     left = [p for p in g if p not in points]
     ph = sorted(points)
     try:
-        det = detector_params(ph, [points[p][0] for p in ph], [points[p][1] for p in ph], icp)
+        det = detector_params(ph, [points[p][0] for p in ph], [points[p][1] for p in ph], icp, fine=False)
     except BenchError:
         return left
     lock = det.lock_ui + det.eye_centre_ui
     first, last = det.eye_centre_ui + det.eye_ui[0], det.eye_centre_ui + det.eye_ui[1]
-    need = {p for p in g if abs(p - lock) <= PD_SLOPE_SPAN + 1e-9}
+    need = {p for p in g if abs(p - lock) <= PD_NEAR_SPAN + 1e-9}
     below, above = [p for p in g if p <= lock], [p for p in g if p > lock]
     need |= set(below[-1:]) | set(above[:1])
     need |= set([p for p in g if p < first - 1e-9][-1:]) | set([p for p in g if p > last + 1e-9][:1])
-    return sorted(p for p in left if p in need)
-
+    need = {p for p in need if p not in points} | {p for p in fine_phases(lock) if p not in points}
+    return sorted(need)
 
 
 _OP_FAILED = ("operating point could not be simulated", "Transient op failed")

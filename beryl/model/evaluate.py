@@ -15,7 +15,10 @@ noise L(1 MHz) = S_f / (2 f^2), every part of its noise (beryl.model.budget). jt
 jtol_1mhz_uipp are the full rate's jitter tolerance at 100 MHz and 1 MHz (beryl.model.jtol: the sinusoidal
 jitter, UIpp, at which the 1e-12 margin at the worse 300 ppm sign reaches zero); detail["jtol"] holds both
 modes' curves from 100 kHz to 200 MHz. fine_path_mhz is the fine tuning path's -3 dB frequency, from vctl into
-the VCO's fine pin (beryl.charac.tuning's AC, the transfer the loop takes: beryl.model.paths). Every figure is
+the VCO's fine pin (beryl.charac.tuning's AC, the transfer the loop takes: beryl.model.paths). kpd_span_ui is
+how far apart, in UI, the two phases of the detector bench's characteristic that bracket its lock point lie,
+the wider of the two modes: Kpd is the slope between them (beryl.charac.detector), the characteristic's
+slope at the lock point when they are close. Every figure is
 the model's, from parameters measured on transistor block benches at the corner (beryl.charac); the margin is
 an estimate with the jitter and eye it states.
 """
@@ -30,7 +33,8 @@ from .icp import icp_code
 from ..measure.prbs import prbs7
 
 FIGURES = ("jtf_bw_full_mhz", "jtf_peak_full_db", "jtf_bw_half_mhz", "jtf_peak_half_db", "margin_ui", "rj_rms_ui",
-           "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui", "jtol_100mhz_uipp", "jtol_1mhz_uipp", "fine_path_mhz")
+           "wake_us", "vco_pn_1mhz_dbc", "margin_half_ui", "jtol_100mhz_uipp", "jtol_1mhz_uipp", "fine_path_mhz",
+           "kpd_span_ui")
 JTOL_AT_HZ = {"jtol_100mhz_uipp": 100e6, "jtol_1mhz_uipp": 1e6}
 PN_OFFSET_HZ = 1e6
 PPM = 300.0
@@ -46,6 +50,16 @@ class Result:
     figures: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
     detail: dict = field(default_factory=dict)
+
+
+def kpd_span(det):
+    """The distance (UI) between the two phases of a detector's characteristic (phase_ui) that bracket its lock
+    point: the span its Kpd is the slope over. ModelError for a set with no characteristic about the lock point."""
+    ph = np.asarray(det.phase_ui, dtype=float)
+    k = int(np.searchsorted(ph, det.lock_ui, side="right"))
+    if ph.size < 2 or not 0 < k < ph.size:
+        raise ModelError(f"the detector's characteristic holds no phases either side of its lock point {det.lock_ui:+.4f} UI")
+    return float(ph[k] - ph[k - 1])
 
 
 def jtf(params, mode, code):
@@ -103,14 +117,17 @@ def evaluate(params, wake_phases=wake.START_PHASES):
         r.figures[f"jtf_peak_{mode}_db"] = peak
         k = loop.loop_gain(params, mode, code)
         errs = {s: loop.static_error_ui(params, mode, code, d) for s, d in offs.items()}
-        r.detail[mode] = {"code": code, "h": h, "bw": bw, "peak": peak, "static": errs}
+        r.detail[mode] = {"code": code, "h": h, "bw": bw, "peak": peak, "static": errs, "kpd_span": kpd_span(det)}
         n.append(f"{mode}: pump code {code} (Icp {lp.icp_up[code] * 1e6:.2f} uA), Kpd {det.kpd:.4f} Icp/UI "
                  f"(bench at code {det.icp_code}), lock {det.lock_ui:+.4f} UI from the detector's eye centre, "
                  f"eye {det.eye_ui[0]:+.3f}..{det.eye_ui[1]:+.3f} UI; K = {k:.4g} 1/s "
-                 f"({k / (2 * math.pi) / 1e6:.2f} MHz), bandwidth {bw / 1e6:.3f} MHz, peaking {peak:.3f} dB")
+                 f"({k / (2 * math.pi) / 1e6:.2f} MHz), bandwidth {bw / 1e6:.3f} MHz, peaking {peak:.3f} dB; Kpd the slope "
+                 f"over the {r.detail[mode]['kpd_span']:.5f} UI about the lock point")
         for s, d in offs.items():
             n.append(f"{mode}: data at {s * PPM:+.0f} ppm: VCO offset {d / 1e6:+.3f} MHz from f_code, vctl - vref "
                      f"{loop.vctl_at(params, d) * 1e3:+.2f} mV at DC, static phase error {errs[s]:+.4f} UI")
+
+    r.figures["kpd_span_ui"] = max(r.detail[m]["kpd_span"] for m in ("full", "half"))
 
     # eye and jitter at full rate
     pr = pda.PulseResponse.from_params(params.pulse)

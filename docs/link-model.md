@@ -19,6 +19,14 @@ feeds the detector); n = 2 or 1 UI per VCO period.
   specification's (M + 1 + s tau) / (1 + s tau). The fine path's -3 dB frequency is the model bench's
   fine_path_mhz. The time-stepped uses (wake, the spread-spectrum analysis) take the fine path as one pole
   at that frequency and the coarse path as tau (beryl.model.loop.reduced).
+- Detector gain: Kpd is the slope of the detector bench's characteristic (mean pump current per UP
+  current against phase, hogge_pd with cp on PRBS7 at the mode's clock) at its lock point, between the two
+  phases 1/32 UI apart that bracket it (beryl/charac/detector.py: the 0.125 UI grid for the eye and the
+  whole characteristic, then every 1/32 UI within 0.1 UI of the lock point). A jitter transfer is a
+  small-signal figure, and the characteristic is not straight over +-0.2 UI: a fit over that span read
+  7 to 9 % under the slope at slow and fast (docs/failures/loop-bandwidth-detector-gain-fit.md). The
+  model bench prints kpd_span_ui, the bracket's width in the wider mode (the project's row
+  detector_gain_at_lock, at most 0.05 UI).
 - Static phase error (Lee, Chapter 4, Section 4.2: a first-order loop holds a frequency offset with a
   constant phase error): e = df / (Kvco_fine (M + 1) R Icp Kpd) UI, df = 5 GHz (1 +- 300 ppm) - f_code
   at the code found, the worse sign taken.
