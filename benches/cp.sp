@@ -7,7 +7,7 @@
 *   mode 0.7 V with the minimum swing (0.2 V single-ended: high 0.8 V, low 0.6 V). UP on
 *   means upp high and upn low with DN off; DN on the reverse.
 *   icp_up_ua_cK = current with UP on, icp_dn_ua_cK = minus the current with DN on, at
-*   vctl = 0.6 V, code K; cp_mismatch_pct = the worst |k UP - DN| / ((k UP + DN)/2), k = 0.625
+*   vctl = 0.6 V, code K; cp_mismatch_pct = the worst |k UP - DN| / ((k UP + DN)/2), k = 0.60
 *   the pump's designed DN:UP weighting (circuits/cp.spice), over the
 *   four codes and vctl = 0.3 to 0.9 V; cp_updn_mismatch_pct = the same over the four codes and
 *   vctl within vref +- 100 mV (0.5, 0.6, 0.7 V: the range the loop node holds once locked, the
@@ -130,7 +130,7 @@ let icp_dn_ua_c0 = idn[2]*1e6
 let icp_dn_ua_c1 = idn[7]*1e6
 let icp_dn_ua_c2 = idn[12]*1e6
 let icp_dn_ua_c3 = idn[17]*1e6
-let mm = 200*abs(0.625*iup - idn)/(0.625*iup + idn)
+let mm = 200*abs(0.6*iup - idn)/(0.6*iup + idn)
 let cp_mismatch_pct = vecmax(mm)
 let cp_idle_ua = vecmax(abs(iid))*1e6
 * the same mismatch with vctl within vref +- 100 mV (0.5, 0.6, 0.7 V: k = 5 x code + 1..3), every code
@@ -188,7 +188,7 @@ foreach cm 0.6 0.8
   setplot const
   let d = {$pl}.tmp
   destroy $pl
-  let m = 200*abs(0.625*u - d)/(0.625*u + d)
+  let m = 200*abs(0.6*u - d)/(0.6*u + d)
   let ua = u*1e6
   let da = d*1e6
   echo "#  input common mode $cm: up $&ua uA, dn $&da uA"

@@ -19,7 +19,7 @@ Prints the block's figure, as the datapath and loop limits' rows name it:
                          rising and falling outputs both, so the worse edge)
     xor     delay_ps     the larger of the deck's xor_delay_a_ps and xor_delay_b_ps (the slower input)
     clkbuf  vppd_v       the smaller of the deck's cki_vppd and ckq_vppd (differential peak to peak)
-    cp      updn_mismatch_pct   the deck's cp_updn_mismatch_pct (|0.625 UP - DN| over their mean, the worst
+    cp      updn_mismatch_pct   the deck's cp_updn_mismatch_pct (|0.60 UP - DN| over their mean, the worst
                          over the four current codes and vctl at vref - 100, vref, vref + 100 mV)
     lpf     pole_mhz     the deck's lpf_pole_loaded_mhz (the loop node's -3 dB pole with the pump and tune on it)
     dac     step_min_lsb benches/dac_steps.sp's dac_step_min_lsb (the smallest of the nine carries' steps,

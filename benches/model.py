@@ -112,7 +112,7 @@ LANE_PARTS = BASE + ("pulse",)
 # sinusoid's phase at the first bit, stated so that the run is repeatable.
 SJ_OF_JTOL = 0.8
 SJ_PHASE_DEG = 0.0
-SEED_DETECTOR = dict(kpd=0.7149, lock_ui=0.0133, eye_ui=[-0.4375, 0.4375], icp_code=1, eye_centre_ui=0.0625)
+SEED_DETECTOR = dict(kpd=0.8024, lock_ui=-0.0039, eye_ui=[-0.4375, 0.4375], icp_code=1, eye_centre_ui=0.0625)
 
 
 def model_bench(ctx, jobs, start):

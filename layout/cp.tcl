@@ -13,11 +13,11 @@
 # and vertical). So every net's wire stays near its devices: no channel of long tracks.
 #   y 0.9           vdd track from rref's south end.
 #   y 2.0 - 17.2    K row: the series switches (l=0.13, one a tail unit): KREF, KU x6, the A/B run's
-#                   twelve (KA w=2.3 and KB w=1.5 in their tails' order), KD x6, KPB. Gates en (KA, KB),
+#                   twelve (KA w=2.3 and KB w=1.45 in their tails' order), KD x6, KPB. Gates en (KA, KB),
 #                   vdd (the others).
 #   y 18.1 - 36.8   tail row (l=1 um units): MNREF (the reference diode, w=4), the bleed's three west
 #                   units, replica RU's six, the pairs' twelve in the common-centroid run
-#                   A2 B2 B2 A1 A0 B0 B0 A0 A2 B1 B2 A2 (A: pair A, UP, w=2.3; B: pair B, DN, w=1.5; the
+#                   A2 B2 B2 A1 A0 B0 B0 A0 A2 B1 B2 A2 (A: pair A, UP, w=2.3; B: pair B, DN, w=1.45; the
 #                   digit the code line on its gate: 0 nref, 1 rb1, 2 rb2), replica RD's six, the bleed's
 #                   three east units.
 #   y 37.7 - 64.2   switch row: the code logic's NMOS (IE_N, I0_N, I1_N, PR1, DR1, PR2, DR2), the switches
@@ -36,8 +36,8 @@
 #   x 74.1 - 75.1   rref (rppd w=1 l=100, bar 0), one straight strip north-south along the east edge,
 #                   y 2.0 - 102.9: vdd at its south end, nref at its north end, each pad on Metal2 to its
 #                   track (Metal2 over no other Metal2: the rows end 2.5 um west of it).
-# Why: the pump's DN-to-UP current ratio (k = 0.625, a device ratio of pair B's tail units to pair A's)
-# sets the half-rate detector's lock point, so the UP and DN tails are one common-centroid run (both
+# Why: the pump's DN-to-UP current ratio (k = 0.60, a device ratio of pair B's tail units to pair A's)
+# sets the detector's lock point in both modes, so the UP and DN tails are one common-centroid run (both
 # pairs' six units share the run's centroid; each pair's two nref units are symmetric about it, the code
 # units as near as the odd counts 1 and 3 allow), their series switches the same run in the K row, and
 # the two switch pairs common-centroid in the switch row (SA1 SB1 SB2 SA2: pair A outside, pair B
@@ -74,7 +74,9 @@
 #     vss), ta 27, tb 25, r 55, pg 59, dum 46 (the schematic's estimates: 4, 1, 1, 3, 3, 3 fF).
 #   Since then (2026-12-24) the six wire loads are out of xschem/cp.sch, and signoff/loop.toml holds this
 #   cell: signoff run signoff/loop.toml --only drc,lvs gave drc PASS (no marker) and lvs PASS, "96 devices
-#   and 10 ports match", port order as the configuration's.
+#   and 10 ports match", port order as the configuration's; with pair B's units at w=1.45 (2026-12-25) the
+#   same run gave the same: drc "no violation", lvs "96 devices and 10 ports match", port order as the
+#   configuration's.
 
 # ---- the kit (stop before anything is drawn if it is not there: prims.tcl's kit) and the shared
 # primitives: f, r, sqcut, lab, rppdh, track, vertical and done (layout/prims.tcl)
@@ -95,9 +97,9 @@ array set D {
     D {sg13_lv_nmos {w 0.3 l 8 nf 1} {-4.34 -0.425 4.34 0.425} {-4.19 4.19} -0.24 0.05 {0} {-3.89 0.13 3.89 0.42} {-3.94 0.17 3.94 0.38}}
     E {sg13_lv_nmos {w 3 l 0.13 nf 2} {-0.66 -1.775 0.66 1.775} {-0.51 0 0.51} -1.46 1.27 {-0.255 0.255} {-0.355 1.48 0.355 1.77} {-0.47 1.52 0.47 1.73}}
     F {sg13_lv_nmos {w 2.3 l 1 nf 1} {-0.84 -1.425 0.84 1.425} {-0.69 0.69} -1.215 1.025 {0} {-0.39 1.13 0.39 1.42} {-0.44 1.17 0.44 1.38}}
-    G {sg13_lv_nmos {w 1.5 l 1 nf 1} {-0.84 -1.025 0.84 1.025} {-0.69 0.69} -0.815 0.625 {0} {-0.39 0.73 0.39 1.02} {-0.44 0.77 0.44 0.98}}
+    G {sg13_lv_nmos {w 1.45 l 1 nf 1} {-0.84 -1.0 0.84 1.0} {-0.69 0.69} -0.79 0.6 {0} {-0.39 0.705 0.39 0.995} {-0.44 0.745 0.44 0.955}}
     H {sg13_lv_nmos {w 2.3 l 0.13 nf 1} {-0.405 -1.425 0.405 1.425} {-0.255 0.255} -1.11 0.92 {0} {-0.1 1.13 0.1 1.42} {-0.215 1.17 0.215 1.38}}
-    I {sg13_lv_nmos {w 1.5 l 0.13 nf 1} {-0.405 -1.025 0.405 1.025} {-0.255 0.255} -0.71 0.52 {0} {-0.1 0.73 0.1 1.02} {-0.215 0.77 0.215 0.98}}
+    I {sg13_lv_nmos {w 1.45 l 0.13 nf 1} {-0.405 -1.0 0.405 1.0} {-0.255 0.255} -0.685 0.495 {0} {-0.1 0.705 0.1 0.995} {-0.215 0.745 0.215 0.955}}
     J {sg13_lv_nmos {w 10 l 4 nf 1} {-2.34 -5.275 2.34 5.275} {-2.19 2.19} -5.065 4.875 {0} {-1.89 4.98 1.89 5.27} {-1.94 5.02 1.94 5.23}}
     K {sg13_lv_nmos {w 2 l 1 nf 1} {-0.84 -1.275 0.84 1.275} {-0.69 0.69} -1.065 0.875 {0} {-0.39 0.98 0.39 1.27} {-0.44 1.02 0.44 1.23}}
     L {sg13_lv_nmos {w 1 l 0.5 nf 1} {-0.59 -0.775 0.59 0.775} {-0.44 0.44} -0.565 0.375 {0} {-0.14 0.48 0.14 0.77} {-0.215 0.52 0.215 0.73}}
@@ -240,7 +242,7 @@ set Y0 2.0              ;# the first row's tie strip
 set y $Y0
 
 # ---- the tail band: the pairs' tail units and their series switches, the replicas' beside them.
-# Pair A's (UP, w=2.3) and pair B's (DN, w=1.5) twelve tail units in one common-centroid run
+# Pair A's (UP, w=2.3) and pair B's (DN, w=1.45) twelve tail units in one common-centroid run
 # A B B A A B B A A B B A; the replicas RU (west) and RD (east) either side, the bleed's units at
 # both ends, the reference diode MNREF at the west end and the EA bias MNPB at the east end.
 # code unit of each slot of the A/B run: 0 nref (m=2), 1 rb1 (m=1), 2 rb2 (m=3)

@@ -2,12 +2,12 @@
 #
 #   make -o build/venv/done build/layout/lpf.gds    (runs this script in build/layout, then layout/extblock.py)
 #
-# The schematic's two elements: XR, rppd w=1 l=12.6 from vctl to vref (its body on vss); XC, one
+# The schematic's two elements: XR, rppd w=1 l=11 from vctl to vref (its body on vss); XC, one
 # cap_cmim of 3 x 3 um from vctl (top plate) to vss (bottom plate). Its third, CW, 2 fF of estimated
 # wire load on vctl, was never drawn and left the schematic on 2026-12-24: the layout's own wire is
 # what extraction gives.
-# Floorplan (x east, y north, um; the cell is 14.1 x 8.2 um, x 0.5 - 14.6, y 0.3 - 8.5):
-#   y 0.5 - 1.5    XR, one straight east-west strip (x 1.0 - 14.5): vctl at its west end, vref at
+# Floorplan (x east, y north, um; the cell is 12.54 x 8.2 um, x 0.5 - 13.04, y 0.3 - 8.5):
+#   y 0.5 - 1.5    XR, one straight east-west strip (x 1.0 - 12.9): vctl at its west end, vref at
 #                  its east end
 #   y 2.1 - 3.5    west: the top plate's way down (a TopVia1 stack at x 3.0, Metal2 west to XR's
 #                  vctl pad); 4 um east of it the bottom plate's stack (Via1 to Via4, x 7.0) in the
@@ -24,13 +24,13 @@
 #
 # Results: signoff run signoff/loop.toml --only drc,lvs (2026-12-25, this script's GDS from `make layout`):
 # lpf drc "no violation" (the kit's KLayout deck; antenna rules not run), lvs "2 devices and 3 ports match",
-# port order as the configuration's; cell area 115.95 um2.
+# port order as the configuration's; cell area 102.83 um2.
 
 source [file join [file dirname [info script]] prims.tcl]
 kit lpf
 
 set W 3.0                  ;# XC's side
-set RL 12.6                ;# XR's length (w = 1)
+set RL 11.0                ;# XR's length (w = 1)
 set XR0 1.0                ;# XR's west end (poly)
 set YR0 0.5                ;# XR's south edge
 set XC0 0.5                ;# XC's Metal5 lower-left corner

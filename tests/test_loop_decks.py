@@ -38,7 +38,7 @@ def near(values, expected, rel):
 def test_cp_mismatch_is_the_worst_within_vref_100mv_over_every_code(tmp_path):
     _, v = run_deck(tmp_path, "cp.sp")
     near(v, {"cp_updn_mismatch_pct": 2.97508, "cp_mismatch_pct": 6.81928, "icp_up_ua_c1": 100.0,
-             "icp_dn_ua_c1": 62.5, "icp_dn_ua_c3": 63.125}, 1e-3)
+             "icp_dn_ua_c1": 60.0, "icp_dn_ua_c3": 60.6}, 1e-3)
 
 
 def test_lpf_pole_with_pump_and_tune_on_the_node(tmp_path):

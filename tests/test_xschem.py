@@ -121,7 +121,7 @@ CHANGES = [
     ("cp", r"^(XTA2 ta rb2 sa2 vss sg13_lv_nmos w=2.3u l=1u ng=1) m=3", r"\g<1> m=2", "a MOS's multiplier"),
     ("cp", r"^(XND2O de dd2 vss vss sg13_lv_nmos w=2u) l=1u", r"\g<1> l=2u",
      "a length inside the nested cp_ea"),
-    ("lpf", r"^(XR vctl vref vss rppd w=1u l=12.6u m=1) b=0", r"\g<1> b=1", "a resistor's bends"),
+    ("lpf", r"^(XR vctl vref vss rppd w=1u l=11u m=1) b=0", r"\g<1> b=1", "a resistor's bends"),
     ("term", r"^(xrp3 inp np3 vss rppd w=0\.5e-6 l=)7\.89e-6", r"\g<1>7.95e-6",
      "a resistor's length by 0.8 %"),
     ("bias", r"^(xcc vcm vss cap_cmim w=58e-6 l=58e-6) m=4", r"\g<1> m=3", "a MIM capacitor's m"),

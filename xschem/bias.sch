@@ -36,7 +36,7 @@ Impedances and currents (tt):
     two legs present in parallel, so the common mode of the pad pair sees a terminated node
     from about 300 MHz up; with the 2.48 kohm it low-passes vcc's noise into vcm at 3.2 MHz.
   vref divider, 12 kohm in all: 0.10 mA from vdd (0.12 mW). Thevenin resistance 3.0 kohm.
-    The pump's current reaches vref through the lpf's 3.3 kohm, after the ripple capacitor
+    The pump's current reaches vref through the lpf's 2.9 kohm, after the ripple capacitor
     has taken everything above about 120 MHz; the average is zero in lock, and the
     pattern-dependent part (PRBS7 repeats at 79 MHz) meets the bypass: 20 pF is 100 ohm at
     79 MHz, so a 25 uA imbalance moves vref by about 2.5 mV. A sustained 10 uA (a loop far

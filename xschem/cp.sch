@@ -18,10 +18,10 @@ Ports: upp upn dnp dnn vctl icp_0 icp_1 en vdd vss
   icp_1,icp_0  CMOS code: Icp = 25, 37.5, 62.5, 75 uA nominal for codes 0..3 (weights 2, 3,
            5, 6 half units: code 1 is half a step above code 0, so that the loop's bandwidth can
            be placed between 9 and 11 MHz at every corner; beryl/model/icp.py gives the table
-           that the logic uses and why). UP pumps Icp; DN pumps k Icp with k = 0.625 (nominal; the
-           op at code 1 gives 0.636 to 0.647 over the corners, the earlier 4u units' DN/UP: the half
-           units keep the detector's lock point where the model bench measured it), the
-           weighting that puts the half-rate detector's lock point at its eye centre.
+           that the logic uses and why). UP pumps Icp; DN pumps k Icp with k = 0.60 (the cp
+           bench at code 1, vctl 0.6 V: 0.602 tt, 0.596 slow, 0.610 fast), the weighting that
+           puts the full-rate detector's lock point within 0.01 UI of its eye centre at every
+           corner (pair B's units below).
   en       CMOS: 0 = output off (high impedance, frequency acquisition), 1 = pumping.
            The bias and both error amplifiers keep running while en = 0.} 4200 -1900 0 0 0.25 0.25 {}
 T {Topology: all steering is by NMOS differential pairs at level L; no device in the pulse
@@ -32,7 +32,7 @@ path turns a mirror on or off, so no mirror node swings.
     DN pulse steers Icp onto the vctl-side switch (gate dnp), sinking it from vctl.
   - A PMOS source MP0 gives a constant Icp into vctl. The net vctl current is +Icp during
     UP, -k Icp during DN, 0 idle, (1 - k) Icp with both: the UP and DN steps are the tails
-    of two NMOS pairs whose tail units are ratioed k : 1 (w 1.5u : 2.3u a half unit, same l and
+    of two NMOS pairs whose tail units are ratioed k : 1 (w 1.45u : 2.3u a half unit, same l and
     degeneration), so the weighting is a matched device ratio.
   - MP0's gate pg comes from a replica: pairs RU (gates upp/upn) and RD (gates dnp/dnn),
     both drains on node r, fed by MPR (two MP0 units). One switch of each replica pair is
@@ -62,7 +62,7 @@ path turns a mirror on or off, so no mirror node swings.
     lpf's R is the same rppd kind and width, so Icp*R keeps the resistor corner out;
     (vdd - Vgs) is left: Icp*R was 0.153 V slow, 0.172 V tt, 0.193 V fast at 50 uA.
   - en: each tail unit of pairs A, B, RU and RD, and MNREF and MNPB, has its own series NMOS
-    under its source (w=2.3u l=0.13u a half unit, about 3 mV at 14 uA; pair B's are 1.5u
+    under its source (w=2.3u l=0.13u a half unit, about 3 mV at 14 uA; pair B's are 1.45u
     like its tail units, so each unit sees the same degeneration; MNREF's and MNPB's are
     w=4u); those of pairs A and B (KA*, KB*) take en
     as gate, the others vdd. The bleed's tail units (TBL0..TBL2) have none: they are switched
@@ -85,7 +85,7 @@ T {Sizes and reasons:
     the error amplifier's output range at every corner and code, and MP0 stays
     saturated down to 0.24 V of Vds (vctl 0.9 V at the slow corner's 1.14 V). MPR is two
     of these (m=2); MPDR one (carries 0 to 2 Icp).
-  Series switches: NMOS w=2.3u l=0.13u per tail half unit (1.5u in pair B, none in the bleed); PMOS
+  Series switches: NMOS w=2.3u l=0.13u per tail half unit (1.45u in pair B, none in the bleed); PMOS
     w=16u l=0.13u ng=4 per MP0 unit (KP0 on MP0, KPR m=2 on MPR).
   (The hand-written circuits/cp.spice's header gave every tail unit a 4u series NMOS; its
   netlist, and this sheet, have the ones above. This text follows the netlist.)
@@ -106,9 +106,14 @@ Notes from the hand-written netlist's body:
   reference: rppd into one diode-connected tail unit (always on); every tail unit of the
     pairs, this one included, has its own series NMOS under its source (see en above).
   code lines: rb1 follows icp_0, rb2 follows icp_1 (the base unit sits on nref).
-  pair B (DN): idle dumps k Icp, DN pulse sinks it from vctl. k = 0.625: each tail unit and its
-    series switch are narrower than pair A's (w=2.65u against 4u, same l; the narrow-width effect
-    makes that 0.625 in current, from the bench), because the detector's Reference pulses carry
+  pair B (DN): idle dumps k Icp, DN pulse sinks it from vctl. k = 0.60: each tail unit and its
+    series switch are narrower than pair A's (w=1.45u against 2.3u a half unit, same l; the
+    narrow-width effect makes that 0.60 in current, from the bench). At w=1.5u (k 0.620 to 0.632
+    at the cp bench, 0.645 in the model bench's pump deck) the full-rate lock point sat 0.011 to
+    0.021 UI late of the eye centre, which with the 300 ppm's static error put the sampling phase
+    0.015 to 0.03 UI late at every corner; 1.45u moves it 0.015 UI earlier at full rate and 0.022
+    at half rate (the detector and pump deck at slow and fast, schematic, 2026-12-25;
+    docs/failures/loop-bandwidth-detector-gain-fit.md). Why k is under 1: the detector's Reference pulses carry
     1/k times the Error pulses' width at the eye centre (hogge_pd's bench: k = 0.61 tt, 0.68 slow,
     0.60 fast); with equal currents the loop would have no lock point inside the eye (failure
     note hogge_pd-equal-pump-currents).
@@ -120,7 +125,7 @@ T {replica source MPR, output source MP0, dummy source MPDR} 2150 -1920 0 0 0.3 
 T {EA bias} 3050 -1920 0 0 0.3 0.3 {}
 T {error amplifiers and Miller capacitors} 3450 -1920 0 0 0.3 0.3 {}
 T {pair A (UP)} 150 -1400 0 0 0.3 0.3 {}
-T {pair B (DN), k = 0.625} 1150 -1400 0 0 0.3 0.3 {}
+T {pair B (DN), k = 0.60} 1150 -1400 0 0 0.3 0.3 {}
 T {replica RU} 2150 -1400 0 0 0.3 0.3 {}
 T {replica RD} 3150 -1400 0 0 0.3 0.3 {}
 T {dummy node: MOS capacitor and the bleed (en = 0 only)} 150 -800 0 0 0.3 0.3 {}
@@ -399,7 +404,7 @@ N 1470 -1270 1470 -1250 {}
 C {lab_pin.sym} 1470 -1250 0 1 {name=SB2_s lab=tb}
 N 1470 -1300 1540 -1300 {}
 C {lab_pin.sym} 1540 -1300 0 1 {name=SB2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1140 0 0 {name=TB0 w=1.5u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1140 0 0 {name=TB0 w=1.45u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 1220 -1170 1220 -1190 {}
 C {lab_pin.sym} 1220 -1190 0 1 {name=TB0_d lab=tb}
 C {lab_pin.sym} 1180 -1140 0 0 {name=TB0_g lab=nref}
@@ -407,7 +412,7 @@ N 1220 -1110 1220 -1090 {}
 C {lab_pin.sym} 1220 -1090 0 1 {name=TB0_s lab=sb0}
 N 1220 -1140 1290 -1140 {}
 C {lab_pin.sym} 1290 -1140 0 1 {name=TB0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -1140 0 0 {name=TB1 w=1.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -1140 0 0 {name=TB1 w=1.45u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1470 -1170 1470 -1190 {}
 C {lab_pin.sym} 1470 -1190 0 1 {name=TB1_d lab=tb}
 C {lab_pin.sym} 1430 -1140 0 0 {name=TB1_g lab=rb1}
@@ -415,7 +420,7 @@ N 1470 -1110 1470 -1090 {}
 C {lab_pin.sym} 1470 -1090 0 1 {name=TB1_s lab=sb1}
 N 1470 -1140 1540 -1140 {}
 C {lab_pin.sym} 1540 -1140 0 1 {name=TB1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -1140 0 0 {name=TB2 w=1.5u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -1140 0 0 {name=TB2 w=1.45u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 1720 -1170 1720 -1190 {}
 C {lab_pin.sym} 1720 -1190 0 1 {name=TB2_d lab=tb}
 C {lab_pin.sym} 1680 -1140 0 0 {name=TB2_g lab=rb2}
@@ -423,7 +428,7 @@ N 1720 -1110 1720 -1090 {}
 C {lab_pin.sym} 1720 -1090 0 1 {name=TB2_s lab=sb2}
 N 1720 -1140 1790 -1140 {}
 C {lab_pin.sym} 1790 -1140 0 1 {name=TB2_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -980 0 0 {name=KB0 w=1.5u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -980 0 0 {name=KB0 w=1.45u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 1220 -1010 1220 -1030 {}
 C {lab_pin.sym} 1220 -1030 0 1 {name=KB0_d lab=sb0}
 C {lab_pin.sym} 1180 -980 0 0 {name=KB0_g lab=en}
@@ -431,7 +436,7 @@ N 1220 -950 1220 -930 {}
 C {lab_pin.sym} 1220 -930 0 1 {name=KB0_s lab=vss}
 N 1220 -980 1290 -980 {}
 C {lab_pin.sym} 1290 -980 0 1 {name=KB0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -980 0 0 {name=KB1 w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -980 0 0 {name=KB1 w=1.45u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1470 -1010 1470 -1030 {}
 C {lab_pin.sym} 1470 -1030 0 1 {name=KB1_d lab=sb1}
 C {lab_pin.sym} 1430 -980 0 0 {name=KB1_g lab=en}
@@ -439,7 +444,7 @@ N 1470 -950 1470 -930 {}
 C {lab_pin.sym} 1470 -930 0 1 {name=KB1_s lab=vss}
 N 1470 -980 1540 -980 {}
 C {lab_pin.sym} 1540 -980 0 1 {name=KB1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -980 0 0 {name=KB2 w=1.5u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -980 0 0 {name=KB2 w=1.45u l=0.13u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 1720 -1010 1720 -1030 {}
 C {lab_pin.sym} 1720 -1030 0 1 {name=KB2_d lab=sb2}
 C {lab_pin.sym} 1680 -980 0 0 {name=KB2_g lab=en}
@@ -591,7 +596,7 @@ N 470 -670 470 -650 {}
 C {lab_pin.sym} 470 -650 0 1 {name=SBL_s lab=tbl}
 N 470 -700 540 -700 {}
 C {lab_pin.sym} 540 -700 0 1 {name=SBL_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -540 0 0 {name=TBL0 w=1.5u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -540 0 0 {name=TBL0 w=1.45u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 N 470 -570 470 -590 {}
 C {lab_pin.sym} 470 -590 0 1 {name=TBL0_d lab=tbl}
 C {lab_pin.sym} 430 -540 0 0 {name=TBL0_g lab=nref}
@@ -599,7 +604,7 @@ N 470 -510 470 -490 {}
 C {lab_pin.sym} 470 -490 0 1 {name=TBL0_s lab=vss}
 N 470 -540 540 -540 {}
 C {lab_pin.sym} 540 -540 0 1 {name=TBL0_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -540 0 0 {name=TBL1 w=1.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -540 0 0 {name=TBL1 w=1.45u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 -570 720 -590 {}
 C {lab_pin.sym} 720 -590 0 1 {name=TBL1_d lab=tbl}
 C {lab_pin.sym} 680 -540 0 0 {name=TBL1_g lab=rb1}
@@ -607,7 +612,7 @@ N 720 -510 720 -490 {}
 C {lab_pin.sym} 720 -490 0 1 {name=TBL1_s lab=vss}
 N 720 -540 790 -540 {}
 C {lab_pin.sym} 790 -540 0 1 {name=TBL1_b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -540 0 0 {name=TBL2 w=1.5u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -540 0 0 {name=TBL2 w=1.45u l=1u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 N 970 -570 970 -590 {}
 C {lab_pin.sym} 970 -590 0 1 {name=TBL2_d lab=tbl}
 C {lab_pin.sym} 930 -540 0 0 {name=TBL2_g lab=rb2}

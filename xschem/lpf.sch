@@ -21,16 +21,21 @@ Gb = Icp R Kpd Kvco / s); a cap_cmim from vctl to vss is the ripple capacitor th
 smooths the 5 GHz detector pulses before the tune block.
 
 Sizes and reasons:
-  R: rppd w=1u l=12.6u b=0 (no bends, for LVS), 3.31 kohm at tt (3.68 kohm slow,
-    2.97 kohm fast: the kit's sheet corners and temperature). R near 3.3 kohm with
-    Icp = 50 uA gives Icp*R near 0.17 V, the loop plan's value for an 8 MHz
-    jitter-transfer bandwidth. w=1u is the charge pump's reference resistor width, so
-    the sheet and width spread cancel in Icp*R (Icp goes as 1/R_ref).
+  R: rppd w=1u l=11u b=0 (no bends, for LVS), 2.90 kohm at tt (3.22 kohm slow,
+    2.60 kohm fast: the kit's sheet corners and temperature). R sets the proportional
+    step Icp*R and with it the loop's bandwidth: with the detector's gain taken at its
+    lock point the model gives 9.6 / 11.3 / 11.1 MHz at full rate at tt / slow / fast and
+    9.4 / 8.0 / 9.3 MHz at half rate (row 4 to 12), which leaves room for the drawn pump's
+    3 to 6.5 % more current; at l=12.6u (3.31 kohm) slow stood at 13.1 MHz
+    (docs/failures/loop-bandwidth-detector-gain-fit.md). w=1u is the charge pump's
+    reference resistor width, so the sheet and width spread cancel in Icp*R (Icp goes as
+    1/R_ref).
   C: cap_cmim w=3u l=3u, 0.015 pF at tt (1.5 fF/um2 plus the edge term; +-10% over
     the cap corners): the loop node's capacitance is now mostly the charge pump's own
-    output and tune's input. With R the ripple pole is at 735 MHz with the pump, 251 MHz
-    with tune's input too at tt (226 slow, 278 fast: benches/lpf.sp, schematic,
-    2026-12-25), some 20 times the loop's bandwidth. The loop takes the tuning paths as
+    output and tune's input. With R the ripple pole is at 850 MHz with the pump, 291 MHz
+    with tune's input too at tt (benches/lpf.sp, schematic, 2026-12-25; the drawn cell as
+    extracted in signoff/loop.toml's lpf bench: 207 / 186 / 230 MHz at tt / slow / fast),
+    some 20 times the loop's bandwidth. The loop takes the tuning paths as
     measured (beryl.charac.tuning), whose fine path keeps a pole near 170 to 370 MHz and
     a 6 % fall in gain above 40 kHz; every degree of phase the ripple pole takes at the
     crossover raises the jitter transfer's -3 dB bandwidth by about 1.7 % and its
@@ -42,13 +47,13 @@ Sizes and reasons:
     fallen to 0.08 to 0.25 by 1 GHz and falls on above it, and the coarse path passes
     nothing.
   Wire: none in this schematic (the drawn cell, layout/lpf.tcl, gives it through its extraction:
-  4.5 fF in all, vctl 1.9 fF, 2026-12-25, where this sheet's estimate was 2 fF).} 740 -400 0 0 0.3 0.3 {}
+  4.5 fF in all, vctl 1.9 fF, 2026-12-25, with the 12.6 um resistor; where this sheet's estimate was 2 fF).} 740 -400 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -300 0 1 {name=p1 lab=vctl}
 C {iopin.sym} 60 -270 0 1 {name=p2 lab=vref}
 C {iopin.sym} 60 -240 0 1 {name=p3 lab=vss}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R
 w=1u
-l=12.6u
+l=11u
 model=rppd
 body=vss
 spiceprefix=X

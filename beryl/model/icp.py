@@ -13,25 +13,28 @@ detector), so it takes about twice the current of full rate for the same bandwid
 
 The table is the design's, chosen from the model's jitter-transfer bandwidth and timing margin at each
 corner and pump code (beryl.model on the parameters that benches/model.py measured from transistor block
-simulations, vco and tune extracted, the loop on the measured tuning paths). Its figures in the model bench's
+simulations, vco, tune and lpf extracted, the loop on the measured tuning paths and the detector's gain at its
+lock point). Its figures in the model bench's
 runs of 2026-12-25 (signoff sim signoff/lane.toml model at each corner; model; -3 dB bandwidth / peaking, and
 the margin at 1e-12 with 300 ppm):
 
     corner (centring code)   full rate                                 half speed
-    fast (178)               code 0: 11.7 MHz / 0.56 dB, margin 0.202  code 2: 10.9 MHz / 0.59 dB
-    tt   (286)               code 0: 10.3 MHz / 0.47 dB, margin 0.208  code 3: 11.2 MHz / 0.44 dB
-    slow (473)               code 1: 12.0 MHz / 0.33 dB, margin 0.219  code 3:  9.4 MHz / 0.40 dB
+    fast (178)               code 0: 11.1 MHz / 0.58 dB, margin 0.213  code 2:  9.3 MHz / 0.66 dB
+    tt   (286)               code 0:  9.6 MHz / 0.49 dB, margin 0.218  code 3:  9.4 MHz / 0.50 dB
+    slow (473)               code 1: 11.3 MHz / 0.35 dB, margin 0.231  code 3:  8.0 MHz / 0.45 dB
 
-(slow's full-rate bandwidth 11.96 MHz, 0.3 % under the row's 12 MHz; at its code 0 the same set gives 7.95 MHz
-and a margin of 0.183 UI.)
+(at slow's code 0 the same set gives 7.5 MHz and a margin of 0.194 UI; at fast's code 1, 16.4 MHz; at
+fast's half-speed code 3, 11.0 MHz, which the drawn pump's 6 % more current at that code would put near
+the row's 12 MHz.)
 
 The pump's codes are 2, 3, 5 and 6 half units (cp's sheet; about 28, 42, 67 and 80 uA at tt): the
 redesigned VCO's fine Kvco spreads only 1.13 over the corners, so the slow corner needs about 1.4 times
 tt's current, not twice. On the earlier codes of 1, 2, 3 and 4 units the slow corner had 7.1 MHz at
 code 0 (margin 0.180, and no wake within 2 us) or 14.4 MHz at code 1 (above 12 MHz); with the half
 step its code 1 gives 11.4 MHz. The ring's own noise falls with the bandwidth (1 - H), so each corner
-takes the highest code under 12 MHz. Half speed takes the code nearest 9 to 11 MHz (its code 0 peaks
-above 1 dB at every corner). The band edges sit half way between the corners' centring codes.
+takes the highest code whose bandwidth leaves room under 12 MHz for the drawn pump's 3 to 6.5 % more
+current. Half speed takes the highest code under 11 MHz (its code 0 peaks near or above 1 dB at every
+corner). The band edges sit half way between the corners' centring codes.
 """
 
 from .params import CENTRE_CODES  # noqa: F401  (the centring code's range, from the one constant)
