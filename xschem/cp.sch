@@ -69,9 +69,9 @@ path turns a mirror on or off, so no mirror node swings.
     by the bleed switch SBL (gate enb). MP0 has a series PMOS (gate enb) and
     MPR an identical one, always on. So en = 0 opens every current path to vctl without
     disturbing the gate lines; when en rises the nref line still dips by the tail
-    sources' coupling: 17.7 fC into the lpf at tt (benches/cp.sp, 2026-12-25), on its
-    3 x 3 um capacitor a dip of 79 mV for under 0.2 ns, over 10 mV for 4.3 ns; its time
-    integral on vctl, Q R = 59 pV s whatever the capacitor, is about 0.05 UI of the
+    sources' coupling: 17.2 fC into the lpf at tt (benches/cp.sp, 2026-12-25, the lpf's
+    2.90 kohm), on its 3 x 3 um capacitor a dip of 76 mV at its deepest; its time
+    integral on vctl, Q R = 50 pV s whatever the capacitor, is about 0.04 UI of the
     recovered clock through the fine Kvco).} 4936 -1900 0 0 0.25 0.25 {}
 T {Sizes and reasons:
   RREF rppd w=1u l=100u b=0 (25.8 kohm at tt): (vdd - Vgs(MNREF)) / RREF near 25 uA.

@@ -47,7 +47,7 @@ Sizes and reasons:
     fallen to 0.08 to 0.25 by 1 GHz and falls on above it, and the coarse path passes
     nothing.
   Wire: none in this schematic (the drawn cell, layout/lpf.tcl, gives it through its extraction:
-  4.5 fF in all, vctl 1.9 fF, 2026-12-25, with the 12.6 um resistor; where this sheet's estimate was 2 fF).} 740 -400 0 0 0.3 0.3 {}
+  4.3 fF in all, vctl 1.9 fF, CI's run at a3205fa, where this sheet's estimate was 2 fF).} 740 -400 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -300 0 1 {name=p1 lab=vctl}
 C {iopin.sym} 60 -270 0 1 {name=p2 lab=vref}
 C {iopin.sym} 60 -240 0 1 {name=p3 lab=vss}

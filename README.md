@@ -44,7 +44,7 @@ The specification's table of the last whole `signoff run` of each configuration 
 this file and the datasheet by `make tables` (`python3 -m beryl.views.tables`) from those runs' spec/values.csv.
 
 <!-- spec table: begin -->
-Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). CI's later run at 9b7f255 gave every figure the same (`beryl.views.tables --against README.md` at each corner, and every other configuration's values.csv the same). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at a3205fa (.ci/run on a clean clone, 2026-12-25, 5765 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -60,33 +60,33 @@ Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; la
 | kvco_fine_tt (stretch) | none | MHz/V | 414.5 |  |  | T, X | vco |
 | kvco_fine_slow (stretch) | none | MHz/V |  | 367.1 |  | T, X | vco |
 | kvco_fine_fast (stretch) | none | MHz/V |  |  | 429 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **10.33** | **11.96** | **11.74** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.4706** | **0.3328** | **0.5586** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **11.19** | **9.380** | **10.94** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4420** | **0.4003** | **0.5905** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2078** | **0.2188** | **0.2019** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0277 | 0.0246 | 0.0283 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.761** | **2.546** | **0.5450** | M against T, X | lane |
+| jtf_bw_full | 4 to 12 | MHz | **9.596** | **11.27** | **11.07** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.4949** | **0.3450** | **0.5805** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **9.378** | **8.050** | **9.348** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.5041** | **0.4475** | **0.6649** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2180** | **0.2313** | **0.2131** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0285 | 0.0250 | 0.0289 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.737** | **2.539** | **0.5500** | M against T, X | lane |
 | energy | at most 20 | pJ/bit | **10.66** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **17** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.5920** | **0.4760** | **0.6400** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4735 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.4600** | **0.3920** | **0.4080** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4736 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -75.96 | -77.10 | -75.17 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3272** | **0.3292** | **0.3012** | M (on T, X) | model |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -75.96 | -77.10 | -75.18 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3401** | **0.3419** | **0.3148** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
 | prbs_bits_mismatch | at least 254 | bits | **277 to 289 (3 samples)** |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1037 about 0.0965: -0.0072 to 0.2002 (30 samples) |  |  | T, X | detector |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1035 about 0.0817: -0.0218 to 0.1852 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 9.177 about -3.187: -12.36 to 5.990 (30 samples) |  |  | T, X | clock |
 | duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0654 about -0.0121: -0.0775 to 0.0533 (30 samples) |  |  | T, X | clock |
 | energy_goal (stretch) | at most 10 | pJ/bit | 10.66 |  |  | T, X | lane |
-| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.3920** | **0.4072** | **0.3807** | M (on T, X) | model |
-| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.320** | **4.804** | **5.385** | M (on T, X) | model |
+| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.4135** | **0.4320** | **0.4040** | M (on T, X) | model |
+| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.229** | **4.835** | **5.380** | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.169** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.128** | **5.879** | **6.323** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
@@ -94,8 +94,8 @@ Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; la
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
-| cp_ratio_extracted | at most 3 | % | **0.5634** | **1.028** | **1.315** | X | cp |
-| lpf_pole_extracted | at least 50 | MHz | **178.5** | **160.8** | **197.8** | X | lpf |
+| cp_ratio_extracted | at most 3 | % | **0.4143** | **0.7196** | **1.879** | X | cp |
+| lpf_pole_extracted | at least 50 | MHz | **207.1** | **186.3** | **229.7** | X | lpf |
 | term_trimmed_extracted | 95 to 105 | ohm | **98.47** | **98.69** | **99.65** | X (bias: T) | term |
 | dac_monotonic_mismatch | at least 0.5 | LSB | 0.3325 to 0.9692 (30 samples) |  |  | X | dac |
 | sa_offset_mismatch (stretch) | at most 10 | mV | **3 sigma 4.591 about -2.810: -7.400 to 1.781 (30 samples)** |  |  | X | sa |
@@ -105,19 +105,21 @@ Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; la
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at 6b32689 (`.ci/run` on a clean clone, 2026-12-25, 4008 s, alone on the machine):
+That table is CI's run at a3205fa (`.ci/run` on a clean clone, 2026-12-25, 5765 s):
 lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, every binding row of theirs met at every
 corner and sample and every planted fault caught; loop.toml SIGNOFF OPEN, its one row not met,
-dac_monotonic_mismatch, on signoff/pending, its two faults caught; pytest 914 passed, 1 xfailed. The link
+dac_monotonic_mismatch, on signoff/pending, its two faults caught; pytest 919 passed, 1 xfailed. The link
 model's loop takes the tuning paths as measured from the loop node into the drawn VCO's own pins
-(beryl.charac.tuning); the fine path's -3 dB frequency is 263 / 169 / 350 MHz at tt / slow / fast (the
-project's row fine_path_pole, at least 100 MHz), jtf_bw_full 10.33 / 11.96 / 11.74 MHz, its peak 0.47 /
-0.33 / 0.56 dB, the timing margin 0.2078 / 0.2188 / 0.2019 UI. The lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast, 10.663 pJ/bit at
-tt (8.609 / 13.363 at slow / fast, not rows), and 0 in 289 / 283 / 277 on the three mismatch samples; the
-two-lane slice 0 errors in 280 bits a lane, 10.92 pJ/bit. At slow the lane's start solved its bias deck's
-operating point under Sparse, where KLU found none (beryl.lane.lanestart). The jitter
-tolerance 0.392 / 0.407 / 0.381 UIpp at 100 MHz and 4.32 / 4.80 / 5.39 at 1 MHz (the datasheet's section
-"Jitter tolerance and spread-spectrum clocking", docs/model-jtol.png, with a transistor point outside CI). The stretch rows missed, the
+(beryl.charac.tuning) and the detector's gain as its characteristic's slope at the lock point, between the
+two phases 1/32 UI apart that bracket it (the project's row detector_gain_at_lock, at most 0.05 UI); the
+fine path's -3 dB frequency is 263 / 169 / 350 MHz at tt / slow / fast (the project's row fine_path_pole, at
+least 100 MHz), jtf_bw_full 9.60 / 11.27 / 11.07 MHz, its peak 0.49 / 0.35 / 0.58 dB, jtf_bw_half 9.38 /
+8.05 / 9.35 MHz, the timing margin 0.2180 / 0.2313 / 0.2131 UI. The lane 0 errors in 283 / 273 / 263 bits at
+tt / slow / fast, 10.663 pJ/bit at tt (8.609 / 13.363 at slow / fast, not rows), and 0 in 289 / 283 / 277 on
+the three mismatch samples; the two-lane slice 0 errors in 280 bits a lane, 10.92 pJ/bit. At slow the lane's
+start solved its bias deck's operating point under Sparse, where KLU found none (beryl.lane.lanestart). The jitter tolerance 0.413 / 0.432 / 0.404 UIpp at 100 MHz
+and 4.23 / 4.83 / 5.38 at 1 MHz (the datasheet's section "Jitter tolerance and spread-spectrum clocking",
+docs/model-jtol.png, with a transistor point outside CI). The stretch rows missed, the
 half-speed rows and what the short PRBS runs and the model's estimates prove:
 [The results table: notes](docs/results.md).
 
@@ -129,7 +131,7 @@ configuration's benches simulate the capacitance extraction of the cells it give
 the three configurations of drawn cells, all but cp, term and sa_comp in the lane's
 ([The drawn cells](docs/drawn-cells.md)).
 Areas are signoff's; the wiring is each extraction's capacitance in all (2026-12-21 and 2026-12-24; vco,
-tune and lpf as issue 38 redrew them, 2026-12-25).
+tune and lpf as issue 38 redrew them, 2026-12-25; cp and lpf as issue 42 redrew them, CI's run at a3205fa).
 
 | Cell | Size (um) | Area (um^2) | Extracted wiring (fF) | Floorplan |
 |---|---|---|---|---|
@@ -139,8 +141,8 @@ tune and lpf as issue 38 redrew them, 2026-12-25).
 | cml_latch (docs/layout-cml_latch.png) | 63.2 x 15.5 | 978 | 53.8 | pairs point-symmetric in one row |
 | cml_xor (docs/layout-cml_xor.png) | 63.2 x 24.8 | 1566 | 72.3 | yp the mirror of yn |
 | clkbuf (docs/layout-clkbuf.png) | 21.6 x 51.6 | 1114 | 69.2 | Q half the mirror of the I half |
-| cp (docs/layout-cp.png) | 74.8 x 147.9 | 11088 | 774 | UP and DN tails common-centroid (A2 B2 B2 A1 A0 B0 B0 A0 A2 B1 B2 A2) |
-| lpf (docs/layout-lpf.png) | 14.1 x 8.2 | 116 | 4.5 | the resistor's vctl end under the capacitor's corner |
+| cp (docs/layout-cp.png) | 74.8 x 147.9 | 11088 | 773 | UP and DN tails common-centroid (A2 B2 B2 A1 A0 B0 B0 A0 A2 B1 B2 A2) |
+| lpf (docs/layout-lpf.png) | 12.5 x 8.2 | 103 | 4.3 | the resistor's vctl end under the capacitor's corner |
 | centre_dac (docs/layout-centre_dac.png) | 470.7 x 80.5 | 37891 | 2535 | the bits' columns about the array's axis, dummies at both ends |
 | term (docs/layout-term.png) | 98.8 x 44.5 | 4392 | 297 | the two legs mirror images about the pads' axis |
 | sa_comp (docs/layout-sa_comp.png) | 32.0 x 37.4 | 1198 | 115 | the input pair interdigitated over two rows, one centroid |
@@ -152,8 +154,8 @@ outside signoff on circuits/ at ac71a8d, 2026-12-24) against the extraction (`si
 
 | Row (limit) | schematic, estimates | extracted |
 |---|---|---|
-| cp.updn_mismatch_pct (at most 3 %) | 0.563 / 1.028 / 1.315 | 0.563 / 1.028 / 1.315 |
-| lpf.pole_mhz, with the pump and tune on it (at least 50 MHz) | 251 / 226 / 278 (the 3 x 3 um capacitor, benches/lpf.sp, 2026-12-25) | 178.5 / 160.8 / 197.8 (CI's run at 6b32689) |
+| cp.updn_mismatch_pct (at most 3 %) | 0.414 / 0.720 / 1.879 (k = 0.60, benches/cp.sp, 2026-12-25) | 0.414 / 0.720 / 1.879 (CI's run at a3205fa) |
+| lpf.pole_mhz, with the pump and tune on it (at least 50 MHz) | 291 / 261 / 323 (the 3 x 3 um capacitor and the 11 um resistor, benches/lpf.sp, 2026-12-25) | 207.1 / 186.3 / 229.7 (CI's run at a3205fa) |
 | term.rdiff_ohm at its own calibration code (95 to 105 ohm) | 99.46 / 99.57 / 99.66 (codes 15 / 27 / 4) | 98.47 / 98.69 / 99.65 (codes 16 / 28 / 4) |
 | sa.offset_mv, nominal devices | 0.002 / 0.004 / 0.002 | -2.80 / -3.59 / -2.60 |
 | dac.step_min_lsb, nominal devices (at least 0.5 on every seed) | 1.000 / 1.000 / 1.000 | 1.000 / 1.000 / 1.000 |
@@ -195,7 +197,7 @@ sign-off. Schematic of ...", which names the cells with no layout there (ten now
 the eight the lane takes drawn as extracted; the run quoted here is from before the loop's cells were drawn), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (61 min in its last run, at 9b7f255: [CI's wall time](docs/ci-time-history.md)).
+once, eight cores). `make test` is what CI runs (96 min in its last run, at a3205fa: [CI's wall time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
 Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff`

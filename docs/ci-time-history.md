@@ -4,7 +4,20 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at 9b7f255 (2026-12-25, `.ci/run` on a clean clone, alone on the machine; 6b32689's circuits and
+CI's run at a3205fa (2026-12-25, `.ci/run` on a clean clone, on another machine of the same kind, 8 cores;
+issue 42's detector bench and loop): 5765 s (96 min) in all, 42 430 s of CPU (740 %); lane.toml's spec check
+5675 s, lanes2.toml's 5605 s, loop.toml's 5515 s, vco.toml's 5354 s, datapath.toml's 1506 s; pytest 1483 s
+beside them (919 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml, SIGNOFF OPEN on its DAC
+row. `make benches` (two ngspice at a time, nice 10, then 19 from 60 min on) ran beside it. Where the time
+went: this machine is slower per CPU second than the one of the runs below. The VCO's ring transient noise
+deck (charac_ring, not changed since) took 897 s of CPU in a model bench at tt alone on it
+(`signoff sim`, 2026-12-25) and 1000 s in this run, where a sampler had read 619 s in CI's run at 5102680;
+the model bench's ngspice runs at tt 3302 s alone (2108 s in 6b32689's run). Issue 42's fine detector
+phases add 4 full-rate and 5 half-rate runs a corner, about 1400 s of CPU over the three corners at the
+46 to 55 s a run of this CI run's own detector chunks (the model bench's log totals its CPU before them).
+The eight cores were busy to about 90 min; the last to end were the short benches at nice 19.
+
+Before it, CI's run at 9b7f255 (2026-12-25, `.ci/run` on a clean clone, alone on the machine; 6b32689's circuits and
 benches, the loop check's code moved into the package): 3676 s (61 min) in all, 28 003 s of CPU (761 %);
 lane.toml's spec check 3608 s, lanes2.toml's 3471 s, loop.toml's 3450 s, vco.toml's 3392 s, datapath.toml's
 1068 s; pytest 869 s beside them (914 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml,

@@ -107,7 +107,7 @@ prove no low error rate. The timing margin and jitter are model estimates at 1e-
 jitter the model names (docs/link-model.md).
 
 <!-- spec table: begin -->
-Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
+Figures of CI's run at a3205fa (.ci/run on a clean clone, 2026-12-25, 5765 s; lane.toml, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS, loop.toml SIGNOFF OPEN: its DAC row on signoff/pending). Bold: met at every corner or sample shown. Source: T transistors (schematic level, junction areas and estimated wire loads), X the drawn cells as their capacitance extraction (vco, tune, ctle, cml_latch, cml_xor, clkbuf, lpf, centre_dac in the lane's benches, and cp, term, sa_comp too in the loop's), M the link model on parameters from transistor block simulations at that corner, L the RTL under cocotb against the model.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -123,33 +123,33 @@ Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; la
 | kvco_fine_tt (stretch) | none | MHz/V | 414.5 |  |  | T, X | vco |
 | kvco_fine_slow (stretch) | none | MHz/V |  | 367.1 |  | T, X | vco |
 | kvco_fine_fast (stretch) | none | MHz/V |  |  | 429 | T, X | vco |
-| jtf_bw_full | 4 to 12 | MHz | **10.33** | **11.96** | **11.74** | M (on T, X) | model |
-| jtf_peak_full | at most 1 | dB | **0.4706** | **0.3328** | **0.5586** | M (on T, X) | model |
-| jtf_bw_half | 4 to 12 | MHz | **11.19** | **9.380** | **10.94** | M (on T, X) | model |
-| jtf_peak_half | at most 1 | dB | **0.4420** | **0.4003** | **0.5905** | M (on T, X) | model |
-| timing_margin | at least 0.2 | UI | **0.2078** | **0.2188** | **0.2019** | M (on T, X) | model |
-| timing_jitter (stretch) | none | UI | 0.0277 | 0.0246 | 0.0283 | M (on T, X) | model |
-| model_eye_agreement | at most 20 | % | **1.761** | **2.546** | **0.5450** | M against T, X | lane |
+| jtf_bw_full | 4 to 12 | MHz | **9.596** | **11.27** | **11.07** | M (on T, X) | model |
+| jtf_peak_full | at most 1 | dB | **0.4949** | **0.3450** | **0.5805** | M (on T, X) | model |
+| jtf_bw_half | 4 to 12 | MHz | **9.378** | **8.050** | **9.348** | M (on T, X) | model |
+| jtf_peak_half | at most 1 | dB | **0.5041** | **0.4475** | **0.6649** | M (on T, X) | model |
+| timing_margin | at least 0.2 | UI | **0.2180** | **0.2313** | **0.2131** | M (on T, X) | model |
+| timing_jitter (stretch) | none | UI | 0.0285 | 0.0250 | 0.0289 | M (on T, X) | model |
+| model_eye_agreement | at most 20 | % | **1.737** | **2.539** | **0.5500** | M against T, X | lane |
 | energy | at most 20 | pJ/bit | **10.66** |  |  | T, X | lane |
 | logic_failures | at most 0 |  | **0** |  |  | L | logic |
 | logic_cases | at least 2 |  | **17** |  |  | L | logic |
 | flow_setup_slack | at least 0 | ns | **0.7261** |  |  | flow | flow |
 | flow_hold_slack | at least 0 | ns | **0.0973** |  |  | flow | flow |
 | flow_violations | at most 0 |  | **0** |  |  | flow | flow |
-| wake_time (stretch) | at most 2 | us | **0.5920** | **0.4760** | **0.6400** | M (on T, X) | model |
-| idle_power (stretch) | at most 0.3 |  | 0.4735 |  |  | T, X | idle |
+| wake_time (stretch) | at most 2 | us | **0.4600** | **0.3920** | **0.4080** | M (on T, X) | model |
+| idle_power (stretch) | at most 0.3 |  | 0.4736 |  |  | T, X | idle |
 | prbs_errors_half (stretch) | at most 0 | bits | not measured |  |  | T, X | lane_half |
 | prbs_bits_half (stretch) | at least 254 | bits | not measured |  |  | T, X | lane_half |
-| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -75.96 | -77.10 | -75.17 | M (on T, X) | model |
-| timing_margin_half (stretch) | at least 0.2 | UI | **0.3272** | **0.3292** | **0.3012** | M (on T, X) | model |
+| vco_phase_noise_1mhz (stretch) | at most -85 | dBc/Hz | -75.96 | -77.10 | -75.18 | M (on T, X) | model |
+| timing_margin_half (stretch) | at least 0.2 | UI | **0.3401** | **0.3419** | **0.3148** | M (on T, X) | model |
 | prbs_errors_mismatch | at most 0 | bits | **0 to 0 (3 samples)** |  |  | T, X | lane |
 | prbs_bits_mismatch | at least 254 | bits | **277 to 289 (3 samples)** |  |  | T, X | lane |
-| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1037 about 0.0965: -0.0072 to 0.2002 (30 samples) |  |  | T, X | detector |
+| lock_offset_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.1035 about 0.0817: -0.0218 to 0.1852 (30 samples) |  |  | T, X | detector |
 | quadrature_error_mismatch (stretch) | at most 2 | deg | 3 sigma 9.177 about -3.187: -12.36 to 5.990 (30 samples) |  |  | T, X | clock |
 | duty_skew_mismatch (stretch) | at most 0.03 | UI | 3 sigma 0.0654 about -0.0121: -0.0775 to 0.0533 (30 samples) |  |  | T, X | clock |
 | energy_goal (stretch) | at most 10 | pJ/bit | 10.66 |  |  | T, X | lane |
-| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.3920** | **0.4072** | **0.3807** | M (on T, X) | model |
-| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.320** | **4.804** | **5.385** | M (on T, X) | model |
+| jtol_high_freq (stretch) | at least 0.3 | UIpp | **0.4135** | **0.4320** | **0.4040** | M (on T, X) | model |
+| jtol_low_freq (stretch) | at least 1.5 | UIpp | **4.229** | **4.835** | **5.380** | M (on T, X) | model |
 | kvco_fine_spread (goal) | at most 1.6 | | **1.169** | | | from the rows above | |
 | vco_fmax_extracted | at least 5.4 | GHz | **6.128** | **5.879** | **6.323** | T, X | vco |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
@@ -157,8 +157,8 @@ Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; la
 | xor_delay_extracted | at most 40 | ps | **21.86** | **29.69** | **17.59** | X | xor |
 | clkbuf_swing_extracted | at least 0.5 | V | **0.6324** | **0.5354** | **0.7185** | X | clkbuf |
 | ctle_gain_5g_extracted | at least 10 | dB | **12.00** | **11.21** | **11.78** | X | ctle |
-| cp_ratio_extracted | at most 3 | % | **0.5634** | **1.028** | **1.315** | X | cp |
-| lpf_pole_extracted | at least 50 | MHz | **178.5** | **160.8** | **197.8** | X | lpf |
+| cp_ratio_extracted | at most 3 | % | **0.4143** | **0.7196** | **1.879** | X | cp |
+| lpf_pole_extracted | at least 50 | MHz | **207.1** | **186.3** | **229.7** | X | lpf |
 | term_trimmed_extracted | 95 to 105 | ohm | **98.47** | **98.69** | **99.65** | X (bias: T) | term |
 | dac_monotonic_mismatch | at least 0.5 | LSB | 0.3325 to 0.9692 (30 samples) |  |  | X | dac |
 | sa_offset_mismatch (stretch) | at most 10 | mV | **3 sigma 4.591 about -2.810: -7.400 to 1.781 (30 samples)** |  |  | X | sa |
@@ -168,14 +168,15 @@ Figures of CI's run at 6b32689 (.ci/run on a clean clone, 2026-12-25, 4008 s; la
 | lanes2_training | at most 0 |  | **0** |  |  | L | lanes2 |
 <!-- spec table: end -->
 
-That table is CI's run at 6b32689 (a clean clone, 2026-12-25, 67 min): every binding row met but loop.toml's dac_monotonic_mismatch (signoff/pending). The PRBS figures are short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
+That table is CI's run at a3205fa (a clean clone, 2026-12-25, 96 min): every binding row met but loop.toml's dac_monotonic_mismatch (signoff/pending). The PRBS figures are short transistor runs (the bits shown, no error rate); the margin and jitter are the model's estimates at 1e-12.
 
 ## Timing budget at 10 Gb/s (model)
 
 From the model bench on the drawn data path and loop node (ctle, cml_latch, cml_xor, clkbuf, vco, tune, lpf
-and centre_dac extracted), on the parameter sets of CI's run at 6b32689 (`.ci/run` on a clean clone,
+and centre_dac extracted), on the parameter sets of CI's run at a3205fa (`.ci/run` on a clean clone,
 2026-12-25; its lane configuration's model bench at each corner; model figures on transistor block
-simulations at each corner, the loop on the tuning paths as measured into the VCO's pins): the margin at
+simulations at each corner, the loop on the tuning paths as measured into the VCO's pins and the detector's gain
+at its lock point): the margin at
 1e-12 with the data 300 ppm off, dual-Dirac (Q = 7.03), the worse of +-300 ppm. The random jitter is an
 estimate with the noise the model names (docs/link-model.md). Mismatch is not in the margin: its lines below
 (transistors, 30 fixed seeds at tt, the detector and clock benches of the same run) stand beside it, and the
@@ -184,37 +185,38 @@ last line takes them from it.
 | | tt | slow | fast |
 |---|---|---|---|
 | eye at the CTLE output (peak distortion, 20 mV about 0 V), UI | -0.4240 .. +0.4262 | -0.4244 .. +0.4269 | -0.4186 .. +0.4248 |
-| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | +0.0123 | +0.0224 | +0.0132 |
-| static phase error at +300 / -300 ppm, UI | +0.0112 / -0.0015 | +0.0126 / -0.0000 | +0.0107 / +0.0008 |
-| sampling phase at the worse offset, UI | +0.0235 | +0.0349 | +0.0239 |
-| rj at the sampler, UI rms | 0.0277 | 0.0246 | 0.0283 |
-| of it: the ring's output nodes and its pairs' bases | 0.0179 | 0.0156 | 0.0192 |
-| of it: the ring's tails, quasi-static / near 2 f0 | 0.0075 / 0.0120 | 0.0059 / 0.0109 | 0.0075 / 0.0119 |
-| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0122 | 0.0105 | 0.0116 |
+| detector's lock point from its samplers' eye centre (pump code 1 bench), UI | -0.0039 | +0.0064 | -0.0026 |
+| detector's gain at the lock point, full / half rate (its characteristic's slope over 1/32 UI), Icp/UI | 0.802 / 0.560 | 0.795 / 0.611 | 0.779 / 0.553 |
+| static phase error at +300 / -300 ppm, UI | +0.0120 / -0.0016 | +0.0132 / -0.0000 | +0.0112 / +0.0008 |
+| sampling phase at the worse offset, UI | +0.0081 | +0.0196 | +0.0087 |
+| rj at the sampler, UI rms | 0.0285 | 0.0250 | 0.0289 |
+| of it: the ring's output nodes and its pairs' bases | 0.0184 | 0.0159 | 0.0196 |
+| of it: the ring's tails, quasi-static / near 2 f0 | 0.0078 / 0.0123 | 0.0060 / 0.0111 | 0.0078 / 0.0121 |
+| of it: the pins (centre_dac, tune, pump, lpf, bias) | 0.0127 | 0.0107 | 0.0119 |
 | of it: the transmitter (1 ps rms, stated) | 0.0100 | 0.0100 | 0.0100 |
-| Q rj, UI | 0.195 | 0.173 | 0.199 |
-| timing margin, UI (at least 0.2) | **0.2078** | **0.2188** | **0.2019** |
-| loop: pump code, -3 dB bandwidth, peaking | 0, 10.33 MHz, 0.47 dB | 1, 11.96 MHz, 0.33 dB | 0, 11.74 MHz, 0.56 dB |
+| Q rj, UI | 0.200 | 0.176 | 0.203 |
+| timing margin, UI (at least 0.2) | **0.2180** | **0.2313** | **0.2131** |
+| loop: pump code, -3 dB bandwidth, peaking | 0, 9.60 MHz, 0.49 dB | 1, 11.27 MHz, 0.35 dB | 0, 11.07 MHz, 0.58 dB |
 | the fine tuning path's -3 dB frequency, vctl into the VCO's fine pin (project row: at least 100 MHz) | 262.9 MHz | 169.1 MHz | 349.5 MHz |
 | VCO free-running L(1 MHz), dBc/Hz (stretch: at most -85) | -76.0 | -77.1 | -75.2 |
-| 5 Gb/s mode: rj, margin, UI | 0.0134, 0.327 | 0.0135, 0.329 | 0.0145, 0.301 |
-| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | -0.052 | -0.007 | -0.005 |
-| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 of 30 seeds), UI | 0.104 | | |
+| 5 Gb/s mode: rj, margin, UI | 0.0144, 0.340 | 0.0143, 0.342 | 0.0156, 0.315 |
+| the transistor lane's sampling phase less the model's (lane bench, phase_error_ui), UI | -0.034 | +0.003 | +0.015 |
+| not in the margin: the detector's lock point under mismatch, 3 sigma about the mean (detector bench, 30 of 30 seeds), UI | 0.1035 | | |
 | not in the margin: cki's duty-cycle error under mismatch, the odd bits' sampling instant against the even ones', 3 sigma (clock bench), UI | 0.0654 | | |
 | not in the margin: the I-to-Q phase error under mismatch, 3 sigma (clock bench; ckq clocks only div40 and a dummy here, so it moves no sampling instant), deg | 9.18 | | |
-| **the margin less the two mismatch terms that move a sampling instant, their quadrature sum (0.123 UI), for a part at three sigma, UI (aim: at least 0.1)** | **0.085** | | |
+| **the margin less the two mismatch terms that move a sampling instant, their quadrature sum (0.122 UI), for a part at three sigma, UI (aim: at least 0.1)** | 0.096 | | |
 
-The margin row is met at every corner, with 0.002 UI to spare at fast. The transistor lane at tt samples 0.052 UI earlier than the model's
-phase over its compared words: its data phase is still moving (0.486 to 0.471 UI over 12.5 to 42.5 ns, vctl
-less vref -0.7 to -2.9 mV), towards the model's point, at slow and fast it is within 0.007 UI; a 42.5 ns
-run does not show where it settles. Under mismatch a part at three sigma keeps 0.085 UI: docs/mismatch.md
-gives the offsets by cause and the two trims (the lock point's, from the PRBS checker's errors at the eye's
-edges; cki's duty cycle, from sa_comp on its low-passed difference) that a bring-up calibration would set.
+The margin row is met at every corner, with 0.013 UI to spare at fast. Over its compared words the
+transistor lane samples 0.034 UI earlier than the model's phase at tt and 0.003 / 0.015 UI later at slow /
+fast (a 42.5 ns run, which does not show where its phase settles). Under mismatch a part at three sigma keeps 0.096 UI (the
+aim of 0.1 missed): docs/mismatch.md gives the offsets by cause and the two trims (the lock point's, from
+the PRBS checker's errors at the eye's edges; cki's duty cycle, from sa_comp on its low-passed difference)
+that a bring-up calibration would set.
 
 ## Jitter tolerance and spread-spectrum clocking (model)
 
 From the link model (beryl/model/jtol.py and ssc.py; docs/link-model.md has the equations) on the model
-bench's parameter sets of CI's run at 6b32689 (`.ci/run` on a clean clone, 2026-12-25; its lane configuration's model bench at each corner): estimates, with the random jitter and the eye of the timing budget above.
+bench's parameter sets of CI's run at a3205fa (`.ci/run` on a clean clone, 2026-12-25; its lane configuration's model bench at each corner): estimates, with the random jitter and the eye of the timing budget above.
 
 Jitter tolerance: the peak-to-peak sinusoidal jitter on the data, in UI of the mode, at which the 1e-12
 margin (300 ppm at the worse sign, the stated random jitter, Q = 7.03) reaches zero, 2 M0 / |1 - H(j 2 pi f)|
@@ -223,26 +225,26 @@ MHz, at least 0.3 UIpp) and jtol_low_freq (at 1 MHz, at least 1.5 UIpp) read the
 by": the first of the detector's linear range (its describing-function gain over the error's swing within
 25 % of Kpd), the pump's full current and the loop node's +-100 mV that binds; none does from 100 kHz to
 200 MHz at any corner, so the curve is the margin's. Below the loop's bandwidth the linear model's
-tolerance is very large (some 200 to 390 UIpp at 100 kHz); a real receiver's curve is then set by what the
+tolerance is very large (some 200 to 350 UIpp at 100 kHz); a real receiver's curve is then set by what the
 model leaves out (the phase wander's effect on the logic's word timing, the coarse path's range), which is
 not modelled. docs/model-jtol.png has the curves.
 
-<!-- generated by python3 -m beryl.model.plots --tables --params build/signoff/lane/spec/model, on the parameter sets of CI's run at 6b32689 -->
+<!-- generated by python3 -m beryl.model.plots --tables --params build/signoff/lane/spec/model, on the parameter sets of CI's run at a3205fa -->
 | Corner | Mode | 0.1 MHz | 1 MHz | 10 MHz | 100 MHz | 200 MHz | M0 (UI) | capped by |
 |---|---|---|---|---|---|---|---|---|
-| tt | full | 205 | 4.32 | 0.502 | 0.392 | 0.405 | 0.2078 | none |
-| tt | half | 350 | 7.38 | 0.818 | 0.614 | 0.636 | 0.3272 | none |
-| slow | full | 200 | 4.8 | 0.555 | 0.407 | 0.429 | 0.2188 | none |
-| slow | half | 240 | 5.71 | 0.758 | 0.622 | 0.648 | 0.3292 | none |
-| fast | full | 278 | 5.38 | 0.513 | 0.381 | 0.391 | 0.2019 | none |
-| fast | half | 387 | 7.46 | 0.74 | 0.57 | 0.584 | 0.3012 | none |
+| tt | full | 202 | 4.23 | 0.515 | 0.413 | 0.425 | 0.2180 | none |
+| tt | half | 307 | 6.44 | 0.796 | 0.646 | 0.663 | 0.3401 | none |
+| slow | full | 202 | 4.83 | 0.576 | 0.432 | 0.453 | 0.2313 | none |
+| slow | half | 216 | 5.12 | 0.756 | 0.651 | 0.673 | 0.3419 | none |
+| fast | full | 279 | 5.38 | 0.53 | 0.404 | 0.412 | 0.2131 | none |
+| fast | half | 346 | 6.62 | 0.729 | 0.602 | 0.612 | 0.3148 | none |
 
 Spread-spectrum clocking, analysed (not built): the transmitter down-spread by a triangle of 5000 ppm at 33 kHz
 (the SATA profile of Lee's Section 6.1) on top of +-300 ppm, through the loop as it is (type 1, its DC gain
 raised M + 1 times by the coarse path, the centring code held where the training set it). The phase error
 follows the spread's frequency offset almost statically (33 kHz is below the coarse path's pole and zero),
-some 0.09 to 0.12 UI at the deepest point, plus a small overshoot at the triangle's corners, and eats about
-half the margin; the lane would still hold 1e-12 with 0.12 to 0.16 UI to spare, but the margin row's 0.2
+some 0.09 to 0.13 UI at the deepest point, plus a small overshoot at the triangle's corners, and eats about
+half the margin; the lane would still hold 1e-12 with 0.09 to 0.13 UI to spare, but the margin row's 0.2
 UI would not stand under spread-spectrum clocking. A frequency-tracking path would step the centring code
 as the spread moves: the columns at the right give the DAC's step in frequency at the code the training
 chose, the codes the 5000 ppm spans, how often the logic would step (twice the codes spanned per 30 us
@@ -252,13 +254,13 @@ its mean (Lee, Section 6.3.2) or differentiated (Section 6.3.3); it is not built
 
 | Corner | margin, no spread (UI) | error swing under the spread (UI) | margin under the spread (UI) | DAC step (MHz) | codes spanned | a step every (us) | error of one step (UI) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2078 | -0.1186 .. +0.0098 at -300 ppm | 0.1227 | 5.69 | 4.4 | 3.45 | 0.0241 |
-| slow | 0.2188 | -0.1176 .. +0.0128 at -300 ppm | 0.1561 | 3.45 | 7.3 | 2.09 | 0.0144 |
-| fast | 0.2019 | -0.0889 .. +0.0084 at -300 ppm | 0.1439 | 8.02 | 3.1 | 4.86 | 0.0263 |
+| tt | 0.2180 | -0.1268 .. +0.0105 at -300 ppm | 0.0932 | 5.69 | 4.4 | 3.45 | 0.0258 |
+| slow | 0.2313 | -0.1233 .. +0.0135 at -300 ppm | 0.1316 | 3.45 | 7.3 | 2.09 | 0.0151 |
+| fast | 0.2131 | -0.0937 .. +0.0089 at -300 ppm | 0.1193 | 8.02 | 3.1 | 4.86 | 0.0278 |
 
 A transistor point (`make lane-sj`, sweeps/lane_sj.toml, outside CI; its record sweeps/results/lane_sj_tt.txt,
-2026-12-24, on the circuits before issue 38's redrawn fine path, not run again since; the model's
-tolerance there is now 0.392 UIpp): the whole transistor lane at tt, the drawn cells extracted as in the
+2026-12-24, on the circuits before issue 38's redrawn fine path and issue 42's loop, not run again since;
+the model's tolerance there is now 0.413 UIpp): the whole transistor lane at tt, the drawn cells extracted as in the
 lane bench, with every transmitter edge moved by 0.320 UIpp of sinusoidal jitter at 100 MHz (80 % of the
 model's 0.400 UIpp there at the lane's pump code, its phase stated). PRBS7: 0 errors in 283 bits, a short run
 that proves no low error rate. Fitted at 100 MHz over the compared words (161 data and 162 clock crossings,
@@ -275,7 +277,8 @@ margin reads, agrees within 3 %. docs/lane-sj-tt.png has the phases.
 Drawn in Magic (layout/), DRC 0 in the kit's deck and LVS-matched; every bench that holds them simulates
 their capacitance extraction. Areas are signoff's figures (CELL.area_um2); the wiring is the extraction's
 capacitance in all (CELL.wiring_fF for the first six; for the last five the sum of the C elements of
-signoff's extracted netlists, 2026-12-24; vco, tune and lpf as issue 38 redrew them, 2026-12-25); the rows on each block alone are signoff/datapath.toml's and
+signoff's extracted netlists, 2026-12-24; vco, tune and lpf as issue 38 redrew them, 2026-12-25; cp and lpf as issue 42
+redrew them, signoff's CELL.wiring_fF in CI's run at a3205fa); the rows on each block alone are signoff/datapath.toml's and
 signoff/loop.toml's (the table above). The ports lie on the nets' own metal inside each cell (no top level
 is drawn). Devices: each cell's device area from its schematic (`python3 -m beryl.views.devarea lane
 --drawn vco,tune,ctle,cml_latch,cml_xor,clkbuf,cp,lpf,centre_dac,term,sa_comp`, 2026-12-25: MOS gate, resistor
@@ -289,14 +292,14 @@ and MIM areas, w l m, summed over every instance in the lane).
 | cml_latch | 63.2 x 15.5 | 978 | 53.8 | 11 | 396 |
 | cml_xor | 63.2 x 24.8 | 1566 | 72.3 | 2 | 83 |
 | clkbuf | 21.6 x 51.6 | 1114 | 69.2 | 1 | 46 |
-| cp | 74.8 x 147.9 | 11088 | 774 | 1 | 906 |
-| lpf | 14.1 x 8.2 | 116 | 4.5 | 1 | 22 |
+| cp | 74.8 x 147.9 | 11088 | 773 | 1 | 906 |
+| lpf | 12.5 x 8.2 | 103 | 4.3 | 1 | 20 |
 | centre_dac | 470.7 x 80.5 | 37891 | 2535 | 1 | 8032 |
 | term | 98.8 x 44.5 | 4392 | 297 | 1 | 716 |
 | sa_comp | 32.0 x 37.4 | 1198 | 115 | 1 | 77 |
 
-The drawn cells' area is 132 575 um^2 (each drawn once). Their instances hold 33 675 um^2 of the lane's
-103 003 um^2 of device area (32.7 %) and 286 of its 944 HBT emitters; the rest is in the blocks still
+The drawn cells' area is 132 562 um^2 (each drawn once). Their instances hold 33 673 um^2 of the lane's
+103 001 um^2 of device area (32.7 %) and 286 of its 944 HBT emitters; the rest is in the blocks still
 drawn only as schematics, mostly bias (26 997 um^2, nearly all its MIM filter capacitors), the rail
 switches' decoupling (railsw, 5003 um^2 each) and the dividers and demultiplexers' HBTs. The lane holds
 more cml_latch and cml_xor instances than drawn once (in hogge_pd, div2, div40 and demux14), and no top
@@ -314,7 +317,7 @@ block (no block's supply is measured apart inside the lane: ngspice's .probe rea
 instances), so the rows are the decks'.
 
 The lane's own energy: 10.663 / 8.609 / 13.363 pJ/bit at tt / slow / fast (0 errors in 283 / 273 / 263 bits;
-CI's run at 6b32689, `.ci/run` on a clean clone, 2026-12-25, the drawn cells extracted; the three mismatch
+CI's run at a3205fa, `.ci/run` on a clean clone, 2026-12-25, the drawn cells extracted; the three mismatch
 samples at tt 10.758 / 10.546 / 10.680), against 14.499 / 11.70 / 18.11 before issue 25's cuts (CI's run at
 5ffff1a at tt; 2026-12-21's runs at slow and fast), and the rows' sums of 10.61 / 8.61 / 13.24 (106.1 / 86.1 /
 132.4 mW over 10 Gb/s).
@@ -326,8 +329,8 @@ samples at tt 10.758 / 10.546 / 10.680), against 14.499 / 11.70 / 18.11 before i
 | ctle (vcc) | 1 | 5.46 | 5.46 | 4.32 | 7.06 | ctle deck |
 | hogge_pd (vcc) | 1 | 15.04 | 15.04 | 12.05 | 18.88 | hogge_pd deck |
 | cp (vdd) | 1 | 0.23 | 0.23 | 0.17 | 0.30 | cp deck |
-| vco (vcc) | 1 | 35.51 | 35.26 | 29.36 | 43.11 | vco bench (14.10 / 12.36 / 16.42 mA from vcc at lock; CI's run at 6b32689) |
-| tune and centre_dac (vdd) | 1 | 1.06 | 1.39 | 1.12 | 1.78 | vco bench (1.157 / 0.981 / 1.411 mA from vdd, tune's 1:8 fine mirror among it; CI's run at 6b32689) |
+| vco (vcc) | 1 | 35.51 | 35.26 | 29.36 | 43.11 | vco bench (14.10 / 12.36 / 16.42 mA from vcc at lock; CI's run at a3205fa) |
+| tune and centre_dac (vdd) | 1 | 1.06 | 1.39 | 1.12 | 1.78 | vco bench (1.157 / 0.981 / 1.411 mA from vdd, tune's 1:8 fine mirror among it; CI's run at a3205fa) |
 | clkbuf (vcc) | 1 | 10.82 | 10.82 | 8.35 | 13.83 | clkbuf deck |
 | ckhalf (vsw_h, off in idle), full rate | 1 | 11.53 | 10.33 | 8.00 | 13.13 | ckhalf deck (4.13 / 3.37 / 5.00 mA: the selections' tails at 0.55 mA, loads and followers' reference scaled) |
 | div2 (vcc): xd25 | 1 | 5.26 | 5.26 | 4.22 | 6.60 | div2 deck |
@@ -409,10 +412,10 @@ substrate coupling between them is modelled.
 - docs/channel-loss.png: the bench channel's loss.
 - docs/ctle-eye.png: the eye at the CTLE's output (transistors).
 - docs/lane-tt.png: the transistor lane at tt (vco, tune, ctle, cml_latch, cml_xor and clkbuf extracted): vctl - vref over the run, and the eye at the CTLE output over the compared window; from the lane bench's raw file of CI's run at 246773e (2026-12-21; `python3 benches/lane_plot.py RAW --source extracted`): the pull-in gear until 8 ns, then the table's code.
-- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of CI's run at 6b32689 (`python3 -m beryl.model.plots --params DIR` on its params.json).
+- docs/model-bathtub-tt.png, model-bathtub-slow.png, model-bathtub-fast.png: the model's margin scan (bathtub) at each corner, on the model bench's parameters of CI's run at a3205fa (`python3 -m beryl.model.plots --params DIR` on its params.json).
 - docs/model-phase-noise.png: the VCO's free-running phase noise by part (model: the pins, the ring's tails quasi-static and near 2 f0, its output nodes), the same parameters.
 - docs/model-jtf.png: jitter transfer at three corners, both modes (model), the same parameters.
-- docs/model-jtol.png: the jitter tolerance at three corners, both modes (model, beryl.model.jtol), on the model bench's parameter sets of CI's run at 6b32689 (`python3 -m beryl.model.plots --params DIR`).
+- docs/model-jtol.png: the jitter tolerance at three corners, both modes (model, beryl.model.jtol), on the model bench's parameter sets of CI's run at a3205fa (`python3 -m beryl.model.plots --params DIR`).
 - docs/lane-sj-tt.png: the transistor lane at tt under sinusoidal jitter, 0.320 UIpp at 100 MHz (80 % of the model's tolerance there before issue 38): the data's and the recovered clock's phase at the detector, each crossing and fitted, against the model's H and 1 - H (transistors, the drawn cells extracted; `make lane-sj`, 2026-12-24, its record sweeps/results/lane_sj_tt.txt: 0 errors in 283 bits; drawn by beryl.lane.sjphase.plot from that run's raw file).
 - docs/training-tt.png: a cold start of the logic on the model at tt (logic bench).
 - docs/layout-vco.png, docs/layout-tune.png: the drawn VCO ring and its tuning block.
@@ -429,12 +432,15 @@ signoff/pending holds every row not met, with its figure and reason, and every i
   worst, on a branch) but moved the VCO's code grid, and the timing margin fell below 0.2 at tt and fast
   (docs/failures/centre_dac-monotonic-mismatch.md).
 - loop_cells_in_lane: the drawn cp, term and sa_comp are signed off on their own rows, but the lane still
-  simulates them as schematics. On the drawn pump the detector's lock point moves 0.032 UI and the margin
-  fell to 0.172 UI at tt, on the circuits before issue 38 (docs/failures/cp-extracted-lock-point.md).
-Both wait on the timing margin's room: at tt and fast the margin row holds only for part of the centring
-code's residual, half a DAC step (docs/failures/timing-margin-centring-residual.md).
+  simulates them as schematics. On the drawn pump the detector's lock point moved 0.032 UI later and the
+  margin fell to 0.172 UI at tt, on the circuits before issue 38 and issue 42's DN weighting, which puts the
+  schematic pump's lock point 0.015 UI earlier (docs/failures/cp-extracted-lock-point.md).
+Both wait on the timing margin's room. The centring code leaves the VCO up to half a DAC step from 5 GHz;
+over that residual the margin row holds at tt (worst 0.2003 UI) and slow, and at fast for -4.0 to +2.2 MHz
+of its +-4.0 (worst 0.194 UI): beryl.model's static error and margin with the residual swept, on the
+parameter sets of CI's run at a3205fa, a scratch computation (docs/failures/timing-margin-centring-residual.md).
 
-Missed stretch rows (CI's run at 6b32689): vco_phase_noise_1mhz (-76.0 / -77.1 / -75.2 dBc/Hz against -85),
-idle_power (0.4735 against 0.3), energy_goal (10.66 pJ/bit against 10), lock_offset_mismatch (0.104 UI at three
+Missed stretch rows (CI's run at a3205fa): vco_phase_noise_1mhz (-76.0 / -77.1 / -75.2 dBc/Hz against -85),
+idle_power (0.4736 against 0.3), energy_goal (10.66 pJ/bit against 10), lock_offset_mismatch (0.1035 UI at three
 sigma, 30 seeds, against 0.03), quadrature_error_mismatch (9.18 deg against 2) and duty_skew_mismatch (0.0654 UI
 against 0.03). The half-speed rows are measured outside CI (sweeps/results/lane_half_tt.txt).

@@ -220,8 +220,8 @@ pads' wire), the gate lines g0 to g4 4.9 to 14.1 (10 each); sa_comp ln 10.2 and 
 and outp 9.9 (5 each), dip 17.4 and din 17.5, inp 22.7 and inn 22.5 (none).
 
 What it moved, each block alone (the README's table "What the layout moved" has the figures at every
-corner): the pump's DC mismatch not at all; the loop node's pole by about -29 % (178.5 against 251 MHz at tt, CI's run at 6b32689: the pump's and
-tune's extracted wiring on vctl, against the 3 x 3 um capacitor's 15 fF; 3.2 times the row's 50 MHz at
+corner): the pump's DC mismatch not at all; the loop node's pole by about -29 % (207.1 against 291 MHz at tt, CI's run at a3205fa: the pump's and
+tune's extracted wiring on vctl, against the 3 x 3 um capacitor's 15 fF; 3.7 times the row's 50 MHz at
 slow); the termination by
 -1 ohm at tt and slow, through its calibration, which lands one code higher there (16 against 15, 28
 against 27). That code shift is the drawn comparator's: with nominal devices its extraction has an input

@@ -116,7 +116,7 @@ runs beryl.mismatch.sensitivity's records name); CI's run of the final state giv
 cent; halving the lock point's sigma again would take four times the units everywhere in the detector and
 the pump. A designer gives the receiver two trims that the logic sets at bring-up (proposed, not built):
 - the lock point: a signed current DAC on the pump's output (vctl), an LSB of about 1 % of the pump
-  code's Icp, which moves the lock point by I / (Icp Kpd), about 0.014 UI an LSB at Kpd 0.71 Icp/UI,
+  code's Icp, which moves the lock point by I / (Icp Kpd), about 0.013 UI an LSB at Kpd 0.78 Icp/UI,
   five bits for +-0.2 UI; calibrated from the data itself: with the loop locked on PRBS7 the logic steps
   the trim and counts the PRBS checker's errors at each step with the CTLE's gain stepped down until
   errors appear, finds the two codes at which the error count rises (the eye's two edges as the loop

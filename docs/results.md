@@ -4,24 +4,31 @@ What the README's results table holds, row by row where it needs words: the run 
 missed, the rows measured outside CI and what the short PRBS runs prove. The table itself is the README's
 (and the datasheet's), written by `make tables`.
 
-That table is CI's run at 6b32689 (`.ci/run` on a clean clone, 2026-12-25, 4008 s, alone on the machine):
-lane.toml 24 of 24 (the project's row fine_path_pole new among them) and its three faults, vco.toml,
-datapath.toml and lanes2.toml SIGNOFF PASS; loop.toml SIGNOFF OPEN, 5 of its 6 rows met and its two faults
-caught, dac_monotonic_mismatch (0.332 LSB at worst of 30 seeds against 0.5) on signoff/pending. The model's
-loop is on the tuning paths as measured into the VCO's pins. The fine path's -3 dB frequency 262.9 / 169.1 / 349.5 MHz at tt / slow / fast (row: at least 100); jtf_bw_full 10.33
-/ 11.96 / 11.74 MHz (slow 0.04 MHz inside the row's 12), its peak 0.47 / 0.33 / 0.56 dB; timing_margin 0.2078
-/ 0.2188 / 0.2019 UI (fast 0.0019 UI over the row); wake_time 0.592 / 0.476 / 0.640 us; the VCO's fine Kvco
-414.5 / 367.1 / 429.0 MHz/V (spread 1.169), its range 4.172 to 6.125 GHz at tt; lpf_pole_extracted 178.5 /
-160.8 / 197.8 MHz. The lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast, 10.663 pJ/bit at tt
-(8.609 / 13.363 at slow / fast, not rows), the model's eye 1.76 / 2.55 / 0.55 % from the transistors'; the
-three mismatch samples 0 errors in 289 / 283 / 277 bits; the two-lane slice 0 errors in 280 bits a lane,
-10.92 pJ/bit. At slow the lane's start solved its bias deck's operating point under Sparse, where KLU
-found none.
-The transistor lane's sampling phase against the model's: -0.052 / -0.007 / -0.005 UI, at tt still moving
-over the compared words (docs/training.md, item 5). jtol_high_freq 0.392 / 0.407 / 0.381 UIpp and
-jtol_low_freq 4.32 / 4.80 / 5.39 UIpp (stretch, met). The stretch rows missed: vco_phase_noise_1mhz (-76.0 /
--77.1 / -75.2 dBc/Hz), idle_power 0.4735, energy_goal 10.66 pJ/bit, lock_offset_mismatch 0.104 UI,
-quadrature_error_mismatch 9.18 deg, duty_skew_mismatch 0.0654 UI at three sigma.
+That table is CI's run at a3205fa (`.ci/run` on a clean clone, 2026-12-25, 5765 s, alone on the machine but
+for a run of `make benches` at a lower priority): lane.toml 25 of 25 (the project's rows fine_path_pole and
+detector_gain_at_lock among them) and its three faults, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS;
+loop.toml SIGNOFF OPEN, 5 of its 6 rows met and its two faults caught, dac_monotonic_mismatch (0.332 LSB at
+worst of 30 seeds against 0.5) on signoff/pending. The model's loop is on the tuning paths as measured into
+the VCO's pins, with the detector's gain its characteristic's slope at the lock point (over 1/32 UI, both
+modes: detector_gain_at_lock 0.03125 UI). The fine path's -3 dB frequency 262.9 / 169.1 / 349.5 MHz at tt /
+slow / fast (row: at least 100); jtf_bw_full 9.60 / 11.27 / 11.07 MHz, its peak 0.49 / 0.35 / 0.58 dB;
+jtf_bw_half 9.38 / 8.05 / 9.35 MHz, its peak 0.50 / 0.45 / 0.66 dB; timing_margin 0.2180 / 0.2313 / 0.2131
+UI; wake_time 0.460 / 0.392 / 0.408 us; the VCO's fine Kvco 414.5 / 367.1 / 429.0 MHz/V (spread 1.169), its
+range 4.172 to 6.126 GHz at tt; lpf_pole_extracted 207.1 / 186.3 / 229.7 MHz; cp_ratio_extracted 0.41 /
+0.72 / 1.88 %. The lane 0 errors in 283 / 273 / 263 bits at tt / slow / fast, 10.663 pJ/bit at tt (8.609 /
+13.363 at slow / fast, not rows), the model's eye 1.74 / 2.54 / 0.55 % from the transistors'; the three
+mismatch samples 0 errors in 289 / 283 / 277 bits; the two-lane slice 0 errors in 280 bits a lane, 10.92
+pJ/bit. At slow the lane's start solved its bias deck's operating point under Sparse, where KLU found none.
+The transistor lane's sampling phase against the model's: -0.034 / +0.003 / +0.015 UI (docs/training.md,
+item 5). jtol_high_freq 0.413 / 0.432 / 0.404 UIpp and jtol_low_freq 4.23 / 4.83 / 5.38 UIpp (stretch,
+met). The stretch rows missed: vco_phase_noise_1mhz (-76.0 / -77.1 / -75.2 dBc/Hz), idle_power 0.4736,
+energy_goal 10.66 pJ/bit, lock_offset_mismatch 0.1035 UI, quadrature_error_mismatch 9.18 deg,
+duty_skew_mismatch 0.0654 UI at three sigma.
+
+Before it, CI's run at 6b32689 (`.ci/run` on a clean clone, 2026-12-25, 4008 s, alone on the machine): the
+circuits before issue 42's loop and the detector's gain a fit over +-0.2 UI; lane.toml 24 of 24, jtf_bw_full
+10.33 / 11.96 / 11.74 MHz, timing_margin 0.2078 / 0.2188 / 0.2019 UI, the lane's sampling phase -0.052 /
+-0.007 / -0.005 UI from the model's; the rest as above but lpf_pole_extracted 178.5 / 160.8 / 197.8 MHz.
 
 Before it, CI's run at 76f793d (`.ci/run` on a clean clone, 2026-12-24, 4168 s): lane.toml 23 of 23 and its
 three faults, vco.toml, datapath.toml and lanes2.toml SIGNOFF PASS; loop.toml SIGNOFF OPEN, 5 of its 6 rows met

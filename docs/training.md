@@ -66,13 +66,11 @@ The lane bench (`benches/model.py --lane`) at each corner:
 5. **The sampling phase**: the data's phase at the detector over the compared words, on the detector
    bench's axis (the clock's delay against the data, 0 with its crossing on the bit's centre), against the
    model's sampling phase there (the detector's eye centre plus its lock point; no static error at 0
-   ppm): sampling_phase_ui and phase_error_ui. CI's run at 6b32689: +0.023 / +0.078 / +0.071 UI (tt / slow
-   / fast), -0.052 / -0.007 / -0.005 UI from the model's. At slow and fast the margin the model gives is
-   taken at the phase where the transistor lane samples, to within 0.01 UI; at tt the lane's data phase
-   is still moving over the compared words (0.486 to 0.471 UI over 12.5 to 42.5 ns, towards the model's
-   point), so its mean over them is no settled phase, and the 0.052 UI is that run's, not a measured
-   static offset. (CI's run at e86d91c, before issue 38's fine path: +0.012 / -0.028 / +0.006 UI from the
-   model's.)
+   ppm): sampling_phase_ui and phase_error_ui. CI's run at a3205fa: +0.025 / +0.072 / +0.075 UI (tt / slow
+   / fast), -0.034 / +0.003 / +0.015 UI from the model's. The margin the model gives is taken at its own
+   sampling phase; over the compared words (42.5 ns) the lane's phase is within 0.034 UI of it, which a run
+   that short does not show settled. (CI's run at 6b32689, before issue 42's loop: -0.052 / -0.007 / -0.005
+   UI from the model's.)
 
 **The half-speed mode, 5 Gb/s, on transistors.** ckhalf (circuits/ckhalf.spice: a quadrature CML
 divide-by-2 on cki and two CML 2:1 selections) gives the detector and xd25 their clocks pdi/pdq: cki/ckq

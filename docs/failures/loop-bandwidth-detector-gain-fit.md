@@ -82,3 +82,6 @@ The transistor lane on the fix, trained on the stated sets written from those ru
 signoff/lane.toml lane --corner C`, 2026-12-25; a short run that proves no low error rate): 0 errors in
 283 / 273 / 263 bits at tt / slow / fast, and in 277 to 289 bits on each of the three mismatch seeds at tt;
 its sampling phase -0.034 / +0.003 / +0.015 UI from the model's; 10.663 pJ/bit at tt.
+
+CI's run at a3205fa (`.ci/run` on a clean clone, 2026-12-25) gave the same model figures and the same
+transistor lanes (its spec tables: the README's).
