@@ -264,10 +264,11 @@ def detector_params(phases, current, errors, icp, fine=True):
 
 
 def detector_phases_needed(points, grid, icp):
-    """The phases not among points ({phase: detector_point}) that detector_params reads, as the points run so
+    """The phases not among points ({phase: detector_point}) that a mode's figures read, as the points run so
     far place the lock point and the eye: the fine grid about the lock point (fine_phases: kpd, lock_ui),
-    the grid's phases within PD_NEAR_SPAN of it, and the grid's phases just outside the eye's two ends
-    (where bits must be wrong for the eye to end there: eye_ui and its centre). A grid phase inside the eye
+    the grid's phases within PD_NEAR_SPAN of it (the characteristic there, which the jitter tolerance's
+    describing function reads), and the grid's phases just outside the eye's two ends (where bits must be
+    wrong for the eye to end there: eye_ui and its centre). A grid phase inside the eye
     that is not run is taken as error-free, as those on either side of it are (the samplers fail at the
     eye's ends, not within it), and the mean current as rising through zero once inside the eye, as at
     every corner so far. Where the points run give no eye or no lock point, every grid phase not run."""

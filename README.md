@@ -197,7 +197,7 @@ sign-off. Schematic of ...", which names the cells with no layout there (ten now
 the eight the lane takes drawn as extracted; the run quoted here is from before the loop's cells were drawn), then each of the table's lane rows at tt from
 build/signoff/lane-tt/spec/values.csv beside the table's own, and fails unless every one is the same.
 CORNER=slow or fast compares those columns; SAMPLES=3 adds the three mismatch samples' rows (four lane runs at
-once, eight cores). `make test` is what CI runs (96 min in its last run, at a3205fa: [CI's wall time](docs/ci-time-history.md)).
+once, eight cores). `make test` is what CI runs (106 min in its last run, at 7ac67b0, alone on the machine: [CI's wall time](docs/ci-time-history.md)).
 
 Both make the Python environment (build/venv, from requirements.txt) first. They need ngspice, Icarus
 Verilog (iverilog, vvp), Yosys with read_slang, Magic, KLayout's Python module ($PYTHON_EXE), the `signoff`

@@ -4,7 +4,16 @@
 
 Moved here from the README, which keeps the last run's time in one line.
 
-CI's run at a3205fa (2026-12-25, `.ci/run` on a clean clone, on another machine of the same kind, 8 cores;
+CI's run at 7ac67b0 (2026-12-25, `.ci/run` on a clean clone, alone on the machine; a3205fa's circuits and
+benches with its documents): 6362 s (106 min) in all, 49 423 s of CPU (777 %); lane.toml's spec check 6266 s,
+lanes2.toml's 6202 s, loop.toml's 6115 s, vco.toml's 5940 s, datapath.toml's 1780 s; pytest 1690 s beside
+them (919 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml, SIGNOFF OPEN on its DAC row;
+every figure the same as a3205fa's (`beryl.views.tables --against README.md` at each corner, and the other
+configurations' values.csv identical). The same work took 16 % more CPU than in a3205fa's run two hours
+before on this machine: its speed per CPU second varies, and the run is CPU-bound. With 14 minutes under
+CI's 120, a shorter run needs fewer or shorter transistor runs.
+
+Before it, CI's run at a3205fa (2026-12-25, `.ci/run` on a clean clone, on another machine of the same kind, 8 cores;
 issue 42's detector bench and loop): 5765 s (96 min) in all, 42 430 s of CPU (740 %); lane.toml's spec check
 5675 s, lanes2.toml's 5605 s, loop.toml's 5515 s, vco.toml's 5354 s, datapath.toml's 1506 s; pytest 1483 s
 beside them (919 passed, 1 xfailed). Every configuration SIGNOFF PASS but loop.toml, SIGNOFF OPEN on its DAC

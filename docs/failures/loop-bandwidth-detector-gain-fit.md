@@ -35,7 +35,7 @@ so jtf_bw_full fails at slow and fast as the circuits stood.
 Step 2, the fix at the cause, the loop's gain at its crossover. A scratch study on step 1's parameter
 sets (beryl.model.evaluate with one parameter scaled at a time, 2026-12-25) weighed the three gains the
 bandwidth is made of against the timing margin, which the ring's phase noise already holds near its row
-(Q(1e-12) times the random jitter takes 0.19 to 0.2 UI of an eye half 0.42 UI wide), since a lower
+(Q(1e-12) times the random jitter takes 0.17 to 0.19 UI of an eye half 0.42 UI wide), since a lower
 bandwidth tracks less of the VCO's noise:
 - the fine path's gain alone (the coarse path kept, so the DC gain and the static error barely move):
   at 0.85 of it the fast corner's bandwidth 10.84 MHz, its peaking 0.70 dB (0.53), margin 0.1951 UI;
@@ -75,8 +75,9 @@ On the fix (`signoff sim signoff/lane.toml model --corner C`, 2026-12-25, the mo
 | margin_half (UI) | 0.340 | 0.342 | 0.315 | |
 | wake (us) | 0.46 | 0.39 | 0.41 | |
 
-With the drawn pump's currents (2.8 % more at code 0, 3.6 % at code 1, 5.3 % at code 2) the full-rate
-bandwidth would stand near 11.7 MHz at slow and 11.4 at fast, and the half-rate one at fast near 9.9 MHz.
+With the drawn pump's currents (2.8 % more at code 0, 3.6 % at code 1, 5.3 % at code 2, its tt figures) and
+the bandwidth scaled with the current, the full-rate bandwidth would stand near 11.7 MHz at slow and 11.4 at
+fast, and the half-rate one at fast near 9.9 MHz.
 
 The transistor lane on the fix, trained on the stated sets written from those runs (`signoff sim
 signoff/lane.toml lane --corner C`, 2026-12-25; a short run that proves no low error rate): 0 errors in
