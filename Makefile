@@ -231,7 +231,7 @@ logic-prbs: venv
 	$(PY) benches/logic_cases.py --stated --only prbs_inject
 
 # The loop's passive blocks at tt (seconds): cp, lpf and tune on circuits/' schematics, their jitter transfer
-# with the stated set's VCO and detector against the stated loop's (tests/cases/loop_tt.json).
+# with the stated set's VCO and detector against the stated loop's (tt's stated set, tests/cases/lane_tt.json).
 loop-check: venv
 	$(PY) benches/loop_check.py
 

@@ -16,8 +16,11 @@ loop_check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop_check)
 
 
+STATED = P.stated_path("tt")       # the bench's default at tt
+
+
 def stated():
-    return P.load(loop_check.STATED)
+    return P.load(STATED)
 
 
 def blocks_of(params, **changes):
@@ -53,7 +56,7 @@ def test_a_small_change_within_the_tolerance_passes_and_a_larger_one_fails():
 
 def test_a_stated_set_that_cant_be_read_fails_with_the_message(tmp_path, capsys):
     bad = tmp_path / "bad.json"
-    data = json.loads(loop_check.STATED.read_text())
+    data = json.loads(STATED.read_text())
     del data["loop"]["r"]
     bad.write_text(json.dumps(data))
     assert loop_check.main(["--stated", str(bad)]) == 1
@@ -62,13 +65,13 @@ def test_a_stated_set_that_cant_be_read_fails_with_the_message(tmp_path, capsys)
 
 
 def test_state_from_refuses_a_set_without_a_centring_code(tmp_path):
-    data = json.loads(loop_check.STATED.read_text())
+    data = json.loads(STATED.read_text())
     data["vco"]["centre_code"] = None
     src = tmp_path / "params.json"
     src.write_text(json.dumps(data))
     with pytest.raises(ValueError, match="no centring code"):
-        P.state_from(src, tmp_path / "out.json", purpose="benches/loop_check.py")
-    data = json.loads(loop_check.STATED.read_text())
+        P.state_from(src, tmp_path / "out.json", purpose="benches/model.py --lane at tt")
+    data = json.loads(STATED.read_text())
     src.write_text(json.dumps(data))
-    P.state_from(src, tmp_path / "out.json", purpose="benches/loop_check.py")
+    P.state_from(src, tmp_path / "out.json", purpose="benches/model.py --lane at tt")
     assert "copied by its --state-from" in json.loads((tmp_path / "out.json").read_text())["extra"]["note"]
